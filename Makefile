@@ -1,0 +1,72 @@
+# guphi: the user's verbs. `make` alone lists them.
+# Every target checks for the tools and the kit it needs and stops with a one-line error naming
+# what is missing.
+
+SHELL      := /bin/bash
+.DEFAULT_GOAL := help
+ROOT       := $(abspath .)
+BUILD      := build
+NETDIR     := $(BUILD)/netlist
+VENV       := .venv
+PY         := $(VENV)/bin/python
+CELLS      := $(filter-out asap7_%,$(basename $(notdir $(wildcard cells/*.sch))))
+NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
+CONFIG     := signoff/guphi.toml
+CORNER     ?= tt
+
+need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; exit 1; }
+need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
+	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
+
+.PHONY: help netlists venv lock vco behavioural test test-measure pending clean
+
+help: ## list the targets
+	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
+
+netlists: $(NETLISTS) ## netlist every xschem leaf cell to build/netlist/CELL.spice (headless)
+
+$(NETDIR)/%.spice: cells/%.sch cells/%.sym xschemrc
+	$(call need,xschem)
+	@mkdir -p $(NETDIR) $${HOME:-/tmp}/.xschem
+	@xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(NETDIR) $< >$(NETDIR)/$*.xschem.log 2>&1 \
+	  || { echo "error: xschem failed on $< (see $(NETDIR)/$*.xschem.log)"; exit 1; }
+	@grep -q -i '^\*\*\.subckt $* ' $@ || { echo "error: $@ has no subckt line for $*"; exit 1; }
+	@! grep -q MISSING $@ || { echo "error: $@ has MISSING symbols"; exit 1; }
+	@echo "netlisted $<"
+
+venv: $(VENV)/.done ## the Python environment of the model and plots (numpy, scipy, matplotlib)
+
+$(VENV)/.done: tools/requirements.txt
+	$(call need,python3)
+	@python3 -m venv $(VENV) && $(PY) -m pip install -q -r tools/requirements.txt && touch $@
+
+vco: netlists ## the oscillator bench at CORNER (default tt): tuning curves, f_low, f_high, overlap
+	$(call need,signoff)
+	$(call need_kit)
+	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+lock: netlists venv ## the closed transistor loop at CORNER (default tt): its figures and the lock-transient plot
+	$(call need,signoff)
+	$(call need_kit)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+behavioural: ## the loop on behavioural blocks (a design aid for pump current and filter, not a bench of a row)
+	$(call need,ngspice)
+	$(call need,tclsh)
+	tclsh benches/behavioural.tcl
+
+test-measure: ## the measurement code's own tests
+	$(call need,tclsh)
+	tclsh tests/all.tcl
+
+pending: ## print the pending list
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+
+test: netlists venv test-measure ## measurement tests, then signoff run whole, then the pending list
+	$(call need,signoff)
+	$(call need_kit)
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+clean: ## remove build outputs
+	rm -rf $(BUILD)
