@@ -1,0 +1,98 @@
+# bench.tcl: what every guphi command bench shares. A command bench is run by signoff from the
+# project's root, once a corner (and sample), with SIGNOFF_HEADER (models, .temp and the corner's
+# .params), SIGNOFF_NETLIST (the listed leaf cells' subcircuits) and SIGNOFF_DIR (its run folder)
+# set. It writes its decks into SIGNOFF_DIR, runs ngspice there in batch on one thread, and prints
+# its figures as `name = number`. Any failure (a missing variable or file, an ngspice error, a run
+# that stopped short of its end time) raises an error, and the bench exits non-zero.
+package require Tcl 8.6
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# The value of environment variable NAME; an error if it is unset or empty.
+proc bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "bench: environment variable $name is not set (run this bench through signoff)"
+    }
+    return $::env($name)
+}
+
+# A file of the project, by its path from the root, as an absolute path that must exist.
+proc bench::project_file {rel} {
+    variable root
+    set path [file join $root $rel]
+    if {![file exists $path]} { error "bench: missing project file $rel" }
+    return $path
+}
+
+# Write the .spiceinit of a run folder: one thread, the kit's BSIM-CMG through OSDI.
+proc bench::spiceinit {dir} {
+    set osdi [file join [bench::env PDK_ROOT] asap7 models osdi bsimcmg.osdi]
+    if {![file exists $osdi]} { error "bench: the asap7 kit's bsimcmg.osdi is not under PDK_ROOT" }
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1"
+    puts $f "set ng_nomodcheck"
+    puts $f "set numdgt=10"
+    puts $f "osdi $osdi"
+    close $f
+}
+
+# The lines that start every deck: the corner's header, the cells and the SPICE levels above
+# (given by their paths from the project's root).
+proc bench::deck_head {title levels} {
+    set lines [list "* $title" ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]"]
+    foreach rel $levels {
+        lappend lines ".include [bench::project_file $rel]"
+    }
+    return [join $lines \n]
+}
+
+# Run ngspice in batch on DECK (a file in DIR). TEND is the transient's end time in seconds (or
+# "" for a deck with no transient): the log must reach it. Returns the log's text.
+proc bench::ngspice {dir deck {tend ""}} {
+    if {[auto_execok ngspice] eq ""} { error "bench: ngspice is not on PATH" }
+    set log [file join $dir [file rootname [file tail $deck]].log]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b [file tail $deck] >& $log} msg]
+    cd $here
+    set f [open $log r]; set text [read $f]; close $f
+    if {$status} {
+        # ngspice exits non-zero on errors; an aborted run may also exit 0 (checked below).
+        error "bench: ngspice failed on $deck (see $log): [string range $msg 0 300]"
+    }
+    foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
+                     {(?i)singular matrix} {(?i)no such vector} {(?i)measure.*failed}} {
+        foreach line [split $text \n] {
+            if {[regexp -- $pattern $line]} {
+                error "bench: ngspice reported `[string trim $line]` on $deck (see $log)"
+            }
+        }
+    }
+    if {$tend ne ""} {
+        bench::check_reached $text $tend $log
+    }
+    return $text
+}
+
+# The transient must have reached TEND: the bench's control block echoes `tran_end = <time>` after
+# each run (from the last point of its time vector).
+proc bench::check_reached {text tend log} {
+    set reached {}
+    foreach line [split $text \n] {
+        if {[regexp {^tran_end\s*=\s*(\S+)} $line -> t]} { lappend reached $t }
+    }
+    if {![llength $reached]} { error "bench: no tran_end line in $log: the run did not report its end" }
+    foreach t $reached {
+        if {![string is double -strict $t] || $t < $tend * (1 - 1e-6)} {
+            error "bench: a transient stopped at $t s, short of $tend s (see $log)"
+        }
+    }
+}
+
+# Print a figure as signoff reads it.
+proc bench::figure {name value} {
+    if {![string is double -strict $value]} { error "bench: figure $name is not a number: $value" }
+    puts [format "%s = %.6g" $name $value]
+}

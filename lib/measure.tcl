@@ -1,0 +1,586 @@
+# measure.tcl: the measurement library of the guphi benches (Tcl 8.6).
+#
+# The benches turn ngspice waveforms (written with `wrdata`) into figures with these procs:
+#
+#   measure::read_wrdata path              -> list of columns {t v1 v2 ...}
+#   measure::crossings t v level dir       -> times where v crosses level (dir rise | fall)
+#   measure::mean_freq edges ?tmin? ?tmax? -> (n-1)/(t_last - t_first) over the edges in the window
+#   measure::freq_err_ppm f fexp           -> |f/fexp - 1| x 1e6
+#   measure::spur_dbc t v fc fm t0 t1      -> larger sideband at fc +- fm against the carrier, dBc
+#   measure::mean_power t v i t0 t1        -> mean of -v x i over [t0, t1], W
+#   measure::band_figures bands lo hi      -> dict {f_low f_high overlap_pct npairs}
+#   measure::inst_freq edges               -> list of {t f} pairs (period mid-time, 1/period)
+#
+# Every proc raises a Tcl error (message starting "measure::PROC:") on a missing, empty, garbled
+# or out-of-range input; none returns 0 or an empty result in place of a failure. (crossings may
+# return an empty list: that is its answer when the signal does not cross the level.)
+# Units are SI throughout (s, Hz, V, A, W). Tests: tests/measure.test, run by `tclsh tests/all.tcl`.
+
+package require Tcl 8.6
+package provide guphi_measure 1.0
+
+namespace eval ::measure {
+    namespace export read_wrdata crossings mean_freq freq_err_ppm spur_dbc mean_power \
+        band_figures inst_freq
+    variable pi [expr {acos(-1.0)}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Helpers (not part of the API)
+
+# A plain decimal number (ngspice prints 1.00000000e-13); no nan, inf, hex or empty strings.
+namespace eval ::measure {
+    variable NumRe {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+proc ::measure::IsNum {x} {
+    variable NumRe
+    return [regexp "^$NumRe\$" $x]
+}
+
+proc ::measure::Fail {proc msg} {
+    return -code error -level 2 -errorcode [list MEASURE $proc] "measure::$proc: $msg"
+}
+
+# Check that x is a number; returns it as a double.
+proc ::measure::Num {proc name x} {
+    if {![IsNum [string trim $x]]} {
+        return -code error -level 2 -errorcode [list MEASURE $proc] \
+            "measure::$proc: $name is not a number: \"$x\""
+    }
+    return [expr {double([string trim $x])}]
+}
+
+# Check a waveform: a list of at least two finite numbers; returns the list of doubles.
+proc ::measure::Vec {proc name l} {
+    if {[catch {llength $l} n]} {
+        return -code error -level 2 -errorcode [list MEASURE $proc] \
+            "measure::$proc: $name is not a list"
+    }
+    if {$n < 2} {
+        return -code error -level 2 -errorcode [list MEASURE $proc] \
+            "measure::$proc: $name has $n samples (at least 2 needed)"
+    }
+    # double() rejects non-numbers and NaN; the sum is infinite (or a domain error) with an Inf
+    if {[catch {lmap x $l {expr {double($x)}}} out]
+            || [catch {::tcl::mathop::+ {*}$out} sum] || $sum == Inf || $sum == -Inf} {
+        foreach x $l {
+            if {[catch {expr {double($x)}} y] || $y == Inf || $y == -Inf} {
+                return -code error -level 2 -errorcode [list MEASURE $proc] \
+                    "measure::$proc: $name holds a non-number: \"$x\""
+            }
+        }
+        return -code error -level 2 -errorcode [list MEASURE $proc] \
+            "measure::$proc: $name holds values whose sum overflows"
+    }
+    return $out
+}
+
+# Check that a time vector never decreases.
+proc ::measure::Monotonic {proc name t} {
+    set prev [lindex $t 0]
+    set k 0
+    foreach x $t {
+        if {$x < $prev} {
+            return -code error -level 2 -errorcode [list MEASURE $proc] \
+                "measure::$proc: $name decreases at sample $k ($prev then $x)"
+        }
+        set prev $x
+        incr k
+    }
+}
+
+# Check an edge list: numbers, strictly increasing.
+proc ::measure::Edges {proc edges} {
+    if {[catch {llength $edges}]} {
+        return -code error -level 2 -errorcode [list MEASURE $proc] \
+            "measure::$proc: edges is not a list"
+    }
+    set out {}
+    set prev {}
+    foreach e $edges {
+        if {![IsNum $e]} {
+            return -code error -level 2 -errorcode [list MEASURE $proc] \
+                "measure::$proc: edge is not a number: \"$e\""
+        }
+        set e [expr {double($e)}]
+        if {$prev ne {} && $e <= $prev} {
+            return -code error -level 2 -errorcode [list MEASURE $proc] \
+                "measure::$proc: edges are not strictly increasing ($prev then $e)"
+        }
+        lappend out $e
+        set prev $e
+    }
+    return $out
+}
+
+# Linear interpolation of the sampled (t, v) at time x, t non-decreasing, x inside [t0, tend].
+# k is a hint: an index with t(k) <= x (searches forward from it). Returns {value k}.
+proc ::measure::Interp {t v x k} {
+    set n [llength $t]
+    while {$k < $n - 2 && [lindex $t [expr {$k + 1}]] <= $x} { incr k }
+    set ta [lindex $t $k]
+    set tb [lindex $t [expr {$k + 1}]]
+    set va [lindex $v $k]
+    set vb [lindex $v [expr {$k + 1}]]
+    if {$tb == $ta} { return [list $vb $k] }
+    return [list [expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}] $k]
+}
+
+# ---------------------------------------------------------------------------------------------
+# read_wrdata path -> {t v1 v2 ...}
+#
+# ngspice's `wrdata FILE v(a) v(b)` writes one row a time point. By default the scale is repeated
+# before each vector (t v(a) t v(b)); with `set wr_singlescale` it is written once (t v(a) v(b));
+# with `set wr_vecnames` a first line of names comes first (e.g. "time v(a) time v(b)").
+# Form detection: with a header, the paired form is the one whose names repeat the first name at
+# every even position; without one, an even number of columns whose even columns (0, 2, ...) are
+# equal in every row is the paired form. Either way the paired form is checked: its scale columns
+# must be equal in every row. One vector (two columns) reads the same in both forms.
+# Fails on: a missing or unreadable file, no data rows or a single row, rows of unequal length,
+# a token that is not a plain number (nan and inf included), a header whose count of names does
+# not match the data, a scale that decreases. Blank lines are skipped.
+proc ::measure::read_wrdata {path} {
+    if {![file exists $path]} { Fail read_wrdata "no such file: $path" }
+    if {![file isfile $path] || ![file readable $path]} {
+        Fail read_wrdata "not a readable file: $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+
+    # the header: a first non-blank line that starts with something other than a number
+    set header {}
+    set body $text
+    if {[regexp -indices {\S+} $text first]} {
+        set tok [string range $text {*}$first]
+        if {![IsNum $tok]} {
+            set eol [string first \n $text [lindex $first 0]]
+            if {$eol < 0} { set eol [string length $text] }
+            set header [regexp -all -inline {\S+} [string range $text 0 $eol]]
+            set body [string range $text [expr {$eol + 1}] end]
+            foreach tok $header {
+                if {[IsNum $tok]} { Fail read_wrdata "$path: header mixes names and numbers" }
+            }
+        }
+    }
+    # only digits, signs, points, exponents and white space may follow: then each line is a list
+    if {[regexp -indices {[^-+0-9eE.\s]} $body bad]} {
+        set lineno [expr {[regexp -all \n [string range $body 0 [lindex $bad 0]]] + 1}]
+        if {$header ne {}} { incr lineno }
+        set tok [lindex [regexp -inline {\S+} [string range $body [lindex $bad 0] end]] 0]
+        Fail read_wrdata "$path line $lineno: not a number: \"$tok\""
+    }
+    set rows {}
+    set ncol -1
+    set lineno [expr {$header ne {} ? 1 : 0}]
+    foreach line [split $body \n] {
+        incr lineno
+        set n [llength $line]
+        if {$n == 0} continue
+        if {$ncol < 0} {
+            set ncol $n
+        } elseif {$n != $ncol} {
+            Fail read_wrdata "$path line $lineno: $n columns, $ncol expected (ragged file)"
+        }
+        lappend rows $line
+    }
+    set nrow [llength $rows]
+    if {$nrow == 0} { Fail read_wrdata "$path holds no data rows" }
+    if {$nrow < 2} { Fail read_wrdata "$path holds one data row (at least 2 needed)" }
+    if {$header ne {} && [llength $header] != $ncol} {
+        Fail read_wrdata "$path: header names [llength $header] vectors, data has $ncol columns"
+    }
+    # every token a plain decimal number: double() rejects the garbled (1.2.3, 1e, -, .) and an
+    # octal-looking integer (012, which Tcl would read as octal) is refused on its own
+    set raw {}
+    for {set c 0} {$c < $ncol} {incr c} { lappend raw [lmap r $rows {lindex $r $c}] }
+    set octal [regexp {(?:^|\s)[-+]?0[0-9]+(?=\s|$)} $body]
+    if {$octal || [catch {lmap col $raw {lmap x $col {expr {double($x)}}}} num]} {
+        set k 0
+        foreach r $rows {
+            incr k
+            foreach tok $r {
+                if {![IsNum $tok] || [regexp {^[-+]?0[0-9]+$} $tok]} {
+                    Fail read_wrdata "$path data row $k: not a number: \"$tok\""
+                }
+            }
+        }
+        Fail read_wrdata "$path: garbled numbers"
+    }
+    # a number too large for a double (1e400) reads as Inf
+    foreach col $num {
+        if {[catch {::tcl::mathop::+ {*}$col} sum] || $sum == Inf || $sum == -Inf} {
+            Fail read_wrdata "$path: a value out of range (overflow)"
+        }
+    }
+
+    # the form
+    set paired 0
+    if {$ncol >= 4 && $ncol % 2 == 0} {
+        set paired 1
+        for {set c 2} {$c < $ncol} {incr c 2} {
+            if {$header ne {}} {
+                if {[lindex $header $c] ne [lindex $header 0]} { set paired 0 }
+            } elseif {[lindex $raw $c] ne [lindex $raw 0]} {
+                set paired 0
+            }
+        }
+    }
+    if {$paired} {
+        # a header said paired: the scale columns must agree (compared as numbers)
+        set s0 [lindex $raw 0]
+        for {set c 2} {$c < $ncol} {incr c 2} {
+            if {[lindex $raw $c] eq $s0} continue
+            set k 0
+            foreach a $s0 b [lindex $raw $c] {
+                incr k
+                if {$a != $b} {
+                    Fail read_wrdata "$path data row $k: scale columns differ ($a, $b)"
+                }
+            }
+        }
+        set idx [list 0]
+        for {set c 1} {$c < $ncol} {incr c 2} { lappend idx $c }
+    } else {
+        set idx {}
+        for {set c 0} {$c < $ncol} {incr c} { lappend idx $c }
+    }
+    if {[llength $idx] < 2} { Fail read_wrdata "$path holds a scale and no vector" }
+    set cols {}
+    foreach c $idx { lappend cols [lindex $num $c] }
+    set prev [lindex $cols 0 0]
+    set k 0
+    foreach x [lindex $cols 0] {
+        incr k
+        if {$x < $prev} { Fail read_wrdata "$path data row $k: the scale decreases ($prev then $x)" }
+        set prev $x
+    }
+    return $cols
+}
+
+# ---------------------------------------------------------------------------------------------
+# crossings t v level dir -> list of times
+#
+# A sample is "high" when v >= level. A rise is a low sample followed by a high one, a fall a
+# high sample followed by a low one; so rises and falls alternate. The time is linearly
+# interpolated between the two samples (a sample exactly at level is its own crossing time).
+# Fails on unequal lengths, fewer than two samples, non-numbers, a decreasing t, or a dir that
+# is not rise or fall. Returns an empty list when v does not cross.
+proc ::measure::crossings {t v level dir} {
+    if {$dir ni {rise fall}} { Fail crossings "dir must be rise or fall, not \"$dir\"" }
+    set level [Num crossings level $level]
+    set t [Vec crossings t $t]
+    set v [Vec crossings v $v]
+    if {[llength $t] != [llength $v]} {
+        Fail crossings "t has [llength $t] samples, v has [llength $v]"
+    }
+    Monotonic crossings t $t
+    set out {}
+    set tp [lindex $t 0]
+    set vp [lindex $v 0]
+    if {$dir eq "rise"} {
+        foreach tc [lrange $t 1 end] vc [lrange $v 1 end] {
+            if {$vc >= $level && $vp < $level} {
+                lappend out [expr {$tp + ($level - $vp) * ($tc - $tp) / ($vc - $vp)}]
+            }
+            set tp $tc
+            set vp $vc
+        }
+    } else {
+        foreach tc [lrange $t 1 end] vc [lrange $v 1 end] {
+            if {$vc < $level && $vp >= $level} {
+                lappend out [expr {$tp + ($level - $vp) * ($tc - $tp) / ($vc - $vp)}]
+            }
+            set tp $tc
+            set vp $vc
+        }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# mean_freq edges ?tmin? ?tmax? -> Hz
+#
+# Over the edges e with tmin <= e <= tmax (all edges when the bounds are omitted or empty):
+# (n - 1) / (e_last - e_first). Fails with fewer than two edges in the window, edges not strictly
+# increasing, or a non-numeric bound.
+proc ::measure::mean_freq {edges {tmin {}} {tmax {}}} {
+    set edges [Edges mean_freq $edges]
+    if {$tmin ne {}} { set tmin [Num mean_freq tmin $tmin] }
+    if {$tmax ne {}} { set tmax [Num mean_freq tmax $tmax] }
+    if {$tmin ne {} && $tmax ne {} && $tmax <= $tmin} {
+        Fail mean_freq "empty window: tmax $tmax <= tmin $tmin"
+    }
+    set in {}
+    foreach e $edges {
+        if {($tmin eq {} || $e >= $tmin) && ($tmax eq {} || $e <= $tmax)} { lappend in $e }
+    }
+    set n [llength $in]
+    if {$n < 2} { Fail mean_freq "$n edge(s) in the window (at least 2 needed)" }
+    return [expr {($n - 1) / ([lindex $in end] - [lindex $in 0])}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# freq_err_ppm f fexp -> |f/fexp - 1| x 1e6. Fails on fexp <= 0 or a non-number.
+proc ::measure::freq_err_ppm {f fexp} {
+    set f [Num freq_err_ppm f $f]
+    set fexp [Num freq_err_ppm fexp $fexp]
+    if {$fexp <= 0} { Fail freq_err_ppm "fexp must be > 0, not $fexp" }
+    return [expr {abs($f / $fexp - 1.0) * 1e6}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# spur_dbc t v fc fm t0 t1 -> dBc
+#
+# Method: v is resampled by linear interpolation onto M uniform points t0 + k T/M (k = 0..M-1,
+# T = t1 - t0), M = ceil(T fc p), where p, the points per carrier period, is the data's own
+# median step within the window expressed per carrier period, held between 20 and 256 (so the
+# resampling keeps the data's edges and never falls below 20 points a period). The mean is
+# removed and a periodic Hann window w_k = 0.5 (1 - cos(2 pi k / M)) applied. The DFT
+# X(f) = sum_k x_k w_k exp(-j 2 pi f k T/M) is evaluated directly (no FFT) at 9 points spaced
+# 1/8 bin over +- 0.5 bin (bin = 1/T) around each of fc, fc - fm and fc + fm; each tone's
+# amplitude is the largest |X| of its 9 points, so that a carrier a little off fc is still read
+# (the Hann scalloping left at a 1/16-bin offset is about 0.02 dB). The result is
+# 20 log10(max(|X(fc - fm)|, |X(fc + fm)|) / |X(fc)|).
+# The window must hold an integer count N of fm periods (|T fm - N| <= 1e-6), so that the
+# sidebands fall N bins from the carrier, where an on-bin carrier's Hann leakage is zero; N >= 2
+# is required (at N = 1 the carrier's main lobe covers the sideband bins). Off the bin centre the
+# search still sees the carrier's leakage, at most |W(N - 1/2)| relative to it: about -62 dBc at
+# N = 8 and -81 dBc at N = 16. A sideband well above that reads true; one near it reads high
+# (at N = 8, a -46 dBc sideband reads about -45.5). Use N >= 16 for sidebands below -45 dBc.
+# Fails also on: unequal lengths, [t0, t1] not inside the data, fc <= 0, fm <= 0, fm >= fc,
+# and a carrier of no amplitude (below 1e-9 of the signal's peak).
+proc ::measure::spur_dbc {t v fc fm t0 t1} {
+    variable pi
+    set fc [Num spur_dbc fc $fc]
+    set fm [Num spur_dbc fm $fm]
+    set t0 [Num spur_dbc t0 $t0]
+    set t1 [Num spur_dbc t1 $t1]
+    set t [Vec spur_dbc t $t]
+    set v [Vec spur_dbc v $v]
+    if {[llength $t] != [llength $v]} {
+        Fail spur_dbc "t has [llength $t] samples, v has [llength $v]"
+    }
+    Monotonic spur_dbc t $t
+    if {$fc <= 0} { Fail spur_dbc "fc must be > 0, not $fc" }
+    if {$fm <= 0} { Fail spur_dbc "fm must be > 0, not $fm" }
+    if {$fm >= $fc} { Fail spur_dbc "fm ($fm) must be below fc ($fc)" }
+    if {$t1 <= $t0} { Fail spur_dbc "empty window: t1 $t1 <= t0 $t0" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        Fail spur_dbc "window \[$t0, $t1\] is not inside the data \[[lindex $t 0], [lindex $t end]\]"
+    }
+    set T [expr {$t1 - $t0}]
+    set nper [expr {$T * $fm}]
+    set nround [expr {round($nper)}]
+    if {abs($nper - $nround) > 1e-6} {
+        Fail spur_dbc "the window holds $nper periods of fm, not an integer count"
+    }
+    if {$nround < 2} { Fail spur_dbc "the window holds $nround period(s) of fm (at least 2 needed)" }
+
+    # points a carrier period: the data's median step in the window, held in [20, 256]
+    set steps {}
+    set tp {}
+    foreach x $t {
+        if {$x >= $t0 && $x <= $t1} {
+            if {$tp ne {} && $x > $tp} { lappend steps [expr {$x - $tp}] }
+            set tp $x
+        }
+    }
+    set ppc 20.0
+    if {[llength $steps] > 0} {
+        set steps [lsort -real $steps]
+        set med [lindex $steps [expr {[llength $steps] / 2}]]
+        set ppc [expr {1.0 / ($fc * $med)}]
+        if {$ppc < 20.0} { set ppc 20.0 }
+        if {$ppc > 256.0} { set ppc 256.0 }
+    }
+    set M [expr {int(ceil($T * $fc * $ppc - 1e-9))}]
+    set dt [expr {$T / $M}]
+
+    # resample, remove the mean, window
+    set x {}
+    set k 0
+    while {$k < [llength $t] - 2 && [lindex $t [expr {$k + 1}]] <= $t0} { incr k }
+    set sum 0.0
+    for {set m 0} {$m < $M} {incr m} {
+        lassign [Interp $t $v [expr {$t0 + $m * $dt}] $k] y k
+        lappend x $y
+        set sum [expr {$sum + $y}]
+    }
+    set mean [expr {$sum / $M}]
+    set xw {}
+    set m 0
+    foreach y $x {
+        lappend xw [expr {($y - $mean) * 0.5 * (1.0 - cos(2.0 * $pi * $m / $M))}]
+        incr m
+    }
+
+    set amp {}
+    foreach f0 [list $fc [expr {$fc - $fm}] [expr {$fc + $fm}]] {
+        set best 0.0
+        for {set j -4} {$j <= 4} {incr j} {
+            set f [expr {$f0 + $j / 8.0 / $T}]
+            set w [expr {2.0 * $pi * $f * $dt}]
+            set re 0.0
+            set im 0.0
+            set m 0
+            foreach y $xw {
+                set ph [expr {$w * $m}]
+                set re [expr {$re + $y * cos($ph)}]
+                set im [expr {$im - $y * sin($ph)}]
+                incr m
+            }
+            set mag [expr {hypot($re, $im)}]
+            if {$mag > $best} { set best $mag }
+        }
+        lappend amp $best
+    }
+    lassign $amp ac alo ahi
+    # the carrier's amplitude (Hann coherent gain 1/2: |X| = A M / 4) against the signal's peak
+    set peak 0.0
+    foreach y $x { if {abs($y) > $peak} { set peak [expr {abs($y)}] } }
+    if {$ac <= 0 || 4.0 * $ac / $M <= 1e-9 * $peak} {
+        Fail spur_dbc "no carrier at $fc Hz (amplitude [expr {4.0 * $ac / $M}] against a peak of $peak)"
+    }
+    set sb [expr {max($alo, $ahi)}]
+    if {$sb <= 0} {
+        Fail spur_dbc "sidebands of exactly zero amplitude (no dB value)"
+    }
+    return [expr {20.0 * log10($sb / $ac)}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# mean_power t v i t0 t1 -> W
+#
+# Mean of p = -v i over [t0, t1]: trapezoidal integration of the sampled p, with p linearly
+# interpolated at t0 and t1, divided by t1 - t0. ngspice's source current is positive into the
+# + terminal, so a supply that delivers power has negative current and the result is positive.
+# Fails on unequal lengths, non-numbers, a decreasing t, or a window not inside the data.
+proc ::measure::mean_power {t v i t0 t1} {
+    set t0 [Num mean_power t0 $t0]
+    set t1 [Num mean_power t1 $t1]
+    set t [Vec mean_power t $t]
+    set v [Vec mean_power v $v]
+    set i [Vec mean_power i $i]
+    if {[llength $t] != [llength $v] || [llength $t] != [llength $i]} {
+        Fail mean_power "unequal lengths: t [llength $t], v [llength $v], i [llength $i]"
+    }
+    Monotonic mean_power t $t
+    if {$t1 <= $t0} { Fail mean_power "empty window: t1 $t1 <= t0 $t0" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        Fail mean_power "window \[$t0, $t1\] is not inside the data \[[lindex $t 0], [lindex $t end]\]"
+    }
+    set p {}
+    foreach vv $v ii $i { lappend p [expr {-$vv * $ii}] }
+    # the samples strictly inside the window, with interpolated end points
+    lassign [Interp $t $p $t0 0] p0 k
+    set ts [list $t0]
+    set ps [list $p0]
+    foreach tj $t pj $p {
+        if {$tj > $t0 && $tj < $t1} {
+            lappend ts $tj
+            lappend ps $pj
+        }
+    }
+    lassign [Interp $t $p $t1 $k] p1 k
+    lappend ts $t1
+    lappend ps $p1
+    set e 0.0
+    set ta [lindex $ts 0]
+    set pa [lindex $ps 0]
+    foreach tb [lrange $ts 1 end] pb [lrange $ps 1 end] {
+        set e [expr {$e + 0.5 * ($pa + $pb) * ($tb - $ta)}]
+        set ta $tb
+        set pa $pb
+    }
+    return [expr {$e / ($t1 - $t0)}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# band_figures bands lo hi -> dict {f_low F f_high F overlap_pct P npairs N}
+#
+# bands: a list of {code fmin fmax}, fmin and fmax the lowest and highest frequency of that
+# band over the control-voltage window. Codes are integers, consecutive once sorted; a higher
+# code is a slower band (checked: each band's mid frequency (fmin + fmax)/2 must be below that
+# of the code before it, else this fails).
+#   f_low  = fmin of the slowest band (highest code), f_high = fmax of the fastest (lowest code).
+#   For adjacent codes k (faster) and k+1 (slower), the overlap is the part of the faster band's
+#   range that the slower one also covers: fmax[k+1] - fmin[k] (negative for a gap), and
+#   overlap_pct = least over the pairs of overlap / min(span[k], span[k+1]) x 100, span = fmax -
+#   fmin. (Written with bands in ascending frequency, this is f_hi[lower] - f_lo[upper].)
+#   Only pairs of which either band reaches into [lo, hi] count (a band reaches in when
+#   [fmin, fmax] intersects [lo, hi]); npairs is their number. Fails when no pair reaches in,
+#   with fewer than two bands, on a duplicated code, fmin > fmax, a span of zero in a counted
+#   pair, or non-numbers.
+proc ::measure::band_figures {bands lo hi} {
+    set lo [Num band_figures lo $lo]
+    set hi [Num band_figures hi $hi]
+    if {$hi <= $lo} { Fail band_figures "empty range: hi $hi <= lo $lo" }
+    if {[catch {llength $bands} nb]} { Fail band_figures "bands is not a list" }
+    if {$nb < 2} { Fail band_figures "$nb band(s) (at least 2 needed)" }
+    set rows {}
+    foreach b $bands {
+        if {[catch {llength $b} nf] || $nf != 3} {
+            Fail band_figures "a band must be {code fmin fmax}, not \"$b\""
+        }
+        lassign $b code fmin fmax
+        if {![string is integer -strict $code]} {
+            Fail band_figures "band code is not an integer: \"$code\""
+        }
+        set fmin [Num band_figures fmin $fmin]
+        set fmax [Num band_figures fmax $fmax]
+        if {$fmin <= 0} { Fail band_figures "band $code: fmin must be > 0, not $fmin" }
+        if {$fmin > $fmax} { Fail band_figures "band $code: fmin $fmin > fmax $fmax" }
+        lappend rows [list [expr {int($code)}] $fmin $fmax]
+    }
+    set rows [lsort -integer -index 0 $rows]
+    set prev {}
+    foreach r $rows {
+        lassign $r code fmin fmax
+        if {$prev ne {}} {
+            lassign $prev pc pmin pmax
+            if {$code == $pc} { Fail band_figures "code $code appears twice" }
+            if {$code != $pc + 1} { Fail band_figures "codes are not consecutive ($pc then $code)" }
+            if {($fmin + $fmax) / 2.0 >= ($pmin + $pmax) / 2.0} {
+                Fail band_figures "band $code is not slower than band $pc (mid\
+                    [expr {($fmin + $fmax) / 2.0}] >= [expr {($pmin + $pmax) / 2.0}])"
+            }
+        }
+        set prev $r
+    }
+    set f_high [lindex $rows 0 2]
+    set f_low [lindex $rows end 1]
+    set best {}
+    set npairs 0
+    for {set j 0} {$j < [llength $rows] - 1} {incr j} {
+        lassign [lindex $rows $j] ca fmina fmaxa
+        lassign [lindex $rows [expr {$j + 1}]] cb fminb fmaxb
+        set ina [expr {$fmaxa >= $lo && $fmina <= $hi}]
+        set inb [expr {$fmaxb >= $lo && $fminb <= $hi}]
+        if {!$ina && !$inb} continue
+        set span [expr {min($fmaxa - $fmina, $fmaxb - $fminb)}]
+        if {$span <= 0} { Fail band_figures "bands $ca, $cb: a span of zero" }
+        set pct [expr {($fmaxb - $fmina) / $span * 100.0}]
+        if {$best eq {} || $pct < $best} { set best $pct }
+        incr npairs
+    }
+    if {$npairs == 0} { Fail band_figures "no pair of adjacent bands reaches into \[$lo, $hi\]" }
+    return [dict create f_low $f_low f_high $f_high overlap_pct $best npairs $npairs]
+}
+
+# ---------------------------------------------------------------------------------------------
+# inst_freq edges -> list of {t f}: for each pair of consecutive edges, the mid-time and
+# 1/period. Fails with fewer than two edges or edges not strictly increasing.
+proc ::measure::inst_freq {edges} {
+    set edges [Edges inst_freq $edges]
+    if {[llength $edges] < 2} {
+        Fail inst_freq "[llength $edges] edge(s) (at least 2 needed)"
+    }
+    set out {}
+    set a [lindex $edges 0]
+    foreach b [lrange $edges 1 end] {
+        lappend out [list [expr {0.5 * ($a + $b)}] [expr {1.0 / ($b - $a)}]]
+        set a $b
+    }
+    return $out
+}
