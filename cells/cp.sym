@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 190 60 190 {}
+L 4 -60 -10 -60 190 {}
+L 4 60 -10 60 190 {}
+T {@symname} -30 195 0 0 0.3 0.3 {}
+T {@name} -30 -30 0 0 0.3 0.3 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=up dir=in}
+L 4 -80 10 -60 10 {}
+T {up} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=upb dir=in}
+L 4 -80 30 -60 30 {}
+T {upb} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=dn dir=in}
+L 4 -80 50 -60 50 {}
+T {dn} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=dnb dir=in}
+L 4 -80 70 -60 70 {}
+T {dnb} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=icp0 dir=in}
+L 4 -80 90 -60 90 {}
+T {icp0} -55 84 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=icp1 dir=in}
+L 4 -80 110 -60 110 {}
+T {icp1} -55 104 0 0 0.2 0.2 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=icp2 dir=in}
+L 4 -80 130 -60 130 {}
+T {icp2} -55 124 0 0 0.2 0.2 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=icp3 dir=in}
+L 4 -80 150 -60 150 {}
+T {icp3} -55 144 0 0 0.2 0.2 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=ibias dir=in}
+L 4 -80 170 -60 170 {}
+T {ibias} -55 164 0 0 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=out dir=inout}
+L 4 60 10 80 10 {}
+T {out} 55 4 0 1 0.2 0.2 {}
+B 5 77.5 27.5 82.5 32.5 {name=vdd dir=inout}
+L 4 60 30 80 30 {}
+T {vdd} 55 24 0 1 0.2 0.2 {}
+B 5 77.5 47.5 82.5 52.5 {name=vss dir=inout}
+L 4 60 50 80 50 {}
+T {vss} 55 44 0 1 0.2 0.2 {}
