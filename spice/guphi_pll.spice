@@ -1,0 +1,36 @@
+* guphi_pll: the ring PLL. pfd -> cp -> lpf -> ring (with its band bank) -> eight phase_buf -> ph0..ph7,
+* and div8 on ring node n0 closing the loop to the pfd's fb input. bias feeds the pump's reference and
+* the two lanes' tail references.
+*
+* Ports (docs/blocks.md), with two added: ipi0, ipi1, the lanes' tail reference currents from the
+* bias block, which the lanes (outside this subcircuit, in guphi_top) terminate.
+*   ref          reference clock, 437.5 to 562.5 MHz (500 MHz for 4 GHz), rail to rail
+*   en           high: bias, and through it the pump, on; low: currents off (the ring then sits at
+*                whatever vc the filter holds)
+*   b0..b3       band code (higher code, lower frequency); icp0..icp3 the pump code of that band
+*   ph0..ph7     the eight buffered phases, 45 degrees apart, ph(k) rising T/8 after ph(k-1)
+*   fb           the divided clock (ring / 8), also out to the logic's band search
+*   vc           the control voltage (the filter's node), out for monitoring and for the benches
+*
+* Loop: pfd (tri-state, delayed reset) -> cp (3.75 uA x (1 + code) at 15 uA of ibias; 30 uA at code
+* 7) -> lpf (R1 6 k in series with C1 30 p, C2 1.8 p: about 10 MHz closed-loop bandwidth at an
+* oscillator gain of 2 GHz/V, from benches/behavioural.tcl) -> ring. Each ring node n(k) drives one
+* phase_buf; n0 also drives div8, whose own input buffer (the ninth phase_buf) is inside div8, and the
+* ring carries dummies of that buffer's input on n1..n7 so that all eight nodes are loaded alike.
+.subckt guphi_pll ref en b0 b1 b2 b3 icp0 icp1 icp2 icp3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vc
++ ipi0 ipi1 vdd vss
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias vc vdd vss cp
+xlpf vc vss lpf
+xbias en ibias ipi0 ipi1 vdd vss bias
+xring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
+xbuf0 n0 ph0 vdd vss phase_buf
+xbuf1 n1 ph1 vdd vss phase_buf
+xbuf2 n2 ph2 vdd vss phase_buf
+xbuf3 n3 ph3 vdd vss phase_buf
+xbuf4 n4 ph4 vdd vss phase_buf
+xbuf5 n5 ph5 vdd vss phase_buf
+xbuf6 n6 ph6 vdd vss phase_buf
+xbuf7 n7 ph7 vdd vss phase_buf
+xdiv n0 fb vdd vss div8
+.ends guphi_pll
