@@ -14,12 +14,14 @@
 #   below, from the vco bench at each corner); both lanes at fixed codes (lane 0 code 0, lane 1 code
 #   45); the monitor running (mon_en = 1), reading ph0 against ph1. Codes and enables are DC levels at
 #   vdd or 0, as the logic's outputs would hold them.
-# - start: the control voltage preset near lock (.ic on vc and on the filter's inner node), the ring
-#   started from a fixed state, and a phase error: the reference's first edge is placed PHI0 late or
-#   early of where the loop would put it, so the loop must pull in.
+# - start: from rest (uic): the supply on at once, the control voltage and the filter's inner node at
+#   vc0 near lock (.ic), the ring in a fixed state, every other node at 0 V. A pre-run of 3 reference
+#   cycles with en = 0 (pump idle) times fb's first rising edge from that start and the reference
+#   driver's delay; the run then places the reference's first edge at the pfd PHI0 = 50 ps ahead of
+#   fb's (fb late by 50 ps), a phase error the loop must pull in.
 #
-# The run: a fixed count of reference cycles, NSETTLE for the error to settle, then NLOCK = 100 cycles
-# of locked window. trap, maximum step 2 ps (8 ps of cycle and 125 steps a 250 ps cycle at 4 GHz).
+# The run: a fixed count of reference cycles, NSETTLE = 100 (200 ns) for the error to settle, then
+# NLOCK = 100 cycles of locked window: 400 ns. trap, maximum step 5 ps (50 steps a 250 ps cycle).
 #
 # Figures (each from the locked window, the last NLOCK reference cycles):
 #   freq_err_ppm = |f(ph0) / (8 fref) - 1| x 1e6, f(ph0) the mean frequency of the buffered ring phase
@@ -43,11 +45,16 @@ set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 
-# Presets a corner: band code, pump code, control voltage near lock (from the vco bench).
+# Presets a corner: band code, pump code and control voltage near lock. The band is the one whose
+# tuning curve crosses 4 GHz nearest the middle of the pump's window, and vc0 that crossing, from the
+# vco bench at each corner (signoff sim signoff/guphi.toml vco, 2026-12-18); the pump code keeps
+# Icp x Kvco near 30 uA x 2 GHz/V, the product the filter was designed for (benches/behavioural.tcl),
+# with Kvco of that band and the bias block's current at the corner (ibias 15, 11.9, 20.1 uA at tt,
+# ss, ff; Icp = ibias / 4 x (1 + code)).
 set presets {
-    tt {band 6 icp 4 vc0 0.333}
-    ss {band 6 icp 4 vc0 0.335}
-    ff {band 6 icp 4 vc0 0.335}
+    tt {band 6  icp 4 vc0 0.333}
+    ss {band 1  icp 7 vc0 0.307}
+    ff {band 12 icp 4 vc0 0.325}
 }
 set fref    500e6
 set nratio  8

@@ -1,0 +1,311 @@
+# vco.tcl: the oscillator bench (bench `vco`), a signoff command bench.
+#
+# What is simulated, at the corner of SIGNOFF_HEADER: `ring` (spice/ring.spice: four ring_stage, the
+# dummies of the ninth buffer) with its eight phase_buf (n0..n7 -> ph0..ph7) and div8 (spice/div8.spice,
+# the ninth buffer and three tspc_div2) on n0; every leaf cell is its xschem netlist from SIGNOFF_NETLIST.
+# Each phase ph(k) carries its real loads: one pi_mux input in each of two lanes and one mon_mux input
+# (inputs in0..in7 of mon_mux are ph0..ph7). Where SIGNOFF_NETLIST holds the subcircuits pi_mux and
+# mon_mux, the bench uses them (lane 0 select s2:0 = 0, lane 1 select 2, mon_mux selects sa = 0,
+# sb = 1, in8 and in9 tied to vss); where it does not, each is stood in for by transistors of about
+# its input's size: per phase an inverter of nfin 4/4 (lvt) for each lane's pi_mux input and one of
+# nfin 2/2 for the mon_mux input, each output loaded by {1f*cscale}. The bench prints which it used
+# (`note: loads ...`) and lists the real ones in its `cell`. The mux outputs are loaded by
+# {2f*cscale} each, for the stages after them (the lanes' 16 pi_leg, the monitor's XOR).
+# div8's fb drives {0.5f*cscale} for the pfd's fb input. The loads have their own supply (vddl), so
+# the power figure is that of ring, phase buffers and divider.
+#
+# Control window: the charge pump's compliance window, in which its up and down currents stay within
+# 10 % of nominal, is taken as vc = 0.20 to 0.45 V; vc is swept over it at 5 points (0.2, 0.2625,
+# 0.325, 0.3875, 0.45 V) in each of the 16 bands. Band bits are DC levels at vdd or 0, as the logic's
+# outputs hold them. vc is an ideal source: it stands for the loop filter's node.
+#
+# The run: one ngspice run a band (16 a corner), trap, in SIGNOFF_DIR with one thread. Each run
+# starts from rest (uic: the supply ramps from 0 in 50 ps, and a 200 uA, 30 ps current pulse out of
+# n0 at 80 ps starts the ring from a fixed state), then holds vc at each point for a window of
+# 3.5 estimated periods; the first window starts its count 0.25 ns plus one estimated period after
+# the start. The estimate is the period measured at the same vc in the band before, times 1.12 (the
+# next band is slower by less than 12 %); band 0 starts from 300 ps. A window with too few edges is
+# run again with windows twice as long, once. Maximum step: the band's shortest estimated period
+# / 100, held within 1 to 3 ps (2.2 ps at 4 GHz at tt). Checked against a maximum step of 1 ps at tt
+# (bands 5 to 7, VCO_TMAX=1e-12 and VCO_BANDS="5 6 7" in the environment): see the report in
+# spice/ring.spice.
+#
+# Frequency: from the rising crossings of ph0 (a buffered phase) at vdd/2 (measure::crossings). In
+# each window the period that holds the vc step is left out (the count starts at the window's first
+# edge), and the frequency is measure::mean_freq over the next NCOUNT = 2 whole periods (3 edges).
+# A vc step settles within the period that holds it: checked at tt, band 6, a step of vc from 0.20
+# to 0.45 V; the first whole period after it was within 0.02 ps of the steady one.
+# Power: measure::mean_power of vdd x i(vdd) over the same periods.
+# Divider: every period of fb (rising to rising) after the start must hold exactly 8 rising edges of
+# ph0; the count of periods that do not is div8_errors.
+#
+# Figures (GHz, %; measure::band_figures over the bands {code fmin fmax}, fmin and fmax the lowest and
+# highest frequency of that band over the vc window):
+#   f_low_ghz    lowest frequency of the slowest band (code 15)
+#   f_high_ghz   highest frequency of the fastest band (code 0)
+#   overlap_pct  least (f_hi[k+1] - f_lo[k]) / min(span[k], span[k+1]) x 100 over adjacent codes
+#                k, k+1 of which either reaches into 3.5-4.5 GHz (span = fmax - fmin of a band)
+#   power_mw     ring + phase buffers + div8 at the window whose frequency is closest to 4 GHz
+#   f_power_ghz  the frequency of that window
+#   div8_errors  fb periods that did not hold 8 ring periods (0 when div8 divides at every point)
+# Files in SIGNOFF_DIR: vco_tuning.csv (band,vc,f_ghz), vco_points.csv (band,vc,f_ghz,p_mw),
+# vco_bands.csv (band, f at the window's ends, mean and largest oscillator gain in GHz/V), the decks
+# vco_bNN.cir and their logs.
+#
+# A missing input, an ngspice error, a transient that stops short, too few edges or a failed
+# measurement makes it exit non-zero (lib/bench.tcl, lib/measure.tcl).
+
+set here [file dirname [info script]]
+source [file join $here .. lib bench.tcl]
+source [file join $here .. lib measure.tcl]
+
+set vcs     {0.2 0.2625 0.325 0.3875 0.45}
+set nsettle 0
+set ncount  2
+set nbands  16
+set wlen    3.5
+set tkick   0.25e-9
+set tguess  300e-12
+set grow    1.12
+
+proc main {} {
+    global vcs nsettle ncount nbands wlen tguess grow env
+    set dir     [bench::env SIGNOFF_DIR]
+    set corner  [bench::env SIGNOFF_CORNER]
+    set vdd     [bench::env SIGNOFF_VDD]
+    set header  [bench::env SIGNOFF_HEADER]
+    set netlist [bench::env SIGNOFF_NETLIST]
+    foreach f [list $header $netlist] {
+        if {![file exists $f]} { error "vco: missing $f" }
+    }
+    file mkdir $dir
+    bench::spiceinit $dir
+    set fh [open $netlist r]; set ntxt [read $fh]; close $fh
+    foreach c {ring_stage phase_buf tspc_div2} {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $ntxt]} {
+            error "vco: SIGNOFF_NETLIST has no subcircuit $c"
+        }
+    }
+    set real_pi  [regexp -nocase -line {^\s*\.subckt\s+pi_mux\s} $ntxt]
+    set real_mon [regexp -nocase -line {^\s*\.subckt\s+mon_mux\s} $ntxt]
+    puts "note: loads pi_mux [expr {$real_pi ? {real cell} : {stand-in}}],\
+          mon_mux [expr {$real_mon ? {real cell} : {stand-in}}]"
+    # design-check knobs (signoff sets neither): VCO_TMAX fixes the maximum step, VCO_BANDS runs
+    # only the listed (consecutive) band codes
+    set tmax_fixed [expr {[info exists env(VCO_TMAX)] ? $env(VCO_TMAX) : {}}]
+    set blist [expr {[info exists env(VCO_BANDS)] ? $env(VCO_BANDS) : {}}]
+    if {$blist eq {}} { for {set b 0} {$b < $nbands} {incr b} { lappend blist $b } }
+
+    set rows {}        ;# band vc f p
+    set bands {}       ;# {code fmin fmax}
+    set bandrows {}
+    set diverr 0
+    set prev {}
+    foreach b $blist {
+        if {$prev eq {}} {
+            set test [lrepeat [llength $vcs] $tguess]
+        } else {
+            set test [lmap p $prev {expr {$p * $grow}}]
+        }
+        set res {}
+        foreach attempt {1 2} {
+            if {[catch {run_band $dir $b $test $vdd $header $netlist $real_pi $real_mon $tmax_fixed} res opts]} {
+                if {$attempt == 2 || ![string match "vco: too few edges*" $res]} {
+                    return -options $opts $res
+                }
+                puts "note: band $b: $res; running it again with windows twice as long"
+                set test [lmap p $test {expr {2.0 * $p}}]
+                continue
+            }
+            break
+        }
+        lassign $res pts derr
+        incr diverr $derr
+        set prev {}
+        set fs {}
+        foreach vc $vcs pt $pts {
+            lassign $pt f p
+            lappend rows [list $b $vc $f $p]
+            lappend prev [expr {1.0 / $f}]
+            lappend fs $f
+        }
+        set fmin [tcl::mathfunc::min {*}$fs]
+        set fmax [tcl::mathfunc::max {*}$fs]
+        lappend bands [list $b $fmin $fmax]
+        # oscillator gain: mean over the window, and the largest slope between adjacent points
+        set kmean [expr {([lindex $fs end] - [lindex $fs 0]) / ([lindex $vcs end] - [lindex $vcs 0])}]
+        set kmax 0.0
+        for {set j 1} {$j < [llength $vcs]} {incr j} {
+            set k [expr {([lindex $fs $j] - [lindex $fs $j-1]) / ([lindex $vcs $j] - [lindex $vcs $j-1])}]
+            if {abs($k) > abs($kmax)} { set kmax $k }
+        }
+        lappend bandrows [list $b [lindex $fs 0] [lindex $fs end] $kmean $kmax]
+    }
+
+    # files
+    set fh [open [file join $dir vco_tuning.csv] w]
+    puts $fh "band,vc,f_ghz"
+    foreach r $rows { lassign $r b vc f p; puts $fh [format "%d,%.3f,%.5f" $b $vc [expr {$f / 1e9}]] }
+    close $fh
+    set fh [open [file join $dir vco_points.csv] w]
+    puts $fh "band,vc,f_ghz,p_mw"
+    foreach r $rows { lassign $r b vc f p; puts $fh [format "%d,%.3f,%.5f,%.4f" $b $vc [expr {$f / 1e9}] [expr {$p * 1e3}]] }
+    close $fh
+    set fh [open [file join $dir vco_bands.csv] w]
+    puts $fh "band,f_vc020_ghz,f_vc045_ghz,kvco_mean_ghz_per_v,kvco_max_ghz_per_v"
+    foreach r $bandrows {
+        lassign $r b f0 f1 km kx
+        puts $fh [format "%d,%.4f,%.4f,%.3f,%.3f" $b [expr {$f0 / 1e9}] [expr {$f1 / 1e9}] [expr {$km / 1e9}] [expr {$kx / 1e9}]]
+    }
+    close $fh
+
+    # figures
+    set fig [measure::band_figures $bands 3.5e9 4.5e9]
+    set best {}
+    foreach r $rows {
+        lassign $r b vc f p
+        if {$best eq {} || abs($f - 4e9) < abs([lindex $best 2] - 4e9)} { set best $r }
+    }
+    lassign $best bb bvc bf bp
+    puts [format "note: %d adjacent pairs reach into 3.5-4.5 GHz; the point nearest 4 GHz is band %d at vc = %.2f V" \
+              [dict get $fig npairs] $bb $bvc]
+    bench::figure f_low_ghz   [expr {[dict get $fig f_low] / 1e9}]
+    bench::figure f_high_ghz  [expr {[dict get $fig f_high] / 1e9}]
+    bench::figure overlap_pct [dict get $fig overlap_pct]
+    bench::figure power_mw    [expr {$bp * 1e3}]
+    bench::figure f_power_ghz [expr {$bf / 1e9}]
+    bench::figure div8_errors $diverr
+}
+
+# One band: write the deck, run it, measure each window. test: the estimated period at each vc.
+# Returns {{{f p} ...} diverrors}.
+proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed} {
+    global vcs nsettle ncount wlen tkick
+    # windows; the first one starts after the kick and one more estimated period
+    set tstart [expr {$tkick + [lindex $test 0]}]
+    set t 0.0
+    set starts {}
+    set pwl {}
+    foreach vc $vcs T $test {
+        set len [expr {$wlen * $T + ($t == 0.0 ? $tstart : 0.0)}]
+        lappend starts $t
+        if {$t == 0.0} {
+            lappend pwl 0 $vc
+        } else {
+            lappend pwl [expr {$t + 1e-12}] $vc
+        }
+        set t [expr {$t + $len}]
+        lappend pwl $t $vc
+    }
+    set tstop $t
+    lappend starts $tstop
+    if {$tmax_fixed ne {}} {
+        set tmax $tmax_fixed
+    } else {
+        set tmax [expr {[tcl::mathfunc::min {*}$test] / 100.0}]
+        if {$tmax > 3e-12} { set tmax 3e-12 }
+        if {$tmax < 1e-12} { set tmax 1e-12 }
+    }
+    set bits {}
+    for {set k 0} {$k < 4} {incr k} { lappend bits [expr {(($b >> $k) & 1) ? $vdd : 0}] }
+    set name [format "vco_b%02d" $b]
+    set deck [file join $dir $name.cir]
+    set fh [open $deck w]
+    puts $fh [bench::deck_head "vco bench: band $b" {spice/ring.spice spice/div8.spice}]
+    puts $fh [loads_text $real_pi $real_mon]
+    puts $fh "vdd vdd 0 pwl(0 0 50p $vdd)"
+    puts $fh "vddl vddl 0 pwl(0 0 50p $vdd)"
+    puts $fh "vvc vc 0 pwl([join [lmap x $pwl {format %.6g $x}] { }])"
+    for {set k 0} {$k < 4} {incr k} { puts $fh "vb$k b$k 0 [lindex $bits $k]" }
+    puts $fh "xring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 ring"
+    for {set k 0} {$k < 8} {incr k} { puts $fh "xpb$k n$k ph$k vdd 0 phase_buf" }
+    puts $fh "xdiv n0 fb vdd 0 div8"
+    puts $fh "cfb fb 0 {0.5f*cscale}"
+    puts $fh "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)"
+    puts $fh "xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddl 0 vco_loads"
+    puts $fh ".option method=trap"
+    puts $fh ".control"
+    puts $fh "tran [format %.4g [expr {$tmax / 2}]] [format %.6g $tstop] 0 [format %.4g $tmax] uic"
+    puts $fh "wrdata $name.txt v(ph0) v(fb) i(vdd)"
+    puts $fh "let tlast = time\[length(time) - 1\]"
+    puts $fh "echo tran_end = \$&tlast"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    file delete -force [file join $dir $name.txt]
+    # the log prints the end time to 6 digits: a run within 1e-4 of its end has reached it
+    bench::ngspice $dir $deck [expr {$tstop * (1 - 1e-4)}]
+    lassign [measure::read_wrdata [file join $dir $name.txt]] tv ph fb iv
+    set lvl [expr {$vdd / 2.0}]
+    set edges [measure::crossings $tv $ph $lvl rise]
+    set vv [lrepeat [llength $tv] $vdd]
+    set out {}
+    for {set j 0} {$j < [llength $vcs]} {incr j} {
+        set t0 [lindex $starts $j]
+        if {$j == 0} { set t0 $tstart }
+        set t1 [lindex $starts [expr {$j + 1}]]
+        set in {}
+        foreach e $edges { if {$e > $t0 && $e <= $t1} { lappend in $e } }
+        set need [expr {$nsettle + $ncount + 1}]
+        if {[llength $in] < $need} {
+            error "vco: too few edges in band $b, vc [lindex $vcs $j]: [llength $in] of $need"
+        }
+        set use [lrange $in $nsettle [expr {$nsettle + $ncount}]]
+        set f [measure::mean_freq $use]
+        set p [measure::mean_power $tv $vv $iv [lindex $use 0] [lindex $use end]]
+        lappend out [list $f $p]
+    }
+    # divider: 8 ring periods in every fb period after the start
+    set fbe {}
+    foreach e [measure::crossings $tv $fb $lvl rise] { if {$e > $tstart} { lappend fbe $e } }
+    if {[llength $fbe] < 2} { error "vco: band $b: fewer than two fb edges after the start" }
+    set derr 0
+    for {set j 1} {$j < [llength $fbe]} {incr j} {
+        set a [lindex $fbe $j-1]
+        set z [lindex $fbe $j]
+        set n 0
+        foreach e $edges { if {$e > $a && $e <= $z} { incr n } }
+        if {$n != 8} { incr derr }
+    }
+    return [list $out $derr]
+}
+
+# The loads on ph0..ph7, on their own supply: real pi_mux and mon_mux where the netlist has them,
+# transistor stand-ins where it does not.
+proc loads_text {real_pi real_mon} {
+    set L {}
+    lappend L ".subckt vco_loads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss"
+    if {$real_pi} {
+        # lane 0 select 0, lane 1 select 2: s2:0 as DC levels
+        lappend L "xpi0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss a0p a0n b0p b0n vdd vss pi_mux"
+        lappend L "xpi1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vdd vss a1p a1n b1p b1n vdd vss pi_mux"
+        foreach n {a0p a0n b0p b0n a1p a1n b1p b1n} { lappend L "c$n $n vss {2f*cscale}" }
+    } else {
+        for {set k 0} {$k < 8} {incr k} {
+            foreach l {0 1} {
+                lappend L "Npi${k}${l}p pio${k}${l} ph$k vdd vdd pmos_lvt l=20n nfin=4"
+                lappend L "Npi${k}${l}n pio${k}${l} ph$k vss vss nmos_lvt l=20n nfin=4"
+                lappend L "cpi${k}${l} pio${k}${l} vss {1f*cscale}"
+            }
+        }
+    }
+    if {$real_mon} {
+        # sa = 0 (in0), sb = 1 (in1): DC levels; in8, in9 (the lanes) tied to vss
+        lappend L "xmm ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss vss vss vss vdd vss vss vss ma mb vdd vss mon_mux"
+        lappend L "cma ma vss {2f*cscale}"
+        lappend L "cmb mb vss {2f*cscale}"
+    } else {
+        for {set k 0} {$k < 8} {incr k} {
+            lappend L "Nmm${k}p mmo$k ph$k vdd vdd pmos_lvt l=20n nfin=2"
+            lappend L "Nmm${k}n mmo$k ph$k vss vss nmos_lvt l=20n nfin=2"
+            lappend L "cmm$k mmo$k vss {1f*cscale}"
+        }
+    }
+    lappend L ".ends vco_loads"
+    return [join $L \n]
+}
+
+if {[catch {main} msg opts]} {
+    puts stderr "vco: $msg"
+    exit 1
+}

@@ -1,0 +1,101 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pi_leg: one of the lane's 16 unit legs. Ports: ap an bp bn t tb ibn outp outn vdd vss.
+OPERATING_POINT_LEG
+} -40 -82 0 0 0.25 0.25 {}
+C {ipin.sym} 0 0 0 0 {name=p1 lab=ap}
+C {ipin.sym} 0 20 0 0 {name=p2 lab=an}
+C {ipin.sym} 0 40 0 0 {name=p3 lab=bp}
+C {ipin.sym} 0 60 0 0 {name=p4 lab=bn}
+C {ipin.sym} 0 80 0 0 {name=p5 lab=t}
+C {opin.sym} 0 100 0 0 {name=p6 lab=tb}
+C {ipin.sym} 0 120 0 0 {name=p7 lab=ibn}
+C {opin.sym} 0 140 0 0 {name=p8 lab=outp}
+C {opin.sym} 0 160 0 0 {name=p9 lab=outn}
+C {iopin.sym} 0 180 0 0 {name=p10 lab=vdd}
+C {iopin.sym} 0 200 0 0 {name=p11 lab=vss}
+C {asap7_nfet.sym} 240 0 0 0 {name=Nt model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 260 -30 0 1 {name=l1 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 220 0 0 0 {name=l2 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 260 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 460 0 0 0 {name=Nsa model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 480 -30 0 1 {name=l5 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 680 0 0 0 {name=Nsb model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=t}
+C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 0 0 0 {name=Na1 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1120 0 0 0 {name=Na2 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1140 -30 0 1 {name=l17 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1100 0 0 0 {name=l18 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1140 30 0 1 {name=l19 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1140 0 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 240 140 0 0 {name=Nb1 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 260 110 0 1 {name=l21 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 220 140 0 0 {name=l22 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 260 170 0 1 {name=l23 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 260 140 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 460 140 0 0 {name=Nb2 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 480 110 0 1 {name=l25 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 440 140 0 0 {name=l26 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 480 170 0 1 {name=l27 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 480 140 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 680 140 0 0 {name=Nin model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 700 110 0 1 {name=l29 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 660 140 0 0 {name=l30 sig_type=std_logic lab=t}
+C {lab_pin.sym} 700 170 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 140 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 900 140 0 0 {name=Nip model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 920 110 0 1 {name=l33 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 880 140 0 0 {name=l34 sig_type=std_logic lab=t}
+C {lab_pin.sym} 920 170 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 140 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {capa.sym} 1120 140 0 0 {name=Cw1 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 110 0 1 {name=l37 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 1120 170 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {capa.sym} 240 280 0 0 {name=Cw2 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 250 0 1 {name=l39 sig_type=std_logic lab=an}
+C {lab_pin.sym} 240 310 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {capa.sym} 460 280 0 0 {name=Cw3 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 250 0 1 {name=l41 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 460 310 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {capa.sym} 680 280 0 0 {name=Cw4 m=1 value=\{cwire\}}
+C {lab_pin.sym} 680 250 0 1 {name=l43 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 680 310 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {capa.sym} 900 280 0 0 {name=Cw5 m=1 value=\{cwire\}}
+C {lab_pin.sym} 900 250 0 1 {name=l45 sig_type=std_logic lab=t}
+C {lab_pin.sym} 900 310 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 280 0 0 {name=Cw6 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 250 0 1 {name=l47 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1120 310 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {capa.sym} 240 420 0 0 {name=Cw7 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 390 0 1 {name=l49 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 240 450 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {capa.sym} 460 420 0 0 {name=Cw8 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 390 0 1 {name=l51 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 460 450 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {capa.sym} 680 420 0 0 {name=Cw9 m=1 value=\{cwire\}}
+C {lab_pin.sym} 680 390 0 1 {name=l53 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 680 450 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {capa.sym} 900 420 0 0 {name=Cw10 m=1 value=\{cwire\}}
+C {lab_pin.sym} 900 390 0 1 {name=l55 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 900 450 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 420 0 0 {name=Cw11 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 390 0 1 {name=l57 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1120 450 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {capa.sym} 240 560 0 0 {name=Cw12 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 530 0 1 {name=l59 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 240 590 0 1 {name=l60 sig_type=std_logic lab=vss}

@@ -1,0 +1,139 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pi_out: the mixer's loads and the conversion to the lane clock. Ports: outp outn out ibn vdd vss.
+OPERATING_POINT_OUT
+} -40 -82 0 0 0.25 0.25 {}
+C {iopin.sym} 0 0 0 0 {name=p1 lab=outp}
+C {iopin.sym} 0 20 0 0 {name=p2 lab=outn}
+C {opin.sym} 0 40 0 0 {name=p3 lab=out}
+C {iopin.sym} 0 60 0 0 {name=p4 lab=ibn}
+C {iopin.sym} 0 80 0 0 {name=p5 lab=vdd}
+C {iopin.sym} 0 100 0 0 {name=p6 lab=vss}
+C {asap7_nfet.sym} 240 0 0 0 {name=Nd model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 260 -30 0 1 {name=l1 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 220 0 0 0 {name=l2 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 260 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {res.sym} 460 0 0 0 {name=RLp m=1 value=\{625*rscale\}}
+C {lab_pin.sym} 460 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 30 0 1 {name=l6 sig_type=std_logic lab=outp}
+C {res.sym} 680 0 0 0 {name=RLn m=1 value=\{625*rscale\}}
+C {lab_pin.sym} 680 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 30 0 1 {name=l8 sig_type=std_logic lab=outn}
+C {capa.sym} 900 0 0 0 {name=CLp m=1 value=\{40f*cscale\}}
+C {lab_pin.sym} 900 -30 0 1 {name=l9 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 900 30 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 0 0 0 {name=CLn m=1 value=\{40f*cscale\}}
+C {lab_pin.sym} 1120 -30 0 1 {name=l11 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1120 30 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {res.sym} 1340 0 0 0 {name=Rfp m=1 value=\{5k*rscale\}}
+C {lab_pin.sym} 1340 -30 0 1 {name=l13 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1340 30 0 1 {name=l14 sig_type=std_logic lab=fp}
+C {res.sym} 240 140 0 0 {name=Rfn m=1 value=\{5k*rscale\}}
+C {lab_pin.sym} 240 110 0 1 {name=l15 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 240 170 0 1 {name=l16 sig_type=std_logic lab=fn}
+C {capa.sym} 460 140 0 0 {name=Cfp m=1 value=\{10f*cscale\}}
+C {lab_pin.sym} 460 110 0 1 {name=l17 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 460 170 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {capa.sym} 680 140 0 0 {name=Cfn m=1 value=\{10f*cscale\}}
+C {lab_pin.sym} 680 110 0 1 {name=l19 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 680 170 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 140 0 0 {name=Not model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 920 110 0 1 {name=l21 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 880 140 0 0 {name=l22 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 920 170 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 140 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1120 140 0 0 {name=N1a model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1140 110 0 1 {name=l25 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1100 140 0 0 {name=l26 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1140 170 0 1 {name=l27 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 1140 140 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1340 140 0 0 {name=N1b model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1360 110 0 1 {name=l29 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1320 140 0 0 {name=l30 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1360 170 0 1 {name=l31 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 1360 140 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 240 280 0 0 {name=N2a model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 260 250 0 1 {name=l33 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 220 280 0 0 {name=l34 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 260 310 0 1 {name=l35 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 260 280 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 460 280 0 0 {name=N2b model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 480 250 0 1 {name=l37 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 440 280 0 0 {name=l38 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 480 310 0 1 {name=l39 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 480 280 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 680 280 0 0 {name=N3a model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 700 250 0 1 {name=l41 sig_type=std_logic lab=om}
+C {lab_pin.sym} 660 280 0 0 {name=l42 sig_type=std_logic lab=om}
+C {lab_pin.sym} 700 310 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 280 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 900 280 0 0 {name=N3b model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 920 250 0 1 {name=l45 sig_type=std_logic lab=om}
+C {lab_pin.sym} 880 280 0 0 {name=l46 sig_type=std_logic lab=om}
+C {lab_pin.sym} 920 310 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 280 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 1120 280 0 0 {name=N4a model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1140 250 0 1 {name=l49 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1100 280 0 0 {name=l50 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1140 310 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 280 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 1340 280 0 0 {name=N4b model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1360 250 0 1 {name=l53 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1320 280 0 0 {name=l54 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1360 310 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 280 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 240 420 0 0 {name=Nx1n model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 260 390 0 1 {name=l57 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 220 420 0 0 {name=l58 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 260 450 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 420 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 460 420 0 0 {name=Nx1p model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 480 390 0 1 {name=l61 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 440 420 0 0 {name=l62 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 480 450 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 420 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 680 420 0 0 {name=Nx2n model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 700 390 0 1 {name=l65 sig_type=std_logic lab=out}
+C {lab_pin.sym} 660 420 0 0 {name=l66 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 700 450 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 420 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 900 420 0 0 {name=Nx2p model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 920 390 0 1 {name=l69 sig_type=std_logic lab=out}
+C {lab_pin.sym} 880 420 0 0 {name=l70 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 920 450 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 420 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {capa.sym} 1120 420 0 0 {name=Cw1 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 390 0 1 {name=l73 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1120 450 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 420 0 0 {name=Cw2 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 390 0 1 {name=l75 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1340 450 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {capa.sym} 240 560 0 0 {name=Cw3 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 530 0 1 {name=l77 sig_type=std_logic lab=out}
+C {lab_pin.sym} 240 590 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {capa.sym} 460 560 0 0 {name=Cw4 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 530 0 1 {name=l79 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 460 590 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {capa.sym} 680 560 0 0 {name=Cw5 m=1 value=\{cwire\}}
+C {lab_pin.sym} 680 530 0 1 {name=l81 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 680 590 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {capa.sym} 900 560 0 0 {name=Cw6 m=1 value=\{cwire\}}
+C {lab_pin.sym} 900 530 0 1 {name=l83 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 900 590 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 560 0 0 {name=Cw7 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 530 0 1 {name=l85 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 1120 590 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 560 0 0 {name=Cw8 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 530 0 1 {name=l87 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1340 590 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {capa.sym} 240 700 0 0 {name=Cw9 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 670 0 1 {name=l89 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 240 730 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {capa.sym} 460 700 0 0 {name=Cw10 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 670 0 1 {name=l91 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 460 730 0 1 {name=l92 sig_type=std_logic lab=vss}

@@ -1,0 +1,50 @@
+* lane: one lane's phase interpolator: pi_mux, 16 pi_leg, pi_out (cells/*.sch, netlisted to
+* build/netlist/). Hand-written; no device of its own: every transistor, resistor and capacitor sits
+* in the three cells.
+*
+* Ports (docs/blocks.md): ph0..ph7 s0 s1 s2 t0..t15 ibn out vdd vss
+*   ph0..ph7  the eight ring phases, 45 degrees apart (ph[k+4] is the complement of ph[k]); each
+*             sees one pi_mux input, an slvt inverter of nfin 2/2 (about 0.2 fF of gate) and the
+*             cell's wire load: the same load on every phase
+*   s2..s0    the pair select s = c[6:4] of the lane code c
+*   t0..t15   the thermometer c[3:0]: t_i = 1 (vdd) steers leg i to pair B, so c[3:0] legs are on B
+*             and the output sits (c[3:0]/16) of the way from ph[s] to ph[s+1]
+*   ibn       the lane's tail reference: about 20 uA sourced by the bias block (ipi0 or ipi1),
+*             terminated in pi_out's diode-connected nmos_slvt (nfin 1); each leg's tail mirrors it
+*             1:1. Pin voltage: about 0.45 V at tt (see pi_out's header for the corners)
+*   out       the lane clock, rail to rail, rising c*T/128 after ph0's rising edge plus a fixed
+*             latency (about 0.2 ns at tt)
+*
+* Topology: pi_mux buffers each phase once, selects A = (ph[s], ph[s+4]) and B = (ph[s+1],
+* ph[s+5]) through one transmission gate per path (one shared decoder), and drives the four
+* mixer gate nets ap, an, bp, bn through resistive level shifters (0.35 V to 0.65 V at tt). The 16
+* pi_leg are the current-steering mixer: each leg's 20 uA tail goes to its A pair (t = 0) or its B
+* pair (t = 1); all 32 pairs share the drains outp/outn. tb, each leg's complement of t, comes from
+* the leg's own inverter: it is an output of pi_leg, left to the local nets tb0..tb15 here.
+* pi_out holds the mixer's loads (625 ohm, 40 fF each side: the first interpolating pole), a second
+* RC pole (5 kohm, 10 fF), the differential-to-single-ended amplifier and two inverters to out.
+* Why these choices, with their operating points: the three cells' headers.
+*
+* Figures (benches/pi_dev.tcl): see the report in pi_out's header; the lane draws about 0.4 mW
+* from vdd at tt, 4 GHz.
+.subckt lane ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibn out vdd vss
+xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 ap an bp bn vdd vss pi_mux
+xl0 ap an bp bn t0 tb0 ibn outp outn vdd vss pi_leg
+xl1 ap an bp bn t1 tb1 ibn outp outn vdd vss pi_leg
+xl2 ap an bp bn t2 tb2 ibn outp outn vdd vss pi_leg
+xl3 ap an bp bn t3 tb3 ibn outp outn vdd vss pi_leg
+xl4 ap an bp bn t4 tb4 ibn outp outn vdd vss pi_leg
+xl5 ap an bp bn t5 tb5 ibn outp outn vdd vss pi_leg
+xl6 ap an bp bn t6 tb6 ibn outp outn vdd vss pi_leg
+xl7 ap an bp bn t7 tb7 ibn outp outn vdd vss pi_leg
+xl8 ap an bp bn t8 tb8 ibn outp outn vdd vss pi_leg
+xl9 ap an bp bn t9 tb9 ibn outp outn vdd vss pi_leg
+xl10 ap an bp bn t10 tb10 ibn outp outn vdd vss pi_leg
+xl11 ap an bp bn t11 tb11 ibn outp outn vdd vss pi_leg
+xl12 ap an bp bn t12 tb12 ibn outp outn vdd vss pi_leg
+xl13 ap an bp bn t13 tb13 ibn outp outn vdd vss pi_leg
+xl14 ap an bp bn t14 tb14 ibn outp outn vdd vss pi_leg
+xl15 ap an bp bn t15 tb15 ibn outp outn vdd vss pi_leg
+xout outp outn out ibn vdd vss pi_out
+.ends lane

@@ -1,0 +1,52 @@
+* ring: the oscillator core, four pseudo-differential ring_stage cells, the last pair crossed.
+*
+* Ports (docs/blocks.md): vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+*   vc      control voltage (higher vc, higher frequency); the charge pump holds it in 0.20-0.45 V
+*   b3:0    band code, DC levels at vdd or 0 (higher code, more capacitance, lower frequency)
+*   n0..n7  the eight ring nodes, unbuffered: the rising edge of n(k) follows that of n(k-1) by T/8
+*
+* Topology. Stage k takes (inp, inn) and drives (outp, outn) = (not inp, not inn), its cross-coupled
+* pair holding outp and outn in antiphase. Call x(k), y(k) the outp, outn of stage k (k = 1..4).
+* Stages 2..4 take (x(k-1), y(k-1)); stage 1 takes (y(4), x(4)): the crossed last pair makes the loop
+* of four differential inversions inverting, so it oscillates with T = 8 td (td one stage delay).
+* With x(1) rising at t = 0: x(2) falls at td, x(3) rises at 2 td, x(4) falls at 3 td, so y(4) rises
+* at 3 td and x(1) falls at 4 td; the rising edges come in the order
+*   x(1) at 0, y(2) at td, x(3) at 2 td, y(4) at 3 td, y(1) at 4 td, x(2) at 5 td, y(3) at 6 td,
+*   x(4) at 7 td,
+* which are named n0..n7. The ring's symmetry (stage k+1 repeats stage k, outputs swapped, td later)
+* makes the spacing td = T/8 whatever the rise and fall times; only mismatch and unequal loading
+* break it.
+*
+* Loading. Outside the ring each node n(k) drives one phase_buf (ph(k), to the two lanes and the
+* monitor); n0 drives a second one, the ninth buffer, which sits inside div8 (div8's clk port is a ring
+* node). To keep the eight nodes equally loaded, n1..n7 each carry here a dummy of one phase_buf
+* input: CD(k) {0.87f*cscale} plus CDW(k) {cwire}. The phase_buf input was measured at 1.02 fF at tt
+* (charge drawn from a 40 ps ramp of 0 to vdd with the buffer switching into its load, its own
+* {cwire} included), 0.92 fF at ss and 1.17 fF at ff; the dummy is 1.02 fF at tt, 1.11 fF at ss and
+* 0.93 fF at ff, so n0 and the other nodes differ by at most 0.24 fF, against 25 fF (band 0) to 60 fF
+* (band 15) a node (estimated from the period's slope against the bank's capacitance, about 6.8 ps a
+* fF at tt): under 1 %, at most about 0.3 ps of stage delay. A capacitor in place of a dummy buffer saves the
+* benches 20 devices a node; what the ring node sees of a buffer is its input load.
+*
+* Use: guphi_pll connects n0..n7 to eight phase_buf (ph0..ph7) and n0 to div8's clk, nothing else.
+.subckt ring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+x1 n3 n7 n0 n4 vc b0 b1 b2 b3 vdd vss ring_stage
+x2 n0 n4 n5 n1 vc b0 b1 b2 b3 vdd vss ring_stage
+x3 n5 n1 n2 n6 vc b0 b1 b2 b3 vdd vss ring_stage
+x4 n2 n6 n7 n3 vc b0 b1 b2 b3 vdd vss ring_stage
+* dummies for the ninth buffer (div8's) on n0
+cd1 n1 vss {0.87f*cscale}
+cd2 n2 vss {0.87f*cscale}
+cd3 n3 vss {0.87f*cscale}
+cd4 n4 vss {0.87f*cscale}
+cd5 n5 vss {0.87f*cscale}
+cd6 n6 vss {0.87f*cscale}
+cd7 n7 vss {0.87f*cscale}
+cdw1 n1 vss {cwire}
+cdw2 n2 vss {cwire}
+cdw3 n3 vss {cwire}
+cdw4 n4 vss {cwire}
+cdw5 n5 vss {cwire}
+cdw6 n6 vss {cwire}
+cdw7 n7 vss {cwire}
+.ends ring
