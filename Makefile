@@ -40,15 +40,21 @@ $(VENV)/.done: tools/requirements.txt
 	$(call need,python3)
 	@python3 -m venv $(VENV) && $(PY) -m pip install -q -r tools/requirements.txt && touch $@
 
-vco: netlists ## the oscillator bench at CORNER (default tt): tuning curves, f_low, f_high, overlap
+vco: netlists venv ## the oscillator bench at CORNER (default tt): tuning curves, f_low, f_high, overlap
 	$(call need,signoff)
 	$(call need_kit)
 	signoff sim $(CONFIG) vco --corner $(CORNER)
+	@mkdir -p docs/plots
+	$(PY) tools/plot_tuning.py $(BUILD)/signoff/guphi.sim.vco/spec/vco/$(CORNER)/vco_tuning.csv docs/plots/vco_tuning_$(CORNER).png \
+	  "ring tuning curves, $(CORNER): make vco CORNER=$(CORNER), $$(date +%Y-%m-%d)"
 
 lock: netlists venv ## the closed transistor loop at CORNER (default tt): its figures and the lock-transient plot
 	$(call need,signoff)
 	$(call need_kit)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@mkdir -p docs/plots
+	$(PY) tools/plot_lock.py $(BUILD)/signoff/guphi.sim.loop/spec/loop/$(CORNER)/lock.csv docs/plots/lock_$(CORNER).png \
+	  "closed transistor loop, $(CORNER): make lock CORNER=$(CORNER), $$(date +%Y-%m-%d)"
 
 behavioural: ## the loop on behavioural blocks (a design aid for pump current and filter, not a bench of a row)
 	$(call need,ngspice)
@@ -65,7 +71,7 @@ pending: ## print the pending list
 test: netlists venv test-measure ## measurement tests, then signoff run whole, then the pending list
 	$(call need,signoff)
 	$(call need_kit)
-	signoff run $(CONFIG)
+	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
 clean: ## remove build outputs

@@ -1,8 +1,10 @@
 # loop.tcl: the closed transistor loop (bench `loop`), a signoff command bench.
 #
 # What is simulated: guphi_top whole (spice/guphi_top.spice): pfd, cp, lpf, bias, the ring with its
-# phase buffers, div8, both lanes and the monitor, every one of them transistors (the leaf cells'
-# xschem netlists from SIGNOFF_NETLIST), at the corner of SIGNOFF_HEADER.
+# phase buffers, div8 and both lanes, every one of them transistors (the leaf cells' xschem
+# netlists from SIGNOFF_NETLIST), at the corner of SIGNOFF_HEADER. The monitor is not in guphi_top
+# yet (its cells are not built: signoff/pending); the bench drives its selects and enable all the
+# same and loads mon_q, mon_clk with 1 Mohm, so that it runs as it is once the monitor is in.
 #
 # The bench around it:
 # - supply: vdd = the corner's vdd, one source for all of guphi_top; the reference driver has its own
@@ -12,7 +14,7 @@
 #   input: a real source impedance with real edges.
 # - codes: band b3:0 and pump icp3:0 preset to the values that give 4 GHz at this corner (the table
 #   below, from the vco bench at each corner); both lanes at fixed codes (lane 0 code 0, lane 1 code
-#   45); the monitor running (mon_en = 1), reading ph0 against ph1. Codes and enables are DC levels at
+#   45); the monitor's selects set to read ph0 against ph1, mon_en = 1. Codes and enables are DC levels at
 #   vdd or 0, as the logic's outputs would hold them.
 # - start: from rest (uic): the supply on at once, the control voltage and the filter's inner node at
 #   vc0 near lock (.ic), the ring in a fixed state, every other node at 0 V. A pre-run of 3 reference
@@ -30,8 +32,8 @@
 #                  spectrum of v(ph0) over the window (measure::spur_dbc: uniform resampling, mean
 #                  removed, Hann window, DFT evaluated at the carrier and the two sidebands; the window
 #                  is 100 reference periods long, so its bins are 5 MHz apart);
-#   power_mw     = mean of vdd x the supply's current over the window (loop, phase buffers, both lanes
-#                  and the monitor all draw from that one supply);
+#   power_mw     = mean of vdd x the supply's current over the window (loop, phase buffers and both
+#                  lanes draw from that one supply);
 #   settle_ns    = time from the start to the last reference cycle whose phase error (fb's rising edge
 #                  against ref's at the pfd) differs by more than 2 ps from its mean over the window;
 #   phase_err_ps = that mean static phase error, fb against ref (positive: fb late).
@@ -111,7 +113,7 @@ proc write_deck {path p en td tend wave} {
     }
     set f [open $path w]
     puts $f [bench::deck_head "guphi closed loop at [bench::env SIGNOFF_CORNER]" {
-        spice/ring.spice spice/div8.spice spice/lane.spice spice/monitor.spice
+        spice/ring.spice spice/div8.spice spice/lane.spice
         spice/guphi_pll.spice spice/guphi_top.spice}]
     puts $f "
 * supply of the IP, and the reference driver's own supply
@@ -132,6 +134,8 @@ vmonen mon_en 0 {vdd}
 [lane_levels l0 $lane0_code]
 [lane_levels l1 $lane1_code]
 xtop $ports guphi_top
+rmonq mon_q 0 1meg
+rmonclk mon_clk 0 1meg
 * start from rest (uic): the supply on at once, the filter at vc0, the ring from a fixed state
 .ic $ic
 .option method=trap

@@ -4,7 +4,7 @@
 * Topology: guphi_pll hands the eight buffered phases ph0..ph7 to both lanes and to the monitor's
 * multiplexer, and the lane tail references ipi0, ipi1 from its bias block to the lanes' ibn pins.
 * Each phase wire thus carries one pi_mux input of each lane and one mon_mux input: the loads that
-* the phase buffers are sized for. The lanes' outputs go out (lane0, lane1) and into the monitor's
+* the phase buffers are sized for (the mon_mux input is missing until the monitor is instantiated). The lanes' outputs go out (lane0, lane1) and into the monitor's
 * inputs in8, in9. The monitor's flop output and its ring's clock go out to the counter in the logic
 * (mon_q, mon_clk).
 *
@@ -20,6 +20,9 @@ xlane0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 l0s0 l0s1 l0s2
 xlane1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 l1s0 l1s1 l1s2
 + l1t0 l1t1 l1t2 l1t3 l1t4 l1t5 l1t6 l1t7 l1t8 l1t9 l1t10 l1t11 l1t12 l1t13 l1t14 l1t15
 + ipi1 lane1 vdd vss lane
-xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 mon_en mon_q mon_clk
-+ vdd vss monitor
+* The monitor (spice/monitor.spice: mon_mux, mon_xor, mon_flop, mon_ring) is not instantiated yet: its
+* leaf cells are not in cells/ yet. Until they are, sa0..sa3, sb0..sb3 and mon_en go nowhere and
+* mon_q, mon_clk are not driven; signoff/pending lists it. The instance it will be:
+* xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 mon_en mon_q mon_clk
+* + vdd vss monitor
 .ends guphi_top
