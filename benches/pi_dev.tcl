@@ -23,19 +23,22 @@
 #   a rough figure.
 #   power_mw = mean power of the lane's own supply over all code windows (the 20 uA of ibn comes
 #   from the bias block and is not in it).
-#   cpu_s_per_code = ngspice's CPU time over the number of codes.
-# Mismatch (-samples N): each MOSFET of the lane (and with -mcdrivers 1, of the phase drivers too)
-# gets delvtrand drawn from a Gaussian of sigma vt_sigma (15 mV), seed = SEED + sample, set by
-# ngspice alter before the transient. Sample 0 is always nominal (no mismatch).
+#   cpu_s_per_code = ngspice's "Total analysis time" (one thread) over the number of codes.
+# Mismatch (-samples N): samples 1..N, each MOSFET of the lane (and with -mcdrivers 1, of the phase
+# drivers and loads too) gets delvtrand drawn from a Gaussian of sigma vt_sigma (15 mV), set by
+# ngspice alter before the transient; sample k draws from the fixed seed 1000*SEED + k, one number
+# per device in netlist order. Sample 0 is the nominal run (no mismatch). inl_worst_ps and
+# dnl_worst_lsb are the largest over the mismatch samples run.
 #
 # Usage (from the project root):
 #   tclsh benches/pi_dev.tcl ?-corner tt|ss|ff? ?-freq 4e9? ?-codes all|step:N|c1,c2,...?
-#        ?-cycles 2? ?-samples 0? ?-seed 1? ?-mcdrivers 0? ?-cwire 0.15e-15? ?-tstep 2e-12?
+#        ?-cycles 3? ?-samples 0? ?-seed 1? ?-mcdrivers 0? ?-cwire 0.15e-15? ?-tstep 2e-12?
 #        ?-run build/dev/lane? ?-netlist FILE? ?-tag NAME? ?-mcmatch GLOB? ?-from K?
 #        ?-settle 1e-9? ?-driver auto|phase_buf|inv?
 # -mcmatch GLOB applies the mismatch only to the devices whose ngspice name matches GLOB (for
 # example "n.xdut.xl*.nt" for the leg tails); each device still draws its own number.
-# -from K starts at sample K (to rerun one sample); the nominal figures printed are then sample K's.
+# -from K starts at sample K (to rerun one sample, or to split a run over two processes); the nominal
+# figures are printed only when sample 0 is run.
 # -netlist FILE includes FILE (which must define pi_mux, pi_leg, pi_out and lane) in place of the
 # project's netlists (build/netlist/pi_*.spice from `make netlists`, and spice/lane.spice).
 # It prints "name = value" lines; it exits 1 if ngspice fails or a measurement is missing.
@@ -43,7 +46,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 array set opt {
-    -corner tt -freq 4e9 -codes all -cycles 2 -samples 0 -seed 1 -mcdrivers 0
+    -corner tt -freq 4e9 -codes all -cycles 3 -samples 0 -seed 1 -mcdrivers 0
     -cwire {} -tstep 2e-12 -run build/dev/lane -netlist {} -tag pi_dev -mcmatch * -from 0 -settle 1e-9 -driver auto
 }
 foreach {k v} $argv {
@@ -89,6 +92,12 @@ set rundir [file join $root $opt(-run)]
 file mkdir $rundir
 proc slurp {p} { set h [open $p]; set d [read $h]; close $h; return $d }
 proc spit {p d} { set h [open $p w]; puts -nonewline $h $d; close $h }
+# written through a rename, so that a run starting beside this one never reads half a file
+proc spit_atomic {p d} {
+    if {[file exists $p] && [slurp $p] eq $d} return
+    spit $p.[pid] $d
+    file rename -force $p.[pid] $p
+}
 set incl {}
 if {$opt(-netlist) ne ""} {
     lappend incl [file normalize $opt(-netlist)]
@@ -101,7 +110,7 @@ if {$opt(-netlist) ne ""} {
         regsub -all -line {^\*\*\.ends} $d {.ends} d
         regsub -all -line {^\.end$} $d {} d
         set dst [file join $rundir $c.spice]
-        spit $dst $d
+        spit_atomic $dst $d
         lappend incl $dst
     }
     lappend incl [file join $root spice lane.spice]
@@ -117,7 +126,7 @@ if {$opt(-driver) eq "phase_buf"} {
     regsub -all -line {^\*\*\.ends} $d {.ends} d
     regsub -all -line {^\.end$} $d {} d
     set dst [file join $rundir phase_buf.spice]
-    spit $dst $d
+    spit_atomic $dst $d
     lappend incl $dst
 } elseif {$opt(-driver) ne "inv"} {
     puts stderr "pi_dev: -driver is auto, phase_buf or inv"; exit 2
@@ -262,14 +271,7 @@ proc runone {sample} {
     set name "$opt(-tag)_$opt(-corner)_s$sample"
     set dk [file join $rundir $name.sp]
     spit $dk [deck $sample]
-    # the start-up file: written once (through a rename, so that a run starting beside is never
-    # reading half a file)
-    set si [file join $rundir .spiceinit]
-    set want "set num_threads=1\nosdi [set ::osdi]\n"
-    if {![file exists $si] || [slurp $si] ne $want} {
-        spit $si.[pid] $want
-        file rename -force $si.[pid] $si
-    }
+    spit_atomic [file join $rundir .spiceinit] "set num_threads=1\nosdi [set ::osdi]\n"
     set cwd [pwd]
     cd $rundir
     set rc [catch {exec ngspice -b $name.sp >& $name.log} err]
@@ -329,7 +331,7 @@ proc analyse {log} {
     return [list $inl $dnl [expr {-$il * $vdd * 1e3}] $cpu $res $off $steps]
 }
 
-set worst_inl 0; set worst_dnl 0; set cpusum 0; set pw 0
+set worst_inl 0; set worst_dnl 0; set cpusum 0; set nrun 0; set nmc 0
 for {set smp $opt(-from)} {$smp <= $opt(-samples)} {incr smp} {
     set log [runone $smp]
     if {[catch {analyse $log} r]} { puts stderr "pi_dev: sample $smp: $r"; exit 1 }
@@ -342,23 +344,28 @@ for {set smp $opt(-from)} {$smp <= $opt(-samples)} {incr smp} {
             [expr {$st eq "" ? "" : [format %.4f $st]}]]
     }
     close $h
-    set dmax $dnl
-    puts [format "sample %d: inl_ps = %.3f  dnl_lsb = %.3f  power_mw = %.3f  cpu_s = %.1f" $smp [expr {$inl * 1e12}] $dmax $p $cpu]
-    if {$smp == $opt(-from)} { set pw $p; set inl0 $inl; set dnl0 $dmax }
-    if {$inl > $worst_inl} { set worst_inl $inl }
-    if {$dmax > $worst_dnl} { set worst_dnl $dmax }
+    puts [format "sample %d: inl_ps = %.3f  dnl_lsb = %.3f  power_mw = %.3f  cpu_s = %.1f" $smp [expr {$inl * 1e12}] $dnl $p $cpu]
+    if {$smp == 0} { set pw $p; set inl0 $inl; set dnl0 $dnl }
+    if {$smp > 0} {
+        incr nmc
+        if {$inl > $worst_inl} { set worst_inl $inl }
+        if {$dnl > $worst_dnl} { set worst_dnl $dnl }
+    }
     set cpusum [expr {$cpusum + $cpu}]
+    incr nrun
 }
 puts "corner = $opt(-corner)"
 puts "freq_ghz = [expr {$f / 1e9}]"
 puts "codes = $ncodes"
 puts "devices = [llength $lanedevs]"
-puts [format "inl_ps = %.3f" [expr {$inl0 * 1e12}]]
-puts [format "dnl_lsb = %.3f" $dnl0]
-if {$opt(-samples) > 0} {
-    puts "samples = $opt(-samples)"
+if {$opt(-from) == 0} {
+    puts [format "inl_ps = %.3f" [expr {$inl0 * 1e12}]]
+    puts [format "dnl_lsb = %.3f" $dnl0]
+    puts [format "power_mw = %.3f" $pw]
+}
+if {$nmc > 0} {
+    puts "samples = $nmc"
     puts [format "inl_worst_ps = %.3f" [expr {$worst_inl * 1e12}]]
     puts [format "dnl_worst_lsb = %.3f" $worst_dnl]
 }
-puts [format "power_mw = %.3f" $pw]
-puts [format "cpu_s_per_code = %.2f" [expr {$cpusum / ($opt(-samples) + 1 - $opt(-from)) / $ncodes}]]
+puts [format "cpu_s_per_code = %.2f" [expr {$cpusum / $nrun / $ncodes}]]

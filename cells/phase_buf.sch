@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {phase_buf: buffer from a ring node to the phase wiring (and, as the ninth buffer, to div8)
+T {phase_buf: buffer from a ring node to the phase wiring (and, as the ninth buffer inside div8, to the divider)
 Ports: in out vdd vss (docs/blocks.md); no port added.
 
 Topology: two inverters in series, non-inverting, so that ph(k) keeps the order of the ring nodes.
@@ -13,18 +13,23 @@ Topology: two inverters in series, non-inverting, so that ph(k) keeps the order 
 - Cph \{2f*cscale\} on out: the estimated wire of a phase to the two lanes and the monitor.
 - Every local net carries Cw* \{cwire\} to vss.
 
-Operating point: in is a ring node, rail to rail with about 30 ps (20-80 %) edges at 4 GHz; out is
-rail to rail. Input load 1.02 fF at tt (0.92 at ss, 1.17 at ff: charge from a 40 ps ramp, its own
-\{cwire\} included), the value that ring's dummies match.
+Load: out drives one pi_mux input in each of two lanes (an inverter of nfin 2/2 slvt in pi_mux), one
+mon_mux input and the wire. Operating point: in is a ring node, rail to rail, whose rising edge took
+about 30 ps from 20 to 80 % and crossed vdd/2 at about 17 mV/ps (design run at tt, 4.2 GHz); out is
+rail to rail. Input load 1.02 fF at tt, 0.92 fF at ss, 1.17 fF at ff (charge drawn from a 40 ps ramp
+of 0 to vdd with the buffer switching, its own \{cwire\} included): the value that ring's dummies on
+n1..n7 copy.
 
 Sizes, why
-- The buffer's delay error is mostly its first stage's switching threshold offset divided by the slope
-  of the ring node; seven unit inverters average the offsets of 14 devices (one large inverter would
-  draw one offset a device). nfin 1 keeps the input load small against the ring node (about 45 fF).
+- The buffer adds to a phase's timing mostly its first stage's switching-threshold offset divided by the
+  ring node's slope. Each device draws its own offset whatever its size, so seven unit inverters average
+  the offsets of 14 devices; nfin 1 keeps the input load small against the ring node's 25 fF or more.
+  In design mismatch runs the buffers' share of the spacing error fell from 1.57 ps rms (rvt, one
+  inverter of nfin 2 then one of nfin 4) to 0.43 ps rms at ss with the first stage of 7 units.
 - slvt: the largest overdrive, so the least delay change a mV of offset.
-- Second stage 6 fins in 3 units: drives the 2 fF wire plus one pi_mux input in each lane and one
-  mon_mux input with edges faster than the ring's; three units average its own offsets.
-} 0 -360 0 0 0.3 0.3 {}
+- Second stage 6 fins in 3 units: drives the 2 fF wire and the three mux inputs; three units average
+  its own offsets (0.32 ps rms at ss with 2 units, before the split).
+} 0 -435 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=in}
 C {opin.sym} 0 40 0 0 {name=p2 lab=out}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=vdd}

@@ -4,9 +4,36 @@ K {}
 V {}
 S {}
 E {}
-T {pi_leg: one of the lane's 16 unit legs. Ports: ap an bp bn t tb ibn outp outn vdd vss.
-OPERATING_POINT_LEG
-} -40 -82 0 0 0.25 0.25 {}
+T {pi_leg: one of the lane's 16 unit legs. Ports: ap an bp bn t tb ibn outp outn vdd vss (docs/blocks.md).
+
+Topology
+- Tail Nt (nmos_slvt nfin 1, gate ibn) mirrors pi_out's diode (the same device) 1:1.
+- Steering switches (nmos_slvt nfin 2): Nsb (gate t) to the B pair's sources sb, Nsa (gate tb) to the
+  A pair's sources sa. t = 1 (vdd) puts the leg on B.
+- A pair: Na1 (gate ap, drain outn), Na2 (gate an, drain outp); B pair: Nb1 (bp, outn), Nb2 (bn, outp);
+  nmos_slvt nfin 2. ap high pulls outn down: outp - outn follows the selected pair's input.
+- Ni (nfin 1/1): tb = not t. tb is this inverter's output, a port so that it can be probed; the
+  lane leaves it on a local net.
+
+Operating point (benches/pi_dev.tcl, 4 GHz)
+  tail current        about 18 uA at tt (the diode's 20 uA, mirrored at a lower drain voltage)
+  tail drain tl       tt 0.22 to 0.25 V   ss 0.19 to 0.20 V   ff 0.27 to 0.31 V
+  selected sources    tt 0.28 to 0.32 V; the idle pair's sources float at about 0.55 V, which keeps
+                      it off (gates at most 0.64 V)
+  DC transfer (one leg, tt): 99.6 % of the current switched at +-0.25 V between the gates, linear
+  within about +-0.1 V; the tail's current dips 6 % when the pair is balanced.
+
+Why
+- A pair of its own for each side of each leg (not two pairs shared by all tails): each conducting
+  pair carries one unit current whatever the code, so the 16 legs' transfer curves have the same
+  shape and the output is a superposition of equal, shifted unit steps.
+- Tail nfin 1 at about 18 uA: the highest current density that a 20 uA reference allows in one fin,
+  so the lowest gm/I (about 4.5 /V): 15 mV of Vt is 6.7 % of a leg's current. Checked: +30 mV on one
+  tail moved its leg's step by 0.10 LSB. A second device in series (longer channel) would lower it
+  further but leaves no headroom under the pairs at 0.7 V.
+- Pairs nfin 2: they switch within +-0.1 V (the gate swing is +-0.25 V) and keep the gate load of a
+  mux output at 32 fins; switches nfin 2: about 30 mV drop at 18 uA.
+} -40 -460 0 0 0.25 0.25 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=ap}
 C {ipin.sym} 0 20 0 0 {name=p2 lab=an}
 C {ipin.sym} 0 40 0 0 {name=p3 lab=bp}

@@ -6,54 +6,56 @@ S {}
 E {}
 T {ring_stage: one pseudo-differential, lightly current-starved stage of the four-stage ring (spice/ring.spice)
 Ports: inp inn outp outn vc b0 b1 b2 b3 vdd vss (docs/blocks.md); no port added.
+outp = not inp, outn = not inn; a higher vc gives a higher frequency, a higher band code a lower one.
 
-Topology (each half: inp -> outp, inn -> outn; both halves identical)
+Topology (two identical halves, inp -> outp and inn -> outn)
 - Fixed inverter: 4 parallel units, each a pmos stack and an nmos stack of two slvt devices in series,
-  nfin 6 each (Nfp*, Nfn*). It carries most of the current: at tt, out held at vdd/2, its pull-down
-  draws 609 uA. Two in series is the longer channel that lowers flicker noise; four units (each device
-  drawing its own threshold offset) average mismatch as a larger area would.
-- Starved inverter in parallel: input devices nfin 8 (Nsp*, Nsn*) whose sources go through a head and a
-  foot: foot = 2 units of two nmos_slvt nfin 4 in series gated by vc (Nft*); head = 2 units of two
-  pmos_slvt nfin 4 in series gated by vbp (Nhd*). At tt, out at vdd/2: foot 4.4 / 36.6 / 89.5 uA and
-  head 4.7 / 35.7 / 70.8 uA at vc = 0.20 / 0.325 / 0.45 V, i.e. 1 % to 13 % of the fixed inverter's
-  current: the stage is starved lightly, which keeps the oscillator gain at 1.7 to 3.9 GHz/V (tt,
-  mean over the window by band) and the vc-dependent (flicker-sensitive) current small. Range comes
-  from the band bank, not from vc.
-- Replica (shared by the two halves): 4 units, each two nmos_slvt nfin 1 in series gated by vc into two
-  diode-connected pmos_slvt nfin 1 in series (Nrn*, Nrp*), giving vbp = 0.486 / 0.331 / 0.210 V at
-  vc = 0.20 / 0.325 / 0.45 V (tt). The head (8 fins a stack position) mirrors twice the replica's
-  current, so the pull-up and pull-down of the starved branch track and rise and fall stay matched:
-  with equal stages the eight phases are T/8 apart whatever the edge shapes.
+  nfin 6 each (Nfp*, Nfn*). It carries most of the current: at tt, with the output held at vdd/2 and
+  the input at vdd, its pull-down draws 609 uA.
+- Starved inverter in parallel: input devices nfin 8 (Nsp*, Nsn*) whose sources go through a foot of
+  2 units of two nmos_slvt nfin 4 in series gated by vc (Nft*) and a head of 2 units of two pmos_slvt
+  nfin 4 in series gated by vbp (Nhd*). At tt, output at vdd/2: foot 4.4 / 36.6 / 89.5 uA and head
+  4.7 / 35.7 / 70.8 uA at vc = 0.20 / 0.325 / 0.45 V, 1 % to 15 % of the fixed inverter's current.
+  Both sides are starved, and lightly: vc moves each band by about 16 % of its frequency, the range
+  comes from the band bank.
+- Replica (for both halves): 4 units, each two nmos_slvt nfin 1 in series gated by vc into two
+  diode-connected pmos_slvt nfin 1 in series (Nrn*, Nrp*): vbp = 0.486 / 0.331 / 0.210 V at
+  vc = 0.20 / 0.325 / 0.45 V (tt). The head copies the replica's current, so the starved branch's
+  pull-up follows its pull-down over vc and the corners; the rise and fall stay matched, and with
+  equal stages the eight phases are T/8 apart whatever the edges' shapes.
 - Cross-coupled pair: back-to-back inverters between outp and outn, 3 units each of pmos_slvt and
-  nmos_slvt nfin 2 (Nxp*, Nxn*). It holds outp and outn in antiphase (without it the ring is a loop of
-  eight inversions and latches) and is weak against the fixed inverter (6 against 24 fins).
-- Band bank on each output: capacitors Cb*0..3 of 2.3, 4.6, 9.2, 18.4 fF (times cscale) to a node
-  that nmos_lvt switches of nfin 2, 4, 8, 16 (gates b0..b3) tie to vss. The switch grows with its
-  capacitor, so every bit has the same RC (about 2 ps at tt) and the same off-state share. A higher
-  code adds capacitance and lowers the frequency: band 0 is the fastest, band 15 the slowest.
-- Fixed load Cfx* 9.0 fF (times cscale) on each output: sets the fastest band, and so the ratio of the
-  bank to the fixed load, which sets both the range and the step between bands.
+  nmos_slvt nfin 2 (Nxp*, Nxn*). It holds outp and outn in antiphase; without it the ring is one loop
+  of eight inversions and latches (checked: with no cross pair the ring did not oscillate). It is weak
+  against the fixed inverter (6 against 24 fins a side).
+- Band bank on each output: capacitors Cb*0..Cb*3 of 2.3, 4.6, 9.2, 18.4 fF (times cscale), each to a
+  node that an nmos_lvt switch of nfin 2, 4, 8, 16 (gate b0..b3) ties to vss. The switch grows with its
+  capacitor, so every bit has the same RC and the same share left in the off state. A higher code adds
+  capacitance and lowers the frequency: band 0 is the fastest, band 15 the slowest.
+- Fixed load Cfx* 9.0 fF (times cscale) on each output: it sets the fastest band and so the ratio of
+  bank to fixed load, which sets both the range and the step between bands.
 - Every local net, the ports included, carries Cw* \{cwire\} to vss.
 
-Operating point and figures (vco bench, benches/vco.tcl, ring with buffers, div8 and loads)
-- 4 GHz at tt in band 6 near vc = 0.31 V; stage delay T/8 = 31.25 ps; node swing rail to rail.
-- The charge pump's window vc = 0.20 to 0.45 V covers 3.5 to 4.5 GHz at tt, ss and ff with 16 bands;
-  the tables are in the bench's vco_bands.csv and the report of the run.
+Operating point (vco bench, benches/vco.tcl: ring, nine phase buffers, div8, the lanes' pi_mux)
+- 4 GHz at tt in band 6 at vc = 0.325 V (4.01 GHz); T/8 = 31.25 ps; nodes swing rail to rail.
+- vc = 0.20 to 0.45 V covers 2.32 to 6.73 GHz at tt in 16 bands, oscillator gain 1.7 to 3.9 GHz/V
+  (mean over the window, band 15 to band 0); ss and ff: see the report of the bench runs.
 
 Sizes, why
-- Fixed inverter 4 units x 2 series x nfin 6: drive for 4 GHz in band 6 with the bank above; units and
-  series devices for mismatch (each device draws its own offset) and flicker.
-- slvt for the inverters and starving devices: the largest overdrive at 0.665 V, so the least delay
-  change per mV of threshold offset (slvt cut the spacing error from the fixed inverters by about a
-  quarter against lvt in a mismatch run).
-- Foot and head 2 units x 2 series x nfin 4 with input devices nfin 8: the starved share (up to 13 %)
-  that gives each band a span of about 16 % of its frequency over the window, enough for more than 20 %
-  overlap where the band steps are largest (about 9 %, band 0 to 1 at ss).
-- Replica 4 x (2 + 2) devices of nfin 1: its current is small (the head copies it twice); four units
-  for mismatch, since the replica sets both halves' head.
-- Cross pair nfin 2 x 3 units: the least that holds the halves in antiphase at every corner with margin.
-- Cu = 2.3 fF: large against \{cwire\} on the switch nodes, so the bits stay close to binary.
-} 0 -795 0 0 0.3 0.3 {}
+- Fixed inverter 4 units x 2 in series x nfin 6: the drive for 4 GHz in band 6 against the bank and the
+  fixed load. Two in series is the longer channel that lowers flicker noise. Each device draws its own
+  threshold offset whatever its size, so four units average the offsets as a larger area would.
+- slvt for inverters, head and foot: the largest overdrive at 0.665 V and so the least delay change a
+  mV of offset. In 8-sample mismatch design runs at tt the spacing error from the fixed inverters was
+  0.48 ps rms with lvt and 0.42 ps rms with slvt (ring about 4.4 and 4.8 GHz).
+- Foot and head 2 units x 2 in series x nfin 4, input devices nfin 8: the starved share that gives a
+  band a span of about 16 % of its frequency, against band steps of up to about 9 % (band 0 to 1 at ss):
+  overlap over 20 % at every corner. Two in series for flicker, since this current moves with vc.
+- Replica 4 units x (2 + 2) devices nfin 1: a small current (the head copies it twice); four units
+  because one replica sets both halves' heads, so its offset moves the whole stage.
+- Cross pair 3 units x nfin 2: the units average its offsets (its share of the spacing error was
+  0.28 ps rms at ss with 2 units of nfin 3; 3 units of the same total width average one offset more).
+- Cu = 2.3 fF: large against the \{cwire\} of the switch nodes, so that the bits stay close to binary.
+} 0 -825 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=inn}
 C {opin.sym} 0 80 0 0 {name=p3 lab=outp}

@@ -8,21 +8,24 @@ T {tspc_div2: one true-single-phase-clock divide-by-two stage (three of them mak
 Ports: clk q qb vdd vss (docs/blocks.md); no port added.
 
 Topology: a positive-edge TSPC flip-flop whose output qb is fed back as its data.
-- Stage 1 (N1 p, N2 p clocked, N3 n): with clk low, x = not qb.
-- Stage 2 (N4 p precharge, N5 n, N6 n clocked): precharged high while clk is low; with clk high,
+- Stage 1 (N1 p on qb, N2 p on clk, N3 n on qb): with clk low, x = not qb.
+- Stage 2 (N4 p precharge on clk, N5 n on x, N6 n on clk): high while clk is low; with clk high,
   y = not x.
-- Stage 3 (N7 p, N8 n clocked, N9 n): with clk high, qb = not y = x, the old qb inverted; with clk
-  low it holds. So qb toggles on each rising edge of clk.
-- Static inverter N10/N11: q = not qb, the stage's output that clocks the next stage (or is fb).
+- Stage 3 (N7 p on y, N8 n on clk, N9 n on y): with clk high, qb = not y = x, the old qb inverted;
+  with clk low it holds. So qb toggles on each rising edge of clk.
+- Static inverter N10/N11: q = not qb, the output that clocks the next stage (or is fb); it keeps the
+  next stage's load off the dynamic node qb.
 - Every local net carries Cw* \{cwire\} to vss.
 
-Operating point: clk is rail to rail from a phase_buf (first stage) or from the stage before; the
-first stage toggles at the ring frequency, 1.55 to 8.6 GHz over the corners and bands (vco bench).
+Operating point: clk is rail to rail, from a phase_buf (first stage of div8) or from the stage before.
+The first stage toggles at the ring frequency: 1.55 to 8.6 GHz over the corners and bands of the vco
+bench.
 
-Sizes, why: all lvt nfin 2, the smallest that toggles at the fastest ring frequency (8.6 GHz at ff)
-and drives the next stage's clock; the vco bench checks 8 ring periods in every fb period at each
-corner (div8_errors = 0).
-} 0 -330 0 0 0.3 0.3 {}
+Sizes, why: all lvt nfin 2, small, since each stage drives only the next stage's clock (four gates of
+nfin 2). At nfin 2 the divider divides by 8 at every
+point of the vco bench at tt, ss and ff (div8_errors = 0: every period of fb holds 8 ring periods, up to
+8.6 GHz at ff in band 0 at vc = 0.45 V).
+} 0 -375 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=clk}
 C {opin.sym} 0 40 0 0 {name=p2 lab=q}
 C {opin.sym} 0 80 0 0 {name=p3 lab=qb}

@@ -6,15 +6,15 @@
 *        on the other seven nodes (connect clk to ring's n0, not to a buffered phase)
 *   fb   the ring frequency divided by 8, rail to rail, to the pfd's fb input
 *
-* Topology: xb (phase_buf) turns the ring node's slow edge into a sharp one (ck0); each tspc_div2
-* toggles on its clock's rising edge, and its static output q clocks the next: ck0 -> q1 -> q2 -> fb.
-* fb changes once a rising edge of ck0 has rippled through three stages (three clock-to-q delays,
-* about 3 x 15 ps at tt); that delay is constant and sits inside the loop as a fixed phase offset.
-* Range: the first stage toggles at the ring frequency, up to 8.6 GHz (ff, fastest band at
-* vc = 0.45 V) and down to 1.55 GHz (ss, slowest band at vc = 0.20 V); the dynamic nodes of a TSPC
-* stage hold for half a clock period, at most 2.6 ns here, far shorter than their leakage time.
-* Checked by the vco bench at each corner: every band's run counts 8 ring periods in each period of
-* fb (div8_errors).
+* Topology: xb (phase_buf) turns the ring node's edge into a sharp one (ck0); each tspc_div2 toggles on
+* its clock's rising edge, and its static output q clocks the next: ck0 -> q1 -> q2 -> fb. fb changes
+* once a rising edge of ck0 has rippled through three stages; that delay is fixed and sits inside the
+* loop as a constant phase offset.
+* Range: the first stage toggles at the ring frequency, from 1.55 GHz (ss, band 15, vc = 0.20 V) to
+* 8.6 GHz (ff, band 0, vc = 0.45 V); the dynamic nodes of a TSPC stage hold for half its clock's
+* period, at most 1.3 ns (the third stage at 1.55 GHz / 4).
+* Checked by the vco bench (benches/vco.tcl) at tt, ss and ff: in every band's run every period of fb
+* held exactly 8 ring periods (div8_errors = 0).
 .subckt div8 clk fb vdd vss
 xb clk ck0 vdd vss phase_buf
 xt1 ck0 q1 qb1 vdd vss tspc_div2

@@ -28,6 +28,17 @@
 * fF at tt): under 1 %, at most about 0.3 ps of stage delay. A capacitor in place of a dummy buffer saves the
 * benches 20 devices a node; what the ring node sees of a buffer is its input load.
 *
+* Measured (schematic; vco bench, benches/vco.tcl, with the nine buffers, div8 and the lanes' pi_mux):
+*   corner  f_low (band 15, vc 0.20)  f_high (band 0, vc 0.45)  least overlap  4 GHz at
+*   tt      2.32 GHz                  6.73 GHz                  55.2 %         band 6, vc = 0.325 V
+*   ss      1.56 GHz                  4.82 GHz                  48.4 %         band 2, vc = 0.39 V
+*   ff      FFLOW                     FFHIGH                    FFOVL          FF4G
+* Mismatch (design runs, not a signoff bench: delvtrand of sigma vt_sigma = 15 mV on every device of
+* ring_stage and phase_buf, seeds 1..N, the ring with its buffers, div8 and stand-in lane loads;
+* largest |t(k+1) - t(k) - T/8| of the eight buffered phases):
+*   tt, band 6, vc = 0.31 V (3.96 GHz), 16 samples: 0.72 ps rms, worst 2.25 ps
+*   ss, band 1, vc = 0.31 V (4.05 to 4.11 GHz), 30 samples: 0.71 ps rms, worst 2.60 ps
+*
 * Use: guphi_pll connects n0..n7 to eight phase_buf (ph0..ph7) and n0 to div8's clk, nothing else.
 .subckt ring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 x1 n3 n7 n0 n4 vc b0 b1 b2 b3 vdd vss ring_stage

@@ -8,7 +8,8 @@
   spacing, so a 3 ps spacing error would be misread by 1.3 ps even against the mean of the pairs.
 - Cause: the XOR's output pulse is narrowed when its inputs' edges are slow compared with the pulse,
   and the narrowing grows as the pulse shortens.
-- Fix: slvt devices in the mux and XOR, restoring stages between selection levels, a two-inverter
-  output (nfin 3, then 6) and XOR halves of nfin 2: the error then changed by about 0.01-0.04 ps per
-  ps of spacing over 31-94 ps (tt, ss, ff), and the eight adjacent pairs read within 0.2 ps of the
-  mean-referenced transient spacing.
+- Fix: slvt devices in the mux and XOR, a restoring inverter between selection levels, a two-inverter
+  output (nfin 3, then 6) and XOR halves of nfin 2: in design runs of mux and XOR alone the error then
+  changed by about 0.01-0.04 ps a ps of spacing over 31-94 ps (tt, ss, ff). The mux then became a
+  two-level one for mismatch (2026-12-18-mon-mux-mismatch.md); with it the eight adjacent pairs read
+  within 0.19 ps of the transient spacing, against the mean, at tt, ss and ff (no mismatch).
