@@ -23,7 +23,37 @@ row says.
 ## Results
 
 <!-- results:begin -->
-(no run recorded yet)
+Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-19, commit 5d20584; the pending list is the one committed after it.
+
+| row | figure | limit | worst | unit | where | status |
+|---|---|---|---|---|---|---|
+| lock_tt | loop.freq_err_ppm | at most 100 | 298.2 | ppm | tt | missed: missed at tt: freq_err_ppm 298 (limit 100); the loop with both lanes had not settled in 200 ns (fb 40 ps off the reference at 400 ns, settling toward it) from its 50 ps start: preset vc0 and the slow type-II tail of the 30 pF filter; first attempt |
+| lock | loop.freq_err_ppm | at most 100 | - | ppm |  | not built: not met at ss or ff: at ss the loop had not settled in its 200 ns (freq_err_ppm 360, fb still 86 ps off the reference at 400 ns: first-cut band and pump presets there); at ff the run aborts at 0.68 ns with its 5 ps maximum step (docs/failures/2026-12-19-loop-ff-timestep.md) |
+| spur | loop.spur_dbc | at most -33 | - | dBc |  | not built: not measured at ff, where the loop run aborts, and not a locked figure at ss, where it has not settled (see the row lock); -60.7 dBc read there |
+| power | loop.power_mw | at most 24 | 1.769 | mW | tt | met |
+| vco_low | vco.f_low_ghz | at most 3.5 | 3.264 | GHz | ff | met |
+| vco_high | vco.f_high_ghz | at least 4.5 | 4.82 | GHz | ss | met |
+| band_overlap | vco.overlap_pct | at least 20 | 48.38 | % | ss | met |
+| jitter | model.jitter_ps | at most 5 | - | ps |  | not built: bench not built yet: the model bench (block simulations feeding the phase-domain model) |
+| jitter_stretch | model.jitter_ps | at most 3.5 (stretch) | - | ps |  | not built |
+| bw_low | model.bw_min_mhz | at least 6 | - | MHz |  | not built: bench not built yet: the model bench |
+| bw_high | model.bw_max_mhz | at most 15 | - | MHz |  | not built: bench not built yet: the model bench |
+| peaking | model.peaking_db | at most 2 | - | dB |  | not built: bench not built yet: the model bench |
+| lock_time | model.lock_us | at most 3 (stretch) | - | us |  | not built |
+| model_step | step.err_pct | at most 20 | - | % |  | not built: bench not built yet: the step bench (model against the transistor loop) |
+| pi_inl | pi_mc.inl_ps | at most 4 | - | ps |  | not built: bench not built yet: the mismatch bench pi_mc |
+| pi_dnl | pi_mc.dnl_lsb | at most 1 | - | LSB |  | not built: bench not built yet: the mismatch bench pi_mc |
+| pi_samples | pi_mc.samples | at least 30 | - | samples |  | not built: bench not built yet: the mismatch bench pi_mc |
+| spacing | ring_mc.spacing_err_ps | at most 3 | - | ps |  | not built: bench not built yet: the mismatch bench ring_mc |
+| ring_samples | ring_mc.samples | at least 30 | - | samples |  | not built: bench not built yet: the mismatch bench ring_mc |
+| monitor | monitor.err_ps | at most 1.5 | - | ps |  | not built: bench not built yet: the monitor bench |
+| logic | logic.failures | at most 0 | - | failures |  | not built: not built yet: guphi_ctrl (SystemVerilog) and its Verilator bench |
+| logic_coverage | logic.line_coverage_pct | at least 90 | - | % |  | not built: not built yet: guphi_ctrl and its Verilator bench |
+| logic_reset | reset.unknown_outputs | at most 0 | - | outputs |  | not built: not built yet: guphi_ctrl and its Icarus reset test |
+| flow_setup | flow.setup_slack_ps | at least 0 | - | ps |  | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
+| flow_hold | flow.hold_slack_ps | at least 0 | - | ps |  | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
+| flow_route | flow.route_violations | at most 0 | - | violations |  | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
+| flow_drc | flow.drc_violations | at most 0 | - | violations |  | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
 <!-- results:end -->
 
 ## Use

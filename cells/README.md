@@ -16,3 +16,8 @@ headless, with the project's `xschemrc`.
   `{C*cscale}` (ASAP7 has neither, so both are ideal and carry the corner's spread).
 - The header (a text block at the top of the schematic) gives the topology, the operating point and
   the reason for each size.
+
+## Where the schematics came from
+The first drafts of these schematics were written from device lists by each designer's drafting
+script (Tcl or Python, in their own run folders), which are not in the tree. From now on the
+schematic files are the source, edited as schematics; the scripts are not kept up with them.
