@@ -4,7 +4,33 @@ K {}
 V {}
 S {}
 E {}
-T {mon_flop} -400 -214 0 0 0.3 0.3 {}
+T {mon_flop: the monitor's sampling flop, a StrongARM sense amplifier with an SR latch. Ports: d db clk q
+vdd vss. The port db is added to the interface (d clk q vdd vss): the flop decides on d - db, which
+mon_xor gives as y and yb with mirrored timing, so that rising and falling pulses are sampled alike.
+
+Topology (21 devices, rvt, l = 20n)
+- clk low: Npc1..Npc4 precharge op, on and the pair's drains p1, p2 to vdd.
+- clk rising: the tail Nt starts the pair Ni1 (d), Ni2 (db); the cross-coupled Nx1, Nx2 (nmos) and
+  Npy1, Npy2 (pmos) regenerate; op falls when d > db, on when db > d.
+- SR latch of two NAND2: qi = NAND(op, qb), qb = NAND(on, qi); it holds while op and on are both
+  precharged high. q = NOT qb.
+- No static current in either phase.
+
+Operating point: d, db rail to rail from mon_xor; clk from mon_ring's buffer (about 14 ps edges at tt).
+The sampling instant lies about 11 ps after the clock's mid-swing (tt); q changes once a clock period.
+
+Sizes, why
+- Tail, pair and cross-coupled nmos nfin 2: a short decision (a small aperture) against the 31 ps and
+  wider pulses; pmos cross pair and precharge nfin 1: enough to restore op, on within the low phase.
+- SR latch and output inverter nfin 1: they only carry the decision to the counter's input.
+- A TSPC flop sampled rising and falling data 10.8 ps apart (docs/failures/2026-12-18-mon-tspc-aperture.md);
+  a single-ended sense amplifier against vdd/2 or against an inverter's complement failed too
+  (docs/failures/2026-12-18-mon-sa-complement.md).
+
+Measured (benches/mon_dev.tcl, part aper: the XOR's crossing stepped against the clock edge; clock
+through a replica of mon_ring's buffer): latest arrival after the clock's mid-swing that is still
+taken, rising d / falling d: 10.56 / 10.87 ps at tt, 15.01 / 15.22 at ss, 8.29 / 8.39 at ff (0.1 ps
+steps). Offset (the width the flop takes off every pulse, so off every reading): 0.31, 0.20, 0.10 ps.} -400 -666 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -150 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -120 0 0 {name=p2 lab=db}
 C {ipin.sym} -400 -90 0 0 {name=p3 lab=clk}

@@ -4,7 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {mon_ring} -400 -214 0 0 0.3 0.3 {}
+T {mon_ring: the monitor's free-running sampling clock. Ports: en clk vdd vss.
+
+Topology (24 devices, slvt, l = 20n, and five capacitors)
+- r0 = NAND(r4, en) (parallel pmos, series nmos, nfin 1), then four inverters r1..r4, each of two
+  series devices a side (nfin 1): five inverting stages, a ring when en is high.
+- Cr0..Cr4 \{4.5f*cscale\} on the stage nodes set the frequency.
+- Output buffer: two inverters (nfin 2, then nfin 4) from r3 to clk, for a sharp edge at the flop.
+- en low: r0 high, r1 low, r2 high, r3 low, so clk is held low (the flop's precharge phase) and no
+  current flows once the stages settle.
+
+Operating point: stage nodes rail to rail with slow edges (about 0.2 ns 10-90 % at tt); clk rail to
+rail with about 14 ps edges (tt), 22 ps (ss), 10 ps (ff).
+
+Sizes, why
+- Frequency near 0.9 GHz at tt: incommensurate with 4 GHz and 500 MHz (ratio 4.35 to 4 GHz), away from
+  1 GHz (4:1 would put every sample at the same phase), and well below the clock that the counter can
+  take. Two series devices slow each stage without longer gates; the capacitors do the rest.
+- slvt: the smallest spread over corners that was tried (design runs, same topology: rvt with 2 fF
+  gave 0.71 / 1.13 / 1.71 GHz at ss / tt / ff, slvt with 4.5 fF gives 0.60 / 0.92 / 1.34).
+- Buffer nfin 2 and 4: drives the flop's clock pins (tail nfin 2 and four precharge pmos) and the
+  counter's input.
+
+Measured (benches/mon_dev.tcl, part ring: the ring loaded by mon_flop's clock pins and 1 fF for the
+counter): frequency 0.919 GHz at tt, 0.601 at ss, 1.343 at ff (ratio to 4 GHz 4.352, 6.657, 2.977);
+power 14.0, 9.4, 21.1 uW; clk with en low 0.000 V at each corner. With wire loads doubled (cwire 0.3 fF,
+tt): 0.893 GHz. A model of a 2^16-sample count at these ratios (part ring, count only) errs by at most
+0.002, 0.017, 0.008 ps (0.022 ps at 0.893 GHz): the ratios are far enough from fractions of small
+denominator.} -400 -684 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -150 0 0 {name=p1 lab=en}
 C {opin.sym} -400 -120 0 0 {name=p2 lab=clk}
 C {iopin.sym} -400 -90 0 0 {name=p3 lab=vdd}

@@ -4,7 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {mon_xor} -400 -214 0 0 0.3 0.3 {}
+T {mon_xor: the monitor's XOR, dual rail. Ports: a b y yb vdd vss. The port yb is added to the interface
+(a b y vdd vss): mon_flop decides on y - yb, and needs a complement that crosses y with mirrored timing.
+
+Topology (40 devices, all slvt, l = 20n)
+- ab = NOT a, bb = NOT b: one inverter each (nfin 3).
+- x = NOT(a.bb + ab.b) = XNOR and xo = NOT(a.b + ab.bb) = XOR: two AOI22 of the same structure. Each
+  series pair of each AOI is split into two halves of reversed order (nfin 2 each), so that a and b
+  meet the same stack positions: the gate is symmetric in a and b.
+- y = NOT x = a XOR b and yb = NOT xo: one inverter each (nfin 3), to mon_flop's d and db.
+
+Why dual rail: at every input edge one AOI pulls down while the other pulls up through a network of the
+same structure, so y rising meets yb falling (and the reverse) with mirrored timing, and their crossing
+follows the input edges alike for rising and falling pulses. A complement made by an inverter lags by a
+gate delay and gave the sense-amplifier flop a 5.3 ps offset (docs/failures/2026-12-18-mon-sa-complement.md).
+
+Operating point: a, b rail to rail at 4 GHz from mon_mux; y, yb rail to rail, one pulse per input edge
+pair, two per period; the flop's two input gates (nfin 2) and the wire load on each output.
+
+Sizes, why
+- slvt, halves nfin 2, inverters nfin 3: a fast gate keeps the reading's error nearly independent of
+  the pulse width. In design runs at tt (mux and XOR alone), halves of nfin 1 read a 25 ps spacing
+  0.54 ps lower (relative) than a 62.5 ps one; halves of nfin 2 brought that to 0.23 ps, and inverters
+  of nfin 3 with a stronger mux output to 0.18 ps; larger sizes load the mux more for little gain.
+- The input inverters and the AOIs load a and b equally (22 fins of gate each).
+
+Measured (benches/mon_dev.tcl, part acc, with mon_mux and mon_flop in spice/monitor.spice): see the
+figures in spice/monitor.spice; the differential reading (duty of y - yb > 0, times T/2) is the one that
+the flop sees; the single-ended y at vdd/2 reads about 0.8 ps high at tt and is not used.} -400 -684 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -150 0 0 {name=p1 lab=a}
 C {ipin.sym} -400 -120 0 0 {name=p2 lab=b}
 C {opin.sym} -400 -90 0 0 {name=p3 lab=y}
