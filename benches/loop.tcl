@@ -1,71 +1,124 @@
 # loop.tcl: the closed transistor loop (bench `loop`), a signoff command bench.
 #
 # What is simulated: guphi_top whole (spice/guphi_top.spice): pfd, cp, lpf, bias, the ring with its
-# phase buffers, div8 and both lanes, every one of them transistors (the leaf cells' xschem
-# netlists from SIGNOFF_NETLIST), at the corner of SIGNOFF_HEADER. The monitor is not in guphi_top
-# yet (its cells are not built: signoff/pending); the bench drives its selects and enable all the
-# same and loads mon_q, mon_clk with 1 Mohm, so that it runs as it is once the monitor is in.
+# phase buffers, div8, both lanes and the monitor, every one of them transistors (the leaf cells'
+# xschem netlists from SIGNOFF_NETLIST), at the corner of SIGNOFF_HEADER. All of its runs below are
+# this one deck; they differ only in what the text says (a held control voltage, the reference's
+# delay, the start and the length).
 #
 # The bench around it:
-# - supply: vdd = the corner's vdd, one source for all of guphi_top; the reference driver has its own
-#   supply, so that its power is not counted.
+# - supply: vdd = the corner's vdd, one source for all of guphi_top; the reference driver and the
+#   loads of mon_q and mon_clk have their own supply, so that their power is not counted.
 # - reference: 500 MHz, from a pulse source with 20 ps edges through a 50 ohm source resistance
 #   ({50*rscale}) into two inverters of transistors (nfin 2/3, then 4/6), which drive the pfd's ref
 #   input: a real source impedance with real edges.
-# - codes: band b3:0 and pump icp3:0 preset to the values that give 4 GHz at this corner (the table
-#   below, from the vco bench at each corner); both lanes at fixed codes (lane 0 code 0, lane 1 code
-#   45); the monitor's selects set to read ph0 against ph1, mon_en = 1. Codes and enables are DC levels at
-#   vdd or 0, as the logic's outputs would hold them.
-# - start: from rest (uic): the supply on at once, the control voltage and the filter's inner node at
-#   vc0 near lock (.ic), the ring in a fixed state, every other node at 0 V. A pre-run of 3 reference
-#   cycles with en = 0 (pump idle) times fb's first rising edge from that start and the reference
-#   driver's delay; the run then places the reference's first edge at the pfd PHI0 = 50 ps ahead of
-#   fb's (fb late by 50 ps), a phase error the loop must pull in.
+# - codes: band b3:0 and pump icp3:0 preset for 4 GHz at this corner (the table below); both lanes
+#   at fixed codes (lane 0 code 0, lane 1 code 45); the monitor reads ph0 against ph1 with its ring
+#   running (mon_en = 1); mon_q and mon_clk each drive the input of a transistor inverter (nfin 2/2),
+#   the load of the counter's flop. Codes and enables are DC levels at vdd or 0, as the logic's
+#   outputs hold them.
 #
-# The run: a fixed count of reference cycles, NSETTLE = 100 (200 ns) for the error to settle, then
-# NLOCK = 100 cycles of locked window: 400 ns. trap, maximum step 5 ps (50 steps a 250 ps cycle).
+# Start at lock, in four runs of the same deck:
+# 1, 2. Open loop: the control voltage held by a source on vc (bench side, these runs only) at
+#    vc0 - DVC and vc0 + DVC, each from rest (uic: the supply on at once, vc and the filter's inner
+#    node at the held value, the ring in a fixed state, every other node at 0 V), NPRE reference
+#    cycles. Each gives the mean frequency of ph0 over its last TMEAS (the ring settles from rest
+#    within 0.8 ns) and the times of fb's rising edges.
+# 3. The control voltage vc* at which ph0 runs at 8 fref, by linear interpolation of the two
+#    (measure::lin_root), and fb's edges there, interpolated alike. The same open-loop run at vc*,
+#    with the reference now placed so that its edge reaches the pfd PHI0 before fb's (fb late by
+#    PHI0, the phase step), ends at T3, a quarter reference period before a reference edge (the
+#    source low, no edge at the pfd) and at least NPRE - 1/2 reference cycles from the start, and
+#    prints every node's voltage at T3 (the nodes as run 1 listed them with `display`).
+# 4. The closed loop: the source on vc removed, every node started at its voltage at T3 (.ic on every
+#    node, then the operating point with those held, so that the devices' inner nodes agree), and
+#    the reference continuing where run 3 left it. The loop starts locked in frequency, PHI0 away
+#    from where fb sat in open loop; it settles to its own static phase error (the pump's charge
+#    injection and current mismatch, cells/pfd.sch), so the step it pulls in is PHI0 less that
+#    (step_ps and phase_err_ps below). NSETTLE reference cycles to settle, then NLOCK cycles of
+#    locked window, run in chunks of NCHUNK reference cycles: each chunk starts from the state at
+#    the end of the one before (each node's voltage at the chunk's last time point, which the run
+#    prints), so that a chunk that ngspice stops short is run again alone. (The print step of
+#    every run is its maximum step: a state read by `linearize` on a print step of half the chunk
+#    made the ff chunks stop at 11.87 ns, where the same chunk at a print step of 4 ps ran on.)
+# Every run: trap, maximum step TMAX of the corner (about 50 steps a 250 ps cycle), chgtol = 1e-16
+# (the charge floor of the truncation-error test; with the default 1e-14 these decks stop with
+# "timestep too small" at quiet nodes of the reference driver and the pfd, from rest at ff within
+# 25 ps and from the carried state at tt within 0.3 ns: docs/failures/2026-12-19-loop-timestep-
+# chgtol.md). A run that stops short all the same is run again with the maximum step at 0.8, then
+# 0.5 of the corner's, each noted in the output.
 #
-# Figures (each from the locked window, the last NLOCK reference cycles):
+# Figures (each from the locked window, the last NLOCK reference cycles of run 4):
 #   freq_err_ppm = |f(ph0) / (8 fref) - 1| x 1e6, f(ph0) the mean frequency of the buffered ring phase
 #                  ph0 from its rising crossings of vdd/2 over the window;
 #   spur_dbc     = the larger reference sideband at f0 +- fref against the carrier f0 = 8 fref, from the
 #                  spectrum of v(ph0) over the window (measure::spur_dbc: uniform resampling, mean
 #                  removed, Hann window, DFT evaluated at the carrier and the two sidebands; the window
-#                  is 100 reference periods long, so its bins are 5 MHz apart);
-#   power_mw     = mean of vdd x the supply's current over the window (loop, phase buffers and both
-#                  lanes draw from that one supply);
-#   settle_ns    = time from the start to the last reference cycle whose phase error (fb's rising edge
-#                  against ref's at the pfd) differs by more than 2 ps from its mean over the window;
-#   phase_err_ps = that mean static phase error, fb against ref (positive: fb late).
-# It also writes lock.csv (t_ns, vc, f_ghz: control voltage and the frequency of ph0 averaged over each
-# reference cycle) into its run folder, for the lock-transient plot.
+#                  is NLOCK reference periods long, so its bins are fref / NLOCK = 12.5 MHz apart and
+#                  the sidebands NLOCK bins from the carrier);
+#   power_mw     = mean of vdd x the supply's current over the window (loop, phase buffers, both lanes
+#                  and the monitor draw from that one supply);
+#   step_ps      = the phase error in the first reference cycle of run 4 (fb against ref at the pfd;
+#                  positive: fb late): PHI0 as applied; the step that the loop pulls in is step_ps
+#                  less phase_err_ps;
+#   settle_ns    = time from the start of run 4 to the last reference cycle whose phase error differs
+#                  by more than 2 ps from its mean over the window;
+#   phase_err_ps = that mean static phase error, fb against ref;
+#   vc_lock_mv   = vc* of run 3, the control voltage found open loop for 8 fref;
+#   cpu_min, sim_ns, devices = the CPU time of the bench's ngspice runs (user and system, from bash's
+#                  `times`), the simulated time of the runs that reached their end, and guphi_top's
+#                  transistors (ngspice's expanded listing of run 1): the README's cost table.
+# It also writes lock.csv (t_ns, vc, f_ghz, err_ps: control voltage, the frequency of ph0 averaged
+# over each reference cycle, and the phase error fb - ref of that cycle) into its run folder, for the
+# lock-transient plot and the comparison with the phase-domain model.
 #
-# A missing input, an ngspice error, a transient that stops short, or too few edges makes it exit
-# non-zero (lib/bench.tcl, lib/measure.tcl).
+# Design-aid knobs (never set by signoff; the bench says so when one is set): LOOP_NSETTLE,
+# LOOP_NLOCK and LOOP_NCHUNK in the environment shorten a trial run.
+#
+# A missing input, an ngspice error, a transient that stops short three times, a node of the state
+# that the deck lacks, too few edges, or open-loop runs that put 8 fref more than 2 DVC from vc0 make
+# it exit non-zero (lib/bench.tcl, lib/measure.tcl).
 
 set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 
-# Presets a corner: band code, pump code and control voltage near lock. The band is the one whose
-# tuning curve crosses 4 GHz nearest the middle of the pump's window, and vc0 that crossing, from the
-# vco bench at each corner (signoff sim signoff/guphi.toml vco, 2026-12-18); the pump code keeps
-# Icp x Kvco near 30 uA x 2 GHz/V, the product the filter was designed for (benches/behavioural.tcl),
-# with Kvco of that band and the bias block's current at the corner (ibias 15, 11.9, 20.1 uA at tt,
-# ss, ff; Icp = ibias / 4 x (1 + code)).
+# Presets a corner: band code, pump code, the centre vc0 of the two open-loop runs, the maximum
+# step and the phase step PHI0. The band is the one whose tuning curve crosses 4 GHz nearest the middle of the pump's
+# window (vco bench at each corner, signoff sim signoff/guphi.toml vco, 2026-12-18); vc0 is where
+# this bench's own open-loop runs of 2026-12-19 put 8 fref (tt 0.320 V, ss 0.286 V, ff 0.330 V),
+# since the window of the two runs, vc0 -+ DVC, must hold vc* within DVC. The maximum step is 5 ps,
+# 4 ps at ff, where the edges are fastest and a 5 ps step stopped runs from rest at 0.29 and 1.5 ns
+# (docs/failures/2026-12-19-loop-timestep-chgtol.md). PHI0, where the reference's edge is placed
+# against fb's at the start, is the loop's own static phase error at the corner (fb late by 3.8 ps
+# at tt, early by 5.3 ps at ss, late by about 1 ps at ff, where it wanders by +-2.5 ps over about
+# 100 ns: this bench's runs of 2026-12-19) plus about 6 ps, so that the step the loop pulls in is
+# about 6 ps at every corner. The pump code keeps Icp x Kvco near the product the filter was
+# designed for (benches/behavioural.tcl), with Kvco of that band and the bias block's current at the
+# corner (ibias 15, 11.9, 20.1 uA at tt, ss, ff; Icp = ibias / 4 x (1 + code)).
 set presets {
-    tt {band 6  icp 4 vc0 0.333}
-    ss {band 1  icp 7 vc0 0.307}
-    ff {band 12 icp 4 vc0 0.325}
+    tt {band 6  icp 4 vc0 0.320 tmax 5e-12 phi0 10e-12}
+    ss {band 1  icp 7 vc0 0.286 tmax 5e-12 phi0 1e-12}
+    ff {band 12 icp 4 vc0 0.330 tmax 4e-12 phi0 7e-12}
 }
 set fref    500e6
 set nratio  8
-set nsettle 100
-set nlock   100
-set phi0    50e-12
+set npre    1.5
+set tmeas   1.5e-9
+set dvc     0.006
+set nsettle 12
+set nlock   40
+set nchunk  10
 set lane0_code 0
 set lane1_code 45
-set tmax    5e-12
+set chgtol  1e-16
+
+foreach {knob var} {LOOP_NSETTLE nsettle LOOP_NLOCK nlock LOOP_NCHUNK nchunk} {
+    if {[info exists ::env($knob)] && $::env($knob) ne ""} {
+        set $var $::env($knob)
+        puts "note: $knob = $::env($knob) from the environment: a trial run, not the bench as specified"
+    }
+}
 
 proc bits {value n} {
     set out {}
@@ -87,12 +140,20 @@ proc lane_levels {prefix code} {
     return [join $lines \n]
 }
 
-# Write a deck: the corner's presets P, enable level EN (1 or 0), reference delay TD, end time TEND,
-# waveforms into WAVE.
-proc write_deck {path p en td tend wave} {
-    global fref lane0_code lane1_code tmax
+# Write a deck. p: the corner's presets; o: a dict of
+#   td     the reference source's delay
+#   tend   the transient's end; tstep its maximum step
+#   hold   the held control voltage (open loop), or {} for the closed loop
+#   state  {} to start from rest, or a dict {node value} to start from (.ic on every node)
+#   wave   the file for wrdata of the waveforms, or {}
+#   nodes  {} or the list of the deck's nodes: the run then prints each one's voltage at its last
+#          time point (`print v(NODE)[nlast]`), the state that the next run starts from
+proc write_deck {path p o} {
+    global fref lane0_code lane1_code
     set tref [expr {1.0 / $fref}]
-    set band [dict get $p band]; set icp [dict get $p icp]; set vc0 [dict get $p vc0]
+    set band [dict get $p band]; set icp [dict get $p icp]
+    set td [dict get $o td]; set tend [dict get $o tend]; set tstep [dict get $o tstep]
+    set hold [dict get $o hold]; set state [dict get $o state]
     set codes {}
     foreach b [bits $band 4] i {0 1 2 3} { lappend codes "vb$i b$i 0 [expr {$b ? "{vdd}" : 0}]" }
     foreach b [bits $icp 4] i {0 1 2 3} { lappend codes "vicp$i icp$i 0 [expr {$b ? "{vdd}" : 0}]" }
@@ -106,17 +167,37 @@ proc write_deck {path p en td tend wave} {
     }
     append ports " sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 mon_en lane0 lane1 mon_q mon_clk fb vc vdd 0"
     set edge 20e-12
-    set ic "v(vc)=$vc0 v(xtop.xpll.xlpf.n1)=$vc0"
-    # the ring from a fixed state: x(k) of stage k high for odd k, their complements low
-    foreach {node v} {n0 1 n5 0 n2 1 n7 0 n4 0 n1 1 n6 0 n3 1} {
-        append ic " v(xtop.xpll.$node)=[expr {$v ? "{vdd}" : 0}]"
+    if {$state eq {}} {
+        # from rest: the filter at the held value, the ring from a fixed state (x(k) of stage k high
+        # for odd k, their complements low)
+        set ic [list "v(vc)=$hold" "v(xtop.xpll.xlpf.n1)=$hold"]
+        foreach {node v} {n0 1 n5 0 n2 1 n7 0 n4 0 n1 1 n6 0 n3 1} {
+            lappend ic "v(xtop.xpll.$node)=[expr {$v ? "{vdd}" : 0}]"
+        }
+        set uic uic
+    } else {
+        set ic {}
+        dict for {node v} $state { lappend ic [format "v(%s)=%.9g" $node $v] }
+        set uic {}
     }
+    # what is kept: every vector for the run that lists them (display), else the waveforms and, for
+    # a run that prints its state, every node
+    set keep [list xtop.ph0 vc ref fb]
+    if {[dict get $o nodes] ne {}} { set keep [lsort -unique [concat $keep [dict get $o nodes]]] }
+    set saves {}
+    if {![dict exists $o display]} {
+        for {set i 0} {$i < [llength $keep]} {incr i 16} {
+            lappend saves ".save [join [lmap n [lrange $keep $i [expr {$i + 15}]] {format v(%s) $n}] { }]"
+        }
+        lappend saves ".save i(vdd)"
+    }
+    set saves [join $saves \n]
     set f [open $path w]
     puts $f [bench::deck_head "guphi closed loop at [bench::env SIGNOFF_CORNER]" {
-        spice/ring.spice spice/div8.spice spice/lane.spice
+        spice/ring.spice spice/div8.spice spice/lane.spice spice/monitor.spice
         spice/guphi_pll.spice spice/guphi_top.spice}]
     puts $f "
-* supply of the IP, and the reference driver's own supply
+* supply of the IP, and the bench's own supply (reference driver, loads of mon_q and mon_clk)
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 * the reference: pulse source, 50 ohm, two inverters of transistors
@@ -128,111 +209,211 @@ Nd2n ref ref1 0 0 nmos_rvt l=20n nfin=4
 Nd2p ref ref1 vdrv vdrv pmos_rvt l=20n nfin=6
 cref1 ref1 0 {cwire}
 * codes and enables
-ven en 0 [expr {$en ? "{vdd}" : 0}]
+ven en 0 {vdd}
 vmonen mon_en 0 {vdd}
 [join $codes \n]
 [lane_levels l0 $lane0_code]
 [lane_levels l1 $lane1_code]
 xtop $ports guphi_top
-rmonq mon_q 0 1meg
-rmonclk mon_clk 0 1meg
-* start from rest (uic): the supply on at once, the filter at vc0, the ring from a fixed state
-.ic $ic
-.option method=trap
-.tran $tmax $tend 0 $tmax uic
+* the counter's flop inputs on mon_q and mon_clk
+Nqn qo mon_q 0 0 nmos_rvt l=20n nfin=2
+Nqp qo mon_q vdrv vdrv pmos_rvt l=20n nfin=2
+Nkn ko mon_clk 0 0 nmos_rvt l=20n nfin=2
+Nkp ko mon_clk vdrv vdrv pmos_rvt l=20n nfin=2
+cqo qo 0 {cwire}
+cko ko 0 {cwire}"
+    if {$hold ne {}} {
+        puts $f "* open loop: the control voltage held (bench side, in these runs only)\nvhold vc 0 $hold"
+    }
+    puts $f "$saves"
+    foreach line $ic { puts $f ".ic $line" }
+    puts $f ".option method=trap chgtol=$::chgtol
+.tran $tstep $tend 0 $tstep $uic
 .control
 run
 let tlast = time\[length(time)-1\]
-echo \"tran_end = \$&tlast\"
-set wr_singlescale
-set wr_vecnames
-wrdata $wave v(xtop.ph0) v(vc) v(ref) v(fb) i(vdd)
-.endc
-.end"
+echo \"tran_end = \$&tlast\""
+    if {[dict exists $o listing]} { puts $f "listing e" }
+    if {[dict get $o wave] ne {}} {
+        puts $f "set wr_singlescale\nset wr_vecnames\nwrdata [dict get $o wave] v(xtop.ph0) v(vc) v(ref) v(fb) i(vdd)"
+    }
+    if {[dict exists $o display]} { puts $f "display" }
+    if {[dict get $o nodes] ne {}} {
+        puts $f "let nlast = length(time)-1"
+        set names [dict get $o nodes]
+        for {set i 0} {$i < [llength $names]} {incr i 16} {
+            puts $f "print [join [lmap n [lrange $names $i [expr {$i + 15}]] {format v(%s)\[nlast\] $n}] { }]"
+        }
+    }
+    puts $f ".endc\n.end"
     close $f
+}
+
+# Write and run a deck, retrying a run that ngspice stops short ("timestep too small") with the
+# maximum step cut to 0.8 and then 0.5 of the corner's: the stops are rare and move with the step
+# (docs/failures/2026-12-19-loop-timestep-chgtol.md). Returns the log's text.
+proc run_deck {dir name p o} {
+    set tend [dict get $o tend]
+    set t0 [dict get $o tstep]
+    foreach scale {1.0 0.8 0.5} {
+        dict set o tstep [expr {$t0 * $scale}]
+        set deck [file join $dir $name.sp]
+        write_deck $deck $p $o
+        if {![catch {bench::ngspice $dir $deck $tend} log opts]} {
+            if {[regexp -line {IC on non-existent node.*$} $log line]} { error "loop: $name: $line" }
+            return $log
+        }
+        set text {}
+        catch { set fh [open [file join $dir $name.log] r]; set text [read $fh]; close $fh }
+        if {![regexp -nocase -line {timestep too small.*$} $text why]} { return -options $opts $log }
+        puts "note: $name stopped short at maximum step [dict get $o tstep] s ($why); run again"
+    }
+    return -options $opts $log
 }
 
 set dir [bench::env SIGNOFF_DIR]
 set corner [bench::env SIGNOFF_CORNER]
 if {![dict exists $presets $corner]} { error "loop: no preset for corner $corner" }
 set p [dict get $presets $corner]
+set tmax [dict get $p tmax]
+set phi0 [dict get $p phi0]
 set vdd [bench::env SIGNOFF_VDD]
 set half [expr {$vdd / 2.0}]
 set tref [expr {1.0 / $fref}]
+set f0 [expr {$nratio * $fref}]
 bench::spiceinit $dir
 
-# Pre-run: 3 reference cycles with the currents off (en = 0: the pump idle, vc held at vc0), to find
-# when fb's second rising edge comes from rest, and the reference driver's delay.
-set td_pre [expr {$tref / 2}]
-set deck [file join $dir loop_pre.sp]
-set tpre [expr {3 * $tref}]
-write_deck $deck $p 0 $td_pre $tpre loop_pre.txt
-bench::ngspice $dir $deck $tpre
-lassign [measure::read_wrdata [file join $dir loop_pre.txt]] t ph0 vc refd fb ivdd
-set fbe [measure::crossings $t $fb $half rise]
-set fbe [lmap e $fbe { expr {$e > 0.2 * $tref ? $e : [continue]} }]
-set rde [measure::crossings $t $refd $half rise]
-if {[llength $fbe] < 1 || [llength $rde] < 1} { error "loop: the pre-run gave no fb or ref edge" }
-set tdrv [expr {[lindex $rde 0] - $td_pre}]
-# The run: the reference's edge at the pfd PHI0 ahead of fb's (fb late by PHI0: the loop must pull in).
-set td [expr {[lindex $fbe 0] - $phi0 - $tdrv}]
-while {$td < 0.1 * $tref} { set td [expr {$td + $tref}] }
-set deck [file join $dir loop.sp]
-set tend [expr {($nsettle + $nlock) * $tref}]
-write_deck $deck $p 1 $td $tend loop_wave.txt
-bench::ngspice $dir $deck $tend
+# Runs 1 and 2: open loop at vc0 -+ DVC, from rest.
+set tp [expr {$npre * $tref}]
+set vc0 [dict get $p vc0]
+set open {}
+foreach k {1 2} sign {-1 1} {
+    set vh [expr {$vc0 + $sign * $dvc}]
+    set o [dict create td [expr {$tref / 2}] tend $tp tstep $tmax hold $vh state {} wave loop_open$k.txt nodes {}]
+    # the first run lists its expanded deck (the count of guphi_top's transistors) and its vectors
+    # (the deck's nodes, whose voltages carry the state from run 3 on)
+    if {$k == 1} { dict set o listing 1; dict set o display 1 }
+    set log [run_deck $dir loop_open$k $p $o]
+    if {$k == 1} {
+        set ndev [regexp -all -line {^\s*\d+ : n\.xtop\.} $log]
+        set nodes [measure::node_names $log]
+    }
+    lassign [measure::read_wrdata [file join $dir loop_open$k.txt]] t ph0 vc refd fb ivdd
+    set f [measure::mean_freq [measure::crossings $t $ph0 $half rise] [expr {$tp - $tmeas}] $tp]
+    set fbe [lmap e [measure::crossings $t $fb $half rise] { expr {$e > 0.2 * $tref ? $e : [continue]} }]
+    set rde [measure::crossings $t $refd $half rise]
+    if {[llength $fbe] < 1 || [llength $rde] < 1} { error "loop: open-loop run $k gave no fb or ref edge" }
+    lappend open [dict create vc $vh f $f fb $fbe tdrv [expr {[lindex $rde 0] - $tref / 2}]]
+    puts [format "note: open loop at vc %.4f V: ph0 at %.6f GHz" $vh [expr {$f / 1e9}]]
+}
+lassign $open o1 o2
+set fa [dict get $o1 f]; set fb2 [dict get $o2 f]
+set vcs [measure::lin_root [dict get $o1 vc] $fa [dict get $o2 vc] $fb2 $f0]
+# vc* may lie outside the two points by at most DVC (a linear extrapolation that far is still close)
+if {abs($vcs - $vc0) > 2 * $dvc} {
+    error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off" \
+               [dict get $o1 vc] [dict get $o2 vc] [expr {$fa / 1e9}] [expr {$fb2 / 1e9}] $vcs [expr {2 * $dvc}]]
+}
+# fb's edges at vc*, interpolated edge by edge
+set fbs {}
+foreach ea [dict get $o1 fb] eb [dict get $o2 fb] {
+    if {$ea eq {} || $eb eq {}} break
+    lappend fbs [expr {$ea + ($eb - $ea) * ($vcs - [dict get $o1 vc]) / ([dict get $o2 vc] - [dict get $o1 vc])}]
+}
+set tdrv [dict get $o1 tdrv]
+# the last fb edge of the runs, and the reference placed PHI0 ahead of it at the pfd
+set tfb [lindex $fbs end]
+set td3 [expr {$tfb - $phi0 - $tdrv}]
+while {$td3 > 1.1 * $tref} { set td3 [expr {$td3 - $tref}] }
+# on a 1 ps grid, so that T3 below is too (ngspice prints the end time to 6 digits)
+set td3 [expr {round($td3 / 1e-12) * 1e-12}]
+# run 3 ends a quarter period before a reference edge at the source, at least NPRE - 1/2 cycles in
+set t3 [expr {round(($td3 + 0.75 * $tref) / 1e-12) * 1e-12}]
+while {$t3 < $tp - 0.5 * $tref} { set t3 [expr {$t3 + $tref}] }
+puts [format "note: vc* = %.5f V; run 3 ends at %.4f ns, its reference delay %.4f ns" $vcs [expr {$t3 * 1e9}] [expr {$td3 * 1e9}]]
 
-lassign [measure::read_wrdata [file join $dir loop_wave.txt]] t ph0 vc refd fb ivdd
+set log [run_deck $dir loop_open3 $p [dict create td $td3 tend $t3 tstep $tmax hold $vcs state {} wave {} \
+                                          nodes $nodes]]
+set state [measure::printed_state $log $nodes]
+dict set state vc $vcs
+puts "note: run 3 carried [dict size $state] node voltages into the closed loop"
+
+# Run 4: the closed loop from run 3's state, in chunks of NCHUNK reference cycles, each started from
+# the state at the end of the one before (so that a chunk that ngspice stops short is run again
+# alone). Each chunk starts a quarter period before a reference edge at the source.
+set ncyc [expr {$nsettle + $nlock}]
+set tend [expr {$ncyc * $tref}]
+set cols {}
+set c0 0
+set k 0
+while {$c0 < $ncyc} {
+    set nc [expr {min($nchunk, $ncyc - $c0)}]
+    set tc [expr {$nc * $tref}]
+    incr k
+    set log [run_deck $dir loop_run$k $p [dict create td [expr {0.25 * $tref}] tend $tc tstep $tmax hold {} \
+                                              state $state wave loop_run$k.txt nodes $nodes]]
+    set state [measure::printed_state $log $nodes]
+    set part [measure::read_wrdata [file join $dir loop_run$k.txt]]
+    # chunk time to run time; the first point of each later chunk repeats the last of the one before
+    set toff [expr {$c0 * $tref}]
+    set first [expr {$c0 == 0 ? 0 : 1}]
+    set n [llength [lindex $part 0]]
+    for {set i 0} {$i < [llength $part]} {incr i} {
+        set col [lrange [lindex $part $i] $first end]
+        if {$i == 0} { set col [lmap x $col { expr {$x + $toff} }] }
+        if {$c0 == 0} { lappend cols $col } else { lset cols $i [concat [lindex $cols $i] $col] }
+    }
+    incr c0 $nc
+}
+puts "note: run 4 ran in $k chunks"
+lassign $cols t ph0 vc refd fb ivdd
 # The locked window: the last NLOCK reference cycles (its end clamped to the last time point, which
 # may differ from tend by rounding).
 set t1 [expr {min($tend, [lindex $t end])}]
 set t0 [expr {$t1 - $nlock * $tref}]
 
 set edges [measure::crossings $t $ph0 $half rise]
-set win {}
-foreach e $edges { if {$e >= $t0} { lappend win $e } }
-set f [measure::mean_freq $win]
-set f0 [expr {$nratio * $fref}]
+set f [measure::mean_freq $edges $t0 $t1]
 bench::figure freq_err_ppm [measure::freq_err_ppm $f $f0]
 bench::figure spur_dbc [measure::spur_dbc $t $ph0 $f0 $fref $t0 $t1]
 bench::figure power_mw [expr {1e3 * [measure::mean_power $t [lrepeat [llength $t] $vdd] $ivdd $t0 $t1]}]
 
-# Static phase error and settling: fb's rising edge against the reference's at the pfd.
-set redges [measure::crossings $t $refd $half rise]
-set fedges [measure::crossings $t $fb $half rise]
-set pairs {}
-foreach r $redges {
-    # the fb edge nearest this reference edge
-    set best {}
-    foreach e $fedges {
-        if {$best eq "" || abs($e - $r) < abs($best - $r)} { set best $e }
-        if {$e > $r + $tref} break
-    }
-    if {$best ne "" && abs($best - $r) < $tref / 2} { lappend pairs [list $r [expr {$best - $r}]] }
-}
+# Phase error and settling: fb's rising edge against the reference's at the pfd.
+set pairs [measure::phase_pairs [measure::crossings $t $refd $half rise] [measure::crossings $t $fb $half rise] $tref]
 set inwin {}
-foreach p $pairs { if {[lindex $p 0] >= $t0} { lappend inwin [lindex $p 1] } }
+foreach pr $pairs { if {[lindex $pr 0] >= $t0} { lappend inwin [lindex $pr 1] } }
 if {[llength $inwin] < $nlock / 2} { error "loop: fb and ref edges do not pair up in the locked window" }
+if {[llength $pairs] < 1 || [lindex $pairs 0 0] > 1.5 * $tref} { error "loop: no fb and ref pair in the first reference cycle" }
 set mean [expr {[tcl::mathop::+ {*}$inwin] / double([llength $inwin])}]
 set settle 0.0
-foreach p $pairs {
-    if {abs([lindex $p 1] - $mean) > 2e-12} { set settle [lindex $p 0] }
+foreach pr $pairs {
+    if {abs([lindex $pr 1] - $mean) > 2e-12} { set settle [lindex $pr 0] }
 }
+bench::figure step_ps [expr {[lindex $pairs 0 1] * 1e12}]
 bench::figure phase_err_ps [expr {$mean * 1e12}]
 bench::figure settle_ns [expr {$settle * 1e9}]
+bench::figure vc_lock_mv [expr {$vcs * 1e3}]
+# CPU time of the bench's ngspice runs (ngspice's own count), and what it simulated
+bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
+bench::figure devices $ndev
+bench::figure sim_ns [expr {(2 * $tp + $t3 + $tend) * 1e9}]
 
-# lock.csv: per reference cycle, the control voltage and the mean frequency of ph0.
+# lock.csv: per reference cycle, the control voltage, the mean frequency of ph0 and the phase error.
 set csv [open [file join $dir lock.csv] w]
-puts $csv "t_ns,vc,f_ghz"
+puts $csv "t_ns,vc,f_ghz,err_ps"
 set k 0
 set n [llength $t]
-for {set c 1} {$c * $tref <= $tend} {incr c} {
+set ip 0
+for {set c 1} {$c * $tref <= $tend + 1e-15} {incr c} {
     set ta [expr {($c - 1) * $tref}]; set tb [expr {$c * $tref}]
     set es {}
     foreach e $edges { if {$e >= $ta && $e < $tb} { lappend es $e } }
     while {$k < $n - 1 && [lindex $t $k] < $tb} { incr k }
-    if {[llength $es] >= 2} {
-        puts $csv [format "%.4f,%.5f,%.6f" [expr {$tb * 1e9}] [lindex $vc $k] [expr {1e-9 * [measure::mean_freq $es]}]]
+    set err {}
+    foreach pr $pairs { if {[lindex $pr 0] >= $ta && [lindex $pr 0] < $tb} { set err [lindex $pr 1] } }
+    if {[llength $es] >= 2 && $err ne {}} {
+        puts $csv [format "%.4f,%.5f,%.6f,%.4f" [expr {$tb * 1e9}] [lindex $vc $k] \
+                       [expr {1e-9 * [measure::mean_freq $es]}] [expr {$err * 1e12}]]
     }
 }
 close $csv

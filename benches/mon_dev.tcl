@@ -21,13 +21,14 @@
 #         crossing are left out).
 #   aper  mon_xor driving mon_flop; clock = a pulse with 150 ps edges into a replica of mon_ring's
 #         output buffer (slvt inverters nfin 2, 4). The XOR's output edge is stepped against the clock
-#         edge, 40 cycles for rising and 40 for falling d (2 ps steps, then 0.1 ps steps about the
+#         edge, 50 cycles for rising and 50 for falling d (2 ps steps, then 0.15 ps steps about the
 #         instant found): t_rise, t_fall = the latest arrival after the clock's mid-swing that the
 #         flop still takes; offset = t_fall - t_rise, the width that the flop takes off every pulse.
 #   ring  mon_ring loaded by mon_flop's clock pin and 1 fF for the counter: frequency over 10 cycles,
 #         power, clk with en low, and a model of a 2^16-sample count at that frequency (counterr).
 #   cin   mon_mux alone, sa = 0, sb = 1: charge that each in pin draws over its own 20 ps rising edge,
 #         over vdd: the pins' effective input capacitance.
+#   reacc the analysis of acc again, on the run folder's acc.log and acc.dat (no simulation).
 #   -mc N acc repeated N times, every device of the four cells with delvtrand from a Gaussian of sigma
 #         -vtsigma (default 0.015 V), Tcl's srand(seed), seeds seed0..seed0+N-1. -mcells "LIST" applies
 #         the draws to those cells only (every cell's draws are still made, so they stay the same).
@@ -302,7 +303,7 @@ proc acc_analyse {log datfile tag} {
         if {$valid} {
             set dd1 {}; set dd0 {}
             foreach dir {1 0} {
-                set ea [edges $C(in$ia) $dir $t0 $t1]
+                set ea [edges $C(in$ia) $dir $t0 [expr {$t1 - $T/2}]]
                 set eb [edges $C(in$ib) $dir [expr {$t0 - $T}] [expr {$t1 + $T}]]
                 foreach ta $ea {
                     # nearest b edge of the same direction
@@ -396,7 +397,7 @@ proc acc_analyse {log datfile tag} {
 
 # ---- flop aperture ------------------------------------------------------------------------------
 set AP 500.0 ;# ps, clock period of the aperture run
-set AN 40    ;# cycles for each direction of d
+set AN 50    ;# cycles for each direction of d
 proc aper_deck {cr cf step} {
     global VDD DRV NET AP AN
     set d [header]
@@ -537,19 +538,20 @@ if {"cin" in $parts} {
     puts [format "mux_cin_spread_pct = %.2f" [expr {100.0*([tcl::mathfunc::max {*}$cs] - [tcl::mathfunc::min {*}$cs])/([tcl::mathfunc::max {*}$cs])}]]
 }
 if {"aper" in $parts} {
-    # coarse pass (2 ps steps over +-40 ps), then a fine pass (0.1 ps steps) about each instant found
+    # coarse pass (2 ps steps over +-50 ps), then a fine pass (0.15 ps steps) about each instant found
     runspice [aper_deck 0 0 2.0] aper
     set a [aper_analyse 0 0 2.0]
     set d1 [expr {[dict get $a t_rise] - [dict get $a k_rise]}]; set d2 [expr {[dict get $a t_fall] - [dict get $a k_fall]}]
-    runspice [aper_deck $d1 $d2 0.1] aper
-    set a [aper_analyse $d1 $d2 0.1]
+    runspice [aper_deck $d1 $d2 0.15] aper
+    set a [aper_analyse $d1 $d2 0.15]
     puts [format "flop_t_rise_ps = %.2f" [dict get $a t_rise]]
     puts [format "flop_t_fall_ps = %.2f" [dict get $a t_fall]]
     puts [format "flop_offset_ps = %.2f" [dict get $a offset]]
     set TSAMP [expr {([dict get $a t_rise] + [dict get $a t_fall])/2}]
 }
-if {"acc" in $parts} {
-    set log [runspice [acc_deck 0] acc]
+if {"acc" in $parts || "reacc" in $parts} {
+    # reacc: analyse the run folder's acc.log and acc.dat again, without simulating
+    if {"acc" in $parts} { set log [runspice [acc_deck 0] acc] } else { set log [readf $run/acc.log] }
     set r [acc_analyse $log $run/acc.dat {}]
     foreach k {err_max spacing_err_max spacing_swap_err_max lane_err_max lane_cal_err_max adj_err_mean power_uw mux_delay_ps} { puts [format "acc_%s = %.3f" $k [dict get $r $k]] }
     puts "acc_q_ok = [dict get $r q_ok]"

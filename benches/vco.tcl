@@ -22,13 +22,18 @@
 # The run: one ngspice run a band (16 a corner), trap, in SIGNOFF_DIR with one thread. Each run
 # starts from rest (uic: the supply ramps from 0 in 50 ps, and a 200 uA, 30 ps current pulse out of
 # n0 at 80 ps starts the ring from a fixed state), then holds vc at each point for a window of
-# 3.5 estimated periods; the first window starts its count 0.25 ns plus one estimated period after
+# 3.3 estimated periods; the first window starts its count 0.25 ns plus one estimated period after
 # the start. The estimate is the period measured at the same vc in the band before, times 1.12 (the
-# next band is slower by less than 12 %); band 0 starts from 300 ps. A window with too few edges is
-# run again with windows twice as long, once. Maximum step: the band's shortest estimated period
-# / 100, held within 1 to 3 ps (2.2 ps at 4 GHz at tt). Checked against a maximum step of 1 ps at tt
-# (bands 5 to 7, VCO_TMAX=1e-12 and VCO_BANDS="5 6 7" in the environment): see the report in
-# spice/ring.spice.
+# next band is slower by less than 12 %); band 0 starts from 300 ps. Maximum step: the band's
+# shortest estimated period / 64 (at least 50 steps a cycle), held within 1 to 4 ps (3.7 ps in
+# band 6, the band of 4 GHz, at tt); band 0, whose period is not known yet, 1.5 ps. A band whose
+# window has too few edges is run again with windows twice as long; one whose ngspice run fails is
+# run again with half the maximum step (each noted in the output; at most three runs a band). At
+# ff, band 0 failed ("timestep too small") with a 4 ps step, the reason for both rules; in the
+# recorded ff run, bands 14 and 15 failed at 4 ps and passed at 2 ps. Checked against a maximum step
+# of 1 ps at tt, bands 5 to 7 (VCO_TMAX=1e-12 and VCO_BANDS="5 6 7" in the environment): the 15
+# frequencies read 0.09 % to 0.19 % lower (one 0.06 % higher) than with 1 ps, and the overlap of
+# those three bands 63.4 % against 63.1 %.
 #
 # Frequency: from the rising crossings of ph0 (a buffered phase) at vdd/2 (measure::crossings). In
 # each window the period that holds the vc step is left out (the count starts at the window's first
@@ -52,6 +57,11 @@
 # vco_bands.csv (band, f at the window's ends, mean and largest oscillator gain in GHz/V), the decks
 # vco_bNN.cir and their logs.
 #
+# Cost: it prints cpu_min (its ngspice runs' user and system time), sim_ns (the simulated time of the
+# runs that reached their end) and devices (transistors in the first band's expanded deck: 1137, of
+# which 364 in the two pi_mux and 208 in mon_mux); the README's cost table has them from the CI run
+# (signoff sim at ss and ff, 2026-12-19: 18.1 and 17.3 CPU minutes).
+#
 # A missing input, an ngspice error, a transient that stops short, too few edges or a failed
 # measurement makes it exit non-zero (lib/bench.tcl, lib/measure.tcl).
 
@@ -63,11 +73,13 @@ set vcs     {0.2 0.2625 0.325 0.3875 0.45}
 set nsettle 0
 set ncount  2
 set nbands  16
-set wlen    3.5
+set wlen    3.3
 set tkick   0.25e-9
 set tguess  300e-12
 set grow    1.12
 
+set sim_s 0.0
+set ndev 0
 proc main {} {
     global vcs nsettle ncount nbands wlen tguess grow env
     set dir     [bench::env SIGNOFF_DIR]
@@ -108,16 +120,22 @@ proc main {} {
             set test [lmap p $prev {expr {$p * $grow}}]
         }
         set res {}
-        foreach attempt {1 2} {
-            if {[catch {run_band $dir $b $test $vdd $header $netlist $real_pi $real_mon $tmax_fixed} res opts]} {
-                if {$attempt == 2 || ![string match "vco: too few edges*" $res]} {
-                    return -options $opts $res
-                }
+        set tscale 1.0
+        set tries 0
+        while 1 {
+            incr tries
+            if {![catch {run_band $dir $b $test $vdd $header $netlist $real_pi $real_mon $tmax_fixed \
+                             [expr {$prev eq {}}] $tscale} res opts]} break
+            if {$tries >= 3} { return -options $opts $res }
+            if {[string match "vco: too few edges*" $res]} {
                 puts "note: band $b: $res; running it again with windows twice as long"
                 set test [lmap p $test {expr {2.0 * $p}}]
-                continue
+            } elseif {[string match "bench: ngspice*" $res] || [string match "bench: a transient stopped*" $res]} {
+                puts "note: band $b: [string range $res 0 200]; running it again with half the maximum step"
+                set tscale [expr {$tscale / 2.0}]
+            } else {
+                return -options $opts $res
             }
-            break
         }
         lassign $res pts derr
         incr diverr $derr
@@ -167,7 +185,7 @@ proc main {} {
         if {$best eq {} || abs($f - 4e9) < abs([lindex $best 2] - 4e9)} { set best $r }
     }
     lassign $best bb bvc bf bp
-    puts [format "note: %d adjacent pairs reach into 3.5-4.5 GHz; the point nearest 4 GHz is band %d at vc = %.2f V" \
+    puts [format "note: %d adjacent pairs reach into 3.5-4.5 GHz; the point nearest 4 GHz is band %d at vc %.3f V" \
               [dict get $fig npairs] $bb $bvc]
     bench::figure f_low_ghz   [expr {[dict get $fig f_low] / 1e9}]
     bench::figure f_high_ghz  [expr {[dict get $fig f_high] / 1e9}]
@@ -175,11 +193,15 @@ proc main {} {
     bench::figure power_mw    [expr {$bp * 1e3}]
     bench::figure f_power_ghz [expr {$bf / 1e9}]
     bench::figure div8_errors $diverr
+    # CPU time of the bench's ngspice runs (their user and system time, from bash's `times`)
+    bench::figure cpu_min     [expr {$bench::cpu_s / 60.0}]
+    bench::figure sim_ns      [expr {$::sim_s * 1e9}]
+    bench::figure devices     $::ndev
 }
 
 # One band: write the deck, run it, measure each window. test: the estimated period at each vc.
 # Returns {{{f p} ...} diverrors}.
-proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed} {
+proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed first tscale} {
     global vcs nsettle ncount wlen tkick
     # windows; the first one starts after the kick and one more estimated period
     set tstart [expr {$tkick + [lindex $test 0]}]
@@ -201,11 +223,15 @@ proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed} {
     lappend starts $tstop
     if {$tmax_fixed ne {}} {
         set tmax $tmax_fixed
+    } elseif {$first} {
+        # the first band's period is a guess: a step fine enough for the fastest ring (about 115 ps)
+        set tmax 1.5e-12
     } else {
-        set tmax [expr {[tcl::mathfunc::min {*}$test] / 100.0}]
-        if {$tmax > 3e-12} { set tmax 3e-12 }
+        set tmax [expr {[tcl::mathfunc::min {*}$test] / 64.0}]
+        if {$tmax > 4e-12} { set tmax 4e-12 }
         if {$tmax < 1e-12} { set tmax 1e-12 }
     }
+    set tmax [expr {$tmax * $tscale}]
     set bits {}
     for {set k 0} {$k < 4} {incr k} { lappend bits [expr {(($b >> $k) & 1) ? $vdd : 0}] }
     set name [format "vco_b%02d" $b]
@@ -226,6 +252,7 @@ proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed} {
     puts $fh ".option method=trap"
     puts $fh ".control"
     puts $fh "tran [format %.4g [expr {$tmax / 2}]] [format %.6g $tstop] 0 [format %.4g $tmax] uic"
+    if {$first} { puts $fh "listing e" }
     puts $fh "wrdata $name.txt v(ph0) v(fb) i(vdd)"
     puts $fh "let tlast = time\[length(time) - 1\]"
     puts $fh "echo tran_end = \$&tlast"
@@ -234,7 +261,10 @@ proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed} {
     close $fh
     file delete -force [file join $dir $name.txt]
     # the log prints the end time to 6 digits: a run within 1e-4 of its end has reached it
-    bench::ngspice $dir $deck [expr {$tstop * (1 - 1e-4)}]
+    set log [bench::ngspice $dir $deck [expr {$tstop * (1 - 1e-4)}]]
+    set ::sim_s [expr {$::sim_s + $tstop}]
+    # the first band's deck lists its expanded netlist: the count of transistors in it
+    if {$first} { set ::ndev [regexp -all -line {^\s*\d+ : n\.} $log] }
     lassign [measure::read_wrdata [file join $dir $name.txt]] tv ph fb iv
     set lvl [expr {$vdd / 2.0}]
     set edges [measure::crossings $tv $ph $lvl rise]

@@ -12,7 +12,7 @@ Topology
   A pair's sources sa. t = 1 (vdd) puts the leg on B.
 - A pair: Na1 (gate ap, drain outn), Na2 (gate an, drain outp); B pair: Nb1 (bp, outn), Nb2 (bn, outp);
   nmos_slvt nfin 2. ap high pulls outn down: outp - outn follows the selected pair's input.
-- Ni (nfin 1/1): tb = not t. tb is this inverter's output, a port so that it can be probed; the
+- Nin/Nip (nfin 1/1): tb = not t. tb is this inverter's output, a port so that it can be probed; the
   lane leaves it on a local net.
 
 Operating point (benches/pi_dev.tcl, 4 GHz)

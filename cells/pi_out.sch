@@ -19,24 +19,25 @@ Topology
   amplifier's input.
 - Differential to single ended: NMOS pair N1a, N1b (gate fn) and N2a, N2b (gate fp), nmos_slvt nfin
   1, two parallel devices a side; PMOS mirror N3a, N3b (diode, om) and N4a, N4b (output o1), pmos_slvt
-  nfin 2, two a side; tail Not (nmos_slvt nfin 2 on ibn, about 36 uA). Then Nx1 (slvt nfin 1/3) and
-  Nx2 (nfin 2/2) to out: out rises as fp - fn rises, that is as ap - an (or bp - bn) rises.
+  nfin 2, two a side; tail Not (nmos_slvt nfin 2 on ibn, about 36 uA). Then Nx1n/Nx1p (slvt nfin 1/3)
+  and Nx2n/Nx2p (nfin 2/2) to out: out rises as fp - fn rises, that is as ap - an (or bp - bn) rises.
 
 Operating point (benches/pi_dev.tcl, 4 GHz, one period at code 8)
               ibn      outp/outn       fp/fn           ot            om            o1
   tt        0.43 V   0.53 to 0.69   0.56 to 0.66   0.23 to 0.27   0.38 to 0.41   0.30 to 0.62
   ss        0.49 V   0.50 to 0.64   0.53 to 0.61   0.19 to 0.22   0.36 to 0.39   0.29 to 0.54
   ff        0.39 V   0.59 to 0.73   0.60 to 0.71   0.29 to 0.33   0.43 to 0.45   0.35 to 0.68
-  The lane draws about 0.6 mA from vdd at tt (0.42 mW): 0.29 mA in the legs, 0.04 mA here, the rest
-  in pi_mux's shifters and edges. Note for the bias block: ibn is at 0.49 V at ss (0.665 V supply).
+  The lane draws 0.6 mA from vdd at tt (0.42 mW, measured); by estimate 0.29 mA of it in the legs,
+  0.04 mA here, the rest in pi_mux's shifters and edges. Note for the bias block: ibn is at 0.49 V
+  at ss (0.665 V supply), which leaves its mirror 0.18 V.
 
 Why
 - Interpolation by RC at the mixer output rather than by slow input edges: the output poles are
   ideal R and C (no mismatch), while slow gate edges turn each pair's offset into its leg's timing
   error (see pi_mux). Two poles rather than one: a single pole's step response is not symmetric, and
-  the average of two shifted edges then crosses late; a prototype with 24 fF and 3 fF here (25 and
-  15 ps) gave 0.8 ps INL at tt, these values 0.4 ps over a segment (benches/pi_dev.tcl, codes 0 to
-  16); more filtering also makes the slopes of the 16 mixes more alike, so that the amplifier's
+  the average of two shifted edges then crosses late; a prototype with 24 fF and 3 fF here (15 ps
+  each) gave 0.8 ps INL at tt, these values (25 and 50 ps) 0.4 ps over all 128 codes (benches/
+  pi_dev.tcl); more filtering also makes the slopes of the 16 mixes more alike, so that the amplifier's
   offset moves them more evenly (a 30 mV test offset: 0.33 ps peak to peak across a segment).
 - Swing: 16 legs x 18 uA x 625 ohm = 0.18 V a side. The outputs stay above the gates' high level less
   a threshold (about 0.45 V), so that idle pairs never turn on from their drain side.
@@ -46,7 +47,7 @@ Why
   1/1 inverter one mismatch sample left o1's low level at the trip point and the inverter barely
   switched (1.5 ps of INL from the amplifier alone) (docs/failures/2026-12-18-pi-out-level.md). The
   mirror nfin 2 x 2 keeps om at about 0.4 V, above the pair's source by 0.15 V.
-} -40 -642 0 0 0.25 0.25 {}
+} -40 -656 0 0 0.25 0.25 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=outp}
 C {iopin.sym} 0 20 0 0 {name=p2 lab=outn}
 C {opin.sym} 0 40 0 0 {name=p3 lab=out}

@@ -36,9 +36,10 @@ Topology (two identical halves, inp -> outp and inn -> outn)
 - Every local net, the ports included, carries Cw* \{cwire\} to vss.
 
 Operating point (vco bench, benches/vco.tcl: ring, nine phase buffers, div8, the lanes' pi_mux)
-- 4 GHz at tt in band 6 at vc = 0.325 V (4.01 GHz); T/8 = 31.25 ps; nodes swing rail to rail.
-- vc = 0.20 to 0.45 V covers 2.32 to 6.73 GHz at tt in 16 bands, oscillator gain 1.7 to 3.9 GHz/V
-  (mean over the window, band 15 to band 0); ss and ff: see the report of the bench runs.
+- 4 GHz at tt in band 6 at vc = 0.32 V; T/8 = 31.25 ps; the nodes swing rail to rail.
+- vc = 0.20 to 0.45 V covers 2.32 to 6.75 GHz at tt in 16 bands, with an oscillator gain of 1.7 to
+  4.0 GHz/V (mean over the window, band 15 to band 0; 2.75 GHz/V in band 6); ss 1.56 to 4.82 GHz,
+  ff 3.27 to 8.70 GHz (spice/ring.spice has the table).
 
 Sizes, why
 - Fixed inverter 4 units x 2 in series x nfin 6: the drive for 4 GHz in band 6 against the bank and the
@@ -55,7 +56,7 @@ Sizes, why
 - Cross pair 3 units x nfin 2: the units average its offsets (its share of the spacing error was
   0.28 ps rms at ss with 2 units of nfin 3; 3 units of the same total width average one offset more).
 - Cu = 2.3 fF: large against the \{cwire\} of the switch nodes, so that the bits stay close to binary.
-} 0 -825 0 0 0.3 0.3 {}
+} 0 -840 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=inn}
 C {opin.sym} 0 80 0 0 {name=p3 lab=outp}

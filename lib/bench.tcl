@@ -53,10 +53,14 @@ proc bench::deck_head {title levels} {
 proc bench::ngspice {dir deck {tend ""}} {
     if {[auto_execok ngspice] eq ""} { error "bench: ngspice is not on PATH" }
     set log [file join $dir [file rootname [file tail $deck]].log]
+    set cpuf [file join $dir [file rootname [file tail $deck]].cpu]
     set here [pwd]
     cd $dir
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} msg]
+    # bash's `times` gives the CPU time of its children: ngspice's user and system time
+    set status [catch {exec bash -c {ngspice -b "$1" > "$2" 2>&1; rc=$?; times > "$3"; exit $rc} \
+                           bash [file tail $deck] $log $cpuf} msg]
     cd $here
+    bench::add_cpu $cpuf
     set f [open $log r]; set text [read $f]; close $f
     if {$status} {
         # ngspice exits non-zero on errors; an aborted run may also exit 0 (checked below).
@@ -74,6 +78,19 @@ proc bench::ngspice {dir deck {tend ""}} {
         bench::check_reached $text $tend $log
     }
     return $text
+}
+
+# Add the children's CPU time of a run (the second line of bash's `times`: "0m1.5s 0m0.1s", user
+# and system) to bench::cpu_s. A missing or unparsed file is an error.
+namespace eval bench { variable cpu_s 0.0 }
+proc bench::add_cpu {path} {
+    variable cpu_s
+    if {![file readable $path]} { error "bench: no CPU time file $path" }
+    set f [open $path r]; set lines [split [string trim [read $f]] \n]; close $f
+    if {[llength $lines] != 2 || ![regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+        error "bench: unparsed CPU time in $path: [join $lines { / }]"
+    }
+    set cpu_s [expr {$cpu_s + 60 * $um + $us + 60 * $sm + $ss}]
 }
 
 # The transient must have reached TEND: the bench's control block echoes `tran_end = <time>` after

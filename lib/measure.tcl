@@ -10,6 +10,10 @@
 #   measure::mean_power t v i t0 t1        -> mean of -v x i over [t0, t1], W
 #   measure::band_figures bands lo hi      -> dict {f_low f_high overlap_pct npairs}
 #   measure::inst_freq edges               -> list of {t f} pairs (period mid-time, 1/period)
+#   measure::node_names log                -> the node voltages that ngspice's `display` lists
+#   measure::printed_state log nodes       -> dict {node value} from "v(NODE)[nlast] = VALUE" lines
+#   measure::phase_pairs ref fb tref       -> list of {t_ref t_fb-t_ref} for the nearest fb edges
+#   measure::lin_root x1 y1 x2 y2 y0       -> x where the line through two points takes y0
 #
 # Every proc raises a Tcl error (message starting "measure::PROC:") on a missing, empty, garbled
 # or out-of-range input; none returns 0 or an empty result in place of a failure. (crossings may
@@ -21,7 +25,7 @@ package provide guphi_measure 1.0
 
 namespace eval ::measure {
     namespace export read_wrdata crossings mean_freq freq_err_ppm spur_dbc mean_power \
-        band_figures inst_freq
+        band_figures inst_freq node_names printed_state phase_pairs lin_root
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -583,4 +587,79 @@ proc ::measure::inst_freq {edges} {
         set a $b
     }
     return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# node_names log -> list of the node voltages that ngspice's `display` lists in a run's log (lines
+# "    xtop.xpll.n0        : voltage, real, 1827 long"), sorted; names holding '#' (devices' inner
+# nodes) are left out. A name of 20 characters or more runs into its colon ("xtop.xlane0.xmux.anb:
+# voltage, ..."). Fails when the log holds no such list or the list has no node.
+proc ::measure::node_names {log} {
+    if {[string first "Here are the vectors currently active" $log] < 0} {
+        Fail node_names "the log holds no vector list (display)"
+    }
+    set out {}
+    foreach {- name} [regexp -all -inline -line {^\s+([^\s:]+)\s*: voltage, real, \d+ long} $log] {
+        if {[string first # $name] < 0} { lappend out $name }
+    }
+    if {![llength $out]} { Fail node_names "the vector list names no node voltage" }
+    return [lsort -unique $out]
+}
+
+# ---------------------------------------------------------------------------------------------
+# printed_state log nodes -> dict {node value}: the voltages that a run printed at its last time
+# point, one line each, "v(NODE)[nlast] = VALUE", for every node of the list NODES. Fails on a node
+# of the list that the log does not give, on one given twice with different values, and on a value
+# that is not a number.
+proc ::measure::printed_state {log nodes} {
+    set got [dict create]
+    foreach {- name value} [regexp -all -inline -line {^v\((\S+)\)\[nlast\]\s*=\s*(\S+)\s*$} $log] {
+        set v [Num printed_state "value of $name" $value]
+        if {[dict exists $got $name] && [dict get $got $name] != $v} {
+            Fail printed_state "$name printed twice, $v and [dict get $got $name]"
+        }
+        dict set got $name $v
+    }
+    set out [dict create]
+    foreach n $nodes {
+        if {![dict exists $got $n]} { Fail printed_state "no printed value for node $n" }
+        dict set out $n [dict get $got $n]
+    }
+    if {![dict size $out]} { Fail printed_state "no node asked for" }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# phase_pairs ref fb tref -> list of {t_ref err}: for each reference edge, the error
+# err = t_fb - t_ref of the fb edge nearest it, kept where |err| < tref/2 (positive: fb late).
+# Fails on edge lists not strictly increasing or tref <= 0.
+proc ::measure::phase_pairs {ref fb tref} {
+    set ref [Edges phase_pairs $ref]
+    set fb [Edges phase_pairs $fb]
+    set tref [Num phase_pairs tref $tref]
+    if {$tref <= 0} { Fail phase_pairs "tref must be > 0, not $tref" }
+    set out {}
+    set k 0
+    set n [llength $fb]
+    foreach r $ref {
+        # the fb edges are sorted: step k to the last one at or before r
+        while {$k < $n - 1 && [lindex $fb [expr {$k + 1}]] <= $r} { incr k }
+        set best {}
+        foreach j [list $k [expr {$k + 1}]] {
+            if {$j >= $n} continue
+            set e [lindex $fb $j]
+            if {$best eq {} || abs($e - $r) < abs($best - $r)} { set best $e }
+        }
+        if {$best ne {} && abs($best - $r) < $tref / 2.0} { lappend out [list $r [expr {$best - $r}]] }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# lin_root x1 y1 x2 y2 y0 -> the x at which the line through (x1, y1) and (x2, y2) takes y0.
+# Fails on non-numbers or y1 == y2 (no single answer).
+proc ::measure::lin_root {x1 y1 x2 y2 y0} {
+    foreach n {x1 y1 x2 y2 y0} { set $n [Num lin_root $n [set $n]] }
+    if {$y1 == $y2} { Fail lin_root "y1 equals y2 ($y1): the line is flat" }
+    return [expr {$x1 + ($y0 - $y1) * ($x2 - $x1) / ($y2 - $y1)}]
 }

@@ -4,9 +4,12 @@
 * Topology: guphi_pll hands the eight buffered phases ph0..ph7 to both lanes and to the monitor's
 * multiplexer, and the lane tail references ipi0, ipi1 from its bias block to the lanes' ibn pins.
 * Each phase wire thus carries one pi_mux input of each lane and one mon_mux input: the loads that
-* the phase buffers are sized for (the mon_mux input is missing until the monitor is instantiated). The lanes' outputs go out (lane0, lane1) and into the monitor's
-* inputs in8, in9. The monitor's flop output and its ring's clock go out to the counter in the logic
-* (mon_q, mon_clk).
+* the phase buffers are sized for. The lanes' outputs go out (lane0, lane1) and into the
+* monitor's inputs in8, in9. The monitor's flop output and its ring's clock go out to the counter in
+* the logic (mon_q, mon_clk).
+*
+* Devices: guphi_pll 748 (pfd 88, cp 72, bias 23, ring 352, eight phase_buf 160, div8 53), each lane
+* 340 (pi_mux 182, 16 pi_leg 144, pi_out 14), monitor 293: 1721 transistors.
 *
 * Ports: as docs/blocks.md. ph0..ph7 and ipi0/1 are internal nets (probe them as v(xtop.ph0)).
 .subckt guphi_top ref en b0 b1 b2 b3 icp0 icp1 icp2 icp3
@@ -20,9 +23,9 @@ xlane0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 l0s0 l0s1 l0s2
 xlane1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 l1s0 l1s1 l1s2
 + l1t0 l1t1 l1t2 l1t3 l1t4 l1t5 l1t6 l1t7 l1t8 l1t9 l1t10 l1t11 l1t12 l1t13 l1t14 l1t15
 + ipi1 lane1 vdd vss lane
-* The monitor (spice/monitor.spice: mon_mux, mon_xor, mon_flop, mon_ring) is not instantiated yet: its
-* leaf cells are not in cells/ yet. Until they are, sa0..sa3, sb0..sb3 and mon_en go nowhere and
-* mon_q, mon_clk are not driven; signoff/pending lists it. The instance it will be:
-* xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 mon_en mon_q mon_clk
-* + vdd vss monitor
+* The monitor (spice/monitor.spice: mon_mux, mon_xor, mon_flop, mon_ring): its mux takes the eight
+* phases as in0..in7 and the two lane outputs as in8, in9; sa0..sa3 and sb0..sb3 pick the pair it reads,
+* mon_en runs its free-running ring; mon_q and mon_clk go out to the counter in the logic.
+xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 mon_en mon_q mon_clk
++ vdd vss monitor
 .ends guphi_top

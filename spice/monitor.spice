@@ -1,4 +1,43 @@
-* monitor: the phase monitor (draft)
+* monitor: the on-chip phase monitor (hand-written level above the leaf cells)
+*
+* Ports: ph0..ph7 lane0 lane1 sa0..sa3 sb0..sb3 en q sclk vdd vss (docs/blocks.md).
+*
+* Topology
+*   mon_mux   a = in(sa3:0), b = in(sb3:0); in0..in7 = ph0..ph7, in8 = lane0, in9 = lane1; codes 10..15
+*             alias (even: lane0, odd: lane1). Two paths of identical devices and loads.
+*   mon_xor   dual-rail XOR: y = a XOR b and its complement yb, crossing with mirrored timing.
+*   mon_flop  StrongARM sense-amplifier flop on y - yb, clocked by sclk; q to the counter.
+*   mon_ring  free-running ring, en high runs it (en low holds sclk low); sclk also goes out to the
+*             counter, which counts the ones of q over 2^16 clocks (in the logic, not here).
+*   Reading: duty = ones / 2^16, phase difference = duty * T/2 for |t_b - t_a| between 0 and T/2; a sweep
+*   picks pairs with |t_b - t_a| between T/8 and 3T/8 (every lane phase has such a ring phase), since the
+*   XOR's pulses (or the gaps between them) shorter than about 20 ps are read short.
+*   Ports yb (mon_xor) and db (mon_flop) are added to the leaf cells' interface; this level's ports are
+*   unchanged. 293 transistors: mon_mux 208, mon_xor 40, mon_flop 21, mon_ring 24; capacitors: wire
+*   loads and mon_ring's five stage capacitors.
+*
+* Sizes: see each cell's schematic header.
+*
+* Measured with benches/mon_dev.tcl (plain ngspice; the reading is the duty of y - yb > 0 in the
+* transient times T/2, the transient measurement is |t_b - t_a| at the mux inputs; see its header):
+*   Runs of 2026-12-19, 07:55-08:29 UTC: tclsh benches/mon_dev.tcl -corner tt|ss|ff (one run each)
+*   -parts "acc aper ring cin". A design check (plain ngspice, not a signoff bench;
+*   the reading is the transient duty, not a count of 2^16 samples). Corners: tt 0.700 V 25 C,
+*   ss 0.665 V 100 C, ff 0.735 V 0 C (rscale/cscale 1.0/1.0, 1.2/1.1, 0.8/0.9).
+*   acc, max |reading - transient measurement| in ps (acc_*_err_max; adj_err_mean is a mean):
+*   corner  err_max  spacing  spacing_swap  lane   lane_cal  codes10_15  adj_err_mean  q ok/bad
+*   tt      0.258    0.116    0.131         0.153  0.266     0.147       -0.113        42/0
+*   ss      0.448    0.169    0.160         0.170  0.448     0.190       -0.279        29/0
+*   ff      0.235    0.192    0.189         0.183  0.251     0.164       -0.068        58/0
+*           <--- flop (aper), ps --->  <----------- mon_ring (ring) ----------->      acc     acc
+*   corner  t_rise  t_fall  offset  freq GHz power uW en low V  4GHz/f count ps power uW  mux ps
+*   tt       10.68   10.84    0.15    0.9191    14.00    0.000  4.3522    0.002   82.199  24.821
+*   ss       15.03   15.18    0.15    0.6009     9.36    0.000  6.6569    0.017   68.707  32.403
+*   ff        8.40    8.40   -0.00    1.3434    21.10    0.000  2.9775    0.008  105.772  20.477
+*   (en low V = ring_stopped_v; 4GHz/f = ring_ratio_4ghz; count ps = count_model_err_ps, a model of
+*   the 2^16-sample count, no circuit; acc power = the monitor's supply after 1 ns; mux ps =
+*   acc_mux_delay_ps; q ok/bad = acc_q_ok/acc_q_bad.) mux_cin_ff (cin), each of in0..in9:
+*   tt 0.818 fF, ss 0.737-0.738 fF, ff 0.947 fF (mux_cin_spread_pct 0.07, 0.13, 0.06).
 .subckt monitor ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 en q sclk vdd vss
 xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 a b vdd vss mon_mux
 xxor a b y yb vdd vss mon_xor

@@ -25,18 +25,20 @@
 * {cwire} included), 0.92 fF at ss and 1.17 fF at ff; the dummy is 1.02 fF at tt, 1.11 fF at ss and
 * 0.93 fF at ff, so n0 and the other nodes differ by at most 0.24 fF, against 25 fF (band 0) to 60 fF
 * (band 15) a node (estimated from the period's slope against the bank's capacitance, about 6.8 ps a
-* fF at tt): under 1 %, at most about 0.3 ps of stage delay. A capacitor in place of a dummy buffer saves the
-* benches 20 devices a node; what the ring node sees of a buffer is its input load.
+* fF at tt): under 1 %, at most about 0.3 ps of stage delay. A capacitor in place of a dummy buffer
+* saves the benches 20 devices a node; what the ring node sees of a buffer is its input load.
 *
-* Measured (schematic; vco bench, benches/vco.tcl, with the nine buffers, div8 and the lanes' pi_mux):
+* Measured (schematic; vco bench, benches/vco.tcl, with the nine buffers, div8, the lanes' pi_mux and
+* the monitor's mon_mux: signoff sim signoff/guphi.toml vco --corner C, 2026-12-19), and the control
+* voltage at which the loop bench's open-loop runs put 4 GHz (benches/loop.tcl, 2026-12-19):
 *   corner  f_low (band 15, vc 0.20)  f_high (band 0, vc 0.45)  least overlap  4 GHz at
-*   tt      2.32 GHz                  6.73 GHz                  55.2 %         band 6, vc = 0.325 V
-*   ss      1.56 GHz                  4.82 GHz                  48.4 %         band 2, vc = 0.39 V
-*   ff      FFLOW                     FFHIGH                    FFOVL          FF4G
-* Mismatch (design runs, not a signoff bench: delvtrand of sigma vt_sigma = 15 mV on every device of
-* ring_stage and phase_buf, seeds 1..N, the ring with its buffers, div8 and stand-in lane loads;
-* largest |t(k+1) - t(k) - T/8| of the eight buffered phases):
-*   tt, band 6, vc = 0.31 V (3.96 GHz), 16 samples: 0.72 ps rms, worst 2.25 ps
+*   tt      2.32 GHz                  6.75 GHz                  55.2 %         band 6, vc = 0.321 V
+*   ss      1.56 GHz                  4.83 GHz                  48.2 %         band 1, vc = 0.285 V
+*   ff      3.27 GHz                  8.70 GHz                  64.2 %         band 12, vc = 0.330 V
+* Mismatch (design runs, not a signoff bench: delvtrand of sigma 15 mV on every device of ring_stage
+* and phase_buf, seeds 1..N, the ring with its buffers, div8 and transistor stand-ins for the lane and
+* monitor inputs; largest |t(k+1) - t(k) - T/8| over the eight buffered phases):
+*   tt, band 6, vc = 0.31 V (3.92 to 3.99 GHz), 30 samples: 0.72 ps rms, worst 2.10 ps
 *   ss, band 1, vc = 0.31 V (4.05 to 4.11 GHz), 30 samples: 0.71 ps rms, worst 2.60 ps
 *
 * Use: guphi_pll connects n0..n7 to eight phase_buf (ph0..ph7) and n0 to div8's clk, nothing else.

@@ -636,6 +636,107 @@ test inst-2.3 {a garbled edge fails} -body {
 } -returnCodes error -match glob -result {*edge is not a number: "x"}
 
 # =============================================================================================
+# node_names and printed_state: the state a loop run hands to the next (tests/cases/loop_state.txt, the
+# log of a small deck run by ngspice)
+
+set ::state_case [file join $::root tests cases loop_state.txt]
+proc ::mt::statelog {} { set fh [open $::state_case r]; set t [read $fh]; close $fh; return $t }
+
+test nodes-1.1 {the node voltages of the vector list, the scale and branch currents left out} -body {
+    measure::node_names [mt::statelog]
+} -result {a b x1.m}
+
+test nodes-1.2 {a device's inner node (holding #) is left out} -body {
+    measure::node_names "Here are the vectors currently active:\n    n.x1.m1#di          : voltage, real, 5 long\n    out                 : voltage, real, 5 long\n"
+} -result {out}
+
+test nodes-1.3 {a name of 20 characters or more, run into its colon, is read whole} -body {
+    measure::node_names "Here are the vectors currently active:\n    xtop.xlane0.xmux.anb: voltage, real, 1150 long\n    xtop.xlane0.xl10.sa : voltage, real, 1150 long\n"
+} -result {xtop.xlane0.xl10.sa xtop.xlane0.xmux.anb}
+
+test nodes-2.1 {a log with no vector list fails} -body {
+    measure::node_names "No. of Data Rows : 229\n"
+} -returnCodes error -match glob -result {*no vector list*}
+
+test nodes-2.2 {a vector list with no node voltage fails} -body {
+    measure::node_names "Here are the vectors currently active:\n    time                : time, real, 229 long \[default scale\]\n"
+} -returnCodes error -match glob -result {*names no node voltage*}
+
+test state-1.1 {the printed voltages of the nodes asked for} -body {
+    set d [measure::printed_state [mt::statelog] {x1.m b}]
+    list [dict keys $d] [mt::near [dict get $d x1.m] 8.3973984259e-02 1e-15] [mt::near [dict get $d b] 1.6794796852e-01 1e-15]
+} -result {{x1.m b} ok ok}
+
+test state-1.2 {unequal values stay with their own nodes, in either order of the list} -body {
+    set d [measure::printed_state [mt::statelog] {b x1.m}]
+    expr {[dict get $d b] > [dict get $d x1.m]}
+} -result 1
+
+test state-2.1 {a node of the list that was not printed fails} -body {
+    measure::printed_state [mt::statelog] {a b x1.m}
+} -returnCodes error -match glob -result {*no printed value for node a}
+
+test state-2.2 {a garbled value fails} -body {
+    measure::printed_state "v(b)\[nlast\] = 1.6e-01x\n" {b}
+} -returnCodes error -match glob -result {*value of b is not a number*}
+
+test state-2.3 {a node printed twice with different values fails} -body {
+    measure::printed_state "v(b)\[nlast\] = 0.1\nv(b)\[nlast\] = 0.2\n" {b}
+} -returnCodes error -match glob -result {*printed twice*}
+
+test state-2.4 {an empty list of nodes fails} -body {
+    measure::printed_state [mt::statelog] {}
+} -returnCodes error -match glob -result {*no node asked for*}
+
+# =============================================================================================
+# phase_pairs: fb against the nearest reference edge
+
+test pairs-1.1 {fb late by 5 ps, then early by 3 ps: signs kept} -body {
+    set p [measure::phase_pairs {1e-9 3e-9} {1.005e-9 2.997e-9} 2e-9]
+    list [llength $p] [mt::near [lindex $p 0 1] 5e-12 1e-16] [mt::near [lindex $p 1 1] -3e-12 1e-16]
+} -result {2 ok ok}
+
+test pairs-1.2 {the nearest fb edge is taken, either side} -body {
+    set p [measure::phase_pairs {2e-9} {0.5e-9 1.9e-9 2.3e-9} 2e-9]
+    mt::near [lindex $p 0 1] -0.1e-9 1e-16
+} -result ok
+
+test pairs-1.3 {a reference edge with no fb edge within half a period gets no pair} -body {
+    llength [measure::phase_pairs {1e-9 5e-9} {1.01e-9} 2e-9]
+} -result 1
+
+test pairs-2.1 {fb edges out of order fail} -body {
+    measure::phase_pairs {1e-9} {2e-9 1e-9} 2e-9
+} -returnCodes error -match glob -result {*not strictly increasing*}
+
+test pairs-2.2 {tref of zero fails} -body {
+    measure::phase_pairs {1e-9} {1e-9} 0
+} -returnCodes error -match glob -result {*tref must be > 0*}
+
+# =============================================================================================
+# lin_root: where the line through two points takes a value
+
+test root-1.1 {f = 4e9 between 3.9 GHz at 0.31 V and 4.1 GHz at 0.33 V: 0.32 V} -body {
+    mt::near [measure::lin_root 0.31 3.9e9 0.33 4.1e9 4e9] 0.32 1e-12
+} -result ok
+
+test root-1.2 {the points in the other order give the same root} -body {
+    mt::near [measure::lin_root 0.33 4.1e9 0.31 3.9e9 4e9] 0.32 1e-12
+} -result ok
+
+test root-1.3 {a falling line, a root outside the two points} -body {
+    mt::near [measure::lin_root 0 1.0 1 0.5 0.0] 2.0 1e-12
+} -result ok
+
+test root-2.1 {a flat line fails} -body {
+    measure::lin_root 0 1 1 1 2
+} -returnCodes error -match glob -result {*flat*}
+
+test root-2.2 {a garbled input fails} -body {
+    measure::lin_root 0 1 x 2 2
+} -returnCodes error -match glob -result {*x2 is not a number*}
+
+# =============================================================================================
 # the plot scripts (tools/plot_tuning.py, tools/plot_lock.py), with the project's .venv python
 
 set ::py [file join $::root .venv bin python]
@@ -667,9 +768,9 @@ foreach b {0 1 2 3} {
         append ::tune_csv "$b,$vc,[expr {4.9 - 0.3 * $b - 0.5 * (0.5 - $vc)}]\n"
     }
 }
-set ::lock_csv "t_ns,vc,f_ghz\n"
+set ::lock_csv "t_ns,vc,f_ghz,err_ps\n"
 for {set k 0} {$k < 200} {incr k} {
-    append ::lock_csv "[expr {$k * 0.5}],[expr {0.4 + 0.05 * exp(-$k / 50.0)}],[expr {4.0 + 0.3 * exp(-$k / 50.0)}]\n"
+    append ::lock_csv "[expr {$k * 0.5}],[expr {0.4 + 0.05 * exp(-$k / 50.0)}],[expr {4.0 + 0.3 * exp(-$k / 50.0)}],[expr {5.0 * exp(-$k / 20.0)}]\n"
 }
 
 test plot-1.1 {plot_tuning.py draws a small PNG, with a title} -constraints venv -body {
@@ -711,11 +812,11 @@ test plot-2.7 {plot_lock.py fails on the tuning header} -constraints venv -body 
 } -match glob -result {1 {*header is*}}
 
 test plot-2.8 {plot_lock.py fails on nan} -constraints venv -body {
-    mt::plot plot_lock.py [makeFile "t_ns,vc,f_ghz\n0,0.4,4.0\n0.5,nan,4.0\n" bad_l2.csv] [file join [temporaryDirectory] x.png]
+    mt::plot plot_lock.py [makeFile "t_ns,vc,f_ghz,err_ps\n0,0.4,4.0,1\n0.5,nan,4.0,1\n" bad_l2.csv] [file join [temporaryDirectory] x.png]
 } -match glob -result {1 {*line 3: not a finite number*}}
 
 test plot-2.9 {plot_lock.py fails when time goes back} -constraints venv -body {
-    mt::plot plot_lock.py [makeFile "t_ns,vc,f_ghz\n1,0.4,4.0\n0.5,0.4,4.0\n" bad_l3.csv] [file join [temporaryDirectory] x.png]
+    mt::plot plot_lock.py [makeFile "t_ns,vc,f_ghz,err_ps\n1,0.4,4.0,1\n0.5,0.4,4.0,1\n" bad_l3.csv] [file join [temporaryDirectory] x.png]
 } -match glob -result {1 {*time goes back*}}
 
 test plot-2.10 {no PNG is left by the failed runs} -constraints venv -body {

@@ -8,7 +8,11 @@
 # signoff/pending. For each row: the worst value over the corners (greatest against a max, least
 # against a min), the corner where it is, and the status: met, missed, or not built (no value).
 # The table replaces what stands between <!-- results:begin --> and <!-- results:end --> in
-# README.md, under a line that names the run. The table is generated: edit this script, not the table.
+# README.md, under a line that names the run.
+# It also writes the cost table between <!-- cost:begin --> and <!-- cost:end -->: for each bench
+# that prints cpu_min, sim_ns and devices (the transistor benches), at each corner, from the lines
+# `name = number` of RUN_DIR/spec/BENCH/CORNER/command.log; a bench folder whose log lacks one of
+# them fails the script. Both tables are generated: edit this script, not the tables.
 package require Tcl 8.6
 
 proc fail {msg} { puts stderr "results_table: $msg"; exit 1 }
@@ -97,11 +101,42 @@ foreach r $rows {
     lappend out "| $name | [dict get $r figure] | $lim | $shown | [dict get $r unit] | $where | $status |"
 }
 
+# The cost table: a row for each bench and corner folder under RUN_DIR/spec.
+set cost {}
+lappend cost "From the same run: each transistor bench's ngspice runs at each corner, their CPU time (user and system, from bash's \`times\`), the simulated time of the runs that reached their end, and the transistors in the deck (ngspice's expanded listing)."
+lappend cost ""
+lappend cost "| bench | corner | devices | simulated ns | CPU minutes |"
+lappend cost "|---|---|---|---|---|"
+set total 0.0
+foreach bdir [lsort [glob -nocomplain -type d [file join $rundir spec *]]] {
+    foreach cdir [lsort [glob -nocomplain -type d [file join $bdir *]]] {
+        set logf [file join $cdir command.log]
+        if {![file exists $logf]} continue
+        set fig [dict create]
+        foreach line [split [slurp $logf] \n] {
+            if {[regexp {^(cpu_min|sim_ns|devices) = (\S+)$} $line -> k v]} { dict set fig $k $v }
+        }
+        if {![dict size $fig]} continue
+        foreach k {cpu_min sim_ns devices} {
+            if {![dict exists $fig $k]} { fail "$logf has no $k line" }
+            if {![string is double -strict [dict get $fig $k]]} { fail "$logf: $k is not a number" }
+        }
+        set total [expr {$total + [dict get $fig cpu_min]}]
+        lappend cost [format "| %s | %s | %d | %.1f | %.1f |" [file tail $bdir] [file tail $cdir] \
+                          [expr {int([dict get $fig devices])}] [dict get $fig sim_ns] [dict get $fig cpu_min]]
+    }
+}
+if {[llength $cost] == 4} { fail "no bench folder under $rundir/spec printed cpu_min, sim_ns and devices" }
+lappend cost [format "| all | | | | %.1f |" $total]
+
+proc splice {text b e lines} {
+    set i [string first $b $text]; set j [string first $e $text]
+    if {$i < 0 || $j < $i} { fail "README.md has no $b ... $e markers" }
+    return "[string range $text 0 [expr {$i + [string length $b] - 1}]]\n[join $lines \n]\n[string range $text $j end]"
+}
 set readme [file join $root README.md]
 set text [slurp $readme]
-set b "<!-- results:begin -->"; set e "<!-- results:end -->"
-set i [string first $b $text]; set j [string first $e $text]
-if {$i < 0 || $j < $i} { fail "README.md has no results markers" }
-set text "[string range $text 0 [expr {$i + [string length $b] - 1}]]\n[join $out \n]\n[string range $text $j end]"
+set text [splice $text "<!-- results:begin -->" "<!-- results:end -->" $out]
+set text [splice $text "<!-- cost:begin -->" "<!-- cost:end -->" $cost]
 set f [open $readme w]; puts -nonewline $f $text; close $f
 puts "results_table: wrote [llength $rows] rows into README.md"

@@ -56,6 +56,17 @@ Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff 
 | flow_drc | flow.drc_violations | at most 0 | - | violations |  | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
 <!-- results:end -->
 
+## Cost of the benches
+
+<!-- cost:begin -->
+<!-- cost:end -->
+
+The loop bench simulates the least its figures need: two open-loop runs of 3 ns and one of about
+3.4 ns find the control voltage at lock and carry the deck's state into the closed loop, which then
+runs 12 reference cycles for a phase step of about 6 ps to settle and 40 cycles of locked window
+(104 ns), in chunks of 10 cycles (benches/loop.tcl). The vco bench runs each of the 16 bands once, five
+control voltages a run, each held for about 3.3 periods (benches/vco.tcl).
+
 ## Use
 
     make lock      # the closed transistor loop at the typical corner: its figures and the lock-transient plot
@@ -73,8 +84,9 @@ not yet met, and the parts of the specification not yet built.
 - `signoff`, the sign-off command installed on this machine (`signoff help`): it runs the benches
   at the corners and holds each figure to the specification's limits (`signoff/guphi.limits.toml`,
   a locked copy, included by `signoff/guphi.toml`).
-- ngspice (45, with OSDI), xschem (3.4), Tcl 8.6 with tcltest, GNU make, Python 3 with venv (numpy,
-  scipy and matplotlib are installed into `.venv` by `make venv`, for the model and the plots).
+- ngspice (45, with OSDI), xschem (3.4), Tcl 8.6 with tcltest, GNU make, bash (the benches take
+  ngspice's CPU time from its `times`), Python 3 with venv (numpy, scipy and matplotlib are
+  installed into `.venv` by `make venv`, for the plots).
 - The ASAP7 kit under `$PDK_ROOT` (`$PDK_ROOT/asap7`: BSIM-CMG models through OSDI).
 
 ## Layout of the tree

@@ -3,44 +3,80 @@
 guphi: receive clock of a four-lane serial receiver on ASAP7 (predictive 7 nm FinFET models,
 BSIM-CMG), pre-layout. A ring PLL at 3.5 to 4.5 GHz from a 437.5 to 562.5 MHz reference (divide by
 8), eight phases 45 degrees apart, a current-steering phase interpolator in each of two lanes (128
-codes a cycle, 1.95 ps a code at 4 GHz), and a phase monitor (in design).
+codes a cycle, 1.95 ps a code at 4 GHz), and a phase monitor (matched multiplexer, XOR, sampling
+flop on its own free-running ring) that reads phase spacing and interpolator phase.
 
 Every figure here says where it comes from: **schematic** (transistors, the xschem netlists, not
 extracted; wire load `cwire` on every local net), **model** (the phase-domain model, not built yet)
-or **design check** (a designer's own bench, not a signoff row). The table of rows against the
-specification's limits is in the README, made from the run it names.
+or **design check** (a designer's own bench, not a signoff row). The rows against the
+specification's limits are in the README's table, made from the CI run it names; the figures below
+that are not rows name their own runs.
 
-## The run behind these figures
-
-`bash .ci/run` on a clean clone (which runs `make test`: the measurement tests, then
-`signoff run signoff/guphi.toml`), 2026-12-19, corners tt (0.7 V, 25 C), ss (0.665 V, 100 C,
-rscale 1.2, cscale 1.1), ff (0.735 V, 0 C, rscale 0.8, cscale 0.9).
+Corners: tt (0.7 V, 25 C), ss (0.665 V, 100 C, rscale 1.2, cscale 1.1), ff (0.735 V, 0 C, rscale
+0.8, cscale 0.9); cwire 0.15 fF on every local net.
 
 ## Oscillator (bench `vco`, schematic)
 
 Ring of four pseudo-differential current-starved stages, 16 bands by switched capacitors, with its
-eight phase buffers, div8 and its buffer, each phase loaded by one real pi_mux input per lane and a
-stand-in for the monitor multiplexer's input (its cell is not built yet). Control voltage over
-0.20 to 0.45 V (the charge pump's compliance window: up and down currents within 10 % of nominal,
-from benches/cp_window.tcl: 0.12-0.555 V at tt, 0.14-0.485 V at ss, 0.115-0.605 V at ff, pump code 7).
+eight phase buffers, div8 and its buffer; each phase loaded by one real pi_mux input per lane and
+one real mon_mux input (1137 transistors). Control voltage over 0.20 to 0.45 V (the charge pump's
+compliance window: up and down currents within 10 % of nominal, from benches/cp_window.tcl:
+0.12-0.555 V at tt, 0.14-0.485 V at ss, 0.115-0.605 V at ff, pump code 7).
 
-| corner | slowest band, lowest f | fastest band, highest f | least overlap of adjacent bands in 3.5-4.5 GHz | band near 4 GHz | ring + buffers + divider power near 4 GHz |
+Runs: `signoff sim signoff/guphi.toml vco --corner C`, 2026-12-19 (tt, ss and ff one after another).
+
+| corner | slowest band, lowest f | fastest band, highest f | least overlap of adjacent bands in 3.5-4.5 GHz | point nearest 4 GHz | ring + buffers + divider power there |
 |---|---|---|---|---|---|
-| tt | 2.32 GHz | 6.73 GHz | 55.3 % | 6 or 7 | 0.93 mW |
-| ss | 1.56 GHz | 4.82 GHz | 48.4 % | 1 or 2 | 0.64 mW |
-| ff | 3.26 GHz | 8.67 GHz | 64.3 % | 12 to 14 | 1.42 mW |
+| tt | 2.32 GHz | 6.75 GHz | 55.2 % | band 6, vc 0.325 V | 0.88 mW |
+| ss | 1.56 GHz | 4.83 GHz | 48.2 % | band 2, vc 0.388 V | 0.64 mW |
+| ff | 3.27 GHz | 8.70 GHz | 64.2 % | band 14, vc 0.450 V | 1.43 mW |
 
-Oscillator gain at tt: 1.7 GHz/V (band 15) to 3.9 GHz/V (band 0), mean over the window; 2.8 GHz/V
+Oscillator gain at tt: 1.7 GHz/V (band 15) to 4.0 GHz/V (band 0), mean over the window; 2.75 GHz/V
 in band 6. Tuning curves at tt: `docs/plots/vco_tuning_tt.png`.
 
 ## Closed loop (bench `loop`, schematic)
 
-See the README's table (rows lock_tt, lock, spur, power) and `docs/plots/lock_tt.png`. The loop:
-tri-state PFD with delayed reset; charge pump 3.75 uA x (1 + code) at 15 uA of bias; filter R1 6 kohm
-in series with C1 30 pF, C2 1.8 pF; designed for about 10 MHz closed-loop bandwidth with the
-behavioural loop (`make behavioural`: 10.2 MHz, 1.04 dB peaking, 60 degrees phase margin at an
-oscillator gain of 2 GHz/V and 30 uA; a design aid, not a row).
+guphi_top whole, 1721 transistors: pfd, cp, lpf, bias, ring, eight phase buffers, div8, both lanes
+(lane 0 at code 0, lane 1 at code 45) and the monitor (reading ph0 against ph1, its ring running).
+The reference is a 500 MHz pulse source with 20 ps edges through 50 ohm into two transistor
+inverters. The loop: tri-state PFD with delayed reset; charge pump 3.75 uA x (1 + code) at 15 uA of
+bias; filter R1 6 kohm in series with C1 30 pF, C2 1.8 pF; designed for about 10 MHz closed-loop
+bandwidth with the behavioural loop (`make behavioural`: 10.2 MHz, 1.04 dB peaking, 60 degrees
+phase margin at an oscillator gain of 2 GHz/V and 30 uA; a design aid, not a row).
 
-Not in the loop yet: the monitor (its cells are in design), the logic (start-up, band search, lock
-detect: the bench presets band and pump codes), the phase-domain model and its jitter, bandwidth and
-step figures, and the mismatch runs. signoff/pending lists each.
+The bench starts the loop at lock (benches/loop.tcl): two open-loop runs of the same deck with the
+control voltage held put 8 fref at vc*, a third holds vc* with the reference placed PHI0 ahead of
+fb, and its state (every node's voltage) starts the closed loop; then 12 reference cycles to
+settle and a locked window of 40 cycles. freq_err_ppm, spur_dbc and power_mw are rows (README).
+Beside them the bench prints the control voltage and the static phase error; from runs of the
+bench by hand at each corner on 2026-12-19, before the phase step was set per corner (a 5 ps step
+and 15 cycles to settle at every corner; the CI run's log prints the same figures as vc_lock_mv and
+phase_err_ps):
+
+| corner | band, pump code | vc* (open loop) | static phase error, fb against ref | lock-transient plot |
+|---|---|---|---|---|
+| tt | 6, 4 | 320.7 mV | fb late by 3.8 ps | `docs/plots/lock_tt.png` |
+| ss | 1, 7 | 284.8 mV | fb early by 5.3 ps | |
+| ff | 12, 4 | 329.6 mV | fb late by about 1 ps, wandering by +-2.5 ps over about 100 ns | |
+
+The static phase error is the pump's: its charge injection (about -0.085 fC a cycle at tt,
+cells/pfd.sch) and the mismatch of its up and down currents at the lock voltage. The wander at ff
+has a period near 100 ns, about what the monitor's free-running ring (1.34 GHz at ff) beats with
+4/3 GHz; the loop bench does not yet separate that from other causes.
+
+## Phase monitor (design check, schematic)
+
+mon_mux, mon_xor, mon_flop and mon_ring as transistors on ten 4 GHz phases of known spacing
+(`tclsh benches/mon_dev.tcl -corner C -parts "acc aper ring cin"`, 2026-12-19; the reading is the
+transient duty of the XOR, not yet a count of 2^16 flop samples): largest reading error 0.26 ps at
+tt, 0.45 ps at ss, 0.24 ps at ff; spacing against the mean of the eight pairs within 0.12, 0.17,
+0.19 ps; mon_ring at 0.92, 0.60, 1.34 GHz; the monitor draws 82, 69, 106 uW. The table is in the
+header of spice/monitor.spice. In the loop bench the monitor runs, loaded by the counter's flop
+inputs, but its output is not read.
+
+## Not built yet
+
+The logic (start-up, band search, lock detect: the loop bench presets band and pump codes), the
+phase-domain model and its jitter, bandwidth, peaking and step figures, the mismatch runs of the
+ring and the lanes, the monitor bench with counts from the model, the routed logic, the four
+planted faults and the margins with wire loads doubled. signoff/pending lists each.
