@@ -7,12 +7,16 @@
 # limits and units come from signoff/guphi.limits.toml; the reasons of rows not met from
 # signoff/pending. For each row: the worst value over the corners (greatest against a max, least
 # against a min), the corner where it is, and the status: met, missed, or not built (no value).
+# A row that values.csv leaves out because a corner gave no value takes the figures that its bench
+# printed at the other corners (their command.log), and says so.
 # The table replaces what stands between <!-- results:begin --> and <!-- results:end --> in
 # README.md, under a line that names the run.
 # It also writes the cost table between <!-- cost:begin --> and <!-- cost:end -->: for each bench
 # that prints cpu_min, sim_ns and devices (the transistor benches), at each corner, from the lines
 # `name = number` of RUN_DIR/spec/BENCH/CORNER/command.log; a bench folder whose log lacks one of
-# them fails the script. Both tables are generated: edit this script, not the tables.
+# them fails the script; a bench folder with no such lines but with the *.cpu files of finished
+# ngspice runs (a bench that did not finish) gets their sum as a lower bound. Both tables are
+# generated: edit this script, not the tables.
 package require Tcl 8.6
 
 proc fail {msg} { puts stderr "results_table: $msg"; exit 1 }
@@ -87,9 +91,36 @@ foreach r $rows {
             }
         }
     }
+    # a row with no value in values.csv (a corner gave none): its bench's own figures at the corners
+    # that printed them (RUN_DIR/spec/BENCH/CORNER/command.log), named as such in the status
+    set partial {}
+    if {$worst eq "" && [regexp {^([^.]+)\.(.+)$} [dict get $r figure] -> bench fig]} {
+        foreach cdir [lsort [glob -nocomplain -type d [file join $rundir spec $bench *]]] {
+            set c [file tail $cdir]
+            if {[dict get $r corners] ne "all" && $c ni [dict get $r corners]} continue
+            set logf [file join $cdir command.log]
+            if {![file exists $logf]} continue
+            foreach line [split [slurp $logf] \n] {
+                if {[regexp "^[string map {. \\.} $fig] = (\\S+)\$" $line -> v] && [string is double -strict $v]} {
+                    lappend partial [list $c $v]
+                }
+            }
+        }
+        foreach cv $partial {
+            lassign $cv c v
+            if {$worst eq "" || ($dir eq "max" && $v > $worst) || ($dir eq "min" && $v < $worst)} {
+                set worst $v; set where $c
+            }
+        }
+    }
     if {$worst eq ""} {
         set status "not built"
         set shown "-"
+    } elseif {[llength $partial]} {
+        set ok [expr {$dir eq "max" ? $worst <= [dict get $r max] : $worst >= [dict get $r min]}]
+        set shown [format %.4g $worst]
+        set cs [lmap cv $partial {lindex $cv 0}]
+        set status "[expr {$ok ? {met} : {missed}}] at [join $cs {, }] only (the bench's log; no value at the other corners)"
     } else {
         set ok [expr {$dir eq "max" ? $worst <= [dict get $r max] : $worst >= [dict get $r min]}]
         set status [expr {$ok ? "met" : "missed"}]
@@ -108,15 +139,40 @@ lappend cost ""
 lappend cost "| bench | corner | devices | simulated ns | CPU minutes |"
 lappend cost "|---|---|---|---|---|"
 set total 0.0
+# the CPU time in a run folder's *.cpu files (bash's `times` of each finished ngspice run), minutes
+proc cpu_files {cdir} {
+    set sum 0.0
+    foreach f [glob -nocomplain -type f [file join $cdir *.cpu]] {
+        set lines [split [string trim [slurp $f]] \n]
+        if {[llength $lines] != 2 || ![regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+            fail "unparsed CPU time in $f"
+        }
+        set sum [expr {$sum + (60 * $um + $us + 60 * $sm + $ss) / 60.0}]
+    }
+    return $sum
+}
 foreach bdir [lsort [glob -nocomplain -type d [file join $rundir spec *]]] {
-    foreach cdir [lsort [glob -nocomplain -type d [file join $bdir *]]] {
+    set cdirs [lsort -command {apply {{a b} {
+        set o {tt ss ff}
+        expr {[lsearch $o [file tail $a]] - [lsearch $o [file tail $b]]}
+    }}} [glob -nocomplain -type d [file join $bdir *]]]
+    foreach cdir $cdirs {
         set logf [file join $cdir command.log]
         if {![file exists $logf]} continue
         set fig [dict create]
         foreach line [split [slurp $logf] \n] {
             if {[regexp {^(cpu_min|sim_ns|devices) = (\S+)$} $line -> k v]} { dict set fig $k $v }
         }
-        if {![dict size $fig]} continue
+        if {![dict size $fig]} {
+            # a transistor bench that did not finish (its job stopped at the time-out, or failed):
+            # the CPU time of the ngspice runs it finished, as a lower bound
+            if {![llength [glob -nocomplain -type f [file join $cdir *.cpu]]]} continue
+            set m [cpu_files $cdir]
+            set total [expr {$total + $m}]
+            lappend cost [format "| %s | %s | - | - | at least %.1f (did not finish: the runs it finished) |" \
+                              [file tail $bdir] [file tail $cdir] $m]
+            continue
+        }
         foreach k {cpu_min sim_ns devices} {
             if {![dict exists $fig $k]} { fail "$logf has no $k line" }
             if {![string is double -strict [dict get $fig $k]]} { fail "$logf: $k is not a number" }
@@ -127,7 +183,7 @@ foreach bdir [lsort [glob -nocomplain -type d [file join $rundir spec *]]] {
     }
 }
 if {[llength $cost] == 4} { fail "no bench folder under $rundir/spec printed cpu_min, sim_ns and devices" }
-lappend cost [format "| all | | | | %.1f |" $total]
+lappend cost [format "| all | | | | %s%.1f |" [expr {[string match *finish* $cost] ? {at least } : {}}] $total]
 
 proc splice {text b e lines} {
     set i [string first $b $text]; set j [string first $e $text]

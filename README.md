@@ -23,24 +23,24 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-19, commit 5d20584; the pending list is the one committed after it.
+Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-19, commit 6fb6f1b; the pending list is the one committed after it.
 
 | row | figure | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 | 298.2 | ppm | tt | missed: missed at tt: freq_err_ppm 298 (limit 100); the loop with both lanes had not settled in 200 ns (fb 40 ps off the reference at 400 ns, settling toward it) from its 50 ps start: preset vc0 and the slow type-II tail of the 30 pF filter; first attempt |
-| lock | loop.freq_err_ppm | at most 100 | - | ppm |  | not built: not met at ss or ff: at ss the loop had not settled in its 200 ns (freq_err_ppm 360, fb still 86 ps off the reference at 400 ns: first-cut band and pump presets there); at ff the run aborts at 0.68 ns with its 5 ps maximum step (docs/failures/2026-12-19-loop-ff-timestep.md) |
-| spur | loop.spur_dbc | at most -33 | - | dBc |  | not built: not measured at ff, where the loop run aborts, and not a locked figure at ss, where it has not settled (see the row lock); -60.7 dBc read there |
-| power | loop.power_mw | at most 24 | 1.769 | mW | tt | met |
-| vco_low | vco.f_low_ghz | at most 3.5 | 3.264 | GHz | ff | met |
-| vco_high | vco.f_high_ghz | at least 4.5 | 4.82 | GHz | ss | met |
-| band_overlap | vco.overlap_pct | at least 20 | 48.38 | % | ss | met |
+| lock_tt | loop.freq_err_ppm | at most 100 | 48.91 | ppm | tt | met |
+| lock | loop.freq_err_ppm | at most 100 | 48.91 | ppm | tt | met at ss, tt only (the bench's log; no value at the other corners): not met at ff: in the CI run of 6fb6f1b the loop bench at ff did not finish in its 60 minutes (about 28 CPU-s a simulated ns there, and two chunks stopped with "timestep too small" and ran again at a smaller step: docs/failures/2026-12-19-loop-ff-time.md); met at tt (48.9 ppm) and ss (48.9 ppm); a run by hand at ff the same day, with a 5 ps step, gave 36.1 ppm in 72 CPU minutes |
+| spur | loop.spur_dbc | at most -33 | -71.9 | dBc | tt | met at ss, tt only (the bench's log; no value at the other corners): no value at ff, where the loop bench did not finish in its 60 minutes (see the row lock); -71.9 dBc at tt and -78.6 dBc at ss in the CI run of 6fb6f1b; -81.9 dBc at ff in a run by hand the same day |
+| power | loop.power_mw | at most 24 | 1.865 | mW | tt | met |
+| vco_low | vco.f_low_ghz | at most 3.5 | 3.265 | GHz | ff | met |
+| vco_high | vco.f_high_ghz | at least 4.5 | 4.829 | GHz | ss | met |
+| band_overlap | vco.overlap_pct | at least 20 | 48.19 | % | ss | met |
 | jitter | model.jitter_ps | at most 5 | - | ps |  | not built: bench not built yet: the model bench (block simulations feeding the phase-domain model) |
 | jitter_stretch | model.jitter_ps | at most 3.5 (stretch) | - | ps |  | not built |
 | bw_low | model.bw_min_mhz | at least 6 | - | MHz |  | not built: bench not built yet: the model bench |
 | bw_high | model.bw_max_mhz | at most 15 | - | MHz |  | not built: bench not built yet: the model bench |
 | peaking | model.peaking_db | at most 2 | - | dB |  | not built: bench not built yet: the model bench |
 | lock_time | model.lock_us | at most 3 (stretch) | - | us |  | not built |
-| model_step | step.err_pct | at most 20 | - | % |  | not built: bench not built yet: the step bench (model against the transistor loop) |
+| model_step | loop.step_err_pct | at most 20 | - | % |  | not built: not built yet: the phase-domain model, which the loop bench is to feed with the oscillator gain, pump current and filter of its own run; the loop bench writes the transistor response to its phase step (lock.csv, err_ps a reference cycle) but prints no step_err_pct |
 | pi_inl | pi_mc.inl_ps | at most 4 | - | ps |  | not built: bench not built yet: the mismatch bench pi_mc |
 | pi_dnl | pi_mc.dnl_lsb | at most 1 | - | LSB |  | not built: bench not built yet: the mismatch bench pi_mc |
 | pi_samples | pi_mc.samples | at least 30 | - | samples |  | not built: bench not built yet: the mismatch bench pi_mc |
@@ -59,7 +59,22 @@ Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff 
 ## Cost of the benches
 
 <!-- cost:begin -->
+From the same run: each transistor bench's ngspice runs at each corner, their CPU time (user and system, from bash's `times`), the simulated time of the runs that reached their end, and the transistors in the deck (ngspice's expanded listing).
+
+| bench | corner | devices | simulated ns | CPU minutes |
+|---|---|---|---|---|
+| loop | tt | 1721 | 113.4 | 51.8 |
+| loop | ss | 1721 | 113.5 | 35.9 |
+| loop | ff | - | - | at least 47.8 (did not finish: the runs it finished) |
+| vco | tt | 1137 | 88.3 | 19.7 |
+| vco | ss | 1137 | 123.9 | 22.8 |
+| vco | ff | 1137 | 67.3 | 21.6 |
+| all | | | | at least 199.7 |
 <!-- cost:end -->
+
+That run took 3636 s on 8 cores, the six jobs side by side: over the 30 minutes that CI aims at,
+under its 75. The loop bench at ff is the longest job; it reached the bench's 60-minute limit and
+was stopped (docs/failures/2026-12-19-loop-ff-time.md), so its rows stand in the pending list.
 
 The loop bench simulates the least its figures need: two open-loop runs of 3 ns and one of about
 3.4 ns find the control voltage at lock and carry the deck's state into the closed loop, which then

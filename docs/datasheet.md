@@ -48,21 +48,28 @@ The bench starts the loop at lock (benches/loop.tcl): two open-loop runs of the 
 control voltage held put 8 fref at vc*, a third holds vc* with the reference placed PHI0 ahead of
 fb, and its state (every node's voltage) starts the closed loop; then 12 reference cycles to
 settle and a locked window of 40 cycles. freq_err_ppm, spur_dbc and power_mw are rows (README).
-Beside them the bench prints the control voltage and the static phase error; from runs of the
-bench by hand at each corner on 2026-12-19, before the phase step was set per corner (a 5 ps step
-and 15 cycles to settle at every corner; the CI run's log prints the same figures as vc_lock_mv and
-phase_err_ps):
+Beside them the bench prints the step it applied, the mean phase error over the locked window, the
+time by which the error stays within 2 ps of that mean, and vc*. From the CI run named in the
+README (`bash .ci/run`, 2026-12-19, commit 6fb6f1b); ff did not finish there in the bench's 60
+minutes, and its line is from a run of the bench by hand the same day, before the phase step was
+set per corner (a 5 ps step, 15 cycles to settle):
 
-| corner | band, pump code | vc* (open loop) | static phase error, fb against ref | lock-transient plot |
-|---|---|---|---|---|
-| tt | 6, 4 | 320.7 mV | fb late by 3.8 ps | `docs/plots/lock_tt.png` |
-| ss | 1, 7 | 284.8 mV | fb early by 5.3 ps | |
-| ff | 12, 4 | 329.6 mV | fb late by about 1 ps, wandering by +-2.5 ps over about 100 ns | |
+| corner | band, pump code | vc* (open loop) | step applied, fb late by | mean error over the window | within 2 ps of it from | lock-transient plot |
+|---|---|---|---|---|---|---|
+| tt | 6, 4 | 320.6 mV | 9.76 ps | fb late by 6.23 ps | 26.5 ns | `docs/plots/lock_tt.png` |
+| ss | 1, 7 | 284.6 mV | 0.69 ps | fb early by 2.68 ps | 30.5 ns | |
+| ff (by hand) | 12, 4 | 329.6 mV | 5.01 ps | fb late by 1.92 ps | 80.5 ns | |
+
+The window opens at 24 ns, so at tt and ss the error was still settling in its first few cycles:
+the loop's slow real pole (the filter's zero at 0.88 MHz, damping near 1.3) leaves a tail of about
+150 ns, and the error moves on through the window (at tt from about 7.5 to 5 ps). Runs by hand (a
+5 ps step, 110 ns) put the loop's own static phase error at fb late by 3.8 ps at tt and early by
+5.3 ps at ss; at ff it wanders by about +-2.5 ps with a period near 100 ns.
 
 The static phase error is the pump's: its charge injection (about -0.085 fC a cycle at tt,
 cells/pfd.sch) and the mismatch of its up and down currents at the lock voltage. The wander at ff
 has a period near 100 ns, about what the monitor's free-running ring (1.34 GHz at ff) beats with
-4/3 GHz; the loop bench does not yet separate that from other causes.
+4/3 GHz; no run has yet separated that from other causes.
 
 ## Phase monitor (design check, schematic)
 

@@ -13,3 +13,15 @@
 - Fix: open. The rows lock and spur, which need ff, stay in signoff/pending. Next: find the node
   that moves at 0.68 ns (a start from rest of each block alone at ff), or start the run from a
   transient's saved state at a finer step.
+
+## Later the same day
+
+- The loop bench no longer starts from rest: three short open-loop runs (from rest, control voltage
+  held) find the lock voltage and hand their state to the closed loop, which runs in chunks of 10
+  reference cycles, each from the state at the end of the one before. With `chgtol = 1e-16` and a
+  4 ps maximum step at ff the open-loop runs from rest reach their end
+  (2026-12-19-loop-timestep-chgtol.md).
+- The stops remain at ff in the closed loop: in the CI run of 6fb6f1b two of its chunks stopped
+  (at 2.9 and 19.9 ns into the chunk, "trouble with node refin") and ran again at a 3.2 ps step,
+  and the bench did not finish in its 60 minutes (2026-12-19-loop-ff-time.md). The cause is still
+  open.
