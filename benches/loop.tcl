@@ -250,8 +250,9 @@ echo \"tran_end = \$&tlast\""
 }
 
 # Write and run a deck, retrying a run that ngspice stops short ("timestep too small") with the
-# maximum step cut to 0.8 and then 0.5 of the corner's: the stops are rare and move with the step
-# (docs/failures/2026-12-19-loop-timestep-chgtol.md). Returns the log's text.
+# maximum step cut to 0.8 and then 0.5 of the corner's: the stops move with the step (at tt and ss
+# none in the CI run of 6fb6f1b, at ff two chunks of five: docs/failures/2026-12-19-loop-timestep-
+# chgtol.md). Returns the log's text.
 proc run_deck {dir name p o} {
     set tend [dict get $o tend]
     set t0 [dict get $o tstep]
