@@ -76,7 +76,7 @@ That run took 3636 s on 8 cores, the six jobs side by side: over the 30 minutes 
 under its 75. A second `bash .ci/run` on a clean clone of 77ad878 (the same benches and cells; the
 commits between change documents, pending reasons, this table's generator and a comment), the same
 day, printed the same figures, SIGNOFF OPEN, in 3633 s, with less CPU time (loop tt 45.4, ss 31.2;
-vco tt 17.4, ss 19.3, ff 16.2 minutes). The loop bench at ff is the longest job; it reached the bench's 60-minute limit and
+vco tt 16.2, ss 19.3, ff 17.4 minutes). The loop bench at ff is the longest job; it reached the bench's 60-minute limit and
 was stopped (docs/failures/2026-12-19-loop-ff-time.md), so its rows stand in the pending list.
 
 The loop bench simulates the least its figures need: two open-loop runs of 3 ns and one of about
