@@ -139,17 +139,15 @@ lappend cost ""
 lappend cost "| bench | corner | devices | simulated ns | CPU minutes |"
 lappend cost "|---|---|---|---|---|"
 set total 0.0
-# the CPU time in a run folder's *.cpu files (bash's `times` of each finished ngspice run), minutes
+# the CPU time in a run folder's *.cpu files (bash's `times` of each finished ngspice run), minutes,
+# read as the benches read it (bench::add_cpu)
+source [file join $root lib bench.tcl]
 proc cpu_files {cdir} {
-    set sum 0.0
+    set bench::cpu_s 0.0
     foreach f [glob -nocomplain -type f [file join $cdir *.cpu]] {
-        set lines [split [string trim [slurp $f]] \n]
-        if {[llength $lines] != 2 || ![regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$} [lindex $lines 1] -> um us sm ss]} {
-            fail "unparsed CPU time in $f"
-        }
-        set sum [expr {$sum + (60 * $um + $us + 60 * $sm + $ss) / 60.0}]
+        if {[catch {bench::add_cpu $f} msg]} { fail $msg }
     }
-    return $sum
+    return [expr {$bench::cpu_s / 60.0}]
 }
 foreach bdir [lsort [glob -nocomplain -type d [file join $rundir spec *]]] {
     set cdirs [lsort -command {apply {{a b} {
