@@ -1,0 +1,289 @@
+// pll_model: a cycle model of guphi's PLL and monitor around guphi_ctrl, for the logic bench.
+// Not synthesisable: a testbench model, event driven, time in ps (timescale 1ps/1fs).
+//
+// What it models (numbers from pll_tuning.svh, [corner][band], corner 0 tt, 1 ss, 2 ff):
+//   reference  clk_ref, a clock of period 1e6 / fref_mhz ps (fref_mhz may change during a run: the
+//              next edge takes the new period).
+//   ring       frequency f = F_MID_GHZ[corner][band] + KVCO_GHZ_PER_V[corner][band] x (vc - VC_MID),
+//              vc taken within the pump's window VC_LO..VC_HI; its phase phi (ring cycles) is the
+//              integral of f. en low stops it (phi held, vc discharged to 0).
+//   divider    fb = ring / N_DIV as a real clock: fb toggles each time phi crosses a multiple of
+//              N_DIV / 2 (the crossing time solved by Newton's method on the exact phase integral;
+//              a crossing that the solution placed just past a step that ends first, at a
+//              reference edge, is taken at that step's end, never skipped).
+//   PFD, pump  tri-state: a reference rising edge sets up, an fb rising edge sets dn, both reset at
+//              once when both are set (no reset delay); the pump drives
+//              Icp = ICP_UNIT_UA[corner] x (1 + icp) x (up - dn) into vc.
+//   filter     R1 in series with C1 from vc to ground, C2 from vc to ground: with Q = C1 v1 + C2 vc
+//              and u = vc - v1, Q' = I and u relaxes to I R1 C1 / (C1 + C2) with tau = R1 C1 C2 /
+//              (C1 + C2); both solved exactly between events (the pump current is constant there).
+//              vc is held within 0..0.7 V, and the pump stops pushing beyond the window (vc held at
+//              VC_LO..VC_HI when a pulse would take it past).
+//   vc_pre     while high, vc relaxes to VC_MID with a time constant of PRE_TAU_PS (20 ns, a
+//              stand-in for the vc_pre cell's settling) and the pump's current is ignored.
+//   phases     ph_k = (frac(phi - k/8 - off_k) < 1/2), off_k = spacing_ps[k] delays ph_k (ps, turned
+//              into cycles at 8 fref); lanes: code c = {sel, ones of therm} gives a clock at
+//              phase (c / 128 cycle) + lane_ps delay, from the DUT's own sel and therm outputs.
+//   monitor    mon_clk: a free-running clock at mon_ghz while mon_en is high (held low otherwise);
+//              mon_q = XOR of the selected signals (mon_sa, mon_sb: 0..7 phases, 8 and even codes
+//              above lane 0, 9 and odd codes above lane 1), sampled at each mon_clk rising edge and
+//              given out 15 ps later (the monitor flop's clock-to-q).
+// Faults the bench can set: ring_dead (f = 0: fb never toggles), mon_dead (mon_clk never runs).
+// The phase between events is extrapolated at the last event's frequency (events are at most
+// MAX_STEP_PS apart, 500 ps), for the monitor's samples and the bench's measurements.
+`timescale 1ps / 1fs
+module pll_model (
+    output logic        clk_ref,
+    output logic        fb,
+    output logic        mon_clk,
+    output logic        mon_q,
+    input  logic        en,
+    input  logic [3:0]  band,
+    input  logic [3:0]  icp,
+    input  logic        vc_pre,
+    input  logic [2:0]  l0_sel,
+    input  logic [15:0] l0_therm,
+    input  logic [2:0]  l1_sel,
+    input  logic [15:0] l1_therm,
+    input  logic [3:0]  mon_sa,
+    input  logic [3:0]  mon_sb,
+    input  logic        mon_en
+);
+`include "pll_tuning.svh"
+
+  localparam real PRE_TAU_PS  = 20000.0;
+  localparam real MAX_STEP_PS = 500.0;
+  localparam real VDD         = 0.7;
+
+  // set by the bench
+  int  corner    = 0;
+  real fref_mhz  = 500.0;
+  real mon_ghz   = 0.9191;
+  bit  ring_dead = 1'b0;
+  bit  mon_dead  = 1'b0;
+  real spacing_ps[8];
+  real lane_ps[2];
+
+  // state
+  real t;        // ps, time of the state below
+  real phi;      // ring cycles
+  real q;        // C1 v1 + C2 vc, coulombs
+  real u;        // vc - v1, volts
+  real f_now;    // GHz at t
+  real phi_fb;   // phi of fb's next toggle
+  real t_ref;    // next reference edge, ps
+  bit  up, dn;
+  real t_up, t_dn;      // when up and dn were last set
+  real err_ps = 0.0;    // fb's rising edge less the reference's, at the PFD's last reset
+
+  real ctot, tau_ps;
+
+  function automatic real vc_of(input real qq, input real uu);
+    return (qq + C1_F * uu) / (C1_F + C2_F);
+  endfunction
+
+  function automatic real clampw(input real v);
+    if (v < VC_LO) return VC_LO;
+    if (v > VC_HI) return VC_HI;
+    return v;
+  endfunction
+
+  function automatic real freq_of(input real v);
+    if (!en || ring_dead) return 0.0;
+    return F_MID_GHZ[corner][band] + KVCO_GHZ_PER_V[corner][band] * (clampw(v) - VC_MID);
+  endfunction
+
+  function automatic real icp_amps();
+    if (vc_pre || !en) return 0.0;
+    return ICP_UNIT_UA[corner] * 1.0e-6 * (1.0 + real'(icp)) * (real'(up) - real'(dn));
+  endfunction
+
+  // mean vc over dt ps from (q, u) with pump current i (exact for the two-pole filter)
+  function automatic real vc_mean(input real dt, input real i);
+    real ts, uinf, uint;
+    if (dt <= 0.0) return vc_of(q, u);
+    ts   = dt * 1.0e-12;
+    uinf = i * R1_OHM * C1_F / ctot;
+    uint = uinf * dt + (u - uinf) * tau_ps * (1.0 - $exp(-dt / tau_ps));
+    return (q + i * ts / 2.0 + C1_F * uint / dt) / ctot;
+  endfunction
+
+  // phase advance over dt with pump current i
+  function automatic real dphi(input real dt, input real i);
+    return freq_of(vc_mean(dt, i)) * 1.0e-3 * dt;
+  endfunction
+
+  // advance the state by dt with pump current i
+  task automatic advance(input real dt, input real i);
+    real uinf, v;
+    if (dt <= 0.0) return;
+    phi  = phi + dphi(dt, i);
+    uinf = i * R1_OHM * C1_F / ctot;
+    q    = q + i * dt * 1.0e-12;
+    u    = uinf + (u - uinf) * $exp(-dt / tau_ps);
+    v    = vc_of(q, u);
+    if (!en) begin
+      q = 0.0;
+      u = 0.0;
+    end else if (vc_pre) begin
+      v = VC_MID + (v - VC_MID) * $exp(-dt / PRE_TAU_PS);
+      q = ctot * v;
+      u = 0.0;
+    end else if ((i > 0.0 && v > VC_HI) || (i < 0.0 && v < VC_LO)) begin
+      // the pump leaves its window: it stops pushing at the edge
+      v = (i > 0.0) ? VC_HI : VC_LO;
+      q = ctot * v;
+      u = 0.0;
+    end
+    if (vc_of(q, u) > VDD) begin
+      q = ctot * VDD;
+      u = 0.0;
+    end
+    t = t + dt;
+    f_now = freq_of(vc_of(q, u));
+  endtask
+
+  // time from now until phi reaches target with pump current i (Newton on the exact integral);
+  // a large number when the ring does not run
+  function automatic real time_to(input real target, input real i);
+    real dt, g, fr;
+    fr = freq_of(vc_of(q, u));
+    if (fr <= 1.0e-6) return 1.0e30;
+    dt = (target - phi) / (fr * 1.0e-3);
+    for (int k = 0; k < 4; k++) begin
+      g  = phi + dphi(dt, i) - target;
+      fr = freq_of(vc_mean(dt, i) + 0.0);
+      if (fr <= 1.0e-6) return 1.0e30;
+      dt = dt - g / (fr * 1.0e-3);
+      if (dt < 0.0) dt = 0.0;
+    end
+    return dt;
+  endfunction
+
+  // the ring's phase at time tt (ps), extrapolated from the last event
+  function automatic real phi_at(input real tt);
+    return phi + f_now * 1.0e-3 * (tt - t);
+  endfunction
+
+  function automatic real frac(input real x);
+    return x - $floor(x);
+  endfunction
+
+  function automatic int ones16(input logic [15:0] v);
+    int n;
+    n = 0;
+    for (int k = 0; k < 16; k++) n += int'(v[k]);
+    return n;
+  endfunction
+
+  // the level of monitor input s at time tt
+  function automatic bit level(input logic [3:0] s, input real tt);
+    real cyc, p;
+    cyc = 8.0 * fref_mhz * 1.0e-6;  // cycles a ps at lock
+    if (s < 4'd8) begin
+      p = real'(s) / 8.0 + spacing_ps[s[2:0]] * cyc;
+    end else if (s[0] == 1'b0) begin
+      p = (real'(l0_sel) + real'(ones16(l0_therm)) / 16.0) / 8.0 + lane_ps[0] * cyc;
+    end else begin
+      p = (real'(l1_sel) + real'(ones16(l1_therm)) / 16.0) / 8.0 + lane_ps[1] * cyc;
+    end
+    return frac(phi_at(tt) - p) < 0.5;
+  endfunction
+
+  // ---- the loop's events: reference edges, fb toggles, and a step at least every MAX_STEP_PS
+  initial begin
+    real dt_ref, dt_fb, dt, i;
+    bit  is_ref, is_fb, after_ref;
+    ctot    = C1_F + C2_F;
+    tau_ps  = R1_OHM * C1_F * C2_F / ctot * 1.0e12;
+    for (int k = 0; k < 8; k++) spacing_ps[k] = 0.0;
+    lane_ps[0] = 0.0;
+    lane_ps[1] = 0.0;
+    clk_ref = 1'b0;
+    fb      = 1'b0;
+    t       = 0.0;
+    phi     = 0.0;
+    q       = 0.0;
+    u       = 0.0;
+    f_now   = 0.0;
+    phi_fb  = real'(N_DIV) / 2.0;
+    up      = 1'b0;
+    dn      = 1'b0;
+    t_ref   = 0.5e6 / fref_mhz;
+    after_ref = 1'b0;
+    forever begin
+      i      = icp_amps();
+      dt_ref = t_ref - t;
+      dt_fb  = time_to(phi_fb, i);
+      // the DUT's outputs change on the reference edge: the step after it is 1 ps, so the ring
+      // runs on the new band, pump code and vc_pre from then on
+      dt     = after_ref ? 1.0 : MAX_STEP_PS;
+      after_ref = 1'b0;
+      is_ref = 1'b0;
+      is_fb  = 1'b0;
+      if (dt_ref <= dt) begin
+        dt     = dt_ref;
+        is_ref = 1'b1;
+      end
+      if (dt_fb < dt) begin
+        dt     = dt_fb;
+        is_fb  = 1'b1;
+        is_ref = 1'b0;
+      end
+      #(dt);
+      advance(dt, i);
+      // a crossing that the prediction placed just past the step's end is taken now
+      if (!is_fb && phi >= phi_fb) is_fb = 1'b1;
+      if (is_fb) begin
+        if (phi < phi_fb) phi = phi_fb;
+        phi_fb = phi_fb + real'(N_DIV) / 2.0;
+        fb     = ~fb;
+        if (fb) begin
+          dn   = 1'b1;
+          t_dn = t;
+        end
+      end
+      if (is_ref) begin
+        clk_ref = ~clk_ref;
+        t_ref   = t + 0.5e6 / fref_mhz;
+        if (clk_ref) begin
+          up   = 1'b1;
+          t_up = t;
+        end
+        after_ref = 1'b1;
+      end
+      if (!en || ring_dead) begin
+        dn = 1'b0;
+        fb = 1'b0;
+      end
+      if (up && dn) begin
+        err_ps = t_dn - t_up;
+        up = 1'b0;
+        dn = 1'b0;
+      end
+    end
+  end
+
+  // ---- the monitor's clock and flop
+  initial begin
+    real half;
+    bit  v;
+    mon_clk = 1'b0;
+    mon_q   = 1'b0;
+    forever begin
+      if (!mon_en || mon_dead) begin
+        mon_clk = 1'b0;
+        #(1000.0);
+      end else begin
+        half = 0.5e3 / mon_ghz;
+        #(half);
+        mon_clk = 1'b1;
+        v = level(mon_sa, $realtime) ^ level(mon_sb, $realtime);
+        #(15.0);
+        mon_q = v;
+        #(half - 15.0);
+        mon_clk = 1'b0;
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,228 @@
+// guphi_ctrl: guphi's control logic: start-up, band search with the pump table, lock and loss of
+// lock, the monitor's sweep, the register block.
+//
+// Clocks (three, every crossing synchronised):
+//   clk_ref  the reference, 437.5 to 562.5 MHz: the sequence, the search, lock detect, the sweep's
+//            control, the registers and every output.
+//   fb       the divided clock (ring / 8): only the edge counter of gray_cross, whose Gray count
+//            crosses into clk_ref through sync2.
+//   mon_clk  mon_ring's free-running clock (about 0.6 to 1.3 GHz): only mon_count; its request and
+//            acknowledge are toggles through sync2, its count crosses as data held by the handshake.
+// Reset: rst_n, asynchronous, active low; each domain has its own synchronised release (sync2
+// with d = 1: asserted at once, released two of that domain's edges after rst_n rises).
+//
+// Ports: those of the logic's interface in the blocks document, and two more that go to the analog
+// side:
+//   vc_pre    out: high holds the loop's control voltage at a mid-window reference through a
+//             transistor switch (the vc_pre cell), while the band search counts each band;
+//   cal_fail  out: the band search found no band that reaches 8 fref; held until cleared (control
+//             register, bit 3).
+// Outputs are flops on clk_ref (mon_en: the OR of two flops). Lane codes: a code c selects pair
+// c[6:4] and steers c[3:0] of the 16 legs to B (therm[i] = i < c[3:0]); in mission mode each lane
+// follows its port, taken on clk_ref (the lane codes come from logic on the reference clock), one
+// cycle late; during the sweep's reading of a lane it follows the sweep's code. Monitor selects:
+// 0..7 = ph0..ph7, 8 = lane 0, 9 = lane 1.
+module guphi_ctrl
+  import guphi_pkg::*;
+(
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        fb,
+    input  logic        mon_q,
+    input  logic        mon_clk,
+    input  logic [6:0]  lane0_code,
+    input  logic [6:0]  lane1_code,
+    output logic        en,
+    output logic [3:0]  band,
+    output logic [3:0]  icp,
+    output logic [2:0]  l0_sel,
+    output logic [15:0] l0_therm,
+    output logic [2:0]  l1_sel,
+    output logic [15:0] l1_therm,
+    output logic [3:0]  mon_sa,
+    output logic [3:0]  mon_sb,
+    output logic        mon_en,
+    output logic        lock,
+    output logic        lol,
+    output logic        vc_pre,
+    output logic        cal_fail,
+    input  logic [4:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata
+);
+  // ---- resets, one a domain
+  logic rst_ref_n, rst_fb_n, rst_mon_n;
+  sync2 u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n));
+  sync2 u_rst_fb  (.clk(fb),      .rst_n(rst_n), .d(1'b1), .q(rst_fb_n));
+  sync2 u_rst_mon (.clk(mon_clk), .rst_n(rst_n), .d(1'b1), .q(rst_mon_n));
+
+  // ---- fb's edges into clk_ref
+  logic [FBCNT_W-1:0] fbcnt;
+  gray_cross u_fbcnt (
+      .clk_src  (fb),
+      .rst_src_n(rst_fb_n),
+      .clk_dst  (clk_ref),
+      .rst_dst_n(rst_ref_n),
+      .count_dst(fbcnt)
+  );
+
+  // ---- registers
+  logic restart, sweep, lol_clr, fail_clr;
+  logic [3:0] ovr_band, ovr_icp;
+  logic ovr_band_en, ovr_icp_en;
+  logic [6:0] mon_code;
+  logic [2:0] mon_off;
+  logic mon_force;
+  logic [63:0] table_icp;
+  logic [2:0] seq_state;
+  logic search_start, search_busy, search_done, search_fail, lock_en;
+  logic [3:0] search_band;
+  logic [FBCNT_W-1:0] cal_count;
+  logic sweep_busy, sweep_done, mon_err;
+  logic [MON_READINGS-1:0][15:0] mon_res;
+  logic [15:0] mon_mean;
+
+  regs u_regs (
+      .clk        (clk_ref),
+      .rst_n      (rst_ref_n),
+      .reg_addr   (reg_addr),
+      .reg_wdata  (reg_wdata),
+      .reg_we     (reg_we),
+      .reg_rdata  (reg_rdata),
+      .lock       (lock),
+      .lol        (lol),
+      .cal_fail   (cal_fail),
+      .cal_done   (search_done),
+      .search_busy(search_busy),
+      .sweep_busy (sweep_busy),
+      .sweep_done (sweep_done),
+      .mon_err    (mon_err),
+      .vc_pre     (vc_pre),
+      .en         (en),
+      .seq_state  (seq_state),
+      .band       (band),
+      .icp        (icp),
+      .cal_count  (cal_count),
+      .mon_res    (mon_res),
+      .mon_mean   (mon_mean),
+      .restart    (restart),
+      .sweep      (sweep),
+      .lol_clr    (lol_clr),
+      .fail_clr   (fail_clr),
+      .ovr_band   (ovr_band),
+      .ovr_band_en(ovr_band_en),
+      .ovr_icp    (ovr_icp),
+      .ovr_icp_en (ovr_icp_en),
+      .mon_code   (mon_code),
+      .mon_off    (mon_off),
+      .mon_force  (mon_force),
+      .table_icp  (table_icp)
+  );
+
+  // ---- sequence, band search, lock detect
+  startup_seq u_seq (
+      .clk         (clk_ref),
+      .rst_n       (rst_ref_n),
+      .restart     (restart),
+      .search_done (search_done),
+      .search_fail (search_fail),
+      .fail_clr    (fail_clr),
+      .en          (en),
+      .vc_pre      (vc_pre),
+      .search_start(search_start),
+      .lock_en     (lock_en),
+      .cal_fail    (cal_fail),
+      .seq_state   (seq_state)
+  );
+
+  band_search u_search (
+      .clk  (clk_ref),
+      .rst_n(rst_ref_n),
+      .start(search_start),
+      .fbcnt(fbcnt),
+      .busy (search_busy),
+      .done (search_done),
+      .fail (search_fail),
+      .band (search_band),
+      .count(cal_count)
+  );
+
+  lock_detect u_lock (
+      .clk    (clk_ref),
+      .rst_n  (rst_ref_n),
+      .enable (lock_en),
+      .fbcnt  (fbcnt),
+      .lol_clr(lol_clr),
+      .lock   (lock),
+      .lol    (lol)
+  );
+
+  // band and pump code: the search's band (or the override) and its code from the table
+  logic [3:0] band_next;
+  assign band_next = ovr_band_en ? ovr_band : search_band;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      band <= 4'd0;
+      icp  <= 4'd0;
+    end else begin
+      band <= band_next;
+      icp  <= ovr_icp_en ? ovr_icp : table_icp[4*band_next+:4];
+    end
+  end
+
+  // ---- monitor
+  logic req, ack, l0_ovr, l1_ovr;
+  logic [MON_SAMPLES_LOG2:0] ones;
+
+  mon_sweep u_sweep (
+      .clk      (clk_ref),
+      .rst_n    (rst_ref_n),
+      .start    (sweep),
+      .lane_code(mon_code),
+      .ref_off  (mon_off),
+      .force_en (mon_force),
+      .ack      (ack),
+      .ones     (ones),
+      .req      (req),
+      .mon_sa   (mon_sa),
+      .mon_sb   (mon_sb),
+      .mon_en   (mon_en),
+      .l0_ovr   (l0_ovr),
+      .l1_ovr   (l1_ovr),
+      .res      (mon_res),
+      .mean     (mon_mean),
+      .busy     (sweep_busy),
+      .done     (sweep_done),
+      .err      (mon_err)
+  );
+
+  mon_count u_count (
+      .mon_clk(mon_clk),
+      .rst_n  (rst_mon_n),
+      .req    (req),
+      .mon_q  (mon_q),
+      .ack    (ack),
+      .ones   (ones)
+  );
+
+  // ---- lanes: mission-mode codes, or the sweep's code while it reads that lane
+  logic [6:0] code0, code1;
+  assign code0 = l0_ovr ? mon_code : lane0_code;
+  assign code1 = l1_ovr ? mon_code : lane1_code;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      l0_sel   <= 3'd0;
+      l0_therm <= 16'h0000;
+      l1_sel   <= 3'd0;
+      l1_therm <= 16'h0000;
+    end else begin
+      l0_sel   <= code0[6:4];
+      l0_therm <= therm16(code0[3:0]);
+      l1_sel   <= code1[6:4];
+      l1_therm <= therm16(code1[3:0]);
+    end
+  end
+endmodule

@@ -1,0 +1,91 @@
+// guphi_pkg: the constants of guphi_ctrl's sequence, its register map and two small functions.
+// No clock (a package). Every count is in reference cycles (clk_ref, 437.5 to 562.5 MHz) unless its
+// comment says otherwise; the phase-domain model reads the six sequence names below by name to
+// compute the time from reset to lock, so they stay `localparam int` with these names.
+//
+// Why each count is what it is (at 500 MHz, 2 ns a reference cycle):
+//   STARTUP_CYCLES      128 (256 ns): en high and vc_pre high from the first cycle; covers the bias's
+//                       and the ring's start and the settling of the control voltage onto its
+//                       mid-window preset from rest before the first band is counted.
+//   BAND_SETTLE_CYCLES  16 (32 ns): after each change of band code, before counting: the ring moves
+//                       to the new band within a few of its periods (vc is held throughout), and the
+//                       fb count's crossing (two synchroniser flops) is flushed by the first 3 cycles.
+//   BAND_COUNT_CYCLES   64: fb rising edges are counted over 64 reference cycles; one count is
+//                       1/64 = 1.6 % of frequency and the crossing adds at most one count, against
+//                       steps of about 5 to 9 % between adjacent bands (3 to 6 counts), so the band
+//                       nearest the target is told from its neighbours.
+//   BAND_TRIALS         5: a successive approximation over the 4-bit band code (4 trials) finds the
+//                       slowest band that is not slower than 8 fref and, in the same trials, the
+//                       count of the next slower band; a fifth trial (band 0) only when every trial
+//                       was slow. At most 5 trials: the search always ends.
+//   LOCK_WINDOW_CYCLES  32 and LOCK_WINDOWS 6: lock is declared when, over 6 windows of 32 cycles in a
+//                       row (192 cycles, 384 ns), the count of fb edges less the count of reference
+//                       edges has moved by at most LOCK_TOL = 1 from its value at the first window's
+//                       start, i.e. a mean frequency error below about 1/192 = 0.5 %.
+//   CAL_TOL_COUNTS      5 of 64 (7.8 %): the largest distance of the chosen band's count from 64
+//                       that the search accepts; beyond it the band search flags cal_fail. The
+//                       nearest band is at most about half a band step (up to 4.5 %) plus one count
+//                       (1.6 %) away, and each band reaches about +-8 % of its mid-window frequency
+//                       over the pump's window, so a larger distance means no band reaches 8 fref.
+//   LOL_TOL             2: once locked, a drift of the fb-less-reference edge count by more than two
+//                       fb cycles from its value at lock (a cycle slip) sets lol.
+//   Sequence from the release of reset to lock: 128 + 4 x (16 + 64 + 1) + 192 = 644 cycles and about
+//   7 of synchronisers and state changes, 651 cycles (1.30 us at 500 MHz), plus the loop's pull-in
+//   from the preset (which the phase-domain model adds), plus 81 cycles when band 0 must be counted.
+package guphi_pkg;
+
+  localparam int STARTUP_CYCLES     = 128;
+  localparam int BAND_SETTLE_CYCLES = 16;
+  localparam int BAND_COUNT_CYCLES  = 64;
+  localparam int BAND_TRIALS        = 5;
+  localparam int LOCK_WINDOW_CYCLES = 32;
+  localparam int LOCK_WINDOWS       = 6;
+
+  localparam int CAL_TOL_COUNTS = 5;
+  localparam int LOCK_TOL       = 1;
+  localparam int LOL_TOL        = 2;
+
+  // Width of the fb edge counter and its crossing: 10 bits hold the largest count in a window
+  // (64 reference cycles of an fb at most a few times fref) with room, and wrap differences are
+  // taken modulo 2^10.
+  localparam int FBCNT_W = 10;
+
+  // Monitor: 2^16 samples of mon_q on mon_clk a reading (the specification's count); the selects
+  // settle for MON_SETTLE_CYCLES reference cycles (64 ns: mon_ring's start and the multiplexer's
+  // settling) before each reading; a reading not answered within 2^MON_TIMEOUT_LOG2 reference
+  // cycles (233 us at 562.5 MHz, twice 2^16 samples of the slowest mon_ring, 0.6 GHz at ss) ends
+  // the sweep with mon_err set.
+  localparam int MON_SAMPLES_LOG2  = 16;
+  localparam int MON_SETTLE_CYCLES = 32;
+  localparam int MON_TIMEOUT_LOG2  = 17;
+  localparam int MON_READINGS      = 10;  // eight adjacent phase pairs, then lane 0 and lane 1
+
+  // Register map (5-bit addresses, 16-bit data; see the register document for fields).
+  localparam logic [4:0] A_CTRL      = 5'h00;
+  localparam logic [4:0] A_STATUS    = 5'h01;
+  localparam logic [4:0] A_BAND      = 5'h02;
+  localparam logic [4:0] A_CALCOUNT  = 5'h03;
+  localparam logic [4:0] A_OVERRIDE  = 5'h04;
+  localparam logic [4:0] A_MONCFG    = 5'h05;
+  localparam logic [4:0] A_MONMEAN   = 5'h06;
+  localparam logic [4:0] A_TABLE0    = 5'h07;  // bands 0..3, 4 bits each; A_TABLE0+1..+3: 4..15
+  localparam logic [4:0] A_MONRES0   = 5'h10;  // 0x10..0x17 pairs 0..7, 0x18 lane 0, 0x19 lane 1
+  localparam logic [4:0] A_ID        = 5'h1f;
+  localparam logic [15:0] ID_VALUE   = 16'h6701;
+
+  // Leg bits of a lane code's low four bits: therm[i] = (i < n).
+  function automatic logic [15:0] therm16(input logic [3:0] n);
+    logic [15:0] t;
+    for (int i = 0; i < 16; i++) t[i] = (i < int'(n));
+    return t;
+  endfunction
+
+  // Binary value of a Gray code.
+  function automatic logic [FBCNT_W-1:0] gray2bin(input logic [FBCNT_W-1:0] g);
+    logic [FBCNT_W-1:0] b;
+    b[FBCNT_W-1] = g[FBCNT_W-1];
+    for (int i = FBCNT_W - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return b;
+  endfunction
+
+endpackage

@@ -1,0 +1,60 @@
+// mon_count: the monitor's counter, in the monitor's own clock.
+// Clock: mon_clk (mon_ring's free-running clock, about 0.6 to 1.3 GHz over the corners). Reset:
+// rst_n (synchronised to mon_clk), asynchronous, active low.
+//
+// mon_q is the monitor flop's output, already on mon_clk; it is taken into one more flop and its ones
+// are counted over 2^MON_SAMPLES_LOG2 = 65536 samples (the specification's count). A reading starts
+// when the request toggle from clk_ref (req, through sync2) differs from the last one served; at its
+// end the count goes into `ones` and the acknowledge toggle `ack` flips on the same edge, and both
+// hold until the next reading: the clk_ref side sees ack through its own sync2, two or three of its
+// cycles later, when `ones` has long been stable (a toggle handshake, the count crossing as held
+// data). `ones` is 17 bits: 0 to 65536 (all ones when the XOR is always high).
+module mon_count
+  import guphi_pkg::*;
+(
+    input  logic                      mon_clk,
+    input  logic                      rst_n,
+    input  logic                      req,
+    input  logic                      mon_q,
+    output logic                      ack,
+    output logic [MON_SAMPLES_LOG2:0] ones
+);
+  logic req_s, req_seen, counting, q_r;
+  logic [MON_SAMPLES_LOG2-1:0] n;
+  logic [MON_SAMPLES_LOG2:0]   acc;
+
+  sync2 u_req (
+      .clk  (mon_clk),
+      .rst_n(rst_n),
+      .d    (req),
+      .q    (req_s)
+  );
+
+  always_ff @(posedge mon_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      q_r      <= 1'b0;
+      req_seen <= 1'b0;
+      counting <= 1'b0;
+      n        <= '0;
+      acc      <= '0;
+      ack      <= 1'b0;
+      ones     <= '0;
+    end else begin
+      q_r <= mon_q;
+      if (counting) begin
+        acc <= acc + q_r;
+        n   <= n + 1'b1;
+        if (n == '1) begin
+          counting <= 1'b0;
+          ones     <= acc + q_r;
+          ack      <= ~ack;
+        end
+      end else if (req_s != req_seen) begin
+        req_seen <= req_s;
+        counting <= 1'b1;
+        n        <= '0;
+        acc      <= '0;
+      end
+    end
+  end
+endmodule

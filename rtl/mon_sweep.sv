@@ -1,0 +1,164 @@
+// mon_sweep: the monitor's sweep over the eight adjacent phase pairs and the two lanes.
+// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), asynchronous, active low. The count
+// itself runs in mon_clk (mon_count); this side sets the selects, asks for each reading and takes
+// its result.
+//
+// A start runs MON_READINGS = 10 readings: reading k = 0..7 selects a = ph(k), b = ph(k+1 mod 8)
+// (mon_mux selects 0..7 are ph0..ph7); reading 8 sets lane 0 to the configured code c and selects
+// a = lane 0 (select 8), b = ph((c[6:4] + off) mod 8); reading 9 the same for lane 1 (select 9). off
+// (a register field, 2 after reset) picks the ring phase that the lane is read against: the
+// monitor reads well for |t_b - t_a| between T/8 and 3T/8, and a lane at pair s lies between ph(s)
+// and ph(s+1) plus its own delay. During its reading a lane follows the sweep's code (the lane
+// override), otherwise its mission-mode code.
+// Each reading: mon_en high (the monitor's ring runs from the sweep's start to its end), the
+// selects settle for MON_SETTLE_CYCLES, then the request toggle flips and the sweep waits for the
+// acknowledge toggle (through sync2); `ones` (17 bits, 0..65536, from mon_count) is then stable and is
+// stored saturated to 16 bits (65536 reads 65535). A reading not answered in 2^MON_TIMEOUT_LOG2
+// cycles (mon_clk not running) ends the sweep with err set. The reading is a duty ratio: for two
+// clocks of period T apart by dt (0 <= dt <= T/2), ones / 65536 = 2 dt / T; an ideal adjacent pair
+// (dt = T/8) reads 16384. mean = the mean of the eight pairs' readings (sum / 8, truncated), the value
+// spacing is reported against. A start while a sweep runs is ignored.
+// Widths: item 4 bits (readings 0..9); sum 19 bits (eight 16-bit readings); wait_cnt
+// MON_TIMEOUT_LOG2 = 17 bits (the time-out); settle log2(MON_SETTLE_CYCLES) = 5 bits.
+module mon_sweep
+  import guphi_pkg::*;
+(
+    input  logic                                 clk,
+    input  logic                                 rst_n,
+    input  logic                                 start,
+    input  logic [6:0]                           lane_code,   // the code the lanes are read at
+    input  logic [2:0]                           ref_off,     // ring phase against a lane: s + off
+    input  logic                                 force_en,    // run mon_ring outside a sweep
+    input  logic                                 ack,         // from mon_count, mon_clk domain
+    input  logic [MON_SAMPLES_LOG2:0]            ones,        // from mon_count, held while ack is
+    output logic                                 req,
+    output logic [3:0]                           mon_sa,
+    output logic [3:0]                           mon_sb,
+    output logic                                 mon_en,
+    output logic                                 l0_ovr,
+    output logic                                 l1_ovr,
+    output logic [MON_READINGS-1:0][15:0]        res,
+    output logic [15:0]                          mean,
+    output logic                                 busy,
+    output logic                                 done,
+    output logic                                 err
+);
+  typedef enum logic [1:0] {
+    M_IDLE, M_SETTLE, M_WAIT
+  } mstate_t;
+  mstate_t state;
+
+  localparam int SW = $clog2(MON_SETTLE_CYCLES);
+
+  logic                        ack_s, ack_seen, run;
+  logic [3:0]                  item;
+  logic [SW-1:0]               settle;
+  logic [MON_TIMEOUT_LOG2-1:0] wait_cnt;
+  logic [18:0]                 sum;
+  logic [15:0]                 sat;
+  logic [2:0]                  lane_ref;
+
+  sync2 u_ack (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .d    (ack),
+      .q    (ack_s)
+  );
+
+  assign sat      = ones[MON_SAMPLES_LOG2] ? 16'hffff : ones[15:0];
+  assign lane_ref = lane_code[6:4] + ref_off;
+  assign mean     = sum[18:3];
+  assign mon_en   = run | force_en;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state    <= M_IDLE;
+      ack_seen <= 1'b0;
+      run      <= 1'b0;
+      item     <= 4'd0;
+      settle   <= '0;
+      wait_cnt <= '0;
+      sum      <= '0;
+      req      <= 1'b0;
+      mon_sa   <= 4'd0;
+      mon_sb   <= 4'd1;
+      l0_ovr   <= 1'b0;
+      l1_ovr   <= 1'b0;
+      res      <= '0;
+      busy     <= 1'b0;
+      done     <= 1'b0;
+      err      <= 1'b0;
+    end else begin
+      case (state)
+        M_IDLE: begin
+          ack_seen <= ack_s;   // an answer after a time-out is not taken for the next reading
+          if (start) begin
+            state  <= M_SETTLE;
+            run    <= 1'b1;
+            item   <= 4'd0;
+            settle <= '0;
+            sum    <= '0;
+            mon_sa <= 4'd0;
+            mon_sb <= 4'd1;
+            busy   <= 1'b1;
+            done   <= 1'b0;
+            err    <= 1'b0;
+          end
+        end
+        M_SETTLE: begin
+          settle <= settle + 1'b1;
+          if (settle == SW'(MON_SETTLE_CYCLES - 1)) begin
+            state    <= M_WAIT;
+            req      <= ~req;
+            wait_cnt <= '0;
+          end
+        end
+        M_WAIT: begin
+          wait_cnt <= wait_cnt + 1'b1;
+          if (ack_s != ack_seen) begin
+            ack_seen  <= ack_s;
+            res[item] <= sat;
+            if (item < 4'd8) sum <= sum + 19'(sat);
+            settle <= '0;
+            if (item == 4'(MON_READINGS - 1)) begin
+              state  <= M_IDLE;
+              run    <= 1'b0;
+              l1_ovr <= 1'b0;
+              mon_sa <= 4'd0;
+              mon_sb <= 4'd1;
+              busy   <= 1'b0;
+              done   <= 1'b1;
+            end else begin
+              state <= M_SETTLE;
+              item  <= item + 1'b1;
+              if (item + 4'd1 < 4'd8) begin
+                mon_sa <= item + 4'd1;
+                mon_sb <= {1'b0, 3'(item + 4'd2)};
+              end else if (item + 4'd1 == 4'd8) begin
+                mon_sa <= 4'd8;
+                mon_sb <= {1'b0, lane_ref};
+                l0_ovr <= 1'b1;
+              end else begin
+                mon_sa <= 4'd9;
+                mon_sb <= {1'b0, lane_ref};
+                l0_ovr <= 1'b0;
+                l1_ovr <= 1'b1;
+              end
+            end
+          end else if (wait_cnt == '1) begin
+            state  <= M_IDLE;
+            run    <= 1'b0;
+            l0_ovr <= 1'b0;
+            l1_ovr <= 1'b0;
+            mon_sa <= 4'd0;
+            mon_sb <= 4'd1;
+            busy   <= 1'b0;
+            done   <= 1'b1;
+            err    <= 1'b1;
+          end
+        end
+        default: ;
+      endcase
+    end
+  end
+endmodule

@@ -1,0 +1,138 @@
+// regs: guphi_ctrl's register block (the register document lists every field).
+// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), asynchronous, active low.
+//
+// A write takes reg_addr and reg_wdata at the clk_ref edge where reg_we is high; a read gives
+// reg_rdata one cycle after reg_addr (registered, so the output never glitches). The control
+// register's bits are one-cycle pulses (restart, sweep, lol clear, cal_fail clear) and read 0.
+// Read-only registers ignore writes; addresses not in the map read 0.
+//
+// The band table (16 bands x a 4-bit pump code, in four registers of four codes) resets to
+// BAND_ICP from band_table.svh, the table that the model's generator writes from the tuning of the
+// ring at tt; the band search's choice reads its pump code from this table, which software may
+// rewrite. Icarus 13 has no unpacked array parameters: compiled with GUPHI_FLAT_BAND_TABLE, the same
+// values come from band_table_flat.svh (BAND_ICP_FLAT, band b at bits 4b+3:4b), which the reset bench
+// writes from band_table.svh before it compiles.
+module regs
+  import guphi_pkg::*;
+(
+    input  logic                          clk,
+    input  logic                          rst_n,
+    input  logic [4:0]                    reg_addr,
+    input  logic [15:0]                   reg_wdata,
+    input  logic                          reg_we,
+    output logic [15:0]                   reg_rdata,
+    // status in
+    input  logic                          lock,
+    input  logic                          lol,
+    input  logic                          cal_fail,
+    input  logic                          cal_done,
+    input  logic                          search_busy,
+    input  logic                          sweep_busy,
+    input  logic                          sweep_done,
+    input  logic                          mon_err,
+    input  logic                          vc_pre,
+    input  logic                          en,
+    input  logic [2:0]                    seq_state,
+    input  logic [3:0]                    band,
+    input  logic [3:0]                    icp,
+    input  logic [FBCNT_W-1:0]            cal_count,
+    input  logic [MON_READINGS-1:0][15:0] mon_res,
+    input  logic [15:0]                   mon_mean,
+    // control out
+    output logic                          restart,
+    output logic                          sweep,
+    output logic                          lol_clr,
+    output logic                          fail_clr,
+    output logic [3:0]                    ovr_band,
+    output logic                          ovr_band_en,
+    output logic [3:0]                    ovr_icp,
+    output logic                          ovr_icp_en,
+    output logic [6:0]                    mon_code,
+    output logic [2:0]                    mon_off,
+    output logic                          mon_force,
+    output logic [63:0]                   table_icp   // band b's pump code at bits 4b+3:4b
+);
+`ifdef GUPHI_FLAT_BAND_TABLE
+`include "band_table_flat.svh"
+  function automatic logic [3:0] icp_reset(input int b);
+    return BAND_ICP_FLAT[4*b+:4];
+  endfunction
+`else
+`include "band_table.svh"
+  function automatic logic [3:0] icp_reset(input int b);
+    return BAND_ICP[b];
+  endfunction
+`endif
+
+  logic [63:0] table_rst;
+  for (genvar b = 0; b < 16; b++) begin : g_rst
+    assign table_rst[4*b+:4] = icp_reset(b);
+  end
+
+  logic wr_ctrl;
+  assign wr_ctrl = reg_we && (reg_addr == A_CTRL);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      restart     <= 1'b0;
+      sweep       <= 1'b0;
+      lol_clr     <= 1'b0;
+      fail_clr    <= 1'b0;
+      ovr_band    <= 4'd0;
+      ovr_band_en <= 1'b0;
+      ovr_icp     <= 4'd0;
+      ovr_icp_en  <= 1'b0;
+      mon_code    <= 7'd0;
+      mon_off     <= 3'd2;
+      mon_force   <= 1'b0;
+      table_icp   <= table_rst;
+      reg_rdata   <= 16'h0000;
+    end else begin
+      restart  <= wr_ctrl && reg_wdata[0];
+      sweep    <= wr_ctrl && reg_wdata[1];
+      lol_clr  <= wr_ctrl && reg_wdata[2];
+      fail_clr <= wr_ctrl && reg_wdata[3];
+      if (reg_we) begin
+        case (reg_addr)
+          A_OVERRIDE: begin
+            ovr_band    <= reg_wdata[3:0];
+            ovr_band_en <= reg_wdata[4];
+            ovr_icp     <= reg_wdata[11:8];
+            ovr_icp_en  <= reg_wdata[12];
+          end
+          A_MONCFG: begin
+            mon_code  <= reg_wdata[6:0];
+            mon_off   <= reg_wdata[10:8];
+            mon_force <= reg_wdata[12];
+          end
+          A_TABLE0:     table_icp[15:0]  <= reg_wdata;
+          A_TABLE0 + 1: table_icp[31:16] <= reg_wdata;
+          A_TABLE0 + 2: table_icp[47:32] <= reg_wdata;
+          A_TABLE0 + 3: table_icp[63:48] <= reg_wdata;
+          default: ;
+        endcase
+      end
+      // registered read
+      if (reg_addr >= A_MONRES0 && reg_addr < A_MONRES0 + 5'(MON_READINGS)) begin
+        reg_rdata <= mon_res[reg_addr-A_MONRES0];
+      end else begin
+        case (reg_addr)
+          A_STATUS:
+          reg_rdata <= {3'b000, seq_state, en, vc_pre, mon_err, sweep_done, sweep_busy,
+                        search_busy, cal_done, cal_fail, lol, lock};
+          A_BAND:       reg_rdata <= {8'h00, icp, band};
+          A_CALCOUNT:   reg_rdata <= 16'(cal_count);
+          A_OVERRIDE:   reg_rdata <= {3'b000, ovr_icp_en, ovr_icp, 3'b000, ovr_band_en, ovr_band};
+          A_MONCFG:     reg_rdata <= {3'b000, mon_force, 1'b0, mon_off, 1'b0, mon_code};
+          A_MONMEAN:    reg_rdata <= mon_mean;
+          A_TABLE0:     reg_rdata <= table_icp[15:0];
+          A_TABLE0 + 1: reg_rdata <= table_icp[31:16];
+          A_TABLE0 + 2: reg_rdata <= table_icp[47:32];
+          A_TABLE0 + 3: reg_rdata <= table_icp[63:48];
+          A_ID:         reg_rdata <= ID_VALUE;
+          default:      reg_rdata <= 16'h0000;
+        endcase
+      end
+    end
+  end
+endmodule

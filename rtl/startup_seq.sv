@@ -1,0 +1,94 @@
+// startup_seq: guphi's start-up sequence, reset to lock detect.
+// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), asynchronous, active low.
+//
+// Q_OFF      in reset: en low (bias, pump and ring off), vc_pre low.
+// Q_POWER    from the first cycle after reset (or a restart): en high, vc_pre high (the control
+//            voltage held at its mid-window preset), for STARTUP_CYCLES: the bias, the ring and
+//            the preset settle.
+// Q_SEARCH   band_search runs (vc_pre stays high: every band is counted at the preset).
+// Q_LOCK     vc_pre low, the loop free on the chosen band and its pump code; lock_detect runs.
+// A search that ends flagged still goes on to Q_LOCK with the nearest band (the loop may yet lock
+// if 8 fref is just past the search's tolerance) and sets cal_fail, held until fail_clr. A restart
+// (a register write) goes back to Q_POWER from any state; en stays high.
+// seq_state (3 bits, in the status register): the state's code below.
+module startup_seq
+  import guphi_pkg::*;
+(
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       restart,
+    input  logic       search_done,
+    input  logic       search_fail,
+    input  logic       fail_clr,
+    output logic       en,
+    output logic       vc_pre,
+    output logic       search_start,
+    output logic       lock_en,
+    output logic       cal_fail,
+    output logic [2:0] seq_state
+);
+  typedef enum logic [2:0] {
+    Q_OFF    = 3'd0,
+    Q_POWER  = 3'd1,
+    Q_SEARCH = 3'd2,
+    Q_LOCK   = 3'd3
+  } qstate_t;
+  qstate_t state;
+
+  localparam int TW = $clog2(STARTUP_CYCLES);
+
+  logic [TW-1:0] timer;
+  logic          started;
+
+  assign seq_state = state;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= Q_OFF;
+      timer        <= '0;
+      started      <= 1'b0;
+      en           <= 1'b0;
+      vc_pre       <= 1'b0;
+      search_start <= 1'b0;
+      lock_en      <= 1'b0;
+      cal_fail     <= 1'b0;
+    end else begin
+      search_start <= 1'b0;
+      if (fail_clr) cal_fail <= 1'b0;
+      if (restart) begin
+        state   <= Q_POWER;
+        timer   <= '0;
+        en      <= 1'b1;
+        vc_pre  <= 1'b1;
+        lock_en <= 1'b0;
+      end else begin
+        case (state)
+          Q_OFF: begin
+            state  <= Q_POWER;
+            timer  <= '0;
+            en     <= 1'b1;
+            vc_pre <= 1'b1;
+          end
+          Q_POWER: begin
+            timer <= timer + 1'b1;
+            if (timer == TW'(STARTUP_CYCLES - 1)) begin
+              state        <= Q_SEARCH;
+              search_start <= 1'b1;
+              started      <= 1'b0;
+            end
+          end
+          Q_SEARCH: begin
+            started <= 1'b1;   // band_search's done falls the cycle after its start
+            if (started && search_done) begin
+              state   <= Q_LOCK;
+              vc_pre  <= 1'b0;
+              lock_en <= 1'b1;
+              if (search_fail) cal_fail <= 1'b1;
+            end
+          end
+          default: ;  // Q_LOCK: stays until a restart
+        endcase
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,26 @@
+// sync2: two-flop synchroniser, W independent bits into the clock clk (the destination's clock).
+// Clock: clk. Reset: rst_n, asynchronous, active low, clears both flops.
+// Used for single bits (the toggles of the monitor's handshake, the lock of a reset) and for a
+// Gray-coded count, where only one bit changes at a time so each sample is the old or the new
+// value. Two flops: the first may go metastable, the second gives it a full period to resolve.
+// As a reset synchroniser (d = 1): assert is asynchronous, release is two clk edges later.
+module sync2 #(
+    parameter int W = 1
+) (
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic [W-1:0] d,
+    output logic [W-1:0] q
+);
+  logic [W-1:0] s1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      s1 <= '0;
+      q  <= '0;
+    end else begin
+      s1 <= d;
+      q  <= s1;
+    end
+  end
+endmodule

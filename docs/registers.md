@@ -1,0 +1,108 @@
+# guphi_ctrl: registers and start-up sequence
+
+guphi_ctrl (rtl/guphi_ctrl.sv) is guphi's control logic in SystemVerilog. This page gives its
+register map and its start-up sequence. The numbers of the sequence are the `localparam int`s of
+rtl/guphi_pkg.sv, in reference cycles; the package's header says why each is what it is.
+
+## The register port
+
+`reg_addr[4:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`, all on clk_ref. A write takes
+`reg_addr` and `reg_wdata` at the clk_ref rising edge where `reg_we` is high. A read is registered:
+`reg_rdata` gives the register at `reg_addr` one clk_ref cycle later. Read-only registers ignore
+writes, and addresses not in the map read 0. The register block leaves reset two clk_ref edges
+after rst_n rises (its reset synchroniser), so a write in those two cycles is lost.
+
+## Register map
+
+| addr | name | access | reset | field | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | W (reads 0) | 0 | [0] RESTART | write 1: start the sequence again from the power-up wait (en stays high) |
+| | | | | [1] SWEEP | write 1: start a monitor sweep (ten readings) |
+| | | | | [2] LOL_CLR | write 1: clear lol |
+| | | | | [3] FAIL_CLR | write 1: clear cal_fail |
+| 0x01 | STATUS | R | 0 | [0] lock | the lock output |
+| | | | | [1] lol | loss of lock, held until LOL_CLR |
+| | | | | [2] cal_fail | the last band search found no band within its tolerance, held until FAIL_CLR |
+| | | | | [3] cal_done | the last band search has ended |
+| | | | | [4] search_busy | a band search is running |
+| | | | | [5] sweep_busy | a monitor sweep is running |
+| | | | | [6] sweep_done | the last sweep has ended (its results are in 0x10..0x19) |
+| | | | | [7] mon_err | the last sweep ended because a reading was not answered (mon_clk not running) |
+| | | | | [8] vc_pre | the vc_pre output |
+| | | | | [9] en | the en output |
+| | | | | [12:10] state | start-up sequence: 0 off (in reset), 1 power-up wait, 2 band search, 3 loop free |
+| 0x02 | BAND | R | 0 | [3:0] band, [7:4] icp | the band and pump code outputs |
+| 0x03 | CALCOUNT | R | 0 | [9:0] | the chosen band's count of fb edges over BAND_COUNT_CYCLES (64 is 8 fref exactly) |
+| 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice |
+| | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code |
+| 0x05 | MONCFG | RW | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane |
+| | | | | [10:8] off | the ring phase a lane is read against: ph((code[6:4] + off) mod 8) |
+| | | | | [12] force | 1: mon_en high outside a sweep (mon_ring runs) |
+| 0x06 | MONMEAN | R | 0 | [15:0] | mean of the eight pair readings (sum / 8, truncated): the value spacing is reported against |
+| 0x07 | TABLE0 | RW | BAND_ICP[3:0] | [4b+3:4b] | pump code of band b, b = 0..3 |
+| 0x08 | TABLE1 | RW | BAND_ICP[7:4] | [4(b-4)+3:4(b-4)] | bands 4..7 |
+| 0x09 | TABLE2 | RW | BAND_ICP[11:8] | | bands 8..11 |
+| 0x0a | TABLE3 | RW | BAND_ICP[15:12] | | bands 12..15 |
+| 0x10..0x17 | MONPAIR0..7 | R | 0 | [15:0] | reading k: ones of mon_q over 2^16 samples with a = ph(k), b = ph(k+1 mod 8) |
+| 0x18 | MONLANE0 | R | 0 | [15:0] | lane 0 at MONCFG.code against ph((code[6:4] + off) mod 8) |
+| 0x19 | MONLANE1 | R | 0 | [15:0] | lane 1, the same |
+| 0x1f | ID | R | 0x6701 | [15:0] | a constant |
+
+The table's reset values are BAND_ICP of rtl/band_table.svh, index = band, which the phase-domain
+model's generator writes from the ring's tuning at tt (each band's pump code keeps Icp x Kvco near
+the loop's design product). The table is the pump code that follows the band: icp = TABLE[band]
+unless OVERRIDE.icp_en.
+
+A reading is a duty ratio: for two clocks of period T apart by dt (0 <= dt <= T/2), the XOR is high
+2 dt of each period, so ones / 65536 = 2 dt / T, and dt = reading x T / 131072; an ideal adjacent
+pair (dt = T/8) reads 16384, and one count is T / 131072 (0.0019 ps at 4 GHz). The count is 17 bits
+inside (0 to 65536) and reads 65535 when the XOR was high at every sample. The monitor reads well
+for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for the lanes.
+
+## Start-up sequence
+
+1. **Reset** (rst_n low, asynchronous): en low (bias, pump and ring off), vc_pre low, every
+   output at its reset value. Each clock domain (clk_ref, fb, mon_clk) leaves reset two of its own
+   edges after rst_n rises.
+2. **Power-up wait** (state 1), STARTUP_CYCLES = 128 cycles (256 ns at 500 MHz): en goes high and
+   vc_pre goes high at once, so bias, ring and the control voltage's preset settle.
+3. **Band search** (state 2), vc_pre still high, so each band runs at the mid-window control
+   voltage. A trial sets the band, waits BAND_SETTLE_CYCLES = 16 cycles, then counts fb's rising
+   edges over BAND_COUNT_CYCLES = 64 reference cycles (a count of 64 is 8 fref exactly; one count is
+   1.6 %). A successive approximation over the band code's four bits, highest first (four trials),
+   finds the slowest band whose count is at least 64 and, in the same trials, the count of the next
+   slower band; of the two, the band whose count is nearer 64 is chosen (a tie takes the faster). If
+   all four trials were slow, a fifth trial counts band 0 (BAND_TRIALS = 5 at most). The chosen
+   band's pump code comes from the table. If the chosen band's count is more than CAL_TOL_COUNTS = 5
+   (7.8 %) from 64, no band reaches 8 fref (or fb does not run): cal_fail is set and held until
+   FAIL_CLR. The search always ends: every trial has a fixed length.
+4. **Loop free** (state 3): vc_pre goes low and the loop pulls in on the chosen band (also after a
+   flagged search, with the nearest band). Lock detect compares the count of fb edges with the count
+   of reference cycles: over LOCK_WINDOWS = 6 windows of LOCK_WINDOW_CYCLES = 32 cycles in a row
+   (192 cycles) their difference may move by at most one; then lock goes high. While locked, a
+   drift of the difference by more than two fb cycles (a cycle slip) drops lock and sets lol, which
+   stays high until LOL_CLR even when the loop locks again.
+
+The fixed part of the time from the release of reset to lock is 128 + 4 x (16 + 64 + 1) + 192 = 644
+cycles and about 7 more of synchronisers and state changes, 651 cycles (1.30 us at 500 MHz, 1.49 us
+at 437.5 MHz), plus the loop's pull-in after vc_pre falls, and one more trial (81 cycles) when band 0
+must be counted. In the logic bench's PLL model (`signoff sim
+signoff/guphi.toml logic`, 2026-12-19, with the stand-in tuning numbers of
+benches/logic/pll_tuning.svh) lock came 1.156 us (562.5 MHz), 1.301 us (500 MHz) and 1.487 us
+(437.5 MHz) after the release of reset at each corner: the model pulled in within the first lock
+window. The model's pull-in is ideal (no pump mismatch, no reset delay in the PFD); the
+phase-domain model gives the lock-time figure.
+
+## Monitor sweep
+
+A SWEEP write runs ten readings: the eight adjacent phase pairs (mon_sa = k, mon_sb = k + 1 mod 8),
+then lane 0 and lane 1 (mon_sa = 8 or 9, mon_sb = the ring phase of MONCFG.off), each lane at
+MONCFG.code during its own reading and at its mission-mode code otherwise. mon_en is high from the
+start of the sweep to its end. Before each reading the selects settle for MON_SETTLE_CYCLES = 32
+cycles; then the reading's request crosses to mon_clk, mon_count counts 2^16 samples (about 49 to
+109 us at mon_ring's 1.34 to 0.60 GHz), and the result crosses back by a toggle handshake. A
+reading that is not answered within 2^17 reference cycles ends the sweep with mon_err. A SWEEP
+write while a sweep runs is ignored. In the logic bench's model (tt, 500 MHz, mon_clk at 0.9191 GHz)
+the ten readings of phases with known offsets came within 6 counts (0.011 ps) of 65536 x 2 dt / T,
+inside the count's quantisation of 34 counts that the bench computes from the discrepancy of the
+2^16 sample phases (`signoff sim signoff/guphi.toml logic`, 2026-12-19).
