@@ -12,6 +12,8 @@
 # - reference: 500 MHz, from a pulse source with 20 ps edges through a 50 ohm source resistance
 #   ({50*rscale}) into two inverters of transistors (nfin 2/3, then 4/6), which drive the pfd's ref
 #   input: a real source impedance with real edges.
+# - the control-voltage preset (vc_pre) off: pre = 0, as the logic holds it once the band is chosen
+#   (its leakage into vc and its switch are in the deck).
 # - codes: band b3:0 and pump icp3:0 preset for 4 GHz at this corner (the table below); both lanes
 #   at fixed codes (lane 0 code 0, lane 1 code 45); the monitor reads ph0 against ph1 with its ring
 #   running (mon_en = 1); mon_q and mon_clk each drive the input of a transistor inverter (nfin 2/2),
@@ -36,17 +38,19 @@
 #    from where fb sat in open loop; it settles to its own static phase error (the pump's charge
 #    injection and current mismatch, cells/pfd.sch), so the step it pulls in is PHI0 less that
 #    (step_ps and phase_err_ps below). NSETTLE reference cycles to settle, then NLOCK cycles of
-#    locked window, run in chunks of NCHUNK reference cycles: each chunk starts from the state at
-#    the end of the one before (each node's voltage at the chunk's last time point, which the run
-#    prints), so that a chunk that ngspice stops short is run again alone. (The print step of
-#    every run is its maximum step: a state read by `linearize` on a print step of half the chunk
-#    made the ff chunks stop at 11.87 ns, where the same chunk at a print step of 4 ps ran on.)
+#    locked window, in one run. (The print step of every run is its maximum step: a state read by
+#    `linearize` on a print step of half the run made the ff runs stop at 11.87 ns, where the same
+#    run at a print step of 4 ps ran on.)
 # Every run: trap, maximum step TMAX of the corner (about 50 steps a 250 ps cycle), chgtol = 1e-16
 # (the charge floor of the truncation-error test; with the default 1e-14 these decks stop with
 # "timestep too small" at quiet nodes of the reference driver and the pfd, from rest at ff within
 # 25 ps and from the carried state at tt within 0.3 ns: docs/failures/2026-12-19-loop-timestep-
-# chgtol.md). A run that stops short all the same is run again with the maximum step at 0.8, then
-# 0.5 of the corner's, each noted in the output.
+# chgtol.md). Runs 3 and 4 that stop short all the same go on from where they stopped: ngspice
+# still writes the waveforms up to its last accepted time point and prints every node's voltage
+# there, and the rest of the run starts from that state, the reference source's delay shifted by
+# the time reached (run_span below; each stop is noted in the output, and
+# docs/failures/2026-12-19-loop-ff-stops.md says what is known of them). Runs 1 and 2, from rest,
+# are run again with the maximum step at 0.8, then 0.5 of the corner's.
 #
 # Figures (each from the locked window, the last NLOCK reference cycles of run 4):
 #   freq_err_ppm = |f(ph0) / (8 fref) - 1| x 1e6, f(ph0) the mean frequency of the buffered ring phase
@@ -65,6 +69,17 @@
 #                  by more than 2 ps from its mean over the window;
 #   phase_err_ps = that mean static phase error, fb against ref;
 #   vc_lock_mv   = vc* of run 3, the control voltage found open loop for 8 fref;
+#   step_err_pct = largest |model - transistors| of the phase error's response to the step over the
+#                  NSETTLE cycles of the settling phase, as a share of the step pulled in (step_ps
+#                  less phase_err_ps), x 100: the phase-domain model (model/step.py: an
+#                  event-driven charge-pump loop, each reference cycle a pump pulse as wide as the
+#                  phase error into the filter's exact response, the oscillator integrating) fed
+#                  with kvco_ghz_per_v and icp_ua below and the filter as drawn times rscale and
+#                  cscale, against lock.csv's err_ps less phase_err_ps;
+#   kvco_ghz_per_v = the oscillator gain of the preset band at vc*, (f2 - f1) / (vc2 - vc1) of runs
+#                  1 and 2;
+#   icp_ua       = the pump's current at vc*, the mean of its up and down currents, from a DC run of
+#                  bias and cp at the corner with the pump's output held at vc* (pump_current below);
 #   cpu_min, sim_ns, devices = the CPU time of the bench's ngspice runs (user and system, from bash's
 #                  `times`), the simulated time of the runs that reached their end, and guphi_top's
 #                  transistors (ngspice's expanded listing of run 1): the README's cost table.
@@ -72,10 +87,11 @@
 # over each reference cycle, and the phase error fb - ref of that cycle) into its run folder, for the
 # lock-transient plot and the comparison with the phase-domain model.
 #
-# Design-aid knobs (never set by signoff; the bench says so when one is set): LOOP_NSETTLE,
-# LOOP_NLOCK and LOOP_NCHUNK in the environment shorten a trial run.
+# Design-aid knobs (never set by signoff; the bench says so when one is set): LOOP_NSETTLE and
+# LOOP_NLOCK in the environment shorten a trial run.
 #
-# A missing input, an ngspice error, a transient that stops short three times, a node of the state
+# A missing input, an ngspice error, a run from rest that stops short three times, a run from a
+# state that stops within 20 ps of its start or eight times, a node of the state
 # that the deck lacks, too few edges, or open-loop runs that put 8 fref more than 2 DVC from vc0 make
 # it exit non-zero (lib/bench.tcl, lib/measure.tcl).
 
@@ -108,12 +124,11 @@ set tmeas   1.5e-9
 set dvc     0.006
 set nsettle 12
 set nlock   40
-set nchunk  10
 set lane0_code 0
 set lane1_code 45
 set chgtol  1e-16
 
-foreach {knob var} {LOOP_NSETTLE nsettle LOOP_NLOCK nlock LOOP_NCHUNK nchunk} {
+foreach {knob var} {LOOP_NSETTLE nsettle LOOP_NLOCK nlock} {
     if {[info exists ::env($knob)] && $::env($knob) ne ""} {
         set $var $::env($knob)
         puts "note: $knob = $::env($knob) from the environment: a trial run, not the bench as specified"
@@ -147,7 +162,9 @@ proc lane_levels {prefix code} {
 #   state  {} to start from rest, or a dict {node value} to start from (.ic on every node)
 #   wave   the file for wrdata of the waveforms, or {}
 #   nodes  {} or the list of the deck's nodes: the run then prints each one's voltage at its last
-#          time point (`print v(NODE)[nlast]`), the state that the next run starts from
+#          time point (`print v(NODE)[nlast]`) into the file `statefile` of the run folder, the
+#          state that the next run starts from (a file, not the log: after a stopped run ngspice's
+#          messages on stderr can fall inside a line of the log)
 proc write_deck {path p o} {
     global fref lane0_code lane1_code
     set tref [expr {1.0 / $fref}]
@@ -160,7 +177,7 @@ proc write_deck {path p o} {
     # monitor: ph0 against ph1
     foreach b [bits 0 4] i {0 1 2 3} { lappend codes "vsa$i sa$i 0 [expr {$b ? "{vdd}" : 0}]" }
     foreach b [bits 1 4] i {0 1 2 3} { lappend codes "vsb$i sb$i 0 [expr {$b ? "{vdd}" : 0}]" }
-    set ports "ref en b0 b1 b2 b3 icp0 icp1 icp2 icp3"
+    set ports "ref en pre b0 b1 b2 b3 icp0 icp1 icp2 icp3"
     foreach k {0 1} {
         append ports " l${k}s0 l${k}s1 l${k}s2"
         for {set i 0} {$i < 16} {incr i} { append ports " l${k}t$i" }
@@ -210,6 +227,7 @@ Nd2p ref ref1 vdrv vdrv pmos_rvt l=20n nfin=6
 cref1 ref1 0 {cwire}
 * codes and enables
 ven en 0 {vdd}
+vpre pre 0 0
 vmonen mon_en 0 {vdd}
 [join $codes \n]
 [lane_levels l0 $lane0_code]
@@ -231,8 +249,8 @@ cko ko 0 {cwire}"
 .tran $tstep $tend 0 $tstep $uic
 .control
 run
-let tlast = time\[length(time)-1\]
-echo \"tran_end = \$&tlast\""
+let tran_end = time\[length(time)-1\]
+print tran_end"
     if {[dict exists $o listing]} { puts $f "listing e" }
     if {[dict get $o wave] ne {}} {
         puts $f "set wr_singlescale\nset wr_vecnames\nwrdata [dict get $o wave] v(xtop.ph0) v(vc) v(ref) v(fb) i(vdd)"
@@ -242,7 +260,7 @@ echo \"tran_end = \$&tlast\""
         puts $f "let nlast = length(time)-1"
         set names [dict get $o nodes]
         for {set i 0} {$i < [llength $names]} {incr i 16} {
-            puts $f "print [join [lmap n [lrange $names $i [expr {$i + 15}]] {format v(%s)\[nlast\] $n}] { }]"
+            puts $f "print [join [lmap n [lrange $names $i [expr {$i + 15}]] {format v(%s)\[nlast\] $n}] { }] >> [dict get $o statefile]"
         }
     }
     puts $f ".endc\n.end"
@@ -270,6 +288,61 @@ proc run_deck {dir name p o} {
         puts "note: $name stopped short at maximum step [dict get $o tstep] s ($why); run again"
     }
     return -options $opts $log
+}
+
+# Run a span of time that starts from a carried state (o's state and nodes set), and go on where
+# ngspice stopped: a run that stops short with "timestep too small" still prints the state at its
+# last accepted time point t_s and writes its waveforms up to there, so the rest of the span is run
+# from that state (the reference's delay less t_s: the same reference waveform, shifted), at the same
+# maximum step, as a piece of its own (NAME_c2, NAME_c3, ...). A piece that ends within 20 ps of its
+# start, or a ninth piece, is an error. Returns a dict: state (at the span's end), cols (the
+# waveform columns over the whole span, time from the span's start, the pieces' joints not
+# repeated; {} without wave), pieces.
+proc run_span {dir name p o} {
+    set span [dict get $o tend]
+    set done 0.0
+    set cols {}
+    set state [dict get $o state]
+    for {set piece 1} {$piece <= 8} {incr piece} {
+        set nm [expr {$piece == 1 ? $name : "${name}_c$piece"}]
+        set q $o
+        dict set q td [expr {[dict get $o td] - $done}]
+        dict set q tend [expr {$span - $done}]
+        dict set q state $state
+        dict set q statefile $nm.state
+        if {[dict get $o wave] ne {}} { dict set q wave $nm.txt }
+        file delete [file join $dir $nm.state]
+        set deck [file join $dir $nm.sp]
+        write_deck $deck $p $q
+        set failed [catch {bench::ngspice $dir $deck [dict get $q tend]} log opts]
+        set fh [open [file join $dir $nm.log] r]; set text [read $fh]; close $fh
+        if {[regexp -line {IC on non-existent node.*$} $text line]} { error "loop: $nm: $line" }
+        if {$failed} {
+            if {![regexp -nocase -line {timestep too small.*$} $text why]} { return -options $opts $log }
+            if {![regexp -line {^tran_end\s*=\s*(\S+)\s*$} $text -> ts] || ![string is double -strict $ts]} {
+                error "loop: $nm stopped short and reported no end time (see $nm.log)"
+            }
+            if {$ts < 20e-12} { error "loop: $nm stopped at $ts s, within 20 ps of its start ($why)" }
+        } else {
+            set ts [dict get $q tend]
+        }
+        set fh [open [file join $dir $nm.state] r]; set st [read $fh]; close $fh
+        set state [measure::printed_state $st [dict get $o nodes]]
+        if {[dict get $o wave] ne {}} {
+            set part [measure::read_wrdata [file join $dir $nm.txt]]
+            set first [expr {$piece == 1 ? 0 : 1}]
+            for {set i 0} {$i < [llength $part]} {incr i} {
+                set col [lrange [lindex $part $i] $first end]
+                if {$i == 0} { set col [lmap x $col { expr {$x + $done} }] }
+                if {$piece == 1} { lappend cols $col } else { lset cols $i [concat [lindex $cols $i] $col] }
+            }
+        }
+        if {!$failed} { return [dict create state $state cols $cols pieces $piece] }
+        set done [expr {$done + $ts}]
+        puts [format "note: %s stopped at %.4f ns of %.4f (%s); the rest runs from the state there" \
+                  $nm [expr {$done * 1e9}] [expr {$span * 1e9}] $why]
+    }
+    error "loop: $name stopped short eight times"
 }
 
 set dir [bench::env SIGNOFF_DIR]
@@ -333,40 +406,60 @@ set t3 [expr {round(($td3 + 0.75 * $tref) / 1e-12) * 1e-12}]
 while {$t3 < $tp - 0.5 * $tref} { set t3 [expr {$t3 + $tref}] }
 puts [format "note: vc* = %.5f V; run 3 ends at %.4f ns, its reference delay %.4f ns" $vcs [expr {$t3 * 1e9}] [expr {$td3 * 1e9}]]
 
-set log [run_deck $dir loop_open3 $p [dict create td $td3 tend $t3 tstep $tmax hold $vcs state {} wave {} \
-                                          nodes $nodes]]
-set state [measure::printed_state $log $nodes]
+set r3 [run_span $dir loop_open3 $p [dict create td $td3 tend $t3 tstep $tmax hold $vcs state {} wave {} \
+                                       nodes $nodes]]
+set state [dict get $r3 state]
 dict set state vc $vcs
 puts "note: run 3 carried [dict size $state] node voltages into the closed loop"
 
-# Run 4: the closed loop from run 3's state, in chunks of NCHUNK reference cycles, each started from
-# the state at the end of the one before (so that a chunk that ngspice stops short is run again
-# alone). Each chunk starts a quarter period before a reference edge at the source.
+# The pump's current at vc*, for the model's step response: bias and cp of the same netlists at the
+# corner, DC, the pump's output held at vc* by a source, one copy with up alone on and one with dn
+# alone on, the preset code; each bias copy's lane outputs end in nmos_lvt nfin 8 diodes (a lane's
+# tail mirror). rshunt = 1e10 gives every node a DC path: the disabled groups' inner nodes have
+# none but through off devices (cells/cp.sch), and with 1e12 the operating point met a singular
+# matrix at a code inverter's output on its way (tt and ff, 2026-12-19); at most 70 pA a node, under
+# 1e-5 of the pump current. Icp = the mean of the two.
+proc pump_current {dir p vcs} {
+    set icp [dict get $p icp]
+    set f [open [file join $dir loop_icp.sp] w]
+    puts $f [bench::deck_head "guphi pump current at [bench::env SIGNOFF_CORNER]" {}]
+    puts $f "vdd vdd 0 {vdd}\nven en 0 {vdd}"
+    foreach b [bits $icp 4] i {0 1 2 3} { puts $f "vicp$i icp$i 0 [expr {$b ? "{vdd}" : 0}]" }
+    foreach k {u d} up {1 0} dn {0 1} {
+        puts $f "xbias$k en ib$k pa$k pb$k vdd 0 bias
+Nla$k pa$k pa$k 0 0 nmos_lvt l=20n nfin=8
+Nlb$k pb$k pb$k 0 0 nmos_lvt l=20n nfin=8
+vup$k up$k 0 [expr {$up ? "{vdd}" : 0}]
+vupb$k upb$k 0 [expr {$up ? 0 : "{vdd}"}]
+vdn$k dn$k 0 [expr {$dn ? "{vdd}" : 0}]
+vdnb$k dnb$k 0 [expr {$dn ? 0 : "{vdd}"}]
+xcp$k up$k upb$k dn$k dnb$k icp0 icp1 icp2 icp3 ib$k o$k vdd 0 cp
+vo$k o$k 0 $vcs"
+    }
+    puts $f ".option rshunt=1e10\n.op\n.control\nrun\nprint i(vou) i(vod)\n.endc\n.end"
+    close $f
+    set log [bench::ngspice $dir [file join $dir loop_icp.sp]]
+    # a source's current flows from its + node through it: the pump sourcing into o_u makes i(vou)
+    # positive, sinking from o_d makes it negative
+    if {![regexp -line {^i\(vou\)\s*=\s*(\S+)} $log -> iu] || ![regexp -line {^i\(vod\)\s*=\s*(\S+)} $log -> id]
+        || ![string is double -strict $iu] || ![string is double -strict $id]} {
+        error "loop: no pump currents in [file join $dir loop_icp.log]"
+    }
+    if {$iu <= 0 || $id >= 0} { error "loop: pump currents of the wrong sign: up $iu A, down $id A" }
+    return [list $iu [expr {-$id}]]
+}
+lassign [pump_current $dir $p $vcs] iup idn
+set icp_a [expr {($iup + $idn) / 2.0}]
+puts [format "note: pump at vc*: up %.3f uA, down %.3f uA" [expr {$iup * 1e6}] [expr {$idn * 1e6}]]
+
+# Run 4: the closed loop from run 3's state, NSETTLE + NLOCK reference cycles, starting a quarter
+# period before a reference edge at the source (run_span: a stop is carried on from where it was).
 set ncyc [expr {$nsettle + $nlock}]
 set tend [expr {$ncyc * $tref}]
-set cols {}
-set c0 0
-set k 0
-while {$c0 < $ncyc} {
-    set nc [expr {min($nchunk, $ncyc - $c0)}]
-    set tc [expr {$nc * $tref}]
-    incr k
-    set log [run_deck $dir loop_run$k $p [dict create td [expr {0.25 * $tref}] tend $tc tstep $tmax hold {} \
-                                              state $state wave loop_run$k.txt nodes $nodes]]
-    set state [measure::printed_state $log $nodes]
-    set part [measure::read_wrdata [file join $dir loop_run$k.txt]]
-    # chunk time to run time; the first point of each later chunk repeats the last of the one before
-    set toff [expr {$c0 * $tref}]
-    set first [expr {$c0 == 0 ? 0 : 1}]
-    set n [llength [lindex $part 0]]
-    for {set i 0} {$i < [llength $part]} {incr i} {
-        set col [lrange [lindex $part $i] $first end]
-        if {$i == 0} { set col [lmap x $col { expr {$x + $toff} }] }
-        if {$c0 == 0} { lappend cols $col } else { lset cols $i [concat [lindex $cols $i] $col] }
-    }
-    incr c0 $nc
-}
-puts "note: run 4 ran in $k chunks"
+set r4 [run_span $dir loop_run $p [dict create td [expr {0.25 * $tref}] tend $tend tstep $tmax hold {} \
+                                      state $state wave loop_run.txt nodes $nodes]]
+set cols [dict get $r4 cols]
+puts "note: run 4 ran in [dict get $r4 pieces] piece(s)"
 lassign $cols t ph0 vc refd fb ivdd
 # The locked window: the last NLOCK reference cycles (its end clamped to the last time point, which
 # may differ from tend by rounding).
@@ -418,3 +511,28 @@ for {set c 1} {$c * $tref <= $tend + 1e-15} {incr c} {
     }
 }
 close $csv
+
+# step_err_pct: the phase-domain model (model/step.py) on the same step, fed with what this bench
+# measured or set at this corner: the oscillator gain from runs 1 and 2 (the slope of f(ph0) against
+# the held vc), the pump current at vc* (pump_current above), the filter as drawn (cells/lpf.sch:
+# R1 6k, C1 30p, C2 1.8p) times the corner's rscale and cscale, N = 8 and fref; it starts frequency-
+# locked with the phase error step_ps - phase_err_ps and is compared with the transistor trace
+# (lock.csv's err_ps less phase_err_ps) over the NSETTLE cycles of the settling phase.
+set kvco [expr {($fb2 - $fa) / ([dict get $o2 vc] - [dict get $o1 vc])}]
+set rscale [bench::env SIGNOFF_RSCALE]
+set cscale [bench::env SIGNOFF_CSCALE]
+set python [file join $bench::root .venv bin python]
+if {![file executable $python]} { error "loop: no project venv at $python (make venv)" }
+set cwd [pwd]
+cd $bench::root
+set status [catch {exec $python -m model.step --csv [file join $dir lock.csv] \
+    --icp $icp_a --kvco $kvco --r1 [expr {6e3 * $rscale}] --c1 [expr {30e-12 * $cscale}] \
+    --c2 [expr {1.8e-12 * $cscale}] --n $nratio --fref $fref \
+    --step-ps [expr {[lindex $pairs 0 1] * 1e12}] --static-ps [expr {$mean * 1e12}] \
+    --settle-cycles $nsettle 2>@1} out]
+cd $cwd
+puts $out
+if {$status} { error "loop: the step model failed" }
+if {![regexp -line {^step_err_pct = \S+$} $out]} { error "loop: the step model printed no step_err_pct" }
+bench::figure kvco_ghz_per_v [expr {$kvco / 1e9}]
+bench::figure icp_ua [expr {$icp_a * 1e6}]

@@ -8,15 +8,15 @@
 * monitor's inputs in8, in9. The monitor's flop output and its ring's clock go out to the counter in
 * the logic (mon_q, mon_clk).
 *
-* Devices: guphi_pll 748 (pfd 88, cp 72, bias 23, ring 352, eight phase_buf 160, div8 53), each lane
-* 340 (pi_mux 182, 16 pi_leg 144, pi_out 14), monitor 293: 1721 transistors.
+* Devices: guphi_pll 758 (pfd 88, cp 72, bias 23, vc_pre 10, ring 352, eight phase_buf 160, div8 53),
+* each lane 340 (pi_mux 182, 16 pi_leg 144, pi_out 14), monitor 293: 1731 transistors.
 *
-* Ports: as docs/blocks.md. ph0..ph7 and ipi0/1 are internal nets (probe them as v(xtop.ph0)).
-.subckt guphi_top ref en b0 b1 b2 b3 icp0 icp1 icp2 icp3
+* Ports: as docs/blocks.md, with pre added after en (guphi_pll's, from the logic's vc_pre). ph0..ph7 and ipi0/1 are internal nets (probe them as v(xtop.ph0)).
+.subckt guphi_top ref en pre b0 b1 b2 b3 icp0 icp1 icp2 icp3
 + l0s0 l0s1 l0s2 l0t0 l0t1 l0t2 l0t3 l0t4 l0t5 l0t6 l0t7 l0t8 l0t9 l0t10 l0t11 l0t12 l0t13 l0t14 l0t15
 + l1s0 l1s1 l1s2 l1t0 l1t1 l1t2 l1t3 l1t4 l1t5 l1t6 l1t7 l1t8 l1t9 l1t10 l1t11 l1t12 l1t13 l1t14 l1t15
 + sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 mon_en lane0 lane1 mon_q mon_clk fb vc vdd vss
-xpll ref en b0 b1 b2 b3 icp0 icp1 icp2 icp3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vc ipi0 ipi1 vdd vss guphi_pll
+xpll ref en pre b0 b1 b2 b3 icp0 icp1 icp2 icp3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vc ipi0 ipi1 vdd vss guphi_pll
 xlane0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 l0s0 l0s1 l0s2
 + l0t0 l0t1 l0t2 l0t3 l0t4 l0t5 l0t6 l0t7 l0t8 l0t9 l0t10 l0t11 l0t12 l0t13 l0t14 l0t15
 + ipi0 lane0 vdd vss lane

@@ -18,9 +18,9 @@
 *
 * Sizes: see each cell's schematic header.
 *
-* Measured with benches/mon_dev.tcl (plain ngspice; the reading is the duty of y - yb > 0 in the
+* Measured with benches/mon_accuracy.tcl (plain ngspice; the reading is the duty of y - yb > 0 in the
 * transient times T/2, the transient measurement is |t_b - t_a| at the mux inputs; see its header):
-*   Runs of 2026-12-19, 07:55-08:29 UTC: tclsh benches/mon_dev.tcl -corner tt|ss|ff (one run each)
+*   Runs of 2026-12-19, 07:55-08:29 UTC: tclsh benches/mon_accuracy.tcl -corner tt|ss|ff (one run each)
 *   -parts "acc aper ring cin". A design check (plain ngspice, not a signoff bench;
 *   the reading is the transient duty, not a count of 2^16 samples). Corners: tt 0.700 V 25 C,
 *   ss 0.665 V 100 C, ff 0.735 V 0 C (rscale/cscale 1.0/1.0, 1.2/1.1, 0.8/0.9).

@@ -1,5 +1,6 @@
-# pi_dev.tcl: design check of one lane phase interpolator (spice/lane.spice with its cells pi_mux,
-# pi_leg, pi_out), plain Tcl driving ngspice. It is a designer's bench, not a signoff bench.
+# pi_linearity.tcl: design check of one lane phase interpolator (spice/lane.spice with its cells pi_mux,
+# pi_leg, pi_out), plain Tcl driving ngspice. It is a designer's bench, not a signoff bench (`make pi-linearity`;
+# named pi_dev.tcl until 2026-12-19, as the runs of 2026-12-18 cite it).
 #
 # What it simulates, in one transient per run:
 #   - eight phases 45 degrees apart at FREQ (default 4 GHz): for each, a pulse source (0 to vdd,
@@ -31,7 +32,7 @@
 # dnl_worst_lsb are the largest over the mismatch samples run.
 #
 # Usage (from the project root):
-#   tclsh benches/pi_dev.tcl ?-corner tt|ss|ff? ?-freq 4e9? ?-codes all|step:N|c1,c2,...?
+#   tclsh benches/pi_linearity.tcl ?-corner tt|ss|ff? ?-freq 4e9? ?-codes all|step:N|c1,c2,...?
 #        ?-cycles 3? ?-samples 0? ?-seed 1? ?-mcdrivers 0? ?-cwire 0.15e-15? ?-tstep 2e-12?
 #        ?-run build/dev/lane? ?-netlist FILE? ?-tag NAME? ?-mcmatch GLOB? ?-from K?
 #        ?-settle 1e-9? ?-driver auto|phase_buf|inv?
@@ -47,10 +48,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 
 array set opt {
     -corner tt -freq 4e9 -codes all -cycles 3 -samples 0 -seed 1 -mcdrivers 0
-    -cwire {} -tstep 2e-12 -run build/dev/lane -netlist {} -tag pi_dev -mcmatch * -from 0 -settle 1e-9 -driver auto
+    -cwire {} -tstep 2e-12 -run build/dev/lane -netlist {} -tag pi_linearity -mcmatch * -from 0 -settle 1e-9 -driver auto
 }
 foreach {k v} $argv {
-    if {![info exists opt($k)]} { puts stderr "pi_dev: unknown option $k"; exit 2 }
+    if {![info exists opt($k)]} { puts stderr "pi_linearity: unknown option $k"; exit 2 }
     set opt($k) $v
 }
 
@@ -60,14 +61,14 @@ array set corners {
     ss {SS 0.665 100 1.2 1.1 0.15e-15 0.015}
     ff {FF 0.735   0 0.8 0.9 0.15e-15 0.015}
 }
-if {![info exists corners($opt(-corner))]} { puts stderr "pi_dev: unknown corner $opt(-corner)"; exit 2 }
+if {![info exists corners($opt(-corner))]} { puts stderr "pi_linearity: unknown corner $opt(-corner)"; exit 2 }
 lassign $corners($opt(-corner)) proc vdd temp rscale cscale cwire vtsig
 if {$opt(-cwire) ne ""} { set cwire $opt(-cwire) }
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set models [file join $pdk asap7 models ngspice 7nm_$proc.pm]
 set osdi   [file join $pdk asap7 models osdi bsimcmg.osdi]
 foreach f [list $models $osdi] {
-    if {![file exists $f]} { puts stderr "pi_dev: missing $f"; exit 1 }
+    if {![file exists $f]} { puts stderr "pi_linearity: missing $f"; exit 1 }
 }
 
 set f  $opt(-freq)
@@ -104,7 +105,7 @@ if {$opt(-netlist) ne ""} {
 } else {
     foreach c {pi_mux pi_leg pi_out} {
         set src [file join $root build netlist $c.spice]
-        if {![file exists $src]} { puts stderr "pi_dev: missing $src (make netlists)"; exit 1 }
+        if {![file exists $src]} { puts stderr "pi_linearity: missing $src (make netlists)"; exit 1 }
         set d [slurp $src]
         regsub -all -line {^\*\*\.subckt} $d {.subckt} d
         regsub -all -line {^\*\*\.ends} $d {.ends} d
@@ -120,7 +121,7 @@ if {$opt(-netlist) ne ""} {
 set pbsrc [file join $root build netlist phase_buf.spice]
 if {$opt(-driver) eq "auto"} { set opt(-driver) [expr {[file exists $pbsrc] ? "phase_buf" : "inv"}] }
 if {$opt(-driver) eq "phase_buf"} {
-    if {![file exists $pbsrc]} { puts stderr "pi_dev: missing $pbsrc (make netlists)"; exit 1 }
+    if {![file exists $pbsrc]} { puts stderr "pi_linearity: missing $pbsrc (make netlists)"; exit 1 }
     set d [slurp $pbsrc]
     regsub -all -line {^\*\*\.subckt} $d {.subckt} d
     regsub -all -line {^\*\*\.ends} $d {.ends} d
@@ -129,7 +130,7 @@ if {$opt(-driver) eq "phase_buf"} {
     spit_atomic $dst $d
     lappend incl $dst
 } elseif {$opt(-driver) ne "inv"} {
-    puts stderr "pi_dev: -driver is auto, phase_buf or inv"; exit 2
+    puts stderr "pi_linearity: -driver is auto, phase_buf or inv"; exit 2
 }
 
 # ---- device list of the lane, for mismatch: walk the subcircuits from the included files ----
@@ -171,7 +172,7 @@ proc devices {s path} {
     }
     return $out
 }
-if {![info exists sub(lane)]} { puts stderr "pi_dev: no subcircuit lane in the netlists"; exit 1 }
+if {![info exists sub(lane)]} { puts stderr "pi_linearity: no subcircuit lane in the netlists"; exit 1 }
 set lanedevs [devices lane xdut]
 set drvdevs {}
 for {set k 0} {$k < 8} {incr k} {
@@ -205,7 +206,7 @@ proc pwl {bits} {
 
 proc deck {sample} {
     global opt models osdi vdd temp rscale cscale cwire vtsig T N t0 codes ncodes incl lanedevs drvdevs
-    set d "* pi_dev: lane interpolator, corner $opt(-corner), sample $sample\n"
+    set d "* pi_linearity: lane interpolator, corner $opt(-corner), sample $sample\n"
     append d ".include $models\n"
     foreach p $incl { append d ".include $p\n" }
     append d ".param rscale=$rscale cscale=$cscale cwire=$cwire vt_sigma=$vtsig\n"
@@ -277,7 +278,7 @@ proc runone {sample} {
     set rc [catch {exec ngspice -b $name.sp >& $name.log} err]
     cd $cwd
     set log [slurp [file join $rundir $name.log]]
-    if {[regexp -line {^\s*Error|fatal error} $log]} { puts stderr "pi_dev: ngspice error in $name.log"; exit 1 }
+    if {[regexp -line {^\s*Error|fatal error} $log]} { puts stderr "pi_linearity: ngspice error in $name.log"; exit 1 }
     return $log
 }
 
@@ -334,7 +335,7 @@ proc analyse {log} {
 set worst_inl 0; set worst_dnl 0; set cpusum 0; set nrun 0; set nmc 0
 for {set smp $opt(-from)} {$smp <= $opt(-samples)} {incr smp} {
     set log [runone $smp]
-    if {[catch {analyse $log} r]} { puts stderr "pi_dev: sample $smp: $r"; exit 1 }
+    if {[catch {analyse $log} r]} { puts stderr "pi_linearity: sample $smp: $r"; exit 1 }
     lassign $r inl dnl p cpu res off steps
     set name "$opt(-tag)_$opt(-corner)_s$smp"
     set h [open [file join $rundir $name.csv] w]

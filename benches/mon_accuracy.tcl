@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# mon_dev.tcl: the phase monitor's design check (plain Tcl driving ngspice; not a signoff bench).
+# mon_accuracy.tcl: the phase monitor's design check (plain Tcl driving ngspice; not a signoff bench;
+# `make mon-accuracy`; named mon_dev.tcl until 2026-12-19, as the runs of 2026-12-18 cite it).
 #
 # Parts (each one ngspice deck in the run folder RUNFOLDER/CORNER[_w2][TAG]/, one thread, fixed seeds;
 # every deck sets .option method=trap gmin=1e-15, see docs/failures/2026-12-18-mon-dc-op-cold.md):
@@ -33,7 +34,7 @@
 #         -vtsigma (default 0.015 V), Tcl's srand(seed), seeds seed0..seed0+N-1. -mcells "LIST" applies
 #         the draws to those cells only (every cell's draws are still made, so they stay the same).
 #
-# usage: tclsh benches/mon_dev.tcl ?-corner tt|ss|ff? ?-cwire F? ?-parts "acc aper ring cin"?
+# usage: tclsh benches/mon_accuracy.tcl ?-corner tt|ss|ff? ?-cwire F? ?-parts "acc aper ring cin"?
 #            ?-mc N? ?-seed0 S? ?-tag T? ?-dir RUNFOLDER? ?-netdir DIR? ?-step PS? ?-vtsigma V?
 # Netlists: DIR/mon_*.spice (default build/netlist, from `make netlists`), .subckt lines restored in
 # the deck. Exits 1 when a simulation fails or stops early. Output: "name = value" lines and, per

@@ -74,7 +74,7 @@ has a period near 100 ns, about what the monitor's free-running ring (1.34 GHz a
 ## Phase monitor (design check, schematic)
 
 mon_mux, mon_xor, mon_flop and mon_ring as transistors on ten 4 GHz phases of known spacing
-(`tclsh benches/mon_dev.tcl -corner C -parts "acc aper ring cin"`, 2026-12-19; the reading is the
+(`tclsh benches/mon_accuracy.tcl -corner C -parts "acc aper ring cin"`, 2026-12-19; the reading is the
 transient duty of the XOR, not yet a count of 2^16 flop samples): largest reading error 0.26 ps at
 tt, 0.45 ps at ss, 0.24 ps at ff; spacing against the mean of the eight pairs within 0.12, 0.17,
 0.19 ps; mon_ring at 0.92, 0.60, 1.34 GHz; the monitor draws 82, 69, 106 uW. The table is in the

@@ -2,7 +2,7 @@
 
 - What: with the first fast mux (slvt; a clocked inverter an input, then transmission gates on s1,
   a restoring inverter, transmission gates on s2 and s3, two output inverters: 164 devices) the design
-  check with mismatch (benches/mon_dev.tcl -mc, tt, delvtrand of sigma 15 mV on every device) read
+  check with mismatch (benches/mon_accuracy.tcl -mc, tt, delvtrand of sigma 15 mV on every device) read
   the eight adjacent spacings, against their mean, up to 1.03 ps off in one of four samples, and
   0.60-0.67 ps in the others; the absolute error reached 1.32 ps. In a design run of the mux alone
   (16 and 12 copies, each with its own draws, inputs at their operating phases) the error

@@ -3,7 +3,7 @@
 - What: the first mon_mux (rvt, nfin 2: one clocked inverter per input, then three levels of
   transmission gates and one output inverter) took 46 ps (rising) and 53 ps (falling) from input
   to output, with 47 ps edges at the tree's end and 21 ps at the output. With the first XOR (rvt,
-  nfin 1 halves) the design check (benches/mon_dev.tcl, part acc, tt) read adjacent spacings of
+  nfin 1 halves) the design check (benches/mon_accuracy.tcl, part acc, tt) read adjacent spacings of
   25.75 ps 4.6 ps low and of 33.25 ps 1.3 ps low: the error changed by about 0.44 ps per ps of
   spacing, so a 3 ps spacing error would be misread by 1.3 ps even against the mean of the pairs.
 - Cause: the XOR's output pulse is narrowed when its inputs' edges are slow compared with the pulse,

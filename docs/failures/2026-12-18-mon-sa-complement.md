@@ -1,7 +1,7 @@
 # Monitor flop: a sense-amplifier flop needs a complement with mirrored timing
 
 - What: two single-ended ways of feeding the StrongARM flop failed in the aperture part of
-  benches/mon_dev.tcl (tt):
+  benches/mon_accuracy.tcl (tt):
   1. d against a vdd/2 reference from a divider: q read 1 even for a d that rose 23 ps after the
      clock; no sampling instant could be found. At a gate voltage of 0.35 V the reference side of the
      input pair barely conducts, so the decision is slow and a late d at full swing overrides it.

@@ -2,7 +2,7 @@
 
 - What: to avoid the amplifier's offset, pi_out was tried with fp AC-coupled (10 fF) into an
   inverter biased at its own trip point (first through 1 Mohm from its output, then through
-  50 kohm to 1 Mohm from a replica inverter). The design check (benches/pi_dev.tcl) saw the
+  50 kohm to 1 Mohm from a replica inverter). The design check (benches/pi_linearity.tcl) saw the
   slicing point drift over 10 ns (INL 2.8 ps over one segment), and in a mismatch run single codes
   after a change of s were off by up to 1.4 LSB and recovered over several codes.
 - Cause: the coupling node must settle to the mean of fp, which is not its DC value (the mixer's

@@ -3,7 +3,7 @@
 - What: with the mixer's gates driven from vdd down (level shifter of two resistors, gates 0.35 V to
   0.70 V) the lane gave a different output phase for "pair s, all legs on B" than for "pair s+1, all
   legs on A", which carry the same phase: 0.56 ps apart with 625 ohm loads and 1.05 ps with 1 kohm
-  (benches/pi_dev.tcl netlists edited to hold the code, tt). It shows as a step at every segment
+  (benches/pi_linearity.tcl netlists edited to hold the code, tt). It shows as a step at every segment
   boundary and a compressed slope within each segment.
 - Cause: a leg's idle pair (the one its tail is not steered to) has floating sources; its devices
   conduct from the output side whenever a gate at 0.70 V is more than a threshold above an output,

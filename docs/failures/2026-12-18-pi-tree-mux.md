@@ -2,7 +2,7 @@
 
 - What: the first pi_mux was a tree (s0, then s1, then s2, one transmission gate a level, nfin 1)
   with one output inverter (nfin 2/2) a mixer gate net. In a 3-sample mismatch run of the whole
-  lane (benches/pi_dev.tcl, tt, 15 mV Vt sigma) the largest DNL was 0.97 LSB, at a step from code
+  lane (benches/pi_linearity.tcl, tt, 15 mV Vt sigma) the largest DNL was 0.97 LSB, at a step from code
   16k-1 to 16k; a mismatch run on pi_mux alone (16 samples) put an rms delay difference of 0.55 ps
   between a phase's A path (s = k) and its B path (s = k-1), most of it from the output inverters
   fed by the tree's 20 ps edges.
