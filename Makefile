@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv lock vco behavioural test test-measure pending clean
+.PHONY: help netlists venv lock vco behavioural cp-window pi-linearity mon-accuracy vc-pre-check test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -61,14 +61,40 @@ behavioural: ## the loop on behavioural blocks (a design aid for pump current an
 	$(call need,tclsh)
 	tclsh benches/behavioural.tcl
 
+# Design aids, named by what they measure; none is a bench of a row (their headers say what each runs).
+cp-window: netlists ## the charge pump's compliance window and up/down mismatch at CORNER (design aid)
+	$(call need,ngspice)
+	$(call need_kit)
+	tclsh benches/cp_window.tcl -corner $(CORNER) -bias real
+
+pi-linearity: netlists ## one lane's phase against code at CORNER, every 8th code (design aid)
+	$(call need,ngspice)
+	$(call need_kit)
+	tclsh benches/pi_linearity.tcl -corner $(CORNER) -codes step:8
+
+mon-accuracy: netlists ## the monitor's reading against the transient measurement at CORNER (design aid)
+	$(call need,ngspice)
+	$(call need_kit)
+	tclsh benches/mon_accuracy.tcl -corner $(CORNER) -parts acc
+
+vc-pre-check: netlists ## vc_pre's leakage, injection and settling at CORNER (design aid)
+	$(call need,ngspice)
+	$(call need_kit)
+	tclsh benches/vc_pre_check.tcl -selftest 1
+	tclsh benches/vc_pre_check.tcl -corner $(CORNER)
+
 test-measure: ## the measurement code's own tests
 	$(call need,tclsh)
 	tclsh tests/all.tcl
+	tclsh benches/vc_pre_check.tcl -selftest 1
+
+test-model: venv ## the phase-domain model's own tests (closed forms, garbled input)
+	$(PY) -m unittest discover -s tests -p 'model_test.py'
 
 pending: ## print the pending list
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-test: netlists venv test-measure ## measurement tests, then signoff run whole, then the pending list
+test: netlists venv test-measure test-model ## measurement and model tests, then signoff run whole, then the pending list
 	$(call need,signoff)
 	$(call need_kit)
 	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
@@ -76,3 +102,12 @@ test: netlists venv test-measure ## measurement tests, then signoff run whole, t
 
 clean: ## remove build outputs
 	rm -rf $(BUILD)
+
+.PHONY: noise
+noise: netlists venv ## the model bench at tt (block simulations and the phase-domain model) and the phase-noise plot
+	$(call need,signoff)
+	$(call need_kit)
+	signoff sim $(CONFIG) model --corner tt
+	@mkdir -p docs/plots
+	$(PY) tools/plot_noise.py $(BUILD)/signoff/guphi.sim.model/spec/model/tt/phase_noise.csv docs/plots/phase_noise_tt.png \
+	  "phase noise by source, tt (model bench; ring from ISF and .noise, an estimate): make noise, $$(date +%Y-%m-%d)"

@@ -114,8 +114,8 @@ source [file join $here .. lib measure.tcl]
 # corner (ibias 15, 11.9, 20.1 uA at tt, ss, ff; Icp = ibias / 4 x (1 + code)).
 set presets {
     tt {band 6  icp 4 vc0 0.320 tmax 5e-12 phi0 10e-12}
-    ss {band 1  icp 7 vc0 0.286 tmax 5e-12 phi0 1e-12}
-    ff {band 12 icp 4 vc0 0.330 tmax 4e-12 phi0 7e-12}
+    ss {band 1  icp 6 vc0 0.286 tmax 5e-12 phi0 1e-12}
+    ff {band 12 icp 3 vc0 0.330 tmax 4e-12 phi0 7e-12}
 }
 set fref    500e6
 set nratio  8

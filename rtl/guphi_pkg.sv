@@ -4,9 +4,11 @@
 // compute the time from reset to lock, so they stay `localparam int` with these names.
 //
 // Why each count is what it is (at 500 MHz, 2 ns a reference cycle):
-//   STARTUP_CYCLES      128 (256 ns): en high and vc_pre high from the first cycle; covers the bias's
+//   STARTUP_CYCLES      192 (384 ns): en high and vc_pre high from the first cycle; covers the bias's
 //                       and the ring's start and the settling of the control voltage onto its
-//                       mid-window preset from rest before the first band is counted.
+//                       mid-window preset before the first band is counted: vc_pre brings vc within
+//                       5 mV of its reference in at most 308 ns (ss, from the window's 0.45 V edge;
+//                       cells/vc_pre.sch), so 384 ns leaves about 25 %.
 //   BAND_SETTLE_CYCLES  16 (32 ns): after each change of band code, before counting: the ring moves
 //                       to the new band within a few of its periods (vc is held throughout), and the
 //                       fb count's crossing (two synchroniser flops) is flushed by the first 3 cycles.
@@ -29,12 +31,12 @@
 //                       over the pump's window, so a larger distance means no band reaches 8 fref.
 //   LOL_TOL             2: once locked, a drift of the fb-less-reference edge count by more than two
 //                       fb cycles from its value at lock (a cycle slip) sets lol.
-//   Sequence from the release of reset to lock: 128 + 4 x (16 + 64 + 1) + 192 = 644 cycles and about
-//   7 of synchronisers and state changes, 651 cycles (1.30 us at 500 MHz), plus the loop's pull-in
+//   Sequence from the release of reset to lock: 192 + 4 x (16 + 64 + 1) + 192 = 708 cycles and about
+//   7 of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz), plus the loop's pull-in
 //   from the preset (which the phase-domain model adds), plus 81 cycles when band 0 must be counted.
 package guphi_pkg;
 
-  localparam int STARTUP_CYCLES     = 128;
+  localparam int STARTUP_CYCLES     = 192;
   localparam int BAND_SETTLE_CYCLES = 16;
   localparam int BAND_COUNT_CYCLES  = 64;
   localparam int BAND_TRIALS        = 5;

@@ -1,0 +1,599 @@
+# model.tcl: the phase-domain model and the block simulations that feed it (bench `model`), a signoff
+# command bench.
+#
+# What is simulated, at the corner of SIGNOFF_HEADER (every leaf cell its xschem netlist from
+# SIGNOFF_NETLIST, the levels above from spice/), each run trap, one thread, in SIGNOFF_DIR:
+#
+# 1. Oscillator gain, band by band (decks kvco_bNN.cir): `ring` with its eight phase_buf and div8 on
+#    n0, each phase with its real loads (two lanes' pi_mux and the monitor's mon_mux inputs, built as
+#    benches/vco.tcl builds them; their outputs on {2f*cscale}; fb on {0.5f*cscale}), vc held by a
+#    source (it stands for the filter's node), the band bits DC levels. From rest (uic, the supply up
+#    in 50 ps, a 200 uA 30 ps pulse out of n0 at 80 ps), vc at VC_A = 0.275 V, then at VC_B = 0.375 V
+#    (VC_MID -+ 0.05 V: the span over which a band is used, about half a band's spacing either side
+#    of the middle, where the band search puts it), each held 3.6 estimated periods; the frequency of
+#    ph0 over the 2 whole periods after the first edge of each window (measure::mean_freq), the first
+#    window counting from 0.25 ns plus one period. Maximum step: the estimated period / 64, within 1
+#    to 4 ps. The bands: from a first guess (tt 6, ss 1, ff 12: where the loop bench finds 4 GHz),
+#    outwards band by band until the fastest band measured runs at or above 4.5 GHz at VC_MID (or is
+#    band 0) and the slowest at or below 3.5 GHz (or is band 15); the band search is taken to choose
+#    the band whose frequency at VC_MID is nearest (in ratio) the target, so every band measured whose
+#    share of 3.5-4.5 GHz is not empty is a band used (model/bench.py, bands_used).
+#    Kvco of a band = (f(VC_B) - f(VC_A)) / 0.1 V.
+# 2. Pump current by code (pump.cir): bias and cp, en at vdd, cp's output held by a source at VC_MID
+#    (the middle of the pump's window); DC operating points for each code 0..15 with up on (dn off)
+#    and with dn on (up off): i_up, i_dn. The same deck's .noise (not with KLU) of the current into
+#    the held output, up and dn both on, at the lock band's code: the pump's noise while both
+#    currents flow.
+# 3. The PFD's overlap (pfd.cir): pfd, cp, bias and lpf (vc and C1's node from VC_MID), the pfd's ref
+#    and fb each driven from a 20 ps pulse source through {50*rscale} and two inverters of
+#    transistors (nfin 2/3, 4/6), the two edges together, 2 reference cycles (4 ns): the time up and
+#    dn are both high (both above vdd/2) in the second cycle, t_on. At lock the pump's noise flows
+#    for t_on a reference period: S_i,pump = S_i,on x t_on / Tref.
+# 4. The ring's impulse sensitivity function (isf.cir), at the lock band (the band used at 4 GHz)
+#    and at the vc at which its two points put 4 GHz: ring, eight phase_buf, div8, each phase loaded
+#    by transistor stand-ins of its loads (per phase an inverter of nfin 4/4 for each lane's pi_mux
+#    input, one of nfin 2/2 for the mon_mux input, each output on {1f*cscale}, as benches/vco.tcl
+#    builds them where the muxes are absent: the ring node's load is the phase_buf it drives; what
+#    lies beyond the buffer moves the ring node's charge little, and the stand-ins save about 520
+#    devices of a long run). From rest as in 1; after 1.2 ns, 20 kicks of charge dq into n0 (a
+#    current pulse of 1 ps rise, 2 ps flat, 1 ps fall: 3 ps x I), dq = 1 % of q_max estimated from
+#    the band (node capacitance 25 fF + 35 fF x band / 15, times vdd), 1.55 estimated periods
+#    apart, so that kick k falls at phase 11 k / 20 of the cycle and the 20 cover it in steps of
+#    1/20; then 4 kicks of dq / 2, 1.75 periods apart, at the phases of kicks 0, 5, 10, 15, for
+#    linearity. Maximum step: period / 200. Every edge of
+#    ph0..ph7 (both directions) is fitted to one period and one offset a stretch between kicks
+#    (model/isf.py); Gamma(x) = dphi q_max / dq. The linearity check: each half kick's Gamma
+#    against the full kicks' Gamma at its phase (model/bench.py). One node stands for the eight:
+#    the stages are equal and equally loaded (spice/ring.spice).
+# 5. Device noise at the cycle's bias points (noise.cir, not with KLU): the deck of 4 with the kick
+#    and start sources removed, div8 replaced by its own input buffer (a phase_buf on n0, its output
+#    on {0.5f*cscale}: no DC operating point was found with the TSPC flops in), and every ring node n0..n7 held by a source at its voltage at 12
+#    points of one unkicked cycle of run 4 (the last whole cycle before the first kick); .noise of
+#    the current into n0's source (ngspice's .noise output is a voltage: a current-controlled
+#    voltage source of 1 V/A reads that current, and adds no noise), 10 kHz to 10 GHz, 5 points a
+#    decade, fitted as W + F / f (white and flicker). An AC run at 1 GHz on n0's source with the
+#    others held gives n0's small-signal capacitance at each point; q_max = C_node x V_swing with
+#    C_node at the point nearest mid-swing on the rising edge and V_swing n0's peak-to-peak
+#    voltage in that cycle.
+# 6. R1's noise: 4 k T R1 x rscale (T the corner's temperature), R1 from the lpf cell's netlist.
+#
+# The model (model/bench.py, run with .venv/bin/python from the project's root; the equations in
+# model/loop.py and model/noise.py):
+#   bw_min_mhz, bw_max_mhz, peaking_db: closed-loop -3 dB bandwidth and peaking of H = G / (1 + G),
+#     G = Icp Kvco Z / (N s) (Kvco in Hz/V, Icp the mean of i_up and i_dn of the band's pump code from
+#     the band table rtl/band_table.svh), over every band used and five filters: the corner's own
+#     (R1 = 6k rscale, C1 = 30p cscale, C2 = 1.8p cscale) and the four extremes of the spread, R1 =
+#     6k x {0.8, 1.2}, C1 and C2 = their nominal x {0.9, 1.1}, which replace the corner's rscale and
+#     cscale in the filter only (the oscillator's and pump's figures stay the corner's simulated ones).
+#   jitter_ps: integrated from 10 kHz to 200 MHz at 4 GHz (the lock band, its pump code, the
+#     corner's own filter): the ring's phase noise from its ISF and device noise (eight nodes),
+#     high-passed; R1 band-passed; the pump low-passed; the reference assumed at -150 dBc/Hz, flat
+#     (the specification gives none); the divider's and the PFD's own noise are not in it. An
+#     estimate from simulated sensitivities and device noise: no transient here has noise.
+#   lock_us: start-up, band search and lock detect, from the logic's sequence constants (rtl/
+#     guphi_pkg.sv) plus the loop's pull-in from VC_MID to lock (model/lock_time.py).
+# It writes phase_noise.csv (each source's S_phi, open and closed loop; tools/plot_noise.py plots
+# it), kvco.csv, pump.csv, isf.csv, noise_points.csv and model_cases.csv (every band and filter's
+# bandwidth and peaking) into SIGNOFF_DIR.
+#
+# Cost: cpu_min (its ngspice runs' user and system time, bash's `times`), sim_ns (the simulated
+# time of its transients), devices (the transistors in the largest deck, an oscillator-gain deck,
+# from ngspice's expanded listing).
+#
+# A missing input, an ngspice error, a transient that stops short, too few edges, a garbled number
+# or a failed model step makes it exit non-zero.
+
+set here [file dirname [info script]]
+source [file join $here .. lib bench.tcl]
+source [file join $here .. lib measure.tcl]
+
+set vc_mid  0.325
+set vc_a    0.275
+set vc_b    0.375
+set wlen    3.6
+set tkick   0.25e-9
+set guess   {tt 6 ss 1 ff 12}
+set fref    500e6
+set nkick   20
+set nhalf   4
+set kspace  1.55
+set kfrac   0.01
+set tisf0   1.2e-9
+set npts    8
+set sim_s   0.0
+set ndev    0
+
+# .venv/bin/python -m model.bench ARGS, from the project's root; its stdout
+proc py {args} {
+    set python [file join $bench::root .venv bin python]
+    if {![file executable $python]} { error "model: no $python (make venv)" }
+    set here [pwd]
+    cd $bench::root
+    set rc [catch {exec $python -m model.bench {*}$args 2>@1} out]
+    cd $here
+    if {$rc} { error "model: model.bench $args failed: $out" }
+    return $out
+}
+
+proc header_param {text name} {
+    if {$name eq "temp"} {
+        if {![regexp -line -nocase {^\s*\.temp\s+(\S+)} $text -> v]} { error "model: no .temp in SIGNOFF_HEADER" }
+    } elseif {![regexp -line -nocase "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> v]} {
+        error "model: no .param $name in SIGNOFF_HEADER"
+    }
+    if {![string is double -strict $v]} { error "model: $name = $v in SIGNOFF_HEADER is not a number" }
+    return $v
+}
+
+proc main {} {
+    global vc_mid guess fref ndev
+    set dir     [bench::env SIGNOFF_DIR]
+    set corner  [bench::env SIGNOFF_CORNER]
+    set vdd     [bench::env SIGNOFF_VDD]
+    set header  [bench::env SIGNOFF_HEADER]
+    set netlist [bench::env SIGNOFF_NETLIST]
+    foreach f [list $header $netlist] { if {![file exists $f]} { error "model: missing $f" } }
+    file mkdir $dir
+    set dir [file normalize $dir]
+    bench::spiceinit $dir
+    set fh [open $netlist r]; set ntxt [read $fh]; close $fh
+    foreach c {ring_stage phase_buf tspc_div2 pi_mux mon_mux cp bias lpf pfd} {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $ntxt]} {
+            error "model: SIGNOFF_NETLIST has no subcircuit $c"
+        }
+    }
+    set fh [open $header r]; set htxt [read $fh]; close $fh
+    set temp [header_param $htxt temp]
+    set rscale [header_param $htxt rscale]
+    set cscale [header_param $htxt cscale]
+
+    # 1. oscillator gain, band by band
+    set b [expr {[dict exists $guess $corner] ? [dict get $guess $corner] : 6}]
+    set kv {}
+    set tper 250e-12
+    # design-aid knob (signoff never sets it; the bench says so): MODEL_KVCO_CSV, a kvco.csv of an
+    # earlier run, stands in for the oscillator-gain runs of a trial
+    if {[info exists ::env(MODEL_KVCO_CSV)] && $::env(MODEL_KVCO_CSV) ne ""} {
+        puts "note: MODEL_KVCO_CSV = $::env(MODEL_KVCO_CSV): a trial run, not the bench as specified"
+        file copy -force $::env(MODEL_KVCO_CSV) [file join $dir kvco.csv]
+    }
+    while {![info exists ::env(MODEL_KVCO_CSV)] || $::env(MODEL_KVCO_CSV) eq ""} {
+        set res [run_kvco $dir $b $vdd $tper [expr {![llength $kv]}]]
+        dict set kv $b $res
+        write_kvco $dir $kv
+        set ans [py next-band [file join $dir kvco.csv]]
+        puts "note: band $b: [format {%.4f GHz at %.3f V, %.4f GHz at %.3f V} \
+            [expr {[lindex $res 0] / 1e9}] $::vc_a [expr {[lindex $res 1] / 1e9}] $::vc_b]; $ans"
+        if {$ans eq "done"} break
+        if {![regexp {^next (\d+)$} $ans -> b]} { error "model: unexpected answer from next-band: $ans" }
+        # the next band's period: that of its measured neighbour, 12 % longer for a slower band
+        set ks [lsort -integer [dict keys $kv]]
+        if {$b > [lindex $ks end]} {
+            lassign [dict get $kv [lindex $ks end]] fa fb
+            set tper [expr {1.12 * 2.0 / ($fa + $fb)}]
+        } else {
+            lassign [dict get $kv [lindex $ks 0]] fa fb
+            set tper [expr {2.0 / ($fa + $fb) / 1.12}]
+        }
+    }
+    set lp [py lock-point [file join $dir kvco.csv] [expr {8 * $fref}]]
+    if {![regexp {^band (\d+) vc (\S+) code (\d+)$} $lp -> lband lvc lcode]} { error "model: lock-point: $lp" }
+    puts "note: lock band $lband at vc = $lvc V, pump code $lcode (rtl/band_table.svh)"
+
+    # 2. pump current by code, and its noise at the lock band's code
+    run_pump $dir $vdd $lcode
+    # 3. the pfd's overlap
+    set ton [run_pfd $dir $vdd]
+    puts [format "note: up and dn both on for %.1f ps a cycle" [expr {$ton * 1e12}]]
+    # 4. the ISF transient
+    set isf [run_isf $dir $lband $lvc $vdd]
+    lassign $isf tper_l qest
+    # 5. noise at the cycle's bias points
+    py isf-points $dir $vdd $::npts $::tisf0
+    run_noise $dir $lband $lvc $vdd
+    # 6. the model
+    set out [py figures $dir --corner $corner --vdd $vdd --temp $temp --rscale $rscale --cscale $cscale \
+                 --netlist $netlist --fref $fref --ton $ton --lock-band $lband]
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            bench::figure $name $value
+        } else {
+            puts $line
+        }
+    }
+    bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
+    bench::figure sim_ns  [expr {$::sim_s * 1e9}]
+    bench::figure devices $ndev
+}
+
+proc write_kvco {dir kv} {
+    set fh [open [file join $dir kvco.csv] w]
+    puts $fh "band,vc,f_hz"
+    foreach b [lsort -integer [dict keys $kv]] {
+        lassign [dict get $kv $b] fa fb
+        puts $fh [format "%d,%.4f,%.6e" $b $::vc_a $fa]
+        puts $fh [format "%d,%.4f,%.6e" $b $::vc_b $fb]
+    }
+    close $fh
+}
+
+proc bits_dc {b vdd} {
+    set L {}
+    for {set k 0} {$k < 4} {incr k} { lappend L "vb$k b$k 0 [expr {(($b >> $k) & 1) ? $vdd : 0}]" }
+    return [join $L \n]
+}
+
+# The loads on ph0..ph7 (benches/vco.tcl's construction): real pi_mux and mon_mux, or stand-ins.
+proc loads_text {real} {
+    set L {}
+    lappend L ".subckt model_loads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss"
+    if {$real} {
+        lappend L "xpi0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss a0p a0n b0p b0n vdd vss pi_mux"
+        lappend L "xpi1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vdd vss a1p a1n b1p b1n vdd vss pi_mux"
+        foreach n {a0p a0n b0p b0n a1p a1n b1p b1n} { lappend L "c$n $n vss {2f*cscale}" }
+        lappend L "xmm ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss vss vss vss vdd vss vss vss ma mb vdd vss mon_mux"
+        lappend L "cma ma vss {2f*cscale}"
+        lappend L "cmb mb vss {2f*cscale}"
+    } else {
+        for {set k 0} {$k < 8} {incr k} {
+            foreach l {0 1} {
+                lappend L "Npi${k}${l}p pio${k}${l} ph$k vdd vdd pmos_lvt l=20n nfin=4"
+                lappend L "Npi${k}${l}n pio${k}${l} ph$k vss vss nmos_lvt l=20n nfin=4"
+                lappend L "cpi${k}${l} pio${k}${l} vss {1f*cscale}"
+            }
+            lappend L "Nmm${k}p mmo$k ph$k vdd vdd pmos_lvt l=20n nfin=2"
+            lappend L "Nmm${k}n mmo$k ph$k vss vss nmos_lvt l=20n nfin=2"
+            lappend L "cmm$k mmo$k vss {1f*cscale}"
+        }
+    }
+    lappend L ".ends model_loads"
+    return [join $L \n]
+}
+
+# The ring, its buffers, div8 and the loads (the oscillator as the loop sees it).
+proc osc_text {b vdd real} {
+    set L [list [loads_text $real]]
+    lappend L "vddl vddl 0 pwl(0 0 50p $vdd)"
+    lappend L [bits_dc $b $vdd]
+    lappend L "xring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 ring"
+    for {set k 0} {$k < 8} {incr k} { lappend L "xpb$k n$k ph$k vdd 0 phase_buf" }
+    lappend L "xdiv n0 fb vdd 0 div8"
+    lappend L "cfb fb 0 {0.5f*cscale}"
+    lappend L "xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddl 0 model_loads"
+    return [join $L \n]
+}
+
+# Two open-loop points of band b; tper the estimated period. Returns {f_a f_b}.
+proc run_kvco {dir b vdd tper first} {
+    global vc_a vc_b wlen tkick
+    set tries 0
+    set scale 1.0
+    set tsc 1.0
+    while 1 {
+        incr tries
+        set T [expr {$tper * $scale}]
+        set tstart [expr {$tkick + $T}]
+        set t1 [expr {$tstart + $wlen * $T}]
+        set tstop [expr {$t1 + $wlen * $T}]
+        set tmax [expr {$T / 64.0}]
+        if {$tmax > 4e-12} { set tmax 4e-12 }
+        if {$tmax < 1e-12} { set tmax 1e-12 }
+        set tmax [expr {$tmax * $tsc}]
+        set name [format "kvco_b%02d" $b]
+        set fh [open [file join $dir $name.cir] w]
+        puts $fh [bench::deck_head "model bench: oscillator gain, band $b" {spice/ring.spice spice/div8.spice}]
+        puts $fh "vdd vdd 0 pwl(0 0 50p $vdd)"
+        puts $fh [format "vvc vc 0 pwl(0 %g %.6g %g %.6g %g)" $vc_a $t1 $vc_a [expr {$t1 + 1e-12}] $vc_b]
+        puts $fh [osc_text $b $vdd 1]
+        puts $fh "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)"
+        puts $fh ".option method=trap"
+        puts $fh ".control"
+        puts $fh "tran [format %.4g [expr {$tmax / 2}]] [format %.6g $tstop] 0 [format %.4g $tmax] uic"
+        if {$first} { puts $fh "listing e" }
+        puts $fh "wrdata $name.txt v(ph0)"
+        puts $fh "let tlast = time\[length(time) - 1\]"
+        puts $fh "echo tran_end = \$&tlast"
+        puts $fh ".endc"
+        puts $fh ".end"
+        close $fh
+        file delete -force [file join $dir $name.txt]
+        if {[catch {bench::ngspice $dir [file join $dir $name.cir] [expr {$tstop * (1 - 1e-4)}]} log opts]} {
+            if {$tries >= 3} { return -options $opts $log }
+            puts "note: band $b: [string range $log 0 200]; running it again with half the maximum step"
+            set tsc [expr {$tsc / 2.0}]
+            continue
+        }
+        set ::sim_s [expr {$::sim_s + $tstop}]
+        if {$first} { set ::ndev [regexp -all -line {^\s*\d+ : n\.} $log] }
+        lassign [measure::read_wrdata [file join $dir $name.txt]] tv ph
+        set edges [measure::crossings $tv $ph [expr {$vdd / 2.0}] rise]
+        set out {}
+        set ok 1
+        foreach w0 [list $tstart $t1] w1 [list $t1 $tstop] {
+            set in {}
+            foreach e $edges { if {$e > $w0 && $e <= $w1} { lappend in $e } }
+            if {[llength $in] < 3} { set ok 0; break }
+            lappend out [measure::mean_freq [lrange $in 0 2]]
+        }
+        if {$ok} { return $out }
+        if {$tries >= 3} { error "model: too few edges in band $b's windows" }
+        puts "note: band $b: too few edges; running it again with windows twice as long"
+        set scale [expr {$scale * 2.0}]
+    }
+}
+
+# Pump current of every code (DC), and the pump's noise with both currents on at code lcode.
+proc run_pump {dir vdd lcode} {
+    global vc_mid
+    set fh [open [file join $dir pump.cir] w]
+    puts $fh [bench::deck_head "model bench: pump current by code" {}]
+    puts $fh "vdd vdd 0 $vdd"
+    puts $fh "ven en 0 $vdd"
+    puts $fh "xbias en ibias ipi0 ipi1 vdd 0 bias"
+    puts $fh "* the lanes' tail references terminate in diodes of transistors (their loads)"
+    puts $fh "Nl0 ipi0 ipi0 0 0 nmos_lvt l=20n nfin=8"
+    puts $fh "Nl1 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8"
+    foreach s {up upb dn dnb} { puts $fh "v$s $s 0 0" }
+    for {set k 0} {$k < 4} {incr k} { puts $fh "vicp$k icp$k 0 0" }
+    puts $fh "xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias out vdd 0 cp"
+    puts $fh "vout out 0 dc $vc_mid ac 0"
+    puts $fh "hsense sense 0 vout 1"
+    puts $fh "vnin nin 0 dc 0 ac 1"
+    puts $fh "rnin nin 0 1k"
+    puts $fh ".control"
+    puts $fh "set filetype=ascii"
+    puts $fh "echo pump_begin"
+    # codes in Gray order and the two states alternating (up dn, dn up, ...), so that each
+    # operating point starts from the one before it with one change: with codes in counting order
+    # the step from 7 to 8 sent ngspice into gmin stepping through a singular matrix
+    set order {}
+    set j 0
+    foreach c {0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8} {
+        lappend order $c [expr {$j % 2 ? {dn up} : {up dn}}]
+        incr j
+    }
+    foreach {c sts} $order {
+        for {set k 0} {$k < 4} {incr k} { puts $fh "alter vicp$k dc = [expr {(($c >> $k) & 1) ? $vdd : 0}]" }
+        foreach st $sts {
+            if {$st eq "up"} { set lv [list $vdd 0 0 $vdd] } else { set lv [list 0 $vdd $vdd 0] }
+            foreach s {up upb dn dnb} l $lv { puts $fh "alter v$s dc = $l" }
+            puts $fh "op"
+            puts $fh "let iout = i(vout)"
+            puts $fh "echo pump $c $st \$&iout"
+        }
+    }
+    for {set k 0} {$k < 4} {incr k} { puts $fh "alter vicp$k dc = [expr {(($lcode >> $k) & 1) ? $vdd : 0}]" }
+    foreach s {up upb dn dnb} l [list $vdd 0 $vdd 0] { puts $fh "alter v$s dc = $l" }
+    puts $fh "noise v(sense) vnin dec 5 1e4 1e10"
+    puts $fh "setplot previous"
+    puts $fh "wrdata pump_noise.txt onoise_spectrum"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    # Each `op` starts cold, and ngspice falls back to gmin stepping, in which a step may print
+    # "singular matrix" (a node of a switched-off branch floating at that step's gmin) before the
+    # stepping completes. Such a warning is accepted only when the gmin stepping it sits in reports
+    # "completed" before the next operating point; any other error fails as in bench::ngspice.
+    if {[catch {bench::ngspice $dir [file join $dir pump.cir]} msg opts]} {
+        if {![string match "*singular matrix*" $msg]} { return -options $opts $msg }
+        set fh [open [file join $dir pump.log] r]; set log [read $fh]; close $fh
+        set lines [split $log \n]
+        for {set i 0} {$i < [llength $lines]} {incr i} {
+            set line [lindex $lines $i]
+            foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
+                             {(?i)no such vector} {(?i)measure.*failed}} {
+                if {[regexp -- $pattern $line]} { error "model: ngspice reported `[string trim $line]` in pump.log" }
+            }
+            if {[regexp -nocase {singular matrix} $line]} {
+                set ok 0
+                for {set j [expr {$i + 1}]} {$j < [llength $lines]} {incr j} {
+                    set l2 [lindex $lines $j]
+                    if {[regexp {gmin stepping completed} $l2]} { set ok 1; break }
+                    if {[regexp {^pump } $l2] || [regexp {gmin stepping failed} $l2]} break
+                }
+                if {!$ok} { error "model: a singular matrix in pump.log that gmin stepping did not get past" }
+            }
+        }
+    } else {
+        set log $msg
+    }
+    set rows {}
+    foreach line [split $log \n] {
+        if {[regexp {^pump (\d+) (up|dn) (\S+)$} [string trim $line] -> c st i]} {
+            if {![string is double -strict $i]} { error "model: pump current $i is not a number" }
+            dict set rows $c $st $i
+        }
+    }
+    if {[dict size $rows] != 16} { error "model: pump.log holds [dict size $rows] codes of 16" }
+    set fh [open [file join $dir pump.csv] w]
+    puts $fh "code,i_up,i_dn"
+    foreach c [lsort -integer [dict keys $rows]] {
+        # i(vout) is the current into the held output's source: the pump's up current flows into
+        # it (positive), its down current out of it
+        set iu [dict get $rows $c up]
+        set id [expr {-[dict get $rows $c dn]}]
+        puts $fh [format "%d,%.6e,%.6e" $c $iu $id]
+    }
+    close $fh
+}
+
+# The pfd's both-on time at zero phase difference (s).
+proc run_pfd {dir vdd} {
+    global vc_mid fref
+    set tref [expr {1.0 / $fref}]
+    set tstop [expr {2.0 * $tref}]
+    set fh [open [file join $dir pfd.cir] w]
+    puts $fh [bench::deck_head "model bench: the pfd's overlap" {}]
+    puts $fh "vdd vdd 0 $vdd"
+    puts $fh "vddl vddl 0 $vdd"
+    puts $fh "ven en 0 $vdd"
+    for {set k 0} {$k < 4} {incr k} { puts $fh "vicp$k icp$k 0 0" }
+    foreach s {ref fb} {
+        puts $fh [format "v${s}s ${s}s 0 pulse(0 %s %.6g 20p 20p %.6g %.6g)" $vdd [expr {0.25 * $tref}] [expr {0.5 * $tref - 20e-12}] $tref]
+        puts $fh "r${s}s ${s}s ${s}r {50*rscale}"
+        puts $fh "N${s}1p ${s}x ${s}r vddl vddl pmos_lvt l=20n nfin=3"
+        puts $fh "N${s}1n ${s}x ${s}r 0 0 nmos_lvt l=20n nfin=2"
+        puts $fh "N${s}2p ${s} ${s}x vddl vddl pmos_lvt l=20n nfin=6"
+        puts $fh "N${s}2n ${s} ${s}x 0 0 nmos_lvt l=20n nfin=4"
+    }
+    puts $fh "xpfd ref fb up upb dn dnb vdd 0 pfd"
+    puts $fh "xbias en ibias ipi0 ipi1 vdd 0 bias"
+    puts $fh "Nl0 ipi0 ipi0 0 0 nmos_lvt l=20n nfin=8"
+    puts $fh "Nl1 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8"
+    puts $fh "xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias vc vdd 0 cp"
+    puts $fh "xlpf vc 0 lpf"
+    puts $fh ".ic v(vc)=$vc_mid v(xlpf.n1)=$vc_mid"
+    puts $fh ".option method=trap"
+    puts $fh ".control"
+    puts $fh "tran 1p [format %.6g $tstop] 0 2p"
+    puts $fh "wrdata pfd.txt v(up) v(dn)"
+    puts $fh "let tlast = time\[length(time) - 1\]"
+    puts $fh "echo tran_end = \$&tlast"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    file delete -force [file join $dir pfd.txt]
+    bench::ngspice $dir [file join $dir pfd.cir] [expr {$tstop * (1 - 1e-4)}]
+    set ::sim_s [expr {$::sim_s + $tstop}]
+    lassign [measure::read_wrdata [file join $dir pfd.txt]] tv up dn
+    set lvl [expr {$vdd / 2.0}]
+    set t0 $tref
+    set w {}
+    foreach v [list $up $dn] {
+        set r {}; set f {}
+        foreach e [measure::crossings $tv $v $lvl rise] { if {$e > $t0} { lappend r $e } }
+        foreach e [measure::crossings $tv $v $lvl fall] { if {$e > $t0} { lappend f $e } }
+        if {![llength $r] || ![llength $f]} { error "model: pfd: no pulse on up or dn in the second cycle" }
+        lappend w [lindex $r 0] [lindex $f 0]
+    }
+    lassign $w ur uf dr df
+    set ton [expr {min($uf, $df) - max($ur, $dr)}]
+    if {$ton <= 0 || $ton > 0.5 * $tref} { error "model: pfd: both-on time $ton s out of range" }
+    return $ton
+}
+
+# The kicked transient at the lock band. Writes isf.txt (v(n0..n7), v(ph0..ph7)) and kicks.csv.
+proc run_isf {dir b vc vdd} {
+    global nkick nhalf kspace kfrac tisf0
+    # period from the band's two points
+    set fh [open [file join $dir kvco.csv] r]; set txt [read $fh]; close $fh
+    set pts {}
+    foreach line [lrange [split [string trim $txt] \n] 1 end] {
+        lassign [split $line ,] bb v f
+        if {$bb == $b} { lappend pts $v $f }
+    }
+    lassign $pts v1 f1 v2 f2
+    set f [expr {$f1 + ($f2 - $f1) * ($vc - $v1) / ($v2 - $v1)}]
+    set T [expr {1.0 / $f}]
+    set cest [expr {25e-15 + 35e-15 * $b / 15.0}]
+    set dq [expr {$kfrac * $cest * $vdd}]
+    set ipk [expr {$dq / 3e-12}]
+    # kick times: full kicks k = 0..nkick-1, KSPACE = 1.55 periods apart (31 / 20: kick k at phase
+    # 11 k / 20 of the cycle, all 20 phases once); then half kicks 1.75 periods apart from where
+    # kick 20 would be (phase 0): phases 0, 3/4, 1/2, 1/4, those of kicks 0, 5, 10, 15
+    set times {}
+    set charges {}
+    for {set k 0} {$k < $nkick} {incr k} {
+        lappend times [expr {$tisf0 + $k * $kspace * $T}]; lappend charges $dq
+    }
+    for {set j 0} {$j < $nhalf} {incr j} {
+        lappend times [expr {$tisf0 + ($nkick * $kspace + 1.75 * $j) * $T}]; lappend charges [expr {$dq / 2.0}]
+    }
+    set tstop [expr {[lindex $times end] + 2.0 * $T}]
+    set pwl [list 0 0]
+    foreach tk $times q $charges {
+        set i [expr {$q / 3e-12}]
+        lappend pwl $tk 0 [expr {$tk + 1e-12}] $i [expr {$tk + 3e-12}] $i [expr {$tk + 4e-12}] 0
+    }
+    set fh [open [file join $dir kicks.csv] w]
+    puts $fh "t_s,dq_c"
+    foreach tk $times q $charges { puts $fh [format "%.9e,%.6e" [expr {$tk + 2e-12}] $q] }
+    close $fh
+    set tmax [expr {$T / 200.0}]
+    set fh [open [file join $dir isf.cir] w]
+    puts $fh [bench::deck_head "model bench: the ring's ISF, band $b" {spice/ring.spice spice/div8.spice}]
+    puts $fh "vdd vdd 0 pwl(0 0 50p $vdd)"
+    puts $fh "vvc vc 0 $vc"
+    puts $fh [osc_text $b $vdd 0]
+    puts $fh "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)"
+    puts $fh "iisf 0 n0 pwl([join [lmap x $pwl {format %.9g $x}] { }])"
+    puts $fh ".option method=trap"
+    puts $fh ".control"
+    puts $fh "tran [format %.4g [expr {$tmax / 2}]] [format %.6g $tstop] 0 [format %.4g $tmax] uic"
+    set vs {}
+    for {set k 0} {$k < 8} {incr k} { lappend vs v(n$k) }
+    for {set k 0} {$k < 8} {incr k} { lappend vs v(ph$k) }
+    puts $fh "wrdata isf.txt [join $vs { }]"
+    puts $fh "let tlast = time\[length(time) - 1\]"
+    puts $fh "echo tran_end = \$&tlast"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    file delete -force [file join $dir isf.txt]
+    bench::ngspice $dir [file join $dir isf.cir] [expr {$tstop * (1 - 1e-4)}]
+    set ::sim_s [expr {$::sim_s + $tstop}]
+    return [list $T [expr {$cest * $vdd}]]
+}
+
+# .noise and AC at the bias points of points.csv (written by model.bench isf-points).
+proc run_noise {dir b vc vdd} {
+    set fh [open [file join $dir points.csv] r]; set txt [read $fh]; close $fh
+    set lines [lrange [split [string trim $txt] \n] 1 end]
+    if {[llength $lines] < 8} { error "model: points.csv holds [llength $lines] points, fewer than 8" }
+    set fh [open [file join $dir noise.cir] w]
+    puts $fh [bench::deck_head "model bench: ring noise at the cycle's bias points, band $b" {spice/ring.spice spice/div8.spice}]
+    puts $fh "vdd vdd 0 $vdd"
+    puts $fh "vvc vc 0 $vc"
+    # div8 is left out here, its input buffer kept (n0's load): a TSPC flop's dynamic nodes have no
+    # DC operating point that ngspice found (gmin and source stepping failed with div8 in)
+    set otxt [string map [list "pwl(0 0 50p $vdd)" $vdd "xdiv n0 fb vdd 0 div8" "xdivb n0 ck0 vdd 0 phase_buf\ncck0 ck0 0 {0.5f*cscale}"] [osc_text $b $vdd 0]]
+    puts $fh $otxt
+    set first [split [lindex $lines 0] ,]
+    for {set k 0} {$k < 8} {incr k} { puts $fh "vn$k n$k 0 dc [lindex $first [expr {2 + $k}]] ac 0" }
+    puts $fh "hsense sense 0 vn0 1"
+    puts $fh "vnin nin 0 dc 0 ac 1"
+    puts $fh "rnin nin 0 1k"
+    # rshunt: 10 Gohm from every node to ground. With the ring's nodes held, the band bank's
+    # switched-off capacitor nodes (ring_stage's swp/swn) have no DC path but through an off device;
+    # without it gmin and source stepping failed at every point and only ngspice's transient
+    # operating point found one (about a minute a point, 2026-12-19). Its 4kT/R, 1.7e-30 A^2/Hz a
+    # node, is far below the devices' noise.
+    puts $fh ".option rshunt=1e10"
+    puts $fh ".control"
+    set j 0
+    foreach line $lines {
+        set f [split $line ,]
+        for {set k 0} {$k < 8} {incr k} { puts $fh "alter vn$k dc = [lindex $f [expr {2 + $k}]]" }
+        puts $fh "noise v(sense) vnin dec 5 1e4 1e10"
+        puts $fh "setplot previous"
+        puts $fh [format "wrdata noise_p%02d.txt onoise_spectrum" $j]
+        puts $fh "alter vn0 ac = 1"
+        puts $fh "ac lin 1 1e9 1e9"
+        puts $fh "let cn = -imag(i(vn0)) / (2 * pi * 1e9)"
+        puts $fh "echo cnode $j \$&cn"
+        puts $fh "alter vn0 ac = 0"
+        incr j
+    }
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    for {set j 0} {$j < [llength $lines]} {incr j} { file delete -force [file join $dir [format noise_p%02d.txt $j]] }
+    set log [bench::ngspice $dir [file join $dir noise.cir]]
+    set fh [open [file join $dir cnode.csv] w]
+    puts $fh "point,c_f"
+    set n 0
+    foreach line [split $log \n] {
+        if {[regexp {^cnode (\d+) (\S+)$} [string trim $line] -> j c]} {
+            if {![string is double -strict $c]} { error "model: cnode $c is not a number" }
+            puts $fh "$j,$c"
+            incr n
+        }
+    }
+    close $fh
+    if {$n != [llength $lines]} { error "model: noise.log holds $n capacitances of [llength $lines]" }
+}
+
+if {[catch {main} msg opts]} {
+    puts stderr "model: $msg"
+    exit 1
+}

@@ -1,0 +1,376 @@
+"""Tests of the phase-domain model (model/): closed forms with known answers, worst-case picks in
+both orders, and missing or garbled inputs that must fail.
+
+    .venv/bin/python -m unittest discover -s tests -p 'model_test.py'
+"""
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, ROOT)
+
+from model import bench, band_table, isf, lock_time, loop, noise, step, tuning  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+class LoopClosedForms(unittest.TestCase):
+    def check_zeta(self, zeta):
+        icp, kvco, n, c1 = 30e-6, 2e9, 8, 30e-12
+        wn = math.sqrt(icp * kvco / (n * c1))
+        r1 = 2 * zeta / (wn * c1)
+        bw, pk = loop.bandwidth_peaking(icp, kvco, r1, c1, c1 * 1e-6, n)
+        bw0, pk0 = loop.second_order_bw_peaking(wn, zeta)
+        self.assertAlmostEqual(bw / bw0, 1.0, delta=2e-3)
+        self.assertAlmostEqual(pk, pk0, delta=0.01)
+        return bw0, pk0
+
+    def test_second_order(self):
+        bw, pk = self.check_zeta(0.707)
+        # textbook values at zeta = 0.707: w3dB = 2.06 wn, peaking 2.1 dB
+        wn = math.sqrt(30e-6 * 2e9 / (8 * 30e-12))
+        self.assertAlmostEqual(bw * 2 * math.pi / wn, 2.06, delta=0.01)
+        self.assertAlmostEqual(pk, 2.1, delta=0.05)
+        self.check_zeta(1.0)
+        self.check_zeta(0.5)
+
+    def test_design_point(self):
+        # the filter of cells/lpf.sch at 30 uA x 2 GHz/V: 10.2 MHz, 1.04 dB (Kvco in Hz/V)
+        bw, pk = loop.bandwidth_peaking(30e-6, 2e9, 6e3, 30e-12, 1.8e-12, 8)
+        self.assertAlmostEqual(bw / 1e6, 10.18, delta=0.05)
+        self.assertAlmostEqual(pk, 1.04, delta=0.02)
+        # a gain twice as large is not the same loop (a factor of 2 is caught)
+        bw2, _ = loop.bandwidth_peaking(60e-6, 2e9, 6e3, 30e-12, 1.8e-12, 8)
+        self.assertGreater(bw2 / bw, 1.5)
+
+    def test_bad_values(self):
+        with self.assertRaises(ValueError):
+            loop.bandwidth_peaking(-30e-6, 2e9, 6e3, 30e-12, 1.8e-12, 8)
+        with self.assertRaises(ValueError):
+            loop.bandwidth_peaking(30e-6, float("nan"), 6e3, 30e-12, 1.8e-12, 8)
+
+    def test_worst_both_orders(self):
+        a = dict(bw=6.0, peaking=1.5)
+        b = dict(bw=12.0, peaking=0.9)
+        for cases in ([a, b], [b, a]):
+            lo, hi = loop.worst(cases, "bw")
+            self.assertIs(lo, a)
+            self.assertIs(hi, b)
+            _, pk = loop.worst(cases, "peaking")
+            self.assertIs(pk, a)
+        with self.assertRaises(ValueError):
+            loop.worst([], "bw")
+        with self.assertRaises(ValueError):
+            loop.worst([dict(bw=float("nan"))], "bw")
+
+
+class Integration(unittest.TestCase):
+    def test_flat(self):
+        f = np.logspace(4, math.log10(2e8), 50)
+        s0 = 1e-12
+        self.assertAlmostEqual(noise.integrate_powerlaw(f, s0 * np.ones_like(f)) / (s0 * (2e8 - 1e4)), 1.0,
+                               places=9)
+        j = noise.rms_jitter(f, s0 * np.ones_like(f), 4e9)
+        self.assertAlmostEqual(j / (math.sqrt(s0 * (2e8 - 1e4)) / (2 * math.pi * 4e9)), 1.0, places=9)
+
+    def test_one_over_f2(self):
+        f = np.logspace(4, math.log10(2e8), 7)
+        a = 1e-2
+        got = noise.integrate_powerlaw(f, a / f ** 2)
+        self.assertAlmostEqual(got / (a * (1 / 1e4 - 1 / 2e8)), 1.0, places=9)
+
+    def test_bad_spectra(self):
+        f = np.logspace(4, 8, 10)
+        with self.assertRaises(ValueError):
+            noise.integrate_powerlaw(f, -np.ones_like(f))
+        with self.assertRaises(ValueError):
+            noise.integrate_powerlaw(f[::-1], np.ones_like(f))
+        with self.assertRaises(ValueError):
+            noise.rms_jitter(f, np.ones_like(f), 4e9)       # grid stops at 100 MHz, not 200 MHz
+        s = np.ones_like(f)
+        s[3] = np.nan
+        with self.assertRaises(ValueError):
+            noise.integrate_powerlaw(f, s)
+
+    def test_fit_white_flicker(self):
+        f = np.logspace(4, 10, 31)
+        w, fl = noise.fit_white_flicker(f, 2e-22 + 3e-16 / f)
+        self.assertAlmostEqual(w / 2e-22, 1.0, places=6)
+        self.assertAlmostEqual(fl / 3e-16, 1.0, places=6)
+        with self.assertRaises(ValueError):
+            noise.fit_white_flicker(f, np.zeros_like(f))
+
+
+class RingNoise(unittest.TestCase):
+    def test_constant_isf(self):
+        x = np.linspace(0, 2 * math.pi, 20, endpoint=False)
+        g = 0.5 * np.ones_like(x)
+        r = noise.ring_phase_noise(np.array([1e6]), x, g, x, 1e-22 * np.ones_like(x), np.zeros_like(x),
+                                   1e-14, nodes=8)
+        l0 = 8 * 0.25 * 1e-22 / (8 * math.pi ** 2 * 1e-28 * 1e12)
+        self.assertAlmostEqual(r["l_white"][0] / l0, 1.0, places=9)
+        self.assertAlmostEqual(r["s_phi"][0] / (2 * l0), 1.0, places=9)
+        self.assertAlmostEqual(r["gamma_dc"], 0.5, places=9)
+
+    def test_cyclostationary(self):
+        # noise only where Gamma is zero: no white phase noise
+        x = np.linspace(0, 2 * math.pi, 40, endpoint=False)
+        g = np.where(x < math.pi, 1.0, 0.0)
+        w = np.where(x < math.pi, 0.0, 1e-22)
+        r = noise.ring_phase_noise(np.array([1e6]), x, g, x, w, np.zeros_like(x), 1e-14)
+        self.assertLess(r["l_white"][0], 0.06 * 8 * 1e-22 / (8 * math.pi ** 2 * 1e-28 * 1e12))
+
+
+class ISF(unittest.TestCase):
+    def synth(self, sign=1.0):
+        period = 250e-12
+        kicks = 1e-9 + np.arange(20) * 1.55 * period
+        dq, q = 1e-17, 1e-15
+        t = np.arange(0, kicks[-1] + 3 * period, 0.25e-12)
+        ph = 2 * math.pi * t / period
+        gam = lambda xx: 0.8 * np.sin(xx) + 0.2
+        for tk in kicks:
+            ph = ph + (t > tk) * gam(2 * math.pi * np.mod(tk / period, 1.0)) * dq / q * sign
+        v = -np.cos(ph)  # rises through 0 at ph = pi/2 + 2 pi m... and falls at 3 pi/2
+        return t, v, kicks, dq, q, period, gam
+
+    def test_sine(self):
+        t, v, kicks, dq, q, period, gam = self.synth()
+        r = isf.crossings(t, v, 0.0, "rise")
+        f = isf.crossings(t, v, 0.0, "fall")
+        t_rise = r[0]
+        x, g, per, _ = isf.isf_multi([r, f], kicks, [dq] * len(kicks), q, t_rise, 0.1e-9, period)
+        self.assertAlmostEqual(per / period, 1.0, places=5)
+        # x is measured from the rising crossing, a quarter period after t = 0
+        want = gam(x + math.pi / 2)
+        self.assertLess(np.max(np.abs(g - want)), 5e-3)
+
+    def test_sign(self):
+        t, v, kicks, dq, q, period, gam = self.synth(sign=-1.0)
+        r = isf.crossings(t, v, 0.0, "rise")
+        f = isf.crossings(t, v, 0.0, "fall")
+        x, g, _, _ = isf.isf_multi([r, f], kicks, [dq] * len(kicks), q, r[0], 0.1e-9, period)
+        self.assertLess(np.max(np.abs(g + gam(x + math.pi / 2))), 5e-3)
+
+    def test_no_edges(self):
+        with self.assertRaises(ValueError):
+            isf.isf_multi([[1e-9, 2e-9]], [1.5e-9], [1e-17], 1e-15, 0.0, 0.0, 1e-9)
+
+
+class Step(unittest.TestCase):
+    def test_against_continuous(self):
+        # fref / bw = 5 GHz / ~10 MHz: the sampled loop is the continuous one
+        icp, kvco, r1, c1, n = 30e-6, 2e9, 6e3, 30e-12, 8
+        m = step.StepModel(icp, kvco, r1, c1, c1 * 1e-3, n, 5e9)
+        e, _ = m.run(6e-12, 500)
+        t = np.arange(500) / 5e9
+        a = step.analytic_second_order(6e-12, t, icp, kvco, r1, c1, n)
+        self.assertLess(np.max(np.abs(e - a)) / 6e-12, 0.01)
+        # a pump current half as large is a different response (a factor of 2 is caught)
+        m2 = step.StepModel(icp / 2, kvco, r1, c1, c1 * 1e-3, n, 5e9)
+        e2, _ = m2.run(6e-12, 500)
+        self.assertGreater(np.max(np.abs(e2 - a)) / 6e-12, 0.05)
+
+    def test_sign_of_error(self):
+        m = step.StepModel(20e-6, 3.4e9, 6e3, 30e-12, 1.8e-12, 8, 5e8)
+        e, vc = m.run(6e-12, 10)
+        self.assertLess(e[-1], e[0])          # fb late: the pump pulls it in
+        self.assertGreater(vc[-1], 0.0)       # by raising vc
+        e, vc = m.run(-6e-12, 10)
+        self.assertGreater(e[-1], e[0])
+        self.assertLess(vc[-1], 0.0)
+
+    def write_lock(self, d, rows):
+        p = os.path.join(d, "lock.csv")
+        with open(p, "w") as fh:
+            fh.write("t_ns,vc,f_ghz,err_ps\n")
+            for r in rows:
+                fh.write(",".join(f"{x:.6f}" for x in r) + "\n")
+        return p
+
+    def cli(self, args):
+        return subprocess.run([sys.executable, "-m", "model.step"] + args, cwd=ROOT,
+                              capture_output=True, text=True)
+
+    def test_cli(self):
+        icp, kvco, r1, c1, c2, fref = 20e-6, 3.4e9, 6e3, 30e-12, 1.8e-12, 5e8
+        s, e_static = 10.0, 4.0
+        m = step.StepModel(icp, kvco, r1, c1, c2, 8, fref)
+        e, _ = m.run((s - e_static) * 1e-12, 12)
+        tr = e * 1e12 + e_static
+        tr[5] += 0.6          # 10 % of the step (s - e_static = 6 ps) off at cycle 5
+        rows = [((k + 1) * 2.0, 0.32, 4.0, tr[k]) for k in range(12)]
+        opts = ["--icp", str(icp), "--kvco", str(kvco), "--r1", str(r1), "--c1", str(c1), "--c2", str(c2),
+                "--n", "8", "--fref", str(fref), "--step-ps", str(s), "--static-ps", str(e_static),
+                "--settle-cycles", "12"]
+        with tempfile.TemporaryDirectory() as d:
+            p = self.write_lock(d, rows)
+            r = self.cli(["--csv", p] + opts)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            got = float(r.stdout.strip().split("=")[1])
+            self.assertAlmostEqual(got, 10.0, delta=0.05)
+            self.assertTrue(os.path.isfile(os.path.join(d, "step_compare.csv")))
+            # too few cycles in the file
+            r = self.cli(["--csv", p] + opts[:-1] + ["20"])
+            self.assertNotEqual(r.returncode, 0)
+            # a missing option
+            r = self.cli(["--csv", p] + opts[2:])
+            self.assertNotEqual(r.returncode, 0)
+            # a garbled option
+            bad = list(opts)
+            bad[1] = "lots"
+            r = self.cli(["--csv", p] + bad)
+            self.assertNotEqual(r.returncode, 0)
+        # a missing file, a garbled file
+        r = self.cli(["--csv", "/nonexistent/lock.csv"] + opts)
+        self.assertNotEqual(r.returncode, 0)
+        r = self.cli(["--csv", os.path.join(CASES, "model_lock_garbled.csv")] + opts)
+        self.assertNotEqual(r.returncode, 0)
+
+
+class Tables(unittest.TestCase):
+    def test_best_code(self):
+        self.assertEqual(band_table.best_code([(2e9, 3.75e-6)]), 7)       # 30 uA exactly
+        self.assertEqual(band_table.best_code([(4e9, 3.75e-6)]), 3)       # 15 uA
+        self.assertEqual(band_table.best_code([(1e12, 3.75e-6)]), 0)      # clipped at code 0
+        # two corners: products 1.5x and 1/1.5 of each other's at one code; the code between
+        # (geometric middle) wins, whichever corner comes first
+        for pair in ([(2e9, 3.75e-6), (2e9, 5.0e-6)], [(2e9, 5.0e-6), (2e9, 3.75e-6)]):
+            # 3.75 uA x 8 = 30 uA and 5 uA x 6 = 30 uA: code 6 gives 26.25/30 and 35/30 (worst 1.167),
+            # code 5 gives 22.5/30 and 30/30 (worst 1.333), code 7 gives 30/30 and 40/30 (1.333)
+            self.assertEqual(band_table.best_code(pair), 6)
+        with self.assertRaises(ValueError):
+            band_table.best_code([(-1e9, 3.75e-6)])
+        with self.assertRaises(ValueError):
+            band_table.best_code([])
+
+    def test_used_bands(self):
+        # bands 10 % apart from 5.0 GHz at band 0: 3.5-4.5 GHz falls in bands 1..4 (cells between
+        # the midpoints of neighbours)
+        f = [5.0e9 / (1.1 ** b) for b in range(16)]
+        used = band_table.used_bands(f)
+        self.assertEqual([b for b in range(16) if used[b]], [1, 2, 3, 4])
+
+    def test_tuning_garbled(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "t.csv")
+            with open(p, "w") as fh:
+                fh.write("band,vc,f_ghz\n0,0.2,x\n")
+            with self.assertRaises(ValueError):
+                tuning.read_tuning(p)
+            with open(p, "w") as fh:
+                fh.write("band,vc,f_ghz\n" + "".join(f"{b},{v},{4 - 0.1 * b + v}\n" for b in range(15)
+                                                     for v in (0.2, 0.325, 0.45)))
+            with self.assertRaises(ValueError):       # band 15 missing
+                tuning.read_tuning(p)
+        with self.assertRaises(ValueError):
+            tuning.read_tuning("/nonexistent.csv")
+
+    def test_kvco_at(self):
+        pts = [(0.2, 3.0e9), (0.325, 3.5e9), (0.45, 3.8e9)]
+        self.assertAlmostEqual(tuning.kvco_at(pts, 0.325), 0.8e9 / 0.25)
+        self.assertAlmostEqual(tuning.f_at(pts, 0.2625), 3.25e9)
+
+    def kv(self, fmids):
+        out = {}
+        for b, fm in fmids.items():
+            k = 3.4e9
+            out[b] = (0.275, fm - 0.05 * k, 0.375, fm + 0.05 * k, k, fm)
+        return out
+
+    def test_bands_used(self):
+        kv = self.kv({4: 4.6e9, 5: 4.3e9, 6: 4.0e9, 7: 3.7e9, 8: 3.4e9})
+        self.assertIsNone(bench.next_band(kv))
+        # band 4's share begins at 4.45 GHz, band 8's ends at 3.55 GHz: both used
+        self.assertEqual(bench.bands_used(kv), [4, 5, 6, 7, 8])
+        kv = self.kv({4: 4.9e9, 5: 4.4e9, 6: 4.0e9, 7: 3.7e9, 8: 3.2e9})
+        self.assertEqual(bench.bands_used(kv), [5, 6, 7])
+        kv = self.kv({5: 4.4e9, 6: 4.0e9})
+        self.assertEqual(bench.next_band(kv), 4)
+        self.assertEqual(bench.band_for(self.kv({5: 4.4e9, 6: 4.0e9, 7: 3.7e9}), 3.84e9), 7)
+
+    def test_band_table_file(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "bt.svh")
+            with open(p, "w") as fh:
+                fh.write("// x\nlocalparam logic [3:0] BAND_ICP [16] = '{" + ", ".join(f"4'd{i}" for i in range(16))
+                         + "};\n")
+            self.assertEqual(bench.read_band_table(p), list(range(16)))
+            with open(p, "w") as fh:
+                fh.write("localparam logic [3:0] BAND_ICP [16] = '{4'd1, 4'd2};\n")
+            with self.assertRaises(ValueError):
+                bench.read_band_table(p)
+            with open(p, "w") as fh:
+                fh.write("localparam logic [3:0] BAND_ICP [16] = '{" + ", ".join(["4'd17"] * 16) + "};\n")
+            with self.assertRaises(ValueError):
+                bench.read_band_table(p)
+
+
+class LockTime(unittest.TestCase):
+    PKG = """package p;
+  localparam int STARTUP_CYCLES     = 128;
+  localparam int BAND_SETTLE_CYCLES = 16;
+  localparam int BAND_COUNT_CYCLES  = 64;
+  localparam int BAND_TRIALS        = 5;
+  localparam int LOCK_WINDOW_CYCLES = 32;
+  localparam int LOCK_WINDOWS       = 6;
+endpackage
+"""
+
+    def test_constants(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "pkg.sv")
+            with open(p, "w") as fh:
+                fh.write(self.PKG)
+            c = lock_time.read_constants(p)
+            self.assertEqual(c["BAND_TRIALS"], 5)
+            # 128 + 5 x 80 + 100 + 192 = 820 cycles at 500 MHz
+            self.assertAlmostEqual(lock_time.lock_us(c, 100, 500e6), 1.64)
+            with open(p, "w") as fh:
+                fh.write(self.PKG.replace("LOCK_WINDOWS ", "LOCK_WINDOWZ "))
+            with self.assertRaises(ValueError):
+                lock_time.read_constants(p)
+            with open(p, "w") as fh:
+                fh.write(self.PKG.replace("= 64", "= 8'h40"))
+            with self.assertRaises(ValueError):
+                lock_time.read_constants(p)
+        with self.assertRaises(ValueError):
+            lock_time.read_constants("/nonexistent/pkg.sv")
+
+    def test_pfd_loop_locks(self):
+        # released 150 MHz fast: the loop pulls the ring to 8 fref, and a larger offset takes longer
+        pl = lock_time.PFDLoop(20e-6, 3.4e9, 6e3, 30e-12, 1.8e-12, 8, 5e8, 4.15e9)
+        e, tfb = pl.run(800)
+        self.assertLess(np.max(np.abs(e[-50:])), 2e-12)
+        c1 = lock_time.pullin_cycles(pl, 800, 0.0)
+        pl2 = lock_time.PFDLoop(20e-6, 3.4e9, 6e3, 30e-12, 1.8e-12, 8, 5e8, 4.05e9)
+        c2 = lock_time.pullin_cycles(pl2, 800, 0.0)
+        self.assertGreater(c1, c2)
+        self.assertGreater(c2, 0)
+
+
+class Filter(unittest.TestCase):
+    def test_read_filter(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "n.spice")
+            with open(p, "w") as fh:
+                fh.write(".subckt lpf vc vss\nR1 vc n1 {6k*rscale} m=1\nC1 n1 vss {30p*cscale} m=1\n"
+                         "C2 vc vss {1.8p*cscale} m=1\n.ends\n")
+            r1, c1, c2 = bench.read_filter(p)
+            self.assertAlmostEqual(r1, 6e3)
+            self.assertAlmostEqual(c1, 30e-12)
+            self.assertAlmostEqual(c2, 1.8e-12)
+            with open(p, "w") as fh:
+                fh.write(".subckt lpf vc vss\nR1 vc n1 6k\n.ends\n")
+            with self.assertRaises(ValueError):
+                bench.read_filter(p)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -64,8 +64,9 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
 1. **Reset** (rst_n low, asynchronous): en low (bias, pump and ring off), vc_pre low, every
    output at its reset value. Each clock domain (clk_ref, fb, mon_clk) leaves reset two of its own
    edges after rst_n rises.
-2. **Power-up wait** (state 1), STARTUP_CYCLES = 128 cycles (256 ns at 500 MHz): en goes high and
-   vc_pre goes high at once, so bias, ring and the control voltage's preset settle.
+2. **Power-up wait** (state 1), STARTUP_CYCLES = 192 cycles (384 ns at 500 MHz): en goes high and
+   vc_pre goes high at once, so bias, ring and the control voltage's preset settle (vc_pre brings vc
+   within 5 mV of its reference in at most 308 ns: cells/vc_pre.sch).
 3. **Band search** (state 2), vc_pre still high, so each band runs at the mid-window control
    voltage. A trial sets the band, waits BAND_SETTLE_CYCLES = 16 cycles, then counts fb's rising
    edges over BAND_COUNT_CYCLES = 64 reference cycles (a count of 64 is 8 fref exactly; one count is
@@ -83,13 +84,15 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    drift of the difference by more than two fb cycles (a cycle slip) drops lock and sets lol, which
    stays high until LOL_CLR even when the loop locks again.
 
-The fixed part of the time from the release of reset to lock is 128 + 4 x (16 + 64 + 1) + 192 = 644
-cycles and about 7 more of synchronisers and state changes, 651 cycles (1.30 us at 500 MHz, 1.49 us
+The fixed part of the time from the release of reset to lock is 192 + 4 x (16 + 64 + 1) + 192 = 708
+cycles and about 7 more of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz, 1.63 us
 at 437.5 MHz), plus the loop's pull-in after vc_pre falls, and one more trial (81 cycles) when band 0
-must be counted. In the logic bench's PLL model (`signoff sim
-signoff/guphi.toml logic`, 2026-12-19, with the stand-in tuning numbers of
-benches/logic/pll_tuning.svh) lock came 1.156 us (562.5 MHz), 1.301 us (500 MHz) and 1.487 us
-(437.5 MHz) after the release of reset at each corner: the model pulled in within the first lock
+must be counted. In the logic bench's PLL model (`signoff sim signoff/guphi.toml logic`,
+2026-12-19, with benches/logic/pll_tuning.svh and rtl/band_table.svh as model/export_tuning.py and
+model/band_table.py wrote them from the vco bench's tuning at tt, ss and ff) lock came 1.270 us
+(562.5 MHz), 1.429 us (500 MHz) and 1.633 us (437.5 MHz) after the release of reset at tt and ff,
+and at ss the same but 1.414 us at 562.5 MHz (band 0 there, so the search took its fifth trial:
+796 cycles): the model pulled in within the first lock
 window. The model's pull-in is ideal (no pump mismatch, no reset delay in the PFD); the
 phase-domain model gives the lock-time figure.
 
