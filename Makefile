@@ -110,4 +110,4 @@ noise: netlists venv ## the model bench at tt (block simulations and the phase-d
 	signoff sim $(CONFIG) model --corner tt
 	@mkdir -p docs/plots
 	$(PY) tools/plot_noise.py $(BUILD)/signoff/guphi.sim.model/spec/model/tt/phase_noise.csv docs/plots/phase_noise_tt.png \
-	  "phase noise by source, tt (model bench; ring from ISF and .noise, an estimate): make noise, $$(date +%Y-%m-%d)"
+	  "phase noise by source at tt, an estimate from the ISF and .noise: make noise, $$(date +%Y-%m-%d)"

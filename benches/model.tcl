@@ -322,6 +322,36 @@ proc run_kvco {dir b vdd tper first} {
     }
 }
 
+# Run a deck of DC operating points (bench::ngspice) and return its log, accepting one warning:
+# ngspice's first Newton iteration from its cold start may meet a singular matrix ("singular
+# matrix": a node of a switched-off branch, or a device's inner node, with no conductance at that
+# start), after which it falls back to gmin stepping, then source stepping. Such a warning is
+# accepted only when, before the next result line (RESULT, a regexp), ngspice reports that a
+# stepping completed; any other error fails as in bench::ngspice.
+proc ngspice_op_steps {dir deck result} {
+    if {![catch {bench::ngspice $dir [file join $dir $deck]} msg opts]} { return $msg }
+    if {![string match "*singular matrix*" $msg]} { return -options $opts $msg }
+    set fh [open [file join $dir [file rootname $deck].log] r]; set log [read $fh]; close $fh
+    set lines [split $log \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
+                         {(?i)no such vector} {(?i)measure.*failed}} {
+            if {[regexp -- $pattern $line]} { error "model: ngspice reported `[string trim $line]` in $deck's log" }
+        }
+        if {[regexp -nocase {singular matrix} $line]} {
+            set ok 0
+            for {set j [expr {$i + 1}]} {$j < [llength $lines]} {incr j} {
+                set l2 [string trim [lindex $lines $j]]
+                if {[regexp {stepping completed} $l2]} { set ok 1; break }
+                if {[regexp -- $result $l2]} break
+            }
+            if {!$ok} { error "model: a singular matrix in $deck's log that no stepping got past" }
+        }
+    }
+    return $log
+}
+
 # Pump current of every code (DC), and the pump's noise with both currents on at code lcode.
 proc run_pump {dir vdd lcode} {
     global vc_mid
@@ -340,6 +370,9 @@ proc run_pump {dir vdd lcode} {
     puts $fh "hsense sense 0 vout 1"
     puts $fh "vnin nin 0 dc 0 ac 1"
     puts $fh "rnin nin 0 1k"
+    # 10 Gohm from every node to ground: the disabled groups' inner nodes have no DC path but through
+    # off devices (cells/cp.sch); at most 70 pA a node, under 1e-5 of the smallest pump current
+    puts $fh ".option rshunt=1e10"
     puts $fh ".control"
     puts $fh "set filetype=ascii"
     puts $fh "echo pump_begin"
@@ -370,33 +403,7 @@ proc run_pump {dir vdd lcode} {
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
-    # Each `op` starts cold, and ngspice falls back to gmin stepping, in which a step may print
-    # "singular matrix" (a node of a switched-off branch floating at that step's gmin) before the
-    # stepping completes. Such a warning is accepted only when the gmin stepping it sits in reports
-    # "completed" before the next operating point; any other error fails as in bench::ngspice.
-    if {[catch {bench::ngspice $dir [file join $dir pump.cir]} msg opts]} {
-        if {![string match "*singular matrix*" $msg]} { return -options $opts $msg }
-        set fh [open [file join $dir pump.log] r]; set log [read $fh]; close $fh
-        set lines [split $log \n]
-        for {set i 0} {$i < [llength $lines]} {incr i} {
-            set line [lindex $lines $i]
-            foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
-                             {(?i)no such vector} {(?i)measure.*failed}} {
-                if {[regexp -- $pattern $line]} { error "model: ngspice reported `[string trim $line]` in pump.log" }
-            }
-            if {[regexp -nocase {singular matrix} $line]} {
-                set ok 0
-                for {set j [expr {$i + 1}]} {$j < [llength $lines]} {incr j} {
-                    set l2 [lindex $lines $j]
-                    if {[regexp {gmin stepping completed} $l2]} { set ok 1; break }
-                    if {[regexp {^pump } $l2] || [regexp {gmin stepping failed} $l2]} break
-                }
-                if {!$ok} { error "model: a singular matrix in pump.log that gmin stepping did not get past" }
-            }
-        }
-    } else {
-        set log $msg
-    }
+    set log [ngspice_op_steps $dir pump.cir {^pump }]
     set rows {}
     foreach line [split $log \n] {
         if {[regexp {^pump (\d+) (up|dn) (\S+)$} [string trim $line] -> c st i]} {
@@ -578,7 +585,7 @@ proc run_noise {dir b vc vdd} {
     puts $fh ".end"
     close $fh
     for {set j 0} {$j < [llength $lines]} {incr j} { file delete -force [file join $dir [format noise_p%02d.txt $j]] }
-    set log [bench::ngspice $dir [file join $dir noise.cir]]
+    set log [ngspice_op_steps $dir noise.cir {^cnode }]
     set fh [open [file join $dir cnode.csv] w]
     puts $fh "point,c_f"
     set n 0

@@ -82,16 +82,20 @@ was stopped (docs/failures/2026-12-19-loop-ff-time.md), so its rows stand in the
 The loop bench simulates the least its figures need: two open-loop runs of 3 ns and one of about
 3.4 ns find the control voltage at lock and carry the deck's state into the closed loop, which then
 runs 12 reference cycles for a phase step of about 6 ps to settle and 40 cycles of locked window
-(104 ns), in chunks of 10 cycles (benches/loop.tcl). The vco bench runs each of the 16 bands once, five
-control voltages a run, each held for about 3.3 periods (benches/vco.tcl).
+(104 ns) in one run; a run that ngspice stops short ("timestep too small") goes on from the state
+at its last time point (benches/loop.tcl, docs/failures/2026-12-19-loop-ff-stops.md). The vco bench
+runs each of the 16 bands once, five control voltages a run, each held for about 3.3 periods
+(benches/vco.tcl). The model bench runs two short open-loop points in each band it uses, one
+kicked transient for the ring's ISF and DC, AC and noise analyses (benches/model.tcl).
 
 ## Use
 
     make lock      # the closed transistor loop at the typical corner: its figures and the lock-transient plot
-    make test      # the measurement code's tests, then `signoff run` whole on signoff/guphi.toml, then the pending list
+    make test      # the measurement and model tests, then `signoff run` whole on signoff/guphi.toml, then the pending list
 
-`make` alone lists every target (`netlists`, `vco`, `behavioural`, `venv`, ...); `CORNER=ss make lock`
-runs another corner. CI (`.ci/run`) installs what it needs and runs `make test`.
+`make` alone lists every target (`netlists`, `vco`, `noise`, `behavioural`, `venv`, the design
+aids `cp-window`, `pi-linearity`, `mon-accuracy`, `vc-pre-check`, ...); `CORNER=ss make lock` runs
+another corner. CI (`.ci/run`) installs what it needs and runs `make test`.
 
 Only a run of `signoff` whose last line is **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, which `make test` prints: the rows
@@ -102,9 +106,11 @@ not yet met, and the parts of the specification not yet built.
 - `signoff`, the sign-off command installed on this machine (`signoff help`): it runs the benches
   at the corners and holds each figure to the specification's limits (`signoff/guphi.limits.toml`,
   a locked copy, included by `signoff/guphi.toml`).
-- ngspice (45, with OSDI), xschem (3.4), Tcl 8.6 with tcltest, GNU make, bash (the benches take
+- ngspice (45, with OSDI), xschem (3.4), Verilator (5.046, with verilator_coverage) and Icarus
+  Verilog (13) for the logic's benches (the versions that PATH gives first here, in /usr/local/bin;
+  the older ones in /usr/bin are not used), Tcl 8.6 with tcltest, GNU make, bash (the benches take
   ngspice's CPU time from its `times`), Python 3 with venv (numpy, scipy and matplotlib are
-  installed into `.venv` by `make venv`, for the plots).
+  installed into `.venv` by `make venv`, for the phase-domain model and the plots).
 - The ASAP7 kit under `$PDK_ROOT` (`$PDK_ROOT/asap7`: BSIM-CMG models through OSDI).
 
 ## Layout of the tree
@@ -113,8 +119,10 @@ not yet met, and the parts of the specification not yet built.
 |---|---|
 | `cells/` | the leaf cells as xschem schematics and symbols, and the project's ASAP7 device symbols (`cells/README.md`) |
 | `spice/` | the levels above, as hand-written SPICE subcircuits: ring, div8, lane, monitor, guphi_pll, guphi_top |
-| `benches/` | the benches (Tcl command benches that write ngspice decks), and design aids (`behavioural.tcl`) |
+| `benches/` | the benches (Tcl command benches that write ngspice decks; `logic.tcl` and `reset.tcl` drive Verilator and Icarus on `benches/logic/`), and design aids named by what they measure (`behavioural.tcl`, `cp_window.tcl`, `pi_linearity.tcl`, `mon_accuracy.tcl`, `vc_pre_check.tcl`) |
+| `rtl/` | the control logic `guphi_ctrl`, synthesisable SystemVerilog, one module a file; its register map and start-up sequence in `docs/registers.md` |
+| `model/` | the phase-domain model (NumPy, SciPy): loop gain and bandwidth, noise by source through the ring's ISF, the step response, lock time, and the generators of the band table and of the logic bench's tuning file |
 | `lib/` | the measurement library (`measure.tcl`) and what the benches share (`bench.tcl`) |
-| `tests/` | the measurement library's tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | the measurement library's, the logic benches' parsers' and the model's tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `docs/` | blocks and ports, the datasheet, plots, and `docs/failures/` (each design failure with its cause and fix) |
