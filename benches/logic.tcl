@@ -18,10 +18,14 @@
 #   line_coverage_pct  lines of rtl/ reached (Verilator's line coverage, through verilator_coverage
 #                      --write-info: DA lines of the files under rtl/ with a count above 0, over all
 #                      DA lines of those files) x 100; the testbench's own files are not counted
+#   cpu_min            the CPU time of the build, the simulation and the coverage report (user and
+#                      system of the bench's ended children, /proc/self/stat): the README's cost table
 # Files in SIGNOFF_DIR/logic: obj/ (the build), build.log, sim.log, coverage.dat, coverage.info.
 #
 # A missing tool or input, a compile error, a simulation that ends without its `failures` line, a
 # coverage file that does not parse or holds no line of rtl/, makes it exit non-zero.
+
+source [file join [file dirname [info script]] .. lib bench.tcl]
 
 namespace eval logic {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -158,6 +162,7 @@ proc logic::main {} {
 
     puts [format "failures = %d" $failures]
     puts [format "line_coverage_pct = %.2f" $pct]
+    puts [format "cpu_min = %.4g" [expr {[bench::children_cpu_s] / 60.0}]]
 }
 
 if {![info exists ::logic_no_main]} {

@@ -13,10 +13,14 @@
 # Figure:
 #   unknown_outputs  output ports with an unknown bit at either check, from the testbench's
 #                    `unknown_outputs = N` line; each is named in a `note: unknown: ...` line
+#   cpu_min          the CPU time of the compile and the simulation (user and system of the bench's
+#                    ended children, /proc/self/stat): the README's cost table
 # Files in SIGNOFF_DIR/reset: inc/band_table_flat.svh, tb_reset.vvp, build.log, sim.log.
 #
 # A missing tool or input, a band table that does not parse, a compile error, or a log without its
 # figure (or whose named ports do not add up to it) makes it exit non-zero.
+
+source [file join [file dirname [info script]] .. lib bench.tcl]
 
 namespace eval reset {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -139,6 +143,7 @@ proc reset::main {} {
         if {[string match "unknown: *" $line]} { puts "note: $line" }
     }
     puts [format "unknown_outputs = %d" $n]
+    puts [format "cpu_min = %.4g" [expr {[bench::children_cpu_s] / 60.0}]]
 }
 
 if {![info exists ::reset_no_main]} {

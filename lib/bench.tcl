@@ -113,3 +113,19 @@ proc bench::figure {name value} {
     if {![string is double -strict $value]} { error "bench: figure $name is not a number: $value" }
     puts [format "%s = %.6g" $name $value]
 }
+
+# The CPU time (s, user and system) of this process's children that have ended, from
+# /proc/self/stat (its cutime and cstime, in clock ticks of `getconf CLK_TCK`): for a bench whose
+# tools are not ngspice (Verilator, Icarus). A missing or unparsed file is an error.
+proc bench::children_cpu_s {} {
+    if {![file readable /proc/self/stat]} { error "bench: no /proc/self/stat to read the CPU time from" }
+    set f [open /proc/self/stat r]; set text [read $f]; close $f
+    set i [string last ")" $text]
+    set rest [split [string trim [string range $text [expr {$i + 1}] end]]]
+    set tck [exec getconf CLK_TCK]
+    set cut [lindex $rest 13]; set cst [lindex $rest 14]
+    if {$i < 0 || ![string is integer -strict $cut] || ![string is integer -strict $cst] || ![string is integer -strict $tck] || $tck <= 0} {
+        error "bench: unparsed /proc/self/stat: [string range $text 0 200]"
+    }
+    return [expr {double($cut + $cst) / $tck}]
+}

@@ -13,8 +13,9 @@
 # README.md, under a line that names the run.
 # It also writes the cost table between <!-- cost:begin --> and <!-- cost:end -->: for each bench
 # that prints cpu_min, sim_ns and devices (the transistor benches), at each corner, from the lines
-# `name = number` of RUN_DIR/spec/BENCH/CORNER/command.log; a bench folder whose log lacks one of
-# them fails the script; a bench folder with no such lines but with the *.cpu files of finished
+# `name = number` of RUN_DIR/spec/BENCH/CORNER/command.log (a bench of the logic prints cpu_min
+# alone, and its row has no devices or simulated time); a bench folder whose log has sim_ns or
+# devices but lacks one of the three fails the script; a bench folder with no such lines but with the *.cpu files of finished
 # ngspice runs (a bench that did not finish) gets their sum as a lower bound. Both tables are
 # generated: edit this script, not the tables.
 package require Tcl 8.6
@@ -171,11 +172,17 @@ foreach bdir [lsort [glob -nocomplain -type d [file join $rundir spec *]]] {
                               [file tail $bdir] [file tail $cdir] $m]
             continue
         }
-        foreach k {cpu_min sim_ns devices} {
+        # a bench of the logic (Verilator, Icarus) prints cpu_min alone: no transistors, no ngspice time
+        set keys [expr {[dict exists $fig sim_ns] || [dict exists $fig devices] ? {cpu_min sim_ns devices} : {cpu_min}}]
+        foreach k $keys {
             if {![dict exists $fig $k]} { fail "$logf has no $k line" }
             if {![string is double -strict [dict get $fig $k]]} { fail "$logf: $k is not a number" }
         }
         set total [expr {$total + [dict get $fig cpu_min]}]
+        if {[llength $keys] == 1} {
+            lappend cost [format "| %s | %s | - | - | %.1f |" [file tail $bdir] [file tail $cdir] [dict get $fig cpu_min]]
+            continue
+        }
         lappend cost [format "| %s | %s | %d | %.1f | %.1f |" [file tail $bdir] [file tail $cdir] \
                           [expr {int([dict get $fig devices])}] [dict get $fig sim_ns] [dict get $fig cpu_min]]
     }

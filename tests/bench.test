@@ -1,0 +1,47 @@
+# bench.test: tests of lib/bench.tcl's CPU accounting (tcltest): bench::add_cpu reads the two lines
+# of bash's `times`; bench::children_cpu_s reads this process's ended children from /proc/self/stat.
+# Run: tclsh tests/all.tcl (or tclsh tests/bench.test). Temporary files: build/test-bench/ alone, build/test-measure/ under all.tcl.
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set ::here [file dirname [file normalize [info script]]]
+set ::root [file dirname $::here]
+if {[temporaryDirectory] eq [pwd] || [temporaryDirectory] eq $::here} {
+    file mkdir [file join $::root build test-bench]
+    configure -tmpdir [file join $::root build test-bench]
+}
+source [file join $::root lib bench.tcl]
+
+proc ::write {name text} {
+    set p [file join [temporaryDirectory] $name]
+    set f [open $p w]; puts -nonewline $f $text; close $f
+    return $p
+}
+
+test add_cpu-1 {user and system of the children, minutes and seconds} -body {
+    set bench::cpu_s 0.0
+    bench::add_cpu [write a.cpu "0m0.002s 0m0.001s\n2m7.957s 0m0.124s\n"]
+    bench::add_cpu [write b.cpu "0m0.000s 0m0.000s\n0m1.500s 1m0.000s\n"]
+    format %.3f $bench::cpu_s
+} -result [format %.3f [expr {127.957 + 0.124 + 1.5 + 60.0}]]
+
+test add_cpu-2 {a garbled or missing file fails} -body {
+    set r {}
+    lappend r [catch {bench::add_cpu [write c.cpu "0m0.0s 0m0.0s\n2 minutes\n"]}]
+    lappend r [catch {bench::add_cpu [write d.cpu "0m0.0s 0m0.0s\n"]}]
+    lappend r [catch {bench::add_cpu [file join [temporaryDirectory] none.cpu]}]
+} -result {1 1 1}
+
+test children_cpu-1 {a child that spends CPU time adds it, one that sleeps adds about none} -body {
+    set t0 [bench::children_cpu_s]
+    exec bash -c {x=0; for i in $(seq 1 200000); do x=$((x+i)); done}
+    set t1 [bench::children_cpu_s]
+    exec sleep 0.5
+    set t2 [bench::children_cpu_s]
+    list [expr {$t1 - $t0 > 0.05 && $t1 - $t0 < 20}] [expr {$t2 - $t1 < 0.05}]
+} -result {1 1}
+
+foreach f {a.cpu b.cpu c.cpu d.cpu} { file delete [file join [temporaryDirectory] $f] }
+cleanupTests
