@@ -418,7 +418,9 @@ puts "note: run 3 carried [dict size $state] node voltages into the closed loop"
 # tail mirror). rshunt = 1e10 gives every node a DC path: the disabled groups' inner nodes have
 # none but through off devices (cells/cp.sch), and with 1e12 the operating point met a singular
 # matrix at a code inverter's output on its way (tt and ff, 2026-12-19); at most 70 pA a node, under
-# 1e-5 of the pump current. Icp = the mean of the two.
+# 1e-5 of the pump current. With it, ff at code 3 still met one in its cold start's first Newton
+# iteration before gmin stepping completed: bench::ngspice_op_steps accepts that warning only when a
+# stepping completes after it. Icp = the mean of the two.
 proc pump_current {dir p vcs} {
     set icp [dict get $p icp]
     set f [open [file join $dir loop_icp.sp] w]
@@ -438,7 +440,7 @@ vo$k o$k 0 $vcs"
     }
     puts $f ".option rshunt=1e10\n.op\n.control\nrun\nprint i(vou) i(vod)\n.endc\n.end"
     close $f
-    set log [bench::ngspice $dir [file join $dir loop_icp.sp]]
+    set log [bench::ngspice_op_steps $dir loop_icp.sp {^i\(vou\)}]
     # a source's current flows from its + node through it: the pump sourcing into o_u makes i(vou)
     # positive, sinking from o_d makes it negative
     if {![regexp -line {^i\(vou\)\s*=\s*(\S+)} $log -> iu] || ![regexp -line {^i\(vod\)\s*=\s*(\S+)} $log -> id]

@@ -322,36 +322,6 @@ proc run_kvco {dir b vdd tper first} {
     }
 }
 
-# Run a deck of DC operating points (bench::ngspice) and return its log, accepting one warning:
-# ngspice's first Newton iteration from its cold start may meet a singular matrix ("singular
-# matrix": a node of a switched-off branch, or a device's inner node, with no conductance at that
-# start), after which it falls back to gmin stepping, then source stepping. Such a warning is
-# accepted only when, before the next result line (RESULT, a regexp), ngspice reports that a
-# stepping completed; any other error fails as in bench::ngspice.
-proc ngspice_op_steps {dir deck result} {
-    if {![catch {bench::ngspice $dir [file join $dir $deck]} msg opts]} { return $msg }
-    if {![string match "*singular matrix*" $msg]} { return -options $opts $msg }
-    set fh [open [file join $dir [file rootname $deck].log] r]; set log [read $fh]; close $fh
-    set lines [split $log \n]
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
-                         {(?i)no such vector} {(?i)measure.*failed}} {
-            if {[regexp -- $pattern $line]} { error "model: ngspice reported `[string trim $line]` in $deck's log" }
-        }
-        if {[regexp -nocase {singular matrix} $line]} {
-            set ok 0
-            for {set j [expr {$i + 1}]} {$j < [llength $lines]} {incr j} {
-                set l2 [string trim [lindex $lines $j]]
-                if {[regexp {stepping completed} $l2]} { set ok 1; break }
-                if {[regexp -- $result $l2]} break
-            }
-            if {!$ok} { error "model: a singular matrix in $deck's log that no stepping got past" }
-        }
-    }
-    return $log
-}
-
 # Pump current of every code (DC), and the pump's noise with both currents on at code lcode.
 proc run_pump {dir vdd lcode} {
     global vc_mid
@@ -403,7 +373,7 @@ proc run_pump {dir vdd lcode} {
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
-    set log [ngspice_op_steps $dir pump.cir {^pump }]
+    set log [bench::ngspice_op_steps $dir pump.cir {^pump }]
     set rows {}
     foreach line [split $log \n] {
         if {[regexp {^pump (\d+) (up|dn) (\S+)$} [string trim $line] -> c st i]} {
@@ -585,7 +555,7 @@ proc run_noise {dir b vc vdd} {
     puts $fh ".end"
     close $fh
     for {set j 0} {$j < [llength $lines]} {incr j} { file delete -force [file join $dir [format noise_p%02d.txt $j]] }
-    set log [ngspice_op_steps $dir noise.cir {^cnode }]
+    set log [bench::ngspice_op_steps $dir noise.cir {^cnode }]
     set fh [open [file join $dir cnode.csv] w]
     puts $fh "point,c_f"
     set n 0

@@ -129,3 +129,33 @@ proc bench::children_cpu_s {} {
     }
     return [expr {double($cut + $cst) / $tck}]
 }
+
+# Run a deck of DC operating points (bench::ngspice) and return its log, accepting one warning:
+# ngspice's first Newton iteration from its cold start may meet a singular matrix ("singular
+# matrix": a node of a switched-off branch, or a device's inner node, with no conductance at that
+# start), after which it falls back to gmin stepping, then source stepping. Such a warning is
+# accepted only when, before the next result line (RESULT, a regexp), ngspice reports that a
+# stepping completed; any other error fails as in bench::ngspice.
+proc bench::ngspice_op_steps {dir deck result} {
+    if {![catch {bench::ngspice $dir [file join $dir $deck]} msg opts]} { return $msg }
+    if {![string match "*singular matrix*" $msg]} { return -options $opts $msg }
+    set fh [open [file join $dir [file rootname $deck].log] r]; set log [read $fh]; close $fh
+    set lines [split $log \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
+                         {(?i)no such vector} {(?i)measure.*failed}} {
+            if {[regexp -- $pattern $line]} { error "bench: ngspice reported `[string trim $line]` in $deck's log" }
+        }
+        if {[regexp -nocase {singular matrix} $line]} {
+            set ok 0
+            for {set j [expr {$i + 1}]} {$j < [llength $lines]} {incr j} {
+                set l2 [string trim [lindex $lines $j]]
+                if {[regexp {stepping completed} $l2]} { set ok 1; break }
+                if {[regexp -- $result $l2]} break
+            }
+            if {!$ok} { error "bench: a singular matrix in $deck's log that no stepping got past" }
+        }
+    }
+    return $log
+}

@@ -43,5 +43,17 @@ test children_cpu-1 {a child that spends CPU time adds it, one that sleeps adds 
     list [expr {$t1 - $t0 > 0.05 && $t1 - $t0 < 20}] [expr {$t2 - $t1 < 0.05}]
 } -result {1 1}
 
+testConstraint ngspice [expr {[auto_execok ngspice] ne {}}]
+
+test op_steps-1 {a singular matrix that no stepping gets past fails} -constraints ngspice -body {
+    # node b hangs between two capacitors: no DC path, every stepping fails
+    set d [file join [temporaryDirectory] opsteps]
+    file mkdir $d
+    set f [open [file join $d float.sp] w]
+    puts $f "* a node with no DC path\nv1 a 0 1\nc1 a b 1p\nc2 b 0 1p\nr1 a 0 1k\n.op\n.control\nrun\nprint v(a)\n.endc\n.end"
+    close $f
+    list [catch {bench::ngspice_op_steps $d float.sp {^v\(a\)}} msg] [string match "*no stepping got past*" $msg]
+} -cleanup { file delete -force [file join [temporaryDirectory] opsteps] } -result {1 1}
+
 foreach f {a.cpu b.cpu c.cpu d.cpu} { file delete [file join [temporaryDirectory] $f] }
 cleanupTests
