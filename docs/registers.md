@@ -49,8 +49,9 @@ after rst_n rises (its reset synchroniser), so a write in those two cycles is lo
 | 0x1f | ID | R | 0x6701 | [15:0] | a constant |
 
 The table's reset values are BAND_ICP of rtl/band_table.svh, index = band, which the phase-domain
-model's generator writes from the ring's tuning at tt (each band's pump code keeps Icp x Kvco near
-the loop's design product). The table is the pump code that follows the band: icp = TABLE[band]
+model's generator (model/band_table.py) writes from the ring's tuning at tt, ss and ff: each band's
+pump code keeps Icp x Kvco near the loop's design product at the corners where the band search
+uses that band for 3.5-4.5 GHz (about 0.9 to 1.2 of it there). The table is the pump code that follows the band: icp = TABLE[band]
 unless OVERRIDE.icp_en.
 
 A reading is a duty ratio: for two clocks of period T apart by dt (0 <= dt <= T/2), the XOR is high

@@ -1,0 +1,27 @@
+# The step comparison misses at ss: the closed loop starts with a frequency error
+
+- Seen: the loop bench's step_err_pct (model against transistors on the reference phase step, over
+  the 12 settling cycles, as a share of the step; limit 20 %), `signoff sim signoff/guphi.toml loop
+  --corner C` on the tree of 2026-12-19 (commit 8a2f8a5 with the band table's codes and the pump
+  deck's rshunt that followed): tt 19.6 % (step 4.0 ps pulled in), ss 73.2 % (step 2.7 ps), ff
+  346 % (step -0.4 ps: the static phase error, +7.4 ps at the band table's code 3, all but equals
+  PHI0 = 7 ps, so there is almost no step to compare).
+- What the traces show (step_compare.csv): at ss the model's error falls from 2.74 ps from the
+  first cycle on, and the transistor loop's error rises from 0.52 to 1.39 ps over the first
+  7 cycles before it falls. The difference grows to 2.0 ps by the tenth cycle. At tt the
+  transistor trace follows the model's decay 0.5 to 0.8 ps behind from the fourth cycle, with a
+  cycle-to-cycle wiggle of about +-0.2 ps on top.
+- Cause (read from the traces and the open-loop runs, not yet tested by a run that removes it): the
+  closed loop does not start frequency-locked. vc* comes from the mean frequency of ph0 over the
+  last 1.5 ns (6 periods) of two 3 ns open-loop runs. Their periods scatter by about +-0.2 ps from
+  cycle to cycle at the 5 ps maximum step, and at ss they still creep by about 0.3 ps over the
+  window (ss, loop_open1: 250.2 to 251.2 ps). That leaves vc* uncertain by about 100 ppm of
+  frequency, and the ss trace's first cycles rise at about 0.3 ps a cycle (150 ppm). The model
+  starts with no frequency error, so it does not have this ramp. The step at ss was small
+  (2.7 ps): the loop's static phase error moved to -2.2 ps with the pump code 6 of the band table
+  (it was -5.3 ps at code 7), so PHI0 = 1 ps no longer gives a 6 ps step.
+- Attempt 1 (this): the comparison as built, met at tt, missed at ss and ff.
+- Next: a step of 6 to 10 ps at every corner, with PHI0 set again from the static errors at the
+  band table's codes (tt 6.1 ps, ss -2.2 ps, ff +7.4 ps); vc* from all eight phases' edges, both directions,
+  over longer windows, or the model started with the frequency error that the open-loop runs
+  leave (the same runs, at vc*). Either changes the bench's cost, which the budget must hold.
