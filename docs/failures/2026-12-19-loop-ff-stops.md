@@ -32,3 +32,16 @@
   and 2 start from rest and have no state, so a stop there is still run again at a smaller step.
   The settings stay chgtol 1e-16 and trtol 7: of the variants tried, they cost the least CPU
   counting the starts again.
+
+## In CI the same day
+
+- `bash .ci/run` on a clean clone of 7a4823e: the loop bench at ff ran to its end in about 51
+  minutes, its closed-loop run stopping at 35.7, 58.9, 72.9 and 81.4 ns, as in the run by hand.
+  It printed every figure (28.9 ppm, -87.9 dBc). signoff voided the run all the same: an ngspice
+  error voids a run, and the bench's note of each stop quotes ngspice's "Timestep too small". So
+  the rows lock, spur and model_step have no value at ff. signoff is not wrong here: the analysis
+  that ngspice stopped did fail, and going on from its last point is the bench's own repair. The
+  run ended SIGNOFF FAIL because lock and spur were not on the pending list. They are on it now.
+- Open: a closed-loop run at ff with no stop. Two ways to try, each with its cost: the maximum step
+  at ff cut from 4 to 3.2 ps (the chunks of the earlier bench that were rerun at 3.2 ps reached
+  their end), or the cause found and mended.

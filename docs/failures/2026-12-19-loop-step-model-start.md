@@ -20,8 +20,18 @@
   starts with no frequency error, so it does not have this ramp. The step at ss was small
   (2.7 ps): the loop's static phase error moved to -2.2 ps with the pump code 6 of the band table
   (it was -5.3 ps at code 7), so PHI0 = 1 ps no longer gives a 6 ps step.
+- A check of the cause, by analysis only (it changes nothing in the bench). The model was started
+  with vc and C1's node both off lock by dv, and dv was chosen for the least gap on the same
+  12 cycles (a scan of 5 uV steps, the bench's own measured Icp, Kvco and filter). The result, per
+  corner: dv = -45 / -160 / -130 uV (-39 / -129 / -103 ppm of frequency) at tt / ss / ff, and the
+  largest gap falls to 0.25 / 0.22 / 0.38 ps. So the model's loop dynamics agree with the
+  transistors once the start's frequency error is in. The error has the same sign at every corner:
+  the closed loop starts slower than the open-loop estimate of vc* says. That fits the creep of
+  the period within the open-loop windows (the ring from rest still slowing at 1.5 to 3 ns), a
+  bias rather than scatter.
 - Attempt 1 (this): the comparison as built, met at tt, missed at ss and ff.
 - Next: a step of 6 to 10 ps at every corner, with PHI0 set again from the static errors at the
-  band table's codes (tt 6.1 ps, ss -2.2 ps, ff +7.4 ps); vc* from all eight phases' edges, both directions,
-  over longer windows, or the model started with the frequency error that the open-loop runs
-  leave (the same runs, at vc*). Either changes the bench's cost, which the budget must hold.
+  band table's codes (tt 6.1 ps, ss -2.2 ps, ff +7.4 ps); and a start that is frequency-locked:
+  the open-loop runs chained (run 2 from run 1's state, run 3 from run 2's), so that the frequency
+  windows come after the ring has settled from rest, with vc* from all eight phases' edges. That
+  changes the bench's cost, which the budget must hold.
