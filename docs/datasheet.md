@@ -12,7 +12,7 @@ Every figure here says where it comes from: **schematic** (transistors, the xsch
 extracted; wire load `cwire` on every local net), **model** (the phase-domain model fed with block
 simulations), **logic** (the RTL in its own benches), or **design check** (a designer's own bench,
 not a signoff row). The rows against the specification's limits, with their worst corner, are in
-the README's table, made from the CI run it names ({RUN}); the figures below come from that run
+the README's table, made from the CI run it names (`bash .ci/run` on a clean clone, 2026-12-19); the figures below come from that run
 unless they name another.
 
 Corners: tt (0.7 V, 25 C), ss (0.665 V, 100 C, rscale 1.2, cscale 1.1), ff (0.735 V, 0 C, rscale
@@ -83,7 +83,7 @@ and a locked window of 40 cycles, in one run that goes on from where ngspice sto
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 6, 4 | 320.6 mV | 3.42 GHz/V | 18.83 uA | 10.09 ps | 6.08 ps | 24.5 ns | 48.7 | -70.4 | 1.87 | 19.6 | 43.5 |
 | ss | 1, 6 | 284.6 mV | 3.21 GHz/V | 20.99 uA | 0.52 ps | -2.22 ps | 30.5 ns | 48.8 | -80.8 | 1.33 | 73.2 | 30.0 |
-| ff (void) | 12, 3 | 329.5 mV | 3.18 GHz/V | 20.27 uA | 7.00 ps | 7.42 ps | (step under 2 ps) | 28.9 | -87.9 | 2.64 | 346 | 48.9 by hand |
+| ff (void) | 12, 3 | 329.5 mV | 3.18 GHz/V | 20.27 uA | 7.00 ps | 7.42 ps | (step under 2 ps) | 28.9 | -87.9 | 2.64 | 346 | 52.3 |
 
 At ff the bench's closed-loop run stopped four times with "timestep too small" and went on from
 the state at each stop. signoff voids such a run, so its figures (the ff line, from the bench's
