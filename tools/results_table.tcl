@@ -8,7 +8,8 @@
 # signoff/pending. For each row: the worst value over the corners (greatest against a max, least
 # against a min), the corner where it is, and the status: met, missed, or not built (no value).
 # A row that values.csv leaves out because a corner gave no value takes the figures that its bench
-# printed at the other corners (their command.log), and says so.
+# printed at the other corners (their command.log), and says so; a corner whose run signoff voided
+# (its item in RUN_DIR/report.json: "gave no value: at ...") is left out of them.
 # The table replaces what stands between <!-- results:begin --> and <!-- results:end --> in
 # README.md, under a line that names the run.
 # It also writes the cost table between <!-- cost:begin --> and <!-- cost:end -->: for each bench
@@ -30,6 +31,9 @@ proc slurp {path} {
     set f [open $path r]; set text [read $f]; close $f
     return $text
 }
+
+# report.json of the run, as text (the items' messages name the corners whose run gave no value)
+set report [slurp [file join $rundir report.json]]
 
 # The limits file's [[spec]] rows, in order: dicts of name figure min max unit stretch corners.
 set rows {}
@@ -94,11 +98,18 @@ foreach r $rows {
     }
     # a row with no value in values.csv (a corner gave none): its bench's own figures at the corners
     # that printed them (RUN_DIR/spec/BENCH/CORNER/command.log), named as such in the status
+    # (not at a corner whose run signoff voided: report.json's item of the row says "N of M runs gave
+    # no value: at CORNERS, ...")
     set partial {}
+    set void {}
+    if {[regexp "\"name\":\\s*\"[string map {. \\.} $name]\",\\s*\"status\":\\s*\"\[^\"\]*\",\\s*\"text\":\\s*\"\[^\"\]*gave no value: at (\[a-z, \]+?),? the " $report -> cs]} {
+        set void [regexp -all -inline {tt|ss|ff} $cs]
+    }
     if {$worst eq "" && [regexp {^([^.]+)\.(.+)$} [dict get $r figure] -> bench fig]} {
         foreach cdir [lsort [glob -nocomplain -type d [file join $rundir spec $bench *]]] {
             set c [file tail $cdir]
             if {[dict get $r corners] ne "all" && $c ni [dict get $r corners]} continue
+            if {$c in $void} continue
             set logf [file join $cdir command.log]
             if {![file exists $logf]} continue
             foreach line [split [slurp $logf] \n] {
@@ -121,7 +132,7 @@ foreach r $rows {
         set ok [expr {$dir eq "max" ? $worst <= [dict get $r max] : $worst >= [dict get $r min]}]
         set shown [format %.4g $worst]
         set cs [lmap cv $partial {lindex $cv 0}]
-        set status "[expr {$ok ? {met} : {missed}}] at [join $cs {, }] only (the bench's log; no value at the other corners)"
+        set status "[expr {$ok ? {met} : {missed}}] at [join $cs {, }] only (the bench's log; no value at the other corners[expr {[llength $void] ? ", signoff voided the run at [join $void {, }]" : {}}])"
     } else {
         set ok [expr {$dir eq "max" ? $worst <= [dict get $r max] : $worst >= [dict get $r min]}]
         set status [expr {$ok ? "met" : "missed"}]
@@ -135,7 +146,7 @@ foreach r $rows {
 
 # The cost table: a row for each bench and corner folder under RUN_DIR/spec.
 set cost {}
-lappend cost "From the same run: each transistor bench's ngspice runs at each corner, their CPU time (user and system, from bash's \`times\`), the simulated time of the runs that reached their end, and the transistors in the deck (ngspice's expanded listing)."
+lappend cost "From the same run: each transistor bench's ngspice runs at each corner, their CPU time (user and system, from bash's \`times\`), the simulated time of the runs that reached their end, and the transistors in the largest deck (ngspice's expanded listing); for the logic's benches (Verilator, Icarus) the CPU time of their build and simulation (their ended children, /proc/self/stat). signoff runs one job a bench and corner, at most one a core."
 lappend cost ""
 lappend cost "| bench | corner | devices | simulated ns | CPU minutes |"
 lappend cost "|---|---|---|---|---|"
