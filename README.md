@@ -23,33 +23,33 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-19, commit 6fb6f1b; the pending list is the one committed after it.
+Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-19, commit ee285d8, SIGNOFF OPEN; the pending list is that commit's.
 
 | row | figure | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 | 48.91 | ppm | tt | met |
-| lock | loop.freq_err_ppm | at most 100 | 48.91 | ppm | tt | met at ss, tt only (the bench's log; no value at the other corners): not met at ff: in the CI run of 6fb6f1b the loop bench at ff did not finish in its 60 minutes (about 28 CPU-s a simulated ns there, and two chunks stopped with "timestep too small" and ran again at a smaller step: docs/failures/2026-12-19-loop-ff-time.md); met at tt (48.9 ppm) and ss (48.9 ppm); a run by hand at ff the same day, with a 5 ps step, gave 36.1 ppm in 72 CPU minutes |
-| spur | loop.spur_dbc | at most -33 | -71.9 | dBc | tt | met at ss, tt only (the bench's log; no value at the other corners): no value at ff, where the loop bench did not finish in its 60 minutes (see the row lock); -71.9 dBc at tt and -78.6 dBc at ss in the CI run of 6fb6f1b; -81.9 dBc at ff in a run by hand the same day |
-| power | loop.power_mw | at most 24 | 1.865 | mW | tt | met |
+| lock_tt | loop.freq_err_ppm | at most 100 | 48.73 | ppm | tt | met |
+| lock | loop.freq_err_ppm | at most 100 | 48.77 | ppm | ss | met at ss, tt only (the bench's log; no value at the other corners, signoff voided the run at ff): no value at ff: signoff voids the loop bench's run there, since its closed-loop run stopped four times with ngspice's "timestep too small" (at 35.7, 58.9, 72.9 and 81.4 ns), and the bench went on each time from the state at the stop (docs/failures/2026-12-19-loop-ff-stops.md); that run printed 28.9 ppm at ff; met at tt (48.7 ppm) and ss (48.8 ppm) |
+| spur | loop.spur_dbc | at most -33 | -70.38 | dBc | tt | met at ss, tt only (the bench's log; no value at the other corners, signoff voided the run at ff): no value at ff, where signoff voids the loop bench's run (see the row lock); that run printed -87.9 dBc at ff; met at tt (-70.4 dBc) and ss (-80.8 dBc) |
+| power | loop.power_mw | at most 24 | 1.867 | mW | tt | met |
 | vco_low | vco.f_low_ghz | at most 3.5 | 3.265 | GHz | ff | met |
 | vco_high | vco.f_high_ghz | at least 4.5 | 4.829 | GHz | ss | met |
 | band_overlap | vco.overlap_pct | at least 20 | 48.19 | % | ss | met |
-| jitter | model.jitter_ps | at most 5 | - | ps |  | not built: bench not built yet: the model bench (block simulations feeding the phase-domain model) |
-| jitter_stretch | model.jitter_ps | at most 3.5 (stretch) | - | ps |  | not built |
-| bw_low | model.bw_min_mhz | at least 6 | - | MHz |  | not built: bench not built yet: the model bench |
-| bw_high | model.bw_max_mhz | at most 15 | - | MHz |  | not built: bench not built yet: the model bench |
-| peaking | model.peaking_db | at most 2 | - | dB |  | not built: bench not built yet: the model bench |
-| lock_time | model.lock_us | at most 3 (stretch) | - | us |  | not built |
-| model_step | loop.step_err_pct | at most 20 | - | % |  | not built: not built yet: the phase-domain model, which the loop bench is to feed with the oscillator gain, pump current and filter of its own run; the loop bench writes the transistor response to its phase step (lock.csv, err_ps a reference cycle) but prints no step_err_pct |
+| jitter | model.jitter_ps | at most 5 | 1.557 | ps | ss | met |
+| jitter_stretch | model.jitter_ps | at most 3.5 (stretch) | 1.557 | ps | ss | met |
+| bw_low | model.bw_min_mhz | at least 6 | 7.564 | MHz | ff | met |
+| bw_high | model.bw_max_mhz | at most 15 | 13.67 | MHz | ff | met |
+| peaking | model.peaking_db | at most 2 | 1.513 | dB | ff | met |
+| lock_time | model.lock_us | at most 3 (stretch) | 2.788 | us | ss | met |
+| model_step | loop.step_err_pct | at most 20 | 73.23 | % | ss | missed at ss, tt only (the bench's log; no value at the other corners, signoff voided the run at ff): missed at ss (73.2 %) against 20 %, met at tt (19.6 %); no value at ff, where signoff voids the loop run (see the row lock; it printed 346 %): the steps pulled in were 4.0 ps at tt, 2.7 ps at ss and -0.4 ps at ff, since the static phase error moved with the band table's pump codes (ss -2.2 ps at code 6, ff +7.4 ps at code 3) while PHI0 stayed (1 and 7 ps); and the closed loop starts with a frequency error of 40 to 130 ppm left by the open-loop estimate of vc*, which the model, started frequency-locked, lacks (docs/failures/2026-12-19-loop-step-model-start.md; attempt 1 of 3) |
 | pi_inl | pi_mc.inl_ps | at most 4 | - | ps |  | not built: bench not built yet: the mismatch bench pi_mc |
 | pi_dnl | pi_mc.dnl_lsb | at most 1 | - | LSB |  | not built: bench not built yet: the mismatch bench pi_mc |
 | pi_samples | pi_mc.samples | at least 30 | - | samples |  | not built: bench not built yet: the mismatch bench pi_mc |
 | spacing | ring_mc.spacing_err_ps | at most 3 | - | ps |  | not built: bench not built yet: the mismatch bench ring_mc |
 | ring_samples | ring_mc.samples | at least 30 | - | samples |  | not built: bench not built yet: the mismatch bench ring_mc |
 | monitor | monitor.err_ps | at most 1.5 | - | ps |  | not built: bench not built yet: the monitor bench |
-| logic | logic.failures | at most 0 | - | failures |  | not built: not built yet: guphi_ctrl (SystemVerilog) and its Verilator bench |
-| logic_coverage | logic.line_coverage_pct | at least 90 | - | % |  | not built: not built yet: guphi_ctrl and its Verilator bench |
-| logic_reset | reset.unknown_outputs | at most 0 | - | outputs |  | not built: not built yet: guphi_ctrl and its Icarus reset test |
+| logic | logic.failures | at most 0 | 0 | failures | tt | met |
+| logic_coverage | logic.line_coverage_pct | at least 90 | 99.44 | % | tt | met |
+| logic_reset | reset.unknown_outputs | at most 0 | 0 | outputs | tt | met |
 | flow_setup | flow.setup_slack_ps | at least 0 | - | ps |  | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
 | flow_hold | flow.hold_slack_ps | at least 0 | - | ps |  | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
 | flow_route | flow.route_violations | at most 0 | - | violations |  | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
@@ -59,34 +59,42 @@ Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff 
 ## Cost of the benches
 
 <!-- cost:begin -->
-From the same run: each transistor bench's ngspice runs at each corner, their CPU time (user and system, from bash's `times`), the simulated time of the runs that reached their end, and the transistors in the deck (ngspice's expanded listing).
+From the same run: each transistor bench's ngspice runs at each corner, their CPU time (user and system, from bash's `times`), the simulated time of the runs that reached their end, and the transistors in the largest deck (ngspice's expanded listing); for the logic's benches (Verilator, Icarus) the CPU time of their build and simulation (their ended children, /proc/self/stat). signoff runs one job a bench and corner, at most one a core.
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| loop | tt | 1721 | 113.4 | 51.8 |
-| loop | ss | 1721 | 113.5 | 35.9 |
-| loop | ff | - | - | at least 47.8 (did not finish: the runs it finished) |
-| vco | tt | 1137 | 88.3 | 19.7 |
-| vco | ss | 1137 | 123.9 | 22.8 |
-| vco | ff | 1137 | 67.3 | 21.6 |
-| all | | | | at least 199.7 |
+| logic | tt | - | - | 0.6 |
+| loop | tt | 1731 | 113.4 | 43.9 |
+| loop | ss | 1731 | 113.5 | 32.0 |
+| loop | ff | 1731 | 113.4 | 50.7 |
+| model | tt | 1137 | 29.2 | 5.0 |
+| model | ss | 1137 | 24.2 | 3.9 |
+| model | ff | 1137 | 31.0 | 6.1 |
+| reset | tt | - | - | 0.0 |
+| vco | tt | 1137 | 88.3 | 17.7 |
+| vco | ss | 1137 | 123.9 | 20.4 |
+| vco | ff | 1137 | 67.3 | 19.2 |
+| all | | | | 199.4 |
 <!-- cost:end -->
 
-That run took 3636 s on 8 cores, the six jobs side by side: over the 30 minutes that CI aims at,
-under its 75. A second `bash .ci/run` on a clean clone of 77ad878 (the same benches and cells; the
-commits between change documents, pending reasons, this table's generator and a comment), the same
-day, printed the same figures, SIGNOFF OPEN, in 3633 s, with less CPU time (loop tt 45.4, ss 31.2;
-vco tt 16.2, ss 19.3, ff 17.4 minutes). The loop bench at ff is the longest job; it reached the bench's 60-minute limit and
-was stopped (docs/failures/2026-12-19-loop-ff-time.md), so its rows stand in the pending list.
+That run took 3082 s (51 minutes) on 8 cores, eleven jobs, at most eight side by side: over the
+30 minutes that CI aims at, under its 75. The longest job is the loop bench at ff, 50.7 CPU
+minutes of its 60-minute limit. All benches at all corners took 199 CPU minutes of the 480 budgeted.
+At ff the loop bench's closed-loop run stopped four times with "timestep too small" and went on
+from the state at each stop. signoff voids such a run, so lock, spur and model_step have no value
+at ff and stand in the pending list (docs/failures/2026-12-19-loop-ff-stops.md). An earlier
+`bash .ci/run` the same day, on a clean clone of 7a4823e, printed the same figures. It ended
+SIGNOFF FAIL, because lock and spur were not yet on the pending list for ff.
 
-The loop bench simulates the least its figures need: two open-loop runs of 3 ns and one of about
-3.4 ns find the control voltage at lock and carry the deck's state into the closed loop, which then
-runs 12 reference cycles for a phase step of about 6 ps to settle and 40 cycles of locked window
-(104 ns) in one run; a run that ngspice stops short ("timestep too small") goes on from the state
-at its last time point (benches/loop.tcl, docs/failures/2026-12-19-loop-ff-stops.md). The vco bench
-runs each of the 16 bands once, five control voltages a run, each held for about 3.3 periods
-(benches/vco.tcl). The model bench runs two short open-loop points in each band it uses, one
-kicked transient for the ring's ISF and DC, AC and noise analyses (benches/model.tcl).
+The loop bench simulates the least its figures need. Two open-loop runs of 3 ns and one of about
+3.4 ns find the control voltage at lock and carry the deck's state into the closed loop. The
+closed loop then runs, in one run, 12 reference cycles for the phase step to settle and 40 cycles
+of locked window (104 ns). The step is PHI0 less the loop's static phase error. A run that ngspice
+stops short ("timestep too small") goes on from the state at its last time point
+(benches/loop.tcl). The vco bench runs each of the 16 bands once, five control voltages a run,
+each held for about 3.3 periods (benches/vco.tcl). The model bench runs two short open-loop points
+in each band it uses, one kicked transient for the ring's ISF, and DC, AC and noise analyses
+(benches/model.tcl).
 
 ## Use
 

@@ -81,9 +81,9 @@ and a locked window of 40 cycles, in one run that goes on from where ngspice sto
 
 | corner | band, pump code | vc* | Kvco at vc* | Icp at vc* | step applied (fb late) | mean phase error over the window | within 2 ps of it from | freq_err_ppm | spur_dbc | power_mw | step_err_pct | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6, 4 | 320.6 mV | 3.42 GHz/V | 18.83 uA | 10.09 ps | 6.08 ps | 24.5 ns | 48.7 | -70.4 | 1.87 | 19.6 | 43.5 |
-| ss | 1, 6 | 284.6 mV | 3.21 GHz/V | 20.99 uA | 0.52 ps | -2.22 ps | 30.5 ns | 48.8 | -80.8 | 1.33 | 73.2 | 30.0 |
-| ff (void) | 12, 3 | 329.5 mV | 3.18 GHz/V | 20.27 uA | 7.00 ps | 7.42 ps | (step under 2 ps) | 28.9 | -87.9 | 2.64 | 346 | 52.3 |
+| tt | 6, 4 | 320.6 mV | 3.42 GHz/V | 18.83 uA | 10.09 ps | 6.08 ps | 24.5 ns | 48.7 | -70.4 | 1.87 | 19.6 | 43.9 |
+| ss | 1, 6 | 284.6 mV | 3.21 GHz/V | 20.99 uA | 0.52 ps | -2.22 ps | 30.5 ns | 48.8 | -80.8 | 1.33 | 73.2 | 32.0 |
+| ff (void) | 12, 3 | 329.5 mV | 3.18 GHz/V | 20.27 uA | 7.00 ps | 7.42 ps | (step under 2 ps) | 28.9 | -87.9 | 2.64 | 346 | 50.7 |
 
 At ff the bench's closed-loop run stopped four times with "timestep too small" and went on from
 the state at each stop. signoff voids such a run, so its figures (the ff line, from the bench's
