@@ -23,12 +23,12 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-19, commit ee285d8, SIGNOFF OPEN; the pending list is that commit's.
+Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-19, commit ee285d8, SIGNOFF OPEN; the pending reasons are those committed after it (the same keys, two reasons longer).
 
 | row | figure | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
 | lock_tt | loop.freq_err_ppm | at most 100 | 48.73 | ppm | tt | met |
-| lock | loop.freq_err_ppm | at most 100 | 48.77 | ppm | ss | met at ss, tt only (the bench's log; no value at the other corners, signoff voided the run at ff): no value at ff: signoff voids the loop bench's run there, since its closed-loop run stopped four times with ngspice's "timestep too small" (at 35.7, 58.9, 72.9 and 81.4 ns), and the bench went on each time from the state at the stop (docs/failures/2026-12-19-loop-ff-stops.md); that run printed 28.9 ppm at ff; met at tt (48.7 ppm) and ss (48.8 ppm) |
+| lock | loop.freq_err_ppm | at most 100 | 48.77 | ppm | ss | met at ss, tt only (the bench's log; no value at the other corners, signoff voided the run at ff): no value at ff: signoff voids the loop bench's run there, since its closed-loop run stopped four times with ngspice's "timestep too small" (at 35.7, 58.9, 72.9 and 81.4 ns), and the bench went on each time from the state at the stop (docs/failures/2026-12-19-loop-ff-stops.md); that run printed 28.9 ppm at ff; a run by hand at ff with a 3.2 ps maximum step (not yet in the bench) ran without a stop and gave 28.4 ppm; met at tt (48.7 ppm) and ss (48.8 ppm) |
 | spur | loop.spur_dbc | at most -33 | -70.38 | dBc | tt | met at ss, tt only (the bench's log; no value at the other corners, signoff voided the run at ff): no value at ff, where signoff voids the loop bench's run (see the row lock); that run printed -87.9 dBc at ff; met at tt (-70.4 dBc) and ss (-80.8 dBc) |
 | power | loop.power_mw | at most 24 | 1.867 | mW | tt | met |
 | vco_low | vco.f_low_ghz | at most 3.5 | 3.265 | GHz | ff | met |
@@ -40,7 +40,7 @@ Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff 
 | bw_high | model.bw_max_mhz | at most 15 | 13.67 | MHz | ff | met |
 | peaking | model.peaking_db | at most 2 | 1.513 | dB | ff | met |
 | lock_time | model.lock_us | at most 3 (stretch) | 2.788 | us | ss | met |
-| model_step | loop.step_err_pct | at most 20 | 73.23 | % | ss | missed at ss, tt only (the bench's log; no value at the other corners, signoff voided the run at ff): missed at ss (73.2 %) against 20 %, met at tt (19.6 %); no value at ff, where signoff voids the loop run (see the row lock; it printed 346 %): the steps pulled in were 4.0 ps at tt, 2.7 ps at ss and -0.4 ps at ff, since the static phase error moved with the band table's pump codes (ss -2.2 ps at code 6, ff +7.4 ps at code 3) while PHI0 stayed (1 and 7 ps); and the closed loop starts with a frequency error of 40 to 130 ppm left by the open-loop estimate of vc*, which the model, started frequency-locked, lacks (docs/failures/2026-12-19-loop-step-model-start.md; attempt 1 of 3) |
+| model_step | loop.step_err_pct | at most 20 | 73.23 | % | ss | missed at ss, tt only (the bench's log; no value at the other corners, signoff voided the run at ff): missed at ss (73.2 %) against 20 %, met at tt (19.6 %); no value at ff, where signoff voids the loop run (see the row lock; it printed 346 %): the steps pulled in were 4.0 ps at tt, 2.7 ps at ss and -0.4 ps at ff, since the static phase error moved with the band table's pump codes (ss -2.2 ps at code 6, ff +7.4 ps at code 3) while PHI0 stayed (1 and 7 ps); and the closed loop starts with a frequency error of 40 to 130 ppm left by the open-loop estimate of vc*, which the model, started frequency-locked, lacks (docs/failures/2026-12-19-loop-step-model-start.md; attempt 1 in the bench; attempt 2, by hand at ff with a 3.2 ps maximum step, not yet in the bench: 10.8 %) |
 | pi_inl | pi_mc.inl_ps | at most 4 | - | ps |  | not built: bench not built yet: the mismatch bench pi_mc |
 | pi_dnl | pi_mc.dnl_lsb | at most 1 | - | LSB |  | not built: bench not built yet: the mismatch bench pi_mc |
 | pi_samples | pi_mc.samples | at least 30 | - | samples |  | not built: bench not built yet: the mismatch bench pi_mc |

@@ -42,6 +42,13 @@
   the rows lock, spur and model_step have no value at ff. signoff is not wrong here: the analysis
   that ngspice stopped did fail, and going on from its last point is the bench's own repair. The
   run ended SIGNOFF FAIL because lock and spur were not on the pending list. They are on it now.
-- Open: a closed-loop run at ff with no stop. Two ways to try, each with its cost: the maximum step
-  at ff cut from 4 to 3.2 ps (the chunks of the earlier bench that were rerun at 3.2 ps reached
-  their end), or the cause found and mended.
+- Tried after that CI run, by hand on a copy (not committed, not in CI): the same bench at ff with
+  the maximum step cut from 4 to 3.2 ps. `signoff sim signoff/guphi.toml loop --corner ff`,
+  2026-12-19, 15:25-16:10. The closed loop ran its 104 ns in one piece, with no stop, and
+  signoff took every figure: lock 28.4 ppm, spur -80.8 dBc, step_err_pct 10.8 %. It cost 44.1 CPU
+  minutes, less than the 50.7 at 4 ps with its four stops. The static phase error came out
+  3.9 ps, not 7.4 ps: at 4 ps the pump's charge a cycle is not resolved to the last ps of phase,
+  so the static error at ff depends on the step.
+- Next (not done): the ff preset's maximum step at 3.2 ps in benches/loop.tcl, then a CI run, then
+  lock and spur off the pending list if ff holds there. The same question of step applies at tt
+  and ss, where the static errors were taken at 5 ps.

@@ -30,6 +30,9 @@
   the period within the open-loop windows (the ring from rest still slowing at 1.5 to 3 ns), a
   bias rather than scatter.
 - Attempt 1 (this): the comparison as built, met at tt, missed at ss and ff.
+- Attempt 2, at ff only, by hand on a copy (not committed, not in CI): the maximum step at ff cut
+  from 4 to 3.2 ps (2026-12-19-loop-ff-stops.md). The static error moved to 3.9 ps, the step
+  pulled in was 3.5 ps, and step_err_pct came out 10.8 %: met at ff in that run.
 - Next: a step of 6 to 10 ps at every corner, with PHI0 set again from the static errors at the
   band table's codes (tt 6.1 ps, ss -2.2 ps, ff +7.4 ps); and a start that is frequency-locked:
   the open-loop runs chained (run 2 from run 1's state, run 3 from run 2's), so that the frequency
