@@ -180,3 +180,7 @@ loaded by the counter's flop inputs, but its output is not read.
   doubled. signoff/pending lists each.
 - The loop bench at ff takes about 50 minutes of its 60. Its closed-loop run stops and goes on four
   times there (docs/failures/2026-12-19-loop-ff-stops.md); the cause of those stops is not found.
+  A run by hand of the same bench at ff with the maximum step cut from 4 to 3.2 ps (`signoff sim
+  signoff/guphi.toml loop --corner ff` on a copy, 2026-12-19) ran without a stop in 44 CPU
+  minutes: 28.4 ppm, -80.8 dBc, step_err_pct 10.8 %, static phase error 3.9 ps. That step is not
+  yet in the bench.
