@@ -74,8 +74,9 @@
 #                  less phase_err_ps), x 100: the phase-domain model (model/step.py: an
 #                  event-driven charge-pump loop, each reference cycle a pump pulse as wide as the
 #                  phase error into the filter's exact response, the oscillator integrating) fed
-#                  with kvco_ghz_per_v and icp_ua below and the filter as drawn times rscale and
-#                  cscale, against lock.csv's err_ps less phase_err_ps;
+#                  with kvco_ghz_per_v and icp_ua below and the filter as drawn (the lpf
+#                  netlist's R1, C1, C2) times rscale and cscale, against lock.csv's err_ps less
+#                  phase_err_ps;
 #   kvco_ghz_per_v = the oscillator gain of the preset band at vc*, (f2 - f1) / (vc2 - vc1) of runs
 #                  1 and 2;
 #   icp_ua       = the pump's current at vc*, the mean of its up and down currents, from a DC run of
@@ -516,10 +517,11 @@ close $csv
 
 # step_err_pct: the phase-domain model (model/step.py) on the same step, fed with what this bench
 # measured or set at this corner: the oscillator gain from runs 1 and 2 (the slope of f(ph0) against
-# the held vc), the pump current at vc* (pump_current above), the filter as drawn (cells/lpf.sch:
-# R1 6k, C1 30p, C2 1.8p) times the corner's rscale and cscale, N = 8 and fref; it starts frequency-
-# locked with the phase error step_ps - phase_err_ps and is compared with the transistor trace
-# (lock.csv's err_ps less phase_err_ps) over the NSETTLE cycles of the settling phase.
+# the held vc), the pump current at vc* (pump_current above), the filter as drawn (R1, C1, C2 read
+# from the lpf cell's netlist in SIGNOFF_NETLIST) times the corner's rscale and cscale, N = 8 and
+# fref; it starts frequency-locked with the phase error step_ps - phase_err_ps and is compared with
+# the transistor trace (lock.csv's err_ps less phase_err_ps) over the NSETTLE cycles of the
+# settling phase.
 set kvco [expr {($fb2 - $fa) / ([dict get $o2 vc] - [dict get $o1 vc])}]
 set rscale [bench::env SIGNOFF_RSCALE]
 set cscale [bench::env SIGNOFF_CSCALE]
@@ -527,9 +529,15 @@ set python [file join $bench::root .venv bin python]
 if {![file executable $python]} { error "loop: no project venv at $python (make venv)" }
 set cwd [pwd]
 cd $bench::root
+# the filter's nominal R1, C1, C2 as the lpf cell's netlist holds them (model.bench filter)
+set status [catch {exec $python -m model.bench filter [bench::env SIGNOFF_NETLIST] 2>@1} lpf]
+if {$status || ![regexp {^r1 (\S+) c1 (\S+) c2 (\S+)$} [string trim $lpf] -> r1 c1 c2]} {
+    cd $cwd
+    error "loop: the lpf cell's R1, C1, C2 not read from SIGNOFF_NETLIST: $lpf"
+}
 set status [catch {exec $python -m model.step --csv [file join $dir lock.csv] \
-    --icp $icp_a --kvco $kvco --r1 [expr {6e3 * $rscale}] --c1 [expr {30e-12 * $cscale}] \
-    --c2 [expr {1.8e-12 * $cscale}] --n $nratio --fref $fref \
+    --icp $icp_a --kvco $kvco --r1 [expr {$r1 * $rscale}] --c1 [expr {$c1 * $cscale}] \
+    --c2 [expr {$c2 * $cscale}] --n $nratio --fref $fref \
     --step-ps [expr {[lindex $pairs 0 1] * 1e12}] --static-ps [expr {$mean * 1e12}] \
     --settle-cycles $nsettle 2>@1} out]
 cd $cwd

@@ -48,6 +48,14 @@ proc bench::deck_head {title levels} {
     return [join $lines \n]
 }
 
+# The lines of an ngspice log that void a run (regexps): bench::ngspice fails on any of them and on
+# a singular matrix; bench::ngspice_op_steps lets a singular matrix pass where a stepping got past it.
+namespace eval bench {
+    variable ngspice_errors {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
+                             {(?i)no such vector} {(?i)measure.*failed}}
+    variable singular {(?i)singular matrix}
+}
+
 # Run ngspice in batch on DECK (a file in DIR). TEND is the transient's end time in seconds (or
 # "" for a deck with no transient): the log must reach it. Returns the log's text.
 proc bench::ngspice {dir deck {tend ""}} {
@@ -66,8 +74,7 @@ proc bench::ngspice {dir deck {tend ""}} {
         # ngspice exits non-zero on errors; an aborted run may also exit 0 (checked below).
         error "bench: ngspice failed on $deck (see $log): [string range $msg 0 300]"
     }
-    foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
-                     {(?i)singular matrix} {(?i)no such vector} {(?i)measure.*failed}} {
+    foreach pattern [concat $bench::ngspice_errors [list $bench::singular]] {
         foreach line [split $text \n] {
             if {[regexp -- $pattern $line]} {
                 error "bench: ngspice reported `[string trim $line]` on $deck (see $log)"
@@ -143,11 +150,10 @@ proc bench::ngspice_op_steps {dir deck result} {
     set lines [split $log \n]
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set line [lindex $lines $i]
-        foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
-                         {(?i)no such vector} {(?i)measure.*failed}} {
+        foreach pattern $bench::ngspice_errors {
             if {[regexp -- $pattern $line]} { error "bench: ngspice reported `[string trim $line]` in $deck's log" }
         }
-        if {[regexp -nocase {singular matrix} $line]} {
+        if {[regexp -- $bench::singular $line]} {
             set ok 0
             for {set j [expr {$i + 1}]} {$j < [llength $lines]} {incr j} {
                 set l2 [string trim [lindex $lines $j]]

@@ -388,6 +388,8 @@ def main(argv=None):
             f = float(rest[1])
             b = band_for(kv, f)
             print(f"band {b} vc {vc_for(kv, b, f):.4f} code {read_band_table()[b]}")
+        elif cmd == "filter" and len(rest) == 1:
+            print("r1 %.6g c1 %.6g c2 %.6g" % read_filter(rest[0]))
         elif cmd == "isf-points" and len(rest) == 4:
             cmd_isf_points(rest[0], float(rest[1]), int(rest[2]), float(rest[3]))
         elif cmd == "figures":

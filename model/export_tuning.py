@@ -13,9 +13,9 @@ before the corner's rscale and cscale).
 """
 import sys
 
-from . import tuning
+from . import band_table, tuning
 
-IBIAS_UA = (14.96, 11.91, 20.05)
+IBIAS_UA = tuple(i * 1e6 for i in band_table.IBIAS_A)     # tt, ss, ff: one list, in band_table
 R1_OHM, C1_F, C2_F = 6e3, 30e-12, 1.8e-12
 N_DIV = 8
 

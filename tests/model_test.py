@@ -4,6 +4,8 @@ both orders, and missing or garbled inputs that must fail.
     .venv/bin/python -m unittest discover -s tests -p 'model_test.py'
 """
 import math
+import contextlib
+import io
 import os
 import subprocess
 import sys
@@ -366,10 +368,18 @@ class Filter(unittest.TestCase):
             self.assertAlmostEqual(r1, 6e3)
             self.assertAlmostEqual(c1, 30e-12)
             self.assertAlmostEqual(c2, 1.8e-12)
+            # the command the loop bench reads them with
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                self.assertEqual(bench.main(["filter", p]), 0)
+            self.assertEqual(out.getvalue().strip(), "r1 6000 c1 3e-11 c2 1.8e-12")
             with open(p, "w") as fh:
                 fh.write(".subckt lpf vc vss\nR1 vc n1 6k\n.ends\n")
             with self.assertRaises(ValueError):
                 bench.read_filter(p)
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(bench.main(["filter", p]), 1)
+                self.assertEqual(bench.main(["filter", os.path.join(d, "none.spice")]), 1)
 
 
 if __name__ == "__main__":
