@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv lock vco behavioural cp-window pi-linearity mon-accuracy vc-pre-check test test-measure test-model pending clean
+.PHONY: help netlists venv lock vco behavioural cp-window pi-linearity mon-accuracy vc-pre-check test test-measure test-model pending clean margins
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -111,3 +111,26 @@ noise: netlists venv ## the model bench at tt (block simulations and the phase-d
 	@mkdir -p docs/plots
 	$(PY) tools/plot_noise.py $(BUILD)/signoff/guphi.sim.model/spec/model/tt/phase_noise.csv docs/plots/phase_noise_tt.png \
 	  "phase noise by source at tt, an estimate from the ISF and .noise: make noise, $$(date +%Y-%m-%d)"
+
+# The margins report with the wire load doubled (cwire = 0.3 fF on every local net, for a layout's
+# first effect): every bench of $(CONFIG) that has corners (tools/margins.tcl -jobs reads them from
+# it, the longest first) at every corner, one signoff sim a core at a time, each into
+# build/margins/BENCH_CORNER with signoff's output beside it in BENCH_CORNER.out; then
+# tools/margins.tcl writes docs/margins.md (against the CI run folder MARGINS_CI) and
+# build/margins/cost.md. A run that signoff voids or a row that is missed does not stop the others:
+# the report gives each. Not part of CI (`make test` does not run it).
+MARGINS_CI    ?= $(BUILD)/signoff/guphi
+MARGINS_DIR   := $(BUILD)/margins
+MARGINS_CWIRE := 3e-16
+MARGINS_JOBS  ?= $(shell nproc)
+.PHONY: margins
+margins: netlists venv ## every corner bench at every corner with cwire = 0.3 fF, then docs/margins.md (not in CI)
+	$(call need,signoff)
+	$(call need,tclsh)
+	$(call need_kit)
+	@test -f $(MARGINS_CI)/report.json || { echo "error: no CI run folder $(MARGINS_CI) (make test, or MARGINS_CI=DIR)"; exit 1; }
+	rm -rf $(MARGINS_DIR) && mkdir -p $(MARGINS_DIR)
+	set -o pipefail; tclsh tools/margins.tcl -jobs | xargs -P $(MARGINS_JOBS) -L 1 bash -c \
+	  'o=$(MARGINS_DIR)/$$0_$$1; signoff sim $(CONFIG) $$0 --corner $$1 --at cwire=$(MARGINS_CWIRE) -j 1 --out $$o >$$o.out 2>&1; \
+	   echo "signoff sim exit $$?" >>$$o.out; echo "margins: $$0 at $$1 done ($$(tail -n 1 $$o.out))"'
+	tclsh tools/margins.tcl -ci $(MARGINS_CI) -margins $(MARGINS_DIR) -cwire $(MARGINS_CWIRE)

@@ -1,7 +1,9 @@
 # results_table.tcl: writes the README's table of results from a signoff run.
 #
-#   tclsh tools/results_table.tcl RUN_DIR "RUN DESCRIPTION"
+#   tclsh tools/results_table.tcl RUN_DIR "RUN DESCRIPTION" ?-readme FILE? ?-margins FILE? ?-limits FILE? ?-pending FILE?
 #
+# (-readme, -margins, -limits and -pending default to README.md, docs/margins.md,
+# signoff/guphi.limits.toml and signoff/pending; the tests give others.)
 # RUN_DIR is a signoff out folder (build/signoff/guphi after `signoff run signoff/guphi.toml`); its
 # spec/values.csv gives each row's value at each corner (row,where,value,unit,netlist). The rows,
 # limits and units come from signoff/guphi.limits.toml; the reasons of rows not met from
@@ -10,6 +12,12 @@
 # A row that values.csv leaves out because a corner gave no value takes the figures that its bench
 # printed at the other corners (their command.log), and says so; a corner whose run signoff voided
 # (its item in RUN_DIR/report.json: "gave no value: at ...") is left out of them.
+# The column "margin, wire doubled" is each row's margin with the wire load doubled (cwire = 0.30 fF)
+# and the corner where it is least, as docs/margins.md gives them (its table between
+# <!-- margins:begin --> and <!-- margins:end -->, columns "row", "0.30 fF where" and
+# "0.30 fF margin"; tools/margins.tcl writes it); the line that names the run names that file's date
+# and commit too. A missing docs/margins.md, one with no such table, or one that lacks a row of the
+# limits file fails the script.
 # The table replaces what stands between <!-- results:begin --> and <!-- results:end --> in
 # README.md, under a line that names the run.
 # It also writes the cost table between <!-- cost:begin --> and <!-- cost:end -->: for each bench
@@ -22,9 +30,16 @@
 package require Tcl 8.6
 
 proc fail {msg} { puts stderr "results_table: $msg"; exit 1 }
-if {[llength $argv] != 2} { fail "usage: tclsh tools/results_table.tcl RUN_DIR \"RUN DESCRIPTION\"" }
+set usage "usage: tclsh tools/results_table.tcl RUN_DIR \"RUN DESCRIPTION\" ?-readme FILE? ?-margins FILE? ?-limits FILE? ?-pending FILE?"
+if {[llength $argv] < 2 || [llength $argv] % 2} { fail $usage }
 lassign $argv rundir run
 set root [file normalize [file join [file dirname [info script]] ..]]
+array set opt [list -readme [file join $root README.md] -margins [file join $root docs margins.md] \
+                   -limits [file join $root signoff guphi.limits.toml] -pending [file join $root signoff pending]]
+foreach {k v} [lrange $argv 2 end] {
+    if {![info exists opt($k)]} { fail "unknown option $k; $usage" }
+    set opt($k) [file normalize $v]
+}
 
 proc slurp {path} {
     if {![file readable $path]} { fail "cannot read $path" }
@@ -38,7 +53,7 @@ set report [slurp [file join $rundir report.json]]
 # The limits file's [[spec]] rows, in order: dicts of name figure min max unit stretch corners.
 set rows {}
 set cur {}
-foreach line [split [slurp [file join $root signoff guphi.limits.toml]] \n] {
+foreach line [split [slurp $opt(-limits)] \n] {
     set line [string trim $line]
     if {$line eq {[[spec]]}} {
         if {[dict size $cur]} { lappend rows $cur }
@@ -74,15 +89,50 @@ foreach line [lrange $csv 1 end] {
 
 # Pending reasons by row.
 set pending [dict create]
-foreach line [split [slurp [file join $root signoff pending]] \n] {
+foreach line [split [slurp $opt(-pending)] \n] {
     if {[regexp {^guphi:spec:(\S+)\s+(.*)$} $line -> row reason]} { dict set pending $row [string trim $reason] }
 }
 
+# The margins with the wire load doubled, by row, from docs/margins.md's table: "CORNER: MARGIN",
+# or its "no value: ..." where it has none. Cells are split at the bars that are not escaped (\|).
+proc md_cells {line} {
+    set line [string trim $line]
+    if {[string index $line 0] ne "|" || [string index $line end] ne "|"} { return {} }
+    set cells {}; set cur ""
+    set body [string range $line 1 end-1]
+    for {set i 0} {$i < [string length $body]} {incr i} {
+        set ch [string index $body $i]
+        if {$ch eq "\\" && [string index $body $i+1] eq "|"} { append cur "\\|"; incr i; continue }
+        if {$ch eq "|"} { lappend cells [string trim $cur]; set cur ""; continue }
+        append cur $ch
+    }
+    lappend cells [string trim $cur]
+    return $cells
+}
+set mtext [slurp $opt(-margins)]
+set mi [string first "<!-- margins:begin -->" $mtext]; set mj [string first "<!-- margins:end -->" $mtext]
+if {$mi < 0 || $mj < $mi} { fail "$opt(-margins) has no <!-- margins:begin --> ... <!-- margins:end --> table" }
+set mlines [lmap l [split [string range $mtext $mi $mj] \n] {expr {[string match |* [string trim $l]] ? $l : [continue]}}]
+set mhead [md_cells [lindex $mlines 0]]
+set ci_row [lsearch -exact $mhead row]; set ci_where [lsearch -exact $mhead "0.30 fF where"]; set ci_m [lsearch -exact $mhead "0.30 fF margin"]
+if {$ci_row < 0 || $ci_where < 0 || $ci_m < 0} { fail "$opt(-margins): its table has no columns row, 0.30 fF where, 0.30 fF margin" }
+set wire [dict create]
+foreach l [lrange $mlines 2 end] {
+    set c [md_cells $l]
+    if {[llength $c] != [llength $mhead]} { fail "$opt(-margins): a row of [llength $c] cells under a header of [llength $mhead]: $l" }
+    set w [lindex $c $ci_where]; set m [lindex $c $ci_m]
+    if {$m eq ""} { fail "$opt(-margins): row [lindex $c $ci_row] has an empty 0.30 fF margin" }
+    dict set wire [lindex $c $ci_row] [expr {$w eq "" ? $m : "$w: $m"}]
+}
+if {![regexp {Generated by `tools/margins.tcl` on (\S+), commit ([^ ]+?) } $mtext -> mdate mcommit]} {
+    fail "$opt(-margins) has no line \"Generated by `tools/margins.tcl` on DATE, commit REV\""
+}
+
 set out {}
-lappend out "Made by \`tools/results_table.tcl\` from $run."
+lappend out "Made by \`tools/results_table.tcl\` from $run. The column margin, wire doubled: each row's margin with cwire = 0.30 fF and the corner where it is least, from docs/margins.md (tools/margins.tcl, $mdate, commit $mcommit; the margin is defined there)."
 lappend out ""
-lappend out "| row | figure | limit | worst | unit | where | status |"
-lappend out "|---|---|---|---|---|---|---|"
+lappend out "| row | figure | limit | worst | unit | where | margin, wire doubled | status |"
+lappend out "|---|---|---|---|---|---|---|---|"
 foreach r $rows {
     set name [dict get $r name]
     if {[dict exists $r max]} { set lim "at most [dict get $r max]"; set dir max } else { set lim "at least [dict get $r min]"; set dir min }
@@ -141,7 +191,8 @@ foreach r $rows {
         if {[dict get $r corners] eq "all" && $ncorner < 3} { append status " ($ncorner of 3 corners measured)" }
     }
     if {[dict exists $pending $name]} { append status ": [dict get $pending $name]" }
-    lappend out "| $name | [dict get $r figure] | $lim | $shown | [dict get $r unit] | $where | $status |"
+    if {![dict exists $wire $name]} { fail "$opt(-margins) has no row $name: write it again with tools/margins.tcl" }
+    lappend out "| $name | [dict get $r figure] | $lim | $shown | [dict get $r unit] | $where | [dict get $wire $name] | $status |"
 }
 
 # The cost table: a row for each bench and corner folder under RUN_DIR/spec.
@@ -203,12 +254,12 @@ lappend cost [format "| all | | | | %s%.1f |" [expr {[string match *finish* $cos
 
 proc splice {text b e lines} {
     set i [string first $b $text]; set j [string first $e $text]
-    if {$i < 0 || $j < $i} { fail "README.md has no $b ... $e markers" }
+    if {$i < 0 || $j < $i} { fail "$::readme has no $b ... $e markers" }
     return "[string range $text 0 [expr {$i + [string length $b] - 1}]]\n[join $lines \n]\n[string range $text $j end]"
 }
-set readme [file join $root README.md]
+set readme $opt(-readme)
 set text [slurp $readme]
 set text [splice $text "<!-- results:begin -->" "<!-- results:end -->" $out]
 set text [splice $text "<!-- cost:begin -->" "<!-- cost:end -->" $cost]
 set f [open $readme w]; puts -nonewline $f $text; close $f
-puts "results_table: wrote [llength $rows] rows into README.md"
+puts "results_table: wrote [llength $rows] rows into $readme"

@@ -1,0 +1,297 @@
+# margins.test: tests of tools/margins.tcl (the margins report with the wire load doubled) and of the
+# column "margin, wire doubled" of tools/results_table.tcl (tcltest). The inputs are written by hand
+# in tests/cases/margins/: a small limits file and configuration (limits.toml, config.toml: corners
+# tt and ss), a CI-like run folder (ci/: values.csv, report.json, vco_bands.csv of each corner,
+# command.log), and the folders of a margins run (wire/BENCH_CORNER with values.csv, vco_tuning.csv or
+# vco_bands.csv, command.log and signoff's output BENCH_CORNER.out; loop_ss is a run that signoff voided).
+# Run: tclsh tests/all.tcl (or tclsh tests/margins.test). Temporary files: build/test-margins/ alone,
+# build/test-measure/ under all.tcl.
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set ::here [file dirname [file normalize [info script]]]
+set ::root [file dirname $::here]
+if {[temporaryDirectory] eq [pwd] || [temporaryDirectory] eq $::here} {
+    file mkdir [file join $::root build test-margins]
+    configure -tmpdir [file join $::root build test-margins]
+}
+source [file join $::root tools margins.tcl]
+set ::case [file join $::here cases margins]
+
+proc ::tmp {name} { file join [temporaryDirectory] $name }
+proc ::write {name text} {
+    set p [tmp $name]
+    file mkdir [file dirname $p]
+    set f [open $p w]; puts -nonewline $f $text; close $f
+    return $p
+}
+proc ::copy {from to} { file mkdir [file dirname $to]; file copy -force $from $to }
+proc ::readf {p} { set f [open $p r]; set t [read $f]; close $f; return $t }
+# tools/margins.tcl as a command on the test case; returns {EXIT OUTPUT}
+proc ::run_margins {args} {
+    set cmd [list [info nameofexecutable] [file join $::root tools margins.tcl] \
+                 -limits [file join $::case limits.toml] -config [file join $::case config.toml] -commit test123 {*}$args]
+    set rc [catch {exec {*}$cmd 2>@1} out]
+    return [list $rc $out]
+}
+proc ::row {name} { dict create name $name unit u }
+
+# ---- the margin ------------------------------------------------------------------------------
+
+test margin-1 {max and min limits: (L - x) / |L| and (x - L) / |L|, in %} -body {
+    set r {}
+    lappend r [format %.4f [lindex [margins::margin [dict create name a max 24] 12] 1]]
+    lappend r [format %.4f [lindex [margins::margin [dict create name a max 24] 30] 1]]
+    lappend r [format %.4f [lindex [margins::margin [dict create name b min 6] 7.5] 1]]
+    lappend r [format %.4f [lindex [margins::margin [dict create name b min 6] 4.5] 1]]
+    lappend r [lindex [margins::margin [dict create name b min 6] 7.5] 0]
+} -result {50.0000 -25.0000 25.0000 -25.0000 pct}
+
+test margin-2 {a negative limit: the margin is taken against |L|, positive inside} -body {
+    list [format %.4f [lindex [margins::margin [dict create name spur max -33] -70] 1]] \
+         [format %.4f [lindex [margins::margin [dict create name spur max -33] -31] 1]]
+} -result {112.1212 -6.0606}
+
+test margin-3 {a limit of 0: the distance in the row's unit, for max and min} -body {
+    list [margins::margin [dict create name f max 0] 0] [margins::margin [dict create name f max 0] 2] \
+         [margins::margin [dict create name s min 0] 15] [margins::margin [dict create name s min 0] -3.5]
+} -result {{abs 0.0} {abs -2.0} {abs 15.0} {abs -3.5}}
+
+test margin-4 {a figure that is not a number, or a row with no limit, fails} -body {
+    list [catch {margins::margin [dict create name a max 24] abc}] [catch {margins::margin [dict create name a max 24] {}}] \
+         [catch {margins::margin [dict create name a] 1}]
+} -result {1 1 1}
+
+test format-1 {margins printed: plain, under 10 %, missed; a limit of 0 in its unit} -body {
+    list [margins::format_margin pct 50 %] [margins::format_margin pct 7.24 %] [margins::format_margin pct -5 %] \
+         [margins::format_margin abs 0.0 failures] [margins::format_margin abs -2.0 failures] [margins::format_margin pct 10.0 %]
+} -result {{50.0 %} {**7.2 %** under 10 %} {**-5.0 %** missed} {0 failures} {**-2 failures** missed} {10.0 %}}
+
+# ---- the worst corner ------------------------------------------------------------------------
+
+test worst-1 {against a max the greatest figure is worst, in both orders} -body {
+    set r [dict create name p max 24]
+    list [lrange [margins::worst $r {{tt 10} {ss 20}}] 0 1] [lrange [margins::worst $r {{ss 20} {tt 10}}] 0 1]
+} -result {{ss 20} {ss 20}}
+
+test worst-2 {against a min the least figure is worst, in both orders} -body {
+    set r [dict create name h min 4.5]
+    list [lrange [margins::worst $r {{tt 4.6} {ff 4.9}}] 0 1] [lrange [margins::worst $r {{ff 4.9} {tt 4.6}}] 0 1]
+} -result {{tt 4.6} {tt 4.6}}
+
+test worst-3 {against a negative max (dBc) the greatest (least negative) is worst, in both orders} -body {
+    set r [dict create name s max -33]
+    list [lrange [margins::worst $r {{tt -70} {ss -60}}] 0 1] [lrange [margins::worst $r {{ss -60} {tt -70}}] 0 1]
+} -result {{ss -60} {ss -60}}
+
+test worst-4 {no values fails} -body {
+    catch {margins::worst [dict create name p max 24] {}}
+} -result 1
+
+# ---- range headroom --------------------------------------------------------------------------
+
+test k-1 {two bands: least k = 4.5 / f_high, greatest k = 3.5 / f_low} -body {
+    # band 0: 4.0-5.0 GHz, band 1: 3.0-4.5 GHz: overlap (4.5 - 4.0) / 1.0 = 50 %, which holds at every k
+    set h [margins::k_range {{0 4.0 5.0} {1 3.0 4.5}} 3.5 4.5 20]
+    list [dict get $h ok] [format %.4f [dict get $h kmin]] [dict get $h kmin_by] [format %.4f [dict get $h kmax]] [dict get $h kmax_by]
+} -result {1 0.9000 f_high 1.1667 f_low}
+
+test k-2 {a pair of poor overlap that reaches in only on a slower ring sets the least k, in any order of the bands} -body {
+    # band 1 (5.0-6.05) overlaps band 0 (6.0-7.0) by 0.05 / 1.0 = 5 %; at k = 1 neither reaches into
+    # 3.5-4.5 GHz, at k <= 0.9 band 1 does (5.0 k <= 4.5), long before the coverage's 4.5 / 7.0 = 0.643
+    set bands {{0 6.0 7.0} {1 5.0 6.05} {2 4.0 5.5} {3 3.0 4.5}}
+    set r {}
+    foreach b [list $bands [lreverse $bands]] {
+        set h [margins::k_range $b 3.5 4.5 20]
+        lappend r [format %.4f [dict get $h kmin]] [dict get $h kmin_by] [format %.4f [dict get $h kmax]] [dict get $h kmax_by]
+    }
+    set r
+} -result {0.9000 overlap 1.1667 f_low 0.9000 overlap 1.1667 f_low}
+
+test k-3 {a tuning that fails at k = 1 has no headroom, and says what fails} -body {
+    set a [margins::k_range {{0 4.0 4.4} {1 3.5 4.1} {2 3.0 3.6}} 3.5 4.5 20]
+    set b [margins::k_range {{0 4.0 5.0} {1 3.6 4.5}} 3.5 4.5 20]
+    list [dict get $a ok] [dict get $a fails1] [dict get $b ok] [dict get $b fails1]
+} -result {0 {f_high overlap} 0 f_low}
+
+test k-4 {garbled bands fail} -body {
+    list [catch {margins::k_range {{0 4.0 5.0}} 3.5 4.5 20}] [catch {margins::k_range {{0 4.0 x} {1 3.0 4.5}} 3.5 4.5 20}] \
+         [catch {margins::k_range {{0 4.0 5.0} {1 3.0 4.5}} 3.5 4.5 {}}]
+} -result {1 1 1}
+
+test bands-1 {vco_tuning.csv: each band's least and greatest over all points; vco_bands.csv: the two ends} -body {
+    set t [margins::read_bands [file join $::case wire vco_tt spec vco tt_cwire_3e-16]]
+    set d [tmp bands_only]
+    file mkdir $d
+    file copy -force [file join $::case wire vco_tt spec vco tt_cwire_3e-16 vco_bands.csv] $d
+    list [lindex $t 2] [lindex [margins::read_bands $d] 2]
+} -result {{2 3.2 3.97} {2 3.2 3.95}}
+
+test bands-2 {a missing or garbled band table fails} -body {
+    set d [tmp bands_bad]
+    file mkdir $d
+    set r [catch {margins::read_bands $d}]
+    write bands_bad/vco_tuning.csv "band,vc,f_ghz\n0,0.2,4.1\n1,0.2,abc\n"
+    lappend r [catch {margins::read_bands $d}]
+    write bands_bad/vco_tuning.csv "band,f\n0,4.1\n1,3.9\n"
+    lappend r [catch {margins::read_bands $d}]
+    write bands_bad/vco_tuning.csv "band,vc,f_ghz\n0,0.2,4.1\n0,0.45,4.5\n"
+    lappend r [catch {margins::read_bands $d}]
+} -result {1 1 1 1}
+
+# ---- the files of a run ----------------------------------------------------------------------
+
+test values-1 {values.csv: rows by name, a quoted where with a comma} -body {
+    set p [write v1/values.csv "row,where,value,unit,netlist\na,tt,1.5,ps,configured\na,\"tt, mean of 30 samples\",2,ps,configured\n"]
+    margins::read_values $p
+} -result {a {{tt 1.5} {{tt, mean of 30 samples} 2}}}
+
+test values-2 {a missing values.csv, another header, a short line or a value that is no number fails} -body {
+    set r [catch {margins::read_values [tmp none/values.csv]}]
+    lappend r [catch {margins::read_values [write v2/a.csv "row,value\na,1\n"]}]
+    lappend r [catch {margins::read_values [write v2/b.csv "row,where,value,unit,netlist\na,tt\n"]}]
+    lappend r [catch {margins::read_values [write v2/c.csv "row,where,value,unit,netlist\na,tt,nan?,ps,configured\n"]}]
+    lappend r [catch {margins::read_values [write v2/d.csv "row,where,value,unit,netlist\na,tt,,ps,configured\n"]}]
+} -result {1 1 1 1 1}
+
+test report-1 {report.json: the verdict and the texts of the check spec's items} -body {
+    set r [margins::read_report [file join $::case ci report.json]]
+    list [dict get $r verdict] [dict get $r items pi_inl]
+} -result {FAIL {there is no [[bench]] named pi_mc yet}}
+
+test report-2 {a missing report.json, one that is not JSON, or one with no check spec fails} -body {
+    set r [catch {margins::read_report [tmp none/report.json]}]
+    # (\x7b is an open brace: the text is cut short)
+    lappend r [catch {margins::read_report [write r2/a.json "\x7b\"verdict\": \"OPEN\", \"checks\": "]}]
+    lappend r [catch {margins::read_report [write r2/b.json "{\"verdict\": \"OPEN\", \"checks\": {\"timing\": {}}}"]}]
+} -result {1 1 1}
+
+test jobs-1 {the jobs: every bench with corners at every corner, the longest bench first, none of the logic's} -body {
+    lassign [run_margins -jobs] rc out
+    list $rc $out
+} -result [list 0 "loop tt\nloop ss\nvco tt\nvco ss"]
+
+# ---- the report, end to end on the test case ---------------------------------------------------
+
+test report-end-1 {the report of the test case: figures, worst corners, margins, reasons and headroom} -body {
+    set out [tmp e1/margins.md]
+    lassign [run_margins -ci [file join $::case ci] -margins [file join $::case wire] -out $out -cost [tmp e1/cost.md]] rc msg
+    set t [readf $out]
+    set r [list $rc]
+    foreach want {
+        {| vco_low | vco.f_low_ghz | at most 3.5 | GHz | 3.3 | tt | **5.7 %** under 10 % | 3.2 | tt | **8.6 %** under 10 % |}
+        {| vco_high | vco.f_high_ghz | at least 4.5 | GHz | 4.6 | ss | **2.2 %** under 10 % | 4.4 | ss | **-2.2 %** missed |}
+        {| power | loop.power_mw | at most 24 | mW | 1.8 | tt | 92.5 % | 1.9 | tt | 92.1 % |}
+        {| spur | loop.spur_dbc | at most -33 | dBc | -60 | ss | 81.8 % | -31 | ss | **-6.1 %** missed |}
+        {| lock | loop.freq_err_ppm | at most 100 | ppm | - |  | no value: 1 of 2 runs gave no value: at ss, the command of bench loop printed: timestep too small;}
+        {| 40 | tt | 60.0 % (at tt only; no value at ss: 1 of 1 runs gave no value: at ss cwire=3e-16,}
+        {| lock_time | loop.lock_us | at most 3 (stretch) | us | 2.9 | ss | **3.3 %** under 10 % | 3.1 | ss | **-3.3 %** missed |}
+        {| logic | logic.failures | at most 0 | failures | 0 | tt | 0 failures | - |  | no value: not run again: no corner bears on bench logic}
+        {| pi_inl | pi_mc.inl_ps | at most 4 | ps | - |  | no value: there is no [[bench]] named pi_mc yet | - |  | no value: bench not built: no [[bench]] pi_mc in the configuration |}
+        {| tt | 0.918 (set by f_high) | 1.061 (set by f_low) | 0.947 (set by f_high) | 1.094 (set by f_low) |}
+        {| ss | none: fails at k = 1 (overlap) | none: fails at k = 1 (overlap) | none: fails at k = 1 (f_high, overlap) |}
+        {| every corner | none: fails at k = 1 at ss |}
+        {commit test123}
+    } {
+        lappend r [expr {[string first $want $t] >= 0 ? "ok" : "missing: $want"}]
+    }
+    set r
+} -result {0 ok ok ok ok ok ok ok ok ok ok ok ok ok}
+
+test report-end-2 {the cost table: each run's cpu_min, a voided run's finished ngspice runs as a lower bound} -body {
+    lassign [run_margins -ci [file join $::case ci] -margins [file join $::case wire] -out [tmp e2/margins.md] -cost [tmp e2/cost.md]] rc msg
+    set t [readf [tmp e2/cost.md]]
+    list $rc [string first "| loop | tt | 1731 | 113.4 | 46.5 |" $t] [string first "| loop | ss | - | - | at least 30.5" $t] \
+         [string first "| all | | | | at least 118.1 |" $t]
+} -match regexp -result {0 \d+ \d+ \d+}
+
+# a copy of the test case's margins folders to break
+proc ::wire_copy {name} {
+    set d [tmp $name]
+    file delete -force $d
+    file mkdir [file dirname $d]
+    file copy [file join $::case wire] $d
+    return $d
+}
+
+test report-end-3 {a margins folder that is missing fails and writes nothing; with -allow-missing 1 it is named} -body {
+    set w [wire_copy e3/wire]
+    file delete -force [file join $w loop_ss]
+    set out [tmp e3/margins.md]
+    file delete -force $out
+    lassign [run_margins -ci [file join $::case ci] -margins $w -out $out] rc1 msg1
+    set wrote [file exists $out]
+    lassign [run_margins -ci [file join $::case ci] -margins $w -out $out -allow-missing 1] rc2 msg2
+    set t [readf $out]
+    list $rc1 [string match "*no margins folder*loop_ss*" $msg1] $wrote $rc2 [string match "*Partial*Not run: loop_ss*" $t] \
+         [string match "*60.0 % (at tt only; no value at ss: not run)*" $t]
+} -result {1 1 0 0 1 1}
+
+test report-end-4 {a garbled values.csv of a margins folder, or a value not run at cwire = 3e-16, fails} -body {
+    set w [wire_copy e4/wire]
+    write e4/wire/vco_ss/spec/values.csv "row,where,value\nvco_low,ss,3\n"
+    lassign [run_margins -ci [file join $::case ci] -margins $w -out [tmp e4/m.md]] rc1 msg1
+    set w [wire_copy e4/wire]
+    write e4/wire/vco_ss/spec/values.csv "row,where,value,unit,netlist\nvco_low,ss,3,GHz,configured\n"
+    lassign [run_margins -ci [file join $::case ci] -margins $w -out [tmp e4/m.md]] rc2 msg2
+    list $rc1 $rc2 [string match "*not at ss with cwire=3e-16*" $msg2]
+} -result {1 1 1}
+
+test report-end-5 {a CI folder with no report.json, a garbled values.csv, or run at another wire load, fails} -body {
+    set c [tmp e5/ci]
+    set r {}
+    foreach broken {report values where} {
+        file delete -force $c
+        copy [file join $::case ci] $c
+        switch $broken {
+            report { file delete [file join $c report.json] }
+            values { write e5/ci/spec/values.csv "row,where,value,unit,netlist\nvco_low,tt,3..3,GHz,configured\n" }
+            where  { write e5/ci/spec/values.csv "row,where,value,unit,netlist\nvco_low,tt cwire=3e-16,3.3,GHz,configured\n" }
+        }
+        lappend r [lindex [run_margins -ci $c -margins [file join $::case wire] -out [tmp e5/m.md]] 0]
+    }
+    set r
+} -result {1 1 1}
+
+# ---- results_table's column --------------------------------------------------------------------
+
+test results-1 {results_table: the column margin, wire doubled, from the margins report, the rest as before} -body {
+    set m [tmp r1/margins.md]
+    lassign [run_margins -ci [file join $::case ci] -margins [file join $::case wire] -out $m -cost [tmp r1/cost.md]] rc msg
+    copy [file join $::case README.md] [tmp r1/README.md]
+    exec [info nameofexecutable] [file join $::root tools results_table.tcl] [file join $::case ci] "the test case" \
+        -readme [tmp r1/README.md] -margins $m -limits [file join $::case limits.toml] -pending [file join $::case pending]
+    set t [readf [tmp r1/README.md]]
+    set r {}
+    foreach want {
+        {| row | figure | limit | worst | unit | where | margin, wire doubled | status |}
+        {| vco_high | vco.f_high_ghz | at least 4.5 | 4.6 | GHz | ss | ss: **-2.2 %** missed | met (2 of 3 corners measured) |}
+        {| power | loop.power_mw | at most 24 | 1.8 | mW | tt | tt: 92.1 % | met |}
+        {| spur | loop.spur_dbc | at most -33 | -60 | dBc | ss | ss: **-6.1 %** missed | met (2 of 3 corners measured) |}
+        {| pi_inl | pi_mc.inl_ps | at most 4 | - | ps |  | no value: bench not built: no [[bench]] pi_mc in the configuration | not built: bench not built yet: the mismatch bench pi_mc |}
+        {(tools/margins.tcl, }
+        {| vco | tt | 1137 | 88.3 | 17.7 |}
+    } {
+        lappend r [expr {[string first $want $t] >= 0 ? "ok" : "missing: $want"}]
+    }
+    set r
+} -result {ok ok ok ok ok ok ok}
+
+test results-2 {results_table fails on a missing margins report, or one that lacks a row} -body {
+    copy [file join $::case README.md] [tmp r2/README.md]
+    set cmd [list [info nameofexecutable] [file join $::root tools results_table.tcl] [file join $::case ci] "the test case" \
+                 -readme [tmp r2/README.md] -limits [file join $::case limits.toml] -pending [file join $::case pending]]
+    set r [catch {exec {*}$cmd -margins [tmp r2/none.md] 2>@1}]
+    set m [tmp r2/margins.md]
+    run_margins -ci [file join $::case ci] -margins [file join $::case wire] -out $m -cost [tmp r2/cost.md]
+    set t [readf $m]
+    set f [open $m w]; puts -nonewline $f [regsub -line {^\| power \|.*$\n} $t ""]; close $f
+    lappend r [catch {exec {*}$cmd -margins $m 2>@1} msg] [string match "*has no row power*" $msg]
+    # the README is left as it was
+    lappend r [expr {[string first "<!-- results:begin -->\n<!-- results:end -->" [readf [tmp r2/README.md]]] >= 0}]
+} -result {1 1 1 1}
+
+foreach d {bands_only bands_bad v1 v2 r2 e1 e2 e3 e4 e5} { file delete -force [tmp $d] }
+cleanupTests
