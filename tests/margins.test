@@ -168,6 +168,12 @@ test report-2 {a missing report.json, one that is not JSON, or one with no check
     lappend r [catch {margins::read_report [write r2/b.json "{\"verdict\": \"OPEN\", \"checks\": {\"timing\": {}}}"]}]
 } -result {1 1 1}
 
+test withlog-1 {a reason that names an existing command.log gets that log's last line that says why} -body {
+    set p [write wl/spec/x/command.log "note: a\nbench: a half kick's Gamma is 0.755\nchild process exited abnormally\n"]
+    list [margins::with_log "the command of bench x exited with 1; see $p"] \
+         [margins::with_log "the command of bench x exited with 1; see [tmp wl/none/command.log]"] [margins::with_log "no log here"]
+} -match glob -result {{*see */command.log (its log ends: bench: a half kick's Gamma is 0.755)} {*see */none/command.log} {no log here}}
+
 test jobs-1 {the jobs: every bench with corners at every corner, the longest bench first, none of the logic's} -body {
     lassign [run_margins -jobs] rc out
     list $rc $out
@@ -225,7 +231,7 @@ test report-end-3 {a margins folder that is missing fails and writes nothing; wi
     set wrote [file exists $out]
     lassign [run_margins -ci [file join $::case ci] -margins $w -out $out -allow-missing 1] rc2 msg2
     set t [readf $out]
-    list $rc1 [string match "*no margins folder*loop_ss*" $msg1] $wrote $rc2 [string match "*Partial*Not run: loop_ss*" $t] \
+    list $rc1 [string match "*no margins folder*loop_ss*" $msg1] $wrote $rc2 [string match "*placeholder*not run: loop_ss)*" $t] \
          [string match "*60.0 % (at tt only; no value at ss: not run)*" $t]
 } -result {1 1 0 0 1 1}
 
@@ -254,6 +260,14 @@ test report-end-5 {a CI folder with no report.json, a garbled values.csv, or run
     }
     set r
 } -result {1 1 1}
+
+test report-end-6 {a band table that does not give the run's vco figures at k = 1 fails} -body {
+    set w [wire_copy e6/wire]
+    write e6/wire/vco_ss/spec/vco/ss_cwire_3e-16/vco_bands.csv \
+        "band,f_vc020_ghz,f_vc045_ghz,kvco_mean_ghz_per_v,kvco_max_ghz_per_v\n0,4.0,4.6,2,2\n1,3.5,4.1,2,2\n2,3.0,3.6,2,2\n"
+    lassign [run_margins -ci [file join $::case ci] -margins $w -out [tmp e6/m.md]] rc msg
+    list $rc [string match "*gives f_high_ghz 4.6 at ss, the run's values.csv 4.4*" $msg]
+} -result {1 1}
 
 # ---- results_table's column --------------------------------------------------------------------
 
@@ -293,5 +307,5 @@ test results-2 {results_table fails on a missing margins report, or one that lac
     lappend r [expr {[string first "<!-- results:begin -->\n<!-- results:end -->" [readf [tmp r2/README.md]]] >= 0}]
 } -result {1 1 1 1}
 
-foreach d {bands_only bands_bad v1 v2 r2 e1 e2 e3 e4 e5} { file delete -force [tmp $d] }
+foreach d {bands_only bands_bad v1 v2 wl r1 r2 e1 e2 e3 e4 e5 e6} { file delete -force [tmp $d] }
 cleanupTests

@@ -31,7 +31,8 @@
 #   - Range headroom: each corner's vco_tuning.csv (band,vc,f_ghz) of the vco bench (or, where that
 #     file is absent, vco_bands.csv: band and f at the two ends of the control window), from the CI
 #     folder's spec/vco/CORNER and from the margins folder vco_CORNER; taken only where signoff gave
-#     the vco rows a value at that corner.
+#     the vco rows a value at that corner, and only where the table gives, at k = 1, the f_low,
+#     f_high and overlap of that run's values.csv (within 0.1 %, 0.05 points): else it fails.
 #
 # Margin of a figure x against its row's limit L (positive: inside the limit):
 #   max limit:  (L - x) / |L| x 100 %        min limit:  (x - L) / |L| x 100 %
@@ -45,7 +46,8 @@
 # (measure::band_figures on the scaled bands, the vco bench's own definition; the three bounds are
 # the limits of vco_low, vco_high and band_overlap). The overlap of a pair does not change with k,
 # but which pairs reach in does, so the range of k is found exactly from the breakpoints
-# 3.5/fmax, 4.5/fmin of each band and 3.5/f_low, 4.5/f_high: least k and greatest k are the ends of
+# 3.5/fmax, 4.5/fmin, 3.5/fmin and 4.5/fmax of every band (among them 3.5/f_low and 4.5/f_high),
+# between which nothing changes, each tested with a point inside: least k and greatest k are the ends of
 # the interval of k around 1 over which the tuning holds throughout, and "set by" names the bound
 # that fails beyond each end. Over the corners: the greatest least k and the least greatest k.
 #
@@ -308,7 +310,7 @@ proc margins::ci_side {dir rows} {
         if {![llength $values]} {
             set reason ""
             if {[dict exists $rep items $name]} {
-                set reason [dict get $rep items $name]
+                set reason [with_log [dict get $rep items $name]]
             } else {
                 foreach n [dict get $rep notes] {
                     if {[regexp "^stretch row [string map {. \\.} $name], \[^:\]*: (.*)\$" $n -> t]} { set reason $t }
@@ -366,7 +368,7 @@ proc margins::wire_side {dir rows benches cwire allow} {
                     set reason "signoff's output $f.out gives no reason"
                     if {[file exists $f.out]} {
                         foreach line [split [slurp $f.out] \n] {
-                            if {[regexp "^row [string map {. \\.} $name], not measured: (.*)\$" $line -> t]} { set reason $t }
+                            if {[regexp "^row [string map {. \\.} $name], not measured: (.*)\$" $line -> t]} { set reason [with_log $t] }
                         }
                     } else {
                         set reason "no value, and no signoff output $f.out"
@@ -380,15 +382,40 @@ proc margins::wire_side {dir rows benches cwire allow} {
     return [list $out $notrun]
 }
 
+# signoff's reason for a run with no value, and where it names the bench's command.log (a path from
+# the project's root) that exists, the last line of that log that says why (not bash's "child
+# process exited abnormally").
+proc margins::with_log {reason} {
+    variable root
+    if {![regexp {see (\S+/command\.log)} $reason -> rel]} { return $reason }
+    set p [expr {[file pathtype $rel] eq "absolute" ? $rel : [file join $root $rel]}]
+    if {![file isfile $p]} { return $reason }
+    set last ""
+    foreach line [split [slurp $p] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "child process exited abnormally" $line]} { set last $line }
+    }
+    if {$last eq ""} { return $reason }
+    return "$reason (its log ends: $last)"
+}
+
 # The three cells (worst, where, margin) of one side of a row.
 proc margins::side_cells {row side} {
     set d [dict get $side [dict get $row name]]
     set values [dict get $d values]
     set missing [dict get $d missing]
-    set why [join [lmap cr $missing {
+    # corners of the same reason together
+    set by [dict create]
+    foreach cr $missing {
         lassign $cr c t
-        expr {$c eq "" ? $t : "at $c: $t"}
-    }] "; "]
+        dict lappend by $t $c
+    }
+    set parts {}
+    dict for {t cs} $by {
+        set cs [lmap c $cs {expr {$c eq "" ? [continue] : $c}}]
+        lappend parts [expr {[llength $cs] ? "at [join $cs {, }]: $t" : $t}]
+    }
+    set why [join $parts "; "]
     if {![llength $values]} { return [list - "" [cell "no value: $why"]] }
     lassign [worst $row $values] c v kind m
     set text [format_margin $kind $m [dict get $row unit]]
@@ -541,7 +568,22 @@ proc margins::headroom_side {kind dir side rows corners lo hi omin} {
         if {![llength $vrows]} { set why "no row of the vco bench" }
         if {$why ne ""} { dict set out $c [dict create none $why]; continue }
         set base [expr {$kind eq "ci" ? $dir : [file join $dir vco_$c]}]
-        set bands [read_bands [vco_dir $base $c]]
+        set vdir [vco_dir $base $c]
+        set bands [read_bands $vdir]
+        # the band table must be the one behind the figures: at k = 1 it gives the vco rows' values
+        set fig [measure::band_figures $bands $lo $hi]
+        foreach r $vrows {
+            set v [lindex [lsearch -inline -index 0 -exact [dict get $side [dict get $r name] values] $c] 1]
+            switch -- [dict get $r fig] {
+                f_low_ghz   { set mine [dict get $fig f_low];  set tol [expr {1e-3 * abs($v)}] }
+                f_high_ghz  { set mine [dict get $fig f_high]; set tol [expr {1e-3 * abs($v)}] }
+                overlap_pct { set mine [dict get $fig overlap_pct]; set tol 0.05 }
+                default continue
+            }
+            if {abs($mine - $v) > $tol} {
+                fail "$vdir: its band table gives [dict get $r fig] [format %.6g $mine] at $c, the run's values.csv $v: not the table behind the figures"
+            }
+        }
         dict set out $c [k_range $bands $lo $hi $omin]
     }
     return $out
@@ -704,9 +746,13 @@ proc margins::main {argv} {
     lappend L "# Margins with the wire load doubled"
     lappend L ""
     lappend L "Generated by \`tools/margins.tcl\` on $today, commit $opt(-commit) (edit the script, not this file). 0.15 fF: $ciline. 0.30 fF: the margins run in \`$opt(-margins)\` (\`make margins\`: \`signoff sim $opt(-config) BENCH --corner CORNER --at cwire=$opt(-cwire) --out $opt(-margins)/BENCH_CORNER\`, [llength $ran] of [llength $jobs] runs$when)."
-    if {[llength $notrun]} {
+    if {[llength $notrun] || $opt(-ci) eq "none"} {
         lappend L ""
-        lappend L "**Partial: not every run of the margins run is here.** Not run: [join [lmap f $notrun {file tail $f}] {, }]. Their rows read \"not run\"."
+        set s "**A placeholder, not the margins report:**"
+        if {$opt(-ci) eq "none"} { append s " no CI run folder was given;" }
+        if {[llength $notrun]} { append s " [llength $notrun] of the margins run's [llength $jobs] folders are not there (not run: [join [lmap f $notrun {file tail $f}] {, }]), and their rows read \"not run\";" }
+        append s " \`make margins\` writes the whole report."
+        lappend L $s
     }
     lappend L ""
     lappend L "Each row of the specification's limits (signoff/guphi.limits.toml), on the schematic: first with the corners' own wire load, \`cwire\` = 0.15 fF on every local net of every leaf cell, then with it doubled (0.30 fF), which stands for a layout's first effect, more wire on every net, while nothing analog is drawn. Worst: the figure of least margin over the row's corners, and that corner."

@@ -96,6 +96,18 @@ each held for about 3.3 periods (benches/vco.tcl). The model bench runs two shor
 in each band it uses, one kicked transient for the ring's ISF, and DC, AC and noise analyses
 (benches/model.tcl).
 
+`make margins` is not part of CI: neither `make test` nor `.ci/run` runs it. It runs every bench of
+signoff/guphi.toml that has corners (vco, loop, model; the list is read from that file) at every
+corner again with the wire load doubled (`--at cwire=3e-16`: 0.30 fF on every local net), one
+`signoff sim` a core, each into build/margins/BENCH_CORNER. Then tools/margins.tcl writes
+docs/margins.md, with each row's figure and margin at 0.15 and at 0.30 fF and the bands' range
+headroom, against the CI run folder `MARGINS_CI` (default build/signoff/guphi). It also writes
+build/margins/cost.md, a table of CPU minutes in the form of the one above. At 0.15 fF the same nine
+jobs took 199 CPU minutes in the run above, so expect about an hour on 8 cores. Of its jobs only the
+model bench at tt has run so far, alone (`signoff sim signoff/guphi.toml model --corner tt --at
+cwire=3e-16`, 2026-12-19). It used at least 9.6 CPU minutes and gave no value: the bench stopped at
+its ISF linearity check, where a half kick's Gamma was 0.755 of the full kicks'.
+
 ## Use
 
     make lock      # the closed transistor loop at the typical corner: its figures and the lock-transient plot
