@@ -116,6 +116,20 @@ test k-3 {a tuning that fails at k = 1 has no headroom, and says what fails} -bo
     list [dict get $a ok] [dict get $a fails1] [dict get $b ok] [dict get $b fails1]
 } -result {0 {f_high overlap} 0 f_low}
 
+test k-5 {sixteen bands: the exact ends agree with a scan of k in steps of 0.001} -body {
+    # each band 8 % slower than the one before, spanning 12 % of its fmin, band 11 only 9 %
+    set bands {}
+    for {set b 0} {$b < 16} {incr b} {
+        set fmin [expr {5.6 * pow(0.92, $b)}]
+        lappend bands [list $b $fmin [expr {$fmin * ($b == 11 ? 1.09 : 1.12)}]]
+    }
+    set h [margins::k_range $bands 3.5 4.5 20]
+    set lo 1000; while {$lo > 300 && ![llength [margins::k_fails $bands [expr {($lo - 1) / 1000.0}] 3.5 4.5 20]]} { incr lo -1 }
+    set hi 1000; while {$hi < 2000 && ![llength [margins::k_fails $bands [expr {($hi + 1) / 1000.0}] 3.5 4.5 20]]} { incr hi }
+    list [expr {abs([dict get $h kmin] - $lo / 1000.0) < 1e-3}] [expr {abs([dict get $h kmax] - $hi / 1000.0) < 1e-3}] \
+         [dict get $h kmin_by] [dict get $h kmax_by] [format %.4f [dict get $h kmin]]
+} -result {1 1 f_high overlap 0.7175}
+
 test k-4 {garbled bands fail} -body {
     list [catch {margins::k_range {{0 4.0 5.0}} 3.5 4.5 20}] [catch {margins::k_range {{0 4.0 x} {1 3.0 4.5}} 3.5 4.5 20}] \
          [catch {margins::k_range {{0 4.0 5.0} {1 3.0 4.5}} 3.5 4.5 {}}]
@@ -235,15 +249,20 @@ test report-end-3 {a margins folder that is missing fails and writes nothing; wi
          [string match "*60.0 % (at tt only; no value at ss: not run)*" $t]
 } -result {1 1 0 0 1 1}
 
-test report-end-4 {a garbled values.csv of a margins folder, or a value not run at cwire = 3e-16, fails} -body {
+test report-end-4 {a garbled values.csv of a margins folder, a value not run at cwire = 3e-16, or a header.spice of another cwire, fails} -body {
     set w [wire_copy e4/wire]
     write e4/wire/vco_ss/spec/values.csv "row,where,value\nvco_low,ss,3\n"
     lassign [run_margins -ci [file join $::case ci] -margins $w -out [tmp e4/m.md]] rc1 msg1
     set w [wire_copy e4/wire]
     write e4/wire/vco_ss/spec/values.csv "row,where,value,unit,netlist\nvco_low,ss,3,GHz,configured\n"
     lassign [run_margins -ci [file join $::case ci] -margins $w -out [tmp e4/m.md]] rc2 msg2
-    list $rc1 $rc2 [string match "*not at ss with cwire=3e-16*" $msg2]
-} -result {1 1 1}
+    set w [wire_copy e4/wire]
+    set h [file join $w vco_ss spec vco ss_cwire_3e-16 header.spice]
+    set t [readf $h]
+    write e4/wire/vco_ss/spec/vco/ss_cwire_3e-16/header.spice [string map {cwire=3e-16\n cwire=1.5e-16\n} $t]
+    lassign [run_margins -ci [file join $::case ci] -margins $w -out [tmp e4/m.md]] rc3 msg3
+    list $rc1 $rc2 [string match "*not at ss with cwire=3e-16*" $msg2] $rc3 [string match "*does not set .param cwire=3e-16*" $msg3]
+} -result {1 1 1 1 1}
 
 test report-end-5 {a CI folder with no report.json, a garbled values.csv, or run at another wire load, fails} -body {
     set c [tmp e5/ci]

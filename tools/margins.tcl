@@ -26,7 +26,8 @@
 #     of values.csv for a row of which any corner gave no value, so such a row has no value here.
 #   - The figures with the wire load doubled, from each margins folder BENCH_CORNER: its
 #     spec/values.csv, and for a row with no value the line "row NAME, not measured: REASON" of
-#     BENCH_CORNER.out. A row whose bench has no [[bench]] entry is "bench not built"; one whose bench
+#     BENCH_CORNER.out; each header.spice there must set ".param cwire=3e-16" (what the decks
+#     included). A row whose bench has no [[bench]] entry is "bench not built"; one whose bench
 #     has no corners (the logic's) is not run again, since no wire load bears on it.
 #   - Range headroom: each corner's vco_tuning.csv (band,vc,f_ghz) of the vco bench (or, where that
 #     file is absent, vco_bands.csv: band and f at the two ends of the control window), from the CI
@@ -351,7 +352,10 @@ proc margins::wire_side {dir rows benches cwire allow} {
                     lappend missing [list $c "not run"]
                     continue
                 }
-                if {![dict exists $cache $f]} { dict set cache $f [read_values [file join $f spec values.csv]] }
+                if {![dict exists $cache $f]} {
+                    dict set cache $f [read_values [file join $f spec values.csv]]
+                    check_header $f $b $cwire
+                }
                 set vals [dict get $cache $f]
                 set got 0
                 if {[dict exists $vals $name]} {
@@ -397,6 +401,20 @@ proc margins::with_log {reason} {
     }
     if {$last eq ""} { return $reason }
     return "$reason (its log ends: $last)"
+}
+
+# Every header.spice that signoff wrote for bench B in margins folder F must set the wire load of
+# the margins run (".param cwire=3e-16"): what the bench's decks include. A folder that gave values
+# must hold at least one.
+proc margins::check_header {f b cwire} {
+    set hs [glob -nocomplain -type f [file join $f spec $b * header.spice]]
+    set vals [read_values [file join $f spec values.csv]]
+    if {![llength $hs] && [dict size $vals]} { fail "$f: no header.spice under spec/$b: the wire load its decks saw is not known" }
+    foreach h $hs {
+        if {![regexp -line "^\\.param cwire=[string map {. \\. + \\+} $cwire]\\s*\$" [slurp $h]]} {
+            fail "$h does not set .param cwire=$cwire"
+        }
+    }
 }
 
 # The three cells (worst, where, margin) of one side of a row.
