@@ -72,10 +72,10 @@ pi-linearity: netlists ## one lane's phase against code at CORNER, every 8th cod
 	$(call need_kit)
 	tclsh benches/pi_linearity.tcl -corner $(CORNER) -codes step:8
 
-mon-accuracy: netlists ## the monitor's reading against the transient measurement at CORNER (design aid)
-	$(call need,ngspice)
+mon-accuracy: netlists venv ## the monitor bench at CORNER (signoff sim), with the mux's input load (part cin) too
+	$(call need,signoff)
 	$(call need_kit)
-	tclsh benches/mon_accuracy.tcl -corner $(CORNER) -parts acc
+	MON_PARTS="cin ring aper acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
 
 vc-pre-check: netlists ## vc_pre's leakage, injection and settling at CORNER (design aid)
 	$(call need,ngspice)

@@ -27,7 +27,7 @@ Sizes, why
   a single-ended sense amplifier against vdd/2 or against an inverter's complement failed too
   (docs/failures/2026-12-18-mon-sa-complement.md).
 
-Measured (benches/mon_accuracy.tcl, part aper: the XOR's crossing stepped against the clock edge; clock
+Measured (benches/mon_accuracy.tcl, since renamed benches/monitor.tcl, part aper: the XOR's crossing stepped against the clock edge; clock
 through a replica of mon_ring's buffer): latest arrival after the clock's mid-swing that is still
 taken, rising d / falling d: 10.56 / 10.87 ps at tt, 15.01 / 15.22 at ss, 8.29 / 8.39 at ff (0.1 ps
 steps). Offset (the width the flop takes off every pulse, so off every reading): 0.31, 0.20, 0.10 ps.} -400 -666 0 0 0.3 0.3 {}

@@ -26,7 +26,7 @@ Sizes, why
 - Buffer nfin 2 and 4: drives the flop's clock pins (tail nfin 2 and four precharge pmos) and the
   counter's input.
 
-Measured (benches/mon_accuracy.tcl, part ring: the ring loaded by mon_flop's clock pins and 1 fF for the
+Measured (benches/mon_accuracy.tcl, since renamed benches/monitor.tcl, part ring: the ring loaded by mon_flop's clock pins and 1 fF for the
 counter): frequency 0.919 GHz at tt, 0.601 at ss, 1.343 at ff (ratio to 4 GHz 4.352, 6.657, 2.977);
 power 14.0, 9.4, 21.1 uW; clk with en low 0.000 V at each corner. With wire loads doubled (cwire 0.3 fF,
 tt): 0.893 GHz. A model of a 2^16-sample count at these ratios (part ring, count only) errs by at most

@@ -29,7 +29,7 @@ Sizes, why
   of nfin 3 with a stronger mux output to 0.18 ps; larger sizes load the mux more for little gain.
 - The input inverters and the AOIs load a and b equally (22 fins of gate each).
 
-Measured (benches/mon_accuracy.tcl, part acc, with mon_mux and mon_flop in spice/monitor.spice): see the
+Measured (benches/mon_accuracy.tcl, since renamed benches/monitor.tcl, part acc, with mon_mux and mon_flop in spice/monitor.spice): see the
 figures in spice/monitor.spice; the differential reading (duty of y - yb > 0, times T/2) is the one that
 the flop sees; the single-ended y at vdd/2 reads about 0.8 ps high at tt and is not used.} -400 -684 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -150 0 0 {name=p1 lab=a}

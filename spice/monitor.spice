@@ -18,7 +18,7 @@
 *
 * Sizes: see each cell's schematic header.
 *
-* Measured with benches/mon_accuracy.tcl (plain ngspice; the reading is the duty of y - yb > 0 in the
+* Measured with benches/mon_accuracy.tcl (since renamed benches/monitor.tcl; plain ngspice; the reading is the duty of y - yb > 0 in the
 * transient times T/2, the transient measurement is |t_b - t_a| at the mux inputs; see its header):
 *   Runs of 2026-12-19, 07:55-08:29 UTC: tclsh benches/mon_accuracy.tcl -corner tt|ss|ff (one run each)
 *   -parts "acc aper ring cin". A design check (plain ngspice, not a signoff bench;

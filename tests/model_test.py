@@ -17,7 +17,7 @@ import numpy as np
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
-from model import bench, band_table, isf, lock_time, loop, noise, step, tuning  # noqa: E402
+from model import bench, band_table, isf, lock_time, loop, monitor, noise, step, tuning  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -380,6 +380,182 @@ class Filter(unittest.TestCase):
             with contextlib.redirect_stderr(io.StringIO()):
                 self.assertEqual(bench.main(["filter", p]), 1)
                 self.assertEqual(bench.main(["filter", os.path.join(d, "none.spice")]), 1)
+
+
+def xor_edges(w0, dt, period, periods, phase=0.0, margin=monitor.MARGIN_PS):
+    """Crossings of an ideal XOR of two clocks dt apart (0 < dt < T/2): high on
+    [w0 + phase + j T/2, w0 + phase + j T/2 + dt); returns (level0, rises, falls) over the window
+    and its margins."""
+    rises, falls = [], []
+    lo, hi = w0 - margin, w0 + periods * period + margin
+    j = -4
+    while True:
+        r = w0 + phase + j * period / 2
+        if r > hi:
+            break
+        if lo <= r < hi:
+            rises.append(r)
+        if lo <= r + dt < hi:
+            falls.append(r + dt)
+        j += 1
+    level0 = int(any(w0 + phase + j * period / 2 <= lo < w0 + phase + j * period / 2 + dt for j in range(-4, 4)))
+    return level0, rises, falls
+
+
+class MonitorCount(unittest.TestCase):
+    T, M, N = 250.0, 2, monitor.N_SAMPLES
+
+    def grid_fmon(self):
+        # a sample period of M T (1 + 1/N): the folded instants are a grid of step M T / N
+        return 1e12 / (self.M * self.T * (1 + 1.0 / self.N))
+
+    def test_known_duty(self):
+        # 31.25 ps is 4096 grid steps; the edges sit half a step off the grid: 4 pulses x 4096
+        step_ps = self.M * self.T / self.N
+        lv, r, f = xor_edges(1000.0, 31.25, self.T, self.M, phase=0.5 * step_ps + 3.0)
+        c = monitor.count(1000.0, lv, r, f, self.grid_fmon(), 0.0, 0.0, self.T, self.M)
+        self.assertLessEqual(abs(c - 16384), 1)
+        self.assertAlmostEqual(monitor.reading_ps(c, self.T), 31.25, delta=self.T / 2 / self.N)
+        # a wider pulse: 93.75 ps is 3/4 of T/2, 49152 counts
+        lv, r, f = xor_edges(1000.0, 93.75, self.T, self.M, phase=0.5 * step_ps + 7.0)
+        c = monitor.count(1000.0, lv, r, f, self.grid_fmon(), 0.0, 0.0, self.T, self.M)
+        self.assertLessEqual(abs(c - 49152), 1)
+        # at a ring's frequency (0.9191 GHz, not a grid) within the count's quantisation, 0.05 ps
+        lv, r, f = xor_edges(1000.0, 40.0, self.T, self.M, phase=11.0)
+        c = monitor.count(1000.0, lv, r, f, 0.9191e9, 0.0, 0.0, self.T, self.M)
+        self.assertAlmostEqual(monitor.reading_ps(c, self.T), 40.0, delta=0.05)
+
+    def test_scale_and_aperture(self):
+        lv, r, f = xor_edges(500.0, 50.0, self.T, self.M, phase=20.0)
+        c = monitor.count(500.0, lv, r, f, 0.9191e9, 0.0, 0.0, self.T, self.M)
+        # the logic's scale is T/2 a full count: a scale of T would read 100 ps
+        self.assertAlmostEqual(monitor.reading_ps(c, self.T), 50.0, delta=0.05)
+        # the flop takes t_fall - t_rise = 1 ps off every pulse; the edges' shifts swapped add it
+        c1 = monitor.count(500.0, lv, r, f, 0.9191e9, 10.0, 11.0, self.T, self.M)
+        self.assertAlmostEqual(monitor.reading_ps(c1, self.T), 49.0, delta=0.05)
+        c2 = monitor.count(500.0, lv, r, f, 0.9191e9, 11.0, 10.0, self.T, self.M)
+        self.assertAlmostEqual(monitor.reading_ps(c2, self.T), 51.0, delta=0.05)
+        # rises taken for falls (the complement of the XOR) read T/2 - 50 ps
+        c3 = monitor.count(500.0, 1 - lv, f, r, 0.9191e9, 0.0, 0.0, self.T, self.M)
+        self.assertAlmostEqual(monitor.reading_ps(c3, self.T), 75.0, delta=0.05)
+
+    def test_ideal_count(self):
+        c = monitor.ideal_count(31.25, self.grid_fmon(), self.T, 0.5 * self.M * self.T / self.N)
+        self.assertLessEqual(abs(c - 16384), 1)
+        with self.assertRaises(ValueError):
+            monitor.ideal_count(130.0, 1e9, self.T, 0.0)
+
+    def rows(self, lane_errs):
+        # eight adjacent pairs whose readings carry a common +0.4 ps and one +-0.3 ps set-off error
+        rows = []
+        for k in range(8):
+            so = [0, 0, 2, -2, -2, 2, 0, 0][k]
+            d = 31.25 + so
+            rows.append(dict(kind="spacing", setoff_ps=so, measurement_ps=d,
+                             reading_ps=d + 0.4 + (0.3 if k == 2 else 0.0) - (0.3 / 7 if k != 2 else 0.0)))
+        for e in lane_errs:
+            rows.append(dict(kind="lane", setoff_ps=0, measurement_ps=50.0, reading_ps=50.0 + 0.4 + e))
+        return rows
+
+    def test_errors_both_orders(self):
+        for order in ([0.2, -0.7], [-0.7, 0.2]):
+            rows = self.rows(order)
+            fig = monitor.errors(rows)
+            self.assertAlmostEqual(fig["common_offset_ps"], 0.4, delta=1e-9)
+            self.assertAlmostEqual(fig["lane_err_ps"], 0.7, delta=1e-9)
+            self.assertAlmostEqual(fig["lane_raw_err_ps"], 0.6, delta=1e-9)
+            self.assertAlmostEqual(fig["offset_err_ps"], 0.3, delta=1e-9)
+            self.assertAlmostEqual(fig["spacing_err_ps"], 0.3, delta=1e-9)
+            self.assertAlmostEqual(fig["err_ps"], 0.7, delta=1e-9)
+        # the spacing pairs in the other order give the same figures
+        rows = self.rows([0.2, -0.7])
+        fig = monitor.errors(rows[7::-1] + rows[8:])
+        self.assertAlmostEqual(fig["spacing_err_ps"], 0.3, delta=1e-9)
+        self.assertAlmostEqual(fig["lane_err_ps"], 0.7, delta=1e-9)
+
+    def test_errors_missing(self):
+        rows = self.rows([0.1])
+        with self.assertRaises(ValueError):
+            monitor.errors(rows[1:])            # seven adjacent pairs
+        with self.assertRaises(ValueError):
+            monitor.errors(rows[:8])            # no lane
+
+    def test_bad_crossings(self):
+        lv, r, f = xor_edges(500.0, 50.0, self.T, self.M, phase=20.0)
+        with self.assertRaises(ValueError):     # the level at the start does not fit the crossings
+            monitor.count(500.0, 1 - lv, r, f, 1e9, 0.0, 0.0, self.T, self.M)
+        with self.assertRaises(ValueError):     # a crossing lost
+            monitor.count(500.0, lv, r[:-2] + r[-1:], f, 1e9, 0.0, 0.0, self.T, self.M)
+        with self.assertRaises(ValueError):     # no crossings
+            monitor.count(500.0, lv, [], [], 1e9, 0.0, 0.0, self.T, self.M)
+        with self.assertRaises(ValueError):     # an offset wider than the pulse
+            monitor.count(500.0, lv, r, f, 1e9, 0.0, 60.0, self.T, self.M)
+        with self.assertRaises(ValueError):
+            monitor.count(500.0, lv, r, f, 0.0, 0.0, 0.0, self.T, self.M)
+
+    def write_pairs(self, d, lane_extra=0.5, garble=None, flip_q=False):
+        """Eight ideal adjacent pairs (set off by 0, +-2 ps) and two lanes whose XOR is lane_extra
+        wider than their measurement."""
+        p = os.path.join(d, "pairs.csv")
+        lines = [",".join(monitor.COLUMNS)]
+        specs = [("ph%d" % k, "spacing", k, (k + 1) % 8, so, 31.25 + so, 0.0)
+                 for k, so in enumerate([0, 0, 2, -2, -2, 2, 0, 0])]
+        specs += [("lane0", "lane", 8, 4, 0, 50.7, lane_extra), ("lane1", "lane", 9, 7, 0, 35.2, -lane_extra)]
+        for i, (name, kind, sa, sb, so, meas, extra) in enumerate(specs):
+            w0 = 1000.0 + 1250.0 * i
+            lv, r, f = xor_edges(w0, meas + extra, self.T, self.M, phase=13.0)
+            clk = [w0 + 5.0 + 700.0 * j for j in range(1)]
+            edges, lv1 = monitor.resolved_edges(lv, r, f, 10.0, 10.0)
+            q = [int(monitor.decide(np.array([c]), edges, lv1)[0]) for c in clk]
+            if flip_q and i == 0:
+                q = [1 - x for x in q]
+            lines.append(",".join([name, kind, str(sa), str(sb), str(so), f"{meas:.5f}", f"{w0:.5f}", str(lv),
+                                   " ".join(f"{x:.5f}" for x in r), " ".join(f"{x:.5f}" for x in f),
+                                   " ".join(f"{x:.5f}" for x in clk), " ".join(str(x) for x in q)]))
+        if garble is not None:
+            i, col, val = garble
+            fields = lines[i].split(",")
+            fields[col] = val
+            lines[i] = ",".join(fields)
+        with open(p, "w") as fh:
+            fh.write("\n".join(lines) + "\n")
+        return p
+
+    def cli(self, args):
+        return subprocess.run([sys.executable, "-m", "model.monitor"] + args, cwd=ROOT,
+                              capture_output=True, text=True)
+
+    def test_cli(self):
+        opts = ["--f-mon-hz", "0.9191e9", "--t-rise-ps", "10.0", "--t-fall-ps", "10.0",
+                "--period-ps", "250", "--periods", "2"]
+        with tempfile.TemporaryDirectory() as d:
+            p = self.write_pairs(d)
+            out = os.path.join(d, "monitor.csv")
+            r = self.cli([p, "--csv", out] + opts)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.strip().splitlines()))
+            self.assertAlmostEqual(fig["lane_err_ps"], 0.5, delta=0.06)
+            self.assertAlmostEqual(fig["err_ps"], 0.5, delta=0.06)
+            self.assertLess(fig["spacing_err_ps"], 0.06)
+            self.assertLess(fig["offset_err_ps"], 0.06)
+            self.assertEqual(fig["samples"], 65536)
+            self.assertEqual((fig["flop_agree"], fig["flop_disagree"]), (10, 0))
+            r = self.cli([self.write_pairs(d, flip_q=True)] + opts)
+            fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.strip().splitlines()))
+            self.assertEqual((fig["flop_agree"], fig["flop_disagree"]), (9, 1))
+            p = self.write_pairs(d)
+            with open(out) as fh:
+                head = fh.readline().strip().split(",")
+            self.assertEqual(head[:5], ["pair", "measurement_ps", "count", "reading_ps", "err_ps"])
+            # a missing option, a missing file, garbled fields
+            self.assertNotEqual(self.cli([p] + opts[2:]).returncode, 0)
+            self.assertNotEqual(self.cli([os.path.join(d, "none.csv")] + opts).returncode, 0)
+            for g in [(3, 5, "lots"), (3, 1, "ring"), (3, 7, "2"), (3, 8, "1.0 x"), (3, 11, "")]:
+                p2 = self.write_pairs(d, garble=g)
+                self.assertNotEqual(self.cli([p2] + opts).returncode, 0, g)
+            with open(p, "w") as fh:
+                fh.write("pair,kind\nph0,spacing\n")
+            self.assertNotEqual(self.cli([p] + opts).returncode, 0)
 
 
 if __name__ == "__main__":
