@@ -72,8 +72,18 @@
 # sa, sb, setoff_ps, raw_err_ps, flop_agree, flop_disagree), pairs.csv (the model's input), the
 # decks and logs.
 #
-# Cost: four ngspice runs, about 112 simulated ns (ring 26, aper 30 + 24 x 0.5 ns... see sim_ns);
-# the run's cpu_min is printed (README's cost table).
+# Cost: four ngspice runs, 96 simulated ns (ring 26 ns, aper 30 and 24 ns, acc 16 ns), about
+# 8 CPU minutes a corner, of which acc (333 transistors) takes about 5; it prints cpu_min, sim_ns and
+# devices. `signoff sim signoff/guphi.toml monitor --corner C --out build/signoff/mon_C`, 2026-12-19:
+# cpu_min 7.56 (tt), 7.91 (ss), 8.29 (ff), beside other runs on the machine (the bench of 44c7014).
+# Their figures (ps): err_ps 0.301 (tt), 0.418 (ss), 0.191 (ff); spacing_err_ps 0.097, 0.088,
+# 0.191; offset_err_ps 0.097, 0.088, 0.129; lane_err_ps 0.301, 0.418, 0.119; common_offset_ps
+# -0.255, -0.414, -0.060; f_mon_ghz 0.919, 0.601, 1.343; flop_offset_ps 0.154, 0.155, -0.001;
+# flop_disagree 0 at each (4, 5 and 8 clock edges compared).
+# Checked against a maximum step of 0.5 ps in acc at tt (MON_ACC_TMAX=0.5 in the environment of the
+# same command, 2026-12-19): err_ps 0.253 against 0.301, spacing_err_ps 0.108 against 0.097,
+# lane_err_ps 0.253 against 0.301, common_offset_ps -0.237 against -0.255: the 1 ps step moves the
+# figures by up to 0.05 ps; that run took 10.1 CPU minutes.
 #
 # It fails (exit 1) on a missing variable, file or part, an ngspice error, a transient that stops
 # short of its end, a failed measure, a window without its edges, no single sampling instant in
