@@ -485,7 +485,7 @@ proc main {} {
 # tests/monitor.test sources this file with ::monitor_test set, to test its procs without a run
 if {![info exists ::monitor_test]} {
     if {[catch {main} msg opts]} {
-        puts stderr "monitor: $msg"
+        puts stderr [expr {[string match "monitor:*" $msg] ? $msg : "monitor: $msg"}]
         exit 1
     }
 }
