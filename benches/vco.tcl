@@ -13,6 +13,7 @@
 # {2f*cscale} each, for the stages after them (the lanes' 16 pi_leg, the monitor's XOR).
 # div8's fb drives {0.5f*cscale} for the pfd's fb input. The loads have their own supply (vddl), so
 # the power figure is that of ring, phase buffers and divider.
+# The circuit is written by lib/ring_deck.tcl, which the mismatch bench ring_mc shares.
 #
 # Control window: the charge pump's compliance window, in which its up and down currents stay within
 # 10 % of nominal, is taken as vc = 0.20 to 0.45 V; vc is swept over it at 5 points (0.2, 0.2625,
@@ -68,6 +69,7 @@
 set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
+source [file join $here .. lib ring_deck.tcl]
 
 set vcs     {0.2 0.2625 0.325 0.3875 0.45}
 set nsettle 0
@@ -93,15 +95,7 @@ proc main {} {
     file mkdir $dir
     bench::spiceinit $dir
     set fh [open $netlist r]; set ntxt [read $fh]; close $fh
-    foreach c {ring_stage phase_buf tspc_div2} {
-        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $ntxt]} {
-            error "vco: SIGNOFF_NETLIST has no subcircuit $c"
-        }
-    }
-    set real_pi  [regexp -nocase -line {^\s*\.subckt\s+pi_mux\s} $ntxt]
-    set real_mon [regexp -nocase -line {^\s*\.subckt\s+mon_mux\s} $ntxt]
-    puts "note: loads pi_mux [expr {$real_pi ? {real cell} : {stand-in}}],\
-          mon_mux [expr {$real_mon ? {real cell} : {stand-in}}]"
+    lassign [ring_deck::loads $ntxt] real_pi real_mon
     # design-check knobs (signoff sets neither): VCO_TMAX fixes the maximum step, VCO_BANDS runs
     # only the listed (consecutive) band codes
     set tmax_fixed [expr {[info exists env(VCO_TMAX)] ? $env(VCO_TMAX) : {}}]
@@ -232,24 +226,12 @@ proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed first t
         if {$tmax < 1e-12} { set tmax 1e-12 }
     }
     set tmax [expr {$tmax * $tscale}]
-    set bits {}
-    for {set k 0} {$k < 4} {incr k} { lappend bits [expr {(($b >> $k) & 1) ? $vdd : 0}] }
     set name [format "vco_b%02d" $b]
     set deck [file join $dir $name.cir]
     set fh [open $deck w]
-    puts $fh [bench::deck_head "vco bench: band $b" {spice/ring.spice spice/div8.spice}]
-    puts $fh [loads_text $real_pi $real_mon]
-    puts $fh "vdd vdd 0 pwl(0 0 50p $vdd)"
-    puts $fh "vddl vddl 0 pwl(0 0 50p $vdd)"
-    puts $fh "vvc vc 0 pwl([join [lmap x $pwl {format %.6g $x}] { }])"
-    for {set k 0} {$k < 4} {incr k} { puts $fh "vb$k b$k 0 [lindex $bits $k]" }
-    puts $fh "xring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 ring"
-    for {set k 0} {$k < 8} {incr k} { puts $fh "xpb$k n$k ph$k vdd 0 phase_buf" }
-    puts $fh "xdiv n0 fb vdd 0 div8"
-    puts $fh "cfb fb 0 {0.5f*cscale}"
-    puts $fh "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)"
-    puts $fh "xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddl 0 vco_loads"
-    puts $fh ".option method=trap"
+    # the circuit (lib/ring_deck.tcl), then this bench's analysis
+    puts $fh [ring_deck::circuit "vco bench: band $b" $vdd $b "pwl([join [lmap x $pwl {format %.6g $x}] { }])" \
+                  $real_pi $real_mon]
     puts $fh ".control"
     puts $fh "tran [format %.4g [expr {$tmax / 2}]] [format %.6g $tstop] 0 [format %.4g $tmax] uic"
     if {$first} { puts $fh "listing e" }
@@ -298,41 +280,6 @@ proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed first t
         if {$n != 8} { incr derr }
     }
     return [list $out $derr]
-}
-
-# The loads on ph0..ph7, on their own supply: real pi_mux and mon_mux where the netlist has them,
-# transistor stand-ins where it does not.
-proc loads_text {real_pi real_mon} {
-    set L {}
-    lappend L ".subckt vco_loads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss"
-    if {$real_pi} {
-        # lane 0 select 0, lane 1 select 2: s2:0 as DC levels
-        lappend L "xpi0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss a0p a0n b0p b0n vdd vss pi_mux"
-        lappend L "xpi1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vdd vss a1p a1n b1p b1n vdd vss pi_mux"
-        foreach n {a0p a0n b0p b0n a1p a1n b1p b1n} { lappend L "c$n $n vss {2f*cscale}" }
-    } else {
-        for {set k 0} {$k < 8} {incr k} {
-            foreach l {0 1} {
-                lappend L "Npi${k}${l}p pio${k}${l} ph$k vdd vdd pmos_lvt l=20n nfin=4"
-                lappend L "Npi${k}${l}n pio${k}${l} ph$k vss vss nmos_lvt l=20n nfin=4"
-                lappend L "cpi${k}${l} pio${k}${l} vss {1f*cscale}"
-            }
-        }
-    }
-    if {$real_mon} {
-        # sa = 0 (in0), sb = 1 (in1): DC levels; in8, in9 (the lanes) tied to vss
-        lappend L "xmm ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss vss vss vss vdd vss vss vss ma mb vdd vss mon_mux"
-        lappend L "cma ma vss {2f*cscale}"
-        lappend L "cmb mb vss {2f*cscale}"
-    } else {
-        for {set k 0} {$k < 8} {incr k} {
-            lappend L "Nmm${k}p mmo$k ph$k vdd vdd pmos_lvt l=20n nfin=2"
-            lappend L "Nmm${k}n mmo$k ph$k vss vss nmos_lvt l=20n nfin=2"
-            lappend L "cmm$k mmo$k vss {1f*cscale}"
-        }
-    }
-    lappend L ".ends vco_loads"
-    return [join $L \n]
 }
 
 if {[catch {main} msg opts]} {
