@@ -28,21 +28,25 @@
 # two with an interpolation: the spacing errors hardly move with frequency (sample 1 at tt held at
 # vc = 0.30 and 0.34 V in one run, 3.94 and 4.07 GHz: its eight errors within 0.07 ps of each
 # other), so a run within 0.5 % of 4 GHz is taken as it is, and one short run serves most samples
-# (mismatch moves f by about +-1 %: some samples need a second run).
+# (mismatch moved f at the first vc by -1.4 to +0.7 % at tt: 7 or 8 samples of 30 needed a second run).
 #
 # The run: trap, from rest (uic: the supplies ramp from 0 in 50 ps, a 200 uA, 30 ps current pulse out
 # of n0 at 80 ps starts the ring from a fixed state), to tstop = 0.35 ns + 3 x 263 ps + 20 ps =
 # 1.159 ns (263 ps: the period at 4 GHz less 5 %, so that a run 5 % slow still holds its window).
 # Window: the first three rising edges of ph0 at or after 0.35 ns, two whole periods. Settling,
-# checked at tt in runs of 4 ns (nominal, and sample 1 with vc stepped): the first period after the
-# kick is off by up to 6.7 ps, and the second (from 0.37 to 0.40 ns) is within 0.1 ps of the later
-# ones.
+# checked at tt in runs of 3 and 4 ns (nominal, and sample 1 with vc stepped): the first period
+# after the kick is off by up to 6.7 ps, and the second (from 0.37 to 0.40 ns) is within 0.1 ps of
+# the later ones.
 # Maximum step: the period at 4 GHz / 64 = 3.9 ps (the vco bench's rule: period/64, within 1 to
-# 4 ps); a run that ngspice fails or stops short is run again with half of it (at most twice).
-# Checked against a maximum step of 1 ps at tt, samples 0 to 3 (RING_MC_TMAX=1e-12,
-# RING_MC_SAMPLES=3, 2026-12-19): the largest error of each sample read 0.055, 0.004 and 0.013 ps
-# lower at 3.9 ps (1.136 against 1.191 ps for sample 1), each pair within 0.06 ps; f reads about
-# 0.13 % lower at 3.9 ps, as in the vco bench's check.
+# 4 ps); a run that ngspice fails or stops short is run again with half of it (at most twice): at
+# ff, 5 of 39 runs stopped at 3.9 ps and passed at 1.95 ps (docs/failures/2026-12-19-ring-mc-ff-
+# timestep.md). Checked against a maximum step of 1 ps (2026-12-19): at tt, samples 1 to 3
+# (RING_MC_TMAX=1e-12, RING_MC_SAMPLES=3), each sample's largest error read 0.055, 0.004 and
+# 0.013 ps lower at 3.9 ps (1.136 against 1.191 ps for sample 1), each pair within 0.06 ps; the
+# worst samples of ss and ff by hand (the bench's procs, one run at the bench's vc with a 1 ps
+# step): ss sample 6 read 2.364 ps at 3.9 ps against 2.384 ps at 1 ps; ff sample 6 1.967 against
+# 1.678 ps and ff sample 29 (the largest spread, 0.47 ps) 1.195 against 1.062 ps, so at ff the 3.9 ps
+# step reads high by up to 0.3 ps. f reads 0.1 to 0.2 % lower at 3.9 ps, as in the vco bench's check.
 #
 # Measurement (ring_mc::window, ring_mc::spacing): the rising crossings of ph0..ph7 at vdd/2
 # (measure::crossings on the wrdata of the eight phases). In each ph0 period j of the window (edge
@@ -67,7 +71,10 @@
 #
 # Cost: two worker processes (this script with -worker W 2), each running samples W, W + 2, ... one
 # ngspice at a time in its own folder; a run is about 21 CPU-seconds at tt (1137 transistors,
-# 1.159 ns at 3.9 ps). COST_LINE
+# 1.159 ns at 3.9 ps). signoff sim signoff/guphi.toml ring_mc --corner C, 2026-12-19, beside other
+# jobs on the machine: tt 39 runs, 14.2 CPU minutes, 8.2 minutes wall; ss 38 runs, 12.4 and 7.3;
+# ff 39 runs (five of them again at half the step), 16.4 and 10.5. 7 or 8 of the 30 samples needed a
+# second run at each corner, none a third.
 #
 # Design-check knobs (signoff sets neither; the bench notes each): RING_MC_TMAX fixes the maximum
 # step, RING_MC_SAMPLES the count of samples.
@@ -175,27 +182,6 @@ proc ring_mc::spacing {edges t0 t1} {
     foreach l $lo h $hi { if {$h - $l > $spread} { set spread [expr {$h - $l}] } }
     set Tm [expr {$Tsum / $N}]
     return [dict create f [expr {1.0 / $Tm}] T $Tm errs $errs spread $spread nper $N]
-}
-
-# ring_mc::at_freq fa errsa fb errsb f0 -> the eight errors at f0, each linearly interpolated
-# between the windows a and b (frequencies fa, fb). f0 must lie between fa and fb (inclusive): an
-# interpolation, never an extrapolation. Fails on fa = fb, f0 outside, lists not of eight numbers.
-proc ring_mc::at_freq {fa errsa fb errsb f0} {
-    foreach n {fa fb f0} {
-        if {![string is double -strict [set $n]]} { error "ring_mc::at_freq: $n is not a number: [set $n]" }
-    }
-    if {[llength $errsa] != 8 || [llength $errsb] != 8} { error "ring_mc::at_freq: eight errors a window needed" }
-    if {$fa == $fb} { error "ring_mc::at_freq: both windows at $fa Hz: no interpolation" }
-    if {$f0 < min($fa, $fb) || $f0 > max($fa, $fb)} {
-        error "ring_mc::at_freq: $f0 Hz is not between the windows' $fa and $fb Hz"
-    }
-    set w [expr {($f0 - $fa) / ($fb - $fa)}]
-    set out {}
-    foreach a $errsa b $errsb {
-        if {![string is double -strict $a] || ![string is double -strict $b]} { error "ring_mc::at_freq: an error is not a number" }
-        lappend out [expr {$a + $w * ($b - $a)}]
-    }
-    return $out
 }
 
 # ring_mc::largest errs -> {pair value}: the pair k (0..7) of the largest |error| and that |error|.

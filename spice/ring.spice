@@ -40,6 +40,14 @@
 * monitor inputs; largest |t(k+1) - t(k) - T/8| over the eight buffered phases):
 *   tt, band 6, vc = 0.31 V (3.92 to 3.99 GHz), 30 samples: 0.72 ps rms, worst 2.10 ps
 *   ss, band 1, vc = 0.31 V (4.05 to 4.11 GHz), 30 samples: 0.71 ps rms, worst 2.60 ps
+* Mismatch, signoff bench ring_mc (benches/ring_mc.tcl: the vco bench's deck, delvtrand of sigma
+* 15 mV on every one of its 1137 transistors, ring, buffers, div8 and the loads; samples 1..30 from
+* seeds 1001..1030, each set to 4 GHz within 0.5 % by its own vc; largest |t(k+1) - t(k) - T/8| over
+* the eight buffered phases; signoff sim signoff/guphi.toml ring_mc --corner C, 2026-12-19):
+*   corner  worst (sample, pair)       rms of the 240 errors  no mismatch  f of the windows
+*   tt      1.91 ps (6, ph0 -> ph1)    0.68 ps                0.03 ps      3.985 to 4.010 GHz
+*   ss      2.36 ps (6, ph0 -> ph1)    0.71 ps                0.16 ps      3.981 to 4.012 GHz
+*   ff      1.97 ps (6, ph0 -> ph1)    0.68 ps                0.08 ps      3.984 to 4.008 GHz
 *
 * Use: guphi_pll connects n0..n7 to eight phase_buf (ph0..ph7) and n0 to div8's clk, nothing else.
 .subckt ring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss

@@ -1,8 +1,8 @@
 # ring_mc.test: tests of the ring_mc bench's measurement (benches/ring_mc.tcl, tcltest): the phase
 # spacing of eight phases on synthetic edges of known answer (one phase moved by 2 ps, the wrap
-# ph7 -> ph0, sign and factor checked), the interpolation and the picks of a largest pair and a
-# worst sample (unequal values in both orders), the device walk and the seeded draws; a missing,
-# short or garbled input must raise an error.
+# ph7 -> ph0, sign and factor checked), the picks of a largest pair and a worst sample (unequal
+# values in both orders), the device walk and the seeded draws; a missing, short or garbled input
+# must raise an error.
 # Run: tclsh tests/all.tcl (or tclsh tests/ring_mc.test). Temporary files: build/test-ring_mc/ alone,
 # build/test-measure/ under all.tcl.
 
@@ -188,21 +188,7 @@ test window-2.3 {a missing file fails} -body {
     ring_mc::window [file join [temporaryDirectory] none.txt] 0.7 0 2
 } -returnCodes error -match glob -result {*no such file*}
 
-# ---- the interpolation, the largest pair, the worst sample ----
-
-test at_freq-1.1 {halfway between the windows, in both orders} -body {
-    set a {1e-12 0 0 0 0 0 0 -1e-12}
-    set b {3e-12 0 0 0 0 0 0 -3e-12}
-    list [rt::nearl [rt::ps [ring_mc::at_freq 3.9e9 $a 4.1e9 $b 4e9]] {2 0 0 0 0 0 0 -2} 1e-9] \
-         [rt::nearl [rt::ps [ring_mc::at_freq 4.1e9 $b 3.9e9 $a 4e9]] {2 0 0 0 0 0 0 -2} 1e-9] \
-         [rt::nearl [rt::ps [ring_mc::at_freq 3.9e9 $a 4.3e9 $b 4e9]] {1.5 0 0 0 0 0 0 -1.5} 1e-9]
-} -result {ok ok ok}
-
-test at_freq-2.1 {outside the windows, equal windows, or seven errors fail} -body {
-    set a [lrepeat 8 0.0]
-    list [catch {ring_mc::at_freq 3.9e9 $a 3.95e9 $a 4e9}] [catch {ring_mc::at_freq 4e9 $a 4e9 $a 4e9}] \
-         [catch {ring_mc::at_freq 3.9e9 [lrange $a 0 6] 4.1e9 $a 4e9}]
-} -result {1 1 1}
+# ---- the largest pair, the worst sample ----
 
 test largest-1.1 {the largest |error| and its pair, a negative one included, in both orders} -body {
     list [ring_mc::largest {1e-12 -3e-12 2e-12 0 0 0 0 0}] [ring_mc::largest {0 0 0 0 0 2e-12 -3e-12 1e-12}]
