@@ -24,8 +24,13 @@
 # 1, 2. Open loop: the control voltage held by a source on vc (bench side, these runs only) at
 #    vc0 - DVC and vc0 + DVC, each from rest (uic: the supply on at once, vc and the filter's inner
 #    node at the held value, the ring in a fixed state, every other node at 0 V), NPRE reference
-#    cycles. Each gives the mean frequency of ph0 over its last TMEAS (the ring settles from rest
-#    within 0.8 ns) and the times of fb's rising edges.
+#    cycles. Each gives the frequency of the ring over its last TMEAS = 2 ns (the ring settles from
+#    rest within 0.8 ns), fitted to the rising edges of all eight phases ph0..ph7 together
+#    (measure::fit_freq: a common period, an offset a phase; the edges' scatter of about +-0.2 ps
+#    at a 5 ps step weighs less than in the window's two end edges of ph0 alone), and the times
+#    of fb's rising edges. The band bank's floating nodes start at their steady state (write_deck;
+#    from 0 V they crept for tens of ns and slowed the ring by about 250 ppm over 6 ns at ss:
+#    docs/failures/2026-12-19-loop-bank-node-creep.md).
 # 3. The control voltage vc* at which ph0 runs at 8 fref, by linear interpolation of the two
 #    (measure::lin_root), and fb's edges there, interpolated alike. The same open-loop run at vc*,
 #    with the reference now placed so that its edge reaches the pfd PHI0 before fb's (fb late by
@@ -105,23 +110,27 @@ source [file join $here .. lib measure.tcl]
 # window (vco bench at each corner, signoff sim signoff/guphi.toml vco, 2026-12-18); vc0 is where
 # this bench's own open-loop runs of 2026-12-19 put 8 fref (tt 0.320 V, ss 0.286 V, ff 0.330 V),
 # since the window of the two runs, vc0 -+ DVC, must hold vc* within DVC. The maximum step is 5 ps,
-# 4 ps at ff, where the edges are fastest and a 5 ps step stopped runs from rest at 0.29 and 1.5 ns
-# (docs/failures/2026-12-19-loop-timestep-chgtol.md). PHI0, where the reference's edge is placed
-# against fb's at the start, is the loop's own static phase error at the corner (fb late by 3.8 ps
-# at tt, early by 5.3 ps at ss, late by about 1 ps at ff, where it wanders by +-2.5 ps over about
-# 100 ns: this bench's runs of 2026-12-19) plus about 6 ps, so that the step the loop pulls in is
-# about 6 ps at every corner. The pump code keeps Icp x Kvco near the product the filter was
+# 3.2 ps at ff, where the edges are fastest: a 5 ps step stopped runs from rest at 0.29 and 1.5 ns
+# (docs/failures/2026-12-19-loop-timestep-chgtol.md), and at 4 ps the closed-loop run stopped four
+# times with "timestep too small" (CI run of ee285d8) where a run at 3.2 ps went through
+# (docs/failures/2026-12-19-loop-ff-stops.md). PHI0, where the reference's edge is placed against
+# fb's at the start, is the loop's own static phase error at the corner with the band table's pump
+# codes (fb late by 6.1 ps at tt, early by 2.2 ps at ss, late by 3.9 ps at ff at its 3.2 ps step:
+# the loop bench's runs of 2026-12-19) plus about 9 ps, so that the step the loop pulls in is about
+# 9 ps at every corner: the comparison with the model is a share of that step, and the gap that a
+# start off lock in frequency leaves is a fixed number of ps. The pump code keeps Icp x Kvco near the
+# product the filter was
 # designed for (benches/behavioural.tcl), with Kvco of that band and the bias block's current at the
 # corner (ibias 15, 11.9, 20.1 uA at tt, ss, ff; Icp = ibias / 4 x (1 + code)).
 set presets {
-    tt {band 6  icp 4 vc0 0.320 tmax 5e-12 phi0 10e-12}
-    ss {band 1  icp 6 vc0 0.286 tmax 5e-12 phi0 1e-12}
-    ff {band 12 icp 3 vc0 0.330 tmax 4e-12 phi0 7e-12}
+    tt {band 6  icp 4 vc0 0.320 tmax 5e-12 phi0 15e-12}
+    ss {band 1  icp 6 vc0 0.286 tmax 5e-12 phi0 7e-12}
+    ff {band 12 icp 3 vc0 0.330 tmax 3.2e-12 phi0 13e-12}
 }
 set fref    500e6
 set nratio  8
 set npre    1.5
-set tmeas   1.5e-9
+set tmeas   2.0e-9
 set dvc     0.006
 set nsettle 12
 set nlock   40
@@ -189,8 +198,27 @@ proc write_deck {path p o} {
         # from rest: the filter at the held value, the ring from a fixed state (x(k) of stage k high
         # for odd k, their complements low)
         set ic [list "v(vc)=$hold" "v(xtop.xpll.xlpf.n1)=$hold"]
+        array set hi {}
         foreach {node v} {n0 1 n5 0 n2 1 n7 0 n4 0 n1 1 n6 0 n3 1} {
             lappend ic "v(xtop.xpll.$node)=[expr {$v ? "{vdd}" : 0}]"
+            set hi($node) $v
+        }
+        # the band bank (cells/ring_stage.sch): the node between each bank capacitor and its switch.
+        # An on switch (its bit high) holds it at 0 V. Under an off switch it floats on the
+        # capacitor, and in the ring's steady state the switch's reverse conduction clamps its lowest
+        # point, at the bottom of the output's swing, to within about 10 mV of 0 V, so that it
+        # follows its output with the capacitor all but uncharged. From 0 V it creeps there with a
+        # time constant of about 6 ns (the switch's subthreshold current; ss, 2026-12-19:
+        # docs/failures/2026-12-19-loop-bank-node-creep.md), which slowed the open-loop ring by
+        # about 250 ppm over 6 ns. So it starts at its output's voltage: the steady state.
+        set bits [bits $band 4]
+        foreach k {1 2 3 4} outp {n0 n5 n2 n7} outn {n4 n1 n6 n3} {
+            foreach b $bits i {0 1 2 3} {
+                foreach side {p n} out [list $outp $outn] {
+                    set v [expr {$b ? 0 : ($hi($out) ? "{vdd}" : 0)}]
+                    lappend ic "v(xtop.xpll.xring.x$k.sw$side$i)=$v"
+                }
+            }
         }
         set uic uic
     } else {
@@ -201,6 +229,7 @@ proc write_deck {path p o} {
     # what is kept: every vector for the run that lists them (display), else the waveforms and, for
     # a run that prints its state, every node
     set keep [list xtop.ph0 vc ref fb]
+    if {[dict exists $o phases]} { lappend keep xtop.ph1 xtop.ph2 xtop.ph3 xtop.ph4 xtop.ph5 xtop.ph6 xtop.ph7 }
     if {[dict get $o nodes] ne {}} { set keep [lsort -unique [concat $keep [dict get $o nodes]]] }
     set saves {}
     if {![dict exists $o display]} {
@@ -254,7 +283,9 @@ let tran_end = time\[length(time)-1\]
 print tran_end"
     if {[dict exists $o listing]} { puts $f "listing e" }
     if {[dict get $o wave] ne {}} {
-        puts $f "set wr_singlescale\nset wr_vecnames\nwrdata [dict get $o wave] v(xtop.ph0) v(vc) v(ref) v(fb) i(vdd)"
+        # the open-loop runs (phases 1) add ph1..ph7, for the frequency fitted over all eight phases
+        set more [expr {[dict exists $o phases] ? " v(xtop.ph1) v(xtop.ph2) v(xtop.ph3) v(xtop.ph4) v(xtop.ph5) v(xtop.ph6) v(xtop.ph7)" : ""}]
+        puts $f "set wr_singlescale\nset wr_vecnames\nwrdata [dict get $o wave] v(xtop.ph0) v(vc) v(ref) v(fb) i(vdd)$more"
     }
     if {[dict exists $o display]} { puts $f "display" }
     if {[dict get $o nodes] ne {}} {
@@ -269,9 +300,10 @@ print tran_end"
 }
 
 # Write and run a deck, retrying a run that ngspice stops short ("timestep too small") with the
-# maximum step cut to 0.8 and then 0.5 of the corner's: the stops move with the step (at tt and ss
-# none in the CI run of 6fb6f1b, at ff two chunks of five: docs/failures/2026-12-19-loop-timestep-
-# chgtol.md). Returns the log's text.
+# maximum step cut to 0.8 and then 0.5 of the corner's: the stops move with the step
+# (docs/failures/2026-12-19-loop-timestep-chgtol.md). signoff voids a run whose log holds such a
+# stop, so a retry keeps the bench's own figures only; the step of each corner is chosen so that
+# none is needed. Returns the log's text.
 proc run_deck {dir name p o} {
     set tend [dict get $o tend]
     set t0 [dict get $o tstep]
@@ -364,7 +396,7 @@ set vc0 [dict get $p vc0]
 set open {}
 foreach k {1 2} sign {-1 1} {
     set vh [expr {$vc0 + $sign * $dvc}]
-    set o [dict create td [expr {$tref / 2}] tend $tp tstep $tmax hold $vh state {} wave loop_open$k.txt nodes {}]
+    set o [dict create td [expr {$tref / 2}] tend $tp tstep $tmax hold $vh state {} wave loop_open$k.txt nodes {} phases 1]
     # the first run lists its expanded deck (the count of guphi_top's transistors) and its vectors
     # (the deck's nodes, whose voltages carry the state from run 3 on)
     if {$k == 1} { dict set o listing 1; dict set o display 1 }
@@ -373,8 +405,12 @@ foreach k {1 2} sign {-1 1} {
         set ndev [regexp -all -line {^\s*\d+ : n\.xtop\.} $log]
         set nodes [measure::node_names $log]
     }
-    lassign [measure::read_wrdata [file join $dir loop_open$k.txt]] t ph0 vc refd fb ivdd
-    set f [measure::mean_freq [measure::crossings $t $ph0 $half rise] [expr {$tp - $tmeas}] $tp]
+    set cols [measure::read_wrdata [file join $dir loop_open$k.txt]]
+    lassign $cols t ph0 vc refd fb ivdd
+    set series {}
+    foreach v [concat [list $ph0] [lrange $cols 6 12]] { lappend series [measure::crossings $t $v $half rise] }
+    if {[llength $series] != 8} { error "loop: open-loop run $k wrote [llength $series] phases, not 8" }
+    set f [measure::fit_freq $series [expr {$tp - $tmeas}] $tp]
     set fbe [lmap e [measure::crossings $t $fb $half rise] { expr {$e > 0.2 * $tref ? $e : [continue]} }]
     set rde [measure::crossings $t $refd $half rise]
     if {[llength $fbe] < 1 || [llength $rde] < 1} { error "loop: open-loop run $k gave no fb or ref edge" }

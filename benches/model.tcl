@@ -36,11 +36,16 @@
 #    builds them where the muxes are absent: the ring node's load is the phase_buf it drives; what
 #    lies beyond the buffer moves the ring node's charge little, and the stand-ins save about 520
 #    devices of a long run). From rest as in 1; after 1.2 ns, 20 kicks of charge dq into n0 (a
-#    current pulse of 1 ps rise, 2 ps flat, 1 ps fall: 3 ps x I), dq = 1 % of q_max estimated from
+#    current pulse of 1 ps rise, 2 ps flat, 1 ps fall: 3 ps x I), dq = 2 % of q_max estimated from
 #    the band (node capacitance 25 fF + 35 fF x band / 15, times vdd), 1.55 estimated periods
 #    apart, so that kick k falls at phase 11 k / 20 of the cycle and the 20 cover it in steps of
 #    1/20; then 4 kicks of dq / 2, 1.75 periods apart, at the phases of kicks 0, 5, 10, 15, for
-#    linearity. Maximum step: period / 200. Every edge of
+#    linearity. dq was 1 % until 2026-12-19: the phase moved by a kick is then about 0.15 ps, and a
+#    half kick's 0.07 ps sat close to the edges' numerical scatter; with the wire load doubled
+#    (cwire = 0.3 fF, tt) a half kick read 0.755 of the full kicks' Gamma and failed the check.
+#    At 2 % the same run read 1.011 and 0.885, and at tt as specified 0.995 and 0.966, jitter
+#    1.257 ps against 1.25 ps at 1 % (signoff sim signoff/guphi.toml model --corner tt, with and
+#    without --at cwire=3e-16, 2026-12-19). Maximum step: period / 200. Every edge of
 #    ph0..ph7 (both directions) is fitted to one period and one offset a stretch between kicks
 #    (model/isf.py); Gamma(x) = dphi q_max / dq. The linearity check: each half kick's Gamma
 #    against the full kicks' Gamma at its phase (model/bench.py). One node stands for the eight:
@@ -97,7 +102,7 @@ set fref    500e6
 set nkick   20
 set nhalf   4
 set kspace  1.55
-set kfrac   0.01
+set kfrac   0.02
 set tisf0   1.2e-9
 set npts    8
 set sim_s   0.0

@@ -325,6 +325,54 @@ proc ::measure::mean_freq {edges {tmin {}} {tmax {}}} {
 }
 
 # ---------------------------------------------------------------------------------------------
+# fit_freq series tmin tmax -> Hz
+#
+# One frequency from the edges of several phases of one oscillator (series: a list of edge lists,
+# one a phase, e.g. the rising crossings of ph0..ph7): over the edges e with tmin <= e <= tmax, the
+# least-squares fit of e(k, i) = a(k) + i T, a common period T and an offset a(k) of each phase's
+# own, i the edge's index within its phase. T = sum_k sum_i (i - i_k)(e - e_k) / sum_k sum_i
+# (i - i_k)^2 (i_k, e_k the means of phase k); returns 1 / T. Each interior edge is fitted, not only
+# the window's two ends, so a time step's scatter of the edges weighs less than in mean_freq. Fails
+# with a phase of fewer than two edges in the window, edges not strictly increasing, a gap between
+# consecutive edges of a phase more than 1.5 times (or less than 0.5 times) the phase's median
+# spacing (a missed or doubled edge), or a non-numeric bound.
+proc ::measure::fit_freq {series tmin tmax} {
+    set tmin [Num fit_freq tmin $tmin]
+    set tmax [Num fit_freq tmax $tmax]
+    if {$tmax <= $tmin} { Fail fit_freq "empty window: tmax $tmax <= tmin $tmin" }
+    if {[llength $series] < 1} { Fail fit_freq "no edge series" }
+    set sxy 0.0; set sxx 0.0
+    set k 0
+    foreach edges $series {
+        set edges [Edges fit_freq $edges]
+        set in {}
+        foreach e $edges { if {$e >= $tmin && $e <= $tmax} { lappend in $e } }
+        set n [llength $in]
+        if {$n < 2} { Fail fit_freq "phase $k: $n edge(s) in the window (at least 2 needed)" }
+        set gaps {}
+        for {set i 1} {$i < $n} {incr i} { lappend gaps [expr {[lindex $in $i] - [lindex $in $i-1]}] }
+        set med [lindex [lsort -real $gaps] [expr {[llength $gaps] / 2}]]
+        foreach g $gaps {
+            if {$g > 1.5 * $med || $g < 0.5 * $med} {
+                Fail fit_freq "phase $k: an edge spacing of $g s against the median $med s (a missed or doubled edge)"
+            }
+        }
+        set im [expr {($n - 1) / 2.0}]
+        set em [expr {[tcl::mathop::+ {*}$in] / double($n)}]
+        set i 0
+        foreach e $in {
+            set sxy [expr {$sxy + ($i - $im) * ($e - $em)}]
+            set sxx [expr {$sxx + ($i - $im) * ($i - $im)}]
+            incr i
+        }
+        incr k
+    }
+    set T [expr {$sxy / $sxx}]
+    if {$T <= 0} { Fail fit_freq "a period of $T s fitted" }
+    return [expr {1.0 / $T}]
+}
+
+# ---------------------------------------------------------------------------------------------
 # freq_err_ppm f fexp -> |f/fexp - 1| x 1e6. Fails on fexp <= 0 or a non-number.
 proc ::measure::freq_err_ppm {f fexp} {
     set f [Num freq_err_ppm f $f]

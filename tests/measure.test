@@ -322,6 +322,49 @@ test freq-1.4 {lower bound only} -body {
     mt::near [measure::mean_freq $::edges 4.9e-9] [expr {5 / 2.5e-9}] 1
 } -result ok
 
+# fit_freq: two phases of period 250 ps, offsets 0 and 31.25 ps, an alternating +-0.2 ps on every
+# edge (a time step's scatter): the fit is far closer than the window's two ends alone
+set ::fa {}; set ::fb {}
+for {set i 0} {$i < 12} {incr i} {
+    set j [expr {($i % 2) ? 0.2e-12 : -0.2e-12}]
+    lappend ::fa [expr {$i * 250e-12 + $j}]
+    lappend ::fb [expr {$i * 250e-12 + 31.25e-12 - $j}]
+}
+
+test fitf-1.1 {two phases, scattered edges: 4 GHz within 30 ppm} -body {
+    mt::near [measure::fit_freq [list $::fa $::fb] 0 3e-9] 4e9 [expr {4e9 * 30e-6}]
+} -result ok
+
+test fitf-1.2 {a window that leaves the first edges out: still 4 GHz} -body {
+    mt::near [measure::fit_freq [list $::fa $::fb] 0.6e-9 3e-9] 4e9 [expr {4e9 * 40e-6}]
+} -result ok
+
+test fitf-1.3 {a phase at twice the period is not averaged into 4 GHz} -body {
+    set slow [lmap e $::fa {expr {2 * $e}}]
+    set f [measure::fit_freq [list $slow] 0 6e-9]
+    mt::near $f 2e9 [expr {2e9 * 30e-6}]
+} -result ok
+
+test fitf-2.1 {a missed edge fails} -body {
+    measure::fit_freq [list [lreplace $::fa 5 5] $::fb] 0 3e-9
+} -returnCodes error -match glob -result {*missed or doubled edge*}
+
+test fitf-2.2 {a phase with one edge in the window fails} -body {
+    measure::fit_freq [list $::fa {0 1e-8}] 0 3e-9
+} -returnCodes error -match glob -result {*phase 1: 1 edge(s)*}
+
+test fitf-2.3 {no series fails} -body {
+    measure::fit_freq {} 0 3e-9
+} -returnCodes error -match glob -result {*no edge series*}
+
+test fitf-2.4 {a garbled bound fails} -body {
+    measure::fit_freq [list $::fa] 0 3ns
+} -returnCodes error -match glob -result {*tmax is not a number*}
+
+test fitf-2.5 {edges out of order fail} -body {
+    measure::fit_freq [list {0 2e-10 1e-10 3e-10}] 0 1e-9
+} -returnCodes error -match glob -result {*not strictly increasing*}
+
 test freq-2.1 {one edge in the window fails} -body {
     measure::mean_freq $::edges 7.2e-9 9e-9
 } -returnCodes error -match glob -result {measure::mean_freq: 1 edge(s) in the window*}

@@ -106,7 +106,7 @@ by the open-loop estimate of vc*, and the step pulled in was only 2.7 ps
 
 The bench measures at the corner, through the same netlists: each used band's oscillator gain (two
 open-loop points, 0.275 and 0.375 V), the pump current of every code (DC), the PFD's both-on time,
-the ring's impulse sensitivity function from 20 kicks of 1 % of the node's charge swing in one
+the ring's impulse sensitivity function from 20 kicks of 2 % of the node's charge swing in one
 transient (4 half kicks check linearity), the device noise at 8 bias points of one cycle
 (`.noise`), and R1's 4kTR; then the model (model/loop.py, model/noise.py) gives:
 
