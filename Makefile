@@ -67,10 +67,10 @@ cp-window: netlists ## the charge pump's compliance window and up/down mismatch 
 	$(call need_kit)
 	tclsh benches/cp_window.tcl -corner $(CORNER) -bias real
 
-pi-linearity: netlists ## one lane's phase against code at CORNER, every 8th code (design aid)
+pi-linearity: netlists ## one lane's phase against code at CORNER, every 8th code, no mismatch (pi_mc's design-aid mode)
 	$(call need,ngspice)
 	$(call need_kit)
-	tclsh benches/pi_linearity.tcl -corner $(CORNER) -codes step:8
+	tclsh benches/pi_mc.tcl -corner $(CORNER) -codes step:8 -nominal 1
 
 mon-accuracy: netlists ## the monitor's reading against the transient measurement at CORNER (design aid)
 	$(call need,ngspice)

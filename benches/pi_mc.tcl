@@ -1,148 +1,287 @@
-# pi_linearity.tcl: design check of one lane phase interpolator (spice/lane.spice with its cells pi_mux,
-# pi_leg, pi_out), plain Tcl driving ngspice. It is a designer's bench, not a signoff bench (`make pi-linearity`;
-# named pi_dev.tcl until 2026-12-19, as the runs of 2026-12-18 cite it).
+# pi_mc.tcl: the interpolator's mismatch bench (bench `pi_mc`), a signoff command bench; with no
+# SIGNOFF_DIR set, the same bench as a design aid (`make pi-linearity`, options below).
 #
-# What it simulates, in one transient per run:
-#   - eight phases 45 degrees apart at FREQ (default 4 GHz): for each, a pulse source (0 to vdd,
-#     15 ps edges, delayed k*T/8) through 500 ohm into the project's phase_buf (cells/phase_buf.sch,
-#     netlisted; with -driver inv, or when its netlist is missing, two slvt inverters of nfin 2/2
-#     then 3/3 instead). Each phase net also carries the other lane's input (an slvt inverter of
-#     nfin 2/2, like pi_mux's) and a monitor multiplexer input (an inverter of nfin 1/1).
-#   - the lane, its ibn pin fed 20 uA by an ideal current source (the bias block's share), its own
-#     supply source (for its power), its output loaded by an inverter (slvt nfin 2/2) and 1 fF of
-#     wire, standing in for the monitor multiplexer input and the lane's clock wire.
-#   - the code c steps through the chosen codes, one every CYCLES periods: s = c[6:4] on s2..s0 and
-#     the thermometer t_i = (i < c[3:0]) on t0..t15, as PWL sources with 10 ps edges.
-# What it measures, for each code, in the last period of its window:
-#   phase(c) = (first rising crossing of out at vdd/2) - (first rising crossing of ph0 at vdd/2),
-#   taken modulo T, then unwrapped along the codes.
-#   INL(c) = phase(c) - c*T/128 - offset, with the minimax offset (the one that makes the largest
-#   |INL| smallest); inl_ps = largest |INL(c)|.
-#   DNL(c) = (phase(c+1) - phase(c) - T/128) / (T/128) between consecutive measured codes (with all
-#   128 codes, the step from 127 back to 0 around the cycle is included); dnl_lsb = largest |DNL|.
-#   With a code subset (-codes), DNL is the mean step between the measured codes and so only
-#   a rough figure.
-#   power_mw = mean power of the lane's own supply over all code windows (the 20 uA of ibn comes
-#   from the bias block and is not in it).
-#   cpu_s_per_code = ngspice's "Total analysis time" (one thread) over the number of codes.
-# Mismatch (-samples N): samples 1..N, each MOSFET of the lane (and with -mcdrivers 1, of the phase
-# drivers and loads too) gets delvtrand drawn from a Gaussian of sigma vt_sigma (15 mV), set by
-# ngspice alter before the transient; sample k draws from the fixed seed 1000*SEED + k, one number
-# per device in netlist order. Sample 0 is the nominal run (no mismatch). inl_worst_ps and
-# dnl_worst_lsb are the largest over the mismatch samples run.
+# What is simulated, at the corner of SIGNOFF_HEADER (every leaf cell its xschem netlist from
+# SIGNOFF_NETLIST, the lane from spice/lane.spice):
+#   - eight phases 45 degrees apart at 4 GHz: for each, a pulse source (0 to vdd, 15 ps edges, ph k
+#     delayed k T/8) behind 500 ohm into the project's phase_buf; the eight are ideal in time, the
+#     buffers are transistors with their mismatch. Each phase net also carries its other loads in
+#     the design: the second lane's pi_mux input (its input inverter, slvt nfin 2/2, as Nu_k in
+#     pi_mux) and a mon_mux input (the two level-1 data devices of nfin 3, one a path, stood in for
+#     by two slvt inverters of nfin 3/3), each output with {cwire}. These stand-ins are the bench's
+#     own subcircuits (pi_mc_pi_in, pi_mc_mon_in); the cells pi_mux and mon_mux whole are not
+#     simulated as loads, to keep the cost down (a real mon_mux is 208 devices).
+#   - one lane (pi_mux, 16 pi_leg, pi_out) on its own supply vddl (for its power). Its ibn pin is
+#     fed 20 uA by an ideal DC current source from vddl: the bias block's share for one lane (its
+#     mirror output ipi0), a DC bias, not a signal path.
+#   - out loaded by its next stages: a mon_mux input (in8; the same stand-in as on the phases), an
+#     slvt inverter of nfin 2/2 for the lane clock's receiver (pi_mc_clk_in) and {1f*cscale} of
+#     clock wire.
+#   - the code, one code a cycle: codes 0, 1, ..., 127 and then 0 again (129 windows), s = c[6:4] on
+#     s2..s0 and the thermometer t_i = (i < c[3:0]) on t0..t15, as PWL sources with 10 ps edges
+#     (they stand for the code register's outputs). Window k's output edge is expected at
+#     te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128, u the code counted forward (u = 128 for
+#     the last window: the step 127 -> 0 is one LSB forward, and the output's period there is
+#     T + T/128 like every other); the code of window k+1 is set 10 ps after te(k), just after the
+#     output's rising edge of window k. tsettle = 1 ns before the first window.
+#   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
+#     crossing after its source's edge; the latency, out's rise after ph0's rise, found as the sum of
+#     the stage delays (ap - an, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
+#     after the one before; each stage is far shorter than a period, so the sum is not the latency
+#     modulo T). At tt out's rising edge comes from ph0's falling edge (ph4's rising one): 234 ps after
+#     ph0's rise (stages 18 + 19 + 40 + 32 ps after ph0's fall, 2026-12-19).
+# Mismatch: every transistor of the deck (lane, the eight phase_buf, the load stand-ins: 554 at tt,
+# the same count as ngspice's expanded listing, which the bench checks) gets delvtrand drawn from a
+# Gaussian of sigma SIGNOFF_VT_SIGMA, set by ngspice alter before the transient. Sample k
+# (k = 1..30) draws from the fixed seed 1000 + k (a linear congruential generator and Box-Muller,
+# pi_mc::rng_*), one number a device in the order of the bench's device walk. No nominal sample is
+# run under signoff (the latency run is nominal but measures no figure).
+# The runs: trap, one thread each; the 30 samples' decks (pi_mc_sNN.cir) are split over three
+# worker processes side by side (worker w runs samples w+1, w+4, ...; the figures do not depend on
+# the split), each ngspice in SIGNOFF_DIR, its log pi_mc_sNN.log. A run that ngspice stops short
+# ("timestep too small") is run again once from the start at half the maximum step (noted).
 #
-# Usage (from the project root):
-#   tclsh benches/pi_linearity.tcl ?-corner tt|ss|ff? ?-freq 4e9? ?-codes all|step:N|c1,c2,...?
-#        ?-cycles 3? ?-samples 0? ?-seed 1? ?-mcdrivers 0? ?-cwire 0.15e-15? ?-tstep 2e-12?
-#        ?-run build/dev/lane? ?-netlist FILE? ?-tag NAME? ?-mcmatch GLOB? ?-from K?
-#        ?-settle 1e-9? ?-driver auto|phase_buf|inv?
-# -mcmatch GLOB applies the mismatch only to the devices whose ngspice name matches GLOB (for
-# example "n.xdut.xl*.nt" for the leg tails); each device still draws its own number.
-# -from K starts at sample K (to rerun one sample, or to split a run over two processes); the nominal
-# figures are printed only when sample 0 is run.
-# -netlist FILE includes FILE (which must define pi_mux, pi_leg, pi_out and lane) in place of the
-# project's netlists (build/netlist/pi_*.spice from `make netlists`, and spice/lane.spice).
-# It prints "name = value" lines; it exits 1 if ngspice fails or a measurement is missing.
+# Maximum step 2.5 ps. Chosen by runs of sample 1 at tt, all 129 windows, design-aid mode
+# (tclsh benches/pi_mc.tcl -samples 1 -tmax T), three side by side, 2026-12-19:
+#   2.5 ps   ran to its end: inl_ps 1.838 (code 112), dnl_lsb 1.390 (the step 48 -> 49), 539.5 CPU s
+#            for the sample (the latency run 37 s more)
+#   5 ps     stopped: "timestep too small" at 1.519 ns (trouble with node pr0, the input of
+#            phase_buf 0), after 34 CPU s; the same stop in a run of 7 codes
+#   10 ps    stopped: the nominal latency run, "timestep too small" at 0.521 ns (node pr0)
+#   so no larger step could be compared with 2.5 ps; 2.5 ps is the largest that ran
+#   (docs/failures/2026-12-19-pi-mc-timestep.md).
+#
+# What it measures, for each sample: phase(k) = (out's rising crossing of vdd/2 nearest te(k),
+# which must lie within T/4 of it) - (ph0's rising crossing nearest tsettle + k T + d_ph0), both
+# from the run's wrdata (measure::crossings). pi_mc::linearity: the residual r(k) = phase(k) - u(k)
+# T/128, unwrapped so that consecutive residuals differ by less than T/2;
+#   INL(c) = r - offset over the 128 windows of codes 0..127, the offset the minimax one
+#   ((max + min)/2); inl = largest |INL|;
+#   DNL = (r(k+1) - r(k)) / (T/128) over the 128 steps, 127 -> 0 (into the repeat of code 0)
+#   included; dnl = largest |DNL|.
+# Figures: inl_ps and dnl_lsb, the largest over the samples (each with its own sample); samples,
+# the count of mismatch samples; worst_sample, the sample of the largest INL (its table is
+# pi_mc_worst.csv in SIGNOFF_DIR: code, phase_ps, inl_ps, dnl_lsb; every sample's is pi_mc_sNN.csv);
+# dnl_worst_sample; power_mw, the lane's mean supply power (vddl, without ibn's 20 uA) over the
+# windows, mean over the samples; latency_ps; cpu_min (the user and system time of every ngspice
+# run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
+#
+# Cost: 33.63 ns a sample (1 ns settling, 129 periods and the rest of the last), 554 transistors.
+# At a maximum step of 2.5 ps a sample takes about 540 CPU s at tt (sample 1, beside two other
+# runs, 2026-12-19), so 30 samples take about 270 CPU minutes a corner and, on three workers, about
+# 90 minutes of wall time: over the job's 60-minute limit and over 5 times the 50 CPU minutes a
+# corner that the CI budget leaves for this bench. Simulated time is already near its least: one
+# code a cycle, and the 1 ns of settling is 3 % of a sample.
+#
+# Design-check knobs under signoff (signoff sets neither): PI_MC_SAMPLES=N runs samples 1..N,
+# PI_MC_CODES=c1,c2,... only those codes.
+#
+# It fails (exits non-zero) on a missing variable or file, an ngspice run that fails or stops short
+# (after its one rerun), a log line of bench::ngspice's errors (or an alter that finds no device), a
+# device count that differs from ngspice's listing, an output or ph0 edge missing from a window, or
+# a garbled measurement (lib/bench.tcl, lib/measure.tcl, pi_mc::*; tests in tests/pi_mc.test).
+#
+# Design-aid mode (no SIGNOFF_DIR; from the project's root, after `make netlists`): the same deck
+# writer and run, with a header and netlist it makes itself from the specification's corner table
+# and build/netlist/ in build/dev/pi_mc/CORNER (or -run DIR):
+#   tclsh benches/pi_mc.tcl ?-corner tt|ss|ff? ?-codes all|step:N|c1,c2,...? ?-samples N? ?-from K?
+#        ?-nominal 0|1? ?-workers 1? ?-tmax 2.5e-12? ?-settle 1e-9? ?-freq 4e9? ?-cwire F?
+#        ?-mcmatch GLOB? ?-run DIR?
+# -samples N -from K runs samples K..N; -nominal 1 adds sample 0 (no mismatch), printed as
+# nominal_inl_ps and nominal_dnl_lsb. -codes all and step:N end with a repeat of code 0 (counted
+# in DNL only); with step:N each DNL is the step's error over N LSB, a rough figure. -mcmatch GLOB
+# applies the mismatch only to the devices whose ngspice name matches GLOB (e.g. "n.xdut.xl*.nt"
+# for the leg tails); every device still draws its number.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib bench.tcl]
+source [file join $here .. lib measure.tcl]
 
-array set opt {
-    -corner tt -freq 4e9 -codes all -cycles 3 -samples 0 -seed 1 -mcdrivers 0
-    -cwire {} -tstep 2e-12 -run build/dev/lane -netlist {} -tag pi_linearity -mcmatch * -from 0 -settle 1e-9 -driver auto
-}
-foreach {k v} $argv {
-    if {![info exists opt($k)]} { puts stderr "pi_linearity: unknown option $k"; exit 2 }
-    set opt($k) $v
-}
-
-# ---- corners: the specification's table (process, vdd, temp, rscale, cscale, cwire, vt_sigma) ----
-array set corners {
-    tt {TT 0.700  25 1.0 1.0 0.15e-15 0.015}
-    ss {SS 0.665 100 1.2 1.1 0.15e-15 0.015}
-    ff {FF 0.735   0 0.8 0.9 0.15e-15 0.015}
-}
-if {![info exists corners($opt(-corner))]} { puts stderr "pi_linearity: unknown corner $opt(-corner)"; exit 2 }
-lassign $corners($opt(-corner)) proc vdd temp rscale cscale cwire vtsig
-if {$opt(-cwire) ne ""} { set cwire $opt(-cwire) }
-set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set models [file join $pdk asap7 models ngspice 7nm_$proc.pm]
-set osdi   [file join $pdk asap7 models osdi bsimcmg.osdi]
-foreach f [list $models $osdi] {
-    if {![file exists $f]} { puts stderr "pi_linearity: missing $f"; exit 1 }
+namespace eval pi_mc {
+    variable ncode 128
+    # seed of sample k: base + k
+    variable seed_base 1000
+    # the code lines change this long after the expected output edge of their cycle
+    variable delta 10e-12
+    # edges of the code lines (PWL)
+    variable tedge 10e-12
+    # an output edge is looked for within this share of a period of where it is expected
+    variable window 0.25
 }
 
-set f  $opt(-freq)
-set T  [expr {1.0 / $f}]
-set N  $opt(-cycles)
-set t0 $opt(-settle) ;# settling time before the first code window
+# ---------------------------------------------------------------------------------------------
+# The arithmetic (tests/pi_mc.test). Each raises an error starting "pi_mc::PROC:" on a missing,
+# garbled or out-of-range input.
 
-# ---- codes ----
-if {$opt(-codes) eq "all"} {
-    set codes {}; for {set c 0} {$c < 128} {incr c} { lappend codes $c }
-} elseif {[string match step:* $opt(-codes)]} {
-    set st [string range $opt(-codes) 5 end]
-    set codes {}; for {set c 0} {$c < 128} {incr c $st} { lappend codes $c }
-} else {
-    set codes [split $opt(-codes) ,]
-}
-set ncodes [llength $codes]
-set full [expr {$ncodes == 128}]
-
-# ---- netlists: the project's, with the subckt lines that xschem comments out restored ----
-set rundir [file join $root $opt(-run)]
-file mkdir $rundir
-proc slurp {p} { set h [open $p]; set d [read $h]; close $h; return $d }
-proc spit {p d} { set h [open $p w]; puts -nonewline $h $d; close $h }
-# written through a rename, so that a run starting beside this one never reads half a file
-proc spit_atomic {p d} {
-    if {[file exists $p] && [slurp $p] eq $d} return
-    spit $p.[pid] $d
-    file rename -force $p.[pid] $p
-}
-set incl {}
-if {$opt(-netlist) ne ""} {
-    lappend incl [file normalize $opt(-netlist)]
-} else {
-    foreach c {pi_mux pi_leg pi_out} {
-        set src [file join $root build netlist $c.spice]
-        if {![file exists $src]} { puts stderr "pi_linearity: missing $src (make netlists)"; exit 1 }
-        set d [slurp $src]
-        regsub -all -line {^\*\*\.subckt} $d {.subckt} d
-        regsub -all -line {^\*\*\.ends} $d {.ends} d
-        regsub -all -line {^\.end$} $d {} d
-        set dst [file join $rundir $c.spice]
-        spit_atomic $dst $d
-        lappend incl $dst
+# A list of codes (integers 0..127) -> the unwrapped codes u: u0 = c0, and each next code counted
+# forward from the one before, u(k) = u(k-1) + ((c(k) - c(k-1)) mod 128): the interpolator's phase
+# only moves forward, so 127 -> 0 is one step of +1 (to 128), not -127.
+proc pi_mc::unwrap_codes {codes} {
+    variable ncode
+    if {[catch {llength $codes} n] || $n < 2} { error "pi_mc::unwrap_codes: at least two codes needed, got \"$codes\"" }
+    set out {}
+    set prev {}
+    foreach c $codes {
+        if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} {
+            error "pi_mc::unwrap_codes: not a code 0..[expr {$ncode - 1}]: \"$c\""
+        }
+        if {$prev eq {}} {
+            set u $c
+        } else {
+            set u [expr {$u + ($c - $prev) % $ncode}]
+        }
+        lappend out $u
+        set prev $c
     }
-    lappend incl [file join $root spice lane.spice]
-}
-# the phase driver: the project's phase_buf when its netlist exists (or -driver phase_buf), else a
-# stand-in of two inverters
-set pbsrc [file join $root build netlist phase_buf.spice]
-if {$opt(-driver) eq "auto"} { set opt(-driver) [expr {[file exists $pbsrc] ? "phase_buf" : "inv"}] }
-if {$opt(-driver) eq "phase_buf"} {
-    if {![file exists $pbsrc]} { puts stderr "pi_linearity: missing $pbsrc (make netlists)"; exit 1 }
-    set d [slurp $pbsrc]
-    regsub -all -line {^\*\*\.subckt} $d {.subckt} d
-    regsub -all -line {^\*\*\.ends} $d {.ends} d
-    regsub -all -line {^\.end$} $d {} d
-    set dst [file join $rundir phase_buf.spice]
-    spit_atomic $dst $d
-    lappend incl $dst
-} elseif {$opt(-driver) ne "inv"} {
-    puts stderr "pi_linearity: -driver is auto, phase_buf or inv"; exit 2
+    return $out
 }
 
-# ---- device list of the lane, for mismatch: walk the subcircuits from the included files ----
-array set sub {}
-proc readsubs {p} {
-    global sub
+# INL and DNL of one sample. T: the period (s); units: the unwrapped codes of the windows (from
+# unwrap_codes); phases: each window's output phase against ph0 (s), in any whole number of periods
+# (taken modulo T here and unwrapped); ninl: how many leading windows count in the INL (the rest,
+# such as a repeat of code 0 after 127, count only in the DNL steps).
+# residual r(k) = phase(k) - u(k) T/128, unwrapped so that r(k) - r(k-1) lies within +-T/2;
+# INL(k) = r(k) - offset, the offset (max + min)/2 of r over the INL windows: the minimax offset;
+# DNL(k) = (r(k+1) - r(k)) / (T/128 (u(k+1) - u(k))), the step from window k to k+1 less its ideal,
+# in LSB of its ideal size; dnl = largest |DNL(k)|, inl = largest |INL(k)| = (max - min)/2.
+# Returns a dict: inl (s), dnl (LSB), offset (s), res (s, the unwrapped residuals), inls (s, the
+# INL of every window), dnls (LSB, one a step), inl_at, dnl_at (the window of the largest; for
+# dnl_at, the window the step starts from).
+proc pi_mc::linearity {T units phases {ninl {}}} {
+    variable ncode
+    if {![string is double -strict $T] || $T <= 0} { error "pi_mc::linearity: T is not a positive number: \"$T\"" }
+    if {[catch {llength $units} nu] || [catch {llength $phases} np]} { error "pi_mc::linearity: units or phases is not a list" }
+    if {$nu != $np} { error "pi_mc::linearity: $nu units but $np phases" }
+    if {$np < 2} { error "pi_mc::linearity: at least two windows needed, got $np" }
+    if {$ninl eq {}} { set ninl $np }
+    if {![string is integer -strict $ninl] || $ninl < 2 || $ninl > $np} { error "pi_mc::linearity: ninl must be 2..$np, not \"$ninl\"" }
+    set lsb [expr {$T / double($ncode)}]
+    set res {}
+    set prev {}
+    set pu {}
+    foreach u $units p $phases {
+        if {![string is integer -strict $u]} { error "pi_mc::linearity: unit is not an integer: \"$u\"" }
+        if {![string is double -strict $p] || $p != $p || abs($p) > 1e-3} { error "pi_mc::linearity: phase is not a number of s: \"$p\"" }
+        if {$pu ne {} && $u <= $pu} { error "pi_mc::linearity: the units do not increase ($pu then $u)" }
+        set r [expr {fmod($p, $T) - $u * $lsb}]
+        if {$prev ne {}} { set r [expr {$r - $T * round(($r - $prev) / $T)}] }
+        lappend res $r
+        set prev $r
+        set pu $u
+    }
+    set rin [lrange $res 0 [expr {$ninl - 1}]]
+    set mx [tcl::mathfunc::max {*}$rin]
+    set mn [tcl::mathfunc::min {*}$rin]
+    set off [expr {($mx + $mn) / 2.0}]
+    set inls {}
+    set inl 0.0
+    set inl_at 0
+    set k 0
+    foreach r $res {
+        set e [expr {$r - $off}]
+        lappend inls $e
+        if {$k < $ninl && abs($e) > $inl} { set inl [expr {abs($e)}]; set inl_at $k }
+        incr k
+    }
+    set dnls {}
+    set dnl 0.0
+    set dnl_at 0
+    for {set k 0} {$k + 1 < $np} {incr k} {
+        set du [expr {[lindex $units $k+1] - [lindex $units $k]}]
+        set e [expr {([lindex $res $k+1] - [lindex $res $k]) / ($lsb * $du)}]
+        lappend dnls $e
+        if {abs($e) > $dnl} { set dnl [expr {abs($e)}]; set dnl_at $k }
+    }
+    return [dict create inl $inl dnl $dnl offset $off res $res inls $inls dnls $dnls inl_at $inl_at dnl_at $dnl_at]
+}
+
+# The worst of the samples. rows: a list of {sample inl dnl}. Returns a dict: inl, inl_sample, dnl,
+# dnl_sample (the largest of each and the sample that gave it; on a tie, the first).
+proc pi_mc::worst {rows} {
+    if {[catch {llength $rows} n] || $n < 1} { error "pi_mc::worst: no samples" }
+    set best {}
+    foreach r $rows {
+        if {[llength $r] != 3} { error "pi_mc::worst: a row is not {sample inl dnl}: \"$r\"" }
+        lassign $r s i d
+        foreach x [list $i $d] {
+            if {![string is double -strict $x] || $x != $x || $x < 0} { error "pi_mc::worst: sample $s: not a figure: \"$x\"" }
+        }
+        if {$best eq {}} { set best [dict create inl $i inl_sample $s dnl $d dnl_sample $s]; continue }
+        if {$i > [dict get $best inl]} { dict set best inl $i; dict set best inl_sample $s }
+        if {$d > [dict get $best dnl]} { dict set best dnl $d; dict set best dnl_sample $s }
+    }
+    return $best
+}
+
+# For each window k, the edge of EDGES (crossing times, s) nearest to WANT(k), which must lie
+# within TOL of it. Returns the list of those edges; an error names the first window without one.
+proc pi_mc::nearest_edges {edges want tol what} {
+    if {[catch {llength $edges} ne] || [catch {llength $want}]} { error "pi_mc::nearest_edges: edges or want is not a list" }
+    if {$ne == 0} { error "pi_mc::nearest_edges: no $what edges at all" }
+    set out {}
+    set i 0
+    set k 0
+    foreach w $want {
+        while {$i + 1 < $ne && abs([lindex $edges $i+1] - $w) <= abs([lindex $edges $i] - $w)} { incr i }
+        set e [lindex $edges $i]
+        if {abs($e - $w) > $tol} {
+            error [format "pi_mc::nearest_edges: window %d: no %s edge within %.1f ps of %.4f ns (nearest %.4f ns)" \
+                       $k $what [expr {$tol * 1e12}] [expr {$w * 1e9}] [expr {$e * 1e9}]]
+        }
+        lappend out $e
+        incr k
+    }
+    return $out
+}
+
+# The delay of a chain of stages: t0, the start event (s); diffs, the signals of the middle stages
+# (each taken at zero, in either direction); out and level, the last stage, taken at its first
+# crossing of level after the last middle one. Each event is the first crossing after the one
+# before. Returns {delay {stage delays} rise|fall}, the last the direction of out's crossing.
+proc pi_mc::chain_latency {t t0 diffs out level} {
+    set ev $t0
+    set st {}
+    set dir {}
+    set k 0
+    foreach v [concat $diffs [list $out]] {
+        set lv [expr {$k < [llength $diffs] ? 0.0 : $level}]
+        set next {}
+        foreach d {rise fall} {
+            foreach e [measure::crossings $t $v $lv $d] {
+                if {$e > $ev} {
+                    if {$next eq {} || $e < [lindex $next 0]} { set next [list $e $d] }
+                    break
+                }
+            }
+        }
+        if {$next eq {}} { error "pi_mc::chain_latency: stage [expr {$k + 1}] does not cross after [format %.4g $ev] s" }
+        lappend st [expr {[lindex $next 0] - $ev}]
+        lassign $next ev dir
+        incr k
+    }
+    return [list [expr {$ev - $t0}] $st $dir]
+}
+
+# ---- seeded Gaussian (a linear congruential generator and Box-Muller; fixed, portable) ----
+proc pi_mc::rng_seed {s} { variable rng; set rng [expr {($s * 2654435761 + 12345) % 2147483648}] }
+proc pi_mc::rng_u {} { variable rng; set rng [expr {(1103515245 * $rng + 12345) % 2147483648}]; return [expr {($rng + 0.5) / 2147483648.0}] }
+proc pi_mc::rng_g {} { return [expr {sqrt(-2.0 * log([rng_u])) * cos(6.283185307179586 * [rng_u])}] }
+
+# ---------------------------------------------------------------------------------------------
+# The device list, for mismatch: the subcircuits of the included files (and of the deck's own text),
+# walked from the deck's top-level instances.
+
+proc pi_mc::readsubs {text} {
+    variable sub
     set cur {}
-    foreach line [split [slurp $p] \n] {
+    foreach line [split $text \n] {
         set l [string trim $line]
         if {[regexp -nocase {^\.include\s+(\S+)} $l -> inc]} {
             set inc [string trim $inc {"'}]
-            if {[file exists $inc] && ![string match *.pm $inc]} { readsubs $inc }
+            if {[file exists $inc] && ![string match *.pm $inc]} {
+                set f [open $inc r]; set t [read $f]; close $f
+                readsubs $t
+            }
             continue
         }
         if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> nm]} { set cur [string tolower $nm]; set sub($cur) {}; continue }
@@ -151,18 +290,16 @@ proc readsubs {p} {
         if {[regexp -nocase {^(n\S*)\s} $l -> dn]} { lappend sub($cur) [list n [string tolower $dn]] }
         if {[regexp -nocase {^(x\S*)\s} $l -> xn]} {
             # the subcircuit name is the last word that is not a parameter assignment
-            set words [regexp -all -inline {\S+} $l]
             set sn {}
-            foreach w [lrange $words 1 end] { if {![string match *=* $w]} { set sn $w } }
+            foreach w [lrange [regexp -all -inline {\S+} $l] 1 end] { if {![string match *=* $w]} { set sn $w } }
             lappend sub($cur) [list x [string tolower $xn] [string tolower $sn]]
         }
     }
 }
-foreach p $incl { readsubs $p }
-proc devices {s path} {
-    global sub
+proc pi_mc::devices {s path} {
+    variable sub
+    if {![info exists sub($s)]} { error "pi_mc: no subcircuit $s in the netlists" }
     set out {}
-    if {![info exists sub($s)]} { return $out }
     foreach e $sub($s) {
         if {[lindex $e 0] eq "n"} {
             lappend out "n.$path.[lindex $e 1]"
@@ -172,61 +309,80 @@ proc devices {s path} {
     }
     return $out
 }
-if {![info exists sub(lane)]} { puts stderr "pi_linearity: no subcircuit lane in the netlists"; exit 1 }
-set lanedevs [devices lane xdut]
-set drvdevs {}
-for {set k 0} {$k < 8} {incr k} {
-    if {$opt(-driver) eq "phase_buf"} { lappend drvdevs {*}[devices phase_buf xd$k] } else { lappend drvdevs n.xd$k.n1 n.xd$k.n2 n.xd$k.n3 n.xd$k.n4 }
-    lappend drvdevs n.xq$k.n1 n.xq$k.n2 n.xr$k.n1 n.xr$k.n2
+
+# ---------------------------------------------------------------------------------------------
+# The deck writer (the one of both modes).
+
+# The bench's own stand-ins for the loads, on the supply vdd (not the lane's):
+#   pi_in: the second lane's pi_mux input, its input inverter (slvt nfin 2/2, as Nu_k in pi_mux)
+#   mon_in: a mon_mux input, the two level-1 data devices (one a path, nfin 3): here two slvt
+#           inverters of nfin 3/3
+#   clk_in: the lane clock's receiver, an slvt inverter of nfin 2/2
+# every output with {cwire}
+proc pi_mc::loads_text {} {
+    return [join {
+        ".subckt pi_mc_pi_in in vdd vss"
+        "N1 y in vss vss nmos_slvt l=20n nfin=2"
+        "N2 y in vdd vdd pmos_slvt l=20n nfin=2"
+        "C1 y vss {cwire}"
+        ".ends"
+        ".subckt pi_mc_mon_in in vdd vss"
+        "N1 ya in vss vss nmos_slvt l=20n nfin=3"
+        "N2 ya in vdd vdd pmos_slvt l=20n nfin=3"
+        "N3 yb in vss vss nmos_slvt l=20n nfin=3"
+        "N4 yb in vdd vdd pmos_slvt l=20n nfin=3"
+        "C1 ya vss {cwire}"
+        "C2 yb vss {cwire}"
+        ".ends"
+        ".subckt pi_mc_clk_in in vdd vss"
+        "N1 y in vss vss nmos_slvt l=20n nfin=2"
+        "N2 y in vdd vdd pmos_slvt l=20n nfin=2"
+        "C1 y vss {cwire}"
+        ".ends"
+    } \n]
 }
 
-# ---- seeded Gaussian (a linear congruential generator and Box-Muller; fixed, portable) ----
-proc rng_seed {s} { global rng; set rng [expr {($s * 2654435761 + 12345) % 2147483648}] }
-proc rng_u {} { global rng; set rng [expr {(1103515245 * $rng + 12345) % 2147483648}]; return [expr {($rng + 0.5) / 2147483648.0}] }
-proc rng_g {} { return [expr {sqrt(-2.0 * log([rng_u])) * cos(6.283185307179586 * [rng_u])}] }
+# The top-level instances that hold devices: {instance subcircuit}
+proc pi_mc::top_instances {} {
+    set l [list {xdut lane}]
+    for {set k 0} {$k < 8} {incr k} { lappend l [list xpb$k phase_buf] [list xq$k pi_mc_pi_in] [list xm$k pi_mc_mon_in] }
+    lappend l {xlm pi_mc_mon_in} {xlc pi_mc_clk_in}
+    return $l
+}
 
-# ---- PWL of a logic bit over the code windows ----
-proc pwl {bits} {
-    # bits: one 0/1 a window; window w starts at t0 + w*N*T; 10 ps edges
-    global t0 N T vdd
-    set tr 10e-12
+# PWL of a logic bit: bits, one a window; times, when window k's value starts (k >= 1)
+proc pi_mc::pwl {bits times vdd} {
+    variable tedge
     set prev [lindex $bits 0]
     set s "0 [expr {$prev * $vdd}]"
-    set w 0
-    foreach b $bits {
+    foreach b [lrange $bits 1 end] ts [lrange $times 1 end] {
         if {$b != $prev} {
-            set ts [expr {$t0 + $w * $N * $T}]
-            append s " [format %.6e $ts] [expr {$prev * $vdd}] [format %.6e [expr {$ts + $tr}]] [expr {$b * $vdd}]"
+            append s " [format %.6e $ts] [expr {$prev * $vdd}] [format %.6e [expr {$ts + $tedge}]] [expr {$b * $vdd}]"
             set prev $b
         }
-        incr w
     }
     return "pwl($s)"
 }
 
-proc deck {sample} {
-    global opt models osdi vdd temp rscale cscale cwire vtsig T N t0 codes ncodes incl lanedevs drvdevs
-    set d "* pi_linearity: lane interpolator, corner $opt(-corner), sample $sample\n"
-    append d ".include $models\n"
-    foreach p $incl { append d ".include $p\n" }
-    append d ".param rscale=$rscale cscale=$cscale cwire=$cwire vt_sigma=$vtsig\n"
-    append d ".option temp=$temp method=trap\n"
+# A deck. p: a dict of head vdd T codes tchange tstop tmax alters (list of {device value}) listing
+# (0/1) data (the wrdata file's name) probes (the vectors it saves and writes).
+proc pi_mc::deck {p} {
+    dict with p {}
+    set d "$head\n"
+    append d [loads_text]\n
+    append d "* supplies: vdd for the phase buffers and the loads, vddl for the lane alone (its power)\n"
     append d "vdd vdd 0 $vdd\nvlane vddl 0 $vdd\n"
-    append d ".subckt pdrv in out vdd vss\n"
-    append d "N1 m in vss vss nmos_slvt l=20n nfin=2\nN2 m in vdd vdd pmos_slvt l=20n nfin=2\n"
-    append d "N3 out m vss vss nmos_slvt l=20n nfin=3\nN4 out m vdd vdd pmos_slvt l=20n nfin=3\n"
-    append d "C1 m vss {cwire}\nC2 out vss {cwire}\n.ends\n"
-    append d ".subckt pload in vdd vss nf=1\nN1 y in vss vss nmos_slvt l=20n nfin=nf\nN2 y in vdd vdd pmos_slvt l=20n nfin=nf\nC1 y vss {cwire}\n.ends\n"
+    # the eight phases: a pulse source (15 ps edges, ph k delayed k T/8) behind 500 ohm into phase_buf;
+    # each phase net also carries the second lane's pi_mux input and a mon_mux input
     set tw [expr {$T / 2 - 15e-12}]
     for {set k 0} {$k < 8} {incr k} {
         set dl [expr {$k * $T / 8.0}]
         append d "vp$k p$k 0 pulse(0 $vdd [format %.6e $dl] 15p 15p [format %.6e $tw] [format %.6e $T])\n"
         append d "rp$k p$k pr$k 500\n"
-        if {$opt(-driver) eq "phase_buf"} { append d "xd$k pr$k ph$k vdd 0 phase_buf\n" } else { append d "xd$k pr$k ph$k vdd 0 pdrv\n" }
-        # the other lane's input (an inverter like pi_mux's, nfin 2/2) and a monitor input (1/1)
-        append d "xq$k ph$k vdd 0 pload nf=2\nxr$k ph$k vdd 0 pload nf=1\n"
+        append d "xpb$k pr$k ph$k vdd 0 phase_buf\n"
+        append d "xq$k ph$k vdd 0 pi_mc_pi_in\nxm$k ph$k vdd 0 pi_mc_mon_in\n"
     }
-    # code bits
+    # code lines: s = c[6:4] on s2..s0, t_i = (i < c[3:0]); window k's code from tchange(k)
     set s0 {}; set s1 {}; set s2 {}
     for {set i 0} {$i < 16} {incr i} { set tb($i) {} }
     foreach c $codes {
@@ -234,139 +390,360 @@ proc deck {sample} {
         lappend s0 [expr {$s & 1}]; lappend s1 [expr {($s >> 1) & 1}]; lappend s2 [expr {($s >> 2) & 1}]
         for {set i 0} {$i < 16} {incr i} { lappend tb($i) [expr {$i < $m ? 1 : 0}] }
     }
-    append d "vs0 s0 0 [pwl $s0]\nvs1 s1 0 [pwl $s1]\nvs2 s2 0 [pwl $s2]\n"
+    append d "vs0 s0 0 [pwl $s0 $tchange $vdd]\nvs1 s1 0 [pwl $s1 $tchange $vdd]\nvs2 s2 0 [pwl $s2 $tchange $vdd]\n"
     set tl {}
-    for {set i 0} {$i < 16} {incr i} { append d "vt$i t$i 0 [pwl $tb($i)]\n"; lappend tl t$i }
-    append d "iref vdd ibn 20u\n"
+    for {set i 0} {$i < 16} {incr i} { append d "vt$i t$i 0 [pwl $tb($i) $tchange $vdd]\n"; lappend tl t$i }
+    # ibn: the bias block's share for this lane, 20 uA (a DC source standing for its mirror output)
+    append d "iref vddl ibn 20u\n"
     append d "xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 [join $tl] ibn out vddl 0 lane\n"
-    append d "xld out vdd 0 pload nf=2\ncld out 0 1f\n"
-    set tstop [expr {$t0 + $ncodes * $N * $T}]
-    append d ".control\nset num_threads=1\n"
-    if {$sample > 0} {
-        rng_seed [expr {$opt(-seed) * 1000 + $sample}]
-        set devs $lanedevs
-        if {$opt(-mcdrivers)} { lappend devs {*}$drvdevs }
-        foreach dv $devs {
-            # every device draws its number, so that a filter keeps the others' draws unchanged
-            set g [expr {$vtsig * [rng_g]}]
-            if {[string match $opt(-mcmatch) $dv]} { append d "alter @$dv\[delvtrand\]=[format %.5f $g]\n" }
-        }
-    }
-    append d "tran 0.5p [format %.6e $tstop] 0 $opt(-tstep)\n"
-    set vth [expr {$vdd / 2.0}]
-    set w 0
-    foreach c $codes {
-        set td [expr {$t0 + ($w * $N + $N - 1) * $T}]
-        append d "meas tran to$w when v(out)=$vth rise=1 td=[format %.6e $td]\n"
-        append d "meas tran tp$w when v(ph0)=$vth rise=1 td=[format %.6e $td]\n"
-        incr w
-    }
-    append d "meas tran ilane avg i(vlane) from=[format %.6e $t0] to=[format %.6e $tstop]\n"
-    append d "let tend = time\[length(time)-1\]\nprint tend\n"
-    append d "rusage all\n.endc\n.end\n"
+    # out: a mon_mux input (in8) and the lane clock's receiver with 1 fF of clock wire
+    append d "xlm out vdd 0 pi_mc_mon_in\nxlc out vdd 0 pi_mc_clk_in\ncld out 0 {1f*cscale}\n"
+    append d ".option method=trap\n"
+    append d ".control\n"
+    foreach a $alters { append d "alter @[lindex $a 0]\[delvtrand\]=[format %.6f [lindex $a 1]]\n" }
+    append d "save [join $probes]\n"
+    append d "tran 0.5p [format %.6e $tstop] 0 [format %.4g $tmax]\n"
+    if {$listing} { append d "listing e\n" }
+    append d "wrdata $data [join $probes]\n"
+    append d "let tlast = time\[length(time) - 1\]\necho tran_end = \$&tlast\n"
+    append d ".endc\n.end\n"
     return $d
 }
 
-proc runone {sample} {
-    global rundir opt
-    set name "$opt(-tag)_$opt(-corner)_s$sample"
-    set dk [file join $rundir $name.sp]
-    spit $dk [deck $sample]
-    spit_atomic [file join $rundir .spiceinit] "set num_threads=1\nosdi [set ::osdi]\n"
-    set cwd [pwd]
-    cd $rundir
-    set rc [catch {exec ngspice -b $name.sp >& $name.log} err]
-    cd $cwd
-    set log [slurp [file join $rundir $name.log]]
-    if {[regexp -line {^\s*Error|fatal error} $log]} { puts stderr "pi_linearity: ngspice error in $name.log"; exit 1 }
-    return $log
-}
-
-proc analyse {log} {
-    global codes ncodes T t0 N full vdd
-    if {![regexp {tend\s*=\s*(\S+)} $log -> tend]} { error "no end time in log" }
-    set tstop [expr {$t0 + $ncodes * $N * $T}]
-    if {$tend < $tstop * 0.9999} { error "transient stopped at $tend of $tstop" }
-    set ph {}
-    for {set w 0} {$w < $ncodes} {incr w} {
-        if {![regexp "\\mto$w\\s*=\\s*(\\S+)" $log -> to] || ![regexp "\\mtp$w\\s*=\\s*(\\S+)" $log -> tp]} {
-            error "measurement missing for code [lindex $codes $w]"
+# The lines of a log that void a run: those of bench::ngspice, and an alter that found no device.
+proc pi_mc::check_log {text tend log} {
+    set pats [concat $bench::ngspice_errors [list $bench::singular] \
+                  {{(?i)no such (device|parameter|instance)} {(?i)could not find} {(?i)unknown (device|parameter)} \
+                   {(?i)^undefined parameter} {(?i)is not a valid}}]
+    foreach line [split $text \n] {
+        foreach pattern $pats {
+            if {[regexp -- $pattern $line]} { error "pi_mc: ngspice reported `[string trim $line]` (see $log)" }
         }
-        set p [expr {fmod($to - $tp, $T)}]
-        if {$p < 0} { set p [expr {$p + $T}] }
-        lappend ph $p
     }
-    # residual against the ideal line, unwrapped against the first code
-    set lsb [expr {$T / 128.0}]
-    set res {}
-    set r0 {}
-    foreach c $codes p $ph {
-        set r [expr {$p - $c * $lsb}]
-        if {$r0 eq ""} { set r0 $r }
-        set dr [expr {$r - $r0}]
-        set dr [expr {$dr - $T * round($dr / $T)}]
-        lappend res [expr {$r0 + $dr}]
-    }
-    set mx [tcl::mathfunc::max {*}$res]; set mn [tcl::mathfunc::min {*}$res]
-    set off [expr {($mx + $mn) / 2.0}]
-    set inl [expr {($mx - $mn) / 2.0}]
-    # DNL between consecutive measured codes (and around the cycle when all 128 are measured)
-    set dnl 0.0
-    set steps {}
-    set n [llength $codes]
-    for {set w 0} {$w < $n} {incr w} {
-        if {$w + 1 < $n} {
-            set dc [expr {[lindex $codes $w+1] - [lindex $codes $w]}]
-            set dp [expr {[lindex $res $w+1] - [lindex $res $w]}]
-        } elseif {$full} {
-            set dc 1
-            set dp [expr {[lindex $res 0] - [lindex $res $w]}]
-        } else { break }
-        set e [expr {$dp / ($dc * $lsb)}]
-        lappend steps $e
-        if {abs($e) > $dnl} { set dnl [expr {abs($e)}] }
-    }
-    regexp {ilane\s*=\s*(\S+)} $log -> il
-    set cpu 0
-    regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $log -> cpu
-    return [list $inl $dnl [expr {-$il * $vdd * 1e3}] $cpu $res $off $steps]
+    bench::check_reached $text $tend $log
 }
 
-set worst_inl 0; set worst_dnl 0; set cpusum 0; set nrun 0; set nmc 0
-for {set smp $opt(-from)} {$smp <= $opt(-samples)} {incr smp} {
-    set log [runone $smp]
-    if {[catch {analyse $log} r]} { puts stderr "pi_linearity: sample $smp: $r"; exit 1 }
-    lassign $r inl dnl p cpu res off steps
-    set name "$opt(-tag)_$opt(-corner)_s$smp"
-    set h [open [file join $rundir $name.csv] w]
-    puts $h "code,phase_ps,inl_ps,dnl_lsb"
-    foreach c $codes rr $res st [concat $steps [lrepeat [expr {[llength $codes] - [llength $steps]}] {}]] {
-        puts $h [format "%d,%.4f,%.4f,%s" $c [expr {($rr + $c * $T / 128.0) * 1e12}] [expr {($rr - $off) * 1e12}] \
-            [expr {$st eq "" ? "" : [format %.4f $st]}]]
+# ---------------------------------------------------------------------------------------------
+# The run.
+
+proc pi_mc::main {cfg} {
+    variable ncode
+    variable seed_base
+    variable delta
+    variable window
+    variable sub
+    dict with cfg {}
+    set dir     [bench::env SIGNOFF_DIR]
+    set vdd     [bench::env SIGNOFF_VDD]
+    set sigma   [bench::env SIGNOFF_VT_SIGMA]
+    set header  [bench::env SIGNOFF_HEADER]
+    set netlist [bench::env SIGNOFF_NETLIST]
+    foreach f [list $header $netlist] { if {![file exists $f]} { error "pi_mc: missing $f" } }
+    if {![string is double -strict $sigma] || $sigma <= 0 || $sigma > 0.1} { error "pi_mc: SIGNOFF_VT_SIGMA is not a sigma in V: \"$sigma\"" }
+    file mkdir $dir
+    bench::spiceinit $dir
+    set T [expr {1.0 / $freq}]
+    set head [bench::deck_head "pi_mc: lane with phase buffers" {spice/lane.spice}]
+
+    # devices: walk the subcircuits
+    array unset sub
+    array set sub {}
+    readsubs $head
+    readsubs [loads_text]
+    set devs {}
+    foreach ti [top_instances] { lappend devs {*}[devices [lindex $ti 1] [lindex $ti 0]] }
+    set ndev [llength $devs]
+
+    # 1. latency: a nominal run, code 0 held, settle plus 4 periods, that also lists its expanded deck
+    # (the count of transistors). The latency is the sum of the stage delays after the ph0 edge
+    # 2 periods before the end: the first crossing of ap - an (pi_mux's output), then of outp - outn
+    # (the mixer), then of fp - fn (the second pole), then of out at vdd/2, each the first after the
+    # one before; each stage is far shorter than a period, so the sum is the latency itself, not
+    # the latency modulo T.
+    set probes {v(out) v(ph0) v(xdut.ap) v(xdut.an) v(xdut.outp) v(xdut.outn) v(xdut.xout.fp) v(xdut.xout.fn)}
+    set cal [dict create head [string map [list "* pi_mc: lane with phase buffers" "* pi_mc: latency at code 0, nominal"] $head] \
+                 vdd $vdd T $T codes {0 0} tchange {0 0} tstop [expr {$tsettle + 4 * $T}] tmax $tmax alters {} listing 1 \
+                 data pi_mc_cal.txt probes $probes]
+    set fh [open [file join $dir pi_mc_cal.cir] w]; puts -nonewline $fh [deck $cal]; close $fh
+    set log [bench::ngspice $dir [file join $dir pi_mc_cal.cir] [expr {[dict get $cal tstop] * (1 - 1e-4)}]]
+    set sim_s [dict get $cal tstop]
+    set nlist [regexp -all -line {^\s*\d+ : n\.} $log]
+    if {$nlist != $ndev} { error "pi_mc: the expanded deck holds $nlist transistors, the device walk $ndev: mismatch would miss some" }
+    lassign [measure::read_wrdata [file join $dir pi_mc_cal.txt]] tv vo vp vap van vop von vfp vfn
+    set lvl [expr {$vdd / 2.0}]
+    set tref [expr {$tsettle + 2 * $T}]
+    set p2 [lindex [nearest_edges [measure::crossings $tv $vp $lvl rise] [list $tref] [expr {$T / 2}] ph0] 0]
+    set dph [expr {$p2 - $tref}]
+    set diffs [list [lmap a $vap b $van {expr {$a - $b}}] [lmap a $vop b $von {expr {$a - $b}}] [lmap a $vfp b $vfn {expr {$a - $b}}]]
+    lassign [chain_latency $tv $p2 $diffs $vo $lvl] lat stages odir
+    set from rising
+    if {$odir ne "rise"} {
+        # out's rising edge comes from ph0's falling edge (and ph4's rising one): the chain from there
+        set from falling
+        set pf {}
+        foreach e [measure::crossings $tv $vp $lvl fall] { if {$e > $p2} { set pf $e; break } }
+        if {$pf eq {}} { error "pi_mc: no falling ph0 edge after [format %.4g $p2] s in the latency run" }
+        lassign [chain_latency $tv $pf $diffs $vo $lvl] lc stages odir
+        if {$odir ne "rise"} { error "pi_mc: out's first crossing falls after either edge of ph0" }
+        set lat [expr {$pf - $p2 + $lc}]
     }
-    close $h
-    puts [format "sample %d: inl_ps = %.3f  dnl_lsb = %.3f  power_mw = %.3f  cpu_s = %.1f" $smp [expr {$inl * 1e12}] $dnl $p $cpu]
-    if {$smp == 0} { set pw $p; set inl0 $inl; set dnl0 $dnl }
-    if {$smp > 0} {
-        incr nmc
-        if {$inl > $worst_inl} { set worst_inl $inl }
-        if {$dnl > $worst_dnl} { set worst_dnl $dnl }
+    puts [format "note: out rises %.2f ps after ph0's rising edge at code 0 (nominal), through the chain from ph0's %s edge (stages %s ps); ph0 %.2f ps after its source's edge; %d transistors" \
+              [expr {$lat * 1e12}] $from [join [lmap x $stages {format %.1f [expr {$x * 1e12}]}] { + }] [expr {$dph * 1e12}] $ndev]
+
+    # 2. the windows: window k's output edge is expected at te(k) = tsettle + k T + dph + lat + u(k) T/128;
+    # the code of window k+1 starts delta after te(k)
+    set units [unwrap_codes $codes]
+    set nw [llength $codes]
+    set tph {}; set te {}; set tch {0}
+    set k 0
+    foreach u $units {
+        set tp [expr {$tsettle + $k * $T + $dph}]
+        lappend tph $tp
+        lappend te [expr {$tp + $lat + $u * $T / $ncode}]
+        if {$k > 0} { lappend tch [expr {[lindex $te $k-1] + $delta}] }
+        incr k
     }
-    set cpusum [expr {$cpusum + $cpu}]
-    incr nrun
+    set tstop [expr {[lindex $te end] + $T / 2}]
+
+    # 3. the samples' decks, one a sample, split over the workers
+    set names {}
+    foreach smp $samples {
+        set alters {}
+        if {$smp > 0} {
+            rng_seed [expr {$seed_base + $smp}]
+            foreach dv $devs {
+                # every device draws its number in the walk's order, so a filter keeps the others' draws
+                set g [expr {$sigma * [rng_g]}]
+                if {[string match $mcmatch $dv]} { lappend alters [list $dv $g] }
+            }
+        }
+        set name [format pi_mc_s%02d $smp]
+        set p [dict create head [string map [list "* pi_mc: lane with phase buffers" "* pi_mc: sample $smp"] $head] \
+                   vdd $vdd T $T codes $codes tchange $tch tstop $tstop tmax $tmax alters $alters listing 0 data $name.txt \
+                   probes {v(out) v(ph0) i(vlane)}]
+        set fh [open [file join $dir $name.cir] w]; puts -nonewline $fh [deck $p]; close $fh
+        file delete -force {*}[lmap x {txt log rc cpu csv} {file join $dir $name.$x}]
+        lappend names $name
+    }
+    set nwk [expr {min($workers, [llength $names])}]
+    puts "note: [llength $names] samples over $nwk workers, one thread each, [format %.3f [expr {$tstop * 1e9}]] ns a sample"
+    flush stdout
+    run_pool $dir $names $nwk
+    # a run that ngspice stopped short is run again once, from the start, at half the maximum step
+    set again {}
+    foreach smp $samples name $names {
+        set log [file join $dir $name.log]
+        if {![file exists $log]} continue
+        set fh [open $log r]; set text [read $fh]; close $fh
+        if {[regexp -nocase {timestep too small} $text]} {
+            puts "note: sample $smp stopped short at a maximum step of [format %.3g [expr {$tmax * 1e12}]] ps; it is run again at half that step"
+            bench::add_cpu [file join $dir $name.cpu]
+            set fh [open [file join $dir $name.cir] r]; set d [read $fh]; close $fh
+            set re "tran 0.5p (\\S+) 0 [format %.4g $tmax]\n"
+            if {![regsub $re $d "tran 0.5p \\1 0 [format %.4g [expr {$tmax / 2.0}]]\n" d]} { error "pi_mc: no tran line to change in $name.cir" }
+            file rename -force $log [file join $dir $name.first.log]
+            set fh [open [file join $dir $name.cir] w]; puts -nonewline $fh $d; close $fh
+            file delete -force {*}[lmap x {txt rc cpu} {file join $dir $name.$x}]
+            lappend again $name
+        }
+    }
+    if {[llength $again]} { run_pool $dir $again [expr {min($workers, [llength $again])}] }
+
+    # 4. each sample's figures
+    set rows {}
+    set figs {}
+    set lagmax 0.0
+    set pw {}
+    foreach smp $samples name $names {
+        set log [file join $dir $name.log]
+        if {![file exists [file join $dir $name.rc]]} { error "pi_mc: sample $smp did not run (no $name.rc)" }
+        set fh [open [file join $dir $name.rc] r]; set rc [string trim [read $fh]]; close $fh
+        if {$rc ne "0"} { error "pi_mc: ngspice exited $rc on sample $smp (see $log)" }
+        set fh [open $log r]; set text [read $fh]; close $fh
+        set c0 $bench::cpu_s
+        bench::add_cpu [file join $dir $name.cpu]
+        set cpu [expr {$bench::cpu_s - $c0}]
+        check_log $text [expr {$tstop * (1 - 1e-4)}] $log
+        set sim_s [expr {$sim_s + $tstop}]
+        lassign [measure::read_wrdata [file join $dir $name.txt]] tv vo vp iv
+        set pe [nearest_edges [measure::crossings $tv $vp $lvl rise] $tph [expr {$T / 4}] ph0]
+        set oe [nearest_edges [measure::crossings $tv $vo $lvl rise] $te [expr {$window * $T}] out]
+        set ph {}
+        foreach o $oe p $pe w $te {
+            lappend ph [expr {$o - $p}]
+            if {abs($o - $w) > $lagmax} { set lagmax [expr {abs($o - $w)}] }
+        }
+        set r [linearity $T $units $ph $ninl]
+        dict set figs $smp $r
+        lappend rows [list $smp [dict get $r inl] [dict get $r dnl]]
+        set vv [lrepeat [llength $tv] $vdd]
+        set pmw [expr {1e3 * [measure::mean_power $tv $vv $iv [lindex $tph 0] [lindex $te end]]}]
+        lappend pw $pmw
+        write_csv [file join $dir $name.csv] $codes $ph $r
+        puts [format "sample %d (seed %d): inl_ps = %.3f at code %d, dnl_lsb = %.3f from code %d, lane power %.3f mW, %.1f CPU s" \
+                  $smp [expr {$smp > 0 ? $seed_base + $smp : 0}] [expr {[dict get $r inl] * 1e12}] [lindex $codes [dict get $r inl_at]] \
+                  [dict get $r dnl] [lindex $codes [dict get $r dnl_at]] $pmw $cpu]
+    }
+    puts [format "note: output edges within %.2f ps of where they were expected" [expr {$lagmax * 1e12}]]
+
+    # 5. figures: the mismatch samples (sample 0, nominal, is printed but not counted)
+    set mc {}
+    foreach r $rows { if {[lindex $r 0] > 0} { lappend mc $r } }
+    if {[llength $mc]} {
+        set wst [worst $mc]
+        set ws [dict get $wst inl_sample]
+        file copy -force [file join $dir [format pi_mc_s%02d.csv $ws]] [file join $dir pi_mc_worst.csv]
+        puts "note: pi_mc_worst.csv is sample $ws (the largest INL); the largest DNL is sample [dict get $wst dnl_sample]"
+        bench::figure inl_ps [expr {[dict get $wst inl] * 1e12}]
+        bench::figure dnl_lsb [dict get $wst dnl]
+        bench::figure samples [llength $mc]
+        bench::figure worst_sample $ws
+        bench::figure dnl_worst_sample [dict get $wst dnl_sample]
+    }
+    if {[dict exists $figs 0]} {
+        bench::figure nominal_inl_ps [expr {[dict get $figs 0 inl] * 1e12}]
+        bench::figure nominal_dnl_lsb [dict get $figs 0 dnl]
+    }
+    bench::figure power_mw [expr {[tcl::mathop::+ {*}$pw] / [llength $pw]}]
+    bench::figure latency_ps [expr {$lat * 1e12}]
+    bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
+    bench::figure sim_ns [expr {$sim_s * 1e9}]
+    bench::figure devices $ndev
+    bench::figure workers $nwk
 }
-puts "corner = $opt(-corner)"
-puts "freq_ghz = [expr {$f / 1e9}]"
-puts "codes = $ncodes"
-puts "devices = [llength $lanedevs]"
-if {$opt(-from) == 0} {
-    puts [format "inl_ps = %.3f" [expr {$inl0 * 1e12}]]
-    puts [format "dnl_lsb = %.3f" $dnl0]
-    puts [format "power_mw = %.3f" $pw]
+
+# Run the decks NAMES (NAME.cir in DIR) over NWK worker processes side by side, each running its
+# share one after another (worker w takes names w, w + NWK, ...), each ngspice on one thread; waits
+# for all. Each run leaves NAME.log, NAME.rc (its exit code) and NAME.cpu (bash's `times` of it).
+proc pi_mc::run_pool {dir names nwk} {
+    set pipes {}
+    for {set w 0} {$w < $nwk} {incr w} {
+        set mine {}
+        for {set i $w} {$i < [llength $names]} {incr i $nwk} { lappend mine [lindex $names $i] }
+        set sh [file join $dir pi_mc_w$w.sh]
+        set fh [open $sh w]
+        puts $fh "cd [list $dir]"
+        # each run in its own shell, whose `times` gives that run's CPU time (user and system)
+        puts $fh "for n in $mine; do bash -c 'ngspice -b \"\$1\".cir > \"\$1\".log 2>&1; echo \$? > \"\$1\".rc; times > \"\$1\".cpu' bash \$n; done"
+        close $fh
+        lappend pipes [open [list | bash $sh] r]
+    }
+    foreach pp $pipes { read $pp; catch {close $pp} }
 }
-if {$nmc > 0} {
-    puts "samples = $nmc"
-    puts [format "inl_worst_ps = %.3f" [expr {$worst_inl * 1e12}]]
-    puts [format "dnl_worst_lsb = %.3f" $worst_dnl]
+
+# One sample's table: code, phase_ps (against ph0), inl_ps, dnl_lsb (the step from this window to
+# the next; empty in the last)
+proc pi_mc::write_csv {path codes ph r} {
+    set fh [open $path w]
+    puts $fh "code,phase_ps,inl_ps,dnl_lsb"
+    set dn [dict get $r dnls]
+    set k 0
+    foreach c $codes p $ph e [dict get $r inls] {
+        set d [lindex $dn $k]
+        puts $fh [format "%d,%.4f,%.4f,%s" $c [expr {$p * 1e12}] [expr {$e * 1e12}] [expr {$d eq {} ? {} : [format %.4f $d]}]]
+        incr k
+    }
+    close $fh
 }
-puts [format "cpu_s_per_code = %.2f" [expr {$cpusum / $nrun / $ncodes}]]
+
+# ---------------------------------------------------------------------------------------------
+# Design-aid mode (no SIGNOFF_DIR): options, and a header and netlist of its own made like
+# signoff's, then the same run.
+
+proc pi_mc::design_aid {argv} {
+    variable ncode
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    array set opt {
+        -corner tt -freq 4e9 -codes all -samples 0 -nominal 0 -from 1 -workers 1 -tmax 2.5e-12
+        -settle 1e-9 -run build/dev/pi_mc -mcmatch * -cwire {}
+    }
+    foreach {k v} $argv {
+        if {![info exists opt($k)]} { error "pi_mc: unknown option $k" }
+        set opt($k) $v
+    }
+    # the specification's corner table (process, vdd, temp, rscale, cscale, cwire, vt_sigma)
+    array set corners {
+        tt {TT 0.700  25 1.0 1.0 0.15e-15 0.015}
+        ss {SS 0.665 100 1.2 1.1 0.15e-15 0.015}
+        ff {FF 0.735   0 0.8 0.9 0.15e-15 0.015}
+    }
+    if {![info exists corners($opt(-corner))]} { error "pi_mc: unknown corner $opt(-corner)" }
+    lassign $corners($opt(-corner)) proc vdd temp rscale cscale cwire vtsig
+    if {$opt(-cwire) ne ""} { set cwire $opt(-cwire) }
+    set models [file join [bench::env PDK_ROOT] asap7 models ngspice 7nm_$proc.pm]
+    if {![file exists $models]} { error "pi_mc: missing $models" }
+    set dir [file join $root $opt(-run) $opt(-corner)]
+    file mkdir $dir
+    set fh [open [file join $dir header.spice] w]
+    puts $fh ".include $models\n.temp $temp\n.param vdd=$vdd rscale=$rscale cscale=$cscale cwire=$cwire vt_sigma=$vtsig"
+    close $fh
+    set nl {}
+    foreach c {phase_buf pi_mux pi_leg pi_out} {
+        set src [file join $root build netlist $c.spice]
+        if {![file exists $src]} { error "pi_mc: missing $src (make netlists)" }
+        set f [open $src r]; set d [read $f]; close $f
+        regsub -all -line {^\*\*\.subckt} $d {.subckt} d
+        regsub -all -line {^\*\*\.ends} $d {.ends} d
+        regsub -all -line {^\.end$} $d {} d
+        append nl $d\n
+    }
+    set fh [open [file join $dir netlist.spice] w]; puts -nonewline $fh $nl; close $fh
+    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_VDD $vdd SIGNOFF_VT_SIGMA $vtsig SIGNOFF_CORNER $opt(-corner) \
+                         SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir netlist.spice]]
+    if {$opt(-codes) eq "all"} {
+        set codes {}; for {set c 0} {$c < $ncode} {incr c} { lappend codes $c }
+        lappend codes 0
+        set ninl $ncode
+    } elseif {[string match step:* $opt(-codes)]} {
+        set st [string range $opt(-codes) 5 end]
+        set codes {}; for {set c 0} {$c < $ncode} {incr c $st} { lappend codes $c }
+        lappend codes 0
+        set ninl [expr {[llength $codes] - 1}]
+    } else {
+        set codes [split $opt(-codes) ,]
+        set ninl [llength $codes]
+    }
+    set samples {}
+    if {$opt(-nominal)} { lappend samples 0 }
+    for {set s $opt(-from)} {$s <= $opt(-samples)} {incr s} { lappend samples $s }
+    if {![llength $samples]} { error "pi_mc: no sample to run (-nominal 1 or -samples N)" }
+    return [dict create freq $opt(-freq) tsettle $opt(-settle) tmax $opt(-tmax) codes $codes ninl $ninl \
+                samples $samples workers $opt(-workers) mcmatch $opt(-mcmatch)]
+}
+
+proc pi_mc::signoff_cfg {} {
+    variable ncode
+    set codes {}; for {set c 0} {$c < $ncode} {incr c} { lappend codes $c }
+    lappend codes 0
+    set ninl $ncode
+    set nsmp 30
+    # design-check knobs (signoff sets neither): PI_MC_SAMPLES runs samples 1..N, PI_MC_CODES the
+    # listed codes (comma-separated, all in the INL)
+    if {[info exists ::env(PI_MC_SAMPLES)]} {
+        set nsmp $::env(PI_MC_SAMPLES)
+        if {![string is integer -strict $nsmp] || $nsmp < 1} { error "pi_mc: PI_MC_SAMPLES is not a count: \"$nsmp\"" }
+        puts "note: PI_MC_SAMPLES = $nsmp (a design check, not the bench's 30)"
+    }
+    if {[info exists ::env(PI_MC_CODES)]} {
+        set codes [split $::env(PI_MC_CODES) ,]
+        set ninl [llength $codes]
+        puts "note: PI_MC_CODES = $::env(PI_MC_CODES) (a design check, not the bench's 128 codes)"
+    }
+    set samples {}; for {set s 1} {$s <= $nsmp} {incr s} { lappend samples $s }
+    return [dict create freq 4e9 tsettle 1e-9 tmax 2.5e-12 codes $codes ninl $ninl samples $samples workers 3 mcmatch *]
+}
+
+if {![info exists ::pi_mc_no_main]} {
+    if {[catch {
+        if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+            if {[llength $argv]} { error "pi_mc: options are for the design-aid mode; under signoff it takes none" }
+            set cfg [pi_mc::signoff_cfg]
+        } else {
+            set cfg [pi_mc::design_aid $argv]
+        }
+        pi_mc::main $cfg
+    } msg]} {
+        puts stderr "pi_mc: $msg"
+        exit 1
+    }
+}

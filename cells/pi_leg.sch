@@ -15,7 +15,7 @@ Topology
 - Nin/Nip (nfin 1/1): tb = not t. tb is this inverter's output, a port so that it can be probed; the
   lane leaves it on a local net.
 
-Operating point (benches/pi_linearity.tcl, 4 GHz)
+Operating point (benches/pi_mc.tcl, 4 GHz)
   tail current        about 18 uA at tt (the diode's 20 uA, mirrored at a lower drain voltage)
   tail drain tl       tt 0.22 to 0.25 V   ss 0.19 to 0.20 V   ff 0.27 to 0.31 V
   selected sources    tt 0.28 to 0.32 V; the idle pair's sources float at about 0.55 V, which keeps

@@ -22,7 +22,7 @@ Topology
   nfin 2, two a side; tail Not (nmos_slvt nfin 2 on ibn, about 36 uA). Then Nx1n/Nx1p (slvt nfin 1/3)
   and Nx2n/Nx2p (nfin 2/2) to out: out rises as fp - fn rises, that is as ap - an (or bp - bn) rises.
 
-Operating point (benches/pi_linearity.tcl, 4 GHz, one period at code 8)
+Operating point (benches/pi_mc.tcl, 4 GHz, one period at code 8)
               ibn      outp/outn       fp/fn           ot            om            o1
   tt        0.43 V   0.53 to 0.69   0.56 to 0.66   0.23 to 0.27   0.38 to 0.41   0.30 to 0.62
   ss        0.49 V   0.50 to 0.64   0.53 to 0.61   0.19 to 0.22   0.36 to 0.39   0.29 to 0.54
@@ -37,7 +37,7 @@ Why
   error (see pi_mux). Two poles rather than one: a single pole's step response is not symmetric, and
   the average of two shifted edges then crosses late; a prototype with 24 fF and 3 fF here (15 ps
   each) gave 0.8 ps INL at tt, these values (25 and 50 ps) 0.4 ps over all 128 codes (benches/
-  pi_linearity.tcl); more filtering also makes the slopes of the 16 mixes more alike, so that the amplifier's
+  pi_mc.tcl); more filtering also makes the slopes of the 16 mixes more alike, so that the amplifier's
   offset moves them more evenly (a 30 mV test offset: 0.33 ps peak to peak across a segment).
 - Swing: 16 legs x 18 uA x 625 ohm = 0.18 V a side. The outputs stay above the gates' high level less
   a threshold (about 0.45 V), so that idle pairs never turn on from their drain side.

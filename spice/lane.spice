@@ -25,7 +25,7 @@
 * RC pole (5 kohm, 10 fF), the differential-to-single-ended amplifier and two inverters to out.
 * Why these choices, with their operating points: the three cells' headers.
 *
-* Figures (benches/pi_linearity.tcl): see the report in pi_out's header; the lane draws about 0.4 mW
+* Figures (benches/pi_mc.tcl): see the report in pi_out's header; the lane draws about 0.4 mW
 * from vdd at tt, 4 GHz.
 .subckt lane ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibn out vdd vss

@@ -1,0 +1,175 @@
+# pi_mc.test: tests of the arithmetic of benches/pi_mc.tcl (tcltest): the unwrapped codes, INL with
+# the minimax offset, DNL with the wrap step 127 -> 0, the unwrap of phases taken modulo a period,
+# the worst of several samples, the edge search and the latency chain. Known answers tight enough to
+# catch a factor-2 wrong LSB, a swapped sign or a mean taken for the minimax offset; unequal samples
+# in both orders; garbled or missing inputs, which must raise an error.
+# Run: tclsh tests/all.tcl (or tclsh tests/pi_mc.test).
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set ::here [file dirname [file normalize [info script]]]
+set ::root [file dirname $::here]
+set ::pi_mc_no_main 1
+source [file join $::root benches pi_mc.tcl]
+
+namespace eval ::pt {
+    variable T 250e-12
+    variable lsb [expr {250e-12 / 128.0}]
+    # the 129 windows of the bench: codes 0..127, then 0 again
+    proc codes {} { set c {}; for {set k 0} {$k < 128} {incr k} { lappend c $k }; lappend c 0; return $c }
+    # phases lat + u lsb + err(u) (err: a dict unit -> error in LSB), taken modulo T when wrap is 1
+    proc phases {units err {lat 235e-12} {wrap 1}} {
+        variable T
+        variable lsb
+        lmap u $units {
+            set e [expr {[dict exists $err $u] ? [dict get $err $u] : 0.0}]
+            set p [expr {$lat + ($u + $e) * $lsb}]
+            expr {$wrap ? fmod($p, $T) : $p}
+        }
+    }
+    proc near {x want tol} {
+        if {![string is double -strict $x]} { return "not a number: $x" }
+        if {abs($x - $want) <= $tol} { return ok }
+        return "got $x, expected $want +- $tol"
+    }
+}
+
+# ---- unwrap_codes
+test unwrap-1 {0..127 then 0: the last is 128, one step forward} -body {
+    set u [pi_mc::unwrap_codes [pt::codes]]
+    list [llength $u] [lindex $u 0] [lindex $u 127] [lindex $u 128]
+} -result {129 0 127 128}
+
+test unwrap-2 {every 8th code and back to 0; a step of 120 -> 8 is +16} -body {
+    pi_mc::unwrap_codes {0 8 120 8 0}
+} -result {0 8 120 136 256}
+
+test unwrap-3 {a code out of range, a non-integer or a single code fails} -body {
+    lmap c {{0 128} {0 -1} {0 x} {0 1.5} {5} {}} { catch {pi_mc::unwrap_codes $c} }
+} -result {1 1 1 1 1 1}
+
+# ---- linearity: INL, DNL, offset
+test lin-1 {a straight line: INL and DNL zero, the phases taken modulo T} -body {
+    set u [pi_mc::unwrap_codes [pt::codes]]
+    set r [pi_mc::linearity $pt::T $u [pt::phases $u {}] 128]
+    list [pt::near [dict get $r inl] 0 1e-18] [pt::near [dict get $r dnl] 0 1e-6]
+} -result {ok ok}
+
+test lin-2 {one code bumped by +0.5 LSB: INL 0.25 LSB at it, DNL +0.5 into it and -0.5 out of it} -body {
+    set u [pi_mc::unwrap_codes [pt::codes]]
+    set r [pi_mc::linearity $pt::T $u [pt::phases $u {40 0.5}] 128]
+    list [pt::near [dict get $r inl] [expr {0.25 * $pt::lsb}] 1e-17] \
+        [pt::near [lindex [dict get $r inls] 40] [expr {0.25 * $pt::lsb}] 1e-17] \
+        [pt::near [lindex [dict get $r inls] 0] [expr {-0.25 * $pt::lsb}] 1e-17] \
+        [pt::near [dict get $r dnl] 0.5 1e-6] \
+        [pt::near [lindex [dict get $r dnls] 39] 0.5 1e-6] \
+        [pt::near [lindex [dict get $r dnls] 40] -0.5 1e-6] \
+        [dict get $r inl_at] [dict get $r dnl_at]
+} -result {ok ok ok ok ok ok 40 39}
+
+test lin-3 {the minimax offset, not the mean: +1.2 and -0.4 LSB give 0.8 LSB of INL} -body {
+    set u [pi_mc::unwrap_codes [pt::codes]]
+    set r [pi_mc::linearity $pt::T $u [pt::phases $u {10 1.2 90 -0.4}] 128]
+    list [pt::near [dict get $r inl] [expr {0.8 * $pt::lsb}] 1e-17] \
+        [pt::near [dict get $r offset] [expr {235e-12 + 0.4 * $pt::lsb}] 1e-17] \
+        [pt::near [dict get $r dnl] 1.2 1e-6]
+} -result {ok ok ok}
+
+test lin-4 {the wrap step 127 -> 0 counts: it is the largest here (0.7 LSB), the others at most 0.4} -body {
+    set u [pi_mc::unwrap_codes [pt::codes]]
+    set r [pi_mc::linearity $pt::T $u [pt::phases $u {126 -0.3 127 -0.7}] 128]
+    list [pt::near [dict get $r dnl] 0.7 1e-6] [dict get $r dnl_at] [llength [dict get $r dnls]] \
+        [pt::near [lindex [dict get $r dnls] 126] -0.4 1e-6]
+} -result {ok 127 128 ok}
+
+test lin-5 {the repeat of code 0 after 127 counts in the DNL only, not in the INL} -body {
+    set u [pi_mc::unwrap_codes [pt::codes]]
+    # the window of the repeat (unit 128) is 3 LSB off: its step is off by 3, the INL unmoved
+    set r [pi_mc::linearity $pt::T $u [pt::phases $u {128 3.0}] 128]
+    list [pt::near [dict get $r inl] 0 1e-18] [pt::near [dict get $r dnl] 3.0 1e-6]
+} -result {ok ok}
+
+test lin-6 {unwrap: the same answer whether the phases are modulo T, whole, or some a period off} -body {
+    set u [pi_mc::unwrap_codes [pt::codes]]
+    set err {3 0.6 77 -0.9}
+    set a [pi_mc::linearity $pt::T $u [pt::phases $u $err 235e-12 1] 128]
+    set b [pi_mc::linearity $pt::T $u [pt::phases $u $err 235e-12 0] 128]
+    set ph [pt::phases $u $err 235e-12 1]
+    lset ph 50 [expr {[lindex $ph 50] + $pt::T}]
+    lset ph 51 [expr {[lindex $ph 51] - $pt::T}]
+    set c [pi_mc::linearity $pt::T $u $ph 128]
+    list [pt::near [dict get $a inl] [dict get $b inl] 1e-18] [pt::near [dict get $a inl] [dict get $c inl] 1e-18] \
+        [pt::near [dict get $a dnl] [dict get $c dnl] 1e-6] [pt::near [dict get $a dnl] 0.9 1e-6]
+} -result {ok ok ok ok}
+
+test lin-7 {a factor-2 wrong LSB is caught: a line of slope T/64 a code reads 1 LSB of DNL a step} -body {
+    set u [pi_mc::unwrap_codes [pt::codes]]
+    set ph [lmap x $u { expr {fmod(235e-12 + 2 * $x * $pt::lsb, $pt::T)} }]
+    set r [pi_mc::linearity $pt::T $u $ph 128]
+    # the slope 2 LSB a code: every step reads +1 LSB (the wrap one included)
+    list [pt::near [lindex [dict get $r dnls] 5] 1.0 1e-6] [pt::near [dict get $r dnl] 1.0 1e-6]
+} -result {ok ok}
+
+test lin-8 {steps of 8 codes: the DNL of a step is its error over 8 LSB} -body {
+    set c {0 8 16 24 0}
+    set u [pi_mc::unwrap_codes $c]
+    set r [pi_mc::linearity $pt::T $u [pt::phases $u {16 2.0}] 4]
+    list [pt::near [lindex [dict get $r dnls] 1] 0.25 1e-6] [pt::near [lindex [dict get $r dnls] 2] -0.25 1e-6]
+} -result {ok ok}
+
+test lin-9 {garbled or missing input fails} -body {
+    set u {0 1 2}
+    list [catch {pi_mc::linearity $pt::T $u {1e-12 2e-12}}] \
+        [catch {pi_mc::linearity $pt::T $u {1e-12 abc 3e-12}}] \
+        [catch {pi_mc::linearity $pt::T $u {1e-12 nan 3e-12}}] \
+        [catch {pi_mc::linearity 0 $u {1e-12 2e-12 3e-12}}] \
+        [catch {pi_mc::linearity $pt::T {0} {1e-12}}] \
+        [catch {pi_mc::linearity $pt::T {0 2 1} {1e-12 2e-12 3e-12}}] \
+        [catch {pi_mc::linearity $pt::T $u {1e-12 2e-12 3e-12} 4}] \
+        [catch {pi_mc::linearity $pt::T $u {}}]
+} -result {1 1 1 1 1 1 1 1}
+
+# ---- worst
+test worst-1 {the worst INL and DNL of unequal samples, in both orders, each with its sample} -body {
+    set a {{1 1.0e-12 0.30} {2 2.5e-12 0.10} {3 0.5e-12 0.20}}
+    set b [lreverse $a]
+    set ra [pi_mc::worst $a]
+    set rb [pi_mc::worst $b]
+    list [dict get $ra inl] [dict get $ra inl_sample] [dict get $ra dnl] [dict get $ra dnl_sample] \
+        [dict get $rb inl] [dict get $rb inl_sample] [dict get $rb dnl] [dict get $rb dnl_sample]
+} -result {2.5e-12 2 0.30 1 2.5e-12 2 0.30 1}
+
+test worst-2 {no samples, a short row or a non-number fails} -body {
+    list [catch {pi_mc::worst {}}] [catch {pi_mc::worst {{1 2e-12}}}] [catch {pi_mc::worst {{1 abc 0.1}}}] \
+        [catch {pi_mc::worst {{1 1e-12 -0.1}}}]
+} -result {1 1 1 1}
+
+# ---- nearest_edges
+test edges-1 {the edge nearest each expected time; one too far away fails} -body {
+    set e {1.0e-9 1.25e-9 1.5e-9 1.75e-9}
+    list [pi_mc::nearest_edges $e {1.26e-9 1.49e-9} 20e-12 out] \
+        [catch {pi_mc::nearest_edges $e {1.26e-9 1.62e-9} 20e-12 out} m] [string match "*window 1*" $m] \
+        [catch {pi_mc::nearest_edges {} {1e-9} 20e-12 out}]
+} -result {{1.25e-9 1.5e-9} 1 1 1}
+
+# ---- chain_latency
+test chain-1 {a chain of shifted waves: the sum of the stage delays, and the direction of the last} -body {
+    # 4 GHz; stage 1 a sine delayed 20 ps, stage 2 delayed 50 ps in all, out a sine about 0.35 V
+    # delayed 80 ps in all and inverted (so out falls first after a rising start)
+    set t {}; for {set k 0} {$k <= 2000} {incr k} { lappend t [expr {$k * 0.5e-12}] }
+    set w [expr {2 * acos(-1) * 4e9}]
+    set s1 [lmap x $t { expr {sin($w * ($x - 20e-12))} }]
+    set s2 [lmap x $t { expr {sin($w * ($x - 50e-12))} }]
+    set o  [lmap x $t { expr {0.35 - 0.3 * sin($w * ($x - 80e-12))} }]
+    lassign [pi_mc::chain_latency $t 250e-12 [list $s1 $s2] $o 0.35] lat st dir
+    list [pt::near $lat 80e-12 0.05e-12] [pt::near [lindex $st 0] 20e-12 0.05e-12] $dir
+} -result {ok ok fall}
+
+test chain-2 {a stage that never crosses fails} -body {
+    set t {0 1e-12 2e-12 3e-12}
+    catch {pi_mc::chain_latency $t 0.5e-12 [list {1 1 1 1}] {0 0 1 1} 0.5}
+} -result 1
+
+cleanupTests
