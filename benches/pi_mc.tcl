@@ -31,7 +31,7 @@
 #     modulo T). At tt out's rising edge comes from ph0's falling edge (ph4's rising one): 234 ps after
 #     ph0's rise (stages 18 + 19 + 40 + 32 ps after ph0's fall, 2026-12-19).
 # Mismatch: every transistor of the deck (lane, the eight phase_buf, the load stand-ins: 554 at tt,
-# the same count as ngspice's expanded listing, which the bench checks) gets delvtrand drawn from a
+# the same names as ngspice's expanded listing, which the bench checks) gets delvtrand drawn from a
 # Gaussian of sigma SIGNOFF_VT_SIGMA, set by ngspice alter before the transient. Sample k
 # (k = 1..30) draws from the fixed seed 1000 + k (a linear congruential generator and Box-Muller,
 # pi_mc::rng_*), one number a device in the order of the bench's device walk. No nominal sample is
@@ -467,8 +467,11 @@ proc pi_mc::main {cfg} {
     set fh [open [file join $dir pi_mc_cal.cir] w]; puts -nonewline $fh [deck $cal]; close $fh
     set log [bench::ngspice $dir [file join $dir pi_mc_cal.cir] [expr {[dict get $cal tstop] * (1 - 1e-4)}]]
     set sim_s [dict get $cal tstop]
-    set nlist [regexp -all -line {^\s*\d+ : n\.} $log]
-    if {$nlist != $ndev} { error "pi_mc: the expanded deck holds $nlist transistors, the device walk $ndev: mismatch would miss some" }
+    # the walk's names must be those of ngspice's expanded listing, one for one
+    set listed [lsort [lmap {- n} [regexp -all -inline -line {^\s*\d+ : (n\.\S+)} $log] {string tolower $n}]]
+    if {$listed ne [lsort $devs]} {
+        error "pi_mc: the expanded deck lists [llength $listed] transistors, the device walk $ndev, not the same names: mismatch would miss some"
+    }
     lassign [measure::read_wrdata [file join $dir pi_mc_cal.txt]] tv vo vp vap van vop von vfp vfn
     set lvl [expr {$vdd / 2.0}]
     set tref [expr {$tsettle + 2 * $T}]
