@@ -62,7 +62,10 @@
 # Figures: inl_ps and dnl_lsb, the largest over the samples (each with its own sample); samples,
 # the count of mismatch samples; worst_sample, the sample of the largest INL (its table is
 # pi_mc_worst.csv in SIGNOFF_DIR: code, phase_ps, inl_ps, dnl_lsb; every sample's is pi_mc_sNN.csv);
-# dnl_worst_sample; power_mw, the lane's mean supply power (vddl, without ibn's 20 uA) over the
+# dnl_worst_sample; edge_late_ps, the largest (out's edge - te(k)) over the windows and samples
+# (the latency moves with mismatch, and the code changes 10 ps after te(k): an edge later than
+# that by more than the last stage's delay, about 30 ps, would be measured with the next code
+# already at the mixer); power_mw, the lane's mean supply power (vddl, without ibn's 20 uA) over the
 # windows, mean over the samples; latency_ps; cpu_min (the user and system time of every ngspice
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
@@ -86,12 +89,14 @@
 # and build/netlist/ in build/dev/pi_mc/CORNER (or -run DIR):
 #   tclsh benches/pi_mc.tcl ?-corner tt|ss|ff? ?-codes all|step:N|c1,c2,...? ?-samples N? ?-from K?
 #        ?-nominal 0|1? ?-workers 1? ?-tmax 2.5e-12? ?-settle 1e-9? ?-freq 4e9? ?-cwire F?
-#        ?-mcmatch GLOB? ?-run DIR?
+#        ?-mcmatch GLOB? ?-run DIR? ?-reuse 0|1?
 # -samples N -from K runs samples K..N; -nominal 1 adds sample 0 (no mismatch), printed as
 # nominal_inl_ps and nominal_dnl_lsb. -codes all and step:N end with a repeat of code 0 (counted
 # in DNL only); with step:N each DNL is the step's error over N LSB, a rough figure. -mcmatch GLOB
 # applies the mismatch only to the devices whose ngspice name matches GLOB (e.g. "n.xdut.xl*.nt"
-# for the leg tails); every device still draws its number.
+# for the leg tails); every device still draws its number. -reuse 1 runs nothing: it measures the
+# runs already in the folder whose decks are the ones it would write, and leaves out (noted) the
+# samples whose runs have not ended.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib bench.tcl]
@@ -464,8 +469,13 @@ proc pi_mc::main {cfg} {
     set cal [dict create head [string map [list "* pi_mc: lane with phase buffers" "* pi_mc: latency at code 0, nominal"] $head] \
                  vdd $vdd T $T codes {0 0} tchange {0 0} tstop [expr {$tsettle + 4 * $T}] tmax $tmax alters {} listing 1 \
                  data pi_mc_cal.txt probes $probes]
-    set fh [open [file join $dir pi_mc_cal.cir] w]; puts -nonewline $fh [deck $cal]; close $fh
-    set log [bench::ngspice $dir [file join $dir pi_mc_cal.cir] [expr {[dict get $cal tstop] * (1 - 1e-4)}]]
+    if {$reuse} {
+        set log [reused $dir pi_mc_cal [deck $cal] [expr {[dict get $cal tstop] * (1 - 1e-4)}]]
+        if {$log eq {}} { error "pi_mc: -reuse: the latency run in $dir has not finished" }
+    } else {
+        set fh [open [file join $dir pi_mc_cal.cir] w]; puts -nonewline $fh [deck $cal]; close $fh
+        set log [bench::ngspice $dir [file join $dir pi_mc_cal.cir] [expr {[dict get $cal tstop] * (1 - 1e-4)}]]
+    }
     set sim_s [dict get $cal tstop]
     # the walk's names must be those of ngspice's expanded listing, one for one
     set listed [lsort [lmap {- n} [regexp -all -inline -line {^\s*\d+ : (n\.\S+)} $log] {string tolower $n}]]
@@ -524,14 +534,34 @@ proc pi_mc::main {cfg} {
         set p [dict create head [string map [list "* pi_mc: lane with phase buffers" "* pi_mc: sample $smp"] $head] \
                    vdd $vdd T $T codes $codes tchange $tch tstop $tstop tmax $tmax alters $alters listing 0 data $name.txt \
                    probes {v(out) v(ph0) i(vlane)}]
-        set fh [open [file join $dir $name.cir] w]; puts -nonewline $fh [deck $p]; close $fh
-        file delete -force {*}[lmap x {txt log rc cpu csv} {file join $dir $name.$x}]
+        if {$reuse} {
+            set dtext($name) [deck $p]
+        } else {
+            set fh [open [file join $dir $name.cir] w]; puts -nonewline $fh [deck $p]; close $fh
+            file delete -force {*}[lmap x {txt log rc cpu csv} {file join $dir $name.$x}]
+        }
         lappend names $name
     }
+    if {$reuse} {
+        # only the samples whose runs have ended, from decks equal to those written now
+        set keep {}; set knames {}
+        foreach smp $samples name $names {
+            if {![file exists [file join $dir $name.rc]]} { puts "note: -reuse: sample $smp has not finished, left out"; continue }
+            set fh [open [file join $dir $name.cir] r]; set old [read $fh]; close $fh
+            if {$old ne $dtext($name)} { error "pi_mc: -reuse: $name.cir in $dir is not the deck this bench writes now" }
+            lappend keep $smp; lappend knames $name
+        }
+        if {![llength $keep]} { error "pi_mc: -reuse: no finished sample in $dir" }
+        set samples $keep; set names $knames
+    }
     set nwk [expr {min($workers, [llength $names])}]
-    puts "note: [llength $names] samples over $nwk workers, one thread each, [format %.3f [expr {$tstop * 1e9}]] ns a sample"
+    if {$reuse} {
+        puts "note: -reuse: [llength $names] finished samples measured, [format %.3f [expr {$tstop * 1e9}]] ns a sample"
+    } else {
+        puts "note: [llength $names] samples over $nwk workers, one thread each, [format %.3f [expr {$tstop * 1e9}]] ns a sample"
+    }
     flush stdout
-    run_pool $dir $names $nwk
+    if {!$reuse} { run_pool $dir $names $nwk }
     # a run that ngspice stopped short is run again once, from the start, at half the maximum step
     set again {}
     foreach smp $samples name $names {
@@ -550,12 +580,14 @@ proc pi_mc::main {cfg} {
             lappend again $name
         }
     }
+    if {[llength $again] && $reuse} { error "pi_mc: -reuse: samples stopped short: [join $again {, }]" }
     if {[llength $again]} { run_pool $dir $again [expr {min($workers, [llength $again])}] }
 
     # 4. each sample's figures
     set rows {}
     set figs {}
     set lagmax 0.0
+    set late {}
     set pw {}
     foreach smp $samples name $names {
         set log [file join $dir $name.log]
@@ -575,6 +607,7 @@ proc pi_mc::main {cfg} {
         foreach o $oe p $pe w $te {
             lappend ph [expr {$o - $p}]
             if {abs($o - $w) > $lagmax} { set lagmax [expr {abs($o - $w)}] }
+            if {$late eq {} || $o - $w > $late} { set late [expr {$o - $w}] }
         }
         set r [linearity $T $units $ph $ninl]
         dict set figs $smp $r
@@ -587,7 +620,8 @@ proc pi_mc::main {cfg} {
                   $smp [expr {$smp > 0 ? $seed_base + $smp : 0}] [expr {[dict get $r inl] * 1e12}] [lindex $codes [dict get $r inl_at]] \
                   [dict get $r dnl] [lindex $codes [dict get $r dnl_at]] $pmw $cpu]
     }
-    puts [format "note: output edges within %.2f ps of where they were expected" [expr {$lagmax * 1e12}]]
+    puts [format "note: output edges within %.2f ps of where they were expected; the latest %.2f ps after it, so the code changed %.2f ps after the edge at the least (less than 0: before it)" \
+              [expr {$lagmax * 1e12}] [expr {$late * 1e12}] [expr {($delta - $late) * 1e12}]]
 
     # 5. figures: the mismatch samples (sample 0, nominal, is printed but not counted)
     set mc {}
@@ -609,10 +643,25 @@ proc pi_mc::main {cfg} {
     }
     bench::figure power_mw [expr {[tcl::mathop::+ {*}$pw] / [llength $pw]}]
     bench::figure latency_ps [expr {$lat * 1e12}]
+    bench::figure edge_late_ps [expr {$late * 1e12}]
     bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
     bench::figure sim_ns [expr {$sim_s * 1e9}]
     bench::figure devices $ndev
     bench::figure workers $nwk
+}
+
+# For -reuse: the log of run NAME in DIR, checked as bench::ngspice checks it, if its deck is TEXT
+# and it has ended (its .cpu written); "" if it has not ended; an error if its deck differs.
+proc pi_mc::reused {dir name text tend} {
+    set cir [file join $dir $name.cir]
+    if {![file exists $cir]} { return {} }
+    set fh [open $cir r]; set old [read $fh]; close $fh
+    if {$old ne $text} { error "pi_mc: -reuse: $name.cir in $dir is not the deck this bench writes now" }
+    if {![file exists [file join $dir $name.cpu]]} { return {} }
+    bench::add_cpu [file join $dir $name.cpu]
+    set fh [open [file join $dir $name.log] r]; set log [read $fh]; close $fh
+    check_log $log $tend [file join $dir $name.log]
+    return $log
 }
 
 # Run the decks NAMES (NAME.cir in DIR) over NWK worker processes side by side, each running its
@@ -658,7 +707,7 @@ proc pi_mc::design_aid {argv} {
     set root [file normalize [file join [file dirname [info script]] ..]]
     array set opt {
         -corner tt -freq 4e9 -codes all -samples 0 -nominal 0 -from 1 -workers 1 -tmax 2.5e-12
-        -settle 1e-9 -run build/dev/pi_mc -mcmatch * -cwire {}
+        -settle 1e-9 -run build/dev/pi_mc -mcmatch * -cwire {} -reuse 0
     }
     foreach {k v} $argv {
         if {![info exists opt($k)]} { error "pi_mc: unknown option $k" }
@@ -711,7 +760,7 @@ proc pi_mc::design_aid {argv} {
     for {set s $opt(-from)} {$s <= $opt(-samples)} {incr s} { lappend samples $s }
     if {![llength $samples]} { error "pi_mc: no sample to run (-nominal 1 or -samples N)" }
     return [dict create freq $opt(-freq) tsettle $opt(-settle) tmax $opt(-tmax) codes $codes ninl $ninl \
-                samples $samples workers $opt(-workers) mcmatch $opt(-mcmatch)]
+                samples $samples workers $opt(-workers) mcmatch $opt(-mcmatch) reuse $opt(-reuse)]
 }
 
 proc pi_mc::signoff_cfg {} {
@@ -733,7 +782,7 @@ proc pi_mc::signoff_cfg {} {
         puts "note: PI_MC_CODES = $::env(PI_MC_CODES) (a design check, not the bench's 128 codes)"
     }
     set samples {}; for {set s 1} {$s <= $nsmp} {incr s} { lappend samples $s }
-    return [dict create freq 4e9 tsettle 1e-9 tmax 2.5e-12 codes $codes ninl $ninl samples $samples workers 3 mcmatch *]
+    return [dict create freq 4e9 tsettle 1e-9 tmax 2.5e-12 codes $codes ninl $ninl samples $samples workers 3 mcmatch * reuse 0]
 }
 
 if {![info exists ::pi_mc_no_main]} {
