@@ -70,19 +70,19 @@
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
 # Cost: 33.63 ns a sample (1 ns settling, 129 periods and the rest of the last), 554 transistors.
-# At a maximum step of 2.5 ps a sample took 448 to 549 CPU s at tt (samples 1 to 20, three runs side
+# At a maximum step of 2.5 ps a sample took 443 to 549 CPU s at tt (samples 1 to 30, three runs side
 # by side on a loaded machine, 2026-12-19; the latency run about 37 s more), so 30 samples take about
-# 250 CPU minutes a corner and, on three workers, about 90 minutes of wall time: over the job's
+# 245 CPU minutes a corner and, on three workers, about 90 minutes of wall time: over the job's
 # 60-minute limit and about five times the 50 CPU minutes a corner that the CI budget leaves this
 # bench. Simulated time is already near its least: one code a cycle, and the 1 ns of settling is 3 %
 # of a sample (all of it would save 3 %).
 #
-# Results at tt (design-aid mode, whose decks differ from signoff's only in the header and netlist files they include; samples 1, 2..21 and
-# 22..30 in three runs: tclsh benches/pi_mc.tcl -samples 1, -from 2 -samples 21 -workers 2, and
-# -from 22 -samples 30, each -tmax 2.5e-12, 2026-12-19): inl_ps 3.38 (sample 9), dnl_lsb 2.30
-# (sample 9), samples 20; edge_late_ps 35.8. Every sample's largest DNL step is one into or
-# out of the first code of a segment (docs/failures/2026-12-19-pi-mc-segment-boundary.md). Not run
-# at ss and ff.
+# Results at tt (design-aid mode, whose decks differ from signoff's only in the header and netlist
+# files they include; samples 1, 2..21 and 22..30 in three runs: tclsh benches/pi_mc.tcl -samples 1,
+# -from 2 -samples 21 -workers 2, and -from 22 -samples 30, each -tmax 2.5e-12, 2026-12-19):
+# inl_ps 3.38 (sample 9), dnl_lsb 2.30 (sample 9), samples 30; edge_late_ps 35.8.
+# Every sample's largest DNL step is one into or out of the first code of a segment
+# (docs/failures/2026-12-19-pi-mc-segment-boundary.md). Not run at ss and ff.
 #
 # Design-check knobs under signoff (signoff sets neither): PI_MC_SAMPLES=N runs samples 1..N,
 # PI_MC_CODES=c1,c2,... only those codes.
