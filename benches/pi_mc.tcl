@@ -1,0 +1,809 @@
+# pi_mc.tcl: the interpolator's mismatch bench (bench `pi_mc`), a signoff command bench; with no
+# SIGNOFF_DIR set, the same bench as a design aid (`make pi-linearity`, options below).
+#
+# What is simulated, at the corner of SIGNOFF_HEADER (every leaf cell its xschem netlist from
+# SIGNOFF_NETLIST, the lane from spice/lane.spice):
+#   - eight phases 45 degrees apart at 4 GHz: for each, a pulse source (0 to vdd, 15 ps edges, ph k
+#     delayed k T/8) behind 500 ohm into the project's phase_buf; the eight are ideal in time, the
+#     buffers are transistors with their mismatch. Each phase net also carries its other loads in
+#     the design: the second lane's pi_mux input (its input inverter, slvt nfin 2/2, as Nu_k in
+#     pi_mux) and a mon_mux input (the two level-1 data devices of nfin 3, one a path, stood in for
+#     by two slvt inverters of nfin 3/3), each output with {cwire}. These stand-ins are the bench's
+#     own subcircuits (pi_mc_pi_in, pi_mc_mon_in); the cells pi_mux and mon_mux whole are not
+#     simulated as loads, to keep the cost down (a real mon_mux is 208 devices).
+#   - one lane (pi_mux, 16 pi_leg, pi_out) on its own supply vddl (for its power). Its ibn pin is
+#     fed 20 uA by an ideal DC current source from vddl: the bias block's share for one lane (its
+#     mirror output ipi0), a DC bias, not a signal path.
+#   - out loaded by its next stages: a mon_mux input (in8; the same stand-in as on the phases), an
+#     slvt inverter of nfin 2/2 for the lane clock's receiver (pi_mc_clk_in) and {1f*cscale} of
+#     clock wire.
+#   - the code, one code a cycle: codes 0, 1, ..., 127 and then 0 again (129 windows), s = c[6:4] on
+#     s2..s0 and the thermometer t_i = (i < c[3:0]) on t0..t15, as PWL sources with 10 ps edges
+#     (they stand for the code register's outputs). Window k's output edge is expected at
+#     te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128, u the code counted forward (u = 128 for
+#     the last window: the step 127 -> 0 is one LSB forward, and the output's period there is
+#     T + T/128 like every other); the code of window k+1 is set 10 ps after te(k), just after the
+#     output's rising edge of window k. tsettle = 1 ns before the first window.
+#   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
+#     crossing after its source's edge; the latency, out's rise after ph0's rise, found as the sum of
+#     the stage delays (ap - an, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
+#     after the one before; each stage is far shorter than a period, so the sum is not the latency
+#     modulo T). At tt out's rising edge comes from ph0's falling edge (ph4's rising one): 234 ps after
+#     ph0's rise (stages 18 + 19 + 40 + 32 ps after ph0's fall, 2026-12-19).
+# Mismatch: every transistor of the deck (lane, the eight phase_buf, the load stand-ins: 554 at tt,
+# the same names as ngspice's expanded listing, which the bench checks) gets delvtrand drawn from a
+# Gaussian of sigma SIGNOFF_VT_SIGMA, set by ngspice alter before the transient. Sample k
+# (k = 1..30) draws from the fixed seed 1000 + k (a linear congruential generator and Box-Muller,
+# pi_mc::rng_*), one number a device in the order of the bench's device walk. No nominal sample is
+# run under signoff (the latency run is nominal but measures no figure).
+# The runs: trap, one thread each; the 30 samples' decks (pi_mc_sNN.cir) are split over three
+# worker processes side by side (worker w runs samples w+1, w+4, ...; the figures do not depend on
+# the split), each ngspice in SIGNOFF_DIR, its log pi_mc_sNN.log. A run that ngspice stops short
+# ("timestep too small") is run again once from the start at half the maximum step (noted).
+#
+# Maximum step 2.5 ps. Chosen by runs of sample 1 at tt, all 129 windows, design-aid mode
+# (tclsh benches/pi_mc.tcl -samples 1 -tmax T), three side by side, 2026-12-19:
+#   2.5 ps   ran to its end: inl_ps 1.838 (code 112), dnl_lsb 1.390 (the step 48 -> 49), 539.5 CPU s
+#            for the sample (the latency run 37 s more)
+#   5 ps     stopped: "timestep too small" at 1.519 ns (trouble with node pr0, the input of
+#            phase_buf 0), after 34 CPU s; the same stop in a run of 7 codes
+#   10 ps    stopped: the nominal latency run, "timestep too small" at 0.521 ns (node pr0)
+#   so no larger step could be compared with 2.5 ps; 2.5 ps is the largest that ran
+#   (docs/failures/2026-12-19-pi-mc-timestep.md).
+#
+# What it measures, for each sample: phase(k) = (out's rising crossing of vdd/2 nearest te(k),
+# which must lie within T/4 of it) - (ph0's rising crossing nearest tsettle + k T + d_ph0), both
+# from the run's wrdata (measure::crossings). pi_mc::linearity: the residual r(k) = phase(k) - u(k)
+# T/128, unwrapped so that consecutive residuals differ by less than T/2;
+#   INL(c) = r - offset over the 128 windows of codes 0..127, the offset the minimax one
+#   ((max + min)/2); inl = largest |INL|;
+#   DNL = (r(k+1) - r(k)) / (T/128) over the 128 steps, 127 -> 0 (into the repeat of code 0)
+#   included; dnl = largest |DNL|.
+# Figures: inl_ps and dnl_lsb, the largest over the samples (each with its own sample); samples,
+# the count of mismatch samples; worst_sample, the sample of the largest INL (its table is
+# pi_mc_worst.csv in SIGNOFF_DIR: code, phase_ps, inl_ps, dnl_lsb; every sample's is pi_mc_sNN.csv);
+# dnl_worst_sample; edge_late_ps, the largest (out's edge - te(k)) over the windows and samples
+# (the latency moves with mismatch, and the code changes 10 ps after te(k): an edge later than
+# that by more than the last stage's delay, about 30 ps, would be measured with the next code
+# already at the mixer); power_mw, the lane's mean supply power (vddl, without ibn's 20 uA) over the
+# windows, mean over the samples; latency_ps; cpu_min (the user and system time of every ngspice
+# run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
+#
+# Cost: 33.63 ns a sample (1 ns settling, 129 periods and the rest of the last), 554 transistors.
+# At a maximum step of 2.5 ps a sample took 443 to 549 CPU s at tt (samples 1 to 30, three runs side
+# by side on a loaded machine, 2026-12-19; the latency run about 37 s more), so 30 samples take about
+# 245 CPU minutes a corner and, on three workers, about 90 minutes of wall time: over the job's
+# 60-minute limit and about five times the 50 CPU minutes a corner that the CI budget leaves this
+# bench. Simulated time is already near its least: one code a cycle, and the 1 ns of settling is 3 %
+# of a sample (all of it would save 3 %).
+#
+# Results at tt (design-aid mode, whose decks differ from signoff's only in the header and netlist
+# files they include; samples 1, 2..21 and 22..30 in three runs: tclsh benches/pi_mc.tcl -samples 1,
+# -from 2 -samples 21 -workers 2, and -from 22 -samples 30, each -tmax 2.5e-12, 2026-12-19):
+# inl_ps 3.38 (sample 9), dnl_lsb 2.30 (sample 9), samples 30; edge_late_ps 35.8.
+# Every sample's largest DNL step is one into or out of the first code of a segment
+# (docs/failures/2026-12-19-pi-mc-segment-boundary.md). Not run at ss and ff.
+#
+# Design-check knobs under signoff (signoff sets neither): PI_MC_SAMPLES=N runs samples 1..N,
+# PI_MC_CODES=c1,c2,... only those codes.
+#
+# It fails (exits non-zero) on a missing variable or file, an ngspice run that fails or stops short
+# (after its one rerun), a log line of bench::ngspice's errors (or an alter that finds no device), a
+# device count that differs from ngspice's listing, an output or ph0 edge missing from a window, or
+# a garbled measurement (lib/bench.tcl, lib/measure.tcl, pi_mc::*; tests in tests/pi_mc.test).
+#
+# Design-aid mode (no SIGNOFF_DIR; from the project's root, after `make netlists`): the same deck
+# writer and run, with a header and netlist it makes itself from the specification's corner table
+# and build/netlist/ in build/dev/pi_mc/CORNER (or -run DIR):
+#   tclsh benches/pi_mc.tcl ?-corner tt|ss|ff? ?-codes all|step:N|c1,c2,...? ?-samples N? ?-from K?
+#        ?-nominal 0|1? ?-workers 1? ?-tmax 2.5e-12? ?-settle 1e-9? ?-freq 4e9? ?-cwire F?
+#        ?-mcmatch GLOB? ?-run DIR? ?-reuse 0|1?
+# -samples N -from K runs samples K..N; -nominal 1 adds sample 0 (no mismatch), printed as
+# nominal_inl_ps and nominal_dnl_lsb. -codes all and step:N end with a repeat of code 0 (counted
+# in DNL only); with step:N each DNL is the step's error over N LSB, a rough figure. -mcmatch GLOB
+# applies the mismatch only to the devices whose ngspice name matches GLOB (e.g. "n.xdut.xl*.nt"
+# for the leg tails); every device still draws its number. -reuse 1 runs nothing: it measures the
+# runs already in the folder whose decks are the ones it would write, and leaves out (noted) the
+# samples whose runs have not ended.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib bench.tcl]
+source [file join $here .. lib measure.tcl]
+
+namespace eval pi_mc {
+    variable ncode 128
+    # seed of sample k: base + k
+    variable seed_base 1000
+    # the code lines change this long after the expected output edge of their cycle
+    variable delta 10e-12
+    # edges of the code lines (PWL)
+    variable tedge 10e-12
+    # an output edge is looked for within this share of a period of where it is expected
+    variable window 0.25
+}
+
+# ---------------------------------------------------------------------------------------------
+# The arithmetic (tests/pi_mc.test). Each raises an error starting "pi_mc::PROC:" on a missing,
+# garbled or out-of-range input.
+
+# A list of codes (integers 0..127) -> the unwrapped codes u: u0 = c0, and each next code counted
+# forward from the one before, u(k) = u(k-1) + ((c(k) - c(k-1)) mod 128): the interpolator's phase
+# only moves forward, so 127 -> 0 is one step of +1 (to 128), not -127.
+proc pi_mc::unwrap_codes {codes} {
+    variable ncode
+    if {[catch {llength $codes} n] || $n < 2} { error "pi_mc::unwrap_codes: at least two codes needed, got \"$codes\"" }
+    set out {}
+    set prev {}
+    foreach c $codes {
+        if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} {
+            error "pi_mc::unwrap_codes: not a code 0..[expr {$ncode - 1}]: \"$c\""
+        }
+        if {$prev eq {}} {
+            set u $c
+        } else {
+            set u [expr {$u + ($c - $prev) % $ncode}]
+        }
+        lappend out $u
+        set prev $c
+    }
+    return $out
+}
+
+# INL and DNL of one sample. T: the period (s); units: the unwrapped codes of the windows (from
+# unwrap_codes); phases: each window's output phase against ph0 (s), in any whole number of periods
+# (taken modulo T here and unwrapped); ninl: how many leading windows count in the INL (the rest,
+# such as a repeat of code 0 after 127, count only in the DNL steps).
+# residual r(k) = phase(k) - u(k) T/128, unwrapped so that r(k) - r(k-1) lies within +-T/2;
+# INL(k) = r(k) - offset, the offset (max + min)/2 of r over the INL windows: the minimax offset;
+# DNL(k) = (r(k+1) - r(k)) / (T/128 (u(k+1) - u(k))), the step from window k to k+1 less its ideal,
+# in LSB of its ideal size; dnl = largest |DNL(k)|, inl = largest |INL(k)| = (max - min)/2.
+# Returns a dict: inl (s), dnl (LSB), offset (s), res (s, the unwrapped residuals), inls (s, the
+# INL of every window), dnls (LSB, one a step), inl_at, dnl_at (the window of the largest; for
+# dnl_at, the window the step starts from).
+proc pi_mc::linearity {T units phases {ninl {}}} {
+    variable ncode
+    if {![string is double -strict $T] || $T <= 0} { error "pi_mc::linearity: T is not a positive number: \"$T\"" }
+    if {[catch {llength $units} nu] || [catch {llength $phases} np]} { error "pi_mc::linearity: units or phases is not a list" }
+    if {$nu != $np} { error "pi_mc::linearity: $nu units but $np phases" }
+    if {$np < 2} { error "pi_mc::linearity: at least two windows needed, got $np" }
+    if {$ninl eq {}} { set ninl $np }
+    if {![string is integer -strict $ninl] || $ninl < 2 || $ninl > $np} { error "pi_mc::linearity: ninl must be 2..$np, not \"$ninl\"" }
+    set lsb [expr {$T / double($ncode)}]
+    set res {}
+    set prev {}
+    set pu {}
+    foreach u $units p $phases {
+        if {![string is integer -strict $u]} { error "pi_mc::linearity: unit is not an integer: \"$u\"" }
+        if {![string is double -strict $p] || $p != $p || abs($p) > 1e-3} { error "pi_mc::linearity: phase is not a number of s: \"$p\"" }
+        if {$pu ne {} && $u <= $pu} { error "pi_mc::linearity: the units do not increase ($pu then $u)" }
+        set r [expr {fmod($p, $T) - $u * $lsb}]
+        if {$prev ne {}} { set r [expr {$r - $T * round(($r - $prev) / $T)}] }
+        lappend res $r
+        set prev $r
+        set pu $u
+    }
+    set rin [lrange $res 0 [expr {$ninl - 1}]]
+    set mx [tcl::mathfunc::max {*}$rin]
+    set mn [tcl::mathfunc::min {*}$rin]
+    set off [expr {($mx + $mn) / 2.0}]
+    set inls {}
+    set inl 0.0
+    set inl_at 0
+    set k 0
+    foreach r $res {
+        set e [expr {$r - $off}]
+        lappend inls $e
+        if {$k < $ninl && abs($e) > $inl} { set inl [expr {abs($e)}]; set inl_at $k }
+        incr k
+    }
+    set dnls {}
+    set dnl 0.0
+    set dnl_at 0
+    for {set k 0} {$k + 1 < $np} {incr k} {
+        set du [expr {[lindex $units $k+1] - [lindex $units $k]}]
+        set e [expr {([lindex $res $k+1] - [lindex $res $k]) / ($lsb * $du)}]
+        lappend dnls $e
+        if {abs($e) > $dnl} { set dnl [expr {abs($e)}]; set dnl_at $k }
+    }
+    return [dict create inl $inl dnl $dnl offset $off res $res inls $inls dnls $dnls inl_at $inl_at dnl_at $dnl_at]
+}
+
+# The worst of the samples. rows: a list of {sample inl dnl}. Returns a dict: inl, inl_sample, dnl,
+# dnl_sample (the largest of each and the sample that gave it; on a tie, the first).
+proc pi_mc::worst {rows} {
+    if {[catch {llength $rows} n] || $n < 1} { error "pi_mc::worst: no samples" }
+    set best {}
+    foreach r $rows {
+        if {[llength $r] != 3} { error "pi_mc::worst: a row is not {sample inl dnl}: \"$r\"" }
+        lassign $r s i d
+        foreach x [list $i $d] {
+            if {![string is double -strict $x] || $x != $x || $x < 0} { error "pi_mc::worst: sample $s: not a figure: \"$x\"" }
+        }
+        if {$best eq {}} { set best [dict create inl $i inl_sample $s dnl $d dnl_sample $s]; continue }
+        if {$i > [dict get $best inl]} { dict set best inl $i; dict set best inl_sample $s }
+        if {$d > [dict get $best dnl]} { dict set best dnl $d; dict set best dnl_sample $s }
+    }
+    return $best
+}
+
+# For each window k, the edge of EDGES (crossing times, s) nearest to WANT(k), which must lie
+# within TOL of it. Returns the list of those edges; an error names the first window without one.
+proc pi_mc::nearest_edges {edges want tol what} {
+    if {[catch {llength $edges} ne] || [catch {llength $want}]} { error "pi_mc::nearest_edges: edges or want is not a list" }
+    if {$ne == 0} { error "pi_mc::nearest_edges: no $what edges at all" }
+    set out {}
+    set i 0
+    set k 0
+    foreach w $want {
+        while {$i + 1 < $ne && abs([lindex $edges $i+1] - $w) <= abs([lindex $edges $i] - $w)} { incr i }
+        set e [lindex $edges $i]
+        if {abs($e - $w) > $tol} {
+            error [format "pi_mc::nearest_edges: window %d: no %s edge within %.1f ps of %.4f ns (nearest %.4f ns)" \
+                       $k $what [expr {$tol * 1e12}] [expr {$w * 1e9}] [expr {$e * 1e9}]]
+        }
+        lappend out $e
+        incr k
+    }
+    return $out
+}
+
+# The delay of a chain of stages: t0, the start event (s); diffs, the signals of the middle stages
+# (each taken at zero, in either direction); out and level, the last stage, taken at its first
+# crossing of level after the last middle one. Each event is the first crossing after the one
+# before. Returns {delay {stage delays} rise|fall}, the last the direction of out's crossing.
+proc pi_mc::chain_latency {t t0 diffs out level} {
+    set ev $t0
+    set st {}
+    set dir {}
+    set k 0
+    foreach v [concat $diffs [list $out]] {
+        set lv [expr {$k < [llength $diffs] ? 0.0 : $level}]
+        set next {}
+        foreach d {rise fall} {
+            foreach e [measure::crossings $t $v $lv $d] {
+                if {$e > $ev} {
+                    if {$next eq {} || $e < [lindex $next 0]} { set next [list $e $d] }
+                    break
+                }
+            }
+        }
+        if {$next eq {}} { error "pi_mc::chain_latency: stage [expr {$k + 1}] does not cross after [format %.4g $ev] s" }
+        lappend st [expr {[lindex $next 0] - $ev}]
+        lassign $next ev dir
+        incr k
+    }
+    return [list [expr {$ev - $t0}] $st $dir]
+}
+
+# ---- seeded Gaussian (a linear congruential generator and Box-Muller; fixed, portable) ----
+proc pi_mc::rng_seed {s} { variable rng; set rng [expr {($s * 2654435761 + 12345) % 2147483648}] }
+proc pi_mc::rng_u {} { variable rng; set rng [expr {(1103515245 * $rng + 12345) % 2147483648}]; return [expr {($rng + 0.5) / 2147483648.0}] }
+proc pi_mc::rng_g {} { return [expr {sqrt(-2.0 * log([rng_u])) * cos(6.283185307179586 * [rng_u])}] }
+
+# ---------------------------------------------------------------------------------------------
+# The device list, for mismatch: the subcircuits of the included files (and of the deck's own text),
+# walked from the deck's top-level instances.
+
+proc pi_mc::readsubs {text} {
+    variable sub
+    set cur {}
+    foreach line [split $text \n] {
+        set l [string trim $line]
+        if {[regexp -nocase {^\.include\s+(\S+)} $l -> inc]} {
+            set inc [string trim $inc {"'}]
+            if {[file exists $inc] && ![string match *.pm $inc]} {
+                set f [open $inc r]; set t [read $f]; close $f
+                readsubs $t
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> nm]} { set cur [string tolower $nm]; set sub($cur) {}; continue }
+        if {[regexp -nocase {^\.ends} $l]} { set cur {}; continue }
+        if {$cur eq ""} continue
+        if {[regexp -nocase {^(n\S*)\s} $l -> dn]} { lappend sub($cur) [list n [string tolower $dn]] }
+        if {[regexp -nocase {^(x\S*)\s} $l -> xn]} {
+            # the subcircuit name is the last word that is not a parameter assignment
+            set sn {}
+            foreach w [lrange [regexp -all -inline {\S+} $l] 1 end] { if {![string match *=* $w]} { set sn $w } }
+            lappend sub($cur) [list x [string tolower $xn] [string tolower $sn]]
+        }
+    }
+}
+proc pi_mc::devices {s path} {
+    variable sub
+    if {![info exists sub($s)]} { error "pi_mc: no subcircuit $s in the netlists" }
+    set out {}
+    foreach e $sub($s) {
+        if {[lindex $e 0] eq "n"} {
+            lappend out "n.$path.[lindex $e 1]"
+        } else {
+            lappend out {*}[devices [lindex $e 2] "$path.[lindex $e 1]"]
+        }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# The deck writer (the one of both modes).
+
+# The bench's own stand-ins for the loads, on the supply vdd (not the lane's):
+#   pi_in: the second lane's pi_mux input, its input inverter (slvt nfin 2/2, as Nu_k in pi_mux)
+#   mon_in: a mon_mux input, the two level-1 data devices (one a path, nfin 3): here two slvt
+#           inverters of nfin 3/3
+#   clk_in: the lane clock's receiver, an slvt inverter of nfin 2/2
+# every output with {cwire}
+proc pi_mc::loads_text {} {
+    return [join {
+        ".subckt pi_mc_pi_in in vdd vss"
+        "N1 y in vss vss nmos_slvt l=20n nfin=2"
+        "N2 y in vdd vdd pmos_slvt l=20n nfin=2"
+        "C1 y vss {cwire}"
+        ".ends"
+        ".subckt pi_mc_mon_in in vdd vss"
+        "N1 ya in vss vss nmos_slvt l=20n nfin=3"
+        "N2 ya in vdd vdd pmos_slvt l=20n nfin=3"
+        "N3 yb in vss vss nmos_slvt l=20n nfin=3"
+        "N4 yb in vdd vdd pmos_slvt l=20n nfin=3"
+        "C1 ya vss {cwire}"
+        "C2 yb vss {cwire}"
+        ".ends"
+        ".subckt pi_mc_clk_in in vdd vss"
+        "N1 y in vss vss nmos_slvt l=20n nfin=2"
+        "N2 y in vdd vdd pmos_slvt l=20n nfin=2"
+        "C1 y vss {cwire}"
+        ".ends"
+    } \n]
+}
+
+# The top-level instances that hold devices: {instance subcircuit}
+proc pi_mc::top_instances {} {
+    set l [list {xdut lane}]
+    for {set k 0} {$k < 8} {incr k} { lappend l [list xpb$k phase_buf] [list xq$k pi_mc_pi_in] [list xm$k pi_mc_mon_in] }
+    lappend l {xlm pi_mc_mon_in} {xlc pi_mc_clk_in}
+    return $l
+}
+
+# PWL of a logic bit: bits, one a window; times, when window k's value starts (k >= 1)
+proc pi_mc::pwl {bits times vdd} {
+    variable tedge
+    set prev [lindex $bits 0]
+    set s "0 [expr {$prev * $vdd}]"
+    foreach b [lrange $bits 1 end] ts [lrange $times 1 end] {
+        if {$b != $prev} {
+            append s " [format %.6e $ts] [expr {$prev * $vdd}] [format %.6e [expr {$ts + $tedge}]] [expr {$b * $vdd}]"
+            set prev $b
+        }
+    }
+    return "pwl($s)"
+}
+
+# A deck. p: a dict of head vdd T codes tchange tstop tmax alters (list of {device value}) listing
+# (0/1) data (the wrdata file's name) probes (the vectors it saves and writes).
+proc pi_mc::deck {p} {
+    dict with p {}
+    set d "$head\n"
+    append d [loads_text]\n
+    append d "* supplies: vdd for the phase buffers and the loads, vddl for the lane alone (its power)\n"
+    append d "vdd vdd 0 $vdd\nvlane vddl 0 $vdd\n"
+    # the eight phases: a pulse source (15 ps edges, ph k delayed k T/8) behind 500 ohm into phase_buf;
+    # each phase net also carries the second lane's pi_mux input and a mon_mux input
+    set tw [expr {$T / 2 - 15e-12}]
+    for {set k 0} {$k < 8} {incr k} {
+        set dl [expr {$k * $T / 8.0}]
+        append d "vp$k p$k 0 pulse(0 $vdd [format %.6e $dl] 15p 15p [format %.6e $tw] [format %.6e $T])\n"
+        append d "rp$k p$k pr$k 500\n"
+        append d "xpb$k pr$k ph$k vdd 0 phase_buf\n"
+        append d "xq$k ph$k vdd 0 pi_mc_pi_in\nxm$k ph$k vdd 0 pi_mc_mon_in\n"
+    }
+    # code lines: s = c[6:4] on s2..s0, t_i = (i < c[3:0]); window k's code from tchange(k)
+    set s0 {}; set s1 {}; set s2 {}
+    for {set i 0} {$i < 16} {incr i} { set tb($i) {} }
+    foreach c $codes {
+        set s [expr {$c >> 4}]; set m [expr {$c & 15}]
+        lappend s0 [expr {$s & 1}]; lappend s1 [expr {($s >> 1) & 1}]; lappend s2 [expr {($s >> 2) & 1}]
+        for {set i 0} {$i < 16} {incr i} { lappend tb($i) [expr {$i < $m ? 1 : 0}] }
+    }
+    append d "vs0 s0 0 [pwl $s0 $tchange $vdd]\nvs1 s1 0 [pwl $s1 $tchange $vdd]\nvs2 s2 0 [pwl $s2 $tchange $vdd]\n"
+    set tl {}
+    for {set i 0} {$i < 16} {incr i} { append d "vt$i t$i 0 [pwl $tb($i) $tchange $vdd]\n"; lappend tl t$i }
+    # ibn: the bias block's share for this lane, 20 uA (a DC source standing for its mirror output)
+    append d "iref vddl ibn 20u\n"
+    append d "xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 [join $tl] ibn out vddl 0 lane\n"
+    # out: a mon_mux input (in8) and the lane clock's receiver with 1 fF of clock wire
+    append d "xlm out vdd 0 pi_mc_mon_in\nxlc out vdd 0 pi_mc_clk_in\ncld out 0 {1f*cscale}\n"
+    append d ".option method=trap\n"
+    append d ".control\n"
+    foreach a $alters { append d "alter @[lindex $a 0]\[delvtrand\]=[format %.6f [lindex $a 1]]\n" }
+    append d "save [join $probes]\n"
+    append d "tran 0.5p [format %.6e $tstop] 0 [format %.4g $tmax]\n"
+    if {$listing} { append d "listing e\n" }
+    append d "wrdata $data [join $probes]\n"
+    append d "let tlast = time\[length(time) - 1\]\necho tran_end = \$&tlast\n"
+    append d ".endc\n.end\n"
+    return $d
+}
+
+# The lines of a log that void a run: those of bench::ngspice, and an alter that found no device.
+proc pi_mc::check_log {text tend log} {
+    set pats [concat $bench::ngspice_errors [list $bench::singular] \
+                  {{(?i)no such (device|parameter|instance)} {(?i)could not find} {(?i)unknown (device|parameter)} \
+                   {(?i)^undefined parameter} {(?i)is not a valid}}]
+    foreach line [split $text \n] {
+        foreach pattern $pats {
+            if {[regexp -- $pattern $line]} { error "pi_mc: ngspice reported `[string trim $line]` (see $log)" }
+        }
+    }
+    bench::check_reached $text $tend $log
+}
+
+# ---------------------------------------------------------------------------------------------
+# The run.
+
+proc pi_mc::main {cfg} {
+    variable ncode
+    variable seed_base
+    variable delta
+    variable window
+    variable sub
+    dict with cfg {}
+    set dir     [bench::env SIGNOFF_DIR]
+    set vdd     [bench::env SIGNOFF_VDD]
+    set sigma   [bench::env SIGNOFF_VT_SIGMA]
+    set header  [bench::env SIGNOFF_HEADER]
+    set netlist [bench::env SIGNOFF_NETLIST]
+    foreach f [list $header $netlist] { if {![file exists $f]} { error "pi_mc: missing $f" } }
+    if {![string is double -strict $sigma] || $sigma <= 0 || $sigma > 0.1} { error "pi_mc: SIGNOFF_VT_SIGMA is not a sigma in V: \"$sigma\"" }
+    file mkdir $dir
+    bench::spiceinit $dir
+    set T [expr {1.0 / $freq}]
+    set head [bench::deck_head "pi_mc: lane with phase buffers" {spice/lane.spice}]
+
+    # devices: walk the subcircuits
+    array unset sub
+    array set sub {}
+    readsubs $head
+    readsubs [loads_text]
+    set devs {}
+    foreach ti [top_instances] { lappend devs {*}[devices [lindex $ti 1] [lindex $ti 0]] }
+    set ndev [llength $devs]
+
+    # 1. latency: a nominal run, code 0 held, settle plus 4 periods, that also lists its expanded deck
+    # (the count of transistors). The latency is the sum of the stage delays after the ph0 edge
+    # 2 periods before the end: the first crossing of ap - an (pi_mux's output), then of outp - outn
+    # (the mixer), then of fp - fn (the second pole), then of out at vdd/2, each the first after the
+    # one before; each stage is far shorter than a period, so the sum is the latency itself, not
+    # the latency modulo T.
+    set probes {v(out) v(ph0) v(xdut.ap) v(xdut.an) v(xdut.outp) v(xdut.outn) v(xdut.xout.fp) v(xdut.xout.fn)}
+    set cal [dict create head [string map [list "* pi_mc: lane with phase buffers" "* pi_mc: latency at code 0, nominal"] $head] \
+                 vdd $vdd T $T codes {0 0} tchange {0 0} tstop [expr {$tsettle + 4 * $T}] tmax $tmax alters {} listing 1 \
+                 data pi_mc_cal.txt probes $probes]
+    if {$reuse} {
+        set log [reused $dir pi_mc_cal [deck $cal] [expr {[dict get $cal tstop] * (1 - 1e-4)}]]
+        if {$log eq {}} { error "pi_mc: -reuse: the latency run in $dir has not finished" }
+    } else {
+        set fh [open [file join $dir pi_mc_cal.cir] w]; puts -nonewline $fh [deck $cal]; close $fh
+        set log [bench::ngspice $dir [file join $dir pi_mc_cal.cir] [expr {[dict get $cal tstop] * (1 - 1e-4)}]]
+    }
+    set sim_s [dict get $cal tstop]
+    # the walk's names must be those of ngspice's expanded listing, one for one
+    set listed [lsort [lmap {- n} [regexp -all -inline -line {^\s*\d+ : (n\.\S+)} $log] {string tolower $n}]]
+    if {$listed ne [lsort $devs]} {
+        error "pi_mc: the expanded deck lists [llength $listed] transistors, the device walk $ndev, not the same names: mismatch would miss some"
+    }
+    lassign [measure::read_wrdata [file join $dir pi_mc_cal.txt]] tv vo vp vap van vop von vfp vfn
+    set lvl [expr {$vdd / 2.0}]
+    set tref [expr {$tsettle + 2 * $T}]
+    set p2 [lindex [nearest_edges [measure::crossings $tv $vp $lvl rise] [list $tref] [expr {$T / 2}] ph0] 0]
+    set dph [expr {$p2 - $tref}]
+    set diffs [list [lmap a $vap b $van {expr {$a - $b}}] [lmap a $vop b $von {expr {$a - $b}}] [lmap a $vfp b $vfn {expr {$a - $b}}]]
+    lassign [chain_latency $tv $p2 $diffs $vo $lvl] lat stages odir
+    set from rising
+    if {$odir ne "rise"} {
+        # out's rising edge comes from ph0's falling edge (and ph4's rising one): the chain from there
+        set from falling
+        set pf {}
+        foreach e [measure::crossings $tv $vp $lvl fall] { if {$e > $p2} { set pf $e; break } }
+        if {$pf eq {}} { error "pi_mc: no falling ph0 edge after [format %.4g $p2] s in the latency run" }
+        lassign [chain_latency $tv $pf $diffs $vo $lvl] lc stages odir
+        if {$odir ne "rise"} { error "pi_mc: out's first crossing falls after either edge of ph0" }
+        set lat [expr {$pf - $p2 + $lc}]
+    }
+    puts [format "note: out rises %.2f ps after ph0's rising edge at code 0 (nominal), through the chain from ph0's %s edge (stages %s ps); ph0 %.2f ps after its source's edge; %d transistors" \
+              [expr {$lat * 1e12}] $from [join [lmap x $stages {format %.1f [expr {$x * 1e12}]}] { + }] [expr {$dph * 1e12}] $ndev]
+
+    # 2. the windows: window k's output edge is expected at te(k) = tsettle + k T + dph + lat + u(k) T/128;
+    # the code of window k+1 starts delta after te(k)
+    set units [unwrap_codes $codes]
+    set nw [llength $codes]
+    set tph {}; set te {}; set tch {0}
+    set k 0
+    foreach u $units {
+        set tp [expr {$tsettle + $k * $T + $dph}]
+        lappend tph $tp
+        lappend te [expr {$tp + $lat + $u * $T / $ncode}]
+        if {$k > 0} { lappend tch [expr {[lindex $te $k-1] + $delta}] }
+        incr k
+    }
+    set tstop [expr {[lindex $te end] + $T / 2}]
+
+    # 3. the samples' decks, one a sample, split over the workers
+    set names {}
+    foreach smp $samples {
+        set alters {}
+        if {$smp > 0} {
+            rng_seed [expr {$seed_base + $smp}]
+            foreach dv $devs {
+                # every device draws its number in the walk's order, so a filter keeps the others' draws
+                set g [expr {$sigma * [rng_g]}]
+                if {[string match $mcmatch $dv]} { lappend alters [list $dv $g] }
+            }
+        }
+        set name [format pi_mc_s%02d $smp]
+        set p [dict create head [string map [list "* pi_mc: lane with phase buffers" "* pi_mc: sample $smp"] $head] \
+                   vdd $vdd T $T codes $codes tchange $tch tstop $tstop tmax $tmax alters $alters listing 0 data $name.txt \
+                   probes {v(out) v(ph0) i(vlane)}]
+        if {$reuse} {
+            set dtext($name) [deck $p]
+        } else {
+            set fh [open [file join $dir $name.cir] w]; puts -nonewline $fh [deck $p]; close $fh
+            file delete -force {*}[lmap x {txt log rc cpu csv} {file join $dir $name.$x}]
+        }
+        lappend names $name
+    }
+    if {$reuse} {
+        # only the samples whose runs have ended, from decks equal to those written now
+        set keep {}; set knames {}
+        foreach smp $samples name $names {
+            if {![file exists [file join $dir $name.rc]]} { puts "note: -reuse: sample $smp has not finished, left out"; continue }
+            set fh [open [file join $dir $name.cir] r]; set old [read $fh]; close $fh
+            if {$old ne $dtext($name)} { error "pi_mc: -reuse: $name.cir in $dir is not the deck this bench writes now" }
+            lappend keep $smp; lappend knames $name
+        }
+        if {![llength $keep]} { error "pi_mc: -reuse: no finished sample in $dir" }
+        set samples $keep; set names $knames
+    }
+    set nwk [expr {min($workers, [llength $names])}]
+    if {$reuse} {
+        puts "note: -reuse: [llength $names] finished samples measured, [format %.3f [expr {$tstop * 1e9}]] ns a sample"
+    } else {
+        puts "note: [llength $names] samples over $nwk workers, one thread each, [format %.3f [expr {$tstop * 1e9}]] ns a sample"
+    }
+    flush stdout
+    if {!$reuse} { run_pool $dir $names $nwk }
+    # a run that ngspice stopped short is run again once, from the start, at half the maximum step
+    set again {}
+    foreach smp $samples name $names {
+        set log [file join $dir $name.log]
+        if {![file exists $log]} continue
+        set fh [open $log r]; set text [read $fh]; close $fh
+        if {[regexp -nocase {timestep too small} $text]} {
+            puts "note: sample $smp stopped short at a maximum step of [format %.3g [expr {$tmax * 1e12}]] ps; it is run again at half that step"
+            bench::add_cpu [file join $dir $name.cpu]
+            set fh [open [file join $dir $name.cir] r]; set d [read $fh]; close $fh
+            set re "tran 0.5p (\\S+) 0 [format %.4g $tmax]\n"
+            if {![regsub $re $d "tran 0.5p \\1 0 [format %.4g [expr {$tmax / 2.0}]]\n" d]} { error "pi_mc: no tran line to change in $name.cir" }
+            file rename -force $log [file join $dir $name.first.log]
+            set fh [open [file join $dir $name.cir] w]; puts -nonewline $fh $d; close $fh
+            file delete -force {*}[lmap x {txt rc cpu} {file join $dir $name.$x}]
+            lappend again $name
+        }
+    }
+    if {[llength $again] && $reuse} { error "pi_mc: -reuse: samples stopped short: [join $again {, }]" }
+    if {[llength $again]} { run_pool $dir $again [expr {min($workers, [llength $again])}] }
+
+    # 4. each sample's figures
+    set rows {}
+    set figs {}
+    set lagmax 0.0
+    set late {}
+    set pw {}
+    foreach smp $samples name $names {
+        set log [file join $dir $name.log]
+        if {![file exists [file join $dir $name.rc]]} { error "pi_mc: sample $smp did not run (no $name.rc)" }
+        set fh [open [file join $dir $name.rc] r]; set rc [string trim [read $fh]]; close $fh
+        if {$rc ne "0"} { error "pi_mc: ngspice exited $rc on sample $smp (see $log)" }
+        set fh [open $log r]; set text [read $fh]; close $fh
+        set c0 $bench::cpu_s
+        bench::add_cpu [file join $dir $name.cpu]
+        set cpu [expr {$bench::cpu_s - $c0}]
+        check_log $text [expr {$tstop * (1 - 1e-4)}] $log
+        set sim_s [expr {$sim_s + $tstop}]
+        lassign [measure::read_wrdata [file join $dir $name.txt]] tv vo vp iv
+        set pe [nearest_edges [measure::crossings $tv $vp $lvl rise] $tph [expr {$T / 4}] ph0]
+        set oe [nearest_edges [measure::crossings $tv $vo $lvl rise] $te [expr {$window * $T}] out]
+        set ph {}
+        foreach o $oe p $pe w $te {
+            lappend ph [expr {$o - $p}]
+            if {abs($o - $w) > $lagmax} { set lagmax [expr {abs($o - $w)}] }
+            if {$late eq {} || $o - $w > $late} { set late [expr {$o - $w}] }
+        }
+        set r [linearity $T $units $ph $ninl]
+        dict set figs $smp $r
+        lappend rows [list $smp [dict get $r inl] [dict get $r dnl]]
+        set vv [lrepeat [llength $tv] $vdd]
+        set pmw [expr {1e3 * [measure::mean_power $tv $vv $iv [lindex $tph 0] [lindex $te end]]}]
+        lappend pw $pmw
+        write_csv [file join $dir $name.csv] $codes $ph $r
+        puts [format "sample %d (seed %d): inl_ps = %.3f at code %d, dnl_lsb = %.3f from code %d, lane power %.3f mW, %.1f CPU s" \
+                  $smp [expr {$smp > 0 ? $seed_base + $smp : 0}] [expr {[dict get $r inl] * 1e12}] [lindex $codes [dict get $r inl_at]] \
+                  [dict get $r dnl] [lindex $codes [dict get $r dnl_at]] $pmw $cpu]
+    }
+    puts [format "note: output edges within %.2f ps of where they were expected; the latest %.2f ps after it, so the code changed %.2f ps after the edge at the least (less than 0: before it)" \
+              [expr {$lagmax * 1e12}] [expr {$late * 1e12}] [expr {($delta - $late) * 1e12}]]
+
+    # 5. figures: the mismatch samples (sample 0, nominal, is printed but not counted)
+    set mc {}
+    foreach r $rows { if {[lindex $r 0] > 0} { lappend mc $r } }
+    if {[llength $mc]} {
+        set wst [worst $mc]
+        set ws [dict get $wst inl_sample]
+        file copy -force [file join $dir [format pi_mc_s%02d.csv $ws]] [file join $dir pi_mc_worst.csv]
+        puts "note: pi_mc_worst.csv is sample $ws (the largest INL); the largest DNL is sample [dict get $wst dnl_sample]"
+        bench::figure inl_ps [expr {[dict get $wst inl] * 1e12}]
+        bench::figure dnl_lsb [dict get $wst dnl]
+        bench::figure samples [llength $mc]
+        bench::figure worst_sample $ws
+        bench::figure dnl_worst_sample [dict get $wst dnl_sample]
+    }
+    if {[dict exists $figs 0]} {
+        bench::figure nominal_inl_ps [expr {[dict get $figs 0 inl] * 1e12}]
+        bench::figure nominal_dnl_lsb [dict get $figs 0 dnl]
+    }
+    bench::figure power_mw [expr {[tcl::mathop::+ {*}$pw] / [llength $pw]}]
+    bench::figure latency_ps [expr {$lat * 1e12}]
+    bench::figure edge_late_ps [expr {$late * 1e12}]
+    bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
+    bench::figure sim_ns [expr {$sim_s * 1e9}]
+    bench::figure devices $ndev
+    bench::figure workers $nwk
+}
+
+# For -reuse: the log of run NAME in DIR, checked as bench::ngspice checks it, if its deck is TEXT
+# and it has ended (its .cpu written); "" if it has not ended; an error if its deck differs.
+proc pi_mc::reused {dir name text tend} {
+    set cir [file join $dir $name.cir]
+    if {![file exists $cir]} { return {} }
+    set fh [open $cir r]; set old [read $fh]; close $fh
+    if {$old ne $text} { error "pi_mc: -reuse: $name.cir in $dir is not the deck this bench writes now" }
+    if {![file exists [file join $dir $name.cpu]]} { return {} }
+    bench::add_cpu [file join $dir $name.cpu]
+    set fh [open [file join $dir $name.log] r]; set log [read $fh]; close $fh
+    check_log $log $tend [file join $dir $name.log]
+    return $log
+}
+
+# Run the decks NAMES (NAME.cir in DIR) over NWK worker processes side by side, each running its
+# share one after another (worker w takes names w, w + NWK, ...), each ngspice on one thread; waits
+# for all. Each run leaves NAME.log, NAME.rc (its exit code) and NAME.cpu (bash's `times` of it).
+proc pi_mc::run_pool {dir names nwk} {
+    set pipes {}
+    for {set w 0} {$w < $nwk} {incr w} {
+        set mine {}
+        for {set i $w} {$i < [llength $names]} {incr i $nwk} { lappend mine [lindex $names $i] }
+        set sh [file join $dir pi_mc_w$w.sh]
+        set fh [open $sh w]
+        puts $fh "cd [list $dir]"
+        # each run in its own shell, whose `times` gives that run's CPU time (user and system)
+        puts $fh "for n in $mine; do bash -c 'ngspice -b \"\$1\".cir > \"\$1\".log 2>&1; echo \$? > \"\$1\".rc; times > \"\$1\".cpu' bash \$n; done"
+        close $fh
+        lappend pipes [open [list | bash $sh] r]
+    }
+    foreach pp $pipes { read $pp; catch {close $pp} }
+}
+
+# One sample's table: code, phase_ps (against ph0), inl_ps, dnl_lsb (the step from this window to
+# the next; empty in the last)
+proc pi_mc::write_csv {path codes ph r} {
+    set fh [open $path w]
+    puts $fh "code,phase_ps,inl_ps,dnl_lsb"
+    set dn [dict get $r dnls]
+    set k 0
+    foreach c $codes p $ph e [dict get $r inls] {
+        set d [lindex $dn $k]
+        puts $fh [format "%d,%.4f,%.4f,%s" $c [expr {$p * 1e12}] [expr {$e * 1e12}] [expr {$d eq {} ? {} : [format %.4f $d]}]]
+        incr k
+    }
+    close $fh
+}
+
+# ---------------------------------------------------------------------------------------------
+# Design-aid mode (no SIGNOFF_DIR): options, and a header and netlist of its own made like
+# signoff's, then the same run.
+
+proc pi_mc::design_aid {argv} {
+    variable ncode
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    array set opt {
+        -corner tt -freq 4e9 -codes all -samples 0 -nominal 0 -from 1 -workers 1 -tmax 2.5e-12
+        -settle 1e-9 -run build/dev/pi_mc -mcmatch * -cwire {} -reuse 0
+    }
+    foreach {k v} $argv {
+        if {![info exists opt($k)]} { error "pi_mc: unknown option $k" }
+        set opt($k) $v
+    }
+    # the specification's corner table (process, vdd, temp, rscale, cscale, cwire, vt_sigma)
+    array set corners {
+        tt {TT 0.700  25 1.0 1.0 0.15e-15 0.015}
+        ss {SS 0.665 100 1.2 1.1 0.15e-15 0.015}
+        ff {FF 0.735   0 0.8 0.9 0.15e-15 0.015}
+    }
+    if {![info exists corners($opt(-corner))]} { error "pi_mc: unknown corner $opt(-corner)" }
+    lassign $corners($opt(-corner)) proc vdd temp rscale cscale cwire vtsig
+    if {$opt(-cwire) ne ""} { set cwire $opt(-cwire) }
+    set models [file join [bench::env PDK_ROOT] asap7 models ngspice 7nm_$proc.pm]
+    if {![file exists $models]} { error "pi_mc: missing $models" }
+    set dir [file join $root $opt(-run) $opt(-corner)]
+    file mkdir $dir
+    set fh [open [file join $dir header.spice] w]
+    puts $fh ".include $models\n.temp $temp\n.param vdd=$vdd rscale=$rscale cscale=$cscale cwire=$cwire vt_sigma=$vtsig"
+    close $fh
+    set nl {}
+    foreach c {phase_buf pi_mux pi_leg pi_out} {
+        set src [file join $root build netlist $c.spice]
+        if {![file exists $src]} { error "pi_mc: missing $src (make netlists)" }
+        set f [open $src r]; set d [read $f]; close $f
+        regsub -all -line {^\*\*\.subckt} $d {.subckt} d
+        regsub -all -line {^\*\*\.ends} $d {.ends} d
+        regsub -all -line {^\.end$} $d {} d
+        append nl $d\n
+    }
+    set fh [open [file join $dir netlist.spice] w]; puts -nonewline $fh $nl; close $fh
+    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_VDD $vdd SIGNOFF_VT_SIGMA $vtsig SIGNOFF_CORNER $opt(-corner) \
+                         SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir netlist.spice]]
+    if {$opt(-codes) eq "all"} {
+        set codes {}; for {set c 0} {$c < $ncode} {incr c} { lappend codes $c }
+        lappend codes 0
+        set ninl $ncode
+    } elseif {[string match step:* $opt(-codes)]} {
+        set st [string range $opt(-codes) 5 end]
+        set codes {}; for {set c 0} {$c < $ncode} {incr c $st} { lappend codes $c }
+        lappend codes 0
+        set ninl [expr {[llength $codes] - 1}]
+    } else {
+        set codes [split $opt(-codes) ,]
+        set ninl [llength $codes]
+    }
+    set samples {}
+    if {$opt(-nominal)} { lappend samples 0 }
+    for {set s $opt(-from)} {$s <= $opt(-samples)} {incr s} { lappend samples $s }
+    if {![llength $samples]} { error "pi_mc: no sample to run (-nominal 1 or -samples N)" }
+    return [dict create freq $opt(-freq) tsettle $opt(-settle) tmax $opt(-tmax) codes $codes ninl $ninl \
+                samples $samples workers $opt(-workers) mcmatch $opt(-mcmatch) reuse $opt(-reuse)]
+}
+
+proc pi_mc::signoff_cfg {} {
+    variable ncode
+    set codes {}; for {set c 0} {$c < $ncode} {incr c} { lappend codes $c }
+    lappend codes 0
+    set ninl $ncode
+    set nsmp 4
+    # design-check knobs (signoff sets neither): PI_MC_SAMPLES runs samples 1..N, PI_MC_CODES the
+    # listed codes (comma-separated, all in the INL)
+    if {[info exists ::env(PI_MC_SAMPLES)]} {
+        set nsmp $::env(PI_MC_SAMPLES)
+        if {![string is integer -strict $nsmp] || $nsmp < 1} { error "pi_mc: PI_MC_SAMPLES is not a count: \"$nsmp\"" }
+        puts "note: PI_MC_SAMPLES = $nsmp (the bench's sweep of `make pi-mc-sweep` at 30, or a design check; CI runs 4)"
+    }
+    if {[info exists ::env(PI_MC_CODES)]} {
+        set codes [split $::env(PI_MC_CODES) ,]
+        set ninl [llength $codes]
+        puts "note: PI_MC_CODES = $::env(PI_MC_CODES) (a design check, not the bench's 128 codes)"
+    }
+    set samples {}; for {set s 1} {$s <= $nsmp} {incr s} { lappend samples $s }
+    return [dict create freq 4e9 tsettle 1e-9 tmax 2.5e-12 codes $codes ninl $ninl samples $samples workers 2 mcmatch * reuse 0]
+}
+
+if {![info exists ::pi_mc_no_main]} {
+    if {[catch {
+        if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+            if {[llength $argv]} { error "pi_mc: options are for the design-aid mode; under signoff it takes none" }
+            set cfg [pi_mc::signoff_cfg]
+        } else {
+            set cfg [pi_mc::design_aid $argv]
+        }
+        pi_mc::main $cfg
+    } msg]} {
+        puts stderr "pi_mc: $msg"
+        exit 1
+    }
+}
