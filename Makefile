@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv lock vco behavioural cp-window pi-linearity mon-accuracy vc-pre-check test test-measure test-model pending clean
+.PHONY: help netlists venv lock vco behavioural cp-window pi-linearity pi-mc-sweep mon-accuracy vc-pre-check test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -71,6 +71,11 @@ pi-linearity: netlists ## one lane's phase against code at CORNER, every 8th cod
 	$(call need,ngspice)
 	$(call need_kit)
 	tclsh benches/pi_mc.tcl -corner $(CORNER) -codes step:8 -nominal 1
+
+pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; CI runs 4): about 245 CPU minutes a corner
+	$(call need,signoff)
+	$(call need_kit)
+	PI_MC_SAMPLES=30 signoff sim $(CONFIG) pi_mc --corner $(CORNER) --out $(BUILD)/signoff/pi_mc_sweep_$(CORNER)
 
 mon-accuracy: netlists venv ## the monitor bench at CORNER (signoff sim), with the mux's input load (part cin) too
 	$(call need,signoff)

@@ -36,8 +36,10 @@
 # (k = 1..30) draws from the fixed seed 1000 + k (a linear congruential generator and Box-Muller,
 # pi_mc::rng_*), one number a device in the order of the bench's device walk. No nominal sample is
 # run under signoff (the latency run is nominal but measures no figure).
-# The runs: trap, one thread each; the 30 samples' decks (pi_mc_sNN.cir) are split over three
-# worker processes side by side (worker w runs samples w+1, w+4, ...; the figures do not depend on
+# Samples under signoff: 4 (samples 1..4), what CI's budget holds (below); PI_MC_SAMPLES=30 (`make
+# pi-mc-sweep`) runs the specification's 30, whose figures are recorded in the README and the
+# datasheet. The runs: trap, one thread each; the samples' decks (pi_mc_sNN.cir) are split over two
+# worker processes side by side (worker w runs samples w+1, w+3, ...; the figures do not depend on
 # the split), each ngspice in SIGNOFF_DIR, its log pi_mc_sNN.log. A run that ngspice stops short
 # ("timestep too small") is run again once from the start at half the maximum step (noted).
 #
@@ -74,7 +76,8 @@
 # by side on a loaded machine, 2026-12-19; the latency run about 37 s more), so 30 samples take about
 # 245 CPU minutes a corner and, on three workers, about 90 minutes of wall time: over the job's
 # 60-minute limit and about five times the 50 CPU minutes a corner that the CI budget leaves this
-# bench. Simulated time is already near its least: one code a cycle, and the 1 ns of settling is 3 %
+# bench. So CI runs 4 samples a corner (about 35 CPU minutes, about 20 minutes on two workers), and
+# the row pi_samples (at least 30) stays on the pending list with that reason. Simulated time is already near its least: one code a cycle, and the 1 ns of settling is 3 %
 # of a sample (all of it would save 3 %).
 #
 # Results at tt (design-aid mode, whose decks differ from signoff's only in the header and netlist

@@ -114,7 +114,7 @@ its ISF linearity check, where a half kick's Gamma was 0.755 of the full kicks'.
     make test      # the measurement and model tests, then `signoff run` whole on signoff/guphi.toml, then the pending list
 
 `make` alone lists every target (`netlists`, `vco`, `noise`, `behavioural`, `venv`, the design
-aids `cp-window`, `pi-linearity`, `mon-accuracy`, `vc-pre-check`, ...); `CORNER=ss make lock` runs
+aids `cp-window`, `pi-linearity`, `mon-accuracy`, `vc-pre-check`, the 30-sample `pi-mc-sweep`, `margins`, ...); `CORNER=ss make lock` runs
 another corner. CI (`.ci/run`) installs what it needs and runs `make test`.
 
 Only a run of `signoff` whose last line is **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
@@ -139,7 +139,7 @@ not yet met, and the parts of the specification not yet built.
 |---|---|
 | `cells/` | the leaf cells as xschem schematics and symbols, and the project's ASAP7 device symbols (`cells/README.md`) |
 | `spice/` | the levels above, as hand-written SPICE subcircuits: ring, div8, lane, monitor, guphi_pll, guphi_top |
-| `benches/` | the benches (Tcl command benches that write ngspice decks; `logic.tcl` and `reset.tcl` drive Verilator and Icarus on `benches/logic/`), and design aids named by what they measure (`behavioural.tcl`, `cp_window.tcl`, `pi_linearity.tcl`, `mon_accuracy.tcl`, `vc_pre_check.tcl`) |
+| `benches/` | the benches (Tcl command benches that write ngspice decks; `logic.tcl` and `reset.tcl` drive Verilator and Icarus on `benches/logic/`), and design aids named by what they measure (`behavioural.tcl`, `cp_window.tcl`, `vc_pre_check.tcl`; `pi_mc.tcl` and `monitor.tcl`, grown from the design aids pi_linearity.tcl and mon_accuracy.tcl, keep their design-aid modes behind `make pi-linearity` and `make mon-accuracy`) |
 | `rtl/` | the control logic `guphi_ctrl`, synthesisable SystemVerilog, one module a file; its register map and start-up sequence in `docs/registers.md` |
 | `model/` | the phase-domain model (NumPy, SciPy): loop gain and bandwidth, noise by source through the ring's ISF, the step response, lock time, and the generators of the band table and of the logic bench's tuning file |
 | `lib/` | the measurement library (`measure.tcl`) and what the benches share (`bench.tcl`) |

@@ -17,3 +17,7 @@
 - Also seen: the enable lines bounce by about 50 mV when data edges couple through the clocked
   inverters (design run, tt); with the inputs at their operating phases this left the eight spacings
   within 0.13 ps of the transient measurement at tt without mismatch, so the lines were not stiffened.
+
+- Later: the design check's mismatch loop (`-mc`) went when benches/mon_accuracy.tcl grew into the
+  monitor bench, benches/monitor.tcl (2026-12-19); the runs above are as they were recorded then,
+  and no mismatch run of the monitor has been made since.
