@@ -12,8 +12,8 @@ Every figure here says where it comes from: **schematic** (transistors, the xsch
 extracted; wire load `cwire` on every local net), **model** (the phase-domain model fed with block
 simulations), **logic** (the RTL in its own benches), or **design check** (a designer's own bench,
 not a signoff row). The rows against the specification's limits, with their worst corner, are in
-the README's table, made from the CI run it names (`bash .ci/run` on a clean clone, 2026-12-19); the figures below come from that run
-unless they name another.
+the README's table, made from the CI run it names (`bash .ci/run` on a clean clone of 3d69170, 2026-12-19,
+19:57 to 21:31 UTC); the figures below come from that run unless they name another.
 
 Corners: tt (0.7 V, 25 C), ss (0.665 V, 100 C, rscale 1.2, cscale 1.1), ff (0.735 V, 0 C, rscale
 0.8, cscale 0.9); cwire 0.15 fF on every local net.
@@ -75,32 +75,33 @@ transistor inverters. The loop: tri-state PFD with delayed reset; charge pump ib
 filter R1 6 kohm in series with C1 30 pF, C2 1.8 pF.
 
 The bench starts the loop at lock (benches/loop.tcl): two open-loop runs of the same deck with the
-control voltage held put 8 fref at vc*, a third holds vc* with the reference placed PHI0 ahead of
-fb, and its state (every node's voltage) starts the closed loop; then 12 reference cycles to settle
-and a locked window of 40 cycles, in one run that goes on from where ngspice stops it, if it does.
+control voltage held put 8 fref at vc* (the frequency fitted to all eight phases' edges over their
+last 2 ns), a third holds vc* with the reference placed PHI0 ahead of fb, and its state (every
+node's voltage) starts the closed loop; then 12 reference cycles to settle and a locked window of 40
+cycles, in one run. From rest, the band bank's floating nodes start at their steady state (they
+crept for tens of ns from 0 V and slowed the ring by about 250 ppm:
+docs/failures/2026-12-19-loop-bank-node-creep.md).
 
 | corner | band, pump code | vc* | Kvco at vc* | Icp at vc* | step applied (fb late) | mean phase error over the window | within 2 ps of it from | freq_err_ppm | spur_dbc | power_mw | step_err_pct | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6, 4 | 320.6 mV | 3.42 GHz/V | 18.83 uA | 10.09 ps | 6.08 ps | 24.5 ns | 48.7 | -70.4 | 1.87 | 19.6 | 43.9 |
-| ss | 1, 6 | 284.6 mV | 3.21 GHz/V | 20.99 uA | 0.52 ps | -2.22 ps | 30.5 ns | 48.8 | -80.8 | 1.33 | 73.2 | 32.0 |
-| ff (void) | 12, 3 | 329.5 mV | 3.18 GHz/V | 20.27 uA | 7.00 ps | 7.42 ps | (step under 2 ps) | 28.9 | -87.9 | 2.64 | 346 | 50.7 |
-
-At ff the bench's closed-loop run stopped four times with "timestep too small" and went on from
-the state at each stop. signoff voids such a run, so its figures (the ff line, from the bench's
-own output) are no values of the rows there (docs/failures/2026-12-19-loop-ff-stops.md).
+| tt | 6, 4 | 320.8 mV | 3.39 GHz/V | 18.83 uA | 14.43 ps | 2.79 ps | 32.5 ns | 62.7 | -75.4 | 1.87 | 5.9 | 70.4 |
+| ss | 1, 6 | 285.1 mV | 3.19 GHz/V | 20.99 uA | 6.82 ps | -7.86 ps | 32.5 ns | 64.5 | -73.2 | 1.33 | 2.1 | 47.5 |
+| ff | 12, 3 | 329.4 mV | 3.27 GHz/V | 20.27 uA | 12.66 ps | 3.49 ps | 32.5 ns | 61.5 | -78.8 | 2.64 | 3.5 | 82.8 |
 
 The rows lock_tt, lock, spur and power take freq_err_ppm, spur_dbc and power_mw (README). The
 static phase error is the pump's: the up and down currents differ by 1.3 to 2.6 % at vc* while the
 PFD's reset keeps both on for 70 to 130 ps a cycle (bench `model`), and the loop balances that
-charge with a phase error. The error still moves through the locked window by about 3.5 ps at tt
-and ss, the tail of the loop's slow real pole (the filter's zero at 0.88 MHz); the mean frequency
-error that the row lock reads is that drift over the window.
+charge with a phase error. The error still moves through the locked window, the tail of the loop's
+slow real pole (the filter's zero at 0.88 MHz): the step of about 9 to 15 ps that the comparison
+with the model needs leaves 4 to 6 ps of drift over the 80 ns window, which is what the row lock
+reads (the model's own step response, run 52 cycles on the bench's measured Icp and Kvco, gives
+57 ppm at tt and 71 ppm at ss for the same steps). The smaller steps of the CI run of ee285d8
+read 49 ppm.
 
 step_err_pct compares the phase-domain model (model/step.py, fed with the oscillator gain and pump
-current measured in the bench and the filter as drawn) with the transistor loop on its step: met
-at tt and missed at ss. At ss the closed loop starts with a frequency error of about 130 ppm left
-by the open-loop estimate of vc*, and the step pulled in was only 2.7 ps
-(docs/failures/2026-12-19-loop-step-model-start.md).
+current measured in the bench and the filter as drawn) with the transistor loop on its step, over
+the 12 settling cycles, as a share of the step pulled in (docs/failures/2026-12-19-loop-step-model-
+start.md has the three attempts).
 
 ## The phase-domain model (bench `model`)
 
@@ -154,33 +155,98 @@ lane codes in mission mode, registers, three calibrations that cannot succeed (a
 and a monitor whose clock stops: 176 checks, 0 failed, 99.4 % of rtl/'s lines reached; the Icarus reset bench finds all 15 output ports known after reset. Synthesis by Yosys (`read_slang`, `synth`): 2427 cells,
 604 flip-flops, no latches (2026-12-19, before the start-up wait grew from 128 to 192 cycles).
 
-## Phase monitor (design check, schematic)
+## Mismatch (benches `ring_mc` and `pi_mc`, schematic)
 
-mon_mux, mon_xor, mon_flop and mon_ring as transistors on ten 4 GHz phases of known spacing
-(`tclsh benches/mon_accuracy.tcl -corner C -parts "acc aper ring cin"`, 2026-12-18, then named
-mon_dev.tcl; the reading is the transient duty of the XOR, not yet a count of 2^16 flop samples):
-largest reading error 0.26 ps at tt, 0.45 ps at ss, 0.24 ps at ff; spacing against the mean of the
-eight pairs within 0.12, 0.17, 0.19 ps; mon_ring at 0.92, 0.60, 1.34 GHz; the monitor draws 82,
-69, 106 uW. The table is in the header of spice/monitor.spice. In the loop bench the monitor runs,
-loaded by the counter's flop inputs, but its output is not read.
+Both loop over fixed seeds: sample k draws delvtrand of sigma vt_sigma (15 mV) for every transistor
+of the deck from seed 1000 + k; sample 0, with no mismatch, is not counted.
+
+**Phase spacing** (bench `ring_mc`): the vco bench's deck (ring, eight phase buffers, div8, two real
+pi_mux and one real mon_mux as the phases' loads, 1137 transistors) at the band of 4 GHz, each
+sample's control voltage set so that ph0 runs within 0.5 % of 4 GHz; spacing error = largest
+|t(k+1) - t(k) - T/8| over the eight buffered phases. 30 samples a corner, two workers.
+
+| corner | worst spacing error (limit 3 ps) | worst sample, pair | rms over samples and pairs | no mismatch | CPU minutes |
+|---|---|---|---|---|---|
+| tt | 1.91 ps | 6, ph0 to ph1 | 0.69 ps | 0.03 ps | 14.1 |
+| ss | 2.36 ps | 6, ph0 to ph1 | 0.71 ps | 0.16 ps | 12.6 |
+| ff | 1.97 ps | 6, ph0 to ph1 | 0.68 ps | 0.08 ps | 17.5 |
+
+(The CI run; the rms and no-mismatch columns from `signoff sim signoff/guphi.toml ring_mc --corner C`
+of the same bench, 2026-12-19, which gave the same worst figures.) At ff five of 39 runs stopped at the 3.9 ps step and ran again at 1.95 ps; a check
+against a 1 ps step read the ff figure 0.3 ps high (docs/failures/2026-12-19-ring-mc-ff-timestep.md).
+
+**Interpolator linearity** (bench `pi_mc`): one lane (pi_mux, 16 pi_leg, pi_out) driven by eight
+4 GHz pulse sources through the transistor phase buffers, with the other lane's and the monitor's
+inputs as stand-in loads (554 transistors); all 128 codes, one a cycle, each change 10 ps after the
+output's expected edge, then code 0 again (the wrap step in DNL); maximum step 2.5 ps (5 and 10 ps
+stopped: docs/failures/2026-12-19-pi-mc-timestep.md).
+
+| corner | samples | INL (limit 4 ps) | DNL (limit 1 LSB) | lane power |
+|---|---|---|---|---|
+| tt | 30 (`make pi-mc-sweep`'s bench, design-aid mode) | 3.38 ps (sample 9) | 2.30 LSB (sample 9, the step 80 to 81) | 0.43 mW |
+| tt | 4 (CI) | 1.84 ps | 1.39 LSB | 0.43 mW |
+| ss | 4 (CI) | no value: sample 2 lost an edge (below) | no value | |
+| ff | 4 (CI) | 1.49 ps | 0.44 LSB | 0.52 mW |
+
+The worst INL and DNL plot of the 30-sample run: `docs/plots/pi_inl_dnl_tt.png`. Every sample's
+largest DNL step is one into or out of the first code of a segment (16k), which reads 2.3 to 2.7 ps
+late when the code steps once a cycle: the select and all legs change together, and the transient
+is still in pi_out's two RC poles at the next edge (docs/failures/2026-12-19-pi-mc-segment-
+boundary.md). At ss the bench stopped at its second sample: the code changes 10 ps after the edge
+that the nominal latency predicts, and mismatch moves a sample's edge later than that
+(docs/failures/2026-12-19-pi-mc-ss-missing-edge.md). CI runs 4 samples a corner: 30 cost about 245
+CPU minutes a corner at the 2.5 ps step.
+
+## Phase monitor (bench `monitor`, schematic and model)
+
+mon_mux, mon_xor, mon_flop and mon_ring as transistors (spice/monitor.spice, 333 transistors): ten
+4 GHz phases of known spacing (four of the eight adjacent pairs set off by +-2 ps) and stand-in lane
+outputs at the phases of codes 37 and 94, each driven through 1 kohm and two inverters; mon_ring's
+frequency, the flop's aperture (the XOR stepped against the clock edge), and the XOR's output over
+two periods a pair. The reading is a model of the 2^16-sample counter fed by those simulated
+waveforms (model/monitor.py: 2^16 instants n / f_mon folded into the input period, each a flop
+decision after the aperture offset), count / 2^16 x T/2; the common offset of the eight adjacent
+pairs (whose spacings sum to T) is taken off every reading (benches/monitor.tcl's header).
+
+| corner | largest error (limit 1.5 ps) | spacing, against the mean of the eight | set-off pairs | lane phases | mon_ring | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt | 0.30 ps | 0.10 ps | 0.10 ps | 0.30 ps | 0.92 GHz | 6.8 |
+| ss | 0.42 ps | 0.09 ps | 0.09 ps | 0.42 ps | 0.60 GHz | 6.7 |
+| ff | 0.19 ps | 0.19 ps | 0.13 ps | 0.12 ps | 1.34 GHz | 7.3 |
+
+(The CI run; the columns but the first and the last from `signoff sim signoff/guphi.toml monitor
+--corner C` of the same bench, 2026-12-19, which gave the same largest errors.) A 0.5 ps maximum step at tt
+read 0.25 ps for the largest error in place of 0.30. In the loop bench the monitor runs, loaded by
+the counter's flop inputs, but its output is not read.
+
+## Margins with the wire load doubled
+
+docs/margins.md (generated by tools/margins.tcl) holds every row's limit, figure and margin with the
+wire load as specified (0.15 fF, the CI run) and doubled (0.30 fF, `make margins`' jobs), the
+corner where each is worst, and the bands' range headroom. With the wire doubled: vco_high falls to 4.58 GHz at ss (1.9 % margin, from
+7.3 %) and vco_low to 3.23 GHz at ff (7.9 %, from 6.7 %); bw_high holds 10.6 % (8.9 % as
+specified), peaking 23 %, jitter 1.53 ps, spacing 2.45 ps at ss (18 %), the monitor 0.13 ps at ff.
+The range headroom: the tuning still covers 3.5 to 4.5 GHz with 20 % overlap for a ring that runs
+down to 0.932 of the schematic's speed (0.982 with the wire doubled), set by band 0 at ss, so the
+bands absorb little of the 0.45 to 0.8 that an extracted ring runs at
+(docs/failures/2026-12-19-vco-range-margin.md). The loop bench gave no figures with the wire
+doubled, since its presets of band and vc0 are for the wire as specified; the monitor none at tt
+and ss, pi_mc none at ss (docs/margins.md gives each reason).
 
 ## Not met, not built
 
-- **lock**, **spur** at ff: no value, since signoff voids the loop bench's run at ff (above); the
-  bench's own figures there meet both limits.
-- **model_step** (the model against the transistor loop on the step, limit 20 %): met at tt, missed
-  at ss, and no value at ff (the figures above). The steps that the loop pulled in at ss and ff were too small
-  (2.7 and -0.4 ps), because the static phase error moved with the band table's pump codes while
-  PHI0 stayed. The closed loop also starts 40 to 130 ppm slow, left by the open-loop estimate of
-  vc*. With that start in the model, the gap is 0.2 to 0.4 ps at every corner (an analysis, not
-  a run of the bench): docs/failures/2026-12-19-loop-step-model-start.md.
-- Not built yet: the mismatch benches (ring_mc: phase spacing; pi_mc: the interpolator's INL and
-  DNL), the monitor bench with counts of 2^16 flop samples, guphi_ctrl through the OpenROAD flow
-  (setup, hold, routing, DRC), the four planted faults, and every margin again with the wire load
-  doubled. signoff/pending lists each.
-- The loop bench at ff takes about 50 minutes of its 60. Its closed-loop run stops and goes on four
-  times there (docs/failures/2026-12-19-loop-ff-stops.md); the cause of those stops is not found.
-  A run by hand of the same bench at ff with the maximum step cut from 4 to 3.2 ps (`signoff sim
-  signoff/guphi.toml loop --corner ff` on a copy, 2026-12-19) ran without a stop in 44 CPU
-  minutes: 28.4 ppm, -80.8 dBc, step_err_pct 10.8 %, static phase error 3.9 ps. That step is not
-  yet in the bench.
+- **pi_dnl**: missed at tt (1.39 LSB over CI's 4 samples, 2.30 LSB over 30) against 1 LSB: the first
+  code of each segment reads late when the code steps once a cycle (above). Met at ff (0.44 LSB).
+- **pi_inl, pi_dnl at ss**: no value; the bench stopped at its second sample, whose output edge fell
+  outside its window (above).
+- **pi_samples**: CI runs 4 samples a corner, not 30, for its CPU budget; the 30-sample run
+  (`make pi-mc-sweep`) was made at tt only.
+- **The budget**: on this machine the loop bench's job ran 48 to 71 CPU minutes a corner, over the
+  60-minute aim for a job; CI took 95 minutes on 8 cores, over the 75 it must stay under (README).
+- **Wire doubled**: the monitor bench's aperture search failed at tt and ss
+  (docs/failures/2026-12-19-mon-aper-wire-doubled.md); the loop bench's presets (band, vc0) are for
+  the wire as specified (docs/margins.md says what its jobs gave).
+- **Range**: vco_high at ss and vco_low at ff hold 7 % margin with the wire as specified, under the
+  10 % aimed at (docs/failures/2026-12-19-vco-range-margin.md); the circuit is not changed yet.
+- Not built yet: guphi_ctrl through the OpenROAD flow (setup, hold, routing, DRC) and the four
+  planted faults. signoff/pending lists each.

@@ -38,3 +38,12 @@
   the open-loop runs chained (run 2 from run 1's state, run 3 from run 2's), so that the frequency
   windows come after the ring has settled from rest, with vc* from all eight phases' edges. That
   changes the bench's cost, which the budget must hold.
+- Attempt 3 (benches/loop.tcl, 2026-12-19 evening): the creep of the open-loop ring found and
+  removed at its cause, the band bank's floating nodes, which started at 0 V and slowed the ring by
+  about 250 ppm over 6 ns (2026-12-19-loop-bank-node-creep.md); vc* from all eight phases' edges over
+  the last 2 ns of runs 1 and 2 (measure::fit_freq); PHI0 set for a step of about 9 ps from the
+  static errors at the band table's codes (tt 15, ss 7, ff 13 ps). First run, `signoff sim
+  signoff/guphi.toml loop --corner ss`: step applied 6.82 ps, static error -7.86 ps (so 14.7 ps
+  pulled in), step_err_pct 2.15 % (met); lock 64.5 ppm, spur -73.2 dBc. The static error at ss moved
+  from -2.2 to -7.9 ps with the new start, so the step came out larger than aimed. tt and ff: the
+  CI run of the same bench (README).
