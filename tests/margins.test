@@ -2,8 +2,8 @@
 # column "margin, wire doubled" of tools/results_table.tcl (tcltest). The inputs are written by hand
 # in tests/cases/margins/: a small limits file and configuration (limits.toml, config.toml: corners
 # tt and ss), a CI-like run folder (ci/: values.csv, report.json, vco_bands.csv of each corner,
-# command.log), and the folders of a margins run (wire/BENCH_CORNER with values.csv, vco_tuning.csv or
-# vco_bands.csv, command.log and signoff's output BENCH_CORNER.out; loop_ss is a run that signoff voided).
+# command.log, kept as command.log.txt and renamed in a copy), and the folders of a margins run
+# (wire/BENCH_CORNER with values.csv, vco_tuning.csv or vco_bands.csv, command.log (the same) and signoff's output BENCH_CORNER.out; loop_ss is a run that signoff voided).
 # Run: tclsh tests/all.tcl (or tclsh tests/margins.test). Temporary files: build/test-margins/ alone,
 # build/test-measure/ under all.tcl.
 
@@ -18,7 +18,15 @@ if {[temporaryDirectory] eq [pwd] || [temporaryDirectory] eq $::here} {
     configure -tmpdir [file join $::root build test-margins]
 }
 source [file join $::root tools margins.tcl]
-set ::case [file join $::here cases margins]
+# The case folder is copied into the temporary directory, where each command.log.txt becomes the
+# command.log that signoff's run folders hold (the repository keeps no file named *.log).
+set ::case [file join [temporaryDirectory] case-margins]
+file delete -force $::case
+file copy [file join $::here cases margins] $::case
+foreach ::logtxt [exec find $::case -name command.log.txt] {
+    file rename $::logtxt [file rootname $::logtxt]
+}
+if {![llength [exec find $::case -name command.log]]} { error "margins.test: no command.log in the copied case" }
 
 proc ::tmp {name} { file join [temporaryDirectory] $name }
 proc ::write {name text} {
