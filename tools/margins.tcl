@@ -518,40 +518,29 @@ proc margins::k_range {bands lo hi omin} {
         lappend bp [expr {$lo / $fmax}] [expr {$hi / $fmin}] [expr {$lo / $fmin}] [expr {$hi / $fmax}]
     }
     set bp [lsort -real -unique $bp]
-    set res [dict create ok 1]
-    # downwards
+    set below [lsort -real -decreasing [lmap x $bp {expr {$x < 1.0 ? $x : [continue]}}]]
+    set above [lsort -real -increasing [lmap x $bp {expr {$x > 1.0 ? $x : [continue]}}]]
+    lassign [k_edge $bands $below 0.5 0.0 $lo $hi $omin] kmin kmin_by
+    lassign [k_edge $bands $above 2.0 Inf $lo $hi $omin] kmax kmax_by
+    return [dict create ok 1 kmin $kmin kmin_by $kmin_by kmax $kmax kmax_by $kmax_by]
+}
+
+# One end of that range: walk the breakpoints BPS away from k = 1 (in order), testing a point
+# between each two and each breakpoint itself; past the last, the point k = last x BEYOND. Returns
+# {k by}: the k where the tuning last holds and what fails beyond it, or {NONE nothing} when
+# nothing fails on that side.
+proc margins::k_edge {bands bps beyond none lo hi omin} {
     set prev 1.0
-    set kmin 0.0; set by "nothing"
-    foreach b [lsort -real -decreasing [lmap x $bp {expr {$x < 1.0 ? $x : [continue]}}]] {
+    foreach b $bps {
         set fm [k_fails $bands [expr {($b + $prev) / 2.0}] $lo $hi $omin]
-        if {[llength $fm]} { set kmin $prev; set by $fm; break }
+        if {[llength $fm]} { return [list $prev $fm] }
         set fb [k_fails $bands $b $lo $hi $omin]
-        if {[llength $fb]} { set kmin $b; set by $fb; break }
+        if {[llength $fb]} { return [list $b $fb] }
         set prev $b
     }
-    if {$by eq "nothing"} {
-        set fm [k_fails $bands [expr {$prev / 2.0}] $lo $hi $omin]
-        if {[llength $fm]} { set kmin $prev; set by $fm }
-    }
-    dict set res kmin $kmin
-    dict set res kmin_by $by
-    # upwards
-    set prev 1.0
-    set kmax Inf; set by "nothing"
-    foreach b [lsort -real -increasing [lmap x $bp {expr {$x > 1.0 ? $x : [continue]}}]] {
-        set fm [k_fails $bands [expr {($b + $prev) / 2.0}] $lo $hi $omin]
-        if {[llength $fm]} { set kmax $prev; set by $fm; break }
-        set fb [k_fails $bands $b $lo $hi $omin]
-        if {[llength $fb]} { set kmax $b; set by $fb; break }
-        set prev $b
-    }
-    if {$by eq "nothing"} {
-        set fm [k_fails $bands [expr {$prev * 2.0}] $lo $hi $omin]
-        if {[llength $fm]} { set kmax $prev; set by $fm }
-    }
-    dict set res kmax $kmax
-    dict set res kmax_by $by
-    return $res
+    set fm [k_fails $bands [expr {$prev * $beyond}] $lo $hi $omin]
+    if {[llength $fm]} { return [list $prev $fm] }
+    return [list $none nothing]
 }
 
 # The vco bench's folder of one corner in a signoff out folder: spec/vco/CORNER or
