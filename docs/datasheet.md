@@ -177,7 +177,8 @@ against a 1 ps step read the ff figure 0.3 ps high (docs/failures/2026-12-19-rin
 
 **Interpolator linearity** (bench `pi_mc`): one lane (pi_mux, 16 pi_leg, pi_out) driven by eight
 4 GHz pulse sources through the transistor phase buffers, with the other lane's and the monitor's
-inputs as stand-in loads (554 transistors); all 128 codes, one a cycle, each change 10 ps after the
+inputs as stand-in loads (554 transistors), its ibn fed by an ideal 20 uA source standing for the bias
+block (a shortcut to be mended: signoff/pending, pi_mc_ibn_source); all 128 codes, one a cycle, each change 10 ps after the
 output's expected edge, then code 0 again (the wrap step in DNL); maximum step 2.5 ps (5 and 10 ps
 stopped: docs/failures/2026-12-19-pi-mc-timestep.md).
 
