@@ -3,8 +3,9 @@
 * Ports: ph0..ph7 lane0 lane1 sa0..sa3 sb0..sb3 en q sclk vdd vss (docs/blocks.md).
 *
 * Topology
-*   mon_mux   a = in(sa3:0), b = in(sb3:0); in0..in7 = ph0..ph7, in8 = lane0, in9 = lane1; codes 10..15
-*             alias (even: lane0, odd: lane1). Two paths of identical devices and loads.
+*   mon_mux   a = in(sa3:0), b = in(sb3:0); in0..in7 = ph0..ph7, in8 = lane0, in9 = lane1; codes 10..13
+*             alias (even: lane0, odd: lane1), 14 and 15 park a and b low (4'hF: no sweep running).
+*             Two paths of identical devices and loads.
 *   mon_xor   dual-rail XOR: y = a XOR b and its complement yb, crossing with mirrored timing.
 *   mon_flop  StrongARM sense-amplifier flop on y - yb, clocked by sclk; q to the counter.
 *   mon_ring  free-running ring, en high runs it (en low holds sclk low); sclk also goes out to the
@@ -13,7 +14,7 @@
 *   picks pairs with |t_b - t_a| between T/8 and 3T/8 (every lane phase has such a ring phase), since the
 *   XOR's pulses (or the gaps between them) shorter than about 20 ps are read short.
 *   Ports yb (mon_xor) and db (mon_flop) are added to the leaf cells' interface; this level's ports are
-*   unchanged. 293 transistors: mon_mux 208, mon_xor 40, mon_flop 21, mon_ring 24; capacitors: wire
+*   unchanged. 309 transistors: mon_mux 224 (16 of them the park logic), mon_xor 40, mon_flop 21, mon_ring 24; capacitors: wire
 *   loads and mon_ring's five stage capacitors.
 *
 * Sizes: see each cell's schematic header.
