@@ -418,7 +418,7 @@ proc run_pfd {dir vdd} {
         puts $fh "N${s}2p ${s} ${s}x vddl vddl pmos_lvt l=20n nfin=6"
         puts $fh "N${s}2n ${s} ${s}x 0 0 nmos_lvt l=20n nfin=4"
     }
-    puts $fh "xpfd ref fb up upb dn dnb vdd 0 pfd"
+    puts $fh "xpfd ref fb 0 up upb dn dnb vdd 0 pfd"
     puts $fh "xbias en ibias ipi0 ipi1 vdd 0 bias"
     puts $fh "Nl0 ipi0 ipi0 0 0 nmos_lvt l=20n nfin=8"
     puts $fh "Nl1 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8"

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pfd: tri-state phase-frequency detector of guphi. Ports: ref fb up upb dn dnb vdd vss.
+T {pfd: tri-state phase-frequency detector of guphi. Ports: ref fb pre up upb dn dnb vdd vss.
 Topology: two resettable edge-triggered flops with D tied high, built of static NAND2 gates, and a
 reset NAND whose path is delayed so that both pump currents are fully on before they are reset.
 - Each side (ref -> up, fb -> dn): an arming latch x (NAND2 pair: x = 1 once the clock is low,
@@ -15,6 +15,19 @@ reset NAND whose path is delayed so that both pump currents are fully on before 
 - Reset: q of each side through two nfin 1 inverters (they keep the reset NAND's input-dependent
   load off the latch), NAND2, then two slow inverters of two series devices each side, the last one
   twice so that each side has its own reset line (one side's latch does not kick the other's).
+- Held in reset while pre is high: the reset gate is an AOI21, rb0 = NOT((uqr AND dqr) OR pre)
+  (Nrsnc, nfin 1, pulls rb0 low with pre; Nrspc, nfin 4, in series with the two pull-ups, cuts
+  them off), so that up and dn stay low and the pump sends both currents to its dummies while
+  vc_pre holds vc for the band search. Reason: with the pfd running, the pump drove vc through
+  vc_pre's 430 to 910 ohm switch by up to 27 mV during the search, 2 % of frequency against the
+  search's 1.6 % a count. With pre low the AOI is the old NAND2 with one more series pull-up
+  (nfin 4, twice the parallel ones: the pull-up that releases the reset has about 1.5 times its
+  old resistance) and one more drain on rb0; the reset's assertion, which sets the overlap, is
+  the same pull-down path. Check (design run, tt, 2026-12-20, the old and new netlists side by
+  side on the same ref and fb through two inverters each, outputs into nfin 6 inverters): up and
+  dn pulse at zero phase difference 92.29 ps before, 92.76 ps after; at fb 10 ps late and early the
+  up-dn width difference 10.31 and 10.31 ps before, 10.32 and 10.31 ps after; with pre high up and
+  dn stay under 0.2 mV.
 - Outputs: from qb, ob = INV(INV(qb)) and o = INV(TG(qb)): an always-on transmission gate takes the
   place of one inverter's delay, so up and upb (dn and dnb) cross together; the two output
   inverters are nfin 4 (they drive 12 + 12 fins of pump switch gates); two nfin 1 cross-coupled
@@ -32,6 +45,7 @@ Sizes: logic nfin 2 (pull-down of the output latch's reset gate nfin 3), rvt, am
 } 0 -632 0 0 0.35 0.35 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=ref}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=fb}
+C {ipin.sym} -200 40 0 0 {name=p9 lab=pre}
 C {opin.sym} 0 80 0 0 {name=p3 lab=up}
 C {opin.sym} 0 120 0 0 {name=p4 lab=upb}
 C {opin.sym} 0 160 0 0 {name=p5 lab=dn}
@@ -401,12 +415,12 @@ C {lab_pin.sym} 1960 1600 0 0 {name=l288 sig_type=std_logic lab=vss}
 C {asap7_pfet.sym} 400 1760 0 0 {name=Nrspa model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 420 1730 0 0 {name=l289 sig_type=std_logic lab=rb0}
 C {lab_pin.sym} 380 1760 0 0 {name=l290 sig_type=std_logic lab=uqr}
-C {lab_pin.sym} 420 1790 0 0 {name=l291 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1790 0 0 {name=l291 sig_type=std_logic lab=rsp_x}
 C {lab_pin.sym} 420 1760 0 0 {name=l292 sig_type=std_logic lab=vdd}
 C {asap7_pfet.sym} 620 1760 0 0 {name=Nrspb model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 640 1730 0 0 {name=l293 sig_type=std_logic lab=rb0}
 C {lab_pin.sym} 600 1760 0 0 {name=l294 sig_type=std_logic lab=dqr}
-C {lab_pin.sym} 640 1790 0 0 {name=l295 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 1790 0 0 {name=l295 sig_type=std_logic lab=rsp_x}
 C {lab_pin.sym} 640 1760 0 0 {name=l296 sig_type=std_logic lab=vdd}
 C {asap7_nfet.sym} 840 1760 0 0 {name=Nrsna model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 860 1730 0 0 {name=l297 sig_type=std_logic lab=rb0}
@@ -607,3 +621,19 @@ C {lab_pin.sym} 620 2910 0 0 {name=l436 sig_type=std_logic lab=vss}
 C {capa.sym} 840 2880 0 0 {name=Cw43 m=1 value=\{cwire\}}
 C {lab_pin.sym} 840 2850 0 0 {name=l437 sig_type=std_logic lab=del2d_n}
 C {lab_pin.sym} 840 2910 0 0 {name=l438 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 400 3100 0 0 {name=Nrspc model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 420 3070 0 0 {name=l439 sig_type=std_logic lab=rsp_x}
+C {lab_pin.sym} 380 3100 0 0 {name=l440 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 420 3130 0 0 {name=l441 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 3100 0 0 {name=l442 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 620 3100 0 0 {name=Nrsnc model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 640 3070 0 0 {name=l443 sig_type=std_logic lab=rb0}
+C {lab_pin.sym} 600 3100 0 0 {name=l444 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 640 3130 0 0 {name=l445 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 3100 0 0 {name=l446 sig_type=std_logic lab=vss}
+C {capa.sym} 840 3100 0 0 {name=Cw44 m=1 value=\{cwire\}}
+C {lab_pin.sym} 840 3070 0 0 {name=l447 sig_type=std_logic lab=rsp_x}
+C {lab_pin.sym} 840 3130 0 0 {name=l448 sig_type=std_logic lab=vss}
+C {capa.sym} 950 3100 0 0 {name=Cw45 m=1 value=\{cwire\}}
+C {lab_pin.sym} 950 3070 0 0 {name=l449 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 950 3130 0 0 {name=l450 sig_type=std_logic lab=vss}

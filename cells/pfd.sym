@@ -19,6 +19,9 @@ T {ref} -55 4 0 0 0.2 0.2 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=fb dir=in}
 L 4 -80 30 -60 30 {}
 T {fb} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=pre dir=in}
+L 4 -80 50 -60 50 {}
+T {pre} -55 44 0 0 0.2 0.2 {}
 B 5 77.5 7.5 82.5 12.5 {name=up dir=out}
 L 4 60 10 80 10 {}
 T {up} 55 4 0 1 0.2 0.2 {}

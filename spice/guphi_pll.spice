@@ -8,7 +8,9 @@
 *   en           high: bias, and through it the pump, on; low: currents off (the ring then sits at
 *                whatever vc the filter holds)
 *   pre          high: vc held at the mid-window reference of vc_pre (the band search counts with
-*                it); low: the preset off and the loop free (added port, from the logic's vc_pre)
+*                it) and the pfd held in reset (up and dn low: the pump idle, so that it does not
+*                pull vc off the reference through vc_pre's switch); low: the preset off and the loop
+*                free (added port, from the logic's vc_pre)
 *   b0..b3       band code (higher code, lower frequency); icp0..icp3 the pump code of that band
 *   ph0..ph7     the eight buffered phases, 45 degrees apart, ph(k) rising T/8 after ph(k-1)
 *   fb           the divided clock (ring / 8), also out to the logic's band search
@@ -24,7 +26,7 @@
 * ring carries dummies of that buffer's input on n1..n7 so that all eight nodes are loaded alike.
 .subckt guphi_pll ref en pre b0 b1 b2 b3 icp0 icp1 icp2 icp3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vc
 + ipi0 ipi1 vdd vss
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb pre up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias vc vdd vss cp
 xlpf vc vss lpf
 xpre pre vc vdd vss vc_pre
