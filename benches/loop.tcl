@@ -3,8 +3,8 @@
 # What is simulated: guphi_top whole (spice/guphi_top.spice): pfd, cp, lpf, bias, the ring with its
 # phase buffers, div8, both lanes and the monitor, every one of them transistors (the leaf cells'
 # xschem netlists from SIGNOFF_NETLIST), at the corner of SIGNOFF_HEADER. All of its runs below are
-# this one deck; they differ only in what the text says (a held control voltage, the reference's
-# delay, the start and the length).
+# this one deck; they differ only in what the text says (a held control voltage, the band, the
+# reference's delay, the start and the length).
 #
 # The bench around it:
 # - supply: vdd = the corner's vdd, one source for all of guphi_top; the reference driver and the
@@ -12,131 +12,131 @@
 # - reference: 500 MHz, from a pulse source with 20 ps edges through a 50 ohm source resistance
 #   ({50*rscale}) into two inverters of transistors (nfin 2/3, then 4/6), which drive the pfd's ref
 #   input: a real source impedance with real edges.
-# - the control-voltage preset (vc_pre) off: pre = 0, as the logic holds it once the band is chosen
-#   (its leakage into vc and its switch are in the deck).
-# - codes: band b3:0 and pump icp3:0 preset for 4 GHz at this corner (the table below); both lanes
-#   at fixed codes (lane 0 code 0, lane 1 code 45); the monitor reads ph0 against ph1 with its ring
-#   running (mon_en = 1); mon_q and mon_clk each drive the input of a transistor inverter (nfin 2/2),
-#   the load of the counter's flop. Codes and enables are DC levels at vdd or 0, as the logic's
-#   outputs hold them.
+# - the control-voltage preset (vc_pre) off: pre = 0, as the logic holds it once the band is chosen.
+# - codes: band b3:0 and pump icp3:0 as the band search would choose them at this corner and wire
+#   load (run 1 below), both lanes at fixed codes (lane 0 code 0, lane 1 code 45).
+# - the monitor as in mission mode, idle: mon_en = 0 (its ring off) and both selects at the park
+#   code sa = sb = 4'hF (cells/mon_mux.sch: a and b held low), as rtl/mon_sweep.sv drives them when
+#   no sweep runs; nothing of the monitor past the mux's first level toggles. mon_q and mon_clk each
+#   drive the input of a transistor inverter (nfin 2/2), the load of the counter's flop.
+# - the lanes' legs merged (merge_lanes): in the deck, each lane's leg instances that are identical
+#   and in one DC state (same cell, same nets on every pin but for code pins at the same level and
+#   nets private to the instance) are one instance of a copy of the cell with every device line
+#   m = K (an m on a subcircuit instance does not reach OSDI devices) and its wire capacitors K
+#   times over; generic over whatever devices the leg cell holds (a cell with anything but devices
+#   is left unmerged). Lane 0 at code 0: 16 legs as one; lane 1 at code 45: 13 and 3. The deck's
+#   own files lane_merged.spice and guphi_top_merged.spice in the run folder; spice/lane.spice and
+#   the cells are not touched. Checked once (2026-12-20, tt, the band-8 trial deck of this bench at
+#   VC_MID, 2 ns from rest, merged and unmerged, the netlists of this commit): supply current
+#   within 0.007 % over the second ns; the first edges of ph0, lane0 and lane1 within 1.4 fs; the
+#   later ones scatter by up to 0.34 ps in ph0 itself, which no lane drives: the step control's
+#   own difference between two decks (two valid runs at chgtol = 1e-16 differ by up to 0.5 ps in
+#   an edge), under which the merge's effect is not seen. LOOP_MERGE = 0 runs the deck unmerged.
 #
-# Start at lock, in four runs of the same deck:
-# 1, 2. Open loop: the control voltage held by a source on vc (bench side, these runs only) at
-#    vc0 - DVC and vc0 + DVC, each from rest (uic: the supply on at once, vc and the filter's inner
-#    node at the held value, the ring in a fixed state, every other node at 0 V), NPRE reference
-#    cycles. Each gives the frequency of the ring over its last TMEAS = 2 ns (the ring settles from
-#    rest within 0.8 ns), fitted to the rising edges of all eight phases ph0..ph7 together
-#    (measure::fit_freq: a common period, an offset a phase; the edges' scatter of about +-0.2 ps
-#    at a 5 ps step weighs less than in the window's two end edges of ph0 alone), and the times
-#    of fb's rising edges. The band bank's floating nodes start at their steady state (write_deck;
-#    from 0 V they crept for tens of ns and slowed the ring by about 250 ppm over 6 ns at ss:
-#    docs/failures/2026-12-19-loop-bank-node-creep.md).
-# 3. The control voltage vc* at which ph0 runs at 8 fref, by linear interpolation of the two
-#    (measure::lin_root), and fb's edges there, interpolated alike. The same open-loop run at vc*,
-#    with the reference now placed so that its edge reaches the pfd PHI0 before fb's (fb late by
-#    PHI0, the phase step), ends at T3, a quarter reference period before a reference edge (the
-#    source low, no edge at the pfd) and at least NPRE - 1/2 reference cycles from the start, and
-#    prints every node's voltage at T3 (the nodes as run 1 listed them with `display`).
-# 4. The closed loop: the source on vc removed, every node started at its voltage at T3 (.ic on every
-#    node, then the operating point with those held, so that the devices' inner nodes agree), and
-#    the reference continuing where run 3 left it. The loop starts locked in frequency, PHI0 away
-#    from where fb sat in open loop; it settles to its own static phase error (the pump's charge
-#    injection and current mismatch, cells/pfd.sch), so the step it pulls in is PHI0 less that
-#    (step_ps and phase_err_ps below). NSETTLE reference cycles to settle, then NLOCK cycles of
-#    locked window, in one run. (The print step of every run is its maximum step: a state read by
-#    `linearize` on a print step of half the run made the ff runs stop at 11.87 ns, where the same
-#    run at a print step of 4 ps ran on.)
-# Every run: trap, maximum step TMAX of the corner (about 50 steps a 250 ps cycle), chgtol = 1e-16
-# (the charge floor of the truncation-error test; with the default 1e-14 these decks stop with
-# "timestep too small" at quiet nodes of the reference driver and the pfd, from rest at ff within
-# 25 ps and from the carried state at tt within 0.3 ns: docs/failures/2026-12-19-loop-timestep-
-# chgtol.md). Runs 3 and 4 that stop short all the same go on from where they stopped: ngspice
-# still writes the waveforms up to its last accepted time point and prints every node's voltage
-# there, and the rest of the run starts from that state, the reference source's delay shifted by
-# the time reached (run_span below; each stop is noted in the output, and
-# docs/failures/2026-12-19-loop-ff-stops.md says what is known of them). Runs 1 and 2, from rest,
-# are run again with the maximum step at 0.8, then 0.5 of the corner's.
+# Runs, every one of this deck:
+# 1. The band search, as rtl/band_search.sv makes it (trial_f below): vc held at VC_MID
+#    (model/tuning.py) by a source, each trial band an open-loop run from rest, TTRIAL = 1.6 ns
+#    long, its frequency fitted over its last TFIT_TRIAL = 0.8 ns to the rising edges of all eight
+#    phases (the ring settles from rest within 0.8 ns)
+#    (measure::fit_freq); the pump code of the chosen band from rtl/band_table.svh (BAND_ICP). So no
+#    band, pump code or control voltage of the ring is held here a corner: they follow the deck at
+#    whatever wire load and band bank it has.
+# 2. Open loop at vc0 - DVC (T1 = 2.4 ns, so that fb has a rising edge) and vc0 + DVC (T2, at least
+#    1.8 ns), DVC = 6 mV, each frequency fitted over its last 0.8 ns, from rest (uic: the supply on at once, vc
+#    and the filter's inner node at the held value, the ring in a fixed state, the band bank's
+#    floating nodes at their steady state: docs/failures/2026-12-19-loop-bank-node-creep.md), vc0 =
+#    VC_MID. vc* where ph0 runs at 8 fref by linear interpolation (measure::lin_root); when it lies
+#    more than 2 DVC from vc0 the pair is run again about vc* (at most twice, the same test).
+#    The second run's reference is placed PHI0 ahead of fb's edges of the first; it ends a quarter
+#    period before a reference edge and prints every node's voltage there (the state).
+# 3. The closed loop from that state (no run at vc*): the source on vc removed, vc and the filter's
+#    C1 node set to vc*, every other node at its voltage at T2 (.ic on every node, then the operating
+#    point with those held), and the reference's first edge placed PHI0 ahead of fb's next edge at
+#    vc* (fb's cycle in progress at T2 finished at 8 fref). The loop starts locked in frequency, PHI0
+#    from where fb sat, and settles to its own static phase error E; the step it pulls in is step_ps
+#    less E. PHI0 is small (about 3 ps pulled in at every corner), so that the loop's slow real pole
+#    (156, 220 and 95 ns at tt, ss, ff; the filter's zero) leaves under about 30 ppm of drift in the
+#    window: the window's 40 cycles cannot wait for it (cost). NSETTLE cycles, then NLOCK of locked
+#    window, in one run (run_span: a stop is carried on from where it was).
+# Every run: trap, maximum step TMAX of the corner, chgtol = 1e-16 (the charge floor of the
+# truncation-error test; at the default a 5 ps step runs fixed and moved the ring's frequency by
+# -750 ppm: docs/failures/2026-12-19-loop-timestep-chgtol.md). Runs from rest that stop short are
+# run again with the maximum step at 0.8, then 0.5 of the corner's.
 #
-# Figures (each from the locked window, the last NLOCK reference cycles of run 4):
-#   freq_err_ppm = |f(ph0) / (8 fref) - 1| x 1e6, f(ph0) the mean frequency of the buffered ring phase
-#                  ph0 from its rising crossings of vdd/2 over the window;
-#   spur_dbc     = the larger reference sideband at f0 +- fref against the carrier f0 = 8 fref, from the
-#                  spectrum of v(ph0) over the window (measure::spur_dbc: uniform resampling, mean
-#                  removed, Hann window, DFT evaluated at the carrier and the two sidebands; the window
-#                  is NLOCK reference periods long, so its bins are fref / NLOCK = 12.5 MHz apart and
-#                  the sidebands NLOCK bins from the carrier);
+# Figures (the window: the last NLOCK reference cycles of run 3):
+#   freq_err_ppm = |f(ph0) / (8 fref) - 1| x 1e6, f(ph0) the mean frequency of ph0 from its rising
+#                  crossings of vdd/2 over the window; freq_signed_ppm the same with its sign, and
+#                  beside it freq_model_ppm, what the phase-domain model (model/step.py) predicts
+#                  there from the step (the slow pole's drift), and drift_ps / drift_model_ps, the
+#                  drift of fb - ref over the window, measured (a straight line) and predicted;
+#   spur_dbc     = the larger reference sideband at f0 +- fref against the carrier, from the
+#                  spectrum of v(ph0) over the window (measure::spur_bound: the edges' quadratic
+#                  drift taken off the time axis, 4-term Blackman-Harris window, NLOCK reference
+#                  periods, bins fref / NLOCK apart); when it is not 10 dB over the spectrum's floor
+#                  (the largest bin from NLOCK/2 to 3 NLOCK/2 bins off the carrier, the sidebands'
+#                  main lobes left out) spur_dbc is the floor, an upper bound, and the bench says
+#                  so; spur_sideband_dbc and spur_floor_dbc beside it, and spur_vc_ripple_dbc, the
+#                  sideband that vc's ripple at fref (measure::tone_amp, vc_ripple_uv) gives through
+#                  Kvco: 20 log10(Kvco A / (2 fref)), a check;
 #   power_mw     = mean of vdd x the supply's current over the window (loop, phase buffers, both lanes
-#                  and the monitor draw from that one supply);
-#   step_ps      = the phase error in the first reference cycle of run 4 (fb against ref at the pfd;
-#                  positive: fb late): PHI0 as applied; the step that the loop pulls in is step_ps
-#                  less phase_err_ps;
-#   settle_ns    = time from the start of run 4 to the last reference cycle whose phase error differs
-#                  by more than 2 ps from its mean over the window;
-#   phase_err_ps = that mean static phase error, fb against ref;
-#   vc_lock_mv   = vc* of run 3, the control voltage found open loop for 8 fref;
-#   step_err_pct = largest |model - transistors| of the phase error's response to the step over the
-#                  NSETTLE cycles of the settling phase, as a share of the step pulled in (step_ps
-#                  less phase_err_ps), x 100: the phase-domain model (model/step.py: an
-#                  event-driven charge-pump loop, each reference cycle a pump pulse as wide as the
-#                  phase error into the filter's exact response, the oscillator integrating) fed
-#                  with kvco_ghz_per_v and icp_ua below and the filter as drawn (the lpf
-#                  netlist's R1, C1, C2) times rscale and cscale, against lock.csv's err_ps less
-#                  phase_err_ps;
-#   kvco_ghz_per_v = the oscillator gain of the preset band at vc*, (f2 - f1) / (vc2 - vc1) of runs
-#                  1 and 2;
+#                  and the monitor, idle, draw from that one supply);
+#   step_ps      = the phase error in the first reference cycle of run 3 (fb against ref at the pfd;
+#                  positive: fb late);
+#   phase_err_ps = E, the static phase error, fitted to the whole transistor trace with the model's
+#                  own shape, its slow tail included (model.step fit_static);
+#   settle_ns    = time from the start of run 3 to the last reference cycle whose phase error differs
+#                  by more than 2 ps from E;
+#   step_err_pct = largest |model - transistors| of the phase error's response to the step over every
+#                  cycle of run 3, as a share of step_ps - E, x 100: model/step.py fed with
+#                  kvco_ghz_per_v and icp_ua below and the filter as drawn (R1, C1, C2 of the lpf
+#                  netlist) times rscale and cscale, against lock.csv's err_ps less E;
+#   vc_lock_mv   = vc*; band, icp_code = the codes of run 1;
+#   kvco_ghz_per_v = (f2 - f1) / (vc2 - vc1) of the pair that gave vc*;
 #   icp_ua       = the pump's current at vc*, the mean of its up and down currents, from a DC run of
-#                  bias and cp at the corner with the pump's output held at vc* (pump_current below);
-#   cpu_min, sim_ns, devices = the CPU time of the bench's ngspice runs (user and system, from bash's
-#                  `times`), the simulated time of the runs that reached their end, and guphi_top's
-#                  transistors (ngspice's expanded listing of run 1): the README's cost table.
-# It also writes lock.csv (t_ns, vc, f_ghz, err_ps: control voltage, the frequency of ph0 averaged
-# over each reference cycle, and the phase error fb - ref of that cycle) into its run folder, for the
-# lock-transient plot and the comparison with the phase-domain model.
+#                  bias and cp at the corner with the pump's output held at vc* (pump_current);
+#   cpu_min, sim_ns, devices = the CPU time of the bench's ngspice runs, the simulated time of all its
+#                  transients, and guphi_top's transistors as the deck holds them (merged legs count
+#                  once; ngspice's expanded listing of the first pair's first run).
+# It also writes lock.csv (t_ns, vc, f_ghz, err_ps: per reference cycle) and step_compare.csv.
 #
 # Design-aid knobs (never set by signoff; the bench says so when one is set): LOOP_NSETTLE and
-# LOOP_NLOCK in the environment shorten a trial run.
+# LOOP_NLOCK shorten a trial run; LOOP_MERGE = 0 runs the lanes unmerged.
 #
 # A missing input, an ngspice error, a run from rest that stops short three times, a run from a
-# state that stops within 20 ps of its start or eight times, a node of the state
-# that the deck lacks, too few edges, or open-loop runs that put 8 fref more than 2 DVC from vc0 make
-# it exit non-zero (lib/bench.tcl, lib/measure.tcl).
+# state that stops within 20 ps of its start or eight times, a node of the state that the deck
+# lacks, too few edges, or two open-loop pairs that do not hold 8 fref within 2 DVC of their centre
+# make it exit non-zero (lib/bench.tcl, lib/measure.tcl).
 
 set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 
-# Presets a corner: band code, pump code, the centre vc0 of the two open-loop runs, the maximum
-# step and the phase step PHI0. The band is the one whose tuning curve crosses 4 GHz nearest the middle of the pump's
-# window (vco bench at each corner, signoff sim signoff/guphi.toml vco, 2026-12-18); vc0 is where
-# this bench's own open-loop runs of 2026-12-19 put 8 fref (tt 0.320 V, ss 0.286 V, ff 0.330 V),
-# since the window of the two runs, vc0 -+ DVC, must hold vc* within DVC. The maximum step is 5 ps,
-# 3.2 ps at ff, where the edges are fastest: a 5 ps step stopped runs from rest at 0.29 and 1.5 ns
-# (docs/failures/2026-12-19-loop-timestep-chgtol.md), and at 4 ps the closed-loop run stopped four
-# times with "timestep too small" (CI run of ee285d8) where a run at 3.2 ps went through
-# (docs/failures/2026-12-19-loop-ff-stops.md). PHI0, where the reference's edge is placed against
-# fb's at the start, is the loop's own static phase error at the corner with the band table's pump
-# codes (fb late by 6.1 ps at tt, early by 2.2 ps at ss, late by 3.9 ps at ff at its 3.2 ps step:
-# the loop bench's runs of 2026-12-19) plus about 9 ps, so that the step the loop pulls in is about
-# 9 ps at every corner: the comparison with the model is a share of that step, and the gap that a
-# start off lock in frequency leaves is a fixed number of ps. The pump code keeps Icp x Kvco near the
-# product the filter was
-# designed for (benches/behavioural.tcl), with Kvco of that band and the bias block's current at the
-# corner (ibias 15, 11.9, 20.1 uA at tt, ss, ff; Icp = ibias / 4 x (1 + code)).
+# A corner's maximum step and phase step PHI0 (no ring constant: band, pump code and vc0 come from
+# the deck's own runs). The maximum step: 5 ps at every corner. PHI0: the loop's static phase error
+# at the corner plus about 3.3 to 4.3 ps, the step to be pulled in: the errors of the CI run of
+# 1bc97cc's bench (2.79, -7.86, 3.49 ps at tt, ss, ff over its window, which still moved, a mean
+# that read low by 0.53, 1.09, 0.25 ps) give about 3.3, -6.8, 3.7 ps. The static error moves with
+# the wire load (about 8.7 ps at tt with cwire = 3e-16), and there the step pulled in is smaller
+# (docs/failures/2026-12-20-loop-static-estimate.md).
 set presets {
-    tt {band 6  icp 4 vc0 0.320 tmax 5e-12 phi0 15e-12}
-    ss {band 1  icp 6 vc0 0.286 tmax 5e-12 phi0 7e-12}
-    ff {band 12 icp 3 vc0 0.330 tmax 3.2e-12 phi0 13e-12}
+    tt {tmax 5e-12 phi0 7.5e-12}
+    ss {tmax 5e-12 phi0 -2.5e-12}
+    ff {tmax 5e-12 phi0 7e-12}
 }
-set fref    500e6
-set nratio  8
-set npre    1.5
-set tmeas   2.0e-9
-set dvc     0.006
-set nsettle 12
-set nlock   40
+set fref       500e6
+set nratio     8
+set ttrial     1.6e-9
+set tfit_trial 0.8e-9
+set t1run      2.4e-9
+set t2min      1.8e-9
+set tfit       0.8e-9
+set dvc        0.006
+set nsettle    4
+set nlock      40
 set lane0_code 0
 set lane1_code 45
-set chgtol  1e-16
+set mon_park   15
+set chgtol     1e-16
 
 foreach {knob var} {LOOP_NSETTLE nsettle LOOP_NLOCK nlock} {
     if {[info exists ::env($knob)] && $::env($knob) ne ""} {
@@ -184,9 +184,10 @@ proc write_deck {path p o} {
     set codes {}
     foreach b [bits $band 4] i {0 1 2 3} { lappend codes "vb$i b$i 0 [expr {$b ? "{vdd}" : 0}]" }
     foreach b [bits $icp 4] i {0 1 2 3} { lappend codes "vicp$i icp$i 0 [expr {$b ? "{vdd}" : 0}]" }
-    # monitor: ph0 against ph1
-    foreach b [bits 0 4] i {0 1 2 3} { lappend codes "vsa$i sa$i 0 [expr {$b ? "{vdd}" : 0}]" }
-    foreach b [bits 1 4] i {0 1 2 3} { lappend codes "vsb$i sb$i 0 [expr {$b ? "{vdd}" : 0}]" }
+    # monitor: both selects at the park code (mon_mux parks a and b), as the logic holds them when
+    # no sweep runs
+    foreach b [bits $::mon_park 4] i {0 1 2 3} { lappend codes "vsa$i sa$i 0 [expr {$b ? "{vdd}" : 0}]" }
+    foreach b [bits $::mon_park 4] i {0 1 2 3} { lappend codes "vsb$i sb$i 0 [expr {$b ? "{vdd}" : 0}]" }
     set ports "ref en pre b0 b1 b2 b3 icp0 icp1 icp2 icp3"
     foreach k {0 1} {
         append ports " l${k}s0 l${k}s1 l${k}s2"
@@ -240,9 +241,17 @@ proc write_deck {path p o} {
     }
     set saves [join $saves \n]
     set f [open $path w]
-    puts $f [bench::deck_head "guphi closed loop at [bench::env SIGNOFF_CORNER]" {
-        spice/ring.spice spice/div8.spice spice/lane.spice spice/monitor.spice
-        spice/guphi_pll.spice spice/guphi_top.spice}]
+    if {$::merged ne {}} {
+        # the lanes with their legs merged (merge_lanes): the run folder's copies of lane and
+        # guphi_top
+        puts $f [bench::deck_head "guphi closed loop at [bench::env SIGNOFF_CORNER]" {
+            spice/ring.spice spice/div8.spice spice/monitor.spice spice/guphi_pll.spice}]
+        foreach file $::merged { puts $f ".include [file normalize $file]" }
+    } else {
+        puts $f [bench::deck_head "guphi closed loop at [bench::env SIGNOFF_CORNER]" {
+            spice/ring.spice spice/div8.spice spice/lane.spice spice/monitor.spice
+            spice/guphi_pll.spice spice/guphi_top.spice}]
+    }
     puts $f "
 * supply of the IP, and the bench's own supply (reference driver, loads of mon_q and mon_clk)
 vdd vdd 0 {vdd}
@@ -258,7 +267,7 @@ cref1 ref1 0 {cwire}
 * codes and enables
 ven en 0 {vdd}
 vpre pre 0 0
-vmonen mon_en 0 {vdd}
+vmonen mon_en 0 0
 [join $codes \n]
 [lane_levels l0 $lane0_code]
 [lane_levels l1 $lane1_code]
@@ -310,6 +319,7 @@ proc run_deck {dir name p o} {
     foreach scale {1.0 0.8 0.5} {
         dict set o tstep [expr {$t0 * $scale}]
         set deck [file join $dir $name.sp]
+        if {[dict exists $o statefile]} { file delete [file join $dir [dict get $o statefile]] }
         write_deck $deck $p $o
         if {![catch {bench::ngspice $dir $deck $tend} log opts]} {
             if {[regexp -line {IC on non-existent node.*$} $log line]} { error "loop: $name: $line" }
@@ -378,6 +388,148 @@ proc run_span {dir name p o} {
     error "loop: $name stopped short eight times"
 }
 
+# ---- Merged legs ---------------------------------------------------------------------------------
+# SPICE text -> its lines, continuation lines (+) joined, comment lines and inline comments dropped.
+proc spice_lines {text} {
+    set out {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} continue
+        regsub {\s\$.*$} $line {} line
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $out]} {
+            lset out end "[lindex $out end] [string trim $rest]"
+        } else {
+            lappend out [string trim $line]
+        }
+    }
+    return $out
+}
+
+# The subcircuit NAME in a list of lines: {ports body} (body: the lines between .subckt and .ends).
+proc subckt_of {lines name} {
+    set in 0; set body {}; set ports {}
+    foreach l $lines {
+        if {!$in && [regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $l -> ports]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} { return [list [regexp -all -inline {\S+} $ports] $body] }
+        if {$in} { lappend body $l }
+    }
+    error "loop: no subcircuit $name"
+}
+
+# The nodes of an instance line (X: between the name and the subcircuit; N: d g s b; C, R: two).
+proc inst_nodes {l} {
+    set tok [regexp -all -inline {\S+} $l]
+    switch -glob -- [string tolower [lindex $tok 0]] {
+        x* {
+            set n {}
+            foreach t [lrange $tok 1 end] { if {[string first = $t] >= 0} break; lappend n $t }
+            return [lrange $n 0 end-1]
+        }
+        n* { return [lrange $tok 1 4] }
+        c* - r* - v* - i* { return [lrange $tok 1 2] }
+        default { error "loop: merge: an instance line of unknown kind: $l" }
+    }
+}
+
+# A subcircuit's body with every device K times over: each N line gets m = K (or its m times K),
+# each C its value times K, each R its value over K. {} when the body holds any other line (a
+# subcircuit instance, a source): such a cell is not merged.
+proc scaled_body {body k} {
+    set out {}
+    foreach l $body {
+        set tok [regexp -all -inline {\S+} $l]
+        switch -glob -- [string tolower [lindex $tok 0]] {
+            n* {
+                if {[regexp -nocase {\sm=(\S+)} $l -> mv]} {
+                    regsub -nocase {\sm=\S+} $l " m=[expr {[string trim $mv {{}}] * $k}]" l
+                } else { append l " m=$k" }
+                lappend out $l
+            }
+            c* - r* {
+                set v [string trim [lindex $tok 3] {{}}]
+                set op [expr {[string match -nocase c* [lindex $tok 0]] ? "*" : "/"}]
+                lappend out [join [concat [lrange $tok 0 2] [list "{($v)$op$k}"] [lrange $tok 4 end]] " "]
+            }
+            default { return {} }
+        }
+    }
+    return $out
+}
+
+# merge_lanes dir levels -> the files to include in place of spice/lane.spice and
+# spice/guphi_top.spice, and a note. levels: dict of guphi_top's DC-coded ports {port 0|1}. Each
+# lane instance of guphi_top gets a lane copy of its own, in which the leg instances (any cell
+# instance whose body is devices only) that are identical (same cell, the same nets on every pin,
+# but for pins on lane ports held at the same DC level and pins on nets private to the instance)
+# become one instance of that cell with every device K times over. Exact: identical circuits in
+# one state with the same inputs follow the same trajectory (check: the header).
+proc merge_lanes {dir levels} {
+    set cells [spice_lines [read [set fh [open [bench::env SIGNOFF_NETLIST] r]]]]; close $fh
+    set lanes [spice_lines [read [set fh [open [bench::project_file spice/lane.spice] r]]]]; close $fh
+    set top [spice_lines [read [set fh [open [bench::project_file spice/guphi_top.spice] r]]]]; close $fh
+    lassign [subckt_of $lanes lane] lports lbody
+    lassign [subckt_of $top guphi_top] tports tbody
+    set uses [dict create]
+    foreach l $lbody { foreach n [inst_nodes $l] { dict incr uses $n } }
+    set out {}; set newtop {}; set scaled [dict create]; set mdefs [dict create]; set note {}
+    set li 0
+    foreach l $tbody {
+        set tok [regexp -all -inline {\S+} $l]
+        if {![string match -nocase x* [lindex $tok 0]] || [lindex $tok end] ne "lane"} { lappend newtop $l; continue }
+        set nodes [inst_nodes $l]
+        if {[llength $nodes] != [llength $lports]} { error "loop: merge: [lindex $tok 0] has [llength $nodes] pins, lane [llength $lports]" }
+        set dc [dict create]
+        foreach p $lports n $nodes { if {[dict exists $levels $n]} { dict set dc $p [dict get $levels $n] } }
+        set groups [dict create]; set order {}
+        set body {}
+        foreach b $lbody {
+            set bt [regexp -all -inline {\S+} $b]
+            set cell [lindex $bt end]
+            if {![string match -nocase x* [lindex $bt 0]] || [string first = $b] >= 0} { lappend body $b; continue }
+            if {![dict exists $scaled $cell]} {
+                dict set scaled $cell [lindex [subckt_of $cells $cell] 1]
+            }
+            if {[scaled_body [dict get $scaled $cell] 2] eq {}} { lappend body $b; continue }
+            set key [list $cell]
+            foreach n [inst_nodes $b] {
+                if {[dict exists $dc $n]} { lappend key "dc=[dict get $dc $n]"
+                } elseif {[lsearch -exact $lports $n] < 0 && [dict get $uses $n] == 1} { lappend key private
+                } else { lappend key $n }
+            }
+            if {![dict exists $groups $key]} { lappend order $key }
+            dict lappend groups $key $b
+        }
+        set ndone 0
+        foreach key $order {
+            set members [dict get $groups $key]
+            set k [llength $members]
+            set first [regexp -all -inline {\S+} [lindex $members 0]]
+            if {$k == 1} { lappend body [lindex $members 0]; continue }
+            set cell [lindex $first end]
+            set mc "${cell}_m$k"
+            lappend body [join [concat [lrange $first 0 end-1] [list $mc]] " "]
+            if {![dict exists $mdefs $mc]} {
+                set cp [lindex [subckt_of $cells $cell] 0]
+                dict set mdefs $mc [list $cp [scaled_body [dict get $scaled $cell] $k]]
+            }
+            incr ndone [expr {$k - 1}]
+            lappend note "[lindex $tok 0]: $k $cell as one"
+        }
+        set name "lane_merged$li"
+        incr li
+        lappend out ".subckt $name [join $lports { }]" {*}$body ".ends $name"
+        lappend newtop [join [concat [lrange $tok 0 end-1] [list $name]] " "]
+    }
+    dict for {mc v} $mdefs {
+        lassign $v cp b
+        lappend out ".subckt $mc [join $cp { }]" {*}$b ".ends $mc"
+    }
+    set f1 [file join $dir lane_merged.spice]
+    set fh [open $f1 w]; puts $fh "* lanes with merged legs, written by benches/loop.tcl (merge_lanes)\n[join $out \n]"; close $fh
+    set f2 [file join $dir guphi_top_merged.spice]
+    set fh [open $f2 w]; puts $fh "* guphi_top on the merged lanes, written by benches/loop.tcl (merge_lanes)\n.subckt guphi_top [join $tports { }]\n[join $newtop \n]\n.ends guphi_top"; close $fh
+    return [list [list $f1 $f2] [join $note {; }]]
+}
 set dir [bench::env SIGNOFF_DIR]
 set corner [bench::env SIGNOFF_CORNER]
 if {![dict exists $presets $corner]} { error "loop: no preset for corner $corner" }
@@ -389,65 +541,149 @@ set half [expr {$vdd / 2.0}]
 set tref [expr {1.0 / $fref}]
 set f0 [expr {$nratio * $fref}]
 bench::spiceinit $dir
+set sim 0.0
+set python [file join $bench::root .venv bin python]
+if {![file executable $python]} { error "loop: no project venv at $python (make venv)" }
 
-# Runs 1 and 2: open loop at vc0 -+ DVC, from rest.
-set tp [expr {$npre * $tref}]
-set vc0 [dict get $p vc0]
-set open {}
-foreach k {1 2} sign {-1 1} {
-    set vh [expr {$vc0 + $sign * $dvc}]
-    set o [dict create td [expr {$tref / 2}] tend $tp tstep $tmax hold $vh state {} wave loop_open$k.txt nodes {} phases 1]
-    # the first run lists its expanded deck (the count of guphi_top's transistors) and its vectors
-    # (the deck's nodes, whose voltages carry the state from run 3 on)
-    if {$k == 1} { dict set o listing 1; dict set o display 1 }
-    set log [run_deck $dir loop_open$k $p $o]
-    if {$k == 1} {
-        set ndev [regexp -all -line {^\s*\d+ : n\.xtop\.} $log]
-        set nodes [measure::node_names $log]
-    }
-    set cols [measure::read_wrdata [file join $dir loop_open$k.txt]]
+# VC_MID, the control voltage at which the band search counts (model/tuning.py), and each band's
+# pump code (rtl/band_table.svh, the logic's table).
+set cwd [pwd]
+cd $bench::root
+set status [catch {exec $python -c "from model import tuning; print(tuning.VC_MID)" 2>@1} vcmid]
+cd $cwd
+if {$status || ![string is double -strict [string trim $vcmid]]} { error "loop: VC_MID not read from model/tuning.py: $vcmid" }
+set vcmid [string trim $vcmid]
+set fh [open [bench::project_file rtl/band_table.svh] r]; set svh [read $fh]; close $fh
+if {![regexp {BAND_ICP\s*\[16\]\s*=\s*'\{([^\}]*)\}} $svh -> tbl]} { error "loop: no BAND_ICP table in rtl/band_table.svh" }
+set band_icp {}
+foreach e [split $tbl ,] {
+    if {![regexp {^\s*4'd(\d+)\s*$} $e -> c]} { error "loop: unread entry `$e` of BAND_ICP" }
+    lappend band_icp $c
+}
+if {[llength $band_icp] != 16} { error "loop: BAND_ICP holds [llength $band_icp] codes, not 16" }
+
+# The lanes' legs merged (merge_lanes), unless LOOP_MERGE = 0 (design aid: the check of the merge).
+set levels [dict create]
+foreach k {0 1} code [list $lane0_code $lane1_code] {
+    set s [expr {$code >> 4}]; set n [expr {$code & 15}]
+    foreach b [bits $s 3] i {0 1 2} { dict set levels l${k}s$i $b }
+    for {set i 0} {$i < 16} {incr i} { dict set levels l${k}t$i [expr {$i < $n}] }
+}
+set merged {}
+if {!([info exists ::env(LOOP_MERGE)] && $::env(LOOP_MERGE) eq "0")} {
+    lassign [merge_lanes $dir $levels] merged mnote
+    puts "note: legs merged: $mnote"
+} else {
+    puts "note: LOOP_MERGE = 0 from the environment: the lanes unmerged (a design check, not the bench as specified)"
+}
+
+# An open-loop run from rest at the held vc (the band p's), tend long, its frequency fitted over its
+# last TFIT; returns {f fb-edges tdrv}. opts: more of write_deck's options (listing, display, nodes).
+proc open_run {name p vh tend td tfit {more {}}} {
+    global dir tmax tref half sim
+    set o [dict create td $td tend $tend tstep $tmax hold $vh state {} wave $name.txt nodes {} phases 1]
+    set o [dict merge $o $more]
+    set log [run_deck $dir $name $p $o]
+    set sim [expr {$sim + $tend}]
+    set cols [measure::read_wrdata [file join $dir $name.txt]]
     lassign $cols t ph0 vc refd fb ivdd
     set series {}
     foreach v [concat [list $ph0] [lrange $cols 6 12]] { lappend series [measure::crossings $t $v $half rise] }
-    if {[llength $series] != 8} { error "loop: open-loop run $k wrote [llength $series] phases, not 8" }
-    set f [measure::fit_freq $series [expr {$tp - $tmeas}] $tp]
+    if {[llength $series] != 8} { error "loop: $name wrote [llength $series] phases, not 8" }
+    set f [measure::fit_freq $series [expr {$tend - $tfit}] $tend]
     set fbe [lmap e [measure::crossings $t $fb $half rise] { expr {$e > 0.2 * $tref ? $e : [continue]} }]
     set rde [measure::crossings $t $refd $half rise]
-    if {[llength $fbe] < 1 || [llength $rde] < 1} { error "loop: open-loop run $k gave no fb or ref edge" }
-    lappend open [dict create vc $vh f $f fb $fbe tdrv [expr {[lindex $rde 0] - $tref / 2}]]
-    puts [format "note: open loop at vc %.4f V: ph0 at %.6f GHz" $vh [expr {$f / 1e9}]]
+    puts [format "note: %s, band %d, vc %.4f V: ph0 at %.6f GHz" $name [dict get $p band] $vh [expr {$f / 1e9}]]
+    return [list $f $fbe [expr {[llength $rde] ? [lindex $rde 0] - $td : {}}] $log]
 }
-lassign $open o1 o2
-set fa [dict get $o1 f]; set fb2 [dict get $o2 f]
-set vcs [measure::lin_root [dict get $o1 vc] $fa [dict get $o2 vc] $fb2 $f0]
-# vc* may lie outside the two points by at most DVC (a linear extrapolation that far is still close)
-if {abs($vcs - $vc0) > 2 * $dvc} {
-    error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off" \
-               [dict get $o1 vc] [dict get $o2 vc] [expr {$fa / 1e9}] [expr {$fb2 / 1e9}] $vcs [expr {2 * $dvc}]]
-}
-# fb's edges at vc*, interpolated edge by edge
-set fbs {}
-foreach ea [dict get $o1 fb] eb [dict get $o2 fb] {
-    if {$ea eq {} || $eb eq {}} break
-    lappend fbs [expr {$ea + ($eb - $ea) * ($vcs - [dict get $o1 vc]) / ([dict get $o2 vc] - [dict get $o1 vc])}]
-}
-set tdrv [dict get $o1 tdrv]
-# the last fb edge of the runs, and the reference placed PHI0 ahead of it at the pfd
-set tfb [lindex $fbs end]
-set td3 [expr {$tfb - $phi0 - $tdrv}]
-while {$td3 > 1.1 * $tref} { set td3 [expr {$td3 - $tref}] }
-# on a 1 ps grid, so that T3 below is too (ngspice prints the end time to 6 digits)
-set td3 [expr {round($td3 / 1e-12) * 1e-12}]
-# run 3 ends a quarter period before a reference edge at the source, at least NPRE - 1/2 cycles in
-set t3 [expr {round(($td3 + 0.75 * $tref) / 1e-12) * 1e-12}]
-while {$t3 < $tp - 0.5 * $tref} { set t3 [expr {$t3 + $tref}] }
-puts [format "note: vc* = %.5f V; run 3 ends at %.4f ns, its reference delay %.4f ns" $vcs [expr {$t3 * 1e9}] [expr {$td3 * 1e9}]]
 
-set r3 [run_span $dir loop_open3 $p [dict create td $td3 tend $t3 tstep $tmax hold $vcs state {} wave {} \
-                                       nodes $nodes]]
-set state [dict get $r3 state]
+# 1. The band search, as rtl/band_search.sv runs it: vc held at VC_MID, a successive approximation
+#    from band 8 (bit 3 down to bit 0; a band passes when its count n >= M, i.e. f >= 8 fref, and
+#    keeps its bit), then of the last passing band and the smallest failing one the one whose count
+#    is nearer M (a tie: the passing one); band 0 tried too when every trial failed. Each trial is
+#    an open-loop run of this deck from rest (TTRIAL, the frequency over its last TFIT_TRIAL); the
+#    count is taken as the real number M f / (8 fref) (the logic's integer count can differ by one
+#    with the window's phase: on a near tie it may choose the other band). The pump code: BAND_ICP.
+set M 64
+set trial {}
+proc trial_f {b} {
+    global trial p vcmid ttrial tfit_trial tref
+    if {![dict exists $trial $b]} {
+        dict set p band $b
+        dict set p icp 0
+        lassign [open_run loop_band$b $p $vcmid $ttrial [expr {$tref / 2}] $tfit_trial] f
+        dict set trial $b $f
+    }
+    return [dict get $trial $b]
+}
+set code 8
+set have_pass 0; set have_fail 0
+for {set bit 3} {$bit >= 0} {incr bit -1} {
+    set n [expr {$M * [trial_f $code] / $f0}]
+    set pass [expr {$n >= $M}]
+    if {$pass} { set have_pass 1; set pass_code $code; set pass_n $n
+    } elseif {!$have_fail || $code < $fail_code} { set have_fail 1; set fail_code $code; set fail_n $n }
+    set kept [expr {$pass ? $code : ($code & ~(1 << $bit))}]
+    if {$bit > 0} { set code [expr {$kept | (1 << ($bit - 1))}] }
+}
+if {!$have_pass} {
+    set n [expr {$M * [trial_f 0] / $f0}]
+    if {$n >= $M} { set have_pass 1; set pass_code 0; set pass_n $n
+    } elseif {!$have_fail || 0 < $fail_code} { set have_fail 1; set fail_code 0; set fail_n $n }
+}
+set pick_pass [expr {$have_pass && (!$have_fail || ($pass_n - $M) <= ($M - $fail_n))}]
+set band [expr {$pick_pass ? $pass_code : $fail_code}]
+dict set p band $band
+dict set p icp [lindex $band_icp $band]
+puts [format "note: band search: band %d (f at VC_MID %.4f GHz), pump code %d; trials %s" $band \
+          [expr {[dict get $trial $band] / 1e9}] [dict get $p icp] [lsort -integer [dict keys $trial]]]
+
+# 2. Open loop at vc0 -+ DVC, from rest: vc0 = VC_MID first; when the two runs put 8 fref more than
+#    2 DVC from vc0, once more about the vc* they gave (the same test; a third time is an error).
+#    The first run (T1) gives the frequency and fb's edges; the second (T2) the frequency, fb's edges
+#    and the state the closed loop starts from, its reference placed PHI0 ahead of fb's edges of the
+#    first run, ending a quarter period before a reference edge, at least T2MIN in.
+set vc0 $vcmid
+set first 1
+for {set pair 1} {$pair <= 3} {incr pair} {
+    if {$pair == 3} {
+        error [format "loop: two open-loop pairs did not hold 8 fref within %.3f V of their centre (the last: vc* %.4f V against vc0 %.4f V)" [expr {2 * $dvc}] $vcs $vcprev]
+    }
+    set more {}
+    if {$first} { set more [dict create listing 1 display 1] }
+    set v1 [expr {$vc0 - $dvc}]; set v2 [expr {$vc0 + $dvc}]
+    lassign [open_run loop_open${pair}a $p $v1 $t1run [expr {$tref / 2}] $tfit $more] fa fbe1 tdrv log1
+    if {$first} {
+        set ndev [regexp -all -line {^\s*\d+ : n\.xtop\.} $log1]
+        set nodes [measure::node_names $log1]
+        set first 0
+    }
+    if {[llength $fbe1] < 1 || $tdrv eq {}} { error "loop: open-loop run loop_open${pair}a gave no fb or ref edge" }
+    set td2 [expr {[lindex $fbe1 end] - $phi0 - $tdrv}]
+    while {$td2 > 1.1 * $tref} { set td2 [expr {$td2 - $tref}] }
+    while {$td2 < 0.1 * $tref} { set td2 [expr {$td2 + $tref}] }
+    set td2 [expr {round($td2 / 1e-12) * 1e-12}]
+    set t2 [expr {round(($td2 + 0.75 * $tref) / 1e-12) * 1e-12}]
+    while {$t2 < $t2min} { set t2 [expr {$t2 + $tref}] }
+    lassign [open_run loop_open${pair}b $p $v2 $t2 $td2 $tfit [dict create nodes $nodes statefile loop_open${pair}b.state]] fb2 fbe2
+    set vcs [measure::lin_root $v1 $fa $v2 $fb2 $f0]
+    puts [format "note: pair %d: vc* = %.5f V (vc0 %.4f V)" $pair $vcs $vc0]
+    if {abs($vcs - $vc0) <= 2 * $dvc} break
+    set vcprev $vc0
+    set vc0 [expr {round($vcs / 1e-4) * 1e-4}]
+}
+set fh [open [file join $dir loop_open${pair}b.state] r]; set st [read $fh]; close $fh
+set state [measure::printed_state $st $nodes]
+set lpfn xtop.xpll.xlpf.n1
+if {![dict exists $state $lpfn] || ![dict exists $state vc]} { error "loop: the state lacks vc or $lpfn" }
 dict set state vc $vcs
-puts "note: run 3 carried [dict size $state] node voltages into the closed loop"
+dict set state $lpfn $vcs
+# fb's next edge after T2 at vc* (fb's period there Tref): of fb's cycle in progress at T2, the part
+# done at f(v2), the rest at 8 fref; the reference's first edge at the pfd PHI0 ahead of it
+if {[llength $fbe2] < 1} { error "loop: loop_open${pair}b gave no fb edge" }
+set tl [lindex $fbe2 end]
+set tnext [expr {(1.0 - ($t2 - $tl) * $fb2 / $nratio) * $tref}]
+set kvco [expr {($fb2 - $fa) / ($v2 - $v1)}]
 
 # The pump's current at vc*, for the model's step response: bias and cp of the same netlists at the
 # corner, DC, the pump's output held at vc* by a source, one copy with up alone on and one with dn
@@ -487,98 +723,130 @@ vo$k o$k 0 $vcs"
     if {$iu <= 0 || $id >= 0} { error "loop: pump currents of the wrong sign: up $iu A, down $id A" }
     return [list $iu [expr {-$id}]]
 }
+
+set td4 [expr {$tnext - $phi0 - $tdrv}]
+while {$td4 < 0.2 * $tref} { set td4 [expr {$td4 + $tref}] }
+set td4 [expr {round($td4 / 1e-12) * 1e-12}]
+set toff [expr {$td4 - 0.25 * $tref}]
+puts [format "note: PHI0 = %.2f ps; the closed loop from loop_open%db's state at %.4f ns, vc and C1 at vc*; its first reference edge at %.4f ns" \
+          [expr {$phi0 * 1e12}] $pair [expr {$t2 * 1e9}] [expr {$td4 * 1e9}]]
 lassign [pump_current $dir $p $vcs] iup idn
 set icp_a [expr {($iup + $idn) / 2.0}]
 puts [format "note: pump at vc*: up %.3f uA, down %.3f uA" [expr {$iup * 1e6}] [expr {$idn * 1e6}]]
 
-# Run 4: the closed loop from run 3's state, NSETTLE + NLOCK reference cycles, starting a quarter
-# period before a reference edge at the source (run_span: a stop is carried on from where it was).
+# 3. The closed loop: NSETTLE + NLOCK reference cycles from the state at T2 (run_span: a stop is
+#    carried on from where it was). Times below are taken from TOFF after its start, so that the
+#    reference's edges at the source fall at 0.25 Tref + k Tref as in lock.csv.
 set ncyc [expr {$nsettle + $nlock}]
-set tend [expr {$ncyc * $tref}]
-set r4 [run_span $dir loop_run $p [dict create td [expr {0.25 * $tref}] tend $tend tstep $tmax hold {} \
+set tend [expr {$toff + $ncyc * $tref}]
+set r4 [run_span $dir loop_run $p [dict create td $td4 tend $tend tstep $tmax hold {} \
                                       state $state wave loop_run.txt nodes $nodes]]
+set sim [expr {$sim + $tend}]
 set cols [dict get $r4 cols]
-puts "note: run 4 ran in [dict get $r4 pieces] piece(s)"
+puts "note: the closed loop ran in [dict get $r4 pieces] piece(s)"
 lassign $cols t ph0 vc refd fb ivdd
-# The locked window: the last NLOCK reference cycles (its end clamped to the last time point, which
-# may differ from tend by rounding).
+set t [lmap x $t { expr {$x - $toff} }]
+set tend [expr {$ncyc * $tref}]
 set t1 [expr {min($tend, [lindex $t end])}]
 set t0 [expr {$t1 - $nlock * $tref}]
 
 set edges [measure::crossings $t $ph0 $half rise]
 set f [measure::mean_freq $edges $t0 $t1]
 bench::figure freq_err_ppm [measure::freq_err_ppm $f $f0]
-bench::figure spur_dbc [measure::spur_dbc $t $ph0 $f0 $fref $t0 $t1]
+set fsigned [expr {($f / $f0 - 1.0) * 1e6}]
 bench::figure power_mw [expr {1e3 * [measure::mean_power $t [lrepeat [llength $t] $vdd] $ivdd $t0 $t1]}]
 
-# Phase error and settling: fb's rising edge against the reference's at the pfd.
+# Phase error: fb's rising edge against the reference's at the pfd.
 set pairs [measure::phase_pairs [measure::crossings $t $refd $half rise] [measure::crossings $t $fb $half rise] $tref]
-set inwin {}
-foreach pr $pairs { if {[lindex $pr 0] >= $t0} { lappend inwin [lindex $pr 1] } }
-if {[llength $inwin] < $nlock / 2} { error "loop: fb and ref edges do not pair up in the locked window" }
 if {[llength $pairs] < 1 || [lindex $pairs 0 0] > 1.5 * $tref} { error "loop: no fb and ref pair in the first reference cycle" }
-set mean [expr {[tcl::mathop::+ {*}$inwin] / double([llength $inwin])}]
-set settle 0.0
-foreach pr $pairs {
-    if {abs([lindex $pr 1] - $mean) > 2e-12} { set settle [lindex $pr 0] }
-}
-bench::figure step_ps [expr {[lindex $pairs 0 1] * 1e12}]
-bench::figure phase_err_ps [expr {$mean * 1e12}]
-bench::figure settle_ns [expr {$settle * 1e9}]
-bench::figure vc_lock_mv [expr {$vcs * 1e3}]
-# CPU time of the bench's ngspice runs (ngspice's own count), and what it simulated
-bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
-bench::figure devices $ndev
-bench::figure sim_ns [expr {(2 * $tp + $t3 + $tend) * 1e9}]
 
 # lock.csv: per reference cycle, the control voltage, the mean frequency of ph0 and the phase error.
 set csv [open [file join $dir lock.csv] w]
 puts $csv "t_ns,vc,f_ghz,err_ps"
 set k 0
 set n [llength $t]
-set ip 0
-for {set c 1} {$c * $tref <= $tend + 1e-15} {incr c} {
+set ncsv 0
+for {set c 1} {$c <= $ncyc} {incr c} {
     set ta [expr {($c - 1) * $tref}]; set tb [expr {$c * $tref}]
     set es {}
     foreach e $edges { if {$e >= $ta && $e < $tb} { lappend es $e } }
     while {$k < $n - 1 && [lindex $t $k] < $tb} { incr k }
     set err {}
     foreach pr $pairs { if {[lindex $pr 0] >= $ta && [lindex $pr 0] < $tb} { set err [lindex $pr 1] } }
-    if {[llength $es] >= 2 && $err ne {}} {
-        puts $csv [format "%.4f,%.5f,%.6f,%.4f" [expr {$tb * 1e9}] [lindex $vc $k] \
-                       [expr {1e-9 * [measure::mean_freq $es]}] [expr {$err * 1e12}]]
-    }
+    if {[llength $es] < 2 || $err eq {}} { error "loop: reference cycle $c has no phase error or too few ph0 edges" }
+    puts $csv [format "%.4f,%.5f,%.6f,%.4f" [expr {$tb * 1e9}] [lindex $vc $k] \
+                   [expr {1e-9 * [measure::mean_freq $es]}] [expr {$err * 1e12}]]
+    incr ncsv
 }
 close $csv
 
-# step_err_pct: the phase-domain model (model/step.py) on the same step, fed with what this bench
-# measured or set at this corner: the oscillator gain from runs 1 and 2 (the slope of f(ph0) against
-# the held vc), the pump current at vc* (pump_current above), the filter as drawn (R1, C1, C2 read
-# from the lpf cell's netlist in SIGNOFF_NETLIST) times the corner's rscale and cscale, N = 8 and
-# fref; it starts frequency-locked with the phase error step_ps - phase_err_ps and is compared with
-# the transistor trace (lock.csv's err_ps less phase_err_ps) over the NSETTLE cycles of the
-# settling phase.
-set kvco [expr {($fb2 - $fa) / ([dict get $o2 vc] - [dict get $o1 vc])}]
+# step_err_pct, phase_err_ps and the model's drift: model/step.py on the same step, fed with what
+# this bench measured or set at this corner (the oscillator gain of the open-loop pair, the pump
+# current at vc*, the filter as drawn times rscale and cscale, N and fref), over every cycle of the
+# run; the static phase error E fitted to the transistor trace with the model's own shape, its tail
+# included (step.fit_static), not a mean over a window that still moves.
 set rscale [bench::env SIGNOFF_RSCALE]
 set cscale [bench::env SIGNOFF_CSCALE]
-set python [file join $bench::root .venv bin python]
-if {![file executable $python]} { error "loop: no project venv at $python (make venv)" }
-set cwd [pwd]
 cd $bench::root
-# the filter's nominal R1, C1, C2 as the lpf cell's netlist holds them (model.bench filter)
 set status [catch {exec $python -m model.bench filter [bench::env SIGNOFF_NETLIST] 2>@1} lpf]
 if {$status || ![regexp {^r1 (\S+) c1 (\S+) c2 (\S+)$} [string trim $lpf] -> r1 c1 c2]} {
     cd $cwd
     error "loop: the lpf cell's R1, C1, C2 not read from SIGNOFF_NETLIST: $lpf"
 }
+set step [expr {[lindex $pairs 0 1] * 1e12}]
 set status [catch {exec $python -m model.step --csv [file join $dir lock.csv] \
     --icp $icp_a --kvco $kvco --r1 [expr {$r1 * $rscale}] --c1 [expr {$c1 * $cscale}] \
-    --c2 [expr {$c2 * $cscale}] --n $nratio --fref $fref \
-    --step-ps [expr {[lindex $pairs 0 1] * 1e12}] --static-ps [expr {$mean * 1e12}] \
-    --settle-cycles $nsettle 2>@1} out]
+    --c2 [expr {$c2 * $cscale}] --n $nratio --fref $fref --step-ps $step \
+    --settle-cycles $ncsv --window-cycles $nlock 2>@1} out]
 cd $cwd
-puts $out
+foreach line [split [string trim $out] \n] { puts "note: model/step.py: $line" }
 if {$status} { error "loop: the step model failed" }
-if {![regexp -line {^step_err_pct = \S+$} $out]} { error "loop: the step model printed no step_err_pct" }
+foreach key {static_ps drift_model_ps freq_model_ppm step_err_pct} {
+    if {![regexp -line "^$key = (\\S+)$" $out -> val] || ![string is double -strict $val]} { error "loop: the step model printed no $key" }
+    set model($key) $val
+}
+set mean [expr {$model(static_ps) * 1e-12}]
+# settling: the last cycle whose phase error is more than 2 ps from E
+set settle 0.0
+foreach pr $pairs { if {abs([lindex $pr 1] - $mean) > 2e-12} { set settle [lindex $pr 0] } }
+# the measured drift of fb - ref over the window: a straight line through the window's errors
+set xs {}; set ys {}
+foreach pr $pairs { if {[lindex $pr 0] >= $t0} { lappend xs [lindex $pr 0]; lappend ys [lindex $pr 1] } }
+if {[llength $xs] < $nlock / 2} { error "loop: fb and ref edges do not pair up in the locked window" }
+set nx [llength $xs]
+set xm [expr {[tcl::mathop::+ {*}$xs] / $nx}]; set ym [expr {[tcl::mathop::+ {*}$ys] / $nx}]
+set sxy 0.0; set sxx 0.0
+foreach x $xs y $ys { set sxy [expr {$sxy + ($x - $xm) * ($y - $ym)}]; set sxx [expr {$sxx + ($x - $xm) ** 2}] }
+set drift [expr {$sxy / $sxx * $nlock * $tref}]
+bench::figure freq_signed_ppm $fsigned
+bench::figure freq_model_ppm $model(freq_model_ppm)
+bench::figure drift_ps [expr {$drift * 1e12}]
+bench::figure drift_model_ps $model(drift_model_ps)
+bench::figure step_ps $step
+bench::figure phase_err_ps $model(static_ps)
+bench::figure step_err_pct $model(step_err_pct)
+bench::figure settle_ns [expr {$settle * 1e9}]
+bench::figure vc_lock_mv [expr {$vcs * 1e3}]
+bench::figure band [dict get $p band]
+bench::figure icp_code [dict get $p icp]
 bench::figure kvco_ghz_per_v [expr {$kvco / 1e9}]
 bench::figure icp_ua [expr {$icp_a * 1e6}]
+
+# spur_dbc (measure::spur_bound): the sideband, the floor, and vc's ripple at fref as a check.
+lassign [measure::spur_bound $t $ph0 $f0 $fref $t0 $t1 $edges] sb floor
+set ripple [measure::tone_amp $t $vc $fref $t0 $t1]
+set spur_vc [expr {20.0 * log10(max(1e-30, abs($kvco) * $ripple / $fref / 2.0))}]
+if {$sb >= $floor + 10.0} {
+    bench::figure spur_dbc $sb
+    puts [format "note: spur_dbc: the sideband %.2f dBc, %.1f dB over the spectrum's floor %.2f dBc" $sb [expr {$sb - $floor}] $floor]
+} else {
+    bench::figure spur_dbc $floor
+    puts [format "note: spur_dbc = at most the floor: the sideband reads %.2f dBc, within 10 dB of the spectrum's floor %.2f dBc (window %d reference cycles, Blackman-Harris, drift removed)" $sb $floor $nlock]
+}
+bench::figure spur_sideband_dbc $sb
+bench::figure spur_floor_dbc $floor
+bench::figure spur_vc_ripple_dbc $spur_vc
+bench::figure vc_ripple_uv [expr {$ripple * 1e6}]
+bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
+bench::figure devices $ndev
+bench::figure sim_ns [expr {$sim * 1e9}]

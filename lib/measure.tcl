@@ -25,7 +25,7 @@ package provide guphi_measure 1.0
 
 namespace eval ::measure {
     namespace export read_wrdata crossings mean_freq freq_err_ppm spur_dbc mean_power \
-        band_figures inst_freq node_names printed_state phase_pairs lin_root
+        band_figures inst_freq node_names printed_state phase_pairs lin_root spur_bound tone_amp
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -710,4 +710,155 @@ proc ::measure::lin_root {x1 y1 x2 y2 y0} {
     foreach n {x1 y1 x2 y2 y0} { set $n [Num lin_root $n [set $n]] }
     if {$y1 == $y2} { Fail lin_root "y1 equals y2 ($y1): the line is flat" }
     return [expr {$x1 + ($y0 - $y1) * ($x2 - $x1) / ($y2 - $y1)}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Blackman-Harris (4 terms, sidelobes under -92 dB) DFT of the samples x at the frequencies fs
+# (Hz), sample spacing dt: the list of |X(f)|. (Helper.)
+proc ::measure::BhDft {x dt fs} {
+    variable pi
+    set M [llength $x]
+    set xw {}
+    set m 0
+    foreach y $x {
+        set a [expr {2.0 * $pi * $m / $M}]
+        lappend xw [expr {$y * (0.35875 - 0.48829 * cos($a) + 0.14128 * cos(2 * $a) - 0.01168 * cos(3 * $a))}]
+        incr m
+    }
+    set out {}
+    foreach f $fs {
+        set w [expr {2.0 * $pi * $f * $dt}]
+        set re 0.0; set im 0.0; set m 0
+        foreach y $xw {
+            set ph [expr {$w * $m}]
+            set re [expr {$re + $y * cos($ph)}]
+            set im [expr {$im - $y * sin($ph)}]
+            incr m
+        }
+        lappend out [expr {hypot($re, $im)}]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# spur_bound t v fc fm t0 t1 edges -> {sideband_dbc floor_dbc}
+#
+# The reference sideband of an oscillator's output against its carrier, and the spectrum's floor
+# beside it, from the output's spectrum over [t0, t1] (a whole number N >= 4 of fm periods):
+# - drift removal: the output's rising edges (edges, those inside the window) are fitted by
+#   e(i) = a + b i + c i^2; the quadratic part (the carrier's frequency drifting over the window)
+#   is taken out of the time axis: v is read at t = tau + c ((tau - a) / b)^2 on a uniform grid of
+#   tau, 32 points a carrier period, over [t0 - D, t1 - D] (D = 10 ps, so that the read times stay
+#   inside the data; |c i^2| over the window must stay under D). The linear part is a carrier
+#   at 1 / b, read there.
+# - mean removed, 4-term Blackman-Harris window; the DFT evaluated at the carrier fc' = 1 / b, at
+#   fc' -+ fm, and at the floor's bins fc' -+ k / T (T = t1 - t0, k from N/2 to 3N/2, those within
+#   5 bins of N left out: the window's main lobe is 4 bins wide each side).
+# Returns the larger sideband and the largest floor bin, each in dB against the carrier.
+# Fails on a window that is not N >= 4 whole fm periods (and N < 12, which leaves no floor bin),
+# fewer than 8 edges in it, a quadratic
+# drift of 10 ps or more, a window not inside the data, and no carrier.
+proc ::measure::spur_bound {t v fc fm t0 t1 edges} {
+    foreach n {fc fm t0 t1} { set $n [Num spur_bound $n [set $n]] }
+    set t [Vec spur_bound t $t]
+    set v [Vec spur_bound v $v]
+    if {[llength $t] != [llength $v]} { Fail spur_bound "t has [llength $t] samples, v has [llength $v]" }
+    Monotonic spur_bound t $t
+    if {$fc <= 0 || $fm <= 0 || $fm >= $fc} { Fail spur_bound "need 0 < fm < fc (fc $fc, fm $fm)" }
+    set T [expr {$t1 - $t0}]
+    if {$T <= 0} { Fail spur_bound "empty window: t1 $t1 <= t0 $t0" }
+    set N [expr {round($T * $fm)}]
+    if {abs($T * $fm - $N) > 1e-6 || $N < 4} { Fail spur_bound "the window holds [expr {$T * $fm}] periods of fm, not a whole number of at least 4" }
+    set D 10e-12
+    if {$t0 - $D - $D < [lindex $t 0] || $t1 > [lindex $t end] + 1e-15} {
+        Fail spur_bound "window \[$t0, $t1\] (less $D s) is not inside the data \[[lindex $t 0], [lindex $t end]\]"
+    }
+    set in {}
+    foreach e [Edges spur_bound $edges] { if {$e >= $t0 && $e <= $t1} { lappend in $e } }
+    set ne [llength $in]
+    if {$ne < 8} { Fail spur_bound "$ne edges in the window (at least 8 needed)" }
+    # least squares of e = a + b i + c i^2 (i centred for conditioning)
+    set ic [expr {($ne - 1) / 2.0}]
+    set S [lrepeat 5 0.0]; set R [lrepeat 3 0.0]
+    set i 0
+    foreach e $in {
+        set x [expr {$i - $ic}]
+        for {set p 0} {$p < 5} {incr p} { lset S $p [expr {[lindex $S $p] + $x ** $p}] }
+        for {set p 0} {$p < 3} {incr p} { lset R $p [expr {[lindex $R $p] + $e * $x ** $p}] }
+        incr i
+    }
+    lassign $S s0 s1 s2 s3 s4
+    lassign $R r0 r1 r2
+    # 3x3 normal equations by Cramer's rule
+    set det [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
+    if {$det == 0} { Fail spur_bound "singular edge fit" }
+    set a [expr {($r0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($r1 * $s4 - $s3 * $r2) + $s2 * ($r1 * $s3 - $s2 * $r2)) / $det}]
+    set b [expr {($s0 * ($r1 * $s4 - $r2 * $s3) - $r0 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $r2 - $r1 * $s2)) / $det}]
+    set c [expr {($s0 * ($s2 * $r2 - $s3 * $r1) - $s1 * ($s1 * $r2 - $s3 * $r0) + $r0 * ($s1 * $s3 - $s2 * $s2)) / $det}]
+    if {$b <= 0} { Fail spur_bound "a period of $b s fitted" }
+    if {abs($c) * $ic * $ic >= $D} { Fail spur_bound "a quadratic drift of [expr {abs($c) * $ic * $ic}] s over the window (at most $D s)" }
+    set fcp [expr {1.0 / $b}]
+    set Mn [expr {int(ceil($T * $fcp * 32))}]
+    set dt [expr {$T / $Mn}]
+    set x {}; set k 0; set sum 0.0
+    while {$k < [llength $t] - 2 && [lindex $t [expr {$k + 1}]] <= $t0 - 2 * $D} { incr k }
+    for {set m 0} {$m < $Mn} {incr m} {
+        set tau [expr {$t0 - $D + $m * $dt}]
+        set u [expr {($tau - $a) / $b}]
+        set tt [expr {$tau + $c * $u * $u}]
+        lassign [Interp $t $v $tt $k] y k
+        lappend x $y
+        set sum [expr {$sum + $y}]
+    }
+    set mean [expr {$sum / $Mn}]
+    set x [lmap y $x { expr {$y - $mean} }]
+    set fs [list $fcp [expr {$fcp - $fm}] [expr {$fcp + $fm}]]
+    set kf {}
+    for {set j [expr {$N / 2}]} {$j <= 3 * $N / 2} {incr j} {
+        if {abs($j - $N) <= 5} continue
+        lappend fs [expr {$fcp - $j / $T}] [expr {$fcp + $j / $T}]
+    }
+    if {[llength $fs] < 4} { Fail spur_bound "a window of $N fm periods leaves no floor bin (N >= 12 needed)" }
+    set X [BhDft $x $dt $fs]
+    set ac [lindex $X 0]
+    if {$ac <= 0} { Fail spur_bound "no carrier" }
+    set sb [expr {max([lindex $X 1], [lindex $X 2])}]
+    set fl [tcl::mathfunc::max {*}[lrange $X 3 end]]
+    if {$sb <= 0 || $fl <= 0} { Fail spur_bound "a tone of exactly zero amplitude (no dB value)" }
+    return [list [expr {20.0 * log10($sb / $ac)}] [expr {20.0 * log10($fl / $ac)}]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# tone_amp t v f t0 t1 -> the amplitude (peak, in v's unit) of the tone at f in v over [t0, t1]
+# (a whole number, at least 4, of periods of f): v resampled at 64 points a period, its straight
+# line (mean and drift) removed, 4-term Blackman-Harris window, |X(f)| / (M a0 / 2).
+# Fails on a window of no whole number of periods, or not inside the data.
+proc ::measure::tone_amp {t v f t0 t1} {
+    foreach n {f t0 t1} { set $n [Num tone_amp $n [set $n]] }
+    set t [Vec tone_amp t $t]
+    set v [Vec tone_amp v $v]
+    if {[llength $t] != [llength $v]} { Fail tone_amp "t has [llength $t] samples, v has [llength $v]" }
+    Monotonic tone_amp t $t
+    set T [expr {$t1 - $t0}]
+    if {$f <= 0 || $T <= 0} { Fail tone_amp "need f > 0 and t1 > t0" }
+    set N [expr {round($T * $f)}]
+    if {abs($T * $f - $N) > 1e-6 || $N < 4} { Fail tone_amp "the window holds [expr {$T * $f}] periods, not a whole number of at least 4" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end] + 1e-15} { Fail tone_amp "window not inside the data" }
+    set Mn [expr {64 * $N}]
+    set dt [expr {$T / $Mn}]
+    set x {}; set k 0
+    while {$k < [llength $t] - 2 && [lindex $t [expr {$k + 1}]] <= $t0} { incr k }
+    for {set m 0} {$m < $Mn} {incr m} {
+        lassign [Interp $t $v [expr {min($t0 + $m * $dt, [lindex $t end])}] $k] y k
+        lappend x $y
+    }
+    set mm [expr {($Mn - 1) / 2.0}]
+    set ym [expr {[tcl::mathop::+ {*}$x] / $Mn}]
+    set sxy 0.0; set sxx 0.0; set m 0
+    foreach y $x { set sxy [expr {$sxy + ($m - $mm) * ($y - $ym)}]; set sxx [expr {$sxx + ($m - $mm) ** 2}]; incr m }
+    set sl [expr {$sxy / $sxx}]
+    set m -1
+    set x [lmap y $x { incr m; expr {$y - $ym - $sl * ($m - $mm)} }]
+    set X [lindex [BhDft $x $dt [list $f]] 0]
+    return [expr {$X / ($Mn * 0.35875 / 2.0)}]
 }

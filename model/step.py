@@ -19,10 +19,18 @@ static phase error E (its pump's charge injection and mismatch) is taken off its
 
 CLI (the loop bench calls it):
   python -m model.step --csv lock.csv --icp A --kvco HZ_PER_V --r1 OHM --c1 F --c2 F --n 8
-         --fref HZ --step-ps S --static-ps E --settle-cycles K
+         --fref HZ --step-ps S [--static-ps E] --settle-cycles K [--window-cycles W]
 reads lock.csv (t_ns,vc,f_ghz,err_ps, one row a reference cycle, the first row the first cycle of
 the step), runs the model from e0 = S - E, and prints
+  static_ps    = E: given, or (without --static-ps) fitted from the model's own shape: the
+                 transistor trace is read as err_k = E + (S - E) g_k, g the model's response to a
+                 unit step (its tail included), and E is the least-squares value over the K cycles
+                 (g taken at the step S - E, three passes; fit_static);
   step_err_pct = max over the first K cycles of |e_model - (err_ps - E)| / |S - E| x 100;
+  with W: drift_model_ps = e_model at cycle K-1 less e_model at cycle K-1-W (the drift of fb - ref
+                 over the last W cycles, the locked window) and freq_model_ppm = -drift_model_ps /
+                 (W Tref) x 1e6, the mean frequency error the model predicts there (fb later and
+                 later: the ring slow, negative);
 it writes step_compare.csv (cycle,t_ns,err_transistor_ps,err_model_ps,diff_ps; the transistor column
 is err_ps - E) beside lock.csv. A missing or garbled file or option exits non-zero.
 """
@@ -167,24 +175,55 @@ def compare(rows, model, step_ps, static_ps, settle_cycles):
     return 100.0 * worst / abs(amp), table
 
 
+def fit_static(rows, model, step_ps, cycles, passes=3):
+    """E (ps) of err_k = E + (S - E) g_k, least squares over the first `cycles` rows (rows as
+    read_lock_csv, the first row the step's first cycle); g from the model at the step S - E."""
+    if cycles < 2 or len(rows) < cycles:
+        raise ValueError(f"step: {len(rows)} rows, {cycles} cycles: too few to fit the static error")
+    err = np.array([r[3] for r in rows[:cycles]])
+    e = float(err[-1])
+    for _ in range(passes):
+        amp = step_ps - e
+        if abs(amp) < 1e-6:
+            raise ValueError("step: the step equals the static error: nothing to fit")
+        g = model.run(amp * 1e-12, cycles)[0] * 1e12 / amp
+        w = 1.0 - g
+        den = float(np.dot(w, w))
+        if den <= 0:
+            raise ValueError("step: the model's response gives no weight to the static error")
+        e = float(np.dot(err - step_ps * g, w) / den)
+    return e
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="model.step", description=__doc__.split("\n")[0])
     ap.add_argument("--csv", required=True)
-    for name in ("icp", "kvco", "r1", "c1", "c2", "fref", "step-ps", "static-ps"):
+    for name in ("icp", "kvco", "r1", "c1", "c2", "fref", "step-ps"):
         ap.add_argument("--" + name, required=True, type=float)
+    ap.add_argument("--static-ps", type=float)
     ap.add_argument("--n", required=True, type=int)
     ap.add_argument("--settle-cycles", required=True, type=int)
+    ap.add_argument("--window-cycles", type=int)
     try:
         a = ap.parse_args(argv)
     except SystemExit as e:
         return 2 if e.code else 0
     try:
         for k in ("icp", "kvco", "r1", "c1", "c2", "fref", "step_ps", "static_ps"):
-            if not math.isfinite(getattr(a, k)):
+            if getattr(a, k) is not None and not math.isfinite(getattr(a, k)):
                 raise ValueError(f"step: --{k.replace('_', '-')} is not finite")
         model = StepModel(a.icp, a.kvco, a.r1, a.c1, a.c2, a.n, a.fref)
         rows = read_lock_csv(a.csv)
-        pct, table = compare(rows, model, a.step_ps, a.static_ps, a.settle_cycles)
+        static = a.static_ps
+        if static is None:
+            static = fit_static(rows, model, a.step_ps, a.settle_cycles)
+        pct, table = compare(rows, model, a.step_ps, static, a.settle_cycles)
+        drift = None
+        if a.window_cycles is not None:
+            w = a.window_cycles
+            if w < 1 or w >= a.settle_cycles:
+                raise ValueError(f"step: --window-cycles {w} not within 1..{a.settle_cycles - 1}")
+            drift = table[-1][3] - table[-1 - w][3]
         out = os.path.join(os.path.dirname(os.path.abspath(a.csv)), "step_compare.csv")
         with open(out, "w") as fh:
             fh.write("cycle,t_ns,err_transistor_ps,err_model_ps,diff_ps\n")
@@ -193,6 +232,10 @@ def main(argv=None):
     except ValueError as e:
         print(str(e), file=sys.stderr)
         return 1
+    print(f"static_ps = {static:.6g}")
+    if drift is not None:
+        print(f"drift_model_ps = {drift:.6g}")
+        print(f"freq_model_ppm = {-drift * 1e-12 / (a.window_cycles / a.fref) * 1e6:.6g}")
     print(f"step_err_pct = {pct:.6g}")
     return 0
 

@@ -871,4 +871,64 @@ test pkg-1.1 {the package is provided at 1.0} -body {
     package present guphi_measure
 } -result 1.0
 
+# =============================================================================================
+# spur_bound: fc 4 GHz, fm 500 MHz, window 2 ns to 34 ns (16 periods of fm), samples every 2 ps;
+# a quadratic phase drift (the carrier's frequency moving by 100 ppm over the window) is removed
+
+proc ::mt::pm_drift {t fc fm beta} {
+    variable pi
+    lmap x $t { sq [expr {2 * $pi * $fc * ($x + 1e-4 * ($x - 18e-9) ** 2 / 64e-9) + $beta * sin(2 * $pi * $fm * $x)}] }
+}
+
+test spurb-1.1 {PM, beta 0.02, with drift: -40.00 dBc, the floor far under it} -body {
+    set v [mt::pm_drift $::sp_t 4e9 5e8 0.02]
+    lassign [measure::spur_bound $::sp_t $v 4e9 5e8 2e-9 34e-9 [measure::crossings $::sp_t $v 0.35 rise]] sb fl
+    list [mt::near $sb [mt::pm_dbc 0.02] 0.05] [expr {$fl < -80 ? "ok" : $fl}]
+} -result {ok ok}
+
+test spurb-1.2 {PM, beta 0.002: -60.0 dBc (not -54 or -66)} -body {
+    set v [mt::pm_drift $::sp_t 4e9 5e8 -0.002]
+    lassign [measure::spur_bound $::sp_t $v 4e9 5e8 2e-9 34e-9 [measure::crossings $::sp_t $v 0.35 rise]] sb fl
+    mt::near $sb [mt::pm_dbc 0.002] 0.1
+} -result ok
+
+test spurb-1.3 {AM+PM, upper and lower sidebands unequal in both orders: the larger, -36.48 dBc} -body {
+    set out {}
+    foreach m {0.01 -0.01} {
+        set v [mt::ampm $::sp_t 4e9 5e8 0.02 $m]
+        lassign [measure::spur_bound $::sp_t $v 4e9 5e8 2e-9 34e-9 [measure::crossings $::sp_t $v 0.0 rise]] sb
+        lappend out [mt::near $sb [expr {20 * log10(0.015)}] 0.05]
+    }
+    set out
+} -result {ok ok}
+
+test spurb-1.4 {a window of no whole number of fm periods fails} -body {
+    set v [mt::pm_square $::sp_t 4e9 5e8 0.02]
+    measure::spur_bound $::sp_t $v 4e9 5e8 2e-9 33e-9 [measure::crossings $::sp_t $v 0.35 rise]
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test spurb-1.5 {too few edges in the window fails} -body {
+    set v [mt::pm_square $::sp_t 4e9 5e8 0.02]
+    measure::spur_bound $::sp_t $v 4e9 5e8 2e-9 34e-9 {3e-9 3.25e-9}
+} -returnCodes error -match glob -result {*edges in the window*}
+
+test spurb-1.6 {a window outside the data fails} -body {
+    set v [mt::pm_square $::sp_t 4e9 5e8 0.02]
+    measure::spur_bound $::sp_t $v 4e9 5e8 0.0 32e-9 [measure::crossings $::sp_t $v 0.35 rise]
+} -returnCodes error -match glob -result {*not inside the data*}
+
+# tone_amp: a 3 mV tone at 500 MHz on a ramp, window 2 ns to 34 ns
+test tone-1.1 {3 mV at fm on a ramp and a second tone: 3 mV (not 1.5 or 6)} -body {
+    set v [lmap x $::sp_t { expr {0.3 + 0.5 * $x / 36e-9 + 0.003 * sin(2 * acos(-1) * 5e8 * $x + 0.4) + 0.002 * sin(2 * acos(-1) * 1e9 * $x)} }]
+    mt::near [expr {[measure::tone_amp $::sp_t $v 5e8 2e-9 34e-9] * 1e3}] 3.0 0.02
+} -result ok
+
+test tone-1.2 {a window of no whole number of periods fails} -body {
+    measure::tone_amp $::sp_t [lrepeat [llength $::sp_t] 0.3] 5e8 2e-9 33.3e-9
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test tone-1.3 {unequal lengths fail} -body {
+    measure::tone_amp $::sp_t {0.1 0.2} 5e8 2e-9 34e-9
+} -returnCodes error -match glob -result {*samples*}
+
 cleanupTests

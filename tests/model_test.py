@@ -215,7 +215,7 @@ class Step(unittest.TestCase):
             p = self.write_lock(d, rows)
             r = self.cli(["--csv", p] + opts)
             self.assertEqual(r.returncode, 0, r.stderr)
-            got = float(r.stdout.strip().split("=")[1])
+            got = float(r.stdout.strip().splitlines()[-1].split("=")[1])
             self.assertAlmostEqual(got, 10.0, delta=0.05)
             self.assertTrue(os.path.isfile(os.path.join(d, "step_compare.csv")))
             # too few cycles in the file
@@ -234,6 +234,41 @@ class Step(unittest.TestCase):
         self.assertNotEqual(r.returncode, 0)
         r = self.cli(["--csv", os.path.join(CASES, "model_lock_garbled.csv")] + opts)
         self.assertNotEqual(r.returncode, 0)
+
+
+    def test_fit_static(self):
+        icp, kvco, r1, c1, c2, fref = 20e-6, 3.4e9, 6e3, 30e-12, 1.8e-12, 5e8
+        m = step.StepModel(icp, kvco, r1, c1, c2, 8, fref)
+        for s, e_static in ((10.0, 4.0), (1.0, -2.5)):
+            e, _ = m.run((s - e_static) * 1e-12, 44)
+            rows = [((k + 1) * 2.0, 0.32, 4.0, e[k] * 1e12 + e_static) for k in range(44)]
+            self.assertAlmostEqual(step.fit_static(rows, m, s, 44), e_static, delta=0.01)
+        # too few cycles fails
+        with self.assertRaises(ValueError):
+            step.fit_static(rows[:1], m, 1.0, 1)
+
+    def test_cli_fit_window(self):
+        icp, kvco, r1, c1, c2, fref = 20e-6, 3.4e9, 6e3, 30e-12, 1.8e-12, 5e8
+        s, e_static = 6.0, 3.0
+        m = step.StepModel(icp, kvco, r1, c1, c2, 8, fref)
+        e, _ = m.run((s - e_static) * 1e-12, 44)
+        rows = [((k + 1) * 2.0, 0.32, 4.0, e[k] * 1e12 + e_static) for k in range(44)]
+        opts = ["--icp", str(icp), "--kvco", str(kvco), "--r1", str(r1), "--c1", str(c1), "--c2", str(c2),
+                "--n", "8", "--fref", str(fref), "--step-ps", str(s), "--settle-cycles", "44",
+                "--window-cycles", "40"]
+        with tempfile.TemporaryDirectory() as d:
+            p = self.write_lock(d, rows)
+            r = self.cli(["--csv", p] + opts)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            got = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+            self.assertAlmostEqual(float(got["static_ps"]), e_static, delta=0.01)
+            drift = (e[43] - e[3]) * 1e12
+            self.assertAlmostEqual(float(got["drift_model_ps"]), drift, delta=1e-3)
+            self.assertAlmostEqual(float(got["freq_model_ppm"]), -drift * 1e-12 / 80e-9 * 1e6, delta=1e-3)
+            self.assertLess(float(got["step_err_pct"]), 0.5)
+            # a window as long as the run fails
+            r = self.cli(["--csv", p] + opts[:-1] + ["44"])
+            self.assertNotEqual(r.returncode, 0)
 
 
 class Tables(unittest.TestCase):

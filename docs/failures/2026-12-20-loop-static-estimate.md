@@ -1,0 +1,17 @@
+# An estimate of the loop's static phase error from pfd and cp alone was off by up to 6 ps
+
+- Aim: PHI0 (where the loop bench places the reference against fb at the start) is the loop's
+  static phase error E plus the step to be pulled in; E moves with corner and wire load, so a table
+  of PHI0 a corner gives a different step at another wire load. An estimate of E before the closed
+  loop runs would make the step the same everywhere.
+- Tried (2026-12-20, design runs): pfd, cp and bias of the corner's netlists, the pump's output held
+  at vc* by a source, the band's pump code, ref and fb each through a copy of the bench's reference
+  driver, fb 0 and 8 ps late in two copies; E where the pump's charge in the fourth reference cycle
+  is zero (21 to 24 CPU-s). It gave 4.9 ps at tt and 14.5 ps at tt with cwire = 3e-16, where the
+  closed loop sits at about 6.6 and 8.7 ps (the loop bench's runs of that day).
+- Cause (not pinned down): in the loop fb comes from div8's own output stage and vc carries the
+  pump's ripple, and the loop's E is where the charge balances over a whole cycle of that; the
+  bench-driven pair and the held output leave both out. The error is larger than the spread of E
+  that it was to follow.
+- So not used: PHI0 stays a table a corner (benches/loop.tcl), and the step pulled in at another
+  wire load is PHI0 less that load's E, printed (step_ps, phase_err_ps).
