@@ -8,7 +8,9 @@
   at vc* by a source, the band's pump code, ref and fb each through a copy of the bench's reference
   driver, fb 0 and 8 ps late in two copies; E where the pump's charge in the fourth reference cycle
   is zero (21 to 24 CPU-s). It gave 4.9 ps at tt and 14.5 ps at tt with cwire = 3e-16, where the
-  closed loop sits at about 6.6 and 8.7 ps (the loop bench's runs of that day).
+  closed loop sits at about 3.3 ps (the CI run of 1bc97cc: 2.79 ps, a mean over a window that still
+  moved and read about 0.5 ps low) and about 8 to 9 ps (a 10 ns trial of the loop bench with the
+  wire doubled, 2026-12-20).
 - Cause (not pinned down): in the loop fb comes from div8's own output stage and vc carries the
   pump's ripple, and the loop's E is where the charge balances over a whole cycle of that; the
   bench-driven pair and the held output leave both out. The error is larger than the spread of E
