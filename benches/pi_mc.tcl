@@ -3,96 +3,100 @@
 #
 # What is simulated, at the corner of SIGNOFF_HEADER (every leaf cell its xschem netlist from
 # SIGNOFF_NETLIST, the lane from spice/lane.spice):
-#   - eight phases 45 degrees apart at 4 GHz: for each, a pulse source (0 to vdd, 15 ps edges, ph k
-#     delayed k T/8) behind 500 ohm into the project's phase_buf; the eight are ideal in time, the
-#     buffers are transistors with their mismatch. Each phase net also carries its other loads in
-#     the design: the second lane's pi_mux input (its input inverter, slvt nfin 2/2, as Nu_k in
-#     pi_mux) and a mon_mux input (the two level-1 data devices of nfin 3, one a path, stood in for
-#     by two slvt inverters of nfin 3/3), each output with {cwire}. These stand-ins are the bench's
-#     own subcircuits (pi_mc_pi_in, pi_mc_mon_in); the cells pi_mux and mon_mux whole are not
-#     simulated as loads, to keep the cost down (a real mon_mux is 208 devices).
-#   - one lane (pi_mux, 16 pi_leg, pi_out) on its own supply vddl (for its power). Its ibn pin is
-#     fed 20 uA by an ideal DC current source from vddl: the bias block's share for one lane (its
-#     mirror output ipi0), a DC bias, not a signal path.
+#   - eight phases 45 degrees apart at 4 GHz: for each, a smooth ring-like source behind 500 ohm into
+#     the project's phase_buf: v = vdd/2 (1 + tanh(a sin(2 pi (t - k T/8) / T)) / tanh(a)), a set so
+#     that the slope at vdd/2 is 17 mV/ps, about the ring's own (pi_mc::src_a). The eight are ideal
+#     in time, the buffers are transistors with their mismatch. Smooth sources, not pulses: the
+#     pulses' corners put 44 to 49 % of the time points within 3 ps after them. Each phase net also
+#     carries its other loads in the design: the second lane's pi_mux input (its input inverter,
+#     slvt nfin 2/2, as Nu_k in pi_mux) and a mon_mux input (the two level-1 data devices of nfin 3,
+#     one a path, stood in for by two slvt inverters of nfin 3/3), each output with {cwire}. These
+#     stand-ins are the bench's own subcircuits (pi_mc_pi_in, pi_mc_mon_in); the cells pi_mux and
+#     mon_mux whole are not simulated as loads, to keep the cost down (a real mon_mux is 208
+#     devices).
+#   - one lane (pi_mux, 16 pi_leg, pi_out) on its own supply vddl (for its power). Its ibn pin is fed
+#     by the transistor bias cell (bias, on vdd, en high) from its ipi0 mirror; ipi1 goes into a
+#     diode standing for the other lane's (nmos_slvt nfin 1, as pi_out's Nd), ibias into a diode
+#     standing for the pump's input (nmos_lvt nfin 8). The bias cell's devices draw their mismatch
+#     like every other, so each sample's ibn moves with it (and with the corner: 19.5, 15.3, 26.1 uA
+#     at tt, ss, ff, nominal).
 #   - out loaded by its next stages: a mon_mux input (in8; the same stand-in as on the phases), an
 #     slvt inverter of nfin 2/2 for the lane clock's receiver (pi_mc_clk_in) and {1f*cscale} of
 #     clock wire.
-#   - the code, one code a cycle: codes 0, 1, ..., 127 and then 0 again (129 windows), s = c[6:4] on
-#     s2..s0 and the thermometer t_i = (i < c[3:0]) on t0..t15, as PWL sources with 10 ps edges
-#     (they stand for the code register's outputs). Window k's output edge is expected at
-#     te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128, u the code counted forward (u = 128 for
-#     the last window: the step 127 -> 0 is one LSB forward, and the output's period there is
-#     T + T/128 like every other); the code of window k+1 is set 10 ps after te(k), just after the
-#     output's rising edge of window k. tsettle = 1 ns before the first window.
+#   - the code, one code a cycle: codes 0, 1, ..., 127 and then 0 again, each first code of a
+#     segment (0, 16, ..., 112, and the last 0) held two cycles (pi_mc::schedule: 138 windows), s =
+#     c[6:4] on s2..s0 and the thermometer t_i = (i < c[3:0]) on t0..t15, as PWL sources with 10 ps
+#     edges (they stand for the code register's outputs). The code of window k+1 is set 10 ps after
+#     te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128, the output edge that the nominal
+#     latency predicts (u the code counted forward: u = 128 for the last windows, the step 127 -> 0
+#     being one LSB forward). These times come from the ideal phase sources and the nominal run
+#     only, the same for every sample: they do not move with a sample's mismatch. tsettle = 1 ns.
 #   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
 #     crossing after its source's edge; the latency, out's rise after ph0's rise, found as the sum of
 #     the stage delays (ap - an, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
 #     after the one before; each stage is far shorter than a period, so the sum is not the latency
-#     modulo T). At tt out's rising edge comes from ph0's falling edge (ph4's rising one): 234 ps after
-#     ph0's rise (stages 18 + 19 + 40 + 32 ps after ph0's fall, 2026-12-19).
-# Mismatch: every transistor of the deck (lane, the eight phase_buf, the load stand-ins: 554 at tt,
-# the same names as ngspice's expanded listing, which the bench checks) gets delvtrand drawn from a
-# Gaussian of sigma SIGNOFF_VT_SIGMA, set by ngspice alter before the transient. Sample k
-# (k = 1..30) draws from the fixed seed 1000 + k (a linear congruential generator and Box-Muller,
-# pi_mc::rng_*), one number a device in the order of the bench's device walk. No nominal sample is
-# run under signoff (the latency run is nominal but measures no figure).
-# Samples under signoff: 4 (samples 1..4), what CI's budget holds (below); PI_MC_SAMPLES=30 (`make
-# pi-mc-sweep`) runs the specification's 30, whose figures are recorded in the README and the
-# datasheet. The runs: trap, one thread each; the samples' decks (pi_mc_sNN.cir) are split over two
-# worker processes side by side (worker w runs samples w+1, w+3, ...; the figures do not depend on
-# the split), each ngspice in SIGNOFF_DIR, its log pi_mc_sNN.log. A run that ngspice stops short
+#     modulo T). out's rising edge comes from ph0's falling edge (ph4's rising one): 235.8 ps after
+#     ph0's rise at tt (stages 17.6 + 18.9 + 40.5 + 32.3 ps after ph0's fall), 263.5 ps at ss, 213.6
+#     ps at ff (design-aid mode, 2026-12-20).
+# Mismatch: every transistor of the deck (lane, the eight phase_buf, the bias cell, the load
+# stand-ins: 721, the same names as ngspice's expanded listing, which the bench checks) gets
+# delvtrand drawn from a Gaussian of sigma SIGNOFF_VT_SIGMA, set by ngspice alter before the
+# transient. Sample k (k = 1..30) draws from the fixed seed 1000 + k (a linear congruential
+# generator and Box-Muller, pi_mc::rng_*), one number a device in the order of the bench's device
+# walk. No nominal sample is run under signoff (the latency run is nominal but measures no figure).
+# The runs: trap, one thread each; the samples' decks (pi_mc_sNN.cir) are split over two worker
+# processes side by side (worker w runs samples w+1, w+3, ...; the figures do not depend on the
+# split), each ngspice in SIGNOFF_DIR, its log pi_mc_sNN.log. A run that ngspice stops short
 # ("timestep too small") is run again once from the start at half the maximum step (noted).
 #
-# Maximum step 2.5 ps. Chosen by runs of sample 1 at tt, all 129 windows, design-aid mode
-# (tclsh benches/pi_mc.tcl -samples 1 -tmax T), three side by side, 2026-12-19:
-#   2.5 ps   ran to its end: inl_ps 1.838 (code 112), dnl_lsb 1.390 (the step 48 -> 49), 539.5 CPU s
-#            for the sample (the latency run 37 s more)
-#   5 ps     stopped: "timestep too small" at 1.519 ns (trouble with node pr0, the input of
-#            phase_buf 0), after 34 CPU s; the same stop in a run of 7 codes
-#   10 ps    stopped: the nominal latency run, "timestep too small" at 0.521 ns (node pr0)
-#   so no larger step could be compared with 2.5 ps; 2.5 ps is the largest that ran
-#   (docs/failures/2026-12-19-pi-mc-timestep.md).
+# Maximum step 2.5 ps. With the smooth sources, 5 ps still stops: the nominal latency run at tt,
+# "timestep too small" at 45 ps, node pr0 (design-aid mode, 2026-12-20); before them 5 and 10 ps
+# stopped the same way (docs/failures/2026-12-19-pi-mc-timestep.md).
 #
-# What it measures, for each sample: phase(k) = (out's rising crossing of vdd/2 nearest te(k),
-# which must lie within T/4 of it) - (ph0's rising crossing nearest tsettle + k T + d_ph0), both
-# from the run's wrdata (measure::crossings). pi_mc::linearity: the residual r(k) = phase(k) - u(k)
-# T/128, unwrapped so that consecutive residuals differ by less than T/2;
-#   INL(c) = r - offset over the 128 windows of codes 0..127, the offset the minimax one
-#   ((max + min)/2); inl = largest |INL|;
-#   DNL = (r(k+1) - r(k)) / (T/128) over the 128 steps, 127 -> 0 (into the repeat of code 0)
-#   included; dnl = largest |DNL|.
-# Figures: inl_ps and dnl_lsb, the largest over the samples (each with its own sample); samples,
-# the count of mismatch samples; worst_sample, the sample of the largest INL (its table is
-# pi_mc_worst.csv in SIGNOFF_DIR: code, phase_ps, inl_ps, dnl_lsb; every sample's is pi_mc_sNN.csv);
-# dnl_worst_sample; edge_late_ps, the largest (out's edge - te(k)) over the windows and samples
-# (the latency moves with mismatch, and the code changes 10 ps after te(k): an edge later than
-# that by more than the last stage's delay, about 30 ps, would be measured with the next code
-# already at the mixer); power_mw, the lane's mean supply power (vddl, without ibn's 20 uA) over the
-# windows, mean over the samples; latency_ps; cpu_min (the user and system time of every ngspice
+# What it measures, for each sample. Its own latency first: out's rising crossing of vdd/2 in its
+# first held window (window 1, the second of code 0) less its ph0 crossing there. Then window k's
+# edge is expected at ph0's crossing of window k + that latency + u(k) T/128, and every window must
+# hold exactly one rising edge of out within T/2 of it, whose high pulse (to the next falling
+# crossing) lasts at least 0.4 T (pi_mc::windows). A window that fails is a circuit failure: it is
+# printed with its sample, seed, window and code, the other samples are still measured, and the
+# bench then fails (no figure but cpu_min); no sample is dropped. phase(k) = (out's rise of window
+# k) - (ph0's rising crossing nearest tsettle + k T + d_ph0), both from the run's wrdata
+# (measure::crossings). Two sets of 129 phases, one a code (codes 0..127 and the repeat of 0):
+#   static: the held codes from their second window, every other code from its one window: the
+#     figures the rows read (inl_ps, dnl_lsb);
+#   once a cycle: every code from its first window, each code stepped once a cycle from the one
+#     before: printed beside them (inl_step_ps, dnl_step_lsb), for the datasheet.
+# pi_mc::linearity on each: the residual r(k) = phase(k) - u(k) T/128, unwrapped so that
+# consecutive residuals differ by less than T/2;
+#   INL(c) = r - offset over the 128 codes 0..127, the offset the minimax one ((max + min)/2);
+#   inl = largest |INL|; DNL = (r(k+1) - r(k)) / (T/128) over the 128 steps, 127 -> 0 (into the
+#   repeat of code 0) included; dnl = largest |DNL|.
+# Figures: inl_ps and dnl_lsb, the largest static figures over the samples (each with its own
+# sample); inl_step_ps, dnl_step_lsb the same once a cycle; samples, the count of mismatch samples;
+# worst_sample, the sample of the largest static INL (its table is pi_mc_worst.csv in SIGNOFF_DIR:
+# code, phase_ps, inl_ps, dnl_lsb; every sample's is pi_mc_sNN.csv, and pi_mc_sNN.step.csv once a
+# cycle); dnl_worst_sample; high_min_ps, the least high pulse over the windows and samples;
+# latency_min_ps, latency_max_ps over the samples; edge_late_ps, the largest (out's edge - te(k))
+# over the windows and samples (the code changes 10 ps after te(k): an edge later than that by more
+# than the last stages' delay, about 30 ps, would be measured with the next code already at the
+# mixer); power_mw, the lane's mean supply power (vddl: without the bias cell) over the windows,
+# mean over the samples; latency_ps (nominal); cpu_min (the user and system time of every ngspice
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
-# Cost: 33.63 ns a sample (1 ns settling, 129 periods and the rest of the last), 554 transistors.
-# At a maximum step of 2.5 ps a sample took 443 to 549 CPU s at tt (samples 1 to 30, three runs side
-# by side on a loaded machine, 2026-12-19; the latency run about 37 s more), so 30 samples take about
-# 245 CPU minutes a corner and, on three workers, about 90 minutes of wall time: over the job's
-# 60-minute limit and about five times the 50 CPU minutes a corner that the CI budget leaves this
-# bench. So CI runs 4 samples a corner (about 35 CPU minutes, about 20 minutes on two workers), and
-# the row pi_samples (at least 30) stays on the pending list with that reason. Simulated time is already near its least: one code a cycle, and the 1 ns of settling is 3 %
-# of a sample (all of it would save 3 %).
+# Cost: about 36 ns a sample (1 ns settling, 138 periods and the last high pulse), 721 transistors.
+# A design-aid run of 19 codes (6.5 ns) took 98.6 CPU s at tt (15 CPU s a simulated ns, 2026-12-20),
+# so a sample costs about 9 CPU minutes. Samples under signoff: PI_MC_SAMPLES, default 4 (about 37
+# CPU minutes a corner, about 19 minutes of wall time on two workers); `make pi-mc-sweep` runs the
+# specification's 30 (about 270 CPU minutes a corner, about 2.3 hours on two workers), whose
+# figures go in the datasheet. The row pi_samples (at least 30) stays pending while CI runs fewer.
 #
-# Results at tt (design-aid mode, whose decks differ from signoff's only in the header and netlist
-# files they include; samples 1, 2..21 and 22..30 in three runs: tclsh benches/pi_mc.tcl -samples 1,
-# -from 2 -samples 21 -workers 2, and -from 22 -samples 30, each -tmax 2.5e-12, 2026-12-19):
-# inl_ps 3.38 (sample 9), dnl_lsb 2.30 (sample 9), samples 30; edge_late_ps 35.8.
-# Every sample's largest DNL step is one into or out of the first code of a segment
-# (docs/failures/2026-12-19-pi-mc-segment-boundary.md). Not run at ss and ff.
-#
-# Design-check knobs under signoff (signoff sets neither): PI_MC_SAMPLES=N runs samples 1..N,
+# Knobs under signoff (signoff sets neither): PI_MC_SAMPLES=N runs samples 1..N (default 4),
 # PI_MC_CODES=c1,c2,... only those codes.
 #
 # It fails (exits non-zero) on a missing variable or file, an ngspice run that fails or stops short
 # (after its one rerun), a log line of bench::ngspice's errors (or an alter that finds no device), a
-# device count that differs from ngspice's listing, an output or ph0 edge missing from a window, or
+# device count that differs from ngspice's listing, a ph0 edge missing from a window, a circuit failure (a
+# window without exactly one rising edge of out and a high pulse of at least 0.4 T), or
 # a garbled measurement (lib/bench.tcl, lib/measure.tcl, pi_mc::*; tests in tests/pi_mc.test).
 #
 # Design-aid mode (no SIGNOFF_DIR; from the project's root, after `make netlists`): the same deck
@@ -121,8 +125,24 @@ namespace eval pi_mc {
     variable delta 10e-12
     # edges of the code lines (PWL)
     variable tedge 10e-12
-    # an output edge is looked for within this share of a period of where it is expected
-    variable window 0.25
+    # the slope of the phase sources at vdd/2 (V/s): about the ring's own
+    variable srcslope 17e9
+    # the least high pulse of out, as a share of the period
+    variable minhigh 0.4
+}
+
+# The shape factor a of the phase sources vdd/2 (1 + tanh(a sin(w t)) / tanh(a)): the one whose
+# slope at vdd/2, vdd/2 a w / tanh(a), is srcslope (bisection; a/tanh(a) grows with a).
+proc pi_mc::src_a {vdd T} {
+    variable srcslope
+    set want [expr {$srcslope / ($vdd / 2.0 * 2 * 3.141592653589793 / $T)}]
+    if {$want <= 1.0} { error "pi_mc::src_a: a sine is already steeper than [expr {$srcslope * 1e-9}] mV/ps" }
+    set lo 1e-6; set hi 50.0
+    for {set i 0} {$i < 100} {incr i} {
+        set m [expr {($lo + $hi) / 2}]
+        if {$m / tanh($m) < $want} { set lo $m } else { set hi $m }
+    }
+    return [expr {($lo + $hi) / 2}]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -250,6 +270,60 @@ proc pi_mc::nearest_edges {edges want tol what} {
     return $out
 }
 
+# The bench's windows for a list of codes: each code whose value is the first of a segment
+# (c mod 16 = 0) is held two windows, every other code one. Returns a dict: wcodes, the code of
+# each window; static, for each input code the window that the rows read (the second of a held
+# code, else its one window); step, for each input code its first window (the code stepped once a
+# cycle from the code before).
+proc pi_mc::schedule {codes} {
+    variable ncode
+    if {[catch {llength $codes} n] || $n < 2} { error "pi_mc::schedule: at least two codes needed, got \"$codes\"" }
+    set wc {}; set st {}; set sp {}
+    foreach c $codes {
+        if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc::schedule: not a code 0..[expr {$ncode - 1}]: \"$c\"" }
+        lappend sp [llength $wc]
+        lappend wc $c
+        if {$c % 16 == 0} { lappend wc $c }
+        lappend st [expr {[llength $wc] - 1}]
+    }
+    return [dict create wcodes $wc static $st step $sp]
+}
+
+# The check of every window. rises, falls: out's rising and falling crossings (s, increasing);
+# centres: where each window's rising edge is expected (s); T: the period; minhigh: the least high
+# pulse (s). Window k spans centre(k) +- T/2: it must hold exactly one rising edge, and the high
+# pulse that it starts (up to the next falling edge) must last at least minhigh. Returns a list of
+# {rise high} a window; an error "pi_mc::windows: window K: ..." names the first window that fails.
+proc pi_mc::windows {rises falls centres T minhigh} {
+    foreach {nm l} [list rises $rises falls $falls centres $centres] {
+        if {[catch {llength $l} n]} { error "pi_mc::windows: $nm is not a list" }
+        foreach x $l { if {![string is double -strict $x] || $x != $x} { error "pi_mc::windows: $nm holds a non-number: \"$x\"" } }
+    }
+    foreach x [list $T $minhigh] { if {![string is double -strict $x] || $x <= 0} { error "pi_mc::windows: T or minhigh is not a positive number: \"$x\"" } }
+    if {![llength $centres]} { error "pi_mc::windows: no windows" }
+    set out {}
+    set k 0
+    foreach c $centres {
+        set in {}
+        foreach r $rises { if {$r >= $c - $T / 2 && $r < $c + $T / 2} { lappend in $r } }
+        if {[llength $in] != 1} {
+            error [format "pi_mc::windows: window %d: %d rising edges of out within +-%.1f ps of %.4f ns, not one" \
+                       $k [llength $in] [expr {$T / 2 * 1e12}] [expr {$c * 1e9}]]
+        }
+        set r [lindex $in 0]
+        set f {}
+        foreach x $falls { if {$x > $r} { set f $x; break } }
+        if {$f eq {}} { error [format "pi_mc::windows: window %d: no falling edge of out after its rise at %.4f ns" $k [expr {$r * 1e9}]] }
+        set h [expr {$f - $r}]
+        if {$h < $minhigh} {
+            error [format "pi_mc::windows: window %d: high pulse %.1f ps, less than %.1f ps" $k [expr {$h * 1e12}] [expr {$minhigh * 1e12}]]
+        }
+        lappend out [list $r $h]
+        incr k
+    }
+    return $out
+}
+
 # The delay of a chain of stages: t0, the start event (s); diffs, the signals of the middle stages
 # (each taken at zero, in either direction); out and level, the last stage, taken at its first
 # crossing of level after the last middle one. Each event is the first crossing after the one
@@ -350,6 +424,12 @@ proc pi_mc::loads_text {} {
         "C1 ya vss {cwire}"
         "C2 yb vss {cwire}"
         ".ends"
+        ".subckt pi_mc_diode in vss"
+        "N1 in in vss vss nmos_slvt l=20n nfin=1"
+        ".ends"
+        ".subckt pi_mc_cp_in in vss"
+        "N1 in in vss vss nmos_lvt l=20n nfin=8"
+        ".ends"
         ".subckt pi_mc_clk_in in vdd vss"
         "N1 y in vss vss nmos_slvt l=20n nfin=2"
         "N2 y in vdd vdd pmos_slvt l=20n nfin=2"
@@ -362,7 +442,7 @@ proc pi_mc::loads_text {} {
 proc pi_mc::top_instances {} {
     set l [list {xdut lane}]
     for {set k 0} {$k < 8} {incr k} { lappend l [list xpb$k phase_buf] [list xq$k pi_mc_pi_in] [list xm$k pi_mc_mon_in] }
-    lappend l {xlm pi_mc_mon_in} {xlc pi_mc_clk_in}
+    lappend l {xlm pi_mc_mon_in} {xlc pi_mc_clk_in} {xbias bias} {xl1d pi_mc_diode} {xcpd pi_mc_cp_in}
     return $l
 }
 
@@ -383,17 +463,19 @@ proc pi_mc::pwl {bits times vdd} {
 # A deck. p: a dict of head vdd T codes tchange tstop tmax alters (list of {device value}) listing
 # (0/1) data (the wrdata file's name) probes (the vectors it saves and writes).
 proc pi_mc::deck {p} {
+    variable srcslope
     dict with p {}
     set d "$head\n"
     append d [loads_text]\n
     append d "* supplies: vdd for the phase buffers and the loads, vddl for the lane alone (its power)\n"
     append d "vdd vdd 0 $vdd\nvlane vddl 0 $vdd\n"
-    # the eight phases: a pulse source (15 ps edges, ph k delayed k T/8) behind 500 ohm into phase_buf;
+    # the eight phases: a smooth ring-like source (vdd/2 (1 + tanh(a sin(2 pi (t - k T/8) / T)) / tanh(a)),
+    # its slope at vdd/2 srcslope, 17 mV/ps) behind 500 ohm into phase_buf;
     # each phase net also carries the second lane's pi_mux input and a mon_mux input
-    set tw [expr {$T / 2 - 15e-12}]
+    set a [src_a $vdd $T]
     for {set k 0} {$k < 8} {incr k} {
         set dl [expr {$k * $T / 8.0}]
-        append d "vp$k p$k 0 pulse(0 $vdd [format %.6e $dl] 15p 15p [format %.6e $tw] [format %.6e $T])\n"
+        append d "bp$k p$k 0 v = [format %.6g [expr {$vdd / 2.0}]] * (1 + tanh([format %.6g $a] * sin([format %.10g [expr {2 * 3.141592653589793 / $T}]] * (time - [format %.6e $dl]))) / [format %.8g [expr {tanh($a)}]])\n"
         append d "rp$k p$k pr$k 500\n"
         append d "xpb$k pr$k ph$k vdd 0 phase_buf\n"
         append d "xq$k ph$k vdd 0 pi_mc_pi_in\nxm$k ph$k vdd 0 pi_mc_mon_in\n"
@@ -409,8 +491,9 @@ proc pi_mc::deck {p} {
     append d "vs0 s0 0 [pwl $s0 $tchange $vdd]\nvs1 s1 0 [pwl $s1 $tchange $vdd]\nvs2 s2 0 [pwl $s2 $tchange $vdd]\n"
     set tl {}
     for {set i 0} {$i < 16} {incr i} { append d "vt$i t$i 0 [pwl $tb($i) $tchange $vdd]\n"; lappend tl t$i }
-    # ibn: the bias block's share for this lane, 20 uA (a DC source standing for its mirror output)
-    append d "iref vddl ibn 20u\n"
+    # ibn: from the transistor bias block (on vdd, en high), its ipi0 mirror; ipi1 into the other
+    # lane's diode, ibias into a diode standing for the pump's input
+    append d "xbias vdd ibias ibn ipi1 vdd 0 bias\nxl1d ipi1 0 pi_mc_diode\nxcpd ibias 0 pi_mc_cp_in\n"
     append d "xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 [join $tl] ibn out vddl 0 lane\n"
     # out: a mon_mux input (in8) and the lane clock's receiver with 1 fF of clock wire
     append d "xlm out vdd 0 pi_mc_mon_in\nxlc out vdd 0 pi_mc_clk_in\ncld out 0 {1f*cscale}\n"
@@ -444,9 +527,9 @@ proc pi_mc::check_log {text tend log} {
 
 proc pi_mc::main {cfg} {
     variable ncode
+    variable minhigh
     variable seed_base
     variable delta
-    variable window
     variable sub
     dict with cfg {}
     set dir     [bench::env SIGNOFF_DIR]
@@ -514,10 +597,14 @@ proc pi_mc::main {cfg} {
     puts [format "note: out rises %.2f ps after ph0's rising edge at code 0 (nominal), through the chain from ph0's %s edge (stages %s ps); ph0 %.2f ps after its source's edge; %d transistors" \
               [expr {$lat * 1e12}] $from [join [lmap x $stages {format %.1f [expr {$x * 1e12}]}] { + }] [expr {$dph * 1e12}] $ndev]
 
-    # 2. the windows: window k's output edge is expected at te(k) = tsettle + k T + dph + lat + u(k) T/128;
-    # the code of window k+1 starts delta after te(k)
-    set units [unwrap_codes $codes]
-    set nw [llength $codes]
+    # 2. the windows: the first code of each segment held two windows (schedule); window k's output
+    # edge is expected, from the nominal latency, at te(k) = tsettle + k T + dph + lat + u(k) T/128;
+    # the code of window k+1 starts delta after te(k). These times come from the ideal phase sources
+    # and the nominal run only: they do not move with a sample's mismatch.
+    set sch [schedule $codes]
+    set wcodes [dict get $sch wcodes]
+    set units [unwrap_codes $wcodes]
+    set nw [llength $wcodes]
     set tph {}; set te {}; set tch {0}
     set k 0
     foreach u $units {
@@ -527,7 +614,8 @@ proc pi_mc::main {cfg} {
         if {$k > 0} { lappend tch [expr {[lindex $te $k-1] + $delta}] }
         incr k
     }
-    set tstop [expr {[lindex $te end] + $T / 2}]
+    # the last window's high pulse ends about T/2 after its rise
+    set tstop [expr {[lindex $te end] + $T}]
 
     # 3. the samples' decks, one a sample, split over the workers
     set names {}
@@ -543,7 +631,7 @@ proc pi_mc::main {cfg} {
         }
         set name [format pi_mc_s%02d $smp]
         set p [dict create head [string map [list "* pi_mc: lane with phase buffers" "* pi_mc: sample $smp"] $head] \
-                   vdd $vdd T $T codes $codes tchange $tch tstop $tstop tmax $tmax alters $alters listing 0 data $name.txt \
+                   vdd $vdd T $T codes $wcodes tchange $tch tstop $tstop tmax $tmax alters $alters listing 0 data $name.txt \
                    probes {v(out) v(ph0) i(vlane)}]
         if {$reuse} {
             set dtext($name) [deck $p]
@@ -594,12 +682,23 @@ proc pi_mc::main {cfg} {
     if {[llength $again] && $reuse} { error "pi_mc: -reuse: samples stopped short: [join $again {, }]" }
     if {[llength $again]} { run_pool $dir $again [expr {min($workers, [llength $again])}] }
 
-    # 4. each sample's figures
-    set rows {}
-    set figs {}
+    # 4. each sample's figures. The sample's own latency: its out edge in its first held window
+    # (window 1, code 0 again) against its ph0 edge there; then window k's edge is expected at
+    # that edge + (u(k) - u(1)) T/128 + (k - 1) T, and every window must hold exactly one rising
+    # edge within T/2 of it, whose high pulse lasts at least minhigh T (pi_mc::windows). A window
+    # that fails is a circuit failure: it is printed with its code and seed, the other samples are
+    # still measured, and the bench then fails.
+    set rows {}; set srows {}
+    set figs {}; set sfigs {}
     set lagmax 0.0
     set late {}
     set pw {}
+    set fails {}
+    set hmin {}
+    set lats {}
+    set st [dict get $sch static]; set sp [dict get $sch step]
+    set scodes [lmap i $st {lindex $wcodes $i}]
+    set sunits [unwrap_codes $scodes]
     foreach smp $samples name $names {
         set log [file join $dir $name.log]
         if {![file exists [file join $dir $name.rc]]} { error "pi_mc: sample $smp did not run (no $name.rc)" }
@@ -611,39 +710,80 @@ proc pi_mc::main {cfg} {
         set cpu [expr {$bench::cpu_s - $c0}]
         check_log $text [expr {$tstop * (1 - 1e-4)}] $log
         set sim_s [expr {$sim_s + $tstop}]
+        set seed [expr {$smp > 0 ? $seed_base + $smp : 0}]
         lassign [measure::read_wrdata [file join $dir $name.txt]] tv vo vp iv
         set pe [nearest_edges [measure::crossings $tv $vp $lvl rise] $tph [expr {$T / 4}] ph0]
-        set oe [nearest_edges [measure::crossings $tv $vo $lvl rise] $te [expr {$window * $T}] out]
+        set ro [measure::crossings $tv $vo $lvl rise]
+        set fo [measure::crossings $tv $vo $lvl fall]
+        if {[catch {
+            set e1 [lindex [windows $ro $fo [list [lindex $te 1]] $T [expr {$minhigh * $T}]] 0 0]
+            set lat_s [expr {$e1 - [lindex $pe 1] - [lindex $units 1] * $T / $ncode}]
+            set ce {}
+            foreach u $units tp $tph p $pe { lappend ce [expr {$p + $lat_s + $u * $T / $ncode}] }
+            set wr [windows $ro $fo $ce $T [expr {$minhigh * $T}]]
+        } msg]} {
+            set kk {}
+            regexp {window (\d+)} $msg -> kk
+            if {$kk ne {} && [info exists ce]} {
+                set wk [lindex $wcodes $kk]
+            } elseif {$kk ne {}} {
+                set kk 1; set wk [lindex $wcodes 1]
+            } else { set wk ? }
+            set f "sample $smp (seed $seed), window $kk (code $wk): $msg"
+            puts "circuit failure: $f"
+            lappend fails $f
+            unset -nocomplain ce
+            continue
+        }
+        unset -nocomplain ce
+        lappend lats $lat_s
+        set oe [lmap x $wr {lindex $x 0}]
+        foreach x $wr { set h [lindex $x 1]; if {$hmin eq {} || $h < $hmin} { set hmin $h } }
         set ph {}
         foreach o $oe p $pe w $te {
             lappend ph [expr {$o - $p}]
             if {abs($o - $w) > $lagmax} { set lagmax [expr {abs($o - $w)}] }
             if {$late eq {} || $o - $w > $late} { set late [expr {$o - $w}] }
         }
-        set r [linearity $T $units $ph $ninl]
+        # static: the held windows; step: each code's first window, stepped once a cycle
+        set r [linearity $T $sunits [lmap i $st {lindex $ph $i}] $ninl]
+        set q [linearity $T $sunits [lmap i $sp {lindex $ph $i}] $ninl]
         dict set figs $smp $r
+        dict set sfigs $smp $q
         lappend rows [list $smp [dict get $r inl] [dict get $r dnl]]
+        lappend srows [list $smp [dict get $q inl] [dict get $q dnl]]
         set vv [lrepeat [llength $tv] $vdd]
         set pmw [expr {1e3 * [measure::mean_power $tv $vv $iv [lindex $tph 0] [lindex $te end]]}]
         lappend pw $pmw
-        write_csv [file join $dir $name.csv] $codes $ph $r
-        puts [format "sample %d (seed %d): inl_ps = %.3f at code %d, dnl_lsb = %.3f from code %d, lane power %.3f mW, %.1f CPU s" \
-                  $smp [expr {$smp > 0 ? $seed_base + $smp : 0}] [expr {[dict get $r inl] * 1e12}] [lindex $codes [dict get $r inl_at]] \
-                  [dict get $r dnl] [lindex $codes [dict get $r dnl_at]] $pmw $cpu]
+        write_csv [file join $dir $name.csv] $scodes [lmap i $st {lindex $ph $i}] $r
+        write_csv [file join $dir $name.step.csv] $scodes [lmap i $sp {lindex $ph $i}] $q
+        puts [format "sample %d (seed %d): static inl_ps = %.3f at code %d, dnl_lsb = %.3f from code %d; once a cycle inl_ps = %.3f, dnl_lsb = %.3f from code %d; latency %.2f ps, least high pulse %.1f ps, lane power %.3f mW, %.1f CPU s" \
+                  $smp $seed [expr {[dict get $r inl] * 1e12}] [lindex $scodes [dict get $r inl_at]] \
+                  [dict get $r dnl] [lindex $scodes [dict get $r dnl_at]] [expr {[dict get $q inl] * 1e12}] \
+                  [dict get $q dnl] [lindex $scodes [dict get $q dnl_at]] [expr {$lat_s * 1e12}] \
+                  [expr {[tcl::mathfunc::min {*}[lmap x $wr {lindex $x 1}]] * 1e12}] $pmw $cpu]
     }
-    puts [format "note: output edges within %.2f ps of where they were expected; the latest %.2f ps after it, so the code changed %.2f ps after the edge at the least (less than 0: before it)" \
+    if {[llength $fails]} {
+        bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
+        error "circuit failure in [llength $fails] of [llength $samples] samples: [join $fails {; }]"
+    }
+    puts [format "note: output edges within %.2f ps of where the nominal latency puts them; the latest %.2f ps after it, so the code changed %.2f ps after the edge at the least (less than 0: before it)" \
               [expr {$lagmax * 1e12}] [expr {$late * 1e12}] [expr {($delta - $late) * 1e12}]]
 
-    # 5. figures: the mismatch samples (sample 0, nominal, is printed but not counted)
-    set mc {}
-    foreach r $rows { if {[lindex $r 0] > 0} { lappend mc $r } }
+    # 5. figures: the mismatch samples (sample 0, nominal, is printed but not counted); the rows
+    # read the static figures, the once-a-cycle ones (inl_step_ps, dnl_step_lsb) are for the datasheet
+    set mc {}; set smc {}
+    foreach r $rows q $srows { if {[lindex $r 0] > 0} { lappend mc $r; lappend smc $q } }
     if {[llength $mc]} {
         set wst [worst $mc]
+        set wsq [worst $smc]
         set ws [dict get $wst inl_sample]
         file copy -force [file join $dir [format pi_mc_s%02d.csv $ws]] [file join $dir pi_mc_worst.csv]
-        puts "note: pi_mc_worst.csv is sample $ws (the largest INL); the largest DNL is sample [dict get $wst dnl_sample]"
+        puts "note: pi_mc_worst.csv is sample $ws (the largest static INL); the largest static DNL is sample [dict get $wst dnl_sample]; once a cycle, the largest INL sample [dict get $wsq inl_sample], DNL sample [dict get $wsq dnl_sample]"
         bench::figure inl_ps [expr {[dict get $wst inl] * 1e12}]
         bench::figure dnl_lsb [dict get $wst dnl]
+        bench::figure inl_step_ps [expr {[dict get $wsq inl] * 1e12}]
+        bench::figure dnl_step_lsb [dict get $wsq dnl]
         bench::figure samples [llength $mc]
         bench::figure worst_sample $ws
         bench::figure dnl_worst_sample [dict get $wst dnl_sample]
@@ -651,7 +791,11 @@ proc pi_mc::main {cfg} {
     if {[dict exists $figs 0]} {
         bench::figure nominal_inl_ps [expr {[dict get $figs 0 inl] * 1e12}]
         bench::figure nominal_dnl_lsb [dict get $figs 0 dnl]
+        bench::figure nominal_dnl_step_lsb [dict get $sfigs 0 dnl]
     }
+    bench::figure high_min_ps [expr {$hmin * 1e12}]
+    bench::figure latency_min_ps [expr {[tcl::mathfunc::min {*}$lats] * 1e12}]
+    bench::figure latency_max_ps [expr {[tcl::mathfunc::max {*}$lats] * 1e12}]
     bench::figure power_mw [expr {[tcl::mathop::+ {*}$pw] / [llength $pw]}]
     bench::figure latency_ps [expr {$lat * 1e12}]
     bench::figure edge_late_ps [expr {$late * 1e12}]
@@ -741,7 +885,7 @@ proc pi_mc::design_aid {argv} {
     puts $fh ".include $models\n.temp $temp\n.param vdd=$vdd rscale=$rscale cscale=$cscale cwire=$cwire vt_sigma=$vtsig"
     close $fh
     set nl {}
-    foreach c {phase_buf pi_mux pi_leg pi_out} {
+    foreach c {phase_buf pi_mux pi_leg pi_out bias} {
         set src [file join $root build netlist $c.spice]
         if {![file exists $src]} { error "pi_mc: missing $src (make netlists)" }
         set f [open $src r]; set d [read $f]; close $f
@@ -780,12 +924,12 @@ proc pi_mc::signoff_cfg {} {
     lappend codes 0
     set ninl $ncode
     set nsmp 4
-    # design-check knobs (signoff sets neither): PI_MC_SAMPLES runs samples 1..N, PI_MC_CODES the
-    # listed codes (comma-separated, all in the INL)
+    # PI_MC_SAMPLES runs samples 1..N (default 4, what CI's budget holds; 30 in `make pi-mc-sweep`);
+    # PI_MC_CODES, a design check, the listed codes (comma-separated, all in the INL)
     if {[info exists ::env(PI_MC_SAMPLES)]} {
         set nsmp $::env(PI_MC_SAMPLES)
         if {![string is integer -strict $nsmp] || $nsmp < 1} { error "pi_mc: PI_MC_SAMPLES is not a count: \"$nsmp\"" }
-        puts "note: PI_MC_SAMPLES = $nsmp (the bench's sweep of `make pi-mc-sweep` at 30, or a design check; CI runs 4)"
+        puts "note: PI_MC_SAMPLES = $nsmp (`make pi-mc-sweep` runs 30; the default, 4, is what CI runs)"
     }
     if {[info exists ::env(PI_MC_CODES)]} {
         set codes [split $::env(PI_MC_CODES) ,]

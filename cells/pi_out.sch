@@ -9,45 +9,59 @@ added: the lane's bias diode is here).
 
 Topology
 - Nd: the lane's diode (nmos_slvt nfin 1, drain = gate = ibn). The bias block sources about 20 uA into
-  ibn; the legs' tails and this cell's Not mirror it. It sits in pi_out because pi_out already needs
-  ibn (its amplifier's tail) and is one per lane, while the 16 legs stay identical and pi_mux holds
-  no analog bias.
+  ibn; the legs' tails and this cell's three tails mirror it. It sits in pi_out because pi_out already
+  needs ibn and is one per lane, while the 16 legs stay identical and pi_mux holds no analog bias.
 - Mixer loads: RLp, RLn (625 x rscale) to vdd and CLp, CLn (40f x cscale) to vss on outp, outn: the
   first pole, 25 ps. The legs' current steps are integrated here; this is where the interpolation
   happens.
 - Second pole: Rfp, Rfn (5k x rscale) with Cfp, Cfn (10f x cscale) to fp, fn: about 55 ps with the
   amplifier's input.
-- Differential to single ended: NMOS pair N1a, N1b (gate fn) and N2a, N2b (gate fp), nmos_slvt nfin
-  1, two parallel devices a side; PMOS mirror N3a, N3b (diode, om) and N4a, N4b (output o1), pmos_slvt
-  nfin 2, two a side; tail Not (nmos_slvt nfin 2 on ibn, about 36 uA). Then Nx1n/Nx1p (slvt nfin 1/3)
-  and Nx2n/Nx2p (nfin 2/2) to out: out rises as fp - fn rises, that is as ap - an (or bp - bn) rises.
+- Preamplifier, two fully differential stages with resistor loads (ideal R x rscale, no mismatch):
+  stage 1: pair N1a..d (gate fp, drain qn) and N2a..d (gate fn, drain qp), four nmos_slvt nfin 2 in
+  parallel a side, tail Nt1 (nfin 2 on ibn, about 36 uA), loads R1p, R1n 10k to vdd;
+  stage 2: pair N3a, N3b (gate qp, drain rn) and N4a, N4b (gate qn, drain rp), two nfin 2 a side,
+  tail Nt2 (nfin 2), loads R2p, R2n 10k. rp - rn follows fp - fn.
+- Differential to single ended: NMOS pair N5a, N5b (gate rn, drain om) and N6a, N6b (gate rp, drain
+  o1), nmos_slvt nfin 1, two a side; PMOS mirror N7a, N7b (diode, om) and N8a, N8b (output o1),
+  pmos_slvt nfin 2, two a side; tail Not (nmos_slvt nfin 2 on ibn). Both of o1's edges come from the
+  differential crossing of rp - rn (a mirror load, no inverter threshold in the path before o1).
+- Then Nx1n/Nx1p (slvt nfin 1/3) and Nx2n/Nx2p (nfin 2/2) to out.
+- Polarity: o1 falls as rp - rn rises, so out FALLS as fp - fn rises (as ap - an, or bp - bn, rises):
+  out's rising edge comes after fp - fn falls through zero, that is from the phases' falling edges
+  (at code 0, ph0's falling edge). The bench finds the chain itself (benches/pi_mc.tcl).
 
-Operating point (benches/pi_mc.tcl, 4 GHz, one period at code 8)
-              ibn      outp/outn       fp/fn           ot            om            o1
-  tt        0.43 V   0.53 to 0.69   0.56 to 0.66   0.23 to 0.27   0.38 to 0.41   0.30 to 0.62
-  ss        0.49 V   0.50 to 0.64   0.53 to 0.61   0.19 to 0.22   0.36 to 0.39   0.29 to 0.54
-  ff        0.39 V   0.59 to 0.73   0.60 to 0.71   0.29 to 0.33   0.43 to 0.45   0.35 to 0.68
-  The lane draws 0.6 mA from vdd at tt (0.42 mW, measured); by estimate 0.29 mA of it in the legs,
-  0.04 mA here, the rest in pi_mux's shifters and edges. Note for the bias block: ibn is at 0.49 V
-  at ss (0.665 V supply), which leaves its mirror 0.18 V.
+Operating point and figures (tclsh benches/pi_mc.tcl design-aid mode, nominal devices, ibn from the
+transistor bias cell, 4 GHz, 2026-12-20):
+  DC gain from fp - fn (differential, mixer outputs driven as currents about their operating
+  point, nominal devices, ibn 19.5, 15.3, 26.1 uA as the bias cell gives at tt, ss, ff):
+    to rp - rn (the preamplifier)   tt 7.1   ss 4.6   ff 8.1
+    to o1 (the slicer's input)      tt 43    ss 23    ff 48     (the old single stage: about 1.2 at ss)
+  stage 1's outputs at balance 0.51 V (tt), 0.49 (ss), 0.53 (ff); stage 2's 0.52, 0.50, 0.54;
+  o1 from 0.12 to 0.70 V (tt), 0.14 to 0.65 (ss); tails Nt1, Nt2, Not 38, 35, 33 uA at tt.
+  Input-referred offset (DC, 30 seeded samples of delvtrand, sigma 15 mV on every one of this cell's
+  devices, the mixer's outputs driven as currents, the ibn of the bias cell's corners 19.5, 15.3,
+  26.1 uA): sigma 11.5 mV at tt, 13.4 mV at ss, 10.7 mV at ff, largest 31 mV; the old cell 27 mV
+  (one sample in 30 never crossed). With a slope of about 2.4 mV/ps at fp - fn, 12 mV is 5 ps on each
+  edge.
+  The lane's power rises by the two new tails, 74 uA at tt (0.05 mW).
 
 Why
+- Gain before the slicer: with the old single mirror stage (gain 1.2 at ss) a 15 mV-a-device sample at
+  ss left o1 short of the inverter's trip and out stopped toggling from code 6, and mismatch on this
+  cell's 14 devices alone did the same (docs/failures/2026-12-20-pi-slicer.md). Two resistor-loaded
+  stages give the gain at 0.7 V without a common-mode loop: each stage's output sits a resistor's drop
+  below vdd, where the next NMOS pair still has its tail saturated. A third stage or larger loads
+  lower that level: 14k loads gave more offset (17 mV), not less, as the next stage starved.
+- Four devices a side in stage 1: the Vt mismatch is per device, so parallel devices average it; the
+  first stage's offset is the one not divided by gain. Eight a side gave 10.0 mV at tt against 11.5:
+  not worth 8 more devices.
 - Interpolation by RC at the mixer output rather than by slow input edges: the output poles are
   ideal R and C (no mismatch), while slow gate edges turn each pair's offset into its leg's timing
   error (see pi_mux). Two poles rather than one: a single pole's step response is not symmetric, and
-  the average of two shifted edges then crosses late; a prototype with 24 fF and 3 fF here (15 ps
-  each) gave 0.8 ps INL at tt, these values (25 and 50 ps) 0.4 ps over all 128 codes (benches/
-  pi_mc.tcl); more filtering also makes the slopes of the 16 mixes more alike, so that the amplifier's
-  offset moves them more evenly (a 30 mV test offset: 0.33 ps peak to peak across a segment).
+  the average of two shifted edges then crosses late.
 - Swing: 16 legs x 18 uA x 625 ohm = 0.18 V a side. The outputs stay above the gates' high level less
   a threshold (about 0.45 V), so that idle pairs never turn on from their drain side.
-- Parallel devices in the amplifier: the Vt mismatch is per device, so two devices a side halve the
-  variance of its offset, and the offset matters only through the slope differences between codes.
-- Nx1 skewed (trip about 0.39 V, the middle of o1's swing; a 1/1 inverter trips at 0.33 V): with a
-  1/1 inverter one mismatch sample left o1's low level at the trip point and the inverter barely
-  switched (1.5 ps of INL from the amplifier alone) (docs/failures/2026-12-18-pi-out-level.md). The
-  mirror nfin 2 x 2 keeps om at about 0.4 V, above the pair's source by 0.15 V.
-} -40 -656 0 0 0.25 0.25 {}
+- Nx1 skewed (trip about 0.39 V, the middle of o1's swing) (docs/failures/2026-12-18-pi-out-level.md).} -40 -832 0 0 0.25 0.25 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=outp}
 C {iopin.sym} 0 20 0 0 {name=p2 lab=outn}
 C {opin.sym} 0 40 0 0 {name=p3 lab=out}
@@ -74,107 +88,207 @@ C {lab_pin.sym} 1120 30 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {res.sym} 1340 0 0 0 {name=Rfp m=1 value=\{5k*rscale\}}
 C {lab_pin.sym} 1340 -30 0 1 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1340 30 0 1 {name=l14 sig_type=std_logic lab=fp}
-C {res.sym} 240 140 0 0 {name=Rfn m=1 value=\{5k*rscale\}}
-C {lab_pin.sym} 240 110 0 1 {name=l15 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 240 170 0 1 {name=l16 sig_type=std_logic lab=fn}
-C {capa.sym} 460 140 0 0 {name=Cfp m=1 value=\{10f*cscale\}}
-C {lab_pin.sym} 460 110 0 1 {name=l17 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 460 170 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {capa.sym} 680 140 0 0 {name=Cfn m=1 value=\{10f*cscale\}}
-C {lab_pin.sym} 680 110 0 1 {name=l19 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 680 170 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 900 140 0 0 {name=Not model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 920 110 0 1 {name=l21 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 880 140 0 0 {name=l22 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 920 170 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 140 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1120 140 0 0 {name=N1a model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1140 110 0 1 {name=l25 sig_type=std_logic lab=om}
-C {lab_pin.sym} 1100 140 0 0 {name=l26 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1140 170 0 1 {name=l27 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 1140 140 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1340 140 0 0 {name=N1b model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1360 110 0 1 {name=l29 sig_type=std_logic lab=om}
-C {lab_pin.sym} 1320 140 0 0 {name=l30 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1360 170 0 1 {name=l31 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 1360 140 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 240 280 0 0 {name=N2a model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 260 250 0 1 {name=l33 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 220 280 0 0 {name=l34 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 260 310 0 1 {name=l35 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 260 280 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 460 280 0 0 {name=N2b model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 480 250 0 1 {name=l37 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 440 280 0 0 {name=l38 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 480 310 0 1 {name=l39 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 480 280 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 680 280 0 0 {name=N3a model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 700 250 0 1 {name=l41 sig_type=std_logic lab=om}
-C {lab_pin.sym} 660 280 0 0 {name=l42 sig_type=std_logic lab=om}
-C {lab_pin.sym} 700 310 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 280 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {asap7_pfet.sym} 900 280 0 0 {name=N3b model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 920 250 0 1 {name=l45 sig_type=std_logic lab=om}
-C {lab_pin.sym} 880 280 0 0 {name=l46 sig_type=std_logic lab=om}
-C {lab_pin.sym} 920 310 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 280 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {asap7_pfet.sym} 1120 280 0 0 {name=N4a model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1140 250 0 1 {name=l49 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1100 280 0 0 {name=l50 sig_type=std_logic lab=om}
-C {lab_pin.sym} 1140 310 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 280 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {asap7_pfet.sym} 1340 280 0 0 {name=N4b model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1360 250 0 1 {name=l53 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1320 280 0 0 {name=l54 sig_type=std_logic lab=om}
-C {lab_pin.sym} 1360 310 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 280 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 240 420 0 0 {name=Nx1n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 260 390 0 1 {name=l57 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 220 420 0 0 {name=l58 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 260 450 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 420 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 460 420 0 0 {name=Nx1p model=pmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 480 390 0 1 {name=l61 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 440 420 0 0 {name=l62 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 480 450 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 420 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 680 420 0 0 {name=Nx2n model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 700 390 0 1 {name=l65 sig_type=std_logic lab=out}
-C {lab_pin.sym} 660 420 0 0 {name=l66 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 700 450 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 420 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 900 420 0 0 {name=Nx2p model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 920 390 0 1 {name=l69 sig_type=std_logic lab=out}
-C {lab_pin.sym} 880 420 0 0 {name=l70 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 920 450 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 420 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {capa.sym} 1120 420 0 0 {name=Cw1 m=1 value=\{cwire\}}
-C {lab_pin.sym} 1120 390 0 1 {name=l73 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1120 450 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {capa.sym} 1340 420 0 0 {name=Cw2 m=1 value=\{cwire\}}
-C {lab_pin.sym} 1340 390 0 1 {name=l75 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1340 450 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {capa.sym} 240 560 0 0 {name=Cw3 m=1 value=\{cwire\}}
-C {lab_pin.sym} 240 530 0 1 {name=l77 sig_type=std_logic lab=out}
-C {lab_pin.sym} 240 590 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {capa.sym} 460 560 0 0 {name=Cw4 m=1 value=\{cwire\}}
-C {lab_pin.sym} 460 530 0 1 {name=l79 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 460 590 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {capa.sym} 680 560 0 0 {name=Cw5 m=1 value=\{cwire\}}
-C {lab_pin.sym} 680 530 0 1 {name=l81 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 680 590 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {capa.sym} 900 560 0 0 {name=Cw6 m=1 value=\{cwire\}}
-C {lab_pin.sym} 900 530 0 1 {name=l83 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 900 590 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {capa.sym} 1120 560 0 0 {name=Cw7 m=1 value=\{cwire\}}
-C {lab_pin.sym} 1120 530 0 1 {name=l85 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 1120 590 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {capa.sym} 1340 560 0 0 {name=Cw8 m=1 value=\{cwire\}}
-C {lab_pin.sym} 1340 530 0 1 {name=l87 sig_type=std_logic lab=om}
-C {lab_pin.sym} 1340 590 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {capa.sym} 240 700 0 0 {name=Cw9 m=1 value=\{cwire\}}
-C {lab_pin.sym} 240 670 0 1 {name=l89 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 240 730 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {capa.sym} 460 700 0 0 {name=Cw10 m=1 value=\{cwire\}}
-C {lab_pin.sym} 460 670 0 1 {name=l91 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 460 730 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {res.sym} 1560 0 0 0 {name=Rfn m=1 value=\{5k*rscale\}}
+C {lab_pin.sym} 1560 -30 0 1 {name=l15 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1560 30 0 1 {name=l16 sig_type=std_logic lab=fn}
+C {capa.sym} 240 140 0 0 {name=Cfp m=1 value=\{10f*cscale\}}
+C {lab_pin.sym} 240 110 0 1 {name=l17 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 240 170 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {capa.sym} 460 140 0 0 {name=Cfn m=1 value=\{10f*cscale\}}
+C {lab_pin.sym} 460 110 0 1 {name=l19 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 460 170 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 680 140 0 0 {name=Nt1 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 700 110 0 1 {name=l21 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 660 140 0 0 {name=l22 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 700 170 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 140 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 140 0 0 {name=N1a model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 920 110 0 1 {name=l25 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 880 140 0 0 {name=l26 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 920 170 0 1 {name=l27 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 920 140 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1120 140 0 0 {name=N1b model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1140 110 0 1 {name=l29 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1100 140 0 0 {name=l30 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1140 170 0 1 {name=l31 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1140 140 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1340 140 0 0 {name=N1c model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1360 110 0 1 {name=l33 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1320 140 0 0 {name=l34 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1360 170 0 1 {name=l35 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1360 140 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1560 140 0 0 {name=N1d model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1580 110 0 1 {name=l37 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1540 140 0 0 {name=l38 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1580 170 0 1 {name=l39 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1580 140 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 240 280 0 0 {name=N2a model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 260 250 0 1 {name=l41 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 220 280 0 0 {name=l42 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 260 310 0 1 {name=l43 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 260 280 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 460 280 0 0 {name=N2b model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 480 250 0 1 {name=l45 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 440 280 0 0 {name=l46 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 480 310 0 1 {name=l47 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 480 280 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 680 280 0 0 {name=N2c model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 700 250 0 1 {name=l49 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 660 280 0 0 {name=l50 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 700 310 0 1 {name=l51 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 700 280 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 280 0 0 {name=N2d model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 920 250 0 1 {name=l53 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 880 280 0 0 {name=l54 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 920 310 0 1 {name=l55 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 920 280 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {res.sym} 1120 280 0 0 {name=R1p m=1 value=\{10k*rscale\}}
+C {lab_pin.sym} 1120 250 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 310 0 1 {name=l58 sig_type=std_logic lab=qp}
+C {res.sym} 1340 280 0 0 {name=R1n m=1 value=\{10k*rscale\}}
+C {lab_pin.sym} 1340 250 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 310 0 1 {name=l60 sig_type=std_logic lab=qn}
+C {asap7_nfet.sym} 1560 280 0 0 {name=Nt2 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1580 250 0 1 {name=l61 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1540 280 0 0 {name=l62 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 1580 310 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 280 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 240 420 0 0 {name=N3a model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 260 390 0 1 {name=l65 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 220 420 0 0 {name=l66 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 260 450 0 1 {name=l67 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 260 420 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 460 420 0 0 {name=N3b model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 480 390 0 1 {name=l69 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 440 420 0 0 {name=l70 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 480 450 0 1 {name=l71 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 480 420 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 680 420 0 0 {name=N4a model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 700 390 0 1 {name=l73 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 660 420 0 0 {name=l74 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 700 450 0 1 {name=l75 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 700 420 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 420 0 0 {name=N4b model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 920 390 0 1 {name=l77 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 880 420 0 0 {name=l78 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 920 450 0 1 {name=l79 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 920 420 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {res.sym} 1120 420 0 0 {name=R2p m=1 value=\{10k*rscale\}}
+C {lab_pin.sym} 1120 390 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 450 0 1 {name=l82 sig_type=std_logic lab=rp}
+C {res.sym} 1340 420 0 0 {name=R2n m=1 value=\{10k*rscale\}}
+C {lab_pin.sym} 1340 390 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 450 0 1 {name=l84 sig_type=std_logic lab=rn}
+C {asap7_nfet.sym} 1560 420 0 0 {name=Not model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1580 390 0 1 {name=l85 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 1540 420 0 0 {name=l86 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 1580 450 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 420 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 240 560 0 0 {name=N5a model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 260 530 0 1 {name=l89 sig_type=std_logic lab=om}
+C {lab_pin.sym} 220 560 0 0 {name=l90 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 260 590 0 1 {name=l91 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 260 560 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 460 560 0 0 {name=N5b model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 480 530 0 1 {name=l93 sig_type=std_logic lab=om}
+C {lab_pin.sym} 440 560 0 0 {name=l94 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 480 590 0 1 {name=l95 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 480 560 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 680 560 0 0 {name=N6a model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 700 530 0 1 {name=l97 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 660 560 0 0 {name=l98 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 700 590 0 1 {name=l99 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 700 560 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 560 0 0 {name=N6b model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 920 530 0 1 {name=l101 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 880 560 0 0 {name=l102 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 920 590 0 1 {name=l103 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 920 560 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1120 560 0 0 {name=N7a model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1140 530 0 1 {name=l105 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1100 560 0 0 {name=l106 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1140 590 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 560 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 1340 560 0 0 {name=N7b model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1360 530 0 1 {name=l109 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1320 560 0 0 {name=l110 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1360 590 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 560 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 1560 560 0 0 {name=N8a model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1580 530 0 1 {name=l113 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1540 560 0 0 {name=l114 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1580 590 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 560 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 240 700 0 0 {name=N8b model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 260 670 0 1 {name=l117 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 220 700 0 0 {name=l118 sig_type=std_logic lab=om}
+C {lab_pin.sym} 260 730 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 700 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 460 700 0 0 {name=Nx1n model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 480 670 0 1 {name=l121 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 440 700 0 0 {name=l122 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 480 730 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 700 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 680 700 0 0 {name=Nx1p model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 700 670 0 1 {name=l125 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 660 700 0 0 {name=l126 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 700 730 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 700 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 900 700 0 0 {name=Nx2n model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 920 670 0 1 {name=l129 sig_type=std_logic lab=out}
+C {lab_pin.sym} 880 700 0 0 {name=l130 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 920 730 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 700 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1120 700 0 0 {name=Nx2p model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1140 670 0 1 {name=l133 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1100 700 0 0 {name=l134 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1140 730 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 700 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {capa.sym} 1340 700 0 0 {name=Cw1 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 670 0 1 {name=l137 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1340 730 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {capa.sym} 1560 700 0 0 {name=Cw2 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1560 670 0 1 {name=l139 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1560 730 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {capa.sym} 240 840 0 0 {name=Cw3 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 810 0 1 {name=l141 sig_type=std_logic lab=out}
+C {lab_pin.sym} 240 870 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {capa.sym} 460 840 0 0 {name=Cw4 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 810 0 1 {name=l143 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 460 870 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {capa.sym} 680 840 0 0 {name=Cw5 m=1 value=\{cwire\}}
+C {lab_pin.sym} 680 810 0 1 {name=l145 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 680 870 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {capa.sym} 900 840 0 0 {name=Cw6 m=1 value=\{cwire\}}
+C {lab_pin.sym} 900 810 0 1 {name=l147 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 900 870 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 840 0 0 {name=Cw7 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 810 0 1 {name=l149 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 1120 870 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 840 0 0 {name=Cw8 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 810 0 1 {name=l151 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1340 870 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {capa.sym} 1560 840 0 0 {name=Cw9 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1560 810 0 1 {name=l153 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1560 870 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {capa.sym} 240 980 0 0 {name=Cw10 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 950 0 1 {name=l155 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 240 1010 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {capa.sym} 460 980 0 0 {name=Cw11 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 950 0 1 {name=l157 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 460 1010 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {capa.sym} 680 980 0 0 {name=Cw12 m=1 value=\{cwire\}}
+C {lab_pin.sym} 680 950 0 1 {name=l159 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 680 1010 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {capa.sym} 900 980 0 0 {name=Cw13 m=1 value=\{cwire\}}
+C {lab_pin.sym} 900 950 0 1 {name=l161 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 900 1010 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 980 0 0 {name=Cw14 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 950 0 1 {name=l163 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1120 1010 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 980 0 0 {name=Cw15 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 950 0 1 {name=l165 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1340 1010 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {capa.sym} 1560 980 0 0 {name=Cw16 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1560 950 0 1 {name=l167 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1560 1010 0 1 {name=l168 sig_type=std_logic lab=vss}

@@ -11,22 +11,36 @@
 *             and the output sits (c[3:0]/16) of the way from ph[s] to ph[s+1]
 *   ibn       the lane's tail reference: about 20 uA sourced by the bias block (ipi0 or ipi1),
 *             terminated in pi_out's diode-connected nmos_slvt (nfin 1); each leg's tail mirrors it
-*             1:1. Pin voltage: about 0.45 V at tt (see pi_out's header for the corners)
+*             1:1, and pi_out's three amplifier tails 2:1. Pin voltage: about 0.45 V at tt
 *   out       the lane clock, rail to rail, rising c*T/128 after ph0's rising edge plus a fixed
-*             latency (about 0.2 ns at tt)
+*             latency (about 0.24 ns at tt, 0.26 ns at ss, 0.21 ns at ff)
 *
 * Topology: pi_mux buffers each phase once, selects A = (ph[s], ph[s+4]) and B = (ph[s+1],
 * ph[s+5]) through one transmission gate per path (one shared decoder), and drives the four
 * mixer gate nets ap, an, bp, bn through resistive level shifters (0.35 V to 0.65 V at tt). The 16
 * pi_leg are the current-steering mixer: each leg's 20 uA tail goes to its A pair (t = 0) or its B
-* pair (t = 1); all 32 pairs share the drains outp/outn. tb, each leg's complement of t, comes from
-* the leg's own inverter: it is an output of pi_leg, left to the local nets tb0..tb15 here.
+* pair (t = 1), through make-before-break switches (a cross-coupled NAND pair in each leg); all 32
+* pairs share the drains outp/outn. tb, each leg's complement of t, comes from the leg's own
+* inverter: it is an output of pi_leg, left to the local nets tb0..tb15 here.
 * pi_out holds the mixer's loads (625 ohm, 40 fF each side: the first interpolating pole), a second
-* RC pole (5 kohm, 10 fF), the differential-to-single-ended amplifier and two inverters to out.
+* RC pole (5 kohm, 10 fF), a two-stage resistor-loaded preamplifier (gain 4.6 to 8.1), the
+* differential-to-single-ended amplifier and two inverters to out. out's rising edge follows the
+* phases' falling edges (out falls as fp - fn rises).
 * Why these choices, with their operating points: the three cells' headers.
 *
-* Figures (benches/pi_mc.tcl): see the report in pi_out's header; the lane draws about 0.4 mW
-* from vdd at tt, 4 GHz.
+* How the code reaches the lane: s2..s0 and t0..t15 are guphi_ctrl's outputs (l0_sel, l0_therm),
+* registered on the reference clock and wired here with no retiming to the lane's own clock. A code
+* change is therefore asynchronous to the phases; one that lands while a selected phase switches
+* moves that one edge (measured at 1bc97cc, tt: -19.8 ps on out's falling edge when the select
+* changed on a selected phase's edge). Not retimed here: a flop a line on out (19 lines, about 11
+* devices a TSPC flop and a clock buffer: about 215 devices a lane, about 0.05 mW at 4 GHz by
+* estimate from mon_flop's clock load) would cost more devices than the lane's 16 legs, in each of
+* the three benches that hold a lane. pi_mc changes the code at a fixed time after the output edge
+* that the nominal latency predicts (benches/pi_mc.tcl).
+*
+* Devices: 482 a lane (pi_mux 182, 16 pi_leg of 17, pi_out 28), from 340 at 1bc97cc (legs of 9,
+* pi_out 14). The lane draws 0.34 mW at tt from vdd (benches/pi_mc.tcl, design-aid mode, codes 0 to
+* 18, one sample, 2026-12-20); 0.64 mW at ff, 0.34 mW at ss (nominal, the same codes).
 .subckt lane ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibn out vdd vss
 xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 ap an bp bn vdd vss pi_mux

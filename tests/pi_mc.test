@@ -172,4 +172,96 @@ test chain-2 {a stage that never crosses fails} -body {
     catch {pi_mc::chain_latency $t 0.5e-12 [list {1 1 1 1}] {0 0 1 1} 0.5}
 } -result 1
 
+# ---- schedule: the first code of each segment held two windows
+test sched-1 {0..127 then 0: 138 windows; static reads the second window of 0, 16, ..., step the first} -body {
+    set d [pi_mc::schedule [pt::codes]]
+    set w [dict get $d wcodes]; set st [dict get $d static]; set sp [dict get $d step]
+    list [llength $w] [lrange $w 0 3] [lrange $w 16 19] [llength $st] [lrange $st 0 2] [lrange $sp 0 2] \
+        [lindex $st 16] [lindex $sp 16] [lindex $st 15] [lindex $sp 15] [lindex $st end] [lindex $sp end] [lindex $w end]
+} -result {138 {0 0 1 2} {15 16 16 17} 129 {1 2 3} {0 2 3} 18 17 16 16 137 136 0}
+
+test sched-2 {codes out of order: only the multiples of 16 are held; garbled or short input fails} -body {
+    list [dict get [pi_mc::schedule {17 32 5}] wcodes] [dict get [pi_mc::schedule {17 32 5}] static] \
+        [catch {pi_mc::schedule {0}}] [catch {pi_mc::schedule {0 128}}] [catch {pi_mc::schedule {0 x}}] [catch {pi_mc::schedule {}}]
+} -result {{17 32 32 5} {0 2 3} 1 1 1 1}
+
+# ---- static and once-a-cycle figures from the same run: a boundary code late only in its first window
+test sched-3 {code 16 reads 2.6 ps late in its first window only: static DNL 0, once a cycle +1.33 into it and -1.33 out} -body {
+    set d [pi_mc::schedule [pt::codes]]
+    set w [dict get $d wcodes]
+    set wu [pi_mc::unwrap_codes $w]
+    set ph [pt::phases $wu {}]
+    # the first window of code 16 (window 17) 2.6 ps late
+    lset ph 17 [expr {[lindex $ph 17] + 2.6e-12}]
+    set su [pi_mc::unwrap_codes [lmap i [dict get $d static] {lindex $w $i}]]
+    set r [pi_mc::linearity $pt::T $su [lmap i [dict get $d static] {lindex $ph $i}] 128]
+    set q [pi_mc::linearity $pt::T $su [lmap i [dict get $d step] {lindex $ph $i}] 128]
+    list [pt::near [dict get $r dnl] 0 1e-6] [pt::near [lindex [dict get $q dnls] 15] [expr {2.6 / ($pt::lsb * 1e12)}] 1e-3] \
+        [pt::near [lindex [dict get $q dnls] 16] [expr {-2.6 / ($pt::lsb * 1e12)}] 1e-3] [dict get $q dnl_at] \
+        [pt::near [dict get $q inl] 1.3e-12 1e-15]
+} -result {ok ok ok 15 ok}
+
+# ---- windows: one rising edge each, high pulse at least 0.4 T
+namespace eval ::pt {
+    # a clock of period T from t0: rises at t0 + k T + d(k), each high for h(k)
+    proc clk {t0 n {d {}} {h {}}} {
+        variable T
+        set r {}; set f {}
+        for {set k 0} {$k < $n} {incr k} {
+            set dk [expr {[dict exists $d $k] ? [dict get $d $k] : 0.0}]
+            set hk [expr {[dict exists $h $k] ? [dict get $h $k] : $T / 2}]
+            lappend r [expr {$t0 + $k * $T + $dk}]
+            lappend f [expr {$t0 + $k * $T + $dk + $hk}]
+        }
+        return [list $r $f]
+    }
+    proc centres {t0 n} { variable T; set c {}; for {set k 0} {$k < $n} {incr k} { lappend c [expr {$t0 + $k * $T + 20e-12}] }; return $c }
+}
+test win-1 {a clean clock: each window's rise and its high pulse} -body {
+    lassign [pt::clk 1e-9 4 {2 3e-12} {1 110e-12}] r f
+    set w [pi_mc::windows $r $f [pt::centres 1e-9 4] $pt::T 100e-12]
+    list [llength $w] [pt::near [lindex $w 2 0] [expr {1e-9 + 2 * $pt::T + 3e-12}] 1e-18] [pt::near [lindex $w 1 1] 110e-12 1e-18] \
+        [pt::near [lindex $w 0 1] 125e-12 1e-18]
+} -result {4 ok ok ok}
+
+test win-2 {a high pulse of 0.39 T fails, 0.41 T passes (either window)} -body {
+    set out {}
+    foreach k {0 3} {
+        foreach hh {97.5e-12 102.5e-12} {
+            lassign [pt::clk 1e-9 4 {} [dict create $k $hh]] r f
+            lappend out [catch {pi_mc::windows $r $f [pt::centres 1e-9 4] $pt::T 100e-12} m] [regexp "window $k: high pulse" $m]
+        }
+    }
+    set out
+} -result {1 1 0 0 1 1 0 0}
+
+test win-3 {a missing edge, a second rise in a window, or no fall after the last rise fails with its window} -body {
+    lassign [pt::clk 1e-9 4] r f
+    set c [pt::centres 1e-9 4]
+    set a [catch {pi_mc::windows [lreplace $r 2 2] [lreplace $f 2 2] $c $pt::T 100e-12} m1]
+    set r2 [lsort -real [concat $r [expr {1e-9 + $pt::T + 60e-12}]]]
+    set f2 [lsort -real [concat $f [expr {1e-9 + $pt::T + 40e-12}]]]
+    set b [catch {pi_mc::windows $r2 $f2 $c $pt::T 10e-12} m2]
+    set e [catch {pi_mc::windows $r [lrange $f 0 end-1] $c $pt::T 100e-12} m3]
+    list $a [string match "*window 2: 0 rising*" $m1] $b [string match "*window 1: 2 rising*" $m2] $e [string match "*window 3: no falling*" $m3]
+} -result {1 1 1 1 1 1}
+
+test win-4 {garbled input fails} -body {
+    lassign [pt::clk 1e-9 2] r f
+    set c [pt::centres 1e-9 2]
+    list [catch {pi_mc::windows $r $f {} $pt::T 1e-12}] [catch {pi_mc::windows {1e-9 x} $f $c $pt::T 1e-12}] \
+        [catch {pi_mc::windows $r $f $c 0 1e-12}] [catch {pi_mc::windows $r $f $c $pt::T -1}] [catch {pi_mc::windows "\{" $f $c $pt::T 1e-12}]
+} -result {1 1 1 1 1}
+
+# ---- the phase sources' shape
+test src-1 {the source factor gives 17 mV/ps at vdd/2 (0.7 V, 4 GHz); a slope a sine exceeds fails} -body {
+    set a [pi_mc::src_a 0.7 250e-12]
+    set sl [expr {0.35 * $a * 2 * acos(-1) / 250e-12 / tanh($a)}]
+    set old $pi_mc::srcslope
+    set pi_mc::srcslope 5e9
+    set f [catch {pi_mc::src_a 0.7 250e-12}]
+    set pi_mc::srcslope $old
+    list [pt::near $sl 17e9 1e6] [expr {$a > 1.5 && $a < 2.2}] $f
+} -result {ok 1 1}
+
 cleanupTests
