@@ -10,15 +10,22 @@
 // monitor reads well for |t_b - t_a| between T/8 and 3T/8, and a lane at pair s lies between ph(s)
 // and ph(s+1) plus its own delay. During its reading a lane follows the sweep's code (the lane
 // override), otherwise its mission-mode code.
-// Each reading: mon_en high (the monitor's ring runs from the sweep's start to its end), the
-// selects settle for MON_SETTLE_CYCLES, then the request toggle flips and the sweep waits for the
-// acknowledge toggle (through sync2); `ones` (17 bits, 0..65536, from mon_count) is then stable and is
-// stored saturated to 16 bits (65536 reads 65535). A reading not answered in 2^MON_TIMEOUT_LOG2
+// Each reading is two counts, the pair read both ways: first a, b as above, then the selects swapped
+// (b, a); the stored result is the mean of the two (their 17-bit sum halved, truncated), so that a
+// delay difference between the multiplexer's two paths (mismatch), which adds to one order and takes
+// off the other, cancels. Each count: mon_en high (the monitor's ring runs from the sweep's start to
+// its end), the selects settle for MON_SETTLE_CYCLES, then the request toggle flips and the sweep
+// waits for the acknowledge toggle (through sync2); `ones` (17 bits, 0..65536, from mon_count) is
+// then stable and is taken saturated to 16 bits (65536 reads 65535).
+// Park: whenever no sweep runs (after reset, after a sweep, after a time-out) the selects are
+// MON_PARK (4'hF on both, mon_mux's park code: both paths held still) and mon_en is low unless the
+// configuration's force bit is set: in mission mode the monitor draws no dynamic power. A reading not answered in 2^MON_TIMEOUT_LOG2
 // cycles (mon_clk not running) ends the sweep with err set. The reading is a duty ratio: for two
 // clocks of period T apart by dt (0 <= dt <= T/2), ones / 65536 = 2 dt / T; an ideal adjacent pair
 // (dt = T/8) reads 16384. mean = the mean of the eight pairs' readings (sum / 8, truncated), the value
 // spacing is reported against. A start while a sweep runs is ignored.
-// Widths: item 4 bits (readings 0..9); sum 19 bits (eight 16-bit readings); wait_cnt
+// Widths: item 4 bits (readings 0..9); sum 19 bits (eight 16-bit readings); first 16 bits (the
+// a, b count while b, a runs), pair 17 bits (the two counts' sum); wait_cnt
 // MON_TIMEOUT_LOG2 = 17 bits (the time-out); settle log2(MON_SETTLE_CYCLES) = 5 bits.
 module mon_sweep
   import guphi_pkg::*;
@@ -57,6 +64,12 @@ module mon_sweep
   logic [18:0]                 sum;
   logic [15:0]                 sat;
   logic [2:0]                  lane_ref;
+  logic                        swapped;    // the second count of a reading (b, a) runs
+  logic [15:0]                 first;      // the first count (a, b) of the reading
+  logic [16:0]                 pair;
+  logic [15:0]                 avg;
+
+  localparam logic [3:0] MON_PARK = 4'hF;
 
   sync2 u_ack (
       .clk  (clk),
@@ -68,6 +81,8 @@ module mon_sweep
   assign sat      = ones[MON_SAMPLES_LOG2] ? 16'hffff : ones[15:0];
   assign lane_ref = lane_code[6:4] + ref_off;
   assign mean     = sum[18:3];
+  assign pair     = 17'(first) + 17'(sat);
+  assign avg      = pair[16:1];
   assign mon_en   = run | force_en;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -80,8 +95,10 @@ module mon_sweep
       wait_cnt <= '0;
       sum      <= '0;
       req      <= 1'b0;
-      mon_sa   <= 4'd0;
-      mon_sb   <= 4'd1;
+      mon_sa   <= MON_PARK;
+      mon_sb   <= MON_PARK;
+      swapped  <= 1'b0;
+      first    <= '0;
       l0_ovr   <= 1'b0;
       l1_ovr   <= 1'b0;
       res      <= '0;
@@ -98,6 +115,7 @@ module mon_sweep
             item   <= 4'd0;
             settle <= '0;
             sum    <= '0;
+            swapped <= 1'b0;
             mon_sa <= 4'd0;
             mon_sb <= 4'd1;
             busy   <= 1'b1;
@@ -115,17 +133,27 @@ module mon_sweep
         end
         M_WAIT: begin
           wait_cnt <= wait_cnt + 1'b1;
-          if (ack_s != ack_seen) begin
+          if (ack_s != ack_seen && !swapped) begin
+            // the a, b count is in: read the pair again as b, a
+            ack_seen <= ack_s;
+            first    <= sat;
+            swapped  <= 1'b1;
+            mon_sa   <= mon_sb;
+            mon_sb   <= mon_sa;
+            settle   <= '0;
+            state    <= M_SETTLE;
+          end else if (ack_s != ack_seen) begin
             ack_seen  <= ack_s;
-            res[item] <= sat;
-            if (item < 4'd8) sum <= sum + 19'(sat);
+            swapped   <= 1'b0;
+            res[item] <= avg;
+            if (item < 4'd8) sum <= sum + 19'(avg);
             settle <= '0;
             if (item == 4'(MON_READINGS - 1)) begin
               state  <= M_IDLE;
               run    <= 1'b0;
               l1_ovr <= 1'b0;
-              mon_sa <= 4'd0;
-              mon_sb <= 4'd1;
+              mon_sa <= MON_PARK;
+              mon_sb <= MON_PARK;
               busy   <= 1'b0;
               done   <= 1'b1;
             end else begin
@@ -150,8 +178,9 @@ module mon_sweep
             run    <= 1'b0;
             l0_ovr <= 1'b0;
             l1_ovr <= 1'b0;
-            mon_sa <= 4'd0;
-            mon_sb <= 4'd1;
+            swapped <= 1'b0;
+            mon_sa <= MON_PARK;
+            mon_sb <= MON_PARK;
             busy   <= 1'b0;
             done   <= 1'b1;
             err    <= 1'b1;

@@ -27,7 +27,10 @@
 //   monitor    mon_clk: a free-running clock at mon_ghz while mon_en is high (held low otherwise);
 //              mon_q = XOR of the selected signals (mon_sa, mon_sb: 0..7 phases, 8 and even codes
 //              above lane 0, 9 and odd codes above lane 1), sampled at each mon_clk rising edge and
-//              given out 15 ps later (the monitor flop's clock-to-q).
+//              given out 15 ps later (the monitor flop's clock-to-q). The b path (mon_sb) lags the a
+//              path by mux_skew_ps (a mismatch of the multiplexer's two paths, which the sweep's
+//              swapped count cancels). mon_sa = mon_sb = 4'hF is mon_mux's park code: both paths
+//              held still, mon_q 0.
 // Faults the bench can set: ring_dead (f = 0: fb never toggles), mon_dead (mon_clk never runs).
 // The phase between events is extrapolated at the last event's frequency (events are at most
 // MAX_STEP_PS apart, 500 ps), for the monitor's samples and the bench's measurements.
@@ -61,6 +64,7 @@ module pll_model (
   real mon_ghz   = 0.9191;
   bit  ring_dead = 1'b0;
   bit  mon_dead  = 1'b0;
+  real mux_skew_ps = 0.0;  // the b path's delay after the a path's
   real spacing_ps[8];
   real lane_ps[2];
 
@@ -278,7 +282,8 @@ module pll_model (
         half = 0.5e3 / mon_ghz;
         #(half);
         mon_clk = 1'b1;
-        v = level(mon_sa, $realtime) ^ level(mon_sb, $realtime);
+        if (mon_sa == 4'hF && mon_sb == 4'hF) v = 1'b0;
+        else v = level(mon_sa, $realtime) ^ level(mon_sb, $realtime - mux_skew_ps);
         #(15.0);
         mon_q = v;
         #(half - 15.0);

@@ -17,7 +17,11 @@
 //              lanes read at code 0x25 against ph(2 + 2): each of the ten readings within the count's
 //              quantisation (sample_tol: the sampling pattern of mon_clk against the ring, from the
 //              discrepancy of 2^16 sample phases; a 1 ps error is 524 counts) of 65536 x 2 dt / T, the mean
-//              register = the pairs' sum / 8, mon_en high during the sweep only, no error.
+//              register = the pairs' sum / 8, mon_en high during the sweep only, no error; the
+//              multiplexer's b path 3 ps later than its a path (mux_skew_ps, 1500 counts of a count
+//              read one way only), which the swapped count of each reading cancels; the selects
+//              at the park code 4'hF on both, and mon_en low, before and after the sweep.
+//   park       after reset: mon_sa = mon_sb = 4'hF and mon_en low.
 //   restart    (goes on) a restart drops lock, raises vc_pre, and the loop locks again.
 //   lol        (goes on) the reference jumps to 575 MHz (past the band's reach): lol high and lock
 //              low; back at 500 MHz the loop locks again and lol stays high until cleared.
@@ -252,6 +256,8 @@ module tb_logic;
     int took, bad;
     int exp_cnt[10];
     int mon_tol;
+    int swaps;
+    logic [3:0] last_sa, last_sb;
     real cyc, dl, pl, pr;
     logic [15:0] res[10];
     int sum;
@@ -275,6 +281,8 @@ module tb_logic;
     end
     rd(A_MONCFG, d);
     check(d == 16'h0200, $sformatf("regs: monitor configuration resets to 0x0200 (0x%04h)", d));
+    check(mon_sa == 4'hF && mon_sb == 4'hF && !mon_en,
+          $sformatf("park: after reset the selects are parked (%h, %h) and mon_en low", mon_sa, mon_sb));
     rd(A_OVERRIDE, d);
     check(d == 16'h0000, $sformatf("regs: override resets to 0 (0x%04h)", d));
     wr(A_ID, 16'h1234);
@@ -350,15 +358,32 @@ module tb_logic;
     m.spacing_ps[6] = -1.5;
     m.lane_ps[0]    = 7.0;
     m.lane_ps[1]    = 3.0;
+    m.mux_skew_ps   = 3.0;
     wr(A_MONCFG, 16'h0225);
+    check(mon_sa == 4'hF && mon_sb == 4'hF && !mon_en, "monitor: selects parked (4'hF) and mon_en low before the sweep");
     $display("case monitor: phase error at the sweep's start %.4f ps", m.err_ps);
     wr(A_CTRL, 16'h0002);
     cycles(3);
     check(mon_en && dut.sweep_busy, "monitor: mon_en high, sweep running");
-    wait_for(3, 600000, took);
-    check(took > 0, $sformatf("monitor: sweep ends within 600000 cycles (took %0d)", took));
+    swaps = 0;
+    last_sa = mon_sa;
+    last_sb = mon_sb;
+    took = -1;
+    for (int n = 0; n < 1200000; n++) begin
+      @(posedge clk_ref);
+      if (mon_sa == last_sb && mon_sb == last_sa && mon_sa != mon_sb) swaps++;
+      last_sa = mon_sa;
+      last_sb = mon_sb;
+      if (dut.sweep_done && !dut.sweep_busy) begin
+        took = n + 1;
+        break;
+      end
+    end
+    check(took > 0, $sformatf("monitor: sweep ends within 1200000 cycles (took %0d)", took));
+    check(swaps == 10, $sformatf("monitor: each of the ten pairs read both ways (%0d swaps of a and b)", swaps));
     cycles(2);
     check(!mon_en, "monitor: mon_en low after the sweep");
+    check(mon_sa == 4'hF && mon_sb == 4'hF, $sformatf("monitor: selects parked after the sweep (%h, %h)", mon_sa, mon_sb));
     $display("case monitor: phase error at the sweep's end %.4f ps", m.err_ps);
     rd(A_STATUS, d);
     check(d[6] == 1'b1 && d[7] == 1'b0 && d[5] == 1'b0, $sformatf("monitor: status done, no error (0x%04h)", d));
@@ -390,6 +415,7 @@ module tb_logic;
     rd(A_MONMEAN, d);
     check(int'(d) == sum / 8, $sformatf("monitor: mean %0d = sum / 8 (%0d)", d, sum / 8));
     for (int k = 0; k < 8; k++) m.spacing_ps[k] = 0.0;
+    m.mux_skew_ps = 0.0;
 
     // ---------------- restart (tt 500)
     wr(A_CTRL, 16'h0001);
