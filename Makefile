@@ -80,7 +80,7 @@ pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; 
 mon-accuracy: netlists venv ## the monitor bench at CORNER (signoff sim), with the mux's input load (part cin) too
 	$(call need,signoff)
 	$(call need_kit)
-	MON_PARTS="cin ring aper acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
+	MON_PARTS="cin ring thr acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
 
 vc-pre-check: netlists ## vc_pre's leakage, injection and settling at CORNER (design aid)
 	$(call need,ngspice)

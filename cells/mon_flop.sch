@@ -4,33 +4,42 @@ K {}
 V {}
 S {}
 E {}
-T {mon_flop: the monitor's sampling flop, a StrongARM sense amplifier with an SR latch. Ports: d db clk q
-vdd vss. The port db is added to the interface (d clk q vdd vss): the flop decides on d - db, which
-mon_xor gives as y and yb with mirrored timing, so that rising and falling pulses are sampled alike.
+T {mon_flop: the monitor's sampling flop, a StrongARM sense amplifier, matched inverters, an SR latch
+of two NOR2. Ports: d db clk q vdd vss. The port db is added to the interface (d clk q vdd vss): the
+flop decides on d - db, which mon_xor gives as y and yb with mirrored timing, so that rising and
+falling pulses are sampled alike.
 
-Topology (21 devices, rvt, l = 20n)
+Topology (27 devices, rvt, l = 20n)
 - clk low: Npc1..Npc4 precharge op, on and the pair's drains p1, p2 to vdd.
 - clk rising: the tail Nt starts the pair Ni1 (d), Ni2 (db); the cross-coupled Nx1, Nx2 (nmos) and
   Npy1, Npy2 (pmos) regenerate; op falls when d > db, on when db > d.
-- SR latch of two NAND2: qi = NAND(op, qb), qb = NAND(on, qi); it holds while op and on are both
-  precharged high. q = NOT qb.
+- op and on each drive one inverter of the same size (Nsp/Nsn to opb, Nrp/Nrn to onb), and nothing
+  else: each side of the regenerating pair sees the same load whatever the latch holds.
+- SR latch of two NOR2 on opb, onb (both low while op, on are precharged, so it holds): qs =
+  NOR(onb, qr), qr = NOR(opb, qs); opb high sets qs. q = NOT qr (Nqp/Nqn); a dummy inverter of the
+  same size on qs (Ndp/Ndn, output qd, loaded only by its wire) gives both latch nodes the same load.
 - No static current in either phase.
 
+Why (docs/failures/2026-12-20-mon-flop-memory.md): the flop of 1bc97cc drove its NAND2 latch from op,
+on directly; the latch side that flips adds its Miller charge to the falling node, so the side that
+had decided last regenerated faster: with the previous decision forced, a rising d was taken up to
+10.70 ps after the clock after a 1 but 9.76 ps after a 0, a falling d 10.82 after a 0 but 9.79
+after a 1 (tt, 1.04 ps of memory). The inverters cut that path: the latch no longer loads op, on.
+
 Operating point: d, db rail to rail from mon_xor; clk from mon_ring's buffer (about 14 ps edges at tt).
-The sampling instant lies about 11 ps after the clock's mid-swing (tt); q changes once a clock period.
+The sampling instant lies about 10.5 ps after the clock's mid-swing (tt); q changes once a clock period.
 
 Sizes, why
 - Tail, pair and cross-coupled nmos nfin 2: a short decision (a small aperture) against the 31 ps and
   wider pulses; pmos cross pair and precharge nfin 1: enough to restore op, on within the low phase.
-- SR latch and output inverter nfin 1: they only carry the decision to the counter's input.
+- Inverters, NOR latch, output and dummy inverters nfin 1: they only carry the decision to the
+  counter's input; the smallest gate load on op and on.
 - A TSPC flop sampled rising and falling data 10.8 ps apart (docs/failures/2026-12-18-mon-tspc-aperture.md);
   a single-ended sense amplifier against vdd/2 or against an inverter's complement failed too
   (docs/failures/2026-12-18-mon-sa-complement.md).
 
-Measured (benches/mon_accuracy.tcl, since renamed benches/monitor.tcl, part aper: the XOR's crossing stepped against the clock edge; clock
-through a replica of mon_ring's buffer): latest arrival after the clock's mid-swing that is still
-taken, rising d / falling d: 10.56 / 10.87 ps at tt, 15.01 / 15.22 at ss, 8.29 / 8.39 at ff (0.1 ps
-steps). Offset (the width the flop takes off every pulse, so off every reading): 0.31, 0.20, 0.10 ps.} -400 -666 0 0 0.3 0.3 {}
+Measured: benches/monitor.tcl, part thr (the four thresholds by bisection, the previous decision
+forced, clocked at mon_ring's own period); the figures are in that bench's header.} -400 -606 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -150 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -120 0 0 {name=p2 lab=db}
 C {ipin.sym} -400 -90 0 0 {name=p3 lab=clk}
@@ -92,92 +101,131 @@ C {lab_pin.sym} 460 110 0 1 {name=l41 lab=p2}
 C {lab_pin.sym} 420 140 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 460 170 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 460 140 0 1 {name=l44 lab=vdd}
-C {asap7_pfet.sym} 660 140 0 0 {name=Nqipa model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 680 110 0 1 {name=l45 lab=qi}
+C {asap7_pfet.sym} 660 140 0 0 {name=Nsp model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 680 110 0 1 {name=l45 lab=opb}
 C {lab_pin.sym} 640 140 0 0 {name=l46 lab=op}
 C {lab_pin.sym} 680 170 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 680 140 0 1 {name=l48 lab=vdd}
-C {asap7_pfet.sym} 880 140 0 0 {name=Nqipb model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 900 110 0 1 {name=l49 lab=qi}
-C {lab_pin.sym} 860 140 0 0 {name=l50 lab=qb}
-C {lab_pin.sym} 900 170 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 900 140 0 1 {name=l52 lab=vdd}
-C {asap7_nfet.sym} 1100 140 0 0 {name=Nqina model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1120 110 0 1 {name=l53 lab=qi}
-C {lab_pin.sym} 1080 140 0 0 {name=l54 lab=op}
-C {lab_pin.sym} 1120 170 0 1 {name=l55 lab=l1}
-C {lab_pin.sym} 1120 140 0 1 {name=l56 lab=vss}
-C {asap7_nfet.sym} 1320 140 0 0 {name=Nqinb model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1340 110 0 1 {name=l57 lab=l1}
-C {lab_pin.sym} 1300 140 0 0 {name=l58 lab=qb}
+C {asap7_nfet.sym} 880 140 0 0 {name=Nsn model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 900 110 0 1 {name=l49 lab=opb}
+C {lab_pin.sym} 860 140 0 0 {name=l50 lab=op}
+C {lab_pin.sym} 900 170 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 900 140 0 1 {name=l52 lab=vss}
+C {asap7_pfet.sym} 1100 140 0 0 {name=Nrp model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1120 110 0 1 {name=l53 lab=onb}
+C {lab_pin.sym} 1080 140 0 0 {name=l54 lab=on}
+C {lab_pin.sym} 1120 170 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1120 140 0 1 {name=l56 lab=vdd}
+C {asap7_nfet.sym} 1320 140 0 0 {name=Nrn model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1340 110 0 1 {name=l57 lab=onb}
+C {lab_pin.sym} 1300 140 0 0 {name=l58 lab=on}
 C {lab_pin.sym} 1340 170 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1340 140 0 1 {name=l60 lab=vss}
-C {asap7_pfet.sym} 1540 140 0 0 {name=Nqbpa model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1560 110 0 1 {name=l61 lab=qb}
-C {lab_pin.sym} 1520 140 0 0 {name=l62 lab=on}
+C {asap7_pfet.sym} 1540 140 0 0 {name=Nqsp1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1560 110 0 1 {name=l61 lab=m1}
+C {lab_pin.sym} 1520 140 0 0 {name=l62 lab=onb}
 C {lab_pin.sym} 1560 170 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1560 140 0 1 {name=l64 lab=vdd}
-C {asap7_pfet.sym} 0 280 0 0 {name=Nqbpb model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 20 250 0 1 {name=l65 lab=qb}
-C {lab_pin.sym} -20 280 0 0 {name=l66 lab=qi}
-C {lab_pin.sym} 20 310 0 1 {name=l67 lab=vdd}
+C {asap7_pfet.sym} 0 280 0 0 {name=Nqsp2 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 250 0 1 {name=l65 lab=qs}
+C {lab_pin.sym} -20 280 0 0 {name=l66 lab=qr}
+C {lab_pin.sym} 20 310 0 1 {name=l67 lab=m1}
 C {lab_pin.sym} 20 280 0 1 {name=l68 lab=vdd}
-C {asap7_nfet.sym} 220 280 0 0 {name=Nqbna model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 240 250 0 1 {name=l69 lab=qb}
-C {lab_pin.sym} 200 280 0 0 {name=l70 lab=on}
-C {lab_pin.sym} 240 310 0 1 {name=l71 lab=l2}
+C {asap7_nfet.sym} 220 280 0 0 {name=Nqsn1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 240 250 0 1 {name=l69 lab=qs}
+C {lab_pin.sym} 200 280 0 0 {name=l70 lab=onb}
+C {lab_pin.sym} 240 310 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 240 280 0 1 {name=l72 lab=vss}
-C {asap7_nfet.sym} 440 280 0 0 {name=Nqbnb model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 460 250 0 1 {name=l73 lab=l2}
-C {lab_pin.sym} 420 280 0 0 {name=l74 lab=qi}
+C {asap7_nfet.sym} 440 280 0 0 {name=Nqsn2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 460 250 0 1 {name=l73 lab=qs}
+C {lab_pin.sym} 420 280 0 0 {name=l74 lab=qr}
 C {lab_pin.sym} 460 310 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 460 280 0 1 {name=l76 lab=vss}
-C {asap7_pfet.sym} 660 280 0 0 {name=Nqp model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 680 250 0 1 {name=l77 lab=q}
-C {lab_pin.sym} 640 280 0 0 {name=l78 lab=qb}
+C {asap7_pfet.sym} 660 280 0 0 {name=Nqrp1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 680 250 0 1 {name=l77 lab=m2}
+C {lab_pin.sym} 640 280 0 0 {name=l78 lab=opb}
 C {lab_pin.sym} 680 310 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 680 280 0 1 {name=l80 lab=vdd}
-C {asap7_nfet.sym} 880 280 0 0 {name=Nqn model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 900 250 0 1 {name=l81 lab=q}
-C {lab_pin.sym} 860 280 0 0 {name=l82 lab=qb}
-C {lab_pin.sym} 900 310 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 900 280 0 1 {name=l84 lab=vss}
-C {capa.sym} 0 540 0 0 {name=Cw1 m=1 value=\{cwire\}}
-C {lab_pin.sym} 0 510 0 0 {name=l85 lab=tl}
-C {lab_pin.sym} 0 570 0 0 {name=l86 lab=vss}
-C {capa.sym} 110 540 0 0 {name=Cw2 m=1 value=\{cwire\}}
-C {lab_pin.sym} 110 510 0 0 {name=l87 lab=clk}
-C {lab_pin.sym} 110 570 0 0 {name=l88 lab=vss}
-C {capa.sym} 220 540 0 0 {name=Cw3 m=1 value=\{cwire\}}
-C {lab_pin.sym} 220 510 0 0 {name=l89 lab=p1}
-C {lab_pin.sym} 220 570 0 0 {name=l90 lab=vss}
-C {capa.sym} 330 540 0 0 {name=Cw4 m=1 value=\{cwire\}}
-C {lab_pin.sym} 330 510 0 0 {name=l91 lab=d}
-C {lab_pin.sym} 330 570 0 0 {name=l92 lab=vss}
-C {capa.sym} 440 540 0 0 {name=Cw5 m=1 value=\{cwire\}}
-C {lab_pin.sym} 440 510 0 0 {name=l93 lab=p2}
-C {lab_pin.sym} 440 570 0 0 {name=l94 lab=vss}
-C {capa.sym} 550 540 0 0 {name=Cw6 m=1 value=\{cwire\}}
-C {lab_pin.sym} 550 510 0 0 {name=l95 lab=db}
-C {lab_pin.sym} 550 570 0 0 {name=l96 lab=vss}
-C {capa.sym} 660 540 0 0 {name=Cw7 m=1 value=\{cwire\}}
-C {lab_pin.sym} 660 510 0 0 {name=l97 lab=op}
-C {lab_pin.sym} 660 570 0 0 {name=l98 lab=vss}
-C {capa.sym} 770 540 0 0 {name=Cw8 m=1 value=\{cwire\}}
-C {lab_pin.sym} 770 510 0 0 {name=l99 lab=on}
-C {lab_pin.sym} 770 570 0 0 {name=l100 lab=vss}
-C {capa.sym} 880 540 0 0 {name=Cw9 m=1 value=\{cwire\}}
-C {lab_pin.sym} 880 510 0 0 {name=l101 lab=qi}
-C {lab_pin.sym} 880 570 0 0 {name=l102 lab=vss}
-C {capa.sym} 990 540 0 0 {name=Cw10 m=1 value=\{cwire\}}
-C {lab_pin.sym} 990 510 0 0 {name=l103 lab=qb}
-C {lab_pin.sym} 990 570 0 0 {name=l104 lab=vss}
-C {capa.sym} 1100 540 0 0 {name=Cw11 m=1 value=\{cwire\}}
-C {lab_pin.sym} 1100 510 0 0 {name=l105 lab=l1}
-C {lab_pin.sym} 1100 570 0 0 {name=l106 lab=vss}
-C {capa.sym} 1210 540 0 0 {name=Cw12 m=1 value=\{cwire\}}
-C {lab_pin.sym} 1210 510 0 0 {name=l107 lab=l2}
-C {lab_pin.sym} 1210 570 0 0 {name=l108 lab=vss}
-C {capa.sym} 0 650 0 0 {name=Cw13 m=1 value=\{cwire\}}
-C {lab_pin.sym} 0 620 0 0 {name=l109 lab=q}
-C {lab_pin.sym} 0 680 0 0 {name=l110 lab=vss}
+C {asap7_pfet.sym} 880 280 0 0 {name=Nqrp2 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 900 250 0 1 {name=l81 lab=qr}
+C {lab_pin.sym} 860 280 0 0 {name=l82 lab=qs}
+C {lab_pin.sym} 900 310 0 1 {name=l83 lab=m2}
+C {lab_pin.sym} 900 280 0 1 {name=l84 lab=vdd}
+C {asap7_nfet.sym} 1100 280 0 0 {name=Nqrn1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1120 250 0 1 {name=l85 lab=qr}
+C {lab_pin.sym} 1080 280 0 0 {name=l86 lab=opb}
+C {lab_pin.sym} 1120 310 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1120 280 0 1 {name=l88 lab=vss}
+C {asap7_nfet.sym} 1320 280 0 0 {name=Nqrn2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1340 250 0 1 {name=l89 lab=qr}
+C {lab_pin.sym} 1300 280 0 0 {name=l90 lab=qs}
+C {lab_pin.sym} 1340 310 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1340 280 0 1 {name=l92 lab=vss}
+C {asap7_pfet.sym} 1540 280 0 0 {name=Nqp model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1560 250 0 1 {name=l93 lab=q}
+C {lab_pin.sym} 1520 280 0 0 {name=l94 lab=qr}
+C {lab_pin.sym} 1560 310 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 1560 280 0 1 {name=l96 lab=vdd}
+C {asap7_nfet.sym} 0 420 0 0 {name=Nqn model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 390 0 1 {name=l97 lab=q}
+C {lab_pin.sym} -20 420 0 0 {name=l98 lab=qr}
+C {lab_pin.sym} 20 450 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 20 420 0 1 {name=l100 lab=vss}
+C {asap7_pfet.sym} 220 420 0 0 {name=Ndp model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 240 390 0 1 {name=l101 lab=qd}
+C {lab_pin.sym} 200 420 0 0 {name=l102 lab=qs}
+C {lab_pin.sym} 240 450 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 240 420 0 1 {name=l104 lab=vdd}
+C {asap7_nfet.sym} 440 420 0 0 {name=Ndn model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 460 390 0 1 {name=l105 lab=qd}
+C {lab_pin.sym} 420 420 0 0 {name=l106 lab=qs}
+C {lab_pin.sym} 460 450 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 460 420 0 1 {name=l108 lab=vss}
+C {capa.sym} 0 820 0 0 {name=Cw1 m=1 value=\{cwire\}}
+C {lab_pin.sym} 0 790 0 0 {name=l109 lab=tl}
+C {lab_pin.sym} 0 850 0 0 {name=l110 lab=vss}
+C {capa.sym} 110 820 0 0 {name=Cw2 m=1 value=\{cwire\}}
+C {lab_pin.sym} 110 790 0 0 {name=l111 lab=clk}
+C {lab_pin.sym} 110 850 0 0 {name=l112 lab=vss}
+C {capa.sym} 220 820 0 0 {name=Cw3 m=1 value=\{cwire\}}
+C {lab_pin.sym} 220 790 0 0 {name=l113 lab=p1}
+C {lab_pin.sym} 220 850 0 0 {name=l114 lab=vss}
+C {capa.sym} 330 820 0 0 {name=Cw4 m=1 value=\{cwire\}}
+C {lab_pin.sym} 330 790 0 0 {name=l115 lab=d}
+C {lab_pin.sym} 330 850 0 0 {name=l116 lab=vss}
+C {capa.sym} 440 820 0 0 {name=Cw5 m=1 value=\{cwire\}}
+C {lab_pin.sym} 440 790 0 0 {name=l117 lab=p2}
+C {lab_pin.sym} 440 850 0 0 {name=l118 lab=vss}
+C {capa.sym} 550 820 0 0 {name=Cw6 m=1 value=\{cwire\}}
+C {lab_pin.sym} 550 790 0 0 {name=l119 lab=db}
+C {lab_pin.sym} 550 850 0 0 {name=l120 lab=vss}
+C {capa.sym} 660 820 0 0 {name=Cw7 m=1 value=\{cwire\}}
+C {lab_pin.sym} 660 790 0 0 {name=l121 lab=op}
+C {lab_pin.sym} 660 850 0 0 {name=l122 lab=vss}
+C {capa.sym} 770 820 0 0 {name=Cw8 m=1 value=\{cwire\}}
+C {lab_pin.sym} 770 790 0 0 {name=l123 lab=on}
+C {lab_pin.sym} 770 850 0 0 {name=l124 lab=vss}
+C {capa.sym} 880 820 0 0 {name=Cw9 m=1 value=\{cwire\}}
+C {lab_pin.sym} 880 790 0 0 {name=l125 lab=opb}
+C {lab_pin.sym} 880 850 0 0 {name=l126 lab=vss}
+C {capa.sym} 990 820 0 0 {name=Cw10 m=1 value=\{cwire\}}
+C {lab_pin.sym} 990 790 0 0 {name=l127 lab=onb}
+C {lab_pin.sym} 990 850 0 0 {name=l128 lab=vss}
+C {capa.sym} 1100 820 0 0 {name=Cw11 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1100 790 0 0 {name=l129 lab=qs}
+C {lab_pin.sym} 1100 850 0 0 {name=l130 lab=vss}
+C {capa.sym} 1210 820 0 0 {name=Cw12 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1210 790 0 0 {name=l131 lab=qr}
+C {lab_pin.sym} 1210 850 0 0 {name=l132 lab=vss}
+C {capa.sym} 0 930 0 0 {name=Cw13 m=1 value=\{cwire\}}
+C {lab_pin.sym} 0 900 0 0 {name=l133 lab=m1}
+C {lab_pin.sym} 0 960 0 0 {name=l134 lab=vss}
+C {capa.sym} 110 930 0 0 {name=Cw14 m=1 value=\{cwire\}}
+C {lab_pin.sym} 110 900 0 0 {name=l135 lab=m2}
+C {lab_pin.sym} 110 960 0 0 {name=l136 lab=vss}
+C {capa.sym} 220 930 0 0 {name=Cw15 m=1 value=\{cwire\}}
+C {lab_pin.sym} 220 900 0 0 {name=l137 lab=q}
+C {lab_pin.sym} 220 960 0 0 {name=l138 lab=vss}
+C {capa.sym} 330 930 0 0 {name=Cw16 m=1 value=\{cwire\}}
+C {lab_pin.sym} 330 900 0 0 {name=l139 lab=qd}
+C {lab_pin.sym} 330 960 0 0 {name=l140 lab=vss}

@@ -113,11 +113,41 @@ def decide(times, edges, level0):
     return (level0 + k) % 2
 
 
-def count(w0, level0, rises, falls, f_mon_hz, t_rise, t_fall, period_ps, periods, n=N_SAMPLES, t0_ps=None):
-    """The count C of n samples at t_n = t_0 + n / f_mon folded into [w0, w0 + periods T)."""
+def thresholds(th):
+    """th: (rise1, rise0, fall1, fall0), ps: the latest arrival of a rising (falling) y - yb after
+    the clock's mid-swing that the flop still takes, after a decision of 1 and of 0."""
+    try:
+        vals = [float(x) for x in th]
+    except (TypeError, ValueError):
+        fail(f"monitor: thresholds {th!r} are not four numbers")
+    if len(vals) != 4 or not all(math.isfinite(v) for v in vals):
+        fail(f"monitor: thresholds {th!r} are not four finite numbers (rise1 rise0 fall1 fall0)")
+    return tuple(vals)
+
+
+def decide_seq(times, level0, rises, falls, th, prev0=0):
+    """The flop's decisions at the instants TIMES (in the order the clock takes them), each with the
+    thresholds after the previous decision: after a 1 the crossings move by -rise1 and -fall1,
+    after a 0 by -rise0 and -fall0. prev0 is the decision before the first instant."""
+    r1, r0, f1, f0 = thresholds(th)
+    e1, lv = resolved_edges(level0, rises, falls, r1, f1)
+    e0, _ = resolved_edges(level0, rises, falls, r0, f0)
+    d1 = decide(times, e1, lv)
+    d0 = decide(times, e0, lv)
+    q = np.where(d0 == d1, d0, -1)
+    for i in np.nonzero(q < 0)[0]:
+        p = q[i - 1] if i > 0 else prev0
+        q[i] = d1[i] if p else d0[i]
+    return q
+
+
+def count(w0, level0, rises, falls, f_mon_hz, th, period_ps, periods, n=N_SAMPLES, t0_ps=None):
+    """The count C of n samples at t_n = t_0 + n / f_mon folded into [w0, w0 + periods T), each
+    decision with the thresholds TH (rise1, rise0, fall1, fall0) after the previous one."""
     if not (f_mon_hz > 0 and period_ps > 0 and periods >= 1 and n >= 1):
         fail("monitor: f_mon, the period, the periods and the samples must be positive")
-    edges, lv = resolved_edges(level0, rises, falls, t_rise, t_fall)
+    r1, r0, f1, f0 = thresholds(th)
+    edges, lv = resolved_edges(level0, rises, falls, min(r1, r0), max(f1, f0))
     span = periods * period_ps
     lo, hi = w0 - MARGIN_PS, w0 + span + MARGIN_PS
     if edges[0] < lo - MARGIN_PS or edges[-1] > hi + MARGIN_PS:
@@ -125,7 +155,7 @@ def count(w0, level0, rises, falls, f_mon_hz, t_rise, t_fall, period_ps, periods
     t0 = w0 if t0_ps is None else t0_ps
     ts = 1e12 / f_mon_hz                                  # the sample period, ps
     u = np.mod(t0 - w0 + np.arange(n, dtype=float) * ts, span)
-    return int(decide(w0 + u, edges, lv).sum())
+    return int(decide_seq(w0 + u, lv, rises, falls, th).sum())
 
 
 def reading_ps(c, period_ps, n=N_SAMPLES):
@@ -143,31 +173,56 @@ def ideal_count(w, f_mon_hz, period_ps, t0_ps, n=N_SAMPLES):
 
 
 def errors(rows):
-    """rows: dicts with kind, setoff_ps, measurement_ps, reading_ps. Adds raw_err_ps and err_ps
-    (the common offset of the eight adjacent pairs taken off) and returns the figures."""
-    spc = [r for r in rows if r["kind"] == "spacing"]
+    """rows: dicts with pair, kind, setoff_ps, measurement_ps, reading_ps (a pair read both ways, a
+    then b and b then a, has two rows of the same pair name: its reading is their mean). Adds
+    raw_err_ps and err_ps (the common offset of the eight adjacent pairs taken off) to each row and
+    returns the figures."""
+    pairs = {}
+    order = []
+    for r in rows:
+        key = r.get("pair", id(r))
+        if key not in pairs:
+            pairs[key] = []
+            order.append(key)
+        pairs[key].append(r)
+    merged = []
+    for key in order:
+        g = pairs[key]
+        if len(g) > 2 or any(x["kind"] != g[0]["kind"] or x["measurement_ps"] != g[0]["measurement_ps"] for x in g):
+            fail(f"monitor: pair {key!r} is given more than twice or with different kinds or measurements")
+        merged.append(dict(kind=g[0]["kind"], setoff_ps=g[0]["setoff_ps"], measurement_ps=g[0]["measurement_ps"],
+                           reading_ps=float(np.mean([x["reading_ps"] for x in g])), rows=g))
+    spc = [r for r in merged if r["kind"] == "spacing"]
     if len(spc) != 8:
         fail(f"monitor: {len(spc)} adjacent ring pairs, not 8")
     offset = (np.mean([r["reading_ps"] for r in spc]) - np.mean([r["measurement_ps"] for r in spc]))
-    for r in rows:
-        r["raw_err_ps"] = r["reading_ps"] - r["measurement_ps"]
-        r["err_ps"] = r["raw_err_ps"] - offset
+    for m in merged:
+        m["raw_err_ps"] = m["reading_ps"] - m["measurement_ps"]
+        m["err_ps"] = m["raw_err_ps"] - offset
+        for r in m["rows"]:
+            r["raw_err_ps"] = r["reading_ps"] - r["measurement_ps"]
+            r["err_ps"] = r["raw_err_ps"] - offset
+            r["pair_err_ps"] = m["err_ps"]
 
     def worst(sel, key="err_ps"):
         if not sel:
             fail("monitor: no pair of a kind the figures need")
         return max(abs(r[key]) for r in sel)
 
-    lanes = [r for r in rows if r["kind"] == "lane"]
+    lanes = [r for r in merged if r["kind"] == "lane"]
     setoff = [r for r in spc if r["setoff_ps"] != 0]
+    both = [m for m in merged if len(m["rows"]) == 2]
+    swap = max((abs(m["rows"][0]["reading_ps"] - m["rows"][1]["reading_ps"]) for m in both), default=0.0)
     return {
-        "err_ps": worst(rows),
+        "err_ps": worst(merged),
         "spacing_err_ps": worst(spc),
         "offset_err_ps": worst(setoff),
         "lane_err_ps": worst(lanes),
-        "raw_err_ps": worst(rows, "raw_err_ps"),
+        "raw_err_ps": worst(merged, "raw_err_ps"),
         "lane_raw_err_ps": worst(lanes, "raw_err_ps"),
         "common_offset_ps": float(offset),
+        "swap_diff_ps": float(swap),
+        "swapped_pairs": len(both),
     }
 
 
@@ -213,11 +268,17 @@ def read_pairs(path):
     return rows
 
 
-def flop_check(r, t_rise, t_fall, guard_ps=2.0):
-    """The rule against the transistor flop at the transient's own clock edges: (agree, disagree)."""
-    edges, lv = resolved_edges(r["level0"], r["rises"], r["falls"], t_rise, t_fall)
+def flop_check(r, th, guard_ps=2.0):
+    """The rule against the transistor flop at the transient's own clock edges: (agree, disagree).
+    Each edge's decision takes the thresholds after the transistor flop's previous q; the first
+    edge (no previous q in the window) and edges within guard_ps of a resolved edge are left out."""
+    r1, r0, f1, f0 = thresholds(th)
+    e1, lv = resolved_edges(r["level0"], r["rises"], r["falls"], r1, f1)
+    e0, _ = resolved_edges(r["level0"], r["rises"], r["falls"], r0, f0)
     ok = bad = 0
-    for t, q in zip(r["clk"], r["q"]):
+    for i in range(1, len(r["clk"])):
+        t, q, p = r["clk"][i], r["q"][i], r["q"][i - 1]
+        edges = e1 if p else e0
         if np.min(np.abs(edges - t)) < guard_ps:
             continue
         if decide(np.array([t]), edges, lv)[0] == q:
@@ -227,60 +288,148 @@ def flop_check(r, t_rise, t_fall, guard_ps=2.0):
     return ok, bad
 
 
-def run(path, f_mon_hz, t_rise, t_fall, period_ps, periods, n, out_csv):
-    rows = read_pairs(path)
+def sweep_freqs(f_mon_hz, sweep_pct, points):
+    """The free-running clock's frequencies read: f_mon (1 + x), x from -sweep_pct to +sweep_pct %
+    in POINTS equal steps (POINTS odd, so that f_mon itself is one)."""
+    if points < 1 or points % 2 == 0 or sweep_pct < 0 or (points > 1 and sweep_pct == 0):
+        fail("monitor: the sweep needs an odd count of points and a positive span (or 1 point, 0 %)")
+    return f_mon_hz * (1 + np.linspace(-sweep_pct, sweep_pct, points) / 100.0)
+
+
+def ratio_freqs(f_mon_hz, period_ps, sweep_pct, qmax=6):
+    """The frequencies within +-sweep_pct % of f_mon where T_mon / (T/2) is exactly p/q, q <= qmax:
+    there the 2^16 samples fall on q phases of the XOR's half period only, the count's worst case."""
+    half = period_ps / 2.0
+    lo = 1e12 / (f_mon_hz * (1 + sweep_pct / 100.0)) / half
+    hi = 1e12 / (f_mon_hz * (1 - sweep_pct / 100.0)) / half
+    out = set()
+    for q in range(1, qmax + 1):
+        for p in range(int(math.floor(lo * q)), int(math.ceil(hi * q)) + 1):
+            r = p / q
+            if lo <= r <= hi and math.gcd(p, q) == 1:
+                out.add(1e12 / (r * half))
+    return np.array(sorted(out))
+
+
+def ratio_err(f_mon_hz, period_ps, sweep_pct, points=1201, n=N_SAMPLES):
+    """The count's own error over a fine sweep of f_mon (no circuit): the largest |R - w| of ideal
+    XOR pulses of width w = T/8, 3T/16 and T/4 (t_0 = 0) at POINTS frequencies over +-sweep_pct %.
+    Near a ratio T_mon / (T/2) = p/q of small q the samples fall on q phases only and this is large."""
+    worst, where = 0.0, f_mon_hz
+    for f in sweep_freqs(f_mon_hz, sweep_pct, points):
+        for w in (period_ps / 8, 3 * period_ps / 16, period_ps / 4):
+            e = abs(reading_ps(ideal_count(w, f, period_ps, 0.0, n), period_ps, n) - w)
+            if e > worst:
+                worst, where = e, f
+    return worst, where
+
+
+def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, points=1):
+    """Each file of PATHS is one sample (one transient); every sample is read at every frequency of
+    the sweep. The figures are the worst over samples and frequencies."""
+    if isinstance(paths, str):
+        paths = [paths]
+    if not paths:
+        fail("monitor: no pairs file")
+    th = thresholds(th)
+    grid = sweep_freqs(f_mon_hz, sweep_pct, points)
+    extra = ratio_freqs(f_mon_hz, period_ps, sweep_pct) if sweep_pct > 0 else np.array([])
+    freqs = np.concatenate([grid, extra])
+    nominal_i = len(grid) // 2
+    worst_grid = 0.0
+    samples = [read_pairs(p) for p in paths]
     agree = disagree = 0
     quant = 0.0
-    for r in rows:
-        c = count(r["w0_ps"], r["level0"], r["rises"], r["falls"], f_mon_hz, t_rise, t_fall,
-                  period_ps, periods, n)
-        r["count"] = c
-        r["reading_ps"] = reading_ps(c, period_ps, n)
-        a, b = flop_check(r, t_rise, t_fall)
-        r["flop_agree"], r["flop_disagree"] = a, b
-        agree += a
-        disagree += b
-        w = r["measurement_ps"]
-        for j in range(16):
-            qc = ideal_count(w, f_mon_hz, period_ps, j * period_ps / 16, n)
-            quant = max(quant, abs(reading_ps(qc, period_ps, n) - w))
-    fig = errors(rows)
+    worst = {}
+    where = {}
+    out_rows = []
+    nominal = {}
+    for si, rows in enumerate(samples):
+        for r in rows:
+            a, b = flop_check(r, th)
+            agree += a
+            disagree += b
+            w = r["measurement_ps"]
+            if w < period_ps / 2:
+                for j in range(16):
+                    qc = ideal_count(w, f_mon_hz, period_ps, j * period_ps / 16, n)
+                    quant = max(quant, abs(reading_ps(qc, period_ps, n) - w))
+        for fi, f in enumerate(freqs):
+            for r in rows:
+                c = count(r["w0_ps"], r["level0"], r["rises"], r["falls"], f, th, period_ps, periods, n)
+                r["count"] = c
+                r["reading_ps"] = reading_ps(c, period_ps, n)
+            fig = errors(rows)
+            if fi < len(grid):
+                worst_grid = max(worst_grid, fig["err_ps"])
+            if fi == nominal_i:
+                for k, v in fig.items():
+                    nominal[k] = max(nominal.get(k, 0.0), abs(v)) if k != "common_offset_ps" else v
+            for k, v in fig.items():
+                key = k if k != "common_offset_ps" else "common_offset_abs_ps"
+                v = abs(v)
+                if key not in worst or v > worst[key]:
+                    worst[key] = v
+                    where[key] = (si, f)
+            for r in rows:
+                out_rows.append([si, f"{f / 1e9:.6f}", r["pair"], r["sa"], r["sb"], f"{r['measurement_ps']:.4f}",
+                                 r["count"], f"{r['reading_ps']:.4f}", f"{r['pair_err_ps']:.4f}", r["kind"],
+                                 f"{r['setoff_ps']:g}", f"{r['raw_err_ps']:.4f}"])
+    fig = dict(worst)
+    fig["err_ps_nominal_f"] = nominal["err_ps"]
+    fig["common_offset_ps_nominal_f"] = nominal["common_offset_ps"]
+    fig["worst_sample"] = where["err_ps"][0]
+    fig["worst_f_mon_ghz"] = where["err_ps"][1] / 1e9
     fig["samples"] = n
+    fig["mc_samples"] = len(samples)
+    fig["f_points"] = len(grid)
+    fig["ratio_points"] = len(extra)
+    fig["err_ps_grid"] = worst_grid
     fig["count_quant_ps"] = quant
+    if sweep_pct > 0:
+        fig["ratio_err_ps"], fw = ratio_err(f_mon_hz, period_ps, sweep_pct, n=n)
+        fig["ratio_err_f_mon_ghz"] = fw / 1e9
+    else:
+        fig["ratio_err_ps"], fig["ratio_err_f_mon_ghz"] = 0.0, f_mon_hz / 1e9
     fig["flop_agree"] = agree
     fig["flop_disagree"] = disagree
     if out_csv:
         with open(out_csv, "w", newline="") as fh:
             wr = csv.writer(fh)
-            wr.writerow(["pair", "measurement_ps", "count", "reading_ps", "err_ps", "kind", "sa", "sb",
-                         "setoff_ps", "raw_err_ps", "flop_agree", "flop_disagree"])
-            for r in rows:
-                wr.writerow([r["pair"], f"{r['measurement_ps']:.4f}", r["count"], f"{r['reading_ps']:.4f}",
-                             f"{r['err_ps']:.4f}", r["kind"], r["sa"], r["sb"], f"{r['setoff_ps']:g}",
-                             f"{r['raw_err_ps']:.4f}", r["flop_agree"], r["flop_disagree"]])
-    return fig, rows
+            wr.writerow(["sample", "f_mon_ghz", "pair", "sa", "sb", "measurement_ps", "count", "reading_ps",
+                         "err_ps", "kind", "setoff_ps", "raw_err_ps"])
+            wr.writerows(out_rows)
+    return fig, samples
+
+
+FIGURES = ("err_ps", "spacing_err_ps", "offset_err_ps", "lane_err_ps", "raw_err_ps", "lane_raw_err_ps",
+           "common_offset_abs_ps", "swap_diff_ps", "swapped_pairs", "err_ps_nominal_f",
+           "common_offset_ps_nominal_f", "worst_sample", "worst_f_mon_ghz", "count_quant_ps", "samples",
+           "mc_samples", "f_points", "ratio_points", "err_ps_grid", "flop_agree", "flop_disagree", "ratio_err_ps", "ratio_err_f_mon_ghz")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m model.monitor", description=__doc__.split("\n")[0])
-    ap.add_argument("pairs")
+    ap.add_argument("pairs", nargs="+")
     ap.add_argument("--f-mon-hz", type=float, required=True)
-    ap.add_argument("--t-rise-ps", type=float, required=True)
-    ap.add_argument("--t-fall-ps", type=float, required=True)
+    ap.add_argument("--thresholds-ps", type=float, nargs=4, required=True,
+                    metavar=("RISE1", "RISE0", "FALL1", "FALL0"))
     ap.add_argument("--period-ps", type=float, required=True)
     ap.add_argument("--periods", type=int, required=True)
     ap.add_argument("--samples", type=int, default=N_SAMPLES)
+    ap.add_argument("--sweep-pct", type=float, default=0.0)
+    ap.add_argument("--points", type=int, default=1)
     ap.add_argument("--csv", default="")
     a = ap.parse_args(argv)
-    for name in ("f_mon_hz", "t_rise_ps", "t_fall_ps", "period_ps"):
-        finite(getattr(a, name), name)
     try:
-        fig, _ = run(a.pairs, a.f_mon_hz, a.t_rise_ps, a.t_fall_ps, a.period_ps, a.periods, a.samples, a.csv)
+        for name in ("f_mon_hz", "period_ps", "sweep_pct"):
+            finite(getattr(a, name), name)
+        fig, _ = run(a.pairs, a.f_mon_hz, a.thresholds_ps, a.period_ps, a.periods, a.samples, a.csv,
+                     a.sweep_pct, a.points)
     except ValueError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    for k in ("err_ps", "spacing_err_ps", "offset_err_ps", "lane_err_ps", "raw_err_ps", "lane_raw_err_ps",
-              "common_offset_ps", "count_quant_ps", "samples", "flop_agree", "flop_disagree"):
+    for k in FIGURES:
         print(f"{k} = {fig[k]:.6g}")
     return 0
 

@@ -413,30 +413,30 @@ class MonitorCount(unittest.TestCase):
         # 31.25 ps is 4096 grid steps; the edges sit half a step off the grid: 4 pulses x 4096
         step_ps = self.M * self.T / self.N
         lv, r, f = xor_edges(1000.0, 31.25, self.T, self.M, phase=0.5 * step_ps + 3.0)
-        c = monitor.count(1000.0, lv, r, f, self.grid_fmon(), 0.0, 0.0, self.T, self.M)
+        c = monitor.count(1000.0, lv, r, f, self.grid_fmon(), (0.0, 0.0, 0.0, 0.0), self.T, self.M)
         self.assertLessEqual(abs(c - 16384), 1)
         self.assertAlmostEqual(monitor.reading_ps(c, self.T), 31.25, delta=self.T / 2 / self.N)
         # a wider pulse: 93.75 ps is 3/4 of T/2, 49152 counts
         lv, r, f = xor_edges(1000.0, 93.75, self.T, self.M, phase=0.5 * step_ps + 7.0)
-        c = monitor.count(1000.0, lv, r, f, self.grid_fmon(), 0.0, 0.0, self.T, self.M)
+        c = monitor.count(1000.0, lv, r, f, self.grid_fmon(), (0.0, 0.0, 0.0, 0.0), self.T, self.M)
         self.assertLessEqual(abs(c - 49152), 1)
         # at a ring's frequency (0.9191 GHz, not a grid) within the count's quantisation, 0.05 ps
         lv, r, f = xor_edges(1000.0, 40.0, self.T, self.M, phase=11.0)
-        c = monitor.count(1000.0, lv, r, f, 0.9191e9, 0.0, 0.0, self.T, self.M)
+        c = monitor.count(1000.0, lv, r, f, 0.9191e9, (0.0, 0.0, 0.0, 0.0), self.T, self.M)
         self.assertAlmostEqual(monitor.reading_ps(c, self.T), 40.0, delta=0.05)
 
     def test_scale_and_aperture(self):
         lv, r, f = xor_edges(500.0, 50.0, self.T, self.M, phase=20.0)
-        c = monitor.count(500.0, lv, r, f, 0.9191e9, 0.0, 0.0, self.T, self.M)
+        c = monitor.count(500.0, lv, r, f, 0.9191e9, (0.0, 0.0, 0.0, 0.0), self.T, self.M)
         # the logic's scale is T/2 a full count: a scale of T would read 100 ps
         self.assertAlmostEqual(monitor.reading_ps(c, self.T), 50.0, delta=0.05)
         # the flop takes t_fall - t_rise = 1 ps off every pulse; the edges' shifts swapped add it
-        c1 = monitor.count(500.0, lv, r, f, 0.9191e9, 10.0, 11.0, self.T, self.M)
+        c1 = monitor.count(500.0, lv, r, f, 0.9191e9, (10.0, 10.0, 11.0, 11.0), self.T, self.M)
         self.assertAlmostEqual(monitor.reading_ps(c1, self.T), 49.0, delta=0.05)
-        c2 = monitor.count(500.0, lv, r, f, 0.9191e9, 11.0, 10.0, self.T, self.M)
+        c2 = monitor.count(500.0, lv, r, f, 0.9191e9, (11.0, 11.0, 10.0, 10.0), self.T, self.M)
         self.assertAlmostEqual(monitor.reading_ps(c2, self.T), 51.0, delta=0.05)
         # rises taken for falls (the complement of the XOR) read T/2 - 50 ps
-        c3 = monitor.count(500.0, 1 - lv, f, r, 0.9191e9, 0.0, 0.0, self.T, self.M)
+        c3 = monitor.count(500.0, 1 - lv, f, r, 0.9191e9, (0.0, 0.0, 0.0, 0.0), self.T, self.M)
         self.assertAlmostEqual(monitor.reading_ps(c3, self.T), 75.0, delta=0.05)
 
     def test_ideal_count(self):
@@ -480,18 +480,86 @@ class MonitorCount(unittest.TestCase):
         with self.assertRaises(ValueError):
             monitor.errors(rows[:8])            # no lane
 
+    def test_memory(self):
+        # grid sampling steps through the window in order, so each sample's previous decision is the
+        # one just before it in phase: a rise is met after a 0 (rise0), a fall after a 1 (fall1).
+        # A flop that leans to its last decision (rise1 > rise0, fall1 < fall0) reads the 40 ps pulse
+        # as 40 - fall1 + rise0 = 39.5 (41.5 with the after-1 thresholds alone, 39 with the after-0
+        # ones); one that leans away (rise1 < rise0, fall1 > fall0) toggles in each band where the two
+        # rules differ, half of each band high: 39 + 2/2 + 0.5/2 = 40.25
+        step_ps = self.M * self.T / self.N
+        lv, r, f = xor_edges(1000.0, 40.0, self.T, self.M, phase=0.5 * step_ps + 3.0)
+        c = monitor.count(1000.0, lv, r, f, self.grid_fmon(), (12.0, 10.0, 10.5, 11.0), self.T, self.M)
+        self.assertAlmostEqual(monitor.reading_ps(c, self.T), 39.5, delta=0.02)
+        c = monitor.count(1000.0, lv, r, f, self.grid_fmon(), (10.0, 12.0, 11.0, 10.5), self.T, self.M)
+        self.assertAlmostEqual(monitor.reading_ps(c, self.T), 40.25, delta=0.02)
+
+    def test_decide_seq_brute(self):
+        # the vectorised sequential rule against a plain loop over the samples
+        rng = np.random.default_rng(7)
+        lv, r, f = xor_edges(500.0, 47.0, self.T, self.M, phase=20.0)
+        th = (11.3, 9.6, 9.9, 10.9)
+        times = 500.0 + np.sort(rng.uniform(0, self.M * self.T, 3000))
+        rng.shuffle(times)
+        q = monitor.decide_seq(times, lv, r, f, th)
+        e1, l1 = monitor.resolved_edges(lv, r, f, th[0], th[2])
+        e0, l0 = monitor.resolved_edges(lv, r, f, th[1], th[3])
+        prev, ref = 0, []
+        for t in times:
+            e, l = (e1, l1) if prev else (e0, l0)
+            prev = int(monitor.decide(np.array([t]), e, l)[0])
+            ref.append(prev)
+        self.assertEqual(list(q), ref)
+        self.assertGreater(int(np.sum(monitor.decide(times, e1, l1) != monitor.decide(times, e0, l0))), 10)
+
+    def test_swap_mean(self):
+        # a pair read both ways (two rows of one name): its reading is the mean of the two
+        rows = self.rows([0.2])
+        rows = [dict(r, pair="p%d" % i) for i, r in enumerate(rows)]
+        lane = rows[-1]
+        rows = rows[:-1] + [dict(lane, reading_ps=lane["reading_ps"] + 1.0), dict(lane, reading_ps=lane["reading_ps"] - 1.0)]
+        fig = monitor.errors(rows)
+        self.assertAlmostEqual(fig["lane_err_ps"], 0.2, delta=1e-9)
+        self.assertAlmostEqual(fig["swap_diff_ps"], 2.0, delta=1e-9)
+        self.assertEqual(fig["swapped_pairs"], 1)
+        with self.assertRaises(ValueError):      # a third reading of one pair
+            monitor.errors(rows + [dict(lane)])
+
+    def test_sweep_freqs(self):
+        f = monitor.sweep_freqs(1e9, 3.0, 61)
+        self.assertEqual(len(f), 61)
+        self.assertAlmostEqual(f[30], 1e9)
+        self.assertAlmostEqual(f[0], 0.97e9)
+        self.assertAlmostEqual(f[-1], 1.03e9)
+        with self.assertRaises(ValueError):
+            monitor.sweep_freqs(1e9, 3.0, 60)
+
+    def test_ratio_freqs(self):
+        # T = 250 ps: a ratio T_mon / (T/2) of 6 is f_mon = 1/(6 x 125 ps) = 1.3333 GHz; within +-3 %
+        # of 1.3434 GHz lie 6, 35/6 and 29/5 (q <= 6), and nothing else of q <= 6
+        f = monitor.ratio_freqs(1.3434e9, 250.0, 3.0)
+        r = sorted(1e12 / x / 125.0 for x in f)
+        self.assertEqual(len(r), 3)
+        for a, b in zip(r, [29 / 5, 35 / 6, 6.0]):
+            self.assertAlmostEqual(a, b, places=9)
+        # at an exact 6 the count reads every sample at one phase: far off
+        c = monitor.ideal_count(31.25, f[np.argmin(abs(np.array(r[::-1]) - 6.0))], 250.0, 1.0)
+        self.assertGreater(abs(monitor.reading_ps(c, 250.0) - 31.25), 20.0)
+
     def test_bad_crossings(self):
         lv, r, f = xor_edges(500.0, 50.0, self.T, self.M, phase=20.0)
         with self.assertRaises(ValueError):     # the level at the start does not fit the crossings
-            monitor.count(500.0, 1 - lv, r, f, 1e9, 0.0, 0.0, self.T, self.M)
+            monitor.count(500.0, 1 - lv, r, f, 1e9, (0.0, 0.0, 0.0, 0.0), self.T, self.M)
         with self.assertRaises(ValueError):     # a crossing lost
-            monitor.count(500.0, lv, r[:-2] + r[-1:], f, 1e9, 0.0, 0.0, self.T, self.M)
+            monitor.count(500.0, lv, r[:-2] + r[-1:], f, 1e9, (0.0, 0.0, 0.0, 0.0), self.T, self.M)
         with self.assertRaises(ValueError):     # no crossings
-            monitor.count(500.0, lv, [], [], 1e9, 0.0, 0.0, self.T, self.M)
+            monitor.count(500.0, lv, [], [], 1e9, (0.0, 0.0, 0.0, 0.0), self.T, self.M)
         with self.assertRaises(ValueError):     # an offset wider than the pulse
-            monitor.count(500.0, lv, r, f, 1e9, 0.0, 60.0, self.T, self.M)
+            monitor.count(500.0, lv, r, f, 1e9, (0.0, 0.0, 60.0, 60.0), self.T, self.M)
         with self.assertRaises(ValueError):
-            monitor.count(500.0, lv, r, f, 0.0, 0.0, 0.0, self.T, self.M)
+            monitor.count(500.0, lv, r, f, 0.0, (0.0, 0.0, 0.0, 0.0), self.T, self.M)
+        with self.assertRaises(ValueError):
+            monitor.count(500.0, lv, r, f, 1e9, (0.0, 0.0, 0.0), self.T, self.M)
 
     def write_pairs(self, d, lane_extra=0.5, garble=None, flip_q=False):
         """Eight ideal adjacent pairs (set off by 0, +-2 ps) and two lanes whose XOR is lane_extra
@@ -504,7 +572,7 @@ class MonitorCount(unittest.TestCase):
         for i, (name, kind, sa, sb, so, meas, extra) in enumerate(specs):
             w0 = 1000.0 + 1250.0 * i
             lv, r, f = xor_edges(w0, meas + extra, self.T, self.M, phase=13.0)
-            clk = [w0 + 5.0 + 700.0 * j for j in range(1)]
+            clk = [w0 + 5.0 + 200.0 * j for j in range(2)]
             edges, lv1 = monitor.resolved_edges(lv, r, f, 10.0, 10.0)
             q = [int(monitor.decide(np.array([c]), edges, lv1)[0]) for c in clk]
             if flip_q and i == 0:
@@ -526,7 +594,7 @@ class MonitorCount(unittest.TestCase):
                               capture_output=True, text=True)
 
     def test_cli(self):
-        opts = ["--f-mon-hz", "0.9191e9", "--t-rise-ps", "10.0", "--t-fall-ps", "10.0",
+        opts = ["--f-mon-hz", "0.9191e9", "--thresholds-ps", "10.0", "10.0", "10.0", "10.0",
                 "--period-ps", "250", "--periods", "2"]
         with tempfile.TemporaryDirectory() as d:
             p = self.write_pairs(d)
@@ -540,13 +608,28 @@ class MonitorCount(unittest.TestCase):
             self.assertLess(fig["offset_err_ps"], 0.06)
             self.assertEqual(fig["samples"], 65536)
             self.assertEqual((fig["flop_agree"], fig["flop_disagree"]), (10, 0))
+            self.assertEqual((fig["mc_samples"], fig["f_points"]), (1, 1))
+            # two samples, the second's lanes 0.5 ps wider still: the worst of the two; a sweep
+            p2 = self.write_pairs(d, lane_extra=1.0)
+            p3 = os.path.join(d, "pairs2.csv")
+            os.replace(p2, p3)
+            p = self.write_pairs(d)
+            r = self.cli([p, p3, "--sweep-pct", "3", "--points", "5"] + opts)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.strip().splitlines()))
+            # on the five-point grid the worst is the second sample's 1 ps; the sweep also reads the
+            # six ratios p/q (q <= 6) within +-3 % of 0.9191 GHz, where the count itself is far off
+            self.assertAlmostEqual(fig["err_ps_grid"], 1.0, delta=0.08)
+            self.assertEqual((fig["mc_samples"], fig["f_points"], fig["ratio_points"]), (2, 5, 6))
+            self.assertGreater(fig["err_ps"], 5.0)
+            self.assertNotEqual(self.cli([p, "--points", "4", "--sweep-pct", "3"] + opts).returncode, 0)
             r = self.cli([self.write_pairs(d, flip_q=True)] + opts)
             fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.strip().splitlines()))
             self.assertEqual((fig["flop_agree"], fig["flop_disagree"]), (9, 1))
             p = self.write_pairs(d)
             with open(out) as fh:
                 head = fh.readline().strip().split(",")
-            self.assertEqual(head[:5], ["pair", "measurement_ps", "count", "reading_ps", "err_ps"])
+            self.assertEqual(head[:8], ["sample", "f_mon_ghz", "pair", "sa", "sb", "measurement_ps", "count", "reading_ps"])
             # a missing option, a missing file, garbled fields
             self.assertNotEqual(self.cli([p] + opts[2:]).returncode, 0)
             self.assertNotEqual(self.cli([os.path.join(d, "none.csv")] + opts).returncode, 0)

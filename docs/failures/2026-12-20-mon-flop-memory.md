@@ -1,0 +1,28 @@
+# mon_flop remembered its last decision
+
+- Seen: with the previous decision forced (the monitor bench's part thr: a cycle whose XOR output is
+  held high or low across the clock edge, then the test arrival, clocked at mon_ring's own period),
+  the flop of 1bc97cc took a rising y - yb up to 10.70 ps after the clock's mid-swing after a 1
+  but up to 9.76 ps after a 0, and a falling one up to 10.82 ps after a 0 but 9.79 ps after a 1
+  (tt, cwire 0.15 fF: `MON_PARTS="ring thr" signoff sim signoff/guphi.toml monitor --corner tt`,
+  2026-12-20, the bench's thr part on that flop, 11 bisection steps of 0.03 ps). The threshold
+  moved by 1.04 ps with the previous decision; the count model had no memory, so lane readings
+  carried errors of 1 to 2 ps that the bench did not see (the single-instant aperture search of
+  the bench before it stepped one arrival a cycle, so each decision followed the one before).
+  The same memory is why the aperture search found no single instant with the wire doubled
+  (docs/failures/2026-12-19-mon-aper-wire-doubled.md): its lead-in cycles left q at 1, and every
+  falling arrival in the fine window then read 1.
+- Cause: the SR latch (two NAND2) hung directly on the sense amplifier's nodes op and on. When op
+  falls and the latch flips, the latch's gate charge moves with it (the NAND's output swings
+  against its input's gate-drain capacitance); when the latch already holds that decision, it
+  does not. So the side that decided last regenerated with the lighter load, and the flop leaned
+  towards its previous decision.
+- Fix: op and on each drive one matched inverter and nothing else; an SR latch of two NOR2 sits
+  on the inverters' outputs, and a dummy inverter on the latch's other node matches the output
+  inverter's load (27 devices, was 21). Measured the same way on the new flop at tt: 10.58 / 10.53
+  ps (rise after a 1 / after a 0), 10.49 / 10.58 ps (fall), a spread of 0.09 ps at the 0.03 ps
+  resolution of that run; the bench now bisects 13 steps (0.007 ps) and fails when the spread
+  passes 0.1 ps (THR_BOUND). A second inverter in each path (op to the latch through two
+  inverters, NAND2 latch) measured no better (0.09 ps rise, 0.06 fall), so the single inverter
+  was kept. The count model (model/monitor.py) now takes the four thresholds and decides each
+  sample with the pair that follows its previous decision.
