@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv lock vco behavioural cp-window pi-linearity pi-mc-sweep mon-accuracy vc-pre-check test test-measure test-model pending clean
+.PHONY: help netlists venv lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep mon-accuracy vc-pre-check test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -40,13 +40,36 @@ $(VENV)/.done: tools/requirements.txt
 	$(call need,python3)
 	@python3 -m venv $(VENV) && $(PY) -m pip install -q -r tools/requirements.txt && touch $@
 
-vco: netlists venv ## the oscillator bench at CORNER (default tt): tuning curves, f_low, f_high, overlap
+vco: netlists venv ## the oscillator bench at CORNER (default tt), as CI runs it: f_low, f_high, overlap, four points a band
 	$(call need,signoff)
 	$(call need_kit)
 	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+vco-curves: netlists venv ## the vco bench's five-point tuning curves at CORNER (not CI) and their plot docs/plots/vco_tuning_CORNER.png
+	$(call need,signoff)
+	$(call need_kit)
+	VCO_CURVES=1 signoff sim $(CONFIG) vco --corner $(CORNER) --out $(BUILD)/signoff/vco_curves_$(CORNER)
 	@mkdir -p docs/plots
-	$(PY) tools/plot_tuning.py $(BUILD)/signoff/guphi.sim.vco/spec/vco/$(CORNER)/vco_tuning.csv docs/plots/vco_tuning_$(CORNER).png \
-	  "ring tuning curves, $(CORNER): make vco CORNER=$(CORNER), $$(date +%Y-%m-%d)"
+	$(PY) tools/plot_tuning.py $(BUILD)/signoff/vco_curves_$(CORNER)/spec/vco/$(CORNER)/vco_tuning.csv docs/plots/vco_tuning_$(CORNER).png \
+	  "ring tuning curves, $(CORNER): make vco-curves CORNER=$(CORNER), $$(date +%Y-%m-%d)"
+
+# The band table and the logic bench's tuning file, from the vco bench's tuning at tt, ss and ff:
+# `make tuning` runs the bench at the three corners into build/tuning_CORNER, then writes both
+# generated files; `make tuning-files` writes them from those folders as they stand. Each file names
+# this command, the corners, the date and the commit, not the folders.
+TUNING_DIR := $(BUILD)/tuning
+TUNING_CSV  = $(foreach c,tt ss ff,$(TUNING_DIR)_$(c)/spec/vco/$(c)/vco_tuning.csv)
+.PHONY: tuning tuning-files
+tuning: netlists venv ## the vco bench at tt, ss, ff, then rtl/band_table.svh and benches/logic/pll_tuning.svh from its tuning
+	$(call need,signoff)
+	$(call need_kit)
+	for c in tt ss ff; do signoff sim $(CONFIG) vco --corner $$c --out $(TUNING_DIR)_$$c || exit 1; done
+	$(MAKE) tuning-files
+
+tuning-files: venv ## rtl/band_table.svh and benches/logic/pll_tuning.svh from build/tuning_CORNER (make tuning's runs)
+	@for f in $(TUNING_CSV); do test -f $$f || { echo "error: no $$f (make tuning runs the vco bench)"; exit 1; }; done
+	run="make tuning: signoff sim $(CONFIG) vco --corner tt, ss, ff, $$(date -r $(TUNING_DIR)_tt/spec/vco/tt/vco_tuning.csv -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
+	$(PY) -m model.band_table $(TUNING_CSV) --run "$$run" && $(PY) -m model.export_tuning $(TUNING_CSV) --run "$$run"
 
 lock: netlists venv ## the closed transistor loop at CORNER (default tt): its figures and the lock-transient plot
 	$(call need,signoff)

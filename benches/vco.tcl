@@ -16,16 +16,27 @@
 # The circuit is written by lib/ring_deck.tcl, which the mismatch bench ring_mc shares.
 #
 # Control window: the charge pump's compliance window, in which its up and down currents stay within
-# 10 % of nominal, is taken as vc = 0.20 to 0.45 V; vc is swept over it at 5 points (0.2, 0.2625,
-# 0.325, 0.3875, 0.45 V) in each of the 16 bands. Band bits are DC levels at vdd or 0, as the logic's
-# outputs hold them. vc is an ideal source: it stands for the loop filter's node.
+# 10 % of nominal, is taken as vc = 0.20 to 0.45 V. In CI each of the 16 bands is run at the four
+# control voltages that the figures and the band table need: the window's ends, 0.20 and 0.45 V
+# (each band's least and greatest frequency, for f_low, f_high and every band's span in the
+# overlap), and 0.30 and 0.35 V, either side of the window's middle 0.325 V, where the band table
+# (model/band_table.py, model/export_tuning.py through model/tuning.py) reads each band's frequency
+# (between the two) and its gain (the slope between them). With VCO_CURVES=1 in the environment
+# (`make vco-curves`, not CI) the bench runs the five-point tuning curves instead (0.2, 0.2625,
+# 0.325, 0.3875, 0.45 V) and the target plots them. A band's least and greatest frequency are taken
+# over its points, as with five; the bench notes any band whose frequency does not rise from point
+# to point (`note: band B: f does not rise with vc`), where the window's ends might not be its
+# extremes. Band
+# bits are DC levels at vdd or 0, as the logic's outputs hold them. vc is an ideal source: it stands
+# for the loop filter's node.
 #
 # The run: one ngspice run a band (16 a corner), trap, in SIGNOFF_DIR with one thread. Each run
 # starts from rest (uic: the supply ramps from 0 in 50 ps, and a 200 uA, 30 ps current pulse out of
-# n0 at 80 ps starts the ring from a fixed state), then holds vc at each point for a window of
+# n0 at 80 ps starts the ring from a fixed state), then holds vc at each of its points for a window of
 # 3.3 estimated periods; the first window starts its count 0.25 ns plus one estimated period after
 # the start. The estimate is the period measured at the same vc in the band before, times 1.12 (the
-# next band is slower by less than 12 %); band 0 starts from 300 ps. Maximum step: the band's
+# next band is slower by less than 12 %); band 0 starts from 250 ps (its slowest, ss with the wire
+# doubled at vc = 0.20 V, is about 205 ps). Maximum step: the band's
 # shortest estimated period / 64 (at least 50 steps a cycle), held within 1 to 4 ps (3.7 ps in
 # band 6, the band of 4 GHz, at tt); band 0, whose period is not known yet, 1.5 ps. A band whose
 # window has too few edges is run again with windows twice as long; one whose ngspice run fails is
@@ -71,13 +82,21 @@ source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib ring_deck.tcl]
 
-set vcs     {0.2 0.2625 0.325 0.3875 0.45}
+# the control voltages of a band's run: CI's four (the window's ends for the figures, and 0.30 and
+# 0.35 V on either side of the window's middle for the band table's frequency and gain there), or,
+# with VCO_CURVES=1 in the environment (make vco-curves), the five-point tuning curves
+set vcs_ci     {0.2 0.3 0.35 0.45}
+set vcs_curves {0.2 0.2625 0.325 0.3875 0.45}
+set vcs $vcs_ci
+if {[info exists env(VCO_CURVES)] && $env(VCO_CURVES) ne {} && $env(VCO_CURVES) ne {0}} {
+    set vcs $vcs_curves
+}
 set nsettle 0
 set ncount  2
 set nbands  16
 set wlen    3.3
 set tkick   0.25e-9
-set tguess  300e-12
+set tguess  250e-12
 set grow    1.12
 
 set sim_s 0.0
@@ -140,6 +159,9 @@ proc main {} {
             lappend rows [list $b $vc $f $p]
             lappend prev [expr {1.0 / $f}]
             lappend fs $f
+        }
+        for {set j 1} {$j < [llength $fs]} {incr j} {
+            if {[lindex $fs $j] <= [lindex $fs $j-1]} { puts "note: band $b: f does not rise with vc ($fs)"; break }
         }
         set fmin [tcl::mathfunc::min {*}$fs]
         set fmax [tcl::mathfunc::max {*}$fs]
@@ -218,7 +240,7 @@ proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed first t
     if {$tmax_fixed ne {}} {
         set tmax $tmax_fixed
     } elseif {$first} {
-        # the first band's period is a guess: a step fine enough for the fastest ring (about 115 ps)
+        # the first band's period is a guess: a step fine enough for the fastest ring (about 95 ps)
         set tmax 1.5e-12
     } else {
         set tmax [expr {[tcl::mathfunc::min {*}$test] / 64.0}]

@@ -298,7 +298,7 @@ test report-end-6 {a band table that does not give the run's vco figures at k = 
 
 # ---- results_table's column --------------------------------------------------------------------
 
-test results-1 {results_table: the column margin, wire doubled, from the margins report, the rest as before} -body {
+test results-1 {results_table: one short line a row, the margins at both wire loads from the margins report, no reasons} -body {
     set m [tmp r1/margins.md]
     lassign [run_margins -ci [file join $::case ci] -margins [file join $::case wire] -out $m -cost [tmp r1/cost.md]] rc msg
     copy [file join $::case README.md] [tmp r1/README.md]
@@ -307,18 +307,24 @@ test results-1 {results_table: the column margin, wire doubled, from the margins
     set t [readf [tmp r1/README.md]]
     set r {}
     foreach want {
-        {| row | figure | limit | worst | unit | where | margin, wire doubled | status |}
-        {| vco_high | vco.f_high_ghz | at least 4.5 | 4.6 | GHz | ss | ss: **-2.2 %** missed | met (2 of 3 corners measured) |}
-        {| power | loop.power_mw | at most 24 | 1.8 | mW | tt | tt: 92.1 % | met |}
-        {| spur | loop.spur_dbc | at most -33 | -60 | dBc | ss | ss: **-6.1 %** missed | met (2 of 3 corners measured) |}
-        {| pi_inl | pi_mc.inl_ps | at most 4 | - | ps |  | no value: bench not built: no [[bench]] pi_mc in the configuration | not built: bench not built yet: the mismatch bench pi_mc |}
+        {| row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |}
+        {| vco_high | vco.f_high_ghz | at least 4.5 GHz | 4.6 GHz (ss) | ss: **2.2 %** under 10 % | ss: **-2.2 %** missed | met (2 of 3 corners) |}
+        {| vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.3 GHz (tt) | tt: **5.7 %** under 10 % | tt: **8.6 %** under 10 % | met (2 of 3 corners) |}
+        {| power | loop.power_mw | at most 24 mW | 1.8 mW (tt) | tt: 92.5 % | tt: 92.1 % | met |}
+        {| lock | loop.freq_err_ppm | at most 100 ppm | - | no value | tt: 60.0 % (tt only) | no value; pending |}
+        {| lock_time | loop.lock_us | at most 3 us (stretch) | 2.9 us (ss) | ss: **3.3 %** under 10 % | ss: **-3.3 %** missed | met (2 of 3 corners) |}
+        {| pi_inl | pi_mc.inl_ps | at most 4 ps | - | no value | no value | no value; pending |}
         {(tools/margins.tcl, }
         {| vco | tt | 1137 | 88.3 | 17.7 |}
     } {
         lappend r [expr {[string first $want $t] >= 0 ? "ok" : "missing: $want"}]
     }
+    # no reason in the table: no row names a pending reason or signoff's text for a missing value
+    set i [string first "<!-- results:begin -->" $t]; set j [string first "<!-- results:end -->" $t]
+    set table [string range $t $i $j]
+    lappend r [regexp -all {gave no value|bench not built|signoff voids|cwire=3e-16} $table]
     set r
-} -result {ok ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok ok ok 0}
 
 test results-2 {results_table fails on a missing margins report, or one that lacks a row} -body {
     copy [file join $::case README.md] [tmp r2/README.md]

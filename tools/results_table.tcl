@@ -6,18 +6,24 @@
 # signoff/guphi.limits.toml and signoff/pending; the tests give others.)
 # RUN_DIR is a signoff out folder (build/signoff/guphi after `signoff run signoff/guphi.toml`); its
 # spec/values.csv gives each row's value at each corner (row,where,value,unit,netlist). The rows,
-# limits and units come from signoff/guphi.limits.toml; the reasons of rows not met from
-# signoff/pending. For each row: the worst value over the corners (greatest against a max, least
-# against a min), the corner where it is, and the status: met, missed, or not built (no value).
-# A row that values.csv leaves out because a corner gave no value takes the figures that its bench
-# printed at the other corners (their command.log), and says so; a corner whose run signoff voided
+# limits and units come from signoff/guphi.limits.toml; which rows are pending from signoff/pending.
+# For each row: the worst value over the corners (greatest against a max, least against a min), the
+# corner where it is, and the status: met, missed, or not built (no value), then "; pending" where
+# signoff/pending lists the row. A row that values.csv leaves out because a corner gave no value
+# takes the figures that its bench printed at the other corners (their command.log), and its status
+# says "met at CORNERS only" (or missed); a corner whose run signoff voided
 # (its item in RUN_DIR/report.json: "gave no value: at ...") is left out of them.
-# The column "margin, wire doubled" is each row's margin with the wire load doubled (cwire = 0.30 fF)
-# and the corner where it is least, as docs/margins.md gives them (its table between
-# <!-- margins:begin --> and <!-- margins:end -->, columns "row", "0.30 fF where" and
-# "0.30 fF margin"; tools/margins.tcl writes it); the line that names the run names that file's date
-# and commit too. A missing docs/margins.md, one with no such table, or one that lacks a row of the
-# limits file fails the script.
+# The columns "margin, 0.15 fF" and "margin, 0.30 fF" are each row's margin at the corners' own wire
+# load and with it doubled (cwire = 0.30 fF), each with the corner where it is least, as
+# docs/margins.md gives them (its table between <!-- margins:begin --> and <!-- margins:end -->,
+# columns "row", "0.15 fF where", "0.15 fF margin", "0.30 fF where" and "0.30 fF margin";
+# tools/margins.tcl writes it), cut to the margin itself: a "no value: REASON" cell reads "no value",
+# and "(at tt, ff only; no value at ss: REASON)" reads "(tt, ff only)". The line that names the run
+# names that file's date and commit too. A missing docs/margins.md, one with no such table, or one
+# that lacks a row of the limits file fails the script.
+# One short line a row: the reasons (why a row has no value, why it is pending) stay in
+# signoff/pending and docs/margins.md; a row that signoff/pending lists reads "pending" in its
+# status.
 # The table replaces what stands between <!-- results:begin --> and <!-- results:end --> in
 # README.md, under a line that names the run.
 # It also writes the cost table between <!-- cost:begin --> and <!-- cost:end -->: for each bench
@@ -114,28 +120,45 @@ set mi [string first "<!-- margins:begin -->" $mtext]; set mj [string first "<!-
 if {$mi < 0 || $mj < $mi} { fail "$opt(-margins) has no <!-- margins:begin --> ... <!-- margins:end --> table" }
 set mlines [lmap l [split [string range $mtext $mi $mj] \n] {expr {[string match |* [string trim $l]] ? $l : [continue]}}]
 set mhead [md_cells [lindex $mlines 0]]
-set ci_row [lsearch -exact $mhead row]; set ci_where [lsearch -exact $mhead "0.30 fF where"]; set ci_m [lsearch -exact $mhead "0.30 fF margin"]
-if {$ci_row < 0 || $ci_where < 0 || $ci_m < 0} { fail "$opt(-margins): its table has no columns row, 0.30 fF where, 0.30 fF margin" }
+set ci_row [lsearch -exact $mhead row]
+set ci_cols {}
+foreach side {0.15 0.30} {
+    set w [lsearch -exact $mhead "$side fF where"]; set m [lsearch -exact $mhead "$side fF margin"]
+    if {$ci_row < 0 || $w < 0 || $m < 0} { fail "$opt(-margins): its table has no columns row, $side fF where, $side fF margin" }
+    lappend ci_cols $w $m
+}
+# a margin cell cut to the margin: "no value" for "no value: REASON", "(at CORNERS only; ...)" as
+# "(CORNERS only)"
+proc short_margin {w m} {
+    if {[string match "no value*" $m] || $m eq "-"} { return "no value" }
+    if {[regexp {^(.*?) \(at ([a-z, ]+) only;.*\)$} $m -> head cs]} { set m "$head ($cs only)" }
+    return [expr {$w eq "" ? $m : "$w: $m"}]
+}
 set wire [dict create]
 foreach l [lrange $mlines 2 end] {
     set c [md_cells $l]
     if {[llength $c] != [llength $mhead]} { fail "$opt(-margins): a row of [llength $c] cells under a header of [llength $mhead]: $l" }
-    set w [lindex $c $ci_where]; set m [lindex $c $ci_m]
-    if {$m eq ""} { fail "$opt(-margins): row [lindex $c $ci_row] has an empty 0.30 fF margin" }
-    dict set wire [lindex $c $ci_row] [expr {$w eq "" ? $m : "$w: $m"}]
+    set cells {}
+    foreach {wi mi} $ci_cols {
+        set w [lindex $c $wi]; set m [lindex $c $mi]
+        if {$m eq ""} { fail "$opt(-margins): row [lindex $c $ci_row] has an empty margin" }
+        lappend cells [short_margin $w $m]
+    }
+    dict set wire [lindex $c $ci_row] $cells
 }
 if {![regexp {Generated by `tools/margins.tcl` on (\S+), commit ([^ ]+?) } $mtext -> mdate mcommit]} {
     fail "$opt(-margins) has no line \"Generated by `tools/margins.tcl` on DATE, commit REV\""
 }
 
 set out {}
-lappend out "Made by \`tools/results_table.tcl\` from $run. The column margin, wire doubled: each row's margin with cwire = 0.30 fF and the corner where it is least, from docs/margins.md (tools/margins.tcl, $mdate, commit $mcommit; the margin is defined there)."
+lappend out "Made by \`tools/results_table.tcl\` from $run. Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, $mdate, commit $mcommit), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending."
 lappend out ""
-lappend out "| row | figure | limit | worst | unit | where | margin, wire doubled | status |"
-lappend out "|---|---|---|---|---|---|---|---|"
+lappend out "| row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |"
+lappend out "|---|---|---|---|---|---|---|"
 foreach r $rows {
     set name [dict get $r name]
     if {[dict exists $r max]} { set lim "at most [dict get $r max]"; set dir max } else { set lim "at least [dict get $r min]"; set dir min }
+    append lim " [dict get $r unit]"
     if {[dict get $r stretch]} { append lim " (stretch)" }
     set worst ""; set where ""
     if {[dict exists $values $name]} {
@@ -176,23 +199,26 @@ foreach r $rows {
         }
     }
     if {$worst eq ""} {
-        set status "not built"
+        set status "no value"
         set shown "-"
     } elseif {[llength $partial]} {
         set ok [expr {$dir eq "max" ? $worst <= [dict get $r max] : $worst >= [dict get $r min]}]
         set shown [format %.4g $worst]
         set cs [lmap cv $partial {lindex $cv 0}]
-        set status "[expr {$ok ? {met} : {missed}}] at [join $cs {, }] only (the bench's log; no value at the other corners[expr {[llength $void] ? ", signoff voided the run at [join $void {, }]" : {}}])"
+        set status "[expr {$ok ? {met} : {missed}}] at [join $cs {, }] only"
     } else {
         set ok [expr {$dir eq "max" ? $worst <= [dict get $r max] : $worst >= [dict get $r min]}]
         set status [expr {$ok ? "met" : "missed"}]
         set shown [format %.4g $worst]
         set ncorner [llength [dict get $values $name]]
-        if {[dict get $r corners] eq "all" && $ncorner < 3} { append status " ($ncorner of 3 corners measured)" }
+        if {[dict get $r corners] eq "all" && $ncorner < 3} { append status " ($ncorner of 3 corners)" }
     }
-    if {[dict exists $pending $name]} { append status ": [dict get $pending $name]" }
+    if {[dict exists $pending $name]} { append status "; pending" }
     if {![dict exists $wire $name]} { fail "$opt(-margins) has no row $name: write it again with tools/margins.tcl" }
-    lappend out "| $name | [dict get $r figure] | $lim | $shown | [dict get $r unit] | $where | [dict get $wire $name] | $status |"
+    set unit [dict get $r unit]
+    set wshown [expr {$shown eq "-" ? "-" : "$shown $unit ($where)"}]
+    lassign [dict get $wire $name] m15 m30
+    lappend out "| $name | [dict get $r figure] | $lim | $wshown | $m15 | $m30 | $status |"
 }
 
 # The cost table: a row for each bench and corner folder under RUN_DIR/spec.
