@@ -278,7 +278,7 @@ C {lab_pin.sym} 640 770 0 0 {name=l165 sig_type=std_logic lab=fmp1}
 C {lab_pin.sym} 600 800 0 0 {name=l166 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 640 830 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 800 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {capa.sym} 840 800 0 0 {name=Cbp0 m=1 value=\{2.3f*cscale\}}
+C {capa.sym} 840 800 0 0 {name=Cbp0 m=1 value=\{2.9f*cscale\}}
 C {lab_pin.sym} 840 770 0 0 {name=l169 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 840 830 0 0 {name=l170 sig_type=std_logic lab=swp0}
 C {asap7_nfet.sym} 1060 800 0 0 {name=Nswp0 model=nmos_lvt l=20n nfin=2}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 1080 770 0 0 {name=l171 sig_type=std_logic lab=swp0}
 C {lab_pin.sym} 1040 800 0 0 {name=l172 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1080 830 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 800 0 0 {name=l174 sig_type=std_logic lab=vss}
-C {capa.sym} 1280 800 0 0 {name=Cbp1 m=1 value=\{4.6f*cscale\}}
+C {capa.sym} 1280 800 0 0 {name=Cbp1 m=1 value=\{5.8f*cscale\}}
 C {lab_pin.sym} 1280 770 0 0 {name=l175 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1280 830 0 0 {name=l176 sig_type=std_logic lab=swp1}
 C {asap7_nfet.sym} 1500 800 0 0 {name=Nswp1 model=nmos_lvt l=20n nfin=4}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 1520 770 0 0 {name=l177 sig_type=std_logic lab=swp1}
 C {lab_pin.sym} 1480 800 0 0 {name=l178 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1520 830 0 0 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 800 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {capa.sym} 1720 800 0 0 {name=Cbp2 m=1 value=\{9.2f*cscale\}}
+C {capa.sym} 1720 800 0 0 {name=Cbp2 m=1 value=\{11.6f*cscale\}}
 C {lab_pin.sym} 1720 770 0 0 {name=l181 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1720 830 0 0 {name=l182 sig_type=std_logic lab=swp2}
 C {asap7_nfet.sym} 1940 800 0 0 {name=Nswp2 model=nmos_lvt l=20n nfin=8}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 1960 770 0 0 {name=l183 sig_type=std_logic lab=swp2}
 C {lab_pin.sym} 1920 800 0 0 {name=l184 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1960 830 0 0 {name=l185 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1960 800 0 0 {name=l186 sig_type=std_logic lab=vss}
-C {capa.sym} 400 960 0 0 {name=Cbp3 m=1 value=\{18.4f*cscale\}}
+C {capa.sym} 400 960 0 0 {name=Cbp3 m=1 value=\{23.2f*cscale\}}
 C {lab_pin.sym} 400 930 0 0 {name=l187 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 400 990 0 0 {name=l188 sig_type=std_logic lab=swp3}
 C {asap7_nfet.sym} 620 960 0 0 {name=Nswp3 model=nmos_lvt l=20n nfin=16}
@@ -310,7 +310,7 @@ C {lab_pin.sym} 640 930 0 0 {name=l189 sig_type=std_logic lab=swp3}
 C {lab_pin.sym} 600 960 0 0 {name=l190 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 640 990 0 0 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 960 0 0 {name=l192 sig_type=std_logic lab=vss}
-C {capa.sym} 840 960 0 0 {name=Cfxp m=1 value=\{9f*cscale\}}
+C {capa.sym} 840 960 0 0 {name=Cfxp m=1 value=\{5f*cscale\}}
 C {lab_pin.sym} 840 930 0 0 {name=l193 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 840 990 0 0 {name=l194 sig_type=std_logic lab=vss}
 C {asap7_pfet.sym} 1060 960 0 0 {name=Nfpn0a model=pmos_slvt l=20n nfin=6}
@@ -443,7 +443,7 @@ C {lab_pin.sym} 1300 1410 0 0 {name=l295 sig_type=std_logic lab=fmn1}
 C {lab_pin.sym} 1260 1440 0 0 {name=l296 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1300 1470 0 0 {name=l297 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 1440 0 0 {name=l298 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1440 0 0 {name=Cbn0 m=1 value=\{2.3f*cscale\}}
+C {capa.sym} 1500 1440 0 0 {name=Cbn0 m=1 value=\{2.9f*cscale\}}
 C {lab_pin.sym} 1500 1410 0 0 {name=l299 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 1470 0 0 {name=l300 sig_type=std_logic lab=swn0}
 C {asap7_nfet.sym} 1720 1440 0 0 {name=Nswn0 model=nmos_lvt l=20n nfin=2}
@@ -451,7 +451,7 @@ C {lab_pin.sym} 1740 1410 0 0 {name=l301 sig_type=std_logic lab=swn0}
 C {lab_pin.sym} 1700 1440 0 0 {name=l302 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1740 1470 0 0 {name=l303 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1740 1440 0 0 {name=l304 sig_type=std_logic lab=vss}
-C {capa.sym} 1940 1440 0 0 {name=Cbn1 m=1 value=\{4.6f*cscale\}}
+C {capa.sym} 1940 1440 0 0 {name=Cbn1 m=1 value=\{5.8f*cscale\}}
 C {lab_pin.sym} 1940 1410 0 0 {name=l305 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1940 1470 0 0 {name=l306 sig_type=std_logic lab=swn1}
 C {asap7_nfet.sym} 400 1600 0 0 {name=Nswn1 model=nmos_lvt l=20n nfin=4}
@@ -459,7 +459,7 @@ C {lab_pin.sym} 420 1570 0 0 {name=l307 sig_type=std_logic lab=swn1}
 C {lab_pin.sym} 380 1600 0 0 {name=l308 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 420 1630 0 0 {name=l309 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1600 0 0 {name=l310 sig_type=std_logic lab=vss}
-C {capa.sym} 620 1600 0 0 {name=Cbn2 m=1 value=\{9.2f*cscale\}}
+C {capa.sym} 620 1600 0 0 {name=Cbn2 m=1 value=\{11.6f*cscale\}}
 C {lab_pin.sym} 620 1570 0 0 {name=l311 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 1630 0 0 {name=l312 sig_type=std_logic lab=swn2}
 C {asap7_nfet.sym} 840 1600 0 0 {name=Nswn2 model=nmos_lvt l=20n nfin=8}
@@ -467,7 +467,7 @@ C {lab_pin.sym} 860 1570 0 0 {name=l313 sig_type=std_logic lab=swn2}
 C {lab_pin.sym} 820 1600 0 0 {name=l314 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 860 1630 0 0 {name=l315 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 1600 0 0 {name=l316 sig_type=std_logic lab=vss}
-C {capa.sym} 1060 1600 0 0 {name=Cbn3 m=1 value=\{18.4f*cscale\}}
+C {capa.sym} 1060 1600 0 0 {name=Cbn3 m=1 value=\{23.2f*cscale\}}
 C {lab_pin.sym} 1060 1570 0 0 {name=l317 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1060 1630 0 0 {name=l318 sig_type=std_logic lab=swn3}
 C {asap7_nfet.sym} 1280 1600 0 0 {name=Nswn3 model=nmos_lvt l=20n nfin=16}
@@ -475,7 +475,7 @@ C {lab_pin.sym} 1300 1570 0 0 {name=l319 sig_type=std_logic lab=swn3}
 C {lab_pin.sym} 1260 1600 0 0 {name=l320 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1300 1630 0 0 {name=l321 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 1600 0 0 {name=l322 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1600 0 0 {name=Cfxn m=1 value=\{9f*cscale\}}
+C {capa.sym} 1500 1600 0 0 {name=Cfxn m=1 value=\{5f*cscale\}}
 C {lab_pin.sym} 1500 1570 0 0 {name=l323 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 1630 0 0 {name=l324 sig_type=std_logic lab=vss}
 C {asap7_pfet.sym} 1720 1600 0 0 {name=Nxpp0 model=pmos_slvt l=20n nfin=2}
