@@ -53,8 +53,11 @@
 # A vc step settles within the period that holds it: checked at tt, band 6, a step of vc from 0.20
 # to 0.45 V; the first whole period after it was within 0.02 ps of the steady one.
 # Power: measure::mean_power of vdd x i(vdd) over the same periods.
-# Divider: every period of fb (rising to rising) after the start must hold exactly 8 rising edges of
-# ph0; the count of periods that do not is div8_errors.
+# Divider: every whole period of fb (rising to rising) after the start must hold exactly 8 rising
+# edges of ph0, and the parts before the first fb edge after the start and after the last at most 8
+# each (a run holds about 13 ring periods after the start, so a band may have no whole fb period);
+# the count of periods and parts that do not is div8_errors, the whole periods checked div8_periods
+# (none in any band fails the bench).
 #
 # Figures (GHz, %; measure::band_figures over the bands {code fmin fmax}, fmin and fmax the lowest and
 # highest frequency of that band over the vc window):
@@ -64,7 +67,9 @@
 #                k, k+1 of which either reaches into 3.5-4.5 GHz (span = fmax - fmin of a band)
 #   power_mw     ring + phase buffers + div8 at the window whose frequency is closest to 4 GHz
 #   f_power_ghz  the frequency of that window
-#   div8_errors  fb periods that did not hold 8 ring periods (0 when div8 divides at every point)
+#   div8_errors  fb periods that did not hold 8 ring periods, or parts that held more (0 when div8
+#                divides at every point)
+#   div8_periods the whole fb periods checked, over all bands
 # Files in SIGNOFF_DIR: vco_tuning.csv (band,vc,f_ghz), vco_points.csv (band,vc,f_ghz,p_mw),
 # vco_bands.csv (band, f at the window's ends, mean and largest oscillator gain in GHz/V), the decks
 # vco_bNN.cir and their logs.
@@ -125,6 +130,7 @@ proc main {} {
     set bands {}       ;# {code fmin fmax}
     set bandrows {}
     set diverr 0
+    set divper 0
     set prev {}
     foreach b $blist {
         if {$prev eq {}} {
@@ -150,8 +156,9 @@ proc main {} {
                 return -options $opts $res
             }
         }
-        lassign $res pts derr
+        lassign $res pts derr nwhole
         incr diverr $derr
+        incr divper $nwhole
         set prev {}
         set fs {}
         foreach vc $vcs pt $pts {
@@ -208,7 +215,9 @@ proc main {} {
     bench::figure overlap_pct [dict get $fig overlap_pct]
     bench::figure power_mw    [expr {$bp * 1e3}]
     bench::figure f_power_ghz [expr {$bf / 1e9}]
+    if {$divper == 0} { error "vco: no whole fb period after the start in any band: the divider was not checked" }
     bench::figure div8_errors $diverr
+    bench::figure div8_periods $divper
     # CPU time of the bench's ngspice runs (their user and system time, from bash's `times`)
     bench::figure cpu_min     [expr {$bench::cpu_s / 60.0}]
     bench::figure sim_ns      [expr {$::sim_s * 1e9}]
@@ -289,19 +298,24 @@ proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed first t
         set p [measure::mean_power $tv $vv $iv [lindex $use 0] [lindex $use end]]
         lappend out [list $f $p]
     }
-    # divider: 8 ring periods in every fb period after the start
+    # divider: 8 ring periods in every whole fb period after the start, and at most 8 in the part
+    # before the first fb edge after the start and in the part after the last (a run holds 13 or
+    # more ring periods after the start, so a band may have one fb edge there and no whole period)
     set fbe {}
     foreach e [measure::crossings $tv $fb $lvl rise] { if {$e > $tstart} { lappend fbe $e } }
-    if {[llength $fbe] < 2} { error "vco: band $b: fewer than two fb edges after the start" }
+    set tend [lindex $tv end]
     set derr 0
-    for {set j 1} {$j < [llength $fbe]} {incr j} {
-        set a [lindex $fbe $j-1]
-        set z [lindex $fbe $j]
+    set bounds [concat [list $tstart] $fbe [list $tend]]
+    for {set j 1} {$j < [llength $bounds]} {incr j} {
+        set a [lindex $bounds $j-1]
+        set z [lindex $bounds $j]
         set n 0
         foreach e $edges { if {$e > $a && $e <= $z} { incr n } }
-        if {$n != 8} { incr derr }
+        set whole [expr {$j > 1 && $j < [llength $bounds] - 1}]
+        if {($whole && $n != 8) || (!$whole && $n > 8)} { incr derr }
     }
-    return [list $out $derr]
+    set nwhole [expr {max(0, [llength $fbe] - 1)}]
+    return [list $out $derr $nwhole]
 }
 
 if {[catch {main} msg opts]} {
