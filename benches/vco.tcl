@@ -16,16 +16,27 @@
 # The circuit is written by lib/ring_deck.tcl, which the mismatch bench ring_mc shares.
 #
 # Control window: the charge pump's compliance window, in which its up and down currents stay within
-# 10 % of nominal, is taken as vc = 0.20 to 0.45 V; vc is swept over it at 5 points (0.2, 0.2625,
-# 0.325, 0.3875, 0.45 V) in each of the 16 bands. Band bits are DC levels at vdd or 0, as the logic's
-# outputs hold them. vc is an ideal source: it stands for the loop filter's node.
+# 10 % of nominal, is taken as vc = 0.20 to 0.45 V. In CI each of the 16 bands is run at the four
+# control voltages that the figures and the band table need: the window's ends, 0.20 and 0.45 V
+# (each band's least and greatest frequency, for f_low, f_high and every band's span in the
+# overlap), and 0.30 and 0.35 V, either side of the window's middle 0.325 V, where the band table
+# (model/band_table.py, model/export_tuning.py through model/tuning.py) reads each band's frequency
+# (between the two) and its gain (the slope between them). With VCO_CURVES=1 in the environment
+# (`make vco-curves`, not CI) the bench runs the five-point tuning curves instead (0.2, 0.2625,
+# 0.325, 0.3875, 0.45 V) and the target plots them. A band's least and greatest frequency are taken
+# over its points, as with five; the bench notes any band whose frequency does not rise from point
+# to point (`note: band B: f does not rise with vc`), where the window's ends might not be its
+# extremes. Band
+# bits are DC levels at vdd or 0, as the logic's outputs hold them. vc is an ideal source: it stands
+# for the loop filter's node.
 #
 # The run: one ngspice run a band (16 a corner), trap, in SIGNOFF_DIR with one thread. Each run
 # starts from rest (uic: the supply ramps from 0 in 50 ps, and a 200 uA, 30 ps current pulse out of
-# n0 at 80 ps starts the ring from a fixed state), then holds vc at each point for a window of
+# n0 at 80 ps starts the ring from a fixed state), then holds vc at each of its points for a window of
 # 3.3 estimated periods; the first window starts its count 0.25 ns plus one estimated period after
 # the start. The estimate is the period measured at the same vc in the band before, times 1.12 (the
-# next band is slower by less than 12 %); band 0 starts from 300 ps. Maximum step: the band's
+# next band is slower by less than 12 %); band 0 starts from 250 ps (its slowest, ss with the wire
+# doubled at vc = 0.20 V, is about 205 ps). Maximum step: the band's
 # shortest estimated period / 64 (at least 50 steps a cycle), held within 1 to 4 ps (3.7 ps in
 # band 6, the band of 4 GHz, at tt); band 0, whose period is not known yet, 1.5 ps. A band whose
 # window has too few edges is run again with windows twice as long; one whose ngspice run fails is
@@ -42,8 +53,11 @@
 # A vc step settles within the period that holds it: checked at tt, band 6, a step of vc from 0.20
 # to 0.45 V; the first whole period after it was within 0.02 ps of the steady one.
 # Power: measure::mean_power of vdd x i(vdd) over the same periods.
-# Divider: every period of fb (rising to rising) after the start must hold exactly 8 rising edges of
-# ph0; the count of periods that do not is div8_errors.
+# Divider: every whole period of fb (rising to rising) after the start must hold exactly 8 rising
+# edges of ph0, and the parts before the first fb edge after the start and after the last at most 8
+# each (a run holds about 13 ring periods after the start, so a band may have no whole fb period);
+# the count of periods and parts that do not is div8_errors, the whole periods checked div8_periods
+# (none in any band fails the bench).
 #
 # Figures (GHz, %; measure::band_figures over the bands {code fmin fmax}, fmin and fmax the lowest and
 # highest frequency of that band over the vc window):
@@ -53,7 +67,9 @@
 #                k, k+1 of which either reaches into 3.5-4.5 GHz (span = fmax - fmin of a band)
 #   power_mw     ring + phase buffers + div8 at the window whose frequency is closest to 4 GHz
 #   f_power_ghz  the frequency of that window
-#   div8_errors  fb periods that did not hold 8 ring periods (0 when div8 divides at every point)
+#   div8_errors  fb periods that did not hold 8 ring periods, or parts that held more (0 when div8
+#                divides at every point)
+#   div8_periods the whole fb periods checked, over all bands
 # Files in SIGNOFF_DIR: vco_tuning.csv (band,vc,f_ghz), vco_points.csv (band,vc,f_ghz,p_mw),
 # vco_bands.csv (band, f at the window's ends, mean and largest oscillator gain in GHz/V), the decks
 # vco_bNN.cir and their logs.
@@ -71,13 +87,21 @@ source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib ring_deck.tcl]
 
-set vcs     {0.2 0.2625 0.325 0.3875 0.45}
+# the control voltages of a band's run: CI's four (the window's ends for the figures, and 0.30 and
+# 0.35 V on either side of the window's middle for the band table's frequency and gain there), or,
+# with VCO_CURVES=1 in the environment (make vco-curves), the five-point tuning curves
+set vcs_ci     {0.2 0.3 0.35 0.45}
+set vcs_curves {0.2 0.2625 0.325 0.3875 0.45}
+set vcs $vcs_ci
+if {[info exists env(VCO_CURVES)] && $env(VCO_CURVES) ne {} && $env(VCO_CURVES) ne {0}} {
+    set vcs $vcs_curves
+}
 set nsettle 0
 set ncount  2
 set nbands  16
 set wlen    3.3
 set tkick   0.25e-9
-set tguess  300e-12
+set tguess  250e-12
 set grow    1.12
 
 set sim_s 0.0
@@ -106,6 +130,7 @@ proc main {} {
     set bands {}       ;# {code fmin fmax}
     set bandrows {}
     set diverr 0
+    set divper 0
     set prev {}
     foreach b $blist {
         if {$prev eq {}} {
@@ -131,8 +156,9 @@ proc main {} {
                 return -options $opts $res
             }
         }
-        lassign $res pts derr
+        lassign $res pts derr nwhole
         incr diverr $derr
+        incr divper $nwhole
         set prev {}
         set fs {}
         foreach vc $vcs pt $pts {
@@ -140,6 +166,9 @@ proc main {} {
             lappend rows [list $b $vc $f $p]
             lappend prev [expr {1.0 / $f}]
             lappend fs $f
+        }
+        for {set j 1} {$j < [llength $fs]} {incr j} {
+            if {[lindex $fs $j] <= [lindex $fs $j-1]} { puts "note: band $b: f does not rise with vc ($fs)"; break }
         }
         set fmin [tcl::mathfunc::min {*}$fs]
         set fmax [tcl::mathfunc::max {*}$fs]
@@ -186,7 +215,9 @@ proc main {} {
     bench::figure overlap_pct [dict get $fig overlap_pct]
     bench::figure power_mw    [expr {$bp * 1e3}]
     bench::figure f_power_ghz [expr {$bf / 1e9}]
+    if {$divper == 0} { error "vco: no whole fb period after the start in any band: the divider was not checked" }
     bench::figure div8_errors $diverr
+    bench::figure div8_periods $divper
     # CPU time of the bench's ngspice runs (their user and system time, from bash's `times`)
     bench::figure cpu_min     [expr {$bench::cpu_s / 60.0}]
     bench::figure sim_ns      [expr {$::sim_s * 1e9}]
@@ -218,7 +249,7 @@ proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed first t
     if {$tmax_fixed ne {}} {
         set tmax $tmax_fixed
     } elseif {$first} {
-        # the first band's period is a guess: a step fine enough for the fastest ring (about 115 ps)
+        # the first band's period is a guess: a step fine enough for the fastest ring (about 95 ps)
         set tmax 1.5e-12
     } else {
         set tmax [expr {[tcl::mathfunc::min {*}$test] / 64.0}]
@@ -267,19 +298,24 @@ proc run_band {dir b test vdd header netlist real_pi real_mon tmax_fixed first t
         set p [measure::mean_power $tv $vv $iv [lindex $use 0] [lindex $use end]]
         lappend out [list $f $p]
     }
-    # divider: 8 ring periods in every fb period after the start
+    # divider: 8 ring periods in every whole fb period after the start, and at most 8 in the part
+    # before the first fb edge after the start and in the part after the last (a run holds 13 or
+    # more ring periods after the start, so a band may have one fb edge there and no whole period)
     set fbe {}
     foreach e [measure::crossings $tv $fb $lvl rise] { if {$e > $tstart} { lappend fbe $e } }
-    if {[llength $fbe] < 2} { error "vco: band $b: fewer than two fb edges after the start" }
+    set tend [lindex $tv end]
     set derr 0
-    for {set j 1} {$j < [llength $fbe]} {incr j} {
-        set a [lindex $fbe $j-1]
-        set z [lindex $fbe $j]
+    set bounds [concat [list $tstart] $fbe [list $tend]]
+    for {set j 1} {$j < [llength $bounds]} {incr j} {
+        set a [lindex $bounds $j-1]
+        set z [lindex $bounds $j]
         set n 0
         foreach e $edges { if {$e > $a && $e <= $z} { incr n } }
-        if {$n != 8} { incr derr }
+        set whole [expr {$j > 1 && $j < [llength $bounds] - 1}]
+        if {($whole && $n != 8) || (!$whole && $n > 8)} { incr derr }
     }
-    return [list $out $derr]
+    set nwhole [expr {max(0, [llength $fbe] - 1)}]
+    return [list $out $derr $nwhole]
 }
 
 if {[catch {main} msg opts]} {
