@@ -90,6 +90,18 @@
 # specification's 30 (about 270 CPU minutes a corner, about 2.3 hours on two workers), whose
 # figures go in the datasheet. The row pi_samples (at least 30) stays pending while CI runs fewer.
 #
+# Results (signoff sim signoff/guphi.toml pi_mc --corner C --out build/sim_pi_C, 4 samples, commit
+# ee4e341, 2026-12-20; static figures, once a cycle in brackets):
+#   tt  inl_ps 1.47 (1.80)  dnl_lsb 0.81 (1.49)  least high pulse 113.3 ps  39.8 CPU min  03:08-03:28 UTC
+#   ss  inl_ps 2.62 (2.62)  dnl_lsb 1.39 (1.41)  least high pulse 115.2 ps  34.5 CPU min  02:44-03:07 UTC
+#   ff  FF_RESULT
+# Every window of every sample held one rising edge and a high pulse of at least 0.45 T. The
+# largest static DNL steps are the steps into the first code of a segment (16k - 1 -> 16k), of
+# the same sign at all eight boundaries of a sample: at a boundary every leg moves from its B pair
+# to its A pair, so the mean offset of the A pairs against the B pairs is a step there. ss, seed
+# 1001, codes 12 to 20, the mismatch on some devices only (-mcmatch): the leg pairs alone 0.96 LSB,
+# all the legs 1.08, the mux alone 0.31, the leg tails alone 0.38, every device 1.14.
+#
 # Knobs under signoff (signoff sets neither): PI_MC_SAMPLES=N runs samples 1..N (default 4),
 # PI_MC_CODES=c1,c2,... only those codes.
 #
@@ -107,7 +119,8 @@
 #        ?-mcmatch GLOB? ?-run DIR? ?-reuse 0|1?
 # -samples N -from K runs samples K..N; -nominal 1 adds sample 0 (no mismatch), printed as
 # nominal_inl_ps and nominal_dnl_lsb. -codes all and step:N end with a repeat of code 0 (counted
-# in DNL only); with step:N each DNL is the step's error over N LSB, a rough figure. -mcmatch GLOB
+# in DNL only); with step:N each DNL is the step's error over N LSB, a rough figure (the RC poles remember
+# the previous cycle's mix: a code after a jump of 6 LSB read 0.9 LSB off at ss, nominal, 2026-12-20). -mcmatch GLOB
 # applies the mismatch only to the devices whose ngspice name matches GLOB (e.g. "n.xdut.xl*.nt"
 # for the leg tails); every device still draws its number. -reuse 1 runs nothing: it measures the
 # runs already in the folder whose decks are the ones it would write, and leaves out (noted) the
