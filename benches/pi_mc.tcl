@@ -94,8 +94,13 @@
 # ee4e341, 2026-12-20; static figures, once a cycle in brackets):
 #   tt  inl_ps 1.47 (1.80)  dnl_lsb 0.81 (1.49)  least high pulse 113.3 ps  39.8 CPU min  03:08-03:28 UTC
 #   ss  inl_ps 2.62 (2.62)  dnl_lsb 1.39 (1.41)  least high pulse 115.2 ps  34.5 CPU min  02:44-03:07 UTC
-#   ff  FF_RESULT
-# Every window of every sample held one rising edge and a high pulse of at least 0.45 T. The
+#   ff  circuit failure: sample 1 (seed 1001), the pulse of window 101 (code 95, the code stepping to
+#       96) high for 97.7 ps, less than 0.4 T; samples 2 to 4 passed, their worst static inl_ps
+#       1.36 (1.46), dnl_lsb 0.45 (1.19), least high pulse 101.4 ps; 38.1 CPU min, 03:36-03:56 UTC
+#       (docs/failures/2026-12-20-pi-ff-boundary-pulse.md)
+# At tt and ss every window of every sample held one rising edge and a high pulse of at least
+# 0.45 T; the shortest pulses at every corner are those during which the code crosses a segment
+# boundary (the code is not retimed to the lane's clock). The
 # largest static DNL steps are the steps into the first code of a segment (16k - 1 -> 16k), of
 # the same sign at all eight boundaries of a sample: at a boundary every leg moves from its B pair
 # to its A pair, so the mean offset of the A pairs against the B pairs is a step there. ss, seed
