@@ -98,6 +98,9 @@
 #       96) high for 97.7 ps, less than 0.4 T; samples 2 to 4 passed, their worst static inl_ps
 #       1.36 (1.46), dnl_lsb 0.45 (1.19), least high pulse 101.4 ps; 38.1 CPU min, 03:36-03:56 UTC
 #       (docs/failures/2026-12-20-pi-ff-boundary-pulse.md)
+# With the wire doubled (the same command with --at cwire=3e-16 and PI_MC_SAMPLES=1, sample 1 only,
+# 2026-12-20): ss inl_ps 2.44 (1.87), dnl_lsb 1.67 (1.04), least high pulse 114.6 ps, 9.0 CPU min;
+# ff 1.47 (1.27), 0.75 (0.66), 102.2 ps, 9.6 CPU min; tt 1.73 (1.44), 1.04 (0.51), 118.2 ps, 9.2 CPU min.
 # At tt and ss every window of every sample held one rising edge and a high pulse of at least
 # 0.45 T; the shortest pulses at every corner are those during which the code crosses a segment
 # boundary (the code is not retimed to the lane's clock). The
