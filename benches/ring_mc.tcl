@@ -5,9 +5,10 @@
 # ph0..ph7), div8 on n0 (the ninth buffer and three tspc_div2), and on each phase its real loads, one
 # pi_mux input in each of two lanes (selects 0 and 2) and one mon_mux input (selects 0 and 1), the
 # mux outputs loaded by {2f*cscale}, fb by {0.5f*cscale}; every leaf cell is its xschem netlist
-# from SIGNOFF_NETLIST. The band is the one of 4 GHz at the corner, as the loop bench presets it
-# (tt 6, ss 1, ff 12: the vco bench's tuning curves, the band whose curve crosses 4 GHz nearest the
-# middle of the pump's window); band bits are DC levels at vdd or 0, and vc is held by a source
+# from SIGNOFF_NETLIST. The band is the one of 4 GHz at the corner (tt 7, ss 3, ff 11: the band whose
+# tuning crosses 4 GHz nearest the middle of the pump's window, in the vco bench's tuning of the
+# ring of 2026-12-20, `make tuning`: signoff sim signoff/guphi.toml vco --corner tt, ss, ff,
+# 2026-12-20, commit e48b3fb); band bits are DC levels at vdd or 0, and vc is held by a source
 # (standing for the loop filter's node).
 #
 # Mismatch: every transistor of the deck (devices = 1137: ring, buffers, div8, both pi_mux and
@@ -21,10 +22,11 @@
 #
 # 4 GHz in each sample: each run holds vc at one level and measures ph0's frequency f over its
 # window; a sample is taken when |f / 4 GHz - 1| <= 0.5 %, else it is run again at a corrected vc:
-# the first correction is (4 GHz - f) / Kvco with the band's gain as the loop bench measured it
-# (open loop at vc*, 2026-12-19: 3.42, 3.21, 3.18 GHz/V at tt, ss, ff), later ones the secant of the
-# sample's own last two runs; at most 4 runs a sample, vc within the pump's window 0.20-0.45 V. The
-# first vc is the loop bench's vc* of that day (320.6, 284.6, 329.5 mV). Why one level a run, not
+# the first correction is (4 GHz - f) / Kvco with the band's gain from that tuning (the slope of the
+# tuning's segment that holds 4 GHz: 2.87, 3.57, 3.40 GHz/V at tt, ss, ff), later ones the secant of
+# the sample's own last two runs; at most 4 runs a sample, vc within the pump's window 0.20-0.45 V.
+# The first vc is where that tuning puts 4 GHz (351.0, 312.4, 303.6 mV; the ring before 2026-12-20
+# had bands 6, 1, 12 at 320.6, 284.6, 329.5 mV, the loop bench's vc* of 2026-12-19). Why one level a run, not
 # two with an interpolation: the spacing errors hardly move with frequency (sample 1 at tt held at
 # vc = 0.30 and 0.34 V in one run, 3.94 and 4.07 GHz: its eight errors within 0.07 ps of each
 # other), so a run within 0.5 % of 4 GHz is taken as it is, and one short run serves most samples
@@ -94,9 +96,9 @@ namespace eval ring_mc {
     # corner presets: the band of 4 GHz, the first control voltage tried and the oscillator gain
     # used for the first correction (header: where they come from)
     variable presets {
-        tt {band 6  vc0 0.3206 kvco 3.42e9}
-        ss {band 1  vc0 0.2846 kvco 3.21e9}
-        ff {band 12 vc0 0.3295 kvco 3.18e9}
+        tt {band 7  vc0 0.3510 kvco 2.87e9}
+        ss {band 3  vc0 0.3124 kvco 3.57e9}
+        ff {band 11 vc0 0.3036 kvco 3.40e9}
     }
     variable f0       4e9      ;# the frequency at which the spacing is taken
     variable ftol     0.005    ;# ... within this share of it

@@ -27,35 +27,43 @@ Topology (two identical halves, inp -> outp and inn -> outn)
   nmos_slvt nfin 2 (Nxp*, Nxn*). It holds outp and outn in antiphase; without it the ring is one loop
   of eight inversions and latches (checked: with no cross pair the ring did not oscillate). It is weak
   against the fixed inverter (6 against 24 fins a side).
-- Band bank on each output: capacitors Cb*0..Cb*3 of 2.3, 4.6, 9.2, 18.4 fF (times cscale), each to a
+- Band bank on each output: capacitors Cb*0..Cb*3 of 2.9, 5.8, 11.6, 23.2 fF (times cscale), each to a
   node that an nmos_lvt switch of nfin 2, 4, 8, 16 (gate b0..b3) ties to vss. The switch grows with its
   capacitor, so every bit has the same RC and the same share left in the off state. A higher code adds
   capacitance and lowers the frequency: band 0 is the fastest, band 15 the slowest.
-- Fixed load Cfx* 9.0 fF (times cscale) on each output: it sets the fastest band and so the ratio of
-  bank to fixed load, which sets both the range and the step between bands.
+- Fixed load Cfx* 5.0 fF (times cscale) on each output: it sets the fastest band and so the ratio of
+  bank to fixed load, which sets both the range and the step between bands. Until 2026-12-20 the
+  fixed load was 9.0 fF and the bank unit 2.3 fF: band 0 then reached 4.83 GHz at ss (4.58 with the
+  wire doubled) and band 15 came down to 3.27 GHz at ff, under 10 % beyond 4.5 and 3.5 GHz, and the
+  bands held for a ring down to only 0.932 of the schematic's speed
+  (docs/failures/2026-12-20-ring-range-headroom.md). The smaller fixed load makes band 0 faster, the
+  larger unit makes band 15 slower; the step between bands grows (band 0 to 1 about 11 % at ss, the
+  largest), and the least overlap of bands that reach into 3.5-4.5 GHz is 31.8 % (ss).
 - Every local net, the ports included, carries Cw* \{cwire\} to vss.
 
 Operating point (vco bench, benches/vco.tcl: ring, nine phase buffers, div8, the lanes' pi_mux)
-- 4 GHz at tt in band 6 at vc = 0.32 V; T/8 = 31.25 ps; the nodes swing rail to rail.
-- vc = 0.20 to 0.45 V covers 2.32 to 6.75 GHz at tt in 16 bands, with an oscillator gain of 1.7 to
-  4.0 GHz/V (mean over the window, band 15 to band 0; 2.75 GHz/V in band 6); ss 1.56 to 4.82 GHz,
-  ff 3.27 to 8.70 GHz (spice/ring.spice has the table).
+- 4 GHz at tt in band 7 at vc = 0.35 V; T/8 = 31.25 ps; the nodes swing rail to rail.
+- vc = 0.20 to 0.45 V covers 2.16 to 8.34 GHz at tt in 16 bands; ss 1.45 to 6.11 GHz, ff 3.05 to
+  10.42 GHz (signoff sim signoff/guphi.toml vco --corner C, 2026-12-20; spice/ring.spice has the
+  table, with the wire doubled too). Ring, nine phase buffers and div8 draw 0.93 mW at 4 GHz at tt
+  (0.61 at ss, 1.25 at ff).
 
 Sizes, why
-- Fixed inverter 4 units x 2 in series x nfin 6: the drive for 4 GHz in band 6 against the bank and the
-  fixed load. Two in series is the longer channel that lowers flicker noise. Each device draws its own
+- Fixed inverter 4 units x 2 in series x nfin 6: the drive for 4 GHz in a middle band against the bank
+  and the fixed load. Two in series is the longer channel that lowers flicker noise. Each device draws its own
   threshold offset whatever its size, so four units average the offsets as a larger area would.
 - slvt for inverters, head and foot: the largest overdrive at 0.665 V and so the least delay change a
   mV of offset. In 8-sample mismatch design runs at tt the spacing error from the fixed inverters was
   0.48 ps rms with lvt and 0.42 ps rms with slvt (ring about 4.4 and 4.8 GHz).
 - Foot and head 2 units x 2 in series x nfin 4, input devices nfin 8: the starved share that gives a
-  band a span of about 16 % of its frequency, against band steps of up to about 9 % (band 0 to 1 at ss):
-  overlap over 20 % at every corner. Two in series for flicker, since this current moves with vc.
+  band a span of about 16 % of its frequency, against band steps of up to about 11 % (band 0 to 1 at
+  ss): overlap over 30 % at every corner. Two in series for flicker, since this current moves with vc.
 - Replica 4 units x (2 + 2) devices nfin 1: a small current (the head copies it twice); four units
   because one replica sets both halves' heads, so its offset moves the whole stage.
 - Cross pair 3 units x nfin 2: the units average its offsets (its share of the spacing error was
   0.28 ps rms at ss with 2 units of nfin 3; 3 units of the same total width average one offset more).
-- Cu = 2.3 fF: large against the \{cwire\} of the switch nodes, so that the bits stay close to binary.
+- Cu = 2.9 fF: large against the \{cwire\} of the switch nodes, so that the bits stay close to binary;
+  with the 5 fF fixed load it sets the range (see the fixed load above).
 } 0 -840 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=inn}

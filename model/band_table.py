@@ -3,7 +3,8 @@
 The loop's bandwidth goes with the product Icp x Kvco, so each band's code c (0..15, Icp = I_unit
 (1 + c)) keeps that product near the filter's design product P = 30 uA x 2 GHz/V, nearest in ratio
 (|log(Icp Kvco / P)|). One table serves every corner, and a band serves at different frequencies at
-different corners (band 6 holds 4 GHz at tt, band 1 at ss, band 12 at ff), so the product is taken
+different corners (with the ring of 2026-12-20, band 7 holds 4 GHz at tt, band 3 at ss, band 11
+at ff), so the product is taken
 at each corner where the band is used:
 
     used(b, corner)  the band search picks band b for some frequency in 3.5-4.5 GHz at that corner:
@@ -13,8 +14,9 @@ at each corner where the band is used:
                      the corners where b is used (ties: the smaller c); a band used at no corner
                      takes the code of the typical corner's product alone.
 
-Kvco_b,corner is the band's gain at the middle of the pump's window (tuning.kvco_at, vc = 0.325 V)
-from the vco bench's tuning at that corner; I_unit = ibias / 4 with ibias the bias block's current
+Kvco_b,corner is the band's gain at the middle of the pump's window (tuning.kvco_at, vc = 0.325 V:
+the slope between the tuning points either side, 0.30 and 0.35 V in CI's vco runs, 0.2625 and
+0.3875 V in those of `make vco-curves`) from the vco bench's tuning at that corner; I_unit = ibias / 4 with ibias the bias block's current
 with the real pump as its load (14.96, 11.91, 20.05 uA at tt, ss, ff: model/export_tuning.py).
 
     .venv/bin/python -m model.band_table TT_CSV SS_CSV FF_CSV [--out OUT] [--run "WHICH RUN"]
@@ -86,7 +88,8 @@ def render(rows, sources, command, run=""):
         "// Each band's pump code (the logic's register table's reset values), index = band code b3:0:",
         "// the code whose Icp = ibias/4 x (1 + code) keeps Icp x Kvco nearest, in ratio, to the filter's",
         "// design product 30 uA x 2 GHz/V at the corners where the band search uses the band for",
-        "// 3.5-4.5 GHz (marked *); Kvco at vc = 0.325 V; ibias 14.96 / 11.91 / 20.05 uA at tt / ss / ff.",
+        "// 3.5-4.5 GHz (marked *); Kvco at vc = 0.325 V (the slope between the tuning points either side,",
+        "// 0.30 and 0.35 V in CI's vco runs); ibias 14.96 / 11.91 / 20.05 uA at tt / ss / ff.",
         "//   band  code   Icp x Kvco / design at tt, ss, ff",
     ]
     for b, c, per in rows:
