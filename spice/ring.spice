@@ -29,12 +29,22 @@
 * saves the benches 20 devices a node; what the ring node sees of a buffer is its input load.
 *
 * Measured (schematic; vco bench, benches/vco.tcl, with the nine buffers, div8, the lanes' pi_mux and
-* the monitor's mon_mux: signoff sim signoff/guphi.toml vco --corner C, 2026-12-19), and the control
-* voltage at which the loop bench's open-loop runs put 4 GHz (benches/loop.tcl, 2026-12-19):
+* the monitor's mon_mux: signoff sim signoff/guphi.toml vco --corner C, and with --at cwire=3e-16 for
+* the wire doubled, 2026-12-20, the ring of commit 385f09e: fixed load 5 fF, bank unit 2.9 fF), and
+* the band and control voltage of 4 GHz in that tuning:
 *   corner  f_low (band 15, vc 0.20)  f_high (band 0, vc 0.45)  least overlap  4 GHz at
-*   tt      2.32 GHz                  6.75 GHz                  55.2 %         band 6, vc = 0.321 V
-*   ss      1.56 GHz                  4.83 GHz                  48.2 %         band 1, vc = 0.285 V
-*   ff      3.27 GHz                  8.70 GHz                  64.2 %         band 12, vc = 0.330 V
+*   tt      2.159 GHz                 8.339 GHz                 52.8 %         band 7, vc = 0.351 V
+*   ss      1.449 GHz                 6.111 GHz                 31.8 %         band 3, vc = 0.312 V
+*   ff      3.053 GHz                 10.417 GHz                56.8 %         band 11, vc = 0.304 V
+*   wire doubled (cwire = 0.30 fF):
+*   tt      TT2_LOW                   TT2_HIGH                  TT2_OV
+*   ss      1.434 GHz                 5.723 GHz                 34.2 %
+*   ff      FF2_LOW                   FF2_HIGH                  FF2_OV
+* Range headroom (tools/margins.tcl's definition, on these tunings): the bands cover 3.5-4.5 GHz with
+* 20 % overlap for a ring from 0.736 (ss; 0.786 doubled) to 1.146 (ff) of the schematic's speed.
+* The ring of 1bc97cc (fixed load 9 fF, unit 2.3 fF) read 2.32 / 6.75 GHz at tt, 1.56 / 4.83 at ss,
+* 3.27 / 8.70 at ff (4.58 GHz at ss and 3.23 GHz at ff doubled; k from 0.932, 0.982 doubled):
+* docs/failures/2026-12-20-ring-range-headroom.md.
 * Mismatch (design runs, not a signoff bench: delvtrand of sigma 15 mV on every device of ring_stage
 * and phase_buf, seeds 1..N, the ring with its buffers, div8 and transistor stand-ins for the lane and
 * monitor inputs; largest |t(k+1) - t(k) - T/8| over the eight buffered phases):
