@@ -39,7 +39,7 @@
 #    current pulse of 1 ps rise, 2 ps flat, 1 ps fall: 3 ps x I), dq = 2 % of q_max estimated from
 #    the band (node capacitance 25 fF + 35 fF x band / 15, times vdd), 1.55 estimated periods
 #    apart, so that kick k falls at phase 11 k / 20 of the cycle and the 20 cover it in steps of
-#    1/20; then 4 kicks of dq / 2, 1.75 periods apart, at the phases of kicks 0, 5, 10, 15, for
+#    1/20; then 8 kicks of dq / 2, 1.625 periods apart, at every eighth of the cycle, for
 #    linearity. dq was 1 % until 2026-12-19: the phase moved by a kick is then about 0.15 ps, and a
 #    half kick's 0.07 ps sat close to the edges' numerical scatter; with the wire load doubled
 #    (cwire = 0.3 fF, tt) a half kick read 0.755 of the full kicks' Gamma and failed the check.
@@ -100,7 +100,7 @@ set tkick   0.25e-9
 set guess   {tt 6 ss 1 ff 12}
 set fref    500e6
 set nkick   20
-set nhalf   4
+set nhalf   8
 set kspace  1.55
 set kfrac   0.02
 set tisf0   1.2e-9
@@ -471,15 +471,19 @@ proc run_isf {dir b vc vdd} {
     set dq [expr {$kfrac * $cest * $vdd}]
     set ipk [expr {$dq / 3e-12}]
     # kick times: full kicks k = 0..nkick-1, KSPACE = 1.55 periods apart (31 / 20: kick k at phase
-    # 11 k / 20 of the cycle, all 20 phases once); then half kicks 1.75 periods apart from where
-    # kick 20 would be (phase 0): phases 0, 3/4, 1/2, 1/4, those of kicks 0, 5, 10, 15
+    # 11 k / 20 of the cycle, all 20 phases once); then NHALF = 8 half kicks 1.625 periods apart
+    # from where kick 20 would be (phase 0): phases 0, 5/8, 1/4, 7/8, 1/2, 1/8, 3/4, 3/8, every
+    # eighth of the cycle. Gamma exceeds 0.3 of its peak over about a fifth of the cycle around each
+    # of n0's two edges (ff, ring of 2026-12-20), so an eighth-cycle grid puts a half kick in each;
+    # four half kicks on a quarter-cycle grid missed both there (phases 0.085, 0.336, 0.583, 0.834)
+    # and the linearity check could not run.
     set times {}
     set charges {}
     for {set k 0} {$k < $nkick} {incr k} {
         lappend times [expr {$tisf0 + $k * $kspace * $T}]; lappend charges $dq
     }
     for {set j 0} {$j < $nhalf} {incr j} {
-        lappend times [expr {$tisf0 + ($nkick * $kspace + 1.75 * $j) * $T}]; lappend charges [expr {$dq / 2.0}]
+        lappend times [expr {$tisf0 + ($nkick * $kspace + 1.625 * $j) * $T}]; lappend charges [expr {$dq / 2.0}]
     }
     set tstop [expr {[lindex $times end] + 2.0 * $T}]
     set pwl [list 0 0]

@@ -79,7 +79,8 @@
 # second run at each corner, none a third.
 #
 # Design-check knobs (signoff sets neither; the bench notes each): RING_MC_TMAX fixes the maximum
-# step, RING_MC_SAMPLES the count of samples.
+# step, RING_MC_SAMPLES the count of samples. RING_MC_WORKERS sets the count of worker processes
+# (default 2) where the machine is shared; the samples and figures do not depend on it.
 #
 # A missing input, an ngspice error that the reruns do not mend, a transient that stops short, a
 # listing that names other transistors than drew, too few edges, a phase that misses an edge or
@@ -440,6 +441,16 @@ proc ring_mc::main {} {
     set t0 [clock milliseconds]
     set c [context]
     foreach k [dict get $c knobs] { puts "note: design-check knob $k (not a signoff run)" }
+    # RING_MC_WORKERS: the count of worker processes (default 2), for a machine shared with other
+    # runs; each sample is the same deck and seed whichever worker runs it, so the figures do not move
+    global env
+    if {[info exists env(RING_MC_WORKERS)]} {
+        if {![string is integer -strict $env(RING_MC_WORKERS)] || $env(RING_MC_WORKERS) < 1} {
+            error "RING_MC_WORKERS must be a positive integer, not $env(RING_MC_WORKERS)"
+        }
+        set nworkers $env(RING_MC_WORKERS)
+        puts "note: RING_MC_WORKERS=$nworkers worker processes (the samples and figures as with 2)"
+    }
     set dir [dict get $c dir]
     file mkdir $dir
     set script [file normalize [info script]]

@@ -76,8 +76,12 @@
 #
 # Cost: it prints cpu_min (its ngspice runs' user and system time), sim_ns (the simulated time of the
 # runs that reached their end) and devices (transistors in the first band's expanded deck: 1137, of
-# which 364 in the two pi_mux and 208 in mon_mux); the README's cost table has them from the CI run
-# (signoff sim at ss and ff, 2026-12-19: 18.1 and 17.3 CPU minutes).
+# which 364 in the two pi_mux and 208 in mon_mux). With four points a band (signoff sim
+# signoff/guphi.toml vco --corner C, 2026-12-20, the ring of 385f09e, beside about eight other
+# ngspice runs on the machine): tt 70.2 simulated ns, 23.6 CPU minutes; ss 98.3 ns, 25.3; ff 53.6 ns,
+# 26.2. With five points (CI run of 3d69170, 2026-12-19, the ring before): 88.3, 123.9, 67.3 ns and
+# 23.6, 28.7, 26.0 CPU minutes. The simulated time falls by a fifth; most of what is left is the
+# slow bands, whose 4 ps cap on the step gives them up to 170 steps a period.
 #
 # A missing input, an ngspice error, a transient that stops short, too few edges or a failed
 # measurement makes it exit non-zero (lib/bench.tcl, lib/measure.tcl).
