@@ -25,7 +25,8 @@
 * {cwire} included), 0.92 fF at ss and 1.17 fF at ff; the dummy is 1.02 fF at tt, 1.11 fF at ss and
 * 0.93 fF at ff, so n0 and the other nodes differ by at most 0.24 fF, against 25 fF (band 0) to 60 fF
 * (band 15) a node (estimated from the period's slope against the bank's capacitance, about 6.8 ps a
-* fF at tt): under 1 %, at most about 0.3 ps of stage delay. A capacitor in place of a dummy buffer
+* fF at tt, on the ring before 2026-12-20; with the fixed load 4 fF smaller and the bank 15 x 0.6 fF
+* larger, about 21 to 64 fF, by those changes alone): under 1 %, at most about 0.3 ps of stage delay. A capacitor in place of a dummy buffer
 * saves the benches 20 devices a node; what the ring node sees of a buffer is its input load.
 *
 * Measured (schematic; vco bench, benches/vco.tcl, with the nine buffers, div8, the lanes' pi_mux and
@@ -37,15 +38,16 @@
 *   ss      1.449 GHz                 6.111 GHz                 31.8 %         band 3, vc = 0.312 V
 *   ff      3.053 GHz                 10.417 GHz                56.8 %         band 11, vc = 0.304 V
 *   wire doubled (cwire = 0.30 fF):
-*   tt      TT2_LOW                   TT2_HIGH                  TT2_OV
+*   tt      2.136 GHz                 7.824 GHz                 41.2 %
 *   ss      1.434 GHz                 5.723 GHz                 34.2 %
-*   ff      FF2_LOW                   FF2_HIGH                  FF2_OV
+*   ff      3.017 GHz                 9.821 GHz                 53.3 %
 * Range headroom (tools/margins.tcl's definition, on these tunings): the bands cover 3.5-4.5 GHz with
-* 20 % overlap for a ring from 0.736 (ss; 0.786 doubled) to 1.146 (ff) of the schematic's speed.
+* 20 % overlap for a ring from 0.736 (ss; 0.786 doubled) to 1.146 (ff; 1.160 doubled) of the
+* schematic's speed.
 * The ring of 1bc97cc (fixed load 9 fF, unit 2.3 fF) read 2.32 / 6.75 GHz at tt, 1.56 / 4.83 at ss,
 * 3.27 / 8.70 at ff (4.58 GHz at ss and 3.23 GHz at ff doubled; k from 0.932, 0.982 doubled):
 * docs/failures/2026-12-20-ring-range-headroom.md.
-* Mismatch (design runs, not a signoff bench: delvtrand of sigma 15 mV on every device of ring_stage
+* Mismatch, the ring before 2026-12-20 (design runs, not a signoff bench: delvtrand of sigma 15 mV on every device of ring_stage
 * and phase_buf, seeds 1..N, the ring with its buffers, div8 and transistor stand-ins for the lane and
 * monitor inputs; largest |t(k+1) - t(k) - T/8| over the eight buffered phases):
 *   tt, band 6, vc = 0.31 V (3.92 to 3.99 GHz), 30 samples: 0.72 ps rms, worst 2.10 ps
@@ -53,11 +55,15 @@
 * Mismatch, signoff bench ring_mc (benches/ring_mc.tcl: the vco bench's deck, delvtrand of sigma
 * 15 mV on every one of its 1137 transistors, ring, buffers, div8 and the loads; samples 1..30 from
 * seeds 1001..1030, each set to 4 GHz within 0.5 % by its own vc; largest |t(k+1) - t(k) - T/8| over
-* the eight buffered phases; signoff sim signoff/guphi.toml ring_mc --corner C, 2026-12-19):
+* the eight buffered phases; signoff sim signoff/guphi.toml ring_mc --corner C, dates below):
 *   corner  worst (sample, pair)       rms of the 240 errors  no mismatch  f of the windows
+*   tt      1.89 ps (6, ph0 -> ph1)    0.70 ps                0.03 ps      3.985 to 4.011 GHz
+*           (2026-12-20, the ring of 2026-12-20, band 7; RING_MC_WORKERS=1, 39 runs, 13.6 CPU minutes, 45.2 ns)
+*   the ring before 2026-12-20 (fixed load 9 fF, unit 2.3 fF), 2026-12-19:
 *   tt      1.91 ps (6, ph0 -> ph1)    0.68 ps                0.03 ps      3.985 to 4.010 GHz
 *   ss      2.36 ps (6, ph0 -> ph1)    0.71 ps                0.16 ps      3.981 to 4.012 GHz
 *   ff      1.97 ps (6, ph0 -> ph1)    0.68 ps                0.08 ps      3.984 to 4.008 GHz
+*   (ss and ff not run again on the new ring)
 *
 * Use: guphi_pll connects n0..n7 to eight phase_buf (ph0..ph7) and n0 to div8's clk, nothing else.
 .subckt ring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
