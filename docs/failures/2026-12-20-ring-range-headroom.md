@@ -32,7 +32,10 @@
   --corner C, 2026-12-20): tt bw 7.60-12.40 MHz, peaking 1.51 dB, jitter 1.31 ps, lock 2.53 us;
   ss 7.63-12.37 MHz, 1.50 dB, 1.74 ps, 2.85 us. At ff its ISF linearity check could not run (four
   half kicks on a quarter-cycle grid all fell outside the fifth of the cycle around each of n0's
-  edges where Gamma exceeds 0.3 of its peak); the bench now puts eight on an eighth-cycle grid.
+  edges where Gamma exceeds 0.3 of its peak); the bench now puts eight on an eighth-cycle grid, and
+  ff then read bw 7.41-13.26 MHz, peaking 1.53 dB, jitter 1.09 ps, lock 2.17 us, half kicks 1.082,
+  1.020, 1.012 of the full kicks' Gamma (tt and ss were run with the four half kicks before that
+  change; their figures come from the full kicks, which the change does not touch).
   ring_mc at tt (30 samples): 1.89 ps worst, 0.70 ps rms.
 - Cost in power: none to speak of at 4 GHz: the vco bench's power_mw (ring, nine phase buffers,
   div8, at the point nearest 4 GHz) is 0.93 mW at tt, 0.61 at ss, 1.25 at ff. Band by band at tt,
