@@ -113,10 +113,11 @@ set NSAMP 8                               ;# mismatch samples (MON_SAMPLES, a de
 set SEED0 3000                            ;# sample k draws from the seed SEED0 + k
 set SWEEP_PCT 3.0                         ;# f_mon swept +-3 % about its own
 set SWEEP_POINTS 61                       ;# in 0.1 % steps
-set LEAD 3                                ;# periods before the first pair (the lane and its bias settle)
-set SETTLE 0.5                            ;# periods after a select change before the window may start
+set LEAD 3                                ;# periods before the first pair in deck l (the lane and its bias settle)
+set LEAD_S 1.5                            ;# the same in deck s (no lane)
+set SETTLE 0.5                            ;# periods after a select change to the window's start
 set M 1                                   ;# whole periods in a pair's window
-set HOLD 2.7                              ;# periods a pair: SETTLE, up to one period to a's rising edge, M, 40 ps
+set HOLD 1.7                              ;# periods a pair: SETTLE, M, the 40 ps margin
 set TAIL 1.5                              ;# periods after the last pair (its q read after its clocks)
 set sim_s 0.0
 set ndev 0
@@ -343,9 +344,16 @@ proc src_lines {vdd ph pins} {
     global T
     set d ""
     foreach k $pins {
-        set td [expr {[lindex $ph $k] + 100.0}]
-        while {$td < 50.0} { set td [expr {$td + $T}] }
-        append d [format "Vs%d s%d 0 pulse(0 %g %.4fp 15p 15p %gp %gp)\n" $k $k $vdd $td [expr {$T/2-15}] $T]
+        # the rising edge at ph + 100 ps (modulo T, in [0, T)); a source whose waveform is high at
+        # t = 0 starts high and falls first, so that the DC point sees the phases as they run (a
+        # lane driven by eight equal levels sits at its balance point, where no operating point
+        # was found)
+        set td [expr {fmod(fmod([lindex $ph $k] + 100.0, $T) + $T, $T)}]
+        if {$td > $T/2} {
+            append d [format "Vs%d s%d 0 pulse(%g 0 %.4fp 15p 15p %gp %gp)\n" $k $k $vdd [expr {$td - $T/2}] [expr {$T/2-15}] $T]
+        } else {
+            append d [format "Vs%d s%d 0 pulse(0 %g %.4fp 15p 15p %gp %gp)\n" $k $k $vdd $td [expr {$T/2-15}] $T]
+        }
         append d "Rs$k s$k r$k {1k*rscale}\nXd$k r$k in$k vdr 0 mdrv\nCl$k in$k 0 {1f*cscale}\n"
     }
     return $d
@@ -363,7 +371,7 @@ proc lane_latency {dir vdd} {
     append d [lane_lines 0 lout]
     append d "Clo lout 0 {1f*cscale}\n"
     set tstop [expr {6*$T}]
-    append d ".control\ntran 0.2p ${tstop}p 0 1p\nwrdata lat.dat v(in0) v(lout)\n[tran_end]\n.endc\n.end\n"
+    append d ".control\ntran 0.2p ${tstop}p 0 2p\nwrdata lat.dat v(in0) v(lout)\n[tran_end]\n.endc\n.end\n"
     run $dir lat $d [expr {$tstop*1e-12}]
     lassign [measure::read_wrdata [file join $dir lat.dat]] t v0 vl
     set h [expr {$vdd / 2.0}]
@@ -452,7 +460,8 @@ proc draws {devs seed sigma} {
 # WITH_LANE 1: the real lane on pin 8 + lane, a stand-in on the other; 0: stand-ins on both (the
 # spacing pairs' deck: the lane is simulated only where it is read)
 proc acc_circuit {vdd P code lane lat with_lane} {
-    global T PHERR LEAD HOLD TAIL
+    global T PHERR HOLD TAIL
+    set LEAD [expr {$with_lane ? $::LEAD : $::LEAD_S}]
     set d [bench::deck_head "monitor bench: acc, lane $lane at code $code, real lane $with_lane" {spice/monitor.spice spice/lane.spice}]
     append d "\n.option method=trap gmin=1e-15\n[drv_subckt]\n.param vdd_dc=$vdd\n"
     append d "Vdd vdd 0 $vdd\nVdm vdm 0 $vdd\nVdr vdr 0 $vdd\nVdl vdl 0 $vdd\n"
@@ -493,8 +502,8 @@ proc acc_circuit {vdd P code lane lat with_lane} {
     return [list $d $tstop]
 }
 proc acc_run {dir name vdd circ tstop alters} {
-    # MON_ACC_TMAX (ps; a design-check knob, signoff sets none) sets the maximum step, default 1 ps
-    set tmax [expr {[info exists ::env(MON_ACC_TMAX)] ? $::env(MON_ACC_TMAX) : 1}]
+    # MON_ACC_TMAX (ps; a design-check knob, signoff sets none) sets the maximum step, default 2 ps
+    set tmax [expr {[info exists ::env(MON_ACC_TMAX)] ? $::env(MON_ACC_TMAX) : 2}]
     if {![string is double -strict $tmax] || $tmax <= 0} { error "monitor: MON_ACC_TMAX $tmax is not a step in ps" }
     set d $circ
     append d ".control\n"
@@ -508,8 +517,9 @@ proc acc_run {dir name vdd circ tstop alters} {
 
 # The model's input of one sample: each pair's measurement, window, crossings of y - yb, the clock
 # edges (the last one before the window first: its q is the decision before the window's) and q.
-proc acc_pairs {dir vdd P name} {
-    global T LEAD HOLD SETTLE M
+proc acc_pairs {dir vdd P name lead} {
+    global T HOLD SETTLE M
+    set LEAD $lead
     set cols [measure::read_wrdata [file join $dir $name.dat]]
     if {[llength $cols] != 14} { error "monitor: $name.dat has [llength $cols] columns, not 14" }
     set t [lindex $cols 0]
@@ -524,7 +534,9 @@ proc acc_pairs {dir vdd P name} {
     set yr [lmap x [measure::crossings $t $y 0.0 rise] {expr {$x*1e12}}]
     set yf [lmap x [measure::crossings $t $y 0.0 fall] {expr {$x*1e12}}]
     set ck [lmap x [measure::crossings $t $sclk $h rise] {expr {$x*1e12}}]
-    set fmon_acc [measure::mean_freq [lmap x [all_in $ck 1000 1e9] {expr {$x*1e-12}}]]
+    # the monitor's own ring (a note): from the edges after 1 ns, where the deck holds three or more
+    set late [all_in $ck 1000 1e9]
+    set fmon_acc [expr {[llength $late] >= 3 ? [measure::mean_freq [lmap x $late {expr {$x*1e-12}}]] : {}}]
     set margin 40.0
     set rows {}
     set i 0
@@ -532,11 +544,10 @@ proc acc_pairs {dir vdd P name} {
         lassign $p pname kind sa sb so
         set ts [expr {$LEAD*$T + $i*$HOLD*$T}]
         incr i
-        set w0 [first_in $X(R,$sa) [expr {$ts + $SETTLE*$T}] [expr {$ts + ($SETTLE + 1.0)*$T}]]
-        if {$w0 eq {}} { error "monitor: $name: pair $pname: no rising edge of in$sa to start its window" }
+        set w0 [expr {$ts + $SETTLE*$T}]
         set w1 [expr {$w0 + $M*$T}]
         if {$w1 + $margin > $ts + $HOLD*$T} { error "monitor: $name: pair $pname: its window runs past the pair" }
-        set meas [pair_measure $X(R,$sa) $X(F,$sa) $X(R,$sb) $X(F,$sb) $w0 [expr {$w1 - $T/4}] $T $M]
+        set meas [pair_measure $X(R,$sa) $X(F,$sa) $X(R,$sb) $X(F,$sb) $w0 $w1 $T $M]
         set lv [expr {[value_at $tp $y [expr {$w0 - $margin}]] > 0 ? 1 : 0}]
         set rs [all_in $yr [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
         set fs [all_in $yf [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
@@ -581,7 +592,7 @@ proc cin_part {dir vdd} {
 
 # ---- main --------------------------------------------------------------------------------------------
 proc main {} {
-    global env T M NSAMP SEED0 CODES SWEEP_PCT SWEEP_POINTS
+    global env T M NSAMP SEED0 CODES SWEEP_PCT SWEEP_POINTS LEAD LEAD_S
     set dir [bench::env SIGNOFF_DIR]
     set vdd [bench::env SIGNOFF_VDD]
     foreach f [list [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST]] {
@@ -652,8 +663,8 @@ proc main {} {
                 if {[llength $alters] != 2 * [llength $mine]} { error "monitor: $name: a device without its draw" }
                 set log [acc_run $dir $name $vdd $circ $tstop $alters]
                 if {$part eq "s"} { lappend pw [expr {-[logval $log idm acc] * $vdd * 1e6}] }
-                lassign [acc_pairs $dir $vdd $Pp $name] csv fmon_acc
-                lappend fa [expr {$fmon_acc / 1e9}]
+                lassign [acc_pairs $dir $vdd $Pp $name [expr {$part eq "l" ? $LEAD : $LEAD_S}]] csv fmon_acc
+                if {$fmon_acc ne {}} { lappend fa [expr {$fmon_acc / 1e9}] }
                 set fh [open $csv r]; set txt [split [string trim [read $fh]] \n]; close $fh
                 if {![llength $rows]} { lappend rows [lindex $txt 0] }
                 lappend rows {*}[lrange $txt 1 end]

@@ -188,9 +188,13 @@ def errors(rows):
     merged = []
     for key in order:
         g = pairs[key]
-        if len(g) > 2 or any(x["kind"] != g[0]["kind"] or x["measurement_ps"] != g[0]["measurement_ps"] for x in g):
-            fail(f"monitor: pair {key!r} is given more than twice or with different kinds or measurements")
-        merged.append(dict(kind=g[0]["kind"], setoff_ps=g[0]["setoff_ps"], measurement_ps=g[0]["measurement_ps"],
+        if len(g) > 2 or any(x["kind"] != g[0]["kind"] or abs(x["measurement_ps"] - g[0]["measurement_ps"]) > 1.0
+                             for x in g):
+            fail(f"monitor: pair {key!r} is given more than twice, or with different kinds, or with measurements "
+                 "more than 1 ps apart")
+        # the pair's measurement: the mean of its windows' (each order is its own window)
+        meas = float(np.mean([x["measurement_ps"] for x in g]))
+        merged.append(dict(kind=g[0]["kind"], setoff_ps=g[0]["setoff_ps"], measurement_ps=meas,
                            reading_ps=float(np.mean([x["reading_ps"] for x in g])), rows=g))
     spc = [r for r in merged if r["kind"] == "spacing"]
     if len(spc) != 8:

@@ -6,19 +6,21 @@
 *   mon_mux   a = in(sa3:0), b = in(sb3:0); in0..in7 = ph0..ph7, in8 = lane0, in9 = lane1; codes 10..15
 *             alias (even: lane0, odd: lane1). Two paths of identical devices and loads.
 *   mon_xor   dual-rail XOR: y = a XOR b and its complement yb, crossing with mirrored timing.
-*   mon_flop  StrongARM sense-amplifier flop on y - yb, clocked by sclk; q to the counter.
+*   mon_flop  StrongARM sense-amplifier flop on y - yb, clocked by sclk, its latch behind matched
+*             inverters (no memory of its last decision); q to the counter.
 *   mon_ring  free-running ring, en high runs it (en low holds sclk low); sclk also goes out to the
 *             counter, which counts the ones of q over 2^16 clocks (in the logic, not here).
 *   Reading: duty = ones / 2^16, phase difference = duty * T/2 for |t_b - t_a| between 0 and T/2; a sweep
 *   picks pairs with |t_b - t_a| between T/8 and 3T/8 (every lane phase has such a ring phase), since the
 *   XOR's pulses (or the gaps between them) shorter than about 20 ps are read short.
 *   Ports yb (mon_xor) and db (mon_flop) are added to the leaf cells' interface; this level's ports are
-*   unchanged. 293 transistors: mon_mux 208, mon_xor 40, mon_flop 21, mon_ring 24; capacitors: wire
+*   unchanged. 299 transistors: mon_mux 208, mon_xor 40, mon_flop 27 (21 until 2026-12-20), mon_ring 24; capacitors: wire
 *   loads and mon_ring's five stage capacitors.
 *
 * Sizes: see each cell's schematic header.
 *
-* Measured with benches/mon_accuracy.tcl (since renamed benches/monitor.tcl; plain ngspice; the reading is the duty of y - yb > 0 in the
+* Measured now: benches/monitor.tcl's header (the signoff bench; the runs of 2026-12-20 there).
+* Measured before, on the flop of 21 devices, with benches/mon_accuracy.tcl (since renamed benches/monitor.tcl; plain ngspice; the reading is the duty of y - yb > 0 in the
 * transient times T/2, the transient measurement is |t_b - t_a| at the mux inputs; see its header):
 *   Runs of 2026-12-19, 07:55-08:29 UTC: tclsh benches/mon_accuracy.tcl -corner tt|ss|ff (one run each)
 *   -parts "acc aper ring cin". A design check (plain ngspice, not a signoff bench;
