@@ -21,7 +21,8 @@
 #         s in [-15, 45] ps, 13 steps, all four copies a run (two runs check the bracket's ends: 15
 #         runs); the threshold is the mean of the measured arrivals (y - yb's crossing minus clk's
 #         mid-swing) at the last taken and the first missed s, to (60 / 2^13) ps. flop_memory_ps =
-#         the larger of |rise1 - rise0| and |fall1 - fall0|; the bench fails above THR_BOUND (0.1 ps).
+#         the larger of |rise1 - rise0| and |fall1 - fall0|; the bench fails above THR_BOUND (0.1 ps),
+#         at its end (after every part has printed its figures).
 #         Maximum step 1 ps.
 #   acc   8 mismatch samples, each two decks of spice/monitor.spice whole (mon_mux, mon_xor,
 #         mon_flop clocked by its own mon_ring). Ten 4 GHz inputs, each a pulse source (15 ps edges)
@@ -629,7 +630,8 @@ proc main {} {
         set mem [expr {max(abs([dict get $th rise1] - [dict get $th rise0]), abs([dict get $th fall1] - [dict get $th fall0]))}]
         bench::figure flop_memory_ps $mem
         bench::figure flop_offset_ps [expr {([dict get $th fall1] + [dict get $th fall0] - [dict get $th rise1] - [dict get $th rise0]) / 2.0}]
-        if {$mem > $::THR_BOUND} { error "monitor: thr: the flop's previous decision moves its threshold by [format %.3f $mem] ps, over the bound of $::THR_BOUND ps" }
+        # the bound is checked at the end, after the other parts have printed their figures
+        set memfail [expr {$mem > $::THR_BOUND}]
     }
     if {"acc" in $parts} {
         set lat [lane_latency $dir $vdd]
@@ -697,6 +699,9 @@ proc main {} {
     bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
     bench::figure sim_ns  [expr {$::sim_s * 1e9}]
     bench::figure devices $::ndev
+    if {[info exists memfail] && $memfail} {
+        error "monitor: thr: the flop's previous decision moves its threshold by [format %.4f $mem] ps, over the bound of $::THR_BOUND ps"
+    }
     if {!$full} { error "monitor: parts $parts ($nsamp samples) leave err_ps unmeasured" }
 }
 

@@ -39,7 +39,10 @@ Sizes, why
   (docs/failures/2026-12-18-mon-sa-complement.md).
 
 Measured: benches/monitor.tcl, part thr (the four thresholds by bisection, the previous decision
-forced, clocked at mon_ring's own period); the figures are in that bench's header.} -400 -606 0 0 0.3 0.3 {}
+forced, clocked at mon_ring's own period, 13 steps): at tt, 2026-12-20, rise 10.5685 / 10.5125 ps
+after a 1 / after a 0, fall 10.465 / 10.5675 ps: 0.10 ps of memory (1.04 before), just over the
+bench's 0.1 ps bound (docs/failures/2026-12-20-mon-flop-memory.md). The other corners: the
+bench's header.} -400 -606 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -150 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -120 0 0 {name=p2 lab=db}
 C {ipin.sym} -400 -90 0 0 {name=p3 lab=clk}

@@ -19,10 +19,17 @@
   towards its previous decision.
 - Fix: op and on each drive one matched inverter and nothing else; an SR latch of two NOR2 sits
   on the inverters' outputs, and a dummy inverter on the latch's other node matches the output
-  inverter's load (27 devices, was 21). Measured the same way on the new flop at tt: 10.58 / 10.53
-  ps (rise after a 1 / after a 0), 10.49 / 10.58 ps (fall), a spread of 0.09 ps at the 0.03 ps
-  resolution of that run; the bench now bisects 13 steps (0.007 ps) and fails when the spread
-  passes 0.1 ps (THR_BOUND). A second inverter in each path (op to the latch through two
-  inverters, NAND2 latch) measured no better (0.09 ps rise, 0.06 fall), so the single inverter
-  was kept. The count model (model/monitor.py) now takes the four thresholds and decides each
-  sample with the pair that follows its previous decision.
+  inverter's load (27 devices, was 21). The count model (model/monitor.py) now takes the four
+  thresholds and decides each sample with the pair that follows its previous decision, and the
+  bench's part thr bisects 13 steps (0.007 ps) and fails above THR_BOUND = 0.1 ps.
+- Not yet whole: on the new flop at tt (`MON_PARTS="ring thr" signoff sim signoff/guphi.toml
+  monitor --corner tt`, 2026-12-20, 13 steps) the thresholds are 10.5685 / 10.5125 ps (rise after
+  a 1 / after a 0) and 10.465 / 10.5675 ps (fall): 0.056 and 0.1025 ps of memory, ten times less
+  than before but just over the 0.1 ps bound, so the bench fails at its end. A second inverter in
+  each path (op to a NAND2 latch through two inverters, 31 devices) measured 10.554 / 10.4505 and
+  10.496 / 10.552 ps (0.1035 and 0.056 ps): no better, so the latch is no longer what remembers,
+  and the single inverter (fewer devices) was kept. What is left leans the same way (towards the
+  last decision) in both flops; the next suspects are the history of the XOR's floating stack
+  nodes (a forced 1 toggles the XOR's input a cycle before the test, a forced 0 does not, which can
+  change the slope of y - yb at its crossing) and the tail node's charge at the start of
+  evaluation. Neither was separated in this session.
