@@ -503,13 +503,25 @@ proc acc_circuit {vdd P code lane lat with_lane} {
     return [list $d $tstop]
 }
 proc acc_run {dir name vdd circ tstop alters} {
+    # a deck whose operating point ngspice does not find (gmin and source stepping fail; met on a
+    # lane deck with its mismatch, ss) is run again from zero (uic): the supplies and sources are
+    # there from t = 0 and the circuit starts within the lead-in
+    if {[catch {acc_run1 $dir $name $vdd $circ $tstop $alters ""} log]} {
+        set fh [open [file join $dir $name.log] r]; set txt [read $fh]; close $fh
+        if {![string match "*operating point could not be simulated*" $txt]} { error $log }
+        puts "note: $name: no operating point; run again from zero (uic)"
+        set log [acc_run1 $dir $name $vdd $circ $tstop $alters " uic"]
+    }
+    return $log
+}
+proc acc_run1 {dir name vdd circ tstop alters uic} {
     # MON_ACC_TMAX (ps; a design-check knob, signoff sets none) sets the maximum step, default 2 ps
     set tmax [expr {[info exists ::env(MON_ACC_TMAX)] ? $::env(MON_ACC_TMAX) : 2}]
     if {![string is double -strict $tmax] || $tmax <= 0} { error "monitor: MON_ACC_TMAX $tmax is not a step in ps" }
     set d $circ
     append d ".control\n"
     foreach {dv g} $alters { append d "alter @$dv\[delvtrand\]=[format %.7f $g]\n" }
-    append d "tran 0.2p ${tstop}p 0 ${tmax}p\n"
+    append d "tran 0.2p ${tstop}p 0 ${tmax}p$uic\n"
     append d "meas tran idm avg i(vdm) from=1n to=${tstop}p\n"
     append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
     append d "[tran_end]\n.endc\n.end\n"
