@@ -98,6 +98,16 @@
 # Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error),
 # acc_sNN.pairs.csv (the model's input), the decks and logs.
 #
+# Runs (2026-12-20, `signoff sim signoff/guphi.toml monitor --corner C --out build/sim_mon_C`,
+# this bench with the flop of 27 devices; thresholds in ps after the clock's mid-swing,
+# rise1 / rise0 / fall1 / fall0, and the memory):
+#   tt  10.5685 / 10.5125 / 10.465 / 10.5675, 0.1025 (over THR_BOUND: the bench exits 1 at its end)
+#   ss  15.376 / 14.8755 / 14.7465 / 15.2245, 0.5005 (that run stopped at sample 3's lane deck, no
+#       operating point, before the uic retry: docs/failures/2026-12-20-mon-lane-deck-op.md)
+#   ff  7.969 / 7.9855 / 7.9635 / 7.943, 0.0205
+# The flop of 21 devices (1bc97cc), same part thr at tt (11 steps): 10.701 / 9.7575 / 9.788 /
+# 10.824, 1.04.
+#
 # It fails (exit 1) on a missing variable, file or part, an ngspice error, a transient that stops
 # short of its end, a failed measure, a window without its edges, a bracket of thr that does not
 # hold a threshold, a forced decision not taken, a flop whose memory passes THR_BOUND, a device
