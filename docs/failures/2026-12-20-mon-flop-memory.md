@@ -25,7 +25,10 @@
 - Not yet whole: on the new flop at tt (`MON_PARTS="ring thr" signoff sim signoff/guphi.toml
   monitor --corner tt`, 2026-12-20, 13 steps) the thresholds are 10.5685 / 10.5125 ps (rise after
   a 1 / after a 0) and 10.465 / 10.5675 ps (fall): 0.056 and 0.1025 ps of memory, ten times less
-  than before but just over the 0.1 ps bound, so the bench fails at its end. A second inverter in
+  than before but just over the 0.1 ps bound, so the bench fails at its end. At the other corners
+  (the bench runs of 2026-12-20, `signoff sim signoff/guphi.toml monitor --corner C`): ss 15.376 /
+  14.8755 and 14.7465 / 15.2245 ps (0.50 ps of memory), ff 7.969 / 7.9855 and 7.9635 / 7.943 ps
+  (0.02 ps). The memory grows as the corner slows; the wire load doubled was not run. A second inverter in
   each path (op to a NAND2 latch through two inverters, 31 devices) measured 10.554 / 10.4505 and
   10.496 / 10.552 ps (0.1035 and 0.056 ps): no better, so the latch is no longer what remembers,
   and the single inverter (fewer devices) was kept. What is left leans the same way (towards the
