@@ -21,7 +21,8 @@
 #         s in [-15, 45] ps, 13 steps, all four copies a run (two runs check the bracket's ends: 15
 #         runs); the threshold is the mean of the measured arrivals (y - yb's crossing minus clk's
 #         mid-swing) at the last taken and the first missed s, to (60 / 2^13) ps. flop_memory_ps =
-#         the larger of |rise1 - rise0| and |fall1 - fall0|; the bench fails above THR_BOUND (0.1 ps).
+#         the larger of |rise1 - rise0| and |fall1 - fall0|; the bench fails above THR_BOUND (0.1 ps),
+#         at its end (after every part has printed its figures).
 #         Maximum step 1 ps.
 #   acc   8 mismatch samples, each two decks of spice/monitor.spice whole (mon_mux, mon_xor,
 #         mon_flop clocked by its own mon_ring). Ten 4 GHz inputs, each a pulse source (15 ps edges)
@@ -97,6 +98,16 @@
 # Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error),
 # acc_sNN.pairs.csv (the model's input), the decks and logs.
 #
+# Runs (2026-12-20, `signoff sim signoff/guphi.toml monitor --corner C --out build/sim_mon_C`,
+# this bench with the flop of 27 devices; thresholds in ps after the clock's mid-swing,
+# rise1 / rise0 / fall1 / fall0, and the memory):
+#   tt  10.5685 / 10.5125 / 10.465 / 10.5675, 0.1025 (over THR_BOUND: the bench exits 1 at its end)
+#   ss  15.376 / 14.8755 / 14.7465 / 15.2245, 0.5005 (that run stopped at sample 3's lane deck, no
+#       operating point, before the uic retry: docs/failures/2026-12-20-mon-lane-deck-op.md)
+#   ff  7.969 / 7.9855 / 7.9635 / 7.943, 0.0205
+# The flop of 21 devices (1bc97cc), same part thr at tt (11 steps): 10.701 / 9.7575 / 9.788 /
+# 10.824, 1.04.
+#
 # It fails (exit 1) on a missing variable, file or part, an ngspice error, a transient that stops
 # short of its end, a failed measure, a window without its edges, a bracket of thr that does not
 # hold a threshold, a forced decision not taken, a flop whose memory passes THR_BOUND, a device
@@ -113,10 +124,11 @@ set NSAMP 8                               ;# mismatch samples (MON_SAMPLES, a de
 set SEED0 3000                            ;# sample k draws from the seed SEED0 + k
 set SWEEP_PCT 3.0                         ;# f_mon swept +-3 % about its own
 set SWEEP_POINTS 61                       ;# in 0.1 % steps
-set LEAD 3                                ;# periods before the first pair (the lane and its bias settle)
-set SETTLE 0.5                            ;# periods after a select change before the window may start
+set LEAD 3                                ;# periods before the first pair in deck l (the lane and its bias settle)
+set LEAD_S 1.5                            ;# the same in deck s (no lane)
+set SETTLE 0.5                            ;# periods after a select change to the window's start
 set M 1                                   ;# whole periods in a pair's window
-set HOLD 2.7                              ;# periods a pair: SETTLE, up to one period to a's rising edge, M, 40 ps
+set HOLD 1.7                              ;# periods a pair: SETTLE, M, the 40 ps margin
 set TAIL 1.5                              ;# periods after the last pair (its q read after its clocks)
 set sim_s 0.0
 set ndev 0
@@ -343,9 +355,16 @@ proc src_lines {vdd ph pins} {
     global T
     set d ""
     foreach k $pins {
-        set td [expr {[lindex $ph $k] + 100.0}]
-        while {$td < 50.0} { set td [expr {$td + $T}] }
-        append d [format "Vs%d s%d 0 pulse(0 %g %.4fp 15p 15p %gp %gp)\n" $k $k $vdd $td [expr {$T/2-15}] $T]
+        # the rising edge at ph + 100 ps (modulo T, in [0, T)); a source whose waveform is high at
+        # t = 0 starts high and falls first, so that the DC point sees the phases as they run (a
+        # lane driven by eight equal levels sits at its balance point, where no operating point
+        # was found)
+        set td [expr {fmod(fmod([lindex $ph $k] + 100.0, $T) + $T, $T)}]
+        if {$td > $T/2} {
+            append d [format "Vs%d s%d 0 pulse(%g 0 %.4fp 15p 15p %gp %gp)\n" $k $k $vdd [expr {$td - $T/2}] [expr {$T/2-15}] $T]
+        } else {
+            append d [format "Vs%d s%d 0 pulse(0 %g %.4fp 15p 15p %gp %gp)\n" $k $k $vdd $td [expr {$T/2-15}] $T]
+        }
         append d "Rs$k s$k r$k {1k*rscale}\nXd$k r$k in$k vdr 0 mdrv\nCl$k in$k 0 {1f*cscale}\n"
     }
     return $d
@@ -363,7 +382,7 @@ proc lane_latency {dir vdd} {
     append d [lane_lines 0 lout]
     append d "Clo lout 0 {1f*cscale}\n"
     set tstop [expr {6*$T}]
-    append d ".control\ntran 0.2p ${tstop}p 0 1p\nwrdata lat.dat v(in0) v(lout)\n[tran_end]\n.endc\n.end\n"
+    append d ".control\ntran 0.2p ${tstop}p 0 2p\nwrdata lat.dat v(in0) v(lout)\n[tran_end]\n.endc\n.end\n"
     run $dir lat $d [expr {$tstop*1e-12}]
     lassign [measure::read_wrdata [file join $dir lat.dat]] t v0 vl
     set h [expr {$vdd / 2.0}]
@@ -452,7 +471,8 @@ proc draws {devs seed sigma} {
 # WITH_LANE 1: the real lane on pin 8 + lane, a stand-in on the other; 0: stand-ins on both (the
 # spacing pairs' deck: the lane is simulated only where it is read)
 proc acc_circuit {vdd P code lane lat with_lane} {
-    global T PHERR LEAD HOLD TAIL
+    global T PHERR HOLD TAIL
+    set LEAD [expr {$with_lane ? $::LEAD : $::LEAD_S}]
     set d [bench::deck_head "monitor bench: acc, lane $lane at code $code, real lane $with_lane" {spice/monitor.spice spice/lane.spice}]
     append d "\n.option method=trap gmin=1e-15\n[drv_subckt]\n.param vdd_dc=$vdd\n"
     append d "Vdd vdd 0 $vdd\nVdm vdm 0 $vdd\nVdr vdr 0 $vdd\nVdl vdl 0 $vdd\n"
@@ -493,13 +513,25 @@ proc acc_circuit {vdd P code lane lat with_lane} {
     return [list $d $tstop]
 }
 proc acc_run {dir name vdd circ tstop alters} {
-    # MON_ACC_TMAX (ps; a design-check knob, signoff sets none) sets the maximum step, default 1 ps
-    set tmax [expr {[info exists ::env(MON_ACC_TMAX)] ? $::env(MON_ACC_TMAX) : 1}]
+    # a deck whose operating point ngspice does not find (gmin and source stepping fail; met on a
+    # lane deck with its mismatch, ss) is run again from zero (uic): the supplies and sources are
+    # there from t = 0 and the circuit starts within the lead-in
+    if {[catch {acc_run1 $dir $name $vdd $circ $tstop $alters ""} log]} {
+        set fh [open [file join $dir $name.log] r]; set txt [read $fh]; close $fh
+        if {![string match "*operating point could not be simulated*" $txt]} { error $log }
+        puts "note: $name: no operating point; run again from zero (uic)"
+        set log [acc_run1 $dir $name $vdd $circ $tstop $alters " uic"]
+    }
+    return $log
+}
+proc acc_run1 {dir name vdd circ tstop alters uic} {
+    # MON_ACC_TMAX (ps; a design-check knob, signoff sets none) sets the maximum step, default 2 ps
+    set tmax [expr {[info exists ::env(MON_ACC_TMAX)] ? $::env(MON_ACC_TMAX) : 2}]
     if {![string is double -strict $tmax] || $tmax <= 0} { error "monitor: MON_ACC_TMAX $tmax is not a step in ps" }
     set d $circ
     append d ".control\n"
     foreach {dv g} $alters { append d "alter @$dv\[delvtrand\]=[format %.7f $g]\n" }
-    append d "tran 0.2p ${tstop}p 0 ${tmax}p\n"
+    append d "tran 0.2p ${tstop}p 0 ${tmax}p$uic\n"
     append d "meas tran idm avg i(vdm) from=1n to=${tstop}p\n"
     append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
     append d "[tran_end]\n.endc\n.end\n"
@@ -508,8 +540,9 @@ proc acc_run {dir name vdd circ tstop alters} {
 
 # The model's input of one sample: each pair's measurement, window, crossings of y - yb, the clock
 # edges (the last one before the window first: its q is the decision before the window's) and q.
-proc acc_pairs {dir vdd P name} {
-    global T LEAD HOLD SETTLE M
+proc acc_pairs {dir vdd P name lead} {
+    global T HOLD SETTLE M
+    set LEAD $lead
     set cols [measure::read_wrdata [file join $dir $name.dat]]
     if {[llength $cols] != 14} { error "monitor: $name.dat has [llength $cols] columns, not 14" }
     set t [lindex $cols 0]
@@ -524,7 +557,9 @@ proc acc_pairs {dir vdd P name} {
     set yr [lmap x [measure::crossings $t $y 0.0 rise] {expr {$x*1e12}}]
     set yf [lmap x [measure::crossings $t $y 0.0 fall] {expr {$x*1e12}}]
     set ck [lmap x [measure::crossings $t $sclk $h rise] {expr {$x*1e12}}]
-    set fmon_acc [measure::mean_freq [lmap x [all_in $ck 1000 1e9] {expr {$x*1e-12}}]]
+    # the monitor's own ring (a note): from the edges after 1 ns, where the deck holds three or more
+    set late [all_in $ck 1000 1e9]
+    set fmon_acc [expr {[llength $late] >= 3 ? [measure::mean_freq [lmap x $late {expr {$x*1e-12}}]] : {}}]
     set margin 40.0
     set rows {}
     set i 0
@@ -532,11 +567,10 @@ proc acc_pairs {dir vdd P name} {
         lassign $p pname kind sa sb so
         set ts [expr {$LEAD*$T + $i*$HOLD*$T}]
         incr i
-        set w0 [first_in $X(R,$sa) [expr {$ts + $SETTLE*$T}] [expr {$ts + ($SETTLE + 1.0)*$T}]]
-        if {$w0 eq {}} { error "monitor: $name: pair $pname: no rising edge of in$sa to start its window" }
+        set w0 [expr {$ts + $SETTLE*$T}]
         set w1 [expr {$w0 + $M*$T}]
         if {$w1 + $margin > $ts + $HOLD*$T} { error "monitor: $name: pair $pname: its window runs past the pair" }
-        set meas [pair_measure $X(R,$sa) $X(F,$sa) $X(R,$sb) $X(F,$sb) $w0 [expr {$w1 - $T/4}] $T $M]
+        set meas [pair_measure $X(R,$sa) $X(F,$sa) $X(R,$sb) $X(F,$sb) $w0 $w1 $T $M]
         set lv [expr {[value_at $tp $y [expr {$w0 - $margin}]] > 0 ? 1 : 0}]
         set rs [all_in $yr [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
         set fs [all_in $yf [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
@@ -581,7 +615,7 @@ proc cin_part {dir vdd} {
 
 # ---- main --------------------------------------------------------------------------------------------
 proc main {} {
-    global env T M NSAMP SEED0 CODES SWEEP_PCT SWEEP_POINTS
+    global env T M NSAMP SEED0 CODES SWEEP_PCT SWEEP_POINTS LEAD LEAD_S
     set dir [bench::env SIGNOFF_DIR]
     set vdd [bench::env SIGNOFF_VDD]
     foreach f [list [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST]] {
@@ -618,7 +652,8 @@ proc main {} {
         set mem [expr {max(abs([dict get $th rise1] - [dict get $th rise0]), abs([dict get $th fall1] - [dict get $th fall0]))}]
         bench::figure flop_memory_ps $mem
         bench::figure flop_offset_ps [expr {([dict get $th fall1] + [dict get $th fall0] - [dict get $th rise1] - [dict get $th rise0]) / 2.0}]
-        if {$mem > $::THR_BOUND} { error "monitor: thr: the flop's previous decision moves its threshold by [format %.3f $mem] ps, over the bound of $::THR_BOUND ps" }
+        # the bound is checked at the end, after the other parts have printed their figures
+        set memfail [expr {$mem > $::THR_BOUND}]
     }
     if {"acc" in $parts} {
         set lat [lane_latency $dir $vdd]
@@ -652,8 +687,8 @@ proc main {} {
                 if {[llength $alters] != 2 * [llength $mine]} { error "monitor: $name: a device without its draw" }
                 set log [acc_run $dir $name $vdd $circ $tstop $alters]
                 if {$part eq "s"} { lappend pw [expr {-[logval $log idm acc] * $vdd * 1e6}] }
-                lassign [acc_pairs $dir $vdd $Pp $name] csv fmon_acc
-                lappend fa [expr {$fmon_acc / 1e9}]
+                lassign [acc_pairs $dir $vdd $Pp $name [expr {$part eq "l" ? $LEAD : $LEAD_S}]] csv fmon_acc
+                if {$fmon_acc ne {}} { lappend fa [expr {$fmon_acc / 1e9}] }
                 set fh [open $csv r]; set txt [split [string trim [read $fh]] \n]; close $fh
                 if {![llength $rows]} { lappend rows [lindex $txt 0] }
                 lappend rows {*}[lrange $txt 1 end]
@@ -686,6 +721,9 @@ proc main {} {
     bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
     bench::figure sim_ns  [expr {$::sim_s * 1e9}]
     bench::figure devices $::ndev
+    if {[info exists memfail] && $memfail} {
+        error "monitor: thr: the flop's previous decision moves its threshold by [format %.4f $mem] ps, over the bound of $::THR_BOUND ps"
+    }
     if {!$full} { error "monitor: parts $parts ($nsamp samples) leave err_ps unmeasured" }
 }
 
