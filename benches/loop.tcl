@@ -41,8 +41,10 @@
 #    (measure::fit_freq); the pump code of the chosen band from rtl/band_table.svh (BAND_ICP). So no
 #    band, pump code or control voltage of the ring is held here a corner: they follow the deck at
 #    whatever wire load and band bank it has.
-# 2. Open loop at vc0 - DVC (T1 = 2.4 ns, so that fb has a rising edge) and vc0 + DVC (T2, at least
-#    1.8 ns), DVC = 6 mV, each frequency fitted over its last 0.8 ns, from rest (uic: the supply on at once, vc
+# 2. Open loop at vc0 - DVC (T1 = 3 ns) and vc0 + DVC (T2, at least 2.8 ns), DVC = 6 mV, each
+#    frequency fitted over its last 2 ns (a fit over 0.8 ns left vc* off by about 0.1 mV, 100 ppm,
+#    and the closed loop started that far off in frequency: docs/failures/2026-12-20-loop-vc-fit.md),
+#    from rest (uic: the supply on at once, vc
 #    and the filter's inner node at the held value, the ring in a fixed state, the band bank's
 #    floating nodes at their steady state: docs/failures/2026-12-19-loop-bank-node-creep.md), vc0 =
 #    VC_MID. vc* where ph0 runs at 8 fref by linear interpolation (measure::lin_root); when it lies
@@ -54,7 +56,7 @@
 #    point with those held), and the reference's first edge placed PHI0 ahead of fb's next edge at
 #    vc* (fb's cycle in progress at T2 finished at 8 fref). The loop starts locked in frequency, PHI0
 #    from where fb sat, and settles to its own static phase error E; the step it pulls in is step_ps
-#    less E. PHI0 is small (about 3 ps pulled in at every corner), so that the loop's slow real pole
+#    less E. PHI0 is small (about 3.5 ps pulled in at every corner), so that the loop's slow real pole
 #    (156, 220 and 95 ns at tt, ss, ff; the filter's zero) leaves under about 30 ppm of drift in the
 #    window: the window's 40 cycles cannot wait for it (cost). NSETTLE cycles, then NLOCK of locked
 #    window, in one run (run_span: a stop is carried on from where it was).
@@ -112,24 +114,27 @@ source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 
 # A corner's maximum step and phase step PHI0 (no ring constant: band, pump code and vc0 come from
-# the deck's own runs). The maximum step: 5 ps at every corner. PHI0: the loop's static phase error
-# at the corner plus about 3.3 to 4.3 ps, the step to be pulled in: the errors of the CI run of
-# 1bc97cc's bench (2.79, -7.86, 3.49 ps at tt, ss, ff over its window, which still moved, a mean
-# that read low by 0.53, 1.09, 0.25 ps) give about 3.3, -6.8, 3.7 ps. The static error moves with
-# the wire load (about 8.7 ps at tt with cwire = 3e-16), and there the step pulled in is smaller
-# (docs/failures/2026-12-20-loop-static-estimate.md).
+# the deck's own runs). The maximum step: 5 ps at tt and ss; 4 ps at ff, where 5 ps stopped the
+# closed loop at 13.85 ns with "timestep too small" (2026-12-20; signoff voids a run whose output
+# holds one). PHI0: the loop's static phase error at the corner plus about 3.5 ps, the step to be
+# pulled in; the static errors are those that this bench's runs of 2026-12-20 (signoff sim
+# signoff/guphi.toml loop --corner C) ended at, about 7.2 ps at tt (7.0 to 7.2 over its last
+# cycles), about -5.4 ps at ss and 3.5 ps at ff; those runs still started about 100 ppm off in frequency
+# (docs/failures/2026-12-20-loop-vc-fit.md), so the values are good to about 1 ps. With the wire
+# doubled the static error at tt was about 8 to 9 ps (a 10 ns trial). An estimate from pfd and cp
+# alone was tried and not used (docs/failures/2026-12-20-loop-static-estimate.md).
 set presets {
-    tt {tmax 5e-12 phi0 7.5e-12}
-    ss {tmax 5e-12 phi0 -2.5e-12}
-    ff {tmax 5e-12 phi0 7e-12}
+    tt {tmax 5e-12 phi0 11e-12}
+    ss {tmax 5e-12 phi0 -1e-12}
+    ff {tmax 4e-12 phi0 7e-12}
 }
 set fref       500e6
 set nratio     8
 set ttrial     1.6e-9
 set tfit_trial 0.8e-9
-set t1run      2.4e-9
-set t2min      1.8e-9
-set tfit       0.8e-9
+set t1run      3.0e-9
+set t2min      2.8e-9
+set tfit       2.0e-9
 set dvc        0.006
 set nsettle    4
 set nlock      40

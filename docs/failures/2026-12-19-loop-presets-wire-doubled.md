@@ -21,7 +21,6 @@
   0.5 ns; at ss band 8 (about 3.2 GHz at VC_MID) a phase had one edge in that window and fit_freq
   failed. The trials are now 1.6 ns, fitted over the last 0.8 ns (two periods at 2.5 GHz).
 - Left: PHI0, the phase step's offset, is still a corner's table (the static phase error at the
-  corner plus about 3.3 to 4.3 ps): the static error moves with the wire load (tt at 0.3 fF: about
-  8 to 9 ps against about 3.3 ps), so there the step the loop pulls in is smaller or of the other
-  sign
+  corner plus about 3.5 ps): the static error moves a little with the wire load (tt at 0.3 fF:
+  about 8 to 9 ps against about 7.2 ps), so there the step the loop pulls in is 1 to 2 ps smaller
   (docs/failures/2026-12-20-loop-static-estimate.md).
