@@ -7,7 +7,7 @@
   -78.8 dBc at ss, the sidebands -70.3 and -77.8 dBc, and vc's ripple gives -84.7 and -89.5 dBc
   (signoff sim signoff/guphi.toml loop --corner tt, ss; 2026-12-20).
 - Cause: the floor is the simulation's own edge scatter (about 0.2 ps from the time step at
-  chgtol = 1e-16, spread over the spectrum of 160 edges of ph0 a window), not leakage of the window
+  chgtol = 1e-16, spread over the spectrum of the 320 edges of ph0 in a window), not leakage of the window
   or drift; no window or drift removal takes it off, and a 10 dB margin under a -85 dBc sideband
   would need edges good to about 0.01 ps.
 - So: spur_dbc prints the floor, an upper bound, and says so ("at most the floor"), with
