@@ -52,3 +52,10 @@
 - Next (not done): the ff preset's maximum step at 3.2 ps in benches/loop.tcl, then a CI run, then
   lock and spur off the pending list if ff holds there. The same question of step applies at tt
   and ss, where the static errors were taken at 5 ps.
+
+2026-12-20: with the monitor idle (mon_en = 0, its mux parked) and the lanes' legs merged, ff was
+tried at a 5 ps and a 4 ps step (`signoff sim signoff/guphi.toml loop --corner ff`): the closed loop
+stopped once each, at 13.85 ns and at 74.35 ns ("timestep too small", the node named ref and
+refin), and signoff voided both runs; the bench's own figures of the 4 ps run (carried on from the
+stop) were freq_err_ppm 49.0, step_err_pct 26.3, 60.0 CPU-minutes. So the idle monitor was not the
+only place of these stops; ff stays at 3.2 ps.
