@@ -119,13 +119,13 @@ source [file join $here .. lib measure.tcl]
 # at 74.35 ns with "timestep too small" (2026-12-20; signoff voids a run whose output holds one). PHI0: the loop's static phase error at the corner plus about 3.5 ps, the step to be
 # pulled in; the static errors are those that this bench's runs of 2026-12-20 (signoff sim
 # signoff/guphi.toml loop --corner C) ended at, about 7.2 ps at tt (7.0 to 7.2 over its last
-# cycles), about -5.4 ps at ss and 1.0 ps at ff; those runs still started about 100 ppm off in frequency
+# cycles), about -5.8 ps at ss (its run with the 2 ns fits) and 1.0 ps at ff; tt and ff still started about 100 ppm off in frequency
 # (docs/failures/2026-12-20-loop-vc-fit.md), so the values are good to about 1 ps. With the wire
 # doubled the static error at tt was about 8 to 9 ps (a 10 ns trial). An estimate from pfd and cp
 # alone was tried and not used (docs/failures/2026-12-20-loop-static-estimate.md).
 set presets {
     tt {tmax 5e-12 phi0 11e-12}
-    ss {tmax 5e-12 phi0 -1e-12}
+    ss {tmax 5e-12 phi0 -2.3e-12}
     ff {tmax 3.2e-12 phi0 4.5e-12}
 }
 set fref       500e6
