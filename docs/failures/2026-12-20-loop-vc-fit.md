@@ -13,3 +13,7 @@
   tail the window reads.
 - Fix: runs of 3 ns (the first) and at least 2.8 ns (the second), each fitted over its last 2 ns,
   as the bench of 2026-12-19 did (TMEAS = 2 ns), at about one CPU-minute more a corner.
+- Result (ss, `signoff sim signoff/guphi.toml loop --corner ss`, 2026-12-20, the 2 ns fits, PHI0
+  -1 ps): the transistor trace follows the model started locked in frequency, step_err_pct 7.1 %
+  (69 % before), drift over the window -4.66 ps against the model's -4.94 ps; freq_err_ppm 66.7 of
+  which the model predicts 61.7 (a step of 4.9 ps pulled in). tt and ff were not run again.
