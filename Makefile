@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep mon-accuracy vc-pre-check test test-measure test-model pending clean
+.PHONY: help netlists venv lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -103,7 +103,12 @@ pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; 
 mon-accuracy: netlists venv ## the monitor bench at CORNER (signoff sim), with the mux's input load (part cin) too
 	$(call need,signoff)
 	$(call need_kit)
-	MON_PARTS="cin ring thr acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
+	MON_PARTS="cin ring aper acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
+
+mon-spec: netlists venv ## the monitor as the specification reads it (real lane, mismatch, flop memory, f_mon swept) at CORNER: about 32 CPU minutes
+	$(call need,signoff)
+	$(call need_kit)
+	MON_BENCH=spec signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_spec_$(CORNER)
 
 vc-pre-check: netlists ## vc_pre's leakage, injection and settling at CORNER (design aid)
 	$(call need,ngspice)

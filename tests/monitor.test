@@ -51,44 +51,4 @@ test pair_measure-3 {a window without its edges, or b without an edge near a, fa
     lappend r [catch {pair_measure {} {} $rb $fb 300.0 737.5 250.0 2}]
 } -result {1 1 1}
 
-test pairs-1 {each pair twice, a and b swapped; the lane against the ring phase nearest T/4 away} -body {
-    set P [pairs 37 0 228.87]
-    set names [lmap p $P {lindex $p 0}]
-    set r [list [llength $P] [lindex $P 0] [lindex $P 1] [lindex $P 2]]
-    # code 37 at a latency of 228.87 ps: 301.1 ps, 51.1 ps modulo T/2 from ph0 (and ph4), the
-    # nearest to T/4 of the eight
-    lappend r [lrange $P end-1 end]
-    set r
-} -result {18 {ph0-ph1 spacing 0 1 1.0} {ph0-ph1 spacing 1 0 1.0} {ph1-ph2 spacing 1 2 1.5} {{lane0@37-ph0 lane 8 0 0} {lane0@37-ph0 lane 0 8 0}}}
-
-test pairs-2 {lane 1 reads on pin 9; another latency picks another phase} -body {
-    set P [pairs 94 1 100.0]
-    # 94 T/128 + 100 = 283.6 ps: ph0 is 283.6 ps away, 33.6 modulo T/2 (28.9 from T/4); ph3 at
-    # 93.75 and ph7 at 218.75 are 189.8 and 64.8 away, both 64.8 modulo T/2 (2.3 from T/4): the
-    # first of the tie, ph3
-    lrange $P end-1 end
-} -result {{lane1@94-ph3 lane 9 3 0} {lane1@94-ph3 lane 3 9 0}}
-
-test thr_a_pwl-1 {the forced cycle: a held across clock 0 where d must be 1 for rise, 0 for fall} -body {
-    set r {}
-    foreach c {{rise 1} {rise 0} {fall 1} {fall 0}} {
-        lappend r [llength [regexp -all -inline {\S+} [string range [thr_a_pwl {*}$c 5.0 1000.0 0.7] 4 end-1]]]
-    }
-    # a pulse adds 8 numbers (four points) to the 2 of the start and the 4 of the test rise
-    lappend r [thr_a_pwl rise 0 5.0 1000.0 0.7]
-} -result {14 6 6 14 {pwl(0 0 1275.0000p 0 1290.0000p 0.7)}}
-
-test draws-1 {the same seed gives the same draws, another seed others, sigma sets the spread} -body {
-    set devs {}
-    for {set i 0} {$i < 2000} {incr i} { lappend devs n.x$i }
-    set a [draws $devs 3001 0.015]
-    set b [draws $devs 3001 0.015]
-    set c [draws $devs 3002 0.015]
-    set g [dict values $a]
-    set m [mean $g]
-    set v 0.0; foreach x $g { set v [expr {$v + ($x - $m)**2}] }
-    set sd [expr {sqrt($v / [llength $g])}]
-    list [expr {$a eq $b}] [expr {$a eq $c}] [expr {abs($m) < 0.001}] [expr {abs($sd - 0.015) < 0.0015}] [lindex $a 0]
-} -result {1 0 1 1 n.x0}
-
 cleanupTests

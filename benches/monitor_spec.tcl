@@ -1,0 +1,741 @@
+# monitor_spec.tcl: the phase monitor read as the specification defines the row monitor.err_ps
+# (the real lane at known codes, seeded mismatch on every device, the flop's four thresholds after
+# its previous decision, f_mon swept +-3 % about its own), a signoff command bench run through the
+# bench `monitor` with MON_BENCH=spec (`make mon-spec CORNER=...`). It is not yet the bench of the
+# row: at tt and ff its reading errs by 35 and 62 ps at mon_ring's exact small ratios, which the
+# circuit does not yet avoid, and the real lane reads up to 2 ps high at ss (signoff/pending,
+# monitor_spec_bench); CI runs benches/monitor.tcl. It was benches/monitor.tcl on the branch where it
+# was built (the runs of 2026-12-20 in this header); before that mon_accuracy.tcl and mon_dev.tcl.
+#
+# What is simulated, at the corner of SIGNOFF_HEADER, every leaf cell its xschem netlist from
+# SIGNOFF_NETLIST (decks in SIGNOFF_DIR, one ngspice run at a time, one thread; every deck sets
+# .option method=trap gmin=1e-15: at 0 C the leakage of the monitor's off stacks is of the order of
+# ngspice's default gmin and the operating point failed, docs/failures/2026-12-18-mon-dc-op-cold.md):
+#   ring  mon_ring, en high from 1 ns to 24 ns, loaded by one mon_flop clock pin and {1f*cscale} for
+#         the counter; 26 ns, maximum step 2 ps. f_mon = 10 / (time from the 2nd to the 12th rising
+#         edge of its clk at vdd/2; the 12th must come before en falls); ring_stopped_v = clk at
+#         25.9 ns, with en low (0 when the ring stops).
+#   thr   the flop's four thresholds: the latest arrival of a rising (falling) y - yb after the
+#         clock's mid-swing that the flop still takes, after a decision of 1 and after one of 0
+#         (rise1, rise0, fall1, fall0). Four copies of (a and b drivers, mon_xor, mon_flop, a replica
+#         of mon_ring's output buffer: slvt inverters nfin 2 then 4) in one deck, their clocks from
+#         one pulse of 150 ps edges (a ring node's) at mon_ring's own period (from ring). Copy
+#         (dir, prev): at the first clock edge y - yb is held at prev from 120 ps before to 120 ps
+#         after (the forced previous decision, checked from q); at the second, a rises s - 30 ps
+#         after the clock's nominal mid-swing (b low: y - yb rises; b high: it falls). Bisection of
+#         s in [-15, 45] ps, 13 steps, all four copies a run (two runs check the bracket's ends: 15
+#         runs); the threshold is the mean of the measured arrivals (y - yb's crossing minus clk's
+#         mid-swing) at the last taken and the first missed s, to (60 / 2^13) ps. flop_memory_ps =
+#         the larger of |rise1 - rise0| and |fall1 - fall0|; the bench fails above THR_BOUND (0.1 ps),
+#         at its end (after every part has printed its figures).
+#         Maximum step 1 ps.
+#   acc   8 mismatch samples, each two decks of spice/monitor.spice whole (mon_mux, mon_xor,
+#         mon_flop clocked by its own mon_ring). Ten 4 GHz inputs, each a pulse source (15 ps edges)
+#         through {1k*rscale} into two inverters (rvt, nfin 2 then 4), the pin loaded by
+#         {1f*cscale}: ph k (in k) at k T/8 + e_k, e = 0, 1.0, 2.5, 0.5, -2.0, -1.0, 1.5, -0.5 ps
+#         (eight unequal spacings, 31.25 + 1.0, 1.5, -2.0, -2.5, 1.0, 2.5, -2.0, 0.5 ps). Sample k
+#         (seed 3000 + k) has the real lane (spice/lane.spice as it is: pi_mux, 16 pi_leg, pi_out;
+#         its tail reference from the bias cell's ipi0, ibias and ipi1 into nmos_lvt nfin 8 diodes)
+#         at DC code CODES(k) (37 94 16 120 64 27 83 111) on lane pin 8 + (k - 1 mod 2), its phase
+#         inputs the same phase nets in0..in7; the other lane pin is a stand-in at the code's ideal
+#         phase plus the lane's latency. Deck s: the eight adjacent pairs (k, k+1 mod 8), each read
+#         both ways (a, b then b, a, as rtl/mon_sweep.sv reads them), stand-ins on both lane pins
+#         (the lane is simulated only where it is read); deck l: the lane against the ring phase r
+#         whose spacing from the lane's expected phase (c T/128 + latency) is nearest T/4 modulo
+#         T/2, both ways. Every transistor of both decks (ngspice's expanded listing) gets delvtrand
+#         = vt_sigma x g (SIGNOFF_VT_SIGMA; g from a linear congruential generator and Box-Muller,
+#         the generator of ring_mc and pi_mc, one fixed order of device names a sample), by
+#         `alter` before the transient. The selects are PWL levels (20 ps edges, as the logic's
+#         outputs) through {2k*rscale}; en rises at 300 ps. Each pair holds HOLD = 2.7 periods after
+#         a lead-in of LEAD = 3; its window is the M = 1 whole period from the first rising edge of
+#         its a input at vdd/2 that comes 0.5 to 1.5 periods after its selects changed; the window
+#         and its 40 ps margins end before the next change; 1.5 periods of tail. Maximum step 1 ps
+#         (MON_ACC_TMAX, a design-check knob in ps, sets another).
+#   lat   (for acc) the lane alone, nominal, code 0, 6 periods: its latency modulo T (out's rising
+#         crossings against in0's over the last two periods), which places the lane's pair.
+#   park  (for acc) spice/monitor.spice nominal with sa = sb = 4'hF and en low, the inputs running:
+#         power_parked_uw, the mean supply power over the last 2 of 4 periods. (mon_mux's park code
+#         is another part's change; on a mux without it, code 15 selects lane 1 on both paths.)
+#   cin   (only when MON_PARTS names it) mon_mux alone, sa = 0, sb = 1: the charge each in pin
+#         draws over its own 20 ps rising edge, over vdd: mux_cin_ff, mux_cin_spread_pct.
+# MON_PARTS (a design-check knob; signoff sets none) lists the parts to run, default "ring thr acc"
+# (acc runs lat and park); the figures need all three. MON_SAMPLES (a design-check knob) runs fewer
+# samples; the figures then are not made.
+#
+# Transient measurement of a pair: |t_b - t_a| at the mux inputs, for each a edge in the window the
+# nearest b edge of the same direction at vdd/2 (crossings interpolated), the mean of the rising-
+# and falling-edge differences.
+# Reading: model/monitor.py (NumPy; its header has the equations). It is a model of the counter fed
+# with the simulated waveforms, not a 2^16-sample transient: 2^16 sample instants
+# t_n = w0 + n / f_mon folded into the window's M whole periods, and the flop's decision at each,
+# in the order of n, with the thresholds after the previous decision (rise1, fall1 after a 1; rise0,
+# fall0 after a 0: y - yb's rising crossings moved by -rise, its falling ones by -fall); count = the
+# ones; reading = count / 2^16 x T/2 (the logic's scale, docs/registers.md); a pair's reading is the
+# mean of its two orders (mon_sweep's). Every sample is read at f_mon (1 + x), x over +-3 % in 61
+# points, and at every frequency in that span where T_mon / (T/2) is exactly p/q with q <= 6.
+# Offset: O = mean reading - mean measurement over the eight adjacent pairs, at each sample and
+# frequency (the logic's MONMEAN is their mean reading, and their spacings add up to T), taken off
+# every reading, as spacing is reported against the mean of the eight pairs. err = reading - O -
+# measurement.
+#
+# Figures (ps unless named otherwise):
+#   err_ps           largest |err| over every pair read, every sample and every frequency (the row)
+#   err_ps_grid      the same over the 61 points alone; err_ps_nominal_f at f_mon itself
+#   spacing_err_ps, offset_err_ps, lane_err_ps   over the eight adjacent pairs, those of them set
+#                    off from T/8 (all eight), the lane pairs
+#   raw_err_ps, lane_raw_err_ps  without O taken off; common_offset_abs_ps the largest |O|
+#   swap_diff_ps     the largest difference of a pair's two orders (the multiplexer's path mismatch
+#                    that the swap takes off)
+#   ratio_err_ps     the count's own error on a fine sweep (1201 points, ideal pulses; no circuit),
+#                    at ratio_err_f_mon_ghz; count_quant_ps at f_mon itself
+#   worst_sample, worst_f_mon_ghz  where err_ps is
+#   flop_agree, flop_disagree  the model's rule against the transistor flop's q at the acc
+#                    transients' own clock edges (each with the transistor's previous q; edges within
+#                    2 ps of a resolved y - yb edge left out)
+#   f_mon_ghz (ring), f_mon_acc_ghz (the monitor's own ring in acc, a note), ring_stopped_v
+#   flop_t_rise1_ps, flop_t_rise0_ps, flop_t_fall1_ps, flop_t_fall0_ps, flop_memory_ps,
+#   flop_offset_ps (the width the flop takes off a pulse, mean of the two states) (thr)
+#   power_run_uw     the monitor's supply (spice/monitor.spice) in deck s, mean over the samples
+#   power_parked_uw  (park)
+#   samples (65536), mc_samples (8), f_points, ratio_points, cpu_min (the ngspice runs' user and
+#   system time), sim_ns (the simulated time of the runs), devices (transistors in the largest
+#   sample's decks, by name)
+# Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error),
+# acc_sNN.pairs.csv (the model's input), the decks and logs.
+#
+# Runs (2026-12-20, `signoff sim signoff/guphi.toml monitor --corner C --out build/sim_mon_C`,
+# this bench with the flop of 27 devices; thresholds in ps after the clock's mid-swing,
+# rise1 / rise0 / fall1 / fall0, and the memory):
+#   tt  10.5685 / 10.5125 / 10.465 / 10.5675, 0.1025 (over THR_BOUND: the bench exits 1 at its end)
+#   ss  15.376 / 14.8755 / 14.7465 / 15.2245, 0.5005 (that run stopped at sample 3's lane deck, no
+#       operating point, before the uic retry: docs/failures/2026-12-20-mon-lane-deck-op.md)
+#   ff  7.969 / 7.9855 / 7.9635 / 7.943, 0.0205
+# The flop of 21 devices (1bc97cc), same part thr at tt (11 steps): 10.701 / 9.7575 / 9.788 /
+# 10.824, 1.04.
+#
+# It fails (exit 1) on a missing variable, file or part, an ngspice error, a transient that stops
+# short of its end, a failed measure, a window without its edges, a bracket of thr that does not
+# hold a threshold, a forced decision not taken, a flop whose memory passes THR_BOUND, a device
+# without its draw, or a failure of the model (lib/bench.tcl, lib/measure.tcl, model/monitor.py).
+
+set here [file dirname [info script]]
+source [file join $here .. lib bench.tcl]
+source [file join $here .. lib measure.tcl]
+
+set T 250.0                               ;# ps, the inputs' period (4 GHz)
+set PHERR {0 1.0 2.5 0.5 -2.0 -1.0 1.5 -0.5} ;# ps, the known errors of ph0..ph7: eight unequal spacings
+set CODES {37 94 16 120 64 27 83 111}     ;# the real lane's code in sample 1..8
+set NSAMP 8                               ;# mismatch samples (MON_SAMPLES, a design-check knob, sets fewer)
+set SEED0 3000                            ;# sample k draws from the seed SEED0 + k
+set SWEEP_PCT 3.0                         ;# f_mon swept +-3 % about its own
+set SWEEP_POINTS 61                       ;# in 0.1 % steps
+set LEAD 3                                ;# periods before the first pair in deck l (the lane and its bias settle)
+set LEAD_S 1.5                            ;# the same in deck s (no lane)
+set SETTLE 0.5                            ;# periods after a select change to the window's start
+set M 1                                   ;# whole periods in a pair's window
+set HOLD 1.7                              ;# periods a pair: SETTLE, M, the 40 ps margin
+set TAIL 1.5                              ;# periods after the last pair (its q read after its clocks)
+set sim_s 0.0
+set ndev 0
+
+# a clock driver: the pulse source's node through 1 kohm into two inverters (rvt, nfin 2 then 4)
+proc drv_subckt {} {
+    return {.subckt mdrv in out vdd vss
+Nip1 m in vdd vdd pmos_rvt l=20n nfin=2
+Nin1 m in vss vss nmos_rvt l=20n nfin=2
+Nip2 out m vdd vdd pmos_rvt l=20n nfin=4
+Nin2 out m vss vss nmos_rvt l=20n nfin=4
+Cm m vss {cwire}
+.ends mdrv}
+}
+
+proc write_deck {dir name text} {
+    set fh [open [file join $dir $name.cir] w]
+    puts $fh $text
+    close $fh
+    return [file join $dir $name.cir]
+}
+
+# the control block's end: the end time echoed for bench::check_reached
+proc tran_end {} {
+    return "let tlast = time\[length(time) - 1\]\necho tran_end = \$&tlast"
+}
+
+proc run {dir name text tstop_s} {
+    set deck [write_deck $dir $name $text]
+    file delete -force [file join $dir $name.dat]
+    set log [bench::ngspice $dir $deck [expr {$tstop_s * (1 - 1e-4)}]]
+    set ::sim_s [expr {$::sim_s + $tstop_s}]
+    return $log
+}
+
+proc logval {log name part} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> v] || ![string is double -strict $v]} {
+        error "monitor: $part: no value of $name in the log"
+    }
+    return $v
+}
+
+# ---- ring ------------------------------------------------------------------------------------------
+proc ring_part {dir vdd} {
+    set d [bench::deck_head "monitor bench: ring" {}]
+    append d "\n.option method=trap gmin=1e-15\n"
+    append d "Vdd vdd 0 $vdd\nVdr vdr 0 $vdd\n"
+    append d "Ven e0 0 pwl(0 0 1n 0 1.02n $vdd 24n $vdd 24.02n 0)\nRen e0 en {2k*rscale}\n"
+    append d "Xr en clk vdr 0 mon_ring\nXf 0 vdd clk q vdd 0 mon_flop\nCc clk 0 {1f*cscale}\n"
+    append d ".control\ntran 0.2p 26n 0 2p\n"
+    set h [expr {$vdd / 2.0}]
+    append d "meas tran t1 when v(clk)=$h rise=2\nmeas tran t2 when v(clk)=$h rise=12\n"
+    append d "meas tran vstop find v(clk) at=25.9n\nlet fmon = 10/(t2-t1)\nprint fmon\n"
+    append d "[tran_end]\n.endc\n.end\n"
+    set log [run $dir ring $d 26e-9]
+    set f [logval $log fmon ring]
+    set t2 [logval $log t2 ring]
+    if {$t2 > 24e-9} { error "monitor: ring: its 12th edge came after en fell" }
+    return [list $f [logval $log vstop ring]]
+}
+
+# ---- thr -------------------------------------------------------------------------------------------
+# The flop's four thresholds by bisection, the previous decision forced: four copies of (a, b
+# drivers, mon_xor, mon_flop, a replica of mon_ring's output buffer) in one deck, clocked alike at
+# mon_ring's own period. Copy i = (dir, prev): cycle 0 decides 1 - prev, cycle 1 decides prev (the
+# forced previous decision, y - yb held 120 ps either side of that clock edge), cycle 2 is the test:
+# a rises s - THR_PATH ps after the clock's nominal mid-swing (b low: y - yb rises; b high: it falls).
+set THR_CASES {{rise 1} {rise 0} {fall 1} {fall 0}}
+set THR_T1 300.0        ;# ps, the clock's first nominal mid-swing
+set THR_PATH 30.0       ;# ps, about a's delay to y - yb
+set THR_LO -15.0        ;# ps, the bracket of s
+set THR_HI 45.0
+set THR_STEPS 13        ;# bisection steps: (HI - LO) / 2^13 = 0.007 ps
+set THR_BOUND 0.1       ;# ps: the most the previous decision may move a threshold
+proc thr_a_pwl {dir prev s tm vdd} {
+    global THR_T1 THR_PATH
+    # a's level at clock 0 (d = a for rise, d = not a for fall)
+    set a0 [expr {$dir eq "rise" ? $prev : 1 - $prev}]
+    set pwl {0 0}
+    if {$a0} {
+        set tk $THR_T1
+        lappend pwl [format %.4fp [expr {$tk-120}]] 0 [format %.4fp [expr {$tk-105}]] $vdd \
+                    [format %.4fp [expr {$tk+105}]] $vdd [format %.4fp [expr {$tk+120}]] 0
+    }
+    set t2 [expr {$THR_T1 + $tm + $s - $THR_PATH}]
+    lappend pwl [format %.4fp $t2] 0 [format %.4fp [expr {$t2+15}]] $vdd
+    return "pwl([join $pwl { }])"
+}
+proc thr_deck {vdd tm ss} {
+    global THR_CASES THR_T1
+    set d [bench::deck_head "monitor bench: thr" {}]
+    append d "\n.option method=trap gmin=1e-15\n[drv_subckt]\n"
+    append d "Vdd vdd 0 $vdd\n"
+    append d [format "Vc c0 0 pulse(0 %g %.4fp 150p 150p %.4fp %.4fp)\n" $vdd [expr {$THR_T1 - 75 - 20}] [expr {$tm/2 - 150}] $tm]
+    set h [expr {$vdd / 2.0}]
+    set tend [expr {$THR_T1 + $tm + 250}]
+    set meas ""
+    foreach c $THR_CASES s $ss i {0 1 2 3} {
+        lassign $c dir prev
+        append d "Nc1p$i c1$i c0 vdd vdd pmos_slvt l=20n nfin=2\nNc1n$i c1$i c0 0 0 nmos_slvt l=20n nfin=2\nCc1$i c1$i 0 {cwire}\n"
+        append d "Nc2p$i clk$i c1$i vdd vdd pmos_slvt l=20n nfin=4\nNc2n$i clk$i c1$i 0 0 nmos_slvt l=20n nfin=4\nCc2$i clk$i 0 {cwire+1f*cscale}\n"
+        append d "Va$i a0$i 0 [thr_a_pwl $dir $prev $s $tm $vdd]\nRa$i a0$i a1$i {1k*rscale}\nXda$i a1$i a$i vdd 0 mdrv\n"
+        append d "Vb$i b0$i 0 [expr {$dir eq {rise} ? 0 : $vdd}]\nRb$i b0$i b1$i {1k*rscale}\nXdb$i b1$i b$i vdd 0 mdrv\n"
+        append d "Xx$i a$i b$i y$i yb$i vdd 0 mon_xor\nXf$i y$i yb$i clk$i q$i vdd 0 mon_flop\nCq$i q$i 0 {1f*cscale}\n"
+        for {set k 0} {$k < 2} {incr k} {
+            set tk [expr {$THR_T1 + $k*$tm}]
+            append meas "meas tran tc${i}_$k when v(clk$i)=$h rise=1 td=[format %.4fp [expr {$tk - 0.4*$tm}]]\n"
+            append meas "meas tran q${i}_$k find v(q$i) at=[format %.4fp [expr {$tk + 200}]]\n"
+        }
+        set t2 [expr {$THR_T1 + $tm}]
+        append meas "let dy$i = v(y$i) - v(yb$i)\nmeas tran ty${i} when dy$i=0 cross=1 td=[format %.4fp [expr {$t2 - 80}]]\n"
+    }
+    append d ".control\ntran 0.2p [format %.4fp $tend] 0 1p\n$meas[tran_end]\n.endc\n.end\n"
+    return [list $d [expr {$tend * 1e-12}]]
+}
+# one run: for each copy {taken arrival_ps}; fails unless cycles 0 and 1 decided as forced
+proc thr_run {dir vdd tm ss} {
+    global THR_CASES
+    lassign [thr_deck $vdd $tm $ss] d tend
+    set log [run $dir thr $d $tend]
+    set h [expr {$vdd / 2.0}]
+    set out {}
+    foreach c $THR_CASES i {0 1 2 3} {
+        lassign $c dir prev
+        set qk [expr {[logval $log q${i}_0 thr] > $h}]
+        if {$qk != $prev} { error "monitor: thr: case $dir after $prev: the first cycle decided $qk, not the forced $prev" }
+        set q2 [expr {[logval $log q${i}_1 thr] > $h}]
+        set taken [expr {$dir eq "rise" ? $q2 == 1 : $q2 == 0}]
+        lappend out [list $taken [expr {([logval $log ty$i thr] - [logval $log tc${i}_1 thr]) * 1e12}]]
+    }
+    return $out
+}
+# the four thresholds (ps after the clock's mid-swing; the latest arrival still taken):
+# a dict rise1 rise0 fall1 fall0
+proc thr_part {dir vdd fmon} {
+    global THR_LO THR_HI THR_STEPS THR_CASES
+    set tm [expr {1e12 / $fmon}]
+    set lo [lrepeat 4 $THR_LO]; set hi [lrepeat 4 $THR_HI]
+    foreach r [thr_run $dir $vdd $tm $lo] c $THR_CASES { if {![lindex $r 0]} { error "monitor: thr: $c not taken at s = $THR_LO ps" } ; lappend alo [lindex $r 1] }
+    foreach r [thr_run $dir $vdd $tm $hi] c $THR_CASES { if {[lindex $r 0]} { error "monitor: thr: $c taken at s = $THR_HI ps" } ; lappend ahi [lindex $r 1] }
+    for {set n 0} {$n < $THR_STEPS} {incr n} {
+        set mid [lmap a $lo b $hi {expr {($a + $b) / 2.0}}]
+        set res [thr_run $dir $vdd $tm $mid]
+        foreach r $res i {0 1 2 3} {
+            if {[lindex $r 0]} { lset lo $i [lindex $mid $i]; lset alo $i [lindex $r 1] } else { lset hi $i [lindex $mid $i]; lset ahi $i [lindex $r 1] }
+        }
+    }
+    set out {}
+    foreach c $THR_CASES a $alo b $ahi {
+        dict set out "[lindex $c 0][lindex $c 1]" [expr {($a + $b) / 2.0}]
+    }
+    return $out
+}
+
+proc first_in {l lo hi} {
+    foreach x $l { if {$x >= $lo && $x < $hi} { return $x } }
+    return {}
+}
+proc all_in {l lo hi} {
+    set o {}
+    foreach x $l { if {$x >= $lo && $x < $hi} { lappend o $x } }
+    return $o
+}
+# linear interpolation of v at t (ps), tp sorted
+proc value_at {tp v t} {
+    set lo 0; set hi [expr {[llength $tp] - 1}]
+    if {$t < [lindex $tp 0] || $t > [lindex $tp end]} { error "monitor: $t ps is outside the run" }
+    while {$hi - $lo > 1} {
+        set m [expr {($lo + $hi)/2}]
+        if {[lindex $tp $m] <= $t} { set lo $m } else { set hi $m }
+    }
+    set t0 [lindex $tp $lo]; set t1 [lindex $tp $hi]
+    set v0 [lindex $v $lo]; set v1 [lindex $v $hi]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($v1 - $v0)*($t - $t0)/($t1 - $t0)}]
+}
+proc mean {l} {
+    if {![llength $l]} { error "monitor: a mean of nothing" }
+    set s 0.0; foreach x $l { set s [expr {$s + $x}] }; return [expr {$s / [llength $l]}]
+}
+
+# The transient measurement of a pair (ps): for each rising (falling) edge of a in [w0, w1) the
+# nearest rising (falling) edge of b within a period, b - a; |mean of the rising differences + mean
+# of the falling ones| / 2. ra, fa, rb, fb: the inputs' crossings at vdd/2 (ps). Fails unless a has
+# exactly m edges of each direction in the window and each has a b edge within a period.
+proc pair_measure {ra fa rb fb w0 w1 T m} {
+    set dd {}
+    foreach A [list $ra $fa] B [list $rb $fb] {
+        set diffs {}
+        foreach ta [all_in $A $w0 $w1] {
+            set best {}
+            foreach tb [all_in $B [expr {$ta - $T}] [expr {$ta + $T}]] {
+                if {$best eq {} || abs($tb - $ta) < abs($best - $ta)} { set best $tb }
+            }
+            if {$best eq {}} { error "monitor: no edge of b within a period of a's edge at $ta ps" }
+            lappend diffs [expr {$best - $ta}]
+        }
+        if {[llength $diffs] != $m} { error "monitor: [llength $diffs] edges of a in the window, not $m" }
+        lappend dd [mean $diffs]
+    }
+    return [expr {abs(([lindex $dd 0] + [lindex $dd 1]) / 2.0)}]
+}
+
+# ---- lane --------------------------------------------------------------------------------------------
+# The lane as it is (spice/lane.spice: pi_mux, 16 pi_leg, pi_out), its tail reference from the bias
+# cell (ipi0; ibias and ipi1 into nmos_lvt nfin 8 diodes, their consumers' stand-ins), its phases the
+# phase nets that drive the monitor. A DC code c: s2:0 = c[6:4], t_i = (i < c[3:0]).
+proc lane_lines {code out} {
+    set s [expr {$code >> 4}]; set f [expr {$code & 15}]
+    set d ""
+    for {set b 0} {$b < 3} {incr b} { append d "Vls$b ls$b 0 [expr {(($s >> $b) & 1) ? {vdd_dc} : 0}]\n" }
+    set tl {}
+    for {set i 0} {$i < 16} {incr i} {
+        append d "Vlt$i lt$i 0 [expr {$i < $f ? {vdd_dc} : 0}]\n"
+        lappend tl lt$i
+    }
+    append d "Xbias vdd ibias ipi0 ipi1 vdl 0 bias\nNdb1 ibias ibias 0 0 nmos_lvt l=20n nfin=8\nNdb2 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8\n"
+    append d "Xlane in0 in1 in2 in3 in4 in5 in6 in7 ls0 ls1 ls2 [join $tl { }] ipi0 $out vdl 0 lane\n"
+    return $d
+}
+# the ten input sources: phases ph0..ph7 at k T/8 + e_k (in0..in7), and a stand-in lane output at
+# c T/128 + latency on a lane pin that the real lane does not drive
+proc src_lines {vdd ph pins} {
+    global T
+    set d ""
+    foreach k $pins {
+        # the rising edge at ph + 100 ps (modulo T, in [0, T)); a source whose waveform is high at
+        # t = 0 starts high and falls first, so that the DC point sees the phases as they run (a
+        # lane driven by eight equal levels sits at its balance point, where no operating point
+        # was found)
+        set td [expr {fmod(fmod([lindex $ph $k] + 100.0, $T) + $T, $T)}]
+        if {$td > $T/2} {
+            append d [format "Vs%d s%d 0 pulse(%g 0 %.4fp 15p 15p %gp %gp)\n" $k $k $vdd [expr {$td - $T/2}] [expr {$T/2-15}] $T]
+        } else {
+            append d [format "Vs%d s%d 0 pulse(0 %g %.4fp 15p 15p %gp %gp)\n" $k $k $vdd $td [expr {$T/2-15}] $T]
+        }
+        append d "Rs$k s$k r$k {1k*rscale}\nXd$k r$k in$k vdr 0 mdrv\nCl$k in$k 0 {1f*cscale}\n"
+    }
+    return $d
+}
+# the lane's latency (ps, modulo T) at the corner: the lane alone (nominal) at code 0, its out's
+# rising crossings against ph0's (in0) over the last 2 of 6 periods
+proc lane_latency {dir vdd} {
+    global T PHERR
+    set ph {}
+    for {set k 0} {$k < 8} {incr k} { lappend ph [expr {$k*$T/8 + [lindex $PHERR $k]}] }
+    set d [bench::deck_head "monitor bench: lane latency" {spice/lane.spice}]
+    append d "\n.option method=trap gmin=1e-15\n[drv_subckt]\n.param vdd_dc=$vdd\n"
+    append d "Vdd vdd 0 $vdd\nVdr vdr 0 $vdd\nVdl vdl 0 $vdd\n"
+    append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7}]
+    append d [lane_lines 0 lout]
+    append d "Clo lout 0 {1f*cscale}\n"
+    set tstop [expr {6*$T}]
+    append d ".control\ntran 0.2p ${tstop}p 0 2p\nwrdata lat.dat v(in0) v(lout)\n[tran_end]\n.endc\n.end\n"
+    run $dir lat $d [expr {$tstop*1e-12}]
+    lassign [measure::read_wrdata [file join $dir lat.dat]] t v0 vl
+    set h [expr {$vdd / 2.0}]
+    set r0 [lmap x [measure::crossings $t $v0 $h rise] {expr {$x*1e12}}]
+    set rl [lmap x [measure::crossings $t $vl $h rise] {expr {$x*1e12}}]
+    set lats {}
+    foreach x [all_in $rl [expr {4*$T}] [expr {6*$T}]] {
+        set best {}
+        foreach y [all_in $r0 [expr {$x - $T}] [expr {$x + 0.001}]] { if {$best eq {} || $y > $best} { set best $y } }
+        if {$best ne {}} { lappend lats [expr {$x - $best}] }
+    }
+    if {[llength $lats] < 1} { error "monitor: lane: no rising edge of the lane's output in its last two periods" }
+    return [expr {[mean $lats] - [lindex $PHERR 0]}]
+}
+
+
+# the monitor parked, as the logic leaves it outside a sweep: sa = sb = 4'hF (mon_mux's park code),
+# en low, the phases and lanes running (stand-ins on the lane pins); nominal devices. The mean
+# supply power of spice/monitor.spice over the last 2 of 4 periods (uW).
+proc park_power {dir vdd lat} {
+    global T PHERR
+    set d [bench::deck_head "monitor bench: parked" {spice/monitor.spice}]
+    append d "\n.option method=trap gmin=1e-15\n[drv_subckt]\n"
+    append d "Vdd vdd 0 $vdd\nVdm vdm 0 $vdd\nVdr vdr 0 $vdd\n"
+    set ph {}
+    for {set k 0} {$k < 8} {incr k} { lappend ph [expr {$k*$T/8 + [lindex $PHERR $k]}] }
+    lappend ph [expr {37*$T/128.0 + $lat}] [expr {94*$T/128.0 + $lat}]
+    append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7 8 9}]
+    foreach X {a b} { for {set bit 0} {$bit < 4} {incr bit} { append d "Vsel$X$bit s$X$bit 0 $vdd\n" } }
+    append d "Xmon in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 0 q sclk vdm 0 monitor\n"
+    append d "Cq q 0 {1f*cscale}\nCsclk sclk 0 {1f*cscale}\n"
+    set tstop [expr {4*$T}]
+    append d ".control\ntran 0.2p ${tstop}p 0 1p\nmeas tran idm avg i(vdm) from=[expr {2*$T}]p to=${tstop}p\n[tran_end]\n.endc\n.end\n"
+    set log [run $dir park $d [expr {$tstop*1e-12}]]
+    return [expr {-[logval $log idm park] * $vdd * 1e6}]
+}
+
+# ---- acc ---------------------------------------------------------------------------------------------
+# The pairs of a sample: {name kind sa sb setoff_ps}, each read both ways (a second entry with sa and
+# sb swapped, the same name): the eight adjacent (k, k+1 mod 8), then the real lane (pin 8 + lane)
+# against the ring phase r whose spacing from the lane's expected phase (c T/128 + latency) lies
+# nearest T/4 modulo T/2 (MONCFG.off's choice).
+proc pairs {code lane lat} {
+    global PHERR T
+    set P {}
+    for {set k 0} {$k < 8} {incr k} {
+        set j [expr {($k + 1) % 8}]
+        set so [expr {[lindex $PHERR $j] - [lindex $PHERR $k]}]
+        lappend P [list "ph$k-ph$j" spacing $k $j $so] [list "ph$k-ph$j" spacing $j $k $so]
+    }
+    set pl [expr {$code*$T/128.0 + $lat}]
+    set best {}; set bd 1e9
+    for {set r 0} {$r < 8} {incr r} {
+        set dt [expr {fmod(fmod($pl - $r*$T/8.0, $T/2) + $T, $T/2)}]
+        if {abs($dt - $T/4) < $bd} { set bd [expr {abs($dt - $T/4)}]; set best $r }
+    }
+    set nm "lane$lane@$code-ph$best"
+    lappend P [list $nm lane [expr {8 + $lane}] $best 0] [list $nm lane $best [expr {8 + $lane}] 0]
+    return $P
+}
+
+# every transistor of a deck by ngspice's name (its expanded listing, no analysis run)
+proc deck_devices {dir name text} {
+    set d [regsub {\.control.*} $text ""]
+    append d ".control\nlisting e\nquit 0\n.endc\n.end\n"
+    set log [bench::ngspice $dir [write_deck $dir $name $d]]
+    set devs [lmap {- n} [regexp -all -inline -line {^\s*\d+ : (n\.\S+)} $log] {string tolower $n}]
+    if {![llength $devs]} { error "monitor: $name: the expanded listing holds no transistor" }
+    return $devs
+}
+# seeded Gaussian (a linear congruential generator and Box-Muller, the generator of ring_mc and pi_mc)
+proc rng_seed {s} { set ::rng [expr {($s * 2654435761 + 12345) % 2147483648}] }
+proc rng_u {} {
+    set ::rng [expr {(1103515245 * $::rng + 12345) % 2147483648}]
+    return [expr {($::rng + 0.5) / 2147483648.0}]
+}
+proc rng_g {} { return [expr {sqrt(-2.0 * log([rng_u])) * cos(6.283185307179586 * [rng_u])}] }
+proc draws {devs seed sigma} {
+    rng_seed $seed
+    set out {}
+    foreach d $devs { lappend out $d [expr {$sigma * [rng_g]}] }
+    return $out
+}
+
+# the deck of one sample: its circuit text (without the control block) and its stop time (ps)
+# WITH_LANE 1: the real lane on pin 8 + lane, a stand-in on the other; 0: stand-ins on both (the
+# spacing pairs' deck: the lane is simulated only where it is read)
+proc acc_circuit {vdd P code lane lat with_lane} {
+    global T PHERR HOLD TAIL
+    set LEAD [expr {$with_lane ? $::LEAD : $::LEAD_S}]
+    set d [bench::deck_head "monitor bench: acc, lane $lane at code $code, real lane $with_lane" {spice/monitor.spice spice/lane.spice}]
+    append d "\n.option method=trap gmin=1e-15\n[drv_subckt]\n.param vdd_dc=$vdd\n"
+    append d "Vdd vdd 0 $vdd\nVdm vdm 0 $vdd\nVdr vdr 0 $vdd\nVdl vdl 0 $vdd\n"
+    set ph {}
+    for {set k 0} {$k < 8} {incr k} { lappend ph [expr {$k*$T/8 + [lindex $PHERR $k]}] }
+    # a stand-in lane pin: the same code's ideal phase plus the latency
+    lappend ph [expr {$code*$T/128.0 + $lat}] [expr {$code*$T/128.0 + $lat}]
+    if {$with_lane} {
+        append d [src_lines $vdd $ph [list 0 1 2 3 4 5 6 7 [expr {9 - $lane}]]]
+        append d [lane_lines $code in[expr {8 + $lane}]]
+        append d "Cl[expr {8 + $lane}] in[expr {8 + $lane}] 0 {1f*cscale}\n"
+    } else {
+        append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7 8 9}]
+    }
+    # selects: 4 bits each of sa and sb, PWL levels with 20 ps edges through 2 kohm
+    set tsw [expr {$HOLD*$T}]
+    set t0s [expr {$LEAD*$T}]
+    foreach X {a b} idx {2 3} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set pwl {}
+            set prev -1
+            set i 0
+            foreach p $P {
+                set v [expr {(([lindex $p $idx] >> $bit) & 1) ? $vdd : 0}]
+                set ts [expr {$t0s + $i*$tsw}]
+                if {$i == 0} { lappend pwl 0 $v } elseif {$v != $prev} {
+                    lappend pwl [format %gp $ts] $prev [format %gp [expr {$ts+20}]] $v
+                }
+                set prev $v; incr i
+            }
+            append d "Vsel$X$bit vs$X$bit 0 pwl([join $pwl { }])\nRsel$X$bit vs$X$bit s$X$bit {2k*rscale}\n"
+        }
+    }
+    append d "Ven ven 0 pwl(0 0 300p 0 320p $vdd)\nRen ven en {2k*rscale}\n"
+    append d "Xmon in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 en q sclk vdm 0 monitor\n"
+    append d "Cq q 0 {1f*cscale}\nCsclk sclk 0 {1f*cscale}\n"
+    set tstop [expr {$t0s + [llength $P]*$tsw + $TAIL*$T}]
+    return [list $d $tstop]
+}
+proc acc_run {dir name vdd circ tstop alters} {
+    # a deck whose operating point ngspice does not find (gmin and source stepping fail; met on a
+    # lane deck with its mismatch, ss) is run again from zero (uic): the supplies and sources are
+    # there from t = 0 and the circuit starts within the lead-in
+    if {[catch {acc_run1 $dir $name $vdd $circ $tstop $alters ""} log]} {
+        set fh [open [file join $dir $name.log] r]; set txt [read $fh]; close $fh
+        if {![string match "*operating point could not be simulated*" $txt]} { error $log }
+        puts "note: $name: no operating point; run again from zero (uic)"
+        set log [acc_run1 $dir $name $vdd $circ $tstop $alters " uic"]
+    }
+    return $log
+}
+proc acc_run1 {dir name vdd circ tstop alters uic} {
+    # MON_ACC_TMAX (ps; a design-check knob, signoff sets none) sets the maximum step, default 2 ps
+    set tmax [expr {[info exists ::env(MON_ACC_TMAX)] ? $::env(MON_ACC_TMAX) : 2}]
+    if {![string is double -strict $tmax] || $tmax <= 0} { error "monitor: MON_ACC_TMAX $tmax is not a step in ps" }
+    set d $circ
+    append d ".control\n"
+    foreach {dv g} $alters { append d "alter @$dv\[delvtrand\]=[format %.7f $g]\n" }
+    append d "tran 0.2p ${tstop}p 0 ${tmax}p$uic\n"
+    append d "meas tran idm avg i(vdm) from=1n to=${tstop}p\n"
+    append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
+    append d "[tran_end]\n.endc\n.end\n"
+    return [run $dir $name $d [expr {$tstop*1e-12}]]
+}
+
+# The model's input of one sample: each pair's measurement, window, crossings of y - yb, the clock
+# edges (the last one before the window first: its q is the decision before the window's) and q.
+proc acc_pairs {dir vdd P name lead} {
+    global T HOLD SETTLE M
+    set LEAD $lead
+    set cols [measure::read_wrdata [file join $dir $name.dat]]
+    if {[llength $cols] != 14} { error "monitor: $name.dat has [llength $cols] columns, not 14" }
+    set t [lindex $cols 0]
+    set tp [lmap x $t {expr {$x * 1e12}}]
+    set h [expr {$vdd / 2.0}]
+    for {set k 0} {$k < 10} {incr k} {
+        set v [lindex $cols [expr {$k + 1}]]
+        set X(R,$k) [lmap x [measure::crossings $t $v $h rise] {expr {$x*1e12}}]
+        set X(F,$k) [lmap x [measure::crossings $t $v $h fall] {expr {$x*1e12}}]
+    }
+    set y [lindex $cols 11]; set q [lindex $cols 12]; set sclk [lindex $cols 13]
+    set yr [lmap x [measure::crossings $t $y 0.0 rise] {expr {$x*1e12}}]
+    set yf [lmap x [measure::crossings $t $y 0.0 fall] {expr {$x*1e12}}]
+    set ck [lmap x [measure::crossings $t $sclk $h rise] {expr {$x*1e12}}]
+    # the monitor's own ring (a note): from the edges after 1 ns, where the deck holds three or more
+    set late [all_in $ck 1000 1e9]
+    set fmon_acc [expr {[llength $late] >= 3 ? [measure::mean_freq [lmap x $late {expr {$x*1e-12}}]] : {}}]
+    set margin 40.0
+    set rows {}
+    set i 0
+    foreach p $P {
+        lassign $p pname kind sa sb so
+        set ts [expr {$LEAD*$T + $i*$HOLD*$T}]
+        incr i
+        set w0 [expr {$ts + $SETTLE*$T}]
+        set w1 [expr {$w0 + $M*$T}]
+        if {$w1 + $margin > $ts + $HOLD*$T} { error "monitor: $name: pair $pname: its window runs past the pair" }
+        set meas [pair_measure $X(R,$sa) $X(F,$sa) $X(R,$sb) $X(F,$sb) $w0 $w1 $T $M]
+        set lv [expr {[value_at $tp $y [expr {$w0 - $margin}]] > 0 ? 1 : 0}]
+        set rs [all_in $yr [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
+        set fs [all_in $yf [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
+        # the clock edges in the window, and the one before it (only its q is used)
+        set cks [all_in $ck [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
+        set before [all_in $ck 0 [expr {$w0 - $margin}]]
+        if {[llength $before]} { set cks [linsert $cks 0 [lindex $before end]] }
+        # the flop's q well after each of its clock edges (its latch holds until the next edge)
+        set qs [lmap c $cks {expr {[value_at $tp $q [expr {$c + 300}]] > $h ? 1 : 0}}]
+        lappend rows [list $pname $kind $sa $sb $so [format %.5f $meas] [format %.5f $w0] $lv \
+                          [join [lmap x $rs {format %.5f $x}] " "] [join [lmap x $fs {format %.5f $x}] " "] \
+                          [join [lmap x $cks {format %.5f $x}] " "] [join $qs " "]]
+    }
+    set path [file join $dir $name.pairs.csv]
+    set fh [open $path w]
+    puts $fh "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
+    foreach r $rows { puts $fh [join $r ,] }
+    close $fh
+    return [list $path $fmon_acc]
+}
+
+# ---- cin (design check) ------------------------------------------------------------------------------
+proc cin_part {dir vdd} {
+    set d [bench::deck_head "monitor bench: cin" {}]
+    append d "\n.option method=trap gmin=1e-15\nVdd vdd 0 $vdd\n"
+    for {set k 0} {$k < 10} {incr k} {
+        append d [format "Vi%d in%d 0 pulse(0 %g %dp 20p 20p 400p 1000p)\n" $k $k $vdd [expr {100 + 60*$k}]]
+    }
+    append d "Xm in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 0 0 0 0 vdd 0 0 0 a b vdd 0 mon_mux\nCa a 0 {2f*cscale}\nCb b 0 {2f*cscale}\n"
+    append d ".control\ntran 0.2p 800p 0 0.5p\n"
+    for {set k 0} {$k < 10} {incr k} {
+        set t0 [expr {100 + 60*$k - 5}]
+        append d "meas tran q$k integ i(vi$k) from=${t0}p to=[expr {$t0+60}]p\n"
+    }
+    append d "[tran_end]\n.endc\n.end\n"
+    set log [run $dir cin $d 800e-12]
+    set cs {}
+    for {set k 0} {$k < 10} {incr k} { lappend cs [expr {-[logval $log q$k cin] / $vdd * 1e15}] }
+    puts "note: mux_cin_ff [join [lmap c $cs {format %.3f $c}] { }]"
+    bench::figure mux_cin_spread_pct [expr {100.0*([tcl::mathfunc::max {*}$cs] - [tcl::mathfunc::min {*}$cs]) / [tcl::mathfunc::max {*}$cs]}]
+}
+
+# ---- main --------------------------------------------------------------------------------------------
+proc main {} {
+    global env T M NSAMP SEED0 CODES SWEEP_PCT SWEEP_POINTS LEAD LEAD_S
+    set dir [bench::env SIGNOFF_DIR]
+    set vdd [bench::env SIGNOFF_VDD]
+    foreach f [list [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST]] {
+        if {![file exists $f]} { error "monitor: missing $f" }
+    }
+    set fh [open [bench::env SIGNOFF_NETLIST] r]; set ntxt [read $fh]; close $fh
+    foreach c {mon_mux mon_xor mon_flop mon_ring pi_mux pi_leg pi_out bias} {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $ntxt]} { error "monitor: SIGNOFF_NETLIST has no subcircuit $c" }
+    }
+    set python [file join $bench::root .venv bin python]
+    if {![file executable $python]} { error "monitor: no $python (make venv)" }
+    file mkdir $dir
+    bench::spiceinit $dir
+    set parts [expr {[info exists env(MON_PARTS)] ? $env(MON_PARTS) : {ring thr acc}}]
+    foreach p $parts { if {$p ni {ring thr acc cin}} { error "monitor: unknown part $p in MON_PARTS" } }
+    set nsamp $NSAMP
+    if {[info exists env(MON_SAMPLES)]} {
+        set nsamp $env(MON_SAMPLES)
+        if {![string is integer -strict $nsamp] || $nsamp < 1 || $nsamp > [llength $CODES]} { error "monitor: MON_SAMPLES $nsamp is not 1..[llength $CODES]" }
+        puts "note: MON_SAMPLES=$nsamp (a design check: the row needs $NSAMP)"
+    }
+    puts "note: parts $parts"
+    if {"cin" in $parts} { cin_part $dir $vdd }
+    set full [expr {"ring" in $parts && "thr" in $parts && "acc" in $parts && $nsamp == $NSAMP}]
+    if {"ring" in $parts} {
+        lassign [ring_part $dir $vdd] fmon vstop
+        bench::figure f_mon_ghz [expr {$fmon / 1e9}]
+        bench::figure ring_stopped_v $vstop
+    }
+    if {"thr" in $parts} {
+        if {"ring" ni $parts} { error "monitor: part thr needs part ring (mon_ring's period)" }
+        set th [thr_part $dir $vdd $fmon]
+        dict for {k v} $th { bench::figure flop_t_${k}_ps $v }
+        set mem [expr {max(abs([dict get $th rise1] - [dict get $th rise0]), abs([dict get $th fall1] - [dict get $th fall0]))}]
+        bench::figure flop_memory_ps $mem
+        bench::figure flop_offset_ps [expr {([dict get $th fall1] + [dict get $th fall0] - [dict get $th rise1] - [dict get $th rise0]) / 2.0}]
+        # the bound is checked at the end, after the other parts have printed their figures
+        set memfail [expr {$mem > $::THR_BOUND}]
+    }
+    if {"acc" in $parts} {
+        set lat [lane_latency $dir $vdd]
+        puts [format "note: lane latency at code 0: %.2f ps (modulo T)" $lat]
+        set sigma [bench::env SIGNOFF_VT_SIGMA]
+        if {![string is double -strict $sigma] || $sigma <= 0} { error "monitor: SIGNOFF_VT_SIGMA $sigma is not a positive sigma" }
+        set csvs {}
+        set pw {}
+        set fa {}
+        for {set k 1} {$k <= $nsamp} {incr k} {
+            set code [lindex $CODES [expr {$k - 1}]]
+            set lane [expr {($k - 1) % 2}]
+            set P [pairs $code $lane $lat]
+            set Ps [lrange $P 0 15]
+            set Pl [lrange $P 16 end]
+            lassign [acc_circuit $vdd $Ps $code $lane $lat 0] cs ts
+            lassign [acc_circuit $vdd $Pl $code $lane $lat 1] cl tl
+            # every device of the sample (both decks), drawn in one fixed order from its seed
+            set names(l) [deck_devices $dir acc_list_l $cl]
+            set names(s) [deck_devices $dir acc_list_s $cs]
+            set devs $names(l)
+            foreach x $names(s) { if {$x ni $devs} { lappend devs $x } }
+            if {[llength $devs] > $::ndev} { set ::ndev [llength $devs] }
+            set dr [draws $devs [expr {$SEED0 + $k}] $sigma]
+            set rows {}
+            foreach part {s l} circ [list $cs $cl] tstop [list $ts $tl] Pp [list $Ps $Pl] {
+                set name [format acc_s%02d_%s $k $part]
+                set mine $names($part)
+                set alters {}
+                foreach {dv g} $dr { if {$dv in $mine} { lappend alters $dv $g } }
+                if {[llength $alters] != 2 * [llength $mine]} { error "monitor: $name: a device without its draw" }
+                set log [acc_run $dir $name $vdd $circ $tstop $alters]
+                if {$part eq "s"} { lappend pw [expr {-[logval $log idm acc] * $vdd * 1e6}] }
+                lassign [acc_pairs $dir $vdd $Pp $name [expr {$part eq "l" ? $LEAD : $LEAD_S}]] csv fmon_acc
+                if {$fmon_acc ne {}} { lappend fa [expr {$fmon_acc / 1e9}] }
+                set fh [open $csv r]; set txt [split [string trim [read $fh]] \n]; close $fh
+                if {![llength $rows]} { lappend rows [lindex $txt 0] }
+                lappend rows {*}[lrange $txt 1 end]
+            }
+            set csv [file join $dir [format acc_s%02d.pairs.csv $k]]
+            set fh [open $csv w]; puts $fh [join $rows \n]; close $fh
+            lappend csvs $csv
+            puts [format "note: sample %d (seed %d): lane %d at code %d, pairs %s; %.1f CPU s so far" $k [expr {$SEED0 + $k}] $lane $code \
+                      [join [lsort -unique [lmap p $P {lindex $p 0}]] { }] $bench::cpu_s]
+        }
+        bench::figure power_run_uw [mean $pw]
+        bench::figure power_parked_uw [park_power $dir $vdd $lat]
+        bench::figure f_mon_acc_ghz [mean $fa]
+    }
+    if {$full} {
+        set here [pwd]
+        cd $bench::root
+        set rc [catch {exec $python -m model.monitor {*}$csvs --f-mon-hz $fmon \
+                           --thresholds-ps [dict get $th rise1] [dict get $th rise0] [dict get $th fall1] [dict get $th fall0] \
+                           --period-ps $T --periods $M --sweep-pct $SWEEP_PCT --points $SWEEP_POINTS \
+                           --csv [file join $dir monitor.csv] 2>@1} out]
+        cd $here
+        if {$rc} { error "monitor: model.monitor failed: $out" }
+        foreach line [split $out \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { bench::figure $k $v } else { puts "note: $line" }
+        }
+    } else {
+        puts "note: parts $parts, $nsamp samples: no reading (the count needs ring, thr and acc, $NSAMP samples)"
+    }
+    bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
+    bench::figure sim_ns  [expr {$::sim_s * 1e9}]
+    bench::figure devices $::ndev
+    if {[info exists memfail] && $memfail} {
+        error "monitor: thr: the flop's previous decision moves its threshold by [format %.4f $mem] ps, over the bound of $::THR_BOUND ps"
+    }
+    if {!$full} { error "monitor: parts $parts ($nsamp samples) leave err_ps unmeasured" }
+}
+
+# tests/monitor.test sources this file with ::monitor_test set, to test its procs without a run
+if {![info exists ::monitor_test]} {
+    if {[catch {main} msg opts]} {
+        puts stderr [expr {[string match "monitor:*" $msg] ? $msg : "monitor: $msg"}]
+        exit 1
+    }
+}
