@@ -714,7 +714,7 @@ proc ::measure::lin_root {x1 y1 x2 y2 y0} {
 
 # ---------------------------------------------------------------------------------------------
 # Blackman-Harris (4 terms, sidelobes under -92 dB) DFT of the samples x at the frequencies fs
-# (Hz), sample spacing dt: the list of |X(f)|. (Helper.)
+# (Hz), sample spacing dt: the list of |X(f)| (used by spur_bound and tone_amp below).
 proc ::measure::BhDft {x dt fs} {
     variable pi
     set M [llength $x]
