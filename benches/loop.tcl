@@ -116,15 +116,21 @@ source [file join $here .. lib measure.tcl]
 # A corner's maximum step and phase step PHI0 (no ring constant: band, pump code and vc0 come from
 # the deck's own runs). The maximum step: 5 ps at tt and ss; 3.2 ps at ff, as the bench of
 # 2026-12-19 ran it: with the monitor idle, 5 ps still stopped the closed loop at 13.85 ns and 4 ps
-# at 74.35 ns with "timestep too small" (2026-12-20; signoff voids a run whose output holds one). PHI0: the loop's static phase error at the corner plus about 3.5 ps, the step to be
-# pulled in; the static errors are those that this bench's runs of 2026-12-20 (signoff sim
-# signoff/guphi.toml loop --corner C) ended at, about 7.2 ps at tt (7.0 to 7.2 over its last
-# cycles), about -5.8 ps at ss (its run with the 2 ns fits) and 1.0 ps at ff; tt and ff still started about 100 ppm off in frequency
-# (docs/failures/2026-12-20-loop-vc-fit.md), so the values are good to about 1 ps. With the wire
-# doubled the static error at tt was about 8 to 9 ps (a 10 ns trial). An estimate from pfd and cp
-# alone was tried and not used (docs/failures/2026-12-20-loop-static-estimate.md).
+# at 74.35 ns with "timestep too small" (2026-12-20; signoff voids a run whose output holds one). PHI0: the loop's static phase error at the corner plus the step to be
+# pulled in. The static errors are those that this bench's runs of 2026-12-20 on the ring of
+# 2026-12-20 (fixed load 5 fF; signoff sim signoff/guphi.toml loop --corner C, commit d9dbb36) ended
+# at: 12.41 ps at tt (band 7), 0.40 ps at ss (band 3), -1.77 ps at ff (band 11). Those runs had
+# PHI0 = 11, -2.3 and 4.5 ps: at ss and ff they pulled in -2.7 and 6.0 ps and met every row
+# (step_err_pct 5.2 and 4.1 %, freq_err_ppm 41.7 and 80.8, the drift about 1 ps a ps of step); at
+# tt the step pulled in was -2.3 ps and step_err_pct read 31.6 % (0.71 ps). tt's PHI0 is now
+# 17.9 ps, E + 5.5 ps, a step large enough for that error to be a small share of it and small
+# enough for its drift (about 0.75 ps a ps at tt) to stay well under 100 ppm; not yet run at this
+# value. Before 2026-12-20 (the ring of 9 fF) the static errors were about 7.2, -5.8 and 1.0 ps.
+# With the wire doubled the static error at tt was about 8 to 9 ps on the earlier ring (a 10 ns
+# trial). An estimate from pfd and cp alone was tried and not used
+# (docs/failures/2026-12-20-loop-static-estimate.md).
 set presets {
-    tt {tmax 5e-12 phi0 11e-12}
+    tt {tmax 5e-12 phi0 17.9e-12}
     ss {tmax 5e-12 phi0 -2.3e-12}
     ff {tmax 3.2e-12 phi0 4.5e-12}
 }
