@@ -76,8 +76,10 @@
 #                  drift taken off the time axis, 4-term Blackman-Harris window, NLOCK reference
 #                  periods, bins fref / NLOCK apart); when it is not 10 dB over the spectrum's floor
 #                  (the largest bin from NLOCK/2 to 3 NLOCK/2 bins off the carrier, the sidebands'
-#                  main lobes left out) spur_dbc is the floor, an upper bound, and the bench says
-#                  so; spur_sideband_dbc and spur_floor_dbc beside it, and spur_vc_ripple_dbc, the
+#                  main lobes left out) spur_dbc is an upper bound, the larger of the sideband's
+#                  reading and the floor, and the bench says so (until 2026-12-20 it was the floor
+#                  alone, which understated a sideband that read above the floor by less than 10 dB:
+#                  at tt -66.86 dBc for a sideband of -59.69 in the CI run of ffa4f67); spur_sideband_dbc and spur_floor_dbc beside it, and spur_vc_ripple_dbc, the
 #                  sideband that vc's ripple at fref (measure::tone_amp, vc_ripple_uv) gives through
 #                  Kvco: 20 log10(Kvco A / (2 fref)), a check;
 #   power_mw     = mean of vdd x the supply's current over the window (loop, phase buffers, both lanes
@@ -120,7 +122,7 @@ source [file join $here .. lib measure.tcl]
 # pulled in. The static errors are those that this bench's runs of 2026-12-20 on the ring of
 # 2026-12-20 (fixed load 5 fF; signoff sim signoff/guphi.toml loop --corner C, commit d9dbb36) ended
 # at: 12.41 ps at tt (band 7), 0.40 ps at ss (band 3), -1.77 ps at ff (band 11). Those runs had
-# PHI0 = 11, -2.3 and 4.5 ps: at ss and ff they pulled in -2.7 and 6.0 ps and met every row
+# PHI0 = 11, -2.3 and 4.5 ps: at ss and ff they pulled in -3.3 and 6.0 ps and met every row
 # (step_err_pct 5.2 and 4.1 %, freq_err_ppm 41.7 and 80.8, the drift about 1 ps a ps of step); at
 # tt the step pulled in was -2.3 ps and step_err_pct read 31.6 % (0.71 ps). tt's PHI0 is now
 # 17.9 ps, E + 5.5 ps, a step large enough for that error to be a small share of it and small
@@ -851,8 +853,11 @@ if {$sb >= $floor + 10.0} {
     bench::figure spur_dbc $sb
     puts [format "note: spur_dbc: the sideband %.2f dBc, %.1f dB over the spectrum's floor %.2f dBc" $sb [expr {$sb - $floor}] $floor]
 } else {
-    bench::figure spur_dbc $floor
-    puts [format "note: spur_dbc = at most the floor: the sideband reads %.2f dBc, within 10 dB of the spectrum's floor %.2f dBc (window %d reference cycles, Blackman-Harris, drift removed)" $sb $floor $nlock]
+    # Within 10 dB of the floor the sideband's reading is not resolved from it: the figure is an
+    # upper bound, the larger of the two (the floor where the sideband reads under it).
+    set bound [expr {max($sb, $floor)}]
+    bench::figure spur_dbc $bound
+    puts [format "note: spur_dbc = at most %.2f dBc: the sideband reads %.2f dBc, within 10 dB of the spectrum's floor %.2f dBc (window %d reference cycles, Blackman-Harris, drift removed)" $bound $sb $floor $nlock]
 }
 bench::figure spur_sideband_dbc $sb
 bench::figure spur_floor_dbc $floor

@@ -23,37 +23,37 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-19 19:57-21:31 UTC, commit 3d69170, SIGNOFF OPEN; the pending reasons and the project's own keys as committed after it. The column margin, wire doubled: each row's margin with cwire = 0.30 fF and the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-19, commit 3d69170; the margin is defined there).
+Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone of ffa4f67 (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-20 05:34-06:43 UTC, SIGNOFF OPEN. Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit ffa4f67), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
-| row | figure | limit | worst | unit | where | margin, wire doubled | status |
-|---|---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 | 62.69 | ppm | tt | no value: at tt: 1 of 1 runs gave no value: at tt cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_tt/spec/loop/tt_cwire_3e-16/command.log | met |
-| lock | loop.freq_err_ppm | at most 100 | 64.45 | ppm | ss | no value: at tt: 1 of 1 runs gave no value: at tt cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_tt/spec/loop/tt_cwire_3e-16/command.log; at ss: 1 of 1 runs gave no value: at ss cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_ss/spec/loop/ss_cwire_3e-16/command.log; at ff: 1 of 1 runs gave no value: at ff cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_ff/spec/loop/ff_cwire_3e-16/command.log | met |
-| spur | loop.spur_dbc | at most -33 | -73.17 | dBc | ss | no value: at tt: 1 of 1 runs gave no value: at tt cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_tt/spec/loop/tt_cwire_3e-16/command.log; at ss: 1 of 1 runs gave no value: at ss cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_ss/spec/loop/ss_cwire_3e-16/command.log; at ff: 1 of 1 runs gave no value: at ff cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_ff/spec/loop/ff_cwire_3e-16/command.log | met |
-| power | loop.power_mw | at most 24 | 1.867 | mW | tt | no value: at tt: 1 of 1 runs gave no value: at tt cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_tt/spec/loop/tt_cwire_3e-16/command.log | met |
-| vco_low | vco.f_low_ghz | at most 3.5 | 3.265 | GHz | ff | ff: **7.9 %** under 10 % | met |
-| vco_high | vco.f_high_ghz | at least 4.5 | 4.829 | GHz | ss | ss: **1.9 %** under 10 % | met |
-| band_overlap | vco.overlap_pct | at least 20 | 48.19 | % | ss | ss: 151.8 % | met |
-| jitter | model.jitter_ps | at most 5 | 1.553 | ps | ss | ss: 69.4 % | met |
-| jitter_stretch | model.jitter_ps | at most 3.5 (stretch) | 1.553 | ps | ss | ss: 56.2 % | met |
-| bw_low | model.bw_min_mhz | at least 6 | 7.564 | MHz | ff | tt: 23.1 % | met |
-| bw_high | model.bw_max_mhz | at most 15 | 13.67 | MHz | ff | ff: 10.6 % | met |
-| peaking | model.peaking_db | at most 2 | 1.513 | dB | ff | tt: 23.2 % | met |
-| lock_time | model.lock_us | at most 3 (stretch) | 2.788 | us | ss | ss: **3.0 %** under 10 % | met |
-| model_step | loop.step_err_pct | at most 20 | 5.928 | % | tt | no value: at tt: 1 of 1 runs gave no value: at tt cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_tt/spec/loop/tt_cwire_3e-16/command.log; at ss: 1 of 1 runs gave no value: at ss cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_ss/spec/loop/ss_cwire_3e-16/command.log; at ff: 1 of 1 runs gave no value: at ff cwire=3e-16, the command of bench loop exited with 1: "error [format "loop: the open-loop runs at %.4f and %.4f V (%.4f, %.4f GHz) put 8 fref at %.4f V, more than %.3f V from vc0: the preset is off"  [dict..."; see build/margins/loop_ff/spec/loop/ff_cwire_3e-16/command.log | met |
-| pi_inl | pi_mc.inl_ps | at most 4 | 1.838 | ps | tt | tt: 55.4 % (at tt, ff only; no value at ss: 1 of 1 runs gave no value: at ss cwire=3e-16, the command of bench pi_mc exited with 1: pi_mc: pi_mc::nearest_edges: window 0: no out edge within 62.5 ps of 1.3066 ns (nearest 9.4221 ns); see build/margins/pi_mc_ss/spec/pi_mc/ss_cwire_3e-16/command.log) | met at ff, tt only (the bench's log; no value at the other corners, signoff voided the run at ss): no value at ss: there the bench stopped at its second sample (seed 1002), whose lane output had no rising edge within 62.5 ps of where window 6 expects it (the nearest 199 ps earlier): the code changes 10 ps after the output edge expected from the nominal latency (266 ps at ss), and mismatch moves a sample's edge later than that (up to 35.8 ps at tt), so the change can reach the mixer before the edge it should follow (docs/failures/2026-12-19-pi-mc-ss-missing-edge.md); met at tt (1.84 ps) and ff (1.49 ps) over the 4 samples that CI runs, and at tt over 30 samples (3.38 ps, make pi-mc-sweep's bench in design-aid mode, 2026-12-19) |
-| pi_dnl | pi_mc.dnl_lsb | at most 1 | 1.393 | LSB | tt | ff: **-17.3 %** missed (at tt, ff only; no value at ss: 1 of 1 runs gave no value: at ss cwire=3e-16, the command of bench pi_mc exited with 1: pi_mc: pi_mc::nearest_edges: window 0: no out edge within 62.5 ps of 1.3066 ns (nearest 9.4221 ns); see build/margins/pi_mc_ss/spec/pi_mc/ss_cwire_3e-16/command.log) | missed at ff, tt only (the bench's log; no value at the other corners, signoff voided the run at ss): missed at tt: 1.39 LSB over CI's 4 samples (2.30 over 30 samples, design-aid runs of 2026-12-19) against 1; every sample's largest step is one into or out of the first code of a segment (16k), which reads 2.3 to 2.7 ps late when the code steps once a cycle (docs/failures/2026-12-19-pi-mc-segment-boundary.md); no value at ss (see the row pi_inl); met at ff (0.44 LSB) |
-| pi_samples | pi_mc.samples | at least 30 | 4 | samples | ff | tt: **-86.7 %** missed (at tt, ff only; no value at ss: 1 of 1 runs gave no value: at ss cwire=3e-16, the command of bench pi_mc exited with 1: pi_mc: pi_mc::nearest_edges: window 0: no out edge within 62.5 ps of 1.3066 ns (nearest 9.4221 ns); see build/margins/pi_mc_ss/spec/pi_mc/ss_cwire_3e-16/command.log) | missed at ff, tt only (the bench's log; no value at the other corners, signoff voided the run at ss): 4 samples a corner in CI, not 30: at the 2.5 ps maximum step that the bench needs (5 and 10 ps stop with "timestep too small", docs/failures/2026-12-19-pi-mc-timestep.md) a sample costs 410 to 550 CPU s, so 30 take about 245 CPU minutes a corner, about half of CI's 480 for all benches at all corners; the 30-sample run is `make pi-mc-sweep` (run at tt only, 2026-12-19: 30 samples); no value at ss (see the row pi_inl) |
-| spacing | ring_mc.spacing_err_ps | at most 3 | 2.364 | ps | ss | ss: 18.4 % | met |
-| ring_samples | ring_mc.samples | at least 30 | 30 | samples | tt | tt: **0.0 %** under 10 % | met |
-| monitor | monitor.err_ps | at most 1.5 | 0.4183 | ps | ss | ff: 91.4 % (at ff only; no value at tt: 1 of 1 runs gave no value: at tt cwire=3e-16, the command of bench monitor exited with 1: monitor: aper: no single sampling instant for falling d (step 0.15 ps); see build/margins/monitor_tt/spec/monitor/tt_cwire_3e-16/command.log; at ss: 1 of 1 runs gave no value: at ss cwire=3e-16, the command of bench monitor exited with 1: monitor: aper: no single sampling instant for rising d (step 0.15 ps); see build/margins/monitor_ss/spec/monitor/ss_cwire_3e-16/command.log) | met |
-| logic | logic.failures | at most 0 | 0 | failures | tt | no value: not run again: no corner bears on bench logic (the logic's own Verilator bench: no transistor corner bears on it), nor a wire load | met |
-| logic_coverage | logic.line_coverage_pct | at least 90 | 99.44 | % | tt | no value: not run again: no corner bears on bench logic (the logic's own Verilator bench: no transistor corner bears on it), nor a wire load | met |
-| logic_reset | reset.unknown_outputs | at most 0 | 0 | outputs | tt | no value: not run again: no corner bears on bench reset (the logic's reset test in Icarus: no transistor corner bears on it), nor a wire load | met |
-| flow_setup | flow.setup_slack_ps | at least 0 | - | ps |  | no value: bench not built: no [[bench]] flow in the configuration | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
-| flow_hold | flow.hold_slack_ps | at least 0 | - | ps |  | no value: bench not built: no [[bench]] flow in the configuration | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
-| flow_route | flow.route_violations | at most 0 | - | violations |  | no value: bench not built: no [[bench]] flow in the configuration | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
-| flow_drc | flow.drc_violations | at most 0 | - | violations |  | no value: bench not built: no [[bench]] flow in the configuration | not built: not built yet: the OpenROAD flow script for guphi_ctrl |
+| row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
+|---|---|---|---|---|---|---|
+| lock_tt | loop.freq_err_ppm | at most 100 ppm | 75.97 ppm (tt) | tt: 24.0 % | no value | met |
+| lock | loop.freq_err_ppm | at most 100 ppm | 80.85 ppm (ff) | ff: 19.2 % | no value | met |
+| spur | loop.spur_dbc | at most -33 dBc | -66.86 dBc (tt) | tt: 102.6 % | no value | met |
+| power | loop.power_mw | at most 24 mW | 1.957 mW (tt) | tt: 91.8 % | no value | met |
+| vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | ff: 12.8 % | no value | met |
+| vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | ss: 35.8 % | no value | met |
+| band_overlap | vco.overlap_pct | at least 20 % | 31.84 % (ss) | ss: 59.2 % | no value | met |
+| jitter | model.jitter_ps | at most 5 ps | 1.743 ps (ss) | ss: 65.1 % | no value | met |
+| jitter_stretch | model.jitter_ps | at most 3.5 ps (stretch) | 1.743 ps (ss) | ss: 50.2 % | no value | met |
+| bw_low | model.bw_min_mhz | at least 6 MHz | 7.409 MHz (ff) | ff: 23.5 % | no value | met |
+| bw_high | model.bw_max_mhz | at most 15 MHz | 13.25 MHz (ff) | ff: 11.6 % | no value | met |
+| peaking | model.peaking_db | at most 2 dB | 1.533 dB (ff) | ff: 23.3 % | no value | met |
+| lock_time | model.lock_us | at most 3 us (stretch) | 2.854 us (ss) | ss: **4.9 %** under 10 % | no value | met |
+| model_step | loop.step_err_pct | at most 20 % | 19.75 % (tt) | tt: **1.3 %** under 10 % | no value | met |
+| pi_inl | pi_mc.inl_ps | at most 4 ps | 2.619 ps (ss) | no value | no value | met at ss, tt only; pending |
+| pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 1.391 LSB (ss) | no value | no value | missed at ss, tt only; pending |
+| pi_samples | pi_mc.samples | at least 30 samples | 4 samples (ss) | no value | no value | missed at ss, tt only; pending |
+| spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.501 ps (ss) | ss: 16.6 % | no value | met |
+| ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | no value | met |
+| monitor | monitor.err_ps | at most 1.5 ps | 0.4228 ps (ss) | ss: 71.8 % | no value | met |
+| logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
+| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.46 % (tt) | tt: 10.5 % | no value | met |
+| logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
+| flow_setup | flow.setup_slack_ps | at least 0 ps | - | no value | no value | no value; pending |
+| flow_hold | flow.hold_slack_ps | at least 0 ps | - | no value | no value | no value; pending |
+| flow_route | flow.route_violations | at most 0 violations | - | no value | no value | no value; pending |
+| flow_drc | flow.drc_violations | at most 0 violations | - | no value | no value | no value; pending |
 <!-- results:end -->
 
 ## Cost of the benches
@@ -64,91 +64,72 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
 | logic | tt | - | - | 1.1 |
-| loop | tt | 1731 | 113.4 | 70.4 |
-| loop | ss | 1731 | 113.4 | 47.5 |
-| loop | ff | 1731 | 113.4 | 82.8 |
-| model | tt | 1137 | 29.2 | 7.7 |
-| model | ss | 1137 | 24.2 | 6.3 |
-| model | ff | 1137 | 31.0 | 7.6 |
-| monitor | tt | 333 | 96.0 | 6.8 |
-| monitor | ss | 333 | 96.0 | 6.7 |
-| monitor | ff | 333 | 96.0 | 7.3 |
-| pi_mc | tt | 554 | 136.5 | 28.1 |
-| pi_mc | ss | - | - | at least 31.8 (did not finish: the runs it finished) |
-| pi_mc | ff | 554 | 136.4 | 34.1 |
+| loop | tt | 1546 | 107.2 | 52.2 |
+| loop | ss | 1546 | 107.2 | 38.3 |
+| loop | ff | 1546 | 107.2 | 57.7 |
+| model | tt | 1153 | 28.4 | 9.1 |
+| model | ss | 1153 | 28.3 | 8.3 |
+| model | ff | 1153 | 30.2 | 10.7 |
+| monitor | tt | 355 | 96.0 | 6.8 |
+| monitor | ss | 355 | 96.0 | 6.7 |
+| monitor | ff | 355 | 96.0 | 6.6 |
+| pi_mc | tt | 721 | 146.0 | 34.3 |
+| pi_mc | ss | 721 | 146.1 | 32.3 |
+| pi_mc | ff | - | - | 34.0 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 1137 | 45.2 | 14.1 |
-| ring_mc | ss | 1137 | 44.0 | 12.6 |
-| ring_mc | ff | 1137 | 45.2 | 17.5 |
-| vco | tt | 1137 | 88.3 | 23.6 |
-| vco | ss | 1137 | 123.9 | 28.7 |
-| vco | ff | 1137 | 67.3 | 26.0 |
-| all | | | | at least 460.8 |
+| ring_mc | tt | 1153 | 45.2 | 12.5 |
+| ring_mc | ss | 1153 | 46.4 | 11.9 |
+| ring_mc | ff | 1153 | 45.2 | 13.6 |
+| vco | tt | 1153 | 70.2 | 22.0 |
+| vco | ss | 1153 | 98.3 | 25.8 |
+| vco | ff | 1153 | 53.6 | 26.3 |
+| all | | | | 410.2 |
 <!-- cost:end -->
 
-That run took 5687 s (95 minutes) on 8 cores, 23 jobs, at most eight side by side: over the 30
-minutes that CI aims at and over the 75 it must stay under, inside its 120. All benches at all
-corners took at least 461 CPU minutes against the 480 budgeted (pi_mc at ss stopped, so its line is the runs it finished). On this machine the same decks cost
-about 1.5 to 2 times their CPU time in the CI run of ee285d8 (the loop bench 47.5 to 82.8 CPU
-minutes a corner against 32.0 to 50.7 then; the model bench 6.3 to 7.7 against 3.9 to 6.1); the loop
-bench at tt and ff ran 71 and 83 minutes, over the 60-minute aim for a job, so its time-out in
-signoff/guphi.toml is 120 minutes (docs/failures/2026-12-19-loop-ff-time.md). pi_mc runs 4 of its
-30 samples a corner in CI (30 cost about 245 CPU minutes a corner); `make pi-mc-sweep` runs the 30,
-and its run at tt (30 samples, the bench's design-aid mode, 2026-12-19) is in the datasheet.
+That run took 4118 s (69 minutes) on 8 cores, 20 jobs, at most eight side by side:
+over the 60 minutes that CI aims at before the flow and faults, inside its 120. The longest jobs
+are the loop bench's (60, 46 and 66 minutes at tt, ss, ff), over the 45-minute aim for a job; each bench's
+`minutes` in signoff/guphi.toml is at least twice its job's wall time in that run (the vco bench's raised from 45 to 60 after it: its job ran 30 minutes at ff). All benches at all corners took 410 CPU minutes (the CI run of 3d69170: at least 461, in 95 minutes).
+What was done for the budget, 2026-12-20: in the loop bench the monitor idles as in mission mode
+(mon_en low, its mux parked), each lane's identical DC-coded pi_leg instances merge into one with a
+per-device `m` (1749 transistors drawn, 1546 in the deck), the closed loop starts from the second
+open-loop run's state (no third run); pi_mc drives its phases with smooth ring-like sources; the
+vco bench runs four control voltages a band in place of five (`make vco-curves` runs the five).
+What grew: the lane from 340 to 482 transistors (its preamplifier and make-before-break legs), so
+pi_mc's sample costs 8.3 to 10.2 CPU minutes (a third more devices than the smooth sources save),
+and the loop's closed-loop run with it. pi_mc runs 4 of its 30 samples a corner in CI (30 cost
+about 270 CPU minutes a corner). The monitor as the specification reads it (`make mon-spec`, about
+32 CPU minutes a corner) is not in CI (signoff/pending, monitor_spec_bench).
 
-The loop bench simulates the least its figures need. Two open-loop runs of 3 ns and one of about
-3.4 ns find the control voltage at lock and carry the deck's state into the closed loop. The
-closed loop then runs, in one run, 12 reference cycles for the phase step to settle and 40 cycles
-of locked window (104 ns). The step is PHI0 less the loop's static phase error. The vco bench runs
-each of the 16 bands once, five control voltages a run, each held for about 3.3 periods
-(benches/vco.tcl). The model bench runs two short open-loop points in each band it uses, one kicked
-transient for the ring's ISF, and DC, AC and noise analyses (benches/model.tcl). ring_mc runs each
-of its 30 samples for 1.16 ns (a second run where the sample's frequency is more than 0.5 % off
-4 GHz), pi_mc each sample for 33.7 ns (one code a cycle), the monitor 96 ns in all.
+The loop bench simulates the least its figures need. A band search of four open-loop runs of
+1.6 ns at VC_MID on the deck itself, two pairs of open-loop runs of 3 ns (the second about vc*)
+find the control voltage at lock and carry the deck's state into the closed loop, which then runs,
+in one run, 4 reference cycles to settle and 40 cycles of locked window (about 88 ns). The step
+is PHI0 less the loop's static phase error. The vco bench runs each of the 16 bands once, four
+control voltages a run (benches/vco.tcl). The model bench runs two short open-loop points in each
+band it uses, one kicked transient for the ring's ISF, and DC, AC and noise analyses
+(benches/model.tcl). ring_mc runs each of its 30 samples for 1.16 ns (a second run where the
+sample's frequency is more than 0.5 % off 4 GHz), pi_mc each sample for 36 ns (one code a cycle,
+the first code of each segment held two), the monitor 96 ns in all.
 
 `make margins` is not part of CI: neither `make test` nor `.ci/run` runs it. It runs every bench of
 signoff/guphi.toml that has corners (the list is read from that file) at every corner again with
 the wire load doubled (`--at cwire=3e-16`: 0.30 fF on every local net), one `signoff sim` a core,
 each into build/margins/BENCH_CORNER; then tools/margins.tcl writes docs/margins.md, with each
 row's figure and margin at 0.15 and at 0.30 fF and the bands' range headroom, against the CI run
-folder `MARGINS_CI` (default build/signoff/guphi). Its one run so far is on commit 3d69170, 2026-12-19, 20:47 to 21:42 UTC: each job
-the target's own `signoff sim ... --at cwire=3e-16 -j 1 --out build/margins/BENCH_CORNER` line,
-started by a small script whenever fewer than eight ngspice runs were active (the last jobs of the
-CI run above were still running), then `tclsh tools/margins.tcl -ci` on that CI run's folder. The
-model, ring_mc and vco jobs gave figures at every corner, pi_mc at tt and ff, the monitor at ff;
-the loop bench gave none (its band and vc0 presets are for the wire as specified: the open-loop
-runs put 8 fref beyond vc0 +- 12 mV), nor the monitor at tt and ss (its aperture search,
-docs/failures/2026-12-19-mon-aper-wire-doubled.md), nor pi_mc at ss. Its CPU minutes
-(tools/margins.tcl's cost table; "at least" where a job stopped):
+folder `MARGINS_CI` (default build/signoff/guphi). Its one run so far is on commit 3d69170
+(2026-12-19), before the ring, the lane, mon_flop and the loop bench changed on 2026-12-20; it has
+not been run on this design, so the results table's 0.30 fF column is from that earlier design
+(signoff/pending, wire_doubled_margins; the datasheet lists the runs with the wire doubled made on
+this design).
 
-| bench | corner | devices | simulated ns | CPU minutes |
-|---|---|---|---|---|
-| loop | tt | - | - | at least 4.0 (no cpu_min printed: its finished ngspice runs) |
-| loop | ss | - | - | at least 2.7 (no cpu_min printed: its finished ngspice runs) |
-| loop | ff | - | - | at least 4.3 (no cpu_min printed: its finished ngspice runs) |
-| pi_mc | tt | 554 | 136.6 | 33.3 |
-| pi_mc | ss | - | - | at least 28.9 (no cpu_min printed: its finished ngspice runs) |
-| pi_mc | ff | 554 | 136.4 | 35.1 |
-| vco | tt | 1137 | 90.3 | 27.1 |
-| vco | ss | 1137 | 126.8 | 31.7 |
-| vco | ff | 1137 | 68.8 | 25.0 |
-| model | tt | 1137 | 28.4 | 8.5 |
-| model | ss | 1137 | 24.5 | 7.2 |
-| model | ff | 1137 | 31.2 | 9.7 |
-| monitor | tt | - | - | at least 1.6 (no cpu_min printed: its finished ngspice runs) |
-| monitor | ss | - | - | at least 1.5 (no cpu_min printed: its finished ngspice runs) |
-| monitor | ff | 333 | 96.0 | 7.7 |
-| ring_mc | tt | 1137 | 71.9 | 20.3 |
-| ring_mc | ss | 1137 | 71.9 | 19.0 |
-| ring_mc | ff | 1137 | 71.9 | 21.7 |
-| all | | | | at least 289.1 |
 ## Use
 
     make lock      # the closed transistor loop at the typical corner: its figures and the lock-transient plot
     make test      # the measurement and model tests, then `signoff run` whole on signoff/guphi.toml, then the pending list
 
 `make` alone lists every target (`netlists`, `vco`, `noise`, `behavioural`, `venv`, the design
-aids `cp-window`, `pi-linearity`, `mon-accuracy`, `vc-pre-check`, the 30-sample `pi-mc-sweep`, `margins`, ...); `CORNER=ss make lock` runs
+aids `cp-window`, `pi-linearity`, `mon-accuracy`, `vc-pre-check`, the 30-sample `pi-mc-sweep`, the specification's monitor bench `mon-spec`, the five-point `vco-curves`, `tuning` (the band table and the logic's tuning file from the vco bench), `margins`, ...); `CORNER=ss make lock` runs
 another corner. CI (`.ci/run`) installs what it needs and runs `make test`.
 
 Only a run of `signoff` whose last line is **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that

@@ -12,8 +12,9 @@ Every figure here says where it comes from: **schematic** (transistors, the xsch
 extracted; wire load `cwire` on every local net), **model** (the phase-domain model fed with block
 simulations), **logic** (the RTL in its own benches), or **design check** (a designer's own bench,
 not a signoff row). The rows against the specification's limits, with their worst corner, are in
-the README's table, made from the CI run it names (`bash .ci/run` on a clean clone of 3d69170, 2026-12-19,
-19:57 to 21:31 UTC); the figures below come from that run unless they name another.
+the README's table, made from the CI run it names (`bash .ci/run` on a clean clone of ffa4f67,
+2026-12-20, 05:34 to 06:43 UTC); the figures below name their runs, which gave the same figures as
+that CI run wherever both ran the same bench at the same corner (the loop at tt excepted: below).
 
 Corners: tt (0.7 V, 25 C), ss (0.665 V, 100 C, rscale 1.2, cscale 1.1), ff (0.735 V, 0 C, rscale
 0.8, cscale 0.9); cwire 0.15 fF on every local net.
@@ -78,54 +79,79 @@ ss: below).
 
 ## Closed loop (bench `loop`, schematic)
 
-guphi_top whole, 1731 transistors: pfd, cp, lpf, vc_pre (off), bias, ring, eight phase buffers,
-div8, both lanes (lane 0 at code 0, lane 1 at code 45) and the monitor (reading ph0 against ph1,
-its ring running). The reference is a 500 MHz pulse source with 20 ps edges through 50 ohm into two
-transistor inverters. The loop: tri-state PFD with delayed reset; charge pump ibias/4 x (1 + code);
-filter R1 6 kohm in series with C1 30 pF, C2 1.8 pF.
+guphi_top whole: pfd, cp, lpf, vc_pre (off), bias, ring, eight phase buffers, div8, both lanes (lane
+0 at code 0, lane 1 at code 45) and the monitor, idle as in mission mode (mon_en low, its mux at the
+park code 4'hF, both outputs low: nothing of it toggles). 1749 transistors as drawn; the deck merges
+each lane's identical DC-coded pi_leg instances in one state into one with a per-device `m` (1546
+devices in the deck; a merged and an unmerged lane agreed within 0.007 % in supply current and
+1.4 fs in their first edges over 2 ns at tt). The reference is a 500 MHz pulse source with 20 ps edges
+through 50 ohm into two transistor inverters. The loop: tri-state PFD with delayed reset (held in
+reset while pre is high); charge pump ibias/4 x (1 + code); filter R1 6 kohm in series with C1
+30 pF, C2 1.8 pF.
 
-The bench starts the loop at lock (benches/loop.tcl): two open-loop runs of the same deck with the
-control voltage held put 8 fref at vc* (the frequency fitted to all eight phases' edges over their
-last 2 ns), a third holds vc* with the reference placed PHI0 ahead of fb, and its state (every
-node's voltage) starts the closed loop; then 12 reference cycles to settle and a locked window of 40
-cycles, in one run. From rest, the band bank's floating nodes start at their steady state (they
-crept for tens of ns from 0 V and slowed the ring by about 250 ppm:
-docs/failures/2026-12-19-loop-bank-node-creep.md).
+The bench starts the loop at lock (benches/loop.tcl) with no preset of the ring: a band search on the
+deck itself (open-loop runs at VC_MID, the band whose frequency the search of guphi_ctrl would choose)
+and the pump code of that band from rtl/band_table.svh; a pair of open-loop runs about vc0 puts
+8 fref at vc* (fitted over 2 ns to all eight phases' edges), run again once about vc* when vc* falls
+more than 12 mV from vc0 (as it does with the wire doubled); the closed loop starts from the second
+run's state with vc and C1 at vc* and the reference PHI0 ahead of fb (the step), then settles and
+runs a locked window of 40 reference cycles. freq_err_ppm is printed beside the model's own
+prediction of the window's drift (model/step.py fed with the Kvco, Icp and filter of the same bench),
+and spur_dbc as at most the spectrum's floor where the sideband is not 10 dB above it (window of
+40 reference cycles, Blackman-Harris, drift removed), with vc's ripple at fref times Kvco as a
+check.
 
-| corner | band, pump code | vc* | Kvco at vc* | Icp at vc* | step applied (fb late) | mean phase error over the window | within 2 ps of it from | freq_err_ppm | spur_dbc | power_mw | step_err_pct | CPU minutes |
+Runs of `signoff sim signoff/guphi.toml loop --corner C` on commit d9dbb36 (2026-12-20), with the
+PHI0 of that commit (tt 11 ps), and the CI run of ffa4f67 at tt (PHI0 17.9 ps); at ss and ff the CI
+run gave the same figures:
+
+| corner | band, pump code | vc* | Kvco | Icp | static error | step pulled in | freq_err_ppm (model) | drift over the window (model) | spur_dbc: floor / sideband / vc ripple | power_mw | step_err_pct | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6, 4 | 320.8 mV | 3.39 GHz/V | 18.83 uA | 14.43 ps | 2.79 ps | 32.5 ns | 62.7 | -75.4 | 1.87 | 5.9 | 70.4 |
-| ss | 1, 6 | 285.1 mV | 3.19 GHz/V | 20.99 uA | 6.82 ps | -7.86 ps | 32.5 ns | 64.5 | -73.2 | 1.33 | 2.1 | 47.5 |
-| ff | 12, 3 | 329.4 mV | 3.27 GHz/V | 20.27 uA | 12.66 ps | 3.49 ps | 32.5 ns | 61.5 | -78.8 | 2.64 | 3.5 | 82.8 |
+| tt, PHI0 11 ps | 7, 4 | 351.5 mV | 3.44 GHz/V | 18.82 uA | 12.41 ps | -2.26 ps | 14.0 (29.4) | 1.69 ps (2.36) | -68.2 / -67.4 / -94.2 | 1.96 | **31.6** | 61.2 |
+| tt, PHI0 17.9 ps (CI) | 7, 4 | 351.5 mV | 3.52 GHz/V | 18.82 uA | 11.96 ps | 5.12 ps | 76.0 (66.5) | -5.61 ps (-5.32) | -66.9 / **-59.7** / -97.2 | 1.96 | 19.7 | 52.2 |
+| ss | 3, 5 | 312.7 mV | 3.64 GHz/V | 18.01 uA | 0.40 ps | -3.31 ps | 41.7 (42.4) | 3.24 ps (3.39) | -78.9 / -75.5 / -100.8 | 1.40 | 5.2 | 41.5 |
+| ff | 11, 3 | 303.6 mV | 3.32 GHz/V | 20.28 uA | -1.77 ps | 6.04 ps | 80.8 (80.0) | -6.13 ps (-6.40) | -76.8 / -84.0 / -90.5 | 2.67 | 4.1 | 63.9 |
 
+At tt the step pulled in was too small for the comparison (docs/failures/2026-12-20-loop-tt-step-size.md):
+tt's PHI0 is now 17.9 ps, the measured static error plus 5.5 ps: in the CI run step_err_pct read
+19.7 % (1.3 % of margin) and freq_err_ppm 76.0, the model's error growing with the step at tt (1.0 ps
+of 5.1), where at ss and ff it is 0.1 to 0.25 ps. In that run spur_dbc printed -66.86 dBc, the floor,
+while the sideband read -59.69 dBc above it: the bench now prints the larger of the two as the bound
+(benches/loop.tcl, after that run).
 The rows lock_tt, lock, spur and power take freq_err_ppm, spur_dbc and power_mw (README). The
-static phase error is the pump's: the up and down currents differ by 1.3 to 2.6 % at vc* while the
-PFD's reset keeps both on for 70 to 130 ps a cycle (bench `model`), and the loop balances that
-charge with a phase error. The error still moves through the locked window, the tail of the loop's
-slow real pole (the filter's zero at 0.88 MHz): the step of about 9 to 15 ps that the comparison
-with the model needs leaves 4 to 6 ps of drift over the 80 ns window, which is what the row lock
-reads (the model's own step response, run 52 cycles on the bench's measured Icp and Kvco, gives
-57 ppm at tt and 71 ppm at ss for the same steps). The smaller steps of the CI run of ee285d8
-read 49 ppm.
+static phase error is the pump's: its up and down currents differ at vc*, while the PFD's reset keeps
+both on for about 90 ps a cycle. The window's frequency error is the tail of the step: the loop's
+slow real pole (the filter's zero at 0.88 MHz) leaves about 0.75 to 1 ps of drift over the 80 ns
+window a ps of step, and the model predicts that drift within 0.3 ps at ss and ff. A step small
+enough for under 30 ppm (about 2.5 ps) makes step_err_pct noisier; the two are traded in PHI0.
+The idle monitor saves 0.055 mW (1.851 to 1.796 mW, tt, open loop at VC_MID, a design run of
+2026-12-20). The spectrum's floor, -68 to -79 dBc, comes from the edges' time-step scatter; vc's
+ripple gives -90 to -101 dBc (docs/failures/2026-12-20-loop-spur-floor.md).
 
 step_err_pct compares the phase-domain model (model/step.py, fed with the oscillator gain and pump
 current measured in the bench and the filter as drawn) with the transistor loop on its step, over
-the 12 settling cycles, as a share of the step pulled in (docs/failures/2026-12-19-loop-step-model-
-start.md has the three attempts).
+every cycle of the run, the static error E fitted with the model's shape, as a share of the step
+pulled in.
 
 ## The phase-domain model (bench `model`)
 
 The bench measures at the corner, through the same netlists: each used band's oscillator gain (two
 open-loop points, 0.275 and 0.375 V), the pump current of every code (DC), the PFD's both-on time,
 the ring's impulse sensitivity function from 20 kicks of 2 % of the node's charge swing in one
-transient (4 half kicks check linearity), the device noise at 8 bias points of one cycle
+transient, the device noise at 8 bias points of one cycle
 (`.noise`), and R1's 4kTR; then the model (model/loop.py, model/noise.py) gives:
 
 | corner | bandwidth, least to greatest (MHz) | peaking, most (dB) | jitter, 10 kHz-200 MHz (ps rms) | ring / R1 / pump / reference (ps) | free-running ring L(1 MHz) | lock time (us) |
 |---|---|---|---|---|---|---|
-| tt | 7.66 to 12.96 | 1.50 | 1.25 | 1.06 / 0.60 / 0.31 / 0.05 | -89.9 dBc/Hz | 2.48 |
-| ss | 7.97 to 13.02 | 1.46 | 1.56 | 1.36 / 0.62 / 0.42 / 0.06 | -87.4 dBc/Hz | 2.79 |
-| ff | 7.56 to 13.67 | 1.51 | 1.06 | 0.87 / 0.55 / 0.24 / 0.05 | -91.7 dBc/Hz | 2.17 |
+| tt | 7.60 to 12.40 | 1.51 | 1.31 | 1.12 / 0.60 / 0.31 / 0.05 | -89.3 dBc/Hz | 2.53 |
+| ss | 7.63 to 12.37 | 1.50 | 1.74 | 1.54 / 0.71 / 0.43 / 0.06 | -86.5 dBc/Hz | 2.85 |
+| ff | 7.41 to 13.26 | 1.53 | 1.09 | 0.90 / 0.56 / 0.24 / 0.05 | -91.2 dBc/Hz | 2.17 |
+
+(`signoff sim signoff/guphi.toml model --corner C` on commit d9dbb36 and 7aa0944, 2026-12-20, the
+ring of 2026-12-20; 1153 devices.) The ring's node capacitance that the noise estimate uses is still
+the formula of the earlier ring (signoff/pending, model_node_cap). Eight half kicks on an eighth-cycle
+grid check the ISF's linearity (four on a quarter grid missed both of n0's edges at ff with the new
+ring).
 
 Bandwidth and peaking are over every band used and the four extremes of rscale 0.8/1.2 x cscale
 0.9/1.1 on the filter. Jitter is an estimate from simulated sensitivities and device noise (no
@@ -166,7 +192,7 @@ crossing synchronised). The Verilator bench closes the loops around a cycle mode
 tuning comes from the vco bench (benches/logic/pll_tuning.svh, generated by model/export_tuning.py):
 each corner at 437.5, 500 and 562.5 MHz, a loss of lock, the monitor's readings of known spacings,
 lane codes in mission mode, registers, three calibrations that cannot succeed (all end flagged)
-and a monitor whose clock stops: 176 checks, 0 failed, 99.4 % of rtl/'s lines reached; the Icarus reset bench finds all 15 output ports known after reset. Synthesis by Yosys (`read_slang`, `synth`): 2427 cells,
+and a monitor whose clock stops; since 2026-12-20 also each pair read both ways (a 3 ps skew between the mux's paths that only the swap cancels) and the mux parked at 4'hF after reset and before and after a sweep: 0 failed, 99.46 % of rtl/'s lines reached (`signoff sim signoff/guphi.toml logic`, 2026-12-20, commit cbd13d0); the Icarus reset bench finds all 15 output ports known after reset. Synthesis by Yosys (`read_slang`, `synth`): 2427 cells,
 604 flip-flops, no latches (2026-12-19, before the start-up wait grew from 128 to 192 cycles).
 
 ## Mismatch (benches `ring_mc` and `pi_mc`, schematic)
@@ -181,87 +207,135 @@ sample's control voltage set so that ph0 runs within 0.5 % of 4 GHz; spacing err
 
 | corner | worst spacing error (limit 3 ps) | worst sample, pair | rms over samples and pairs | no mismatch | CPU minutes |
 |---|---|---|---|---|---|
-| tt | 1.91 ps | 6, ph0 to ph1 | 0.69 ps | 0.03 ps | 14.1 |
-| ss | 2.36 ps | 6, ph0 to ph1 | 0.71 ps | 0.16 ps | 12.6 |
-| ff | 1.97 ps | 6, ph0 to ph1 | 0.68 ps | 0.08 ps | 17.5 |
+| tt | 1.89 ps | 6, ph0 to ph1 | 0.70 ps | | 13.6 |
+| ss | 2.50 ps | 6, ph0 to ph1 | 0.75 ps | 0.14 ps | 12.9 |
+| ff | 2.09 ps | 9, ph6 to ph7 | 0.72 ps | 0.07 ps | 15.0 |
 
-(The CI run; the rms and no-mismatch columns from `signoff sim signoff/guphi.toml ring_mc --corner C`
-of the same bench, 2026-12-19, which gave the same worst figures.) At ff five of 39 runs stopped at the 3.9 ps step and ran again at 1.95 ps; a check
-against a 1 ps step read the ff figure 0.3 ps high (docs/failures/2026-12-19-ring-mc-ff-timestep.md).
+(`signoff sim signoff/guphi.toml ring_mc --corner C`, the ring of 2026-12-20, 2026-12-20: tt on
+commit 68111db, ss and ff on d9dbb36 with one worker; the bands at 4 GHz are 7, 3 and 11.) At ff
+runs that stop at the 3.9 ps step run again at 1.95 ps; a check against a 1 ps step read the ff
+figure of the earlier ring 0.3 ps high (docs/failures/2026-12-19-ring-mc-ff-timestep.md).
 
-**Interpolator linearity** (bench `pi_mc`): one lane (pi_mux, 16 pi_leg, pi_out) driven by eight
-4 GHz pulse sources through the transistor phase buffers, with the other lane's and the monitor's
-inputs as stand-in loads (554 transistors), its ibn fed by an ideal 20 uA source standing for the bias
-block (a shortcut to be mended: signoff/pending, pi_mc_ibn_source); all 128 codes, one a cycle, each change 10 ps after the
-output's expected edge, then code 0 again (the wrap step in DNL); maximum step 2.5 ps (5 and 10 ps
-stopped: docs/failures/2026-12-19-pi-mc-timestep.md).
+**Interpolator linearity** (bench `pi_mc`): one lane (pi_mux, 16 pi_leg, pi_out: 482 transistors)
+driven by eight ideal 4 GHz phases with ring-like edges (a tanh of a sine, 17 mV/ps at vdd/2)
+through the transistor phase buffers, its ibn from the transistor bias cell (whose other outputs
+feed diode stand-ins), the other lane's and the monitor's inputs as stand-in loads, mismatch on
+every device (721 transistors in the deck); all 128 codes one a cycle, the first code of each
+segment held two cycles, then the wrap; the code changes are timed from the ideal sources, each
+sample's latency from its own first held window; every window must hold one rising edge and a high
+pulse of at least 0.4 T, or the sample fails as a circuit, with its seed and code. The rows read
+the static figures (the held codes' second windows); the once-a-cycle figures stand beside them.
+Maximum step 2.5 ps (5 ps stops with "timestep too small").
 
-| corner | samples | INL (limit 4 ps) | DNL (limit 1 LSB) | lane power |
-|---|---|---|---|---|
-| tt | 30 (`make pi-mc-sweep`'s bench, design-aid mode) | 3.38 ps (sample 9) | 2.30 LSB (sample 9, the step 80 to 81) | 0.43 mW |
-| tt | 4 (CI) | 1.84 ps | 1.39 LSB | 0.43 mW |
-| ss | 4 (CI) | no value: sample 2 lost an edge (below) | no value | |
-| ff | 4 (CI) | 1.49 ps | 0.44 LSB | 0.52 mW |
+The lane since 2026-12-20: pi_out has two resistor-loaded differential stages before the slicer
+(gain 7.1 / 4.6 / 8.1 at tt / ss / ff to their output, 43 / 23 / 48 to the slicer's input, against
+about 1.2 before; input offset over 30 seeded samples sigma 11.5 / 13.4 / 10.7 mV), and each pi_leg
+steers make-before-break both ways (two cross-coupled NAND2: the break-before-make steering from B
+to A put 22.5 mV on outp and 2.7 ps on the next edge). docs/failures/2026-12-20-pi-slicer.md and
+2026-12-20-pi-segment-boundary.md.
 
-The worst INL and DNL plot of the 30-sample run: `docs/plots/pi_inl_dnl_tt.png`. Every sample's
-largest DNL step is one into or out of the first code of a segment (16k), which reads 2.3 to 2.7 ps
-late when the code steps once a cycle: the select and all legs change together, and the transient
-is still in pi_out's two RC poles at the next edge (docs/failures/2026-12-19-pi-mc-segment-
-boundary.md). At ss the bench stopped at its second sample: the code changes 10 ps after the edge
-that the nominal latency predicts, and mismatch moves a sample's edge later than that
-(docs/failures/2026-12-19-pi-mc-ss-missing-edge.md). CI runs 4 samples a corner: 30 cost about 245
-CPU minutes a corner at the 2.5 ps step.
+| corner | samples | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | least high pulse | lane power | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt | 4 | 1.47 ps (1.80) | 0.81 LSB (1.49) | 113.3 ps | 0.47 mW | 39.8 |
+| ss | 4 | 2.62 ps (2.62) | **1.39 LSB** (1.41) | 115.2 ps | 0.35 mW | 34.5 |
+| ff | 4 | circuit failure: seed 1001, code 95 (samples 2-4: 1.36 ps, 1.46) | (samples 2-4: 0.45 LSB, 1.19) | **97.7 ps** | about 0.67 mW | 38.1 |
+| tt, wire doubled | 1 | 1.73 ps | **1.04 LSB** | 118.2 ps | | |
+| ss, wire doubled | 1 | 2.44 ps | **1.67 LSB** | 114.6 ps | | |
+| ff, wire doubled | 1 | 1.47 ps | 0.75 LSB | 102.2 ps | | |
+
+(`signoff sim signoff/guphi.toml pi_mc --corner C`, with `--at cwire=3e-16` for the last rows,
+commit ee4e341, 2026-12-20.) Before the change (4 samples, CI run of 3d69170): tt 1.84 ps and
+1.39 LSB, ss no value (the output stopped toggling at code 6 of seed 1002: the slicer's gain), ff
+1.49 ps and 0.44 LSB. What is left: at ss the step into each first code of a segment has the same
+sign at all eight boundaries, where every leg moves from its B pair to its A pair, and the leg
+pairs' mean offset dominates it (0.96 LSB from the pairs alone at seed 1001); at ff a code change at
+a segment boundary shortens that cycle's high pulse, since the code is not retimed to the lane's
+own clock (docs/failures/2026-12-20-pi-ff-boundary-pulse.md; a retiming register would cost about
+215 devices a lane). A sample costs 8.3 to 10.2 CPU minutes, so CI runs 4 a corner; `make
+pi-mc-sweep` (30) has not been run on this lane. `docs/plots/pi_inl_dnl_tt.png` is the worst sample
+of the 30-sample run of the lane before 2026-12-20 (3.38 ps, 2.30 LSB).
 
 ## Phase monitor (bench `monitor`, schematic and model)
 
-mon_mux, mon_xor, mon_flop and mon_ring as transistors (spice/monitor.spice, 333 transistors): ten
-4 GHz phases of known spacing (four of the eight adjacent pairs set off by +-2 ps) and stand-in lane
-outputs at the phases of codes 37 and 94, each driven through 1 kohm and two inverters; mon_ring's
-frequency, the flop's aperture (the XOR stepped against the clock edge), and the XOR's output over
-two periods a pair. The reading is a model of the 2^16-sample counter fed by those simulated
-waveforms (model/monitor.py: 2^16 instants n / f_mon folded into the input period, each a flop
-decision after the aperture offset), count / 2^16 x T/2; the common offset of the eight adjacent
-pairs (whose spacings sum to T) is taken off every reading (benches/monitor.tcl's header).
+mon_mux, mon_xor, mon_flop and mon_ring as transistors (spice/monitor.spice). Since 2026-12-20
+mon_flop's latch sits behind matched inverters on the sense amplifier's outputs, with a dummy load on
+its other side (27 transistors, 21 before), so that its last decision moves its threshold far less;
+mon_mux parks both outputs low at the select code 4'hF (16 transistors on the static select lines,
+none on the signal path), which guphi_ctrl's sweep drives whenever no sweep runs; the sweep reads
+each pair both ways (a, b then b, a) and stores the mean.
 
-| corner | largest error (limit 1.5 ps) | spacing, against the mean of the eight | set-off pairs | lane phases | mon_ring | CPU minutes |
+**The row's bench** (benches/monitor.tcl, as met since 2026-12-19): ten 4 GHz phases of known
+spacing (four of the eight adjacent pairs set off by +-2 ps) and stand-in lane outputs (ideal
+pulses at the phases of codes 37 and 94), each driven through 1 kohm and two inverters, nominal
+devices; mon_ring's frequency, the flop's aperture (the XOR stepped against the clock edge), the
+XOR's output over two periods a pair; the reading a model of the 2^16-sample counter fed by those
+waveforms (model/monitor.py), count / 2^16 x T/2, the common offset of the eight adjacent pairs
+taken off.
+
+| corner | largest error (limit 1.5 ps) | spacing | set-off pairs | lane phases | mon_ring | flop's aperture, rise / fall |
 |---|---|---|---|---|---|---|
-| tt | 0.30 ps | 0.10 ps | 0.10 ps | 0.30 ps | 0.92 GHz | 6.8 |
-| ss | 0.42 ps | 0.09 ps | 0.09 ps | 0.42 ps | 0.60 GHz | 6.7 |
-| ff | 0.19 ps | 0.19 ps | 0.13 ps | 0.12 ps | 1.34 GHz | 7.3 |
+| tt | 0.18 ps | 0.10 ps | 0.10 ps | 0.18 ps | 0.919 GHz | 10.53 / 10.53 ps |
+| ss | 0.42 ps | 0.09 ps | 0.08 ps | 0.42 ps | 0.601 GHz | 14.88 / 14.88 ps |
+| ff | 0.19 ps | 0.19 ps | 0.12 ps | 0.11 ps | 1.343 GHz | 7.95 / 7.95 ps |
 
-(The CI run; the columns but the first and the last from `signoff sim signoff/guphi.toml monitor
---corner C` of the same bench, 2026-12-19, which gave the same largest errors.) A 0.5 ps maximum step at tt
-read 0.25 ps for the largest error in place of 0.30. In the loop bench the monitor runs, loaded by
-the counter's flop inputs, but its output is not read.
+(`signoff sim signoff/guphi.toml monitor --corner C`, commit cbd13d0, 2026-12-20; before the flop's
+change, the CI run of 3d69170: 0.30, 0.42, 0.19 ps.)
+
+**The monitor as the specification reads it** (benches/monitor_spec.tcl, `make mon-spec`, not yet
+the row's bench): the real lane (spice/lane.spice with its bias cell) at eight known codes, eight
+unequal phase spacings, 8 seeded mismatch samples on every device, each pair both ways, the flop's
+four thresholds (rise and fall, after a 1 and after a 0) found by bisection with the previous
+decision forced, the count model deciding each sample on the thresholds after its previous decision,
+over f_mon swept +-3 % about its own (61 points) and at every exact ratio p/q with q <= 6 in that
+span. Runs of 2026-12-20 on the lane and mon_mux of 1bc97cc (`signoff sim ... monitor` of that
+bench):
+
+| corner | err_ps (the row's figure) | on the 61-point grid | at its own f_mon | flop thresholds rise1 / rise0 / fall1 / fall0 | memory | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt | 35.2 ps | 1.14 ps | 1.09 ps | 10.569 / 10.513 / 10.465 / 10.568 ps | 0.10 ps (1.04 before) | 31.9 |
+| ss | no run to the end | | about 1.98 ps (samples 1-2) | 15.376 / 14.876 / 14.747 / 15.225 ps | 0.50 ps | |
+| ff | 61.6 ps | 1.15 ps | 1.14 ps | 7.969 / 7.986 / 7.964 / 7.943 ps | 0.02 ps | 32.8 |
+
+All of err_ps comes from mon_ring's exact small ratios to the phase clock (ratio 6 at ff, near 8.5
+at tt), which the circuit does not yet avoid (docs/failures/2026-12-20-mon-ring-ratio.md); the real
+lane reads 1.1 ps (tt) to 2.0 ps (ss) high through the mux, its output edge being slower than the
+ring phases' (2026-12-20-mon-lane-edge.md); the flop's memory is over the bench's 0.1 ps bound at tt
+and ss (2026-12-20-mon-flop-memory.md). The monitor draws 83 uW running at tt (108 at ff); parked,
+with the mux of 1bc97cc, 55 uW (the park code now stops the mux's outputs too).
 
 ## Margins with the wire load doubled
 
-docs/margins.md (generated by tools/margins.tcl) holds every row's limit, figure and margin with the
-wire load as specified (0.15 fF, the CI run) and doubled (0.30 fF, `make margins`' jobs), the
-corner where each is worst, and the bands' range headroom. With the wire doubled: vco_high falls to 4.58 GHz at ss (1.9 % margin, from
-7.3 %) and vco_low to 3.23 GHz at ff (7.9 %, from 6.7 %); bw_high holds 10.6 % (8.9 % as
-specified), peaking 23 %, jitter 1.53 ps, spacing 2.45 ps at ss (18 %), the monitor 0.13 ps at ff.
-The range headroom: the tuning still covers 3.5 to 4.5 GHz with 20 % overlap for a ring that runs
-down to 0.932 of the schematic's speed (0.982 with the wire doubled), set by band 0 at ss, so the
-bands absorb little of the 0.45 to 0.8 that an extracted ring runs at
-(docs/failures/2026-12-19-vco-range-margin.md). The loop bench gave no figures with the wire
-doubled, since its presets of band and vc0 are for the wire as specified; the monitor none at tt
-and ss, pi_mc none at ss (docs/margins.md gives each reason).
+docs/margins.md (generated by tools/margins.tcl from `make margins`) holds every row's limit, figure
+and margin with the wire load as specified (0.15 fF) and doubled (0.30 fF), the corner where each is
+worst, and the bands' range headroom; it now holds the CI run of ffa4f67 at 0.15 fF, and no
+figure at 0.30 fF: `make margins` has not been run on this design (signoff/pending,
+wire_doubled_margins). Margins under 10 % at 0.15 fF: model_step 1.3 % at tt
+(docs/failures/2026-12-20-loop-tt-step-size.md), the stretch row lock_time 4.9 % at ss
+(2026-12-19-model-bw-lock-time-margin.md), ring_samples 0 % (the count itself, 30 of 30). The benches' own runs with the wire doubled on this design (2026-12-20):
+
+- vco: worst range margins 27.2 % (vco_high, 5.72 GHz at ss) and 13.8 % (vco_low, 3.02 GHz at ff),
+  overlap 34.2 % at ss; the bands cover 3.5 to 4.5 GHz with 20 % overlap for a ring down to 0.786
+  of the schematic's speed at ss (0.982 before), above.
+- pi_mc: one sample a corner, above (DNL 1.04 and 1.67 LSB at tt and ss, over the limit).
+- loop: the presets now follow the deck; a shortened trial at tt (1 settling cycle, 4 locked) chose
+  band 6 and pump code 4, re-centred vc0 once (the first pair put vc* 27 mV from vc0) and ran the
+  closed loop; no full run.
+- model, ring_mc, monitor: not run with the wire doubled on this design.
 
 ## Not met, not built
 
-- **pi_dnl**: missed at tt (1.39 LSB over CI's 4 samples, 2.30 LSB over 30) against 1 LSB: the first
-  code of each segment reads late when the code steps once a cycle (above). Met at ff (0.44 LSB).
-- **pi_inl, pi_dnl at ss**: no value; the bench stopped at its second sample, whose output edge fell
-  outside its window (above).
-- **pi_samples**: CI runs 4 samples a corner, not 30, for its CPU budget; the 30-sample run
-  (`make pi-mc-sweep`) was made at tt only.
-- **The budget**: on this machine the loop bench's job ran 48 to 71 CPU minutes a corner, over the
-  60-minute aim for a job; CI took 95 minutes on 8 cores, over the 75 it must stay under (README).
-- **Wire doubled**: the monitor bench's aperture search failed at tt and ss
-  (docs/failures/2026-12-19-mon-aper-wire-doubled.md); the loop bench's presets (band, vc0) are for
-  the wire as specified (docs/margins.md says what its jobs gave).
-- **Range**: vco_high at ss and vco_low at ff hold 7 % margin with the wire as specified, under the
-  10 % aimed at (docs/failures/2026-12-19-vco-range-margin.md); the circuit is not changed yet.
-- Not built yet: guphi_ctrl through the OpenROAD flow (setup, hold, routing, DRC) and the four
-  planted faults. signoff/pending lists each.
+- **pi_dnl**: missed at ss (1.39 LSB static over 4 samples; 1.67 with the wire doubled) against
+  1 LSB, and with the wire doubled at tt (1.04); the leg pairs' mean offset at the segment
+  boundaries (above). Met at tt (0.81).
+- **pi_inl, pi_dnl at ff**: no value: a circuit failure (a high pulse of 97.7 ps against 100 ps at a
+  segment boundary: the code is not retimed to the lane's clock).
+- **pi_samples**: 4 samples a corner in CI, not 30: 30 cost about 270 CPU minutes a corner.
+- **The monitor as the specification defines it**: the row is met by the bench that reads it with
+  ideal lane pulses, nominal devices and one f_mon; the bench to the specification's definition
+  reads 35 ps at tt and 62 ps at ff (mon_ring's small ratios), the lane up to 2 ps high at ss and
+  0.5 ps of flop memory at ss (above).
+- **The budget**: CI on 8 cores over 60 minutes (README); the loop bench's job 41 to 64 CPU minutes
+  a corner.
+- **Wire doubled**: `make margins` not run on this design (above).
+- Not built yet: the code's retiming to the lane clock; guphi_ctrl through the OpenROAD flow (setup,
+  hold, routing, DRC) and the four planted faults. signoff/pending lists each.

@@ -16,3 +16,8 @@
   peaking over 2 dB, datasheet). Next for bw_high: pump codes one lower in the bands that ff uses
   (9 to 15), with bw_low at ff (7.56 MHz, 26 % margin) and the peaking rows checked in the model;
   for lock_time: a start-up wait sized from vc_pre's settling at each corner rather than its worst.
+
+**2026-12-20, the ring's new loads** (fixed load 9 -> 5 fF, bank unit 2.3 -> 2.9 fF): bw_high's
+margin went from 8.9 % to 11.6 % at ff (13.25 MHz), and lock_time from 2.79 to 2.85 us at ss, 4.9 %
+inside its stretch limit (the CI run of ffa4f67): the new band table puts 4 GHz at ss in band 3,
+whose pull-in from the preset is longer. Not yet mended: the start-up wait is the lever named above.

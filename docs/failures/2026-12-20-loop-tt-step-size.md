@@ -17,3 +17,11 @@ step, and at tt's drift of about 0.75 ps a ps of step the locked window's freque
 is its first. The lasting fix is a PHI0 that does not depend on a run of the same bench: the static
 error measured in the bench's own open-loop runs (an estimate from pfd and cp alone was 2 to 6 ps off,
 docs/failures/2026-12-20-loop-static-estimate.md).
+
+**Result** (the CI run of ffa4f67, 2026-12-20): the step pulled in 5.12 ps, step_err_pct 19.7 %
+(1.3 % of margin), freq_err_ppm 76.0 (the model's drift -5.32 ps against -5.61 measured). The
+model's largest difference grew with the step at tt (1.0 ps of 5.1 ps; at ss and ff 0.14 and 0.25
+ps), so a larger step does not buy margin there: the model's shape at tt differs from the
+transistors' by about a fifth of the step. What to look at next: the model's pump pulse at tt's
+static error of 12 ps (its both-on time and the pump's mismatch), which ss (0.4 ps) and ff (-1.8
+ps) do not exercise.
