@@ -520,7 +520,7 @@ proc acc_circuit {vdd P code lane lat with_lane} {
 proc acc_run {dir name vdd circ tstop alters} {
     # a deck whose operating point ngspice does not find (gmin and source stepping fail; met on a
     # lane deck with its mismatch, ss) is run again from zero (uic): the supplies and sources are
-    # there from t = 0 and the circuit starts within the lead-in
+    # there from t = 0 and the circuit starts within the first cycles before the measured ones
     if {[catch {acc_run1 $dir $name $vdd $circ $tstop $alters ""} log]} {
         set fh [open [file join $dir $name.log] r]; set txt [read $fh]; close $fh
         if {![string match "*operating point could not be simulated*" $txt]} { error $log }

@@ -13,7 +13,7 @@
   Starting each phase source at the level its waveform has at t = 0 (four high, four low) cured
   the tt deck; the ss deck of sample 3 still failed.
 - Fix: a deck whose operating point is not found is run again from zero (`tran ... uic`): the
-  supplies and sources are there from t = 0 and the circuit starts up within the lead-in (3
+  supplies and sources are there from t = 0 and the circuit starts up within the first cycles (3
   periods before the first lane pair; the bias cell has no start-up loop, its resistor conducts
   as soon as vdd is up). The bench prints a note when it does so. The ss run was not repeated
   with the fix in this session.
