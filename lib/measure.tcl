@@ -472,17 +472,7 @@ proc ::measure::spur_dbc {t v fc fm t0 t1} {
         set best 0.0
         for {set j -4} {$j <= 4} {incr j} {
             set f [expr {$f0 + $j / 8.0 / $T}]
-            set w [expr {2.0 * $pi * $f * $dt}]
-            set re 0.0
-            set im 0.0
-            set m 0
-            foreach y $xw {
-                set ph [expr {$w * $m}]
-                set re [expr {$re + $y * cos($ph)}]
-                set im [expr {$im - $y * sin($ph)}]
-                incr m
-            }
-            set mag [expr {hypot($re, $im)}]
+            set mag [DftMag $xw $dt $f]
             if {$mag > $best} { set best $mag }
         }
         lappend amp $best
@@ -713,6 +703,22 @@ proc ::measure::lin_root {x1 y1 x2 y2 y0} {
 }
 
 # ---------------------------------------------------------------------------------------------
+# |X(f)| of the (already windowed) samples xw, sample spacing dt, at the one frequency f (Hz): the
+# DFT evaluated off the bin grid (used by spur_dbc and BhDft).
+proc ::measure::DftMag {xw dt f} {
+    variable pi
+    set w [expr {2.0 * $pi * $f * $dt}]
+    set re 0.0; set im 0.0; set m 0
+    foreach y $xw {
+        set ph [expr {$w * $m}]
+        set re [expr {$re + $y * cos($ph)}]
+        set im [expr {$im - $y * sin($ph)}]
+        incr m
+    }
+    return [expr {hypot($re, $im)}]
+}
+
+# ---------------------------------------------------------------------------------------------
 # Blackman-Harris (4 terms, sidelobes under -92 dB) DFT of the samples x at the frequencies fs
 # (Hz), sample spacing dt: the list of |X(f)| (used by spur_bound and tone_amp below).
 proc ::measure::BhDft {x dt fs} {
@@ -726,17 +732,7 @@ proc ::measure::BhDft {x dt fs} {
         incr m
     }
     set out {}
-    foreach f $fs {
-        set w [expr {2.0 * $pi * $f * $dt}]
-        set re 0.0; set im 0.0; set m 0
-        foreach y $xw {
-            set ph [expr {$w * $m}]
-            set re [expr {$re + $y * cos($ph)}]
-            set im [expr {$im - $y * sin($ph)}]
-            incr m
-        }
-        lappend out [expr {hypot($re, $im)}]
-    }
+    foreach f $fs { lappend out [DftMag $xw $dt $f] }
     return $out
 }
 
