@@ -114,6 +114,7 @@
 set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
+source [file join $here .. lib merge.tcl]
 
 # A corner's maximum step and phase step PHI0 (no ring constant: band, pump code and vc0 come from
 # the deck's own runs). The maximum step: 5 ps at tt and ss; 3.2 ps at ff, as the bench of
@@ -588,6 +589,13 @@ if {!([info exists ::env(LOOP_MERGE)] && $::env(LOOP_MERGE) eq "0")} {
     puts "note: legs merged: $mnote"
 } else {
     puts "note: LOOP_MERGE = 0 from the environment: the lanes unmerged (a design check, not the bench as specified)"
+}
+# The cells' identical parallel legs merged (lib/merge.tcl: merge::use, the header), and those of the
+# lanes' merged leg cells too (lane_merged.spice's copies are of SIGNOFF_NETLIST's cells).
+if {[merge::use $dir] ne {} && $merged ne {}} {
+    set lm [lindex $merged 0]
+    merge::copy $lm [file rootname $lm]_legs.spice
+    lset merged 0 [file rootname $lm]_legs.spice
 }
 
 # An open-loop run from rest at the held vc (the band p's), tend long, its frequency fitted over its

@@ -91,6 +91,7 @@
 set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
+source [file join $here .. lib merge.tcl]
 
 set vc_mid  0.325
 set vc_a    0.275
@@ -149,6 +150,8 @@ proc main {} {
     }
     set fh [open $header r]; set htxt [read $fh]; close $fh
     set temp [header_param $htxt temp]
+    # the cells' identical parallel legs merged (lib/merge.tcl; the header)
+    merge::use $dir
     set rscale [header_param $htxt rscale]
     set cscale [header_param $htxt cscale]
 

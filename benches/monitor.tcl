@@ -98,6 +98,7 @@ if {[info exists env(MON_BENCH)] && $env(MON_BENCH) eq "spec" && ![info exists :
 }
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
+source [file join $here .. lib merge.tcl]
 
 set T 250.0                               ;# ps, the inputs' period (4 GHz)
 set PHERR {0 0 2.0 0 -2.0 0 0 0}         ;# ps, the known errors of ph0..ph7
@@ -446,6 +447,8 @@ proc main {} {
     if {![file executable $python]} { error "monitor: no $python (make venv)" }
     file mkdir $dir
     bench::spiceinit $dir
+    # the cells' identical parallel legs merged (lib/merge.tcl; the header)
+    merge::use $dir
     set parts [expr {[info exists env(MON_PARTS)] ? $env(MON_PARTS) : {ring aper acc}}]
     foreach p $parts { if {$p ni {ring aper acc cin}} { error "monitor: unknown part $p in MON_PARTS" } }
     puts "note: parts $parts"

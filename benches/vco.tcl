@@ -90,6 +90,7 @@ set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib ring_deck.tcl]
+source [file join $here .. lib merge.tcl]
 
 # the control voltages of a band's run: CI's four (the window's ends for the figures, and 0.30 and
 # 0.35 V on either side of the window's middle for the band table's frequency and gain there), or,
@@ -124,6 +125,8 @@ proc main {} {
     bench::spiceinit $dir
     set fh [open $netlist r]; set ntxt [read $fh]; close $fh
     lassign [ring_deck::loads $ntxt] real_pi real_mon
+    # the cells' identical parallel legs merged (lib/merge.tcl; the header)
+    merge::use $dir
     # design-check knobs (signoff sets neither): VCO_TMAX fixes the maximum step, VCO_BANDS runs
     # only the listed (consecutive) band codes
     set tmax_fixed [expr {[info exists env(VCO_TMAX)] ? $env(VCO_TMAX) : {}}]

@@ -39,9 +39,13 @@ proc bench::spiceinit {dir} {
 }
 
 # The lines that start every deck: the corner's header, the cells and the SPICE levels above
-# (given by their paths from the project's root).
+# (given by their paths from the project's root). The cells are SIGNOFF_NETLIST, or the merged copy
+# of it that a nominal bench made its cells file (bench::cells, set by merge::use of lib/merge.tcl).
+namespace eval bench { variable cells {} }
 proc bench::deck_head {title levels} {
-    set lines [list "* $title" ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]"]
+    variable cells
+    set c [expr {$cells ne {} ? $cells : [bench::env SIGNOFF_NETLIST]}]
+    set lines [list "* $title" ".include [bench::env SIGNOFF_HEADER]" ".include $c"]
     foreach rel $levels {
         lappend lines ".include [bench::project_file $rel]"
     }
