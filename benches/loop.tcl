@@ -32,6 +32,22 @@
 #   later ones scatter by up to 0.34 ps in ph0 itself, which no lane drives: the step control's
 #   own difference between two decks (two valid runs at chgtol = 1e-16 differ by up to 0.5 ps in
 #   an edge), under which the merge's effect is not seen. LOOP_MERGE = 0 runs the deck unmerged.
+# - the cells' identical parallel legs merged (lib/merge.tcl, merge::use; its header has the rule):
+#   the decks include the run folder's cells_merged.spice in place of SIGNOFF_NETLIST, in which
+#   ring_stage's legs (its fast inverters' four series stacks a side, the replica bias's four, the
+#   starve devices' two, the cross-coupled three), phase_buf's parallel devices, pi_mux's output
+#   drivers and pi_out's parallel pairs are one leg each with m = K on every device and the legs'
+#   wire capacitors K times over (ring_stage 88 devices -> 36, phase_buf 20 -> 4, pi_mux 182 -> 158,
+#   pi_out 28 -> 16; guphi_top 1546 -> 1122 in the deck); lane_merged.spice's leg cells are passed
+#   through the same merge (lane_merged_legs.spice). The cells are not touched. Checked (2026-12-20,
+#   tt, the band-8 trial deck of this bench at VC_MID, 2 ns from rest, with and without this merge,
+#   the lanes merged in both; commit d95cff8): at the bench's settings the supply current over the
+#   second ns within 0.0074 %, the first edges of ph0..ph7, lane0, lane1, ref and fb within 26 fs,
+#   the later ones scattering by up to 0.94 ps (the step control's own difference, as above; 570
+#   time points against 548); with reltol = 1e-5 and a 2 ps maximum step in both decks, every
+#   edge of ph0..ph7, lane0, lane1 and fb over the 2 ns within 8.3 fs and the supply current within
+#   1e-4 %: the merge is exact to the solver's tolerance. ngspice's load time on that deck: 29.6 s
+#   against 47.0 s. MERGE_LEGS = 0 runs the cells unmerged.
 #
 # Runs, every one of this deck:
 # 1. The band search, as rtl/band_search.sv makes it (trial_f below): vc held at VC_MID
@@ -104,7 +120,7 @@
 # It also writes lock.csv (t_ns, vc, f_ghz, err_ps: per reference cycle) and step_compare.csv.
 #
 # Design-aid knobs (never set by signoff; the bench says so when one is set): LOOP_NSETTLE and
-# LOOP_NLOCK shorten a trial run; LOOP_MERGE = 0 runs the lanes unmerged.
+# LOOP_NLOCK shorten a trial run; LOOP_MERGE = 0 runs the lanes unmerged; MERGE_LEGS = 0 the cells.
 #
 # A missing input, an ngspice error, a run from rest that stops short three times, a run from a
 # state that stops within 20 ps of its start or eight times, a node of the state that the deck

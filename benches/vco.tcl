@@ -14,6 +14,15 @@
 # div8's fb drives {0.5f*cscale} for the pfd's fb input. The loads have their own supply (vddl), so
 # the power figure is that of ring, phase buffers and divider.
 # The circuit is written by lib/ring_deck.tcl, which the mismatch bench ring_mc shares.
+# The cells' identical parallel legs are merged (lib/merge.tcl, merge::use; its header has the
+# rule; not in ring_mc, whose mismatch is on every device): the decks include the run folder's
+# cells_merged.spice, in which ring_stage, phase_buf and pi_mux hold one leg of each group of
+# identical ones with m = K on every device and its wire capacitors K times over (ring_stage 88
+# devices -> 36, phase_buf 20 -> 4, pi_mux 182 -> 158). Checked (2026-12-20, tt, band 6 alone,
+# VCO_BANDS=6 with and without MERGE_LEGS=0, commit d95cff8): the same 2582 time points, every
+# rising edge of ph0 and fb within 0.05 fs, the four frequencies and powers the same to the digits
+# of vco_points.csv, the mean supply current within 1e-7 of itself; 86 CPU seconds against 113.
+# MERGE_LEGS = 0 (a design check; signoff never sets it) runs the cells unmerged.
 #
 # Control window: the charge pump's compliance window, in which its up and down currents stay within
 # 10 % of nominal, is taken as vc = 0.20 to 0.45 V. In CI each of the 16 bands is run at the four
@@ -75,8 +84,9 @@
 # vco_bNN.cir and their logs.
 #
 # Cost: it prints cpu_min (its ngspice runs' user and system time), sim_ns (the simulated time of the
-# runs that reached their end) and devices (transistors in the first band's expanded deck: 1137, of
-# which 364 in the two pi_mux and 208 in mon_mux). With four points a band (signoff sim
+# runs that reached their end) and devices (transistors in the first band's expanded deck: 753 with
+# the legs merged, of which 316 in the two pi_mux and 208 in mon_mux; 1153 unmerged, 1137 before the
+# ring of 2026-12-20). Before the merge, with four points a band (signoff sim
 # signoff/guphi.toml vco --corner C, 2026-12-20, the ring of 385f09e, beside about eight other
 # ngspice runs on the machine): tt 70.2 simulated ns, 23.6 CPU minutes; ss 98.3 ns, 25.3; ff 53.6 ns,
 # 26.2. With five points (CI run of 3d69170, 2026-12-19, the ring before): 88.3, 123.9, 67.3 ns and
