@@ -11,6 +11,7 @@ if {[temporaryDirectory] eq [pwd] || [temporaryDirectory] eq $::here} {
     file mkdir [file join $::root build test-merge]
     configure -tmpdir [file join $::root build test-merge]
 }
+source [file join $::root lib bench.tcl]
 source [file join $::root lib merge.tcl]
 
 # the element lines of subcircuit CELL in TEXT
@@ -139,5 +140,28 @@ test merge-9 {merge::copy writes a header naming its generator} -body {
     set fh [open $out r]; set t [read $fh]; close $fh
     list [string match "*written by lib/merge.tcl*" [lindex [split $t \n] 0]] [llength [body_of $t inv4]] $notes
 } -cleanup { file delete -force $in $out } -result {1 4 {{inv4: 4 legs of Np0a,Np0b,Cw1 as one}}}
+
+test merge-10 {merge::use: the merged copy becomes the cells file of bench::deck_head; MERGE_LEGS = 0 leaves SIGNOFF_NETLIST} -body {
+    set d [file join [temporaryDirectory] use]
+    file mkdir $d
+    set in [file join $d cells.spice]
+    set fh [open $in w]; puts $fh $::four; close $fh
+    set saved [array get ::env]
+    set ::env(SIGNOFF_NETLIST) $in
+    set ::env(SIGNOFF_HEADER) [file join $d header.spice]
+    set r {}
+    set bench::cells {}
+    set p [merge::use $d]
+    lappend r [expr {$p eq [file join $d cells_merged.spice]}] [file exists $p] \
+        [expr {[lindex [split [bench::deck_head t {}] \n] 2] eq ".include $p"}]
+    set bench::cells {}
+    set ::env(MERGE_LEGS) 0
+    lappend r [merge::use $d] [expr {[lindex [split [bench::deck_head t {}] \n] 2] eq ".include $in"}]
+} -cleanup {
+    unset -nocomplain ::env(MERGE_LEGS) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_HEADER)
+    array set ::env $saved
+    set bench::cells {}
+    file delete -force [file join [temporaryDirectory] use]
+} -output {*} -match glob -result {1 1 1 {} 1}
 
 cleanupTests

@@ -1,7 +1,7 @@
 # The leg merge's first run stopped at its own proc name (2026-12-20)
 
-**Seen.** The first `signoff sim signoff/guphi.toml loop --corner tt` with lib/merge.tcl (commit
-before d95cff8, 2026-12-20) exited at once: `wrong # args: should be "file in out"`, raised by
+**Seen.** The first `signoff sim signoff/guphi.toml loop --corner tt` with lib/merge.tcl (the working
+tree before commit d95cff8, 2026-12-20) exited at once: `wrong # args: should be "file in out"`, raised by
 `file join $dir cells_merged.spice` in merge::cells. No ngspice run had started. The tests of
 tests/merge.test had passed: none of them called merge::cells.
 
