@@ -81,9 +81,22 @@
 # it), kvco.csv, pump.csv, isf.csv, noise_points.csv and model_cases.csv (every band and filter's
 # bandwidth and peaking) into SIGNOFF_DIR.
 #
+# The cells' identical parallel legs are merged in every deck (lib/merge.tcl, merge::use; its header
+# has the rule): the decks include the run folder's cells_merged.spice, in which ring_stage,
+# phase_buf, pi_mux and pi_out hold one leg of each group of identical ones with m = K on every
+# device and its wire capacitors K times over (ring_stage 88 devices -> 36, phase_buf 20 -> 4,
+# pi_mux 182 -> 158, pi_out 28 -> 16; bias, cp, lpf and pfd have no such legs). Checked (2026-12-20,
+# tt, the whole bench with and without MERGE_LEGS=0, commit bf5aca1): every figure it prints the
+# same to its printed digits (jitter_ps 1.30738, bw_min_mhz 7.59969, bw_max_mhz 12.4013,
+# peaking_db 1.50835, lock_us 2.532) and every note the same; kvco.csv, pump.csv and
+# model_cases.csv the same to the byte; the device noise of noise_points.csv within 5e-6 of itself,
+# the node capacitance of cnode.csv within 1.5e-5, each source's S_phi in phase_noise.csv within
+# 3e-6, the ISF within 8e-5; 4.1 CPU minutes against 8.9, 753 devices against 1153. MERGE_LEGS = 0
+# (a design check; signoff never sets it) runs the cells unmerged.
+#
 # Cost: cpu_min (its ngspice runs' user and system time, bash's `times`), sim_ns (the simulated
 # time of its transients), devices (the transistors in the largest deck, an oscillator-gain deck,
-# from ngspice's expanded listing).
+# from ngspice's expanded listing; merged legs count once).
 #
 # A missing input, an ngspice error, a transient that stops short, too few edges, a garbled number
 # or a failed model step makes it exit non-zero.
