@@ -47,7 +47,15 @@
 #   time points against 548); with reltol = 1e-5 and a 2 ps maximum step in both decks, every
 #   edge of ph0..ph7, lane0, lane1 and fb over the 2 ns within 8.3 fs and the supply current within
 #   1e-4 %: the merge is exact to the solver's tolerance. ngspice's load time on that deck: 29.6 s
-#   against 47.0 s. MERGE_LEGS = 0 runs the cells unmerged.
+#   against 47.0 s. MERGE_LEGS = 0 runs the cells unmerged. The bench with both merges (signoff sim
+#   signoff/guphi.toml loop --corner C, 2026-12-20, the code of d95cff8, the three corners side by
+#   side with other simulations on the machine): cpu_min 39.1, 26.8, 44.9 at tt, ss, ff (52.2, 38.3
+#   and 57.7 unmerged in the CI run of ffa4f67), the jobs 39, 27 and 46 minutes of wall time; every
+#   row met; freq_err_ppm 77.3, 41.2, 76.3 (76.0, 41.7, 80.8 in that CI run), step_err_pct 6.7, 9.0,
+#   3.5 (19.7, 5.2, 4.1), power_mw 1.956, 1.395, 2.673 (1.96, 1.40, 2.67), vc* within 0.5 mV and the
+#   static error within 0.9 ps of that run's: step_err_pct moves by several points between two
+#   decks of the same circuit (the step control's scatter, about 0.1 to 0.2 ps a cycle in the
+#   transistor trace, against a step of 3 to 6 ps).
 #
 # Runs, every one of this deck:
 # 1. The band search, as rtl/band_search.sv makes it (trial_f below): vc held at VC_MID
