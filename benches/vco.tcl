@@ -92,8 +92,9 @@
 # 26.2. With five points (CI run of 3d69170, 2026-12-19, the ring before): 88.3, 123.9, 67.3 ns and
 # 23.6, 28.7, 26.0 CPU minutes. The simulated time falls by a fifth; most of what is left is the
 # slow bands, whose 4 ps cap on the step gives them up to 170 steps a period. With the legs merged
-# (signoff sim signoff/guphi.toml vco --corner C, 2026-12-20, the bench code of d95cff8, beside other ngspice
-# runs): tt 15.3, ss 17.6, ff 15.9 CPU minutes for the same simulated time (70.2, 98.3, 53.6 ns);
+# (signoff sim signoff/guphi.toml vco --corner C, 2026-12-20, the bench code of d95cff8, beside
+# other ngspice runs): tt 15.3, ss 17.6, ff 15.9 CPU minutes for the same simulated time (70.2,
+# 98.3, 53.6 ns);
 # f_low_ghz 2.159, 1.449, 3.053, f_high_ghz 8.339, 6.111, 10.417, overlap_pct 52.8, 31.8, 56.8.
 #
 # A missing input, an ngspice error, a transient that stops short, too few edges or a failed
