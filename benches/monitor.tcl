@@ -85,6 +85,14 @@
 # lane_err_ps 0.253 against 0.301, common_offset_ps -0.237 against -0.255: the 1 ps step moves the
 # figures by up to 0.05 ps; that run took 10.1 CPU minutes.
 #
+# The cells' identical parallel legs are merged (lib/merge.tcl, merge::use; its header has the rule):
+# the decks include the run folder's cells_merged.spice. mon_mux, mon_xor, mon_flop and mon_ring
+# hold no identical parallel legs, so the decks' devices are those drawn: at tt (signoff sim
+# signoff/guphi.toml monitor --corner tt, 2026-12-20, the bench code of d95cff8, with the merge and
+# before it) every figure the same to its printed digits, 355 devices in acc. The hook is there for
+# cells that will have such legs. MERGE_LEGS = 0 (a design check; signoff never sets it) runs the
+# cells unmerged.
+#
 # It fails (exit 1) on a missing variable, file or part, an ngspice error, a transient that stops
 # short of its end, a failed measure, a window without its edges, no single sampling instant in
 # aper, or a failure of the model (lib/bench.tcl, lib/measure.tcl, model/monitor.py).
