@@ -91,8 +91,12 @@
 # peaking_db 1.50835, lock_us 2.532) and every note the same; kvco.csv, pump.csv and
 # model_cases.csv the same to the byte; the device noise of noise_points.csv within 5e-6 of itself,
 # the node capacitance of cnode.csv within 1.5e-5, each source's S_phi in phase_noise.csv within
-# 3e-6, the ISF within 8e-5; 4.1 CPU minutes against 8.9, 753 devices against 1153. MERGE_LEGS = 0
-# (a design check; signoff never sets it) runs the cells unmerged.
+# 3e-6, the ISF within 8e-5; 4.1 CPU minutes against 8.9, 753 devices against 1153. At ss and ff
+# (signoff sim signoff/guphi.toml model --corner C, 2026-12-20, the same code) the figures read as
+# in the runs before the merge (commits d9dbb36 and 7aa0944) to their printed digits (bandwidth
+# 7.63 to 12.37 and 7.41 to 13.25 MHz, peaking 1.50 and 1.53 dB, jitter 1.74 and 1.09 ps, lock
+# 2.85 and 2.17 us), in 4.7 and 5.5 CPU minutes (8.3 and 10.7 before, the CI run of ffa4f67).
+# MERGE_LEGS = 0 (a design check; signoff never sets it) runs the cells unmerged.
 #
 # Cost: cpu_min (its ngspice runs' user and system time, bash's `times`), sim_ns (the simulated
 # time of its transients), devices (the transistors in the largest deck, an oscillator-gain deck,
