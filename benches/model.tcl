@@ -93,9 +93,11 @@
 # the node capacitance of cnode.csv within 1.5e-5, each source's S_phi in phase_noise.csv within
 # 3e-6, the ISF within 8e-5; 4.1 CPU minutes against 8.9, 753 devices against 1153. At ss and ff
 # (signoff sim signoff/guphi.toml model --corner C, 2026-12-20, the same code) the figures read as
-# in the runs before the merge (commits d9dbb36 and 7aa0944) to their printed digits (bandwidth
-# 7.63 to 12.37 and 7.41 to 13.25 MHz, peaking 1.50 and 1.53 dB, jitter 1.74 and 1.09 ps, lock
-# 2.85 and 2.17 us), in 4.7 and 5.5 CPU minutes (8.3 and 10.7 before, the CI run of ffa4f67).
+# in the runs before the merge (commits d9dbb36 and 7aa0944, rounded to 2 or 3 digits) within
+# their last digit (bandwidth 7.632 to 12.374 and 7.409 to 13.255 MHz, against 7.63 to 12.37 and
+# 7.41 to 13.26; peaking 1.504 and 1.533 dB, jitter 1.743 and 1.091 ps, lock 2.854 and 2.170 us,
+# against 1.50, 1.53, 1.74, 1.09, 2.85, 2.17), in 4.7 and 5.5 CPU minutes (8.3 and 10.7 in the CI
+# run of ffa4f67).
 # MERGE_LEGS = 0 (a design check; signoff never sets it) runs the cells unmerged.
 #
 # Cost: cpu_min (its ngspice runs' user and system time, bash's `times`), sim_ns (the simulated
