@@ -38,8 +38,9 @@
 #   starve devices' two, the cross-coupled three), phase_buf's parallel devices, pi_mux's output
 #   drivers and pi_out's parallel pairs are one leg each with m = K on every device and the legs'
 #   wire capacitors K times over (ring_stage 88 devices -> 36, phase_buf 20 -> 4, pi_mux 182 -> 158,
-#   pi_out 28 -> 16; guphi_top 1546 -> 1122 in the deck); lane_merged.spice's leg cells are passed
-#   through the same merge (lane_merged_legs.spice). The cells are not touched. Checked (2026-12-20,
+#   pi_out 28 -> 16; guphi_top 1546 -> 1122 in the deck); the files of merge_lanes are passed
+#   through the same merge (lane_merged_legs.spice, guphi_top_merged_legs.spice). The cells are not
+#   touched. Checked (2026-12-20,
 #   tt, the band-8 trial deck of this bench at VC_MID, 2 ns from rest, with and without this merge,
 #   the lanes merged in both; commit d95cff8): at the bench's settings the supply current over the
 #   second ns within 0.0074 %, the first edges of ph0..ph7, lane0, lane1, ref and fb within 26 fs,
@@ -614,12 +615,10 @@ if {!([info exists ::env(LOOP_MERGE)] && $::env(LOOP_MERGE) eq "0")} {
 } else {
     puts "note: LOOP_MERGE = 0 from the environment: the lanes unmerged (a design check, not the bench as specified)"
 }
-# The cells' identical parallel legs merged (lib/merge.tcl: merge::use, the header), and those of the
-# lanes' merged leg cells too (lane_merged.spice's copies are of SIGNOFF_NETLIST's cells).
-if {[merge::use $dir] ne {} && $merged ne {}} {
-    set lm [lindex $merged 0]
-    merge::copy $lm [file rootname $lm]_legs.spice
-    lset merged 0 [file rootname $lm]_legs.spice
+# The cells' identical parallel legs merged (lib/merge.tcl: merge::use, the header), and those of
+# every file that merge_lanes wrote too (its leg cells are copies of SIGNOFF_NETLIST's cells).
+if {[merge::use $dir] ne {}} {
+    set merged [lmap f $merged { set g [file rootname $f]_legs.spice; merge::copy $f $g; set g }]
 }
 
 # An open-loop run from rest at the held vc (the band p's), tend long, its frequency fitted over its
