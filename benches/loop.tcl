@@ -156,7 +156,12 @@ source [file join $here .. lib merge.tcl]
 # value. Before 2026-12-20 (the ring of 9 fF) the static errors were about 7.2, -5.8 and 1.0 ps.
 # With the wire doubled the static error at tt was about 8 to 9 ps on the earlier ring (a 10 ns
 # trial). An estimate from pfd and cp alone was tried and not used
-# (docs/failures/2026-12-20-loop-static-estimate.md).
+# (docs/failures/2026-12-20-loop-static-estimate.md). With the cells' legs merged, ff at a 4 ps
+# maximum step (a trial copy of this bench with that preset, signoff sim signoff/guphi.toml loop
+# --corner ff, 2026-12-20) ran to its end without a stop, in 48.0 CPU minutes against 44.9 at 3.2 ps
+# (beside other runs; load about 9 against 7 on 8 cores): the truncation test, not the maximum
+# step, sets the cost, so ff stays at 3.2 ps. That trial read freq_err_ppm 72.0, step_err_pct 11.8,
+# power_mw 2.673.
 set presets {
     tt {tmax 5e-12 phi0 17.9e-12}
     ss {tmax 5e-12 phi0 -2.3e-12}
