@@ -114,6 +114,7 @@
 set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
+source [file join $here .. lib lane_code.tcl]
 
 # A corner's maximum step and phase step PHI0 (no ring constant: band, pump code and vc0 come from
 # the deck's own runs). The maximum step: 5 ps at tt and ss; 3.2 ps at ff, as the bench of
@@ -164,16 +165,16 @@ proc bits {value n} {
     return $out
 }
 
-# The lane code's select and thermometer levels, as guphi_top's l<k>s0..2 and l<k>t0..15 want them.
+# The lane code's select and leg levels, as guphi_top's l<k>s0..2 and l<k>t0..15 want them
+# (lib/lane_code.tcl: the Gray select, the legs on the segment's odd phase)
 proc lane_levels {prefix code} {
     set lines {}
-    set s [expr {$code >> 4}]
-    set n [expr {$code & 15}]
-    foreach b [bits $s 3] i {0 1 2} {
-        lappend lines "v${prefix}s$i ${prefix}s$i 0 [expr {$b ? "{vdd}" : 0}]"
+    set lv [lane_code::levels $code]
+    foreach i {0 1 2} {
+        lappend lines "v${prefix}s$i ${prefix}s$i 0 [expr {[lindex $lv $i] ? "{vdd}" : 0}]"
     }
     for {set i 0} {$i < 16} {incr i} {
-        lappend lines "v${prefix}t$i ${prefix}t$i 0 [expr {$i < $n ? "{vdd}" : 0}]"
+        lappend lines "v${prefix}t$i ${prefix}t$i 0 [expr {[lindex $lv [expr {$i + 3}]] ? "{vdd}" : 0}]"
     }
     return [join $lines \n]
 }
@@ -493,19 +494,44 @@ proc merge_lanes {dir levels} {
         if {[llength $nodes] != [llength $lports]} { error "loop: merge: [lindex $tok 0] has [llength $nodes] pins, lane [llength $lports]" }
         set dc [dict create]
         foreach p $lports n $nodes { if {[dict exists $levels $n]} { dict set dc $p [dict get $levels $n] } }
+        # the retiming latches (pi_ret) whose d pin is held at a DC level: latches with the same
+        # level and the same pulse nets are in one state, so their outputs q, qb are one net each
+        # (canon: net -> retq=L / retqb=L; real: that name -> the net of the first such latch)
+        set canon [dict create]; set real [dict create]
+        foreach b $lbody {
+            set bt [regexp -all -inline {\S+} $b]
+            if {[string tolower [lindex $bt end]] ne "pi_ret" || [string first = $b] >= 0} continue
+            set rports [lindex [subckt_of $cells pi_ret] 0]
+            set pm [dict create]
+            foreach rp $rports n [inst_nodes $b] { dict set pm $rp $n }
+            foreach need {d p pb q qb} { if {![dict exists $pm $need]} { error "loop: merge: pi_ret has no pin $need" } }
+            if {![dict exists $dc [dict get $pm d]]} continue
+            set key "[dict get $dc [dict get $pm d]] [dict get $pm p] [dict get $pm pb]"
+            foreach o {q qb} {
+                set cn "ret$o=$key"
+                dict set canon [dict get $pm $o] $cn
+                if {![dict exists $real $cn]} { dict set real $cn [dict get $pm $o] }
+            }
+        }
         set groups [dict create]; set order {}
         set body {}
         foreach b $lbody {
             set bt [regexp -all -inline {\S+} $b]
             set cell [lindex $bt end]
             if {![string match -nocase x* [lindex $bt 0]] || [string first = $b] >= 0} { lappend body $b; continue }
+            # a latch's output net by its one real net
+            set bn [inst_nodes $b]
+            if {[dict size $canon]} {
+                set b [join [concat [list [lindex $bt 0]] [lmap n $bn {expr {[dict exists $canon $n] ? [dict get $real [dict get $canon $n]] : $n}}] [list $cell]] " "]
+            }
             if {![dict exists $scaled $cell]} {
                 dict set scaled $cell [lindex [subckt_of $cells $cell] 1]
             }
             if {[scaled_body [dict get $scaled $cell] 2] eq {}} { lappend body $b; continue }
             set key [list $cell]
-            foreach n [inst_nodes $b] {
-                if {[dict exists $dc $n]} { lappend key "dc=[dict get $dc $n]"
+            foreach n $bn {
+                if {[dict exists $canon $n]} { lappend key [dict get $canon $n]
+                } elseif {[dict exists $dc $n]} { lappend key "dc=[dict get $dc $n]"
                 } elseif {[lsearch -exact $lports $n] < 0 && [dict get $uses $n] == 1} { lappend key private
                 } else { lappend key $n }
             }
@@ -578,9 +604,9 @@ if {[llength $band_icp] != 16} { error "loop: BAND_ICP holds [llength $band_icp]
 # The lanes' legs merged (merge_lanes), unless LOOP_MERGE = 0 (design aid: the check of the merge).
 set levels [dict create]
 foreach k {0 1} code [list $lane0_code $lane1_code] {
-    set s [expr {$code >> 4}]; set n [expr {$code & 15}]
-    foreach b [bits $s 3] i {0 1 2} { dict set levels l${k}s$i $b }
-    for {set i 0} {$i < 16} {incr i} { dict set levels l${k}t$i [expr {$i < $n}] }
+    set lv [lane_code::levels $code]
+    foreach i {0 1 2} { dict set levels l${k}s$i [lindex $lv $i] }
+    for {set i 0} {$i < 16} {incr i} { dict set levels l${k}t$i [lindex $lv [expr {$i + 3}]] }
 }
 set merged {}
 if {!([info exists ::env(LOOP_MERGE)] && $::env(LOOP_MERGE) eq "0")} {

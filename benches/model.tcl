@@ -233,8 +233,8 @@ proc loads_text {real} {
     set L {}
     lappend L ".subckt model_loads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss"
     if {$real} {
-        lappend L "xpi0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss a0p a0n b0p b0n vdd vss pi_mux"
-        lappend L "xpi1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vdd vss a1p a1n b1p b1n vdd vss pi_mux"
+        lappend L "xpi0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vdd vss vdd vss vdd a0p a0n b0p b0n a0d b0d vdd vss pi_mux"
+        lappend L "xpi1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss vdd vss vss vdd a1p a1n b1p b1n a1d b1d vdd vss pi_mux"
         foreach n {a0p a0n b0p b0n a1p a1n b1p b1n} { lappend L "c$n $n vss {2f*cscale}" }
         lappend L "xmm ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss vss vss vss vdd vss vss vss ma mb vdd vss mon_mux"
         lappend L "cma ma vss {2f*cscale}"

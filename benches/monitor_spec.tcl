@@ -121,6 +121,7 @@
 set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
+source [file join $here .. lib lane_code.tcl]
 
 set T 250.0                               ;# ps, the inputs' period (4 GHz)
 set PHERR {0 1.0 2.5 0.5 -2.0 -1.0 1.5 -0.5} ;# ps, the known errors of ph0..ph7: eight unequal spacings
@@ -340,14 +341,15 @@ proc pair_measure {ra fa rb fb w0 w1 T m} {
 # ---- lane --------------------------------------------------------------------------------------------
 # The lane as it is (spice/lane.spice: pi_mux, 16 pi_leg, pi_out), its tail reference from the bias
 # cell (ipi0; ibias and ipi1 into nmos_lvt nfin 8 diodes, their consumers' stand-ins), its phases the
-# phase nets that drive the monitor. A DC code c: s2:0 = c[6:4], t_i = (i < c[3:0]).
+# phase nets that drive the monitor. A DC code c on the lane's pins as guphi_ctrl drives them
+# (lib/lane_code.tcl): s2:0 the Gray code of c[6:4], t_i = (i < c[3:0]) xor c[4].
 proc lane_lines {code out} {
-    set s [expr {$code >> 4}]; set f [expr {$code & 15}]
+    set lv [lane_code::levels $code]
     set d ""
-    for {set b 0} {$b < 3} {incr b} { append d "Vls$b ls$b 0 [expr {(($s >> $b) & 1) ? {vdd_dc} : 0}]\n" }
+    for {set b 0} {$b < 3} {incr b} { append d "Vls$b ls$b 0 [expr {[lindex $lv $b] ? {vdd_dc} : 0}]\n" }
     set tl {}
     for {set i 0} {$i < 16} {incr i} {
-        append d "Vlt$i lt$i 0 [expr {$i < $f ? {vdd_dc} : 0}]\n"
+        append d "Vlt$i lt$i 0 [expr {[lindex $lv [expr {$i + 3}]] ? {vdd_dc} : 0}]\n"
         lappend tl lt$i
     }
     append d "Xbias vdd ibias ipi0 ipi1 vdl 0 bias\nNdb1 ibias ibias 0 0 nmos_lvt l=20n nfin=8\nNdb2 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8\n"
@@ -627,7 +629,7 @@ proc main {} {
         if {![file exists $f]} { error "monitor: missing $f" }
     }
     set fh [open [bench::env SIGNOFF_NETLIST] r]; set ntxt [read $fh]; close $fh
-    foreach c {mon_mux mon_xor mon_flop mon_ring pi_mux pi_leg pi_out bias} {
+    foreach c {mon_mux mon_xor mon_flop mon_ring pi_mux pi_pulse pi_ret pi_leg pi_out bias} {
         if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $ntxt]} { error "monitor: SIGNOFF_NETLIST has no subcircuit $c" }
     }
     set python [file join $bench::root .venv bin python]

@@ -137,15 +137,17 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
+source [file join $here .. lib lane_code.tcl]
 
 namespace eval pi_mc {
     variable ncode 128
     # seed of sample k: base + k
     variable seed_base 1000
-    # the code lines change this long after the expected output edge of their cycle
-    variable delta 10e-12
+    # the code lines of window k change this long after the expected output edge of window k - 1
+    # (negative: before it); the lane's retiming latches take them at their next pulse
+    variable delta -70e-12
     # edges of the code lines (PWL)
-    variable tedge 10e-12
+    variable tedge 20e-12
     # the slope of the phase sources at vdd/2 (V/s): about the ring's own
     variable srcslope 17e9
     # the least high pulse of out, as a share of the period
@@ -501,28 +503,39 @@ proc pi_mc::deck {p} {
         append d "xpb$k pr$k ph$k vdd 0 phase_buf\n"
         append d "xq$k ph$k vdd 0 pi_mc_pi_in\nxm$k ph$k vdd 0 pi_mc_mon_in\n"
     }
-    # code lines: s = c[6:4] on s2..s0, t_i = (i < c[3:0]); window k's code from tchange(k)
+    # code lines as guphi_ctrl drives them (lib/lane_code.tcl): s0..s2 the Gray code of c[6:4],
+    # t_i = (i < c[3:0]) xor c[4]; window k's code from tchange(k)
     set s0 {}; set s1 {}; set s2 {}
     for {set i 0} {$i < 16} {incr i} { set tb($i) {} }
     foreach c $codes {
-        set s [expr {$c >> 4}]; set m [expr {$c & 15}]
-        lappend s0 [expr {$s & 1}]; lappend s1 [expr {($s >> 1) & 1}]; lappend s2 [expr {($s >> 2) & 1}]
-        for {set i 0} {$i < 16} {incr i} { lappend tb($i) [expr {$i < $m ? 1 : 0}] }
+        set lv [lane_code::levels $c]
+        lappend s0 [lindex $lv 0]; lappend s1 [lindex $lv 1]; lappend s2 [lindex $lv 2]
+        for {set i 0} {$i < 16} {incr i} { lappend tb($i) [lindex $lv [expr {$i + 3}]] }
     }
-    append d "vs0 s0 0 [pwl $s0 $tchange $vdd]\nvs1 s1 0 [pwl $s1 $tchange $vdd]\nvs2 s2 0 [pwl $s2 $tchange $vdd]\n"
+    # each line a PWL source (edges tedge) behind 1 kohm, the output of the logic's code register
+    foreach k {0 1 2} l [list $s0 $s1 $s2] { append d "vs$k s${k}r 0 [pwl $l $tchange $vdd]\nrs$k s${k}r s$k 1k\n" }
     set tl {}
-    for {set i 0} {$i < 16} {incr i} { append d "vt$i t$i 0 [pwl $tb($i) $tchange $vdd]\n"; lappend tl t$i }
+    for {set i 0} {$i < 16} {incr i} { append d "vt$i t${i}r 0 [pwl $tb($i) $tchange $vdd]\nrt$i t${i}r t$i 1k\n"; lappend tl t$i }
     # ibn: from the transistor bias block (on vdd, en high), its ipi0 mirror; ipi1 into the other
     # lane's diode, ibias into a diode standing for the pump's input
     append d "xbias vdd ibias ibn ipi1 vdd 0 bias\nxl1d ipi1 0 pi_mc_diode\nxcpd ibias 0 pi_mc_cp_in\n"
     append d "xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 [join $tl] ibn out vddl 0 lane\n"
     # out: a mon_mux input (in8) and the lane clock's receiver with 1 fF of clock wire
     append d "xlm out vdd 0 pi_mc_mon_in\nxlc out vdd 0 pi_mc_clk_in\ncld out 0 {1f*cscale}\n"
+    # the retiming latches' state at the first window's code, as a starting guess for the
+    # operating point (19 bistable latches from a guess of zero: no operating point)
+    set lv [lane_code::levels [lindex $codes 0]]
+    set ns {}
+    foreach k {0 1 2} { set b [lindex $lv $k]
+        lappend ns "v(xdut.xrs$k.x)=[expr {$b * $vdd}]" "v(xdut.g$k)=[expr {$b * $vdd}]" "v(xdut.g${k}b)=[expr {(1 - $b) * $vdd}]" }
+    for {set i 0} {$i < 16} {incr i} { set b [lindex $lv [expr {$i + 3}]]
+        lappend ns "v(xdut.xr$i.x)=[expr {$b * $vdd}]" "v(xdut.q$i)=[expr {$b * $vdd}]" "v(xdut.qb$i)=[expr {(1 - $b) * $vdd}]" }
+    append d ".ic [join $ns { }]\n"
     append d ".option method=trap\n"
     append d ".control\n"
     foreach a $alters { append d "alter @[lindex $a 0]\[delvtrand\]=[format %.6f [lindex $a 1]]\n" }
     append d "save [join $probes]\n"
-    append d "tran 0.5p [format %.6e $tstop] 0 [format %.4g $tmax]\n"
+    append d "tran 0.5p [format %.6e $tstop] 0 [format %.4g $tmax] uic\n"
     if {$listing} { append d "listing e\n" }
     append d "wrdata $data [join $probes]\n"
     append d "let tlast = time\[length(time) - 1\]\necho tran_end = \$&tlast\n"
@@ -580,7 +593,7 @@ proc pi_mc::main {cfg} {
     # (the mixer), then of fp - fn (the second pole), then of out at vdd/2, each the first after the
     # one before; each stage is far shorter than a period, so the sum is the latency itself, not
     # the latency modulo T.
-    set probes {v(out) v(ph0) v(xdut.ap) v(xdut.an) v(xdut.outp) v(xdut.outn) v(xdut.xout.fp) v(xdut.xout.fn)}
+    set probes {v(out) v(ph0) v(xdut.ep) v(xdut.en) v(xdut.outp) v(xdut.outn) v(xdut.xout.fp) v(xdut.xout.fn)}
     set cal [dict create head [string map [list "* pi_mc: lane with phase buffers" "* pi_mc: latency at code 0, nominal"] $head] \
                  vdd $vdd T $T codes {0 0} tchange {0 0} tstop [expr {$tsettle + 4 * $T}] tmax $tmax alters {} listing 1 \
                  data pi_mc_cal.txt probes $probes]
@@ -692,8 +705,8 @@ proc pi_mc::main {cfg} {
             puts "note: sample $smp stopped short at a maximum step of [format %.3g [expr {$tmax * 1e12}]] ps; it is run again at half that step"
             bench::add_cpu [file join $dir $name.cpu]
             set fh [open [file join $dir $name.cir] r]; set d [read $fh]; close $fh
-            set re "tran 0.5p (\\S+) 0 [format %.4g $tmax]\n"
-            if {![regsub $re $d "tran 0.5p \\1 0 [format %.4g [expr {$tmax / 2.0}]]\n" d]} { error "pi_mc: no tran line to change in $name.cir" }
+            set re "tran 0.5p (\\S+) 0 [format %.4g $tmax] uic\n"
+            if {![regsub $re $d "tran 0.5p \\1 0 [format %.4g [expr {$tmax / 2.0}]] uic\n" d]} { error "pi_mc: no tran line to change in $name.cir" }
             file rename -force $log [file join $dir $name.first.log]
             set fh [open [file join $dir $name.cir] w]; puts -nonewline $fh $d; close $fh
             file delete -force {*}[lmap x {txt rc cpu} {file join $dir $name.$x}]
@@ -906,7 +919,7 @@ proc pi_mc::design_aid {argv} {
     puts $fh ".include $models\n.temp $temp\n.param vdd=$vdd rscale=$rscale cscale=$cscale cwire=$cwire vt_sigma=$vtsig"
     close $fh
     set nl {}
-    foreach c {phase_buf pi_mux pi_leg pi_out bias} {
+    foreach c {phase_buf pi_mux pi_pulse pi_ret pi_leg pi_out bias} {
         set src [file join $root build netlist $c.spice]
         if {![file exists $src]} { error "pi_mc: missing $src (make netlists)" }
         set f [open $src r]; set d [read $f]; close $f

@@ -50,7 +50,7 @@ C {ipin.sym} 0 20 0 0 {name=p2 lab=an}
 C {ipin.sym} 0 40 0 0 {name=p3 lab=bp}
 C {ipin.sym} 0 60 0 0 {name=p4 lab=bn}
 C {ipin.sym} 0 80 0 0 {name=p5 lab=t}
-C {opin.sym} 0 100 0 0 {name=p6 lab=tb}
+C {ipin.sym} 0 100 0 0 {name=p6 lab=tb}
 C {ipin.sym} 0 120 0 0 {name=p7 lab=ibn}
 C {opin.sym} 0 140 0 0 {name=p8 lab=outp}
 C {opin.sym} 0 160 0 0 {name=p9 lab=outn}
@@ -91,16 +91,6 @@ C {lab_pin.sym} 1580 -30 0 1 {name=l25 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1580 30 0 1 {name=l27 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 240 140 0 0 {name=Nin model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 260 110 0 1 {name=l29 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 220 140 0 0 {name=l30 sig_type=std_logic lab=t}
-C {lab_pin.sym} 260 170 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 140 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 460 140 0 0 {name=Nip model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 480 110 0 1 {name=l33 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 440 140 0 0 {name=l34 sig_type=std_logic lab=t}
-C {lab_pin.sym} 480 170 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 140 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {asap7_pfet.sym} 680 140 0 0 {name=Nga1 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 700 110 0 1 {name=l37 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 660 140 0 0 {name=l38 sig_type=std_logic lab=t}

@@ -26,7 +26,7 @@ T {bn} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=t dir=in}
 L 7 -100 80 -80 80 {}
 T {t} -75 74 0 0 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=tb dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=tb dir=in}
 L 7 80 0 100 0 {}
 T {tb} 75 -6 0 1 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=ibn dir=in}

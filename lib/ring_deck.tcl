@@ -67,9 +67,10 @@ proc ring_deck::loads_text {real_pi real_mon} {
     set L {}
     lappend L ".subckt vco_loads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss"
     if {$real_pi} {
-        # lane 0 select 0, lane 1 select 2: s2:0 as DC levels
-        lappend L "xpi0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss a0p a0n b0p b0n vdd vss pi_mux"
-        lappend L "xpi1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vdd vss a1p a1n b1p b1n vdd vss pi_mux"
+        # lane 0 segment 0, lane 1 segment 2: the select pins (g0 g0b g1 g1b g2 g2b, the Gray code of
+        # the segment and its complement, as the lane's retiming latches give them) as DC levels
+        lappend L "xpi0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vdd vss vdd vss vdd a0p a0n b0p b0n a0d b0d vdd vss pi_mux"
+        lappend L "xpi1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss vdd vss vss vdd a1p a1n b1p b1n a1d b1d vdd vss pi_mux"
         foreach n {a0p a0n b0p b0n a1p a1n b1p b1n} { lappend L "c$n $n vss {2f*cscale}" }
     } else {
         for {set k 0} {$k < 8} {incr k} {

@@ -17,8 +17,12 @@
 //             transistor switch (the vc_pre cell), while the band search counts each band;
 //   cal_fail  out: the band search found no band that reaches 8 fref; held until cleared (control
 //             register, bit 3).
-// Outputs are flops on clk_ref (mon_en: the OR of two flops). Lane codes: a code c selects pair
-// c[6:4] and steers c[3:0] of the 16 legs to B (therm[i] = i < c[3:0]); in mission mode each lane
+// Outputs are flops on clk_ref (mon_en: the OR of two flops). Lane codes: a code c is segment
+// s = c[6:4] (from ph[s] to ph[s+1]) and step c[3:0]; the lane's pins take the select as the Gray
+// code of s (l_sel = lane_sel(c)) and the legs as l_therm = lane_legs(c) = therm16(c[3:0]) ^
+// {16{c[4]}} (leg i on the segment's odd phase when set), so that every one-code step changes one
+// leg pin and a segment boundary one select pin too (guphi_pkg; the lane retimes them to its own
+// clock, spice/lane.spice); in mission mode each lane
 // follows its port, taken on clk_ref (the lane codes come from logic on the reference clock), one
 // cycle late; during the sweep's reading of a lane it follows the sweep's code. Monitor selects:
 // 0..7 = ph0..ph7, 8 = lane 0, 9 = lane 1.
@@ -219,10 +223,10 @@ module guphi_ctrl
       l1_sel   <= 3'd0;
       l1_therm <= 16'h0000;
     end else begin
-      l0_sel   <= code0[6:4];
-      l0_therm <= therm16(code0[3:0]);
-      l1_sel   <= code1[6:4];
-      l1_therm <= therm16(code1[3:0]);
+      l0_sel   <= lane_sel(code0);
+      l0_therm <= lane_legs(code0);
+      l1_sel   <= lane_sel(code1);
+      l1_therm <= lane_legs(code1);
     end
   end
 endmodule

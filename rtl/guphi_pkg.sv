@@ -82,6 +82,20 @@ package guphi_pkg;
     return t;
   endfunction
 
+  // A lane's select pins for code c: the Gray code of the segment s = c[6:4], so that a segment
+  // boundary changes one pin (the select of the lane's path that carries no leg there).
+  function automatic logic [2:0] lane_sel(input logic [6:0] c);
+    return c[6:4] ^ (c[6:4] >> 1);
+  endfunction
+
+  // A lane's leg pins for code c: leg[i] = 1 puts leg i on the odd phase of the segment. In an even
+  // segment the c[3:0] legs 0..c[3:0]-1 are on the odd phase ph[s+1]; in an odd segment the odd
+  // phase is ph[s] and carries the other 16 - c[3:0] legs: leg = therm16(c[3:0]) ^ {16{c[4]}}. Every
+  // one-code step changes one leg pin (spice/lane.spice).
+  function automatic logic [15:0] lane_legs(input logic [6:0] c);
+    return therm16(c[3:0]) ^ {16{c[4]}};
+  endfunction
+
   // Binary value of a Gray code.
   function automatic logic [FBCNT_W-1:0] gray2bin(input logic [FBCNT_W-1:0] g);
     logic [FBCNT_W-1:0] b;

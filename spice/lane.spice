@@ -43,22 +43,42 @@
 * 18, one sample, 2026-12-20); 0.64 mW at ff, 0.34 mW at ss (nominal, the same codes).
 .subckt lane ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibn out vdd vss
-xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 ap an bp bn vdd vss pi_mux
-xl0 ap an bp bn t0 tb0 ibn outp outn vdd vss pi_leg
-xl1 ap an bp bn t1 tb1 ibn outp outn vdd vss pi_leg
-xl2 ap an bp bn t2 tb2 ibn outp outn vdd vss pi_leg
-xl3 ap an bp bn t3 tb3 ibn outp outn vdd vss pi_leg
-xl4 ap an bp bn t4 tb4 ibn outp outn vdd vss pi_leg
-xl5 ap an bp bn t5 tb5 ibn outp outn vdd vss pi_leg
-xl6 ap an bp bn t6 tb6 ibn outp outn vdd vss pi_leg
-xl7 ap an bp bn t7 tb7 ibn outp outn vdd vss pi_leg
-xl8 ap an bp bn t8 tb8 ibn outp outn vdd vss pi_leg
-xl9 ap an bp bn t9 tb9 ibn outp outn vdd vss pi_leg
-xl10 ap an bp bn t10 tb10 ibn outp outn vdd vss pi_leg
-xl11 ap an bp bn t11 tb11 ibn outp outn vdd vss pi_leg
-xl12 ap an bp bn t12 tb12 ibn outp outn vdd vss pi_leg
-xl13 ap an bp bn t13 tb13 ibn outp outn vdd vss pi_leg
-xl14 ap an bp bn t14 tb14 ibn outp outn vdd vss pi_leg
-xl15 ap an bp bn t15 tb15 ibn outp outn vdd vss pi_leg
+xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g0b g1 g1b g2 g2b ep en op on ce co vdd vss pi_mux
+xpulse ce co p pb vdd vss pi_pulse
+xrs0 s0 p pb g0 g0b vdd vss pi_ret
+xrs1 s1 p pb g1 g1b vdd vss pi_ret
+xrs2 s2 p pb g2 g2b vdd vss pi_ret
+xr0 t0 p pb q0 qb0 vdd vss pi_ret
+xr1 t1 p pb q1 qb1 vdd vss pi_ret
+xr2 t2 p pb q2 qb2 vdd vss pi_ret
+xr3 t3 p pb q3 qb3 vdd vss pi_ret
+xr4 t4 p pb q4 qb4 vdd vss pi_ret
+xr5 t5 p pb q5 qb5 vdd vss pi_ret
+xr6 t6 p pb q6 qb6 vdd vss pi_ret
+xr7 t7 p pb q7 qb7 vdd vss pi_ret
+xr8 t8 p pb q8 qb8 vdd vss pi_ret
+xr9 t9 p pb q9 qb9 vdd vss pi_ret
+xr10 t10 p pb q10 qb10 vdd vss pi_ret
+xr11 t11 p pb q11 qb11 vdd vss pi_ret
+xr12 t12 p pb q12 qb12 vdd vss pi_ret
+xr13 t13 p pb q13 qb13 vdd vss pi_ret
+xr14 t14 p pb q14 qb14 vdd vss pi_ret
+xr15 t15 p pb q15 qb15 vdd vss pi_ret
+xl0 ep en op on q0 qb0 ibn outp outn vdd vss pi_leg
+xl1 ep en op on q1 qb1 ibn outp outn vdd vss pi_leg
+xl2 ep en op on q2 qb2 ibn outp outn vdd vss pi_leg
+xl3 ep en op on q3 qb3 ibn outp outn vdd vss pi_leg
+xl4 ep en op on q4 qb4 ibn outp outn vdd vss pi_leg
+xl5 ep en op on q5 qb5 ibn outp outn vdd vss pi_leg
+xl6 ep en op on q6 qb6 ibn outp outn vdd vss pi_leg
+xl7 ep en op on q7 qb7 ibn outp outn vdd vss pi_leg
+xl8 ep en op on q8 qb8 ibn outp outn vdd vss pi_leg
+xl9 ep en op on q9 qb9 ibn outp outn vdd vss pi_leg
+xl10 ep en op on q10 qb10 ibn outp outn vdd vss pi_leg
+xl11 ep en op on q11 qb11 ibn outp outn vdd vss pi_leg
+xl12 ep en op on q12 qb12 ibn outp outn vdd vss pi_leg
+xl13 ep en op on q13 qb13 ibn outp outn vdd vss pi_leg
+xl14 ep en op on q14 qb14 ibn outp outn vdd vss pi_leg
+xl15 ep en op on q15 qb15 ibn outp outn vdd vss pi_leg
 xout outp outn out ibn vdd vss pi_out
 .ends lane

@@ -22,8 +22,8 @@
 //   vc_pre     while high, vc relaxes to VC_MID with a time constant of PRE_TAU_PS (20 ns, a
 //              stand-in for the vc_pre cell's settling) and the pump's current is ignored.
 //   phases     ph_k = (frac(phi - k/8 - off_k) < 1/2), off_k = spacing_ps[k] delays ph_k (ps, turned
-//              into cycles at 8 fref); lanes: code c = {sel, ones of therm} gives a clock at
-//              phase (c / 128 cycle) + lane_ps delay, from the DUT's own sel and therm outputs.
+//              into cycles at 8 fref); lanes: code c gives a clock at phase (c / 128 cycle) +
+//              lane_ps delay, c read from the DUT's own sel (Gray) and therm outputs (lane_frac).
 //   monitor    mon_clk: a free-running clock at mon_ghz while mon_en is high (held low otherwise);
 //              mon_q = XOR of the selected signals (mon_sa, mon_sb: 0..7 phases, 8 and even codes
 //              above lane 0, 9 and odd codes above lane 1), sampled at each mon_clk rising edge and
@@ -180,6 +180,15 @@ module pll_model (
     return n;
   endfunction
 
+  // a lane's phase (cycles) from its pins: the segment from the Gray select, the step from the
+  // legs on the odd phase (all but those in an odd segment: lane_legs in guphi_pkg)
+  function automatic real lane_frac(input logic [2:0] sel, input logic [15:0] legs);
+    int sg, m;
+    sg = int'({sel[2], sel[2] ^ sel[1], sel[2] ^ sel[1] ^ sel[0]});
+    m  = sg % 2 == 1 ? 16 - ones16(legs) : ones16(legs);
+    return (real'(sg) + real'(m) / 16.0) / 8.0;
+  endfunction
+
   // the level of monitor input s at time tt
   function automatic bit level(input logic [3:0] s, input real tt);
     real cyc, p;
@@ -187,9 +196,9 @@ module pll_model (
     if (s < 4'd8) begin
       p = real'(s) / 8.0 + spacing_ps[s[2:0]] * cyc;
     end else if (s[0] == 1'b0) begin
-      p = (real'(l0_sel) + real'(ones16(l0_therm)) / 16.0) / 8.0 + lane_ps[0] * cyc;
+      p = lane_frac(l0_sel, l0_therm) + lane_ps[0] * cyc;
     end else begin
-      p = (real'(l1_sel) + real'(ones16(l1_therm)) / 16.0) / 8.0 + lane_ps[1] * cyc;
+      p = lane_frac(l1_sel, l1_therm) + lane_ps[1] * cyc;
     end
     return frac(phi_at(tt) - p) < 0.5;
   endfunction

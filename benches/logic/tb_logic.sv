@@ -5,7 +5,7 @@
 //   regs       register reset values (ID, the band table = BAND_ICP, the monitor's configuration),
 //              read-only registers that ignore writes, an unmapped address, read back of writes.
 //   lanes      mission mode: all 128 codes on lane 0 and the reverse on lane 1; sel and therm must
-//              follow (therm[i] = i < c[3:0]), one cycle late.
+//              follow one cycle late: sel the Gray code of c[6:4], therm[i] = (i < c[3:0]) xor c[4].
 //   lock_C_F   for each corner C (tt, ss, ff) and reference F (437.5, 500, 562.5 MHz): the search
 //              ends unflagged with vc_pre high while it counts, the band is the nearest to 8 F at
 //              the preset (or one as near within 2 counts of the search's resolution, 2/64), icp is
@@ -317,9 +317,19 @@ module tb_logic;
       lane1_code = 7'(127 - c);
       @(posedge clk_ref);
       @(negedge clk_ref);
-      if (l0_sel != 3'(c >> 4) || l0_therm != therm16(4'(c)) ||
-          l1_sel != 3'((127 - c) >> 4) || l1_therm != therm16(4'(127 - c))) bad++;
-      if (c == 37 && l0_therm != 16'h001f) bad++;  // code 0x25: five legs to B
+      for (int k = 0; k < 2; k++) begin
+        int cc, sg, m;
+        logic [15:0] want;
+        cc = k == 0 ? c : 127 - c;
+        sg = cc >> 4;
+        m  = cc & 15;
+        for (int i = 0; i < 16; i++) want[i] = (i < m) != ((sg & 1) == 1);
+        if ((k == 0 ? l0_sel : l1_sel) != 3'(sg ^ (sg >> 1)) || (k == 0 ? l0_therm : l1_therm) != want) bad++;
+      end
+      // known answers: 0x25 (segment 2, even: Gray 3'b011, five legs on the odd phase) and 0x15
+      // (segment 1, odd: Gray 3'b001, the legs other than 0..4 on the odd phase)
+      if (c == 37 && (l0_sel != 3'b011 || l0_therm != 16'h001f)) bad++;
+      if (c == 21 && (l0_sel != 3'b001 || l0_therm != 16'hffe0)) bad++;
     end
     check(bad == 0, $sformatf("lanes: 128 codes passed through (%0d wrong)", bad));
     lane0_code = 7'd0;

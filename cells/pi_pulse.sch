@@ -1,0 +1,175 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pi_pulse} -40 -33 0 0 0.25 0.25 {}
+C {ipin.sym} 0 0 0 0 {name=p1 lab=ce}
+C {ipin.sym} 0 20 0 0 {name=p2 lab=co}
+C {opin.sym} 0 40 0 0 {name=p3 lab=p}
+C {opin.sym} 0 60 0 0 {name=p4 lab=pb}
+C {iopin.sym} 0 80 0 0 {name=p5 lab=vdd}
+C {iopin.sym} 0 100 0 0 {name=p6 lab=vss}
+C {asap7_pfet.sym} 240 0 0 0 {name=Ncpa model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 260 -30 0 1 {name=l1 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 220 0 0 0 {name=l2 sig_type=std_logic lab=ce}
+C {lab_pin.sym} 260 30 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 460 0 0 0 {name=Ncpb model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 480 -30 0 1 {name=l5 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=co}
+C {lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 680 0 0 0 {name=Ncna model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=ce}
+C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=xc}
+C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 0 0 0 {name=Ncnb model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=xc}
+C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=co}
+C {lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1120 0 0 0 {name=Nkn model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1140 -30 0 1 {name=l17 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1100 0 0 0 {name=l18 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 1140 30 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 0 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1340 0 0 0 {name=Nkp model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1360 -30 0 1 {name=l21 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1320 0 0 0 {name=l22 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 1360 30 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1560 0 0 0 {name=Nd1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1580 -30 0 1 {name=l25 sig_type=std_logic lab=dl1}
+C {lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1580 30 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 0 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1780 0 0 0 {name=Nd1p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1800 -30 0 1 {name=l29 sig_type=std_logic lab=dl1}
+C {lab_pin.sym} 1760 0 0 0 {name=l30 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1800 30 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 240 160 0 0 {name=Nd2n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 260 130 0 1 {name=l33 sig_type=std_logic lab=dl2}
+C {lab_pin.sym} 220 160 0 0 {name=l34 sig_type=std_logic lab=dl1}
+C {lab_pin.sym} 260 190 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 160 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 460 160 0 0 {name=Nd2p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 480 130 0 1 {name=l37 sig_type=std_logic lab=dl2}
+C {lab_pin.sym} 440 160 0 0 {name=l38 sig_type=std_logic lab=dl1}
+C {lab_pin.sym} 480 190 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 160 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 680 160 0 0 {name=Nd3n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 700 130 0 1 {name=l41 sig_type=std_logic lab=dl3}
+C {lab_pin.sym} 660 160 0 0 {name=l42 sig_type=std_logic lab=dl2}
+C {lab_pin.sym} 700 190 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 160 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 900 160 0 0 {name=Nd3p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 920 130 0 1 {name=l45 sig_type=std_logic lab=dl3}
+C {lab_pin.sym} 880 160 0 0 {name=l46 sig_type=std_logic lab=dl2}
+C {lab_pin.sym} 920 190 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 160 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1120 160 0 0 {name=Nd4n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1140 130 0 1 {name=l49 sig_type=std_logic lab=dl4}
+C {lab_pin.sym} 1100 160 0 0 {name=l50 sig_type=std_logic lab=dl3}
+C {lab_pin.sym} 1140 190 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 160 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1340 160 0 0 {name=Nd4p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1360 130 0 1 {name=l53 sig_type=std_logic lab=dl4}
+C {lab_pin.sym} 1320 160 0 0 {name=l54 sig_type=std_logic lab=dl3}
+C {lab_pin.sym} 1360 190 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 160 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1560 160 0 0 {name=Nd5n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1580 130 0 1 {name=l57 sig_type=std_logic lab=dl5}
+C {lab_pin.sym} 1540 160 0 0 {name=l58 sig_type=std_logic lab=dl4}
+C {lab_pin.sym} 1580 190 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 160 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1780 160 0 0 {name=Nd5p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1800 130 0 1 {name=l61 sig_type=std_logic lab=dl5}
+C {lab_pin.sym} 1760 160 0 0 {name=l62 sig_type=std_logic lab=dl4}
+C {lab_pin.sym} 1800 190 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 160 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 240 320 0 0 {name=Nwpa model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 260 290 0 1 {name=l65 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 220 320 0 0 {name=l66 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 260 350 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 320 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 460 320 0 0 {name=Nwpb model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 480 290 0 1 {name=l69 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 440 320 0 0 {name=l70 sig_type=std_logic lab=dl5}
+C {lab_pin.sym} 480 350 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 320 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 680 320 0 0 {name=Nwna model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 700 290 0 1 {name=l73 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 660 320 0 0 {name=l74 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 700 350 0 1 {name=l75 sig_type=std_logic lab=xw}
+C {lab_pin.sym} 700 320 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 320 0 0 {name=Nwnb model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 920 290 0 1 {name=l77 sig_type=std_logic lab=xw}
+C {lab_pin.sym} 880 320 0 0 {name=l78 sig_type=std_logic lab=dl5}
+C {lab_pin.sym} 920 350 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 320 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1120 320 0 0 {name=Nbpn model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 1140 290 0 1 {name=l81 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1100 320 0 0 {name=l82 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 1140 350 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 320 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1340 320 0 0 {name=Nbpp model=pmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 1360 290 0 1 {name=l85 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1320 320 0 0 {name=l86 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 1360 350 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 320 0 1 {name=l88 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 1560 320 0 0 {name=Nbbn model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 1580 290 0 1 {name=l89 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1540 320 0 0 {name=l90 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1580 350 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 320 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1780 320 0 0 {name=Nbbp model=pmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 1800 290 0 1 {name=l93 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1760 320 0 0 {name=l94 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1800 350 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 320 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {capa.sym} 240 480 0 0 {name=Cw1 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 450 0 1 {name=l97 sig_type=std_logic lab=ce}
+C {lab_pin.sym} 240 510 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {capa.sym} 460 480 0 0 {name=Cw2 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 450 0 1 {name=l99 sig_type=std_logic lab=co}
+C {lab_pin.sym} 460 510 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {capa.sym} 680 480 0 0 {name=Cw3 m=1 value=\{cwire\}}
+C {lab_pin.sym} 680 450 0 1 {name=l101 sig_type=std_logic lab=p}
+C {lab_pin.sym} 680 510 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {capa.sym} 900 480 0 0 {name=Cw4 m=1 value=\{cwire\}}
+C {lab_pin.sym} 900 450 0 1 {name=l103 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 900 510 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 480 0 0 {name=Cw5 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 450 0 1 {name=l105 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 1120 510 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 480 0 0 {name=Cw6 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 450 0 1 {name=l107 sig_type=std_logic lab=xc}
+C {lab_pin.sym} 1340 510 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {capa.sym} 1560 480 0 0 {name=Cw7 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1560 450 0 1 {name=l109 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1560 510 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {capa.sym} 1780 480 0 0 {name=Cw8 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1780 450 0 1 {name=l111 sig_type=std_logic lab=dl1}
+C {lab_pin.sym} 1780 510 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {capa.sym} 240 640 0 0 {name=Cw9 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 610 0 1 {name=l113 sig_type=std_logic lab=dl2}
+C {lab_pin.sym} 240 670 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {capa.sym} 460 640 0 0 {name=Cw10 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 610 0 1 {name=l115 sig_type=std_logic lab=dl3}
+C {lab_pin.sym} 460 670 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {capa.sym} 680 640 0 0 {name=Cw11 m=1 value=\{cwire\}}
+C {lab_pin.sym} 680 610 0 1 {name=l117 sig_type=std_logic lab=dl4}
+C {lab_pin.sym} 680 670 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {capa.sym} 900 640 0 0 {name=Cw12 m=1 value=\{cwire\}}
+C {lab_pin.sym} 900 610 0 1 {name=l119 sig_type=std_logic lab=dl5}
+C {lab_pin.sym} 900 670 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 640 0 0 {name=Cw13 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 610 0 1 {name=l121 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 1120 670 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 640 0 0 {name=Cw14 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 610 0 1 {name=l123 sig_type=std_logic lab=xw}
+C {lab_pin.sym} 1340 670 0 1 {name=l124 sig_type=std_logic lab=vss}

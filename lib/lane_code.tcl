@@ -1,0 +1,41 @@
+# lane_code.tcl: a lane code's levels on the lane's code pins, as guphi_ctrl drives them
+# (rtl/guphi_pkg.sv: lane_sel, lane_legs). Used by the benches that hold a lane (pi_mc, loop,
+# monitor_spec); tests in tests/lane_code.test.
+#
+# A code c (0..127) is segment s = c[6:4] and step m = c[3:0]. The lane's pins:
+#   s0..s2   the Gray code of s, g = s ^ (s >> 1): at each segment boundary one pin changes
+#   t0..t15  t_i = (i < m) XOR s[0]: t_i = 1 puts leg i on the odd phase. In an even segment
+#            (ph[s] even) m legs are on ph[s+1], the odd one; in an odd segment the legs on the
+#            odd phase ph[s] are the 16 - m with i >= m. So every one-code step changes one t pin,
+#            and a boundary (16k - 1 <-> 16k) changes one t pin and one s pin.
+namespace eval lane_code {}
+
+# {s0 s1 s2 t0 ... t15} as 0/1 for code c
+proc lane_code::levels {c} {
+    if {![string is integer -strict $c] || $c < 0 || $c > 127} { error "lane_code::levels: not a code 0..127: \"$c\"" }
+    set s [expr {$c >> 4}]
+    set m [expr {$c & 15}]
+    set g [expr {$s ^ ($s >> 1)}]
+    set out {}
+    for {set b 0} {$b < 3} {incr b} { lappend out [expr {($g >> $b) & 1}] }
+    for {set i 0} {$i < 16} {incr i} { lappend out [expr {($i < $m) ^ ($s & 1)}] }
+    return $out
+}
+
+# The code that levels {s0 s1 s2 t0..t15} stand for (the inverse of levels)
+proc lane_code::code {lv} {
+    if {[catch {llength $lv} n] || $n != 19} { error "lane_code::code: 19 levels needed, got \"$lv\"" }
+    foreach x $lv { if {$x ne "0" && $x ne "1"} { error "lane_code::code: not a level 0/1: \"$x\"" } }
+    set g [expr {[lindex $lv 0] | ([lindex $lv 1] << 1) | ([lindex $lv 2] << 2)}]
+    set s [expr {$g ^ ($g >> 1) ^ ($g >> 2)}]
+    set t [lrange $lv 3 end]
+    set ones [tcl::mathop::+ {*}$t]
+    if {$s & 1} { set t [lmap x $t {expr {1 - $x}}] }
+    set m [tcl::mathop::+ {*}$t]
+    # a thermometer: legs 0..m-1 set, the rest clear
+    for {set i 0} {$i < 16} {incr i} {
+        if {[lindex $t $i] != ($i < $m)} { error "lane_code::code: t0..t15 are not a thermometer for segment $s: \"[lrange $lv 3 end]\"" }
+    }
+    if {$m == 16} { error "lane_code::code: all 16 legs stepped in segment $s: not a code" }
+    return [expr {($s << 4) | $m}]
+}
