@@ -14,7 +14,8 @@
 #   input: a real source impedance with real edges.
 # - the control-voltage preset (vc_pre) off: pre = 0, as the logic holds it once the band is chosen.
 # - codes: band b3:0 and pump icp3:0 as the band search would choose them at this corner and wire
-#   load (run 1 below), both lanes at fixed codes (lane 0 code 0, lane 1 code 45).
+#   load (run 1 below), both lanes at fixed codes (lane 0 code 0, lane 1 code 45), their pins as
+#   guphi_ctrl drives them (lib/lane_code.tcl).
 # - the monitor as in mission mode, idle: mon_en = 0 (its ring off) and both selects at the park
 #   code sa = sb = 4'hF (cells/mon_mux.sch: a and b held low), as rtl/mon_sweep.sv drives them when
 #   no sweep runs; nothing of the monitor past the mux's first level toggles. mon_q and mon_clk each
@@ -24,7 +25,14 @@
 #   nets private to the instance) are one instance of a copy of the cell with every device line
 #   m = K (an m on a subcircuit instance does not reach OSDI devices) and its wire capacitors K
 #   times over; generic over whatever devices the leg cell holds (a cell with anything but devices
-#   is left unmerged). Lane 0 at code 0: 16 legs as one; lane 1 at code 45: 13 and 3. The deck's
+#   is left unmerged). The code pins reach the legs through the lane's retiming latches (pi_ret):
+#   latches whose d pin is at the same DC level, on the same pulse nets, are in one state, so
+#   their outputs are taken as one net each (the first such latch's q and qb), and the latches
+#   merge like the legs. Lane 0 at code 0: 19 latches as one, 16 legs as one; lane 1 at code 45
+#   (lib/lane_code.tcl: Gray select 011, legs 0..12 on the odd phase): latches 15 and 4, legs 13
+#   and 3. The merged deck (tt, 2026-12-20, ngspice's expanded listing) holds 1456 transistors,
+#   the lanes 179 and 202 of them; before the retiming register and the even/odd multiplexer 1546
+#   (lanes 227 and 244). The deck's
 #   own files lane_merged.spice and guphi_top_merged.spice in the run folder; spice/lane.spice and
 #   the cells are not touched. Checked once (2026-12-20, tt, the band-8 trial deck of this bench at
 #   VC_MID, 2 ns from rest, merged and unmerged, the netlists of this commit): supply current

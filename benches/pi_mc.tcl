@@ -14,7 +14,8 @@
 #     stand-ins are the bench's own subcircuits (pi_mc_pi_in, pi_mc_mon_in); the cells pi_mux and
 #     mon_mux whole are not simulated as loads, to keep the cost down (a real mon_mux is 208
 #     devices).
-#   - one lane (pi_mux, 16 pi_leg, pi_out) on its own supply vddl (for its power). Its ibn pin is fed
+#   - one lane (spice/lane.spice: pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg, pi_out) on its own supply
+#     vddl (for its power). Its ibn pin is fed
 #     by the transistor bias cell (bias, on vdd, en high) from its ipi0 mirror; ipi1 goes into a
 #     diode standing for the other lane's (nmos_slvt nfin 1, as pi_out's Nd), ibias into a diode
 #     standing for the pump's input (nmos_lvt nfin 8). The bias cell's devices draw their mismatch
@@ -24,27 +25,36 @@
 #     slvt inverter of nfin 2/2 for the lane clock's receiver (pi_mc_clk_in) and {1f*cscale} of
 #     clock wire.
 #   - the code, one code a cycle: codes 0, 1, ..., 127 and then 0 again, each first code of a
-#     segment (0, 16, ..., 112, and the last 0) held two cycles (pi_mc::schedule: 138 windows), s =
-#     c[6:4] on s2..s0 and the thermometer t_i = (i < c[3:0]) on t0..t15, as PWL sources with 10 ps
-#     edges (they stand for the code register's outputs). The code of window k+1 is set 10 ps after
-#     te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128, the output edge that the nominal
-#     latency predicts (u the code counted forward: u = 128 for the last windows, the step 127 -> 0
-#     being one LSB forward). These times come from the ideal phase sources and the nominal run
-#     only, the same for every sample: they do not move with a sample's mismatch. tsettle = 1 ns.
+#     segment (0, 16, ..., 112, and the last 0) held two cycles (pi_mc::schedule: 138 windows), on
+#     the lane's pins as guphi_ctrl drives them (lib/lane_code.tcl): s2..s0 the Gray code of
+#     c[6:4], t_i = (i < c[3:0]) xor c[4]. Each pin is a PWL source with 20 ps edges behind 1 kohm
+#     (the logic's code register and its output's drive), its edges the bench's code clock: the
+#     code of window k+1 is set 70 ps before te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128,
+#     the output edge that the nominal latency predicts (u the code counted forward: u = 128 for
+#     the last windows, the step 127 -> 0 being one LSB forward). The lane's retiming latches take
+#     it at their next pulse (spice/lane.spice), which comes 44 to 85 ps after te(k) at the three
+#     corners (the rising edge of the later selected phase, plus pi_pulse's delay), so the source
+#     changes 115 ps or more before that pulse and 95 ps or more after the one before: the
+#     retiming, not the source, decides when the code lands. These times come from the ideal phase
+#     sources and the nominal run only, the same for every sample: they do not move with a sample's
+#     mismatch. tsettle = 1 ns.
 #   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
 #     crossing after its source's edge; the latency, out's rise after ph0's rise, found as the sum of
-#     the stage delays (ap - an, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
+#     the stage delays (ep - en, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
 #     after the one before; each stage is far shorter than a period, so the sum is not the latency
 #     modulo T). out's rising edge comes from ph0's falling edge (ph4's rising one): 235.8 ps after
 #     ph0's rise at tt (stages 17.6 + 18.9 + 40.5 + 32.3 ps after ph0's fall), 263.5 ps at ss, 213.6
 #     ps at ff (design-aid mode, 2026-12-20).
 # Mismatch: every transistor of the deck (lane, the eight phase_buf, the bias cell, the load
-# stand-ins: 721, the same names as ngspice's expanded listing, which the bench checks) gets
+# stand-ins: 787, the same names as ngspice's expanded listing, which the bench checks) gets
 # delvtrand drawn from a Gaussian of sigma SIGNOFF_VT_SIGMA, set by ngspice alter before the
 # transient. Sample k (k = 1..30) draws from the fixed seed 1000 + k (a linear congruential
 # generator and Box-Muller, pi_mc::rng_*), one number a device in the order of the bench's device
 # walk. No nominal sample is run under signoff (the latency run is nominal but measures no figure).
-# The runs: trap, one thread each; the samples' decks (pi_mc_sNN.cir) are split over two worker
+# The runs: trap, one thread each, each from `uic` with `.ic` on every retiming latch's x, q and qb
+# at its first window's code (from the simulator's zero guess the 19 bistable latches leave no
+# operating point: docs/failures/2026-12-20-pi-retime-latch.md; the lane's bias needs no start-up,
+# and the deck settles for tsettle before the first window); the samples' decks (pi_mc_sNN.cir) are split over two worker
 # processes side by side (worker w runs samples w+1, w+3, ...; the figures do not depend on the
 # split), each ngspice in SIGNOFF_DIR, its log pi_mc_sNN.log. A run that ngspice stops short
 # ("timestep too small") is run again once from the start at half the maximum step (noted).
@@ -77,13 +87,14 @@
 # code, phase_ps, inl_ps, dnl_lsb; every sample's is pi_mc_sNN.csv, and pi_mc_sNN.step.csv once a
 # cycle); dnl_worst_sample; high_min_ps, the least high pulse over the windows and samples;
 # latency_min_ps, latency_max_ps over the samples; edge_late_ps, the largest (out's edge - te(k))
-# over the windows and samples (the code changes 10 ps after te(k): an edge later than that by more
-# than the last stages' delay, about 30 ps, would be measured with the next code already at the
-# mixer); power_mw, the lane's mean supply power (vddl: without the bias cell) over the windows,
+# over the windows and samples (the code's source changes 70 ps before te(k) and the latches take
+# it at the next pulse, 44 ps or more after te(k): an edge later than te(k) by about that much
+# would be measured with the next code already at the mixer); power_mw, the lane's mean supply power (vddl: without the bias cell) over the windows,
 # mean over the samples; latency_ps (nominal); cpu_min (the user and system time of every ngspice
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
-# Cost: about 36 ns a sample (1 ns settling, 138 periods and the last high pulse), 721 transistors.
+# Cost: about 36 ns a sample (1 ns settling, 138 periods and the last high pulse), 787 transistors
+# (721 before the retiming register and the even/odd multiplexer).
 # A design-aid run of 19 codes (6.5 ns) took 98.6 CPU s at tt (15 CPU s a simulated ns, 2026-12-20),
 # so a sample costs about 9 CPU minutes. Samples under signoff: PI_MC_SAMPLES, default 4 (about 37
 # CPU minutes a corner, about 19 minutes of wall time on two workers); `make pi-mc-sweep` runs the
@@ -589,7 +600,7 @@ proc pi_mc::main {cfg} {
 
     # 1. latency: a nominal run, code 0 held, settle plus 4 periods, that also lists its expanded deck
     # (the count of transistors). The latency is the sum of the stage delays after the ph0 edge
-    # 2 periods before the end: the first crossing of ap - an (pi_mux's output), then of outp - outn
+    # 2 periods before the end: the first crossing of ep - en (pi_mux's even path), then of outp - outn
     # (the mixer), then of fp - fn (the second pole), then of out at vdd/2, each the first after the
     # one before; each stage is far shorter than a period, so the sum is the latency itself, not
     # the latency modulo T.
@@ -633,7 +644,8 @@ proc pi_mc::main {cfg} {
 
     # 2. the windows: the first code of each segment held two windows (schedule); window k's output
     # edge is expected, from the nominal latency, at te(k) = tsettle + k T + dph + lat + u(k) T/128;
-    # the code of window k+1 starts delta after te(k). These times come from the ideal phase sources
+    # the code of window k+1 starts delta after te(k) (delta < 0: before it; the lane's latches take
+    # it at their next pulse). These times come from the ideal phase sources
     # and the nominal run only: they do not move with a sample's mismatch.
     set sch [schedule $codes]
     set wcodes [dict get $sch wcodes]

@@ -12,12 +12,14 @@ Topology
   A pair's sources sa. t = 1 (vdd) puts the leg on B.
 - A pair: Na1 (gate ap, drain outn), Na2 (gate an, drain outp); B pair: Nb1 (bp, outn), Nb2 (bn, outp);
   nmos_slvt nfin 2. ap high pulls outn down: outp - outn follows the selected pair's input.
-- Make-before-break steering: Nin/Nip (nfin 1/1) give tb = not t (a port, so that it can be probed;
-  the lane leaves it on a local net); two cross-coupled NAND2 (nfin 1 every device) give
-  ga = nand(t, gb) and gb = nand(tb, ga). When t rises, gb rises as soon as tb falls, and ga falls
-  only once gb is high; when t falls, ga rises at once and gb falls only once ga is high. So the
-  switch that takes the current is on before the other lets go, both ways, and the tail never
-  floats. In a steady state ga = not t, gb = t.
+- In the lane (spice/lane.spice) the A pair takes pi_mux's even path (ep, en) and the B pair its odd
+  path (op, on); t and tb are the leg's retiming latch's q and qb (pi_ret), t = 1 on the odd phase.
+- Make-before-break steering: two cross-coupled NAND2 (nfin 1 every device) give ga = nand(t, gb) and
+  gb = nand(tb, ga). When t rises (tb falls), gb rises as soon as tb falls, and ga falls only once
+  gb is high; when t falls, ga rises at once and gb falls only once ga is high. So the switch that
+  takes the current is on before the other lets go, both ways, and the tail never floats. In a
+  steady state ga = not t, gb = t. tb is an input: the latch gives both, so the leg's own inverter
+  (tb = not t, 2 devices) is gone.
 
 Operating point (benches/pi_mc.tcl, 4 GHz)
   tail current        about 18 uA at tt (the diode's 20 uA, mirrored at a lower drain voltage)
@@ -26,19 +28,21 @@ Operating point (benches/pi_mc.tcl, 4 GHz)
                       it off (gates at most 0.64 V)
   DC transfer (one leg, tt): 99.6 % of the current switched at +-0.25 V between the gates, linear
   within about +-0.1 V; the tail's current dips 6 % when the pair is balanced.
-  (Measured on the leg before the NAND pair was added; the steering logic does not change a steady
-  state: its outputs are rail to rail, as t and tb were.)
+  (Measured on the leg before the NAND pair was added, with the A/B multiplexer; neither the
+  steering logic nor the even/odd paths change a steady state: the gate nets' levels are the same.)
 
 Why
 - A pair of its own for each side of each leg (not two pairs shared by all tails): each conducting
   pair carries one unit current whatever the code, so the 16 legs' transfer curves have the same
   shape and the output is a superposition of equal, shifted unit steps.
-- Make-before-break: with Nsb on t and Nsa on the inverter's tb, a move from B to A (t falls) broke
+- With the even/odd paths each leg keeps its pairs across a segment boundary: a boundary moves one
+  leg, like any other step, so the offsets of the A pairs against the B pairs no longer add up to a
+  step there (docs/failures/2026-12-20-pi-segment-boundary.md).
+- Make-before-break: with Nsb on t and Nsa on an inverter's tb, a move from B to A (t falls) broke
   before it made: Nsb let go at once, Nsa waited for the inverter, and the tail pulled its drain down
-  meanwhile. Moving 14 legs from B to A (code 15 to 16) put a one-sided 22.5 mV glitch on outp and
-  2.7 ps on the next edge, against 4.6 mV and 0.07 ps from A to B, which made before it broke
-  (docs/failures/2026-12-20-pi-segment-boundary.md). The NAND pair costs 8 devices a leg (128 a
-  lane), all static while the code holds.
+  meanwhile. Moving 14 legs from B to A (code 15 to 16 on the A/B multiplexer) put a one-sided
+  22.5 mV glitch on outp and 2.7 ps on the next edge (docs/failures/2026-12-20-pi-segment-boundary.md).
+  The NAND pair costs 8 devices a leg, all static while the code holds.
 - Tail nfin 1 at about 18 uA: the highest current density that a 20 uA reference allows in one fin,
   so the lowest gm/I (about 4.5 /V): 15 mV of Vt is 6.7 % of a leg's current. Checked: +30 mV on one
   tail moved its leg's step by 0.10 LSB. A second device in series (longer channel) would lower it

@@ -4,7 +4,35 @@ K {}
 V {}
 S {}
 E {}
-T {pi_pulse} -40 -33 0 0 0.25 0.25 {}
+T {pi_pulse: the lane's retiming pulse. Ports: ce co p pb vdd vss. ce, co: pi_mux's buffered even and
+odd phases (epd, opd, in phase with the selected ph[E] and ph[O]); p, pb: the pulse and its
+complement to the 19 pi_ret.
+
+Topology (24 devices)
+- Nc (NAND2, lvt nfin 1): ckb = not (ce and co); Nk (inverter): ck = ce and co, which rises with
+  the later of the two selected phases, ph[s+1] in segment s, whatever the code within it.
+- Nd1..Nd5: five lvt inverters (nfin 1), dl5 = not ck delayed by about 26 ps at tt.
+- Nw (NAND2 nfin 3): pn = not (ck and dl5), low from ck's rise until dl5 falls.
+- Nbp, Nbb (inverters nfin 6/6): p = not pn, pb = not p.
+
+Timing (pi_mc design-aid runs, 2026-12-20, tt): p rises about 17 ps after ck and is about 32 ps
+wide; the legs' steering moves about 15 ps later. So the code lands about 60 to 70 ps after ph[s+1]
+rises at the lane's inputs: after both selected phases have risen and well before the first falls
+(125 ps after ph[s]). Through that window both selected gate nets are static, so a leg that moves
+between them changes no current, and a select that changes (only the idle path's: the Gray code)
+switches between two phases that stand at the same level there (ph[s] and ph[s+2] are both high
+from 62.5 to 125 ps after ph[s]).
+
+Why
+- The pulse from the selected phases, not from the lane's output: out lags the phases by a latency
+  that moves with corner (213 to 263 ps), so a register on out would land in a different part of
+  the cycle at each corner; the phases' own edges do not move.
+- ce, co are the E and O buffer outputs, whose low level is about 0.10 V (the level shifter's
+  current): the NAND's inputs are lvt, so that 0.10 V leaves them off.
+- Five delay stages: three gave 13 ps (p reached 0.22 V into its load) and five with nfin 3
+  drivers 0.5 V, and no latch opened; seven stages left the lane's deck without an operating point
+  (docs/failures/2026-12-20-pi-retime-latch.md). lvt: about 5 ps a stage.
+- Drivers nfin 6: p and pb each carry 19 latch gates of each kind and 20 wire loads (about 7 fF).} -40 -397 0 0 0.25 0.25 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=ce}
 C {ipin.sym} 0 20 0 0 {name=p2 lab=co}
 C {opin.sym} 0 40 0 0 {name=p3 lab=p}

@@ -4,7 +4,27 @@ K {}
 V {}
 S {}
 E {}
-T {pi_ret} -40 -33 0 0 0.25 0.25 {}
+T {pi_ret: one line of the lane's retiming register, a static transmission-gate latch opened by the
+lane's pulse. Ports: d p pb q qb vdd vss (spice/lane.spice holds 19: s0..s2 and t0..t15).
+
+Topology (8 devices, slvt nfin 1)
+- Input gate Nin/Nip (gates p/pb): passes d to the storage node x while p is high.
+- Nan/Nap: qb = not x; Nbn/Nbp: q = not qb.
+- Feedback gate Nfn/Nfp (gates pb/p): closes x to q while p is low, so the latch holds a static
+  state (no floating node): q = d and qb = not d as d stood at the end of the last pulse.
+- p, pb come from pi_pulse once a period, about 32 ps wide at tt; the code's source must hold d
+  steady around the pulse (in pi_mc it changes more than 70 ps from it).
+
+Why
+- A latch opened by a short pulse is an edge-triggered register with one storage node: half the
+  devices of a master-slave flop, and no clock of its own phase to drive.
+- Static, not dynamic: a clocked inverter of 4 devices (q floating while p is low) left no
+  operating point at all (docs/failures/2026-12-20-pi-retime-latch.md); the feedback gate costs 4.
+- Transmission gates, not clocked inverters, on x: no stack whose devices are both off.
+- Both outputs drive the leg's make-before-break pair directly (q on t, qb on tb), so pi_leg lost
+  its own inverter: 6 devices a line more than the lane of 2026-12-19, not 8.
+- nfin 1 throughout: x carries two gates and two junctions; q and qb each one NAND input and one
+  inverter (the leg) or three decoder gates (pi_mux's g0..g2).} -40 -293 0 0 0.25 0.25 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=d}
 C {ipin.sym} 0 20 0 0 {name=p2 lab=p}
 C {ipin.sym} 0 40 0 0 {name=p3 lab=pb}

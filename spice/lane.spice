@@ -1,46 +1,54 @@
-* lane: one lane's phase interpolator: pi_mux, 16 pi_leg, pi_out (cells/*.sch, netlisted to
-* build/netlist/). Hand-written; no device of its own: every transistor, resistor and capacitor sits
-* in the three cells.
+* lane: one lane's phase interpolator: pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg, pi_out (cells/*.sch,
+* netlisted to build/netlist/). Hand-written; no device of its own: every transistor, resistor and
+* capacitor sits in the cells.
 *
 * Ports (docs/blocks.md): ph0..ph7 s0 s1 s2 t0..t15 ibn out vdd vss
 *   ph0..ph7  the eight ring phases, 45 degrees apart (ph[k+4] is the complement of ph[k]); each
 *             sees one pi_mux input, an slvt inverter of nfin 2/2 (about 0.2 fF of gate) and the
 *             cell's wire load: the same load on every phase
-*   s2..s0    the pair select s = c[6:4] of the lane code c
-*   t0..t15   the thermometer c[3:0]: t_i = 1 (vdd) steers leg i to pair B, so c[3:0] legs are on B
-*             and the output sits (c[3:0]/16) of the way from ph[s] to ph[s+1]
+*   s2..s0    the Gray code g = s xor (s >> 1) of the segment s = c[6:4] of the lane code c
+*   t0..t15   the legs: t_i = 1 (vdd) steers leg i to the segment's odd phase. The logic drives
+*             t_i = (i < c[3:0]) xor c[4] (rtl/guphi_pkg.sv lane_sel, lane_legs; lib/lane_code.tcl),
+*             so that the output sits (c[3:0]/16) of the way from ph[s] to ph[s+1] in every segment
+*             and every one-code step changes one t pin (a boundary one s pin too)
 *   ibn       the lane's tail reference: about 20 uA sourced by the bias block (ipi0 or ipi1),
 *             terminated in pi_out's diode-connected nmos_slvt (nfin 1); each leg's tail mirrors it
 *             1:1, and pi_out's three amplifier tails 2:1. Pin voltage: about 0.45 V at tt
 *   out       the lane clock, rail to rail, rising c*T/128 after ph0's rising edge plus a fixed
 *             latency (about 0.24 ns at tt, 0.26 ns at ss, 0.21 ns at ff)
 *
-* Topology: pi_mux buffers each phase once, selects A = (ph[s], ph[s+4]) and B = (ph[s+1],
-* ph[s+5]) through one transmission gate per path (one shared decoder), and drives the four
-* mixer gate nets ap, an, bp, bn through resistive level shifters (0.35 V to 0.65 V at tt). The 16
-* pi_leg are the current-steering mixer: each leg's 20 uA tail goes to its A pair (t = 0) or its B
-* pair (t = 1), through make-before-break switches (a cross-coupled NAND pair in each leg); all 32
-* pairs share the drains outp/outn. tb, each leg's complement of t, comes from the leg's own
-* inverter: it is an output of pi_leg, left to the local nets tb0..tb15 here.
+* Topology: pi_mux buffers each phase once and selects an even-phase path E = (ph[e], ph[e+4]) and
+* an odd-phase path O = (ph[o], ph[o+4]), ph[e] and ph[o] the even and the odd one of ph[s] and
+* ph[s+1], through one transmission gate per path, and drives the four mixer gate nets ep, en, op,
+* on through resistive level shifters (0.35 V to 0.65 V at tt). The 16 pi_leg are the
+* current-steering mixer: each leg's 20 uA tail goes to its A pair (on E, t = 0) or its B pair (on
+* O, t = 1), through make-before-break switches (a cross-coupled NAND pair in each leg); all 32
+* pairs share the drains outp/outn. A segment boundary moves one leg and switches only the select of
+* the path that then carries no leg (the Gray code's one changing pin).
 * pi_out holds the mixer's loads (625 ohm, 40 fF each side: the first interpolating pole), a second
 * RC pole (5 kohm, 10 fF), a two-stage resistor-loaded preamplifier (gain 4.6 to 8.1), the
 * differential-to-single-ended amplifier and two inverters to out. out's rising edge follows the
 * phases' falling edges (out falls as fp - fn rises).
-* Why these choices, with their operating points: the three cells' headers.
 *
-* How the code reaches the lane: s2..s0 and t0..t15 are guphi_ctrl's outputs (l0_sel, l0_therm),
-* registered on the reference clock and wired here with no retiming to the lane's own clock. A code
-* change is therefore asynchronous to the phases; one that lands while a selected phase switches
-* moves that one edge (measured at 1bc97cc, tt: -19.8 ps on out's falling edge when the select
-* changed on a selected phase's edge). Not retimed here: a flop a line on out (19 lines, about 11
-* devices a TSPC flop and a clock buffer: about 215 devices a lane, about 0.05 mW at 4 GHz by
-* estimate from mon_flop's clock load) would cost more devices than the lane's 16 legs, in each of
-* the three benches that hold a lane. pi_mc changes the code at a fixed time after the output edge
-* that the nominal latency predicts (benches/pi_mc.tcl).
+* Retiming: the code comes from guphi_ctrl's registers on the reference clock, asynchronous to the
+* lane's phase. Each of the 19 code pins goes through a pi_ret latch (q, qb; g0..g2 and their
+* complements to pi_mux, q_i and qb_i to leg i as t and tb) that opens for about 32 ps on pi_pulse's
+* pulse; pi_pulse makes it from pi_mux's own buffered E and O phases (epd, opd: ce, co here), at the
+* rising edge of the later of the two selected phases, ph[s+1]. The code thus lands at the mixer
+* about 60 to 70 ps after ph[s+1] rises (tt; cells/pi_pulse.sch), while both selected gate nets are
+* static and before either falls: no code change lands while a selected phase switches, at any code
+* and whatever the code's source timing outside the pulse. A select change (the idle path's) then
+* switches between two phases at the same level (ph[s] and ph[s+2] are both high there). Clocked
+* from the phases, not from out: out's latency moves with corner (213 to 263 ps), the phases' edges
+* do not. A code pin that changes during the pulse lands at that change (within the pulse); the
+* logic's code changes one pin a step, so a latch that takes the old or the new level gives the old
+* or the new code (at a boundary, the pin of the select and the leg's pin taken apart give the
+* boundary code or the code one step beyond it, for one cycle).
+* Why these choices, with their operating points: the cells' headers.
 *
-* Devices: 482 a lane (pi_mux 182, 16 pi_leg of 17, pi_out 28), from 340 at 1bc97cc (legs of 9,
-* pi_out 14). The lane draws 0.34 mW at tt from vdd (benches/pi_mc.tcl, design-aid mode, codes 0 to
-* 18, one sample, 2026-12-20); 0.64 mW at ff, 0.34 mW at ss (nominal, the same codes).
+* Devices: 548 a lane (pi_mux 104, pi_pulse 24, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 28), from 482
+* on 2026-12-20 before the even/odd multiplexer (pi_mux 182, legs of 17, no retiming). Power: the
+* pi_mc runs of the bench's header (power_mw).
 .subckt lane ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibn out vdd vss
 xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g0b g1 g1b g2 g2b ep en op on ce co vdd vss pi_mux

@@ -20,3 +20,10 @@
   nfin 2 in place of 3) gave a least high pulse of 105.3 ps for the same sample at ff over codes 88
   to 100 (design-aid mode, 2026-12-20), against 97.7 ps in the full run with nfin 3; it is not
   checked at tt and ss, and it would hide the transient rather than remove it.
+- Fix made (2026-12-20, after the note above): the code is retimed in the lane (spice/lane.spice:
+  19 pi_ret latches opened by pi_pulse at the rising edge of the later selected phase, so the code
+  lands while both selected phases are static), and the even/odd multiplexer (cells/pi_mux.sch)
+  makes a boundary move one leg. The bench drives the code from PWL sources behind 1 kohm, 70 ps
+  before the previous window's output edge; the retiming decides when it lands. Design-aid run
+  (ff, codes 12 to 19 and 28 to 35, nominal and seed 1001, 2026-12-20): least high pulse 123.0 ps
+  nominal and 137.8 ps for seed 1001, against 97.7 ps. The bench's header has the 4-sample runs.

@@ -41,3 +41,10 @@
   15, 16) read the code after the jump up to 0.9 LSB off at ss (nominal), against 0.03 when every
   code is stepped in turn: the two RC poles remember the previous cycle's mix. `make pi-linearity`
   (every 8th code) is a rough figure for that reason; its header says so.
+- Fix made (2026-12-20, after the above): even/odd phase multiplexers (cells/pi_mux.sch: an even
+  path E and an odd path O; each leg's A pair on E and B pair on O in every segment, the legs'
+  steering reversed in odd segments by the logic, rtl/guphi_pkg.sv lane_legs, and the select in
+  Gray code). A boundary now moves one leg, and the select that changes is the idle path's.
+  Design-aid runs over codes 12 to 19 and 28 to 35 (nominal and seed 1001, 2026-12-20): the static
+  steps into 16 and 32 at most 0.35 LSB at ss, against -0.84 to -1.39 for that seed before. The
+  bench's header has the 4-sample runs. The code is retimed too (spice/lane.spice).
