@@ -39,7 +39,12 @@
 #   within 0.007 % over the second ns; the first edges of ph0, lane0 and lane1 within 1.4 fs; the
 #   later ones scatter by up to 0.34 ps in ph0 itself, which no lane drives: the step control's
 #   own difference between two decks (two valid runs at chgtol = 1e-16 differ by up to 0.5 ps in
-#   an edge), under which the merge's effect is not seen. LOOP_MERGE = 0 runs the deck unmerged.
+#   an edge), under which the merge's effect is not seen. Checked again with the retiming latches
+#   merged (the same deck and check, the lane of commit 7ed9015, 2026-12-20): supply current within
+#   0.0095 % over the second ns; the first edges of ph0, lane0 and lane1 within 0.03 ps; the later
+#   ones by up to 0.21 ps in ph0, 0.73 ps in lane0 (its third edge, while the latches, started from
+#   zero, take their first pulses) and 0.63 ps in lane1, of either sign from edge to edge: again
+#   the size of the step control's own difference. LOOP_MERGE = 0 runs the deck unmerged.
 #
 # Runs, every one of this deck:
 # 1. The band search, as rtl/band_search.sv makes it (trial_f below): vc held at VC_MID

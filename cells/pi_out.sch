@@ -26,9 +26,11 @@ Topology
   pmos_slvt nfin 2, two a side; tail Not (nmos_slvt nfin 2 on ibn). Both of o1's edges come from the
   differential crossing of rp - rn (a mirror load, no inverter threshold in the path before o1).
 - Then Nx1n/Nx1p (slvt nfin 1/3) and Nx2n/Nx2p (nfin 2/2) to out.
-- Polarity: o1 falls as rp - rn rises, so out FALLS as fp - fn rises (as ap - an, or bp - bn, rises):
-  out's rising edge comes after fp - fn falls through zero, that is from the phases' falling edges
-  (at code 0, ph0's falling edge). The bench finds the chain itself (benches/pi_mc.tcl).
+- Polarity: o1 falls as rp - rn rises, so out FALLS as fp - fn rises (as ep - en, or op - on, rises:
+  pi_mux's even and odd paths): out's rising edge comes after fp - fn falls through zero, that is
+  from the phases' falling edges (at code 0, ph0's falling edge). The bench finds the chain itself
+  (benches/pi_mc.tcl). The lane's retiming pulse comes from the selected phases, not from out
+  (spice/lane.spice): out's latency moves with corner.
 
 Operating point and figures (tclsh benches/pi_mc.tcl design-aid mode, nominal devices, ibn from the
 transistor bias cell, 4 GHz, 2026-12-20):
