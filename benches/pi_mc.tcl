@@ -32,10 +32,11 @@
 #     code of window k+1 is set 70 ps before te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128,
 #     the output edge that the nominal latency predicts (u the code counted forward: u = 128 for
 #     the last windows, the step 127 -> 0 being one LSB forward). The lane's retiming latches take
-#     it at their next pulse (spice/lane.spice), which comes 44 to 85 ps after te(k) at the three
-#     corners (the rising edge of the later selected phase, plus pi_pulse's delay), so the source
-#     changes 115 ps or more before that pulse and 95 ps or more after the one before: the
-#     retiming, not the source, decides when the code lands. These times come from the ideal phase
+#     it at their next pulse (spice/lane.spice), which comes 48 to 105 ps after te(k) over the
+#     codes and corners (T/8 + pi_pulse's delay after ph[s], 44.8, 58.5, 36.8 ps at tt, ss, ff,
+#     less the latency and m T/128; cells/pi_pulse.sch), so the source changes 118 ps or more
+#     before that pulse and 75 ps or more after the one before: the retiming, not the source,
+#     decides when the code lands. These times come from the ideal phase
 #     sources and the nominal run only, the same for every sample: they do not move with a sample's
 #     mismatch. tsettle = 1 ns.
 #   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
@@ -88,7 +89,7 @@
 # cycle); dnl_worst_sample; high_min_ps, the least high pulse over the windows and samples;
 # latency_min_ps, latency_max_ps over the samples; edge_late_ps, the largest (out's edge - te(k))
 # over the windows and samples (the code's source changes 70 ps before te(k) and the latches take
-# it at the next pulse, 44 ps or more after te(k): an edge later than te(k) by about that much
+# it at the next pulse, 48 ps or more after te(k): an edge later than te(k) by about that much
 # would be measured with the next code already at the mixer); power_mw, the lane's mean supply power (vddl: without the bias cell) over the windows,
 # mean over the samples; latency_ps (nominal); cpu_min (the user and system time of every ngspice
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.

@@ -11,17 +11,24 @@ complement to the 19 pi_ret.
 Topology (24 devices)
 - Nc (NAND2, lvt nfin 1): ckb = not (ce and co); Nk (inverter): ck = ce and co, which rises with
   the later of the two selected phases, ph[s+1] in segment s, whatever the code within it.
-- Nd1..Nd5: five lvt inverters (nfin 1), dl5 = not ck delayed by about 26 ps at tt.
+- Nd1..Nd5: five lvt inverters (nfin 1), dl5 = not ck delayed by about 26 ps at tt (0.35 V).
 - Nw (NAND2 nfin 3): pn = not (ck and dl5), low from ck's rise until dl5 falls.
 - Nbp, Nbb (inverters nfin 6/6): p = not pn, pb = not p.
 
-Timing (pi_mc design-aid runs, 2026-12-20, tt): p rises about 17 ps after ck and is about 32 ps
-wide; the legs' steering moves about 15 ps later. So the code lands about 60 to 70 ps after ph[s+1]
-rises at the lane's inputs: after both selected phases have risen and well before the first falls
-(125 ps after ph[s]). Through that window both selected gate nets are static, so a leg that moves
-between them changes no current, and a select that changes (only the idle path's: the Gray code)
-switches between two phases that stand at the same level there (ph[s] and ph[s+2] are both high
-from 62.5 to 125 ps after ph[s]).
+Timing (benches/pi_mc.tcl design-aid mode, codes 14 to 17, nominal, 2026-12-20; at vdd/2, after
+ph[s+1]'s rise at the lane's input; the gate nets' crossings are those of ep - en and op - on):
+                              tt      ss      ff
+  p rises                     44.8    58.5    36.8 ps
+  p wide                      23.2    30.8    18.3 ps   (p's peak 0.65, 0.61, 0.68 V)
+  latch outputs move          62-70   81-92   50-57 ps
+  legs' switch gates move     69-78   91-102  56-64 ps
+  ph[s+1] at the gate nets    18.3    22.7    15.4 ps   (rise)
+  ph[s] at the gate nets      112.3   116.8   109.4 ps  (fall)
+So the code lands after both selected phases have risen at the gate nets and before the first of
+them falls: both selected gate nets are static then, so a leg that moves between them changes no
+current, and a select that changes (only the idle path's: the Gray code) switches between two
+phases at the same level (ph[s] and ph[s+2] are both high from 62.5 to 125 ps after ph[s]). The
+margin is least at ss on the late side: the last switch gate 15 ps before ph[s]'s fall crosses.
 
 Why
 - The pulse from the selected phases, not from the lane's output: out lags the phases by a latency
@@ -32,7 +39,7 @@ Why
 - Five delay stages: three gave 13 ps (p reached 0.22 V into its load) and five with nfin 3
   drivers 0.5 V, and no latch opened; seven stages left the lane's deck without an operating point
   (docs/failures/2026-12-20-pi-retime-latch.md). lvt: about 5 ps a stage.
-- Drivers nfin 6: p and pb each carry 19 latch gates of each kind and 20 wire loads (about 7 fF).} -40 -397 0 0 0.25 0.25 {}
+- Drivers nfin 6: p and pb each carry 19 latch gates of each kind and 20 wire loads (about 7 fF).} -40 -488 0 0 0.25 0.25 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=ce}
 C {ipin.sym} 0 20 0 0 {name=p2 lab=co}
 C {opin.sym} 0 40 0 0 {name=p3 lab=p}

@@ -12,7 +12,7 @@ Topology (8 devices, slvt nfin 1)
 - Nan/Nap: qb = not x; Nbn/Nbp: q = not qb.
 - Feedback gate Nfn/Nfp (gates pb/p): closes x to q while p is low, so the latch holds a static
   state (no floating node): q = d and qb = not d as d stood at the end of the last pulse.
-- p, pb come from pi_pulse once a period, about 32 ps wide at tt; the code's source must hold d
+- p, pb come from pi_pulse once a period, about 23 ps wide at tt (at vdd/2); the code's source must hold d
   steady around the pulse (in pi_mc it changes more than 70 ps from it).
 
 Why

@@ -32,11 +32,12 @@
 *
 * Retiming: the code comes from guphi_ctrl's registers on the reference clock, asynchronous to the
 * lane's phase. Each of the 19 code pins goes through a pi_ret latch (q, qb; g0..g2 and their
-* complements to pi_mux, q_i and qb_i to leg i as t and tb) that opens for about 32 ps on pi_pulse's
+* complements to pi_mux, q_i and qb_i to leg i as t and tb) that opens for about 23 ps on pi_pulse's
 * pulse; pi_pulse makes it from pi_mux's own buffered E and O phases (epd, opd: ce, co here), at the
 * rising edge of the later of the two selected phases, ph[s+1]. The code thus lands at the mixer
-* about 60 to 70 ps after ph[s+1] rises (tt; cells/pi_pulse.sch), while both selected gate nets are
-* static and before either falls: no code change lands while a selected phase switches, at any code
+* (the legs' switch gates) 69 to 78 ps after ph[s+1] rises at tt, 91 to 102 at ss, 56 to 64 at ff
+* (cells/pi_pulse.sch): after both selected gate nets have risen and before either falls, while
+* both are static. No code change lands while a selected phase switches, at any code
 * and whatever the code's source timing outside the pulse. A select change (the idle path's) then
 * switches between two phases at the same level (ph[s] and ph[s+2] are both high there). Clocked
 * from the phases, not from out: out's latency moves with corner (213 to 263 ps), the phases' edges

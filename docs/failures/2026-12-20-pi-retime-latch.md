@@ -21,7 +21,7 @@
   latches from a guess of zero: Newton sits near their balanced points, where the loops' gain makes
   the Jacobian near singular.
 - Fix: pi_ret static (the transmission-gate latch: every node driven in the hold state), pi_pulse
-  with five lvt delay stages (26 ps) and nfin 6 drivers (p 0.68 V high, 32.5 ps wide at tt); the
+  with five lvt delay stages (26 ps) and nfin 6 drivers (p 0.65 V high, 23 ps wide at vdd/2 at tt); the
   pi_mc deck starts from `uic` with `.ic` on every latch's x, q and qb at the first window's code
   (the lane's bias needs no start-up: its resistor conducts whenever en is high), the same
   transient as before after its 1 ns of settling. The loop bench already starts from rest (uic)
