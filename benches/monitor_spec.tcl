@@ -34,7 +34,8 @@
 #         through {1k*rscale} into two inverters (rvt, nfin 2 then 4), the pin loaded by
 #         {1f*cscale}: ph k (in k) at k T/8 + e_k, e = 0, 1.0, 2.5, 0.5, -2.0, -1.0, 1.5, -0.5 ps
 #         (eight unequal spacings, 31.25 + 1.0, 1.5, -2.0, -2.5, 1.0, 2.5, -2.0, 0.5 ps). Sample k
-#         (seed 3000 + k) has the real lane (spice/lane.spice as it is: pi_mux, 16 pi_leg, pi_out;
+#         (seed 3000 + k) has the real lane (spice/lane.spice as it is: pi_mux, pi_pulse, 19 pi_ret,
+#         16 pi_leg, pi_out;
 #         its tail reference from the bias cell's ipi0, ibias and ipi1 into nmos_lvt nfin 8 diodes)
 #         at DC code CODES(k) (37 94 16 120 64 27 83 111) on lane pin 8 + (k - 1 mod 2), its phase
 #         inputs the same phase nets in0..in7; the other lane pin is a stand-in at the code's ideal
@@ -339,7 +340,9 @@ proc pair_measure {ra fa rb fb w0 w1 T m} {
 }
 
 # ---- lane --------------------------------------------------------------------------------------------
-# The lane as it is (spice/lane.spice: pi_mux, 16 pi_leg, pi_out), its tail reference from the bias
+# The lane as it is (spice/lane.spice: pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg, pi_out; its retiming
+# latches, bistable, leave a deck from the zero guess without an operating point, so such a deck takes
+# the uic retry below), its tail reference from the bias
 # cell (ipi0; ibias and ipi1 into nmos_lvt nfin 8 diodes, their consumers' stand-ins), its phases the
 # phase nets that drive the monitor. A DC code c on the lane's pins as guphi_ctrl drives them
 # (lib/lane_code.tcl): s2:0 the Gray code of c[6:4], t_i = (i < c[3:0]) xor c[4].
