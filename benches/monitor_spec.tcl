@@ -340,9 +340,10 @@ proc pair_measure {ra fa rb fb w0 w1 T m} {
 }
 
 # ---- lane --------------------------------------------------------------------------------------------
-# The lane as it is (spice/lane.spice: pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg, pi_out; its retiming
-# latches, bistable, leave a deck from the zero guess without an operating point, so such a deck takes
-# the uic retry below), its tail reference from the bias
+# The lane as it is (spice/lane.spice: pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg, pi_out; its 19
+# bistable retiming latches may leave a deck without an operating point from the zero guess, as they
+# did pi_mc's (docs/failures/2026-12-20-pi-retime-latch.md; this bench not run since): such a deck
+# takes the uic retry below), its tail reference from the bias
 # cell (ipi0; ibias and ipi1 into nmos_lvt nfin 8 diodes, their consumers' stand-ins), its phases the
 # phase nets that drive the monitor. A DC code c on the lane's pins as guphi_ctrl drives them
 # (lib/lane_code.tcl): s2:0 the Gray code of c[6:4], t_i = (i < c[3:0]) xor c[4].
