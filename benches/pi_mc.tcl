@@ -95,32 +95,31 @@
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
 # Cost: about 36 ns a sample (1 ns settling, 138 periods and the last high pulse), 787 transistors
-# (721 before the retiming register and the even/odd multiplexer).
-# A design-aid run of 19 codes (6.5 ns) took 98.6 CPU s at tt (15 CPU s a simulated ns, 2026-12-20),
-# so a sample costs about 9 CPU minutes. Samples under signoff: PI_MC_SAMPLES, default 4 (about 37
-# CPU minutes a corner, about 19 minutes of wall time on two workers); `make pi-mc-sweep` runs the
-# specification's 30 (about 270 CPU minutes a corner, about 2.3 hours on two workers), whose
-# figures go in the datasheet. The row pi_samples (at least 30) stays pending while CI runs fewer.
+# (721 before the retiming register and the even/odd multiplexer). A sample took 8.1 to 11.0 CPU
+# minutes in the runs below (487 to 658 CPU s, the longer ones beside other simulations), a corner
+# 36.9 to 41.8 CPU minutes (about 21 to 26 minutes of wall time on two workers). Samples under
+# signoff: PI_MC_SAMPLES, default 4; `make pi-mc-sweep` runs the specification's 30 (about 290 CPU
+# minutes a corner, about 2.5 hours on two workers), whose figures go in the datasheet. The row
+# pi_samples (at least 30) stays pending while CI runs fewer.
 #
-# Results (signoff sim signoff/guphi.toml pi_mc --corner C --out build/sim_pi_C, 4 samples, commit
-# ee4e341, 2026-12-20; static figures, once a cycle in brackets):
-#   tt  inl_ps 1.47 (1.80)  dnl_lsb 0.81 (1.49)  least high pulse 113.3 ps  39.8 CPU min  03:08-03:28 UTC
-#   ss  inl_ps 2.62 (2.62)  dnl_lsb 1.39 (1.41)  least high pulse 115.2 ps  34.5 CPU min  02:44-03:07 UTC
-#   ff  circuit failure: sample 1 (seed 1001), the pulse of window 101 (code 95, the code stepping to
-#       96) high for 97.7 ps, less than 0.4 T; samples 2 to 4 passed, their worst static inl_ps
-#       1.36 (1.46), dnl_lsb 0.45 (1.19), least high pulse 101.4 ps; 38.1 CPU min, 03:36-03:56 UTC
-#       (docs/failures/2026-12-20-pi-ff-boundary-pulse.md)
-# With the wire doubled (the same command with --at cwire=3e-16 and PI_MC_SAMPLES=1, sample 1 only,
-# 2026-12-20): ss inl_ps 2.44 (1.87), dnl_lsb 1.67 (1.04), least high pulse 114.6 ps, 9.0 CPU min;
-# ff 1.47 (1.27), 0.75 (0.66), 102.2 ps, 9.6 CPU min; tt 1.73 (1.44), 1.04 (0.51), 118.2 ps, 9.2 CPU min.
-# At tt and ss every window of every sample held one rising edge and a high pulse of at least
-# 0.45 T; the shortest pulses at every corner are those during which the code crosses a segment
-# boundary (the code is not retimed to the lane's clock). The
-# largest static DNL steps are the steps into the first code of a segment (16k - 1 -> 16k), of
-# the same sign at all eight boundaries of a sample: at a boundary every leg moves from its B pair
-# to its A pair, so the mean offset of the A pairs against the B pairs is a step there. ss, seed
-# 1001, codes 12 to 20, the mismatch on some devices only (-mcmatch): the leg pairs alone 0.96 LSB,
-# all the legs 1.08, the mux alone 0.31, the leg tails alone 0.38, every device 1.14.
+# Results (signoff sim signoff/guphi.toml pi_mc --corner C --out build/sim_pi_C, 4 samples, the lane
+# of commit 7ed9015 (later commits change comments only), 2026-12-20; static figures, once a cycle
+# in brackets; no circuit failure at any corner):
+#   tt  inl_ps 1.55 (1.42)  dnl_lsb 0.41 (0.32)  least high pulse 116.2 ps  lane 0.508 mW  41.8 CPU min  08:46-09:12 UTC
+#   ss  inl_ps 2.47 (2.47)  dnl_lsb 0.59 (0.43)  least high pulse 109.8 ps  lane 0.377 mW  38.2 CPU min  09:12-09:33 UTC
+#   ff  inl_ps 1.37 (1.32)  dnl_lsb 0.32 (0.32)  least high pulse 119.4 ps  lane 0.704 mW  36.9 CPU min  09:33-09:52 UTC
+# Before (the A/B multiplexer, no retiming; commit ee4e341): tt 1.47 (1.80), 0.81 (1.49); ss 2.62
+# (2.62), 1.39 (1.41); ff a circuit failure (seed 1001, a high pulse of 97.7 ps at the boundary 95 ->
+# 96: docs/failures/2026-12-20-pi-ff-boundary-pulse.md); lane power 0.47, 0.35, about 0.67 mW.
+# With the wire doubled (tclsh benches/pi_mc.tcl -corner ss -samples 1 -cwire 3e-16, design-aid mode,
+# sample 1 only, 2026-12-20): ss inl_ps 3.17 (2.99), dnl_lsb 0.58 (0.53), least high pulse 163.6 ps,
+# 8.7 CPU min (before: 2.44 (1.87), 1.67 (1.04)).
+# The largest static DNL steps are now those out of and into the first code of a segment (16k ->
+# 16k + 1 and 16k - 1 -> 16k, at ss up to 0.59 LSB, seed 1004), of alternating sign from an even to
+# an odd segment: the same two legs (15 into, 0 out of) move there in every segment, and a leg's
+# pair offsets enter its step with opposite signs in even and odd segments; the static figure also
+# compares a held code's second window with a neighbour stepped once a cycle (nominal at tt: -0.18
+# and +0.30 LSB around code 16, against -0.14 and +0.13 once a cycle).
 #
 # Knobs under signoff (signoff sets neither): PI_MC_SAMPLES=N runs samples 1..N (default 4),
 # PI_MC_CODES=c1,c2,... only those codes.
