@@ -95,8 +95,8 @@
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
 # Cost: about 36 ns a sample (1 ns settling, 138 periods and the last high pulse), 787 transistors
-# (721 before the retiming register and the even/odd multiplexer). A sample took 8.1 to 11.0 CPU
-# minutes in the runs below (487 to 658 CPU s, the longer ones beside other simulations), a corner
+# (721 before the retiming register and the even/odd multiplexer). A sample took 9.0 to 11.0 CPU
+# minutes in the runs below (539 to 658 CPU s, the longer ones beside other simulations), a corner
 # 36.9 to 41.8 CPU minutes (about 21 to 26 minutes of wall time on two workers). Samples under
 # signoff: PI_MC_SAMPLES, default 4; `make pi-mc-sweep` runs the specification's 30 (about 290 CPU
 # minutes a corner, about 2.5 hours on two workers), whose figures go in the datasheet. The row
@@ -119,7 +119,7 @@
 # an odd segment: the same two legs (15 into, 0 out of) move there in every segment, and a leg's
 # pair offsets enter its step with opposite signs in even and odd segments; the static figure also
 # compares a held code's second window with a neighbour stepped once a cycle (nominal at tt: -0.18
-# and +0.30 LSB around code 16, against -0.14 and +0.13 once a cycle).
+# and +0.30 LSB around code 16, against -0.01 and +0.13 once a cycle).
 #
 # Knobs under signoff (signoff sets neither): PI_MC_SAMPLES=N runs samples 1..N (default 4),
 # PI_MC_CODES=c1,c2,... only those codes.
