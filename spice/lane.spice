@@ -48,8 +48,11 @@
 * Why these choices, with their operating points: the cells' headers.
 *
 * Devices: 548 a lane (pi_mux 104, pi_pulse 24, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 28), from 482
-* on 2026-12-20 before the even/odd multiplexer (pi_mux 182, legs of 17, no retiming). Power: the
-* pi_mc runs of the bench's header (power_mw).
+* on 2026-12-20 before the even/odd multiplexer (pi_mux 182, legs of 17, no retiming). Power from
+* vdd (benches/pi_mc.tcl under signoff, 4 samples, all codes, 2026-12-20): 0.508, 0.377, 0.704 mW at
+* tt, ss, ff, against 0.47, 0.35, about 0.67 mW before; at tt over codes 13 to 19 (nominal,
+* design-aid mode) 0.484 against 0.461 mW. About 0.04 mW of it is pi_pulse's (by estimate: p and
+* pb, about 7 fF each, and its delay line, once a period).
 .subckt lane ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibn out vdd vss
 xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g0b g1 g1b g2 g2b ep en op on ce co vdd vss pi_mux

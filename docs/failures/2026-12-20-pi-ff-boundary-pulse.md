@@ -27,3 +27,6 @@
   before the previous window's output edge; the retiming decides when it lands. Design-aid run
   (ff, codes 12 to 19 and 28 to 35, nominal and seed 1001, 2026-12-20): least high pulse 123.0 ps
   nominal and 137.8 ps for seed 1001, against 97.7 ps. The bench's header has the 4-sample runs.
+- Result: pi_mc at ff, 4 samples (signoff sim signoff/guphi.toml pi_mc --corner ff, the lane of
+  commit 7ed9015, 2026-12-20): no circuit failure, least high pulse 119.4 ps; inl_ps 1.37, dnl_lsb
+  0.32 (once a cycle 1.32, 0.32).

@@ -48,3 +48,6 @@
   Design-aid runs over codes 12 to 19 and 28 to 35 (nominal and seed 1001, 2026-12-20): the static
   steps into 16 and 32 at most 0.35 LSB at ss, against -0.84 to -1.39 for that seed before. The
   bench's header has the 4-sample runs. The code is retimed too (spice/lane.spice).
+- Result: pi_mc, 4 samples (signoff sim, the lane of commit 7ed9015, 2026-12-20): dnl_lsb 0.41 at
+  tt, 0.59 at ss, 0.32 at ff (once a cycle 0.32, 0.43, 0.32), against 0.81 and 1.39 at tt and ss
+  before; inl_ps 1.55, 2.47, 1.37.
