@@ -111,9 +111,11 @@
 # Before (the A/B multiplexer, no retiming; commit ee4e341): tt 1.47 (1.80), 0.81 (1.49); ss 2.62
 # (2.62), 1.39 (1.41); ff a circuit failure (seed 1001, a high pulse of 97.7 ps at the boundary 95 ->
 # 96: docs/failures/2026-12-20-pi-ff-boundary-pulse.md); lane power 0.47, 0.35, about 0.67 mW.
-# With the wire doubled (tclsh benches/pi_mc.tcl -corner ss -samples 1 -cwire 3e-16, design-aid mode,
+# With the wire doubled (tclsh benches/pi_mc.tcl -corner C -samples 1 -cwire 3e-16, design-aid mode,
 # sample 1 only, 2026-12-20): ss inl_ps 3.17 (2.99), dnl_lsb 0.58 (0.53), least high pulse 163.6 ps,
-# 8.7 CPU min (before: 2.44 (1.87), 1.67 (1.04)).
+# 8.7 CPU min; tt 1.67 (1.64), 0.36 (0.28), 144.1 ps, 8.2 CPU min; ff 1.41 (1.32), 0.28 (0.29),
+# 137.7 ps, 8.0 CPU min (before: ss 2.44 (1.87), 1.67 (1.04); tt 1.73 (1.44), 1.04 (0.51); ff 1.47
+# (1.27), 0.75 (0.66)). At ss the doubled wire moves sample 1's INL from 2.47 to 3.17 ps.
 # The largest static DNL steps are now those out of and into the first code of a segment (16k ->
 # 16k + 1 and 16k - 1 -> 16k, at ss up to 0.59 LSB, seed 1004), of alternating sign from an even to
 # an odd segment: the same two legs (15 into, 0 out of) move there in every segment, and a leg's
