@@ -14,7 +14,8 @@
 #   input: a real source impedance with real edges.
 # - the control-voltage preset (vc_pre) off: pre = 0, as the logic holds it once the band is chosen.
 # - codes: band b3:0 and pump icp3:0 as the band search would choose them at this corner and wire
-#   load (run 1 below), both lanes at fixed codes (lane 0 code 0, lane 1 code 45).
+#   load (run 1 below), both lanes at fixed codes (lane 0 code 0, lane 1 code 45), their pins as
+#   guphi_ctrl drives them (lib/lane_code.tcl).
 # - the monitor as in mission mode, idle: mon_en = 0 (its ring off) and both selects at the park
 #   code sa = sb = 4'hF (cells/mon_mux.sch: a and b held low), as rtl/mon_sweep.sv drives them when
 #   no sweep runs; nothing of the monitor past the mux's first level toggles. mon_q and mon_clk each
@@ -24,14 +25,26 @@
 #   nets private to the instance) are one instance of a copy of the cell with every device line
 #   m = K (an m on a subcircuit instance does not reach OSDI devices) and its wire capacitors K
 #   times over; generic over whatever devices the leg cell holds (a cell with anything but devices
-#   is left unmerged). Lane 0 at code 0: 16 legs as one; lane 1 at code 45: 13 and 3. The deck's
+#   is left unmerged). The code pins reach the legs through the lane's retiming latches (pi_ret):
+#   latches whose d pin is at the same DC level, on the same pulse nets, are in one state, so
+#   their outputs are taken as one net each (the first such latch's q and qb), and the latches
+#   merge like the legs. Lane 0 at code 0: 19 latches as one, 16 legs as one; lane 1 at code 45
+#   (lib/lane_code.tcl: Gray select 011, legs 0..12 on the odd phase): latches 15 and 4, legs 13
+#   and 3. The merged deck (tt, 2026-12-20, ngspice's expanded listing) holds 1456 transistors,
+#   the lanes 179 and 202 of them; before the retiming register and the even/odd multiplexer 1546
+#   (lanes 227 and 244). The deck's
 #   own files lane_merged.spice and guphi_top_merged.spice in the run folder; spice/lane.spice and
 #   the cells are not touched. Checked once (2026-12-20, tt, the band-8 trial deck of this bench at
 #   VC_MID, 2 ns from rest, merged and unmerged, the netlists of this commit): supply current
 #   within 0.007 % over the second ns; the first edges of ph0, lane0 and lane1 within 1.4 fs; the
 #   later ones scatter by up to 0.34 ps in ph0 itself, which no lane drives: the step control's
 #   own difference between two decks (two valid runs at chgtol = 1e-16 differ by up to 0.5 ps in
-#   an edge), under which the merge's effect is not seen. LOOP_MERGE = 0 runs the deck unmerged.
+#   an edge), under which the merge's effect is not seen. Checked again with the retiming latches
+#   merged (the same deck and check, the lane of commit 7ed9015, 2026-12-20): supply current within
+#   0.0095 % over the second ns; the first edges of ph0, lane0 and lane1 within 0.03 ps; the later
+#   ones by up to 0.21 ps in ph0, 0.73 ps in lane0 (its third edge, while the latches, started from
+#   zero, take their first pulses) and 0.63 ps in lane1, of either sign from edge to edge: again
+#   the size of the step control's own difference. LOOP_MERGE = 0 runs the deck unmerged.
 # - the cells' identical parallel legs merged (lib/merge.tcl, merge::use; its header has the rule):
 #   the decks include the run folder's cells_merged.spice in place of SIGNOFF_NETLIST, in which
 #   ring_stage's legs (its fast inverters' four series stacks a side, the replica bias's four, the
@@ -140,6 +153,7 @@ set here [file dirname [info script]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib merge.tcl]
+source [file join $here .. lib lane_code.tcl]
 
 # A corner's maximum step and phase step PHI0 (no ring constant: band, pump code and vc0 come from
 # the deck's own runs). The maximum step: 5 ps at tt and ss; 3.2 ps at ff, as the bench of
@@ -195,16 +209,16 @@ proc bits {value n} {
     return $out
 }
 
-# The lane code's select and thermometer levels, as guphi_top's l<k>s0..2 and l<k>t0..15 want them.
+# The lane code's select and leg levels, as guphi_top's l<k>s0..2 and l<k>t0..15 want them
+# (lib/lane_code.tcl: the Gray select, the legs on the segment's odd phase)
 proc lane_levels {prefix code} {
     set lines {}
-    set s [expr {$code >> 4}]
-    set n [expr {$code & 15}]
-    foreach b [bits $s 3] i {0 1 2} {
-        lappend lines "v${prefix}s$i ${prefix}s$i 0 [expr {$b ? "{vdd}" : 0}]"
+    set lv [lane_code::levels $code]
+    foreach i {0 1 2} {
+        lappend lines "v${prefix}s$i ${prefix}s$i 0 [expr {[lindex $lv $i] ? "{vdd}" : 0}]"
     }
     for {set i 0} {$i < 16} {incr i} {
-        lappend lines "v${prefix}t$i ${prefix}t$i 0 [expr {$i < $n ? "{vdd}" : 0}]"
+        lappend lines "v${prefix}t$i ${prefix}t$i 0 [expr {[lindex $lv [expr {$i + 3}]] ? "{vdd}" : 0}]"
     }
     return [join $lines \n]
 }
@@ -524,19 +538,44 @@ proc merge_lanes {dir levels} {
         if {[llength $nodes] != [llength $lports]} { error "loop: merge: [lindex $tok 0] has [llength $nodes] pins, lane [llength $lports]" }
         set dc [dict create]
         foreach p $lports n $nodes { if {[dict exists $levels $n]} { dict set dc $p [dict get $levels $n] } }
+        # the retiming latches (pi_ret) whose d pin is held at a DC level: latches with the same
+        # level and the same pulse nets are in one state, so their outputs q, qb are one net each
+        # (canon: net -> retq=L / retqb=L; real: that name -> the net of the first such latch)
+        set canon [dict create]; set real [dict create]
+        foreach b $lbody {
+            set bt [regexp -all -inline {\S+} $b]
+            if {[string tolower [lindex $bt end]] ne "pi_ret" || [string first = $b] >= 0} continue
+            set rports [lindex [subckt_of $cells pi_ret] 0]
+            set pm [dict create]
+            foreach rp $rports n [inst_nodes $b] { dict set pm $rp $n }
+            foreach need {d p pb q qb} { if {![dict exists $pm $need]} { error "loop: merge: pi_ret has no pin $need" } }
+            if {![dict exists $dc [dict get $pm d]]} continue
+            set key "[dict get $dc [dict get $pm d]] [dict get $pm p] [dict get $pm pb]"
+            foreach o {q qb} {
+                set cn "ret$o=$key"
+                dict set canon [dict get $pm $o] $cn
+                if {![dict exists $real $cn]} { dict set real $cn [dict get $pm $o] }
+            }
+        }
         set groups [dict create]; set order {}
         set body {}
         foreach b $lbody {
             set bt [regexp -all -inline {\S+} $b]
             set cell [lindex $bt end]
             if {![string match -nocase x* [lindex $bt 0]] || [string first = $b] >= 0} { lappend body $b; continue }
+            # a latch's output net by its one real net
+            set bn [inst_nodes $b]
+            if {[dict size $canon]} {
+                set b [join [concat [list [lindex $bt 0]] [lmap n $bn {expr {[dict exists $canon $n] ? [dict get $real [dict get $canon $n]] : $n}}] [list $cell]] " "]
+            }
             if {![dict exists $scaled $cell]} {
                 dict set scaled $cell [lindex [subckt_of $cells $cell] 1]
             }
             if {[scaled_body [dict get $scaled $cell] 2] eq {}} { lappend body $b; continue }
             set key [list $cell]
-            foreach n [inst_nodes $b] {
-                if {[dict exists $dc $n]} { lappend key "dc=[dict get $dc $n]"
+            foreach n $bn {
+                if {[dict exists $canon $n]} { lappend key [dict get $canon $n]
+                } elseif {[dict exists $dc $n]} { lappend key "dc=[dict get $dc $n]"
                 } elseif {[lsearch -exact $lports $n] < 0 && [dict get $uses $n] == 1} { lappend key private
                 } else { lappend key $n }
             }
@@ -609,9 +648,9 @@ if {[llength $band_icp] != 16} { error "loop: BAND_ICP holds [llength $band_icp]
 # The lanes' legs merged (merge_lanes), unless LOOP_MERGE = 0 (design aid: the check of the merge).
 set levels [dict create]
 foreach k {0 1} code [list $lane0_code $lane1_code] {
-    set s [expr {$code >> 4}]; set n [expr {$code & 15}]
-    foreach b [bits $s 3] i {0 1 2} { dict set levels l${k}s$i $b }
-    for {set i 0} {$i < 16} {incr i} { dict set levels l${k}t$i [expr {$i < $n}] }
+    set lv [lane_code::levels $code]
+    foreach i {0 1 2} { dict set levels l${k}s$i [lindex $lv $i] }
+    for {set i 0} {$i < 16} {incr i} { dict set levels l${k}t$i [lindex $lv [expr {$i + 3}]] }
 }
 set merged {}
 if {!([info exists ::env(LOOP_MERGE)] && $::env(LOOP_MERGE) eq "0")} {

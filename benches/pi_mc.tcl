@@ -14,7 +14,8 @@
 #     stand-ins are the bench's own subcircuits (pi_mc_pi_in, pi_mc_mon_in); the cells pi_mux and
 #     mon_mux whole are not simulated as loads, to keep the cost down (a real mon_mux is 208
 #     devices).
-#   - one lane (pi_mux, 16 pi_leg, pi_out) on its own supply vddl (for its power). Its ibn pin is fed
+#   - one lane (spice/lane.spice: pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg, pi_out) on its own supply
+#     vddl (for its power). Its ibn pin is fed
 #     by the transistor bias cell (bias, on vdd, en high) from its ipi0 mirror; ipi1 goes into a
 #     diode standing for the other lane's (nmos_slvt nfin 1, as pi_out's Nd), ibias into a diode
 #     standing for the pump's input (nmos_lvt nfin 8). The bias cell's devices draw their mismatch
@@ -24,27 +25,37 @@
 #     slvt inverter of nfin 2/2 for the lane clock's receiver (pi_mc_clk_in) and {1f*cscale} of
 #     clock wire.
 #   - the code, one code a cycle: codes 0, 1, ..., 127 and then 0 again, each first code of a
-#     segment (0, 16, ..., 112, and the last 0) held two cycles (pi_mc::schedule: 138 windows), s =
-#     c[6:4] on s2..s0 and the thermometer t_i = (i < c[3:0]) on t0..t15, as PWL sources with 10 ps
-#     edges (they stand for the code register's outputs). The code of window k+1 is set 10 ps after
-#     te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128, the output edge that the nominal
-#     latency predicts (u the code counted forward: u = 128 for the last windows, the step 127 -> 0
-#     being one LSB forward). These times come from the ideal phase sources and the nominal run
-#     only, the same for every sample: they do not move with a sample's mismatch. tsettle = 1 ns.
+#     segment (0, 16, ..., 112, and the last 0) held two cycles (pi_mc::schedule: 138 windows), on
+#     the lane's pins as guphi_ctrl drives them (lib/lane_code.tcl): s2..s0 the Gray code of
+#     c[6:4], t_i = (i < c[3:0]) xor c[4]. Each pin is a PWL source with 20 ps edges behind 1 kohm
+#     (the logic's code register and its output's drive), its edges the bench's code clock: the
+#     code of window k+1 is set 70 ps before te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128,
+#     the output edge that the nominal latency predicts (u the code counted forward: u = 128 for
+#     the last windows, the step 127 -> 0 being one LSB forward). The lane's retiming latches take
+#     it at their next pulse (spice/lane.spice), which comes 48 to 105 ps after te(k) over the
+#     codes and corners (T/8 + pi_pulse's delay after ph[s], 44.8, 58.5, 36.8 ps at tt, ss, ff,
+#     less the latency and m T/128; cells/pi_pulse.sch), so the source changes 118 ps or more
+#     before that pulse and 75 ps or more after the one before: the retiming, not the source,
+#     decides when the code lands. These times come from the ideal phase
+#     sources and the nominal run only, the same for every sample: they do not move with a sample's
+#     mismatch. tsettle = 1 ns.
 #   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
 #     crossing after its source's edge; the latency, out's rise after ph0's rise, found as the sum of
-#     the stage delays (ap - an, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
+#     the stage delays (ep - en, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
 #     after the one before; each stage is far shorter than a period, so the sum is not the latency
 #     modulo T). out's rising edge comes from ph0's falling edge (ph4's rising one): 235.8 ps after
 #     ph0's rise at tt (stages 17.6 + 18.9 + 40.5 + 32.3 ps after ph0's fall), 263.5 ps at ss, 213.6
 #     ps at ff (design-aid mode, 2026-12-20).
 # Mismatch: every transistor of the deck (lane, the eight phase_buf, the bias cell, the load
-# stand-ins: 721, the same names as ngspice's expanded listing, which the bench checks) gets
+# stand-ins: 787, the same names as ngspice's expanded listing, which the bench checks) gets
 # delvtrand drawn from a Gaussian of sigma SIGNOFF_VT_SIGMA, set by ngspice alter before the
 # transient. Sample k (k = 1..30) draws from the fixed seed 1000 + k (a linear congruential
 # generator and Box-Muller, pi_mc::rng_*), one number a device in the order of the bench's device
 # walk. No nominal sample is run under signoff (the latency run is nominal but measures no figure).
-# The runs: trap, one thread each; the samples' decks (pi_mc_sNN.cir) are split over two worker
+# The runs: trap, one thread each, each from `uic` with `.ic` on every retiming latch's x, q and qb
+# at its first window's code (from the simulator's zero guess the 19 bistable latches leave no
+# operating point: docs/failures/2026-12-20-pi-retime-latch.md; the lane's bias needs no start-up,
+# and the deck settles for tsettle before the first window); the samples' decks (pi_mc_sNN.cir) are split over two worker
 # processes side by side (worker w runs samples w+1, w+3, ...; the figures do not depend on the
 # split), each ngspice in SIGNOFF_DIR, its log pi_mc_sNN.log. A run that ngspice stops short
 # ("timestep too small") is run again once from the start at half the maximum step (noted).
@@ -77,38 +88,40 @@
 # code, phase_ps, inl_ps, dnl_lsb; every sample's is pi_mc_sNN.csv, and pi_mc_sNN.step.csv once a
 # cycle); dnl_worst_sample; high_min_ps, the least high pulse over the windows and samples;
 # latency_min_ps, latency_max_ps over the samples; edge_late_ps, the largest (out's edge - te(k))
-# over the windows and samples (the code changes 10 ps after te(k): an edge later than that by more
-# than the last stages' delay, about 30 ps, would be measured with the next code already at the
-# mixer); power_mw, the lane's mean supply power (vddl: without the bias cell) over the windows,
+# over the windows and samples (the code's source changes 70 ps before te(k) and the latches take
+# it at the next pulse, 48 ps or more after te(k): an edge later than te(k) by about that much
+# would be measured with the next code already at the mixer); power_mw, the lane's mean supply power (vddl: without the bias cell) over the windows,
 # mean over the samples; latency_ps (nominal); cpu_min (the user and system time of every ngspice
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
-# Cost: about 36 ns a sample (1 ns settling, 138 periods and the last high pulse), 721 transistors.
-# A design-aid run of 19 codes (6.5 ns) took 98.6 CPU s at tt (15 CPU s a simulated ns, 2026-12-20),
-# so a sample costs about 9 CPU minutes. Samples under signoff: PI_MC_SAMPLES, default 4 (about 37
-# CPU minutes a corner, about 19 minutes of wall time on two workers); `make pi-mc-sweep` runs the
-# specification's 30 (about 270 CPU minutes a corner, about 2.3 hours on two workers), whose
-# figures go in the datasheet. The row pi_samples (at least 30) stays pending while CI runs fewer.
+# Cost: about 36 ns a sample (1 ns settling, 138 periods and the last high pulse), 787 transistors
+# (721 before the retiming register and the even/odd multiplexer). A sample took 9.0 to 11.0 CPU
+# minutes in the runs below (539 to 658 CPU s, the longer ones beside other simulations), a corner
+# 36.9 to 41.8 CPU minutes (about 21 to 26 minutes of wall time on two workers). Samples under
+# signoff: PI_MC_SAMPLES, default 4; `make pi-mc-sweep` runs the specification's 30 (about 290 CPU
+# minutes a corner, about 2.5 hours on two workers), whose figures go in the datasheet. The row
+# pi_samples (at least 30) stays pending while CI runs fewer.
 #
-# Results (signoff sim signoff/guphi.toml pi_mc --corner C --out build/sim_pi_C, 4 samples, commit
-# ee4e341, 2026-12-20; static figures, once a cycle in brackets):
-#   tt  inl_ps 1.47 (1.80)  dnl_lsb 0.81 (1.49)  least high pulse 113.3 ps  39.8 CPU min  03:08-03:28 UTC
-#   ss  inl_ps 2.62 (2.62)  dnl_lsb 1.39 (1.41)  least high pulse 115.2 ps  34.5 CPU min  02:44-03:07 UTC
-#   ff  circuit failure: sample 1 (seed 1001), the pulse of window 101 (code 95, the code stepping to
-#       96) high for 97.7 ps, less than 0.4 T; samples 2 to 4 passed, their worst static inl_ps
-#       1.36 (1.46), dnl_lsb 0.45 (1.19), least high pulse 101.4 ps; 38.1 CPU min, 03:36-03:56 UTC
-#       (docs/failures/2026-12-20-pi-ff-boundary-pulse.md)
-# With the wire doubled (the same command with --at cwire=3e-16 and PI_MC_SAMPLES=1, sample 1 only,
-# 2026-12-20): ss inl_ps 2.44 (1.87), dnl_lsb 1.67 (1.04), least high pulse 114.6 ps, 9.0 CPU min;
-# ff 1.47 (1.27), 0.75 (0.66), 102.2 ps, 9.6 CPU min; tt 1.73 (1.44), 1.04 (0.51), 118.2 ps, 9.2 CPU min.
-# At tt and ss every window of every sample held one rising edge and a high pulse of at least
-# 0.45 T; the shortest pulses at every corner are those during which the code crosses a segment
-# boundary (the code is not retimed to the lane's clock). The
-# largest static DNL steps are the steps into the first code of a segment (16k - 1 -> 16k), of
-# the same sign at all eight boundaries of a sample: at a boundary every leg moves from its B pair
-# to its A pair, so the mean offset of the A pairs against the B pairs is a step there. ss, seed
-# 1001, codes 12 to 20, the mismatch on some devices only (-mcmatch): the leg pairs alone 0.96 LSB,
-# all the legs 1.08, the mux alone 0.31, the leg tails alone 0.38, every device 1.14.
+# Results (signoff sim signoff/guphi.toml pi_mc --corner C --out build/sim_pi_C, 4 samples, the lane
+# of commit 7ed9015 (later commits change comments only), 2026-12-20; static figures, once a cycle
+# in brackets; no circuit failure at any corner):
+#   tt  inl_ps 1.55 (1.42)  dnl_lsb 0.41 (0.32)  least high pulse 116.2 ps  lane 0.508 mW  41.8 CPU min  08:46-09:12 UTC
+#   ss  inl_ps 2.47 (2.47)  dnl_lsb 0.59 (0.43)  least high pulse 109.8 ps  lane 0.377 mW  38.2 CPU min  09:12-09:33 UTC
+#   ff  inl_ps 1.37 (1.32)  dnl_lsb 0.32 (0.32)  least high pulse 119.4 ps  lane 0.704 mW  36.9 CPU min  09:33-09:52 UTC
+# Before (the A/B multiplexer, no retiming; commit ee4e341): tt 1.47 (1.80), 0.81 (1.49); ss 2.62
+# (2.62), 1.39 (1.41); ff a circuit failure (seed 1001, a high pulse of 97.7 ps at the boundary 95 ->
+# 96: docs/failures/2026-12-20-pi-ff-boundary-pulse.md); lane power 0.47, 0.35, about 0.67 mW.
+# With the wire doubled (tclsh benches/pi_mc.tcl -corner C -samples 1 -cwire 3e-16, design-aid mode,
+# sample 1 only, 2026-12-20): ss inl_ps 3.17 (2.99), dnl_lsb 0.58 (0.53), least high pulse 163.6 ps,
+# 8.7 CPU min; tt 1.67 (1.64), 0.36 (0.28), 144.1 ps, 8.2 CPU min; ff 1.41 (1.32), 0.28 (0.29),
+# 137.7 ps, 8.0 CPU min (before: ss 2.44 (1.87), 1.67 (1.04); tt 1.73 (1.44), 1.04 (0.51); ff 1.47
+# (1.27), 0.75 (0.66)). At ss the doubled wire moves sample 1's INL from 2.47 to 3.17 ps.
+# The largest static DNL steps are now those out of and into the first code of a segment (16k ->
+# 16k + 1 and 16k - 1 -> 16k, at ss up to 0.59 LSB, seed 1004), of alternating sign from an even to
+# an odd segment: the same two legs (15 into, 0 out of) move there in every segment, and a leg's
+# pair offsets enter its step with opposite signs in even and odd segments; the static figure also
+# compares a held code's second window with a neighbour stepped once a cycle (nominal at tt: -0.18
+# and +0.30 LSB around code 16, against -0.01 and +0.13 once a cycle).
 #
 # Knobs under signoff (signoff sets neither): PI_MC_SAMPLES=N runs samples 1..N (default 4),
 # PI_MC_CODES=c1,c2,... only those codes.
@@ -137,15 +150,17 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
+source [file join $here .. lib lane_code.tcl]
 
 namespace eval pi_mc {
     variable ncode 128
     # seed of sample k: base + k
     variable seed_base 1000
-    # the code lines change this long after the expected output edge of their cycle
-    variable delta 10e-12
+    # the code lines of window k change this long after the expected output edge of window k - 1
+    # (negative: before it); the lane's retiming latches take them at their next pulse
+    variable delta -70e-12
     # edges of the code lines (PWL)
-    variable tedge 10e-12
+    variable tedge 20e-12
     # the slope of the phase sources at vdd/2 (V/s): about the ring's own
     variable srcslope 17e9
     # the least high pulse of out, as a share of the period
@@ -501,28 +516,39 @@ proc pi_mc::deck {p} {
         append d "xpb$k pr$k ph$k vdd 0 phase_buf\n"
         append d "xq$k ph$k vdd 0 pi_mc_pi_in\nxm$k ph$k vdd 0 pi_mc_mon_in\n"
     }
-    # code lines: s = c[6:4] on s2..s0, t_i = (i < c[3:0]); window k's code from tchange(k)
+    # code lines as guphi_ctrl drives them (lib/lane_code.tcl): s0..s2 the Gray code of c[6:4],
+    # t_i = (i < c[3:0]) xor c[4]; window k's code from tchange(k)
     set s0 {}; set s1 {}; set s2 {}
     for {set i 0} {$i < 16} {incr i} { set tb($i) {} }
     foreach c $codes {
-        set s [expr {$c >> 4}]; set m [expr {$c & 15}]
-        lappend s0 [expr {$s & 1}]; lappend s1 [expr {($s >> 1) & 1}]; lappend s2 [expr {($s >> 2) & 1}]
-        for {set i 0} {$i < 16} {incr i} { lappend tb($i) [expr {$i < $m ? 1 : 0}] }
+        set lv [lane_code::levels $c]
+        lappend s0 [lindex $lv 0]; lappend s1 [lindex $lv 1]; lappend s2 [lindex $lv 2]
+        for {set i 0} {$i < 16} {incr i} { lappend tb($i) [lindex $lv [expr {$i + 3}]] }
     }
-    append d "vs0 s0 0 [pwl $s0 $tchange $vdd]\nvs1 s1 0 [pwl $s1 $tchange $vdd]\nvs2 s2 0 [pwl $s2 $tchange $vdd]\n"
+    # each line a PWL source (edges tedge) behind 1 kohm, the output of the logic's code register
+    foreach k {0 1 2} l [list $s0 $s1 $s2] { append d "vs$k s${k}r 0 [pwl $l $tchange $vdd]\nrs$k s${k}r s$k 1k\n" }
     set tl {}
-    for {set i 0} {$i < 16} {incr i} { append d "vt$i t$i 0 [pwl $tb($i) $tchange $vdd]\n"; lappend tl t$i }
+    for {set i 0} {$i < 16} {incr i} { append d "vt$i t${i}r 0 [pwl $tb($i) $tchange $vdd]\nrt$i t${i}r t$i 1k\n"; lappend tl t$i }
     # ibn: from the transistor bias block (on vdd, en high), its ipi0 mirror; ipi1 into the other
     # lane's diode, ibias into a diode standing for the pump's input
     append d "xbias vdd ibias ibn ipi1 vdd 0 bias\nxl1d ipi1 0 pi_mc_diode\nxcpd ibias 0 pi_mc_cp_in\n"
     append d "xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 [join $tl] ibn out vddl 0 lane\n"
     # out: a mon_mux input (in8) and the lane clock's receiver with 1 fF of clock wire
     append d "xlm out vdd 0 pi_mc_mon_in\nxlc out vdd 0 pi_mc_clk_in\ncld out 0 {1f*cscale}\n"
+    # the retiming latches' state at the first window's code, as a starting guess for the
+    # operating point (19 bistable latches from a guess of zero: no operating point)
+    set lv [lane_code::levels [lindex $codes 0]]
+    set ns {}
+    foreach k {0 1 2} { set b [lindex $lv $k]
+        lappend ns "v(xdut.xrs$k.x)=[expr {$b * $vdd}]" "v(xdut.g$k)=[expr {$b * $vdd}]" "v(xdut.g${k}b)=[expr {(1 - $b) * $vdd}]" }
+    for {set i 0} {$i < 16} {incr i} { set b [lindex $lv [expr {$i + 3}]]
+        lappend ns "v(xdut.xr$i.x)=[expr {$b * $vdd}]" "v(xdut.q$i)=[expr {$b * $vdd}]" "v(xdut.qb$i)=[expr {(1 - $b) * $vdd}]" }
+    append d ".ic [join $ns { }]\n"
     append d ".option method=trap\n"
     append d ".control\n"
     foreach a $alters { append d "alter @[lindex $a 0]\[delvtrand\]=[format %.6f [lindex $a 1]]\n" }
     append d "save [join $probes]\n"
-    append d "tran 0.5p [format %.6e $tstop] 0 [format %.4g $tmax]\n"
+    append d "tran 0.5p [format %.6e $tstop] 0 [format %.4g $tmax] uic\n"
     if {$listing} { append d "listing e\n" }
     append d "wrdata $data [join $probes]\n"
     append d "let tlast = time\[length(time) - 1\]\necho tran_end = \$&tlast\n"
@@ -576,11 +602,11 @@ proc pi_mc::main {cfg} {
 
     # 1. latency: a nominal run, code 0 held, settle plus 4 periods, that also lists its expanded deck
     # (the count of transistors). The latency is the sum of the stage delays after the ph0 edge
-    # 2 periods before the end: the first crossing of ap - an (pi_mux's output), then of outp - outn
+    # 2 periods before the end: the first crossing of ep - en (pi_mux's even path), then of outp - outn
     # (the mixer), then of fp - fn (the second pole), then of out at vdd/2, each the first after the
     # one before; each stage is far shorter than a period, so the sum is the latency itself, not
     # the latency modulo T.
-    set probes {v(out) v(ph0) v(xdut.ap) v(xdut.an) v(xdut.outp) v(xdut.outn) v(xdut.xout.fp) v(xdut.xout.fn)}
+    set probes {v(out) v(ph0) v(xdut.ep) v(xdut.en) v(xdut.outp) v(xdut.outn) v(xdut.xout.fp) v(xdut.xout.fn)}
     set cal [dict create head [string map [list "* pi_mc: lane with phase buffers" "* pi_mc: latency at code 0, nominal"] $head] \
                  vdd $vdd T $T codes {0 0} tchange {0 0} tstop [expr {$tsettle + 4 * $T}] tmax $tmax alters {} listing 1 \
                  data pi_mc_cal.txt probes $probes]
@@ -620,7 +646,8 @@ proc pi_mc::main {cfg} {
 
     # 2. the windows: the first code of each segment held two windows (schedule); window k's output
     # edge is expected, from the nominal latency, at te(k) = tsettle + k T + dph + lat + u(k) T/128;
-    # the code of window k+1 starts delta after te(k). These times come from the ideal phase sources
+    # the code of window k+1 starts delta after te(k) (delta < 0: before it; the lane's latches take
+    # it at their next pulse). These times come from the ideal phase sources
     # and the nominal run only: they do not move with a sample's mismatch.
     set sch [schedule $codes]
     set wcodes [dict get $sch wcodes]
@@ -692,8 +719,8 @@ proc pi_mc::main {cfg} {
             puts "note: sample $smp stopped short at a maximum step of [format %.3g [expr {$tmax * 1e12}]] ps; it is run again at half that step"
             bench::add_cpu [file join $dir $name.cpu]
             set fh [open [file join $dir $name.cir] r]; set d [read $fh]; close $fh
-            set re "tran 0.5p (\\S+) 0 [format %.4g $tmax]\n"
-            if {![regsub $re $d "tran 0.5p \\1 0 [format %.4g [expr {$tmax / 2.0}]]\n" d]} { error "pi_mc: no tran line to change in $name.cir" }
+            set re "tran 0.5p (\\S+) 0 [format %.4g $tmax] uic\n"
+            if {![regsub $re $d "tran 0.5p \\1 0 [format %.4g [expr {$tmax / 2.0}]] uic\n" d]} { error "pi_mc: no tran line to change in $name.cir" }
             file rename -force $log [file join $dir $name.first.log]
             set fh [open [file join $dir $name.cir] w]; puts -nonewline $fh $d; close $fh
             file delete -force {*}[lmap x {txt rc cpu} {file join $dir $name.$x}]
@@ -906,7 +933,7 @@ proc pi_mc::design_aid {argv} {
     puts $fh ".include $models\n.temp $temp\n.param vdd=$vdd rscale=$rscale cscale=$cscale cwire=$cwire vt_sigma=$vtsig"
     close $fh
     set nl {}
-    foreach c {phase_buf pi_mux pi_leg pi_out bias} {
+    foreach c {phase_buf pi_mux pi_pulse pi_ret pi_leg pi_out bias} {
         set src [file join $root build netlist $c.spice]
         if {![file exists $src]} { error "pi_mc: missing $src (make netlists)" }
         set f [open $src r]; set d [read $f]; close $f
