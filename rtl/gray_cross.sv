@@ -6,18 +6,21 @@
 // sync2 in the destination: any sample is a count that the source really held, even when the
 // source runs faster than the destination. count_dst lags the source by two to three destination
 // cycles, the same lag at the start and end of any window, so differences over a window are exact
-// to one count. Width W = FBCNT_W (10): differences are taken modulo 2^10, far more than the
-// edges in any window used (at most a few hundred).
+// to one count. Width W, FBCNT_W (10) unless set: differences are taken modulo 2^W; for fb into
+// clk_ref 2^10 is far more than the edges in any window used (at most a few hundred). The monitor's
+// ratio count (clk_ref into mon_clk) sets W = MON_REF_W.
 module gray_cross
   import guphi_pkg::*;
-(
-    input  logic               clk_src,
-    input  logic               rst_src_n,
-    input  logic               clk_dst,
-    input  logic               rst_dst_n,
-    output logic [FBCNT_W-1:0] count_dst
+#(
+    parameter int W = FBCNT_W
+) (
+    input  logic         clk_src,
+    input  logic         rst_src_n,
+    input  logic         clk_dst,
+    input  logic         rst_dst_n,
+    output logic [W-1:0] count_dst
 );
-  logic [FBCNT_W-1:0] bin_src, bin_next, gray_src, gray_dst;
+  logic [W-1:0] bin_src, bin_next, gray_src, gray_dst;
 
   assign bin_next = bin_src + 1'b1;
 
@@ -31,12 +34,16 @@ module gray_cross
     end
   end
 
-  sync2 #(.W(FBCNT_W)) u_sync (
+  sync2 #(.W(W)) u_sync (
       .clk  (clk_dst),
       .rst_n(rst_dst_n),
       .d    (gray_src),
       .q    (gray_dst)
   );
 
-  assign count_dst = gray2bin(gray_dst);
+  // the binary value of the Gray code: bit i is the XOR of Gray bits i and up
+  always_comb begin
+    count_dst[W-1] = gray_dst[W-1];
+    for (int i = W - 2; i >= 0; i--) count_dst[i] = count_dst[i+1] ^ gray_dst[i];
+  end
 endmodule

@@ -82,6 +82,8 @@ module guphi_ctrl
   logic sweep_busy, sweep_done, mon_err;
   logic [MON_READINGS-1:0][15:0] mon_res;
   logic [15:0] mon_mean;
+  logic [MON_READINGS-1:0] mon_near;
+  logic [MON_REF_W-1:0] mon_ratio;
 
   regs u_regs (
       .clk        (clk_ref),
@@ -106,6 +108,8 @@ module guphi_ctrl
       .cal_count  (cal_count),
       .mon_res    (mon_res),
       .mon_mean   (mon_mean),
+      .mon_near   (mon_near),
+      .mon_ratio  (mon_ratio),
       .restart    (restart),
       .sweep      (sweep),
       .lol_clr    (lol_clr),
@@ -175,6 +179,16 @@ module guphi_ctrl
   // ---- monitor
   logic req, ack, l0_ovr, l1_ovr;
   logic [MON_SAMPLES_LOG2:0] ones;
+  logic [MON_REF_W-1:0] ref_mon, refs;
+
+  // clk_ref's cycles counted in Gray code and carried into mon_clk: the ratio check's count
+  gray_cross #(.W(MON_REF_W)) u_refcnt (
+      .clk_src  (clk_ref),
+      .rst_src_n(rst_ref_n),
+      .clk_dst  (mon_clk),
+      .rst_dst_n(rst_mon_n),
+      .count_dst(ref_mon)
+  );
 
   mon_sweep u_sweep (
       .clk      (clk_ref),
@@ -185,6 +199,7 @@ module guphi_ctrl
       .force_en (mon_force),
       .ack      (ack),
       .ones     (ones),
+      .refs     (refs),
       .req      (req),
       .mon_sa   (mon_sa),
       .mon_sb   (mon_sb),
@@ -193,6 +208,8 @@ module guphi_ctrl
       .l1_ovr   (l1_ovr),
       .res      (mon_res),
       .mean     (mon_mean),
+      .near     (mon_near),
+      .ratio    (mon_ratio),
       .busy     (sweep_busy),
       .done     (sweep_done),
       .err      (mon_err)
@@ -203,8 +220,10 @@ module guphi_ctrl
       .rst_n  (rst_mon_n),
       .req    (req),
       .mon_q  (mon_q),
+      .ref_cnt(ref_mon),
       .ack    (ack),
-      .ones   (ones)
+      .ones   (ones),
+      .refs   (refs)
   );
 
   // ---- lanes: mission-mode codes, or the sweep's code while it reads that lane

@@ -62,6 +62,21 @@ package guphi_pkg;
   localparam int MON_TIMEOUT_LOG2  = 17;
   localparam int MON_READINGS      = 10;  // eight adjacent phase pairs, then lane 0 and lane 1
 
+  // The monitor's ratio check. Each count also counts the reference cycles over its 2^16 samples
+  // (clk_ref counted in Gray code, crossed into mon_clk): refs = 2^16 T_mon / T_ref, which with
+  // T_ref = 8 T (the loop locked) is 4096 r, r = T_mon / (T/2) in fixed point with 12 fractional
+  // bits. Near r = p/q of small q the 2^16 samples fall on q phases of the XOR's half period only
+  // and the count errs by up to T/(2q) (tens of ps; docs/failures/2026-12-20-mon-ring-ratio.md):
+  // a count is flagged near when q refs lies within MON_NEAR_LSB of a multiple of 4096 for some
+  // q = 1..MON_NEAR_QMAX. 16 bits hold refs for r below 16 (mon_ring at 0.5 GHz and up at 4 GHz;
+  // r is 5.8 to 13.7 over the corners and +-3 % about each); the check needs only its low 12 bits.
+  // MON_NEAR_LSB = 8: the count's own error falls to about 1.8 / (q d) ps at a distance d (in
+  // 1/4096) of q r from p (model/monitor.py, ideal pulses), and refs is exact to one count, which
+  // moves q refs by up to q: d >= 8 - q leaves at most 0.26 ps at q = 1 and less above.
+  localparam int MON_REF_W      = 16;
+  localparam int MON_NEAR_QMAX  = 6;
+  localparam int MON_NEAR_LSB   = 8;
+
   // Register map (5-bit addresses, 16-bit data; see the register document for fields).
   localparam logic [4:0] A_CTRL      = 5'h00;
   localparam logic [4:0] A_STATUS    = 5'h01;
@@ -71,6 +86,8 @@ package guphi_pkg;
   localparam logic [4:0] A_MONCFG    = 5'h05;
   localparam logic [4:0] A_MONMEAN   = 5'h06;
   localparam logic [4:0] A_TABLE0    = 5'h07;  // bands 0..3, 4 bits each; A_TABLE0+1..+3: 4..15
+  localparam logic [4:0] A_MONNEAR   = 5'h0b;  // [9:0] reading k's count was near a small ratio
+  localparam logic [4:0] A_MONRATIO  = 5'h0c;  // the last count's refs (4096 T_mon / (T/2))
   localparam logic [4:0] A_MONRES0   = 5'h10;  // 0x10..0x17 pairs 0..7, 0x18 lane 0, 0x19 lane 1
   localparam logic [4:0] A_ID        = 5'h1f;
   localparam logic [15:0] ID_VALUE   = 16'h6701;
@@ -80,14 +97,6 @@ package guphi_pkg;
     logic [15:0] t;
     for (int i = 0; i < 16; i++) t[i] = (i < int'(n));
     return t;
-  endfunction
-
-  // Binary value of a Gray code.
-  function automatic logic [FBCNT_W-1:0] gray2bin(input logic [FBCNT_W-1:0] g);
-    logic [FBCNT_W-1:0] b;
-    b[FBCNT_W-1] = g[FBCNT_W-1];
-    for (int i = FBCNT_W - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
-    return b;
   endfunction
 
 endpackage

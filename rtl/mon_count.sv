@@ -9,6 +9,10 @@
 // hold until the next reading: the clk_ref side sees ack through its own sync2, two or three of its
 // cycles later, when `ones` has long been stable (a toggle handshake, the count crossing as held
 // data). `ones` is 17 bits: 0 to 65536 (all ones when the XOR is always high).
+// ref_cnt is clk_ref's cycle count in this clock (gray_cross, lagging two to three mon_clk edges, the
+// same lag at both ends): it is taken at the edge that starts a count and at the edge of its last
+// sample, 2^16 mon_clk cycles later, and `refs` = their difference (modulo 2^MON_REF_W, exact to
+// one count) goes out with `ones`, held the same way: the reference cycles over the count's samples.
 module mon_count
   import guphi_pkg::*;
 (
@@ -16,12 +20,15 @@ module mon_count
     input  logic                      rst_n,
     input  logic                      req,
     input  logic                      mon_q,
+    input  logic [MON_REF_W-1:0]      ref_cnt,
     output logic                      ack,
-    output logic [MON_SAMPLES_LOG2:0] ones
+    output logic [MON_SAMPLES_LOG2:0] ones,
+    output logic [MON_REF_W-1:0]      refs
 );
   logic req_s, req_seen, counting, q_r;
   logic [MON_SAMPLES_LOG2-1:0] n;
   logic [MON_SAMPLES_LOG2:0]   acc;
+  logic [MON_REF_W-1:0]        ref0;
 
   sync2 u_req (
       .clk  (mon_clk),
@@ -39,6 +46,8 @@ module mon_count
       acc      <= '0;
       ack      <= 1'b0;
       ones     <= '0;
+      ref0     <= '0;
+      refs     <= '0;
     end else begin
       q_r <= mon_q;
       if (counting) begin
@@ -47,6 +56,7 @@ module mon_count
         if (n == '1) begin
           counting <= 1'b0;
           ones     <= acc + q_r;
+          refs     <= ref_cnt - ref0;
           ack      <= ~ack;
         end
       end else if (req_s != req_seen) begin
@@ -54,6 +64,7 @@ module mon_count
         counting <= 1'b1;
         n        <= '0;
         acc      <= '0;
+        ref0     <= ref_cnt;
       end
     end
   end

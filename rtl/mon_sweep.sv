@@ -24,6 +24,13 @@
 // clocks of period T apart by dt (0 <= dt <= T/2), ones / 65536 = 2 dt / T; an ideal adjacent pair
 // (dt = T/8) reads 16384. mean = the mean of the eight pairs' readings (sum / 8, truncated), the value
 // spacing is reported against. A start while a sweep runs is ignored.
+// Ratio check: each count comes with refs (mon_count: the reference cycles over its 2^16 samples,
+// 4096 r for r = T_mon / (T/2)); a count is near when, for some q = 1..MON_NEAR_QMAX, q refs lies
+// within MON_NEAR_LSB of a multiple of 4096 (the low 12 bits of q refs within MON_NEAR_LSB of 0 or
+// 4096): mon_ring's period is then near a ratio p/q of small q to the XOR's half period, where the
+// count errs (the package's comment). A reading is near when either of its counts is: near[k] is
+// set with res[k] (cleared at a sweep's start), and refs of the last count is kept (ratio). The
+// reading is still stored; software takes a near reading as no reading (the register document).
 // Widths: item 4 bits (readings 0..9); sum 19 bits (eight 16-bit readings); first 16 bits (the
 // a, b count while b, a runs), pair 17 bits (the two counts' sum); wait_cnt
 // MON_TIMEOUT_LOG2 = 17 bits (the time-out); settle log2(MON_SETTLE_CYCLES) = 5 bits.
@@ -38,6 +45,7 @@ module mon_sweep
     input  logic                                 force_en,    // run mon_ring outside a sweep
     input  logic                                 ack,         // from mon_count, mon_clk domain
     input  logic [MON_SAMPLES_LOG2:0]            ones,        // from mon_count, held while ack is
+    input  logic [MON_REF_W-1:0]                 refs,        // from mon_count, held with ones
     output logic                                 req,
     output logic [3:0]                           mon_sa,
     output logic [3:0]                           mon_sb,
@@ -46,6 +54,8 @@ module mon_sweep
     output logic                                 l1_ovr,
     output logic [MON_READINGS-1:0][15:0]        res,
     output logic [15:0]                          mean,
+    output logic [MON_READINGS-1:0]              near,
+    output logic [MON_REF_W-1:0]                 ratio,
     output logic                                 busy,
     output logic                                 done,
     output logic                                 err
@@ -70,6 +80,20 @@ module mon_sweep
   logic [15:0]                 avg;
 
   localparam logic [3:0] MON_PARK = 4'hF;
+
+  // a count near a small ratio: q refs within MON_NEAR_LSB of a multiple of 4096, q = 1..QMAX
+  function automatic logic near_ratio(input logic [MON_REF_W-1:0] r);
+    logic [11:0] x;
+    logic        hit;
+    hit = 1'b0;
+    for (int q = 1; q <= MON_NEAR_QMAX; q++) begin
+      x = 12'(r * 16'(q));
+      if (x < 12'(MON_NEAR_LSB) || x > 12'(4096 - MON_NEAR_LSB)) hit = 1'b1;
+    end
+    return hit;
+  endfunction
+
+  logic first_near;   // the first count of the reading was near
 
   sync2 u_ack (
       .clk  (clk),
@@ -99,6 +123,9 @@ module mon_sweep
       mon_sb   <= MON_PARK;
       swapped  <= 1'b0;
       first    <= '0;
+      first_near <= 1'b0;
+      near     <= '0;
+      ratio    <= '0;
       l0_ovr   <= 1'b0;
       l1_ovr   <= 1'b0;
       res      <= '0;
@@ -115,6 +142,7 @@ module mon_sweep
             item   <= 4'd0;
             settle <= '0;
             sum    <= '0;
+            near   <= '0;
             swapped <= 1'b0;
             mon_sa <= 4'd0;
             mon_sb <= 4'd1;
@@ -137,6 +165,8 @@ module mon_sweep
             // the a, b count is in: read the pair again as b, a
             ack_seen <= ack_s;
             first    <= sat;
+            first_near <= near_ratio(refs);
+            ratio    <= refs;
             swapped  <= 1'b1;
             mon_sa   <= mon_sb;
             mon_sb   <= mon_sa;
@@ -146,6 +176,8 @@ module mon_sweep
             ack_seen  <= ack_s;
             swapped   <= 1'b0;
             res[item] <= avg;
+            near[item] <= first_near | near_ratio(refs);
+            ratio     <= refs;
             if (item < 4'd8) sum <= sum + 19'(avg);
             settle <= '0;
             if (item == 4'(MON_READINGS - 1)) begin

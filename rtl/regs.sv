@@ -38,6 +38,8 @@ module regs
     input  logic [FBCNT_W-1:0]            cal_count,
     input  logic [MON_READINGS-1:0][15:0] mon_res,
     input  logic [15:0]                   mon_mean,
+    input  logic [MON_READINGS-1:0]       mon_near,
+    input  logic [MON_REF_W-1:0]          mon_ratio,
     // control out
     output logic                          restart,
     output logic                          sweep,
@@ -125,6 +127,8 @@ module regs
           A_OVERRIDE:   reg_rdata <= {3'b000, ovr_icp_en, ovr_icp, 3'b000, ovr_band_en, ovr_band};
           A_MONCFG:     reg_rdata <= {3'b000, mon_force, 1'b0, mon_off, 1'b0, mon_code};
           A_MONMEAN:    reg_rdata <= mon_mean;
+          A_MONNEAR:    reg_rdata <= 16'(mon_near);
+          A_MONRATIO:   reg_rdata <= 16'(mon_ratio);
           A_TABLE0:     reg_rdata <= table_icp[15:0];
           A_TABLE0 + 1: reg_rdata <= table_icp[31:16];
           A_TABLE0 + 2: reg_rdata <= table_icp[47:32];

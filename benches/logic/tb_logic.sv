@@ -20,7 +20,12 @@
 //              register = the pairs' sum / 8, mon_en high during the sweep only, no error; the
 //              multiplexer's b path 3 ps later than its a path (mux_skew_ps, 1500 counts of a count
 //              read one way only), which the swapped count of each reading cancels; the selects
-//              at the park code 4'hF on both, and mon_en low, before and after the sweep.
+//              at the park code 4'hF on both, and mon_en low, before and after the sweep; no
+//              reading flagged near a small ratio (MONNEAR 0), and MONRATIO (the reference cycles
+//              over the last count's 2^16 samples) 8192 f_ring / f_mon within 2.
+//   mon_near   (goes on) mon_clk at 6/26 of the ring (T_mon / (T/2) = 26/3 exactly): every
+//              reading flagged near (MONNEAR 0x3ff), MONRATIO 4096 x 26/3 within 2; then mon_clk
+//              back at its own 0.9191 GHz.
 //   park       after reset: mon_sa = mon_sb = 4'hF and mon_en low.
 //   restart    (goes on) a restart drops lock, raises vc_pre, and the loop locks again.
 //   lol        (goes on) the reference jumps to 575 MHz (past the band's reach): lol high and lock
@@ -414,8 +419,30 @@ module tb_logic;
     end
     rd(A_MONMEAN, d);
     check(int'(d) == sum / 8, $sformatf("monitor: mean %0d = sum / 8 (%0d)", d, sum / 8));
+    rd(A_MONNEAR, d);
+    check(d == 16'h0000, $sformatf("monitor: no reading near a small ratio (MONNEAR 0x%04h)", d));
+    rd(A_MONRATIO, d);
+    pr = 8192.0 * 8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz;
+    check(real'(d) > pr - 2.0 && real'(d) < pr + 2.0,
+          $sformatf("monitor: MONRATIO %0d, 8192 f_ring / f_mon = %.2f", d, pr));
     for (int k = 0; k < 8; k++) m.spacing_ps[k] = 0.0;
     m.mux_skew_ps = 0.0;
+
+    // ---------------- mon_near (tt 500, locked): T_mon / (T/2) = 26/3 exactly
+    m.mon_ghz = 2.0 * 8.0 * m.fref_mhz * 1.0e-3 * 3.0 / 26.0;
+    wr(A_CTRL, 16'h0002);
+    cycles(3);
+    check(dut.sweep_busy, "mon_near: sweep running");
+    wait_for(3, 1200000, took);
+    check(took > 0, $sformatf("mon_near: sweep ends within 1200000 cycles (took %0d)", took));
+    rd(A_STATUS, d);
+    check(d[6] == 1'b1 && d[7] == 1'b0, $sformatf("mon_near: status done, no error (0x%04h)", d));
+    rd(A_MONNEAR, d);
+    check(d == 16'h03ff, $sformatf("mon_near: every reading flagged near (MONNEAR 0x%04h)", d));
+    rd(A_MONRATIO, d);
+    pr = 4096.0 * 26.0 / 3.0;
+    check(real'(d) > pr - 2.0 && real'(d) < pr + 2.0, $sformatf("mon_near: MONRATIO %0d, 4096 x 26/3 = %.2f", d, pr));
+    m.mon_ghz = mon_ghz_of[0];
 
     // ---------------- restart (tt 500)
     wr(A_CTRL, 16'h0001);
