@@ -72,7 +72,11 @@
 # fall0 after a 0: y - yb's rising crossings moved by -rise, its falling ones by -fall); count = the
 # ones; reading = count / 2^16 x T/2 (the logic's scale, docs/registers.md); a pair's reading is the
 # mean of its two orders (mon_sweep's). Every sample is read at f_mon (1 + x), x over +-3 % in 61
-# points, and at every frequency in that span where T_mon / (T/2) is exactly p/q with q <= 6.
+# points, at every frequency in that span where T_mon / (T/2) is exactly p/q with q <= 6, and on
+# either side of each such ratio at the nearest frequency that the logic's ratio check may pass
+# (rtl/mon_sweep.sv: a count whose reference cycles refs = 4096 T_mon / (T/2), exact to one, put
+# q refs within 8 of a multiple of 4096, q = 1..6, flags its reading as no reading); the readings
+# the check rejects (the exact ratios among them) are left out of the figures and counted.
 # Offset: O = mean reading - mean measurement over the eight adjacent pairs, at each sample and
 # frequency (the logic's MONMEAN is their mean reading, and their spacings add up to T), taken off
 # every reading, as spacing is reported against the mean of the eight pairs. err = reading - O -
@@ -89,6 +93,8 @@
 #   ratio_err_ps     the count's own error on a fine sweep (1201 points, ideal pulses; no circuit),
 #                    at ratio_err_f_mon_ghz; count_quant_ps at f_mon itself
 #   worst_sample, worst_f_mon_ghz  where err_ps is
+#   ratio_points, edge_points, rejected_points, rejected_grid_points  the exact ratios read for, the
+#                    zones' edges, the frequencies the ratio check rejects (of them on the grid)
 #   flop_agree, flop_disagree  the model's rule against the transistor flop's q at the acc
 #                    transients' own clock edges (each with the transistor's previous q; edges within
 #                    2 ps of a resolved y - yb edge left out)

@@ -45,6 +45,16 @@ pulses (two pulses of width w a period, w each pair's D) over 16 start phases t_
 flop_agree, flop_disagree: at the real clock edges of the transient (its sclk), the rule above
 against the transistor flop's q (edges within 2 ps of a resolved edge are left out).
 
+The logic's ratio check (rtl/mon_sweep.sv, the register document's "The ratio check"): each count
+also counts the reference cycles over its samples, refs = 2^16 T_mon / T_ref = 4096 T_mon / (T/2)
+(T_ref = 8 T), exact to one count: floor or ceil of that. A count is near when q refs lies within
+NEAR_LSB = 8 of a multiple of 4096 for some q = 1..NEAR_QMAX = 6, and the logic flags the reading
+(MONNEAR): it is no reading. A frequency is read (its errors count) when either of floor and ceil
+of its refs passes the check (a reading the logic may give as valid); one that neither passes is
+rejected. Besides the sweep's grid and the exact ratios p/q (q <= 6, all rejected), the sweep reads
+each zone's edges: on either side of every exact ratio the frequency nearest it that the check may
+pass (refs one count short of the first passing whole count, so that its ceil or floor passes).
+
 PAIRS_CSV (written by the bench; every field required): pair,kind,sa,sb,setoff_ps,measurement_ps,
 w0_ps,level0,rises_ps,falls_ps,clk_ps,q. kind is spacing (one of the eight adjacent ring pairs, in
 order) or lane; level0 is y - yb > 0 (1) or not (0) at w0 - MARGIN_PS; rises_ps and falls_ps are
@@ -315,12 +325,66 @@ def ratio_freqs(f_mon_hz, period_ps, sweep_pct, qmax=6):
     return np.array(sorted(out))
 
 
+NEAR_QMAX = 6             # rtl/guphi_pkg.sv MON_NEAR_QMAX
+NEAR_LSB = 8              # rtl/guphi_pkg.sv MON_NEAR_LSB
+
+
+def refs_exact(f_mon_hz, period_ps, n=N_SAMPLES):
+    """The reference cycles over n samples of f_mon, T_ref = 8 T (not rounded)."""
+    return n * 1e12 / f_mon_hz / (8.0 * period_ps)
+
+
+def near(refs):
+    """The logic's check of a whole count refs: q refs within NEAR_LSB of a multiple of 4096,
+    some q = 1..NEAR_QMAX (the low 12 bits of q refs below NEAR_LSB or above 4096 - NEAR_LSB)."""
+    r = int(refs)
+    if r != refs or r < 0:
+        fail(f"monitor: refs {refs!r} is not a whole count")
+    for q in range(1, NEAR_QMAX + 1):
+        x = (q * r) % 4096
+        if x < NEAR_LSB or x > 4096 - NEAR_LSB:
+            return True
+    return False
+
+
+def read_at(f_mon_hz, period_ps, n=N_SAMPLES):
+    """True when the logic may take a reading at f_mon as valid: floor or ceil of refs passes."""
+    x = refs_exact(f_mon_hz, period_ps, n)
+    return not near(math.floor(x)) or not near(math.ceil(x))
+
+
+def edge_freqs(f_mon_hz, period_ps, sweep_pct, n=N_SAMPLES):
+    """Either side of each exact ratio p/q (q <= NEAR_QMAX) in the span: the frequency nearest it at
+    which the check may pass (refs = R - 1 + 1e-3 for R the first passing count above, R + 1 - 1e-3
+    for R the first below). Frequencies outside the span are left out."""
+    lo_f, hi_f = f_mon_hz * (1 - sweep_pct / 100.0), f_mon_hz * (1 + sweep_pct / 100.0)
+    out = set()
+    for f in ratio_freqs(f_mon_hz, period_ps, sweep_pct, qmax=NEAR_QMAX):
+        x = refs_exact(f, period_ps, n)
+        up = math.ceil(x)
+        while near(up):
+            up += 1
+        dn = math.floor(x)
+        while near(dn):
+            dn -= 1
+        for refs in (up - 1 + 1e-3, dn + 1 - 1e-3):
+            fe = n * 1e12 / (refs * 8.0 * period_ps)
+            if lo_f <= fe <= hi_f:
+                if not read_at(fe, period_ps, n):
+                    fail("monitor: a zone's edge that the check does not pass")
+                out.add(fe)
+    return np.array(sorted(out))
+
+
 def ratio_err(f_mon_hz, period_ps, sweep_pct, points=1201, n=N_SAMPLES):
     """The count's own error over a fine sweep of f_mon (no circuit): the largest |R - w| of ideal
     XOR pulses of width w = T/8, 3T/16 and T/4 (t_0 = 0) at POINTS frequencies over +-sweep_pct %.
-    Near a ratio T_mon / (T/2) = p/q of small q the samples fall on q phases only and this is large."""
+    Near a ratio T_mon / (T/2) = p/q of small q the samples fall on q phases only and this is large;
+    frequencies that the logic's check rejects (read_at) are left out."""
     worst, where = 0.0, f_mon_hz
     for f in sweep_freqs(f_mon_hz, sweep_pct, points):
+        if not read_at(f, period_ps, n):
+            continue
         for w in (period_ps / 8, 3 * period_ps / 16, period_ps / 4):
             e = abs(reading_ps(ideal_count(w, f, period_ps, 0.0, n), period_ps, n) - w)
             if e > worst:
@@ -330,7 +394,9 @@ def ratio_err(f_mon_hz, period_ps, sweep_pct, points=1201, n=N_SAMPLES):
 
 def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, points=1):
     """Each file of PATHS is one sample (one transient); every sample is read at every frequency of
-    the sweep. The figures are the worst over samples and frequencies."""
+    the sweep (the grid, the exact ratios of q <= 6 and the zones' edges) that the logic's check
+    may pass (read_at); the others are rejected. The figures are the worst over samples and the
+    frequencies read."""
     if isinstance(paths, str):
         paths = [paths]
     if not paths:
@@ -338,7 +404,11 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
     th = thresholds(th)
     grid = sweep_freqs(f_mon_hz, sweep_pct, points)
     extra = ratio_freqs(f_mon_hz, period_ps, sweep_pct) if sweep_pct > 0 else np.array([])
-    freqs = np.concatenate([grid, extra])
+    edges = edge_freqs(f_mon_hz, period_ps, sweep_pct, n) if sweep_pct > 0 else np.array([])
+    freqs = np.concatenate([grid, extra, edges])
+    read = np.array([read_at(f, period_ps, n) for f in freqs], dtype=bool)
+    if not read[len(grid) // 2]:
+        fail("monitor: the logic's ratio check rejects f_mon itself: no nominal reading")
     nominal_i = len(grid) // 2
     worst_grid = 0.0
     samples = [read_pairs(p) for p in paths]
@@ -359,6 +429,8 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
                     qc = ideal_count(w, f_mon_hz, period_ps, j * period_ps / 16, n)
                     quant = max(quant, abs(reading_ps(qc, period_ps, n) - w))
         for fi, f in enumerate(freqs):
+            if not read[fi]:
+                continue
             for r in rows:
                 c = count(r["w0_ps"], r["level0"], r["rises"], r["falls"], f, th, period_ps, periods, n)
                 r["count"] = c
@@ -388,6 +460,9 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
     fig["mc_samples"] = len(samples)
     fig["f_points"] = len(grid)
     fig["ratio_points"] = len(extra)
+    fig["edge_points"] = len(edges)
+    fig["rejected_points"] = int((~read).sum())
+    fig["rejected_grid_points"] = int((~read[:len(grid)]).sum())
     fig["err_ps_grid"] = worst_grid
     fig["count_quant_ps"] = quant
     if sweep_pct > 0:
@@ -409,7 +484,7 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
 FIGURES = ("err_ps", "spacing_err_ps", "offset_err_ps", "lane_err_ps", "raw_err_ps", "lane_raw_err_ps",
            "common_offset_abs_ps", "swap_diff_ps", "swapped_pairs", "err_ps_nominal_f",
            "common_offset_ps_nominal_f", "worst_sample", "worst_f_mon_ghz", "count_quant_ps", "samples",
-           "mc_samples", "f_points", "ratio_points", "err_ps_grid", "flop_agree", "flop_disagree", "ratio_err_ps", "ratio_err_f_mon_ghz")
+           "mc_samples", "f_points", "ratio_points", "edge_points", "rejected_points", "rejected_grid_points", "err_ps_grid", "flop_agree", "flop_disagree", "ratio_err_ps", "ratio_err_f_mon_ghz")
 
 
 def main(argv=None):

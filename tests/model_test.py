@@ -581,6 +581,41 @@ class MonitorCount(unittest.TestCase):
         c = monitor.ideal_count(31.25, f[np.argmin(abs(np.array(r[::-1]) - 6.0))], 250.0, 1.0)
         self.assertGreater(abs(monitor.reading_ps(c, 250.0) - 31.25), 20.0)
 
+    def test_near(self):
+        # the logic's check: q refs within 8 of a multiple of 4096, q = 1..6
+        self.assertTrue(monitor.near(35498))      # 3 x 35498 = 26 x 4096 - 2 (26/3)
+        self.assertTrue(monitor.near(35499))      # 26 x 4096 + 1
+        self.assertFalse(monitor.near(35652))     # tt's own ring: 8.704
+        self.assertTrue(monitor.near(6 * 4096 + 7))
+        self.assertFalse(monitor.near(6 * 4096 + 8))
+        self.assertTrue(monitor.near(25259))      # 6 x 25259 = 37 x 4096 + 2 (37/6)
+        self.assertFalse(monitor.near(25260))     # 6 x 25260 = 37 x 4096 + 8: just outside
+        with self.assertRaises(ValueError):
+            monitor.near(35498.5)
+        with self.assertRaises(ValueError):
+            monitor.near(-1)
+
+    def test_read_at_and_edges(self):
+        T = 250.0
+        f_exact = 1e12 / (26.0 / 3.0 * T / 2.0)          # T_mon / (T/2) = 26/3 exactly
+        self.assertFalse(monitor.read_at(f_exact, T))
+        self.assertTrue(monitor.read_at(0.9191e9, T))
+        self.assertAlmostEqual(monitor.refs_exact(f_exact, T), 4096 * 26 / 3, places=6)
+        e = monitor.edge_freqs(0.9191e9, T, 3.0)
+        self.assertEqual(len(e), 12)
+        for f in e:
+            self.assertTrue(monitor.read_at(f, T))
+            # a count further in towards the nearest exact ratio is rejected
+            x = monitor.refs_exact(f, T)
+            r = monitor.ratio_freqs(0.9191e9, T, 3.0)
+            k = np.argmin(abs(monitor.refs_exact(r, T) - x))
+            step = 1.0 if monitor.refs_exact(r[k], T) > x else -1.0
+            self.assertFalse(monitor.read_at(monitor.N_SAMPLES * 1e12 / ((x + step) * 8 * T), T))
+            # and at the edge the count's own error is small (ideal T/8 pulses, four start phases)
+            for t0 in (0.0, 10.0, 37.0, 91.0):
+                c = monitor.ideal_count(31.25, f, T, t0)
+                self.assertLess(abs(monitor.reading_ps(c, T) - 31.25), 0.3)
+
     def test_bad_crossings(self):
         lv, r, f = xor_edges(500.0, 50.0, self.T, self.M, phase=20.0)
         with self.assertRaises(ValueError):     # the level at the start does not fit the crossings
@@ -652,11 +687,13 @@ class MonitorCount(unittest.TestCase):
             r = self.cli([p, p3, "--sweep-pct", "3", "--points", "5"] + opts)
             self.assertEqual(r.returncode, 0, r.stderr)
             fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.strip().splitlines()))
-            # on the five-point grid the worst is the second sample's 1 ps; the sweep also reads the
-            # six ratios p/q (q <= 6) within +-3 % of 0.9191 GHz, where the count itself is far off
+            # on the five-point grid the worst is the second sample's 1 ps; the six ratios p/q
+            # (q <= 6) within +-3 % of 0.9191 GHz, where the count itself is far off, are rejected
+            # by the logic's check, and the twelve frequencies at their zones' edges read near 1 ps
             self.assertAlmostEqual(fig["err_ps_grid"], 1.0, delta=0.08)
             self.assertEqual((fig["mc_samples"], fig["f_points"], fig["ratio_points"]), (2, 5, 6))
-            self.assertGreater(fig["err_ps"], 5.0)
+            self.assertEqual((fig["edge_points"], fig["rejected_points"], fig["rejected_grid_points"]), (12, 6, 0))
+            self.assertAlmostEqual(fig["err_ps"], 1.0, delta=0.3)
             self.assertNotEqual(self.cli([p, "--points", "4", "--sweep-pct", "3"] + opts).returncode, 0)
             r = self.cli([self.write_pairs(d, flip_q=True)] + opts)
             fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.strip().splitlines()))
