@@ -4,45 +4,46 @@ K {}
 V {}
 S {}
 E {}
-T {mon_flop: the monitor's sampling flop, a StrongARM sense amplifier, matched inverters, an SR latch
-of two NOR2. Ports: d db clk q vdd vss. The port db is added to the interface (d clk q vdd vss): the
-flop decides on d - db, which mon_xor gives as y and yb with mirrored timing, so that rising and
-falling pulses are sampled alike.
+T {mon_flop: the monitor's sampling flop, a StrongARM sense amplifier and matched inverters, no latch:
+its output q holds the decision while clk is high and is 0 while clk is low (the logic takes q on
+mon_clk's falling edge, rtl/mon_count.sv). Ports: d db clk q vdd vss. The port db is added to the
+interface (d clk q vdd vss): the flop decides on d - db, which mon_xor gives as y and yb with
+mirrored timing, so that rising and falling pulses are sampled alike.
 
-Topology (27 devices, rvt, l = 20n)
+Topology (23 devices, rvt, l = 20n)
 - clk low: Npc1..Npc4 precharge op, on and the pair's drains p1, p2 to vdd.
 - clk rising: the tail Nt starts the pair Ni1 (d), Ni2 (db); the cross-coupled Nx1, Nx2 (nmos) and
   Npy1, Npy2 (pmos) regenerate; op falls when d > db, on when db > d.
 - op and on each drive one inverter of the same size (Nsp/Nsn to opb, Nrp/Nrn to onb), and nothing
-  else: each side of the regenerating pair sees the same load whatever the latch holds.
-- SR latch of two NOR2 on opb, onb (both low while op, on are precharged, so it holds): qs =
-  NOR(onb, qr), qr = NOR(opb, qs); opb high sets qs. q = NOT qr (Nqp/Nqn); a dummy inverter of the
-  same size on qs (Ndp/Ndn, output qd, loaded only by its wire) gives both latch nodes the same load.
+  else; opb and onb each drive one more inverter of the same size (Nqrp/Nqrn to qr, Nqsp/Nqsn to
+  qs); q = NOT qr (Nqp/Nqn), and a dummy inverter on qs (Ndp/Ndn, output qd, loaded only by its
+  wire) gives qr and qs the same load. Every node after op and on is a function of op and on alone:
+  at each clock edge the whole flop starts from the same precharged state whatever it decided last.
 - No static current in either phase.
 
-Why (docs/failures/2026-12-20-mon-flop-memory.md): the flop of 1bc97cc drove its NAND2 latch from op,
-on directly; the latch side that flips adds its Miller charge to the falling node, so the side that
-had decided last regenerated faster: with the previous decision forced, a rising d was taken up to
-10.70 ps after the clock after a 1 but 9.76 ps after a 0, a falling d 10.82 after a 0 but 9.79
-after a 1 (tt, 1.04 ps of memory). The inverters cut that path: the latch no longer loads op, on.
+Why (docs/failures/2026-12-20-mon-flop-memory.md): any latch that holds the last decision through
+the next evaluation leaves a memory. With an SR latch of two NOR2 on opb, onb (27 devices) the
+previous decision moved the threshold by 0.10 ps at tt and 0.50 ps at ss; with that latch behind a
+NAND2 gate opened 2 or 4 inverter delays after clk (a design check at ss, 2026-12-20) it still moved
+it by 0.70 to 0.75 ps; without the latch (these inverters) by 0.004 ps at tt and 0.0125 ps at ss
+(the bench's part thr on a copy of the flop, 2026-12-20). Before that, the flop of 1bc97cc drove a
+NAND2 latch from op, on directly: 1.04 ps at tt.
 
 Operating point: d, db rail to rail from mon_xor; clk from mon_ring's buffer (about 14 ps edges at tt).
-The sampling instant lies about 10.5 ps after the clock's mid-swing (tt); q changes once a clock period.
+The sampling instant lies about 10.5 ps after the clock's mid-swing (tt); q rises (after a decision
+of 1) about 30 ps after clk rises and falls about as long after clk falls.
 
 Sizes, why
 - Tail, pair and cross-coupled nmos nfin 2: a short decision (a small aperture) against the 31 ps and
   wider pulses; pmos cross pair and precharge nfin 1: enough to restore op, on within the low phase.
-- Inverters, NOR latch, output and dummy inverters nfin 1: they only carry the decision to the
-  counter's input; the smallest gate load on op and on.
+- Inverters, output and dummy inverters nfin 1: they only carry the decision to the counter's input;
+  the smallest gate load on op and on.
 - A TSPC flop sampled rising and falling data 10.8 ps apart (docs/failures/2026-12-18-mon-tspc-aperture.md);
   a single-ended sense amplifier against vdd/2 or against an inverter's complement failed too
   (docs/failures/2026-12-18-mon-sa-complement.md).
 
-Measured: benches/monitor.tcl, part thr (the four thresholds by bisection, the previous decision
-forced, clocked at mon_ring's own period, 13 steps): at tt, 2026-12-20, rise 10.5685 / 10.5125 ps
-after a 1 / after a 0, fall 10.465 / 10.5675 ps: 0.10 ps of memory (1.04 before), just over the
-bench's 0.1 ps bound (docs/failures/2026-12-20-mon-flop-memory.md). The other corners: the
-bench's header.} -400 -606 0 0 0.3 0.3 {}
+Measured: benches/monitor_spec.tcl's part thr (the four thresholds by bisection, the previous
+decision forced, clocked at mon_ring's own period, 13 steps) and benches/monitor.tcl: their headers.} -400 -606 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -150 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -120 0 0 {name=p2 lab=db}
 C {ipin.sym} -400 -90 0 0 {name=p3 lab=clk}
@@ -124,46 +125,26 @@ C {lab_pin.sym} 1340 110 0 1 {name=l57 lab=onb}
 C {lab_pin.sym} 1300 140 0 0 {name=l58 lab=on}
 C {lab_pin.sym} 1340 170 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1340 140 0 1 {name=l60 lab=vss}
-C {asap7_pfet.sym} 1540 140 0 0 {name=Nqsp1 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1560 110 0 1 {name=l61 lab=m1}
-C {lab_pin.sym} 1520 140 0 0 {name=l62 lab=onb}
-C {lab_pin.sym} 1560 170 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1560 140 0 1 {name=l64 lab=vdd}
-C {asap7_pfet.sym} 0 280 0 0 {name=Nqsp2 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 20 250 0 1 {name=l65 lab=qs}
-C {lab_pin.sym} -20 280 0 0 {name=l66 lab=qr}
-C {lab_pin.sym} 20 310 0 1 {name=l67 lab=m1}
-C {lab_pin.sym} 20 280 0 1 {name=l68 lab=vdd}
-C {asap7_nfet.sym} 220 280 0 0 {name=Nqsn1 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 240 250 0 1 {name=l69 lab=qs}
-C {lab_pin.sym} 200 280 0 0 {name=l70 lab=onb}
-C {lab_pin.sym} 240 310 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 240 280 0 1 {name=l72 lab=vss}
-C {asap7_nfet.sym} 440 280 0 0 {name=Nqsn2 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 460 250 0 1 {name=l73 lab=qs}
-C {lab_pin.sym} 420 280 0 0 {name=l74 lab=qr}
-C {lab_pin.sym} 460 310 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 460 280 0 1 {name=l76 lab=vss}
-C {asap7_pfet.sym} 660 280 0 0 {name=Nqrp1 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 680 250 0 1 {name=l77 lab=m2}
-C {lab_pin.sym} 640 280 0 0 {name=l78 lab=opb}
-C {lab_pin.sym} 680 310 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 680 280 0 1 {name=l80 lab=vdd}
-C {asap7_pfet.sym} 880 280 0 0 {name=Nqrp2 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 900 250 0 1 {name=l81 lab=qr}
-C {lab_pin.sym} 860 280 0 0 {name=l82 lab=qs}
-C {lab_pin.sym} 900 310 0 1 {name=l83 lab=m2}
-C {lab_pin.sym} 900 280 0 1 {name=l84 lab=vdd}
-C {asap7_nfet.sym} 1100 280 0 0 {name=Nqrn1 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1120 250 0 1 {name=l85 lab=qr}
-C {lab_pin.sym} 1080 280 0 0 {name=l86 lab=opb}
-C {lab_pin.sym} 1120 310 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1120 280 0 1 {name=l88 lab=vss}
-C {asap7_nfet.sym} 1320 280 0 0 {name=Nqrn2 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1340 250 0 1 {name=l89 lab=qr}
-C {lab_pin.sym} 1300 280 0 0 {name=l90 lab=qs}
-C {lab_pin.sym} 1340 310 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1340 280 0 1 {name=l92 lab=vss}
+C {asap7_pfet.sym} 1540 140 0 0 {name=Nqrp model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1560 110 0 1 {name=l201 lab=qr}
+C {lab_pin.sym} 1520 140 0 0 {name=l202 lab=opb}
+C {lab_pin.sym} 1560 170 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 1560 140 0 1 {name=l204 lab=vdd}
+C {asap7_nfet.sym} 0 280 0 0 {name=Nqrn model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 250 0 1 {name=l205 lab=qr}
+C {lab_pin.sym} -20 280 0 0 {name=l206 lab=opb}
+C {lab_pin.sym} 20 310 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 20 280 0 1 {name=l208 lab=vss}
+C {asap7_pfet.sym} 220 280 0 0 {name=Nqsp model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 240 250 0 1 {name=l209 lab=qs}
+C {lab_pin.sym} 200 280 0 0 {name=l210 lab=onb}
+C {lab_pin.sym} 240 310 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 240 280 0 1 {name=l212 lab=vdd}
+C {asap7_nfet.sym} 440 280 0 0 {name=Nqsn model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 460 250 0 1 {name=l213 lab=qs}
+C {lab_pin.sym} 420 280 0 0 {name=l214 lab=onb}
+C {lab_pin.sym} 460 310 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 460 280 0 1 {name=l216 lab=vss}
 C {asap7_pfet.sym} 1540 280 0 0 {name=Nqp model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1560 250 0 1 {name=l93 lab=q}
 C {lab_pin.sym} 1520 280 0 0 {name=l94 lab=qr}
@@ -220,12 +201,6 @@ C {lab_pin.sym} 1100 850 0 0 {name=l130 lab=vss}
 C {capa.sym} 1210 820 0 0 {name=Cw12 m=1 value=\{cwire\}}
 C {lab_pin.sym} 1210 790 0 0 {name=l131 lab=qr}
 C {lab_pin.sym} 1210 850 0 0 {name=l132 lab=vss}
-C {capa.sym} 0 930 0 0 {name=Cw13 m=1 value=\{cwire\}}
-C {lab_pin.sym} 0 900 0 0 {name=l133 lab=m1}
-C {lab_pin.sym} 0 960 0 0 {name=l134 lab=vss}
-C {capa.sym} 110 930 0 0 {name=Cw14 m=1 value=\{cwire\}}
-C {lab_pin.sym} 110 900 0 0 {name=l135 lab=m2}
-C {lab_pin.sym} 110 960 0 0 {name=l136 lab=vss}
 C {capa.sym} 220 930 0 0 {name=Cw15 m=1 value=\{cwire\}}
 C {lab_pin.sym} 220 900 0 0 {name=l137 lab=q}
 C {lab_pin.sym} 220 960 0 0 {name=l138 lab=vss}

@@ -2,8 +2,10 @@
 // Clock: mon_clk (mon_ring's free-running clock, about 0.6 to 1.3 GHz over the corners). Reset:
 // rst_n (synchronised to mon_clk), asynchronous, active low.
 //
-// mon_q is the monitor flop's output, already on mon_clk; it is taken into one more flop and its ones
-// are counted over 2^MON_SAMPLES_LOG2 = 65536 samples (the specification's count). A reading starts
+// mon_q is the monitor flop's output: its decision at mon_clk's rising edge, held while mon_clk is
+// high and 0 while it is low (mon_flop has no latch: one that holds a decision through the next
+// evaluation gave the flop a memory of it). It is taken on mon_clk's falling edge (q_n), then into
+// one more flop on the rising edge, and its ones are counted over 2^MON_SAMPLES_LOG2 = 65536 samples (the specification's count). A reading starts
 // when the request toggle from clk_ref (req, through sync2) differs from the last one served; at its
 // end the count goes into `ones` and the acknowledge toggle `ack` flips on the same edge, and both
 // hold until the next reading: the clk_ref side sees ack through its own sync2, two or three of its
@@ -25,7 +27,7 @@ module mon_count
     output logic [MON_SAMPLES_LOG2:0] ones,
     output logic [MON_REF_W-1:0]      refs
 );
-  logic req_s, req_seen, counting, q_r;
+  logic req_s, req_seen, counting, q_n, q_r;
   logic [MON_SAMPLES_LOG2-1:0] n;
   logic [MON_SAMPLES_LOG2:0]   acc;
   logic [MON_REF_W-1:0]        ref0;
@@ -36,6 +38,12 @@ module mon_count
       .d    (req),
       .q    (req_s)
   );
+
+  // the flop's decision, taken while it is held (mon_clk high, half a period after the edge)
+  always_ff @(negedge mon_clk or negedge rst_n) begin
+    if (!rst_n) q_n <= 1'b0;
+    else q_n <= mon_q;
+  end
 
   always_ff @(posedge mon_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -49,7 +57,7 @@ module mon_count
       ref0     <= '0;
       refs     <= '0;
     end else begin
-      q_r <= mon_q;
+      q_r <= q_n;
       if (counting) begin
         acc <= acc + q_r;
         n   <= n + 1'b1;

@@ -27,7 +27,8 @@
 //   monitor    mon_clk: a free-running clock at mon_ghz while mon_en is high (held low otherwise);
 //              mon_q = XOR of the selected signals (mon_sa, mon_sb: 0..7 phases, 8 and even codes
 //              above lane 0, 9 and odd codes above lane 1), sampled at each mon_clk rising edge and
-//              given out 15 ps later (the monitor flop's clock-to-q). The b path (mon_sb) lags the a
+//              given out 15 ps later (the monitor flop's clock-to-q), 0 again 15 ps after mon_clk
+//              falls (mon_flop has no latch: it holds its decision only while its clock is high). The b path (mon_sb) lags the a
 //              path by mux_skew_ps (a mismatch of the multiplexer's two paths, which the sweep's
 //              swapped count cancels). mon_sa = mon_sb = 4'hF is mon_mux's park code: both paths
 //              held still, mon_q 0.
@@ -280,7 +281,7 @@ module pll_model (
         #(1000.0);
       end else begin
         half = 0.5e3 / mon_ghz;
-        #(half);
+        #(half - 15.0);   // the low phase: 15 ps of it passed after mon_clk fell (below)
         mon_clk = 1'b1;
         if (mon_sa == 4'hF && mon_sb == 4'hF) v = 1'b0;
         else v = level(mon_sa, $realtime) ^ level(mon_sb, $realtime - mux_skew_ps);
@@ -288,6 +289,8 @@ module pll_model (
         mon_q = v;
         #(half - 15.0);
         mon_clk = 1'b0;
+        #(15.0);
+        mon_q = 1'b0;
       end
     end
   end
