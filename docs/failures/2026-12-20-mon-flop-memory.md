@@ -22,17 +22,26 @@
   inverter's load (27 devices, was 21). The count model (model/monitor.py) now takes the four
   thresholds and decides each sample with the pair that follows its previous decision, and the
   bench's part thr bisects 13 steps (0.007 ps) and fails above THR_BOUND = 0.1 ps.
-- Not yet whole: on the new flop at tt (`MON_PARTS="ring thr" signoff sim signoff/guphi.toml
-  monitor --corner tt`, 2026-12-20, 13 steps) the thresholds are 10.5685 / 10.5125 ps (rise after
-  a 1 / after a 0) and 10.465 / 10.5675 ps (fall): 0.056 and 0.1025 ps of memory, ten times less
-  than before but just over the 0.1 ps bound, so the bench fails at its end. At the other corners
-  (the bench runs of 2026-12-20, `signoff sim signoff/guphi.toml monitor --corner C`): ss 15.376 /
-  14.8755 and 14.7465 / 15.2245 ps (0.50 ps of memory), ff 7.969 / 7.9855 and 7.9635 / 7.943 ps
-  (0.02 ps). The memory grows as the corner slows; the wire load doubled was not run. A second inverter in
-  each path (op to a NAND2 latch through two inverters, 31 devices) measured 10.554 / 10.4505 and
-  10.496 / 10.552 ps (0.1035 and 0.056 ps): no better, so the latch is no longer what remembers,
-  and the single inverter (fewer devices) was kept. What is left leans the same way (towards the
-  last decision) in both flops; the next suspects are the history of the XOR's floating stack
-  nodes (a forced 1 toggles the XOR's input a cycle before the test, a forced 0 does not, which can
-  change the slope of y - yb at its crossing) and the tail node's charge at the start of
-  evaluation. Neither was separated in this session.
+- Not whole after that fix: on that flop at tt (`MON_PARTS="ring thr" signoff sim signoff/guphi.toml
+  monitor --corner tt`, 2026-12-20, 13 steps) the thresholds were 10.5685 / 10.5125 ps (rise after
+  a 1 / after a 0) and 10.465 / 10.5675 ps (fall): 0.056 and 0.1025 ps of memory, just over the 0.1
+  ps bound. At the other corners (the bench runs of 2026-12-20): ss 15.376 / 14.8755 and 14.7465 /
+  15.2245 ps (0.50 ps), ff 7.969 / 7.9855 and 7.9635 / 7.943 ps (0.02 ps). A second inverter in
+  each path (op to a NAND2 latch through two inverters, 31 devices) measured 0.1035 and 0.056 ps at
+  tt: no better.
+- Where the rest was (design checks of 2026-12-20 at ss, the spec bench's part thr run on copies of
+  the flop, 13 steps): with mon_xor replaced by inverters driving y and yb, the memory stayed (0.71
+  ps), so the XOR's history is not it; every internal node of the flop (tl, p1, p2, op, on, opb,
+  onb) stood at the same voltage 200, 30 and 5 ps before the test edge after a 1 and after a 0,
+  only the latch's qs and qr differing; with the latch taken out (qr and qs plain inverters of opb
+  and onb, no cross-coupling) the memory fell to 0.0125 ps at ss and 0.004 ps at tt. With the latch
+  kept but behind a NAND2 of opb (onb) and clk delayed by 2 or 4 inverters, either order of its
+  stack, it was 0.70 to 0.75 ps: the latch's state reaches the decision even when its inputs are
+  gated, near the threshold where the sense amplifier resolves late. Skewed inverters (two pmos in
+  series, nmos nfin 2) made it 4.2 ps.
+- Fix: no latch. op and on each drive one inverter, opb and onb each one more (qr, qs), q = NOT qr
+  and a dummy inverter on qs (23 devices). q holds the decision while clk is high and is 0 while it
+  is low; rtl/mon_count.sv takes mon_q on mon_clk's falling edge (half a period after the decision)
+  and counts it on the next rising edge. The logic bench's model of the flop gives q back to 0
+  after mon_clk falls, so a counter that took q on the rising edge would read every sample 0.
+  Figures on the new flop: the monitor benches' headers (runs of 2026-12-20).

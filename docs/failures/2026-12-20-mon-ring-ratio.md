@@ -15,12 +15,23 @@
   frequency in that span where the ratio is exactly p/q with q <= 6 (err_ps is the worst over
   both; err_ps_grid the worst over the 61 points alone; ratio_err_ps the count's own error on the
   fine sweep). This shows the failure; it does not mend it.
-- Fix, not yet made (it needs a port through spice/monitor.spice, guphi_top and guphi_ctrl): take
-  the ratio off small fractions by design. Tried in the model only: a one-bit LFSR dither of the
-  period (7, 9 and 15 bits, 1 to 10 % of the period) does not help: its own period makes a new
-  ratio, and the random walk it adds costs more than it takes off (worst errors 2 to 25 ps over
-  the sweep). What the numbers point to: the logic measures f_mon / f_ref (mon_clk cycles counted
-  over a fixed count of reference cycles) and steps a load code of mon_ring (a switched
-  capacitor) until the ratio is at least 1/N away from every p/q of small q, or rejects the reading
-  with a flag; or the ring's load is stepped by the count's upper bits so that one count spans a
-  whole unit of the ratio, over which the mean error of the folded samples is zero.
+- Fix (2026-12-20): the logic measures the ratio and flags what it cannot read. Each count also
+  counts the reference cycles over its 2^16 samples (clk_ref counted in Gray code and carried into
+  mon_clk, taken at the count's first and last edge: refs = 4096 T_mon / (T/2), exact to one); a
+  count is near when q refs lies within 8 of a multiple of 4096 for some q = 1..6, and its reading
+  is flagged in MONNEAR (rtl/mon_sweep.sv; the register document, "The ratio check"). The width: the
+  ideal count's error falls to about 1.8 / (q d) ps at a distance d (in 1/4096) of q T_mon / (T/2)
+  from p (design check, model.monitor.ideal_count, 2^16 samples, widths 0.15 to 0.85 of T/2), and
+  refs moves q refs by up to q, so d >= 8 - q leaves at most about 0.26 ps. The flags take 0.8 %
+  of the ratios out (q <= 6); the logic bench's case mon_near reads at 26/3 exactly and finds every
+  reading flagged. The model leaves the flagged readings out and reads each zone's edges (the
+  nearest frequency either side that the check may pass); on the ideal pulses those read at most
+  0.09, 0.10 and 0.05 ps at tt, ss and ff. A dither of the ring was not built: the rule needs no
+  port and no device.
+- What the check does not take off: at a ratio of larger q (7 and up) the count's own error stays,
+  up to T/(2q) at an exact ratio. The fine sweep of ideal pulses (ratio_err_ps, 1201 frequencies,
+  the check applied) reads 1.98 ps at tt (0.9000 GHz, 80/9), 2.31 ps at ss (0.6112 GHz) and 0.65
+  ps at ff; over 3001 frequencies at tt the error passes 0.5 ps at 0.2 % of them and 1 ps at 0.1 %,
+  with or without the check extended to q <= 20 (3.8 % rejected). These are ratios exact to far
+  more digits than a free-running ring holds over 2^16 cycles (its jitter was not modelled), but
+  nothing in the design takes them off; a ring whose period moves during the count would.
