@@ -48,12 +48,12 @@ against the transistor flop's q (edges within 2 ps of a resolved edge are left o
 The logic's ratio check (rtl/mon_sweep.sv, the register document's "The ratio check"): each count
 also counts the reference cycles over its samples, refs = 2^16 T_mon / T_ref = 4096 T_mon / (T/2)
 (T_ref = 8 T), exact to one count: floor or ceil of that. A count is near when q refs lies within
-NEAR_LSB = 8 of a multiple of 4096 for some q = 1..NEAR_QMAX = 6, and the logic flags the reading
+near_w(q) = q + ceil(7.2 / q) of a multiple of 4096 for some q = 1..NEAR_QMAX = 12, and the logic flags the reading
 (MONNEAR): it is no reading. A frequency is read (its errors count) when either of floor and ceil
 of its refs passes the check (a reading the logic may give as valid); one that neither passes is
 rejected. Besides the sweep's grid and the exact ratios p/q (q <= 6, all rejected), the sweep reads
-each zone's edges: on either side of every exact ratio the frequency nearest it that the check may
-pass (refs one count short of the first passing whole count, so that its ceil or floor passes).
+each zone's edges: on either side of every exact ratio of q <= NEAR_QMAX the frequency nearest it
+that the check may pass (refs one count short of the first passing whole count, so that its ceil or floor passes).
 
 PAIRS_CSV (written by the bench; every field required): pair,kind,sa,sb,setoff_ps,measurement_ps,
 w0_ps,level0,rises_ps,falls_ps,clk_ps,q. kind is spacing (one of the eight adjacent ring pairs, in
@@ -325,8 +325,12 @@ def ratio_freqs(f_mon_hz, period_ps, sweep_pct, qmax=6):
     return np.array(sorted(out))
 
 
-NEAR_QMAX = 6             # rtl/guphi_pkg.sv MON_NEAR_QMAX
-NEAR_LSB = 8              # rtl/guphi_pkg.sv MON_NEAR_LSB
+NEAR_QMAX = 12            # rtl/guphi_pkg.sv MON_NEAR_QMAX
+
+
+def near_w(q):
+    """rtl/guphi_pkg.sv mon_near_w: q + ceil(7.2 / q), in 1/4096."""
+    return q + (72 + 10 * q - 1) // (10 * q)
 
 
 def refs_exact(f_mon_hz, period_ps, n=N_SAMPLES):
@@ -335,14 +339,14 @@ def refs_exact(f_mon_hz, period_ps, n=N_SAMPLES):
 
 
 def near(refs):
-    """The logic's check of a whole count refs: q refs within NEAR_LSB of a multiple of 4096,
-    some q = 1..NEAR_QMAX (the low 12 bits of q refs below NEAR_LSB or above 4096 - NEAR_LSB)."""
+    """The logic's check of a whole count refs: q refs within near_w(q) of a multiple of 4096,
+    some q = 1..NEAR_QMAX (the low 12 bits of q refs below w or above 4096 - w)."""
     r = int(refs)
     if r != refs or r < 0:
         fail(f"monitor: refs {refs!r} is not a whole count")
     for q in range(1, NEAR_QMAX + 1):
         x = (q * r) % 4096
-        if x < NEAR_LSB or x > 4096 - NEAR_LSB:
+        if x < near_w(q) or x > 4096 - near_w(q):
             return True
     return False
 

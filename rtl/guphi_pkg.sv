@@ -66,16 +66,18 @@ package guphi_pkg;
   // (clk_ref counted in Gray code, crossed into mon_clk): refs = 2^16 T_mon / T_ref, which with
   // T_ref = 8 T (the loop locked) is 4096 r, r = T_mon / (T/2) in fixed point with 12 fractional
   // bits. Near r = p/q of small q the 2^16 samples fall on q phases of the XOR's half period only
-  // and the count errs by up to T/(2q) (tens of ps; docs/failures/2026-12-20-mon-ring-ratio.md):
-  // a count is flagged near when q refs lies within MON_NEAR_LSB of a multiple of 4096 for some
-  // q = 1..MON_NEAR_QMAX. 16 bits hold refs for r below 16 (mon_ring at 0.5 GHz and up at 4 GHz;
-  // r is 5.8 to 13.7 over the corners and +-3 % about each); the check needs only its low 12 bits.
-  // MON_NEAR_LSB = 8: the count's own error falls to about 1.8 / (q d) ps at a distance d (in
+  // and the count errs by up to T/(2q) (tens of ps at q <= 6, a few at q up to 12;
+  // docs/failures/2026-12-20-mon-ring-ratio.md): a count is flagged near when q refs lies within
+  // mon_near_w(q) of a multiple of 4096 for some q = 1..MON_NEAR_QMAX. 16 bits hold refs for r
+  // below 16 (r is 5.8 to 13.7 over the corners and +-3 % about each); the check needs only its low
+  // 12 bits. The width: the count's own error falls to about 1.8 / (q d) ps at a distance d (in
   // 1/4096) of q r from p (model/monitor.py, ideal pulses), and refs is exact to one count, which
-  // moves q refs by up to q: d >= 8 - q leaves at most 0.26 ps at q = 1 and less above.
+  // moves q refs by up to q: w(q) = q + ceil(7.2 / q) leaves d >= ceil(7.2 / q), at most 0.25 ps.
   localparam int MON_REF_W      = 16;
-  localparam int MON_NEAR_QMAX  = 6;
-  localparam int MON_NEAR_LSB   = 8;
+  localparam int MON_NEAR_QMAX  = 12;
+  function automatic int mon_near_w(input int q);
+    return q + (72 + 10 * q - 1) / (10 * q);   // q + ceil(7.2 / q)
+  endfunction
 
   // Register map (5-bit addresses, 16-bit data; see the register document for fields).
   localparam logic [4:0] A_CTRL      = 5'h00;

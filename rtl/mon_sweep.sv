@@ -26,8 +26,7 @@
 // spacing is reported against. A start while a sweep runs is ignored.
 // Ratio check: each count comes with refs (mon_count: the reference cycles over its 2^16 samples,
 // 4096 r for r = T_mon / (T/2)); a count is near when, for some q = 1..MON_NEAR_QMAX, q refs lies
-// within MON_NEAR_LSB of a multiple of 4096 (the low 12 bits of q refs within MON_NEAR_LSB of 0 or
-// 4096): mon_ring's period is then near a ratio p/q of small q to the XOR's half period, where the
+// within mon_near_w(q) of a multiple of 4096 (the low 12 bits of q refs within w of 0 or 4096): mon_ring's period is then near a ratio p/q of small q to the XOR's half period, where the
 // count errs (the package's comment). A reading is near when either of its counts is: near[k] is
 // set with res[k] (cleared at a sweep's start), and refs of the last count is kept (ratio). The
 // reading is still stored; software takes a near reading as no reading (the register document).
@@ -81,14 +80,14 @@ module mon_sweep
 
   localparam logic [3:0] MON_PARK = 4'hF;
 
-  // a count near a small ratio: q refs within MON_NEAR_LSB of a multiple of 4096, q = 1..QMAX
+  // a count near a small ratio: q refs within mon_near_w(q) of a multiple of 4096, q = 1..QMAX
   function automatic logic near_ratio(input logic [MON_REF_W-1:0] r);
     logic [11:0] x;
     logic        hit;
     hit = 1'b0;
     for (int q = 1; q <= MON_NEAR_QMAX; q++) begin
       x = 12'(r * 16'(q));
-      if (x < 12'(MON_NEAR_LSB) || x > 12'(4096 - MON_NEAR_LSB)) hit = 1'b1;
+      if (x < 12'(mon_near_w(q)) || x > 12'(4096 - mon_near_w(q))) hit = 1'b1;
     end
     return hit;
   endfunction

@@ -582,12 +582,14 @@ class MonitorCount(unittest.TestCase):
         self.assertGreater(abs(monitor.reading_ps(c, 250.0) - 31.25), 20.0)
 
     def test_near(self):
-        # the logic's check: q refs within 8 of a multiple of 4096, q = 1..6
+        # the logic's check: q refs within q + ceil(7.2 / q) of a multiple of 4096, q = 1..12
         self.assertTrue(monitor.near(35498))      # 3 x 35498 = 26 x 4096 - 2 (26/3)
         self.assertTrue(monitor.near(35499))      # 26 x 4096 + 1
         self.assertFalse(monitor.near(35652))     # tt's own ring: 8.704
-        self.assertTrue(monitor.near(6 * 4096 + 7))
-        self.assertFalse(monitor.near(6 * 4096 + 8))
+        self.assertEqual([monitor.near_w(q) for q in (1, 2, 6, 7, 12)], [9, 6, 8, 9, 13])
+        self.assertTrue(monitor.near(6 * 4096 + 8))
+        self.assertFalse(monitor.near(6 * 4096 + 9))
+        self.assertTrue(monitor.near(53833))      # 7 x 53833 = 92 x 4096 - 1 (92/7, near a grid point at ss)
         self.assertTrue(monitor.near(25259))      # 6 x 25259 = 37 x 4096 + 2 (37/6)
         self.assertFalse(monitor.near(25260))     # 6 x 25260 = 37 x 4096 + 8: just outside
         with self.assertRaises(ValueError):
@@ -602,12 +604,12 @@ class MonitorCount(unittest.TestCase):
         self.assertTrue(monitor.read_at(0.9191e9, T))
         self.assertAlmostEqual(monitor.refs_exact(f_exact, T), 4096 * 26 / 3, places=6)
         e = monitor.edge_freqs(0.9191e9, T, 3.0)
-        self.assertEqual(len(e), 12)
+        self.assertEqual(len(e), 48)             # both sides of 24 ratios of q <= 12
         for f in e:
             self.assertTrue(monitor.read_at(f, T))
             # a count further in towards the nearest exact ratio is rejected
             x = monitor.refs_exact(f, T)
-            r = monitor.ratio_freqs(0.9191e9, T, 3.0)
+            r = monitor.ratio_freqs(0.9191e9, T, 3.0, qmax=monitor.NEAR_QMAX)
             k = np.argmin(abs(monitor.refs_exact(r, T) - x))
             step = 1.0 if monitor.refs_exact(r[k], T) > x else -1.0
             self.assertFalse(monitor.read_at(monitor.N_SAMPLES * 1e12 / ((x + step) * 8 * T), T))
@@ -689,10 +691,11 @@ class MonitorCount(unittest.TestCase):
             fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.strip().splitlines()))
             # on the five-point grid the worst is the second sample's 1 ps; the six ratios p/q
             # (q <= 6) within +-3 % of 0.9191 GHz, where the count itself is far off, are rejected
-            # by the logic's check, and the twelve frequencies at their zones' edges read near 1 ps
+            # by the logic's check, and the 48 frequencies at the edges of the check's zones (24
+            # ratios of q <= 12) read near 1 ps
             self.assertAlmostEqual(fig["err_ps_grid"], 1.0, delta=0.08)
             self.assertEqual((fig["mc_samples"], fig["f_points"], fig["ratio_points"]), (2, 5, 6))
-            self.assertEqual((fig["edge_points"], fig["rejected_points"], fig["rejected_grid_points"]), (12, 6, 0))
+            self.assertEqual((fig["edge_points"], fig["rejected_points"], fig["rejected_grid_points"]), (48, 6, 0))
             self.assertAlmostEqual(fig["err_ps"], 1.0, delta=0.3)
             self.assertNotEqual(self.cli([p, "--points", "4", "--sweep-pct", "3"] + opts).returncode, 0)
             r = self.cli([self.write_pairs(d, flip_q=True)] + opts)

@@ -43,7 +43,7 @@ after rst_n rises (its reset synchroniser), so a write in those two cycles is lo
 | 0x08 | TABLE1 | RW | BAND_ICP[7:4] | [4(b-4)+3:4(b-4)] | bands 4..7 |
 | 0x09 | TABLE2 | RW | BAND_ICP[11:8] | | bands 8..11 |
 | 0x0a | TABLE3 | RW | BAND_ICP[15:12] | | bands 12..15 |
-| 0x0b | MONNEAR | R | 0 | [9:0] | bit k: reading k (0x10 + k) is not a reading: a count of it ran with mon_ring near a ratio p/q, q <= 6, to the phases' half period (the monitor sweep's ratio check); cleared at a sweep's start |
+| 0x0b | MONNEAR | R | 0 | [9:0] | bit k: reading k (0x10 + k) is not a reading: a count of it ran with mon_ring near a ratio p/q, q <= 12, to the phases' half period (the monitor sweep's ratio check); cleared at a sweep's start |
 | 0x0c | MONRATIO | R | 0 | [15:0] | the reference cycles over the last count's 2^16 samples: 4096 T_mon / (T/2) with the loop locked (T_ref = 8 T) |
 | 0x10..0x17 | MONPAIR0..7 | R | 0 | [15:0] | reading k: ones of mon_q over 2^16 samples with a = ph(k), b = ph(k+1 mod 8) |
 | 0x18 | MONLANE0 | R | 0 | [15:0] | lane 0 at MONCFG.code against ph((code[6:4] + off) mod 8) |
@@ -115,14 +115,15 @@ XOR's half period T/2 the 2^16 samples fall on q phases of it only and the count
 T/(2q) (tens of ps). Each count therefore also counts the reference cycles over its samples
 (clk_ref counted in Gray code and carried into mon_clk, taken at the count's first and last edge:
 exact to one count): refs = 2^16 T_mon / T_ref = 4096 T_mon / (T/2), the ratio with 12 fractional
-bits. A count is near when q refs lies within MON_NEAR_LSB = 8 of a multiple of 4096 for some q =
-1..6; a reading is near when either of its two counts is, and its MONNEAR bit is set. The reading is
-stored as always; software takes a near reading as none (and may read again once the ring has moved,
-or at another supply or temperature). The width: the count's own error falls to about 1.8 / (q d)
-ps at a distance d (in 1/4096) of q T_mon / (T/2) from p, and refs is exact to one count (q refs to
-q): d >= 8 - q leaves at most about 0.26 ps (model/monitor.py, ideal pulses). The check covers
-q <= 6 only: at a ratio of larger q (7 and up) the count's own error stays, T/(2q) at most at an
-exact ratio, and only a ring whose period moves during the count would take it off.
+bits. A count is near when q refs lies within w(q) = q + ceil(7.2 / q) of a multiple of 4096 for
+some q = 1..12 (9, 6, 6, 6, 7, 8, 9, 9, 10, 11, 12, 13 for q = 1..12); a reading is near when either
+of its two counts is, and its MONNEAR bit is set. The reading is stored as always; software takes a
+near reading as none (and may read again once the ring has moved, or at another supply or
+temperature). The width: the count's own error falls to about 1.8 / (q d) ps at a distance d (in
+1/4096) of q T_mon / (T/2) from p, and refs is exact to one count (q refs to q): d >= ceil(7.2 / q)
+leaves at most about 0.25 ps (model/monitor.py, ideal pulses). The zones take about 3 % of the
+ratios out. At a ratio of larger q (13 and up) the count's own error stays, T/(2q) at most at an
+exact ratio; only a ring whose period moves during the count would take it off.
 
 In the logic bench's model (tt, 500 MHz, mon_clk at 0.9191 GHz)
 the ten readings of phases with known offsets came within 6 counts (0.011 ps) of 65536 x 2 dt / T,
