@@ -73,10 +73,11 @@
 # ones; reading = count / 2^16 x T/2 (the logic's scale, docs/registers.md); a pair's reading is the
 # mean of its two orders (mon_sweep's). Every sample is read at f_mon (1 + x), x over +-3 % in 61
 # points, at every frequency in that span where T_mon / (T/2) is exactly p/q with q <= 6, and on
-# either side of each such ratio at the nearest frequency that the logic's ratio check may pass
-# (rtl/mon_sweep.sv: a count whose reference cycles refs = 4096 T_mon / (T/2), exact to one, put
-# q refs within 8 of a multiple of 4096, q = 1..6, flags its reading as no reading); the readings
-# the check rejects (the exact ratios among them) are left out of the figures and counted.
+# either side of each ratio p/q of q <= 12 in the span at the nearest frequency that the logic's
+# ratio check may pass (rtl/mon_sweep.sv: a count whose reference cycles refs = 4096 T_mon / (T/2),
+# exact to one, put q refs within q + ceil(7.2 / q) of a multiple of 4096, q = 1..12, flags its
+# reading as no reading); the readings the check rejects (the exact ratios among them) are left out
+# of the figures and counted.
 # Offset: O = mean reading - mean measurement over the eight adjacent pairs, at each sample and
 # frequency (the logic's MONMEAN is their mean reading, and their spacings add up to T), taken off
 # every reading, as spacing is reported against the mean of the eight pairs. err = reading - O -
