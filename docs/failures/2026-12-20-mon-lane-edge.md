@@ -14,3 +14,23 @@
   the same edge (a lane output buffer sized to the phases' edge, or an input stage in mon_mux
   whose delay does not depend on the edge), or calibrate: the logic reads one ring phase through
   the lane path at a known code and takes the difference off the lane readings.
+- Seen again, 2026-12-20, on the flop without its latch (2026-12-20-mon-flop-memory.md) and the
+  logic's ratio check: the lane readings are not biased high. At ss (`MON_BENCH=spec signoff sim
+  signoff/guphi.toml monitor --corner ss`, commit 891cde8 for the circuits, the model of fa6d2ef)
+  the eight lane errors at the corner's own f_mon are +0.05, -0.46, -1.14, -0.50, +0.48, +0.83,
+  +0.81, -0.53 ps (mean -0.06), the worst over the sweep 1.25 ps (sample 3), against 1.43 ps for the
+  spacings (sample 8). At tt (seven samples of a run on the flop with the latch, stopped by the
+  entry's 30-minute time-out, the model by hand with the check) +0.59, +0.43, -0.83, +0.01, +0.28,
+  -0.13, +0.56 ps. The +1.98 ps of sample 1 at ss in the earlier run read with the flop whose last
+  decision moved its threshold by 0.50 ps; on the new flop the same sample reads +0.05 ps there.
+- What the slower edge does (design check, nominal devices, mon_mux with a = in0, b = in8 static,
+  2026-12-20): the real lane at code 37 has 20-80 % edges of 14.6 / 11.4 ps (rise / fall) at tt
+  against 11.4 / 9.1 ps for ph0 beside it (a stand-in on in8: 9.4 / 7.7 ps). The lane's path through
+  the mux is later than with the stand-in by 0.47 ps at tt and 0.65 ps at ss (mean of rise and fall);
+  the pair-4 inputs' own structure is 0.25 (tt) and 0.40 ps (ss) earlier than pair 0's, so the net
+  is +0.22 and +0.25 ps. A +15 mV draw on in8's level-1 nmos moves the path by 0.46 ps with the real
+  lane against 0.34 ps with the stand-in (0.37 ps for in0's): the slower edge makes mismatch count
+  about a quarter more.
+- Not mended: the figures meet the row with the lane as it is, the effect is a fraction of the
+  mismatch spread, and the mend (a faster edge into in8 and in9, in the lane's output stage or a
+  buffer whose delay the monitor would then read) was not built in this session.
