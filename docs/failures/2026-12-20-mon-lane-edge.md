@@ -22,7 +22,8 @@
   spacings (sample 8). At tt (seven samples of a run on the flop with the latch, stopped by the
   entry's 30-minute time-out, the model by hand with the check) +0.59, +0.43, -0.83, +0.01, +0.28,
   -0.13, +0.56 ps. The +1.98 ps of sample 1 at ss in the earlier run read with the flop whose last
-  decision moved its threshold by 0.50 ps; on the new flop the same sample reads +0.05 ps there.
+  decision moved its threshold by 0.50 ps; on the new flop the same sample reads +0.05 ps there
+  (the flop is the one change between the two; its part in the difference was not separated).
 - What the slower edge does (design check, nominal devices, mon_mux with a = in0, b = in8 static,
   2026-12-20): the real lane at code 37 has 20-80 % edges of 14.6 / 11.4 ps (rise / fall) at tt
   against 11.4 / 9.1 ps for ph0 beside it (a stand-in on in8: 9.4 / 7.7 ps). The lane's path through
