@@ -395,7 +395,7 @@ proc acc_pairs {dir vdd P} {
         set rs [all_in $yr [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
         set fs [all_in $yf [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
         set cks [all_in $ck $w0 $w1]
-        # the flop's q well after each of its clock edges (its latch holds until the next edge)
+        # the flop's q 300 ps after each of its clock edges (it holds the decision while its clock is high)
         set qs [lmap c $cks {expr {[value_at $tp $q [expr {$c + 300}]] > $h ? 1 : 0}}]
         lappend rows [list $name $kind $sa $sb $so [format %.5f $meas] [format %.5f $w0] $lv \
                           [join [lmap x $rs {format %.5f $x}] " "] [join [lmap x $fs {format %.5f $x}] " "] \

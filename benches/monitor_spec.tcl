@@ -590,7 +590,7 @@ proc acc_pairs {dir vdd P name lead} {
         set cks [all_in $ck [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
         set before [all_in $ck 0 [expr {$w0 - $margin}]]
         if {[llength $before]} { set cks [linsert $cks 0 [lindex $before end]] }
-        # the flop's q well after each of its clock edges (its latch holds until the next edge)
+        # the flop's q 300 ps after each of its clock edges (it holds the decision while its clock is high)
         set qs [lmap c $cks {expr {[value_at $tp $q [expr {$c + 300}]] > $h ? 1 : 0}}]
         lappend rows [list $pname $kind $sa $sb $so [format %.5f $meas] [format %.5f $w0] $lv \
                           [join [lmap x $rs {format %.5f $x}] " "] [join [lmap x $fs {format %.5f $x}] " "] \
