@@ -80,6 +80,13 @@
 # 0.191; offset_err_ps 0.097, 0.088, 0.129; lane_err_ps 0.301, 0.418, 0.119; common_offset_ps
 # -0.255, -0.414, -0.060; f_mon_ghz 0.919, 0.601, 1.343; flop_offset_ps 0.154, 0.155, -0.001;
 # flop_disagree 0 at each (4, 5 and 8 clock edges compared).
+# On the flop without its latch (mon_flop of 23 devices, commit 891cde8; `signoff sim
+# signoff/guphi.toml monitor --corner C --out build/sim/old_C`, 2026-12-20, tt on 891cde8, ss and ff
+# on fa6d2ef, the same circuits): err_ps 0.183 (tt), 0.416 (ss), 0.195 (ff); spacing_err_ps 0.103,
+# 0.093, 0.195; offset_err_ps 0.098, 0.090, 0.119; lane_err_ps 0.183, 0.416, 0.107;
+# common_offset_ps -0.106, -0.416, -0.055; f_mon_ghz 0.919, 0.601, 1.343; flop_t_rise / fall
+# 10.531 / 10.530, 14.724 / 14.879, 7.952 / 7.949 ps; power_uw 83.6, 69.6, 107.9; cpu_min 7.57,
+# 6.57, 6.32; no clock edge of the ring fell in a window, so flop_agree and flop_disagree are 0.
 # Checked against a maximum step of 0.5 ps in acc at tt (MON_ACC_TMAX=0.5 in the environment of the
 # same command, 2026-12-19): err_ps 0.253 against 0.301, spacing_err_ps 0.108 against 0.097,
 # lane_err_ps 0.253 against 0.301, common_offset_ps -0.237 against -0.255: the 1 ps step moves the
