@@ -2,9 +2,9 @@
 # (the real lane at known codes, seeded mismatch on every device, the flop's four thresholds after
 # its previous decision, f_mon swept +-3 % about its own), a signoff command bench run through the
 # bench `monitor` with MON_BENCH=spec (`make mon-spec CORNER=...`). It is not yet the bench of the
-# row: at tt and ff its reading errs by 35 and 62 ps at mon_ring's exact small ratios, which the
-# circuit does not yet avoid, and the real lane reads up to 2 ps high at ss (signoff/pending,
-# monitor_spec_bench); CI runs benches/monitor.tcl. It was benches/monitor.tcl on the branch where it
+# row in CI (CI runs benches/monitor.tcl; signoff/pending, monitor_spec_bench); it meets the row at
+# tt, ss and ff on the flop without its latch and the logic's ratio check (the runs below). It was
+# benches/monitor.tcl on the branch where it
 # was built (the runs of 2026-12-20 in this header); before that mon_accuracy.tcl and mon_dev.tcl.
 #
 # What is simulated, at the corner of SIGNOFF_HEADER, every leaf cell its xschem netlist from
@@ -110,15 +110,23 @@
 # Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error),
 # acc_sNN.pairs.csv (the model's input), the decks and logs.
 #
-# Runs (2026-12-20, `signoff sim signoff/guphi.toml monitor --corner C --out build/sim_mon_C`,
-# this bench with the flop of 27 devices; thresholds in ps after the clock's mid-swing,
-# rise1 / rise0 / fall1 / fall0, and the memory):
-#   tt  10.5685 / 10.5125 / 10.465 / 10.5675, 0.1025 (over THR_BOUND: the bench exits 1 at its end)
-#   ss  15.376 / 14.8755 / 14.7465 / 15.2245, 0.5005 (that run stopped at sample 3's lane deck, no
-#       operating point, before the uic retry: docs/failures/2026-12-20-mon-lane-deck-op.md)
-#   ff  7.969 / 7.9855 / 7.9635 / 7.943, 0.0205
-# The flop of 21 devices (1bc97cc), same part thr at tt (11 steps): 10.701 / 9.7575 / 9.788 /
-# 10.824, 1.04.
+# Runs (2026-12-20, `MON_BENCH=spec signoff sim signoff/guphi.toml monitor --corner C --out
+# build/sim/spec_C`, the circuits of 891cde8 (mon_flop of 23 devices, no latch), the model of
+# fa6d2ef (the ratio check to q <= 12); thresholds rise1 / rise0 / fall1 / fall0 in ps after the
+# clock's mid-swing, memory; err_ps, err_ps_grid, err_ps_nominal_f, spacing / lane in ps; CPU):
+#   tt  10.526 / 10.522 / 10.5595 / 10.5635, 0.0045; 0.930, 0.898, 0.883, 0.707 / 0.930 (sample 3,
+#       0.9302 GHz, a zone's edge); 7 frequencies rejected (1 of the grid); 30.8 CPU min; flop_agree
+#       22, flop_disagree 1
+#   ss  14.919 / 14.907 / 15.1515 / 15.165, 0.0135; 1.433, 1.433, 1.278, 1.433 / 1.252 (sample 8,
+#       0.6003 GHz); 12 rejected (3 of the grid); 35.3 CPU min; 16 / 0
+#   ff  7.9765 / 7.973 / 7.983 / 7.982, 0.0035; 0.787, 0.782, 0.773, 0.637 / 0.787 (sample 3,
+#       1.3585 GHz); 3 rejected; 36.7 CPU min (five decks run again from zero); 55 / 0
+#   ratio_err_ps (ideal pulses, no circuit) 1.40, 0.31, 0.43 ps: ratios of q >= 13 that the check
+#   leaves (docs/failures/2026-12-20-mon-ring-ratio.md). power_run_uw 84.3, 69.7, 108.8;
+#   power_parked_uw 26.5, 24.2, 32.6; devices 856 (a sample's two decks).
+# Before (the flop of 27 devices with its NOR2 latch, no ratio check): err_ps 35.2 (tt), 61.6 ps
+# (ff), from the exact small ratios; memory 0.1025, 0.5005, 0.0205 ps; ss stopped at sample 3. The
+# flop of 21 devices (1bc97cc), part thr at tt (11 steps): 10.701 / 9.7575 / 9.788 / 10.824, 1.04.
 #
 # It fails (exit 1) on a missing variable, file or part, an ngspice error, a transient that stops
 # short of its end, a failed measure, a window without its edges, a bracket of thr that does not
