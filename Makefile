@@ -105,7 +105,7 @@ mon-accuracy: netlists venv ## the monitor bench at CORNER (signoff sim), with t
 	$(call need_kit)
 	MON_PARTS="cin ring aper acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
 
-mon-spec: netlists venv ## the monitor as the specification reads it (real lane, mismatch, flop memory, f_mon swept) at CORNER: about 32 CPU minutes
+mon-spec: netlists venv ## the monitor as the specification reads it (real lane, mismatch, flop memory, f_mon swept) at CORNER: about 31 to 37 CPU minutes
 	$(call need,signoff)
 	$(call need_kit)
 	MON_BENCH=spec signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_spec_$(CORNER)
