@@ -2,9 +2,9 @@
 # (the real lane at known codes, seeded mismatch on every device, the flop's four thresholds after
 # its previous decision, f_mon swept +-3 % about its own), a signoff command bench run through the
 # bench `monitor` with MON_BENCH=spec (`make mon-spec CORNER=...`). It is not yet the bench of the
-# row: at tt and ff its reading errs by 35 and 62 ps at mon_ring's exact small ratios, which the
-# circuit does not yet avoid, and the real lane reads up to 2 ps high at ss (signoff/pending,
-# monitor_spec_bench); CI runs benches/monitor.tcl. It was benches/monitor.tcl on the branch where it
+# row in CI (CI runs benches/monitor.tcl; signoff/pending, monitor_spec_bench); it meets the row at
+# tt, ss and ff on the flop without its latch and the logic's ratio check (the runs below). It was
+# benches/monitor.tcl on the branch where it
 # was built (the runs of 2026-12-20 in this header); before that mon_accuracy.tcl and mon_dev.tcl.
 #
 # What is simulated, at the corner of SIGNOFF_HEADER, every leaf cell its xschem netlist from
@@ -73,7 +73,12 @@
 # fall0 after a 0: y - yb's rising crossings moved by -rise, its falling ones by -fall); count = the
 # ones; reading = count / 2^16 x T/2 (the logic's scale, docs/registers.md); a pair's reading is the
 # mean of its two orders (mon_sweep's). Every sample is read at f_mon (1 + x), x over +-3 % in 61
-# points, and at every frequency in that span where T_mon / (T/2) is exactly p/q with q <= 6.
+# points, at every frequency in that span where T_mon / (T/2) is exactly p/q with q <= 6, and on
+# either side of each ratio p/q of q <= 12 in the span at the nearest frequency that the logic's
+# ratio check may pass (rtl/mon_sweep.sv: a count whose reference cycles refs = 4096 T_mon / (T/2),
+# exact to one, put q refs within q + ceil(7.2 / q) of a multiple of 4096, q = 1..12, flags its
+# reading as no reading); the readings the check rejects (the exact ratios among them) are left out
+# of the figures and counted.
 # Offset: O = mean reading - mean measurement over the eight adjacent pairs, at each sample and
 # frequency (the logic's MONMEAN is their mean reading, and their spacings add up to T), taken off
 # every reading, as spacing is reported against the mean of the eight pairs. err = reading - O -
@@ -90,6 +95,8 @@
 #   ratio_err_ps     the count's own error on a fine sweep (1201 points, ideal pulses; no circuit),
 #                    at ratio_err_f_mon_ghz; count_quant_ps at f_mon itself
 #   worst_sample, worst_f_mon_ghz  where err_ps is
+#   ratio_points, edge_points, rejected_points, rejected_grid_points  the exact ratios read for, the
+#                    zones' edges, the frequencies the ratio check rejects (of them on the grid)
 #   flop_agree, flop_disagree  the model's rule against the transistor flop's q at the acc
 #                    transients' own clock edges (each with the transistor's previous q; edges within
 #                    2 ps of a resolved y - yb edge left out)
@@ -104,15 +111,23 @@
 # Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error),
 # acc_sNN.pairs.csv (the model's input), the decks and logs.
 #
-# Runs (2026-12-20, `signoff sim signoff/guphi.toml monitor --corner C --out build/sim_mon_C`,
-# this bench with the flop of 27 devices; thresholds in ps after the clock's mid-swing,
-# rise1 / rise0 / fall1 / fall0, and the memory):
-#   tt  10.5685 / 10.5125 / 10.465 / 10.5675, 0.1025 (over THR_BOUND: the bench exits 1 at its end)
-#   ss  15.376 / 14.8755 / 14.7465 / 15.2245, 0.5005 (that run stopped at sample 3's lane deck, no
-#       operating point, before the uic retry: docs/failures/2026-12-20-mon-lane-deck-op.md)
-#   ff  7.969 / 7.9855 / 7.9635 / 7.943, 0.0205
-# The flop of 21 devices (1bc97cc), same part thr at tt (11 steps): 10.701 / 9.7575 / 9.788 /
-# 10.824, 1.04.
+# Runs (2026-12-20, `MON_BENCH=spec signoff sim signoff/guphi.toml monitor --corner C --out
+# build/sim/spec_C`, the circuits of 891cde8 (mon_flop of 23 devices, no latch), the model of
+# fa6d2ef (the ratio check to q <= 12); thresholds rise1 / rise0 / fall1 / fall0 in ps after the
+# clock's mid-swing, memory; err_ps, err_ps_grid, err_ps_nominal_f, spacing / lane in ps; CPU):
+#   tt  10.526 / 10.522 / 10.5595 / 10.5635, 0.0045; 0.930, 0.898, 0.883, 0.707 / 0.930 (sample 3,
+#       0.9302 GHz, a zone's edge); 7 frequencies rejected (1 of the grid); 30.8 CPU min; flop_agree
+#       22, flop_disagree 1
+#   ss  14.919 / 14.907 / 15.1515 / 15.165, 0.0135; 1.433, 1.433, 1.278, 1.433 / 1.252 (sample 8,
+#       0.6003 GHz); 12 rejected (3 of the grid); 35.3 CPU min; 16 / 0
+#   ff  7.9765 / 7.973 / 7.983 / 7.982, 0.0035; 0.787, 0.782, 0.773, 0.637 / 0.787 (sample 3,
+#       1.3585 GHz); 3 rejected; 36.7 CPU min (five decks run again from zero); 55 / 0
+#   ratio_err_ps (ideal pulses, no circuit) 1.40, 0.31, 0.43 ps: ratios of q >= 13 that the check
+#   leaves (docs/failures/2026-12-20-mon-ring-ratio.md). power_run_uw 84.3, 69.7, 108.8;
+#   power_parked_uw 26.5, 24.2, 32.6; devices 856 (a sample's two decks).
+# Before (the flop of 27 devices with its NOR2 latch, no ratio check): err_ps 35.2 (tt), 61.6 ps
+# (ff), from the exact small ratios; memory 0.1025, 0.5005, 0.0205 ps; ss stopped at sample 3. The
+# flop of 21 devices (1bc97cc), part thr at tt (11 steps): 10.701 / 9.7575 / 9.788 / 10.824, 1.04.
 #
 # It fails (exit 1) on a missing variable, file or part, an ngspice error, a transient that stops
 # short of its end, a failed measure, a window without its edges, a bracket of thr that does not
@@ -589,7 +604,7 @@ proc acc_pairs {dir vdd P name lead} {
         set cks [all_in $ck [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
         set before [all_in $ck 0 [expr {$w0 - $margin}]]
         if {[llength $before]} { set cks [linsert $cks 0 [lindex $before end]] }
-        # the flop's q well after each of its clock edges (its latch holds until the next edge)
+        # the flop's q 300 ps after each of its clock edges (it holds the decision while its clock is high)
         set qs [lmap c $cks {expr {[value_at $tp $q [expr {$c + 300}]] > $h ? 1 : 0}}]
         lappend rows [list $pname $kind $sa $sb $so [format %.5f $meas] [format %.5f $w0] $lv \
                           [join [lmap x $rs {format %.5f $x}] " "] [join [lmap x $fs {format %.5f $x}] " "] \
