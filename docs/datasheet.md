@@ -216,44 +216,50 @@ commit 68111db, ss and ff on d9dbb36 with one worker; the bands at 4 GHz are 7, 
 runs that stop at the 3.9 ps step run again at 1.95 ps; a check against a 1 ps step read the ff
 figure of the earlier ring 0.3 ps high (docs/failures/2026-12-19-ring-mc-ff-timestep.md).
 
-**Interpolator linearity** (bench `pi_mc`): one lane (pi_mux, 16 pi_leg, pi_out: 482 transistors)
-driven by eight ideal 4 GHz phases with ring-like edges (a tanh of a sine, 17 mV/ps at vdd/2)
-through the transistor phase buffers, its ibn from the transistor bias cell (whose other outputs
-feed diode stand-ins), the other lane's and the monitor's inputs as stand-in loads, mismatch on
-every device (721 transistors in the deck); all 128 codes one a cycle, the first code of each
-segment held two cycles, then the wrap; the code changes are timed from the ideal sources, each
-sample's latency from its own first held window; every window must hold one rising edge and a high
-pulse of at least 0.4 T, or the sample fails as a circuit, with its seed and code. The rows read
-the static figures (the held codes' second windows); the once-a-cycle figures stand beside them.
-Maximum step 2.5 ps (5 ps stops with "timestep too small").
+**Interpolator linearity** (bench `pi_mc`): one lane (pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg,
+pi_out: 548 transistors) driven by eight ideal 4 GHz phases with ring-like edges (a tanh of a sine,
+17 mV/ps at vdd/2) through the transistor phase buffers, its ibn from the transistor bias cell
+(whose other outputs feed diode stand-ins), the other lane's and the monitor's inputs as stand-in
+loads, mismatch on every device (787 transistors in the deck); each code line driven by a source
+with 20 ps edges behind 1 kohm, changed 70 ps before the previous output edge, the lane's retiming
+latches deciding when it lands; all 128 codes one a cycle, the first code of each segment held two
+cycles, then the wrap; each sample's latency from its own first held window; every window must
+hold one rising edge and a high pulse of at least 0.4 T, or the sample fails as a circuit, with its
+seed and code. The rows read the static figures (the held codes' second windows); the once-a-cycle
+figures stand beside them. Maximum step 2.5 ps (5 ps stops with "timestep too small").
 
 The lane since 2026-12-20: pi_out has two resistor-loaded differential stages before the slicer
-(gain 7.1 / 4.6 / 8.1 at tt / ss / ff to their output, 43 / 23 / 48 to the slicer's input, against
-about 1.2 before; input offset over 30 seeded samples sigma 11.5 / 13.4 / 10.7 mV), and each pi_leg
-steers make-before-break both ways (two cross-coupled NAND2: the break-before-make steering from B
-to A put 22.5 mV on outp and 2.7 ps on the next edge). docs/failures/2026-12-20-pi-slicer.md and
-2026-12-20-pi-segment-boundary.md.
+(gain 43 / 23 / 48 at tt / ss / ff to the slicer's input, against about 1.2 before); each pi_leg
+steers make-before-break both ways (two cross-coupled NAND2); pi_mux selects an even-phase and an
+odd-phase path (104 transistors, 182 before), so that a segment boundary moves one leg, as any step
+does, and changes only the select of the path that then carries no leg (the select pins are the
+segment's Gray code, the leg pins inverted in odd segments: rtl/guphi_pkg.sv lane_sel, lane_legs);
+every code pin passes a static latch (pi_ret) that opens for about 23 ps on a pulse that pi_pulse
+makes at the rising edge of the later selected phase, so the code lands at the mixer's switches
+69 to 78 ps after that edge at tt (91 to 102 at ss, 56 to 64 at ff), while both selected gate nets
+are static. docs/failures/2026-12-20-pi-slicer.md, 2026-12-20-pi-segment-boundary.md,
+2026-12-20-pi-ff-boundary-pulse.md, 2026-12-20-pi-retime-latch.md.
 
 | corner | samples | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | least high pulse | lane power | CPU minutes |
 |---|---|---|---|---|---|---|
-| tt | 4 | 1.47 ps (1.80) | 0.81 LSB (1.49) | 113.3 ps | 0.47 mW | 39.8 |
-| ss | 4 | 2.62 ps (2.62) | **1.39 LSB** (1.41) | 115.2 ps | 0.35 mW | 34.5 |
-| ff | 4 | circuit failure: seed 1001, code 95 (samples 2-4: 1.36 ps, 1.46) | (samples 2-4: 0.45 LSB, 1.19) | **97.7 ps** | about 0.67 mW | 38.1 |
-| tt, wire doubled | 1 | 1.73 ps | **1.04 LSB** | 118.2 ps | | |
-| ss, wire doubled | 1 | 2.44 ps | **1.67 LSB** | 114.6 ps | | |
-| ff, wire doubled | 1 | 1.47 ps | 0.75 LSB | 102.2 ps | | |
+| tt | 4 | 1.55 ps (1.42) | 0.41 LSB (0.32) | 116.2 ps | 0.508 mW | 41.8 |
+| ss | 4 | 2.47 ps (2.47) | 0.59 LSB (0.43) | 109.8 ps | 0.377 mW | 38.2 |
+| ff | 4 | 1.37 ps (1.32) | 0.32 LSB (0.32) | 119.4 ps | 0.704 mW | 36.9 |
+| tt, wire doubled | 1 | 1.67 ps | 0.36 LSB | | | |
+| ss, wire doubled | 1 | 3.17 ps | 0.58 LSB | | | |
+| ff, wire doubled | 1 | 1.41 ps | 0.28 LSB | | | |
 
-(`signoff sim signoff/guphi.toml pi_mc --corner C`, with `--at cwire=3e-16` for the last rows,
-commit ee4e341, 2026-12-20.) Before the change (4 samples, CI run of 3d69170): tt 1.84 ps and
-1.39 LSB, ss no value (the output stopped toggling at code 6 of seed 1002: the slicer's gain), ff
-1.49 ps and 0.44 LSB. What is left: at ss the step into each first code of a segment has the same
-sign at all eight boundaries, where every leg moves from its B pair to its A pair, and the leg
-pairs' mean offset dominates it (0.96 LSB from the pairs alone at seed 1001); at ff a code change at
-a segment boundary shortens that cycle's high pulse, since the code is not retimed to the lane's
-own clock (docs/failures/2026-12-20-pi-ff-boundary-pulse.md; a retiming register would cost about
-215 devices a lane). A sample costs 8.3 to 10.2 CPU minutes, so CI runs 4 a corner; `make
-pi-mc-sweep` (30) has not been run on this lane. `docs/plots/pi_inl_dnl_tt.png` is the worst sample
-of the 30-sample run of the lane before 2026-12-20 (3.38 ps, 2.30 LSB).
+(`signoff sim signoff/guphi.toml pi_mc --corner C`, the lane of commit 7ed9015, 2026-12-20; the
+wire-doubled rows seed 1001 alone in pi_mc's design-aid mode with `-cwire 3e-16`.) Before the
+even/odd multiplexer and the retiming (4 samples, commit ee4e341): tt 1.47 ps and 0.81 LSB, ss 2.62
+ps and 1.39 LSB (missed), ff a circuit failure (a 97.7 ps high pulse at a segment boundary, seed
+1001, code 95). What is left: at ss the last leg switch lands about 15 ps before the earlier
+selected phase falls (nominal; 35 ps at tt, 45 at ff); a code that changes inside the 23 ps pulse
+at a boundary can show the code one step beyond for one cycle, which pi_mc never drives and which
+guphi_ctrl's code on the reference clock meets in about one segment of eight (signoff/pending,
+pi_retime_ss_margin, pi_code_source_phase). A sample costs 9.0 to 11.0 CPU minutes, so CI runs 4 a
+corner; `make pi-mc-sweep` (30) has not been run on this lane. `docs/plots/pi_inl_dnl_tt.png` is
+the worst sample of the 30-sample run of the lane before 2026-12-20 (3.38 ps, 2.30 LSB).
 
 ## Phase monitor (bench `monitor`, schematic and model)
 
