@@ -16,21 +16,22 @@ row says.
              | fb     +-------+   clk                                                         +--------+--------+ +---------+
              +--------| div8  |<------ one ring node, through its own buffer                  | lane 0 | lane 1 | | monitor |
                       +-------+  (three tspc_div2)                                            +--------+--------+ +---------+
- bias: ibias for the pump, a tail reference for each lane                                      pi_mux, 16 pi_leg,   mon_mux, mon_xor,
- guphi_ctrl (SystemVerilog): start-up, band search + pump table, lock/loss, monitor sweep       pi_out               mon_flop, mon_ring
+ bias: ibias for the pump, a tail reference for each lane                                      pi_mux, pi_pulse,    mon_mux, mon_xor,
+ guphi_ctrl (SystemVerilog): start-up, band search + pump table, lock/loss, monitor sweep       19 pi_ret, 16 pi_leg, mon_flop, mon_ring
+                                                                                               pi_out
 ```
 
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone of ffa4f67 (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-20 05:34-06:43 UTC, SIGNOFF OPEN. Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit ffa4f67), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
+Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone of 2bf8d32 (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-20 10:57-12:08 UTC, SIGNOFF OPEN. Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 2bf8d32), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
 | row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 ppm | 75.97 ppm (tt) | tt: 24.0 % | no value | met |
-| lock | loop.freq_err_ppm | at most 100 ppm | 80.85 ppm (ff) | ff: 19.2 % | no value | met |
-| spur | loop.spur_dbc | at most -33 dBc | -66.86 dBc (tt) | tt: 102.6 % | no value | met |
-| power | loop.power_mw | at most 24 mW | 1.957 mW (tt) | tt: 91.8 % | no value | met |
+| lock_tt | loop.freq_err_ppm | at most 100 ppm | 78.95 ppm (tt) | tt: 21.0 % | no value | met |
+| lock | loop.freq_err_ppm | at most 100 ppm | 83.82 ppm (ff) | ff: 16.2 % | no value | met |
+| spur | loop.spur_dbc | at most -33 dBc | -73.44 dBc (tt) | tt: 122.5 % | no value | met |
+| power | loop.power_mw | at most 24 mW | 2.008 mW (tt) | tt: 91.6 % | no value | met |
 | vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | ff: 12.8 % | no value | met |
 | vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | ss: 35.8 % | no value | met |
 | band_overlap | vco.overlap_pct | at least 20 % | 31.84 % (ss) | ss: 59.2 % | no value | met |
@@ -40,15 +41,15 @@ Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone of ffa4f6
 | bw_high | model.bw_max_mhz | at most 15 MHz | 13.25 MHz (ff) | ff: 11.6 % | no value | met |
 | peaking | model.peaking_db | at most 2 dB | 1.533 dB (ff) | ff: 23.3 % | no value | met |
 | lock_time | model.lock_us | at most 3 us (stretch) | 2.854 us (ss) | ss: **4.9 %** under 10 % | no value | met |
-| model_step | loop.step_err_pct | at most 20 % | 19.75 % (tt) | tt: **1.3 %** under 10 % | no value | met |
-| pi_inl | pi_mc.inl_ps | at most 4 ps | 2.619 ps (ss) | no value | no value | met at ss, tt only; pending |
-| pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 1.391 LSB (ss) | no value | no value | missed at ss, tt only; pending |
-| pi_samples | pi_mc.samples | at least 30 samples | 4 samples (ss) | no value | no value | missed at ss, tt only; pending |
-| spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.501 ps (ss) | ss: 16.6 % | no value | met |
+| model_step | loop.step_err_pct | at most 20 % | 12.8 % (ss) | ss: 36.0 % | no value | met |
+| pi_inl | pi_mc.inl_ps | at most 4 ps | 2.472 ps (ss) | ss: 38.2 % | no value | met |
+| pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5938 LSB (ss) | ss: 40.6 % | no value | met |
+| pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | tt: **-86.7 %** missed | no value | missed; pending |
+| spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | ss: 17.0 % | no value | met |
 | ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | no value | met |
-| monitor | monitor.err_ps | at most 1.5 ps | 0.4228 ps (ss) | ss: 71.8 % | no value | met |
+| monitor | monitor.err_ps | at most 1.5 ps | 0.4161 ps (ss) | ss: 72.3 % | no value | met |
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
-| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.46 % (tt) | tt: 10.5 % | no value | met |
+| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.49 % (tt) | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
 | flow_setup | flow.setup_slack_ps | at least 0 ps | - | no value | no value | no value; pending |
 | flow_hold | flow.hold_slack_ps | at least 0 ps | - | no value | no value | no value; pending |
@@ -63,43 +64,50 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| logic | tt | - | - | 1.1 |
-| loop | tt | 1546 | 107.2 | 52.2 |
-| loop | ss | 1546 | 107.2 | 38.3 |
-| loop | ff | 1546 | 107.2 | 57.7 |
-| model | tt | 1153 | 28.4 | 9.1 |
-| model | ss | 1153 | 28.3 | 8.3 |
-| model | ff | 1153 | 30.2 | 10.7 |
-| monitor | tt | 355 | 96.0 | 6.8 |
-| monitor | ss | 355 | 96.0 | 6.7 |
-| monitor | ff | 355 | 96.0 | 6.6 |
-| pi_mc | tt | 721 | 146.0 | 34.3 |
-| pi_mc | ss | 721 | 146.1 | 32.3 |
-| pi_mc | ff | - | - | 34.0 |
+| logic | tt | - | - | 1.5 |
+| loop | tt | 1076 | 107.2 | 53.5 |
+| loop | ss | 1076 | 107.2 | 33.9 |
+| loop | ff | 1076 | 107.2 | 58.9 |
+| model | tt | 645 | 28.4 | 4.3 |
+| model | ss | 645 | 28.3 | 3.8 |
+| model | ff | 645 | 30.2 | 5.0 |
+| monitor | tt | 351 | 96.0 | 7.5 |
+| monitor | ss | 351 | 96.0 | 7.1 |
+| monitor | ff | 351 | 96.0 | 6.8 |
+| pi_mc | tt | 787 | 146.0 | 38.5 |
+| pi_mc | ss | 787 | 146.1 | 37.8 |
+| pi_mc | ff | 787 | 145.9 | 39.7 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 1153 | 45.2 | 12.5 |
-| ring_mc | ss | 1153 | 46.4 | 11.9 |
-| ring_mc | ff | 1153 | 45.2 | 13.6 |
-| vco | tt | 1153 | 70.2 | 22.0 |
-| vco | ss | 1153 | 98.3 | 25.8 |
-| vco | ff | 1153 | 53.6 | 26.3 |
-| all | | | | 410.2 |
+| ring_mc | tt | 997 | 45.2 | 11.8 |
+| ring_mc | ss | 997 | 46.4 | 11.5 |
+| ring_mc | ff | 997 | 45.2 | 15.1 |
+| vco | tt | 645 | 70.2 | 11.8 |
+| vco | ss | 645 | 98.3 | 14.4 |
+| vco | ff | 645 | 53.6 | 12.9 |
+| all | | | | 375.8 |
 <!-- cost:end -->
 
-That run took 4118 s (69 minutes) on 8 cores, 20 jobs, at most eight side by side:
-over the 60 minutes that CI aims at before the flow and faults, inside its 120. The longest jobs
-are the loop bench's (60, 46 and 66 minutes at tt, ss, ff), over the 45-minute aim for a job; each bench's
-`minutes` in signoff/guphi.toml is at least twice its job's wall time in that run (the vco bench's raised from 45 to 60 after it: its job ran 30 minutes at ff). All benches at all corners took 410 CPU minutes (the CI run of 3d69170: at least 461, in 95 minutes).
-What was done for the budget, 2026-12-20: in the loop bench the monitor idles as in mission mode
-(mon_en low, its mux parked), each lane's identical DC-coded pi_leg instances merge into one with a
-per-device `m` (1749 transistors drawn, 1546 in the deck), the closed loop starts from the second
-open-loop run's state (no third run); pi_mc drives its phases with smooth ring-like sources; the
-vco bench runs four control voltages a band in place of five (`make vco-curves` runs the five).
-What grew: the lane from 340 to 482 transistors (its preamplifier and make-before-break legs), so
-pi_mc's sample costs 8.3 to 10.2 CPU minutes (a third more devices than the smooth sources save),
-and the loop's closed-loop run with it. pi_mc runs 4 of its 30 samples a corner in CI (30 cost
-about 270 CPU minutes a corner). The monitor as the specification reads it (`make mon-spec`, about
-32 CPU minutes a corner) is not in CI (signoff/pending, monitor_spec_bench).
+That run took 4216 s (70 minutes) on 8 cores, 20 jobs, at most eight side by side: over the 60
+minutes that CI aims at before the flow and faults, inside its 120. The longest jobs are the loop
+bench's (about 62, 42 and 68 minutes of wall time at tt, ss, ff, from the run folder's file times),
+over the 45-minute aim for a job; each bench's `minutes` in signoff/guphi.toml is at least twice its
+job's wall time in that run (loop 180, pi_mc 60 for about 28, vco 60 for 16, ring_mc 30 for 12,
+model 30 for 6, monitor 60 for 10, logic 20 for 1). All benches at all corners took 376 CPU minutes
+(the CI run of ffa4f67: 410, in 69 minutes).
+What was done for the budget, 2026-12-20: the nominal benches (loop, vco, model, monitor) merge
+each cell's identical parallel legs into one with `m` = K on every device (lib/merge.tcl: ring_stage
+88 -> 36 devices, phase_buf 20 -> 4, pi_out 28 -> 16; the vco and model decks 1153 -> 645, with the
+lane's new pi_mux), exact to the solver's tolerance (the benches' headers give the checks); in the
+loop bench the monitor idles as in mission mode, each lane's identical DC-coded legs and retiming
+latches merge with a per-device `m`, and the closed loop starts from the second open-loop run's
+state; pi_mc drives its phases with smooth ring-like sources; the vco bench runs four control
+voltages a band (`make vco-curves` runs five). What grew: the lane, from 482 to 548 transistors (the
+retiming latches and their pulse; pi_mux 182 -> 104), whose pulses add time steps: the loop's CPU
+with the cells merged was 39.1, 26.8 and 44.9 minutes on the lane before (runs of 2026-12-20) and
+is 53.5, 33.9 and 58.9 with it, so the loop's jobs stay the longest (signoff/pending, ci_budget).
+pi_mc runs 4 of its 30 samples a corner in CI (30 cost about 290 CPU minutes a corner). The monitor
+as the specification reads it (`make mon-spec`, about 36 CPU minutes a corner) is not in CI
+(signoff/pending, monitor_spec_bench).
 
 The loop bench simulates the least its figures need. A band search of four open-loop runs of
 1.6 ns at VC_MID on the deck itself, two pairs of open-loop runs of 3 ns (the second about vc*)
@@ -119,7 +127,7 @@ each into build/margins/BENCH_CORNER; then tools/margins.tcl writes docs/margins
 row's figure and margin at 0.15 and at 0.30 fF and the bands' range headroom, against the CI run
 folder `MARGINS_CI` (default build/signoff/guphi). Its one run so far is on commit 3d69170
 (2026-12-19), before the ring, the lane, mon_flop and the loop bench changed on 2026-12-20; it has
-not been run on this design, so the results table's 0.30 fF column is from that earlier design
+not been run on this design, so the results table's 0.30 fF column holds no value
 (signoff/pending, wire_doubled_margins; the datasheet lists the runs with the wire doubled made on
 this design).
 

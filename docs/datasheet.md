@@ -45,8 +45,8 @@ loop's pull-in from the preset computed from the measured blocks, is the stretch
 Ring of four pseudo-differential current-starved stages, 16 bands by switched capacitors (a fixed
 5 fF a side and a bank of 2.9, 5.8, 11.6 and 23.2 fF since 2026-12-20: 9 fF and 2.3 fF units
 before, docs/failures/2026-12-20-ring-range-headroom.md), with its eight phase buffers, div8 and its
-buffer; each phase loaded by one real pi_mux input per lane and one real mon_mux input (1137
-transistors). Control voltage over 0.20 to 0.45 V (the charge pump's compliance window: up and down
+buffer; each phase loaded by one real pi_mux input per lane and one real mon_mux input (997
+transistors drawn, 645 in the deck with the cells' identical parallel legs merged, lib/merge.tcl). Control voltage over 0.20 to 0.45 V (the charge pump's compliance window: up and down
 currents within 10 % of nominal, from benches/cp_window.tcl: 0.12-0.555 V at tt, 0.14-0.485 V at
 ss, 0.115-0.605 V at ff, pump code 7). In CI the bench runs four control voltages a band: the
 window's ends for the figures and 0.30 and 0.35 V for the band table; `make vco-curves` runs the
@@ -81,10 +81,10 @@ ss: below).
 
 guphi_top whole: pfd, cp, lpf, vc_pre (off), bias, ring, eight phase buffers, div8, both lanes (lane
 0 at code 0, lane 1 at code 45) and the monitor, idle as in mission mode (mon_en low, its mux at the
-park code 4'hF, both outputs low: nothing of it toggles). 1749 transistors as drawn; the deck merges
-each lane's identical DC-coded pi_leg instances in one state into one with a per-device `m` (1546
-devices in the deck; a merged and an unmerged lane agreed within 0.007 % in supply current and
-1.4 fs in their first edges over 2 ns at tt). The reference is a 500 MHz pulse source with 20 ps edges
+park code 4'hF, both outputs low: nothing of it toggles). The deck merges each lane's identical DC-coded pi_leg instances and retiming latches in one state
+into one with a per-device `m`, and each cell's identical parallel legs (lib/merge.tcl): 1076
+devices in the deck (CI run of 2bf8d32); merged and unmerged decks agreed within 8.3 fs in every
+edge over 2 ns at reltol 1e-5 (tt, 2026-12-20; the benches' headers give the checks). The reference is a 500 MHz pulse source with 20 ps edges
 through 50 ohm into two transistor inverters. The loop: tri-state PFD with delayed reset (held in
 reset while pre is high); charge pump ibias/4 x (1 + code); filter R1 6 kohm in series with C1
 30 pF, C2 1.8 pF.
@@ -101,19 +101,24 @@ and spur_dbc as at most the spectrum's floor where the sideband is not 10 dB abo
 40 reference cycles, Blackman-Harris, drift removed), with vc's ripple at fref times Kvco as a
 check.
 
-Runs of `signoff sim signoff/guphi.toml loop --corner C` on commit d9dbb36 (2026-12-20), with the
-PHI0 of that commit (tt 11 ps), and the CI run of ffa4f67 at tt (PHI0 17.9 ps); at ss and ff the CI
-run gave the same figures:
+From the CI run of 2bf8d32 (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`,
+2026-12-20 10:57-12:08 UTC; PHI0 17.9 / -2.3 / 4.5 ps at tt / ss / ff):
 
-| corner | band, pump code | vc* | Kvco | Icp | static error | step pulled in | freq_err_ppm (model) | drift over the window (model) | spur_dbc: floor / sideband / vc ripple | power_mw | step_err_pct | CPU minutes |
+| corner | band, pump code | vc* | Kvco | Icp | static error | step pulled in | freq_err_ppm (model) | drift over the window (model) | spur_dbc: sideband / floor / vc ripple | power_mw | step_err_pct | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, PHI0 11 ps | 7, 4 | 351.5 mV | 3.44 GHz/V | 18.82 uA | 12.41 ps | -2.26 ps | 14.0 (29.4) | 1.69 ps (2.36) | -68.2 / -67.4 / -94.2 | 1.96 | **31.6** | 61.2 |
-| tt, PHI0 17.9 ps (CI) | 7, 4 | 351.5 mV | 3.52 GHz/V | 18.82 uA | 11.96 ps | 5.12 ps | 76.0 (66.5) | -5.61 ps (-5.32) | -66.9 / **-59.7** / -97.2 | 1.96 | 19.7 | 52.2 |
-| ss | 3, 5 | 312.7 mV | 3.64 GHz/V | 18.01 uA | 0.40 ps | -3.31 ps | 41.7 (42.4) | 3.24 ps (3.39) | -78.9 / -75.5 / -100.8 | 1.40 | 5.2 | 41.5 |
-| ff | 11, 3 | 303.6 mV | 3.32 GHz/V | 20.28 uA | -1.77 ps | 6.04 ps | 80.8 (80.0) | -6.13 ps (-6.40) | -76.8 / -84.0 / -90.5 | 2.67 | 4.1 | 63.9 |
+| tt | 7, 4 | 350.9 mV | 3.53 GHz/V | 18.82 uA | 10.43 ps | 6.85 ps | 79.0 (88.9) | -5.91 ps (-7.11) | -81.4 / -73.4 / -98.3 | 2.01 | 5.95 | 53.5 |
+| ss | 3, 5 | 312.5 mV | 3.63 GHz/V | 18.01 uA | 0.26 ps | -2.59 ps | 30.8, signed -30.8 (-33.3) | 2.17 ps (2.66) | -79.1 / -78.3 / -99.8 | 1.44 | 12.8 | 33.9 |
+| ff | 11, 3 | 303.3 mV | 3.34 GHz/V | 20.28 uA | -1.90 ps | 6.51 ps | 83.8 (86.2) | -6.31 ps (-6.90) | -81.8 / -79.3 / -90.6 | 2.73 | 6.18 | 58.9 |
 
-At tt the step pulled in was too small for the comparison (docs/failures/2026-12-20-loop-tt-step-size.md):
-tt's PHI0 is now 17.9 ps, the measured static error plus 5.5 ps: in the CI run step_err_pct read
+spur_dbc is the bound, the larger of sideband and floor (the sideband within 10 dB of the floor at
+every corner). step_err_pct moves by several points between two decks of the same circuit (19.7 %
+at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % here; ss 5.2, 9.0, 12.8 %): the
+step control's scatter, 0.1 to 0.2 ps a cycle in the transistor trace against a step of 3 to 7 ps
+(signoff/pending, loop_step_margin). Earlier runs (commit d9dbb36, the CI run of ffa4f67) are in
+the failure notes docs/failures/2026-12-20-loop-tt-step-size.md and 2026-12-20-loop-spur-floor.md.
+
+At tt a step too small makes the comparison noisy (docs/failures/2026-12-20-loop-tt-step-size.md):
+tt's PHI0 is 17.9 ps, the measured static error plus 5.5 ps: in the CI run of ffa4f67 step_err_pct read
 19.7 % (1.3 % of margin) and freq_err_ppm 76.0, the model's error growing with the step at tt (1.0 ps
 of 5.1), where at ss and ff it is 0.1 to 0.25 ps. In that run spur_dbc printed -66.86 dBc, the floor,
 while the sideband read -59.69 dBc above it: the bench now prints the larger of the two as the bound
@@ -201,7 +206,7 @@ Both loop over fixed seeds: sample k draws delvtrand of sigma vt_sigma (15 mV) f
 of the deck from seed 1000 + k; sample 0, with no mismatch, is not counted.
 
 **Phase spacing** (bench `ring_mc`): the vco bench's deck (ring, eight phase buffers, div8, two real
-pi_mux and one real mon_mux as the phases' loads, 1137 transistors) at the band of 4 GHz, each
+pi_mux and one real mon_mux as the phases' loads, 997 transistors, unmerged: mismatch on each) at the band of 4 GHz, each
 sample's control voltage set so that ph0 runs within 0.5 % of 4 GHz; spacing error = largest
 |t(k+1) - t(k) - T/8| over the eight buffered phases. 30 samples a corner, two workers.
 
@@ -264,11 +269,14 @@ the worst sample of the 30-sample run of the lane before 2026-12-20 (3.38 ps, 2.
 ## Phase monitor (bench `monitor`, schematic and model)
 
 mon_mux, mon_xor, mon_flop and mon_ring as transistors (spice/monitor.spice). Since 2026-12-20
-mon_flop's latch sits behind matched inverters on the sense amplifier's outputs, with a dummy load on
-its other side (27 transistors, 21 before), so that its last decision moves its threshold far less;
-mon_mux parks both outputs low at the select code 4'hF (16 transistors on the static select lines,
-none on the signal path), which guphi_ctrl's sweep drives whenever no sweep runs; the sweep reads
-each pair both ways (a, b then b, a) and stores the mean.
+mon_flop is its sense amplifier and matched inverters without a latch (23 transistors; 27 with the
+latch, 21 before that): the latch held the last decision and moved the threshold (the previous
+decision now moves it by at most 0.0135 ps); q is valid while mon_clk is high and mon_count takes
+it on mon_clk's falling edge. mon_mux parks both outputs low at the select code 4'hF (16
+transistors on the static select lines, none on the signal path), which guphi_ctrl's sweep drives
+whenever no sweep runs; the sweep reads each pair both ways (a, b then b, a) and stores the mean;
+each count also counts the reference cycles of its 2^16 samples, and a reading whose ratio lies
+near 4096 p/q (q <= 12) is flagged in MONNEAR (docs/registers.md).
 
 **The row's bench** (benches/monitor.tcl, as met since 2026-12-19): ten 4 GHz phases of known
 spacing (four of the eight adjacent pairs set off by +-2 ps) and stand-in lane outputs (ideal
@@ -287,42 +295,49 @@ taken off.
 (`signoff sim signoff/guphi.toml monitor --corner C`, commit cbd13d0, 2026-12-20; before the flop's
 change, the CI run of 3d69170: 0.30, 0.42, 0.19 ps.)
 
-**The monitor as the specification reads it** (benches/monitor_spec.tcl, `make mon-spec`, not yet
+**The monitor as the specification reads it** (benches/monitor_spec.tcl, `make mon-spec`, not
 the row's bench): the real lane (spice/lane.spice with its bias cell) at eight known codes, eight
 unequal phase spacings, 8 seeded mismatch samples on every device, each pair both ways, the flop's
 four thresholds (rise and fall, after a 1 and after a 0) found by bisection with the previous
 decision forced, the count model deciding each sample on the thresholds after its previous decision,
-over f_mon swept +-3 % about its own (61 points) and at every exact ratio p/q with q <= 6 in that
-span. Runs of 2026-12-20 on the lane and mon_mux of 1bc97cc (`signoff sim ... monitor` of that
-bench):
+over f_mon swept +-3 % about its own (61 points) and at the exact ratios p/q in that span, readings
+that the logic's ratio check flags (MONNEAR: within q + ceil(7.2/q) of 4096 p/q, q <= 12) left out
+and the edges of each flagged zone read. Since 2026-12-20 mon_flop is the sense amplifier and its
+matched inverters without the latch (23 transistors): q holds the decision while mon_clk is high and
+mon_count takes it on mon_clk's falling edge; its memory went from 0.10 / 0.50 / 0.02 ps to
+0.0045 / 0.0135 / 0.0035 ps. Runs of 2026-12-20 (`MON_BENCH=spec signoff sim
+signoff/guphi.toml monitor --corner C`), on the lane with the retiming latches and the even/odd
+multiplexer (commit fadf37b), and before it (the earlier lane, the same monitor, commit 891cde8
+for the circuits):
 
-| corner | err_ps (the row's figure) | on the 61-point grid | at its own f_mon | flop thresholds rise1 / rise0 / fall1 / fall0 | memory | CPU minutes |
-|---|---|---|---|---|---|---|
-| tt | 35.2 ps | 1.14 ps | 1.09 ps | 10.569 / 10.513 / 10.465 / 10.568 ps | 0.10 ps (1.04 before) | 31.9 |
-| ss | no run to the end | | about 1.98 ps (samples 1-2) | 15.376 / 14.876 / 14.747 / 15.225 ps | 0.50 ps | |
-| ff | 61.6 ps | 1.15 ps | 1.14 ps | 7.969 / 7.986 / 7.964 / 7.943 ps | 0.02 ps | 32.8 |
+| corner | err_ps (limit 1.5 ps) | spacing | lanes | on the 61-point grid | at its own f_mon | flop thresholds rise1 / rise0 / fall1 / fall0 | earlier lane | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.861 ps | 0.753 ps | 0.861 ps | 0.832 ps | 0.822 ps | 10.526 / 10.521 / 10.559 / 10.563 ps | 0.930 ps | 36.2 |
+| ss | **1.657 ps** | 1.135 ps | **1.657 ps** | 1.599 ps | 1.537 ps | 14.919 / 14.907 / 15.152 / 15.165 ps | 1.433 ps | 34.9 |
+| ff | 0.743 ps | 0.653 ps | 0.743 ps | 0.729 ps | 0.722 ps | 7.977 / 7.973 / 7.983 / 7.982 ps | 0.787 ps | 37.6 |
 
-All of err_ps comes from mon_ring's exact small ratios to the phase clock (ratio 6 at ff, near 8.5
-at tt), which the circuit does not yet avoid (docs/failures/2026-12-20-mon-ring-ratio.md); the real
-lane reads 1.1 ps (tt) to 2.0 ps (ss) high through the mux, its output edge being slower than the
-ring phases' (2026-12-20-mon-lane-edge.md); the flop's memory is over the bench's 0.1 ps bound at tt
-and ss (2026-12-20-mon-flop-memory.md). The monitor draws 83 uW running at tt (108 at ff); parked,
-with the mux of 1bc97cc, 55 uW (the park code now stops the mux's outputs too).
+On this lane the bench misses at ss, by the lane readings (worst sample 2, f_mon 0.6115 GHz); what
+of the new lane moves them was not separated (docs/failures/2026-12-20-mon-lane-edge.md). The
+ratio check rejects about 3 % of ratios; at exact ratios of q >= 13 the count's own error stays
+(ratio_err_ps 1.40, 0.31, 0.43 ps at tt, ss, ff, ideal pulses; docs/failures/2026-12-20-mon-ring-ratio.md).
+The monitor draws 84 uW running at tt (70 at ss, 109 at ff) and 26 uW parked (24, 33).
 
 ## Margins with the wire load doubled
 
 docs/margins.md (generated by tools/margins.tcl from `make margins`) holds every row's limit, figure
 and margin with the wire load as specified (0.15 fF) and doubled (0.30 fF), the corner where each is
-worst, and the bands' range headroom; it now holds the CI run of ffa4f67 at 0.15 fF, and no
+worst, and the bands' range headroom; it now holds the CI run of 2bf8d32 at 0.15 fF, and no
 figure at 0.30 fF: `make margins` has not been run on this design (signoff/pending,
-wire_doubled_margins). Margins under 10 % at 0.15 fF: model_step 1.3 % at tt
-(docs/failures/2026-12-20-loop-tt-step-size.md), the stretch row lock_time 4.9 % at ss
-(2026-12-19-model-bw-lock-time-margin.md), ring_samples 0 % (the count itself, 30 of 30). The benches' own runs with the wire doubled on this design (2026-12-20):
+wire_doubled_margins). Margins under 10 % at 0.15 fF: the stretch row lock_time 4.9 % at ss
+(docs/failures/2026-12-19-model-bw-lock-time-margin.md), ring_samples 0 % (the count itself, 30 of
+30); model_step, 1.3 % at tt in the CI run of ffa4f67, reads 12.8 % at ss here (36 % of margin),
+a figure that moves by several points from run to run (above). The benches' own runs with the wire doubled on this design (2026-12-20):
 
 - vco: worst range margins 27.2 % (vco_high, 5.72 GHz at ss) and 13.8 % (vco_low, 3.02 GHz at ff),
   overlap 34.2 % at ss; the bands cover 3.5 to 4.5 GHz with 20 % overlap for a ring down to 0.786
   of the schematic's speed at ss (0.982 before), above.
-- pi_mc: one sample a corner, above (DNL 1.04 and 1.67 LSB at tt and ss, over the limit).
+- pi_mc: one sample a corner on the lane with the retiming latches, above (INL 3.17 ps and DNL
+  0.58 LSB at ss, both inside the limits).
 - loop: the presets now follow the deck; a shortened trial at tt (1 settling cycle, 4 locked) chose
   band 6 and pump code 4, re-centred vc0 once (the first pair put vc* 27 mV from vc0) and ran the
   closed loop; no full run.
@@ -330,18 +345,17 @@ wire_doubled_margins). Margins under 10 % at 0.15 fF: model_step 1.3 % at tt
 
 ## Not met, not built
 
-- **pi_dnl**: missed at ss (1.39 LSB static over 4 samples; 1.67 with the wire doubled) against
-  1 LSB, and with the wire doubled at tt (1.04); the leg pairs' mean offset at the segment
-  boundaries (above). Met at tt (0.81).
-- **pi_inl, pi_dnl at ff**: no value: a circuit failure (a high pulse of 97.7 ps against 100 ps at a
-  segment boundary: the code is not retimed to the lane's clock).
-- **pi_samples**: 4 samples a corner in CI, not 30: 30 cost about 270 CPU minutes a corner.
+- **pi_samples**: 4 samples a corner in CI, not 30: a sample costs 9.0 to 11.0 CPU minutes, 30
+  about 290 CPU minutes a corner; `make pi-mc-sweep` has not been run on the lane of 2026-12-20.
 - **The monitor as the specification defines it**: the row is met by the bench that reads it with
   ideal lane pulses, nominal devices and one f_mon; the bench to the specification's definition
-  reads 35 ps at tt and 62 ps at ff (mon_ring's small ratios), the lane up to 2 ps high at ss and
-  0.5 ps of flop memory at ss (above).
-- **The budget**: CI on 8 cores over 60 minutes (README); the loop bench's job 41 to 64 CPU minutes
-  a corner.
+  meets it at tt and ff but reads 1.657 ps at ss on the lane with the retiming latches (the lane
+  readings; 1.433 ps on the lane before), so it is not yet the row's bench (above).
+- **The loop's window**: it starts 4 reference cycles after the step, before the slow real pole
+  (95 to 220 ns) has settled; freq_err_ppm reads the step's tail, beside the model's prediction of
+  it (signoff/pending, loop_window_settled).
+- **The budget**: CI took 70 minutes on 8 cores (the run of 2bf8d32), over the 60 aimed at; the
+  loop bench's jobs 42 to 68 minutes of wall time, over the 45 aimed at (README).
 - **Wire doubled**: `make margins` not run on this design (above).
-- Not built yet: the code's retiming to the lane clock; guphi_ctrl through the OpenROAD flow (setup,
-  hold, routing, DRC) and the four planted faults. signoff/pending lists each.
+- Not built yet: guphi_ctrl through the OpenROAD flow (setup, hold, routing, DRC) and the four
+  planted faults. signoff/pending lists each, with the finds not yet mended.

@@ -35,3 +35,13 @@
 - Not mended: the figures meet the row with the lane as it is, the effect is a fraction of the
   mismatch spread, and the mend (a faster edge into in8 and in9, in the lane's output stage or a
   buffer whose delay the monitor would then read) was not built in this session.
+- Seen again, 2026-12-20, on the lane with the even/odd multiplexer and the retiming latches
+  (commit fadf37b, `MON_BENCH=spec signoff sim signoff/guphi.toml monitor --corner C`): err_ps
+  0.861 ps at tt and 0.743 at ff, but **1.657 ps at ss, over the 1.5 ps of the row**, all of it
+  from the lane readings (lane_err_ps 1.657, spacing 1.135; worst sample 2 at f_mon 0.6115 GHz; at
+  the corner's own f_mon 1.537 ps; three of the eight lane decks at ss found no operating point
+  and ran from zero). The same bench on the lane before (commit 891cde8 with the earlier lane)
+  read 1.433 ps at ss, 1.25 of it from the lanes. Not separated: what of the new lane (its output
+  stage is unchanged; the mixer's gate nets now come from the even/odd paths, and the code from
+  the latches) moves its reading; the row is still read in CI by benches/monitor.tcl, so this
+  stays a design-aid figure (signoff/pending, monitor_spec_bench, monitor_lane_edge).
