@@ -95,10 +95,10 @@ pi-linearity: netlists ## one lane's phase against code at CORNER, every 8th cod
 	$(call need_kit)
 	tclsh benches/pi_mc.tcl -corner $(CORNER) -codes step:8 -nominal 1
 
-pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; CI runs 4): about 270 CPU minutes a corner, two workers
+pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; CI runs 4): about 290 CPU minutes a corner, PI_MC_WORKERS (default 5) processes
 	$(call need,signoff)
 	$(call need_kit)
-	PI_MC_SAMPLES=30 signoff sim $(CONFIG) pi_mc --corner $(CORNER) --out $(BUILD)/signoff/pi_mc_sweep_$(CORNER)
+	PI_MC_SAMPLES=30 PI_MC_WORKERS=$(PI_MC_WORKERS) signoff sim $(CONFIG) pi_mc --corner $(CORNER) --out $(BUILD)/signoff/pi_mc_sweep_$(CORNER)
 
 mon-accuracy: netlists venv ## the monitor bench at CORNER (signoff sim), with the mux's input load (part cin) too
 	$(call need,signoff)
@@ -156,6 +156,7 @@ MARGINS_CI    ?= $(BUILD)/signoff/guphi
 MARGINS_DIR   := $(BUILD)/margins
 MARGINS_CWIRE := 3e-16
 MARGINS_JOBS  ?= $(shell nproc)
+PI_MC_WORKERS ?= 5
 .PHONY: margins
 margins: netlists venv ## every corner bench at every corner with cwire = 0.3 fF, then docs/margins.md (not in CI)
 	$(call need,signoff)

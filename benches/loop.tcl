@@ -14,8 +14,12 @@
 #   input: a real source impedance with real edges.
 # - the control-voltage preset (vc_pre) off: pre = 0, as the logic holds it once the band is chosen.
 # - codes: band b3:0 and pump icp3:0 as the band search would choose them at this corner and wire
-#   load (run 1 below), both lanes at fixed codes (lane 0 code 0, lane 1 code 45), their pins as
-#   guphi_ctrl drives them (lib/lane_code.tcl).
+#   load (run 1 below), both lanes at one fixed code, 45 (Gray select 011: 13 legs on the odd
+#   phase, 3 on the even one, so that both of the lane's mixer inputs carry current), their pins as
+#   guphi_ctrl drives them (lib/lane_code.tcl). Until 2026-12-20 lane 0 sat at code 0 and lane 1 at
+#   45; the lanes' codes change no figure of this bench (the mux's load on each phase is the same
+#   at every code: cells/pi_mux.sch; the lanes' supply current is their tails' at any code), and two
+#   lanes at one code are one circuit twice over, which the deck simulates once (below).
 # - the monitor as in mission mode, idle: mon_en = 0 (its ring off) and both selects at the park
 #   code sa = sb = 4'hF (cells/mon_mux.sch: a and b held low), as rtl/mon_sweep.sv drives them when
 #   no sweep runs; nothing of the monitor past the mux's first level toggles. mon_q and mon_clk each
@@ -28,9 +32,27 @@
 #   is left unmerged). The code pins reach the legs through the lane's retiming latches (pi_ret):
 #   latches whose d pin is at the same DC level, on the same pulse nets, are in one state, so
 #   their outputs are taken as one net each (the first such latch's q and qb), and the latches
-#   merge like the legs. Lane 0 at code 0: 19 latches as one, 16 legs as one; lane 1 at code 45
-#   (lib/lane_code.tcl: Gray select 011, legs 0..12 on the odd phase): latches 15 and 4, legs 13
-#   and 3. The merged deck (tt, 2026-12-20, ngspice's expanded listing) holds 1456 transistors,
+#   merge like the legs. At code 45 (lib/lane_code.tcl: Gray select 011, legs 0..12 on the odd
+#   phase): latches 15 and 4 as one each, legs 13 and 3 (at code 0, before: 19 latches and 16 legs).
+# - the two lanes as one lane twice over (merge_lanes, since 2026-12-20): at one code, on the same
+#   phases, each fed by its own copy of the bias cell's lane output (ipi0, ipi1: identical, in one
+#   state), the two lanes are identical circuits in one state; the deck holds one copy of the
+#   merged lane with every device below it twice over (lib/merge.tcl, merge::tree_times: m times 2
+#   on each MOS, capacitor and resistor line), fed from ipi0 and ipi1 joined into one net, its
+#   output on lane0, with the bench's lane1 port joined to lane0 (so mon_mux's in8 and in9 share
+#   the pair's output: the pair drives both inputs' loads, where each lane drove one; the parked mux
+#   enables in9's first level and not in8's, so the two loads differ by that enable's state and the
+#   pair sees their sum). Nothing else of the deck changes. With the cells' legs merged too
+#   (below), the deck holds 909 transistors, the lane pair 190 of them (ngspice's expanded listing,
+#   2026-12-20); 1076 with the lanes apart (the CI run of 2bf8d32). In a 1 ns excerpt of the closed
+#   loop at ff (that run's state, 2026-12-20, alone on the machine) the pair cost 20.2 CPU-s against
+#   28.5, with fewer Newton iterations a time point (4.0 against 5.5). Checked (2026-12-20, ss, the
+#   band-8 trial deck of this bench at VC_MID, 1.6 ns from rest, 5 ps, chgtol 1e-16; the pair against
+#   the same deck with the two lanes apart, both at code 45): supply current over 0.8 to 1.6 ns
+#   within 0.0014 %; every edge of ph0..ph7 and of the lanes' outputs within 0.24 ps (371 and 370
+#   time points), the step control's own scatter as in the checks below; the same check at
+#   reltol 1e-5 and a 2 ps step stopped with "timestep too small" at 1.13 ns (not run again).
+#   Before the pair, the merged deck (tt, 2026-12-20, ngspice's expanded listing) holds 1456 transistors,
 #   the lanes 179 and 202 of them; before the retiming register and the even/odd multiplexer 1546
 #   (lanes 227 and 244). The deck's
 #   own files lane_merged.spice and guphi_top_merged.spice in the run folder; spice/lane.spice and
@@ -142,7 +164,8 @@
 # It also writes lock.csv (t_ns, vc, f_ghz, err_ps: per reference cycle) and step_compare.csv.
 #
 # Design-aid knobs (never set by signoff; the bench says so when one is set): LOOP_NSETTLE and
-# LOOP_NLOCK shorten a trial run; LOOP_MERGE = 0 runs the lanes unmerged; MERGE_LEGS = 0 the cells.
+# LOOP_NLOCK shorten a trial run; LOOP_TMAX sets the maximum step (s) in place of the corner's;
+# LOOP_MERGE = 0 runs the lanes unmerged; MERGE_LEGS = 0 the cells.
 #
 # A missing input, an ngspice error, a run from rest that stops short three times, a run from a
 # state that stops within 20 ps of its start or eight times, a node of the state that the deck
@@ -156,9 +179,17 @@ source [file join $here .. lib merge.tcl]
 source [file join $here .. lib lane_code.tcl]
 
 # A corner's maximum step and phase step PHI0 (no ring constant: band, pump code and vc0 come from
-# the deck's own runs). The maximum step: 5 ps at tt and ss; 3.2 ps at ff, as the bench of
-# 2026-12-19 ran it: with the monitor idle, 5 ps still stopped the closed loop at 13.85 ns and 4 ps
-# at 74.35 ns with "timestep too small" (2026-12-20; signoff voids a run whose output holds one). PHI0: the loop's static phase error at the corner plus the step to be
+# the deck's own runs). The maximum step: 4 ps at tt, 5 ps at ss, 3 ps at ff, each the step at
+# which this deck (the lanes as one pair, since 2026-12-20) ran every run to its end (signoff sim
+# signoff/guphi.toml loop --corner C, 2026-12-20, LOOP_TMAX for the trials, beside other runs):
+# tt stopped with "timestep too small" at 5 ps (the closed loop at 63.49 ns) and 4.5 ps (36.49 ns)
+# and at 3.6 ps (42.49 ns), and ran at 4 ps (43.1 CPU minutes); ss ran at 5 ps (25.2); ff stopped at
+# 3.2 ps (5.51 ns) and 2.8 ps (15.51 ns) and ran at 3 ps (48.4). signoff voids a run whose output
+# holds such a stop, and which step meets one follows no order: a Newton divergence that the exact
+# sequence of time points puts in or leaves out (docs/failures/2026-12-20-loop-lane-pair-stops.md);
+# one deck runs the same every time, so a step that ran here runs so in CI. Until 2026-12-20 (the
+# lanes apart) 5, 5 and 3.2 ps; with the monitor idle, ff at 5 ps had stopped at 13.85 ns and at
+# 4 ps at 74.35 ns. PHI0: the loop's static phase error at the corner plus the step to be
 # pulled in. The static errors are those that this bench's runs of 2026-12-20 on the ring of
 # 2026-12-20 (fixed load 5 fF; signoff sim signoff/guphi.toml loop --corner C, commit d9dbb36) ended
 # at: 12.41 ps at tt (band 7), 0.40 ps at ss (band 3), -1.77 ps at ff (band 11). Those runs had
@@ -177,9 +208,9 @@ source [file join $here .. lib lane_code.tcl]
 # step, sets the cost, so ff stays at 3.2 ps. That trial read freq_err_ppm 72.0, step_err_pct 11.8,
 # power_mw 2.673.
 set presets {
-    tt {tmax 5e-12 phi0 17.9e-12}
+    tt {tmax 4.0e-12 phi0 17.9e-12}
     ss {tmax 5e-12 phi0 -2.3e-12}
-    ff {tmax 3.2e-12 phi0 4.5e-12}
+    ff {tmax 3.0e-12 phi0 4.5e-12}
 }
 set fref       500e6
 set nratio     8
@@ -189,9 +220,12 @@ set t1run      3.0e-9
 set t2min      2.8e-9
 set tfit       2.0e-9
 set dvc        0.006
+# the oscillator gain that places the first open-loop pair (run 2): the pairs' own slopes were 3.56,
+# 3.60 and 3.49 GHz/V at tt, ss, ff in the CI run of 2bf8d32 (2026-12-20)
+set kvco_guess 3.5e9
 set nsettle    4
 set nlock      40
-set lane0_code 0
+set lane0_code 45
 set lane1_code 45
 set mon_park   15
 set chgtol     1e-16
@@ -252,6 +286,11 @@ proc write_deck {path p o} {
         for {set i 0} {$i < 16} {incr i} { append ports " l${k}t$i" }
     }
     append ports " sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 mon_en lane0 lane1 mon_q mon_clk fb vc vdd 0"
+    # the two lanes merged into one twice over (merge_lanes): the second's output port on the first's net
+    if {[info exists ::lane_join] && $::lane_join ne {} && $::merged ne {}} {
+        lassign $::lane_join from to
+        set ports [join [lmap t $ports { expr {$t eq $from ? $to : $t} }] " "]
+    }
     set edge 20e-12
     if {$state eq {}} {
         # from rest: the filter at the held value, the ring from a fixed state (x(k) of stage k high
@@ -489,27 +528,15 @@ proc inst_nodes {l} {
     }
 }
 
-# A subcircuit's body with every device K times over: each N line gets m = K (or its m times K),
-# each C its value times K, each R its value over K. {} when the body holds any other line (a
+# A subcircuit's body with every device K times over (lib/merge.tcl's merge::times_m: each MOS,
+# capacitor and resistor line with its m times K). {} when the body holds any other line (a
 # subcircuit instance, a source): such a cell is not merged.
 proc scaled_body {body k} {
     set out {}
     foreach l $body {
-        set tok [regexp -all -inline {\S+} $l]
-        switch -glob -- [string tolower [lindex $tok 0]] {
-            n* {
-                if {[regexp -nocase {\sm=(\S+)} $l -> mv]} {
-                    regsub -nocase {\sm=\S+} $l " m=[expr {[string trim $mv {{}}] * $k}]" l
-                } else { append l " m=$k" }
-                lappend out $l
-            }
-            c* - r* {
-                set v [string trim [lindex $tok 3] {{}}]
-                set op [expr {[string match -nocase c* [lindex $tok 0]] ? "*" : "/"}]
-                lappend out [join [concat [lrange $tok 0 2] [list "{($v)$op$k}"] [lrange $tok 4 end]] " "]
-            }
-            default { return {} }
-        }
+        set e [merge::element $l]
+        if {[dict get $e kind] ni {n c r}} { return {} }
+        lappend out [merge::times_m $e $k]
     }
     return $out
 }
@@ -529,7 +556,7 @@ proc merge_lanes {dir levels} {
     lassign [subckt_of $top guphi_top] tports tbody
     set uses [dict create]
     foreach l $lbody { foreach n [inst_nodes $l] { dict incr uses $n } }
-    set out {}; set newtop {}; set scaled [dict create]; set mdefs [dict create]; set note {}
+    set out {}; set newtop {}; set scaled [dict create]; set mdefs [dict create]; set note {}; set built {}
     set li 0
     foreach l $tbody {
         set tok [regexp -all -inline {\S+} $l]
@@ -600,9 +627,49 @@ proc merge_lanes {dir levels} {
         }
         set name "lane_merged$li"
         incr li
-        lappend out ".subckt $name [join $lports { }]" {*}$body ".ends $name"
+        lappend built [dict create name $name body $body nodes $nodes at [llength $newtop]]
         lappend newtop [join [concat [lrange $tok 0 end-1] [list $name]] " "]
     }
+    # Two lanes at one code (the same DC level on every code pin, the same phases, their merged
+    # bodies alike) are one circuit twice over: one instance of the lane copied twice over (every
+    # device below it: merge::tree_times), on the first lane's nets. They differ only in
+    # the bias output that feeds their tails (ibn: the bias cell's two copies ipi0, ipi1, identical
+    # and in one state) and in their output (out: lane0, lane1, each into one input of mon_mux). So
+    # the second lane's ibn net is the first's in the copy of guphi_top, and the bench joins its
+    # lane1 port to lane0 (lane_join); mon_mux's in8 and in9 then share one net, on which the pair
+    # drives both inputs' loads.
+    set ::lane_join {}
+    if {[llength $built] == 2} {
+        lassign $built l0 l1
+        set same [expr {[dict get $l0 body] eq [dict get $l1 body]}]
+        set diff {}
+        foreach pn $lports a [dict get $l0 nodes] b [dict get $l1 nodes] {
+            if {$a eq $b} continue
+            if {[dict exists $levels $a] && [dict exists $levels $b] && [dict get $levels $a] == [dict get $levels $b]} continue
+            lappend diff $pn
+        }
+        if {$same && [lsort $diff] eq {ibn out}} {
+            set defs [dict create [dict get $l0 name] [list $lports [dict get $l0 body]]]
+            dict for {mc v} $mdefs { dict set defs $mc $v }
+            foreach l $cells { if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> cn] && ![dict exists $defs $cn]} { dict set defs $cn [subckt_of $cells $cn] } }
+            set copies [dict create]
+            set pair [merge::tree_times $defs [dict get $l0 name] 2 copies]
+            dict for {cn v} $copies { lappend out ".subckt $cn [join [lindex $v 0] { }]" {*}[lindex $v 1] ".ends $cn" }
+            set ib0 [lindex [dict get $l0 nodes] [lsearch -exact $lports ibn]]
+            set ib1 [lindex [dict get $l1 nodes] [lsearch -exact $lports ibn]]
+            set o0 [lindex [dict get $l0 nodes] [lsearch -exact $lports out]]
+            set o1 [lindex [dict get $l1 nodes] [lsearch -exact $lports out]]
+            if {[lsearch -exact $tports $o0] < 0 || [lsearch -exact $tports $o1] < 0} { error "loop: merge: the lanes' outputs $o0, $o1 are not ports of guphi_top" }
+            set t0 [regexp -all -inline {\S+} [lindex $newtop [dict get $l0 at]]]
+            lset newtop [dict get $l0 at] [join [concat [lrange $t0 0 end-1] [list $pair]] " "]
+            set newtop [lreplace $newtop [dict get $l1 at] [dict get $l1 at]]
+            set newtop [lmap l $newtop { join [lmap t [regexp -all -inline {\S+} $l] { expr {$t eq $ib1 ? $ib0 : $t} }] " " }]
+            set ::lane_join [list $o1 $o0]
+            set built [list $l0]
+            lappend note "the two lanes at one code as one lane twice over ($pair; $ib1 on $ib0, $o1 on $o0)"
+        }
+    }
+    foreach l $built { lappend out ".subckt [dict get $l name] [join $lports { }]" {*}[dict get $l body] ".ends [dict get $l name]" }
     dict for {mc v} $mdefs {
         lassign $v cp b
         lappend out ".subckt $mc [join $cp { }]" {*}$b ".ends $mc"
@@ -619,6 +686,11 @@ if {![dict exists $presets $corner]} { error "loop: no preset for corner $corner
 set p [dict get $presets $corner]
 set tmax [dict get $p tmax]
 set phi0 [dict get $p phi0]
+if {[info exists ::env(LOOP_TMAX)] && $::env(LOOP_TMAX) ne ""} {
+    if {![string is double -strict $::env(LOOP_TMAX)] || $::env(LOOP_TMAX) <= 0 || $::env(LOOP_TMAX) > 1e-11} { error "loop: LOOP_TMAX is not a step of at most 10 ps: \"$::env(LOOP_TMAX)\"" }
+    set tmax $::env(LOOP_TMAX)
+    puts "note: LOOP_TMAX = $tmax from the environment: a trial run, not the bench as specified"
+}
 set vdd [bench::env SIGNOFF_VDD]
 set half [expr {$vdd / 2.0}]
 set tref [expr {1.0 / $fref}]
@@ -726,12 +798,18 @@ dict set p icp [lindex $band_icp $band]
 puts [format "note: band search: band %d (f at VC_MID %.4f GHz), pump code %d; trials %s" $band \
           [expr {[dict get $trial $band] / 1e9}] [dict get $p icp] [lsort -integer [dict keys $trial]]]
 
-# 2. Open loop at vc0 -+ DVC, from rest: vc0 = VC_MID first; when the two runs put 8 fref more than
-#    2 DVC from vc0, once more about the vc* they gave (the same test; a third time is an error).
+# 2. Open loop at vc0 -+ DVC, from rest: vc0 first the band search's own estimate, VC_MID + (8 fref
+#    - f(VC_MID)) / KVCO_GUESS, f(VC_MID) the chosen band's trial (the first pair about VC_MID itself
+#    put vc* 21 to 26 mV away at every corner in the CI run of 2bf8d32, so every corner ran a second
+#    pair); when the two runs put 8 fref more than 2 DVC from vc0, once more about the vc* they gave
+#    (the same test; a third time is an error). KVCO_GUESS places the first pair only: no figure
+#    uses it (kvco_ghz_per_v is the pair's own slope).
 #    The first run (T1) gives the frequency and fb's edges; the second (T2) the frequency, fb's edges
 #    and the state the closed loop starts from, its reference placed PHI0 ahead of fb's edges of the
 #    first run, ending a quarter period before a reference edge, at least T2MIN in.
-set vc0 $vcmid
+set vc0 [expr {round(($vcmid + ($f0 - [dict get $trial $band]) / $kvco_guess) / 1e-4) * 1e-4}]
+set vc0 [expr {min(0.45 - $dvc, max(0.20 + $dvc, $vc0))}]
+puts [format "note: vc0 = %.4f V: VC_MID %.4f V moved by (8 fref - f at VC_MID) / %.2f GHz/V" $vc0 $vcmid [expr {$kvco_guess / 1e9}]]
 set first 1
 for {set pair 1} {$pair <= 3} {incr pair} {
     if {$pair == 3} {

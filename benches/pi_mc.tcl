@@ -984,8 +984,16 @@ proc pi_mc::signoff_cfg {} {
         set ninl [llength $codes]
         puts "note: PI_MC_CODES = $::env(PI_MC_CODES) (a design check, not the bench's 128 codes)"
     }
+    # PI_MC_WORKERS: the ngspice processes the samples are split over (default 2, what CI runs;
+    # `make pi-mc-sweep` sets it), one thread each
+    set nwk 2
+    if {[info exists ::env(PI_MC_WORKERS)] && $::env(PI_MC_WORKERS) ne ""} {
+        set nwk $::env(PI_MC_WORKERS)
+        if {![string is integer -strict $nwk] || $nwk < 1 || $nwk > 16} { error "pi_mc: PI_MC_WORKERS is not a count of 1 to 16: \"$nwk\"" }
+        puts "note: PI_MC_WORKERS = $nwk"
+    }
     set samples {}; for {set s 1} {$s <= $nsmp} {incr s} { lappend samples $s }
-    return [dict create freq 4e9 tsettle 1e-9 tmax 2.5e-12 codes $codes ninl $ninl samples $samples workers 2 mcmatch * reuse 0]
+    return [dict create freq 4e9 tsettle 1e-9 tmax 2.5e-12 codes $codes ninl $ninl samples $samples workers $nwk mcmatch * reuse 0]
 }
 
 if {![info exists ::pi_mc_no_main]} {

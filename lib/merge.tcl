@@ -32,6 +32,8 @@
 #                              a merged group ("cell: K legs of A,B,C as one")
 #   merge::copy IN OUT      -> notes: writes OUT from IN, a header line naming this file
 #   merge::cells DIR        -> {path notes}: SIGNOFF_NETLIST merged into DIR/cells_merged.spice
+#   merge::tree_times DEFS NAME K OUTV -> NAME_xK: a subcircuit and those below it K times over (two
+#                              identical instances in one state as one)
 #
 # A line inside a subcircuit that it cannot read (a MOS line with fewer than four nets and a model,
 # a parameter without `=`, unbalanced braces, a capacitor or resistor without a value, a nested
@@ -141,6 +143,37 @@ proc merge::times_m {e k} {
     }
     if {!$found} { lappend rest "m=$k" }
     return [join [concat $fixed $rest] " "]
+}
+
+# A subcircuit and every one below it, K times over (K identical copies of it on the same nets, all
+# in one state): NAME_xK, whose MOS, capacitor and resistor lines are times_m's and whose instances
+# are of the cells below it, each K times over in turn. defs: a dict {cell {ports body}} (body: the
+# element lines); the copies go into the caller's variable OUTV (a dict {copy {ports body}}), each
+# once. Returns the copy's name. A cell that defs lacks, or any line but a MOS, capacitor, resistor
+# or subcircuit instance, is an error.
+proc merge::tree_times {defs name k outv} {
+    upvar 1 $outv out
+    if {![info exists out]} { set out [dict create] }
+    set cp "${name}_x$k"
+    if {[dict exists $out $cp]} { return $cp }
+    if {![dict exists $defs $name]} { error "merge: no subcircuit $name to copy $k times over" }
+    lassign [dict get $defs $name] ports body
+    set nb {}
+    foreach l $body {
+        set e [merge::element $l]
+        switch -- [dict get $e kind] {
+            n - c - r { lappend nb [merge::times_m $e $k] }
+            x {
+                set tok [dict get $e toks]
+                set i [expr {[llength [dict get $e nodes]] + 1}]
+                set sub [merge::tree_times $defs [lindex $tok $i] $k out]
+                lappend nb [join [lreplace $tok $i $i $sub] " "]
+            }
+            default { error "merge: a line that a copy K times over can't hold: `$l`" }
+        }
+    }
+    dict set out $cp [list $ports $nb]
+    return $cp
 }
 
 # A subcircuit's body (its element lines, comments and continuations already taken out), its ports

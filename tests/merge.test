@@ -164,4 +164,21 @@ test merge-10 {merge::use: the merged copy becomes the cells file of bench::deck
     file delete -force [file join [temporaryDirectory] use]
 } -output {*} -match glob -result {1 1 1 {} 1}
 
+test merge-11 {merge::tree_times: a cell and the one below it twice over, each copy once; m multiplied, C and R by m} -body {
+    set defs [dict create \
+        top {{a b vss} {{N1 a b vss vss nmos_slvt l=20n nfin=2} {C1 a vss {cwire}} {X1 a b vss sub} {X2 b a vss sub}}} \
+        sub {{p q vss} {{N2 p q vss vss pmos_slvt l=20n nfin=1 m=3} {R1 p q 1k}}}]
+    unset -nocomplain o2
+    set got [merge::tree_times $defs top 2 o2]
+    list $got [lsort [dict keys $o2]] [dict get $o2 top_x2] [dict get $o2 sub_x2]
+} -result {top_x2 {sub_x2 top_x2} {{a b vss} {{N1 a b vss vss nmos_slvt l=20n nfin=2 m=2} {C1 a vss {cwire} m=2} {X1 a b vss sub_x2} {X2 b a vss sub_x2}}} {{p q vss} {{N2 p q vss vss pmos_slvt l=20n nfin=1 m=6} {R1 p q 1k m=2}}}}
+
+test merge-12 {merge::tree_times: three times over is not twice over; a missing cell or a source in a body fails} -body {
+    set defs [dict create s {{a} {{N1 a a 0 0 nmos_slvt l=20n nfin=1 m=2}}}]
+    unset -nocomplain o3 o
+    set r [list [merge::tree_times $defs s 3 o3] [lindex [dict get $o3 s_x3] 1]]
+    lappend r [catch {merge::tree_times [dict create t {{a} {{X1 a nothere}}}] t 2 o} msg] [string match "merge: no subcircuit nothere*" $msg]
+    lappend r [catch {merge::tree_times [dict create t {{a} {{V1 a 0 1}}}] t 2 o} msg] [string match "merge: a line*" $msg]
+} -result {s_x3 {{N1 a a 0 0 nmos_slvt l=20n nfin=1 m=6}} 1 1 1 1}
+
 cleanupTests
