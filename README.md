@@ -24,30 +24,30 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from `bash .ci/run` on a clean clone of 2bf8d32 (signoff run signoff/guphi.toml, corners tt, ss, ff), 2026-12-20 10:57-12:08 UTC, SIGNOFF OPEN. Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 2bf8d32), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
+Made by `tools/results_table.tcl` from the CI run of 8d85bce (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`, 2026-12-20 16:05-16:53 UTC, SIGNOFF OPEN). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
 | row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 ppm | 78.95 ppm (tt) | tt: 21.0 % | no value | met |
-| lock | loop.freq_err_ppm | at most 100 ppm | 83.82 ppm (ff) | ff: 16.2 % | no value | met |
-| spur | loop.spur_dbc | at most -33 dBc | -73.44 dBc (tt) | tt: 122.5 % | no value | met |
-| power | loop.power_mw | at most 24 mW | 2.008 mW (tt) | tt: 91.6 % | no value | met |
-| vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | ff: 12.8 % | no value | met |
-| vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | ss: 35.8 % | no value | met |
-| band_overlap | vco.overlap_pct | at least 20 % | 31.84 % (ss) | ss: 59.2 % | no value | met |
-| jitter | model.jitter_ps | at most 5 ps | 1.743 ps (ss) | ss: 65.1 % | no value | met |
-| jitter_stretch | model.jitter_ps | at most 3.5 ps (stretch) | 1.743 ps (ss) | ss: 50.2 % | no value | met |
-| bw_low | model.bw_min_mhz | at least 6 MHz | 7.409 MHz (ff) | ff: 23.5 % | no value | met |
-| bw_high | model.bw_max_mhz | at most 15 MHz | 13.25 MHz (ff) | ff: 11.6 % | no value | met |
-| peaking | model.peaking_db | at most 2 dB | 1.533 dB (ff) | ff: 23.3 % | no value | met |
-| lock_time | model.lock_us | at most 3 us (stretch) | 2.854 us (ss) | ss: **4.9 %** under 10 % | no value | met |
-| model_step | loop.step_err_pct | at most 20 % | 12.8 % (ss) | ss: 36.0 % | no value | met |
-| pi_inl | pi_mc.inl_ps | at most 4 ps | 2.472 ps (ss) | ss: 38.2 % | no value | met |
-| pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5938 LSB (ss) | ss: 40.6 % | no value | met |
-| pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | tt: **-86.7 %** missed | no value | missed; pending |
-| spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | ss: 17.0 % | no value | met |
-| ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | no value | met |
-| monitor | monitor.err_ps | at most 1.5 ps | 0.4161 ps (ss) | ss: 72.3 % | no value | met |
+| lock_tt | loop.freq_err_ppm | at most 100 ppm | 79.2 ppm (tt) | tt: 20.8 % | tt: **-189.3 %** missed | met |
+| lock | loop.freq_err_ppm | at most 100 ppm | 84.77 ppm (ff) | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
+| spur | loop.spur_dbc | at most -33 dBc | -75.02 dBc (tt) | tt: 127.3 % | tt: 131.4 % (tt only) | met |
+| power | loop.power_mw | at most 24 mW | 2.008 mW (tt) | tt: 91.6 % | tt: 91.6 % | met |
+| vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | ff: 12.8 % | ff: 13.8 % | met |
+| vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | ss: 35.8 % | ss: 27.2 % | met |
+| band_overlap | vco.overlap_pct | at least 20 % | 31.84 % (ss) | ss: 59.2 % | ss: 71.2 % | met |
+| jitter | model.jitter_ps | at most 5 ps | 1.743 ps (ss) | ss: 65.1 % | tt: 71.6 % (tt, ff only) | met |
+| jitter_stretch | model.jitter_ps | at most 3.5 ps (stretch) | 1.743 ps (ss) | ss: 50.2 % | tt: 59.4 % (tt, ff only) | met |
+| bw_low | model.bw_min_mhz | at least 6 MHz | 7.409 MHz (ff) | ff: 23.5 % | tt: 20.4 % (tt, ff only) | met |
+| bw_high | model.bw_max_mhz | at most 15 MHz | 13.25 MHz (ff) | ff: 11.6 % | ff: 13.5 % (tt, ff only) | met |
+| peaking | model.peaking_db | at most 2 dB | 1.533 dB (ff) | ff: 23.3 % | tt: 22.1 % (tt, ff only) | met |
+| lock_time | model.lock_us | at most 3 us (stretch) | 2.854 us (ss) | ss: **4.9 %** under 10 % | tt: 16.7 % (tt, ff only) | met |
+| model_step | loop.step_err_pct | at most 20 % | 7.005 % (ss) | ss: 65.0 % | tt: 90.3 % (tt only) | met |
+| pi_inl | pi_mc.inl_ps | at most 4 ps | 2.472 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
+| pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5938 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
+| pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
+| spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | ss: 17.0 % | ss: 15.6 % | met |
+| ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
+| monitor | monitor.err_ps | at most 1.5 ps | 0.4161 ps (ss) | ss: 72.3 % | ss: 21.0 % | met |
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
 | logic_coverage | logic.line_coverage_pct | at least 90 % | 99.49 % (tt) | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
@@ -64,54 +64,59 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| logic | tt | - | - | 1.5 |
-| loop | tt | 1076 | 107.2 | 53.5 |
-| loop | ss | 1076 | 107.2 | 33.9 |
-| loop | ff | 1076 | 107.2 | 58.9 |
-| model | tt | 645 | 28.4 | 4.3 |
-| model | ss | 645 | 28.3 | 3.8 |
-| model | ff | 645 | 30.2 | 5.0 |
-| monitor | tt | 351 | 96.0 | 7.5 |
-| monitor | ss | 351 | 96.0 | 7.1 |
-| monitor | ff | 351 | 96.0 | 6.8 |
-| pi_mc | tt | 787 | 146.0 | 38.5 |
-| pi_mc | ss | 787 | 146.1 | 37.8 |
-| pi_mc | ff | 787 | 145.9 | 39.7 |
+| logic | tt | - | - | 1.2 |
+| loop | tt | 909 | 100.8 | 34.5 |
+| loop | ss | 909 | 100.8 | 24.9 |
+| loop | ff | 909 | 100.8 | 38.7 |
+| model | tt | 645 | 28.4 | 4.0 |
+| model | ss | 645 | 28.3 | 4.0 |
+| model | ff | 645 | 30.2 | 4.3 |
+| monitor | tt | 351 | 96.0 | 6.7 |
+| monitor | ss | 351 | 96.0 | 5.2 |
+| monitor | ff | 351 | 96.0 | 5.4 |
+| pi_mc | tt | 787 | 146.0 | 34.7 |
+| pi_mc | ss | 787 | 146.1 | 33.2 |
+| pi_mc | ff | 787 | 145.9 | 34.7 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 11.8 |
-| ring_mc | ss | 997 | 46.4 | 11.5 |
-| ring_mc | ff | 997 | 45.2 | 15.1 |
-| vco | tt | 645 | 70.2 | 11.8 |
-| vco | ss | 645 | 98.3 | 14.4 |
-| vco | ff | 645 | 53.6 | 12.9 |
-| all | | | | 375.8 |
+| ring_mc | tt | 997 | 45.2 | 10.5 |
+| ring_mc | ss | 997 | 46.4 | 10.1 |
+| ring_mc | ff | 997 | 45.2 | 14.0 |
+| vco | tt | 645 | 70.2 | 11.0 |
+| vco | ss | 645 | 98.3 | 13.3 |
+| vco | ff | 645 | 53.6 | 11.7 |
+| all | | | | 301.9 |
 <!-- cost:end -->
 
-That run took 4216 s (70 minutes) on 8 cores, 20 jobs, at most eight side by side: over the 60
-minutes that CI aims at before the flow and faults, inside its 120. The longest jobs are the loop
-bench's (about 62, 42 and 68 minutes of wall time at tt, ss, ff, from the run folder's file times),
-over the 45-minute aim for a job; each bench's `minutes` in signoff/guphi.toml is at least twice its
-job's wall time in that run (loop 180, pi_mc 60 for about 28, vco 60 for 16, ring_mc 30 for 12,
-model 30 for 6, monitor 60 for 10, logic 20 for 1). All benches at all corners took 376 CPU minutes
-(the CI run of ffa4f67: 410, in 69 minutes).
+That run took 2887 s (48 minutes) on 8 cores, 20 jobs, at most eight side by side: inside the 60
+minutes that CI aims at before the flow and faults (the run of 2bf8d32 took 70). The longest jobs
+are the loop bench's: about 42, 32 and 47 minutes of wall time at tt, ss, ff (from the run folder's
+file times), ff still over the 45-minute aim for a job; each bench's `minutes` in
+signoff/guphi.toml is at least twice its job's wall time in that run (loop 180, pi_mc 150 for
+about 25, vco 60 for 15, ring_mc 30 for 12, model 30 for 5, monitor 60 for 10, logic 20 for 1).
+All benches at all corners took 302 CPU minutes (376 in the run of 2bf8d32).
 What was done for the budget, 2026-12-20: the nominal benches (loop, vco, model, monitor) merge
 each cell's identical parallel legs into one with `m` = K on every device (lib/merge.tcl: ring_stage
 88 -> 36 devices, phase_buf 20 -> 4, pi_out 28 -> 16; the vco and model decks 1153 -> 645, with the
 lane's new pi_mux), exact to the solver's tolerance (the benches' headers give the checks); in the
 loop bench the monitor idles as in mission mode, each lane's identical DC-coded legs and retiming
-latches merge with a per-device `m`, and the closed loop starts from the second open-loop run's
-state; pi_mc drives its phases with smooth ring-like sources; the vco bench runs four control
-voltages a band (`make vco-curves` runs five). What grew: the lane, from 482 to 548 transistors (the
-retiming latches and their pulse; pi_mux 182 -> 104), whose pulses add time steps: the loop's CPU
-with the cells merged was 39.1, 26.8 and 44.9 minutes on the lane before (runs of 2026-12-20) and
-is 53.5, 33.9 and 58.9 with it, so the loop's jobs stay the longest (signoff/pending, ci_budget).
-pi_mc runs 4 of its 30 samples a corner in CI (30 cost about 290 CPU minutes a corner). The monitor
-as the specification reads it (`make mon-spec`, about 36 CPU minutes a corner) is not in CI
-(signoff/pending, monitor_spec_bench).
+latches merge with a per-device `m`, and both lanes, at one code, are one lane twice over
+(merge::tree_times; 1076 -> 909 devices, and fewer Newton iterations a time point: 4.0 against 5.5
+in a 1 ns excerpt), the first open-loop pair is placed about an estimate of vc* so that one pair
+serves, and the closed loop starts from that pair's second run; pi_mc drives its phases with smooth
+ring-like sources; the vco bench runs four control voltages a band (`make vco-curves` runs five).
+The loop's CPU went from 53.5, 33.9 and 58.9 minutes (the run of 2bf8d32) to 34.5, 24.9 and 38.7.
+Its maximum steps (4, 5 and 3 ps at tt, ss, ff) are those at which its deck ran every run to its
+end: the Newton divergences that stop a run ("timestep too small", which signoff voids) come and go
+with the exact sequence of time points, and a deck runs the same every time
+(docs/failures/2026-12-20-loop-lane-pair-stops.md). pi_mc runs 4 of its 30 samples a corner in CI
+(30 cost 278 CPU minutes at ss; the three corners about 870, more than CI's 8 cores give in 60
+minutes). The monitor as the specification reads it (`make mon-spec`, about 36 CPU minutes a
+corner) is not in CI (signoff/pending, monitor_spec_bench).
 
 The loop bench simulates the least its figures need. A band search of four open-loop runs of
-1.6 ns at VC_MID on the deck itself, two pairs of open-loop runs of 3 ns (the second about vc*)
-find the control voltage at lock and carry the deck's state into the closed loop, which then runs,
+1.6 ns at VC_MID on the deck itself, a pair of open-loop runs of 3 ns about an estimate of vc* from
+the chosen band's trial (a second pair only where vc* falls more than 12 mV from its centre) find
+the control voltage at lock and carry the deck's state into the closed loop, which then runs,
 in one run, 4 reference cycles to settle and 40 cycles of locked window (about 88 ns). The step
 is PHI0 less the loop's static phase error. The vco bench runs each of the 16 bands once, four
 control voltages a run (benches/vco.tcl). The model bench runs two short open-loop points in each
@@ -125,11 +130,13 @@ signoff/guphi.toml that has corners (the list is read from that file) at every c
 the wire load doubled (`--at cwire=3e-16`: 0.30 fF on every local net), one `signoff sim` a core,
 each into build/margins/BENCH_CORNER; then tools/margins.tcl writes docs/margins.md, with each
 row's figure and margin at 0.15 and at 0.30 fF and the bands' range headroom, against the CI run
-folder `MARGINS_CI` (default build/signoff/guphi). Its one run so far is on commit 3d69170
-(2026-12-19), before the ring, the lane, mon_flop and the loop bench changed on 2026-12-20; it has
-not been run on this design, so the results table's 0.30 fF column holds no value
-(signoff/pending, wire_doubled_margins; the datasheet lists the runs with the wire doubled made on
-this design).
+folder `MARGINS_CI` (default build/signoff/guphi). Its runs on this design: the tree of commit
+8d85bce (each bench and corner as that commit runs it), 2026-12-20 13:29-16:04 UTC (the same `signoff sim ... --at cwire=3e-16 -j 1 --out
+build/margins/BENCH_CORNER` lines, by hand, beside other simulations), written up by tools/margins.tcl
+against the CI run of 8d85bce: 15 of the 18 runs to their end; the loop at ss stopped in its band
+search (a trial window too short for a band at 2.4 GHz), and the loop at ff met "timestep too small"
+at 55.49 ns (which signoff voids) and was stopped by hand before its end, so docs/margins.md reads
+that folder as not run (signoff/pending: wire_doubled_margins, loop_band_trial_window).
 
 ## Use
 

@@ -12,9 +12,9 @@ Every figure here says where it comes from: **schematic** (transistors, the xsch
 extracted; wire load `cwire` on every local net), **model** (the phase-domain model fed with block
 simulations), **logic** (the RTL in its own benches), or **design check** (a designer's own bench,
 not a signoff row). The rows against the specification's limits, with their worst corner, are in
-the README's table, made from the CI run it names (`bash .ci/run` on a clean clone of ffa4f67,
-2026-12-20, 05:34 to 06:43 UTC); the figures below name their runs, which gave the same figures as
-that CI run wherever both ran the same bench at the same corner (the loop at tt excepted: below).
+the README's table, made from the CI run it names (`bash .ci/run` on a clean clone of 8d85bce,
+2026-12-20, 16:05 to 16:53 UTC); the figures below name their runs (a deck runs the same every
+time, so a run of the same deck gives the CI run's figures).
 
 Corners: tt (0.7 V, 25 C), ss (0.665 V, 100 C, rscale 1.2, cscale 1.1), ff (0.735 V, 0 C, rscale
 0.8, cscale 0.9); cwire 0.15 fF on every local net.
@@ -79,12 +79,16 @@ ss: below).
 
 ## Closed loop (bench `loop`, schematic)
 
-guphi_top whole: pfd, cp, lpf, vc_pre (off), bias, ring, eight phase buffers, div8, both lanes (lane
-0 at code 0, lane 1 at code 45) and the monitor, idle as in mission mode (mon_en low, its mux at the
-park code 4'hF, both outputs low: nothing of it toggles). The deck merges each lane's identical DC-coded pi_leg instances and retiming latches in one state
-into one with a per-device `m`, and each cell's identical parallel legs (lib/merge.tcl): 1076
-devices in the deck (CI run of 2bf8d32); merged and unmerged decks agreed within 8.3 fs in every
-edge over 2 ns at reltol 1e-5 (tt, 2026-12-20; the benches' headers give the checks). The reference is a 500 MHz pulse source with 20 ps edges
+guphi_top whole: pfd, cp, lpf, vc_pre (off), bias, ring, eight phase buffers, div8, both lanes (both
+at code 45: 13 legs on the odd phase, 3 on the even one) and the monitor, idle as in mission mode
+(mon_en low, its mux at the park code 4'hF, both outputs low: nothing of it toggles past the mux's
+first level). The deck merges each lane's identical DC-coded pi_leg instances and retiming latches in
+one state into one with a per-device `m`, the two lanes (one circuit twice over at one code) into
+one lane with every device twice over, and each cell's identical parallel legs (lib/merge.tcl): 909
+devices in the deck (1076 with the lanes apart, at codes 0 and 45, until 2026-12-20); merged and
+unmerged decks agreed within 8.3 fs in every edge over 2 ns at reltol 1e-5 (tt, 2026-12-20), the
+pair and the lanes apart within 0.0014 % in supply current and 0.24 ps in edge at the bench's
+settings (ss, 2026-12-20; benches/loop.tcl's header gives the checks). The reference is a 500 MHz pulse source with 20 ps edges
 through 50 ohm into two transistor inverters. The loop: tri-state PFD with delayed reset (held in
 reset while pre is high); charge pump ibias/4 x (1 + code); filter R1 6 kohm in series with C1
 30 pF, C2 1.8 pF.
@@ -92,8 +96,9 @@ reset while pre is high); charge pump ibias/4 x (1 + code); filter R1 6 kohm in 
 The bench starts the loop at lock (benches/loop.tcl) with no preset of the ring: a band search on the
 deck itself (open-loop runs at VC_MID, the band whose frequency the search of guphi_ctrl would choose)
 and the pump code of that band from rtl/band_table.svh; a pair of open-loop runs about vc0 puts
-8 fref at vc* (fitted over 2 ns to all eight phases' edges), run again once about vc* when vc* falls
-more than 12 mV from vc0 (as it does with the wire doubled); the closed loop starts from the second
+8 fref at vc* (fitted over 2 ns to all eight phases' edges), vc0 placed from the chosen band's own
+trial (VC_MID moved by (8 fref - f) / 3.5 GHz/V), run again once about vc* when vc* falls more than
+12 mV from vc0; the closed loop starts from the second
 run's state with vc and C1 at vc* and the reference PHI0 ahead of fb (the step), then settles and
 runs a locked window of 40 reference cycles. freq_err_ppm is printed beside the model's own
 prediction of the window's drift (model/step.py fed with the Kvco, Icp and filter of the same bench),
@@ -101,18 +106,21 @@ and spur_dbc as at most the spectrum's floor where the sideband is not 10 dB abo
 40 reference cycles, Blackman-Harris, drift removed), with vc's ripple at fref times Kvco as a
 check.
 
-From the CI run of 2bf8d32 (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`,
-2026-12-20 10:57-12:08 UTC; PHI0 17.9 / -2.3 / 4.5 ps at tt / ss / ff):
+From the CI run of 8d85bce (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`,
+2026-12-20 16:05-16:53 UTC; PHI0 17.9 / -2.3 / 4.5 ps and maximum step 4 / 5 / 3 ps at tt / ss / ff):
 
 | corner | band, pump code | vc* | Kvco | Icp | static error | step pulled in | freq_err_ppm (model) | drift over the window (model) | spur_dbc: sideband / floor / vc ripple | power_mw | step_err_pct | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 4 | 350.9 mV | 3.53 GHz/V | 18.82 uA | 10.43 ps | 6.85 ps | 79.0 (88.9) | -5.91 ps (-7.11) | -81.4 / -73.4 / -98.3 | 2.01 | 5.95 | 53.5 |
-| ss | 3, 5 | 312.5 mV | 3.63 GHz/V | 18.01 uA | 0.26 ps | -2.59 ps | 30.8, signed -30.8 (-33.3) | 2.17 ps (2.66) | -79.1 / -78.3 / -99.8 | 1.44 | 12.8 | 33.9 |
-| ff | 11, 3 | 303.3 mV | 3.34 GHz/V | 20.28 uA | -1.90 ps | 6.51 ps | 83.8 (86.2) | -6.31 ps (-6.90) | -81.8 / -79.3 / -90.6 | 2.73 | 6.18 | 58.9 |
+| tt | 7, 4 | 350.9 mV | 3.54 GHz/V | 18.82 uA | 10.32 ps | 6.54 ps | 79.2 (84.8) | -5.90 ps (-6.78) | -75.0 / -75.7 / -98.7 | 2.008 | 6.29 | 34.5 |
+| ss | 3, 5 | 312.4 mV | 3.62 GHz/V | 18.01 uA | 0.39 ps | -3.37 ps | 46.7, signed -46.7 (-43.2) | 3.40 ps (3.46) | -80.5 / -75.7 / -99.7 | 1.441 | 7.00 | 24.9 |
+| ff | 11, 3 | 303.3 mV | 3.33 GHz/V | 20.28 uA | -2.10 ps | 6.67 ps | 84.8 (88.3) | -6.59 ps (-7.06) | -85.2 / -78.1 / -90.7 | 2.734 | 3.25 | 38.7 |
 
 spur_dbc is the bound, the larger of sideband and floor (the sideband within 10 dB of the floor at
-every corner). step_err_pct moves by several points between two decks of the same circuit (19.7 %
-at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % here; ss 5.2, 9.0, 12.8 %): the
+every corner). The same figures came from the runs before CI of the same decks (a deck runs the same
+every time). In the CI run of 2bf8d32 (lanes apart at codes 0 and 45, 1076 devices, 5 / 5 / 3.2 ps)
+freq_err_ppm read 79.0 / 30.8 / 83.8, step_err_pct 5.95 / 12.8 / 6.18, power 2.01 / 1.44 / 2.73 mW,
+CPU 53.5 / 33.9 / 58.9 minutes. step_err_pct moves by several points between two decks of the same circuit (19.7 %
+at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % in that of 2bf8d32, 6.29 % here; ss 5.2, 9.0, 12.8, 7.0 %): the
 step control's scatter, 0.1 to 0.2 ps a cycle in the transistor trace against a step of 3 to 7 ps
 (signoff/pending, loop_step_margin). Earlier runs (commit d9dbb36, the CI run of ffa4f67) are in
 the failure notes docs/failures/2026-12-20-loop-tt-step-size.md and 2026-12-20-loop-spur-floor.md.
@@ -263,8 +271,18 @@ selected phase falls (nominal; 35 ps at tt, 45 at ff); a code that changes insid
 at a boundary can show the code one step beyond for one cycle, which pi_mc never drives and which
 guphi_ctrl's code on the reference clock meets in about one segment of eight (signoff/pending,
 pi_retime_ss_margin, pi_code_source_phase). A sample costs 9.0 to 11.0 CPU minutes, so CI runs 4 a
-corner; `make pi-mc-sweep` (30) has not been run on this lane. `docs/plots/pi_inl_dnl_tt.png` is
-the worst sample of the 30-sample run of the lane before 2026-12-20 (3.38 ps, 2.30 LSB).
+corner.
+
+**30 samples at ss** (`make pi-mc-sweep CORNER=ss`: `PI_MC_SAMPLES=30 PI_MC_WORKERS=5 signoff sim
+signoff/guphi.toml pi_mc --corner ss`, the lane of commit 8d85bce, 2026-12-20 15:03-16:04 UTC, 278.2
+CPU minutes): **not met**. 7 of the 30 samples fail as circuits, a window's high pulse under 0.4 T
+(92.0 to 100.0 ps: seeds 1006, 1009, 1013, 1024 and 1027 in the first held window at code 0, 1016
+at code 4, 1030 at code 105), and sample 17 (seed 1017) reads DNL 1.075 LSB from code 50 (over the
+row's 1 LSB) and INL 3.79 ps static, 4.04 ps once a cycle, with a duty of 0.79. The 22 other
+samples: INL 1.14 to 3.15 ps, DNL 0.39 to 0.80 LSB, least high pulse 101.4 ps. The lane's duty
+spreads with mismatch in pi_out (docs/failures/2026-12-20-pi-ss-sweep.md); CI's samples 1 to 4 do
+not show it. tt and ff have not been run with 30 samples on this lane. `docs/plots/pi_inl_dnl_tt.png`
+is the worst sample of the 30-sample run of the lane before 2026-12-20 (3.38 ps, 2.30 LSB).
 
 ## Phase monitor (bench `monitor`, schematic and model)
 
@@ -324,29 +342,43 @@ The monitor draws 84 uW running at tt (70 at ss, 109 at ff) and 26 uW parked (24
 
 ## Margins with the wire load doubled
 
-docs/margins.md (generated by tools/margins.tcl from `make margins`) holds every row's limit, figure
-and margin with the wire load as specified (0.15 fF) and doubled (0.30 fF), the corner where each is
-worst, and the bands' range headroom; it now holds the CI run of 2bf8d32 at 0.15 fF, and no
-figure at 0.30 fF: `make margins` has not been run on this design (signoff/pending,
-wire_doubled_margins). Margins under 10 % at 0.15 fF: the stretch row lock_time 4.9 % at ss
-(docs/failures/2026-12-19-model-bw-lock-time-margin.md), ring_samples 0 % (the count itself, 30 of
-30); model_step, 1.3 % at tt in the CI run of ffa4f67, reads 12.8 % at ss here (36 % of margin),
-a figure that moves by several points from run to run (above). The benches' own runs with the wire doubled on this design (2026-12-20):
+docs/margins.md (generated by tools/margins.tcl) holds every row's limit, figure and margin with the
+wire load as specified (0.15 fF, the CI run of 8d85bce) and doubled (0.30 fF), the corner where each
+is worst, and the bands' range headroom. The 0.30 fF runs: `signoff sim signoff/guphi.toml BENCH
+--corner C --at cwire=3e-16 -j 1 --out build/margins/BENCH_C` (make margins' lines, run by hand),
+every bench at every corner as commit 8d85bce runs it, 2026-12-20 13:29-16:04 UTC, beside other
+simulations. 15 of the 18 ran to their end. What they show:
 
-- vco: worst range margins 27.2 % (vco_high, 5.72 GHz at ss) and 13.8 % (vco_low, 3.02 GHz at ff),
-  overlap 34.2 % at ss; the bands cover 3.5 to 4.5 GHz with 20 % overlap for a ring down to 0.786
-  of the schematic's speed at ss (0.982 before), above.
-- pi_mc: one sample a corner on the lane with the retiming latches, above (INL 3.17 ps and DNL
-  0.58 LSB at ss, both inside the limits).
-- loop: the presets now follow the deck; a shortened trial at tt (1 settling cycle, 4 locked) chose
-  band 6 and pump code 4, re-centred vc0 once (the first pair put vc* 27 mV from vc0) and ran the
-  closed loop; no full run.
-- model, ring_mc, monitor: not run with the wire doubled on this design.
+- Range: vco_low 3.02 GHz at ff (13.8 %), vco_high 5.72 GHz at ss (27.2 %), overlap 34.2 % at ss;
+  the bands hold 3.5 to 4.5 GHz with 20 % overlap for a ring from 0.786 (ss) to 1.160 (ff) of the
+  schematic's speed with the wire doubled (0.736 to 1.147 as specified).
+- pi_mc (4 samples): INL 3.17 ps and DNL 0.915 LSB at ss (8.5 % of margin, under 10 %); tt and ff
+  1.67 / 1.41 ps and 0.41 / 0.39 LSB.
+- ring_mc: spacing 2.53 ps at ss (15.6 %); monitor (the row's bench) 1.18 ps at ss (21.0 %).
+- model: tt and ff met (jitter 1.42 / 1.09 ps, bandwidth 7.23 to 12.98 MHz, peaking 1.56 dB); at
+  ss the bench stopped at its ISF check (a half kick read 0.674 of the full kicks' Gamma: the kick,
+  2.36 % of q_max from the node-capacitance estimate, is not small enough there; signoff/pending,
+  model_node_cap, wire_doubled_margins).
+- loop at tt: band 6, static error -3.87 ps, so the preset PHI0 of 17.9 ps pulled in 21.8 ps, whose
+  tail drifted 23.5 ps over the window: freq_err_ppm **289** (the model 293), over the 100 of lock;
+  spur -76.3 dBc, power 2.007 mW, step_err_pct 1.93 %. The bench's PHI0 is a table from the
+  static errors at 0.15 fF (signoff/pending, loop_phi0_table), so this is the bench's step, not a
+  loop that does not lock.
+- loop at ss: stopped in its band search (band 8's trial at 2.4 GHz left one edge of ph2 in its
+  0.8 ns window; signoff/pending, loop_band_trial_window). loop at ff: the closed loop met "timestep
+  too small" at 55.49 ns, which signoff voids, and was stopped by hand before its end; docs/margins.md
+  reads it as not run.
+
+Margins under 10 % at 0.15 fF: the stretch row lock_time 4.9 % at ss
+(docs/failures/2026-12-19-model-bw-lock-time-margin.md) and ring_samples 0 % (the count itself, 30
+of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
 
 ## Not met, not built
 
 - **pi_samples**: 4 samples a corner in CI, not 30: a sample costs 9.0 to 11.0 CPU minutes, 30
-  about 290 CPU minutes a corner; `make pi-mc-sweep` has not been run on the lane of 2026-12-20.
+  about 280 to 290 CPU minutes a corner. **The 30-sample run at ss fails**: 7 samples a circuit
+  failure (high pulse under 0.4 T), one DNL of 1.075 LSB (above; docs/failures/2026-12-20-pi-ss-sweep.md);
+  tt and ff not run with 30 samples on this lane.
 - **The monitor as the specification defines it**: the row is met by the bench that reads it with
   ideal lane pulses, nominal devices and one f_mon; the bench to the specification's definition
   meets it at tt and ff but reads 1.657 ps at ss on the lane with the retiming latches (the lane
@@ -354,8 +386,9 @@ a figure that moves by several points from run to run (above). The benches' own 
 - **The loop's window**: it starts 4 reference cycles after the step, before the slow real pole
   (95 to 220 ns) has settled; freq_err_ppm reads the step's tail, beside the model's prediction of
   it (signoff/pending, loop_window_settled).
-- **The budget**: CI took 70 minutes on 8 cores (the run of 2bf8d32), over the 60 aimed at; the
-  loop bench's jobs 42 to 68 minutes of wall time, over the 45 aimed at (README).
-- **Wire doubled**: `make margins` not run on this design (above).
+- **The budget**: CI took 48 minutes on 8 cores (the run of 8d85bce), inside the 60 aimed at; the
+  loop bench's job at ff 47 minutes of wall time, over the 45 aimed at (README).
+- **Wire doubled**: lock missed at tt (the bench's preset step), no loop figure at ss and ff, no
+  model figure at ss (above).
 - Not built yet: guphi_ctrl through the OpenROAD flow (setup, hold, routing, DRC) and the four
   planted faults. signoff/pending lists each, with the finds not yet mended.
