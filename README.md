@@ -131,12 +131,13 @@ the wire load doubled (`--at cwire=3e-16`: 0.30 fF on every local net), one `sig
 each into build/margins/BENCH_CORNER; then tools/margins.tcl writes docs/margins.md, with each
 row's figure and margin at 0.15 and at 0.30 fF and the bands' range headroom, against the CI run
 folder `MARGINS_CI` (default build/signoff/guphi). Its runs on this design: the tree of commit
-8d85bce (each bench and corner as that commit runs it), 2026-12-20 13:29-16:04 UTC (the same `signoff sim ... --at cwire=3e-16 -j 1 --out
+8d85bce (each bench and corner as that commit runs it), 2026-12-20 13:29-17:36 UTC (the same `signoff sim ... --at cwire=3e-16 -j 1 --out
 build/margins/BENCH_CORNER` lines, by hand, beside other simulations), written up by tools/margins.tcl
-against the CI run of 8d85bce: 15 of the 18 runs to their end; the loop at ss stopped in its band
-search (a trial window too short for a band at 2.4 GHz), and the loop at ff met "timestep too small"
-at 55.49 ns (which signoff voids) and was stopped by hand before its end, so docs/margins.md reads
-that folder as not run (signoff/pending: wire_doubled_margins, loop_band_trial_window).
+against the CI run of 8d85bce; the loop at ff was run again after CI (16:59-17:36 UTC), its first
+run having been stopped by hand. 15 of the 18 gave figures that signoff takes; the loop at ss stopped in its band
+search (a trial window too short for a band at 2.4 GHz), the loop at ff met "timestep too small" at
+55.49 ns, which signoff voids, and the model at ss stopped at its ISF check (signoff/pending:
+wire_doubled_margins, loop_band_trial_window).
 
 ## Use
 
