@@ -281,7 +281,11 @@ at code 4, 1030 at code 105), and sample 17 (seed 1017) reads DNL 1.075 LSB from
 row's 1 LSB) and INL 3.79 ps static, 4.04 ps once a cycle, with a duty of 0.79. The 22 other
 samples: INL 1.14 to 3.15 ps, DNL 0.39 to 0.80 LSB, least high pulse 101.4 ps. The lane's duty
 spreads with mismatch in pi_out (docs/failures/2026-12-20-pi-ss-sweep.md); CI's samples 1 to 4 do
-not show it. tt and ff have not been run with 30 samples on this lane. `docs/plots/pi_inl_dnl_tt.png`
+not show it. **30 samples at tt** (`make pi-mc-sweep CORNER=tt` with PI_MC_WORKERS=7, the same
+lane, 2026-12-20 16:59-17:44 UTC, 227.8 CPU minutes): met, no circuit failure; INL 2.04 ps static
+(sample 10; 1.80 ps once a cycle), DNL 0.62 LSB (sample 12; 0.52 once a cycle), least high pulse
+104.2 ps (4 % over 0.4 T), latency 215 to 246 ps, lane power 0.471 mW. ff has not been run with 30
+samples on this lane. `docs/plots/pi_inl_dnl_tt.png`
 is the worst sample of the 30-sample run of the lane before 2026-12-20 (3.38 ps, 2.30 LSB).
 
 ## Phase monitor (bench `monitor`, schematic and model)
@@ -379,7 +383,8 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
 - **pi_samples**: 4 samples a corner in CI, not 30: a sample costs 9.0 to 11.0 CPU minutes, 30
   about 280 to 290 CPU minutes a corner. **The 30-sample run at ss fails**: 7 samples a circuit
   failure (high pulse under 0.4 T), one DNL of 1.075 LSB (above; docs/failures/2026-12-20-pi-ss-sweep.md);
-  tt and ff not run with 30 samples on this lane.
+  at tt 30 samples meet (INL 2.04 ps, DNL 0.62 LSB, least high pulse 104.2 ps); ff not run with 30
+  samples on this lane.
 - **The monitor as the specification defines it**: the row is met by the bench that reads it with
   ideal lane pulses, nominal devices and one f_mon; the bench to the specification's definition
   meets it at tt and ff but reads 1.657 ps at ss on the lane with the retiming latches (the lane

@@ -38,6 +38,7 @@ is sliced where its slope is least. The samples' per-stage offsets were not read
 Not made. What it needs: pi_out's first stage sized against the offset (the input-referred
 offset of its pair over the mixer output's slope sets the edge shift), or both output edges taken
 from the differential crossing at every stage, or a duty corrector; then the ss sweep again, and
-tt and ff (not run with 30 samples on this lane). CI's pi_mc runs samples 1 to 4, which meet; the
+ff (not run with 30 samples on this lane). At tt the same sweep (2026-12-20 16:59-17:44 UTC) met,
+with its least high pulse 104.2 ps, 4 % over the bound: the spread is there too, smaller. CI's pi_mc runs samples 1 to 4, which meet; the
 rows pi_inl and pi_dnl stay met there, and this result stands in signoff/pending (pi_samples,
 pi_ss_sweep) and the datasheet.
