@@ -7,11 +7,15 @@
 # mid-window preset and gain, the pump's unit current, the filter). The loops are closed around the
 # model: the logic's band, pump code and vc_pre drive the model's ring, its fb and mon_q drive the
 # logic. The cases (the testbench's header lists them): each corner at 437.5, 500 and 562.5 MHz,
-# a loss of lock (the reference jumps past the band's reach), the monitor's readings of known
-# spacings, lane codes in mission mode, register reads and writes, three calibrations that cannot
-# succeed (a reference below the slowest band, one above the fastest, a ring that does not run)
-# which must end with cal_fail, and a monitor whose clock does not run. Every wait in the testbench
-# is bounded in reference cycles; a case that does not end in its bound fails its check.
+# a loss of lock (the reference jumps past the band's reach), slips of the divider, fb stopping and
+# the reference stopping while locked, the monitor's readings of known spacings (also after a sweep
+# whose mon_clk did not run), lane codes in mission mode, register reads and writes, three
+# calibrations that cannot succeed (a reference below the slowest band, one above the fastest, a
+# ring that does not run) which must end with cal_fail, and a band search and a lock detect of their
+# own whose fb counts the testbench scripts, one count inside and one outside each threshold (the
+# calibration's tolerance, the tie between two bands, LOCK_TOL, LOL_TOL both ways). Every wait in
+# the testbench is bounded in reference cycles (the reference-stop case in time); a case that does
+# not end in its bound fails its check.
 #
 # Figures:
 #   failures           checks that failed, from the testbench's `failures = N` line

@@ -18,7 +18,10 @@
 // Flag: fail is set when the chosen band's count is more than CAL_TOL_COUNTS from M: no band's
 // reach (about +-8 % around its mid-window frequency) takes in 8 fref, or fb does not run (n = 0).
 // The chosen band is still given (the nearest), so the loop can try it; fail is held by the caller.
-// Outputs: band (the trial band while busy, the chosen band once done), count (the chosen band's n).
+// Outputs: band (the trial band while busy, the chosen band once done; 8, the first trial's band,
+// from reset until the first search's first trial), count (the chosen band's n, defined once done).
+// Reset: the state, busy, done, fail and band; the trial's registers are set by each start or trial
+// before they are read, and count once done.
 module band_search
   import guphi_pkg::*;
 (
@@ -66,46 +69,67 @@ module band_search
   assign err_f     = M - fail_n;
   assign pick_pass = have_pass && (!have_fail || (err_p <= err_f));
 
+  // the state, the band output and the flags (reset)
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= S_IDLE;
+      state <= S_IDLE;
+      busy  <= 1'b0;
+      done  <= 1'b0;
+      fail  <= 1'b0;
+      band  <= 4'b1000;
+    end else if (start) begin
+      // a start in any state begins a new search
+      state <= S_SETTLE;
+      band  <= 4'b1000;
+      busy  <= 1'b1;
+      done  <= 1'b0;
+      fail  <= 1'b0;
+    end else begin
+      case (state)
+        S_IDLE: ;
+        S_SETTLE: if (timer == TW'(BAND_SETTLE_CYCLES - 1)) state <= S_COUNT;
+        S_COUNT:  if (timer == TW'(BAND_COUNT_CYCLES - 1)) state <= S_EVAL;
+        S_EVAL: begin
+          if (extra) begin
+            state <= S_DECIDE;
+          end else if (bitpos == 2'd0) begin
+            if (!have_pass && !pass) begin
+              band  <= 4'd0;          // every trial was slow: count band 0 too
+              state <= S_SETTLE;
+            end else begin
+              state <= S_DECIDE;
+            end
+          end else begin
+            band  <= kept | (bitmask >> 1);
+            state <= S_SETTLE;
+          end
+        end
+        S_DECIDE: begin
+          band  <= pick_pass ? pass_code : fail_code;
+          fail  <= pick_pass ? (err_p > TOL) : (err_f > TOL);
+          busy  <= 1'b0;
+          done  <= 1'b1;
+          state <= S_IDLE;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // the trials' registers (no reset: each is set before it is read)
+  always_ff @(posedge clk) begin
+    if (start) begin
       timer     <= '0;
-      code      <= 4'd0;
+      code      <= 4'b1000;
       bitpos    <= 2'd3;
       extra     <= 1'b0;
-      c0        <= '0;
-      n         <= '0;
       have_pass <= 1'b0;
       have_fail <= 1'b0;
-      pass_code <= 4'd0;
-      fail_code <= 4'd0;
-      pass_n    <= '0;
-      fail_n    <= '0;
-      busy      <= 1'b0;
-      done      <= 1'b0;
-      fail      <= 1'b0;
-      band      <= 4'd0;
-      count     <= '0;
     end else begin
-      if (start) begin
-        // a start in any state begins a new search
-        state     <= S_SETTLE;
-        timer     <= '0;
-        code      <= 4'b1000;
-        band      <= 4'b1000;
-        bitpos    <= 2'd3;
-        extra     <= 1'b0;
-        have_pass <= 1'b0;
-        have_fail <= 1'b0;
-        busy      <= 1'b1;
-        done      <= 1'b0;
-        fail      <= 1'b0;
-      end else begin
       case (state)
         S_IDLE: ;
         S_SETTLE: begin
           if (timer == TW'(BAND_SETTLE_CYCLES - 1)) begin
-            state <= S_COUNT;
             timer <= '0;
             c0    <= fbcnt;
           end else begin
@@ -114,8 +138,7 @@ module band_search
         end
         S_COUNT: begin
           if (timer == TW'(BAND_COUNT_CYCLES - 1)) begin
-            state <= S_EVAL;
-            n     <= fbcnt - c0;
+            n <= fbcnt - c0;
           end else begin
             timer <= timer + 1'b1;
           end
@@ -132,35 +155,19 @@ module band_search
             fail_n    <= n;
           end
           timer <= '0;
-          if (extra) begin
-            state <= S_DECIDE;
-          end else if (bitpos == 2'd0) begin
+          if (!extra && bitpos == 2'd0) begin
             if (!have_pass && !pass) begin
-              extra <= 1'b1;          // every trial was slow: count band 0 too
+              extra <= 1'b1;
               code  <= 4'd0;
-              band  <= 4'd0;
-              state <= S_SETTLE;
-            end else begin
-              state <= S_DECIDE;
             end
-          end else begin
+          end else if (!extra) begin
             code   <= kept | (bitmask >> 1);
-            band   <= kept | (bitmask >> 1);
             bitpos <= bitpos - 1'b1;
-            state  <= S_SETTLE;
           end
         end
-        S_DECIDE: begin
-          band  <= pick_pass ? pass_code : fail_code;
-          count <= pick_pass ? pass_n : fail_n;
-          fail  <= pick_pass ? (err_p > TOL) : (err_f > TOL);
-          busy  <= 1'b0;
-          done  <= 1'b1;
-          state <= S_IDLE;
-        end
+        S_DECIDE: count <= pick_pass ? pass_n : fail_n;
         default: ;
       endcase
-      end
     end
   end
 endmodule

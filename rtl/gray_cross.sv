@@ -6,9 +6,11 @@
 // sync2 in the destination: any sample is a count that the source really held, even when the
 // source runs faster than the destination. count_dst lags the source by two to three destination
 // cycles, the same lag at the start and end of any window, so differences over a window are exact
-// to one count. Width W, FBCNT_W (10) unless set: differences are taken modulo 2^W; for fb into
-// clk_ref 2^10 is far more than the edges in any window used (at most a few hundred). The monitor's
-// ratio count (clk_ref into mon_clk) sets W = MON_REF_W.
+// to one count. Width W, FBCNT_W (8) unless set: differences are taken modulo 2^W; for fb into
+// clk_ref 2^8 holds the edges in any window used (the package's comment).
+// Reset: the source's counter resets (its Gray register must start at a code its binary holds);
+// the destination's sync2 has none (a data crossing: defined two destination edges after the
+// source's reset, before any window is counted).
 module gray_cross
   import guphi_pkg::*;
 #(
@@ -34,7 +36,7 @@ module gray_cross
     end
   end
 
-  sync2 #(.W(W)) u_sync (
+  sync2 #(.W(W), .RST(1'b0)) u_sync (
       .clk  (clk_dst),
       .rst_n(rst_dst_n),
       .d    (gray_src),

@@ -4,10 +4,12 @@
 // Clocks (three, every crossing synchronised):
 //   clk_ref  the reference, 437.5 to 562.5 MHz: the sequence, the search, lock detect, the sweep's
 //            control, the registers and every output.
-//   fb       the divided clock (ring / 8): only the edge counter of gray_cross, whose Gray count
-//            crosses into clk_ref through sync2.
-//   mon_clk  mon_ring's free-running clock (about 0.6 to 1.3 GHz): only mon_count; its request and
-//            acknowledge are toggles through sync2, its count crosses as data held by the handshake.
+//   fb       the divided clock (ring / 8): the edge counter of gray_cross, whose Gray count
+//            crosses into clk_ref through sync2, and the reference's watchdog (ref_watch), which
+//            sees clk_ref through one bit of clk_ref's 3-bit Gray count.
+//   mon_clk  mon_ring's free-running clock (about 0.6 to 1.35 GHz): only mon_count; its request and
+//            acknowledge are 2-bit Gray counts through sync2, clk_ref's cycles reach it as the
+//            3-bit Gray count, its count crosses as data held by the handshake.
 // Reset: rst_n, asynchronous, active low; each domain has its own synchronised release (sync2
 // with d = 1: asserted at once, released two of that domain's edges after rst_n rises).
 //
@@ -17,7 +19,15 @@
 //             transistor switch (the vc_pre cell), while the band search counts each band;
 //   cal_fail  out: the band search found no band that reaches 8 fref; held until cleared (control
 //             register, bit 3).
-// Outputs are flops on clk_ref (mon_en: the OR of two flops). Lane codes: a code c is segment
+// Outputs are flops on clk_ref (mon_en: the OR of two flops), but lock and lol: lock is lock
+// detect's flop AND NOT the watchdog's flag (a flop on fb), lol its flop OR that flag, so that a
+// reference that stops drops lock and raises lol within about 70 ns, while every clk_ref flop is
+// still; when the reference runs again, lock detect takes the loss (its lol held, lock low, a new
+// acquisition) before the flag falls, and the outputs stay glitch-free: each is a gate of two flops
+// of which only one changes at a time.
+// Reset: the sequence's and the search's state, the outputs, the register block's control and
+// configuration, the handshakes and the synchronisers of reset and of the watchdog reset; counters
+// that the logic clears and results written before they are read do not (each module's header). Lane codes: a code c is segment
 // s = c[6:4] (from ph[s] to ph[s+1]) and step c[3:0]; the lane's pins take the select as the Gray
 // code of s (l_sel = lane_sel(c)) and the legs as l_therm = lane_legs(c) = therm16(c[3:0]) ^
 // {16{c[4]}} (leg i on the segment's odd phase when set), so that every one-code step changes one
@@ -61,6 +71,35 @@ module guphi_ctrl
   sync2 u_rst_fb  (.clk(fb),      .rst_n(rst_n), .d(1'b1), .q(rst_fb_n));
   sync2 u_rst_mon (.clk(mon_clk), .rst_n(rst_n), .d(1'b1), .q(rst_mon_n));
 
+  // ---- clk_ref's cycles as a 3-bit Gray count (000 001 011 010 110 111 101 100): mon_count's
+  // reference count, and bit 0 (a change every second cycle) for the watchdog
+  logic [2:0] ref_gray;
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) ref_gray <= 3'b000;
+    else begin
+      case (ref_gray)
+        3'b000:  ref_gray <= 3'b001;
+        3'b001:  ref_gray <= 3'b011;
+        3'b011:  ref_gray <= 3'b010;
+        3'b010:  ref_gray <= 3'b110;
+        3'b110:  ref_gray <= 3'b111;
+        3'b111:  ref_gray <= 3'b101;
+        3'b101:  ref_gray <= 3'b100;
+        default: ref_gray <= 3'b000;
+      endcase
+    end
+  end
+
+  // ---- the reference's watchdog (fb domain) and its flag in clk_ref
+  logic ref_lost_fb, ref_lost;
+  ref_watch u_watch (
+      .fb     (fb),
+      .rst_n  (rst_fb_n),
+      .ref_tog(ref_gray[0]),
+      .lost   (ref_lost_fb)
+  );
+  sync2 u_lost (.clk(clk_ref), .rst_n(rst_ref_n), .d(ref_lost_fb), .q(ref_lost));
+
   // ---- fb's edges into clk_ref
   logic [FBCNT_W-1:0] fbcnt;
   gray_cross u_fbcnt (
@@ -88,6 +127,7 @@ module guphi_ctrl
   logic [15:0] mon_mean;
   logic [MON_READINGS-1:0] mon_near;
   logic [MON_REF_W-1:0] mon_ratio;
+  logic lock_q, lol_q, ref_loss;
 
   regs u_regs (
       .clk        (clk_ref),
@@ -96,8 +136,9 @@ module guphi_ctrl
       .reg_wdata  (reg_wdata),
       .reg_we     (reg_we),
       .reg_rdata  (reg_rdata),
-      .lock       (lock),
-      .lol        (lol),
+      .lock       (lock_q),
+      .lol        (lol_q),
+      .ref_loss   (ref_loss),
       .cal_fail   (cal_fail),
       .cal_done   (search_done),
       .search_busy(search_busy),
@@ -157,22 +198,30 @@ module guphi_ctrl
   );
 
   lock_detect u_lock (
-      .clk    (clk_ref),
-      .rst_n  (rst_ref_n),
-      .enable (lock_en),
-      .fbcnt  (fbcnt),
-      .lol_clr(lol_clr),
-      .lock   (lock),
-      .lol    (lol)
+      .clk     (clk_ref),
+      .rst_n   (rst_ref_n),
+      .enable  (lock_en),
+      .fbcnt   (fbcnt),
+      .lol_clr (lol_clr),
+      .ref_lost(ref_lost),
+      .lock    (lock_q),
+      .lol     (lol_q),
+      .ref_loss(ref_loss)
   );
+  assign lock = lock_q & ~ref_lost_fb;
+  assign lol  = lol_q | ref_lost_fb;
 
-  // band and pump code: the search's band (or the override) and its code from the table
+  // band and pump code: the search's band (or the override) and its code from the table. In reset
+  // and through the power-up wait the band is 8, the search's first trial (band_search's header):
+  // the ring then runs at 2.5 to 4.9 GHz over the corners, inside the divider's checked range (up to
+  // 8.6 GHz) and far from band 0's 9.6 GHz at ff, and the first trial counts a ring already settled
+  // on its band. icp resets to 0 (the pump is off in reset: en low), then follows the table.
   logic [3:0] band_next;
   assign band_next = ovr_band_en ? ovr_band : search_band;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
-      band <= 4'd0;
+      band <= 4'd8;
       icp  <= 4'd0;
     end else begin
       band <= band_next;
@@ -181,18 +230,10 @@ module guphi_ctrl
   end
 
   // ---- monitor
-  logic req, ack, l0_ovr, l1_ovr;
+  logic [1:0] req, ack;
+  logic l0_ovr, l1_ovr;
   logic [MON_SAMPLES_LOG2:0] ones;
-  logic [MON_REF_W-1:0] ref_mon, refs;
-
-  // clk_ref's cycles counted in Gray code and carried into mon_clk: the ratio check's count
-  gray_cross #(.W(MON_REF_W)) u_refcnt (
-      .clk_src  (clk_ref),
-      .rst_src_n(rst_ref_n),
-      .clk_dst  (mon_clk),
-      .rst_dst_n(rst_mon_n),
-      .count_dst(ref_mon)
-  );
+  logic [MON_REF_W-1:0] refs;
 
   mon_sweep u_sweep (
       .clk      (clk_ref),
@@ -220,11 +261,11 @@ module guphi_ctrl
   );
 
   mon_count u_count (
-      .mon_clk(mon_clk),
-      .rst_n  (rst_mon_n),
-      .req    (req),
-      .mon_q  (mon_q),
-      .ref_cnt(ref_mon),
+      .mon_clk (mon_clk),
+      .rst_n   (rst_mon_n),
+      .req     (req),
+      .mon_q   (mon_q),
+      .ref_gray(ref_gray),
       .ack    (ack),
       .ones   (ones),
       .refs   (refs)

@@ -47,10 +47,11 @@ package guphi_pkg;
   localparam int LOCK_TOL       = 1;
   localparam int LOL_TOL        = 2;
 
-  // Width of the fb edge counter and its crossing: 10 bits hold the largest count in a window
-  // (64 reference cycles of an fb at most a few times fref) with room, and wrap differences are
-  // taken modulo 2^10.
-  localparam int FBCNT_W = 10;
+  // Width of the fb edge counter and its crossing: 8 bits hold the largest count in a window, 64
+  // reference cycles of an fb of at most 2.74 fref (the fastest band at ff, 9.6 GHz at the preset,
+  // against 437.5 MHz: 176 counts; a band search counts band 0 only when every other trial was
+  // slow), and differences are taken modulo 2^8 (lock_detect's header for the drift).
+  localparam int FBCNT_W = 8;
 
   // Monitor: 2^16 samples of mon_q on mon_clk a reading (the specification's count); the selects
   // settle for MON_SETTLE_CYCLES reference cycles (64 ns: mon_ring's start and the multiplexer's
@@ -63,7 +64,7 @@ package guphi_pkg;
   localparam int MON_READINGS      = 10;  // eight adjacent phase pairs, then lane 0 and lane 1
 
   // The monitor's ratio check. Each count also counts the reference cycles over its 2^16 samples
-  // (clk_ref counted in Gray code, crossed into mon_clk): refs = 2^16 T_mon / T_ref, which with
+  // (clk_ref's cycles counted in mon_clk from a 3-bit Gray count): refs = 2^16 T_mon / T_ref, which with
   // T_ref = 8 T (the loop locked) is 4096 r, r = T_mon / (T/2) in fixed point with 12 fractional
   // bits. Near r = p/q of small q the 2^16 samples fall on q phases of the XOR's half period only
   // and the count errs by up to T/(2q) (tens of ps at q <= 6, a few at q up to 12;

@@ -1,79 +1,150 @@
 // mon_count: the monitor's counter, in the monitor's own clock.
-// Clock: mon_clk (mon_ring's free-running clock, about 0.6 to 1.3 GHz over the corners). Reset:
-// rst_n (synchronised to mon_clk), asynchronous, active low.
+// Clock: mon_clk (mon_ring's free-running clock, about 0.6 to 1.35 GHz over the corners). Reset:
+// rst_n (synchronised to mon_clk), asynchronous, active low, on the handshake's flops only
+// (req_seen, ack, the state): every count register is cleared when a count starts.
 //
 // mon_q is the monitor flop's output: its decision at mon_clk's rising edge, held while mon_clk is
 // high and 0 while it is low (mon_flop has no latch: one that holds a decision through the next
 // evaluation gave the flop a memory of it). It is taken on mon_clk's falling edge (q_n), then into
-// one more flop on the rising edge, and its ones are counted over 2^MON_SAMPLES_LOG2 = 65536 samples (the specification's count). A reading starts
-// when the request toggle from clk_ref (req, through sync2) differs from the last one served; at its
-// end the count goes into `ones` and the acknowledge toggle `ack` flips on the same edge, and both
-// hold until the next reading: the clk_ref side sees ack through its own sync2, two or three of its
-// cycles later, when `ones` has long been stable (a toggle handshake, the count crossing as held
-// data). `ones` is 17 bits: 0 to 65536 (all ones when the XOR is always high).
-// ref_cnt is clk_ref's cycle count in this clock (gray_cross, lagging two to three mon_clk edges, the
-// same lag at both ends): it is taken at the edge that starts a count and at the edge of its last
-// sample, 2^16 mon_clk cycles later, and `refs` = their difference (modulo 2^MON_REF_W, exact to
-// one count) goes out with `ones`, held the same way: the reference cycles over the count's samples.
+// one more flop on the rising edge, and its ones are counted over 2^MON_SAMPLES_LOG2 = 65536 samples
+// (the specification's count).
+//
+// Handshake. req is a 2-bit Gray count from clk_ref (mon_sweep), taken through sync2: a reading
+// starts whenever the request seen here changes, also in the middle of a count or of its flush (the
+// count starts again: a request that changes is a new reading, and the one before it is served by
+// none). At its end `ack` takes the request it served and holds it; the clk_ref side takes `ones`
+// and `refs` when its own sync2 of ack equals its own request, two or three of its cycles later,
+// when both have long been stable (the count crossing as data held by the handshake). So a request
+// left unanswered (a time-out: mon_clk not running) is never answered late for the next one, and a
+// count that began before the selects settled is never credited to them.
+//
+// Timing: every path between flops is a few gate levels at mon_clk's fastest (about 740 ps at ff):
+//   the sample count n: four 4-bit counters; each higher one steps with a flag registered one cycle
+//     ahead (z1..z3: the lower counters all ones on the next cycle), and `last` (n = 65535) the same;
+//   the count of ones: four 4-bit counters with the carry between them registered (c1..c4), so each
+//     carry reaches the next counter one cycle late; 4 cycles after the last sample (the flush)
+//     every carry has arrived and `ones` = {o16, o3, o2, o1, o0} is exact (17 bits, 0 to 65536);
+//   the reference count: clk_ref runs a 3-bit Gray count (guphi_ctrl), carried by sync2 and decoded
+//     here (two XORs, registered); each cycle the step since the cycle before (0 to 7, modulo 8) is
+//     registered and added into four 4-bit counters with registered carries like the ones. A step
+//     is exact while clk_ref makes fewer than 8 cycles a mon_clk cycle (it makes at most one: mon_clk
+//     is faster than clk_ref at every corner, 0.6 GHz against 0.5625 GHz at the least). `refs` =
+//     the reference cycles over the count's 65536 samples (modulo 2^16), exact to one count (the
+//     same lag of the crossing at both ends).
 module mon_count
   import guphi_pkg::*;
 (
     input  logic                      mon_clk,
     input  logic                      rst_n,
-    input  logic                      req,
+    input  logic [1:0]                req,
     input  logic                      mon_q,
-    input  logic [MON_REF_W-1:0]      ref_cnt,
-    output logic                      ack,
+    input  logic [2:0]                ref_gray,   // clk_ref's cycles, 3-bit Gray, clk_ref domain
+    output logic [1:0]                ack,
     output logic [MON_SAMPLES_LOG2:0] ones,
     output logic [MON_REF_W-1:0]      refs
 );
-  logic req_s, req_seen, counting, q_n, q_r;
-  logic [MON_SAMPLES_LOG2-1:0] n;
-  logic [MON_SAMPLES_LOG2:0]   acc;
-  logic [MON_REF_W-1:0]        ref0;
+  logic [1:0] req_s, req_seen;
+  logic       counting, flushing;
+  logic [1:0] fl;
+  logic       q_n, q_r;
+  logic [3:0] n0, n1, n2, n3;
+  logic       z1, z2, z3, last;
+  logic [3:0] o0, o1, o2, o3;
+  logic       o16, c1, c2, c3, c4;
+  logic [2:0] g_s, rb, rb_prev, step;
+  logic [3:0] r0, r1, r2, r3;
+  logic       k1, k2, k3;
+  logic [4:0] r0_sum;
+  logic       inc;
 
-  sync2 u_req (
+  sync2 #(.W(2)) u_req (
       .clk  (mon_clk),
       .rst_n(rst_n),
       .d    (req),
       .q    (req_s)
   );
 
-  // the flop's decision, taken while it is held (mon_clk high, half a period after the edge)
-  always_ff @(negedge mon_clk or negedge rst_n) begin
-    if (!rst_n) q_n <= 1'b0;
-    else q_n <= mon_q;
-  end
+  // the reference's Gray count, a data crossing (no reset: it is defined two cycles after mon_clk
+  // starts, long before a count uses it)
+  sync2 #(.W(3), .RST(0)) u_ref (
+      .clk  (mon_clk),
+      .rst_n(rst_n),
+      .d    (ref_gray),
+      .q    (g_s)
+  );
 
+  assign ones   = {o16, o3, o2, o1, o0};
+  assign refs   = {r3, r2, r1, r0};
+  assign inc    = counting & q_r;
+  assign r0_sum = {1'b0, r0} + (counting ? {2'b00, step} : 5'd0);
+
+  // the flop's decision, taken while it is held (mon_clk high, half a period after the edge)
+  always_ff @(negedge mon_clk) q_n <= mon_q;
+
+  // handshake and state
   always_ff @(posedge mon_clk or negedge rst_n) begin
     if (!rst_n) begin
-      q_r      <= 1'b0;
-      req_seen <= 1'b0;
+      req_seen <= 2'b00;
+      ack      <= 2'b00;
       counting <= 1'b0;
-      n        <= '0;
-      acc      <= '0;
-      ack      <= 1'b0;
-      ones     <= '0;
-      ref0     <= '0;
-      refs     <= '0;
+      flushing <= 1'b0;
+    end else if (req_s != req_seen) begin
+      req_seen <= req_s;
+      counting <= 1'b1;
+      flushing <= 1'b0;
+    end else if (counting && last) begin
+      counting <= 1'b0;
+      flushing <= 1'b1;
+    end else if (flushing && fl == 2'd3) begin
+      flushing <= 1'b0;
+      ack      <= req_seen;
+    end
+  end
+
+  // counters: cleared at a count's start, held after its end until the next start
+  always_ff @(posedge mon_clk) begin
+    q_r     <= q_n;
+    rb      <= {g_s[2], g_s[2] ^ g_s[1], g_s[2] ^ g_s[1] ^ g_s[0]};
+    rb_prev <= rb;
+    step    <= rb - rb_prev;
+    if (req_s != req_seen) begin
+      {n3, n2, n1, n0} <= '0;
+      {z1, z2, z3, last} <= '0;
+      {o16, o3, o2, o1, o0} <= '0;
+      {c1, c2, c3, c4} <= '0;
+      {r3, r2, r1, r0} <= '0;
+      {k1, k2, k3} <= '0;
+      fl <= 2'd0;
     end else begin
-      q_r <= q_n;
       if (counting) begin
-        acc <= acc + q_r;
-        n   <= n + 1'b1;
-        if (n == '1) begin
-          counting <= 1'b0;
-          ones     <= acc + q_r;
-          refs     <= ref_cnt - ref0;
-          ack      <= ~ack;
-        end
-      end else if (req_s != req_seen) begin
-        req_seen <= req_s;
-        counting <= 1'b1;
-        n        <= '0;
-        acc      <= '0;
-        ref0     <= ref_cnt;
+        n0   <= n0 + 1'b1;
+        n1   <= n1 + 4'(z1);
+        n2   <= n2 + 4'(z2);
+        n3   <= n3 + 4'(z3);
+        z1   <= (n0 == 4'he);
+        z2   <= (n0 == 4'he) && (n1 == 4'hf);
+        z3   <= (n0 == 4'he) && (n1 == 4'hf) && (n2 == 4'hf);
+        last <= (n0 == 4'he) && (n1 == 4'hf) && (n2 == 4'hf) && (n3 == 4'hf);
       end
+      if (flushing) fl <= fl + 1'b1;
+      // ones: the carries run on through the flush
+      o0  <= o0 + 4'(inc);
+      c1  <= inc && (o0 == 4'hf);
+      o1  <= o1 + 4'(c1);
+      c2  <= c1 && (o1 == 4'hf);
+      o2  <= o2 + 4'(c2);
+      c3  <= c2 && (o2 == 4'hf);
+      o3  <= o3 + 4'(c3);
+      c4  <= c3 && (o3 == 4'hf);
+      o16 <= o16 | c4;
+      // reference cycles (modulo 2^16)
+      r0  <= r0_sum[3:0];
+      k1  <= r0_sum[4];
+      r1  <= r1 + 4'(k1);
+      k2  <= k1 && (r1 == 4'hf);
+      r2  <= r2 + 4'(k2);
+      k3  <= k2 && (r2 == 4'hf);
+      r3  <= r3 + 4'(k3);
     end
   end
 endmodule

@@ -10,12 +10,18 @@
 // monitor reads well for |t_b - t_a| between T/8 and 3T/8, and a lane at pair s lies between ph(s)
 // and ph(s+1) plus its own delay. During its reading a lane follows the sweep's code (the lane
 // override), otherwise its mission-mode code.
+// Handshake with mon_count: the request req is a 2-bit Gray count; each count asks with the next
+// value (the one after that when the next equals the acknowledge seen, which only a run of
+// unanswered requests leaves), and waits until the acknowledge (mon_count's ack, the request it
+// served, through sync2) equals its own request. An answer to an earlier request, or a count that
+// began before the selects settled, is never taken (mon_count starts its count again whenever the
+// request changes).
 // Each reading is two counts, the pair read both ways: first a, b as above, then the selects swapped
 // (b, a); the stored result is the mean of the two (their 17-bit sum halved, truncated), so that a
 // delay difference between the multiplexer's two paths (mismatch), which adds to one order and takes
 // off the other, cancels. Each count: mon_en high (the monitor's ring runs from the sweep's start to
-// its end), the selects settle for MON_SETTLE_CYCLES, then the request toggle flips and the sweep
-// waits for the acknowledge toggle (through sync2); `ones` (17 bits, 0..65536, from mon_count) is
+// its end), the selects settle for MON_SETTLE_CYCLES, then the request steps and the sweep
+// waits for its acknowledge; `ones` (17 bits, 0..65536, from mon_count) is
 // then stable and is taken saturated to 16 bits (65536 reads 65535).
 // Park: whenever no sweep runs (after reset, after a sweep, after a time-out) the selects are
 // MON_PARK (4'hF on both, mon_mux's park code: both paths held still) and mon_en is low unless the
@@ -30,6 +36,10 @@
 // count errs (the package's comment). A reading is near when either of its counts is: near[k] is
 // set with res[k] (cleared at a sweep's start), and refs of the last count is kept (ratio). The
 // reading is still stored; software takes a near reading as no reading (the register document).
+// Reset: the state, the request, the selects, mon_en, the lane overrides and the status flags
+// (busy, done, err) reset; the results (res, near, ratio, the mean's sum) and the counters are
+// written before they are read (a sweep's start clears near and sum; res holds a reading once
+// done): they have no reset, and read as undefined until the first sweep ends.
 // Widths: item 4 bits (readings 0..9); sum 19 bits (eight 16-bit readings); first 16 bits (the
 // a, b count while b, a runs), pair 17 bits (the two counts' sum); wait_cnt
 // MON_TIMEOUT_LOG2 = 17 bits (the time-out); settle log2(MON_SETTLE_CYCLES) = 5 bits.
@@ -42,10 +52,10 @@ module mon_sweep
     input  logic [6:0]                           lane_code,   // the code the lanes are read at
     input  logic [2:0]                           ref_off,     // ring phase against a lane: s + off
     input  logic                                 force_en,    // run mon_ring outside a sweep
-    input  logic                                 ack,         // from mon_count, mon_clk domain
-    input  logic [MON_SAMPLES_LOG2:0]            ones,        // from mon_count, held while ack is
-    input  logic [MON_REF_W-1:0]                 refs,        // from mon_count, held with ones
-    output logic                                 req,
+    input  logic [1:0]                           ack,         // from mon_count, mon_clk domain
+    input  logic [MON_SAMPLES_LOG2:0]            ones,        // from mon_count, held with ack
+    input  logic [MON_REF_W-1:0]                 refs,        // from mon_count, held with ack
+    output logic [1:0]                           req,
     output logic [3:0]                           mon_sa,
     output logic [3:0]                           mon_sb,
     output logic                                 mon_en,
@@ -66,7 +76,8 @@ module mon_sweep
 
   localparam int SW = $clog2(MON_SETTLE_CYCLES);
 
-  logic                        ack_s, ack_seen, run;
+  logic [1:0]                  ack_s, req_next, req_after;
+  logic                        run;
   logic [3:0]                  item;
   logic [SW-1:0]               settle;
   logic [MON_TIMEOUT_LOG2-1:0] wait_cnt;
@@ -77,6 +88,7 @@ module mon_sweep
   logic [15:0]                 first;      // the first count (a, b) of the reading
   logic [16:0]                 pair;
   logic [15:0]                 avg;
+  logic                        answered, ev_start, ev_req, ev_first, ev_second, ev_end, ev_timeout;
 
   localparam logic [3:0] MON_PARK = 4'hF;
 
@@ -92,133 +104,138 @@ module mon_sweep
     return hit;
   endfunction
 
+  // the 2-bit Gray count's next value: 00, 01, 11, 10, 00
+  function automatic logic [1:0] gray2_next(input logic [1:0] g);
+    return {g[0], ~g[1]};
+  endfunction
+
   logic first_near;   // the first count of the reading was near
 
-  sync2 u_ack (
+  sync2 #(.W(2)) u_ack (
       .clk  (clk),
       .rst_n(rst_n),
       .d    (ack),
       .q    (ack_s)
   );
 
-  assign sat      = ones[MON_SAMPLES_LOG2] ? 16'hffff : ones[15:0];
-  assign lane_ref = lane_code[6:4] + ref_off;
-  assign mean     = sum[18:3];
-  assign pair     = 17'(first) + 17'(sat);
-  assign avg      = pair[16:1];
-  assign mon_en   = run | force_en;
+  assign sat       = ones[MON_SAMPLES_LOG2] ? 16'hffff : ones[15:0];
+  assign lane_ref  = lane_code[6:4] + ref_off;
+  assign mean      = sum[18:3];
+  assign pair      = 17'(first) + 17'(sat);
+  assign avg       = pair[16:1];
+  assign mon_en    = run | force_en;
+  assign req_after = gray2_next(req);
+  assign req_next  = (req_after == ack_s) ? gray2_next(req_after) : req_after;
 
+  assign answered   = (state == M_WAIT) && (ack_s == req);
+  assign ev_start   = (state == M_IDLE) && start;
+  assign ev_req     = (state == M_SETTLE) && (settle == SW'(MON_SETTLE_CYCLES - 1));
+  assign ev_first   = answered && !swapped;
+  assign ev_second  = answered && swapped;
+  assign ev_end     = ev_second && (item == 4'(MON_READINGS - 1));
+  assign ev_timeout = (state == M_WAIT) && !answered && (wait_cnt == '1);
+
+  // state, request, selects and flags (reset)
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= M_IDLE;
-      ack_seen <= 1'b0;
-      run      <= 1'b0;
-      item     <= 4'd0;
-      settle   <= '0;
-      wait_cnt <= '0;
-      sum      <= '0;
-      req      <= 1'b0;
-      mon_sa   <= MON_PARK;
-      mon_sb   <= MON_PARK;
-      swapped  <= 1'b0;
-      first    <= '0;
-      first_near <= 1'b0;
-      near     <= '0;
-      ratio    <= '0;
-      l0_ovr   <= 1'b0;
-      l1_ovr   <= 1'b0;
-      res      <= '0;
-      busy     <= 1'b0;
-      done     <= 1'b0;
-      err      <= 1'b0;
+      state  <= M_IDLE;
+      run    <= 1'b0;
+      req    <= 2'b00;
+      mon_sa <= MON_PARK;
+      mon_sb <= MON_PARK;
+      l0_ovr <= 1'b0;
+      l1_ovr <= 1'b0;
+      busy   <= 1'b0;
+      done   <= 1'b0;
+      err    <= 1'b0;
     end else begin
-      case (state)
-        M_IDLE: begin
-          ack_seen <= ack_s;   // an answer after a time-out is not taken for the next reading
-          if (start) begin
-            state  <= M_SETTLE;
-            run    <= 1'b1;
-            item   <= 4'd0;
-            settle <= '0;
-            sum    <= '0;
-            near   <= '0;
-            swapped <= 1'b0;
-            mon_sa <= 4'd0;
-            mon_sb <= 4'd1;
-            busy   <= 1'b1;
-            done   <= 1'b0;
-            err    <= 1'b0;
-          end
-        end
-        M_SETTLE: begin
-          settle <= settle + 1'b1;
-          if (settle == SW'(MON_SETTLE_CYCLES - 1)) begin
-            state    <= M_WAIT;
-            req      <= ~req;
-            wait_cnt <= '0;
-          end
-        end
-        M_WAIT: begin
-          wait_cnt <= wait_cnt + 1'b1;
-          if (ack_s != ack_seen && !swapped) begin
-            // the a, b count is in: read the pair again as b, a
-            ack_seen <= ack_s;
-            first    <= sat;
-            first_near <= near_ratio(refs);
-            ratio    <= refs;
-            swapped  <= 1'b1;
-            mon_sa   <= mon_sb;
-            mon_sb   <= mon_sa;
-            settle   <= '0;
-            state    <= M_SETTLE;
-          end else if (ack_s != ack_seen) begin
-            ack_seen  <= ack_s;
-            swapped   <= 1'b0;
-            res[item] <= avg;
-            near[item] <= first_near | near_ratio(refs);
-            ratio     <= refs;
-            if (item < 4'd8) sum <= sum + 19'(avg);
-            settle <= '0;
-            if (item == 4'(MON_READINGS - 1)) begin
-              state  <= M_IDLE;
-              run    <= 1'b0;
-              l1_ovr <= 1'b0;
-              mon_sa <= MON_PARK;
-              mon_sb <= MON_PARK;
-              busy   <= 1'b0;
-              done   <= 1'b1;
-            end else begin
-              state <= M_SETTLE;
-              item  <= item + 1'b1;
-              if (item + 4'd1 < 4'd8) begin
-                mon_sa <= item + 4'd1;
-                mon_sb <= {1'b0, 3'(item + 4'd2)};
-              end else if (item + 4'd1 == 4'd8) begin
-                mon_sa <= 4'd8;
-                mon_sb <= {1'b0, lane_ref};
-                l0_ovr <= 1'b1;
-              end else begin
-                mon_sa <= 4'd9;
-                mon_sb <= {1'b0, lane_ref};
-                l0_ovr <= 1'b0;
-                l1_ovr <= 1'b1;
-              end
-            end
-          end else if (wait_cnt == '1) begin
-            state  <= M_IDLE;
-            run    <= 1'b0;
+      if (ev_start) begin
+        state  <= M_SETTLE;
+        run    <= 1'b1;
+        mon_sa <= 4'd0;
+        mon_sb <= 4'd1;
+        busy   <= 1'b1;
+        done   <= 1'b0;
+        err    <= 1'b0;
+      end
+      if (ev_req) begin
+        state <= M_WAIT;
+        req   <= req_next;
+      end
+      if (ev_first) begin
+        // the a, b count is in: read the pair again as b, a
+        mon_sa <= mon_sb;
+        mon_sb <= mon_sa;
+        state  <= M_SETTLE;
+      end
+      if (ev_second) begin
+        if (ev_end) begin
+          state  <= M_IDLE;
+          run    <= 1'b0;
+          l1_ovr <= 1'b0;
+          mon_sa <= MON_PARK;
+          mon_sb <= MON_PARK;
+          busy   <= 1'b0;
+          done   <= 1'b1;
+        end else begin
+          state <= M_SETTLE;
+          if (item + 4'd1 < 4'd8) begin
+            mon_sa <= item + 4'd1;
+            mon_sb <= {1'b0, 3'(item + 4'd2)};
+          end else if (item + 4'd1 == 4'd8) begin
+            mon_sa <= 4'd8;
+            mon_sb <= {1'b0, lane_ref};
+            l0_ovr <= 1'b1;
+          end else begin
+            mon_sa <= 4'd9;
+            mon_sb <= {1'b0, lane_ref};
             l0_ovr <= 1'b0;
-            l1_ovr <= 1'b0;
-            swapped <= 1'b0;
-            mon_sa <= MON_PARK;
-            mon_sb <= MON_PARK;
-            busy   <= 1'b0;
-            done   <= 1'b1;
-            err    <= 1'b1;
+            l1_ovr <= 1'b1;
           end
         end
-        default: ;
-      endcase
+      end
+      if (ev_timeout) begin
+        state  <= M_IDLE;
+        run    <= 1'b0;
+        l0_ovr <= 1'b0;
+        l1_ovr <= 1'b0;
+        mon_sa <= MON_PARK;
+        mon_sb <= MON_PARK;
+        busy   <= 1'b0;
+        done   <= 1'b1;
+        err    <= 1'b1;
+      end
     end
+  end
+
+  // counters and results (no reset: written before they are read)
+  always_ff @(posedge clk) begin
+    if (state == M_SETTLE) settle <= settle + 1'b1;
+    if (state == M_WAIT) wait_cnt <= wait_cnt + 1'b1;
+    if (ev_start) begin
+      item    <= 4'd0;
+      settle  <= '0;
+      sum     <= '0;
+      near    <= '0;
+      swapped <= 1'b0;
+    end
+    if (ev_req) wait_cnt <= '0;
+    if (ev_first) begin
+      first      <= sat;
+      first_near <= near_ratio(refs);
+      ratio      <= refs;
+      swapped    <= 1'b1;
+      settle     <= '0;
+    end
+    if (ev_second) begin
+      swapped    <= 1'b0;
+      res[item]  <= avg;
+      near[item] <= first_near | near_ratio(refs);
+      ratio      <= refs;
+      if (item < 4'd8) sum <= sum + 19'(avg);
+      settle <= '0;
+      if (!ev_end) item <= item + 1'b1;
+    end
+    if (ev_timeout) swapped <= 1'b0;
   end
 endmodule

@@ -5,6 +5,9 @@
 // reg_rdata one cycle after reg_addr (registered, so the output never glitches). The control
 // register's bits are one-cycle pulses (restart, sweep, lol clear, cal_fail clear) and read 0.
 // Read-only registers ignore writes; addresses not in the map read 0.
+// Reset: the control pulses, the override and monitor configuration and the band table reset (the
+// register document's values); reg_rdata has no reset: it is taken every cycle, in reset too, from
+// the registers' reset values at reg_addr.
 //
 // The band table (16 bands x a 4-bit pump code, in four registers of four codes) resets to
 // BAND_ICP from band_table.svh, the table that the model's generator writes from the tuning of the
@@ -24,6 +27,7 @@ module regs
     // status in
     input  logic                          lock,
     input  logic                          lol,
+    input  logic                          ref_loss,
     input  logic                          cal_fail,
     input  logic                          cal_done,
     input  logic                          search_busy,
@@ -88,7 +92,6 @@ module regs
       mon_off     <= 3'd2;
       mon_force   <= 1'b0;
       table_icp   <= table_rst;
-      reg_rdata   <= 16'h0000;
     end else begin
       restart  <= wr_ctrl && reg_wdata[0];
       sweep    <= wr_ctrl && reg_wdata[1];
@@ -114,13 +117,17 @@ module regs
           default: ;
         endcase
       end
-      // registered read
+    end
+  end
+
+  // registered read
+  always_ff @(posedge clk) begin
       if (reg_addr >= A_MONRES0 && reg_addr < A_MONRES0 + 5'(MON_READINGS)) begin
         reg_rdata <= mon_res[reg_addr-A_MONRES0];
       end else begin
         case (reg_addr)
           A_STATUS:
-          reg_rdata <= {3'b000, seq_state, en, vc_pre, mon_err, sweep_done, sweep_busy,
+          reg_rdata <= {2'b00, ref_loss, seq_state, en, vc_pre, mon_err, sweep_done, sweep_busy,
                         search_busy, cal_done, cal_fail, lol, lock};
           A_BAND:       reg_rdata <= {8'h00, icp, band};
           A_CALCOUNT:   reg_rdata <= 16'(cal_count);
@@ -137,6 +144,5 @@ module regs
           default:      reg_rdata <= 16'h0000;
         endcase
       end
-    end
   end
 endmodule

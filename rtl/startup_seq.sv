@@ -11,6 +11,8 @@
 // if 8 fref is just past the search's tolerance) and sets cal_fail, held until fail_clr. A restart
 // (a register write) goes back to Q_POWER from any state; en stays high.
 // seq_state (3 bits, in the status register): the state's code below.
+// Reset: the state and every output; timer and started have none (each is set in the state before
+// the one that reads it).
 module startup_seq
   import guphi_pkg::*;
 (
@@ -45,8 +47,6 @@ module startup_seq
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= Q_OFF;
-      timer        <= '0;
-      started      <= 1'b0;
       en           <= 1'b0;
       vc_pre       <= 1'b0;
       search_start <= 1'b0;
@@ -57,7 +57,6 @@ module startup_seq
       if (fail_clr) cal_fail <= 1'b0;
       if (restart) begin
         state   <= Q_POWER;
-        timer   <= '0;
         en      <= 1'b1;
         vc_pre  <= 1'b1;
         lock_en <= 1'b0;
@@ -65,20 +64,16 @@ module startup_seq
         case (state)
           Q_OFF: begin
             state  <= Q_POWER;
-            timer  <= '0;
             en     <= 1'b1;
             vc_pre <= 1'b1;
           end
           Q_POWER: begin
-            timer <= timer + 1'b1;
             if (timer == TW'(STARTUP_CYCLES - 1)) begin
               state        <= Q_SEARCH;
               search_start <= 1'b1;
-              started      <= 1'b0;
             end
           end
           Q_SEARCH: begin
-            started <= 1'b1;   // band_search's done falls the cycle after its start
             if (started && search_done) begin
               state   <= Q_LOCK;
               vc_pre  <= 1'b0;
@@ -90,5 +85,12 @@ module startup_seq
         endcase
       end
     end
+  end
+
+  // the power-up wait's timer (cleared on entering it) and the search's first cycle
+  always_ff @(posedge clk) begin
+    if (restart || state == Q_OFF) timer <= '0;
+    else if (state == Q_POWER) timer <= timer + 1'b1;
+    started <= (state == Q_SEARCH);   // band_search's done falls the cycle after its start
   end
 endmodule

@@ -1,11 +1,15 @@
 // sync2: two-flop synchroniser, W independent bits into the clock clk (the destination's clock).
-// Clock: clk. Reset: rst_n, asynchronous, active low, clears both flops.
-// Used for single bits (the toggles of the monitor's handshake, the lock of a reset) and for a
-// Gray-coded count, where only one bit changes at a time so each sample is the old or the new
-// value. Two flops: the first may go metastable, the second gives it a full period to resolve.
+// Clock: clk. Reset: rst_n, asynchronous, active low, clears both flops (RST = 1, the default); with
+// RST = 0 the flops have no reset (a data crossing whose value is first used long after the clock
+// starts: the first two edges fill it).
+// Used for single bits (the lock of a reset, the watchdog's reference toggle), for the monitor's
+// 2-bit Gray request and acknowledge, and for a Gray-coded count, where only one bit changes at a
+// time so each sample is the old or the new value. Two flops: the first may go metastable, the
+// second gives it a full period to resolve.
 // As a reset synchroniser (d = 1): assert is asynchronous, release is two clk edges later.
 module sync2 #(
-    parameter int W = 1
+    parameter int W   = 1,
+    parameter bit RST = 1'b1
 ) (
     input  logic         clk,
     input  logic         rst_n,
@@ -14,11 +18,18 @@ module sync2 #(
 );
   logic [W-1:0] s1;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      s1 <= '0;
-      q  <= '0;
-    end else begin
+  if (RST) begin : g_rst
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        s1 <= '0;
+        q  <= '0;
+      end else begin
+        s1 <= d;
+        q  <= s1;
+      end
+    end
+  end else begin : g_norst
+    always_ff @(posedge clk) begin
       s1 <= d;
       q  <= s1;
     end

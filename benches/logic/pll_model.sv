@@ -32,7 +32,10 @@
 //              path by mux_skew_ps (a mismatch of the multiplexer's two paths, which the sweep's
 //              swapped count cancels). mon_sa = mon_sb = 4'hF is mon_mux's park code: both paths
 //              held still, mon_q 0.
-// Faults the bench can set: ring_dead (f = 0: fb never toggles), mon_dead (mon_clk never runs).
+// Faults the bench can set: ring_dead (f = 0: fb never toggles), mon_dead (mon_clk never runs),
+// ref_dead (clk_ref holds its level: the reference stops; the PFD sees no reference edge), and
+// fb_skip(n) (the divider drops n of its output's cycles, its next 2n toggles: fb, at the PFD and
+// at the logic alike, loses n rising edges, a slip of n fb cycles).
 // The phase between events is extrapolated at the last event's frequency (events are at most
 // MAX_STEP_PS apart, 500 ps), for the monitor's samples and the bench's measurements.
 `timescale 1ps / 1fs
@@ -65,6 +68,8 @@ module pll_model (
   real mon_ghz   = 0.9191;
   bit  ring_dead = 1'b0;
   bit  mon_dead  = 1'b0;
+  bit  ref_dead  = 1'b0;
+  int  fb_skip_toggles = 0;
   real mux_skew_ps = 0.0;  // the b path's delay after the a path's
   real spacing_ps[8];
   real lane_ps[2];
@@ -165,6 +170,11 @@ module pll_model (
     return dt;
   endfunction
 
+  // the divider drops n output cycles from its next toggle on
+  task automatic fb_skip(input int n);
+    fb_skip_toggles = 2 * n;
+  endtask
+
   // the ring's phase at time tt (ps), extrapolated from the last event
   function automatic real phi_at(input real tt);
     return phi + f_now * 1.0e-3 * (tt - t);
@@ -251,16 +261,19 @@ module pll_model (
       if (is_fb) begin
         if (phi < phi_fb) phi = phi_fb;
         phi_fb = phi_fb + real'(N_DIV) / 2.0;
-        fb     = ~fb;
-        if (fb) begin
-          dn   = 1'b1;
-          t_dn = t;
+        if (fb_skip_toggles > 0) fb_skip_toggles--;
+        else begin
+          fb = ~fb;
+          if (fb) begin
+            dn   = 1'b1;
+            t_dn = t;
+          end
         end
       end
       if (is_ref) begin
-        clk_ref = ~clk_ref;
+        if (!ref_dead) clk_ref = ~clk_ref;
         t_ref   = t + 0.5e6 / fref_mhz;
-        if (clk_ref) begin
+        if (clk_ref && !ref_dead) begin
           up   = 1'b1;
           t_up = t;
         end

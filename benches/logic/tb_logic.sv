@@ -2,13 +2,28 @@
 // --timing; benches/logic.tcl builds and runs it). Time in ps.
 //
 // Cases, in this order (each resets the DUT unless it says it goes on from the one before):
-//   regs       register reset values (ID, the band table = BAND_ICP, the monitor's configuration),
-//              read-only registers that ignore writes, an unmapped address, read back of writes.
+//   regs       register reset values (ID, the band table = BAND_ICP, the monitor's configuration,
+//              STATUS 0x0700 and BAND 0x0048 in the power-up wait), read-only registers that ignore
+//              writes, unmapped addresses (0x0d, 0x1e), read back of writes.
 //   lanes      mission mode: all 128 codes on lane 0 and the reverse on lane 1; sel and therm must
 //              follow one cycle late: sel the Gray code of c[6:4], therm[i] = (i < c[3:0]) xor c[4].
+//   search_*   a band_search of its own (u_bs, on clk_ref) whose fb count the bench scripts: each
+//              trial's count is set exactly (bands up to c count np + 8 (c - b), bands above c
+//              nf - 8 (b - c - 1)): counts 64 +- 5 pass and 64 +- 6 (CAL_TOL_COUNTS = 5, written out)
+//              are flagged, whichever band is chosen; a tie of the two bracketing bands takes the
+//              faster, one count off the tie either way takes the nearer; every trial slow counts
+//              band 0 (the fifth trial), every trial fast gives band 15.
+//   detect_*   a lock_detect of its own (u_ld), fb scripted one edge a cycle: a one-count step
+//              during acquisition (LOCK_TOL = 1) still locks after 6 windows (192 cycles), a two-count
+//              step restarts the run at its window's end (lock at 256 cycles, not 192); locked,
+//              slips of +2 then +1 more (3 in all) and, after a new acquisition, -2 then -1: lol at
+//              the third count and not before (LOL_TOL = 2); a reference loss flag: lock low, lol and
+//              ref_loss set, both cleared by lol_clr.
 //   lock_C_F   for each corner C (tt, ss, ff) and reference F (437.5, 500, 562.5 MHz): the search
-//              ends unflagged with vc_pre high while it counts, the band is the nearest to 8 F at
-//              the preset (or one as near within 2 counts of the search's resolution, 2/64), icp is
+//              ends unflagged with vc_pre high while it counts, the band is the search's pick at
+//              the preset from the model's frequencies (of the two bands that bracket 8 F, the one
+//              whose count is nearer 64, a tie the faster; either only where the two are within 2
+//              counts of a tie, or the faster within one count of 64, the count's resolution), icp is
 //              the table's code for it, vc_pre is low and lock high within 5000 reference cycles,
 //              lol low, and the ring's mean frequency over 256 cycles after lock is 8 F within 0.1 %.
 //   override   (goes on from lock_tt_500) band and pump overrides reach the outputs; a new table
@@ -27,15 +42,28 @@
 //              reading flagged near (MONNEAR 0x3ff), MONRATIO 4096 x 26/3 within 2; then mon_clk
 //              back at its own 0.9191 GHz.
 //   park       after reset: mon_sa = mon_sb = 4'hF and mon_en low.
-//   restart    (goes on) a restart drops lock, raises vc_pre, and the loop locks again.
+//   restart    (goes on) a restart while locked drops lock, raises vc_pre, no lol, and the loop
+//              locks again.
 //   lol        (goes on) the reference jumps to 575 MHz (past the band's reach): lol high and lock
 //              low; back at 500 MHz the loop locks again and lol stays high until cleared.
+//   mon_dead   (goes on) mon_clk never runs: the sweep ends with mon_err after its time-out; then
+//              mon_clk runs again and a second sweep (the monitor case's spacings and lane delays)
+//              must read right: no count of it may be one begun before its selects settled.
+//   slip       (goes on) the divider drops 2 fb cycles while locked: no lol over 300 cycles; a
+//              restart, lock, then it drops 4: lol within 100 cycles, and the loop locks again with
+//              lol held. In the loop the drift is not the count of dropped cycles: the PFD pumps up
+//              through the gap and the ring wins back some of them (3 dropped came out as a drift
+//              of -2, then -1, in the model), and while fb leads the reference the crossing reads
+//              one count more; so the exact thresholds are pinned by detect_* (scripted counts).
+//   fb_stop    (goes on) fb stops while locked (the ring dead): lol within 20 cycles.
+//   ref_stop   a new lock; the reference stops while locked: lock low and lol high within 200 ns
+//              (the fb-domain watchdog, while every clk_ref flop is still); the reference runs
+//              again: lol held, STATUS shows ref_loss, the loop locks again, LOL_CLR clears both.
 //   fail_low   tt, 8 fref at 0.75 of the slowest band: the search ends within its bound with
 //              cal_fail, on band 15, no lock; cal_fail held until cleared.
 //   fail_high  ss, 8 fref at 1.25 of the fastest band: cal_fail, band 0.
 //   ring_dead  fb never toggles: cal_fail, band 0, a count of 0.
-//   mon_dead   mon_clk never runs: the sweep ends with mon_err after its time-out.
-//   force_en   the configuration's force bit runs mon_en outside a sweep.
+//   force_en   (in regs) the configuration's force bit runs mon_en outside a sweep.
 // Every wait has a limit in reference cycles; a case that reaches it fails its check ("... within
 // N cycles"). A watchdog on simulated time ends the run with a failure if a case never returns.
 // Prints `ok`/`FAIL` a check, `case ...` lines, then `checks = N` and `failures = N`.
@@ -48,7 +76,7 @@ module tb_logic;
   localparam int LOCK_LIMIT = 5000;  // reference cycles from reset release to lock
   localparam int SEARCH_BOUND = STARTUP_CYCLES + BAND_TRIALS * (BAND_SETTLE_CYCLES + BAND_COUNT_CYCLES + 3) + 16;
   localparam int NSAMP = 1 << MON_SAMPLES_LOG2;
-  localparam real WATCHDOG_PS = 4.0e9;
+  localparam real WATCHDOG_PS = 8.0e9;
 
   logic        clk_ref, fb, mon_clk, mon_q, rst_n;
   logic [6:0]  lane0_code, lane1_code;
@@ -72,6 +100,30 @@ module tb_logic;
       .vc_pre(vc_pre), .cal_fail(cal_fail), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
       .reg_we(reg_we), .reg_rdata(reg_rdata)
   );
+
+  // ---- a band_search and a lock_detect of their own, on clk_ref, their fb counts scripted
+  logic               s_rst_n = 1'b0, s_start = 1'b0, s_en = 1'b0, s_lol_clr = 1'b0, s_lost = 1'b0;
+  logic [FBCNT_W-1:0] s_fb_bs = '0, s_fb_ld = '0;
+  logic               s_busy, s_done, s_fail, s_lock, s_lol, s_loss;
+  logic [3:0]         s_band;
+  logic [FBCNT_W-1:0] s_count;
+  int                 s_cnt[16];
+  int                 s_slip = 0;
+
+  band_search u_bs (
+      .clk(clk_ref), .rst_n(s_rst_n), .start(s_start), .fbcnt(s_fb_bs), .busy(s_busy),
+      .done(s_done), .fail(s_fail), .band(s_band), .count(s_count)
+  );
+  lock_detect u_ld (
+      .clk(clk_ref), .rst_n(s_rst_n), .enable(s_en), .fbcnt(s_fb_ld), .lol_clr(s_lol_clr),
+      .ref_lost(s_lost), .lock(s_lock), .lol(s_lol), .ref_loss(s_loss)
+  );
+  // a trial's whole count lands on fbcnt in the first cycle of its count window (state 2, S_COUNT)
+  always @(negedge clk_ref) begin
+    if (u_bs.state == 3'd2 && u_bs.timer == '0) s_fb_bs <= s_fb_bs + FBCNT_W'(s_cnt[u_bs.code]);
+    s_fb_ld <= s_fb_ld + FBCNT_W'(1 + s_slip);
+    s_slip  = 0;
+  end
 
   int failures = 0;
   int checks = 0;
@@ -182,9 +234,161 @@ module tb_logic;
     r  = (p1 - p0) / (real'(N_DIV) * real'(n));
   endtask
 
+  // the search's pick from the model's frequencies at the preset: returns the band the search's
+  // rule takes (of the two that bracket 8 fref, the nearer in count, a tie the faster) and, in alt,
+  // the other candidate where a count's resolution (one count, the crossing) could move the pick
+  // (alt = -1 where it cannot)
+  task automatic search_pick(input int c, input real fmhz, output int pick, output int alt);
+    real cnt[16];
+    int  cf;
+    real ep, ef;
+    for (int b = 0; b < 16; b++) cnt[b] = 64.0 * F_MID_GHZ[c][b] / (8.0 * fmhz * 1.0e-3);
+    cf = -1;
+    for (int b = 0; b < 16; b++) if (cnt[b] >= 64.0) cf = b;
+    alt = -1;
+    if (cf < 0) begin
+      pick = 0;
+      return;
+    end
+    if (cf == 15) begin
+      pick = 15;
+      return;
+    end
+    ep   = cnt[cf] - 64.0;
+    ef   = 64.0 - cnt[cf+1];
+    pick = (ep <= ef) ? cf : cf + 1;
+    if ((ep - ef < 2.0 && ef - ep < 2.0) || ep < 1.0 || ef < 1.0) alt = (pick == cf) ? cf + 1 : cf;
+  endtask
+
+  // a scripted search: bands 0..c count np + 8 (c - b), bands above c count nf - 8 (b - c - 1)
+  // (c = -1: every band slow, c = 15: every band fast)
+  task automatic search_case(input string nm, input int c, input int np, input int nf,
+                             input int xband, input int xcount, input bit xfail);
+    int took;
+    for (int b = 0; b < 16; b++) begin
+      s_cnt[b] = (b <= c) ? np + 8 * (c - b) : nf - 8 * (b - c - 1);
+      if (s_cnt[b] < 0) s_cnt[b] = 0;
+    end
+    @(negedge clk_ref);
+    s_start = 1'b1;
+    @(negedge clk_ref);
+    s_start = 1'b0;
+    took = -1;
+    for (int k = 0; k < BAND_TRIALS * (BAND_SETTLE_CYCLES + BAND_COUNT_CYCLES + 3) + 8; k++) begin
+      @(posedge clk_ref);
+      if (s_done && !s_busy) begin
+        took = k + 1;
+        break;
+      end
+    end
+    #1;
+    check(took > 0 && s_band == 4'(xband) && int'(s_count) == xcount && s_fail == xfail,
+          $sformatf("%s: band %0d count %0d fail %0d (want %0d, %0d, %0d; %0d cycles)", nm, s_band,
+                    s_count, s_fail, xband, xcount, xfail, took));
+  endtask
+
+  // the scripted lock_detect: enable low for 4 cycles, then high; lock's cycle after enable, or -1
+  task automatic detect_acquire(input int step_at, input int step, input int limit,
+                                output int took);
+    @(negedge clk_ref);
+    s_en = 1'b0;
+    cycles(4);
+    @(negedge clk_ref);
+    s_en = 1'b1;
+    took = -1;
+    for (int k = 0; k < limit; k++) begin
+      @(posedge clk_ref);
+      if (k == step_at) s_slip = step;
+      if (s_lock) begin
+        took = k + 1;
+        break;
+      end
+    end
+  endtask
+
+  // the ten readings of a sweep against the model's spacings and lane delays (tt 500, locked)
+  task automatic mon_sweep_check(input string nm);
+    logic [15:0] d;
+    int took, swaps, sum, mon_tol;
+    int exp_cnt[10];
+    logic [3:0] last_sa, last_sb;
+    real cyc, dl, pl, pr;
+    logic [15:0] res[10];
+    m.spacing_ps[3] = 2.0;
+    m.spacing_ps[6] = -1.5;
+    m.lane_ps[0]    = 7.0;
+    m.lane_ps[1]    = 3.0;
+    m.mux_skew_ps   = 3.0;
+    wr(A_MONCFG, 16'h0225);
+    check(mon_sa == 4'hF && mon_sb == 4'hF && !mon_en, $sformatf("%s: selects parked (4'hF) and mon_en low before the sweep", nm));
+    $display("case %s: phase error at the sweep's start %.4f ps", nm, m.err_ps);
+    wr(A_CTRL, 16'h0002);
+    cycles(3);
+    check(mon_en && dut.sweep_busy, $sformatf("%s: mon_en high, sweep running", nm));
+    swaps = 0;
+    last_sa = mon_sa;
+    last_sb = mon_sb;
+    took = -1;
+    for (int n = 0; n < 1200000; n++) begin
+      @(posedge clk_ref);
+      if (mon_sa == last_sb && mon_sb == last_sa && mon_sa != mon_sb) swaps++;
+      last_sa = mon_sa;
+      last_sb = mon_sb;
+      if (dut.sweep_done && !dut.sweep_busy) begin
+        took = n + 1;
+        break;
+      end
+    end
+    check(took > 0, $sformatf("%s: sweep ends within 1200000 cycles (took %0d)", nm, took));
+    check(swaps == 10, $sformatf("%s: each of the ten pairs read both ways (%0d swaps of a and b)", nm, swaps));
+    cycles(2);
+    check(!mon_en, $sformatf("%s: mon_en low after the sweep", nm));
+    check(mon_sa == 4'hF && mon_sb == 4'hF, $sformatf("%s: selects parked after the sweep (%h, %h)", nm, mon_sa, mon_sb));
+    $display("case %s: phase error at the sweep's end %.4f ps", nm, m.err_ps);
+    rd(A_STATUS, d);
+    check(d[6] == 1'b1 && d[7] == 1'b0 && d[5] == 1'b0, $sformatf("%s: status done, no error (0x%04h)", nm, d));
+    cyc = 8.0 * m.fref_mhz * 1.0e-6;
+    mon_tol = sample_tol(8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz);
+    $display("case %s: ring / mon_clk = %.5f, the count's quantisation %0d counts (%.4f ps)", nm,
+             8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz, mon_tol, real'(mon_tol) / 65536.0 / 2.0 / cyc);
+    sum = 0;
+    for (int k = 0; k < 8; k++) begin
+      dl = 0.125 + (m.spacing_ps[(k+1)%8] - m.spacing_ps[k]) * cyc;
+      exp_cnt[k] = int'(65536.0 * 2.0 * dl);
+    end
+    for (int l = 0; l < 2; l++) begin
+      pl = (2.0 + 5.0 / 16.0) / 8.0 + m.lane_ps[l] * cyc;
+      pr = 4.0 / 8.0 + m.spacing_ps[4] * cyc;
+      dl = pr - pl;
+      dl = dl - $floor(dl);
+      if (dl > 0.5) dl = 1.0 - dl;
+      exp_cnt[8+l] = int'(65536.0 * 2.0 * dl);
+    end
+    for (int k = 0; k < 10; k++) begin
+      rd(A_MONRES0 + 5'(k), res[k]);
+      if (k < 8) sum += int'(res[k]);
+      check(int'(res[k]) - exp_cnt[k] <= mon_tol && exp_cnt[k] - int'(res[k]) <= mon_tol,
+            $sformatf("%s: reading %0d = %0d, expected %0d +- %0d (error %0d counts, %.4f ps)", nm,
+                      k, res[k], exp_cnt[k], mon_tol, int'(res[k]) - exp_cnt[k],
+                      real'(int'(res[k]) - exp_cnt[k]) / 65536.0 / 2.0 / cyc));
+    end
+    rd(A_MONMEAN, d);
+    check(int'(d) == sum / 8, $sformatf("%s: mean %0d = sum / 8 (%0d)", nm, d, sum / 8));
+    rd(A_MONNEAR, d);
+    check(d == 16'h0000, $sformatf("%s: no reading near a small ratio (MONNEAR 0x%04h)", nm, d));
+    rd(A_MONRATIO, d);
+    pr = 8192.0 * 8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz;
+    check(real'(d) > pr - 2.0 && real'(d) < pr + 2.0,
+          $sformatf("%s: MONRATIO %0d, 8192 f_ring / f_mon = %.2f", nm, d, pr));
+    for (int k = 0; k < 8; k++) m.spacing_ps[k] = 0.0;
+    m.lane_ps[0]  = 0.0;
+    m.lane_ps[1]  = 0.0;
+    m.mux_skew_ps = 0.0;
+  endtask
+
   task automatic lock_case(input int c, input real fmhz, input bit quiet_reset);
     string nm;
-    int took, bexp, pre_seen, n;
+    int took, bexp, balt, pre_seen, n;
     real r, t0;
     logic [15:0] st;
     nm = $sformatf("lock_%s_%0.1f", cname[c], fmhz);
@@ -207,10 +411,10 @@ module tb_logic;
     end
     check(took > 0, $sformatf("%s: search ends within %0d cycles", nm, SEARCH_BOUND));
     check(pre_seen == 1, $sformatf("%s: vc_pre high during the search", nm));
-    bexp = nearest_band(c, fmhz);
-    check(band == 4'(bexp) || (band_err(c, band, fmhz) - band_err(c, bexp, fmhz) < 2.0 / 64.0),
-          $sformatf("%s: band %0d (nearest %0d, %.2f %% and %.2f %% from 8 fref)", nm, band, bexp,
-                    100.0 * band_err(c, band, fmhz), 100.0 * band_err(c, bexp, fmhz)));
+    search_pick(c, fmhz, bexp, balt);
+    check(band == 4'(bexp) || (balt >= 0 && band == 4'(balt)),
+          $sformatf("%s: band %0d (the search's pick %0d, %0d where within a count; %.2f %% from 8 fref, the nearest band %0d)",
+                    nm, band, bexp, balt, 100.0 * band_err(c, band, fmhz), nearest_band(c, fmhz)));
     cycles(2);
     check(icp == dut.table_icp[4*band+:4] && icp == BAND_ICP[band],
           $sformatf("%s: icp %0d is the table's %0d", nm, icp, BAND_ICP[band]));
@@ -258,7 +462,7 @@ module tb_logic;
 
   initial begin
     logic [15:0] d, d2;
-    int took, bad;
+    int took, bad, emin, emax;
     int exp_cnt[10];
     int mon_tol;
     int swaps;
@@ -290,12 +494,19 @@ module tb_logic;
           $sformatf("park: after reset the selects are parked (%h, %h) and mon_en low", mon_sa, mon_sb));
     rd(A_OVERRIDE, d);
     check(d == 16'h0000, $sformatf("regs: override resets to 0 (0x%04h)", d));
+    rd(A_STATUS, d);
+    check(d == 16'h0700, $sformatf("regs: status 0x0700 in the power-up wait (en, vc_pre, state 1) (0x%04h)", d));
+    rd(A_BAND, d);
+    check(d == {8'h00, BAND_ICP[8], 4'd8}, $sformatf("regs: band 8 with its table code in the power-up wait (0x%04h)", d));
     wr(A_ID, 16'h1234);
     rd(A_ID, d);
     check(d == ID_VALUE, "regs: ID ignores a write");
-    wr(5'h0c, 16'hbeef);
-    rd(5'h0c, d);
-    check(d == 16'h0000, "regs: an unmapped address reads 0 after a write");
+    wr(5'h0d, 16'hbeef);
+    rd(5'h0d, d);
+    check(d == 16'h0000, $sformatf("regs: unmapped address 0x0d reads 0 after a write (0x%04h)", d));
+    wr(5'h1e, 16'hffff);
+    rd(5'h1e, d);
+    check(d == 16'h0000, $sformatf("regs: unmapped address 0x1e reads 0 after a write (0x%04h)", d));
     rd(A_CTRL, d);
     check(d == 16'h0000, "regs: control reads 0");
     for (int r = 0; r < 4; r++) wr(A_TABLE0 + 5'(r), 16'ha5c3 ^ 16'(r * 16'h1111));
@@ -340,6 +551,58 @@ module tb_logic;
     lane0_code = 7'd0;
     lane1_code = 7'h7f;
 
+    // ---------------- scripted band searches (u_bs): the calibration's tolerance and the tie rule
+    @(negedge clk_ref);
+    s_rst_n = 1'b1;
+    // the thresholds are written out (CAL_TOL_COUNTS 5, LOCK_TOL 1, LOL_TOL 2, 6 windows of 32
+    // cycles), not taken from the package, so that a change of one of them fails here
+    search_case("search_tol_in_fast",  6, 69, 50, 6, 69, 1'b0);
+    search_case("search_tol_out_fast", 6, 70, 50, 6, 70, 1'b1);
+    search_case("search_tol_in_slow",  9, 72, 59, 10, 59, 1'b0);
+    search_case("search_tol_out_slow", 9, 72, 58, 10, 58, 1'b1);
+    search_case("search_tie",          6, 67, 61, 6, 67, 1'b0);
+    search_case("search_tie_slow",     6, 67, 62, 7, 62, 1'b0);
+    search_case("search_tie_fast",     6, 66, 61, 6, 66, 1'b0);
+    search_case("search_exact",        3, 64, 40, 3, 64, 1'b0);
+    search_case("search_all_slow",    -1, 0, 60, 0, 60, 1'b0);
+    search_case("search_all_fast",    15, 66, 0, 15, 66, 1'b0);
+
+    // ---------------- scripted lock detect (u_ld): LOCK_TOL, LOL_TOL both ways, a lost reference
+    detect_acquire(40, 1, 400, took);
+    check(took >= 191 && took <= 194,
+          $sformatf("detect_tol_in: a 1-count step in the second window still locks at 192 cycles (took %0d)", took));
+    detect_acquire(40, 2, 400, took);
+    check(took >= 255 && took <= 258,
+          $sformatf("detect_tol_out: a 2-count step in the second window restarts the run: lock at 256 cycles (took %0d)", took));
+    for (int dir = 0; dir < 2; dir++) begin
+      string sg;
+      sg = dir == 0 ? "+" : "-";
+      if (dir == 1) detect_acquire(-1, 0, 400, took);
+      @(posedge clk_ref);
+      s_slip = dir == 0 ? 2 : -2;
+      cycles(100);
+      check(s_lock && !s_lol, $sformatf("detect_slip: %s2 counts while locked: no lol", sg));
+      s_slip = dir == 0 ? 1 : -1;
+      cycles(3);
+      check(!s_lock && s_lol, $sformatf("detect_slip: %s3 counts while locked: lol, lock low", sg));
+      @(negedge clk_ref);
+      s_lol_clr = 1'b1;
+      @(negedge clk_ref);
+      s_lol_clr = 1'b0;
+      check(!s_lol, "detect_slip: lol_clr clears lol");
+    end
+    detect_acquire(-1, 0, 400, took);
+    @(negedge clk_ref);
+    s_lost = 1'b1;
+    @(negedge clk_ref);
+    s_lost = 1'b0;
+    check(!s_lock && s_lol && s_loss, "detect_ref_lost: the reference loss flag drops lock, sets lol and ref_loss");
+    @(negedge clk_ref);
+    s_lol_clr = 1'b1;
+    @(negedge clk_ref);
+    s_lol_clr = 1'b0;
+    check(!s_lol && !s_loss, "detect_ref_lost: lol_clr clears lol and ref_loss");
+
     // ---------------- lock at each corner and both ends of the reference range
     for (int c = 0; c < 3; c++) begin
       lock_case(c, 437.5, 1'b0);
@@ -369,74 +632,7 @@ module tb_logic;
     check(took > 0, "override: locked again");
 
     // ---------------- monitor (tt 500, locked)
-    m.spacing_ps[3] = 2.0;
-    m.spacing_ps[6] = -1.5;
-    m.lane_ps[0]    = 7.0;
-    m.lane_ps[1]    = 3.0;
-    m.mux_skew_ps   = 3.0;
-    wr(A_MONCFG, 16'h0225);
-    check(mon_sa == 4'hF && mon_sb == 4'hF && !mon_en, "monitor: selects parked (4'hF) and mon_en low before the sweep");
-    $display("case monitor: phase error at the sweep's start %.4f ps", m.err_ps);
-    wr(A_CTRL, 16'h0002);
-    cycles(3);
-    check(mon_en && dut.sweep_busy, "monitor: mon_en high, sweep running");
-    swaps = 0;
-    last_sa = mon_sa;
-    last_sb = mon_sb;
-    took = -1;
-    for (int n = 0; n < 1200000; n++) begin
-      @(posedge clk_ref);
-      if (mon_sa == last_sb && mon_sb == last_sa && mon_sa != mon_sb) swaps++;
-      last_sa = mon_sa;
-      last_sb = mon_sb;
-      if (dut.sweep_done && !dut.sweep_busy) begin
-        took = n + 1;
-        break;
-      end
-    end
-    check(took > 0, $sformatf("monitor: sweep ends within 1200000 cycles (took %0d)", took));
-    check(swaps == 10, $sformatf("monitor: each of the ten pairs read both ways (%0d swaps of a and b)", swaps));
-    cycles(2);
-    check(!mon_en, "monitor: mon_en low after the sweep");
-    check(mon_sa == 4'hF && mon_sb == 4'hF, $sformatf("monitor: selects parked after the sweep (%h, %h)", mon_sa, mon_sb));
-    $display("case monitor: phase error at the sweep's end %.4f ps", m.err_ps);
-    rd(A_STATUS, d);
-    check(d[6] == 1'b1 && d[7] == 1'b0 && d[5] == 1'b0, $sformatf("monitor: status done, no error (0x%04h)", d));
-    cyc = 8.0 * m.fref_mhz * 1.0e-6;
-    mon_tol = sample_tol(8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz);
-    $display("case monitor: ring / mon_clk = %.5f, the count's quantisation %0d counts (%.4f ps)",
-             8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz, mon_tol, real'(mon_tol) / 65536.0 / 2.0 / cyc);
-    sum = 0;
-    for (int k = 0; k < 8; k++) begin
-      dl = 0.125 + (m.spacing_ps[(k+1)%8] - m.spacing_ps[k]) * cyc;
-      exp_cnt[k] = int'(65536.0 * 2.0 * dl);
-    end
-    for (int l = 0; l < 2; l++) begin
-      pl = (2.0 + 5.0 / 16.0) / 8.0 + m.lane_ps[l] * cyc;
-      pr = 4.0 / 8.0 + m.spacing_ps[4] * cyc;
-      dl = pr - pl;
-      dl = dl - $floor(dl);
-      if (dl > 0.5) dl = 1.0 - dl;
-      exp_cnt[8+l] = int'(65536.0 * 2.0 * dl);
-    end
-    for (int k = 0; k < 10; k++) begin
-      rd(A_MONRES0 + 5'(k), res[k]);
-      if (k < 8) sum += int'(res[k]);
-      check(int'(res[k]) - exp_cnt[k] <= mon_tol && exp_cnt[k] - int'(res[k]) <= mon_tol,
-            $sformatf("monitor: reading %0d = %0d, expected %0d +- %0d (error %0d counts, %.4f ps)",
-                      k, res[k], exp_cnt[k], mon_tol, int'(res[k]) - exp_cnt[k],
-                      real'(int'(res[k]) - exp_cnt[k]) / 65536.0 / 2.0 / cyc));
-    end
-    rd(A_MONMEAN, d);
-    check(int'(d) == sum / 8, $sformatf("monitor: mean %0d = sum / 8 (%0d)", d, sum / 8));
-    rd(A_MONNEAR, d);
-    check(d == 16'h0000, $sformatf("monitor: no reading near a small ratio (MONNEAR 0x%04h)", d));
-    rd(A_MONRATIO, d);
-    pr = 8192.0 * 8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz;
-    check(real'(d) > pr - 2.0 && real'(d) < pr + 2.0,
-          $sformatf("monitor: MONRATIO %0d, 8192 f_ring / f_mon = %.2f", d, pr));
-    for (int k = 0; k < 8; k++) m.spacing_ps[k] = 0.0;
-    m.mux_skew_ps = 0.0;
+    mon_sweep_check("monitor");
 
     // ---------------- mon_near (tt 500, locked): T_mon / (T/2) = 26/3 exactly
     m.mon_ghz = 2.0 * 8.0 * m.fref_mhz * 1.0e-3 * 3.0 / 26.0;
@@ -457,7 +653,7 @@ module tb_logic;
     // ---------------- restart (tt 500)
     wr(A_CTRL, 16'h0001);
     cycles(3);
-    check(vc_pre && !lock, "restart: vc_pre high, lock low");
+    check(vc_pre && !lock && !lol, "restart: vc_pre high, lock low, no lol");
     lock_case(0, 500.0, 1'b1);
 
     // ---------------- loss of lock (tt 500, locked)
@@ -475,23 +671,81 @@ module tb_logic;
     cycles(2);
     check(!lol && lock, "lol: cleared by the control register, lock stays");
 
-    // ---------------- calibration that cannot succeed
-    fail_case("fail_low", 0, 0.75 * F_MID_GHZ[0][15] * 125.0, 1'b0, 15);
-    fail_case("fail_high", 1, 1.25 * F_MID_GHZ[1][0] * 125.0, 1'b0, 0);
-    fail_case("ring_dead", 0, 500.0, 1'b1, 0);
-
-    // ---------------- monitor clock dead
-    m.corner   = 0;
-    m.fref_mhz = 500.0;
-    do_reset();
-    cycles(4);  // the register block leaves reset two reference edges after rst_n
+    // ---------------- monitor clock dead, then a sweep that must read right (tt 500, locked)
     m.mon_dead = 1'b1;
     wr(A_CTRL, 16'h0002);
+    cycles(3);
+    check(dut.sweep_busy, "mon_dead: sweep running");
     wait_for(3, (1 << MON_TIMEOUT_LOG2) + 1000, took);
     check(took > 0, $sformatf("mon_dead: sweep ends within %0d cycles", (1 << MON_TIMEOUT_LOG2) + 1000));
     rd(A_STATUS, d);
     check(d[7] == 1'b1, $sformatf("mon_dead: status shows mon_err (0x%04h)", d));
     m.mon_dead = 1'b0;
+    check(lock, "mon_dead: still locked");
+    mon_sweep_check("mon_after_dead");
+
+    // ---------------- slips while locked (tt 500)
+    m.fb_skip(2);
+    emin = 1000;
+    emax = -1000;
+    for (int k = 0; k < 300; k++) begin
+      @(posedge clk_ref);
+      if (int'(dut.u_lock.e) < emin) emin = int'(dut.u_lock.e);
+      if (int'(dut.u_lock.e) > emax) emax = int'(dut.u_lock.e);
+    end
+    $display("case slip: drift from lock over 300 cycles after 2 fb cycles dropped: %0d to %0d", emin, emax);
+    check(lock && !lol, "slip: 2 fb cycles dropped while locked: no lol, lock held");
+    wr(A_CTRL, 16'h0001);
+    cycles(3);
+    lock_case(0, 500.0, 1'b1);
+    m.fb_skip(4);
+    wait_for(2, 100, took);
+    check(took > 0 && !lock, $sformatf("slip: 4 fb cycles dropped while locked: lol within 100 cycles (took %0d)", took));
+    wait_for(0, LOCK_LIMIT, took);
+    check(took > 0 && lol, $sformatf("slip: locks again (took %0d), lol held", took));
+    wr(A_CTRL, 16'h0004);
+    cycles(2);
+    check(!lol && lock, "slip: lol cleared, lock stays");
+
+    // ---------------- the reference stops while locked (tt 500)
+    begin
+      real t0, tl;
+      t0 = $realtime;
+      m.ref_dead = 1'b1;
+      tl = -1.0;
+      for (int k = 0; k < 2000; k++) begin
+        #(100.0);
+        if (!lock && lol) begin
+          tl = $realtime - t0;
+          break;
+        end
+      end
+      check(tl > 0.0 && tl < 200000.0, $sformatf("ref_stop: lock low and lol high %.1f ns after the reference stops (within 200 ns)", tl * 1.0e-3));
+      #(1000000.0);
+      check(!lock && lol, $sformatf("ref_stop: lock low, lol high 1 us on (ring at %.3f GHz)", m.f_now));
+      m.ref_dead = 1'b0;
+      cycles(20);
+      check(!lock && lol, "ref_stop: the reference back: lock low, lol held");
+      rd(A_STATUS, d);
+      check(d[1] == 1'b1 && d[13] == 1'b1, $sformatf("ref_stop: status shows lol and ref_loss (0x%04h)", d));
+      wait_for(0, LOCK_LIMIT, took);
+      check(took > 0 && lol, $sformatf("ref_stop: locks again (took %0d), lol held", took));
+      wr(A_CTRL, 16'h0004);
+      cycles(2);
+      rd(A_STATUS, d);
+      check(!lol && lock && d[13] == 1'b0, $sformatf("ref_stop: LOL_CLR clears lol and ref_loss, lock stays (0x%04h)", d));
+    end
+
+    // ---------------- fb stops while locked (tt 500)
+    m.ring_dead = 1'b1;
+    wait_for(2, 20, took);
+    check(took > 0 && !lock, $sformatf("fb_stop: lol within 20 cycles of fb stopping (took %0d)", took));
+    m.ring_dead = 1'b0;
+
+    // ---------------- calibration that cannot succeed
+    fail_case("fail_low", 0, 0.75 * F_MID_GHZ[0][15] * 125.0, 1'b0, 15);
+    fail_case("fail_high", 1, 1.25 * F_MID_GHZ[1][0] * 125.0, 1'b0, 0);
+    fail_case("ring_dead", 0, 500.0, 1'b1, 0);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
