@@ -9,8 +9,14 @@ rtl/guphi_pkg.sv, in reference cycles; the package's header says why each is wha
 `reg_addr[4:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`, all on clk_ref. A write takes
 `reg_addr` and `reg_wdata` at the clk_ref rising edge where `reg_we` is high. A read is registered:
 `reg_rdata` gives the register at `reg_addr` one clk_ref cycle later. Read-only registers ignore
-writes, and addresses not in the map read 0. The register block leaves reset two clk_ref edges
-after rst_n rises (its reset synchroniser), so a write in those two cycles is lost.
+writes, and addresses not in the map (0x0d to 0x0f, 0x1a to 0x1e) read 0. The register block
+leaves reset two clk_ref edges after rst_n rises (its reset synchroniser), so a write in those two
+cycles is lost.
+
+The reset column gives each register's value in reset and, where the start-up sequence moves it,
+from the first clk_ref cycle after the release. "none" marks a result register whose flops have no
+reset: it holds no defined value until the event named (the band search's or the sweep's end);
+software reads it only after that event's status bit.
 
 ## Register map
 
@@ -20,8 +26,8 @@ after rst_n rises (its reset synchroniser), so a write in those two cycles is lo
 | | | | | [1] SWEEP | write 1: start a monitor sweep (ten readings) |
 | | | | | [2] LOL_CLR | write 1: clear lol |
 | | | | | [3] FAIL_CLR | write 1: clear cal_fail |
-| 0x01 | STATUS | R | 0 | [0] lock | the lock output |
-| | | | | [1] lol | loss of lock, held until LOL_CLR |
+| 0x01 | STATUS | R | 0 in reset, 0x0700 from the first cycle after (the power-up wait: en, vc_pre, state 1) | [0] lock | lock detect's lock (the lock output while clk_ref runs) |
+| | | | | [1] lol | loss of lock, held until LOL_CLR: a slip of more than LOL_TOL, or the reference lost |
 | | | | | [2] cal_fail | the last band search found no band within its tolerance, held until FAIL_CLR |
 | | | | | [3] cal_done | the last band search has ended |
 | | | | | [4] search_busy | a band search is running |
@@ -31,23 +37,24 @@ after rst_n rises (its reset synchroniser), so a write in those two cycles is lo
 | | | | | [8] vc_pre | the vc_pre output |
 | | | | | [9] en | the en output |
 | | | | | [12:10] state | start-up sequence: 0 off (in reset), 1 power-up wait, 2 band search, 3 loop free |
-| 0x02 | BAND | R | 0 | [3:0] band, [7:4] icp | the band and pump code outputs |
-| 0x03 | CALCOUNT | R | 0 | [9:0] | the chosen band's count of fb edges over BAND_COUNT_CYCLES (64 is 8 fref exactly) |
+| | | | | [13] ref_loss | the reference stopped (the watchdog below) since the last LOL_CLR; lol is set with it |
+| 0x02 | BAND | R | 0x0008 in reset (band 8, icp 0), 0x0048 from the first cycle after (icp = TABLE[8] = 4) | [3:0] band, [7:4] icp | the band and pump code outputs |
+| 0x03 | CALCOUNT | R | none until the first search ends (cal_done) | [7:0] | the chosen band's count of fb edges over BAND_COUNT_CYCLES (64 is 8 fref exactly) |
 | 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice |
 | | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code |
 | 0x05 | MONCFG | RW | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane |
 | | | | | [10:8] off | the ring phase a lane is read against: ph((code[6:4] + off) mod 8) |
 | | | | | [12] force | 1: mon_en high outside a sweep (mon_ring runs) |
-| 0x06 | MONMEAN | R | 0 | [15:0] | mean of the eight pair readings (sum / 8, truncated): the value spacing is reported against |
+| 0x06 | MONMEAN | R | none until the first sweep ends (sweep_done) | [15:0] | mean of the eight pair readings (sum / 8, truncated): the value spacing is reported against |
 | 0x07 | TABLE0 | RW | BAND_ICP[3:0] | [4b+3:4b] | pump code of band b, b = 0..3 |
 | 0x08 | TABLE1 | RW | BAND_ICP[7:4] | [4(b-4)+3:4(b-4)] | bands 4..7 |
 | 0x09 | TABLE2 | RW | BAND_ICP[11:8] | | bands 8..11 |
 | 0x0a | TABLE3 | RW | BAND_ICP[15:12] | | bands 12..15 |
-| 0x0b | MONNEAR | R | 0 | [9:0] | bit k: reading k (0x10 + k) is not a reading: a count of it ran with mon_ring near a ratio p/q, q <= 12, to the phases' half period (the monitor sweep's ratio check); cleared at a sweep's start |
-| 0x0c | MONRATIO | R | 0 | [15:0] | the reference cycles over the last count's 2^16 samples: 4096 T_mon / (T/2) with the loop locked (T_ref = 8 T) |
-| 0x10..0x17 | MONPAIR0..7 | R | 0 | [15:0] | reading k: ones of mon_q over 2^16 samples with a = ph(k), b = ph(k+1 mod 8) |
-| 0x18 | MONLANE0 | R | 0 | [15:0] | lane 0 at MONCFG.code against ph((code[6:4] + off) mod 8) |
-| 0x19 | MONLANE1 | R | 0 | [15:0] | lane 1, the same |
+| 0x0b | MONNEAR | R | none until the first sweep ends | [9:0] | bit k: reading k (0x10 + k) is not a reading: a count of it ran with mon_ring near a ratio p/q, q <= 12, to the phases' half period (the monitor sweep's ratio check); cleared at a sweep's start |
+| 0x0c | MONRATIO | R | none until the first sweep ends | [15:0] | the reference cycles over the last count's 2^16 samples: 4096 T_mon / (T/2) with the loop locked (T_ref = 8 T) |
+| 0x10..0x17 | MONPAIR0..7 | R | none until the first sweep ends | [15:0] | reading k: ones of mon_q over 2^16 samples with a = ph(k), b = ph(k+1 mod 8) |
+| 0x18 | MONLANE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code against ph((code[6:4] + off) mod 8) |
+| 0x19 | MONLANE1 | R | none until the first sweep ends | [15:0] | lane 1, the same |
 | 0x1f | ID | R | 0x6701 | [15:0] | a constant |
 
 The table's reset values are BAND_ICP of rtl/band_table.svh, index = band, which the phase-domain
@@ -64,12 +71,17 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
 
 ## Start-up sequence
 
-1. **Reset** (rst_n low, asynchronous): en low (bias, pump and ring off), vc_pre low, every
-   output at its reset value. Each clock domain (clk_ref, fb, mon_clk) leaves reset two of its own
-   edges after rst_n rises.
+1. **Reset** (rst_n low, asynchronous): en low (bias, pump and ring off), vc_pre low, band 8, icp
+   0, every output at its reset value. Each clock domain (clk_ref, fb, mon_clk) leaves reset two of
+   its own edges after rst_n rises.
 2. **Power-up wait** (state 1), STARTUP_CYCLES = 192 cycles (384 ns at 500 MHz): en goes high and
    vc_pre goes high at once, so bias, ring and the control voltage's preset settle (vc_pre brings vc
-   within 5 mV of its reference in at most 308 ns: cells/vc_pre.sch).
+   within 5 mV of its reference in at most 308 ns: cells/vc_pre.sch). The band is 8 throughout (icp
+   its table code): the band search's first trial, so the first count is of a ring already settled
+   on its band and preset, and a ring at 2.5 to 4.9 GHz over the corners (pll_tuning.svh's
+   mid-window frequencies), inside the range where the divider was checked (up to 8.6 GHz,
+   cells/tspc_div2.sch) and drawing less than the fastest band, which runs at 9.6 GHz at ff: band 0
+   is the one band not safe to start the divider on.
 3. **Band search** (state 2), vc_pre still high, so each band runs at the mid-window control
    voltage. A trial sets the band, waits BAND_SETTLE_CYCLES = 16 cycles, then counts fb's rising
    edges over BAND_COUNT_CYCLES = 64 reference cycles (a count of 64 is 8 fref exactly; one count is
@@ -86,18 +98,27 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    (192 cycles) their difference may move by at most one; then lock goes high. While locked, a
    drift of the difference by more than two fb cycles (a cycle slip) drops lock and sets lol, which
    stays high until LOL_CLR even when the loop locks again.
+5. **Reference lost** (any state): every flop of the sequence and of lock detect runs on clk_ref,
+   so a reference that stops would freeze lock high. A watchdog on fb (ref_watch, 9 flops, and a
+   2-flop synchroniser back) sees clk_ref through one bit of a 3-bit Gray count of it that changes
+   every second reference cycle; 32 fb cycles without a change (about 70 ns at lock) set its flag, which takes
+   the lock output low and the lol output high at once (each output is a gate of lock detect's flop
+   and the flag). When the reference runs again, lock detect takes the flag through a synchroniser
+   within two reference cycles: lol and STATUS.ref_loss are set and held until LOL_CLR, lock is low
+   and the acquisition starts over; the flag itself falls after four changes (8 reference cycles).
 
 The fixed part of the time from the release of reset to lock is 192 + 4 x (16 + 64 + 1) + 192 = 708
 cycles and about 7 more of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz, 1.63 us
 at 437.5 MHz), plus the loop's pull-in after vc_pre falls, and one more trial (81 cycles) when band 0
 must be counted. In the logic bench's PLL model (`signoff sim signoff/guphi.toml logic`,
-2026-12-19, with benches/logic/pll_tuning.svh and rtl/band_table.svh as model/export_tuning.py and
-model/band_table.py wrote them from the vco bench's tuning at tt, ss and ff) lock came 1.270 us
-(562.5 MHz), 1.429 us (500 MHz) and 1.633 us (437.5 MHz) after the release of reset at tt and ff,
-and at ss the same but 1.414 us at 562.5 MHz (band 0 there, so the search took its fifth trial:
-796 cycles): the model pulled in within the first lock
-window. The model's pull-in is ideal (no pump mismatch, no reset delay in the PFD); the
-phase-domain model gives the lock-time figure.
+2026-12-20, with benches/logic/pll_tuning.svh and rtl/band_table.svh as model/export_tuning.py and
+model/band_table.py wrote them from the vco bench's tuning at tt, ss and ff of 2026-12-20) lock came
+1.270 us (562.5 MHz), 1.429 us (500 MHz) and 1.633 us (437.5 MHz) after the release of reset at each
+of tt, ss and ff, every search in four trials; the bands chosen were 5, 7, 8 at tt, 2, 3, 4 at ss
+and 9, 11, 14 at ff (562.5, 500, 437.5 MHz): the model pulled in within the first lock window. The
+model's pull-in is ideal (no pump mismatch, no reset delay in the PFD); the phase-domain model gives
+the lock-time figure. In the same run a reference stopped while locked took lock low and lol high
+74.6 ns later (tt, 500 MHz), with the ring then drifting to 3.469 GHz.
 
 ## Monitor sweep
 
@@ -106,8 +127,12 @@ then lane 0 and lane 1 (mon_sa = 8 or 9, mon_sb = the ring phase of MONCFG.off),
 MONCFG.code during its own reading and at its mission-mode code otherwise. mon_en is high from the
 start of the sweep to its end. Before each reading the selects settle for MON_SETTLE_CYCLES = 32
 cycles; then the reading's request crosses to mon_clk, mon_count counts 2^16 samples (about 49 to
-109 us at mon_ring's 1.34 to 0.60 GHz), and the result crosses back by a toggle handshake. A
-reading that is not answered within 2^17 reference cycles ends the sweep with mon_err. A SWEEP
+109 us at mon_ring's 1.34 to 0.60 GHz), and the result crosses back by a handshake: the request is
+a 2-bit Gray count, the acknowledge returns the request served, and the sweep takes a result only
+when the acknowledge equals its own request. mon_count starts its count again whenever the request
+changes, so a count that began before the selects settled (a request left pending by a time-out)
+is never credited to a reading. A reading that is not answered within 2^17 reference cycles ends
+the sweep with mon_err; the next sweep reads right (the logic bench's mon_after_dead case). A SWEEP
 write while a sweep runs is ignored.
 
 The ratio check. mon_ring runs free, and where its period T_mon is a ratio p/q of small q to the
@@ -127,5 +152,12 @@ exact ratio; only a ring whose period moves during the count would take it off.
 
 In the logic bench's model (tt, 500 MHz, mon_clk at 0.9191 GHz)
 the ten readings of phases with known offsets came within 6 counts (0.011 ps) of 65536 x 2 dt / T,
-inside the count's quantisation of 34 counts that the bench computes from the discrepancy of the
-2^16 sample phases (`signoff sim signoff/guphi.toml logic`, 2026-12-19).
+and those of the sweep after a timed-out one (mon_after_dead) within 8 counts (0.015 ps), inside
+the count's quantisation of 34 counts that the bench computes from the discrepancy of the 2^16
+sample phases; MONRATIO read 35652 against 8192 f_ring / f_mon = 35652.27
+(`signoff sim signoff/guphi.toml logic`, 2026-12-20, the pipelined count of mon_count).
+
+MONNEAR and the sweep. About 3 % of mon_ring's frequencies lie in a zone: there every count of
+a sweep is flagged (mon_ring runs free at one frequency through the sweep, no trim or dither moves
+it), and the whole sweep reads as none. Only a trim of mon_ring's period (a circuit change) would
+let software move it out of a zone and read again; the logic has none.
