@@ -48,7 +48,9 @@
 //              low; back at 500 MHz the loop locks again and lol stays high until cleared.
 //   mon_dead   (goes on) mon_clk never runs: the sweep ends with mon_err after its time-out; then
 //              mon_clk runs again and a second sweep (the monitor case's spacings and lane delays)
-//              must read right: no count of it may be one begun before its selects settled.
+//              must read right, and no count of it may be one begun before its selects settled:
+//              each of the 20 counts that ends must have taken its request at least 50 ns after the
+//              selects (or mon_en) last changed (also checked in the monitor case).
 //   slip       (goes on) the divider drops 2 fb cycles while locked: no lol over 300 cycles; a
 //              restart, lock, then it drops 4: lol within 100 cycles, and the loop locks again with
 //              lol held. In the loop the drift is not the count of dropped cycles: the PFD pumps up
@@ -123,6 +125,23 @@ module tb_logic;
     if (u_bs.state == 3'd2 && u_bs.timer == '0) s_fb_bs <= s_fb_bs + FBCNT_W'(s_cnt[u_bs.code]);
     s_fb_ld <= s_fb_ld + FBCNT_W'(1 + s_slip);
     s_slip  = 0;
+  end
+
+  // every count that mon_count ends during a sweep must have begun (its request taken: req_seen
+  // changes) at least SETTLE_MIN_PS after the selects or mon_en last changed (the sweep waits
+  // MON_SETTLE_CYCLES, 64 ns at 500 MHz); the model's multiplexer settles at once, so a count begun
+  // too early reads right here and only this timing shows it
+  localparam real SETTLE_MIN_PS = 50000.0;
+  real t_sel = 0.0, t_req = 0.0, settle_min_ps = 1.0e30;
+  int  counts_done = 0, unsettled = 0;
+  always @(mon_sa or mon_sb or posedge mon_en) t_sel = $realtime;
+  always @(dut.u_count.req_seen) t_req = $realtime;
+  always @(dut.u_count.ack) begin
+    if (dut.sweep_busy) begin
+      counts_done++;
+      if (t_req - t_sel < settle_min_ps) settle_min_ps = t_req - t_sel;
+      if (t_req - t_sel < SETTLE_MIN_PS) unsettled++;
+    end
   end
 
   int failures = 0;
@@ -321,6 +340,9 @@ module tb_logic;
     m.mux_skew_ps   = 3.0;
     wr(A_MONCFG, 16'h0225);
     check(mon_sa == 4'hF && mon_sb == 4'hF && !mon_en, $sformatf("%s: selects parked (4'hF) and mon_en low before the sweep", nm));
+    counts_done   = 0;
+    unsettled     = 0;
+    settle_min_ps = 1.0e30;
     $display("case %s: phase error at the sweep's start %.4f ps", nm, m.err_ps);
     wr(A_CTRL, 16'h0002);
     cycles(3);
@@ -341,6 +363,9 @@ module tb_logic;
     end
     check(took > 0, $sformatf("%s: sweep ends within 1200000 cycles (took %0d)", nm, took));
     check(swaps == 10, $sformatf("%s: each of the ten pairs read both ways (%0d swaps of a and b)", nm, swaps));
+    check(counts_done == 20 && unsettled == 0,
+          $sformatf("%s: %0d counts ended, %0d begun less than %.0f ns after their selects (the least %.1f ns)",
+                    nm, counts_done, unsettled, SETTLE_MIN_PS * 1.0e-3, settle_min_ps * 1.0e-3));
     cycles(2);
     check(!mon_en, $sformatf("%s: mon_en low after the sweep", nm));
     check(mon_sa == 4'hF && mon_sb == 4'hF, $sformatf("%s: selects parked after the sweep (%h, %h)", nm, mon_sa, mon_sb));

@@ -13,6 +13,9 @@
   when the acknowledge equals its own request; and mon_count starts its count again whenever the
   request changes, also mid-count. A count begun on a stale request is abandoned when the real one
   arrives, after the selects settled.
-- Check: the logic bench's mon_after_dead case (a sweep timed out with mon_clk stopped, then a sweep
-  of known spacings and lane delays, every reading within the count's quantisation;
-  `signoff sim signoff/guphi.toml logic`, 2026-12-20).
+- Check: the logic bench's mon_after_dead case: a sweep timed out with mon_clk stopped, then a sweep
+  of known spacings and lane delays, every reading within the count's quantisation, and each of its
+  20 counts begun at least 50 ns after its selects last changed (the least 66.2 ns; the model's
+  multiplexer settles at once, so only this timing shows a count begun early). On the logic before
+  the fix the same case read right but all 20 counts had begun too early, the least 4.8 ns before
+  their selects changed (`signoff sim signoff/guphi.toml logic`, 2026-12-20, both).
