@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
+.PHONY: help netlists venv lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep mon-nominal mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -100,15 +100,20 @@ pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; 
 	$(call need_kit)
 	PI_MC_SAMPLES=30 PI_MC_WORKERS=$(PI_MC_WORKERS) signoff sim $(CONFIG) pi_mc --corner $(CORNER) --out $(BUILD)/signoff/pi_mc_sweep_$(CORNER)
 
-mon-accuracy: netlists venv ## the monitor bench at CORNER (signoff sim), with the mux's input load (part cin) too
+mon-nominal: netlists venv ## the monitor on nominal devices and stand-in lane pulses at CORNER (benches/monitor.tcl; a design aid, not the row's bench)
 	$(call need,signoff)
 	$(call need_kit)
-	MON_PARTS="cin ring aper acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
+	MON_BENCH=nominal signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_nominal_$(CORNER)
 
-mon-spec: netlists venv ## the monitor as the specification reads it (real lane, mismatch, flop memory, f_mon swept) at CORNER: about 31 to 37 CPU minutes
+mon-accuracy: netlists venv ## mon-nominal's bench with the mux's input load (part cin) too (design aid)
 	$(call need,signoff)
 	$(call need_kit)
-	MON_BENCH=spec signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_spec_$(CORNER)
+	MON_BENCH=nominal MON_PARTS="cin ring aper acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
+
+mon-spec: netlists venv ## the bench of the row monitor at CORNER, as CI runs it (benches/monitor_spec.tcl): about 31 to 38 CPU minutes, MON_SPEC_WORKERS (default 4) processes
+	$(call need,signoff)
+	$(call need_kit)
+	MON_SPEC_WORKERS=$(MON_SPEC_WORKERS) signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_spec_$(CORNER)
 
 vc-pre-check: netlists ## vc_pre's leakage, injection and settling at CORNER (design aid)
 	$(call need,ngspice)
@@ -157,6 +162,7 @@ MARGINS_DIR   := $(BUILD)/margins
 MARGINS_CWIRE := 3e-16
 MARGINS_JOBS  ?= $(shell nproc)
 PI_MC_WORKERS ?= 5
+MON_SPEC_WORKERS ?= 4
 .PHONY: margins
 margins: netlists venv ## every corner bench at every corner with cwire = 0.3 fF, then docs/margins.md (not in CI)
 	$(call need,signoff)

@@ -1,4 +1,6 @@
-# monitor.tcl: the phase monitor bench (bench `monitor`), a signoff command bench. Named
+# monitor.tcl: the phase monitor on nominal devices and stand-in lane pulses, a design aid and not
+# the bench of the row monitor (that is benches/monitor_spec.tcl): the bench `monitor` runs it with
+# MON_BENCH=nominal (`make mon-nominal CORNER=...`), a signoff command bench. Named
 # mon_accuracy.tcl until 2026-12-19, a plain-ngspice design check with its own corner table (and
 # mon_dev.tcl before that), as the runs of 2026-12-18 and 2026-12-19 cite it; it now takes the
 # corner from signoff alone, and its mismatch loop (-mc) is gone.
@@ -105,12 +107,6 @@
 # aper, or a failure of the model (lib/bench.tcl, lib/measure.tcl, model/monitor.py).
 
 set here [file dirname [info script]]
-# MON_BENCH=spec runs benches/monitor_spec.tcl instead: the monitor read as the specification
-# defines it (make mon-spec), not yet the bench of the row (its header says why).
-if {[info exists env(MON_BENCH)] && $env(MON_BENCH) eq "spec" && ![info exists ::monitor_test]} {
-    source [file join $here monitor_spec.tcl]
-    return
-}
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib merge.tcl]

@@ -1,14 +1,34 @@
-# monitor_spec.tcl: the phase monitor read as the specification defines the row monitor.err_ps
-# (the real lane at known codes, seeded mismatch on every device, the flop's four thresholds after
-# its previous decision, f_mon swept +-3 % about its own), a signoff command bench run through the
-# bench `monitor` with MON_BENCH=spec (`make mon-spec CORNER=...`). It is not yet the bench of the
-# row in CI (CI runs benches/monitor.tcl; signoff/pending, monitor_spec_bench); it meets the row at
-# tt, ss and ff on the flop without its latch and the logic's ratio check (the runs below). It was
-# benches/monitor.tcl on the branch where it
-# was built (the runs of 2026-12-20 in this header); before that mon_accuracy.tcl and mon_dev.tcl.
+# monitor_spec.tcl: the bench of the row monitor (monitor.err_ps): the phase monitor read as the
+# specification defines the row (the real lane at known codes, seeded mismatch on every device, the
+# flop's four thresholds after its previous decision, f_mon swept +-3 % about its own), a signoff
+# command bench, the command of the bench `monitor` (`make mon-spec CORNER=...`, as CI runs it).
+# MON_BENCH=nominal (signoff sets none) runs benches/monitor.tcl's bench in its place (`make
+# mon-nominal`: stand-in lane pulses, nominal devices, f_mon at its own value; a design aid, not a
+# row). On the lane with the retiming latches and the even/odd multiplexer it meets the row at tt
+# and ff and misses it at ss (err_ps 0.861, 1.657, 0.743 ps, commit fadf37b, 2026-12-20, and the run
+# below), mostly from mon_mux's mismatch on the lane pairs (docs/failures/2026-12-20-mon-lane-edge.md).
+# It was benches/monitor.tcl on the branch where it was built (the runs of 2026-12-20 in this
+# header); before that mon_accuracy.tcl and mon_dev.tcl.
+#
+# Work and where it runs: 8 mismatch samples (NSAMP), sample k = 1..8 with the seed 3000 + k (3001
+# to 3008), the lane at code CODES(k). The parts are units of work, each a worker process (this
+# script with -unit) in one of the run folders SIGNOFF_DIR/w0 .. w{N-1}; N = MON_SPEC_WORKERS
+# (default 4; 1 to 16) workers side by side, each ngspice run on one thread: ring and lat first;
+# then thr (its 15 runs one after another in one worker, as soon as ring has given mon_ring's
+# period), the two decks of each sample (acc_sNN_l, acc_sNN_s: 16 units, each after lat, whose
+# latency places the lane's pair; each unit lists both decks of its sample, so that its draws are
+# those of the sample's one order of devices), and park; cin when MON_PARTS names it. A unit is
+# started as soon as a worker is free and what it needs is done, in that order; which worker runs
+# it does not change its deck, its seed or its draws, and values pass between the processes in
+# Tcl's exact form of a double, so the decks are those of one process running them in turn (checked:
+# the run below). Each worker writes NAME.result (its values, CPU and simulated time, then `end
+# NAME`); the parent gathers and checks them (gather_result), merges each sample's two pairs files
+# into SIGNOFF_DIR/acc_sNN.pairs.csv (merge_pairs), and runs the model there. A worker that exits
+# non-zero or leaves a missing or garbled result fails the bench (after the units already running
+# have ended; no further unit starts).
 #
 # What is simulated, at the corner of SIGNOFF_HEADER, every leaf cell its xschem netlist from
-# SIGNOFF_NETLIST (decks in SIGNOFF_DIR, one ngspice run at a time, one thread; every deck sets
+# SIGNOFF_NETLIST (decks in the workers' folders under SIGNOFF_DIR, one thread a run; every deck sets
 # .option method=trap gmin=1e-15: at 0 C the leakage of the monitor's off stacks is of the order of
 # ngspice's default gmin and the operating point failed, docs/failures/2026-12-18-mon-dc-op-cold.md):
 #   ring  mon_ring, en high from 1 ns to 24 ns, loaded by one mon_flop clock pin and {1f*cscale} for
@@ -50,15 +70,18 @@
 #         outputs) through {2k*rscale}; en rises at 300 ps. Each pair holds HOLD = 2.7 periods after
 #         a lead-in of LEAD = 3; its window is the M = 1 whole period from the first rising edge of
 #         its a input at vdd/2 that comes 0.5 to 1.5 periods after its selects changed; the window
-#         and its 40 ps margins end before the next change; 1.5 periods of tail. Maximum step 1 ps
-#         (MON_ACC_TMAX, a design-check knob in ps, sets another).
+#         and its 40 ps margins end before the next change; 1.5 periods of tail. Maximum step 2 ps
+#         (acc_run1's default; MON_ACC_TMAX, a design-check knob in ps that signoff never sets,
+#         sets another). A deck without an operating point is run again from zero (uic).
 #   lat   (for acc) the lane alone, nominal, code 0, 6 periods: its latency modulo T (out's rising
-#         crossings against in0's over the last two periods), which places the lane's pair.
+#         crossings against in0's over the last two periods), which places the lane's pair. Maximum
+#         step 2 ps.
 #   park  (for acc) spice/monitor.spice nominal with sa = sb = 4'hF and en low, the inputs running:
-#         power_parked_uw, the mean supply power over the last 2 of 4 periods. (mon_mux's park code
+#         power_parked_uw, the mean supply power over the last 2 of 4 periods, maximum step 1 ps. (mon_mux's park code
 #         is another part's change; on a mux without it, code 15 selects lane 1 on both paths.)
 #   cin   (only when MON_PARTS names it) mon_mux alone, sa = 0, sb = 1: the charge each in pin
-#         draws over its own 20 ps rising edge, over vdd: mux_cin_ff, mux_cin_spread_pct.
+#         draws over its own 20 ps rising edge, over vdd: mux_cin_ff, mux_cin_spread_pct. Maximum
+#         step 0.5 ps.
 # MON_PARTS (a design-check knob; signoff sets none) lists the parts to run, default "ring thr acc"
 # (acc runs lat and park); the figures need all three. MON_SAMPLES (a design-check knob) runs fewer
 # samples; the figures then are not made.
@@ -106,10 +129,14 @@
 #   power_run_uw     the monitor's supply (spice/monitor.spice) in deck s, mean over the samples
 #   power_parked_uw  (park)
 #   samples (65536), mc_samples (8), f_points, ratio_points, cpu_min (the ngspice runs' user and
-#   system time), sim_ns (the simulated time of the runs), devices (transistors in the largest
-#   sample's decks, by name)
-# Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error),
-# acc_sNN.pairs.csv (the model's input), the decks and logs.
+#   system time over every worker; each sample's two device listings run in both of its units),
+#   wall_min (the bench's own wall time), workers, sim_ns (the simulated time of the runs), devices
+#   (transistors in the largest sample's decks, by name)
+# Besides the figures, a note names the worst reading's sample in this bench's numbering (the
+# model's worst_sample counts from 0: worst_sample 2 is sample 3, seed 3003), its pair and f_mon.
+# Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error;
+# its sample column counts from 0), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
+# unit's decks, logs, waveforms and NAME.result.
 #
 # Runs (2026-12-20, `MON_BENCH=spec signoff sim signoff/guphi.toml monitor --corner C --out
 # build/sim/spec_C`, the circuits of 891cde8 (mon_flop of 23 devices, no latch), the model of
@@ -135,6 +162,16 @@
 # without its draw, or a failure of the model (lib/bench.tcl, lib/measure.tcl, model/monitor.py).
 
 set here [file dirname [info script]]
+# MON_BENCH=nominal runs benches/monitor.tcl's bench instead (make mon-nominal: a design aid, not the
+# row's bench); signoff sets no MON_BENCH. MON_BENCH=spec (or none) is this bench.
+if {![info exists ::monitor_test] && [info exists env(MON_BENCH)] && $env(MON_BENCH) ni {"" spec}} {
+    if {$env(MON_BENCH) ne "nominal"} {
+        puts stderr "monitor: MON_BENCH is \"$env(MON_BENCH)\", neither nominal nor spec"
+        exit 1
+    }
+    source [file join $here monitor.tcl]
+    return
+}
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib lane_code.tcl]
@@ -635,13 +672,257 @@ proc cin_part {dir vdd} {
     set log [run $dir cin $d 800e-12]
     set cs {}
     for {set k 0} {$k < 10} {incr k} { lappend cs [expr {-[logval $log q$k cin] / $vdd * 1e15}] }
-    puts "note: mux_cin_ff [join [lmap c $cs {format %.3f $c}] { }]"
-    bench::figure mux_cin_spread_pct [expr {100.0*([tcl::mathfunc::max {*}$cs] - [tcl::mathfunc::min {*}$cs]) / [tcl::mathfunc::max {*}$cs]}]
+    return $cs
+}
+
+# ---- the workers -------------------------------------------------------------------------------------
+# The bench's work is split into units, each run by a worker process (this script with -unit) in
+# one of the run folders w0 .. w{N-1} under SIGNOFF_DIR, N = MON_SPEC_WORKERS (default 4), each
+# ngspice on one thread: ring; lat; thr (its 15 runs one after another, after ring: it needs
+# mon_ring's period); the two decks of each sample (acc_sNN_l, acc_sNN_s, after lat: the latency
+# places the lane's pair); park (after lat); cin when MON_PARTS names it. A unit is the same deck
+# text, the same seed and the same draws whichever worker runs it; values pass between units as
+# Tcl's shortest exact form of a double, so the decks are those of one process running them in turn.
+# A unit: {name deps kind args}; an arg @UNIT.KEY is KEY of UNIT's result.
+
+set spec_script [file normalize [info script]]
+set spec_workers 4          ;# MON_SPEC_WORKERS sets another count (1 to 16)
+
+# the keys of a unit's result, besides cpu_s and sim_s
+proc unit_keys {kind args} {
+    switch -- $kind {
+        ring { return {fmon vstop} }
+        thr  { return {rise1 rise0 fall1 fall0} }
+        lat  { return {lat} }
+        park { return {power} }
+        cin  { return {cin_ff} }
+        acc  { return [expr {[lindex $args 1] eq "s" ? {pairs power fmon_acc ndev} : {pairs fmon_acc ndev}}] }
+        default { error "monitor: unknown unit kind $kind" }
+    }
+}
+
+# One unit in folder DIR (in a worker process): a dict of its results.
+proc unit_run {dir kind args} {
+    set vdd [bench::env SIGNOFF_VDD]
+    switch -- $kind {
+        ring {
+            lassign [ring_part $dir $vdd] fmon vstop
+            return [dict create fmon $fmon vstop $vstop]
+        }
+        thr  { return [thr_part $dir $vdd [lindex $args 0]] }
+        lat  { return [dict create lat [lane_latency $dir $vdd]] }
+        park { return [dict create power [park_power $dir $vdd [lindex $args 0]]] }
+        cin  { return [dict create cin_ff [cin_part $dir $vdd]] }
+        acc  { return [acc_unit $dir $vdd {*}$args] }
+        default { error "monitor: unknown unit kind $kind" }
+    }
+}
+
+# Deck PART (s or l) of sample K: the sample's devices from both of its decks' listings (the one
+# order of names that its draws follow, l's then those of s not in l), the draws from seed SEED0 + K,
+# the deck run with its own devices' draws, its pairs file written.
+proc acc_unit {dir vdd k part lat} {
+    global CODES SEED0 LEAD LEAD_S
+    set sigma [bench::env SIGNOFF_VT_SIGMA]
+    if {![string is double -strict $sigma] || $sigma <= 0} { error "monitor: SIGNOFF_VT_SIGMA $sigma is not a positive sigma" }
+    if {![string is integer -strict $k] || $k < 1 || $k > [llength $CODES]} { error "monitor: no sample $k" }
+    if {$part ni {s l}} { error "monitor: no deck $part of a sample" }
+    set code [lindex $CODES [expr {$k - 1}]]
+    set lane [expr {($k - 1) % 2}]
+    set P [pairs $code $lane $lat]
+    set Ps [lrange $P 0 15]
+    set Pl [lrange $P 16 end]
+    lassign [acc_circuit $vdd $Ps $code $lane $lat 0] cs ts
+    lassign [acc_circuit $vdd $Pl $code $lane $lat 1] cl tl
+    set names(l) [deck_devices $dir acc_list_l $cl]
+    set names(s) [deck_devices $dir acc_list_s $cs]
+    set devs $names(l)
+    foreach x $names(s) { if {$x ni $devs} { lappend devs $x } }
+    set dr [draws $devs [expr {$SEED0 + $k}] $sigma]
+    set name [format acc_s%02d_%s $k $part]
+    set mine $names($part)
+    set alters {}
+    foreach {dv g} $dr { if {$dv in $mine} { lappend alters $dv $g } }
+    if {[llength $alters] != 2 * [llength $mine]} { error "monitor: $name: a device without its draw" }
+    if {$part eq "s"} { set circ $cs; set tstop $ts; set Pp $Ps } else { set circ $cl; set tstop $tl; set Pp $Pl }
+    set log [acc_run $dir $name $vdd $circ $tstop $alters]
+    lassign [acc_pairs $dir $vdd $Pp $name [expr {$part eq "l" ? $LEAD : $LEAD_S}]] csv fmon_acc
+    set out [dict create pairs [file normalize $csv] fmon_acc [expr {$fmon_acc eq {} ? "none" : $fmon_acc}] ndev [llength $devs]]
+    if {$part eq "s"} { dict set out power [expr {-[logval $log idm acc] * $vdd * 1e6}] }
+    return $out
+}
+
+# A worker process: -unit DIR RESULT NAME KIND ARGS...; writes RESULT (a Tcl list `key value` a line,
+# then cpu_s, sim_s and `end NAME`), through a temporary file renamed at the end.
+proc unit_main {argv} {
+    lassign $argv - dir result name kind
+    set d [unit_run $dir $kind {*}[lrange $argv 5 end]]
+    set fh [open $result.tmp w]
+    dict for {k v} $d { puts $fh [list $k $v] }
+    puts $fh [list cpu_s $bench::cpu_s]
+    puts $fh [list sim_s $::sim_s]
+    puts $fh [list end $name]
+    close $fh
+    file rename -force $result.tmp $result
+}
+
+# A worker's result file PATH of unit NAME: a dict of KEYS (and cpu_s, sim_s). Fails on a missing
+# file, a line that is not `key value`, an unknown, repeated or missing key, a value that is not a
+# number (pairs: a file that exists; fmon_acc: a number or none; cin_ff: ten numbers), or a file that
+# does not end with `end NAME` (a worker stopped while writing).
+proc gather_result {path name keys} {
+    if {![file isfile $path] || ![file readable $path]} { error "monitor: unit $name: the worker left no result ($path)" }
+    set fh [open $path r]; set txt [read $fh]; close $fh
+    set lines [split [string trim $txt] \n]
+    set all [concat $keys cpu_s sim_s]
+    if {[lindex $lines end] ne [list end $name]} { error "monitor: unit $name: its result does not end with `end $name` ($path)" }
+    set d [dict create]
+    foreach line [lrange $lines 0 end-1] {
+        if {[catch {llength $line} n] || $n != 2} { error "monitor: unit $name: a garbled line in its result: $line" }
+        lassign $line k v
+        if {$k ni $all} { error "monitor: unit $name: an unknown key $k in its result" }
+        if {[dict exists $d $k]} { error "monitor: unit $name: $k twice in its result" }
+        switch -- $k {
+            pairs    { set ok [file isfile $v] }
+            fmon_acc { set ok [expr {$v eq "none" || [string is double -strict $v]}] }
+            cin_ff   {
+                set ok [expr {[llength $v] == 10}]
+                foreach x $v { if {![string is double -strict $x]} { set ok 0 } }
+            }
+            default  { set ok [string is double -strict $v] }
+        }
+        if {!$ok} { error "monitor: unit $name: $k is not what it should be in its result: $v" }
+        dict set d $k $v
+    }
+    foreach k $all { if {![dict exists $d $k]} { error "monitor: unit $name: no $k in its result" } }
+    return $d
+}
+
+# The pairs file of sample K (OUT) from its decks' files S and L (header, 16 rows of s, 2 of l,
+# in that order, as the model reads them). Fails on a missing file, another header or another
+# count of rows.
+proc merge_pairs {out s l} {
+    set head "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
+    set rows [list $head]
+    foreach f [list $s $l] n {16 2} {
+        if {![file isfile $f]} { error "monitor: no pairs file $f" }
+        set fh [open $f r]; set txt [split [string trim [read $fh]] \n]; close $fh
+        if {[lindex $txt 0] ne $head} { error "monitor: $f does not start with the pairs header" }
+        if {[llength $txt] != $n + 1} { error "monitor: $f holds [expr {[llength $txt] - 1}] pairs, not $n" }
+        foreach r [lrange $txt 1 end] {
+            if {[llength [split $r ,]] != 12} { error "monitor: $f: a row without its 12 fields: $r" }
+        }
+        lappend rows {*}[lrange $txt 1 end]
+    }
+    set fh [open $out w]; puts $fh [join $rows \n]; close $fh
+    return $out
+}
+
+proc pool_read {chan} {
+    append ::pool_out($chan) [read $chan]
+    if {[eof $chan]} {
+        fileevent $chan readable {}
+        lappend ::pool_ended $chan
+    }
+}
+
+# Run UNITS over NWK worker processes (CMD: the command before DIR RESULT NAME KIND ARGS, e.g.
+# tclsh this-script -unit) in DIR/w0 .. DIR/w{NWK-1}, a unit as soon as a worker is free and the
+# units it needs are done, in the order given. Returns {results notes}: a dict unit -> its result
+# (gather_result), and the workers' note lines. After a failure no unit is started and those
+# running are let end; then it fails, naming each unit that failed (a non-zero exit or a missing
+# or garbled result) with the end of its output.
+proc pool_run {dir nwk units cmd} {
+    set free {}
+    for {set w 0} {$w < $nwk} {incr w} {
+        set wd [file join $dir w$w]
+        file mkdir $wd
+        bench::spiceinit $wd
+        lappend free $w
+    }
+    set results [dict create]
+    set notes {}
+    set bad {}
+    set todo $units
+    set running [dict create]
+    set ::pool_ended {}
+    while 1 {
+        if {![llength $bad]} {
+            set i 0
+            while {[llength $free] && $i < [llength $todo]} {
+                lassign [lindex $todo $i] name deps kind spec
+                set ready 1
+                foreach u $deps { if {![dict exists $results $u]} { set ready 0 } }
+                if {!$ready} { incr i; continue }
+                set args {}
+                foreach a $spec {
+                    if {[regexp {^@(\w+)\.(\w+)$} $a -> u k]} { lappend args [dict get $results $u $k] } else { lappend args $a }
+                }
+                set w [lindex $free 0]
+                set free [lrange $free 1 end]
+                set wd [file join $dir w$w]
+                set res [file join $wd $name.result]
+                file delete -force $res $res.tmp
+                set chan [open |[list {*}$cmd $wd $res $name $kind {*}$args 2>@1] r]
+                fconfigure $chan -blocking 0
+                set ::pool_out($chan) ""
+                fileevent $chan readable [list pool_read $chan]
+                dict set running $chan [list $name $w $kind $args $res]
+                set todo [lreplace $todo $i $i]
+            }
+        }
+        if {![dict size $running]} break
+        while {![llength $::pool_ended]} { vwait ::pool_ended }
+        set ended $::pool_ended
+        set ::pool_ended {}
+        foreach chan $ended {
+            lassign [dict get $running $chan] name w kind args res
+            dict unset running $chan
+            fconfigure $chan -blocking 1
+            set out $::pool_out($chan)
+            unset ::pool_out($chan)
+            set rc [catch {close $chan} msg]
+            foreach l [split $out \n] {
+                if {[regexp {^note: (.*)$} $l -> t]} { lappend notes "note: $name (w$w): $t" }
+            }
+            if {$rc} {
+                lappend bad "unit $name (worker w$w) failed: [string trim [string range $out end-600 end]] ($msg)"
+            } elseif {[catch {gather_result $res $name [unit_keys $kind {*}$args]} r]} {
+                lappend bad "$r (worker w$w)"
+            } else {
+                dict set results $name $r
+            }
+            lappend free $w
+            set free [lsort -integer $free]
+        }
+    }
+    if {[llength $bad]} { error "monitor: [llength $bad] unit(s) failed: [join $bad {; }]" }
+    if {[llength $todo]} { error "monitor: units never started (what they need did not come): [lmap u $todo {lindex $u 0}]" }
+    return [list $results $notes]
+}
+
+# The worst reading's sample, pair and frequency from the model's monitor.csv: the row of sample
+# SI (counted from 0, as the model's worst_sample) with the largest |err_ps|.
+proc worst_row {csv si} {
+    if {![file isfile $csv]} { error "monitor: no $csv" }
+    set fh [open $csv r]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set best {}
+    foreach l [lrange $lines 1 end] {
+        set f [split $l ,]
+        if {[llength $f] != 12} { error "monitor: $csv: a row without its 12 fields: $l" }
+        lassign $f s fm pair - - - - - e
+        if {$s != $si} continue
+        if {![string is double -strict $e]} { error "monitor: $csv: err_ps is not a number: $l" }
+        if {$best eq {} || abs($e) > abs([lindex $best 2])} { set best [list $pair $fm $e] }
+    }
+    if {$best eq {}} { error "monitor: $csv holds no row of sample $si" }
+    return $best
 }
 
 # ---- main --------------------------------------------------------------------------------------------
 proc main {} {
-    global env T M NSAMP SEED0 CODES SWEEP_PCT SWEEP_POINTS LEAD LEAD_S
+    global env T M NSAMP SEED0 CODES SWEEP_PCT SWEEP_POINTS
+    set t0 [clock milliseconds]
     set dir [bench::env SIGNOFF_DIR]
     set vdd [bench::env SIGNOFF_VDD]
     foreach f [list [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST]] {
@@ -654,7 +935,12 @@ proc main {} {
     set python [file join $bench::root .venv bin python]
     if {![file executable $python]} { error "monitor: no $python (make venv)" }
     file mkdir $dir
-    bench::spiceinit $dir
+    set nwk $::spec_workers
+    if {[info exists env(MON_SPEC_WORKERS)] && $env(MON_SPEC_WORKERS) ne ""} {
+        set nwk $env(MON_SPEC_WORKERS)
+        if {![string is integer -strict $nwk] || $nwk < 1 || $nwk > 16} { error "monitor: MON_SPEC_WORKERS is not a count of 1 to 16: \"$nwk\"" }
+        puts "note: MON_SPEC_WORKERS = $nwk (the decks and figures as with $::spec_workers)"
+    }
     set parts [expr {[info exists env(MON_PARTS)] ? $env(MON_PARTS) : {ring thr acc}}]
     foreach p $parts { if {$p ni {ring thr acc cin}} { error "monitor: unknown part $p in MON_PARTS" } }
     set nsamp $NSAMP
@@ -663,18 +949,50 @@ proc main {} {
         if {![string is integer -strict $nsamp] || $nsamp < 1 || $nsamp > [llength $CODES]} { error "monitor: MON_SAMPLES $nsamp is not 1..[llength $CODES]" }
         puts "note: MON_SAMPLES=$nsamp (a design check: the row needs $NSAMP)"
     }
+    if {"thr" in $parts && "ring" ni $parts} { error "monitor: part thr needs part ring (mon_ring's period)" }
+    if {"acc" in $parts} {
+        set sigma [bench::env SIGNOFF_VT_SIGMA]
+        if {![string is double -strict $sigma] || $sigma <= 0} { error "monitor: SIGNOFF_VT_SIGMA $sigma is not a positive sigma" }
+    }
     puts "note: parts $parts"
-    if {"cin" in $parts} { cin_part $dir $vdd }
     set full [expr {"ring" in $parts && "thr" in $parts && "acc" in $parts && $nsamp == $NSAMP}]
+
+    # the units, in the order they start (thr first of those after ring and lat: its runs are a chain)
+    set units {}
+    if {"cin" in $parts}  { lappend units {cin {} cin {}} }
+    if {"ring" in $parts} { lappend units {ring {} ring {}} }
+    if {"acc" in $parts}  { lappend units {lat {} lat {}} }
+    if {"thr" in $parts}  { lappend units {thr {ring} thr {@ring.fmon}} }
+    if {"acc" in $parts} {
+        for {set k 1} {$k <= $nsamp} {incr k} {
+            foreach part {l s} { lappend units [list [format acc_s%02d_%s $k $part] {lat} acc [list $k $part @lat.lat]] }
+        }
+        lappend units {park {lat} park {@lat.lat}}
+    }
+    set nwk [expr {min($nwk, [llength $units])}]
+    puts "note: [llength $units] units over $nwk worker processes (w0 .. w[expr {$nwk - 1}]), one ngspice thread each"
+    lassign [pool_run $dir $nwk $units [list [info nameofexecutable] $::spec_script -unit]] R notes
+    foreach n $notes { puts $n }
+
+    set cpu 0.0; set sim 0.0; set ndev 0
+    dict for {u r} $R {
+        set cpu [expr {$cpu + [dict get $r cpu_s]}]
+        set sim [expr {$sim + [dict get $r sim_s]}]
+        if {[dict exists $r ndev] && [dict get $r ndev] > $ndev} { set ndev [dict get $r ndev] }
+    }
+    if {"cin" in $parts} {
+        set cs [dict get $R cin cin_ff]
+        puts "note: mux_cin_ff [join [lmap c $cs {format %.3f $c}] { }]"
+        bench::figure mux_cin_spread_pct [expr {100.0*([tcl::mathfunc::max {*}$cs] - [tcl::mathfunc::min {*}$cs]) / [tcl::mathfunc::max {*}$cs]}]
+    }
     if {"ring" in $parts} {
-        lassign [ring_part $dir $vdd] fmon vstop
+        set fmon [dict get $R ring fmon]
         bench::figure f_mon_ghz [expr {$fmon / 1e9}]
-        bench::figure ring_stopped_v $vstop
+        bench::figure ring_stopped_v [dict get $R ring vstop]
     }
     if {"thr" in $parts} {
-        if {"ring" ni $parts} { error "monitor: part thr needs part ring (mon_ring's period)" }
-        set th [thr_part $dir $vdd $fmon]
-        dict for {k v} $th { bench::figure flop_t_${k}_ps $v }
+        set th [dict get $R thr]
+        foreach k {rise1 rise0 fall1 fall0} { bench::figure flop_t_${k}_ps [dict get $th $k] }
         set mem [expr {max(abs([dict get $th rise1] - [dict get $th rise0]), abs([dict get $th fall1] - [dict get $th fall0]))}]
         bench::figure flop_memory_ps $mem
         bench::figure flop_offset_ps [expr {([dict get $th fall1] + [dict get $th fall0] - [dict get $th rise1] - [dict get $th rise0]) / 2.0}]
@@ -682,51 +1000,23 @@ proc main {} {
         set memfail [expr {$mem > $::THR_BOUND}]
     }
     if {"acc" in $parts} {
-        set lat [lane_latency $dir $vdd]
+        set lat [dict get $R lat lat]
         puts [format "note: lane latency at code 0: %.2f ps (modulo T)" $lat]
-        set sigma [bench::env SIGNOFF_VT_SIGMA]
-        if {![string is double -strict $sigma] || $sigma <= 0} { error "monitor: SIGNOFF_VT_SIGMA $sigma is not a positive sigma" }
         set csvs {}
         set pw {}
         set fa {}
         for {set k 1} {$k <= $nsamp} {incr k} {
+            set rs [dict get $R [format acc_s%02d_s $k]]
+            set rl [dict get $R [format acc_s%02d_l $k]]
+            lappend pw [dict get $rs power]
+            foreach r [list $rs $rl] { if {[dict get $r fmon_acc] ne "none"} { lappend fa [expr {[dict get $r fmon_acc] / 1e9}] } }
+            lappend csvs [merge_pairs [file join $dir [format acc_s%02d.pairs.csv $k]] [dict get $rs pairs] [dict get $rl pairs]]
             set code [lindex $CODES [expr {$k - 1}]]
-            set lane [expr {($k - 1) % 2}]
-            set P [pairs $code $lane $lat]
-            set Ps [lrange $P 0 15]
-            set Pl [lrange $P 16 end]
-            lassign [acc_circuit $vdd $Ps $code $lane $lat 0] cs ts
-            lassign [acc_circuit $vdd $Pl $code $lane $lat 1] cl tl
-            # every device of the sample (both decks), drawn in one fixed order from its seed
-            set names(l) [deck_devices $dir acc_list_l $cl]
-            set names(s) [deck_devices $dir acc_list_s $cs]
-            set devs $names(l)
-            foreach x $names(s) { if {$x ni $devs} { lappend devs $x } }
-            if {[llength $devs] > $::ndev} { set ::ndev [llength $devs] }
-            set dr [draws $devs [expr {$SEED0 + $k}] $sigma]
-            set rows {}
-            foreach part {s l} circ [list $cs $cl] tstop [list $ts $tl] Pp [list $Ps $Pl] {
-                set name [format acc_s%02d_%s $k $part]
-                set mine $names($part)
-                set alters {}
-                foreach {dv g} $dr { if {$dv in $mine} { lappend alters $dv $g } }
-                if {[llength $alters] != 2 * [llength $mine]} { error "monitor: $name: a device without its draw" }
-                set log [acc_run $dir $name $vdd $circ $tstop $alters]
-                if {$part eq "s"} { lappend pw [expr {-[logval $log idm acc] * $vdd * 1e6}] }
-                lassign [acc_pairs $dir $vdd $Pp $name [expr {$part eq "l" ? $LEAD : $LEAD_S}]] csv fmon_acc
-                if {$fmon_acc ne {}} { lappend fa [expr {$fmon_acc / 1e9}] }
-                set fh [open $csv r]; set txt [split [string trim [read $fh]] \n]; close $fh
-                if {![llength $rows]} { lappend rows [lindex $txt 0] }
-                lappend rows {*}[lrange $txt 1 end]
-            }
-            set csv [file join $dir [format acc_s%02d.pairs.csv $k]]
-            set fh [open $csv w]; puts $fh [join $rows \n]; close $fh
-            lappend csvs $csv
-            puts [format "note: sample %d (seed %d): lane %d at code %d, pairs %s; %.1f CPU s so far" $k [expr {$SEED0 + $k}] $lane $code \
-                      [join [lsort -unique [lmap p $P {lindex $p 0}]] { }] $bench::cpu_s]
+            puts [format "note: sample %d (seed %d): lane %d at code %d, pairs %s" $k [expr {$SEED0 + $k}] [expr {($k - 1) % 2}] $code \
+                      [join [lsort -unique [lmap p [pairs $code [expr {($k - 1) % 2}] $lat] {lindex $p 0}]] { }]]
         }
         bench::figure power_run_uw [mean $pw]
-        bench::figure power_parked_uw [park_power $dir $vdd $lat]
+        bench::figure power_parked_uw [dict get $R park power]
         bench::figure f_mon_acc_ghz [mean $fa]
     }
     if {$full} {
@@ -739,22 +1029,39 @@ proc main {} {
         cd $here
         if {$rc} { error "monitor: model.monitor failed: $out" }
         foreach line [split $out \n] {
-            if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { bench::figure $k $v } else { puts "note: $line" }
+            if {[regexp {^(\w+) = (\S+)$} $line -> k v]} {
+                bench::figure $k $v
+                if {$k eq "worst_sample"} { set wsi $v }
+            } else { puts "note: $line" }
         }
+        if {![info exists wsi] || ![string is integer -strict $wsi] || $wsi < 0 || $wsi >= $nsamp} { error "monitor: the model gave no worst sample" }
+        lassign [worst_row [file join $dir monitor.csv] $wsi] wp wf we
+        puts [format "note: the worst reading: sample %d (seed %d; worst_sample counts from 0), pair %s, f_mon %s GHz, err %s ps" \
+                  [expr {$wsi + 1}] [expr {$SEED0 + $wsi + 1}] $wp $wf $we]
     } else {
         puts "note: parts $parts, $nsamp samples: no reading (the count needs ring, thr and acc, $NSAMP samples)"
     }
-    bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
-    bench::figure sim_ns  [expr {$::sim_s * 1e9}]
-    bench::figure devices $::ndev
+    bench::figure cpu_min [expr {$cpu / 60.0}]
+    bench::figure wall_min [expr {([clock milliseconds] - $t0) / 60000.0}]
+    bench::figure workers $nwk
+    bench::figure sim_ns  [expr {$sim * 1e9}]
+    bench::figure devices $ndev
     if {[info exists memfail] && $memfail} {
         error "monitor: thr: the flop's previous decision moves its threshold by [format %.4f $mem] ps, over the bound of $::THR_BOUND ps"
     }
     if {!$full} { error "monitor: parts $parts ($nsamp samples) leave err_ps unmeasured" }
 }
 
-# tests/monitor.test sources this file with ::monitor_test set, to test its procs without a run
+# tests/monitor_spec.test sources this file with ::monitor_test set, to test its procs without a run;
+# a worker process is this file with -unit
 if {![info exists ::monitor_test]} {
+    if {[lindex $::argv 0] eq "-unit"} {
+        if {[catch {unit_main $::argv} msg]} {
+            puts stderr [expr {[string match "monitor:*" $msg] ? $msg : "monitor: $msg"}]
+            exit 1
+        }
+        exit 0
+    }
     if {[catch {main} msg opts]} {
         puts stderr [expr {[string match "monitor:*" $msg] ? $msg : "monitor: $msg"}]
         exit 1

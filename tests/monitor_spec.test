@@ -1,5 +1,7 @@
 # monitor_spec.test: tests of benches/monitor_spec.tcl (the monitor as the specification reads it):
-# pair_measure: |t_b - t_a| at the mux inputs from their crossings), tcltest. The count model has
+# pair_measure (|t_b - t_a| at the mux inputs from their crossings), pairs, thr_a_pwl, draws, and the
+# gathering of the workers' results (gather_result, merge_pairs, pool_run with stand-in workers,
+# worst_row), tcltest. The count model has
 # its own tests in tests/model_test.py (class MonitorCount).
 # Run: tclsh tests/all.tcl (or tclsh tests/monitor.test).
 
@@ -90,5 +92,159 @@ test draws-1 {the same seed gives the same draws, another seed others, sigma set
     set sd [expr {sqrt($v / [llength $g])}]
     list [expr {$a eq $b}] [expr {$a eq $c}] [expr {abs($m) < 0.001}] [expr {abs($sd - 0.015) < 0.0015}] [lindex $a 0]
 } -result {1 0 1 1 n.x0}
+
+# ---- the workers' results -------------------------------------------------------------------------
+set ::wtmp [file join [tcltest::temporaryDirectory] monitor_spec_pool]
+file delete -force $::wtmp
+file mkdir $::wtmp
+proc ::wfile {name text} {
+    set p [file join $::wtmp $name]
+    set fh [open $p w]; puts -nonewline $fh $text; close $fh
+    return $p
+}
+
+test gather_result-1 {a worker's result: its values as written, exactly} -body {
+    set p [wfile ring.result "fmon 600885012.3456789\nvstop 0.000118015\ncpu_s 15.3\nsim_s 2.6e-08\nend ring\n"]
+    set d [gather_result $p ring {fmon vstop}]
+    list [dict get $d fmon] [dict get $d vstop] [dict get $d cpu_s] [dict size $d]
+} -result {600885012.3456789 0.000118015 15.3 4}
+
+test gather_result-2 {no result file, or one of another unit, fails} -body {
+    set r {}
+    lappend r [catch {gather_result [file join $::wtmp nothing.result] ring {fmon vstop}} m] [string match "*left no result*" $m]
+    set p [wfile other.result "fmon 1e9\nvstop 0\ncpu_s 1\nsim_s 1\nend lat\n"]
+    lappend r [catch {gather_result $p ring {fmon vstop}}]
+} -result {1 1 1}
+
+test gather_result-3 {a garbled result fails: a line of three words, a value not a number, a key missing, twice or unknown, no end line} -body {
+    set r {}
+    foreach text {
+        "fmon 1e9 2\nvstop 0\ncpu_s 1\nsim_s 1\nend ring\n"
+        "fmon 1e9x\nvstop 0\ncpu_s 1\nsim_s 1\nend ring\n"
+        "vstop 0\ncpu_s 1\nsim_s 1\nend ring\n"
+        "fmon 1e9\nfmon 1e9\nvstop 0\ncpu_s 1\nsim_s 1\nend ring\n"
+        "fmon 1e9\nvstop 0\nlat 3\ncpu_s 1\nsim_s 1\nend ring\n"
+        "fmon 1e9\nvstop 0\ncpu_s 1\nsim_s 1\n"
+        "fmon \{1e9\nvstop 0\ncpu_s 1\nsim_s 1\nend ring\n"
+        ""
+    } {
+        lappend r [catch {gather_result [wfile g.result $text] ring {fmon vstop}}]
+    }
+    set r
+} -result {1 1 1 1 1 1 1 1}
+
+test gather_result-4 {a deck's result: its pairs file must exist; fmon_acc a number or none} -body {
+    set csv [wfile x.pairs.csv "pair\n"]
+    set r {}
+    lappend r [dict get [gather_result [wfile a.result "pairs $csv\nfmon_acc none\nndev 856\ncpu_s 1\nsim_s 1\nend a\n"] a [unit_keys acc 1 l]] fmon_acc]
+    lappend r [catch {gather_result [wfile a.result "pairs [file join $::wtmp no.csv]\nfmon_acc none\nndev 856\ncpu_s 1\nsim_s 1\nend a\n"] a [unit_keys acc 1 l]}]
+    lappend r [catch {gather_result [wfile a.result "pairs $csv\nfmon_acc fast\nndev 856\ncpu_s 1\nsim_s 1\nend a\n"] a [unit_keys acc 1 l]}]
+    # deck s must give its power
+    lappend r [catch {gather_result [wfile a.result "pairs $csv\nfmon_acc none\nndev 856\ncpu_s 1\nsim_s 1\nend a\n"] a [unit_keys acc 1 s]}]
+} -result {none 1 1 1}
+
+set ::phead "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
+proc ::prows {n tag} {
+    set o {}
+    for {set i 0} {$i < $n} {incr i} { lappend o "$tag$i,spacing,0,1,1,32.25,100.0,0,1 2,3 4,5,1" }
+    return [join $o \n]
+}
+test merge_pairs-1 {a sample's pairs: the header, s's 16 rows, then l's 2} -body {
+    set s [wfile s.csv "$::phead\n[prows 16 s]\n"]
+    set l [wfile l.csv "$::phead\n[prows 2 l]\n"]
+    set out [merge_pairs [file join $::wtmp m.csv] $s $l]
+    set fh [open $out r]; set lines [split [string trim [read $fh]] \n]; close $fh
+    list [llength $lines] [expr {[lindex $lines 0] eq $::phead}] [lindex [split [lindex $lines 1] ,] 0] [lindex [split [lindex $lines 16] ,] 0] [lindex [split [lindex $lines 17] ,] 0] [lindex [split [lindex $lines end] ,] 0]
+} -result {19 1 s0 s15 l0 l1}
+
+test merge_pairs-2 {a missing file, a row short, another header or a short row fails} -body {
+    set s [wfile s.csv "$::phead\n[prows 16 s]\n"]
+    set l [wfile l.csv "$::phead\n[prows 2 l]\n"]
+    set r {}
+    lappend r [catch {merge_pairs [file join $::wtmp m.csv] [file join $::wtmp none.csv] $l}]
+    lappend r [catch {merge_pairs [file join $::wtmp m.csv] [wfile s15.csv "$::phead\n[prows 15 s]\n"] $l}]
+    lappend r [catch {merge_pairs [file join $::wtmp m.csv] $s [wfile lh.csv "pair,kind\n[prows 2 l]\n"]}]
+    lappend r [catch {merge_pairs [file join $::wtmp m.csv] $s [wfile lr.csv "$::phead\nl0,spacing,0\n[prows 1 l]\n"]}]
+} -result {1 1 1 1}
+
+# stand-in workers for pool_run: this script with DIR RESULT NAME KIND ARGS; by its name, a unit
+# writes its result (ok*), exits 1 (fail*), exits 0 with no result (none*) or writes a garbled one
+# (garbled*); an ok unit of kind ring writes fmon = 1e9 + its first argument (or 1e9)
+set ::fake [wfile fake_worker.tcl {
+lassign $argv dir res name kind a1
+if {![file isdirectory $dir]} { exit 3 }
+puts "note: ran $name in [file tail $dir]"
+switch -glob -- $name {
+    fail* { puts stderr "a failure"; exit 1 }
+    none* { exit 0 }
+    garbled* { set fh [open $res w]; puts $fh "fmon 1e9
+vstop"; close $fh; exit 0 }
+    ok* {
+        set fh [open $res w]
+        if {$kind eq "ring"} {
+            puts $fh [list fmon [expr {1e9 + ($a1 eq {} ? 0 : $a1)}]]; puts $fh "vstop 0"
+        } else { puts $fh [list lat 228.87654321] }
+        puts $fh "cpu_s 1.5"; puts $fh "sim_s 2e-9"; puts $fh [list end $name]; close $fh
+    }
+}
+exit 0
+}]
+proc ::fakekit {} {
+    set k [file join $::wtmp kit]
+    file mkdir [file join $k asap7 models osdi]
+    close [open [file join $k asap7 models osdi bsimcmg.osdi] w]
+    return $k
+}
+proc ::with_kit {script} {
+    set had [info exists ::env(PDK_ROOT)]
+    if {$had} { set old $::env(PDK_ROOT) }
+    set ::env(PDK_ROOT) [fakekit]
+    set rc [catch {uplevel 1 $script} r opts]
+    if {$had} { set ::env(PDK_ROOT) $old } else { unset ::env(PDK_ROOT) }
+    return -options $opts $r
+}
+
+test pool_run-1 {the units over two workers: each result, a value passed on exactly, the notes} -body {
+    with_kit {
+        set d [file join $::wtmp pool1]
+        file delete -force $d
+        lassign [pool_run $d 2 {{oklat {} lat {}} {okring0 {} ring {}} {okring1 {oklat} ring {@oklat.lat}}} \
+                     [list [info nameofexecutable] $::fake]] R notes
+        list [lsort [dict keys $R]] [dict get $R okring1 fmon] [dict get $R oklat lat] [llength $notes] \
+            [file exists [file join $d w0 .spiceinit]] [file exists [file join $d w1 .spiceinit]]
+    }
+} -result {{oklat okring0 okring1} 1000000228.8765432 228.87654321 3 1 1}
+
+test pool_run-2 {a worker that fails, leaves no result or a garbled one: pool_run fails and names it} -body {
+    with_kit {
+        set r {}
+        foreach bad {fail1 none1 garbled1} {
+            set d [file join $::wtmp pool_$bad]
+            file delete -force $d
+            lappend r [catch {pool_run $d 3 [list {oklat {} lat {}} [list $bad {} ring {}] {okring {oklat} ring {@oklat.lat}}] \
+                                  [list [info nameofexecutable] $::fake]} m] [string match "*unit $bad*" $m]
+        }
+        set r
+    }
+} -result {1 1 1 1 1 1}
+
+test pool_run-3 {a unit after a failed one does not start; units whose needs never come fail} -body {
+    with_kit {
+        set d [file join $::wtmp pool3]
+        file delete -force $d
+        set r [catch {pool_run $d 1 {{fail2 {} ring {}} {okring {} ring {}}} [list [info nameofexecutable] $::fake]} m]
+        lappend r [file exists [file join $d w0 okring.result]]
+        lappend r [catch {pool_run $d 1 {{okring {nothing} ring {}}} [list [info nameofexecutable] $::fake]} m] [string match "*never started*" $m]
+    }
+} -result {1 0 1 1}
+
+test worst_row-1 {the worst row of a sample: the largest |err|, a negative one over a smaller positive, in both orders} -body {
+    set head "sample,f_mon_ghz,pair,sa,sb,measurement_ps,count,reading_ps,err_ps,kind,setoff_ps,raw_err_ps"
+    set a [wfile a.csv "$head\n0,0.6,ph0-ph1,0,1,32,1,32,0.5,spacing,1,0.5\n2,0.61,lane0@16-ph3,8,3,60,1,60,-1.6,lane,0,-1.6\n2,0.62,ph1-ph2,1,2,32,1,32,1.2,spacing,1,1.2\n3,0.6,ph0-ph1,0,1,32,1,32,9.9,spacing,1,9.9\n"]
+    set b [wfile b.csv "$head\n2,0.62,ph1-ph2,1,2,32,1,32,1.2,spacing,1,1.2\n2,0.61,lane0@16-ph3,8,3,60,1,60,-1.6,lane,0,-1.6\n"]
+    list [worst_row $a 2] [worst_row $b 2] [catch {worst_row $a 5}]
+} -result {{lane0@16-ph3 0.61 -1.6} {lane0@16-ph3 0.61 -1.6} 1}
+
+file delete -force $::wtmp
 
 cleanupTests
