@@ -23,7 +23,8 @@
 # Tcl's exact form of a double, so the decks are those of one process running them in turn (checked:
 # the run below). Each worker writes NAME.result (its values, CPU and simulated time, then `end
 # NAME`); the parent gathers and checks them (gather_result), merges each sample's two pairs files
-# into SIGNOFF_DIR/acc_sNN.pairs.csv (merge_pairs), and runs the model there. A worker that exits
+# into SIGNOFF_DIR/acc_sNN.pairs.csv (merge_pairs), and runs the model there, its samples' passes
+# in N processes (model/monitor.py --jobs N; the same figures as in one). A worker that exits
 # non-zero or leaves a missing or garbled result fails the bench (after the units already running
 # have ended; no further unit starts).
 #
@@ -138,7 +139,42 @@
 # its sample column counts from 0), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
 # unit's decks, logs, waveforms and NAME.result.
 #
-# Runs (2026-12-20, `MON_BENCH=spec signoff sim signoff/guphi.toml monitor --corner C --out
+# Runs of this bench split over its workers, on the lane with the retiming latches and the even/odd
+# multiplexer (the circuits of fadf37b, unchanged to 9da9969), beside other simulations on the
+# machine (load 9 to 13 on 8 cores, so that each worker had about half a core):
+#   ss  `signoff sim signoff/guphi.toml monitor --corner ss --out build/signoff/monspec_ss`,
+#       2026-12-20 22:00-22:27 UTC, 4 workers: thresholds 14.919 / 14.907 / 15.1515 / 15.165,
+#       memory 0.0135; err_ps 1.657 (lane_err_ps 1.657, spacing_err_ps 1.135), err_ps_grid 1.599,
+#       err_ps_nominal_f 1.537: over the row's 1.5 ps. The worst reading: sample 3 (seed 3003; the
+#       model's worst_sample 2), lane 0 at code 16 against ph3, f_mon 0.6115 GHz, -1.657 ps. 12
+#       frequencies rejected (3 of the grid); flop_agree 14, flop_disagree 0; the lane decks of
+#       samples 1, 6 and 8 found no operating point and ran from zero. cpu_min 39.95 (the ngspice
+#       runs); the job whole 44.7 CPU minutes (user and system, /usr/bin/time), the rest mostly the
+#       model's reading, then in one process after the workers (about 3.5 minutes of wall time);
+#       wall 26.8 minutes. The figures are
+#       those of the unsplit bench's run of fadf37b (err_ps 1.657, spacing 1.135, 1.537 at f_mon,
+#       the worst at 0.6115 GHz) to their printed digits.
+#   tt  `signoff sim signoff/guphi.toml monitor --corner tt --out build/signoff/monspec_tt`,
+#       2026-12-20 22:29-22:50 UTC, 4 workers: thresholds 10.5255 / 10.521 / 10.559 / 10.563;
+#       err_ps 0.861 (lane_err_ps 0.861, spacing_err_ps 0.753), err_ps_grid 0.832, err_ps_nominal_f
+#       0.822; the worst reading sample 1 (seed 3001; worst_sample 0), lane 0 at code 37 against
+#       ph0, f_mon 0.8972 GHz, +0.861 ps; 7 rejected (1 of the grid); flop_agree 27, flop_disagree
+#       0; the lane decks of samples 1 to 5 and 8 ran from zero. cpu_min 40.69; the job whole 44.5
+#       CPU minutes; wall 21.1 minutes. err_ps as the unsplit bench's run of fadf37b (0.861).
+#   ff  not run split; the unsplit run of fadf37b read 0.743 ps.
+#   The model's reading in 4 processes (model/monitor.py --jobs 4, the bench's call since these
+#       runs, which read in one process), 2026-12-20: on the ss run's pairs files the same figures
+#       and monitor.csv byte for byte as that run's reading (the model as of 9da9969, one process),
+#       104 s of wall time; on the tt run's the same as that run's (this model, one process) and as
+#       the model as of 9da9969 (one process, 190 s), 72 s.
+#   The split against the unsplit bench, ss, 2026-12-20 21:50-22:00 UTC: this file as of 9da9969
+#       (one process; `MON_BENCH=spec MON_PARTS="ring thr acc" MON_SAMPLES=1 signoff sim
+#       signoff/guphi.toml monitor --corner ss --out build/signoff/monspec_ref_ss`, 8.96 CPU
+#       minutes, 9.05 minutes of wall time) against the ss run above: f_mon, the four thresholds,
+#       the lane's latency and park's power the same to every printed digit; sample 1's two decks
+#       the same text past their include lines, and their pairs files (the model's input) the same
+#       byte for byte.
+# Earlier runs, unsplit (2026-12-20, `MON_BENCH=spec signoff sim signoff/guphi.toml monitor --corner C --out
 # build/sim/spec_C`, the circuits of 891cde8 (mon_flop of 23 devices, no latch), the model of
 # fa6d2ef (the ratio check to q <= 12); thresholds rise1 / rise0 / fall1 / fall0 in ps after the
 # clock's mid-swing, memory; err_ps, err_ps_grid, err_ps_nominal_f, spacing / lane in ps; CPU):
@@ -394,8 +430,9 @@ proc pair_measure {ra fa rb fb w0 w1 T m} {
 # ---- lane --------------------------------------------------------------------------------------------
 # The lane as it is (spice/lane.spice: pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg, pi_out; its 19
 # bistable retiming latches may leave a deck without an operating point from the zero guess, as they
-# did pi_mc's (docs/failures/2026-12-20-pi-retime-latch.md; this bench not run since): such a deck
-# takes the uic retry below), its tail reference from the bias
+# did pi_mc's (docs/failures/2026-12-20-pi-retime-latch.md; at ss the lane decks of samples 1, 6
+# and 8 did, in the run of 2026-12-20 in the header): such a deck takes acc_run's uic retry), its
+# tail reference from the bias
 # cell (ipi0; ibias and ipi1 into nmos_lvt nfin 8 diodes, their consumers' stand-ins), its phases the
 # phase nets that drive the monitor. A DC code c on the lane's pins as guphi_ctrl drives them
 # (lib/lane_code.tcl): s2:0 the Gray code of c[6:4], t_i = (i < c[3:0]) xor c[4].
@@ -1025,7 +1062,7 @@ proc main {} {
         set rc [catch {exec $python -m model.monitor {*}$csvs --f-mon-hz $fmon \
                            --thresholds-ps [dict get $th rise1] [dict get $th rise0] [dict get $th fall1] [dict get $th fall0] \
                            --period-ps $T --periods $M --sweep-pct $SWEEP_PCT --points $SWEEP_POINTS \
-                           --csv [file join $dir monitor.csv] 2>@1} out]
+                           --csv [file join $dir monitor.csv] --jobs $nwk 2>@1} out]
         cd $here
         if {$rc} { error "monitor: model.monitor failed: $out" }
         foreach line [split $out \n] {

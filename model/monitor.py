@@ -396,11 +396,43 @@ def ratio_err(f_mon_hz, period_ps, sweep_pct, points=1201, n=N_SAMPLES):
     return worst, where
 
 
-def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, points=1):
+def sample_pass(task):
+    """One sample's pass (run's): the flop check and the count's quantisation over its rows, then at
+    each frequency that is read (its index fi, f) the counts and errors(rows). Returns (agree,
+    disagree, quant, [(fi, f, figures, the rows' csv fields after the sample's index)], rows)."""
+    rows, freqs, read, th, f_mon_hz, period_ps, periods, n = task
+    agree = disagree = 0
+    quant = 0.0
+    for r in rows:
+        a, b = flop_check(r, th)
+        agree += a
+        disagree += b
+        w = r["measurement_ps"]
+        if w < period_ps / 2:
+            for j in range(16):
+                qc = ideal_count(w, f_mon_hz, period_ps, j * period_ps / 16, n)
+                quant = max(quant, abs(reading_ps(qc, period_ps, n) - w))
+    per_f = []
+    for fi, f in enumerate(freqs):
+        if not read[fi]:
+            continue
+        for r in rows:
+            c = count(r["w0_ps"], r["level0"], r["rises"], r["falls"], f, th, period_ps, periods, n)
+            r["count"] = c
+            r["reading_ps"] = reading_ps(c, period_ps, n)
+        fig = errors(rows)
+        per_f.append((fi, f, fig, [[f"{f / 1e9:.6f}", r["pair"], r["sa"], r["sb"], f"{r['measurement_ps']:.4f}",
+                                    r["count"], f"{r['reading_ps']:.4f}", f"{r['pair_err_ps']:.4f}", r["kind"],
+                                    f"{r['setoff_ps']:g}", f"{r['raw_err_ps']:.4f}"] for r in rows]))
+    return agree, disagree, quant, per_f, rows
+
+
+def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, points=1, jobs=1):
     """Each file of PATHS is one sample (one transient); every sample is read at every frequency of
     the sweep (the grid, the exact ratios of q <= 6 and the zones' edges) that the logic's check
     may pass (read_at); the others are rejected. The figures are the worst over samples and the
-    frequencies read."""
+    frequencies read. JOBS > 1 runs the samples' passes (and ratio_err) in that many processes;
+    the figures are the same."""
     if isinstance(paths, str):
         paths = [paths]
     if not paths:
@@ -416,30 +448,31 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
     nominal_i = len(grid) // 2
     worst_grid = 0.0
     samples = [read_pairs(p) for p in paths]
+    tasks = [(rows, freqs, read, th, f_mon_hz, period_ps, periods, n) for rows in samples]
+    if jobs > 1 and len(samples) > 1:
+        # the samples' passes side by side, one process each (at most JOBS); each pass is the same
+        # computation as in one process, and the figures are gathered below in the samples' order
+        import multiprocessing
+        with multiprocessing.get_context("fork").Pool(min(jobs, len(samples))) as pool:
+            ratio = pool.apply_async(ratio_err, (f_mon_hz, period_ps, sweep_pct), dict(n=n)) if sweep_pct > 0 else None
+            passes = pool.map(sample_pass, tasks, chunksize=1)
+            ratio = ratio.get() if ratio is not None else None
+    else:
+        passes = [sample_pass(t) for t in tasks]
+        ratio = None
     agree = disagree = 0
     quant = 0.0
     worst = {}
     where = {}
     out_rows = []
     nominal = {}
-    for si, rows in enumerate(samples):
-        for r in rows:
-            a, b = flop_check(r, th)
-            agree += a
-            disagree += b
-            w = r["measurement_ps"]
-            if w < period_ps / 2:
-                for j in range(16):
-                    qc = ideal_count(w, f_mon_hz, period_ps, j * period_ps / 16, n)
-                    quant = max(quant, abs(reading_ps(qc, period_ps, n) - w))
-        for fi, f in enumerate(freqs):
-            if not read[fi]:
-                continue
-            for r in rows:
-                c = count(r["w0_ps"], r["level0"], r["rises"], r["falls"], f, th, period_ps, periods, n)
-                r["count"] = c
-                r["reading_ps"] = reading_ps(c, period_ps, n)
-            fig = errors(rows)
+    samples = []
+    for si, (a, b, q, per_f, rows) in enumerate(passes):
+        agree += a
+        disagree += b
+        quant = max(quant, q)
+        samples.append(rows)
+        for fi, f, fig, rrows in per_f:
             if fi < len(grid):
                 worst_grid = max(worst_grid, fig["err_ps"])
             if fi == nominal_i:
@@ -451,10 +484,8 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
                 if key not in worst or v > worst[key]:
                     worst[key] = v
                     where[key] = (si, f)
-            for r in rows:
-                out_rows.append([si, f"{f / 1e9:.6f}", r["pair"], r["sa"], r["sb"], f"{r['measurement_ps']:.4f}",
-                                 r["count"], f"{r['reading_ps']:.4f}", f"{r['pair_err_ps']:.4f}", r["kind"],
-                                 f"{r['setoff_ps']:g}", f"{r['raw_err_ps']:.4f}"])
+            for r in rrows:
+                out_rows.append([si] + r)
     fig = dict(worst)
     fig["err_ps_nominal_f"] = nominal["err_ps"]
     fig["common_offset_ps_nominal_f"] = nominal["common_offset_ps"]
@@ -470,7 +501,7 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
     fig["err_ps_grid"] = worst_grid
     fig["count_quant_ps"] = quant
     if sweep_pct > 0:
-        fig["ratio_err_ps"], fw = ratio_err(f_mon_hz, period_ps, sweep_pct, n=n)
+        fig["ratio_err_ps"], fw = ratio if ratio is not None else ratio_err(f_mon_hz, period_ps, sweep_pct, n=n)
         fig["ratio_err_f_mon_ghz"] = fw / 1e9
     else:
         fig["ratio_err_ps"], fig["ratio_err_f_mon_ghz"] = 0.0, f_mon_hz / 1e9
@@ -503,12 +534,15 @@ def main(argv=None):
     ap.add_argument("--sweep-pct", type=float, default=0.0)
     ap.add_argument("--points", type=int, default=1)
     ap.add_argument("--csv", default="")
+    ap.add_argument("--jobs", type=int, default=1, help="processes for the samples' passes (the figures do not change)")
     a = ap.parse_args(argv)
     try:
         for name in ("f_mon_hz", "period_ps", "sweep_pct"):
             finite(getattr(a, name), name)
+        if a.jobs < 1:
+            fail(f"monitor: --jobs {a.jobs} is not a count of processes")
         fig, _ = run(a.pairs, a.f_mon_hz, a.thresholds_ps, a.period_ps, a.periods, a.samples, a.csv,
-                     a.sweep_pct, a.points)
+                     a.sweep_pct, a.points, a.jobs)
     except ValueError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

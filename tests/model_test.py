@@ -715,6 +715,36 @@ class MonitorCount(unittest.TestCase):
                 fh.write("pair,kind\nph0,spacing\n")
             self.assertNotEqual(self.cli([p] + opts).returncode, 0)
 
+    def test_jobs(self):
+        """The samples' passes in three processes: the same figures and monitor.csv as in one; a
+        garbled sample still fails, and so does --jobs 0."""
+        opts = ["--f-mon-hz", "0.9191e9", "--thresholds-ps", "10.0", "10.0", "10.0", "10.0",
+                "--period-ps", "250", "--periods", "2", "--sweep-pct", "3", "--points", "5"]
+        with tempfile.TemporaryDirectory() as d:
+            ps = []
+            for i, extra in enumerate([0.5, 1.0, 0.7]):
+                q = os.path.join(d, "s%d.csv" % i)
+                os.replace(self.write_pairs(d, lane_extra=extra), q)
+                ps.append(q)
+            outs = []
+            for jobs in ("1", "3"):
+                out = os.path.join(d, "monitor_%s.csv" % jobs)
+                r = self.cli(ps + ["--csv", out, "--jobs", jobs] + opts)
+                self.assertEqual(r.returncode, 0, r.stderr)
+                with open(out) as fh:
+                    outs.append((r.stdout, fh.read()))
+            self.assertEqual(outs[0], outs[1])
+            fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in outs[1][0].strip().splitlines()))
+            self.assertEqual((fig["worst_sample"], fig["mc_samples"]), (1, 3))
+            # the worst sample last: its index follows it
+            r = self.cli([ps[0], ps[2], ps[1], "--jobs", "3"] + opts)
+            fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.strip().splitlines()))
+            self.assertEqual(fig["worst_sample"], 2)
+            bad = os.path.join(d, "bad.csv")
+            os.replace(self.write_pairs(d, garble=(3, 8, "1.0 x")), bad)
+            self.assertNotEqual(self.cli([ps[0], bad, ps[1], "--jobs", "3"] + opts).returncode, 0)
+            self.assertNotEqual(self.cli(ps + ["--jobs", "0"] + opts).returncode, 0)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -38,10 +38,24 @@
 - Seen again, 2026-12-20, on the lane with the even/odd multiplexer and the retiming latches
   (commit fadf37b, `MON_BENCH=spec signoff sim signoff/guphi.toml monitor --corner C`): err_ps
   0.861 ps at tt and 0.743 at ff, but **1.657 ps at ss, over the 1.5 ps of the row**, all of it
-  from the lane readings (lane_err_ps 1.657, spacing 1.135; worst sample 2 at f_mon 0.6115 GHz; at
-  the corner's own f_mon 1.537 ps; three of the eight lane decks at ss found no operating point
-  and ran from zero). The same bench on the lane before (commit 891cde8 with the earlier lane)
-  read 1.433 ps at ss, 1.25 of it from the lanes. Not separated: what of the new lane (its output
-  stage is unchanged; the mixer's gate nets now come from the even/odd paths, and the code from
-  the latches) moves its reading; the row is still read in CI by benches/monitor.tcl, so this
-  stays a design-aid figure (signoff/pending, monitor_spec_bench, monitor_lane_edge).
+  from the lane readings (lane_err_ps 1.657, spacing 1.135; at f_mon 0.6115 GHz; at the corner's
+  own f_mon 1.537 ps; three of the eight lane decks at ss found no operating point and ran from
+  zero). The worst reading is sample 3 (seed 3003: lane 0 at code 16, read against ph3), not sample
+  2: the model prints worst_sample counting from 0, and worst_sample = 2 is the third sample. The
+  bench split over its workers, now the row's (`signoff sim signoff/guphi.toml monitor --corner ss
+  --out build/signoff/monspec_ss`, 2026-12-20, the same circuits), gives the same figures and names
+  it: sample 3 (seed 3003), pair lane0@16-ph3, f_mon 0.611469 GHz, err -1.657 ps. The same bench
+  on the lane before (commit 891cde8 with the earlier lane) read 1.433 ps at ss, 1.25 of it from
+  the lanes.
+- Taken apart, at ss, on that worst reading (sample 3, seed 3003, lane 0 at code 16 against ph3),
+  with reduced decks built by the bench's own procedures (benches/monitor_spec.tcl). These figures
+  were obtained on 2026-12-20 and were not run again for this note:
+  - the lane's own mismatch and its duty: about 0 (within +-0.1 ps);
+  - the operating-point fallback (the lane deck run from zero, uic): nothing;
+  - the lane's slower output edge (against a stand-in's): 0.40 ps;
+  - mon_mux's mismatch: the remaining 1.15 ps, 0.66 ps of it on ph3's path.
+  So the miss is mostly the multiplexer's mismatch, not the lane: the mend lies in mon_mux (its
+  paths' devices against mismatch, or a calibration of each path by the logic) more than in the
+  lane's output stage, whose edge gives 0.40 of the 1.657 ps.
+- The row is now read in CI by benches/monitor_spec.tcl (the bench `monitor`), so the ss figure is
+  the row's: missed at ss (signoff/pending, monitor_lane_edge).
