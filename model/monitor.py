@@ -1,9 +1,12 @@
 """The phase monitor's count: a model of the 2^16-sample counter, fed with simulated waveforms.
 
-benches/monitor.tcl runs it from the project's root:
+benches/monitor_spec.tcl (the row's bench) and benches/monitor.tcl run it from the project's root:
 
-  python -m model.monitor PAIRS_CSV --f-mon-hz F --t-rise-ps TR --t-fall-ps TF --period-ps T
-                          --periods M [--samples N] [--csv OUT]
+  python -m model.monitor PAIRS_CSV... --f-mon-hz F --thresholds-ps RISE1 RISE0 FALL1 FALL0
+                          --period-ps T --periods M [--samples N] [--sweep-pct P --points K]
+                          [--csv OUT] [--jobs J]
+
+(--jobs: the samples' passes in J processes; the figures and OUT are those of one process.)
 
 What it models. In the chip, mon_ring's clock (frequency f_mon) clocks mon_flop, which decides the
 sign of the XOR's dual-rail output y - yb, and the logic (rtl/mon_count.sv) counts the ones over
