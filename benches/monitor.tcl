@@ -199,7 +199,7 @@ proc ring_part {dir vdd} {
     set f [logval $log fmon ring]
     set t2 [logval $log t2 ring]
     if {$t2 > 24e-9} { error "monitor: ring: its 12th edge came after en fell" }
-    return [list $f [logval $log vstop ring]]
+    return [list $f [logval $log vstop ring] [logval $log t1 ring]]
 }
 
 # ---- aper ------------------------------------------------------------------------------------------
@@ -277,6 +277,236 @@ proc aper_part {dir vdd} {
     set cf [expr {[dict get $a t_fall] - [dict get $a k_fall]}]
     set a [aper_pass $dir $vdd $cr $cf 0.15 24 0.5]
     return [list [dict get $a t_rise] [dict get $a t_fall]]
+}
+
+# ---- qwin (design check) -----------------------------------------------------------------------------
+# q's timing against sclk in transistors: mon_ring (en high from 1 ns, as in part ring) clocking
+# mon_flop (its hold latch inside) on mon_xor's y - yb; sclk loaded by {1f*cscale} for the counter,
+# q by {0.6f*cscale} (a kit flop's D pin) and {cwire} of route. a (b low, so y = a) takes the level
+# QW_LEVELS(k) before the ring's rising edge k (k from QW_K0, edges placed from part ring's 2nd rising
+# edge and f_mon): a quarter period before it ("far" arrivals), or in the cycles of QW_NEAR at
+# THR_PATH - t_thr - delta ps before it, delta from QW_NEAR, so that y - yb arrives about delta ps after
+# the flop's sampling instant (t_rise / t_fall of part aper): decisions near the threshold, which
+# resolve later. Maximum step 1 ps.
+set QW_LEVELS {0 0 1 1 1 0 0 1 0 1 1 0 1 0 0 0 1 1 0 1 1 0 0 1 0 1 0}
+set QW_K0 4
+set QW_PATH 30.0  ;# ps, about a's delay through its driver and mon_xor to y - yb
+# cycle index (into QW_LEVELS) -> delta (ps) of the near arrivals; each such cycle changes the level
+set QW_NEAR {19 -3.0 21 3.0 23 -1.0 24 1.0 25 -0.3 26 0.3}
+proc qwin_deck {vdd fmon t1 tthr {corr {}} {name qwin}} {
+    global QW_LEVELS QW_K0 QW_PATH QW_NEAR
+    set T [expr {1e12 / $fmon}]
+    set r0 [expr {$t1 * 1e12}]
+    set d [bench::deck_head "monitor bench: qwin" {}]
+    append d "\n.option method=trap gmin=1e-15\n[drv_subckt]\n"
+    append d "Vdd vdd 0 $vdd\nVdr vdr 0 $vdd\n"
+    set n [llength $QW_LEVELS]
+    set tend [expr {$r0 + ($QW_K0 + $n - 2 + 1.5) * $T}]
+    append d "Ven e0 0 pwl(0 0 1n 0 1.02n $vdd)\nRen e0 en {2k*rscale}\n"
+    append d "Xr en clk vdr 0 mon_ring\nCc clk 0 {1f*cscale}\n"
+    set pa {0 0}
+    set prev 0
+    for {set i 0} {$i < $n} {incr i} {
+        set L [lindex $QW_LEVELS $i]
+        set rk [expr {$r0 + ($QW_K0 + $i - 2) * $T}]
+        if {$L != $prev} {
+            if {[dict exists $QW_NEAR $i]} {
+                set c [expr {[dict exists $corr $i] ? [dict get $corr $i] : 0.0}]
+                set tc [expr {$rk + $tthr + [dict get $QW_NEAR $i] - $QW_PATH - $c}]
+            } else {
+                set tc [expr {$rk - 0.25 * $T}]
+            }
+            lappend pa [format %.4fp $tc] [expr {$prev * $vdd}] [format %.4fp [expr {$tc + 15}]] [expr {$L * $vdd}]
+        } elseif {[dict exists $QW_NEAR $i]} {
+            error "monitor: qwin: near cycle $i does not change the level"
+        }
+        set prev $L
+    }
+    append d "Va a0 0 pwl([join $pa { }])\nRa a0 a1 {1k*rscale}\nXda a1 a vdd 0 mdrv\n"
+    append d "Vb b0 0 0\nRb b0 b1 {1k*rscale}\nXdb b1 b vdd 0 mdrv\n"
+    append d "Xx a b y yb vdd 0 mon_xor\nXf y yb clk q vdd 0 mon_flop\nCq q 0 {0.6f*cscale+cwire}\n"
+    append d ".control\ntran 0.2p [format %.4fp $tend] 0 1p\nwrdata $name.dat v(clk) v(q) v(y)-v(yb)\n[tran_end]\n.endc\n.end\n"
+    return [list $d [expr {$tend * 1e-12}] $r0 $T]
+}
+
+# q's window from sclk's edges (ps, crossings at vdd/2: rises cr, falls cf) and q (tp, q sampled;
+# ps, V). Each rising edge r with its falling edge f after it and the next rising edge r2: q's level
+# at r (v0) and at f (v1, which must lie within 10 % of a rail: else q has not settled by the
+# capture); in [r, f] its first departure from v0 (the first crossing of 0.9 vdd down from a high,
+# of 0.1 vdd up from a low) and its last arrival at v1 (the last crossing into the same band about
+# v1); in [f, r2] any departure from v1 is a change after the falling edge. Kinds: up (v0 low, v1
+# high), down, glitch (v0 = v1 high with a departure), bump (v0 = v1 low with a departure). Returns a
+# dict: rise_first_ps (the earliest departure after a rising edge, any kind), rise_first_up_ps,
+# rise_first_down_ps (down or glitch), rise_settle_ps (the latest arrival after a rising edge of an
+# edge in `use`, the others' in rise_settle_all_ps), rise_settle_up_ps, rise_settle_down_ps,
+# fall_change (departures in the low phase), fall_first_ps (from a falling edge to q's first
+# departure after it, up to the next falling edge), fall_dev_v (the largest |q - v1| in a low phase),
+# glitch_min_v, glitch_max_v (q's least and greatest level in a glitch or bump), counts up, down,
+# glitch, bump, same (no change), edges. `use` lists the indices (into cr) whose settle counts in
+# rise_settle_ps ({} for all). Fails on no edges, unsorted or unequal vectors, q unsettled at a
+# falling edge, or an up or down edge with no departure.
+proc qwin_measure {cr cf tp q vdd {use {}}} {
+    if {[llength $tp] < 2 || [llength $tp] != [llength $q]} { error "monitor: qwin: q has [llength $q] points against [llength $tp] times" }
+    if {[llength $cr] < 2 || ![llength $cf]} { error "monitor: qwin: sclk has [llength $cr] rising and [llength $cf] falling edges" }
+    set hi [expr {0.9 * $vdd}]; set lo [expr {0.1 * $vdd}]
+    set r [dict create rise_first_ps {} rise_first_up_ps {} rise_first_down_ps {} rise_settle_ps {} rise_settle_all_ps {} \
+               rise_settle_up_ps {} rise_settle_down_ps {} fall_change 0 fall_first_ps {} fall_dev_v 0.0 \
+               glitch_min_v {} glitch_max_v {} up 0 down 0 glitch 0 bump 0 same 0 edges 0]
+    set n [llength $tp]
+    set j 0
+    for {set k 0} {$k < [llength $cr] - 1} {incr k} {
+        set re [lindex $cr $k]; set r2 [lindex $cr [expr {$k + 1}]]
+        set fe [first_in $cf $re $r2]
+        if {$fe eq {}} { error "monitor: qwin: no falling edge of sclk between $re and $r2 ps" }
+        if {$re < [lindex $tp 0] || $r2 > [lindex $tp end]} { continue }
+        set v0 [value_at $tp $q $re]; set v1 [value_at $tp $q $fe]
+        if {$v1 > $lo && $v1 < $hi} { error "monitor: qwin: q is [format %.3f $v1] V at the falling edge at [format %.1f $fe] ps: not settled" }
+        set h0 [expr {$v0 > $vdd / 2.0}]; set h1 [expr {$v1 > $vdd / 2.0}]
+        # the points of [re, r2]
+        while {$j < $n && [lindex $tp $j] < $re} { incr j }
+        set dep {}; set arr {}; set mn 1e9; set mx -1e9
+        set fdep {}; set fdev 0.0
+        set in0 1; set in1 [expr {$h1 ? [value_at $tp $q $re] >= $hi : [value_at $tp $q $re] <= $lo}]
+        for {set i $j} {$i < $n && [lindex $tp $i] <= $r2} {incr i} {
+            set t [lindex $tp $i]; set v [lindex $q $i]
+            if {$t <= $fe} {
+                set b0 [expr {$h0 ? $v >= $hi : $v <= $lo}]
+                if {$in0 && !$b0 && $dep eq {}} { set dep $t }
+                set in0 $b0
+                set b1 [expr {$h1 ? $v >= $hi : $v <= $lo}]
+                if {$b1 && !$in1} { set arr $t }
+                set in1 $b1
+                if {$v < $mn} { set mn $v }
+                if {$v > $mx} { set mx $v }
+            } else {
+                set b1 [expr {$h1 ? $v >= $hi : $v <= $lo}]
+                if {!$b1 && $fdep eq {}} { set fdep $t }
+                set dv [expr {abs($v - $v1)}]
+                if {$dv > $fdev} { set fdev $dv }
+            }
+        }
+        dict incr r edges
+        if {$dep ne {} && $arr eq {}} { set arr $dep }
+        if {$h0 != $h1} {
+            if {$dep eq {}} { error "monitor: qwin: q changed between [format %.1f $re] and [format %.1f $fe] ps without a departure" }
+            set kind [expr {$h1 ? "up" : "down"}]
+        } elseif {$dep ne {}} {
+            set kind [expr {$h1 ? "glitch" : "bump"}]
+            foreach {key x f} [list glitch_min_v $mn min glitch_max_v $mx max] {
+                set o [dict get $r $key]
+                dict set r $key [expr {$o eq {} ? $x : ($f eq "min" ? min($o, $x) : max($o, $x))}]
+            }
+        } else {
+            set kind same
+        }
+        dict incr r $kind
+        if {$fdev > [dict get $r fall_dev_v]} { dict set r fall_dev_v $fdev }
+        if {$fdep ne {}} { dict incr r fall_change }
+        # the falling edge to q's first departure after it: in the low phase, or after the next rise
+        if {$fdep eq {}} {
+            set fdep [qwin_next_dep $cr $cf $tp $q $k $vdd $h1]
+        }
+        if {$fdep ne {}} {
+            set x [expr {$fdep - $fe}]
+            set o [dict get $r fall_first_ps]
+            dict set r fall_first_ps [expr {$o eq {} ? $x : min($o, $x)}]
+        }
+        if {$dep eq {}} { continue }
+        set d1 [expr {$dep - $re}]; set a1 [expr {$arr - $re}]
+        set keys [list rise_first_ps $d1 min rise_settle_all_ps $a1 max]
+        if {![llength $use] || $k in $use} { lappend keys rise_settle_ps $a1 max }
+        if {$kind in {up bump}} { lappend keys rise_first_up_ps $d1 min } else { lappend keys rise_first_down_ps $d1 min }
+        if {$kind eq "up"} { lappend keys rise_settle_up_ps $a1 max }
+        if {$kind eq "down"} { lappend keys rise_settle_down_ps $a1 max }
+        foreach {key x f} $keys {
+            set o [dict get $r $key]
+            dict set r $key [expr {$o eq {} ? $x : ($f eq "min" ? min($o, $x) : max($o, $x))}]
+        }
+    }
+    if {[dict get $r edges] == 0} { error "monitor: qwin: no whole clock cycle inside q's run" }
+    return $r
+}
+# q's first departure from its level after rising edge k + 1 (its high phase), or {} if none or
+# outside the run
+proc qwin_next_dep {cr cf tp q k vdd h1} {
+    set re [lindex $cr [expr {$k + 1}]]
+    set fe [first_in $cf $re 1e18]
+    if {$re eq {} || $fe eq {} || $fe > [lindex $tp end]} { return {} }
+    set hi [expr {0.9 * $vdd}]; set lo [expr {0.1 * $vdd}]
+    foreach t $tp v $q {
+        if {$t < $re} { continue }
+        if {$t > $fe} { break }
+        if {$h1 ? $v < $hi : $v > $lo} { return $t }
+    }
+    return {}
+}
+# one qwin run: {tp q cr cf ks use near}, near a dict cycle -> y - yb's arrival after its rising edge (ps)
+proc qwin_run {dir name vdd fmon t1 tthr corr} {
+    global QW_LEVELS QW_K0 QW_NEAR
+    lassign [qwin_deck $vdd $fmon $t1 $tthr $corr $name] d tend r0 T
+    run $dir $name $d $tend
+    lassign [measure::read_wrdata [file join $dir $name.dat]] t clk q y
+    set tp [lmap x $t {expr {$x * 1e12}}]
+    set h [expr {$vdd / 2.0}]
+    set cr [lmap x [measure::crossings $t $clk $h rise] {expr {$x*1e12}}]
+    set cf [lmap x [measure::crossings $t $clk $h fall] {expr {$x*1e12}}]
+    set yr [lmap x [measure::crossings $t $y 0.0 rise] {expr {$x*1e12}}]
+    set yf [lmap x [measure::crossings $t $y 0.0 fall] {expr {$x*1e12}}]
+    # the pattern's edges: the measured rising edge nearest each placed one; every far arrival at
+    # least 0.15 T from a rising edge, each near one reported; each decision as the pattern's
+    set use {}
+    set ks {}
+    set near {}
+    for {set i 0} {$i < [llength $QW_LEVELS]} {incr i} {
+        set rk [expr {$r0 + ($QW_K0 + $i - 2) * $T}]
+        set e [first_in $cr [expr {$rk - 0.3*$T}] [expr {$rk + 0.3*$T}]]
+        if {$e eq {}} { error "monitor: qwin: no rising edge of sclk within 0.3 T of [format %.1f $rk] ps (cycle $i)" }
+        set k [lsearch -exact -real $cr $e]
+        lappend ks $k
+        set ye [first_in [lsort -real [concat $yr $yf]] [expr {$e - 0.5*$T}] [expr {$e + 0.4*$T}]]
+        if {[dict exists $QW_NEAR $i]} {
+            if {$ye eq {}} { error "monitor: qwin: no edge of y - yb about cycle $i" }
+            dict set near $i [expr {$ye - $e}]
+        } else {
+            if {$ye ne {} && abs($ye - $e) < 0.15*$T} { error "monitor: qwin: a far arrival [format %.1f [expr {$ye - $e}]] ps from the rising edge in cycle $i" }
+            lappend use $k
+        }
+    }
+    return [list $tp $q $cr $cf $ks $use $near $T]
+}
+# Two runs: the first places the near arrivals from part ring's edges and part aper's instant; the
+# second moves each near cycle's a by the first run's error (its arrival less its aim), so that its
+# arrival lands within a fraction of a ps of its aim; the window is read from the second.
+proc qwin_part {dir vdd fmon t1 tr tf} {
+    global QW_LEVELS QW_NEAR
+    set tthr [expr {($tr + $tf) / 2.0}]
+    lassign [qwin_run $dir qwin0 $vdd $fmon $t1 $tthr {}] tp q cr cf ks use near T
+    set corr {}
+    dict for {i a} $near { dict set corr $i [expr {$a - $tthr - [dict get $QW_NEAR $i]}] }
+    lassign [qwin_run $dir qwin $vdd $fmon $t1 $tthr $corr] tp q cr cf ks use near T
+    set h [expr {$vdd / 2.0}]
+    dict for {i a} $near {
+        puts [format "note: qwin: cycle %d: y - yb %s %.3f ps after sclk's rising edge (aim %.3f; the flop's instant %.3f), q %d at the falling edge" \
+                  $i [expr {[lindex $QW_LEVELS $i] ? "rose" : "fell"}] $a [expr {$tthr + [dict get $QW_NEAR $i]}] $tthr \
+                  [expr {[value_at $tp $q [first_in $cf [lindex $cr [lindex $ks $i]] 1e18]] > $h}]]
+    }
+    # the window over the pattern's cycles (from its first edge to the edge after its last)
+    set k0 [lindex $ks 0]; set k1 [expr {[lindex $ks end] + 1}]
+    if {$k1 >= [llength $cr]} { error "monitor: qwin: the run ends before the pattern's last cycle ends" }
+    set res [qwin_measure [lrange $cr $k0 $k1] $cf $tp $q $vdd [lmap k $use {expr {$k - $k0}}]]
+    # the decisions as the pattern (far cycles), q read at each falling edge
+    set bad 0
+    for {set i 0} {$i < [llength $QW_LEVELS]} {incr i} {
+        if {[dict exists $QW_NEAR $i]} { continue }
+        set e [lindex $cr [lindex $ks $i]]
+        set fe [first_in $cf $e 1e18]
+        set qv [expr {[value_at $tp $q $fe] > $h}]
+        if {$qv != [lindex $QW_LEVELS $i]} { incr bad }
+    }
+    dict set res wrong $bad
+    dict set res t_high_ps [expr {[mean [lmap e [lrange $cr $k0 [expr {$k1 - 1}]] {expr {[first_in $cf $e 1e18] - $e}}]]}]
+    dict set res period_ps $T
+    return $res
 }
 
 # ---- acc -------------------------------------------------------------------------------------------
@@ -465,12 +695,12 @@ proc main {} {
     # the cells' identical parallel legs merged (lib/merge.tcl; the header)
     merge::use $dir
     set parts [expr {[info exists env(MON_PARTS)] ? $env(MON_PARTS) : {ring aper acc}}]
-    foreach p $parts { if {$p ni {ring aper acc cin}} { error "monitor: unknown part $p in MON_PARTS" } }
+    foreach p $parts { if {$p ni {ring aper acc cin qwin}} { error "monitor: unknown part $p in MON_PARTS" } }
     puts "note: parts $parts"
     if {"cin" in $parts} { cin_part $dir $vdd }
     set full [expr {"ring" in $parts && "aper" in $parts && "acc" in $parts}]
     if {"ring" in $parts} {
-        lassign [ring_part $dir $vdd] fmon vstop
+        lassign [ring_part $dir $vdd] fmon vstop t1
         bench::figure f_mon_ghz [expr {$fmon / 1e9}]
         bench::figure ring_stopped_v $vstop
     }
@@ -479,6 +709,16 @@ proc main {} {
         bench::figure flop_t_rise_ps $tr
         bench::figure flop_t_fall_ps $tf
         bench::figure flop_offset_ps [expr {$tf - $tr}]
+    }
+    if {"qwin" in $parts} {
+        if {"ring" ni $parts || "aper" ni $parts} { error "monitor: part qwin needs parts ring and aper" }
+        set w [qwin_part $dir $vdd $fmon $t1 $tr $tf]
+        foreach k {rise_first_ps rise_first_up_ps rise_first_down_ps rise_settle_ps rise_settle_all_ps rise_settle_up_ps
+                   rise_settle_down_ps fall_first_ps fall_change fall_dev_v glitch_min_v glitch_max_v up down glitch bump same wrong t_high_ps period_ps} {
+            set v [dict get $w $k]
+            if {$v eq {}} { puts "note: q_$k none" } else { bench::figure q_$k $v }
+        }
+        if {[dict get $w wrong]} { error "monitor: qwin: [dict get $w wrong] far decisions not as the pattern" }
     }
     if {"acc" in $parts} {
         set P [pairs]

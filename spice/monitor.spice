@@ -8,17 +8,23 @@
 *             Two paths of identical devices and loads.
 *   mon_xor   dual-rail XOR: y = a XOR b and its complement yb, crossing with mirrored timing.
 *   mon_flop  StrongARM sense-amplifier flop on y - yb, clocked by sclk, two matched inverters on
-*             each of its outputs and no latch (no memory of its last decision): q holds the decision
-*             while sclk is high and is 0 while it is low; the counter takes it on sclk's falling edge.
+*             each of its outputs and no latch on them (no memory of its last decision), then a hold
+*             latch on the last inverter's output qf (transparent while sclk is high, holding while it
+*             is low, on its own local inverted clock): q takes each decision shortly after sclk rises
+*             and holds it until shortly after the next rise, so the counter's capture on sclk's
+*             falling edge has about half a period of setup and half a period of hold, whatever the
+*             sense amplifier's return to 0 after sclk falls (since 2026-12-20; before it q was 0
+*             while sclk was low, 26 to 49 ps after the fall: a hold race).
 *   mon_ring  free-running ring, en high runs it (en low holds sclk low); sclk also goes out to the
 *             counter, which counts the ones of q over 2^16 clocks (in the logic, not here).
 *   Reading: duty = ones / 2^16, phase difference = duty * T/2 for |t_b - t_a| between 0 and T/2; a sweep
 *   picks pairs with |t_b - t_a| between T/8 and 3T/8 (every lane phase has such a ring phase), since the
 *   XOR's pulses (or the gaps between them) shorter than about 20 ps are read short.
 *   Ports yb (mon_xor) and db (mon_flop) are added to the leaf cells' interface; this level's ports are
-*   unchanged. 311 transistors: mon_mux 224 (16 of them the park logic), mon_xor 40, mon_flop 23 (21 until
-*   2026-12-20, then 27 with a NOR2 latch, 23 without it since), mon_ring 24; capacitors: wire
-*   loads and mon_ring's five stage capacitors.
+*   unchanged. 325 transistors: mon_mux 224 (16 of them the park logic), mon_xor 40, mon_flop 37 (21 until
+*   2026-12-20, then 27 with a NOR2 latch on the sense amplifier's inverters, 23 without it, 37 with
+*   the hold latch after its output inverters since), mon_ring 24; capacitors: wire loads and
+*   mon_ring's five stage capacitors.
 *
 * Sizes: see each cell's schematic header.
 *
