@@ -38,6 +38,24 @@
 #         selects changed; the window and its 40 ps margins end before the next change.
 #   cin   (only when MON_PARTS names it) mon_mux alone, sa = 0, sb = 1: the charge each in pin
 #         draws over its own 20 ps rising edge, over vdd: mux_cin_ff, mux_cin_spread_pct.
+#   qwin  (only when MON_PARTS names it, with ring and aper; a design check) q's timing against
+#         sclk: mon_ring (en high from 1 ns) clocking mon_flop (with its hold latch) on mon_xor's
+#         y - yb, sclk loaded by {1f*cscale} (the counter), q by {0.6f*cscale} (a kit flop's D pin)
+#         and {cwire}. a (b low) takes a pattern of 27 levels, one a cycle of the ring (edges placed
+#         from part ring's 2nd rising edge and f_mon), changing a quarter period before the rising
+#         edge (far arrivals) or, in six cycles, within 0.3 to 3 ps of the flop's instant (part
+#         aper's; a first run finds each such arrival's error, a second moves it onto its aim).
+#         Figures q_*: after a rising edge of sclk (vdd/2) q's first departure past 10 % of vdd
+#         (rise_first, _up, _down: a 0 turning to 1; a 1 turning to 0 or the dip through the
+#         precharged 0 when a 1 follows a 1) and its last arrival within 10 % of vdd of its new
+#         level (rise_settle over far arrivals, rise_settle_all over every cycle, _up, _down);
+#         fall_first (from a falling edge to q's first departure after it, whether in the low phase
+#         or at the next rise), fall_change (departures in the low phase), fall_dev_v (q's largest
+#         excursion in a low phase), glitch_min_v, the kinds' counts, wrong (far decisions not as the
+#         pattern: it fails if any). Tests: tests/monitor_qwin.test. The near arrivals aim at part
+#         aper's instant, found for y - yb falling with a rising and b high; here y - yb falls with a
+#         falling (b low), and at tt and ss the falling ones up to 3 ps after that instant were all
+#         taken: their instant lies later, so the falling near arrivals are less near than aimed.
 # MON_PARTS (a design-check knob; signoff sets none) lists the parts to run, default "ring aper
 # acc"; the figures need all three.
 #
@@ -73,7 +91,7 @@
 # decks and logs.
 #
 # Cost: four ngspice runs, 96 simulated ns (ring 26 ns, aper 30 and 24 ns, acc 16 ns), about
-# 8 CPU minutes a corner, of which acc (333 transistors) takes about 5; it prints cpu_min, sim_ns and
+# 9 CPU minutes a corner, of which acc (365 transistors since 2026-12-20) takes 5.3 to 5.8; it prints cpu_min, sim_ns and
 # devices. `signoff sim signoff/guphi.toml monitor --corner C --out build/signoff/mon_C`, 2026-12-19:
 # cpu_min 7.56 (tt), 7.91 (ss), 8.29 (ff), beside other runs on the machine (the bench of 44c7014).
 # Their figures (ps): err_ps 0.301 (tt), 0.418 (ss), 0.191 (ff); spacing_err_ps 0.097, 0.088,
@@ -87,6 +105,18 @@
 # common_offset_ps -0.106, -0.416, -0.055; f_mon_ghz 0.919, 0.601, 1.343; flop_t_rise / fall
 # 10.531 / 10.530, 14.724 / 14.879, 7.952 / 7.949 ps; power_uw 83.6, 69.6, 107.9; cpu_min 7.57,
 # 6.57, 6.32; no clock edge of the ring fell in a window, so flop_agree and flop_disagree are 0.
+# On the flop with its hold latch (mon_flop of 37 devices, the circuit of ee19865; `signoff sim
+# signoff/guphi.toml monitor --corner C --out build/signoff/mon_C`, 2026-12-20, two runs side by side
+# beside other simulations): err_ps 0.168 (tt), 0.407 (ss), 0.188 (ff); spacing_err_ps 0.133, 0.111,
+# 0.188; offset_err_ps 0.133, 0.101, 0.147; lane_err_ps 0.168, 0.407, 0.114; common_offset_ps
+# -0.126, -0.574, -0.063; f_mon_ghz 0.9191, 0.6009, 1.3434 (the same to four digits: the latch's
+# one inverter on sclk loads mon_ring's buffer, not its stages); flop_t_rise / fall 10.615 /
+# 10.615, 14.762 / 15.072, 8.034 / 8.032 ps (flop_offset_ps 0.000, 0.310, -0.002: ss's grew by
+# 0.155 ps, a common offset that O takes off); power_uw 84.1, 69.9, 108.6; devices 365; cpu_min
+# 8.99, 9.00, 9.49. Part qwin (MON_PARTS="ring aper qwin", --out build/signoff/qw_C, the same day):
+# q's first change 24.2 (tt), 34.5 (ss), 17.9 ps (ff) after sclk rises, its settle 83.1, 120.8,
+# 60.7 ps (far arrivals; 130.9, 158.0, 119.6 ps with arrivals within 0.3 to 3 ps of the instant); no
+# change in sclk's low phase (largest excursion 2.7, 2.1, 3.7 mV); 7.1, 8.9, 5.8 CPU minutes.
 # Checked against a maximum step of 0.5 ps in acc at tt (MON_ACC_TMAX=0.5 in the environment of the
 # same command, 2026-12-19): err_ps 0.253 against 0.301, spacing_err_ps 0.108 against 0.097,
 # lane_err_ps 0.253 against 0.301, common_offset_ps -0.237 against -0.255: the 1 ps step moves the

@@ -125,6 +125,12 @@
 #   ratio_err_ps (ideal pulses, no circuit) 1.40, 0.31, 0.43 ps: ratios of q >= 13 that the check
 #   leaves (docs/failures/2026-12-20-mon-ring-ratio.md). power_run_uw 84.3, 69.7, 108.8;
 #   power_parked_uw 26.5, 24.2, 32.6; devices 856 (a sample's two decks).
+# On the flop with its hold latch after the output inverters (37 devices, the circuit of ee19865),
+# part thr alone (`MON_BENCH=spec MON_PARTS="ring thr" signoff sim signoff/guphi.toml monitor
+# --corner C --out build/signoff/thr_C`, 2026-12-20; rise1 / rise0 / fall1 / fall0, memory; CPU):
+# tt 10.5795 / 10.5845 / 10.6625 / 10.664, 0.005 (4.3 min); ss 14.888 / 14.877 / 15.48 / 15.492,
+# 0.012 (6.5 min); ff 8.0215 / 8.0295 / 8.0275 / 8.034, 0.008 (4.5 min); f_mon 0.9191, 0.6009,
+# 1.3434 GHz. The bench whole not run on it.
 # Before (the flop of 27 devices with its NOR2 latch, no ratio check): err_ps 35.2 (tt), 61.6 ps
 # (ff), from the exact small ratios; memory 0.1025, 0.5005, 0.0205 ps; ss stopped at sample 3. The
 # flop of 21 devices (1bc97cc), part thr at tt (11 steps): 10.701 / 9.7575 / 9.788 / 10.824, 1.04.

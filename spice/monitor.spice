@@ -28,7 +28,14 @@
 *
 * Sizes: see each cell's schematic header.
 *
-* Measured now: benches/monitor.tcl's header (the signoff bench; the runs of 2026-12-20 there).
+* Measured now: benches/monitor.tcl's header (the signoff bench; the runs of 2026-12-20 there). With
+* the hold latch (`signoff sim signoff/guphi.toml monitor --corner C`, 2026-12-20, the circuit of
+* ee19865): err_ps 0.168 (tt), 0.407 (ss), 0.188 (ff), against 0.183, 0.416, 0.195 without it;
+* f_mon 0.9191, 0.6009, 1.3434 GHz (unchanged); 365 devices in acc's deck; flop_memory_ps 0.005,
+* 0.012, 0.008 (benches/monitor_spec.tcl's part thr, MON_BENCH=spec MON_PARTS="ring thr"); q's
+* first change 24.2, 34.5, 17.9 ps after sclk rises, its settle 83.1, 120.8, 60.7 ps (far
+* arrivals), no change while sclk is low (benches/monitor.tcl's part qwin, MON_PARTS="ring aper
+* qwin"; docs/failures/2026-12-20-mon-q-capture-race.md).
 * Measured before, on the flop of 21 devices, with benches/mon_accuracy.tcl (since renamed benches/monitor.tcl; plain ngspice; the reading is the duty of y - yb > 0 in the
 * transient times T/2, the transient measurement is |t_b - t_a| at the mux inputs; see its header):
 *   Runs of 2026-12-19, 07:55-08:29 UTC: tclsh benches/mon_accuracy.tcl -corner tt|ss|ff (one run each)
