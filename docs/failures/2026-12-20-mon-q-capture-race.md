@@ -47,3 +47,13 @@
   291 ps at tt, ss, ff for far arrivals; 383, 626 and 232 ps for the near ones) to 598, 915 and 410
   ps after it: the capture's hold no longer rests on the flop's return, only on the next rise's
   first change (18 to 35 ps after it) against the logic's clock insertion delay and hold time.
+- Effect elsewhere (2026-12-20, the circuit of ee19865): mon_ring's frequency is the same to four
+  digits (0.9191, 0.6009, 1.3434 GHz at tt, ss, ff: the latch's one inverter on sclk loads the
+  ring's output buffer, not its stages); the monitor bench (`signoff sim signoff/guphi.toml monitor
+  --corner C --out build/signoff/mon_C`) reads err_ps 0.168, 0.407, 0.188 ps (0.183, 0.416, 0.195
+  without the latch); the flop's aperture offset at ss grew from 0.155 to 0.310 ps (a common
+  offset, taken off). The loop bench with the monitor idle (`signoff sim signoff/guphi.toml loop
+  --corner C --out build/signoff/loop_C`, the three corners side by side at their preset steps of
+  4, 5 and 3 ps, 923 devices) ran every corner to its end with no stop: freq_err_ppm 84.76, 49.43,
+  83.58; spur_dbc -77.51, -77.36, -80.43; power_mw 2.008, 1.441, 2.734 (unchanged to four digits);
+  step_err_pct 4.49, 6.78, 6.84; 37.2, 22.0 and 41.3 CPU minutes, 39, 23 and 43 minutes of wall.
