@@ -10,6 +10,10 @@
   (fast) and -138 ps (slow). Routed so, the counter would have taken q after its return to 0 and
   read every sample 0. (These figures are the estimate of 2026-12-20 that found the race, not a
   run of the routed logic: the flow is not built. No check of the project covered that path.)
+  The monitor bench's part qwin (below) on the flop without the latch (a copy of the tree of
+  9da9969 with this bench, `MON_PARTS="ring aper qwin" signoff sim signoff/guphi.toml monitor
+  --corner tt`, 2026-12-20) saw q leave its high level (past 10 % of vdd) 27.5 ps after sclk fell,
+  in each of its 13 decisions of 1, and settle 60.1 ps after the rise (far arrivals).
 - Cause: the flop's memory fix (docs/failures/2026-12-20-mon-flop-memory.md) took away the latch
   that had held q through the low phase, and the logic kept its capture on the edge at which the
   flop starts its precharge, so the capture's hold rested on the flop's own return delay (four
