@@ -8,21 +8,34 @@
 *             Two paths of identical devices and loads.
 *   mon_xor   dual-rail XOR: y = a XOR b and its complement yb, crossing with mirrored timing.
 *   mon_flop  StrongARM sense-amplifier flop on y - yb, clocked by sclk, two matched inverters on
-*             each of its outputs and no latch (no memory of its last decision): q holds the decision
-*             while sclk is high and is 0 while it is low; the counter takes it on sclk's falling edge.
+*             each of its outputs and no latch on them (no memory of its last decision), then a hold
+*             latch on the last inverter's output qf (transparent while sclk is high, holding while it
+*             is low, on its own local inverted clock): q takes each decision shortly after sclk rises
+*             and holds it until shortly after the next rise, so the counter's capture on sclk's
+*             falling edge has about half a period of setup and half a period of hold, whatever the
+*             sense amplifier's return to 0 after sclk falls (since 2026-12-20; before it q was 0
+*             while sclk was low, 26 to 49 ps after the fall: a hold race).
 *   mon_ring  free-running ring, en high runs it (en low holds sclk low); sclk also goes out to the
 *             counter, which counts the ones of q over 2^16 clocks (in the logic, not here).
 *   Reading: duty = ones / 2^16, phase difference = duty * T/2 for |t_b - t_a| between 0 and T/2; a sweep
 *   picks pairs with |t_b - t_a| between T/8 and 3T/8 (every lane phase has such a ring phase), since the
 *   XOR's pulses (or the gaps between them) shorter than about 20 ps are read short.
 *   Ports yb (mon_xor) and db (mon_flop) are added to the leaf cells' interface; this level's ports are
-*   unchanged. 311 transistors: mon_mux 224 (16 of them the park logic), mon_xor 40, mon_flop 23 (21 until
-*   2026-12-20, then 27 with a NOR2 latch, 23 without it since), mon_ring 24; capacitors: wire
-*   loads and mon_ring's five stage capacitors.
+*   unchanged. 325 transistors: mon_mux 224 (16 of them the park logic), mon_xor 40, mon_flop 37 (21 until
+*   2026-12-20, then 27 with a NOR2 latch on the sense amplifier's inverters, 23 without it, 37 with
+*   the hold latch after its output inverters since), mon_ring 24; capacitors: wire loads and
+*   mon_ring's five stage capacitors.
 *
 * Sizes: see each cell's schematic header.
 *
-* Measured now: benches/monitor.tcl's header (the signoff bench; the runs of 2026-12-20 there).
+* Measured now: benches/monitor.tcl's header (the signoff bench; the runs of 2026-12-20 there). With
+* the hold latch (`signoff sim signoff/guphi.toml monitor --corner C`, 2026-12-20, the circuit of
+* ee19865): err_ps 0.168 (tt), 0.407 (ss), 0.188 (ff), against 0.183, 0.416, 0.195 without it;
+* f_mon 0.9191, 0.6009, 1.3434 GHz (unchanged); 365 devices in acc's deck; flop_memory_ps 0.005,
+* 0.012, 0.008 (benches/monitor_spec.tcl's part thr, MON_BENCH=spec MON_PARTS="ring thr"); q's
+* first change 24.2, 34.5, 17.9 ps after sclk rises, its settle 83.1, 120.8, 60.7 ps (far
+* arrivals), no change while sclk is low (benches/monitor.tcl's part qwin, MON_PARTS="ring aper
+* qwin"; docs/failures/2026-12-20-mon-q-capture-race.md).
 * Measured before, on the flop of 21 devices, with benches/mon_accuracy.tcl (since renamed benches/monitor.tcl; plain ngspice; the reading is the duty of y - yb > 0 in the
 * transient times T/2, the transient measurement is |t_b - t_a| at the mux inputs; see its header):
 *   Runs of 2026-12-19, 07:55-08:29 UTC: tclsh benches/mon_accuracy.tcl -corner tt|ss|ff (one run each)
