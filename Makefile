@@ -110,7 +110,7 @@ mon-accuracy: netlists venv ## mon-nominal's bench with the mux's input load (pa
 	$(call need_kit)
 	MON_BENCH=nominal MON_PARTS="cin ring aper acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
 
-mon-spec: netlists venv ## the bench of the row monitor at CORNER, as CI runs it (benches/monitor_spec.tcl): about 31 to 38 CPU minutes, MON_SPEC_WORKERS (default 4) processes
+mon-spec: netlists venv ## the bench of the row monitor at CORNER, as CI runs it (benches/monitor_spec.tcl): about 31 to 38 CPU minutes, MON_SPEC_WORKERS (default 3) processes
 	$(call need,signoff)
 	$(call need_kit)
 	MON_SPEC_WORKERS=$(MON_SPEC_WORKERS) signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_spec_$(CORNER)
@@ -162,7 +162,7 @@ MARGINS_DIR   := $(BUILD)/margins
 MARGINS_CWIRE := 3e-16
 MARGINS_JOBS  ?= $(shell nproc)
 PI_MC_WORKERS ?= 5
-MON_SPEC_WORKERS ?= 4
+MON_SPEC_WORKERS ?= 3
 .PHONY: margins
 margins: netlists venv ## every corner bench at every corner with cwire = 0.3 fF, then docs/margins.md (not in CI)
 	$(call need,signoff)

@@ -13,7 +13,7 @@
 # Work and where it runs: 8 mismatch samples (NSAMP), sample k = 1..8 with the seed 3000 + k (3001
 # to 3008), the lane at code CODES(k). The parts are units of work, each a worker process (this
 # script with -unit) in one of the run folders SIGNOFF_DIR/w0 .. w{N-1}; N = MON_SPEC_WORKERS
-# (default 4; 1 to 16) workers side by side, each ngspice run on one thread: ring and lat first;
+# (default 3; 1 to 16) workers side by side, each ngspice run on one thread: ring and lat first;
 # then thr (its 15 runs one after another in one worker, as soon as ring has given mon_ring's
 # period), the two decks of each sample (acc_sNN_l, acc_sNN_s: 16 units, each after lat, whose
 # latency places the lane's pair; each unit lists both decks of its sample, so that its draws are
@@ -720,7 +720,7 @@ proc cin_part {dir vdd} {
 
 # ---- the workers -------------------------------------------------------------------------------------
 # The bench's work is split into units, each run by a worker process (this script with -unit) in
-# one of the run folders w0 .. w{N-1} under SIGNOFF_DIR, N = MON_SPEC_WORKERS (default 4), each
+# one of the run folders w0 .. w{N-1} under SIGNOFF_DIR, N = MON_SPEC_WORKERS (default 3), each
 # ngspice on one thread: ring; lat; thr (its 15 runs one after another, after ring: it needs
 # mon_ring's period); the two decks of each sample (acc_sNN_l, acc_sNN_s, after lat: the latency
 # places the lane's pair); park (after lat); cin when MON_PARTS names it. A unit is the same deck
@@ -729,7 +729,7 @@ proc cin_part {dir vdd} {
 # A unit: {name deps kind args}; an arg @UNIT.KEY is KEY of UNIT's result.
 
 set spec_script [file normalize [info script]]
-set spec_workers 4          ;# MON_SPEC_WORKERS sets another count (1 to 16)
+set spec_workers 3          ;# MON_SPEC_WORKERS sets another count (1 to 16)
 
 # the keys of a unit's result, besides cpu_s and sim_s
 proc unit_keys {kind args} {
