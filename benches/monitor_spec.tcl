@@ -130,7 +130,11 @@
 # --corner C --out build/signoff/thr_C`, 2026-12-20; rise1 / rise0 / fall1 / fall0, memory; CPU):
 # tt 10.5795 / 10.5845 / 10.6625 / 10.664, 0.005 (4.3 min); ss 14.888 / 14.877 / 15.48 / 15.492,
 # 0.012 (6.5 min); ff 8.0215 / 8.0295 / 8.0275 / 8.034, 0.008 (4.5 min); f_mon 0.9191, 0.6009,
-# 1.3434 GHz. The bench whole not run on it.
+# 1.3434 GHz. The bench whole at ss (`MON_BENCH=spec signoff sim signoff/guphi.toml monitor --corner
+# ss --out build/signoff/spec_ss`, 2026-12-20, on the lane with its retiming latches): err_ps 1.650
+# (the lane pairs; 1.657 on the flop without the latch), err_ps_grid 1.640, err_ps_nominal_f 1.625,
+# spacing_err_ps 1.175 (sample 2, 0.6115 GHz), 11 frequencies rejected, flop_agree 18 /
+# flop_disagree 0, 936 devices, 34.1 CPU minutes; tt and ff not run whole on it.
 # Before (the flop of 27 devices with its NOR2 latch, no ratio check): err_ps 35.2 (tt), 61.6 ps
 # (ff), from the exact small ratios; memory 0.1025, 0.5005, 0.0205 ps; ss stopped at sample 3. The
 # flop of 21 devices (1bc97cc), part thr at tt (11 steps): 10.701 / 9.7575 / 9.788 / 10.824, 1.04.
