@@ -3,11 +3,15 @@
 // rst_n (synchronised to mon_clk), asynchronous, active low, on the handshake's flops only
 // (req_seen, ack, the state): every count register is cleared when a count starts.
 //
-// mon_q is the monitor flop's output: its decision at mon_clk's rising edge, held while mon_clk is
-// high and 0 while it is low (mon_flop has no latch: one that holds a decision through the next
-// evaluation gave the flop a memory of it). It is taken on mon_clk's falling edge (q_n), then into
-// one more flop on the rising edge, and its ones are counted over 2^MON_SAMPLES_LOG2 = 65536 samples
-// (the specification's count).
+// mon_q is the monitor flop's output: its decision at mon_clk's rising edge, taken by the flop's
+// hold latch shortly after that edge and held until shortly after the next rising edge, whatever
+// the sense amplifier does after mon_clk falls. It is taken on mon_clk's falling edge (q_n), then
+// into one more flop on the rising edge, and its ones are counted over 2^MON_SAMPLES_LOG2 = 65536
+// samples (the specification's count). Setup is the high phase less q's settle after the rise (in
+// transistors, far arrivals: 83 / 121 / 61 ps of a 514 / 784 / 352 ps high phase at tt / ss / ff);
+// hold is the low phase plus q's first change after the next rise (24 / 35 / 18 ps), less the clock
+// tree's insertion delay to q_n and that flop's hold time (docs/failures/2026-12-20-mon-q-capture-race.md;
+// flow/guphi_ctrl.sdc states the window to the flow).
 //
 // Handshake. req is a 2-bit Gray count from clk_ref (mon_sweep), taken through sync2: a reading
 // starts whenever the request seen here changes, also in the middle of a count or of its flush (the
