@@ -1,0 +1,213 @@
+# flow.tcl: guphi_ctrl through the kit's stock OpenROAD flow for ASAP7 (bench `flow`), a signoff
+# command bench that no transistor corner bears on.
+#
+# What runs: tclsh flow/flow.tcl (its header has every setting): synthesis to routing, fill, the
+# final report with the extracted parasitics, the GDS and the platform's KLayout DRC deck, in
+# build/flow under the project's root; incremental by content (a stamp of each half's inputs), so a
+# run on an unchanged project reuses the built layout, and a change after routing reruns only fill,
+# the final report, the GDS and the DRC. Its output goes to SIGNOFF_DIR/flow/flow.log.
+#
+# Figures (each from the flow's own reports; a missing or unparsed one makes the bench fail):
+#   setup_slack_ps    worst setup slack over the slow and fast corners, ps: the final step's
+#                     reports/.../6_corners.rpt (flow/final_corners.tcl, after routing and fill,
+#                     on the extracted parasitics); setup_slack_slow_ps, setup_slack_fast_ps each
+#   hold_slack_ps     the same for hold; hold_slack_slow_ps, hold_slack_fast_ps
+#   route_violations  the detailed router's final count: the last `Number of violations = N` of
+#                     logs/.../5_2_route.log, which must end with the router's completion line
+#   drc_violations    the KLayout deck's markers on the final GDS: the items of
+#                     reports/.../6_drc.lyrdb (each with its category and cell)
+#   cpu_min           CPU (user and system) of the whole flow, DRC included: the sum of the
+#                     `CPU time: user U sys S` lines of the flow's step logs (logs/.../*.log, one
+#                     line each, the DRC's in 6_drc.log); the front's logs count also when a run
+#                     reused its results, so the figure is the cost of making the layout from RTL
+# Also printed, not as figures: CPU by stage, and the DRC markers by rule and cell.
+#
+# Run through signoff: `signoff sim signoff/guphi.toml flow --out build/signoff/flow`.
+
+source [file join [file dirname [info script]] .. lib bench.tcl]
+
+namespace eval flow {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc flow::slurp {path what} {
+    if {![file readable $path]} { error "flow: no $what at $path" }
+    set f [open $path r]; set t [read $f]; close $f
+    return $t
+}
+
+# The final step's corner report (flow/final_corners.tcl): lines `setup CORNER SLACK` and
+# `hold CORNER SLACK`. Returns a dict {setup {slow S fast S} hold {slow H fast H}}. Every corner of
+# CORNERS must have both checks once; any other non-blank line, a number that is not one, or a
+# repeated entry is an error.
+proc flow::parse_corners {text {corners {slow fast}}} {
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {![regexp {^(setup|hold)\s+(\S+)\s+(\S+)$} $line -> check corner value]
+            || ![string is double -strict $value]} {
+            error "flow: unparsed line in the corner report: `$line`"
+        }
+        if {[dict exists $found $check $corner]} { error "flow: $check at $corner twice in the corner report" }
+        dict set found $check $corner $value
+    }
+    foreach check {setup hold} {
+        foreach corner $corners {
+            if {![dict exists $found $check $corner]} {
+                error "flow: the corner report has no $check slack at $corner"
+            }
+        }
+    }
+    return $found
+}
+
+# The least of a check's slacks over the corners, and the corner it is at.
+proc flow::worst {slacks check} {
+    set best {}
+    dict for {corner value} [dict get $slacks $check] {
+        if {$best eq {} || $value < [lindex $best 0]} { set best [list $value $corner] }
+    }
+    return $best
+}
+
+# The detailed router's final violation count from its log: the last `Number of violations = N`,
+# which must come before the router's `Complete detail routing` line (the run ended).
+proc flow::parse_route {text} {
+    set count {}
+    set done 0
+    foreach line [split $text \n] {
+        if {[regexp {Number of violations\s*=} $line]} {
+            if {![regexp {Number of violations\s*=\s*(\d+)\.?\s*$} $line -> n]} {
+                error "flow: unparsed violation count in the router's log: `[string trim $line]`"
+            }
+            set count $n
+            set done 0
+        }
+        if {[regexp {Complete detail routing} $line]} { set done 1 }
+    }
+    if {$count eq {}} { error "flow: the router's log has no violation count" }
+    if {!$done} { error "flow: the router's log does not end its detailed routing after its last count" }
+    return $count
+}
+
+# The KLayout report database (.lyrdb, XML) of the DRC: its items, each with its category (the
+# rule's name, which the deck may leave blank) and cell. Returns the list of {category cell}. A
+# text that is no report database, or an item without category or cell, is an error.
+proc flow::parse_lyrdb {text} {
+    if {![regexp {<report-database>} $text] || ![regexp {</report-database>} $text]} {
+        error "flow: the DRC report is no complete KLayout report database"
+    }
+    if {[regexp {<items\s*/>} $text]} {
+        set body ""
+    } elseif {![regexp {<items>(.*)</items>} $text -> body]} {
+        error "flow: the DRC report has no items list"
+    }
+    set found {}
+    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} $body] {
+        if {![regexp {<category>(.*?)</category>} $item -> category]
+            || ![regexp {<cell>(.*?)</cell>} $item -> cell]} {
+            error "flow: a DRC item without its category or cell: [string range $item 0 200]"
+        }
+        lappend found [list [string trim $category '] $cell]
+    }
+    if {[regexp -all {<item>} $body] != [llength $found]} { error "flow: an unclosed item in the DRC report" }
+    return $found
+}
+
+# The CPU seconds (user + system) of one step's log: its one `CPU time: user U sys S` line.
+proc flow::parse_cpu {text} {
+    set lines [regexp -all -inline -line {CPU time:.*$} $text]
+    if {[llength $lines] != 1} { error "flow: [llength $lines] CPU time lines where one is expected" }
+    if {![regexp {CPU time: user ([0-9.]+) sys ([0-9.]+)} [lindex $lines 0] -> u s]
+        || ![string is double -strict $u] || ![string is double -strict $s]} {
+        error "flow: unparsed CPU time line: `[lindex $lines 0]`"
+    }
+    return [expr {$u + $s}]
+}
+
+# The stage of a step's log by its name: synth, floorplan, place, cts, grt, route, finish (fill
+# cells, density fill, final report, GDS), drc.
+proc flow::stage {log} {
+    set n [file rootname [file tail $log]]
+    switch -glob -- $n {
+        1_* { return synth }
+        2_* { return floorplan }
+        3_* { return place }
+        4_* { return cts }
+        5_1_* { return grt }
+        5_2_* { return route }
+        6_drc { return drc }
+        default { return finish }
+    }
+}
+
+# CPU minutes by stage of the step logs in DIR (*.log that have a CPU time line; the kit's own
+# `*.tmp.log` copies are skipped). The steps that must be there: synthesis, floorplan, placement,
+# clock tree, global and detailed routing, the final report, the GDS and the DRC.
+proc flow::cpu_by_stage {dir} {
+    set by {}
+    set seen {}
+    foreach log [lsort [glob -nocomplain -directory $dir *.log]] {
+        if {[string match *.tmp.log $log]} continue
+        set text [flow::slurp $log "step log"]
+        if {![regexp {CPU time:} $text]} continue
+        set stage [flow::stage $log]
+        set before [expr {[dict exists $by $stage] ? [dict get $by $stage] : 0.0}]
+        dict set by $stage [expr {$before + [flow::parse_cpu $text] / 60.0}]
+        lappend seen [file rootname [file tail $log]]
+    }
+    foreach need {1_2_yosys 2_1_floorplan 3_3_place_gp 4_1_cts 5_1_grt 5_2_route 6_report 6_1_merge 6_drc} {
+        if {$need ni $seen} { error "flow: no CPU time from the step log $need.log in $dir" }
+    }
+    return $by
+}
+
+proc flow::main {} {
+    variable root
+    set out [file join [bench::env SIGNOFF_DIR] flow]
+    file mkdir $out
+    set log [file join $out flow.log]
+    if {[catch {exec tclsh [file join $root flow flow.tcl] > $log 2>@1} msg]} {
+        error "flow: flow/flow.tcl failed (see $log): [string range $msg end-400 end]"
+    }
+    set base [list asap7 guphi_ctrl base]
+    set reports [file join $root build flow reports {*}$base]
+    set logs [file join $root build flow logs {*}$base]
+
+    set slacks [flow::parse_corners [flow::slurp [file join $reports 6_corners.rpt] "corner report"]]
+    set routes [flow::parse_route [flow::slurp [file join $logs 5_2_route.log] "router's log"]]
+    set items [flow::parse_lyrdb [flow::slurp [file join $reports 6_drc.lyrdb] "DRC report"]]
+    set cpu [flow::cpu_by_stage $logs]
+
+    lassign [flow::worst $slacks setup] setup setup_at
+    lassign [flow::worst $slacks hold] hold hold_at
+    puts "flow: worst setup at $setup_at, worst hold at $hold_at"
+    bench::figure setup_slack_ps $setup
+    bench::figure hold_slack_ps $hold
+    foreach corner {slow fast} {
+        bench::figure setup_slack_${corner}_ps [dict get $slacks setup $corner]
+        bench::figure hold_slack_${corner}_ps [dict get $slacks hold $corner]
+    }
+    bench::figure route_violations $routes
+    bench::figure drc_violations [llength $items]
+    set total 0.0
+    dict for {stage m} $cpu {
+        puts [format "flow: cpu %s %.2f min" $stage $m]
+        set total [expr {$total + $m}]
+    }
+    bench::figure cpu_min $total
+    set count {}
+    foreach item $items { dict incr count $item }
+    dict for {key n} $count {
+        lassign $key category cell
+        puts [format "flow: drc marker %s in %s: %d" [expr {[string trim $category] eq "" ? "(blank name)" : $category}] $cell $n]
+    }
+}
+
+if {![info exists ::flow_no_main]} {
+    if {[catch {flow::main} msg]} {
+        puts stderr "error: $msg"
+        exit 1
+    }
+}

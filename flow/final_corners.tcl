@@ -1,0 +1,11 @@
+# final_corners.tcl: the flow's POST_FINAL_REPORT_TCL (flow/flow.tcl). In the final step's session
+# (the routed, filled layout with the extracted parasitics that the stock report read), the worst
+# setup and hold slack at each of the flow's corners (OpenSTA's scenes: slow, fast), in the kit's
+# time unit (ps), into reports/6_corners.rpt, one line each: `setup CORNER SLACK`, `hold CORNER SLACK`.
+set out [open $::env(REPORTS_DIR)/6_corners.rpt w]
+foreach scene [get_scenes] {
+    set name [$scene name]
+    puts $out [format "setup %s %.2f" $name [sta::time_sta_ui [sta::worst_slack_scene $scene max]]]
+    puts $out [format "hold %s %.2f" $name [sta::time_sta_ui [sta::worst_slack_scene $scene min]]]
+}
+close $out

@@ -1,0 +1,189 @@
+# flow.tcl: guphi_ctrl (rtl/*.sv) through the kit's stock OpenROAD flow (ORFS, $FLOW_HOME) for
+# platform asap7: synthesis, floorplan, placement, clock tree, routing, fill, the final report, the
+# GDS, and the platform's KLayout DRC deck (asap7.lydrc, as the platform gives it: deep mode).
+#
+#   tclsh flow/flow.tcl            (from anywhere; the project's root is this file's folder's parent)
+#
+# It writes build/flow/config.mk (every setting below) and runs
+# `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=build/flow/config.mk` in build/flow, which holds the
+# flow's results/, logs/, reports/ and objects/ (WORK_HOME). Nothing is written beside the sources.
+#
+# Settings (the reasons beside each in config_text):
+#   Slang front end; CORNER = WC for synthesis; CORNERS = slow fast (the kit's WC and BC NLDM
+#   Liberty) for every later step; the SDC flow/guphi_ctrl.sdc (5 % derates, the clocks, the
+#   crossings, the port budgets); SKIP_CTS_REPAIR_TIMING = 1 with flow/post_cts.tcl as POST_CTS_TCL
+#   (the SDC read again once the tree is built, then repair and legalisation); HOLD_SLACK_MARGIN;
+#   OR_SEED fixed; NUM_CORES 3; flow/post_fill.tcl as the hook after fill (POST_DENSITY_FILL_TCL);
+#   flow/final_corners.tcl as POST_FINAL_REPORT_TCL (each corner's worst slack, 6_corners.rpt).
+#
+# Incremental by content, not by file times (a copy of the project and its build need not keep
+# them): two stamps in build/flow, of what each half reads.
+#   front (synthesis to routing): rtl/*.sv and *.svh, the SDC, post_cts.tcl, the settings (with the
+#     project's root taken out, so that a copy elsewhere matches). When it differs, or a routed
+#     result is missing, the build is removed and made again from synthesis to routing.
+#   back (fill, final report, GDS, DRC): the front stamp, post_fill.tcl, final_corners.tcl. When it
+#     differs, or the DRC report is missing, the stock steps of fill and the final report run again
+#     (make do-finish), then the GDS (make do-gds) and the DRC.
+# The DRC: `klayout -zz -rd in_gds=... -rd report_file=... -r asap7.lydrc`, the stock `make drc`
+# recipe, timed like the flow's own steps into logs/.../6_drc.log; report reports/.../6_drc.lyrdb.
+#
+# Exit status: non-zero when any step fails.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build flow]
+if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} {
+    error "flow: FLOW_HOME is not set to the OpenROAD flow's folder"
+}
+set flow_home $::env(FLOW_HOME)
+set platform asap7
+set design guphi_ctrl
+
+proc slurp {path} {
+    set f [open $path r]; fconfigure $f -translation binary; set t [read $f]; close $f
+    return $t
+}
+
+# The RTL in compile order: the package first, then the rest by name.
+proc rtl_files {root} {
+    set pkg [file join $root rtl guphi_pkg.sv]
+    if {![file exists $pkg]} { error "flow: rtl/guphi_pkg.sv is missing" }
+    set files [list $pkg]
+    foreach f [lsort [glob -directory [file join $root rtl] *.sv]] {
+        if {$f ne $pkg} { lappend files $f }
+    }
+    return $files
+}
+
+proc config_text {root} {
+    set rtl [join [rtl_files $root] " \\\n    "]
+    return [string map [list @ROOT@ $root @RTL@ $rtl] {# Written by flow/flow.tcl: do not edit (run the script again).
+export PLATFORM = asap7
+export DESIGN_NAME = guphi_ctrl
+export DESIGN_NICKNAME = guphi_ctrl
+export VERILOG_FILES = @RTL@
+export VERILOG_INCLUDE_DIRS = @ROOT@/rtl
+# Yosys's own front end stops at int'(n): the slang front end reads the SystemVerilog.
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = @ROOT@/flow/guphi_ctrl.sdc
+# The SDC's path for POST_CTS_TCL, by which step the stock SDC_FILE is unset.
+export GUPHI_SDC = @ROOT@/flow/guphi_ctrl.sdc
+# Synthesis maps against the slow Liberty (the platform's default is the fast one).
+export CORNER = WC
+# Every later step times and repairs at both corners.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+# Hold repair aims 10 ps past zero, which covers the flow's estimate against the final extraction.
+export HOLD_SLACK_MARGIN = 10
+export SETUP_SLACK_MARGIN = 0
+# The port budgets follow the built tree: no stock repair in CTS, flow/post_cts.tcl instead.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = @ROOT@/flow/post_cts.tcl
+export POST_DENSITY_FILL_TCL = @ROOT@/flow/post_fill.tcl
+export POST_FINAL_REPORT_TCL = @ROOT@/flow/final_corners.tcl
+# Floorplan: 40 % of the core filled by cells, global placement at 0.50, so that the detailed
+# router finishes in few passes; a 2 um margin between core and die.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.50
+export CORE_MARGIN = 2
+# One seed for every step that draws one; three threads.
+export OR_SEED = 1
+export NUM_CORES = 3
+}]
+}
+
+proc stamp {text} {
+    # a content hash (sha256 from coreutils) of TEXT
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+proc files_text {root rels} {
+    set t ""
+    foreach rel $rels {
+        set path [file join $root $rel]
+        append t "== $rel\n"
+        if {[file exists $path]} { append t [slurp $path] } else { append t "(missing)\n" }
+    }
+    return $t
+}
+
+proc read_stamp {path} {
+    if {![file exists $path]} { return "" }
+    return [string trim [slurp $path]]
+}
+
+proc write_file {path text} {
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+# Run a command in DIR with its output into the flow's log on stdout; error on a non-zero exit.
+proc run {dir args} {
+    puts "flow: [join $args]"
+    set here [pwd]
+    cd $dir
+    set status [catch {exec {*}$args >@ stdout 2>@ stderr} msg]
+    cd $here
+    if {$status} { error "flow: `[join $args]` failed: $msg" }
+}
+
+set config [config_text $root]
+set rtl_rel {}
+foreach f [rtl_files $root] { lappend rtl_rel [string range $f [string length $root/] end] }
+foreach f [lsort [glob -nocomplain -directory [file join $root rtl] *.svh]] {
+    lappend rtl_rel [string range $f [string length $root/] end]
+}
+set front_text "[string map [list $root @ROOT@] $config]\n[files_text $root [concat $rtl_rel {flow/guphi_ctrl.sdc flow/post_cts.tcl}]]"
+set front [stamp $front_text]
+set back [stamp "$front\n[files_text $root {flow/post_fill.tcl flow/final_corners.tcl}]"]
+
+set results [file join $build results $platform $design base]
+set logs [file join $build logs $platform $design base]
+set reports [file join $build reports $platform $design base]
+set make [list make -f [file join $flow_home Makefile] DESIGN_CONFIG=[file join $build config.mk] \
+              WORK_HOME=$build FLOW_HOME=$flow_home]
+
+file mkdir $build
+set front_ok [expr {[read_stamp [file join $build front.stamp]] eq $front
+                    && [file exists [file join $results 5_route.odb]]
+                    && [file exists [file join $results 5_route.sdc]]
+                    && [file exists [file join $logs 5_2_route.log]]}]
+if {!$front_ok} {
+    puts "flow: synthesis to routing (the front's inputs changed or its results are missing)"
+    foreach sub {results logs reports objects} { file delete -force [file join $build $sub] }
+    file delete -force [file join $build front.stamp] [file join $build back.stamp]
+    write_file [file join $build config.mk] $config
+    run $build {*}$make route
+    write_file [file join $build front.stamp] $front\n
+} else {
+    puts "flow: synthesis to routing as built (front stamp $front)"
+    # the settings file names the project's root: write it for this copy
+    write_file [file join $build config.mk] $config
+}
+
+set back_ok [expr {[read_stamp [file join $build back.stamp]] eq $back
+                   && [file exists [file join $reports 6_drc.lyrdb]]
+                   && [file exists [file join $logs 6_drc.log]]}]
+if {!$back_ok} {
+    puts "flow: fill, final report, GDS and DRC"
+    file delete -force [file join $build back.stamp] [file join $reports 6_drc.lyrdb] \
+        [file join $logs 6_drc.log] [file join $reports 6_corners.rpt]
+    run $build {*}$make do-finish
+    run $build {*}$make do-gds
+    set gds [file join $results 6_final.gds]
+    if {![file exists $gds]} { error "flow: no GDS at $gds" }
+    set deck [file join $flow_home platforms $platform drc asap7.lydrc]
+    set time_fmt {Elapsed time: %E[h:]min:sec. CPU time: user %U sys %S (%P). Peak memory: %MKB.}
+    set drc_out [file join $logs 6_drc.out]
+    puts "flow: klayout -zz -rd in_gds=$gds -r $deck (output: $drc_out)"
+    if {[catch {exec /usr/bin/time -f $time_fmt -o [file join $logs 6_drc.time] \
+                    klayout -zz -rd in_gds=$gds -rd report_file=[file join $reports 6_drc.lyrdb] \
+                    -r $deck > $drc_out 2>@1} msg]} {
+        error "flow: the KLayout DRC failed (see $drc_out): $msg"
+    }
+    # the DRC's log: KLayout's output, then its time line in the form of the flow's own logs
+    write_file [file join $logs 6_drc.log] "[slurp $drc_out][slurp [file join $logs 6_drc.time]]"
+    write_file [file join $build back.stamp] $back\n
+} else {
+    puts "flow: fill to DRC as built (back stamp $back)"
+}
+puts "flow: done"

@@ -1,0 +1,96 @@
+# guphi_ctrl.sdc: the control logic's constraints for the ASAP7 flow (flow/flow.tcl) and sign-off.
+# Units are the kit's: ps and fF. Read from the project's root; sourced again after the clock tree
+# (flow/post_cts.tcl sets ::clock_tree_built 1 first), so that the port budgets follow the built tree.
+#
+# Clocks, each at the fastest it can run:
+#   clk_ref  562.5 MHz, the top of the reference's range (437.5 to 562.5 MHz): 1777.8 ps.
+#   fb       the ring / 8. The ring's fastest is the fastest band's top at ff, 10.417 GHz (the vco
+#            bench's f_high_ghz at ff, benches/vco.tcl's header): 1.302 GHz, 768 ps. In lock fb is
+#            clk_ref's frequency; during the band search a band may run far above it.
+#   mon_clk  mon_ring's free-running clock, fastest at ff: 1.343 GHz (the monitor bench's f_mon_ghz
+#            at ff, benches/monitor.tcl's header): 744.6 ps, taken as 744 ps.
+# The first -period below is the one the flow's synthesis reads as its target.
+create_clock -name clk_ref -period 1777.8 [get_ports clk_ref]
+create_clock -name fb -period 768 [get_ports fb]
+create_clock -name mon_clk -period 744 [get_ports mon_clk]
+
+# 5 % derate, early and late, on cells and nets (the kit's Liberty is a corner view, not a spread).
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+
+# ---- Crossings, as the RTL synchronises them (rtl/guphi_ctrl.sv's header). Each keeps a bound on
+# its data path without the clocks' latencies and drops the hold check, which between asynchronous
+# clocks has no meaning.
+# fb -> clk_ref: gray_cross's Gray count of fb's edges into sync2 on clk_ref. One bit changes at an
+# fb edge; the bits' skew must stay below fb's shortest period, so that any sample is a count the
+# source held.
+set_max_delay 768 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ref]
+# clk_ref -> mon_clk: the ratio count (gray_cross, clk_ref's cycles in Gray code) and the request
+# toggle, each into sync2 on mon_clk. Bound: mon_clk's shortest period, below clk_ref's, so the Gray
+# rule (skew under the source's period) holds with room.
+set_max_delay 744 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks mon_clk]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks mon_clk]
+# mon_clk -> clk_ref: the acknowledge toggle into sync2 on clk_ref, and the count (ones, refs) that
+# crosses as data held by the handshake: it changes on the edge that flips ack and is read only
+# after ack has passed clk_ref's two synchroniser flops. Bound: one clk_ref period, so the held
+# data has settled before the synchronised ack can select it.
+set_max_delay 1777.8 -ignore_clock_latency -from [get_clocks mon_clk] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks mon_clk] -to [get_clocks clk_ref]
+
+# ---- Ports. Drivers: an x2 buffer of the kit's at every input that is not a clock.
+set inputs [get_ports {lane0_code* lane1_code* reg_addr* reg_wdata* reg_we}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $inputs [get_ports {rst_n mon_q}]]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {clk_ref fb mon_clk}]
+
+# Loads. vc_pre drives the vc_pre cell's pre net: the gates of Ninp and Ninn (2 + 2 fins), Nft
+# (32) and Nsn (48), 84 fins (the cell's schematic; preb's 80 fins are driven by the cell's own
+# inverter, not by this port; the schematic's own note counts 82). A fin's gate: 0.10 fF, from the
+# kit: INVx1_ASAP7_75t_R's pin A, 0.62 fF in the TT NLDM Liberty, over its 3 + 3 fins (nmos_rvt and
+# pmos_rvt nfin=3, the kit's cell netlist asap7sc7p5t_28_R.sp), so with the cell's own gate wiring.
+# The bare device model gives less: 0.046 fF a fin (BSIM-CMG, 7nm_TT, the gate charge of one
+# nmos_lvt fin from 0 to 0.7 V with source and drain at 0, ngspice by hand, 2026-12-20).
+# 84 x 0.10 = 8.4 fF, and 1 fF of wire: 9.4 fF.
+set_load 9.4 [get_ports vc_pre]
+# Every other output goes to one gate or a lane's retiming flop nearby (about 0.6 fF a D pin, the
+# kit's Liberty) through a short wire: 2 fF.
+set outputs [get_ports {en band* icp* l0_sel* l0_therm* l1_sel* l1_therm* mon_sa* mon_sb* mon_en
+                        lock lol cal_fail reg_rdata*}]
+set_load 2 $outputs
+
+# Port budgets against clk_ref's mean arrival at its registers (/opt/signoff/sdc.tcl: '-clock
+# clk_ref' before the tree, a reference pin after it). The lane codes and the register port come
+# from clk_ref's registers beside the block: at most 600 ps (a third of the period) and at least 30
+# ps after clk_ref's mean arrival. The outputs leave 600 ps to their receivers (-max) and must not
+# change before the mean arrival (-min 0).
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk_ref]
+set_input_delay {*}$outside -max 600 $inputs
+set_input_delay {*}$outside -min 30 $inputs
+set_output_delay {*}$outside -max 600 [concat $outputs [get_ports vc_pre]]
+set_output_delay {*}$outside -min 0 [concat $outputs [get_ports vc_pre]]
+
+# rst_n is asynchronous: it clears the three domains' reset synchronisers (sync2 with d = 1), whose
+# release is synchronised in each domain. Given on clk_ref's budget; its bound to every register it
+# reaches is one mon_clk period without latencies (so the three domains see the reset within one
+# of the fastest clock's cycles of each other), and its removal (hold) checks are dropped: the
+# release is resynchronised, so a removal miss costs one cycle of latency, not a wrong state.
+set_input_delay {*}$outside -max 600 [get_ports rst_n]
+set_input_delay {*}$outside -min 30 [get_ports rst_n]
+set_max_delay 744 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# mon_q: the monitor flop's decision, launched by mon_clk's rising edge at the monitor flop (the
+# clock at the port, before this block's tree) and taken by mon_count on mon_clk's falling edge.
+# Its window about the clock at the port, so that the flow times it against the real tree (no
+# reference pin). The present flop without a latch, from the monitor's circuit figures: q valid from
+# 32 / 43 / 61 ps after the rise (ff / tt / ss) until 26.5 / 35.1 / 49.1 ps after the fall, where it
+# returns to 0. -max: the latest settle after the rise (ss); -min: the earliest change after the
+# rise (ff); the return to 0 is launched by the fall: -clock_fall, -min its earliest (ff), -max its
+# latest (ss).
+set_input_delay -clock mon_clk -max 61 [get_ports mon_q]
+set_input_delay -clock mon_clk -min 32 [get_ports mon_q]
+set_input_delay -clock mon_clk -clock_fall -max 49.1 -add_delay [get_ports mon_q]
+set_input_delay -clock mon_clk -clock_fall -min 26.5 -add_delay [get_ports mon_q]

@@ -1,0 +1,10 @@
+# post_cts.tcl: the flow's POST_CTS_TCL (flow/flow.tcl). The stock step's own timing repair is off
+# (SKIP_CTS_REPAIR_TIMING = 1) because the port budgets follow the built tree: mark the tree built,
+# read the SDC again (GUPHI_SDC: the stock SDC_FILE is unset by this step), so that the budgets take
+# their reference pins at clk_ref's mean arrival, then repair setup and hold and legalise.
+set ::clock_tree_built 1
+source $::env(GUPHI_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,31 @@
+# plot_flow.py: docs/plots/flow_routed.png, a picture of guphi_ctrl's routed block from the flow's
+# final GDS (build/flow/results/asap7/guphi_ctrl/base/6_final.gds, made by flow/flow.tcl), drawn
+# with the kit's layer properties (the asap7 platform's KLayout/asap7.lyp) by KLayout's own
+# renderer (the klayout module of $PYTHON_EXE).
+# Run from the project's root: $PYTHON_EXE tools/plot_flow.py [GDS] [PNG]
+import os
+import sys
+
+import klayout.lay as lay
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(
+    root, "build", "flow", "results", "asap7", "guphi_ctrl", "base", "6_final.gds")
+png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "docs", "plots", "flow_routed.png")
+flow_home = os.environ.get("FLOW_HOME")
+if not flow_home:
+    sys.exit("error: FLOW_HOME is not set (the OpenROAD flow's folder, for the kit's layer properties)")
+lyp = os.path.join(flow_home, "platforms", "asap7", "KLayout", "asap7.lyp")
+for path, what in ((gds, "GDS"), (lyp, "layer properties")):
+    if not os.path.exists(path):
+        sys.exit(f"error: no {what} at {path}")
+
+view = lay.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, 900, 900)
+print(f"wrote {png}")
