@@ -57,15 +57,15 @@ test corners-empty {an empty report is an error} -body {
 
 # ---- detailed router
 test route-last {the final count, not the first} -body {
-    flow::parse_route [case route_ok.log]
+    flow::parse_route [case route_ok.txt]
 } -result 3
 
 test route-unfinished {a log cut before the router's end is an error} -body {
-    flow::parse_route [case route_cut.log]
+    flow::parse_route [case route_cut.txt]
 } -returnCodes error -match glob -result {*does not end*}
 
 test route-garbled {a count that is no number is an error} -body {
-    flow::parse_route [case route_garbled.log]
+    flow::parse_route [case route_garbled.txt]
 } -returnCodes error -match glob -result {*unparsed violation count*}
 
 test route-none {a log without a count is an error} -body {
@@ -99,7 +99,7 @@ test drc-not-xml {a text that is no report database is an error} -body {
 
 # ---- CPU of a step
 test cpu-known {user plus system seconds} -body {
-    format %.2f [flow::parse_cpu [case step.log]]
+    format %.2f [flow::parse_cpu [case step.txt]]
 } -result 58.21
 
 test cpu-missing {a log without its CPU line is an error} -body {
@@ -107,7 +107,7 @@ test cpu-missing {a log without its CPU line is an error} -body {
 } -returnCodes error -match glob -result {*0 CPU time lines*}
 
 test cpu-twice {two CPU lines in one step log are an error} -body {
-    set t [case step.log]
+    set t [case step.txt]
     flow::parse_cpu $t$t
 } -returnCodes error -match glob -result {*2 CPU time lines*}
 
@@ -124,7 +124,7 @@ test cpu-stage {steps go to their stages} -body {
 test cpu-by-stage-missing {a folder without the DRC's log is an error} -setup {
     set d [makeDirectory flowlogs]
     foreach n {1_2_yosys 2_1_floorplan 3_3_place_gp 4_1_cts 5_1_grt 5_2_route 6_report 6_1_merge} {
-        makeFile [case step.log] $n.log $d
+        makeFile [case step.txt] $n.log $d
     }
 } -body {
     flow::cpu_by_stage $d
@@ -135,10 +135,10 @@ test cpu-by-stage-missing {a folder without the DRC's log is an error} -setup {
 test cpu-by-stage-known {minutes by stage, summed over a stage's steps} -setup {
     set d [makeDirectory flowlogs2]
     foreach n {1_2_yosys 2_1_floorplan 3_3_place_gp 4_1_cts 5_1_grt 5_2_route 6_report 6_1_merge 6_drc} {
-        makeFile [case step.log] $n.log $d
+        makeFile [case step.txt] $n.log $d
     }
-    makeFile [case step.log] 3_1_place_gp_skip_io.log $d
-    makeFile [case step.log] 3_3_place_gp.tmp.log $d
+    makeFile [case step.txt] 3_1_place_gp_skip_io.log $d
+    makeFile [case step.txt] 3_3_place_gp.tmp.log $d
 } -body {
     set by [flow::cpu_by_stage $d]
     list [format %.4f [dict get $by place]] [format %.4f [dict get $by finish]] [format %.4f [dict get $by drc]]
