@@ -3,8 +3,8 @@
 # setup and hold slack at each of the flow's corners (OpenSTA's scenes: slow, fast), in the kit's
 # time unit (ps), into reports/6_corners.rpt, one line each: `setup CORNER SLACK`, `hold CORNER SLACK`.
 set out [open $::env(REPORTS_DIR)/6_corners.rpt w]
-foreach scene [get_scenes] {
-    set name [$scene name]
+foreach name [get_scenes] {
+    set scene [sta::find_scene $name]
     puts $out [format "setup %s %.2f" $name [sta::time_sta_ui [sta::worst_slack_scene $scene max]]]
     puts $out [format "hold %s %.2f" $name [sta::time_sta_ui [sta::worst_slack_scene $scene min]]]
 }
