@@ -23,19 +23,29 @@ set_timing_derate -late 1.05 -net_delay
 # ---- Crossings, as the RTL synchronises them (rtl/guphi_ctrl.sv's header). Each keeps a bound on
 # its data path without the clocks' latencies and drops the hold check, which between asynchronous
 # clocks has no meaning.
-# fb -> clk_ref: gray_cross's Gray count of fb's edges into sync2 on clk_ref. One bit changes at an
-# fb edge; the bits' skew must stay below fb's shortest period, so that any sample is a count the
-# source held.
+# fb -> clk_ref: gray_cross's Gray count of fb's edges into sync2 on clk_ref, and the watchdog's
+# flag into sync2 on clk_ref. One bit of the count changes at an fb edge; the bits' skew must stay
+# below fb's shortest period, so that any sample is a count the source held.
 set_max_delay 768 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ref]
-# clk_ref -> mon_clk: the ratio count (gray_cross, clk_ref's cycles in Gray code) and the request
-# toggle, each into sync2 on mon_clk. Bound: mon_clk's shortest period, below clk_ref's, so the Gray
+# clk_ref -> fb: the reference watchdog's ref_tog, one bit of clk_ref's 3-bit Gray count, into
+# sync2 on fb (ref_watch). Bound: fb's shortest period, below clk_ref's, so the Gray rule holds.
+set_max_delay 768 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fb]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb]
+# fb -> the ports lock and lol: each is a gate of lock detect's clk_ref flop and the watchdog's
+# flag, a flop on fb, so the flag reaches the ports asynchronously to clk_ref (a loss of the
+# reference while clk_ref is still). Bound: one clk_ref period from the flag's flop to the port,
+# output budget included, so that a receiver on the reference sees a loss within one of its cycles.
+set_max_delay 1777.8 -ignore_clock_latency -from [get_clocks fb] -to [get_ports {lock lol}]
+set_false_path -hold -from [get_clocks fb] -to [get_ports {lock lol}]
+# clk_ref -> mon_clk: clk_ref's cycles as a 3-bit Gray count and the request, a 2-bit Gray count,
+# each into sync2 on mon_clk. Bound: mon_clk's shortest period, below clk_ref's, so the Gray
 # rule (skew under the source's period) holds with room.
 set_max_delay 744 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks mon_clk]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks mon_clk]
-# mon_clk -> clk_ref: the acknowledge toggle into sync2 on clk_ref, and the count (ones, refs) that
-# crosses as data held by the handshake: it changes on the edge that flips ack and is read only
-# after ack has passed clk_ref's two synchroniser flops. Bound: one clk_ref period, so the held
+# mon_clk -> clk_ref: the acknowledge (a 2-bit Gray count) into sync2 on clk_ref, and the count
+# (ones, refs) that crosses as data held by the handshake: it is written before the acknowledge
+# changes and read only after the acknowledge has passed clk_ref's two synchroniser flops. Bound: one clk_ref period, so the held
 # data has settled before the synchronised ack can select it.
 set_max_delay 1777.8 -ignore_clock_latency -from [get_clocks mon_clk] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks mon_clk] -to [get_clocks clk_ref]
