@@ -21,11 +21,14 @@
 #   front (synthesis to routing): rtl/*.sv and *.svh, the SDC, post_cts.tcl, the settings (with the
 #     project's root taken out, so that a copy elsewhere matches). When it differs, or a routed
 #     result is missing, the build is removed and made again from synthesis to routing.
-#   back (fill, final report, GDS, DRC): the front stamp, post_fill.tcl, final_corners.tcl. When it
+#   back (fill, final report, GDS, DRC): the front stamp, post_fill.tcl, final_corners.tcl,
+#     drc_gds.py and this script. When it
 #     differs, or the DRC report is missing, the stock steps of fill and the final report run again
 #     (make do-finish), then the GDS (make do-gds) and the DRC.
 # The DRC: `klayout -zz -rd in_gds=... -rd report_file=... -r asap7.lydrc`, the stock `make drc`
 # recipe, timed like the flow's own steps into logs/.../6_drc.log; report reports/.../6_drc.lyrdb.
+# It reads results/.../6_final_drc.gds: the final GDS with the ports' pin shapes copied onto the
+# metals' drawing datatype, which is the only one the deck reads (flow/drc_gds.py).
 #
 # Exit status: non-zero when any step fails.
 
@@ -134,7 +137,7 @@ foreach f [lsort [glob -nocomplain -directory [file join $root rtl] *.svh]] {
 }
 set front_text "[string map [list $root @ROOT@] $config]\n[files_text $root [concat $rtl_rel {flow/guphi_ctrl.sdc flow/post_cts.tcl}]]"
 set front [stamp $front_text]
-set back [stamp "$front\n[files_text $root {flow/post_fill.tcl flow/final_corners.tcl}]"]
+set back [stamp "$front\n[files_text $root {flow/post_fill.tcl flow/final_corners.tcl flow/drc_gds.py flow/flow.tcl}]"]
 
 set results [file join $build results $platform $design base]
 set logs [file join $build logs $platform $design base]
@@ -171,12 +174,16 @@ if {!$back_ok} {
     run $build {*}$make do-gds
     set gds [file join $results 6_final.gds]
     if {![file exists $gds]} { error "flow: no GDS at $gds" }
+    # the deck reads each metal's drawing datatype only: the ports' pin shapes copied onto it
+    set drc_gds [file join $results 6_final_drc.gds]
+    if {![info exists ::env(PYTHON_EXE)]} { error "flow: PYTHON_EXE (a Python with the klayout module) is not set" }
+    run $build $::env(PYTHON_EXE) [file join $root flow drc_gds.py] $gds $drc_gds
     set deck [file join $flow_home platforms $platform drc asap7.lydrc]
     set time_fmt {Elapsed time: %E[h:]min:sec. CPU time: user %U sys %S (%P). Peak memory: %MKB.}
     set drc_out [file join $logs 6_drc.out]
-    puts "flow: klayout -zz -rd in_gds=$gds -r $deck (output: $drc_out)"
+    puts "flow: klayout -zz -rd in_gds=$drc_gds -r $deck (output: $drc_out)"
     if {[catch {exec /usr/bin/time -f $time_fmt -o [file join $logs 6_drc.time] \
-                    klayout -zz -rd in_gds=$gds -rd report_file=[file join $reports 6_drc.lyrdb] \
+                    klayout -zz -rd in_gds=$drc_gds -rd report_file=[file join $reports 6_drc.lyrdb] \
                     -r $deck > $drc_out 2>@1} msg]} {
         error "flow: the KLayout DRC failed (see $drc_out): $msg"
     }
