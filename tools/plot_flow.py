@@ -1,7 +1,7 @@
 # plot_flow.py: docs/plots/flow_routed.png, a picture of guphi_ctrl's routed block from the flow's
 # final GDS (build/flow/results/asap7/guphi_ctrl/base/6_final.gds, made by flow/flow.tcl), drawn
 # with the kit's layer properties (the asap7 platform's KLayout/asap7.lyp) by KLayout's own
-# renderer (the klayout module of $PYTHON_EXE).
+# renderer (the klayout module of $PYTHON_EXE): the metals M1 to M7 and their vias.
 # Run from the project's root: $PYTHON_EXE tools/plot_flow.py [GDS] [PNG]
 import os
 import sys
@@ -23,9 +23,17 @@ for path, what in ((gds, "GDS"), (lyp, "layer properties")):
 view = lay.LayoutView()
 view.load_layout(gds, 0)
 view.load_layer_props(lyp)
+# the routing: M1 to M7 and the vias between them, drawn datatype, in the kit's colours and
+# patterns; the base layers, boundaries and pins are hidden so the wiring shows
+shown = {19, 20, 30, 40, 50, 60, 70, 21, 25, 35, 45, 55, 65}
+it = view.begin_layers()
+while not it.at_end():
+    node = it.current()
+    node.visible = node.source_layer in shown and node.source_datatype == 0
+    it.next()
 view.max_hier()
 view.zoom_fit()
-view.set_config("background-color", "#ffffff")
+view.set_config("background-color", "#000000")
 view.set_config("grid-visible", "false")
-view.save_image(png, 900, 900)
+view.save_image(png, 700, 700)
 print(f"wrote {png}")
