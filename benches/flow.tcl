@@ -23,6 +23,11 @@
 # Also printed, not as figures: CPU by stage, and the DRC markers by rule and cell.
 #
 # Run through signoff: `signoff sim signoff/guphi.toml flow --out build/signoff/flow`.
+# That run on 08dd98b (the logic of add3af2), 2026-12-20, after a whole run from RTL (about 18
+# minutes of wall time to routing on 3 threads, 34 for the DRC on one): setup_slack_ps 181.6 (slow;
+# fast 235.79), hold_slack_ps 26.8 (fast; slow 36.55), route_violations 0 (719, 24, 0 in three
+# passes), drc_violations 100 (docs/failures/2026-12-20-flow-drc-markers.md), cpu_min 70.1: synth
+# 0.49, floorplan 0.75, place 2.22, cts 0.75, grt 4.65, route 24.22, finish 0.90, drc 36.17.
 
 source [file join [file dirname [info script]] .. lib bench.tcl]
 

@@ -3,6 +3,8 @@
 # with the kit's layer properties (the asap7 platform's KLayout/asap7.lyp) by KLayout's own
 # renderer (the klayout module of $PYTHON_EXE): the metals M1 to M7 and their vias.
 # Run from the project's root: $PYTHON_EXE tools/plot_flow.py [GDS] [PNG]
+# docs/plots/flow_routed.png: from the flow run of 2026-12-20 on the logic of add3af2 (the run in
+# benches/flow.tcl's header).
 import os
 import sys
 
