@@ -9,8 +9,8 @@
 // (guphi_ctrl: it changes every second reference cycle), taken through sync2: fb counts its own
 // cycles since ref_tog last changed, and LOST_FB_CYCLES = 32 of them with no change set `lost`.
 // While the reference runs, ref_tog changes every 2 reference cycles, at most about 6 fb cycles
-// (fb up to 1.2 GHz, the fastest band at ff, against 437.5 MHz at the least: 2.74 fb cycles a
-// reference cycle), so 32 is about five times that; the loss is seen 32 fb cycles (about 70 ns at
+// (fb up to 1.30 GHz, the vco bench's fastest ring at ff, 10.42 GHz, over 8, against 437.5 MHz at
+// the least: 2.98 fb cycles a reference cycle), so 32 is about five times that; the loss is seen 32 fb cycles (about 70 ns at
 // lock) after the last reference edge. `lost` falls again after CLEAR_CHANGES = 4 changes of ref_tog
 // (8 reference cycles): long after clk_ref's own sync2 of lost has seen it (two reference edges),
 // so the clk_ref side always takes a loss that ended (guphi_ctrl: lock low and lol set).
