@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep mon-nominal mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
+.PHONY: help netlists venv flow lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep mon-nominal mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -114,6 +114,14 @@ mon-spec: netlists venv ## the bench of the row monitor at CORNER, as CI runs it
 	$(call need,signoff)
 	$(call need_kit)
 	MON_SPEC_WORKERS=$(MON_SPEC_WORKERS) signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_spec_$(CORNER)
+
+flow: ## guphi_ctrl through the kit's stock OpenROAD flow and DRC deck (the bench flow, as CI runs it): about 70 CPU minutes from RTL
+	$(call need,signoff)
+	$(call need,openroad)
+	$(call need,yosys)
+	$(call need,klayout)
+	@test -n "$$FLOW_HOME" || { echo "error: FLOW_HOME is not set"; exit 1; }
+	signoff sim $(CONFIG) flow --out $(BUILD)/signoff/flow
 
 vc-pre-check: netlists ## vc_pre's leakage, injection and settling at CORNER (design aid)
 	$(call need,ngspice)

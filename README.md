@@ -145,7 +145,7 @@ wire_doubled_margins, loop_band_trial_window).
     make test      # the measurement and model tests, then `signoff run` whole on signoff/guphi.toml, then the pending list
 
 `make` alone lists every target (`netlists`, `vco`, `noise`, `behavioural`, `venv`, the design
-aids `cp-window`, `pi-linearity`, `mon-accuracy`, `vc-pre-check`, the 30-sample `pi-mc-sweep`, the specification's monitor bench `mon-spec`, the five-point `vco-curves`, `tuning` (the band table and the logic's tuning file from the vco bench), `margins`, ...); `CORNER=ss make lock` runs
+aids `cp-window`, `pi-linearity`, `mon-nominal`, `mon-accuracy`, `vc-pre-check`, the 30-sample `pi-mc-sweep`, the monitor row's bench `mon-spec`, the logic's layout `flow`, the five-point `vco-curves`, `tuning` (the band table and the logic's tuning file from the vco bench), `margins`, ...); `CORNER=ss make lock` runs
 another corner. CI (`.ci/run`) installs what it needs and runs `make test`.
 
 Only a run of `signoff` whose last line is **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
@@ -163,6 +163,10 @@ not yet met, and the parts of the specification not yet built.
   ngspice's CPU time from its `times`), Python 3 with venv (numpy, scipy and matplotlib are
   installed into `.venv` by `make venv`, for the phase-domain model and the plots).
 - The ASAP7 kit under `$PDK_ROOT` (`$PDK_ROOT/asap7`: BSIM-CMG models through OSDI).
+- For the logic's layout (bench `flow`): Yosys (with `read_slang` built in), OpenROAD and
+  OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME`, KLayout (the platform's DRC
+  deck), and `$PYTHON_EXE`, a Python with the klayout module (the GDS's pin shapes before the deck,
+  the routed block's plot).
 
 ## Layout of the tree
 
@@ -170,10 +174,11 @@ not yet met, and the parts of the specification not yet built.
 |---|---|
 | `cells/` | the leaf cells as xschem schematics and symbols, and the project's ASAP7 device symbols (`cells/README.md`) |
 | `spice/` | the levels above, as hand-written SPICE subcircuits: ring, div8, lane, monitor, guphi_pll, guphi_top |
-| `benches/` | the benches (Tcl command benches that write ngspice decks; `logic.tcl` and `reset.tcl` drive Verilator and Icarus on `benches/logic/`), and design aids named by what they measure (`behavioural.tcl`, `cp_window.tcl`, `vc_pre_check.tcl`; `pi_mc.tcl` and `monitor.tcl`, grown from the design aids pi_linearity.tcl and mon_accuracy.tcl, keep their design-aid modes behind `make pi-linearity` and `make mon-accuracy`) |
+| `benches/` | the benches (Tcl command benches that write ngspice decks; `logic.tcl` and `reset.tcl` drive Verilator and Icarus on `benches/logic/`, `flow.tcl` runs flow/flow.tcl and reads its reports; `monitor_spec.tcl` is the bench `monitor`), and design aids named by what they measure (`behavioural.tcl`, `cp_window.tcl`, `vc_pre_check.tcl`, `monitor.tcl`, the monitor on nominal devices and stand-in lane pulses, behind `make mon-nominal` and `make mon-accuracy`; `pi_mc.tcl` keeps its design-aid mode behind `make pi-linearity`) |
 | `rtl/` | the control logic `guphi_ctrl`, synthesisable SystemVerilog, one module a file; its register map and start-up sequence in `docs/registers.md` |
+| `flow/` | the logic's layout: `flow.tcl` takes guphi_ctrl through the kit's stock OpenROAD flow and DRC deck (into build/flow), with its SDC and hooks |
 | `model/` | the phase-domain model (NumPy, SciPy): loop gain and bandwidth, noise by source through the ring's ISF, the step response, lock time, and the generators of the band table and of the logic bench's tuning file |
 | `lib/` | the measurement library (`measure.tcl`) and what the benches share (`bench.tcl`) |
-| `tests/` | the measurement library's, the logic benches' parsers' and the model's tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | the measurement library's, the benches' parsers' and the model's tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere, `tests/faults/` the planted faults (each a patch whose first lines say it is a deliberate test bug; signoff/guphi.toml's `[[fault]]` entries apply them to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `docs/` | blocks and ports, the datasheet, plots, and `docs/failures/` (each design failure with its cause and fix) |
