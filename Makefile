@@ -140,10 +140,14 @@ test-model: venv ## the phase-domain model's own tests (closed forms, garbled in
 pending: ## print the pending list
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
+# signoff starts its jobs in the order of the locked limits' rows, so with one job a core the flow
+# bench (about 52 minutes of wall, the longest job) would start only after every other bench had
+# started; -j 20 starts all 17 jobs at once on the 8 cores (signoff/guphi.toml's minutes allow for it).
+SIGNOFF_JOBS ?= 20
 test: netlists venv test-measure test-model ## measurement and model tests, then signoff run whole, then the pending list
 	$(call need,signoff)
 	$(call need_kit)
-	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; signoff run -j $(SIGNOFF_JOBS) $$c || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
 clean: ## remove build outputs
