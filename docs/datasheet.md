@@ -320,59 +320,48 @@ is the worst sample of the 30-sample run of the lane before 2026-12-20 (3.38 ps,
 
 ## Phase monitor (bench `monitor`, schematic and model)
 
-mon_mux, mon_xor, mon_flop and mon_ring as transistors (spice/monitor.spice). Since 2026-12-20
-mon_flop is its sense amplifier and matched inverters without a latch (23 transistors; 27 with the
-latch, 21 before that): the latch held the last decision and moved the threshold (the previous
-decision now moves it by at most 0.0135 ps); q is valid while mon_clk is high and mon_count takes
-it on mon_clk's falling edge. mon_mux parks both outputs low at the select code 4'hF (16
-transistors on the static select lines, none on the signal path), which guphi_ctrl's sweep drives
-whenever no sweep runs; the sweep reads each pair both ways (a, b then b, a) and stores the mean;
-each count also counts the reference cycles of its 2^16 samples, and a reading whose ratio lies
-near 4096 p/q (q <= 12) is flagged in MONNEAR (docs/registers.md).
+mon_mux, mon_xor, mon_flop and mon_ring as transistors (spice/monitor.spice, 325 transistors).
+mon_flop is a StrongARM sense amplifier with matched output inverters and, since 2026-12-20, a hold
+latch after them (37 transistors; 23 without it): a transmission gate open while mon_clk is high
+and a clocked inverter holding while it is low, on a local clock of two inverters, so q takes each
+decision shortly after mon_clk rises and holds it until shortly after the next rise, whatever the
+sense amplifier does after mon_clk falls. mon_count takes q on mon_clk's falling edge, so the
+capture no longer races q's return to 0 (docs/failures/2026-12-20-mon-q-capture-race.md). q's window
+in transistors (benches/monitor.tcl, part qwin, 2026-12-20; far arrivals): stable from 431 / 663 /
+291 ps before the falling edge to 598 / 915 / 410 ps after it at tt / ss / ff; the flow's SDC states
+it (mon_q -max 158 ps after the rise, -min 0). The latch leaves the flop's memory of its last
+decision at 0.005 / 0.012 / 0.008 ps (tt / ss / ff) and f_mon unchanged. mon_mux parks both outputs
+low at the select code 4'hF, which guphi_ctrl's sweep drives whenever no sweep runs; the sweep reads
+each pair both ways and stores the mean; each count also counts the reference cycles of its 2^16
+samples, and a reading whose ratio lies near 4096 p/q (q <= 12) is flagged in MONNEAR
+(docs/registers.md).
 
-**The row's bench** (benches/monitor.tcl, as met since 2026-12-19): ten 4 GHz phases of known
-spacing (four of the eight adjacent pairs set off by +-2 ps) and stand-in lane outputs (ideal
-pulses at the phases of codes 37 and 94), each driven through 1 kohm and two inverters, nominal
-devices; mon_ring's frequency, the flop's aperture (the XOR stepped against the clock edge), the
-XOR's output over two periods a pair; the reading a model of the 2^16-sample counter fed by those
-waveforms (model/monitor.py), count / 2^16 x T/2, the common offset of the eight adjacent pairs
-taken off.
+**The row's bench** (benches/monitor_spec.tcl, since 2026-12-20): the real lane (spice/lane.spice
+with its bias cell) at eight known codes, eight unequal phase spacings, 8 seeded mismatch samples
+(seeds 3001 to 3008) on every device, each pair both ways, the flop's four thresholds found by
+bisection with the previous decision forced, the count model deciding each sample on the thresholds
+after its previous decision, over f_mon swept +-3 % about its own (61 points) and at the exact
+ratios p/q in that span, readings that the logic's ratio check flags left out; its units run in
+three worker processes. The CI run of b1fbb2e (2026-12-21):
 
-| corner | largest error (limit 1.5 ps) | spacing | set-off pairs | lane phases | mon_ring | flop's aperture, rise / fall |
-|---|---|---|---|---|---|---|
-| tt | 0.18 ps | 0.10 ps | 0.10 ps | 0.18 ps | 0.919 GHz | 10.53 / 10.53 ps |
-| ss | 0.42 ps | 0.09 ps | 0.08 ps | 0.42 ps | 0.601 GHz | 14.88 / 14.88 ps |
-| ff | 0.19 ps | 0.19 ps | 0.12 ps | 0.11 ps | 1.343 GHz | 7.95 / 7.95 ps |
+| corner | err_ps (limit 1.5 ps) | spacing | lanes | at its own f_mon | f_mon | flop thresholds rise1 / rise0 / fall1 / fall0 | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 0.829 ps | 0.812 ps | 0.829 ps | 0.813 ps | 0.919 GHz | 10.580 / 10.585 / 10.663 / 10.664 ps | 41.0 |
+| ss | **1.650 ps** | 1.175 ps | **1.650 ps** | 1.625 ps | 0.601 GHz | 14.888 / 14.877 / 15.480 / 15.492 ps | 41.2 |
+| ff | no figure | | | | | | |
 
-(`signoff sim signoff/guphi.toml monitor --corner C`, commit cbd13d0, 2026-12-20; before the flop's
-change, the CI run of 3d69170: 0.30, 0.42, 0.19 ps.)
+At ss the worst reading is sample 3 (seed 3003), lane 0 at code 16 against ph3: reduced decks at ss
+(2026-12-20, before the latch, when it read 1.657 ps) put it mostly on mon_mux's mismatch (1.15 ps)
+and the lane's slower output edge (0.40 ps) (docs/failures/2026-12-20-mon-lane-edge.md). At ff the
+bench stopped in its park unit's operating point (docs/failures/2026-12-21-mon-park-ff-op.md; before
+the latch it read 0.743 ps at ff, commit fadf37b). The count alone, on a fine sweep of 1201
+frequencies with ideal pulses, errs by up to 4.46 ps (tt) and 3.47 ps (ss) at ratios of q >= 13
+between the points the row reads (signoff/pending, monitor_ring_ratio). The monitor draws 85 uW
+running at tt (70 at ss) and 26 uW parked (24 at ss).
 
-**The monitor as the specification reads it** (benches/monitor_spec.tcl, `make mon-spec`, not
-the row's bench): the real lane (spice/lane.spice with its bias cell) at eight known codes, eight
-unequal phase spacings, 8 seeded mismatch samples on every device, each pair both ways, the flop's
-four thresholds (rise and fall, after a 1 and after a 0) found by bisection with the previous
-decision forced, the count model deciding each sample on the thresholds after its previous decision,
-over f_mon swept +-3 % about its own (61 points) and at the exact ratios p/q in that span, readings
-that the logic's ratio check flags (MONNEAR: within q + ceil(7.2/q) of 4096 p/q, q <= 12) left out
-and the edges of each flagged zone read. Since 2026-12-20 mon_flop is the sense amplifier and its
-matched inverters without the latch (23 transistors): q holds the decision while mon_clk is high and
-mon_count takes it on mon_clk's falling edge; its memory went from 0.10 / 0.50 / 0.02 ps to
-0.0045 / 0.0135 / 0.0035 ps. Runs of 2026-12-20 (`MON_BENCH=spec signoff sim
-signoff/guphi.toml monitor --corner C`), on the lane with the retiming latches and the even/odd
-multiplexer (commit fadf37b), and before it (the earlier lane, the same monitor, commit 891cde8
-for the circuits):
-
-| corner | err_ps (limit 1.5 ps) | spacing | lanes | on the 61-point grid | at its own f_mon | flop thresholds rise1 / rise0 / fall1 / fall0 | earlier lane | CPU minutes |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.861 ps | 0.753 ps | 0.861 ps | 0.832 ps | 0.822 ps | 10.526 / 10.521 / 10.559 / 10.563 ps | 0.930 ps | 36.2 |
-| ss | **1.657 ps** | 1.135 ps | **1.657 ps** | 1.599 ps | 1.537 ps | 14.919 / 14.907 / 15.152 / 15.165 ps | 1.433 ps | 34.9 |
-| ff | 0.743 ps | 0.653 ps | 0.743 ps | 0.729 ps | 0.722 ps | 7.977 / 7.973 / 7.983 / 7.982 ps | 0.787 ps | 37.6 |
-
-On this lane the bench misses at ss, by the lane readings (worst sample 2, f_mon 0.6115 GHz); what
-of the new lane moves them was not separated (docs/failures/2026-12-20-mon-lane-edge.md). The
-ratio check rejects about 3 % of ratios; at exact ratios of q >= 13 the count's own error stays
-(ratio_err_ps 1.40, 0.31, 0.43 ps at tt, ss, ff, ideal pulses; docs/failures/2026-12-20-mon-ring-ratio.md).
-The monitor draws 84 uW running at tt (70 at ss, 109 at ff) and 26 uW parked (24, 33).
+**The nominal bench** (benches/monitor.tcl, `make mon-nominal`; a design aid, the row's bench
+until 2026-12-20): stand-in lane pulses, nominal devices, f_mon at its own value; err_ps 0.168 /
+0.407 / 0.188 ps at tt / ss / ff with the hold latch (2026-12-20; 0.183 / 0.416 / 0.195 before it).
 
 ## Planted faults (signoff's faults check)
 
