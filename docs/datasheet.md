@@ -417,16 +417,20 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
   failure (high pulse under 0.4 T), one DNL of 1.075 LSB (above; docs/failures/2026-12-20-pi-ss-sweep.md);
   at tt 30 samples meet (INL 2.04 ps, DNL 0.62 LSB, least high pulse 104.2 ps); ff not run with 30
   samples on this lane.
-- **The monitor as the specification defines it**: the row is met by the bench that reads it with
-  ideal lane pulses, nominal devices and one f_mon; the bench to the specification's definition
-  meets it at tt and ff but reads 1.657 ps at ss on the lane with the retiming latches (the lane
-  readings; 1.433 ps on the lane before), so it is not yet the row's bench (above).
-- **The loop's window**: it starts 4 reference cycles after the step, before the slow real pole
-  (95 to 220 ns) has settled; freq_err_ppm reads the step's tail, beside the model's prediction of
-  it (signoff/pending, loop_window_settled).
-- **The budget**: CI took 48 minutes on 8 cores (the run of 8d85bce), inside the 60 aimed at; the
-  loop bench's job at ff 47 minutes of wall time, over the 45 aimed at (README).
+- **monitor**: read by the specification's bench since 2026-12-20, it misses at ss (1.650 ps, mostly
+  mon_mux's mismatch) and gave no figure at ff (the park unit's operating point) in the CI run of
+  b1fbb2e (above).
+- **flow_drc**: 100 markers of the kit's deck on the routed logic (72 in the design's own routing,
+  23 inside the kit's cells, 5 in the grid's via cells); the flow takes 70.1 CPU minutes against
+  an aim of 20 (above).
+- **The layout fault** (an M2 sliver after routing) is built and shown by hand, but is not a
+  `[[fault]]` entry while flow_drc fails without it (above).
+- **The loop's window**: it starts 4 reference cycles after the step, before the step has settled;
+  freq_err_ppm reads the step's tail, beside the model's prediction of it (signoff/pending,
+  loop_window_settled).
+- **The budget**: CI's time on 8 cores is over the 75 minutes aimed at (README, signoff/pending
+  ci_budget).
 - **Wire doubled**: lock missed at tt (the bench's preset step), no loop figure at ss and ff, no
-  model figure at ss (above).
-- Not built yet: guphi_ctrl through the OpenROAD flow (setup, hold, routing, DRC) and the four
-  planted faults. signoff/pending lists each, with the finds not yet mended.
+  model figure at ss, and the monitor's row bench not run with the wire doubled (above,
+  docs/margins.md, whose monitor figures are of the nominal bench).
+- signoff/pending lists each, with the finds not yet mended.
