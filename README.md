@@ -24,13 +24,13 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of 8d85bce (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`, 2026-12-20 16:05-16:53 UTC, SIGNOFF OPEN). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
+Made by `tools/results_table.tcl` from the CI run of b1fbb2e (`bash .ci/run` on a clean clone, `signoff run -j 20 signoff/guphi.toml`, 2026-12-21 00:23-02:03 UTC, SIGNOFF OPEN). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
 | row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 ppm | 79.2 ppm (tt) | tt: 20.8 % | tt: **-189.3 %** missed | met |
-| lock | loop.freq_err_ppm | at most 100 ppm | 84.77 ppm (ff) | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
-| spur | loop.spur_dbc | at most -33 dBc | -75.02 dBc (tt) | tt: 127.3 % | tt: 131.4 % (tt only) | met |
+| lock_tt | loop.freq_err_ppm | at most 100 ppm | 84.76 ppm (tt) | tt: 20.8 % | tt: **-189.3 %** missed | met |
+| lock | loop.freq_err_ppm | at most 100 ppm | 84.76 ppm (tt) | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
+| spur | loop.spur_dbc | at most -33 dBc | -77.36 dBc (ss) | tt: 127.3 % | tt: 131.4 % (tt only) | met |
 | power | loop.power_mw | at most 24 mW | 2.008 mW (tt) | tt: 91.6 % | tt: 91.6 % | met |
 | vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | ff: 12.8 % | ff: 13.8 % | met |
 | vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | ss: 35.8 % | ss: 27.2 % | met |
@@ -41,20 +41,20 @@ Made by `tools/results_table.tcl` from the CI run of 8d85bce (`bash .ci/run` on 
 | bw_high | model.bw_max_mhz | at most 15 MHz | 13.25 MHz (ff) | ff: 11.6 % | ff: 13.5 % (tt, ff only) | met |
 | peaking | model.peaking_db | at most 2 dB | 1.533 dB (ff) | ff: 23.3 % | tt: 22.1 % (tt, ff only) | met |
 | lock_time | model.lock_us | at most 3 us (stretch) | 2.854 us (ss) | ss: **4.9 %** under 10 % | tt: 16.7 % (tt, ff only) | met |
-| model_step | loop.step_err_pct | at most 20 % | 7.005 % (ss) | ss: 65.0 % | tt: 90.3 % (tt only) | met |
+| model_step | loop.step_err_pct | at most 20 % | 6.845 % (ff) | ss: 65.0 % | tt: 90.3 % (tt only) | met |
 | pi_inl | pi_mc.inl_ps | at most 4 ps | 2.472 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
 | pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5938 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
 | pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
 | spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | ss: 17.0 % | ss: 15.6 % | met |
 | ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
-| monitor | monitor.err_ps | at most 1.5 ps | 0.4161 ps (ss) | ss: 72.3 % | ss: 21.0 % | met |
+| monitor | monitor.err_ps | at most 1.5 ps | 1.65 ps (ss) | ss: 72.3 % | ss: 21.0 % | missed at ss, tt only; pending |
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
-| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.49 % (tt) | tt: 10.5 % | no value | met |
+| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.53 % (tt) | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
-| flow_setup | flow.setup_slack_ps | at least 0 ps | - | no value | no value | no value; pending |
-| flow_hold | flow.hold_slack_ps | at least 0 ps | - | no value | no value | no value; pending |
-| flow_route | flow.route_violations | at most 0 violations | - | no value | no value | no value; pending |
-| flow_drc | flow.drc_violations | at most 0 violations | - | no value | no value | no value; pending |
+| flow_setup | flow.setup_slack_ps | at least 0 ps | 181.6 ps (tt) | no value | no value | met |
+| flow_hold | flow.hold_slack_ps | at least 0 ps | 26.8 ps (tt) | no value | no value | met |
+| flow_route | flow.route_violations | at most 0 violations | 0 violations (tt) | no value | no value | met |
+| flow_drc | flow.drc_violations | at most 0 violations | 100 violations (tt) | no value | no value | missed; pending |
 <!-- results:end -->
 
 ## Cost of the benches
@@ -64,54 +64,61 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| logic | tt | - | - | 1.2 |
-| loop | tt | 909 | 100.8 | 34.5 |
-| loop | ss | 909 | 100.8 | 24.9 |
-| loop | ff | 909 | 100.8 | 38.7 |
-| model | tt | 645 | 28.4 | 4.0 |
-| model | ss | 645 | 28.3 | 4.0 |
-| model | ff | 645 | 30.2 | 4.3 |
-| monitor | tt | 351 | 96.0 | 6.7 |
-| monitor | ss | 351 | 96.0 | 5.2 |
-| monitor | ff | 351 | 96.0 | 5.4 |
-| pi_mc | tt | 787 | 146.0 | 34.7 |
-| pi_mc | ss | 787 | 146.1 | 33.2 |
-| pi_mc | ff | 787 | 145.9 | 34.7 |
+| flow | tt | - | - | 76.8 |
+| logic | tt | - | - | 2.2 |
+| loop | tt | 923 | 100.8 | 42.1 |
+| loop | ss | 923 | 100.8 | 25.4 |
+| loop | ff | 923 | 100.8 | 46.6 |
+| model | tt | 645 | 28.4 | 4.2 |
+| model | ss | 645 | 28.3 | 4.1 |
+| model | ff | 645 | 30.2 | 5.4 |
+| monitor | tt | 936 | 129.3 | 41.0 |
+| monitor | ss | 936 | 137.9 | 41.2 |
+| pi_mc | tt | 787 | 146.0 | 38.2 |
+| pi_mc | ss | 787 | 146.1 | 36.4 |
+| pi_mc | ff | 787 | 145.9 | 38.6 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 10.5 |
-| ring_mc | ss | 997 | 46.4 | 10.1 |
-| ring_mc | ff | 997 | 45.2 | 14.0 |
-| vco | tt | 645 | 70.2 | 11.0 |
-| vco | ss | 645 | 98.3 | 13.3 |
-| vco | ff | 645 | 53.6 | 11.7 |
-| all | | | | 301.9 |
+| ring_mc | tt | 997 | 45.2 | 11.7 |
+| ring_mc | ss | 997 | 46.4 | 11.3 |
+| ring_mc | ff | 997 | 45.2 | 15.5 |
+| vco | tt | 645 | 70.2 | 12.4 |
+| vco | ss | 645 | 98.3 | 14.4 |
+| vco | ff | 645 | 53.6 | 13.4 |
+| all | | | | 480.9 |
 <!-- cost:end -->
 
-That run took 2887 s (48 minutes) on 8 cores, 20 jobs, at most eight side by side: inside the 60
-minutes that CI aims at before the flow and faults (the run of 2bf8d32 took 70). The longest jobs
-are the loop bench's: about 42, 32 and 47 minutes of wall time at tt, ss, ff (from the run folder's
-file times), ff still over the 45-minute aim for a job; each bench's `minutes` in
-signoff/guphi.toml is at least twice its job's wall time in that run (loop 180, pi_mc 150 for
-about 25, vco 60 for 15, ring_mc 30 for 12, model 30 for 5, monitor 60 for 10, logic 20 for 1).
-All benches at all corners took 302 CPU minutes (376 in the run of 2bf8d32).
-What was done for the budget, 2026-12-20: the nominal benches (loop, vco, model, monitor) merge
+That run took 5974 s (99.6 minutes) on 8 cores: the tests, then `signoff run -j 20` with its 21
+jobs all started at once (signoff starts jobs in the order of the locked limits' rows, which puts
+the flow bench, the longest job, last; with one job a core it would have started about 50 minutes
+in), the spec check 5424 s, then the three faults side by side, 376 s. That is over the 75 minutes
+CI aims at, and the jobs over the 45 aimed at for one (signoff/pending, ci_budget): each job's wall
+time from the run folder's file times, flow 90 minutes (synthesis to routing about 58 on three
+threads, then the kit's DRC deck about 41 on one), loop 79 / 63 / 84 at tt / ss / ff, pi_mc 56 to
+57, monitor 51 / 52 / 48 (ff stopped, below), vco 44 to 49, ring_mc 22 to 33, model 17 to 24,
+logic 8, reset under 1; each bench's `minutes` in signoff/guphi.toml is at least twice its job's
+wall time in that run (flow 180, loop 180, pi_mc 180, monitor 150, vco 120, ring_mc 90, model 60,
+logic 60, reset 30). All benches at all corners took 481 CPU minutes (302 in the run of 8d85bce,
+before the flow and the monitor row's bench: 77 and 82 of them; the monitor's ff run is not counted).
+The row monitor is read by the specification's bench, benches/monitor_spec.tcl, since 2026-12-20:
+it misses at ss (1.650 ps) and at ff stopped in its park unit's operating point
+(docs/failures/2026-12-21-mon-park-ff-op.md); its margins in the table, from docs/margins.md, are
+of the nominal bench that read the row before (signoff/pending, wire_doubled_margins).
+What was done for the budget before, 2026-12-20: the nominal benches (loop, vco, model, monitor) merge
 each cell's identical parallel legs into one with `m` = K on every device (lib/merge.tcl: ring_stage
 88 -> 36 devices, phase_buf 20 -> 4, pi_out 28 -> 16; the vco and model decks 1153 -> 645, with the
 lane's new pi_mux), exact to the solver's tolerance (the benches' headers give the checks); in the
 loop bench the monitor idles as in mission mode, each lane's identical DC-coded legs and retiming
 latches merge with a per-device `m`, and both lanes, at one code, are one lane twice over
-(merge::tree_times; 1076 -> 909 devices, and fewer Newton iterations a time point: 4.0 against 5.5
-in a 1 ns excerpt), the first open-loop pair is placed about an estimate of vc* so that one pair
-serves, and the closed loop starts from that pair's second run; pi_mc drives its phases with smooth
-ring-like sources; the vco bench runs four control voltages a band (`make vco-curves` runs five).
-The loop's CPU went from 53.5, 33.9 and 58.9 minutes (the run of 2bf8d32) to 34.5, 24.9 and 38.7.
-Its maximum steps (4, 5 and 3 ps at tt, ss, ff) are those at which its deck ran every run to its
-end: the Newton divergences that stop a run ("timestep too small", which signoff voids) come and go
-with the exact sequence of time points, and a deck runs the same every time
-(docs/failures/2026-12-20-loop-lane-pair-stops.md). pi_mc runs 4 of its 30 samples a corner in CI
-(30 cost 278 CPU minutes at ss; the three corners about 870, more than CI's 8 cores give in 60
-minutes). The monitor as the specification reads it (`make mon-spec`, about 36 CPU minutes a
-corner) is not in CI (signoff/pending, monitor_spec_bench).
+(merge::tree_times; 1076 -> 909 devices, 923 with mon_flop's hold latch), the first open-loop pair
+is placed about an estimate of vc* so that one pair serves, and the closed loop starts from that
+pair's second run; pi_mc drives its phases with smooth ring-like sources; the vco bench runs four
+control voltages a band (`make vco-curves` runs five). The loop's maximum steps (4, 5 and 3 ps at
+tt, ss, ff) are those at which its deck ran every run to its end: the Newton divergences that stop
+a run ("timestep too small", which signoff voids) come and go with the exact sequence of time
+points, and a deck runs the same every time (docs/failures/2026-12-20-loop-lane-pair-stops.md);
+with the hold latch the three corners ran to their end again (2026-12-20, and in this run).
+pi_mc runs 4 of its 30 samples a corner in CI (30 cost 278 CPU minutes at ss; the three corners
+about 870).
 
 The loop bench simulates the least its figures need. A band search of four open-loop runs of
 1.6 ns at VC_MID on the deck itself, a pair of open-loop runs of 3 ns about an estimate of vc* from
@@ -123,7 +130,7 @@ control voltages a run (benches/vco.tcl). The model bench runs two short open-lo
 band it uses, one kicked transient for the ring's ISF, and DC, AC and noise analyses
 (benches/model.tcl). ring_mc runs each of its 30 samples for 1.16 ns (a second run where the
 sample's frequency is more than 0.5 % off 4 GHz), pi_mc each sample for 36 ns (one code a cycle,
-the first code of each segment held two), the monitor 96 ns in all.
+the first code of each segment held two), the monitor row's bench about 130 to 140 ns a corner over its units (the cost table).
 
 `make margins` is not part of CI: neither `make test` nor `.ci/run` runs it. It runs every bench of
 signoff/guphi.toml that has corners (the list is read from that file) at every corner again with

@@ -12,8 +12,8 @@ Every figure here says where it comes from: **schematic** (transistors, the xsch
 extracted; wire load `cwire` on every local net), **model** (the phase-domain model fed with block
 simulations), **logic** (the RTL in its own benches), or **design check** (a designer's own bench,
 not a signoff row). The rows against the specification's limits, with their worst corner, are in
-the README's table, made from the CI run it names (`bash .ci/run` on a clean clone of 8d85bce,
-2026-12-20, 16:05 to 16:53 UTC); the figures below name their runs (a deck runs the same every
+the README's table, made from the CI run it names (`bash .ci/run` on a clean clone of b1fbb2e,
+2026-12-21, 00:23 to 02:03 UTC); the figures below name their runs (a deck runs the same every
 time, so a run of the same deck gives the CI run's figures).
 
 Corners: tt (0.7 V, 25 C), ss (0.665 V, 100 C, rscale 1.2, cscale 1.1), ff (0.735 V, 0 C, rscale
@@ -348,7 +348,7 @@ three worker processes. The CI run of b1fbb2e (2026-12-21):
 |---|---|---|---|---|---|---|---|
 | tt | 0.829 ps | 0.812 ps | 0.829 ps | 0.813 ps | 0.919 GHz | 10.580 / 10.585 / 10.663 / 10.664 ps | 41.0 |
 | ss | **1.650 ps** | 1.175 ps | **1.650 ps** | 1.625 ps | 0.601 GHz | 14.888 / 14.877 / 15.480 / 15.492 ps | 41.2 |
-| ff | no figure | | | | | | |
+| ff | no figure (the bench stopped) | | | | | | |
 
 At ss the worst reading is sample 3 (seed 3003), lane 0 at code 16 against ph3: reduced decks at ss
 (2026-12-20, before the latch, when it read 1.657 ps) put it mostly on mon_mux's mismatch (1.15 ps)
