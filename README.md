@@ -92,8 +92,8 @@ jobs all started at once (signoff starts jobs in the order of the locked limits'
 the flow bench, the longest job, last; with one job a core it would have started about 50 minutes
 in), the spec check 5424 s, then the three faults side by side, 376 s. That is over the 75 minutes
 CI aims at, and the jobs over the 45 aimed at for one (signoff/pending, ci_budget): each job's wall
-time from the run folder's file times, flow 90 minutes (synthesis to routing about 58 on three
-threads, then the kit's DRC deck about 41 on one), loop 79 / 63 / 84 at tt / ss / ff, pi_mc 56 to
+time from the run folder's file times, flow 90 minutes (synthesis to routing about 57 on three
+threads, then the kit's DRC deck about 34 on one), loop 79 / 63 / 84 at tt / ss / ff, pi_mc 56 to
 57, monitor 51 / 52 / 48 (ff stopped, below), vco 44 to 49, ring_mc 22 to 33, model 17 to 24,
 logic 8, reset under 1; each bench's `minutes` in signoff/guphi.toml is at least twice its job's
 wall time in that run (flow 180, loop 180, pi_mc 180, monitor 150, vco 120, ring_mc 90, model 60,
