@@ -511,7 +511,11 @@ proc lane_latency {dir vdd} {
 
 # the monitor parked, as the logic leaves it outside a sweep: sa = sb = 4'hF (mon_mux's park code),
 # en low, the phases and lanes running (stand-ins on the lane pins); nominal devices. The mean
-# supply power of spice/monitor.spice over the last 2 of 4 periods (uW).
+# supply power of spice/monitor.spice over the last 2 of 4 periods (uW). A run whose operating
+# point fails, or whose way to it meets a singular matrix (op_failed; at ff in the CI run of b1fbb2e:
+# docs/failures/2026-12-21-mon-park-ff-op.md), is voided and run again from zero (uic) with mon_flop's
+# hold latch set (.ic) to the decision that the parked inputs give (a = b = 0: y - yb < 0, a 0: x =
+# vdd, q = 0); that run is checked as every other.
 proc park_power {dir vdd lat} {
     global T PHERR
     set d [bench::deck_head "monitor bench: parked" {spice/monitor.spice}]
@@ -525,9 +529,34 @@ proc park_power {dir vdd lat} {
     append d "Xmon in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 0 q sclk vdm 0 monitor\n"
     append d "Cq q 0 {1f*cscale}\nCsclk sclk 0 {1f*cscale}\n"
     set tstop [expr {4*$T}]
-    append d ".control\ntran 0.2p ${tstop}p 0 1p\nmeas tran idm avg i(vdm) from=[expr {2*$T}]p to=${tstop}p\n[tran_end]\n.endc\n.end\n"
-    set log [run $dir park $d [expr {$tstop*1e-12}]]
+    set ctl "meas tran idm avg i(vdm) from=[expr {2*$T}]p to=${tstop}p\n[tran_end]\n.endc\n.end\n"
+    if {[catch {run $dir park "$d.control\ntran 0.2p ${tstop}p 0 1p\n$ctl" [expr {$tstop*1e-12}]} log]} {
+        set fh [open [file join $dir park.log] r]; set txt [read $fh]; close $fh
+        if {![op_failed $txt]} { error $log }
+        foreach x {cir log} { file rename -force [file join $dir park.$x] [file join $dir park_op.$x] }
+        puts "note: park: its operating point failed or met a singular matrix (park_op.log); run again from zero (uic), the hold latch at q = 0"
+        append d ".ic v(xmon.xflop.x)=$vdd v(q)=0\n"
+        set log [run $dir park "$d.control\ntran 0.2p ${tstop}p 0 1p uic\n$ctl" [expr {$tstop*1e-12}]]
+    }
     return [expr {-[logval $log idm park] * $vdd * 1e6}]
+}
+
+# Whether a voided run's log TXT failed in its operating point: ngspice found none ("operating point
+# could not be simulated"), or a singular matrix came before the transient's first point ("Initial
+# Transient Solution") and the transient itself met none of bench::ngspice's errors and no singular
+# matrix. At 0 C (ff) ngspice's direct Newton iteration finds no operating point for mon_ring,
+# mon_mux or mon_flop alone, and its dynamic gmin stepping may pass a singular matrix on its way
+# (mon_ring alone, en low, ff, 2026-12-21: at n.xr.nb2p#t). Any other failure is not one.
+proc op_failed {txt} {
+    if {[string match "*operating point could not be simulated*" $txt]} { return 1 }
+    set i [string first "Initial Transient Solution" $txt]
+    if {$i < 0 || ![regexp -nocase {singular matrix} [string range $txt 0 $i]]} { return 0 }
+    foreach line [split [string range $txt $i end] \n] {
+        foreach pattern [concat $bench::ngspice_errors [list $bench::singular]] {
+            if {[regexp -- $pattern $line]} { return 0 }
+        }
+    }
+    return 1
 }
 
 # ---- acc ---------------------------------------------------------------------------------------------
@@ -624,12 +653,13 @@ proc acc_circuit {vdd P code lane lat with_lane} {
 }
 proc acc_run {dir name vdd circ tstop alters} {
     # a deck whose operating point ngspice does not find (gmin and source stepping fail; met on a
-    # lane deck with its mismatch, ss) is run again from zero (uic): the supplies and sources are
-    # there from t = 0 and the circuit starts within the first cycles before the measured ones
+    # lane deck with its mismatch, ss), or whose way to it meets a singular matrix (op_failed), is run
+    # again from zero (uic): the supplies and sources are there from t = 0 and the circuit starts
+    # within the first cycles before the measured ones
     if {[catch {acc_run1 $dir $name $vdd $circ $tstop $alters ""} log]} {
         set fh [open [file join $dir $name.log] r]; set txt [read $fh]; close $fh
-        if {![string match "*operating point could not be simulated*" $txt]} { error $log }
-        puts "note: $name: no operating point; run again from zero (uic)"
+        if {![op_failed $txt]} { error $log }
+        puts "note: $name: no operating point, or a singular matrix on its way to one; run again from zero (uic)"
         set log [acc_run1 $dir $name $vdd $circ $tstop $alters " uic"]
     }
     return $log

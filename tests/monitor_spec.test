@@ -95,6 +95,16 @@ test draws-1 {the same seed gives the same draws, another seed others, sigma set
 
 # ---- the workers' results -------------------------------------------------------------------------
 set ::wtmp [file join [tcltest::temporaryDirectory] monitor_spec_pool]
+test op_failed-1 {a run voided in its operating point: none found, or a singular matrix before the transient's first point} -body {
+    set found "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes n.x#t and vdm#branch\nNote: Dynamic gmin stepping completed\n\nInitial Transient Solution\n"
+    set none "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nError: The operating point could not be simulated successfully.\n"
+    set late "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\nInitial Transient Solution\nWarning: singular matrix:  check node n.y#t\n"
+    set step "Initial Transient Solution\nError: timestep too small\n"
+    set both "Warning: singular matrix:  check node n.x#t\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\ndoAnalyses: TRAN:  Timestep too small\n"
+    set noinit "Warning: singular matrix:  check node n.x#t\n"
+    list [op_failed $found] [op_failed $none] [op_failed $late] [op_failed $step] [op_failed $both] [op_failed $noinit] [op_failed ""]
+} -result {1 1 0 0 0 0 0}
+
 file delete -force $::wtmp
 file mkdir $::wtmp
 proc ::wfile {name text} {
