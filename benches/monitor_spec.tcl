@@ -6,7 +6,9 @@
 # mon-nominal`: stand-in lane pulses, nominal devices, f_mon at its own value; a design aid, not a
 # row). On the lane with the retiming latches and the even/odd multiplexer it meets the row at tt
 # and ff and misses it at ss (err_ps 0.861, 1.657, 0.743 ps, commit fadf37b, 2026-12-20, and the run
-# below), mostly from mon_mux's mismatch on the lane pairs (docs/failures/2026-12-20-mon-lane-edge.md).
+# below; on mon_flop with its hold latch 0.829 and 1.650 ps at tt and ss in the CI run of b1fbb2e
+# and 0.759 ps at ff in the run of 2026-12-21 below), mostly from mon_mux's mismatch on the lane
+# pairs (docs/failures/2026-12-20-mon-lane-edge.md).
 # It was benches/monitor.tcl on the branch where it was built (the runs of 2026-12-20 in this
 # header); before that mon_accuracy.tcl and mon_dev.tcl.
 #
@@ -73,13 +75,18 @@
 #         its a input at vdd/2 that comes 0.5 to 1.5 periods after its selects changed; the window
 #         and its 40 ps margins end before the next change; 1.5 periods of tail. Maximum step 2 ps
 #         (acc_run1's default; MON_ACC_TMAX, a design-check knob in ps that signoff never sets,
-#         sets another). A deck without an operating point is run again from zero (uic).
+#         sets another). A deck without an operating point, or whose way to one meets a singular
+#         matrix (op_failed), is run again from zero (uic).
 #   lat   (for acc) the lane alone, nominal, code 0, 6 periods: its latency modulo T (out's rising
 #         crossings against in0's over the last two periods), which places the lane's pair. Maximum
 #         step 2 ps.
 #   park  (for acc) spice/monitor.spice nominal with sa = sb = 4'hF and en low, the inputs running:
 #         power_parked_uw, the mean supply power over the last 2 of 4 periods, maximum step 1 ps. (mon_mux's park code
 #         is another part's change; on a mux without it, code 15 selects lane 1 on both paths.)
+#         A run without an operating point, or whose way to one meets a singular matrix (op_failed),
+#         is voided (kept as park_op.cir, park_op.log) and run again from zero (uic) with mon_flop's
+#         hold latch set (.ic) to the parked inputs' decision (x = vdd, q = 0); at ff it is
+#         (docs/failures/2026-12-21-mon-park-ff-op.md), at tt and ss it is not.
 #   cin   (only when MON_PARTS names it) mon_mux alone, sa = 0, sb = 1: the charge each in pin
 #         draws over its own 20 ps rising edge, over vdd: mux_cin_ff, mux_cin_spread_pct. Maximum
 #         step 0.5 ps.
@@ -161,7 +168,41 @@
 #       ph0, f_mon 0.8972 GHz, +0.861 ps; 7 rejected (1 of the grid); flop_agree 27, flop_disagree
 #       0; the lane decks of samples 1 to 5 and 8 ran from zero. cpu_min 40.69; the job whole 44.5
 #       CPU minutes; wall 21.1 minutes. err_ps as the unsplit bench's run of fadf37b (0.861).
-#   ff  not run split; the unsplit run of fadf37b read 0.743 ps.
+#   ff  not run split on those circuits; the unsplit run of fadf37b read 0.743 ps.
+# On mon_flop with its hold latch (the circuits of b1fbb2e, unchanged to this bench's park fallback,
+# commit fe8353f), 3 workers:
+#   tt, ss  the CI run of b1fbb2e (2026-12-21, every bench side by side on 8 cores): err_ps 0.829 /
+#       1.650 (lane_err_ps alike; spacing_err_ps 0.812 / 1.175), err_ps_grid 0.829 / 1.640,
+#       err_ps_nominal_f 0.813 / 1.625; the worst readings sample 1, lane 0 at code 37 against ph0,
+#       0.9227 GHz, +0.829 ps, and sample 3, lane 0 at code 16 against ph3, 0.6115 GHz, -1.650 ps;
+#       thresholds 10.5795 / 10.5845 / 10.6625 / 10.664 and 14.888 / 14.877 / 15.48 / 15.492,
+#       memory 0.005 / 0.012; 7 / 11 frequencies rejected (1 / 2 of the grid); flop_agree 30 / 18,
+#       flop_disagree 0; power_run_uw 84.76 / 69.90, power_parked_uw 26.499 / 24.247; cpu_min 40.96
+#       / 41.23, wall 51.6 / 52.9 minutes. At ff that run stopped in park (a singular matrix on the
+#       way to its operating point). The park deck at tt and ss run alone with fe8353f (2026-12-21):
+#       its text the same past the include lines, its power the same to every digit.
+#   ff  `MON_SPEC_WORKERS=3 signoff sim signoff/guphi.toml monitor --corner ff --out
+#       build/signoff/mon_ff2`, commit fe8353f, 2026-12-21 04:18-04:33 UTC, beside other simulations
+#       (load 3.6 to 5.3 on 8 cores): thresholds 8.0215 / 8.0295 / 8.0275 / 8.034, memory 0.008; err_ps
+#       0.759 (lane_err_ps 0.759, spacing_err_ps 0.651), err_ps_grid 0.759, err_ps_nominal_f 0.728:
+#       within the row's 1.5 ps. The worst reading: sample 6 (seed 3006; worst_sample 5), lane 1 at
+#       code 27 against ph2, f_mon 1.3340 GHz, -0.759 ps. 3 frequencies rejected (0 of the grid);
+#       flop_agree 53, flop_disagree 0; f_mon 1.3434 GHz (f_mon_acc 1.3370); power_run_uw 109.41,
+#       power_parked_uw 32.574 (park's operating point met the singular matrix and ran again from
+#       zero; 32.548 in the voided run); ratio_err_ps 2.535; the lane decks of samples 1, 3, 5, 6
+#       and 8 and the spacing deck of sample 1 ran from zero. cpu_min 39.16 (the ngspice runs); the
+#       job whole 42.4 CPU minutes; wall 14.9 minutes. Its sixteen pairs files and its ring,
+#       thr and lat results are those of the CI run at ff byte for byte.
+# Where the CPU time goes (ngspice's user and system time by unit, the CI run of b1fbb2e at tt / ss
+# / ff, then the ff run above; a run's simulated time and maximum step): the 8 lane decks
+# (acc_sNN_l, 1.975 ns, 2 ps) 1068 / 1038 / 1056 s, 996 s, 42 to 44 %, of it 250 to 320 s the
+# first runs of the 4 or 5 lane decks whose operating point failed (the stepping alone, 46 to 72 s
+# each), before their runs from zero (70 to 94 s each; a lane deck whose operating point is found
+# 91 to 132 s); the 8 spacing decks (acc_sNN_s, 7.55 ns, 2 ps) 1004 / 974 / 1047 s, 998 s, 39 to
+# 43 %; thr (15 runs of 1.64 / 2.21 / 1.29 ns, 1 ps) 294 / 377 / 252 s, 233 s, 9 to 15 %; lat (1.5
+# ns, 2 ps) 40 to 48 s; ring (26 ns, 2 ps) 22 to 25 s; park (1 ns, 1 ps) 20 s, 52 to 53 s at ff with
+# its voided run; the device listings 0.1 s a unit. The model's reading and the Tcl: about 3 CPU
+# minutes more (the job whole against cpu_min).
 #   The model's reading in 4 processes (model/monitor.py --jobs 4, the bench's call since these
 #       runs, which read in one process), 2026-12-20: on the ss run's pairs files the same figures
 #       and monitor.csv byte for byte as that run's reading (the model as of 9da9969, one process),
