@@ -169,6 +169,18 @@
 #       0; the lane decks of samples 1 to 5 and 8 ran from zero. cpu_min 40.69; the job whole 44.5
 #       CPU minutes; wall 21.1 minutes. err_ps as the unsplit bench's run of fadf37b (0.861).
 #   ff  not run split on those circuits; the unsplit run of fadf37b read 0.743 ps.
+#   The model's reading in 4 processes (model/monitor.py --jobs 4, the bench's call since these
+#       runs, which read in one process), 2026-12-20: on the ss run's pairs files the same figures
+#       and monitor.csv byte for byte as that run's reading (the model as of 9da9969, one process),
+#       104 s of wall time; on the tt run's the same as that run's (this model, one process) and as
+#       the model as of 9da9969 (one process, 190 s), 72 s.
+#   The split against the unsplit bench, ss, 2026-12-20 21:50-22:00 UTC: this file as of 9da9969
+#       (one process; `MON_BENCH=spec MON_PARTS="ring thr acc" MON_SAMPLES=1 signoff sim
+#       signoff/guphi.toml monitor --corner ss --out build/signoff/monspec_ref_ss`, 8.96 CPU
+#       minutes, 9.05 minutes of wall time) against the ss run above: f_mon, the four thresholds,
+#       the lane's latency and park's power the same to every printed digit; sample 1's two decks
+#       the same text past their include lines, and their pairs files (the model's input) the same
+#       byte for byte.
 # On mon_flop with its hold latch (the circuits of b1fbb2e, unchanged to this bench's park fallback,
 # commit fe8353f), 3 workers:
 #   tt, ss  the CI run of b1fbb2e (2026-12-21, every bench side by side on 8 cores): err_ps 0.829 /
@@ -196,25 +208,12 @@
 # Where the CPU time goes (ngspice's user and system time by unit, the CI run of b1fbb2e at tt / ss
 # / ff, then the ff run above; a run's simulated time and maximum step): the 8 lane decks
 # (acc_sNN_l, 1.975 ns, 2 ps) 1068 / 1038 / 1056 s, 996 s, 42 to 44 %, of it 250 to 320 s the
-# first runs of the 4 or 5 lane decks whose operating point failed (the stepping alone, 46 to 72 s
-# each), before their runs from zero (70 to 94 s each; a lane deck whose operating point is found
-# 91 to 132 s); the 8 spacing decks (acc_sNN_s, 7.55 ns, 2 ps) 1004 / 974 / 1047 s, 998 s, 39 to
+# first runs of the 4 or 5 lane decks whose operating point failed (46 to 72 s each), before their
+# runs from zero (70 to 94 s each; a lane deck whose operating point is found 91 to 132 s); the 8 spacing decks (acc_sNN_s, 7.55 ns, 2 ps) 1004 / 974 / 1047 s, 998 s, 39 to
 # 43 %; thr (15 runs of 1.64 / 2.21 / 1.29 ns, 1 ps) 294 / 377 / 252 s, 233 s, 9 to 15 %; lat (1.5
 # ns, 2 ps) 40 to 48 s; ring (26 ns, 2 ps) 22 to 25 s; park (1 ns, 1 ps) 20 s, 52 to 53 s at ff with
 # its voided run; the device listings 0.1 s a unit. The model's reading and the Tcl: about 3 CPU
 # minutes more (the job whole against cpu_min).
-#   The model's reading in 4 processes (model/monitor.py --jobs 4, the bench's call since these
-#       runs, which read in one process), 2026-12-20: on the ss run's pairs files the same figures
-#       and monitor.csv byte for byte as that run's reading (the model as of 9da9969, one process),
-#       104 s of wall time; on the tt run's the same as that run's (this model, one process) and as
-#       the model as of 9da9969 (one process, 190 s), 72 s.
-#   The split against the unsplit bench, ss, 2026-12-20 21:50-22:00 UTC: this file as of 9da9969
-#       (one process; `MON_BENCH=spec MON_PARTS="ring thr acc" MON_SAMPLES=1 signoff sim
-#       signoff/guphi.toml monitor --corner ss --out build/signoff/monspec_ref_ss`, 8.96 CPU
-#       minutes, 9.05 minutes of wall time) against the ss run above: f_mon, the four thresholds,
-#       the lane's latency and park's power the same to every printed digit; sample 1's two decks
-#       the same text past their include lines, and their pairs files (the model's input) the same
-#       byte for byte.
 # Earlier runs, unsplit (2026-12-20, `MON_BENCH=spec signoff sim signoff/guphi.toml monitor --corner C --out
 # build/sim/spec_C`, the circuits of 891cde8 (mon_flop of 23 devices, no latch), the model of
 # fa6d2ef (the ratio check to q <= 12); thresholds rise1 / rise0 / fall1 / fall0 in ps after the
