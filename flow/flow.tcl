@@ -14,11 +14,15 @@
 #   crossings, the port budgets); SKIP_CTS_REPAIR_TIMING = 1 with flow/post_cts.tcl as POST_CTS_TCL
 #   (the SDC read again once the tree is built, then repair and legalisation); HOLD_SLACK_MARGIN;
 #   OR_SEED fixed; NUM_CORES 3; flow/post_fill.tcl as the hook after fill (POST_DENSITY_FILL_TCL);
-#   flow/final_corners.tcl as POST_FINAL_REPORT_TCL (each corner's worst slack, 6_corners.rpt).
+#   flow/final_corners.tcl as POST_FINAL_REPORT_TCL (each corner's worst slack, 6_corners.rpt);
+#   DONT_USE_CELLS (the platform's and seven more), flow/pdn.tcl as PDN_TCL, flow/make_tracks.tcl
+#   as MAKE_TRACKS and MAX_ROUTING_LAYER M5 (each against markers of the deck, their reasons in
+#   their headers); CORE_UTILIZATION 65 and PLACE_DENSITY 0.72 (less fill for the deck to check).
 #
 # Incremental by content, not by file times (a copy of the project and its build need not keep
 # them): two stamps in build/flow, of what each half reads.
-#   front (synthesis to routing): rtl/*.sv and *.svh, the SDC, post_cts.tcl, the settings (with the
+#   front (synthesis to routing): rtl/*.sv and *.svh, the SDC, post_cts.tcl, pdn.tcl,
+#     make_tracks.tcl, the settings (with the
 #     project's root taken out, so that a copy elsewhere matches). When it differs, or a routed
 #     result is missing, the build is removed and made again from synthesis to routing.
 #   back (fill, final report, GDS, DRC): the front stamp, post_fill.tcl, final_corners.tcl,
@@ -84,10 +88,34 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = @ROOT@/flow/post_cts.tcl
 export POST_DENSITY_FILL_TCL = @ROOT@/flow/post_fill.tcl
 export POST_FINAL_REPORT_TCL = @ROOT@/flow/final_corners.tcl
-# Floorplan: 40 % of the core filled by cells, global placement at 0.50, so that the detailed
-# router finishes in few passes; a 2 um margin between core and die.
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.50
+# Cells the flow does not use: the platform's list (its config.mk sets it with `=`, after this
+# file, hence override), four whose pins drew markers of the platform's KLayout deck in the build
+# of 2026-12-20 (the router's V1 landings on AND3x1 and OR3x1 pins, M1.S.2, and beside OAI21x1
+# and AOI21x1 pins, M1.S.6; synthesis maps that logic to the next sizes), AO211x2, whose own layout
+# carries a marker (GATE.ACTIVE.S.4), and DFFHQx4 and DFFLQx4: synthesis then maps to DFFHQNx1 with
+# an inverter and DFFLQNx1, 525.7 um2 of cells against 544.8 (2026-12-21). DFFHQNx1 carries the
+# same two markers in its own layout as DFFHQx4 (LIG.S.4-5, V1.S.4), as do DFFHQNx2 and x3: the
+# kit's cells, each alone in a GDS under the deck (2026-12-21), the rising-edge flops all marked.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+    AND3x1_ASAP7* OR3x1_ASAP7* OAI21x1_ASAP7* AOI21x1_ASAP7* AO211x2_ASAP7* \
+    DFFHQx4_ASAP7* DFFLQx4_ASAP7*
+# The power grid: the platform's strategy with its vias made to pass the deck (flow/pdn.tcl).
+export PDN_TCL = @ROOT@/flow/pdn.tcl
+# The routing tracks: the platform's with one M4 track a cell row and every other M5 track
+# (flow/make_tracks.tcl: the deck's M4.S.3, S.4, S.5 and M5.S.5); the platform's config.mk sets
+# MAKE_TRACKS with `=`, hence override.
+override export MAKE_TRACKS = @ROOT@/flow/make_tracks.tcl
+# Signals on M2 to M5 (the platform's: to M7): the deck's V5.M6.AUX.2 marks every V5 under a
+# horizontal M6 (flow/pdn.tcl), the router's own VIA56 among them (one in a build of 2026-12-21).
+export MAX_ROUTING_LAYER = M5
+# Floorplan: 65 % of the core filled by cells, global placement at 0.72; a 2 um margin between
+# core and die. The fill step (the platform's FILL_CELLS, DECAPx1 to x10 and the fillers) fills
+# what cells leave, and the deck's time grows with that fill: at 40 % (the build of 2026-12-20)
+# fill placed 3799 DECAP and 2852 FILLER cells beside 3871 logic cells, and the deck took 36 CPU
+# minutes. The decaps stay: the platform lists them as its fill, and nothing in it says to drop
+# them.
+export CORE_UTILIZATION = 65
+export PLACE_DENSITY = 0.72
 export CORE_MARGIN = 2
 # One seed for every step that draws one; three threads.
 export OR_SEED = 1
@@ -135,7 +163,7 @@ foreach f [rtl_files $root] { lappend rtl_rel [string range $f [string length $r
 foreach f [lsort [glob -nocomplain -directory [file join $root rtl] *.svh]] {
     lappend rtl_rel [string range $f [string length $root/] end]
 }
-set front_text "[string map [list $root @ROOT@] $config]\n[files_text $root [concat $rtl_rel {flow/guphi_ctrl.sdc flow/post_cts.tcl}]]"
+set front_text "[string map [list $root @ROOT@] $config]\n[files_text $root [concat $rtl_rel {flow/guphi_ctrl.sdc flow/post_cts.tcl flow/pdn.tcl flow/make_tracks.tcl}]]"
 set front [stamp $front_text]
 set back [stamp "$front\n[files_text $root {flow/post_fill.tcl flow/final_corners.tcl flow/drc_gds.py flow/flow.tcl}]"]
 
