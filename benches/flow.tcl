@@ -22,12 +22,27 @@
 #                     reused its results, so the figure is the cost of making the layout from RTL
 # Also printed, not as figures: CPU by stage, and the DRC markers by rule and cell.
 #
-# Run through signoff: `signoff sim signoff/guphi.toml flow --out build/signoff/flow`.
-# That run on 08dd98b (the logic of add3af2), 2026-12-20, after a whole run from RTL (about 18
-# minutes of wall time to routing on 3 threads, 34 for the DRC on one): setup_slack_ps 181.6 (slow;
-# fast 235.79), hold_slack_ps 26.8 (fast; slow 36.55), route_violations 0 (719, 24, 0 in three
-# passes), drc_violations 100 (docs/failures/2026-12-20-flow-drc-markers.md), cpu_min 70.1: synth
-# 0.49, floorplan 0.75, place 2.22, cts 0.75, grt 4.65, route 24.22, finish 0.90, drc 36.17.
+# Run through signoff: `signoff sim signoff/guphi.toml flow --out build/signoff/flowN`; for trials,
+# `tclsh flow/flow.tcl` (the same build, without the figures).
+# Runs of 2026-12-21 on the logic of 642d7ed (the settings' steps: docs/failures/2026-12-20-flow-
+# drc-markers.md), each a whole run from RTL on a machine shared with other jobs:
+#   run 1, `signoff sim signoff/guphi.toml flow --out build/signoff/flow1`, the first power grid:
+#     45.4 minutes of wall (24.2 to the DRC on 3 threads, 21.2 the DRC on one), setup 148.17,
+#     hold 20.00, route 0 (six passes), drc 40, cpu_min 80.1: synth 0.50, floorplan 0.70, place
+#     1.91, cts 0.80, grt 5.64, route 46.53, finish 1.02, drc 22.99;
+#   run 2, `tclsh flow/flow.tcl` in a copy, the grid of one-cut vias: setup 150.80, hold 20.16,
+#     route 0 (775, 61, 51, 0), drc 37, route 24.85 and drc 23.71 CPU minutes;
+#   run 3, the settings as they stand, `tclsh flow/flow.tcl` in a copy (42.2 minutes of wall, 14.2
+#     of them detailed routing, 20.6 the DRC), then `signoff sim signoff/guphi.toml flow --out
+#     build/signoff/flow3` on its build (which it reused): setup_slack_ps 159.23 (slow; fast
+#     234.63), hold_slack_ps 24.28 (fast; slow 33.85), route_violations 0 (1055, 100, 91, 4, 4, 0:
+#     six passes, the last on the router's stubborn tiles, 6.9 CPU minutes), drc_violations 32
+#     (the kit's cells 22: DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4; at the top level V1.S.4 9 and
+#     M1.S.2 1), cpu_min 69.8: synth 0.51, floorplan 0.77, place 2.08, cts 0.78, grt 5.31, route
+#     36.53, finish 1.08, drc 22.72.
+# Before them (2026-12-20, 08dd98b, the logic of add3af2; CORE_UTILIZATION 40, the platform's grid,
+# tracks and cells): setup 181.6, hold 26.8, route 0 (three passes), drc 100, cpu_min 70.1 (route
+# 24.22, drc 36.17).
 
 source [file join [file dirname [info script]] .. lib bench.tcl]
 

@@ -3,8 +3,8 @@
 # with the kit's layer properties (the asap7 platform's KLayout/asap7.lyp) by KLayout's own
 # renderer (the klayout module of $PYTHON_EXE): the metals M1 to M7 and their vias.
 # Run from the project's root: $PYTHON_EXE tools/plot_flow.py [GDS] [PNG]
-# docs/plots/flow_routed.png: from the flow run of 2026-12-20 on the logic of add3af2 (the run in
-# benches/flow.tcl's header).
+# docs/plots/flow_routed.png: from run 3 of 2026-12-21 on the logic of 642d7ed (benches/flow.tcl's
+# header): the 32.4 um square block at 65 % utilisation, signals on M2 to M5, no M6 straps.
 import os
 import sys
 
