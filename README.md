@@ -24,7 +24,7 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of b1fbb2e (`bash .ci/run` on a clean clone, `signoff run -j 20 signoff/guphi.toml`, 2026-12-21 00:23-02:03 UTC, SIGNOFF OPEN). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
+Made by `tools/results_table.tcl` from the CI run of 12585e8 (`bash .ci/run` on a clean clone, `signoff run -j 20 signoff/guphi.toml`, 2026-12-21 06:07-07:43 UTC, SIGNOFF OPEN). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
 | row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|
@@ -47,14 +47,14 @@ Made by `tools/results_table.tcl` from the CI run of b1fbb2e (`bash .ci/run` on 
 | pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
 | spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | ss: 17.0 % | ss: 15.6 % | met |
 | ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
-| monitor | monitor.err_ps | at most 1.5 ps | 1.65 ps (ss) | ss: 72.3 % | ss: 21.0 % | missed at ss, tt only; pending |
+| monitor | monitor.err_ps | at most 1.5 ps | 1.65 ps (ss) | ss: 72.3 % | ss: 21.0 % | missed; pending |
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
 | logic_coverage | logic.line_coverage_pct | at least 90 % | 99.53 % (tt) | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
-| flow_setup | flow.setup_slack_ps | at least 0 ps | 181.6 ps (tt) | no value | no value | met |
-| flow_hold | flow.hold_slack_ps | at least 0 ps | 26.8 ps (tt) | no value | no value | met |
+| flow_setup | flow.setup_slack_ps | at least 0 ps | 159.2 ps (tt) | no value | no value | met |
+| flow_hold | flow.hold_slack_ps | at least 0 ps | 24.28 ps (tt) | no value | no value | met |
 | flow_route | flow.route_violations | at most 0 violations | 0 violations (tt) | no value | no value | met |
-| flow_drc | flow.drc_violations | at most 0 violations | 100 violations (tt) | no value | no value | missed; pending |
+| flow_drc | flow.drc_violations | at most 0 violations | 32 violations (tt) | no value | no value | missed; pending |
 <!-- results:end -->
 
 ## Cost of the benches
@@ -64,45 +64,48 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 76.8 |
-| logic | tt | - | - | 2.2 |
-| loop | tt | 923 | 100.8 | 42.1 |
-| loop | ss | 923 | 100.8 | 25.4 |
-| loop | ff | 923 | 100.8 | 46.6 |
-| model | tt | 645 | 28.4 | 4.2 |
-| model | ss | 645 | 28.3 | 4.1 |
-| model | ff | 645 | 30.2 | 5.4 |
-| monitor | tt | 936 | 129.3 | 41.0 |
-| monitor | ss | 936 | 137.9 | 41.2 |
-| pi_mc | tt | 787 | 146.0 | 38.2 |
-| pi_mc | ss | 787 | 146.1 | 36.4 |
-| pi_mc | ff | 787 | 145.9 | 38.6 |
+| flow | tt | - | - | 77.1 |
+| logic | tt | - | - | 2.1 |
+| loop | tt | 923 | 100.8 | 43.5 |
+| loop | ss | 923 | 100.8 | 27.4 |
+| loop | ff | 923 | 100.8 | 48.4 |
+| model | tt | 645 | 28.4 | 3.9 |
+| model | ss | 645 | 28.3 | 3.8 |
+| model | ff | 645 | 30.2 | 5.1 |
+| monitor | tt | 936 | 129.3 | 40.7 |
+| monitor | ss | 936 | 137.9 | 41.0 |
+| monitor | ff | 936 | 124.1 | 41.4 |
+| pi_mc | tt | 787 | 146.0 | 39.5 |
+| pi_mc | ss | 787 | 146.1 | 37.2 |
+| pi_mc | ff | 787 | 145.9 | 40.8 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 11.7 |
-| ring_mc | ss | 997 | 46.4 | 11.3 |
-| ring_mc | ff | 997 | 45.2 | 15.5 |
-| vco | tt | 645 | 70.2 | 12.4 |
-| vco | ss | 645 | 98.3 | 14.4 |
-| vco | ff | 645 | 53.6 | 13.4 |
-| all | | | | 480.9 |
+| ring_mc | tt | 997 | 45.2 | 11.2 |
+| ring_mc | ss | 997 | 46.4 | 10.7 |
+| ring_mc | ff | 997 | 45.2 | 14.7 |
+| vco | tt | 645 | 70.2 | 12.3 |
+| vco | ss | 645 | 98.3 | 14.3 |
+| vco | ff | 645 | 53.6 | 13.1 |
+| all | | | | 528.0 |
 <!-- cost:end -->
 
-That run took 5974 s (99.6 minutes) on 8 cores: the tests, then `signoff run -j 20` with its 21
+That run took 5721 s (95.4 minutes) on 8 cores: the tests, then `signoff run -j 20` with its 21
 jobs all started at once (signoff starts jobs in the order of the locked limits' rows, which puts
-the flow bench, the longest job, last; with one job a core it would have started about 50 minutes
-in), the spec check 5424 s, then the three faults side by side, 376 s. That is over the 75 minutes
-CI aims at, and the jobs over the 45 aimed at for one (signoff/pending, ci_budget): each job's wall
-time from the run folder's file times, flow 90 minutes (synthesis to routing about 57 on three
-threads, then the kit's DRC deck about 34 on one), loop 79 / 63 / 84 at tt / ss / ff, pi_mc 56 to
-57, monitor 51 / 52 / 48 (ff stopped, below), vco 44 to 49, ring_mc 22 to 33, model 17 to 24,
-logic 8, reset under 1; each bench's `minutes` in signoff/guphi.toml is at least twice its job's
-wall time in that run (flow 180, loop 180, pi_mc 180, monitor 150, vco 120, ring_mc 90, model 60,
-logic 60, reset 30). All benches at all corners took 481 CPU minutes (302 in the run of 8d85bce,
-before the flow and the monitor row's bench: 77 and 82 of them; the monitor's ff run is not counted).
-The row monitor is read by the specification's bench, benches/monitor_spec.tcl, since 2026-12-20:
-it misses at ss (1.650 ps) and at ff stopped in its park unit's operating point
-(docs/failures/2026-12-21-mon-park-ff-op.md); its margins in the table, from docs/margins.md, are
-of the nominal bench that read the row before (signoff/pending, wire_doubled_margins).
+the flow bench, the longest job, last; with one job a core it would start far into the run), the
+spec check 5139 s, then the three faults side by side, 434 s. That is over the 75 minutes CI aims
+at, and the jobs over the 45 aimed at for one (signoff/pending, ci_budget): each job's wall time
+from the run folder's file times, loop 80 / 64 / 85 at tt / ss / ff, flow 82 (synthesis to
+routing about 61 on three threads beside the other jobs, then the kit's DRC deck 21 on one),
+pi_mc 55 to 57, monitor 50 / 51 / 51, vco 42 to 47, ring_mc 20 to 30, model 16 to 22, logic 7,
+reset under 1; each bench's `minutes` in signoff/guphi.toml is at least twice its job's wall time
+in that run (flow 180, loop 180, pi_mc 180, monitor 150, vco 120, ring_mc 90, model 60, logic 60,
+reset 30). All benches at all corners took 528 CPU minutes (481 in the run of b1fbb2e, whose
+monitor bench stopped at ff; the flow 77.1 of them, its detailed routing 42.5 and the DRC deck
+23.5). The row monitor is read by the specification's bench, benches/monitor_spec.tcl: it misses
+at ss (1.650 ps) and meets at tt and ff (0.829, 0.759 ps); its margins in the table, from
+docs/margins.md, are of the nominal bench that read the row before; the row's bench with the wire
+doubled (by hand, 2026-12-21) reads 1.565 / 2.487 / 0.999 ps (signoff/pending,
+monitor_aper_wire_doubled, wire_doubled_margins). The flow's DRC markers went from 100 to 32 (22
+of them inside the kit's own cells; signoff/pending, guphi:spec:flow_drc).
 What was done for the budget before, 2026-12-20: the nominal benches (loop, vco, model, monitor) merge
 each cell's identical parallel legs into one with `m` = K on every device (lib/merge.tcl: ring_stage
 88 -> 36 devices, phase_buf 20 -> 4, pi_out 28 -> 16; the vco and model decks 1153 -> 645, with the

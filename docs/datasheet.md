@@ -230,12 +230,7 @@ fastest ring at ff over 8), mon_clk at 1.343 GHz (mon_ring at ff); the crossings
 set_max_delay -ignore_clock_latency with their hold checks dropped, as the RTL synchronises them;
 port budgets about the clock's mean arrival at the registers; vc_pre's load from the 84 gate fins it
 drives; mon_q's window from the transistors (mon_flop's hold latch: -max 158 ps after the rise, -min
-0). The run of 2026-12-20 (`signoff sim signoff/guphi.toml flow`, the logic of add3af2): 4133 cells
-besides taps and fill, 681 flip-flops, 581 um2 at 43 % utilisation on a 43.3 um die; worst setup
-slack 181.6 ps (slow), worst hold slack 26.8 ps (fast); 0 detailed-route violations (three
-passes); **100 DRC markers** (72 in the design's own routing at the pins of four cell types and on
-M4, 23 inside the kit's own cells, 5 in the grid's via cells: signoff/pending, flow_drc); 70.1 CPU
-minutes, 24.2 of them detailed routing and 36.2 the DRC deck on one thread. docs/plots/flow_routed.png
+0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md): AND3x1, OR3x1, OAI21x1, AOI21x1, AO211x2, DFFHQx4 and DFFLQx4 not used, a power grid of one-cut vias stopping at M5, one M4 track a cell row and every other M5 track, signals up to M5, 65 % core utilisation. The CI run of 12585e8 (2026-12-21, `signoff run`, the flow bench from RTL): 558 um2 of cells at 70 % utilisation on a 32.4 um die, 681 flip-flops; worst setup slack 159.2 ps (slow), worst hold slack 24.3 ps (fast); 0 detailed-route violations; **32 DRC markers** (22 inside the kit's own cells: DFFASRHQNx1, TIEHIx1 and DFFHQNx1, every rising-edge flop of the kit marked when placed alone; 10 at the top level in the router's own vias, V1.S.4 9 and M1.S.2 1, rules the technology LEF does not give the router: signoff/pending, flow_drc); 77.1 CPU minutes, 42.5 of them detailed routing and 23.5 the DRC deck on one thread (36.2 on 2026-12-20, with the die 40.9 um square). docs/plots/flow_routed.png
 (tools/plot_flow.py) shows the routed block.
 
 ## Mismatch (benches `ring_mc` and `pi_mc`, schematic)
@@ -342,22 +337,23 @@ with its bias cell) at eight known codes, eight unequal phase spacings, 8 seeded
 bisection with the previous decision forced, the count model deciding each sample on the thresholds
 after its previous decision, over f_mon swept +-3 % about its own (61 points) and at the exact
 ratios p/q in that span, readings that the logic's ratio check flags left out; its units run in
-three worker processes. The CI run of b1fbb2e (2026-12-21):
+three worker processes. The CI run of 12585e8 (2026-12-21; tt and ss as in the CI run of b1fbb2e to every printed digit):
 
 | corner | err_ps (limit 1.5 ps) | spacing | lanes | at its own f_mon | f_mon | flop thresholds rise1 / rise0 / fall1 / fall0 | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 0.829 ps | 0.812 ps | 0.829 ps | 0.813 ps | 0.919 GHz | 10.580 / 10.585 / 10.663 / 10.664 ps | 41.0 |
-| ss | **1.650 ps** | 1.175 ps | **1.650 ps** | 1.625 ps | 0.601 GHz | 14.888 / 14.877 / 15.480 / 15.492 ps | 41.2 |
-| ff | no figure (the bench stopped) | | | | | | |
+| tt | 0.829 ps | 0.812 ps | 0.829 ps | 0.813 ps | 0.919 GHz | 10.580 / 10.585 / 10.663 / 10.664 ps | 40.7 |
+| ss | **1.650 ps** | 1.175 ps | **1.650 ps** | 1.625 ps | 0.601 GHz | 14.888 / 14.877 / 15.480 / 15.492 ps | 41.0 |
+| ff | 0.759 ps | 0.651 ps | 0.759 ps | 0.728 ps | 1.343 GHz | 8.022 / 8.030 / 8.028 / 8.034 ps | 41.4 |
 
 At ss the worst reading is sample 3 (seed 3003), lane 0 at code 16 against ph3: reduced decks at ss
 (2026-12-20, before the latch, when it read 1.657 ps) put it mostly on mon_mux's mismatch (1.15 ps)
 and the lane's slower output edge (0.40 ps) (docs/failures/2026-12-20-mon-lane-edge.md). At ff the
-bench stopped in its park unit's operating point (docs/failures/2026-12-21-mon-park-ff-op.md; before
-the latch it read 0.743 ps at ff, commit fadf37b). The count alone, on a fine sweep of 1201
+worst reading is sample 6 (seed 3006), lane 1 at code 27 against ph2; in the CI run of b1fbb2e the
+bench stopped there in its park unit's operating point, which it now voids and runs again from zero
+(docs/failures/2026-12-21-mon-park-ff-op.md). The count alone, on a fine sweep of 1201
 frequencies with ideal pulses, errs by up to 4.46 ps (tt) and 3.47 ps (ss) at ratios of q >= 13
 between the points the row reads (signoff/pending, monitor_ring_ratio). The monitor draws 85 uW
-running at tt (70 at ss) and 26 uW parked (24 at ss).
+running at tt (70 at ss, 109 at ff) and 26 uW parked (24 at ss, 33 at ff).
 
 **The nominal bench** (benches/monitor.tcl, `make mon-nominal`; a design aid, the row's bench
 until 2026-12-20): stand-in lane pulses, nominal devices, f_mon at its own value; err_ps 0.168 /
@@ -374,7 +370,8 @@ any of them.
 | lpf_r1_halved | R1 of the loop filter 3 kohm x rscale, half its 6 kohm (cells/lpf.sch) | bw_low (model) | bw_min_mhz 4.490 / 4.504 / 4.408 MHz at tt / ss / ff, against 6 (`signoff sim ... model` on a patched copy) |
 | cp_pmos_diode_half | the pump's PMOS diode stack at nfin 8, half its 16 (cells/cp.sch): the up current doubles | bw_high (model) | bw_max_mhz 16.90 / 16.80 / 17.91 MHz, against 15 |
 | lock_detect_unsigned | lock_detect's drift taken unsigned, clamped at 0 (rtl/lock_detect.sv) | logic | 5 of 255 checks fail |
-| m2_sliver (built, not in the check) | a 10 nm M2 sliver after routing, through the flow's post-fill hook | flow_drc | drc_violations 100 -> 101 (M2.W.1), route_violations 0; not an entry while flow_drc fails without it |
+| m2_sliver (built, not in the check) | a 10 nm M2 sliver after routing, through the flow's post-fill hook | flow_drc | drc_violations 100 -> 101 (M2.W.1), route_violations 0 (2026-12-20, a copy); not an entry while flow_drc fails without it |
+| mon_count_unpipelined (built, not in the check) | mon_count's count of ones as one 17-bit counter from q_n, without its registered stage and carries (rtl/mon_count.sv) | flow_setup | setup_slack_ps -516.13 at slow, -46.69 at fast; the logic bench passes it (2026-12-21, a patched copy); not an entry: its rerun is the whole flow, 73 CPU minutes and 44 minutes of wall after every other check |
 
 ## Margins with the wire load doubled
 
@@ -390,7 +387,11 @@ run again after CI), beside other simulations. 16 of the 18 ran to their end. Wh
   schematic's speed with the wire doubled (0.736 to 1.147 as specified).
 - pi_mc (4 samples): INL 3.17 ps and DNL 0.915 LSB at ss (8.5 % of margin, under 10 %); tt and ff
   1.67 / 1.41 ps and 0.41 / 0.39 LSB.
-- ring_mc: spacing 2.53 ps at ss (15.6 %); monitor (the row's bench) 1.18 ps at ss (21.0 %).
+- ring_mc: spacing 2.53 ps at ss (15.6 %). monitor: docs/margins.md's 1.18 ps at ss (21.0 %) is of the
+  nominal bench; the row's bench with the wire doubled (`MON_SPEC_WORKERS=3 signoff sim
+  signoff/guphi.toml monitor --corner C --at cwire=3e-16`, commit f42d823, 2026-12-21, by hand)
+  reads **1.565 ps** at tt, **2.487 ps** at ss and 0.999 ps at ff: missed at tt and ss
+  (signoff/pending, monitor_aper_wire_doubled).
 - model: tt and ff met (jitter 1.42 / 1.09 ps, bandwidth 7.23 to 12.98 MHz, peaking 1.56 dB); at
   ss the bench stopped at its ISF check (a half kick read 0.674 of the full kicks' Gamma: the kick,
   2.36 % of q_max from the node-capacitance estimate, is not small enough there; signoff/pending,
@@ -418,19 +419,19 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
   at tt 30 samples meet (INL 2.04 ps, DNL 0.62 LSB, least high pulse 104.2 ps); ff not run with 30
   samples on this lane.
 - **monitor**: read by the specification's bench since 2026-12-20, it misses at ss (1.650 ps, mostly
-  mon_mux's mismatch) and gave no figure at ff (the park unit's operating point) in the CI run of
-  b1fbb2e (above).
-- **flow_drc**: 100 markers of the kit's deck on the routed logic (72 in the design's own routing,
-  23 inside the kit's cells, 5 in the grid's via cells); the flow takes 70.1 CPU minutes against
-  an aim of 20 (above).
+  mon_mux's mismatch) in the CI run of 12585e8, and with the wire doubled at tt and ss (1.565 and
+  2.487 ps, by hand); tt 0.829 and ff 0.759 ps meet (above).
+- **flow_drc**: 32 markers of the kit's deck on the routed logic (22 inside the kit's cells, 10 in the
+  router's own vias at the top level); the flow takes 77.1 CPU minutes against an aim of 20 (above).
 - **The layout fault** (an M2 sliver after routing) is built and shown by hand, but is not a
-  `[[fault]]` entry while flow_drc fails without it (above).
+  `[[fault]]` entry while flow_drc fails without it; the flow's setup fault is built and caught on
+  a copy, not an entry, as its rerun of the whole flow would take CI past its limit (above).
 - **The loop's window**: it starts 4 reference cycles after the step, before the step has settled;
   freq_err_ppm reads the step's tail, beside the model's prediction of it (signoff/pending,
   loop_window_settled).
 - **The budget**: CI's time on 8 cores is over the 75 minutes aimed at (README, signoff/pending
   ci_budget).
 - **Wire doubled**: lock missed at tt (the bench's preset step), no loop figure at ss and ff, no
-  model figure at ss, and the monitor's row bench not run with the wire doubled (above,
-  docs/margins.md, whose monitor figures are of the nominal bench).
+  model figure at ss, the monitor's row bench missed at tt and ss with the wire doubled (above;
+  docs/margins.md's monitor figures are of the nominal bench).
 - signoff/pending lists each, with the finds not yet mended.
