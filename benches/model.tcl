@@ -153,6 +153,7 @@ proc header_param {text name} {
 proc main {} {
     global vc_mid guess fref ndev
     set dir     [bench::env SIGNOFF_DIR]
+    bench::give_way   ;# nice 19, so that CI's single long runs take the cores first (lib/bench.tcl)
     set corner  [bench::env SIGNOFF_CORNER]
     set vdd     [bench::env SIGNOFF_VDD]
     set header  [bench::env SIGNOFF_HEADER]

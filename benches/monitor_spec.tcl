@@ -1041,6 +1041,7 @@ proc main {} {
     global env T M NSAMP SEED0 CODES SWEEP_PCT SWEEP_POINTS
     set t0 [clock milliseconds]
     set dir [bench::env SIGNOFF_DIR]
+    bench::give_way   ;# nice 19, so that CI's single long runs take the cores first (lib/bench.tcl)
     set vdd [bench::env SIGNOFF_VDD]
     foreach f [list [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST]] {
         if {![file exists $f]} { error "monitor: missing $f" }

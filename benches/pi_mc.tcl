@@ -580,6 +580,7 @@ proc pi_mc::main {cfg} {
     variable sub
     dict with cfg {}
     set dir     [bench::env SIGNOFF_DIR]
+    bench::give_way   ;# nice 19, so that CI's single long runs take the cores first (lib/bench.tcl)
     set vdd     [bench::env SIGNOFF_VDD]
     set sigma   [bench::env SIGNOFF_VT_SIGMA]
     set header  [bench::env SIGNOFF_HEADER]

@@ -440,6 +440,7 @@ proc ring_mc::main {} {
     variable f0
     set t0 [clock milliseconds]
     set c [context]
+    bench::give_way   ;# nice 19, so that CI's single long runs take the cores first (lib/bench.tcl)
     foreach k [dict get $c knobs] { puts "note: design-check knob $k (not a signoff run)" }
     # RING_MC_WORKERS: the count of worker processes (default 2), for a machine shared with other
     # runs; each sample is the same deck and seed whichever worker runs it, so the figures do not move

@@ -128,6 +128,7 @@ set ndev 0
 proc main {} {
     global vcs nsettle ncount nbands wlen tguess grow env
     set dir     [bench::env SIGNOFF_DIR]
+    bench::give_way   ;# nice 19, so that CI's single long runs take the cores first (lib/bench.tcl)
     set corner  [bench::env SIGNOFF_CORNER]
     set vdd     [bench::env SIGNOFF_VDD]
     set header  [bench::env SIGNOFF_HEADER]

@@ -38,6 +38,26 @@ proc bench::spiceinit {dir} {
     close $f
 }
 
+# Lower this bench's scheduling priority to nice 19, and so that of every process it starts after
+# (its ngspice runs, its workers, the model): CI (`make test`) starts every job of signoff run at
+# once on 8 cores, and its longest paths are single processes that nothing can split, the loop
+# bench's closed loop (one ngspice run of 24 to 43 CPU minutes a corner in the CI run of 12585e8)
+# and the flow's router and DRC deck; with every job at one priority those ran 1.7 to 1.8 times
+# their CPU time in wall (loop ff 48.4 CPU minutes, 85 minutes of wall), while the cores ran out of
+# other work only at the end. A bench of many decks side by side (pi_mc, monitor, ring_mc, vco,
+# model) calls this, so that the single long runs take a core each first and these benches the
+# rest. Priority changes when a run ends, never what it computes. A missing renice, or one that
+# fails, is an error. Returns the new nice value, read back from ps.
+proc bench::give_way {{level 19}} {
+    foreach tool {renice ps} {
+        if {[auto_execok $tool] eq ""} { error "bench: $tool is not on PATH" }
+    }
+    exec renice -n $level -p [pid]
+    set now [string trim [exec ps -o ni= -p [pid]]]
+    if {$now ne $level} { error "bench: renice left this bench at nice `$now`, not $level" }
+    return $now
+}
+
 # The lines that start every deck: the corner's header, the cells and the SPICE levels above
 # (given by their paths from the project's root). The cells are SIGNOFF_NETLIST, or the merged copy
 # of it that a nominal bench made its cells file (bench::cells, set by merge::use of lib/merge.tcl).

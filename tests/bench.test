@@ -56,4 +56,15 @@ test op_steps-1 {a singular matrix that no stepping gets past fails} -constraint
 } -cleanup { file delete -force [file join [temporaryDirectory] opsteps] } -result {1 1}
 
 foreach f {a.cpu b.cpu c.cpu d.cpu} { file delete [file join [temporaryDirectory] $f] }
+test give_way-1 {a bench's process and the processes it starts after run at nice 19} -body {
+    # in a child tclsh: its own nice value returned, then that of a shell it starts
+    set script [write gw.tcl "source [list [file join $::root lib bench.tcl]]\nputs \[bench::give_way\]\nputs \[string trim \[exec sh -c {ps -o ni= -p \$\$}\]\]\n"]
+    exec [info nameofexecutable] $script
+} -cleanup {file delete [file join [temporaryDirectory] gw.tcl]} -result "19\n19"
+
+test give_way-2 {a level that renice cannot set fails} -body {
+    set script [write gw2.tcl "source [list [file join $::root lib bench.tcl]]\nputs \[bench::give_way 99\]\n"]
+    exec [info nameofexecutable] $script
+} -cleanup {file delete [file join [temporaryDirectory] gw2.tcl]} -returnCodes error -match glob -result {*not 99*}
+
 cleanupTests
