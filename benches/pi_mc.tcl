@@ -55,9 +55,10 @@
 # The runs: trap, one thread each, each from `uic` with `.ic` on every retiming latch's x, q and qb
 # at its first window's code (from the simulator's zero guess the 19 bistable latches leave no
 # operating point: docs/failures/2026-12-20-pi-retime-latch.md; the lane's bias needs no start-up,
-# and the deck settles for tsettle before the first window); the samples' decks (pi_mc_sNN.cir) are split over two worker
-# processes side by side (worker w runs samples w+1, w+3, ...; the figures do not depend on the
-# split), each ngspice in SIGNOFF_DIR, its log pi_mc_sNN.log. A run that ngspice stops short
+# and the deck settles for tsettle before the first window); the samples' decks (pi_mc_sNN.cir) are split over four worker
+# processes side by side (worker w runs samples w+1, w+5, ...: one sample each of CI's four, so
+# that at nice 19 under CI the corner ends with its slowest sample, not with a worker's second;
+# two workers until 2026-12-21; the figures do not depend on the split), each ngspice in SIGNOFF_DIR, its log pi_mc_sNN.log. A run that ngspice stops short
 # ("timestep too small") is run again once from the start at half the maximum step (noted).
 #
 # Maximum step 2.5 ps. With the smooth sources, 5 ps still stops: the nominal latency run at tt,
@@ -985,9 +986,9 @@ proc pi_mc::signoff_cfg {} {
         set ninl [llength $codes]
         puts "note: PI_MC_CODES = $::env(PI_MC_CODES) (a design check, not the bench's 128 codes)"
     }
-    # PI_MC_WORKERS: the ngspice processes the samples are split over (default 2, what CI runs;
+    # PI_MC_WORKERS: the ngspice processes the samples are split over (default 4, what CI runs;
     # `make pi-mc-sweep` sets it), one thread each
-    set nwk 2
+    set nwk 4
     if {[info exists ::env(PI_MC_WORKERS)] && $::env(PI_MC_WORKERS) ne ""} {
         set nwk $::env(PI_MC_WORKERS)
         if {![string is integer -strict $nwk] || $nwk < 1 || $nwk > 16} { error "pi_mc: PI_MC_WORKERS is not a count of 1 to 16: \"$nwk\"" }
