@@ -332,10 +332,13 @@ proc ::measure::mean_freq {edges {tmin {}} {tmax {}}} {
 # least-squares fit of e(k, i) = a(k) + i T, a common period T and an offset a(k) of each phase's
 # own, i the edge's index within its phase. T = sum_k sum_i (i - i_k)(e - e_k) / sum_k sum_i
 # (i - i_k)^2 (i_k, e_k the means of phase k); returns 1 / T. Each interior edge is fitted, not only
-# the window's two ends, so a time step's scatter of the edges weighs less than in mean_freq. Fails
-# with a phase of fewer than two edges in the window, edges not strictly increasing, a gap between
-# consecutive edges of a phase more than 1.5 times (or less than 0.5 times) the phase's median
-# spacing (a missed or doubled edge), or a non-numeric bound.
+# the window's two ends, so a time step's scatter of the edges weighs less than in mean_freq. A phase
+# with a single edge in the window carries no period (its offset a(k) is free) and is left out of
+# the fit, if the window is shorter than two fitted periods, where a phase may hold one edge; in a
+# longer window it has stopped, and fails. Fails also with a phase of no edge in the window, with
+# no phase of two edges or more, edges not strictly increasing, a gap between consecutive edges of
+# a phase more than 1.5 times (or less than 0.5 times) the phase's median spacing (a missed or
+# doubled edge), or a non-numeric bound.
 proc ::measure::fit_freq {series tmin tmax} {
     set tmin [Num fit_freq tmin $tmin]
     set tmax [Num fit_freq tmax $tmax]
@@ -343,12 +346,14 @@ proc ::measure::fit_freq {series tmin tmax} {
     if {[llength $series] < 1} { Fail fit_freq "no edge series" }
     set sxy 0.0; set sxx 0.0
     set k 0
+    set single {}
     foreach edges $series {
         set edges [Edges fit_freq $edges]
         set in {}
         foreach e $edges { if {$e >= $tmin && $e <= $tmax} { lappend in $e } }
         set n [llength $in]
-        if {$n < 2} { Fail fit_freq "phase $k: $n edge(s) in the window (at least 2 needed)" }
+        if {$n == 0} { Fail fit_freq "phase $k: no edge in the window" }
+        if {$n == 1} { lappend single $k; incr k; continue }
         set gaps {}
         for {set i 1} {$i < $n} {incr i} { lappend gaps [expr {[lindex $in $i] - [lindex $in $i-1]}] }
         set med [lindex [lsort -real $gaps] [expr {[llength $gaps] / 2}]]
@@ -367,8 +372,12 @@ proc ::measure::fit_freq {series tmin tmax} {
         }
         incr k
     }
+    if {$sxx == 0.0} { Fail fit_freq "no phase has two edges in the window (at least 2 needed)" }
     set T [expr {$sxy / $sxx}]
     if {$T <= 0} { Fail fit_freq "a period of $T s fitted" }
+    if {[llength $single] && $tmax - $tmin >= 2.0 * $T} {
+        Fail fit_freq "phase [lindex $single 0]: 1 edge(s) in a window of [format %.2f [expr {($tmax - $tmin) / $T}]] periods (a stopped phase)"
+    }
     return [expr {1.0 / $T}]
 }
 

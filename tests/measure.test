@@ -349,9 +349,41 @@ test fitf-2.1 {a missed edge fails} -body {
     measure::fit_freq [list [lreplace $::fa 5 5] $::fb] 0 3e-9
 } -returnCodes error -match glob -result {*missed or doubled edge*}
 
-test fitf-2.2 {a phase with one edge in the window fails} -body {
+test fitf-2.2 {a phase with one edge in a window of many periods fails (a stopped phase)} -body {
     measure::fit_freq [list $::fa {0 1e-8}] 0 3e-9
-} -returnCodes error -match glob -result {*phase 1: 1 edge(s)*}
+} -returnCodes error -match glob -result {*phase 1: 1 edge(s) in a window of 12.00 periods*}
+
+# a window of 1.6 periods of 4 GHz (400 ps), eight phases 31.25 ps apart with the +-0.2 ps scatter:
+# the phases whose two edges fall inside it carry the period, those with one are left out
+set ::f8 {}
+for {set k 0} {$k < 8} {incr k} {
+    set ph {}
+    for {set i 0} {$i < 12} {incr i} {
+        set j [expr {($i % 2) ? 0.2e-12 : -0.2e-12}]
+        lappend ph [expr {$i * 250e-12 + $k * 31.25e-12 + $j}]
+    }
+    lappend ::f8 $ph
+}
+
+test fitf-1.4 {a short window: phases of one edge left out, 4 GHz from the others} -body {
+    # the window 0.99 to 1.39 ns: phases 0 to 4 hold two edges (1.0/1.25, 1.031/1.281, ... 1.125/1.375),
+    # phases 5 to 7 one (1.156, 1.188, 1.219: the next at 1.406 and later)
+    set n1 0
+    foreach ph $::f8 { set c 0; foreach e $ph { if {$e >= 0.99e-9 && $e <= 1.39e-9} { incr c } }; if {$c == 1} { incr n1 } }
+    list $n1 [mt::near [measure::fit_freq $::f8 0.99e-9 1.39e-9] 4e9 [expr {4e9 * 2e-3}]]
+} -result {3 ok}
+
+test fitf-1.5 {the phases of one edge change nothing: the same as the two-edge phases alone} -body {
+    expr {[measure::fit_freq $::f8 0.99e-9 1.39e-9] == [measure::fit_freq [lrange $::f8 0 4] 0.99e-9 1.39e-9]}
+} -result 1
+
+test fitf-2.6 {no phase with two edges fails} -body {
+    measure::fit_freq [list {1.0e-9 2e-9} {1.1e-9 2.1e-9}] 0.9e-9 1.5e-9
+} -returnCodes error -match glob -result {*no phase has two edges*}
+
+test fitf-2.7 {a phase with no edge in the window fails} -body {
+    measure::fit_freq [list $::fa {5e-9 6e-9}] 0 3e-9
+} -returnCodes error -match glob -result {*phase 1: no edge in the window*}
 
 test fitf-2.3 {no series fails} -body {
     measure::fit_freq {} 0 3e-9
