@@ -365,11 +365,12 @@ Each a slip a designer could make, a patch in tests/faults/ that signoff applies
 project and its build (signoff/guphi.toml's `[[fault]]` entries); the product holds no switch for
 any of them.
 
-| fault | the slip | caught by | shown by (2026-12-20) |
+| fault | the slip | caught by | shown by (2026-12-20 unless dated) |
 |---|---|---|---|
 | lpf_r1_halved | R1 of the loop filter 3 kohm x rscale, half its 6 kohm (cells/lpf.sch) | bw_low (model) | bw_min_mhz 4.490 / 4.504 / 4.408 MHz at tt / ss / ff, against 6 (`signoff sim ... model` on a patched copy) |
 | cp_pmos_diode_half | the pump's PMOS diode stack at nfin 8, half its 16 (cells/cp.sch): the up current doubles | bw_high (model) | bw_max_mhz 16.90 / 16.80 / 17.91 MHz, against 15 |
 | lock_detect_unsigned | lock_detect's drift taken unsigned, clamped at 0 (rtl/lock_detect.sv) | logic | 5 of 255 checks fail |
+| band_search_tol_inclusive | band_search's calibration tolerance taken inclusive, `>=` for `>` (rtl/band_search.sv): a band 5 counts from 64 reads as a failed calibration | logic | 2 of 255 checks fail, search_tol_in_fast (count 69) and search_tol_in_slow (count 59), each "fail 1, want 0" (2026-12-21, `signoff sim signoff/guphi.toml logic` on a patched copy) |
 | m2_sliver (built, not in the check) | a 10 nm M2 sliver after routing, through the flow's post-fill hook | flow_drc | drc_violations 100 -> 101 (M2.W.1), route_violations 0 (2026-12-20, a copy); not an entry while flow_drc fails without it |
 | mon_count_unpipelined (built, not in the check) | mon_count's count of ones as one 17-bit counter from q_n, without its registered stage and carries (rtl/mon_count.sv) | flow_setup | setup_slack_ps -516.13 at slow, -46.69 at fast; the logic bench passes it (2026-12-21, a patched copy); not an entry: its rerun is the whole flow, 73 CPU minutes and 44 minutes of wall after every other check |
 
