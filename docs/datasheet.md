@@ -64,8 +64,9 @@ five-point curves.
 and up to 1.146 of it at ff (1.160). The ring's power at 4 GHz: 0.93 mW at tt, 0.61 at ss, 1.25 at
 ff (the vco bench's power_mw); band by band at tt it rose by about 2.5 % with the change.
 
-Tuning curves at tt: `docs/plots/vco_tuning_tt.png` is of the ring before 2026-12-20 (`make
-vco-curves` has not been run on the present ring).
+Tuning curves at tt: `docs/plots/vco_tuning_tt.png`, the present ring's 16 bands at five control
+voltages (`make vco-curves CORNER=tt`, 2026-12-21, commit aa2d5b4: f_low 2.159 GHz,
+f_high 8.339 GHz, overlap 52.2 %, 16.1 CPU minutes; the dashed lines at 3.5 and 4.5 GHz).
 
 ## Band table (model, from the vco bench)
 
