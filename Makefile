@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv flow lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep mon-nominal mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
+.PHONY: help netlists venv flow lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep pi-plot mon-nominal mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -99,6 +99,14 @@ pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; 
 	$(call need,signoff)
 	$(call need_kit)
 	PI_MC_SAMPLES=30 PI_MC_WORKERS=$(PI_MC_WORKERS) signoff sim $(CONFIG) pi_mc --corner $(CORNER) --out $(BUILD)/signoff/pi_mc_sweep_$(CORNER)
+
+# The INL/DNL plot of a pi_mc run's worst sample: PI_CSV, the run folder's pi_mc_worst.csv (for
+# example build/signoff/guphi/spec/pi_mc/tt/pi_mc_worst.csv after CI, or a pi-mc-sweep's), PI_RUN
+# the run it names in the title.
+pi-plot: venv ## the INL/DNL plot docs/plots/pi_inl_dnl_CORNER.png from PI_CSV (a pi_mc run's pi_mc_worst.csv), titled with PI_RUN
+	@test -n "$(PI_CSV)" && test -n "$(PI_RUN)" || { echo "error: set PI_CSV (a pi_mc_worst.csv) and PI_RUN (the run it is from)"; exit 1; }
+	@mkdir -p docs/plots
+	$(PY) tools/plot_inl.py $(PI_CSV) docs/plots/pi_inl_dnl_$(CORNER).png "lane INL/DNL, $(CORNER), the worst sample: $(PI_RUN)"
 
 mon-nominal: netlists venv ## the monitor on nominal devices and stand-in lane pulses at CORNER (benches/monitor.tcl; a design aid, not the row's bench)
 	$(call need,signoff)

@@ -311,8 +311,10 @@ not show it. **30 samples at tt** (`make pi-mc-sweep CORNER=tt` with PI_MC_WORKE
 lane, 2026-12-20 16:59-17:44 UTC, 227.8 CPU minutes): met, no circuit failure; INL 2.04 ps static
 (sample 10; 1.80 ps once a cycle), DNL 0.62 LSB (sample 12; 0.52 once a cycle), least high pulse
 104.2 ps (4 % over 0.4 T), latency 215 to 246 ps, lane power 0.471 mW. ff has not been run with 30
-samples on this lane. `docs/plots/pi_inl_dnl_tt.png`
-is the worst sample of the 30-sample run of the lane before 2026-12-20 (3.38 ps, 2.30 LSB).
+samples on this lane. `docs/plots/pi_inl_dnl_tt.png` is the present lane's worst of CI's 4 samples
+at tt (sample 1: INL 1.55 ps, DNL 0.41 LSB at its worst, sample 4; the CI run of 12585e8, drawn by
+`make pi-plot CORNER=tt PI_CSV=.../spec/pi_mc/tt/pi_mc_worst.csv`, tools/plot_inl.py, 2026-12-21);
+the 30-sample sweeps' run folders are gone, so no plot of their worst sample is drawn.
 
 ## Phase monitor (bench `monitor`, schematic and model)
 
