@@ -71,12 +71,20 @@ tuning-files: venv ## rtl/band_table.svh and benches/logic/pll_tuning.svh from b
 	run="make tuning: signoff sim $(CONFIG) vco --corner tt, ss, ff, $$(date -r $(TUNING_DIR)_tt/spec/vco/tt/vco_tuning.csv -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
 	$(PY) -m model.band_table $(TUNING_CSV) --run "$$run" && $(PY) -m model.export_tuning $(TUNING_CSV) --run "$$run"
 
-lock: netlists venv ## the closed transistor loop at CORNER (default tt): its figures and the lock-transient plot
+# make lock: the loop bench through signoff sim into LOCK_DIR, its progress (the bench's
+# command.log, one line a run and stage) followed on the terminal while it runs; then the plot into
+# LOCK_PNG, build/plots/ unless given (LOCK_PNG=docs/plots/lock_tt.png for the datasheet's).
+LOCK_DIR ?= $(BUILD)/signoff/guphi.sim.loop
+LOCK_PNG ?= $(BUILD)/plots/lock_$(CORNER).png
+lock: netlists venv ## the closed transistor loop at CORNER (default tt): its figures, its progress as it runs, and the lock-transient plot (LOCK_PNG)
 	$(call need,signoff)
 	$(call need_kit)
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	@mkdir -p docs/plots
-	$(PY) tools/plot_lock.py $(BUILD)/signoff/guphi.sim.loop/spec/loop/$(CORNER)/lock.csv docs/plots/lock_$(CORNER).png \
+	@rm -rf $(LOCK_DIR); log=$(LOCK_DIR)/spec/loop/$(CORNER)/command.log; \
+	echo "make lock: signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOCK_DIR) (about 25 to 50 CPU minutes); its progress, $$log:"; \
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOCK_DIR) & pid=$$!; \
+	tail -F -n +1 --pid=$$pid $$log 2>/dev/null; wait $$pid
+	@mkdir -p $(dir $(LOCK_PNG))
+	$(PY) tools/plot_lock.py $(LOCK_DIR)/spec/loop/$(CORNER)/lock.csv $(LOCK_PNG) \
 	  "closed transistor loop, $(CORNER): make lock CORNER=$(CORNER), $$(date +%Y-%m-%d)"
 
 behavioural: ## the loop on behavioural blocks (a design aid for pump current and filter, not a bench of a row)

@@ -151,7 +151,7 @@ wire_doubled_margins, loop_band_trial_window).
 
 ## Use
 
-    make lock      # the closed transistor loop at the typical corner: its figures and the lock-transient plot
+    make lock      # the closed transistor loop at the typical corner: its figures, its progress as it runs, and the lock-transient plot in build/plots/
     make test      # the measurement and model tests, then `signoff run` whole on signoff/guphi.toml, then the pending list
 
 `make` alone lists every target (`netlists`, `vco`, `noise`, `behavioural`, `venv`, the design
