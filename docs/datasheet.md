@@ -139,8 +139,8 @@ slow real pole (the filter's zero at 0.88 MHz) leaves about 0.75 to 1 ps of drif
 window a ps of step, and the model predicts that drift within 0.3 ps at ss and ff. A step small
 enough for under 30 ppm (about 2.5 ps) makes step_err_pct noisier; the two are traded in PHI0.
 `docs/plots/lock_tt.png` is the closed loop at tt in the CI run of 12585e8 (its lock.csv, one point a
-reference cycle, drawn by tools/plot_lock.py, 2026-12-21): fb - ref falls from 17.2 ps to about 9.3 ps
-over the run and vc from 351.16 to 350.79 mV, so the window still holds the step's tail
+reference cycle, drawn by tools/plot_lock.py, 2026-12-21): fb - ref falls from 17.1 ps to 9.2 ps
+over the run, and vc rises from 350.90 to 351.06 mV (at 18 ns) and falls to 350.79 mV, so the window still holds the step's tail
 (signoff/pending, loop_window_settled); the plot covers the closed loop only, not the band search,
 the open-loop pair or a cold start. `make lock` draws the same plot into build/plots/.
 The idle monitor saves 0.055 mW (1.851 to 1.796 mW, tt, open loop at VC_MID, a design run of
