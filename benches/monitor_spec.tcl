@@ -33,9 +33,10 @@
 # What is simulated, at the corner of SIGNOFF_HEADER, every leaf cell its xschem netlist from
 # SIGNOFF_NETLIST (decks in the workers' folders under SIGNOFF_DIR, one thread a run; every deck sets
 # .option method=trap gmin=1e-15: at 0 C the leakage of the monitor's off stacks is of the order of
-# ngspice's default gmin and the operating point failed, docs/failures/2026-12-18-mon-dc-op-cold.md):
+# ngspice's default gmin and the operating point failed, docs/failures/2026-12-18-mon-dc-op-cold.md;
+# every run but park's starts from zero, `tran ... uic`, and seeks no operating point: Start, below):
 #   ring  mon_ring, en high from 1 ns to 24 ns, loaded by one mon_flop clock pin and {1f*cscale} for
-#         the counter; 26 ns, maximum step 2 ps. f_mon = 10 / (time from the 2nd to the 12th rising
+#         the counter; 26 ns from zero, maximum step 2 ps. f_mon = 10 / (time from the 2nd to the 12th rising
 #         edge of its clk at vdd/2; the 12th must come before en falls); ring_stopped_v = clk at
 #         25.9 ns, with en low (0 when the ring stops).
 #   thr   the flop's four thresholds: the latest arrival of a rising (falling) y - yb after the
@@ -51,7 +52,7 @@
 #         mid-swing) at the last taken and the first missed s, to (60 / 2^13) ps. flop_memory_ps =
 #         the larger of |rise1 - rise0| and |fall1 - fall0|; the bench fails above THR_BOUND (0.1 ps),
 #         at its end (after every part has printed its figures).
-#         Maximum step 1 ps.
+#         Maximum step 1 ps; each run from zero.
 #   acc   8 mismatch samples, each two decks of spice/monitor.spice whole (mon_mux, mon_xor,
 #         mon_flop clocked by its own mon_ring). Ten 4 GHz inputs, each a pulse source (15 ps edges)
 #         through {1k*rscale} into two inverters (rvt, nfin 2 then 4), the pin loaded by
@@ -74,10 +75,11 @@
 #         a lead-in of LEAD = 3; its window is the M = 1 whole period from the first rising edge of
 #         its a input at vdd/2 that comes 0.5 to 1.5 periods after its selects changed; the window
 #         and its 40 ps margins end before the next change; 1.5 periods of tail. Maximum step 2 ps
-#         (acc_run1's default; MON_ACC_TMAX, a design-check knob in ps that signoff never sets,
-#         sets another). A deck without an operating point, or whose way to one meets a singular
-#         matrix (op_failed), is run again from zero (uic).
-#   lat   (for acc) the lane alone, nominal, code 0, 6 periods: its latency modulo T (out's rising
+#         (acc_run's default; MON_ACC_TMAX, a design-check knob in ps that signoff never sets,
+#         sets another). Every deck runs from zero, deck l with its lane's 19 retiming latches set
+#         (.ic on each pi_ret's x, q and qb at the levels of the sample's code: lane_ic).
+#   lat   (for acc) the lane alone, nominal, code 0, 6 periods from zero, its latches set at code 0
+#         (lane_ic): its latency modulo T (out's rising
 #         crossings against in0's over the last two periods), which places the lane's pair. Maximum
 #         step 2 ps.
 #   park  (for acc) spice/monitor.spice nominal with sa = sb = 4'hF and en low, the inputs running:
@@ -90,6 +92,15 @@
 #   cin   (only when MON_PARTS names it) mon_mux alone, sa = 0, sb = 1: the charge each in pin
 #         draws over its own 20 ps rising edge, over vdd: mux_cin_ff, mux_cin_spread_pct. Maximum
 #         step 0.5 ps.
+# Start: every deck but park's runs from zero (uic): the supplies and sources are there from t = 0
+# and the circuit starts within the lead-in, the cycles before the first measured one. From
+# ngspice's zero guess about half the lane decks found no operating point (the 19 bistable
+# latches: docs/failures/2026-12-20-pi-retime-latch.md), and ring, thr, lat and most acc decks
+# found theirs only through dynamic gmin stepping, a path that may meet a singular matrix
+# (docs/failures/2026-12-21-mon-park-ff-op.md). park keeps its operating point (a parked monitor is
+# static, and its steady state is that point; from zero its leakage-held nodes settle only over
+# microseconds) with its fallback. Why and the check: docs/failures/2026-12-21-mon-lane-deck-start.md
+# and the runs below.
 # MON_PARTS (a design-check knob; signoff sets none) lists the parts to run, default "ring thr acc"
 # (acc runs lat and park); the figures need all three. MON_SAMPLES (a design-check knob) runs fewer
 # samples; the figures then are not made.
@@ -323,7 +334,7 @@ proc ring_part {dir vdd} {
     append d "Vdd vdd 0 $vdd\nVdr vdr 0 $vdd\n"
     append d "Ven e0 0 pwl(0 0 1n 0 1.02n $vdd 24n $vdd 24.02n 0)\nRen e0 en {2k*rscale}\n"
     append d "Xr en clk vdr 0 mon_ring\nXf 0 vdd clk q vdd 0 mon_flop\nCc clk 0 {1f*cscale}\n"
-    append d ".control\ntran 0.2p 26n 0 2p\n"
+    append d ".control\ntran 0.2p 26n 0 2p uic\n"
     set h [expr {$vdd / 2.0}]
     append d "meas tran t1 when v(clk)=$h rise=2\nmeas tran t2 when v(clk)=$h rise=12\n"
     append d "meas tran vstop find v(clk) at=25.9n\nlet fmon = 10/(t2-t1)\nprint fmon\n"
@@ -386,7 +397,7 @@ proc thr_deck {vdd tm ss} {
         set t2 [expr {$THR_T1 + $tm}]
         append meas "let dy$i = v(y$i) - v(yb$i)\nmeas tran ty${i} when dy$i=0 cross=1 td=[format %.4fp [expr {$t2 - 80}]]\n"
     }
-    append d ".control\ntran 0.2p [format %.4fp $tend] 0 1p\n$meas[tran_end]\n.endc\n.end\n"
+    append d ".control\ntran 0.2p [format %.4fp $tend] 0 1p uic\n$meas[tran_end]\n.endc\n.end\n"
     return [list $d [expr {$tend * 1e-12}]]
 }
 # one run: for each copy {taken arrival_ps}; fails unless cycles 0 and 1 decided as forced
@@ -479,10 +490,9 @@ proc pair_measure {ra fa rb fb w0 w1 T m} {
 
 # ---- lane --------------------------------------------------------------------------------------------
 # The lane as it is (spice/lane.spice: pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg, pi_out; its 19
-# bistable retiming latches may leave a deck without an operating point from the zero guess, as they
-# did pi_mc's (docs/failures/2026-12-20-pi-retime-latch.md; at ss the lane decks of samples 1, 6
-# and 8 did, in the run of 2026-12-20 in the header): such a deck takes acc_run's uic retry), its
-# tail reference from the bias
+# bistable retiming latches left about half the lane decks without an operating point from the
+# zero guess, as they did pi_mc's (docs/failures/2026-12-20-pi-retime-latch.md), so every deck that
+# holds the lane runs from zero with them set, lane_ic), its tail reference from the bias
 # cell (ipi0; ibias and ipi1 into nmos_lvt nfin 8 diodes, their consumers' stand-ins), its phases the
 # phase nets that drive the monitor. A DC code c on the lane's pins as guphi_ctrl drives them
 # (lib/lane_code.tcl): s2:0 the Gray code of c[6:4], t_i = (i < c[3:0]) xor c[4].
@@ -498,6 +508,23 @@ proc lane_lines {code out} {
     append d "Xbias vdd ibias ipi0 ipi1 vdl 0 bias\nNdb1 ibias ibias 0 0 nmos_lvt l=20n nfin=8\nNdb2 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8\n"
     append d "Xlane in0 in1 in2 in3 in4 in5 in6 in7 ls0 ls1 ls2 [join $tl { }] ipi0 $out vdl 0 lane\n"
     return $d
+}
+# The start state of the lane's 19 retiming latches (pi_ret: x, q, qb) at DC code CODE, for a run
+# from zero (uic): each latch holds the level its code pin gives (x = q = d, qb = not d), as it
+# does once its pulse has opened; the legs' NAND pairs and pi_mux's decoder follow from q and qb.
+# The same nodes and levels as pi_mc's start state (benches/pi_mc.tcl).
+proc lane_ic {code vdd} {
+    set lv [lane_code::levels $code]
+    set ns {}
+    foreach k {0 1 2} {
+        set b [lindex $lv $k]
+        lappend ns "v(xlane.xrs$k.x)=[expr {$b * $vdd}]" "v(xlane.g$k)=[expr {$b * $vdd}]" "v(xlane.g${k}b)=[expr {(1 - $b) * $vdd}]"
+    }
+    for {set i 0} {$i < 16} {incr i} {
+        set b [lindex $lv [expr {$i + 3}]]
+        lappend ns "v(xlane.xr$i.x)=[expr {$b * $vdd}]" "v(xlane.q$i)=[expr {$b * $vdd}]" "v(xlane.qb$i)=[expr {(1 - $b) * $vdd}]"
+    }
+    return ".ic [join $ns { }]\n"
 }
 # the ten input sources: phases ph0..ph7 at k T/8 + e_k (in0..in7), and a stand-in lane output at
 # c T/128 + latency on a lane pin that the real lane does not drive
@@ -530,9 +557,10 @@ proc lane_latency {dir vdd} {
     append d "Vdd vdd 0 $vdd\nVdr vdr 0 $vdd\nVdl vdl 0 $vdd\n"
     append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7}]
     append d [lane_lines 0 lout]
+    append d [lane_ic 0 $vdd]
     append d "Clo lout 0 {1f*cscale}\n"
     set tstop [expr {6*$T}]
-    append d ".control\ntran 0.2p ${tstop}p 0 2p\nwrdata lat.dat v(in0) v(lout)\n[tran_end]\n.endc\n.end\n"
+    append d ".control\ntran 0.2p ${tstop}p 0 2p uic\nwrdata lat.dat v(in0) v(lout)\n[tran_end]\n.endc\n.end\n"
     run $dir lat $d [expr {$tstop*1e-12}]
     lassign [measure::read_wrdata [file join $dir lat.dat]] t v0 vl
     set h [expr {$vdd / 2.0}]
@@ -662,6 +690,7 @@ proc acc_circuit {vdd P code lane lat with_lane} {
     if {$with_lane} {
         append d [src_lines $vdd $ph [list 0 1 2 3 4 5 6 7 [expr {9 - $lane}]]]
         append d [lane_lines $code in[expr {8 + $lane}]]
+        append d [lane_ic $code $vdd]
         append d "Cl[expr {8 + $lane}] in[expr {8 + $lane}] 0 {1f*cscale}\n"
     } else {
         append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7 8 9}]
@@ -691,27 +720,18 @@ proc acc_circuit {vdd P code lane lat with_lane} {
     set tstop [expr {$t0s + [llength $P]*$tsw + $TAIL*$T}]
     return [list $d $tstop]
 }
+# One acc deck: its circuit CIRC, the draws ALTERS set by `alter`, a transient to TSTOP (ps) from
+# zero (uic; deck l with its lane's latches set by lane_ic): no operating point is sought, so every
+# deck of every sample starts the same way (the header gives why, and the check that the circuit
+# settles within the lead-in before the first pair).
 proc acc_run {dir name vdd circ tstop alters} {
-    # a deck whose operating point ngspice does not find (gmin and source stepping fail; met on a
-    # lane deck with its mismatch, ss), or whose way to it meets a singular matrix (op_failed), is run
-    # again from zero (uic): the supplies and sources are there from t = 0 and the circuit starts
-    # within the first cycles before the measured ones
-    if {[catch {acc_run1 $dir $name $vdd $circ $tstop $alters ""} log]} {
-        set fh [open [file join $dir $name.log] r]; set txt [read $fh]; close $fh
-        if {![op_failed $txt]} { error $log }
-        puts "note: $name: no operating point, or a singular matrix on its way to one; run again from zero (uic)"
-        set log [acc_run1 $dir $name $vdd $circ $tstop $alters " uic"]
-    }
-    return $log
-}
-proc acc_run1 {dir name vdd circ tstop alters uic} {
     # MON_ACC_TMAX (ps; a design-check knob, signoff sets none) sets the maximum step, default 2 ps
     set tmax [expr {[info exists ::env(MON_ACC_TMAX)] ? $::env(MON_ACC_TMAX) : 2}]
     if {![string is double -strict $tmax] || $tmax <= 0} { error "monitor: MON_ACC_TMAX $tmax is not a step in ps" }
     set d $circ
     append d ".control\n"
     foreach {dv g} $alters { append d "alter @$dv\[delvtrand\]=[format %.7f $g]\n" }
-    append d "tran 0.2p ${tstop}p 0 ${tmax}p$uic\n"
+    append d "tran 0.2p ${tstop}p 0 ${tmax}p uic\n"
     append d "meas tran idm avg i(vdm) from=1n to=${tstop}p\n"
     append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
     append d "[tran_end]\n.endc\n.end\n"
