@@ -110,7 +110,7 @@ mon-accuracy: netlists venv ## mon-nominal's bench with the mux's input load (pa
 	$(call need_kit)
 	MON_BENCH=nominal MON_PARTS="cin ring aper acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
 
-mon-spec: netlists venv ## the bench of the row monitor at CORNER, as CI runs it (benches/monitor_spec.tcl): about 31 to 38 CPU minutes, MON_SPEC_WORKERS (default 3) processes
+mon-spec: netlists venv ## the bench of the row monitor at CORNER, as CI runs it (benches/monitor_spec.tcl): about 23 to 35 CPU minutes of ngspice (2026-12-21), MON_SPEC_WORKERS (default 3) processes
 	$(call need,signoff)
 	$(call need_kit)
 	MON_SPEC_WORKERS=$(MON_SPEC_WORKERS) signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_spec_$(CORNER)

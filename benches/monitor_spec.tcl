@@ -7,8 +7,9 @@
 # row). On the lane with the retiming latches and the even/odd multiplexer it meets the row at tt
 # and ff and misses it at ss (err_ps 0.861, 1.657, 0.743 ps, commit fadf37b, 2026-12-20, and the run
 # below; on mon_flop with its hold latch 0.829 and 1.650 ps at tt and ss in the CI run of b1fbb2e
-# and 0.759 ps at ff in the run of 2026-12-21 below), mostly from mon_mux's mismatch on the lane
-# pairs (docs/failures/2026-12-20-mon-lane-edge.md).
+# and 0.759 ps at ff in the run of 2026-12-21 below; from zero, as it runs now, 0.824, 1.642 and
+# 0.760 ps, the runs of commit a06677d below), mostly from mon_mux's mismatch on the lane pairs
+# (docs/failures/2026-12-20-mon-lane-edge.md).
 # It was benches/monitor.tcl on the branch where it was built (the runs of 2026-12-20 in this
 # header); before that mon_accuracy.tcl and mon_dev.tcl.
 #
@@ -36,8 +37,8 @@
 # ngspice's default gmin and the operating point failed, docs/failures/2026-12-18-mon-dc-op-cold.md;
 # every run but park's starts from zero, `tran ... uic`, and seeks no operating point: Start, below):
 #   ring  mon_ring, en high from 1 ns to 24 ns, loaded by one mon_flop clock pin and {1f*cscale} for
-#         the counter; 26 ns from zero, maximum step 2 ps. f_mon = 10 / (time from the 2nd to the 12th rising
-#         edge of its clk at vdd/2; the 12th must come before en falls); ring_stopped_v = clk at
+#         the counter; 26 ns from zero, maximum step 2 ps. f_mon = 10 / (time from the 2nd to the
+#         12th rising edge of its clk at vdd/2; the 12th must come before en falls); ring_stopped_v = clk at
 #         25.9 ns, with en low (0 when the ring stops).
 #   thr   the flop's four thresholds: the latest arrival of a rising (falling) y - yb after the
 #         clock's mid-swing that the flop still takes, after a decision of 1 and after one of 0
@@ -98,9 +99,10 @@
 # latches: docs/failures/2026-12-20-pi-retime-latch.md), and ring, thr, lat and most acc decks
 # found theirs only through dynamic gmin stepping, a path that may meet a singular matrix
 # (docs/failures/2026-12-21-mon-park-ff-op.md). park keeps its operating point (a parked monitor is
-# static, and its steady state is that point; from zero its leakage-held nodes settle only over
-# microseconds) with its fallback. Why and the check: docs/failures/2026-12-21-mon-lane-deck-start.md
-# and the runs below.
+# static, and its steady state is that point, which from zero its leakage-held nodes reach only
+# slowly: at ff mon_flop's tl at 0.56 V after 1 ns against 0.678 V there) with its fallback. Why,
+# and the check that the decks settle before their first pair:
+# docs/failures/2026-12-21-mon-lane-deck-start.md and the runs below.
 # MON_PARTS (a design-check knob; signoff sets none) lists the parts to run, default "ring thr acc"
 # (acc runs lat and park); the figures need all three. MON_SAMPLES (a design-check knob) runs fewer
 # samples; the figures then are not made.
@@ -156,6 +158,90 @@
 # Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error;
 # its sample column counts from 0), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
 # unit's decks, logs, waveforms and NAME.result.
+#
+# Runs from zero (every deck but park's; the lane decks' latches set), commit a06677d (the circuits
+# of b1fbb2e, unchanged to it), `MON_SPEC_WORKERS=3 signoff sim signoff/guphi.toml monitor --corner
+# C --out build/signoff/mon_C`, 2026-12-21, one corner at a time beside other simulations (load 5 to
+# 8 on 8 cores). In brackets the bench as it stood before, from its operating points: err_ps and
+# cpu_min of the CI run of 12585e8, the other figures of the CI run of b1fbb2e (tt, ss) and of the
+# run of fe8353f (ff) below, the same bench and circuits:
+#   ss  10:28-10:45 UTC: err_ps 1.642 (1.650; lane_err_ps alike), err_ps_grid 1.632 (1.640),
+#       err_ps_nominal_f 1.615 (1.625), spacing_err_ps 1.145 (1.175): over the row's 1.5 ps. The
+#       worst reading sample 3 (seed 3003; worst_sample 2), lane 0 at code 16 against ph3, f_mon
+#       0.5906 GHz, -1.642 ps (the same pair at 0.6115 GHz, -1.650). f_mon 0.600884 GHz and the
+#       thresholds 14.888 / 14.877 / 15.48 / 15.492, memory 0.012, the same; 11 frequencies rejected
+#       (2 of the grid), flop_agree 18, flop_disagree 0, the same; power_run_uw 69.94 (69.90),
+#       power_parked_uw 24.247 (the same); ratio_err_ps 3.469 (3.47). cpu_min 34.80 (41.0), wall
+#       13.8 minutes.
+#   tt  10:45-10:58 UTC: err_ps 0.824 (0.829), err_ps_grid 0.813 (0.829), err_ps_nominal_f 0.801
+#       (0.813), spacing_err_ps 0.806 (0.812). The worst reading sample 1 (seed 3001), lane 0 at
+#       code 37 against ph0, 0.9230 GHz, +0.824 ps (0.9227 GHz, +0.829). f_mon 0.919071 GHz (+0.8
+#       ppm), thresholds 10.5795 / 10.582 / 10.6675 / 10.664 (-0.0025 on rise0, +0.005 on fall1),
+#       memory 0.0035 (0.005); 7 rejected (1 of the grid); flop_agree 28 (30), flop_disagree 0;
+#       power_run_uw 84.74 (84.76), power_parked_uw 26.499 (the same); ratio_err_ps 0.677 (4.46).
+#       cpu_min 29.03 (40.7), wall 12.4 minutes.
+#   ff  10:58-11:08 UTC: err_ps 0.760 (0.759), err_ps_grid 0.760 (0.759), err_ps_nominal_f 0.734
+#       (0.728), spacing_err_ps 0.651 (0.651). The worst reading sample 6 (seed 3006), lane 1 at
+#       code 27 against ph2, 1.3448 GHz, -0.760 ps (1.3340 GHz, -0.759). f_mon 1.34342 GHz (+1.1
+#       ppm), thresholds 8.028 / 8.031 / 8.036 / 8.043 (+0.0065, +0.0015, +0.0085, +0.0085 against
+#       thr from its operating point at this f_mon: 8.0215 / 8.0295 / 8.0275 / 8.0345), memory
+#       0.007 (0.008); 3 rejected (0 of the grid); flop_agree 54 (53), flop_disagree 0; power_run_uw
+#       109.43 (109.41), power_parked_uw 32.574 (the same: park's fallback, as before);
+#       ratio_err_ps 1.591 (2.535). cpu_min 22.64 (41.4; 39.16 in the run of fe8353f, load 3.6 to
+#       5.3), wall 8.9 minutes.
+#   Where the figures moved, and why (2026-12-21):
+#     the step control's scatter, by trial: a maximum step of 1.9 ps in place of 2 moves a pair's
+#       measurement by up to 0.004 ps (deck l) and 0.015 ps (deck s) and a crossing of y - yb by up
+#       to 0.05 and 0.07 ps (tt, samples 1 and 2); thr at ff with 0.95 ps in place of 1 moves the
+#       thresholds from its operating point by +0.009, -0.0015, +0.005 and +0.001 ps. The
+#       thresholds from zero at tt and ff lie within that (at ss the same to every digit).
+#     the decks: from zero the lane decks settle within their lead-in and agree with the same decks
+#       from their operating points where those had settled (tt and ff, sample 2: the pairs'
+#       measurements within 0.0025 and 0.0001 ps, the crossings within 0.006 and 0.003 ps); at ss
+#       the decks that found their operating point read their first pair before the lane settled
+#       (sample 2: 0.097 ps on the lane's falling edge, -0.035 ps on the pair's measurement), while
+#       from zero the first window is within 0.005 ps of settled
+#       (docs/failures/2026-12-21-mon-lane-deck-start.md).
+#     mon_ring's start: from zero its first edges fall 1.0 to 1.1 ps (tt), 24.8 ps (ss) and 0.5 ps
+#       (ff) away from those of a start from its operating point, so mon_flop meets the pairs at
+#       other phases: its state at some clock edges differs (flop_agree, power_run_uw), and so does
+#       the load it puts on the XOR's outputs, which moves a crossing of y - yb by up to 0.26 ps
+#       with the clock's level (ff, sample 2's deck l with the lead-in at 3 and at 5 periods, the
+#       measurements the same to 0.0001 ps). The model reads each transient's crossings as they
+#       came, so any change of where mon_ring's edges fall moves the figures by some hundredths of
+#       a ps.
+#     f_mon: the count's reading moves with f_mon at the ppm. At tt the model on this run's pairs
+#       files with the old f_mon and thresholds (919070510.91 Hz; 10.5795 / 10.5845 / 10.6625 /
+#       10.664 ps) reads err_ps 0.826, err_ps_grid 0.826, err_ps_nominal_f 0.812, spacing_err_ps
+#       0.811, the worst at 0.9227 GHz and ratio_err_ps 4.463: the decks move err_ps by -0.003 ps;
+#       with this run's f_mon and the old thresholds 0.824, 0.811, 0.798, 0.806 and 0.677, so f_mon's
+#       +0.8 ppm moves err_ps_grid by -0.015 and ratio_err_ps from 4.46 to 0.68 (the fine sweep's
+#       count error at exact ratios of q >= 13, no circuit); the thresholds' change moves err_ps by
+#       less than 0.001.
+#     at ss against the bench as it stood (commit 84f36b6's tree, the same command into
+#       build/signoff/mon_ss_old, 11:20-11:37 UTC, beside the same load: err_ps 1.650, the CI
+#       figure; its lane decks of samples 1, 3, 6 and 8 found no operating point and ran from zero
+#       without .ic), reading by reading (monitor.csv, 18144 rows): the lane pairs of samples 1, 3,
+#       6 and 8 have the same measurements to 0.0001 ps; those of samples 2, 4, 5 and 7, which had
+#       started from their operating points, differ by 0.036, 0.001, 0.076 and 0.027 ps in the
+#       first order's measurement (the first pair, read before the lane settled) and agree to
+#       0.0008 ps in the second's; the spacing pairs' measurements agree to 0.0007 ps and their
+#       errors to 0.09 ps (the crossings, mon_ring starting 20 to 31 ps away). The largest move of
+#       an error is 0.117 ps (sample 5, lane 0 at code 64 against ph2, f_mon 0.6009 GHz; that
+#       sample's worst 0.977 -> 1.026 ps); the worst pair (sample 3's lane pair) moves by at most
+#       0.012 ps.
+#   Where the CPU time goes from zero (the runs above, ss / tt / ff; ngspice's user and system time
+#   by unit): the 8 lane decks 675 / 610 / 498 s (1038 / 1068 / 1056 in the CI run of b1fbb2e), 55
+#   to 88 s each; the 8 spacing decks 940 / 799 / 633 s (974 / 1004 / 1047); thr 384 / 253 / 142 s
+#   (377 / 294 / 252); lat 39 / 38 / 30 s; ring 20 to 24 s; park 27 / 18 / 36 s. Beside the same
+#   load, sample 2's lane deck took 83 s from zero and 111 s from its operating point at tt, 87
+#   and 88 s at ss, 97 and 128 s at ff; sample 1's at tt 75 s, against 138 s for its operating
+#   point that failed (54 s) and its run from zero; sample 1's spacing deck 93 and 101 s at tt,
+#   sample 2's 118 and 123 s at ss. The bench as it stood at ss beside the same load (above): cpu_min 36.97 against
+#   34.80, its lane decks 962 s against 675, its spacing decks 848 s against 940, thr 337 s against
+#   384 (whether the start from zero or the load beside them slowed those two was not separated);
+#   at ss the operating points came cheaply (samples 2, 4, 5 and 7: 94 to 116 s a lane deck). The
+#   CI runs shared 8 cores among 21 jobs, so their CPU times stand higher.
 #
 # Runs of this bench split over its workers, on the lane with the retiming latches and the even/odd
 # multiplexer (the circuits of fadf37b, unchanged to 9da9969), beside other simulations on the
@@ -216,7 +302,8 @@
 #       and 8 and the spacing deck of sample 1 ran from zero. cpu_min 39.16 (the ngspice runs); the
 #       job whole 42.4 CPU minutes; wall 14.9 minutes. Its sixteen pairs files and its ring,
 #       thr and lat results are those of the CI run at ff byte for byte.
-# Where the CPU time goes (ngspice's user and system time by unit, the CI run of b1fbb2e at tt / ss
+# Where the CPU time went while the decks started from their operating points (ngspice's user and
+# system time by unit, the CI run of b1fbb2e at tt / ss
 # / ff, then the ff run above; a run's simulated time and maximum step): the 8 lane decks
 # (acc_sNN_l, 1.975 ns, 2 ps) 1068 / 1038 / 1056 s, 996 s, 42 to 44 %, of it 250 to 320 s the
 # first runs of the 4 or 5 lane decks whose operating point failed (46 to 72 s each), before their
