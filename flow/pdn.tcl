@@ -20,6 +20,15 @@
 # Checked on the grid alone (pdngen on a floorplan of 2026-12-21, the grid's shapes without cells
 # written flat to a GDS and the platform's deck run on it as flow.tcl runs it): the platform's
 # strategy 959, 1918 and 196 markers (V2.M3.AUX.2, V4.M5.AUX.2, V5.M6.AUX.2), this one none.
+# And one change for the deck's time, not its markers:
+#   - the rails' V1 cuts 1.08 um apart (-cut_pitch on the M1-M2 connect, 20 cell sites): at
+#     pdngen's default a V1 every 36 nm along each M1-M2 rail pair, the bulk of what the deck's
+#     V1.M1 enclosure rules read (about 100 s each, most of 291 s in a build of 2026-12-21); a
+#     cell's rail current now runs at most 0.54 um along M1 to a cut (not checked for IR drop).
+#     Tried on a copy of the build of 2026-12-21 (`tclsh flow/flow.tcl`, the settings otherwise
+#     as then): the same routing (route violations 0), slacks and 32 markers, the deck 17.7 CPU
+#     minutes instead of 22.7 (15.0 minutes of wall), those rules about 1 s each; detailed
+#     routing 33.2 CPU minutes against 36.5.
 ####################################
 # global connections
 ####################################
@@ -40,5 +49,5 @@ define_pdn_grid -name {top} -voltage_domains {CORE} -pins {M5}
 add_pdn_stripe -grid {top} -layer {M1} -width {0.018} -pitch {0.54} -offset {0} -followpins
 add_pdn_stripe -grid {top} -layer {M2} -width {0.018} -pitch {0.54} -offset {0} -followpins
 add_pdn_stripe -grid {top} -layer {M5} -width {0.216} -spacing {0.072} -pitch {5.4} -offset {0.300}
-add_pdn_connect -grid {top} -layers {M1 M2}
+add_pdn_connect -grid {top} -layers {M1 M2} -cut_pitch {1.08 1.08}
 add_pdn_connect -grid {top} -layers {M2 M5} -max_rows 1 -max_columns 1
