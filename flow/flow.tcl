@@ -15,16 +15,18 @@
 #   (the SDC read again once the tree is built, then repair and legalisation); HOLD_SLACK_MARGIN;
 #   OR_SEED fixed; NUM_CORES 3; flow/post_fill.tcl as the hook after fill (POST_DENSITY_FILL_TCL);
 #   flow/final_corners.tcl as POST_FINAL_REPORT_TCL (each corner's worst slack, 6_corners.rpt);
-#   DONT_USE_CELLS (the platform's and seven more), flow/pdn.tcl as PDN_TCL, flow/make_tracks.tcl
+#   DONT_USE_CELLS (the platform's and eight more), TECH_LEF (the platform's with a V1 spacing
+#   table, written by this script: tech_lef_text), flow/pdn.tcl as PDN_TCL, flow/make_tracks.tcl
 #   as MAKE_TRACKS and MAX_ROUTING_LAYER M5 (each against markers of the deck, their reasons in
-#   their headers); CORE_UTILIZATION 65 and PLACE_DENSITY 0.72 (less fill for the deck to check).
+#   their headers); CORE_UTILIZATION 60 and PLACE_DENSITY 0.68 (the deck's fill against routing);
+#   DETAILED_ROUTE_ARGS (the stock arguments and -no_pin_access: pin access computed once).
 #
 # Incremental by content, not by file times (a copy of the project and its build need not keep
 # them): two stamps in build/flow, of what each half reads.
 #   front (synthesis to routing): rtl/*.sv and *.svh, the SDC, post_cts.tcl, pdn.tcl,
-#     make_tracks.tcl, the settings (with the
-#     project's root taken out, so that a copy elsewhere matches). When it differs, or a routed
-#     result is missing, the build is removed and made again from synthesis to routing.
+#     make_tracks.tcl, the technology LEF as written (so the platform's file too), the settings
+#     (with the project's root taken out, so that a copy elsewhere matches). When it differs, or a
+#     routed result is missing, the build is removed and made again from synthesis to routing.
 #   back (fill, final report, GDS, DRC): the front stamp, post_fill.tcl, final_corners.tcl,
 #     drc_gds.py and this script. When it
 #     differs, or the DRC report is missing, the stock steps of fill and the final report run again
@@ -59,6 +61,50 @@ proc rtl_files {root} {
         if {$f ne $pkg} { lappend files $f }
     }
     return $files
+}
+
+# The technology LEF the flow reads (TECH_LEF): the platform's file
+# (platforms/asap7/lef/asap7_tech_1x_201209.lef) copied line for line, with two properties added to
+# its layer V1, nothing else changed. The platform's deck (asap7.lydrc) wants two V1 cuts that are
+# not side by side at least 23, 27 or 30 nm apart corner to corner (V1.S.2, V1.S.4, V1.S.3: both,
+# one or neither with a 5 nm M2 end cap), while the platform's LEF gives V1 only SPACING 0.018, so
+# the router put cuts on diagonally adjacent M1 and M2 tracks, 18 nm apart in x and in y, 25.5 nm
+# corner to corner (V1.S.4, 9 markers in the build of 2026-12-21). The added table keeps cuts that
+# overlap in neither x nor y 27 nm apart, V1.S.4's figure, and cuts that do overlap 18 nm apart,
+# the LEF's own SPACING: a cut class for V1's one cut size and a LEF58 spacing table whose entry's
+# first value applies to cuts with no parallel run and its second to those with one (the detailed
+# router's reading). On the tracks it forbids the diagonal neighbour only (the next diagonal is
+# 56.9 nm away), so V1.S.3's 30 nm, which the router could not tell from V1.S.4 (it knows no end
+# caps), adds nothing there; at 30 nm the table also kept signal cuts on a row's outer M2 track
+# from the rails' cuts beside them (27 nm apart in y, under 13 nm in x): 267 of the router's 1258
+# violations after its first pass and one of the three left for its last pass in run 4 of
+# 2026-12-21, against 2 of 1014 at 27 nm (run 5), each run without a V1.S.4 marker at the top
+# level (benches/flow.tcl's header). Returns the file's text; an
+# error when the platform's V1 is not as this expects (one block, 18 nm cuts 18 nm apart, no LEF58
+# rules of its own).
+proc tech_lef_text {flow_home platform} {
+    set path [file join $flow_home platforms $platform lef asap7_tech_1x_201209.lef]
+    if {![file exists $path]} { error "flow: the platform's technology LEF is missing: $path" }
+    set text [slurp $path]
+    set n [regexp -all -line {^LAYER V1\s*$} $text]
+    if {$n != 1} { error "flow: $n blocks LAYER V1 in $path where one is expected" }
+    regexp -line -indices {^LAYER V1\s*$} $text start
+    set end [string first "\nEND V1" $text [lindex $start 1]]
+    if {$end < 0} { error "flow: no END V1 in $path" }
+    set body [list [expr {[lindex $start 1] + 1}] $end]
+    set body_text [string range $text {*}$body]
+    if {[regexp {LEF58_} $body_text]} { error "flow: the platform's V1 has LEF58 rules of its own: $path" }
+    if {![regexp -line {^\s*SPACING 0\.018 ;} $body_text] || ![regexp -line {^\s*WIDTH 0\.018 ;} $body_text]} {
+        error "flow: the platform's V1 is not 18 nm cuts 18 nm apart: $path"
+    }
+    foreach prop {LEF58_CUTCLASS LEF58_SPACINGTABLE} {
+        if {![regexp -line "^\\s*LAYER $prop STRING ;" $text]} { error "flow: $path defines no property $prop" }
+    }
+    set added " # added by flow/flow.tcl (the deck's V1.S.2-4 for the router):\n"
+    append added " PROPERTY LEF58_CUTCLASS \"CUTCLASS V1 WIDTH 0.018 ;\" ;\n"
+    append added " PROPERTY LEF58_SPACINGTABLE \"SPACINGTABLE CUTCLASS V1 V1 0.027 0.018 ;\" ;\n"
+    set at [lindex $body 1]
+    return "[string range $text 0 $at]$added[string range $text [expr {$at + 1}] end]"
 }
 
 proc config_text {root} {
@@ -96,9 +142,16 @@ export POST_FINAL_REPORT_TCL = @ROOT@/flow/final_corners.tcl
 # an inverter and DFFLQNx1, 525.7 um2 of cells against 544.8 (2026-12-21). DFFHQNx1 carries the
 # same two markers in its own layout as DFFHQx4 (LIG.S.4-5, V1.S.4), as do DFFHQNx2 and x3: the
 # kit's cells, each alone in a GDS under the deck (2026-12-21), the rising-edge flops all marked.
+# AOI211x1 (8 instances in run 3 of 2026-12-21): a V1 landing of the router's on its output pin
+# left an M1 corner 22.8 nm from the corner of its pin C (M1.S.2, 25 nm; the technology LEF gives
+# M1 18 nm); synthesis maps that logic to other cells (525.3 um2 of cells against 525.6, run 4).
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
     AND3x1_ASAP7* OR3x1_ASAP7* OAI21x1_ASAP7* AOI21x1_ASAP7* AO211x2_ASAP7* \
-    DFFHQx4_ASAP7* DFFLQx4_ASAP7*
+    DFFHQx4_ASAP7* DFFLQx4_ASAP7* AOI211x1_ASAP7*
+# The technology LEF: the platform's with a V1 spacing table added (tech_lef_text in
+# flow/flow.tcl), written by the script into build/flow; the platform's config.mk sets TECH_LEF
+# with `=`, hence override.
+override export TECH_LEF = @ROOT@/build/flow/asap7_tech_1x_201209_guphi.lef
 # The power grid: the platform's strategy with its vias made to pass the deck (flow/pdn.tcl).
 export PDN_TCL = @ROOT@/flow/pdn.tcl
 # The routing tracks: the platform's with one M4 track a cell row and every other M5 track
@@ -108,18 +161,31 @@ override export MAKE_TRACKS = @ROOT@/flow/make_tracks.tcl
 # Signals on M2 to M5 (the platform's: to M7): the deck's V5.M6.AUX.2 marks every V5 under a
 # horizontal M6 (flow/pdn.tcl), the router's own VIA56 among them (one in a build of 2026-12-21).
 export MAX_ROUTING_LAYER = M5
-# Floorplan: 65 % of the core filled by cells, global placement at 0.72; a 2 um margin between
-# core and die. The fill step (the platform's FILL_CELLS, DECAPx1 to x10 and the fillers) fills
-# what cells leave, and the deck's time grows with that fill: at 40 % (the build of 2026-12-20)
-# fill placed 3799 DECAP and 2852 FILLER cells beside 3871 logic cells, and the deck took 36 CPU
-# minutes. The decaps stay: the platform lists them as its fill, and nothing in it says to drop
-# them.
-export CORE_UTILIZATION = 65
-export PLACE_DENSITY = 0.72
+# Floorplan: 60 % of the core filled by cells, global placement at 0.68 (above the 62 % that cells,
+# tie cells, taps and buffers fill at placement, 64 % once routed); a 2 um margin between core and
+# die. The fill step (the platform's FILL_CELLS, DECAPx1 to x10 and the fillers) fills what cells
+# leave, and the deck's time grows with that fill: at 40 % (the build of 2026-12-20) fill placed
+# 3799 DECAP and 2852 FILLER cells beside 3871 logic cells, and the deck took 36 CPU minutes; at
+# 65 % and 0.72 (runs 1 to 5 of 2026-12-21) the deck took 16.8 CPU minutes with the rails' V1
+# pitch (run 5), detailed routing 35.6 (its last pass, 6.9, on two M1 spacings at one flop's
+# clock pin); at 60 % and 0.68 (run 6) detailed routing took 27.3. The decaps stay: the
+# platform lists them as its fill, and nothing in it says to drop them.
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY = 0.68
 export CORE_MARGIN = 2
 # One seed for every step that draws one; three threads.
 export OR_SEED = 1
 export NUM_CORES = 3
+# Pin access once: the global route step's pin_access stores the access points in the database
+# and nothing after it moves a cell (its repairs found nothing to do in the builds of 2026-12-21),
+# so the detailed router takes them from there (-no_pin_access) instead of computing them again
+# (3.7 CPU minutes in run 4 of 2026-12-21; runs 5 on without). Were a later repair to move cells,
+# their access points would be stale: the detailed router's checks and the deck still apply.
+# DETAILED_ROUTE_ARGS replaces the stock step's arguments, so these are the stock ones
+# (scripts/detail_route.tcl: the seed, DETAILED_ROUTE_END_ITERATION's default 64, -verbose 1,
+# -drc_report_iter_step 5) with -no_pin_access added.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
+    -drc_report_iter_step 5 -no_pin_access
 }]
 }
 
@@ -163,7 +229,8 @@ foreach f [rtl_files $root] { lappend rtl_rel [string range $f [string length $r
 foreach f [lsort [glob -nocomplain -directory [file join $root rtl] *.svh]] {
     lappend rtl_rel [string range $f [string length $root/] end]
 }
-set front_text "[string map [list $root @ROOT@] $config]\n[files_text $root [concat $rtl_rel {flow/guphi_ctrl.sdc flow/post_cts.tcl flow/pdn.tcl flow/make_tracks.tcl}]]"
+set tech_lef [tech_lef_text $flow_home $platform]
+set front_text "[string map [list $root @ROOT@] $config]\n[files_text $root [concat $rtl_rel {flow/guphi_ctrl.sdc flow/post_cts.tcl flow/pdn.tcl flow/make_tracks.tcl}]]\n== TECH_LEF\n$tech_lef"
 set front [stamp $front_text]
 set back [stamp "$front\n[files_text $root {flow/post_fill.tcl flow/final_corners.tcl flow/drc_gds.py flow/flow.tcl}]"]
 
@@ -183,12 +250,14 @@ if {!$front_ok} {
     foreach sub {results logs reports objects} { file delete -force [file join $build $sub] }
     file delete -force [file join $build front.stamp] [file join $build back.stamp]
     write_file [file join $build config.mk] $config
+    write_file [file join $build asap7_tech_1x_201209_guphi.lef] $tech_lef
     run $build {*}$make route
     write_file [file join $build front.stamp] $front\n
 } else {
     puts "flow: synthesis to routing as built (front stamp $front)"
     # the settings file names the project's root: write it for this copy
     write_file [file join $build config.mk] $config
+    write_file [file join $build asap7_tech_1x_201209_guphi.lef] $tech_lef
 }
 
 set back_ok [expr {[read_stamp [file join $build back.stamp]] eq $back

@@ -42,8 +42,9 @@
   - V1.S.4 at the top level (corner to corner under 27 nm between a V1 with a 5 nm M2 end cap and
     one without; the technology LEF gives the router V1's 18 nm spacing only): 5 -> 6 (run 1), 9
     (run 2), 9 (run 3), each two V1 cuts of the router's on diagonally adjacent M1 and M2 tracks
-    (18 nm apart in x and y, 25.5 nm corner to corner). Not mended: no setting of the flow found
-    that reaches it.
+    (18 nm apart in x and y, 25.5 nm corner to corner). Mended since, with the M1.S.2 at
+    AOI211x1, by a V1 spacing table in the flow's technology LEF and AOI211x1 in DONT_USE_CELLS
+    (docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): 0 at the top level from run 4 on.
   - Left, the kit's own layouts, 23 in runs 1 and 2, 22 in run 3 (each cell's two variants, r0
     and m0): DFFASRHQNx1 8 (LIG.SDT.S.8 2, V0.S.1 2, V1.S.4 4), TIEHIx1 10 (LIG.LISD.S.7 8, V0.S.1
     2), DFFHQNx1 4
