@@ -18,7 +18,7 @@
 #   DONT_USE_CELLS (the platform's and eight more), TECH_LEF (the platform's with a V1 spacing
 #   table, written by this script: tech_lef_text), flow/pdn.tcl as PDN_TCL, flow/make_tracks.tcl
 #   as MAKE_TRACKS and MAX_ROUTING_LAYER M5 (each against markers of the deck, their reasons in
-#   their headers); CORE_UTILIZATION 60 and PLACE_DENSITY 0.68 (the deck's fill against routing);
+#   their headers); CORE_UTILIZATION 55 and PLACE_DENSITY 0.63 (the deck's fill against routing);
 #   DETAILED_ROUTE_ARGS (the stock arguments and -no_pin_access: pin access computed once).
 #
 # Incremental by content, not by file times (a copy of the project and its build need not keep
@@ -161,17 +161,18 @@ override export MAKE_TRACKS = @ROOT@/flow/make_tracks.tcl
 # Signals on M2 to M5 (the platform's: to M7): the deck's V5.M6.AUX.2 marks every V5 under a
 # horizontal M6 (flow/pdn.tcl), the router's own VIA56 among them (one in a build of 2026-12-21).
 export MAX_ROUTING_LAYER = M5
-# Floorplan: 60 % of the core filled by cells, global placement at 0.68 (above the 62 % that cells,
-# tie cells, taps and buffers fill at placement, 64 % once routed); a 2 um margin between core and
-# die. The fill step (the platform's FILL_CELLS, DECAPx1 to x10 and the fillers) fills what cells
+# Floorplan: 55 % of the core filled by cells, global placement at 0.63 (above what cells, tie
+# cells, taps and buffers fill at placement: 62 % at 60, 64 % once routed); a 2 um margin between
+# core and die. The fill step (the platform's FILL_CELLS, DECAPx1 to x10 and the fillers) fills what cells
 # leave, and the deck's time grows with that fill: at 40 % (the build of 2026-12-20) fill placed
 # 3799 DECAP and 2852 FILLER cells beside 3871 logic cells, and the deck took 36 CPU minutes; at
 # 65 % and 0.72 (runs 1 to 5 of 2026-12-21) the deck took 16.8 CPU minutes with the rails' V1
 # pitch (run 5), detailed routing 35.6 (its last pass, 6.9, on two M1 spacings at one flop's
-# clock pin); at 60 % and 0.68 (run 6) detailed routing took 27.3. The decaps stay: the
+# clock pin); at 60 % and 0.68 (run 6) detailed routing took 27.3, at 55 % and 0.63 see
+# benches/flow.tcl's header (run 8). The decaps stay: the
 # platform lists them as its fill, and nothing in it says to drop them.
-export CORE_UTILIZATION = 60
-export PLACE_DENSITY = 0.68
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY = 0.63
 export CORE_MARGIN = 2
 # One seed for every step that draws one; three threads.
 export OR_SEED = 1
