@@ -115,7 +115,7 @@ mon-spec: netlists venv ## the bench of the row monitor at CORNER, as CI runs it
 	$(call need_kit)
 	MON_SPEC_WORKERS=$(MON_SPEC_WORKERS) signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_spec_$(CORNER)
 
-flow: ## guphi_ctrl through the kit's stock OpenROAD flow and DRC deck (the bench flow, as CI runs it): about 70 CPU minutes from RTL
+flow: ## guphi_ctrl through the kit's stock OpenROAD flow and DRC deck (the bench flow, as CI runs it): about 51 CPU minutes from RTL
 	$(call need,signoff)
 	$(call need,openroad)
 	$(call need,yosys)

@@ -32,7 +32,7 @@
 #     1.91, cts 0.80, grt 5.64, route 46.53, finish 1.02, drc 22.99;
 #   run 2, `tclsh flow/flow.tcl` in a copy, the grid of one-cut vias: setup 150.80, hold 20.16,
 #     route 0 (775, 61, 51, 0), drc 37, route 24.85 and drc 23.71 CPU minutes;
-#   run 3, the settings as they stand, `tclsh flow/flow.tcl` in a copy (42.2 minutes of wall, 14.2
+#   run 3, the settings of 84f36b6, `tclsh flow/flow.tcl` in a copy (42.2 minutes of wall, 14.2
 #     of them detailed routing, 20.6 the DRC), then `signoff sim signoff/guphi.toml flow --out
 #     build/signoff/flow3` on its build (which it reused): setup_slack_ps 159.23 (slow; fast
 #     234.63), hold_slack_ps 24.28 (fast; slow 33.85), route_violations 0 (1055, 100, 91, 4, 4, 0:
@@ -40,6 +40,36 @@
 #     (the kit's cells 22: DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4; at the top level V1.S.4 9 and
 #     M1.S.2 1), cpu_min 69.8: synth 0.51, floorplan 0.77, place 2.08, cts 0.78, grt 5.31, route
 #     36.53, finish 1.08, drc 22.72.
+# Runs 4 on, each `tclsh flow/flow.tcl` in a copy of the project, then `signoff sim
+# signoff/guphi.toml flow --out build/signoff/flowN` on its build (which it reused); each with the
+# rails' V1 pitch (flow/pdn.tcl), the V1 spacing table of the flow's technology LEF and AOI211x1 in
+# DONT_USE_CELLS (docs/failures/2026-12-21-flow-v1-diagonal-cuts.md); drc_violations 22 in each,
+# the kit's cells only (DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4), none at the top level:
+#   run 4, the table at 30 nm: 45.1 minutes of wall, setup 153.99 (slow; fast 237.70), hold 20.20
+#     (fast; slow 35.57), route 0 (1258, 286, 239, 24, 3, 3, 0: seven passes, the last on the
+#     stubborn tiles, 14.3 CPU minutes), cpu_min 83.0: synth 0.50, floorplan 0.71, place 1.99, cts
+#     0.76, grt 4.64, route 53.52, finish 1.17, drc 19.70;
+#   run 5, the table at 27 nm, pin access once (-no_pin_access): 36.6 minutes of wall, setup
+#     153.67 (slow; fast 237.54), hold 20.03 (fast; slow 36.20), route 0 (1014, 157, 109, 3, 2, 2,
+#     0: seven passes, the stubborn tiles 6.9 CPU minutes, for two M1 spacings at one flop's clock
+#     pin), cpu_min 62.9: synth 0.54, floorplan 0.81, place 2.35, cts 0.83, grt 4.89, route 35.56,
+#     finish 1.10, drc 16.81;
+#   run 6, CORE_UTILIZATION 60 and PLACE_DENSITY 0.68: 32.0 minutes of wall, setup 163.15 (slow;
+#     fast 236.29), hold 23.46 (fast; slow 38.69), route 0 (921, 129, 63, 4, 1, 1, 0: seven passes,
+#     the stubborn tiles 5.4 CPU minutes), cpu_min 53.6: synth 0.47, floorplan 0.64, place 2.05, cts
+#     0.76, grt 4.21, route 27.30, finish 0.90, drc 17.27;
+#   run 7, the settings of run 6 with their comments as committed (a1991f2): the same layout and
+#     figures as run 6 (the same passes and slacks), 33.4 minutes of wall, cpu_min 54.3: synth 0.45,
+#     floorplan 0.58, place 1.69, cts 0.56, grt 3.45, route 28.30, finish 1.06, drc 18.27 (the
+#     CPU of a step moves by up to a minute with the machine's load);
+#   run 8, the settings as they stand (a1991f2's with CORE_UTILIZATION 55 and PLACE_DENSITY 0.63):
+#     34.3 minutes of wall, setup_slack_ps 148.84 (slow; fast 236.15), hold_slack_ps 21.01 (fast;
+#     slow 42.47), route_violations 0 (800, 90, 35, 0: four passes, no stubborn tiles),
+#     drc_violations 22, cpu_min 50.7: synth 0.46, floorplan 0.69, place 2.51, cts 0.82, grt 4.34,
+#     route 19.78, finish 1.00, drc 21.05 (more fill for the deck: 18.3 at 60 %, run 7);
+#   run 9, run 8's settings with DFFHQx4 for the rising-edge flops (DFFHQNx1 to x3 in
+#     DONT_USE_CELLS, DFFHQx4 out of it): 3888 cells from synthesis against 4110, 547.4 um2 against
+#     525.3, and the router worse: 1005, 198, 167, 15, 1, 1 and a stubborn-tiles pass; not taken.
 # Before them (2026-12-20, 08dd98b, the logic of add3af2; CORE_UTILIZATION 40, the platform's grid,
 # tracks and cells): setup 181.6, hold 26.8, route 0 (three passes), drc 100, cpu_min 70.1 (route
 # 24.22, drc 36.17).

@@ -52,7 +52,8 @@
     flop with an asynchronous clear and set (232 of them; TIEHIx1 ties the unused SETN high, 235),
     DFFHQNx1 every rising-edge flop: the logic's reset scheme stays, so these stay.
 - Totals: 100 (2026-12-20) -> 40 (run 1) -> 37 (run 2) -> 32 (run 3: the kit's cells 22, V1.S.4 9,
-  M1.S.2 1). flow_drc still fails: the kit's 22 stay whatever the flow does.
+  M1.S.2 1) -> 22 (runs 4 to 8: the kit's cells only). flow_drc still fails: the kit's 22 stay
+  whatever the flow does.
 - The deck's time, with CORE_UTILIZATION 40 -> 65 and PLACE_DENSITY 0.50 -> 0.72: the
   die 40.9 -> 32.4 um square, fill 3799 DECAP and 2852 FILLER cells -> 1615 and 2635 (run 1); the
   deck 36.2 -> 23.0, 23.7 and 22.7 CPU minutes (runs 1 to 3). Its two ACTIVE.LUP.1 lines 869 ->

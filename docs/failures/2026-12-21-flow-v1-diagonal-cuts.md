@@ -31,5 +31,6 @@
   - run 5, the table at 27 nm, V1.S.4's own figure (on the tracks the same forbidden diagonal,
     25.5 nm, and the rails' neighbours at 27 nm allowed, as the deck allows them): 2 V1 violations
     of 1014 after the first pass; top-level markers 0; detailed routing 35.6 CPU minutes.
+  - runs 6 to 8 (the table at 27 nm, less of the core filled): top-level markers 0 in each.
 - Left: the 22 markers inside the kit's cells (DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4;
   docs/failures/2026-12-20-flow-drc-markers.md), so flow_drc still fails on them alone.
