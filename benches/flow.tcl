@@ -69,7 +69,10 @@
 #     route 19.78, finish 1.00, drc 21.05 (more fill for the deck: 18.3 at 60 %, run 7);
 #   run 9, run 8's settings with DFFHQx4 for the rising-edge flops (DFFHQNx1 to x3 in
 #     DONT_USE_CELLS, DFFHQx4 out of it): 3888 cells from synthesis against 4110, 547.4 um2 against
-#     525.3, and the router worse: 1005, 198, 167, 15, 1, 1 and a stubborn-tiles pass; not taken.
+#     525.3; 40.8 minutes of wall, setup 179.51 (slow; fast 234.35), hold 21.51 (fast; slow 38.59),
+#     route 0 (1005, 198, 167, 15, 1, 1, 0: seven passes, the stubborn tiles 11.3 CPU minutes),
+#     drc 22 (DFFHQx4 4 in place of DFFHQNx1 4), cpu_min 70.6: synth 0.46, floorplan 0.68, place
+#     1.93, cts 0.80, grt 5.73, route 38.89, finish 1.07, drc 21.06; not taken.
 # Before them (2026-12-20, 08dd98b, the logic of add3af2; CORE_UTILIZATION 40, the platform's grid,
 # tracks and cells): setup 181.6, hold 26.8, route 0 (three passes), drc 100, cpu_min 70.1 (route
 # 24.22, drc 36.17).
