@@ -24,7 +24,7 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of 12585e8 (`bash .ci/run` on a clean clone, `signoff run -j 20 signoff/guphi.toml`, 2026-12-21 06:07-07:43 UTC, SIGNOFF OPEN). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
+Made by `tools/results_table.tcl` from the CI run of 167379f (2026-12-21, .ci/run on a clean clone, 63.5 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
 | row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|
@@ -47,14 +47,14 @@ Made by `tools/results_table.tcl` from the CI run of 12585e8 (`bash .ci/run` on 
 | pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
 | spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | ss: 17.0 % | ss: 15.6 % | met |
 | ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
-| monitor | monitor.err_ps | at most 1.5 ps | 1.65 ps (ss) | ss: 72.3 % | ss: 21.0 % | missed; pending |
+| monitor | monitor.err_ps | at most 1.5 ps | 1.642 ps (ss) | ss: 72.3 % | ss: 21.0 % | missed; pending |
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
 | logic_coverage | logic.line_coverage_pct | at least 90 % | 99.53 % (tt) | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
-| flow_setup | flow.setup_slack_ps | at least 0 ps | 159.2 ps (tt) | no value | no value | met |
-| flow_hold | flow.hold_slack_ps | at least 0 ps | 24.28 ps (tt) | no value | no value | met |
+| flow_setup | flow.setup_slack_ps | at least 0 ps | 148.8 ps (tt) | no value | no value | met |
+| flow_hold | flow.hold_slack_ps | at least 0 ps | 21.01 ps (tt) | no value | no value | met |
 | flow_route | flow.route_violations | at most 0 violations | 0 violations (tt) | no value | no value | met |
-| flow_drc | flow.drc_violations | at most 0 violations | 32 violations (tt) | no value | no value | missed; pending |
+| flow_drc | flow.drc_violations | at most 0 violations | 22 violations (tt) | no value | no value | missed; pending |
 <!-- results:end -->
 
 ## Cost of the benches
@@ -64,48 +64,56 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 77.1 |
-| logic | tt | - | - | 2.1 |
-| loop | tt | 923 | 100.8 | 43.5 |
-| loop | ss | 923 | 100.8 | 27.4 |
-| loop | ff | 923 | 100.8 | 48.4 |
-| model | tt | 645 | 28.4 | 3.9 |
-| model | ss | 645 | 28.3 | 3.8 |
-| model | ff | 645 | 30.2 | 5.1 |
-| monitor | tt | 936 | 129.3 | 40.7 |
-| monitor | ss | 936 | 137.9 | 41.0 |
-| monitor | ff | 936 | 124.1 | 41.4 |
-| pi_mc | tt | 787 | 146.0 | 39.5 |
-| pi_mc | ss | 787 | 146.1 | 37.2 |
-| pi_mc | ff | 787 | 145.9 | 40.8 |
+| flow | tt | - | - | 53.3 |
+| logic | tt | - | - | 2.0 |
+| loop | tt | 923 | 100.8 | 39.2 |
+| loop | ss | 923 | 100.8 | 27.0 |
+| loop | ff | 923 | 100.8 | 43.2 |
+| model | tt | 645 | 28.4 | 4.0 |
+| model | ss | 645 | 28.3 | 3.9 |
+| model | ff | 645 | 30.2 | 4.9 |
+| monitor | tt | 936 | 129.3 | 26.6 |
+| monitor | ss | 936 | 137.9 | 26.9 |
+| monitor | ff | 936 | 124.1 | 27.1 |
+| pi_mc | tt | 787 | 146.0 | 32.7 |
+| pi_mc | ss | 787 | 146.1 | 32.6 |
+| pi_mc | ff | 787 | 145.9 | 33.7 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 11.2 |
-| ring_mc | ss | 997 | 46.4 | 10.7 |
-| ring_mc | ff | 997 | 45.2 | 14.7 |
-| vco | tt | 645 | 70.2 | 12.3 |
-| vco | ss | 645 | 98.3 | 14.3 |
-| vco | ff | 645 | 53.6 | 13.1 |
-| all | | | | 528.0 |
+| ring_mc | tt | 997 | 45.2 | 10.7 |
+| ring_mc | ss | 997 | 46.4 | 10.4 |
+| ring_mc | ff | 997 | 45.2 | 13.7 |
+| vco | tt | 645 | 70.2 | 10.2 |
+| vco | ss | 645 | 98.3 | 11.4 |
+| vco | ff | 645 | 53.6 | 10.8 |
+| all | | | | 424.3 |
 <!-- cost:end -->
 
-That run took 5721 s (95.4 minutes) on 8 cores: the tests, then `signoff run -j 20` with its 21
-jobs all started at once (signoff starts jobs in the order of the locked limits' rows, which puts
-the flow bench, the longest job, last; with one job a core it would start far into the run), the
-spec check 5139 s, then the three faults side by side, 434 s. That is over the 75 minutes CI aims
-at, and the jobs over the 45 aimed at for one (signoff/pending, ci_budget): each job's wall time
-from the run folder's file times, loop 80 / 64 / 85 at tt / ss / ff, flow 82 (synthesis to
-routing about 61 on three threads beside the other jobs, then the kit's DRC deck 21 on one),
-pi_mc 55 to 57, monitor 50 / 51 / 51, vco 42 to 47, ring_mc 20 to 30, model 16 to 22, logic 7,
-reset under 1; each bench's `minutes` in signoff/guphi.toml is at least twice its job's wall time
-in that run (flow 180, loop 180, pi_mc 180, monitor 150, vco 120, ring_mc 90, model 60, logic 60,
-reset 30). All benches at all corners took 528 CPU minutes (481 in the run of b1fbb2e, whose
-monitor bench stopped at ff; the flow 77.1 of them, its detailed routing 42.5 and the DRC deck
-23.5). The row monitor is read by the specification's bench, benches/monitor_spec.tcl: it misses
-at ss (1.650 ps) and meets at tt and ff (0.829, 0.759 ps); its margins in the table, from
-docs/margins.md, are of the nominal bench that read the row before; the row's bench with the wire
-doubled (by hand, 2026-12-21) reads 1.565 / 2.487 / 0.999 ps (signoff/pending,
-monitor_aper_wire_doubled, wire_doubled_margins). The flow's DRC markers went from 100 to 32 (22
-of them inside the kit's own cells; signoff/pending, guphi:spec:flow_drc).
+That run took 3811 s (63.5 minutes) on 8 cores, 2026-12-21 12:22-13:26 UTC, nothing else on the
+machine: the tests (348 Tcl, 42 model), then `signoff run -j 20` with its 21 jobs all started at
+once, the spec check 3402 s, then the four faults side by side, 205 s. The benches of many decks
+side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl,
+bench::give_way), so that the single long runs, the loop's closed loop (one ngspice process a
+corner) and the flow, each take a core first: in the run of 12585e8, every job at one priority,
+those ran at 1.7 to 1.8 times their CPU time (loop ff 85 minutes of wall for 48.4 CPU minutes)
+and ended the spec check at 5139 s; here loop took 40.5 / 28.2 / 44.6 minutes of wall at tt / ss /
+ff (39.2 / 27.0 / 43.2 CPU minutes) and the flow 35.4 (53.3 CPU minutes, to routing on three
+threads, then the kit's DRC deck on one), while the niced jobs took the rest of the cores and so
+ran longer: vco 56 to 57, monitor 56, pi_mc 54, ring_mc 42 to 51, model 37 to 43, logic 2, reset
+under 1 (each job's wall time from the run folder's file times). Jobs over the 45 minutes aimed at
+for one: vco, monitor, pi_mc and ring_mc at ff, the niced jobs that fill the cores to the end
+(signoff/pending, ci_budget). Each bench's `minutes` in signoff/guphi.toml is at least twice its
+job's wall time in that run (flow 180, loop 180, pi_mc 180, monitor 180, vco 150, ring_mc 150,
+model 150, logic 60, reset 30). All benches at all corners took 424.3 CPU minutes (528 in the run
+of 12585e8: the monitor's decks now start from zero, 26.6 to 27.1 CPU minutes a corner against
+40.7 to 41.4, and the flow takes 53.3 against 77.1, its detailed routing 23.2 and the DRC deck 20.3;
+pi_mc ran four workers a corner, one sample each, 32.6 to 33.7 against 37.2 to 40.8, the CPU of a
+less crowded machine). The row monitor is read by the specification's bench,
+benches/monitor_spec.tcl: it misses at ss (1.642 ps) and meets at tt and ff (0.824, 0.760 ps); its
+margins in the table, from docs/margins.md, are of the nominal bench that read the row before; the
+row's bench with the wire doubled (by hand, 2026-12-21, before the decks started from zero) reads
+1.565 / 2.487 / 0.999 ps (signoff/pending, monitor_aper_wire_doubled, wire_doubled_margins). The
+flow's DRC markers went from 100 to 32 and then to 22, all inside the kit's own cells (signoff/pending,
+guphi:spec:flow_drc).
 What was done for the budget before, 2026-12-20: the nominal benches (loop, vco, model, monitor) merge
 each cell's identical parallel legs into one with `m` = K on every device (lib/merge.tcl: ring_stage
 88 -> 36 devices, phase_buf 20 -> 4, pi_out 28 -> 16; the vco and model decks 1153 -> 645, with the

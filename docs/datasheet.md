@@ -12,8 +12,8 @@ Every figure here says where it comes from: **schematic** (transistors, the xsch
 extracted; wire load `cwire` on every local net), **model** (the phase-domain model fed with block
 simulations), **logic** (the RTL in its own benches), or **design check** (a designer's own bench,
 not a signoff row). The rows against the specification's limits, with their worst corner, are in
-the README's table, made from the CI run it names (`bash .ci/run` on a clean clone of b1fbb2e,
-2026-12-21, 00:23 to 02:03 UTC); the figures below name their runs (a deck runs the same every
+the README's table, made from the CI run it names (`bash .ci/run` on a clean clone of 167379f,
+2026-12-21, 12:22 to 13:26 UTC); the figures below name their runs (a deck runs the same every
 time, so a run of the same deck gives the CI run's figures).
 
 Corners: tt (0.7 V, 25 C), ss (0.665 V, 100 C, rscale 1.2, cscale 1.1), ff (0.735 V, 0 C, rscale
@@ -236,7 +236,7 @@ fastest ring at ff over 8), mon_clk at 1.343 GHz (mon_ring at ff); the crossings
 set_max_delay -ignore_clock_latency with their hold checks dropped, as the RTL synchronises them;
 port budgets about the clock's mean arrival at the registers; vc_pre's load from the 84 gate fins it
 drives; mon_q's window from the transistors (mon_flop's hold latch: -max 158 ps after the rise, -min
-0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md): AND3x1, OR3x1, OAI21x1, AOI21x1, AO211x2, DFFHQx4 and DFFLQx4 not used, a power grid of one-cut vias stopping at M5, one M4 track a cell row and every other M5 track, signals up to M5, 65 % core utilisation. The CI run of 12585e8 (2026-12-21, `signoff run`, the flow bench from RTL): 558 um2 of cells at 70 % utilisation on a 32.4 um die, 681 flip-flops; worst setup slack 159.2 ps (slow), worst hold slack 24.3 ps (fast); 0 detailed-route violations; **32 DRC markers** (22 inside the kit's own cells: DFFASRHQNx1, TIEHIx1 and DFFHQNx1, every rising-edge flop of the kit marked when placed alone; 10 at the top level in the router's own vias, V1.S.4 9 and M1.S.2 1, rules the technology LEF does not give the router: signoff/pending, flow_drc); 77.1 CPU minutes, 42.5 of them detailed routing and 23.5 the DRC deck on one thread (36.2 on 2026-12-20, with the die 40.9 um square). docs/plots/flow_routed.png
+0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md, docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): AND3x1, OR3x1, OAI21x1, AOI21x1, AOI211x1, AO211x2, DFFHQx4 and DFFLQx4 not used, a power grid of one-cut vias stopping at M5 with the rails' V1 cuts 1.08 um apart, a V1 spacing table in the flow's own copy of the technology LEF (27 nm between diagonal cuts, the deck's V1.S.4), one M4 track a cell row and every other M5 track, signals up to M5, pin access computed once, 55 % core utilisation and a placement density of 0.63. The CI run of 167379f (2026-12-21, `signoff run`, the flow bench from RTL; the layout of run 8 in benches/flow.tcl's header): 558 um2 of cells at 59 % utilisation on a 34.9 um die, 681 flip-flops; worst setup slack 148.84 ps (slow; 236.15 fast), worst hold slack 21.01 ps (fast; 42.47 slow); 0 detailed-route violations (800, 90, 35, 0 over four passes); **22 DRC markers, all inside the kit's own cells** (DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4, each cell's two variants; every rising-edge flop of the kit is marked when placed alone, and DFFASRHQNx1, with TIEHIx1 on its unused set, is the kit's only flop with the asynchronous clear that rst_n needs: signoff/pending, flow_drc); none at the top level (10 in the router's own vias before the spacing table and AOI211x1's removal); 53.3 CPU minutes (synthesis 0.47, floorplan 0.79, placement 2.16, clock tree 0.78, global route 4.58, detailed route 23.22, finish 1.02, the DRC deck 20.28 on one thread; 77.1 in the CI run of 12585e8), against an aim of 20 that the deck alone nearly fills. docs/plots/flow_routed.png
 (tools/plot_flow.py) shows the routed block.
 
 ## Mismatch (benches `ring_mc` and `pi_mc`, schematic)
@@ -345,22 +345,24 @@ with its bias cell) at eight known codes, eight unequal phase spacings, 8 seeded
 bisection with the previous decision forced, the count model deciding each sample on the thresholds
 after its previous decision, over f_mon swept +-3 % about its own (61 points) and at the exact
 ratios p/q in that span, readings that the logic's ratio check flags left out; its units run in
-three worker processes. The CI run of 12585e8 (2026-12-21; tt and ss as in the CI run of b1fbb2e to every printed digit):
+three worker processes; every deck but park's from zero (uic), the lane decks with their retiming
+latches set at the sample's code (since a06677d: docs/failures/2026-12-21-mon-lane-deck-start.md).
+The CI run of 167379f (2026-12-21):
 
 | corner | err_ps (limit 1.5 ps) | spacing | lanes | at its own f_mon | f_mon | flop thresholds rise1 / rise0 / fall1 / fall0 | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 0.829 ps | 0.812 ps | 0.829 ps | 0.813 ps | 0.919 GHz | 10.580 / 10.585 / 10.663 / 10.664 ps | 40.7 |
-| ss | **1.650 ps** | 1.175 ps | **1.650 ps** | 1.625 ps | 0.601 GHz | 14.888 / 14.877 / 15.480 / 15.492 ps | 41.0 |
-| ff | 0.759 ps | 0.651 ps | 0.759 ps | 0.728 ps | 1.343 GHz | 8.022 / 8.030 / 8.028 / 8.034 ps | 41.4 |
+| tt | 0.824 ps | 0.806 ps | 0.824 ps | 0.801 ps | 0.919 GHz | 10.580 / 10.582 / 10.668 / 10.664 ps | 26.6 |
+| ss | **1.642 ps** | 1.145 ps | **1.642 ps** | 1.615 ps | 0.601 GHz | 14.888 / 14.877 / 15.480 / 15.492 ps | 26.9 |
+| ff | 0.760 ps | 0.651 ps | 0.760 ps | 0.734 ps | 1.343 GHz | 8.028 / 8.031 / 8.036 / 8.043 ps | 27.1 |
 
-At ss the worst reading is sample 3 (seed 3003), lane 0 at code 16 against ph3: reduced decks at ss
-(2026-12-20, before the latch, when it read 1.657 ps) put it mostly on mon_mux's mismatch (1.15 ps)
-and the lane's slower output edge (0.40 ps) (docs/failures/2026-12-20-mon-lane-edge.md). At ff the
-worst reading is sample 6 (seed 3006), lane 1 at code 27 against ph2; in the CI run of b1fbb2e the
-bench stopped there in its park unit's operating point, which it now voids and runs again from zero
-(docs/failures/2026-12-21-mon-park-ff-op.md). The count alone, on a fine sweep of 1201
-frequencies with ideal pulses, errs by up to 4.46 ps (tt) and 3.47 ps (ss) at ratios of q >= 13
-between the points the row reads (signoff/pending, monitor_ring_ratio). The monitor draws 85 uW
+In the CI run of 12585e8, the decks from their operating points where these were found: 0.829 / 1.650 / 0.759
+ps, 40.7 to 41.4 CPU minutes a corner. At ss the worst reading is sample 3 (seed 3003), lane 0 at
+code 16 against ph3, at f_mon 0.5906 GHz: reduced decks at ss (2026-12-20, before the latch, when
+it read 1.657 ps) put it mostly on mon_mux's mismatch (1.15 ps) and the lane's slower output edge
+(0.40 ps) (docs/failures/2026-12-20-mon-lane-edge.md). At ff the worst reading is sample 6 (seed
+3006), lane 1 at code 27 against ph2. The count alone, on a fine sweep of 1201 frequencies with
+ideal pulses, errs by up to 0.68 / 3.47 / 1.59 ps at tt / ss / ff between the points the row reads, at ratios of q >= 13, and that
+figure hangs on f_mon to the ppm (signoff/pending, monitor_ring_ratio). The monitor draws 85 uW
 running at tt (70 at ss, 109 at ff) and 26 uW parked (24 at ss, 33 at ff).
 
 **The nominal bench** (benches/monitor.tcl, `make mon-nominal`; a design aid, the row's bench
@@ -427,19 +429,23 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
   failure (high pulse under 0.4 T), one DNL of 1.075 LSB (above; docs/failures/2026-12-20-pi-ss-sweep.md);
   at tt 30 samples meet (INL 2.04 ps, DNL 0.62 LSB, least high pulse 104.2 ps); ff not run with 30
   samples on this lane.
-- **monitor**: read by the specification's bench since 2026-12-20, it misses at ss (1.650 ps, mostly
-  mon_mux's mismatch) in the CI run of 12585e8, and with the wire doubled at tt and ss (1.565 and
-  2.487 ps, by hand); tt 0.829 and ff 0.759 ps meet (above).
-- **flow_drc**: 32 markers of the kit's deck on the routed logic (22 inside the kit's cells, 10 in the
-  router's own vias at the top level); the flow takes 77.1 CPU minutes against an aim of 20 (above).
+- **monitor**: read by the specification's bench since 2026-12-20, it misses at ss (1.642 ps, mostly
+  mon_mux's mismatch) in the CI run of 167379f, and with the wire doubled at tt and ss (1.565 and
+  2.487 ps, by hand, before the bench's decks started from zero); tt 0.824 and ff 0.760 ps meet (above).
+- **flow_drc**: 22 markers of the kit's deck on the routed logic, all inside the kit's own cells
+  (none in the design's routing); the flow takes 53.3 CPU minutes against an aim of 20 (above).
 - **The layout fault** (an M2 sliver after routing) is built and shown by hand, but is not a
-  `[[fault]]` entry while flow_drc fails without it; the flow's setup fault is built and caught on
-  a copy, not an entry, as its rerun of the whole flow would take CI past its limit (above).
+  `[[fault]]` entry while flow_drc fails without it, which it does while the logic keeps rst_n's
+  asynchronous reset on the kit's one asynchronous flop: the faults check holds two faults in
+  circuits and two in the logic, none in the layout. The flow's setup fault is built and caught on a
+  copy, not an entry, as its rerun of the whole flow (about 51 CPU minutes, 34 of wall, after every
+  other check) would take CI past its 75-minute aim (above).
 - **The loop's window**: it starts 4 reference cycles after the step, before the step has settled;
   freq_err_ppm reads the step's tail, beside the model's prediction of it (signoff/pending,
   loop_window_settled).
-- **The budget**: CI's time on 8 cores is over the 75 minutes aimed at (README, signoff/pending
-  ci_budget).
+- **The budget**: CI took 63.5 minutes on 8 cores in the run of 167379f, under the 75 aimed at,
+  but the benches that run at nice 19 stretch past the 45 minutes aimed at for one job (vco 57,
+  monitor 56, pi_mc 54, ring_mc 51: README, signoff/pending ci_budget).
 - **Wire doubled**: lock missed at tt (the bench's preset step), no loop figure at ss and ff, no
   model figure at ss, the monitor's row bench missed at tt and ss with the wire doubled (above;
   docs/margins.md's monitor figures are of the nominal bench).
