@@ -315,8 +315,11 @@ spreads with mismatch in pi_out (docs/failures/2026-12-20-pi-ss-sweep.md); CI's 
 not show it. **30 samples at tt** (`make pi-mc-sweep CORNER=tt` with PI_MC_WORKERS=7, the same
 lane, 2026-12-20 16:59-17:44 UTC, 227.8 CPU minutes): met, no circuit failure; INL 2.04 ps static
 (sample 10; 1.80 ps once a cycle), DNL 0.62 LSB (sample 12; 0.52 once a cycle), least high pulse
-104.2 ps (4 % over 0.4 T), latency 215 to 246 ps, lane power 0.471 mW. ff has not been run with 30
-samples on this lane. `docs/plots/pi_inl_dnl_tt.png` is the present lane's worst of CI's 4 samples
+104.2 ps (4 % over 0.4 T), latency 215 to 246 ps, lane power 0.471 mW. **30 samples at ff** (`make pi-mc-sweep CORNER=ff
+PI_MC_WORKERS=8`, commit 1bb6174, the lane's cells and pi_mc's measurement as at 8d85bce, 2026-12-21 13:29-14:03 UTC, the machine otherwise idle, 224.8 CPU
+minutes): met, no circuit failure; INL 1.98 ps static (sample 10; 1.91 ps once a cycle), DNL 0.49
+LSB (sample 10, static and once a cycle), least high pulse 111.3 ps, latency 200 to 220 ps, lane
+power 0.650 mW. `docs/plots/pi_inl_dnl_tt.png` is the present lane's worst of CI's 4 samples
 at tt (sample 1: INL 1.55 ps, DNL 0.41 LSB at its worst, sample 4; the CI run of 12585e8, drawn by
 `make pi-plot CORNER=tt PI_CSV=.../spec/pi_mc/tt/pi_mc_worst.csv`, tools/plot_inl.py, 2026-12-21);
 the 30-sample sweeps' run folders are gone, so no plot of their worst sample is drawn.
@@ -427,8 +430,8 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
 - **pi_samples**: 4 samples a corner in CI, not 30: a sample costs 9.0 to 11.0 CPU minutes, 30
   about 280 to 290 CPU minutes a corner. **The 30-sample run at ss fails**: 7 samples a circuit
   failure (high pulse under 0.4 T), one DNL of 1.075 LSB (above; docs/failures/2026-12-20-pi-ss-sweep.md);
-  at tt 30 samples meet (INL 2.04 ps, DNL 0.62 LSB, least high pulse 104.2 ps); ff not run with 30
-  samples on this lane.
+  at tt 30 samples meet (INL 2.04 ps, DNL 0.62 LSB, least high pulse 104.2 ps), and at ff (INL
+  1.98 ps, DNL 0.49 LSB, least high pulse 111.3 ps; 2026-12-21).
 - **monitor**: read by the specification's bench since 2026-12-20, it misses at ss (1.642 ps, mostly
   mon_mux's mismatch) in the CI run of 167379f, and with the wire doubled at tt and ss (1.565 and
   2.487 ps, by hand, before the bench's decks started from zero); tt 0.824 and ff 0.760 ps meet (above).
