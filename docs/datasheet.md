@@ -319,7 +319,8 @@ lane, 2026-12-20 16:59-17:44 UTC, 227.8 CPU minutes): met, no circuit failure; I
 PI_MC_WORKERS=8`, commit 1bb6174, the lane's cells and pi_mc's measurement as at 8d85bce, 2026-12-21 13:29-14:03 UTC, the machine otherwise idle, 224.8 CPU
 minutes): met, no circuit failure; INL 1.98 ps static (sample 10; 1.91 ps once a cycle), DNL 0.49
 LSB (sample 10, static and once a cycle), least high pulse 111.3 ps, latency 200 to 220 ps, lane
-power 0.650 mW. `docs/plots/pi_inl_dnl_tt.png` is the present lane's worst of CI's 4 samples
+power 0.650 mW. `docs/plots/pi_inl_dnl_ff.png` is its worst sample (`make pi-plot CORNER=ff`,
+tools/plot_inl.py). `docs/plots/pi_inl_dnl_tt.png` is the present lane's worst of CI's 4 samples
 at tt (sample 1: INL 1.55 ps, DNL 0.41 LSB at its worst, sample 4; the CI run of 12585e8, drawn by
 `make pi-plot CORNER=tt PI_CSV=.../spec/pi_mc/tt/pi_mc_worst.csv`, tools/plot_inl.py, 2026-12-21);
 the 30-sample sweeps' run folders are gone, so no plot of their worst sample is drawn.
