@@ -18,7 +18,7 @@
 #         pulse through {1k*rscale} and two inverters, as the phases are driven) is stepped against
 #         the clock edge, one step a cycle: in 30 cycles b is low and y - yb rises with a, in 30 it
 #         is high and y - yb falls. Pass 1 steps by 2 ps over about -20 to +38 ps (the first two
-#         cycles of each half are lead-in), maximum step 1 ps; pass 2 steps by 0.15 ps about the
+#         cycles of each half are run-in), maximum step 1 ps; pass 2 steps by 0.15 ps about the
 #         instant that pass 1 found (24 cycles a half), maximum step 0.5 ps. t_rise, t_fall = the
 #         latest arrival of a rising or falling y - yb (its zero crossing) after the clock's
 #         mid-swing that the flop still takes; flop_offset_ps = t_fall - t_rise.
@@ -30,7 +30,7 @@
 #         are not; in8 and in9 are stand-in lane outputs at the ideal phases of codes 37 and 94
 #         (c T/128: 72.27 and 183.59 ps), driven like the phases (the lanes' pi_out is not
 #         simulated here). The selects are PWL levels (20 ps edges, as the logic's outputs) through
-#         {2k*rscale}; en rises at 300 ps. Pairs, in this order, 5 periods each after a lead-in of
+#         {2k*rscale}; en rises at 300 ps. Pairs, in this order, 5 periods each after a run-in of
 #         2 periods: the eight adjacent (sa, sb) = (k, k+1 mod 8), as the logic's sweep reads them;
 #         then each lane against ph((code[6:4] + off) mod 8) at off = 2 (the register's reset
 #         value) and off = 3: (8, 4), (9, 7), (8, 5), (9, 0); then 2 periods more (the last
@@ -268,7 +268,7 @@ proc aper_pass {dir vdd cr cf step an tmax} {
     set res {}
     foreach {dir_ lo hi ye} [list 1 0 $an $yr 0 $an [expr {2*$an}] $yf] {
         set pts {}
-        # the first two cycles of each half are lead-in (start-up, and b switching)
+        # the first two cycles of each half are run-in (start-up, and b switching)
         for {set n [expr {$lo + 2}]} {$n < $hi} {incr n} {
             set tc [first_in $cc [expr {$n*$AP + 0.2*$AP}] [expr {$n*$AP + 0.8*$AP}]]
             if {$tc eq {}} { error "monitor: aper: no clock edge in cycle $n" }

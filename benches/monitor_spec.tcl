@@ -73,7 +73,7 @@
 #         the generator of ring_mc and pi_mc, one fixed order of device names a sample), by
 #         `alter` before the transient. The selects are PWL levels (20 ps edges, as the logic's
 #         outputs) through {2k*rscale}; en rises at 300 ps. Each pair holds HOLD = 2.7 periods after
-#         a lead-in of LEAD = 3; its window is the M = 1 whole period from the first rising edge of
+#         a run-in of LEAD = 3; its window is the M = 1 whole period from the first rising edge of
 #         its a input at vdd/2 that comes 0.5 to 1.5 periods after its selects changed; the window
 #         and its 40 ps margins end before the next change; 1.5 periods of tail. Maximum step 2 ps
 #         (acc_run's default; MON_ACC_TMAX, a design-check knob in ps that signoff never sets,
@@ -94,7 +94,7 @@
 #         draws over its own 20 ps rising edge, over vdd: mux_cin_ff, mux_cin_spread_pct. Maximum
 #         step 0.5 ps.
 # Start: every deck but park's runs from zero (uic): the supplies and sources are there from t = 0
-# and the circuit starts within the lead-in, the cycles before the first measured one. From
+# and the circuit starts within the run-in, the cycles before the first measured one. From
 # ngspice's zero guess about half the lane decks found no operating point (the 19 bistable
 # latches: docs/failures/2026-12-20-pi-retime-latch.md), and ring, thr, lat and most acc decks
 # found theirs only through dynamic gmin stepping, a path that may meet a singular matrix
@@ -195,7 +195,7 @@
 #       to 0.05 and 0.07 ps (tt, samples 1 and 2); thr at ff with 0.95 ps in place of 1 moves the
 #       thresholds from its operating point by +0.009, -0.0015, +0.005 and +0.001 ps. The
 #       thresholds from zero at tt and ff lie within that (at ss the same to every digit).
-#     the decks: from zero the lane decks settle within their lead-in and agree with the same decks
+#     the decks: from zero the lane decks settle within their run-in and agree with the same decks
 #       from their operating points where those had settled (tt and ff, sample 2: the pairs'
 #       measurements within 0.0025 and 0.0001 ps, the crossings within 0.006 and 0.003 ps); at ss
 #       the decks that found their operating point read their first pair before the lane settled
@@ -206,7 +206,7 @@
 #       (ff) away from those of a start from its operating point, so mon_flop meets the pairs at
 #       other phases: its state at some clock edges differs (flop_agree, power_run_uw), and so does
 #       the load it puts on the XOR's outputs, which moves a crossing of y - yb by up to 0.26 ps
-#       with the clock's level (ff, sample 2's deck l with the lead-in at 3 and at 5 periods, the
+#       with the clock's level (ff, sample 2's deck l with the run-in at 3 and at 5 periods, the
 #       measurements the same to 0.0001 ps). The model reads each transient's crossings as they
 #       came, so any change of where mon_ring's edges fall moves the figures by some hundredths of
 #       a ps.
@@ -810,7 +810,7 @@ proc acc_circuit {vdd P code lane lat with_lane} {
 # One acc deck: its circuit CIRC, the draws ALTERS set by `alter`, a transient to TSTOP (ps) from
 # zero (uic; deck l with its lane's latches set by lane_ic): no operating point is sought, so every
 # deck of every sample starts the same way (the header gives why, and the check that the circuit
-# settles within the lead-in before the first pair).
+# settles within the run-in before the first pair).
 proc acc_run {dir name vdd circ tstop alters} {
     # MON_ACC_TMAX (ps; a design-check knob, signoff sets none) sets the maximum step, default 2 ps
     set tmax [expr {[info exists ::env(MON_ACC_TMAX)] ? $::env(MON_ACC_TMAX) : 2}]

@@ -10,7 +10,7 @@
   carried errors of 1 to 2 ps that the bench did not see (the single-instant aperture search of
   the bench before it stepped one arrival a cycle, so each decision followed the one before).
   The same memory is why the aperture search found no single instant with the wire doubled
-  (docs/failures/2026-12-19-mon-aper-wire-doubled.md): its lead-in cycles left q at 1, and every
+  (docs/failures/2026-12-19-mon-aper-wire-doubled.md): its run-in cycles left q at 1, and every
   falling arrival in the fine window then read 1.
 - Cause: the SR latch (two NAND2) hung directly on the sense amplifier's nodes op and on. When op
   falls and the latch flips, the latch's gate charge moves with it (the NAND's output swings

@@ -16,7 +16,7 @@
 - Fix, not made: retime the code (lane's s and t lines) to a clock placed so that a change reaches
   the mixer between the two edge processes of a cycle (spice/lane.spice states the cost), or make a
   boundary move less (even/odd multiplexers, docs/failures/2026-12-20-pi-segment-boundary.md).
-  A lead, not adopted (one run only): the slicer's first inverter with a lower trip point (Nx1p
+  A lever, not adopted (one run only): the slicer's first inverter with a lower trip point (Nx1p
   nfin 2 in place of 3) gave a least high pulse of 105.3 ps for the same sample at ff over codes 88
   to 100 (design-aid mode, 2026-12-20), against 97.7 ps in the full run with nfin 3; it is not
   checked at tt and ss, and it would hide the transient rather than remove it.

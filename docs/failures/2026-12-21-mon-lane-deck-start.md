@@ -12,10 +12,10 @@
   0.004 ps in deck l and 0.015 ps in deck s, and the crossings of y - yb by up to 0.05 and 0.07 ps):
   - ss, sample 2 (seed 3002, lane 1 at code 94 against ph0), whose deck l found its operating
     point: in the first pair's window (0.87 to 1.13 ns) the lane's falling edge stood 0.097 ps and
-    its rising edge 0.028 ps off the values it settles to. The same deck with the lead-in at 5
+    its rising edge 0.028 ps off the values it settles to. The same deck with the run-in at 5
     periods instead of 3 (the first pair held to 1.675 ns) shows the drift: 211.988 ps at 0.97 ns,
     212.080 at 1.22 ns, 212.084 at 1.47 ns. The first pair's measurement read 53.0094 ps against
-    52.9747 ps settled (-0.035 ps). Both starts end in the same state: with the lead-in at 5
+    52.9747 ps settled (-0.035 ps). Both starts end in the same state: with the run-in at 5
     periods the deck from its operating point and the deck from zero give the same measurements to
     0.0001 ps.
   - The same deck from zero, its lane's 19 retiming latches set by `.ic` (x, q, qb at the code's
@@ -40,7 +40,7 @@
   stacks' leakage-held nodes start at 0 V). mon_flop's state then differs at some clock edges, and
   with it the monitor's supply current (power_run_uw +0.19 % at tt, +0.16 % at ss on one deck s)
   and the load on the XOR's outputs: a crossing of y - yb moves by up to 0.26 ps with the flop's
-  clock level (ff, sample 2's deck l with the lead-in at 3 and at 5 periods, whose windows see the
+  clock level (ff, sample 2's deck l with the run-in at 3 and at 5 periods, whose windows see the
   clock at other phases while the measurements agree to 0.0001 ps). The model reads the crossings
   of one transient with that transient's clock, so the figures move with mon_ring's start phase;
   any change of where its edges fall does the same.
