@@ -596,22 +596,10 @@ proc lane_lines {code out} {
     append d "Xlane in0 in1 in2 in3 in4 in5 in6 in7 ls0 ls1 ls2 [join $tl { }] ipi0 $out vdl 0 lane\n"
     return $d
 }
-# The start state of the lane's 19 retiming latches (pi_ret: x, q, qb) at DC code CODE, for a run
-# from zero (uic): each latch holds the level its code pin gives (x = q = d, qb = not d), as it
-# does once its pulse has opened; the legs' NAND pairs and pi_mux's decoder follow from q and qb.
-# The same nodes and levels as pi_mc's start state (benches/pi_mc.tcl).
+# The start state of the lane's 19 retiming latches at DC code CODE, for a run from zero (uic):
+# lib/lane_code.tcl's latch_ic on the deck's lane, xlane (the same nodes and levels as pi_mc's).
 proc lane_ic {code vdd} {
-    set lv [lane_code::levels $code]
-    set ns {}
-    foreach k {0 1 2} {
-        set b [lindex $lv $k]
-        lappend ns "v(xlane.xrs$k.x)=[expr {$b * $vdd}]" "v(xlane.g$k)=[expr {$b * $vdd}]" "v(xlane.g${k}b)=[expr {(1 - $b) * $vdd}]"
-    }
-    for {set i 0} {$i < 16} {incr i} {
-        set b [lindex $lv [expr {$i + 3}]]
-        lappend ns "v(xlane.xr$i.x)=[expr {$b * $vdd}]" "v(xlane.q$i)=[expr {$b * $vdd}]" "v(xlane.qb$i)=[expr {(1 - $b) * $vdd}]"
-    }
-    return ".ic [join $ns { }]\n"
+    return [lane_code::latch_ic xlane $code $vdd]
 }
 # the ten input sources: phases ph0..ph7 at k T/8 + e_k (in0..in7), and a stand-in lane output at
 # c T/128 + latency on a lane pin that the real lane does not drive

@@ -536,15 +536,9 @@ proc pi_mc::deck {p} {
     append d "xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 [join $tl] ibn out vddl 0 lane\n"
     # out: a mon_mux input (in8) and the lane clock's receiver with 1 fF of clock wire
     append d "xlm out vdd 0 pi_mc_mon_in\nxlc out vdd 0 pi_mc_clk_in\ncld out 0 {1f*cscale}\n"
-    # the retiming latches' state at the first window's code, as a starting guess for the
-    # operating point (19 bistable latches from a guess of zero: no operating point)
-    set lv [lane_code::levels [lindex $codes 0]]
-    set ns {}
-    foreach k {0 1 2} { set b [lindex $lv $k]
-        lappend ns "v(xdut.xrs$k.x)=[expr {$b * $vdd}]" "v(xdut.g$k)=[expr {$b * $vdd}]" "v(xdut.g${k}b)=[expr {(1 - $b) * $vdd}]" }
-    for {set i 0} {$i < 16} {incr i} { set b [lindex $lv [expr {$i + 3}]]
-        lappend ns "v(xdut.xr$i.x)=[expr {$b * $vdd}]" "v(xdut.q$i)=[expr {$b * $vdd}]" "v(xdut.qb$i)=[expr {(1 - $b) * $vdd}]" }
-    append d ".ic [join $ns { }]\n"
+    # the retiming latches' state at the first window's code (19 bistable latches from a guess of
+    # zero: no operating point; lib/lane_code.tcl)
+    append d [lane_code::latch_ic xdut [lindex $codes 0] $vdd]
     append d ".option method=trap\n"
     append d ".control\n"
     foreach a $alters { append d "alter @[lindex $a 0]\[delvtrand\]=[format %.6f [lindex $a 1]]\n" }

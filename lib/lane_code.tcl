@@ -39,3 +39,23 @@ proc lane_code::code {lv} {
     if {$m == 16} { error "lane_code::code: all 16 legs stepped in segment $s: not a code" }
     return [expr {($s << 4) | $m}]
 }
+
+# The start state of a lane's 19 retiming latches (pi_ret: x, q, qb) at DC code C, as an .ic line
+# for the lane instance INST (a name of the deck, e.g. xdut): each latch holds the level its code
+# pin gives (x = q = d, qb = not d), as it does once its pulse has opened; the legs' NAND pairs and
+# pi_mux's decoder follow from q and qb. From a guess of zero the 19 bistable latches leave no
+# operating point, so the benches set them (benches/pi_mc.tcl, benches/monitor_spec.tcl).
+proc lane_code::latch_ic {inst c vdd} {
+    set lv [lane_code::levels $c]
+    set ns {}
+    foreach k {0 1 2} {
+        set b [lindex $lv $k]
+        lappend ns "v($inst.xrs$k.x)=[expr {$b * $vdd}]" "v($inst.g$k)=[expr {$b * $vdd}]" "v($inst.g${k}b)=[expr {(1 - $b) * $vdd}]"
+    }
+    for {set i 0} {$i < 16} {incr i} {
+        set b [lindex $lv [expr {$i + 3}]]
+        lappend ns "v($inst.xr$i.x)=[expr {$b * $vdd}]" "v($inst.q$i)=[expr {$b * $vdd}]" "v($inst.qb$i)=[expr {(1 - $b) * $vdd}]"
+    }
+    return ".ic [join $ns { }]\n"
+}
+

@@ -67,4 +67,15 @@ test lane-code-short {too few levels fail} -body {
     lane_code::code {0 0 0}
 } -returnCodes error -match glob -result {*19 levels needed*}
 
+test latch_ic-1 {the latches' start state on the named instance: 57 nodes, the code's levels} -body {
+    set l [lane_code::latch_ic xdut 0 0.7]
+    set n [llength [regexp -all -inline {v\(xdut\.[^)]+\)=} $l]]
+    list $n [string match ".ic *" $l] [regexp {v\(xdut\.qb0\)=([0-9.]+)} $l -> qb0] [expr {$qb0 + 0}] \
+        [regexp -all {xlane} $l]
+} -result [list 57 1 1 [expr {(1 - [lindex [lane_code::levels 0] 3]) * 0.7}] 0]
+
+test latch_ic-2 {a code out of range fails} -body {
+    lane_code::latch_ic xdut 128 0.7
+} -returnCodes error -match glob -result {*not a code 0..127*}
+
 cleanupTests
