@@ -224,6 +224,9 @@ proc run {dir args} {
     if {$status} { error "flow: `[join $args]` failed: $msg" }
 }
 
+# tests/flow.test sources this file for its procs alone
+if {[info exists ::flow_script_no_main]} { return }
+
 set config [config_text $root]
 set rtl_rel {}
 foreach f [rtl_files $root] { lappend rtl_rel [string range $f [string length $root/] end] }

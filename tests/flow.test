@@ -146,4 +146,50 @@ test cpu-by-stage-known {minutes by stage, summed over a stage's steps} -setup {
     removeDirectory flowlogs2
 } -result {1.9403 1.9403 0.9702}
 
+# ---- the flow's technology LEF (flow/flow.tcl, tech_lef_text), in an interpreter of its own
+proc ::lef_interp {} {
+    set i [interp create]
+    $i eval [list set ::flow_script_no_main 1]
+    $i eval [list source [file join $::root flow flow.tcl]]
+    return $i
+}
+proc ::fake_lef {name text} {
+    set d [file join [temporaryDirectory] $name platforms asap7 lef]
+    file mkdir $d
+    set f [open [file join $d asap7_tech_1x_201209.lef] w]; puts -nonewline $f $text; close $f
+    return [file join [temporaryDirectory] $name]
+}
+set ::lef_ok "PROPERTYDEFINITIONS\n  LAYER LEF58_CUTCLASS STRING ;\n  LAYER LEF58_SPACINGTABLE STRING ;\nEND PROPERTYDEFINITIONS\nLAYER M1\n  WIDTH 0.018 ;\nEND M1\nLAYER V1\n  TYPE CUT ;\n  SPACING 0.018 ;\n  WIDTH 0.018 ;\nEND V1\nLAYER M2\nEND M2\n"
+
+test techlef-known {the two properties inside V1's block, the rest the platform's line for line} -body {
+    set i [lef_interp]
+    set out [$i eval [list tech_lef_text [fake_lef ok $::lef_ok] asap7]]
+    interp delete $i
+    set v1 [string range $out [string first "LAYER V1" $out] [string first "END V1" $out]]
+    set back [join [lsearch -all -inline -not -regexp [split $out \n] {added by flow|LEF58_CUTCLASS "|LEF58_SPACINGTABLE "}] \n]
+    list [regexp -all {PROPERTY LEF58_SPACINGTABLE "SPACINGTABLE CUTCLASS V1 V1 0.027 0.018 ;" ;} $v1] \
+        [regexp -all {PROPERTY LEF58_CUTCLASS "CUTCLASS V1 WIDTH 0.018 ;" ;} $v1] [expr {$back eq $::lef_ok}]
+} -result {1 1 1}
+
+test techlef-platform {the platform's own file takes the table once} -body {
+    set i [lef_interp]
+    set out [$i eval {tech_lef_text $::flow_home asap7}]
+    interp delete $i
+    regexp -all {SPACINGTABLE CUTCLASS V1 V1 0.027 0.018} $out
+} -result 1
+
+test techlef-garbled {a missing file, two V1 blocks, a V1 with LEF58 rules or other cuts fail} -body {
+    set i [lef_interp]
+    set r {}
+    lappend r [catch {$i eval [list tech_lef_text [file join [temporaryDirectory] none] asap7]} m] [string match *missing* $m]
+    set two [string map [list "LAYER M2\nEND M2" "LAYER V1\n  SPACING 0.018 ;\nEND V1"] $::lef_ok]
+    lappend r [catch {$i eval [list tech_lef_text [fake_lef two $two] asap7]} m] [string match {*2 blocks*} $m]
+    set own [string map [list "  TYPE CUT ;" "  TYPE CUT ;\n  PROPERTY LEF58_SPACING \"x\" ;"] $::lef_ok]
+    lappend r [catch {$i eval [list tech_lef_text [fake_lef own $own] asap7]} m] [string match {*LEF58 rules*} $m]
+    set wide [string map [list "  SPACING 0.018 ;" "  SPACING 0.020 ;"] $::lef_ok]
+    lappend r [catch {$i eval [list tech_lef_text [fake_lef wide $wide] asap7]} m] [string match {*18 nm cuts*} $m]
+    interp delete $i
+    set r
+} -cleanup {foreach n {ok two own wide} { file delete -force [file join [temporaryDirectory] $n] }} -result {1 1 1 1 1 1 1 1}
+
 cleanupTests
