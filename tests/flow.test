@@ -1,7 +1,7 @@
 # flow.test: tests of the report parsing of benches/flow.tcl (tcltest), on small fixtures in
 # tests/cases/flow/: the final step's corner report, the detailed router's log, the KLayout DRC
 # report database (written with KLayout's rdb module by tests/cases/flow/make_lyrdb.py) and a
-# step log's CPU line. Known answers tight enough to catch a sign, a swapped check or corner, the
+# step log's CPU line; flow/flow.tcl's technology LEF (tech_lef_text) on small LEF texts. Known answers tight enough to catch a sign, a swapped check or corner, the
 # first count taken for the last; a worst over corners in both orders; missing or garbled reports,
 # which must raise an error.
 # Run: tclsh tests/all.tcl (or tclsh tests/flow.test).
