@@ -596,10 +596,11 @@ proc lane_lines {code out} {
     append d "Xlane in0 in1 in2 in3 in4 in5 in6 in7 ls0 ls1 ls2 [join $tl { }] ipi0 $out vdl 0 lane\n"
     return $d
 }
-# The start state of the lane's 19 retiming latches at DC code CODE, for a run from zero (uic):
-# lib/lane_code.tcl's latch_ic on the deck's lane, xlane (the same nodes and levels as pi_mc's).
+# The start state of the lane at DC code CODE, for a run from zero (uic): lib/lane_code.tcl's
+# latch_ic (its 19 retiming latches) and dcc_ic (pi_out's duty-cycle loop) on the deck's lane, xlane
+# (the same nodes and levels as pi_mc's).
 proc lane_ic {code vdd} {
-    return [lane_code::latch_ic xlane $code $vdd]
+    return [lane_code::latch_ic xlane $code $vdd][lane_code::dcc_ic xlane $vdd]
 }
 # the ten input sources: phases ph0..ph7 at k T/8 + e_k (in0..in7), and a stand-in lane output at
 # c T/128 + latency on a lane pin that the real lane does not drive

@@ -38,7 +38,9 @@
 #     before that pulse and 75 ps or more after the one before: the retiming, not the source,
 #     decides when the code lands. These times come from the ideal phase
 #     sources and the nominal run only, the same for every sample: they do not move with a sample's
-#     mismatch. tsettle = 1 ns.
+#     mismatch. tsettle = 6 ns: pi_out's duty-cycle loop settles from its start state (lib/lane_code.tcl
+#     dcc_ic) and the lane's power-up within about 5 to 6 ns at tt and ss (nominal, 2026-12-21; 1 ns
+#     until then, before the loop).
 #   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
 #     crossing after its source's edge; the latency, out's rise after ph0's rise, found as the sum of
 #     the stage delays (ep - en, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
@@ -137,7 +139,7 @@
 # writer and run, with a header and netlist it makes itself from the specification's corner table
 # and build/netlist/ in build/dev/pi_mc/CORNER (or -run DIR):
 #   tclsh benches/pi_mc.tcl ?-corner tt|ss|ff? ?-codes all|step:N|c1,c2,...? ?-samples N? ?-from K?
-#        ?-nominal 0|1? ?-workers 1? ?-tmax 2.5e-12? ?-settle 1e-9? ?-freq 4e9? ?-cwire F?
+#        ?-nominal 0|1? ?-workers 1? ?-tmax 2.5e-12? ?-settle 6e-9? ?-freq 4e9? ?-cwire F?
 #        ?-mcmatch GLOB? ?-run DIR? ?-reuse 0|1?
 # -samples N -from K runs samples K..N; -nominal 1 adds sample 0 (no mismatch), printed as
 # nominal_inl_ps and nominal_dnl_lsb. -codes all and step:N end with a repeat of code 0 (counted
@@ -539,6 +541,7 @@ proc pi_mc::deck {p} {
     # the retiming latches' state at the first window's code (19 bistable latches from a guess of
     # zero: no operating point; lib/lane_code.tcl)
     append d [lane_code::latch_ic xdut [lindex $codes 0] $vdd]
+    append d [lane_code::dcc_ic xdut $vdd]
     append d ".option method=trap\n"
     append d ".control\n"
     foreach a $alters { append d "alter @[lindex $a 0]\[delvtrand\]=[format %.6f [lindex $a 1]]\n" }
@@ -647,6 +650,14 @@ proc pi_mc::main {cfg} {
     # and the nominal run only: they do not move with a sample's mismatch.
     set sch [schedule $codes]
     set wcodes [dict get $sch wcodes]
+    # then the jump: its codes' windows after the schedule's last (0 -> 50 by default: the code
+    # moves 50 steps in one window, as a register write can), checked like every window (one
+    # rising edge, a high pulse of at least 0.4 T) and outside the linearity sets
+    set nsched [llength $wcodes]
+    foreach c $jump {
+        if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc: not a jump code 0..[expr {$ncode - 1}]: \"$c\"" }
+        lappend wcodes $c
+    }
     set units [unwrap_codes $wcodes]
     set nw [llength $wcodes]
     set tph {}; set te {}; set tch {0}
@@ -739,6 +750,7 @@ proc pi_mc::main {cfg} {
     set pw {}
     set fails {}
     set hmin {}
+    set jhmin {}
     set lats {}
     set st [dict get $sch static]; set sp [dict get $sch step]
     set scodes [lmap i $st {lindex $wcodes $i}]
@@ -783,6 +795,10 @@ proc pi_mc::main {cfg} {
         lappend lats $lat_s
         set oe [lmap x $wr {lindex $x 0}]
         foreach x $wr { set h [lindex $x 1]; if {$hmin eq {} || $h < $hmin} { set hmin $h } }
+        if {[llength $jump]} {
+            set h [lindex $wr $nsched 1]
+            if {$jhmin eq {} || $h < $jhmin} { set jhmin $h }
+        }
         set ph {}
         foreach o $oe p $pe w $te {
             lappend ph [expr {$o - $p}]
@@ -838,6 +854,7 @@ proc pi_mc::main {cfg} {
         bench::figure nominal_dnl_step_lsb [dict get $sfigs 0 dnl]
     }
     bench::figure high_min_ps [expr {$hmin * 1e12}]
+    if {$jhmin ne {}} { bench::figure jump_high_ps [expr {$jhmin * 1e12}] }
     bench::figure latency_min_ps [expr {[tcl::mathfunc::min {*}$lats] * 1e12}]
     bench::figure latency_max_ps [expr {[tcl::mathfunc::max {*}$lats] * 1e12}]
     bench::figure power_mw [expr {[tcl::mathop::+ {*}$pw] / [llength $pw]}]
@@ -906,7 +923,7 @@ proc pi_mc::design_aid {argv} {
     set root [file normalize [file join [file dirname [info script]] ..]]
     array set opt {
         -corner tt -freq 4e9 -codes all -samples 0 -nominal 0 -from 1 -workers 1 -tmax 2.5e-12
-        -settle 1e-9 -run build/dev/pi_mc -mcmatch * -cwire {} -reuse 0
+        -settle 6e-9 -run build/dev/pi_mc -mcmatch * -cwire {} -reuse 0 -jump 50,50
     }
     foreach {k v} $argv {
         if {![info exists opt($k)]} { error "pi_mc: unknown option $k" }
@@ -958,7 +975,8 @@ proc pi_mc::design_aid {argv} {
     if {$opt(-nominal)} { lappend samples 0 }
     for {set s $opt(-from)} {$s <= $opt(-samples)} {incr s} { lappend samples $s }
     if {![llength $samples]} { error "pi_mc: no sample to run (-nominal 1 or -samples N)" }
-    return [dict create freq $opt(-freq) tsettle $opt(-settle) tmax $opt(-tmax) codes $codes ninl $ninl \
+    set jump [expr {$opt(-jump) eq "none" ? {} : [split $opt(-jump) ,]}]
+    return [dict create freq $opt(-freq) tsettle $opt(-settle) tmax $opt(-tmax) codes $codes ninl $ninl jump $jump \
                 samples $samples workers $opt(-workers) mcmatch $opt(-mcmatch) reuse $opt(-reuse)]
 }
 
@@ -989,7 +1007,7 @@ proc pi_mc::signoff_cfg {} {
         puts "note: PI_MC_WORKERS = $nwk"
     }
     set samples {}; for {set s 1} {$s <= $nsmp} {incr s} { lappend samples $s }
-    return [dict create freq 4e9 tsettle 1e-9 tmax 2.5e-12 codes $codes ninl $ninl samples $samples workers $nwk mcmatch * reuse 0]
+    return [dict create freq 4e9 tsettle 6e-9 tmax 2.5e-12 codes $codes ninl $ninl jump {50 50} samples $samples workers $nwk mcmatch * reuse 0]
 }
 
 if {![info exists ::pi_mc_no_main]} {

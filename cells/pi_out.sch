@@ -21,11 +21,27 @@ Topology
   parallel a side, tail Nt1 (nfin 2 on ibn, about 36 uA), loads R1p, R1n 10k to vdd;
   stage 2: pair N3a, N3b (gate qp, drain rn) and N4a, N4b (gate qn, drain rp), two nfin 2 a side,
   tail Nt2 (nfin 2), loads R2p, R2n 10k. rp - rn follows fp - fn.
-- Differential to single ended: NMOS pair N5a, N5b (gate rn, drain om) and N6a, N6b (gate rp, drain
+- Coupling to the slicer: Ccp, Ccn (3f x cscale) from rp, rn to the slicer's gates gp, gn; gn is
+  biased through Rbn (45k x rscale) from vcm, the common mode of rp and rn (Rcp, Rcn, 200k x rscale
+  each), and gp through Rbp (45k x rscale) from vc, the duty-cycle loop's output. The coupling
+  passes the 4 GHz signal (high-pass corner about 1 GHz) and takes the preamplifier's DC offset off
+  the slicer; the DC difference vc - vcm sets the slicer's threshold.
+- Differential to single ended: NMOS pair N5a, N5b (gate gn, drain om) and N6a, N6b (gate gp, drain
   o1), nmos_slvt nfin 1, two a side; PMOS mirror N7a, N7b (diode, om) and N8a, N8b (output o1),
   pmos_slvt nfin 2, two a side; tail Not (nmos_slvt nfin 2 on ibn). Both of o1's edges come from the
   differential crossing of rp - rn (a mirror load, no inverter threshold in the path before o1).
 - Then Nx1n/Nx1p (slvt nfin 1/3) and Nx2n/Nx2p (nfin 2/2) to out.
+- Duty-cycle loop (16 of the cell's 44 transistors): out and o2 (its complement, Nx1's output)
+  each through two RC sections (Rsa1, Rsa2 / Rsb1, Rsb2 60k x rscale; Csa1, Csa2 / Csb1, Csb2
+  2.5f x cscale: two poles near 1 GHz) to da2 and db2, their means vdd d and vdd (1 - d) for out's
+  duty d; a transconductor compares them: pair Naa..Nad (gate da2, drain dm) and Nba..Nbd (gate
+  db2, drain vc), four nmos_slvt nfin 1 a side, each side its own tail (Nta1 on Nta2, Ntb1 on
+  Ntb2: two nfin 1 in series on ibn, about 10 uA) with Rdg (40k x rscale) between the two sources
+  (degeneration); PMOS mirror Nma, Nmb (diode, dm) to Noa, Nob (output vc), pmos_slvt nfin 1, two
+  a side; Ci (60f x cscale) on vc integrates the difference. out high longer than low raises da2,
+  so vc rises, N6 (gate gp) pulls o1 down harder and out's high pulse shortens: negative feedback,
+  with an integrator, so that out settles at 50 % duty whatever the offset of stage 1, stage 2,
+  the slicer and the inverters (the loop senses out itself).
 - Polarity: o1 falls as rp - rn rises, so out FALLS as fp - fn rises (as ep - en, or op - on, rises:
   pi_mux's even and odd paths): out's rising edge comes after fp - fn falls through zero, that is
   from the phases' falling edges (at code 0, ph0's falling edge). The bench finds the chain itself
@@ -188,22 +204,22 @@ C {lab_pin.sym} 1580 450 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 420 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {asap7_nfet.sym} 240 560 0 0 {name=N5a model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 260 530 0 1 {name=l89 sig_type=std_logic lab=om}
-C {lab_pin.sym} 220 560 0 0 {name=l90 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 220 560 0 0 {name=l90 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 260 590 0 1 {name=l91 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 260 560 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {asap7_nfet.sym} 460 560 0 0 {name=N5b model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 480 530 0 1 {name=l93 sig_type=std_logic lab=om}
-C {lab_pin.sym} 440 560 0 0 {name=l94 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 440 560 0 0 {name=l94 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 480 590 0 1 {name=l95 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 480 560 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {asap7_nfet.sym} 680 560 0 0 {name=N6a model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 700 530 0 1 {name=l97 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 660 560 0 0 {name=l98 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 660 560 0 0 {name=l98 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 700 590 0 1 {name=l99 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 700 560 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {asap7_nfet.sym} 900 560 0 0 {name=N6b model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 920 530 0 1 {name=l101 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 880 560 0 0 {name=l102 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 880 560 0 0 {name=l102 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 920 590 0 1 {name=l103 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 920 560 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {asap7_pfet.sym} 1120 560 0 0 {name=N7a model=pmos_slvt l=20n nfin=2}
@@ -294,3 +310,170 @@ C {lab_pin.sym} 1340 1010 0 1 {name=l166 sig_type=std_logic lab=vss}
 C {capa.sym} 1560 980 0 0 {name=Cw16 m=1 value=\{cwire\}}
 C {lab_pin.sym} 1560 950 0 1 {name=l167 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 1560 1010 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {capa.sym} 240 1150 0 0 {name=Ccp m=1 value=\{3f*cscale\}}
+C {lab_pin.sym} 240 1120 0 1 {name=l169 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 240 1180 0 1 {name=l170 sig_type=std_logic lab=gp}
+C {capa.sym} 460 1150 0 0 {name=Ccn m=1 value=\{3f*cscale\}}
+C {lab_pin.sym} 460 1120 0 1 {name=l171 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 460 1180 0 1 {name=l172 sig_type=std_logic lab=gn}
+C {res.sym} 680 1150 0 0 {name=Rbp m=1 value=\{45k*rscale\}}
+C {lab_pin.sym} 680 1120 0 1 {name=l173 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 680 1180 0 1 {name=l174 sig_type=std_logic lab=vc}
+C {res.sym} 900 1150 0 0 {name=Rbn m=1 value=\{45k*rscale\}}
+C {lab_pin.sym} 900 1120 0 1 {name=l175 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 900 1180 0 1 {name=l176 sig_type=std_logic lab=vcm}
+C {res.sym} 1120 1150 0 0 {name=Rcp m=1 value=\{200k*rscale\}}
+C {lab_pin.sym} 1120 1120 0 1 {name=l177 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1120 1180 0 1 {name=l178 sig_type=std_logic lab=vcm}
+C {res.sym} 1340 1150 0 0 {name=Rcn m=1 value=\{200k*rscale\}}
+C {lab_pin.sym} 1340 1120 0 1 {name=l179 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1340 1180 0 1 {name=l180 sig_type=std_logic lab=vcm}
+C {res.sym} 1560 1150 0 0 {name=Rsa1 m=1 value=\{60k*rscale\}}
+C {lab_pin.sym} 1560 1120 0 1 {name=l181 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1560 1180 0 1 {name=l182 sig_type=std_logic lab=da1}
+C {capa.sym} 1780 1150 0 0 {name=Csa1 m=1 value=\{2.5f*cscale\}}
+C {lab_pin.sym} 1780 1120 0 1 {name=l183 sig_type=std_logic lab=da1}
+C {lab_pin.sym} 1780 1180 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {res.sym} 240 1290 0 0 {name=Rsa2 m=1 value=\{60k*rscale\}}
+C {lab_pin.sym} 240 1260 0 1 {name=l185 sig_type=std_logic lab=da1}
+C {lab_pin.sym} 240 1320 0 1 {name=l186 sig_type=std_logic lab=da2}
+C {capa.sym} 460 1290 0 0 {name=Csa2 m=1 value=\{2.5f*cscale\}}
+C {lab_pin.sym} 460 1260 0 1 {name=l187 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 460 1320 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {res.sym} 680 1290 0 0 {name=Rsb1 m=1 value=\{60k*rscale\}}
+C {lab_pin.sym} 680 1260 0 1 {name=l189 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 680 1320 0 1 {name=l190 sig_type=std_logic lab=db1}
+C {capa.sym} 900 1290 0 0 {name=Csb1 m=1 value=\{2.5f*cscale\}}
+C {lab_pin.sym} 900 1260 0 1 {name=l191 sig_type=std_logic lab=db1}
+C {lab_pin.sym} 900 1320 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {res.sym} 1120 1290 0 0 {name=Rsb2 m=1 value=\{60k*rscale\}}
+C {lab_pin.sym} 1120 1260 0 1 {name=l193 sig_type=std_logic lab=db1}
+C {lab_pin.sym} 1120 1320 0 1 {name=l194 sig_type=std_logic lab=db2}
+C {capa.sym} 1340 1290 0 0 {name=Csb2 m=1 value=\{2.5f*cscale\}}
+C {lab_pin.sym} 1340 1260 0 1 {name=l195 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 1340 1320 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1560 2690 0 0 {name=Nta1 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1580 2660 0 1 {name=l271 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 1540 2690 0 0 {name=l272 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 1580 2720 0 1 {name=l273 sig_type=std_logic lab=xa1}
+C {lab_pin.sym} 1580 2690 0 1 {name=l274 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1780 2690 0 0 {name=Nta2 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1800 2660 0 1 {name=l275 sig_type=std_logic lab=xa1}
+C {lab_pin.sym} 1760 2690 0 0 {name=l276 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 1800 2720 0 1 {name=l277 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 2690 0 1 {name=l278 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 2000 2690 0 0 {name=Ntb1 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2020 2660 0 1 {name=l279 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 1980 2690 0 0 {name=l280 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 2020 2720 0 1 {name=l281 sig_type=std_logic lab=xb1}
+C {lab_pin.sym} 2020 2690 0 1 {name=l282 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 2220 2690 0 0 {name=Ntb2 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2240 2660 0 1 {name=l283 sig_type=std_logic lab=xb1}
+C {lab_pin.sym} 2200 2690 0 0 {name=l284 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 2240 2720 0 1 {name=l285 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2240 2690 0 1 {name=l286 sig_type=std_logic lab=vss}
+C {res.sym} 2440 2690 0 0 {name=Rdg m=1 value=\{40k*rscale\}}
+C {lab_pin.sym} 2440 2660 0 1 {name=l287 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 2440 2720 0 1 {name=l288 sig_type=std_logic lab=ta2}
+C {asap7_nfet.sym} 1780 1290 0 0 {name=Naa model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1800 1260 0 1 {name=l201 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 1760 1290 0 0 {name=l202 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 1800 1320 0 1 {name=l203 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 1800 1290 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 240 1430 0 0 {name=Nab model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 260 1400 0 1 {name=l205 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 220 1430 0 0 {name=l206 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 260 1460 0 1 {name=l207 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 260 1430 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 460 1430 0 0 {name=Nac model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 480 1400 0 1 {name=l209 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 440 1430 0 0 {name=l210 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 480 1460 0 1 {name=l211 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 480 1430 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 680 1430 0 0 {name=Nad model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 700 1400 0 1 {name=l213 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 660 1430 0 0 {name=l214 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 700 1460 0 1 {name=l215 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 700 1430 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 1430 0 0 {name=Nba model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 920 1400 0 1 {name=l217 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 880 1430 0 0 {name=l218 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 920 1460 0 1 {name=l219 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 920 1430 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1120 1430 0 0 {name=Nbb model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1140 1400 0 1 {name=l221 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1100 1430 0 0 {name=l222 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 1140 1460 0 1 {name=l223 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 1140 1430 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1340 1430 0 0 {name=Nbc model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1360 1400 0 1 {name=l225 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1320 1430 0 0 {name=l226 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 1360 1460 0 1 {name=l227 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 1360 1430 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1560 1430 0 0 {name=Nbd model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1580 1400 0 1 {name=l229 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1540 1430 0 0 {name=l230 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 1580 1460 0 1 {name=l231 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 1580 1430 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 1780 1430 0 0 {name=Nma model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1800 1400 0 1 {name=l233 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 1760 1430 0 0 {name=l234 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 1800 1460 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 1430 0 1 {name=l236 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 240 1570 0 0 {name=Nmb model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 260 1540 0 1 {name=l237 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 220 1570 0 0 {name=l238 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 260 1600 0 1 {name=l239 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 1570 0 1 {name=l240 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 460 1570 0 0 {name=Noa model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 480 1540 0 1 {name=l241 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 440 1570 0 0 {name=l242 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 480 1600 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1570 0 1 {name=l244 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 680 1570 0 0 {name=Nob model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 700 1540 0 1 {name=l245 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 660 1570 0 0 {name=l246 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 700 1600 0 1 {name=l247 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1570 0 1 {name=l248 sig_type=std_logic lab=vdd}
+C {capa.sym} 900 1570 0 0 {name=Ci m=1 value=\{60f*cscale\}}
+C {lab_pin.sym} 900 1540 0 1 {name=l249 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 900 1600 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 1570 0 0 {name=Cw17 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 1540 0 1 {name=l251 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1120 1600 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 1570 0 0 {name=Cw18 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 1540 0 1 {name=l253 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1340 1600 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {capa.sym} 1560 1570 0 0 {name=Cw19 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1560 1540 0 1 {name=l255 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1560 1600 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {capa.sym} 1780 1570 0 0 {name=Cw20 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1780 1540 0 1 {name=l257 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1780 1600 0 1 {name=l258 sig_type=std_logic lab=vss}
+C {capa.sym} 240 1710 0 0 {name=Cw21 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 1680 0 1 {name=l259 sig_type=std_logic lab=da1}
+C {lab_pin.sym} 240 1740 0 1 {name=l260 sig_type=std_logic lab=vss}
+C {capa.sym} 460 1710 0 0 {name=Cw22 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 1680 0 1 {name=l261 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 460 1740 0 1 {name=l262 sig_type=std_logic lab=vss}
+C {capa.sym} 680 1710 0 0 {name=Cw23 m=1 value=\{cwire\}}
+C {lab_pin.sym} 680 1680 0 1 {name=l263 sig_type=std_logic lab=db1}
+C {lab_pin.sym} 680 1740 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {capa.sym} 900 1710 0 0 {name=Cw24 m=1 value=\{cwire\}}
+C {lab_pin.sym} 900 1680 0 1 {name=l265 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 900 1740 0 1 {name=l266 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 1710 0 0 {name=Cw25 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 1680 0 1 {name=l267 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 1120 1740 0 1 {name=l268 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 1710 0 0 {name=Cw26 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 1680 0 1 {name=l269 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 1340 1740 0 1 {name=l270 sig_type=std_logic lab=vss}
+C {capa.sym} 240 3000 0 0 {name=Cw27 m=1 value=\{cwire\}}
+C {lab_pin.sym} 240 2970 0 1 {name=l289 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 240 3030 0 1 {name=l290 sig_type=std_logic lab=vss}
+C {capa.sym} 460 3000 0 0 {name=Cw28 m=1 value=\{cwire\}}
+C {lab_pin.sym} 460 2970 0 1 {name=l291 sig_type=std_logic lab=xa1}
+C {lab_pin.sym} 460 3030 0 1 {name=l292 sig_type=std_logic lab=vss}
+C {capa.sym} 680 3000 0 0 {name=Cw29 m=1 value=\{cwire\}}
+C {lab_pin.sym} 680 2970 0 1 {name=l293 sig_type=std_logic lab=xb1}
+C {lab_pin.sym} 680 3030 0 1 {name=l294 sig_type=std_logic lab=vss}

@@ -8,9 +8,11 @@ T {pi_pulse: the lane's retiming pulse. Ports: ce co p pb vdd vss. ce, co: pi_mu
 odd phases (epd, opd, in phase with the selected ph[E] and ph[O]); p, pb: the pulse and its
 complement to the 19 pi_ret.
 
-Topology (24 devices)
-- Nc (NAND2, lvt nfin 1): ckb = not (ce and co); Nk (inverter): ck = ce and co, which rises with
-  the later of the two selected phases, ph[s+1] in segment s, whatever the code within it.
+Topology (28 devices)
+- Nc (NOR2, lvt nfin 1: Ncpa, Ncpb in series from vdd, Ncna, Ncnb in parallel): ckb = not (ce or
+  co); Nk (inverter, slvt nfin 1): ck0 = ce or co, which rises with the earlier of the two selected
+  phases, ph[s] in segment s, whatever the code within it; Ne1, Ne2 (two lvt inverters, nfin 1):
+  ck = ck0 delayed by about 10 ps (two stages, so ck keeps ck0's sense).
 - Nd1..Nd5: five lvt inverters (nfin 1), dl5 = not ck delayed by about 26 ps at tt (0.35 V).
 - Nw (NAND2 nfin 3): pn = not (ck and dl5), low from ck's rise until dl5 falls.
 - Nbp, Nbb (inverters nfin 6/6): p = not pn, pb = not p.
@@ -47,32 +49,32 @@ C {opin.sym} 0 60 0 0 {name=p4 lab=pb}
 C {iopin.sym} 0 80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 100 0 0 {name=p6 lab=vss}
 C {asap7_pfet.sym} 240 0 0 0 {name=Ncpa model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 260 -30 0 1 {name=l1 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 260 -30 0 1 {name=l1 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 220 0 0 0 {name=l2 sig_type=std_logic lab=ce}
 C {lab_pin.sym} 260 30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {asap7_pfet.sym} 460 0 0 0 {name=Ncpb model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 480 -30 0 1 {name=l5 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=co}
-C {lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {asap7_nfet.sym} 680 0 0 0 {name=Ncna model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=ce}
-C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=xc}
+C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {asap7_nfet.sym} 900 0 0 0 {name=Ncnb model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=xc}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=co}
 C {lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {asap7_nfet.sym} 1120 0 0 0 {name=Nkn model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1140 -30 0 1 {name=l17 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1140 -30 0 1 {name=l17 sig_type=std_logic lab=ck0}
 C {lab_pin.sym} 1100 0 0 0 {name=l18 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 1140 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {asap7_pfet.sym} 1340 0 0 0 {name=Nkp model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1360 -30 0 1 {name=l21 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1360 -30 0 1 {name=l21 sig_type=std_logic lab=ck0}
 C {lab_pin.sym} 1320 0 0 0 {name=l22 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 1360 30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1360 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
@@ -208,3 +210,29 @@ C {lab_pin.sym} 1120 670 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {capa.sym} 1340 640 0 0 {name=Cw14 m=1 value=\{cwire\}}
 C {lab_pin.sym} 1340 610 0 1 {name=l123 sig_type=std_logic lab=xw}
 C {lab_pin.sym} 1340 670 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 240 800 0 0 {name=Ne1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 260 770 0 1 {name=l125 sig_type=std_logic lab=ck1}
+C {lab_pin.sym} 220 800 0 0 {name=l126 sig_type=std_logic lab=ck0}
+C {lab_pin.sym} 260 830 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 800 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 460 800 0 0 {name=Ne1p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 480 770 0 1 {name=l129 sig_type=std_logic lab=ck1}
+C {lab_pin.sym} 440 800 0 0 {name=l130 sig_type=std_logic lab=ck0}
+C {lab_pin.sym} 480 830 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 800 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 680 800 0 0 {name=Ne2n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 700 770 0 1 {name=l133 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 660 800 0 0 {name=l134 sig_type=std_logic lab=ck1}
+C {lab_pin.sym} 700 830 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 800 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 900 800 0 0 {name=Ne2p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 920 770 0 1 {name=l137 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 880 800 0 0 {name=l138 sig_type=std_logic lab=ck1}
+C {lab_pin.sym} 920 830 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 800 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {capa.sym} 1120 800 0 0 {name=Cw15 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 770 0 1 {name=l141 sig_type=std_logic lab=ck0}
+C {lab_pin.sym} 1120 830 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 800 0 0 {name=Cw16 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 770 0 1 {name=l143 sig_type=std_logic lab=ck1}
+C {lab_pin.sym} 1340 830 0 1 {name=l144 sig_type=std_logic lab=vss}

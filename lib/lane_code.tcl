@@ -59,3 +59,16 @@ proc lane_code::latch_ic {inst c vdd} {
     return ".ic [join $ns { }]\n"
 }
 
+# The start state of pi_out's duty-cycle loop (cells/pi_out.sch) in lane instance INST, as an .ic
+# line for a run from zero (uic): the sense filters' four nodes at vdd/2 (out's and o2's mean at
+# 50 % duty), and the integrator's output vc, the slicer's coupled gates gp, gn, their reference vcm
+# and stage 2's outputs rp, rn at 0.74 vdd, the level of stage 2's outputs at balance (0.52, 0.50,
+# 0.54 V at tt, ss, ff: the cell's header). The loop then corrects only a sample's own offset from
+# there; from zero its 250 fF integrator would slew for nanoseconds first.
+proc lane_code::dcc_ic {inst vdd} {
+    if {![string is double -strict $vdd] || $vdd <= 0} { error "lane_code::dcc_ic: not a supply: \"$vdd\"" }
+    set ns {}
+    foreach n {da1 da2 db1 db2} { lappend ns "v($inst.xout.$n)=[expr {0.5 * $vdd}]" }
+    foreach n {vc gp gn vcm rp rn} { lappend ns "v($inst.xout.$n)=[expr {0.74 * $vdd}]" }
+    return ".ic [join $ns { }]\n"
+}

@@ -93,7 +93,7 @@ test draws-1 {the same seed gives the same draws, another seed others, sigma set
     list [expr {$a eq $b}] [expr {$a eq $c}] [expr {abs($m) < 0.001}] [expr {abs($sd - 0.015) < 0.0015}] [lindex $a 0]
 } -result {1 0 1 1 n.x0}
 
-test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its complement, all 19 lines} -body {
+test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its complement, all 19 latches' 57 nodes and pi_out's 10 (67)} -body {
     # code 37: segment 2 (Gray 3: s0 = s1 = 1, s2 = 0), step 5 in an even segment: t0..t4 = 1
     set l [lane_ic 37 0.7]
     set r [list [string match ".ic *\n" $l] [llength [regexp -all -inline {v\(xlane\.[^)]+\)=} $l]]]
@@ -102,7 +102,7 @@ test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its
         lappend r $v
     }
     set r
-} -result {1 57 0.7 0.7 0.0 0.0 0.0 0.7 0.7 0.7 0.0 0.0 0.0 0.7}
+} -result {1 67 0.7 0.7 0.0 0.0 0.0 0.7 0.7 0.7 0.0 0.0 0.0 0.7}
 
 test lane_ic-2 {an odd segment turns the legs over; another vdd sets the level; no code, no start state} -body {
     # code 16: segment 1 (odd), step 0: every t_i = 1
@@ -112,7 +112,7 @@ test lane_ic-2 {an odd segment turns the legs over; another vdd sets the level; 
     lappend r [catch {lane_ic 128 0.7}] [catch {lane_ic x 0.7}]
 } -result {0.665 0.665 0.0 0.665 0.0 1 1}
 
-test acc_circuit-1 {deck l sets its lane's latches (the sample's code), deck s has no lane and no start state} -setup {
+test acc_circuit-1 {deck l sets its lane's latches (the sample's code) and pi_out's duty-cycle loop (two .ic lines), deck s has no lane and no start state} -setup {
     set ::env(SIGNOFF_HEADER) /nokit/header.spice
     set ::env(SIGNOFF_NETLIST) /nokit/cells.spice
 } -body {
@@ -122,7 +122,7 @@ test acc_circuit-1 {deck l sets its lane's latches (the sample's code), deck s h
     list [expr {[string first [lane_ic 37 0.7] $cl] >= 0}] [regexp -all {\n\.ic } $cl] [regexp -all {\.ic } $cs] [regexp -all {Xlane } $cs] $tl $ts
 } -cleanup {
     unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
-} -result {1 1 0 0 1975.0 7550.0}
+} -result {1 2 0 0 1975.0 7550.0}
 
 # ---- the workers' results -------------------------------------------------------------------------
 set ::wtmp [file join [tcltest::temporaryDirectory] monitor_spec_pool]
