@@ -32,15 +32,17 @@
 #     code of window k+1 is set 70 ps before te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128,
 #     the output edge that the nominal latency predicts (u the code counted forward: u = 128 for
 #     the last windows, the step 127 -> 0 being one LSB forward). The lane's retiming latches take
-#     it at their next pulse (spice/lane.spice), which comes 48 to 105 ps after te(k) over the
-#     codes and corners (T/8 + pi_pulse's delay after ph[s], 44.8, 58.5, 36.8 ps at tt, ss, ff,
-#     less the latency and m T/128; cells/pi_pulse.sch), so the source changes 118 ps or more
-#     before that pulse and 75 ps or more after the one before: the retiming, not the source,
-#     decides when the code lands. These times come from the ideal phase
-#     sources and the nominal run only, the same for every sample: they do not move with a sample's
-#     mismatch. tsettle = 6 ns: pi_out's duty-cycle loop settles from its start state (lib/lane_code.tcl
-#     dcc_ic) and the lane's power-up within about 5 to 6 ns at tt and ss (nominal, 2026-12-21; 1 ns
-#     until then, before the loop).
+#     it at their next pulse (spice/lane.spice), which comes pi_pulse's delay after ph[s] rises
+#     (about 60, 76, 50 ps at tt, ss, ff: cells/pi_pulse.sch), that is about 10 to 80 ps after te(k)
+#     over the codes and corners, so the source changes 80 ps or more before that pulse and more
+#     than 100 ps after the one before: the retiming, not the source, decides when the code lands.
+#     These times come from the ideal phase sources and the nominal run only, the same for every
+#     sample: they do not move with a sample's mismatch. tsettle = 6 ns: pi_out's duty-cycle loop
+#     settles from its start state (lib/lane_code.tcl dcc_ic) and the lane's power-up within about
+#     5 to 6 ns at tt and ss (nominal, 2026-12-21; 1 ns until then, before the loop).
+#   - then a jump: two windows of code 50 after the last 0 (0 -> 50 in one window, as a register
+#     write can move the code), checked like every window (one rising edge, a high pulse of at
+#     least 0.4 T: jump_high_ps is the jump's own window) and left out of the linearity.
 #   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
 #     crossing after its source's edge; the latency, out's rise after ph0's rise, found as the sum of
 #     the stage delays (ep - en, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
@@ -97,8 +99,9 @@
 # mean over the samples; latency_ps (nominal); cpu_min (the user and system time of every ngspice
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
-# Cost: about 36 ns a sample (1 ns settling, 138 periods and the last high pulse), 787 transistors
-# (721 before the retiming register and the even/odd multiplexer). A sample took 9.0 to 11.0 CPU
+# Cost: about 42 ns a sample (6 ns settling, 138 periods, the jump's two and the last high pulse),
+# 811 transistors (787 before pi_out's duty-cycle loop and pi_pulse's four delay stages; 721 before
+# the retiming register and the even/odd multiplexer). A sample took 9.0 to 11.0 CPU
 # minutes in the runs below (539 to 658 CPU s, the longer ones beside other simulations), a corner
 # 36.9 to 41.8 CPU minutes (about 21 to 26 minutes of wall time on two workers). Samples under
 # signoff: PI_MC_SAMPLES, default 4; `make pi-mc-sweep` runs the specification's 30 (about 290 CPU

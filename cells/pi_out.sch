@@ -59,8 +59,18 @@ transistor bias cell, 4 GHz, 2026-12-20):
   Input-referred offset (DC, 30 seeded samples of delvtrand, sigma 15 mV on every one of this cell's
   devices, the mixer's outputs driven as currents, the ibn of the bias cell's corners 19.5, 15.3,
   26.1 uA): sigma 11.5 mV at tt, 13.4 mV at ss, 10.7 mV at ff, largest 31 mV; the old cell 27 mV
-  (one sample in 30 never crossed). With a slope of about 2.4 mV/ps at fp - fn, 12 mV is 5 ps on each
-  edge.
+  (one sample in 30 never crossed). With a slope of about 2.4 mV/ps at fp - fn at tt, 12 mV is 5 ps on
+  each edge; at ss the slope is about 1.5 mV/ps, and 12 mV is 8.4 ps (reduced decks built by
+  benches/pi_mc.tcl's own procedures, 2026-12-20: at ss the rising edge moved 0.70 ps and the high
+  pulse 1.37 ps per mV of input-referred offset). Without the duty-cycle loop, 7 of 30 samples at ss
+  had a high pulse under 0.4 T (docs/failures/2026-12-20-pi-ss-sweep.md).
+  With the duty-cycle loop (tclsh benches/pi_mc.tcl -corner C -samples N -settle 6e-9, all 128
+  codes, 2026-12-21; the pulse cell before its last two delay stages): least high pulse 116.4 ps
+  at ss (4 samples) and 126.5 ps at tt (2 samples), against 109.8 and 116.2 ps before (CI of
+  167379f, 4 samples); static INL 1.49 / 0.87 ps, DNL 0.57 / 0.35 LSB at ss / tt (before: 2.47 /
+  1.55 ps, 0.59 / 0.41 LSB). vc settles about 25 mV under vcm at tt, nominal (the slicer's and
+  inverters' own rise/fall asymmetry); lane power 0.38 mW at ss, 0.53 mW at tt (before 0.377 and
+  0.508: the loop's two tails, about 20 uA).
   The lane's power rises by the two new tails, 74 uA at tt (0.05 mW).
 
 Why
@@ -79,7 +89,31 @@ Why
   the average of two shifted edges then crosses late.
 - Swing: 16 legs x 18 uA x 625 ohm = 0.18 V a side. The outputs stay above the gates' high level less
   a threshold (about 0.45 V), so that idle pairs never turn on from their drain side.
-- Nx1 skewed (trip about 0.39 V, the middle of o1's swing) (docs/failures/2026-12-18-pi-out-level.md).} -40 -832 0 0 0.25 0.25 {}
+- Nx1 skewed (trip about 0.39 V, the middle of o1's swing) (docs/failures/2026-12-18-pi-out-level.md).
+- A duty-cycle loop that senses out: the offset that moves out's two crossings apart is the whole
+  chain's (stage 1, stage 2, the slicer's own devices and the inverters), and only out shows all
+  of it. AC coupling alone (the slicer's gates on a fixed bias) takes off stage 1 and 2's DC offset
+  but not the duty error of a stage that the offset clips, nor the slicer's own offset (a trial on
+  a copy of this cell at ss, 2026-12-20: two of seven failing samples still failed).
+- The correction at the slicer's coupled gates: a DC difference there moves the slicer's threshold
+  without adding current to stage 2's loads (whose level, a resistor's drop under vdd, keeps the
+  slicer's tail saturated), and it has the whole swing as its range.
+- out against its own complement o2, not against vdd/2: their means differ by vdd (2 d - 1), twice
+  the swing of out's mean alone, so the transconductor's offset counts half in the duty; both are
+  rail to rail, so vdd drops out.
+- Four devices a side in the transconductor's pair, two in its mirror: its offset is what the loop
+  leaves (the specification draws one sigma per device, so parallel devices average it): about
+  13 mV, which is about 1 % of duty (2.5 ps of high pulse) at ss.
+- Degeneration (40 kohm between the two tails' sources) and two filter poles a side: the filters
+  leave about 0.15 V of 4 GHz ripple between da2 and db2, which the degenerated pair (about 0.4 V
+  of linear range) averages without switching; an undegenerated pair switched and slewed.
+- 60 fF on vc, 60 kohm / 2.5 fF filters: the loop crosses near 150 MHz at tt (more at ss), with the
+  filters' poles near 1 GHz for phase margin; larger capacitors left it settling for more than 10 ns
+  (docs/failures/2026-12-21-pi-dcc-loop-speed.md). The benches set its start state (lib/lane_code.tcl
+  dcc_ic) and pi_mc settles 6 ns before its first window.
+- Not characterised: with the phases stopped the loop has no duty to correct (vc runs to where out
+  flips, then back: a slow relaxation); a large code jump leaves about 0.15 ns of memory in the
+  coupling (pi_mc's jump 0 -> 50 reads that window's high pulse: jump_high_ps).} -40 -1120 0 0 0.25 0.25 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=outp}
 C {iopin.sym} 0 20 0 0 {name=p2 lab=outn}
 C {opin.sym} 0 40 0 0 {name=p3 lab=out}

@@ -8,36 +8,53 @@ T {pi_pulse: the lane's retiming pulse. Ports: ce co p pb vdd vss. ce, co: pi_mu
 odd phases (epd, opd, in phase with the selected ph[E] and ph[O]); p, pb: the pulse and its
 complement to the 19 pi_ret.
 
-Topology (28 devices)
+Topology (32 devices)
 - Nc (NOR2, lvt nfin 1: Ncpa, Ncpb in series from vdd, Ncna, Ncnb in parallel): ckb = not (ce or
   co); Nk (inverter, slvt nfin 1): ck0 = ce or co, which rises with the earlier of the two selected
-  phases, ph[s] in segment s, whatever the code within it; Ne1, Ne2 (two lvt inverters, nfin 1):
-  ck = ck0 delayed by about 10 ps (two stages, so ck keeps ck0's sense).
+  phases, ph[s] in segment s, whatever the code within it; Ne1..Ne4 (four lvt inverters, nfin 1):
+  ck = ck0 delayed by about 20 ps at tt (an even count, so ck keeps ck0's sense).
 - Nd1..Nd5: five lvt inverters (nfin 1), dl5 = not ck delayed by about 26 ps at tt (0.35 V).
 - Nw (NAND2 nfin 3): pn = not (ck and dl5), low from ck's rise until dl5 falls.
 - Nbp, Nbb (inverters nfin 6/6): p = not pn, pb = not p.
 
-Timing (benches/pi_mc.tcl design-aid mode, codes 14 to 17, nominal, 2026-12-20; at vdd/2, after
-ph[s+1]'s rise at the lane's input; the gate nets' crossings are those of ep - en and op - on):
-                              tt      ss      ff
-  p rises                     44.8    58.5    36.8 ps
-  p wide                      23.2    30.8    18.3 ps   (p's peak 0.65, 0.61, 0.68 V)
-  latch outputs move          62-70   81-92   50-57 ps
-  legs' switch gates move     69-78   91-102  56-64 ps
-  ph[s+1] at the gate nets    18.3    22.7    15.4 ps   (rise)
-  ph[s] at the gate nets      112.3   116.8   109.4 ps  (fall)
+Timing (benches/pi_mc.tcl design-aid mode, codes 14 to 17, nominal, -jump none, its deck rerun
+with the pulse, latch, leg and gate nets saved, 2026-12-21; at vdd/2 or the differential zero,
+after ph[s]'s rise at the lane's input (ph0 in segment 0, ph1 in segment 1); the gate nets'
+crossings are those of ep - en and op - on):
+                              tt        ss         ff
+  p rises                     60.2-61.5 79.5-81.1  49.0-49.9 ps
+  p wide                      23.1      30.8       18.2 ps   (p's peak 0.65, 0.61, 0.68 V)
+  latch outputs move          79-87     104-115    64-70 ps
+  legs' switch gates move     84-95     111-125    68-77 ps
+  ph[s+1] at the gate nets    49.4      53.9       46.5 ps   (rise)
+  ph[s] at the gate nets      142.9     147.2      140.0 ps  (fall)
 So the code lands after both selected phases have risen at the gate nets and before the first of
 them falls: both selected gate nets are static then, so a leg that moves between them changes no
 current, and a select that changes (only the idle path's: the Gray code) switches between two
-phases at the same level (ph[s] and ph[s+2] are both high from 62.5 to 125 ps after ph[s]). The
-margin is least at ss on the late side: the last switch gate 15 ps before ph[s]'s fall crosses.
+phases at the same level (ph[s] and ph[s+2] are both high from 62.5 to 125 ps after ph[s], at the
+gate nets from about 81, 85, 78 ps at tt, ss, ff to ph[s]'s fall). The legs' margins to the static
+window's ends: tt 35 ps early and 48 ps late, ss 57 and 22, ff 22 and 63 ps; the least, 22 ps, at
+ss late and ff early. The select is earlier than the legs' window needs at ff: g0 moves 71.5 ps
+after ph[s] (88.4 at tt, 116.5 at ss), before ph[s+2] has risen at its gate net (about 78 ps), so at
+a boundary the idle path changes phase about 5 ps before the one leg still on it (leg 15 at 15 ->
+16, ga15 at 76.6 ps) has left: by estimate (one leg's current the wrong way for 5 ps of a 125 ps
+half period) under 0.1 LSB on that one cycle, not simulated alone; the once-a-cycle figures of the
+pi_mc sweep at ff hold it. With the later phase, the select moved about 12 ps inside that bound at
+ff and the legs 14 ps before the late end at ss. Before
+(2026-12-20), with the pulse on the later phase (a NAND, no extra stages), the legs moved 91 to 102
+ps after ph[s+1] at ss, 15 ps before ph[s]'s fall at its gate net; with the earlier phase and two
+stages (2026-12-21) ff's early margin was 14 ps: four stages put the corners' margins level.
 
 Why
 - The pulse from the selected phases, not from the lane's output: out lags the phases by a latency
   that moves with corner (213 to 263 ps), so a register on out would land in a different part of
   the cycle at each corner; the phases' own edges do not move.
+- The earlier selected phase, not the later: with the later one the code landed 15 ps before the
+  earlier phase's fall at ss (the slowest corner's pulse delay added to a start 31 ps late); from
+  the earlier phase the landing sits inside the window at every corner, and the four lvt stages
+  (Ne1..Ne4, about 5 ps each at tt) place it where the least margin is the same at ss and ff.
 - ce, co are the E and O buffer outputs, whose low level is about 0.10 V (the level shifter's
-  current): the NAND's inputs are lvt, so that 0.10 V leaves them off.
+  current): the NOR's inputs are lvt, so that 0.10 V leaves its NMOS off.
 - Five delay stages: three gave 13 ps (p reached 0.22 V into its load) and five with nfin 3
   drivers 0.5 V, and no latch opened; seven stages left the lane's deck without an operating point
   (docs/failures/2026-12-20-pi-retime-latch.md). lvt: about 5 ps a stage.
@@ -221,12 +238,12 @@ C {lab_pin.sym} 440 800 0 0 {name=l130 sig_type=std_logic lab=ck0}
 C {lab_pin.sym} 480 830 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 800 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {asap7_nfet.sym} 680 800 0 0 {name=Ne2n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 700 770 0 1 {name=l133 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 700 770 0 1 {name=l133 sig_type=std_logic lab=ck2}
 C {lab_pin.sym} 660 800 0 0 {name=l134 sig_type=std_logic lab=ck1}
 C {lab_pin.sym} 700 830 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 800 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {asap7_pfet.sym} 900 800 0 0 {name=Ne2p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 920 770 0 1 {name=l137 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 920 770 0 1 {name=l137 sig_type=std_logic lab=ck2}
 C {lab_pin.sym} 880 800 0 0 {name=l138 sig_type=std_logic lab=ck1}
 C {lab_pin.sym} 920 830 0 1 {name=l139 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 800 0 1 {name=l140 sig_type=std_logic lab=vdd}
@@ -236,3 +253,29 @@ C {lab_pin.sym} 1120 830 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {capa.sym} 1340 800 0 0 {name=Cw16 m=1 value=\{cwire\}}
 C {lab_pin.sym} 1340 770 0 1 {name=l143 sig_type=std_logic lab=ck1}
 C {lab_pin.sym} 1340 830 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 240 960 0 0 {name=Ne3n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 260 930 0 1 {name=l145 sig_type=std_logic lab=ck3}
+C {lab_pin.sym} 220 960 0 0 {name=l146 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 260 990 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 960 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 460 960 0 0 {name=Ne3p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 480 930 0 1 {name=l149 sig_type=std_logic lab=ck3}
+C {lab_pin.sym} 440 960 0 0 {name=l150 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 480 990 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 960 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 680 960 0 0 {name=Ne4n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 700 930 0 1 {name=l153 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 660 960 0 0 {name=l154 sig_type=std_logic lab=ck3}
+C {lab_pin.sym} 700 990 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 960 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 900 960 0 0 {name=Ne4p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 920 930 0 1 {name=l157 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 880 960 0 0 {name=l158 sig_type=std_logic lab=ck3}
+C {lab_pin.sym} 920 990 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 960 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {capa.sym} 1120 960 0 0 {name=Cw17 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1120 930 0 1 {name=l161 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 1120 990 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {capa.sym} 1340 960 0 0 {name=Cw18 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 930 0 1 {name=l163 sig_type=std_logic lab=ck3}
+C {lab_pin.sym} 1340 990 0 1 {name=l164 sig_type=std_logic lab=vss}

@@ -34,9 +34,10 @@
 * lane's phase. Each of the 19 code pins goes through a pi_ret latch (q, qb; g0..g2 and their
 * complements to pi_mux, q_i and qb_i to leg i as t and tb) that opens for about 23 ps on pi_pulse's
 * pulse; pi_pulse makes it from pi_mux's own buffered E and O phases (epd, opd: ce, co here), at the
-* rising edge of the later of the two selected phases, ph[s+1]. The code thus lands at the mixer
-* (the legs' switch gates) 69 to 78 ps after ph[s+1] rises at tt, 91 to 102 at ss, 56 to 64 at ff
-* (cells/pi_pulse.sch): after both selected gate nets have risen and before either falls, while
+* rising edge of the earlier of the two selected phases, ph[s], and four delay stages. The code thus
+* lands at the mixer (the legs' switch gates) 84 to 95 ps after ph[s] rises at tt, 111 to 125 at ss,
+* 68 to 77 at ff (cells/pi_pulse.sch): after both selected gate nets have risen (49, 54, 47 ps) and
+* before either falls (143, 147, 140 ps), 22 ps or more from either end at every corner, while
 * both are static. No code change lands while a selected phase switches, at any code
 * and whatever the code's source timing outside the pulse. A select change (the idle path's) then
 * switches between two phases at the same level (ph[s] and ph[s+2] are both high there). Clocked
