@@ -340,5 +340,42 @@ test results-2 {results_table fails on a missing margins report, or one that lac
     lappend r [expr {[string first "<!-- results:begin -->\n<!-- results:end -->" [readf [tmp r2/README.md]]] >= 0}]
 } -result {1 1 1 1}
 
-foreach d {bands_only bands_bad v1 v2 wl r1 r2 e1 e2 e3 e4 e5 e6} { file delete -force [tmp $d] }
+test results-3 {results_table's 30-sample column: the sweeps' worst with its corner, a sweep that failed as a circuit named, other rows "-"; a garbled or missing sweep fails} -body {
+    set m [tmp r3/margins.md]
+    run_margins -ci [file join $::case ci] -margins [file join $::case wire] -out $m -cost [tmp r3/cost.md]
+    foreach {c body} {
+        tt "inl_ps = 2.5\ndnl_lsb = 0.62\n"
+        ss "inl_ps = 3.25\ndnl_lsb = 0.41\n"
+        ff "circuit failure: sample 3 (seed 1003), window 1 (code 0): ...\n"
+    } {
+        file mkdir [tmp r3/sw_$c/spec/pi_mc/$c]
+        set f [open [tmp r3/sw_$c/spec/pi_mc/$c/command.log] w]; puts -nonewline $f [subst -nocommands -novariables $body]; close $f
+    }
+    set sw [list tt [tmp r3/sw_tt] ss [tmp r3/sw_ss] ff [tmp r3/sw_ff]]
+    set cmd [list [info nameofexecutable] [file join $::root tools results_table.tcl] [file join $::case ci] "the test case" \
+                 -margins $m -limits [file join $::case limits.toml] -pending [file join $::case pending]]
+    copy [file join $::case README.md] [tmp r3/README.md]
+    exec {*}$cmd -readme [tmp r3/README.md] -sweeps $sw -sweep-run "the sweeps of the test"
+    set t [readf [tmp r3/README.md]]
+    set r {}
+    foreach want {
+        {| row | figure | limit | worst | 30 samples | margin, 0.15 fF | margin, 0.30 fF | status |}
+        {| pi_inl | pi_mc.inl_ps | at most 4 ps | - | 3.25 ps (ss); circuit failure at ff | no value | no value | no value; pending |}
+        {| power | loop.power_mw | at most 24 mW | 1.8 mW (tt) | - | tt: 92.5 % | tt: 92.1 % | met |}
+        {30 samples: the worst of pi_mc's figure over the sweeps of the test.}
+    } {
+        lappend r [expr {[string first $want $t] >= 0 ? "ok" : "missing: $want"}]
+    }
+    # the same sweeps given in the other order read the same worst
+    copy [file join $::case README.md] [tmp r3/README2.md]
+    exec {*}$cmd -readme [tmp r3/README2.md] -sweeps [list ff [tmp r3/sw_ff] ss [tmp r3/sw_ss] tt [tmp r3/sw_tt]] -sweep-run "the sweeps of the test"
+    lappend r [expr {[string first {| 3.25 ps (ss); circuit failure at ff |} [readf [tmp r3/README2.md]]] >= 0}]
+    # a garbled figure, a missing log, and a sweep with no -sweep-run fail
+    set f [open [tmp r3/sw_ss/spec/pi_mc/ss/command.log] w]; puts $f "inl_ps = 3.x"; close $f
+    lappend r [catch {exec {*}$cmd -readme [tmp r3/README.md] -sweeps $sw -sweep-run x 2>@1} msg] [string match "*not a number*" $msg]
+    lappend r [catch {exec {*}$cmd -readme [tmp r3/README.md] -sweeps [list tt [tmp r3/none]] -sweep-run x 2>@1} msg] [string match "*no *command.log*" $msg]
+    lappend r [catch {exec {*}$cmd -readme [tmp r3/README.md] -sweeps [list tt [tmp r3/sw_tt]] 2>@1} msg] [string match "*needs -sweep-run*" $msg]
+} -result {ok ok ok ok 1 1 1 1 1 1 1}
+
+foreach d {bands_only bands_bad v1 v2 wl r1 r2 r3 e1 e2 e3 e4 e5 e6} { file delete -force [tmp $d] }
 cleanupTests
