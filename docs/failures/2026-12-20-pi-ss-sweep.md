@@ -35,10 +35,15 @@ is sliced where its slope is least. The samples' per-stage offsets were not read
 
 ## Fix
 
-Not made. What it needs: pi_out's first stage sized against the offset (the input-referred
-offset of its pair over the mixer output's slope sets the edge shift), or both output edges taken
-from the differential crossing at every stage, or a duty corrector; then the ss sweep again, and
-ff (not run with 30 samples on this lane). At tt the same sweep (2026-12-20 16:59-17:44 UTC) met,
-with its least high pulse 104.2 ps, 4 % over the bound: the spread is there too, smaller. CI's pi_mc runs samples 1 to 4, which meet; the
-rows pi_inl and pi_dnl stay met there, and this result stands in signoff/pending (pi_samples,
-pi_ss_sweep) and the datasheet.
+Made on 2026-12-21: a duty-cycle loop around pi_out's slicer (cells/pi_out.sch: the slicer's gates
+AC-coupled from stage 2, gp biased from the output of an integrating transconductor that compares
+out's mean with its complement's; 16 transistors, about 20 uA from vdd), which takes the whole
+chain's offset out of the duty, the slicer's own and the inverters' included; pi_mc settles 6 ns
+before its first window (docs/failures/2026-12-21-pi-dcc-loop-speed.md). The retiming pulse now
+comes from the earlier selected phase (cells/pi_pulse.sch). `make pi-mc-sweep CORNER=ss
+PI_MC_WORKERS=6` on that lane (commit 90c7bf7's cells, 2026-12-21 18:02-19:06 UTC, beside the loop
+bench and the monitor's runs, 230.1 CPU minutes): met, no circuit failure; INL 0.81 to 2.14 ps
+static (sample 27; 2.14 ps once a cycle), DNL up to 0.70 LSB (sample 6; 0.60 once a cycle), least
+high pulse 115.6 ps (it was 92.0), the jump 0 -> 50's own window 115.6 ps, lane power 0.373 mW.
+The samples' draws are not those of 2026-12-20: the device walk holds 24 more transistors, so seed
+1009's draws now fall on other devices.
