@@ -48,7 +48,8 @@
 * boundary code or the code one step beyond it, for one cycle).
 * Why these choices, with their operating points: the cells' headers.
 *
-* Devices: 548 a lane (pi_mux 104, pi_pulse 24, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 28), from 482
+* Devices: 572 a lane (pi_mux 104, pi_pulse 32, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 44), 548 before
+* pi_out's duty-cycle loop (16) and pi_pulse's four delay stages (8) on 2026-12-21, and from 482
 * on 2026-12-20 before the even/odd multiplexer (pi_mux 182, legs of 17, no retiming). Power from
 * vdd (benches/pi_mc.tcl under signoff, 4 samples, all codes, 2026-12-20): 0.508, 0.377, 0.704 mW at
 * tt, ss, ff, against 0.47, 0.35, about 0.67 mW before; at tt over codes 13 to 19 (nominal,

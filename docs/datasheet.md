@@ -261,13 +261,13 @@ runs that stop at the 3.9 ps step run again at 1.95 ps; a check against a 1 ps s
 figure of the earlier ring 0.3 ps high (docs/failures/2026-12-19-ring-mc-ff-timestep.md).
 
 **Interpolator linearity** (bench `pi_mc`): one lane (pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg,
-pi_out: 548 transistors) driven by eight ideal 4 GHz phases with ring-like edges (a tanh of a sine,
+pi_out: 572 transistors) driven by eight ideal 4 GHz phases with ring-like edges (a tanh of a sine,
 17 mV/ps at vdd/2) through the transistor phase buffers, its ibn from the transistor bias cell
 (whose other outputs feed diode stand-ins), the other lane's and the monitor's inputs as stand-in
-loads, mismatch on every device (787 transistors in the deck); each code line driven by a source
+loads, mismatch on every device (811 transistors in the deck); each code line driven by a source
 with 20 ps edges behind 1 kohm, changed 70 ps before the previous output edge, the lane's retiming
 latches deciding when it lands; all 128 codes one a cycle, the first code of each segment held two
-cycles, then the wrap; each sample's latency from its own first held window; every window must
+cycles, then the wrap and the jump 0 -> 50, after 6 ns of settling; each sample's latency from its own first held window; every window must
 hold one rising edge and a high pulse of at least 0.4 T, or the sample fails as a circuit, with its
 seed and code. The rows read the static figures (the held codes' second windows); the once-a-cycle
 figures stand beside them. Maximum step 2.5 ps (5 ps stops with "timestep too small").
@@ -279,10 +279,16 @@ odd-phase path (104 transistors, 182 before), so that a segment boundary moves o
 does, and changes only the select of the path that then carries no leg (the select pins are the
 segment's Gray code, the leg pins inverted in odd segments: rtl/guphi_pkg.sv lane_sel, lane_legs);
 every code pin passes a static latch (pi_ret) that opens for about 23 ps on a pulse that pi_pulse
-makes at the rising edge of the later selected phase, so the code lands at the mixer's switches
-69 to 78 ps after that edge at tt (91 to 102 at ss, 56 to 64 at ff), while both selected gate nets
-are static. docs/failures/2026-12-20-pi-slicer.md, 2026-12-20-pi-segment-boundary.md,
-2026-12-20-pi-ff-boundary-pulse.md, 2026-12-20-pi-retime-latch.md.
+makes from the rising edge of the earlier selected phase and four delay stages, so the code lands at
+the mixer's switches 84 to 95 ps after that edge at tt (111 to 125 at ss, 68 to 77 at ff), 22 ps or
+more inside the window where both selected gate nets are static. Since 2026-12-21 pi_out also holds a
+duty-cycle loop: the slicer's gates AC-coupled from stage 2, one of them biased from an integrating
+transconductor that compares out's mean with its complement's, so that the offset of the whole chain
+(both stages, the slicer and the inverters) leaves out's duty at 50 % (16 transistors, about 20 uA;
+572 transistors a lane). docs/failures/2026-12-20-pi-slicer.md, 2026-12-20-pi-segment-boundary.md,
+2026-12-20-pi-ff-boundary-pulse.md, 2026-12-20-pi-retime-latch.md, 2026-12-20-pi-ss-sweep.md,
+2026-12-21-pi-dcc-loop-speed.md. After the schedule, pi_mc jumps the code 0 -> 50 in one window and
+checks that window like the others (jump_high_ps).
 
 | corner | samples | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | least high pulse | lane power | CPU minutes |
 |---|---|---|---|---|---|---|
