@@ -705,8 +705,12 @@ proc op_failed {txt} {
 # ---- acc ---------------------------------------------------------------------------------------------
 # The pairs of a sample: {name kind sa sb setoff_ps}, each read both ways (a second entry with sa and
 # sb swapped, the same name): the eight adjacent (k, k+1 mod 8), then the real lane (pin 8 + lane)
-# against the ring phase r whose spacing from the lane's expected phase (c T/128 + latency) lies
-# nearest T/4 modulo T/2 (MONCFG.off's choice).
+# against six ring references (kind lane_ref), as rtl/mon_sweep.sv reads a lane: r0, the ring phase
+# that the lane's expected phase (c T/128 + latency) leads by the nearest to T/4 of the eight
+# (MONCFG.off's choice), then r0 + 4, r0 + 1, r0 + 5, r0 - 1, r0 + 3 (model/monitor.py's
+# LANE_REF_STEPS). The logic reads four of them, the pair after r0 + 4 chosen by its first reading
+# (below T/4: r0 + 1, r0 + 5; else r0 - 1, r0 + 3); both pairs are simulated, and the model chooses
+# at each frequency from the reading as the logic does.
 proc pairs {code lane lat} {
     global PHERR T
     set P {}
@@ -718,11 +722,14 @@ proc pairs {code lane lat} {
     set pl [expr {$code*$T/128.0 + $lat}]
     set best {}; set bd 1e9
     for {set r 0} {$r < 8} {incr r} {
-        set dt [expr {fmod(fmod($pl - $r*$T/8.0, $T/2) + $T, $T/2)}]
-        if {abs($dt - $T/4) < $bd} { set bd [expr {abs($dt - $T/4)}]; set best $r }
+        set lead [expr {fmod(fmod($r*$T/8.0 - $pl, $T) + $T, $T)}]
+        if {abs($lead - $T/4) < $bd} { set bd [expr {abs($lead - $T/4)}]; set best $r }
     }
-    set nm "lane$lane@$code-ph$best"
-    lappend P [list $nm lane [expr {8 + $lane}] $best 0] [list $nm lane $best [expr {8 + $lane}] 0]
+    foreach step {0 4 1 5 7 3} {
+        set r [expr {($best + $step) % 8}]
+        set nm "lane$lane@$code-ph$r"
+        lappend P [list $nm lane_ref [expr {8 + $lane}] $r 0] [list $nm lane_ref $r [expr {8 + $lane}] 0]
+    }
     return $P
 }
 
@@ -1010,13 +1017,13 @@ proc gather_result {path name keys} {
     return $d
 }
 
-# The pairs file of sample K (OUT) from its decks' files S and L (header, 16 rows of s, 2 of l,
-# in that order, as the model reads them). Fails on a missing file, another header or another
-# count of rows.
+# The pairs file of sample K (OUT) from its decks' files S and L (header, 16 rows of s, 12 of l:
+# the lane against its six references both ways, in that order, as the model reads them). Fails
+# on a missing file, another header or another count of rows.
 proc merge_pairs {out s l} {
     set head "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
     set rows [list $head]
-    foreach f [list $s $l] n {16 2} {
+    foreach f [list $s $l] n {16 12} {
         if {![file isfile $f]} { error "monitor: no pairs file $f" }
         set fh [open $f r]; set txt [split [string trim [read $fh]] \n]; close $fh
         if {[lindex $txt 0] ne $head} { error "monitor: $f does not start with the pairs header" }
@@ -1114,7 +1121,9 @@ proc pool_run {dir nwk units cmd} {
 }
 
 # The worst reading's sample, pair and frequency from the model's monitor.csv: the row of sample
-# SI (counted from 0, as the model's worst_sample) with the largest |err_ps|.
+# SI (counted from 0, as the model's worst_sample) with the largest |err_ps|, of the rows the
+# figures read (kind spacing or lane; a lane's rows against each reference, kind lane_ref, are
+# notes: its reading is the row of kind lane, the mean of four).
 proc worst_row {csv si} {
     if {![file isfile $csv]} { error "monitor: no $csv" }
     set fh [open $csv r]; set lines [split [string trim [read $fh]] \n]; close $fh
@@ -1122,8 +1131,8 @@ proc worst_row {csv si} {
     foreach l [lrange $lines 1 end] {
         set f [split $l ,]
         if {[llength $f] != 12} { error "monitor: $csv: a row without its 12 fields: $l" }
-        lassign $f s fm pair - - - - - e
-        if {$s != $si} continue
+        lassign $f s fm pair - - - - - e kind
+        if {$s != $si || $kind eq "lane_ref"} continue
         if {![string is double -strict $e]} { error "monitor: $csv: err_ps is not a number: $l" }
         if {$best eq {} || abs($e) > abs([lindex $best 2])} { set best [list $pair $fm $e] }
     }

@@ -40,10 +40,23 @@ every reading) is taken off every reading:
     e = R - O - D    (for the eight adjacent pairs: (R_k - mean R) - (D_k - mean D), spacing
                       against the mean of the eight)
 
+A lane is read as the logic reads it (rtl/mon_sweep.sv): the pairs file gives it against six
+ring references (kind lane_ref, LANE_REF_STEPS: r0, the phase the lane leads by T/8 to 3T/8, then
+r0 + 4, r0 + 1, r0 + 5, r0 - 1, r0 + 3), and at each frequency the first reading R0 chooses the
+pair the logic reads (below T/4: r0 + 1, r0 + 5; else r0 - 1, r0 + 3). The lane's reading is
+
+    R = (R0 - R1 + R2 - R3 + K) / 4,   K = 3T/4 (R0 < T/4) or 5T/4                (lane_mean)
+
+each reading referred to r0 by the ring's nominal spacing, and its measurement D the same sum of
+the four pairs' measurements: the lane's lead on the mean of its four references. e = R - D, the
+mean of the four pairs' errors with their senses (+, -, +, -), in which O cancels. A pair of kind
+lane (one reference, two rows) is read as a spacing pair is (e = R - O - D; benches/monitor.tcl).
+
 Figures (ps): err_ps = largest |e| over every pair; spacing_err_ps over the eight adjacent pairs;
 offset_err_ps over those of them whose spacing is set off from T/8 by a known amount; lane_err_ps
-over the lane pairs; raw_err_ps and lane_raw_err_ps the same without O taken off; common_offset_ps
-= O. count_quant_ps: the count's own quantisation at this f_mon: the largest |R - w| for ideal XOR
+over the lanes; lane_first_err_ps over the lanes read against r0 alone (R0 - O - D0, a note: the
+reading before the mean of four); raw_err_ps and lane_raw_err_ps the same without O taken off;
+common_offset_ps = O. count_quant_ps: the count's own quantisation at this f_mon: the largest |R - w| for ideal XOR
 pulses (two pulses of width w a period, w each pair's D) over 16 start phases t_0 = w0 + j T / 16.
 flop_agree, flop_disagree: at the real clock edges of the transient (its sclk), the rule above
 against the transistor flop's q (edges within 2 ps of a resolved edge are left out).
@@ -60,7 +73,8 @@ that the check may pass (refs one count short of the first passing whole count, 
 
 PAIRS_CSV (written by the bench; every field required): pair,kind,sa,sb,setoff_ps,measurement_ps,
 w0_ps,level0,rises_ps,falls_ps,clk_ps,q. kind is spacing (one of the eight adjacent ring pairs, in
-order) or lane; level0 is y - yb > 0 (1) or not (0) at w0 - MARGIN_PS; rises_ps and falls_ps are
+order), lane_ref (a lane against one of its six references, in order) or lane (a lane against one
+reference); level0 is y - yb > 0 (1) or not (0) at w0 - MARGIN_PS; rises_ps and falls_ps are
 the crossings of y - yb within [w0 - MARGIN_PS, w0 + M T + MARGIN_PS], space-separated; clk_ps and
 q the clock's rising mid-swing instants in the window and the flop's output after each. A missing,
 empty or garbled file or field, crossings that do not alternate or a window without them, or a
@@ -185,11 +199,45 @@ def ideal_count(w, f_mon_hz, period_ps, t0_ps, n=N_SAMPLES):
     return int((u < w).sum())
 
 
-def errors(rows):
+# A lane read as the logic reads it (rtl/mon_sweep.sv): against six ring references in this order,
+# as offsets from the first, r0, the phase that the lane leads by T/8 to 3T/8: r0, r0 + 4, then
+# the pair for a first reading below T/4 (r0 + 1, r0 + 5), then the pair for one at or above it
+# (r0 - 1, r0 + 3). The bench simulates both pairs; the logic reads one, chosen by R0.
+LANE_REF_STEPS = (0, 4, 1, 5, 7, 3)
+
+
+def lane_mean(groups, period_ps):
+    """A lane's result as the logic computes it, from its six merged references (dicts with ring,
+    reading_ps, measurement_ps, in LANE_REF_STEPS order): R0 the reading against r0; below T/4 the
+    pair r0 + 1, r0 + 5 is read, else r0 - 1, r0 + 3; the result is (R0 - R1 + R2 - R3 + K) / 4 with
+    K = 3T/4 or 5T/4, each reading referred to r0 by the ring's nominal spacing (the lane's lead on
+    the mean of its four references). The measurement D is the same combination of the four pairs'
+    transient measurements, so reading - D is the mean of the four errors, each with its sense
+    (+, -, +, -); an offset common to every reading cancels. Returns (reading_ps, measurement_ps,
+    the four references used, lo)."""
+    if len(groups) != len(LANE_REF_STEPS):
+        fail(f"monitor: a lane read against {len(groups)} references, not {len(LANE_REF_STEPS)}")
+    r0 = groups[0]["ring"]
+    for g, step in zip(groups, LANE_REF_STEPS):
+        if g["ring"] != (r0 + step) % 8:
+            fail(f"monitor: a lane's references are not r0, r0 + 4, r0 + 1, r0 + 5, r0 - 1, r0 + 3 "
+                 f"({[x['ring'] for x in groups]})")
+    lo = groups[0]["reading_ps"] < period_ps / 4.0
+    use = [groups[0], groups[1]] + (groups[2:4] if lo else groups[4:6])
+    k = (0.75 if lo else 1.25) * period_ps
+    comb = lambda key: (use[0][key] - use[1][key] + use[2][key] - use[3][key] + k) / 4.0
+    return comb("reading_ps"), comb("measurement_ps"), [g["ring"] for g in use], lo
+
+
+def errors(rows, period_ps=None, lanes_out=None):
     """rows: dicts with pair, kind, setoff_ps, measurement_ps, reading_ps (a pair read both ways, a
     then b and b then a, has two rows of the same pair name: its reading is their mean). Adds
     raw_err_ps and err_ps (the common offset of the eight adjacent pairs taken off) to each row and
-    returns the figures."""
+    returns the figures. Rows of kind lane_ref (with sa, sb: one of them the lane's pin, 8 or 9,
+    the other its ring reference) are a lane's six references (LANE_REF_STEPS, in that order): the
+    lane's reading is lane_mean's (PERIOD_PS needed), a pair of kind lane in the figures; each
+    lane_ref row gets its own error (reading - O - measurement, a note) and LANES_OUT, a list,
+    gets each lane's entry (lane, name, r0, refs, measurement_ps, reading_ps, err_ps)."""
     pairs = {}
     order = []
     for r in rows:
@@ -207,7 +255,7 @@ def errors(rows):
                  "more than 1 ps apart")
         # the pair's measurement: the mean of its windows' (each order is its own window)
         meas = float(np.mean([x["measurement_ps"] for x in g]))
-        merged.append(dict(kind=g[0]["kind"], setoff_ps=g[0]["setoff_ps"], measurement_ps=meas,
+        merged.append(dict(name=key, kind=g[0]["kind"], setoff_ps=g[0]["setoff_ps"], measurement_ps=meas,
                            reading_ps=float(np.mean([x["reading_ps"] for x in g])), rows=g))
     spc = [r for r in merged if r["kind"] == "spacing"]
     if len(spc) != 8:
@@ -220,27 +268,56 @@ def errors(rows):
             r["raw_err_ps"] = r["reading_ps"] - r["measurement_ps"]
             r["err_ps"] = r["raw_err_ps"] - offset
             r["pair_err_ps"] = m["err_ps"]
+    # the lanes read against their references: one entry of kind lane each
+    refs = [m for m in merged if m["kind"] == "lane_ref"]
+    by_lane = {}
+    for m in refs:
+        sa, sb = m["rows"][0]["sa"], m["rows"][0]["sb"]
+        if (sa >= 8) == (sb >= 8) or max(sa, sb) > 9:
+            fail(f"monitor: lane_ref pair {m['name']!r} is not a lane pin (8, 9) against a ring phase (0..7)")
+        m["ring"] = min(sa, sb)
+        by_lane.setdefault(max(sa, sb), []).append(m)
+    first_of = {}
+    lanes = []
+    for pin, groups in by_lane.items():
+        if period_ps is None:
+            fail("monitor: a lane read against its references needs the period")
+        rd, ms, used, lo = lane_mean(groups, period_ps)
+        e = dict(kind="lane", setoff_ps=0, measurement_ps=ms, reading_ps=rd, rows=[], lane=pin - 8,
+                 r0=groups[0]["ring"], refs=used, lo=lo, first=groups[0])
+        e["raw_err_ps"] = rd - ms
+        e["err_ps"] = e["raw_err_ps"]       # the signs of the four readings cancel the offset
+        e["name"] = "%s-mean-%s" % (groups[0]["name"].rsplit("-", 1)[0], "-".join("ph%d" % x for x in used))
+        lanes.append(e)
+        first_of[pin] = groups[0]
+        if lanes_out is not None:
+            lanes_out.append(e)
 
     def worst(sel, key="err_ps"):
         if not sel:
             fail("monitor: no pair of a kind the figures need")
         return max(abs(r[key]) for r in sel)
 
-    lanes = [r for r in merged if r["kind"] == "lane"]
+    figs_pairs = [m for m in merged if m["kind"] != "lane_ref"] + lanes
+    lanes_all = [r for r in figs_pairs if r["kind"] == "lane"]
     setoff = [r for r in spc if r["setoff_ps"] != 0]
     both = [m for m in merged if len(m["rows"]) == 2]
     swap = max((abs(m["rows"][0]["reading_ps"] - m["rows"][1]["reading_ps"]) for m in both), default=0.0)
-    return {
-        "err_ps": worst(merged),
+    out = {
+        "err_ps": worst(figs_pairs),
         "spacing_err_ps": worst(spc),
         "offset_err_ps": worst(setoff),
-        "lane_err_ps": worst(lanes),
-        "raw_err_ps": worst(merged, "raw_err_ps"),
-        "lane_raw_err_ps": worst(lanes, "raw_err_ps"),
+        "lane_err_ps": worst(lanes_all),
+        "raw_err_ps": worst(figs_pairs, "raw_err_ps"),
+        "lane_raw_err_ps": worst(lanes_all, "raw_err_ps"),
         "common_offset_ps": float(offset),
         "swap_diff_ps": float(swap),
         "swapped_pairs": len(both),
     }
+    # the same lanes read against their first reference alone (as the logic read them before the
+    # mean of four): a note, not the row's figure
+    out["lane_first_err_ps"] = max((abs(m["err_ps"]) for m in first_of.values()), default=0.0)
+    return out
 
 
 def read_pairs(path):
@@ -255,8 +332,8 @@ def read_pairs(path):
             if any(r.get(c) is None for c in COLUMNS):
                 fail(f"monitor: {path}:{i}: a field is missing")
             kind = r["kind"].strip()
-            if kind not in ("spacing", "lane"):
-                fail(f"monitor: {path}:{i}: kind {kind!r} is neither spacing nor lane")
+            if kind not in ("spacing", "lane", "lane_ref"):
+                fail(f"monitor: {path}:{i}: kind {kind!r} is not spacing, lane or lane_ref")
             lv = r["level0"].strip()
             if lv not in ("0", "1"):
                 fail(f"monitor: {path}:{i}: level0 {lv!r} is neither 0 nor 1")
@@ -423,10 +500,16 @@ def sample_pass(task):
             c = count(r["w0_ps"], r["level0"], r["rises"], r["falls"], f, th, period_ps, periods, n)
             r["count"] = c
             r["reading_ps"] = reading_ps(c, period_ps, n)
-        fig = errors(rows)
-        per_f.append((fi, f, fig, [[f"{f / 1e9:.6f}", r["pair"], r["sa"], r["sb"], f"{r['measurement_ps']:.4f}",
-                                    r["count"], f"{r['reading_ps']:.4f}", f"{r['pair_err_ps']:.4f}", r["kind"],
-                                    f"{r['setoff_ps']:g}", f"{r['raw_err_ps']:.4f}"] for r in rows]))
+        lanes = []
+        fig = errors(rows, period_ps, lanes)
+        out = [[f"{f / 1e9:.6f}", r["pair"], r["sa"], r["sb"], f"{r['measurement_ps']:.4f}",
+                r["count"], f"{r['reading_ps']:.4f}", f"{r['pair_err_ps']:.4f}", r["kind"],
+                f"{r['setoff_ps']:g}", f"{r['raw_err_ps']:.4f}"] for r in rows]
+        # each lane's mean of four (its count on the logic's scale, T/2 = n)
+        out += [[f"{f / 1e9:.6f}", e["name"], 8 + e["lane"], e["r0"], f"{e['measurement_ps']:.4f}",
+                 int(round(e["reading_ps"] / (period_ps / 2.0) * n)), f"{e['reading_ps']:.4f}", f"{e['err_ps']:.4f}",
+                 "lane", "0", f"{e['raw_err_ps']:.4f}"] for e in lanes]
+        per_f.append((fi, f, fig, out))
     return agree, disagree, quant, per_f, rows
 
 
@@ -519,7 +602,7 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
     return fig, samples
 
 
-FIGURES = ("err_ps", "spacing_err_ps", "offset_err_ps", "lane_err_ps", "raw_err_ps", "lane_raw_err_ps",
+FIGURES = ("err_ps", "spacing_err_ps", "offset_err_ps", "lane_err_ps", "lane_first_err_ps", "raw_err_ps", "lane_raw_err_ps",
            "common_offset_abs_ps", "swap_diff_ps", "swapped_pairs", "err_ps_nominal_f",
            "common_offset_ps_nominal_f", "worst_sample", "worst_f_mon_ghz", "count_quant_ps", "samples",
            "mc_samples", "f_points", "ratio_points", "edge_points", "rejected_points", "rejected_grid_points", "err_ps_grid", "flop_agree", "flop_disagree", "ratio_err_ps", "ratio_err_f_mon_ghz")

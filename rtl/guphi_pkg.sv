@@ -61,7 +61,12 @@ package guphi_pkg;
   localparam int MON_SAMPLES_LOG2  = 16;
   localparam int MON_SETTLE_CYCLES = 32;
   localparam int MON_TIMEOUT_LOG2  = 17;
-  localparam int MON_READINGS      = 10;  // eight adjacent phase pairs, then lane 0 and lane 1
+  localparam int MON_READINGS      = 10;  // results: eight adjacent phase pairs, lane 0, lane 1
+  // A lane is read against MON_LANE_REFS ring phases, each reading both ways, and its result is
+  // their mean, each referred to the first by the ring's nominal spacing (mon_sweep's header): four
+  // readings a lane, so a sweep takes MON_ITEMS = 8 + 2 x 4 = 16 readings (32 counts).
+  localparam int MON_LANE_REFS     = 4;
+  localparam int MON_ITEMS         = 8 + 2 * MON_LANE_REFS;
 
   // The monitor's ratio check. Each count also counts the reference cycles over its 2^16 samples
   // (clk_ref's cycles counted in mon_clk from a 3-bit Gray count): refs = 2^16 T_mon / T_ref, which with

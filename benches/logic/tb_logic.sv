@@ -28,13 +28,21 @@
 //              lol low, and the ring's mean frequency over 256 cycles after lock is 8 F within 0.1 %.
 //   override   (goes on from lock_tt_500) band and pump overrides reach the outputs; a new table
 //              code for the chosen band reaches icp; both undone.
-//   monitor    (goes on) ph3 late by 2.0 ps and ph6 early by 1.5 ps, lane delays 7 ps and 3 ps, the
-//              lanes read at code 0x25 against ph(2 + 2): each of the ten readings within the count's
-//              quantisation (sample_tol: the sampling pattern of mon_clk against the ring, from the
-//              discrepancy of 2^16 sample phases; a 1 ps error is 524 counts) of 65536 x 2 dt / T, the mean
+//   monitor    (goes on) ph3 late by 2.0 ps, ph5 late by 2.5 ps and ph6 early by 1.5 ps, lane
+//              delays 7 ps and -15 ps, the lanes read at code 0x25 against ph(2 + 2) = ph4 and
+//              three more references each: lane 0 leads ph4 by less than T/4 (45.7 ps: ph4, ph0,
+//              ph5, ph1), lane 1 by more (67.7 ps: ph4, ph0, ph3, ph7), so both choices of the pair
+//              and an unequal phase in each lane's mean are met; each of the ten results within the
+//              count's quantisation (sample_tol: the sampling pattern of mon_clk against the ring,
+//              from the discrepancy of 2^16 sample phases; a 1 ps error is 524 counts; one count
+//              more for a lane, its mean of four rounded) of 65536 x 2 dt / T for a pair and of
+//              65536 x 2 (R0 - R1 + R2 - R3 + K) / 4 for a lane (R the four distances of the
+//              model's phases, K = 3T/4 or 5T/4: rtl/mon_sweep.sv), each lane's mean told from its
+//              first reading alone by more than 4 tolerances, the mean
 //              register = the pairs' sum / 8, mon_en high during the sweep only, no error; the
 //              multiplexer's b path 3 ps later than its a path (mux_skew_ps, 1500 counts of a count
-//              read one way only), which the swapped count of each reading cancels; the selects
+//              read one way only), which the swapped count of each reading cancels (16 readings,
+//              32 counts); the selects
 //              at the park code 4'hF on both, and mon_en low, before and after the sweep; no
 //              reading flagged near a small ratio (MONNEAR 0), and MONRATIO (the reference cycles
 //              over the last count's 2^16 samples) 8192 f_ring / f_mon within 2.
@@ -49,7 +57,7 @@
 //   mon_dead   (goes on) mon_clk never runs: the sweep ends with mon_err after its time-out; then
 //              mon_clk runs again and a second sweep (the monitor case's spacings and lane delays)
 //              must read right, and no count of it may be one begun before its selects settled:
-//              each of the 20 counts that ends must have taken its request at least 50 ns after the
+//              each of the 32 counts that ends must have taken its request at least 50 ns after the
 //              selects (or mon_en) last changed (also checked in the monitor case).
 //   slip       (goes on) the divider drops 2 fb cycles while locked: no lol over 300 cycles; a
 //              restart, lock, then it drops 4: lol within 100 cycles, and the loop locks again with
@@ -325,18 +333,31 @@ module tb_logic;
     end
   endtask
 
-  // the ten readings of a sweep against the model's spacings and lane delays (tt 500, locked)
+  // a distance in cycles folded to [0, 1/2]: what the XOR of two clocks that far apart reads
+  function automatic real fold(input real x);
+    real y;
+    y = x - $floor(x);
+    return (y > 0.5) ? 1.0 - y : y;
+  endfunction
+
+  // the ten results of a sweep against the model's spacings and lane delays (tt 500, locked)
   task automatic mon_sweep_check(input string nm);
     logic [15:0] d;
     int took, swaps, sum, mon_tol;
     int exp_cnt[10];
     logic [3:0] last_sa, last_sb;
-    real cyc, dl, pl, pr;
+    real cyc, dl, pl, pr, lam, r[4];
+    int  r0, rj[4];
+    bit  lo;
     logic [15:0] res[10];
+    // unequal phases, three of them among the lanes' references (ph5 for lane 0, ph3 for lane 1)
     m.spacing_ps[3] = 2.0;
+    m.spacing_ps[5] = 2.5;
     m.spacing_ps[6] = -1.5;
+    // lane 0 leads ph4 by 45.7 ps (below T/4: references ph4, ph0, ph5, ph1), lane 1 by 67.7 ps
+    // (above: ph4, ph0, ph3, ph7)
     m.lane_ps[0]    = 7.0;
-    m.lane_ps[1]    = 3.0;
+    m.lane_ps[1]    = -15.0;
     m.mux_skew_ps   = 3.0;
     wr(A_MONCFG, 16'h0225);
     check(mon_sa == 4'hF && mon_sb == 4'hF && !mon_en, $sformatf("%s: selects parked (4'hF) and mon_en low before the sweep", nm));
@@ -351,7 +372,7 @@ module tb_logic;
     last_sa = mon_sa;
     last_sb = mon_sb;
     took = -1;
-    for (int n = 0; n < 1200000; n++) begin
+    for (int n = 0; n < 2000000; n++) begin
       @(posedge clk_ref);
       if (mon_sa == last_sb && mon_sb == last_sa && mon_sa != mon_sb) swaps++;
       last_sa = mon_sa;
@@ -361,9 +382,9 @@ module tb_logic;
         break;
       end
     end
-    check(took > 0, $sformatf("%s: sweep ends within 1200000 cycles (took %0d)", nm, took));
-    check(swaps == 10, $sformatf("%s: each of the ten pairs read both ways (%0d swaps of a and b)", nm, swaps));
-    check(counts_done == 20 && unsettled == 0,
+    check(took > 0, $sformatf("%s: sweep ends within 2000000 cycles (took %0d)", nm, took));
+    check(swaps == MON_ITEMS, $sformatf("%s: each of the %0d readings read both ways (%0d swaps of a and b)", nm, MON_ITEMS, swaps));
+    check(counts_done == 2 * MON_ITEMS && unsettled == 0,
           $sformatf("%s: %0d counts ended, %0d begun less than %.0f ns after their selects (the least %.1f ns)",
                     nm, counts_done, unsettled, SETTLE_MIN_PS * 1.0e-3, settle_min_ps * 1.0e-3));
     cycles(2);
@@ -381,18 +402,37 @@ module tb_logic;
       dl = 0.125 + (m.spacing_ps[(k+1)%8] - m.spacing_ps[k]) * cyc;
       exp_cnt[k] = int'(65536.0 * 2.0 * dl);
     end
+    // a lane: its reading against r0 = (2 + 2) mod 8 = ph4 (code 0x25, off 2), ph0, and the pair
+    // that the first reading chooses (below T/4: ph5, ph1; above: ph3, ph7), each the XOR's
+    // distance from the model's phases; the result is (R0 - R1 + R2 - R3 + K) / 4, K = 3T/4 or 5T/4
+    // (rtl/mon_sweep.sv), the lane's lead on ph4 against the mean of its four references
+    r0 = 4;
     for (int l = 0; l < 2; l++) begin
       pl = (2.0 + 5.0 / 16.0) / 8.0 + m.lane_ps[l] * cyc;
-      pr = 4.0 / 8.0 + m.spacing_ps[4] * cyc;
-      dl = pr - pl;
-      dl = dl - $floor(dl);
-      if (dl > 0.5) dl = 1.0 - dl;
-      exp_cnt[8+l] = int'(65536.0 * 2.0 * dl);
+      r[0] = fold(real'(r0) / 8.0 + m.spacing_ps[r0] * cyc - pl);
+      lo = r[0] < 0.25;
+      rj[0] = r0;
+      rj[1] = (r0 + 4) % 8;
+      rj[2] = lo ? (r0 + 1) % 8 : (r0 + 7) % 8;
+      rj[3] = lo ? (r0 + 5) % 8 : (r0 + 3) % 8;
+      for (int j = 1; j < 4; j++) r[j] = fold(real'(rj[j]) / 8.0 + m.spacing_ps[rj[j]] * cyc - pl);
+      lam = (r[0] - r[1] + r[2] - r[3] + (lo ? 0.75 : 1.25)) / 4.0;
+      exp_cnt[8+l] = int'(65536.0 * 2.0 * lam);
+      check(lo == (l == 0), $sformatf("%s: lane %0d's first reading is %s T/4 (both choices of the pair covered)", nm, l,
+                                      lo ? "below" : "above"));
+      // the mean differs from the first reading alone by the references' unequal phases
+      pr = 65536.0 * 2.0 * r[0];
+      check(int'(pr) - exp_cnt[8+l] > 4 * mon_tol || exp_cnt[8+l] - int'(pr) > 4 * mon_tol,
+            $sformatf("%s: lane %0d: the mean of four references (%0d) is told from the first alone (%0d)", nm, l,
+                      exp_cnt[8+l], int'(pr)));
+      $display("case %s: lane %0d references ph%0d ph%0d ph%0d ph%0d, readings %.4f %.4f %.4f %.4f ps, mean lead %.4f ps", nm, l,
+               rj[0], rj[1], rj[2], rj[3], r[0] / cyc, r[1] / cyc, r[2] / cyc, r[3] / cyc, lam / cyc);
     end
     for (int k = 0; k < 10; k++) begin
       rd(A_MONRES0 + 5'(k), res[k]);
       if (k < 8) sum += int'(res[k]);
-      check(int'(res[k]) - exp_cnt[k] <= mon_tol && exp_cnt[k] - int'(res[k]) <= mon_tol,
+      // a lane's result is the mean of four readings, rounded: one count more
+      check(int'(res[k]) - exp_cnt[k] <= mon_tol + int'(k >= 8) && exp_cnt[k] - int'(res[k]) <= mon_tol + int'(k >= 8),
             $sformatf("%s: reading %0d = %0d, expected %0d +- %0d (error %0d counts, %.4f ps)", nm,
                       k, res[k], exp_cnt[k], mon_tol, int'(res[k]) - exp_cnt[k],
                       real'(int'(res[k]) - exp_cnt[k]) / 65536.0 / 2.0 / cyc));
@@ -664,8 +704,8 @@ module tb_logic;
     wr(A_CTRL, 16'h0002);
     cycles(3);
     check(dut.sweep_busy, "mon_near: sweep running");
-    wait_for(3, 1200000, took);
-    check(took > 0, $sformatf("mon_near: sweep ends within 1200000 cycles (took %0d)", took));
+    wait_for(3, 2000000, took);
+    check(took > 0, $sformatf("mon_near: sweep ends within 2000000 cycles (took %0d)", took));
     rd(A_STATUS, d);
     check(d[6] == 1'b1 && d[7] == 1'b0, $sformatf("mon_near: status done, no error (0x%04h)", d));
     rd(A_MONNEAR, d);
