@@ -66,9 +66,11 @@
 #         inputs the same phase nets in0..in7; the other lane pin is a stand-in at the code's ideal
 #         phase plus the lane's latency. Deck s: the eight adjacent pairs (k, k+1 mod 8), each read
 #         both ways (a, b then b, a, as rtl/mon_sweep.sv reads them), stand-ins on both lane pins
-#         (the lane is simulated only where it is read); deck l: the lane against the ring phase r
-#         whose spacing from the lane's expected phase (c T/128 + latency) is nearest T/4 modulo
-#         T/2, both ways. Every transistor of both decks (ngspice's expanded listing) gets delvtrand
+#         (the lane is simulated only where it is read); deck l: the lane against six ring phases,
+#         each both ways: r0, the one that the lane's expected phase (c T/128 + latency) leads by
+#         the nearest to T/4 (MONCFG.off's choice), then r0 + 4, r0 + 1, r0 + 5, r0 - 1, r0 + 3 (the
+#         logic reads four of them, the last two pairs' one chosen by its reading against r0: the
+#         model chooses as the logic does, at each frequency; pairs). Every transistor of both decks (ngspice's expanded listing) gets delvtrand
 #         = vt_sigma x g (SIGNOFF_VT_SIGMA; g from a linear congruential generator and Box-Muller,
 #         the generator of ring_mc and pi_mc, one fixed order of device names a sample), by
 #         `alter` before the transient. The selects are PWL levels (20 ps edges, as the logic's
@@ -125,14 +127,21 @@
 # of the figures and counted.
 # Offset: O = mean reading - mean measurement over the eight adjacent pairs, at each sample and
 # frequency (the logic's MONMEAN is their mean reading, and their spacings add up to T), taken off
-# every reading, as spacing is reported against the mean of the eight pairs. err = reading - O -
-# measurement.
+# every pair's reading, as spacing is reported against the mean of the eight pairs. err = reading -
+# O - measurement. A lane is read as rtl/mon_sweep.sv reads it: R0, R1, R2, R3 its readings against
+# r0, r0 + 4 and the pair chosen by R0 (below T/4: r0 + 1, r0 + 5; else r0 - 1, r0 + 3), its
+# reading (R0 - R1 + R2 - R3 + K) / 4 with K = 3T/4 or 5T/4 (MONLANE: its lead on the mean of its
+# four references, each moved by its nominal offset from r0), its measurement the same sum of the
+# four pairs' measurements; err = reading - measurement, the mean of the four pairs' errors with
+# their senses, in which O cancels (model/monitor.py, lane_mean).
 #
 # Figures (ps unless named otherwise):
 #   err_ps           largest |err| over every pair read, every sample and every frequency (the row)
 #   err_ps_grid      the same over the 61 points alone; err_ps_nominal_f at f_mon itself
 #   spacing_err_ps, offset_err_ps, lane_err_ps   over the eight adjacent pairs, those of them set
-#                    off from T/8 (all eight), the lane pairs
+#                    off from T/8 (all eight), the lanes (each the mean of its four references)
+#   lane_first_err_ps  the lanes read against r0 alone (R0 - O - D0: the lane as the logic read it
+#                    before the mean of four; a note, from the same transients)
 #   raw_err_ps, lane_raw_err_ps  without O taken off; common_offset_abs_ps the largest |O|
 #   swap_diff_ps     the largest difference of a pair's two orders (the multiplexer's path mismatch
 #                    that the swap takes off)
@@ -156,9 +165,27 @@
 # Besides the figures, a note names the worst reading's sample in this bench's numbering (the
 # model's worst_sample counts from 0: worst_sample 2 is sample 3, seed 3003), its pair and f_mon.
 # Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error;
-# its sample column counts from 0), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
+# its sample column counts from 0; a lane's mean of four is a row of kind lane named
+# laneL@C-mean-phA-phB-phC-phD, and its rows against each of the six references, kind lane_ref,
+# carry that pair's own error, a note), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
 # unit's decks, logs, waveforms and NAME.result.
 #
+# The lane read against its four references and averaged (rtl/mon_sweep.sv; deck l reads six, the
+# model takes the logic's four at each frequency), the circuits of a06677d unchanged, commit
+# 2f1e56e, `MON_SPEC_WORKERS=3 nice -n 10 signoff sim signoff/guphi.toml monitor --corner ss --out
+# build/signoff/mon_ss_avg`, 2026-12-21 17:19-17:34 UTC, beside other simulations:
+#   ss  err_ps 1.215 (lane_err_ps 1.215; lane_first_err_ps 1.642, the lanes against their first
+#       reference alone: the figure of the runs below, to its digits), err_ps_grid 1.214,
+#       err_ps_nominal_f 1.208, spacing_err_ps 1.145 (as below): within the row's 1.5 ps. The worst
+#       reading sample 3 (seed 3003), lane 0 at code 16, its mean against ph3, ph7, ph4, ph0, f_mon
+#       0.6015 GHz, -1.215 ps (against ph3 alone -1.642). The lanes' worst, mean of four (first
+#       reference alone), samples 1..8: -0.985 (+0.123), +0.194 (+0.229), -1.215 (-1.642), +0.068
+#       (+0.471), -0.379 (-0.168), -0.532 (-0.174), -0.351 (-0.081), +0.385 (+0.716): the mean takes
+#       the ring references' path mismatch down to a quarter, not the lane's own path (lane 0, pin
+#       8, reads -0.35 to -1.22 in its four samples). f_mon, thresholds, flop_agree 34 /
+#       flop_disagree 0, 11 rejected (2 of the grid), power_run_uw 69.94, power_parked_uw 24.247,
+#       ratio_err_ps 3.469 as below. cpu_min 37.80 (deck l 6.225 ns in place of 1.975: 144 to 206
+#       s each), wall 14.7 minutes.
 # Runs from zero (every deck but park's; the lane decks' latches set), commit a06677d (the circuits
 # of b1fbb2e, unchanged to it), `MON_SPEC_WORKERS=3 signoff sim signoff/guphi.toml monitor --corner
 # C --out build/signoff/mon_C`, 2026-12-21, one corner at a time beside other simulations (load 5 to
