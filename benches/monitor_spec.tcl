@@ -66,9 +66,9 @@
 #         inputs the same phase nets in0..in7; the other lane pin is a stand-in at the code's ideal
 #         phase plus the lane's latency. Deck s: the eight adjacent pairs (k, k+1 mod 8), each read
 #         both ways (a, b then b, a, as rtl/mon_sweep.sv reads them), stand-ins on both lane pins
-#         (the lane is simulated only where it is read); deck l: the lane against six ring phases,
+#         (the lane is simulated only where it is read); deck l: the lane against two ring phases,
 #         each both ways: r0, the one that the lane's expected phase (c T/128 + latency) leads by
-#         the nearest to T/4 (MONCFG.off's choice), then r0 + 4, r0 + 1, r0 + 5, r0 - 1, r0 + 3 (the
+#         the nearest to T/4 (MONCFG.off's choice), and r0 + 4 (pairs).
 #         logic reads four of them, the last two pairs' one chosen by its reading against r0: the
 #         model chooses as the logic does, at each frequency; pairs). Every transistor of both decks (ngspice's expanded listing) gets delvtrand
 #         = vt_sigma x g (SIGNOFF_VT_SIGMA; g from a linear congruential generator and Box-Muller,
@@ -128,20 +128,19 @@
 # Offset: O = mean reading - mean measurement over the eight adjacent pairs, at each sample and
 # frequency (the logic's MONMEAN is their mean reading, and their spacings add up to T), taken off
 # every pair's reading, as spacing is reported against the mean of the eight pairs. err = reading -
-# O - measurement. A lane is read as rtl/mon_sweep.sv reads it: R0, R1, R2, R3 its readings against
-# r0, r0 + 4 and the pair chosen by R0 (below T/4: r0 + 1, r0 + 5; else r0 - 1, r0 + 3), its
-# reading (R0 - R1 + R2 - R3 + K) / 4 with K = 3T/4 or 5T/4 (MONLANE: its lead on the mean of its
-# four references, each moved by its nominal offset from r0), its measurement the same sum of the
-# four pairs' measurements; err = reading - measurement, the mean of the four pairs' errors with
-# their senses, in which O cancels (model/monitor.py, lane_mean).
-#
+# O - measurement. A lane is read as rtl/mon_sweep.sv reads it: R0, R1 its readings against r0 and
+# r0 + 4, its reading (R0 + T/2 - R1) / 2 (MONLANE: its lead on the mean of its two references,
+# each moved by its nominal offset from r0), its measurement the same sum of the two pairs'
+# measurements; err = reading - measurement, the mean of the two pairs' errors with their senses,
+# in which O cancels (model/monitor.py, lane_mean).
+
 # Figures (ps unless named otherwise):
 #   err_ps           largest |err| over every pair read, every sample and every frequency (the row)
 #   err_ps_grid      the same over the 61 points alone; err_ps_nominal_f at f_mon itself
 #   spacing_err_ps, offset_err_ps, lane_err_ps   over the eight adjacent pairs, those of them set
-#                    off from T/8 (all eight), the lanes (each the mean of its four references)
+#                    off from T/8 (all eight), the lanes (each the mean of its two references)
 #   lane_first_err_ps  the lanes read against r0 alone (R0 - O - D0: the lane as the logic read it
-#                    before the mean of four; a note, from the same transients)
+#                    before the mean of two; a note, from the same transients)
 #   raw_err_ps, lane_raw_err_ps  without O taken off; common_offset_abs_ps the largest |O|
 #   swap_diff_ps     the largest difference of a pair's two orders (the multiplexer's path mismatch
 #                    that the swap takes off)
@@ -165,9 +164,9 @@
 # Besides the figures, a note names the worst reading's sample in this bench's numbering (the
 # model's worst_sample counts from 0: worst_sample 2 is sample 3, seed 3003), its pair and f_mon.
 # Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error;
-# its sample column counts from 0; a lane's mean of four is a row of kind lane named
-# laneL@C-mean-phA-phB-phC-phD, and its rows against each of the six references, kind lane_ref,
-# carry that pair's own error, a note), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
+# its sample column counts from 0; a lane's mean of two is a row of kind lane named
+# laneL@C-mean-phA-phB, and its rows against each of its references, kind lane_ref, carry that
+# pair's own error, a note), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
 # unit's decks, logs, waveforms and NAME.result.
 #
 # The lane read against its four references and averaged (rtl/mon_sweep.sv; deck l reads six, the
@@ -660,9 +659,11 @@ proc lane_latency {dir vdd} {
     append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7}]
     append d [lane_lines 0 lout]
     append d [lane_ic 0 $vdd]
-    append d "Clo lout 0 {1f*cscale}\n"
+    # the lane's pin wire, then the monitor's tap (spice/monitor.spice), at whose output the
+    # monitor reads the lane
+    append d "Clo lout 0 {1f*cscale}\nXtap lout lt vdd 0 phase_buf\n"
     set tstop [expr {6*$T}]
-    append d ".control\ntran 0.2p ${tstop}p 0 2p uic\nwrdata lat.dat v(in0) v(lout)\n[tran_end]\n.endc\n.end\n"
+    append d ".control\ntran 0.2p ${tstop}p 0 2p uic\nwrdata lat.dat v(in0) v(lt)\n[tran_end]\n.endc\n.end\n"
     run $dir lat $d [expr {$tstop*1e-12}]
     lassign [measure::read_wrdata [file join $dir lat.dat]] t v0 vl
     set h [expr {$vdd / 2.0}]
@@ -732,12 +733,9 @@ proc op_failed {txt} {
 # ---- acc ---------------------------------------------------------------------------------------------
 # The pairs of a sample: {name kind sa sb setoff_ps}, each read both ways (a second entry with sa and
 # sb swapped, the same name): the eight adjacent (k, k+1 mod 8), then the real lane (pin 8 + lane)
-# against six ring references (kind lane_ref), as rtl/mon_sweep.sv reads a lane: r0, the ring phase
+# against two ring references (kind lane_ref), as rtl/mon_sweep.sv reads a lane: r0, the ring phase
 # that the lane's expected phase (c T/128 + latency) leads by the nearest to T/4 of the eight
-# (MONCFG.off's choice), then r0 + 4, r0 + 1, r0 + 5, r0 - 1, r0 + 3 (model/monitor.py's
-# LANE_REF_STEPS). The logic reads four of them, the pair after r0 + 4 chosen by its first reading
-# (below T/4: r0 + 1, r0 + 5; else r0 - 1, r0 + 3); both pairs are simulated, and the model chooses
-# at each frequency from the reading as the logic does.
+# (MONCFG.off's choice), then r0 + 4 (model/monitor.py's LANE_REF_STEPS).
 proc pairs {code lane lat} {
     global PHERR T
     set P {}
@@ -752,7 +750,7 @@ proc pairs {code lane lat} {
         set lead [expr {fmod(fmod($r*$T/8.0 - $pl, $T) + $T, $T)}]
         if {abs($lead - $T/4) < $bd} { set bd [expr {abs($lead - $T/4)}]; set best $r }
     }
-    foreach step {0 4 1 5 7 3} {
+    foreach step {0 4} {
         set r [expr {($best + $step) % 8}]
         set nm "lane$lane@$code-ph$r"
         lappend P [list $nm lane_ref [expr {8 + $lane}] $r 0] [list $nm lane_ref $r [expr {8 + $lane}] 0]
@@ -768,6 +766,15 @@ proc deck_devices {dir name text} {
     set devs [lmap {- n} [regexp -all -inline -line {^\s*\d+ : (n\.\S+)} $log] {string tolower $n}]
     if {![llength $devs]} { error "monitor: $name: the expanded listing holds no transistor" }
     return $devs
+}
+# DEVS with the monitor's lane taps' devices (n.xmon.xt0.*, n.xmon.xt1.*) moved to the end, each
+# group in its order
+proc tap_last {devs} {
+    set rest {}; set taps {}
+    foreach d $devs {
+        if {[string match n.xmon.xt0.* $d] || [string match n.xmon.xt1.* $d]} { lappend taps $d } else { lappend rest $d }
+    }
+    return [concat $rest $taps]
 }
 # seeded Gaussian (a linear congruential generator and Box-Muller, the generator of ring_mc and pi_mc)
 proc rng_seed {s} { set ::rng [expr {($s * 2654435761 + 12345) % 2147483648}] }
@@ -842,7 +849,8 @@ proc acc_run {dir name vdd circ tstop alters} {
     foreach {dv g} $alters { append d "alter @$dv\[delvtrand\]=[format %.7f $g]\n" }
     append d "tran 0.2p ${tstop}p 0 ${tmax}p uic\n"
     append d "meas tran idm avg i(vdm) from=1n to=${tstop}p\n"
-    append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
+    # the lanes at their taps' outputs, mon_mux's in8 and in9 (spice/monitor.spice)
+    append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(xmon.lt0) v(xmon.lt1) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
     append d "[tran_end]\n.endc\n.end\n"
     return [run $dir $name $d [expr {$tstop*1e-12}]]
 }
@@ -984,6 +992,9 @@ proc acc_unit {dir vdd k part lat} {
     set names(s) [deck_devices $dir acc_list_s $cs]
     set devs $names(l)
     foreach x $names(s) { if {$x ni $devs} { lappend devs $x } }
+    # the monitor's lane taps (2026-12-21) draw after every other device, so that those keep the
+    # draws of the runs before them (tap_last)
+    set devs [tap_last $devs]
     set dr [draws $devs [expr {$SEED0 + $k}] $sigma]
     set name [format acc_s%02d_%s $k $part]
     set mine $names($part)
@@ -1044,13 +1055,13 @@ proc gather_result {path name keys} {
     return $d
 }
 
-# The pairs file of sample K (OUT) from its decks' files S and L (header, 16 rows of s, 12 of l:
-# the lane against its six references both ways, in that order, as the model reads them). Fails
+# The pairs file of sample K (OUT) from its decks' files S and L (header, 16 rows of s, 4 of l:
+# the lane against its two references both ways, in that order, as the model reads them). Fails
 # on a missing file, another header or another count of rows.
 proc merge_pairs {out s l} {
     set head "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
     set rows [list $head]
-    foreach f [list $s $l] n {16 12} {
+    foreach f [list $s $l] n {16 4} {
         if {![file isfile $f]} { error "monitor: no pairs file $f" }
         set fh [open $f r]; set txt [split [string trim [read $fh]] \n]; close $fh
         if {[lindex $txt 0] ne $head} { error "monitor: $f does not start with the pairs header" }
@@ -1150,7 +1161,7 @@ proc pool_run {dir nwk units cmd} {
 # The worst reading's sample, pair and frequency from the model's monitor.csv: the row of sample
 # SI (counted from 0, as the model's worst_sample) with the largest |err_ps|, of the rows the
 # figures read (kind spacing or lane; a lane's rows against each reference, kind lane_ref, are
-# notes: its reading is the row of kind lane, the mean of four).
+# notes: its reading is the row of kind lane, the mean of two).
 proc worst_row {csv si} {
     if {![file isfile $csv]} { error "monitor: no $csv" }
     set fh [open $csv r]; set lines [split [string trim [read $fh]] \n]; close $fh
@@ -1178,7 +1189,7 @@ proc main {} {
         if {![file exists $f]} { error "monitor: missing $f" }
     }
     set fh [open [bench::env SIGNOFF_NETLIST] r]; set ntxt [read $fh]; close $fh
-    foreach c {mon_mux mon_xor mon_flop mon_ring pi_mux pi_pulse pi_ret pi_leg pi_out bias} {
+    foreach c {mon_mux mon_xor mon_flop mon_ring phase_buf pi_mux pi_pulse pi_ret pi_leg pi_out bias} {
         if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $ntxt]} { error "monitor: SIGNOFF_NETLIST has no subcircuit $c" }
     }
     set python [file join $bench::root .venv bin python]

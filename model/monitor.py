@@ -40,22 +40,21 @@ every reading) is taken off every reading:
     e = R - O - D    (for the eight adjacent pairs: (R_k - mean R) - (D_k - mean D), spacing
                       against the mean of the eight)
 
-A lane is read as the logic reads it (rtl/mon_sweep.sv): the pairs file gives it against six
-ring references (kind lane_ref, LANE_REF_STEPS: r0, the phase the lane leads by T/8 to 3T/8, then
-r0 + 4, r0 + 1, r0 + 5, r0 - 1, r0 + 3), and at each frequency the first reading R0 chooses the
-pair the logic reads (below T/4: r0 + 1, r0 + 5; else r0 - 1, r0 + 3). The lane's reading is
+A lane is read as the logic reads it (rtl/mon_sweep.sv): the pairs file gives it against two ring
+references (kind lane_ref, LANE_REF_STEPS: r0, the phase the lane leads by T/8 to 3T/8, nearest
+T/4, then r0 + 4). The lane's reading is
 
-    R = (R0 - R1 + R2 - R3 + K) / 4,   K = 3T/4 (R0 < T/4) or 5T/4                (lane_mean)
+    R = (R0 + T/2 - R1) / 2                                                         (lane_mean)
 
 each reading referred to r0 by the ring's nominal spacing, and its measurement D the same sum of
-the four pairs' measurements: the lane's lead on the mean of its four references. e = R - D, the
-mean of the four pairs' errors with their senses (+, -, +, -), in which O cancels. A pair of kind
-lane (one reference, two rows) is read as a spacing pair is (e = R - O - D; benches/monitor.tcl).
+the two pairs' measurements: the lane's lead on the mean of its two references. e = R - D, the
+mean of the two pairs' errors with their senses (+, -), in which O cancels. A pair of kind lane
+(one reference, two rows) is read as a spacing pair is (e = R - O - D; benches/monitor.tcl).
 
 Figures (ps): err_ps = largest |e| over every pair; spacing_err_ps over the eight adjacent pairs;
 offset_err_ps over those of them whose spacing is set off from T/8 by a known amount; lane_err_ps
 over the lanes; lane_first_err_ps over the lanes read against r0 alone (R0 - O - D0, a note: the
-reading before the mean of four); raw_err_ps and lane_raw_err_ps the same without O taken off;
+reading before the mean of two); raw_err_ps and lane_raw_err_ps the same without O taken off;
 common_offset_ps = O. count_quant_ps: the count's own quantisation at this f_mon: the largest |R - w| for ideal XOR
 pulses (two pulses of width w a period, w each pair's D) over 16 start phases t_0 = w0 + j T / 16.
 flop_agree, flop_disagree: at the real clock edges of the transient (its sclk), the rule above
@@ -73,7 +72,7 @@ that the check may pass (refs one count short of the first passing whole count, 
 
 PAIRS_CSV (written by the bench; every field required): pair,kind,sa,sb,setoff_ps,measurement_ps,
 w0_ps,level0,rises_ps,falls_ps,clk_ps,q. kind is spacing (one of the eight adjacent ring pairs, in
-order), lane_ref (a lane against one of its six references, in order) or lane (a lane against one
+order), lane_ref (a lane against one of its two references, in order) or lane (a lane against one
 reference); level0 is y - yb > 0 (1) or not (0) at w0 - MARGIN_PS; rises_ps and falls_ps are
 the crossings of y - yb within [w0 - MARGIN_PS, w0 + M T + MARGIN_PS], space-separated; clk_ps and
 q the clock's rising mid-swing instants in the window and the flop's output after each. A missing,
@@ -199,34 +198,26 @@ def ideal_count(w, f_mon_hz, period_ps, t0_ps, n=N_SAMPLES):
     return int((u < w).sum())
 
 
-# A lane read as the logic reads it (rtl/mon_sweep.sv): against six ring references in this order,
-# as offsets from the first, r0, the phase that the lane leads by T/8 to 3T/8: r0, r0 + 4, then
-# the pair for a first reading below T/4 (r0 + 1, r0 + 5), then the pair for one at or above it
-# (r0 - 1, r0 + 3). The bench simulates both pairs; the logic reads one, chosen by R0.
-LANE_REF_STEPS = (0, 4, 1, 5, 7, 3)
+# A lane read as the logic reads it (rtl/mon_sweep.sv): against two ring references, as offsets
+# from the first, r0 (the phase that the lane leads by T/8 to 3T/8, nearest T/4): r0, then r0 + 4.
+LANE_REF_STEPS = (0, 4)
 
 
 def lane_mean(groups, period_ps):
-    """A lane's result as the logic computes it, from its six merged references (dicts with ring,
-    reading_ps, measurement_ps, in LANE_REF_STEPS order): R0 the reading against r0; below T/4 the
-    pair r0 + 1, r0 + 5 is read, else r0 - 1, r0 + 3; the result is (R0 - R1 + R2 - R3 + K) / 4 with
-    K = 3T/4 or 5T/4, each reading referred to r0 by the ring's nominal spacing (the lane's lead on
-    the mean of its four references). The measurement D is the same combination of the four pairs'
-    transient measurements, so reading - D is the mean of the four errors, each with its sense
-    (+, -, +, -); an offset common to every reading cancels. Returns (reading_ps, measurement_ps,
-    the four references used, lo)."""
+    """A lane's result as the logic computes it, from its two merged references (dicts with ring,
+    reading_ps, measurement_ps, in LANE_REF_STEPS order): (R0 + T/2 - R1) / 2, each reading referred
+    to r0 by the ring's nominal spacing (the lane's lead on the mean of r0 and r0 + 4 - T/2). The
+    measurement D is the same combination of the two pairs' transient measurements, so reading - D
+    is the mean of the two errors with their senses (+, -); an offset common to every reading
+    cancels. Returns (reading_ps, measurement_ps, the references used)."""
     if len(groups) != len(LANE_REF_STEPS):
         fail(f"monitor: a lane read against {len(groups)} references, not {len(LANE_REF_STEPS)}")
     r0 = groups[0]["ring"]
     for g, step in zip(groups, LANE_REF_STEPS):
         if g["ring"] != (r0 + step) % 8:
-            fail(f"monitor: a lane's references are not r0, r0 + 4, r0 + 1, r0 + 5, r0 - 1, r0 + 3 "
-                 f"({[x['ring'] for x in groups]})")
-    lo = groups[0]["reading_ps"] < period_ps / 4.0
-    use = [groups[0], groups[1]] + (groups[2:4] if lo else groups[4:6])
-    k = (0.75 if lo else 1.25) * period_ps
-    comb = lambda key: (use[0][key] - use[1][key] + use[2][key] - use[3][key] + k) / 4.0
-    return comb("reading_ps"), comb("measurement_ps"), [g["ring"] for g in use], lo
+            fail(f"monitor: a lane's references are not r0, r0 + 4 ({[x['ring'] for x in groups]})")
+    comb = lambda key: (groups[0][key] + period_ps / 2.0 - groups[1][key]) / 2.0
+    return comb("reading_ps"), comb("measurement_ps"), [g["ring"] for g in groups]
 
 
 def errors(rows, period_ps=None, lanes_out=None):
@@ -234,7 +225,7 @@ def errors(rows, period_ps=None, lanes_out=None):
     then b and b then a, has two rows of the same pair name: its reading is their mean). Adds
     raw_err_ps and err_ps (the common offset of the eight adjacent pairs taken off) to each row and
     returns the figures. Rows of kind lane_ref (with sa, sb: one of them the lane's pin, 8 or 9,
-    the other its ring reference) are a lane's six references (LANE_REF_STEPS, in that order): the
+    the other its ring reference) are a lane's two references (LANE_REF_STEPS, in that order): the
     lane's reading is lane_mean's (PERIOD_PS needed), a pair of kind lane in the figures; each
     lane_ref row gets its own error (reading - O - measurement, a note) and LANES_OUT, a list,
     gets each lane's entry (lane, name, r0, refs, measurement_ps, reading_ps, err_ps)."""
@@ -282,11 +273,11 @@ def errors(rows, period_ps=None, lanes_out=None):
     for pin, groups in by_lane.items():
         if period_ps is None:
             fail("monitor: a lane read against its references needs the period")
-        rd, ms, used, lo = lane_mean(groups, period_ps)
+        rd, ms, used = lane_mean(groups, period_ps)
         e = dict(kind="lane", setoff_ps=0, measurement_ps=ms, reading_ps=rd, rows=[], lane=pin - 8,
-                 r0=groups[0]["ring"], refs=used, lo=lo, first=groups[0])
+                 r0=groups[0]["ring"], refs=used, first=groups[0])
         e["raw_err_ps"] = rd - ms
-        e["err_ps"] = e["raw_err_ps"]       # the signs of the four readings cancel the offset
+        e["err_ps"] = e["raw_err_ps"]       # the signs of the two readings cancel the offset
         e["name"] = "%s-mean-%s" % (groups[0]["name"].rsplit("-", 1)[0], "-".join("ph%d" % x for x in used))
         lanes.append(e)
         first_of[pin] = groups[0]
@@ -315,7 +306,7 @@ def errors(rows, period_ps=None, lanes_out=None):
         "swapped_pairs": len(both),
     }
     # the same lanes read against their first reference alone (as the logic read them before the
-    # mean of four): a note, not the row's figure
+    # mean of two): a note, not the row's figure
     out["lane_first_err_ps"] = max((abs(m["err_ps"]) for m in first_of.values()), default=0.0)
     return out
 
@@ -505,7 +496,7 @@ def sample_pass(task):
         out = [[f"{f / 1e9:.6f}", r["pair"], r["sa"], r["sb"], f"{r['measurement_ps']:.4f}",
                 r["count"], f"{r['reading_ps']:.4f}", f"{r['pair_err_ps']:.4f}", r["kind"],
                 f"{r['setoff_ps']:g}", f"{r['raw_err_ps']:.4f}"] for r in rows]
-        # each lane's mean of four (its count on the logic's scale, T/2 = n)
+        # each lane's mean of two (its count on the logic's scale, T/2 = n)
         out += [[f"{f / 1e9:.6f}", e["name"], 8 + e["lane"], e["r0"], f"{e['measurement_ps']:.4f}",
                  int(round(e["reading_ps"] / (period_ps / 2.0) * n)), f"{e['reading_ps']:.4f}", f"{e['err_ps']:.4f}",
                  "lane", "0", f"{e['raw_err_ps']:.4f}"] for e in lanes]

@@ -63,9 +63,9 @@ package guphi_pkg;
   localparam int MON_TIMEOUT_LOG2  = 17;
   localparam int MON_READINGS      = 10;  // results: eight adjacent phase pairs, lane 0, lane 1
   // A lane is read against MON_LANE_REFS ring phases, each reading both ways, and its result is
-  // their mean, each referred to the first by the ring's nominal spacing (mon_sweep's header): four
-  // readings a lane, so a sweep takes MON_ITEMS = 8 + 2 x 4 = 16 readings (32 counts).
-  localparam int MON_LANE_REFS     = 4;
+  // their mean, each referred to the first by the ring's nominal spacing (mon_sweep's header): two
+  // readings a lane, so a sweep takes MON_ITEMS = 8 + 2 x 2 = 12 readings (24 counts).
+  localparam int MON_LANE_REFS     = 2;
   localparam int MON_ITEMS         = 8 + 2 * MON_LANE_REFS;
 
   // The monitor's ratio check. Each count also counts the reference cycles over its 2^16 samples

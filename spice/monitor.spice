@@ -3,7 +3,17 @@
 * Ports: ph0..ph7 lane0 lane1 sa0..sa3 sb0..sb3 en q sclk vdd vss (docs/blocks.md).
 *
 * Topology
-*   mon_mux   a = in(sa3:0), b = in(sb3:0); in0..in7 = ph0..ph7, in8 = lane0, in9 = lane1; codes 10..13
+*   taps      each lane enters the multiplexer through a phase_buf, the phases' own buffer (xt0: lane0
+*             -> lt0, xt1: lane1 -> lt1), so that in8 and in9 carry a ring phase's edge: mon_mux's delay
+*             grows with its input's edge time, and the lane's own output edge (pi_out's) is slower
+*             than a phase's (20.7 / 15.4 ps rise / fall against 13.9 / 10.9 ps at ss): the lane read
+*             late by about 0.4 ps (docs/failures/2026-12-20-mon-lane-edge.md). The monitor reads a
+*             lane at its tap's output, as it reads a phase at phase_buf's output: the tap's delay
+*             (and its own offsets, which its seven first-stage units average) is outside the
+*             reading, a constant of the lane's phase at every code. Its load: one mon_mux input and
+*             phase_buf's own 2 fF wire (a phase's wire carries two pi_mux inputs more). The taps
+*             switch with the lanes, in mission mode too: the monitor's only power when parked.
+*   mon_mux   a = in(sa3:0), b = in(sb3:0); in0..in7 = ph0..ph7, in8 = lt0, in9 = lt1; codes 10..13
 *             alias (even: lane0, odd: lane1), 14 and 15 park a and b low (4'hF: no sweep running).
 *             Two paths of identical devices and loads.
 *   mon_xor   dual-rail XOR: y = a XOR b and its complement yb, crossing with mirrored timing.
@@ -21,10 +31,10 @@
 *   picks pairs with |t_b - t_a| between T/8 and 3T/8 (every lane phase has such a ring phase), since the
 *   XOR's pulses (or the gaps between them) shorter than about 20 ps are read short.
 *   Ports yb (mon_xor) and db (mon_flop) are added to the leaf cells' interface; this level's ports are
-*   unchanged. 325 transistors: mon_mux 224 (16 of them the park logic), mon_xor 40, mon_flop 37 (21 until
-*   2026-12-20, then 27 with a NOR2 latch on the sense amplifier's inverters, 23 without it, 37 with
-*   the hold latch after its output inverters since), mon_ring 24; capacitors: wire loads and
-*   mon_ring's five stage capacitors.
+*   unchanged. 365 transistors: the two taps 40 (since 2026-12-21), mon_mux 224 (16 of them the park
+*   logic), mon_xor 40, mon_flop 37 (21 until 2026-12-20, then 27 with a NOR2 latch on the sense
+*   amplifier's inverters, 23 without it, 37 with the hold latch after its output inverters since),
+*   mon_ring 24; capacitors: wire loads and mon_ring's five stage capacitors.
 *
 * Sizes: see each cell's schematic header.
 *
@@ -57,7 +67,9 @@
 *   acc_mux_delay_ps; q ok/bad = acc_q_ok/acc_q_bad.) mux_cin_ff (cin), each of in0..in9:
 *   tt 0.818 fF, ss 0.737-0.738 fF, ff 0.947 fF (mux_cin_spread_pct 0.07, 0.13, 0.06).
 .subckt monitor ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 en q sclk vdd vss
-xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 a b vdd vss mon_mux
+xt0 lane0 lt0 vdd vss phase_buf
+xt1 lane1 lt1 vdd vss phase_buf
+xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lt0 lt1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 a b vdd vss mon_mux
 xxor a b y yb vdd vss mon_xor
 xflop y yb sclk q vdd vss mon_flop
 xring en sclk vdd vss mon_ring

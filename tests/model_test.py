@@ -516,7 +516,7 @@ class MonitorCount(unittest.TestCase):
             monitor.errors(rows[:8])            # no lane
 
     def lane_rows(self, x, r0, errs, offset=0.4, ph_err=(0, 1.0, 2.5, 0.5, -2.0, -1.0, 1.5, -0.5)):
-        """Eight adjacent pairs of the phases r T/8 + ph_err[r], and lane 0 at x ps against its six
+        """Eight adjacent pairs of the phases r T/8 + ph_err[r], and lane 0 at x ps against its two
         references (LANE_REF_STEPS from r0): each reading its true distance + OFFSET + errs[ring]."""
         T = self.T
         ph = [r * T / 8 + ph_err[r] for r in range(8)]
@@ -535,10 +535,9 @@ class MonitorCount(unittest.TestCase):
 
     def test_lane_mean(self):
         T = self.T
-        # the lane leads ph3 by 50 ps (below T/4): ph3, ph7, ph4, ph0 are read; ph2 and ph6 (the
-        # other pair, far off here) are not. Errors on ph3, ph7, ph4, ph0: +0.8, -0.4, +0.3, +0.6,
-        # with senses +, -, +, -: (0.8 + 0.4 + 0.3 - 0.6) / 4 = 0.225; the offset 0.4 cancels
-        errs = {0: 0.6, 1: 9.0, 2: -7.0, 3: 0.8, 4: 0.3, 5: 9.0, 6: 5.0, 7: -0.4}
+        # the lane leads ph3 by 50 ps, ph7 (its other reference) lags it by 75.5 ps: errors +0.8 on
+        # ph3, -0.4 on ph7, with senses + and -: (0.8 + 0.4) / 2 = 0.6, whatever the common offset
+        errs = {3: 0.8, 7: -0.4}
         for offset in (0.4, -1.3):
             x = 3 * T / 8 + 0.5 - 50.0
             rows, ph = self.lane_rows(x, 3, errs, offset)
@@ -546,36 +545,33 @@ class MonitorCount(unittest.TestCase):
             fig = monitor.errors(rows, T, lanes)
             self.assertEqual(len(lanes), 1)
             e = lanes[0]
-            self.assertEqual((e["refs"], e["lo"], e["r0"]), ([3, 7, 4, 0], True, 3))
-            self.assertAlmostEqual(e["err_ps"], 0.225, delta=1e-9)
-            self.assertAlmostEqual(fig["lane_err_ps"], 0.225, delta=1e-9)
-            # the measurement: the lane's lead on the mean of its four references, each moved by its
-            # nominal offset from ph3 (the phases' errors 0.5, -0.5, -2.0, 0: mean -0.5)
-            self.assertAlmostEqual(e["measurement_ps"], 3 * T / 8 - 0.5 - x, delta=1e-9)
-            self.assertAlmostEqual(e["measurement_ps"], 50.0 - 1.0, delta=1e-9)
+            self.assertEqual((e["refs"], e["r0"]), ([3, 7], 3))
+            self.assertAlmostEqual(e["err_ps"], 0.6, delta=1e-9)
+            self.assertAlmostEqual(fig["lane_err_ps"], 0.6, delta=1e-9)
+            # the measurement: the lane's lead on the mean of ph3 and ph7 - T/2 (their errors +0.5
+            # and -0.5: the mean at 3 T/8), not on ph3 alone (50 ps)
+            self.assertAlmostEqual(e["measurement_ps"], 3 * T / 8 - x, delta=1e-9)
+            self.assertAlmostEqual(e["measurement_ps"], 49.5, delta=1e-9)
             # the first reference alone: its error 0.8 ps (the offset taken off)
             self.assertAlmostEqual(fig["lane_first_err_ps"], 0.8, delta=1e-9)
-        # at or above T/4 (a lead of 70 ps on ph3): ph3, ph7, ph2, ph6, K = 5T/4; errors on ph2 and
-        # ph6 now -0.2, +0.5: (0.8 + 0.4 - 0.2 - 0.5) / 4 = 0.125
-        errs2 = dict(errs)
-        errs2.update({0: 9.0, 4: -8.0, 2: -0.2, 6: 0.5})
-        rows, ph = self.lane_rows(3 * T / 8 + 0.5 - 70.0, 3, errs2)
+        # the other sense: errors swapped between the two give -0.6
+        rows, ph = self.lane_rows(3 * T / 8 + 0.5 - 70.0, 3, {3: -0.4, 7: 0.8})
         lanes = []
         monitor.errors(rows, T, lanes)
-        self.assertEqual((lanes[0]["refs"], lanes[0]["lo"]), ([3, 7, 2, 6], False))
-        self.assertAlmostEqual(lanes[0]["err_ps"], 0.125, delta=1e-9)
-        # mean lead: phases' errors 0.5, -0.5, 2.5, 1.5: mean 1.0
-        self.assertAlmostEqual(lanes[0]["measurement_ps"], 70.0 + 0.5, delta=1e-9)
+        self.assertAlmostEqual(lanes[0]["err_ps"], -0.6, delta=1e-9)
+        self.assertAlmostEqual(lanes[0]["measurement_ps"], 69.5, delta=1e-9)
 
     def test_lane_mean_bad(self):
         errs = dict((r, 0.0) for r in range(8))
         rows, _ = self.lane_rows(3 * self.T / 8 - 50.0, 3, errs)
         with self.assertRaises(ValueError):      # no period
             monitor.errors(rows)
-        with self.assertRaises(ValueError):      # the references in another order
-            monitor.errors(rows[:8] + [rows[9], rows[8]] + rows[10:], self.T)
-        with self.assertRaises(ValueError):      # five references
+        with self.assertRaises(ValueError):      # three references
+            monitor.errors(rows + [dict(rows[9], pair="lane0@0-ph1", sb=1)], self.T)
+        with self.assertRaises(ValueError):      # one reference
             monitor.errors(rows[:-1], self.T)
+        with self.assertRaises(ValueError):      # a second reference that is not r0 + 4
+            monitor.errors(rows[:8] + [rows[8], dict(rows[9], sb=6, pair="lane0@0-ph6")], self.T)
         with self.assertRaises(ValueError):      # a lane_ref pair of two ring phases
             monitor.errors(rows[:8] + [dict(rows[8], sa=2)] + rows[9:], self.T)
 

@@ -28,21 +28,19 @@
 //              lol low, and the ring's mean frequency over 256 cycles after lock is 8 F within 0.1 %.
 //   override   (goes on from lock_tt_500) band and pump overrides reach the outputs; a new table
 //              code for the chosen band reaches icp; both undone.
-//   monitor    (goes on) ph3 late by 2.0 ps, ph5 late by 2.5 ps and ph6 early by 1.5 ps, lane
+//   monitor    (goes on) ph3 late by 2.0 ps, ph4 late by 2.5 ps and ph6 early by 1.5 ps, lane
 //              delays 7 ps and -15 ps, the lanes read at code 0x25 against ph(2 + 2) = ph4 and
-//              three more references each: lane 0 leads ph4 by less than T/4 (45.7 ps: ph4, ph0,
-//              ph5, ph1), lane 1 by more (67.7 ps: ph4, ph0, ph3, ph7), so both choices of the pair
-//              and an unequal phase in each lane's mean are met; each of the ten results within the
-//              count's quantisation (sample_tol: the sampling pattern of mon_clk against the ring,
-//              from the discrepancy of 2^16 sample phases; a 1 ps error is 524 counts; one count
-//              more for a lane, its mean of four rounded) of 65536 x 2 dt / T for a pair and of
-//              65536 x 2 (R0 - R1 + R2 - R3 + K) / 4 for a lane (R the four distances of the
-//              model's phases, K = 3T/4 or 5T/4: rtl/mon_sweep.sv), each lane's mean told from its
-//              first reading alone by more than 4 tolerances, the mean
+//              ph0 (lane 0 leads ph4 by 48.2 ps, lane 1 by 70.2 ps): each of the ten results within
+//              the count's quantisation (sample_tol: the sampling pattern of mon_clk against the
+//              ring, from the discrepancy of 2^16 sample phases; a 1 ps error is 524 counts; one
+//              count more for a lane, its mean of two rounded) of 65536 x 2 dt / T for a pair and
+//              of 65536 x 2 (R0 + T/2 - R1) / 2 for a lane (R0, R1 its distances from the model's
+//              ph4 and ph0: rtl/mon_sweep.sv), each lane's mean told from its first reading alone
+//              by more than 4 tolerances (ph4's unequal phase), the mean
 //              register = the pairs' sum / 8, mon_en high during the sweep only, no error; the
 //              multiplexer's b path 3 ps later than its a path (mux_skew_ps, 1500 counts of a count
-//              read one way only), which the swapped count of each reading cancels (16 readings,
-//              32 counts); the selects
+//              read one way only), which the swapped count of each reading cancels (12 readings,
+//              24 counts); the selects
 //              at the park code 4'hF on both, and mon_en low, before and after the sweep; no
 //              reading flagged near a small ratio (MONNEAR 0), and MONRATIO (the reference cycles
 //              over the last count's 2^16 samples) 8192 f_ring / f_mon within 2.
@@ -57,7 +55,7 @@
 //   mon_dead   (goes on) mon_clk never runs: the sweep ends with mon_err after its time-out; then
 //              mon_clk runs again and a second sweep (the monitor case's spacings and lane delays)
 //              must read right, and no count of it may be one begun before its selects settled:
-//              each of the 32 counts that ends must have taken its request at least 50 ns after the
+//              each of the 24 counts that ends must have taken its request at least 50 ns after the
 //              selects (or mon_en) last changed (also checked in the monitor case).
 //   slip       (goes on) the divider drops 2 fb cycles while locked: no lol over 300 cycles; a
 //              restart, lock, then it drops 4: lol within 100 cycles, and the loop locks again with
@@ -346,16 +344,14 @@ module tb_logic;
     int took, swaps, sum, mon_tol;
     int exp_cnt[10];
     logic [3:0] last_sa, last_sb;
-    real cyc, dl, pl, pr, lam, r[4];
-    int  r0, rj[4];
-    bit  lo;
+    real cyc, dl, pl, pr, lam, r[2];
+    int  r0;
     logic [15:0] res[10];
-    // unequal phases, three of them among the lanes' references (ph5 for lane 0, ph3 for lane 1)
+    // unequal phases, one of them a lanes' reference (ph4, the first; the second is ph0)
     m.spacing_ps[3] = 2.0;
-    m.spacing_ps[5] = 2.5;
+    m.spacing_ps[4] = 2.5;
     m.spacing_ps[6] = -1.5;
-    // lane 0 leads ph4 by 45.7 ps (below T/4: references ph4, ph0, ph5, ph1), lane 1 by 67.7 ps
-    // (above: ph4, ph0, ph3, ph7)
+    // lane 0 leads ph4 by 48.2 ps, lane 1 by 70.2 ps (below and above T/4)
     m.lane_ps[0]    = 7.0;
     m.lane_ps[1]    = -15.0;
     m.mux_skew_ps   = 3.0;
@@ -402,36 +398,28 @@ module tb_logic;
       dl = 0.125 + (m.spacing_ps[(k+1)%8] - m.spacing_ps[k]) * cyc;
       exp_cnt[k] = int'(65536.0 * 2.0 * dl);
     end
-    // a lane: its reading against r0 = (2 + 2) mod 8 = ph4 (code 0x25, off 2), ph0, and the pair
-    // that the first reading chooses (below T/4: ph5, ph1; above: ph3, ph7), each the XOR's
-    // distance from the model's phases; the result is (R0 - R1 + R2 - R3 + K) / 4, K = 3T/4 or 5T/4
-    // (rtl/mon_sweep.sv), the lane's lead on ph4 against the mean of its four references
+    // a lane: its readings against r0 = (2 + 2) mod 8 = ph4 (code 0x25, off 2) and r0 + 4 = ph0,
+    // each the XOR's distance from the model's phases; the result is (R0 + T/2 - R1) / 2
+    // (rtl/mon_sweep.sv), the lane's lead on the mean of ph4 and ph0 - T/2
     r0 = 4;
     for (int l = 0; l < 2; l++) begin
       pl = (2.0 + 5.0 / 16.0) / 8.0 + m.lane_ps[l] * cyc;
       r[0] = fold(real'(r0) / 8.0 + m.spacing_ps[r0] * cyc - pl);
-      lo = r[0] < 0.25;
-      rj[0] = r0;
-      rj[1] = (r0 + 4) % 8;
-      rj[2] = lo ? (r0 + 1) % 8 : (r0 + 7) % 8;
-      rj[3] = lo ? (r0 + 5) % 8 : (r0 + 3) % 8;
-      for (int j = 1; j < 4; j++) r[j] = fold(real'(rj[j]) / 8.0 + m.spacing_ps[rj[j]] * cyc - pl);
-      lam = (r[0] - r[1] + r[2] - r[3] + (lo ? 0.75 : 1.25)) / 4.0;
+      r[1] = fold(real'((r0 + 4) % 8) / 8.0 + m.spacing_ps[(r0 + 4) % 8] * cyc - pl);
+      lam = (r[0] + 0.5 - r[1]) / 2.0;
       exp_cnt[8+l] = int'(65536.0 * 2.0 * lam);
-      check(lo == (l == 0), $sformatf("%s: lane %0d's first reading is %s T/4 (both choices of the pair covered)", nm, l,
-                                      lo ? "below" : "above"));
-      // the mean differs from the first reading alone by the references' unequal phases
+      // the mean differs from the first reading alone by half ph4's 2.5 ps (655 counts)
       pr = 65536.0 * 2.0 * r[0];
       check(int'(pr) - exp_cnt[8+l] > 4 * mon_tol || exp_cnt[8+l] - int'(pr) > 4 * mon_tol,
-            $sformatf("%s: lane %0d: the mean of four references (%0d) is told from the first alone (%0d)", nm, l,
+            $sformatf("%s: lane %0d: the mean of two references (%0d) is told from the first alone (%0d)", nm, l,
                       exp_cnt[8+l], int'(pr)));
-      $display("case %s: lane %0d references ph%0d ph%0d ph%0d ph%0d, readings %.4f %.4f %.4f %.4f ps, mean lead %.4f ps", nm, l,
-               rj[0], rj[1], rj[2], rj[3], r[0] / cyc, r[1] / cyc, r[2] / cyc, r[3] / cyc, lam / cyc);
+      $display("case %s: lane %0d references ph%0d ph%0d, readings %.4f %.4f ps, mean lead %.4f ps", nm, l,
+               r0, (r0 + 4) % 8, r[0] / cyc, r[1] / cyc, lam / cyc);
     end
     for (int k = 0; k < 10; k++) begin
       rd(A_MONRES0 + 5'(k), res[k]);
       if (k < 8) sum += int'(res[k]);
-      // a lane's result is the mean of four readings, rounded: one count more
+      // a lane's result is the mean of two readings, rounded: one count more
       check(int'(res[k]) - exp_cnt[k] <= mon_tol + int'(k >= 8) && exp_cnt[k] - int'(res[k]) <= mon_tol + int'(k >= 8),
             $sformatf("%s: reading %0d = %0d, expected %0d +- %0d (error %0d counts, %.4f ps)", nm,
                       k, res[k], exp_cnt[k], mon_tol, int'(res[k]) - exp_cnt[k],

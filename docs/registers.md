@@ -23,7 +23,7 @@ software reads it only after that event's status bit.
 | addr | name | access | reset | field | meaning |
 |---|---|---|---|---|---|
 | 0x00 | CTRL | W (reads 0) | 0 | [0] RESTART | write 1: start the sequence again from the power-up wait (en stays high) |
-| | | | | [1] SWEEP | write 1: start a monitor sweep (sixteen readings, ten results) |
+| | | | | [1] SWEEP | write 1: start a monitor sweep (twelve readings, ten results) |
 | | | | | [2] LOL_CLR | write 1: clear lol |
 | | | | | [3] FAIL_CLR | write 1: clear cal_fail |
 | 0x01 | STATUS | R | 0 in reset, 0x0700 from the first cycle after (the power-up wait: en, vc_pre, state 1) | [0] lock | lock detect's lock (the lock output while clk_ref runs) |
@@ -43,17 +43,17 @@ software reads it only after that event's status bit.
 | 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice |
 | | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code |
 | 0x05 | MONCFG | RW | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane |
-| | | | | [10:8] off | a lane's first reference r0 = (code[6:4] + off) mod 8: the ring phase that the lane leads by T/8 to 3T/8 (the sweep reads three more from it) |
+| | | | | [10:8] off | a lane's first reference r0 = (code[6:4] + off) mod 8: the ring phase that the lane leads by T/8 to 3T/8, best T/4 (the second is r0 + 4) |
 | | | | | [12] force | 1: mon_en high outside a sweep (mon_ring runs) |
 | 0x06 | MONMEAN | R | none until the first sweep ends (sweep_done) | [15:0] | mean of the eight pair readings (sum / 8, truncated): the value spacing is reported against |
 | 0x07 | TABLE0 | RW | BAND_ICP[3:0] | [4b+3:4b] | pump code of band b, b = 0..3 |
 | 0x08 | TABLE1 | RW | BAND_ICP[7:4] | [4(b-4)+3:4(b-4)] | bands 4..7 |
 | 0x09 | TABLE2 | RW | BAND_ICP[11:8] | | bands 8..11 |
 | 0x0a | TABLE3 | RW | BAND_ICP[15:12] | | bands 12..15 |
-| 0x0b | MONNEAR | R | none until the first sweep ends | [9:0] | bit k: result k (0x10 + k) is not a reading: a count of it (for a lane, of any of its four readings) ran with mon_ring near a ratio p/q, q <= 12, to the phases' half period (the monitor sweep's ratio check); cleared at a sweep's start |
+| 0x0b | MONNEAR | R | none until the first sweep ends | [9:0] | bit k: result k (0x10 + k) is not a reading: a count of it (for a lane, of either of its two readings) ran with mon_ring near a ratio p/q, q <= 12, to the phases' half period (the monitor sweep's ratio check); cleared at a sweep's start |
 | 0x0c | MONRATIO | R | none until the first sweep ends | [15:0] | the reference cycles over the last count's 2^16 samples: 4096 T_mon / (T/2) with the loop locked (T_ref = 8 T) |
 | 0x10..0x17 | MONPAIR0..7 | R | none until the first sweep ends | [15:0] | reading k: ones of mon_q over 2^16 samples with a = ph(k), b = ph(k+1 mod 8) |
-| 0x18 | MONLANE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: its lead on r0 = ph((code[6:4] + off) mod 8), the mean of its readings against four ring phases, each referred to r0 by the ring's nominal spacing (below: a lane's four references); not taken against MONMEAN |
+| 0x18 | MONLANE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: its lead on r0 = ph((code[6:4] + off) mod 8), the mean of its readings against r0 and r0 + 4, each referred to r0 by the ring's nominal spacing (below: a lane's two references); not taken against MONMEAN |
 | 0x19 | MONLANE1 | R | none until the first sweep ends | [15:0] | lane 1, the same |
 | 0x1f | ID | R | 0x6701 | [15:0] | a constant |
 
@@ -122,9 +122,9 @@ the lock-time figure. In the same run a reference stopped while locked took lock
 
 ## Monitor sweep
 
-A SWEEP write runs sixteen readings into ten results: the eight adjacent phase pairs (mon_sa = k,
-mon_sb = k + 1 mod 8), then lane 0 and lane 1 (mon_sa = 8 or 9) four readings each, against four
-ring phases (below), each lane at MONCFG.code during its own readings and at its mission-mode code
+A SWEEP write runs twelve readings into ten results: the eight adjacent phase pairs (mon_sa = k,
+mon_sb = k + 1 mod 8), then lane 0 and lane 1 (mon_sa = 8 or 9) two readings each, against two ring
+phases (below), each lane at MONCFG.code during its own readings and at its mission-mode code
 otherwise. mon_en is high from the start of the sweep to its end. Each reading is two counts, the
 pair read both ways (the mean of the two takes off a difference of the multiplexer's two paths).
 Before each count the selects settle for MON_SETTLE_CYCLES = 32
@@ -137,21 +137,21 @@ is never credited to a reading. A reading that is not answered within 2^17 refer
 the sweep with mon_err; the next sweep reads right (the logic bench's mon_after_dead case). A SWEEP
 write while a sweep runs is ignored.
 
-A lane's four references. The monitor reads well for a distance between T/8 and 3T/8 (16384 to
-49152), and a lane at any phase has four ring phases at such a distance. MONCFG.off names the first,
-r0 = (code[6:4] + off) mod 8, which software sets so that the lane leads it by T/8 to 3T/8 (off =
-2, its reset value, for a lane whose own delay is small against T/8; nearest T/4 is best). The
-sweep reads the lane against r0 (R0, the lead L), r0 + 4 (R1 = T/2 - L), and then, when R0 is below
-T/4 (32768), r0 + 1 (R2 = L + T/8) and r0 + 5 (R3 = 3T/8 - L), otherwise r0 - 1 (R2 = L - T/8) and
-r0 + 3 (R3 = 5T/8 - L). MONLANE = (R0 - R1 + R2 - R3 + K + 2) / 4, K = 98304 (3T/4) or 163840
-(5T/4), saturated to 0..65535: the lane's lead on the mean of its four references, each moved by
-its nominal offset from r0 (dt = MONLANE x T / 131072, as for a pair). A delay of one reference's
-path through the multiplexer (its mismatch) moves MONLANE by a quarter of what it moves R0 alone;
-the offset common to every reading (the flop's and XOR's, which MONMEAN shows for the pairs) enters
-two readings with each sign and cancels, so MONLANE is not taken against MONMEAN. What stays is the
-lane's own path through the multiplexer. The sweep takes 16 readings (32 counts): about 1.6 to 3.5
-ms at mon_ring's 1.34 to 0.60 GHz. The logic bench reads lanes whose references carry known
-unequal phases, one whose R0 is below T/4 and one above (benches/logic/tb_logic.sv, case monitor).
+A lane's two references. The monitor reads well for a distance between T/8 and 3T/8 (16384 to
+49152). MONCFG.off names the first reference, r0 = (code[6:4] + off) mod 8, which software sets so
+that the lane leads it by T/8 to 3T/8, best by T/4 (off = 2, its reset value, for a lane whose own
+delay is small against T/8). The sweep reads the lane against r0 (R0, the lead L) and r0 + 4 (R1 =
+T/2 - L, as far from T/4 as R0). MONLANE = (R0 + 65536 - R1 + 1) / 2, saturated to 65535: the
+lane's lead on the mean of ph(r0) and ph(r0 + 4) - T/2 (dt = MONLANE x T / 131072, as for a pair).
+A delay of one reference's path through the multiplexer (its mismatch) moves MONLANE by half of
+what it moves R0 alone; the offset common to every reading (the flop's and XOR's, which MONMEAN
+shows for the pairs) enters R0 and R1 with opposite signs and cancels, so MONLANE is not taken
+against MONMEAN. What stays is the lane's own path through the multiplexer. The other two ring
+phases at T/8 to 3T/8 from a lane (r0 +- 1 and its complement) lie near T/8 and 3T/8 when L is near
+T/4, where the lane's narrow pulses read 1.5 to 2 ps off in the row's bench: the sweep does not read
+them (docs/failures/2026-12-21-mon-lane-four-refs.md). The sweep takes 12 readings (24 counts):
+about 1.2 to 2.6 ms at mon_ring's 1.34 to 0.60 GHz. The logic bench reads lanes whose first
+reference carries a known unequal phase (benches/logic/tb_logic.sv, case monitor).
 
 The ratio check. mon_ring runs free, and where its period T_mon is a ratio p/q of small q to the
 XOR's half period T/2 the 2^16 samples fall on q phases of it only and the count errs by up to
@@ -170,13 +170,12 @@ exact ratio; only a ring whose period moves during the count would take it off.
 
 In the logic bench's model (tt, 500 MHz, mon_clk at 0.9191 GHz)
 the eight pair readings of phases with known offsets came within 6 counts (0.011 ps) of 65536 x 2
-dt / T, and the two lanes' means of four (references with known unequal phases, one lane below T/4
-and one above) within 1 count of (R0 - R1 + R2 - R3 + K) / 4 of the model's distances; in the sweep
-after a timed-out one (mon_after_dead) the pairs and the lanes within 7 counts (0.013 ps),
-inside the count's quantisation of 34 counts that the bench computes from the discrepancy of the
-2^16 sample phases; MONRATIO read 35653 against 8192 f_ring / f_mon = 35652.27 (`signoff sim
-signoff/guphi.toml logic --out build/signoff/logic_avg`, 2026-12-21, the sweep of sixteen readings;
-the sweep took 1142082 reference cycles, 2.28 ms).
+dt / T, and the two lanes' means of two (ph4 2.5 ps late) within 4 counts of (R0 + T/2 - R1) / 2 of
+the model's distances; in the sweep after a timed-out one (mon_after_dead) the pairs within 7
+counts (0.013 ps) and the lanes within 4, inside the count's quantisation of 34 counts that the
+bench computes from the discrepancy of the 2^16 sample phases; MONRATIO read 35652 against 8192
+f_ring / f_mon = 35652.27 (`signoff sim signoff/guphi.toml logic --out build/signoff/logic_pair2`,
+2026-12-21, the sweep of twelve readings, 856561 reference cycles, 1.71 ms).
 
 MONNEAR and the sweep. About 3 % of mon_ring's frequencies lie in a zone: there every count of
 a sweep is flagged (mon_ring runs free at one frequency through the sweep, no trim or dither moves
