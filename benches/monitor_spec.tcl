@@ -82,9 +82,9 @@
 #         sets another). Every deck runs from zero, deck l with its lane's 19 retiming latches set
 #         (.ic on each pi_ret's x, q and qb at the levels of the sample's code: lane_ic).
 #   lat   (for acc) the lane alone, nominal, code 0, 6 periods from zero, its latches set at code 0
-#         (lane_ic): its latency modulo T (out's rising
-#         crossings against in0's over the last two periods), which places the lane's pair. Maximum
-#         step 2 ps.
+#         (lane_ic), its out through the monitor's tap (a phase_buf, spice/monitor.spice): its latency
+#         modulo T (the tap's rising crossings against in0's over the last two periods), which places
+#         the lane's pair. Maximum step 2 ps.
 #   park  (for acc) spice/monitor.spice nominal with sa = sb = 4'hF and en low, the inputs running:
 #         power_parked_uw, the mean supply power over the last 2 of 4 periods, maximum step 1 ps. (mon_mux's park code
 #         is another part's change; on a mux without it, code 15 selects lane 1 on both paths.)
@@ -647,8 +647,8 @@ proc src_lines {vdd ph pins} {
     }
     return $d
 }
-# the lane's latency (ps, modulo T) at the corner: the lane alone (nominal) at code 0, its out's
-# rising crossings against ph0's (in0) over the last 2 of 6 periods
+# the lane's latency (ps, modulo T) at the corner: the lane alone (nominal) at code 0, through the
+# monitor's tap, the tap's rising crossings against ph0's (in0) over the last 2 of 6 periods
 proc lane_latency {dir vdd} {
     global T PHERR
     set ph {}
@@ -661,9 +661,9 @@ proc lane_latency {dir vdd} {
     append d [lane_ic 0 $vdd]
     # the lane's pin wire, then the monitor's tap (spice/monitor.spice), at whose output the
     # monitor reads the lane
-    append d "Clo lout 0 {1f*cscale}\nXtap lout lt vdd 0 phase_buf\n"
+    append d "Clo lout 0 {1f*cscale}\nXtap lout tapo vdd 0 phase_buf\n"
     set tstop [expr {6*$T}]
-    append d ".control\ntran 0.2p ${tstop}p 0 2p uic\nwrdata lat.dat v(in0) v(lt)\n[tran_end]\n.endc\n.end\n"
+    append d ".control\ntran 0.2p ${tstop}p 0 2p uic\nwrdata lat.dat v(in0) v(tapo)\n[tran_end]\n.endc\n.end\n"
     run $dir lat $d [expr {$tstop*1e-12}]
     lassign [measure::read_wrdata [file join $dir lat.dat]] t v0 vl
     set h [expr {$vdd / 2.0}]
@@ -850,7 +850,7 @@ proc acc_run {dir name vdd circ tstop alters} {
     append d "tran 0.2p ${tstop}p 0 ${tmax}p uic\n"
     append d "meas tran idm avg i(vdm) from=1n to=${tstop}p\n"
     # the lanes at their taps' outputs, mon_mux's in8 and in9 (spice/monitor.spice)
-    append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(xmon.lt0) v(xmon.lt1) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
+    append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(xmon.tap0) v(xmon.tap1) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
     append d "[tran_end]\n.endc\n.end\n"
     return [run $dir $name $d [expr {$tstop*1e-12}]]
 }

@@ -4,7 +4,7 @@
 *
 * Topology
 *   taps      each lane enters the multiplexer through a phase_buf, the phases' own buffer (xt0: lane0
-*             -> lt0, xt1: lane1 -> lt1), so that in8 and in9 carry a ring phase's edge: mon_mux's delay
+*             -> tap0, xt1: lane1 -> tap1), so that in8 and in9 carry a ring phase's edge: mon_mux's delay
 *             grows with its input's edge time, and the lane's own output edge (pi_out's) is slower
 *             than a phase's (20.7 / 15.4 ps rise / fall against 13.9 / 10.9 ps at ss): the lane read
 *             late by about 0.4 ps (docs/failures/2026-12-20-mon-lane-edge.md). The monitor reads a
@@ -13,7 +13,7 @@
 *             reading, a constant of the lane's phase at every code. Its load: one mon_mux input and
 *             phase_buf's own 2 fF wire (a phase's wire carries two pi_mux inputs more). The taps
 *             switch with the lanes, in mission mode too: the monitor's only power when parked.
-*   mon_mux   a = in(sa3:0), b = in(sb3:0); in0..in7 = ph0..ph7, in8 = lt0, in9 = lt1; codes 10..13
+*   mon_mux   a = in(sa3:0), b = in(sb3:0); in0..in7 = ph0..ph7, in8 = tap0, in9 = tap1; codes 10..13
 *             alias (even: lane0, odd: lane1), 14 and 15 park a and b low (4'hF: no sweep running).
 *             Two paths of identical devices and loads.
 *   mon_xor   dual-rail XOR: y = a XOR b and its complement yb, crossing with mirrored timing.
@@ -67,9 +67,9 @@
 *   acc_mux_delay_ps; q ok/bad = acc_q_ok/acc_q_bad.) mux_cin_ff (cin), each of in0..in9:
 *   tt 0.818 fF, ss 0.737-0.738 fF, ff 0.947 fF (mux_cin_spread_pct 0.07, 0.13, 0.06).
 .subckt monitor ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 en q sclk vdd vss
-xt0 lane0 lt0 vdd vss phase_buf
-xt1 lane1 lt1 vdd vss phase_buf
-xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lt0 lt1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 a b vdd vss mon_mux
+xt0 lane0 tap0 vdd vss phase_buf
+xt1 lane1 tap1 vdd vss phase_buf
+xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 a b vdd vss mon_mux
 xxor a b y yb vdd vss mon_xor
 xflop y yb sclk q vdd vss mon_flop
 xring en sclk vdd vss mon_ring
