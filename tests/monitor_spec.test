@@ -100,7 +100,7 @@ test tap_last-1 {the lane taps' devices draw last, each group in its order; the 
     list $t [expr {[lindex $a 1] == [lindex $b 1]}] [expr {[dict get $b n.xlane.x1] == [lindex [draws {n.xmon.xmux.n1 n.xlane.x1} 3003 0.015] 3]}]
 } -result {{n.xmon.xmux.n1 n.xlane.x1 n.xmon.xflop.n2 n.xmon.xt2.n1 n.xmon.xt0.na0p n.xmon.xt1.nb0n n.xmon.xt0.na0n} 1 1}
 
-test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its complement, all 19 lines} -body {
+test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its complement, all 19 latches' 57 nodes and pi_out's 10 (67)} -body {
     # code 37: segment 2 (Gray 3: s0 = s1 = 1, s2 = 0), step 5 in an even segment: t0..t4 = 1
     set l [lane_ic 37 0.7]
     set r [list [string match ".ic *\n" $l] [llength [regexp -all -inline {v\(xlane\.[^)]+\)=} $l]]]
@@ -109,7 +109,7 @@ test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its
         lappend r $v
     }
     set r
-} -result {1 57 0.7 0.7 0.0 0.0 0.0 0.7 0.7 0.7 0.0 0.0 0.0 0.7}
+} -result {1 67 0.7 0.7 0.0 0.0 0.0 0.7 0.7 0.7 0.0 0.0 0.0 0.7}
 
 test lane_ic-2 {an odd segment turns the legs over; another vdd sets the level; no code, no start state} -body {
     # code 16: segment 1 (odd), step 0: every t_i = 1
@@ -119,7 +119,7 @@ test lane_ic-2 {an odd segment turns the legs over; another vdd sets the level; 
     lappend r [catch {lane_ic 128 0.7}] [catch {lane_ic x 0.7}]
 } -result {0.665 0.665 0.0 0.665 0.0 1 1}
 
-test acc_circuit-1 {deck l sets its lane's latches (the sample's code), deck s has no lane and no start state} -setup {
+test acc_circuit-1 {deck l sets its lane's latches (the sample's code) and pi_out's duty-cycle loop (two .ic lines), deck s has no lane and no start state} -setup {
     set ::env(SIGNOFF_HEADER) /nokit/header.spice
     set ::env(SIGNOFF_NETLIST) /nokit/cells.spice
 } -body {
@@ -129,7 +129,7 @@ test acc_circuit-1 {deck l sets its lane's latches (the sample's code), deck s h
     list [expr {[string first [lane_ic 37 0.7] $cl] >= 0}] [regexp -all {\n\.ic } $cl] [regexp -all {\.ic } $cs] [regexp -all {Xlane } $cs] $tl $ts
 } -cleanup {
     unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
-} -result {1 1 0 0 2825.0 7550.0}
+} -result {1 2 0 0 2825.0 7550.0}
 
 # ---- the workers' results -------------------------------------------------------------------------
 set ::wtmp [file join [tcltest::temporaryDirectory] monitor_spec_pool]
