@@ -74,13 +74,16 @@
 #         = vt_sigma x g (SIGNOFF_VT_SIGMA; g from a linear congruential generator and Box-Muller,
 #         the generator of ring_mc and pi_mc, one fixed order of device names a sample), by
 #         `alter` before the transient. The selects are PWL levels (20 ps edges, as the logic's
-#         outputs) through {2k*rscale}; en rises at 300 ps. Each pair holds HOLD = 2.7 periods after
-#         a run-in of LEAD = 3; its window is the M = 1 whole period from the first rising edge of
+#         outputs) through {2k*rscale}; en rises at 300 ps. Each pair holds HOLD = 1.7 periods after
+#         a run-in of LEAD = 24 in deck l (6 ns: pi_out's duty-cycle loop, since main's 5b9887a,
+#         settles in 5 to 6 ns from its start state; 3 before it) and LEAD_S = 1.5 in deck s; its
+#         window is the M = 1 whole period from the first rising edge of
 #         its a input at vdd/2 that comes 0.5 to 1.5 periods after its selects changed; the window
 #         and its 40 ps margins end before the next change; 1.5 periods of tail. Maximum step 2 ps
 #         (acc_run's default; MON_ACC_TMAX, a design-check knob in ps that signoff never sets,
 #         sets another). Every deck runs from zero, deck l with its lane's 19 retiming latches set
-#         (.ic on each pi_ret's x, q and qb at the levels of the sample's code: lane_ic).
+#         (.ic on each pi_ret's x, q and qb at the levels of the sample's code, and pi_out's duty-cycle
+#         loop at its start state: lane_ic).
 #   lat   (for acc) the lane alone, nominal, code 0, 6 periods from zero, its latches set at code 0
 #         (lane_ic), its out through the monitor's tap (a phase_buf, spice/monitor.spice): its latency
 #         modulo T (the tap's rising crossings against in0's over the last two periods), which places
@@ -393,7 +396,7 @@ set NSAMP 8                               ;# mismatch samples (MON_SAMPLES, a de
 set SEED0 3000                            ;# sample k draws from the seed SEED0 + k
 set SWEEP_PCT 3.0                         ;# f_mon swept +-3 % about its own
 set SWEEP_POINTS 61                       ;# in 0.1 % steps
-set LEAD 3                                ;# periods before the first pair in deck l (the lane and its bias settle)
+set LEAD 24                               ;# periods before the first pair in deck l (6 ns: pi_out's duty-cycle loop settles in 5 to 6 ns from lane_ic's start, its bias and latches sooner)
 set LEAD_S 1.5                            ;# the same in deck s (no lane)
 set SETTLE 0.5                            ;# periods after a select change to the window's start
 set M 1                                   ;# whole periods in a pair's window

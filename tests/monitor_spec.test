@@ -129,7 +129,7 @@ test acc_circuit-1 {deck l sets its lane's latches (the sample's code) and pi_ou
     list [expr {[string first [lane_ic 37 0.7] $cl] >= 0}] [regexp -all {\n\.ic } $cl] [regexp -all {\.ic } $cs] [regexp -all {Xlane } $cs] $tl $ts
 } -cleanup {
     unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
-} -result {1 2 0 0 2825.0 7550.0}
+} -result {1 2 0 0 8075.0 7550.0}
 
 # ---- the workers' results -------------------------------------------------------------------------
 set ::wtmp [file join [tcltest::temporaryDirectory] monitor_spec_pool]
