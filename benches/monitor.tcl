@@ -577,7 +577,9 @@ proc acc_part {dir vdd P} {
     if {![string is double -strict $tmax] || $tmax <= 0} { error "monitor: MON_ACC_TMAX $tmax is not a step in ps" }
     append d ".control\ntran 0.2p ${tstop}p 0 ${tmax}p\nlisting e\n"
     append d "meas tran idm avg i(vdm) from=1n to=${tstop}p\n"
-    append d "wrdata acc.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
+    # the lanes at the monitor's taps' outputs, mon_mux's in8 and in9 (spice/monitor.spice since
+    # 2026-12-21; this design aid was not run on the taps, and its OFFS were set for lanes without them)
+    append d "wrdata acc.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(xmon.tap0) v(xmon.tap1) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
     append d "[tran_end]\n.endc\n.end\n"
     set log [run $dir acc $d [expr {$tstop*1e-12}]]
     set ::ndev [regexp -all -line {^\s*\d+ : n\.} $log]
