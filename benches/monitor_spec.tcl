@@ -9,7 +9,10 @@
 # below; on mon_flop with its hold latch 0.829 and 1.650 ps at tt and ss in the CI run of b1fbb2e
 # and 0.759 ps at ff in the run of 2026-12-21 below; from zero, as it runs now, 0.824, 1.642 and
 # 0.760 ps, the runs of commit a06677d below), mostly from mon_mux's mismatch on the lane pairs
-# (docs/failures/2026-12-20-mon-lane-edge.md).
+# (docs/failures/2026-12-20-mon-lane-edge.md). With each lane read against two references and
+# averaged, and through a tap (a phase_buf) into mon_mux, on main's lane of 5b9887a: 1.255, 0.818
+# and 0.620 ps at ss, tt and ff (commits f0e9f5b and d41eca2, the runs below), within the row at
+# every corner.
 # It was benches/monitor.tcl on the branch where it was built (the runs of 2026-12-20 in this
 # header); before that mon_accuracy.tcl and mon_dev.tcl.
 #
@@ -172,6 +175,51 @@
 # pair's own error, a note), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
 # unit's decks, logs, waveforms and NAME.result.
 #
+# The lane read against r0 and r0 + 4 and averaged (rtl/mon_sweep.sv), each lane through the
+# monitor's tap (a phase_buf, spice/monitor.spice; the lane measured at the tap's output, mon_mux's
+# in8 or in9), main's lane of 5b9887a (pi_out's duty-cycle loop), deck l's run-in 24 periods:
+# commit f0e9f5b (ss) and d41eca2 (tt, ff: it changes benches/monitor.tcl alone), `MON_SPEC_WORKERS=3
+# nice -n 10 signoff sim signoff/guphi.toml monitor --corner C --out build/signoff/mon_C_final`, 2026-12-21, one corner at a time beside other simulations (load
+# about 10 on 8 cores). lane_first_err_ps: the same transients' lanes against r0 alone.
+#   ss  17:48-18:05 UTC: err_ps 1.255 (lane_err_ps 1.255; lane_first_err_ps 1.375), err_ps_grid
+#       1.255, err_ps_nominal_f 1.216, spacing_err_ps 1.067: within the row's 1.5 ps. The worst
+#       reading sample 2 (seed 3002), lane 1 at code 94, its mean against ph1 and ph5, f_mon 0.5973
+#       GHz, +1.255 ps. The lanes' worst, samples 1..8 (against r0 alone): +0.681 (+1.295), +1.255
+#       (+1.300), +0.578 (+1.143), +0.756 (+1.331), +1.060 (+1.325), +0.617 (+1.144), +0.190
+#       (-0.171), +1.137 (+1.375). Latency 26.54 ps through the tap; f_mon 0.600884 GHz, thresholds
+#       14.888 / 14.877 / 15.48 / 15.492, memory 0.012; flop_agree 23, flop_disagree 0; 11 rejected
+#       (2 of the grid); power_run_uw 88.25, power_parked_uw 42.30 (the taps switch with the lanes:
+#       +18 uW parked); ratio_err_ps 3.469. cpu_min 45.31 (deck l 8.075 ns: 213 to 253 s each; deck
+#       s 66 to 84 s), wall 17.2 minutes; 996 devices.
+#   tt  18:05-18:23 UTC: err_ps 0.818 (lane_err_ps 0.818; lane_first_err_ps 1.124), err_ps_grid
+#       0.816, err_ps_nominal_f 0.805, spacing_err_ps 0.671. The worst reading sample 8 (seed
+#       3008), lane 1 at code 111 against ph1 and ph5, 0.9000 GHz, +0.818 ps. Lanes: +0.807
+#       (+1.124), +0.757 (+0.831), +0.336 (+0.645), +0.196 (+0.159), +0.463 (+0.599), +0.273 (+0.300),
+#       +0.177 (+0.408), +0.818 (+0.775). Latency 242.33 ps; f_mon 0.919071 GHz, memory 0.0035,
+#       flop_offset_ps 0.085; flop_agree 36, flop_disagree 1; 7 rejected (1 of the grid);
+#       power_run_uw 104.39, power_parked_uw 45.68; ratio_err_ps 0.677. cpu_min 47.80, wall 17.8.
+#   ff  18:23-18:42 UTC: err_ps 0.620, from a spacing pair (sample 7, ph3-ph4, 1.3448 GHz;
+#       spacing_err_ps 0.620), lane_err_ps 0.443 (lane_first_err_ps 0.502), err_ps_grid 0.620,
+#       err_ps_nominal_f 0.596. Lanes: +0.230 (+0.205), +0.161 (+0.258), +0.167 (+0.310), +0.108
+#       (+0.124), +0.422 (+0.369), +0.100 (-0.106), +0.073 (+0.286), +0.443 (+0.502). Latency 216.38
+#       ps; f_mon 1.34342 GHz, memory 0.007, flop_offset_ps 0.01; flop_agree 56, flop_disagree 0; 3
+#       rejected; power_run_uw 131.80, power_parked_uw 54.29; ratio_err_ps 1.591. cpu_min 48.13,
+#       wall 18.1.
+#   Every lane error but one (ss, sample 7) is positive: the lanes read early through their taps,
+#   whose phase_buf drives one mon_mux input and its 2 fF wire, against the bench's phase stand-ins
+#   (two rvt inverters into 1 fF); not mended (docs/failures/2026-12-20-mon-lane-edge.md).
+#   The taps against none (a design comparison: spice/monitor.spice without xt0, xt1, the lanes
+#   measured at in8, in9 and the latency at the lane's out; the rest as commit d41eca2, uncommitted,
+#   `MON_SPEC_WORKERS=3 nice -n 10 signoff sim signoff/guphi.toml monitor --corner ss --out
+#   build/signoff/mon_ss_notap`, 2026-12-21 18:42-18:58 UTC; every other device draws as above):
+#   ss err_ps 1.312 (lane_err_ps 1.312, lane_first_err_ps 0.888, spacing_err_ps 0.946), the worst
+#   sample 7 (seed 3007), lane 0 at code 83 against ph7 and ph3, 0.5973 GHz, -1.312 ps; lanes,
+#   samples 1..8 (against r0 alone): -0.857 (-0.279), -0.189 (+0.141), -1.133 (-0.704), -0.743
+#   (-0.290), -0.863 (-0.632), -1.026 (-0.371), -1.312 (-0.888), +0.216 (+0.348): without the taps
+#   the lanes read late by about as much as they read early with them; power_run_uw 70.03,
+#   power_parked_uw 24.25; cpu_min 40.10, wall 15.5. tt and ff not run without the taps.
+# Superseded, the lane read against four references (commit 2f1e56e; docs/failures/
+# 2026-12-21-mon-lane-four-refs.md):
 # The lane read against its four references and averaged (rtl/mon_sweep.sv; deck l reads six, the
 # model takes the logic's four at each frequency), the circuits of a06677d unchanged, commit
 # 2f1e56e, `MON_SPEC_WORKERS=3 nice -n 10 signoff sim signoff/guphi.toml monitor --corner ss --out

@@ -59,3 +59,29 @@
   lane's output stage, whose edge gives 0.40 of the 1.657 ps.
 - The row is now read in CI by benches/monitor_spec.tcl (the bench `monitor`), so the ss figure is
   the row's: missed at ss (signoff/pending, monitor_lane_edge).
+- Mended, 2026-12-21, in two parts (branch mon; `MON_SPEC_WORKERS=3 nice -n 10 signoff sim
+  signoff/guphi.toml monitor --corner C --out build/signoff/mon_C_final`, commits f0e9f5b (ss) and
+  d41eca2 (tt, ff) with main's lane of 5b9887a, pi_out's duty-cycle loop; one corner at a time, load about 10 on 8 cores):
+  - the logic reads each lane against r0 and r0 + 4 and keeps (R0 + T/2 - R1) / 2 (rtl/mon_sweep.sv):
+    a reference's path mismatch counts half, the common offset cancels. On the circuits of a06677d,
+    the ss run of commit 2f1e56e (six references simulated) read 1.215 ps with four references and
+    1.642 with r0 alone; its monitor.csv read again with r0 and r0 + 4 (a script, not a run) 1.222
+    ps, and four references read worse where the lane sits near T/4
+    (docs/failures/2026-12-21-mon-lane-four-refs.md);
+  - each lane enters mon_mux through a phase_buf (spice/monitor.spice), read at its output, so that
+    in8 and in9 carry a phase buffer's edge.
+  err_ps 1.255 / 0.818 / 0.620 ps at ss / tt / ff (lane_err_ps 1.255 / 0.818 / 0.443; the same
+  transients' lanes against r0 alone, lane_first_err_ps, 1.375 / 1.124 / 0.502): the row is met at
+  every corner. The worst at ss: sample 2 (seed 3002), lane 1 at code 94 against ph1 and ph5,
+  0.5973 GHz, +1.255 ps.
+- Left: every lane error is now positive at tt and ff and all but one at ss (+0.07 to +1.26 ps):
+  the lane's path reads early. The taps' phase_buf drives only a mon_mux input and its 2 fF wire,
+  while the bench's phase stand-ins are its driver of two rvt inverters (nfin 2, 4) into 1 fF, whose
+  edge is slower; in the chip the phases come from phase_buf too, under two pi_mux inputs more. The
+  edges of the taps' outputs against the bench's phases were not measured; a bench whose phases come
+  through phase_buf under their real load would judge the tap as the chip has it (not built).
+  Without the taps (the same commit, spice/monitor.spice without them, uncommitted; ss,
+  `... --out build/signoff/mon_ss_notap`, 18:42-18:58 UTC; every other device draws alike) the
+  lanes read late instead: err_ps 1.312 ps (lane errors -1.31 to +0.22; against r0 alone 0.888), so
+  on main's lane the taps move the lanes by about +1.8 ps at ss, twice what brings them to zero. A
+  tap of an edge between the two (its wire loaded as a phase's) was not tried.
