@@ -85,3 +85,7 @@
   lanes read late instead: err_ps 1.312 ps (lane errors -1.31 to +0.22; against r0 alone 0.888), so
   on main's lane the taps move the lanes by about +1.8 ps at ss, twice what brings them to zero. A
   tap of an edge between the two (its wire loaded as a phase's) was not tried.
+  Tried since, at ss only, uncommitted: each tap's output loaded as a phase wire is, with two
+  slvt nfin 2 inverters (a pi_mux input each; `... --out build/signoff/mon_ss_tapload`, 18:59-19:14
+  UTC): err_ps 1.063 ps, from a spacing pair (lane_err_ps 1.001, lane errors -0.08 to +1.00;
+  against r0 alone 1.170). Not run at tt and ff, so not built in.
