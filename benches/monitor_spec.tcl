@@ -9,7 +9,10 @@
 # below; on mon_flop with its hold latch 0.829 and 1.650 ps at tt and ss in the CI run of b1fbb2e
 # and 0.759 ps at ff in the run of 2026-12-21 below; from zero, as it runs now, 0.824, 1.642 and
 # 0.760 ps, the runs of commit a06677d below), mostly from mon_mux's mismatch on the lane pairs
-# (docs/failures/2026-12-20-mon-lane-edge.md).
+# (docs/failures/2026-12-20-mon-lane-edge.md). With each lane read against two references and
+# averaged, and through a tap (a phase_buf) into mon_mux, on main's lane of 5b9887a: 1.255, 0.818
+# and 0.620 ps at ss, tt and ff (commits f0e9f5b and d41eca2, the runs below), within the row at
+# every corner.
 # It was benches/monitor.tcl on the branch where it was built (the runs of 2026-12-20 in this
 # header); before that mon_accuracy.tcl and mon_dev.tcl.
 #
@@ -66,23 +69,28 @@
 #         inputs the same phase nets in0..in7; the other lane pin is a stand-in at the code's ideal
 #         phase plus the lane's latency. Deck s: the eight adjacent pairs (k, k+1 mod 8), each read
 #         both ways (a, b then b, a, as rtl/mon_sweep.sv reads them), stand-ins on both lane pins
-#         (the lane is simulated only where it is read); deck l: the lane against the ring phase r
-#         whose spacing from the lane's expected phase (c T/128 + latency) is nearest T/4 modulo
-#         T/2, both ways. Every transistor of both decks (ngspice's expanded listing) gets delvtrand
+#         (the lane is simulated only where it is read); deck l: the lane against two ring phases,
+#         each both ways: r0, the one that the lane's expected phase (c T/128 + latency) leads by
+#         the nearest to T/4 (MONCFG.off's choice), and r0 + 4 (pairs).
+#         logic reads four of them, the last two pairs' one chosen by its reading against r0: the
+#         model chooses as the logic does, at each frequency; pairs). Every transistor of both decks (ngspice's expanded listing) gets delvtrand
 #         = vt_sigma x g (SIGNOFF_VT_SIGMA; g from a linear congruential generator and Box-Muller,
 #         the generator of ring_mc and pi_mc, one fixed order of device names a sample), by
 #         `alter` before the transient. The selects are PWL levels (20 ps edges, as the logic's
-#         outputs) through {2k*rscale}; en rises at 300 ps. Each pair holds HOLD = 2.7 periods after
-#         a run-in of LEAD = 3; its window is the M = 1 whole period from the first rising edge of
+#         outputs) through {2k*rscale}; en rises at 300 ps. Each pair holds HOLD = 1.7 periods after
+#         a run-in of LEAD = 24 in deck l (6 ns: pi_out's duty-cycle loop, since main's 5b9887a,
+#         settles in 5 to 6 ns from its start state; 3 before it) and LEAD_S = 1.5 in deck s; its
+#         window is the M = 1 whole period from the first rising edge of
 #         its a input at vdd/2 that comes 0.5 to 1.5 periods after its selects changed; the window
 #         and its 40 ps margins end before the next change; 1.5 periods of tail. Maximum step 2 ps
 #         (acc_run's default; MON_ACC_TMAX, a design-check knob in ps that signoff never sets,
 #         sets another). Every deck runs from zero, deck l with its lane's 19 retiming latches set
-#         (.ic on each pi_ret's x, q and qb at the levels of the sample's code: lane_ic).
+#         (.ic on each pi_ret's x, q and qb at the levels of the sample's code, and pi_out's duty-cycle
+#         loop at its start state: lane_ic).
 #   lat   (for acc) the lane alone, nominal, code 0, 6 periods from zero, its latches set at code 0
-#         (lane_ic): its latency modulo T (out's rising
-#         crossings against in0's over the last two periods), which places the lane's pair. Maximum
-#         step 2 ps.
+#         (lane_ic), its out through the monitor's tap (a phase_buf, spice/monitor.spice): its latency
+#         modulo T (the tap's rising crossings against in0's over the last two periods), which places
+#         the lane's pair. Maximum step 2 ps.
 #   park  (for acc) spice/monitor.spice nominal with sa = sb = 4'hF and en low, the inputs running:
 #         power_parked_uw, the mean supply power over the last 2 of 4 periods, maximum step 1 ps. (mon_mux's park code
 #         is another part's change; on a mux without it, code 15 selects lane 1 on both paths.)
@@ -125,14 +133,20 @@
 # of the figures and counted.
 # Offset: O = mean reading - mean measurement over the eight adjacent pairs, at each sample and
 # frequency (the logic's MONMEAN is their mean reading, and their spacings add up to T), taken off
-# every reading, as spacing is reported against the mean of the eight pairs. err = reading - O -
-# measurement.
-#
+# every pair's reading, as spacing is reported against the mean of the eight pairs. err = reading -
+# O - measurement. A lane is read as rtl/mon_sweep.sv reads it: R0, R1 its readings against r0 and
+# r0 + 4, its reading (R0 + T/2 - R1) / 2 (MONLANE: its lead on the mean of its two references,
+# each moved by its nominal offset from r0), its measurement the same sum of the two pairs'
+# measurements; err = reading - measurement, the mean of the two pairs' errors with their senses,
+# in which O cancels (model/monitor.py, lane_mean).
+
 # Figures (ps unless named otherwise):
 #   err_ps           largest |err| over every pair read, every sample and every frequency (the row)
 #   err_ps_grid      the same over the 61 points alone; err_ps_nominal_f at f_mon itself
 #   spacing_err_ps, offset_err_ps, lane_err_ps   over the eight adjacent pairs, those of them set
-#                    off from T/8 (all eight), the lane pairs
+#                    off from T/8 (all eight), the lanes (each the mean of its two references)
+#   lane_first_err_ps  the lanes read against r0 alone (R0 - O - D0: the lane as the logic read it
+#                    before the mean of two; a note, from the same transients)
 #   raw_err_ps, lane_raw_err_ps  without O taken off; common_offset_abs_ps the largest |O|
 #   swap_diff_ps     the largest difference of a pair's two orders (the multiplexer's path mismatch
 #                    that the swap takes off)
@@ -156,9 +170,72 @@
 # Besides the figures, a note names the worst reading's sample in this bench's numbering (the
 # model's worst_sample counts from 0: worst_sample 2 is sample 3, seed 3003), its pair and f_mon.
 # Files in SIGNOFF_DIR: monitor.csv (every sample, frequency and pair read: count, reading, error;
-# its sample column counts from 0), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
+# its sample column counts from 0; a lane's mean of two is a row of kind lane named
+# laneL@C-mean-phA-phB, and its rows against each of its references, kind lane_ref, carry that
+# pair's own error, a note), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
 # unit's decks, logs, waveforms and NAME.result.
 #
+# The lane read against r0 and r0 + 4 and averaged (rtl/mon_sweep.sv), each lane through the
+# monitor's tap (a phase_buf, spice/monitor.spice; the lane measured at the tap's output, mon_mux's
+# in8 or in9), main's lane of 5b9887a (pi_out's duty-cycle loop), deck l's run-in 24 periods:
+# commit f0e9f5b (ss) and d41eca2 (tt, ff: it changes benches/monitor.tcl alone), `MON_SPEC_WORKERS=3
+# nice -n 10 signoff sim signoff/guphi.toml monitor --corner C --out build/signoff/mon_C_final`, 2026-12-21, one corner at a time beside other simulations (load
+# about 10 on 8 cores). lane_first_err_ps: the same transients' lanes against r0 alone.
+#   ss  17:48-18:05 UTC: err_ps 1.255 (lane_err_ps 1.255; lane_first_err_ps 1.375), err_ps_grid
+#       1.255, err_ps_nominal_f 1.216, spacing_err_ps 1.067: within the row's 1.5 ps. The worst
+#       reading sample 2 (seed 3002), lane 1 at code 94, its mean against ph1 and ph5, f_mon 0.5973
+#       GHz, +1.255 ps. The lanes' worst, samples 1..8 (against r0 alone): +0.681 (+1.295), +1.255
+#       (+1.300), +0.578 (+1.143), +0.756 (+1.331), +1.060 (+1.325), +0.617 (+1.144), +0.190
+#       (-0.171), +1.137 (+1.375). Latency 26.54 ps through the tap; f_mon 0.600884 GHz, thresholds
+#       14.888 / 14.877 / 15.48 / 15.492, memory 0.012; flop_agree 23, flop_disagree 0; 11 rejected
+#       (2 of the grid); power_run_uw 88.25, power_parked_uw 42.30 (the taps switch with the lanes:
+#       +18 uW parked); ratio_err_ps 3.469. cpu_min 45.31 (deck l 8.075 ns: 213 to 253 s each; deck
+#       s 66 to 84 s), wall 17.2 minutes; 996 devices.
+#   tt  18:05-18:23 UTC: err_ps 0.818 (lane_err_ps 0.818; lane_first_err_ps 1.124), err_ps_grid
+#       0.816, err_ps_nominal_f 0.805, spacing_err_ps 0.671. The worst reading sample 8 (seed
+#       3008), lane 1 at code 111 against ph1 and ph5, 0.9000 GHz, +0.818 ps. Lanes: +0.807
+#       (+1.124), +0.757 (+0.831), +0.336 (+0.645), +0.196 (+0.159), +0.463 (+0.599), +0.273 (+0.300),
+#       +0.177 (+0.408), +0.818 (+0.775). Latency 242.33 ps; f_mon 0.919071 GHz, memory 0.0035,
+#       flop_offset_ps 0.085; flop_agree 36, flop_disagree 1; 7 rejected (1 of the grid);
+#       power_run_uw 104.39, power_parked_uw 45.68; ratio_err_ps 0.677. cpu_min 47.80, wall 17.8.
+#   ff  18:23-18:42 UTC: err_ps 0.620, from a spacing pair (sample 7, ph3-ph4, 1.3448 GHz;
+#       spacing_err_ps 0.620), lane_err_ps 0.443 (lane_first_err_ps 0.502), err_ps_grid 0.620,
+#       err_ps_nominal_f 0.596. Lanes: +0.230 (+0.205), +0.161 (+0.258), +0.167 (+0.310), +0.108
+#       (+0.124), +0.422 (+0.369), +0.100 (-0.106), +0.073 (+0.286), +0.443 (+0.502). Latency 216.38
+#       ps; f_mon 1.34342 GHz, memory 0.007, flop_offset_ps 0.01; flop_agree 56, flop_disagree 0; 3
+#       rejected; power_run_uw 131.80, power_parked_uw 54.29; ratio_err_ps 1.591. cpu_min 48.13,
+#       wall 18.1.
+#   Every lane error but one (ss, sample 7) is positive: the lanes read early through their taps,
+#   whose phase_buf drives one mon_mux input and its 2 fF wire, against the bench's phase stand-ins
+#   (two rvt inverters into 1 fF); not mended (docs/failures/2026-12-20-mon-lane-edge.md).
+#   The taps against none (a design comparison: spice/monitor.spice without xt0, xt1, the lanes
+#   measured at in8, in9 and the latency at the lane's out; the rest as commit d41eca2, uncommitted,
+#   `MON_SPEC_WORKERS=3 nice -n 10 signoff sim signoff/guphi.toml monitor --corner ss --out
+#   build/signoff/mon_ss_notap`, 2026-12-21 18:42-18:58 UTC; every other device draws as above):
+#   ss err_ps 1.312 (lane_err_ps 1.312, lane_first_err_ps 0.888, spacing_err_ps 0.946), the worst
+#   sample 7 (seed 3007), lane 0 at code 83 against ph7 and ph3, 0.5973 GHz, -1.312 ps; lanes,
+#   samples 1..8 (against r0 alone): -0.857 (-0.279), -0.189 (+0.141), -1.133 (-0.704), -0.743
+#   (-0.290), -0.863 (-0.632), -1.026 (-0.371), -1.312 (-0.888), +0.216 (+0.348): without the taps
+#   the lanes read late by about as much as they read early with them; power_run_uw 70.03,
+#   power_parked_uw 24.25; cpu_min 40.10, wall 15.5. tt and ff not run without the taps.
+# Superseded, the lane read against four references (commit 2f1e56e; docs/failures/
+# 2026-12-21-mon-lane-four-refs.md):
+# The lane read against its four references and averaged (rtl/mon_sweep.sv; deck l reads six, the
+# model takes the logic's four at each frequency), the circuits of a06677d unchanged, commit
+# 2f1e56e, `MON_SPEC_WORKERS=3 nice -n 10 signoff sim signoff/guphi.toml monitor --corner ss --out
+# build/signoff/mon_ss_avg`, 2026-12-21 17:19-17:34 UTC, beside other simulations:
+#   ss  err_ps 1.215 (lane_err_ps 1.215; lane_first_err_ps 1.642, the lanes against their first
+#       reference alone: the figure of the runs below, to its digits), err_ps_grid 1.214,
+#       err_ps_nominal_f 1.208, spacing_err_ps 1.145 (as below): within the row's 1.5 ps. The worst
+#       reading sample 3 (seed 3003), lane 0 at code 16, its mean against ph3, ph7, ph4, ph0, f_mon
+#       0.6015 GHz, -1.215 ps (against ph3 alone -1.642). The lanes' worst, mean of four (first
+#       reference alone), samples 1..8: -0.985 (+0.123), +0.194 (+0.229), -1.215 (-1.642), +0.068
+#       (+0.471), -0.379 (-0.168), -0.532 (-0.174), -0.351 (-0.081), +0.385 (+0.716): the mean takes
+#       the ring references' path mismatch down to a quarter, not the lane's own path (lane 0, pin
+#       8, reads -0.35 to -1.22 in its four samples). f_mon, thresholds, flop_agree 34 /
+#       flop_disagree 0, 11 rejected (2 of the grid), power_run_uw 69.94, power_parked_uw 24.247,
+#       ratio_err_ps 3.469 as below. cpu_min 37.80 (deck l 6.225 ns in place of 1.975: 144 to 206
+#       s each), wall 14.7 minutes.
 # Runs from zero (every deck but park's; the lane decks' latches set), commit a06677d (the circuits
 # of b1fbb2e, unchanged to it), `MON_SPEC_WORKERS=3 signoff sim signoff/guphi.toml monitor --corner
 # C --out build/signoff/mon_C`, 2026-12-21, one corner at a time beside other simulations (load 5 to
@@ -367,7 +444,7 @@ set NSAMP 8                               ;# mismatch samples (MON_SAMPLES, a de
 set SEED0 3000                            ;# sample k draws from the seed SEED0 + k
 set SWEEP_PCT 3.0                         ;# f_mon swept +-3 % about its own
 set SWEEP_POINTS 61                       ;# in 0.1 % steps
-set LEAD 3                                ;# periods before the first pair in deck l (the lane and its bias settle)
+set LEAD 24                               ;# periods before the first pair in deck l (6 ns: pi_out's duty-cycle loop settles in 5 to 6 ns from lane_ic's start, its bias and latches sooner)
 set LEAD_S 1.5                            ;# the same in deck s (no lane)
 set SETTLE 0.5                            ;# periods after a select change to the window's start
 set M 1                                   ;# whole periods in a pair's window
@@ -622,8 +699,8 @@ proc src_lines {vdd ph pins} {
     }
     return $d
 }
-# the lane's latency (ps, modulo T) at the corner: the lane alone (nominal) at code 0, its out's
-# rising crossings against ph0's (in0) over the last 2 of 6 periods
+# the lane's latency (ps, modulo T) at the corner: the lane alone (nominal) at code 0, through the
+# monitor's tap, the tap's rising crossings against ph0's (in0) over the last 2 of 6 periods
 proc lane_latency {dir vdd} {
     global T PHERR
     set ph {}
@@ -634,9 +711,11 @@ proc lane_latency {dir vdd} {
     append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7}]
     append d [lane_lines 0 lout]
     append d [lane_ic 0 $vdd]
-    append d "Clo lout 0 {1f*cscale}\n"
+    # the lane's pin wire, then the monitor's tap (spice/monitor.spice), at whose output the
+    # monitor reads the lane
+    append d "Clo lout 0 {1f*cscale}\nXtap lout tapo vdd 0 phase_buf\n"
     set tstop [expr {6*$T}]
-    append d ".control\ntran 0.2p ${tstop}p 0 2p uic\nwrdata lat.dat v(in0) v(lout)\n[tran_end]\n.endc\n.end\n"
+    append d ".control\ntran 0.2p ${tstop}p 0 2p uic\nwrdata lat.dat v(in0) v(tapo)\n[tran_end]\n.endc\n.end\n"
     run $dir lat $d [expr {$tstop*1e-12}]
     lassign [measure::read_wrdata [file join $dir lat.dat]] t v0 vl
     set h [expr {$vdd / 2.0}]
@@ -706,8 +785,9 @@ proc op_failed {txt} {
 # ---- acc ---------------------------------------------------------------------------------------------
 # The pairs of a sample: {name kind sa sb setoff_ps}, each read both ways (a second entry with sa and
 # sb swapped, the same name): the eight adjacent (k, k+1 mod 8), then the real lane (pin 8 + lane)
-# against the ring phase r whose spacing from the lane's expected phase (c T/128 + latency) lies
-# nearest T/4 modulo T/2 (MONCFG.off's choice).
+# against two ring references (kind lane_ref), as rtl/mon_sweep.sv reads a lane: r0, the ring phase
+# that the lane's expected phase (c T/128 + latency) leads by the nearest to T/4 of the eight
+# (MONCFG.off's choice), then r0 + 4 (model/monitor.py's LANE_REF_STEPS).
 proc pairs {code lane lat} {
     global PHERR T
     set P {}
@@ -719,11 +799,14 @@ proc pairs {code lane lat} {
     set pl [expr {$code*$T/128.0 + $lat}]
     set best {}; set bd 1e9
     for {set r 0} {$r < 8} {incr r} {
-        set dt [expr {fmod(fmod($pl - $r*$T/8.0, $T/2) + $T, $T/2)}]
-        if {abs($dt - $T/4) < $bd} { set bd [expr {abs($dt - $T/4)}]; set best $r }
+        set lead [expr {fmod(fmod($r*$T/8.0 - $pl, $T) + $T, $T)}]
+        if {abs($lead - $T/4) < $bd} { set bd [expr {abs($lead - $T/4)}]; set best $r }
     }
-    set nm "lane$lane@$code-ph$best"
-    lappend P [list $nm lane [expr {8 + $lane}] $best 0] [list $nm lane $best [expr {8 + $lane}] 0]
+    foreach step {0 4} {
+        set r [expr {($best + $step) % 8}]
+        set nm "lane$lane@$code-ph$r"
+        lappend P [list $nm lane_ref [expr {8 + $lane}] $r 0] [list $nm lane_ref $r [expr {8 + $lane}] 0]
+    }
     return $P
 }
 
@@ -735,6 +818,15 @@ proc deck_devices {dir name text} {
     set devs [lmap {- n} [regexp -all -inline -line {^\s*\d+ : (n\.\S+)} $log] {string tolower $n}]
     if {![llength $devs]} { error "monitor: $name: the expanded listing holds no transistor" }
     return $devs
+}
+# DEVS with the monitor's lane taps' devices (n.xmon.xt0.*, n.xmon.xt1.*) moved to the end, each
+# group in its order
+proc tap_last {devs} {
+    set rest {}; set taps {}
+    foreach d $devs {
+        if {[string match n.xmon.xt0.* $d] || [string match n.xmon.xt1.* $d]} { lappend taps $d } else { lappend rest $d }
+    }
+    return [concat $rest $taps]
 }
 # seeded Gaussian (a linear congruential generator and Box-Muller, the generator of ring_mc and pi_mc)
 proc rng_seed {s} { set ::rng [expr {($s * 2654435761 + 12345) % 2147483648}] }
@@ -809,7 +901,8 @@ proc acc_run {dir name vdd circ tstop alters} {
     foreach {dv g} $alters { append d "alter @$dv\[delvtrand\]=[format %.7f $g]\n" }
     append d "tran 0.2p ${tstop}p 0 ${tmax}p uic\n"
     append d "meas tran idm avg i(vdm) from=1n to=${tstop}p\n"
-    append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
+    # the lanes at their taps' outputs, mon_mux's in8 and in9 (spice/monitor.spice)
+    append d "wrdata $name.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(xmon.tap0) v(xmon.tap1) v(xmon.y)-v(xmon.yb) v(q) v(sclk)\n"
     append d "[tran_end]\n.endc\n.end\n"
     return [run $dir $name $d [expr {$tstop*1e-12}]]
 }
@@ -951,6 +1044,9 @@ proc acc_unit {dir vdd k part lat} {
     set names(s) [deck_devices $dir acc_list_s $cs]
     set devs $names(l)
     foreach x $names(s) { if {$x ni $devs} { lappend devs $x } }
+    # the monitor's lane taps (2026-12-21) draw after every other device, so that those keep the
+    # draws of the runs before them (tap_last)
+    set devs [tap_last $devs]
     set dr [draws $devs [expr {$SEED0 + $k}] $sigma]
     set name [format acc_s%02d_%s $k $part]
     set mine $names($part)
@@ -1011,13 +1107,13 @@ proc gather_result {path name keys} {
     return $d
 }
 
-# The pairs file of sample K (OUT) from its decks' files S and L (header, 16 rows of s, 2 of l,
-# in that order, as the model reads them). Fails on a missing file, another header or another
-# count of rows.
+# The pairs file of sample K (OUT) from its decks' files S and L (header, 16 rows of s, 4 of l:
+# the lane against its two references both ways, in that order, as the model reads them). Fails
+# on a missing file, another header or another count of rows.
 proc merge_pairs {out s l} {
     set head "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
     set rows [list $head]
-    foreach f [list $s $l] n {16 2} {
+    foreach f [list $s $l] n {16 4} {
         if {![file isfile $f]} { error "monitor: no pairs file $f" }
         set fh [open $f r]; set txt [split [string trim [read $fh]] \n]; close $fh
         if {[lindex $txt 0] ne $head} { error "monitor: $f does not start with the pairs header" }
@@ -1115,7 +1211,9 @@ proc pool_run {dir nwk units cmd} {
 }
 
 # The worst reading's sample, pair and frequency from the model's monitor.csv: the row of sample
-# SI (counted from 0, as the model's worst_sample) with the largest |err_ps|.
+# SI (counted from 0, as the model's worst_sample) with the largest |err_ps|, of the rows the
+# figures read (kind spacing or lane; a lane's rows against each reference, kind lane_ref, are
+# notes: its reading is the row of kind lane, the mean of two).
 proc worst_row {csv si} {
     if {![file isfile $csv]} { error "monitor: no $csv" }
     set fh [open $csv r]; set lines [split [string trim [read $fh]] \n]; close $fh
@@ -1123,8 +1221,8 @@ proc worst_row {csv si} {
     foreach l [lrange $lines 1 end] {
         set f [split $l ,]
         if {[llength $f] != 12} { error "monitor: $csv: a row without its 12 fields: $l" }
-        lassign $f s fm pair - - - - - e
-        if {$s != $si} continue
+        lassign $f s fm pair - - - - - e kind
+        if {$s != $si || $kind eq "lane_ref"} continue
         if {![string is double -strict $e]} { error "monitor: $csv: err_ps is not a number: $l" }
         if {$best eq {} || abs($e) > abs([lindex $best 2])} { set best [list $pair $fm $e] }
     }
@@ -1143,7 +1241,7 @@ proc main {} {
         if {![file exists $f]} { error "monitor: missing $f" }
     }
     set fh [open [bench::env SIGNOFF_NETLIST] r]; set ntxt [read $fh]; close $fh
-    foreach c {mon_mux mon_xor mon_flop mon_ring pi_mux pi_pulse pi_ret pi_leg pi_out bias} {
+    foreach c {mon_mux mon_xor mon_flop mon_ring phase_buf pi_mux pi_pulse pi_ret pi_leg pi_out bias} {
         if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $ntxt]} { error "monitor: SIGNOFF_NETLIST has no subcircuit $c" }
     }
     set python [file join $bench::root .venv bin python]

@@ -3,13 +3,27 @@
 // itself runs in mon_clk (mon_count); this side sets the selects, asks for each reading and takes
 // its result.
 //
-// A start runs MON_READINGS = 10 readings: reading k = 0..7 selects a = ph(k), b = ph(k+1 mod 8)
-// (mon_mux selects 0..7 are ph0..ph7); reading 8 sets lane 0 to the configured code c and selects
-// a = lane 0 (select 8), b = ph((c[6:4] + off) mod 8); reading 9 the same for lane 1 (select 9). off
-// (a register field, 2 after reset) picks the ring phase that the lane is read against: the
-// monitor reads well for |t_b - t_a| between T/8 and 3T/8, and a lane at pair s lies between ph(s)
-// and ph(s+1) plus its own delay. During its reading a lane follows the sweep's code (the lane
-// override), otherwise its mission-mode code.
+// A start runs MON_ITEMS = 12 readings (item 0..11) into MON_READINGS = 10 results: reading k =
+// 0..7 selects a = ph(k), b = ph(k+1 mod 8) (mon_mux selects 0..7 are ph0..ph7), result k; readings
+// 8 and 9 set lane 0 to the configured code c and select a = lane 0 (select 8) against two ring
+// phases, result 8; readings 10 and 11 the same for lane 1 (select 9), result 9. During its
+// readings a lane follows the sweep's code (the lane override), otherwise its mission-mode code.
+// A lane's references. The monitor reads well for |t_b - t_a| between T/8 and 3T/8, and a lane at
+// pair s lies between ph(s) and ph(s+1) plus its own delay. off (a register field, 2 after reset)
+// names the first reference r0 = (c[6:4] + off) mod 8, the ring phase that the lane leads by T/8
+// to 3T/8, best by T/4 (software sets off so; 2 serves a lane whose delay is small against T/8).
+// Its reading R0 is that lead, L. The second reference is r0 + 4, which the lane lags by T/2 - L
+// (R1), as far from T/4 as r0. The result is
+//     (R0 + T/2 - R1) / 2   (T/2 = 65536 counts; rounded, saturated to 0..65535)
+// the mean of the two readings each referred to ph(r0) by the ring's nominal spacing: the lane's
+// lead on the mean of ph(r0) and ph(r0 + 4) - T/2. A mismatch of one reference's path through the
+// multiplexer moves it by half of what it moves R0 alone, and the offset common to all readings
+// (the flop's and XOR's) enters R0 and R1 with opposite signs and cancels, so the result is not
+// taken against MONMEAN as the pairs are. What stays is the lane's own path. The two other valid
+// references (r0 +- 1 and its complement, one pair of them T/8..3T/8 away) lie near T/8 and 3T/8
+// when L is near T/4, where a lane's narrower pulse or gap reads 1.5 to 2 ps off (the row's bench,
+// ss, 2026-12-21: docs/failures/2026-12-21-mon-lane-four-refs.md); they are not read. R0 is held in
+// the lane's result register until R1 is in: no flop is added for the mean.
 // Handshake with mon_count: the request req is a 2-bit Gray count; each count asks with the next
 // value (the one after that when the next equals the acknowledge seen, which only a run of
 // unanswered requests leaves), and waits until the acknowledge (mon_count's ack, the request it
@@ -34,15 +48,18 @@
 // 4096 r for r = T_mon / (T/2)); a count is near when, for some q = 1..MON_NEAR_QMAX, q refs lies
 // within mon_near_w(q) of a multiple of 4096 (the low 12 bits of q refs within w of 0 or 4096): mon_ring's period is then near a ratio p/q of small q to the XOR's half period, where the
 // count errs (the package's comment). A reading is near when either of its counts is: near[k] is
-// set with res[k] (cleared at a sweep's start), and refs of the last count is kept (ratio). The
+// set with res[k] (cleared at a sweep's start; a lane's when any count of its two readings is),
+// and refs of the last count is kept (ratio). The
 // reading is still stored; software takes a near reading as no reading (the register document).
 // Reset: the state, the request, the selects, mon_en, the lane overrides and the status flags
 // (busy, done, err) reset; the results (res, near, ratio, the mean's sum) and the counters are
-// written before they are read (a sweep's start clears near and sum; res holds a reading once
-// done): they have no reset, and read as undefined until the first sweep ends.
-// Widths: item 4 bits (readings 0..9); sum 19 bits (eight 16-bit readings); first 16 bits (the
-// a, b count while b, a runs), pair 17 bits (the two counts' sum); wait_cnt
-// MON_TIMEOUT_LOG2 = 17 bits (the time-out); settle log2(MON_SETTLE_CYCLES) = 5 bits.
+// written before they are read (a sweep's start clears near and sum; a lane's result holds its R0
+// between its two readings; res holds a reading once done): they have no reset, and read as
+// undefined until the first sweep ends.
+// Widths: item 4 bits (readings 0..11); sum 19 bits (eight 16-bit readings); first 16 bits (the
+// a, b count while b, a runs), pair 17 bits (the two counts' sum); lane_sum 18 bits (R0 + 65537 -
+// R1: 2 .. 131072); wait_cnt MON_TIMEOUT_LOG2 = 17 bits (the time-out); settle
+// log2(MON_SETTLE_CYCLES) = 5 bits.
 module mon_sweep
   import guphi_pkg::*;
 (
@@ -88,6 +105,10 @@ module mon_sweep
   logic [15:0]                 first;      // the first count (a, b) of the reading
   logic [16:0]                 pair;
   logic [15:0]                 avg;
+  logic [3:0]                  nitem;      // the reading after this one
+  logic [3:0]                  nsa, nsb;   // its selects
+  logic [17:0]                 lane_sum;   // R0 (held in res) + T/2 - R1 + 1 (the header)
+  logic [15:0]                 lane_res;   // lane_sum / 2, saturated to 0..65535
   logic                        answered, ev_start, ev_req, ev_first, ev_second, ev_end, ev_timeout;
 
   localparam logic [3:0] MON_PARK = 4'hF;
@@ -126,13 +147,20 @@ module mon_sweep
   assign mon_en    = run | force_en;
   assign req_after = gray2_next(req);
   assign req_next  = (req_after == ack_s) ? gray2_next(req_after) : req_after;
+  assign lane_sum  = 18'(res[8+item[1]]) + 18'd65537 - 18'(avg);
+  assign lane_res  = lane_sum[17] ? 16'hffff : lane_sum[16:1];
+  assign nitem     = item + 4'd1;
+  // the selects of the reading after this one (a first; its swap follows): pairs 0..7, then the
+  // lanes (item[1] the lane, item[0] the reference: r0, then r0 + 4)
+  assign nsa       = nitem[3] ? {3'b100, nitem[1]} : nitem;
+  assign nsb       = nitem[3] ? {1'b0, lane_ref + {nitem[0], 2'b00}} : {1'b0, 3'(nitem + 4'd1)};
 
   assign answered   = (state == M_WAIT) && (ack_s == req);
   assign ev_start   = (state == M_IDLE) && start;
   assign ev_req     = (state == M_SETTLE) && (settle == SW'(MON_SETTLE_CYCLES - 1));
   assign ev_first   = answered && !swapped;
   assign ev_second  = answered && swapped;
-  assign ev_end     = ev_second && (item == 4'(MON_READINGS - 1));
+  assign ev_end     = ev_second && (item == 4'(MON_ITEMS - 1));
   assign ev_timeout = (state == M_WAIT) && !answered && (wait_cnt == '1);
 
   // state, request, selects and flags (reset)
@@ -178,17 +206,11 @@ module mon_sweep
           busy   <= 1'b0;
           done   <= 1'b1;
         end else begin
-          state <= M_SETTLE;
-          if (item + 4'd1 < 4'd8) begin
-            mon_sa <= item + 4'd1;
-            mon_sb <= {1'b0, 3'(item + 4'd2)};
-          end else if (item + 4'd1 == 4'd8) begin
-            mon_sa <= 4'd8;
-            mon_sb <= {1'b0, lane_ref};
-            l0_ovr <= 1'b1;
-          end else begin
-            mon_sa <= 4'd9;
-            mon_sb <= {1'b0, lane_ref};
+          state  <= M_SETTLE;
+          mon_sa <= nsa;
+          mon_sb <= nsb;
+          if (nitem == 4'd8) l0_ovr <= 1'b1;
+          if (nitem == 4'd10) begin
             l0_ovr <= 1'b0;
             l1_ovr <= 1'b1;
           end
@@ -228,11 +250,17 @@ module mon_sweep
       settle     <= '0;
     end
     if (ev_second) begin
-      swapped    <= 1'b0;
-      res[item]  <= avg;
-      near[item] <= first_near | near_ratio(refs);
-      ratio      <= refs;
-      if (item < 4'd8) sum <= sum + 19'(avg);
+      swapped <= 1'b0;
+      ratio   <= refs;
+      if (!item[3]) begin
+        res[item]  <= avg;
+        near[item] <= first_near | near_ratio(refs);
+        sum        <= sum + 19'(avg);
+      end else begin
+        // a lane's reading: R0 into its result, then R1 makes the mean
+        res[8+item[1]]  <= item[0] ? lane_res : avg;
+        near[8+item[1]] <= (item[0] && near[8+item[1]]) | first_near | near_ratio(refs);
+      end
       settle <= '0;
       if (!ev_end) item <= item + 1'b1;
     end

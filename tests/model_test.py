@@ -515,6 +515,66 @@ class MonitorCount(unittest.TestCase):
         with self.assertRaises(ValueError):
             monitor.errors(rows[:8])            # no lane
 
+    def lane_rows(self, x, r0, errs, offset=0.4, ph_err=(0, 1.0, 2.5, 0.5, -2.0, -1.0, 1.5, -0.5)):
+        """Eight adjacent pairs of the phases r T/8 + ph_err[r], and lane 0 at x ps against its two
+        references (LANE_REF_STEPS from r0): each reading its true distance + OFFSET + errs[ring]."""
+        T = self.T
+        ph = [r * T / 8 + ph_err[r] for r in range(8)]
+        rows = []
+        for k in range(8):
+            d = (ph[(k + 1) % 8] - ph[k]) % T
+            rows.append(dict(pair="ph%d" % k, kind="spacing", sa=k, sb=(k + 1) % 8, setoff_ps=d - T / 8,
+                             measurement_ps=d, reading_ps=d + offset))
+        for step in monitor.LANE_REF_STEPS:
+            r = (r0 + step) % 8
+            d = (ph[r] - x) % T
+            d = min(d, T - d)
+            rows.append(dict(pair="lane0@0-ph%d" % r, kind="lane_ref", sa=8, sb=r, setoff_ps=0,
+                             measurement_ps=d, reading_ps=d + offset + errs[r]))
+        return rows, ph
+
+    def test_lane_mean(self):
+        T = self.T
+        # the lane leads ph3 by 50 ps, ph7 (its other reference) lags it by 75.5 ps: errors +0.8 on
+        # ph3, -0.4 on ph7, with senses + and -: (0.8 + 0.4) / 2 = 0.6, whatever the common offset
+        errs = {3: 0.8, 7: -0.4}
+        for offset in (0.4, -1.3):
+            x = 3 * T / 8 + 0.5 - 50.0
+            rows, ph = self.lane_rows(x, 3, errs, offset)
+            lanes = []
+            fig = monitor.errors(rows, T, lanes)
+            self.assertEqual(len(lanes), 1)
+            e = lanes[0]
+            self.assertEqual((e["refs"], e["r0"]), ([3, 7], 3))
+            self.assertAlmostEqual(e["err_ps"], 0.6, delta=1e-9)
+            self.assertAlmostEqual(fig["lane_err_ps"], 0.6, delta=1e-9)
+            # the measurement: the lane's lead on the mean of ph3 and ph7 - T/2 (their errors +0.5
+            # and -0.5: the mean at 3 T/8), not on ph3 alone (50 ps)
+            self.assertAlmostEqual(e["measurement_ps"], 3 * T / 8 - x, delta=1e-9)
+            self.assertAlmostEqual(e["measurement_ps"], 49.5, delta=1e-9)
+            # the first reference alone: its error 0.8 ps (the offset taken off)
+            self.assertAlmostEqual(fig["lane_first_err_ps"], 0.8, delta=1e-9)
+        # the other sense: errors swapped between the two give -0.6
+        rows, ph = self.lane_rows(3 * T / 8 + 0.5 - 70.0, 3, {3: -0.4, 7: 0.8})
+        lanes = []
+        monitor.errors(rows, T, lanes)
+        self.assertAlmostEqual(lanes[0]["err_ps"], -0.6, delta=1e-9)
+        self.assertAlmostEqual(lanes[0]["measurement_ps"], 69.5, delta=1e-9)
+
+    def test_lane_mean_bad(self):
+        errs = dict((r, 0.0) for r in range(8))
+        rows, _ = self.lane_rows(3 * self.T / 8 - 50.0, 3, errs)
+        with self.assertRaises(ValueError):      # no period
+            monitor.errors(rows)
+        with self.assertRaises(ValueError):      # three references
+            monitor.errors(rows + [dict(rows[9], pair="lane0@0-ph1", sb=1)], self.T)
+        with self.assertRaises(ValueError):      # one reference
+            monitor.errors(rows[:-1], self.T)
+        with self.assertRaises(ValueError):      # a second reference that is not r0 + 4
+            monitor.errors(rows[:8] + [rows[8], dict(rows[9], sb=6, pair="lane0@0-ph6")], self.T)
+        with self.assertRaises(ValueError):      # a lane_ref pair of two ring phases
+            monitor.errors(rows[:8] + [dict(rows[8], sa=2)] + rows[9:], self.T)
+
     def test_memory(self):
         # grid sampling steps through the window in order, so each sample's previous decision is the
         # one just before it in phase: a rise is met after a 0 (rise0), a fall after a 1 (fall1).
