@@ -333,7 +333,9 @@ the 30-sample sweeps' run folders are gone, so no plot of their worst sample is 
 
 ## Phase monitor (bench `monitor`, schematic and model)
 
-mon_mux, mon_xor, mon_flop and mon_ring as transistors (spice/monitor.spice, 325 transistors).
+mon_mux, mon_xor, mon_flop and mon_ring as transistors, and since 2026-12-21 a phase_buf tap on each
+lane's way into mon_mux, so that a lane meets the multiplexer with a phase's edge (spice/monitor.spice,
+365 transistors; 325 before the taps).
 mon_flop is a StrongARM sense amplifier with matched output inverters and, since 2026-12-20, a hold
 latch after them (37 transistors; 23 without it): a transmission gate open while mon_clk is high
 and a clocked inverter holding while it is low, on a local clock of two inverters, so q takes each
@@ -345,7 +347,10 @@ in transistors (benches/monitor.tcl, part qwin, 2026-12-20; far arrivals): stabl
 it (mon_q -max 158 ps after the rise, -min 0). The latch leaves the flop's memory of its last
 decision at 0.005 / 0.012 / 0.008 ps (tt / ss / ff) and f_mon unchanged. mon_mux parks both outputs
 low at the select code 4'hF, which guphi_ctrl's sweep drives whenever no sweep runs; the sweep reads
-each pair both ways and stores the mean; each count also counts the reference cycles of its 2^16
+each pair both ways and stores the mean, and since 2026-12-21 reads each lane against two ring
+phases half a period apart, r0 (the one it leads nearest T/4) and r0 + 4, and keeps (R0 + T/2 -
+R1) / 2, so that the two references' multiplexer paths average (12 readings a sweep; over all four
+valid references the lanes read no better: docs/failures/2026-12-21-mon-lane-four-refs.md); each count also counts the reference cycles of its 2^16
 samples, and a reading whose ratio lies near 4096 p/q (q <= 12) is flagged in MONNEAR
 (docs/registers.md).
 
