@@ -310,26 +310,27 @@ guphi_ctrl's code on the reference clock meets in about one segment of eight (si
 pi_retime_ss_margin, pi_code_source_phase). A sample costs 9.0 to 11.0 CPU minutes, so CI runs 4 a
 corner.
 
-**30 samples at ss** (`make pi-mc-sweep CORNER=ss`: `PI_MC_SAMPLES=30 PI_MC_WORKERS=5 signoff sim
-signoff/guphi.toml pi_mc --corner ss`, the lane of commit 8d85bce, 2026-12-20 15:03-16:04 UTC, 278.2
-CPU minutes): **not met**. 7 of the 30 samples fail as circuits, a window's high pulse under 0.4 T
-(92.0 to 100.0 ps: seeds 1006, 1009, 1013, 1024 and 1027 in the first held window at code 0, 1016
-at code 4, 1030 at code 105), and sample 17 (seed 1017) reads DNL 1.075 LSB from code 50 (over the
-row's 1 LSB) and INL 3.79 ps static, 4.04 ps once a cycle, with a duty of 0.79. The 22 other
-samples: INL 1.14 to 3.15 ps, DNL 0.39 to 0.80 LSB, least high pulse 101.4 ps. The lane's duty
-spreads with mismatch in pi_out (docs/failures/2026-12-20-pi-ss-sweep.md); CI's samples 1 to 4 do
-not show it. **30 samples at tt** (`make pi-mc-sweep CORNER=tt` with PI_MC_WORKERS=7, the same
-lane, 2026-12-20 16:59-17:44 UTC, 227.8 CPU minutes): met, no circuit failure; INL 2.04 ps static
-(sample 10; 1.80 ps once a cycle), DNL 0.62 LSB (sample 12; 0.52 once a cycle), least high pulse
-104.2 ps (4 % over 0.4 T), latency 215 to 246 ps, lane power 0.471 mW. **30 samples at ff** (`make pi-mc-sweep CORNER=ff
-PI_MC_WORKERS=8`, commit 1bb6174, the lane's cells and pi_mc's measurement as at 8d85bce, 2026-12-21 13:29-14:03 UTC, the machine otherwise idle, 224.8 CPU
-minutes): met, no circuit failure; INL 1.98 ps static (sample 10; 1.91 ps once a cycle), DNL 0.49
-LSB (sample 10, static and once a cycle), least high pulse 111.3 ps, latency 200 to 220 ps, lane
-power 0.650 mW. `docs/plots/pi_inl_dnl_ff.png` is its worst sample (`make pi-plot CORNER=ff`,
-tools/plot_inl.py). `docs/plots/pi_inl_dnl_tt.png` is the present lane's worst of CI's 4 samples
-at tt (sample 1: INL 1.55 ps, DNL 0.41 LSB at its worst, sample 4; the CI run of 12585e8, drawn by
-`make pi-plot CORNER=tt PI_CSV=.../spec/pi_mc/tt/pi_mc_worst.csv`, tools/plot_inl.py, 2026-12-21);
-the 30-sample sweeps' run folders are gone, so no plot of their worst sample is drawn.
+**30 samples a corner** (`make pi-mc-sweep CORNER=C`: `PI_MC_SAMPLES=30 signoff sim
+signoff/guphi.toml pi_mc --corner C`, seeds 1001 to 1030), on the lane with the duty-cycle loop and
+the retiming from the earlier phase (the cells of commit 90c7bf7; pi_mc as at 5fe0389), 2026-12-21,
+beside the loop bench's and the monitor's runs:
+
+| corner | run | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | least high pulse (the jump's window) | latency | lane power | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| ss | PI_MC_WORKERS=6, 18:02-19:06 UTC | 2.14 ps, sample 27 (2.14); samples 0.81 to 2.14 | 0.70 LSB, sample 6 (0.60) | 115.6 ps (115.6) | 254.0 to 267.2 ps | 0.373 mW | 230.1 |
+| ff | PI_MC_WORKERS=8, 19:06-19:47 UTC | 1.46 ps, sample 14 (1.44); samples 0.74 to 1.46 | 0.49 LSB, sample 28 (0.48) | 117.6 ps (124.7) | 204.8 to 215.1 ps | 0.687 mW | 206.3 |
+
+Both met, no circuit failure. `docs/plots/pi_inl_dnl_ss.png` and `pi_inl_dnl_ff.png` are their
+worst samples (`make pi-plot`, tools/plot_inl.py). tt was not swept on this lane before the CI run
+(its cost: about 230 CPU minutes); two samples at tt in pi_mc's design-aid mode (the lane with two
+delay stages in pi_pulse, 2026-12-21) read INL 0.87 ps, DNL 0.35 LSB, least high pulse 126.5 ps.
+
+Before the duty-cycle loop (the lane of commit 8d85bce; docs/failures/2026-12-20-pi-ss-sweep.md):
+at ss 7 of 30 samples failed as circuits (a high pulse of 92.0 to 100.0 ps, under 0.4 T) and sample
+17 read DNL 1.075 LSB and INL 3.79 ps (278.2 CPU minutes, 2026-12-20); at tt 30 samples met (INL
+2.04 ps, DNL 0.62 LSB, least high pulse 104.2 ps, 2026-12-20); at ff 30 samples met (INL 1.98 ps,
+DNL 0.49 LSB, least high pulse 111.3 ps, 2026-12-21, commit 1bb6174). The samples' draws differ
+between the two lanes: the device walk holds 24 more transistors.
 
 ## Phase monitor (bench `monitor`, schematic and model)
 
