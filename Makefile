@@ -103,7 +103,7 @@ pi-linearity: netlists ## one lane's phase against code at CORNER, every 8th cod
 	$(call need_kit)
 	tclsh benches/pi_mc.tcl -corner $(CORNER) -codes step:8 -nominal 1
 
-pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; CI runs 4): about 290 CPU minutes a corner, PI_MC_WORKERS (default 5) processes
+pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; CI runs 4): about 206 to 230 CPU minutes a corner, PI_MC_WORKERS (default 5) processes
 	$(call need,signoff)
 	$(call need_kit)
 	PI_MC_SAMPLES=30 PI_MC_WORKERS=$(PI_MC_WORKERS) signoff sim $(CONFIG) pi_mc --corner $(CORNER) --out $(BUILD)/signoff/pi_mc_sweep_$(CORNER)

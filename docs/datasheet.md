@@ -107,21 +107,24 @@ and spur_dbc as at most the spectrum's floor where the sideband is not 10 dB abo
 40 reference cycles, Blackman-Harris, drift removed), with vc's ripple at fref times Kvco as a
 check.
 
-From the CI run of 8d85bce (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`,
-2026-12-20 16:05-16:53 UTC; PHI0 17.9 / -2.3 / 4.5 ps and maximum step 4 / 5 / 3 ps at tt / ss / ff):
+From the CI run of fd12e4b (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`,
+2026-12-21 19:51-20:50 UTC; the lanes with pi_out's duty-cycle loop, the monitor with its lane taps,
+949 devices; PHI0 17.9 / -2.3 / 4.5 ps and maximum step 4 / 5 / 3 ps at tt / ss / ff):
 
 | corner | band, pump code | vc* | Kvco | Icp | static error | step pulled in | freq_err_ppm (model) | drift over the window (model) | spur_dbc: sideband / floor / vc ripple | power_mw | step_err_pct | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 4 | 350.9 mV | 3.54 GHz/V | 18.82 uA | 10.32 ps | 6.54 ps | 79.2 (84.8) | -5.90 ps (-6.78) | -75.0 / -75.7 / -98.7 | 2.008 | 6.29 | 34.5 |
-| ss | 3, 5 | 312.4 mV | 3.62 GHz/V | 18.01 uA | 0.39 ps | -3.37 ps | 46.7, signed -46.7 (-43.2) | 3.40 ps (3.46) | -80.5 / -75.7 / -99.7 | 1.441 | 7.00 | 24.9 |
-| ff | 11, 3 | 303.3 mV | 3.33 GHz/V | 20.28 uA | -2.10 ps | 6.67 ps | 84.8 (88.3) | -6.59 ps (-7.06) | -85.2 / -78.1 / -90.7 | 2.734 | 3.25 | 38.7 |
+| tt | 7, 4 | 350.7 mV | 3.52 GHz/V | 18.82 uA | 10.92 ps | 6.02 ps | 77.0 (78.1) | -5.98 ps (-6.25) | -76.9 / -72.3 / -105.3 | 2.061 | 4.49 | 30.1 |
+| ss | 3, 5 | 312.4 mV | 3.66 GHz/V | 18.01 uA | 0.55 ps | -3.86 ps | 41.0, signed -41.0 (-49.4) | 3.21 ps (3.95) | -85.8 / -76.6 / -97.4 | 1.485 | 12.85 | 22.5 |
+| ff | 11, 3 | 303.2 mV | 3.32 GHz/V | 20.28 uA | -1.91 ps | 6.37 ps | 83.3 (84.4) | -6.73 ps (-6.75) | -84.2 / -80.4 / -90.2 | 2.804 | 4.84 | 34.9 |
 
 spur_dbc is the bound, the larger of sideband and floor (the sideband within 10 dB of the floor at
 every corner). The same figures came from the runs before CI of the same decks (a deck runs the same
-every time). In the CI run of 2bf8d32 (lanes apart at codes 0 and 45, 1076 devices, 5 / 5 / 3.2 ps)
+every time). In the CI run of 8d85bce (the lanes before the duty-cycle loop, no lane taps, 923
+devices): freq_err_ppm 79.2 / 46.7 / 84.8, step_err_pct 6.29 / 7.00 / 3.25, power 2.008 / 1.441 /
+2.734 mW, CPU 34.5 / 24.9 / 38.7 minutes. In the CI run of 2bf8d32 (lanes apart at codes 0 and 45, 1076 devices, 5 / 5 / 3.2 ps)
 freq_err_ppm read 79.0 / 30.8 / 83.8, step_err_pct 5.95 / 12.8 / 6.18, power 2.01 / 1.44 / 2.73 mW,
 CPU 53.5 / 33.9 / 58.9 minutes. step_err_pct moves by several points between two decks of the same circuit (19.7 %
-at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % in that of 2bf8d32, 6.29 % here; ss 5.2, 9.0, 12.8, 7.0 %): the
+at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % in that of 2bf8d32, 6.29 % in that of 8d85bce, 4.49 % here; ss 5.2, 9.0, 12.8, 7.0, 12.85 %): the
 step control's scatter, 0.1 to 0.2 ps a cycle in the transistor trace against a step of 3 to 7 ps
 (signoff/pending, loop_step_margin). Earlier runs (commit d9dbb36, the CI run of ffa4f67) are in
 the failure notes docs/failures/2026-12-20-loop-tt-step-size.md and 2026-12-20-loop-spur-floor.md.
@@ -290,25 +293,24 @@ transconductor that compares out's mean with its complement's, so that the offse
 2026-12-21-pi-dcc-loop-speed.md. After the schedule, pi_mc jumps the code 0 -> 50 in one window and
 checks that window like the others (jump_high_ps).
 
-| corner | samples | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | least high pulse | lane power | CPU minutes |
+| corner | samples | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | least high pulse (the jump's window) | lane power | CPU minutes |
 |---|---|---|---|---|---|---|
-| tt | 4 | 1.55 ps (1.42) | 0.41 LSB (0.32) | 116.2 ps | 0.508 mW | 41.8 |
-| ss | 4 | 2.47 ps (2.47) | 0.59 LSB (0.43) | 109.8 ps | 0.377 mW | 38.2 |
-| ff | 4 | 1.37 ps (1.32) | 0.32 LSB (0.32) | 119.4 ps | 0.704 mW | 36.9 |
-| tt, wire doubled | 1 | 1.67 ps | 0.36 LSB | | | |
-| ss, wire doubled | 1 | 3.17 ps | 0.58 LSB | | | |
-| ff, wire doubled | 1 | 1.41 ps | 0.28 LSB | | | |
+| tt | 4 | 1.34 ps (1.23) | 0.41 LSB (0.32) | 121.6 ps (126.0) | 0.501 mW | 33.8 |
+| ss | 4 | 1.67 ps (1.67) | 0.53 LSB (0.45) | 119.8 ps (121.5) | 0.376 mW | 33.4 |
+| ff | 4 | 1.28 ps (1.27) | 0.33 LSB (0.33) | 121.7 ps (129.4) | 0.693 mW | 34.8 |
 
-(`signoff sim signoff/guphi.toml pi_mc --corner C`, the lane of commit 7ed9015, 2026-12-20; the
-wire-doubled rows seed 1001 alone in pi_mc's design-aid mode with `-cwire 3e-16`.) Before the
-even/odd multiplexer and the retiming (4 samples, commit ee4e341): tt 1.47 ps and 0.81 LSB, ss 2.62
-ps and 1.39 LSB (missed), ff a circuit failure (a 97.7 ps high pulse at a segment boundary, seed
-1001, code 95). What is left: at ss the last leg switch lands about 15 ps before the earlier
-selected phase falls (nominal; 35 ps at tt, 45 at ff); a code that changes inside the 23 ps pulse
-at a boundary can show the code one step beyond for one cycle, which pi_mc never drives and which
-guphi_ctrl's code on the reference clock meets in about one segment of eight (signoff/pending,
-pi_retime_ss_margin, pi_code_source_phase). A sample costs 9.0 to 11.0 CPU minutes, so CI runs 4 a
-corner.
+(The CI run of fd12e4b, 2026-12-21: `signoff sim signoff/guphi.toml pi_mc --corner C` as signoff
+runs it.) Before the duty-cycle loop and the retiming from the earlier phase (the CI run of
+167379f, the lane of 7ed9015): tt 1.55 ps and 0.41 LSB, ss 2.47 ps and 0.59 LSB, ff 1.37 ps and
+0.32 LSB, least high pulse 116.2 / 109.8 / 119.4 ps, lane power 0.508 / 0.377 / 0.704 mW. With the
+wire doubled (seed 1001 alone in pi_mc's design-aid mode with `-cwire 3e-16`, the lane of 7ed9015,
+2026-12-20, not run on the present lane): tt 1.67 ps and 0.36 LSB, ss 3.17 ps and 0.58 LSB, ff
+1.41 ps and 0.28 LSB. What is left: the select pin at ff moves about 6 ps before the idle path's
+new phase has risen at its gate net (signoff/pending, pi_retime_select_ff); a code that changes
+inside the 23 ps pulse at a boundary can show the code one step beyond for one cycle, which pi_mc
+never drives and which guphi_ctrl's code on the reference clock meets in about one segment of eight
+(pi_code_source_phase, not built); the lane with its phases stopped is not simulated
+(pi_dcc_stopped_phases). A sample costs 7 to 8 CPU minutes alone, so CI runs 4 a corner.
 
 **30 samples a corner** (`make pi-mc-sweep CORNER=C`: `PI_MC_SAMPLES=30 signoff sim
 signoff/guphi.toml pi_mc --corner C`, seeds 1001 to 1030), on the lane with the duty-cycle loop and
@@ -362,24 +364,26 @@ bisection with the previous decision forced, the count model deciding each sampl
 after its previous decision, over f_mon swept +-3 % about its own (61 points) and at the exact
 ratios p/q in that span, readings that the logic's ratio check flags left out; its units run in
 three worker processes; every deck but park's from zero (uic), the lane decks with their retiming
-latches set at the sample's code (since a06677d: docs/failures/2026-12-21-mon-lane-deck-start.md).
-The CI run of 167379f (2026-12-21):
+latches and pi_out's duty-cycle loop set at the sample's code, run in for 6 ns (docs/failures/2026-12-21-mon-lane-deck-start.md);
+each lane read against r0 and r0 + 4 as the logic reads it. The CI run of fd12e4b (2026-12-21):
 
-| corner | err_ps (limit 1.5 ps) | spacing | lanes | at its own f_mon | f_mon | flop thresholds rise1 / rise0 / fall1 / fall0 | CPU minutes |
+| corner | err_ps (limit 1.5 ps) | spacing | lanes (against r0 alone) | at its own f_mon | f_mon | running / parked power | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 0.824 ps | 0.806 ps | 0.824 ps | 0.801 ps | 0.919 GHz | 10.580 / 10.582 / 10.668 / 10.664 ps | 26.6 |
-| ss | **1.642 ps** | 1.145 ps | **1.642 ps** | 1.615 ps | 0.601 GHz | 14.888 / 14.877 / 15.480 / 15.492 ps | 26.9 |
-| ff | 0.760 ps | 0.651 ps | 0.760 ps | 0.734 ps | 1.343 GHz | 8.028 / 8.031 / 8.036 / 8.043 ps | 27.1 |
+| tt | 1.057 ps | 0.797 ps | 1.057 ps (1.260) | 1.040 ps | 0.919 GHz | 104 / 46 uW | 41.4 |
+| ss | 1.257 ps | 1.117 ps | 1.257 ps (1.645) | 1.232 ps | 0.601 GHz | 88 / 42 uW | 40.9 |
+| ff | 0.659 ps | 0.659 ps | 0.536 ps (0.606) | 0.628 ps | 1.343 GHz | 132 / 54 uW | 41.7 |
 
-In the CI run of 12585e8, the decks from their operating points where these were found: 0.829 / 1.650 / 0.759
-ps, 40.7 to 41.4 CPU minutes a corner. At ss the worst reading is sample 3 (seed 3003), lane 0 at
-code 16 against ph3, at f_mon 0.5906 GHz: reduced decks at ss (2026-12-20, before the latch, when
-it read 1.657 ps) put it mostly on mon_mux's mismatch (1.15 ps) and the lane's slower output edge
-(0.40 ps) (docs/failures/2026-12-20-mon-lane-edge.md). At ff the worst reading is sample 6 (seed
-3006), lane 1 at code 27 against ph2. The count alone, on a fine sweep of 1201 frequencies with
-ideal pulses, errs by up to 0.68 / 3.47 / 1.59 ps at tt / ss / ff between the points the row reads, at ratios of q >= 13, and that
-figure hangs on f_mon to the ppm (signoff/pending, monitor_ring_ratio). The monitor draws 85 uW
-running at tt (70 at ss, 109 at ff) and 26 uW parked (24 at ss, 33 at ff).
+Met at every corner. In the CI run of 167379f (each lane against r0 alone, no taps): 0.824 /
+1.642 / 0.760 ps, the ss miss on sample 3 (seed 3003), lane 0 at code 16 against ph3, mostly
+mon_mux's mismatch (1.15 ps) and the lane's slower output edge (0.40 ps)
+(docs/failures/2026-12-20-mon-lane-edge.md). On the branch before the retiming pulse's last two
+delay stages the same bench read 0.818 ps at tt (1.255 at ss, 0.620 at ff): the tt worst moved by
+0.24 ps with them, not taken apart. The lanes' taps read them early (every lane error positive at tt
+and ff; without the taps they read late, 1.312 ps at ss: signoff/pending, monitor_tap_edge), and the
+monitor reads the mean of a lane's two edges, not its sampling edge (monitor_lane_sampling_edge).
+The count alone, on a fine sweep of 1201 frequencies with ideal pulses, errs by more than the row
+at ratios of q >= 13 between the points the row reads, and that figure hangs on f_mon to the ppm
+(signoff/pending, monitor_ring_ratio).
 
 **The nominal bench** (benches/monitor.tcl, `make mon-nominal`; a design aid, the row's bench
 until 2026-12-20): stand-in lane pulses, nominal devices, f_mon at its own value; err_ps 0.168 /
@@ -440,16 +444,19 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
 
 ## Not met, not built
 
-- **pi_samples**: 4 samples a corner in CI, not 30: a sample costs 9.0 to 11.0 CPU minutes, 30
-  about 280 to 290 CPU minutes a corner. **The 30-sample run at ss fails**: 7 samples a circuit
-  failure (high pulse under 0.4 T), one DNL of 1.075 LSB (above; docs/failures/2026-12-20-pi-ss-sweep.md);
-  at tt 30 samples meet (INL 2.04 ps, DNL 0.62 LSB, least high pulse 104.2 ps), and at ff (INL
-  1.98 ps, DNL 0.49 LSB, least high pulse 111.3 ps; 2026-12-21).
-- **monitor**: read by the specification's bench since 2026-12-20, it misses at ss (1.642 ps, mostly
-  mon_mux's mismatch) in the CI run of 167379f, and with the wire doubled at tt and ss (1.565 and
-  2.487 ps, by hand, before the bench's decks started from zero); tt 0.824 and ff 0.760 ps meet (above).
-- **flow_drc**: 22 markers of the kit's deck on the routed logic, all inside the kit's own cells
-  (none in the design's routing); the flow takes 53.3 CPU minutes against an aim of 20 (above).
+- **pi_samples**: 4 samples a corner in CI, not 30: a sample costs 7 to 8 CPU minutes alone, 30
+  about 206 to 230 CPU minutes a corner. On the lane with pi_out's duty-cycle loop, 30 samples meet
+  at ss (INL 2.14 ps, DNL 0.70 LSB, least high pulse 115.6 ps) and at ff (INL 1.46 ps, DNL 0.49
+  LSB, 117.6 ps) (above); tt's 30-sample run on this lane: TTSWEEP. Before the loop the ss run
+  failed (7 circuit failures, a DNL of 1.075 LSB: docs/failures/2026-12-20-pi-ss-sweep.md).
+- **monitor**: met at every corner by the specification's bench in the CI run of fd12e4b (1.057 /
+  1.257 / 0.659 ps); not run with the wire doubled on the present monitor (before it: 1.565 and
+  2.487 ps at tt and ss); the lanes' taps read them early and the sampling edge alone is not read
+  (signoff/pending, monitor_tap_edge, monitor_lane_sampling_edge).
+- **flow_drc**: 28 markers of the kit's deck on the routed logic in the CI run of fd12e4b: 26 inside
+  the kit's own cells and 2 at the top level (M1.S.6 and one the report names blank), which came
+  with the monitor's larger logic (none at the top level in the run of 167379f); the flow takes 35.9
+  CPU minutes against an aim of 20.
 - **The layout fault** (an M2 sliver after routing) is built and shown by hand, but is not a
   `[[fault]]` entry while flow_drc fails without it, which it does while the logic keeps rst_n's
   asynchronous reset on the kit's one asynchronous flop: the faults check holds two faults in
@@ -459,10 +466,11 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
 - **The loop's window**: it starts 4 reference cycles after the step, before the step has settled;
   freq_err_ppm reads the step's tail, beside the model's prediction of it (signoff/pending,
   loop_window_settled).
-- **The budget**: CI took 63.5 minutes on 8 cores in the run of 167379f, under the 75 aimed at,
-  but the benches that run at nice 19 stretch past the 45 minutes aimed at for one job (vco 57,
-  monitor 56, pi_mc 54, ring_mc 51: README, signoff/pending ci_budget).
+- **The budget**: CI took 58.7 minutes on 8 cores in the run of fd12e4b, under the 75 aimed at,
+  but the benches that run at nice 19 stretch past the 45 minutes aimed at for one job (monitor
+  55, pi_mc 49, vco 49: README, signoff/pending ci_budget).
 - **Wire doubled**: lock missed at tt (the bench's preset step), no loop figure at ss and ff, no
-  model figure at ss, the monitor's row bench missed at tt and ss with the wire doubled (above;
-  docs/margins.md's monitor figures are of the nominal bench).
+  model figure at ss, the monitor's row bench missed at tt and ss with the wire doubled before its
+  two references and taps, not run since (above; docs/margins.md's monitor figures are of the
+  nominal bench).
 - signoff/pending lists each, with the finds not yet mended.
