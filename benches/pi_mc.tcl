@@ -104,9 +104,10 @@
 # the retiming register and the even/odd multiplexer). A sample took 9.0 to 11.0 CPU
 # minutes in the runs below (539 to 658 CPU s, the longer ones beside other simulations), a corner
 # 36.9 to 41.8 CPU minutes (about 21 to 26 minutes of wall time on two workers). Samples under
-# signoff: PI_MC_SAMPLES, default 4; `make pi-mc-sweep` runs the specification's 30 (206 to 230 CPU
-# minutes a corner on the lane with pi_out's duty-cycle loop, 41 to 64 minutes of wall on 6 to 8
-# workers beside other runs, 2026-12-21), whose figures go in the datasheet. The row
+# signoff: PI_MC_SAMPLES, default 4; `make pi-mc-sweep` runs the specification's 30 (on the lane with
+# pi_out's duty-cycle loop, 2026-12-21: 135.7 CPU minutes and 20 minutes of wall at tt on 8 workers,
+# the machine otherwise idle; 206 to 230 CPU minutes and 41 to 64 minutes of wall at ff and ss on 8
+# and 6 workers beside other runs), whose figures go in the datasheet. The row
 # pi_samples (at least 30) stays pending while CI runs fewer.
 #
 # Results in the CI run of fd12e4b (2026-12-21, 4 samples, the lane with pi_out's duty-cycle loop and
@@ -115,8 +116,9 @@
 #   tt  inl_ps 1.34 (1.23)  dnl_lsb 0.41 (0.32)  least high pulse 121.6 ps  lane 0.501 mW  33.8 CPU min  126.0 ps
 #   ss  inl_ps 1.67 (1.67)  dnl_lsb 0.53 (0.45)  least high pulse 119.8 ps  lane 0.376 mW  33.4 CPU min  121.5 ps
 #   ff  inl_ps 1.28 (1.27)  dnl_lsb 0.33 (0.33)  least high pulse 121.7 ps  lane 0.693 mW  34.8 CPU min  129.4 ps
-# 30 samples (make pi-mc-sweep, the same lane, 2026-12-21): ss inl_ps 2.14, dnl_lsb 0.70, least high
-# pulse 115.6 ps (230.1 CPU min); ff 1.46, 0.49, 117.6 ps (206.3 CPU min): docs/datasheet.md.
+# 30 samples (make pi-mc-sweep, the same lane, 2026-12-21): tt inl_ps 1.40, dnl_lsb 0.57, least high
+# pulse 117.3 ps (135.7 CPU min); ss 2.14, 0.70, 115.6 ps (230.1 CPU min); ff 1.46, 0.49, 117.6 ps
+# (206.3 CPU min): docs/datasheet.md.
 # Earlier results (signoff sim signoff/guphi.toml pi_mc --corner C --out build/sim_pi_C, 4 samples, the lane
 # of commit 7ed9015 (later commits change comments only), 2026-12-20; static figures, once a cycle
 # in brackets; no circuit failure at any corner):

@@ -24,7 +24,7 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of fd12e4b (2026-12-21, .ci/run on a clean clone, 58.7 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending. 30 samples: the worst of pi_mc's figure over make pi-mc-sweep at ss and ff on the lane of 90c7bf7 (2026-12-21; tt not swept on this lane).
+Made by `tools/results_table.tcl` from the CI run of fd12e4b (2026-12-21, .ci/run on a clean clone, 58.7 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending. 30 samples: the worst of pi_mc's figure over make pi-mc-sweep at tt, ss and ff on the lane of 90c7bf7 (2026-12-21; tt after the CI run).
 
 | row | figure | limit | worst | 30 samples | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Made by `tools/results_table.tcl` from the CI run of fd12e4b (2026-12-21, .ci/ru
 | model_step | loop.step_err_pct | at most 20 % | 12.85 % (ss) | - | ss: 65.0 % | tt: 90.3 % (tt only) | met |
 | pi_inl | pi_mc.inl_ps | at most 4 ps | 1.673 ps (ss) | 2.136 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
 | pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5253 LSB (ss) | 0.6983 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
-| pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | 30 samples (ss) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
+| pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | 30 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
 | spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | - | ss: 17.0 % | ss: 15.6 % | met |
 | ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | - | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
 | monitor | monitor.err_ps | at most 1.5 ps | 1.257 ps (ss) | - | ss: 72.3 % | ss: 21.0 % | met |
@@ -118,7 +118,7 @@ a run ("timestep too small", which signoff voids) come and go with the exact seq
 points, and a deck runs the same every time (docs/failures/2026-12-20-loop-lane-pair-stops.md);
 with the hold latch the three corners ran to their end again (2026-12-20), and with pi_out's
 duty-cycle loop and the monitor's lane taps (2026-12-21, before CI and in this run).
-pi_mc runs 4 of its 30 samples a corner in CI (30 cost 206 to 230 CPU minutes a corner on the present
+pi_mc runs 4 of its 30 samples a corner in CI (30 cost 136 to 230 CPU minutes a corner on the present
 lane, `make pi-mc-sweep`: the datasheet and the table's "30 samples" column).
 
 The loop bench simulates the least its figures need. A band search of four open-loop runs of

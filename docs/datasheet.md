@@ -314,18 +314,18 @@ never drives and which guphi_ctrl's code on the reference clock meets in about o
 
 **30 samples a corner** (`make pi-mc-sweep CORNER=C`: `PI_MC_SAMPLES=30 signoff sim
 signoff/guphi.toml pi_mc --corner C`, seeds 1001 to 1030), on the lane with the duty-cycle loop and
-the retiming from the earlier phase (the cells of commit 90c7bf7; pi_mc as at 5fe0389), 2026-12-21,
-beside the loop bench's and the monitor's runs:
+the retiming from the earlier phase (the cells of commit 90c7bf7; pi_mc as at 5fe0389), 2026-12-21
+(ss and ff before CI beside the loop bench's and the monitor's runs, tt after CI):
 
 | corner | run | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | least high pulse (the jump's window) | latency | lane power | CPU minutes |
 |---|---|---|---|---|---|---|---|
+| tt | PI_MC_WORKERS=8, 20:50-21:10 UTC (after CI, the machine otherwise idle) | 1.40 ps, sample 27 (1.40); samples 0.60 to 1.40 | 0.57 LSB, sample 9 (0.50) | 117.3 ps (120.1) | 226.5 to 238.3 ps | 0.497 mW | 135.7 |
 | ss | PI_MC_WORKERS=6, 18:02-19:06 UTC | 2.14 ps, sample 27 (2.14); samples 0.81 to 2.14 | 0.70 LSB, sample 6 (0.60) | 115.6 ps (115.6) | 254.0 to 267.2 ps | 0.373 mW | 230.1 |
 | ff | PI_MC_WORKERS=8, 19:06-19:47 UTC | 1.46 ps, sample 14 (1.44); samples 0.74 to 1.46 | 0.49 LSB, sample 28 (0.48) | 117.6 ps (124.7) | 204.8 to 215.1 ps | 0.687 mW | 206.3 |
 
-Both met, no circuit failure. `docs/plots/pi_inl_dnl_ss.png` and `pi_inl_dnl_ff.png` are their
-worst samples (`make pi-plot`, tools/plot_inl.py). tt was not swept on this lane before the CI run
-(its cost: about 230 CPU minutes); two samples at tt in pi_mc's design-aid mode (the lane with two
-delay stages in pi_pulse, 2026-12-21) read INL 0.87 ps, DNL 0.35 LSB, least high pulse 126.5 ps.
+All three met, no circuit failure. `docs/plots/pi_inl_dnl_tt.png`, `pi_inl_dnl_ss.png` and
+`pi_inl_dnl_ff.png` are their worst samples (`make pi-plot`, tools/plot_inl.py). The CPU minutes
+depend on the load: tt ran alone, ss and ff beside other simulations.
 
 Before the duty-cycle loop (the lane of commit 8d85bce; docs/failures/2026-12-20-pi-ss-sweep.md):
 at ss 7 of 30 samples failed as circuits (a high pulse of 92.0 to 100.0 ps, under 0.4 T) and sample
@@ -444,10 +444,10 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
 
 ## Not met, not built
 
-- **pi_samples**: 4 samples a corner in CI, not 30: a sample costs 7 to 8 CPU minutes alone, 30
-  about 206 to 230 CPU minutes a corner. On the lane with pi_out's duty-cycle loop, 30 samples meet
+- **pi_samples**: 4 samples a corner in CI, not 30: a sample costs 4.5 to 8 CPU minutes, 30
+  136 to 230 CPU minutes a corner. On the lane with pi_out's duty-cycle loop, 30 samples meet
   at ss (INL 2.14 ps, DNL 0.70 LSB, least high pulse 115.6 ps) and at ff (INL 1.46 ps, DNL 0.49
-  LSB, 117.6 ps) (above); tt's 30-sample run on this lane: TTSWEEP. Before the loop the ss run
+  LSB, 117.6 ps) and at tt (INL 1.40 ps, DNL 0.57 LSB, 117.3 ps) (above). Before the loop the ss run
   failed (7 circuit failures, a DNL of 1.075 LSB: docs/failures/2026-12-20-pi-ss-sweep.md).
 - **monitor**: met at every corner by the specification's bench in the CI run of fd12e4b (1.057 /
   1.257 / 0.659 ps); not run with the wire doubled on the present monitor (before it: 1.565 and
