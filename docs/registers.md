@@ -140,7 +140,7 @@ write while a sweep runs is ignored.
 A lane's two references. The monitor reads well for a distance between T/8 and 3T/8 (16384 to
 49152). MONCFG.off names the first reference, r0 = (code[6:4] + off) mod 8, which software sets so
 that the lane leads it by T/8 to 3T/8, best by T/4 (off = 2, its reset value, for a lane whose own
-delay is small against T/8). The sweep reads the lane against r0 (R0, the lead L) and r0 + 4 (R1 =
+delay is small against T/8). The sweep reads the lane against r0 (R0: L, the time by which the lane leads it) and r0 + 4 (R1 =
 T/2 - L, as far from T/4 as R0). MONLANE = (R0 + 65536 - R1 + 1) / 2, saturated to 65535: the
 lane's lead on the mean of ph(r0) and ph(r0 + 4) - T/2 (dt = MONLANE x T / 131072, as for a pair).
 A delay of one reference's path through the multiplexer (its mismatch) moves MONLANE by half of
