@@ -12,7 +12,9 @@
 # (docs/failures/2026-12-20-mon-lane-edge.md). With each lane read against two references and
 # averaged, and through a tap (a phase_buf) into mon_mux, on main's lane of 5b9887a: 1.255, 0.818
 # and 0.620 ps at ss, tt and ff (commits f0e9f5b and d41eca2, the runs below), within the row at
-# every corner.
+# every corner. With each lane's sampling edge read as well (three static readings, MONEDGE), the
+# taps under a phase's load and the bench's phases through phase_buf: 0.897, 1.159 and 0.932 ps at
+# tt, ss and ff, each from a spacing pair, the lanes' edges within 0.735 ps (2026-12-21, below).
 # It was benches/monitor.tcl on the branch where it was built (the runs of 2026-12-20 in this
 # header); before that mon_accuracy.tcl and mon_dev.tcl.
 #
@@ -58,10 +60,15 @@
 #         at its end (after every part has printed its figures).
 #         Maximum step 1 ps; each run from zero.
 #   acc   8 mismatch samples, each two decks of spice/monitor.spice whole (mon_mux, mon_xor,
-#         mon_flop clocked by its own mon_ring). Ten 4 GHz inputs, each a pulse source (15 ps edges)
-#         through {1k*rscale} into two inverters (rvt, nfin 2 then 4), the pin loaded by
-#         {1f*cscale}: ph k (in k) at k T/8 + e_k, e = 0, 1.0, 2.5, 0.5, -2.0, -1.0, 1.5, -0.5 ps
-#         (eight unequal spacings, 31.25 + 1.0, 1.5, -2.0, -2.5, 1.0, 2.5, -2.0, 0.5 ps). Sample k
+#         mon_flop clocked by its own mon_ring). Eight 4 GHz phases as the chip makes them (since
+#         2026-12-21; src_lines): each a ring-like source (lib/phase_src.tcl, 17 mV/ps at vdd/2)
+#         behind 500 ohm into phase_buf, loaded by mon_mux and two lanes' pi_mux inputs (deck l:
+#         the real lane and a stand-in of pi_mux's input inverter; deck s: two stand-ins): ph k
+#         (in k) at k T/8 + e_k, e = 0, 1.0, 2.5, 0.5, -2.0, -1.0, 1.5, -0.5 ps
+#         (eight unequal spacings, 31.25 + 1.0, 1.5, -2.0, -2.5, 1.0, 2.5, -2.0, 0.5 ps); a lane
+#         pin that the real lane does not drive a pulse source (15 ps edges) through {1k*rscale}
+#         into two rvt inverters (nfin 2, 4) and {1f*cscale} (before 2026-12-21 every input so,
+#         the phases too). Sample k
 #         (seed 3000 + k) has the real lane (spice/lane.spice as it is: pi_mux, pi_pulse, 19 pi_ret,
 #         16 pi_leg, pi_out;
 #         its tail reference from the bias cell's ipi0, ibias and ipi1 into nmos_lvt nfin 8 diodes)
@@ -71,24 +78,31 @@
 #         both ways (a, b then b, a, as rtl/mon_sweep.sv reads them), stand-ins on both lane pins
 #         (the lane is simulated only where it is read); deck l: the lane against two ring phases,
 #         each both ways: r0, the one that the lane's expected phase (c T/128 + latency) leads by
-#         the nearest to T/4 (MONCFG.off's choice), and r0 + 4 (pairs).
-#         logic reads four of them, the last two pairs' one chosen by its reading against r0: the
-#         model chooses as the logic does, at each frequency; pairs). Every transistor of both decks (ngspice's expanded listing) gets delvtrand
+#         the nearest to T/4 (MONCFG.off's choice), and r0 + 4 (pairs); then the lane's three
+#         static readings, r0, r0 + 4 and the lane each against mon_mux's park code 15 (that
+#         path's output held low, so that the XOR gives the other input itself), each both ways
+#         (the input on path a, then on path b), as rtl/mon_sweep.sv reads them for the lane's
+#         sampling edge (10 pairs in deck l: 12.125 ns, 8.075 before the static readings). Every transistor of both decks (ngspice's expanded listing) gets delvtrand
 #         = vt_sigma x g (SIGNOFF_VT_SIGMA; g from a linear congruential generator and Box-Muller,
 #         the generator of ring_mc and pi_mc, one fixed order of device names a sample), by
 #         `alter` before the transient. The selects are PWL levels (20 ps edges, as the logic's
 #         outputs) through {2k*rscale}; en rises at 300 ps. Each pair holds HOLD = 1.7 periods after
 #         a run-in of LEAD = 24 in deck l (6 ns: pi_out's duty-cycle loop, since main's 5b9887a,
 #         settles in 5 to 6 ns from its start state; 3 before it) and LEAD_S = 1.5 in deck s; its
-#         window is the M = 1 whole period from the first rising edge of
-#         its a input at vdd/2 that comes 0.5 to 1.5 periods after its selects changed; the window
-#         and its 40 ps margins end before the next change; 1.5 periods of tail. Maximum step 2 ps
+#         window is the M = 1 whole period from SETTLE = 0.5 period after its selects changed; a
+#         static reading holds HOLD_S = 2.7 periods, its window from SETTLE_S = 1.5 periods after
+#         the change: a path just parked keeps its last level until its parked pair's level-1 node
+#         next goes high (cells/mon_mux.sch), up to about a period, which after 0.5 period read
+#         -10.3, -12.7 and +20.8 ps off in three of 48 static windows (tt, 2026-12-21; the logic
+#         waits MON_SETTLE_CYCLES of clk_ref, 64 ns, after every select change); the window
+#         and its 40 ps margins end before the next change (pair_times); 1.5 periods of tail. Maximum step 2 ps
 #         (acc_run's default; MON_ACC_TMAX, a design-check knob in ps that signoff never sets,
 #         sets another). Every deck runs from zero, deck l with its lane's 19 retiming latches set
 #         (.ic on each pi_ret's x, q and qb at the levels of the sample's code, and pi_out's duty-cycle
 #         loop at its start state: lane_ic).
 #   lat   (for acc) the lane alone, nominal, code 0, 6 periods from zero, its latches set at code 0
-#         (lane_ic), its out through the monitor's tap (a phase_buf, spice/monitor.spice): its latency
+#         (lane_ic), its out through the monitor's tap (a phase_buf, spice/monitor.spice, under its
+#         load there: a mon_mux input's stand-in and the two dummy pi_mux inputs): its latency
 #         modulo T (the tap's rising crossings against in0's over the last two periods), which places
 #         the lane's pair. Maximum step 2 ps.
 #   park  (for acc) spice/monitor.spice nominal with sa = sb = 4'hF and en low, the inputs running:
@@ -139,12 +153,21 @@
 # each moved by its nominal offset from r0), its measurement the same sum of the two pairs'
 # measurements; err = reading - measurement, the mean of the two pairs' errors with their senses,
 # in which O cancels (model/monitor.py, lane_mean).
+# The lane's sampling edge (its rising edge at the tap's output): a static reading's measurement is
+# half its input's high time at the mux input over the window (static_measure: the reading's scale,
+# a full count T/2); the lane's edge is E = R + SL - (S0 + S4) / 2 (MONEDGE, rtl/mon_sweep.sv), its
+# measurement the same sum of the transient's values: the lead of the lane's rising edge on the
+# mean of r0's rising edge and r0 + 4's less T/2 (model/monitor.py, lane_edge). The row reads both
+# of a lane's phases, its edge and its mean (lane_err_ps, err_ps over both).
 
 # Figures (ps unless named otherwise):
 #   err_ps           largest |err| over every pair read, every sample and every frequency (the row)
 #   err_ps_grid      the same over the 61 points alone; err_ps_nominal_f at f_mon itself
 #   spacing_err_ps, offset_err_ps, lane_err_ps   over the eight adjacent pairs, those of them set
-#                    off from T/8 (all eight), the lanes (each the mean of its two references)
+#                    off from T/8 (all eight), the lanes (each its edge and its mean of two)
+#   lane_edge_err_ps, lane_mean_err_ps  the lanes' edges alone, their means alone
+#   static_raw_err_ps  the largest |S - D_S| of the static readings (what the path and the flop
+#                    take off a lone pulse, before it cancels in E; a note)
 #   lane_first_err_ps  the lanes read against r0 alone (R0 - O - D0: the lane as the logic read it
 #                    before the mean of two; a note, from the same transients)
 #   raw_err_ps, lane_raw_err_ps  without O taken off; common_offset_abs_ps the largest |O|
@@ -174,6 +197,42 @@
 # laneL@C-mean-phA-phB, and its rows against each of its references, kind lane_ref, carry that
 # pair's own error, a note), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
 # unit's decks, logs, waveforms and NAME.result.
+#
+# The lanes' sampling edge read (three static readings a lane, MONEDGE), each tap under a phase's
+# load (spice/monitor.spice: two dummy pi_mux inputs) and the bench's phases through phase_buf
+# under their loads (src_lines), the lane of 34d24cf: `MON_SPEC_WORKERS=N signoff sim
+# signoff/guphi.toml monitor --corner C --out build/signoff/mon_C_pb` (ss: mon_ss_pb2), 2026-12-21,
+# one corner at a time beside the loop's three runs or the flow (load 6 to 8 on 8 cores):
+#   tt  22:44-22:53 UTC, 4 workers: err_ps 0.897 from a spacing pair (sample 6, seed 3006, ph3-ph4,
+#       f_mon 0.8972 GHz; spacing_err_ps 0.897), lane_err_ps 0.676 (the edges; lane_mean_err_ps
+#       0.241, lane_first_err_ps 0.552), err_ps_grid 0.859, err_ps_nominal_f 0.844. The lanes,
+#       samples 1..8, mean / edge: +0.19 / -0.14, -0.22 / +0.09, +0.12 / -0.32, -0.24 / -0.68,
+#       -0.20 / -0.25, +0.18 / -0.61, +0.07 / +0.34, -0.04 / -0.07. static_raw_err_ps 0.643;
+#       latency 244.88 ps; flop_agree 49, flop_disagree 0; 7 rejected (1 of the grid);
+#       power_run_uw 109.65, power_parked_uw 50.15; cpu_min 29.69, wall 9.0; 1168 devices.
+#   ss  22:54-23:03 UTC, 4 workers: err_ps 1.159 from a spacing pair (sample 6, ph3-ph4, 0.6022
+#       GHz; spacing_err_ps 1.159), lane_err_ps 0.735 (lane_mean_err_ps 0.471, lane_first_err_ps
+#       0.918), err_ps_grid 1.134, err_ps_nominal_f 1.117. Lanes, mean / edge: +0.33 / +0.56, +0.06
+#       / +0.57, -0.27 / -0.52, -0.44 / -0.73, -0.44 / -0.71, +0.15 / -0.66, -0.47 / -0.08, -0.33 /
+#       +0.66. static_raw_err_ps 1.135; latency 29.22 ps; power_run_uw 93.40, power_parked_uw
+#       46.19; cpu_min 28.34, wall 8.6.
+#   ff  23:05-23:12 UTC, 6 workers: err_ps 0.932 from a spacing pair (sample 6, ph3-ph4, 1.3448
+#       GHz), lane_err_ps 0.442 (lane_mean_err_ps 0.286, lane_first_err_ps 0.301), err_ps_grid
+#       0.932, err_ps_nominal_f 0.905. Lanes, mean / edge: +0.17 / -0.25, +0.15 / +0.16, +0.03 /
+#       -0.40, -0.04 / -0.29, -0.22 / -0.44, +0.18 / -0.25, -0.29 / -0.14, +0.10 / +0.27.
+#       static_raw_err_ps 0.654; latency 218.97 ps; power_run_uw 138.26, power_parked_uw 59.80;
+#       cpu_min 27.52, wall 6.5.
+#   The lanes now read of both signs at every corner (every mean positive before the two changes);
+#   the worst is a spacing pair at every corner, sample 6's ph3-ph4. Every device's draw moved with
+#   the deck's new devices (the same seeds; a new order of devices).
+#   Before the phases and the taps' loads (the edge read; the bench's phases its own driver, the
+#   taps under the mux alone; commit 34d24cf's circuits): tt 21:59-22:07 with the static readings'
+#   window 0.5 period after their change: err_ps 5.756, three of 48 static windows 10 to 21 ps off
+#   (docs/failures/2026-12-21-mon-static-park-settle.md); with it 1.5 periods after: tt
+#   (mon_tt_edge2, 22:08-22:17 UTC, 6 workers) err_ps 1.057 (lane_edge_err_ps 1.026,
+#   lane_mean_err_ps 1.057), ss (mon_ss_edge, 22:18-22:30) 1.480 from a lane's edge (sample 5,
+#   seed 3005, lane 0 at code 64 against ph7 and ph3, 0.5946 GHz, +1.48; lane_mean_err_ps 1.257,
+#   spacing_err_ps 1.117), cpu_min 36.80 and 35.53.
 #
 # The lane read against r0 and r0 + 4 and averaged (rtl/mon_sweep.sv), each lane through the
 # monitor's tap (a phase_buf, spice/monitor.spice; the lane measured at the tap's output, mon_mux's
@@ -436,6 +495,7 @@ if {![info exists ::monitor_test] && [info exists env(MON_BENCH)] && $env(MON_BE
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib lane_code.tcl]
+source [file join $here .. lib phase_src.tcl]
 
 set T 250.0                               ;# ps, the inputs' period (4 GHz)
 set PHERR {0 1.0 2.5 0.5 -2.0 -1.0 1.5 -0.5} ;# ps, the known errors of ph0..ph7: eight unequal spacings
@@ -447,15 +507,31 @@ set SWEEP_POINTS 61                       ;# in 0.1 % steps
 set LEAD 24                               ;# periods before the first pair in deck l (6 ns: pi_out's duty-cycle loop settles in 5 to 6 ns from lane_ic's start, its bias and latches sooner)
 set LEAD_S 1.5                            ;# the same in deck s (no lane)
 set SETTLE 0.5                            ;# periods after a select change to the window's start
+set SETTLE_S 1.5                          ;# the same for a static reading: a path just parked holds its last level until the parked pair's level-1 node next goes high (up to about a period; cells/mon_mux.sch)
 set M 1                                   ;# whole periods in a pair's window
 set HOLD 1.7                              ;# periods a pair: SETTLE, M, the 40 ps margin
+set HOLD_S 2.7                            ;# periods a static reading: SETTLE_S, M, the margin
 set TAIL 1.5                              ;# periods after the last pair (its q read after its clocks)
+set PARK 15                               ;# mon_mux's park code: that path's output held low, the static level (cells/mon_mux.sch)
 set sim_s 0.0
 set ndev 0
 
 # a clock driver: the pulse source's node through 1 kohm into two inverters (rvt, nfin 2 then 4)
 proc drv_subckt {} {
-    return {.subckt mdrv in out vdd vss
+    return {.subckt mon_pi_in in vdd vss
+N1 y in vss vss nmos_slvt l=20n nfin=2
+N2 y in vdd vdd pmos_slvt l=20n nfin=2
+C1 y vss {cwire}
+.ends mon_pi_in
+.subckt mon_mux_in in vdd vss
+N1 ya in vss vss nmos_slvt l=20n nfin=3
+N2 ya in vdd vdd pmos_slvt l=20n nfin=3
+N3 yb in vss vss nmos_slvt l=20n nfin=3
+N4 yb in vdd vdd pmos_slvt l=20n nfin=3
+C1 ya vss {cwire}
+C2 yb vss {cwire}
+.ends mon_mux_in
+.subckt mdrv in out vdd vss
 Nip1 m in vdd vdd pmos_rvt l=20n nfin=2
 Nin1 m in vss vss nmos_rvt l=20n nfin=2
 Nip2 out m vdd vdd pmos_rvt l=20n nfin=4
@@ -679,17 +755,31 @@ proc lane_lines {code out} {
 proc lane_ic {code vdd} {
     return [lane_code::latch_ic xlane $code $vdd][lane_code::dcc_ic xlane $vdd]
 }
-# the ten input sources: phases ph0..ph7 at k T/8 + e_k (in0..in7), and a stand-in lane output at
-# c T/128 + latency on a lane pin that the real lane does not drive
-proc src_lines {vdd ph pins} {
+# the ten input sources. Phases ph0..ph7 (in0..in7) at k T/8 + e_k, as the chip makes them: each
+# a ring-like source (lib/phase_src.tcl: a smooth wave of a ring node's 17 mV/ps at vdd/2, rising
+# through vdd/2 at ph + 100 ps) behind 500 ohm into the project's phase_buf (with its own 2 fF of
+# phase wire), its output loaded as a phase is in the chip: mon_mux's input (the monitor in the
+# deck), and two lanes' pi_mux inputs, NREAL of them real lanes in the deck and 2 - NREAL the
+# bench's stand-in of one (mon_pi_in: pi_mux's input inverter, slvt nfin 2/2, its output on
+# {cwire}); the buffers and stand-ins on vdr, outside the monitor's supply. A stand-in lane output
+# (in8, in9: a pin that the real lane does not drive) at c T/128 + latency: a pulse (15 ps edges)
+# through {1k*rscale} into the bench's driver (mdrv: two rvt inverters) and {1f*cscale} of wire
+# (its edges are never read: its tap's output feeds only the parked path's level 1).
+proc src_lines {vdd ph pins nreal} {
     global T
+    if {$nreal ni {0 1}} { error "monitor: $nreal real lanes on a phase: 0 or 1" }
     set d ""
+    set a [phase_src::shape_a $vdd [expr {$T * 1e-12}]]
     foreach k $pins {
-        # the rising edge at ph + 100 ps (modulo T, in [0, T)); a source whose waveform is high at
-        # t = 0 starts high and falls first, so that the DC point sees the phases as they run (a
-        # lane driven by eight equal levels sits at its balance point, where no operating point
-        # was found)
         set td [expr {fmod(fmod([lindex $ph $k] + 100.0, $T) + $T, $T)}]
+        if {$k < 8} {
+            append d "[phase_src::line Bp$k p$k $vdd [expr {$T * 1e-12}] $a [expr {$td * 1e-12}]]\n"
+            append d "Rp$k p$k pr$k 500\nXpb$k pr$k in$k vdr 0 phase_buf\n"
+            for {set j $nreal} {$j < 2} {incr j} { append d "Xq$k$j in$k vdr 0 mon_pi_in\n" }
+            continue
+        }
+        # a stand-in lane pin: a source whose waveform is high at t = 0 starts high and falls
+        # first, so that the lane pins start as they run
         if {$td > $T/2} {
             append d [format "Vs%d s%d 0 pulse(%g 0 %.4fp 15p 15p %gp %gp)\n" $k $k $vdd [expr {$td - $T/2}] [expr {$T/2-15}] $T]
         } else {
@@ -708,12 +798,13 @@ proc lane_latency {dir vdd} {
     set d [bench::deck_head "monitor bench: lane latency" {spice/lane.spice}]
     append d "\n.option method=trap gmin=1e-15\n[drv_subckt]\n.param vdd_dc=$vdd\n"
     append d "Vdd vdd 0 $vdd\nVdr vdr 0 $vdd\nVdl vdl 0 $vdd\n"
-    append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7}]
+    append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7} 1]
     append d [lane_lines 0 lout]
     append d [lane_ic 0 $vdd]
     # the lane's pin wire, then the monitor's tap (spice/monitor.spice), at whose output the
-    # monitor reads the lane
-    append d "Clo lout 0 {1f*cscale}\nXtap lout tapo vdd 0 phase_buf\n"
+    # monitor reads the lane, under its load there: a mon_mux input (two slvt inverters of nfin 3,
+    # its level-1 data devices on paths a and b) and the tap's two dummy pi_mux inputs
+    append d "Clo lout 0 {1f*cscale}\nXtap lout tapo vdd 0 phase_buf\nXtl0 tapo vdd 0 mon_pi_in\nXtl1 tapo vdd 0 mon_pi_in\nXtm tapo vdd 0 mon_mux_in\n"
     set tstop [expr {6*$T}]
     append d ".control\ntran 0.2p ${tstop}p 0 2p uic\nwrdata lat.dat v(in0) v(tapo)\n[tran_end]\n.endc\n.end\n"
     run $dir lat $d [expr {$tstop*1e-12}]
@@ -747,7 +838,7 @@ proc park_power {dir vdd lat} {
     set ph {}
     for {set k 0} {$k < 8} {incr k} { lappend ph [expr {$k*$T/8 + [lindex $PHERR $k]}] }
     lappend ph [expr {37*$T/128.0 + $lat}] [expr {94*$T/128.0 + $lat}]
-    append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7 8 9}]
+    append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7 8 9} 0]
     foreach X {a b} { for {set bit 0} {$bit < 4} {incr bit} { append d "Vsel$X$bit s$X$bit 0 $vdd\n" } }
     append d "Xmon in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 0 q sclk vdm 0 monitor\n"
     append d "Cq q 0 {1f*cscale}\nCsclk sclk 0 {1f*cscale}\n"
@@ -788,6 +879,10 @@ proc op_failed {txt} {
 # against two ring references (kind lane_ref), as rtl/mon_sweep.sv reads a lane: r0, the ring phase
 # that the lane's expected phase (c T/128 + latency) leads by the nearest to T/4 of the eight
 # (MONCFG.off's choice), then r0 + 4 (model/monitor.py's LANE_REF_STEPS).
+# Then the lane's three static readings (kind static), each an input against mon_mux's park code
+# 15 (that path's output held low, so that the XOR gives the other input itself), both ways, in
+# rtl/mon_sweep.sv's order: r0, r0 + 4, the lane (model/monitor.py's LANE_STATIC), named
+# laneL@C-static-phR and laneL@C-static-lane.
 proc pairs {code lane lat} {
     global PHERR T
     set P {}
@@ -807,7 +902,27 @@ proc pairs {code lane lat} {
         set nm "lane$lane@$code-ph$r"
         lappend P [list $nm lane_ref [expr {8 + $lane}] $r 0] [list $nm lane_ref $r [expr {8 + $lane}] 0]
     }
+    set park $::PARK
+    foreach pin [list $best [expr {($best + 4) % 8}] [expr {8 + $lane}]] {
+        set nm "lane$lane@$code-static-[expr {$pin < 8 ? "ph$pin" : "lane"}]"
+        lappend P [list $nm static $pin $park 0] [list $nm static $park $pin 0]
+    }
     return $P
+}
+
+# The transient measurement of a static reading (ps): half the mean high time of the input over
+# its rising edges in [w0, w1) (each to its next falling edge), the reading's scale (a full count
+# T/2: an input high h a period reads h / 2). r, f: its crossings at vdd/2 (ps). Fails unless
+# the window holds exactly m rising edges, each with its fall within a period.
+proc static_measure {r f w0 w1 T m} {
+    set hs {}
+    foreach tr [all_in $r $w0 $w1] {
+        set tf [first_in $f $tr [expr {$tr + $T}]]
+        if {$tf eq {}} { error "monitor: no falling edge within a period of the rising edge at $tr ps" }
+        lappend hs [expr {$tf - $tr}]
+    }
+    if {[llength $hs] != $m} { error "monitor: [llength $hs] rising edges of the input in the window, not $m" }
+    return [expr {[mean $hs] / 2.0}]
 }
 
 # every transistor of a deck by ngspice's name (its expanded listing, no analysis run)
@@ -819,14 +934,18 @@ proc deck_devices {dir name text} {
     if {![llength $devs]} { error "monitor: $name: the expanded listing holds no transistor" }
     return $devs
 }
-# DEVS with the monitor's lane taps' devices (n.xmon.xt0.*, n.xmon.xt1.*) moved to the end, each
-# group in its order
+# DEVS with the monitor's lane taps' devices (n.xmon.xt0.*, n.xmon.xt1.*) moved to the end, then
+# their loads' (n.xmon.ntl*), each group in its order
 proc tap_last {devs} {
-    set rest {}; set taps {}
+    set rest {}; set taps {}; set loads {}
     foreach d $devs {
-        if {[string match n.xmon.xt0.* $d] || [string match n.xmon.xt1.* $d]} { lappend taps $d } else { lappend rest $d }
+        if {[string match n.xmon.xt0.* $d] || [string match n.xmon.xt1.* $d]} {
+            lappend taps $d
+        } elseif {[string match n.xmon.ntl* $d]} {
+            lappend loads $d
+        } else { lappend rest $d }
     }
-    return [concat $rest $taps]
+    return [concat $rest $taps $loads]
 }
 # seeded Gaussian (a linear congruential generator and Box-Muller, the generator of ring_mc and pi_mc)
 proc rng_seed {s} { set ::rng [expr {($s * 2654435761 + 12345) % 2147483648}] }
@@ -842,11 +961,27 @@ proc draws {devs seed sigma} {
     return $out
 }
 
+# The start of each pair of P after a run-in of LEAD periods (ps: its selects change there), its
+# window's start w0 (SETTLE or SETTLE_S periods later: a static reading waits for its parked path)
+# and the end of the last pair: {{ts w0 tend} ... } and the end.
+proc pair_times {P lead} {
+    global T HOLD HOLD_S SETTLE SETTLE_S
+    set t [expr {$lead*$T}]
+    set out {}
+    foreach p $P {
+        set st [expr {[lindex $p 1] eq "static"}]
+        set te [expr {$t + ($st ? $HOLD_S : $HOLD)*$T}]
+        lappend out [list $t [expr {$t + ($st ? $SETTLE_S : $SETTLE)*$T}] $te]
+        set t $te
+    }
+    return [list $out $t]
+}
+
 # the deck of one sample: its circuit text (without the control block) and its stop time (ps)
 # WITH_LANE 1: the real lane on pin 8 + lane, a stand-in on the other; 0: stand-ins on both (the
 # spacing pairs' deck: the lane is simulated only where it is read)
 proc acc_circuit {vdd P code lane lat with_lane} {
-    global T PHERR HOLD TAIL
+    global T PHERR TAIL
     set LEAD [expr {$with_lane ? $::LEAD : $::LEAD_S}]
     set d [bench::deck_head "monitor bench: acc, lane $lane at code $code, real lane $with_lane" {spice/monitor.spice spice/lane.spice}]
     append d "\n.option method=trap gmin=1e-15\n[drv_subckt]\n.param vdd_dc=$vdd\n"
@@ -856,16 +991,15 @@ proc acc_circuit {vdd P code lane lat with_lane} {
     # a stand-in lane pin: the same code's ideal phase plus the latency
     lappend ph [expr {$code*$T/128.0 + $lat}] [expr {$code*$T/128.0 + $lat}]
     if {$with_lane} {
-        append d [src_lines $vdd $ph [list 0 1 2 3 4 5 6 7 [expr {9 - $lane}]]]
+        append d [src_lines $vdd $ph [list 0 1 2 3 4 5 6 7 [expr {9 - $lane}]] 1]
         append d [lane_lines $code in[expr {8 + $lane}]]
         append d [lane_ic $code $vdd]
         append d "Cl[expr {8 + $lane}] in[expr {8 + $lane}] 0 {1f*cscale}\n"
     } else {
-        append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7 8 9}]
+        append d [src_lines $vdd $ph {0 1 2 3 4 5 6 7 8 9} 0]
     }
     # selects: 4 bits each of sa and sb, PWL levels with 20 ps edges through 2 kohm
-    set tsw [expr {$HOLD*$T}]
-    set t0s [expr {$LEAD*$T}]
+    lassign [pair_times $P $LEAD] times tend
     foreach X {a b} idx {2 3} {
         for {set bit 0} {$bit < 4} {incr bit} {
             set pwl {}
@@ -873,7 +1007,7 @@ proc acc_circuit {vdd P code lane lat with_lane} {
             set i 0
             foreach p $P {
                 set v [expr {(([lindex $p $idx] >> $bit) & 1) ? $vdd : 0}]
-                set ts [expr {$t0s + $i*$tsw}]
+                set ts [lindex $times $i 0]
                 if {$i == 0} { lappend pwl 0 $v } elseif {$v != $prev} {
                     lappend pwl [format %gp $ts] $prev [format %gp [expr {$ts+20}]] $v
                 }
@@ -885,7 +1019,7 @@ proc acc_circuit {vdd P code lane lat with_lane} {
     append d "Ven ven 0 pwl(0 0 300p 0 320p $vdd)\nRen ven en {2k*rscale}\n"
     append d "Xmon in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 en q sclk vdm 0 monitor\n"
     append d "Cq q 0 {1f*cscale}\nCsclk sclk 0 {1f*cscale}\n"
-    set tstop [expr {$t0s + [llength $P]*$tsw + $TAIL*$T}]
+    set tstop [expr {$tend + $TAIL*$T}]
     return [list $d $tstop]
 }
 # One acc deck: its circuit CIRC, the draws ALTERS set by `alter`, a transient to TSTOP (ps) from
@@ -910,7 +1044,7 @@ proc acc_run {dir name vdd circ tstop alters} {
 # The model's input of one sample: each pair's measurement, window, crossings of y - yb, the clock
 # edges (the last one before the window first: its q is the decision before the window's) and q.
 proc acc_pairs {dir vdd P name lead} {
-    global T HOLD SETTLE M
+    global T M
     set LEAD $lead
     set cols [measure::read_wrdata [file join $dir $name.dat]]
     if {[llength $cols] != 14} { error "monitor: $name.dat has [llength $cols] columns, not 14" }
@@ -931,15 +1065,18 @@ proc acc_pairs {dir vdd P name lead} {
     set fmon_acc [expr {[llength $late] >= 3 ? [measure::mean_freq [lmap x $late {expr {$x*1e-12}}]] : {}}]
     set margin 40.0
     set rows {}
-    set i 0
-    foreach p $P {
+    lassign [pair_times $P $LEAD] times
+    foreach p $P tw $times {
         lassign $p pname kind sa sb so
-        set ts [expr {$LEAD*$T + $i*$HOLD*$T}]
-        incr i
-        set w0 [expr {$ts + $SETTLE*$T}]
+        lassign $tw ts w0 te
         set w1 [expr {$w0 + $M*$T}]
-        if {$w1 + $margin > $ts + $HOLD*$T} { error "monitor: $name: pair $pname: its window runs past the pair" }
-        set meas [pair_measure $X(R,$sa) $X(F,$sa) $X(R,$sb) $X(F,$sb) $w0 $w1 $T $M]
+        if {$w1 + $margin > $te} { error "monitor: $name: pair $pname: its window runs past the pair" }
+        if {$kind eq "static"} {
+            set pin [expr {$sa == $::PARK ? $sb : $sa}]
+            set meas [static_measure $X(R,$pin) $X(F,$pin) $w0 $w1 $T $M]
+        } else {
+            set meas [pair_measure $X(R,$sa) $X(F,$sa) $X(R,$sb) $X(F,$sb) $w0 $w1 $T $M]
+        }
         set lv [expr {[value_at $tp $y [expr {$w0 - $margin}]] > 0 ? 1 : 0}]
         set rs [all_in $yr [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
         set fs [all_in $yf [expr {$w0 - $margin}] [expr {$w1 + $margin}]]
@@ -1107,13 +1244,13 @@ proc gather_result {path name keys} {
     return $d
 }
 
-# The pairs file of sample K (OUT) from its decks' files S and L (header, 16 rows of s, 4 of l:
-# the lane against its two references both ways, in that order, as the model reads them). Fails
-# on a missing file, another header or another count of rows.
+# The pairs file of sample K (OUT) from its decks' files S and L (header, 16 rows of s, 10 of l:
+# the lane against its two references, then its three static readings, each both ways, in that
+# order, as the model reads them). Fails on a missing file, another header or another count of rows.
 proc merge_pairs {out s l} {
     set head "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
     set rows [list $head]
-    foreach f [list $s $l] n {16 4} {
+    foreach f [list $s $l] n {16 10} {
         if {![file isfile $f]} { error "monitor: no pairs file $f" }
         set fh [open $f r]; set txt [split [string trim [read $fh]] \n]; close $fh
         if {[lindex $txt 0] ne $head} { error "monitor: $f does not start with the pairs header" }
@@ -1212,8 +1349,9 @@ proc pool_run {dir nwk units cmd} {
 
 # The worst reading's sample, pair and frequency from the model's monitor.csv: the row of sample
 # SI (counted from 0, as the model's worst_sample) with the largest |err_ps|, of the rows the
-# figures read (kind spacing or lane; a lane's rows against each reference, kind lane_ref, are
-# notes: its reading is the row of kind lane, the mean of two).
+# figures read (kind spacing, lane or lane_edge; a lane's rows against each reference, kind
+# lane_ref, and its static readings, kind static, are notes: its readings are the rows of kind lane,
+# the mean of two, and lane_edge, its sampling edge).
 proc worst_row {csv si} {
     if {![file isfile $csv]} { error "monitor: no $csv" }
     set fh [open $csv r]; set lines [split [string trim [read $fh]] \n]; close $fh
@@ -1222,7 +1360,7 @@ proc worst_row {csv si} {
         set f [split $l ,]
         if {[llength $f] != 12} { error "monitor: $csv: a row without its 12 fields: $l" }
         lassign $f s fm pair - - - - - e kind
-        if {$s != $si || $kind eq "lane_ref"} continue
+        if {$s != $si || $kind in {lane_ref static}} continue
         if {![string is double -strict $e]} { error "monitor: $csv: err_ps is not a number: $l" }
         if {$best eq {} || abs($e) > abs([lindex $best 2])} { set best [list $pair $fm $e] }
     }

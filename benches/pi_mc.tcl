@@ -168,6 +168,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib bench.tcl]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib lane_code.tcl]
+source [file join $here .. lib phase_src.tcl]
 
 namespace eval pi_mc {
     variable ncode 128
@@ -186,16 +187,10 @@ namespace eval pi_mc {
 
 # The shape factor a of the phase sources vdd/2 (1 + tanh(a sin(w t)) / tanh(a)): the one whose
 # slope at vdd/2, vdd/2 a w / tanh(a), is srcslope (bisection; a/tanh(a) grows with a).
+# (lib/phase_src.tcl, the phase sources of this bench and of the monitor's)
 proc pi_mc::src_a {vdd T} {
     variable srcslope
-    set want [expr {$srcslope / ($vdd / 2.0 * 2 * 3.141592653589793 / $T)}]
-    if {$want <= 1.0} { error "pi_mc::src_a: a sine is already steeper than [expr {$srcslope * 1e-9}] mV/ps" }
-    set lo 1e-6; set hi 50.0
-    for {set i 0} {$i < 100} {incr i} {
-        set m [expr {($lo + $hi) / 2}]
-        if {$m / tanh($m) < $want} { set lo $m } else { set hi $m }
-    }
-    return [expr {($lo + $hi) / 2}]
+    return [phase_src::shape_a $vdd $T $srcslope]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -528,7 +523,7 @@ proc pi_mc::deck {p} {
     set a [src_a $vdd $T]
     for {set k 0} {$k < 8} {incr k} {
         set dl [expr {$k * $T / 8.0}]
-        append d "bp$k p$k 0 v = [format %.6g [expr {$vdd / 2.0}]] * (1 + tanh([format %.6g $a] * sin([format %.10g [expr {2 * 3.141592653589793 / $T}]] * (time - [format %.6e $dl]))) / [format %.8g [expr {tanh($a)}]])\n"
+        append d "[phase_src::line bp$k p$k $vdd $T $a $dl]\n"
         append d "rp$k p$k pr$k 500\n"
         append d "xpb$k pr$k ph$k vdd 0 phase_buf\n"
         append d "xq$k ph$k vdd 0 pi_mc_pi_in\nxm$k ph$k vdd 0 pi_mc_mon_in\n"

@@ -51,9 +51,28 @@ the two pairs' measurements: the lane's lead on the mean of its two references. 
 mean of the two pairs' errors with their senses (+, -), in which O cancels. A pair of kind lane
 (one reference, two rows) is read as a spacing pair is (e = R - O - D; benches/monitor.tcl).
 
+The lane's sampling edge (its rising edge; kind static, LANE_STATIC): the XOR's duty reads the
+mean of a lane's rising and falling edges, so the logic also reads three inputs each against the
+park code (mon_mux's code 15: that path's output held low, so that the XOR gives the other input
+itself), each both ways (the input on path a, then on path b): S0 = r0, S4 = r0 + 4, SL = the lane.
+Such a count is the input's high time h over T, so on the reading's scale (a full count T/2)
+S = h / 2; its measurement D_S is h / 2 of that input at the mux's input (the bench's). A lane's
+rising edge is its mean edge less h_L / 2, and the reading is a lead, so the lead of its rising
+edge on the mean of its references' rising edges (r0's, and r0 + 4's less T/2) is
+
+    E = R + SL - (S0 + S4) / 2                                                      (lane_edge)
+
+with its measurement D_E = D + D_SL - (D_S0 + D_S4) / 2 (the same sum of the transient's values:
+the lane's rising-edge lead on those references' rising edges). The path's and the flop's own
+distortion of a pulse (the same in the three static readings, read on the same two paths) cancel
+in SL - (S0 + S4) / 2, as the offset O cancels in R. e = E - D_E.
+
 Figures (ps): err_ps = largest |e| over every pair; spacing_err_ps over the eight adjacent pairs;
 offset_err_ps over those of them whose spacing is set off from T/8 by a known amount; lane_err_ps
-over the lanes; lane_first_err_ps over the lanes read against r0 alone (R0 - O - D0, a note: the
+over the lanes (each lane's edge E and, where read, its mean R: both are lane phases that the
+logic gives, MONEDGE and MONLANE); lane_edge_err_ps over the edges alone, lane_mean_err_ps over
+the means alone; static_raw_err_ps the largest |S - D_S| of the static readings (what the pulse's
+path and the flop take off a lone pulse, before it cancels in E; a note); lane_first_err_ps over the lanes read against r0 alone (R0 - O - D0, a note: the
 reading before the mean of two); raw_err_ps and lane_raw_err_ps the same without O taken off;
 common_offset_ps = O. count_quant_ps: the count's own quantisation at this f_mon: the largest |R - w| for ideal XOR
 pulses (two pulses of width w a period, w each pair's D) over 16 start phases t_0 = w0 + j T / 16.
@@ -72,8 +91,10 @@ that the check may pass (refs one count short of the first passing whole count, 
 
 PAIRS_CSV (written by the bench; every field required): pair,kind,sa,sb,setoff_ps,measurement_ps,
 w0_ps,level0,rises_ps,falls_ps,clk_ps,q. kind is spacing (one of the eight adjacent ring pairs, in
-order), lane_ref (a lane against one of its two references, in order) or lane (a lane against one
-reference); level0 is y - yb > 0 (1) or not (0) at w0 - MARGIN_PS; rises_ps and falls_ps are
+order), lane_ref (a lane against one of its two references, in order), lane (a lane against one
+reference) or static (an input against the park code 15, named PREFIX-static-lane or
+PREFIX-static-phR, PREFIX the lane's pairs' name before its last "-"; a lane read against its
+references needs its three); level0 is y - yb > 0 (1) or not (0) at w0 - MARGIN_PS; rises_ps and falls_ps are
 the crossings of y - yb within [w0 - MARGIN_PS, w0 + M T + MARGIN_PS], space-separated; clk_ps and
 q the clock's rising mid-swing instants in the window and the flop's output after each. A missing,
 empty or garbled file or field, crossings that do not alternate or a window without them, or a
@@ -220,6 +241,23 @@ def lane_mean(groups, period_ps):
     return comb("reading_ps"), comb("measurement_ps"), [g["ring"] for g in groups]
 
 
+# mon_mux's park code: that path's output held low (cells/mon_mux.sch), the static level a lone
+# input is read against
+PARK = 15
+# a lane's static readings, in the logic's order: r0, r0 + 4, the lane (rtl/mon_sweep.sv)
+LANE_STATIC = ("ref0", "ref4", "lane")
+
+
+def lane_edge(mean, statics):
+    """A lane's sampling (rising) edge as the logic computes it: E = R + SL - (S0 + S4) / 2, from
+    its mean (lane_mean's reading and measurement) and its three merged static readings (dicts with
+    reading_ps, measurement_ps, keyed by LANE_STATIC). Returns (reading_ps, measurement_ps)."""
+    if sorted(statics) != sorted(LANE_STATIC):
+        fail(f"monitor: a lane's static readings are {sorted(statics)}, not {sorted(LANE_STATIC)}")
+    comb = lambda m, key: m + statics["lane"][key] - (statics["ref0"][key] + statics["ref4"][key]) / 2.0
+    return comb(mean[0], "reading_ps"), comb(mean[1], "measurement_ps")
+
+
 def errors(rows, period_ps=None, lanes_out=None):
     """rows: dicts with pair, kind, setoff_ps, measurement_ps, reading_ps (a pair read both ways, a
     then b and b then a, has two rows of the same pair name: its reading is their mean). Adds
@@ -254,10 +292,11 @@ def errors(rows, period_ps=None, lanes_out=None):
     offset = (np.mean([r["reading_ps"] for r in spc]) - np.mean([r["measurement_ps"] for r in spc]))
     for m in merged:
         m["raw_err_ps"] = m["reading_ps"] - m["measurement_ps"]
-        m["err_ps"] = m["raw_err_ps"] - offset
+        # a static reading's own error is a note; O is the pairs' offset, not a lone pulse's
+        m["err_ps"] = m["raw_err_ps"] - (offset if m["kind"] != "static" else 0.0)
         for r in m["rows"]:
             r["raw_err_ps"] = r["reading_ps"] - r["measurement_ps"]
-            r["err_ps"] = r["raw_err_ps"] - offset
+            r["err_ps"] = r["raw_err_ps"] - (offset if m["kind"] != "static" else 0.0)
             r["pair_err_ps"] = m["err_ps"]
     # the lanes read against their references: one entry of kind lane each
     refs = [m for m in merged if m["kind"] == "lane_ref"]
@@ -268,29 +307,71 @@ def errors(rows, period_ps=None, lanes_out=None):
             fail(f"monitor: lane_ref pair {m['name']!r} is not a lane pin (8, 9) against a ring phase (0..7)")
         m["ring"] = min(sa, sb)
         by_lane.setdefault(max(sa, sb), []).append(m)
+    # the static readings, by their lane's name prefix: each an input against the park code
+    statics = {}
+    for m in merged:
+        if m["kind"] != "static":
+            continue
+        for r in m["rows"]:
+            if sorted((r["sa"], r["sb"])) != sorted((m["rows"][0]["sa"], m["rows"][0]["sb"])) \
+                    or (r["sa"] == PARK) == (r["sb"] == PARK) or max(r["sa"], r["sb"]) > PARK:
+                fail(f"monitor: static pair {m['name']!r} is not one input (0..9) against the park code {PARK}")
+        pin = min(m["rows"][0]["sa"], m["rows"][0]["sb"])
+        if pin > 9 or "-static-" not in m["name"]:
+            fail(f"monitor: static pair {m['name']!r} is not named PREFIX-static-WHAT for an input 0..9")
+        prefix, what = m["name"].rsplit("-static-", 1)
+        m["pin"] = pin
+        g = statics.setdefault(prefix, {})
+        if what in g:
+            fail(f"monitor: static reading {m['name']!r} given twice")
+        g[what] = m
     first_of = {}
     lanes = []
+    used_static = set()
     for pin, groups in by_lane.items():
         if period_ps is None:
             fail("monitor: a lane read against its references needs the period")
         rd, ms, used = lane_mean(groups, period_ps)
+        prefix = groups[0]["name"].rsplit("-", 1)[0]
         e = dict(kind="lane", setoff_ps=0, measurement_ps=ms, reading_ps=rd, rows=[], lane=pin - 8,
                  r0=groups[0]["ring"], refs=used, first=groups[0])
         e["raw_err_ps"] = rd - ms
         e["err_ps"] = e["raw_err_ps"]       # the signs of the two readings cancel the offset
-        e["name"] = "%s-mean-%s" % (groups[0]["name"].rsplit("-", 1)[0], "-".join("ph%d" % x for x in used))
+        e["name"] = "%s-mean-%s" % (prefix, "-".join("ph%d" % x for x in used))
         lanes.append(e)
+        # the lane's sampling edge, from its three static readings
+        g = statics.get(prefix)
+        if g is None:
+            fail(f"monitor: lane {prefix!r} has no static readings (the lane, r0, r0 + 4 against the park code)")
+        want = {"lane": pin, "ph%d" % used[0]: used[0], "ph%d" % used[1]: used[1]}
+        if sorted(g) != sorted(want) or any(g[w]["pin"] != p for w, p in want.items()):
+            fail(f"monitor: lane {prefix!r}'s static readings are {sorted(g)}, not {sorted(want)} "
+                 "(the lane and its two references)")
+        used_static.add(prefix)
+        er, em = lane_edge((rd, ms), {"ref0": g["ph%d" % used[0]], "ref4": g["ph%d" % used[1]], "lane": g["lane"]})
+        x = dict(kind="lane_edge", setoff_ps=0, measurement_ps=em, reading_ps=er, rows=[], lane=pin - 8,
+                 r0=used[0], refs=used, mean=e)
+        x["raw_err_ps"] = er - em
+        x["err_ps"] = x["raw_err_ps"]       # O cancels in R, the static offset in SL - (S0 + S4) / 2
+        x["name"] = "%s-edge-%s" % (prefix, "-".join("ph%d" % v for v in used))
+        e["edge"] = x
+        lanes.append(x)
         first_of[pin] = groups[0]
         if lanes_out is not None:
             lanes_out.append(e)
+            lanes_out.append(x)
+    for prefix in statics:
+        if prefix not in used_static:
+            fail(f"monitor: static readings {prefix!r} belong to no lane read against its references")
 
     def worst(sel, key="err_ps"):
         if not sel:
             fail("monitor: no pair of a kind the figures need")
         return max(abs(r[key]) for r in sel)
 
-    figs_pairs = [m for m in merged if m["kind"] != "lane_ref"] + lanes
-    lanes_all = [r for r in figs_pairs if r["kind"] == "lane"]
+    figs_pairs = [m for m in merged if m["kind"] not in ("lane_ref", "static")] + lanes
+    lanes_all = [r for r in figs_pairs if r["kind"] in ("lane", "lane_edge")]
+    st = [m for m in merged if m["kind"] == "static"]
     setoff = [r for r in spc if r["setoff_ps"] != 0]
     both = [m for m in merged if len(m["rows"]) == 2]
     swap = max((abs(m["rows"][0]["reading_ps"] - m["rows"][1]["reading_ps"]) for m in both), default=0.0)
@@ -299,6 +380,9 @@ def errors(rows, period_ps=None, lanes_out=None):
         "spacing_err_ps": worst(spc),
         "offset_err_ps": worst(setoff),
         "lane_err_ps": worst(lanes_all),
+        "lane_edge_err_ps": max((abs(r["err_ps"]) for r in lanes_all if r["kind"] == "lane_edge"), default=0.0),
+        "lane_mean_err_ps": max((abs(r["err_ps"]) for r in lanes_all if r["kind"] == "lane"), default=0.0),
+        "static_raw_err_ps": max((abs(m["raw_err_ps"]) for m in st), default=0.0),
         "raw_err_ps": worst(figs_pairs, "raw_err_ps"),
         "lane_raw_err_ps": worst(lanes_all, "raw_err_ps"),
         "common_offset_ps": float(offset),
@@ -323,8 +407,8 @@ def read_pairs(path):
             if any(r.get(c) is None for c in COLUMNS):
                 fail(f"monitor: {path}:{i}: a field is missing")
             kind = r["kind"].strip()
-            if kind not in ("spacing", "lane", "lane_ref"):
-                fail(f"monitor: {path}:{i}: kind {kind!r} is not spacing, lane or lane_ref")
+            if kind not in ("spacing", "lane", "lane_ref", "static"):
+                fail(f"monitor: {path}:{i}: kind {kind!r} is not spacing, lane, lane_ref or static")
             lv = r["level0"].strip()
             if lv not in ("0", "1"):
                 fail(f"monitor: {path}:{i}: level0 {lv!r} is neither 0 nor 1")
@@ -479,7 +563,7 @@ def sample_pass(task):
         agree += a
         disagree += b
         w = r["measurement_ps"]
-        if w < period_ps / 2:
+        if r["kind"] != "static" and w < period_ps / 2:
             for j in range(16):
                 qc = ideal_count(w, f_mon_hz, period_ps, j * period_ps / 16, n)
                 quant = max(quant, abs(reading_ps(qc, period_ps, n) - w))
@@ -496,10 +580,10 @@ def sample_pass(task):
         out = [[f"{f / 1e9:.6f}", r["pair"], r["sa"], r["sb"], f"{r['measurement_ps']:.4f}",
                 r["count"], f"{r['reading_ps']:.4f}", f"{r['pair_err_ps']:.4f}", r["kind"],
                 f"{r['setoff_ps']:g}", f"{r['raw_err_ps']:.4f}"] for r in rows]
-        # each lane's mean of two (its count on the logic's scale, T/2 = n)
+        # each lane's mean of two and its edge (their counts on the logic's scale, T/2 = n)
         out += [[f"{f / 1e9:.6f}", e["name"], 8 + e["lane"], e["r0"], f"{e['measurement_ps']:.4f}",
                  int(round(e["reading_ps"] / (period_ps / 2.0) * n)), f"{e['reading_ps']:.4f}", f"{e['err_ps']:.4f}",
-                 "lane", "0", f"{e['raw_err_ps']:.4f}"] for e in lanes]
+                 e["kind"], "0", f"{e['raw_err_ps']:.4f}"] for e in lanes]
         per_f.append((fi, f, fig, out))
     return agree, disagree, quant, per_f, rows
 
@@ -593,7 +677,8 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
     return fig, samples
 
 
-FIGURES = ("err_ps", "spacing_err_ps", "offset_err_ps", "lane_err_ps", "lane_first_err_ps", "raw_err_ps", "lane_raw_err_ps",
+FIGURES = ("err_ps", "spacing_err_ps", "offset_err_ps", "lane_err_ps", "lane_edge_err_ps", "lane_mean_err_ps",
+           "static_raw_err_ps", "lane_first_err_ps", "raw_err_ps", "lane_raw_err_ps",
            "common_offset_abs_ps", "swap_diff_ps", "swapped_pairs", "err_ps_nominal_f",
            "common_offset_ps_nominal_f", "worst_sample", "worst_f_mon_ghz", "count_quant_ps", "samples",
            "mc_samples", "f_points", "ratio_points", "edge_points", "rejected_points", "rejected_grid_points", "err_ps_grid", "flop_agree", "flop_disagree", "ratio_err_ps", "ratio_err_f_mon_ghz")

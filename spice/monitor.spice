@@ -10,9 +10,13 @@
 *             late by about 0.4 ps (docs/failures/2026-12-20-mon-lane-edge.md). The monitor reads a
 *             lane at its tap's output, as it reads a phase at phase_buf's output: the tap's delay
 *             (and its own offsets, which its seven first-stage units average) is outside the
-*             reading, a constant of the lane's phase at every code. Its load: one mon_mux input and
-*             phase_buf's own 2 fF wire (a phase's wire carries two pi_mux inputs more). The taps
-*             switch with the lanes, in mission mode too: the monitor's only power when parked.
+*             reading, a constant of the lane's phase at every code. Its load is a phase's: one
+*             mon_mux input, phase_buf's own 2 fF wire and, since 2026-12-21, two dummy pi_mux
+*             inputs (Ntl*: slvt inverters of nfin 2/2, the input inverter of pi_mux, each output on
+*             {cwire}), the two lanes' inputs that a phase drives besides the monitor: with only
+*             the mux and the wire on it the tap's edge was faster than a phase's and the lanes read
+*             early (docs/failures/2026-12-20-mon-lane-edge.md). The taps and their loads switch
+*             with the lanes, in mission mode too: the monitor's only power when parked.
 *   mon_mux   a = in(sa3:0), b = in(sb3:0); in0..in7 = ph0..ph7, in8 = tap0, in9 = tap1; codes 10..13
 *             alias (even: lane0, odd: lane1), 14 and 15 park a and b low (4'hF: no sweep running).
 *             Two paths of identical devices and loads.
@@ -29,9 +33,13 @@
 *             counter, which counts the ones of q over 2^16 clocks (in the logic, not here).
 *   Reading: duty = ones / 2^16, phase difference = duty * T/2 for |t_b - t_a| between 0 and T/2; a sweep
 *   picks pairs with |t_b - t_a| between T/8 and 3T/8 (every lane phase has such a ring phase), since the
-*   XOR's pulses (or the gaps between them) shorter than about 20 ps are read short.
+*   XOR's pulses (or the gaps between them) shorter than about 20 ps are read short. A lone input
+*   against a parked path (code 14 or 15 on the other select) reads its own high time h: ones / 2^16
+*   = h / T; the sweep reads each lane and its two references so, and gives the lane's sampling
+*   (rising) edge, MONEDGE = MONLANE + SL - (S0 + S4) / 2 (rtl/mon_sweep.sv), beside the mean of its
+*   edges that the XOR's duty reads (MONLANE).
 *   Ports yb (mon_xor) and db (mon_flop) are added to the leaf cells' interface; this level's ports are
-*   unchanged. 365 transistors: the two taps 40 (since 2026-12-21), mon_mux 224 (16 of them the park
+*   unchanged. 373 transistors: the two taps 40 and their loads 8 (since 2026-12-21), mon_mux 224 (16 of them the park
 *   logic), mon_xor 40, mon_flop 37 (21 until 2026-12-20, then 27 with a NOR2 latch on the sense
 *   amplifier's inverters, 23 without it, 37 with the hold latch after its output inverters since),
 *   mon_ring 24; capacitors: wire loads and mon_ring's five stage capacitors.
@@ -69,6 +77,20 @@
 .subckt monitor ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 en q sclk vdd vss
 xt0 lane0 tap0 vdd vss phase_buf
 xt1 lane1 tap1 vdd vss phase_buf
+* each tap's load as a phase's: the two lanes' pi_mux inputs that a phase drives besides mon_mux (pi_mux's
+* input inverter, slvt nfin 2/2), as dummies whose outputs carry only their own wire
+Ntl0an tl0a tap0 vss vss nmos_slvt l=20n nfin=2
+Ntl0ap tl0a tap0 vdd vdd pmos_slvt l=20n nfin=2
+Ctl0a tl0a vss {cwire}
+Ntl0bn tl0b tap0 vss vss nmos_slvt l=20n nfin=2
+Ntl0bp tl0b tap0 vdd vdd pmos_slvt l=20n nfin=2
+Ctl0b tl0b vss {cwire}
+Ntl1an tl1a tap1 vss vss nmos_slvt l=20n nfin=2
+Ntl1ap tl1a tap1 vdd vdd pmos_slvt l=20n nfin=2
+Ctl1a tl1a vss {cwire}
+Ntl1bn tl1b tap1 vss vss nmos_slvt l=20n nfin=2
+Ntl1bp tl1b tap1 vdd vdd pmos_slvt l=20n nfin=2
+Ctl1b tl1b vss {cwire}
 xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 a b vdd vss mon_mux
 xxor a b y yb vdd vss mon_xor
 xflop y yb sclk q vdd vss mon_flop

@@ -515,10 +515,17 @@ class MonitorCount(unittest.TestCase):
         with self.assertRaises(ValueError):
             monitor.errors(rows[:8])            # no lane
 
-    def lane_rows(self, x, r0, errs, offset=0.4, ph_err=(0, 1.0, 2.5, 0.5, -2.0, -1.0, 1.5, -0.5)):
+    def lane_rows(self, x, r0, errs, offset=0.4, ph_err=(0, 1.0, 2.5, 0.5, -2.0, -1.0, 1.5, -0.5),
+                  high=None, s_off=0.0, s_errs=None):
         """Eight adjacent pairs of the phases r T/8 + ph_err[r], and lane 0 at x ps against its two
-        references (LANE_REF_STEPS from r0): each reading its true distance + OFFSET + errs[ring]."""
+        references (LANE_REF_STEPS from r0): each reading its true distance + OFFSET + errs[ring];
+        then its three static readings (r0, r0 + 4, the lane against the park code), each h / 2 +
+        S_OFF + s_errs[input] (HIGH: the high times by input, ring phases 0..7 and the lane 8;
+        T/2 where not given). x and ph are the mean edges (the middle of each high time)."""
         T = self.T
+        high = dict(high or {})
+        s_errs = dict(s_errs or {})
+        h = lambda k: high.get(k, T / 2)
         ph = [r * T / 8 + ph_err[r] for r in range(8)]
         rows = []
         for k in range(8):
@@ -531,6 +538,10 @@ class MonitorCount(unittest.TestCase):
             d = min(d, T - d)
             rows.append(dict(pair="lane0@0-ph%d" % r, kind="lane_ref", sa=8, sb=r, setoff_ps=0,
                              measurement_ps=d, reading_ps=d + offset + errs[r]))
+        for pin, what in [(r0, "ph%d" % r0), ((r0 + 4) % 8, "ph%d" % ((r0 + 4) % 8)), (8, "lane")]:
+            for sa, sb in [(pin, monitor.PARK), (monitor.PARK, pin)]:
+                rows.append(dict(pair="lane0@0-static-" + what, kind="static", sa=sa, sb=sb, setoff_ps=0,
+                                 measurement_ps=h(pin) / 2, reading_ps=h(pin) / 2 + s_off + s_errs.get(pin, 0.0)))
         return rows, ph
 
     def test_lane_mean(self):
@@ -543,7 +554,7 @@ class MonitorCount(unittest.TestCase):
             rows, ph = self.lane_rows(x, 3, errs, offset)
             lanes = []
             fig = monitor.errors(rows, T, lanes)
-            self.assertEqual(len(lanes), 1)
+            self.assertEqual([x["kind"] for x in lanes], ["lane", "lane_edge"])
             e = lanes[0]
             self.assertEqual((e["refs"], e["r0"]), ([3, 7], 3))
             self.assertAlmostEqual(e["err_ps"], 0.6, delta=1e-9)
@@ -561,6 +572,83 @@ class MonitorCount(unittest.TestCase):
         self.assertAlmostEqual(lanes[0]["err_ps"], -0.6, delta=1e-9)
         self.assertAlmostEqual(lanes[0]["measurement_ps"], 69.5, delta=1e-9)
 
+    def test_lane_edge(self):
+        T = self.T
+        # the lane's mean edge 49.5 ps ahead of the mean of ph3 and ph7 - T/2; high 131 ps (6 ps over
+        # T/2), so its rising edge is 3 ps further ahead than its mean: 52.5 ps; ph3 high 127 ps and
+        # ph7 123 ps (their rising edges 1 ps and -1 ps from their means: the references' rising
+        # edges' mean at the mean edges' mean), so the edge's measurement is 49.5 + 3 = 52.5 ps
+        x = 3 * T / 8 + 0.5 - 50.0
+        high = {8: T / 2 + 6.0, 3: T / 2 + 2.0, 7: T / 2 - 2.0}
+        for s_off in (0.0, -0.9):
+            rows, _ = self.lane_rows(x, 3, {3: 0.0, 7: 0.0}, high=high, s_off=s_off)
+            lanes = []
+            fig = monitor.errors(rows, T, lanes)
+            m, e = lanes
+            self.assertAlmostEqual(m["measurement_ps"], 49.5, delta=1e-9)
+            self.assertAlmostEqual(e["measurement_ps"], 52.5, delta=1e-9)
+            self.assertAlmostEqual(e["reading_ps"], 52.5, delta=1e-9)      # the offset of a lone pulse cancels
+            self.assertAlmostEqual(fig["lane_edge_err_ps"], 0.0, delta=1e-9)
+            self.assertAlmostEqual(fig["static_raw_err_ps"], abs(s_off), delta=1e-9)
+            self.assertEqual(e["name"], "lane0@0-edge-ph3-ph7")
+        # the ref's ring phases high longer move the references' rising edges earlier, so the lane's
+        # edge leads them by less: ph3 and ph7 both T/2 + 4: 49.5 + 3 - 2 = 50.5
+        rows, _ = self.lane_rows(x, 3, {3: 0.0, 7: 0.0}, high={8: T / 2 + 6.0, 3: T / 2 + 4.0, 7: T / 2 + 4.0})
+        lanes = []
+        monitor.errors(rows, T, lanes)
+        self.assertAlmostEqual(lanes[1]["measurement_ps"], 50.5, delta=1e-9)
+        # errors on the static readings: the lane's +0.4 enters whole, a reference's -0.6 at half with
+        # its sign turned (+0.3): +0.7 on the edge, the mean untouched; the other order of signs -0.7
+        for se, want in (({8: 0.4, 7: -0.6}, 0.7), ({8: -0.4, 7: 0.6}, -0.7)):
+            rows, _ = self.lane_rows(x, 3, {3: 0.0, 7: 0.0}, high=high, s_errs=se)
+            lanes = []
+            fig = monitor.errors(rows, T, lanes)
+            self.assertAlmostEqual(lanes[1]["err_ps"], want, delta=1e-9)
+            self.assertAlmostEqual(lanes[0]["err_ps"], 0.0, delta=1e-9)
+            self.assertAlmostEqual(fig["lane_edge_err_ps"], 0.7, delta=1e-9)
+            self.assertAlmostEqual(fig["lane_mean_err_ps"], 0.0, delta=1e-9)
+            self.assertAlmostEqual(fig["lane_err_ps"], 0.7, delta=1e-9)
+            self.assertAlmostEqual(fig["err_ps"], 0.7, delta=1e-9)
+        # a mean error larger than the edge's is the lane's figure: both are read
+        rows, _ = self.lane_rows(x, 3, {3: 1.2, 7: 0.0}, s_errs={8: -0.3})
+        fig = monitor.errors(rows, T, [])
+        self.assertAlmostEqual(fig["lane_mean_err_ps"], 0.6, delta=1e-9)
+        self.assertAlmostEqual(fig["lane_edge_err_ps"], 0.3, delta=1e-9)
+        self.assertAlmostEqual(fig["lane_err_ps"], 0.6, delta=1e-9)
+
+    def test_lane_edge_bad(self):
+        T = self.T
+        rows, _ = self.lane_rows(3 * T / 8 - 50.0, 3, {3: 0.0, 7: 0.0})
+        st = [i for i, r in enumerate(rows) if r["kind"] == "static"]
+        self.assertEqual(len(st), 6)
+        with self.assertRaises(ValueError):      # no static readings
+            monitor.errors(rows[:st[0]], T)
+        with self.assertRaises(ValueError):      # the lane's static reading missing
+            monitor.errors(rows[:st[4]], T)
+        with self.assertRaises(ValueError):      # a static reading of a ring phase that is not a reference
+            monitor.errors(rows[:st[0]] + [dict(r, pair="lane0@0-static-ph2", sa=2 if r["sa"] == 3 else r["sa"],
+                                                sb=2 if r["sb"] == 3 else r["sb"]) for r in rows[st[0]:st[2]]]
+                           + rows[st[2]:], T)
+        with self.assertRaises(ValueError):      # a static reading against a ring phase, not the park code
+            monitor.errors(rows[:st[4]] + [dict(r, sb=5 if r["sb"] == monitor.PARK else r["sb"],
+                                                sa=5 if r["sa"] == monitor.PARK else r["sa"]) for r in rows[st[4]:]], T)
+        with self.assertRaises(ValueError):      # static readings of no lane
+            monitor.errors(rows + [dict(rows[st[0]], pair="lane1@0-static-ph3")], T)
+        with self.assertRaises(ValueError):      # a static reading given three times
+            monitor.errors(rows + [rows[st[5]]], T)
+
+    def test_static_count(self):
+        # one pulse a period, 131 ps of 250 (the input against the park code): the reading is h / 2
+        # on the pairs' scale (a full count T/2), 65.5 ps, not 131 and not T/2 - 65.5
+        step_ps = self.M * self.T / self.N
+        w0 = 1000.0
+        r = [w0 + 20.0 + k * self.T for k in range(self.M)]
+        f = [x + 131.0 for x in r]
+        c = monitor.count(w0, 0, r, f, self.grid_fmon(), (0.0, 0.0, 0.0, 0.0), self.T, self.M)
+        self.assertAlmostEqual(monitor.reading_ps(c, self.T), 65.5, delta=0.01)
+        c = monitor.count(w0, 0, r, f, self.grid_fmon(), (0.0, 0.0, 0.8, 0.8), self.T, self.M)
+        self.assertAlmostEqual(monitor.reading_ps(c, self.T), 65.1, delta=0.01)
+
     def test_lane_mean_bad(self):
         errs = dict((r, 0.0) for r in range(8))
         rows, _ = self.lane_rows(3 * self.T / 8 - 50.0, 3, errs)
@@ -569,9 +657,9 @@ class MonitorCount(unittest.TestCase):
         with self.assertRaises(ValueError):      # three references
             monitor.errors(rows + [dict(rows[9], pair="lane0@0-ph1", sb=1)], self.T)
         with self.assertRaises(ValueError):      # one reference
-            monitor.errors(rows[:-1], self.T)
+            monitor.errors(rows[:9] + rows[10:], self.T)
         with self.assertRaises(ValueError):      # a second reference that is not r0 + 4
-            monitor.errors(rows[:8] + [rows[8], dict(rows[9], sb=6, pair="lane0@0-ph6")], self.T)
+            monitor.errors(rows[:8] + [rows[8], dict(rows[9], sb=6, pair="lane0@0-ph6")] + rows[10:], self.T)
         with self.assertRaises(ValueError):      # a lane_ref pair of two ring phases
             monitor.errors(rows[:8] + [dict(rows[8], sa=2)] + rows[9:], self.T)
 

@@ -58,16 +58,36 @@ test pairs-1 {each pair twice, a and b swapped; the lane against the ring phase 
     set r [list [llength $P] [lindex $P 0] [lindex $P 1] [lindex $P 2]]
     # code 37 at a latency of 228.87 ps: 301.1 ps, 51.1 ps modulo T; it leads ph4 (125 ps) by 73.9
     # ps (11.4 from T/4) and ph3 by 42.6 (19.9): r0 = ph4, then ph0
-    lappend r [lrange $P 16 19] [lmap p [lrange $P 16 end] {lindex $p 3}]
+    lappend r [lrange $P 16 19] [lmap p [lrange $P 16 19] {lindex $p 3}]
+    # then r0, r0 + 4 and the lane against the park code 15, each both ways
+    lappend r [lrange $P 20 end]
     set r
-} -result {20 {ph0-ph1 spacing 0 1 1.0} {ph0-ph1 spacing 1 0 1.0} {ph1-ph2 spacing 1 2 1.5} {{lane0@37-ph4 lane_ref 8 4 0} {lane0@37-ph4 lane_ref 4 8 0} {lane0@37-ph0 lane_ref 8 0 0} {lane0@37-ph0 lane_ref 0 8 0}} {4 8 0 8}}
+} -result {26 {ph0-ph1 spacing 0 1 1.0} {ph0-ph1 spacing 1 0 1.0} {ph1-ph2 spacing 1 2 1.5} {{lane0@37-ph4 lane_ref 8 4 0} {lane0@37-ph4 lane_ref 4 8 0} {lane0@37-ph0 lane_ref 8 0 0} {lane0@37-ph0 lane_ref 0 8 0}} {4 8 0 8} {{lane0@37-static-ph4 static 4 15 0} {lane0@37-static-ph4 static 15 4 0} {lane0@37-static-ph0 static 0 15 0} {lane0@37-static-ph0 static 15 0 0} {lane0@37-static-lane static 8 15 0} {lane0@37-static-lane static 15 8 0}}}
 
 test pairs-2 {lane 1 reads on pin 9; another latency picks another first reference} -body {
     set P [pairs 94 1 100.0]
     # 94 T/128 + 100 = 283.6 ps, 33.6 modulo T: it leads ph3 (93.75) by 60.2 ps (2.3 from T/4),
     # ph4 by 91.4, ph2 by 28.9: r0 = ph3, then ph7
-    list [lrange $P 16 17] [lmap p [lrange $P 16 end] {expr {[lindex $p 2] == 9 ? [lindex $p 3] : "-"}}]
-} -result {{{lane1@94-ph3 lane_ref 9 3 0} {lane1@94-ph3 lane_ref 3 9 0}} {3 - 7 -}}
+    list [lrange $P 16 17] [lmap p [lrange $P 16 19] {expr {[lindex $p 2] == 9 ? [lindex $p 3] : "-"}}] \
+        [lmap p [lrange $P 20 end] {lrange $p 2 3}]
+} -result {{{lane1@94-ph3 lane_ref 9 3 0} {lane1@94-ph3 lane_ref 3 9 0}} {3 - 7 -} {{3 15} {15 3} {7 15} {15 7} {9 15} {15 9}}}
+
+test pair_times-1 {a pair holds 1.7 periods, its window 0.5 after its change; a static reading 2.7, its window 1.5 after} -body {
+    lassign [pair_times {{x lane_ref 8 4 0} {y static 4 15 0} {z static 15 4 0}} 2] t e
+    list $t $e
+} -result {{{500.0 625.0 925.0} {925.0 1300.0 1600.0} {1600.0 1975.0 2275.0}} 2275.0}
+
+test static_measure-1 {half the high time over the window's rising edges: not the high time, not the low time} -body {
+    # high 131 ps a period of 250, rising at 20 + k T
+    set r {20.0 270.0 520.0 770.0}
+    set f {151.0 401.0 651.0 901.0}
+    list [static_measure $r $f 0.0 500.0 250.0 2] [static_measure {20.0 270.0} {153.0 399.0} 0.0 500.0 250.0 2]
+} -result {65.5 65.5}
+
+test static_measure-2 {a window without its rising edges, or a rise without its fall, fails} -body {
+    list [catch {static_measure {20.0} {151.0} 0.0 500.0 250.0 2}] [catch {static_measure {20.0 270.0} {151.0} 0.0 500.0 250.0 2}] \
+        [catch {static_measure {} {} 0.0 500.0 250.0 1}]
+} -result {1 1 1}
 
 test thr_a_pwl-1 {the forced cycle: a held across clock 0 where d must be 1 for rise, 0 for fall} -body {
     set r {}
@@ -91,14 +111,14 @@ test draws-1 {the same seed gives the same draws, another seed others, sigma set
     list [expr {$a eq $b}] [expr {$a eq $c}] [expr {abs($m) < 0.001}] [expr {abs($sd - 0.015) < 0.0015}] [lindex $a 0]
 } -result {1 0 1 1 n.x0}
 
-test tap_last-1 {the lane taps' devices draw last, each group in its order; the others keep their draws} -body {
-    set devs {n.xmon.xmux.n1 n.xmon.xt0.na0p n.xlane.x1 n.xmon.xt1.nb0n n.xmon.xt0.na0n n.xmon.xflop.n2 n.xmon.xt2.n1}
+test tap_last-1 {the lane taps' devices draw last, then their loads', each group in its order; the others keep their draws} -body {
+    set devs {n.xmon.xmux.n1 n.xmon.ntl0an n.xmon.xt0.na0p n.xlane.x1 n.xmon.xt1.nb0n n.xmon.xt0.na0n n.xmon.xflop.n2 n.xmon.xt2.n1}
     set t [tap_last $devs]
     set a [draws $devs 3003 0.015]
     set b [draws $t 3003 0.015]
-    # the first devices of both orders draw alike until the first tap
+    # the first devices of both orders draw alike until the first tap or load
     list $t [expr {[lindex $a 1] == [lindex $b 1]}] [expr {[dict get $b n.xlane.x1] == [lindex [draws {n.xmon.xmux.n1 n.xlane.x1} 3003 0.015] 3]}]
-} -result {{n.xmon.xmux.n1 n.xlane.x1 n.xmon.xflop.n2 n.xmon.xt2.n1 n.xmon.xt0.na0p n.xmon.xt1.nb0n n.xmon.xt0.na0n} 1 1}
+} -result {{n.xmon.xmux.n1 n.xlane.x1 n.xmon.xflop.n2 n.xmon.xt2.n1 n.xmon.xt0.na0p n.xmon.xt1.nb0n n.xmon.xt0.na0n n.xmon.ntl0an} 1 1}
 
 test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its complement, all 19 latches' 57 nodes and pi_out's 10 (67)} -body {
     # code 37: segment 2 (Gray 3: s0 = s1 = 1, s2 = 0), step 5 in an even segment: t0..t4 = 1
@@ -129,7 +149,7 @@ test acc_circuit-1 {deck l sets its lane's latches (the sample's code) and pi_ou
     list [expr {[string first [lane_ic 37 0.7] $cl] >= 0}] [regexp -all {\n\.ic } $cl] [regexp -all {\.ic } $cs] [regexp -all {Xlane } $cs] $tl $ts
 } -cleanup {
     unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
-} -result {1 2 0 0 8075.0 7550.0}
+} -result {1 2 0 0 12125.0 7550.0}
 
 # ---- the workers' results -------------------------------------------------------------------------
 set ::wtmp [file join [tcltest::temporaryDirectory] monitor_spec_pool]
@@ -197,23 +217,23 @@ proc ::prows {n tag} {
     for {set i 0} {$i < $n} {incr i} { lappend o "$tag$i,spacing,0,1,1,32.25,100.0,0,1 2,3 4,5,1" }
     return [join $o \n]
 }
-test merge_pairs-1 {a sample's pairs: the header, s's 16 rows, then l's 4} -body {
+test merge_pairs-1 {a sample's pairs: the header, s's 16 rows, then l's 10} -body {
     set s [wfile s.csv "$::phead\n[prows 16 s]\n"]
-    set l [wfile l.csv "$::phead\n[prows 4 l]\n"]
+    set l [wfile l.csv "$::phead\n[prows 10 l]\n"]
     set out [merge_pairs [file join $::wtmp m.csv] $s $l]
     set fh [open $out r]; set lines [split [string trim [read $fh]] \n]; close $fh
     list [llength $lines] [expr {[lindex $lines 0] eq $::phead}] [lindex [split [lindex $lines 1] ,] 0] [lindex [split [lindex $lines 16] ,] 0] [lindex [split [lindex $lines 17] ,] 0] [lindex [split [lindex $lines end] ,] 0]
-} -result {21 1 s0 s15 l0 l3}
+} -result {27 1 s0 s15 l0 l9}
 
 test merge_pairs-2 {a missing file, a row short (of s or of l), another header or a short row fails} -body {
     set s [wfile s.csv "$::phead\n[prows 16 s]\n"]
-    set l [wfile l.csv "$::phead\n[prows 4 l]\n"]
+    set l [wfile l.csv "$::phead\n[prows 10 l]\n"]
     set r {}
     lappend r [catch {merge_pairs [file join $::wtmp m.csv] [file join $::wtmp none.csv] $l}]
     lappend r [catch {merge_pairs [file join $::wtmp m.csv] [wfile s15.csv "$::phead\n[prows 15 s]\n"] $l}]
-    lappend r [catch {merge_pairs [file join $::wtmp m.csv] $s [wfile l2.csv "$::phead\n[prows 2 l]\n"]}]
-    lappend r [catch {merge_pairs [file join $::wtmp m.csv] $s [wfile lh.csv "pair,kind\n[prows 4 l]\n"]}]
-    lappend r [catch {merge_pairs [file join $::wtmp m.csv] $s [wfile lr.csv "$::phead\nl0,spacing,0\n[prows 3 l]\n"]}]
+    lappend r [catch {merge_pairs [file join $::wtmp m.csv] $s [wfile l2.csv "$::phead\n[prows 4 l]\n"]}]
+    lappend r [catch {merge_pairs [file join $::wtmp m.csv] $s [wfile lh.csv "pair,kind\n[prows 10 l]\n"]}]
+    lappend r [catch {merge_pairs [file join $::wtmp m.csv] $s [wfile lr.csv "$::phead\nl0,spacing,0\n[prows 9 l]\n"]}]
 } -result {1 1 1 1 1}
 
 # stand-in workers for pool_run: this script with DIR RESULT NAME KIND ARGS; by its name, a unit
@@ -294,8 +314,10 @@ test worst_row-1 {the worst row of a sample: the largest |err|, a negative one o
     # a lane's row against one of its references (kind lane_ref) is a note, not a reading: its -3.0
     # is passed over for the mean's -1.1
     set c [wfile c.csv "$head\n2,0.61,lane0@16-ph3,8,3,60,1,60,-3.0,lane_ref,0,-3.0\n2,0.62,ph1-ph2,1,2,32,1,32,0.9,spacing,1,0.9\n2,0.61,lane0@16-mean-ph3-ph7,8,3,60,1,60,-1.1,lane,0,-1.1\n"]
-    list [worst_row $a 2] [worst_row $b 2] [catch {worst_row $a 5}] [worst_row $c 2]
-} -result {{lane0@16-ph3 0.61 -1.6} {lane0@16-ph3 0.61 -1.6} 1 {lane0@16-mean-ph3-ph7 0.61 -1.1}}
+    # a static reading (kind static) is a note too; a lane's edge (kind lane_edge) is a reading
+    set e [wfile e.csv "$head\n2,0.61,lane0@16-static-lane,8,15,64,1,64,-2.5,static,0,-2.5\n2,0.61,lane0@16-mean-ph3-ph7,8,3,60,1,60,-1.1,lane,0,-1.1\n2,0.61,lane0@16-edge-ph3-ph7,8,3,61,1,61,1.3,lane_edge,0,1.3\n"]
+    list [worst_row $a 2] [worst_row $b 2] [catch {worst_row $a 5}] [worst_row $c 2] [worst_row $e 2]
+} -result {{lane0@16-ph3 0.61 -1.6} {lane0@16-ph3 0.61 -1.6} 1 {lane0@16-mean-ph3-ph7 0.61 -1.1} {lane0@16-edge-ph3-ph7 0.61 1.3}}
 
 file delete -force $::wtmp
 

@@ -89,3 +89,22 @@
   slvt nfin 2 inverters (a pi_mux input each; `... --out build/signoff/mon_ss_tapload`, 18:59-19:14
   UTC): err_ps 1.063 ps, from a spacing pair (lane_err_ps 1.001, lane errors -0.08 to +1.00;
   against r0 alone 1.170). Not run at tt and ff, so not built in.
+- Fix (2026-12-21, 22:33 to 23:20 UTC), two changes made together:
+  - the circuit: each tap carries a phase's load, its two dummy pi_mux inputs (slvt inverters of
+    nfin 2/2, each output on {cwire}) beside the mon_mux input and phase_buf's 2 fF wire
+    (spice/monitor.spice, 8 transistors: 373);
+  - the row's bench: its phases come as the chip's do, each a ring-like source (17 mV/ps at vdd/2,
+    lib/phase_src.tcl, pi_mc's) behind 500 ohm into phase_buf, loaded by mon_mux and two lanes'
+    pi_mux inputs (the real lane's and a stand-in, or two stand-ins in the spacing deck), in place
+    of the bench's driver of two rvt inverters into 1 fF; the latency deck's tap under the tap's
+    load (benches/monitor_spec.tcl, src_lines, lane_latency). Every device's draw moved with the
+    deck (the same seeds, a new order of devices).
+  With the lanes' sampling edge read too (docs/failures/2026-12-21-mon-static-park-settle.md),
+  `MON_SPEC_WORKERS=4..6 signoff sim signoff/guphi.toml monitor --corner C --out
+  build/signoff/mon_C_pb` (ss: mon_ss_pb2), one corner at a time: err_ps 0.897 / 1.159 / 0.932 ps at tt /
+  ss / ff, each from a spacing pair; the lanes' edges 0.676 / 0.735 / 0.442 ps, their means 0.241 /
+  0.471 / 0.286 ps, of both signs at every corner (ss, samples 1..8, mean / edge: +0.33 / +0.56, +0.06
+  / +0.57, -0.27 / -0.52, -0.44 / -0.73, -0.44 / -0.71, +0.15 / -0.66, -0.47 / -0.08, -0.33 / +0.66).
+  Before the two changes, with the edge read, the same bench read 1.057 / 1.480 ps at tt / ss
+  (build/signoff/mon_C_edge2, mon_ss_edge), the ss worst a lane's edge (+1.48) and every lane's
+  mean positive. The two changes were not run apart.
