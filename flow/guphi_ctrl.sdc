@@ -98,13 +98,14 @@ set_false_path -hold -from [get_ports rst_n]
 # Its window about the clock at the port, so that the flow times it against the real tree (no
 # reference pin). From the monitor's flop with its hold latch (mon_flop of 37 devices), measured on
 # transistors at sclk (the monitor bench's part qwin, `MON_PARTS="ring aper qwin" signoff sim
-# signoff/guphi.toml monitor --corner C`, 2026-12-20, tt and ss; ff was not yet measured): after
-# sclk rises q first changes 24.2 ps (tt) / 34.5 ps (ss) and settles by 83.1 / 120.8 ps, or by
-# 130.9 / 158.0 ps when its input arrives within 0.4 to 3 ps of the sampling instant; after sclk
-# falls q holds (at most 2.7 mV of excursion) until the next rise. So one launch, the rising edge:
-# -max the latest settle, 158 ps (ss, the near arrival; ff is faster); -min the earliest change, 0
-# here, below each measured corner's (24.2 ps at tt, the least), because ff's is not measured yet
-# (the check against the fall has half a period of room: at 744 ps, 372 ps). The fall launches
-# nothing: q does not return to 0 after it, so no -clock_fall delay.
+# signoff/guphi.toml monitor --corner C`, 2026-12-20, tt, ss and ff; spice/monitor.spice's header):
+# after sclk rises q first changes 24.2 ps (tt) / 34.5 ps (ss) / 17.9 ps (ff) and settles by 83.1 /
+# 120.8 / 60.7 ps (far arrivals), or by 130.9 / 158.0 ps at tt / ss when its input arrives within
+# 0.4 to 3 ps of the sampling instant; after sclk falls q holds (at most 2.7 mV of excursion) until
+# the next rise. So one launch, the rising edge: -max the latest settle, 158 ps (ss, the near
+# arrival; ff is faster); -min the earliest change, 0 here, below every corner's (17.9 ps at ff,
+# the least), which leaves the hold check that much room (the check against the fall has half a
+# period of room: at 744 ps, 372 ps). The fall launches nothing: q does not return to 0 after it,
+# so no -clock_fall delay.
 set_input_delay -clock mon_clk -max 158 [get_ports mon_q]
 set_input_delay -clock mon_clk -min 0 [get_ports mon_q]
