@@ -337,8 +337,9 @@ between the two lanes: the device walk holds 24 more transistors.
 ## Phase monitor (bench `monitor`, schematic and model)
 
 mon_mux, mon_xor, mon_flop and mon_ring as transistors, and since 2026-12-21 a phase_buf tap on each
-lane's way into mon_mux, so that a lane meets the multiplexer with a phase's edge (spice/monitor.spice,
-365 transistors; 325 before the taps).
+lane's way into mon_mux under a phase's load (two dummy pi_mux inputs beside the mux input), so that a
+lane meets the multiplexer with a phase's edge (spice/monitor.spice, 373 transistors; 325 before the
+taps, 365 with the taps under the mux alone, whose faster edge read every lane early).
 mon_flop is a StrongARM sense amplifier with matched output inverters and, since 2026-12-20, a hold
 latch after them (37 transistors; 23 without it): a transmission gate open while mon_clk is high
 and a clocked inverter holding while it is low, on a local clock of two inverters, so q takes each
@@ -352,20 +353,29 @@ decision at 0.005 / 0.012 / 0.008 ps (tt / ss / ff) and f_mon unchanged. mon_mux
 low at the select code 4'hF, which guphi_ctrl's sweep drives whenever no sweep runs; the sweep reads
 each pair both ways and stores the mean, and since 2026-12-21 reads each lane against two ring
 phases half a period apart, r0 (the one it leads nearest T/4) and r0 + 4, and keeps (R0 + T/2 -
-R1) / 2, so that the two references' multiplexer paths average (12 readings a sweep; over all four
-valid references the lanes read no better: docs/failures/2026-12-21-mon-lane-four-refs.md); each count also counts the reference cycles of its 2^16
-samples, and a reading whose ratio lies near 4096 p/q (q <= 12) is flagged in MONNEAR
-(docs/registers.md).
+R1) / 2, so that the two references' multiplexer paths average (over all four valid references
+the lanes read no better: docs/failures/2026-12-21-mon-lane-four-refs.md). That is the mean of the
+lane's two edges (MONLANE): the XOR's duty cannot tell a rising edge that moves from one that
+stays. So the sweep also reads r0, r0 + 4 and the lane each against a parked path (mon_mux's code
+15 on the other select: the XOR gives the input itself, a count of its high time), each both ways,
+and gives the lane's sampling (rising) edge, MONEDGE = MONLANE + SL - (S0 + S4) / 2: its rising
+edge's lead on the mean of its references' rising edges, the path's and the flop's distortion of a
+lone pulse cancelling between the three (18 readings a sweep, 12 before). Each count also counts
+the reference cycles of its 2^16 samples, and a reading whose ratio lies near 4096 p/q (q <= 12) is
+flagged in MONNEAR (docs/registers.md).
 
 **The row's bench** (benches/monitor_spec.tcl, since 2026-12-20): the real lane (spice/lane.spice
 with its bias cell) at eight known codes, eight unequal phase spacings, 8 seeded mismatch samples
-(seeds 3001 to 3008) on every device, each pair both ways, the flop's four thresholds found by
+(seeds 3001 to 3008) on every device, its phases each through phase_buf under two lanes' pi_mux
+inputs and the mux (since 2026-12-21; before, the bench's own driver), each pair both ways, the flop's four thresholds found by
 bisection with the previous decision forced, the count model deciding each sample on the thresholds
 after its previous decision, over f_mon swept +-3 % about its own (61 points) and at the exact
 ratios p/q in that span, readings that the logic's ratio check flags left out; its units run in
 three worker processes; every deck but park's from zero (uic), the lane decks with their retiming
 latches and pi_out's duty-cycle loop set at the sample's code, run in for 6 ns (docs/failures/2026-12-21-mon-lane-deck-start.md);
-each lane read against r0 and r0 + 4 as the logic reads it. The CI run of fd12e4b (2026-12-21):
+each lane read against r0 and r0 + 4 and against the parked path as the logic reads it, the row
+over both of a lane's readings, its edge and its mean. The CI run of fd12e4b (2026-12-21), before
+the edge, the taps' loads and the phases through phase_buf:
 
 | corner | err_ps (limit 1.5 ps) | spacing | lanes (against r0 alone) | at its own f_mon | f_mon | running / parked power | CPU minutes |
 |---|---|---|---|---|---|---|---|
@@ -373,15 +383,20 @@ each lane read against r0 and r0 + 4 as the logic reads it. The CI run of fd12e4
 | ss | 1.257 ps | 1.117 ps | 1.257 ps (1.645) | 1.232 ps | 0.601 GHz | 88 / 42 uW | 40.9 |
 | ff | 0.659 ps | 0.659 ps | 0.536 ps (0.606) | 0.628 ps | 1.343 GHz | 132 / 54 uW | 41.7 |
 
+With the edge, the taps' loads and the bench's phases through phase_buf (`signoff sim
+signoff/guphi.toml monitor --corner C`, by hand, 2026-12-21 22:44-23:12 UTC; benches/monitor_spec.tcl's
+header): 0.897 / 1.159 / 0.932 ps at tt / ss / ff, each from a spacing pair (sample 6, ph3-ph4); the
+lanes' edges 0.676 / 0.735 / 0.442 ps and their means 0.241 / 0.471 / 0.286 ps, of both signs at every
+corner; the parked monitor 50.2 / 46.2 / 59.8 uW (the taps and their loads switch with the lanes).
+Before the taps' loads and the phases the edge read 1.480 ps at ss (a lane's, every lane's mean
+positive; docs/failures/2026-12-20-mon-lane-edge.md).
+
 Met at every corner. In the CI run of 167379f (each lane against r0 alone, no taps): 0.824 /
 1.642 / 0.760 ps, the ss miss on sample 3 (seed 3003), lane 0 at code 16 against ph3, mostly
 mon_mux's mismatch (1.15 ps) and the lane's slower output edge (0.40 ps)
 (docs/failures/2026-12-20-mon-lane-edge.md). On the branch before the retiming pulse's last two
 delay stages the same bench read 0.818 ps at tt (1.255 at ss, 0.620 at ff): the tt worst moved by
-0.24 ps with them, not taken apart. The lanes' taps read them early (every lane error positive at tt
-and ff; without the taps they read late, 1.312 ps at ss: signoff/pending, monitor_tap_edge), and the
-monitor reads the mean of a lane's two edges, not its sampling edge (monitor_lane_sampling_edge).
-The count alone, on a fine sweep of 1201 frequencies with ideal pulses, errs by more than the row
+0.24 ps with them, not taken apart. The count alone, on a fine sweep of 1201 frequencies with ideal pulses, errs by more than the row
 at ratios of q >= 13 between the points the row reads, and that figure hangs on f_mon to the ppm
 (signoff/pending, monitor_ring_ratio).
 
