@@ -61,12 +61,17 @@ package guphi_pkg;
   localparam int MON_SAMPLES_LOG2  = 16;
   localparam int MON_SETTLE_CYCLES = 32;
   localparam int MON_TIMEOUT_LOG2  = 17;
-  localparam int MON_READINGS      = 10;  // results: eight adjacent phase pairs, lane 0, lane 1
-  // A lane is read against MON_LANE_REFS ring phases, each reading both ways, and its result is
-  // their mean, each referred to the first by the ring's nominal spacing (mon_sweep's header): two
-  // readings a lane, so a sweep takes MON_ITEMS = 8 + 2 x 2 = 12 readings (24 counts).
+  // results: eight adjacent phase pairs, each lane's mean edge (MONLANE0, 1), each lane's rising
+  // edge (MONEDGE0, 1)
+  localparam int MON_READINGS      = 12;
+  // A lane is read against MON_LANE_REFS ring phases, each reading both ways; its MONLANE is their
+  // mean, each referred to the first by the ring's nominal spacing, and MONEDGE adds the high times
+  // of the lane and of the two references, each read against the park code (mon_sweep's header):
+  // MON_LANE_READINGS = 2 + 3 = 5 readings a lane, so a sweep takes MON_ITEMS = 8 + 2 x 5 = 18
+  // readings (36 counts).
   localparam int MON_LANE_REFS     = 2;
-  localparam int MON_ITEMS         = 8 + 2 * MON_LANE_REFS;
+  localparam int MON_LANE_READINGS = MON_LANE_REFS + 3;
+  localparam int MON_ITEMS         = 8 + 2 * MON_LANE_READINGS;
 
   // The monitor's ratio check. Each count also counts the reference cycles over its 2^16 samples
   // (clk_ref's cycles counted in mon_clk from a 3-bit Gray count): refs = 2^16 T_mon / T_ref, which with
@@ -94,9 +99,10 @@ package guphi_pkg;
   localparam logic [4:0] A_MONCFG    = 5'h05;
   localparam logic [4:0] A_MONMEAN   = 5'h06;
   localparam logic [4:0] A_TABLE0    = 5'h07;  // bands 0..3, 4 bits each; A_TABLE0+1..+3: 4..15
-  localparam logic [4:0] A_MONNEAR   = 5'h0b;  // [9:0] reading k's count was near a small ratio
+  localparam logic [4:0] A_MONNEAR   = 5'h0b;  // [11:0] result k's count was near a small ratio
   localparam logic [4:0] A_MONRATIO  = 5'h0c;  // the last count's refs (4096 T_mon / (T/2))
-  localparam logic [4:0] A_MONRES0   = 5'h10;  // 0x10..0x17 pairs 0..7, 0x18 lane 0, 0x19 lane 1
+  // 0x10..0x17 pairs 0..7, 0x18 lane 0, 0x19 lane 1 (MONLANE), 0x1a lane 0, 0x1b lane 1 (MONEDGE)
+  localparam logic [4:0] A_MONRES0   = 5'h10;
   localparam logic [4:0] A_ID        = 5'h1f;
   localparam logic [15:0] ID_VALUE   = 16'h6701;
 

@@ -3,18 +3,22 @@
 // itself runs in mon_clk (mon_count); this side sets the selects, asks for each reading and takes
 // its result.
 //
-// A start runs MON_ITEMS = 12 readings (item 0..11) into MON_READINGS = 10 results: reading k =
+// A start runs MON_ITEMS = 18 readings (item 0..17) into MON_READINGS = 12 results: reading k =
 // 0..7 selects a = ph(k), b = ph(k+1 mod 8) (mon_mux selects 0..7 are ph0..ph7), result k; readings
-// 8 and 9 set lane 0 to the configured code c and select a = lane 0 (select 8) against two ring
-// phases, result 8; readings 10 and 11 the same for lane 1 (select 9), result 9. During its
-// readings a lane follows the sweep's code (the lane override), otherwise its mission-mode code.
+// 8..12 set lane 0 to the configured code c and read it (select 8) five times, into results 8
+// (MONLANE0) and 10 (MONEDGE0); readings 13..17 the same for lane 1 (select 9), results 9 and 11.
+// During its five readings a lane follows the sweep's code (the lane override), otherwise its
+// mission-mode code. A lane's readings, in this order:
+//     R0  the lane against r0          R1  the lane against r0 + 4
+//     S0  r0 against the park code     S4  r0 + 4 against the park code
+//     SL  the lane against the park code
 // A lane's references. The monitor reads well for |t_b - t_a| between T/8 and 3T/8, and a lane at
 // pair s lies between ph(s) and ph(s+1) plus its own delay. off (a register field, 2 after reset)
 // names the first reference r0 = (c[6:4] + off) mod 8, the ring phase that the lane leads by T/8
 // to 3T/8, best by T/4 (software sets off so; 2 serves a lane whose delay is small against T/8).
 // Its reading R0 is that lead, L. The second reference is r0 + 4, which the lane lags by T/2 - L
-// (R1), as far from T/4 as r0. The result is
-//     (R0 + T/2 - R1) / 2   (T/2 = 65536 counts; rounded, saturated to 0..65535)
+// (R1), as far from T/4 as r0. The lane's first result is
+//     MONLANE = (R0 + T/2 - R1) / 2   (T/2 = 65536 counts; rounded, saturated to 0..65535)
 // the mean of the two readings each referred to ph(r0) by the ring's nominal spacing: the lane's
 // lead on the mean of ph(r0) and ph(r0 + 4) - T/2. A mismatch of one reference's path through the
 // multiplexer moves it by half of what it moves R0 alone, and the offset common to all readings
@@ -22,8 +26,26 @@
 // taken against MONMEAN as the pairs are. What stays is the lane's own path. The two other valid
 // references (r0 +- 1 and its complement, one pair of them T/8..3T/8 away) lie near T/8 and 3T/8
 // when L is near T/4, where a lane's narrower pulse or gap reads 1.5 to 2 ps off (the row's bench,
-// ss, 2026-12-21: docs/failures/2026-12-21-mon-lane-four-refs.md); they are not read. R0 is held in
-// the lane's result register until R1 is in: no flop is added for the mean.
+// ss, 2026-12-21: docs/failures/2026-12-21-mon-lane-four-refs.md); they are not read.
+// The sampling edge. The XOR's duty reads the mean of the two clocks' rising and falling edge
+// distances: against a reference of high time h_r, R0 = L_rise + (h_r - h_L)/2, so a lane whose
+// rising edge moves with its high time h_L reads as if it had not moved. The static readings give
+// the high times through the same matched path: mon_mux's codes 14 and 15 park one path's output
+// low whatever the other path's code, and the XOR then gives the other input itself, so S0, S4, SL
+// count h_0/T, h_4/T, h_L/T times 65536 (a 50 % duty reads 32768): on the pairs' scale (a full
+// count is T/2) each reads h/2. The lane's second result is
+//     MONEDGE = MONLANE + SL - (S0 + S4)/2   (counts, saturated to 0..65535)
+// the lead of the lane's rising edge on the mean of the references' rising edges ph(r0) and
+// ph(r0 + 4) - T/2: MONLANE + h_L/2 - (h_0 + h_4)/4 (a longer high time puts the mean edge later,
+// so the rising edge leads the mean by more). The static readings' own offset (the path's and
+// the flop's duty distortion) enters SL, S0 and S4 alike and cancels in SL - (S0 + S4)/2.
+// No flop is added for a lane's arithmetic: R0 is held in MONLANE's register until R1 is in, S0 in
+// MONEDGE's until S4 makes (S0 + S4)/2 (truncated) there, and SL then makes MONEDGE from MONLANE's
+// register and that one. One adder serves R1, S4 and SL (acc = x + y - z, 19 bits signed; avg is
+// the reading just in, l the lane):
+//     R1: res[8+l] + 65537 - avg       acc / 2, saturated  (R0 + T/2 - R1 + 1: 2 .. 131072)
+//     S4: res[10+l] + avg              acc / 2             (S0 + S4: 0 .. 131070, never saturates)
+//     SL: res[8+l] + avg - res[10+l]   acc, saturated      (-65535 .. 131070) to 0..65535
 // Handshake with mon_count: the request req is a 2-bit Gray count; each count asks with the next
 // value (the one after that when the next equals the acknowledge seen, which only a run of
 // unanswered requests leaves), and waits until the acknowledge (mon_count's ack, the request it
@@ -33,9 +55,10 @@
 // Each reading is two counts, the pair read both ways: first a, b as above, then the selects swapped
 // (b, a); the stored result is the mean of the two (their 17-bit sum halved, truncated), so that a
 // delay difference between the multiplexer's two paths (mismatch), which adds to one order and takes
-// off the other, cancels. Each count: mon_en high (the monitor's ring runs from the sweep's start to
-// its end), the selects settle for MON_SETTLE_CYCLES, then the request steps and the sweep
-// waits for its acknowledge; `ones` (17 bits, 0..65536, from mon_count) is
+// off the other, cancels; a static reading too (a = X, b = the park code, then a = the park code,
+// b = X), so that each path carries X once. Each count: mon_en high (the monitor's ring runs from
+// the sweep's start to its end), the selects settle for MON_SETTLE_CYCLES, then the request steps
+// and the sweep waits for its acknowledge; `ones` (17 bits, 0..65536, from mon_count) is
 // then stable and is taken saturated to 16 bits (65536 reads 65535).
 // Park: whenever no sweep runs (after reset, after a sweep, after a time-out) the selects are
 // MON_PARK (4'hF on both, mon_mux's park code: both paths held still) and mon_en is low unless the
@@ -48,17 +71,21 @@
 // 4096 r for r = T_mon / (T/2)); a count is near when, for some q = 1..MON_NEAR_QMAX, q refs lies
 // within mon_near_w(q) of a multiple of 4096 (the low 12 bits of q refs within w of 0 or 4096): mon_ring's period is then near a ratio p/q of small q to the XOR's half period, where the
 // count errs (the package's comment). A reading is near when either of its counts is: near[k] is
-// set with res[k] (cleared at a sweep's start; a lane's when any count of its two readings is),
-// and refs of the last count is kept (ratio). The
-// reading is still stored; software takes a near reading as no reading (the register document).
+// set with res[k] (cleared at a sweep's start; MONLANE's when any count of its lane's R0 and R1
+// is, MONEDGE's when any count of its lane's five readings is), and refs of the last count is kept
+// (ratio). The reading is still stored; software takes a near reading as no reading (the register
+// document).
+// The item: {l0_ovr, l1_ovr, idx}, no counter of its own: with neither override set idx is the
+// pair k (0..7); with l0_ovr (l1_ovr) set it is lane 0's (lane 1's) reading 0..4 (R0, R1, S0, S4,
+// SL). The overrides step 00 -> 10 -> 01 -> 00 at the last reading of each part.
 // Reset: the state, the request, the selects, mon_en, the lane overrides and the status flags
 // (busy, done, err) reset; the results (res, near, ratio, the mean's sum) and the counters are
-// written before they are read (a sweep's start clears near and sum; a lane's result holds its R0
-// between its two readings; res holds a reading once done): they have no reset, and read as
+// written before they are read (a sweep's start clears near and sum; a lane's results hold its R0
+// and S0 between its readings; res holds a reading once done): they have no reset, and read as
 // undefined until the first sweep ends.
-// Widths: item 4 bits (readings 0..11); sum 19 bits (eight 16-bit readings); first 16 bits (the
-// a, b count while b, a runs), pair 17 bits (the two counts' sum); lane_sum 18 bits (R0 + 65537 -
-// R1: 2 .. 131072); wait_cnt MON_TIMEOUT_LOG2 = 17 bits (the time-out); settle
+// Widths: idx 3 bits (pairs 0..7, a lane's readings 0..4); sum 19 bits (eight 16-bit readings);
+// first 16 bits (the a, b count while b, a runs), pair 17 bits (the two counts' sum); acc 19 bits
+// signed (-65535 .. 131072, above); wait_cnt MON_TIMEOUT_LOG2 = 17 bits (the time-out); settle
 // log2(MON_SETTLE_CYCLES) = 5 bits.
 module mon_sweep
   import guphi_pkg::*;
@@ -93,9 +120,12 @@ module mon_sweep
 
   localparam int SW = $clog2(MON_SETTLE_CYCLES);
 
+  // a lane's readings (idx while a lane override is set)
+  localparam logic [2:0] L_R0 = 3'd0, L_R1 = 3'd1, L_S0 = 3'd2, L_S4 = 3'd3, L_SL = 3'd4;
+
   logic [1:0]                  ack_s, req_next, req_after;
   logic                        run;
-  logic [3:0]                  item;
+  logic [2:0]                  idx;        // the reading within its part (the item: the header)
   logic [SW-1:0]               settle;
   logic [MON_TIMEOUT_LOG2-1:0] wait_cnt;
   logic [18:0]                 sum;
@@ -105,22 +135,32 @@ module mon_sweep
   logic [15:0]                 first;      // the first count (a, b) of the reading
   logic [16:0]                 pair;
   logic [15:0]                 avg;
-  logic [3:0]                  nitem;      // the reading after this one
+  logic                        lane_on;    // a lane's readings run (items 8..17)
+  logic                        ln;         // which lane (1: lane 1)
+  logic                        last;       // this reading is its part's last (pair 7, a lane's SL)
+  logic [2:0]                  nidx;       // the reading after this one
+  logic                        nlane_on, nln;
+  logic [2:0]                  nref;       // its ring reference, r0 or r0 + 4
   logic [3:0]                  nsa, nsb;   // its selects
-  logic [17:0]                 lane_sum;   // R0 (held in res) + T/2 - R1 + 1 (the header)
-  logic [15:0]                 lane_res;   // lane_sum / 2, saturated to 0..65535
+  logic [15:0]                 lres, eres; // the lane's MONLANE and MONEDGE registers
+  logic [15:0]                 x, z;       // the lane's adder's operands (the header)
+  logic [16:0]                 y;          // 65537 (R1) or the reading just in
+  logic [18:0]                 acc;        // x + y - z, two's complement
+  logic [15:0]                 half;       // acc / 2, saturated to 0..65535 (R1, S4)
+  logic [15:0]                 edge_res;   // acc saturated to 0..65535 (SL)
+  logic                        fnear;      // a count of this reading was near
   logic                        answered, ev_start, ev_req, ev_first, ev_second, ev_end, ev_timeout;
 
   localparam logic [3:0] MON_PARK = 4'hF;
 
   // a count near a small ratio: q refs within mon_near_w(q) of a multiple of 4096, q = 1..QMAX
   function automatic logic near_ratio(input logic [MON_REF_W-1:0] r);
-    logic [11:0] x;
+    logic [11:0] xq;
     logic        hit;
     hit = 1'b0;
     for (int q = 1; q <= MON_NEAR_QMAX; q++) begin
-      x = 12'(r * 16'(q));
-      if (x < 12'(mon_near_w(q)) || x > 12'(4096 - mon_near_w(q))) hit = 1'b1;
+      xq = 12'(r * 16'(q));
+      if (xq < 12'(mon_near_w(q)) || xq > 12'(4096 - mon_near_w(q))) hit = 1'b1;
     end
     return hit;
   endfunction
@@ -147,23 +187,50 @@ module mon_sweep
   assign mon_en    = run | force_en;
   assign req_after = gray2_next(req);
   assign req_next  = (req_after == ack_s) ? gray2_next(req_after) : req_after;
-  assign lane_sum  = 18'(res[8+item[1]]) + 18'd65537 - 18'(avg);
-  assign lane_res  = lane_sum[17] ? 16'hffff : lane_sum[16:1];
-  assign nitem     = item + 4'd1;
-  // the selects of the reading after this one (a first; its swap follows): pairs 0..7, then the
-  // lanes (item[1] the lane, item[0] the reference: r0, then r0 + 4)
-  assign nsa       = nitem[3] ? {3'b100, nitem[1]} : nitem;
-  assign nsb       = nitem[3] ? {1'b0, lane_ref + {nitem[0], 2'b00}} : {1'b0, 3'(nitem + 4'd1)};
+  assign fnear     = first_near | near_ratio(refs);
+
+  // the item and the next one's selects: pairs 0..7, then each lane's R0, R1, S0, S4, SL
+  assign lane_on   = l0_ovr | l1_ovr;
+  assign ln        = l1_ovr;
+  assign last      = lane_on ? (idx == L_SL) : (idx == 3'd7);
+  assign nidx      = last ? 3'd0 : idx + 3'd1;
+  assign nlane_on  = lane_on | last;
+  assign nln       = l1_ovr | (l0_ovr & last);
+  assign nref      = lane_ref + {nidx[0], 2'b00};  // R0, S0: r0; R1, S4: r0 + 4
+  always_comb begin
+    if (!nlane_on) begin
+      nsa = {1'b0, nidx};
+      nsb = {1'b0, nidx + 3'd1};
+    end else if (nidx[1]) begin
+      // S0, S4: the reference against the park code
+      nsa = {1'b0, nref};
+      nsb = MON_PARK;
+    end else begin
+      // R0, R1: the lane against its reference; SL: the lane against the park code
+      nsa = {3'b100, nln};
+      nsb = nidx[2] ? MON_PARK : {1'b0, nref};
+    end
+  end
+
+  // the lane's arithmetic, one adder (the header): R1 (idx 1), S4 (idx 3), SL (idx 4)
+  assign lres     = res[8+ln];
+  assign eres     = res[10+ln];
+  assign x        = idx[1] ? eres : lres;
+  assign y        = (idx == L_R1) ? 17'd65537 : 17'(avg);
+  assign z        = idx[1] ? 16'd0 : (idx[2] ? eres : avg);
+  assign acc      = 19'(x) + 19'(y) - 19'(z);
+  assign half     = acc[17] ? 16'hffff : acc[16:1];
+  assign edge_res = acc[18] ? 16'h0000 : ((acc[17] | acc[16]) ? 16'hffff : acc[15:0]);
 
   assign answered   = (state == M_WAIT) && (ack_s == req);
   assign ev_start   = (state == M_IDLE) && start;
   assign ev_req     = (state == M_SETTLE) && (settle == SW'(MON_SETTLE_CYCLES - 1));
   assign ev_first   = answered && !swapped;
   assign ev_second  = answered && swapped;
-  assign ev_end     = ev_second && (item == 4'(MON_ITEMS - 1));
+  assign ev_end     = ev_second && l1_ovr && last;
   assign ev_timeout = (state == M_WAIT) && !answered && (wait_cnt == '1);
 
-  // state, request, selects and flags (reset)
+  // state, request, selects, lane overrides and flags (reset)
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state  <= M_IDLE;
@@ -197,10 +264,14 @@ module mon_sweep
         state  <= M_SETTLE;
       end
       if (ev_second) begin
+        // the overrides step at each part's last reading: pairs -> lane 0 -> lane 1 -> none
+        if (last) begin
+          l0_ovr <= !lane_on;
+          l1_ovr <= l0_ovr;
+        end
         if (ev_end) begin
           state  <= M_IDLE;
           run    <= 1'b0;
-          l1_ovr <= 1'b0;
           mon_sa <= MON_PARK;
           mon_sb <= MON_PARK;
           busy   <= 1'b0;
@@ -209,11 +280,6 @@ module mon_sweep
           state  <= M_SETTLE;
           mon_sa <= nsa;
           mon_sb <= nsb;
-          if (nitem == 4'd8) l0_ovr <= 1'b1;
-          if (nitem == 4'd10) begin
-            l0_ovr <= 1'b0;
-            l1_ovr <= 1'b1;
-          end
         end
       end
       if (ev_timeout) begin
@@ -235,7 +301,7 @@ module mon_sweep
     if (state == M_SETTLE) settle <= settle + 1'b1;
     if (state == M_WAIT) wait_cnt <= wait_cnt + 1'b1;
     if (ev_start) begin
-      item    <= 4'd0;
+      idx     <= 3'd0;
       settle  <= '0;
       sum     <= '0;
       near    <= '0;
@@ -252,17 +318,25 @@ module mon_sweep
     if (ev_second) begin
       swapped <= 1'b0;
       ratio   <= refs;
-      if (!item[3]) begin
-        res[item]  <= avg;
-        near[item] <= first_near | near_ratio(refs);
-        sum        <= sum + 19'(avg);
+      if (!lane_on) begin
+        res[4'(idx)]  <= avg;
+        near[4'(idx)] <= fnear;
+        sum       <= sum + 19'(avg);
       end else begin
-        // a lane's reading: R0 into its result, then R1 makes the mean
-        res[8+item[1]]  <= item[0] ? lane_res : avg;
-        near[8+item[1]] <= (item[0] && near[8+item[1]]) | first_near | near_ratio(refs);
+        // a lane's reading: R0 into MONLANE, R1 makes it; S0 into MONEDGE, S4 makes (S0 + S4)/2
+        // there, SL makes MONEDGE
+        case (idx)
+          L_R0:    res[8+ln]  <= avg;
+          L_R1:    res[8+ln]  <= half;
+          L_S0:    res[10+ln] <= avg;
+          L_S4:    res[10+ln] <= half;
+          default: res[10+ln] <= edge_res;
+        endcase
+        if (!idx[2] && !idx[1]) near[8+ln] <= (idx[0] && near[8+ln]) | fnear;
+        near[10+ln] <= ((idx != L_R0) && near[10+ln]) | fnear;
       end
       settle <= '0;
-      if (!ev_end) item <= item + 1'b1;
+      idx    <= nidx;
     end
     if (ev_timeout) swapped <= 1'b0;
   end

@@ -21,17 +21,21 @@
 //              VC_LO..VC_HI when a pulse would take it past).
 //   vc_pre     while high, vc relaxes to VC_MID with a time constant of PRE_TAU_PS (20 ns, a
 //              stand-in for the vc_pre cell's settling) and the pump's current is ignored.
-//   phases     ph_k = (frac(phi - k/8 - off_k) < 1/2), off_k = spacing_ps[k] delays ph_k (ps, turned
-//              into cycles at 8 fref); lanes: code c gives a clock at phase (c / 128 cycle) +
-//              lane_ps delay, c read from the DUT's own sel (Gray) and therm outputs (lane_frac).
+//   phases     ph_k = (frac(phi - k/8 - off_k) < 1/2 + d_k), off_k = spacing_ps[k] delays ph_k and
+//              d_k = high_ps[k] lengthens its high time (ps, turned into cycles at 8 fref: its
+//              rising edge stays, its falling edge moves); lanes: code c gives a clock at phase
+//              (c / 128 cycle) + lane_ps delay, high for half a cycle + lane_high_ps, c read from
+//              the DUT's own sel (Gray) and therm outputs (lane_frac).
 //   monitor    mon_clk: a free-running clock at mon_ghz while mon_en is high (held low otherwise);
 //              mon_q = XOR of the selected signals (mon_sa, mon_sb: 0..7 phases, 8 and even codes
-//              above lane 0, 9 and odd codes above lane 1), sampled at each mon_clk rising edge and
+//              up to 13 lane 0, 9 and odd codes up to 13 lane 1; 14 and 15, mon_mux's park codes,
+//              hold that path low whatever the other path's code, so the XOR gives the other path's
+//              signal itself, and 0 when both are parked), sampled at each mon_clk rising edge and
 //              given out 15 ps later (the monitor flop's clock-to-q), 0 again 15 ps after mon_clk
 //              falls (mon_flop has no latch: it holds its decision only while its clock is high). The b path (mon_sb) lags the a
 //              path by mux_skew_ps (a mismatch of the multiplexer's two paths, which the sweep's
-//              swapped count cancels). mon_sa = mon_sb = 4'hF is mon_mux's park code: both paths
-//              held still, mon_q 0.
+//              swapped count cancels). mon_sa = mon_sb = 4'hF (the logic's park): both paths held
+//              still, mon_q 0.
 // Faults the bench can set: ring_dead (f = 0: fb never toggles), mon_dead (mon_clk never runs),
 // ref_dead (clk_ref holds its level: the reference stops; the PFD sees no reference edge), and
 // fb_skip(n) (the divider drops n of its output's cycles, its next 2n toggles: fb, at the PFD and
@@ -72,7 +76,9 @@ module pll_model (
   int  fb_skip_toggles = 0;
   real mux_skew_ps = 0.0;  // the b path's delay after the a path's
   real spacing_ps[8];
+  real high_ps[8];      // ph_k's high time less half a cycle
   real lane_ps[2];
+  real lane_high_ps[2]; // a lane's high time less half a cycle
 
   // state
   real t;        // ps, time of the state below
@@ -200,18 +206,22 @@ module pll_model (
     return (real'(sg) + real'(m) / 16.0) / 8.0;
   endfunction
 
-  // the level of monitor input s at time tt
+  // the level of monitor input s at time tt (a park code, 14 or 15: low)
   function automatic bit level(input logic [3:0] s, input real tt);
-    real cyc, p;
+    real cyc, p, h;
     cyc = 8.0 * fref_mhz * 1.0e-6;  // cycles a ps at lock
+    if (s[3:1] == 3'b111) return 1'b0;
     if (s < 4'd8) begin
       p = real'(s) / 8.0 + spacing_ps[s[2:0]] * cyc;
+      h = 0.5 + high_ps[s[2:0]] * cyc;
     end else if (s[0] == 1'b0) begin
       p = lane_frac(l0_sel, l0_therm) + lane_ps[0] * cyc;
+      h = 0.5 + lane_high_ps[0] * cyc;
     end else begin
       p = lane_frac(l1_sel, l1_therm) + lane_ps[1] * cyc;
+      h = 0.5 + lane_high_ps[1] * cyc;
     end
-    return frac(phi_at(tt) - p) < 0.5;
+    return frac(phi_at(tt) - p) < h;
   endfunction
 
   // ---- the loop's events: reference edges, fb toggles, and a step at least every MAX_STEP_PS
@@ -221,8 +231,11 @@ module pll_model (
     ctot    = C1_F + C2_F;
     tau_ps  = R1_OHM * C1_F * C2_F / ctot * 1.0e12;
     for (int k = 0; k < 8; k++) spacing_ps[k] = 0.0;
+    for (int k = 0; k < 8; k++) high_ps[k] = 0.0;
     lane_ps[0] = 0.0;
     lane_ps[1] = 0.0;
+    lane_high_ps[0] = 0.0;
+    lane_high_ps[1] = 0.0;
     clk_ref = 1'b0;
     fb      = 1'b0;
     t       = 0.0;
@@ -305,8 +318,7 @@ module pll_model (
         half = 0.5e3 / mon_ghz;
         #(half - 15.0);   // the low phase: 15 ps of it passed after mon_clk fell (below)
         mon_clk = 1'b1;
-        if (mon_sa == 4'hF && mon_sb == 4'hF) v = 1'b0;
-        else v = level(mon_sa, $realtime) ^ level(mon_sb, $realtime - mux_skew_ps);
+        v = level(mon_sa, $realtime) ^ level(mon_sb, $realtime - mux_skew_ps);
         #(15.0);
         mon_q = v;
         #(half - 15.0);

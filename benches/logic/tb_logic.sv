@@ -4,7 +4,7 @@
 // Cases, in this order (each resets the DUT unless it says it goes on from the one before):
 //   regs       register reset values (ID, the band table = BAND_ICP, the monitor's configuration,
 //              STATUS 0x0700 and BAND 0x0048 in the power-up wait), read-only registers that ignore
-//              writes, unmapped addresses (0x0d, 0x1e), read back of writes.
+//              writes, unmapped addresses (0x0d, 0x1c, 0x1e), read back of writes.
 //   lanes      mission mode: all 128 codes on lane 0 and the reverse on lane 1; sel and therm must
 //              follow one cycle late: sel the Gray code of c[6:4], therm[i] = (i < c[3:0]) xor c[4].
 //   search_*   a band_search of its own (u_bs, on clk_ref) whose fb count the bench scripts: each
@@ -28,24 +28,32 @@
 //              lol low, and the ring's mean frequency over 256 cycles after lock is 8 F within 0.1 %.
 //   override   (goes on from lock_tt_500) band and pump overrides reach the outputs; a new table
 //              code for the chosen band reaches icp; both undone.
-//   monitor    (goes on) ph3 late by 2.0 ps, ph4 late by 2.5 ps and ph6 early by 1.5 ps, lane
-//              delays 7 ps and -15 ps, the lanes read at code 0x25 against ph(2 + 2) = ph4 and
-//              ph0 (lane 0 leads ph4 by 48.2 ps, lane 1 by 70.2 ps): each of the ten results within
-//              the count's quantisation (sample_tol: the sampling pattern of mon_clk against the
-//              ring, from the discrepancy of 2^16 sample phases; a 1 ps error is 524 counts; one
-//              count more for a lane, its mean of two rounded) of 65536 x 2 dt / T for a pair and
-//              of 65536 x 2 (R0 + T/2 - R1) / 2 for a lane (R0, R1 its distances from the model's
-//              ph4 and ph0: rtl/mon_sweep.sv), each lane's mean told from its first reading alone
-//              by more than 4 tolerances (ph4's unequal phase), the mean
-//              register = the pairs' sum / 8, mon_en high during the sweep only, no error; the
-//              multiplexer's b path 3 ps later than its a path (mux_skew_ps, 1500 counts of a count
-//              read one way only), which the swapped count of each reading cancels (12 readings,
-//              24 counts); the selects
-//              at the park code 4'hF on both, and mon_en low, before and after the sweep; no
-//              reading flagged near a small ratio (MONNEAR 0), and MONRATIO (the reference cycles
-//              over the last count's 2^16 samples) 8192 f_ring / f_mon within 2.
+//   monitor    (goes on) ph3 late by 2.0 ps, ph4 late by 2.5 ps and ph6 early by 1.5 ps; ph4
+//              high 3 ps longer than half a cycle and ph0 1 ps shorter (their falling edges move);
+//              lane delays 7 ps and -15 ps, lane 0 high 6 ps longer than half a cycle and lane 1
+//              4 ps shorter; the lanes read at code 0x25 against ph(2 + 2) = ph4 and ph0 (lane 0's
+//              rising edge leads ph4's by 48.2 ps, lane 1's by 70.2 ps): each of the twelve results
+//              within the count's quantisation (sample_tol: the sampling pattern of mon_clk against
+//              the ring, from the discrepancy of 2^16 sample phases; a 1 ps error is 524 counts; one
+//              count more for MONLANE, its mean of two rounded; 2 x sample_tol + 3 for MONEDGE, the
+//              sum of three readings) of 65536 times the XOR's high share of the cycle for a pair,
+//              of 131072 times the lane's lead on the mean of ph4 and ph0 - T/2 for MONLANE, each
+//              lead the mean of the rising and falling edges' (the mid-points of the high times),
+//              and of 131072 times the lead of the lane's rising edge on the mean of ph4's and
+//              ph0's rising edges (ph0's less T/2) for MONEDGE (rtl/mon_sweep.sv); (R0 + T/2 - R1)
+//              / 2 of the XOR's shares against ph4 and ph0 within a count of the mean of the
+//              edges' lead (the model's own arithmetic); each lane's mean told from its first
+//              reading alone by more than 4 tolerances (ph4's unequal phase), and its rising edge
+//              from the mean of its edges by more than 4 of MONEDGE's (2.5 ps, 1310 counts, each
+//              lane its own sign: the unequal high times), the mean register = the pairs' sum / 8,
+//              mon_en high during the sweep only, no error; the multiplexer's b path 3 ps later
+//              than its a path (mux_skew_ps, 1500 counts of a count read one way only), which the
+//              swapped count of each reading cancels (18 readings, 36 counts); the selects at the
+//              park code 4'hF on both, and mon_en low, before and after the sweep; no reading
+//              flagged near a small ratio (MONNEAR 0), and MONRATIO (the reference cycles over the
+//              last count's 2^16 samples) 8192 f_ring / f_mon within 2.
 //   mon_near   (goes on) mon_clk at 6/26 of the ring (T_mon / (T/2) = 26/3 exactly): every
-//              reading flagged near (MONNEAR 0x3ff), MONRATIO 4096 x 26/3 within 2; then mon_clk
+//              result flagged near (MONNEAR 0xfff), MONRATIO 4096 x 26/3 within 2; then mon_clk
 //              back at its own 0.9191 GHz.
 //   park       after reset: mon_sa = mon_sb = 4'hF and mon_en low.
 //   restart    (goes on) a restart while locked drops lock, raises vc_pre, no lol, and the loop
@@ -55,7 +63,7 @@
 //   mon_dead   (goes on) mon_clk never runs: the sweep ends with mon_err after its time-out; then
 //              mon_clk runs again and a second sweep (the monitor case's spacings and lane delays)
 //              must read right, and no count of it may be one begun before its selects settled:
-//              each of the 24 counts that ends must have taken its request at least 50 ns after the
+//              each of the 36 counts that ends must have taken its request at least 50 ns after the
 //              selects (or mon_en) last changed (also checked in the monitor case).
 //   slip       (goes on) the divider drops 2 fb cycles while locked: no lol over 300 cycles; a
 //              restart, lock, then it drops 4: lol within 100 cycles, and the loop locks again with
@@ -84,7 +92,9 @@ module tb_logic;
   localparam int LOCK_LIMIT = 5000;  // reference cycles from reset release to lock
   localparam int SEARCH_BOUND = STARTUP_CYCLES + BAND_TRIALS * (BAND_SETTLE_CYCLES + BAND_COUNT_CYCLES + 3) + 16;
   localparam int NSAMP = 1 << MON_SAMPLES_LOG2;
-  localparam real WATCHDOG_PS = 8.0e9;
+  // simulated time for the whole run: three sweeps of 18 readings (about 2.6 ms each at tt 500)
+  // and the rest (about 0.6 ms)
+  localparam real WATCHDOG_PS = 12.0e9;
 
   logic        clk_ref, fb, mon_clk, mon_q, rst_n;
   logic [6:0]  lane0_code, lane1_code;
@@ -338,19 +348,48 @@ module tb_logic;
     return (y > 0.5) ? 1.0 - y : y;
   endfunction
 
-  // the ten results of a sweep against the model's spacings and lane delays (tt 500, locked)
+  // a lead in cycles taken to [0, 1)
+  function automatic real ahead(input real x);
+    return x - $floor(x);
+  endfunction
+
+  // the share of a cycle where the XOR of two clocks is high: clock a rises at phase pa (cycles)
+  // and is high for ha of the cycle, b at pb for hb; the two high arcs' overlap on the circle taken
+  // exactly (each arc against the other shifted by -1, 0, +1 cycle)
+  function automatic real xor_share(input real pa, input real ha, input real pb, input real hb);
+    real a0, b0, ov, lo, hi;
+    a0 = pa - $floor(pa);
+    b0 = pb - $floor(pb);
+    ov = 0.0;
+    for (int k = -1; k <= 1; k++) begin
+      lo = (a0 > b0 + real'(k)) ? a0 : b0 + real'(k);
+      hi = (a0 + ha < b0 + hb + real'(k)) ? a0 + ha : b0 + hb + real'(k);
+      if (hi > lo) ov += hi - lo;
+    end
+    return ha + hb - 2.0 * ov;
+  endfunction
+
+  // the twelve results of a sweep against the model's spacings, high times and lane delays (tt
+  // 500, locked)
   task automatic mon_sweep_check(input string nm);
     logic [15:0] d;
-    int took, swaps, sum, mon_tol;
-    int exp_cnt[10];
+    int took, swaps, sum, mon_tol, edge_tol, tol;
+    int exp_cnt[MON_READINGS];
     logic [3:0] last_sa, last_sb;
-    real cyc, dl, pl, pr, lam, r[2];
-    int  r0;
-    logic [15:0] res[10];
+    real cyc, pl, hl, pr, lam, led, r[2], pk[8], hk[8];
+    int  r0, r4;
+    logic [15:0] res[MON_READINGS];
     // unequal phases, one of them a lanes' reference (ph4, the first; the second is ph0)
     m.spacing_ps[3] = 2.0;
     m.spacing_ps[4] = 2.5;
     m.spacing_ps[6] = -1.5;
+    // unequal high times: the lanes' two references ph4 high 3 ps longer than half a cycle, ph0
+    // 1 ps shorter; lane 0 high 6 ps longer, lane 1 4 ps shorter, so that each lane's rising edge
+    // and the mean of its edges differ (by 2.5 ps, 1310 counts, either way: the header)
+    m.high_ps[4]       = 3.0;
+    m.high_ps[0]       = -1.0;
+    m.lane_high_ps[0]  = 6.0;
+    m.lane_high_ps[1]  = -4.0;
     // lane 0 leads ph4 by 48.2 ps, lane 1 by 70.2 ps (below and above T/4)
     m.lane_ps[0]    = 7.0;
     m.lane_ps[1]    = -15.0;
@@ -391,38 +430,61 @@ module tb_logic;
     check(d[6] == 1'b1 && d[7] == 1'b0 && d[5] == 1'b0, $sformatf("%s: status done, no error (0x%04h)", nm, d));
     cyc = 8.0 * m.fref_mhz * 1.0e-6;
     mon_tol = sample_tol(8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz);
-    $display("case %s: ring / mon_clk = %.5f, the count's quantisation %0d counts (%.4f ps)", nm,
-             8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz, mon_tol, real'(mon_tol) / 65536.0 / 2.0 / cyc);
+    // a lane's MONEDGE = MONLANE + SL - (S0 + S4)/2: MONLANE within mon_tol + 1 (two readings,
+    // rounded), SL and (S0 + S4)/2 each count one high interval of the cycle where the XOR's
+    // readings count two, so each within half of mon_tol and one count of truncation
+    edge_tol = 2 * mon_tol + 3;
+    $display("case %s: ring / mon_clk = %.5f, the count's quantisation %0d counts (%.4f ps), a lane's edge %0d", nm,
+             8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz, mon_tol, real'(mon_tol) / 65536.0 / 2.0 / cyc, edge_tol);
     sum = 0;
+    // a phase's rising edge and high time in cycles, as the model makes them
     for (int k = 0; k < 8; k++) begin
-      dl = 0.125 + (m.spacing_ps[(k+1)%8] - m.spacing_ps[k]) * cyc;
-      exp_cnt[k] = int'(65536.0 * 2.0 * dl);
+      pk[k] = real'(k) / 8.0 + m.spacing_ps[k] * cyc;
+      hk[k] = 0.5 + m.high_ps[k] * cyc;
     end
-    // a lane: its readings against r0 = (2 + 2) mod 8 = ph4 (code 0x25, off 2) and r0 + 4 = ph0,
-    // each the XOR's distance from the model's phases; the result is (R0 + T/2 - R1) / 2
-    // (rtl/mon_sweep.sv), the lane's lead on the mean of ph4 and ph0 - T/2
+    // a pair: 65536 times the share of the cycle where the XOR is high (2 dt / T for two clocks of
+    // half-cycle high times dt apart; with unequal high times, the distance of their mid-points)
+    for (int k = 0; k < 8; k++) exp_cnt[k] = int'(65536.0 * xor_share(pk[k], hk[k], pk[(k+1)%8], hk[(k+1)%8]));
+    // a lane: its readings against r0 = (2 + 2) mod 8 = ph4 (code 0x25, off 2) and r0 + 4 = ph0.
+    // MONLANE (rtl/mon_sweep.sv) reads the mean of the lane's rising and falling edges: its lead on
+    // the mean of ph4 and ph0 - T/2, each edge's lead the mean of the rising and falling edges'
+    // leads (the mid-points of the high times); MONEDGE reads the rising edges alone, the lane's
+    // lead on the mean of ph4's and ph0's rising edges (ph0's referred by - T/2)
     r0 = 4;
+    r4 = 0;
     for (int l = 0; l < 2; l++) begin
       pl = (2.0 + 5.0 / 16.0) / 8.0 + m.lane_ps[l] * cyc;
-      r[0] = fold(real'(r0) / 8.0 + m.spacing_ps[r0] * cyc - pl);
-      r[1] = fold(real'((r0 + 4) % 8) / 8.0 + m.spacing_ps[(r0 + 4) % 8] * cyc - pl);
-      lam = (r[0] + 0.5 - r[1]) / 2.0;
-      exp_cnt[8+l] = int'(65536.0 * 2.0 * lam);
+      hl = 0.5 + m.lane_high_ps[l] * cyc;
+      lam = (ahead((pk[r0] + hk[r0] / 2.0) - (pl + hl / 2.0)) + ahead((pk[r4] + hk[r4] / 2.0 - 0.5) - (pl + hl / 2.0))) / 2.0;
+      led = (ahead(pk[r0] - pl) + ahead(pk[r4] - 0.5 - pl)) / 2.0;
+      exp_cnt[8+l]  = int'(131072.0 * lam);
+      exp_cnt[10+l] = int'(131072.0 * led);
+      // the XOR's readings, as the lane's first result makes them: (R0 + T/2 - R1) / 2
+      r[0] = xor_share(pl, hl, pk[r0], hk[r0]) / 2.0;
+      r[1] = xor_share(pl, hl, pk[r4], hk[r4]) / 2.0;
+      check(int'(65536.0 * (r[0] + 0.5 - r[1])) - exp_cnt[8+l] <= 1 && exp_cnt[8+l] - int'(65536.0 * (r[0] + 0.5 - r[1])) <= 1,
+            $sformatf("%s: lane %0d: (R0 + T/2 - R1) / 2 of the XOR's readings (%0d) is the mean of its edges' lead (%0d)", nm, l,
+                      int'(65536.0 * (r[0] + 0.5 - r[1])), exp_cnt[8+l]));
       // the mean differs from the first reading alone by half ph4's 2.5 ps (655 counts)
-      pr = 65536.0 * 2.0 * r[0];
+      pr = 131072.0 * r[0];
       check(int'(pr) - exp_cnt[8+l] > 4 * mon_tol || exp_cnt[8+l] - int'(pr) > 4 * mon_tol,
             $sformatf("%s: lane %0d: the mean of two references (%0d) is told from the first alone (%0d)", nm, l,
                       exp_cnt[8+l], int'(pr)));
-      $display("case %s: lane %0d references ph%0d ph%0d, readings %.4f %.4f ps, mean lead %.4f ps", nm, l,
-               r0, (r0 + 4) % 8, r[0] / cyc, r[1] / cyc, lam / cyc);
+      // the rising edge differs from the mean of the edges by (h_L - (h_4 + h_0)/2) / 2 = +-2.5 ps
+      check(exp_cnt[10+l] - exp_cnt[8+l] > 4 * edge_tol || exp_cnt[8+l] - exp_cnt[10+l] > 4 * edge_tol,
+            $sformatf("%s: lane %0d: the rising edge's lead (%0d) is told from the mean of the edges' (%0d)", nm, l,
+                      exp_cnt[10+l], exp_cnt[8+l]));
+      $display("case %s: lane %0d references ph%0d ph%0d, readings %.4f %.4f ps, mean lead %.4f ps, rising edge lead %.4f ps",
+               nm, l, r0, r4, r[0] / cyc, r[1] / cyc, lam / cyc, led / cyc);
     end
-    for (int k = 0; k < 10; k++) begin
+    for (int k = 0; k < MON_READINGS; k++) begin
       rd(A_MONRES0 + 5'(k), res[k]);
       if (k < 8) sum += int'(res[k]);
-      // a lane's result is the mean of two readings, rounded: one count more
-      check(int'(res[k]) - exp_cnt[k] <= mon_tol + int'(k >= 8) && exp_cnt[k] - int'(res[k]) <= mon_tol + int'(k >= 8),
+      // a lane's MONLANE is the mean of two readings, rounded: one count more; its MONEDGE edge_tol
+      tol = (k >= 10) ? edge_tol : mon_tol + int'(k >= 8);
+      check(int'(res[k]) - exp_cnt[k] <= tol && exp_cnt[k] - int'(res[k]) <= tol,
             $sformatf("%s: reading %0d = %0d, expected %0d +- %0d (error %0d counts, %.4f ps)", nm,
-                      k, res[k], exp_cnt[k], mon_tol, int'(res[k]) - exp_cnt[k],
+                      k, res[k], exp_cnt[k], tol, int'(res[k]) - exp_cnt[k],
                       real'(int'(res[k]) - exp_cnt[k]) / 65536.0 / 2.0 / cyc));
     end
     rd(A_MONMEAN, d);
@@ -434,8 +496,11 @@ module tb_logic;
     check(real'(d) > pr - 2.0 && real'(d) < pr + 2.0,
           $sformatf("%s: MONRATIO %0d, 8192 f_ring / f_mon = %.2f", nm, d, pr));
     for (int k = 0; k < 8; k++) m.spacing_ps[k] = 0.0;
+    for (int k = 0; k < 8; k++) m.high_ps[k] = 0.0;
     m.lane_ps[0]  = 0.0;
     m.lane_ps[1]  = 0.0;
+    m.lane_high_ps[0] = 0.0;
+    m.lane_high_ps[1] = 0.0;
     m.mux_skew_ps = 0.0;
   endtask
 
@@ -560,6 +625,9 @@ module tb_logic;
     wr(5'h1e, 16'hffff);
     rd(5'h1e, d);
     check(d == 16'h0000, $sformatf("regs: unmapped address 0x1e reads 0 after a write (0x%04h)", d));
+    wr(5'h1c, 16'hffff);
+    rd(5'h1c, d);
+    check(d == 16'h0000, $sformatf("regs: unmapped address 0x1c (after MONEDGE1) reads 0 after a write (0x%04h)", d));
     rd(A_CTRL, d);
     check(d == 16'h0000, "regs: control reads 0");
     for (int r = 0; r < 4; r++) wr(A_TABLE0 + 5'(r), 16'ha5c3 ^ 16'(r * 16'h1111));
@@ -697,7 +765,7 @@ module tb_logic;
     rd(A_STATUS, d);
     check(d[6] == 1'b1 && d[7] == 1'b0, $sformatf("mon_near: status done, no error (0x%04h)", d));
     rd(A_MONNEAR, d);
-    check(d == 16'h03ff, $sformatf("mon_near: every reading flagged near (MONNEAR 0x%04h)", d));
+    check(d == 16'h0fff, $sformatf("mon_near: every reading flagged near (MONNEAR 0x%04h)", d));
     rd(A_MONRATIO, d);
     pr = 4096.0 * 26.0 / 3.0;
     check(real'(d) > pr - 2.0 && real'(d) < pr + 2.0, $sformatf("mon_near: MONRATIO %0d, 4096 x 26/3 = %.2f", d, pr));

@@ -9,7 +9,7 @@ rtl/guphi_pkg.sv, in reference cycles; the package's header says why each is wha
 `reg_addr[4:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`, all on clk_ref. A write takes
 `reg_addr` and `reg_wdata` at the clk_ref rising edge where `reg_we` is high. A read is registered:
 `reg_rdata` gives the register at `reg_addr` one clk_ref cycle later. Read-only registers ignore
-writes, and addresses not in the map (0x0d to 0x0f, 0x1a to 0x1e) read 0. The register block
+writes, and addresses not in the map (0x0d to 0x0f, 0x1c to 0x1e) read 0. The register block
 leaves reset two clk_ref edges after rst_n rises (its reset synchroniser), so a write in those two
 cycles is lost.
 
@@ -23,7 +23,7 @@ software reads it only after that event's status bit.
 | addr | name | access | reset | field | meaning |
 |---|---|---|---|---|---|
 | 0x00 | CTRL | W (reads 0) | 0 | [0] RESTART | write 1: start the sequence again from the power-up wait (en stays high) |
-| | | | | [1] SWEEP | write 1: start a monitor sweep (twelve readings, ten results) |
+| | | | | [1] SWEEP | write 1: start a monitor sweep (eighteen readings, twelve results) |
 | | | | | [2] LOL_CLR | write 1: clear lol |
 | | | | | [3] FAIL_CLR | write 1: clear cal_fail |
 | 0x01 | STATUS | R | 0 in reset, 0x0700 from the first cycle after (the power-up wait: en, vc_pre, state 1) | [0] lock | lock detect's lock (the lock output while clk_ref runs) |
@@ -32,7 +32,7 @@ software reads it only after that event's status bit.
 | | | | | [3] cal_done | the last band search has ended |
 | | | | | [4] search_busy | a band search is running |
 | | | | | [5] sweep_busy | a monitor sweep is running |
-| | | | | [6] sweep_done | the last sweep has ended (its results are in 0x10..0x19) |
+| | | | | [6] sweep_done | the last sweep has ended (its results are in 0x10..0x1b) |
 | | | | | [7] mon_err | the last sweep ended because a reading was not answered (mon_clk not running) |
 | | | | | [8] vc_pre | the vc_pre output |
 | | | | | [9] en | the en output |
@@ -50,11 +50,13 @@ software reads it only after that event's status bit.
 | 0x08 | TABLE1 | RW | BAND_ICP[7:4] | [4(b-4)+3:4(b-4)] | bands 4..7 |
 | 0x09 | TABLE2 | RW | BAND_ICP[11:8] | | bands 8..11 |
 | 0x0a | TABLE3 | RW | BAND_ICP[15:12] | | bands 12..15 |
-| 0x0b | MONNEAR | R | none until the first sweep ends | [9:0] | bit k: result k (0x10 + k) is not a reading: a count of it (for a lane, of either of its two readings) ran with mon_ring near a ratio p/q, q <= 12, to the phases' half period (the monitor sweep's ratio check); cleared at a sweep's start |
+| 0x0b | MONNEAR | R | none until the first sweep ends | [11:0] | bit k: result k (0x10 + k) is not a reading: a count of it (for MONLANE, of either of its lane's readings R0 and R1; for MONEDGE, of any of its lane's five readings) ran with mon_ring near a ratio p/q, q <= 12, to the phases' half period (the monitor sweep's ratio check); cleared at a sweep's start |
 | 0x0c | MONRATIO | R | none until the first sweep ends | [15:0] | the reference cycles over the last count's 2^16 samples: 4096 T_mon / (T/2) with the loop locked (T_ref = 8 T) |
 | 0x10..0x17 | MONPAIR0..7 | R | none until the first sweep ends | [15:0] | reading k: ones of mon_q over 2^16 samples with a = ph(k), b = ph(k+1 mod 8) |
-| 0x18 | MONLANE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: its lead on r0 = ph((code[6:4] + off) mod 8), the mean of its readings against r0 and r0 + 4, each referred to r0 by the ring's nominal spacing (below: a lane's two references); not taken against MONMEAN |
+| 0x18 | MONLANE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: its lead on r0 = ph((code[6:4] + off) mod 8), the mean of its readings against r0 and r0 + 4, each referred to r0 by the ring's nominal spacing (below: a lane's two references); not taken against MONMEAN. As every XOR reading, the mean of the rising and falling edges' leads |
 | 0x19 | MONLANE1 | R | none until the first sweep ends | [15:0] | lane 1, the same |
+| 0x1a | MONEDGE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: the lead of its rising edge (the edge its samplers take) on the mean of the rising edges of r0 and r0 + 4 less T/2: MONLANE0 + SL - (S0 + S4) / 2, saturated to 0..65535, from the high times of the lane, r0 and r0 + 4, each read against mon_mux's park code (below: a lane's sampling edge); the same scale as MONLANE |
+| 0x1b | MONEDGE1 | R | none until the first sweep ends | [15:0] | lane 1, the same |
 | 0x1f | ID | R | 0x6701 | [15:0] | a constant |
 
 The table's reset values are BAND_ICP of rtl/band_table.svh, index = band, which the phase-domain
@@ -122,11 +124,14 @@ the lock-time figure. In the same run a reference stopped while locked took lock
 
 ## Monitor sweep
 
-A SWEEP write runs twelve readings into ten results: the eight adjacent phase pairs (mon_sa = k,
-mon_sb = k + 1 mod 8), then lane 0 and lane 1 (mon_sa = 8 or 9) two readings each, against two ring
-phases (below), each lane at MONCFG.code during its own readings and at its mission-mode code
-otherwise. mon_en is high from the start of the sweep to its end. Each reading is two counts, the
-pair read both ways (the mean of the two takes off a difference of the multiplexer's two paths).
+A SWEEP write runs eighteen readings into twelve results: the eight adjacent phase pairs (mon_sa =
+k, mon_sb = k + 1 mod 8), then lane 0 and lane 1 five readings each: the lane (mon_sa = 8 or 9)
+against two ring phases r0 and r0 + 4 (R0, R1: below), then r0, r0 + 4 and the lane each against
+mon_mux's park code (S0, S4, SL: a lane's sampling edge, below). Each lane is at MONCFG.code during
+its own readings and at its mission-mode code otherwise. mon_en is high from the start of the sweep
+to its end. Each reading is two counts, the pair read both ways (the mean of the two takes off a
+difference of the multiplexer's two paths); a static reading too (a = X, b = the park code, then
+a = the park code, b = X).
 Before each count the selects settle for MON_SETTLE_CYCLES = 32
 cycles; then the reading's request crosses to mon_clk, mon_count counts 2^16 samples (about 49 to
 109 us at mon_ring's 1.34 to 0.60 GHz), and the result crosses back by a handshake: the request is
@@ -149,9 +154,30 @@ shows for the pairs) enters R0 and R1 with opposite signs and cancels, so MONLAN
 against MONMEAN. What stays is the lane's own path through the multiplexer. The other two ring
 phases at T/8 to 3T/8 from a lane (r0 +- 1 and its complement) lie near T/8 and 3T/8 when L is near
 T/4, where the lane's narrow pulses read 1.5 to 2 ps off in the row's bench: the sweep does not read
-them (docs/failures/2026-12-21-mon-lane-four-refs.md). The sweep takes 12 readings (24 counts):
-about 1.2 to 2.6 ms at mon_ring's 1.34 to 0.60 GHz. The logic bench reads lanes whose first
-reference carries a known unequal phase (benches/logic/tb_logic.sv, case monitor).
+them (docs/failures/2026-12-21-mon-lane-four-refs.md). The sweep takes 18 readings (36 counts):
+about 1.8 to 3.9 ms at mon_ring's 1.34 to 0.60 GHz. The logic bench reads lanes whose first
+reference carries a known unequal phase, and lanes and references of known unequal high times
+(benches/logic/tb_logic.sv, case monitor).
+
+A lane's sampling edge. The XOR's duty reads the mean of its two inputs' rising and falling edge
+distances: against a reference of high time h_r, R0 = L_rise + (h_r - h_L) / 2, so MONLANE is the
+lane's lead with each edge taken at the middle of its high time: a lane whose rising edge moves
+with its duty reads the mean of that move and its falling edge's, half of it when the falling edge
+stays, none when the falling edge moves as far the other way. The lane's samplers take its rising
+edge. mon_mux's codes
+14 and 15 park one path's output low whatever the other path's code, and the XOR then gives the
+other path's input itself: the sweep reads r0 (S0), r0 + 4 (S4) and the lane (SL) each against the
+park code, through the same matched path as every reading. A static reading's count is the input's
+high time over T times 65536 (a 50 % duty reads 32768), h / 2 on the pairs' scale (where a full
+count is T/2). MONEDGE = MONLANE + SL - (S0 + S4) / 2 (counts, (S0 + S4) / 2 truncated, saturated
+to 0..65535) is the lead of the lane's rising edge on the mean of r0's and (r0 + 4)'s rising edges,
+the latter less T/2: MONLANE + h_L / 2 - (h_0 + h_4) / 4. A longer high time puts the lane's mean
+edge later, so its rising edge leads the mean by more: hence + SL. The static readings' own duty
+distortion (the multiplexer's paths, the XOR and the flop, which lengthen or shorten a high time
+alike whatever the input) enters SL, S0 and S4 alike and cancels in SL - (S0 + S4) / 2; what stays
+is again the lane's own path. MONLANE stays the mean of the edges, so software has both.
+No flop holds the static readings: S0 is held in MONEDGE's register until S4 makes (S0 + S4) / 2
+there, and SL makes MONEDGE from MONLANE's register and that one (rtl/mon_sweep.sv).
 
 The ratio check. mon_ring runs free, and where its period T_mon is a ratio p/q of small q to the
 XOR's half period T/2 the 2^16 samples fall on q phases of it only and the count errs by up to
