@@ -161,23 +161,22 @@ reference carries a known unequal phase, and lanes and references of known unequ
 
 A lane's sampling edge. The XOR's duty reads the mean of its two inputs' rising and falling edge
 distances: against a reference of high time h_r, R0 = L_rise + (h_r - h_L) / 2, so MONLANE is the
-lane's lead with each edge taken at the middle of its high time: a lane whose rising edge moves
-with its duty reads the mean of that move and its falling edge's, half of it when the falling edge
-stays, none when the falling edge moves as far the other way. The lane's samplers take its rising
-edge. mon_mux's codes
-14 and 15 park one path's output low whatever the other path's code, and the XOR then gives the
-other path's input itself: the sweep reads r0 (S0), r0 + 4 (S4) and the lane (SL) each against the
-park code, through the same matched path as every reading. A static reading's count is the input's
-high time over T times 65536 (a 50 % duty reads 32768), h / 2 on the pairs' scale (where a full
-count is T/2). MONEDGE = MONLANE + SL - (S0 + S4) / 2 (counts, (S0 + S4) / 2 truncated, saturated
-to 0..65535) is the lead of the lane's rising edge on the mean of r0's and (r0 + 4)'s rising edges,
-the latter less T/2: MONLANE + h_L / 2 - (h_0 + h_4) / 4. A longer high time puts the lane's mean
-edge later, so its rising edge leads the mean by more: hence + SL. The static readings' own duty
-distortion (the multiplexer's paths, the XOR and the flop, which lengthen or shorten a high time
-alike whatever the input) enters SL, S0 and S4 alike and cancels in SL - (S0 + S4) / 2; what stays
-is again the lane's own path. MONLANE stays the mean of the edges, so software has both.
-No flop holds the static readings: S0 is held in MONEDGE's register until S4 makes (S0 + S4) / 2
-there, and SL makes MONEDGE from MONLANE's register and that one (rtl/mon_sweep.sv).
+lane's lead with each edge taken at the middle of its high time: a lane whose rising edge moves with
+its duty reads the mean of that move and its falling edge's, half of it when the falling edge stays,
+none when the falling edge moves as far the other way. The lane's samplers take its rising edge.
+mon_mux's codes 14 and 15 park one path's output low whatever the other path's code, and the XOR
+then gives the other path's input itself: the sweep reads r0 (S0), r0 + 4 (S4) and the lane (SL)
+each against the park code, through the same matched path as every reading. A static reading's count
+is the input's high time over T times 65536 (a 50 % duty reads 32768), h / 2 on the pairs' scale
+(where a full count is T/2). MONEDGE = MONLANE + SL - (S0 + S4) / 2 (counts, (S0 + S4) / 2
+truncated, saturated to 0..65535) is the lead of the lane's rising edge on the mean of r0's and (r0
++ 4)'s rising edges, the latter less T/2: MONLANE + h_L / 2 - (h_0 + h_4) / 4. A longer high time
+puts the lane's mean edge later, so its rising edge leads the mean by more: hence + SL. The static
+readings' own duty distortion (the multiplexer's paths, the XOR and the flop, which lengthen or
+shorten a high time alike whatever the input) enters SL, S0 and S4 alike and cancels in SL - (S0 +
+S4) / 2; what stays is again the lane's own path. MONLANE stays the mean of the edges, so software
+has both. No flop holds the static readings: S0 is held in MONEDGE's register until S4 makes (S0 +
+S4) / 2 there, and SL makes MONEDGE from MONLANE's register and that one (rtl/mon_sweep.sv).
 
 The ratio check. mon_ring runs free, and where its period T_mon is a ratio p/q of small q to the
 XOR's half period T/2 the 2^16 samples fall on q phases of it only and the count errs by up to
@@ -194,14 +193,17 @@ leaves at most about 0.25 ps (model/monitor.py, ideal pulses). The zones take ab
 ratios out. At a ratio of larger q (13 and up) the count's own error stays, T/(2q) at most at an
 exact ratio; only a ring whose period moves during the count would take it off.
 
-In the logic bench's model (tt, 500 MHz, mon_clk at 0.9191 GHz)
-the eight pair readings of phases with known offsets came within 6 counts (0.011 ps) of 65536 x 2
-dt / T, and the two lanes' means of two (ph4 2.5 ps late) within 4 counts of (R0 + T/2 - R1) / 2 of
-the model's distances; in the sweep after a timed-out one (mon_after_dead) the pairs within 7
-counts (0.013 ps) and the lanes within 4, inside the count's quantisation of 34 counts that the
-bench computes from the discrepancy of the 2^16 sample phases; MONRATIO read 35652 against 8192
-f_ring / f_mon = 35652.27 (`signoff sim signoff/guphi.toml logic --out build/signoff/logic_pair2`,
-2026-12-21, the sweep of twelve readings, 856561 reference cycles, 1.71 ms).
+In the logic bench's model (tt, 500 MHz, mon_clk at 0.9191 GHz; ph4 2.5 ps late and 3 ps longer
+high than half a cycle, ph0 1 ps shorter, lane 0 6 ps longer and lane 1 4 ps shorter) the eight pair
+readings came within 7 counts (0.013 ps) of 65536 times the XOR's high share of the model's clocks,
+the lanes' MONLANE within 3 counts of their mean edges' lead on ph4 and ph0 - T/2, and MONEDGE
+within 3 counts of their rising edges' lead (24633 and 36168: 46.98 and 68.98 ps, 2.5 ps from the
+mean of the edges, each lane its own way); in the sweep after a timed-out one (mon_after_dead) the
+pairs within 7 counts, MONLANE within 3 and MONEDGE within 4, inside the count's quantisation of 34
+counts that the bench computes from the discrepancy of the 2^16 sample phases (71 for MONEDGE, the
+sum of three readings); MONRATIO read 35652 against 8192 f_ring / f_mon = 35652.27 (`signoff sim
+signoff/guphi.toml logic --corner tt --out build/signoff/logic_edge`, 2026-12-21, the sweep of
+eighteen readings, 1284842 reference cycles, 2.57 ms).
 
 MONNEAR and the sweep. About 3 % of mon_ring's frequencies lie in a zone: there every count of
 a sweep is flagged (mon_ring runs free at one frequency through the sweep, no trim or dither moves
