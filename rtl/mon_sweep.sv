@@ -212,9 +212,12 @@ module mon_sweep
     end
   end
 
-  // the lane's arithmetic, one adder (the header): R1 (idx 1), S4 (idx 3), SL (idx 4)
-  assign lres     = res[8+ln];
-  assign eres     = res[10+ln];
+  // the lane's arithmetic, one adder (the header): R1 (idx 1), S4 (idx 3), SL (idx 4). The
+  // results are read and written at constant indices (a mux on ln, an enable a register): an index
+  // computed from ln into the packed results made Yosys build a shifter over all of them, about
+  // 1000 cells more for the sweep (read_slang, synth, 2026-12-21)
+  assign lres     = ln ? res[9] : res[8];
+  assign eres     = ln ? res[11] : res[10];
   assign x        = idx[1] ? eres : lres;
   assign y        = (idx == L_R1) ? 17'd65537 : 17'(avg);
   assign z        = idx[1] ? 16'd0 : (idx[2] ? eres : avg);
@@ -319,21 +322,27 @@ module mon_sweep
       swapped <= 1'b0;
       ratio   <= refs;
       if (!lane_on) begin
-        res[4'(idx)]  <= avg;
-        near[4'(idx)] <= fnear;
-        sum       <= sum + 19'(avg);
+        for (int k = 0; k < 8; k++) begin
+          if (idx == 3'(k)) begin
+            res[k]  <= avg;
+            near[k] <= fnear;
+          end
+        end
+        sum <= sum + 19'(avg);
       end else begin
         // a lane's reading: R0 into MONLANE, R1 makes it; S0 into MONEDGE, S4 makes (S0 + S4)/2
         // there, SL makes MONEDGE
-        case (idx)
-          L_R0:    res[8+ln]  <= avg;
-          L_R1:    res[8+ln]  <= half;
-          L_S0:    res[10+ln] <= avg;
-          L_S4:    res[10+ln] <= half;
-          default: res[10+ln] <= edge_res;
-        endcase
-        if (!idx[2] && !idx[1]) near[8+ln] <= (idx[0] && near[8+ln]) | fnear;
-        near[10+ln] <= ((idx != L_R0) && near[10+ln]) | fnear;
+        for (int l = 0; l < 2; l++) begin
+          if (ln == l[0]) begin
+            if (!idx[2] && !idx[1]) begin
+              res[8+l]  <= idx[0] ? half : avg;
+              near[8+l] <= (idx[0] && near[8+l]) | fnear;
+            end else begin
+              res[10+l] <= (idx == L_S0) ? avg : (idx[2] ? edge_res : half);
+            end
+            near[10+l] <= ((idx != L_R0) && near[10+l]) | fnear;
+          end
+        end
       end
       settle <= '0;
       idx    <= nidx;
