@@ -41,11 +41,18 @@
 // the flop's duty distortion) enters SL, S0 and S4 alike and cancels in SL - (S0 + S4)/2.
 // No flop is added for a lane's arithmetic: R0 is held in MONLANE's register until R1 is in, S0 in
 // MONEDGE's until S4 makes (S0 + S4)/2 (truncated) there, and SL then makes MONEDGE from MONLANE's
-// register and that one. One adder serves R1, S4 and SL (acc = x + y - z, 19 bits signed; avg is
-// the reading just in, l the lane):
-//     R1: res[8+l] + 65537 - avg       acc / 2, saturated  (R0 + T/2 - R1 + 1: 2 .. 131072)
-//     S4: res[10+l] + avg              acc / 2             (S0 + S4: 0 .. 131070, never saturates)
-//     SL: res[8+l] + avg - res[10+l]   acc, saturated      (-65535 .. 131070) to 0..65535
+// register and that one. One adder makes every value a lane's readings write (acc = x + y - z, 19
+// bits signed; avg is the reading just in, l the lane), so that each of the four registers takes
+// the adder's one output (lval) and no mux of its own:
+//     reading  x + y - z                   written               acc
+//     R0       0 + avg - 0                 acc                   0 .. 65535
+//     R1       res[8+l] + 65537 - avg      acc / 2, saturated    2 .. 131072 (R0 + T/2 - R1 + 1)
+//     S0       0 + avg - 0                 acc                   0 .. 65535
+//     S4       res[10+l] + avg - 0         acc / 2               0 .. 131070 (never saturates)
+//     SL       res[8+l] + avg - res[10+l]  acc, saturated        -65535 .. 131070
+// R0 and R1 write res[8+l] (MONLANE), S0, S4 and SL res[10+l] (MONEDGE); idx[0] set: halved.
+// Muxes of each register's own values took about 220 cells more in the flow's synthesis (ORFS on
+// ASAP7, 2026-12-21).
 // Handshake with mon_count: the request req is a 2-bit Gray count; each count asks with the next
 // value (the one after that when the next equals the acknowledge seen, which only a run of
 // unanswered requests leaves), and waits until the acknowledge (mon_count's ack, the request it
@@ -147,7 +154,8 @@ module mon_sweep
   logic [16:0]                 y;          // 65537 (R1) or the reading just in
   logic [18:0]                 acc;        // x + y - z, two's complement
   logic [15:0]                 half;       // acc / 2, saturated to 0..65535 (R1, S4)
-  logic [15:0]                 edge_res;   // acc saturated to 0..65535 (SL)
+  logic [15:0]                 full;       // acc saturated to 0..65535 (R0, S0, SL)
+  logic [15:0]                 lval;       // the value a lane's reading writes
   logic                        fnear;      // a count of this reading was near
   logic                        answered, ev_start, ev_req, ev_first, ev_second, ev_end, ev_timeout;
 
@@ -212,18 +220,19 @@ module mon_sweep
     end
   end
 
-  // the lane's arithmetic, one adder (the header): R1 (idx 1), S4 (idx 3), SL (idx 4). The
+  // the lane's arithmetic, one adder (the header) for each of its readings. The
   // results are read and written at constant indices (a mux on ln, an enable a register): an index
   // computed from ln into the packed results made Yosys build a shifter over all of them, about
   // 1000 cells more for the sweep (read_slang, synth, 2026-12-21)
   assign lres     = ln ? res[9] : res[8];
   assign eres     = ln ? res[11] : res[10];
-  assign x        = idx[1] ? eres : lres;
+  assign x        = (idx == L_R0 || idx == L_S0) ? 16'd0 : (idx[1] ? eres : lres);
   assign y        = (idx == L_R1) ? 17'd65537 : 17'(avg);
-  assign z        = idx[1] ? 16'd0 : (idx[2] ? eres : avg);
+  assign z        = (idx == L_R1) ? avg : ((idx == L_SL) ? eres : 16'd0);
   assign acc      = 19'(x) + 19'(y) - 19'(z);
   assign half     = acc[17] ? 16'hffff : acc[16:1];
-  assign edge_res = acc[18] ? 16'h0000 : ((acc[17] | acc[16]) ? 16'hffff : acc[15:0]);
+  assign full     = acc[18] ? 16'h0000 : ((acc[17] | acc[16]) ? 16'hffff : acc[15:0]);
+  assign lval     = idx[0] ? half : full;
 
   assign answered   = (state == M_WAIT) && (ack_s == req);
   assign ev_start   = (state == M_IDLE) && start;
@@ -331,14 +340,14 @@ module mon_sweep
         sum <= sum + 19'(avg);
       end else begin
         // a lane's reading: R0 into MONLANE, R1 makes it; S0 into MONEDGE, S4 makes (S0 + S4)/2
-        // there, SL makes MONEDGE
+        // there, SL makes MONEDGE (lval: the header)
         for (int l = 0; l < 2; l++) begin
           if (ln == l[0]) begin
             if (!idx[2] && !idx[1]) begin
-              res[8+l]  <= idx[0] ? half : avg;
+              res[8+l]  <= lval;
               near[8+l] <= (idx[0] && near[8+l]) | fnear;
             end else begin
-              res[10+l] <= (idx == L_S0) ? avg : (idx[2] ? edge_res : half);
+              res[10+l] <= lval;
             end
             near[10+l] <= ((idx != L_R0) && near[10+l]) | fnear;
           end
