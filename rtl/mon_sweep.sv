@@ -42,14 +42,14 @@
 // No flop is added for a lane's arithmetic: R0 is held in MONLANE's register until R1 is in, S0 in
 // MONEDGE's until S4 makes (S0 + S4)/2 (truncated) there, and SL then makes MONEDGE from MONLANE's
 // register and that one. One adder makes every value a lane's readings write (acc = x + y - z, 19
-// bits signed; avg is the reading just in, l the lane), so that each of the four registers takes
+// bits signed; held is the reading just in, l the lane), so that each of the four registers takes
 // the adder's one output (lval) and no mux of its own:
-//     reading  x + y - z                   written               acc
-//     R0       0 + avg - 0                 acc                   0 .. 65535
-//     R1       res[8+l] + 65537 - avg      acc / 2, saturated    2 .. 131072 (R0 + T/2 - R1 + 1)
-//     S0       0 + avg - 0                 acc                   0 .. 65535
-//     S4       res[10+l] + avg - 0         acc / 2               0 .. 131070 (never saturates)
-//     SL       res[8+l] + avg - res[10+l]  acc, saturated        -65535 .. 131070
+//     reading  x + y - z                    written               acc
+//     R0       0 + held - 0                 acc                   0 .. 65535
+//     R1       res[8+l] + 65537 - held      acc / 2, saturated    2 .. 131072 (R0 + T/2 - R1 + 1)
+//     S0       0 + held - 0                 acc                   0 .. 65535
+//     S4       res[10+l] + held - 0         acc / 2               0 .. 131070 (never saturates)
+//     SL       res[8+l] + held - res[10+l]  acc, saturated        -65535 .. 131070
 // R0 and R1 write res[8+l] (MONLANE), S0, S4 and SL res[10+l] (MONEDGE); idx[0] set: halved.
 // Muxes of each register's own values took about 220 cells more in the flow's synthesis (ORFS on
 // ASAP7, 2026-12-21).
@@ -63,7 +63,11 @@
 // (b, a); the stored result is the mean of the two (their 17-bit sum halved, truncated), so that a
 // delay difference between the multiplexer's two paths (mismatch), which adds to one order and takes
 // off the other, cancels; a static reading too (a = X, b = the park code, then a = the park code,
-// b = X), so that each path carries X once. Each count: mon_en high (the monitor's ring runs from
+// b = X), so that each path carries X once. The mean is registered (held) when the b, a count is
+// in, and the reading is taken from it the cycle after (M_TAKE): the results and the lane's adder
+// start from a flop, not from mon_count's count through the pair's adder (a crossing that the SDC
+// bounds by one clk_ref period, and the chain of the two adders and the saturation had 35 ps of
+// setup slack left at the flow's slow corner; flow bench, 2026-12-21). Each count: mon_en high (the monitor's ring runs from
 // the sweep's start to its end), the selects settle for MON_SETTLE_CYCLES, then the request steps
 // and the sweep waits for its acknowledge; `ones` (17 bits, 0..65536, from mon_count) is
 // then stable and is taken saturated to 16 bits (65536 reads 65535).
@@ -91,8 +95,9 @@
 // and S0 between its readings; res holds a reading once done): they have no reset, and read as
 // undefined until the first sweep ends.
 // Widths: idx 3 bits (pairs 0..7, a lane's readings 0..4); sum 19 bits (eight 16-bit readings);
-// first 16 bits (the a, b count while b, a runs), pair 17 bits (the two counts' sum); acc 19 bits
-// signed (-65535 .. 131072, above); wait_cnt MON_TIMEOUT_LOG2 = 17 bits (the time-out); settle
+// held 16 bits (the a, b count while b, a runs, then the reading), pair 17 bits (the two counts'
+// sum); acc 19 bits signed (-65535 .. 131072, above); wait_cnt MON_TIMEOUT_LOG2 = 17 bits (the
+// time-out); settle
 // log2(MON_SETTLE_CYCLES) = 5 bits.
 module mon_sweep
   import guphi_pkg::*;
@@ -121,7 +126,7 @@ module mon_sweep
     output logic                                 err
 );
   typedef enum logic [1:0] {
-    M_IDLE, M_SETTLE, M_WAIT
+    M_IDLE, M_SETTLE, M_WAIT, M_TAKE
   } mstate_t;
   mstate_t state;
 
@@ -139,7 +144,7 @@ module mon_sweep
   logic [15:0]                 sat;
   logic [2:0]                  lane_ref;
   logic                        swapped;    // the second count of a reading (b, a) runs
-  logic [15:0]                 first;      // the first count (a, b) of the reading
+  logic [15:0]                 held;       // the a, b count while b, a runs; then the reading
   logic [16:0]                 pair;
   logic [15:0]                 avg;
   logic                        lane_on;    // a lane's readings run (items 8..17)
@@ -157,7 +162,8 @@ module mon_sweep
   logic [15:0]                 full;       // acc saturated to 0..65535 (R0, S0, SL)
   logic [15:0]                 lval;       // the value a lane's reading writes
   logic                        fnear;      // a count of this reading was near
-  logic                        answered, ev_start, ev_req, ev_first, ev_second, ev_end, ev_timeout;
+  logic                        answered, ev_start, ev_req, ev_first, ev_second, ev_take, ev_end;
+  logic                        ev_timeout;
 
   localparam logic [3:0] MON_PARK = 4'hF;
 
@@ -190,7 +196,7 @@ module mon_sweep
   assign sat       = ones[MON_SAMPLES_LOG2] ? 16'hffff : ones[15:0];
   assign lane_ref  = lane_code[6:4] + ref_off;
   assign mean      = sum[18:3];
-  assign pair      = 17'(first) + 17'(sat);
+  assign pair      = 17'(held) + 17'(sat);
   assign avg       = pair[16:1];
   assign mon_en    = run | force_en;
   assign req_after = gray2_next(req);
@@ -227,8 +233,8 @@ module mon_sweep
   assign lres     = ln ? res[9] : res[8];
   assign eres     = ln ? res[11] : res[10];
   assign x        = (idx == L_R0 || idx == L_S0) ? 16'd0 : (idx[1] ? eres : lres);
-  assign y        = (idx == L_R1) ? 17'd65537 : 17'(avg);
-  assign z        = (idx == L_R1) ? avg : ((idx == L_SL) ? eres : 16'd0);
+  assign y        = (idx == L_R1) ? 17'd65537 : 17'(held);
+  assign z        = (idx == L_R1) ? held : ((idx == L_SL) ? eres : 16'd0);
   assign acc      = 19'(x) + 19'(y) - 19'(z);
   assign half     = acc[17] ? 16'hffff : acc[16:1];
   assign full     = acc[18] ? 16'h0000 : ((acc[17] | acc[16]) ? 16'hffff : acc[15:0]);
@@ -239,7 +245,8 @@ module mon_sweep
   assign ev_req     = (state == M_SETTLE) && (settle == SW'(MON_SETTLE_CYCLES - 1));
   assign ev_first   = answered && !swapped;
   assign ev_second  = answered && swapped;
-  assign ev_end     = ev_second && l1_ovr && last;
+  assign ev_take    = (state == M_TAKE);
+  assign ev_end     = ev_take && l1_ovr && last;
   assign ev_timeout = (state == M_WAIT) && !answered && (wait_cnt == '1);
 
   // state, request, selects, lane overrides and flags (reset)
@@ -275,7 +282,9 @@ module mon_sweep
         mon_sb <= mon_sa;
         state  <= M_SETTLE;
       end
-      if (ev_second) begin
+      // the b, a count is in: the reading (held) is taken in M_TAKE, the cycle after
+      if (ev_second) state <= M_TAKE;
+      if (ev_take) begin
         // the overrides step at each part's last reading: pairs -> lane 0 -> lane 1 -> none
         if (last) begin
           l0_ovr <= !lane_on;
@@ -321,23 +330,25 @@ module mon_sweep
     end
     if (ev_req) wait_cnt <= '0;
     if (ev_first) begin
-      first      <= sat;
+      held       <= sat;
       first_near <= near_ratio(refs);
       ratio      <= refs;
       swapped    <= 1'b1;
       settle     <= '0;
     end
-    if (ev_second) begin
+    if (ev_second) held <= avg;
+    if (ev_take) begin
+      // mon_count holds refs until the next request: still the b, a count's
       swapped <= 1'b0;
       ratio   <= refs;
       if (!lane_on) begin
         for (int k = 0; k < 8; k++) begin
           if (idx == 3'(k)) begin
-            res[k]  <= avg;
+            res[k]  <= held;
             near[k] <= fnear;
           end
         end
-        sum <= sum + 19'(avg);
+        sum <= sum + 19'(held);
       end else begin
         // a lane's reading: R0 into MONLANE, R1 makes it; S0 into MONEDGE, S4 makes (S0 + S4)/2
         // there, SL makes MONEDGE (lval: the header)
