@@ -193,17 +193,17 @@ leaves at most about 0.25 ps (model/monitor.py, ideal pulses). The zones take ab
 ratios out. At a ratio of larger q (13 and up) the count's own error stays, T/(2q) at most at an
 exact ratio; only a ring whose period moves during the count would take it off.
 
-In the logic bench's model (tt, 500 MHz, mon_clk at 0.9191 GHz; ph4 2.5 ps late and 3 ps longer
-high than half a cycle, ph0 1 ps shorter, lane 0 6 ps longer and lane 1 4 ps shorter) the eight pair
-readings came within 7 counts (0.013 ps) of 65536 times the XOR's high share of the model's clocks,
-the lanes' MONLANE within 3 counts of their mean edges' lead on ph4 and ph0 - T/2, and MONEDGE
+In the logic bench's model (tt, 500 MHz, mon_clk at 0.9191 GHz; ph4 2.5 ps late and 3 ps longer high
+than half a cycle, ph0 1 ps shorter, lane 0 6 ps longer and lane 1 4 ps shorter) the eight pair
+readings came within 6 counts (0.011 ps) of 65536 times the XOR's high share of the model's clocks,
+the lanes' MONLANE within 4 counts of their mean edges' lead on ph4 and ph0 - T/2, and MONEDGE
 within 3 counts of their rising edges' lead (24633 and 36168: 46.98 and 68.98 ps, 2.5 ps from the
 mean of the edges, each lane its own way); in the sweep after a timed-out one (mon_after_dead) the
-pairs within 7 counts, MONLANE within 3 and MONEDGE within 4, inside the count's quantisation of 34
+pairs within 6 counts, MONLANE within 3 and MONEDGE within 4, inside the count's quantisation of 34
 counts that the bench computes from the discrepancy of the 2^16 sample phases (71 for MONEDGE, the
-sum of three readings); MONRATIO read 35652 against 8192 f_ring / f_mon = 35652.27 (`signoff sim
-signoff/guphi.toml logic --corner tt --out build/signoff/logic_edge`, 2026-12-21, the sweep of
-eighteen readings, 1284842 reference cycles, 2.57 ms).
+sum of three readings); MONRATIO read 35653 and 35652 against 8192 f_ring / f_mon = 35652.27
+(`signoff sim signoff/guphi.toml logic --corner tt --out build/signoff/logic_edge`, 2026-12-21,
+commit 82fc226, the sweep of eighteen readings, 1284859 reference cycles, 2.57 ms).
 
 MONNEAR and the sweep. About 3 % of mon_ring's frequencies lie in a zone: there every count of
 a sweep is flagged (mon_ring runs free at one frequency through the sweep, no trim or dither moves
