@@ -67,7 +67,8 @@
 // in, and the reading is taken from it the cycle after (M_TAKE): the results and the lane's adder
 // start from a flop, not from mon_count's count through the pair's adder (a crossing that the SDC
 // bounds by one clk_ref period, and the chain of the two adders and the saturation had 35 ps of
-// setup slack left at the flow's slow corner; flow bench, 2026-12-21). Each count: mon_en high (the monitor's ring runs from
+// setup slack left at the flow's slow corner, 105 ps with the register: flow bench by hand,
+// 2026-12-21). Each count: mon_en high (the monitor's ring runs from
 // the sweep's start to its end), the selects settle for MON_SETTLE_CYCLES, then the request steps
 // and the sweep waits for its acknowledge; `ones` (17 bits, 0..65536, from mon_count) is
 // then stable and is taken saturated to 16 bits (65536 reads 65535).
