@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv flow lock vco vco-curves behavioural cp-window pi-linearity pi-mc-sweep pi-plot mon-nominal mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
+.PHONY: help netlists venv flow lock vco vco-curves behavioural cp-window pi-linearity pi-dcc-stop pi-mc-sweep pi-plot mon-nominal mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -102,6 +102,13 @@ pi-linearity: netlists ## one lane's phase against code at CORNER, every 8th cod
 	$(call need,ngspice)
 	$(call need_kit)
 	tclsh benches/pi_mc.tcl -corner $(CORNER) -codes step:8 -nominal 1
+
+# PI_DCC_STOP_ARGS: more of benches/pi_dcc_stop.tcl's options, e.g. "-modes held,low,none -sample 27"
+pi-dcc-stop: netlists ## the lane at CORNER with its phases stopped 20 ns and restarted (design aid): out's edges, vc, the recovery of duty and phase (about 4 to 10 CPU minutes a mode, 2 processes)
+	$(call need,ngspice)
+	$(call need,tclsh)
+	$(call need_kit)
+	tclsh benches/pi_dcc_stop.tcl -corner $(CORNER) $(PI_DCC_STOP_ARGS)
 
 pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; CI runs 4): about 206 to 230 CPU minutes a corner, PI_MC_WORKERS (default 5) processes
 	$(call need,signoff)

@@ -111,9 +111,15 @@ Why
   filters' poles near 1 GHz for phase margin; larger capacitors left it settling for more than 10 ns
   (docs/failures/2026-12-21-pi-dcc-loop-speed.md). The benches set its start state (lib/lane_code.tcl
   dcc_ic) and pi_mc settles 6 ns before its first window.
-- Not characterised: with the phases stopped the loop has no duty to correct (vc runs to where out
-  flips, then back: a slow relaxation); a large code jump leaves about 0.15 ns of memory in the
-  coupling (pi_mc's jump 0 -> 50 reads that window's high pulse: jump_high_ps).} -40 -1120 0 0 0.25 0.25 {}
+- With the phases stopped (tclsh benches/pi_dcc_stop.tcl, make pi-dcc-stop, nominal, code 0, a
+  20 ns stop, 2026-12-21): the loop has no duty to correct and runs as a relaxation oscillator, vc
+  swinging about 0.1 V peak to peak about the slicer's threshold (up to 0.14 V off its running
+  value) and out toggling with pulses of 0.7 ns or more; free of the restart, it leaves the first pulses after it as short as chance makes
+  them (50.3 ps at tt, 75.5 ps at ss: under 0.4 T), and the lane is back within 0.5 ps and 1 % of
+  duty 2 to 10 ns after the phases (docs/failures/2026-12-21-pi-dcc-stopped-phases.md: the mends
+  are a hold of the integrator while the phases are absent, or a gate on out). A large code jump
+  leaves about 0.15 ns of memory in the coupling (pi_mc's jump 0 -> 50 reads that window's high
+  pulse: jump_high_ps).} -40 -1120 0 0 0.25 0.25 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=outp}
 C {iopin.sym} 0 20 0 0 {name=p2 lab=outn}
 C {opin.sym} 0 40 0 0 {name=p3 lab=out}
