@@ -309,8 +309,29 @@ wire doubled (seed 1001 alone in pi_mc's design-aid mode with `-cwire 3e-16`, th
 new phase has risen at its gate net (signoff/pending, pi_retime_select_ff); a code that changes
 inside the 23 ps pulse at a boundary can show the code one step beyond for one cycle, which pi_mc
 never drives and which guphi_ctrl's code on the reference clock meets in about one segment of eight
-(pi_code_source_phase, not built); the lane with its phases stopped is not simulated
-(pi_dcc_stopped_phases). A sample costs 7 to 8 CPU minutes alone, so CI runs 4 a corner.
+(pi_code_source_phase, not built); with its phases stopped the lane's duty-cycle loop keeps out
+toggling, so the first pulse after they return is not bounded (below: pi_dcc_stopped_phases). A
+sample costs 7 to 8 CPU minutes alone, so CI runs 4 a corner.
+
+**The lane with its phases stopped** (`make pi-dcc-stop CORNER=C`, a design aid:
+benches/pi_dcc_stop.tcl on pi_mc's deck, nominal devices, code 0, the eight phases held for 20 ns at
+the rail each was heading for, or all low as a cut supply leaves them, then restarted at their
+phase; 2026-12-21 23:22 to 2026-12-22 00:09 UTC):
+
+| corner | out's rising edges in the stop | vc in the stop (running) | least pulse after the restart | edge within 0.5 ps | duty within 1 % of 50 % |
+|---|---|---|---|---|---|
+| tt | 9 to 10 | 0.368 to 0.609 V (0.498) | 50.3 ps | 3.9 to 4.9 ns | 5.9 to 6.4 ns |
+| ss | 7 | 0.367 to 0.574 V (0.491) | 75.5 ps | 6.2 to 7.7 ns | 6.7 to 10.2 ns |
+| ff | 12 to 13 | 0.377 to 0.643 V (0.507) | 112.0 ps | 2.9 to 3.1 ns | 2.1 to 3.4 ns |
+| ss, seed 1027 | 7 | 0.320 to 0.545 V (0.444) | 93.4 ps | 5.7 to 7.7 ns | never (settles at 51.8 %); within 1 % of its own duty after 4.9 to 5.2 ns |
+
+With the phases stopped the duty-cycle loop runs as a relaxation oscillator and keeps out toggling,
+its edges unrelated to the restart, so the first pulse after it is not bounded: under 0.4 T at tt
+and ss, and at tt 50.3 to 135.9 ps over stops of 80 to 86 periods. The lane clock is at its phase
+and duty about 10 ns after its phases return. Not mended: holding the integrator while the phases
+are absent, or gating out until the lane has recovered, is a circuit change
+(docs/failures/2026-12-21-pi-dcc-stopped-phases.md; signoff/pending, pi_dcc_stopped_phases). Not
+simulated: the lane with en low (its tail current off), other codes, the wire doubled.
 
 **30 samples a corner** (`make pi-mc-sweep CORNER=C`: `PI_MC_SAMPLES=30 signoff sim
 signoff/guphi.toml pi_mc --corner C`, seeds 1001 to 1030), on the lane with the duty-cycle loop and
