@@ -3,9 +3,9 @@
 # with the kit's layer properties (the asap7 platform's KLayout/asap7.lyp) by KLayout's own
 # renderer (the klayout module of $PYTHON_EXE): the metals M1 to M7 and their vias.
 # Run from the project's root: $PYTHON_EXE tools/plot_flow.py [GDS] [PNG]
-# docs/plots/flow_routed.png: from the CI run of 167379f (2026-12-21; the layout of run 8 in
-# benches/flow.tcl's header): the 34.9 um square block at 55 % core utilisation, signals on M2 to
-# M5, no M6 straps.
+# docs/plots/flow_routed.png: from the CI run of 9a31a10 (2026-12-22; the logic that reads each
+# lane's sampling edge): the 37.1 um square block at 55 % core utilisation, signals on M2 to M5, no
+# M6 straps.
 import os
 import sys
 

@@ -24,14 +24,14 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of fd12e4b (2026-12-21, .ci/run on a clean clone, 58.7 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending. 30 samples: the worst of pi_mc's figure over make pi-mc-sweep at tt, ss and ff on the lane of 90c7bf7 (2026-12-21; tt after the CI run).
+Made by `tools/results_table.tcl` from the CI run of 9a31a10 (2026-12-22, .ci/run on a clean clone, 40.9 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending. 30 samples: the worst of pi_mc's figure over make pi-mc-sweep at tt, ss and ff on the lane of 90c7bf7 (2026-12-21; the lane's cells unchanged since).
 
 | row | figure | limit | worst | 30 samples | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 ppm | 76.98 ppm (tt) | - | tt: 20.8 % | tt: **-189.3 %** missed | met |
-| lock | loop.freq_err_ppm | at most 100 ppm | 83.32 ppm (ff) | - | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
-| spur | loop.spur_dbc | at most -33 dBc | -72.31 dBc (tt) | - | tt: 127.3 % | tt: 131.4 % (tt only) | met |
-| power | loop.power_mw | at most 24 mW | 2.061 mW (tt) | - | tt: 91.6 % | tt: 91.6 % | met |
+| lock_tt | loop.freq_err_ppm | at most 100 ppm | 87.56 ppm (tt) | - | tt: 20.8 % | tt: **-189.3 %** missed | met |
+| lock | loop.freq_err_ppm | at most 100 ppm | 87.56 ppm (tt) | - | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
+| spur | loop.spur_dbc | at most -33 dBc | -75.47 dBc (tt) | - | tt: 127.3 % | tt: 131.4 % (tt only) | met |
+| power | loop.power_mw | at most 24 mW | 2.066 mW (tt) | - | tt: 91.6 % | tt: 91.6 % | met |
 | vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | - | ff: 12.8 % | ff: 13.8 % | met |
 | vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | - | ss: 35.8 % | ss: 27.2 % | met |
 | band_overlap | vco.overlap_pct | at least 20 % | 31.84 % (ss) | - | ss: 59.2 % | ss: 71.2 % | met |
@@ -41,20 +41,20 @@ Made by `tools/results_table.tcl` from the CI run of fd12e4b (2026-12-21, .ci/ru
 | bw_high | model.bw_max_mhz | at most 15 MHz | 13.25 MHz (ff) | - | ff: 11.6 % | ff: 13.5 % (tt, ff only) | met |
 | peaking | model.peaking_db | at most 2 dB | 1.533 dB (ff) | - | ff: 23.3 % | tt: 22.1 % (tt, ff only) | met |
 | lock_time | model.lock_us | at most 3 us (stretch) | 2.854 us (ss) | - | ss: **4.9 %** under 10 % | tt: 16.7 % (tt, ff only) | met |
-| model_step | loop.step_err_pct | at most 20 % | 12.85 % (ss) | - | ss: 65.0 % | tt: 90.3 % (tt only) | met |
+| model_step | loop.step_err_pct | at most 20 % | 7.479 % (ss) | - | ss: 65.0 % | tt: 90.3 % (tt only) | met |
 | pi_inl | pi_mc.inl_ps | at most 4 ps | 1.673 ps (ss) | 2.136 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
 | pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5253 LSB (ss) | 0.6983 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
 | pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | 30 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
 | spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | - | ss: 17.0 % | ss: 15.6 % | met |
 | ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | - | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
-| monitor | monitor.err_ps | at most 1.5 ps | 1.257 ps (ss) | - | ss: 72.3 % | ss: 21.0 % | met |
+| monitor | monitor.err_ps | at most 1.5 ps | 1.159 ps (ss) | - | ss: 72.3 % | ss: 21.0 % | met |
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | - | tt: 0 failures | no value | met |
-| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.53 % (tt) | - | tt: 10.5 % | no value | met |
+| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.56 % (tt) | - | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | - | tt: 0 outputs | no value | met |
-| flow_setup | flow.setup_slack_ps | at least 0 ps | 147.1 ps (tt) | - | no value | no value | met |
-| flow_hold | flow.hold_slack_ps | at least 0 ps | 18.09 ps (tt) | - | no value | no value | met |
+| flow_setup | flow.setup_slack_ps | at least 0 ps | 105.4 ps (tt) | - | no value | no value | met |
+| flow_hold | flow.hold_slack_ps | at least 0 ps | 17.16 ps (tt) | - | no value | no value | met |
 | flow_route | flow.route_violations | at most 0 violations | 0 violations (tt) | - | no value | no value | met |
-| flow_drc | flow.drc_violations | at most 0 violations | 28 violations (tt) | - | no value | no value | missed; pending |
+| flow_drc | flow.drc_violations | at most 0 violations | 24 violations (tt) | - | no value | no value | missed; pending |
 <!-- results:end -->
 
 ## Cost of the benches
@@ -64,60 +64,62 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 35.9 |
-| logic | tt | - | - | 1.3 |
-| loop | tt | 949 | 100.8 | 30.1 |
-| loop | ss | 949 | 100.8 | 22.5 |
-| loop | ff | 949 | 100.8 | 34.9 |
-| model | tt | 645 | 28.4 | 3.3 |
-| model | ss | 645 | 28.3 | 3.1 |
-| model | ff | 645 | 30.2 | 4.3 |
-| monitor | tt | 1000 | 178.1 | 41.4 |
-| monitor | ss | 1000 | 186.7 | 40.9 |
-| monitor | ff | 1000 | 172.9 | 41.7 |
-| pi_mc | tt | 811 | 173.4 | 33.8 |
-| pi_mc | ss | 811 | 173.5 | 33.4 |
-| pi_mc | ff | 811 | 173.3 | 34.8 |
+| flow | tt | - | - | 25.2 |
+| logic | tt | - | - | 1.0 |
+| loop | tt | 957 | 100.8 | 15.1 |
+| loop | ss | 957 | 100.8 | 10.7 |
+| loop | ff | 957 | 100.8 | 18.1 |
+| model | tt | 645 | 28.4 | 1.7 |
+| model | ss | 645 | 28.3 | 1.6 |
+| model | ff | 645 | 30.2 | 2.1 |
+| monitor | tt | 1168 | 210.5 | 34.1 |
+| monitor | ss | 1168 | 219.1 | 33.7 |
+| monitor | ff | 1168 | 205.3 | 35.4 |
+| pi_mc | tt | 811 | 173.4 | 22.6 |
+| pi_mc | ss | 811 | 173.5 | 21.6 |
+| pi_mc | ff | 811 | 173.3 | 23.2 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 9.6 |
-| ring_mc | ss | 997 | 46.4 | 9.2 |
-| ring_mc | ff | 997 | 45.2 | 12.4 |
-| vco | tt | 645 | 70.2 | 9.1 |
-| vco | ss | 645 | 98.3 | 10.2 |
-| vco | ff | 645 | 53.6 | 9.5 |
-| all | | | | 421.4 |
+| ring_mc | tt | 997 | 45.2 | 5.1 |
+| ring_mc | ss | 997 | 46.4 | 4.9 |
+| ring_mc | ff | 997 | 45.2 | 6.9 |
+| vco | tt | 645 | 70.2 | 5.5 |
+| vco | ss | 645 | 98.3 | 6.7 |
+| vco | ff | 645 | 53.6 | 6.0 |
+| all | | | | 281.2 |
 <!-- cost:end -->
 
-That run took 3524 s (58.7 minutes) on 8 cores, 2026-12-21 19:51-20:50 UTC, nothing else on the
-machine: the tests (357 Tcl, 44 model), then `signoff run -j 20` with its 21 jobs all started at
-once, the spec check 3290 s, then the four faults side by side, 143 s. The benches of many decks
+That run took 2455 s (40.9 minutes) on 8 cores, 2026-12-22 00:13-00:54 UTC, nothing else on the
+machine: the tests (383 Tcl, 47 model), then `signoff run -j 20` with its 21 jobs all started at
+once, the spec check 2234 s, then the four faults side by side, 149 s. The benches of many decks
 side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl,
 bench::give_way), so that the single long runs, the loop's closed loop (one ngspice process a
-corner) and the flow, each take a core first: the loop took 30.4 / 22.8 / 35.3 minutes of wall at
-tt / ss / ff (30.1 / 22.5 / 34.9 CPU minutes) and the flow 25.2 (35.9 CPU minutes), while the
-niced jobs took the rest of the cores and so ran longer: monitor 55, pi_mc 48, vco 46 to 49,
-ring_mc 33 to 41, model 26 to 33, logic 1, reset under 1 (each job's wall time from the run
-folder's file times). Jobs over the 45 minutes aimed at for one: monitor, pi_mc and vco, the niced
-jobs that fill the cores to the end (signoff/pending, ci_budget). Each bench's `minutes` in
+corner) and the flow, each take a core first: the loop took 15.2 / 10.8 / 18.4 minutes of wall at
+tt / ss / ff (15.1 / 10.7 / 18.1 CPU minutes) and the flow 17.0 (25.2 CPU minutes), while the
+niced jobs took the rest of the cores: monitor 36 to 37, pi_mc 29 to 30, vco 27 to 30, ring_mc 18
+to 23, model 14 to 17, logic 1, reset under 1 (each job's wall time from the run folder's file
+times). No job ran over the 45 minutes aimed at for one. Each bench's `minutes` in
 signoff/guphi.toml is at least twice its job's wall time in that run (flow 180, loop 180, pi_mc
 180, monitor 180, vco 150, ring_mc 150, model 150, logic 60, reset 30). All benches at all corners
-took 421.4 CPU minutes (424.3 in the CI run of 167379f: the monitor's bench now reads each lane
-against two references through the lanes' taps, with 6 ns of run-in for pi_out's duty-cycle loop,
-40.9 to 41.7 CPU minutes a corner against 26.6 to 27.1; pi_mc settles 6 ns and adds the jump,
-33.4 to 34.8 against 32.6 to 33.7; the flow took 35.9 against 53.3, its routing on the larger
-logic). The row monitor is read by the specification's bench, benches/monitor_spec.tcl, and meets
-at every corner (1.057 / 1.257 / 0.659 ps at tt / ss / ff; 0.824 / 1.642 / 0.760 in the CI run of
-167379f); its margins in the table, from docs/margins.md, are of the nominal bench that read the
-row before (signoff/pending, monitor_aper_wire_doubled, wire_doubled_margins). The flow's DRC
-markers rose from 22 to 28 with the monitor's larger logic: 26 inside the kit's own cells (the x2
-flop now among them) and 2 at the top level, where there had been none (signoff/pending,
-guphi:spec:flow_drc).
+took 281.2 CPU minutes (421.4 in the CI run of fd12e4b, whose 58.7 minutes shared the cores
+more tightly: the same decks of pi_mc, the loop, ring_mc, vco and the model took about half their
+CPU time there, and the monitor's bench now runs its phases from smooth ring-like sources into
+phase_buf, 33.7 to 35.4 CPU minutes a corner against 40.9 to 41.7). The row monitor is read by the
+specification's bench, benches/monitor_spec.tcl, which now reads each lane's sampling edge as well
+as the mean of its edges, and meets at every corner (0.897 / 1.159 / 0.932 ps at tt / ss / ff, each
+from a spacing pair; 1.057 / 1.257 / 0.659 in the CI run of fd12e4b, before the edge, the taps'
+loads and the phases through phase_buf); its margins in the table, from docs/margins.md, are of
+the nominal bench that read the row before: the row's bench with the wire doubled, by hand on the
+tree of 53b2c2f, read 0.970 / 1.380 / 0.854 ps, an 8 % margin at ss (signoff/pending,
+wire_doubled_margins). The flow's DRC markers went from 28 to 24, all inside the kit's own cells,
+none at the top level (signoff/pending, guphi:spec:flow_drc), with the logic that reads each lane's
+edge (3714 cells in Yosys against 3516).
 The loop's maximum steps (4, 5 and 3 ps at
 tt, ss, ff) are those at which its deck ran every run to its end: the Newton divergences that stop
 a run ("timestep too small", which signoff voids) come and go with the exact sequence of time
 points, and a deck runs the same every time (docs/failures/2026-12-20-loop-lane-pair-stops.md);
-with the hold latch the three corners ran to their end again (2026-12-20), and with pi_out's
-duty-cycle loop and the monitor's lane taps (2026-12-21, before CI and in this run).
+with the hold latch the three corners ran to their end again (2026-12-20), with pi_out's
+duty-cycle loop and the monitor's lane taps (2026-12-21), and with the taps' loads (2026-12-21 by
+hand before CI, and in this run).
 pi_mc runs 4 of its 30 samples a corner in CI (30 cost 136 to 230 CPU minutes a corner on the present
 lane, `make pi-mc-sweep`: the datasheet and the table's "30 samples" column).
 
@@ -132,7 +134,7 @@ band it uses, one kicked transient for the ring's ISF, and DC, AC and noise anal
 (benches/model.tcl). ring_mc runs each of its 30 samples for 1.16 ns (a second run where the
 sample's frequency is more than 0.5 % off 4 GHz), pi_mc each sample for 42 ns (6 ns for pi_out's
 duty-cycle loop to settle, then one code a cycle, the first code of each segment held two, and the
-jump 0 -> 50), the monitor row's bench about 170 to 190 ns a corner over its units (the cost table).
+jump 0 -> 50), the monitor row's bench about 205 to 220 ns a corner over its units (the cost table).
 
 `make margins` is not part of CI: neither `make test` nor `.ci/run` runs it. It runs every bench of
 signoff/guphi.toml that has corners (the list is read from that file) at every corner again with

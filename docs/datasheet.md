@@ -107,24 +107,31 @@ and spur_dbc as at most the spectrum's floor where the sideband is not 10 dB abo
 40 reference cycles, Blackman-Harris, drift removed), with vc's ripple at fref times Kvco as a
 check.
 
-From the CI run of fd12e4b (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`,
-2026-12-21 19:51-20:50 UTC; the lanes with pi_out's duty-cycle loop, the monitor with its lane taps,
-949 devices; PHI0 17.9 / -2.3 / 4.5 ps and maximum step 4 / 5 / 3 ps at tt / ss / ff):
+From the CI run of 9a31a10 (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`,
+2026-12-22 00:13-00:54 UTC; the lanes with pi_out's duty-cycle loop, the monitor with its lane taps
+under a phase's load, 957 devices; PHI0 17.9 / -2.3 / 4.5 ps and maximum step 4 / 5 / 3 ps at tt /
+ss / ff):
 
-| corner | band, pump code | vc* | Kvco | Icp | static error | step pulled in | freq_err_ppm (model) | drift over the window (model) | spur_dbc: sideband / floor / vc ripple | power_mw | step_err_pct | CPU minutes |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 4 | 350.7 mV | 3.52 GHz/V | 18.82 uA | 10.92 ps | 6.02 ps | 77.0 (78.1) | -5.98 ps (-6.25) | -76.9 / -72.3 / -105.3 | 2.061 | 4.49 | 30.1 |
-| ss | 3, 5 | 312.4 mV | 3.66 GHz/V | 18.01 uA | 0.55 ps | -3.86 ps | 41.0, signed -41.0 (-49.4) | 3.21 ps (3.95) | -85.8 / -76.6 / -97.4 | 1.485 | 12.85 | 22.5 |
-| ff | 11, 3 | 303.2 mV | 3.32 GHz/V | 20.28 uA | -1.91 ps | 6.37 ps | 83.3 (84.4) | -6.73 ps (-6.75) | -84.2 / -80.4 / -90.2 | 2.804 | 4.84 | 34.9 |
+| corner | band, pump code | vc* | Kvco | Icp | static error | freq_err_ppm (model) | drift over the window (model) | spur_dbc: sideband / floor / vc ripple | power_mw | step_err_pct | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7, 4 | 350.7 mV | 3.53 GHz/V | 18.82 uA | 10.46 ps | 87.6 (92.4) | -6.63 ps (-7.39) | -85.6 / -75.5 / -101.0 | 2.066 | 3.90 | 15.1 |
+| ss | 3, 5 | 312.5 mV | 3.68 GHz/V | 18.01 uA | 0.69 ps | 41.5, signed -41.5 (-44.1) | 2.97 ps (3.53) | -87.2 / -78.2 / -97.5 | 1.489 | 7.48 | 10.7 |
+| ff | 11, 3 | 303.2 mV | 3.33 GHz/V | 20.28 uA | -2.30 ps | 84.7 (86.7) | -6.67 ps (-6.94) | -91.9 / -83.4 / -91.3 | 2.809 | 6.11 | 18.1 |
 
+The same figures, to every digit, came from the runs of the same decks by hand before CI
+(`signoff sim signoff/guphi.toml loop --corner C`, 2026-12-21 22:44-23:05 UTC). In the CI run of
+fd12e4b (the taps under the mux alone, 949 devices): freq_err_ppm 77.0 / 41.0 / 83.3, step_err_pct
+4.49 / 12.85 / 4.84, power 2.061 / 1.485 / 2.804 mW, CPU 30.1 / 22.5 / 34.9 minutes on a more
+crowded machine; the taps' loads hang on the lanes' outputs, not on the phases, and the window
+still reads the step's tail (signoff/pending, loop_window_settled), which moves with the step
+control's scatter.
 spur_dbc is the bound, the larger of sideband and floor (the sideband within 10 dB of the floor at
-every corner). The same figures came from the runs before CI of the same decks (a deck runs the same
-every time). In the CI run of 8d85bce (the lanes before the duty-cycle loop, no lane taps, 923
+every corner); a deck runs the same every time. In the CI run of 8d85bce (the lanes before the duty-cycle loop, no lane taps, 923
 devices): freq_err_ppm 79.2 / 46.7 / 84.8, step_err_pct 6.29 / 7.00 / 3.25, power 2.008 / 1.441 /
 2.734 mW, CPU 34.5 / 24.9 / 38.7 minutes. In the CI run of 2bf8d32 (lanes apart at codes 0 and 45, 1076 devices, 5 / 5 / 3.2 ps)
 freq_err_ppm read 79.0 / 30.8 / 83.8, step_err_pct 5.95 / 12.8 / 6.18, power 2.01 / 1.44 / 2.73 mW,
 CPU 53.5 / 33.9 / 58.9 minutes. step_err_pct moves by several points between two decks of the same circuit (19.7 %
-at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % in that of 2bf8d32, 6.29 % in that of 8d85bce, 4.49 % here; ss 5.2, 9.0, 12.8, 7.0, 12.85 %): the
+at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % in that of 2bf8d32, 6.29 % in that of 8d85bce, 4.49 % in that of fd12e4b, 3.90 % here; ss 5.2, 9.0, 12.8, 7.0, 12.85, 7.48 %): the
 step control's scatter, 0.1 to 0.2 ps a cycle in the transistor trace against a step of 3 to 7 ps
 (signoff/pending, loop_step_margin). Earlier runs (commit d9dbb36, the CI run of ffa4f67) are in
 the failure notes docs/failures/2026-12-20-loop-tt-step-size.md and 2026-12-20-loop-spur-floor.md.
@@ -222,11 +229,15 @@ locked), a restart while locked, fb stopping while locked, and the reference sto
 edge; STATUS.ref_loss holds it). Each threshold moved by one count makes the bench fail (a scratch
 copy each, 2026-12-20). mon_count is pipelined (4-bit counters with registered carries; yosys's gate
 depth of its longest path 7, was 31), the monitor's request and acknowledge are 2-bit Gray counts,
-so a count after a time-out starts only on its own request. `signoff sim signoff/guphi.toml logic`,
-2026-12-20 (commit 055d417): 0 failed of 255 checks, 99.53 % of rtl/'s lines reached; the Icarus
+so a count after a time-out starts only on its own request. Since 2026-12-21 the sweep reads each
+lane five times (against r0 and r0 + 4, then r0, r0 + 4 and the lane each against the parked path)
+and gives MONEDGE beside MONLANE; the bench's model parks each mux path on its own and gives its
+lanes and two references known, unequal high times, and checks both results against them. The CI
+run of 9a31a10 (2026-12-22): 0 failed of 272 checks, 99.56 % of rtl/'s lines reached; the Icarus
 reset bench finds every output port known after reset. Synthesis by Yosys (`read_slang`, `synth`,
-2026-12-20): 3179 cells, 681 flip-flops of which 232 keep an asynchronous reset (748 and 748
-before), no latches. BAND reads band 8 in reset and through the power-up wait (docs/registers.md).
+2026-12-21, commit 82fc226): 3714 cells (3516 before MONEDGE, 3179 before the lane's second
+reference); in the flow's synthesis 715 flip-flops, 233 of them with an asynchronous reset; no
+latches. BAND reads band 8 in reset and through the power-up wait (docs/registers.md).
 
 ## Routed logic (bench `flow`, the kit's stock OpenROAD flow)
 
@@ -239,8 +250,18 @@ fastest ring at ff over 8), mon_clk at 1.343 GHz (mon_ring at ff); the crossings
 set_max_delay -ignore_clock_latency with their hold checks dropped, as the RTL synchronises them;
 port budgets about the clock's mean arrival at the registers; vc_pre's load from the 84 gate fins it
 drives; mon_q's window from the transistors (mon_flop's hold latch: -max 158 ps after the rise, -min
-0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md, docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): AND3x1, OR3x1, OAI21x1, AOI21x1, AOI211x1, AO211x2, DFFHQx4 and DFFLQx4 not used, a power grid of one-cut vias stopping at M5 with the rails' V1 cuts 1.08 um apart, a V1 spacing table in the flow's own copy of the technology LEF (27 nm between diagonal cuts, the deck's V1.S.4), one M4 track a cell row and every other M5 track, signals up to M5, pin access computed once, 55 % core utilisation and a placement density of 0.63. The CI run of 167379f (2026-12-21, `signoff run`, the flow bench from RTL; the layout of run 8 in benches/flow.tcl's header): 558 um2 of cells at 59 % utilisation on a 34.9 um die, 681 flip-flops; worst setup slack 148.84 ps (slow; 236.15 fast), worst hold slack 21.01 ps (fast; 42.47 slow); 0 detailed-route violations (800, 90, 35, 0 over four passes); **22 DRC markers, all inside the kit's own cells** (DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4, each cell's two variants; every rising-edge flop of the kit is marked when placed alone, and DFFASRHQNx1, with TIEHIx1 on its unused set, is the kit's only flop with the asynchronous clear that rst_n needs: signoff/pending, flow_drc); none at the top level (10 in the router's own vias before the spacing table and AOI211x1's removal); 53.3 CPU minutes (synthesis 0.47, floorplan 0.79, placement 2.16, clock tree 0.78, global route 4.58, detailed route 23.22, finish 1.02, the DRC deck 20.28 on one thread; 77.1 in the CI run of 12585e8), against an aim of 20 that the deck alone nearly fills. docs/plots/flow_routed.png
-(tools/plot_flow.py) shows the routed block.
+0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md, docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): AND3x1, OR3x1, OAI21x1, AOI21x1, AOI211x1, AO211x2, DFFHQx4 and DFFLQx4 not used, a power grid of one-cut vias stopping at M5 with the rails' V1 cuts 1.08 um apart, a V1 spacing table in the flow's own copy of the technology LEF (27 nm between diagonal cuts, the deck's V1.S.4), one M4 track a cell row and every other M5 track, signals up to M5, pin access computed once, 55 % core utilisation and a placement density of 0.63. The CI run of 9a31a10 (2026-12-22, `signoff run`, the flow bench from RTL): 4868 cells in the
+flow's synthesis (602 um2; 635 um2 placed at 59 % utilisation), 715 flip-flops; worst setup slack
+105.36 ps (slow; 238.34 fast; 35 ps at slow before the sweep's reading was registered, rtl/mon_sweep.sv),
+worst hold slack 17.16 ps (fast; 35.14 slow); 0 detailed-route violations; **24 DRC markers, all
+inside the kit's own cells** (DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4, DFFHQNx2 2, each cell's
+variants; every rising-edge flop of the kit is marked when placed alone, and DFFASRHQNx1, with
+TIEHIx1 on its unused set, is the kit's only flop with the asynchronous clear that rst_n needs:
+signoff/pending, flow_drc); none at the top level (2 in the CI run of fd12e4b, 10 in the router's own
+vias before the spacing table and AOI211x1's removal); 25.2 CPU minutes, 17.0 of wall (35.9 in the
+CI run of fd12e4b, 53.3 in that of 167379f), against an aim of 20 that the deck alone nearly fills.
+docs/plots/flow_routed.png
+(tools/plot_flow.py, from the GDS of the CI run of 9a31a10) shows the routed block, 37.1 um square.
 
 ## Mismatch (benches `ring_mc` and `pi_mc`, schematic)
 
@@ -295,12 +316,13 @@ checks that window like the others (jump_high_ps).
 
 | corner | samples | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | least high pulse (the jump's window) | lane power | CPU minutes |
 |---|---|---|---|---|---|---|
-| tt | 4 | 1.34 ps (1.23) | 0.41 LSB (0.32) | 121.6 ps (126.0) | 0.501 mW | 33.8 |
-| ss | 4 | 1.67 ps (1.67) | 0.53 LSB (0.45) | 119.8 ps (121.5) | 0.376 mW | 33.4 |
-| ff | 4 | 1.28 ps (1.27) | 0.33 LSB (0.33) | 121.7 ps (129.4) | 0.693 mW | 34.8 |
+| tt | 4 | 1.34 ps (1.23) | 0.41 LSB (0.32) | 121.6 ps (126.0) | 0.501 mW | 22.6 |
+| ss | 4 | 1.67 ps (1.67) | 0.53 LSB (0.45) | 119.8 ps (121.5) | 0.376 mW | 21.6 |
+| ff | 4 | 1.28 ps (1.27) | 0.33 LSB (0.33) | 121.7 ps (129.4) | 0.693 mW | 23.2 |
 
-(The CI run of fd12e4b, 2026-12-21: `signoff sim signoff/guphi.toml pi_mc --corner C` as signoff
-runs it.) Before the duty-cycle loop and the retiming from the earlier phase (the CI run of
+(The CI run of 9a31a10, 2026-12-22: `signoff sim signoff/guphi.toml pi_mc --corner C` as signoff
+runs it; the same figures as in the CI run of fd12e4b, whose 33.4 to 34.8 CPU minutes were spent on
+a more crowded machine.) Before the duty-cycle loop and the retiming from the earlier phase (the CI run of
 167379f, the lane of 7ed9015): tt 1.55 ps and 0.41 LSB, ss 2.47 ps and 0.59 LSB, ff 1.37 ps and
 0.32 LSB, least high pulse 116.2 / 109.8 / 119.4 ps, lane power 0.508 / 0.377 / 0.704 mW. With the
 wire doubled (seed 1001 alone in pi_mc's design-aid mode with `-cwire 3e-16`, the lane of 7ed9015,
@@ -395,22 +417,24 @@ ratios p/q in that span, readings that the logic's ratio check flags left out; i
 three worker processes; every deck but park's from zero (uic), the lane decks with their retiming
 latches and pi_out's duty-cycle loop set at the sample's code, run in for 6 ns (docs/failures/2026-12-21-mon-lane-deck-start.md);
 each lane read against r0 and r0 + 4 and against the parked path as the logic reads it, the row
-over both of a lane's readings, its edge and its mean. The CI run of fd12e4b (2026-12-21), before
-the edge, the taps' loads and the phases through phase_buf:
+over both of a lane's readings, its edge and its mean. The CI run of 9a31a10 (2026-12-22):
 
-| corner | err_ps (limit 1.5 ps) | spacing | lanes (against r0 alone) | at its own f_mon | f_mon | running / parked power | CPU minutes |
+| corner | err_ps (limit 1.5 ps) | spacing | lanes: edge (mean) | at its own f_mon | f_mon | running / parked power | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 1.057 ps | 0.797 ps | 1.057 ps (1.260) | 1.040 ps | 0.919 GHz | 104 / 46 uW | 41.4 |
-| ss | 1.257 ps | 1.117 ps | 1.257 ps (1.645) | 1.232 ps | 0.601 GHz | 88 / 42 uW | 40.9 |
-| ff | 0.659 ps | 0.659 ps | 0.536 ps (0.606) | 0.628 ps | 1.343 GHz | 132 / 54 uW | 41.7 |
+| tt | 0.897 ps | 0.897 ps | 0.676 ps (0.241) | 0.844 ps | 0.919 GHz | 110 / 50 uW | 34.1 |
+| ss | 1.159 ps | 1.159 ps | 0.735 ps (0.471) | 1.117 ps | 0.601 GHz | 93 / 46 uW | 33.7 |
+| ff | 0.932 ps | 0.932 ps | 0.442 ps (0.286) | 0.905 ps | 1.343 GHz | 138 / 60 uW | 35.4 |
 
-With the edge, the taps' loads and the bench's phases through phase_buf (`signoff sim
-signoff/guphi.toml monitor --corner C`, by hand, 2026-12-21 22:44-23:12 UTC; benches/monitor_spec.tcl's
-header): 0.897 / 1.159 / 0.932 ps at tt / ss / ff, each from a spacing pair (sample 6, ph3-ph4); the
-lanes' edges 0.676 / 0.735 / 0.442 ps and their means 0.241 / 0.471 / 0.286 ps, of both signs at every
-corner; the parked monitor 50.2 / 46.2 / 59.8 uW (the taps and their loads switch with the lanes).
-Before the taps' loads and the phases the edge read 1.480 ps at ss (a lane's, every lane's mean
-positive; docs/failures/2026-12-20-mon-lane-edge.md).
+The worst at every corner is a spacing pair, sample 6's (seed 3006) ph3-ph4; the lanes' errors
+are of both signs at every corner; the parked monitor draws more than before as the taps' loads
+switch with the lanes. The same figures came from the runs by hand before CI (2026-12-21
+22:44-23:12 UTC; benches/monitor_spec.tcl's header). In the CI run of fd12e4b, before the edge, the
+taps' loads and the phases through phase_buf, the mean of the lanes' edges read 1.057 / 1.257 /
+0.659 ps (the lanes' means 1.057 / 1.257 / 0.536, every one positive at tt and ff: the taps under
+the mux alone read them early), 41 to 42 CPU minutes a corner; with the edge read but before the
+taps' loads and the phases, the edge read 1.480 ps at ss (docs/failures/2026-12-20-mon-lane-edge.md).
+With the wire doubled (`--at cwire=3e-16`, by hand on the tree of 53b2c2f, 2026-12-21): 0.970 /
+1.380 / 0.854 ps, met, 8 % of margin at ss.
 
 Met at every corner. In the CI run of 167379f (each lane against r0 alone, no taps): 0.824 /
 1.642 / 0.760 ps, the ss miss on sample 3 (seed 3003), lane 0 at code 16 against ph3, mostly
@@ -485,28 +509,29 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
   at ss (INL 2.14 ps, DNL 0.70 LSB, least high pulse 115.6 ps) and at ff (INL 1.46 ps, DNL 0.49
   LSB, 117.6 ps) and at tt (INL 1.40 ps, DNL 0.57 LSB, 117.3 ps) (above). Before the loop the ss run
   failed (7 circuit failures, a DNL of 1.075 LSB: docs/failures/2026-12-20-pi-ss-sweep.md).
-- **monitor**: met at every corner by the specification's bench in the CI run of fd12e4b (1.057 /
-  1.257 / 0.659 ps); not run with the wire doubled on the present monitor (before it: 1.565 and
-  2.487 ps at tt and ss); the lanes' taps read them early and the sampling edge alone is not read
-  (signoff/pending, monitor_tap_edge, monitor_lane_sampling_edge).
-- **flow_drc**: 28 markers of the kit's deck on the routed logic in the CI run of fd12e4b: 26 inside
-  the kit's own cells and 2 at the top level (M1.S.6 and one the report names blank), which came
-  with the monitor's larger logic (none at the top level in the run of 167379f); the flow takes 35.9
-  CPU minutes against an aim of 20.
+- **monitor**: met at every corner by the specification's bench in the CI run of 9a31a10 (0.897 /
+  1.159 / 0.932 ps, the lanes' sampling edges and means read), and with the wire doubled by hand
+  (0.970 / 1.380 / 0.854 ps; 8 % of margin at ss, under 10 %, no failure note yet); the count's own
+  error at ratios of q >= 13 (monitor_ring_ratio) and the near-ratio zones with no trim
+  (monitor_near_trim) stay.
+- **flow_drc**: 24 markers of the kit's deck on the routed logic in the CI run of 9a31a10, all inside
+  the kit's own cells (DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4, DFFHQNx2 2), none at the top level (2
+  in the CI run of fd12e4b); the flow takes 25.2 CPU minutes against an aim of 20.
 - **The layout fault** (an M2 sliver after routing) is built and shown by hand, but is not a
   `[[fault]]` entry while flow_drc fails without it, which it does while the logic keeps rst_n's
   asynchronous reset on the kit's one asynchronous flop: the faults check holds two faults in
   circuits and two in the logic, none in the layout. The flow's setup fault is built and caught on a
-  copy, not an entry, as its rerun of the whole flow (about 51 CPU minutes, 34 of wall, after every
-  other check) would take CI past its 75-minute aim (above).
+  copy, not an entry: its rerun of the whole flow after every other check (17 minutes of wall and
+  25.2 CPU minutes in the CI run of 9a31a10) would now fit under CI's 75-minute aim, but the entry
+  has not been added and run.
 - **The loop's window**: it starts 4 reference cycles after the step, before the step has settled;
   freq_err_ppm reads the step's tail, beside the model's prediction of it (signoff/pending,
   loop_window_settled).
-- **The budget**: CI took 58.7 minutes on 8 cores in the run of fd12e4b, under the 75 aimed at,
-  but the benches that run at nice 19 stretch past the 45 minutes aimed at for one job (monitor
-  55, pi_mc 49, vco 49: README, signoff/pending ci_budget).
-- **Wire doubled**: lock missed at tt (the bench's preset step), no loop figure at ss and ff, no
-  model figure at ss, the monitor's row bench missed at tt and ss with the wire doubled before its
-  two references and taps, not run since (above; docs/margins.md's monitor figures are of the
-  nominal bench).
+- **The budget**: met: CI took 40.9 minutes on 8 cores in the run of 9a31a10, under the 75 aimed
+  at, its longest job 37.2 minutes (the monitor at ff), under the 45 aimed at for one (README).
+- **Wire doubled**: lock missed at tt (the bench's preset step, 289 ppm) and at ss (195 ppm, by hand
+  on the present circuits: the band search now ends), the loop at ff to its end by hand (21.9 ppm),
+  no model figure at ss; the monitor's row bench met by hand (above); docs/margins.md (make margins,
+  commit 8d85bce) is not run whole on the present design, and its monitor figures are of the nominal
+  bench.
 - signoff/pending lists each, with the finds not yet mended.
