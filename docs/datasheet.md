@@ -462,7 +462,7 @@ any of them.
 | lock_detect_unsigned | lock_detect's drift taken unsigned, clamped at 0 (rtl/lock_detect.sv) | logic | 5 of 255 checks fail |
 | band_search_tol_inclusive | band_search's calibration tolerance taken inclusive, `>=` for `>` (rtl/band_search.sv): a band 5 counts from 64 reads as a failed calibration | logic | 2 of 255 checks fail, search_tol_in_fast (count 69) and search_tol_in_slow (count 59), each "fail 1, want 0" (2026-12-21, `signoff sim signoff/guphi.toml logic` on a patched copy) |
 | m2_sliver (built, not in the check) | a 10 nm M2 sliver after routing, through the flow's post-fill hook | flow_drc | drc_violations 100 -> 101 (M2.W.1), route_violations 0 (2026-12-20, a copy); not an entry while flow_drc fails without it |
-| mon_count_unpipelined (built, not in the check) | mon_count's count of ones as one 17-bit counter from q_n, without its registered stage and carries (rtl/mon_count.sv) | flow_setup | setup_slack_ps -516.13 at slow, -46.69 at fast; the logic bench passes it (2026-12-21, a patched copy); not an entry: its rerun is the whole flow, 73 CPU minutes and 44 minutes of wall after every other check |
+| mon_count_unpipelined | mon_count's count of ones as one 17-bit counter from q_n, without its registered stage and carries (rtl/mon_count.sv) | flow_setup | setup_slack_ps -516.13 at slow, -46.69 at fast; the logic bench passes it (2026-12-21, a patched copy); an entry since 2026-12-22: its rerun is the whole flow from RTL (17 minutes of wall, 25.2 CPU minutes in the CI run of 9a31a10) |
 
 ## Margins with the wire load doubled
 
@@ -520,10 +520,8 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
 - **The layout fault** (an M2 sliver after routing) is built and shown by hand, but is not a
   `[[fault]]` entry while flow_drc fails without it, which it does while the logic keeps rst_n's
   asynchronous reset on the kit's one asynchronous flop: the faults check holds two faults in
-  circuits and two in the logic, none in the layout. The flow's setup fault is built and caught on a
-  copy, not an entry: its rerun of the whole flow after every other check (17 minutes of wall and
-  25.2 CPU minutes in the CI run of 9a31a10) would now fit under CI's 75-minute aim, but the entry
-  has not been added and run.
+  circuits and two in the logic, none in the layout (the flow's setup fault is an entry since
+  2026-12-22).
 - **The loop's window**: it starts 4 reference cycles after the step, before the step has settled;
   freq_err_ppm reads the step's tail, beside the model's prediction of it (signoff/pending,
   loop_window_settled).
