@@ -479,10 +479,12 @@ run again after CI), beside other simulations. 16 of the 18 ran to their end. Wh
 - pi_mc (4 samples): INL 3.17 ps and DNL 0.915 LSB at ss (8.5 % of margin, under 10 %); tt and ff
   1.67 / 1.41 ps and 0.41 / 0.39 LSB.
 - ring_mc: spacing 2.53 ps at ss (15.6 %). monitor: docs/margins.md's 1.18 ps at ss (21.0 %) is of the
-  nominal bench; the row's bench with the wire doubled (`MON_SPEC_WORKERS=3 signoff sim
-  signoff/guphi.toml monitor --corner C --at cwire=3e-16`, commit f42d823, 2026-12-21, by hand)
-  reads **1.565 ps** at tt, **2.487 ps** at ss and 0.999 ps at ff: missed at tt and ss
-  (signoff/pending, monitor_aper_wire_doubled).
+  nominal bench; the row's bench with the wire doubled (`MON_SPEC_WORKERS=2 signoff sim
+  signoff/guphi.toml monitor --corner C --at cwire=3e-16`, by hand on the tree of 53b2c2f,
+  2026-12-21 23:14-23:30 UTC: the lanes' sampling edges read, the taps under a phase's load, the
+  phases through phase_buf) reads 0.970 ps at tt, 1.380 ps at ss and 0.854 ps at ff: met, 8 % of
+  margin at ss (under 10 %, no failure note yet); on commit f42d823 (before those) 1.565, 2.487 and
+  0.999 ps, missed at tt and ss (signoff/pending, wire_doubled_margins).
 - model: tt and ff met (jitter 1.42 / 1.09 ps, bandwidth 7.23 to 12.98 MHz, peaking 1.56 dB); at
   ss the bench stopped at its ISF check (a half kick read 0.674 of the full kicks' Gamma: the kick,
   2.36 % of q_max from the node-capacitance estimate, is not small enough there; signoff/pending,
