@@ -502,7 +502,7 @@ run again after CI), beside other simulations. 16 of the 18 ran to their end. Wh
 
 Margins under 10 % at 0.15 fF: the stretch row lock_time 4.9 % at ss
 (docs/failures/2026-12-19-model-bw-lock-time-margin.md) and ring_samples 0 % (the count itself, 30
-of 30); at 0.30 fF pi_dnl 8.5 % at ss and ring_samples.
+of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (by hand, not in docs/margins.md).
 
 ## Not met, not built
 
