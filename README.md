@@ -24,7 +24,7 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of 9a31a10 (2026-12-22, .ci/run on a clean clone, 40.9 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending. 30 samples: the worst of pi_mc's figure over make pi-mc-sweep at tt, ss and ff on the lane of 90c7bf7 (2026-12-21; the lane's cells unchanged since).
+Made by `tools/results_table.tcl` from the CI run of 00ff146 (2026-12-22, .ci/run on a clean clone, 56.8 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending. 30 samples: the worst of pi_mc's figure over make pi-mc-sweep at tt, ss and ff on the lane of 90c7bf7 (2026-12-21; the lane's cells unchanged since).
 
 | row | figure | limit | worst | 30 samples | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|---|
@@ -64,46 +64,49 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 25.2 |
+| flow | tt | - | - | 26.0 |
 | logic | tt | - | - | 1.0 |
-| loop | tt | 957 | 100.8 | 15.1 |
-| loop | ss | 957 | 100.8 | 10.7 |
-| loop | ff | 957 | 100.8 | 18.1 |
-| model | tt | 645 | 28.4 | 1.7 |
+| loop | tt | 957 | 100.8 | 16.2 |
+| loop | ss | 957 | 100.8 | 11.1 |
+| loop | ff | 957 | 100.8 | 18.6 |
+| model | tt | 645 | 28.4 | 1.8 |
 | model | ss | 645 | 28.3 | 1.6 |
-| model | ff | 645 | 30.2 | 2.1 |
-| monitor | tt | 1168 | 210.5 | 34.1 |
-| monitor | ss | 1168 | 219.1 | 33.7 |
-| monitor | ff | 1168 | 205.3 | 35.4 |
-| pi_mc | tt | 811 | 173.4 | 22.6 |
-| pi_mc | ss | 811 | 173.5 | 21.6 |
-| pi_mc | ff | 811 | 173.3 | 23.2 |
+| model | ff | 645 | 30.2 | 2.2 |
+| monitor | tt | 1168 | 210.5 | 32.3 |
+| monitor | ss | 1168 | 219.1 | 32.1 |
+| monitor | ff | 1168 | 205.3 | 33.0 |
+| pi_mc | tt | 811 | 173.4 | 22.5 |
+| pi_mc | ss | 811 | 173.5 | 21.7 |
+| pi_mc | ff | 811 | 173.3 | 23.3 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 5.1 |
-| ring_mc | ss | 997 | 46.4 | 4.9 |
+| ring_mc | tt | 997 | 45.2 | 5.2 |
+| ring_mc | ss | 997 | 46.4 | 5.0 |
 | ring_mc | ff | 997 | 45.2 | 6.9 |
 | vco | tt | 645 | 70.2 | 5.5 |
-| vco | ss | 645 | 98.3 | 6.7 |
-| vco | ff | 645 | 53.6 | 6.0 |
-| all | | | | 281.2 |
+| vco | ss | 645 | 98.3 | 6.5 |
+| vco | ff | 645 | 53.6 | 5.9 |
+| all | | | | 278.5 |
 <!-- cost:end -->
 
-That run took 2455 s (40.9 minutes) on 8 cores, 2026-12-22 00:13-00:54 UTC, nothing else on the
+That run took 3409 s (56.8 minutes) on 8 cores, 2026-12-22 00:58-01:55 UTC, nothing else on the
 machine: the tests (383 Tcl, 47 model), then `signoff run -j 20` with its 21 jobs all started at
-once, the spec check 2234 s, then the four faults side by side, 149 s. The benches of many decks
+once, the spec check 2185 s, then the five faults side by side, 1150 s, the longest of them
+mon_count_unpipelined's rerun of the flow from RTL (its patch is in the RTL; the CI run of 9a31a10,
+2026-12-22 00:13-00:54 UTC, of the same tree without that entry, took 2455 s, its four faults 149
+s, every figure the same). The benches of many decks
 side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl,
 bench::give_way), so that the single long runs, the loop's closed loop (one ngspice process a
-corner) and the flow, each take a core first: the loop took 15.2 / 10.8 / 18.4 minutes of wall at
-tt / ss / ff (15.1 / 10.7 / 18.1 CPU minutes) and the flow 17.0 (25.2 CPU minutes), while the
-niced jobs took the rest of the cores: monitor 36 to 37, pi_mc 29 to 30, vco 27 to 30, ring_mc 18
-to 23, model 14 to 17, logic 1, reset under 1 (each job's wall time from the run folder's file
+corner) and the flow, each take a core first: the loop took 16.4 / 11.2 / 18.9 minutes of wall at
+tt / ss / ff (16.2 / 11.1 / 18.6 CPU minutes) and the flow 17.8 (26.0 CPU minutes), while the
+niced jobs took the rest of the cores: monitor 36 to 36.4, pi_mc 29 to 30, vco 28 to 30, ring_mc 18
+to 23, model 15 to 18, logic 1, reset under 1 (each job's wall time from the run folder's file
 times). No job ran over the 45 minutes aimed at for one. Each bench's `minutes` in
 signoff/guphi.toml is at least twice its job's wall time in that run (flow 180, loop 180, pi_mc
 180, monitor 180, vco 150, ring_mc 150, model 150, logic 60, reset 30). All benches at all corners
-took 281.2 CPU minutes (421.4 in the CI run of fd12e4b, whose 58.7 minutes shared the cores
+took 278.5 CPU minutes (421.4 in the CI run of fd12e4b, whose 58.7 minutes shared the cores
 more tightly: the same decks of pi_mc, the loop, ring_mc, vco and the model took about half their
 CPU time there, and the monitor's bench now runs its phases from smooth ring-like sources into
-phase_buf, 33.7 to 35.4 CPU minutes a corner against 40.9 to 41.7). The row monitor is read by the
+phase_buf, 32.1 to 33.0 CPU minutes a corner against 40.9 to 41.7). The row monitor is read by the
 specification's bench, benches/monitor_spec.tcl, which now reads each lane's sampling edge as well
 as the mean of its edges, and meets at every corner (0.897 / 1.159 / 0.932 ps at tt / ss / ff, each
 from a spacing pair; 1.057 / 1.257 / 0.659 in the CI run of fd12e4b, before the edge, the taps'

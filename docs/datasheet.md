@@ -527,8 +527,10 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (
 - **The loop's window**: it starts 4 reference cycles after the step, before the step has settled;
   freq_err_ppm reads the step's tail, beside the model's prediction of it (signoff/pending,
   loop_window_settled).
-- **The budget**: met: CI took 40.9 minutes on 8 cores in the run of 9a31a10, under the 75 aimed
-  at, its longest job 37.2 minutes (the monitor at ff), under the 45 aimed at for one (README).
+- **The budget**: met: CI took 56.8 minutes on 8 cores in the run of 00ff146 (its five faults 1150
+  s, the flow's rerun among them), 40.9 in that of 9a31a10 without that fault, under the 75 aimed
+  at, its longest job 36.4 minutes (the monitor), under the 45 aimed at for one (README). Every
+  figure of the two runs is the same.
 - **Wire doubled**: lock missed at tt (the bench's preset step, 289 ppm) and at ss (195 ppm, by hand
   on the present circuits: the band search now ends), the loop at ff to its end by hand (21.9 ppm),
   no model figure at ss; the monitor's row bench met by hand (above); docs/margins.md (make margins,
