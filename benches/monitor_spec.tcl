@@ -156,8 +156,8 @@
 # The lane's sampling edge (its rising edge at the tap's output): a static reading's measurement is
 # half its input's high time at the mux input over the window (static_measure: the reading's scale,
 # a full count T/2); the lane's edge is E = R + SL - (S0 + S4) / 2 (MONEDGE, rtl/mon_sweep.sv), its
-# measurement the same sum of the transient's values: the lead of the lane's rising edge on the
-# mean of r0's rising edge and r0 + 4's less T/2 (model/monitor.py, lane_edge). The row reads both
+# measurement the same sum of the transient's values: the time by which the lane's rising edge
+# precedes the mean of r0's rising edge and r0 + 4's less T/2 (model/monitor.py, lane_edge). The row reads both
 # of a lane's phases, its edge and its mean (lane_err_ps, err_ps over both).
 
 # Figures (ps unless named otherwise):

@@ -415,15 +415,7 @@ proc dcc_stop::main {argv} {
     foreach name $names {
         set m $modeof($name)
         set tag "$opt(-corner)_${m}_c$opt(-code)_s$smp"
-        set log [file join $dir $name.log]
-        if {![file exists [file join $dir $name.rc]]} { error "pi_dcc_stop: $name did not run (no $name.rc)" }
-        set fh [open [file join $dir $name.rc] r]; set rc [string trim [read $fh]]; close $fh
-        if {$rc ne "0"} { error "pi_dcc_stop: ngspice exited $rc on $name (see $log)" }
-        set fh [open $log r]; set text [read $fh]; close $fh
-        set c0 $bench::cpu_s
-        bench::add_cpu [file join $dir $name.cpu]
-        set cpu [expr {$bench::cpu_s - $c0}]
-        pi_mc::check_log $text [expr {$tstop * (1 - 1e-4)}] $log
+        lassign [pi_mc::read_run $dir $name $tstop pi_dcc_stop $name] text cpu
         if {$listing} {
             set listed [lsort [lmap {- n} [regexp -all -inline -line {^\s*\d+ : (n\.\S+)} $text] {string tolower $n}]]
             if {$listed ne [lsort $devs]} { error "pi_dcc_stop: the expanded deck lists [llength $listed] transistors, pi_mc's walk [llength $devs]: the draws would not be pi_mc's" }

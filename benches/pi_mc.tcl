@@ -576,6 +576,21 @@ proc pi_mc::check_log {text tend log} {
     bench::check_reached $text $tend $log
 }
 
+# One run of run_pool in DIR, deck NAME (WHAT names it in an error, with PREFIX the bench): its
+# exit code must be 0 and its log pass check_log to TSTOP; its CPU time is added to bench::cpu_s.
+# Returns {log text, its CPU seconds}. A run that left no exit code fails.
+proc pi_mc::read_run {dir name tstop prefix what} {
+    set log [file join $dir $name.log]
+    if {![file exists [file join $dir $name.rc]]} { error "$prefix: $what did not run (no $name.rc)" }
+    set fh [open [file join $dir $name.rc] r]; set rc [string trim [read $fh]]; close $fh
+    if {$rc ne "0"} { error "$prefix: ngspice exited $rc on $what (see $log)" }
+    set fh [open $log r]; set text [read $fh]; close $fh
+    set c0 $bench::cpu_s
+    bench::add_cpu [file join $dir $name.cpu]
+    check_log $text [expr {$tstop * (1 - 1e-4)}] $log
+    return [list $text [expr {$bench::cpu_s - $c0}]]
+}
+
 # ---------------------------------------------------------------------------------------------
 # The run.
 
@@ -765,15 +780,7 @@ proc pi_mc::main {cfg} {
     set scodes [lmap i $st {lindex $wcodes $i}]
     set sunits [unwrap_codes $scodes]
     foreach smp $samples name $names {
-        set log [file join $dir $name.log]
-        if {![file exists [file join $dir $name.rc]]} { error "pi_mc: sample $smp did not run (no $name.rc)" }
-        set fh [open [file join $dir $name.rc] r]; set rc [string trim [read $fh]]; close $fh
-        if {$rc ne "0"} { error "pi_mc: ngspice exited $rc on sample $smp (see $log)" }
-        set fh [open $log r]; set text [read $fh]; close $fh
-        set c0 $bench::cpu_s
-        bench::add_cpu [file join $dir $name.cpu]
-        set cpu [expr {$bench::cpu_s - $c0}]
-        check_log $text [expr {$tstop * (1 - 1e-4)}] $log
+        lassign [read_run $dir $name $tstop pi_mc "sample $smp"] text cpu
         set sim_s [expr {$sim_s + $tstop}]
         set seed [expr {$smp > 0 ? $seed_base + $smp : 0}]
         lassign [measure::read_wrdata [file join $dir $name.txt]] tv vo vp iv

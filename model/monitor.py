@@ -57,8 +57,8 @@ park code (mon_mux's code 15: that path's output held low, so that the XOR gives
 itself), each both ways (the input on path a, then on path b): S0 = r0, S4 = r0 + 4, SL = the lane.
 Such a count is the input's high time h over T, so on the reading's scale (a full count T/2)
 S = h / 2; its measurement D_S is h / 2 of that input at the mux's input (the bench's). A lane's
-rising edge is its mean edge less h_L / 2, and the reading is a lead, so the lead of its rising
-edge on the mean of its references' rising edges (r0's, and r0 + 4's less T/2) is
+rising edge is its mean edge less h_L / 2, and the reading is how far the lane precedes, so the
+time by which its rising edge precedes the mean of its references' rising edges (r0's, and r0 + 4's less T/2) is
 
     E = R + SL - (S0 + S4) / 2                                                      (lane_edge)
 

@@ -35,8 +35,8 @@
 // count h_0/T, h_4/T, h_L/T times 65536 (a 50 % duty reads 32768): on the pairs' scale (a full
 // count is T/2) each reads h/2. The lane's second result is
 //     MONEDGE = MONLANE + SL - (S0 + S4)/2   (counts, saturated to 0..65535)
-// the lead of the lane's rising edge on the mean of the references' rising edges ph(r0) and
-// ph(r0 + 4) - T/2: MONLANE + h_L/2 - (h_0 + h_4)/4 (a longer high time puts the mean edge later,
+// the time by which the lane's rising edge precedes the mean of the references' rising edges
+// ph(r0) and ph(r0 + 4) - T/2: MONLANE + h_L/2 - (h_0 + h_4)/4 (a longer high time puts the mean edge later,
 // so the rising edge leads the mean by more). The static readings' own offset (the path's and
 // the flop's duty distortion) enters SL, S0 and S4 alike and cancels in SL - (S0 + S4)/2.
 // No flop is added for a lane's arithmetic: R0 is held in MONLANE's register until R1 is in, S0 in

@@ -264,4 +264,24 @@ test src-1 {the source factor gives 17 mV/ps at vdd/2 (0.7 V, 4 GHz); a slope a 
     list [pt::near $sl 17e9 1e6] [expr {$a > 1.5 && $a < 2.2}] $f
 } -result {ok 1 1}
 
+# ---- a run's files (run_pool's .rc, .log, .cpu)
+test read_run-1 {a run that ended: its log and its CPU seconds (user + system, not one of them); a non-zero exit, no exit code, a short run or an unparsed CPU time fails} -body {
+    set d [file join [tcltest::temporaryDirectory] pi_read_run]
+    file delete -force $d; file mkdir $d
+    proc w {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+    w $d/a.rc "0\n"; w $d/a.log "x\ntran_end = 4.2e-08\n"; w $d/a.cpu "0m0.010s 0m0.000s\n1m2.500s 0m1.500s\n"
+    set old $bench::cpu_s
+    lassign [pi_mc::read_run $d a 4.2e-8 pi_mc "sample 1"] text cpu
+    set r [list [string match "*tran_end*" $text] $cpu [expr {$bench::cpu_s - $old}]]
+    w $d/b.rc "1\n"; w $d/b.log "tran_end = 4.2e-08\n"; w $d/b.cpu "0m0s 0m0s\n0m1.0s 0m0.0s\n"
+    lappend r [catch {pi_mc::read_run $d b 4.2e-8 pi_mc "sample 2"} m] [string match "*exited 1 on sample 2*" $m]
+    lappend r [catch {pi_mc::read_run $d none 4.2e-8 pi_mc x}]
+    w $d/c.rc "0\n"; w $d/c.log "tran_end = 2.0e-08\n"; w $d/c.cpu "0m0s 0m0s\n0m1.0s 0m0.0s\n"
+    lappend r [catch {pi_mc::read_run $d c 4.2e-8 pi_mc x}]
+    w $d/e.rc "0\n"; w $d/e.log "tran_end = 4.2e-08\n"; w $d/e.cpu "garbled\n"
+    lappend r [catch {pi_mc::read_run $d e 4.2e-8 pi_mc x}]
+    file delete -force $d
+    set r
+} -result {1 64.0 64.0 1 1 1 1 1}
+
 cleanupTests

@@ -39,8 +39,8 @@
 //              sum of three readings) of 65536 times the XOR's high share of the cycle for a pair,
 //              of 131072 times the lane's lead on the mean of ph4 and ph0 - T/2 for MONLANE, each
 //              lead the mean of the rising and falling edges' (the mid-points of the high times),
-//              and of 131072 times the lead of the lane's rising edge on the mean of ph4's and
-//              ph0's rising edges (ph0's less T/2) for MONEDGE (rtl/mon_sweep.sv); (R0 + T/2 - R1)
+//              and of 131072 times the time by which the lane's rising edge precedes the mean of
+//              ph4's and ph0's rising edges (ph0's less T/2) for MONEDGE (rtl/mon_sweep.sv); (R0 + T/2 - R1)
 //              / 2 of the XOR's shares against ph4 and ph0 within a count of the mean of the
 //              edges' lead (the model's own arithmetic); each lane's mean told from its first
 //              reading alone by more than 4 tolerances (ph4's unequal phase), and its rising edge

@@ -55,7 +55,7 @@ software reads it only after that event's status bit.
 | 0x10..0x17 | MONPAIR0..7 | R | none until the first sweep ends | [15:0] | reading k: ones of mon_q over 2^16 samples with a = ph(k), b = ph(k+1 mod 8) |
 | 0x18 | MONLANE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: its lead on r0 = ph((code[6:4] + off) mod 8), the mean of its readings against r0 and r0 + 4, each referred to r0 by the ring's nominal spacing (below: a lane's two references); not taken against MONMEAN. As every XOR reading, the mean of the rising and falling edges' leads |
 | 0x19 | MONLANE1 | R | none until the first sweep ends | [15:0] | lane 1, the same |
-| 0x1a | MONEDGE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: the lead of its rising edge (the edge its samplers take) on the mean of the rising edges of r0 and r0 + 4 less T/2: MONLANE0 + SL - (S0 + S4) / 2, saturated to 0..65535, from the high times of the lane, r0 and r0 + 4, each read against mon_mux's park code (below: a lane's sampling edge); the same scale as MONLANE |
+| 0x1a | MONEDGE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: the time by which its rising edge (the edge its samplers take) precedes the mean of the rising edges of r0 and r0 + 4 less T/2: MONLANE0 + SL - (S0 + S4) / 2, saturated to 0..65535, from the high times of the lane, r0 and r0 + 4, each read against mon_mux's park code (below: a lane's sampling edge); the same scale as MONLANE |
 | 0x1b | MONEDGE1 | R | none until the first sweep ends | [15:0] | lane 1, the same |
 | 0x1f | ID | R | 0x6701 | [15:0] | a constant |
 
@@ -169,8 +169,8 @@ then gives the other path's input itself: the sweep reads r0 (S0), r0 + 4 (S4) a
 each against the park code, through the same matched path as every reading. A static reading's count
 is the input's high time over T times 65536 (a 50 % duty reads 32768), h / 2 on the pairs' scale
 (where a full count is T/2). MONEDGE = MONLANE + SL - (S0 + S4) / 2 (counts, (S0 + S4) / 2
-truncated, saturated to 0..65535) is the lead of the lane's rising edge on the mean of r0's and (r0
-+ 4)'s rising edges, the latter less T/2: MONLANE + h_L / 2 - (h_0 + h_4) / 4. A longer high time
+truncated, saturated to 0..65535) is the time by which the lane's rising edge precedes the mean of
+r0's and (r0 + 4)'s rising edges, the latter less T/2: MONLANE + h_L / 2 - (h_0 + h_4) / 4. A longer high time
 puts the lane's mean edge later, so its rising edge leads the mean by more: hence + SL. The static
 readings' own duty distortion (the multiplexer's paths, the XOR and the flop, which lengthen or
 shorten a high time alike whatever the input) enters SL, S0 and S4 alike and cancels in SL - (S0 +
