@@ -147,7 +147,8 @@ export POST_FINAL_REPORT_TCL = @ROOT@/flow/final_corners.tcl
 # M1 18 nm); synthesis maps that logic to other cells (525.3 um2 of cells against 525.6, run 4).
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
     AND3x1_ASAP7* OR3x1_ASAP7* OAI21x1_ASAP7* AOI21x1_ASAP7* AO211x2_ASAP7* \
-    DFFHQx4_ASAP7* DFFLQx4_ASAP7* AOI211x1_ASAP7*
+    DFFHQx4_ASAP7* DFFLQx4_ASAP7* AOI211x1_ASAP7* \
+    DFFHQN*_ASAP7* DFFASRHQN*_ASAP7* DHL*_ASAP7* TIEHI*_ASAP7* TIELO*_ASAP7*
 # The technology LEF: the platform's with a V1 spacing table added (tech_lef_text in
 # flow/flow.tcl), written by the script into build/flow; the platform's config.mk sets TECH_LEF
 # with `=`, hence override.

@@ -1,5 +1,5 @@
 // band_search: chooses the ring's band by counting divided cycles against reference cycles.
-// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), asynchronous, active low.
+// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), synchronous, active low.
 //
 // While it runs, the start-up sequence holds vc_pre high, so the ring runs at its mid-window
 // control voltage and each band's count is that band's frequency at the preset. A trial sets the
@@ -70,7 +70,7 @@ module band_search
   assign pick_pass = have_pass && (!have_fail || (err_p <= err_f));
 
   // the state, the band output and the flags (reset)
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       state <= S_IDLE;
       busy  <= 1'b0;

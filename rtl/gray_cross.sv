@@ -8,7 +8,7 @@
 // cycles, the same lag at the start and end of any window, so differences over a window are exact
 // to one count. Width W, FBCNT_W (8) unless set: differences are taken modulo 2^W; for fb into
 // clk_ref 2^8 holds the edges in any window used (the package's comment).
-// Reset: the source's counter resets (its Gray register must start at a code its binary holds);
+// Reset: the source's counter resets, synchronously (its Gray register must start at a code its binary holds);
 // the destination's sync2 has none (a data crossing: defined two destination edges after the
 // source's reset, before any window is counted).
 module gray_cross
@@ -26,7 +26,7 @@ module gray_cross
 
   assign bin_next = bin_src + 1'b1;
 
-  always_ff @(posedge clk_src or negedge rst_src_n) begin
+  always_ff @(posedge clk_src) begin
     if (!rst_src_n) begin
       bin_src  <= '0;
       gray_src <= '0;

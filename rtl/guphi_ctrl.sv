@@ -10,8 +10,13 @@
 //   mon_clk  mon_ring's free-running clock (about 0.6 to 1.35 GHz): only mon_count; its request and
 //            acknowledge are 2-bit Gray counts through sync2, clk_ref's cycles reach it as the
 //            3-bit Gray count, its count crosses as data held by the handshake.
-// Reset: rst_n, asynchronous, active low; each domain has its own synchronised release (sync2
-// with d = 1: asserted at once, released two of that domain's edges after rst_n rises).
+// Reset: rst_n, asynchronous, active low, at the port. Every register resets synchronously to its
+// own domain's copy of rst_n (sync2 with d = rst_n, no reset of its own: asserted and released two
+// of that domain's edges after the port), so the logic needs no flop with an asynchronous clear;
+// every output is forced to its reset value by rst_n itself (the end of this module), so the
+// analog side sees known settings while rst_n is low, whether or not clk_ref runs. The registers
+// take their reset from two edges of their clock while rst_n is low: rst_n stays low for at least
+// three clk_ref cycles of a running reference (and fb's for the watchdog) before it rises.
 //
 // Ports: those of the logic's interface in the blocks document, and two more that go to the analog
 // side:
@@ -19,7 +24,7 @@
 //             transistor switch (the vc_pre cell), while the band search counts each band;
 //   cal_fail  out: the band search found no band that reaches 8 fref; held until cleared (control
 //             register, bit 3).
-// Outputs are flops on clk_ref (mon_en: the OR of two flops), but lock and lol: lock is lock
+// Outputs are flops on clk_ref (mon_en: the OR of two flops), each forced by rst_n, but lock and lol: lock is lock
 // detect's flop AND NOT the watchdog's flag (a flop on fb), lol its flop OR that flag, so that a
 // reference that stops drops lock and raises lol within about 70 ns, while every clk_ref flop is
 // still; when the reference runs again, lock detect takes the loss (its lol held, lock low, a new
@@ -67,14 +72,14 @@ module guphi_ctrl
 );
   // ---- resets, one a domain
   logic rst_ref_n, rst_fb_n, rst_mon_n;
-  sync2 u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n));
-  sync2 u_rst_fb  (.clk(fb),      .rst_n(rst_n), .d(1'b1), .q(rst_fb_n));
-  sync2 u_rst_mon (.clk(mon_clk), .rst_n(rst_n), .d(1'b1), .q(rst_mon_n));
+  sync2 #(.RST(0)) u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .d(rst_n), .q(rst_ref_n));
+  sync2 #(.RST(0)) u_rst_fb  (.clk(fb),      .rst_n(rst_n), .d(rst_n), .q(rst_fb_n));
+  sync2 #(.RST(0)) u_rst_mon (.clk(mon_clk), .rst_n(rst_n), .d(rst_n), .q(rst_mon_n));
 
   // ---- clk_ref's cycles as a 3-bit Gray count (000 001 011 010 110 111 101 100): mon_count's
   // reference count, and bit 0 (a change every second cycle) for the watchdog
   logic [2:0] ref_gray;
-  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+  always_ff @(posedge clk_ref) begin
     if (!rst_ref_n) ref_gray <= 3'b000;
     else begin
       case (ref_gray)
@@ -128,6 +133,11 @@ module guphi_ctrl
   logic [MON_READINGS-1:0] mon_near;
   logic [MON_REF_W-1:0] mon_ratio;
   logic lock_q, lol_q, ref_loss;
+  // the outputs' registers (each output is its register forced by rst_n: the end of this module)
+  logic en_r, vc_pre_r, cal_fail_r, mon_en_r, lock_r, lol_r;
+  logic [3:0] band_r, icp_r, mon_sa_r, mon_sb_r;
+  logic [2:0] l0_sel_r, l1_sel_r;
+  logic [15:0] l0_therm_r, l1_therm_r, rdata_r;
 
   regs u_regs (
       .clk        (clk_ref),
@@ -135,21 +145,21 @@ module guphi_ctrl
       .reg_addr   (reg_addr),
       .reg_wdata  (reg_wdata),
       .reg_we     (reg_we),
-      .reg_rdata  (reg_rdata),
+      .reg_rdata  (rdata_r),
       .lock       (lock_q),
       .lol        (lol_q),
       .ref_loss   (ref_loss),
-      .cal_fail   (cal_fail),
+      .cal_fail   (cal_fail_r),
       .cal_done   (search_done),
       .search_busy(search_busy),
       .sweep_busy (sweep_busy),
       .sweep_done (sweep_done),
       .mon_err    (mon_err),
-      .vc_pre     (vc_pre),
-      .en         (en),
+      .vc_pre     (vc_pre_r),
+      .en         (en_r),
       .seq_state  (seq_state),
-      .band       (band),
-      .icp        (icp),
+      .band       (band_r),
+      .icp        (icp_r),
       .cal_count  (cal_count),
       .mon_res    (mon_res),
       .mon_mean   (mon_mean),
@@ -177,11 +187,11 @@ module guphi_ctrl
       .search_done (search_done),
       .search_fail (search_fail),
       .fail_clr    (fail_clr),
-      .en          (en),
-      .vc_pre      (vc_pre),
+      .en          (en_r),
+      .vc_pre      (vc_pre_r),
       .search_start(search_start),
       .lock_en     (lock_en),
-      .cal_fail    (cal_fail),
+      .cal_fail    (cal_fail_r),
       .seq_state   (seq_state)
   );
 
@@ -208,8 +218,8 @@ module guphi_ctrl
       .lol     (lol_q),
       .ref_loss(ref_loss)
   );
-  assign lock = lock_q & ~ref_lost_fb;
-  assign lol  = lol_q | ref_lost_fb;
+  assign lock_r = lock_q & ~ref_lost_fb;
+  assign lol_r  = lol_q | ref_lost_fb;
 
   // band and pump code: the search's band (or the override) and its code from the table. In reset
   // and through the power-up wait the band is 8, the search's first trial (band_search's header):
@@ -219,13 +229,13 @@ module guphi_ctrl
   logic [3:0] band_next;
   assign band_next = ovr_band_en ? ovr_band : search_band;
 
-  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+  always_ff @(posedge clk_ref) begin
     if (!rst_ref_n) begin
-      band <= 4'd8;
-      icp  <= 4'd0;
+      band_r <= 4'd8;
+      icp_r  <= 4'd0;
     end else begin
-      band <= band_next;
-      icp  <= ovr_icp_en ? ovr_icp : table_icp[4*band_next+:4];
+      band_r <= band_next;
+      icp_r  <= ovr_icp_en ? ovr_icp : table_icp[4*band_next+:4];
     end
   end
 
@@ -246,9 +256,9 @@ module guphi_ctrl
       .ones     (ones),
       .refs     (refs),
       .req      (req),
-      .mon_sa   (mon_sa),
-      .mon_sb   (mon_sb),
-      .mon_en   (mon_en),
+      .mon_sa   (mon_sa_r),
+      .mon_sb   (mon_sb_r),
+      .mon_en   (mon_en_r),
       .l0_ovr   (l0_ovr),
       .l1_ovr   (l1_ovr),
       .res      (mon_res),
@@ -276,17 +286,38 @@ module guphi_ctrl
   assign code0 = l0_ovr ? mon_code : lane0_code;
   assign code1 = l1_ovr ? mon_code : lane1_code;
 
-  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+  always_ff @(posedge clk_ref) begin
     if (!rst_ref_n) begin
-      l0_sel   <= 3'd0;
-      l0_therm <= 16'h0000;
-      l1_sel   <= 3'd0;
-      l1_therm <= 16'h0000;
+      l0_sel_r   <= 3'd0;
+      l0_therm_r <= 16'h0000;
+      l1_sel_r   <= 3'd0;
+      l1_therm_r <= 16'h0000;
     end else begin
-      l0_sel   <= lane_sel(code0);
-      l0_therm <= lane_legs(code0);
-      l1_sel   <= lane_sel(code1);
-      l1_therm <= lane_legs(code1);
+      l0_sel_r   <= lane_sel(code0);
+      l0_therm_r <= lane_legs(code0);
+      l1_sel_r   <= lane_sel(code1);
+      l1_therm_r <= lane_legs(code1);
     end
   end
+
+  // ---- the outputs: each its register (lock and lol their gate of two flops), forced by rst_n
+  // itself to its reset value while rst_n is low, so that every output is known in reset whether
+  // or not the clocks run (the registers reset synchronously, two edges of their own clock after
+  // rst_n falls); each is one gate of its register and rst_n, glitch-free as its register is.
+  // rst_n high forces nothing: the registers hold their reset values until rst_ref_n rises.
+  assign en        = en_r & rst_n;
+  assign vc_pre    = vc_pre_r & rst_n;
+  assign cal_fail  = cal_fail_r & rst_n;
+  assign band      = {band_r[3] | ~rst_n, band_r[2:0] & {3{rst_n}}};
+  assign icp       = icp_r & {4{rst_n}};
+  assign l0_sel    = l0_sel_r & {3{rst_n}};
+  assign l0_therm  = l0_therm_r & {16{rst_n}};
+  assign l1_sel    = l1_sel_r & {3{rst_n}};
+  assign l1_therm  = l1_therm_r & {16{rst_n}};
+  assign mon_sa    = mon_sa_r | {4{~rst_n}};  // 4'hF: mon_mux's park code (mon_sweep)
+  assign mon_sb    = mon_sb_r | {4{~rst_n}};
+  assign mon_en    = mon_en_r & rst_n;
+  assign lock      = lock_r & rst_n;
+  assign lol       = lol_r & rst_n;
+  assign reg_rdata = rdata_r & {16{rst_n}};
 endmodule

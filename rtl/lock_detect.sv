@@ -1,5 +1,5 @@
 // lock_detect: lock, and loss of lock held until cleared.
-// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), asynchronous, active low, on lock, lol,
+// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), synchronous, active low, on lock, lol,
 // ref_loss and the free-running reference count refcnt (d is a difference of two free-running
 // counts: refcnt must step every cycle, enable or not, so the logic never clears it); the window
 // timer, the count of good windows and d0 are cleared or taken while enable is low (it is low in
@@ -58,7 +58,7 @@ module lock_detect
   // a loss (while locked, or of the reference), or a window out of tolerance: the run starts again
   assign restart_run = !enable || ref_lost || (lock && beyond_lol) || (window_end && !within_lock);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       lock     <= 1'b0;
       lol      <= 1'b0;

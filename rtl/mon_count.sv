@@ -1,6 +1,6 @@
 // mon_count: the monitor's counter, in the monitor's own clock.
 // Clock: mon_clk (mon_ring's free-running clock, about 0.6 to 1.35 GHz over the corners). Reset:
-// rst_n (synchronised to mon_clk), asynchronous, active low, on the handshake's flops only
+// rst_n (synchronised to mon_clk), synchronous, active low, on the handshake's flops only
 // (req_seen, ack, the state): every count register is cleared when a count starts.
 //
 // mon_q is the monitor flop's output: its decision at mon_clk's rising edge, taken by the flop's
@@ -86,7 +86,7 @@ module mon_count
   always_ff @(negedge mon_clk) q_n <= mon_q;
 
   // handshake and state
-  always_ff @(posedge mon_clk or negedge rst_n) begin
+  always_ff @(posedge mon_clk) begin
     if (!rst_n) begin
       req_seen <= 2'b00;
       ack      <= 2'b00;

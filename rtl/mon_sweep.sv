@@ -1,5 +1,5 @@
 // mon_sweep: the monitor's sweep over the eight adjacent phase pairs and the two lanes.
-// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), asynchronous, active low. The count
+// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), synchronous, active low. The count
 // itself runs in mon_clk (mon_count); this side sets the selects, asks for each reading and takes
 // its result.
 //
@@ -251,7 +251,7 @@ module mon_sweep
   assign ev_timeout = (state == M_WAIT) && !answered && (wait_cnt == '1);
 
   // state, request, selects, lane overrides and flags (reset)
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       state  <= M_IDLE;
       run    <= 1'b0;

@@ -1,6 +1,6 @@
 // ref_watch: the reference's watchdog, in the fb domain.
 // Clock: fb (the divided clock, which runs while the ring runs, also when clk_ref has stopped).
-// Reset: rst_n (synchronised to fb), asynchronous, active low, on every flop: a count that started
+// Reset: rst_n (synchronised to fb), synchronous, active low, on every flop: a count that started
 // high could flag a loss at power-up.
 //
 // Every flop of the sequence and of lock detect runs on clk_ref, so when the reference stops they
@@ -36,7 +36,7 @@ module ref_watch (
 
   assign chg = t_s ^ t_last;
 
-  always_ff @(posedge fb or negedge rst_n) begin
+  always_ff @(posedge fb) begin
     if (!rst_n) begin
       t_last <= 1'b0;
       cnt    <= '0;

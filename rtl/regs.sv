@@ -1,5 +1,5 @@
 // regs: guphi_ctrl's register block (the register document lists every field).
-// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), asynchronous, active low.
+// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), synchronous, active low.
 //
 // A write takes reg_addr and reg_wdata at the clk_ref edge where reg_we is high; a read gives
 // reg_rdata one cycle after reg_addr (registered, so the output never glitches). The control
@@ -78,7 +78,7 @@ module regs
   logic wr_ctrl;
   assign wr_ctrl = reg_we && (reg_addr == A_CTRL);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       restart     <= 1'b0;
       sweep       <= 1'b0;

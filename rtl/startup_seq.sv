@@ -1,5 +1,5 @@
 // startup_seq: guphi's start-up sequence, reset to lock detect.
-// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), asynchronous, active low.
+// Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), synchronous, active low.
 //
 // Q_OFF      in reset: en low (bias, pump and ring off), vc_pre low.
 // Q_POWER    from the first cycle after reset (or a restart): en high, vc_pre high (the control
@@ -44,7 +44,7 @@ module startup_seq
 
   assign seq_state = state;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       state        <= Q_OFF;
       en           <= 1'b0;
