@@ -82,13 +82,16 @@ set_input_delay {*}$outside -min 30 $inputs
 set_output_delay {*}$outside -max 600 [concat $outputs [get_ports vc_pre]]
 set_output_delay {*}$outside -min 0 [concat $outputs [get_ports vc_pre]]
 
-# rst_n is asynchronous: it clears the three domains' reset synchronisers (sync2 with d = 1), whose
-# release is synchronised in each domain. It has no launching clock: its delay is 0 at the port
-# (given on clk_ref, without a reference pin, so that no clock latency is added to it), and its
-# bound from the port to every register it reaches is one mon_clk period, latencies aside (the
-# three domains see a reset edge within one of the fastest clock's cycles of each other). Its
-# removal (hold) checks are dropped: the release is resynchronised in each domain, so a removal
-# miss costs one cycle of latency, not a wrong state.
+# rst_n is asynchronous: it is the data of the three domains' reset synchronisers (sync2 with
+# d = rst_n, no reset of their own), whose output resets each domain's registers synchronously, and
+# it forces every output to its reset value through one gate (guphi_ctrl's end). It has no
+# launching clock: its delay is 0 at the port (given on clk_ref, without a reference pin, so that
+# no clock latency is added to it), and its bound from the port to every register and output it
+# reaches is one mon_clk period, latencies aside (the three domains see a reset edge within one of
+# the fastest clock's cycles of each other; an output takes the forced value within that bound less
+# its output delay). Its hold checks are dropped: each synchroniser's first flop may take a change
+# one cycle late, which costs one cycle of latency, not a wrong state, and the forced outputs have
+# no capturing clock of their own.
 set_input_delay -clock clk_ref 0 [get_ports rst_n]
 set_max_delay 744 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
