@@ -21,6 +21,9 @@
 #                     line each, the DRC's in 6_drc.log); the front's logs count also when a run
 #                     reused its results, so the figure is the cost of making the layout from RTL
 # Also printed, not as figures: CPU by stage, and the DRC markers by rule and cell.
+# Checked, not a figure: neither the synthesised netlist (results/.../1_2_yosys.v) nor the routed
+# one (6_final.v) holds a cell of flow::marked_cells (the kit's cells whose own layout the deck
+# marks); one that does makes the bench fail, as does a netlist that is missing or holds no cells.
 #
 # Run through signoff: `signoff sim signoff/guphi.toml flow --out build/signoff/flowN`; for trials,
 # `tclsh flow/flow.tcl` (the same build, without the figures).
@@ -216,6 +219,45 @@ proc flow::cpu_by_stage {dir} {
     return $by
 }
 
+# The kit's cells that carry markers of the platform's deck in their own layout (each placed alone,
+# r0 and mirrored, in a GDS prepared as flow/drc_gds.py does, under the deck as flow/flow.tcl runs
+# it, 2026-12-21): every rising-edge flop (DFFHQNx1 to x3, DFFHQx4), the flop with an asynchronous
+# clear and set (DFFASRHQNx1), the tie cells, every clock-gating cell (ICG), the high latches (DHL)
+# and the scan flops of sizes 1 to 3 (SDFH, SDFL). The flow keeps them out (DONT_USE_CELLS in
+# flow/flow.tcl); this list is the fact that the netlists are checked against, written apart from
+# that setting so that a slip in it is caught here.
+namespace eval flow {
+    variable marked_cells {
+        DFFHQNx1 DFFHQNx2 DFFHQNx3 DFFHQx4 DFFASRHQNx1 TIEHIx1 TIELOx1
+        ICGx1 ICGx2 ICGx2p67DC ICGx3 ICGx4 ICGx4DC ICGx5 ICGx5p33DC ICGx6p67DC ICGx8DC
+        DHLx1 DHLx2 DHLx3 SDFHx1 SDFHx2 SDFHx3 SDFLx1 SDFLx2 SDFLx3
+    }
+}
+
+# The kit's cells a gate-level netlist instantiates: a dict {CELL N}, CELL without the library's
+# suffix (_ASAP7_75t_R, _L, _SL). An instance is a line `CELL_ASAP7_75t_X NAME (`. A text with no
+# module or no such instance is an error (a netlist cut short or of another kind).
+proc flow::netlist_cells {text} {
+    if {![regexp -line {^\s*module\s+\S+} $text]} { error "flow: the netlist holds no module" }
+    set cells {}
+    foreach {- cell} [regexp -all -inline -line {^\s*([A-Za-z0-9]+)_ASAP7_75t_(?:R|L|SL)\s+\S+\s*\($} $text] {
+        dict incr cells $cell
+    }
+    if {[dict size $cells] == 0} { error "flow: the netlist instantiates none of the kit's cells" }
+    return $cells
+}
+
+# The marked cells among a netlist's: a dict {CELL N} of those in flow::marked_cells, empty when
+# there are none.
+proc flow::marked_in {cells} {
+    variable marked_cells
+    set found {}
+    dict for {cell n} $cells {
+        if {$cell in $marked_cells} { dict set found $cell $n }
+    }
+    return $found
+}
+
 proc flow::main {} {
     variable root
     set out [file join [bench::env SIGNOFF_DIR] flow]
@@ -232,6 +274,17 @@ proc flow::main {} {
     set routes [flow::parse_route [flow::slurp [file join $logs 5_2_route.log] "router's log"]]
     set items [flow::parse_lyrdb [flow::slurp [file join $reports 6_drc.lyrdb] "DRC report"]]
     set cpu [flow::cpu_by_stage $logs]
+    set results [file join $root build flow results {*}$base]
+    foreach {file what} {1_2_yosys.v "synthesised netlist" 6_final.v "routed netlist"} {
+        set cells [flow::netlist_cells [flow::slurp [file join $results $file] $what]]
+        set marked [flow::marked_in $cells]
+        if {[dict size $marked] > 0} {
+            error "flow: the $what ($file) holds cells with markers of their own: $marked"
+        }
+        set n 0
+        dict for {c k} $cells { incr n $k }
+        puts "flow: $what: $n instances of [dict size $cells] kinds of the kit's cells, none marked"
+    }
 
     lassign [flow::worst $slacks setup] setup setup_at
     lassign [flow::worst $slacks hold] hold hold_at

@@ -2,9 +2,14 @@
 # that no transistor corner bears on.
 #
 # What runs: Icarus 13 (iverilog -g2012, vvp) on benches/logic/tb_reset.sv with every rtl/*.sv. The
-# testbench runs all three clocks from the start with the inputs at valid levels, holds rst_n low
-# from 3 to 43 ns, and checks each of guphi_ctrl's 15 output ports for x or z bits in reset (40 ns)
-# and 100 reference cycles after it (243 ns); its header has the detail.
+# testbench has two cases, each on its own guphi_ctrl with the inputs at valid levels: all three
+# clocks running from the start, rst_n low from 3 to 43 ns, each of the 15 output ports checked for
+# x or z bits in reset (40 ns) and 100 reference cycles after it (243 ns); and clk_ref (fb and
+# mon_clk too) stopped through the start of the reset, checked in reset with no clock yet run (40
+# ns: the outputs as rst_n forces them) and after the clocks start and the reset ends (270 ns). Its
+# header has the detail. On the logic of 5401e67 (every output a register with an asynchronous
+# clear, reg_rdata with none) the second case read reg_rdata unknown in reset (unknown_outputs 1,
+# by hand on 2026-12-22); on the synchronous resets with the forced outputs it reads 0.
 # Icarus 13 has no unpacked array parameters, so the band table's reset values reach it through
 # band_table_flat.svh, which this script writes into the run folder from rtl/band_table.svh (the
 # same 16 codes as one 64-bit localparam, band b at bits 4b+3:4b) and selects with

@@ -192,4 +192,31 @@ test techlef-garbled {a missing file, two V1 blocks, a V1 with LEF58 rules or ot
     set r
 } -cleanup {foreach n {ok two own wide} { file delete -force [file join [temporaryDirectory] $n] }} -result {1 1 1 1 1 1 1 1}
 
+# ---- the kit's marked cells in a netlist
+test netlist-known {cells counted by kind, the library suffix taken off} -body {
+    flow::netlist_cells [case netlist_clean.v]
+} -result {INVx1 2 DFFLQNx1 1}
+
+test netlist-clean {the clean netlist holds no marked cell} -body {
+    flow::marked_in [flow::netlist_cells [case netlist_clean.v]]
+} -result {}
+
+test netlist-marked {a rising-edge flop and a tie cell are found, each with its count} -body {
+    flow::marked_in [flow::netlist_cells [case netlist_marked.v]]
+} -result {DFFHQNx1 1 TIEHIx1 1}
+
+test netlist-marked-order {the finding does not hang on the order of the cells} -body {
+    flow::marked_in [dict create TIEHIx1 3 INVx1 5 DFFASRHQNx1 2]
+} -result {TIEHIx1 3 DFFASRHQNx1 2}
+
+test netlist-empty {a text without a module or without the kit's cells is an error} -body {
+    list [catch {flow::netlist_cells ""} m1] [string match {*no module*} $m1] \
+        [catch {flow::netlist_cells "module m(a);\n  input a;\nendmodule\n"} m2] [string match {*none of the kit*} $m2]
+} -result {1 1 1 1}
+
+test netlist-cut {a netlist cut before its cells is an error} -body {
+    set t [case netlist_clean.v]
+    catch {flow::netlist_cells [string range $t 0 [string first "INVx1" $t]-1]}
+} -result 1
+
 cleanupTests

@@ -1,14 +1,19 @@
 // tb_reset: guphi_ctrl's outputs after reset, in Icarus (benches/reset.tcl builds and runs it).
-// Time in ps.
-//
-// All three clocks run from the start: clk_ref at 500 MHz, fb at 500 MHz (a quarter period after
-// it), mon_clk at 0.9191 GHz (mon_ring at tt); the inputs sit at valid levels (lane codes 0x15 and
-// 0x6a, mon_q 0, the register port idle at address 0). Every flop starts unknown. rst_n is high at
-// first, low from 3 ns to 43 ns (an asynchronous reset with the clocks running), then high.
-// Each output port of guphi_ctrl is checked for x or z bits twice: at 40 ns (in reset) and at
-// 243 ns (100 reference cycles after the release, the start-up sequence running).
+// Time in ps. Two cases, each on its own guphi_ctrl, every flop of both starting unknown; the
+// inputs sit at valid levels (lane codes 0x15 and 0x6a, mon_q 0, the register port idle at
+// address 0).
+//   clocks running (dut): all three clocks run from the start: clk_ref at 500 MHz, fb at 500 MHz
+//     (a quarter period after it), mon_clk at 0.9191 GHz (mon_ring at tt). rst_n is high at first,
+//     low from 3 ns to 43 ns (an asynchronous reset with the clocks running), then high. Checked
+//     at 40 ns (in reset) and at 243 ns (100 reference cycles after the release, the start-up
+//     sequence running).
+//   clk_ref stopped through reset (dut_s): rst_n_s low from 3 ns; clk_ref_s, fb_s and mon_clk_s
+//     stopped (low) from the start, so that no register has taken its reset: checked at 40 ns, in
+//     reset with every clock still stopped (the outputs forced by rst_n itself). The clocks then
+//     start at 50 ns as in the first case, rst_n_s stays low for 10 more reference cycles (the
+//     registers take their reset) and rises at 70 ns; checked again at 270 ns.
 // Prints `unknown: PORT at WHEN = VALUE` for each port with an unknown bit at a check, then
-// `unknown_outputs = N`, N the number of ports unknown at either check (15 ports in all).
+// `unknown_outputs = N`, N the number of ports unknown at any check of either case (15 ports).
 `timescale 1ps / 1fs
 module tb_reset;
   logic        clk_ref = 1'b0, fb = 1'b0, mon_clk = 1'b0, mon_q = 1'b0, rst_n = 1'b1;
@@ -20,6 +25,12 @@ module tb_reset;
   wire  [3:0]  band, icp, mon_sa, mon_sb;
   wire  [2:0]  l0_sel, l1_sel;
   wire  [15:0] l0_therm, l1_therm, reg_rdata;
+  // the second case's DUT: its clocks stopped through the start of its reset
+  logic        clk_ref_s = 1'b0, fb_s = 1'b0, mon_clk_s = 1'b0, rst_n_s = 1'b1, run_s = 1'b0;
+  wire         en_s, mon_en_s, lock_s, lol_s, vc_pre_s, cal_fail_s;
+  wire  [3:0]  band_s, icp_s, mon_sa_s, mon_sb_s;
+  wire  [2:0]  l0_sel_s, l1_sel_s;
+  wire  [15:0] l0_therm_s, l1_therm_s, reg_rdata_s;
 
   guphi_ctrl dut (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb(fb), .mon_q(mon_q), .mon_clk(mon_clk),
@@ -29,6 +40,20 @@ module tb_reset;
       .vc_pre(vc_pre), .cal_fail(cal_fail), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
       .reg_we(reg_we), .reg_rdata(reg_rdata)
   );
+
+  guphi_ctrl dut_s (
+      .clk_ref(clk_ref_s), .rst_n(rst_n_s), .fb(fb_s), .mon_q(mon_q), .mon_clk(mon_clk_s),
+      .lane0_code(lane0_code), .lane1_code(lane1_code), .en(en_s), .band(band_s), .icp(icp_s),
+      .l0_sel(l0_sel_s), .l0_therm(l0_therm_s), .l1_sel(l1_sel_s), .l1_therm(l1_therm_s),
+      .mon_sa(mon_sa_s), .mon_sb(mon_sb_s), .mon_en(mon_en_s), .lock(lock_s), .lol(lol_s),
+      .vc_pre(vc_pre_s), .cal_fail(cal_fail_s), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+      .reg_we(reg_we), .reg_rdata(reg_rdata_s)
+  );
+
+  // the second case's clocks: stopped (low) until run_s, then as the first case's
+  always #1000 if (run_s) clk_ref_s = ~clk_ref_s;
+  always #1000 if (run_s) fb_s = ~fb_s;
+  always #544 if (run_s) mon_clk_s = ~mon_clk_s;
 
   always #1000 clk_ref = ~clk_ref;
   initial begin
@@ -59,6 +84,35 @@ module tb_reset;
     `undef LOOK
   endtask
 
+  task automatic look_s(input string when);
+    `define LOOK(i, sig) if ($isunknown(sig)) begin bad[i] = 1'b1; $display("unknown: %s at %s = %b", `"sig`", when, sig); end
+    `LOOK(0, en_s)
+    `LOOK(1, band_s)
+    `LOOK(2, icp_s)
+    `LOOK(3, l0_sel_s)
+    `LOOK(4, l0_therm_s)
+    `LOOK(5, l1_sel_s)
+    `LOOK(6, l1_therm_s)
+    `LOOK(7, mon_sa_s)
+    `LOOK(8, mon_sb_s)
+    `LOOK(9, mon_en_s)
+    `LOOK(10, lock_s)
+    `LOOK(11, lol_s)
+    `LOOK(12, vc_pre_s)
+    `LOOK(13, cal_fail_s)
+    `LOOK(14, reg_rdata_s)
+    `undef LOOK
+  endtask
+
+  // the second case: rst_n_s low from 3 ns, the clocks stopped until 50 ns, rst_n_s high at 70 ns
+  initial begin
+    #3000 rst_n_s = 1'b0;
+    #37000 look_s("40 ns (in reset, clk_ref stopped)");
+    #10000 run_s = 1'b1;
+    #20000 rst_n_s = 1'b1;
+    #200000 look_s("270 ns (after a reset begun with clk_ref stopped)");
+  end
+
   initial begin
     int n;
     for (int i = 0; i < 15; i++) bad[i] = 1'b0;
@@ -66,6 +120,7 @@ module tb_reset;
     #37000 look("40 ns (in reset)");
     #3000 rst_n = 1'b1;
     #200000 look("243 ns (after reset)");
+    #30000;
     n = 0;
     for (int i = 0; i < 15; i++) n += bad[i];
     $display("checked_outputs = 15");

@@ -1,0 +1,27 @@
+/* A small gate-level netlist in the form of the flow's synthesis output, with a rising-edge flop and a tie cell in place of the clean flop (written for tests/flow.test). */
+module guphi_ctrl(clk_ref, d, q);
+  input clk_ref;
+  input d;
+  output q;
+  wire _0_;
+  wire _1_;
+  INVx1_ASAP7_75t_R _2_ (
+    .A(clk_ref),
+    .Y(_0_)
+  );
+  DFFHQNx1_ASAP7_75t_R _3_ (
+    .CLK(_0_),
+    .D(d),
+    .QN(_1_)
+  );
+  INVx1_ASAP7_75t_R _4_ (
+    .A(_1_),
+    .Y(q)
+  );
+endmodule
+module tie_part(y);
+  output y;
+  TIEHIx1_ASAP7_75t_R _5_ (
+    .H(y)
+  );
+endmodule
