@@ -146,6 +146,25 @@ flow: ## guphi_ctrl through the kit's stock OpenROAD flow and DRC deck (the benc
 	@test -n "$$FLOW_HOME" || { echo "error: FLOW_HOME is not set"; exit 1; }
 	signoff sim $(CONFIG) flow --out $(BUILD)/signoff/flow
 
+# The routed logic's timing fault (not one of the specification's four: signoff/guphi.toml's
+# [[fault]] entries hold those): mon_count's count of ones as one 17-bit counter without its
+# registered carries (tests/faults/mon_count_unpipelined.patch, a deliberate test bug), on a copy of
+# the project's tracked files in build/fault_flow_setup, through the flow from RTL; the bench's
+# flow_setup row must read missed (its result: the row fault_flow_setup of signoff/pending). About
+# 25 CPU minutes, 20 of wall on a machine with cores to spare.
+FAULT_COPY = $(BUILD)/fault_flow_setup/guphi
+fault-flow-setup: ## the flow's setup fault (mon_count_unpipelined) on a copy from RTL: flow_setup must read missed (about 25 CPU minutes; not in CI)
+	$(call need,signoff)
+	$(call need,openroad)
+	@test -n "$$FLOW_HOME" || { echo "error: FLOW_HOME is not set"; exit 1; }
+	rm -rf $(BUILD)/fault_flow_setup && mkdir -p $(FAULT_COPY)
+	git ls-files -z | xargs -0 tar cf - | tar xf - -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/mon_count_unpipelined.patch
+	cd $(FAULT_COPY) && signoff sim signoff/guphi.toml flow --out build/signoff/flow > ../flow_sim.log 2>&1; \
+	  status=$$?; cat ../flow_sim.log | grep -E '^(flow|row flow_setup)'; \
+	  grep -q '^row flow_setup, missed' ../flow_sim.log && echo "fault-flow-setup: caught (flow_setup missed)" \
+	  || { echo "fault-flow-setup: NOT caught (signoff sim exit $$status; see $(BUILD)/fault_flow_setup/flow_sim.log)"; exit 1; }
+
 vc-pre-check: netlists ## vc_pre's leakage, injection and settling at CORNER (design aid)
 	$(call need,ngspice)
 	$(call need_kit)

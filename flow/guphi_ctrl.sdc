@@ -70,35 +70,25 @@ set outputs [get_ports {en band* icp* l0_sel* l0_therm* l1_sel* l1_therm* mon_sa
                         lock lol cal_fail reg_rdata*}]
 set_load 2 $outputs
 
-# Port budgets against clk_ref's mean arrival at its registers (/opt/signoff/sdc.tcl). The lane
-# codes and the register port come from clk_ref's registers beside the block: at most 600 ps (a
-# third of the period) and at least 30 ps after clk_ref's mean arrival. The outputs leave 600 ps to
-# their receivers (-max) and must not change before the mean arrival (-min 0).
-# Every register of the block is the kit's falling-edge flop on an inverted clock (the rising-edge
-# flops carry markers of the deck in their own layout: flow/flow.tcl's DONT_USE_CELLS), so clk_ref
-# reaches every register inverted and at_mean_arrival finds no register to take as its reference
-# pin. The budgets take the mean arrival as a number instead (mean_clock_arrival: 0 before the tree,
-# then at each of the session's corners): each delay counted from the mean arrival of the corner
-# that makes it tighter, the latest for an input's -max and an output's -min, the earliest for an
-# input's -min and an output's -max (an output delay is counted from the clock's ideal edge, so the
-# arrival is taken off it). At one corner that is that corner's own mean arrival; over the slow and
-# fast corners of one session each check is held to the other corner's arrival too, which the tree
-# makes a few tens of ps apart.
+# Port budgets against clk_ref's mean arrival at its registers (/opt/signoff/sdc.tcl: '-clock
+# clk_ref' before the tree, a reference pin after it). The lane codes and the register port come
+# from clk_ref's registers beside the block: at most 600 ps (a third of the period) and at least 30
+# ps after clk_ref's mean arrival. The outputs leave 600 ps to their receivers (-max) and must not
+# change before the mean arrival (-min 0).
+# The block's rising-edge registers are the kit's falling-edge flop on an inverted clock (the
+# rising-edge flops carry markers of the deck in their own layout: flow/flow.tcl's DONT_USE_CELLS),
+# so clk_ref reaches them inverted; the band and pump-code registers take clk_ref's falling edge on
+# the clock itself (rtl/guphi_ctrl.sv), so clk_ref reaches them upright, and at_mean_arrival takes
+# its reference pin among them, the one nearest the mean arrival of every register at each corner.
+# (mean_clock_arrival, the number instead, gives one value for both corners of a session; taken as
+# the tighter corner's for each check, slow 174 ps and fast 85 ps on the layout of 2026-12-22, it
+# held the fast corner's outputs 89 ps past their own tree and the flow put 443 hold buffers on them.)
 source /opt/signoff/sdc.tcl
-proc clk_ref_mean_arrivals {} {
-    if {![catch {mean_clock_arrival clk_ref} t]} { return [list $t] }
-    set times {}
-    foreach scene [get_scenes] { lappend times [mean_clock_arrival clk_ref $scene] }
-    if {![llength $times]} { error "guphi_ctrl.sdc: no corner gives clk_ref's mean arrival" }
-    return $times
-}
-set ref_means [clk_ref_mean_arrivals]
-set ref_late [tcl::mathfunc::max {*}$ref_means]
-set ref_early [tcl::mathfunc::min {*}$ref_means]
-set_input_delay -clock clk_ref -max [expr {600 + $ref_late}] $inputs
-set_input_delay -clock clk_ref -min [expr {30 + $ref_early}] $inputs
-set_output_delay -clock clk_ref -max [expr {600 - $ref_early}] [concat $outputs [get_ports vc_pre]]
-set_output_delay -clock clk_ref -min [expr {0 - $ref_late}] [concat $outputs [get_ports vc_pre]]
+set outside [at_mean_arrival clk_ref]
+set_input_delay {*}$outside -max 600 $inputs
+set_input_delay {*}$outside -min 30 $inputs
+set_output_delay {*}$outside -max 600 [concat $outputs [get_ports vc_pre]]
+set_output_delay {*}$outside -min 0 [concat $outputs [get_ports vc_pre]]
 
 # rst_n is asynchronous: it is the data of the three domains' reset synchronisers (sync2 with
 # d = rst_n, no reset of their own), whose output resets each domain's registers synchronously, and

@@ -229,7 +229,14 @@ module guphi_ctrl
   logic [3:0] band_next;
   assign band_next = ovr_band_en ? ovr_band : search_band;
 
-  always_ff @(posedge clk_ref) begin
+  // These eight registers take clk_ref's falling edge, half a cycle after the rising edge that
+  // launches band_next (the override registers and the search, a few gates): the kit's
+  // falling-edge flop on clk_ref itself, where every other clk_ref register is that flop on the
+  // inverted clock. So they are the block's registers that clk_ref reaches upright, among which
+  // the SDC's port budgets take their reference pin (flow/guphi_ctrl.sdc). The band and pump code
+  // reach the analog side half a cycle earlier than they would on the rising edge; both are static
+  // settings between the search's trials (hundreds of cycles apart).
+  always_ff @(negedge clk_ref) begin
     if (!rst_ref_n) begin
       band_r <= 4'd8;
       icp_r  <= 4'd0;
