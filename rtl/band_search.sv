@@ -15,6 +15,20 @@
 // tried: a fifth trial counts it. If every trial passes, c = 15 has no slower neighbour and is
 // chosen. At most BAND_TRIALS = 5 trials, each of fixed length: the search always ends.
 //
+// A loss of the reference: while clk_ref is stopped this block is still, but fb runs on and its
+// edges enter the count of the trial under way, modulo 256 (a stop of 372 ns in band 4's count at
+// tt, 500 MHz: the search chose band 4, the ring 12 % fast, for band 7; the note
+// docs/failures/2026-12-22-search-ref-lost.md).
+// lost (the fb-domain watchdog's flag, through sync2 in guphi_ctrl) is high for about 8 reference
+// cycles after the reference runs again; while busy, each cycle of it starts the search again from
+// its first trial, so the search's first trial begins after the flag falls and no count that saw
+// the stop is taken. It is in time: the count of fb edges reaches clk_ref through two synchroniser
+// flops, as lost does, so a window that ends at the first or second edge after the reference
+// resumes is decided two edges later (S_EVAL, then S_DECIDE or the next trial), at the third edge
+// at the earliest, when lost is already seen; a window that ended before the stop is clean, and a
+// loss seen after the decision is left to lock detect (lol and ref_loss, a new acquisition). A
+// stop shorter than the watchdog's 32 fb cycles raises no flag and is not seen here.
+//
 // Flag: fail is set when the chosen band's count is more than CAL_TOL_COUNTS from M: no band's
 // reach (about +-8 % around its mid-window frequency) takes in 8 fref, or fb does not run (n = 0).
 // The chosen band is still given (the nearest), so the loop can try it; fail is held by the caller.
@@ -28,6 +42,7 @@ module band_search
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,   // one-cycle pulse: start a new search
+    input  logic               lost,    // the reference was lost (the watchdog's flag in clk_ref)
     input  logic [FBCNT_W-1:0] fbcnt,   // fb rising edges, in clk_ref, modulo 2^FBCNT_W
     output logic               busy,
     output logic               done,    // the last search has ended (until the next start)
@@ -69,6 +84,10 @@ module band_search
   assign err_f     = M - fail_n;
   assign pick_pass = have_pass && (!have_fail || (err_p <= err_f));
 
+  // a start, or a loss of the reference during a search: the search begins again
+  logic begin_search;
+  assign begin_search = start || (busy && lost);
+
   // the state, the band output and the flags (reset)
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -77,7 +96,7 @@ module band_search
       done  <= 1'b0;
       fail  <= 1'b0;
       band  <= 4'b1000;
-    end else if (start) begin
+    end else if (begin_search) begin
       // a start in any state begins a new search
       state <= S_SETTLE;
       band  <= 4'b1000;
@@ -118,7 +137,7 @@ module band_search
 
   // the trials' registers (no reset: each is set before it is read)
   always_ff @(posedge clk) begin
-    if (start) begin
+    if (begin_search) begin
       timer     <= '0;
       code      <= 4'b1000;
       bitpos    <= 2'd3;

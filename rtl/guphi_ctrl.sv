@@ -199,6 +199,7 @@ module guphi_ctrl
       .clk  (clk_ref),
       .rst_n(rst_ref_n),
       .start(search_start),
+      .lost (ref_lost),
       .fbcnt(fbcnt),
       .busy (search_busy),
       .done (search_done),

@@ -19,9 +19,10 @@
 // write), even if the loop locks again. The acquisition then starts over, so lock may return while
 // lol is still held. enable low clears lock (not lol).
 // ref_lost (the fb-domain watchdog's flag, through sync2: the reference stopped, now running again)
-// does the same as a slip, at once and whether or not lock was high, and also sets ref_loss (held
-// until lol_clr, like lol): while clk_ref is stopped these flops cannot move, and guphi_ctrl gates
-// the lock and lol outputs with the watchdog's own flag.
+// does the same as a slip, at once, whether or not lock was high and whether or not enable is (a
+// loss in the power-up wait or the band search is latched too), and also sets ref_loss (held until
+// lol_clr, like lol): while clk_ref is stopped these flops cannot move, and guphi_ctrl gates the
+// lock and lol outputs with the watchdog's own flag.
 // Widths: FBCNT_W (8) bits hold d modulo 256; e's signed range (-128..127) is far beyond LOL_TOL,
 // and a drift over a run of acquisition windows (at most 192 x 1.74, fb at most 2.74 fref) can only
 // alias into LOCK_TOL of d0 at a window's end if it moved by a multiple of 256 in each 32-cycle
@@ -70,12 +71,12 @@ module lock_detect
         lol      <= 1'b0;
         ref_loss <= 1'b0;
       end
-      if (!enable) lock <= 1'b0;
-      else if (ref_lost) begin
+      if (ref_lost) begin
         lock     <= 1'b0;
         lol      <= 1'b1;
         ref_loss <= 1'b1;
-      end else if (lock && beyond_lol) begin
+      end else if (!enable) lock <= 1'b0;
+      else if (lock && beyond_lol) begin
         lock <= 1'b0;
         lol  <= 1'b1;
       end else if (lock_set) lock <= 1'b1;

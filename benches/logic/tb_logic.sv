@@ -80,6 +80,15 @@
 //   fail_high  ss, 8 fref at 1.25 of the fastest band: cal_fail, band 0.
 //   ring_dead  fb never toggles: cal_fail, band 0, a count of 0.
 //   force_en   (in regs) the configuration's force bit runs mon_en outside a sweep.
+//   seq_ref    tt 500, a start undisturbed: the search's band and count (the reference of the cases
+//              below), a power-up wait of 192 cycles all on band 8 with no search running, every
+//              count cycle on the search's own band, lock, the ring at 8 fref within 0.1 %.
+//   refstop_*  tt 500, the reference stopped for 372 ns in band 4's count and at 16 times from
+//              cycle 10 to 500 after the release of reset (the power-up wait, every part of the
+//              search's trials): 20 cycles after it runs again STATUS shows lol and ref_loss; the
+//              search ends on the undisturbed band, its count within one of the undisturbed count,
+//              no cal_fail; lock, the ring at 8 fref within 0.1 %; lol and ref_loss held at lock,
+//              LOL_CLR clears both.
 // Every wait has a limit in reference cycles; a case that reaches it fails its check ("... within
 // N cycles"). A watchdog on simulated time ends the run with a failure if a case never returns.
 // Prints `ok`/`FAIL` a check, `case ...` lines, then `checks = N` and `failures = N`.
@@ -129,7 +138,7 @@ module tb_logic;
   int                 s_slip = 0;
 
   band_search u_bs (
-      .clk(clk_ref), .rst_n(s_rst_n), .start(s_start), .fbcnt(s_fb_bs), .busy(s_busy),
+      .clk(clk_ref), .rst_n(s_rst_n), .start(s_start), .lost(1'b0), .fbcnt(s_fb_bs), .busy(s_busy),
       .done(s_done), .fail(s_fail), .band(s_band), .count(s_count)
   );
   lock_detect u_ld (
@@ -578,6 +587,152 @@ module tb_logic;
     m.ring_dead = 1'b0;
   endtask
 
+  // ---- the sequence against events during the power-up wait and the band search (tt, 500 MHz)
+  // seq_ref: an undisturbed start's band and count, against which each case below is taken
+  int seq_band0 = -1, seq_count0 = -1;
+  // the cycles after the release of reset at which refstop_* stops the reference: three in the
+  // power-up wait (cycles 3 to 195), thirteen 25 cycles apart through the search's four trials
+  // (cycles 196 to about 520: settle, count, evaluation and decision alike)
+  int refstop_at[16] = '{10, 100, 190, 200, 225, 250, 275, 300, 325, 350, 375, 400, 425, 450, 475, 500};
+  // sampled at each falling edge of clk_ref (between the logic's edges): cycles of a trial's count
+  // window (band_search in S_COUNT) and those of them where the band output is not the band the
+  // search is trying; cycles of the power-up wait (state 1), those on band 8, those with a search
+  // running
+  int trial_cycles = 0, trial_other = 0, pw_cycles = 0, pw_band8 = 0, pw_busy = 0;
+  always @(negedge clk_ref) begin
+    if (dut.u_search.state == 3'd2) begin
+      trial_cycles++;
+      if (band != dut.search_band) trial_other++;
+    end
+    if (dut.seq_state == 3'd1) begin
+      pw_cycles++;
+      if (band == 4'd8) pw_band8++;
+      if (dut.search_busy) pw_busy++;
+    end
+  end
+
+  task automatic seq_counters_clear();
+    trial_cycles = 0;
+    trial_other  = 0;
+    pw_cycles    = 0;
+    pw_band8     = 0;
+    pw_busy      = 0;
+  endtask
+
+  function automatic string seq_where();
+    string s;
+    case (int'(dut.u_search.state))
+      0: s = "idle";
+      1: s = "settle";
+      2: s = "count";
+      3: s = "eval";
+      default: s = "decide";
+    endcase
+    return $sformatf("state %0d, band %0d, search %s (timer %0d)", dut.seq_state, band, s,
+                     dut.u_search.timer);
+  endfunction
+
+  // to state 3 (the loop free) within n cycles: the search's band and count (CALCOUNT) against the
+  // undisturbed start's (the count within the crossing's one count), no cal_fail
+  task automatic seq_free_check(input string nm, input int n, output int cnt);
+    int took;
+    logic [15:0] c;
+    took = -1;
+    for (int k = 0; k < n; k++) begin
+      @(negedge clk_ref);
+      if (dut.seq_state == 3'd3) begin
+        took = k + 1;
+        break;
+      end
+    end
+    check(took > 0, $sformatf("%s: the loop free (state 3) within %0d cycles", nm, n));
+    cycles(3);
+    rd(A_CALCOUNT, c);
+    cnt = int'(c);
+    check(int'(dut.search_band) == seq_band0 && (cnt - seq_count0 <= 1 && seq_count0 - cnt <= 1) && !cal_fail,
+          $sformatf("%s: the search's band %0d count %0d cal_fail %0d (undisturbed: band %0d count %0d, no cal_fail)",
+                    nm, dut.search_band, cnt, cal_fail, seq_band0, seq_count0));
+  endtask
+
+  // lock within LOCK_LIMIT cycles and the ring at 8 fref within 0.1 % over 256 cycles after it (or
+  // after the limit: the figure is printed either way)
+  task automatic seq_lock_check(input string nm, input int cnt);
+    int took;
+    real r;
+    logic [15:0] st;
+    rd(A_STATUS, st);
+    wait_for(0, LOCK_LIMIT, took);
+    freq_ratio(256, r);
+    check(took > 0, $sformatf("%s: lock within %0d cycles (took %0d)", nm, LOCK_LIMIT, took));
+    check((r - 1.0 < 1.0e-3) && (1.0 - r < 1.0e-3),
+          $sformatf("%s: ring at 8 fref within 0.1 %% (ratio %.4f)", nm, r));
+    $display("case %s: band %0d count %0d cal_fail %0d status 0x%04h at the loop's release; lock %s; ring %.4f x 8 fref",
+             nm, band, cnt, cal_fail, st, took > 0 ? $sformatf("after %0d cycles", took) :
+             $sformatf("not within %0d cycles", LOCK_LIMIT), r);
+  endtask
+
+  // an undisturbed start at tt, 500 MHz: the reference for the cases below
+  task automatic seq_ref();
+    int bexp, balt, cnt;
+    m.corner    = 0;
+    m.fref_mhz  = 500.0;
+    m.ring_dead = 1'b0;
+    m.mon_ghz   = mon_ghz_of[0];
+    do_reset();
+    seq_counters_clear();
+    seq_band0  = -1;
+    seq_count0 = -1;
+    for (int k = 0; k < SEARCH_BOUND; k++) begin
+      @(negedge clk_ref);
+      if (dut.seq_state == 3'd3) break;
+    end
+    cycles(3);
+    seq_band0  = int'(dut.search_band);
+    seq_count0 = int'(dut.cal_count);
+    search_pick(0, 500.0, bexp, balt);
+    check(seq_band0 == bexp || seq_band0 == balt,
+          $sformatf("seq_ref: undisturbed band %0d count %0d (the search's pick %0d)", seq_band0, seq_count0, bexp));
+    check(pw_cycles == STARTUP_CYCLES && pw_band8 == STARTUP_CYCLES && pw_busy == 0 && trial_other == 0,
+          $sformatf("seq_ref: power-up wait %0d cycles, %0d on band 8, %0d with a search running; %0d of %0d count cycles on another band",
+                    pw_cycles, pw_band8, pw_busy, trial_other, trial_cycles));
+    seq_lock_check("seq_ref", seq_count0);
+  endtask
+
+  // the reference stops for dur_ps at cycle `at` after the release of reset (at < 0: in band 4's
+  // count, 20 cycles in): lol and ref_loss latched (STATUS), whatever the state; the search's
+  // band and count those of an undisturbed start, no cal_fail, lock; LOL_CLR clears both
+  task automatic refstop_case(input string nm, input int at, input real dur_ps);
+    logic [15:0] st;
+    int k, cnt;
+    string where;
+    m.corner    = 0;
+    m.fref_mhz  = 500.0;
+    m.ring_dead = 1'b0;
+    do_reset();
+    for (k = 1; k <= SEARCH_BOUND; k++) begin
+      @(negedge clk_ref);
+      if (at >= 0 ? (k == at) : (dut.u_search.state == 3'd2 && dut.search_band == 4'd4 &&
+                                 int'(dut.u_search.timer) == 20)) break;
+    end
+    where = $sformatf("cycle %0d, %s", k, seq_where());
+    m.ref_dead = 1'b1;
+    #(dur_ps);
+    m.ref_dead = 1'b0;
+    cycles(20);
+    rd(A_STATUS, st);
+    $display("case %s: the reference stopped %.0f ns at %s; 20 cycles after it runs again STATUS 0x%04h",
+             nm, dur_ps * 1.0e-3, where, st);
+    check(st[1] && st[13], $sformatf("%s: lol and ref_loss latched (STATUS 0x%04h; stop at %s)", nm, st, where));
+    seq_free_check(nm, SEARCH_BOUND + 20, cnt);
+    seq_lock_check(nm, cnt);
+    rd(A_STATUS, st);
+    check(st[1] && st[13] && lol, $sformatf("%s: lol and ref_loss held at lock (STATUS 0x%04h)", nm, st));
+    wr(A_CTRL, 16'h0004);
+    cycles(2);
+    rd(A_STATUS, st);
+    check(!st[1] && !st[13] && !lol, $sformatf("%s: LOL_CLR clears both (STATUS 0x%04h)", nm, st));
+  endtask
+
   initial begin
     logic [15:0] d, d2;
     int took, bad, emin, emax;
@@ -867,6 +1022,11 @@ module tb_logic;
     fail_case("fail_low", 0, 0.75 * F_MID_GHZ[0][15] * 125.0, 1'b0, 15);
     fail_case("fail_high", 1, 1.25 * F_MID_GHZ[1][0] * 125.0, 1'b0, 0);
     fail_case("ring_dead", 0, 500.0, 1'b1, 0);
+
+    // ---------------- the reference lost in the power-up wait or the band search (tt 500)
+    seq_ref();
+    refstop_case("refstop_band4", -1, 372000.0);
+    foreach (refstop_at[i]) refstop_case($sformatf("refstop_%0d", refstop_at[i]), refstop_at[i], 372000.0);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

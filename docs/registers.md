@@ -106,8 +106,14 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    every second reference cycle; 32 fb cycles without a change (about 70 ns at lock) set its flag, which takes
    the lock output low and the lol output high at once (each output is a gate of lock detect's flop
    and the flag). When the reference runs again, lock detect takes the flag through a synchroniser
-   within two reference cycles: lol and STATUS.ref_loss are set and held until LOL_CLR, lock is low
-   and the acquisition starts over; the flag itself falls after four changes (8 reference cycles).
+   within two reference cycles, in whichever state the sequence is: lol and STATUS.ref_loss are set
+   and held until LOL_CLR, lock is low and the acquisition starts over; the flag itself falls after
+   four changes (8 reference cycles). In the power-up wait the stop only lengthens the wait (its
+   timer is still while clk_ref is). In the band search the ring ran on through the stop, so the
+   trial under way counted fb edges over a window longer than 64 reference cycles: while the flag
+   is high the search starts again from its first trial (band 8), and its first count begins after
+   the flag falls, so no count that saw the stop is taken (at most four trials more, 324 cycles). A
+   stop shorter than 32 fb cycles (about 64 ns) raises no flag and is not seen.
 
 The fixed part of the time from the release of reset to lock is 192 + 4 x (16 + 64 + 1) + 192 = 708
 cycles and about 7 more of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz, 1.63 us
@@ -121,6 +127,13 @@ and 9, 11, 14 at ff (562.5, 500, 437.5 MHz): the model pulled in within the firs
 model's pull-in is ideal (no pump mismatch, no reset delay in the PFD); the phase-domain model gives
 the lock-time figure. In the same run a reference stopped while locked took lock low and lol high
 74.6 ns later (tt, 500 MHz), with the ring then drifting to 3.469 GHz.
+
+A reference that stopped for 372 ns in the power-up wait or the band search (sixteen stop times,
+cycles 10 to 500 after the release of reset, and one in band 4's count; tt, 500 MHz) left lol and
+ref_loss set in STATUS (0x2b12 in the search, 0x2702 in the wait, 20 cycles after the reference ran
+again), and each search ended on band 7 with a count of 62 or 63 (undisturbed: band 7, 63), no
+cal_fail, lock 187 cycles after the loop's release, the ring at 1.0001 x 8 fref
+(`signoff sim signoff/guphi.toml logic --out build/signoff/a_after`, 2026-12-22, case refstop_*).
 
 ## Monitor sweep
 
