@@ -227,8 +227,16 @@ module guphi_ctrl
   // the ring then runs at 2.5 to 4.9 GHz over the corners, inside the divider's checked range (up to
   // 8.6 GHz) and far from band 0's 9.6 GHz at ff, and the first trial counts a ring already settled
   // on its band. icp resets to 0 (the pump is off in reset: en low), then follows the table.
+  // The override takes effect only while the loop is free (lock_en: state 3): in the power-up wait
+  // and the search the band is the sequence's, so every trial counts the band the search chose to
+  // try (an override written during a search made each trial count the override's band:
+  // docs/failures/2026-12-22-search-override.md); one written earlier is held and applies from the
+  // loop's release.
   logic [3:0] band_next;
-  assign band_next = ovr_band_en ? ovr_band : search_band;
+  logic       ovr_band_on, ovr_icp_on;
+  assign ovr_band_on = lock_en && ovr_band_en;
+  assign ovr_icp_on  = lock_en && ovr_icp_en;
+  assign band_next   = ovr_band_on ? ovr_band : search_band;
 
   always_ff @(posedge clk_ref) begin
     if (!rst_ref_n) begin
@@ -236,7 +244,7 @@ module guphi_ctrl
       icp_r  <= 4'd0;
     end else begin
       band_r <= band_next;
-      icp_r  <= ovr_icp_en ? ovr_icp : table_icp[4*band_next+:4];
+      icp_r  <= ovr_icp_on ? ovr_icp : table_icp[4*band_next+:4];
     end
   end
 

@@ -89,6 +89,13 @@
 //              search ends on the undisturbed band, its count within one of the undisturbed count,
 //              no cal_fail; lock, the ring at 8 fref within 0.1 %; lol and ref_loss held at lock,
 //              LOL_CLR clears both.
+//   ovr_*      tt 500, OVERRIDE written during the sequence: ovr_search forces band 7 at the
+//              search's first trial and releases it at its last trial's start, ovr_wait forces band
+//              9 in the power-up wait and holds it through the search; each trial must count the band
+//              the search chose to try (all 256 count cycles), the power-up wait run on band 8, the
+//              search end on the undisturbed band and count, no cal_fail; ovr_wait: the override
+//              reaches band and icp once the loop is free (state 3), and released, the search's band;
+//              lock, the ring at 8 fref within 0.1 %.
 // Every wait has a limit in reference cycles; a case that reaches it fails its check ("... within
 // N cycles"). A watchdog on simulated time ends the run with a failure if a case never returns.
 // Prints `ok`/`FAIL` a check, `case ...` lines, then `checks = N` and `failures = N`.
@@ -733,6 +740,53 @@ module tb_logic;
     check(!st[1] && !st[13] && !lol, $sformatf("%s: LOL_CLR clears both (STATUS 0x%04h)", nm, st));
   endtask
 
+  // OVERRIDE written during the sequence (tt 500). mode 0: band 7 forced at the search's first
+  // trial, released at its last trial's start; mode 1: band 9 forced in the power-up wait (cycle
+  // 20), held through the search, released 50 cycles after the loop's release. Each trial must count
+  // the band the search chose to try (no count cycle on another band), the power-up wait must run on
+  // band 8, the search end on the undisturbed band and count, no cal_fail, and the loop lock; in
+  // mode 1 the override must reach the band output once the loop is free (state 3)
+  task automatic ovr_case(input string nm, input int mode);
+    int k, cnt;
+    bit held_ok;
+    m.corner    = 0;
+    m.fref_mhz  = 500.0;
+    m.ring_dead = 1'b0;
+    do_reset();
+    seq_counters_clear();
+    if (mode == 0) begin
+      for (k = 0; k < SEARCH_BOUND; k++) begin
+        @(negedge clk_ref);
+        if (dut.search_busy && dut.u_search.state == 3'd1) break;
+      end
+      wr(A_OVERRIDE, 16'h0017);
+      for (k = 0; k < SEARCH_BOUND; k++) begin
+        @(negedge clk_ref);
+        if (dut.u_search.bitpos == 2'd0 && dut.u_search.state == 3'd1) break;
+      end
+      wr(A_OVERRIDE, 16'h0000);
+    end else begin
+      cycles(20);
+      wr(A_OVERRIDE, 16'h0019);
+    end
+    seq_free_check(nm, SEARCH_BOUND, cnt);
+    $display("case %s: %0d of %0d count cycles on a band other than the trial's; power-up wait %0d cycles, %0d on band 8",
+             nm, trial_other, trial_cycles, pw_cycles, pw_band8);
+    check(trial_other == 0 && trial_cycles == 4 * BAND_COUNT_CYCLES,
+          $sformatf("%s: every trial counted its own band (%0d of %0d count cycles on another)", nm, trial_other, trial_cycles));
+    check(pw_cycles == STARTUP_CYCLES && pw_band8 == STARTUP_CYCLES,
+          $sformatf("%s: the power-up wait on band 8 (%0d of %0d cycles)", nm, pw_band8, pw_cycles));
+    if (mode == 1) begin
+      check(band == 4'd9 && icp == BAND_ICP[9],
+            $sformatf("%s: the override held reaches the outputs once the loop is free (band %0d icp %0d)", nm, band, icp));
+      cycles(50);
+      wr(A_OVERRIDE, 16'h0000);
+      cycles(2);
+      check(int'(band) == seq_band0, $sformatf("%s: released: band %0d, the search's", nm, band));
+    end
+    seq_lock_check(nm, cnt);
+  endtask
+
   initial begin
     logic [15:0] d, d2;
     int took, bad, emin, emax;
@@ -1027,6 +1081,10 @@ module tb_logic;
     seq_ref();
     refstop_case("refstop_band4", -1, 372000.0);
     foreach (refstop_at[i]) refstop_case($sformatf("refstop_%0d", refstop_at[i]), refstop_at[i], 372000.0);
+
+    // ---------------- OVERRIDE written during the power-up wait or the band search (tt 500)
+    ovr_case("ovr_search", 0);
+    ovr_case("ovr_wait", 1);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -40,8 +40,8 @@ software reads it only after that event's status bit.
 | | | | | [13] ref_loss | the reference stopped (the watchdog below) since the last LOL_CLR; lol is set with it |
 | 0x02 | BAND | R | 0x0008 in reset (band 8, icp 0), 0x0048 from the first cycle after (icp = TABLE[8] = 4) | [3:0] band, [7:4] icp | the band and pump code outputs |
 | 0x03 | CALCOUNT | R | none until the first search ends (cal_done) | [7:0] | the chosen band's count of fb edges over BAND_COUNT_CYCLES (64 is 8 fref exactly) |
-| 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice |
-| | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code |
+| 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice, while the loop is free (state 3); in the power-up wait and the band search the band is the sequence's (8, then each trial's), so a write there is held and takes effect at the loop's release |
+| | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code, also only in state 3 |
 | 0x05 | MONCFG | RW | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane |
 | | | | | [10:8] off | a lane's first reference r0 = (code[6:4] + off) mod 8: the ring phase that the lane leads by T/8 to 3T/8, best T/4 (the second is r0 + 4) |
 | | | | | [12] force | 1: mon_en high outside a sweep (mon_ring runs) |
@@ -95,7 +95,8 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    (7.8 %) from 64, no band reaches 8 fref (or fb does not run): cal_fail is set and held until
    FAIL_CLR. The search always ends: every trial has a fixed length.
 4. **Loop free** (state 3): vc_pre goes low and the loop pulls in on the chosen band (also after a
-   flagged search, with the nearest band). Lock detect compares the count of fb edges with the count
+   flagged search, with the nearest band), or on OVERRIDE's band and pump code where those are
+   enabled: the override applies in this state only. Lock detect compares the count of fb edges with the count
    of reference cycles: over LOCK_WINDOWS = 6 windows of LOCK_WINDOW_CYCLES = 32 cycles in a row
    (192 cycles) their difference may move by at most one; then lock goes high. While locked, a
    drift of the difference by more than two fb cycles (a cycle slip) drops lock and sets lol, which
