@@ -32,8 +32,15 @@
 // Flag: fail is set when the chosen band's count is more than CAL_TOL_COUNTS from M: no band's
 // reach (about +-8 % around its mid-window frequency) takes in 8 fref, or fb does not run (n = 0).
 // The chosen band is still given (the nearest), so the loop can try it; fail is held by the caller.
+// Stop (the sequence's restart): in any state the search ends at once, unfinished, and the block
+// is as from reset (idle, not busy, not done, no fail, band 8), so the power-up wait that follows
+// runs on band 8 and the old search's trials no longer move the band (before, a restart during a
+// search let it run on: 190 of the wait's 192 cycles on bands 6 and 7;
+// docs/failures/2026-12-22-restart-search.md). count keeps its value (defined once done).
+// Priority: stop, then start, then lost.
 // Outputs: band (the trial band while busy, the chosen band once done; 8, the first trial's band,
-// from reset until the first search's first trial), count (the chosen band's n, defined once done).
+// from reset or a stop until the next search's first trial), count (the chosen band's n, defined
+// once done).
 // Reset: the state, busy, done, fail and band; the trial's registers are set by each start or trial
 // before they are read, and count once done.
 module band_search
@@ -42,6 +49,7 @@ module band_search
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,   // one-cycle pulse: start a new search
+    input  logic               stop,    // one-cycle pulse: stop any search, back to band 8
     input  logic               lost,    // the reference was lost (the watchdog's flag in clk_ref)
     input  logic [FBCNT_W-1:0] fbcnt,   // fb rising edges, in clk_ref, modulo 2^FBCNT_W
     output logic               busy,
@@ -96,6 +104,12 @@ module band_search
       done  <= 1'b0;
       fail  <= 1'b0;
       band  <= 4'b1000;
+    end else if (stop) begin
+      state <= S_IDLE;
+      band  <= 4'b1000;
+      busy  <= 1'b0;
+      done  <= 1'b0;
+      fail  <= 1'b0;
     end else if (begin_search) begin
       // a start in any state begins a new search
       state <= S_SETTLE;

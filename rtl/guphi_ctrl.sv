@@ -199,6 +199,7 @@ module guphi_ctrl
       .clk  (clk_ref),
       .rst_n(rst_ref_n),
       .start(search_start),
+      .stop (restart),
       .lost (ref_lost),
       .fbcnt(fbcnt),
       .busy (search_busy),
@@ -231,12 +232,13 @@ module guphi_ctrl
   // and the search the band is the sequence's, so every trial counts the band the search chose to
   // try (an override written during a search made each trial count the override's band:
   // docs/failures/2026-12-22-search-override.md); one written earlier is held and applies from the
-  // loop's release.
+  // loop's release. A restart (the register's one-cycle pulse) sets band 8 at once, as band_search
+  // does on it, so the power-up wait that follows runs on band 8 from its first cycle, as from reset.
   logic [3:0] band_next;
   logic       ovr_band_on, ovr_icp_on;
-  assign ovr_band_on = lock_en && ovr_band_en;
-  assign ovr_icp_on  = lock_en && ovr_icp_en;
-  assign band_next   = ovr_band_on ? ovr_band : search_band;
+  assign ovr_band_on = lock_en && !restart && ovr_band_en;
+  assign ovr_icp_on  = lock_en && !restart && ovr_icp_en;
+  assign band_next   = restart ? 4'd8 : ovr_band_on ? ovr_band : search_band;
 
   always_ff @(posedge clk_ref) begin
     if (!rst_ref_n) begin

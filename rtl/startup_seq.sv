@@ -9,7 +9,9 @@
 // Q_LOCK     vc_pre low, the loop free on the chosen band and its pump code; lock_detect runs.
 // A search that ends flagged still goes on to Q_LOCK with the nearest band (the loop may yet lock
 // if 8 fref is just past the search's tolerance) and sets cal_fail, held until fail_clr. A restart
-// (a register write) goes back to Q_POWER from any state; en stays high.
+// (a register write) goes back to Q_POWER from any state; en stays high. The same pulse stops a
+// band search under way and sets band 8 (guphi_ctrl feeds it to band_search's stop), so the wait
+// that follows is as from reset: on band 8, with no search running; cal_fail stays held.
 // seq_state (3 bits, in the status register): the state's code below.
 // Reset: the state and every output; timer and started have none (each is set in the state before
 // the one that reads it).

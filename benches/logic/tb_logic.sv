@@ -96,6 +96,11 @@
 //              search end on the undisturbed band and count, no cal_fail; ovr_wait: the override
 //              reaches band and icp once the loop is free (state 3), and released, the search's band;
 //              lock, the ring at 8 fref within 0.1 %.
+//   restart_*  tt 500, RESTART written in the search's first, second and fourth trials (cycles 210,
+//              300, 480 after the release of reset) and once locked: the search under way stops (no
+//              search running in the power-up wait), the wait lasts 192 cycles all on band 8 (as
+//              from reset), one new search of four trials ends on the undisturbed band and count,
+//              no cal_fail, no lol; lock, the ring at 8 fref within 0.1 %.
 // Every wait has a limit in reference cycles; a case that reaches it fails its check ("... within
 // N cycles"). A watchdog on simulated time ends the run with a failure if a case never returns.
 // Prints `ok`/`FAIL` a check, `case ...` lines, then `checks = N` and `failures = N`.
@@ -145,7 +150,7 @@ module tb_logic;
   int                 s_slip = 0;
 
   band_search u_bs (
-      .clk(clk_ref), .rst_n(s_rst_n), .start(s_start), .lost(1'b0), .fbcnt(s_fb_bs), .busy(s_busy),
+      .clk(clk_ref), .rst_n(s_rst_n), .start(s_start), .stop(1'b0), .lost(1'b0), .fbcnt(s_fb_bs), .busy(s_busy),
       .done(s_done), .fail(s_fail), .band(s_band), .count(s_count)
   );
   lock_detect u_ld (
@@ -787,6 +792,40 @@ module tb_logic;
     seq_lock_check(nm, cnt);
   endtask
 
+  // RESTART during the band search or while locked (tt 500): at cycle `at` after the release of
+  // reset (in the search), or at < 0 once locked. From the restart, as from reset: the search under
+  // way stops (no search running in the power-up wait), the wait lasts 192 cycles all on band 8, a
+  // new search of four trials (256 count cycles) ends on the undisturbed band and count, no
+  // cal_fail, no lol, lock
+  task automatic restart_search_case(input string nm, input int at);
+    int k, took, cnt;
+    string where;
+    m.corner    = 0;
+    m.fref_mhz  = 500.0;
+    m.ring_dead = 1'b0;
+    do_reset();
+    if (at >= 0) cycles(at);
+    else wait_for(0, LOCK_LIMIT, took);
+    @(negedge clk_ref);
+    where = seq_where();
+    wr(A_CTRL, 16'h0001);
+    // the edge that takes the restart pulse: from it on, every falling edge sampled is the
+    // sequence's after the restart
+    @(posedge clk_ref);
+    seq_counters_clear();
+    seq_free_check(nm, SEARCH_BOUND, cnt);
+    $display("case %s: restart at %s: power-up wait %0d cycles, %0d on band 8, %0d with a search running; %0d count cycles after it",
+             nm, where, pw_cycles, pw_band8, pw_busy, trial_cycles);
+    check(pw_cycles == STARTUP_CYCLES && pw_band8 == STARTUP_CYCLES && pw_busy == 0,
+          $sformatf("%s: the power-up wait as from reset: %0d cycles, %0d on band 8, %0d with a search running (192, 192, 0)",
+                    nm, pw_cycles, pw_band8, pw_busy));
+    check(trial_cycles == 4 * BAND_COUNT_CYCLES && trial_other == 0,
+          $sformatf("%s: one new search of four trials after the wait (%0d count cycles, %0d on another band)", nm,
+                    trial_cycles, trial_other));
+    check(!lol, $sformatf("%s: no lol", nm));
+    seq_lock_check(nm, cnt);
+  endtask
+
   initial begin
     logic [15:0] d, d2;
     int took, bad, emin, emax;
@@ -1085,6 +1124,12 @@ module tb_logic;
     // ---------------- OVERRIDE written during the power-up wait or the band search (tt 500)
     ovr_case("ovr_search", 0);
     ovr_case("ovr_wait", 1);
+
+    // ---------------- RESTART during the band search or while locked (tt 500)
+    restart_search_case("restart_trial1", 210);
+    restart_search_case("restart_trial2", 300);
+    restart_search_case("restart_trial4", 480);
+    restart_search_case("restart_locked", -1);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

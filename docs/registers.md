@@ -22,7 +22,7 @@ software reads it only after that event's status bit.
 
 | addr | name | access | reset | field | meaning |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | W (reads 0) | 0 | [0] RESTART | write 1: start the sequence again from the power-up wait (en stays high) |
+| 0x00 | CTRL | W (reads 0) | 0 | [0] RESTART | write 1: start the sequence again from the power-up wait (en stays high), as from reset: a band search under way stops, the wait runs on band 8 from its first cycle, cal_done reads 0 until the new search ends (CALCOUNT keeps the last count; cal_fail, lol and ref_loss stay held) |
 | | | | | [1] SWEEP | write 1: start a monitor sweep (eighteen readings, twelve results) |
 | | | | | [2] LOL_CLR | write 1: clear lol |
 | | | | | [3] FAIL_CLR | write 1: clear cal_fail |
