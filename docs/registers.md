@@ -22,7 +22,7 @@ software reads it only after that event's status bit.
 
 | addr | name | access | reset | field | meaning |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | W (reads 0) | 0 | [0] RESTART | write 1: start the sequence again from the power-up wait (en stays high) |
+| 0x00 | CTRL | W (reads 0) | 0 | [0] RESTART | write 1: start the sequence again from the power-up wait (en stays high), as from reset: a band search under way stops, the wait runs on band 8 from its first cycle, cal_done reads 0 until the new search ends (CALCOUNT keeps the last count; cal_fail, lol and ref_loss stay held) |
 | | | | | [1] SWEEP | write 1: start a monitor sweep (eighteen readings, twelve results) |
 | | | | | [2] LOL_CLR | write 1: clear lol |
 | | | | | [3] FAIL_CLR | write 1: clear cal_fail |
@@ -40,8 +40,8 @@ software reads it only after that event's status bit.
 | | | | | [13] ref_loss | the reference stopped (the watchdog below) since the last LOL_CLR; lol is set with it |
 | 0x02 | BAND | R | 0x0008 in reset (band 8, icp 0), 0x0048 from the first cycle after (icp = TABLE[8] = 4) | [3:0] band, [7:4] icp | the band and pump code outputs |
 | 0x03 | CALCOUNT | R | none until the first search ends (cal_done) | [7:0] | the chosen band's count of fb edges over BAND_COUNT_CYCLES (64 is 8 fref exactly) |
-| 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice |
-| | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code |
+| 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice, while the loop is free (state 3); in the power-up wait and the band search the band is the sequence's (8, then each trial's), so a write there is held and takes effect at the loop's release |
+| | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code, also only in state 3 |
 | 0x05 | MONCFG | RW | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane |
 | | | | | [10:8] off | a lane's first reference r0 = (code[6:4] + off) mod 8: the ring phase that the lane leads by T/8 to 3T/8, best T/4 (the second is r0 + 4) |
 | | | | | [12] force | 1: mon_en high outside a sweep (mon_ring runs) |
@@ -95,7 +95,8 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    (7.8 %) from 64, no band reaches 8 fref (or fb does not run): cal_fail is set and held until
    FAIL_CLR. The search always ends: every trial has a fixed length.
 4. **Loop free** (state 3): vc_pre goes low and the loop pulls in on the chosen band (also after a
-   flagged search, with the nearest band). Lock detect compares the count of fb edges with the count
+   flagged search, with the nearest band), or on OVERRIDE's band and pump code where those are
+   enabled: the override applies in this state only. Lock detect compares the count of fb edges with the count
    of reference cycles: over LOCK_WINDOWS = 6 windows of LOCK_WINDOW_CYCLES = 32 cycles in a row
    (192 cycles) their difference may move by at most one; then lock goes high. While locked, a
    drift of the difference by more than two fb cycles (a cycle slip) drops lock and sets lol, which
@@ -106,8 +107,14 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    every second reference cycle; 32 fb cycles without a change (about 70 ns at lock) set its flag, which takes
    the lock output low and the lol output high at once (each output is a gate of lock detect's flop
    and the flag). When the reference runs again, lock detect takes the flag through a synchroniser
-   within two reference cycles: lol and STATUS.ref_loss are set and held until LOL_CLR, lock is low
-   and the acquisition starts over; the flag itself falls after four changes (8 reference cycles).
+   within two reference cycles, in whichever state the sequence is: lol and STATUS.ref_loss are set
+   and held until LOL_CLR, lock is low and the acquisition starts over; the flag itself falls after
+   four changes (8 reference cycles). In the power-up wait the stop only lengthens the wait (its
+   timer is still while clk_ref is). In the band search the ring ran on through the stop, so the
+   trial under way counted fb edges over a window longer than 64 reference cycles: while the flag
+   is high the search starts again from its first trial (band 8), and its first count begins after
+   the flag falls, so no count that saw the stop is taken (at most four trials more, 324 cycles). A
+   stop shorter than 32 fb cycles (about 64 ns) raises no flag and is not seen.
 
 The fixed part of the time from the release of reset to lock is 192 + 4 x (16 + 64 + 1) + 192 = 708
 cycles and about 7 more of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz, 1.63 us
@@ -121,6 +128,13 @@ and 9, 11, 14 at ff (562.5, 500, 437.5 MHz): the model pulled in within the firs
 model's pull-in is ideal (no pump mismatch, no reset delay in the PFD); the phase-domain model gives
 the lock-time figure. In the same run a reference stopped while locked took lock low and lol high
 74.6 ns later (tt, 500 MHz), with the ring then drifting to 3.469 GHz.
+
+A reference that stopped for 372 ns in the power-up wait or the band search (sixteen stop times,
+cycles 10 to 500 after the release of reset, and one in band 4's count; tt, 500 MHz) left lol and
+ref_loss set in STATUS (0x2b12 in the search, 0x2702 in the wait, 20 cycles after the reference ran
+again), and each search ended on band 7 with a count of 62 or 63 (undisturbed: band 7, 63), no
+cal_fail, lock 187 cycles after the loop's release, the ring at 1.0001 x 8 fref
+(`signoff sim signoff/guphi.toml logic --out build/signoff/a_after`, 2026-12-22, case refstop_*).
 
 ## Monitor sweep
 
