@@ -73,7 +73,11 @@ module guphi_ctrl
   // ---- resets, one a domain
   logic rst_ref_n, rst_fb_n, rst_mon_n;
   sync2 #(.RST(0)) u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .d(rst_n), .q(rst_ref_n));
-  sync2 #(.RST(0)) u_rst_fb  (.clk(fb),      .rst_n(rst_n), .d(rst_n), .q(rst_fb_n));
+  // fb runs only while the ring does (its bias is off while en is low), so the fb domain takes its
+  // reset from fb's own edges in the power-up wait too: held while startup_seq's fb_hold is high
+  // (in reset and through the wait's first FB_HOLD_CYCLES; guphi_pkg)
+  logic fb_hold, watch_ok;
+  sync2 #(.RST(0)) u_rst_fb  (.clk(fb),      .rst_n(rst_n), .d(rst_n & ~fb_hold), .q(rst_fb_n));
   sync2 #(.RST(0)) u_rst_mon (.clk(mon_clk), .rst_n(rst_n), .d(rst_n), .q(rst_mon_n));
 
   // ---- clk_ref's cycles as a 3-bit Gray count (000 001 011 010 110 111 101 100): mon_count's
@@ -103,7 +107,11 @@ module guphi_ctrl
       .ref_tog(ref_gray[0]),
       .lost   (ref_lost_fb)
   );
-  sync2 u_lost (.clk(clk_ref), .rst_n(rst_ref_n), .d(ref_lost_fb), .q(ref_lost));
+  // the flag as clk_ref takes it: ignored until watch_ok (a flag held from before the fb domain's
+  // reset, at power-up a random one, must not latch a loss)
+  logic ref_lost_s;
+  sync2 u_lost (.clk(clk_ref), .rst_n(rst_ref_n), .d(ref_lost_fb), .q(ref_lost_s));
+  assign ref_lost = ref_lost_s & watch_ok;
 
   // ---- fb's edges into clk_ref
   logic [FBCNT_W-1:0] fbcnt;
@@ -192,6 +200,8 @@ module guphi_ctrl
       .search_start(search_start),
       .lock_en     (lock_en),
       .cal_fail    (cal_fail_r),
+      .fb_hold     (fb_hold),
+      .watch_ok    (watch_ok),
       .seq_state   (seq_state)
   );
 
@@ -220,8 +230,8 @@ module guphi_ctrl
       .lol     (lol_q),
       .ref_loss(ref_loss)
   );
-  assign lock_r = lock_q & ~ref_lost_fb;
-  assign lol_r  = lol_q | ref_lost_fb;
+  assign lock_r = lock_q & ~(ref_lost_fb & watch_ok);
+  assign lol_r  = lol_q | (ref_lost_fb & watch_ok);
 
   // band and pump code: the search's band (or the override) and its code from the table. In reset
   // and through the power-up wait the band is 8, the search's first trial (band_search's header):

@@ -9,6 +9,18 @@
 //                       mid-window preset before the first band is counted: vc_pre brings vc within
 //                       5 mV of its reference in at most 308 ns (ss, from the window's 0.45 V edge;
 //                       cells/vc_pre.sch), so 384 ns leaves about 25 %.
+//   FB_HOLD_CYCLES      160 (320 ns): the fb domain (the reference's watchdog and the source
+//                       count of the fb edges) resets synchronously from fb's own edges, and fb runs
+//                       only while the ring does: the ring's bias is off while en is low, so the
+//                       domain is held in reset (guphi_ctrl: u_rst_fb) in reset and through the first
+//                       160 cycles of each power-up wait, when the ring runs on band 8 at the preset,
+//                       and released 32 cycles (64 ns, over 40 fb edges) before the first trial. The
+//                       ring must run within those 160 cycles: from the window's edge vc reaches its
+//                       preset in at most 308 ns (above); a start from vc at 0 V is not simulated.
+//   WATCH_MASK_CYCLES   8: the watchdog's flag is taken (lock detect, the band search, the lol
+//                       output) only from FB_HOLD_CYCLES + 8 cycles into the wait: the flag of the
+//                       released watchdog crosses into clk_ref through two flops after fb's two
+//                       synchroniser flops, so a flag held from before the domain's reset is gone.
 //   BAND_SETTLE_CYCLES  16 (32 ns): after each change of band code, before counting: the ring moves
 //                       to the new band within a few of its periods (vc is held throughout), and the
 //                       fb count's crossing (two synchroniser flops) is flushed by the first 3 cycles.
@@ -37,6 +49,8 @@
 package guphi_pkg;
 
   localparam int STARTUP_CYCLES     = 192;
+  localparam int FB_HOLD_CYCLES     = 160;
+  localparam int WATCH_MASK_CYCLES  = 8;
   localparam int BAND_SETTLE_CYCLES = 16;
   localparam int BAND_COUNT_CYCLES  = 64;
   localparam int BAND_TRIALS        = 5;

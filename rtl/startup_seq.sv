@@ -1,10 +1,15 @@
 // startup_seq: guphi's start-up sequence, reset to lock detect.
 // Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), synchronous, active low.
 //
-// Q_OFF      in reset: en low (bias, pump and ring off), vc_pre low.
+// Q_OFF      in reset: en low (the bias off, and with it the pump's and the lanes' currents; the
+//            ring runs on whatever vc the filter holds, or not at all below its start), vc_pre low.
 // Q_POWER    from the first cycle after reset (or a restart): en high, vc_pre high (the control
 //            voltage held at its mid-window preset), for STARTUP_CYCLES: the bias, the ring and
-//            the preset settle.
+//            the preset settle. fb_hold is high in Q_OFF and through the first FB_HOLD_CYCLES of
+//            the wait (the fb domain held in reset, taking it from fb's own edges once the ring
+//            runs), watch_ok low until WATCH_MASK_CYCLES after that (the watchdog's flag ignored
+//            until the released domain's flag has crossed); both are registers, each a crossing's
+//            or an output gate's input.
 // Q_SEARCH   band_search runs (vc_pre stays high: every band is counted at the preset).
 // Q_LOCK     vc_pre low, the loop free on the chosen band and its pump code; lock_detect runs.
 // A search that ends flagged still goes on to Q_LOCK with the nearest band (the loop may yet lock
@@ -13,7 +18,7 @@
 // band search under way and sets band 8 (guphi_ctrl feeds it to band_search's stop), so the wait
 // that follows is as from reset: on band 8, with no search running; cal_fail stays held.
 // seq_state (3 bits, in the status register): the state's code below.
-// Reset: the state and every output; timer and started have none (each is set in the state before
+// Reset: the state and every output (fb_hold high, watch_ok low); timer and started have none (each is set in the state before
 // the one that reads it).
 module startup_seq
   import guphi_pkg::*;
@@ -29,6 +34,8 @@ module startup_seq
     output logic       search_start,
     output logic       lock_en,
     output logic       cal_fail,
+    output logic       fb_hold,
+    output logic       watch_ok,
     output logic [2:0] seq_state
 );
   typedef enum logic [2:0] {
@@ -86,6 +93,24 @@ module startup_seq
           default: ;  // Q_LOCK: stays until a restart
         endcase
       end
+    end
+  end
+
+  // the fb domain's hold and the watchdog's mask: from the state and the wait's timer, registered
+  // (the next cycle's values: a restart or Q_OFF starts both again)
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      fb_hold  <= 1'b1;
+      watch_ok <= 1'b0;
+    end else if (restart || state == Q_OFF) begin
+      fb_hold  <= 1'b1;
+      watch_ok <= 1'b0;
+    end else if (state == Q_POWER) begin
+      fb_hold  <= (timer < TW'(FB_HOLD_CYCLES - 1));
+      watch_ok <= (timer >= TW'(FB_HOLD_CYCLES + WATCH_MASK_CYCLES - 1));
+    end else begin
+      fb_hold  <= 1'b0;
+      watch_ok <= 1'b1;
     end
   end
 

@@ -85,10 +85,16 @@
 //              count cycle on the search's own band, lock, the ring at 8 fref within 0.1 %.
 //   refstop_*  tt 500, the reference stopped for 372 ns in band 4's count and at 16 times from
 //              cycle 10 to 500 after the release of reset (the power-up wait, every part of the
-//              search's trials): 20 cycles after it runs again STATUS shows lol and ref_loss; the
+//              search's trials): 20 cycles after it runs again STATUS shows lol and ref_loss (a
+//              stop in the wait's first FB_HOLD_CYCLES, cycles 10 and 100, where the fb domain is
+//              held in reset: nothing latched, the start as undisturbed, no lol at lock); the
 //              search ends on the undisturbed band, its count within one of the undisturbed count,
 //              no cal_fail; lock, the ring at 8 fref within 0.1 %; lol and ref_loss held at lock,
 //              LOL_CLR clears both.
+//   fb_stale_* tt 500, the fb domain (its clock stopped in reset with en low) put at a stale state
+//              in reset: the watchdog's flag set, or its count one short of the flag with the fb
+//              count's source at 77; no lol output in the power-up wait, nothing latched, the start
+//              as undisturbed, no lol at lock.
 //   ovr_*      tt 500, OVERRIDE written during the sequence: ovr_search forces band 7 at the
 //              search's first trial and releases it at its last trial's start, ovr_wait forces band
 //              9 in the power-up wait and holds it through the search; each trial must count the band
@@ -734,15 +740,67 @@ module tb_logic;
     rd(A_STATUS, st);
     $display("case %s: the reference stopped %.0f ns at %s; 20 cycles after it runs again STATUS 0x%04h",
              nm, dur_ps * 1.0e-3, where, st);
-    check(st[1] && st[13], $sformatf("%s: lol and ref_loss latched (STATUS 0x%04h; stop at %s)", nm, st, where));
-    seq_free_check(nm, SEARCH_BOUND + 20, cnt);
+    if (at >= 0 && at < FB_HOLD_CYCLES) begin
+      // in the part of the power-up wait where the fb domain is held in reset (guphi_pkg's
+      // FB_HOLD_CYCLES): the watchdog cannot see the stop, which only pauses the wait; nothing is
+      // latched and the start goes on as undisturbed
+      check(!st[1] && !st[13], $sformatf("%s: nothing latched while the fb domain is held (STATUS 0x%04h; stop at %s)", nm, st, where));
+      seq_free_check(nm, SEARCH_BOUND + 20, cnt);
+      seq_lock_check(nm, cnt);
+      rd(A_STATUS, st);
+      check(!st[1] && !st[13] && !lol, $sformatf("%s: no lol or ref_loss at lock (STATUS 0x%04h)", nm, st));
+    end else begin
+      check(st[1] && st[13], $sformatf("%s: lol and ref_loss latched (STATUS 0x%04h; stop at %s)", nm, st, where));
+      seq_free_check(nm, SEARCH_BOUND + 20, cnt);
+      seq_lock_check(nm, cnt);
+      rd(A_STATUS, st);
+      check(st[1] && st[13] && lol, $sformatf("%s: lol and ref_loss held at lock (STATUS 0x%04h)", nm, st));
+      wr(A_CTRL, 16'h0004);
+      cycles(2);
+      rd(A_STATUS, st);
+      check(!st[1] && !st[13] && !lol, $sformatf("%s: LOL_CLR clears both (STATUS 0x%04h)", nm, st));
+    end
+  endtask
+
+  // the fb domain's state at power-up (tt 500): in reset the model's ring stops with en low, so fb
+  // has no edge and the fb domain keeps what it held; mode 0 puts the watchdog's flag set, mode 1
+  // its count one short of the flag (cnt 30 of 31) and the fb count's source at a value of its own,
+  // into the stopped domain halfway through the reset. The domain must take its reset from fb's
+  // edges in the power-up wait: no lol or ref_loss latched, the lol output low through the wait,
+  // the start as undisturbed, no lol at lock
+  task automatic fb_powerup_case(input string nm, input int mode);
+    int k, cnt, lol_hi;
+    logic [15:0] st;
+    m.corner    = 0;
+    m.fref_mhz  = 500.0;
+    m.ring_dead = 1'b0;
+    rst_n = 1'b0;
+    #(10000.0);
+    check(!en, $sformatf("%s: en low in reset", nm));
+    if (mode == 0) dut.u_watch.lost = 1'b1;
+    else begin
+      dut.u_watch.lost = 1'b0;
+      dut.u_watch.cnt  = 5'd30;
+      dut.u_fbcnt.bin_src  = 8'd77;
+      dut.u_fbcnt.gray_src = 8'd77 ^ (8'd77 >> 1);
+    end
+    #(10000.0);
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    lol_hi = 0;
+    for (k = 0; k < STARTUP_CYCLES; k++) begin
+      @(negedge clk_ref);
+      if (lol) lol_hi++;
+    end
+    rd(A_STATUS, st);
+    $display("case %s: power-up wait with the fb domain at a stale state: lol output high %0d cycles, STATUS 0x%04h at its end",
+             nm, lol_hi, st);
+    check(lol_hi == 0 && !st[1] && !st[13],
+          $sformatf("%s: no lol in the power-up wait and nothing latched (lol high %0d cycles, STATUS 0x%04h)", nm, lol_hi, st));
+    seq_free_check(nm, SEARCH_BOUND, cnt);
     seq_lock_check(nm, cnt);
     rd(A_STATUS, st);
-    check(st[1] && st[13] && lol, $sformatf("%s: lol and ref_loss held at lock (STATUS 0x%04h)", nm, st));
-    wr(A_CTRL, 16'h0004);
-    cycles(2);
-    rd(A_STATUS, st);
-    check(!st[1] && !st[13] && !lol, $sformatf("%s: LOL_CLR clears both (STATUS 0x%04h)", nm, st));
+    check(!st[1] && !st[13] && !lol, $sformatf("%s: no lol or ref_loss at lock (STATUS 0x%04h)", nm, st));
   endtask
 
   // OVERRIDE written during the sequence (tt 500). mode 0: band 7 forced at the search's first
@@ -1120,6 +1178,10 @@ module tb_logic;
     seq_ref();
     refstop_case("refstop_band4", -1, 372000.0);
     foreach (refstop_at[i]) refstop_case($sformatf("refstop_%0d", refstop_at[i]), refstop_at[i], 372000.0);
+
+    // ---------------- the fb domain at a stale state after a reset without fb edges (tt 500)
+    fb_powerup_case("fb_stale_flag", 0);
+    fb_powerup_case("fb_stale_count", 1);
 
     // ---------------- OVERRIDE written during the power-up wait or the band search (tt 500)
     ovr_case("ovr_search", 0);

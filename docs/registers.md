@@ -101,7 +101,7 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    (192 cycles) their difference may move by at most one; then lock goes high. While locked, a
    drift of the difference by more than two fb cycles (a cycle slip) drops lock and sets lol, which
    stays high until LOL_CLR even when the loop locks again.
-5. **Reference lost** (any state): every flop of the sequence and of lock detect runs on clk_ref,
+5. **Reference lost** (any state from the power-up wait's cycle 168 on): every flop of the sequence and of lock detect runs on clk_ref,
    so a reference that stops would freeze lock high. A watchdog on fb (ref_watch, 9 flops, and a
    2-flop synchroniser back) sees clk_ref through one bit of a 3-bit Gray count of it that changes
    every second reference cycle; 32 fb cycles without a change (about 70 ns at lock) set its flag, which takes
@@ -115,6 +115,12 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    is high the search starts again from its first trial (band 8), and its first count begins after
    the flag falls, so no count that saw the stop is taken (at most four trials more, 324 cycles). A
    stop shorter than 32 fb cycles (about 64 ns) raises no flag and is not seen.
+   The watchdog's flops run on fb, which runs only while the ring does (its bias is off while en is
+   low), so they take their reset from fb's own edges: held in reset in reset and through the first
+   FB_HOLD_CYCLES = 160 cycles of every power-up wait (the ring then runs on band 8 at the preset),
+   and the flag is taken (lock detect, the search, the lol output) from 8 cycles later (cycle 168).
+   A stop before then only lengthens the wait and is not latched; a flag left from before the reset
+   (at power-up, a random state) is never taken.
 
 The fixed part of the time from the release of reset to lock is 192 + 4 x (16 + 64 + 1) + 192 = 708
 cycles and about 7 more of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz, 1.63 us
@@ -132,7 +138,8 @@ the lock-time figure. In the same run a reference stopped while locked took lock
 A reference that stopped for 372 ns in the power-up wait or the band search (sixteen stop times,
 cycles 10 to 500 after the release of reset, and one in band 4's count; tt, 500 MHz) left lol and
 ref_loss set in STATUS (0x2b12 in the search, 0x2702 in the wait, 20 cycles after the reference ran
-again), and each search ended on band 7 with a count of 62 or 63 (undisturbed: band 7, 63), no
+again; the stops at cycles 10 and 100, in the part of the wait where the fb domain is held in reset,
+latch nothing since 2026-12-22: case refstop_*), and each search ended on band 7 with a count of 62 or 63 (undisturbed: band 7, 63), no
 cal_fail, lock 187 cycles after the loop's release, the ring at 1.0001 x 8 fref
 (`signoff sim signoff/guphi.toml logic --out build/signoff/a_after`, 2026-12-22, case refstop_*).
 

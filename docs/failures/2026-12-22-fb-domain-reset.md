@@ -20,3 +20,17 @@
   reset only once the wait has run K cycles (a loss before that only lengthens the wait, and the
   search still starts again on one); (3) ref_watch and the fb count with flops that need no reset.
   K and the ring's start time after en come from the transistor benches, not run here.
+
+## Fix (2026-12-22)
+
+Candidates (1) and (2) together. startup_seq holds the fb domain in reset through Q_OFF and the
+first FB_HOLD_CYCLES = 160 cycles of every power-up wait (fb_hold, a register, into the fb domain's
+reset synchroniser with rst_n), when the ring runs on band 8 at the preset, so the domain resets on
+fb's own edges; the watchdog's flag is taken by lock detect, the band search and the lol and lock
+outputs only from WATCH_MASK_CYCLES = 8 cycles after that (watch_ok), once the released domain's
+flag has crossed. The logic bench's cases fb_stale_flag and fb_stale_count put the watchdog's flag
+set, or its count at 30 with the fb count's source at 77, into the stopped domain in reset: no lol
+in the wait, nothing latched, band 7, lock after 187 cycles (`signoff sim signoff/guphi.toml logic`,
+tt, 2026-12-22). The reference stops at cycles 10 and 100 of the wait are no longer latched (the
+watchdog is held then; the stop only lengthens the wait). Not simulated: the ring's start from vc
+at 0 V within the 160 cycles (the transistor benches start from the preset).
