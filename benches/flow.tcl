@@ -235,12 +235,13 @@ namespace eval flow {
 }
 
 # The kit's cells a gate-level netlist instantiates: a dict {CELL N}, CELL without the library's
-# suffix (_ASAP7_75t_R, _L, _SL). An instance is a line `CELL_ASAP7_75t_X NAME (`. A text with no
+# suffix (_ASAP7_75t_R, _L, _SL). An instance is a line that begins `CELL_ASAP7_75t_X NAME (` (the
+# synthesis output puts its pins on the lines after, the routed netlist on the same line). A text with no
 # module or no such instance is an error (a netlist cut short or of another kind).
 proc flow::netlist_cells {text} {
     if {![regexp -line {^\s*module\s+\S+} $text]} { error "flow: the netlist holds no module" }
     set cells {}
-    foreach {- cell} [regexp -all -inline -line {^\s*([A-Za-z0-9]+)_ASAP7_75t_(?:R|L|SL)\s+\S+\s*\($} $text] {
+    foreach {- cell} [regexp -all -inline -line {^\s*([A-Za-z0-9]+)_ASAP7_75t_(?:R|L|SL)\s+\S+\s*\(} $text] {
         dict incr cells $cell
     }
     if {[dict size $cells] == 0} { error "flow: the netlist instantiates none of the kit's cells" }

@@ -1,7 +1,8 @@
 # flow.test: tests of the report parsing of benches/flow.tcl (tcltest), on small fixtures in
 # tests/cases/flow/: the final step's corner report, the detailed router's log, the KLayout DRC
 # report database (written with KLayout's rdb module by tests/cases/flow/make_lyrdb.py) and a
-# step log's CPU line; flow/flow.tcl's technology LEF (tech_lef_text) on small LEF texts. Known answers tight enough to catch a sign, a swapped check or corner, the
+# step log's CPU line; the kit's cells that a gate-level netlist instantiates (both of the flow's
+# netlist forms) and the marked ones among them; flow/flow.tcl's technology LEF (tech_lef_text) on small LEF texts. Known answers tight enough to catch a sign, a swapped check or corner, the
 # first count taken for the last; a worst over corners in both orders; missing or garbled reports,
 # which must raise an error.
 # Run: tclsh tests/all.tcl (or tclsh tests/flow.test).
@@ -204,6 +205,11 @@ test netlist-clean {the clean netlist holds no marked cell} -body {
 test netlist-marked {a rising-edge flop and a tie cell are found, each with its count} -body {
     flow::marked_in [flow::netlist_cells [case netlist_marked.v]]
 } -result {DFFHQNx1 1 TIEHIx1 1}
+
+test netlist-routed {the routed netlist's form, pins on the instance's line: its cells and the marked one} -body {
+    set c [flow::netlist_cells [case netlist_routed.v]]
+    list $c [flow::marked_in $c]
+} -result {{INVx1 2 DFFASRHQNx1 1} {DFFASRHQNx1 1}}
 
 test netlist-marked-order {the finding does not hang on the order of the cells} -body {
     flow::marked_in [dict create TIEHIx1 3 INVx1 5 DFFASRHQNx1 2]
