@@ -103,6 +103,10 @@ set_output_delay {*}$outside -min 0 [concat $outputs [get_ports vc_pre]]
 set_input_delay -clock clk_ref 0 [get_ports rst_n]
 set_max_delay 744 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+# To the outputs it forces, the same bound on its own path: 744 ps from the port to the output pin,
+# the outputs' 600 ps of output delay on top (a max_delay to an output counts the output delay in
+# the path; this one, from and to, takes precedence over the one above for these paths).
+set_max_delay [expr {744 + 600}] -ignore_clock_latency -from [get_ports rst_n] -to [concat $outputs [get_ports vc_pre]]
 
 # mon_q: the monitor flop's decision, launched by mon_clk's rising edge at the monitor flop (the
 # clock at the port, before this block's tree) and taken by mon_count on mon_clk's falling edge.
