@@ -7,12 +7,16 @@
 //   fb       the divided clock (ring / 8): the edge counter of gray_cross, whose Gray count
 //            crosses into clk_ref through sync2, and the reference's watchdog (ref_watch), which
 //            sees clk_ref through one bit of clk_ref's 3-bit Gray count.
-//   mon_clk  mon_ring's free-running clock (about 0.6 to 1.35 GHz): only mon_count; its request and
-//            acknowledge are 2-bit Gray counts through sync2, clk_ref's cycles reach it as the
-//            3-bit Gray count, its count crosses as data held by the handshake.
-// Reset: rst_n, asynchronous, active low, at the port. Every register resets synchronously to its
-// own domain's copy of rst_n (sync2 with d = rst_n, no reset of its own: asserted and released two
-// of that domain's edges after the port), so the logic needs no flop with an asynchronous clear;
+//   mon_clk  mon_ring's clock (about 0.6 to 1.35 GHz; it runs only while mon_en is high): only
+//            mon_count; its request and acknowledge are 2-bit Gray counts through sync2, its reset
+//            is the sweep's hold through sync2 and answered by rack through sync2, clk_ref's cycles
+//            reach it as the 3-bit Gray count, its count crosses as data held by the handshake.
+// Reset: rst_n, asynchronous, active low, at the port. Every register of clk_ref and fb resets
+// synchronously to its own domain's copy of rst_n (sync2 with d = rst_n, no reset of its own:
+// asserted and released two of that domain's edges after the port), so the logic needs no flop with
+// an asynchronous clear; mon_clk does not run while the logic is in reset or idle (mon_en low), so
+// mon_count's domain takes its reset from the sweep instead, at the start of each sweep with mon_clk
+// running (mon_sweep's hold, mon_count's header);
 // every output is forced to its reset value by rst_n itself (the end of this module), so the
 // analog side sees known settings while rst_n is low, whether or not clk_ref runs. The registers
 // take their reset from two edges of their clock while rst_n is low: rst_n stays low for at least
@@ -71,10 +75,10 @@ module guphi_ctrl
     output logic [15:0] reg_rdata
 );
   // ---- resets, one a domain
-  logic rst_ref_n, rst_fb_n, rst_mon_n;
+  // (mon_clk's domain: the sweep's hold, below)
+  logic rst_ref_n, rst_fb_n;
   sync2 #(.RST(0)) u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .d(rst_n), .q(rst_ref_n));
   sync2 #(.RST(0)) u_rst_fb  (.clk(fb),      .rst_n(rst_n), .d(rst_n), .q(rst_fb_n));
-  sync2 #(.RST(0)) u_rst_mon (.clk(mon_clk), .rst_n(rst_n), .d(rst_n), .q(rst_mon_n));
 
   // ---- clk_ref's cycles as a 3-bit Gray count (000 001 011 010 110 111 101 100): mon_count's
   // reference count, and bit 0 (a change every second cycle) for the watchdog
@@ -241,6 +245,7 @@ module guphi_ctrl
 
   // ---- monitor
   logic [1:0] req, ack;
+  logic mon_hold, mon_rack;
   logic l0_ovr, l1_ovr;
   logic [MON_SAMPLES_LOG2:0] ones;
   logic [MON_REF_W-1:0] refs;
@@ -253,9 +258,11 @@ module guphi_ctrl
       .ref_off  (mon_off),
       .force_en (mon_force),
       .ack      (ack),
+      .rack     (mon_rack),
       .ones     (ones),
       .refs     (refs),
       .req      (req),
+      .hold     (mon_hold),
       .mon_sa   (mon_sa_r),
       .mon_sb   (mon_sb_r),
       .mon_en   (mon_en_r),
@@ -272,11 +279,12 @@ module guphi_ctrl
 
   mon_count u_count (
       .mon_clk (mon_clk),
-      .rst_n   (rst_mon_n),
+      .hold    (mon_hold),
       .req     (req),
       .mon_q   (mon_q),
       .ref_gray(ref_gray),
       .ack    (ack),
+      .rack   (mon_rack),
       .ones   (ones),
       .refs   (refs)
   );

@@ -1,7 +1,12 @@
 // mon_count: the monitor's counter, in the monitor's own clock.
-// Clock: mon_clk (mon_ring's free-running clock, about 0.6 to 1.35 GHz over the corners). Reset:
-// rst_n (synchronised to mon_clk), synchronous, active low, on the handshake's flops only
-// (req_seen, ack, the state): every count register is cleared when a count starts.
+// Clock: mon_clk (mon_ring's clock, about 0.6 to 1.35 GHz over the corners; it runs only while
+// mon_en is high: mon_ring holds sclk low while its enable is low, spice/monitor.spice). Reset:
+// hold, mon_sweep's request that this domain be held in reset (clk_ref), through sync2 into mon_clk
+// (hold_s), synchronous, active high, on the handshake's flops only (req_seen, ack, the state,
+// rack): every count register is cleared when a count starts. The domain takes no reset from
+// rst_n: mon_clk does not run while the logic is in reset or idle (mon_en low), so a clocked reset
+// there would never come; mon_sweep holds the domain in reset from the start of each sweep, with
+// mon_clk running, until rack shows that it took it (the handshake below).
 //
 // mon_q is the monitor flop's output: its decision at mon_clk's rising edge, taken by the flop's
 // hold latch shortly after that edge and held until shortly after the next rising edge, whatever
@@ -21,6 +26,13 @@
 // when both have long been stable (the count crossing as data held by the handshake). So a request
 // left unanswered (a time-out: mon_clk not running) is never answered late for the next one, and a
 // count that began before the selects settled is never credited to them.
+// Reset answer. While hold_s is high the domain is in reset: no count runs (counting, flushing
+// low), req_seen and ack take the request seen (so the request that comes after the release is a
+// change, and starts a fresh count) and rack is high; with hold_s low rack is low. mon_sweep takes
+// the reset as done only when it sees rack high and ack equal to the request it stepped at the
+// sweep's start (a change that only this reset answer can return with rack high), and takes a
+// count's answer only with rack low: a count that the domain was running when mon_clk stopped (a
+// logic reset, a sweep timed out) is dropped by the reset, never credited.
 //
 // Timing: every path between flops is a few gate levels at mon_clk's fastest (about 740 ps at ff):
 //   the sample count n: four 4-bit counters; each higher one steps with a flag registered one cycle
@@ -39,11 +51,12 @@ module mon_count
   import guphi_pkg::*;
 (
     input  logic                      mon_clk,
-    input  logic                      rst_n,
+    input  logic                      hold,       // clk_ref domain: hold this domain in reset
     input  logic [1:0]                req,
     input  logic                      mon_q,
     input  logic [2:0]                ref_gray,   // clk_ref's cycles, 3-bit Gray, clk_ref domain
     output logic [1:0]                ack,
+    output logic                      rack,       // the domain is in reset (hold seen)
     output logic [MON_SAMPLES_LOG2:0] ones,
     output logic [MON_REF_W-1:0]      refs
 );
@@ -60,10 +73,21 @@ module mon_count
   logic       k1, k2, k3;
   logic [4:0] r0_sum;
   logic       inc;
+  logic       hold_s;
 
-  sync2 #(.W(2)) u_req (
+  // the reset request: no reset of its own (the domain's reset synchroniser; it holds hold's value
+  // two edges after mon_clk starts)
+  sync2 #(.RST(0)) u_hold (
       .clk  (mon_clk),
-      .rst_n(rst_n),
+      .rst_n(1'b1),
+      .d    (hold),
+      .q    (hold_s)
+  );
+
+  // the request: a data crossing (no reset: the domain's reset takes req_seen from it)
+  sync2 #(.W(2), .RST(0)) u_req (
+      .clk  (mon_clk),
+      .rst_n(1'b1),
       .d    (req),
       .q    (req_s)
   );
@@ -72,7 +96,7 @@ module mon_count
   // starts, long before a count uses it)
   sync2 #(.W(3), .RST(0)) u_ref (
       .clk  (mon_clk),
-      .rst_n(rst_n),
+      .rst_n(1'b1),
       .d    (ref_gray),
       .q    (g_s)
   );
@@ -85,11 +109,12 @@ module mon_count
   // the flop's decision, taken while it is held (mon_clk high, half a period after the edge)
   always_ff @(negedge mon_clk) q_n <= mon_q;
 
-  // handshake and state
+  // handshake and state; in reset (hold_s) the reset answer: req_seen and ack take the request
   always_ff @(posedge mon_clk) begin
-    if (!rst_n) begin
-      req_seen <= 2'b00;
-      ack      <= 2'b00;
+    rack <= hold_s;
+    if (hold_s) begin
+      req_seen <= req_s;
+      ack      <= req_s;
       counting <= 1'b0;
       flushing <= 1'b0;
     end else if (req_s != req_seen) begin

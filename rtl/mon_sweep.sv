@@ -56,9 +56,21 @@
 // Handshake with mon_count: the request req is a 2-bit Gray count; each count asks with the next
 // value (the one after that when the next equals the acknowledge seen, which only a run of
 // unanswered requests leaves), and waits until the acknowledge (mon_count's ack, the request it
-// served, through sync2) equals its own request. An answer to an earlier request, or a count that
-// began before the selects settled, is never taken (mon_count starts its count again whenever the
-// request changes).
+// served, through sync2) equals its own request with rack low. An answer to an earlier request, or
+// a count that began before the selects settled, is never taken (mon_count starts its count again
+// whenever the request changes).
+// The monitor domain's reset. mon_clk runs only while mon_en is high, so mon_count's domain takes
+// its reset here, with mon_clk running: hold (a flop, 1 in reset and whenever no sweep runs) holds
+// it in reset through mon_count's sync2. At a start mon_en rises with hold high and the request
+// steps (M_RST); the domain's reset answer (rack high and ack equal to that request, both through
+// sync2: mon_count's header) shows that it has been reset since the start, with mon_clk running:
+// then hold falls (M_REL), and once rack is low the first count settles and asks. A count that the
+// domain was running when mon_clk stopped (a logic reset in the middle of a sweep, a sweep timed
+// out), whatever its request, is dropped by that reset and never credited. M_RST and M_REL are
+// bounded by the reading's time-out (2^MON_TIMEOUT_LOG2 cycles: mon_clk not running ends the sweep
+// with err). At the end and on a time-out hold rises again with mon_en still high (M_STOP), and
+// mon_en falls when rack shows the domain in reset, or after MON_SETTLE_CYCLES without it (mon_clk
+// not running); done (and busy's fall) come then.
 // Each reading is two counts, the pair read both ways: first a, b as above, then the selects swapped
 // (b, a); the stored result is the mean of the two (their 17-bit sum halved, truncated), so that a
 // delay difference between the multiplexer's two paths (mismatch), which adds to one order and takes
@@ -75,7 +87,7 @@
 // Park: whenever no sweep runs (after reset, after a sweep, after a time-out) the selects are
 // MON_PARK (4'hF on both, mon_mux's park code: both paths held still) and mon_en is low unless the
 // configuration's force bit is set: in mission mode the monitor draws no dynamic power. A reading not answered in 2^MON_TIMEOUT_LOG2
-// cycles (mon_clk not running) ends the sweep with err set. The reading is a duty ratio: for two
+// cycles (mon_clk not running), or a reset answer not returned in as many, ends the sweep with err set. The reading is a duty ratio: for two
 // clocks of period T apart by dt (0 <= dt <= T/2), ones / 65536 = 2 dt / T; an ideal adjacent pair
 // (dt = T/8) reads 16384. mean = the mean of the eight pairs' readings (sum / 8, truncated), the value
 // spacing is reported against. A start while a sweep runs is ignored.
@@ -90,8 +102,8 @@
 // The item: {l0_ovr, l1_ovr, idx}, no counter of its own: with neither override set idx is the
 // pair k (0..7); with l0_ovr (l1_ovr) set it is lane 0's (lane 1's) reading 0..4 (R0, R1, S0, S4,
 // SL). The overrides step 00 -> 10 -> 01 -> 00 at the last reading of each part.
-// Reset: the state, the request, the selects, mon_en, the lane overrides and the status flags
-// (busy, done, err) reset; the results (res, near, ratio, the mean's sum) and the counters are
+// Reset: the state, the request, hold (to 1), the selects, mon_en, the lane overrides and the
+// status flags (busy, done, err) reset; the results (res, near, ratio, the mean's sum) and the counters are
 // written before they are read (a sweep's start clears near and sum; a lane's results hold its R0
 // and S0 between its readings; res holds a reading once done): they have no reset, and read as
 // undefined until the first sweep ends.
@@ -110,9 +122,11 @@ module mon_sweep
     input  logic [2:0]                           ref_off,     // ring phase against a lane: s + off
     input  logic                                 force_en,    // run mon_ring outside a sweep
     input  logic [1:0]                           ack,         // from mon_count, mon_clk domain
+    input  logic                                 rack,        // from mon_count: its domain in reset
     input  logic [MON_SAMPLES_LOG2:0]            ones,        // from mon_count, held with ack
     input  logic [MON_REF_W-1:0]                 refs,        // from mon_count, held with ack
     output logic [1:0]                           req,
+    output logic                                 hold,        // hold mon_count's domain in reset
     output logic [3:0]                           mon_sa,
     output logic [3:0]                           mon_sb,
     output logic                                 mon_en,
@@ -126,8 +140,8 @@ module mon_sweep
     output logic                                 done,
     output logic                                 err
 );
-  typedef enum logic [1:0] {
-    M_IDLE, M_SETTLE, M_WAIT, M_TAKE
+  typedef enum logic [2:0] {
+    M_IDLE, M_RST, M_REL, M_SETTLE, M_WAIT, M_TAKE, M_STOP
   } mstate_t;
   mstate_t state;
 
@@ -137,6 +151,7 @@ module mon_sweep
   localparam logic [2:0] L_R0 = 3'd0, L_R1 = 3'd1, L_S0 = 3'd2, L_S4 = 3'd3, L_SL = 3'd4;
 
   logic [1:0]                  ack_s, req_next, req_after;
+  logic                        rack_s;     // mon_count's domain in reset, through sync2
   logic                        run;
   logic [2:0]                  idx;        // the reading within its part (the item: the header)
   logic [SW-1:0]               settle;
@@ -164,7 +179,7 @@ module mon_sweep
   logic [15:0]                 lval;       // the value a lane's reading writes
   logic                        fnear;      // a count of this reading was near
   logic                        answered, ev_start, ev_req, ev_first, ev_second, ev_take, ev_end;
-  logic                        ev_timeout;
+  logic                        ev_timeout, ev_reset, ev_released, ev_stopped, waiting;
 
   localparam logic [3:0] MON_PARK = 4'hF;
 
@@ -192,6 +207,12 @@ module mon_sweep
       .rst_n(rst_n),
       .d    (ack),
       .q    (ack_s)
+  );
+  sync2 u_rack (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .d    (rack),
+      .q    (rack_s)
   );
 
   assign sat       = ones[MON_SAMPLES_LOG2] ? 16'hffff : ones[15:0];
@@ -241,20 +262,27 @@ module mon_sweep
   assign full     = acc[18] ? 16'h0000 : ((acc[17] | acc[16]) ? 16'hffff : acc[15:0]);
   assign lval     = idx[0] ? half : full;
 
-  assign answered   = (state == M_WAIT) && (ack_s == req);
-  assign ev_start   = (state == M_IDLE) && start;
+  // a count's answer only with the domain out of reset; the reset's answer (M_RST) only with it in
+  // reset and the acknowledge at the request stepped at the start (mon_count's header)
+  assign answered    = (state == M_WAIT) && (ack_s == req) && !rack_s;
+  assign ev_reset    = (state == M_RST) && rack_s && (ack_s == req);
+  assign ev_released = (state == M_REL) && !rack_s;
+  assign ev_stopped  = (state == M_STOP) && (rack_s || settle == SW'(MON_SETTLE_CYCLES - 1));
+  assign waiting     = (state == M_WAIT) || (state == M_RST) || (state == M_REL);
+  assign ev_start    = (state == M_IDLE) && start;
   assign ev_req     = (state == M_SETTLE) && (settle == SW'(MON_SETTLE_CYCLES - 1));
   assign ev_first   = answered && !swapped;
   assign ev_second  = answered && swapped;
   assign ev_take    = (state == M_TAKE);
   assign ev_end     = ev_take && l1_ovr && last;
-  assign ev_timeout = (state == M_WAIT) && !answered && (wait_cnt == '1);
+  assign ev_timeout = waiting && !answered && !ev_reset && !ev_released && (wait_cnt == '1);
 
   // state, request, selects, lane overrides and flags (reset)
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       state  <= M_IDLE;
       run    <= 1'b0;
+      hold   <= 1'b1;
       req    <= 2'b00;
       mon_sa <= MON_PARK;
       mon_sb <= MON_PARK;
@@ -265,14 +293,24 @@ module mon_sweep
       err    <= 1'b0;
     end else begin
       if (ev_start) begin
-        state  <= M_SETTLE;
+        // mon_en rises with the monitor's domain held in reset; the request steps, and the
+        // domain's reset answer returns it (M_RST)
+        state  <= M_RST;
         run    <= 1'b1;
+        req    <= req_next;
         mon_sa <= 4'd0;
         mon_sb <= 4'd1;
         busy   <= 1'b1;
         done   <= 1'b0;
         err    <= 1'b0;
       end
+      if (ev_reset) begin
+        // the domain has been reset with mon_clk running: release it
+        state <= M_REL;
+        hold  <= 1'b0;
+      end
+      // released (rack low): the first count's settling (the selects are pair 0's since the start)
+      if (ev_released) state <= M_SETTLE;
       if (ev_req) begin
         state <= M_WAIT;
         req   <= req_next;
@@ -292,12 +330,11 @@ module mon_sweep
           l1_ovr <= l0_ovr;
         end
         if (ev_end) begin
-          state  <= M_IDLE;
-          run    <= 1'b0;
+          // the domain back to reset before mon_en falls (M_STOP)
+          state  <= M_STOP;
+          hold   <= 1'b1;
           mon_sa <= MON_PARK;
           mon_sb <= MON_PARK;
-          busy   <= 1'b0;
-          done   <= 1'b1;
         end else begin
           state  <= M_SETTLE;
           mon_sa <= nsa;
@@ -305,31 +342,38 @@ module mon_sweep
         end
       end
       if (ev_timeout) begin
-        state  <= M_IDLE;
-        run    <= 1'b0;
+        state  <= M_STOP;
+        hold   <= 1'b1;
         l0_ovr <= 1'b0;
         l1_ovr <= 1'b0;
         mon_sa <= MON_PARK;
         mon_sb <= MON_PARK;
-        busy   <= 1'b0;
-        done   <= 1'b1;
         err    <= 1'b1;
+      end
+      // the domain in reset again (rack high), or MON_SETTLE_CYCLES without its answer (mon_clk
+      // not running): mon_en falls
+      if (ev_stopped) begin
+        state <= M_IDLE;
+        run   <= 1'b0;
+        busy  <= 1'b0;
+        done  <= 1'b1;
       end
     end
   end
 
   // counters and results (no reset: written before they are read)
   always_ff @(posedge clk) begin
-    if (state == M_SETTLE) settle <= settle + 1'b1;
-    if (state == M_WAIT) wait_cnt <= wait_cnt + 1'b1;
+    if (state == M_SETTLE || state == M_STOP) settle <= settle + 1'b1;
+    if (waiting) wait_cnt <= wait_cnt + 1'b1;
     if (ev_start) begin
-      idx     <= 3'd0;
-      settle  <= '0;
+      idx      <= 3'd0;
+      settle   <= '0;
+      wait_cnt <= '0;
       sum     <= '0;
       near    <= '0;
       swapped <= 1'b0;
     end
-    if (ev_req) wait_cnt <= '0;
+    if (ev_req || ev_reset) wait_cnt <= '0;
     if (ev_first) begin
       held       <= sat;
       first_near <= near_ratio(refs);
@@ -369,5 +413,6 @@ module mon_sweep
       idx    <= nidx;
     end
     if (ev_timeout) swapped <= 1'b0;
+    if (ev_timeout || ev_end) settle <= '0;
   end
 endmodule

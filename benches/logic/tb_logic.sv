@@ -65,6 +65,11 @@
 //              must read right, and no count of it may be one begun before its selects settled:
 //              each of the 36 counts that ends must have taken its request at least 50 ns after the
 //              selects (or mon_en) last changed (also checked in the monitor case).
+//   mon_reset  (goes on) a logic reset in the middle of a count on request 01 of a lane reading,
+//              mon_clk stopped before rst_n falls and running again only 1 ns after the next
+//              sweep's first request: the sweep after it (mon_after_reset, the monitor case's
+//              spacings) must read right, no count of it begun before its selects (the count
+//              begun before the reset is never credited: the monitor domain's reset at each start).
 //   slip       (goes on) the divider drops 2 fb cycles while locked: no lol over 300 cycles; a
 //              restart, lock, then it drops 4: lol within 100 cycles, and the loop locks again with
 //              lol held. In the loop the drift is not the count of dropped cycles: the PFD pumps up
@@ -92,9 +97,9 @@ module tb_logic;
   localparam int LOCK_LIMIT = 5000;  // reference cycles from reset release to lock
   localparam int SEARCH_BOUND = STARTUP_CYCLES + BAND_TRIALS * (BAND_SETTLE_CYCLES + BAND_COUNT_CYCLES + 3) + 16;
   localparam int NSAMP = 1 << MON_SAMPLES_LOG2;
-  // simulated time for the whole run: three sweeps of 18 readings (about 2.6 ms each at tt 500)
-  // and the rest (about 0.6 ms)
-  localparam real WATCHDOG_PS = 12.0e9;
+  // simulated time for the whole run: seven sweeps of 18 readings (about 2.6 ms each at tt 500),
+  // three timed out (0.26 ms each), two sweeps over codes (about 4.7 ms) and the rest (about 2 ms)
+  localparam real WATCHDOG_PS = 40.0e9;
 
   logic        clk_ref, fb, mon_clk, mon_q, rst_n;
   logic [6:0]  lane0_code, lane1_code;
@@ -152,8 +157,12 @@ module tb_logic;
   int  counts_done = 0, unsettled = 0;
   always @(mon_sa or mon_sb or posedge mon_en) t_sel = $realtime;
   always @(dut.u_count.req_seen) t_req = $realtime;
+  // a count ends when mon_count's flush ends (flushing high before the edge that changes ack);
+  // an acknowledge that no count made (the monitor domain's reset answer) is not a count
+  bit was_flushing = 1'b0;
+  always @(negedge mon_clk) was_flushing = dut.u_count.flushing;
   always @(dut.u_count.ack) begin
-    if (dut.sweep_busy) begin
+    if (dut.sweep_busy && was_flushing) begin
       counts_done++;
       if (t_req - t_sel < settle_min_ps) settle_min_ps = t_req - t_sel;
       if (t_req - t_sel < SETTLE_MIN_PS) unsettled++;
@@ -371,7 +380,7 @@ module tb_logic;
 
   // the twelve results of a sweep against the model's spacings, high times and lane delays (tt
   // 500, locked)
-  task automatic mon_sweep_check(input string nm);
+  task automatic mon_sweep_check(input string nm, input bit revive = 1'b0);
     logic [15:0] d;
     int took, swaps, sum, mon_tol, edge_tol, tol;
     int exp_cnt[MON_READINGS];
@@ -401,6 +410,17 @@ module tb_logic;
     settle_min_ps = 1.0e30;
     $display("case %s: phase error at the sweep's start %.4f ps", nm, m.err_ps);
     wr(A_CTRL, 16'h0002);
+    if (revive) begin
+      // mon_clk runs again 1 ns after the sweep's first request (mon_reset, mon_stale)
+      d = dut.u_sweep.req;
+      for (int n = 0; n < 200 && dut.u_sweep.req == d[1:0]; n++) @(posedge clk_ref);
+      check(dut.u_sweep.req != d[1:0], $sformatf("%s: the sweep's first request %b (mon_clk stopped)", nm, dut.u_sweep.req));
+      #(1000.0);
+      $display("case %s: mon_clk runs again; mon_count then: request seen %b, acknowledge %b, counting %b, sample %0d",
+               nm, dut.u_count.req_seen, dut.u_count.ack, dut.u_count.counting,
+               int'({dut.u_count.n3, dut.u_count.n2, dut.u_count.n1, dut.u_count.n0}));
+      m.mon_dead = 1'b0;
+    end
     cycles(3);
     check(mon_en && dut.sweep_busy, $sformatf("%s: mon_en high, sweep running", nm));
     swaps = 0;
@@ -502,6 +522,44 @@ module tb_logic;
     m.lane_high_ps[0] = 0.0;
     m.lane_high_ps[1] = 0.0;
     m.mux_skew_ps = 0.0;
+  endtask
+
+  // ---- the monitor domain's reset and stale counts (mon_reset, mon_stale, mon_cfg)
+
+  // start a sweep (MONCFG 0x0225) and wait until mon_count runs a count on request 01 whose
+  // acknowledge before it was 00 (the sweep's next request after a logic reset or after three
+  // requests left unanswered: 01, 11, 10, then 00 equals the acknowledge and is skipped), of a
+  // lane reading (mon_sa a lane: a reading far from pair 0's), then n more reference cycles
+  task automatic mon_mid_count(input string nm, input int n);
+    bit seen;
+    wr(A_MONCFG, 16'h0225);
+    wr(A_CTRL, 16'h0002);
+    seen = 1'b0;
+    for (int k = 0; k < 2000000; k++) begin
+      @(posedge clk_ref);
+      if (dut.u_count.counting && dut.u_count.req_seen == 2'b01 && dut.u_count.ack == 2'b00 && mon_sa[3]) begin
+        seen = 1'b1;
+        break;
+      end
+    end
+    check(seen, $sformatf("%s: a count on request 01 (acknowledge 00) of a lane reading runs", nm));
+    cycles(n);
+    check(dut.u_count.counting, $sformatf("%s: the count still runs %0d cycles on (sample %0d of 65536)", nm, n,
+                                          int'({dut.u_count.n3, dut.u_count.n2, dut.u_count.n1, dut.u_count.n0})));
+  endtask
+
+  // a logic reset in the middle of a count: mon_en falls with rst_n and mon_clk stops (the model's
+  // mon_clk, as mon_ring's: held low while mon_en is low), so mon_count's registers see no edge in
+  // reset; mon_clk runs again only 1 ns after the next sweep's first request, which must not take
+  // the count begun before the reset
+  task automatic mon_reset_case();
+    mon_mid_count("mon_reset", 10000);
+    m.mon_dead = 1'b1;
+    // mon_clk stopped before rst_n falls (no edge of it while rst_n is low)
+    cycles(10);
+    lock_case(0, 500.0, 1'b0);
+    check(!mon_en, "mon_reset: mon_en low after the reset");
+    mon_sweep_check("mon_after_reset", 1'b1);
   endtask
 
   task automatic lock_case(input int c, input real fmhz, input bit quiet_reset);
@@ -804,6 +862,9 @@ module tb_logic;
     m.mon_dead = 1'b0;
     check(lock, "mon_dead: still locked");
     mon_sweep_check("mon_after_dead");
+
+    // ---------------- the monitor domain's reset, a stale count, a configuration write mid-sweep
+    mon_reset_case();
 
     // ---------------- slips while locked (tt 500)
     m.fb_skip(2);

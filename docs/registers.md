@@ -74,8 +74,10 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
 ## Start-up sequence
 
 1. **Reset** (rst_n low, asynchronous): en low (bias, pump and ring off), vc_pre low, band 8, icp
-   0, every output at its reset value. Each clock domain (clk_ref, fb, mon_clk) leaves reset two of
-   its own edges after rst_n rises.
+   0, every output at its reset value. The clk_ref and fb domains leave reset two of their own
+   edges after rst_n rises. mon_clk runs only while mon_en is high (mon_ring holds it low
+   otherwise), so the monitor's counter domain takes no reset from rst_n: the sweep resets it at
+   each start, with mon_clk running (Monitor sweep, below).
 2. **Power-up wait** (state 1), STARTUP_CYCLES = 192 cycles (384 ns at 500 MHz): en goes high and
    vc_pre goes high at once, so bias, ring and the control voltage's preset settle (vc_pre brings vc
    within 5 mV of its reference in at most 308 ns: cells/vc_pre.sch). The band is 8 throughout (icp
@@ -141,6 +143,25 @@ changes, so a count that began before the selects settled (a request left pendin
 is never credited to a reading. A reading that is not answered within 2^17 reference cycles ends
 the sweep with mon_err; the next sweep reads right (the logic bench's mon_after_dead case). A SWEEP
 write while a sweep runs is ignored.
+
+The monitor domain's reset. mon_clk is mon_ring's clock and runs only while mon_en is high, so
+mon_count (the counter in mon_clk) cannot take a clocked reset while the logic is in reset or idle.
+The sweep holds that domain in reset whenever no sweep runs (a request `hold` from clk_ref, through a
+synchroniser into mon_clk) and, at each start, raises mon_en with the domain still held and steps
+the request; the domain, in reset with mon_clk running, answers with an acknowledge equal to that
+request and its flag rack high (both through synchronisers into clk_ref). Only then does the sweep
+release it, wait for rack low and start its first count; a count's answer is taken only with rack
+low. So a count that the domain was running when mon_clk stopped (a logic reset in the middle of a
+sweep, a sweep timed out) is dropped, whatever its request, and never credited. The wait for the
+reset answer is bounded by the same 2^17 reference cycles: a sweep with no running mon_clk ends with
+mon_err. At the end of a sweep, and after a time-out, hold rises again while mon_en is still high,
+and mon_en falls once rack shows the domain in reset, or after 32 cycles without it (mon_clk not
+running); sweep_done comes then. In the logic bench a logic reset in the middle of a count on
+request 01, with mon_clk back only 1 ns after the next sweep's first request (mon_reset), and a
+count stopped with mon_clk, three sweeps timed out and the fourth asking the same request again
+(mon_stale), are read right (docs/failures/2026-12-22-mon-domain-reset.md and
+2026-12-22-mon-stale-count.md); the model's mon_clk, like mon_ring's, is held low while mon_en is
+low.
 
 A lane's two references. The monitor reads well for a distance between T/8 and 3T/8 (16384 to
 49152). MONCFG.off names the first reference, r0 = (code[6:4] + off) mod 8, which software sets so
