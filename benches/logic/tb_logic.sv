@@ -70,6 +70,11 @@
 //              sweep's first request: the sweep after it (mon_after_reset, the monitor case's
 //              spacings) must read right, no count of it begun before its selects (the count
 //              begun before the reset is never credited: the monitor domain's reset at each start).
+//   mon_stale  (goes on) mon_clk stops in the middle of a count on request 01 of a lane reading; three
+//              sweeps time out with mon_err (requests 01, 11, 10); the fourth asks 01 again, and
+//              mon_clk runs again 1 ns after that request: the fourth must read right (the monitor
+//              case's checks), no count of it begun before its selects (the count begun 786.6 us
+//              before them is dropped by the domain's reset, never credited).
 //   slip       (goes on) the divider drops 2 fb cycles while locked: no lol over 300 cycles; a
 //              restart, lock, then it drops 4: lol within 100 cycles, and the loop locks again with
 //              lol held. In the loop the drift is not the count of dropped cycles: the PFD pumps up
@@ -562,6 +567,33 @@ module tb_logic;
     mon_sweep_check("mon_after_reset", 1'b1);
   endtask
 
+  // mon_clk stops in the middle of a count on request 01; three sweeps time out (requests 01,
+  // 11, 10), the fourth asks 01 again and mon_clk runs again 1 ns after its mon_en rises: the
+  // fourth must read right, no count begun before its selects taken (mon_clk runs again 1 ns
+  // after the fourth's first request)
+  task automatic mon_stale_case();
+    int took;
+    logic [15:0] d;
+    real t_stop;
+    mon_mid_count("mon_stale", 5000);
+    m.mon_dead = 1'b1;
+    t_stop = $realtime;
+    wait_for(3, (1 << MON_TIMEOUT_LOG2) + 1000, took);
+    check(took > 0, "mon_stale: the sweep whose mon_clk stopped ends (time-out)");
+    rd(A_STATUS, d);
+    check(d[7] == 1'b1, $sformatf("mon_stale: mon_err (0x%04h)", d));
+    for (int k = 0; k < 2; k++) begin
+      wr(A_CTRL, 16'h0002);
+      cycles(3);
+      wait_for(3, (1 << MON_TIMEOUT_LOG2) + 1000, took);
+      rd(A_STATUS, d);
+      check(took > 0 && d[7] == 1'b1, $sformatf("mon_stale: sweep %0d without mon_clk ends with mon_err (0x%04h)", k + 2, d));
+    end
+    check(dut.u_sweep.req == 2'b10, $sformatf("mon_stale: the last request 10 (%b)", dut.u_sweep.req));
+    $display("case mon_stale: mon_clk stopped %.1f us before the fourth sweep", ($realtime - t_stop) * 1.0e-6);
+    mon_sweep_check("mon_stale", 1'b1);
+  endtask
+
   task automatic lock_case(input int c, input real fmhz, input bit quiet_reset);
     string nm;
     int took, bexp, balt, pre_seen, n;
@@ -865,6 +897,7 @@ module tb_logic;
 
     // ---------------- the monitor domain's reset, a stale count, a configuration write mid-sweep
     mon_reset_case();
+    mon_stale_case();
 
     // ---------------- slips while locked (tt 500)
     m.fb_skip(2);
