@@ -5,6 +5,10 @@
 // reg_rdata one cycle after reg_addr (registered, so the output never glitches). The control
 // register's bits are one-cycle pulses (restart, sweep, lol clear, cal_fail clear) and read 0.
 // Read-only registers ignore writes; addresses not in the map read 0.
+// The monitor's configuration (MONCFG) is refused while a sweep runs (from the cycle after the
+// write that starts it, the start pulse, until its end: sweep_busy): the register holds, so the
+// sweep reads with the configuration it started with and needs no copy of it, and cfg_refused is
+// set (STATUS[14]), held until the next sweep's start is taken.
 // Reset: the control pulses, the override and monitor configuration and the band table reset (the
 // register document's values); reg_rdata has no reset: it is taken every cycle, in reset too, from
 // the registers' reset values at reg_addr.
@@ -75,8 +79,10 @@ module regs
     assign table_rst[4*b+:4] = icp_reset(b);
   end
 
-  logic wr_ctrl;
+  logic wr_ctrl, mon_locked, cfg_refused;
   assign wr_ctrl = reg_we && (reg_addr == A_CTRL);
+  // a sweep runs or is starting: the monitor's configuration is refused
+  assign mon_locked = sweep_busy | sweep;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -91,8 +97,11 @@ module regs
       mon_code    <= 7'd0;
       mon_off     <= 3'd2;
       mon_force   <= 1'b0;
+      cfg_refused <= 1'b0;
       table_icp   <= table_rst;
     end else begin
+      // cleared when a start is taken (none runs), set by a refused write (which wins)
+      if (sweep && !sweep_busy) cfg_refused <= 1'b0;
       restart  <= wr_ctrl && reg_wdata[0];
       sweep    <= wr_ctrl && reg_wdata[1];
       lol_clr  <= wr_ctrl && reg_wdata[2];
@@ -106,9 +115,12 @@ module regs
             ovr_icp_en  <= reg_wdata[12];
           end
           A_MONCFG: begin
-            mon_code  <= reg_wdata[6:0];
-            mon_off   <= reg_wdata[10:8];
-            mon_force <= reg_wdata[12];
+            if (mon_locked) cfg_refused <= 1'b1;
+            else begin
+              mon_code  <= reg_wdata[6:0];
+              mon_off   <= reg_wdata[10:8];
+              mon_force <= reg_wdata[12];
+            end
           end
           A_TABLE0:     table_icp[15:0]  <= reg_wdata;
           A_TABLE0 + 1: table_icp[31:16] <= reg_wdata;
@@ -127,7 +139,7 @@ module regs
       end else begin
         case (reg_addr)
           A_STATUS:
-          reg_rdata <= {2'b00, ref_loss, seq_state, en, vc_pre, mon_err, sweep_done, sweep_busy,
+          reg_rdata <= {1'b0, cfg_refused, ref_loss, seq_state, en, vc_pre, mon_err, sweep_done, sweep_busy,
                         search_busy, cal_done, cal_fail, lol, lock};
           A_BAND:       reg_rdata <= {8'h00, icp, band};
           A_CALCOUNT:   reg_rdata <= 16'(cal_count);

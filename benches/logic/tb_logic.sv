@@ -75,6 +75,10 @@
 //              mon_clk runs again 1 ns after that request: the fourth must read right (the monitor
 //              case's checks), no count of it begun before its selects (the count begun 786.6 us
 //              before them is dropped by the domain's reset, never credited).
+//   mon_cfg    (goes on) MONCFG written in the middle of a sweep (code 0x00 -> 0x20 during lane 0's
+//              swapped count of R0): the write refused, MONCFG holds 0x0200 and STATUS.cfg_refused is
+//              set, no mon_err; lane 0's MONLANE0 and MONEDGE0 read code 0's 32768 (no spacings);
+//              a write after the sweep is taken.
 //   slip       (goes on) the divider drops 2 fb cycles while locked: no lol over 300 cycles; a
 //              restart, lock, then it drops 4: lol within 100 cycles, and the loop locks again with
 //              lol held. In the loop the drift is not the count of dropped cycles: the PFD pumps up
@@ -594,6 +598,45 @@ module tb_logic;
     mon_sweep_check("mon_stale", 1'b1);
   endtask
 
+  // MONCFG written in the middle of a sweep (code 0x00 -> 0x20 during lane 0's swapped count of
+  // its reading R0): the write is refused (MONCFG holds, STATUS.cfg_refused), lane 0 reads code 0
+  task automatic mon_cfg_case();
+    int took, tol;
+    bit seen;
+    logic [15:0] d;
+    wr(A_MONCFG, 16'h0200);
+    wr(A_CTRL, 16'h0002);
+    seen = 1'b0;
+    for (int k = 0; k < 2000000; k++) begin
+      @(posedge clk_ref);
+      if (dut.u_sweep.l0_ovr && dut.u_sweep.idx == 3'd0 && dut.u_sweep.swapped && dut.u_count.counting) begin
+        seen = 1'b1;
+        break;
+      end
+    end
+    check(seen, "mon_cfg: lane 0's swapped count of R0 runs");
+    cycles(5000);
+    wr(A_MONCFG, 16'h0220);
+    wait_for(3, 2000000, took);
+    check(took > 0, "mon_cfg: the sweep ends");
+    tol = sample_tol(8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz) + 1;
+    rd(A_MONRES0 + 5'd8, d);
+    // lane 0 at code 0 (no spacings, no delays): it leads r0 = ph2 by T/4: 32768
+    check(int'(d) - 32768 <= tol && 32768 - int'(d) <= tol,
+          $sformatf("mon_cfg: MONLANE0 %0d, code 0's 32768 +- %0d", d, tol));
+    rd(A_MONRES0 + 5'd10, d);
+    check(int'(d) - 32768 <= 2 * tol + 1 && 32768 - int'(d) <= 2 * tol + 1,
+          $sformatf("mon_cfg: MONEDGE0 %0d, code 0's 32768 +- %0d", d, 2 * tol + 1));
+    rd(A_MONCFG, d);
+    check(d == 16'h0200, $sformatf("mon_cfg: MONCFG holds 0x0200 through the sweep (0x%04h)", d));
+    rd(A_STATUS, d);
+    check(d[14] == 1'b1 && d[7] == 1'b0, $sformatf("mon_cfg: STATUS shows cfg_refused, no mon_err (0x%04h)", d));
+    wr(A_MONCFG, 16'h0220);
+    rd(A_MONCFG, d);
+    check(d == 16'h0220, $sformatf("mon_cfg: a write outside a sweep is taken (0x%04h)", d));
+    wr(A_MONCFG, 16'h0200);
+  endtask
+
   task automatic lock_case(input int c, input real fmhz, input bit quiet_reset);
     string nm;
     int took, bexp, balt, pre_seen, n;
@@ -898,6 +941,7 @@ module tb_logic;
     // ---------------- the monitor domain's reset, a stale count, a configuration write mid-sweep
     mon_reset_case();
     mon_stale_case();
+    mon_cfg_case();
 
     // ---------------- slips while locked (tt 500)
     m.fb_skip(2);

@@ -38,11 +38,12 @@ software reads it only after that event's status bit.
 | | | | | [9] en | the en output |
 | | | | | [12:10] state | start-up sequence: 0 off (in reset), 1 power-up wait, 2 band search, 3 loop free |
 | | | | | [13] ref_loss | the reference stopped (the watchdog below) since the last LOL_CLR; lol is set with it |
+| | | | | [14] cfg_refused | a write of the monitor's configuration (MONCFG) was refused because a sweep ran (below: the configuration during a sweep); cleared when the next sweep starts |
 | 0x02 | BAND | R | 0x0008 in reset (band 8, icp 0), 0x0048 from the first cycle after (icp = TABLE[8] = 4) | [3:0] band, [7:4] icp | the band and pump code outputs |
 | 0x03 | CALCOUNT | R | none until the first search ends (cal_done) | [7:0] | the chosen band's count of fb edges over BAND_COUNT_CYCLES (64 is 8 fref exactly) |
 | 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice |
 | | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code |
-| 0x05 | MONCFG | RW | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane |
+| 0x05 | MONCFG | RW (refused while a sweep runs) | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane |
 | | | | | [10:8] off | a lane's first reference r0 = (code[6:4] + off) mod 8: the ring phase that the lane leads by T/8 to 3T/8, best T/4 (the second is r0 + 4) |
 | | | | | [12] force | 1: mon_en high outside a sweep (mon_ring runs) |
 | 0x06 | MONMEAN | R | none until the first sweep ends (sweep_done) | [15:0] | mean of the eight pair readings (sum / 8, truncated): the value spacing is reported against |
@@ -143,6 +144,16 @@ changes, so a count that began before the selects settled (a request left pendin
 is never credited to a reading. A reading that is not answered within 2^17 reference cycles ends
 the sweep with mon_err; the next sweep reads right (the logic bench's mon_after_dead case). A SWEEP
 write while a sweep runs is ignored.
+
+The configuration during a sweep. A sweep reads with the configuration it started with: a write of
+MONCFG from the cycle after the write that starts a sweep until the sweep ends (sweep_busy low) is
+refused, the register keeps its value, and STATUS.cfg_refused is set (held until the next sweep
+starts); the sweep's results are those of the configuration it started with, and no flop holds a
+copy of it. In the logic bench MONCFG written from 0x0200 to 0x0220 during lane 0's swapped count
+of its first reading (mon_cfg) is refused and lane 0 reads code 0 (32768 within the count's
+quantisation); before the write was refused the lane read 25725, a count of each code, with no
+mon_err and no MONNEAR (docs/failures/2026-12-22-mon-cfg-mid-sweep.md). Software that needs another
+configuration waits for sweep_done.
 
 The monitor domain's reset. mon_clk is mon_ring's clock and runs only while mon_en is high, so
 mon_count (the counter in mon_clk) cannot take a clocked reset while the logic is in reset or idle.
