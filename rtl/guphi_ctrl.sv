@@ -126,6 +126,11 @@ module guphi_ctrl
   logic [6:0] mon_code;
   logic [2:0] mon_off;
   logic mon_force;
+  logic codes, code_ack;
+  logic [6:0] code_first, code_last_n, code_stride, mon_ovr_code;
+  logic [1:0] code_lanes;
+  logic [3:0] xsel;
+  logic [15:0] mon_cdev, mon_cidx, mon_xval;
   logic [63:0] table_icp;
   logic [2:0] seq_state;
   logic search_start, search_busy, search_done, search_fail, lock_en;
@@ -169,6 +174,9 @@ module guphi_ctrl
       .mon_mean   (mon_mean),
       .mon_near   (mon_near),
       .mon_ratio  (mon_ratio),
+      .mon_cdev   (mon_cdev),
+      .mon_cidx   (mon_cidx),
+      .mon_xval   (mon_xval),
       .restart    (restart),
       .sweep      (sweep),
       .lol_clr    (lol_clr),
@@ -180,6 +188,13 @@ module guphi_ctrl
       .mon_code   (mon_code),
       .mon_off    (mon_off),
       .mon_force  (mon_force),
+      .codes      (codes),
+      .code_ack   (code_ack),
+      .code_first (code_first),
+      .code_last_n(code_last_n),
+      .code_stride(code_stride),
+      .code_lanes (code_lanes),
+      .xsel       (xsel),
       .table_icp  (table_icp)
   );
 
@@ -254,6 +269,13 @@ module guphi_ctrl
       .clk      (clk_ref),
       .rst_n    (rst_ref_n),
       .start    (sweep),
+      .start_codes(codes),
+      .code_ack (code_ack),
+      .code_first(code_first),
+      .code_last_n(code_last_n),
+      .code_stride(code_stride),
+      .code_lanes(code_lanes),
+      .xsel     (xsel),
       .lane_code(mon_code),
       .ref_off  (mon_off),
       .force_en (mon_force),
@@ -268,6 +290,10 @@ module guphi_ctrl
       .mon_en   (mon_en_r),
       .l0_ovr   (l0_ovr),
       .l1_ovr   (l1_ovr),
+      .ovr_code (mon_ovr_code),
+      .cdev     (mon_cdev),
+      .cidx     (mon_cidx),
+      .xval     (mon_xval),
       .res      (mon_res),
       .mean     (mon_mean),
       .near     (mon_near),
@@ -289,10 +315,11 @@ module guphi_ctrl
       .refs   (refs)
   );
 
-  // ---- lanes: mission-mode codes, or the sweep's code while it reads that lane
+  // ---- lanes: mission-mode codes, or the sweep's code while it reads that lane (MONCFG.code, or
+  // in a sweep over codes the code it reads)
   logic [6:0] code0, code1;
-  assign code0 = l0_ovr ? mon_code : lane0_code;
-  assign code1 = l1_ovr ? mon_code : lane1_code;
+  assign code0 = l0_ovr ? mon_ovr_code : lane0_code;
+  assign code1 = l1_ovr ? mon_ovr_code : lane1_code;
 
   always_ff @(posedge clk_ref) begin
     if (!rst_ref_n) begin

@@ -103,6 +103,13 @@ package guphi_pkg;
   localparam logic [4:0] A_MONRATIO  = 5'h0c;  // the last count's refs (4096 T_mon / (T/2))
   // 0x10..0x17 pairs 0..7, 0x18 lane 0, 0x19 lane 1 (MONLANE), 0x1a lane 0, 0x1b lane 1 (MONEDGE)
   localparam logic [4:0] A_MONRES0   = 5'h10;
+  // the sweep over codes (mon_sweep's header): its span and step (RW), the reading handed out,
+  // its code, and the extreme MONSTEP.xsel names (R)
+  localparam logic [4:0] A_MONSPAN   = 5'h0d;  // [6:0] first code, [14:8] codes less one
+  localparam logic [4:0] A_MONSTEP   = 5'h0e;  // [6:0] stride, [9:8] lanes, [15:12] xsel
+  localparam logic [4:0] A_MONCODE   = 5'h0f;  // the code reading's deviation (signed)
+  localparam logic [4:0] A_MONCIDX   = 5'h1c;  // [6:0] its code, [8] lane, [9] near, [15] ready
+  localparam logic [4:0] A_MONX      = 5'h1d;  // the extreme xsel names: its value or its code
   localparam logic [4:0] A_ID        = 5'h1f;
   localparam logic [15:0] ID_VALUE   = 16'h6701;
 

@@ -1,4 +1,5 @@
-// mon_sweep: the monitor's sweep over the eight adjacent phase pairs and the two lanes.
+// mon_sweep: the monitor's sweep over the eight adjacent phase pairs and the two lanes, and its sweep
+// over codes (the pairs, then each lane through a span of its codes: below).
 // Clock: clk_ref. Reset: rst_n (synchronised to clk_ref), synchronous, active low. The count
 // itself runs in mon_clk (mon_count); this side sets the selects, asks for each reading and takes
 // its result.
@@ -102,9 +103,39 @@
 // The item: {l0_ovr, l1_ovr, idx}, no counter of its own: with neither override set idx is the
 // pair k (0..7); with l0_ovr (l1_ovr) set it is lane 0's (lane 1's) reading 0..4 (R0, R1, S0, S4,
 // SL). The overrides step 00 -> 10 -> 01 -> 00 at the last reading of each part.
-// Reset: the state, the request, hold (to 1), the selects, mon_en, the lane overrides and the
-// status flags (busy, done, err) reset; the results (res, near, ratio, the mean's sum) and the counters are
-// written before they are read (a sweep's start clears near and sum; a lane's results hold its R0
+// The sweep over codes. A start of the other kind (start_codes, CTRL.CODES) runs the eight pairs as
+// a sweep does (results 0..7, mean, near[7:0]; near[11:8] stay clear, MONLANE and MONEDGE are not
+// read or written), then each lane enabled in code_lanes (lane 0 first) at the codes
+// c_i = code_first + i code_stride (mod 128), i = 0..code_last_n, with the lane override at c_i
+// (ovr_code). Code c is one reading, both ways as every reading (the lane on path a against ph(r),
+// then swapped), against the ring phase r(c) = ((c + 8) >> 4) + off (mod 8): the segment start
+// nearest c, plus off, which the lane leads by off T/8 - T/16 .. off T/8 + T/16 less its own delay,
+// the middle of the monitor's range (T/8 .. 3T/8) for off = 2. The ring's phases are placed by the
+// pairs of the same sweep: ph(k) at k T/8 + e(k), e(k) = sum over j < k of (res[j] - mean) (counts
+// of T/131072, against the mean, so that the offset common to every reading goes), summed during
+// the code's first settle, one pair a reference cycle (settle 0..7, one adder, into cacc). The
+// lane's edge lies at r T/8 + e(r) - L (L its reading) and its distance from code c's place on the
+// ideal line, c T/128 (1024 counts a code), is
+//     u(c) = (r << 14) - (c << 10) + e(r) - L   (17 bits, modulo 2^17 counts = one period T)
+// the mid-point of the lane's high time, as every XOR reading reads it; a positive u is an edge later
+// than the line. The offset common to every reading and the lane's own path and delay are the same
+// at every code and drop out of
+//     dev(c)  = u(c) - u(c_0)       the deviation from the line through the lane's first code
+//     step(c) = u(c) - u(c_prev)    the step error between adjacent codes read (the step less
+//                                   code_stride T/128)
+// each taken modulo 2^17 and saturated to 16 bits signed (+-32767 counts, +-62 ps at 4 GHz). Each
+// lane keeps the step of the largest magnitude (the first on a tie), the largest and the least
+// deviation, each with its code (all 0 at the lane's first code); xval shows the one xsel names. A
+// reading is handed out as it comes: after its take the sweep waits (M_HAND) with cready set, cdev
+// = dev(c) and cidx = {cready, near, lane, code}, until software's code_ack, then reads the next
+// code (or the next lane, or ends); 2^MON_TIMEOUT_LOG2 cycles without code_ack end it with err. No
+// reading is stored beyond the one handed out. Flops for it here: ccode, crem 14; cacc, ufirst,
+// uprev 51; cmode, cready, cnear 3; the extremes 2 x 3 x (16 + 7) = 138: 206.
+// Reset: the state, the request, hold (to 1), the selects, mon_en, the lane overrides, the mode
+// (cmode), cready and the status flags (busy, done, err) reset; the code sweep's registers (ccode,
+// crem, cacc, ufirst, uprev, cnear, the extremes) are written before they are read, like the
+// results; the results (res, near, ratio, the mean's sum) and the counters are written before
+// they are read (a sweep's start clears near and sum; a lane's results hold its R0
 // and S0 between its readings; res holds a reading once done): they have no reset, and read as
 // undefined until the first sweep ends.
 // Widths: idx 3 bits (pairs 0..7, a lane's readings 0..4); sum 19 bits (eight 16-bit readings);
@@ -118,6 +149,13 @@ module mon_sweep
     input  logic                                 clk,
     input  logic                                 rst_n,
     input  logic                                 start,
+    input  logic                                 start_codes, // a sweep over codes (the header)
+    input  logic                                 code_ack,    // software took the code reading
+    input  logic [6:0]                           code_first,  // its first code
+    input  logic [6:0]                           code_last_n, // its number of codes less one
+    input  logic [6:0]                           code_stride, // the step from code to code
+    input  logic [1:0]                           code_lanes,  // the lanes it steps (bit l: lane l)
+    input  logic [3:0]                           xsel,        // which extreme xval shows
     input  logic [6:0]                           lane_code,   // the code the lanes are read at
     input  logic [2:0]                           ref_off,     // ring phase against a lane: s + off
     input  logic                                 force_en,    // run mon_ring outside a sweep
@@ -132,6 +170,10 @@ module mon_sweep
     output logic                                 mon_en,
     output logic                                 l0_ovr,
     output logic                                 l1_ovr,
+    output logic [6:0]                           ovr_code,    // the code a lane takes in override
+    output logic [15:0]                          cdev,        // the code reading handed out
+    output logic [15:0]                          cidx,        // its code, lane, near, ready
+    output logic [15:0]                          xval,        // the extreme xsel names
     output logic [MON_READINGS-1:0][15:0]        res,
     output logic [15:0]                          mean,
     output logic [MON_READINGS-1:0]              near,
@@ -141,7 +183,7 @@ module mon_sweep
     output logic                                 err
 );
   typedef enum logic [2:0] {
-    M_IDLE, M_RST, M_REL, M_SETTLE, M_WAIT, M_TAKE, M_STOP
+    M_IDLE, M_RST, M_REL, M_SETTLE, M_WAIT, M_TAKE, M_STOP, M_HAND
   } mstate_t;
   mstate_t state;
 
@@ -183,6 +225,46 @@ module mon_sweep
 
   localparam logic [3:0] MON_PARK = 4'hF;
 
+  // the sweep over codes (the header): the mode, the code and the codes left in the lane, the
+  // pairs' correction then the lane's u (cacc), the first code's and the previous code's u, each
+  // lane's three extremes (largest step, largest and least deviation) with their codes
+  logic                        cmode;
+  logic [6:0]                  ccode, crem;
+  logic [16:0]                 cacc, ufirst, uprev;
+  logic                        cnear;
+  logic                        cready;     // a code reading waits for software (cidx[9])
+  logic [1:0][15:0]            xstep, xmax, xmin;
+  logic [1:0][6:0]             cstep, cmax, cmin;
+  logic                        cfirst;     // the lane's first code is handed out
+  logic                        clane;      // a code reading runs (a lane part of a code sweep)
+  logic [2:0]                  cref_now;   // the ring phase the code reading needs
+  logic [6:0]                  ncode;      // the next code of the lane
+  logic [16:0]                 term;       // a pair's deviation from the mean, or 0
+  logic [16:0]                 unew;       // the code's u at its take
+  logic [16:0]                 ddev, dstep;
+  logic [15:0]                 sdev, sstep, astep, axstep;
+  logic                        ev_hand, ev_next;
+  logic                        gt_max, lt_min, gt_step;
+
+  // the ring phase that code c is read against: the segment start nearest c, plus off
+  function automatic logic [2:0] cref(input logic [6:0] c, input logic [2:0] off);
+    logic [7:0] c8;
+    c8 = {1'b0, c} + 8'd8;
+    return c8[6:4] + off;
+  endfunction
+
+  // a 17-bit two's complement value saturated to 16 bits
+  function automatic logic [15:0] sat16(input logic [16:0] v);
+    if (v[16] && !v[15]) return 16'h8001;
+    if (!v[16] && v[15]) return 16'h7fff;
+    return v[15:0];
+  endfunction
+
+  // the magnitude of a 16-bit two's complement value (0x8001 at the least)
+  function automatic logic [15:0] mag16(input logic [15:0] v);
+    return v[15] ? (~v + 16'd1) : v;
+  endfunction
+
   // a count near a small ratio: q refs within mon_near_w(q) of a multiple of 4096, q = 1..QMAX
   function automatic logic near_ratio(input logic [MON_REF_W-1:0] r);
     logic [11:0] xq;
@@ -221,6 +303,7 @@ module mon_sweep
   assign pair      = 17'(held) + 17'(sat);
   assign avg       = pair[16:1];
   assign mon_en    = run | force_en;
+  assign ovr_code  = cmode ? ccode : lane_code;
   assign req_after = gray2_next(req);
   assign req_next  = (req_after == ack_s) ? gray2_next(req_after) : req_after;
   assign fnear     = first_near | near_ratio(refs);
@@ -234,7 +317,11 @@ module mon_sweep
   assign nln       = l1_ovr | (l0_ovr & last);
   assign nref      = lane_ref + {nidx[0], 2'b00};  // R0, S0: r0; R1, S4: r0 + 4
   always_comb begin
-    if (!nlane_on) begin
+    if (cmode && nlane_on) begin
+      // after the pairs of a sweep over codes: the first enabled lane at the first code
+      nsa = {3'b100, !code_lanes[0]};
+      nsb = {1'b0, cref(code_first, ref_off)};
+    end else if (!nlane_on) begin
       nsa = {1'b0, nidx};
       nsb = {1'b0, nidx + 3'd1};
     end else if (nidx[1]) begin
@@ -247,6 +334,55 @@ module mon_sweep
       nsb = nidx[2] ? MON_PARK : {1'b0, nref};
     end
   end
+
+  // the sweep over codes (the header): the reading's reference, the next code, the pairs'
+  // correction (one pair a settle cycle, res[j] chosen at constant indices), the code's u at its
+  // take, its deviation and step, saturated, and the extremes' comparison
+  logic [15:0] resj;
+  always_comb begin
+    resj = res[0];
+    for (int k = 1; k < 8; k++) if (settle[2:0] == 3'(k)) resj = res[k];
+  end
+  assign clane    = cmode & lane_on;
+  assign cref_now = cref(ccode, ref_off);
+  assign ncode    = ccode + code_stride;
+  assign cfirst   = (crem == code_last_n);
+  assign term     = (settle[2:0] < cref_now) ? (17'(resj) - 17'(mean)) : 17'd0;
+  assign unew     = {cref_now, 14'd0} - {ccode, 10'd0} + cacc - 17'(held);
+  assign ddev     = cacc - ufirst;
+  assign dstep    = cacc - uprev;
+  assign sdev     = sat16(ddev);
+  assign sstep    = sat16(dstep);
+  assign astep    = mag16(sstep);
+  // the lane's extremes, one comparison each (a mux on ln, the lane's registers at constant indices)
+  assign axstep   = mag16(ln ? xstep[1] : xstep[0]);
+  assign gt_max   = $signed(sdev) > $signed(ln ? xmax[1] : xmax[0]);
+  assign lt_min   = $signed(sdev) < $signed(ln ? xmin[1] : xmin[0]);
+  assign gt_step  = astep > axstep;
+  assign cdev     = sdev;
+  assign cidx     = {6'd0, cready, cnear, l1_ovr, ccode};
+  assign ev_hand  = (state == M_HAND) && !cready;
+  assign ev_next  = (state == M_HAND) && cready && code_ack;
+
+  // the extreme that xsel names: [3] lane, [2:1] 0 largest step, 1 largest deviation, 2 least
+  // (3: 0), [0] 0 its value, 1 its code
+  logic [15:0] xv;
+  logic [6:0]  xc;
+  always_comb begin
+    xv = 16'd0;
+    xc = 7'd0;
+    for (int l = 0; l < 2; l++) begin
+      if (xsel[3] == l[0]) begin
+        case (xsel[2:1])
+          2'd0: begin xv = xstep[l]; xc = cstep[l]; end
+          2'd1: begin xv = xmax[l];  xc = cmax[l];  end
+          2'd2: begin xv = xmin[l];  xc = cmin[l];  end
+          default: ;
+        endcase
+      end
+    end
+  end
+  assign xval = xsel[0] ? {9'd0, xc} : xv;
 
   // the lane's arithmetic, one adder (the header) for each of its readings. The
   // results are read and written at constant indices (a mux on ln, an enable a register): an index
@@ -268,14 +404,14 @@ module mon_sweep
   assign ev_reset    = (state == M_RST) && rack_s && (ack_s == req);
   assign ev_released = (state == M_REL) && !rack_s;
   assign ev_stopped  = (state == M_STOP) && (rack_s || settle == SW'(MON_SETTLE_CYCLES - 1));
-  assign waiting     = (state == M_WAIT) || (state == M_RST) || (state == M_REL);
-  assign ev_start    = (state == M_IDLE) && start;
+  assign waiting     = (state == M_WAIT) || (state == M_RST) || (state == M_REL) || (state == M_HAND);
+  assign ev_start    = (state == M_IDLE) && (start || start_codes);
   assign ev_req     = (state == M_SETTLE) && (settle == SW'(MON_SETTLE_CYCLES - 1));
   assign ev_first   = answered && !swapped;
   assign ev_second  = answered && swapped;
   assign ev_take    = (state == M_TAKE);
-  assign ev_end     = ev_take && l1_ovr && last;
-  assign ev_timeout = waiting && !answered && !ev_reset && !ev_released && (wait_cnt == '1);
+  assign ev_end     = ev_take && !clane && last && (cmode ? (code_lanes == 2'b00) : l1_ovr);
+  assign ev_timeout = waiting && !answered && !ev_reset && !ev_released && !ev_next && (wait_cnt == '1);
 
   // state, request, selects, lane overrides and flags (reset)
   always_ff @(posedge clk) begin
@@ -288,6 +424,8 @@ module mon_sweep
       mon_sb <= MON_PARK;
       l0_ovr <= 1'b0;
       l1_ovr <= 1'b0;
+      cmode  <= 1'b0;
+      cready <= 1'b0;
       busy   <= 1'b0;
       done   <= 1'b0;
       err    <= 1'b0;
@@ -297,6 +435,8 @@ module mon_sweep
         // domain's reset answer returns it (M_RST)
         state  <= M_RST;
         run    <= 1'b1;
+        cmode  <= !start;
+        cready <= 1'b0;
         req    <= req_next;
         mon_sa <= 4'd0;
         mon_sb <= 4'd1;
@@ -323,11 +463,20 @@ module mon_sweep
       end
       // the b, a count is in: the reading (held) is taken in M_TAKE, the cycle after
       if (ev_second) state <= M_TAKE;
-      if (ev_take) begin
-        // the overrides step at each part's last reading: pairs -> lane 0 -> lane 1 -> none
+      if (ev_take && clane) begin
+        // a code reading is in: its u is made (cacc), then handed out (M_HAND)
+        state <= M_HAND;
+      end else if (ev_take) begin
+        // the overrides step at each part's last reading: pairs -> lane 0 -> lane 1 -> none; in a
+        // sweep over codes pairs -> the first enabled lane (none: the end)
         if (last) begin
-          l0_ovr <= !lane_on;
-          l1_ovr <= l0_ovr;
+          if (cmode) begin
+            l0_ovr <= code_lanes[0];
+            l1_ovr <= !code_lanes[0] && code_lanes[1];
+          end else begin
+            l0_ovr <= !lane_on;
+            l1_ovr <= l0_ovr;
+          end
         end
         if (ev_end) begin
           // the domain back to reset before mon_en falls (M_STOP)
@@ -341,9 +490,34 @@ module mon_sweep
           mon_sb <= nsb;
         end
       end
+      // the code reading handed out (ready); software's CODE_ACK takes it: the next code, the next
+      // lane at the first code, or the end
+      if (ev_hand) cready <= 1'b1;
+      if (ev_next) begin
+        cready <= 1'b0;
+        if (crem != 7'd0) begin
+          state  <= M_SETTLE;
+          mon_sa <= {3'b100, l1_ovr};
+          mon_sb <= {1'b0, cref(ncode, ref_off)};
+        end else if (l0_ovr && code_lanes[1]) begin
+          state  <= M_SETTLE;
+          l0_ovr <= 1'b0;
+          l1_ovr <= 1'b1;
+          mon_sa <= 4'b1001;
+          mon_sb <= {1'b0, cref(code_first, ref_off)};
+        end else begin
+          state  <= M_STOP;
+          hold   <= 1'b1;
+          l0_ovr <= 1'b0;
+          l1_ovr <= 1'b0;
+          mon_sa <= MON_PARK;
+          mon_sb <= MON_PARK;
+        end
+      end
       if (ev_timeout) begin
         state  <= M_STOP;
         hold   <= 1'b1;
+        cready <= 1'b0;
         l0_ovr <= 1'b0;
         l1_ovr <= 1'b0;
         mon_sa <= MON_PARK;
@@ -373,7 +547,54 @@ module mon_sweep
       near    <= '0;
       swapped <= 1'b0;
     end
-    if (ev_req || ev_reset) wait_cnt <= '0;
+    if (ev_req || ev_reset || ev_take) wait_cnt <= '0;
+    // a code reading's first settle: e(r) = the sum over j < r of (res[j] - mean), the position of
+    // the reference ph(r) less r T/8, one pair a cycle (settle 0..7)
+    if (state == M_SETTLE && clane && !swapped && settle[4:3] == 2'b00)
+      cacc <= ((settle[2:0] == 3'd0) ? 17'd0 : cacc) + term;
+    if (ev_take && clane) begin
+      cacc  <= unew;
+      cnear <= fnear;
+    end
+    // the lane's first code: every extreme 0 at it; then each extreme that the code passes
+    if (ev_hand) begin
+      if (cfirst) ufirst <= cacc;
+      for (int l = 0; l < 2; l++) begin
+        if (ln == l[0]) begin
+          if (cfirst) begin
+            xstep[l] <= 16'd0;
+            cstep[l] <= ccode;
+            xmax[l]  <= 16'd0;
+            cmax[l]  <= ccode;
+            xmin[l]  <= 16'd0;
+            cmin[l]  <= ccode;
+          end else begin
+            if (gt_step) begin
+              xstep[l] <= sstep;
+              cstep[l] <= ccode;
+            end
+            if (gt_max) begin
+              xmax[l] <= sdev;
+              cmax[l] <= ccode;
+            end
+            if (lt_min) begin
+              xmin[l] <= sdev;
+              cmin[l] <= ccode;
+            end
+          end
+        end
+      end
+    end
+    if (ev_next) begin
+      uprev <= cacc;
+      if (crem != 7'd0) begin
+        ccode <= ncode;
+        crem  <= crem - 7'd1;
+      end else begin
+        ccode <= code_first;
+        crem  <= code_last_n;
+      end
+    end
     if (ev_first) begin
       held       <= sat;
       first_near <= near_ratio(refs);
@@ -386,6 +607,10 @@ module mon_sweep
       // mon_count holds refs until the next request: still the b, a count's
       swapped <= 1'b0;
       ratio   <= refs;
+      if (cmode && !lane_on && last) begin
+        ccode <= code_first;
+        crem  <= code_last_n;
+      end
       if (!lane_on) begin
         for (int k = 0; k < 8; k++) begin
           if (idx == 3'(k)) begin
@@ -394,7 +619,7 @@ module mon_sweep
           end
         end
         sum <= sum + 19'(held);
-      end else begin
+      end else if (!cmode) begin
         // a lane's reading: R0 into MONLANE, R1 makes it; S0 into MONEDGE, S4 makes (S0 + S4)/2
         // there, SL makes MONEDGE (lval: the header)
         for (int l = 0; l < 2; l++) begin
@@ -410,9 +635,9 @@ module mon_sweep
         end
       end
       settle <= '0;
-      idx    <= nidx;
+      if (!clane) idx <= nidx;
     end
     if (ev_timeout) swapped <= 1'b0;
-    if (ev_timeout || ev_end) settle <= '0;
+    if (ev_timeout || ev_end || ev_next) settle <= '0;
   end
 endmodule

@@ -5,7 +5,7 @@
 // reg_rdata one cycle after reg_addr (registered, so the output never glitches). The control
 // register's bits are one-cycle pulses (restart, sweep, lol clear, cal_fail clear) and read 0.
 // Read-only registers ignore writes; addresses not in the map read 0.
-// The monitor's configuration (MONCFG) is refused while a sweep runs (from the cycle after the
+// The monitor's configuration (MONCFG, MONSPAN, MONSTEP) is refused while a sweep runs (from the cycle after the
 // write that starts it, the start pulse, until its end: sweep_busy): the register holds, so the
 // sweep reads with the configuration it started with and needs no copy of it, and cfg_refused is
 // set (STATUS[14]), held until the next sweep's start is taken.
@@ -48,6 +48,9 @@ module regs
     input  logic [15:0]                   mon_mean,
     input  logic [MON_READINGS-1:0]       mon_near,
     input  logic [MON_REF_W-1:0]          mon_ratio,
+    input  logic [15:0]                   mon_cdev,    // the code reading handed out
+    input  logic [15:0]                   mon_cidx,    // [6:0] its code, [7] lane, [8] near, [9] ready
+    input  logic [15:0]                   mon_xval,    // the extreme xsel names
     // control out
     output logic                          restart,
     output logic                          sweep,
@@ -60,6 +63,13 @@ module regs
     output logic [6:0]                    mon_code,
     output logic [2:0]                    mon_off,
     output logic                          mon_force,
+    output logic                          codes,       // start a sweep over codes (pulse)
+    output logic                          code_ack,    // the code reading taken (pulse)
+    output logic [6:0]                    code_first,
+    output logic [6:0]                    code_last_n,
+    output logic [6:0]                    code_stride,
+    output logic [1:0]                    code_lanes,
+    output logic [3:0]                    xsel,
     output logic [63:0]                   table_icp   // band b's pump code at bits 4b+3:4b
 );
 `ifdef GUPHI_FLAT_BAND_TABLE
@@ -82,7 +92,7 @@ module regs
   logic wr_ctrl, mon_locked, cfg_refused;
   assign wr_ctrl = reg_we && (reg_addr == A_CTRL);
   // a sweep runs or is starting: the monitor's configuration is refused
-  assign mon_locked = sweep_busy | sweep;
+  assign mon_locked = sweep_busy | sweep | codes;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -97,15 +107,24 @@ module regs
       mon_code    <= 7'd0;
       mon_off     <= 3'd2;
       mon_force   <= 1'b0;
+      codes       <= 1'b0;
+      code_ack    <= 1'b0;
+      code_first  <= 7'd0;
+      code_last_n <= 7'd127;
+      code_stride <= 7'd1;
+      code_lanes  <= 2'b11;
+      xsel        <= 4'd0;
       cfg_refused <= 1'b0;
       table_icp   <= table_rst;
     end else begin
       // cleared when a start is taken (none runs), set by a refused write (which wins)
-      if (sweep && !sweep_busy) cfg_refused <= 1'b0;
+      if ((sweep || codes) && !sweep_busy) cfg_refused <= 1'b0;
       restart  <= wr_ctrl && reg_wdata[0];
       sweep    <= wr_ctrl && reg_wdata[1];
       lol_clr  <= wr_ctrl && reg_wdata[2];
       fail_clr <= wr_ctrl && reg_wdata[3];
+      codes    <= wr_ctrl && reg_wdata[4];
+      code_ack <= wr_ctrl && reg_wdata[5];
       if (reg_we) begin
         case (reg_addr)
           A_OVERRIDE: begin
@@ -120,6 +139,21 @@ module regs
               mon_code  <= reg_wdata[6:0];
               mon_off   <= reg_wdata[10:8];
               mon_force <= reg_wdata[12];
+            end
+          end
+          A_MONSPAN: begin
+            if (mon_locked) cfg_refused <= 1'b1;
+            else begin
+              code_first  <= reg_wdata[6:0];
+              code_last_n <= reg_wdata[14:8];
+            end
+          end
+          A_MONSTEP: begin
+            if (mon_locked) cfg_refused <= 1'b1;
+            else begin
+              code_stride <= reg_wdata[6:0];
+              code_lanes  <= reg_wdata[9:8];
+              xsel        <= reg_wdata[15:12];
             end
           end
           A_TABLE0:     table_icp[15:0]  <= reg_wdata;
@@ -139,7 +173,7 @@ module regs
       end else begin
         case (reg_addr)
           A_STATUS:
-          reg_rdata <= {1'b0, cfg_refused, ref_loss, seq_state, en, vc_pre, mon_err, sweep_done, sweep_busy,
+          reg_rdata <= {mon_cidx[9], cfg_refused, ref_loss, seq_state, en, vc_pre, mon_err, sweep_done, sweep_busy,
                         search_busy, cal_done, cal_fail, lol, lock};
           A_BAND:       reg_rdata <= {8'h00, icp, band};
           A_CALCOUNT:   reg_rdata <= 16'(cal_count);
@@ -148,6 +182,11 @@ module regs
           A_MONMEAN:    reg_rdata <= mon_mean;
           A_MONNEAR:    reg_rdata <= 16'(mon_near);
           A_MONRATIO:   reg_rdata <= 16'(mon_ratio);
+          A_MONSPAN:    reg_rdata <= {1'b0, code_last_n, 1'b0, code_first};
+          A_MONSTEP:    reg_rdata <= {xsel, 2'b00, code_lanes, 1'b0, code_stride};
+          A_MONCODE:    reg_rdata <= mon_cdev;
+          A_MONCIDX:    reg_rdata <= {mon_cidx[9], 5'b00000, mon_cidx[8:7], 1'b0, mon_cidx[6:0]};
+          A_MONX:       reg_rdata <= mon_xval;
           A_TABLE0:     reg_rdata <= table_icp[15:0];
           A_TABLE0 + 1: reg_rdata <= table_icp[31:16];
           A_TABLE0 + 2: reg_rdata <= table_icp[47:32];

@@ -24,8 +24,9 @@
 //   phases     ph_k = (frac(phi - k/8 - off_k) < 1/2 + d_k), off_k = spacing_ps[k] delays ph_k and
 //              d_k = high_ps[k] lengthens its high time (ps, turned into cycles at 8 fref: its
 //              rising edge stays, its falling edge moves); lanes: code c gives a clock at phase
-//              (c / 128 cycle) + lane_ps delay, high for half a cycle + lane_high_ps, c read from
-//              the DUT's own sel (Gray) and therm outputs (lane_frac).
+//              (c / 128 cycle) + lane_ps delay + lane_code_ps[c] (the interpolator's own error at
+//              code c, 0 unless the bench sets it), high for half a cycle + lane_high_ps, c read
+//              from the DUT's own sel (Gray) and therm outputs (lane_frac, lane_code).
 //   monitor    mon_clk: a free-running clock at mon_ghz while mon_en is high (held low otherwise);
 //              mon_q = XOR of the selected signals (mon_sa, mon_sb: 0..7 phases, 8 and even codes
 //              up to 13 lane 0, 9 and odd codes up to 13 lane 1; 14 and 15, mon_mux's park codes,
@@ -79,6 +80,7 @@ module pll_model (
   real high_ps[8];      // ph_k's high time less half a cycle
   real lane_ps[2];
   real lane_high_ps[2]; // a lane's high time less half a cycle
+  real lane_code_ps[2][128]; // a lane's phase error at each code (its rising and falling edges)
 
   // state
   real t;        // ps, time of the state below
@@ -206,6 +208,13 @@ module pll_model (
     return (real'(sg) + real'(m) / 16.0) / 8.0;
   endfunction
 
+  // a lane's code from its pins (lane_frac's segment and step): 16 s + m
+  function automatic int lane_code(input logic [2:0] sel, input logic [15:0] legs);
+    int sg;
+    sg = int'({sel[2], sel[2] ^ sel[1], sel[2] ^ sel[1] ^ sel[0]});
+    return 16 * sg + (sg % 2 == 1 ? 16 - ones16(legs) : ones16(legs));
+  endfunction
+
   // the level of monitor input s at time tt (a park code, 14 or 15: low)
   function automatic bit level(input logic [3:0] s, input real tt);
     real cyc, p, h;
@@ -215,10 +224,10 @@ module pll_model (
       p = real'(s) / 8.0 + spacing_ps[s[2:0]] * cyc;
       h = 0.5 + high_ps[s[2:0]] * cyc;
     end else if (s[0] == 1'b0) begin
-      p = lane_frac(l0_sel, l0_therm) + lane_ps[0] * cyc;
+      p = lane_frac(l0_sel, l0_therm) + (lane_ps[0] + lane_code_ps[0][lane_code(l0_sel, l0_therm) % 128]) * cyc;
       h = 0.5 + lane_high_ps[0] * cyc;
     end else begin
-      p = lane_frac(l1_sel, l1_therm) + lane_ps[1] * cyc;
+      p = lane_frac(l1_sel, l1_therm) + (lane_ps[1] + lane_code_ps[1][lane_code(l1_sel, l1_therm) % 128]) * cyc;
       h = 0.5 + lane_high_ps[1] * cyc;
     end
     return frac(phi_at(tt) - p) < h;
@@ -236,6 +245,10 @@ module pll_model (
     lane_ps[1] = 0.0;
     lane_high_ps[0] = 0.0;
     lane_high_ps[1] = 0.0;
+    for (int k = 0; k < 128; k++) begin
+      lane_code_ps[0][k] = 0.0;
+      lane_code_ps[1][k] = 0.0;
+    end
     clk_ref = 1'b0;
     fb      = 1'b0;
     t       = 0.0;

@@ -3,8 +3,9 @@
 //
 // Cases, in this order (each resets the DUT unless it says it goes on from the one before):
 //   regs       register reset values (ID, the band table = BAND_ICP, the monitor's configuration,
-//              STATUS 0x0700 and BAND 0x0048 in the power-up wait), read-only registers that ignore
-//              writes, unmapped addresses (0x0d, 0x1c, 0x1e), read back of writes.
+//              MONSPAN and MONSTEP, STATUS 0x0700 and BAND 0x0048 in the power-up wait), read-only
+//              registers that ignore writes (ID, MONCIDX), the unmapped address 0x1e, read back of
+//              writes.
 //   lanes      mission mode: all 128 codes on lane 0 and the reverse on lane 1; sel and therm must
 //              follow one cycle late: sel the Gray code of c[6:4], therm[i] = (i < c[3:0]) xor c[4].
 //   search_*   a band_search of its own (u_bs, on clk_ref) whose fb count the bench scripts: each
@@ -79,6 +80,19 @@
 //              swapped count of R0): the write refused, MONCFG holds 0x0200 and STATUS.cfg_refused is
 //              set, no mon_err; lane 0's MONLANE0 and MONEDGE0 read code 0's 32768 (no spacings);
 //              a write after the sweep is taken.
+//   mon_codes  (goes on) two sweeps over codes (CTRL.CODES), software's loop on the register port
+//              (STATUS.code_ready, MONCODE, MONCIDX, CODE_ACK): lane 0 alone at 0x14..0x1f (stride
+//              1; its reference ph3, then ph4 from 0x18), then both lanes at 0x76, 0x79, 0x7c, 0x7f,
+//              0x02 (stride 3; ph1, then ph2 from 0x79; the codes wrap past 127; lane 0 there
+//              without errors, its extremes then within tol of 0), each code with a phase error of
+//              its own in the model (lane_code_ps), the ring's phases, high times and the
+//              multiplexer's skew unequal as in the monitor case: each reading handed out is its
+//              code's deviation from the line through the first code (1024 counts a code) within 4
+//              quantisations + 4; each lane's largest step, largest and least deviation (a negative
+//              and a positive step, a positive and a negative deviation) value and code through
+//              MONSTEP.xsel and MONX; every count begun after its selects settled; MONLANE0 and 1
+//              untouched; lane 1's last reading never taken: mon_err after the time-out, mon_en
+//              low; the sweep's time, and the full sweep's (128 codes on both lanes).
 //   slip       (goes on) the divider drops 2 fb cycles while locked: no lol over 300 cycles; a
 //              restart, lock, then it drops 4: lol within 100 cycles, and the loop locks again with
 //              lol held. In the loop the drift is not the count of dropped cycles: the PFD pumps up
@@ -637,6 +651,182 @@ module tb_logic;
     wr(A_MONCFG, 16'h0200);
   endtask
 
+  // ---- the sweep over codes (mon_codes)
+
+  // one sweep over codes of the lanes in mask lanes (MONSTEP.lanes; lane 0 first) from code c0, n
+  // codes, stride st, lane l's phase error at its i-th code err0[i] or err1[i] (ps, set in the
+  // model): each reading handed out (software's loop: STATUS.code_ready, MONCODE, MONCIDX,
+  // CODE_ACK) must be the deviation of its code from the line through the lane's first code at
+  // one code a T/128 (1024 counts), (err[i] - err[0]) x 131072 / T, within tol; returns the
+  // sweep's reference cycles in took. With no_ack the last reading is never taken: the sweep must
+  // end with mon_err after its 2^17 cycles
+  task automatic mon_codes_sweep(input string nm, input int lanes, input int c0, input int n, input int st,
+                                 input real err0[], input real err1[], input int tol, input bit no_ack,
+                                 output int took);
+    logic [15:0] d, v, ix;
+    int  c, want, polls, nl, k;
+    real cyc, t0, e, e_first;
+    bit  ready;
+    cyc = 8.0 * m.fref_mhz * 1.0e-6;
+    nl  = lanes[0] + lanes[1];
+    for (int l = 0; l < 2; l++)
+      if (lanes[l]) for (int i = 0; i < n; i++) m.lane_code_ps[l][(c0 + i * st) % 128] = l == 1 ? err1[i] : err0[i];
+    wr(A_MONSPAN, 16'((n - 1) << 8 | c0));
+    wr(A_MONSTEP, 16'(lanes << 8 | st));
+    counts_done   = 0;
+    unsettled     = 0;
+    settle_min_ps = 1.0e30;
+    t0 = $realtime;
+    wr(A_CTRL, 16'h0010);
+    cycles(3);
+    check(mon_en && dut.sweep_busy, $sformatf("%s: mon_en high, sweep over codes running", nm));
+    k = 0;
+    for (int l = 0; l < 2; l++) begin
+      if (!lanes[l]) continue;
+      e_first = l == 1 ? err1[0] : err0[0];
+      for (int i = 0; i < n; i++) begin
+        k++;
+        c = (c0 + i * st) % 128;
+        e = l == 1 ? err1[i] : err0[i];
+        ready = 1'b0;
+        for (polls = 0; polls < 20000 && !ready; polls++) begin
+          cycles(100);
+          rd(A_STATUS, d);
+          ready = d[15];
+        end
+        rd(A_MONCODE, v);
+        rd(A_MONCIDX, ix);
+        want = int'((e - e_first) * cyc * 131072.0);
+        check(ready && ix == {1'b1, 5'd0, 1'b0, 1'(l), 1'b0, 7'(c)},
+              $sformatf("%s: lane %0d reading %0d handed out: MONCIDX 0x%04h (ready, code 0x%02h, not near)", nm, l, i, ix, c));
+        check($signed(v) - want <= tol && want - $signed(v) <= tol,
+              $sformatf("%s: lane %0d code 0x%02h: MONCODE %0d, expected %0d +- %0d (%.3f ps)", nm, l, c, $signed(v), want,
+                        tol, real'($signed(v)) / 131072.0 / cyc));
+        if (!no_ack || k < nl * n) wr(A_CTRL, 16'h0020);
+      end
+    end
+    wait_for(3, no_ack ? (1 << MON_TIMEOUT_LOG2) + 1000 : 100000, polls);
+    took = int'(($realtime - t0) * m.fref_mhz * 1.0e-6);
+    check(polls > 0, $sformatf("%s: the sweep ends after the last reading", nm));
+    check(counts_done == 2 * (8 + nl * n) && unsettled == 0,
+          $sformatf("%s: %0d counts ended (%0d), %0d begun less than %.0f ns after their selects", nm, counts_done,
+                    2 * (8 + nl * n), unsettled, SETTLE_MIN_PS * 1.0e-3));
+    rd(A_STATUS, d);
+    check(d[6] == 1'b1 && d[7] == no_ack && d[5] == 1'b0 && d[15] == 1'b0,
+          $sformatf("%s: status done, %s, nothing handed out (0x%04h)", nm,
+                    no_ack ? "mon_err (the last reading not taken)" : "no error", d));
+    cycles(2);
+    check(!mon_en && mon_sa == 4'hF && mon_sb == 4'hF, $sformatf("%s: mon_en low, selects parked after the sweep", nm));
+    for (int l = 0; l < 2; l++) for (int i = 0; i < n; i++) m.lane_code_ps[l][(c0 + i * st) % 128] = 0.0;
+  endtask
+
+  // an extreme of lane ln (kind 0 the largest step, 1 the largest deviation, 2 the least) through
+  // MONSTEP.xsel: value (counts) and code
+  task automatic mon_extreme(input int ln, input int kind, output int v, output int c);
+    logic [15:0] d;
+    wr(A_MONSTEP, 16'((ln * 8 + kind * 2) << 12 | 16'h0301));
+    rd(A_MONX, d);
+    v = int'($signed(d));
+    wr(A_MONSTEP, 16'((ln * 8 + kind * 2 + 1) << 12 | 16'h0301));
+    rd(A_MONX, d);
+    c = int'(d);
+  endtask
+
+  // lane 0 at codes 0x14..0x1f (stride 1: its reference ph3 up to 0x17, ph4 from 0x18), lane 1 at
+  // 0x76, 0x79, 0x7c, 0x7f, 0x02 (stride 3: ph(1 + 8) = ph1, then ph2 from 0x79; the codes wrap
+  // past 127), each code with a phase error of its own; the ring's phases, high times and the
+  // multiplexer's skew unequal as in the monitor case, so that the change of reference between
+  // codes is taken out only by the pairs' readings. Known answers (ps; counts = ps x 131072 / T):
+  //   lane 0 errors  0 .3 .6 1.5 -.1 -.5 -1 -2 -1.2 -.5 .2 .1: the largest step -1.6 at 0x18 (the
+  //                  change of reference), the largest deviation +1.5 at 0x17, the least -2 at 0x1b
+  //   lane 1 errors  0 -.8 .6 .1 1: the largest step +1.4 at 0x7c, the largest deviation +1 at
+  //                  0x02, the least -.8 at 0x79
+  task automatic mon_codes_case();
+    real e0[] = '{0.0, 0.3, 0.6, 1.5, -0.1, -0.5, -1.0, -2.0, -1.2, -0.5, 0.2, 0.1};
+    real e1[] = '{0.0, -0.8, 0.6, 0.1, 1.0};
+    real z5[] = '{0.0, 0.0, 0.0, 0.0, 0.0};
+    int  tol, took, v, c, mon_tol, want;
+    int  xv[2][3], xc[2][3];
+    real xps[2][3];
+    logic [15:0] l0, l1, d;
+    real cyc, per;
+    cyc = 8.0 * m.fref_mhz * 1.0e-6;
+    m.spacing_ps[3] = 2.0;
+    m.spacing_ps[4] = 2.5;
+    m.spacing_ps[6] = -1.5;
+    m.high_ps[4]       = 3.0;
+    m.high_ps[0]       = -1.0;
+    m.lane_high_ps[0]  = 6.0;
+    m.lane_high_ps[1]  = -4.0;
+    m.lane_ps[0]    = 5.0;
+    m.lane_ps[1]    = -6.0;
+    m.mux_skew_ps   = 3.0;
+    wr(A_MONCFG, 16'h0200);
+    rd(A_MONRES0 + 5'd8, l0);
+    rd(A_MONRES0 + 5'd9, l1);
+    mon_tol = sample_tol(8.0 * m.fref_mhz * 1.0e-3 / m.mon_ghz);
+    // two readings (each within mon_tol) and the pairs' correction across one change of reference
+    // (a pair and the mean: 2 mon_tol)
+    tol = 4 * mon_tol + 4;
+    // the known extremes: {step, largest, least} x {value (ps), code}
+    xps = '{'{-1.6, 1.5, -2.0}, '{1.4, 1.0, -0.8}};
+    xc  = '{'{8'h18, 8'h17, 8'h1b}, '{8'h7c, 8'h02, 8'h79}};
+    mon_codes_sweep("mon_codes_l0", 1, 8'h14, 12, 1, e0, e0, tol, 1'b0, took);
+    per = real'(took) / real'(2 * (8 + 12));
+    $display("case mon_codes: lane 0's sweep over 12 codes took %0d reference cycles (%.1f us at %.1f MHz), %.0f a count (the pairs' 16 and the codes' 24)",
+             took, real'(took) / m.fref_mhz, m.fref_mhz, per);
+    $display("case mon_codes: the full sweep, 128 codes on both lanes after the pairs (264 readings, 528 counts): about %.0f reference cycles, %.1f ms at 500 MHz",
+             528.0 * per, 528.0 * per / 500.0e3);
+    // the ring's step that lane 0's change of reference at 0x18 crosses (ph3 to ph4: pair 3 against
+    // the mean) is many tolerances: a sweep that did not take it out would misread that step
+    rd(A_MONRES0 + 5'd3, d);
+    rd(A_MONMEAN, l1);
+    check(int'(d) - int'(l1) > 4 * tol || int'(l1) - int'(d) > 4 * tol,
+          $sformatf("mon_codes: pair 3 %0d against the mean %0d: the change of reference at 0x18 moves %0d counts", d, l1,
+                    int'(d) - int'(l1)));
+    rd(A_MONRES0 + 5'd9, l1);
+    for (int k = 0; k < 3; k++) begin
+      mon_extreme(0, k, v, c);
+      want = int'(xps[0][k] * cyc * 131072.0);
+      check(v - want <= tol && want - v <= tol && c == xc[0][k],
+            $sformatf("mon_codes: lane 0's %s %0d at code 0x%02h (%.3f ps), expected %0d +- %0d at 0x%02h",
+                      k == 0 ? "largest step" : (k == 1 ? "largest deviation" : "least deviation"), v, c,
+                      real'(v) / 131072.0 / cyc, want, tol, xc[0][k]));
+    end
+    // both lanes at lane 1's codes (lane 0 without errors there), lane 1's last reading not taken
+    mon_codes_sweep("mon_codes_l01", 3, 8'h76, 5, 3, z5, e1, tol, 1'b1, took);
+    rd(A_MONRES0 + 5'd8, d);
+    check(d == l0, $sformatf("mon_codes: MONLANE0 untouched by the sweeps over codes (0x%04h, 0x%04h)", d, l0));
+    rd(A_MONRES0 + 5'd9, d);
+    check(d == l1, $sformatf("mon_codes: MONLANE1 untouched (0x%04h, 0x%04h)", d, l1));
+    // lane 1's known extremes; lane 0's, at codes without errors, all 0 (each within tol)
+    for (int k = 0; k < 3; k++) begin
+      mon_extreme(0, k, v, c);
+      check(v <= tol && -v <= tol, $sformatf("mon_codes: lane 0's extreme %0d at codes without errors %0d (within %0d of 0)", k, v, tol));
+    end
+    for (int l = 1; l < 2; l++) begin
+      for (int k = 0; k < 3; k++) begin
+        mon_extreme(l, k, v, c);
+        want = int'(xps[l][k] * cyc * 131072.0);
+        check(v - want <= tol && want - v <= tol && c == xc[l][k],
+              $sformatf("mon_codes: lane %0d's %s %0d at code 0x%02h (%.3f ps), expected %0d +- %0d at 0x%02h", l,
+                        k == 0 ? "largest step" : (k == 1 ? "largest deviation" : "least deviation"), v, c,
+                        real'(v) / 131072.0 / cyc, want, tol, xc[l][k]));
+      end
+    end
+    mon_extreme(1, 3, v, c);
+    check(v == 0 && c == 0, $sformatf("mon_codes: xsel kind 3 reads 0 (%0d, %0d)", v, c));
+    wr(A_MONSPAN, 16'h7f00);
+    wr(A_MONSTEP, 16'h0301);
+    for (int k = 0; k < 8; k++) m.spacing_ps[k] = 0.0;
+    for (int k = 0; k < 8; k++) m.high_ps[k] = 0.0;
+    m.lane_ps[0]  = 0.0;
+    m.lane_ps[1]  = 0.0;
+    m.lane_high_ps[0] = 0.0;
+    m.lane_high_ps[1] = 0.0;
+    m.mux_skew_ps = 0.0;
+  endtask
+
   task automatic lock_case(input int c, input real fmhz, input bit quiet_reset);
     string nm;
     int took, bexp, balt, pre_seen, n;
@@ -752,15 +942,25 @@ module tb_logic;
     wr(A_ID, 16'h1234);
     rd(A_ID, d);
     check(d == ID_VALUE, "regs: ID ignores a write");
-    wr(5'h0d, 16'hbeef);
-    rd(5'h0d, d);
-    check(d == 16'h0000, $sformatf("regs: unmapped address 0x0d reads 0 after a write (0x%04h)", d));
+    // the sweep over codes' span and step: reset values, read back (0x0d, 0x0e)
+    rd(A_MONSPAN, d);
+    check(d == 16'h7f00, $sformatf("regs: MONSPAN resets to 0x7f00, all 128 codes from 0 (0x%04h)", d));
+    rd(A_MONSTEP, d);
+    check(d == 16'h0301, $sformatf("regs: MONSTEP resets to 0x0301, stride 1, both lanes (0x%04h)", d));
+    wr(A_MONSPAN, 16'hbeef);
+    rd(A_MONSPAN, d);
+    check(d == 16'h3e6f, $sformatf("regs: MONSPAN reads back 0xbeef's fields 0x3e6f (0x%04h)", d));
+    wr(A_MONSTEP, 16'hffff);
+    rd(A_MONSTEP, d);
+    check(d == 16'hf37f, $sformatf("regs: MONSTEP reads back 0xffff's fields 0xf37f (0x%04h)", d));
+    wr(A_MONSPAN, 16'h7f00);
+    wr(A_MONSTEP, 16'h0301);
     wr(5'h1e, 16'hffff);
     rd(5'h1e, d);
     check(d == 16'h0000, $sformatf("regs: unmapped address 0x1e reads 0 after a write (0x%04h)", d));
-    wr(5'h1c, 16'hffff);
-    rd(5'h1c, d);
-    check(d == 16'h0000, $sformatf("regs: unmapped address 0x1c (after MONEDGE1) reads 0 after a write (0x%04h)", d));
+    wr(A_MONCIDX, 16'hffff);
+    rd(A_MONCIDX, d);
+    check(d[15] == 1'b0 && d[14:10] == 5'd0 && d[7] == 1'b0, $sformatf("regs: MONCIDX (0x1c) ignores a write, nothing ready (0x%04h)", d));
     rd(A_CTRL, d);
     check(d == 16'h0000, "regs: control reads 0");
     for (int r = 0; r < 4; r++) wr(A_TABLE0 + 5'(r), 16'ha5c3 ^ 16'(r * 16'h1111));
@@ -942,6 +1142,7 @@ module tb_logic;
     mon_reset_case();
     mon_stale_case();
     mon_cfg_case();
+    mon_codes_case();
 
     // ---------------- slips while locked (tt 500)
     m.fb_skip(2);

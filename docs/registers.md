@@ -9,7 +9,7 @@ rtl/guphi_pkg.sv, in reference cycles; the package's header says why each is wha
 `reg_addr[4:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`, all on clk_ref. A write takes
 `reg_addr` and `reg_wdata` at the clk_ref rising edge where `reg_we` is high. A read is registered:
 `reg_rdata` gives the register at `reg_addr` one clk_ref cycle later. Read-only registers ignore
-writes, and addresses not in the map (0x0d to 0x0f, 0x1c to 0x1e) read 0. The register block
+writes, and the address not in the map (0x1e) reads 0. The register block
 leaves reset two clk_ref edges after rst_n rises (its reset synchroniser), so a write in those two
 cycles is lost.
 
@@ -26,6 +26,8 @@ software reads it only after that event's status bit.
 | | | | | [1] SWEEP | write 1: start a monitor sweep (eighteen readings, twelve results) |
 | | | | | [2] LOL_CLR | write 1: clear lol |
 | | | | | [3] FAIL_CLR | write 1: clear cal_fail |
+| | | | | [4] CODES | write 1: start a sweep over codes (the pairs, then each lane of MONSTEP.lanes through the codes of MONSPAN and MONSTEP; below); with SWEEP in the same write a sweep runs; ignored while a sweep runs |
+| | | | | [5] CODE_ACK | write 1: the code reading in MONCODE and MONCIDX is taken; the sweep over codes goes on |
 | 0x01 | STATUS | R | 0 in reset, 0x0700 from the first cycle after (the power-up wait: en, vc_pre, state 1) | [0] lock | lock detect's lock (the lock output while clk_ref runs) |
 | | | | | [1] lol | loss of lock, held until LOL_CLR: a slip of more than LOL_TOL, or the reference lost |
 | | | | | [2] cal_fail | the last band search found no band within its tolerance, held until FAIL_CLR |
@@ -38,7 +40,8 @@ software reads it only after that event's status bit.
 | | | | | [9] en | the en output |
 | | | | | [12:10] state | start-up sequence: 0 off (in reset), 1 power-up wait, 2 band search, 3 loop free |
 | | | | | [13] ref_loss | the reference stopped (the watchdog below) since the last LOL_CLR; lol is set with it |
-| | | | | [14] cfg_refused | a write of the monitor's configuration (MONCFG) was refused because a sweep ran (below: the configuration during a sweep); cleared when the next sweep starts |
+| | | | | [14] cfg_refused | a write of the monitor's configuration (MONCFG, MONSPAN, MONSTEP) was refused because a sweep ran (below: the configuration during a sweep); cleared when the next sweep starts |
+| | | | | [15] code_ready | a sweep over codes waits with a reading in MONCODE and MONCIDX until CODE_ACK |
 | 0x02 | BAND | R | 0x0008 in reset (band 8, icp 0), 0x0048 from the first cycle after (icp = TABLE[8] = 4) | [3:0] band, [7:4] icp | the band and pump code outputs |
 | 0x03 | CALCOUNT | R | none until the first search ends (cal_done) | [7:0] | the chosen band's count of fb edges over BAND_COUNT_CYCLES (64 is 8 fref exactly) |
 | 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice |
@@ -53,11 +56,18 @@ software reads it only after that event's status bit.
 | 0x0a | TABLE3 | RW | BAND_ICP[15:12] | | bands 12..15 |
 | 0x0b | MONNEAR | R | none until the first sweep ends | [11:0] | bit k: result k (0x10 + k) is not a reading: a count of it (for MONLANE, of either of its lane's readings R0 and R1; for MONEDGE, of any of its lane's five readings) ran with mon_ring near a ratio p/q, q <= 12, to the phases' half period (the monitor sweep's ratio check); cleared at a sweep's start |
 | 0x0c | MONRATIO | R | none until the first sweep ends | [15:0] | the reference cycles over the last count's 2^16 samples: 4096 T_mon / (T/2) with the loop locked (T_ref = 8 T) |
+| 0x0d | MONSPAN | RW (refused while a sweep runs) | 0x7f00 | [6:0] first, [14:8] count | a sweep over codes reads codes first + i stride (mod 128), i = 0..count: count + 1 codes (0x7f00: all 128 from 0) |
+| 0x0e | MONSTEP | RW (refused while a sweep runs) | 0x0301 | [6:0] stride | the step from code to code (1: every code; 0 reads one code count + 1 times) |
+| | | | | [9:8] lanes | bit l: the sweep over codes steps lane l (lane 0 first); 0: the pairs only |
+| | | | | [15:12] xsel | which extreme MONX shows: [15] lane, [14:13] 0 the largest step, 1 the largest deviation, 2 the least deviation (3 reads 0), [12] 0 its value, 1 its code |
+| 0x0f | MONCODE | R | none until the first reading of a sweep over codes | [15:0] | the reading handed out (valid while STATUS.code_ready): its code's deviation from the line through the lane's first code, two's complement, in counts of T/131072 (positive: the lane's edge later than the line; 1024 counts a code), saturated to +-32767 |
 | 0x10..0x17 | MONPAIR0..7 | R | none until the first sweep ends | [15:0] | reading k: ones of mon_q over 2^16 samples with a = ph(k), b = ph(k+1 mod 8) |
 | 0x18 | MONLANE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: its lead on r0 = ph((code[6:4] + off) mod 8), the mean of its readings against r0 and r0 + 4, each referred to r0 by the ring's nominal spacing (below: a lane's two references); not taken against MONMEAN. As every XOR reading, the mean of the rising and falling edges' leads |
 | 0x19 | MONLANE1 | R | none until the first sweep ends | [15:0] | lane 1, the same |
 | 0x1a | MONEDGE0 | R | none until the first sweep ends | [15:0] | lane 0 at MONCFG.code: the time by which its rising edge (the edge its samplers take) precedes the mean of the rising edges of r0 and r0 + 4 less T/2: MONLANE0 + SL - (S0 + S4) / 2, saturated to 0..65535, from the high times of the lane, r0 and r0 + 4, each read against mon_mux's park code (below: a lane's sampling edge); the same scale as MONLANE |
 | 0x1b | MONEDGE1 | R | none until the first sweep ends | [15:0] | lane 1, the same |
+| 0x1c | MONCIDX | R | [15] 0, the rest none until a sweep over codes | [6:0] code, [8] lane, [9] near, [15] ready | the reading in MONCODE: its code and lane, near (a count of it ran near a small ratio: the ratio check), ready (= STATUS.code_ready) |
+| 0x1d | MONX | R | none until a sweep over codes has read the lane | [15:0] | the extreme MONSTEP.xsel names: its value (two's complement counts, as MONCODE; a step is the change of deviation from the code read before, the step less stride T/128) or its code ([6:0]) |
 | 0x1f | ID | R | 0x6701 | [15:0] | a constant |
 
 The table's reset values are BAND_ICP of rtl/band_table.svh, index = band, which the phase-domain
@@ -173,6 +183,51 @@ count stopped with mon_clk, three sweeps timed out and the fourth asking the sam
 (mon_stale), are read right (docs/failures/2026-12-22-mon-domain-reset.md and
 2026-12-22-mon-stale-count.md); the model's mon_clk, like mon_ring's, is held low while mon_en is
 low.
+
+## Sweep over codes
+
+A CODES write runs the eight pair readings as a sweep does (MONPAIR0..7, MONMEAN, MONNEAR[7:0];
+MONNEAR[11:8] stay clear and MONLANE, MONEDGE are neither read nor written), then steps each lane
+of MONSTEP.lanes (lane 0 first) through the codes c_i = first + i x stride (mod 128), i = 0..count
+(MONSPAN), each one reading, both ways (the lane on mon_mux's path a against a ring phase, then the
+paths swapped), against the ring phase that the code needs: r(c) = ((c + 8) >> 4) + off (mod 8),
+the segment start nearest c plus MONCFG.off, which a lane of small delay leads by T/4 - T/16 to
+T/4 + T/16 at off = 2 (the middle of the monitor's T/8 to 3T/8). The change of ring phase between
+codes is taken out with the pairs' own readings, read first in the same sweep: ph(k) lies at
+k T/8 + e(k), e(k) = the sum over j < k of (MONPAIRj - MONMEAN). The lane's edge at code c,
+against its place on the ideal line c T/128 (1024 counts a code), is u(c) = r(c) T/8 + e(r) - L(c)
+- c T/128 (L the reading; modulo T); what every code shares (the lane's delay and path, the offset
+common to every reading) drops out of the two figures the sweep gives, in counts of T/131072:
+
+- the deviation dev(c) = u(c) - u(c_0), from the line through the lane's first code (positive: the
+  edge later than the line), handed out for every code in MONCODE;
+- the step error step(c) = u(c) - u(c_prev) between adjacent codes read (the step less stride
+  T/128).
+
+Each lane keeps, in hardware, the step of the largest magnitude, the largest deviation and the least
+(max - min is the spread about the line), each with its code (MONX through MONSTEP.xsel); all three
+are 0 at the lane's first code. No reading is stored beyond the one handed out.
+
+Software drives it so: write MONCFG.off, MONSPAN and MONSTEP (stride, lanes), then CTRL.CODES; for
+each code, poll STATUS until code_ready, read MONCODE and MONCIDX (its code and lane; near set: take
+the reading as none), write CTRL.CODE_ACK; the sweep then reads the next code. It waits for
+CODE_ACK at most 2^17 reference cycles (262 us at 500 MHz) and otherwise ends with mon_err. After
+sweep_done, write MONSTEP.xsel (keeping stride and lanes) and read MONX for each extreme's value and
+code. A sweep over codes takes 2 x (8 + lanes x (count + 1)) counts: with all 128 codes of both
+lanes 528 counts, about 18.85 million reference cycles, 37.7 ms at 500 MHz with mon_ring at
+0.919 GHz (tt): 35701 cycles a count in the logic bench (its 12-code sweep: 1428021 cycles for 40
+counts, software's loop included), against about 183 ms for 128 sweeps that each read the pairs
+and one code of both lanes (128 x 20 counts at the same rate). The reading handed out waits for software: each code adds software's
+time from code_ready to CODE_ACK. In the logic bench (case mon_codes) lane 0 alone at
+0x14..0x1f, then both lanes at 0x76, 0x79, 0x7c, 0x7f, 0x02 (stride 3, past 127), each code with a
+known phase error in the model, read with the monitor case's unequal ring phases (pair 3, ph3 to
+ph4, reads 1054 counts, 2.0 ps, above the mean: lane 0's change of reference at 0x18 crosses it),
+every handed-out deviation read within 8 counts (0.015 ps) of the model's, and each lane's
+extremes at their codes: lane 0's largest step -846 counts (-1.614 ps) at 0x18 (its change of reference), largest deviation +787 (+1.501 ps) at 0x17, least
+-1055 (-2.012 ps) at 0x1b; lane 1's largest step +733 (+1.398 ps) at 0x7c, largest deviation +529
+(+1.009 ps) at 0x02, least -416 (-0.793 ps) at 0x79 (`signoff sim signoff/guphi.toml logic
+--corner tt`, 2026-12-22). Flops: 236 more in guphi_ctrl (Yosys `synth; stat`: 958 against 722),
+138 of them the six extremes with their codes; Yosys's generic cells 6018 against 3822.
 
 A lane's two references. The monitor reads well for a distance between T/8 and 3T/8 (16384 to
 49152). MONCFG.off names the first reference, r0 = (code[6:4] + off) mod 8, which software sets so
