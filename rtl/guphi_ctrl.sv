@@ -7,12 +7,16 @@
 //   fb       the divided clock (ring / 8): the edge counter of gray_cross, whose Gray count
 //            crosses into clk_ref through sync2, and the reference's watchdog (ref_watch), which
 //            sees clk_ref through one bit of clk_ref's 3-bit Gray count.
-//   mon_clk  mon_ring's free-running clock (about 0.6 to 1.35 GHz): only mon_count; its request and
-//            acknowledge are 2-bit Gray counts through sync2, clk_ref's cycles reach it as the
-//            3-bit Gray count, its count crosses as data held by the handshake.
-// Reset: rst_n, asynchronous, active low, at the port. Every register resets synchronously to its
-// own domain's copy of rst_n (sync2 with d = rst_n, no reset of its own: asserted and released two
-// of that domain's edges after the port), so the logic needs no flop with an asynchronous clear;
+//   mon_clk  mon_ring's clock (about 0.6 to 1.35 GHz; it runs only while mon_en is high): only
+//            mon_count; its request and acknowledge are 2-bit Gray counts through sync2, its reset
+//            is the sweep's hold through sync2 and answered by rack through sync2, clk_ref's cycles
+//            reach it as the 3-bit Gray count, its count crosses as data held by the handshake.
+// Reset: rst_n, asynchronous, active low, at the port. Every register of clk_ref and fb resets
+// synchronously to its own domain's copy of rst_n (sync2 with d = rst_n, no reset of its own:
+// asserted and released two of that domain's edges after the port), so the logic needs no flop with
+// an asynchronous clear; mon_clk does not run while the logic is in reset or idle (mon_en low), so
+// mon_count's domain takes its reset from the sweep instead, at the start of each sweep with mon_clk
+// running (mon_sweep's hold, mon_count's header);
 // every output is forced to its reset value by rst_n itself (the end of this module), so the
 // analog side sees known settings while rst_n is low, whether or not clk_ref runs. The registers
 // take their reset from two edges of their clock while rst_n is low: rst_n stays low for at least
@@ -71,14 +75,14 @@ module guphi_ctrl
     output logic [15:0] reg_rdata
 );
   // ---- resets, one a domain
-  logic rst_ref_n, rst_fb_n, rst_mon_n;
+  // (mon_clk's domain: the sweep's hold, below)
+  logic rst_ref_n, rst_fb_n;
   sync2 #(.RST(0)) u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .d(rst_n), .q(rst_ref_n));
   // fb runs only while the ring does (its bias is off while en is low), so the fb domain takes its
   // reset from fb's own edges in the power-up wait too: held while startup_seq's fb_hold is high
   // (in reset and through the wait's first FB_HOLD_CYCLES; guphi_pkg)
   logic fb_hold, watch_ok;
   sync2 #(.RST(0)) u_rst_fb  (.clk(fb),      .rst_n(rst_n), .d(rst_n & ~fb_hold), .q(rst_fb_n));
-  sync2 #(.RST(0)) u_rst_mon (.clk(mon_clk), .rst_n(rst_n), .d(rst_n), .q(rst_mon_n));
 
   // ---- clk_ref's cycles as a 3-bit Gray count (000 001 011 010 110 111 101 100): mon_count's
   // reference count, and bit 0 (a change every second cycle) for the watchdog
@@ -130,6 +134,11 @@ module guphi_ctrl
   logic [6:0] mon_code;
   logic [2:0] mon_off;
   logic mon_force;
+  logic codes, code_ack;
+  logic [6:0] code_first, code_last_n, code_stride, mon_ovr_code;
+  logic [1:0] code_lanes;
+  logic [3:0] xsel;
+  logic [15:0] mon_cdev, mon_cidx, mon_xval;
   logic [63:0] table_icp;
   logic [2:0] seq_state;
   logic search_start, search_busy, search_done, search_fail, lock_en;
@@ -173,6 +182,9 @@ module guphi_ctrl
       .mon_mean   (mon_mean),
       .mon_near   (mon_near),
       .mon_ratio  (mon_ratio),
+      .mon_cdev   (mon_cdev),
+      .mon_cidx   (mon_cidx),
+      .mon_xval   (mon_xval),
       .restart    (restart),
       .sweep      (sweep),
       .lol_clr    (lol_clr),
@@ -184,6 +196,13 @@ module guphi_ctrl
       .mon_code   (mon_code),
       .mon_off    (mon_off),
       .mon_force  (mon_force),
+      .codes      (codes),
+      .code_ack   (code_ack),
+      .code_first (code_first),
+      .code_last_n(code_last_n),
+      .code_stride(code_stride),
+      .code_lanes (code_lanes),
+      .xsel       (xsel),
       .table_icp  (table_icp)
   );
 
@@ -269,6 +288,7 @@ module guphi_ctrl
 
   // ---- monitor
   logic [1:0] req, ack;
+  logic mon_hold, mon_rack;
   logic l0_ovr, l1_ovr;
   logic [MON_SAMPLES_LOG2:0] ones;
   logic [MON_REF_W-1:0] refs;
@@ -277,18 +297,31 @@ module guphi_ctrl
       .clk      (clk_ref),
       .rst_n    (rst_ref_n),
       .start    (sweep),
+      .start_codes(codes),
+      .code_ack (code_ack),
+      .code_first(code_first),
+      .code_last_n(code_last_n),
+      .code_stride(code_stride),
+      .code_lanes(code_lanes),
+      .xsel     (xsel),
       .lane_code(mon_code),
       .ref_off  (mon_off),
       .force_en (mon_force),
       .ack      (ack),
+      .rack     (mon_rack),
       .ones     (ones),
       .refs     (refs),
       .req      (req),
+      .hold     (mon_hold),
       .mon_sa   (mon_sa_r),
       .mon_sb   (mon_sb_r),
       .mon_en   (mon_en_r),
       .l0_ovr   (l0_ovr),
       .l1_ovr   (l1_ovr),
+      .ovr_code (mon_ovr_code),
+      .cdev     (mon_cdev),
+      .cidx     (mon_cidx),
+      .xval     (mon_xval),
       .res      (mon_res),
       .mean     (mon_mean),
       .near     (mon_near),
@@ -300,19 +333,21 @@ module guphi_ctrl
 
   mon_count u_count (
       .mon_clk (mon_clk),
-      .rst_n   (rst_mon_n),
+      .hold    (mon_hold),
       .req     (req),
       .mon_q   (mon_q),
       .ref_gray(ref_gray),
       .ack    (ack),
+      .rack   (mon_rack),
       .ones   (ones),
       .refs   (refs)
   );
 
-  // ---- lanes: mission-mode codes, or the sweep's code while it reads that lane
+  // ---- lanes: mission-mode codes, or the sweep's code while it reads that lane (MONCFG.code, or
+  // in a sweep over codes the code it reads)
   logic [6:0] code0, code1;
-  assign code0 = l0_ovr ? mon_code : lane0_code;
-  assign code1 = l1_ovr ? mon_code : lane1_code;
+  assign code0 = l0_ovr ? mon_ovr_code : lane0_code;
+  assign code1 = l1_ovr ? mon_ovr_code : lane1_code;
 
   always_ff @(posedge clk_ref) begin
     if (!rst_ref_n) begin
