@@ -2,9 +2,10 @@
 # that no transistor corner bears on.
 #
 # What runs: Icarus 13 (iverilog -g2012, vvp) on benches/logic/tb_reset.sv with every rtl/*.sv. The
-# testbench has two cases, each on its own guphi_ctrl with the inputs at valid levels: all three
-# clocks running from the start, rst_n low from 3 to 43 ns, each of the 15 output ports checked for
-# x or z bits in reset (40 ns) and 100 reference cycles after it (243 ns); and clk_ref (fb and
+# testbench has two cases, each on its own guphi_ctrl with the inputs at valid levels: clk_ref
+# running from the start (fb only while en is high, mon_clk only while mon_en is, as the circuit
+# gives them), rst_n low from 3 to 43 ns, each of the 15 output ports checked for x or z bits in
+# reset (40 ns) and 100 and 200 reference cycles after it (243, 443 ns); and clk_ref (fb and
 # mon_clk too) stopped through the start of the reset, checked in reset with no clock yet run (40
 # ns: the outputs as rst_n forces them) and after the clocks start and the reset ends (270 ns). Its
 # header has the detail. On the logic of 5401e67 (every output a register with an asynchronous

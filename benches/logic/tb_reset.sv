@@ -2,14 +2,19 @@
 // Time in ps. Two cases, each on its own guphi_ctrl, every flop of both starting unknown; the
 // inputs sit at valid levels (lane codes 0x15 and 0x6a, mon_q 0, the register port idle at
 // address 0).
-//   clocks running (dut): all three clocks run from the start: clk_ref at 500 MHz, fb at 500 MHz
-//     (a quarter period after it), mon_clk at 0.9191 GHz (mon_ring at tt). rst_n is high at first,
-//     low from 3 ns to 43 ns (an asynchronous reset with the clocks running), then high. Checked
-//     at 40 ns (in reset) and at 243 ns (100 reference cycles after the release, the start-up
-//     sequence running).
+//   clocks running (dut): clk_ref runs from the start at 500 MHz; fb at 500 MHz (a quarter period
+//     after it) while en is high, held low while it is low (the ring stopped, as the logic bench's
+//     model has it, so the fb domain takes its reset in the power-up wait); mon_clk at 0.9191 GHz
+//     (mon_ring at tt) while mon_en is high, held low while it is low, as mon_ring gives it (so
+//     the monitor's domain sees no reset edge). rst_n is high at first, low from 3 ns to 43 ns
+//     (an asynchronous reset with clk_ref running), then high. Checked
+//     at 40 ns (in reset), at 243 ns (100 reference cycles after the release, the start-up
+//     sequence running) and at 443 ns (200 cycles after it: the watchdog, held in reset through
+//     the wait's first 160 cycles, released and its flag taken from cycle 168).
 //   clk_ref stopped through reset (dut_s): rst_n_s low from 3 ns; clk_ref_s, fb_s and mon_clk_s
-//     stopped (low) from the start, so that no register has taken its reset: checked at 40 ns, in
-//     reset with every clock still stopped (the outputs forced by rst_n itself). The clocks then
+//     stopped (low) from the start (mon_clk_s then runs only while mon_en_s is high), so that no
+//     register has taken its reset: checked at 40 ns, in reset with every clock still stopped
+//     (the outputs forced by rst_n itself). The clocks then
 //     start at 50 ns as in the first case, rst_n_s stays low for 10 more reference cycles (the
 //     registers take their reset) and rises at 70 ns; checked again at 270 ns.
 // Prints `unknown: PORT at WHEN = VALUE` for each port with an unknown bit at a check, then
@@ -53,14 +58,15 @@ module tb_reset;
   // the second case's clocks: stopped (low) until run_s, then as the first case's
   always #1000 if (run_s) clk_ref_s = ~clk_ref_s;
   always #1000 if (run_s) fb_s = ~fb_s;
-  always #544 if (run_s) mon_clk_s = ~mon_clk_s;
+  always #544 mon_clk_s = (run_s && mon_en_s) ? ~mon_clk_s : 1'b0;
 
   always #1000 clk_ref = ~clk_ref;
   initial begin
     #500;
-    forever #1000 fb = ~fb;
+    forever #1000 fb = en ? ~fb : 1'b0;  // the ring runs once en is high (the logic bench's model)
   end
-  always #544 mon_clk = ~mon_clk;  // 1088 ps: 0.9191 GHz
+  // mon_clk as mon_ring gives it: running only while mon_en is high (en low holds sclk low)
+  always #544 mon_clk = mon_en ? ~mon_clk : 1'b0;  // 1088 ps: 0.9191 GHz
 
   bit bad [15];
 
@@ -120,7 +126,7 @@ module tb_reset;
     #37000 look("40 ns (in reset)");
     #3000 rst_n = 1'b1;
     #200000 look("243 ns (after reset)");
-    #30000;
+    #200000 look("443 ns (200 cycles after the release: the watchdog's flag taken)");
     n = 0;
     for (int i = 0; i < 15; i++) n += bad[i];
     $display("checked_outputs = 15");
