@@ -146,6 +146,15 @@ flow: ## guphi_ctrl through the kit's stock OpenROAD flow and DRC deck (the benc
 	@test -n "$$FLOW_HOME" || { echo "error: FLOW_HOME is not set"; exit 1; }
 	signoff sim $(CONFIG) flow --out $(BUILD)/signoff/flow
 
+# The routed block's floorplan picture (cells by kind, power grid, ports) from the flow's final DEF,
+# FLOW_DEF (make flow's unless given), titled with FLOW_RUN: the run the DEF is from (commit, date).
+FLOW_DEF ?= $(BUILD)/flow/results/asap7/guphi_ctrl/base/6_final.def
+.PHONY: flow-plot
+flow-plot: venv ## docs/plots/flow_routed.png from FLOW_DEF (the flow's 6_final.def), naming FLOW_RUN (its commit, date)
+	@test -n "$$FLOW_HOME" || { echo "error: FLOW_HOME is not set"; exit 1; }
+	@test -n "$(FLOW_RUN)" || { echo "error: set FLOW_RUN (the run FLOW_DEF is from: commit, date)"; exit 1; }
+	$(PY) tools/plot_flow.py $(FLOW_DEF) docs/plots/flow_routed.png "$(FLOW_RUN)"
+
 # The routed logic's timing fault (not one of the specification's four: signoff/guphi.toml's
 # [[fault]] entries hold those): mon_count's count of ones as one 17-bit counter without its
 # registered carries (tests/faults/mon_count_unpipelined.patch, a deliberate test bug), on a copy of
@@ -176,8 +185,9 @@ test-measure: ## the measurement code's own tests
 	tclsh tests/all.tcl
 	tclsh benches/vc_pre_check.tcl -selftest 1
 
-test-model: venv ## the phase-domain model's own tests (closed forms, garbled input)
+test-model: venv ## the phase-domain model's and the flow plot's own tests (closed forms, known answers, garbled input)
 	$(PY) -m unittest discover -s tests -p 'model_test.py'
+	$(PY) -m unittest discover -s tests -p 'plot_flow_test.py'
 
 pending: ## print the pending list
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
