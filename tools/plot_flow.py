@@ -630,11 +630,21 @@ def draw(def_path, png, run, d, macros, kinds, s):
         if i % 20 == 0:
             ax.text(cx0 - 0.1, ry / dbu + 0.135, f"{name} {orient}", fontsize=3.6, ha="right",
                     va="center", color="#404040", zorder=7)
-    # M5 stripes named at the top
-    for net, layer, width, shape, pts in d.swires:
-        if shape == "STRIPE" and width / dbu >= 0.05 and pts[0][0] == pts[-1][0]:
-            ax.text(pts[0][0] / dbu, max(p[1] for p in pts) / dbu + 0.15, f"{net}\n{layer}",
-                    fontsize=3.6, ha="center", va="bottom", color="#6a5000", zorder=7)
+    # the vertical stripes named at the top, one label a group less than 1 um wide (a VSS/VDD
+    # pair sits 0.29 um apart), the nets in x order
+    stripes = sorted((pts[0][0] / dbu, max(p[1] for p in pts) / dbu, net, layer)
+                     for net, layer, width, shape, pts in d.swires
+                     if shape == "STRIPE" and width / dbu >= 0.05 and pts[0][0] == pts[-1][0])
+    groups = []
+    for st in stripes:
+        if groups and st[0] - groups[-1][-1][0] < 1.0 and st[3] == groups[-1][-1][3]:
+            groups[-1].append(st)
+        else:
+            groups.append([st])
+    for g in groups:
+        ax.text(sum(t[0] for t in g) / len(g), max(t[1] for t in g) + 0.15,
+                "/".join(t[2] for t in g) + "\n" + g[0][3], fontsize=4.3, ha="center",
+                va="bottom", color="#6a5000", zorder=7)
     # ports: markers on the edge, names spread along each side with leader lines
     sig = [p for p in d.pins if p["x"] is not None and p["use"] not in ("POWER", "GROUND")]
     sides = defaultdict(list)
