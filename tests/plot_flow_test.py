@@ -105,6 +105,22 @@ class Drawing(unittest.TestCase):
             self.assertLess(os.path.getsize(png), 300_000)
 
 
+    def test_no_grid_no_ports(self):
+        # a block with no PINS and no SPECIALNETS still draws, and says so
+        with open(DEF) as fh:
+            text = fh.read()
+        a, b = text.index("PINS 4"), text.index("NETS 5")
+        with tempfile.TemporaryDirectory() as tmp:
+            bare = variant(tmp, text, text[a:b], "")
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                rc = plot_flow.main([bare, os.path.join(tmp, "bare.png"), "run", "--lef", LEF])
+            self.assertEqual(rc, 0)
+            self.assertIn("grid: none", out.getvalue())
+            self.assertIn("ports: none", out.getvalue())
+            self.assertIn("utilisation 25.71 %", out.getvalue())
+
+
 class BadInput(unittest.TestCase):
     @classmethod
     def setUpClass(cls):

@@ -788,11 +788,11 @@ def main(argv=None):
     print(f"plot_flow: utilisation {100 * s['util']:.2f} % ({s['cell_area']:.2f} um2 of cells but "
           f"fillers and decaps, in {s['row_area']:.2f} um2 of rows)")
     layers = Counter((n, l, sh) for n, l, w, sh, _ in d.swires if w > 0)
-    print("plot_flow: grid: " + ", ".join(f"{n} {l} {sh.lower() or 'wire'} {c}"
-                                          for (n, l, sh), c in sorted(layers.items())))
+    print("plot_flow: grid: " + (", ".join(f"{n} {l} {sh.lower() or 'wire'} {c}"
+                                           for (n, l, sh), c in sorted(layers.items())) or "none"))
     vias = Counter("+".join(via_layers(d, v)) for _, v, *_r in d.svias)
-    print("plot_flow: grid vias: " + ", ".join(f"{k} {c}" for k, c in sorted(vias.items())))
-    print("plot_flow: ports: " + ", ".join(f"{k} {len(v)}" for k, v in sorted(sides.items())))
+    print("plot_flow: grid vias: " + (", ".join(f"{k} {c}" for k, c in sorted(vias.items())) or "none"))
+    print("plot_flow: ports: " + (", ".join(f"{k} {len(v)}" for k, v in sorted(sides.items())) or "none"))
     print(f"plot_flow: wrote {a.png}")
     return 0
 
