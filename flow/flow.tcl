@@ -145,10 +145,18 @@ export POST_FINAL_REPORT_TCL = @ROOT@/flow/final_corners.tcl
 # AOI211x1 (8 instances in run 3 of 2026-12-21): a V1 landing of the router's on its output pin
 # left an M1 corner 22.8 nm from the corner of its pin C (M1.S.2, 25 nm; the technology LEF gives
 # M1 18 nm); synthesis maps that logic to other cells (525.3 um2 of cells against 525.6, run 4).
+# The kit's cells whose own layout the deck marks (each placed alone, r0 and mirrored, 2026-12-21):
+# every rising-edge flop (DFFHQNx1 to x3; DFFHQx4 above), the flop with an asynchronous clear and
+# set (DFFASRHQNx1), the high latches (DHL) and the tie cells; so the logic's registers are the
+# falling-edge DFFLQNx1 (on an inverted clock where the design's edge is the rising one), it resets
+# synchronously, and it makes its constants itself (rtl/guphi_ctrl.sv). AO31x2 (2 instances in the
+# run of 2026-12-22 on those cells): a V1 landing of the router's on a pin 0.54 um into the cell
+# left an M1 corner too near (M1.S.6, and one marker of the same shape whose rule name the report
+# leaves blank), the two markers at the top level; synthesis maps that logic to other cells.
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
     AND3x1_ASAP7* OR3x1_ASAP7* OAI21x1_ASAP7* AOI21x1_ASAP7* AO211x2_ASAP7* \
     DFFHQx4_ASAP7* DFFLQx4_ASAP7* AOI211x1_ASAP7* \
-    DFFHQN*_ASAP7* DFFASRHQN*_ASAP7* DHL*_ASAP7* TIEHI*_ASAP7* TIELO*_ASAP7*
+    DFFHQN*_ASAP7* DFFASRHQN*_ASAP7* DHL*_ASAP7* TIEHI*_ASAP7* TIELO*_ASAP7* AO31x2_ASAP7*
 # The technology LEF: the platform's with a V1 spacing table added (tech_lef_text in
 # flow/flow.tcl), written by the script into build/flow; the platform's config.mk sets TECH_LEF
 # with `=`, hence override.
