@@ -15,7 +15,8 @@
 #   (the SDC read again once the tree is built, then repair and legalisation); HOLD_SLACK_MARGIN;
 #   OR_SEED fixed; NUM_CORES 3; flow/post_fill.tcl as the hook after fill (POST_DENSITY_FILL_TCL);
 #   flow/final_corners.tcl as POST_FINAL_REPORT_TCL (each corner's worst slack, 6_corners.rpt);
-#   DONT_USE_CELLS (the platform's and eight more), TECH_LEF (the platform's with a V1 spacing
+#   DONT_USE_CELLS (the platform's, the kit's cells the deck marks in their own layout, and cells
+#   at whose pins the router's landings drew markers), TECH_LEF (the platform's with a V1 spacing
 #   table, written by this script: tech_lef_text), flow/pdn.tcl as PDN_TCL, flow/make_tracks.tcl
 #   as MAKE_TRACKS and MAX_ROUTING_LAYER M5 (each against markers of the deck, their reasons in
 #   their headers); CORE_UTILIZATION 55 and PLACE_DENSITY 0.63 (the deck's fill against routing);
