@@ -159,10 +159,10 @@ flow-plot: venv ## docs/plots/flow_routed.png from FLOW_DEF (the flow's 6_final.
 # [[fault]] entries hold those): mon_count's count of ones as one 17-bit counter without its
 # registered carries (tests/faults/mon_count_unpipelined.patch, a deliberate test bug), on a copy of
 # the project's tracked files in build/fault_flow_setup, through the flow from RTL; the bench's
-# flow_setup row must read missed (its result: the row fault_flow_setup of signoff/pending). About
-# 25 CPU minutes, 20 of wall on a machine with cores to spare.
+# flow_setup row must read missed (its recorded result: docs/datasheet.md, Planted faults). About
+# 60 CPU minutes on the logic with the sweep over codes (59e27d9, 2026-12-22), 42 of wall.
 FAULT_COPY = $(BUILD)/fault_flow_setup/guphi
-fault-flow-setup: ## the flow's setup fault (mon_count_unpipelined) on a copy from RTL: flow_setup must read missed (about 25 CPU minutes; not in CI)
+fault-flow-setup: ## the flow's setup fault (mon_count_unpipelined) on a copy from RTL: flow_setup must read missed (about 60 CPU minutes; not in CI)
 	$(call need,signoff)
 	$(call need,openroad)
 	@test -n "$$FLOW_HOME" || { echo "error: FLOW_HOME is not set"; exit 1; }

@@ -276,18 +276,8 @@ fastest ring at ff over 8), mon_clk at 1.343 GHz (mon_ring at ff); the crossings
 set_max_delay -ignore_clock_latency with their hold checks dropped, as the RTL synchronises them;
 port budgets about the clock's mean arrival at the registers; vc_pre's load from the 84 gate fins it
 drives; mon_q's window from the transistors (mon_flop's hold latch: -max 158 ps after the rise, -min
-0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md, docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): AND3x1, OR3x1, OAI21x1, AOI21x1, AOI211x1, AO211x2, DFFHQx4 and DFFLQx4 not used, a power grid of one-cut vias stopping at M5 with the rails' V1 cuts 1.08 um apart, a V1 spacing table in the flow's own copy of the technology LEF (27 nm between diagonal cuts, the deck's V1.S.4), one M4 track a cell row and every other M5 track, signals up to M5, pin access computed once, 55 % core utilisation and a placement density of 0.63. The CI run of 9a31a10 (2026-12-22, `signoff run`, the flow bench from RTL): 4868 cells in the
-flow's synthesis (602 um2; 635 um2 placed at 59 % utilisation), 715 flip-flops; worst setup slack
-105.36 ps (slow; 238.34 fast; 35 ps at slow before the sweep's reading was registered, rtl/mon_sweep.sv),
-worst hold slack 17.16 ps (fast; 35.14 slow); 0 detailed-route violations; **24 DRC markers, all
-inside the kit's own cells** (DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4, DFFHQNx2 2, each cell's
-variants; every rising-edge flop of the kit is marked when placed alone, and DFFASRHQNx1, with
-TIEHIx1 on its unused set, is the kit's only flop with the asynchronous clear that rst_n needs:
-signoff/pending, flow_drc); none at the top level (2 in the CI run of fd12e4b, 10 in the router's own
-vias before the spacing table and AOI211x1's removal); 25.2 CPU minutes, 17.0 of wall (35.9 in the
-CI run of fd12e4b, 53.3 in that of 167379f), against an aim of 20 that the deck alone nearly fills.
-docs/plots/flow_routed.png
-(tools/plot_flow.py, from the GDS of the CI run of 9a31a10) shows the routed block, 37.1 um square.
+0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md, docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): the kit's cells whose own layout the deck marks are not used (every rising-edge flop, the flop with an asynchronous clear and set, DHL, the tie cells, ICG and the small scan flops), so every register is the falling-edge DFFLQNx1, on an inverted clock where the design's edge is the rising one (the band and pump-code registers on clk_ref's falling edge itself, whose clock pins the SDC's budgets refer to), the logic resets synchronously and makes its own constants; the flow bench fails if the synthesised or the routed netlist holds one of those cells. AND3x1, OR3x1, OAI21x1, AOI21x1, AOI211x1, AO211x2, AO31x2, DFFHQx4 and DFFLQx4 are not used either (markers at the router's pin landings, or of their own), a power grid of one-cut vias stopping at M5 with the rails' V1 cuts 1.08 um apart, a V1 spacing table in the flow's own copy of the technology LEF (27 nm between diagonal cuts, the deck's V1.S.4), one M4 track a cell row and every other M5 track, signals up to M5, pin access computed once, 55 % core utilisation and a placement density of 0.63. The run of 59e27d9 by hand (2026-12-22, `signoff sim signoff/guphi.toml flow`, from RTL, the logic with the sweep over codes): 7780 cells in the flow's synthesis, 960 flip-flops (none marked; 8641 cells routed), 974 um2 placed at 60 % utilisation; worst setup slack 9.18 ps (slow; 198.79 fast), worst hold slack 23.22 ps (fast; 35.81 slow); 0 detailed-route violations (eight passes); **0 DRC markers** (24 in the CI run of 9a31a10, all inside the kit's rising-edge flops, its asynchronous-clear flop and its tie cells; 4 at the top level in a run of 2026-12-22 before AO31x2 was left out); 71.7 CPU minutes (detailed route 35.3, the deck 29.2), against an aim of 20. The code sweep's two longest paths were then registered (rtl/mon_sweep.sv: a run of 6ad43e9 read -16.46 ps at slow on the hand-out's step path). The CI run's figures: the README.
+docs/plots/flow_routed.png (tools/plot_flow.py, `make flow-plot`) shows the routed block: the die and core outlines, the rows, the cells by kind (flip-flops, the clock tree and the registers' clock inverters, hold, repair and port buffers, logic, taps, decaps, fillers), the M1/M2 rails and M5 stripes with their vias in an inset, and the signal ports by side; its title gives the die's size and the utilisation, its footer the run it is drawn from.
 
 ## Mismatch (benches `ring_mc` and `pi_mc`, schematic)
 
@@ -487,8 +477,8 @@ any of them.
 | cp_pmos_diode_half | the pump's PMOS diode stack at nfin 8, half its 16 (cells/cp.sch): the up current doubles | bw_high (model) | bw_max_mhz 16.90 / 16.80 / 17.91 MHz, against 15 |
 | lock_detect_unsigned | lock_detect's drift taken unsigned, clamped at 0 (rtl/lock_detect.sv) | logic | 5 of 255 checks fail |
 | band_search_tol_inclusive | band_search's calibration tolerance taken inclusive, `>=` for `>` (rtl/band_search.sv): a band 5 counts from 64 reads as a failed calibration | logic | 2 of 255 checks fail, search_tol_in_fast (count 69) and search_tol_in_slow (count 59), each "fail 1, want 0" (2026-12-21, `signoff sim signoff/guphi.toml logic` on a patched copy) |
-| m2_sliver (built, not in the check) | a 10 nm M2 sliver after routing, through the flow's post-fill hook | flow_drc | drc_violations 100 -> 101 (M2.W.1), route_violations 0 (2026-12-20, a copy); not an entry while flow_drc fails without it |
-| mon_count_unpipelined | mon_count's count of ones as one 17-bit counter from q_n, without its registered stage and carries (rtl/mon_count.sv) | flow_setup | setup_slack_ps -516.13 at slow, -46.69 at fast; the logic bench passes it (2026-12-21, a patched copy); an entry since 2026-12-22: its rerun is the whole flow from RTL (17 minutes of wall, 25.2 CPU minutes in the CI run of 9a31a10) |
+| m2_sliver | a 10 nm M2 sliver on a net of its own after routing, through the flow's post-fill hook (flow/post_fill.tcl) | flow_drc | an entry since 2026-12-22, once flow_drc passes without it: on the copy of the project and its build only fill, the final report, the GDS and the deck run again; drc_violations 100 -> 101 (M2.W.1), route_violations 0 on the build of 2026-12-20 (a copy); the CI run's figure: the README |
+| mon_count_unpipelined (not an entry) | mon_count's count of ones as one 17-bit counter from q_n, without its registered stage and carries (rtl/mon_count.sv) | flow_setup | no part of the specification's four (the layout's fault takes its place in the check): `make fault-flow-setup` on a copy of the tree of 59e27d9 (2026-12-22 03:55-04:37 UTC, the flow from RTL): setup_slack_ps -497.51 at slow, -36.65 at fast; hold, route and DRC met; 59.7 CPU minutes; the logic bench passes it |
 
 ## Margins with the wire load doubled
 
@@ -542,14 +532,14 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (
   (0.970 / 1.380 / 0.854 ps; 8 % of margin at ss, under 10 %, no failure note yet); the count's own
   error at ratios of q >= 13 (monitor_ring_ratio) and the near-ratio zones with no trim
   (monitor_near_trim) stay.
-- **flow_drc**: 24 markers of the kit's deck on the routed logic in the CI run of 9a31a10, all inside
-  the kit's own cells (DFFASRHQNx1 8, TIEHIx1 10, DFFHQNx1 4, DFFHQNx2 2), none at the top level (2
-  in the CI run of fd12e4b); the flow takes 25.2 CPU minutes against an aim of 20.
-- **The layout fault** (an M2 sliver after routing) is built and shown by hand, but is not a
-  `[[fault]]` entry while flow_drc fails without it, which it does while the logic keeps rst_n's
-  asynchronous reset on the kit's one asynchronous flop: the faults check holds two faults in
-  circuits and two in the logic, none in the layout (the flow's setup fault is an entry since
-  2026-12-22).
+- **The flow's CPU**: 71.7 CPU minutes from RTL on the logic with the sweep over codes (run of
+  59e27d9 by hand: detailed route 35.3, the deck 29.2), against an aim of 20; the deck alone is
+  over it (flow_cpu). flow_drc now passes (0 markers: the logic on the kit's clean cells), so the
+  layout's fault is a `[[fault]]` entry, and the faults check holds two faults in circuits, two in
+  the logic and one in the layout.
+- **The oscillator gain's local slope** (model_kvco_local_slope): with each band's largest and least
+  local slope over the span where it is used, in place of the secant, bw_min reads 5.849 MHz at ss
+  (missed) in runs by hand on a branch not merged; a design change is needed first.
 - **The loop's window**: it starts 4 reference cycles after the step, before the step has settled;
   freq_err_ppm reads the step's tail, beside the model's prediction of it (signoff/pending,
   loop_window_settled).
