@@ -475,8 +475,8 @@ any of them.
 |---|---|---|---|
 | lpf_r1_halved | R1 of the loop filter 3 kohm x rscale, half its 6 kohm (cells/lpf.sch) | bw_low (model) | bw_min_mhz 4.490 / 4.504 / 4.408 MHz at tt / ss / ff, against 6 (`signoff sim ... model` on a patched copy) |
 | cp_pmos_diode_half | the pump's PMOS diode stack at nfin 8, half its 16 (cells/cp.sch): the up current doubles | bw_high (model) | bw_max_mhz 16.90 / 16.80 / 17.91 MHz, against 15 |
-| lock_detect_unsigned | lock_detect's drift taken unsigned, clamped at 0 (rtl/lock_detect.sv) | logic | 5 of 255 checks fail |
-| band_search_tol_inclusive | band_search's calibration tolerance taken inclusive, `>=` for `>` (rtl/band_search.sv): a band 5 counts from 64 reads as a failed calibration | logic | 2 of 255 checks fail, search_tol_in_fast (count 69) and search_tol_in_slow (count 59), each "fail 1, want 0" (2026-12-21, `signoff sim signoff/guphi.toml logic` on a patched copy) |
+| lock_detect_unsigned | lock_detect's drift taken unsigned, clamped at 0 (rtl/lock_detect.sv) | logic | 5 of 606 checks fail (detect_slip -3, slip 4 and its relock, fb_stop, fail_high; a patched copy of 557c03d, 2026-12-22) |
+| band_search_tol_inclusive | band_search's calibration tolerance taken inclusive, `>=` for `>` (rtl/band_search.sv): a band 5 counts from 64 reads as a failed calibration | logic | 2 of 606 checks fail, search_tol_in_fast (count 69) and search_tol_in_slow (count 59), each "fail 1, want 0" (`signoff sim signoff/guphi.toml logic` on a patched copy of 557c03d, 2026-12-22) |
 | m2_sliver | a 10 nm M2 sliver on a net of its own after routing, through the flow's post-fill hook (flow/post_fill.tcl) | flow_drc | an entry since 2026-12-22, once flow_drc passes without it: on the copy of the project and its build only fill, the final report, the GDS and the deck run again; drc_violations 100 -> 101 (M2.W.1), route_violations 0 on the build of 2026-12-20 (a copy); the CI run's figure: the README |
 | mon_count_unpipelined (not an entry) | mon_count's count of ones as one 17-bit counter from q_n, without its registered stage and carries (rtl/mon_count.sv) | flow_setup | no part of the specification's four (the layout's fault takes its place in the check): `make fault-flow-setup` on a copy of the tree of 59e27d9 (2026-12-22 03:55-04:37 UTC, the flow from RTL): setup_slack_ps -497.51 at slow, -36.65 at fast; hold, route and DRC met; 59.7 CPU minutes; the logic bench passes it |
 
