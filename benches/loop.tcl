@@ -224,7 +224,7 @@ set dvc        0.006
 # the oscillator gain that places the first open-loop pair (run 2): the pairs' own slopes were 3.56,
 # 3.60 and 3.49 GHz/V at tt, ss, ff in the CI run of 2bf8d32 (2026-12-20)
 set kvco_guess 3.5e9
-set nsettle    4
+set nsettle    24
 set nlock      40
 set lane0_code 45
 set lane1_code 45
