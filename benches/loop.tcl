@@ -117,10 +117,24 @@
 #    point with those held), and the reference's first edge placed PHI0 ahead of fb's next edge at
 #    vc* (fb's cycle in progress at T2 finished at 8 fref). The loop starts locked in frequency, PHI0
 #    from where fb sat, and settles to its own static phase error E; the step it pulls in is step_ps
-#    less E. PHI0 is small (about 3.5 ps pulled in at every corner), so that the loop's slow real pole
-#    (156, 220 and 95 ns at tt, ss, ff; the filter's zero) leaves under about 30 ppm of drift in the
-#    window: the window's 40 cycles cannot wait for it (cost). NSETTLE cycles, then NLOCK of locked
-#    window, in one run (run_span: a stop is carried on from where it was).
+#    less E (7.1, -3.5 and 6.6 ps at tt, ss, ff in the CI run of 2026-12-22). NSETTLE = 24 reference
+#    cycles (48 ns) for the step to settle, then NLOCK = 40 of locked window, in one run (run_span: a
+#    stop is carried on from where it was). The loop's poles (model/step.py's loop with the CI run's
+#    Kvco and Icp, the filter as drawn times rscale and cscale): a fast pair, -45.9 +- 43.8j per us
+#    at tt (tau 21.8 ns), -34.9 +- 51.5j at ss (28.7 ns), two real poles at -70.2 and -55.9 per us at
+#    ff (14.2, 17.9 ns), and the slow real pole of the filter's zero, 157, 220 and 98 ns. The fast
+#    pair carries the step's drift: with the window from cycle 4 (NSETTLE = 4, until 2026-12-22),
+#    in the CI run of 00ff146 (2026-12-22) the change of fb - ref over the window's first 20 cycles
+#    (lock.csv's err_ps, end to end) read 165.8 / -92.6 / 154.5 ppm at tt / ss / ff and over its
+#    last 20 12.4 / 7.2 / 22.7 ppm, so freq_err_ppm, 87.6 / 41.5 / 84.7 ppm (the model 92.4 / 44.1
+#    / 86.7), read the step's tail, not the locked loop. The model on that run's step and blocks
+#    predicts, over a window after NSETTLE cycles, 10.7 / -0.5 / 19.9 ppm at NSETTLE 20, 0.7 / 4.4 /
+#    10.6 at 24, -4.9 / 6.6 / 4.1 at 28 (tt / ss / ff; the tail beyond 24 is mostly the slow pole,
+#    of the other sign at tt and ss, which cycles more cannot wait out: several hundred ns of the whole
+#    deck). 24 takes every corner under about 11 ppm for 40 ns more of closed loop (140.8 simulated
+#    ns against 100.8: about +40 % of the bench's CPU). The window is then the step's settled part,
+#    as the specification's loop asks ("run until that has settled"); LOOP_NSETTLE keeps the knob
+#    for a trial.
 # Every run: trap, maximum step TMAX of the corner, chgtol = 1e-16 (the charge floor of the
 # truncation-error test; at the default a 5 ps step runs fixed and moved the ring's frequency by
 # -750 ppm: docs/failures/2026-12-19-loop-timestep-chgtol.md). Runs from rest that stop short are
@@ -130,7 +144,7 @@
 #   freq_err_ppm = |f(ph0) / (8 fref) - 1| x 1e6, f(ph0) the mean frequency of ph0 from its rising
 #                  crossings of vdd/2 over the window; freq_signed_ppm the same with its sign, and
 #                  beside it freq_model_ppm, what the phase-domain model (model/step.py) predicts
-#                  there from the step (the slow pole's drift), and drift_ps / drift_model_ps, the
+#                  there from the step (the step's tail left in that window), and drift_ps / drift_model_ps, the
 #                  drift of fb - ref over the window, measured (a straight line) and predicted;
 #   spur_dbc     = the larger reference sideband at f0 +- fref against the carrier, from the
 #                  spectrum of v(ph0) over the window (measure::spur_bound: the edges' quadratic
@@ -165,7 +179,7 @@
 # It also writes lock.csv (t_ns, vc, f_ghz, err_ps: per reference cycle) and step_compare.csv.
 #
 # Design-aid knobs (never set by signoff; the bench says so when one is set): LOOP_NSETTLE and
-# LOOP_NLOCK shorten a trial run; LOOP_TMAX sets the maximum step (s) in place of the corner's;
+# LOOP_NLOCK shorten or lengthen a trial run (the model's drift is printed for the window they give); LOOP_TMAX sets the maximum step (s) in place of the corner's;
 # LOOP_MERGE = 0 runs the lanes unmerged; MERGE_LEGS = 0 the cells.
 #
 # A missing input, an ngspice error, a run from rest that stops short three times, a run from a
@@ -224,6 +238,7 @@ set dvc        0.006
 # the oscillator gain that places the first open-loop pair (run 2): the pairs' own slopes were 3.56,
 # 3.60 and 3.49 GHz/V at tt, ss, ff in the CI run of 2bf8d32 (2026-12-20)
 set kvco_guess 3.5e9
+# the cycles from the step to the locked window: the fast pair's settling (run 3 above)
 set nsettle    24
 set nlock      40
 set lane0_code 45

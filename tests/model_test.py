@@ -270,6 +270,32 @@ class Step(unittest.TestCase):
             r = self.cli(["--csv", p] + opts[:-1] + ["44"])
             self.assertNotEqual(r.returncode, 0)
 
+    def test_cli_settled_window(self):
+        # The loop bench's window: the last 40 of NSETTLE + 40 cycles. With the blocks of the tt
+        # run of the CI of 2026-12-22 (Icp 18.8174 uA, Kvco 3.52749 GHz/V, the filter as drawn) and
+        # its step (17.585 ps less E = 10.4622 ps), the window after 4 cycles reads the fast pair's
+        # tail, 92.4 ppm (what that run printed); after 24 cycles 0.74 ppm, of the drift
+        # e[63] - e[23], the window being the run's last 40 cycles.
+        icp, kvco, r1, c1, c2, fref = 18.8174e-6, 3.52749e9, 6e3, 30e-12, 1.8e-12, 5e8
+        s, e_static = 17.585, 10.4622
+        m = step.StepModel(icp, kvco, r1, c1, c2, 8, fref)
+        e, _ = m.run((s - e_static) * 1e-12, 64)
+        rows = [((k + 1) * 2.0, 0.35, 4.0, e[k] * 1e12 + e_static) for k in range(64)]
+        base = ["--icp", str(icp), "--kvco", str(kvco), "--r1", str(r1), "--c1", str(c1), "--c2", str(c2),
+                "--n", "8", "--fref", str(fref), "--step-ps", str(s), "--static-ps", str(e_static),
+                "--window-cycles", "40"]
+        with tempfile.TemporaryDirectory() as d:
+            p = self.write_lock(d, rows)
+            got = {}
+            for k in (44, 64):
+                r = self.cli(["--csv", p] + base + ["--settle-cycles", str(k)])
+                self.assertEqual(r.returncode, 0, r.stderr)
+                got[k] = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+            self.assertAlmostEqual(float(got[44]["freq_model_ppm"]), 92.42, delta=0.5)
+            self.assertAlmostEqual(float(got[64]["freq_model_ppm"]), 0.74, delta=0.2)
+            self.assertAlmostEqual(float(got[64]["drift_model_ps"]), (e[63] - e[23]) * 1e12, delta=1e-3)
+            self.assertLess(float(got[64]["step_err_pct"]), 0.5)
+
 
 class Tables(unittest.TestCase):
     def test_best_code(self):
