@@ -144,8 +144,14 @@
 #   freq_err_ppm = |f(ph0) / (8 fref) - 1| x 1e6, f(ph0) the mean frequency of ph0 from its rising
 #                  crossings of vdd/2 over the window; freq_signed_ppm the same with its sign, and
 #                  beside it freq_model_ppm, what the phase-domain model (model/step.py) predicts
-#                  there from the step (the step's tail left in that window), and drift_ps / drift_model_ps, the
-#                  drift of fb - ref over the window, measured (a straight line) and predicted;
+#                  there from the step (the step's tail left in that window, end to end, as the
+#                  mean frequency reads it), and drift_ps / drift_model_ps, the drift of fb - ref
+#                  over the window, measured and predicted, each the slope of a straight line
+#                  through the window's cycles times the window (the model's end to end until
+#                  2026-12-22: alike while the window read the step's monotonic tail; in the
+#                  settled window the slow pole's undershoot dips and comes back, and the two
+#                  ways differ: at tt, signoff sim ... loop --corner tt, 2026-12-22, the model -0.06 ps
+#                  end to end and 0.47 as a line, 0.52 measured as a line);
 #   spur_dbc     = the larger reference sideband at f0 +- fref against the carrier, from the
 #                  spectrum of v(ph0) over the window (measure::spur_bound: the edges' quadratic
 #                  drift taken off the time axis, 4-term Blackman-Harris window, NLOCK reference

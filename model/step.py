@@ -27,10 +27,13 @@ the step), runs the model from e0 = S - E, and prints
                  unit step (its tail included), and E is the least-squares value over the K cycles
                  (g taken at the step S - E, three passes; fit_static);
   step_err_pct = max over the first K cycles of |e_model - (err_ps - E)| / |S - E| x 100;
-  with W: drift_model_ps = e_model at cycle K-1 less e_model at cycle K-1-W (the drift of fb - ref
-                 over the last W cycles, the locked window) and freq_model_ppm = -drift_model_ps /
-                 (W Tref) x 1e6, the mean frequency error the model predicts there (fb later and
-                 later: the ring slow, negative);
+  with W: freq_model_ppm = -(e_model at cycle K-1 less e_model at cycle K-1-W) / (W Tref) x 1e6,
+                 the mean frequency error the model predicts over the last W cycles, the locked
+                 window (fb later and later: the ring slow, negative), and drift_model_ps = the
+                 slope of the least-squares line through e_model over the window's W cycles (K-W
+                 to K-1) times W cycles: the drift of fb - ref there as the loop bench measures
+                 drift_ps from the transistor trace (a straight line through the window's errors).
+                 The two differ when the window's error is not a line (the slow pole's undershoot);
 it writes step_compare.csv (cycle,t_ns,err_transistor_ps,err_model_ps,diff_ps; the transistor column
 is err_ps - E) beside lock.csv. A missing or garbled file or option exits non-zero.
 """
@@ -195,6 +198,18 @@ def fit_static(rows, model, step_ps, cycles, passes=3):
     return e
 
 
+def window_drift(errs):
+    """The slope of the least-squares line through errs (one a cycle) times their count: the drift
+    over the window as a straight line gives it."""
+    n = len(errs)
+    if n < 2:
+        raise ValueError("step: a window of fewer than 2 cycles has no drift")
+    k = np.arange(n, dtype=float)
+    y = np.asarray(errs, dtype=float)
+    kc = k - k.mean()
+    return float(np.dot(kc, y - y.mean()) / np.dot(kc, kc) * n)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="model.step", description=__doc__.split("\n")[0])
     ap.add_argument("--csv", required=True)
@@ -221,9 +236,10 @@ def main(argv=None):
         drift = None
         if a.window_cycles is not None:
             w = a.window_cycles
-            if w < 1 or w >= a.settle_cycles:
-                raise ValueError(f"step: --window-cycles {w} not within 1..{a.settle_cycles - 1}")
+            if w < 2 or w >= a.settle_cycles:
+                raise ValueError(f"step: --window-cycles {w} not within 2..{a.settle_cycles - 1}")
             drift = table[-1][3] - table[-1 - w][3]
+            drift_fit = window_drift([r[3] for r in table[-w:]])
         out = os.path.join(os.path.dirname(os.path.abspath(a.csv)), "step_compare.csv")
         with open(out, "w") as fh:
             fh.write("cycle,t_ns,err_transistor_ps,err_model_ps,diff_ps\n")
@@ -234,7 +250,7 @@ def main(argv=None):
         return 1
     print(f"static_ps = {static:.6g}")
     if drift is not None:
-        print(f"drift_model_ps = {drift:.6g}")
+        print(f"drift_model_ps = {drift_fit:.6g}")
         print(f"freq_model_ppm = {-drift * 1e-12 / (a.window_cycles / a.fref) * 1e6:.6g}")
     print(f"step_err_pct = {pct:.6g}")
     return 0

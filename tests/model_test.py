@@ -263,12 +263,23 @@ class Step(unittest.TestCase):
             got = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
             self.assertAlmostEqual(float(got["static_ps"]), e_static, delta=0.01)
             drift = (e[43] - e[3]) * 1e12
-            self.assertAlmostEqual(float(got["drift_model_ps"]), drift, delta=1e-3)
             self.assertAlmostEqual(float(got["freq_model_ppm"]), -drift * 1e-12 / 80e-9 * 1e6, delta=1e-3)
+            # the drift as a line through the window's 40 cycles (4..43), as the bench fits drift_ps
+            k = np.arange(40.0)
+            line = np.polyfit(k, e[4:44] * 1e12, 1)[0] * 40
+            self.assertAlmostEqual(float(got["drift_model_ps"]), line, delta=1e-3)
             self.assertLess(float(got["step_err_pct"]), 0.5)
             # a window as long as the run fails
             r = self.cli(["--csv", p] + opts[:-1] + ["44"])
             self.assertNotEqual(r.returncode, 0)
+
+    def test_window_drift(self):
+        # a line a + b k over n cycles drifts b n; a parabola symmetric about the window's middle 0
+        self.assertAlmostEqual(step.window_drift([1.0 + 0.25 * k for k in range(40)]), 10.0, places=9)
+        self.assertAlmostEqual(step.window_drift([-0.25 * k for k in range(8)]), -2.0, places=9)
+        self.assertAlmostEqual(step.window_drift([(k - 19.5) ** 2 for k in range(40)]), 0.0, places=9)
+        with self.assertRaises(ValueError):
+            step.window_drift([1.0])
 
     def test_cli_settled_window(self):
         # The loop bench's window: the last 40 of NSETTLE + 40 cycles. With the blocks of the tt
@@ -293,7 +304,12 @@ class Step(unittest.TestCase):
                 got[k] = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
             self.assertAlmostEqual(float(got[44]["freq_model_ppm"]), 92.42, delta=0.5)
             self.assertAlmostEqual(float(got[64]["freq_model_ppm"]), 0.74, delta=0.2)
-            self.assertAlmostEqual(float(got[64]["drift_model_ps"]), (e[63] - e[23]) * 1e12, delta=1e-3)
+            # e[63] - e[23] end to end is -0.059 ps, but the window's error dips by about 0.45 ps
+            # (the slow pole's undershoot) and comes back: the line through it rises
+            self.assertAlmostEqual((e[63] - e[23]) * 1e12, -0.0589, delta=0.01)
+            line = np.polyfit(np.arange(40.0), e[24:64] * 1e12, 1)[0] * 40
+            self.assertAlmostEqual(float(got[64]["drift_model_ps"]), line, delta=1e-3)
+            self.assertGreater(line, 0.2)
             self.assertLess(float(got[64]["step_err_pct"]), 0.5)
 
 
