@@ -132,7 +132,11 @@
 #    10.6 at 24, -4.9 / 6.6 / 4.1 at 28 (tt / ss / ff; the tail beyond 24 is mostly the slow pole,
 #    of the other sign at tt and ss, which cycles more cannot wait out: several hundred ns of the whole
 #    deck). 24 takes every corner under about 11 ppm for 40 ns more of closed loop (140.8 simulated
-#    ns against 100.8: about +40 % of the bench's CPU). The window is then the step's settled part,
+#    ns against 100.8). Run so (signoff sim signoff/guphi.toml loop --corner C, the bench of 595b034,
+#    2026-12-22, beside other simulations): freq_err_ppm 0.23 / 11.30 / 10.59 (signed -0.23 / 11.30
+#    / 10.59, the model 0.74 / 4.33 / 10.59), step_err_pct 3.92 / 10.59 / 6.18, 22.1 / 16.6 / 26.0
+#    CPU minutes (16.2 / 11.1 / 18.6 in the CI run of 00ff146 at NSETTLE 4);
+#    docs/failures/2026-12-22-loop-window-unsettled.md. The window is then the step's settled part,
 #    as the specification's loop asks ("run until that has settled"); LOOP_NSETTLE keeps the knob
 #    for a trial.
 # Every run: trap, maximum step TMAX of the corner, chgtol = 1e-16 (the charge floor of the
