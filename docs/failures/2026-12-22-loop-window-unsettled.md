@@ -47,8 +47,10 @@ largest gap over every cycle of the closed loop, now 64: at tt it is in cycle 3 
 6.18 %, -2.301 -> -2.320 ps); at ss in cycle 62 (7.48 ->
 10.59 %), where the transistor trace goes on drifting, 0.36 ps under the model's tail (11.3 ppm
 against 4.3 over the window): a slow part of the transistor loop that the model does not hold
-(not found; one candidate, estimated by hand and not run: vc* about 10 to 20 uV off, a charge
-on C1 that the loop takes off through its slow pole). power_mw is the same
+(not found; one candidate: vc* a little off, a charge on C1 that the loop takes off through its
+slow pole. A fit by hand of the model started with vc and C1 off by dv, dv from -60 to 60 uV, to
+the ss trace: best at dv = -30 uV, about 28 ppm of the ring, the rms gap over the 64 cycles 0.109
+ps against 0.165 at dv = 0, the largest 8.2 % against 10.6 %, E 0.21 ps: a better fit, not proof). power_mw is the same
 within 0.006 % (2.0656 / 1.4886 / 2.8094 -> 2.0655 / 1.4886 / 2.8092 mW). spur_dbc stays a bound at the spectrum's floor (tt -75.5 -> -78.2, ss -78.2 -> -74.7, ff -83.4 -> -78.1 dBc); the floor moves with the window
 (ss, the same trace, measure::spur_bound by hand: -78.2 dBc from cycle 4, -76.6 from 14, -74.7
 from 24), the trace's own scatter, 41 dB or more under the limit of -33.
