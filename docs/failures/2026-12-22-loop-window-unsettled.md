@@ -54,3 +54,18 @@ ps against 0.165 at dv = 0, the largest 8.2 % against 10.6 %, E 0.21 ps: a bette
 within 0.006 % (2.0656 / 1.4886 / 2.8094 -> 2.0655 / 1.4886 / 2.8092 mW). spur_dbc stays a bound at the spectrum's floor (tt -75.5 -> -78.2, ss -78.2 -> -74.7, ff -83.4 -> -78.1 dBc); the floor moves with the window
 (ss, the same trace, measure::spur_bound by hand: -78.2 dBc from cycle 4, -76.6 from 14, -74.7
 from 24), the trace's own scatter, 41 dB or more under the limit of -33.
+
+**With the wire doubled** (`signoff sim signoff/guphi.toml loop --corner tt --at cwire=3e-16 --out
+build/signoff/loop_tt_w2`, the bench of 595b034 with model/step.py of df1e58c, 2026-12-22
+04:41-05:04 UTC, to its end in one piece, no stop; PHI0 not changed, 17.9 ps): band 6, pump code 3,
+vc* 294.8 mV, Kvco 3.49 GHz/V, Icp 15.07 uA; static error -2.81 ps, so the step pulled in was
+21.1 ps (step_ps 18.31); freq_err_ppm 41.03, signed 41.03 (the model 41.25), drift_ps -2.14 (the
+model -1.74), step_err_pct 2.58 %, spur_dbc at most -74.6 (sideband -81.0, floor -74.6), power
+2.071 mW, settle_ns 126.5 (the step's tail stays over 2 ps from E to the run's end), 140.8 simulated
+ns, 22.4 CPU minutes, 22.4 minutes of wall. Before, at NSETTLE 4 (the margins run of 8d85bce,
+2026-12-20): 289 ppm, missed. Every row met now, but the preset's 21 ps step, about four times the
+5.5 ps aimed at, still leaves 41 ppm in the window: the fast pair here is -45.7 +- 30.9j per us
+(tau 21.9 ns, Icp lower at code 3), and the model on this run's blocks and step gives 283 / 41.3 /
+1.0 / -14.2 ppm at NSETTLE 4 / 24 / 32 / 40. The step grows with the wire load because PHI0 is a
+table by corner (signoff/pending, loop_phi0_table); a PHI0 from the deck's own static error would
+keep the step near 5.5 ps and the window's drift near a quarter of this.
