@@ -100,8 +100,10 @@ and the pump code of that band from rtl/band_table.svh; a pair of open-loop runs
 8 fref at vc* (fitted over 2 ns to all eight phases' edges), vc0 placed from the chosen band's own
 trial (VC_MID moved by (8 fref - f) / 3.5 GHz/V), run again once about vc* when vc* falls more than
 12 mV from vc0; the closed loop starts from the second
-run's state with vc and C1 at vc* and the reference PHI0 ahead of fb (the step), then settles and
-runs a locked window of 40 reference cycles. freq_err_ppm is printed beside the model's own
+run's state with vc and C1 at vc* and the reference PHI0 ahead of fb (the step), then settles for
+24 reference cycles (NSETTLE, since 2026-12-22: past the loop's fast complex pair, tau 21.8 / 28.7
+ns at tt / ss, two real poles at ff; 4 before, when the window read the step's tail) and runs a
+locked window of 40 reference cycles. freq_err_ppm is printed beside the model's own
 prediction of the window's drift (model/step.py fed with the Kvco, Icp and filter of the same bench),
 and spur_dbc as at most the spectrum's floor where the sideband is not 10 dB above it (window of
 40 reference cycles, Blackman-Harris, drift removed), with vc's ripple at fref times Kvco as a
@@ -540,9 +542,10 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (
 - **The oscillator gain's local slope** (model_kvco_local_slope): with each band's largest and least
   local slope over the span where it is used, in place of the secant, bw_min reads 5.849 MHz at ss
   (missed) in runs by hand on a branch not merged; a design change is needed first.
-- **The loop's window**: it starts 4 reference cycles after the step, before the step has settled;
-  freq_err_ppm reads the step's tail, beside the model's prediction of it (signoff/pending,
-  loop_window_settled).
+- **The loop's step**: the window now starts 24 reference cycles after the step, settled
+  (freq_err_ppm 0.23 / 11.30 / 10.59 ppm at tt / ss / ff by hand, 2026-12-22; the CI run's figures
+  in the README); the step itself is PHI0 less the loop's static error, a table by corner, so with
+  the wire doubled it grows (21.1 ps at tt, 41.0 ppm: loop_phi0_table).
 - **The budget**: met: CI took 56.8 minutes on 8 cores in the run of 00ff146 (its five faults 1150
   s, the flow's rerun among them), 40.9 in that of 9a31a10 without that fault, under the 75 aimed
   at, its longest job 36.4 minutes (the monitor), under the 45 aimed at for one (README). Every
