@@ -85,7 +85,11 @@ lock: netlists venv ## the closed transistor loop at CORNER (default tt): its fi
 	tail -F -n +1 --pid=$$pid $$log 2>/dev/null; wait $$pid
 	@mkdir -p $(dir $(LOCK_PNG))
 	$(PY) tools/plot_lock.py $(LOCK_DIR)/spec/loop/$(CORNER)/lock.csv $(LOCK_PNG) \
-	  "closed transistor loop, $(CORNER): make lock CORNER=$(CORNER), $$(date +%Y-%m-%d)"
+	  "closed transistor loop, $(CORNER): make lock CORNER=$(CORNER) (signoff sim $(CONFIG) loop --corner $(CORNER)), commit $$(git rev-parse --short HEAD), $$(date +%Y-%m-%d)" \
+	  --notes $(LOCK_DIR)/spec/loop/$(CORNER)/command.log --corner $(CORNER) \
+	  --nsettle $${LOOP_NSETTLE:-$$(sed -n 's/^set nsettle  *\([0-9][0-9]*\).*/\1/p' benches/loop.tcl)} \
+	  --nlock $${LOOP_NLOCK:-$$(sed -n 's/^set nlock  *\([0-9][0-9]*\).*/\1/p' benches/loop.tcl)} \
+	  --model-dir $(or $(LOCK_MODEL),$(BUILD)/signoff/guphi/spec/model/$(CORNER))
 
 behavioural: ## the loop on behavioural blocks (a design aid for pump current and filter, not a bench of a row)
 	$(call need,ngspice)
@@ -185,9 +189,10 @@ test-measure: ## the measurement code's own tests
 	tclsh tests/all.tcl
 	tclsh benches/vc_pre_check.tcl -selftest 1
 
-test-model: venv ## the phase-domain model's and the flow plot's own tests (closed forms, known answers, garbled input)
+test-model: venv ## the phase-domain model's, the flow plot's and the lock plot's own tests (closed forms, known answers, garbled input)
 	$(PY) -m unittest discover -s tests -p 'model_test.py'
 	$(PY) -m unittest discover -s tests -p 'plot_flow_test.py'
+	$(PY) -m unittest discover -s tests -p 'plot_lock_test.py'
 
 pending: ## print the pending list
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
