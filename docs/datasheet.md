@@ -150,11 +150,15 @@ both on for about 90 ps a cycle. The window's frequency error is the tail of the
 slow real pole (the filter's zero at 0.88 MHz) leaves about 0.75 to 1 ps of drift over the 80 ns
 window a ps of step, and the model predicts that drift within 0.3 ps at ss and ff. A step small
 enough for under 30 ppm (about 2.5 ps) makes step_err_pct noisier; the two are traded in PHI0.
-`docs/plots/lock_tt.png` is the closed loop at tt in the CI run of 12585e8 (its lock.csv, one point a
-reference cycle, drawn by tools/plot_lock.py, 2026-12-21): fb - ref falls from 17.1 ps to 9.2 ps
-over the run, and vc rises from 350.90 to 351.06 mV (at 18 ns) and falls to 350.79 mV, so the window still holds the step's tail
-(signoff/pending, loop_window_settled); the plot covers the closed loop only, not the band search,
-the open-loop pair or a cold start. `make lock` draws the same plot into build/plots/.
+`docs/plots/lock_tt.png`: the closed transistor loop at tt (`signoff sim signoff/guphi.toml loop
+--corner tt`, the bench of 595b034 with NSETTLE 24, 2026-12-22, by hand; one point a reference
+cycle): fb - ref falls from the 17.59 ps step to 9.4 to 10.1 ps in the locked window (cycles 25 to
+64, shaded), under E = 10.47 ps (a fit that includes the slow pole's tail); freq_err_ppm 0.23.
+Below it the phase-domain model's cold start at tt at 4 GHz (the model bench of the CI run of
+00ff146): start-up on band 8, the band search's trials 8, 4, 6, 7 choosing band 7 as the transistor
+bench does, the release at 1.184 us, within 5 ps after 380 cycles, lock at 2.328 us (lock_us, the
+worst over the bands, 2.532 us). `make lock` draws it into build/plots/ from the bench's lock.csv
+and command.log and a model run folder (LOCK_MODEL, by default make test's).
 The idle monitor saves 0.055 mW (1.851 to 1.796 mW, tt, open loop at VC_MID, a design run of
 2026-12-20). The spectrum's floor, -68 to -79 dBc, comes from the edges' time-step scatter; vc's
 ripple gives -90 to -101 dBc (docs/failures/2026-12-20-loop-spur-floor.md).
