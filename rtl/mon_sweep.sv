@@ -127,17 +127,15 @@
 // each taken modulo 2^17 and saturated to 16 bits signed (+-32767 counts, +-62 ps at 4 GHz). Each
 // lane keeps the step of the largest magnitude (the first on a tie), the largest and the least
 // deviation, each with its code (all 0 at the lane's first code); xval shows the one xsel names. A
-// reading is handed out as it comes: after its take the sweep waits (M_HAND; cready set its second
-// cycle, once ddev_r and dstep_r hold the code's) with cready set, cdev
+// reading is handed out as it comes: after its take the sweep waits (M_HAND) with cready set, cdev
 // = dev(c) and cidx = {cready, near, lane, code}, until software's code_ack, then reads the next
 // code (or the next lane, or ends); 2^MON_TIMEOUT_LOG2 cycles without code_ack end it with err. No
 // reading is stored beyond the one handed out. Flops for it here: ccode, crem 14; cacc, ufirst,
-// uprev 51; term_r, term_go, term_zero 19; ddev_r, dstep_r, hand_go, cdev_q 51; cmode, cready,
-// cnear 3; the extremes 2 x 3 x (16 + 7) = 138: 276.
+// uprev 51; term_r, term_go, term_zero 19; cmode, cready, cnear 3; the extremes 2 x 3 x (16 + 7) =
+// 138: 225.
 // Reset: the state, the request, hold (to 1), the selects, mon_en, the lane overrides, the mode
 // (cmode), cready and the status flags (busy, done, err) reset; the code sweep's registers (ccode,
-// crem, cacc, term_r, term_go, term_zero, ddev_r, dstep_r, hand_go, cdev_q, ufirst, uprev, cnear,
-// the extremes) are written before they are read, like the
+// crem, cacc, term_r, term_go, term_zero, ufirst, uprev, cnear, the extremes) are written before they are read, like the
 // results; the results (res, near, ratio, the mean's sum) and the counters are written before
 // they are read (a sweep's start clears near and sum; a lane's results hold its R0
 // and S0 between its readings; res holds a reading once done): they have no reset, and read as
@@ -248,9 +246,6 @@ module mon_sweep
   logic [16:0]                 term;       // a pair's deviation from the mean, or 0
   logic [16:0]                 unew;       // the code's u at its take
   logic [16:0]                 ddev, dstep;
-  logic [16:0]                 ddev_r, dstep_r;    // ddev and dstep, registered
-  logic                        hand_go;            // M_HAND's first cycle: ddev_r, dstep_r not yet in
-  logic [15:0]                 cdev_q;             // the deviation handed out (0 at the first code)
   logic [15:0]                 sdev, sstep, astep, axstep;
   logic                        ev_hand, ev_next;
   logic                        gt_max, lt_min, gt_step;
@@ -358,23 +353,19 @@ module mon_sweep
   assign cfirst   = (crem == code_last_n);
   assign term     = (settle[2:0] < cref_now) ? (17'(resj) - 17'(mean)) : 17'd0;
   assign unew     = {cref_now, 14'd0} - {ccode, 10'd0} + cacc - 17'(held);
-  // the deviation and step are taken (ddev_r, dstep_r: the 17-bit differences, registered every
-  // cycle) the cycle before the hand-out uses them, so that the difference, the saturation, the
-  // magnitude and the extremes' comparison are not one path (in one, the step's path left -16 ps
-  // at the flow's slow corner, 2026-12-22)
   assign ddev     = cacc - ufirst;
   assign dstep    = cacc - uprev;
-  assign sdev     = sat16(ddev_r);
-  assign sstep    = sat16(dstep_r);
+  assign sdev     = sat16(ddev);
+  assign sstep    = sat16(dstep);
   assign astep    = mag16(sstep);
   // the lane's extremes, one comparison each (a mux on ln, the lane's registers at constant indices)
   assign axstep   = mag16(ln ? xstep[1] : xstep[0]);
   assign gt_max   = $signed(sdev) > $signed(ln ? xmax[1] : xmax[0]);
   assign lt_min   = $signed(sdev) < $signed(ln ? xmin[1] : xmin[0]);
   assign gt_step  = astep > axstep;
-  assign cdev     = cdev_q;
+  assign cdev     = sdev;
   assign cidx     = {6'd0, cready, cnear, l1_ovr, ccode};
-  assign ev_hand  = (state == M_HAND) && !cready && !hand_go;
+  assign ev_hand  = (state == M_HAND) && !cready;
   assign ev_next  = (state == M_HAND) && cready && code_ack;
 
   // the extreme that xsel names: [3] lane, [2:1] 0 largest step, 1 largest deviation, 2 least
@@ -575,12 +566,8 @@ module mon_sweep
       cacc  <= unew;
       cnear <= fnear;
     end
-    ddev_r  <= ddev;
-    dstep_r <= dstep;
-    hand_go <= ev_take && clane;
     // the lane's first code: every extreme 0 at it; then each extreme that the code passes
     if (ev_hand) begin
-      cdev_q <= cfirst ? 16'd0 : sdev;
       if (cfirst) ufirst <= cacc;
       for (int l = 0; l < 2; l++) begin
         if (ln == l[0]) begin
