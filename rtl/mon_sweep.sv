@@ -113,8 +113,7 @@
 // the middle of the monitor's range (T/8 .. 3T/8) for off = 2. The ring's phases are placed by the
 // pairs of the same sweep: ph(k) at k T/8 + e(k), e(k) = sum over j < k of (res[j] - mean) (counts
 // of T/131072, against the mean, so that the offset common to every reading goes), summed during
-// the code's first settle, one pair a reference cycle (each term taken at settle 0..7 into term_r,
-// added into cacc one cycle later: one adder). The
+// the code's first settle, one pair a reference cycle (settle 0..7, one adder, into cacc). The
 // lane's edge lies at r T/8 + e(r) - L (L its reading) and its distance from code c's place on the
 // ideal line, c T/128 (1024 counts a code), is
 //     u(c) = (r << 14) - (c << 10) + e(r) - L   (17 bits, modulo 2^17 counts = one period T)
@@ -131,11 +130,10 @@
 // = dev(c) and cidx = {cready, near, lane, code}, until software's code_ack, then reads the next
 // code (or the next lane, or ends); 2^MON_TIMEOUT_LOG2 cycles without code_ack end it with err. No
 // reading is stored beyond the one handed out. Flops for it here: ccode, crem 14; cacc, ufirst,
-// uprev 51; term_r, term_go, term_zero 19; cmode, cready, cnear 3; the extremes 2 x 3 x (16 + 7) =
-// 138: 225.
+// uprev 51; cmode, cready, cnear 3; the extremes 2 x 3 x (16 + 7) = 138: 206.
 // Reset: the state, the request, hold (to 1), the selects, mon_en, the lane overrides, the mode
 // (cmode), cready and the status flags (busy, done, err) reset; the code sweep's registers (ccode,
-// crem, cacc, term_r, term_go, term_zero, ufirst, uprev, cnear, the extremes) are written before they are read, like the
+// crem, cacc, ufirst, uprev, cnear, the extremes) are written before they are read, like the
 // results; the results (res, near, ratio, the mean's sum) and the counters are written before
 // they are read (a sweep's start clears near and sum; a lane's results hold its R0
 // and S0 between its readings; res holds a reading once done): they have no reset, and read as
@@ -233,8 +231,6 @@ module mon_sweep
   logic                        cmode;
   logic [6:0]                  ccode, crem;
   logic [16:0]                 cacc, ufirst, uprev;
-  logic [16:0]                 term_r;             // a pair's term, taken the cycle before its sum
-  logic                        term_go, term_zero; // its sum is due; it is the first (cacc from 0)
   logic                        cnear;
   logic                        cready;     // a code reading waits for software (cidx[9])
   logic [1:0][15:0]            xstep, xmax, xmin;
@@ -553,15 +549,9 @@ module mon_sweep
     end
     if (ev_req || ev_reset || ev_take) wait_cnt <= '0;
     // a code reading's first settle: e(r) = the sum over j < r of (res[j] - mean), the position of
-    // the reference ph(r) less r T/8, one pair a cycle: each pair's term is chosen and taken at
-    // settle 0..7 (term_r), and added into cacc one cycle later, settle 1..8 (the choice of res[j]
-    // and its difference from the mean, then the 17-bit sum, each in a cycle of its own: in one,
-    // the path from settle to cacc left 9 ps at the flow's slow corner, 2026-12-22)
-    term_r    <= term;
-    term_go   <= (state == M_SETTLE && clane && !swapped && settle[4:3] == 2'b00);
-    term_zero <= (settle[2:0] == 3'd0);
-    if (term_go)
-      cacc <= (term_zero ? 17'd0 : cacc) + term_r;
+    // the reference ph(r) less r T/8, one pair a cycle (settle 0..7)
+    if (state == M_SETTLE && clane && !swapped && settle[4:3] == 2'b00)
+      cacc <= ((settle[2:0] == 3'd0) ? 17'd0 : cacc) + term;
     if (ev_take && clane) begin
       cacc  <= unew;
       cnear <= fnear;

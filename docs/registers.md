@@ -84,13 +84,9 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
 
 ## Start-up sequence
 
-1. **Reset** (rst_n low, asynchronous at the port): en low (the bias off, and with it the pump's
-   and the lanes' currents; the ring runs on whatever vc the filter holds, or not at all), vc_pre
-   low, band 8, icp 0, every output at its reset value, forced by rst_n itself through one gate
-   whether or not a clock runs. The registers reset synchronously: the clk_ref domain two of its
-   edges after rst_n falls (rst_n low for at least three cycles of a running reference), and it
-   leaves reset two edges after rst_n rises; the fb domain is held in reset in reset and through
-   the power-up wait's first 160 cycles (item 5). mon_clk runs only while mon_en is high (mon_ring holds it low
+1. **Reset** (rst_n low, asynchronous): en low (bias, pump and ring off), vc_pre low, band 8, icp
+   0, every output at its reset value. The clk_ref and fb domains leave reset two of their own
+   edges after rst_n rises. mon_clk runs only while mon_en is high (mon_ring holds it low
    otherwise), so the monitor's counter domain takes no reset from rst_n: the sweep resets it at
    each start, with mon_clk running (Monitor sweep, below).
 2. **Power-up wait** (state 1), STARTUP_CYCLES = 192 cycles (384 ns at 500 MHz): en goes high and
