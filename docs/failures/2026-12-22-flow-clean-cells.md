@@ -27,5 +27,12 @@
   - 59e27d9 (the logic with the sweep over codes, 960 flops): drc 0, route 0, setup 9.18 ps (slow:
     the code sweep's pair sum into cacc), hold 23.22 ps, 71.7 CPU minutes.
   - 6ad43e9 (the pair terms registered): setup -16.46 ps at slow, the code reading's step
-    (difference, saturation, magnitude and comparison in one cycle). Fix: the deviation and step
-    registered the cycle before the hand-out (9794c22).
+    (difference, saturation, magnitude and comparison in one cycle).
+  - 9794c22 (the deviation and step registered too): setup 100.41 ps (slow), hold 21.92 ps
+    (fast), route 0 in six passes (detailed route 19.6 CPU minutes), but 66 GATE.S.1 markers at the
+    top level, every one in the core's top row, at a FILLERxp5 between two BUFx2 (the ports'
+    buffers along the north edge); the run of ae2fbbb's SDC had 44 of the same, also in its top row
+    at a FILLERxp5 between buffers, while lower rows hold the same sequence with no marker (5 in
+    the run of 59e27d9, 9 in that of 9794c22). Not mended: the two registers were taken out again
+    (the logic is 59e27d9's, whose layout has none: setup 9.18 ps at slow on the pair sum into
+    cacc), and the top row's marker is open (signoff/pending, flow_top_row_filler).
