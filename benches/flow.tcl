@@ -76,6 +76,16 @@
 #     route 0 (1005, 198, 167, 15, 1, 1, 0: seven passes, the stubborn tiles 11.3 CPU minutes),
 #     drc 22 (DFFHQx4 4 in place of DFFHQNx1 4), cpu_min 70.6: synth 0.46, floorplan 0.68, place
 #     1.93, cts 0.80, grt 5.73, route 38.89, finish 1.07, drc 21.06; not taken.
+# Runs of 2026-12-22, each `signoff sim signoff/guphi.toml flow` from RTL in a worktree, the logic
+# on the kit's clean cells (docs/failures/2026-12-22-flow-clean-cells.md): the SDC of ae2fbbb
+# (mean_clock_arrival across corners): hold -3.75 ps at fast after 443 hold buffers, drc 44 (the top
+# row); ef74323: drc 4 (AO31x2's pin landings), setup -53.9 (rst_n to the forced outputs); 59e27d9
+# (the logic with the sweep over codes, the logic that CI builds): setup_slack_ps 9.18 (slow; fast
+# 198.79), hold_slack_ps 23.22 (fast; slow 35.81), route_violations 0 (2038, 408, 377, 48, 12, 7,
+# 7, 0: eight passes), drc_violations 0, cpu_min 71.7: synth 0.29, floorplan 0.52, place 1.39,
+# cts 0.70, grt 3.78, route 35.30, finish 0.53, drc 29.15, about 45 minutes of wall; 9794c22
+# (two of the code sweep's paths registered, taken out again): setup 100.41, hold 21.92, route 0
+# (six passes, 19.6 CPU minutes), drc 66 (GATE.S.1 in the top row).
 # Before them (2026-12-20, 08dd98b, the logic of add3af2; CORE_UTILIZATION 40, the platform's grid,
 # tracks and cells): setup 181.6, hold 26.8, route 0 (three passes), drc 100, cpu_min 70.1 (route
 # 24.22, drc 36.17).
