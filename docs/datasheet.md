@@ -109,31 +109,36 @@ and spur_dbc as at most the spectrum's floor where the sideband is not 10 dB abo
 40 reference cycles, Blackman-Harris, drift removed), with vc's ripple at fref times Kvco as a
 check.
 
-From the CI run of 9a31a10 (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`,
-2026-12-22 00:13-00:54 UTC; the lanes with pi_out's duty-cycle loop, the monitor with its lane taps
-under a phase's load, 957 devices; PHI0 17.9 / -2.3 / 4.5 ps and maximum step 4 / 5 / 3 ps at tt /
-ss / ff):
+From the CI run of f41fca9 (`bash .ci/run` on a clean clone, `signoff run signoff/guphi.toml`,
+2026-12-22, from 05:33 UTC; the settled window, NSETTLE 24; the lanes with pi_out's duty-cycle
+loop, the monitor with its lane taps under a phase's load, 957 devices; PHI0 17.9 / -2.3 / 4.5 ps
+and maximum step 4 / 5 / 3 ps at tt / ss / ff; 140.8 simulated ns a corner):
 
 | corner | band, pump code | vc* | Kvco | Icp | static error | freq_err_ppm (model) | drift over the window (model) | spur_dbc: sideband / floor / vc ripple | power_mw | step_err_pct | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 4 | 350.7 mV | 3.53 GHz/V | 18.82 uA | 10.46 ps | 87.6 (92.4) | -6.63 ps (-7.39) | -85.6 / -75.5 / -101.0 | 2.066 | 3.90 | 15.1 |
-| ss | 3, 5 | 312.5 mV | 3.68 GHz/V | 18.01 uA | 0.69 ps | 41.5, signed -41.5 (-44.1) | 2.97 ps (3.53) | -87.2 / -78.2 / -97.5 | 1.489 | 7.48 | 10.7 |
-| ff | 11, 3 | 303.2 mV | 3.33 GHz/V | 20.28 uA | -2.30 ps | 84.7 (86.7) | -6.67 ps (-6.94) | -91.9 / -83.4 / -91.3 | 2.809 | 6.11 | 18.1 |
+| tt | 7, 4 | 350.7 mV | 3.53 GHz/V | 18.82 uA | 10.47 ps | 0.23, signed -0.23 (0.74) | 0.52 ps (0.47) | -82.4 / -78.2 / -96.4 | 2.065 | 3.92 | 25.0 |
+| ss | 3, 5 | 312.5 mV | 3.68 GHz/V | 18.01 uA | 0.60 ps | 11.3 (4.33) | -1.09 ps (-0.68) | -74.7 / -74.7 / -98.8 | 1.489 | 10.59 | 18.0 |
+| ff | 11, 3 | 303.2 mV | 3.33 GHz/V | 20.28 uA | -2.32 ps | 10.6 (10.59) | -0.47 ps (-0.46) | -81.6 / -78.1 / -91.6 | 2.809 | 6.18 | 29.5 |
 
 The same figures, to every digit, came from the runs of the same decks by hand before CI
-(`signoff sim signoff/guphi.toml loop --corner C`, 2026-12-21 22:44-23:05 UTC). In the CI run of
+(`signoff sim signoff/guphi.toml loop --corner C`, 2026-12-22, the branch of the settled window).
+In the CI run of 9a31a10 (NSETTLE 4, the window on the step's tail; 100.8 simulated ns):
+freq_err_ppm 87.6 / 41.5 / 84.7 (the model 92.4 / 44.1 / 86.7), step_err_pct 3.90 / 7.48 / 6.11,
+spur -75.5 / -78.2 / -83.4 dBc, 15.1 / 10.7 / 18.1 CPU minutes. At ss step_err_pct grew to 10.6 %
+with the window's cycles: its worst cycle is now cycle 62, where the transistor trace keeps
+drifting 0.36 ps under the model's tail (docs/failures/2026-12-22-loop-window-unsettled.md).
+In the CI run of
 fd12e4b (the taps under the mux alone, 949 devices): freq_err_ppm 77.0 / 41.0 / 83.3, step_err_pct
 4.49 / 12.85 / 4.84, power 2.061 / 1.485 / 2.804 mW, CPU 30.1 / 22.5 / 34.9 minutes on a more
 crowded machine; the taps' loads hang on the lanes' outputs, not on the phases, and the window
-still reads the step's tail (signoff/pending, loop_window_settled), which moves with the step
-control's scatter.
+then read the step's tail, which moves with the step control's scatter.
 spur_dbc is the bound, the larger of sideband and floor (the sideband within 10 dB of the floor at
 every corner); a deck runs the same every time. In the CI run of 8d85bce (the lanes before the duty-cycle loop, no lane taps, 923
 devices): freq_err_ppm 79.2 / 46.7 / 84.8, step_err_pct 6.29 / 7.00 / 3.25, power 2.008 / 1.441 /
 2.734 mW, CPU 34.5 / 24.9 / 38.7 minutes. In the CI run of 2bf8d32 (lanes apart at codes 0 and 45, 1076 devices, 5 / 5 / 3.2 ps)
 freq_err_ppm read 79.0 / 30.8 / 83.8, step_err_pct 5.95 / 12.8 / 6.18, power 2.01 / 1.44 / 2.73 mW,
 CPU 53.5 / 33.9 / 58.9 minutes. step_err_pct moves by several points between two decks of the same circuit (19.7 %
-at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % in that of 2bf8d32, 6.29 % in that of 8d85bce, 4.49 % in that of fd12e4b, 3.90 % here; ss 5.2, 9.0, 12.8, 7.0, 12.85, 7.48 %): the
+at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % in that of 2bf8d32, 6.29 % in that of 8d85bce, 4.49 % in that of fd12e4b, 3.90 % in that of 9a31a10, 3.92 % here; ss 5.2, 9.0, 12.8, 7.0, 12.85, 7.48, 10.59 %): the
 step control's scatter, 0.1 to 0.2 ps a cycle in the transistor trace against a step of 3 to 7 ps
 (signoff/pending, loop_step_margin). Earlier runs (commit d9dbb36, the CI run of ffa4f67) are in
 the failure notes docs/failures/2026-12-20-loop-tt-step-size.md and 2026-12-20-loop-spur-floor.md.
@@ -146,10 +151,10 @@ while the sideband read -59.69 dBc above it: the bench now prints the larger of 
 (benches/loop.tcl, after that run).
 The rows lock_tt, lock, spur and power take freq_err_ppm, spur_dbc and power_mw (README). The
 static phase error is the pump's: its up and down currents differ at vc*, while the PFD's reset keeps
-both on for about 90 ps a cycle. The window's frequency error is the tail of the step: the loop's
-slow real pole (the filter's zero at 0.88 MHz) leaves about 0.75 to 1 ps of drift over the 80 ns
-window a ps of step, and the model predicts that drift within 0.3 ps at ss and ff. A step small
-enough for under 30 ppm (about 2.5 ps) makes step_err_pct noisier; the two are traded in PHI0.
+both on for about 90 ps a cycle. The window's frequency error is what the step leaves after 24 cycles: the fast complex pair has
+settled (it held all the drift of the window that began 4 cycles after the step), and the slow
+real pole (the filter's zero at 0.88 MHz) leaves 0.5 to 1.1 ps over the window, which the model
+predicts within 0.4 ps.
 `docs/plots/lock_tt.png`: the closed transistor loop at tt (`signoff sim signoff/guphi.toml loop
 --corner tt`, the bench of 595b034 with NSETTLE 24, 2026-12-22, by hand; one point a reference
 cycle): fb - ref falls from the 17.59 ps step to 9.4 to 10.1 ps in the locked window (cycles 25 to
