@@ -24,14 +24,14 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of 00ff146 (2026-12-22, .ci/run on a clean clone, 56.8 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending. 30 samples: the worst of pi_mc's figure over make pi-mc-sweep at tt, ss and ff on the lane of 90c7bf7 (2026-12-21; the lane's cells unchanged since).
+Made by `tools/results_table.tcl` from the CI run of f41fca9 (2026-12-22, .ci/run on a clean clone, 73.6 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending. 30 samples: the worst of pi_mc's figure over make pi-mc-sweep at tt, ss and ff on the lane of 90c7bf7 (2026-12-21; the lane's cells unchanged since).
 
 | row | figure | limit | worst | 30 samples | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 ppm | 87.56 ppm (tt) | - | tt: 20.8 % | tt: **-189.3 %** missed | met |
-| lock | loop.freq_err_ppm | at most 100 ppm | 87.56 ppm (tt) | - | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
-| spur | loop.spur_dbc | at most -33 dBc | -75.47 dBc (tt) | - | tt: 127.3 % | tt: 131.4 % (tt only) | met |
-| power | loop.power_mw | at most 24 mW | 2.066 mW (tt) | - | tt: 91.6 % | tt: 91.6 % | met |
+| lock_tt | loop.freq_err_ppm | at most 100 ppm | 0.2255 ppm (tt) | - | tt: 20.8 % | tt: **-189.3 %** missed | met |
+| lock | loop.freq_err_ppm | at most 100 ppm | 11.3 ppm (ss) | - | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
+| spur | loop.spur_dbc | at most -33 dBc | -74.66 dBc (ss) | - | tt: 127.3 % | tt: 131.4 % (tt only) | met |
+| power | loop.power_mw | at most 24 mW | 2.065 mW (tt) | - | tt: 91.6 % | tt: 91.6 % | met |
 | vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | - | ff: 12.8 % | ff: 13.8 % | met |
 | vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | - | ss: 35.8 % | ss: 27.2 % | met |
 | band_overlap | vco.overlap_pct | at least 20 % | 31.84 % (ss) | - | ss: 59.2 % | ss: 71.2 % | met |
@@ -41,7 +41,7 @@ Made by `tools/results_table.tcl` from the CI run of 00ff146 (2026-12-22, .ci/ru
 | bw_high | model.bw_max_mhz | at most 15 MHz | 13.25 MHz (ff) | - | ff: 11.6 % | ff: 13.5 % (tt, ff only) | met |
 | peaking | model.peaking_db | at most 2 dB | 1.533 dB (ff) | - | ff: 23.3 % | tt: 22.1 % (tt, ff only) | met |
 | lock_time | model.lock_us | at most 3 us (stretch) | 2.854 us (ss) | - | ss: **4.9 %** under 10 % | tt: 16.7 % (tt, ff only) | met |
-| model_step | loop.step_err_pct | at most 20 % | 7.479 % (ss) | - | ss: 65.0 % | tt: 90.3 % (tt only) | met |
+| model_step | loop.step_err_pct | at most 20 % | 10.59 % (ss) | - | ss: 65.0 % | tt: 90.3 % (tt only) | met |
 | pi_inl | pi_mc.inl_ps | at most 4 ps | 1.673 ps (ss) | 2.136 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
 | pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5253 LSB (ss) | 0.6983 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
 | pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | 30 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
@@ -49,12 +49,12 @@ Made by `tools/results_table.tcl` from the CI run of 00ff146 (2026-12-22, .ci/ru
 | ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | - | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
 | monitor | monitor.err_ps | at most 1.5 ps | 1.159 ps (ss) | - | ss: 72.3 % | ss: 21.0 % | met |
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | - | tt: 0 failures | no value | met |
-| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.56 % (tt) | - | tt: 10.5 % | no value | met |
+| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.67 % (tt) | - | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | - | tt: 0 outputs | no value | met |
-| flow_setup | flow.setup_slack_ps | at least 0 ps | 105.4 ps (tt) | - | no value | no value | met |
-| flow_hold | flow.hold_slack_ps | at least 0 ps | 17.16 ps (tt) | - | no value | no value | met |
+| flow_setup | flow.setup_slack_ps | at least 0 ps | 9.18 ps (tt) | - | no value | no value | met |
+| flow_hold | flow.hold_slack_ps | at least 0 ps | 23.22 ps (tt) | - | no value | no value | met |
 | flow_route | flow.route_violations | at most 0 violations | 0 violations (tt) | - | no value | no value | met |
-| flow_drc | flow.drc_violations | at most 0 violations | 24 violations (tt) | - | no value | no value | missed; pending |
+| flow_drc | flow.drc_violations | at most 0 violations | 0 violations (tt) | - | no value | no value | met |
 <!-- results:end -->
 
 ## Cost of the benches
@@ -64,58 +64,63 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 26.0 |
-| logic | tt | - | - | 1.0 |
-| loop | tt | 957 | 100.8 | 16.2 |
-| loop | ss | 957 | 100.8 | 11.1 |
-| loop | ff | 957 | 100.8 | 18.6 |
-| model | tt | 645 | 28.4 | 1.8 |
-| model | ss | 645 | 28.3 | 1.6 |
-| model | ff | 645 | 30.2 | 2.2 |
-| monitor | tt | 1168 | 210.5 | 32.3 |
-| monitor | ss | 1168 | 219.1 | 32.1 |
-| monitor | ff | 1168 | 205.3 | 33.0 |
-| pi_mc | tt | 811 | 173.4 | 22.5 |
-| pi_mc | ss | 811 | 173.5 | 21.7 |
-| pi_mc | ff | 811 | 173.3 | 23.3 |
+| flow | tt | - | - | 71.7 |
+| logic | tt | - | - | 2.4 |
+| loop | tt | 957 | 140.8 | 25.0 |
+| loop | ss | 957 | 140.8 | 18.0 |
+| loop | ff | 957 | 140.8 | 29.5 |
+| model | tt | 645 | 28.4 | 1.9 |
+| model | ss | 645 | 28.3 | 1.8 |
+| model | ff | 645 | 30.2 | 2.4 |
+| monitor | tt | 1168 | 210.5 | 34.2 |
+| monitor | ss | 1168 | 219.1 | 34.0 |
+| monitor | ff | 1168 | 205.3 | 35.1 |
+| pi_mc | tt | 811 | 173.4 | 23.3 |
+| pi_mc | ss | 811 | 173.5 | 22.1 |
+| pi_mc | ff | 811 | 173.3 | 23.4 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 5.2 |
-| ring_mc | ss | 997 | 46.4 | 5.0 |
-| ring_mc | ff | 997 | 45.2 | 6.9 |
-| vco | tt | 645 | 70.2 | 5.5 |
-| vco | ss | 645 | 98.3 | 6.5 |
-| vco | ff | 645 | 53.6 | 5.9 |
-| all | | | | 278.5 |
+| ring_mc | tt | 997 | 45.2 | 5.7 |
+| ring_mc | ss | 997 | 46.4 | 5.5 |
+| ring_mc | ff | 997 | 45.2 | 7.5 |
+| vco | tt | 645 | 70.2 | 5.7 |
+| vco | ss | 645 | 98.3 | 6.8 |
+| vco | ff | 645 | 53.6 | 6.2 |
+| all | | | | 362.2 |
 <!-- cost:end -->
 
-That run took 3409 s (56.8 minutes) on 8 cores, 2026-12-22 00:58-01:55 UTC, nothing else on the
-machine: the tests (383 Tcl, 47 model), then `signoff run -j 20` with its 21 jobs all started at
-once, the spec check 2185 s, then the five faults side by side, 1150 s, the longest of them
-mon_count_unpipelined's rerun of the flow from RTL (its patch is in the RTL; the CI run of 9a31a10,
-2026-12-22 00:13-00:54 UTC, of the same tree without that entry, took 2455 s, its four faults 149
-s, every figure the same). The benches of many decks
-side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl,
+That run took 4416 s (73.6 minutes) on 8 cores, 2026-12-22 05:33-06:47 UTC, nothing else on the
+machine: the tests (391 Tcl; the model's, plot_flow's and plot_lock's Python tests), then `signoff
+run -j 20` with its 21 jobs all started at once, the spec check 2821 s, then the five faults side by
+side, 1502 s, the longest of them m2_sliver's rerun of fill, the final report, the GDS and the kit's
+deck on the copied build (flow_drc 0 -> 1). The layout's fault took the place in the faults check
+of the flow's setup fault (mon_count_unpipelined, whose rerun of the flow from RTL is now `make
+fault-flow-setup`), so that the deck's rerun, about 25 minutes, replaces the flow's, about 42 on
+the logic as it stands: that is what was cut to keep CI under the 75 minutes aimed at. The benches
+of many decks side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl,
 bench::give_way), so that the single long runs, the loop's closed loop (one ngspice process a
-corner) and the flow, each take a core first: the loop took 16.4 / 11.2 / 18.9 minutes of wall at
-tt / ss / ff (16.2 / 11.1 / 18.6 CPU minutes) and the flow 17.8 (26.0 CPU minutes), while the
-niced jobs took the rest of the cores: monitor 36 to 36.4, pi_mc 29 to 30, vco 28 to 30, ring_mc 18
-to 23, model 15 to 18, logic 1, reset under 1 (each job's wall time from the run folder's file
-times). No job ran over the 45 minutes aimed at for one. Each bench's `minutes` in
-signoff/guphi.toml is at least twice its job's wall time in that run (flow 180, loop 180, pi_mc
-180, monitor 180, vco 150, ring_mc 150, model 150, logic 60, reset 30). All benches at all corners
-took 278.5 CPU minutes (421.4 in the CI run of fd12e4b, whose 58.7 minutes shared the cores
-more tightly: the same decks of pi_mc, the loop, ring_mc, vco and the model took about half their
-CPU time there, and the monitor's bench now runs its phases from smooth ring-like sources into
-phase_buf, 32.1 to 33.0 CPU minutes a corner against 40.9 to 41.7). The row monitor is read by the
-specification's bench, benches/monitor_spec.tcl, which now reads each lane's sampling edge as well
-as the mean of its edges, and meets at every corner (0.897 / 1.159 / 0.932 ps at tt / ss / ff, each
-from a spacing pair; 1.057 / 1.257 / 0.659 in the CI run of fd12e4b, before the edge, the taps'
-loads and the phases through phase_buf); its margins in the table, from docs/margins.md, are of
-the nominal bench that read the row before: the row's bench with the wire doubled, by hand on the
-tree of 53b2c2f, read 0.970 / 1.380 / 0.854 ps, an 8 % margin at ss (signoff/pending,
-wire_doubled_margins). The flow's DRC markers went from 28 to 24, all inside the kit's own cells,
-none at the top level (signoff/pending, guphi:spec:flow_drc), with the logic that reads each lane's
-edge (3714 cells in Yosys against 3516).
+corner) and the flow, each take a core first: the loop took 25.2 / 18.2 / 29.7 minutes of wall at
+tt / ss / ff (25.0 / 18.0 / 29.5 CPU minutes; 140.8 simulated ns, the settled window of 24
+reference cycles, against 100.8) and the flow 47.0 (71.7 CPU minutes: detailed routing 35.3, the
+deck 29.2 on one thread; the logic with the sweep over codes, 7780 cells from synthesis against
+4868), while the niced jobs took the rest of the cores: monitor 46.5 to 46.8, pi_mc 38 to 39, vco
+36 to 39, ring_mc 25 to 31, model 20 to 25, logic 2.5, reset under 1 (each job's wall time from the
+run folder's file times). The flow and the monitor ran over the 45 minutes aimed at for one job, by
+2 minutes (the flow's deck and routing grew with the sweep over codes; signoff/pending, flow_cpu).
+Each bench's `minutes` in signoff/guphi.toml is at least twice its job's wall time in that run
+(flow 180, loop 180, pi_mc 180, monitor 180, vco 150, ring_mc 150, model 150, logic 60, reset 30).
+All benches at all corners took 362.2 CPU minutes (278.5 in the CI run of 00ff146: the flow 71.7
+against 26.0, the loop 72.5 against 45.9). The row monitor is read by the specification's bench,
+benches/monitor_spec.tcl, and meets at every corner (0.897 / 1.159 / 0.932 ps at tt / ss / ff, each
+from a spacing pair); its margins in the table, from docs/margins.md, are of the nominal bench that
+read the row before: the row's bench with the wire doubled, by hand on the tree of 53b2c2f, read
+0.970 / 1.380 / 0.854 ps, an 8 % margin at ss (signoff/pending, wire_doubled_margins). The lock
+rows' margins in the table (tt 20.8 %, -189.3 % with the wire doubled) are docs/margins.md's, of the
+window before it settled: in the settled window the loop reads 0.23 / 11.3 / 10.6 ppm, and 41.0 ppm
+at tt with the wire doubled (by hand, signoff/pending: loop_phi0_table). The flow's DRC markers went
+from 24 to 0: the logic uses none of the kit's cells whose own layout the deck marks (every register
+the falling-edge DFFLQNx1, synchronous resets, no tie cell; docs/failures/2026-12-22-flow-clean-
+cells.md); its worst setup slack fell from 105.4 to 9.18 ps at slow, on the sweep over codes' sum
+of the pairs' terms (signoff/pending, flow_setup_margin).
 The loop's maximum steps (4, 5 and 3 ps at
 tt, ss, ff) are those at which its deck ran every run to its end: the Newton divergences that stop
 a run ("timestep too small", which signoff voids) come and go with the exact sequence of time
@@ -130,7 +135,8 @@ The loop bench simulates the least its figures need. A band search of four open-
 1.6 ns at VC_MID on the deck itself, a pair of open-loop runs of 3 ns about an estimate of vc* from
 the chosen band's trial (a second pair only where vc* falls more than 12 mV from its centre) find
 the control voltage at lock and carry the deck's state into the closed loop, which then runs,
-in one run, 4 reference cycles to settle and 40 cycles of locked window (about 88 ns). The step
+in one run, 24 reference cycles to settle (the fast complex pair's settling) and 40 cycles of
+locked window (about 128 ns). The step
 is PHI0 less the loop's static phase error. The vco bench runs each of the 16 bands once, four
 control voltages a run (benches/vco.tcl). The model bench runs two short open-loop points in each
 band it uses, one kicked transient for the ring's ISF, and DC, AC and noise analyses

@@ -287,8 +287,8 @@ fastest ring at ff over 8), mon_clk at 1.343 GHz (mon_ring at ff); the crossings
 set_max_delay -ignore_clock_latency with their hold checks dropped, as the RTL synchronises them;
 port budgets about the clock's mean arrival at the registers; vc_pre's load from the 84 gate fins it
 drives; mon_q's window from the transistors (mon_flop's hold latch: -max 158 ps after the rise, -min
-0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md, docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): the kit's cells whose own layout the deck marks are not used (every rising-edge flop, the flop with an asynchronous clear and set, DHL, the tie cells, ICG and the small scan flops), so every register is the falling-edge DFFLQNx1, on an inverted clock where the design's edge is the rising one (the band and pump-code registers on clk_ref's falling edge itself, whose clock pins the SDC's budgets refer to), the logic resets synchronously and makes its own constants; the flow bench fails if the synthesised or the routed netlist holds one of those cells. AND3x1, OR3x1, OAI21x1, AOI21x1, AOI211x1, AO211x2, AO31x2, DFFHQx4 and DFFLQx4 are not used either (markers at the router's pin landings, or of their own), a power grid of one-cut vias stopping at M5 with the rails' V1 cuts 1.08 um apart, a V1 spacing table in the flow's own copy of the technology LEF (27 nm between diagonal cuts, the deck's V1.S.4), one M4 track a cell row and every other M5 track, signals up to M5, pin access computed once, 55 % core utilisation and a placement density of 0.63. The run of 59e27d9 by hand (2026-12-22, `signoff sim signoff/guphi.toml flow`, from RTL, the logic with the sweep over codes): 7780 cells in the flow's synthesis, 960 flip-flops (none marked; 8641 cells routed), 974 um2 placed at 60 % utilisation; worst setup slack 9.18 ps (slow; 198.79 fast), worst hold slack 23.22 ps (fast; 35.81 slow); 0 detailed-route violations (eight passes); **0 DRC markers** (24 in the CI run of 9a31a10, all inside the kit's rising-edge flops, its asynchronous-clear flop and its tie cells; 4 at the top level in a run of 2026-12-22 before AO31x2 was left out); 71.7 CPU minutes (detailed route 35.3, the deck 29.2), against an aim of 20. Registering the code sweep's two longest paths (runs of 6ad43e9 and 9794c22) gave setup 100.41 ps but 66 markers of the deck in the core's top row, at a one-site filler between two port buffers, and was taken out again (docs/failures/2026-12-22-flow-clean-cells.md; signoff/pending, flow_top_row_filler, flow_setup_margin). The CI run's figures: the README.
-docs/plots/flow_routed.png (tools/plot_flow.py, `make flow-plot`) shows the routed block: the die and core outlines, the rows, the cells by kind (flip-flops, the clock tree and the registers' clock inverters, hold, repair and port buffers, logic, taps, decaps, fillers), the M1/M2 rails and M5 stripes with their vias in an inset, and the signal ports by side; its title gives the die's size and the utilisation, its footer the run it is drawn from.
+0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md, docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): the kit's cells whose own layout the deck marks are not used (every rising-edge flop, the flop with an asynchronous clear and set, DHL, the tie cells, ICG and the small scan flops), so every register is the falling-edge DFFLQNx1, on an inverted clock where the design's edge is the rising one (the band and pump-code registers on clk_ref's falling edge itself, whose clock pins the SDC's budgets refer to), the logic resets synchronously and makes its own constants; the flow bench fails if the synthesised or the routed netlist holds one of those cells. AND3x1, OR3x1, OAI21x1, AOI21x1, AOI211x1, AO211x2, AO31x2, DFFHQx4 and DFFLQx4 are not used either (markers at the router's pin landings, or of their own), a power grid of one-cut vias stopping at M5 with the rails' V1 cuts 1.08 um apart, a V1 spacing table in the flow's own copy of the technology LEF (27 nm between diagonal cuts, the deck's V1.S.4), one M4 track a cell row and every other M5 track, signals up to M5, pin access computed once, 55 % core utilisation and a placement density of 0.63. The run of 59e27d9 by hand (2026-12-22, `signoff sim signoff/guphi.toml flow`, from RTL, the logic with the sweep over codes): 7780 cells in the flow's synthesis, 960 flip-flops (none marked; 8641 cells routed), 974 um2 placed at 60 % utilisation; worst setup slack 9.18 ps (slow; 198.79 fast), worst hold slack 23.22 ps (fast; 35.81 slow); 0 detailed-route violations (eight passes); **0 DRC markers** (24 in the CI run of 9a31a10, all inside the kit's rising-edge flops, its asynchronous-clear flop and its tie cells; 4 at the top level in a run of 2026-12-22 before AO31x2 was left out); 71.7 CPU minutes (detailed route 35.3, the deck 29.2), against an aim of 20. Registering the code sweep's two longest paths (runs of 6ad43e9 and 9794c22) gave setup 100.41 ps but 66 markers of the deck in the core's top row, at a one-site filler between two port buffers, and was taken out again (docs/failures/2026-12-22-flow-clean-cells.md; signoff/pending, flow_top_row_filler, flow_setup_margin). The CI run of f41fca9 (2026-12-22) gave the same figures to every digit, its flow job 47.0 minutes of wall.
+docs/plots/flow_routed.png (tools/plot_flow.py, `make flow-plot`) shows the routed block: the die and core outlines, the rows, the cells by kind (flip-flops, the clock tree and the registers' clock inverters, hold, repair and port buffers, logic, taps, decaps, fillers), the M1/M2 rails and M5 stripes with their vias in an inset, and the signal ports by side; its title gives the die's size (44.64 um square) and the utilisation (59.9 %), its footer the run it is drawn from (the CI run of f41fca9).
 
 ## Mismatch (benches `ring_mc` and `pi_mc`, schematic)
 
@@ -488,7 +488,7 @@ any of them.
 | cp_pmos_diode_half | the pump's PMOS diode stack at nfin 8, half its 16 (cells/cp.sch): the up current doubles | bw_high (model) | bw_max_mhz 16.90 / 16.80 / 17.91 MHz, against 15 |
 | lock_detect_unsigned | lock_detect's drift taken unsigned, clamped at 0 (rtl/lock_detect.sv) | logic | 5 of 606 checks fail (detect_slip -3, slip 4 and its relock, fb_stop, fail_high; a patched copy of 557c03d, 2026-12-22) |
 | band_search_tol_inclusive | band_search's calibration tolerance taken inclusive, `>=` for `>` (rtl/band_search.sv): a band 5 counts from 64 reads as a failed calibration | logic | 2 of 606 checks fail, search_tol_in_fast (count 69) and search_tol_in_slow (count 59), each "fail 1, want 0" (`signoff sim signoff/guphi.toml logic` on a patched copy of 557c03d, 2026-12-22) |
-| m2_sliver | a 10 nm M2 sliver on a net of its own after routing, through the flow's post-fill hook (flow/post_fill.tcl) | flow_drc | an entry since 2026-12-22, once flow_drc passes without it: on the copy of the project and its build only fill, the final report, the GDS and the deck run again; drc_violations 100 -> 101 (M2.W.1), route_violations 0 on the build of 2026-12-20 (a copy); the CI run's figure: the README |
+| m2_sliver | a 10 nm M2 sliver on a net of its own after routing, through the flow's post-fill hook (flow/post_fill.tcl) | flow_drc | an entry since 2026-12-22, once flow_drc passes without it: on the copy of the project and its build only fill, the final report, the GDS and the deck run again; drc_violations 0 -> 1 in the CI run of f41fca9 (1497 s; 100 -> 101, M2.W.1, on the build of 2026-12-20, a copy) |
 | mon_count_unpipelined (not an entry) | mon_count's count of ones as one 17-bit counter from q_n, without its registered stage and carries (rtl/mon_count.sv) | flow_setup | no part of the specification's four (the layout's fault takes its place in the check): `make fault-flow-setup` on a copy of the tree of 59e27d9 (2026-12-22 03:55-04:37 UTC, the flow from RTL): setup_slack_ps -497.51 at slow, -36.65 at fast; hold, route and DRC met; 59.7 CPU minutes; the logic bench passes it |
 
 ## Margins with the wire load doubled
@@ -555,10 +555,10 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (
   (freq_err_ppm 0.23 / 11.30 / 10.59 ppm at tt / ss / ff by hand, 2026-12-22; the CI run's figures
   in the README); the step itself is PHI0 less the loop's static error, a table by corner, so with
   the wire doubled it grows (21.1 ps at tt, 41.0 ppm: loop_phi0_table).
-- **The budget**: met: CI took 56.8 minutes on 8 cores in the run of 00ff146 (its five faults 1150
-  s, the flow's rerun among them), 40.9 in that of 9a31a10 without that fault, under the 75 aimed
-  at, its longest job 36.4 minutes (the monitor), under the 45 aimed at for one (README). Every
-  figure of the two runs is the same.
+- **The budget**: CI took 73.6 minutes on 8 cores in the run of f41fca9 (its five faults 1502 s,
+  the deck's rerun for the layout's fault the longest), under the 75 aimed at; its longest jobs,
+  the flow (47.0 minutes) and the monitor (46.8), ran 2 minutes over the 45 aimed at for one
+  (README).
 - **Wire doubled**: lock missed at tt (the bench's preset step, 289 ppm) and at ss (195 ppm, by hand
   on the present circuits: the band search now ends), the loop at ff to its end by hand (21.9 ppm),
   no model figure at ss; the monitor's row bench met by hand (above); docs/margins.md (make margins,
