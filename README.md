@@ -100,8 +100,8 @@ of many decks side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19 
 bench::give_way), so that the single long runs, the loop's closed loop (one ngspice process a
 corner) and the flow, each take a core first: the loop took 25.2 / 18.2 / 29.7 minutes of wall at
 tt / ss / ff (25.0 / 18.0 / 29.5 CPU minutes; 140.8 simulated ns, the settled window of 24
-reference cycles, against 100.8) and the flow 47.0 (71.7 CPU minutes: detailed routing 35.3, the
-deck 29.2 on one thread; the logic with the sweep over codes, 7780 cells from synthesis against
+reference cycles, against 100.8) and the flow 47.0 (71.7 CPU minutes: detailed routing 34.3, the
+deck 30.6 on one thread; the logic with the sweep over codes, 7780 cells from synthesis against
 4868), while the niced jobs took the rest of the cores: monitor 46.5 to 46.8, pi_mc 38 to 39, vco
 36 to 39, ring_mc 25 to 31, model 20 to 25, logic 2.5, reset under 1 (each job's wall time from the
 run folder's file times). The flow and the monitor ran over the 45 minutes aimed at for one job, by
