@@ -4,10 +4,10 @@ and missing or garbled inputs that must fail.
 
     .venv/bin/python -m unittest discover -s tests -p 'plot_lock_test.py'
 
-tests/cases/plot_lock: loop_tt holds lock.csv, command.log and header.spice of the loop bench at tt
+tests/cases/plot_lock: loop_tt holds lock.csv, notes.txt (its command.log) and header.spice of the loop bench at tt
 (signoff sim signoff/guphi.toml loop --corner tt, the bench with NSETTLE 24 and NLOCK 40,
 2026-12-22: 64 rows, phase_err_ps = 10.4743); model_tt kvco.csv, pump.csv, header.spice, run.txt
-and command.log of the model bench at tt (signoff sim signoff/guphi.toml model --corner tt,
+and notes.txt (its command.log) of the model bench at tt (signoff sim signoff/guphi.toml model --corner tt,
 2026-12-22, the CI run of 00ff146; lock_us = 2.532) and its cells.spice cut to the lpf subcircuit;
 band_table.svh and guphi_pkg.sv the RTL's BAND_ICP and sequence constants of that commit.
 
@@ -19,6 +19,7 @@ pump code BAND_ICP[7] = 4, Icp (18.9379 + 18.7181) / 2 = 18.828 uA, Kvco (4.0748
 0.1 = 3.33690 GHz/V. The loop is released after 192 + 5 x (16 + 64) = 592 cycles (1.184 us) and
 locks 6 x 32 = 192 cycles after its pull-in ends.
 """
+import atexit
 import os
 import shutil
 import subprocess
@@ -35,11 +36,18 @@ from model import lock_time  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "plot_lock")
 LOOP = os.path.join(CASES, "loop_tt")
-MODEL = os.path.join(CASES, "model_tt")
+# The model bench's run folder as plot_lock reads it (its notes under the bench's own name,
+# command.log): a copy of model_tt in a temporary folder, notes.txt taken as command.log (the
+# project keeps no .log file in the tree).
+_TMP = tempfile.mkdtemp(prefix="plot_lock_test_")
+atexit.register(shutil.rmtree, _TMP, True)
+MODEL = os.path.join(_TMP, "model_tt")
+shutil.copytree(os.path.join(CASES, "model_tt"), MODEL)
+os.rename(os.path.join(MODEL, "notes.txt"), os.path.join(MODEL, "command.log"))
 TABLE = os.path.join(CASES, "band_table.svh")
 PKG = os.path.join(CASES, "guphi_pkg.sv")
 LOCK = os.path.join(LOOP, "lock.csv")
-NOTES = os.path.join(LOOP, "command.log")
+NOTES = os.path.join(LOOP, "notes.txt")  # the loop bench's command.log, as a text file
 
 
 def kv_of(fmid):
