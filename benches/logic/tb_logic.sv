@@ -430,6 +430,21 @@ module tb_logic;
 
   // the twelve results of a sweep against the model's spacings, high times and lane delays (tt
   // 500, locked)
+  // the model's ring and lanes at known, unequal phases and high times (mon_sweep_check and
+  // mon_codes_case): unequal phases, one of them a lanes' reference (ph4, the first; the second is
+  // ph0); the lanes' two references ph4 high 3 ps longer than half a cycle, ph0 1 ps shorter; lane
+  // 0 high 6 ps longer, lane 1 4 ps shorter, so that each lane's rising edge and the mean of its
+  // edges differ (by 2.5 ps, 1310 counts, either way: the header)
+  task automatic model_unequal_ring();
+    m.spacing_ps[3]   = 2.0;
+    m.spacing_ps[4]   = 2.5;
+    m.spacing_ps[6]   = -1.5;
+    m.high_ps[4]      = 3.0;
+    m.high_ps[0]      = -1.0;
+    m.lane_high_ps[0] = 6.0;
+    m.lane_high_ps[1] = -4.0;
+  endtask
+
   task automatic mon_sweep_check(input string nm, input bit revive = 1'b0);
     logic [15:0] d;
     int took, swaps, sum, mon_tol, edge_tol, tol;
@@ -438,17 +453,7 @@ module tb_logic;
     real cyc, pl, hl, pr, lam, led, r[2], pk[8], hk[8];
     int  r0, r4;
     logic [15:0] res[MON_READINGS];
-    // unequal phases, one of them a lanes' reference (ph4, the first; the second is ph0)
-    m.spacing_ps[3] = 2.0;
-    m.spacing_ps[4] = 2.5;
-    m.spacing_ps[6] = -1.5;
-    // unequal high times: the lanes' two references ph4 high 3 ps longer than half a cycle, ph0
-    // 1 ps shorter; lane 0 high 6 ps longer, lane 1 4 ps shorter, so that each lane's rising edge
-    // and the mean of its edges differ (by 2.5 ps, 1310 counts, either way: the header)
-    m.high_ps[4]       = 3.0;
-    m.high_ps[0]       = -1.0;
-    m.lane_high_ps[0]  = 6.0;
-    m.lane_high_ps[1]  = -4.0;
+    model_unequal_ring();
     // lane 0 leads ph4 by 48.2 ps, lane 1 by 70.2 ps (below and above T/4)
     m.lane_ps[0]    = 7.0;
     m.lane_ps[1]    = -15.0;
@@ -778,13 +783,7 @@ module tb_logic;
     logic [15:0] l0, l1, d;
     real cyc, per;
     cyc = 8.0 * m.fref_mhz * 1.0e-6;
-    m.spacing_ps[3] = 2.0;
-    m.spacing_ps[4] = 2.5;
-    m.spacing_ps[6] = -1.5;
-    m.high_ps[4]       = 3.0;
-    m.high_ps[0]       = -1.0;
-    m.lane_high_ps[0]  = 6.0;
-    m.lane_high_ps[1]  = -4.0;
+    model_unequal_ring();
     m.lane_ps[0]    = 5.0;
     m.lane_ps[1]    = -6.0;
     m.mux_skew_ps   = 3.0;
