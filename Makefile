@@ -191,6 +191,7 @@ test-measure: ## the measurement code's own tests
 
 test-model: venv ## the phase-domain model's, the flow plot's and the lock plot's own tests (closed forms, known answers, garbled input)
 	$(PY) -m unittest discover -s tests -p 'model_test.py'
+	$(PY) -m unittest discover -s tests -p 'search_test.py'
 	$(PY) -m unittest discover -s tests -p 'plot_flow_test.py'
 	$(PY) -m unittest discover -s tests -p 'plot_lock_test.py'
 
