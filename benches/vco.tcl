@@ -115,6 +115,35 @@ set vcs $vcs_ci
 if {[info exists env(VCO_CURVES)] && $env(VCO_CURVES) ne {} && $env(VCO_CURVES) ne {0}} {
     set vcs $vcs_curves
 }
+# design aid (signoff never sets it): VCO_LEVELS="0.20 0.2125 ... 0.45" runs each band at the listed
+# control voltages instead (rising, within the window 0.20-0.45 V, at least 3), for a dense tuning
+# (the band table's local gains, model/band_table.py); the csv files then give vc to 4 digits.
+# The figures are then those of the listed levels (f_low and f_high the window's ends only if
+# 0.20 and 0.45 V are listed).
+set vc_fmt %.3f
+proc levels_from_env {text} {
+    set out {}
+    foreach v $text {
+        if {![string is double -strict $v]} { error "VCO_LEVELS: $v is not a number" }
+        if {$v < 0.2 - 1e-9 || $v > 0.45 + 1e-9} { error "VCO_LEVELS: $v V is outside the window 0.20-0.45 V" }
+        if {[llength $out] && $v <= [lindex $out end]} { error "VCO_LEVELS: $v does not rise from [lindex $out end]" }
+        lappend out $v
+    }
+    if {[llength $out] < 3} { error "VCO_LEVELS: [llength $out] levels, fewer than 3" }
+    return $out
+}
+if {[info exists env(VCO_LEVELS)] && [string trim $env(VCO_LEVELS)] ne {}} {
+    if {$vcs ne $vcs_ci} {
+        puts stderr "vco: VCO_LEVELS and VCO_CURVES are both set"
+        exit 1
+    }
+    if {[catch {levels_from_env $env(VCO_LEVELS)} vcs]} {
+        puts stderr "vco: $vcs"
+        exit 1
+    }
+    set vc_fmt %.4f
+    puts "note: design aid: VCO_LEVELS set, [llength $vcs] control voltages a band ([lindex $vcs 0] to [lindex $vcs end] V), not signoff's four"
+}
 set nsettle 0
 set ncount  2
 set nbands  16
@@ -126,7 +155,7 @@ set grow    1.12
 set sim_s 0.0
 set ndev 0
 proc main {} {
-    global vcs nsettle ncount nbands wlen tguess grow env
+    global vcs nsettle ncount nbands wlen tguess grow env vc_fmt
     set dir     [bench::env SIGNOFF_DIR]
     bench::give_way   ;# nice 19, so that CI's single long runs take the cores first (lib/bench.tcl)
     set corner  [bench::env SIGNOFF_CORNER]
@@ -208,11 +237,11 @@ proc main {} {
     # files
     set fh [open [file join $dir vco_tuning.csv] w]
     puts $fh "band,vc,f_ghz"
-    foreach r $rows { lassign $r b vc f p; puts $fh [format "%d,%.3f,%.5f" $b $vc [expr {$f / 1e9}]] }
+    foreach r $rows { lassign $r b vc f p; puts $fh [format "%d,$vc_fmt,%.5f" $b $vc [expr {$f / 1e9}]] }
     close $fh
     set fh [open [file join $dir vco_points.csv] w]
     puts $fh "band,vc,f_ghz,p_mw"
-    foreach r $rows { lassign $r b vc f p; puts $fh [format "%d,%.3f,%.5f,%.4f" $b $vc [expr {$f / 1e9}] [expr {$p * 1e3}]] }
+    foreach r $rows { lassign $r b vc f p; puts $fh [format "%d,$vc_fmt,%.5f,%.4f" $b $vc [expr {$f / 1e9}] [expr {$p * 1e3}]] }
     close $fh
     set fh [open [file join $dir vco_bands.csv] w]
     puts $fh "band,f_vc020_ghz,f_vc045_ghz,kvco_mean_ghz_per_v,kvco_max_ghz_per_v"
