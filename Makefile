@@ -53,23 +53,31 @@ vco-curves: netlists venv ## the vco bench's five-point tuning curves at CORNER 
 	$(PY) tools/plot_tuning.py $(BUILD)/signoff/vco_curves_$(CORNER)/spec/vco/$(CORNER)/vco_tuning.csv docs/plots/vco_tuning_$(CORNER).png \
 	  "ring tuning curves, $(CORNER): make vco-curves CORNER=$(CORNER), $$(date +%Y-%m-%d)"
 
-# The band table and the logic bench's tuning file, from the vco bench's tuning at tt, ss and ff:
+# The band table and the logic bench's tuning file, from the vco bench's dense tuning at tt, ss and
+# ff (VCO_LEVELS, TUNING_LEVELS: 21 control voltages 12.5 mV apart, a design aid; the band table
+# reads each band's local slope where the search leaves it in use) and vc_pre's preset at each
+# corner (VC_PRE: tt,ss,ff in V, the vhold_v of `make vc-pre-check CORNER=C`, the run VC_PRE_RUN):
 # `make tuning` runs the bench at the three corners into build/tuning_CORNER, then writes both
-# generated files; `make tuning-files` writes them from those folders as they stand. Each file names
-# this command, the corners, the date and the commit, not the folders.
+# generated files; `make tuning-files` writes them from those folders as they stand (TUNING_DIR=
+# names other folders, DIR_CORNER). Each file names this command, the corners, the date and the
+# commit, not the folders.
 TUNING_DIR := $(BUILD)/tuning
 TUNING_CSV  = $(foreach c,tt ss ff,$(TUNING_DIR)_$(c)/spec/vco/$(c)/vco_tuning.csv)
+TUNING_LEVELS := 0.2000 0.2125 0.2250 0.2375 0.2500 0.2625 0.2750 0.2875 0.3000 0.3125 0.3250 \
+  0.3375 0.3500 0.3625 0.3750 0.3875 0.4000 0.4125 0.4250 0.4375 0.4500
+VC_PRE ?= 0.3249,0.3100,0.3374
+VC_PRE_RUN ?= make vc-pre-check CORNER=tt, ss, ff (vhold_v 0.324938, 0.309993, 0.337377 V), 2026-12-22 12:07-12:14 UTC, the tree of 98ecfc2
 .PHONY: tuning tuning-files
-tuning: netlists venv ## the vco bench at tt, ss, ff, then rtl/band_table.svh and benches/logic/pll_tuning.svh from its tuning
+tuning: netlists venv ## the vco bench's dense tuning at tt, ss, ff, then rtl/band_table.svh and benches/logic/pll_tuning.svh from it
 	$(call need,signoff)
 	$(call need_kit)
-	for c in tt ss ff; do signoff sim $(CONFIG) vco --corner $$c --out $(TUNING_DIR)_$$c || exit 1; done
+	for c in tt ss ff; do VCO_LEVELS="$(TUNING_LEVELS)" signoff sim $(CONFIG) vco --corner $$c --out $(TUNING_DIR)_$$c || exit 1; done
 	$(MAKE) tuning-files
 
 tuning-files: venv ## rtl/band_table.svh and benches/logic/pll_tuning.svh from build/tuning_CORNER (make tuning's runs)
 	@for f in $(TUNING_CSV); do test -f $$f || { echo "error: no $$f (make tuning runs the vco bench)"; exit 1; }; done
-	run="make tuning: signoff sim $(CONFIG) vco --corner tt, ss, ff, $$(date -r $(TUNING_DIR)_tt/spec/vco/tt/vco_tuning.csv -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
-	$(PY) -m model.band_table $(TUNING_CSV) --run "$$run" && $(PY) -m model.export_tuning $(TUNING_CSV) --run "$$run"
+	run="make tuning: VCO_LEVELS=(21 levels, 0.20-0.45 V) signoff sim $(CONFIG) vco --corner tt, ss, ff, $$(date -r $(TUNING_DIR)_tt/spec/vco/tt/vco_tuning.csv -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
+	$(PY) -m model.band_table $(TUNING_CSV) --vpre "$(VC_PRE)" --vpre-run "$(VC_PRE_RUN)" --run "$$run" && $(PY) -m model.export_tuning $(TUNING_CSV) --run "$$run"
 
 # make lock: the loop bench through signoff sim into LOCK_DIR, its progress (the bench's
 # command.log, one line a run and stage) followed on the terminal while it runs; then the plot into
@@ -192,6 +200,7 @@ test-measure: ## the measurement code's own tests
 test-model: venv ## the phase-domain model's, the flow plot's and the lock plot's own tests (closed forms, known answers, garbled input)
 	$(PY) -m unittest discover -s tests -p 'model_test.py'
 	$(PY) -m unittest discover -s tests -p 'search_test.py'
+	$(PY) -m unittest discover -s tests -p 'band_table_test.py'
 	$(PY) -m unittest discover -s tests -p 'plot_flow_test.py'
 	$(PY) -m unittest discover -s tests -p 'plot_lock_test.py'
 

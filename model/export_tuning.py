@@ -3,8 +3,9 @@
 Per corner (index 0 tt, 1 ss, 2 ff) and band: F_MID_GHZ, the frequency at vc = VC_MID (0.325 V, the
 middle of the pump's window, where the band search holds vc), and KVCO_GHZ_PER_V, the gain there
 (tuning.kvco_at: the slope between the tuning points on either side), both from the vco bench's
-tuning at that corner (vco_tuning.csv: CI's four points a band, 0.2, 0.3, 0.35, 0.45 V, or the
-five of `make vco-curves`). ICP_UNIT_UA: ibias / 4 at the corner, ibias the bias block's
+tuning at that corner (vco_tuning.csv: CI's four points a band, 0.2, 0.3, 0.35, 0.45 V, the
+five of `make vco-curves`, or the 21 of `make tuning`, VCO_LEVELS 0.20-0.45 V by 12.5 mV, whose
+neighbours of VC_MID are 0.3125 and 0.3375 V). ICP_UNIT_UA: ibias / 4 at the corner, ibias the bias block's
 current with the real pump as its load (the bias cell's header: 14.96, 11.91, 20.05 uA at tt, ss,
 ff, each corner's own rscale). R1_OHM, C1_F, C2_F: the filter's nominal values (cells/lpf.sch,
 before the corner's rscale and cscale).
