@@ -7,7 +7,8 @@
 # mid-window preset and gain, the pump's unit current, the filter). The loops are closed around the
 # model: the logic's band, pump code and vc_pre drive the model's ring, its fb and mon_q drive the
 # logic. The cases (the testbench's header lists them): each corner at 437.5, 500 and 562.5 MHz,
-# a loss of lock (the reference jumps past the band's reach), slips of the divider, fb stopping and
+# the pump code by the band search's count (each side of band_table.svh's two bounds), a loss of
+# lock (the reference jumps past the band's reach), slips of the divider, fb stopping and
 # the reference stopping while locked, the monitor's readings of known spacings (also after a sweep
 # whose mon_clk did not run), lane codes in mission mode, register reads and writes, three
 # calibrations that cannot succeed (a reference below the slowest band, one above the fastest, a

@@ -11,10 +11,11 @@
 # header has the detail. On the logic of 5401e67 (every output a register with an asynchronous
 # clear, reg_rdata with none) the second case read reg_rdata unknown in reset (unknown_outputs 1,
 # by hand on 2026-12-22); on the synchronous resets with the forced outputs it reads 0.
-# Icarus 13 has no unpacked array parameters, so the band table's reset values reach it through
-# band_table_flat.svh, which this script writes into the run folder from rtl/band_table.svh (the
-# same 16 codes as one 64-bit localparam, band b at bits 4b+3:4b) and selects with
-# -DGUPHI_FLAT_BAND_TABLE (rtl/regs.sv).
+# Icarus 13 has no unpacked array parameters, so the band table's three columns reach it through
+# band_table_flat.svh, which this script writes into the run folder from rtl/band_table.svh (each
+# column's 16 codes as one 64-bit localparam, band b at bits 4b+3:4b: BAND_ICP_FLAT,
+# BAND_ICP_FAST_FLAT, BAND_ICP_SLOW_FLAT, and the bounds ICP_N_FAST, ICP_N_SLOW as they are) and
+# selects with -DGUPHI_FLAT_BAND_TABLE (rtl/regs.sv, rtl/guphi_ctrl.sv).
 #
 # Figure:
 #   unknown_outputs  output ports with an unknown bit at either check, from the testbench's
@@ -34,11 +35,12 @@ namespace eval reset {
 
 # The 16 pump codes of band_table.svh's text: `localparam logic [3:0] BAND_ICP [16] = '{...};`,
 # each element a 4-bit number (4'dN, 4'hN, 4'bN or N) of 0..15. Anything else is an error.
-proc reset::band_table {text} {
+proc reset::band_table {text {name BAND_ICP}} {
     # drop comments
     regsub -all {//[^\n]*} $text {} text
-    if {![regexp {localparam\s+logic\s*\[3:0\]\s*BAND_ICP\s*\[16\]\s*=\s*'\{([^\}]*)\}\s*;} $text -> body]} {
-        error "reset: no `localparam logic \[3:0\] BAND_ICP \[16\] = '{...};` in the band table"
+    set re [string map [list NAME $name] {localparam\s+logic\s*\[3:0\]\s*NAME\s*\[16\]\s*=\s*'\{([^\}]*)\}\s*;}]
+    if {![regexp $re $text -> body]} {
+        error "reset: no `localparam logic \[3:0\] $name \[16\] = '{...};` in the band table"
     }
     set codes {}
     foreach item [split $body ,] {
@@ -62,10 +64,37 @@ proc reset::band_table {text} {
 }
 
 # The text of band_table_flat.svh for CODES (index = band).
-proc reset::flat_table {codes} {
+proc reset::flat_table {codes {name BAND_ICP_FLAT}} {
     set hex ""
     for {set b 15} {$b >= 0} {incr b -1} { append hex [format %x [lindex $codes $b]] }
-    return "// written by benches/reset.tcl from rtl/band_table.svh for Icarus (no unpacked array parameters)\nlocalparam logic \[63:0\] BAND_ICP_FLAT = 64'h$hex;\n"
+    return "// written by benches/reset.tcl from rtl/band_table.svh for Icarus (no unpacked array parameters)\nlocalparam logic \[63:0\] $name = 64'h$hex;\n"
+}
+
+# A count bound of band_table.svh's text: `localparam int NAME = N;` (N a whole number < 256).
+proc reset::table_bound {text name} {
+    regsub -all {//[^\n]*} $text {} text
+    set re [string map [list NAME $name] {localparam\s+int\s+NAME\s*=\s*([0-9]+)\s*;}]
+    if {![regexp $re $text -> v]} {
+        error "reset: no `localparam int $name = N;` in the band table"
+    }
+    scan $v %d v
+    if {$v > 255} { error "reset: $name = $v is not a count of 8 bits" }
+    return $v
+}
+
+# The whole of band_table_flat.svh from band_table.svh's text: the three columns flat (BAND_ICP_FLAT,
+# BAND_ICP_FAST_FLAT, BAND_ICP_SLOW_FLAT; rtl/regs.sv and rtl/guphi_ctrl.sv) and the two bounds.
+proc reset::flat_file {text} {
+    set nf [table_bound $text ICP_N_FAST]
+    set ns [table_bound $text ICP_N_SLOW]
+    if {$ns >= $nf} { error "reset: ICP_N_SLOW $ns is not below ICP_N_FAST $nf" }
+    set out [flat_table [band_table $text BAND_ICP]]
+    foreach {col flat} {BAND_ICP_FAST BAND_ICP_FAST_FLAT BAND_ICP_SLOW BAND_ICP_SLOW_FLAT} {
+        set line [lindex [split [flat_table [band_table $text $col] $flat] \n] 1]
+        append out "$line\n"
+    }
+    append out "localparam int ICP_N_FAST = $nf;\nlocalparam int ICP_N_SLOW = $ns;\n"
+    return $out
 }
 
 # The unknown outputs of a tb_reset log: returns {N {names}}; exactly one `unknown_outputs = N`
@@ -121,9 +150,9 @@ proc reset::main {} {
     file delete -force $dir
     file mkdir [file join $dir inc]
 
-    set codes [band_table [read_text [file join $root rtl band_table.svh]]]
+    set flat [flat_file [read_text [file join $root rtl band_table.svh]]]
     set f [open [file join $dir inc band_table_flat.svh] w]
-    puts -nonewline $f [flat_table $codes]
+    puts -nonewline $f $flat
     close $f
 
     set pkg [file join $root rtl guphi_pkg.sv]

@@ -35,7 +35,13 @@
 # 0.325, 0.3875, 0.45 V) and the target plots them. A band's least and greatest frequency are taken
 # over its points, as with five; the bench notes any band whose frequency does not rise from point
 # to point (`note: band B: f does not rise with vc`), where the window's ends might not be its
-# extremes. Band
+# extremes. With VCO_LEVELS="0.2000 0.2125 ... 0.4500" (a design aid that signoff never sets; the
+# bench prints a note) it runs the listed levels instead: `make tuning` runs 21, 12.5 mV apart, for
+# the band table's local slopes (model/band_table.py); `VCO_LEVELS=... signoff sim
+# signoff/guphi.toml vco --corner C --out build/vco_dense_C` (the bench of 98ecfc2, 2026-12-22
+# 11:34-12:10 UTC, the three corners side by side beside other runs) took 19.5 / 22.9 / 22.9 CPU
+# minutes at tt / ss / ff (330.0 / 467.9 / 248.7 simulated ns; at ff bands 12 to 15 ran again at
+# half the step), with f_low, f_high and overlap as CI's four levels give them. Band
 # bits are DC levels at vdd or 0, as the logic's outputs hold them. vc is an ideal source: it stands
 # for the loop filter's node.
 #

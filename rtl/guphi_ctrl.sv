@@ -1,5 +1,7 @@
 // guphi_ctrl: guphi's control logic: start-up, band search with the pump table, lock and loss of
 // lock, the monitor's sweep, the register block.
+// Pump code: by band and by the band search's final count (band_table.svh's three columns: the
+// register table between the bounds, constant columns beyond them; the comment above icp_next).
 //
 // Clocks (three, every crossing synchronised):
 //   clk_ref  the reference, 437.5 to 562.5 MHz: the sequence, the search, lock detect, the sweep's
@@ -269,6 +271,43 @@ module guphi_ctrl
   assign ovr_icp_on  = lock_en && !restart && ovr_icp_en;
   assign band_next   = restart ? 4'd8 : ovr_band_on ? ovr_band : search_band;
 
+  // The pump code by band AND by the search's final count (band_table.svh, model/band_table.py):
+  // a band chosen with a count well above M runs below the preset once locked, one well below M
+  // above it, where the band's gain differs; so the code comes from one of three columns:
+  // cal_count >= ICP_N_FAST the constant column BAND_ICP_FAST, cal_count <= ICP_N_SLOW the
+  // constant column BAND_ICP_SLOW, otherwise the register table (table_icp, reset to BAND_ICP,
+  // which software may rewrite). The count columns apply only to the search's own band once it
+  // is done (search_done, no band override, no restart); in the search's trials, with the band
+  // override on, and after a restart until the next search ends, the code is the register
+  // table's. OVERRIDE's icp overrides all. No register is added: cal_count (CALCOUNT) and icp
+  // (BAND) read back. The column select comes from registers (cal_count, search_done, the
+  // override's), beside band_next's path; band_next's path gains one 2:1 mux level.
+`ifdef GUPHI_FLAT_BAND_TABLE
+`include "band_table_flat.svh"
+  function automatic logic [3:0] icp_fast(input logic [3:0] b);
+    return BAND_ICP_FAST_FLAT[4*b+:4];
+  endfunction
+  function automatic logic [3:0] icp_slow(input logic [3:0] b);
+    return BAND_ICP_SLOW_FLAT[4*b+:4];
+  endfunction
+`else
+`include "band_table.svh"
+  function automatic logic [3:0] icp_fast(input logic [3:0] b);
+    return BAND_ICP_FAST[b];
+  endfunction
+  function automatic logic [3:0] icp_slow(input logic [3:0] b);
+    return BAND_ICP_SLOW[b];
+  endfunction
+`endif
+  logic       cnt_fast, cnt_slow, cnt_on;
+  logic [3:0] icp_next;
+  assign cnt_on   = search_done && !ovr_band_on && !restart;
+  assign cnt_fast = cnt_on && (cal_count >= FBCNT_W'(ICP_N_FAST));
+  assign cnt_slow = cnt_on && (cal_count <= FBCNT_W'(ICP_N_SLOW));
+  assign icp_next = ovr_icp_on ? ovr_icp :
+                    cnt_fast   ? icp_fast(band_next) :
+                    cnt_slow   ? icp_slow(band_next) : table_icp[4*band_next+:4];
+
   // These eight registers take clk_ref's falling edge, half a cycle after the rising edge that
   // launches band_next (the override registers and the search, a few gates): the kit's
   // falling-edge flop on clk_ref itself, where every other clk_ref register is that flop on the
@@ -282,7 +321,7 @@ module guphi_ctrl
       icp_r  <= 4'd0;
     end else begin
       band_r <= band_next;
-      icp_r  <= ovr_icp_on ? ovr_icp : table_icp[4*band_next+:4];
+      icp_r  <= icp_next;
     end
   end
 

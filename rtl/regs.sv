@@ -14,11 +14,14 @@
 // the registers' reset values at reg_addr.
 //
 // The band table (16 bands x a 4-bit pump code, in four registers of four codes) resets to
-// BAND_ICP from band_table.svh, the table that the model's generator writes from the tuning of the
-// ring at tt; the band search's choice reads its pump code from this table, which software may
-// rewrite. Icarus 13 has no unpacked array parameters: compiled with GUPHI_FLAT_BAND_TABLE, the same
-// values come from band_table_flat.svh (BAND_ICP_FLAT, band b at bits 4b+3:4b), which the reset bench
-// writes from band_table.svh before it compiles.
+// BAND_ICP from band_table.svh, the middle column of the table that the model's generator writes
+// from the ring's tuning at tt, ss and ff; the band search's choice reads its pump code from this
+// table, which software may rewrite, when its final count lies between the table's bounds
+// (ICP_N_SLOW < count < ICP_N_FAST); beyond them guphi_ctrl takes the constant columns
+// BAND_ICP_FAST / BAND_ICP_SLOW (guphi_ctrl's header). Icarus 13 has no unpacked array parameters:
+// compiled with GUPHI_FLAT_BAND_TABLE, the same values come from band_table_flat.svh
+// (BAND_ICP_FLAT, band b at bits 4b+3:4b), which the reset bench writes from band_table.svh before
+// it compiles.
 module regs
   import guphi_pkg::*;
 (

@@ -117,6 +117,32 @@ test table-missing {a file without the table is an error} -body {
     reset::band_table "// nothing here\n"
 } -returnCodes error -match glob -result {*no `localparam*}
 
+test flatfile-columns {three unequal columns keep their names (BAND_ICP is not read from BAND_ICP_FAST before it) and the bounds pass as they are} -body {
+    set text "localparam int ICP_N_FAST = 67;\nlocalparam int ICP_N_SLOW = 61;\n"
+    append text "localparam logic \[3:0\] BAND_ICP_FAST \[16\] = '{1, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15};\n"
+    append text "localparam logic \[3:0\] BAND_ICP \[16\] = '{2, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 15};\n"
+    append text "localparam logic \[3:0\] BAND_ICP_SLOW \[16\] = '{3, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 15, 15};\n"
+    lrange [split [reset::flat_file $text] \n] 1 5
+} -result {{localparam logic [63:0] BAND_ICP_FLAT = 64'hffedcba987654322;} {localparam logic [63:0] BAND_ICP_FAST_FLAT = 64'hfedcba9876543211;} {localparam logic [63:0] BAND_ICP_SLOW_FLAT = 64'hfffedcba98765433;} {localparam int ICP_N_FAST = 67;} {localparam int ICP_N_SLOW = 61;}}
+
+test flatfile-no-bound {a table without ICP_N_SLOW is an error} -body {
+    set text "localparam int ICP_N_FAST = 67;\n"
+    foreach c {BAND_ICP_FAST BAND_ICP BAND_ICP_SLOW} { append text "localparam logic \[3:0\] $c \[16\] = '{1, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15};\n" }
+    reset::flat_file $text
+} -returnCodes error -match glob -result {*no `localparam int ICP_N_SLOW*}
+
+test flatfile-no-column {a table without BAND_ICP_SLOW is an error} -body {
+    set text "localparam int ICP_N_FAST = 67;\nlocalparam int ICP_N_SLOW = 61;\n"
+    foreach c {BAND_ICP_FAST BAND_ICP} { append text "localparam logic \[3:0\] $c \[16\] = '{1, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15};\n" }
+    reset::flat_file $text
+} -returnCodes error -match glob -result {*BAND_ICP_SLOW*}
+
+test flatfile-bounds-order {ICP_N_SLOW at or above ICP_N_FAST is an error} -body {
+    set text "localparam int ICP_N_FAST = 61;\nlocalparam int ICP_N_SLOW = 67;\n"
+    foreach c {BAND_ICP_FAST BAND_ICP BAND_ICP_SLOW} { append text "localparam logic \[3:0\] $c \[16\] = '{1, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15};\n" }
+    reset::flat_file $text
+} -returnCodes error -match glob -result {*not below*}
+
 test resetlog-known {named ports and their count} -body {
     reset::parse_log "unknown: en at 40 ns (in reset) = x\nunknown: band at 40 ns (in reset) = 1x0x\nunknown: en at 243 ns (after reset) = x\nchecked_outputs = 15\nunknown_outputs = 2"
 } -result {2 {en band}}

@@ -20,15 +20,22 @@
 //              slips of +2 then +1 more (3 in all) and, after a new acquisition, -2 then -1: lol at
 //              the third count and not before (LOL_TOL = 2); a reference loss flag: lock low, lol and
 //              ref_loss set, both cleared by lol_clr.
+//   icp_cols   the pump code by the search's final count (band_table.svh's columns): searches from
+//              reset on the model at fref set to bring a band's count to ICP_N_FAST, ICP_N_FAST - 1,
+//              ICP_N_SLOW + 1 and ICP_N_SLOW (both sides of both bounds; the first search that ends
+//              on each count): icp the register table's code through the trials, then the column's
+//              code for the band and count (want_icp), BAND and CALCOUNT read back; a changed
+//              register-table code reaches icp in the middle column only, and restored.
 //   lock_C_F   for each corner C (tt, ss, ff) and reference F (437.5, 500, 562.5 MHz): the search
 //              ends unflagged with vc_pre high while it counts, the band is the search's pick at
 //              the preset from the model's frequencies (of the two bands that bracket 8 F, the one
 //              whose count is nearer 64, a tie the faster; either only where the two are within 2
 //              counts of a tie, or the faster within one count of 64, the count's resolution), icp is
-//              the table's code for it, vc_pre is low and lock high within 5000 reference cycles,
+//              the table's code for it and its count (want_icp), vc_pre is low and lock high within 5000 reference cycles,
 //              lol low, and the ring's mean frequency over 256 cycles after lock is 8 F within 0.1 %.
 //   override   (goes on from lock_tt_500) band and pump overrides reach the outputs; a new table
-//              code for the chosen band reaches icp; both undone.
+//              code for the chosen band reaches icp where the count takes the middle column (and
+//              not in a count column); both undone.
 //   monitor    (goes on) ph3 late by 2.0 ps, ph4 late by 2.5 ps and ph6 early by 1.5 ps; ph4
 //              high 3 ps longer than half a cycle and ph0 1 ps shorter (their falling edges move);
 //              lane delays 7 ps and -15 ps, lane 0 high 6 ps longer than half a cycle and lane 1
@@ -853,6 +860,97 @@ module tb_logic;
     m.mux_skew_ps = 0.0;
   endtask
 
+  // The pump code the logic must give for band b and the search's final count n with the register
+  // table tbl: band_table.svh's count columns (n >= ICP_N_FAST: BAND_ICP_FAST, n <= ICP_N_SLOW:
+  // BAND_ICP_SLOW), otherwise the register table's code.
+  function automatic logic [3:0] want_icp(input logic [3:0] b, input logic [7:0] n, input logic [63:0] tbl);
+    if (int'(n) >= ICP_N_FAST) return BAND_ICP_FAST[b];
+    if (int'(n) <= ICP_N_SLOW) return BAND_ICP_SLOW[b];
+    return tbl[4*b+:4];
+  endfunction
+
+  // icp_cols: the chosen band's count on each side of each bound (ICP_N_FAST, ICP_N_FAST - 1,
+  // ICP_N_SLOW + 1, ICP_N_SLOW). For each wanted count n the bench sets 8 fref to bring a band's
+  // count at the preset to n + off (off 0.001, 0.35, 0.7: each trial's floor or ceil hangs on the
+  // window's phase) over the corners and bands whose fref lies in 430-570 MHz, each from reset,
+  // until the search ends with count n. Every search checks: through the trials icp is the
+  // register table's code of the band tried; at its end icp = want_icp(band, count), BAND reads
+  // that band and code, CALCOUNT the count; then a changed register-table code for the band
+  // reaches icp in the middle column only (the count columns are constants), and the table
+  // restored gives the code back.
+  task automatic icp_cols_case();
+    int want[4];
+    int got, took, tries, bad;
+    real fmhz;
+    real offs[3];
+    logic [15:0] d, d2;
+    logic [3:0] w;
+    want[0] = ICP_N_FAST;
+    want[1] = ICP_N_FAST - 1;
+    want[2] = ICP_N_SLOW + 1;
+    want[3] = ICP_N_SLOW;
+    offs[0] = 0.001;
+    offs[1] = 0.35;
+    offs[2] = 0.7;
+    for (int k = 0; k < 4; k++) begin
+      got = 0;
+      tries = 0;
+      for (int oi = 0; oi < 3 && got == 0; oi++)
+        for (int c = 0; c < 3 && got == 0; c++)
+          for (int b = 0; b < 16 && got == 0; b++) begin
+            fmhz = 1.0e3 * 64.0 * F_MID_GHZ[c][b] / (8.0 * (real'(want[k]) + offs[oi]));
+            if (fmhz < 430.0 || fmhz > 570.0) continue;
+            tries++;
+            m.corner    = c;
+            m.fref_mhz  = fmhz;
+            m.ring_dead = 1'b0;
+            m.mon_ghz   = mon_ghz_of[c];
+            do_reset();
+            bad = 0;
+            took = -1;
+            for (int n = 0; n < SEARCH_BOUND; n++) begin
+              @(posedge clk_ref);
+              if (dut.search_busy && icp != dut.table_icp[4*band+:4]) bad++;
+              if (dut.u_seq.state == 3'd3) begin
+                took = n + 1;
+                break;
+              end
+            end
+            cycles(2);
+            check(took > 0 && bad == 0,
+                  $sformatf("icp_cols: %s %.3f MHz: the search ends, icp the register table's code in every trial (%0d cycles off)",
+                            cname[c], fmhz, bad));
+            w = want_icp(band, dut.cal_count, dut.table_icp);
+            check(icp == w, $sformatf("icp_cols: %s %.3f MHz: band %0d count %0d: icp %0d is the table's %0d", cname[c],
+                                      fmhz, band, dut.cal_count, icp, w));
+            rd(A_BAND, d);
+            check(d[3:0] == band && d[7:4] == w, $sformatf("icp_cols: BAND reads band %0d code %0d (0x%04h)", band, w, d));
+            rd(A_CALCOUNT, d);
+            check(d == 16'(dut.cal_count), $sformatf("icp_cols: CALCOUNT reads %0d (0x%04h)", dut.cal_count, d));
+            if (int'(dut.cal_count) == want[k]) begin
+              got = 1;
+              // a changed register-table code reaches icp in the middle column only
+              rd(A_TABLE0 + 5'(band >> 2), d);
+              d2 = d;
+              d[4*band[1:0]+:4] = ~d[4*band[1:0]+:4];
+              wr(A_TABLE0 + 5'(band >> 2), d);
+              cycles(2);
+              w = want_icp(band, dut.cal_count, dut.table_icp);
+              check(icp == w && (w == ~d2[4*band[1:0]+:4]) == (want[k] < ICP_N_FAST && want[k] > ICP_N_SLOW),
+                    $sformatf("icp_cols: count %0d: a changed table code %s icp (%0d)", want[k],
+                              (want[k] < ICP_N_FAST && want[k] > ICP_N_SLOW) ? "reaches" : "does not reach", icp));
+              wr(A_TABLE0 + 5'(band >> 2), d2);
+              cycles(2);
+              check(icp == want_icp(band, dut.cal_count, dut.table_icp),
+                    $sformatf("icp_cols: count %0d: the table restored (icp %0d)", want[k], icp));
+              $display("case icp_cols_%0d: %s %.3f MHz, band %0d count %0d icp %0d (%0d searches)", want[k], cname[c],
+                       fmhz, band, dut.cal_count, icp, tries);
+            end
+          end
+      check(got == 1, $sformatf("icp_cols: a search ends with count %0d (%0d searches)", want[k], tries));
+    end
+  endtask
+
   task automatic lock_case(input int c, input real fmhz, input bit quiet_reset);
     string nm;
     int took, bexp, balt, pre_seen, n;
@@ -883,8 +981,9 @@ module tb_logic;
           $sformatf("%s: band %0d (the search's pick %0d, %0d where within a count; %.2f %% from 8 fref, the nearest band %0d)",
                     nm, band, bexp, balt, 100.0 * band_err(c, band, fmhz), nearest_band(c, fmhz)));
     cycles(2);
-    check(icp == dut.table_icp[4*band+:4] && icp == BAND_ICP[band],
-          $sformatf("%s: icp %0d is the table's %0d", nm, icp, BAND_ICP[band]));
+    check(icp == want_icp(band, dut.cal_count, dut.table_icp) && dut.table_icp[4*band+:4] == BAND_ICP[band],
+          $sformatf("%s: icp %0d is the table's %0d (count %0d)", nm, icp, want_icp(band, dut.cal_count, dut.table_icp),
+                    dut.cal_count));
     check(!cal_fail, $sformatf("%s: no cal_fail", nm));
     wait_for(0, LOCK_LIMIT, took);
     check(took > 0, $sformatf("%s: lock within %0d cycles", nm, LOCK_LIMIT));
@@ -1362,6 +1461,9 @@ module tb_logic;
     s_lol_clr = 1'b0;
     check(!s_lol && !s_loss, "detect_ref_lost: lol_clr clears lol and ref_loss");
 
+    // ---------------- the pump code by the search's count
+    icp_cols_case();
+
     // ---------------- lock at each corner and both ends of the reference range
     for (int c = 0; c < 3; c++) begin
       lock_case(c, 437.5, 1'b0);
@@ -1381,10 +1483,11 @@ module tb_logic;
     d[4*band[1:0]+:4] = ~d[4*band[1:0]+:4];
     wr(A_TABLE0 + 5'(band >> 2), d);
     cycles(2);
-    check(icp == ~4'(BAND_ICP[band]), $sformatf("override: icp follows the table (%0d)", icp));
+    check(icp == want_icp(band, dut.cal_count, dut.table_icp) && dut.table_icp[4*band+:4] == ~4'(BAND_ICP[band]),
+          $sformatf("override: icp follows the table by the count (%0d, count %0d)", icp, dut.cal_count));
     wr(A_TABLE0 + 5'(band >> 2), d2);
     cycles(2);
-    check(icp == BAND_ICP[band], "override: table restored");
+    check(icp == want_icp(band, dut.cal_count, dut.table_icp), "override: table restored");
     rd(A_BAND, d);
     check(d[3:0] == band && d[7:4] == icp, $sformatf("override: band register 0x%04h", d));
     wait_for(0, LOCK_LIMIT, took);

@@ -70,11 +70,27 @@ software reads it only after that event's status bit.
 | 0x1d | MONX | R | none until a sweep over codes has read the lane | [15:0] | the extreme MONSTEP.xsel names: its value (two's complement counts, as MONCODE; a step is the change of deviation from the code read before, the step less stride T/128) or its code ([6:0]) |
 | 0x1f | ID | R | 0x6701 | [15:0] | a constant |
 
-The table's reset values are BAND_ICP of rtl/band_table.svh, index = band, which the phase-domain
-model's generator (model/band_table.py) writes from the ring's tuning at tt, ss and ff: each band's
-pump code keeps Icp x Kvco near the loop's design product at the corners where the band search
-uses that band for 3.5-4.5 GHz (about 0.9 to 1.2 of it there). The table is the pump code that follows the band: icp = TABLE[band]
-unless OVERRIDE.icp_en.
+The pump code follows the band and the band search's final count (CALCOUNT, n): once the search
+is done and the band is its own (no OVERRIDE.band_en, no restart since),
+
+| count | icp |
+|---|---|
+| n >= ICP_N_FAST (68) | BAND_ICP_FAST[band], a constant |
+| ICP_N_SLOW < n < ICP_N_FAST (66, 67) | TABLE[band] (the registers TABLE0..3) |
+| n <= ICP_N_SLOW (65) | BAND_ICP_SLOW[band], a constant |
+
+and icp = TABLE[band] in the power-up wait, through the search's trials, with OVERRIDE.band_en and
+after a restart until the next search ends; OVERRIDE.icp_en overrides all (state 3). A band chosen
+with its count well above 64 runs faster than 8 fref at the preset, so the loop settles below the
+preset, where the ring's slope differs (one well below 64: above it); the columns keep the loop's
+bandwidth within 6-15 MHz and its peaking under 2 dB there. The two constant columns, the bounds and
+the table's reset values (BAND_ICP, the middle column) are rtl/band_table.svh's, which the
+phase-domain model's generator (model/band_table.py, its header has the rule) writes from the
+ring's dense tuning at tt, ss and ff and vc_pre's preset at each corner: every band and count the
+search can end with for 3.5-4.5 GHz, the local slope where it locks, the five filters, the gain x
+0.97 and 1.03 (the closed form's least margin 6.5 %, bw_min 6.39 MHz at tt, band 5, count 67; the
+file's header gives each cell). No register was added for it: the count reads in CALCOUNT, the code
+in BAND; software that writes TABLE sets the middle column only, and OVERRIDE.icp sets any code.
 
 A reading is a duty ratio: for two clocks of period T apart by dt (0 <= dt <= T/2), the XOR is high
 2 dt of each period, so ones / 65536 = 2 dt / T, and dt = reading x T / 131072; an ideal adjacent
