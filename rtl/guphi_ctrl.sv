@@ -158,6 +158,37 @@ module guphi_ctrl
   logic [2:0] l0_sel_r, l1_sel_r;
   logic [15:0] l0_therm_r, l1_therm_r, rdata_r;
 
+  // The pump code by band AND by the search's final count (band_table.svh, model/band_table.py):
+  // a band chosen with a count well above M runs below the preset once locked, one well below M
+  // above it, where the band's gain differs; so the code comes from one of three columns:
+  // cal_count >= ICP_N_FAST the constant column BAND_ICP_FAST, cal_count <= ICP_N_SLOW the
+  // constant column BAND_ICP_SLOW, otherwise the register table (table_icp, reset to BAND_ICP,
+  // which software may rewrite). The count columns apply only to the search's own band once it
+  // is done (search_done, no band override, no restart); in the search's trials, with the band
+  // override on, and after a restart until the next search ends, the code is the register
+  // table's. OVERRIDE's icp overrides all. No register is added: cal_count (CALCOUNT) and icp
+  // (BAND) read back. The column select comes from registers (cal_count, search_done, the
+  // override's), beside band_next's path; band_next's path gains one 2:1 mux level.
+`ifdef GUPHI_FLAT_BAND_TABLE
+`include "band_table_flat.svh"
+  function automatic logic [3:0] icp_fast(input logic [3:0] b);
+    return BAND_ICP_FAST_FLAT[4*b+:4];
+  endfunction
+  function automatic logic [3:0] icp_slow(input logic [3:0] b);
+    return BAND_ICP_SLOW_FLAT[4*b+:4];
+  endfunction
+`else
+`include "band_table.svh"
+  function automatic logic [3:0] icp_fast(input logic [3:0] b);
+    return BAND_ICP_FAST[b];
+  endfunction
+  function automatic logic [3:0] icp_slow(input logic [3:0] b);
+    return BAND_ICP_SLOW[b];
+  endfunction
+`endif
+  logic       cnt_fast, cnt_slow, cnt_on;
+  logic [3:0] icp_next;
+
   regs u_regs (
       .clk        (clk_ref),
       .rst_n      (rst_ref_n),
@@ -270,37 +301,7 @@ module guphi_ctrl
   assign ovr_band_on = lock_en && !restart && ovr_band_en;
   assign ovr_icp_on  = lock_en && !restart && ovr_icp_en;
   assign band_next   = restart ? 4'd8 : ovr_band_on ? ovr_band : search_band;
-
-  // The pump code by band AND by the search's final count (band_table.svh, model/band_table.py):
-  // a band chosen with a count well above M runs below the preset once locked, one well below M
-  // above it, where the band's gain differs; so the code comes from one of three columns:
-  // cal_count >= ICP_N_FAST the constant column BAND_ICP_FAST, cal_count <= ICP_N_SLOW the
-  // constant column BAND_ICP_SLOW, otherwise the register table (table_icp, reset to BAND_ICP,
-  // which software may rewrite). The count columns apply only to the search's own band once it
-  // is done (search_done, no band override, no restart); in the search's trials, with the band
-  // override on, and after a restart until the next search ends, the code is the register
-  // table's. OVERRIDE's icp overrides all. No register is added: cal_count (CALCOUNT) and icp
-  // (BAND) read back. The column select comes from registers (cal_count, search_done, the
-  // override's), beside band_next's path; band_next's path gains one 2:1 mux level.
-`ifdef GUPHI_FLAT_BAND_TABLE
-`include "band_table_flat.svh"
-  function automatic logic [3:0] icp_fast(input logic [3:0] b);
-    return BAND_ICP_FAST_FLAT[4*b+:4];
-  endfunction
-  function automatic logic [3:0] icp_slow(input logic [3:0] b);
-    return BAND_ICP_SLOW_FLAT[4*b+:4];
-  endfunction
-`else
-`include "band_table.svh"
-  function automatic logic [3:0] icp_fast(input logic [3:0] b);
-    return BAND_ICP_FAST[b];
-  endfunction
-  function automatic logic [3:0] icp_slow(input logic [3:0] b);
-    return BAND_ICP_SLOW[b];
-  endfunction
-`endif
-  logic       cnt_fast, cnt_slow, cnt_on;
-  logic [3:0] icp_next;
+  // the pump code by the count's column (the comment above icp_next's declaration)
   assign cnt_on   = search_done && !ovr_band_on && !restart;
   assign cnt_fast = cnt_on && (cal_count >= FBCNT_W'(ICP_N_FAST));
   assign cnt_slow = cnt_on && (cal_count <= FBCNT_W'(ICP_N_SLOW));
