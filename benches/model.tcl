@@ -113,8 +113,9 @@ source [file join $here .. lib measure.tcl]
 source [file join $here .. lib merge.tcl]
 
 set vc_mid  0.325
-set vc_a    0.275
-set vc_b    0.375
+set grid    [expr {1.0 / 30.0}]
+set kfirst  {-2 -1 0 1 2}
+set relgain 0.8
 set wlen    3.6
 set tkick   0.25e-9
 set guess   {tt 6 ss 1 ff 12}
@@ -129,14 +130,15 @@ set sim_s   0.0
 set ndev    0
 
 # .venv/bin/python -m model.bench ARGS, from the project's root; its stdout
-proc py {args} {
+proc py {args} { return [pym model.bench {*}$args] }
+proc pym {module args} {
     set python [file join $bench::root .venv bin python]
     if {![file executable $python]} { error "model: no $python (make venv)" }
     set here [pwd]
     cd $bench::root
-    set rc [catch {exec $python -m model.bench {*}$args 2>@1} out]
+    set rc [catch {exec $python -m $module {*}$args 2>@1} out]
     cd $here
-    if {$rc} { error "model: model.bench $args failed: $out" }
+    if {$rc} { error "model: $module $args failed: $out" }
     return $out
 }
 
@@ -175,53 +177,76 @@ proc main {} {
     set rscale [header_param $htxt rscale]
     set cscale [header_param $htxt cscale]
 
-    # 1. oscillator gain, band by band
+    # 1. the preset: vc_pre holding the filter's node with pre high, the pump idle on it
+    set vpre [run_preset $dir $vdd]
+    puts [format "note: preset: vc_pre holds vc at %.4f V with pre high (DC operating point, the lpf and the idle pump on it)" $vpre]
+    set fh [open [file join $dir preset.csv] w]; puts $fh "v_pre"; puts $fh [format %.6f $vpre]; close $fh
+    set pcsv [file join $dir preset.csv]
+    set kcsv [file join $dir kvco.csv]
+
+    # 2. oscillator tuning, band by band: first at v_pre + k / 30 V (k in kfirst), outwards until
+    # the bands bound the search's bracket for 3.5-4.5 GHz; then more levels where a band is used
+    # past its points
     set b [expr {[dict exists $guess $corner] ? [dict get $guess $corner] : 6}]
     set kv {}
     set tper 250e-12
     # design-aid knob (signoff never sets it; the bench says so): MODEL_KVCO_CSV, a kvco.csv of an
     # earlier run, stands in for the oscillator-gain runs of a trial
-    if {[info exists ::env(MODEL_KVCO_CSV)] && $::env(MODEL_KVCO_CSV) ne ""} {
+    set trial [expr {[info exists ::env(MODEL_KVCO_CSV)] && $::env(MODEL_KVCO_CSV) ne ""}]
+    if {$trial} {
         puts "note: MODEL_KVCO_CSV = $::env(MODEL_KVCO_CSV): a trial run, not the bench as specified"
-        file copy -force $::env(MODEL_KVCO_CSV) [file join $dir kvco.csv]
+        file copy -force $::env(MODEL_KVCO_CSV) $kcsv
     }
-    while {![info exists ::env(MODEL_KVCO_CSV)] || $::env(MODEL_KVCO_CSV) eq ""} {
-        set res [run_kvco $dir $b $vdd $tper [expr {![llength $kv]}]]
+    set first 1
+    while {!$trial} {
+        set lv {}
+        foreach k $::kfirst { lappend lv [format %.6f [expr {$vpre + $k * $::grid}]] }
+        set res [run_kvco $dir $b $vdd $tper $first $lv $vpre ""]
+        set first 0
         dict set kv $b $res
         write_kvco $dir $kv
-        set ans [py next-band [file join $dir kvco.csv]]
-        puts "note: band $b: [format {%.4f GHz at %.3f V, %.4f GHz at %.3f V} \
-            [expr {[lindex $res 0] / 1e9}] $::vc_a [expr {[lindex $res 1] / 1e9}] $::vc_b]; $ans"
+        set ans [py next-band $kcsv $pcsv]
+        puts "note: band $b: [kvco_text $res]; $ans"
         if {$ans eq "done"} break
         if {![regexp {^next (\d+)$} $ans -> b]} { error "model: unexpected answer from next-band: $ans" }
-        # the next band's period: that of its measured neighbour, 12 % longer for a slower band
+        # the next band's period at v_pre: that of its measured neighbour, 12 % longer for a slower band
         set ks [lsort -integer [dict keys $kv]]
-        if {$b > [lindex $ks end]} {
-            lassign [dict get $kv [lindex $ks end]] fa fb
-            set tper [expr {1.12 * 2.0 / ($fa + $fb)}]
-        } else {
-            lassign [dict get $kv [lindex $ks 0]] fa fb
-            set tper [expr {2.0 / ($fa + $fb) / 1.12}]
-        }
+        set nb [expr {$b > [lindex $ks end] ? [lindex $ks end] : [lindex $ks 0]}]
+        set fn [dict get [dict get $kv $nb] [format %.6f $vpre]]
+        set tper [expr {$b > $nb ? 1.12 / $fn : 1.0 / $fn / 1.12}]
     }
-    set lp [py lock-point [file join $dir kvco.csv] [expr {8 * $fref}]]
-    if {![regexp {^band (\d+) vc (\S+) code (\d+)$} $lp -> lband lvc lcode]} { error "model: lock-point: $lp" }
-    puts "note: lock band $lband at vc = $lvc V, pump code $lcode (rtl/band_table.svh)"
+    set round 0
+    while {!$trial} {
+        set ans [py extend $kcsv $pcsv]
+        if {$ans eq "done"} break
+        if {[incr round] > 4} { error "model: the bands' levels still do not reach their use after 4 extensions: $ans" }
+        foreach line [split $ans \n] {
+            if {![regexp {^extend (\d+) (.+)$} $line -> eb levels]} { error "model: unexpected answer from extend: $line" }
+            set pts [dict get $kv $eb]
+            set res [run_kvco $dir $eb $vdd [expr {1.0 / [dict get $pts [format %.6f $vpre]]}] 0 $levels $vpre "_x$round"]
+            dict set kv $eb [dict merge $pts $res]
+            puts "note: band $eb, more levels: [kvco_text $res]"
+        }
+        write_kvco $dir $kv
+    }
+    set lp [py lock-point $kcsv $pcsv [expr {8 * $fref}]]
+    if {![regexp {^band (\d+) vc (\S+) count (\d+) code (\d+)$} $lp -> lband lvc lcount lcode]} { error "model: lock-point: $lp" }
+    puts "note: lock case at [expr {8 * $fref / 1e9}] GHz: band $lband, count $lcount, at vc = $lvc V, pump code $lcode (rtl/band_table.svh)"
 
-    # 2. pump current by code, and its noise at the lock band's code
+    # 3. pump current by code, and its noise at the lock band's code
     run_pump $dir $vdd $lcode
-    # 3. the pfd's overlap
+    # 4. the pfd's overlap
     set ton [run_pfd $dir $vdd]
     puts [format "note: up and dn both on for %.1f ps a cycle" [expr {$ton * 1e12}]]
-    # 4. the ISF transient
-    set isf [run_isf $dir $lband $lvc $vdd]
+    # 5. the ISF transient
+    set isf [run_isf $dir $lband $lvc $vdd [expr {1.0 / (8 * $fref)}]]
     lassign $isf tper_l qest
-    # 5. noise at the cycle's bias points
+    # 6. noise at the cycle's bias points
     py isf-points $dir $vdd $::npts $::tisf0
     run_noise $dir $lband $lvc $vdd
-    # 6. the model
+    # 7. the model
     set out [py figures $dir --corner $corner --vdd $vdd --temp $temp --rscale $rscale --cscale $cscale \
-                 --netlist $netlist --fref $fref --ton $ton --lock-band $lband]
+                 --netlist $netlist --fref $fref --ton $ton --lock-band $lband --lock-count $lcount]
     foreach line [split $out \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             bench::figure $name $value
@@ -234,15 +259,64 @@ proc main {} {
     bench::figure devices $ndev
 }
 
+# kv: band -> {level (V, %.6f) -> f (Hz)}
 proc write_kvco {dir kv} {
     set fh [open [file join $dir kvco.csv] w]
     puts $fh "band,vc,f_hz"
     foreach b [lsort -integer [dict keys $kv]] {
-        lassign [dict get $kv $b] fa fb
-        puts $fh [format "%d,%.4f,%.6e" $b $::vc_a $fa]
-        puts $fh [format "%d,%.4f,%.6e" $b $::vc_b $fb]
+        set pts [dict get $kv $b]
+        foreach v [lsort -real [dict keys $pts]] {
+            puts $fh [format "%d,%s,%.6e" $b $v [dict get $pts $v]]
+        }
     }
     close $fh
+}
+
+proc kvco_text {res} {
+    set L {}
+    foreach v [lsort -real [dict keys $res]] {
+        lappend L [format "%.4f GHz at %.4f V" [expr {[dict get $res $v] / 1e9}] $v]
+    }
+    return [join $L ", "]
+}
+
+# The preset: vc_pre (pre high, driven from a DC level through two rvt nfin-2 inverters as the
+# vc_pre check drives it) on the filter's node with its real load there: the lpf, and the pump idle
+# (up and dn low, its code the band table's for the search's first trial band 8, its ibias from the
+# bias cell with en high, the lanes' tail references into transistor diodes); a DC operating point.
+# The ring's vc input (gates only) is left out. Returns v(vc).
+proc run_preset {dir vdd} {
+    set code [string trim [pym model.search code 8 64]]
+    if {![string is integer -strict $code]} { error "model: model.search code 8 64 gave $code" }
+    set fh [open [file join $dir preset.cir] w]
+    puts $fh [bench::deck_head "model bench: the preset of vc_pre on the filter's node" {}]
+    puts $fh "vdd vdd 0 $vdd"
+    puts $fh "ven en 0 $vdd"
+    puts $fh "vpin pin 0 $vdd"
+    puts $fh "Ndr1p pinb pin vdd vdd pmos_rvt l=20n nfin=2"
+    puts $fh "Ndr1n pinb pin 0 0 nmos_rvt l=20n nfin=2"
+    puts $fh "Ndr2p pre pinb vdd vdd pmos_rvt l=20n nfin=2"
+    puts $fh "Ndr2n pre pinb 0 0 nmos_rvt l=20n nfin=2"
+    puts $fh "xpre pre vc vdd 0 vc_pre"
+    puts $fh "xlpf vc 0 lpf"
+    puts $fh "xbias en ibias ipi0 ipi1 vdd 0 bias"
+    puts $fh "Nl0 ipi0 ipi0 0 0 nmos_lvt l=20n nfin=8"
+    puts $fh "Nl1 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8"
+    foreach s {up upb dn dnb} l [list 0 $vdd 0 $vdd] { puts $fh "v$s $s 0 $l" }
+    for {set k 0} {$k < 4} {incr k} { puts $fh "vicp$k icp$k 0 [expr {(($code >> $k) & 1) ? $vdd : 0}]" }
+    puts $fh "xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias vc vdd 0 cp"
+    puts $fh ".control"
+    puts $fh "op"
+    puts $fh "let vp = v(vc)"
+    puts $fh "echo preset \$&vp"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    set log [bench::ngspice_op_steps $dir preset.cir {^preset }]
+    set v ""
+    foreach line [split $log \n] { regexp {^preset (\S+)$} [string trim $line] -> v }
+    if {![string is double -strict $v] || $v < 0.15 || $v > 0.5} { error "model: the preset reads `$v`, not a vc of 0.15-0.5 V" }
+    return $v
 }
 
 proc bits_dc {b vdd} {
@@ -291,27 +365,39 @@ proc osc_text {b vdd real} {
     return [join $L \n]
 }
 
-# Two open-loop points of band b; tper the estimated period. Returns {f_a f_b}.
-proc run_kvco {dir b vdd tper first} {
-    global vc_a vc_b wlen tkick
+# Open-loop points of band b at the levels (V, ascending as given), vc stepping from one to the
+# next; tper the estimated period at vpre. Returns {level -> f}. Each level's window lasts WLEN
+# periods estimated from tper and a relative gain of RELGAIN /V about vpre.
+proc run_kvco {dir b vdd tper first levels vpre suffix} {
+    global wlen tkick relgain
+    set levels [lsort -real $levels]
     set tries 0
     set scale 1.0
     set tsc 1.0
     while 1 {
         incr tries
         set T [expr {$tper * $scale}]
-        set tstart [expr {$tkick + $T}]
-        set t1 [expr {$tstart + $wlen * $T}]
-        set tstop [expr {$t1 + $wlen * $T}]
-        set tmax [expr {$T / 64.0}]
+        set Tmin $T
+        set bounds [list [expr {$tkick + $T}]]
+        foreach v $levels {
+            set Tv [expr {$T / max(0.5, 1.0 + $relgain * ($v - $vpre))}]
+            set Tmin [expr {min($Tmin, $Tv)}]
+            lappend bounds [expr {[lindex $bounds end] + $wlen * $Tv}]
+        }
+        set tstop [lindex $bounds end]
+        set tmax [expr {$Tmin / 64.0}]
         if {$tmax > 4e-12} { set tmax 4e-12 }
         if {$tmax < 1e-12} { set tmax 1e-12 }
         set tmax [expr {$tmax * $tsc}]
-        set name [format "kvco_b%02d" $b]
+        set name [format "kvco_b%02d%s" $b $suffix]
+        set pwl [list 0 [lindex $levels 0]]
+        foreach v [lrange $levels 1 end] t [lrange $bounds 1 end-1] {
+            lappend pwl [format %.6g $t] [lindex $pwl end] [format %.6g [expr {$t + 1e-12}]] $v
+        }
         set fh [open [file join $dir $name.cir] w]
-        puts $fh [bench::deck_head "model bench: oscillator gain, band $b" {spice/ring.spice spice/div8.spice}]
+        puts $fh [bench::deck_head "model bench: oscillator tuning, band $b" {spice/ring.spice spice/div8.spice}]
         puts $fh "vdd vdd 0 pwl(0 0 50p $vdd)"
-        puts $fh [format "vvc vc 0 pwl(0 %g %.6g %g %.6g %g)" $vc_a $t1 $vc_a [expr {$t1 + 1e-12}] $vc_b]
+        puts $fh "vvc vc 0 pwl([join $pwl { }])"
         puts $fh [osc_text $b $vdd 1]
         puts $fh "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)"
         puts $fh ".option method=trap"
@@ -337,11 +423,11 @@ proc run_kvco {dir b vdd tper first} {
         set edges [measure::crossings $tv $ph [expr {$vdd / 2.0}] rise]
         set out {}
         set ok 1
-        foreach w0 [list $tstart $t1] w1 [list $t1 $tstop] {
+        foreach v $levels w0 [lrange $bounds 0 end-1] w1 [lrange $bounds 1 end] {
             set in {}
             foreach e $edges { if {$e > $w0 && $e <= $w1} { lappend in $e } }
             if {[llength $in] < 3} { set ok 0; break }
-            lappend out [measure::mean_freq [lrange $in 0 2]]
+            dict set out $v [measure::mean_freq [lrange $in 0 2]]
         }
         if {$ok} { return $out }
         if {$tries >= 3} { error "model: too few edges in band $b's windows" }
@@ -478,18 +564,9 @@ proc run_pfd {dir vdd} {
 }
 
 # The kicked transient at the lock band. Writes isf.txt (v(n0..n7), v(ph0..ph7)) and kicks.csv.
-proc run_isf {dir b vc vdd} {
+proc run_isf {dir b vc vdd T} {
     global nkick nhalf kspace kfrac tisf0
-    # period from the band's two points
-    set fh [open [file join $dir kvco.csv] r]; set txt [read $fh]; close $fh
-    set pts {}
-    foreach line [lrange [split [string trim $txt] \n] 1 end] {
-        lassign [split $line ,] bb v f
-        if {$bb == $b} { lappend pts $v $f }
-    }
-    lassign $pts v1 f1 v2 f2
-    set f [expr {$f1 + ($f2 - $f1) * ($vc - $v1) / ($v2 - $v1)}]
-    set T [expr {1.0 / $f}]
+    # T: the period at vc, where the band runs at 8 fref (vc from lock-point)
     set cest [expr {25e-15 + 35e-15 * $b / 15.0}]
     set dq [expr {$kfrac * $cest * $vdd}]
     set ipk [expr {$dq / 3e-12}]

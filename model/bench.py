@@ -1,14 +1,19 @@
 """The model bench's Python stage (benches/model.tcl runs it from the project's root):
 
-  python -m model.bench next-band KVCO_CSV          the next band to simulate, or done
-  python -m model.bench lock-point KVCO_CSV F_HZ    the band used at F_HZ, the vc there, its pump code
-  python -m model.bench isf-points DIR VDD N T0     the cycle's bias points from the ISF run
-  python -m model.bench figures DIR --corner C ...  the model's figures (printed as name = number)
+  python -m model.bench next-band KVCO_CSV PRESET_CSV       the next band to measure, or done
+  python -m model.bench extend KVCO_CSV PRESET_CSV          the levels to add to each band used, or done
+  python -m model.bench lock-point KVCO_CSV PRESET_CSV F_HZ the search's band at F_HZ, its count, vc, code
+  python -m model.bench isf-points DIR VDD N T0             the cycle's bias points from the ISF run
+  python -m model.bench figures DIR --corner C ...          the model's figures (printed as name = number)
 
-kvco.csv: band,vc,f_hz (two rows a band, VC_A and VC_B). The band search (rtl/band_search.sv) is
-taken to choose, for a target f, the band whose frequency at VC_MID (held there while it counts) is
-nearest f; so a band is used over the frequencies between the midpoints to its neighbours' VC_MID
-frequencies, and the bands used for 3.5-4.5 GHz are those whose share of it is not empty.
+preset.csv: v_pre, the control voltage at which vc_pre holds the filter's node with pre high at the
+corner (the bench's DC operating point). kvco.csv: band,vc,f_hz, each band at v_pre and on a grid of
+1/30 V about it (v_pre + k / 30 V), as far as the band is used. The band search as built
+(model/search.py, rtl/band_search.sv) counts every band at v_pre: for a target f = 8 fref it ends
+with one of the outcomes (band, count) that the trials' whole counts (floor or ceil) allow; the
+loop then locks that band where its tuning f_b(vc) = f, and the band's oscillator gain there is its
+local slope (local_slope: a least-squares quadratic through the four points about vc); the pump
+code is the band table's (rtl/band_table.svh, search.read_table) for that band and count.
 """
 import argparse
 import csv
@@ -18,11 +23,22 @@ import os
 import re
 import sys
 
-import numpy as np
+# one thread for the linear algebra: the pull-in's 4 x 4 matrix exponentials ran 70 times slower
+# with the BLAS library's threads on a machine whose cores the simulations hold (2026-12-22)
+for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
 
-from . import isf, lock_time, loop, noise, tuning
+import numpy as np  # noqa: E402
+from scipy.interpolate import PchipInterpolator  # noqa: E402
+from scipy.optimize import brentq  # noqa: E402
+
+from . import isf, lock_time, loop, noise, search, tuning  # noqa: E402
 
 F_LO, F_HI = 3.5e9, 4.5e9
+F_STEP = 5e6                      # the targets' grid over F_LO-F_HI (plus where a count changes)
+GRID_V = 1.0 / 30.0               # the tuning grid about the preset (V)
+K_FIRST = (-2, -1, 0, 1, 2)       # every band's first levels: v_pre + k GRID_V
+LEVEL_LO, LEVEL_HI = 0.15, 0.50   # no level outside these (V)
 REF_DBC = -150.0                  # the reference's phase noise assumed: flat, dBc/Hz
 SPREAD = [(0.8, 0.9), (0.8, 1.1), (1.2, 0.9), (1.2, 1.1)]
 
@@ -57,8 +73,218 @@ def read_csv(path, header, types):
     return rows
 
 
+def read_preset(path):
+    """The control voltage at which vc_pre holds the filter's node with pre high (V), from
+    preset.csv (one row, v_pre)."""
+    rows = read_csv(path, ["v_pre"], [float])
+    if len(rows) != 1:
+        fail(f"bench: {path}: {len(rows)} rows, not 1")
+    v = rows[0][0]
+    if not LEVEL_LO < v < LEVEL_HI:
+        fail(f"bench: {path}: preset {v} V is out of {LEVEL_LO}-{LEVEL_HI} V")
+    return v
+
+
+def read_points(path):
+    """kvco.csv: {band: [(vc, f_hz), ...] sorted by vc}: at least 3 points a band, f rising with vc at
+    every step, bands contiguous."""
+    pts = {}
+    for b, vc, f in read_csv(path, ["band", "vc", "f_hz"], [int, float, float]):
+        if not 0 <= b <= 15:
+            fail(f"bench: {path}: band {b} is not 0..15")
+        if f <= 0:
+            fail(f"bench: {path}: band {b} frequency {f}")
+        pts.setdefault(b, []).append((vc, f))
+    for b, p in pts.items():
+        p.sort()
+        if len(p) < 3:
+            fail(f"bench: {path}: band {b} has {len(p)} points, fewer than 3")
+        for (v1, f1), (v2, f2) in zip(p, p[1:]):
+            if v2 - v1 < 1e-6:
+                fail(f"bench: {path}: band {b} has two points at vc {v1}")
+            if f2 <= f1:
+                fail(f"bench: {path}: band {b}: f does not rise from vc {v1} to {v2} ({f1} to {f2} Hz)")
+    bs = sorted(pts)
+    if bs != list(range(bs[0], bs[-1] + 1)):
+        fail(f"bench: {path}: bands {bs} are not contiguous")
+    return pts
+
+
+def level(v_pre, k):
+    """The k-th level of the tuning grid: v_pre + k / 30 V."""
+    return round(v_pre + k * GRID_V, 6)
+
+
+def local_slope(p, vc):
+    """df/dvc (Hz/V) at vc of a band's tuning points p = [(vc, f), ...] sorted by vc: the slope at
+    vc of the least-squares quadratic through the points of the interval that holds vc and one
+    more on either side (4 points; 3 in a first or last interval). Raises for fewer than 3 points,
+    vc outside the points, or a slope that is not positive."""
+    if len(p) < 3:
+        fail(f"bench: {len(p)} tuning points, fewer than 3: no local slope")
+    v = np.array([a for a, _ in p], dtype=float)
+    f = np.array([b for _, b in p], dtype=float)
+    if not (v[0] - 1e-9 <= vc <= v[-1] + 1e-9):
+        fail(f"bench: vc {vc} V lies outside the tuning points {v[0]}-{v[-1]} V")
+    i = int(np.searchsorted(v, vc, side="right")) - 1
+    i = min(max(i, 0), len(v) - 2)
+    lo, hi = max(0, i - 1), min(len(v), i + 3)
+    if hi - lo < 3:
+        lo, hi = (0, 3) if lo == 0 else (len(v) - 3, len(v))
+    c = np.polyfit(v[lo:hi] - vc, f[lo:hi], 2)
+    s = float(c[1])
+    if not (s > 0 and math.isfinite(s)):
+        fail(f"bench: the local slope at vc {vc} V is {s} Hz/V: f does not rise there")
+    return s
+
+
+def f_at(p, vc):
+    """f (Hz) at vc on the band's PCHIP interpolant (vc within the points)."""
+    v = [a for a, _ in p]
+    if not (v[0] - 1e-9 <= vc <= v[-1] + 1e-9):
+        fail(f"bench: vc {vc} V lies outside the tuning points {v[0]}-{v[-1]} V")
+    return float(PchipInterpolator(v, [b for _, b in p])(vc))
+
+
+def vc_for(p, f):
+    """The vc at which the band's PCHIP interpolant runs at f, or None where f lies outside the
+    band's points (the interpolant rises, as read_points requires of the points)."""
+    v = [a for a, _ in p]
+    fs = [b for _, b in p]
+    if not fs[0] <= f <= fs[-1]:
+        return None
+    pc = PchipInterpolator(v, fs)
+    if f == fs[0]:
+        return v[0]
+    if f == fs[-1]:
+        return v[-1]
+    return float(brentq(lambda x: float(pc(x)) - f, v[0], v[-1], xtol=1e-9))
+
+
+def presets(kv, v_pre):
+    """{band: f at the preset} of the bands measured; each band must run slower than the one
+    before it."""
+    fp = {b: f_at(kv[b], v_pre) for b in kv}
+    for b in sorted(fp)[1:]:
+        if fp[b] >= fp[b - 1]:
+            fail(f"bench: band {b} is not slower than band {b - 1} at the preset {v_pre} V")
+    return fp
+
+
+def next_band(kv, v_pre, m=64):
+    """The next band to measure, or None: the fastest band measured must pass every trial for
+    targets up to 4.5 GHz (f at the preset >= 4.5 GHz, or band 0) and the slowest fail every trial
+    for targets down to 3.5 GHz (f at the preset <= (M - 1) / M x 3.5 GHz, so that even the count's
+    ceiling stays under M; or band 15); then the search's bracket never holds a band not measured."""
+    fp = presets(kv, v_pre)
+    lo, hi = min(fp), max(fp)
+    if not (lo == 0 or fp[lo] >= F_HI):
+        return lo - 1
+    if not (hi == 15 or fp[hi] <= F_LO * (m - 1) / m):
+        return hi + 1
+    return None
+
+
+def fill16(fp):
+    """The 16 bands' preset frequencies for search.outcomes: the bands measured as measured; a band
+    not measured 10 % faster (or slower) a band than the fastest (slowest) measured, which only
+    sets its trial's verdict (next_band's bounds make it pass or fail every target)."""
+    lo, hi = min(fp), max(fp)
+    return [fp[b] if b in fp else (fp[lo] * 1.1 ** (lo - b) if b < lo else fp[hi] / 1.1 ** (b - hi))
+            for b in range(16)]
+
+
+def targets(fp, m=64):
+    """Targets 8 fref over 3.5-4.5 GHz: a 5 MHz grid, and either side (1e-9 in ratio) of every
+    target at which a band's count m f_b / (8 fref) is a whole number (where an outcome changes)."""
+    fs = set(float(x) for x in np.linspace(F_LO, F_HI, int(round((F_HI - F_LO) / F_STEP)) + 1))
+    for f in fp.values():
+        for n in range(1, 4 * m):
+            ft = m * f / n
+            if F_LO < ft < F_HI:
+                fs.add(ft * (1 - 1e-9))
+                fs.add(ft * (1 + 1e-9))
+    return sorted(fs)
+
+
+def search_cases(kv, v_pre, m=64, tol=5):
+    """Every (target, band, count, fail) the band search as built (model/search.py) can end with at
+    the targets of targets(), each with the band's lock vc (None where the band's points do not
+    reach f) and, where it has one, the local slope there."""
+    fp = presets(kv, v_pre)
+    f16 = fill16(fp)
+    out = []
+    for f in targets(fp, m):
+        for b, n, flag in search.outcomes(f16, f / search.N_DIV, m, tol):
+            if b not in kv:
+                fail(f"bench: the search picks band {b}, not measured, at {f / 1e9:.4f} GHz")
+            vc = vc_for(kv[b], f)
+            out.append(dict(f=f, band=b, count=n, fail=flag, vc=vc,
+                            slope=None if vc is None else local_slope(kv[b], vc), f_pre=fp[b]))
+    return out
+
+
+def extend(kv, v_pre, m=64, tol=5):
+    """{band: [levels]}: the grid levels to add to each band whose points do not reach the vc of
+    every target the search leaves it in use for: up to the grid level one past the vc estimated
+    from the end point and its local slope (a straight line; the slope falls at the window's top,
+    so the estimate is low, and the next call adds more where it was). Raises where a level would
+    leave LEVEL_LO-LEVEL_HI."""
+    need = {}
+    for c in search_cases(kv, v_pre, m, tol):
+        if c["vc"] is not None:
+            continue
+        p = kv[c["band"]]
+        (v0, f0), (v1, f1) = p[0], p[-1]
+        if c["f"] > f1:
+            v = v1 + (c["f"] - f1) / local_slope(p, v1)
+            k = math.ceil((v - v_pre) / GRID_V - 1e-6) + 1
+        else:
+            v = v0 - (f0 - c["f"]) / local_slope(p, v0)
+            k = math.floor((v - v_pre) / GRID_V + 1e-6) - 1
+        need.setdefault(c["band"], set()).add(k)
+    out = {}
+    for b, ks in need.items():
+        have = [round((v - v_pre) / GRID_V) for v, _ in kv[b]]
+        lv = []
+        kmin, kmax = min(min(ks), min(have)), max(max(ks), max(have))
+        for k in range(kmin, kmax + 1):
+            if k in have:
+                continue
+            v = level(v_pre, k)
+            if not LEVEL_LO <= v <= LEVEL_HI:
+                fail(f"bench: band {b} is used out to vc {v:.3f} V, past {LEVEL_LO}-{LEVEL_HI} V")
+            lv.append(v)
+        out[b] = lv
+    return out
+
+
+def lock_point(kv, v_pre, f0, m=64, tol=5):
+    """The search's outcome at f0 (the band, its count, the lock vc): of the outcomes, the one that
+    most of the 32 choices of floor or ceil in the trials give (ties: the faster band, then the
+    count nearer M)."""
+    fp = presets(kv, v_pre)
+    f16 = fill16(fp)
+    ch = [search.counts(f, f0 / search.N_DIV, m) for f in f16]
+    tally = {}
+    for bits in range(32):
+        b, n, flag, _ = search.search(lambda i, bb: ch[bb][(bits >> i) & 1], m, tol)
+        tally[(b, n, flag)] = tally.get((b, n, flag), 0) + 1
+    (b, n, flag), _ = min(tally.items(), key=lambda kv_: (-kv_[1], kv_[0][0], abs(kv_[0][1] - m)))
+    if b not in kv:
+        fail(f"bench: the search picks band {b}, not measured, at {f0 / 1e9:.4f} GHz")
+    vc = vc_for(kv[b], f0)
+    if vc is None:
+        fail(f"bench: band {b}'s points do not reach {f0 / 1e9:.4f} GHz")
+    return b, n, flag, vc
+
+
+# tools/plot_lock.py's readers of a run folder of the model bench before 2026-12-22 (kvco.csv of two
+# points a band, 0.275 and 0.375 V; the band nearest 8 fref at VC_MID; the band table's one
+# column). The model bench itself reads kvco.csv with read_points and takes the band search as built
+# (model/search.py).
 def read_kvco(path):
-    """{band: (vc_a, f_a, vc_b, f_b, kvco, f_mid)}; bands contiguous, f falling with the band."""
+    """{band: (vc_a, f_a, vc_b, f_b, kvco, f_mid)} of a two-point kvco.csv."""
     pts = {}
     for b, vc, f in read_csv(path, ["band", "vc", "f_hz"], [int, float, float]):
         if f <= 0:
@@ -73,76 +299,20 @@ def read_kvco(path):
         if k <= 0:
             fail(f"bench: {path}: band {b}: gain {k} is not positive")
         out[b] = (va, fa, vb, fb, k, fa + k * (tuning.VC_MID - va))
-    bs = sorted(out)
-    if bs != list(range(bs[0], bs[-1] + 1)):
-        fail(f"bench: {path}: bands {bs} are not contiguous")
-    for b in bs[1:]:
-        if out[b][5] >= out[b - 1][5]:
-            fail(f"bench: {path}: band {b} is not slower than band {b - 1} at VC_MID")
     return out
-
-
-def next_band(kv):
-    lo, hi = min(kv), max(kv)
-    if not (lo == 0 or kv[lo][5] >= F_HI):
-        return lo - 1
-    if not (hi == 15 or kv[hi][5] <= F_LO):
-        return hi + 1
-    return None
-
-
-def cells(kv):
-    """{band: (f_low, f_high)}: the frequencies for which the band search picks the band."""
-    out = {}
-    for b in kv:
-        lo = 0.5 * (kv[b][5] + kv[b + 1][5]) if b + 1 in kv else (0.0 if b == 15 else -1.0)
-        hi = 0.5 * (kv[b][5] + kv[b - 1][5]) if b - 1 in kv else (math.inf if b == 0 else -1.0)
-        out[b] = (lo, hi)
-    return out
-
-
-def bands_used(kv):
-    """Bands whose share of 3.5-4.5 GHz is not empty; needs the search of next_band finished."""
-    if next_band(kv) is not None:
-        fail("bench: the bands measured do not yet bound 3.5-4.5 GHz")
-    used = []
-    for b, (lo, hi) in cells(kv).items():
-        lo = lo if lo >= 0 else 0.0          # the outermost band measured: open on its far side
-        hi = hi if hi >= 0 else math.inf
-        if min(hi, F_HI) > max(lo, F_LO):
-            used.append(b)
-    if not used:
-        fail("bench: no band reaches 3.5-4.5 GHz")
-    return sorted(used)
 
 
 def band_for(kv, f):
     return min(kv, key=lambda b: (abs(kv[b][5] - f), b))
 
 
-def vc_for(kv, b, f):
-    va, fa, vb, fb, k, _ = kv[b]
-    return va + (f - fa) / k
-
-
 def read_band_table(path="rtl/band_table.svh"):
-    if not os.path.isfile(path):
-        fail(f"bench: no file {path}")
-    with open(path) as fh:
-        text = re.sub(r"//[^\n]*", "", fh.read())
-    m = re.search(r"localparam\s+logic\s*\[3:0\]\s*BAND_ICP\s*\[16\]\s*=\s*'\{([^}]*)\}\s*;", text)
-    if not m:
-        fail(f"bench: {path}: no BAND_ICP [16] table")
-    vals = []
-    for tok in m.group(1).split(","):
-        tok = tok.strip()
-        mm = re.fullmatch(r"(?:4'd)?(\d+)", tok)
-        if not mm or int(mm.group(1)) > 15:
-            fail(f"bench: {path}: entry {tok!r} is not a code 0..15")
-        vals.append(int(mm.group(1)))
-    if len(vals) != 16:
-        fail(f"bench: {path}: {len(vals)} entries, not 16")
-    return vals
+    """The band table's BAND_ICP column (search.read_table's mid column)."""
+    try:
+        return search.read_table(path).mid
+    except ValueError as e:
+        fail(str(e).replace("search:", "bench:", 1))
+
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -259,47 +429,127 @@ def ring_noise(dirn, vdd):
                 lin=lin, dq_ratio=float(kq.max() / q_max), c_mean=float(np.mean([r[1] for r in cn])))
 
 
-def cmd_figures(a):
-    dirn = a.dir
-    kv = read_kvco(os.path.join(dirn, "kvco.csv"))
-    used = bands_used(kv)
-    table = read_band_table(a.band_table)
-    pump = {c: (iu, idn) for c, iu, idn in read_csv(os.path.join(dirn, "pump.csv"), ["code", "i_up", "i_dn"],
-                                                      [int, float, float])}
+def read_pump(path):
+    """{code: Icp} (A, the mean of the up and down currents) from pump.csv; codes 0..15, both
+    currents positive."""
+    pump = {c: (iu, idn) for c, iu, idn in read_csv(path, ["code", "i_up", "i_dn"], [int, float, float])}
     if sorted(pump) != list(range(16)):
         fail("bench: pump.csv does not hold codes 0..15")
     for c, (iu, idn) in pump.items():
         if not (iu > 0 and idn > 0):
             fail(f"bench: pump code {c}: up {iu} A, down {idn} A: not both positive")
-    icp = {c: 0.5 * (iu + idn) for c, (iu, idn) in pump.items()}
+    return {c: 0.5 * (iu + idn) for c, (iu, idn) in pump.items()}
+
+
+def loop_cases(cases, table, icp, filters, r1n, c1n, c2n, n_div=8):
+    """Each search case under each filter (name, rscale, cscale): its code (table.code(band,
+    count)), Icp, the local slope as Kvco, and the closed loop's bandwidth and peaking."""
+    out = []
+    memo = {}
+    for c in cases:
+        if c["vc"] is None:
+            fail(f"bench: band {c['band']} at {c['f'] / 1e9:.4f} GHz has no lock vc within its points")
+        code = table.code(c["band"], c["count"])
+        for name, rs, cs in filters:
+            key = (code, c["slope"], rs, cs)
+            if key not in memo:
+                memo[key] = loop.bandwidth_peaking(icp[code], c["slope"], r1n * rs, c1n * cs, c2n * cs, n_div)
+            bw, pk = memo[key]
+            out.append(dict(c, code=code, filter=name, rscale=rs, cscale=cs, icp=icp[code], kvco=c["slope"],
+                            bw=bw, peaking=pk))
+    return out
+
+
+def describe(c, corner):
+    return (f"{corner}, target {c['f'] / 1e9:.4f} GHz, band {c['band']}, count {c['count']}"
+            f"{' (search fail flag)' if c['fail'] else ''}, code {c['code']} ({c['icp'] * 1e6:.2f} uA), vc"
+            f" {c['vc']:.4f} V, local slope {c['kvco'] / 1e9:.3f} GHz/V, filter {c['filter']}"
+            f" (R1 x {c['rscale']}, C x {c['cscale']})")
+
+
+def write_cases(path, cases):
+    with open(path, "w") as fh:
+        fh.write("f_ghz,band,count,fail,code,vc,kvco_ghz_per_v,filter,rscale,cscale,icp_ua,bw_mhz,peaking_db\n")
+        for c in cases:
+            fh.write(f"{c['f'] / 1e9:.6f},{c['band']},{c['count']},{int(c['fail'])},{c['code']},{c['vc']:.5f},"
+                     f"{c['kvco'] / 1e9:.4f},{c['filter']},{c['rscale']},{c['cscale']},{c['icp'] * 1e6:.4f},"
+                     f"{c['bw'] / 1e6:.4f},{c['peaking']:.4f}\n")
+
+
+def lock_groups(cases):
+    """Of the search cases, for each (band, code) the cases at its lowest and its highest target:
+    those furthest from the band's preset frequency, whose pull-in is the longest."""
+    groups = {}
+    for c in cases:
+        groups.setdefault((c["band"], c["code"]), []).append(c)
+    out = []
+    for key in sorted(groups):
+        g = groups[key]
+        lo = min(g, key=lambda c: c["f"])
+        hi = max(g, key=lambda c: c["f"])
+        out.extend([lo] if lo is hi else [lo, hi])
+    return out
+
+
+def pullin(c, v_pre, r1, c1, c2, n_div=8, cycles=1200):
+    """Reference cycles of the loop's pull-in for a search case: the loop released at the preset
+    (the ring at the band's preset frequency), locking at the case's target; the ring's gain over
+    the pull-in the secant from the preset to the lock vc (the local slope where the two meet)."""
+    dv = c["vc"] - v_pre
+    k = (c["f"] - c["f_pre"]) / dv if abs(dv) > 1e-4 else c["kvco"]
+    if not k > 0:
+        fail(f"bench: the secant from the preset to vc {c['vc']} V of band {c['band']} is {k} Hz/V")
+    pl = lock_time.PFDLoop(c["icp"], k, r1, c1, c2, n_div, c["f"] / n_div, c["f_pre"])
+    return lock_time.pullin_cycles(pl, cycles, 0.0), k
+
+
+def cmd_figures(a):
+    dirn = a.dir
+    kv = read_points(os.path.join(dirn, "kvco.csv"))
+    v_pre = read_preset(os.path.join(dirn, "preset.csv"))
+    m, tol = search.read_constants(a.pkg)
+    table = search.read_table(a.band_table)
+    icp = read_pump(os.path.join(dirn, "pump.csv"))
     r1n, c1n, c2n = read_filter(a.netlist)
     filters = [("corner", a.rscale, a.cscale)] + [(f"r{rs}_c{cs}", rs, cs) for rs, cs in SPREAD]
-    cases = []
-    for b in used:
-        code = table[b]
-        for name, rs, cs in filters:
-            bw, pk = loop.bandwidth_peaking(icp[code], kv[b][4], r1n * rs, c1n * cs, c2n * cs, 8)
-            cases.append(dict(band=b, code=code, filter=name, rscale=rs, cscale=cs, icp=icp[code],
-                              kvco=kv[b][4], bw=bw, peaking=pk))
-    with open(os.path.join(dirn, "model_cases.csv"), "w") as fh:
-        fh.write("band,code,filter,rscale,cscale,icp_ua,kvco_ghz_per_v,bw_mhz,peaking_db\n")
-        for c in cases:
-            fh.write(f"{c['band']},{c['code']},{c['filter']},{c['rscale']},{c['cscale']},{c['icp'] * 1e6:.4f},"
-                     f"{c['kvco'] / 1e9:.4f},{c['bw'] / 1e6:.4f},{c['peaking']:.4f}\n")
+    fp = presets(kv, v_pre)
+    sc = search_cases(kv, v_pre, m, tol)
+    cases = loop_cases(sc, table, icp, filters, r1n, c1n, c2n)
+    write_cases(os.path.join(dirn, "model_cases.csv"), cases)
     lo, hi = loop.worst(cases, "bw")
     _, pkw = loop.worst(cases, "peaking")
+    used = sorted({c["band"] for c in sc})
+    nfail = sum(1 for c in sc if c["fail"])
+    print(f"note: preset v_pre = {v_pre:.4f} V; {len(set(c['f'] for c in sc))} targets over"
+          f" {F_LO / 1e9}-{F_HI / 1e9} GHz, {len(sc)} search outcomes ({nfail} with the fail flag), bands used {used}")
     for b in used:
-        va, fa, vb, fb, k, fm = kv[b]
-        print(f"note: band {b} used: f(VC_MID) {fm / 1e9:.4f} GHz, Kvco {k / 1e9:.3f} GHz/V, pump code {table[b]}"
-              f" ({icp[table[b]] * 1e6:.2f} uA), Icp x Kvco {icp[table[b]] * k / 6e4:.3f} of 30 uA x 2 GHz/V")
-    print(f"note: least bandwidth: band {lo['band']}, filter {lo['filter']}; greatest: band {hi['band']}, filter"
-          f" {hi['filter']}; most peaking: band {pkw['band']}, filter {pkw['filter']}")
+        g = [c for c in cases if c["band"] == b and c["filter"] == "corner"]
+        cnts = sorted({c["count"] for c in g})
+        codes = sorted({c["code"] for c in g})
+        print(f"note: band {b}: f(v_pre) {fp[b] / 1e9:.4f} GHz, used for {min(c['f'] for c in g) / 1e9:.4f}-"
+              f"{max(c['f'] for c in g) / 1e9:.4f} GHz at vc {min(c['vc'] for c in g):.4f}-{max(c['vc'] for c in g):.4f} V"
+              f" ({len(kv[b])} points {kv[b][0][0]:.4f}-{kv[b][-1][0]:.4f} V), local slope"
+              f" {min(c['kvco'] for c in g) / 1e9:.3f}-{max(c['kvco'] for c in g) / 1e9:.3f} GHz/V, counts"
+              f" {cnts[0]}-{cnts[-1]}, codes {codes}, bandwidth at the corner's filter"
+              f" {min(c['bw'] for c in g) / 1e6:.3f}-{max(c['bw'] for c in g) / 1e6:.3f} MHz")
+    out_win = [c for c in sc if not tuning.VC_LO <= c["vc"] <= tuning.VC_HI]
+    if out_win:
+        w = max(out_win, key=lambda c: abs(c["vc"] - tuning.VC_MID))
+        print(f"note: {len(out_win)} outcomes lock outside the pump's window {tuning.VC_LO}-{tuning.VC_HI} V"
+              f" (furthest: band {w['band']} at {w['f'] / 1e9:.4f} GHz, vc {w['vc']:.4f} V)")
+    print(f"note: least bandwidth {lo['bw'] / 1e6:.4f} MHz: {describe(lo, a.corner)}")
+    print(f"note: greatest bandwidth {hi['bw'] / 1e6:.4f} MHz: {describe(hi, a.corner)}")
+    print(f"note: most peaking {pkw['peaking']:.4f} dB: {describe(pkw, a.corner)}")
 
     # noise at the lock band
     f0 = 8 * a.fref
-    lb = a.lock_band
-    if lb not in used:
-        fail(f"bench: lock band {lb} is not among the bands used {used}")
+    lb, ln, _, lvc = lock_point(kv, v_pre, f0, m, tol)
+    if (lb, ln) != (a.lock_band, a.lock_count):
+        fail(f"bench: the lock case at {f0 / 1e9} GHz is band {lb} count {ln}, not {a.lock_band} {a.lock_count}")
+    lk = local_slope(kv[lb], lvc)
+    code = table.code(lb, ln)
+    print(f"note: at {f0 / 1e9:.3f} GHz the search picks band {lb} (count {ln}, code {code}); vc {lvc:.4f} V,"
+          f" local slope {lk / 1e9:.3f} GHz/V")
     rn = ring_noise(dirn, a.vdd)
     fgrid = np.unique(np.concatenate([np.logspace(4, 9, 1001), [2e8]]))
     ring = noise.ring_phase_noise(fgrid, rn["x"], rn["gamma"], rn["noise_x"], rn["white"], rn["flicker"],
@@ -309,11 +559,10 @@ def cmd_figures(a):
     duty = a.ton * a.fref
     s_pump = (pw + pf / fgrid) * duty
     s_ref = 2.0 * 10 ** (REF_DBC / 10.0)
-    code = table[lb]
     r1, c1, c2 = r1n * a.rscale, c1n * a.cscale, c2n * a.cscale
     temp_k = a.temp + 273.15
-    terms = noise.loop_terms(fgrid, icp[code], kv[lb][4], r1, c1, c2, 8, ring["s_phi"], s_ref, s_pump, temp_k)
-    ol = noise.open_loop_terms(fgrid, kv[lb][4], r1, c1, c2, ring["s_phi"], temp_k)
+    terms = noise.loop_terms(fgrid, icp[code], lk, r1, c1, c2, 8, ring["s_phi"], s_ref, s_pump, temp_k)
+    ol = noise.open_loop_terms(fgrid, lk, r1, c1, c2, ring["s_phi"], temp_k)
     jit = noise.rms_jitter(fgrid, terms["total"], f0)
     parts = {k: noise.rms_jitter(fgrid, terms[k], f0) for k in ("ring", "reference", "pump", "r1")}
     with open(os.path.join(dirn, "phase_noise.csv"), "w") as fh:
@@ -352,24 +601,18 @@ def cmd_figures(a):
     print(f"bw_max_mhz = {hi['bw'] / 1e6:.6g}")
     print(f"peaking_db = {pkw['peaking']:.6g}")
 
-    # lock time
+    # lock time: the same outcomes and codes, each released at the preset, at the corner's filter
     consts = lock_time.read_constants(a.pkg)
-    worst_c, worst_case = 0, None
-    for b in used:
-        clo, chi = cells(kv)[b]
-        clo = clo if clo >= 0 else 0.0       # the outermost band measured: open on its far side
-        chi = chi if chi >= 0 else math.inf
-        for ft in (max(clo, F_LO), min(chi, F_HI)):
-            vlock = vc_for(kv, b, ft)
-            pl = lock_time.PFDLoop(icp[table[b]], kv[b][4], r1, c1, c2, 8, ft / 8, kv[b][5])
-            # vc starts at VC_MID; lock is vc = vlock, i.e. the ring at ft
-            cyc = lock_time.pullin_cycles(pl, 1200, 0.0)
-            if cyc > worst_c:
-                worst_c, worst_case = cyc, (b, ft, vlock)
+    worst_c, worst_case = -1, None
+    for c in lock_groups([c for c in cases if c["filter"] == "corner"]):
+        cyc, k = pullin(c, v_pre, r1, c1, c2)
+        if cyc > worst_c:
+            worst_c, worst_case = cyc, dict(c, secant=k)
     lus = lock_time.lock_us(consts, worst_c, a.fref)
-    if worst_case:
-        print(f"note: longest pull-in {worst_c} reference cycles: band {worst_case[0]}, target"
-              f" {worst_case[1] / 1e9:.3f} GHz (vc {worst_case[2]:.3f} V from {tuning.VC_MID} V)")
+    w = worst_case
+    print(f"note: longest pull-in {worst_c} reference cycles: {a.corner}, target {w['f'] / 1e9:.4f} GHz, band"
+          f" {w['band']}, count {w['count']}, code {w['code']}, vc {w['vc']:.4f} V from the preset {v_pre:.4f} V"
+          f" (secant {w['secant'] / 1e9:.3f} GHz/V)")
     print(f"lock_us = {lus:.6g}")
     return 0
 
@@ -380,14 +623,25 @@ def main(argv=None):
         if not argv:
             fail("bench: no command")
         cmd, rest = argv[0], argv[1:]
-        if cmd == "next-band" and len(rest) == 1:
-            nb = next_band(read_kvco(rest[0]))
+        if cmd == "next-band" and len(rest) == 2:
+            m, _ = search.read_constants()
+            nb = next_band(read_points(rest[0]), read_preset(rest[1]), m)
             print("done" if nb is None else f"next {nb}")
-        elif cmd == "lock-point" and len(rest) == 2:
-            kv = read_kvco(rest[0])
-            f = float(rest[1])
-            b = band_for(kv, f)
-            print(f"band {b} vc {vc_for(kv, b, f):.4f} code {read_band_table()[b]}")
+        elif cmd == "extend" and len(rest) == 2:
+            m, tol = search.read_constants()
+            ext = {b: lv for b, lv in extend(read_points(rest[0]), read_preset(rest[1]), m, tol).items() if lv}
+            print("\n".join(f"extend {b} " + " ".join(f"{v:.6f}" for v in lv) for b, lv in sorted(ext.items()))
+                  if ext else "done")
+        elif cmd == "lock-point" and len(rest) in (3, 5):
+            table = "rtl/band_table.svh"
+            if len(rest) == 5:
+                if rest[3] != "--band-table":
+                    fail(f"bench: unknown argument {rest[3]}")
+                table = rest[4]
+            m, tol = search.read_constants()
+            kv = read_points(rest[0])
+            b, n, _, vc = lock_point(kv, read_preset(rest[1]), float(rest[2]), m, tol)
+            print(f"band {b} vc {vc:.5f} count {n} code {search.read_table(table).code(b, n)}")
         elif cmd == "filter" and len(rest) == 1:
             print("r1 %.6g c1 %.6g c2 %.6g" % read_filter(rest[0]))
         elif cmd == "isf-points" and len(rest) == 4:
@@ -400,6 +654,7 @@ def main(argv=None):
                 ap.add_argument("--" + k, required=True, type=float)
             ap.add_argument("--netlist", required=True)
             ap.add_argument("--lock-band", required=True, type=int)
+            ap.add_argument("--lock-count", required=True, type=int)
             ap.add_argument("--band-table", default="rtl/band_table.svh")
             ap.add_argument("--pkg", default="rtl/guphi_pkg.sv")
             return cmd_figures(ap.parse_args(rest))

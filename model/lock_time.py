@@ -60,6 +60,30 @@ class PFDLoop:
         e = expm(m)
         return e[:3, :3] @ x + e[:3, 3]
 
+    def edge_time(self, x, i, target, dt_max):
+        """The time from state x (current i) at which the phase reaches target, within
+        (0, dt_max] (the phase at dt_max is at or past it): Newton's method on the exact solution,
+        the phase's slope the ring's frequency there, kept inside a bracket that bisection narrows
+        where a Newton step would leave it; to 1e-16 s."""
+        lo, hi = 0.0, dt_max
+        f0 = self.f_mid + self.kvco * x[0]
+        dt = (target - x[2]) / f0 if f0 > 0 else 0.5 * dt_max
+        for _ in range(100):
+            if not lo < dt < hi:
+                dt = 0.5 * (lo + hi)
+            xd = self.prop(x, dt, i)
+            g = xd[2] - target
+            if g >= 0:
+                hi = dt
+            else:
+                lo = dt
+            f = self.f_mid + self.kvco * xd[0]
+            step = g / f if f > 0 else 0.0
+            if hi - lo < 1e-16 or abs(step) < 1e-17:
+                return dt if g >= 0 or abs(step) < 1e-17 else hi
+            dt = dt - step
+        return hi
+
     def run(self, cycles, vc0=0.0):
         """Phase error (s) of each fb edge against the nearest ref edge, and the times of fb's edges."""
         x = np.array([vc0, vc0, 0.0])
@@ -74,16 +98,7 @@ class PFDLoop:
             target = m_fb * self.n
             xe = self.prop(x, t_ref - t, i)
             if xe[2] >= target:
-                lo, hi = 0.0, t_ref - t
-                for _ in range(60):
-                    mid = 0.5 * (lo + hi)
-                    if self.prop(x, mid, i)[2] >= target:
-                        hi = mid
-                    else:
-                        lo = mid
-                    if hi - lo < 1e-16:
-                        break
-                dt = hi
+                dt = self.edge_time(x, i, target, t_ref - t)
                 x = self.prop(x, dt, i)
                 t += dt
                 tfb.append(t)

@@ -12,12 +12,16 @@ import sys
 import tempfile
 import unittest
 
-import numpy as np
+# one thread for the linear algebra (model/bench.py says why)
+for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
-from model import bench, band_table, isf, lock_time, loop, monitor, noise, step, tuning  # noqa: E402
+from model import bench, band_table, isf, lock_time, loop, monitor, noise, search, step, tuning  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -356,39 +360,282 @@ class Tables(unittest.TestCase):
         self.assertAlmostEqual(tuning.kvco_at(pts, 0.325), 0.8e9 / 0.25)
         self.assertAlmostEqual(tuning.f_at(pts, 0.2625), 3.25e9)
 
-    def kv(self, fmids):
-        out = {}
-        for b, fm in fmids.items():
-            k = 3.4e9
-            out[b] = (0.275, fm - 0.05 * k, 0.375, fm + 0.05 * k, k, fm)
-        return out
+def quad_points(v0=0.25, n=6, f0=4.0e9, k=3.0e9, c=-8.0e9, vm=0.3):
+    """Points of f = f0 + k (v - vm) + c (v - vm)^2 on a 1/30 V grid from v0 (Hz/V: slope k + 2 c (v - vm))."""
+    vs = [v0 + i / 30.0 for i in range(n)]
+    return [(v, f0 + k * (v - vm) + c * (v - vm) ** 2) for v in vs]
 
-    def test_bands_used(self):
-        kv = self.kv({4: 4.6e9, 5: 4.3e9, 6: 4.0e9, 7: 3.7e9, 8: 3.4e9})
-        self.assertIsNone(bench.next_band(kv))
-        # band 4's share begins at 4.45 GHz, band 8's ends at 3.55 GHz: both used
-        self.assertEqual(bench.bands_used(kv), [4, 5, 6, 7, 8])
-        kv = self.kv({4: 4.9e9, 5: 4.4e9, 6: 4.0e9, 7: 3.7e9, 8: 3.2e9})
-        self.assertEqual(bench.bands_used(kv), [5, 6, 7])
-        kv = self.kv({5: 4.4e9, 6: 4.0e9})
-        self.assertEqual(bench.next_band(kv), 4)
-        self.assertEqual(bench.band_for(self.kv({5: 4.4e9, 6: 4.0e9, 7: 3.7e9}), 3.84e9), 7)
 
-    def test_band_table_file(self):
+def linear_bands(v_pre, fpre, gain=0.8, ks=bench.K_FIRST):
+    """{band: points} of bands f_b (1 + gain (v - v_pre)) on the grid about v_pre."""
+    return {b: [(bench.level(v_pre, k), f * (1 + gain * (bench.level(v_pre, k) - v_pre))) for k in ks]
+            for b, f in fpre.items()}
+
+
+class Tuning(unittest.TestCase):
+    def test_local_slope_quadratic(self):
+        p = quad_points()
+        # a quadratic's slope, exactly (to rounding), inside, at a node and in the end intervals
+        for v in (0.33, 0.3, 0.26, 0.25, 0.41, 0.4166666):
+            self.assertAlmostEqual(bench.local_slope(p, v) / 1e9, (3.0e9 - 16e9 * (v - 0.3)) / 1e9, places=6)
+        # the slope falls with vc here: a factor of 2 or a sign would show
+        self.assertGreater(bench.local_slope(p, 0.27), 1.1 * bench.local_slope(p, 0.39))
+
+    def test_local_slope_rejects(self):
+        p = quad_points()
+        with self.assertRaises(ValueError):
+            bench.local_slope(p[:2], 0.26)                                  # too few points
+        with self.assertRaises(ValueError):
+            bench.local_slope(p, 0.20)                                      # outside the points
+        with self.assertRaises(ValueError):
+            bench.local_slope(p, 0.45)
+        falling = [(v, 8e9 - f) for v, f in p]
+        with self.assertRaises(ValueError):
+            bench.local_slope(falling, 0.3)
+        # a curve that turns over: rising points but a peak inside the last interval's fit
+        turn = quad_points(c=-4.0e10)                                      # f' = 0 at 0.3375 V
+        with self.assertRaises(ValueError):
+            bench.local_slope(turn, 0.40)
+
+    def test_interpolant(self):
+        p = quad_points()
+        f = bench.f_at(p, 0.33)
+        self.assertAlmostEqual(f / 1e9, (4.0e9 + 3.0e9 * 0.03 - 8e9 * 0.03 ** 2) / 1e9, places=3)
+        self.assertAlmostEqual(bench.vc_for(p, f), 0.33, places=7)
+        self.assertAlmostEqual(bench.vc_for(p, p[2][1]), p[2][0], places=9)    # a point exactly
+        self.assertIsNone(bench.vc_for(p, p[-1][1] * 1.001))                  # past the last point
+        self.assertIsNone(bench.vc_for(p, p[0][1] * 0.999))
+
+    def write_kvco(self, d, rows):
+        p = os.path.join(d, "kvco.csv")
+        with open(p, "w") as fh:
+            fh.write("band,vc,f_hz\n" + "".join(f"{b},{v},{f}\n" for b, v, f in rows))
+        return p
+
+    def test_read_points(self):
+        good = [(b, v, f * (1 - 0.1 * b)) for b in (3, 4) for v, f in quad_points()]
         with tempfile.TemporaryDirectory() as d:
-            p = os.path.join(d, "bt.svh")
-            with open(p, "w") as fh:
-                fh.write("// x\nlocalparam logic [3:0] BAND_ICP [16] = '{" + ", ".join(f"4'd{i}" for i in range(16))
-                         + "};\n")
-            self.assertEqual(bench.read_band_table(p), list(range(16)))
-            with open(p, "w") as fh:
-                fh.write("localparam logic [3:0] BAND_ICP [16] = '{4'd1, 4'd2};\n")
+            kv = bench.read_points(self.write_kvco(d, list(reversed(good))))
+            self.assertEqual(sorted(kv), [3, 4])
+            self.assertEqual(kv[3], sorted(kv[3]))
+            self.assertEqual(len(kv[4]), 6)
+            bad = {
+                "falling": [(b, v, (f if v < 0.3 else 3e9)) for b, v, f in good],
+                "too few": [r for r in good if r[0] == 3] + [r for r in good if r[0] == 4][:2],
+                "a gap": [(b if b == 3 else 5, v, f) for b, v, f in good],
+                "a repeated vc": good + [(3, good[0][1], good[0][2])],
+                "zero": [(b, v, 0.0 if v == 0.25 else f) for b, v, f in good],
+            }
+            for name, rows in bad.items():
+                with self.assertRaises(ValueError, msg=name):
+                    bench.read_points(self.write_kvco(d, rows))
+            p = self.write_kvco(d, good)
+            with open(p, "a") as fh:
+                fh.write("3,0.5,x\n")
             with self.assertRaises(ValueError):
-                bench.read_band_table(p)
+                bench.read_points(p)
+        with self.assertRaises(ValueError):
+            bench.read_points("/nonexistent/kvco.csv")
+
+    def test_read_preset(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "preset.csv")
+            for text, ok in (("v_pre\n0.3249\n", 0.3249), ("v_pre\nx\n", None), ("v_pre\n", None),
+                             ("v_pre\n0.31\n0.32\n", None), ("v_pre\n0.9\n", None), ("vpre\n0.31\n", None),
+                             ("v_pre\nnan\n", None)):
+                with open(p, "w") as fh:
+                    fh.write(text)
+                if ok is None:
+                    with self.assertRaises(ValueError, msg=text):
+                        bench.read_preset(p)
+                else:
+                    self.assertEqual(bench.read_preset(p), ok)
+        with self.assertRaises(ValueError):
+            bench.read_preset("/nonexistent/preset.csv")
+
+
+class SearchCases(unittest.TestCase):
+    # bands 10 % apart with band 3 at 4.0 GHz exactly at the preset (count 64 at 4 GHz)
+    V_PRE = 0.31
+    FPRE = {b: 4.0e9 * 1.1 ** (3 - b) for b in range(1, 7)}
+
+    def test_next_band(self):
+        kv = linear_bands(self.V_PRE, {b: self.FPRE[b] for b in (3, 4)})
+        self.assertEqual(bench.next_band(kv, self.V_PRE), 2)             # band 3: 4.0 GHz < 4.5
+        kv = linear_bands(self.V_PRE, {b: self.FPRE[b] for b in (1, 2, 3, 4)})
+        self.assertEqual(bench.next_band(kv, self.V_PRE), 5)             # band 4: 3.64 GHz > 3.445
+        kv = linear_bands(self.V_PRE, {b: self.FPRE[b] for b in (1, 2, 3, 4, 5)})
+        self.assertIsNone(bench.next_band(kv, self.V_PRE))               # band 5: 3.31 GHz
+        # a band faster than the one before it at the preset
+        kv = linear_bands(self.V_PRE, {2: 4.0e9, 3: 4.2e9})
+        with self.assertRaises(ValueError):
+            bench.next_band(kv, self.V_PRE)
+
+    def test_lock_point(self):
+        kv = linear_bands(self.V_PRE, self.FPRE)
+        b, n, flag, vc = bench.lock_point(kv, self.V_PRE, 4.0e9)
+        self.assertEqual((b, n, flag), (3, 64, False))
+        self.assertAlmostEqual(vc, self.V_PRE, places=7)
+        self.assertAlmostEqual(bench.local_slope(kv[b], vc) / 1e9, 0.8 * 4.0, places=6)
+        # 3 % above band 3: band 3 at 62 or 63 (x = 62.14), band 2 at 68 or 69 (x = 68.35); band 3,
+        # vc where 4.0 (1 + 0.8 dv) = 4.12 GHz: dv = 0.0375 V
+        b, n, flag, vc = bench.lock_point(kv, self.V_PRE, 4.12e9)
+        self.assertEqual((b, flag), (3, False))
+        self.assertIn(n, (62, 63))
+        self.assertAlmostEqual(vc, self.V_PRE + 0.0375, places=6)
+
+    def test_search_cases_and_extend(self):
+        kv = linear_bands(self.V_PRE, self.FPRE)
+        ext = bench.extend(kv, self.V_PRE)
+        # bands 10 % apart are used up to about 5 % from their preset: 0.0625 V at 0.8 /V, past
+        # the first levels' 0.067 V with whole counts; each band that needs them gets levels on the grid
+        self.assertTrue(any(ext.values()))
+        for b, lv in ext.items():
+            for v in lv:
+                k = (v - self.V_PRE) * 30
+                self.assertAlmostEqual(k, round(k), places=4)
+                self.assertGreater(abs(round(k)), 2)
+        for _ in range(3):
+            ext = bench.extend(kv, self.V_PRE)
+            if not any(ext.values()):
+                break
+            for b, lv in ext.items():
+                kv[b] = sorted(kv[b] + [(v, self.FPRE[b] * (1 + 0.8 * (v - self.V_PRE))) for v in lv])
+        self.assertFalse(any(bench.extend(kv, self.V_PRE).values()))
+        sc = bench.search_cases(kv, self.V_PRE)
+        self.assertEqual(sorted({c["band"] for c in sc}), [2, 3, 4])
+        for c in sc:
+            # the lock vc on the band's line, its slope the line's
+            self.assertAlmostEqual(c["vc"], self.V_PRE + (c["f"] / self.FPRE[c["band"]] - 1) / 0.8, places=6)
+            self.assertAlmostEqual(c["slope"] / (0.8 * self.FPRE[c["band"]]), 1.0, places=6)
+            # the count: floor or ceil of 64 f_b / f
+            x = 64 * self.FPRE[c["band"]] / c["f"]
+            self.assertIn(c["count"], (math.floor(x), math.ceil(x)))
+        fs = sorted({c["f"] for c in sc})
+        self.assertAlmostEqual(fs[0], 3.5e9)
+        self.assertAlmostEqual(fs[-1], 4.5e9)
+        # the targets either side of where band 3's count is 66: 64 x 4.0 / 66 GHz
+        ft = 64 * 4.0e9 / 66
+        self.assertTrue(any(abs(f / ft - 1) < 2e-9 and f < ft for f in fs))
+        self.assertTrue(any(abs(f / ft - 1) < 2e-9 and f > ft for f in fs))
+
+    def test_extend_out_of_range(self):
+        # one band spanning 3.5-4.5 GHz alone with a gain too small to reach it inside 0.15-0.5 V
+        kv = linear_bands(self.V_PRE, {2: 4.8e9, 3: 4.0e9, 4: 3.3e9}, gain=0.2)
+        with self.assertRaises(ValueError):
+            for _ in range(6):
+                ext = bench.extend(kv, self.V_PRE)
+                for b, lv in ext.items():
+                    kv[b] = sorted(kv[b] + [(v, kv[b][0][1] / (1 + 0.2 * (kv[b][0][0] - self.V_PRE))
+                                             * (1 + 0.2 * (v - self.V_PRE))) for v in lv])
+
+
+class LoopCases(unittest.TestCase):
+    FILTERS = [("corner", 1.0, 1.0), ("r0.8_c1.1", 0.8, 1.1)]
+    ICP = {c: 3.75e-6 * (1 + c) for c in range(16)}
+
+    def case(self, band, count, slope, f=4.0e9):
+        return dict(f=f, band=band, count=count, fail=False, vc=0.33, slope=slope, f_pre=4.0e9)
+
+    def test_worst_both_orders(self):
+        table = search.Table([4] * 16)
+        a, b = self.case(3, 64, 3.0e9), self.case(4, 62, 2.0e9)
+        for order in ([a, b], [b, a]):
+            cs = bench.loop_cases(order, table, self.ICP, self.FILTERS, 6e3, 30e-12, 1.8e-12)
+            self.assertEqual(len(cs), 4)
+            lo, hi = loop.worst(cs, "bw")
+            self.assertEqual((lo["band"], lo["filter"]), (4, "r0.8_c1.1"))
+            self.assertEqual(hi["band"], 3)
+            # the known answer: the same bandwidth as the loop's own function with the slope as Kvco
+            bw, _ = loop.bandwidth_peaking(self.ICP[4], 2.0e9, 6e3 * 0.8, 30e-12 * 1.1, 1.8e-12 * 1.1, 8)
+            self.assertAlmostEqual(lo["bw"], bw)
+            self.assertEqual(lo["code"], 4)
+
+    def test_code_by_count(self):
+        table = search.read_table(os.path.join(CASES, "search", "band_table_counts.svh"))
+        # band 5: count 67 FAST (code 5), 66 MID (6), 61 SLOW (7)
+        cs = bench.loop_cases([self.case(5, 67, 3e9), self.case(5, 66, 3e9), self.case(5, 61, 3e9)], table,
+                              self.ICP, self.FILTERS[:1], 6e3, 30e-12, 1.8e-12)
+        self.assertEqual([c["code"] for c in cs], [5, 6, 7])
+        self.assertLess(cs[0]["bw"], cs[1]["bw"])
+        self.assertLess(cs[1]["bw"], cs[2]["bw"])
+        with self.assertRaises(ValueError):                     # a case with no lock vc
+            bench.loop_cases([dict(self.case(5, 66, 3e9), vc=None)], table, self.ICP, self.FILTERS, 6e3,
+                             30e-12, 1.8e-12)
+
+    def test_lock_groups_and_pullin(self):
+        cs = [dict(self.case(3, n, 3.2e9, f), code=4, kvco=3.2e9, icp=self.ICP[4],
+                   vc=0.31 + (f / 4.0e9 - 1) / 0.8) for n, f in ((66, 3.9e9), (64, 4.0e9), (62, 4.1e9))]
+        g = bench.lock_groups(list(reversed(cs)))
+        self.assertEqual([c["f"] for c in g], [3.9e9, 4.1e9])
+        cyc_far, k = bench.pullin(cs[0], 0.31, 6e3, 30e-12, 1.8e-12)
+        self.assertAlmostEqual(k / 3.2e9, 1.0)                  # the secant of a line: its slope
+        cyc_near, _ = bench.pullin(dict(cs[0], f=3.98e9, vc=0.31 - 0.02 / 3.2), 0.31, 6e3, 30e-12, 1.8e-12)
+        self.assertGreater(cyc_far, cyc_near)
+
+    def test_read_pump(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "pump.csv")
             with open(p, "w") as fh:
-                fh.write("localparam logic [3:0] BAND_ICP [16] = '{" + ", ".join(["4'd17"] * 16) + "};\n")
+                fh.write("code,i_up,i_dn\n" + "".join(f"{c},{4e-6 * (1 + c)},{3e-6 * (1 + c)}\n" for c in range(16)))
+            self.assertAlmostEqual(bench.read_pump(p)[7], 28e-6)
+            with open(p, "w") as fh:
+                fh.write("code,i_up,i_dn\n" + "".join(f"{c},{4e-6},{-3e-6}\n" for c in range(16)))
             with self.assertRaises(ValueError):
-                bench.read_band_table(p)
+                bench.read_pump(p)
+            with open(p, "w") as fh:
+                fh.write("code,i_up,i_dn\n" + "".join(f"{c},{4e-6},{3e-6}\n" for c in range(15)))
+            with self.assertRaises(ValueError):
+                bench.read_pump(p)
+
+
+class BenchCli(unittest.TestCase):
+    def run_cli(self, args):
+        err = io.StringIO()
+        out = io.StringIO()
+        with contextlib.redirect_stderr(err), contextlib.redirect_stdout(out):
+            rc = bench.main(args)
+        return rc, out.getvalue(), err.getvalue()
+
+    def test_commands(self):
+        v_pre = SearchCases.V_PRE
+        kv = linear_bands(v_pre, SearchCases.FPRE)
+        with tempfile.TemporaryDirectory() as d:
+            kc, pc = os.path.join(d, "kvco.csv"), os.path.join(d, "preset.csv")
+            with open(kc, "w") as fh:
+                fh.write("band,vc,f_hz\n" + "".join(f"{b},{v:.6f},{f:.6e}\n" for b in kv for v, f in kv[b]))
+            with open(pc, "w") as fh:
+                fh.write(f"v_pre\n{v_pre:.6f}\n")
+            rc, out, _ = self.run_cli(["next-band", kc, pc])
+            self.assertEqual((rc, out.strip()), (0, "done"))
+            rc, out, _ = self.run_cli(["lock-point", kc, pc, "4e9"])
+            self.assertEqual(rc, 0)
+            code = search.read_table().code(3, 64)
+            self.assertEqual(out.strip(), f"band 3 vc {v_pre:.5f} count 64 code {code}")
+            rc, out, _ = self.run_cli(["extend", kc, pc])
+            self.assertEqual(rc, 0)
+            self.assertRegex(out.splitlines()[0], r"^extend \d+ \d\.\d{6}")
+            # missing or garbled inputs fail
+            rc, _, err = self.run_cli(["next-band", kc, os.path.join(d, "none.csv")])
+            self.assertEqual(rc, 1)
+            self.assertIn("no file", err)
+            with open(pc, "w") as fh:
+                fh.write("v_pre\n0.3x\n")
+            self.assertEqual(self.run_cli(["lock-point", kc, pc, "4e9"])[0], 1)
+            with open(pc, "w") as fh:
+                fh.write(f"v_pre\n{v_pre:.6f}\n")
+            with open(kc, "a") as fh:
+                fh.write("3,0.40,1e9\n")                        # band 3 falls at its top
+            self.assertEqual(self.run_cli(["extend", kc, pc])[0], 1)
+            # the figures with every argument but no preset.csv in the run folder
+            os.remove(pc)
+            with open(kc, "w") as fh:
+                fh.write("band,vc,f_hz\n" + "".join(f"{b},{v:.6f},{f:.6e}\n" for b in kv for v, f in kv[b]))
+            rc, _, err = self.run_cli(["figures", d, "--corner", "tt", "--vdd", "0.7", "--temp", "25", "--rscale", "1",
+                                       "--cscale", "1", "--fref", "5e8", "--ton", "1e-11", "--netlist", kc,
+                                       "--lock-band", "3", "--lock-count", "64"])
+            self.assertEqual(rc, 1)
+            self.assertIn("preset.csv", err)
 
 
 class LockTime(unittest.TestCase):
