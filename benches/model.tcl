@@ -4,38 +4,60 @@
 # What is simulated, at the corner of SIGNOFF_HEADER (every leaf cell its xschem netlist from
 # SIGNOFF_NETLIST, the levels above from spice/), each run trap, one thread, in SIGNOFF_DIR:
 #
-# 1. Oscillator gain, band by band (decks kvco_bNN.cir): `ring` with its eight phase_buf and div8 on
-#    n0, each phase with its real loads (two lanes' pi_mux and the monitor's mon_mux inputs, built as
-#    benches/vco.tcl builds them; their outputs on {2f*cscale}; fb on {0.5f*cscale}), vc held by a
-#    source (it stands for the filter's node), the band bits DC levels. From rest (uic, the supply up
-#    in 50 ps, a 200 uA 30 ps pulse out of n0 at 80 ps), vc at VC_A = 0.275 V, then at VC_B = 0.375 V
-#    (VC_MID -+ 0.05 V: the span over which a band is used, about half a band's spacing either side
-#    of the middle, where the band search puts it), each held 3.6 estimated periods; the frequency of
-#    ph0 over the 2 whole periods after the first edge of each window (measure::mean_freq), the first
-#    window counting from 0.25 ns plus one period. Maximum step: the estimated period / 64, within 1
-#    to 4 ps. The bands: from a first guess (tt 6, ss 1, ff 12: where the loop bench finds 4 GHz),
-#    outwards band by band until the fastest band measured runs at or above 4.5 GHz at VC_MID (or is
-#    band 0) and the slowest at or below 3.5 GHz (or is band 15); the band search is taken to choose
-#    the band whose frequency at VC_MID is nearest (in ratio) the target, so every band measured whose
-#    share of 3.5-4.5 GHz is not empty is a band used (model/bench.py, bands_used).
-#    Kvco of a band = (f(VC_B) - f(VC_A)) / 0.1 V.
-# 2. Pump current by code (pump.cir): bias and cp, en at vdd, cp's output held by a source at VC_MID
+# 1. The preset (preset.cir): the control voltage v_pre at which the band search counts. While the
+#    search runs the logic holds vc_pre's pre high and the pfd in reset, so vc_pre (cells/vc_pre.sch)
+#    holds the filter's node against what hangs on it there: the lpf, and the pump idle (up and dn
+#    low, its code the band table's for band 8, the search's first trial; ibias from the bias cell
+#    with en high, the lanes' tail references into transistor diodes of nfin 8). pre comes from a DC
+#    level through two rvt nfin-2 inverters, as the vc_pre check drives it. A DC operating point
+#    (the filter's capacitors open: the hold value itself, which vc comes within 5 mV of 89-308 ns
+#    after pre rises in the vc_pre check's settling runs, inside the start-up's 384 ns); v(vc) = v_pre, written to preset.csv. The ring's vc input (the
+#    gates of its current sources) is left out.
+# 2. Oscillator tuning, band by band (decks kvco_bNN.cir, and kvco_bNN_xK.cir for more levels):
+#    `ring` with its eight phase_buf and div8 on n0, each phase with its real loads (two lanes'
+#    pi_mux and the monitor's mon_mux inputs, built as benches/vco.tcl builds them; their outputs on
+#    {2f*cscale}; fb on {0.5f*cscale}), vc held by a source (it stands for the filter's node), the
+#    band bits DC levels. From rest (uic, the supply up in 50 ps, a 200 uA 30 ps pulse out of n0 at
+#    80 ps), vc at each of the run's levels in turn (ascending), each held WLEN = 3.6 estimated
+#    periods (the period at v_pre over 1 + 0.8 (level - v_pre), the ring's gain about 0.8 of its
+#    frequency a volt); the frequency of ph0 over the 2 whole periods after the first edge of each
+#    window (measure::mean_freq; the period that holds the step is left out), the first window
+#    counting from 0.25 ns plus one period. Maximum step: the shortest estimated period / 64, within
+#    1 to 4 ps. The levels lie on a grid of 1/30 V about the preset, v_pre + k / 30 V: first
+#    k = -2..2 for every band, which gives the band's frequency at v_pre (its count in the search)
+#    and its slope about it. The bands: from a first guess (tt 6, ss 1, ff 12), outwards band by
+#    band until the fastest band measured runs at or above 4.5 GHz at v_pre (or is band 0) and the
+#    slowest at or below 63/64 x 3.5 GHz (or is band 15): the fastest then passes every trial for
+#    targets up to 4.5 GHz and the slowest fails every trial down to 3.5 GHz even at the count's
+#    ceiling, so the search's bracket never holds a band not measured (model/bench.py, next_band).
+#    Then the band search as built (model/search.py's outcomes: whole counts, each trial's floor or
+#    ceil, the RTL's bracket and ties) is run at every target 8 fref over 3.5-4.5 GHz (a 5 MHz grid,
+#    and either side of every target at which a measured band's count is a whole number, where an
+#    outcome changes), and each band is measured at more grid levels (a run of its own from rest)
+#    wherever a target it is left in use for lies past its points: out to the grid level one past
+#    the vc that the end point's local slope puts it at, asked again until every target lies within
+#    its band's points (model/bench.py, extend; at most 4 rounds; no level outside 0.15-0.50 V).
+#    A band's tuning f_b(vc) is the PCHIP interpolant of its points (the lock vc where
+#    f_b(vc) = 8 fref); its oscillator gain at vc the local slope: the slope at vc of the
+#    least-squares quadratic through the points of the interval that holds vc and one more on each
+#    side (model/bench.py, local_slope; exact for a quadratic). The points must rise with vc.
+# 3. Pump current by code (pump.cir): bias and cp, en at vdd, cp's output held by a source at VC_MID
 #    (the middle of the pump's window); DC operating points for each code 0..15 with up on (dn off)
 #    and with dn on (up off): i_up, i_dn. The same deck's .noise (not with KLU) of the current into
-#    the held output, up and dn both on, at the lock band's code: the pump's noise while both
+#    the held output, up and dn both on, at the lock case's code (below): the pump's noise while both
 #    currents flow.
-# 3. The PFD's overlap (pfd.cir): pfd, cp, bias and lpf (vc and C1's node from VC_MID), the pfd's ref
+# 4. The PFD's overlap (pfd.cir): pfd, cp, bias and lpf (vc and C1's node from VC_MID), the pfd's ref
 #    and fb each driven from a 20 ps pulse source through {50*rscale} and two inverters of
 #    transistors (nfin 2/3, 4/6), the two edges together, 2 reference cycles (4 ns): the time up and
 #    dn are both high (both above vdd/2) in the second cycle, t_on. At lock the pump's noise flows
 #    for t_on a reference period: S_i,pump = S_i,on x t_on / Tref.
-# 4. The ring's impulse sensitivity function (isf.cir), at the lock band (the band used at 4 GHz)
-#    and at the vc at which its two points put 4 GHz: ring, eight phase_buf, div8, each phase loaded
+# 5. The ring's impulse sensitivity function (isf.cir), at the lock case's band and the vc at which
+#    its tuning runs at 4 GHz (its period 250 ps): ring, eight phase_buf, div8, each phase loaded
 #    by transistor stand-ins of its loads (per phase an inverter of nfin 4/4 for each lane's pi_mux
 #    input, one of nfin 2/2 for the mon_mux input, each output on {1f*cscale}, as benches/vco.tcl
 #    builds them where the muxes are absent: the ring node's load is the phase_buf it drives; what
 #    lies beyond the buffer moves the ring node's charge little, and the stand-ins save about 520
-#    devices of a long run). From rest as in 1; after 1.2 ns, 20 kicks of charge dq into n0 (a
+#    devices of a long run). From rest as in 2; after 1.2 ns, 20 kicks of charge dq into n0 (a
 #    current pulse of 1 ps rise, 2 ps flat, 1 ps fall: 3 ps x I), dq = 2 % of q_max estimated from
 #    the band (node capacitance 25 fF + 35 fF x band / 15, times vdd), 1.55 estimated periods
 #    apart, so that kick k falls at phase 11 k / 20 of the cycle and the 20 cover it in steps of
@@ -50,43 +72,57 @@
 #    (model/isf.py); Gamma(x) = dphi q_max / dq. The linearity check: each half kick's Gamma
 #    against the full kicks' Gamma at its phase (model/bench.py). One node stands for the eight:
 #    the stages are equal and equally loaded (spice/ring.spice).
-# 5. Device noise at the cycle's bias points (noise.cir, not with KLU): the deck of 4 with the kick
+# 6. Device noise at the cycle's bias points (noise.cir, not with KLU): the deck of 5 with the kick
 #    and start sources removed, div8 replaced by its own input buffer (a phase_buf on n0, its output
 #    on {0.5f*cscale}: no DC operating point was found with the TSPC flops in), and every ring node n0..n7 held by a source at its voltage at 12
-#    points of one unkicked cycle of run 4 (the last whole cycle before the first kick); .noise of
+#    points of one unkicked cycle of run 5 (the last whole cycle before the first kick); .noise of
 #    the current into n0's source (ngspice's .noise output is a voltage: a current-controlled
 #    voltage source of 1 V/A reads that current, and adds no noise), 10 kHz to 10 GHz, 5 points a
 #    decade, fitted as W + F / f (white and flicker). An AC run at 1 GHz on n0's source with the
 #    others held gives n0's small-signal capacitance at each point; q_max = C_node x V_swing with
 #    C_node at the point nearest mid-swing on the rising edge and V_swing n0's peak-to-peak
 #    voltage in that cycle.
-# 6. R1's noise: 4 k T R1 x rscale (T the corner's temperature), R1 from the lpf cell's netlist.
+# 7. R1's noise: 4 k T R1 x rscale (T the corner's temperature), R1 from the lpf cell's netlist.
 #
 # The model (model/bench.py, run with .venv/bin/python from the project's root; the equations in
 # model/loop.py and model/noise.py):
-#   bw_min_mhz, bw_max_mhz, peaking_db: closed-loop -3 dB bandwidth and peaking of H = G / (1 + G),
-#     G = Icp Kvco Z / (N s) (Kvco in Hz/V, Icp the mean of i_up and i_dn of the band's pump code from
-#     the band table rtl/band_table.svh), over every band used and five filters: the corner's own
-#     (R1 = 6k rscale, C1 = 30p cscale, C2 = 1.8p cscale) and the four extremes of the spread, R1 =
-#     6k x {0.8, 1.2}, C1 and C2 = their nominal x {0.9, 1.1}, which replace the corner's rscale and
-#     cscale in the filter only (the oscillator's and pump's figures stay the corner's simulated ones).
-#   jitter_ps: integrated from 10 kHz to 200 MHz at 4 GHz (the lock band, its pump code, the
-#     corner's own filter): the ring's phase noise from its ISF and device noise (eight nodes),
+#   The cases: every (target, band, count) of the band search as built over 3.5-4.5 GHz (2. above;
+#     fref = target / 8), each locked where its band's tuning runs at the target (vc), its Kvco the
+#     band's local slope there, its pump code the band table's for that band and count
+#     (rtl/band_table.svh through model/search.py's read_table: columns by count where the table
+#     has them, one code a band where it has one column), Icp the mean of i_up and i_dn of that code.
+#   bw_min_mhz, bw_max_mhz, peaking_db: the extremes over every case and five filters of the
+#     closed-loop -3 dB bandwidth and peaking of H = G / (1 + G), G = Icp Kvco Z / (N s) (Kvco in
+#     Hz/V); the filters: the corner's own (R1 = 6k rscale, C1 = 30p cscale, C2 = 1.8p cscale) and
+#     the four extremes of the spread, R1 = 6k x {0.8, 1.2}, C1 and C2 = their nominal x {0.9, 1.1},
+#     which replace the corner's rscale and cscale in the filter only (the oscillator's and pump's
+#     figures stay the corner's simulated ones). A note names each extreme's case (corner, target,
+#     band, count, code, vc, slope, filter). Icp is the pump's at vc = VC_MID (3. above), not at the
+#     case's vc.
+#   jitter_ps: integrated from 10 kHz to 200 MHz at 4 GHz, the lock case: the outcome of the search
+#     at 4 GHz (fref 500 MHz) that most of the 32 choices of floor or ceil in its trials give (ties:
+#     the faster band, then the count nearer 64), its code by its count, its local slope at its vc,
+#     the corner's own filter: the ring's phase noise from its ISF and device noise (eight nodes),
 #     high-passed; R1 band-passed; the pump low-passed; the reference assumed at -150 dBc/Hz, flat
 #     (the specification gives none); the divider's and the PFD's own noise are not in it. An
 #     estimate from simulated sensitivities and device noise: no transient here has noise.
 #   lock_us: start-up, band search and lock detect, from the logic's sequence constants (rtl/
-#     guphi_pkg.sv) plus the loop's pull-in from VC_MID to lock (model/lock_time.py).
-# It writes phase_noise.csv (each source's S_phi, open and closed loop; tools/plot_noise.py plots
-# it), kvco.csv, pump.csv, isf.csv, noise_points.csv and model_cases.csv (every band and filter's
-# bandwidth and peaking) into SIGNOFF_DIR.
+#     guphi_pkg.sv) plus the longest pull-in over the cases (model/lock_time.py, the corner's own
+#     filter): for each band and code, its cases at the lowest and the highest target, the loop
+#     released at v_pre with the ring at the band's frequency there, the ring's gain over the pull-in
+#     the secant from v_pre to the case's vc (the local slope where they meet).
+# It writes preset.csv, kvco.csv (band,vc,f_hz: every band's points), pump.csv, phase_noise.csv
+# (each source's S_phi, open and closed loop; tools/plot_noise.py plots it), isf.csv,
+# noise_points.csv and model_cases.csv (every case under every filter: target, band, count, fail
+# flag, code, vc, local slope, filter, Icp, bandwidth, peaking) into SIGNOFF_DIR.
 #
 # The cells' identical parallel legs are merged in every deck (lib/merge.tcl, merge::use; its header
 # has the rule): the decks include the run folder's cells_merged.spice, in which ring_stage,
 # phase_buf, pi_mux and pi_out hold one leg of each group of identical ones with m = K on every
 # device and its wire capacitors K times over (ring_stage 88 devices -> 36, phase_buf 20 -> 4,
 # pi_mux 182 -> 158, pi_out 28 -> 16; bias, cp, lpf and pfd have no such legs). Checked (2026-12-20,
-# tt, the whole bench with and without MERGE_LEGS=0, commit bf5aca1): every figure it prints the
+# tt, the whole bench of then (two tuning points a band, 0.275 and 0.375 V, and the band nearest
+# the target at VC_MID) with and without MERGE_LEGS=0, commit bf5aca1): every figure it prints the
 # same to its printed digits (jitter_ps 1.30738, bw_min_mhz 7.59969, bw_max_mhz 12.4013,
 # peaking_db 1.50835, lock_us 2.532) and every note the same; kvco.csv, pump.csv and
 # model_cases.csv the same to the byte; the device noise of noise_points.csv within 5e-6 of itself,
