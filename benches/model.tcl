@@ -140,6 +140,29 @@
 # time of its transients), devices (the transistors in the largest deck, an oscillator-gain deck,
 # from ngspice's expanded listing; merged legs count once).
 #
+# Runs (signoff sim signoff/guphi.toml model --corner C --out build/model_C, 2026-12-22, commit
+# 9126599, the band table of the tree: one column, BAND_ICP, of the vco runs of 2026-12-20), at
+# tt / ss / ff:
+#   preset v_pre 0.3249 / 0.3100 / 0.3374 V; bands used 5-8 / 2-4 / 9-14 (tt: band 5 down to
+#   4.367 GHz, vc 0.257 V; ss: band 3 over 3.720-4.258 GHz, vc 0.225-0.389 V, band 4 up to
+#   3.782 GHz, vc 0.388 V, local slope 2.516 GHz/V; 363 / 363 / 427 targets, 795 / 772 / 988
+#   outcomes, none with the fail flag; every lock vc within 0.20-0.45 V);
+#   bw_min_mhz 6.536 / 5.892 / 6.955 (tt band 5, 4.3672 GHz, count 67, code 3, vc 0.2567 V, slope
+#   3.179 GHz/V; ss band 2, 4.1877 GHz, count 68, code 4, vc 0.2336 V, 2.872 GHz/V; ff band 10,
+#   4.1819 GHz, count 66, code 2, vc 0.2895 V, 3.352 GHz/V; each R1 x 0.8, C x 1.1: the least
+#   at ss is under the bw_low row's 6 MHz, docs/failures/2026-12-22-model-bw-low-search.md);
+#   bw_max_mhz 12.834 / 12.658 / 13.667 (each a band at its preset, count 64 / 64 / 63: tt band 7
+#   3.476 GHz/V, ss band 3 3.575, ff band 11 3.484; R1 x 1.2, C x 0.9);
+#   peaking_db 1.664 / 1.783 / 1.598 (the least bandwidth's case, C x 0.9);
+#   jitter_ps 1.302 / 1.736 / 1.093 (4 GHz: band 7 count 63 code 4, vc 0.3510 V, 3.424 GHz/V;
+#   band 3 count 64 code 5, vc 0.3124 V, 3.565; band 11 count 65 code 3, vc 0.3042 V, 3.285);
+#   lock_us 2.562 / 2.872 / 2.204 (pull-in 497 / 652 / 318 cycles: the least bandwidth's case at
+#   tt and ss, ff band 9 at 4.4288 GHz, count 66);
+#   cpu_min 2.23 / 2.44 / 3.46, sim_ns 44.9 / 51.4 / 52.6, devices 645.
+#   Before (two points a band, 0.275 and 0.375 V, their secant as the gain, the band nearest the
+#   target at VC_MID = 0.325 V at every corner; the runs of 2026-12-20 above): bw_min_mhz 7.600 /
+#   7.632 / 7.409, bw_max_mhz 12.401 / 12.374 / 13.255, peaking_db 1.508 / 1.504 / 1.533.
+#
 # A missing input, an ngspice error, a transient that stops short, too few edges, a garbled number
 # or a failed model step makes it exit non-zero.
 

@@ -638,6 +638,36 @@ class BenchCli(unittest.TestCase):
             self.assertIn("preset.csv", err)
 
 
+class RealSs(unittest.TestCase):
+    """The model stage on the inputs of a run at ss (tests/cases/model_ss/README.md)."""
+    D = os.path.join(CASES, "model_ss")
+
+    def test_figures(self):
+        kv = bench.read_points(os.path.join(self.D, "kvco.csv"))
+        v_pre = bench.read_preset(os.path.join(self.D, "preset.csv"))
+        self.assertEqual(v_pre, 0.309993)
+        self.assertIsNone(bench.next_band(kv, v_pre))
+        self.assertFalse(any(bench.extend(kv, v_pre).values()))
+        sc = bench.search_cases(kv, v_pre)
+        self.assertEqual(sorted({c["band"] for c in sc}), [2, 3, 4])
+        self.assertAlmostEqual(max(c["f"] for c in sc if c["band"] == 4) / 1e9, 3.782009, places=5)
+        table = search.read_table(os.path.join(self.D, "band_table.svh"))
+        icp = bench.read_pump(os.path.join(self.D, "pump.csv"))
+        filters = [("corner", 1.2, 1.1)] + [(f"r{rs}_c{cs}", rs, cs) for rs, cs in bench.SPREAD]
+        for order in (sc, list(reversed(sc))):
+            cs = bench.loop_cases(order, table, icp, filters, 6e3, 30e-12, 1.8e-12)
+            lo, hi = loop.worst(cs, "bw")
+            _, pk = loop.worst(cs, "peaking")
+            self.assertAlmostEqual(lo["bw"] / 1e6, 5.89187, places=4)
+            self.assertEqual((lo["band"], lo["count"], lo["code"], lo["filter"]), (2, 68, 4, "r0.8_c1.1"))
+            self.assertAlmostEqual(lo["f"] / 1e9, 4.1877, places=4)
+            self.assertAlmostEqual(hi["bw"] / 1e6, 12.6578, places=3)
+            self.assertAlmostEqual(pk["peaking"], 1.78254, places=4)
+        b, n, _, vc = bench.lock_point(kv, v_pre, 4e9)
+        self.assertEqual((b, n), (3, 64))
+        self.assertAlmostEqual(vc, 0.31236, places=5)
+
+
 class LockTime(unittest.TestCase):
     PKG = """package p;
   localparam int STARTUP_CYCLES     = 128;
