@@ -11,8 +11,8 @@
 #    with en high, the lanes' tail references into transistor diodes of nfin 8). pre comes from a DC
 #    level through two rvt nfin-2 inverters, as the vc_pre check drives it. A DC operating point
 #    (the filter's capacitors open: the hold value itself, which vc comes within 5 mV of 89-308 ns
-#    after pre rises in the vc_pre check's settling runs, inside the start-up's 384 ns); v(vc) = v_pre, written to preset.csv. The ring's vc input (the
-#    gates of its current sources) is left out.
+#    after pre rises in the vc_pre check's settling runs, inside the start-up's 384 ns); v(vc) =
+#    v_pre, written to preset.csv. The ring's vc input (gates of its bias devices only) is left out.
 # 2. Oscillator tuning, band by band (decks kvco_bNN.cir, and kvco_bNN_xK.cir for more levels):
 #    `ring` with its eight phase_buf and div8 on n0, each phase with its real loads (two lanes'
 #    pi_mux and the monitor's mon_mux inputs, built as benches/vco.tcl builds them; their outputs on
@@ -58,8 +58,12 @@
 #    builds them where the muxes are absent: the ring node's load is the phase_buf it drives; what
 #    lies beyond the buffer moves the ring node's charge little, and the stand-ins save about 520
 #    devices of a long run). From rest as in 2; after 1.2 ns, 20 kicks of charge dq into n0 (a
-#    current pulse of 1 ps rise, 2 ps flat, 1 ps fall: 3 ps x I), dq = 2 % of q_max estimated from
-#    the band (node capacitance 25 fF + 35 fF x band / 15, times vdd), 1.55 estimated periods
+#    current pulse of 1 ps rise, 2 ps flat, 1 ps fall: 3 ps x I), dq = 2 % of q_max measured before
+#    the kicks: the same deck without the kick source runs first up to the first kick (isf0.cir),
+#    and the AC run of 6. below at the first point of its last whole cycle (n0 at mid-swing,
+#    rising; cnode0.cir) gives C_node, q_max = C_node x n0's swing in that cycle (until 2026-12-22
+#    the kick was sized from an estimate, 25 fF + 35 fF x band / 15 times vdd, the ring's node before
+#    2026-12-20: 2.16 to 2.44 % of q_max). The kicks lie 1.55 periods
 #    apart, so that kick k falls at phase 11 k / 20 of the cycle and the 20 cover it in steps of
 #    1/20; then 8 kicks of dq / 2, 1.625 periods apart, at every eighth of the cycle, for
 #    linearity. dq was 1 % until 2026-12-19: the phase moved by a kick is then about 0.15 ps, and a
@@ -74,9 +78,9 @@
 #    the stages are equal and equally loaded (spice/ring.spice).
 # 6. Device noise at the cycle's bias points (noise.cir, not with KLU): the deck of 5 with the kick
 #    and start sources removed, div8 replaced by its own input buffer (a phase_buf on n0, its output
-#    on {0.5f*cscale}: no DC operating point was found with the TSPC flops in), and every ring node n0..n7 held by a source at its voltage at 12
-#    points of one unkicked cycle of run 5 (the last whole cycle before the first kick); .noise of
-#    the current into n0's source (ngspice's .noise output is a voltage: a current-controlled
+#    on {0.5f*cscale}: no DC operating point was found with the TSPC flops in), and every ring node
+#    n0..n7 held by a source at its voltage at 8 points of one unkicked cycle of run 5 (the last
+#    whole cycle before the first kick); .noise of the current into n0's source (ngspice's .noise output is a voltage: a current-controlled
 #    voltage source of 1 V/A reads that current, and adds no noise), 10 kHz to 10 GHz, 5 points a
 #    decade, fitted as W + F / f (white and flicker). An AC run at 1 GHz on n0's source with the
 #    others held gives n0's small-signal capacitance at each point; q_max = C_node x V_swing with
@@ -298,8 +302,18 @@ proc main {} {
     set ton [run_pfd $dir $vdd]
     puts [format "note: up and dn both on for %.1f ps a cycle" [expr {$ton * 1e12}]]
     # 5. the ISF transient
-    set isf [run_isf $dir $lband $lvc $vdd [expr {1.0 / (8 * $fref)}]]
-    lassign $isf tper_l qest
+    # the kicks sized from n0's capacitance, read at the unkicked start's mid-swing point
+    set T [expr {1.0 / (8 * $fref)}]
+    run_isf $dir $lband $lvc $vdd $T 0
+    py isf-points $dir $vdd $::npts $::tisf0 0
+    set c0 [run_noise $dir $lband $lvc $vdd 0]
+    set fh [open [file join $dir isf_cycle0.csv] r]; set cyc [lindex [split [string trim [read $fh]] \n] 1]; close $fh
+    set swing [lindex [split $cyc ,] 2]
+    if {![string is double -strict $swing] || $swing < 0.3 * $vdd || $swing > 1.5 * $vdd} { error "model: n0's swing before the kicks reads `$swing`" }
+    set qmax [expr {$c0 * $swing}]
+    puts [format "note: ISF kicks sized from n0's capacitance %.2f fF (at mid-swing, rising) x its swing %.3f V = %.2f fC before the kicks (isf0, cnode0): dq = %.3f fC" \
+        [expr {$c0 * 1e15}] $swing [expr {$qmax * 1e15}] [expr {$::kfrac * $qmax * 1e15}]]
+    run_isf $dir $lband $lvc $vdd $T $qmax
     # 6. noise at the cycle's bias points
     py isf-points $dir $vdd $::npts $::tisf0
     run_noise $dir $lband $lvc $vdd
@@ -623,12 +637,13 @@ proc run_pfd {dir vdd} {
 }
 
 # The kicked transient at the lock band. Writes isf.txt (v(n0..n7), v(ph0..ph7)) and kicks.csv.
-proc run_isf {dir b vc vdd T} {
+# T: the period at vc, where the band runs at 8 fref (vc from lock-point). qmax: the charge the kicks
+# are sized from (dq = KFRAC qmax); qmax = 0: the unkicked start alone (isf0.cir, up to the first
+# kick's time; isf0.txt and kicks0.csv), from which n0's capacitance is read before the kicked run.
+proc run_isf {dir b vc vdd T qmax} {
     global nkick nhalf kspace kfrac tisf0
-    # T: the period at vc, where the band runs at 8 fref (vc from lock-point)
-    set cest [expr {25e-15 + 35e-15 * $b / 15.0}]
-    set dq [expr {$kfrac * $cest * $vdd}]
-    set ipk [expr {$dq / 3e-12}]
+    set dq [expr {$kfrac * $qmax}]
+    set tag [expr {$qmax > 0 ? "" : "0"}]
     # kick times: full kicks k = 0..nkick-1, KSPACE = 1.55 periods apart (31 / 20: kick k at phase
     # 11 k / 20 of the cycle, all 20 phases once); then NHALF = 8 half kicks 1.625 periods apart
     # from where kick 20 would be (phase 0): phases 0, 5/8, 1/4, 7/8, 1/2, 1/8, 3/4, 3/8, every
@@ -644,48 +659,51 @@ proc run_isf {dir b vc vdd T} {
     for {set j 0} {$j < $nhalf} {incr j} {
         lappend times [expr {$tisf0 + ($nkick * $kspace + 1.625 * $j) * $T}]; lappend charges [expr {$dq / 2.0}]
     }
-    set tstop [expr {[lindex $times end] + 2.0 * $T}]
+    set tstop [expr {$qmax > 0 ? [lindex $times end] + 2.0 * $T : $tisf0}]
     set pwl [list 0 0]
     foreach tk $times q $charges {
         set i [expr {$q / 3e-12}]
         lappend pwl $tk 0 [expr {$tk + 1e-12}] $i [expr {$tk + 3e-12}] $i [expr {$tk + 4e-12}] 0
     }
-    set fh [open [file join $dir kicks.csv] w]
+    set fh [open [file join $dir kicks$tag.csv] w]
     puts $fh "t_s,dq_c"
     foreach tk $times q $charges { puts $fh [format "%.9e,%.6e" [expr {$tk + 2e-12}] $q] }
     close $fh
     set tmax [expr {$T / 200.0}]
-    set fh [open [file join $dir isf.cir] w]
+    set fh [open [file join $dir isf$tag.cir] w]
     puts $fh [bench::deck_head "model bench: the ring's ISF, band $b" {spice/ring.spice spice/div8.spice}]
     puts $fh "vdd vdd 0 pwl(0 0 50p $vdd)"
     puts $fh "vvc vc 0 $vc"
     puts $fh [osc_text $b $vdd 0]
     puts $fh "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)"
-    puts $fh "iisf 0 n0 pwl([join [lmap x $pwl {format %.9g $x}] { }])"
+    if {$qmax > 0} { puts $fh "iisf 0 n0 pwl([join [lmap x $pwl {format %.9g $x}] { }])" }
     puts $fh ".option method=trap"
     puts $fh ".control"
     puts $fh "tran [format %.4g [expr {$tmax / 2}]] [format %.6g $tstop] 0 [format %.4g $tmax] uic"
     set vs {}
     for {set k 0} {$k < 8} {incr k} { lappend vs v(n$k) }
     for {set k 0} {$k < 8} {incr k} { lappend vs v(ph$k) }
-    puts $fh "wrdata isf.txt [join $vs { }]"
+    puts $fh "wrdata isf$tag.txt [join $vs { }]"
     puts $fh "let tlast = time\[length(time) - 1\]"
     puts $fh "echo tran_end = \$&tlast"
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
-    file delete -force [file join $dir isf.txt]
-    bench::ngspice $dir [file join $dir isf.cir] [expr {$tstop * (1 - 1e-4)}]
+    file delete -force [file join $dir isf$tag.txt]
+    bench::ngspice $dir [file join $dir isf$tag.cir] [expr {$tstop * (1 - 1e-4)}]
     set ::sim_s [expr {$::sim_s + $tstop}]
-    return [list $T [expr {$cest * $vdd}]]
 }
 
 # .noise and AC at the bias points of points.csv (written by model.bench isf-points).
-proc run_noise {dir b vc vdd} {
-    set fh [open [file join $dir points.csv] r]; set txt [read $fh]; close $fh
+# tag 0: the AC run alone at point 0 of points0.csv (cnode0.cir, cnode0.csv); returns n0's
+# capacitance there.
+proc run_noise {dir b vc vdd {tag ""}} {
+    set fh [open [file join $dir points$tag.csv] r]; set txt [read $fh]; close $fh
     set lines [lrange [split [string trim $txt] \n] 1 end]
-    if {[llength $lines] < 8} { error "model: points.csv holds [llength $lines] points, fewer than 8" }
-    set fh [open [file join $dir noise.cir] w]
+    if {[llength $lines] < 8} { error "model: points$tag.csv holds [llength $lines] points, fewer than 8" }
+    set deck [expr {$tag eq "" ? "noise" : "cnode$tag"}]
+    if {$tag ne ""} { set lines [lrange $lines 0 0] }
+    set fh [open [file join $dir $deck.cir] w]
     puts $fh [bench::deck_head "model bench: ring noise at the cycle's bias points, band $b" {spice/ring.spice spice/div8.spice}]
     puts $fh "vdd vdd 0 $vdd"
     puts $fh "vvc vc 0 $vc"
@@ -709,9 +727,11 @@ proc run_noise {dir b vc vdd} {
     foreach line $lines {
         set f [split $line ,]
         for {set k 0} {$k < 8} {incr k} { puts $fh "alter vn$k dc = [lindex $f [expr {2 + $k}]]" }
-        puts $fh "noise v(sense) vnin dec 5 1e4 1e10"
-        puts $fh "setplot previous"
-        puts $fh [format "wrdata noise_p%02d.txt onoise_spectrum" $j]
+        if {$tag eq ""} {
+            puts $fh "noise v(sense) vnin dec 5 1e4 1e10"
+            puts $fh "setplot previous"
+            puts $fh [format "wrdata noise_p%02d.txt onoise_spectrum" $j]
+        }
         puts $fh "alter vn0 ac = 1"
         puts $fh "ac lin 1 1e9 1e9"
         puts $fh "let cn = -imag(i(vn0)) / (2 * pi * 1e9)"
@@ -722,20 +742,26 @@ proc run_noise {dir b vc vdd} {
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
-    for {set j 0} {$j < [llength $lines]} {incr j} { file delete -force [file join $dir [format noise_p%02d.txt $j]] }
-    set log [bench::ngspice_op_steps $dir noise.cir {^cnode }]
-    set fh [open [file join $dir cnode.csv] w]
+    if {$tag eq ""} {
+        for {set j 0} {$j < [llength $lines]} {incr j} { file delete -force [file join $dir [format noise_p%02d.txt $j]] }
+    }
+    set log [bench::ngspice_op_steps $dir $deck.cir {^cnode }]
+    set fh [open [file join $dir cnode$tag.csv] w]
     puts $fh "point,c_f"
     set n 0
+    set c0 ""
     foreach line [split $log \n] {
         if {[regexp {^cnode (\d+) (\S+)$} [string trim $line] -> j c]} {
             if {![string is double -strict $c]} { error "model: cnode $c is not a number" }
             puts $fh "$j,$c"
+            if {$j == 0} { set c0 $c }
             incr n
         }
     }
     close $fh
-    if {$n != [llength $lines]} { error "model: noise.log holds $n capacitances of [llength $lines]" }
+    if {$n != [llength $lines]} { error "model: $deck.log holds $n capacitances of [llength $lines]" }
+    if {$c0 eq "" || $c0 < 1e-15 || $c0 > 1e-12} { error "model: n0's capacitance at point 0 reads `$c0`" }
+    return $c0
 }
 
 if {[catch {main} msg opts]} {

@@ -3,7 +3,7 @@
   python -m model.bench next-band KVCO_CSV PRESET_CSV       the next band to measure, or done
   python -m model.bench extend KVCO_CSV PRESET_CSV          the levels to add to each band used, or done
   python -m model.bench lock-point KVCO_CSV PRESET_CSV F_HZ the search's band at F_HZ, its count, vc, code
-  python -m model.bench isf-points DIR VDD N T0             the cycle's bias points from the ISF run
+  python -m model.bench isf-points DIR VDD N T0 [TAG]       the cycle's bias points from the ISF run (TAG 0: its unkicked start)
   python -m model.bench figures DIR --corner C ...          the model's figures (printed as name = number)
 
 preset.csv: v_pre, the control voltage at which vc_pre holds the filter's node with pre high at the
@@ -356,10 +356,12 @@ def read_wrdata(path, ncols=None):
     return d
 
 
-def cmd_isf_points(dirn, vdd, npts, t0):
-    d = read_wrdata(os.path.join(dirn, "isf.txt"), 32)
+def cmd_isf_points(dirn, vdd, npts, t0, tag=""):
+    """points{tag}.csv and isf_cycle{tag}.csv from isf{tag}.txt and kicks{tag}.csv: NPTS points of
+    the last whole rising-to-rising cycle of n0 before the first kick, and that cycle's swing."""
+    d = read_wrdata(os.path.join(dirn, f"isf{tag}.txt"), 32)
     t = d[:, 0]
-    kicks = read_csv(os.path.join(dirn, "kicks.csv"), ["t_s", "dq_c"], [float, float])
+    kicks = read_csv(os.path.join(dirn, f"kicks{tag}.csv"), ["t_s", "dq_c"], [float, float])
     k0 = kicks[0][0]
     r = isf.crossings(t, d[:, 1], vdd / 2, "rise")
     r = r[(r > 0.5 * t0) & (r < k0)]
@@ -369,7 +371,7 @@ def cmd_isf_points(dirn, vdd, npts, t0):
     t_r = r[-2]
     if t_r + period > k0 - 10e-12:
         t_r = r[-3]
-    out = os.path.join(dirn, "points.csv")
+    out = os.path.join(dirn, f"points{tag}.csv")
     with open(out, "w") as fh:
         fh.write("point,x_rad," + ",".join(f"v{k}" for k in range(8)) + "\n")
         for j in range(npts):
@@ -378,7 +380,7 @@ def cmd_isf_points(dirn, vdd, npts, t0):
             fh.write(f"{j},{2 * math.pi * j / npts:.6f}," + ",".join(f"{v:.6f}" for v in vs) + "\n")
     sel = (t >= t_r) & (t <= t_r + period)
     swing = float(d[sel, 1].max() - d[sel, 1].min())
-    with open(os.path.join(dirn, "isf_cycle.csv"), "w") as fh:
+    with open(os.path.join(dirn, f"isf_cycle{tag}.csv"), "w") as fh:
         fh.write("t_rise,period,v_swing\n")
         fh.write(f"{t_r:.9e},{period:.6e},{swing:.6f}\n")
     return 0
@@ -644,8 +646,8 @@ def main(argv=None):
             print(f"band {b} vc {vc:.5f} count {n} code {search.read_table(table).code(b, n)}")
         elif cmd == "filter" and len(rest) == 1:
             print("r1 %.6g c1 %.6g c2 %.6g" % read_filter(rest[0]))
-        elif cmd == "isf-points" and len(rest) == 4:
-            cmd_isf_points(rest[0], float(rest[1]), int(rest[2]), float(rest[3]))
+        elif cmd == "isf-points" and len(rest) in (4, 5):
+            cmd_isf_points(rest[0], float(rest[1]), int(rest[2]), float(rest[3]), *rest[4:])
         elif cmd == "figures":
             ap = argparse.ArgumentParser(prog="model.bench figures")
             ap.add_argument("dir")
