@@ -34,8 +34,8 @@
 #    ceil, the RTL's bracket and ties) is run at every target 8 fref over 3.5-4.5 GHz (a 5 MHz grid,
 #    and either side of every target at which a measured band's count is a whole number, where an
 #    outcome changes), and each band is measured at more grid levels (a run of its own from rest)
-#    wherever a target it is left in use for lies past its points: out to the grid level one past
-#    the vc that the end point's local slope puts it at, asked again until every target lies within
+#    wherever a target it is left in use for lies past its points: out to one grid level beyond
+#    the first past the vc that the end point's local slope puts it at, asked again until every target lies within
 #    its band's points (model/bench.py, extend; at most 4 rounds; no level outside 0.15-0.50 V).
 #    A band's tuning f_b(vc) is the PCHIP interpolant of its points (the lock vc where
 #    f_b(vc) = 8 fref); its oscillator gain at vc the local slope: the slope at vc of the
@@ -145,7 +145,7 @@
 # from ngspice's expanded listing; merged legs count once).
 #
 # Runs (signoff sim signoff/guphi.toml model --corner C --out build/model_C, 2026-12-22, commit
-# 9126599, the band table of the tree: one column, BAND_ICP, of the vco runs of 2026-12-20), at
+# 47d749b, the band table of the tree: one column, BAND_ICP, of the vco runs of 2026-12-20), at
 # tt / ss / ff:
 #   preset v_pre 0.3249 / 0.3100 / 0.3374 V; bands used 5-8 / 2-4 / 9-14 (tt: band 5 down to
 #   4.367 GHz, vc 0.257 V; ss: band 3 over 3.720-4.258 GHz, vc 0.225-0.389 V, band 4 up to
@@ -158,11 +158,14 @@
 #   bw_max_mhz 12.834 / 12.658 / 13.667 (each a band at its preset, count 64 / 64 / 63: tt band 7
 #   3.476 GHz/V, ss band 3 3.575, ff band 11 3.484; R1 x 1.2, C x 0.9);
 #   peaking_db 1.664 / 1.783 / 1.598 (the least bandwidth's case, C x 0.9);
-#   jitter_ps 1.302 / 1.736 / 1.093 (4 GHz: band 7 count 63 code 4, vc 0.3510 V, 3.424 GHz/V;
-#   band 3 count 64 code 5, vc 0.3124 V, 3.565; band 11 count 65 code 3, vc 0.3042 V, 3.285);
+#   jitter_ps 1.302 / 1.737 / 1.094 (4 GHz: band 7 count 63 code 4, vc 0.3510 V, 3.424 GHz/V;
+#   band 3 count 64 code 5, vc 0.3124 V, 3.565; band 11 count 65 code 3, vc 0.3042 V, 3.285; the
+#   kicks 2.00 % of q_max, the half kicks 0.857-1.022 / 0.981-1.095 / 0.910-1.038 of the full
+#   kicks' Gamma; with the kicks sized by the old estimate, 2.23 / 2.44 / 2.16 %, the same bench
+#   otherwise at commit 9126599 read 1.3018 / 1.7361 / 1.0931 ps and every other figure the same);
 #   lock_us 2.562 / 2.872 / 2.204 (pull-in 497 / 652 / 318 cycles: the least bandwidth's case at
 #   tt and ss, ff band 9 at 4.4288 GHz, count 66);
-#   cpu_min 2.23 / 2.44 / 3.46, sim_ns 44.9 / 51.4 / 52.6, devices 645.
+#   cpu_min 2.29 / 2.49 / 3.55, sim_ns 46.1 / 52.6 / 53.8, devices 645.
 #   Before (two points a band, 0.275 and 0.375 V, their secant as the gain, the band nearest the
 #   target at VC_MID = 0.325 V at every corner; the runs of 2026-12-20 above): bw_min_mhz 7.600 /
 #   7.632 / 7.409, bw_max_mhz 12.401 / 12.374 / 13.255, peaking_db 1.508 / 1.504 / 1.533.

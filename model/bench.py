@@ -226,10 +226,10 @@ def search_cases(kv, v_pre, m=64, tol=5):
 
 def extend(kv, v_pre, m=64, tol=5):
     """{band: [levels]}: the grid levels to add to each band whose points do not reach the vc of
-    every target the search leaves it in use for: up to the grid level one past the vc estimated
-    from the end point and its local slope (a straight line; the slope falls at the window's top,
-    so the estimate is low, and the next call adds more where it was). Raises where a level would
-    leave LEVEL_LO-LEVEL_HI."""
+    every target the search leaves it in use for: up to one grid level beyond the first past the
+    vc estimated from the end point and its local slope (a straight line; the slope falls towards
+    the window's ends, so the estimate falls short, and the next call adds more where it still
+    does). Raises where a level would leave LEVEL_LO-LEVEL_HI."""
     need = {}
     for c in search_cases(kv, v_pre, m, tol):
         if c["vc"] is not None:
