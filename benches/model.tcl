@@ -4,40 +4,66 @@
 # What is simulated, at the corner of SIGNOFF_HEADER (every leaf cell its xschem netlist from
 # SIGNOFF_NETLIST, the levels above from spice/), each run trap, one thread, in SIGNOFF_DIR:
 #
-# 1. Oscillator gain, band by band (decks kvco_bNN.cir): `ring` with its eight phase_buf and div8 on
-#    n0, each phase with its real loads (two lanes' pi_mux and the monitor's mon_mux inputs, built as
-#    benches/vco.tcl builds them; their outputs on {2f*cscale}; fb on {0.5f*cscale}), vc held by a
-#    source (it stands for the filter's node), the band bits DC levels. From rest (uic, the supply up
-#    in 50 ps, a 200 uA 30 ps pulse out of n0 at 80 ps), vc at VC_A = 0.275 V, then at VC_B = 0.375 V
-#    (VC_MID -+ 0.05 V: the span over which a band is used, about half a band's spacing either side
-#    of the middle, where the band search puts it), each held 3.6 estimated periods; the frequency of
-#    ph0 over the 2 whole periods after the first edge of each window (measure::mean_freq), the first
-#    window counting from 0.25 ns plus one period. Maximum step: the estimated period / 64, within 1
-#    to 4 ps. The bands: from a first guess (tt 6, ss 1, ff 12: where the loop bench finds 4 GHz),
-#    outwards band by band until the fastest band measured runs at or above 4.5 GHz at VC_MID (or is
-#    band 0) and the slowest at or below 3.5 GHz (or is band 15); the band search is taken to choose
-#    the band whose frequency at VC_MID is nearest (in ratio) the target, so every band measured whose
-#    share of 3.5-4.5 GHz is not empty is a band used (model/bench.py, bands_used).
-#    Kvco of a band = (f(VC_B) - f(VC_A)) / 0.1 V.
-# 2. Pump current by code (pump.cir): bias and cp, en at vdd, cp's output held by a source at VC_MID
+# 1. The preset (preset.cir): the control voltage v_pre at which the band search counts. While the
+#    search runs the logic holds vc_pre's pre high and the pfd in reset, so vc_pre (cells/vc_pre.sch)
+#    holds the filter's node against what hangs on it there: the lpf, and the pump idle (up and dn
+#    low, its code the band table's for band 8, the search's first trial; ibias from the bias cell
+#    with en high, the lanes' tail references into transistor diodes of nfin 8). pre comes from a DC
+#    level through two rvt nfin-2 inverters, as the vc_pre check drives it. A DC operating point
+#    (the filter's capacitors open: the hold value itself, which vc comes within 5 mV of 89-308 ns
+#    after pre rises in the vc_pre check's settling runs, inside the start-up's 384 ns); v(vc) =
+#    v_pre, written to preset.csv. The ring's vc input (gates of its bias devices only) is left out.
+# 2. Oscillator tuning, band by band (decks kvco_bNN.cir, and kvco_bNN_xK.cir for more levels):
+#    `ring` with its eight phase_buf and div8 on n0, each phase with its real loads (two lanes'
+#    pi_mux and the monitor's mon_mux inputs, built as benches/vco.tcl builds them; their outputs on
+#    {2f*cscale}; fb on {0.5f*cscale}), vc held by a source (it stands for the filter's node), the
+#    band bits DC levels. From rest (uic, the supply up in 50 ps, a 200 uA 30 ps pulse out of n0 at
+#    80 ps), vc at each of the run's levels in turn (ascending), each held WLEN = 3.6 estimated
+#    periods (the period at v_pre over 1 + 0.8 (level - v_pre), the ring's gain about 0.8 of its
+#    frequency a volt); the frequency of ph0 over the 2 whole periods after the first edge of each
+#    window (measure::mean_freq; the period that holds the step is left out), the first window
+#    counting from 0.25 ns plus one period. Maximum step: the shortest estimated period / 64, within
+#    1 to 4 ps. The levels lie on a grid of 1/30 V about the preset, v_pre + k / 30 V: first
+#    k = -2..2 for every band, which gives the band's frequency at v_pre (its count in the search)
+#    and its slope about it. The bands: from a first guess (tt 6, ss 1, ff 12), outwards band by
+#    band until the fastest band measured runs at or above 4.5 GHz at v_pre (or is band 0) and the
+#    slowest at or below 63/64 x 3.5 GHz (or is band 15): the fastest then passes every trial for
+#    targets up to 4.5 GHz and the slowest fails every trial down to 3.5 GHz even at the count's
+#    ceiling, so the search's bracket never holds a band not measured (model/bench.py, next_band).
+#    Then the band search as built (model/search.py's outcomes: whole counts, each trial's floor or
+#    ceil, the RTL's bracket and ties) is run at every target 8 fref over 3.5-4.5 GHz (a 5 MHz grid,
+#    and either side of every target at which a measured band's count is a whole number, where an
+#    outcome changes), and each band is measured at more grid levels (a run of its own from rest)
+#    wherever a target it is left in use for lies past its points: out to one grid level beyond
+#    the first past the vc that the end point's local slope puts it at, asked again until every target lies within
+#    its band's points (model/bench.py, extend; at most 4 rounds; no level outside 0.15-0.50 V).
+#    A band's tuning f_b(vc) is the PCHIP interpolant of its points (the lock vc where
+#    f_b(vc) = 8 fref); its oscillator gain at vc the local slope: the slope at vc of the
+#    least-squares quadratic through the points of the interval that holds vc and one more on each
+#    side (model/bench.py, local_slope; exact for a quadratic). The points must rise with vc.
+# 3. Pump current by code (pump.cir): bias and cp, en at vdd, cp's output held by a source at VC_MID
 #    (the middle of the pump's window); DC operating points for each code 0..15 with up on (dn off)
 #    and with dn on (up off): i_up, i_dn. The same deck's .noise (not with KLU) of the current into
-#    the held output, up and dn both on, at the lock band's code: the pump's noise while both
+#    the held output, up and dn both on, at the lock case's code (below): the pump's noise while both
 #    currents flow.
-# 3. The PFD's overlap (pfd.cir): pfd, cp, bias and lpf (vc and C1's node from VC_MID), the pfd's ref
+# 4. The PFD's overlap (pfd.cir): pfd, cp, bias and lpf (vc and C1's node from VC_MID), the pfd's ref
 #    and fb each driven from a 20 ps pulse source through {50*rscale} and two inverters of
 #    transistors (nfin 2/3, 4/6), the two edges together, 2 reference cycles (4 ns): the time up and
 #    dn are both high (both above vdd/2) in the second cycle, t_on. At lock the pump's noise flows
 #    for t_on a reference period: S_i,pump = S_i,on x t_on / Tref.
-# 4. The ring's impulse sensitivity function (isf.cir), at the lock band (the band used at 4 GHz)
-#    and at the vc at which its two points put 4 GHz: ring, eight phase_buf, div8, each phase loaded
+# 5. The ring's impulse sensitivity function (isf.cir), at the lock case's band and the vc at which
+#    its tuning runs at 4 GHz (its period 250 ps): ring, eight phase_buf, div8, each phase loaded
 #    by transistor stand-ins of its loads (per phase an inverter of nfin 4/4 for each lane's pi_mux
 #    input, one of nfin 2/2 for the mon_mux input, each output on {1f*cscale}, as benches/vco.tcl
 #    builds them where the muxes are absent: the ring node's load is the phase_buf it drives; what
 #    lies beyond the buffer moves the ring node's charge little, and the stand-ins save about 520
-#    devices of a long run). From rest as in 1; after 1.2 ns, 20 kicks of charge dq into n0 (a
-#    current pulse of 1 ps rise, 2 ps flat, 1 ps fall: 3 ps x I), dq = 2 % of q_max estimated from
-#    the band (node capacitance 25 fF + 35 fF x band / 15, times vdd), 1.55 estimated periods
+#    devices of a long run). From rest as in 2; after 1.2 ns, 20 kicks of charge dq into n0 (a
+#    current pulse of 1 ps rise, 2 ps flat, 1 ps fall: 3 ps x I), dq = 2 % of q_max measured before
+#    the kicks: the same deck without the kick source runs first up to the first kick (isf0.cir),
+#    and the AC run of 6. below at the first point of its last whole cycle (n0 at mid-swing,
+#    rising; cnode0.cir) gives C_node, q_max = C_node x n0's swing in that cycle (until 2026-12-22
+#    the kick was sized from an estimate, 25 fF + 35 fF x band / 15 times vdd, the ring's node before
+#    2026-12-20: 2.16 to 2.44 % of q_max). The kicks lie 1.55 periods
 #    apart, so that kick k falls at phase 11 k / 20 of the cycle and the 20 cover it in steps of
 #    1/20; then 8 kicks of dq / 2, 1.625 periods apart, at every eighth of the cycle, for
 #    linearity. dq was 1 % until 2026-12-19: the phase moved by a kick is then about 0.15 ps, and a
@@ -50,43 +76,57 @@
 #    (model/isf.py); Gamma(x) = dphi q_max / dq. The linearity check: each half kick's Gamma
 #    against the full kicks' Gamma at its phase (model/bench.py). One node stands for the eight:
 #    the stages are equal and equally loaded (spice/ring.spice).
-# 5. Device noise at the cycle's bias points (noise.cir, not with KLU): the deck of 4 with the kick
+# 6. Device noise at the cycle's bias points (noise.cir, not with KLU): the deck of 5 with the kick
 #    and start sources removed, div8 replaced by its own input buffer (a phase_buf on n0, its output
-#    on {0.5f*cscale}: no DC operating point was found with the TSPC flops in), and every ring node n0..n7 held by a source at its voltage at 12
-#    points of one unkicked cycle of run 4 (the last whole cycle before the first kick); .noise of
-#    the current into n0's source (ngspice's .noise output is a voltage: a current-controlled
+#    on {0.5f*cscale}: no DC operating point was found with the TSPC flops in), and every ring node
+#    n0..n7 held by a source at its voltage at 8 points of one unkicked cycle of run 5 (the last
+#    whole cycle before the first kick); .noise of the current into n0's source (ngspice's .noise output is a voltage: a current-controlled
 #    voltage source of 1 V/A reads that current, and adds no noise), 10 kHz to 10 GHz, 5 points a
 #    decade, fitted as W + F / f (white and flicker). An AC run at 1 GHz on n0's source with the
 #    others held gives n0's small-signal capacitance at each point; q_max = C_node x V_swing with
 #    C_node at the point nearest mid-swing on the rising edge and V_swing n0's peak-to-peak
 #    voltage in that cycle.
-# 6. R1's noise: 4 k T R1 x rscale (T the corner's temperature), R1 from the lpf cell's netlist.
+# 7. R1's noise: 4 k T R1 x rscale (T the corner's temperature), R1 from the lpf cell's netlist.
 #
 # The model (model/bench.py, run with .venv/bin/python from the project's root; the equations in
 # model/loop.py and model/noise.py):
-#   bw_min_mhz, bw_max_mhz, peaking_db: closed-loop -3 dB bandwidth and peaking of H = G / (1 + G),
-#     G = Icp Kvco Z / (N s) (Kvco in Hz/V, Icp the mean of i_up and i_dn of the band's pump code from
-#     the band table rtl/band_table.svh), over every band used and five filters: the corner's own
-#     (R1 = 6k rscale, C1 = 30p cscale, C2 = 1.8p cscale) and the four extremes of the spread, R1 =
-#     6k x {0.8, 1.2}, C1 and C2 = their nominal x {0.9, 1.1}, which replace the corner's rscale and
-#     cscale in the filter only (the oscillator's and pump's figures stay the corner's simulated ones).
-#   jitter_ps: integrated from 10 kHz to 200 MHz at 4 GHz (the lock band, its pump code, the
-#     corner's own filter): the ring's phase noise from its ISF and device noise (eight nodes),
+#   The cases: every (target, band, count) of the band search as built over 3.5-4.5 GHz (2. above;
+#     fref = target / 8), each locked where its band's tuning runs at the target (vc), its Kvco the
+#     band's local slope there, its pump code the band table's for that band and count
+#     (rtl/band_table.svh through model/search.py's read_table: columns by count where the table
+#     has them, one code a band where it has one column), Icp the mean of i_up and i_dn of that code.
+#   bw_min_mhz, bw_max_mhz, peaking_db: the extremes over every case and five filters of the
+#     closed-loop -3 dB bandwidth and peaking of H = G / (1 + G), G = Icp Kvco Z / (N s) (Kvco in
+#     Hz/V); the filters: the corner's own (R1 = 6k rscale, C1 = 30p cscale, C2 = 1.8p cscale) and
+#     the four extremes of the spread, R1 = 6k x {0.8, 1.2}, C1 and C2 = their nominal x {0.9, 1.1},
+#     which replace the corner's rscale and cscale in the filter only (the oscillator's and pump's
+#     figures stay the corner's simulated ones). A note names each extreme's case (corner, target,
+#     band, count, code, vc, slope, filter). Icp is the pump's at vc = VC_MID (3. above), not at the
+#     case's vc.
+#   jitter_ps: integrated from 10 kHz to 200 MHz at 4 GHz, the lock case: the outcome of the search
+#     at 4 GHz (fref 500 MHz) that most of the 32 choices of floor or ceil in its trials give (ties:
+#     the faster band, then the count nearer 64), its code by its count, its local slope at its vc,
+#     the corner's own filter: the ring's phase noise from its ISF and device noise (eight nodes),
 #     high-passed; R1 band-passed; the pump low-passed; the reference assumed at -150 dBc/Hz, flat
 #     (the specification gives none); the divider's and the PFD's own noise are not in it. An
 #     estimate from simulated sensitivities and device noise: no transient here has noise.
 #   lock_us: start-up, band search and lock detect, from the logic's sequence constants (rtl/
-#     guphi_pkg.sv) plus the loop's pull-in from VC_MID to lock (model/lock_time.py).
-# It writes phase_noise.csv (each source's S_phi, open and closed loop; tools/plot_noise.py plots
-# it), kvco.csv, pump.csv, isf.csv, noise_points.csv and model_cases.csv (every band and filter's
-# bandwidth and peaking) into SIGNOFF_DIR.
+#     guphi_pkg.sv) plus the longest pull-in over the cases (model/lock_time.py, the corner's own
+#     filter): for each band and code, its cases at the lowest and the highest target, the loop
+#     released at v_pre with the ring at the band's frequency there, the ring's gain over the pull-in
+#     the secant from v_pre to the case's vc (the local slope where they meet).
+# It writes preset.csv, kvco.csv (band,vc,f_hz: every band's points), pump.csv, phase_noise.csv
+# (each source's S_phi, open and closed loop; tools/plot_noise.py plots it), isf.csv,
+# noise_points.csv and model_cases.csv (every case under every filter: target, band, count, fail
+# flag, code, vc, local slope, filter, Icp, bandwidth, peaking) into SIGNOFF_DIR.
 #
 # The cells' identical parallel legs are merged in every deck (lib/merge.tcl, merge::use; its header
 # has the rule): the decks include the run folder's cells_merged.spice, in which ring_stage,
 # phase_buf, pi_mux and pi_out hold one leg of each group of identical ones with m = K on every
 # device and its wire capacitors K times over (ring_stage 88 devices -> 36, phase_buf 20 -> 4,
 # pi_mux 182 -> 158, pi_out 28 -> 16; bias, cp, lpf and pfd have no such legs). Checked (2026-12-20,
-# tt, the whole bench with and without MERGE_LEGS=0, commit bf5aca1): every figure it prints the
+# tt, the whole bench of then (two tuning points a band, 0.275 and 0.375 V, and the band nearest
+# the target at VC_MID) with and without MERGE_LEGS=0, commit bf5aca1): every figure it prints the
 # same to its printed digits (jitter_ps 1.30738, bw_min_mhz 7.59969, bw_max_mhz 12.4013,
 # peaking_db 1.50835, lock_us 2.532) and every note the same; kvco.csv, pump.csv and
 # model_cases.csv the same to the byte; the device noise of noise_points.csv within 5e-6 of itself,
@@ -104,6 +144,32 @@
 # time of its transients), devices (the transistors in the largest deck, an oscillator-gain deck,
 # from ngspice's expanded listing; merged legs count once).
 #
+# Runs (signoff sim signoff/guphi.toml model --corner C --out build/model_C, 2026-12-22, commit
+# 47d749b, the band table of the tree: one column, BAND_ICP, of the vco runs of 2026-12-20), at
+# tt / ss / ff:
+#   preset v_pre 0.3249 / 0.3100 / 0.3374 V; bands used 5-8 / 2-4 / 9-14 (tt: band 5 down to
+#   4.367 GHz, vc 0.257 V; ss: band 3 over 3.720-4.258 GHz, vc 0.225-0.389 V, band 4 up to
+#   3.782 GHz, vc 0.388 V, local slope 2.516 GHz/V; 363 / 363 / 427 targets, 795 / 772 / 988
+#   outcomes, none with the fail flag; every lock vc within 0.20-0.45 V);
+#   bw_min_mhz 6.536 / 5.892 / 6.955 (tt band 5, 4.3672 GHz, count 67, code 3, vc 0.2567 V, slope
+#   3.179 GHz/V; ss band 2, 4.1877 GHz, count 68, code 4, vc 0.2336 V, 2.872 GHz/V; ff band 10,
+#   4.1819 GHz, count 66, code 2, vc 0.2895 V, 3.352 GHz/V; each R1 x 0.8, C x 1.1: the least
+#   at ss is under the bw_low row's 6 MHz, docs/failures/2026-12-22-model-bw-low-search.md);
+#   bw_max_mhz 12.834 / 12.658 / 13.667 (each a band at its preset, count 64 / 64 / 63: tt band 7
+#   3.476 GHz/V, ss band 3 3.575, ff band 11 3.484; R1 x 1.2, C x 0.9);
+#   peaking_db 1.664 / 1.783 / 1.598 (the least bandwidth's case, C x 0.9);
+#   jitter_ps 1.302 / 1.737 / 1.094 (4 GHz: band 7 count 63 code 4, vc 0.3510 V, 3.424 GHz/V;
+#   band 3 count 64 code 5, vc 0.3124 V, 3.565; band 11 count 65 code 3, vc 0.3042 V, 3.285; the
+#   kicks 2.00 % of q_max, the half kicks 0.857-1.022 / 0.981-1.095 / 0.910-1.038 of the full
+#   kicks' Gamma; with the kicks sized by the old estimate, 2.23 / 2.44 / 2.16 %, the same bench
+#   otherwise at commit 9126599 read 1.3018 / 1.7361 / 1.0931 ps and every other figure the same);
+#   lock_us 2.562 / 2.872 / 2.204 (pull-in 497 / 652 / 318 cycles: the least bandwidth's case at
+#   tt and ss, ff band 9 at 4.4288 GHz, count 66);
+#   cpu_min 2.29 / 2.49 / 3.55, sim_ns 46.1 / 52.6 / 53.8, devices 645.
+#   Before (two points a band, 0.275 and 0.375 V, their secant as the gain, the band nearest the
+#   target at VC_MID = 0.325 V at every corner; the runs of 2026-12-20 above): bw_min_mhz 7.600 /
+#   7.632 / 7.409, bw_max_mhz 12.401 / 12.374 / 13.255, peaking_db 1.508 / 1.504 / 1.533.
+#
 # A missing input, an ngspice error, a transient that stops short, too few edges, a garbled number
 # or a failed model step makes it exit non-zero.
 
@@ -113,8 +179,9 @@ source [file join $here .. lib measure.tcl]
 source [file join $here .. lib merge.tcl]
 
 set vc_mid  0.325
-set vc_a    0.275
-set vc_b    0.375
+set grid    [expr {1.0 / 30.0}]
+set kfirst  {-2 -1 0 1 2}
+set relgain 0.8
 set wlen    3.6
 set tkick   0.25e-9
 set guess   {tt 6 ss 1 ff 12}
@@ -129,14 +196,15 @@ set sim_s   0.0
 set ndev    0
 
 # .venv/bin/python -m model.bench ARGS, from the project's root; its stdout
-proc py {args} {
+proc py {args} { return [pym model.bench {*}$args] }
+proc pym {module args} {
     set python [file join $bench::root .venv bin python]
     if {![file executable $python]} { error "model: no $python (make venv)" }
     set here [pwd]
     cd $bench::root
-    set rc [catch {exec $python -m model.bench {*}$args 2>@1} out]
+    set rc [catch {exec $python -m $module {*}$args 2>@1} out]
     cd $here
-    if {$rc} { error "model: model.bench $args failed: $out" }
+    if {$rc} { error "model: $module $args failed: $out" }
     return $out
 }
 
@@ -175,53 +243,86 @@ proc main {} {
     set rscale [header_param $htxt rscale]
     set cscale [header_param $htxt cscale]
 
-    # 1. oscillator gain, band by band
+    # 1. the preset: vc_pre holding the filter's node with pre high, the pump idle on it
+    set vpre [run_preset $dir $vdd]
+    puts [format "note: preset: vc_pre holds vc at %.4f V with pre high (DC operating point, the lpf and the idle pump on it)" $vpre]
+    set fh [open [file join $dir preset.csv] w]; puts $fh "v_pre"; puts $fh [format %.6f $vpre]; close $fh
+    set pcsv [file join $dir preset.csv]
+    set kcsv [file join $dir kvco.csv]
+
+    # 2. oscillator tuning, band by band: first at v_pre + k / 30 V (k in kfirst), outwards until
+    # the bands bound the search's bracket for 3.5-4.5 GHz; then more levels where a band is used
+    # past its points
     set b [expr {[dict exists $guess $corner] ? [dict get $guess $corner] : 6}]
     set kv {}
     set tper 250e-12
     # design-aid knob (signoff never sets it; the bench says so): MODEL_KVCO_CSV, a kvco.csv of an
     # earlier run, stands in for the oscillator-gain runs of a trial
-    if {[info exists ::env(MODEL_KVCO_CSV)] && $::env(MODEL_KVCO_CSV) ne ""} {
+    set trial [expr {[info exists ::env(MODEL_KVCO_CSV)] && $::env(MODEL_KVCO_CSV) ne ""}]
+    if {$trial} {
         puts "note: MODEL_KVCO_CSV = $::env(MODEL_KVCO_CSV): a trial run, not the bench as specified"
-        file copy -force $::env(MODEL_KVCO_CSV) [file join $dir kvco.csv]
+        file copy -force $::env(MODEL_KVCO_CSV) $kcsv
     }
-    while {![info exists ::env(MODEL_KVCO_CSV)] || $::env(MODEL_KVCO_CSV) eq ""} {
-        set res [run_kvco $dir $b $vdd $tper [expr {![llength $kv]}]]
+    set first 1
+    while {!$trial} {
+        set lv {}
+        foreach k $::kfirst { lappend lv [format %.6f [expr {$vpre + $k * $::grid}]] }
+        set res [run_kvco $dir $b $vdd $tper $first $lv $vpre ""]
+        set first 0
         dict set kv $b $res
         write_kvco $dir $kv
-        set ans [py next-band [file join $dir kvco.csv]]
-        puts "note: band $b: [format {%.4f GHz at %.3f V, %.4f GHz at %.3f V} \
-            [expr {[lindex $res 0] / 1e9}] $::vc_a [expr {[lindex $res 1] / 1e9}] $::vc_b]; $ans"
+        set ans [py next-band $kcsv $pcsv]
+        puts "note: band $b: [kvco_text $res]; $ans"
         if {$ans eq "done"} break
         if {![regexp {^next (\d+)$} $ans -> b]} { error "model: unexpected answer from next-band: $ans" }
-        # the next band's period: that of its measured neighbour, 12 % longer for a slower band
+        # the next band's period at v_pre: that of its measured neighbour, 12 % longer for a slower band
         set ks [lsort -integer [dict keys $kv]]
-        if {$b > [lindex $ks end]} {
-            lassign [dict get $kv [lindex $ks end]] fa fb
-            set tper [expr {1.12 * 2.0 / ($fa + $fb)}]
-        } else {
-            lassign [dict get $kv [lindex $ks 0]] fa fb
-            set tper [expr {2.0 / ($fa + $fb) / 1.12}]
-        }
+        set nb [expr {$b > [lindex $ks end] ? [lindex $ks end] : [lindex $ks 0]}]
+        set fn [dict get [dict get $kv $nb] [format %.6f $vpre]]
+        set tper [expr {$b > $nb ? 1.12 / $fn : 1.0 / $fn / 1.12}]
     }
-    set lp [py lock-point [file join $dir kvco.csv] [expr {8 * $fref}]]
-    if {![regexp {^band (\d+) vc (\S+) code (\d+)$} $lp -> lband lvc lcode]} { error "model: lock-point: $lp" }
-    puts "note: lock band $lband at vc = $lvc V, pump code $lcode (rtl/band_table.svh)"
+    set round 0
+    while {!$trial} {
+        set ans [py extend $kcsv $pcsv]
+        if {$ans eq "done"} break
+        if {[incr round] > 4} { error "model: the bands' levels still do not reach their use after 4 extensions: $ans" }
+        foreach line [split $ans \n] {
+            if {![regexp {^extend (\d+) (.+)$} $line -> eb levels]} { error "model: unexpected answer from extend: $line" }
+            set pts [dict get $kv $eb]
+            set res [run_kvco $dir $eb $vdd [expr {1.0 / [dict get $pts [format %.6f $vpre]]}] 0 $levels $vpre "_x$round"]
+            dict set kv $eb [dict merge $pts $res]
+            puts "note: band $eb, more levels: [kvco_text $res]"
+        }
+        write_kvco $dir $kv
+    }
+    set lp [py lock-point $kcsv $pcsv [expr {8 * $fref}]]
+    if {![regexp {^band (\d+) vc (\S+) count (\d+) code (\d+)$} $lp -> lband lvc lcount lcode]} { error "model: lock-point: $lp" }
+    puts "note: lock case at [expr {8 * $fref / 1e9}] GHz: band $lband, count $lcount, at vc = $lvc V, pump code $lcode (rtl/band_table.svh)"
 
-    # 2. pump current by code, and its noise at the lock band's code
+    # 3. pump current by code, and its noise at the lock band's code
     run_pump $dir $vdd $lcode
-    # 3. the pfd's overlap
+    # 4. the pfd's overlap
     set ton [run_pfd $dir $vdd]
     puts [format "note: up and dn both on for %.1f ps a cycle" [expr {$ton * 1e12}]]
-    # 4. the ISF transient
-    set isf [run_isf $dir $lband $lvc $vdd]
-    lassign $isf tper_l qest
-    # 5. noise at the cycle's bias points
+    # 5. the ISF transient
+    # the kicks sized from n0's capacitance, read at the unkicked start's mid-swing point
+    set T [expr {1.0 / (8 * $fref)}]
+    run_isf $dir $lband $lvc $vdd $T 0
+    py isf-points $dir $vdd $::npts $::tisf0 0
+    set c0 [run_noise $dir $lband $lvc $vdd 0]
+    set fh [open [file join $dir isf_cycle0.csv] r]; set cyc [lindex [split [string trim [read $fh]] \n] 1]; close $fh
+    set swing [lindex [split $cyc ,] 2]
+    if {![string is double -strict $swing] || $swing < 0.3 * $vdd || $swing > 1.5 * $vdd} { error "model: n0's swing before the kicks reads `$swing`" }
+    set qmax [expr {$c0 * $swing}]
+    puts [format "note: ISF kicks sized from n0's capacitance %.2f fF (at mid-swing, rising) x its swing %.3f V = %.2f fC before the kicks (isf0, cnode0): dq = %.3f fC" \
+        [expr {$c0 * 1e15}] $swing [expr {$qmax * 1e15}] [expr {$::kfrac * $qmax * 1e15}]]
+    run_isf $dir $lband $lvc $vdd $T $qmax
+    # 6. noise at the cycle's bias points
     py isf-points $dir $vdd $::npts $::tisf0
     run_noise $dir $lband $lvc $vdd
-    # 6. the model
+    # 7. the model
     set out [py figures $dir --corner $corner --vdd $vdd --temp $temp --rscale $rscale --cscale $cscale \
-                 --netlist $netlist --fref $fref --ton $ton --lock-band $lband]
+                 --netlist $netlist --fref $fref --ton $ton --lock-band $lband --lock-count $lcount]
     foreach line [split $out \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             bench::figure $name $value
@@ -234,15 +335,64 @@ proc main {} {
     bench::figure devices $ndev
 }
 
+# kv: band -> {level (V, %.6f) -> f (Hz)}
 proc write_kvco {dir kv} {
     set fh [open [file join $dir kvco.csv] w]
     puts $fh "band,vc,f_hz"
     foreach b [lsort -integer [dict keys $kv]] {
-        lassign [dict get $kv $b] fa fb
-        puts $fh [format "%d,%.4f,%.6e" $b $::vc_a $fa]
-        puts $fh [format "%d,%.4f,%.6e" $b $::vc_b $fb]
+        set pts [dict get $kv $b]
+        foreach v [lsort -real [dict keys $pts]] {
+            puts $fh [format "%d,%s,%.6e" $b $v [dict get $pts $v]]
+        }
     }
     close $fh
+}
+
+proc kvco_text {res} {
+    set L {}
+    foreach v [lsort -real [dict keys $res]] {
+        lappend L [format "%.4f GHz at %.4f V" [expr {[dict get $res $v] / 1e9}] $v]
+    }
+    return [join $L ", "]
+}
+
+# The preset: vc_pre (pre high, driven from a DC level through two rvt nfin-2 inverters as the
+# vc_pre check drives it) on the filter's node with its real load there: the lpf, and the pump idle
+# (up and dn low, its code the band table's for the search's first trial band 8, its ibias from the
+# bias cell with en high, the lanes' tail references into transistor diodes); a DC operating point.
+# The ring's vc input (gates only) is left out. Returns v(vc).
+proc run_preset {dir vdd} {
+    set code [string trim [pym model.search code 8 64]]
+    if {![string is integer -strict $code]} { error "model: model.search code 8 64 gave $code" }
+    set fh [open [file join $dir preset.cir] w]
+    puts $fh [bench::deck_head "model bench: the preset of vc_pre on the filter's node" {}]
+    puts $fh "vdd vdd 0 $vdd"
+    puts $fh "ven en 0 $vdd"
+    puts $fh "vpin pin 0 $vdd"
+    puts $fh "Ndr1p pinb pin vdd vdd pmos_rvt l=20n nfin=2"
+    puts $fh "Ndr1n pinb pin 0 0 nmos_rvt l=20n nfin=2"
+    puts $fh "Ndr2p pre pinb vdd vdd pmos_rvt l=20n nfin=2"
+    puts $fh "Ndr2n pre pinb 0 0 nmos_rvt l=20n nfin=2"
+    puts $fh "xpre pre vc vdd 0 vc_pre"
+    puts $fh "xlpf vc 0 lpf"
+    puts $fh "xbias en ibias ipi0 ipi1 vdd 0 bias"
+    puts $fh "Nl0 ipi0 ipi0 0 0 nmos_lvt l=20n nfin=8"
+    puts $fh "Nl1 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8"
+    foreach s {up upb dn dnb} l [list 0 $vdd 0 $vdd] { puts $fh "v$s $s 0 $l" }
+    for {set k 0} {$k < 4} {incr k} { puts $fh "vicp$k icp$k 0 [expr {(($code >> $k) & 1) ? $vdd : 0}]" }
+    puts $fh "xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias vc vdd 0 cp"
+    puts $fh ".control"
+    puts $fh "op"
+    puts $fh "let vp = v(vc)"
+    puts $fh "echo preset \$&vp"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    set log [bench::ngspice_op_steps $dir preset.cir {^preset }]
+    set v ""
+    foreach line [split $log \n] { regexp {^preset (\S+)$} [string trim $line] -> v }
+    if {![string is double -strict $v] || $v < 0.15 || $v > 0.5} { error "model: the preset reads `$v`, not a vc of 0.15-0.5 V" }
+    return $v
 }
 
 proc bits_dc {b vdd} {
@@ -291,27 +441,39 @@ proc osc_text {b vdd real} {
     return [join $L \n]
 }
 
-# Two open-loop points of band b; tper the estimated period. Returns {f_a f_b}.
-proc run_kvco {dir b vdd tper first} {
-    global vc_a vc_b wlen tkick
+# Open-loop points of band b at the levels (V, ascending as given), vc stepping from one to the
+# next; tper the estimated period at vpre. Returns {level -> f}. Each level's window lasts WLEN
+# periods estimated from tper and a relative gain of RELGAIN /V about vpre.
+proc run_kvco {dir b vdd tper first levels vpre suffix} {
+    global wlen tkick relgain
+    set levels [lsort -real $levels]
     set tries 0
     set scale 1.0
     set tsc 1.0
     while 1 {
         incr tries
         set T [expr {$tper * $scale}]
-        set tstart [expr {$tkick + $T}]
-        set t1 [expr {$tstart + $wlen * $T}]
-        set tstop [expr {$t1 + $wlen * $T}]
-        set tmax [expr {$T / 64.0}]
+        set Tmin $T
+        set bounds [list [expr {$tkick + $T}]]
+        foreach v $levels {
+            set Tv [expr {$T / max(0.5, 1.0 + $relgain * ($v - $vpre))}]
+            set Tmin [expr {min($Tmin, $Tv)}]
+            lappend bounds [expr {[lindex $bounds end] + $wlen * $Tv}]
+        }
+        set tstop [lindex $bounds end]
+        set tmax [expr {$Tmin / 64.0}]
         if {$tmax > 4e-12} { set tmax 4e-12 }
         if {$tmax < 1e-12} { set tmax 1e-12 }
         set tmax [expr {$tmax * $tsc}]
-        set name [format "kvco_b%02d" $b]
+        set name [format "kvco_b%02d%s" $b $suffix]
+        set pwl [list 0 [lindex $levels 0]]
+        foreach v [lrange $levels 1 end] t [lrange $bounds 1 end-1] {
+            lappend pwl [format %.6g $t] [lindex $pwl end] [format %.6g [expr {$t + 1e-12}]] $v
+        }
         set fh [open [file join $dir $name.cir] w]
-        puts $fh [bench::deck_head "model bench: oscillator gain, band $b" {spice/ring.spice spice/div8.spice}]
+        puts $fh [bench::deck_head "model bench: oscillator tuning, band $b" {spice/ring.spice spice/div8.spice}]
         puts $fh "vdd vdd 0 pwl(0 0 50p $vdd)"
-        puts $fh [format "vvc vc 0 pwl(0 %g %.6g %g %.6g %g)" $vc_a $t1 $vc_a [expr {$t1 + 1e-12}] $vc_b]
+        puts $fh "vvc vc 0 pwl([join $pwl { }])"
         puts $fh [osc_text $b $vdd 1]
         puts $fh "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)"
         puts $fh ".option method=trap"
@@ -337,11 +499,11 @@ proc run_kvco {dir b vdd tper first} {
         set edges [measure::crossings $tv $ph [expr {$vdd / 2.0}] rise]
         set out {}
         set ok 1
-        foreach w0 [list $tstart $t1] w1 [list $t1 $tstop] {
+        foreach v $levels w0 [lrange $bounds 0 end-1] w1 [lrange $bounds 1 end] {
             set in {}
             foreach e $edges { if {$e > $w0 && $e <= $w1} { lappend in $e } }
             if {[llength $in] < 3} { set ok 0; break }
-            lappend out [measure::mean_freq [lrange $in 0 2]]
+            dict set out $v [measure::mean_freq [lrange $in 0 2]]
         }
         if {$ok} { return $out }
         if {$tries >= 3} { error "model: too few edges in band $b's windows" }
@@ -478,21 +640,13 @@ proc run_pfd {dir vdd} {
 }
 
 # The kicked transient at the lock band. Writes isf.txt (v(n0..n7), v(ph0..ph7)) and kicks.csv.
-proc run_isf {dir b vc vdd} {
+# T: the period at vc, where the band runs at 8 fref (vc from lock-point). qmax: the charge the kicks
+# are sized from (dq = KFRAC qmax); qmax = 0: the unkicked start alone (isf0.cir, up to the first
+# kick's time; isf0.txt and kicks0.csv), from which n0's capacitance is read before the kicked run.
+proc run_isf {dir b vc vdd T qmax} {
     global nkick nhalf kspace kfrac tisf0
-    # period from the band's two points
-    set fh [open [file join $dir kvco.csv] r]; set txt [read $fh]; close $fh
-    set pts {}
-    foreach line [lrange [split [string trim $txt] \n] 1 end] {
-        lassign [split $line ,] bb v f
-        if {$bb == $b} { lappend pts $v $f }
-    }
-    lassign $pts v1 f1 v2 f2
-    set f [expr {$f1 + ($f2 - $f1) * ($vc - $v1) / ($v2 - $v1)}]
-    set T [expr {1.0 / $f}]
-    set cest [expr {25e-15 + 35e-15 * $b / 15.0}]
-    set dq [expr {$kfrac * $cest * $vdd}]
-    set ipk [expr {$dq / 3e-12}]
+    set dq [expr {$kfrac * $qmax}]
+    set tag [expr {$qmax > 0 ? "" : "0"}]
     # kick times: full kicks k = 0..nkick-1, KSPACE = 1.55 periods apart (31 / 20: kick k at phase
     # 11 k / 20 of the cycle, all 20 phases once); then NHALF = 8 half kicks 1.625 periods apart
     # from where kick 20 would be (phase 0): phases 0, 5/8, 1/4, 7/8, 1/2, 1/8, 3/4, 3/8, every
@@ -508,48 +662,51 @@ proc run_isf {dir b vc vdd} {
     for {set j 0} {$j < $nhalf} {incr j} {
         lappend times [expr {$tisf0 + ($nkick * $kspace + 1.625 * $j) * $T}]; lappend charges [expr {$dq / 2.0}]
     }
-    set tstop [expr {[lindex $times end] + 2.0 * $T}]
+    set tstop [expr {$qmax > 0 ? [lindex $times end] + 2.0 * $T : $tisf0}]
     set pwl [list 0 0]
     foreach tk $times q $charges {
         set i [expr {$q / 3e-12}]
         lappend pwl $tk 0 [expr {$tk + 1e-12}] $i [expr {$tk + 3e-12}] $i [expr {$tk + 4e-12}] 0
     }
-    set fh [open [file join $dir kicks.csv] w]
+    set fh [open [file join $dir kicks$tag.csv] w]
     puts $fh "t_s,dq_c"
     foreach tk $times q $charges { puts $fh [format "%.9e,%.6e" [expr {$tk + 2e-12}] $q] }
     close $fh
     set tmax [expr {$T / 200.0}]
-    set fh [open [file join $dir isf.cir] w]
+    set fh [open [file join $dir isf$tag.cir] w]
     puts $fh [bench::deck_head "model bench: the ring's ISF, band $b" {spice/ring.spice spice/div8.spice}]
     puts $fh "vdd vdd 0 pwl(0 0 50p $vdd)"
     puts $fh "vvc vc 0 $vc"
     puts $fh [osc_text $b $vdd 0]
     puts $fh "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)"
-    puts $fh "iisf 0 n0 pwl([join [lmap x $pwl {format %.9g $x}] { }])"
+    if {$qmax > 0} { puts $fh "iisf 0 n0 pwl([join [lmap x $pwl {format %.9g $x}] { }])" }
     puts $fh ".option method=trap"
     puts $fh ".control"
     puts $fh "tran [format %.4g [expr {$tmax / 2}]] [format %.6g $tstop] 0 [format %.4g $tmax] uic"
     set vs {}
     for {set k 0} {$k < 8} {incr k} { lappend vs v(n$k) }
     for {set k 0} {$k < 8} {incr k} { lappend vs v(ph$k) }
-    puts $fh "wrdata isf.txt [join $vs { }]"
+    puts $fh "wrdata isf$tag.txt [join $vs { }]"
     puts $fh "let tlast = time\[length(time) - 1\]"
     puts $fh "echo tran_end = \$&tlast"
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
-    file delete -force [file join $dir isf.txt]
-    bench::ngspice $dir [file join $dir isf.cir] [expr {$tstop * (1 - 1e-4)}]
+    file delete -force [file join $dir isf$tag.txt]
+    bench::ngspice $dir [file join $dir isf$tag.cir] [expr {$tstop * (1 - 1e-4)}]
     set ::sim_s [expr {$::sim_s + $tstop}]
-    return [list $T [expr {$cest * $vdd}]]
 }
 
 # .noise and AC at the bias points of points.csv (written by model.bench isf-points).
-proc run_noise {dir b vc vdd} {
-    set fh [open [file join $dir points.csv] r]; set txt [read $fh]; close $fh
+# tag 0: the AC run alone at point 0 of points0.csv (cnode0.cir, cnode0.csv); returns n0's
+# capacitance there.
+proc run_noise {dir b vc vdd {tag ""}} {
+    set fh [open [file join $dir points$tag.csv] r]; set txt [read $fh]; close $fh
     set lines [lrange [split [string trim $txt] \n] 1 end]
-    if {[llength $lines] < 8} { error "model: points.csv holds [llength $lines] points, fewer than 8" }
-    set fh [open [file join $dir noise.cir] w]
+    if {[llength $lines] < 8} { error "model: points$tag.csv holds [llength $lines] points, fewer than 8" }
+    set deck [expr {$tag eq "" ? "noise" : "cnode$tag"}]
+    if {$tag ne ""} { set lines [lrange $lines 0 0] }
+    set fh [open [file join $dir $deck.cir] w]
     puts $fh [bench::deck_head "model bench: ring noise at the cycle's bias points, band $b" {spice/ring.spice spice/div8.spice}]
     puts $fh "vdd vdd 0 $vdd"
     puts $fh "vvc vc 0 $vc"
@@ -573,9 +730,11 @@ proc run_noise {dir b vc vdd} {
     foreach line $lines {
         set f [split $line ,]
         for {set k 0} {$k < 8} {incr k} { puts $fh "alter vn$k dc = [lindex $f [expr {2 + $k}]]" }
-        puts $fh "noise v(sense) vnin dec 5 1e4 1e10"
-        puts $fh "setplot previous"
-        puts $fh [format "wrdata noise_p%02d.txt onoise_spectrum" $j]
+        if {$tag eq ""} {
+            puts $fh "noise v(sense) vnin dec 5 1e4 1e10"
+            puts $fh "setplot previous"
+            puts $fh [format "wrdata noise_p%02d.txt onoise_spectrum" $j]
+        }
         puts $fh "alter vn0 ac = 1"
         puts $fh "ac lin 1 1e9 1e9"
         puts $fh "let cn = -imag(i(vn0)) / (2 * pi * 1e9)"
@@ -586,20 +745,26 @@ proc run_noise {dir b vc vdd} {
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
-    for {set j 0} {$j < [llength $lines]} {incr j} { file delete -force [file join $dir [format noise_p%02d.txt $j]] }
-    set log [bench::ngspice_op_steps $dir noise.cir {^cnode }]
-    set fh [open [file join $dir cnode.csv] w]
+    if {$tag eq ""} {
+        for {set j 0} {$j < [llength $lines]} {incr j} { file delete -force [file join $dir [format noise_p%02d.txt $j]] }
+    }
+    set log [bench::ngspice_op_steps $dir $deck.cir {^cnode }]
+    set fh [open [file join $dir cnode$tag.csv] w]
     puts $fh "point,c_f"
     set n 0
+    set c0 ""
     foreach line [split $log \n] {
         if {[regexp {^cnode (\d+) (\S+)$} [string trim $line] -> j c]} {
             if {![string is double -strict $c]} { error "model: cnode $c is not a number" }
             puts $fh "$j,$c"
+            if {$j == 0} { set c0 $c }
             incr n
         }
     }
     close $fh
-    if {$n != [llength $lines]} { error "model: noise.log holds $n capacitances of [llength $lines]" }
+    if {$n != [llength $lines]} { error "model: $deck.log holds $n capacitances of [llength $lines]" }
+    if {$c0 eq "" || $c0 < 1e-15 || $c0 > 1e-12} { error "model: n0's capacitance at point 0 reads `$c0`" }
+    return $c0
 }
 
 if {[catch {main} msg opts]} {
