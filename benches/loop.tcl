@@ -12,7 +12,9 @@
 # - reference: 500 MHz, from a pulse source with 20 ps edges through a 50 ohm source resistance
 #   ({50*rscale}) into two inverters of transistors (nfin 2/3, then 4/6), which drive the pfd's ref
 #   input: a real source impedance with real edges.
-# - the control-voltage preset (vc_pre) off: pre = 0, as the logic holds it once the band is chosen.
+# - the control-voltage preset (vc_pre): pre high in the band search's trials (run 1), as the logic
+#   holds it while the search counts; pre = 0 in every other run, as the logic holds it once the
+#   band is chosen.
 # - codes: band b3:0 and pump icp3:0 as the band search would choose them at this corner and wire
 #   load (run 1 below), both lanes at one fixed code, 45 (Gray select 011: 13 legs on the odd
 #   phase, 3 on the even one, so that both of the lane's mixer inputs carry current), their pins as
@@ -95,29 +97,63 @@
 #   transistor trace, against a step of 3 to 6 ps).
 #
 # Runs, every one of this deck:
-# 1. The band search, as rtl/band_search.sv makes it (trial_f below): vc held at VC_MID
-#    (model/tuning.py) by a source, each trial band an open-loop run from rest, TTRIAL = 1.6 ns
-#    long, its frequency fitted over its last TFIT_TRIAL = 0.8 ns to the rising edges of all eight
-#    phases (the ring settles from rest within 0.8 ns)
-#    (measure::fit_freq); the pump code of the chosen band from rtl/band_table.svh (BAND_ICP). So no
-#    band, pump code or control voltage of the ring is held here a corner: they follow the deck at
-#    whatever wire load and band bank it has.
+# 1. The band search as built (rtl/band_search.sv; the code below it): the trials run at the
+#    corner's own preset, vc held by the deck's own vc_pre cell with pre high (no source on vc; the
+#    pfd in reset, so the pump is idle, as guphi_pll holds it), vc and C1's node starting at the
+#    preset's value from a DC run of vc_pre with the filter and the idle pump on vc (preset_vc:
+#    0.3249 / 0.3100 V at tt / ss in the trial runs of 2026-12-22, vc_pre_mv); each trial an
+#    open-loop run of this deck from rest, TTRIAL = 1.6 ns long, its frequency fitted over its last
+#    TFIT_TRIAL = 0.8 ns to the rising edges of all eight phases (the ring settles from rest within
+#    0.8 ns) (measure::fit_freq); each trial's count the whole number nearer x = 64 f_b / (8 fref)
+#    (the logic reads floor(x) or ceil(x) by the window's phase over 128 ns, which the trial is too
+#    short to count: measure::whole_count, the nearer of the two); the successive approximation,
+#    bracket and ties model/search.py's search itself; the pump code by band and count from
+#    rtl/band_table.svh through model/search.py's read_table. Until 2026-12-22 vc was held by a
+#    source at VC_MID = 0.325 V at every corner, the band chosen on fitted (not whole) counts, and
+#    the pump code taken by band alone. So no band, pump code or control voltage of the ring is held
+#    here a corner: they follow the deck at whatever wire load and band bank it has.
 # 2. Open loop at vc0 - DVC (T1 = 3 ns) and vc0 + DVC (T2, at least 2.8 ns), DVC = 6 mV, each
 #    frequency fitted over its last 2 ns (a fit over 0.8 ns left vc* off by about 0.1 mV, 100 ppm,
 #    and the closed loop started that far off in frequency: docs/failures/2026-12-20-loop-vc-fit.md),
 #    from rest (uic: the supply on at once, vc
 #    and the filter's inner node at the held value, the ring in a fixed state, the band bank's
-#    floating nodes at their steady state: docs/failures/2026-12-19-loop-bank-node-creep.md), vc0 =
-#    VC_MID. vc* where ph0 runs at 8 fref by linear interpolation (measure::lin_root); when it lies
-#    more than 2 DVC from vc0 the pair is run again about vc* (at most twice, the same test).
-#    The second run's reference is placed PHI0 ahead of fb's edges of the first; it ends a quarter
-#    period before a reference edge and prints every node's voltage there (the state).
+#    floating nodes at their steady state: docs/failures/2026-12-19-loop-bank-node-creep.md), vc0
+#    the preset moved by the chosen band's distance from 8 fref (below). vc* where ph0 runs at 8 fref
+#    by linear interpolation (measure::lin_root); when it lies more than 2 DVC from vc0 the pair is
+#    run again about vc* (at most twice, the same test). The second run's reference is placed at
+#    fb's edges of the first; it ends a quarter period before a reference edge and prints every
+#    node's voltage there (the state).
 # 3. The closed loop from that state (no run at vc*): the source on vc removed, vc and the filter's
 #    C1 node set to vc*, every other node at its voltage at T2 (.ic on every node, then the operating
-#    point with those held), and the reference's first edge placed PHI0 ahead of fb's next edge at
-#    vc* (fb's cycle in progress at T2 finished at 8 fref). The loop starts locked in frequency, PHI0
-#    from where fb sat, and settles to its own static phase error E; the step it pulls in is step_ps
-#    less E (7.1, -3.5 and 6.6 ps at tt, ss, ff in the CI run of 2026-12-22). NSETTLE = 24 reference
+#    point with those held). Both runs below start from this one state, locked in frequency.
+#    3a. The static phase error from the deck itself (loop_static): NPRE = 8 reference cycles with
+#    no step, the reference's first edge on fb's next edge at vc* (fb's cycle in progress at T2
+#    finished at 8 fref); its phase error moves from S0 (its first cycle, about 0) towards the
+#    loop's static error E (the pump's switching charge on its off-side nodes, not DC mismatch:
+#    10.47 ps at tt in the CI run of f41fca9, -2.81 ps with the wire doubled), and E0, the bench's
+#    estimate of E, is fitted to its 8 cycles with the model's shape (model/step.py's fit_static:
+#    err_k = E0 + (S0 - E0) g_k, the same fit as E's of run 3b below). In 8 cycles the loop covers
+#    only 20 to 40 % of the way (g at the 8th cycle 0.6 to 0.8 in the model for Icp 11 to 25 uA at
+#    3.5 GHz/V, the filter as drawn), so a mean of its last cycles would read a third of E or less;
+#    the fit reads E from that part of the way, as well as the model's shape holds over the first 8
+#    cycles. 16 ns more of closed loop.
+#    3b. The step (loop_run): the reference's first edge placed so that the first cycle's phase error
+#    is E0 + STEP_AIM (measure::step_delay; fb's first edge falls where it fell in 3a, S0 from the
+#    estimate, as both start from one state), so that the step pulled in, step_ps less E, is
+#    STEP_AIM = 6 ps at every corner and load, up to E0's own error. Until 2026-12-22 the reference
+#    was placed PHI0 ahead of fb's next edge, a table by corner (tt 17.9, ss -2.3, ff 4.5 ps) set from
+#    earlier runs' static errors, so the step pulled in followed every change of E (7.1, -3.5 and 6.6
+#    ps at tt, ss, ff in the CI run of 2026-12-22; 21.1 ps at tt with the wire doubled, where E moved
+#    to -2.81 ps: signoff/pending, loop_phi0_table). Why 6 ps: |model - transistors| over a step
+#    read 0.28 / 0.37 / 0.41 ps at tt / ss / ff in that CI run (step_err_pct 3.92 / 10.59 / 6.18 %
+#    of 7.1 / 3.5 / 6.6 ps), 0.71 ps at the most (tt, 31.6 % of a 2.3 ps step, the runs of
+#    2026-12-20 on d9dbb36): the step control's scatter (0.1 to 0.2 ps a cycle), which does not
+#    grow with the step, so a 6 ps step reads them as 4.7 to 6.8 %, 11.8 % at the worst, under the
+#    row's 20 %; the locked window's drift grows with the step: the model predicted 0.74 / 4.33 /
+#    10.59 ppm for those steps (at most 1.6 ppm a ps), the transistors read 0.23 / 11.30 / 10.59
+#    ppm (at most 3.2 ppm a ps, at ss) and 41.0 ppm for 21.1 ps at tt with the wire doubled (1.9 ppm
+#    a ps), so 6 ps keeps freq_err_ppm to about 20 ppm against the rows' 100; a step of a few ps
+#    either way of 6 (E0's error) keeps both. Then NSETTLE = 24 reference
 #    cycles (48 ns) for the step to settle, then NLOCK = 40 of locked window, in one run (run_span: a
 #    stop is carried on from where it was). The loop's poles (model/step.py's loop with the CI run's
 #    Kvco and Icp, the filter as drawn times rscale and cscale): a fast pair, -45.9 +- 43.8j per us
@@ -144,7 +180,7 @@
 # -750 ppm: docs/failures/2026-12-19-loop-timestep-chgtol.md). Runs from rest that stop short are
 # run again with the maximum step at 0.8, then 0.5 of the corner's.
 #
-# Figures (the window: the last NLOCK reference cycles of run 3):
+# Figures (the window: the last NLOCK reference cycles of run 3b):
 #   freq_err_ppm = |f(ph0) / (8 fref) - 1| x 1e6, f(ph0) the mean frequency of ph0 from its rising
 #                  crossings of vdd/2 over the window; freq_signed_ppm the same with its sign, and
 #                  beside it freq_model_ppm, what the phase-domain model (model/step.py) predicts
@@ -169,30 +205,37 @@
 #                  Kvco: 20 log10(Kvco A / (2 fref)), a check;
 #   power_mw     = mean of vdd x the supply's current over the window (loop, phase buffers, both lanes
 #                  and the monitor, idle, draw from that one supply);
-#   step_ps      = the phase error in the first reference cycle of run 3 (fb against ref at the pfd;
+#   step_ps      = the phase error in the first reference cycle of run 3b (fb against ref at the pfd;
 #                  positive: fb late);
-#   phase_err_ps = E, the static phase error, fitted to the whole transistor trace with the model's
-#                  own shape, its slow tail included (model.step fit_static);
+#   phase_err_ps = E, the static phase error, fitted to the whole transistor trace of run 3b with
+#                  the model's own shape, its slow tail included (model.step fit_static);
+#   static_pre_ps = E0, the static error fitted to run 3a's 8 cycles, by which run 3b's reference is
+#                  placed; step_aim_ps = STEP_AIM; step_pulled_ps = step_ps - E, the step pulled in;
 #   settle_ns    = time from the start of run 3 to the last reference cycle whose phase error differs
 #                  by more than 2 ps from E;
 #   step_err_pct = largest |model - transistors| of the phase error's response to the step over every
 #                  cycle of run 3, as a share of step_ps - E, x 100: model/step.py fed with
 #                  kvco_ghz_per_v and icp_ua below and the filter as drawn (R1, C1, C2 of the lpf
 #                  netlist) times rscale and cscale, against lock.csv's err_ps less E;
-#   vc_lock_mv   = vc*; band, icp_code = the codes of run 1;
+#   vc_lock_mv   = vc*; band, icp_code = the codes of run 1, band_count its count of the chosen band
+#                  (whole), cal_fail 1 when that count is more than CAL_TOL_COUNTS from 64;
+#                  vc_pre_mv = the preset's DC value that the trials start from;
 #   kvco_ghz_per_v = (f2 - f1) / (vc2 - vc1) of the pair that gave vc*;
 #   icp_ua       = the pump's current at vc*, the mean of its up and down currents, from a DC run of
 #                  bias and cp at the corner with the pump's output held at vc* (pump_current);
 #   cpu_min, sim_ns, devices = the CPU time of the bench's ngspice runs, the simulated time of all its
 #                  transients, and guphi_top's transistors as the deck holds them (merged legs count
 #                  once; ngspice's expanded listing of the first pair's first run).
-# It also writes lock.csv (t_ns, vc, f_ghz, err_ps: per reference cycle) and step_compare.csv.
+# It also writes lock.csv (t_ns, vc, f_ghz, err_ps: per reference cycle) and step_compare.csv, and
+# run 3a's own in loop_static/.
 #
 # Design-aid knobs (never set by signoff; the bench says so when one is set): LOOP_NSETTLE and
 # LOOP_NLOCK shorten or lengthen a trial run (the model's drift is printed for the window they give); LOOP_TMAX sets the maximum step (s) in place of the corner's;
 # LOOP_MERGE = 0 runs the lanes unmerged; MERGE_LEGS = 0 the cells.
 #
-# A missing input, an ngspice error, a run from rest that stops short three times, a run from a
+# A missing input (the band table or the search's constants as model/search.py reads them), a
+# search that prints no result or asks for a sixth trial, no preset value from the DC run, an
+# ngspice error, a run from rest that stops short three times, a run from a
 # state that stops within 20 ps of its start or eight times, a node of the state that the deck
 # lacks, too few edges, or two open-loop pairs that do not hold 8 fref within 2 DVC of their centre
 # make it exit non-zero (lib/bench.tcl, lib/measure.tcl).
@@ -203,8 +246,8 @@ source [file join $here .. lib measure.tcl]
 source [file join $here .. lib merge.tcl]
 source [file join $here .. lib lane_code.tcl]
 
-# A corner's maximum step and phase step PHI0 (no ring constant: band, pump code and vc0 come from
-# the deck's own runs). The maximum step: 4 ps at tt, 5 ps at ss, 3 ps at ff, each the step at
+# A corner's maximum step (no ring constant: band, pump code, vc0 and the step's placement come
+# from the deck's own runs). The maximum step: 4 ps at tt, 5 ps at ss, 3 ps at ff, each the step at
 # which this deck (the lanes as one pair, since 2026-12-20) ran every run to its end (signoff sim
 # signoff/guphi.toml loop --corner C, 2026-12-20, LOOP_TMAX for the trials, beside other runs):
 # tt stopped with "timestep too small" at 5 ps (the closed loop at 63.49 ns) and 4.5 ps (36.49 ns)
@@ -214,28 +257,18 @@ source [file join $here .. lib lane_code.tcl]
 # sequence of time points puts in or leaves out (docs/failures/2026-12-20-loop-lane-pair-stops.md);
 # one deck runs the same every time, so a step that ran here runs so in CI. Until 2026-12-20 (the
 # lanes apart) 5, 5 and 3.2 ps; with the monitor idle, ff at 5 ps had stopped at 13.85 ns and at
-# 4 ps at 74.35 ns. PHI0: the loop's static phase error at the corner plus the step to be
-# pulled in. The static errors are those that this bench's runs of 2026-12-20 on the ring of
-# 2026-12-20 (fixed load 5 fF; signoff sim signoff/guphi.toml loop --corner C, commit d9dbb36) ended
-# at: 12.41 ps at tt (band 7), 0.40 ps at ss (band 3), -1.77 ps at ff (band 11). Those runs had
-# PHI0 = 11, -2.3 and 4.5 ps: at ss and ff they pulled in -3.3 and 6.0 ps and met every row
-# (step_err_pct 5.2 and 4.1 %, freq_err_ppm 41.7 and 80.8, the drift about 1 ps a ps of step); at
-# tt the step pulled in was -2.3 ps and step_err_pct read 31.6 % (0.71 ps). tt's PHI0 is now
-# 17.9 ps, E + 5.5 ps, a step large enough for that error to be a small share of it and small
-# enough for its drift (about 0.75 ps a ps at tt) to stay well under 100 ppm; not yet run at this
-# value. Before 2026-12-20 (the ring of 9 fF) the static errors were about 7.2, -5.8 and 1.0 ps.
-# With the wire doubled the static error at tt was about 8 to 9 ps on the earlier ring (a 10 ns
-# trial). An estimate from pfd and cp alone was tried and not used
-# (docs/failures/2026-12-20-loop-static-estimate.md). With the cells' legs merged, ff at a 4 ps
-# maximum step (a trial copy of this bench with that preset, signoff sim signoff/guphi.toml loop
-# --corner ff, 2026-12-20) ran to its end without a stop, in 48.0 CPU minutes against 44.9 at 3.2 ps
-# (beside other runs; load about 9 against 7 on 8 cores): the truncation test, not the maximum
-# step, sets the cost, so ff stays at 3.2 ps. That trial read freq_err_ppm 72.0, step_err_pct 11.8,
-# power_mw 2.673.
+# 4 ps at 74.35 ns. With the cells' legs merged, ff at a 4 ps maximum step (a trial copy of this
+# bench with that preset, signoff sim signoff/guphi.toml loop --corner ff, 2026-12-20) ran to its
+# end without a stop, in 48.0 CPU minutes against 44.9 at 3.2 ps (beside other runs; load about 9
+# against 7 on 8 cores): the truncation test, not the maximum step, sets the cost, so ff stays at
+# 3 ps. Until 2026-12-22 each corner had a phase step PHI0 too (tt 17.9, ss -2.3, ff 4.5 ps: the
+# static errors of the runs of 2026-12-20 on commit d9dbb36, 12.41 / 0.40 / -1.77 ps, plus the step
+# to be pulled in; docs/failures/2026-12-20-loop-tt-step-size.md); run 3 now places the step from
+# the deck's own static error.
 set presets {
-    tt {tmax 4.0e-12 phi0 17.9e-12}
-    ss {tmax 5e-12 phi0 -2.3e-12}
-    ff {tmax 3.0e-12 phi0 4.5e-12}
+    tt {tmax 4.0e-12}
+    ss {tmax 5e-12}
+    ff {tmax 3.0e-12}
 }
 set fref       500e6
 set nratio     8
@@ -251,6 +284,10 @@ set kvco_guess 3.5e9
 # the cycles from the step to the locked window: the fast pair's settling (run 3 above)
 set nsettle    24
 set nlock      40
+# the static-error run (run 3a): NPRE reference cycles of closed loop with no step; the step aimed at
+# in run 3b, the same at every corner and load (the header, run 3)
+set npre       8
+set step_aim   6.0e-12
 set lane0_code 45
 set lane1_code 45
 set mon_park   15
@@ -286,7 +323,11 @@ proc lane_levels {prefix code} {
 # Write a deck. p: the corner's presets; o: a dict of
 #   td     the reference source's delay
 #   tend   the transient's end; tstep its maximum step
-#   hold   the held control voltage (open loop), or {} for the closed loop
+#   hold   the held control voltage (open loop: a source on vc), or {} (the closed loop, or a trial
+#          of the band search, where vc_pre holds vc)
+#   pre    (optional) 1: vc_pre's pre high (the band search's trials: vc held at the preset through
+#          the cell, the pfd in reset); else 0
+#   vstart (optional) from rest: vc and C1's node start here in place of hold
 #   state  {} to start from rest, or a dict {node value} to start from (.ic on every node)
 #   wave   the file for wrdata of the waveforms, or {}
 #   nodes  {} or the list of the deck's nodes: the run then prints each one's voltage at its last
@@ -321,7 +362,8 @@ proc write_deck {path p o} {
     if {$state eq {}} {
         # from rest: the filter at the held value, the ring from a fixed state (x(k) of stage k high
         # for odd k, their complements low)
-        set ic [list "v(vc)=$hold" "v(xtop.xpll.xlpf.n1)=$hold"]
+        set v0 [expr {[dict exists $o vstart] ? [dict get $o vstart] : $hold}]
+        set ic [list "v(vc)=$v0" "v(xtop.xpll.xlpf.n1)=$v0"]
         array set hi {}
         foreach {node v} {n0 1 n5 0 n2 1 n7 0 n4 0 n1 1 n6 0 n3 1} {
             lappend ic "v(xtop.xpll.$node)=[expr {$v ? "{vdd}" : 0}]"
@@ -389,7 +431,7 @@ Nd2p ref ref1 vdrv vdrv pmos_rvt l=20n nfin=6
 cref1 ref1 0 {cwire}
 * codes and enables
 ven en 0 {vdd}
-vpre pre 0 0
+vpre pre 0 [expr {[dict exists $o pre] && [dict get $o pre] ? "{vdd}" : 0}]
 vmonen mon_en 0 0
 [join $codes \n]
 [lane_levels l0 $lane0_code]
@@ -711,7 +753,6 @@ set corner [bench::env SIGNOFF_CORNER]
 if {![dict exists $presets $corner]} { error "loop: no preset for corner $corner" }
 set p [dict get $presets $corner]
 set tmax [dict get $p tmax]
-set phi0 [dict get $p phi0]
 if {[info exists ::env(LOOP_TMAX)] && $::env(LOOP_TMAX) ne ""} {
     if {![string is double -strict $::env(LOOP_TMAX)] || $::env(LOOP_TMAX) <= 0 || $::env(LOOP_TMAX) > 1e-11} { error "loop: LOOP_TMAX is not a step of at most 10 ps: \"$::env(LOOP_TMAX)\"" }
     set tmax $::env(LOOP_TMAX)
@@ -726,22 +767,28 @@ set sim 0.0
 set python [file join $bench::root .venv bin python]
 if {![file executable $python]} { error "loop: no project venv at $python (make venv)" }
 
-# VC_MID, the control voltage at which the band search counts (model/tuning.py), and each band's
-# pump code (rtl/band_table.svh, the logic's table).
+# The search's constants (rtl/guphi_pkg.sv: BAND_COUNT_CYCLES M, CAL_TOL_COUNTS) and the band
+# table (rtl/band_table.svh), as model/search.py reads them (read_constants, read_table): the
+# table's middle column (BAND_ICP, the code while a trial runs: the pump is idle then) and whether
+# it is indexed by count (the bounds ICP_N_FAST, ICP_N_SLOW, or "none").
 set cwd [pwd]
 cd $bench::root
-set status [catch {exec $python -c "from model import tuning; print(tuning.VC_MID)" 2>@1} vcmid]
+set status [catch {exec $python -c {
+from model import search
+m, tol = search.read_constants()
+t = search.read_table()
+print("const", m, tol)
+print("mid", *t.mid)
+print("bounds", "none" if t.fast is None else "%d %d" % (t.n_fast, t.n_slow))
+} 2>@1} tblout]
 cd $cwd
-if {$status || ![string is double -strict [string trim $vcmid]]} { error "loop: VC_MID not read from model/tuning.py: $vcmid" }
-set vcmid [string trim $vcmid]
-set fh [open [bench::project_file rtl/band_table.svh] r]; set svh [read $fh]; close $fh
-if {![regexp {BAND_ICP\s*\[16\]\s*=\s*'\{([^\}]*)\}} $svh -> tbl]} { error "loop: no BAND_ICP table in rtl/band_table.svh" }
-set band_icp {}
-foreach e [split $tbl ,] {
-    if {![regexp {^\s*4'd(\d+)\s*$} $e -> c]} { error "loop: unread entry `$e` of BAND_ICP" }
-    lappend band_icp $c
+if {$status || ![regexp -line {^const (\d+) (\d+)$} $tblout -> M caltol]
+    || ![regexp -line {^mid((?: \d+){16})$} $tblout -> band_icp]
+    || ![regexp -line {^bounds (none|\d+ \d+)$} $tblout -> bounds]} {
+    error "loop: the search's constants or the band table not read through model/search.py: $tblout"
 }
-if {[llength $band_icp] != 16} { error "loop: BAND_ICP holds [llength $band_icp] codes, not 16" }
+set band_icp [string trim $band_icp]
+puts "note: band table: BAND_ICP $band_icp; count bounds (N_FAST N_SLOW): $bounds; M = $M, CAL_TOL_COUNTS = $caltol"
 
 # The lanes' legs merged (merge_lanes), unless LOOP_MERGE = 0 (design aid: the check of the merge).
 set levels [dict create]
@@ -764,7 +811,9 @@ if {[merge::use $dir] ne {}} {
 }
 
 # An open-loop run from rest at the held vc (the band p's), tend long, its frequency fitted over its
-# last TFIT; returns {f fb-edges tdrv}. opts: more of write_deck's options (listing, display, nodes).
+# last TFIT; returns {f fb-edges tdrv log vc-mean}, vc-mean the time mean of vc over the fit window.
+# vh: the held vc (a source), or {} for a trial of the band search (more: pre 1 vstart V, vc held by
+# vc_pre). more: more of write_deck's options (listing, display, nodes, pre, vstart).
 proc open_run {name p vh tend td tfit {more {}}} {
     global dir tmax tref half sim
     set o [dict create td $td tend $tend tstep $tmax hold $vh state {} wave $name.txt nodes {} phases 1]
@@ -779,63 +828,132 @@ proc open_run {name p vh tend td tfit {more {}}} {
     set f [measure::fit_freq $series [expr {$tend - $tfit}] $tend]
     set fbe [lmap e [measure::crossings $t $fb $half rise] { expr {$e > 0.2 * $tref ? $e : [continue]} }]
     set rde [measure::crossings $t $refd $half rise]
-    puts [format "note: %s, band %d, vc %.4f V: ph0 at %.6f GHz" $name [dict get $p band] $vh [expr {$f / 1e9}]]
-    return [list $f $fbe [expr {[llength $rde] ? [lindex $rde 0] - $td : {}}] $log]
+    # the time mean of vc over the fit window (mean_power of vc against a current of -1)
+    set vcm [measure::mean_power $t $vc [lrepeat [llength $t] -1.0] [expr {$tend - $tfit}] $tend]
+    set held [expr {$vh eq {} ? "vc_pre" : [format "%.4f V" $vh]}]
+    puts [format "note: %s, band %d, vc %s (mean %.4f V over the fit): ph0 at %.6f GHz" $name [dict get $p band] $held $vcm [expr {$f / 1e9}]]
+    return [list $f $fbe [expr {[llength $rde] ? [lindex $rde 0] - $td : {}}] $log $vcm]
 }
 
-# 1. The band search, as rtl/band_search.sv runs it: vc held at VC_MID, a successive approximation
-#    from band 8 (bit 3 down to bit 0; a band passes when its count n >= M, i.e. f >= 8 fref, and
-#    keeps its bit), then of the last passing band and the smallest failing one the one whose count
-#    is nearer M (a tie: the passing one); band 0 tried too when every trial failed. Each trial is
-#    an open-loop run of this deck from rest (TTRIAL, the frequency over its last TFIT_TRIAL); the
-#    count is taken as the real number M f / (8 fref) (the logic's integer count can differ by one
-#    with the window's phase: on a near tie it may choose the other band). The pump code: BAND_ICP.
-set M 64
+# The preset's value: a DC run of vc_pre with pre high, the cell of SIGNOFF_NETLIST at the corner,
+# loaded as in guphi_pll: the filter (lpf) on vc and the pump (cp) idle on it, up and dn low as the
+# pfd holds them in reset while pre is high, at the code CODE, fed by the bias cell (en high; the
+# lane outputs of bias into nmos_lvt nfin 8 diodes, as in pump_current). rshunt = 1e10 gives C1's
+# node a DC path. Returns v(vc). The trials start from rest with vc and C1's node at this value
+# (C1 follows vc_pre through R1 in 160 to 270 ns, longer than a trial: in the part the power-up wait
+# gives it that time, cells/vc_pre.sch), and vc_pre holds vc through its switch while they run.
+proc preset_vc {dir code} {
+    set f [open [file join $dir loop_vpre.sp] w]
+    puts $f [bench::deck_head "guphi vc_pre's preset at [bench::env SIGNOFF_CORNER]" {}]
+    puts $f "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvpre pre 0 {vdd}"
+    foreach b [bits $code 4] i {0 1 2 3} { puts $f "vicp$i icp$i 0 [expr {$b ? "{vdd}" : 0}]" }
+    puts $f "xbias en ib pa pb vdd 0 bias
+Nla pa pa 0 0 nmos_lvt l=20n nfin=8
+Nlb pb pb 0 0 nmos_lvt l=20n nfin=8
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp up upb dn dnb icp0 icp1 icp2 icp3 ib vc vdd 0 cp
+xlpf vc 0 lpf
+xpre pre vc vdd 0 vc_pre
+.option rshunt=1e10\n.op\n.control\nrun\nprint v(vc)\n.endc\n.end"
+    close $f
+    set log [bench::ngspice_op_steps $dir loop_vpre.sp {^v\(vc\)}]
+    if {![regexp -line {^v\(vc\)\s*=\s*(\S+)} $log -> v] || ![string is double -strict $v] || $v <= 0.1 || $v >= 0.6} {
+        error "loop: no preset value of vc in [file join $dir loop_vpre.log]"
+    }
+    return $v
+}
+
+# 1. The band search as built (rtl/band_search.sv, rtl/guphi_ctrl.sv): vc_pre's pre high, so the
+#    deck's own vc_pre cell holds vc at the corner's preset through its switch and the pfd is held
+#    in reset (the pump idle); each trial an open-loop run of this deck from rest, TTRIAL long, vc
+#    and C1's node starting at the preset's DC value (preset_vc), its frequency f_b fitted over its
+#    last TFIT_TRIAL to the rising edges of all eight phases (measure::fit_freq). The count: the
+#    logic counts fb's rising edges over M = 64 reference cycles (128 ns), a whole number floor(x)
+#    or ceil(x), x = M f_b / (8 fref), by the window's phase; a trial of 1.6 ns cannot count 128 ns,
+#    so the bench takes the whole count nearer x (measure::whole_count; model/search.py's counts
+#    gives the same pair), the count the logic reads for most window phases. The search itself is
+#    model/search.py's search (the RTL's successive approximation from band 8, its bracket of the
+#    largest passing band and the smallest failing one, the tie to the faster band, a fifth trial of
+#    band 0 when all fail, band 15 when all pass), run by the bench on the counts of the trials it
+#    asks for; the pump code the chosen band's by its count from rtl/band_table.svh through
+#    model/search.py's read_table (a table of one column: that column's code at any count). A
+#    chosen count more than CAL_TOL_COUNTS from M (the logic's cal_fail) is printed and the bench
+#    goes on with the band, as the logic does.
 set trial {}
+set trial_n {}
+set code_trial [lindex $band_icp 8]
+set vpre [preset_vc $dir $code_trial]
+bench::figure vc_pre_mv [expr {$vpre * 1e3}]
 proc trial_f {b} {
-    global trial p vcmid ttrial tfit_trial tref
+    global trial trial_n p vpre ttrial tfit_trial tref fref nratio M band_icp
     if {![dict exists $trial $b]} {
         dict set p band $b
-        dict set p icp 0
-        lassign [open_run loop_band$b $p $vcmid $ttrial [expr {$tref / 2}] $tfit_trial] f
+        dict set p icp [lindex $band_icp $b]
+        lassign [open_run loop_band$b $p {} $ttrial [expr {$tref / 2}] $tfit_trial [dict create pre 1 vstart $vpre]] f - - - vcm
+        set c [measure::whole_count $f $fref $M $nratio]
+        puts [format "note: trial band %d: f %.4f GHz at vc %.4f V, x = %.3f, counts %d or %d: %d" $b [expr {$f / 1e9}] $vcm \
+                  [dict get $c x] [dict get $c lo] [dict get $c hi] [dict get $c n]]
         dict set trial $b $f
+        dict set trial_n $b [dict get $c n]
     }
-    return [dict get $trial $b]
+    return [dict get $trial_n $b]
 }
-set code 8
-set have_pass 0; set have_fail 0
-for {set bit 3} {$bit >= 0} {incr bit -1} {
-    set n [expr {$M * [trial_f $code] / $f0}]
-    set pass [expr {$n >= $M}]
-    if {$pass} { set have_pass 1; set pass_code $code; set pass_n $n
-    } elseif {!$have_fail || $code < $fail_code} { set have_fail 1; set fail_code $code; set fail_n $n }
-    set kept [expr {$pass ? $code : ($code & ~(1 << $bit))}]
-    if {$bit > 0} { set code [expr {$kept | (1 << ($bit - 1))}] }
+# model/search.py's search on the counts known so far: "need B" (the next trial's band) or the
+# result "band B count N fail F icp C trials B:N ..."
+set search_py {
+import sys
+from model import search
+m, tol = search.read_constants()
+known = {int(a.split(":")[0]): int(a.split(":")[1]) for a in sys.argv[1:]}
+class Need(Exception):
+    pass
+def count_of(i, b):
+    if b not in known:
+        raise Need(b)
+    return known[b]
+try:
+    band, n, flag, trials = search.search(count_of, m, tol)
+except Need as e:
+    print("need %d" % e.args[0])
+    sys.exit(0)
+print("band %d count %d fail %d icp %d trials %s" % (band, n, int(flag), search.read_table().code(band, n),
+      " ".join("%d:%d" % t for t in trials)))
 }
-if {!$have_pass} {
-    set n [expr {$M * [trial_f 0] / $f0}]
-    if {$n >= $M} { set have_pass 1; set pass_code 0; set pass_n $n
-    } elseif {!$have_fail || 0 < $fail_code} { set have_fail 1; set fail_code 0; set fail_n $n }
+for {set k 0} {1} {incr k} {
+    if {$k > 5} { error "loop: the band search asked for more than 5 trials" }
+    cd $bench::root
+    set status [catch {exec $python -c $search_py {*}[lmap {b n} $trial_n {format %d:%d $b $n}] 2>@1} sout]
+    cd $cwd
+    set sout [string trim $sout]
+    if {$status} { error "loop: model/search.py's search failed: $sout" }
+    if {[regexp {^need (\d+)$} $sout -> nb]} { trial_f $nb; continue }
+    if {![regexp {^band (\d+) count (\d+) fail ([01]) icp (\d+) trials ((?:\d+:\d+ ?)+)$} $sout -> band count calfail icpc trials]} {
+        error "loop: model/search.py's search printed `$sout`"
+    }
+    break
 }
-set pick_pass [expr {$have_pass && (!$have_fail || ($pass_n - $M) <= ($M - $fail_n))}]
-set band [expr {$pick_pass ? $pass_code : $fail_code}]
 dict set p band $band
-dict set p icp [lindex $band_icp $band]
-puts [format "note: band search: band %d (f at VC_MID %.4f GHz), pump code %d; trials %s" $band \
-          [expr {[dict get $trial $band] / 1e9}] [dict get $p icp] [lsort -integer [dict keys $trial]]]
+dict set p icp $icpc
+if {$calfail} { puts "note: band search: the chosen count $count is more than $caltol from $M (the logic's cal_fail); the loop runs on that band" }
+puts [format "note: band search: band %d (f at the preset %.4f GHz, count %d), pump code %d; trials (band:count) %s" $band \
+          [expr {[dict get $trial $band] / 1e9}] $count $icpc $trials]
 
-# 2. Open loop at vc0 -+ DVC, from rest: vc0 first the band search's own estimate, VC_MID + (8 fref
-#    - f(VC_MID)) / KVCO_GUESS, f(VC_MID) the chosen band's trial (the first pair about VC_MID itself
-#    put vc* 21 to 26 mV away at every corner in the CI run of 2bf8d32, so every corner ran a second
-#    pair); when the two runs put 8 fref more than 2 DVC from vc0, once more about the vc* they gave
-#    (the same test; a third time is an error). KVCO_GUESS places the first pair only: no figure
-#    uses it (kvco_ghz_per_v is the pair's own slope).
+# 2. Open loop at vc0 -+ DVC, from rest: vc0 first the band search's own estimate, vpre + (8 fref
+#    - f(vpre)) / KVCO_GUESS, f(vpre) the chosen band's trial at the preset (the first pair about
+#    the trial's vc itself put vc* 21 to 26 mV away at every corner in the CI run of 2bf8d32, so
+#    every corner ran a second pair); when the two runs put 8 fref more than 2 DVC from vc0, once
+#    more about the vc* they gave (the same test; a third time is an error). KVCO_GUESS places the
+#    first pair only: no figure uses it (kvco_ghz_per_v is the pair's own slope).
 #    The first run (T1) gives the frequency and fb's edges; the second (T2) the frequency, fb's edges
-#    and the state the closed loop starts from, its reference placed PHI0 ahead of fb's edges of the
-#    first run, ending a quarter period before a reference edge, at least T2MIN in.
-set vc0 [expr {round(($vcmid + ($f0 - [dict get $trial $band]) / $kvco_guess) / 1e-4) * 1e-4}]
+#    and the state the closed loop starts from, its reference placed at fb's edges of the first run
+#    (until 2026-12-22 PHI0 ahead of them), ending a quarter period before a reference edge, at
+#    least T2MIN in.
+set vc0 [expr {round(($vpre + ($f0 - [dict get $trial $band]) / $kvco_guess) / 1e-4) * 1e-4}]
 set vc0 [expr {min(0.45 - $dvc, max(0.20 + $dvc, $vc0))}]
-puts [format "note: vc0 = %.4f V: VC_MID %.4f V moved by (8 fref - f at VC_MID) / %.2f GHz/V" $vc0 $vcmid [expr {$kvco_guess / 1e9}]]
+puts [format "note: vc0 = %.4f V: the preset %.4f V moved by (8 fref - f at the preset) / %.2f GHz/V" $vc0 $vpre [expr {$kvco_guess / 1e9}]]
 set first 1
 for {set pair 1} {$pair <= 3} {incr pair} {
     if {$pair == 3} {
@@ -851,7 +969,7 @@ for {set pair 1} {$pair <= 3} {incr pair} {
         set first 0
     }
     if {[llength $fbe1] < 1 || $tdrv eq {}} { error "loop: open-loop run loop_open${pair}a gave no fb or ref edge" }
-    set td2 [expr {[lindex $fbe1 end] - $phi0 - $tdrv}]
+    set td2 [expr {[lindex $fbe1 end] - $tdrv}]
     while {$td2 > 1.1 * $tref} { set td2 [expr {$td2 - $tref}] }
     while {$td2 < 0.1 * $tref} { set td2 [expr {$td2 + $tref}] }
     set td2 [expr {round($td2 / 1e-12) * 1e-12}]
@@ -916,87 +1034,127 @@ vo$k o$k 0 $vcs"
     return [list $iu [expr {-$id}]]
 }
 
-set td4 [expr {$tnext - $phi0 - $tdrv}]
-while {$td4 < 0.2 * $tref} { set td4 [expr {$td4 + $tref}] }
-set td4 [expr {round($td4 / 1e-12) * 1e-12}]
-set toff [expr {$td4 - 0.25 * $tref}]
-puts [format "note: PHI0 = %.2f ps; the closed loop from loop_open%db's state at %.4f ns, vc and C1 at vc*; its first reference edge at %.4f ns" \
-          [expr {$phi0 * 1e12}] $pair [expr {$t2 * 1e9}] [expr {$td4 * 1e9}]]
 lassign [pump_current $dir $p $vcs] iup idn
 set icp_a [expr {($iup + $idn) / 2.0}]
 puts [format "note: pump at vc*: up %.3f uA, down %.3f uA" [expr {$iup * 1e6}] [expr {$idn * 1e6}]]
 
-# 3. The closed loop: NSETTLE + NLOCK reference cycles from the state at T2 (run_span: a stop is
-#    carried on from where it was). Times below are taken from TOFF after its start, so that the
-#    reference's edges at the source fall at 0.25 Tref + k Tref as in lock.csv.
+# The filter as drawn (the lpf cell's R1, C1, C2 of SIGNOFF_NETLIST) times rscale and cscale, for
+# the step model.
+set rscale [bench::env SIGNOFF_RSCALE]
+set cscale [bench::env SIGNOFF_CSCALE]
+cd $bench::root
+set status [catch {exec $python -m model.bench filter [bench::env SIGNOFF_NETLIST] 2>@1} lpf]
+cd $cwd
+if {$status || ![regexp {^r1 (\S+) c1 (\S+) c2 (\S+)$} [string trim $lpf] -> r1 c1 c2]} {
+    error "loop: the lpf cell's R1, C1, C2 not read from SIGNOFF_NETLIST: $lpf"
+}
+
+# A closed-loop run of NCYC reference cycles from the state at T2 (run_span: a stop is carried on
+# from where it was), the reference's first edge at the source at TD. Times are taken from TOFF =
+# TD - Tref/4 after its start, so that the reference's edges at the source fall at 0.25 Tref + k
+# Tref as in lock.csv. Writes CSV (lock.csv's columns, one row a reference cycle) and returns a
+# dict: t ph0 vc ivdd (the columns), edges (ph0's rising crossings), pairs (measure::phase_pairs),
+# ncsv (rows), pieces.
+proc closed_run {name td ncyc csv} {
+    global dir p tmax state nodes sim tref half
+    set toff [expr {$td - 0.25 * $tref}]
+    set tend [expr {$toff + $ncyc * $tref}]
+    set r [run_span $dir $name $p [dict create td $td tend $tend tstep $tmax hold {} \
+                                       state $state wave $name.txt nodes $nodes]]
+    set sim [expr {$sim + $tend}]
+    lassign [dict get $r cols] t ph0 vc refd fb ivdd
+    puts "note: $name ran in [dict get $r pieces] piece(s)"
+    set t [lmap x $t { expr {$x - $toff} }]
+    set edges [measure::crossings $t $ph0 $half rise]
+    # Phase error: fb's rising edge against the reference's at the pfd.
+    set pairs [measure::phase_pairs [measure::crossings $t $refd $half rise] [measure::crossings $t $fb $half rise] $tref]
+    if {[llength $pairs] < 1 || [lindex $pairs 0 0] > 1.5 * $tref} { error "loop: $name: no fb and ref pair in the first reference cycle" }
+    # per reference cycle, the control voltage, the mean frequency of ph0 and the phase error
+    set fh [open $csv w]
+    puts $fh "t_ns,vc,f_ghz,err_ps"
+    set k 0
+    set n [llength $t]
+    set ncsv 0
+    for {set c 1} {$c <= $ncyc} {incr c} {
+        set ta [expr {($c - 1) * $tref}]; set tb [expr {$c * $tref}]
+        set es {}
+        foreach e $edges { if {$e >= $ta && $e < $tb} { lappend es $e } }
+        while {$k < $n - 1 && [lindex $t $k] < $tb} { incr k }
+        set err {}
+        foreach pr $pairs { if {[lindex $pr 0] >= $ta && [lindex $pr 0] < $tb} { set err [lindex $pr 1] } }
+        if {[llength $es] < 2 || $err eq {}} { close $fh; error "loop: $name: reference cycle $c has no phase error or too few ph0 edges" }
+        puts $fh [format "%.4f,%.5f,%.6f,%.4f" [expr {$tb * 1e9}] [lindex $vc $k] \
+                      [expr {1e-9 * [measure::mean_freq $es]}] [expr {$err * 1e12}]]
+        incr ncsv
+    }
+    close $fh
+    return [dict create t $t ph0 $ph0 vc $vc ivdd $ivdd edges $edges pairs $pairs ncsv $ncsv pieces [dict get $r pieces]]
+}
+
+# model/step.py on a run's lock.csv (its first row the step's first cycle, of error STEP ps), fed
+# with what this bench measured or set at this corner (the oscillator gain of the open-loop pair,
+# the pump current at vc*, the filter as drawn times rscale and cscale, N and fref), over NCYC
+# cycles, WIN the window's cycles or {}; E fitted (step.fit_static). Returns its printed keys.
+proc step_model {csv step ncyc win keys} {
+    global python cwd icp_a kvco r1 c1 c2 rscale cscale nratio fref
+    set more [expr {$win eq {} ? {} : [list --window-cycles $win]}]
+    cd $bench::root
+    set status [catch {exec $python -m model.step --csv $csv \
+        --icp $icp_a --kvco $kvco --r1 [expr {$r1 * $rscale}] --c1 [expr {$c1 * $cscale}] \
+        --c2 [expr {$c2 * $cscale}] --n $nratio --fref $fref --step-ps $step \
+        --settle-cycles $ncyc {*}$more 2>@1} out]
+    cd $cwd
+    foreach line [split [string trim $out] \n] { puts "note: model/step.py ([file tail [file dirname $csv]]/[file tail $csv]): $line" }
+    if {$status} { error "loop: the step model failed on $csv" }
+    set got [dict create]
+    foreach key $keys {
+        if {![regexp -line "^$key = (\\S+)$" $out -> val] || ![string is double -strict $val]} { error "loop: the step model printed no $key for $csv" }
+        dict set got $key $val
+    }
+    return $got
+}
+
+# 3a. The static phase error E0 from the deck itself: NPRE reference cycles of closed loop from the
+#     state at T2 with no step (the reference's first edge at the pfd on fb's next edge at vc*), E0
+#     fitted to its phase error with the model's shape (step.fit_static over the NPRE cycles: err_k
+#     = E0 + (S0 - E0) g_k, S0 its first cycle's error; in NPRE cycles the error covers only a part
+#     of its way to E0, so a mean of its last cycles would not read E0).
+set td0 [expr {$tnext - $tdrv}]
+while {$td0 < 0.2 * $tref} { set td0 [expr {$td0 + $tref}] }
+set td0 [expr {round($td0 / 1e-13) * 1e-13}]
+file mkdir [file join $dir loop_static]
+set rs [closed_run loop_static $td0 $npre [file join $dir loop_static lock.csv]]
+set s0 [expr {[lindex [dict get $rs pairs] 0 1] * 1e12}]
+set e0 [dict get [step_model [file join $dir loop_static lock.csv] $s0 [dict get $rs ncsv] {} {static_ps step_err_pct}] static_ps]
+set lastk [lrange [dict get $rs pairs] end-2 end]
+puts [format "note: static-error run: S0 = %.3f ps, E0 = %.3f ps fitted over %d cycles (the last three cycles %s ps)" $s0 $e0 $npre \
+          [join [lmap pr $lastk {format %.2f [expr {[lindex $pr 1] * 1e12}]}] ", "]]
+
+# 3b. The closed loop from the same state at T2, the reference's first edge placed so that the
+#     first cycle's error is E0 + STEP_AIM (measure::step_delay: S0 is how far fb's first edge fell
+#     from the estimate tnext, the same from the same state in both runs), NSETTLE + NLOCK cycles.
+set td4 [measure::step_delay $td0 [expr {$s0 * 1e-12}] [expr {$e0 * 1e-12}] $step_aim]
+while {$td4 < 0.2 * $tref} { set td4 [expr {$td4 + $tref}] }
+set td4 [expr {round($td4 / 1e-13) * 1e-13}]
+puts [format "note: step aimed %.2f ps: the closed loop from loop_open%db's state at %.4f ns, vc and C1 at vc*; its first reference edge at %.4f ns (%.4f ns with no step)" \
+          [expr {$step_aim * 1e12}] $pair [expr {$t2 * 1e9}] [expr {$td4 * 1e9}] [expr {$td0 * 1e9}]]
 set ncyc [expr {$nsettle + $nlock}]
-set tend [expr {$toff + $ncyc * $tref}]
-set r4 [run_span $dir loop_run $p [dict create td $td4 tend $tend tstep $tmax hold {} \
-                                      state $state wave loop_run.txt nodes $nodes]]
-set sim [expr {$sim + $tend}]
-set cols [dict get $r4 cols]
-puts "note: the closed loop ran in [dict get $r4 pieces] piece(s)"
-lassign $cols t ph0 vc refd fb ivdd
-set t [lmap x $t { expr {$x - $toff} }]
+set r4 [closed_run loop_run $td4 $ncyc [file join $dir lock.csv]]
+foreach v {t ph0 vc ivdd edges pairs ncsv} { set $v [dict get $r4 $v] }
 set tend [expr {$ncyc * $tref}]
 set t1 [expr {min($tend, [lindex $t end])}]
 set t0 [expr {$t1 - $nlock * $tref}]
 
-set edges [measure::crossings $t $ph0 $half rise]
 set f [measure::mean_freq $edges $t0 $t1]
 bench::figure freq_err_ppm [measure::freq_err_ppm $f $f0]
 set fsigned [expr {($f / $f0 - 1.0) * 1e6}]
 bench::figure power_mw [expr {1e3 * [measure::mean_power $t [lrepeat [llength $t] $vdd] $ivdd $t0 $t1]}]
 
-# Phase error: fb's rising edge against the reference's at the pfd.
-set pairs [measure::phase_pairs [measure::crossings $t $refd $half rise] [measure::crossings $t $fb $half rise] $tref]
-if {[llength $pairs] < 1 || [lindex $pairs 0 0] > 1.5 * $tref} { error "loop: no fb and ref pair in the first reference cycle" }
-
-# lock.csv: per reference cycle, the control voltage, the mean frequency of ph0 and the phase error.
-set csv [open [file join $dir lock.csv] w]
-puts $csv "t_ns,vc,f_ghz,err_ps"
-set k 0
-set n [llength $t]
-set ncsv 0
-for {set c 1} {$c <= $ncyc} {incr c} {
-    set ta [expr {($c - 1) * $tref}]; set tb [expr {$c * $tref}]
-    set es {}
-    foreach e $edges { if {$e >= $ta && $e < $tb} { lappend es $e } }
-    while {$k < $n - 1 && [lindex $t $k] < $tb} { incr k }
-    set err {}
-    foreach pr $pairs { if {[lindex $pr 0] >= $ta && [lindex $pr 0] < $tb} { set err [lindex $pr 1] } }
-    if {[llength $es] < 2 || $err eq {}} { error "loop: reference cycle $c has no phase error or too few ph0 edges" }
-    puts $csv [format "%.4f,%.5f,%.6f,%.4f" [expr {$tb * 1e9}] [lindex $vc $k] \
-                   [expr {1e-9 * [measure::mean_freq $es]}] [expr {$err * 1e12}]]
-    incr ncsv
-}
-close $csv
-
-# step_err_pct, phase_err_ps and the model's drift: model/step.py on the same step, fed with what
-# this bench measured or set at this corner (the oscillator gain of the open-loop pair, the pump
-# current at vc*, the filter as drawn times rscale and cscale, N and fref), over every cycle of the
-# run; the static phase error E fitted to the transistor trace with the model's own shape, its tail
-# included (step.fit_static), not a mean over a window that still moves.
-set rscale [bench::env SIGNOFF_RSCALE]
-set cscale [bench::env SIGNOFF_CSCALE]
-cd $bench::root
-set status [catch {exec $python -m model.bench filter [bench::env SIGNOFF_NETLIST] 2>@1} lpf]
-if {$status || ![regexp {^r1 (\S+) c1 (\S+) c2 (\S+)$} [string trim $lpf] -> r1 c1 c2]} {
-    cd $cwd
-    error "loop: the lpf cell's R1, C1, C2 not read from SIGNOFF_NETLIST: $lpf"
-}
+# step_err_pct, phase_err_ps and the model's drift: model/step.py on the same step over every cycle
+# of the run; the static phase error E fitted to the transistor trace with the model's own shape,
+# its tail included (step.fit_static), not a mean over a window that still moves.
 set step [expr {[lindex $pairs 0 1] * 1e12}]
-set status [catch {exec $python -m model.step --csv [file join $dir lock.csv] \
-    --icp $icp_a --kvco $kvco --r1 [expr {$r1 * $rscale}] --c1 [expr {$c1 * $cscale}] \
-    --c2 [expr {$c2 * $cscale}] --n $nratio --fref $fref --step-ps $step \
-    --settle-cycles $ncsv --window-cycles $nlock 2>@1} out]
-cd $cwd
-foreach line [split [string trim $out] \n] { puts "note: model/step.py: $line" }
-if {$status} { error "loop: the step model failed" }
-foreach key {static_ps drift_model_ps freq_model_ppm step_err_pct} {
-    if {![regexp -line "^$key = (\\S+)$" $out -> val] || ![string is double -strict $val]} { error "loop: the step model printed no $key" }
-    set model($key) $val
-}
+array set model [step_model [file join $dir lock.csv] $step $ncsv $nlock {static_ps drift_model_ps freq_model_ppm step_err_pct}]
 set mean [expr {$model(static_ps) * 1e-12}]
 # settling: the last cycle whose phase error is more than 2 ps from E
 set settle 0.0
@@ -1015,12 +1173,17 @@ bench::figure freq_model_ppm $model(freq_model_ppm)
 bench::figure drift_ps [expr {$drift * 1e12}]
 bench::figure drift_model_ps $model(drift_model_ps)
 bench::figure step_ps $step
+bench::figure static_pre_ps $e0
+bench::figure step_aim_ps [expr {$step_aim * 1e12}]
+bench::figure step_pulled_ps [expr {$step - $model(static_ps)}]
 bench::figure phase_err_ps $model(static_ps)
 bench::figure step_err_pct $model(step_err_pct)
 bench::figure settle_ns [expr {$settle * 1e9}]
 bench::figure vc_lock_mv [expr {$vcs * 1e3}]
 bench::figure band [dict get $p band]
 bench::figure icp_code [dict get $p icp]
+bench::figure band_count $count
+bench::figure cal_fail $calfail
 bench::figure kvco_ghz_per_v [expr {$kvco / 1e9}]
 bench::figure icp_ua [expr {$icp_a * 1e6}]
 

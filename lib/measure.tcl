@@ -14,6 +14,8 @@
 #   measure::printed_state log nodes       -> dict {node value} from "v(NODE)[nlast] = VALUE" lines
 #   measure::phase_pairs ref fb tref       -> list of {t_ref t_fb-t_ref} for the nearest fb edges
 #   measure::lin_root x1 y1 x2 y2 y0       -> x where the line through two points takes y0
+#   measure::whole_count f fref m n        -> dict {x lo hi n}: a band search trial's whole count
+#   measure::step_delay td0 s0 e0 aim      -> the reference's delay that makes a step of aim past e0
 #
 # Every proc raises a Tcl error (message starting "measure::PROC:") on a missing, empty, garbled
 # or out-of-range input; none returns 0 or an empty result in place of a failure. (crossings may
@@ -25,7 +27,8 @@ package provide guphi_measure 1.0
 
 namespace eval ::measure {
     namespace export read_wrdata crossings mean_freq freq_err_ppm spur_dbc mean_power \
-        band_figures inst_freq node_names printed_state phase_pairs lin_root spur_bound tone_amp
+        band_figures inst_freq node_names printed_state phase_pairs lin_root spur_bound tone_amp \
+        whole_count step_delay
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -709,6 +712,38 @@ proc ::measure::lin_root {x1 y1 x2 y2 y0} {
     foreach n {x1 y1 x2 y2 y0} { set $n [Num lin_root $n [set $n]] }
     if {$y1 == $y2} { Fail lin_root "y1 equals y2 ($y1): the line is flat" }
     return [expr {$x1 + ($y0 - $y1) * ($x2 - $x1) / ($y2 - $y1)}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# whole_count f fref m n -> dict {x X lo LO hi HI n N}: the count that a band search trial of the
+# logic reads for a ring at f (Hz) divided by n, over m reference cycles at fref (Hz): x = m f /
+# (n fref) fb cycles in the window; the logic counts fb's rising edges, a whole number, floor(x)
+# or ceil(x) by the window's phase (lo, hi; equal when x is whole: model/search.py's counts). n:
+# the one of the two nearer x (a tie, x half-way, takes lo). Fails on non-numbers, f or fref not
+# > 0, m or n not a whole number > 0.
+proc ::measure::whole_count {f fref m n} {
+    set f [Num whole_count f $f]
+    set fref [Num whole_count fref $fref]
+    foreach k {m n} {
+        if {![string is integer -strict [set $k]] || [set $k] <= 0} { Fail whole_count "$k must be a whole number > 0, not \"[set $k]\"" }
+    }
+    if {$f <= 0 || $fref <= 0} { Fail whole_count "frequencies must be > 0: f $f, fref $fref" }
+    set x [expr {double($m) * $f / ($n * $fref)}]
+    set lo [expr {int(floor($x))}]
+    set hi [expr {$x == $lo ? $lo : $lo + 1}]
+    set near [expr {$x - $lo <= $hi - $x ? $lo : $hi}]
+    return [dict create x $x lo $lo hi $hi n $near]
+}
+
+# ---------------------------------------------------------------------------------------------
+# step_delay td0 s0 e0 aim -> s: the reference's delay that makes the first cycle's phase error
+# e0 + aim, given a run from the same state with the reference at delay td0 whose first cycle's
+# error (fb - ref, positive: fb late) read s0: fb's first edge is where it was (t_fb = td0' + s0,
+# td0' the reference's edge at td0), so the reference moves by s0 - (e0 + aim): td0 + s0 - e0 - aim.
+# All in s. Fails on non-numbers.
+proc ::measure::step_delay {td0 s0 e0 aim} {
+    foreach k {td0 s0 e0 aim} { set $k [Num step_delay $k [set $k]] }
+    return [expr {$td0 + $s0 - $e0 - $aim}]
 }
 
 # ---------------------------------------------------------------------------------------------
