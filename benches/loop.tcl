@@ -137,10 +137,20 @@
 #    3.5 GHz/V, the filter as drawn), so a mean of its last cycles would read a third of E or less;
 #    the fit reads E from that part of the way, as well as the model's shape holds over the first 8
 #    cycles. 16 ns more of closed loop.
+#    The loop has no single resting phase: at ss with the wire doubled it rests anywhere between
+#    about 8.8 and 12.3 ps (docs/failures/2026-12-22-loop-static-band.md), so E is the edge of that
+#    band from which it is approached. Run 3a reads the edge on the side of 0 (from below when E
+#    is positive), and run 3b approaches from the same side: a step of -STEP_AIM when run 3a rose
+#    to E0, +STEP_AIM when it fell. Tried first (the bench of 99e4089, 2026-12-22, by hand): the
+#    step always positive, from above: at ss with the wire doubled E0 = 8.98 ps and the step run
+#    settled at E = 12.23 ps, so it pulled in 2.72 ps and step_err_pct read 36.2 %, missed; at tt
+#    E0 = 7.94, E = 10.21, 3.82 ps pulled in, step_err_pct 13.4 %. A second run of 8 cycles started
+#    at E0 (a trial copy, ss with the wire doubled) stayed within 0.27 ps of 8.8 ps: it reads the
+#    band where it is put.
 #    3b. The step (loop_run): the reference's first edge placed so that the first cycle's phase error
-#    is E0 + STEP_AIM (measure::step_delay; fb's first edge falls where it fell in 3a, S0 from the
+#    is E0 -+ STEP_AIM (measure::step_delay; fb's first edge falls where it fell in 3a, S0 from the
 #    estimate, as both start from one state), so that the step pulled in, step_ps less E, is
-#    STEP_AIM = 6 ps at every corner and load, up to E0's own error. Until 2026-12-22 the reference
+#    -+STEP_AIM = 6 ps at every corner and load, up to E0's own error. Until 2026-12-22 the reference
 #    was placed PHI0 ahead of fb's next edge, a table by corner (tt 17.9, ss -2.3, ff 4.5 ps) set from
 #    earlier runs' static errors, so the step pulled in followed every change of E (7.1, -3.5 and 6.6
 #    ps at tt, ss, ff in the CI run of 2026-12-22; 21.1 ps at tt with the wire doubled, where E moved
@@ -1117,27 +1127,36 @@ proc step_model {csv step ncyc win keys} {
 # 3a. The static phase error E0 from the deck itself: NPRE reference cycles of closed loop from the
 #     state at T2 with no step (the reference's first edge at the pfd on fb's next edge at vc*), E0
 #     fitted to its phase error with the model's shape (step.fit_static over the NPRE cycles: err_k
-#     = E0 + (S0 - E0) g_k, S0 its first cycle's error; in NPRE cycles the error covers only a part
-#     of its way to E0, so a mean of its last cycles would not read E0).
+#     = E0 + (S0 - E0) g_k, S0 its first cycle's error; in NPRE cycles the error covers only a
+#     part of its way, so a mean of its last cycles would not read it).
 set td0 [expr {$tnext - $tdrv}]
 while {$td0 < 0.2 * $tref} { set td0 [expr {$td0 + $tref}] }
 set td0 [expr {round($td0 / 1e-13) * 1e-13}]
-file mkdir [file join $dir loop_static]
-set rs [closed_run loop_static $td0 $npre [file join $dir loop_static lock.csv]]
-set s0 [expr {[lindex [dict get $rs pairs] 0 1] * 1e12}]
-set e0 [dict get [step_model [file join $dir loop_static lock.csv] $s0 [dict get $rs ncsv] {} {static_ps step_err_pct}] static_ps]
-set lastk [lrange [dict get $rs pairs] end-2 end]
-puts [format "note: static-error run: S0 = %.3f ps, E0 = %.3f ps fitted over %d cycles (the last three cycles %s ps)" $s0 $e0 $npre \
-          [join [lmap pr $lastk {format %.2f [expr {[lindex $pr 1] * 1e12}]}] ", "]]
+# one static-error run: its folder's lock.csv, the first cycle's error and the fitted static error (ps)
+proc static_run {name td} {
+    global dir npre
+    file mkdir [file join $dir $name]
+    set rs [closed_run $name $td $npre [file join $dir $name lock.csv]]
+    set s [expr {[lindex [dict get $rs pairs] 0 1] * 1e12}]
+    set e [dict get [step_model [file join $dir $name lock.csv] $s [dict get $rs ncsv] {} {static_ps step_err_pct}] static_ps]
+    set lastk [lrange [dict get $rs pairs] end-2 end]
+    puts [format "note: %s: first cycle %.3f ps, static error %.3f ps fitted over %d cycles (the last three cycles %s ps)" $name $s $e $npre \
+              [join [lmap pr $lastk {format %.2f [expr {[lindex $pr 1] * 1e12}]}] ", "]]
+    return [list $s $e]
+}
+lassign [static_run loop_static $td0] s0 e0
+# the step's sign: the step run approaches E from the side the static-error run did (a step of
+# -STEP_AIM when run 3a rose to E0, +STEP_AIM when it fell)
+set step_aimed [measure::step_side $s0 $e0 $step_aim]
 
 # 3b. The closed loop from the same state at T2, the reference's first edge placed so that the
-#     first cycle's error is E0 + STEP_AIM (measure::step_delay: S0 is how far fb's first edge fell
+#     first cycle's error is E0 -+ STEP_AIM (measure::step_delay: S0 is how far fb's first edge fell
 #     from the estimate tnext, the same from the same state in both runs), NSETTLE + NLOCK cycles.
-set td4 [measure::step_delay $td0 [expr {$s0 * 1e-12}] [expr {$e0 * 1e-12}] $step_aim]
+set td4 [measure::step_delay $td0 [expr {$s0 * 1e-12}] [expr {$e0 * 1e-12}] $step_aimed]
 while {$td4 < 0.2 * $tref} { set td4 [expr {$td4 + $tref}] }
 set td4 [expr {round($td4 / 1e-13) * 1e-13}]
-puts [format "note: step aimed %.2f ps: the closed loop from loop_open%db's state at %.4f ns, vc and C1 at vc*; its first reference edge at %.4f ns (%.4f ns with no step)" \
-          [expr {$step_aim * 1e12}] $pair [expr {$t2 * 1e9}] [expr {$td4 * 1e9}] [expr {$td0 * 1e9}]]
+puts [format "note: static error E0 = %.3f ps; step aimed %+.2f ps: the closed loop from loop_open%db's state at %.4f ns, vc and C1 at vc*; its first reference edge at %.4f ns (%.4f ns with no step)" \
+          $e0 [expr {$step_aimed * 1e12}] $pair [expr {$t2 * 1e9}] [expr {$td4 * 1e9}] [expr {$td0 * 1e9}]]
 set ncyc [expr {$nsettle + $nlock}]
 set r4 [closed_run loop_run $td4 $ncyc [file join $dir lock.csv]]
 foreach v {t ph0 vc ivdd edges pairs ncsv} { set $v [dict get $r4 $v] }
@@ -1174,7 +1193,7 @@ bench::figure drift_ps [expr {$drift * 1e12}]
 bench::figure drift_model_ps $model(drift_model_ps)
 bench::figure step_ps $step
 bench::figure static_pre_ps $e0
-bench::figure step_aim_ps [expr {$step_aim * 1e12}]
+bench::figure step_aim_ps [expr {$step_aimed * 1e12}]
 bench::figure step_pulled_ps [expr {$step - $model(static_ps)}]
 bench::figure phase_err_ps $model(static_ps)
 bench::figure step_err_pct $model(step_err_pct)

@@ -16,6 +16,7 @@
 #   measure::lin_root x1 y1 x2 y2 y0       -> x where the line through two points takes y0
 #   measure::whole_count f fref m n        -> dict {x lo hi n}: a band search trial's whole count
 #   measure::step_delay td0 s0 e0 aim      -> the reference's delay that makes a step of aim past e0
+#   measure::step_side s0 e0 aim           -> the step aimed at, signed to start on s0's side of e0
 #
 # Every proc raises a Tcl error (message starting "measure::PROC:") on a missing, empty, garbled
 # or out-of-range input; none returns 0 or an empty result in place of a failure. (crossings may
@@ -28,7 +29,7 @@ package provide guphi_measure 1.0
 namespace eval ::measure {
     namespace export read_wrdata crossings mean_freq freq_err_ppm spur_dbc mean_power \
         band_figures inst_freq node_names printed_state phase_pairs lin_root spur_bound tone_amp \
-        whole_count step_delay
+        whole_count step_delay step_side
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -744,6 +745,15 @@ proc ::measure::whole_count {f fref m n} {
 proc ::measure::step_delay {td0 s0 e0 aim} {
     foreach k {td0 s0 e0 aim} { set $k [Num step_delay $k [set $k]] }
     return [expr {$td0 + $s0 - $e0 - $aim}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# step_side s0 e0 aim -> -|aim| when e0 > s0 (a run that started at s0 rose towards e0: the step
+# starts below e0 too), else +|aim|: a step that approaches e0 from the side from which that run
+# did. Fails on non-numbers.
+proc ::measure::step_side {s0 e0 aim} {
+    foreach k {s0 e0 aim} { set $k [Num step_side $k [set $k]] }
+    return [expr {$e0 > $s0 ? -abs($aim) : abs($aim)}]
 }
 
 # ---------------------------------------------------------------------------------------------

@@ -66,6 +66,15 @@ test step_delay-3 {a garbled or missing input fails} -body {
     lappend r [catch {measure::step_delay 1e-9 0 0}]
 } -result {1 1 1 1 1}
 
+test step_side-1 {the step starts on the side from which the static run came, in both orders} -body {
+    list [measure::step_side -0.37 7.94 6e-12] [measure::step_side 0.2 -2.81 6e-12] \
+        [measure::step_side 0.2 -2.81 -6e-12] [measure::step_side 1.0 1.0 6e-12]
+} -result {-6e-12 6e-12 6e-12 6e-12}
+
+test step_side-2 {a garbled or missing input fails} -body {
+    list [catch {measure::step_side x 1 6e-12}] [catch {measure::step_side 0 {} 6e-12}] [catch {measure::step_side 0 1}]
+} -result {1 1 1}
+
 # The bench's script of the search (set search_py {...} in benches/loop.tcl), run with the counts
 # known so far, as the bench runs it: "need B" or the result line.
 proc ::search_script {} {
