@@ -9,3 +9,6 @@ foreach name [get_scenes] {
     puts $out [format "hold %s %.2f" $name [sta::time_sta_ui [sta::worst_slack_scene $scene min]]]
 }
 close $out
+# the routed tree of each clock on the extracted parasitics (flow/clock_tree.tcl): 6_clock_tree.rpt
+source [file join [file dirname [info script]] clock_tree.tcl]
+::clock_tree::report $::env(REPORTS_DIR)/6_clock_tree.rpt

@@ -8,3 +8,7 @@ estimate_parasitics -placement
 repair_timing_helper
 detailed_placement
 check_placement -verbose
+# the built tree of each clock (flow/clock_tree.tcl): its sinks, buffers, inverters, depth, and
+# its registers' latencies and their spread at each corner
+source [file join [file dirname $::env(GUPHI_SDC)] clock_tree.tcl]
+::clock_tree::report $::env(REPORTS_DIR)/4_clock_tree.rpt
