@@ -303,11 +303,14 @@ set lane1_code 45
 set mon_park   15
 set chgtol     1e-16
 
-foreach {knob var} {LOOP_NSETTLE nsettle LOOP_NLOCK nlock} {
+foreach {knob var} {LOOP_NSETTLE nsettle LOOP_NLOCK nlock LOOP_STEP_AIM step_aim} {
     if {[info exists ::env($knob)] && $::env($knob) ne ""} {
         set $var $::env($knob)
         puts "note: $knob = $::env($knob) from the environment: a trial run, not the bench as specified"
     }
+}
+if {![string is double -strict $step_aim] || abs($step_aim) < 1e-13 || abs($step_aim) > 2e-11} {
+    error "loop: the step aimed at (LOOP_STEP_AIM, s) is not a number of 0.1 to 20 ps: \"$step_aim\""
 }
 
 proc bits {value n} {
