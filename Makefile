@@ -57,12 +57,14 @@ vco-curves: netlists venv ## the vco bench's five-point tuning curves at CORNER 
 # ff (VCO_LEVELS, TUNING_LEVELS: 21 control voltages 12.5 mV apart, a design aid; the band table
 # reads each band's local slope where the search leaves it in use) and vc_pre's preset at each
 # corner (VC_PRE: tt,ss,ff in V, the vhold_v of `make vc-pre-check CORNER=C`, the run VC_PRE_RUN):
-# `make tuning` runs the bench at the three corners into build/tuning_CORNER, then writes both
-# generated files; `make tuning-files` writes them from those folders as they stand (TUNING_DIR=
-# names other folders, DIR_CORNER). Each file names this command, the corners, the date and the
-# commit, not the folders.
+# `make tuning` runs the bench at the three corners into build/tuning_CORNER, and with the wire
+# doubled (--at cwire=3e-16) into build/tuning2_CORNER, then writes both generated files (the band
+# table from both loads, the logic bench's tuning from the specified load); `make tuning-files`
+# writes them from those folders as they stand (TUNING_DIR= names other folders, DIR_CORNER and
+# DIR2_CORNER). Each file names this command, the corners, the date and the commit, not the folders.
 TUNING_DIR := $(BUILD)/tuning
 TUNING_CSV  = $(foreach c,tt ss ff,$(TUNING_DIR)_$(c)/spec/vco/$(c)/vco_tuning.csv)
+TUNING2_CSV = $(foreach c,tt ss ff,$(TUNING_DIR)2_$(c)/spec/vco/$(c)_cwire_3e-16/vco_tuning.csv)
 TUNING_LEVELS := 0.2000 0.2125 0.2250 0.2375 0.2500 0.2625 0.2750 0.2875 0.3000 0.3125 0.3250 \
   0.3375 0.3500 0.3625 0.3750 0.3875 0.4000 0.4125 0.4250 0.4375 0.4500
 VC_PRE ?= 0.3249,0.3100,0.3374
@@ -72,12 +74,14 @@ tuning: netlists venv ## the vco bench's dense tuning at tt, ss, ff, then rtl/ba
 	$(call need,signoff)
 	$(call need_kit)
 	for c in tt ss ff; do VCO_LEVELS="$(TUNING_LEVELS)" signoff sim $(CONFIG) vco --corner $$c --out $(TUNING_DIR)_$$c || exit 1; done
+	for c in tt ss ff; do VCO_LEVELS="$(TUNING_LEVELS)" signoff sim $(CONFIG) vco --corner $$c --at cwire=3e-16 --out $(TUNING_DIR)2_$$c || exit 1; done
 	$(MAKE) tuning-files
 
 tuning-files: venv ## rtl/band_table.svh and benches/logic/pll_tuning.svh from build/tuning_CORNER (make tuning's runs)
-	@for f in $(TUNING_CSV); do test -f $$f || { echo "error: no $$f (make tuning runs the vco bench)"; exit 1; }; done
+	@for f in $(TUNING_CSV) $(TUNING2_CSV); do test -f $$f || { echo "error: no $$f (make tuning runs the vco bench)"; exit 1; }; done
 	run="make tuning: VCO_LEVELS=(21 levels, 0.20-0.45 V) signoff sim $(CONFIG) vco --corner tt, ss, ff, $$(date -r $(TUNING_DIR)_tt/spec/vco/tt/vco_tuning.csv -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
-	$(PY) -m model.band_table $(TUNING_CSV) --vpre "$(VC_PRE)" --vpre-run "$(VC_PRE_RUN)" --run "$$run" && $(PY) -m model.export_tuning $(TUNING_CSV) --run "$$run"
+	run2="make tuning: the same with --at cwire=3e-16, $$(date -r $(TUNING_DIR)2_tt/spec/vco/tt_cwire_3e-16/vco_tuning.csv -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
+	$(PY) -m model.band_table $(TUNING_CSV) --doubled $(TUNING2_CSV) --vpre "$(VC_PRE)" --vpre-run "$(VC_PRE_RUN)" --run "$$run" --run2 "$$run2" && $(PY) -m model.export_tuning $(TUNING_CSV) --run "$$run"
 
 # make lock: the loop bench through signoff sim into LOCK_DIR, its progress (the bench's
 # command.log, one line a run and stage) followed on the terminal while it runs; then the plot into

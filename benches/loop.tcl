@@ -137,16 +137,17 @@
 #    3.5 GHz/V, the filter as drawn), so a mean of its last cycles would read a third of E or less;
 #    the fit reads E from that part of the way, as well as the model's shape holds over the first 8
 #    cycles. 16 ns more of closed loop.
-#    The loop has no single resting phase: at ss with the wire doubled it rests anywhere between
-#    about 8.8 and 12.3 ps (docs/failures/2026-12-22-loop-static-band.md), so E is the edge of that
-#    band from which it is approached. Run 3a reads the edge on the side of 0 (from below when E
-#    is positive), and run 3b approaches from the same side: a step of -STEP_AIM when run 3a rose
-#    to E0, +STEP_AIM when it fell. Tried first (the bench of 99e4089, 2026-12-22, by hand): the
-#    step always positive, from above: at ss with the wire doubled E0 = 8.98 ps and the step run
-#    settled at E = 12.23 ps, so it pulled in 2.72 ps and step_err_pct read 36.2 %, missed; at tt
-#    E0 = 7.94, E = 10.21, 3.82 ps pulled in, step_err_pct 13.4 %. A second run of 8 cycles started
-#    at E0 (a trial copy, ss with the wire doubled) stayed within 0.27 ps of 8.8 ps: it reads the
-#    band where it is put.
+#    The step run approaches E from the side from which the static-error run did: a step of
+#    -STEP_AIM when run 3a rose to E0, +STEP_AIM when it fell (measure::step_side). Tried first
+#    (the bench of 99e4089, 2026-12-22, by hand): the step always positive, from above: at ss with
+#    the wire doubled E0 = 8.98 ps and the step run settled at E = 12.23 ps, so it pulled in only
+#    2.72 ps and step_err_pct read 36.2 % (|model - transistors| about 1 ps, a third of the step);
+#    at tt E0 = 7.94, E = 10.21, 3.82 ps pulled in, 13.4 %. E0 is fitted to 8 cycles that cover a
+#    fifth to two fifths of the way, so it carries an error of its own: in the runs of 2026-12-22
+#    on f457304 (by hand) E0 / E read 7.94 / 10.35, 2.96 / 1.03, -1.36 / -2.11 ps at tt / ss / ff
+#    and -1.73 / -3.33, 8.98 / 12.10, 3.66 / 3.00 ps with the wire doubled, so the step pulled in
+#    8.44, 3.85, 6.85, 7.59, 9.25 and 5.40 ps against the 6 aimed at. The row model_step reads this
+#    side; the other is the trial of 99e4089 above (docs/failures/2026-12-22-loop-static-band.md).
 #    3b. The step (loop_run): the reference's first edge placed so that the first cycle's phase error
 #    is E0 -+ STEP_AIM (measure::step_delay; fb's first edge falls where it fell in 3a, S0 from the
 #    estimate, as both start from one state), so that the step pulled in, step_ps less E, is

@@ -11,9 +11,8 @@
 # Settings (the reasons beside each in config_text):
 #   Slang front end; CORNER = WC for synthesis; CORNERS = slow fast (the kit's WC and BC NLDM
 #   Liberty) for every later step; the SDC flow/guphi_ctrl.sdc (5 % derates, the clocks, the
-#   crossings, the port budgets); flow/pre_cts.tcl as PRE_CTS_TCL (the stock step's cloning of
-#   clock inverters kept out: each domain's one root inverter stays one, the tree reaches the
-#   flops); SKIP_CTS_REPAIR_TIMING = 1 with flow/post_cts.tcl as POST_CTS_TCL (the SDC read again
+#   crossings, the port budgets); the stock clock tree step as it stands, its cloning of clock
+#   inverters included (docs/failures/2026-12-22-flow-clock-inverters.md); SKIP_CTS_REPAIR_TIMING = 1 with flow/post_cts.tcl as POST_CTS_TCL (the SDC read again
 #   once the tree is built, then repair and legalisation, and the tree's report
 #   reports/.../4_clock_tree.rpt, flow/clock_tree.tcl); HOLD_SLACK_MARGIN;
 #   OR_SEED fixed; NUM_CORES 3; flow/post_fill.tcl as the hook after fill (POST_DENSITY_FILL_TCL);
@@ -28,7 +27,7 @@
 #
 # Incremental by content, not by file times (a copy of the project and its build need not keep
 # them): two stamps in build/flow, of what each half reads.
-#   front (synthesis to routing): rtl/*.sv and *.svh, the SDC, pre_cts.tcl, post_cts.tcl,
+#   front (synthesis to routing): rtl/*.sv and *.svh, the SDC, post_cts.tcl,
 #     clock_tree.tcl, pdn.tcl, make_tracks.tcl, the technology LEF as written (so the platform's file too), the settings
 #     (with the project's root taken out, so that a copy elsewhere matches). When it differs, or a
 #     routed result is missing, the build is removed and made again from synthesis to routing.
@@ -137,9 +136,9 @@ export SETUP_SLACK_MARGIN = 0
 # The port budgets follow the built tree: no stock repair in CTS, flow/post_cts.tcl instead.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = @ROOT@/flow/post_cts.tcl
-# Each domain's root inverter stays one: the stock step's repair_clock_inverters kept out
-# (flow/pre_cts.tcl), so that the tree reaches the flops.
-export PRE_CTS_TCL = @ROOT@/flow/pre_cts.tcl
+# The stock step's repair_clock_inverters stays in: with it kept out (each domain's root inverter
+# one, the tree to the flops) the routed block missed setup by 20.26 ps at slow, the leaves' spread
+# 65.55 ps (docs/failures/2026-12-22-flow-clock-inverters.md).
 export POST_DENSITY_FILL_TCL = @ROOT@/flow/post_fill.tcl
 export POST_FINAL_REPORT_TCL = @ROOT@/flow/final_corners.tcl
 # Cells the flow does not use: the platform's list (its config.mk sets it with `=`, after this
@@ -251,7 +250,7 @@ foreach f [lsort [glob -nocomplain -directory [file join $root rtl] *.svh]] {
     lappend rtl_rel [string range $f [string length $root/] end]
 }
 set tech_lef [tech_lef_text $flow_home $platform]
-set front_text "[string map [list $root @ROOT@] $config]\n[files_text $root [concat $rtl_rel {flow/guphi_ctrl.sdc flow/pre_cts.tcl flow/post_cts.tcl flow/clock_tree.tcl flow/pdn.tcl flow/make_tracks.tcl}]]\n== TECH_LEF\n$tech_lef"
+set front_text "[string map [list $root @ROOT@] $config]\n[files_text $root [concat $rtl_rel {flow/guphi_ctrl.sdc flow/post_cts.tcl flow/clock_tree.tcl flow/pdn.tcl flow/make_tracks.tcl}]]\n== TECH_LEF\n$tech_lef"
 set front [stamp $front_text]
 set back [stamp "$front\n[files_text $root {flow/post_fill.tcl flow/final_corners.tcl flow/drc_gds.py flow/flow.tcl}]"]
 

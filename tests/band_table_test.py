@@ -199,6 +199,37 @@ class Generator(unittest.TestCase):
             # a bending ring (gain falling with vc): the count columns differ somewhere
             self.assertTrue(t.fast != t.mid or t.slow != t.mid)
 
+    def test_doubled_load(self):
+        """--doubled adds each corner's cases at the doubled wire load to the same cells: a ring
+        10 % slower there uses a band that the specified load never uses, which then takes its
+        code from its own cases (named tt/2w...), not from the fallback; its files must exist."""
+        with tempfile.TemporaryDirectory() as d:
+            ps = [write_csv(d, f"{c}.csv", ring()) for c in bt.CORNERS]
+            slow = {b: [(v, 0.90 * f) for v, f in pts] for b, pts in ring().items()}
+            ps2 = [write_csv(d, f"{c}2.csv", slow) for c in bt.CORNERS]
+            curves = {c: bt.tuning.read_tuning(p) for c, p in zip(bt.CORNERS, ps)}
+            slow_c = {c: bt.tuning.read_tuning(p) for c, p in zip(bt.CORNERS, ps2)}
+            vpre = [0.325, 0.31, 0.337]
+            one = bt.cases(curves, vpre, step=5e6)
+            both = bt.cases(curves, vpre, step=5e6, doubled=slow_c)
+            self.assertEqual(sorted({c["corner"] for c in both}), ["ff", "ff/2w", "ss", "ss/2w", "tt", "tt/2w"])
+            self.assertEqual(len([c for c in both if "/" not in c["corner"]]), len(one))
+            new_bands = {c["band"] for c in both} - {c["band"] for c in one}
+            self.assertTrue(new_bands, "the slower ring should reach a band the specified load does not")
+            out = os.path.join(d, "t.svh")
+            rc, so, se = self.run_main(ps + ["--doubled"] + ps2 + ["--vpre", "0.325,0.31,0.337", "--out", out,
+                                             "--step", "5e6", "--run", "r1", "--run2", "r2 doubled"])
+            self.assertEqual(rc, 0, se)
+            with open(out) as fh:
+                text = fh.read()
+            self.assertIn("r2 doubled", text)
+            self.assertIn("--doubled TT2_CSV SS2_CSV FF2_CSV", text)
+            self.assertIn("/2w", text)
+            rc, _, se = self.run_main(ps + ["--doubled", ps2[0], ps2[1], os.path.join(d, "none.csv"),
+                                            "--vpre", "0.325,0.31,0.337", "--out", os.path.join(d, "y.svh")])
+            self.assertEqual(rc, 1)
+            self.assertFalse(os.path.exists(os.path.join(d, "y.svh")))
+
     def test_bad_inputs(self):
         with tempfile.TemporaryDirectory() as d:
             ps = [write_csv(d, f"{c}.csv", ring()) for c in bt.CORNERS]

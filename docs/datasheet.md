@@ -175,23 +175,34 @@ pulled in.
 
 ## The phase-domain model (bench `model`)
 
-The bench measures at the corner, through the same netlists: each used band's oscillator gain (two
-open-loop points, 0.275 and 0.375 V), the pump current of every code (DC), the PFD's both-on time,
-the ring's impulse sensitivity function from 20 kicks of 2 % of the node's charge swing in one
-transient, the device noise at 8 bias points of one cycle
-(`.noise`), and R1's 4kTR; then the model (model/loop.py, model/noise.py) gives:
+The bench measures at the corner, through the same netlists: the preset vc_pre holds on the
+filter's node (DC, pre high), each band's tuning on a grid of 1/30 V about that preset, extended
+as far as the band search as built leaves the band in use, the pump current of every code (DC),
+the PFD's both-on time, n0's capacitance (AC, at its mid-swing point) and then the ring's impulse
+sensitivity function from 20 kicks of 2 % of the node's charge swing sized from it, in one
+transient, the device noise at 8 bias points of one cycle (`.noise`), and R1's 4kTR. The band
+search is modelled as the logic runs it (model/search.py, mirroring rtl/band_search.sv): each
+band counts floor or ceil of 64 f_band / f_ref at the corner's own preset, and for every target
+over 3.5 to 4.5 GHz each outcome of the search gives a band and final count, so a pump code
+(rtl/band_table.svh's three columns by count), a vc where the loop locks and the band's local
+slope there (the oscillator gain where the loop really runs, not a secant). Then the model
+(model/loop.py, model/noise.py) gives:
 
 | corner | bandwidth, least to greatest (MHz) | peaking, most (dB) | jitter, 10 kHz-200 MHz (ps rms) | ring / R1 / pump / reference (ps) | free-running ring L(1 MHz) | lock time (us) |
 |---|---|---|---|---|---|---|
-| tt | 7.60 to 12.40 | 1.51 | 1.31 | 1.12 / 0.60 / 0.31 / 0.05 | -89.3 dBc/Hz | 2.53 |
-| ss | 7.63 to 12.37 | 1.50 | 1.74 | 1.54 / 0.71 / 0.43 / 0.06 | -86.5 dBc/Hz | 2.85 |
-| ff | 7.41 to 13.26 | 1.53 | 1.09 | 0.90 / 0.56 / 0.24 / 0.05 | -91.2 dBc/Hz | 2.17 |
+| tt | 6.54 to 13.30 | 1.66 | 1.30 | 1.10 / 0.61 / 0.32 / 0.05 | -89.3 dBc/Hz | 2.56 |
+| ss | 6.65 to 13.17 | 1.65 | 1.74 | 1.52 / 0.71 / 0.43 / 0.06 | -86.5 dBc/Hz | 2.87 |
+| ff | 6.80 to 13.30 | 1.62 | 1.23 | 1.03 / 0.64 / 0.23 / 0.04 | -91.2 dBc/Hz | 2.20 |
 
-(`signoff sim signoff/guphi.toml model --corner C` on commit d9dbb36 and 7aa0944, 2026-12-20, the
-ring of 2026-12-20; 1153 devices.) The ring's node capacitance that the noise estimate uses is still
-the formula of the earlier ring (signoff/pending, model_node_cap). Eight half kicks on an eighth-cycle
-grid check the ISF's linearity (four on a quarter grid missed both of n0's edges at ff with the new
-ring).
+(`signoff sim signoff/guphi.toml model --corner C` by hand on the tree of f457304, 2026-12-22
+12:37-12:58 UTC; 645 devices, 2.4 / 2.6 / 3.9 CPU minutes.) The least bandwidth sits at a band's
+end, where the search leaves the band in use far from its preset: tt band 5 at 4.367 GHz (count
+67, code 3, vc 0.257 V, local slope 3.18 GHz/V), ss band 3 at 3.757 GHz (count 67, code 5, vc
+0.239 V, 2.71 GHz/V), ff band 11 at 3.992 GHz (count 65, code 2, vc 0.302 V, 3.28 GHz/V), each
+with R1 x 0.8 and C x 1.1. With one pump code a band and the secant over 0.275 to 0.375 V (the
+bench before 2026-12-22) the model read 7.41 MHz at least; on each band's local slope that table
+gave 5.85 MHz at ss (band 4 at vc 0.405 V, docs/failures/2026-12-22-model-bw-low-ss.md), so the
+pump code now follows the chosen band's final count as well (docs/registers.md, BAND_ICP).
 
 Bandwidth and peaking are over every band used and the four extremes of rscale 0.8/1.2 x cscale
 0.9/1.1 on the filter. Jitter is an estimate from simulated sensitivities and device noise (no
@@ -548,9 +559,6 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (
   over it (flow_cpu). flow_drc now passes (0 markers: the logic on the kit's clean cells), so the
   layout's fault is a `[[fault]]` entry, and the faults check holds two faults in circuits, two in
   the logic and one in the layout.
-- **The oscillator gain's local slope** (model_kvco_local_slope): with each band's largest and least
-  local slope over the span where it is used, in place of the secant, bw_min reads 5.849 MHz at ss
-  (missed) in runs by hand on a branch not merged; a design change is needed first.
 - **The loop's step**: the window now starts 24 reference cycles after the step, settled
   (freq_err_ppm 0.23 / 11.30 / 10.59 ppm at tt / ss / ff by hand, 2026-12-22; the CI run's figures
   in the README); the step itself is PHI0 less the loop's static error, a table by corner, so with

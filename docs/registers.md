@@ -75,9 +75,9 @@ is done and the band is its own (no OVERRIDE.band_en, no restart since),
 
 | count | icp |
 |---|---|
-| n >= ICP_N_FAST (68) | BAND_ICP_FAST[band], a constant |
-| ICP_N_SLOW < n < ICP_N_FAST (66, 67) | TABLE[band] (the registers TABLE0..3) |
-| n <= ICP_N_SLOW (65) | BAND_ICP_SLOW[band], a constant |
+| n >= ICP_N_FAST (67) | BAND_ICP_FAST[band], a constant |
+| ICP_N_SLOW < n < ICP_N_FAST (65, 66) | TABLE[band] (the registers TABLE0..3) |
+| n <= ICP_N_SLOW (64) | BAND_ICP_SLOW[band], a constant |
 
 and icp = TABLE[band] in the power-up wait, through the search's trials, with OVERRIDE.band_en and
 after a restart until the next search ends; OVERRIDE.icp_en overrides all (state 3). A band chosen
@@ -86,10 +86,12 @@ preset, where the ring's slope differs (one well below 64: above it); the column
 bandwidth within 6-15 MHz and its peaking under 2 dB there. The two constant columns, the bounds and
 the table's reset values (BAND_ICP, the middle column) are rtl/band_table.svh's, which the
 phase-domain model's generator (model/band_table.py, its header has the rule) writes from the
-ring's dense tuning at tt, ss and ff and vc_pre's preset at each corner: every band and count the
-search can end with for 3.5-4.5 GHz, the local slope where it locks, the five filters, the gain x
-0.97 and 1.03 (the closed form's least margin 6.5 %, bw_min 6.39 MHz at tt, band 5, count 67; the
-file's header gives each cell). No register was added for it: the count reads in CALCOUNT, the code
+ring's dense tuning at tt, ss and ff, at the specified wire load and with it doubled, and vc_pre's
+preset at each corner: every band and count the search can end with for 3.5-4.5 GHz, the local
+slope where it locks, the five filters, the gain x 0.97 and 1.03 (the closed form's least margin
+4.9 %, bw_min 6.30 MHz at tt with the wire doubled, band 5, count 67; the file's header gives each
+cell). Taken from the specified load alone, the table left band 1, which only ss with the wire
+doubled uses, at the single-column rule's code 2, and the model read 3.50 MHz there. No register was added for it: the count reads in CALCOUNT, the code
 in BAND; software that writes TABLE sets the middle column only, and OVERRIDE.icp sets any code.
 
 A reading is a duty ratio: for two clocks of period T apart by dt (0 <= dt <= T/2), the XOR is high

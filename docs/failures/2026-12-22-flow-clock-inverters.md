@@ -31,3 +31,17 @@
   three trees: 91 (88 buffers, 3 inverters) against 1017 (66 buffers, 951 inverters).
 - Run: `signoff sim signoff/guphi.toml flow --out build/flow_run1` (from RTL, 74b68e4,
   2026-12-22): see benches/flow.tcl's header.
+- Then (2026-12-22, `signoff sim signoff/guphi.toml flow --out build/runs/flow`, from RTL, the tree
+  of f457304 with the pump code by count, 12:35-13:33 UTC, 52.0 CPU minutes): route 0, DRC 0, hold
+  22.05 ps (fast), but **setup -20.26 ps at slow** (9.18 before), on the code sweep's sum path
+  (u_sweep.settle[0] to u_sweep.cacc[16], about 1680 ps of logic in the 1777.8 ps cycle): launched
+  from a leaf at 292.4 ps, captured at a leaf at 250.5 ps (271.0 after reconvergence), the final
+  tree's spread at slow 65.55 ps (267.09 / 273.15 / 332.63 ps least / mean / most; 21.20 at fast),
+  against the cloned inverters' few picoseconds. The post-tree repair (repair_timing, placement
+  parasitics) found 48 setup endpoints at -56.5 ps and ended at -40.3 ps "unable to repair all";
+  after global route 204 endpoints. A larger setup margin cannot help a repair that already stops
+  short; the path itself needs a register (tried before: 100.41 ps, but the kit's deck then marked
+  the core's top row, flow_top_row_filler).
+- So the hook is taken out again (flow/pre_cts.tcl removed): the stock step clones the inverters,
+  as in the CI run of f41fca9 (setup 9.18 ps). Not mended: a tree that reaches the flops with the
+  sum path registered (signoff/pending, flow_clock_inverters).

@@ -1,4 +1,4 @@
-# 2026-12-22: the loop's phase error rests anywhere in a band of about 3.5 ps (ss, wire doubled)
+# 2026-12-22: the step from the deck's own static error missed model_step at ss with the wire doubled
 
 ## Seen
 The loop bench with the step placed from the deck's own static error (benches/loop.tcl, commit
@@ -14,24 +14,32 @@ E0 + 6 ps), by hand, beside other simulations:
   model). freq_err_ppm 8.68, spur at most -74.46 dBc, power 1.584 mW: met.
 - The same deck with a second static-error run of 8 cycles started at E0 (a trial copy of the
   bench, LOOP_NSETTLE 4, LOOP_NLOCK 6, `--out build/loop_ss2_short`, 12:04-12:11 UTC): from 8.82 ps
-  the error read 8.81, 8.68, 8.55, 8.70, 8.81, 8.77, 8.80 ps: it did not move towards 12.23 ps,
-  where a loop of the model's gain would have moved about 0.9 ps in those 8 cycles.
+  the error read 8.81, 8.68, 8.55, 8.70, 8.81, 8.77, 8.80 ps.
 - `signoff sim signoff/guphi.toml loop --corner tt --out build/loop_tt_try`, 11:45-12:09 UTC:
   E0 = 7.94 ps from below; the step run from 14.03 ps settled at E = 10.21 ps (pulled in 3.82 ps),
   step_err_pct 13.4 % (met).
 
 ## Cause
-The phase error of the transistor loop has no single resting point: at ss with the wire doubled it
-rests where it is put anywhere between about 8.8 and 12.3 ps (the pfd and pump give no net charge,
-or very little, over that band of phase errors), so the static error read from below (the
-static-error run from 0) is the band's lower edge, while a positive step comes down onto its upper
-edge. The linear model has no such band, so it reads the step's approach wrongly as well. Not
-found which part of pfd and cp makes the band (not simulated alone).
+First taken for a band of phase errors, about 8.8 to 12.3 ps wide, over which the pfd and pump
+give no net charge (the trial that stayed near 8.8 ps). The next run does not bear that out: with
+the step from below (the bench of 37a2584 on the tree of f457304, `signoff sim signoff/guphi.toml
+loop --corner ss --at cwire=3e-16`, 2026-12-22 12:36-12:58 UTC) the loop started at 2.85 ps, rose
+through 8.8 ps without stopping, peaked at 13.9 ps at cycle 32 and fell to 13.0 ps by cycle 60 (the
+slow pole's tail); the fit's E is 12.10 ps, step_err_pct 10.0 %. So the loop rests near 12.1 to 12.2 ps from
+both sides there. The 8 cycles of the trial at 8.8 ps are the slow start of a type-II loop from a
+state at vc* (its frequency right, the phase 3.3 ps from E: the first 4 cycles of the step run
+from below moved 0.5 ps of 9.25). The step missed because E0, fitted to the 8 cycles of run 3a
+(a fifth to two fifths of the way), lay 3.2 ps short of E, and the step from above then pulled in
+only 2.72 ps, so the model's ~1 ps of scatter against the transistors was a third of the step.
 
 ## Fix
-In the bench: the step run approaches E from the side from which the static-error run did (a step
-of -6 ps when that run rose to E0, +6 ps when it fell), so both read the same edge of the band
-(benches/loop.tcl, run 3). Not mended in the circuit: a band of phase errors without correction is
-phase wander that the loop does not hold (noise in it is not corrected), and it is not in the
-phase-domain model or the jitter row; the pfd's reset delay and the pump's switching on its
-off-side nodes are where to look.
+In the bench (benches/loop.tcl, run 3): the step run approaches E from the side from which the
+static-error run did (a step of -6 ps when that run rose to E0, +6 ps when it fell;
+measure::step_side), so E0's shortfall adds to the step instead of eating it, in the cases seen
+where the fit falls short: in the runs of 2026-12-22 on f457304 the step pulled in 8.44 / 3.85 /
+6.85 ps at tt / ss / ff and 7.59 / 9.25 / 5.40 ps with the wire doubled, and model_step read 4.64
+/ 18.48 / 5.31 % and 5.91 / 10.02 / 7.08 %, met at every corner and load. At ss at 0.15 fF run 3a's
+own cycles rise past the fit (E0 2.96 ps, E 1.03 ps), so the step there was 3.85 ps and the figure
+18.48 %, 7.6 % under its limit. Not mended: E0's own error (a longer run 3a, 16 cycles, would halve
+it at 16 ns more of closed loop a corner), and E itself, 10 to 12 ps at tt and ss with the wire
+doubled (the pump's switching charge; the unity-gain buffer on its off-side nodes is not built).

@@ -22,3 +22,11 @@
   bench measures the span each band is used over (further levels on a 1/30 V grid where a band's
   span reaches past 0.275-0.375 V), so the row reads the case; that branch is not merged, and the
   model bench as it stands still reads the secant (signoff/pending, model_kvco_local_slope).
+- Mended (2026-12-22): the pump code follows the chosen band's final count as well as the band
+  (rtl/band_table.svh's three columns, written by model/band_table.py from the vco bench's dense
+  tuning and vc_pre's measured presets; rtl/guphi_ctrl.sv; docs/registers.md), and the model bench
+  reads each band's local slope over the span the search as built leaves it in use, at the
+  corner's own preset (model/search.py). `signoff sim signoff/guphi.toml model --corner C` by
+  hand on the tree of f457304 (2026-12-22 12:37-12:58 UTC): bw_min_mhz 6.536 / 6.645 / 6.800 MHz
+  at tt / ss / ff (before, on the local slope with one code a band: 6.913 / 5.849 / 7.230),
+  bw_max_mhz 13.298 / 13.169 / 13.305, peaking 1.664 / 1.646 / 1.621 dB: met at every corner.
