@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv flow lock vco vco-curves behavioural cp-window pi-linearity pi-dcc-stop pi-mc-sweep pi-plot mon-nominal mon-accuracy mon-spec vc-pre-check test test-measure test-model pending clean
+.PHONY: help netlists venv flow lock vco vco-curves behavioural cp-window pi-linearity pi-dcc-stop pi-mc-sweep pi-plot mon-nominal mon-accuracy mon-spec vc-pre-check pfd-gain test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -191,6 +191,14 @@ vc-pre-check: netlists ## vc_pre's leakage, injection and settling at CORNER (de
 	$(call need_kit)
 	tclsh benches/vc_pre_check.tcl -selftest 1
 	tclsh benches/vc_pre_check.tcl -corner $(CORNER)
+
+# PFD_GAIN_ARGS: more of benches/pfd_gain.tcl's options, e.g. "-cwire 0.30e-15 -dts fine" (its header
+# lists them); the csv and summary go to build/pfd_gain/CORNER[_cwire...]/.
+pfd-gain: netlists ## the pfd and pump's net charge a reference cycle against the phase offset at CORNER, -20..20 ps (design aid): about 5 to 8 CPU minutes, one ngspice process
+	$(call need,ngspice)
+	$(call need,tclsh)
+	$(call need_kit)
+	tclsh benches/pfd_gain.tcl -corner $(CORNER) $(PFD_GAIN_ARGS)
 
 test-measure: ## the measurement code's own tests
 	$(call need,tclsh)

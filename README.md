@@ -165,7 +165,7 @@ wire_doubled_margins, loop_band_trial_window).
     make test      # the measurement and model tests, then `signoff run` whole on signoff/guphi.toml, then the pending list
 
 `make` alone lists every target (`netlists`, `vco`, `noise`, `behavioural`, `venv`, the design
-aids `cp-window`, `pi-linearity`, `mon-nominal`, `mon-accuracy`, `vc-pre-check`, the 30-sample `pi-mc-sweep`, the monitor row's bench `mon-spec`, the logic's layout `flow`, the five-point `vco-curves`, `pi-plot` (the INL/DNL plot of a pi_mc run's worst sample), `tuning` (the band table and the logic's tuning file from the vco bench), `margins`, ...); `CORNER=ss make lock` runs
+aids `cp-window`, `pi-linearity`, `mon-nominal`, `mon-accuracy`, `vc-pre-check`, `pfd-gain`, the 30-sample `pi-mc-sweep`, the monitor row's bench `mon-spec`, the logic's layout `flow`, the five-point `vco-curves`, `pi-plot` (the INL/DNL plot of a pi_mc run's worst sample), `tuning` (the band table and the logic's tuning file from the vco bench), `margins`, ...); `CORNER=ss make lock` runs
 another corner. CI (`.ci/run`) installs what it needs and runs `make test`.
 
 Only a run of `signoff` whose last line is **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
