@@ -30,7 +30,11 @@
 #   by at most 0.04 aC, and the same point in runs of its own (6 cycles, the last 4 measured) by
 #   under 0.1 aC, so one cycle a point serves.
 #   The transient: trap, the maximum step -step (default 0.5 ps) over the whole run, -reltol
-#   (default 1e-4), chgtol 1e-16. One ngspice process at a time, one thread.
+#   (default 1e-3), chgtol 1e-16. One ngspice process at a time, one thread. At tt the operating
+#   point of the deck with the pfd in it does not converge at reltol 1e-4 or 2e-4 (gmin and source
+#   stepping fail; 5e-4 and 1e-3 converge); at ss (wire doubled, 2.5 and 10 ps) 1e-4 and 1e-3 gave
+#   Q within 0.001 aC, the widths within 0.001 ps, and a step of 0.25 ps in place of 0.5 moved Q by
+#   at most 0.012 aC and the widths by 0.003 ps (2026-12-22).
 #   Icp: a DC operating point of four copies of bias + cp, out held at vc* by a source, the
 #   switches static (up alone, dn alone, both on, both off; rshunt 1e12 as cp_window.tcl).
 # Figures (a cycle runs from 1.05 ns before a reference edge at the pfd's inputs to 0.95 ns after):
@@ -74,6 +78,21 @@
 # ss 0.665 V 100 C 1.2 1.1, code 5, vc* 0.3124 V (the pump code of the band the loop bench's search
 # chooses, and its control voltage at lock); ff 0.735 V 0 C 0.8 0.9 with -code and -vc given.
 # tests/pfd_gain.test sources this file with ::pfd_gain_test set, to test its procs without a run.
+#
+# Results (2026-12-22, the cells of commit 03369c6, one ngspice process at a time beside other jobs):
+#   run (tclsh benches/pfd_gain.tcl ...)       Icp uA  Q(0) fC  Q(0)/Icp ps  zero at ps  gain at -10/-5/0/+5/+10/+15 ps    gain min..max   CPU s
+#   -corner ss -cwire 0.30e-15 -dts both (a)  18.008  -0.0436    -2.42        +2.36   1.020/1.023/1.025/1.026/1.027/1.023  0.995..1.031    447
+#   -corner ss -dts coarse (a)                 18.008  -0.0466    -2.59        +2.50   1.027/1.035/1.036/1.034/1.027/1.020  0.996..1.037    298
+#   -corner tt -dts both                       18.817  -0.2339   -12.43       +12.17   1.025/1.043/1.039/1.021/1.012/1.005  0.996..1.050    433
+#   (a) at reltol 1e-4, the default then. Pump codes 5 (ss) and 4 (tt); the DC currents Iup/Idn
+#   18.158/17.858 uA (ss), 18.842/18.793 uA (tt). up and dn at dt 0: 163.6/162.9 ps wide at ss with
+#   the wire doubled, 129.5/128.8 ps at ss, 92.8/92.3 ps at tt.
+#   No dead zone and no band of reduced gain from -20 to +20 ps at any of the three: the local slope
+#   stays within 0.995 to 1.050 of Icp (its least at the grid's ends), and Q crosses zero once.
+#   Checks, ss with the wire doubled: the sweep down from 14 to 6 ps (-order down) within 0.05 aC
+#   of the sweep up (no hysteresis); -step 0.25e-12 at 2.5 and 10 ps, above; a first sweep without
+#   the restoring conductance read the gain 0.91 to 1.18 by the steps where its runs met (vc
+#   wandered by up to about 1 mV within a run), the cause of the restore.
 package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib bench.tcl]
@@ -286,7 +305,7 @@ proc pfdg::grid {spec} {
 if {[info exists ::pfd_gain_test]} { return }
 
 # ---- the runs ----
-array set opt {-corner ss -cwire 0.15e-15 -dts both -step 0.5e-12 -reltol 1e-4 -hold 1 -nmeas 1
+array set opt {-corner ss -cwire 0.15e-15 -dts both -step 0.5e-12 -reltol 1e-3 -hold 1 -nmeas 1
                -lead 1 -chunk 12 -order up -restore 1 -code {} -vc {} -dir build/pfd_gain -tag {} -reuse 0 -keep 0 -band 0.5}
 set cmdline "tclsh benches/pfd_gain.tcl $argv"
 foreach {k v} $argv {

@@ -28,6 +28,18 @@ static-error run from 0) is the band's lower edge, while a positive step comes d
 edge. The linear model has no such band, so it reads the step's approach wrongly as well. Not
 found which part of pfd and cp makes the band (not simulated alone).
 
+Simulated alone since (benches/pfd_gain.tcl, 2026-12-22, the cells of 03369c6): pfd, cp at code 5,
+bias and lpf, ref and fb each through the loop bench's reference driver, vc at vc* = 0.3124 V
+before each pulse, `tclsh benches/pfd_gain.tcl -corner ss -cwire 0.30e-15 -dts both` (-20 to 20 ps,
+0.5 ps steps over -4 to 16 ps; 447 CPU-s). The pfd and pump give no band: the charge a cycle
+rises with the offset at 0.995 to 1.031 of Icp (18.0 uA) everywhere, crosses zero once, at fb
+2.36 ps late, and a sweep down over 6 to 14 ps reads the sweep up to 0.05 aC (no hysteresis).
+Over 8.8 to 12.2 ps they deliver +0.119 to +0.182 fC a cycle (60 to 91 nA on average), so a
+loop that rests there loses that charge elsewhere, or its fb reaches the pfd otherwise than the
+bench's driver (div8's output stage), or its phase error is still moving on a slower time scale
+than its 8-cycle windows. The band is not in the pfd and pump as they stand at vc*. At tt (0.15 fF,
+code 4) the zero falls at 12.17 ps, also with no band.
+
 ## Fix
 In the bench: the step run approaches E from the side from which the static-error run did (a step
 of -6 ps when that run rose to E0, +6 ps when it fell), so both read the same edge of the band
