@@ -23,12 +23,13 @@
 #   about 1.5 aC/mV, which put steps of 1.5 to 4 aC into Q where one run of the sweep ended and the
 #   next began (a 0.5 ps step of dt is 9 aC at ss). With it vc starts every pulse within 0.01 uV of
 #   vc*, as in a locked loop, whose net charge a cycle is zero.
-#   The points of the sweep run in chunks of up to CHUNK (default 12) in one transient each: LEAD
+#   The points of the sweep run in chunks of up to CHUNK (default 12) in one transient each: WARM
 #   cycles (default 1) at the first point's dt, not measured, then each point's dt for HOLD cycles
 #   (default 1), of which the last NMEAS (default 1) are measured. Checked at ss with the wire
 #   doubled (2026-12-22): a point's first cycle after a jump of 20 ps in dt differs from its second
-#   by at most 0.04 aC, and the same point in runs of its own (6 cycles, the last 4 measured) by
-#   under 0.1 aC, so one cycle a point serves.
+#   by at most 0.04 aC, so one cycle a point serves. dt = 0 in a run of its own without the
+#   restore (6 cycles from vc*, pulse sources): its first cycle -0.0434 fC against the sweep's
+#   -0.04355, its later ones moving by 0.06 aC a cycle as vc moved.
 #   The transient: trap, the maximum step -step (default 0.5 ps) over the whole run, -reltol
 #   (default 1e-3), chgtol 1e-16. One ngspice process at a time, one thread. At tt the operating
 #   point of the deck with the pfd in it does not converge at reltol 1e-4 or 2e-4 (gmin and source
@@ -67,7 +68,7 @@
 #   its start less vc*), summary.txt (the figures above, the command, date, commit and CPU time),
 #   and each run's deck and log (run_DT0_DT1.*; its waveform too with -keep 1).
 # Usage: tclsh benches/pfd_gain.tcl ?-corner tt|ss? ?-cwire 0.15e-15? ?-dts coarse|fine|both|{-20 -19 ...}?
-#        ?-order up|down? ?-step 0.5e-12? ?-reltol 1e-4? ?-hold 1? ?-nmeas 1? ?-lead 1? ?-chunk 12?
+#        ?-order up|down? ?-step 0.5e-12? ?-reltol 1e-3? ?-hold 1? ?-nmeas 1? ?-warm 1? ?-chunk 12?
 #        ?-restore 1? ?-code N? ?-vc V? ?-dir build/pfd_gain? ?-tag NAME? ?-keep 0|1? ?-reuse 0|1?
 #        ?-band 0.5?
 #   -dts coarse: -20..20 ps every 1 ps; fine: -4..16 ps every 0.5 ps; both (default): their union
@@ -306,7 +307,7 @@ if {[info exists ::pfd_gain_test]} { return }
 
 # ---- the runs ----
 array set opt {-corner ss -cwire 0.15e-15 -dts both -step 0.5e-12 -reltol 1e-3 -hold 1 -nmeas 1
-               -lead 1 -chunk 12 -order up -restore 1 -code {} -vc {} -dir build/pfd_gain -tag {} -reuse 0 -keep 0 -band 0.5}
+               -warm 1 -chunk 12 -order up -restore 1 -code {} -vc {} -dir build/pfd_gain -tag {} -reuse 0 -keep 0 -band 0.5}
 set cmdline "tclsh benches/pfd_gain.tcl $argv"
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "error: unknown option $k"; exit 2 }
@@ -337,7 +338,7 @@ switch -- $opt(-order) {
 }
 set nmeas $opt(-nmeas)
 if {$nmeas < 1 || $nmeas > $opt(-hold)} { puts stderr "error: -nmeas must be 1..HOLD"; exit 2 }
-if {$opt(-lead) < 0 || $opt(-chunk) < 1} { puts stderr "error: -lead must be at least 0, -chunk at least 1"; exit 2 }
+if {$opt(-warm) < 0 || $opt(-chunk) < 1} { puts stderr "error: -warm must be at least 0, -chunk at least 1"; exit 2 }
 if {$opt(-reuse) && !$opt(-keep)} { puts stderr "error: -reuse 1 needs -keep 1 (the waveforms kept)"; exit 2 }
 
 proc subckt_of {cell} {
@@ -412,7 +413,7 @@ if {$icp <= 0} { puts stderr "error: no pump current at code $code"; exit 1 }
 puts [format "note: %s code %d at vc* %.4f V: Iup %.3f uA, Idn %.3f uA, Icp %.3f uA; both on %.2f nA, both off %.3f nA" \
           $c $code $vcs [expr {$iup * 1e6}] [expr {$idn * 1e6}] [expr {$icp * 1e6}] [expr {$i(both) * 1e9}] [expr {$i(off) * 1e9}]]
 
-# The points run in chunks: one transient a chunk of up to CHUNK points; its first LEAD cycles
+# The points run in chunks: one transient a chunk of up to CHUNK points; its first WARM cycles
 # at the first point's dt (not measured), then each point's dt held for HOLD cycles, of which the
 # last NMEAS are measured. fb's edges from a piecewise-linear source: the reference's pulse with
 # its rising edge dt later in each cycle.
@@ -426,10 +427,10 @@ proc pwl_of {t0s} {
     return "pwl(0 0 [join $l { }])"
 }
 proc chunk_deck {dtlist wave} {
-    global vdd tref t1 hold lead vcs opt
+    global vdd tref t1 hold warm vcs opt
     # the drivers' delay (about 50 ps) before the pfd's input
     set td [expr {$t1 - 50e-12}]
-    set seq [concat [lrepeat $lead [lindex $dtlist 0]] {*}[lmap x $dtlist { lrepeat $hold $x }]]
+    set seq [concat [lrepeat $warm [lindex $dtlist 0]] {*}[lmap x $dtlist { lrepeat $hold $x }]]
     set n [llength $seq]
     set tend [expr {$t1 - 1.05e-9 + $n * $tref + 20e-12}]
     set tr {}; set tf {}; set rst {}; set k 0
@@ -490,7 +491,7 @@ wrdata $wave $vecs
 set rows {}
 set cpu0 $bench::cpu_s
 set t_start [clock seconds]
-set hold $opt(-hold); set lead $opt(-lead); set chunk $opt(-chunk)
+set hold $opt(-hold); set warm $opt(-warm); set chunk $opt(-chunk)
 set all_cycles [open [file join $dir cycles.csv] w]
 puts $all_cycles "run,cycle,dt_ps,measured,q_fc,q_int_fc,dt_in_ps,up_w_ps,dn_w_ps,vc0_dev_uv"
 set nrun [expr {([llength $dts] + $chunk - 1) / $chunk}]
@@ -522,7 +523,7 @@ for {set i0 0} {$i0 < [llength $dts]} {incr i0 $per} {
         foreach ta [lrange $tb 0 end-1] { lappend tw [list $ta [expr {$ta + 1.5e-9}]] }
     }
     set cyc [pfdg::cycles $cols $tb $cvc $cn1 [expr {$vdd / 2.0}] $tw]
-    set k $lead
+    set k $warm
     foreach x $pts {
         set mine [lrange $cyc $k [expr {$k + $hold - 1}]]
         set meas [lrange $mine end-[expr {$nmeas - 1}] end]
