@@ -155,7 +155,7 @@
 #    was placed PHI0 ahead of fb's next edge, a table by corner (tt 17.9, ss -2.3, ff 4.5 ps) set from
 #    earlier runs' static errors, so the step pulled in followed every change of E (7.1, -3.5 and 6.6
 #    ps at tt, ss, ff in the CI run of 2026-12-22; 21.1 ps at tt with the wire doubled, where E moved
-#    to -2.81 ps: signoff/pending, loop_phi0_table). Why 6 ps: |model - transistors| over a step
+#    to -2.81 ps: the table taken out 2026-12-22). Why 6 ps: |model - transistors| over a step
 #    read 0.28 / 0.37 / 0.41 ps at tt / ss / ff in that CI run (step_err_pct 3.92 / 10.59 / 6.18 %
 #    of 7.1 / 3.5 / 6.6 ps), 0.71 ps at the most (tt, 31.6 % of a 2.3 ps step, the runs of
 #    2026-12-20 on d9dbb36): the step control's scatter (0.1 to 0.2 ps a cycle), which does not

@@ -132,15 +132,16 @@ pi_mc runs 4 of its 30 samples a corner in CI (30 cost 136 to 230 CPU minutes a 
 lane, `make pi-mc-sweep`: the datasheet and the table's "30 samples" column).
 
 The loop bench simulates the least its figures need. A band search of four open-loop runs of
-1.6 ns at VC_MID on the deck itself, a pair of open-loop runs of 3 ns about an estimate of vc* from
+1.6 ns on the deck itself (vc held by vc_pre at the corner's own preset, each band's whole count
+and the search as the logic runs it), a pair of open-loop runs of 3 ns about an estimate of vc* from
 the chosen band's trial (a second pair only where vc* falls more than 12 mV from its centre) find
 the control voltage at lock and carry the deck's state into the closed loop, which then runs,
-in one run, 24 reference cycles to settle (the fast complex pair's settling) and 40 cycles of
-locked window (about 128 ns). The step
-is PHI0 less the loop's static phase error. The vco bench runs each of the 16 bands once, four
-control voltages a run (benches/vco.tcl). The model bench runs two short open-loop points in each
-band it uses, one kicked transient for the ring's ISF, and DC, AC and noise analyses
-(benches/model.tcl). ring_mc runs each of its 30 samples for 1.16 ns (a second run where the
+first 8 reference cycles with no step to read its own static error, then from the same state, in
+one run, the step of 6 ps from that error, 24 reference cycles to settle (the fast complex pair's
+settling) and 40 cycles of locked window (about 144 ns of closed loop in all). The vco bench runs each of the 16 bands once, four
+control voltages a run (benches/vco.tcl). The model bench runs short open-loop points on a 1/30 V grid about the preset in
+each band the search as built uses (as far as it uses it), one kicked transient for the ring's
+ISF, and DC, AC and noise analyses (benches/model.tcl). ring_mc runs each of its 30 samples for 1.16 ns (a second run where the
 sample's frequency is more than 0.5 % off 4 GHz), pi_mc each sample for 42 ns (6 ns for pi_out's
 duty-cycle loop to settle, then one code a cycle, the first code of each segment held two, and the
 jump 0 -> 50), the monitor row's bench about 205 to 220 ns a corner over its units (the cost table).

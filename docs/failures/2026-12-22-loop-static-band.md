@@ -53,5 +53,10 @@ where the fit falls short: in the runs of 2026-12-22 on f457304 the step pulled 
 / 18.48 / 5.31 % and 5.91 / 10.02 / 7.08 %, met at every corner and load. At ss at 0.15 fF run 3a's
 own cycles rise past the fit (E0 2.96 ps, E 1.03 ps), so the step there was 3.85 ps and the figure
 18.48 %, 7.6 % under its limit. Not mended: E0's own error (a longer run 3a, 16 cycles, would halve
-it at 16 ns more of closed loop a corner), and E itself, 10 to 12 ps at tt and ss with the wire
-doubled (the pump's switching charge; the unity-gain buffer on its off-side nodes is not built).
+it at 16 ns more of closed loop a corner), and E itself: 10.35 ps at tt, the pfd and pump's own
+(alone their charge crosses zero at 12.17 ps: the switching charge of the off-side nodes, which
+diodes hold at about 0.29 and 0.40 V against vc; the unity-gain buffer that would hold them at vc
+is not built), and 12.10 ps at ss with the wire doubled, where the pfd and pump alone cross at
+2.36 ps and at 0.15 fF the loop rests at 1.03 ps against their 2.50: the rest of the loop's 9.7 ps
+there is not found (not a DC load on vc, which the wire would not change; fb's edge from div8
+through the doubled wire, slower than the bench's driver, is a candidate, not simulated).

@@ -27,6 +27,9 @@
   tuning and vc_pre's measured presets; rtl/guphi_ctrl.sv; docs/registers.md), and the model bench
   reads each band's local slope over the span the search as built leaves it in use, at the
   corner's own preset (model/search.py). `signoff sim signoff/guphi.toml model --corner C` by
-  hand on the tree of f457304 (2026-12-22 12:37-12:58 UTC): bw_min_mhz 6.536 / 6.645 / 6.800 MHz
+  hand on the band table of 31d26b7 (2026-12-22 13:37-13:46 UTC): bw_min_mhz 6.536 / 6.852 / 6.901 MHz
   at tt / ss / ff (before, on the local slope with one code a band: 6.913 / 5.849 / 7.230),
-  bw_max_mhz 13.298 / 13.169 / 13.305, peaking 1.664 / 1.646 / 1.621 dB: met at every corner.
+  bw_max_mhz 13.683 / 13.573 / 13.626, peaking 1.664 / 1.613 / 1.606 dB: met at every corner; with
+  the wire doubled (`--at cwire=3e-16`) 6.472 / 6.534 / 6.728, 13.269 / 13.004 / 13.350, 1.675 /
+  1.664 / 1.633 dB, met (the table from both loads: on the table of the specified load alone ss
+  read 3.497 MHz with the wire doubled, band 1 at code 2).
