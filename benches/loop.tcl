@@ -144,10 +144,11 @@
 #    2.72 ps and step_err_pct read 36.2 % (|model - transistors| about 1 ps, a third of the step);
 #    at tt E0 = 7.94, E = 10.21, 3.82 ps pulled in, 13.4 %. E0 is fitted to 8 cycles that cover a
 #    fifth to two fifths of the way, so it carries an error of its own: in the runs of 2026-12-22
-#    on f457304 (by hand) E0 / E read 7.94 / 10.35, 2.96 / 1.03, -1.36 / -2.11 ps at tt / ss / ff
-#    and -1.73 / -3.33, 8.98 / 12.10, 3.66 / 3.00 ps with the wire doubled, so the step pulled in
-#    8.44, 3.85, 6.85, 7.59, 9.25 and 5.40 ps against the 6 aimed at. The row model_step reads this
-#    side; the other is the trial of 99e4089 above (docs/failures/2026-12-22-loop-static-band.md).
+#    by hand (on f457304; ff with the wire doubled on 31d26b7) E0 / E read 7.94 / 10.35, 2.96 /
+#    1.03, -1.36 / -2.11 ps at tt / ss / ff and -1.73 / -3.33, 8.98 / 12.10, 2.92 / 2.28 ps with
+#    the wire doubled, so the step pulled in 8.44, 3.85, 6.85, 7.59, 9.25 and 5.39 ps against the 6
+#    aimed at. The row model_step reads this side; the other is the trial of 99e4089 above
+#    (docs/failures/2026-12-22-loop-static-band.md).
 #    3b. The step (loop_run): the reference's first edge placed so that the first cycle's phase error
 #    is E0 -+ STEP_AIM (measure::step_delay; fb's first edge falls where it fell in 3a, S0 from the
 #    estimate, as both start from one state), so that the step pulled in, step_ps less E, is

@@ -113,7 +113,7 @@ ripple at fref times Kvco as a check.
 
 Runs by hand (`signoff sim signoff/guphi.toml loop --corner C`, and with `--at cwire=3e-16` for
 the wire doubled; the tree of f457304, 2026-12-22 12:36-13:06 UTC, the six side by side with the
-flow; ff with the wire doubled again on the band table of 31d26b7, 13:37-14:05 UTC, where its band
+flow; ff with the wire doubled again on the band table of 31d26b7, 13:37-14:04 UTC, where its band
 and count take code 3 in place of 2; the other five's bands and counts take the same codes in that
 table, so their decks are the ones CI runs; 957 devices, 156.8 simulated ns a corner):
 
@@ -124,7 +124,7 @@ table, so their decks are the ones CI runs; 957 devices, 156.8 simulated ns a co
 | ff | 11, 66, 3 | 303.2 mV | 3.34 GHz/V | 20.28 uA | -1.36 / -2.11 | 6.85 ps | 13.4 (10.9) | -0.59 ps (-0.47) | -98.4 / -78.7 / -91.7 | 2.809 | 5.31 | 26.3 |
 | tt, 0.30 fF | 6, 66, 4 | 294.9 mV | 3.49 GHz/V | 18.84 uA | -1.73 / -3.33 | 7.59 ps | 3.48 (1.36) | 0.05 ps (0.46) | -75.6 / -76.2 / -91.3 | 2.076 | 5.91 | 21.9 |
 | ss, 0.30 fF | 3, 61, 5 | 360.3 mV | 3.15 GHz/V | 17.98 uA | 8.98 / 12.10 | 9.25 ps | 3.54 (0.80) | -0.68 ps (-1.04) | -81.6 / -78.1 / -103.0 | 1.584 | 10.02 | 15.2 |
-| ff, 0.30 fF | FF2X_ROW |
+| ff, 0.30 fF | 11, 65, 3 | 323.7 mV | 3.40 GHz/V | 20.27 uA | 2.92 / 2.28 | 5.39 ps | 1.90 (-7.87) | -0.11 ps (0.31) | -85.9 / -81.5 / -89.9 | 2.917 | 4.67 | 22.4 |
 
 At ss the window's drift (-1.82 ps, 16.8 ppm) is the step's tail, not a steady drift: the
 transistor trace overshoots E by 1.17 ps at the window's start (cycle 24) and comes down to -0.45
@@ -554,8 +554,8 @@ run again after CI), beside other simulations. 16 of the 18 ran to their end. Wh
   6.534 / 6.728 MHz, bw_max 13.269 / 13.004 / 13.350 MHz, peaking 1.675 / 1.664 / 1.633 dB, jitter
   1.328 / 1.727 / 1.228 ps, lock_us 2.526 / 2.920 / 2.184 at tt / ss / ff: met (on the table from
   the specified load alone, before, ss read bw_min 3.497 MHz and peaking 2.577 dB: band 1, used
-  there only, at code 2); the loop (the table above): freq_err_ppm 3.48 / 3.54 / FF2X_PPM,
-  step_err_pct 5.91 / 10.02 / FF2X_STEP %, spur at most -75.6 / -78.1 / FF2X_SPUR dBc: lock met at
+  there only, at code 2); the loop (the table above): freq_err_ppm 3.48 / 3.54 / 1.90,
+  step_err_pct 5.91 / 10.02 / 4.67 %, spur at most -75.6 / -78.1 / -81.5 dBc: lock met at
   every corner with the wire doubled. Before: tt 289 ppm from the table's step (41.0 ppm in the
   settled window), ss 195 ppm, ff 21.9 ppm, and no model figure at ss.
 

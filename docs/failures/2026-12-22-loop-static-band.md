@@ -48,9 +48,10 @@ code 4) the zero falls at 12.17 ps, also with no band.
 In the bench (benches/loop.tcl, run 3): the step run approaches E from the side from which the
 static-error run did (a step of -6 ps when that run rose to E0, +6 ps when it fell;
 measure::step_side), so E0's shortfall adds to the step instead of eating it, in the cases seen
-where the fit falls short: in the runs of 2026-12-22 on f457304 the step pulled in 8.44 / 3.85 /
-6.85 ps at tt / ss / ff and 7.59 / 9.25 / 5.40 ps with the wire doubled, and model_step read 4.64
-/ 18.48 / 5.31 % and 5.91 / 10.02 / 7.08 %, met at every corner and load. At ss at 0.15 fF run 3a's
+where the fit falls short: in the runs of 2026-12-22 on f457304 (ff with the wire doubled on the
+band table of 31d26b7) the step pulled in 8.44 / 3.85 /
+6.85 ps at tt / ss / ff and 7.59 / 9.25 / 5.39 ps with the wire doubled, and model_step read 4.64
+/ 18.48 / 5.31 % and 5.91 / 10.02 / 4.67 %, met at every corner and load. At ss at 0.15 fF run 3a's
 own cycles rise past the fit (E0 2.96 ps, E 1.03 ps), so the step there was 3.85 ps and the figure
 18.48 %, 7.6 % under its limit. Not mended: E0's own error (a longer run 3a, 16 cycles, would halve
 it at 16 ns more of closed loop a corner), and E itself: 10.35 ps at tt, the pfd and pump's own
