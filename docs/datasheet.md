@@ -323,7 +323,7 @@ fastest ring at ff over 8), mon_clk at 1.343 GHz (mon_ring at ff); the crossings
 set_max_delay -ignore_clock_latency with their hold checks dropped, as the RTL synchronises them;
 port budgets about the clock's mean arrival at the registers; vc_pre's load from the 84 gate fins it
 drives; mon_q's window from the transistors (mon_flop's hold latch: -max 158 ps after the rise, -min
-0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md, docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): the kit's cells whose own layout the deck marks are not used (every rising-edge flop, the flop with an asynchronous clear and set, DHL, the tie cells, ICG and the small scan flops), so every register is the falling-edge DFFLQNx1, on an inverted clock where the design's edge is the rising one (the band and pump-code registers on clk_ref's falling edge itself, whose clock pins the SDC's budgets refer to), the logic resets synchronously and makes its own constants; the flow bench fails if the synthesised or the routed netlist holds one of those cells. AND3x1, OR3x1, OAI21x1, AOI21x1, AOI211x1, AO211x2, AO31x2, DFFHQx4 and DFFLQx4 are not used either (markers at the router's pin landings, or of their own), a power grid of one-cut vias stopping at M5 with the rails' V1 cuts 1.08 um apart, a V1 spacing table in the flow's own copy of the technology LEF (27 nm between diagonal cuts, the deck's V1.S.4), one M4 track a cell row and every other M5 track, signals up to M5, pin access computed once, 55 % core utilisation and a placement density of 0.63. The run of 59e27d9 by hand (2026-12-22, `signoff sim signoff/guphi.toml flow`, from RTL, the logic with the sweep over codes): 7780 cells in the flow's synthesis, 960 flip-flops (none marked; 8641 cells routed), 974 um2 placed at 60 % utilisation; worst setup slack 9.18 ps (slow; 198.79 fast), worst hold slack 23.22 ps (fast; 35.81 slow); 0 detailed-route violations (eight passes); **0 DRC markers** (24 in the CI run of 9a31a10, all inside the kit's rising-edge flops, its asynchronous-clear flop and its tie cells; 4 at the top level in a run of 2026-12-22 before AO31x2 was left out); 71.7 CPU minutes (detailed route 35.3, the deck 29.2), against an aim of 20. Registering the code sweep's two longest paths (runs of 6ad43e9 and 9794c22) gave setup 100.41 ps but 66 markers of the deck in the core's top row, at a one-site filler between two port buffers, and was taken out again (docs/failures/2026-12-22-flow-clean-cells.md; signoff/pending, flow_top_row_filler, flow_setup_margin). The CI run of f41fca9 (2026-12-22) gave the same slacks, violations and markers to every digit (71.7 CPU minutes: detailed route 34.3, the deck 30.6; 47.0 minutes of wall).
+0). Settings against the kit's DRC deck (flow/flow.tcl, flow/pdn.tcl, flow/make_tracks.tcl; docs/failures/2026-12-20-flow-drc-markers.md, docs/failures/2026-12-21-flow-v1-diagonal-cuts.md): the kit's cells whose own layout the deck marks are not used (every rising-edge flop, the flop with an asynchronous clear and set, DHL, the tie cells, ICG and the small scan flops), so every register is the falling-edge DFFLQNx1, on an inverted clock where the design's edge is the rising one (the band and pump-code registers on clk_ref's falling edge itself, whose clock pins the SDC's budgets refer to), the logic resets synchronously and makes its own constants; the flow bench fails if the synthesised or the routed netlist holds one of those cells. AND3x1, OR3x1, OAI21x1, AOI21x1, AOI211x1, AO211x2, AO31x2, DFFHQx4 and DFFLQx4 are not used either (markers at the router's pin landings, or of their own), a power grid of one-cut vias stopping at M5 with the rails' V1 cuts 1.08 um apart, a V1 spacing table in the flow's own copy of the technology LEF (27 nm between diagonal cuts, the deck's V1.S.4), one M4 track a cell row and every other M5 track, signals up to M5, pin access computed once, 55 % core utilisation and a placement density of 0.63. The run of 59e27d9 by hand (2026-12-22, `signoff sim signoff/guphi.toml flow`, from RTL, the logic with the sweep over codes): 7780 cells in the flow's synthesis, 960 flip-flops (none marked; 8641 cells routed), 974 um2 placed at 60 % utilisation; worst setup slack 9.18 ps (slow; 198.79 fast), worst hold slack 23.22 ps (fast; 35.81 slow); 0 detailed-route violations (eight passes); **0 DRC markers** (24 in the CI run of 9a31a10, all inside the kit's rising-edge flops, its asynchronous-clear flop and its tie cells; 4 at the top level in a run of 2026-12-22 before AO31x2 was left out); 71.7 CPU minutes (detailed route 35.3, the deck 29.2), against an aim of 20. Registering the code sweep's two longest paths (runs of 6ad43e9 and 9794c22) gave setup 100.41 ps but 66 markers of the deck in the core's top row, at a one-site filler between two port buffers, and was taken out again (docs/failures/2026-12-22-flow-clean-cells.md; signoff/pending, flow_top_row_filler, flow_setup_margin). The CI run of f41fca9 (2026-12-22) gave the same slacks, violations and markers to every digit (71.7 CPU minutes: detailed route 34.3, the deck 30.6; 47.0 minutes of wall). On the logic with the pump code by count (the band table of 31d26b7) the flow from RTL by hand (2026-12-22 13:37-14:15 UTC) gave setup 13.03 ps (slow; 199.20 fast), hold 18.64 ps (fast; 28.79 slow), 0 route violations, 0 markers, 53.6 CPU minutes; with the clock tree to the flops (each domain's root inverter kept one, the hook of 74b68e4, taken out again) setup read -20.26 ps at slow, the leaves' spread 65.55 ps (docs/failures/2026-12-22-flow-clock-inverters.md; signoff/pending, flow_clock_inverters).
 docs/plots/flow_routed.png (tools/plot_flow.py, `make flow-plot`) shows the routed block: the die and core outlines, the rows, the cells by kind (flip-flops, the clock tree and the registers' clock inverters, hold, repair and port buffers, logic, taps, decaps, fillers), the M1/M2 rails and M5 stripes with their vias in an inset, and the signal ports by side; its title gives the die's size (44.64 um square) and the utilisation (59.9 %), its footer the run it is drawn from (the CI run of f41fca9).
 
 ## Mismatch (benches `ring_mc` and `pi_mc`, schematic)
