@@ -24,37 +24,37 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of f41fca9 (2026-12-22, .ci/run on a clean clone, 73.6 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending. 30 samples: the worst of pi_mc's figure over make pi-mc-sweep at tt, ss and ff on the lane of 90c7bf7 (2026-12-21; the lane's cells unchanged since).
+Made by `tools/results_table.tcl` from the CI run of 1ea04bf (2026-12-22, .ci/run on a clean clone, 68.9 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
-| row | figure | limit | worst | 30 samples | margin, 0.15 fF | margin, 0.30 fF | status |
-|---|---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 ppm | 0.2255 ppm (tt) | - | tt: 20.8 % | tt: **-189.3 %** missed | met |
-| lock | loop.freq_err_ppm | at most 100 ppm | 11.3 ppm (ss) | - | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
-| spur | loop.spur_dbc | at most -33 dBc | -74.66 dBc (ss) | - | tt: 127.3 % | tt: 131.4 % (tt only) | met |
-| power | loop.power_mw | at most 24 mW | 2.065 mW (tt) | - | tt: 91.6 % | tt: 91.6 % | met |
-| vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | - | ff: 12.8 % | ff: 13.8 % | met |
-| vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | - | ss: 35.8 % | ss: 27.2 % | met |
-| band_overlap | vco.overlap_pct | at least 20 % | 31.84 % (ss) | - | ss: 59.2 % | ss: 71.2 % | met |
-| jitter | model.jitter_ps | at most 5 ps | 1.743 ps (ss) | - | ss: 65.1 % | tt: 71.6 % (tt, ff only) | met |
-| jitter_stretch | model.jitter_ps | at most 3.5 ps (stretch) | 1.743 ps (ss) | - | ss: 50.2 % | tt: 59.4 % (tt, ff only) | met |
-| bw_low | model.bw_min_mhz | at least 6 MHz | 7.409 MHz (ff) | - | ff: 23.5 % | tt: 20.4 % (tt, ff only) | met |
-| bw_high | model.bw_max_mhz | at most 15 MHz | 13.25 MHz (ff) | - | ff: 11.6 % | ff: 13.5 % (tt, ff only) | met |
-| peaking | model.peaking_db | at most 2 dB | 1.533 dB (ff) | - | ff: 23.3 % | tt: 22.1 % (tt, ff only) | met |
-| lock_time | model.lock_us | at most 3 us (stretch) | 2.854 us (ss) | - | ss: **4.9 %** under 10 % | tt: 16.7 % (tt, ff only) | met |
-| model_step | loop.step_err_pct | at most 20 % | 10.59 % (ss) | - | ss: 65.0 % | tt: 90.3 % (tt only) | met |
-| pi_inl | pi_mc.inl_ps | at most 4 ps | 1.673 ps (ss) | 2.136 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
-| pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5253 LSB (ss) | 0.6983 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
-| pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | 30 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
-| spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | - | ss: 17.0 % | ss: 15.6 % | met |
-| ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | - | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
-| monitor | monitor.err_ps | at most 1.5 ps | 1.159 ps (ss) | - | ss: 72.3 % | ss: 21.0 % | met |
-| logic | logic.failures | at most 0 failures | 0 failures (tt) | - | tt: 0 failures | no value | met |
-| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.67 % (tt) | - | tt: 10.5 % | no value | met |
-| logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | - | tt: 0 outputs | no value | met |
-| flow_setup | flow.setup_slack_ps | at least 0 ps | 9.18 ps (tt) | - | no value | no value | met |
-| flow_hold | flow.hold_slack_ps | at least 0 ps | 23.22 ps (tt) | - | no value | no value | met |
-| flow_route | flow.route_violations | at most 0 violations | 0 violations (tt) | - | no value | no value | met |
-| flow_drc | flow.drc_violations | at most 0 violations | 0 violations (tt) | - | no value | no value | met |
+| row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
+|---|---|---|---|---|---|---|
+| lock_tt | loop.freq_err_ppm | at most 100 ppm | 0.7926 ppm (tt) | tt: 20.8 % | tt: **-189.3 %** missed | met |
+| lock | loop.freq_err_ppm | at most 100 ppm | 16.76 ppm (ss) | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
+| spur | loop.spur_dbc | at most -33 dBc | -72.76 dBc (tt) | tt: 127.3 % | tt: 131.4 % (tt only) | met |
+| power | loop.power_mw | at most 24 mW | 2.065 mW (tt) | tt: 91.6 % | tt: 91.6 % | met |
+| vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | ff: 12.8 % | ff: 13.8 % | met |
+| vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | ss: 35.8 % | ss: 27.2 % | met |
+| band_overlap | vco.overlap_pct | at least 20 % | 31.84 % (ss) | ss: 59.2 % | ss: 71.2 % | met |
+| jitter | model.jitter_ps | at most 5 ps | 1.737 ps (ss) | ss: 65.1 % | tt: 71.6 % (tt, ff only) | met |
+| jitter_stretch | model.jitter_ps | at most 3.5 ps (stretch) | 1.737 ps (ss) | ss: 50.2 % | tt: 59.4 % (tt, ff only) | met |
+| bw_low | model.bw_min_mhz | at least 6 MHz | 6.536 MHz (tt) | ff: 23.5 % | tt: 20.4 % (tt, ff only) | met |
+| bw_high | model.bw_max_mhz | at most 15 MHz | 13.68 MHz (tt) | ff: 11.6 % | ff: 13.5 % (tt, ff only) | met |
+| peaking | model.peaking_db | at most 2 dB | 1.664 dB (tt) | ff: 23.3 % | tt: 22.1 % (tt, ff only) | met |
+| lock_time | model.lock_us | at most 3 us (stretch) | 2.868 us (ss) | ss: **4.9 %** under 10 % | tt: 16.7 % (tt, ff only) | met |
+| model_step | loop.step_err_pct | at most 20 % | 18.48 % (ss) | ss: 65.0 % | tt: 90.3 % (tt only) | met |
+| pi_inl | pi_mc.inl_ps | at most 4 ps | 1.673 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
+| pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5253 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
+| pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
+| spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | ss: 17.0 % | ss: 15.6 % | met |
+| ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
+| monitor | monitor.err_ps | at most 1.5 ps | 1.159 ps (ss) | ss: 72.3 % | ss: 21.0 % | met |
+| logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
+| logic_coverage | logic.line_coverage_pct | at least 90 % | 99.68 % (tt) | tt: 10.5 % | no value | met |
+| logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
+| flow_setup | flow.setup_slack_ps | at least 0 ps | 13.03 ps (tt) | no value | no value | met |
+| flow_hold | flow.hold_slack_ps | at least 0 ps | 18.64 ps (tt) | no value | no value | met |
+| flow_route | flow.route_violations | at most 0 violations | 0 violations (tt) | no value | no value | met |
+| flow_drc | flow.drc_violations | at most 0 violations | 0 violations (tt) | no value | no value | met |
 <!-- results:end -->
 
 ## Cost of the benches
@@ -64,63 +64,64 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 71.7 |
-| logic | tt | - | - | 2.4 |
-| loop | tt | 957 | 140.8 | 25.0 |
-| loop | ss | 957 | 140.8 | 18.0 |
-| loop | ff | 957 | 140.8 | 29.5 |
-| model | tt | 645 | 28.4 | 1.9 |
-| model | ss | 645 | 28.3 | 1.8 |
-| model | ff | 645 | 30.2 | 2.4 |
-| monitor | tt | 1168 | 210.5 | 34.2 |
-| monitor | ss | 1168 | 219.1 | 34.0 |
-| monitor | ff | 1168 | 205.3 | 35.1 |
-| pi_mc | tt | 811 | 173.4 | 23.3 |
-| pi_mc | ss | 811 | 173.5 | 22.1 |
-| pi_mc | ff | 811 | 173.3 | 23.4 |
+| flow | tt | - | - | 57.4 |
+| logic | tt | - | - | 2.2 |
+| loop | tt | 957 | 156.8 | 22.3 |
+| loop | ss | 957 | 156.8 | 16.5 |
+| loop | ff | 957 | 156.8 | 26.2 |
+| model | tt | 645 | 46.1 | 2.8 |
+| model | ss | 645 | 52.6 | 3.1 |
+| model | ff | 645 | 53.8 | 4.4 |
+| monitor | tt | 1168 | 210.5 | 30.1 |
+| monitor | ss | 1168 | 219.1 | 29.8 |
+| monitor | ff | 1168 | 205.3 | 30.8 |
+| pi_mc | tt | 811 | 173.4 | 20.5 |
+| pi_mc | ss | 811 | 173.5 | 19.7 |
+| pi_mc | ff | 811 | 173.3 | 21.2 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 5.7 |
-| ring_mc | ss | 997 | 46.4 | 5.5 |
-| ring_mc | ff | 997 | 45.2 | 7.5 |
-| vco | tt | 645 | 70.2 | 5.7 |
-| vco | ss | 645 | 98.3 | 6.8 |
-| vco | ff | 645 | 53.6 | 6.2 |
-| all | | | | 362.2 |
+| ring_mc | tt | 997 | 45.2 | 5.0 |
+| ring_mc | ss | 997 | 46.4 | 4.8 |
+| ring_mc | ff | 997 | 45.2 | 6.6 |
+| vco | tt | 645 | 70.2 | 5.0 |
+| vco | ss | 645 | 98.3 | 5.9 |
+| vco | ff | 645 | 53.6 | 5.4 |
+| all | | | | 319.7 |
 <!-- cost:end -->
 
-That run took 4416 s (73.6 minutes) on 8 cores, 2026-12-22 05:33-06:47 UTC, nothing else on the
-machine: the tests (391 Tcl; the model's, plot_flow's and plot_lock's Python tests), then `signoff
-run -j 20` with its 21 jobs all started at once, the spec check 2821 s, then the five faults side by
-side, 1502 s, the longest of them m2_sliver's rerun of fill, the final report, the GDS and the kit's
-deck on the copied build (flow_drc 0 -> 1). The layout's fault took the place in the faults check
-of the flow's setup fault (mon_count_unpipelined, whose rerun of the flow from RTL is now `make
-fault-flow-setup`), so that the deck's rerun, about 25 minutes, replaces the flow's, about 42 on
-the logic as it stands: that is what was cut to keep CI under the 75 minutes aimed at. The benches
-of many decks side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl,
-bench::give_way), so that the single long runs, the loop's closed loop (one ngspice process a
-corner) and the flow, each take a core first: the loop took 25.2 / 18.2 / 29.7 minutes of wall at
-tt / ss / ff (25.0 / 18.0 / 29.5 CPU minutes; 140.8 simulated ns, the settled window of 24
-reference cycles, against 100.8) and the flow 47.0 (71.7 CPU minutes: detailed routing 34.3, the
-deck 30.6 on one thread; the logic with the sweep over codes, 7780 cells from synthesis against
-4868), while the niced jobs took the rest of the cores: monitor 46.5 to 46.8, pi_mc 38 to 39, vco
-36 to 39, ring_mc 25 to 31, model 20 to 25, logic 2.5, reset under 1 (each job's wall time from the
-run folder's file times). The flow and the monitor ran over the 45 minutes aimed at for one job, by
-2 minutes (the flow's deck and routing grew with the sweep over codes; signoff/pending, flow_cpu).
-Each bench's `minutes` in signoff/guphi.toml is at least twice its job's wall time in that run
-(flow 180, loop 180, pi_mc 180, monitor 180, vco 150, ring_mc 150, model 150, logic 60, reset 30).
-All benches at all corners took 362.2 CPU minutes (278.5 in the CI run of 00ff146: the flow 71.7
-against 26.0, the loop 72.5 against 45.9). The row monitor is read by the specification's bench,
-benches/monitor_spec.tcl, and meets at every corner (0.897 / 1.159 / 0.932 ps at tt / ss / ff, each
-from a spacing pair); its margins in the table, from docs/margins.md, are of the nominal bench that
-read the row before: the row's bench with the wire doubled, by hand on the tree of 53b2c2f, read
-0.970 / 1.380 / 0.854 ps, an 8 % margin at ss (signoff/pending, wire_doubled_margins). The lock
-rows' margins in the table (tt 20.8 %, -189.3 % with the wire doubled) are docs/margins.md's, of the
-window before it settled: in the settled window the loop reads 0.23 / 11.3 / 10.6 ppm, and 41.0 ppm
-at tt with the wire doubled (by hand, signoff/pending: loop_phi0_table). The flow's DRC markers went
-from 24 to 0: the logic uses none of the kit's cells whose own layout the deck marks (every register
-the falling-edge DFFLQNx1, synchronous resets, no tie cell; docs/failures/2026-12-22-flow-clean-
-cells.md); its worst setup slack fell from 105.4 to 9.18 ps at slow, on the sweep over codes' sum
-of the pairs' terms (signoff/pending, flow_setup_margin).
+That run took 4133 s (68.9 minutes) on 8 cores, 2026-12-22 14:16-15:25 UTC, nothing else on the
+machine: the tests (418 Tcl; the model's, the band search's, the band table's, plot_flow's and
+plot_lock's Python tests), then `signoff run -j 20` with its 21 jobs all started at once, the spec
+check 2502 s, then the five faults side by side, 1485 s, the longest of them m2_sliver's rerun of
+fill, the final report, the GDS and the kit's deck on the copied build (flow_drc 0 -> 1). The
+benches of many decks side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19
+(lib/bench.tcl, bench::give_way), so that the single long runs, the loop's closed loop (one ngspice
+process a corner) and the flow, each take a core first. Each job's wall time from the run folder's
+file times: flow 39.2, monitor 41.3 to 41.7, pi_mc 33.8 to 34.7, vco 31.9 to 34.6, model 25.3 to
+30.7, ring_mc 21.6 to 27.9, loop 22.5 / 16.7 / 26.4 at tt / ss / ff (22.3 / 16.5 / 26.2 CPU minutes;
+156.8 simulated ns, the static-error run of 8 cycles added to the settled window), logic 2.3, reset
+under 1 minute: every job under the 45 minutes aimed at. The flow took 57.4 CPU minutes (71.7 in
+the CI run of f41fca9). Each bench's `minutes` in signoff/guphi.toml is at least twice its job's
+wall time in that run (flow 180, loop 180, pi_mc 180, monitor 180, vco 150, ring_mc 150, model 150,
+logic 60, reset 30). All benches at all corners took 319.7 CPU minutes (362.2 in the CI run of
+f41fca9).
+
+The results table's margin columns are docs/margins.md's, of the runs of 2026-12-20 (commit
+8d85bce), not of this run: its 0.30 fF lock margin (-189.3 % at tt) is of the window before it
+settled and the preset step. On the present design, by hand with the wire doubled (2026-12-22,
+`signoff sim signoff/guphi.toml loop|model --corner C --at cwire=3e-16`): freq_err_ppm 3.48 / 3.54
+/ 1.90 ppm at tt / ss / ff (lock met at every corner), step_err_pct 5.91 / 10.02 / 4.67 %, the
+model's bw_min 6.472 / 6.534 / 6.728 MHz, bw_max 13.269 / 13.004 / 13.350 MHz, peaking 1.675 /
+1.664 / 1.633 dB, lock_us 2.526 / 2.920 / 2.184 (signoff/pending, wire_doubled_margins). The
+table has no "30 samples" column this time: the run folders of the 30-sample sweeps of 2026-12-21
+(make pi-mc-sweep) are not on this machine any more; their figures are in signoff/pending
+(pi_samples) and the datasheet. The bandwidth rows read the model on each band's local slope
+over the span the band search as built leaves it in use, with the pump code by band and count
+(rtl/band_table.svh from both wire loads): bw_min 6.536 / 6.852 / 6.901 MHz at tt / ss / ff
+(7.409 MHz at least in the run of f41fca9, on each band's secant, which hid 5.85 MHz at ss:
+docs/failures/2026-12-22-model-bw-low-ss.md). The row model_step reads the step from the deck's
+own static error (signoff/pending, loop_static_fit): 18.48 % at ss, 7.6 % of margin. The flow's
+worst setup slack is 13.03 ps at slow, on the code sweep's sum path (signoff/pending,
+flow_setup_margin), with the stock tree's inverter a flop (flow_clock_inverters).
 The loop's maximum steps (4, 5 and 3 ps at
 tt, ss, ff) are those at which its deck ran every run to its end: the Newton divergences that stop
 a run ("timestep too small", which signoff voids) come and go with the exact sequence of time
@@ -158,7 +159,9 @@ against the CI run of 8d85bce; the loop at ff was run again after CI (16:59-17:3
 run having been stopped by hand. 15 of the 18 gave figures that signoff takes; the loop at ss stopped in its band
 search (a trial window too short for a band at 2.4 GHz), the loop at ff met "timestep too small" at
 55.49 ns, which signoff voids, and the model at ss stopped at its ISF check (signoff/pending:
-wire_doubled_margins, loop_band_trial_window).
+wire_doubled_margins). The loop and the model were run again with the wire doubled on the present
+design by hand on 2026-12-22 (above), not through make margins, so docs/margins.md does not show
+them: each ran to its end at every corner.
 
 ## Use
 
