@@ -97,27 +97,25 @@
 package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib bench.tcl]
+source [file join $root lib measure.tcl]
 
 namespace eval pfdg {}
 
 # ---- measurement procs (tests/pfd_gain.test) ----
 
-# read wrdata output (wr_singlescale, wr_vecnames): a dict column-name -> list; every row numeric
+# read wrdata output (wr_singlescale, wr_vecnames): a dict column-name -> list, the columns read
+# by measure::read_wrdata (which fails on a missing or garbled file, a ragged row, a non-number,
+# fewer than two rows), named by the file's header line
 proc pfdg::read_wave {path} {
-    if {![file readable $path]} { error "pfdg: no wave file $path" }
-    set f [open $path r]; set lines [split [string trim [read $f]] \n]; close $f
-    if {[llength $lines] < 3} { error "pfdg: $path has too few rows" }
-    set names [lindex $lines 0]
-    set cols [dict create]
-    foreach n $names { dict set cols $n {} }
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} { error "pfdg: $path: a row of [llength $line] values, not [llength $names]" }
-        foreach n $names x $line {
-            if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x]} { error "pfdg: $path: not a number: $x" }
-            dict lappend cols $n $x
-        }
+    set cols [measure::read_wrdata $path]
+    set f [open $path r]; gets $f head; close $f
+    set names [regexp -all -inline {\S+} $head]
+    if {[llength $names] != [llength $cols]} {
+        error "pfdg: $path: [llength $names] names in the header, [llength $cols] columns"
     }
-    return $cols
+    set out [dict create]
+    foreach n $names c $cols { dict set out $n $c }
+    return $out
 }
 
 # index i of the last time point with ts(i) <= t (ts increasing); t outside the wave is an error

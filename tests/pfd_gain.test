@@ -101,7 +101,7 @@ test pfdg-read-1 {read_wave: a wrdata file read back; a non-number or a short ro
     set h [open $f w]; puts $h " time v(vc)\n 0.0 0.3\n 1e-12 nan\n 2e-12 0.3002"; close $h
     lappend r [catch {pfdg::read_wave $f} m] [string match {*not a number*} $m]
     set h [open $f w]; puts $h " time v(vc)\n 0.0 0.3\n 1e-12\n 2e-12 0.3002"; close $h
-    lappend r [catch {pfdg::read_wave $f} m] [string match {*a row of 1 values*} $m]
+    lappend r [catch {pfdg::read_wave $f} m] [string match {*ragged*} $m]
 } -cleanup { file delete $f } -result {{0.3 0.3001 0.3002} 1 1 1 1}
 
 test pfdg-slopes-1 {central differences inside, one-sided at the ends; x not increasing is an error} -body {
