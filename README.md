@@ -24,7 +24,7 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of 1ea04bf (2026-12-22, .ci/run on a clean clone, 68.9 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
+Made by `tools/results_table.tcl` from the CI run of 8ecfaed (2026-12-22, .ci/run on a clean clone, 81.5 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
 | row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|
@@ -64,46 +64,49 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 57.4 |
-| logic | tt | - | - | 2.2 |
-| loop | tt | 957 | 156.8 | 22.3 |
-| loop | ss | 957 | 156.8 | 16.5 |
-| loop | ff | 957 | 156.8 | 26.2 |
-| model | tt | 645 | 46.1 | 2.8 |
-| model | ss | 645 | 52.6 | 3.1 |
-| model | ff | 645 | 53.8 | 4.4 |
-| monitor | tt | 1168 | 210.5 | 30.1 |
-| monitor | ss | 1168 | 219.1 | 29.8 |
-| monitor | ff | 1168 | 205.3 | 30.8 |
-| pi_mc | tt | 811 | 173.4 | 20.5 |
-| pi_mc | ss | 811 | 173.5 | 19.7 |
-| pi_mc | ff | 811 | 173.3 | 21.2 |
+| flow | tt | - | - | 65.0 |
+| logic | tt | - | - | 2.3 |
+| loop | tt | 957 | 156.8 | 27.3 |
+| loop | ss | 957 | 156.8 | 19.0 |
+| loop | ff | 957 | 156.8 | 33.1 |
+| model | tt | 645 | 46.1 | 3.3 |
+| model | ss | 645 | 52.6 | 3.6 |
+| model | ff | 645 | 53.8 | 5.1 |
+| monitor | tt | 1168 | 210.5 | 35.5 |
+| monitor | ss | 1168 | 219.1 | 35.4 |
+| monitor | ff | 1168 | 205.3 | 36.4 |
+| pi_mc | tt | 811 | 173.4 | 24.0 |
+| pi_mc | ss | 811 | 173.5 | 23.0 |
+| pi_mc | ff | 811 | 173.3 | 24.2 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 5.0 |
-| ring_mc | ss | 997 | 46.4 | 4.8 |
-| ring_mc | ff | 997 | 45.2 | 6.6 |
-| vco | tt | 645 | 70.2 | 5.0 |
-| vco | ss | 645 | 98.3 | 5.9 |
-| vco | ff | 645 | 53.6 | 5.4 |
-| all | | | | 319.7 |
+| ring_mc | tt | 997 | 45.2 | 5.9 |
+| ring_mc | ss | 997 | 46.4 | 5.6 |
+| ring_mc | ff | 997 | 45.2 | 7.7 |
+| vco | tt | 645 | 70.2 | 5.9 |
+| vco | ss | 645 | 98.3 | 6.9 |
+| vco | ff | 645 | 53.6 | 6.3 |
+| all | | | | 375.6 |
 <!-- cost:end -->
 
-That run took 4133 s (68.9 minutes) on 8 cores, 2026-12-22 14:16-15:25 UTC, nothing else on the
+That run took 4887 s (81.5 minutes) on 8 cores, 2026-12-22 15:29-16:51 UTC, nothing else on the
 machine: the tests (418 Tcl; the model's, the band search's, the band table's, plot_flow's and
 plot_lock's Python tests), then `signoff run -j 20` with its 21 jobs all started at once, the spec
-check 2502 s, then the five faults side by side, 1485 s, the longest of them m2_sliver's rerun of
-fill, the final report, the GDS and the kit's deck on the copied build (flow_drc 0 -> 1). The
-benches of many decks side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19
-(lib/bench.tcl, bench::give_way), so that the single long runs, the loop's closed loop (one ngspice
-process a corner) and the flow, each take a core first. Each job's wall time from the run folder's
-file times: flow 39.2, monitor 41.3 to 41.7, pi_mc 33.8 to 34.7, vco 31.9 to 34.6, model 25.3 to
-30.7, ring_mc 21.6 to 27.9, loop 22.5 / 16.7 / 26.4 at tt / ss / ff (22.3 / 16.5 / 26.2 CPU minutes;
-156.8 simulated ns, the static-error run of 8 cycles added to the settled window), logic 2.3, reset
-under 1 minute: every job under the 45 minutes aimed at. The flow took 57.4 CPU minutes (71.7 in
-the CI run of f41fca9). Each bench's `minutes` in signoff/guphi.toml is at least twice its job's
-wall time in that run (flow 180, loop 180, pi_mc 180, monitor 180, vco 150, ring_mc 150, model 150,
-logic 60, reset 30). All benches at all corners took 319.7 CPU minutes (362.2 in the CI run of
-f41fca9).
+check 2947 s, then the five faults side by side, 1798 s, the longest of them m2_sliver's rerun of
+fill, the final report, the GDS and the kit's deck on the copied build (flow_drc 0 -> 1). It ran
+over the 75 minutes aimed at (signoff/pending, ci_job_wall): the same tree less one bench's wave
+reader (the CI run of 1ea04bf, 14:16-15:25 UTC) took 4133 s, the spec check 2502 s and the faults
+1485 s, with every bench's CPU time 15 to 20 % less (319.7 CPU minutes in all against 375.6 here),
+so the machine itself ran slower in this run. The benches of many decks side by side (pi_mc,
+monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl, bench::give_way), so that the single
+long runs, the loop's closed loop (one ngspice process a corner) and the flow, each take a core
+first. Each job's wall time from the run folder's file times: flow 44.8, monitor 48.5 to 49.1,
+pi_mc 39.9 to 40.8, vco 38.0 to 40.9, model 29.2 to 36.6, ring_mc 25.7 to 32.8, loop 27.5 / 19.3 /
+33.3 at tt / ss / ff (27.3 / 19.0 / 33.1 CPU minutes; 156.8 simulated ns, the static-error run of
+8 cycles added to the settled window), logic 2.3, reset under 1 minute: the monitor's three jobs
+ran over the 45 minutes aimed at for one (41.3 to 41.7 in the run of 1ea04bf). The flow took 65.0
+CPU minutes. Each bench's `minutes` in signoff/guphi.toml is at least twice its job's wall time in
+that run (flow 180, loop 180, pi_mc 180, monitor 180, vco 150, ring_mc 150, model 150, logic 60,
+reset 30).
 
 The results table's margin columns are docs/margins.md's, of the runs of 2026-12-20 (commit
 8d85bce), not of this run: its 0.30 fF lock margin (-189.3 % at tt) is of the window before it
