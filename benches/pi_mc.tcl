@@ -183,6 +183,8 @@ namespace eval pi_mc {
     variable srcslope 17e9
     # the least high pulse of out, as a share of the period
     variable minhigh 0.4
+    # the settle before the first window (s)
+    variable tsettle 6e-9
 }
 
 # The shape factor a of the phase sources vdd/2 (1 + tanh(a sin(w t)) / tanh(a)): the one whose
@@ -198,13 +200,15 @@ proc pi_mc::src_a {vdd T} {
 # garbled or out-of-range input.
 
 # A list of codes (integers 0..127) -> the unwrapped codes u: u0 = c0, and each next code counted
-# forward from the one before, u(k) = u(k-1) + ((c(k) - c(k-1)) mod 128): the interpolator's phase
-# only moves forward, so 127 -> 0 is one step of +1 (to 128), not -127.
+# from the one before the short way round the 128 codes, u(k) = u(k-1) + d, d = c(k) - c(k-1)
+# taken into -63..64: the interpolator's phase moves by d LSB, so 127 -> 0 is one step of +1 (to
+# 128) and 0 -> 127 one of -1; a step of exactly 64 LSB (half a period either way) counts +64.
 proc pi_mc::unwrap_codes {codes} {
     variable ncode
     if {[catch {llength $codes} n] || $n < 2} { error "pi_mc::unwrap_codes: at least two codes needed, got \"$codes\"" }
     set out {}
     set prev {}
+    set half [expr {$ncode / 2}]
     foreach c $codes {
         if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} {
             error "pi_mc::unwrap_codes: not a code 0..[expr {$ncode - 1}]: \"$c\""
@@ -212,7 +216,9 @@ proc pi_mc::unwrap_codes {codes} {
         if {$prev eq {}} {
             set u $c
         } else {
-            set u [expr {$u + ($c - $prev) % $ncode}]
+            set d [expr {($c - $prev) % $ncode}]
+            if {$d > $half} { set d [expr {$d - $ncode}] }
+            set u [expr {$u + $d}]
         }
         lappend out $u
         set prev $c
@@ -227,7 +233,8 @@ proc pi_mc::unwrap_codes {codes} {
 # residual r(k) = phase(k) - u(k) T/128, unwrapped so that r(k) - r(k-1) lies within +-T/2;
 # INL(k) = r(k) - offset, the offset (max + min)/2 of r over the INL windows: the minimax offset;
 # DNL(k) = (r(k+1) - r(k)) / (T/128 (u(k+1) - u(k))), the step from window k to k+1 less its ideal,
-# in LSB of its ideal size; dnl = largest |DNL(k)|, inl = largest |INL(k)| = (max - min)/2.
+# in LSB of its ideal size (a step down, u(k+1) < u(k), reads positive when it is larger than its
+# ideal, as a step up does); dnl = largest |DNL(k)|, inl = largest |INL(k)| = (max - min)/2.
 # Returns a dict: inl (s), dnl (LSB), offset (s), res (s, the unwrapped residuals), inls (s, the
 # INL of every window), dnls (LSB, one a step), inl_at, dnl_at (the window of the largest; for
 # dnl_at, the window the step starts from).
@@ -246,7 +253,7 @@ proc pi_mc::linearity {T units phases {ninl {}}} {
     foreach u $units p $phases {
         if {![string is integer -strict $u]} { error "pi_mc::linearity: unit is not an integer: \"$u\"" }
         if {![string is double -strict $p] || $p != $p || abs($p) > 1e-3} { error "pi_mc::linearity: phase is not a number of s: \"$p\"" }
-        if {$pu ne {} && $u <= $pu} { error "pi_mc::linearity: the units do not increase ($pu then $u)" }
+        if {$pu ne {} && $u == $pu} { error "pi_mc::linearity: two windows in a row at the same unit $u" }
         set r [expr {fmod($p, $T) - $u * $lsb}]
         if {$prev ne {}} { set r [expr {$r - $T * round(($r - $prev) / $T)}] }
         lappend res $r
@@ -318,11 +325,12 @@ proc pi_mc::nearest_edges {edges want tol what} {
     return $out
 }
 
-# The bench's windows for a list of codes: each code whose value is the first of a segment
-# (c mod 16 = 0) is held two windows, every other code one. Returns a dict: wcodes, the code of
-# each window; static, for each input code the window that the rows read (the second of a held
-# code, else its one window); step, for each input code its first window (the code stepped once a
-# cycle from the code before).
+# The bench's windows for a list of codes: each code on either side of a segment boundary (c mod 16
+# = 0 or 15: the first and the last of a segment) is held two windows, every other code one, so
+# that each boundary is read between two held codes, whichever way it is crossed. Returns a dict:
+# wcodes, the code of each window; static, for each input code the window that the rows read (the
+# second of a held code, else its one window); step, for each input code its first window (the
+# code stepped once a cycle from the code before).
 proc pi_mc::schedule {codes} {
     variable ncode
     if {[catch {llength $codes} n] || $n < 2} { error "pi_mc::schedule: at least two codes needed, got \"$codes\"" }
@@ -331,17 +339,57 @@ proc pi_mc::schedule {codes} {
         if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc::schedule: not a code 0..[expr {$ncode - 1}]: \"$c\"" }
         lappend sp [llength $wc]
         lappend wc $c
-        if {$c % 16 == 0} { lappend wc $c }
+        if {$c % 16 == 0 || $c % 16 == 15} { lappend wc $c }
         lappend st [expr {[llength $wc] - 1}]
     }
     return [dict create wcodes $wc static $st step $sp]
 }
 
+# The codes both ways: 0, 1, ..., 127, 0 up (one LSB a step, 127 -> 0 included), then 127, 126,
+# ..., 1, 0 down (0 -> 127 included), the 0 between them shared. Returns {codes parts}: parts, one
+# {first last ninl dir} a direction, first and last the indices of its codes in the list (the
+# direction's linearity takes codes first..last; its INL the first ninl of them, the repeat of its
+# first code counting in the DNL only).
+proc pi_mc::both_ways {} {
+    variable ncode
+    set codes {}
+    for {set c 0} {$c < $ncode} {incr c} { lappend codes $c }
+    lappend codes 0
+    for {set c [expr {$ncode - 1}]} {$c >= 0} {incr c -1} { lappend codes $c }
+    return [list $codes [list [list 0 $ncode $ncode up] [list $ncode [expr {2 * $ncode}] $ncode down]]]
+}
+
+# The codes at the logic's own pace after the two ramps (which end at code 0): {code count} pairs,
+# one code a reference cycle (8 lane periods: guphi_ctrl steps a lane's code once a cycle of
+# clk_ref, a divide-by-8 of the ring), down across the wrap boundary and back up: 127 for 8
+# windows, then 0 for 8.
+proc pi_mc::slew_tail {} { return {127 8 0 8} }
+
+# The worse of the directions of one sample. rows: a list of {dir inl dnl}. Returns a dict inl,
+# inl_dir, dnl, dnl_dir (the largest of each and the direction it came from; on a tie, the first).
+proc pi_mc::worse_dir {rows} {
+    if {[catch {llength $rows} n] || $n < 1} { error "pi_mc::worse_dir: no directions" }
+    set best {}
+    foreach r $rows {
+        if {[llength $r] != 3} { error "pi_mc::worse_dir: a row is not {dir inl dnl}: \"$r\"" }
+        lassign $r dr i d
+        foreach x [list $i $d] {
+            if {![string is double -strict $x] || $x != $x || $x < 0} { error "pi_mc::worse_dir: $dr: not a figure: \"$x\"" }
+        }
+        if {$best eq {}} { set best [dict create inl $i inl_dir $dr dnl $d dnl_dir $dr]; continue }
+        if {$i > [dict get $best inl]} { dict set best inl $i; dict set best inl_dir $dr }
+        if {$d > [dict get $best dnl]} { dict set best dnl $d; dict set best dnl_dir $dr }
+    }
+    return $best
+}
+
 # The check of every window. rises, falls: out's rising and falling crossings (s, increasing);
 # centres: where each window's rising edge is expected (s); T: the period; minhigh: the least high
-# pulse (s). Window k spans centre(k) +- T/2: it must hold exactly one rising edge, and the high
-# pulse that it starts (up to the next falling edge) must last at least minhigh. Returns a list of
-# {rise high} a window; an error "pi_mc::windows: window K: ..." names the first window that fails.
+# and low pulse (s). Window k spans centre(k) +- T/2: it must hold exactly one rising edge, the high
+# pulse that it starts (up to the next falling edge) must last at least minhigh, and so must the
+# low pulse that ends at it (from the falling edge before; the first window's low pulse is not
+# read when out has not fallen before it). Returns a list of {rise high low} a window (low empty
+# where it is not read); an error "pi_mc::windows: window K: ..." names the first window that fails.
 proc pi_mc::windows {rises falls centres T minhigh} {
     foreach {nm l} [list rises $rises falls $falls centres $centres] {
         if {[catch {llength $l} n]} { error "pi_mc::windows: $nm is not a list" }
@@ -360,13 +408,26 @@ proc pi_mc::windows {rises falls centres T minhigh} {
         }
         set r [lindex $in 0]
         set f {}
-        foreach x $falls { if {$x > $r} { set f $x; break } }
+        set fb {}
+        foreach x $falls {
+            if {$x < $r} { set fb $x; continue }
+            if {$x > $r} { set f $x; break }
+        }
         if {$f eq {}} { error [format "pi_mc::windows: window %d: no falling edge of out after its rise at %.4f ns" $k [expr {$r * 1e9}]] }
         set h [expr {$f - $r}]
         if {$h < $minhigh} {
             error [format "pi_mc::windows: window %d: high pulse %.1f ps, less than %.1f ps" $k [expr {$h * 1e12}] [expr {$minhigh * 1e12}]]
         }
-        lappend out [list $r $h]
+        set lo {}
+        if {$fb ne {}} {
+            set lo [expr {$r - $fb}]
+            if {$lo < $minhigh} {
+                error [format "pi_mc::windows: window %d: low pulse %.1f ps before its rise, less than %.1f ps" $k [expr {$lo * 1e12}] [expr {$minhigh * 1e12}]]
+            }
+        } elseif {$k > 0} {
+            error [format "pi_mc::windows: window %d: no falling edge of out before its rise at %.4f ns" $k [expr {$r * 1e9}]]
+        }
+        lappend out [list $r $h $lo]
         incr k
     }
     return $out
@@ -598,7 +659,6 @@ proc pi_mc::main {cfg} {
     variable ncode
     variable minhigh
     variable seed_base
-    variable delta
     variable sub
     dict with cfg {}
     set dir     [bench::env SIGNOFF_DIR]
@@ -667,17 +727,29 @@ proc pi_mc::main {cfg} {
     puts [format "note: out rises %.2f ps after ph0's rising edge at code 0 (nominal), through the chain from ph0's %s edge (stages %s ps); ph0 %.2f ps after its source's edge; %d transistors" \
               [expr {$lat * 1e12}] $from [join [lmap x $stages {format %.1f [expr {$x * 1e12}]}] { + }] [expr {$dph * 1e12}] $ndev]
 
-    # 2. the windows: the first code of each segment held two windows (schedule); window k's output
-    # edge is expected, from the nominal latency, at te(k) = tsettle + k T + dph + lat + u(k) T/128;
-    # the code of window k+1 starts delta after te(k) (delta < 0: before it; the lane's latches take
-    # it at their next pulse). These times come from the ideal phase sources
-    # and the nominal run only: they do not move with a sample's mismatch.
+    # 2. the windows: the codes either side of a segment boundary held two windows (schedule); window
+    # k's output edge is expected, from the nominal latency, at te(k) = tsettle + k T + dph + lat +
+    # u(k) T/128; the code of window k+1 starts delta after te(k) (delta < 0: before it; the lane's
+    # latches take it at their next pulse). These times come from the ideal phase sources and the
+    # nominal run only: they do not move with a sample's mismatch.
     set sch [schedule $codes]
     set wcodes [dict get $sch wcodes]
-    # then the jump: its codes' windows after the schedule's last (0 -> 50 by default: the code
-    # moves 50 steps in one window, as a register write can), checked like every window (one
-    # rising edge, a high pulse of at least 0.4 T) and outside the linearity sets
     set nsched [llength $wcodes]
+    # then the codes at the logic's own pace (slew: {code count} pairs, each code held count
+    # windows, as guphi_ctrl moves a lane's code one step a reference cycle toward a written one):
+    # checked like every window, and read as DNL from the last window of each (slew_at), the first
+    # of them the schedule's last static window
+    set slew_at [list [lindex [dict get $sch static] end]]
+    foreach {c n} $slew {
+        if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc: not a slew code 0..[expr {$ncode - 1}]: \"$c\"" }
+        if {![string is integer -strict $n] || $n < 1} { error "pi_mc: not a slew count: \"$n\"" }
+        lappend wcodes {*}[lrepeat $n $c]
+        lappend slew_at [expr {[llength $wcodes] - 1}]
+    }
+    # then the raw jumps (a design aid: the lane's own answer to a code moved many steps in one
+    # window, which the logic never drives; none under signoff), checked like every window and
+    # outside the linearity; jump_high_ps, jump_low_ps their least pulses
+    set njump [llength $wcodes]
     foreach c $jump {
         if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc: not a jump code 0..[expr {$ncode - 1}]: \"$c\"" }
         lappend wcodes $c
@@ -775,10 +847,13 @@ proc pi_mc::main {cfg} {
     set fails {}
     set hmin {}
     set jhmin {}
+    set jlmin {}
+    set lmin {}
+    set slmax {}
     set lats {}
+    set dirrows {}
     set st [dict get $sch static]; set sp [dict get $sch step]
     set scodes [lmap i $st {lindex $wcodes $i}]
-    set sunits [unwrap_codes $scodes]
     foreach smp $samples name $names {
         lassign [read_run $dir $name $tstop pi_mc "sample $smp"] text cpu
         set sim_s [expr {$sim_s + $tstop}]
@@ -810,10 +885,13 @@ proc pi_mc::main {cfg} {
         unset -nocomplain ce
         lappend lats $lat_s
         set oe [lmap x $wr {lindex $x 0}]
-        foreach x $wr { set h [lindex $x 1]; if {$hmin eq {} || $h < $hmin} { set hmin $h } }
-        if {[llength $jump]} {
-            set h [lindex $wr $nsched 1]
-            if {$jhmin eq {} || $h < $jhmin} { set jhmin $h }
+        foreach x $wr {
+            set h [lindex $x 1]; if {$hmin eq {} || $h < $hmin} { set hmin $h }
+            set l [lindex $x 2]; if {$l ne {} && ($lmin eq {} || $l < $lmin)} { set lmin $l }
+        }
+        foreach x [lrange $wr $njump end] {
+            set h [lindex $x 1]; if {$jhmin eq {} || $h < $jhmin} { set jhmin $h }
+            set l [lindex $x 2]; if {$l ne {} && ($jlmin eq {} || $l < $jlmin)} { set jlmin $l }
         }
         set ph {}
         foreach o $oe p $pe w $te {
@@ -821,23 +899,50 @@ proc pi_mc::main {cfg} {
             if {abs($o - $w) > $lagmax} { set lagmax [expr {abs($o - $w)}] }
             if {$late eq {} || $o - $w > $late} { set late [expr {$o - $w}] }
         }
-        # static: the held windows; step: each code's first window, stepped once a cycle
-        set r [linearity $T $sunits [lmap i $st {lindex $ph $i}] $ninl]
-        set q [linearity $T $sunits [lmap i $sp {lindex $ph $i}] $ninl]
-        dict set figs $smp $r
-        dict set sfigs $smp $q
-        lappend rows [list $smp [dict get $r inl] [dict get $r dnl]]
-        lappend srows [list $smp [dict get $q inl] [dict get $q dnl]]
+        # each direction on its own (parts: {first last ninl dir}): static, the held windows; step,
+        # each code's first window, stepped once a cycle; the sample's figures the worse direction's
+        set dr {}; set dq {}
+        set pr {}
+        foreach pt $parts {
+            lassign $pt i0 i1 nin dn
+            set pc [lrange $scodes $i0 $i1]
+            set pu [unwrap_codes $pc]
+            set sti [lrange $st $i0 $i1]; set spi [lrange $sp $i0 $i1]
+            set r [linearity $T $pu [lmap i $sti {lindex $ph $i}] $nin]
+            set q [linearity $T $pu [lmap i $spi {lindex $ph $i}] $nin]
+            lappend dr [list $dn [dict get $r inl] [dict get $r dnl]]
+            lappend dq [list $dn [dict get $q inl] [dict get $q dnl]]
+            lappend dirrows [list $smp $dn [dict get $r inl] [dict get $r dnl] [dict get $q inl] [dict get $q dnl]]
+            dict set figs $smp $dn $r
+            dict set sfigs $smp $dn $q
+            set sfx [expr {[llength $parts] > 1 ? ".$dn" : ""}]
+            write_csv [file join $dir $name$sfx.csv] $pc [lmap i $sti {lindex $ph $i}] $r
+            write_csv [file join $dir $name$sfx.step.csv] $pc [lmap i $spi {lindex $ph $i}] $q
+            append pr [format " %s: static inl_ps = %.3f at code %d, dnl_lsb = %.3f from code %d; once a cycle inl_ps = %.3f, dnl_lsb = %.3f from code %d;" \
+                           $dn [expr {[dict get $r inl] * 1e12}] [lindex $pc [dict get $r inl_at]] [dict get $r dnl] \
+                           [lindex $pc [dict get $r dnl_at]] [expr {[dict get $q inl] * 1e12}] [dict get $q dnl] [lindex $pc [dict get $q dnl_at]]]
+        }
+        set wd [worse_dir $dr]
+        set wq [worse_dir $dq]
+        dict set figs $smp worse $wd
+        dict set sfigs $smp worse $wq
+        lappend rows [list $smp [dict get $wd inl] [dict get $wd dnl]]
+        lappend srows [list $smp [dict get $wq inl] [dict get $wq dnl]]
+        # the steps at the logic's own pace (slew_at): the largest |DNL| of them
+        if {[llength $slew_at] > 1} {
+            set su [unwrap_codes [lmap i $slew_at {lindex $wcodes $i}]]
+            set z [linearity $T $su [lmap i $slew_at {lindex $ph $i}] 2]
+            if {$slmax eq {} || [dict get $z dnl] > $slmax} { set slmax [dict get $z dnl] }
+        }
         set vv [lrepeat [llength $tv] $vdd]
         set pmw [expr {1e3 * [measure::mean_power $tv $vv $iv [lindex $tph 0] [lindex $te end]]}]
         lappend pw $pmw
-        write_csv [file join $dir $name.csv] $scodes [lmap i $st {lindex $ph $i}] $r
-        write_csv [file join $dir $name.step.csv] $scodes [lmap i $sp {lindex $ph $i}] $q
-        puts [format "sample %d (seed %d): static inl_ps = %.3f at code %d, dnl_lsb = %.3f from code %d; once a cycle inl_ps = %.3f, dnl_lsb = %.3f from code %d; latency %.2f ps, least high pulse %.1f ps, lane power %.3f mW, %.1f CPU s" \
-                  $smp $seed [expr {[dict get $r inl] * 1e12}] [lindex $scodes [dict get $r inl_at]] \
-                  [dict get $r dnl] [lindex $scodes [dict get $r dnl_at]] [expr {[dict get $q inl] * 1e12}] \
-                  [dict get $q dnl] [lindex $scodes [dict get $q dnl_at]] [expr {$lat_s * 1e12}] \
-                  [expr {[tcl::mathfunc::min {*}[lmap x $wr {lindex $x 1}]] * 1e12}] $pmw $cpu]
+        set lows [lmap x $wr {lindex $x 2}]
+        set lows [lsearch -all -inline -not -exact $lows {}]
+        puts [format "sample %d (seed %d):%s worse: inl_ps = %.3f (%s), dnl_lsb = %.3f (%s); latency %.2f ps, least high pulse %.1f ps, least low pulse %.1f ps, lane power %.3f mW, %.1f CPU s" \
+                  $smp $seed $pr [expr {[dict get $wd inl] * 1e12}] [dict get $wd inl_dir] [dict get $wd dnl] [dict get $wd dnl_dir] \
+                  [expr {$lat_s * 1e12}] [expr {[tcl::mathfunc::min {*}[lmap x $wr {lindex $x 1}]] * 1e12}] \
+                  [expr {[tcl::mathfunc::min {*}$lows] * 1e12}] $pmw $cpu]
     }
     if {[llength $fails]} {
         bench::figure cpu_min [expr {$bench::cpu_s / 60.0}]
@@ -847,15 +952,18 @@ proc pi_mc::main {cfg} {
               [expr {$lagmax * 1e12}] [expr {$late * 1e12}] [expr {($delta - $late) * 1e12}]]
 
     # 5. figures: the mismatch samples (sample 0, nominal, is printed but not counted); the rows
-    # read the static figures, the once-a-cycle ones (inl_step_ps, dnl_step_lsb) are for the datasheet
+    # read the static figures of the worse direction, the once-a-cycle ones (inl_step_ps,
+    # dnl_step_lsb) are for the datasheet; each direction's own worst is printed beside them
     set mc {}; set smc {}
     foreach r $rows q $srows { if {[lindex $r 0] > 0} { lappend mc $r; lappend smc $q } }
     if {[llength $mc]} {
         set wst [worst $mc]
         set wsq [worst $smc]
         set ws [dict get $wst inl_sample]
-        file copy -force [file join $dir [format pi_mc_s%02d.csv $ws]] [file join $dir pi_mc_worst.csv]
-        puts "note: pi_mc_worst.csv is sample $ws (the largest static INL); the largest static DNL is sample [dict get $wst dnl_sample]; once a cycle, the largest INL sample [dict get $wsq inl_sample], DNL sample [dict get $wsq dnl_sample]"
+        set wdir [dict get $figs $ws worse inl_dir]
+        set sfx [expr {[llength $parts] > 1 ? ".$wdir" : ""}]
+        file copy -force [file join $dir [format pi_mc_s%02d%s.csv $ws $sfx]] [file join $dir pi_mc_worst.csv]
+        puts "note: pi_mc_worst.csv is sample $ws, $wdir (the largest static INL); the largest static DNL is sample [dict get $wst dnl_sample] ([dict get $figs [dict get $wst dnl_sample] worse dnl_dir]); once a cycle, the largest INL sample [dict get $wsq inl_sample], DNL sample [dict get $wsq dnl_sample]"
         bench::figure inl_ps [expr {[dict get $wst inl] * 1e12}]
         bench::figure dnl_lsb [dict get $wst dnl]
         bench::figure inl_step_ps [expr {[dict get $wsq inl] * 1e12}]
@@ -863,14 +971,32 @@ proc pi_mc::main {cfg} {
         bench::figure samples [llength $mc]
         bench::figure worst_sample $ws
         bench::figure dnl_worst_sample [dict get $wst dnl_sample]
+        if {[llength $parts] > 1} {
+            foreach pt $parts {
+                set dn [lindex $pt 3]
+                set mi 0.0; set md 0.0; set qi 0.0; set qd 0.0
+                foreach x $dirrows {
+                    lassign $x sm d1 i1 d2 i2 d3
+                    if {$sm <= 0 || $d1 ne $dn} continue
+                    set mi [expr {max($mi, $i1)}]; set md [expr {max($md, $d2)}]
+                    set qi [expr {max($qi, $i2)}]; set qd [expr {max($qd, $d3)}]
+                }
+                bench::figure inl_${dn}_ps [expr {$mi * 1e12}]
+                bench::figure dnl_${dn}_lsb $md
+                bench::figure dnl_step_${dn}_lsb $qd
+            }
+        }
     }
     if {[dict exists $figs 0]} {
-        bench::figure nominal_inl_ps [expr {[dict get $figs 0 inl] * 1e12}]
-        bench::figure nominal_dnl_lsb [dict get $figs 0 dnl]
-        bench::figure nominal_dnl_step_lsb [dict get $sfigs 0 dnl]
+        bench::figure nominal_inl_ps [expr {[dict get $figs 0 worse inl] * 1e12}]
+        bench::figure nominal_dnl_lsb [dict get $figs 0 worse dnl]
+        bench::figure nominal_dnl_step_lsb [dict get $sfigs 0 worse dnl]
     }
     bench::figure high_min_ps [expr {$hmin * 1e12}]
+    if {$lmin ne {}} { bench::figure low_min_ps [expr {$lmin * 1e12}] }
+    if {$slmax ne {}} { bench::figure dnl_slew_lsb $slmax }
     if {$jhmin ne {}} { bench::figure jump_high_ps [expr {$jhmin * 1e12}] }
+    if {$jlmin ne {}} { bench::figure jump_low_ps [expr {$jlmin * 1e12}] }
     bench::figure latency_min_ps [expr {[tcl::mathfunc::min {*}$lats] * 1e12}]
     bench::figure latency_max_ps [expr {[tcl::mathfunc::max {*}$lats] * 1e12}]
     bench::figure power_mw [expr {[tcl::mathop::+ {*}$pw] / [llength $pw]}]
@@ -939,7 +1065,7 @@ proc pi_mc::design_aid {argv} {
     set root [file normalize [file join [file dirname [info script]] ..]]
     array set opt {
         -corner tt -freq 4e9 -codes all -samples 0 -nominal 0 -from 1 -workers 1 -tmax 2.5e-12
-        -settle 6e-9 -run build/dev/pi_mc -mcmatch * -cwire {} -reuse 0 -jump 50,50
+        -settle {} -run build/dev/pi_mc -mcmatch * -cwire {} -reuse 0 -jump none -slew auto -delta {}
     }
     foreach {k v} $argv {
         if {![info exists opt($k)]} { error "pi_mc: unknown option $k" }
@@ -975,32 +1101,44 @@ proc pi_mc::design_aid {argv} {
     array set ::env [list SIGNOFF_DIR $dir SIGNOFF_VDD $vdd SIGNOFF_VT_SIGMA $vtsig SIGNOFF_CORNER $opt(-corner) \
                          SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir netlist.spice]]
     if {$opt(-codes) eq "all"} {
+        lassign [both_ways] codes parts
+    } elseif {$opt(-codes) eq "up"} {
         set codes {}; for {set c 0} {$c < $ncode} {incr c} { lappend codes $c }
         lappend codes 0
-        set ninl $ncode
+        set parts [list [list 0 $ncode $ncode up]]
     } elseif {[string match step:* $opt(-codes)]} {
         set st [string range $opt(-codes) 5 end]
         set codes {}; for {set c 0} {$c < $ncode} {incr c $st} { lappend codes $c }
         lappend codes 0
-        set ninl [expr {[llength $codes] - 1}]
+        set parts [list [list 0 [expr {[llength $codes] - 1}] [expr {[llength $codes] - 1}] up]]
     } else {
         set codes [split $opt(-codes) ,]
-        set ninl [llength $codes]
+        set parts [list [list 0 [expr {[llength $codes] - 1}] [llength $codes] list]]
     }
+    if {$opt(-slew) eq "auto"} {
+        set slew [expr {$opt(-codes) eq "all" ? [slew_tail] : {}}]
+    } elseif {$opt(-slew) eq "none"} {
+        set slew {}
+    } else {
+        set slew [split $opt(-slew) ,]
+    }
+    set delta [expr {$opt(-delta) eq {} ? $pi_mc::delta : $opt(-delta)}]
+    if {$opt(-settle) eq {}} { set opt(-settle) $pi_mc::tsettle }
+    if {![string is double -strict $delta]} { error "pi_mc: -delta is not a time in s: \"$delta\"" }
     set samples {}
     if {$opt(-nominal)} { lappend samples 0 }
     for {set s $opt(-from)} {$s <= $opt(-samples)} {incr s} { lappend samples $s }
     if {![llength $samples]} { error "pi_mc: no sample to run (-nominal 1 or -samples N)" }
     set jump [expr {$opt(-jump) eq "none" ? {} : [split $opt(-jump) ,]}]
-    return [dict create freq $opt(-freq) tsettle $opt(-settle) tmax $opt(-tmax) codes $codes ninl $ninl jump $jump \
+    return [dict create freq $opt(-freq) tsettle $opt(-settle) tmax $opt(-tmax) codes $codes parts $parts slew $slew jump $jump delta $delta \
                 samples $samples workers $opt(-workers) mcmatch $opt(-mcmatch) reuse $opt(-reuse)]
 }
 
 proc pi_mc::signoff_cfg {} {
     variable ncode
-    set codes {}; for {set c 0} {$c < $ncode} {incr c} { lappend codes $c }
-    lappend codes 0
-    set ninl $ncode
+    variable delta
+    variable tsettle
+    lassign [both_ways] codes parts
     set nsmp 4
     # PI_MC_SAMPLES runs samples 1..N (default 4, what CI's budget holds; 30 in `make pi-mc-sweep`);
     # PI_MC_CODES, a design check, the listed codes (comma-separated, all in the INL)
@@ -1011,7 +1149,7 @@ proc pi_mc::signoff_cfg {} {
     }
     if {[info exists ::env(PI_MC_CODES)]} {
         set codes [split $::env(PI_MC_CODES) ,]
-        set ninl [llength $codes]
+        set parts [list [list 0 [expr {[llength $codes] - 1}] [llength $codes] list]]
         puts "note: PI_MC_CODES = $::env(PI_MC_CODES) (a design check, not the bench's 128 codes)"
     }
     # PI_MC_WORKERS: the ngspice processes the samples are split over (default 4, what CI runs;
@@ -1023,7 +1161,8 @@ proc pi_mc::signoff_cfg {} {
         puts "note: PI_MC_WORKERS = $nwk"
     }
     set samples {}; for {set s 1} {$s <= $nsmp} {incr s} { lappend samples $s }
-    return [dict create freq 4e9 tsettle 6e-9 tmax 2.5e-12 codes $codes ninl $ninl jump {50 50} samples $samples workers $nwk mcmatch * reuse 0]
+    return [dict create freq 4e9 tsettle $tsettle tmax 2.5e-12 codes $codes parts $parts slew [slew_tail] jump {} delta $delta \
+                samples $samples workers $nwk mcmatch * reuse 0]
 }
 
 if {![info exists ::pi_mc_no_main]} {

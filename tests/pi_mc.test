@@ -42,9 +42,13 @@ test unwrap-1 {0..127 then 0: the last is 128, one step forward} -body {
     list [llength $u] [lindex $u 0] [lindex $u 127] [lindex $u 128]
 } -result {129 0 127 128}
 
-test unwrap-2 {every 8th code and back to 0; a step of 120 -> 8 is +16} -body {
+test unwrap-2 {the short way round: 8 -> 120 is -16, 120 -> 8 is +16} -body {
     pi_mc::unwrap_codes {0 8 120 8 0}
-} -result {0 8 120 136 256}
+} -result {0 8 -8 8 0}
+
+test unwrap-4 {down across the wrap: 0 -> 127 is -1; a step of exactly 64 counts +64 either way} -body {
+    list [pi_mc::unwrap_codes {3 2 1 0 127 126}] [pi_mc::unwrap_codes {0 64 0}] [pi_mc::unwrap_codes {127 0 1}]
+} -result {{3 2 1 0 -1 -2} {0 64 128} {127 128 129}}
 
 test unwrap-3 {a code out of range, a non-integer or a single code fails} -body {
     lmap c {{0 128} {0 -1} {0 x} {0 1.5} {5} {}} { catch {pi_mc::unwrap_codes $c} }
@@ -126,7 +130,7 @@ test lin-9 {garbled or missing input fails} -body {
         [catch {pi_mc::linearity $pt::T $u {1e-12 nan 3e-12}}] \
         [catch {pi_mc::linearity 0 $u {1e-12 2e-12 3e-12}}] \
         [catch {pi_mc::linearity $pt::T {0} {1e-12}}] \
-        [catch {pi_mc::linearity $pt::T {0 2 1} {1e-12 2e-12 3e-12}}] \
+        [catch {pi_mc::linearity $pt::T {0 1 1} {1e-12 2e-12 3e-12}}] \
         [catch {pi_mc::linearity $pt::T $u {1e-12 2e-12 3e-12} 4}] \
         [catch {pi_mc::linearity $pt::T $u {}}]
 } -result {1 1 1 1 1 1 1 1}
@@ -173,12 +177,12 @@ test chain-2 {a stage that never crosses fails} -body {
 } -result 1
 
 # ---- schedule: the first code of each segment held two windows
-test sched-1 {0..127 then 0: 138 windows; static reads the second window of 0, 16, ..., step the first} -body {
+test sched-1 {0..127 then 0: 146 windows; static reads the second window of 0, 15, 16, 31, ..., step the first} -body {
     set d [pi_mc::schedule [pt::codes]]
     set w [dict get $d wcodes]; set st [dict get $d static]; set sp [dict get $d step]
     list [llength $w] [lrange $w 0 3] [lrange $w 16 19] [llength $st] [lrange $st 0 2] [lrange $sp 0 2] \
         [lindex $st 16] [lindex $sp 16] [lindex $st 15] [lindex $sp 15] [lindex $st end] [lindex $sp end] [lindex $w end]
-} -result {138 {0 0 1 2} {15 16 16 17} 129 {1 2 3} {0 2 3} 18 17 16 16 137 136 0}
+} -result {146 {0 0 1 2} {15 15 16 16} 129 {1 2 3} {0 2 3} 19 18 17 16 145 144 0}
 
 test sched-2 {codes out of order: only the multiples of 16 are held; garbled or short input fails} -body {
     list [dict get [pi_mc::schedule {17 32 5}] wcodes] [dict get [pi_mc::schedule {17 32 5}] static] \
@@ -191,8 +195,8 @@ test sched-3 {code 16 reads 2.6 ps late in its first window only: static DNL 0, 
     set w [dict get $d wcodes]
     set wu [pi_mc::unwrap_codes $w]
     set ph [pt::phases $wu {}]
-    # the first window of code 16 (window 17) 2.6 ps late
-    lset ph 17 [expr {[lindex $ph 17] + 2.6e-12}]
+    # the first window of code 16 (window 18) 2.6 ps late
+    lset ph 18 [expr {[lindex $ph 18] + 2.6e-12}]
     set su [pi_mc::unwrap_codes [lmap i [dict get $d static] {lindex $w $i}]]
     set r [pi_mc::linearity $pt::T $su [lmap i [dict get $d static] {lindex $ph $i}] 128]
     set q [pi_mc::linearity $pt::T $su [lmap i [dict get $d step] {lindex $ph $i}] 128]
@@ -200,6 +204,40 @@ test sched-3 {code 16 reads 2.6 ps late in its first window only: static DNL 0, 
         [pt::near [lindex [dict get $q dnls] 16] [expr {-2.6 / ($pt::lsb * 1e12)}] 1e-3] [dict get $q dnl_at] \
         [pt::near [dict get $q inl] 1.3e-12 1e-15]
 } -result {ok ok ok 15 ok}
+
+# ---- both ways: the down ramp, its DNL's sign, the worse direction
+test down-1 {both_ways: 257 codes, the up part 0..128 and the down part 128..256; 290 windows} -body {
+    lassign [pi_mc::both_ways] c p
+    set d [pi_mc::schedule $c]
+    list [llength $c] [lrange $c 126 130] [lindex $c end] $p [llength [dict get $d wcodes]] [llength [dict get $d static]]
+} -result {257 {126 127 0 127 126} 0 {{0 128 128 up} {128 256 128 down}} 290 257}
+
+test down-2 {a code 0.5 LSB late: DNL +0.5 into it and -0.5 out of it going up, -0.5 into and +0.5 out going down} -body {
+    lassign [pi_mc::both_ways] c p
+    set up [lrange $c 0 128]; set dn [lrange $c 128 256]
+    set uu [pi_mc::unwrap_codes $up]; set ud [pi_mc::unwrap_codes $dn]
+    # code 40 is unit 40 going up and unit 40 - 128 = -88 going down (from 0 = 128 counted as 0)
+    set ru [pi_mc::linearity $pt::T $uu [pt::phases $uu {40 0.5}] 128]
+    set rd [pi_mc::linearity $pt::T $ud [pt::phases $ud {-88 0.5}] 128]
+    set ku [lsearch $uu 40]; set kd [lsearch $ud -88]
+    list [lindex $dn $kd] [pt::near [lindex [dict get $ru dnls] $ku-1] 0.5 1e-6] [pt::near [lindex [dict get $ru dnls] $ku] -0.5 1e-6] \
+        [pt::near [lindex [dict get $rd dnls] $kd-1] -0.5 1e-6] [pt::near [lindex [dict get $rd dnls] $kd] 0.5 1e-6] \
+        [pt::near [dict get $rd inl] [expr {0.25 * $pt::lsb}] 1e-18] [pt::near [dict get $rd dnl] 0.5 1e-6]
+} -result {40 ok ok ok ok ok ok}
+
+test down-3 {a down step 1.5 LSB large (a boundary crossed late) reads DNL +0.5, as the same step up} -body {
+    set ud [pi_mc::unwrap_codes {17 16 15 14}]
+    set ph [pt::phases $ud {15 -0.5 14 -0.5}]
+    set r [pi_mc::linearity $pt::T $ud $ph 4]
+    list [pt::near [lindex [dict get $r dnls] 1] 0.5 1e-6] [pt::near [lindex [dict get $r dnls] 0] 0 1e-6] [dict get $r dnl_at]
+} -result {ok ok 1}
+
+test worse-1 {the worse direction, unequal in both orders; garbled rows fail} -body {
+    set a [pi_mc::worse_dir {{up 1.2e-12 0.4} {down 1.5e-12 0.3}}]
+    set b [pi_mc::worse_dir {{down 1.5e-12 0.3} {up 1.2e-12 0.4}}]
+    list [dict get $a inl_dir] [dict get $a dnl_dir] [dict get $b inl_dir] [dict get $b dnl_dir] [dict get $a inl] [dict get $b dnl] \
+        [catch {pi_mc::worse_dir {}}] [catch {pi_mc::worse_dir {{up 1e-12}}}] [catch {pi_mc::worse_dir {{up x 0.1}}}] [catch {pi_mc::worse_dir {{up 1e-12 -0.1}}}]
+} -result {down up down up 1.5e-12 0.4 1 1 1 1}
 
 # ---- windows: one rising edge each, high pulse at least 0.4 T
 namespace eval ::pt {
@@ -245,6 +283,20 @@ test win-3 {a missing edge, a second rise in a window, or no fall after the last
     set e [catch {pi_mc::windows $r [lrange $f 0 end-1] $c $pt::T 100e-12} m3]
     list $a [string match "*window 2: 0 rising*" $m1] $b [string match "*window 1: 2 rising*" $m2] $e [string match "*window 3: no falling*" $m3]
 } -result {1 1 1 1 1 1}
+
+test win-5 {a low pulse of 0.39 T before a window's rise fails with its window, 0.41 T passes; the first window reads none} -body {
+    set out {}
+    foreach lo {97.5e-12 102.5e-12} {
+        # window 2 rises early so that the low pulse before it is lo
+        lassign [pt::clk 1e-9 4 [dict create 2 [expr {$lo - 125e-12}]]] r f
+        lappend out [catch {pi_mc::windows $r $f [pt::centres 1e-9 4] $pt::T 100e-12} m] [regexp {window 2: low pulse} $m]
+    }
+    lassign [pt::clk 1e-9 3] r f
+    set w [pi_mc::windows $r $f [pt::centres 1e-9 3] $pt::T 100e-12]
+    lappend out [lindex $w 0 2] [pt::near [lindex $w 1 2] 125e-12 1e-18]
+    # no fall before a later window's rise (the first fall missing) fails
+    lappend out [catch {pi_mc::windows $r [lrange $f 1 end] [pt::centres 1e-9 3] $pt::T 100e-12} m] [regexp {window 1: no falling edge of out before} $m]
+} -result {1 1 0 0 {} ok 1 1}
 
 test win-4 {garbled input fails} -body {
     lassign [pt::clk 1e-9 2] r f
