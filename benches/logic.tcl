@@ -10,7 +10,8 @@
 # the pump code by the band search's count (each side of band_table.svh's two bounds), a loss of
 # lock (the reference jumps past the band's reach), slips of the divider, fb stopping and
 # the reference stopping while locked, the monitor's readings of known spacings (also after a sweep
-# whose mon_clk did not run), lane codes in mission mode, register reads and writes, three
+# whose mon_clk did not run), lane codes in mission mode and their slew (one code a cycle the
+# shorter way, watched on the pins through the whole run), register reads and writes, three
 # calibrations that cannot succeed (a reference below the slowest band, one above the fastest, a
 # ring that does not run) which must end with cal_fail, and a band search and a lock detect of their
 # own whose fb counts the testbench scripts, one count inside and one outside each threshold (the

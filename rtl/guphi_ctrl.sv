@@ -43,9 +43,13 @@
 // code of s (l_sel = lane_sel(c)) and the legs as l_therm = lane_legs(c) = therm16(c[3:0]) ^
 // {16{c[4]}} (leg i on the segment's odd phase when set), so that every one-code step changes one
 // leg pin and a segment boundary one select pin too (guphi_pkg; the lane retimes them to its own
-// clock, spice/lane.spice); in mission mode each lane
-// follows its port, taken on clk_ref (the lane codes come from logic on the reference clock), one
-// cycle late; during the sweep's reading of a lane it follows the sweep's code. Monitor selects:
+// clock, spice/lane.spice). The code written is each lane's target: in mission mode its port,
+// taken on clk_ref (the lane codes come from logic on the reference clock), during the sweep's
+// reading of a lane the sweep's code. The lane's present code moves toward its target one code a
+// clk_ref cycle, the shortest way round the 128 codes (a distance of 64 up), so the pins never
+// jump: a jump of many codes at once makes the interpolator's output runt or drop an edge
+// (lane_slew's header). A write of distance d (1..64) reaches the pins d cycles late (1: one cycle
+// late, as before the slew), and the sweep reads a lane only once it has arrived. Monitor selects:
 // 0..7 = ph0..ph7, 8 = lane 0, 9 = lane 1.
 module guphi_ctrl
   import guphi_pkg::*;
@@ -330,6 +334,7 @@ module guphi_ctrl
   logic [1:0] req, ack;
   logic mon_hold, mon_rack;
   logic l0_ovr, l1_ovr;
+  logic [1:0] lane_arrived;  // lane l's present code at its target (lane_slew, below)
   logic [MON_SAMPLES_LOG2:0] ones;
   logic [MON_REF_W-1:0] refs;
 
@@ -358,6 +363,7 @@ module guphi_ctrl
       .mon_en   (mon_en_r),
       .l0_ovr   (l0_ovr),
       .l1_ovr   (l1_ovr),
+      .lane_arrived(lane_arrived),
       .ovr_code (mon_ovr_code),
       .cdev     (mon_cdev),
       .cidx     (mon_cidx),
@@ -384,24 +390,30 @@ module guphi_ctrl
   );
 
   // ---- lanes: mission-mode codes, or the sweep's code while it reads that lane (MONCFG.code, or
-  // in a sweep over codes the code it reads)
+  // in a sweep over codes the code it reads): each the target of its lane's slew (lane_slew), which
+  // moves the lane's present code toward it one code a reference cycle, the shortest way (the tie
+  // of 64 up), and drives the pins from the present code; arrived (present = target) tells the
+  // sweep that the lane it reads is at its code
   logic [6:0] code0, code1;
   assign code0 = l0_ovr ? mon_ovr_code : lane0_code;
   assign code1 = l1_ovr ? mon_ovr_code : lane1_code;
 
-  always_ff @(posedge clk_ref) begin
-    if (!rst_ref_n) begin
-      l0_sel_r   <= 3'd0;
-      l0_therm_r <= 16'h0000;
-      l1_sel_r   <= 3'd0;
-      l1_therm_r <= 16'h0000;
-    end else begin
-      l0_sel_r   <= lane_sel(code0);
-      l0_therm_r <= lane_legs(code0);
-      l1_sel_r   <= lane_sel(code1);
-      l1_therm_r <= lane_legs(code1);
-    end
-  end
+  lane_slew u_slew0 (
+      .clk    (clk_ref),
+      .rst_n  (rst_ref_n),
+      .target (code0),
+      .sel    (l0_sel_r),
+      .therm  (l0_therm_r),
+      .arrived(lane_arrived[0])
+  );
+  lane_slew u_slew1 (
+      .clk    (clk_ref),
+      .rst_n  (rst_ref_n),
+      .target (code1),
+      .sel    (l1_sel_r),
+      .therm  (l1_therm_r),
+      .arrived(lane_arrived[1])
+  );
 
   // ---- the outputs: each its register (lock and lol their gate of two flops), forced by rst_n
   // itself to its reset value while rst_n is low, so that every output is known in reset whether

@@ -69,7 +69,8 @@ package guphi_pkg;
 
   // Monitor: 2^16 samples of mon_q on mon_clk a reading (the specification's count); the selects
   // settle for MON_SETTLE_CYCLES reference cycles (64 ns: mon_ring's start and the multiplexer's
-  // settling) before each reading; a reading not answered within 2^MON_TIMEOUT_LOG2 reference
+  // settling) before each reading, a lane reading's from the lane's arrival at the sweep's code
+  // (lane_slew: up to 64 cycles before it); a reading not answered within 2^MON_TIMEOUT_LOG2 reference
   // cycles (233 us at 562.5 MHz, twice 2^16 samples of the slowest mon_ring, 0.6 GHz at ss) ends
   // the sweep with mon_err set.
   localparam int MON_SAMPLES_LOG2  = 16;

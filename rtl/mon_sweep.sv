@@ -85,6 +85,16 @@
 // the sweep's start to its end), the selects settle for MON_SETTLE_CYCLES, then the request steps
 // and the sweep waits for its acknowledge; `ones` (17 bits, 0..65536, from mon_count) is
 // then stable and is taken saturated to 16 bits (65536 reads 65535).
+// The lane's arrival. A lane does not take the sweep's code at once: its present code moves
+// toward the code set one code a reference cycle (guphi_ctrl's lane_slew, up to 64 cycles for the
+// longest way), so during a lane's readings (a lane override set) the settle is held at its start
+// (0) while the lane read, ln, has not arrived (lane_arrived[ln]: its present code equals ovr_code)
+// and the request needs it arrived: every count of a lane reading begins MON_SETTLE_CYCLES after
+// the lane's last code step, as it began MON_SETTLE_CYCLES after the code's one change before the
+// slew. The wait is bounded without a time-out of its own: ovr_code holds through a settle (the
+// configuration is refused while a sweep runs, ccode moves only at a take or CODE_ACK), so the
+// lane arrives within 64 cycles; a pair reading waits for no lane. The code sweep's pair sum into
+// cacc (settle 0..7) runs again from settle 0 while the settle is held, the same sum.
 // Park: whenever no sweep runs (after reset, after a sweep, after a time-out) the selects are
 // MON_PARK (4'hF on both, mon_mux's park code: both paths held still) and mon_en is low unless the
 // configuration's force bit is set: in mission mode the monitor draws no dynamic power. A reading not answered in 2^MON_TIMEOUT_LOG2
@@ -159,6 +169,7 @@ module mon_sweep
     input  logic [6:0]                           lane_code,   // the code the lanes are read at
     input  logic [2:0]                           ref_off,     // ring phase against a lane: s + off
     input  logic                                 force_en,    // run mon_ring outside a sweep
+    input  logic [1:0]                           lane_arrived, // lane l at the code it is set to
     input  logic [1:0]                           ack,         // from mon_count, mon_clk domain
     input  logic                                 rack,        // from mon_count: its domain in reset
     input  logic [MON_SAMPLES_LOG2:0]            ones,        // from mon_count, held with ack
@@ -221,6 +232,7 @@ module mon_sweep
   logic [15:0]                 lval;       // the value a lane's reading writes
   logic                        fnear;      // a count of this reading was near
   logic                        answered, ev_start, ev_req, ev_first, ev_second, ev_take, ev_end;
+  logic                        lane_ok;    // no lane read, or the lane read has arrived
   logic                        ev_timeout, ev_reset, ev_released, ev_stopped, waiting;
 
   localparam logic [3:0] MON_PARK = 4'hF;
@@ -406,7 +418,8 @@ module mon_sweep
   assign ev_stopped  = (state == M_STOP) && (rack_s || settle == SW'(MON_SETTLE_CYCLES - 1));
   assign waiting     = (state == M_WAIT) || (state == M_RST) || (state == M_REL) || (state == M_HAND);
   assign ev_start    = (state == M_IDLE) && (start || start_codes);
-  assign ev_req     = (state == M_SETTLE) && (settle == SW'(MON_SETTLE_CYCLES - 1));
+  assign lane_ok    = !lane_on || (ln ? lane_arrived[1] : lane_arrived[0]);
+  assign ev_req     = (state == M_SETTLE) && lane_ok && (settle == SW'(MON_SETTLE_CYCLES - 1));
   assign ev_first   = answered && !swapped;
   assign ev_second  = answered && swapped;
   assign ev_take    = (state == M_TAKE);
@@ -537,7 +550,9 @@ module mon_sweep
 
   // counters and results (no reset: written before they are read)
   always_ff @(posedge clk) begin
-    if (state == M_SETTLE || state == M_STOP) settle <= settle + 1'b1;
+    // a lane reading's settle counts from the lane's arrival (held at 0 while it moves: the header)
+    if (state == M_SETTLE && !lane_ok) settle <= '0;
+    else if (state == M_SETTLE || state == M_STOP) settle <= settle + 1'b1;
     if (waiting) wait_cnt <= wait_cnt + 1'b1;
     if (ev_start) begin
       idx      <= 3'd0;

@@ -45,7 +45,9 @@
 * do not. A code pin that changes during the pulse lands at that change (within the pulse); the
 * logic's code changes one pin a step, so a latch that takes the old or the new level gives the old
 * or the new code (at a boundary, the pin of the select and the leg's pin taken apart give the
-* boundary code or the code one step beyond it, for one cycle).
+* boundary code or the code one step beyond it, for one cycle). The logic never jumps: it moves a
+* lane's code at most one code a reference cycle toward the code written, the shorter way round
+* (rtl/lane_slew.sv), so a write of d codes reaches these pins as d one-code steps.
 * Why these choices, with their operating points: the cells' headers.
 *
 * Devices: 572 a lane (pi_mux 104, pi_pulse 32, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 44), 548 before

@@ -8,6 +8,20 @@
 //              writes.
 //   lanes      mission mode: all 128 codes on lane 0 and the reverse on lane 1; sel and therm must
 //              follow one cycle late: sel the Gray code of c[6:4], therm[i] = (i < c[3:0]) xor c[4].
+//   slew_*     (rtl/lane_slew.sv) mission mode, both lanes at once: jumps of 64 both ways (the tie:
+//              up, also across 127 -> 0), 127 -> 0 and 0 -> 127 (one step), 13 across the wrap both
+//              ways, 40 both ways, 63 both ways, a write that turns a slew (20 cycles up, then 15
+//              down; 20 down, then 47 up across 127), a write mid-slew at the tie from the present
+//              code (one lane going on up, the other turning from down to up): each cycle's code the
+//              bench's own step toward the code written, the arrival at exactly the cycle computed
+//              by hand (the distance, d cycles), then held; then 3000 cycles of random targets.
+//   slew_watch (the whole run) every cycle out of reset: each lane's pins change by at most one leg
+//              pin and one select pin, a select pin only with a leg pin across a segment boundary,
+//              the code by at most one; the code one step toward the target of the cycle before,
+//              the shorter way (64 up); each request of a lane reading's count (every sweep, every
+//              sweep over codes) with the lane at the sweep's code, still for MON_SETTLE_CYCLES - 1
+//              cycles (mon_after_dead runs with the mission codes 64 from the sweep's, the longest
+//              slew); a lane's pins count as a select in the counts' settle check while selected.
 //   search_*   a band_search of its own (u_bs, on clk_ref) whose fb count the bench scripts: each
 //              trial's count is set exactly (bands up to c count np + 8 (c - b), bands above c
 //              nf - 8 (b - c - 1)): counts 64 +- 5 pass and 64 +- 6 (CAL_TOL_COUNTS = 5, written out)
@@ -225,6 +239,100 @@ module tb_logic;
       if (t_req - t_sel < SETTLE_MIN_PS) unsettled++;
     end
   end
+  // a lane's pins count as a select of the count while the lane is selected (8: lane 0, 9: lane 1),
+  // so a lane still moving to the sweep's code when its count begins shows here too
+  always @(l0_sel or l0_therm) if (mon_sa == 4'd8 || mon_sb == 4'd8) t_sel = $realtime;
+  always @(l1_sel or l1_therm) if (mon_sa == 4'd9 || mon_sb == 4'd9) t_sel = $realtime;
+
+  // The lanes' slew, watched through the whole run (rtl/lane_slew.sv), 2 ps after each clk_ref
+  // falling edge (the bench's writes at that edge or 1 ps after it made, every flop settled). While
+  // rst_n is high at
+  // both samples (a reset forces the pins to code 0 at once: the outputs' reset):
+  //   pins     from one sample to the next at most one leg pin changes, at most one select pin, a
+  //            select pin only with a leg pin and only across a segment boundary (16k - 1 <-> 16k),
+  //            and the code the pins stand for moves by 0 or 1 (mod 128): slew_pin_bad
+  //   step     the code moves one code toward the lane's target as it stood at the sample before
+  //            (dut.code0, dut.code1: the port, or the sweep's code), the shorter way round, a
+  //            distance of 64 up, and holds once equal (where the clk_ref domain was out of reset at
+  //            the earlier sample): slew_step_bad
+  //   sweep    at each request of a count of a lane reading (u_sweep.ev_req with a lane override
+  //            set) the lane read stands at the sweep's code (dut.mon_ovr_code) and has not moved
+  //            for MON_SETTLE_CYCLES - 1 cycles: slew_req_bad, of slew_reqs such requests
+  // slew_moves and slew_bounds count the cycles in which a lane moved, and moved across a segment
+  // boundary, so that the checks are not empty.
+  int slew_pin_bad = 0, slew_step_bad = 0, slew_req_bad = 0, slew_reqs = 0, slew_moves = 0, slew_bounds = 0;
+  int slew_still[2] = '{0, 0};
+  bit slew_valid = 1'b0;
+  logic [2:0]  slew_psel[2];
+  logic [15:0] slew_pleg[2];
+  int          slew_pcode[2], slew_ptgt[2];
+  bit          slew_prst;
+
+  // the bench's own step of the slew: toward t the shorter way, 64 up, none when there
+  function automatic int slew_ref(input int p, input int t);
+    int up;
+    up = (t - p + 128) % 128;
+    if (up == 0) return p;
+    return (up <= 64) ? (p + 1) % 128 : (p + 127) % 128;
+  endfunction
+
+  always @(negedge clk_ref) begin
+    logic [2:0]  sl[2];
+    logic [15:0] lg[2];
+    int          c[2], t[2], nl, ns, dc;
+    #2;
+    sl[0] = l0_sel;
+    lg[0] = l0_therm;
+    sl[1] = l1_sel;
+    lg[1] = l1_therm;
+    t[0]  = int'(dut.code0);
+    t[1]  = int'(dut.code1);
+    for (int l = 0; l < 2; l++) c[l] = m.lane_code(sl[l], lg[l]) % 128;
+    if (rst_n && slew_valid) begin
+      for (int l = 0; l < 2; l++) begin
+        nl = $countones(lg[l] ^ slew_pleg[l]);
+        ns = $countones(sl[l] ^ slew_psel[l]);
+        dc = (c[l] - slew_pcode[l] + 128) % 128;
+        if (nl > 1 || ns > 1 || (ns == 1 && nl != 1) || !(dc == 0 || dc == 1 || dc == 127) ||
+            (ns == 1 && !((c[l] % 16 == 0 && dc == 1) || (slew_pcode[l] % 16 == 0 && dc == 127)))) begin
+          if (slew_pin_bad < 10)
+            $display("FAIL slew: lane %0d pins %b %h -> %b %h (code %0d -> %0d) at %.1f ns", l, slew_psel[l],
+                     slew_pleg[l], sl[l], lg[l], slew_pcode[l], c[l], $realtime * 1.0e-3);
+          slew_pin_bad++;
+        end
+        if (slew_prst && c[l] != slew_ref(slew_pcode[l], slew_ptgt[l])) begin
+          if (slew_step_bad < 10)
+            $display("FAIL slew: lane %0d code %0d -> %0d toward %0d (want %0d) at %.1f ns", l, slew_pcode[l], c[l],
+                     slew_ptgt[l], slew_ref(slew_pcode[l], slew_ptgt[l]), $realtime * 1.0e-3);
+          slew_step_bad++;
+        end
+        if (dc != 0) slew_moves++;
+        if (ns != 0) slew_bounds++;
+        slew_still[l] = (dc != 0 || nl != 0 || ns != 0) ? 0 : slew_still[l] + 1;
+      end
+      if (dut.u_sweep.ev_req && dut.u_sweep.lane_on) begin
+        int ln;
+        ln = int'(dut.u_sweep.ln);
+        slew_reqs++;
+        if (c[ln] != int'(dut.mon_ovr_code) || slew_still[ln] < MON_SETTLE_CYCLES - 1) begin
+          if (slew_req_bad < 10)
+            $display("FAIL slew: a count of lane %0d requested at code %0d (the sweep's %0d), still %0d cycles, at %.1f ns",
+                     ln, c[ln], dut.mon_ovr_code, slew_still[ln], $realtime * 1.0e-3);
+          slew_req_bad++;
+        end
+      end
+    end else begin
+      slew_still = '{0, 0};
+    end
+    slew_valid = rst_n;
+    slew_prst  = rst_n && dut.rst_ref_n;
+    for (int l = 0; l < 2; l++) begin
+      slew_psel[l]  = sl[l];
+      slew_pleg[l]  = lg[l];
+      slew_pcode[l] = c[l];
+      slew_ptgt[l]  = t[l];
+    end
+  end
 
   int failures = 0;
   int checks = 0;
@@ -405,6 +513,83 @@ module tb_logic;
         break;
       end
     end
+  endtask
+
+  // ---- the lanes' slew in mission mode (rtl/lane_slew.sv): lanes at a0, a1, then b0, b1 written at
+  // once (sample 0); with w > 0, c0, c1 written w cycles later (mid-slew). Each cycle's code (the
+  // pins read 1 ps after clk_ref's falling edge) must be the bench's own step (slew_ref) from the
+  // cycle before toward the code written, and each lane must arrive at its last code at exactly
+  // sample x0 (x1), then hold there (140 cycles in all)
+  task automatic slew_case(input string nm, input int a0, input int a1, input int b0, input int b1,
+                           input int w, input int c0, input int c1, input int x0, input int x1);
+    int p[2], tg[2], fin[2], got[2], arr[2], bad;
+    @(negedge clk_ref);
+    lane0_code = 7'(a0);
+    lane1_code = 7'(a1);
+    cycles(70);
+    @(negedge clk_ref);
+    #1;
+    p[0] = m.lane_code(l0_sel, l0_therm) % 128;
+    p[1] = m.lane_code(l1_sel, l1_therm) % 128;
+    check(p[0] == a0 && p[1] == a1 && dut.u_slew0.arrived && dut.u_slew1.arrived,
+          $sformatf("%s: lanes at %0d, %0d before the write (%0d, %0d)", nm, a0, a1, p[0], p[1]));
+    lane0_code = 7'(b0);
+    lane1_code = 7'(b1);
+    tg  = '{b0, b1};
+    fin = (w > 0) ? '{c0, c1} : '{b0, b1};
+    arr = '{-1, -1};
+    bad = 0;
+    for (int k = 1; k <= 140; k++) begin
+      @(negedge clk_ref);
+      #1;
+      got[0] = m.lane_code(l0_sel, l0_therm) % 128;
+      got[1] = m.lane_code(l1_sel, l1_therm) % 128;
+      for (int l = 0; l < 2; l++) begin
+        if (got[l] != slew_ref(p[l], tg[l])) begin
+          if (bad < 4) $display("FAIL %s: lane %0d sample %0d code %0d after %0d toward %0d", nm, l, k, got[l], p[l], tg[l]);
+          bad++;
+        end
+        if (arr[l] < 0 && tg[l] == fin[l] && got[l] == fin[l]) arr[l] = k;
+        p[l] = got[l];
+      end
+      if (k == w) begin
+        lane0_code = 7'(c0);
+        lane1_code = 7'(c1);
+        tg = '{c0, c1};
+      end
+    end
+    if (w > 0)
+      check(bad == 0 && arr[0] == x0 && arr[1] == x1,
+            $sformatf("%s: %0d -> %0d then %0d at cycle %0d, %0d -> %0d then %0d: one code a cycle, arrived at cycles %0d, %0d (want %0d, %0d; %0d steps wrong)",
+                      nm, a0, b0, c0, w, a1, b1, c1, arr[0], arr[1], x0, x1, bad));
+    else
+      check(bad == 0 && arr[0] == x0 && arr[1] == x1,
+            $sformatf("%s: %0d -> %0d and %0d -> %0d one code a cycle, arrived at cycles %0d, %0d (want %0d, %0d; %0d steps wrong)",
+                      nm, a0, b0, a1, b1, arr[0], arr[1], x0, x1, bad));
+    check(dut.u_slew0.arrived && dut.u_slew1.arrived, $sformatf("%s: both lanes arrived", nm));
+  endtask
+
+  // targets changed at random (both lanes, each cycle with probability 1/3, any code) for n cycles:
+  // the watch (slew_step_bad, slew_pin_bad) checks every cycle; then both lanes reach a last code
+  task automatic slew_random(input string nm, input int n);
+    int moves0, p0, p1;
+    moves0 = slew_moves;
+    for (int k = 0; k < n; k++) begin
+      @(negedge clk_ref);
+      if ($urandom_range(2) == 0) lane0_code = 7'($urandom_range(127));
+      if ($urandom_range(2) == 0) lane1_code = 7'($urandom_range(127));
+    end
+    @(negedge clk_ref);
+    lane0_code = 7'h33;
+    lane1_code = 7'h4c;
+    cycles(66);
+    @(negedge clk_ref);
+    #1;
+    p0 = m.lane_code(l0_sel, l0_therm) % 128;
+    p1 = m.lane_code(l1_sel, l1_therm) % 128;
+    check(p0 == 8'h33 && p1 == 8'h4c && slew_moves - moves0 > n,
+          $sformatf("%s: %0d cycles of random targets (%0d lane moves), then at 0x33, 0x4c within 66 cycles (%0d, %0d)", nm, n,
+                    slew_moves - moves0, p0, p1));
   endtask
 
   // a distance in cycles folded to [0, 1/2]: what the XOR of two clocks that far apart reads
@@ -1409,6 +1594,25 @@ module tb_logic;
     lane0_code = 7'd0;
     lane1_code = 7'h7f;
 
+    // ---------------- the lanes' slew (mission mode): jumps both ways, across 127 -> 0 and
+    // 0 -> 127, the tie (64: up), writes that turn a slew, targets at random
+    slew_case("slew_tie",      0, 64, 64, 0,    0, 0, 0,      64, 64);
+    slew_case("slew_tie_b",  100, 36, 36, 100,  0, 0, 0,      64, 64);
+    slew_case("slew_wrap1",  127, 0, 0, 127,    0, 0, 0,      1, 1);
+    slew_case("slew_wrap13", 120, 5, 5, 120,    0, 0, 0,      13, 13);
+    slew_case("slew_40",      10, 50, 50, 10,   0, 0, 0,      40, 40);
+    slew_case("slew_63",       0, 65, 65, 0,    0, 0, 0,      63, 63);
+    // lane 0 up to 20, then down to 5 (35); lane 1 down to 80, then up across 127 (67)
+    slew_case("slew_turn",     0, 100, 60, 40,  20, 5, 127,   35, 67);
+    // at cycle 10 each lane 64 from its new code: lane 0 (at 10) goes on up to 74, lane 1 (at 118,
+    // on its way down) turns up, across 127 -> 0, to 54: both at cycle 74
+    slew_case("slew_turn_tie", 0, 0, 30, 100,   10, 74, 54,   74, 74);
+    slew_random("slew_random", 3000);
+    @(negedge clk_ref);
+    lane0_code = 7'd0;
+    lane1_code = 7'h7f;
+    cycles(70);
+
     // ---------------- scripted band searches (u_bs): the calibration's tolerance and the tie rule
     @(negedge clk_ref);
     s_rst_n = 1'b1;
@@ -1544,7 +1748,20 @@ module tb_logic;
     check(d[7] == 1'b1, $sformatf("mon_dead: status shows mon_err (0x%04h)", d));
     m.mon_dead = 1'b0;
     check(lock, "mon_dead: still locked");
+    // the mission codes 64 from the sweep's 0x25 (the longest slew, the tie: up, 0x65 -> 0x7f -> 0
+    // -> 0x25), so that each lane's readings wait 64 cycles for its code (the watch's slew_req_bad)
+    @(negedge clk_ref);
+    lane0_code = 7'h65;
+    lane1_code = 7'h65;
     mon_sweep_check("mon_after_dead");
+    cycles(70);
+    check(m.lane_code(l0_sel, l0_therm) == 8'h65 && m.lane_code(l1_sel, l1_therm) == 8'h65,
+          $sformatf("mon_after_dead: both lanes back at their mission code 0x65 (%0d, %0d)",
+                    m.lane_code(l0_sel, l0_therm), m.lane_code(l1_sel, l1_therm)));
+    @(negedge clk_ref);
+    lane0_code = 7'd0;
+    lane1_code = 7'h7f;
+    cycles(70);
 
     // ---------------- the monitor domain's reset, a stale count, a configuration write mid-sweep
     mon_reset_case();
@@ -1634,6 +1851,14 @@ module tb_logic;
     restart_search_case("restart_trial4", 480);
     restart_search_case("restart_locked", -1);
 
+    // ---------------- the slew's watch over the whole run
+    check(slew_pin_bad == 0 && slew_moves > 5000 && slew_bounds > 100,
+          $sformatf("slew_watch: %0d cycles of a lane moving (%0d across a segment boundary), each one leg pin (and at a boundary one select pin), one code: %0d wrong",
+                    slew_moves, slew_bounds, slew_pin_bad));
+    check(slew_step_bad == 0, $sformatf("slew_watch: every cycle one code toward the target, the shorter way (64 up): %0d wrong", slew_step_bad));
+    check(slew_req_bad == 0 && slew_reqs >= 150,
+          $sformatf("slew_watch: %0d requests of a lane's count, each with the lane at the sweep's code for %0d cycles: %0d wrong",
+                    slew_reqs, MON_SETTLE_CYCLES - 1, slew_req_bad));
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -46,7 +46,7 @@ software reads it only after that event's status bit.
 | 0x03 | CALCOUNT | R | none until the first search ends (cal_done) | [7:0] | the chosen band's count of fb edges over BAND_COUNT_CYCLES (64 is 8 fref exactly) |
 | 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice, while the loop is free (state 3); in the power-up wait and the band search the band is the sequence's (8, then each trial's), so a write there is held and takes effect at the loop's release |
 | | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code, also only in state 3 |
-| 0x05 | MONCFG | RW (refused while a sweep runs) | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane |
+| 0x05 | MONCFG | RW (refused while a sweep runs) | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane (the lane moves there one code a reference cycle, and the sweep reads it only once it has arrived: Lane codes, below) |
 | | | | | [10:8] off | a lane's first reference r0 = (code[6:4] + off) mod 8: the ring phase that the lane leads by T/8 to 3T/8, best T/4 (the second is r0 + 4) |
 | | | | | [12] force | 1: mon_en high outside a sweep (mon_ring runs) |
 | 0x06 | MONMEAN | R | none until the first sweep ends (sweep_done) | [15:0] | mean of the eight pair readings (sum / 8, truncated): the value spacing is reported against |
@@ -174,6 +174,46 @@ latch nothing since 2026-12-22: case refstop_*), and each search ended on band 7
 cal_fail, lock 187 cycles after the loop's release, the ring at 1.0001 x 8 fref
 (`signoff sim signoff/guphi.toml logic --out build/signoff/a_after`, 2026-12-22, case refstop_*).
 
+## Lane codes
+
+Each lane's target is the code written to it: its mission-mode port (lane0_code, lane1_code, taken
+on clk_ref), or, while the monitor's sweep reads the lane, the sweep's code (MONCFG.code; in a
+sweep over codes each code c_i). The lane's present code moves toward its target by one code a
+clk_ref cycle, the shorter way round the 128-code circle (rtl/lane_slew.sv): 127 -> 0 is one step
+up, 0 -> 127 one step down. At a distance of exactly 64, where both ways are 64 codes, it goes
+up (+1). The lane pins (l0_sel, l0_therm, l1_sel, l1_therm) are flops that take lane_sel and
+lane_legs of the present code, so that from one cycle to the next at most one leg pin changes, and
+at a segment boundary (16k - 1 <-> 16k) one select pin too: the logic never jumps a lane's code.
+
+How long a write takes: a write of distance d (the shorter way, 1 to 64 codes) arrives d reference
+cycles after the clk_ref edge that first takes it. That edge makes the first step (a one-code write
+reaches the pins one cycle late, as the port did before the slew), and the pins stand at the written
+code from the d-th edge on. The longest, d = 64, takes 128 ns at 500 MHz (146 ns at 437.5 MHz).
+A target that changes during a slew is followed from the edge that takes it, the shorter way from
+the present code (not from where the slew began), so a slew may turn. The distance left falls by one
+each cycle, so a lane arrives at most 64 cycles after its target's last change.
+
+Reset: the present code resets to 0 (sel 0, legs 0, code 0's pins, the pins' reset as before the
+slew). rst_n low forces the pins to 0 at once (the outputs' reset, which is a jump from the code
+before; the lane's clock is not in use in reset), and after the release each lane slews from 0 to
+its port. Why: the interpolator takes any one-code step cleanly, but a jump of many codes in one
+step makes a runt or drops an edge at its output (transistor runs of the lane: at ff 0 -> 64 gave a
+37.2 ps high pulse and 50 -> 0 a 45.2 ps low pulse; at ss a backward jump dropped an edge), which
+would clock the receiver's samplers twice or not at all. Cost: 7 flops a lane for the present code
+beside the pins' 19 (Yosys `synth; stat` counts 10 more flops in guphi_ctrl in all, 970 against
+960: it merges each lane's sel[2] with code[6] and therm[15] with code[4]; 6254 generic cells
+against 6155).
+
+In the logic bench (`signoff sim signoff/guphi.toml logic --out /tmp/slew_runs/logic4`,
+2026-12-22, cases slew_* and slew_watch), both lanes at once: 0 -> 64 and 64 -> 0 (the tie, both up,
+the second across 127 -> 0, 64 cycles), 100 <-> 36 (the tie, 64), 127 -> 0 and 0 -> 127 (1 cycle),
+120 <-> 5 across the wrap (13), 10 <-> 50 (40), 0 <-> 65 (63), a write that turns a slew (0 -> 60,
+then 5 at cycle 20: there at cycle 35; 100 -> 40, then 127 at cycle 20: there at cycle 67, up across
+127), a write at the tie from the present code in the middle of a slew (both there at cycle 74), and
+3000 cycles of random targets. Each arrived at the cycle computed by hand, each cycle's code was
+the bench's own step toward the target, and throughout the run (8596 lane-cycles of movement, 593
+of them across a segment boundary) no cycle changed more than one leg pin and one select pin.
+
 ## Monitor sweep
 
 A SWEEP write runs eighteen readings into twelve results: the eight adjacent phase pairs (mon_sa =
@@ -185,14 +225,29 @@ to its end. Each reading is two counts, the pair read both ways (the mean of the
 difference of the multiplexer's two paths); a static reading too (a = X, b = the park code, then
 a = the park code, b = X).
 Before each count the selects settle for MON_SETTLE_CYCLES = 32
-cycles; then the reading's request crosses to mon_clk, mon_count counts 2^16 samples (about 49 to
-109 us at mon_ring's 1.34 to 0.60 GHz), and the result crosses back by a handshake: the request is
+cycles. During a lane's readings the 32 cycles count from the lane's arrival at the sweep's code
+(its present code equal to the code the sweep set: lane_slew's arrived): the settle is held at its
+start while the lane moves, up to 64 cycles, so the lane's code and pins are still for the 32
+cycles before each of its counts, as they were when the code changed in one step. A pair reading
+waits for no lane. The wait needs no time-out of its own: the sweep's code does not change during
+a settle, so the lane arrives within 64 cycles. Then the reading's request crosses to mon_clk,
+mon_count counts 2^16 samples (about 49 to 109 us at mon_ring's 1.34 to 0.60 GHz), and the result crosses back by a handshake: the request is
 a 2-bit Gray count, the acknowledge returns the request served, and the sweep takes a result only
 when the acknowledge equals its own request. mon_count starts its count again whenever the request
 changes, so a count that began before the selects settled (a request left pending by a time-out)
 is never credited to a reading. A reading that is not answered within 2^17 reference cycles ends
 the sweep with mon_err; the next sweep reads right (the logic bench's mon_after_dead case). A SWEEP
 write while a sweep runs is ignored.
+
+In the logic bench (the run above) each of the 175 requests of a lane reading's count (every sweep
+and both sweeps over codes) found the lane at the sweep's code with its pins still for at least 31
+cycles, and the sweep mon_after_dead ran with both mission codes at 0x65, 64 from the sweep's 0x25
+(the longest slew, the tie: up across 127), its readings right. With the arrival taken out (the
+request on the settle count alone, by hand on a copy of the tree, 2026-12-22) the bench failed 7
+checks: counts requested with lane 0 at code 31 and lane 1 at 30 (the monitor case, from mission
+codes 0 and 0x7f, 37 and 38 codes from 0x25) or both at 4 (mon_after_dead), and counts begun less
+than 50 ns after the lane's last step, though every reading stayed within its tolerance: a slew
+left running into a count is short against the count's 2^16 samples, so only the timing shows it.
 
 The configuration during a sweep. A sweep reads with the configuration it started with: a write of
 MONCFG from the cycle after the write that starts a sweep until the sweep ends (sweep_busy low) is
