@@ -214,6 +214,71 @@ then 5 at cycle 20: there at cycle 35; 100 -> 40, then 127 at cycle 20: there at
 the bench's own step toward the target, and throughout the run (8596 lane-cycles of movement, 593
 of them across a segment boundary) no cycle changed more than one leg pin and one select pin.
 
+## When a lane's code changes at the lane pins
+
+Where, in the ring's cycle, guphi_ctrl's lane code changes at the lane pins (l0_sel, l0_therm,
+l1_sel, l1_therm), as a time after ph0's rising edge modulo the period T = 250 ps (4 GHz, fref 500
+MHz, the loop locked, the specified wire of 0.15 fF). The pin registers take clk_ref's rising edge
+(the kit's falling-edge flop on the inverted clock), so
+
+    t_pin - t_ph0 = (t_fb - t_ph0) - E + (t_pin - t_clk_ref)   (mod T)
+
+with the loop aligning clk_ref's rising edge with fb's up to its static phase error E = t_fb - t_ref
+at the pfd (positive: fb late), and clk_ref at guphi_ctrl's port taken as the same edge as ref at
+the pfd (the reference's wiring to the two is not drawn or timed anywhere; any delay between them
+adds to every figure below). The ingredients, each with its source:
+
+- t_fb - t_ph0, fb's delay from ph0: div8's clock is ring node n0 (spice/guphi_pll.spice, `xdiv
+  n0 fb`), the node ph0's buffer takes; inside div8 it passes a ninth phase_buf, the same cell as
+  ph0's, and fb rises three tspc_div2 clock-to-q delays later (spice/div8.spice; each stage toggles
+  on its clock's rising edge, cells/tspc_div2.sch). Neither header gives the delay, so it is read
+  from the loop bench's closed-loop run of the CI run of 8ecfaed (2026-12-22, loop_run.txt, the
+  columns v(xtop.ph0), v(ref), v(fb); rising edges at vdd/2; the window's last 40 fb cycles):
+  39.87 ps at tt (39.71 to 39.97 from cycle to cycle), 52.38 ps at ss (52.21 to 52.48), 32.38 ps
+  at ff (32.24 to 32.53).
+- E: the loop bench's phase_err_ps (benches/loop.tcl's header; signoff/pending, loop_static_fit),
+  10.35 / 1.03 / -2.11 ps at tt / ss / ff in the same CI run, as in the runs by hand on f457304.
+  E is fitted with the model's shape and includes its slow tail. Read straight off the same
+  waveforms, t_ref - t_ph0 in the window's 40 cycles was 28.00 to 28.85 ps at tt, 50.11 to 51.83 at
+  ss and 34.45 to 35.55 at ff, against 29.52 / 51.35 / 34.49 ps from the divider's delay less E.
+  The window below takes both.
+- t_pin - t_clk_ref, clk_ref's port to the lane pins: OpenSTA on the routed, filled result of that
+  CI run's flow (6_final.odb with its extraction 6_final.spef and 6_final.sdc;
+  /tmp/cirun/guphi/build/flow, the RTL of 8ecfaed, before the slew), by hand on 2026-12-22, the
+  kit's RVT NLDM Liberty at SS, TT and FF for ss, tt and ff (0.63 V 100 C, 0.70 V 25 C, 0.77 V
+  0 C, the libraries' own points; the transistor decks run 0.665, 0.70 and 0.735 V, so the
+  Liberty's ss and ff figures are the further out). These are paths of the routed tree
+  before lane_slew, not a flow run on this RTL. The slew changes only what feeds each pin flop's D
+  input; the clock tree to those flops, their clock-to-q and the output gate and buffer after them
+  are the same kind. Over all 38 lane pins and both edges, with the SDC's 5 % early and late
+  derates: 301.1 to 389.4 ps at SS, 203.2 to 259.4 at TT, 146.8 to 184.9 at FF. For l0_therm[0] at
+  SS (late) that is 14.9 ps into the port, 213 ps of clock tree (three buffers and the flop's
+  inverter), 90.5 ps clock-to-q, 20.7 ps for rst_n's forcing gate and 41.0 ps for the output buffer.
+  The flow's own report gives the tree's latency alone: 188.6 to 208.4 ps at slow, 88.5 to 106.3 at
+  fast (6_clock_tree.rpt). The SDC bounds the same paths by a budget only: from the mean clock
+  arrival (-min 0) to 600 ps before the next edge (-max 600, 1177.8 ps at 562.5 MHz), which the
+  measured paths keep far inside. The wire from the block's pins to the lanes is not included (the
+  SDC's 2 fF load stands for it).
+
+| corner | t_fb - t_ph0 | E | t_ref - t_ph0 | t_pin - t_clk_ref | the code's change at the pins, after ph0's rising edge (mod 250 ps) |
+|---|---|---|---|---|---|
+| tt | 39.87 ps | 10.35 ps | 28.00 to 29.52 ps | 203.2 to 259.4 ps (TT) | 231.2 to 289.0 ps, i.e. 231.2 ps to 39.0 ps past the next rising edge (-18.8 to +39.0 ps about a rising edge; 57.8 ps wide) |
+| ss | 52.38 ps | 1.03 ps | 50.11 to 51.83 ps | 301.1 to 389.4 ps (SS) | 101.2 to 191.2 ps (90.0 ps wide) |
+| ff | 32.38 ps | -2.11 ps | 34.45 to 35.55 ps | 146.8 to 184.9 ps (FF) | 181.2 to 220.5 ps (39.2 ps wide) |
+
+What follows from it. Each window (39 to 90 ps wide) is wider than the 31.25 ps between adjacent
+phases, and it sits at a different place in the cycle at each corner. For some segments s,
+then, a pin can change while the lane's retiming latches are open: pi_pulse opens them for about
+23 ps on a pulse it makes from ph[s]'s rising edge, and the code lands at the mixer 84 to 95 ps after
+ph[s] at tt, 111 to 125 at ss and 68 to 77 at ff (spice/lane.spice, Retiming). Which segments
+those are depends on the corner, the reference's frequency (the figures are at 500 MHz) and the
+wiring between the reference's two ends. No timing of the code against the phases is arranged or
+relied on: a pin that changes inside the pulse gives the old or the new level. Because each step
+changes one pin (at a boundary one select pin and one leg pin, taken apart for at most one cycle),
+the latch gives the old code or the new one, which is why the logic never jumps (Lane codes, above).
+The figures hold until a run of the flow on this RTL and a loop run at the other frequencies
+replace them.
+
 ## Monitor sweep
 
 A SWEEP write runs eighteen readings into twelve results: the eight adjacent phase pairs (mon_sa =
