@@ -46,7 +46,7 @@ software reads it only after that event's status bit.
 | 0x03 | CALCOUNT | R | none until the first search ends (cal_done) | [7:0] | the chosen band's count of fb edges over BAND_COUNT_CYCLES (64 is 8 fref exactly) |
 | 0x04 | OVERRIDE | RW | 0 | [3:0] band, [4] band_en | band_en 1: the band output is [3:0], not the search's choice, while the loop is free (state 3); in the power-up wait and the band search the band is the sequence's (8, then each trial's), so a write there is held and takes effect at the loop's release |
 | | | | | [11:8] icp, [12] icp_en | icp_en 1: the pump code output is [11:8], not the table's code, also only in state 3 |
-| 0x05 | MONCFG | RW (refused while a sweep runs) | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane |
+| 0x05 | MONCFG | RW (refused while a sweep runs) | 0x0200 | [6:0] code | the code the sweep sets on a lane while it reads that lane (the lane moves there one code a reference cycle, and the sweep reads it only once it has arrived: Lane codes, below) |
 | | | | | [10:8] off | a lane's first reference r0 = (code[6:4] + off) mod 8: the ring phase that the lane leads by T/8 to 3T/8, best T/4 (the second is r0 + 4) |
 | | | | | [12] force | 1: mon_en high outside a sweep (mon_ring runs) |
 | 0x06 | MONMEAN | R | none until the first sweep ends (sweep_done) | [15:0] | mean of the eight pair readings (sum / 8, truncated): the value spacing is reported against |
@@ -174,6 +174,111 @@ latch nothing since 2026-12-22: case refstop_*), and each search ended on band 7
 cal_fail, lock 187 cycles after the loop's release, the ring at 1.0001 x 8 fref
 (`signoff sim signoff/guphi.toml logic --out build/signoff/a_after`, 2026-12-22, case refstop_*).
 
+## Lane codes
+
+Each lane's target is the code written to it: its mission-mode port (lane0_code, lane1_code, taken
+on clk_ref), or, while the monitor's sweep reads the lane, the sweep's code (MONCFG.code; in a
+sweep over codes each code c_i). The lane's present code moves toward its target by one code a
+clk_ref cycle, the shorter way round the 128-code circle (rtl/lane_slew.sv): 127 -> 0 is one step
+up, 0 -> 127 one step down. At a distance of exactly 64, where both ways are 64 codes, it goes
+up (+1). The lane pins (l0_sel, l0_therm, l1_sel, l1_therm) are flops that take lane_sel and
+lane_legs of the present code, so that from one cycle to the next at most one leg pin changes, and
+at a segment boundary (16k - 1 <-> 16k) one select pin too: the logic never jumps a lane's code.
+
+How long a write takes: a write of distance d (the shorter way, 1 to 64 codes) arrives d reference
+cycles after the clk_ref edge that first takes it. That edge makes the first step (a one-code write
+reaches the pins one cycle late, as the port did before the slew), and the pins stand at the written
+code from the d-th edge on. The longest, d = 64, takes 128 ns at 500 MHz (146 ns at 437.5 MHz).
+A target that changes during a slew is followed from the edge that takes it, the shorter way from
+the present code (not from where the slew began), so a slew may turn. The distance left falls by one
+each cycle, so a lane arrives at most 64 cycles after its target's last change.
+
+Reset: the present code resets to 0 (sel 0, legs 0, code 0's pins, the pins' reset as before the
+slew). rst_n low forces the pins to 0 at once (the outputs' reset, which is a jump from the code
+before; the lane's clock is not in use in reset), and after the release each lane slews from 0 to
+its port. Why: the interpolator takes any one-code step cleanly, but a jump of many codes in one
+step makes a runt or drops an edge at its output (transistor runs of the lane: at ff 0 -> 64 gave a
+37.2 ps high pulse and 50 -> 0 a 45.2 ps low pulse; at ss a backward jump dropped an edge), which
+would clock the receiver's samplers twice or not at all. Cost: 7 flops a lane for the present code
+beside the pins' 19 (Yosys `synth; stat` counts 10 more flops in guphi_ctrl in all, 970 against
+960: it merges each lane's sel[2] with code[6] and therm[15] with code[4]; 6254 generic cells
+against 6155).
+
+In the logic bench (`signoff sim signoff/guphi.toml logic --out /tmp/slew_runs/logic4`,
+2026-12-22, cases slew_* and slew_watch), both lanes at once: 0 -> 64 and 64 -> 0 (the tie, both up,
+the second across 127 -> 0, 64 cycles), 100 <-> 36 (the tie, 64), 127 -> 0 and 0 -> 127 (1 cycle),
+120 <-> 5 across the wrap (13), 10 <-> 50 (40), 0 <-> 65 (63), a write that turns a slew (0 -> 60,
+then 5 at cycle 20: there at cycle 35; 100 -> 40, then 127 at cycle 20: there at cycle 67, up across
+127), a write at the tie from the present code in the middle of a slew (both there at cycle 74), and
+3000 cycles of random targets. Each arrived at the cycle computed by hand, each cycle's code was
+the bench's own step toward the target, and throughout the run (8596 lane-cycles of movement, 593
+of them across a segment boundary) no cycle changed more than one leg pin and one select pin.
+
+## When a lane's code changes at the lane pins
+
+Where, in the ring's cycle, guphi_ctrl's lane code changes at the lane pins (l0_sel, l0_therm,
+l1_sel, l1_therm), as a time after ph0's rising edge modulo the period T = 250 ps (4 GHz, fref 500
+MHz, the loop locked, the specified wire of 0.15 fF). The pin registers take clk_ref's rising edge
+(the kit's falling-edge flop on the inverted clock), so
+
+    t_pin - t_ph0 = (t_fb - t_ph0) - E + (t_pin - t_clk_ref)   (mod T)
+
+with the loop aligning clk_ref's rising edge with fb's up to its static phase error E = t_fb - t_ref
+at the pfd (positive: fb late), and clk_ref at guphi_ctrl's port taken as the same edge as ref at
+the pfd (the reference's wiring to the two is not drawn or timed anywhere; any delay between them
+adds to every figure below). The ingredients, each with its source:
+
+- t_fb - t_ph0, fb's delay from ph0: div8's clock is ring node n0 (spice/guphi_pll.spice, `xdiv
+  n0 fb`), the node ph0's buffer takes; inside div8 it passes a ninth phase_buf, the same cell as
+  ph0's, and fb rises three tspc_div2 clock-to-q delays later (spice/div8.spice; each stage toggles
+  on its clock's rising edge, cells/tspc_div2.sch). Neither header gives the delay, so it is read
+  from the loop bench's closed-loop run of the CI run of 8ecfaed (2026-12-22, loop_run.txt, the
+  columns v(xtop.ph0), v(ref), v(fb); rising edges at vdd/2; the window's last 40 fb cycles):
+  39.87 ps at tt (39.71 to 39.97 from cycle to cycle), 52.38 ps at ss (52.21 to 52.48), 32.38 ps
+  at ff (32.24 to 32.53).
+- E: the loop bench's phase_err_ps (benches/loop.tcl's header; signoff/pending, loop_static_fit),
+  10.35 / 1.03 / -2.11 ps at tt / ss / ff in the same CI run, as in the runs by hand on f457304.
+  E is fitted with the model's shape and includes its slow tail. Read straight off the same
+  waveforms, t_ref - t_ph0 in the window's 40 cycles was 28.00 to 28.85 ps at tt, 50.11 to 51.83 at
+  ss and 34.45 to 35.55 at ff, against 29.52 / 51.35 / 34.49 ps from the divider's delay less E.
+  The window below takes both.
+- t_pin - t_clk_ref, clk_ref's port to the lane pins: OpenSTA on the routed, filled result of that
+  CI run's flow (6_final.odb with its extraction 6_final.spef and 6_final.sdc;
+  /tmp/cirun/guphi/build/flow, the RTL of 8ecfaed, before the slew), by hand on 2026-12-22, the
+  kit's RVT NLDM Liberty at SS, TT and FF for ss, tt and ff (0.63 V 100 C, 0.70 V 25 C, 0.77 V
+  0 C, the libraries' own points; the transistor decks run 0.665, 0.70 and 0.735 V, so the
+  Liberty's ss and ff figures are the further out). These are paths of the routed tree
+  before lane_slew, not a flow run on this RTL. The slew changes only what feeds each pin flop's D
+  input; the clock tree to those flops, their clock-to-q and the output gate and buffer after them
+  are the same kind. Over all 38 lane pins and both edges, with the SDC's 5 % early and late
+  derates: 301.1 to 389.4 ps at SS, 203.2 to 259.4 at TT, 146.8 to 184.9 at FF. For l0_therm[0] at
+  SS (late) that is 14.9 ps into the port, 213 ps of clock tree (three buffers and the flop's
+  inverter), 90.5 ps clock-to-q, 20.7 ps for rst_n's forcing gate and 41.0 ps for the output buffer.
+  The flow's own report gives the tree's latency alone: 188.6 to 208.4 ps at slow, 88.5 to 106.3 at
+  fast (6_clock_tree.rpt). The SDC bounds the same paths by a budget only: from the mean clock
+  arrival (-min 0) to 600 ps before the next edge (-max 600, 1177.8 ps at 562.5 MHz), which the
+  measured paths keep far inside. The wire from the block's pins to the lanes is not included (the
+  SDC's 2 fF load stands for it).
+
+| corner | t_fb - t_ph0 | E | t_ref - t_ph0 | t_pin - t_clk_ref | the code's change at the pins, after ph0's rising edge (mod 250 ps) |
+|---|---|---|---|---|---|
+| tt | 39.87 ps | 10.35 ps | 28.00 to 29.52 ps | 203.2 to 259.4 ps (TT) | 231.2 to 289.0 ps, i.e. 231.2 ps to 39.0 ps past the next rising edge (-18.8 to +39.0 ps about a rising edge; 57.8 ps wide) |
+| ss | 52.38 ps | 1.03 ps | 50.11 to 51.83 ps | 301.1 to 389.4 ps (SS) | 101.2 to 191.2 ps (90.0 ps wide) |
+| ff | 32.38 ps | -2.11 ps | 34.45 to 35.55 ps | 146.8 to 184.9 ps (FF) | 181.2 to 220.5 ps (39.2 ps wide) |
+
+What follows from it. Each window (39 to 90 ps wide) is wider than the 31.25 ps between adjacent
+phases, and it sits at a different place in the cycle at each corner. For some segments s,
+then, a pin can change while the lane's retiming latches are open: pi_pulse opens them for about
+23 ps on a pulse it makes from ph[s]'s rising edge, and the code lands at the mixer 84 to 95 ps after
+ph[s] at tt, 111 to 125 at ss and 68 to 77 at ff (spice/lane.spice, Retiming). Which segments
+those are depends on the corner, the reference's frequency (the figures are at 500 MHz) and the
+wiring between the reference's two ends. No timing of the code against the phases is arranged or
+relied on: a pin that changes inside the pulse gives the old or the new level. Because each step
+changes one pin (at a boundary one select pin and one leg pin, taken apart for at most one cycle),
+the latch gives the old code or the new one, which is why the logic never jumps (Lane codes, above).
+The figures hold until a run of the flow on this RTL and a loop run at the other frequencies
+replace them.
+
 ## Monitor sweep
 
 A SWEEP write runs eighteen readings into twelve results: the eight adjacent phase pairs (mon_sa =
@@ -185,14 +290,29 @@ to its end. Each reading is two counts, the pair read both ways (the mean of the
 difference of the multiplexer's two paths); a static reading too (a = X, b = the park code, then
 a = the park code, b = X).
 Before each count the selects settle for MON_SETTLE_CYCLES = 32
-cycles; then the reading's request crosses to mon_clk, mon_count counts 2^16 samples (about 49 to
-109 us at mon_ring's 1.34 to 0.60 GHz), and the result crosses back by a handshake: the request is
+cycles. During a lane's readings the 32 cycles count from the lane's arrival at the sweep's code
+(its present code equal to the code the sweep set: lane_slew's arrived): the settle is held at its
+start while the lane moves, up to 64 cycles, so the lane's code and pins are still for the 32
+cycles before each of its counts, as they were when the code changed in one step. A pair reading
+waits for no lane. The wait needs no time-out of its own: the sweep's code does not change during
+a settle, so the lane arrives within 64 cycles. Then the reading's request crosses to mon_clk,
+mon_count counts 2^16 samples (about 49 to 109 us at mon_ring's 1.34 to 0.60 GHz), and the result crosses back by a handshake: the request is
 a 2-bit Gray count, the acknowledge returns the request served, and the sweep takes a result only
 when the acknowledge equals its own request. mon_count starts its count again whenever the request
 changes, so a count that began before the selects settled (a request left pending by a time-out)
 is never credited to a reading. A reading that is not answered within 2^17 reference cycles ends
 the sweep with mon_err; the next sweep reads right (the logic bench's mon_after_dead case). A SWEEP
 write while a sweep runs is ignored.
+
+In the logic bench (the run above) each of the 175 requests of a lane reading's count (every sweep
+and both sweeps over codes) found the lane at the sweep's code with its pins still for at least 31
+cycles, and the sweep mon_after_dead ran with both mission codes at 0x65, 64 from the sweep's 0x25
+(the longest slew, the tie: up across 127), its readings right. With the arrival taken out (the
+request on the settle count alone, by hand on a copy of the tree, 2026-12-22) the bench failed 7
+checks: counts requested with lane 0 at code 31 and lane 1 at 30 (the monitor case, from mission
+codes 0 and 0x7f, 37 and 38 codes from 0x25) or both at 4 (mon_after_dead), and counts begun less
+than 50 ns after the lane's last step, though every reading stayed within its tolerance: a slew
+left running into a count is short against the count's 2^16 samples, so only the timing shows it.
 
 The configuration during a sweep. A sweep reads with the configuration it started with: a write of
 MONCFG from the cycle after the write that starts a sweep until the sweep ends (sweep_busy low) is
