@@ -24,25 +24,29 @@
 #   - out loaded by its next stages: a mon_mux input (in8; the same stand-in as on the phases), an
 #     slvt inverter of nfin 2/2 for the lane clock's receiver (pi_mc_clk_in) and {1f*cscale} of
 #     clock wire.
-#   - the code, one code a cycle: codes 0, 1, ..., 127 and then 0 again, each first code of a
-#     segment (0, 16, ..., 112, and the last 0) held two cycles (pi_mc::schedule: 138 windows), on
-#     the lane's pins as guphi_ctrl drives them (lib/lane_code.tcl): s2..s0 the Gray code of
-#     c[6:4], t_i = (i < c[3:0]) xor c[4]. Each pin is a PWL source with 20 ps edges behind 1 kohm
-#     (the logic's code register and its output's drive), its edges the bench's code clock: the
-#     code of window k+1 is set 70 ps before te(k) = tsettle + k T + d_ph0 + latency + u(k) T/128,
-#     the output edge that the nominal latency predicts (u the code counted forward: u = 128 for
-#     the last windows, the step 127 -> 0 being one LSB forward). The lane's retiming latches take
-#     it at their next pulse (spice/lane.spice), which comes pi_pulse's delay after ph[s] rises
-#     (about 60, 76, 50 ps at tt, ss, ff: cells/pi_pulse.sch), that is about 10 to 80 ps after te(k)
-#     over the codes and corners, so the source changes 80 ps or more before that pulse and more
-#     than 100 ps after the one before: the retiming, not the source, decides when the code lands.
+#   - the code, one code a cycle, both ways (pi_mc::both_ways): up, codes 0, 1, ..., 127 and 0
+#     again (127 -> 0 one step up), then down, 127, 126, ..., 1, 0 (0 -> 127 one step down); each
+#     code either side of a segment boundary (c mod 16 = 0 or 15) held two cycles (pi_mc::schedule),
+#     so that every boundary is read between two held codes whichever way it is crossed: 146
+#     windows up and 144 down. Then the codes at the logic's own pace (pi_mc::slew_tail): guphi_ctrl
+#     moves a lane's code one step a reference cycle (8 lane periods) toward a written one, never
+#     more (docs/registers.md), so a written jump reaches the lane as single steps 8 cycles apart:
+#     0 for 8 windows (after the ramps' last 0), 127 for 8, then 0 for 8: the wrap boundary down and
+#     up at that pace, read between the last windows of each (dnl_slew_lsb). 314 windows in all. The codes go on the lane's pins as guphi_ctrl drives them
+#     (lib/lane_code.tcl): s2..s0 the Gray code of c[6:4], t_i = (i < c[3:0]) xor c[4]. Each pin is
+#     a PWL source with 20 ps edges behind 1 kohm (the logic's code register and its output's
+#     drive), its edges the bench's code clock: the code of window k+1 is set delta after te(k) =
+#     tsettle + k T + d_ph0 + latency + u(k) T/128, the output edge that the nominal latency
+#     predicts (u the code counted the short way round: 127 -> 0 is +1, 0 -> 127 is -1). The lane's
+#     retiming latches take it at their next pulse (spice/lane.spice, cells/pi_pulse.sch), so the
+#     source must change well clear of the pulses on both sides: the retiming, not the source,
+#     decides when the code lands (delta and its distances to the pulses: pi_mc::delta below).
 #     These times come from the ideal phase sources and the nominal run only, the same for every
-#     sample: they do not move with a sample's mismatch. tsettle = 6 ns: pi_out's duty-cycle loop
-#     settles from its start state (lib/lane_code.tcl dcc_ic) and the lane's power-up within about
-#     5 to 6 ns at tt and ss (nominal, 2026-12-21; 1 ns until then, before the loop).
-#   - then a jump: two windows of code 50 after the last 0 (0 -> 50 in one window, as a register
-#     write can move the code), checked like every window (one rising edge, a high pulse of at
-#     least 0.4 T: jump_high_ps is the jump's own window) and left out of the linearity.
+#     sample: they do not move with a sample's mismatch. tsettle: pi_out's duty-cycle loop settles
+#     from its start state (lib/lane_code.tcl dcc_ic) and the lane's power-up (pi_mc::tsettle).
+#   - a raw jump (design-aid mode, -jump c1,c2,...: codes many steps apart in consecutive windows,
+#     which the logic never drives) is checked like every window and left out of the linearity;
+#     jump_high_ps and jump_low_ps are its windows' least pulses. None under signoff.
 #   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
 #     crossing after its source's edge; the latency, out's rise after ph0's rise, found as the sum of
 #     the stage delays (ep - en, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
@@ -73,25 +77,33 @@
 # first held window (window 1, the second of code 0) less its ph0 crossing there. Then window k's
 # edge is expected at ph0's crossing of window k + that latency + u(k) T/128, and every window must
 # hold exactly one rising edge of out within T/2 of it, whose high pulse (to the next falling
-# crossing) lasts at least 0.4 T (pi_mc::windows). A window that fails is a circuit failure: it is
+# crossing) and the low pulse before it (from the falling crossing before) each last at least 0.4 T
+# (pi_mc::windows): no runt and no edge missing. A window that fails is a circuit failure: it is
 # printed with its sample, seed, window and code, the other samples are still measured, and the
 # bench then fails (no figure but cpu_min); no sample is dropped. phase(k) = (out's rise of window
 # k) - (ph0's rising crossing nearest tsettle + k T + d_ph0), both from the run's wrdata
-# (measure::crossings). Two sets of 129 phases, one a code (codes 0..127 and the repeat of 0):
+# (measure::crossings). For each direction (up: codes 0..127 and the repeat of 0; down: 0, 127, ...,
+# 1, 0) two sets of 129 phases, one a code:
 #   static: the held codes from their second window, every other code from its one window: the
-#     figures the rows read (inl_ps, dnl_lsb);
+#     figures the rows read;
 #   once a cycle: every code from its first window, each code stepped once a cycle from the one
 #     before: printed beside them (inl_step_ps, dnl_step_lsb), for the datasheet.
 # pi_mc::linearity on each: the residual r(k) = phase(k) - u(k) T/128, unwrapped so that
 # consecutive residuals differ by less than T/2;
-#   INL(c) = r - offset over the 128 codes 0..127, the offset the minimax one ((max + min)/2);
-#   inl = largest |INL|; DNL = (r(k+1) - r(k)) / (T/128) over the 128 steps, 127 -> 0 (into the
-#   repeat of code 0) included; dnl = largest |DNL|.
-# Figures: inl_ps and dnl_lsb, the largest static figures over the samples (each with its own
-# sample); inl_step_ps, dnl_step_lsb the same once a cycle; samples, the count of mismatch samples;
+#   INL(c) = r - offset over the direction's 128 codes, the offset the minimax one ((max + min)/2);
+#   inl = largest |INL|; DNL = (r(k+1) - r(k)) / (T/128 (u(k+1) - u(k))) over the direction's 128
+#   steps (the wrap step included), positive for a step larger than its ideal either way;
+#   dnl = largest |DNL|.
+# A sample's figures are those of its worse direction (pi_mc::worse_dir; each direction's INL with
+# its own offset).
+# Figures: inl_ps and dnl_lsb, the largest static figures over the samples and both directions
+# (each with its own sample); inl_up_ps, inl_down_ps, dnl_up_lsb, dnl_down_lsb, dnl_step_up_lsb,
+# dnl_step_down_lsb, each direction's own; inl_step_ps, dnl_step_lsb the worse once a cycle;
+# dnl_slew_lsb, the largest step at the logic's pace; samples, the count of mismatch samples;
 # worst_sample, the sample of the largest static INL (its table is pi_mc_worst.csv in SIGNOFF_DIR:
-# code, phase_ps, inl_ps, dnl_lsb; every sample's is pi_mc_sNN.csv, and pi_mc_sNN.step.csv once a
-# cycle); dnl_worst_sample; high_min_ps, the least high pulse over the windows and samples;
+# code, phase_ps, inl_ps, dnl_lsb, of its worse direction; every sample's are pi_mc_sNN.up.csv and
+# pi_mc_sNN.down.csv, and .step.csv once a cycle); dnl_worst_sample; high_min_ps and low_min_ps,
+# the least high and low pulses over the windows and samples;
 # latency_min_ps, latency_max_ps over the samples; edge_late_ps, the largest (out's edge - te(k))
 # over the windows and samples (the code's source changes 70 ps before te(k) and the latches take
 # it at the next pulse, 48 ps or more after te(k): an edge later than te(k) by about that much
@@ -361,9 +373,9 @@ proc pi_mc::both_ways {} {
 
 # The codes at the logic's own pace after the two ramps (which end at code 0): {code count} pairs,
 # one code a reference cycle (8 lane periods: guphi_ctrl steps a lane's code once a cycle of
-# clk_ref, a divide-by-8 of the ring), down across the wrap boundary and back up: 127 for 8
-# windows, then 0 for 8.
-proc pi_mc::slew_tail {} { return {127 8 0 8} }
+# clk_ref, a divide-by-8 of the ring), down across the wrap boundary and back up: 0 for 8 windows
+# (after the ramp's last), 127 for 8, then 0 for 8.
+proc pi_mc::slew_tail {} { return {0 8 127 8 0 8} }
 
 # The worse of the directions of one sample. rows: a list of {dir inl dnl}. Returns a dict inl,
 # inl_dir, dnl, dnl_dir (the largest of each and the direction it came from; on a tie, the first).
@@ -737,9 +749,9 @@ proc pi_mc::main {cfg} {
     set nsched [llength $wcodes]
     # then the codes at the logic's own pace (slew: {code count} pairs, each code held count
     # windows, as guphi_ctrl moves a lane's code one step a reference cycle toward a written one):
-    # checked like every window, and read as DNL from the last window of each (slew_at), the first
-    # of them the schedule's last static window
-    set slew_at [list [lindex [dict get $sch static] end]]
+    # checked like every window, and read as DNL from the last window of each (slew_at): each
+    # step between codes held alike, 8 windows after the step before
+    set slew_at {}
     foreach {c n} $slew {
         if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc: not a slew code 0..[expr {$ncode - 1}]: \"$c\"" }
         if {![string is integer -strict $n] || $n < 1} { error "pi_mc: not a slew count: \"$n\"" }
@@ -929,7 +941,7 @@ proc pi_mc::main {cfg} {
         lappend rows [list $smp [dict get $wd inl] [dict get $wd dnl]]
         lappend srows [list $smp [dict get $wq inl] [dict get $wq dnl]]
         # the steps at the logic's own pace (slew_at): the largest |DNL| of them
-        if {[llength $slew_at] > 1} {
+        if {[llength $slew_at] > 2} {
             set su [unwrap_codes [lmap i $slew_at {lindex $wcodes $i}]]
             set z [linearity $T $su [lmap i $slew_at {lindex $ph $i}] 2]
             if {$slmax eq {} || [dict get $z dnl] > $slmax} { set slmax [dict get $z dnl] }

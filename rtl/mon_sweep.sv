@@ -123,7 +123,11 @@
 // the middle of the monitor's range (T/8 .. 3T/8) for off = 2. The ring's phases are placed by the
 // pairs of the same sweep: ph(k) at k T/8 + e(k), e(k) = sum over j < k of (res[j] - mean) (counts
 // of T/131072, against the mean, so that the offset common to every reading goes), summed during
-// the code's first settle, one pair a reference cycle (settle 0..7, one adder, into cacc). The
+// the code's first settle, one pair a reference cycle (settle 0..7, one adder, into cacc; each
+// pair's term registered first, term_r, and added a cycle later, at settle 1..8, so that the
+// choice of res[j] by settle and its difference from the mean are one cycle and the 17-bit sum
+// the next: in one cycle the two missed setup at the flow's slow corner, -19.42 ps in the run of
+// 2026-12-22 on the slewed lanes' logic, docs/failures/2026-12-22-flow-sweep-sum-path.md). The
 // lane's edge lies at r T/8 + e(r) - L (L its reading) and its distance from code c's place on the
 // ideal line, c T/128 (1024 counts a code), is
 //     u(c) = (r << 14) - (c << 10) + e(r) - L   (17 bits, modulo 2^17 counts = one period T)
@@ -252,6 +256,9 @@ module mon_sweep
   logic [2:0]                  cref_now;   // the ring phase the code reading needs
   logic [6:0]                  ncode;      // the next code of the lane
   logic [16:0]                 term;       // a pair's deviation from the mean, or 0
+  logic [16:0]                 term_r;     // term, a cycle later (the sum's second stage)
+  logic                        tadd;       // term_r is a pair's term of the first settle
+  logic                        tfirst;     // ... of settle 0 (the sum starts from it)
   logic [16:0]                 unew;       // the code's u at its take
   logic [16:0]                 ddev, dstep;
   logic [15:0]                 sdev, sstep, astep, axstep;
@@ -565,8 +572,12 @@ module mon_sweep
     if (ev_req || ev_reset || ev_take) wait_cnt <= '0;
     // a code reading's first settle: e(r) = the sum over j < r of (res[j] - mean), the position of
     // the reference ph(r) less r T/8, one pair a cycle (settle 0..7)
-    if (state == M_SETTLE && clane && !swapped && settle[4:3] == 2'b00)
-      cacc <= ((settle[2:0] == 3'd0) ? 17'd0 : cacc) + term;
+    // (registered: term_r and its flags from settle 0..7, added at settle 1..8)
+    term_r <= term;
+    tadd   <= (state == M_SETTLE) && clane && !swapped && (settle[4:3] == 2'b00);
+    tfirst <= (settle[2:0] == 3'd0);
+    if (tadd)
+      cacc <= (tfirst ? 17'd0 : cacc) + term_r;
     if (ev_take && clane) begin
       cacc  <= unew;
       cnear <= fnear;
