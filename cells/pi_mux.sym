@@ -65,12 +65,12 @@ T {op} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=on dir=out}
 L 7 80 60 100 60 {}
 T {on} 75 54 0 1 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=epd dir=out}
+B 5 97.5 77.5 102.5 82.5 {name=end dir=out}
 L 7 80 80 100 80 {}
-T {epd} 75 74 0 1 0.2 0.2 {}
-B 5 97.5 97.5 102.5 102.5 {name=opd dir=out}
+T {end} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=ond dir=out}
 L 7 80 100 100 100 {}
-T {opd} 75 94 0 1 0.2 0.2 {}
+T {ond} 75 94 0 1 0.2 0.2 {}
 B 5 97.5 117.5 102.5 122.5 {name=vdd dir=inout}
 L 7 80 120 100 120 {}
 T {vdd} 75 114 0 1 0.2 0.2 {}

@@ -4,61 +4,84 @@ K {}
 V {}
 S {}
 E {}
-T {pi_pulse: the lane's retiming pulse. Ports: ce co p pb vdd vss. ce, co: pi_mux's buffered even and
-odd phases (epd, opd, in phase with the selected ph[E] and ph[O]); p, pb: the pulse and its
-complement to the 19 pi_ret.
+T {pi_pulse: the lane's retiming pulse. Ports: ce co p pb vdd vss. ce, co: pi_mux's buffered
+complement phases of the even and the odd path (its ports end, ond: in phase with ph[e+4] and
+ph[o+4], the complements of the selected ph[e] and ph[o]); p, pb: the pulse and its complement to
+the 19 pi_ret.
 
 Topology (32 devices)
 - Nc (NOR2, lvt nfin 1: Ncpa, Ncpb in series from vdd, Ncna, Ncnb in parallel): ckb = not (ce or
-  co); Nk (inverter, slvt nfin 1): ck0 = ce or co, which rises with the earlier of the two selected
-  phases, ph[s] in segment s, whatever the code within it; Ne1..Ne4 (four lvt inverters, nfin 1):
-  ck = ck0 delayed by about 20 ps at tt (an even count, so ck keeps ck0's sense).
+  co); Nk (inverter, slvt nfin 1): ck0 = ce or co, which rises with the earlier of the two
+  complements, ph[s+4] in segment s, that is at ph[s]'s fall, whatever the code within the
+  segment; Ne1..Ne4 (four lvt inverters, nfin 1): ck = ck0 delayed by about 20 ps at tt (an even
+  count, so ck keeps ck0's sense).
 - Nd1..Nd5: five lvt inverters (nfin 1), dl5 = not ck delayed by about 26 ps at tt (0.35 V).
 - Nw (NAND2 nfin 3): pn = not (ck and dl5), low from ck's rise until dl5 falls.
 - Nbp, Nbb (inverters nfin 6/6): p = not pn, pb = not p.
 
-Timing (benches/pi_mc.tcl design-aid mode, codes 14 to 17, nominal, -jump none, its deck rerun
-with the pulse, latch, leg and gate nets saved, 2026-12-21; at vdd/2 or the differential zero,
-after ph[s]'s rise at the lane's input (ph0 in segment 0, ph1 in segment 1); the gate nets'
-crossings are those of ep - en and op - on):
-                              tt        ss         ff
-  p rises                     60.2-61.5 79.5-81.1  49.0-49.9 ps
-  p wide                      23.1      30.8       18.2 ps   (p's peak 0.65, 0.61, 0.68 V)
-  latch outputs move          79-87     104-115    64-70 ps
-  legs' switch gates move     84-95     111-125    68-77 ps
-  ph[s+1] at the gate nets    49.4      53.9       46.5 ps   (rise)
-  ph[s] at the gate nets      142.9     147.2      140.0 ps  (fall)
-So the code lands after both selected phases have risen at the gate nets and before the first of
-them falls: both selected gate nets are static then, so a leg that moves between them changes no
-current, and a select that changes (only the idle path's: the Gray code) switches between two
-phases at the same level (ph[s] and ph[s+2] are both high from 62.5 to 125 ps after ph[s], at the
-gate nets from about 81, 85, 78 ps at tt, ss, ff to ph[s]'s fall). The legs' margins to the static
-window's ends: tt 35 ps early and 48 ps late, ss 57 and 22, ff 22 and 63 ps; the least, 22 ps, at
-ss late and ff early. The select is earlier than the legs' window needs at ff: g0 moves 71.5 ps
-after ph[s] (88.4 at tt, 116.5 at ss), before ph[s+2] has risen at its gate net (about 78 ps), so at
-a boundary the idle path changes phase about 5 ps before the one leg still on it (leg 15 at 15 ->
-16, ga15 at 76.6 ps) has left: by estimate (one leg's current the wrong way for 5 ps of a 125 ps
-half period) under 0.1 LSB on that one cycle, not simulated alone; the once-a-cycle figures of the
-pi_mc sweep at ff hold it. With the later phase, the select moved about 12 ps inside that bound at
-ff and the legs 14 ps before the late end at ss. Before
-(2026-12-20), with the pulse on the later phase (a NAND, no extra stages), the legs moved 91 to 102
-ps after ph[s+1] at ss, 15 ps before ph[s]'s fall at its gate net; with the earlier phase and two
-stages (2026-12-21) ff's early margin was 14 ps: four stages put the corners' margins level.
+Timing (tclsh benches/pi_mc.tcl -corner C -nominal 1 -codes 94,95,96,97,98,97,96,95,94 -delta
+-190e-12, design-aid mode, its deck rerun with the pulse, latch, leg and gate nets saved,
+2026-12-22; at vdd/2 or the differential zero, after ph[s]'s fall at the lane's input (ph5 in
+segment 5, ph6 in segment 6); each gate net's crossing is that of ep - en or op - on, the phases
+not selected placed by the selected ones' delay to their gate nets, 16.5 / 21.9 / 13.1 ps falling
+and 18.4 / 22.8 / 15.2 ps rising at tt / ss / ff):
+                                   tt          ss           ff
+  ce or co rises                   9.1         12.8         6.8 ps
+  p rises                          58.2-59.6   78.1-80.0    46.5-47.7 ps
+  p wide                           23.7-24.1   31.4-31.8    18.7-19.2 ps  (peak 0.65, 0.61, 0.68 V)
+  latch outputs move               76.9-88.0   103.0-117.3  61.6-70.5 ps
+  legs' switch gates move          82.3-93.2   110.1-124.3  65.9-74.8 ps
+  ph[s+1] falls at the gate nets   47.8        53.2         44.4 ps
+  ph[s+2] falls at the gate nets   79.0        84.4         75.6 ps  (the window opens)
+  ph[s-1] rises at the gate nets   110.6       116.0        107.0 ps (the window closes)
+  legs' margins, early / late      3.3 / 17.4  25.7 / -8.4  -9.7 / 32.2 ps
+The window is the 31.25 ps in which ph[s-1], ph[s], ph[s+1] and ph[s+2] are all low at the gate
+nets: every phase that a leg or a select can move between at a segment boundary, downward (the
+idle path from ph[s+1] to ph[s-1], leg 15 onto it) or upward (the idle path from ph[s] to ph[s+2],
+leg 15 off it). A code landing there changes no current. It is fixed by the phases (62.5 to 93.75
+ps after ph[s]'s fall, plus the gate nets' delay), while the chain that lands the code is gate
+delay all through, 66 ps at ff and 110 ps at ss to the first leg's move (1.67 times), and the legs
+take 9 to 14 ps to move: the first move would have to fall in a span of 17 to 22 ps at every
+corner, and the corners spread it over 44 ps. No count of stages meets both ends; four put the
+shortfall about equally at the two ends: 9.7 ps early at ff, 8.4 ps late at ss.
+What each end costs:
+- ff early: the legs move between ph[s] and ph[s+1], both low at their gate nets from 44.4 ps (21.5
+  ps before the first leg moves); the select reaches the idle path after ph[s+2] has fallen there:
+  at the upward boundary 95 -> 96 the idle odd path's gate nets did not move (op - on held at -0.26
+  V while the select changed ph5 to ph7). The early end costs nothing seen.
+- ss late: at a downward boundary leg 15 joins ph[s-1]'s path up to 8.4 ps after ph[s-1] has risen
+  at its gate net, so for that cycle the mixer's rising edge (out's falling edge) lacks part of one
+  leg; through the poles' memory the next rising edge of out moves: the step 96 -> 95 once a cycle
+  reads +0.36 LSB at ss nominal (-1.46 with the pulse on ph[s]'s rise).
+Even counts only: an odd count inverts ck, and the pulse then comes at ph[s]'s rise (three stages,
+probed at ss and ff: steps read up to 2.3 LSB off). Two stages: the legs 97.1-111.4 ps at ss (4.2 ps
+inside the late end) but at ff about 8 ps earlier than with four (17 ps before the window opens).
+The code source must hold still around this pulse: the pulse that takes the code of window k + 1
+rises 54 to 86 ps before the output edge of window k at ss (47 to 76 at tt, 37 to 66 at ff, over
+the 16 codes of a segment), so in pi_mc the code changes 190 ps before that edge (-delta
+-190e-12): more than 80 ps from the pulse on either side at every corner.
 
 Why
-- The pulse from the selected phases, not from the lane's output: out lags the phases by a latency
-  that moves with corner (213 to 263 ps), so a register on out would land in a different part of
-  the cycle at each corner; the phases' own edges do not move.
-- The earlier selected phase, not the later: with the later one the code landed 15 ps before the
-  earlier phase's fall at ss (the slowest corner's pulse delay added to a start 31 ps late); from
-  the earlier phase the landing sits inside the window at every corner, and the four lvt stages
-  (Ne1..Ne4, about 5 ps each at tt) place it where the least margin is the same at ss and ff.
-- ce, co are the E and O buffer outputs, whose low level is about 0.10 V (the level shifter's
-  current): the NOR's inputs are lvt, so that 0.10 V leaves its NMOS off.
+- The complements, not the selected phases' rising edges: with the pulse at ph[s]'s rise the code
+  landed 111 to 125 ps after it at ss, while ph[s-1] was falling at its gate net (116 ps): at every
+  downward segment boundary the one leg that moves, and the path it moves onto, took part of the
+  output edge a cycle late (ss, seed 1027: one-cycle errors of +2 to +3.3 ps; the failure note "A
+  downward segment boundary lands in a falling edge at ss"). Falling edges make out's rising edge,
+  which the linearity reads; from ph[s]'s fall the code lands after all four phases have fallen,
+  where a late landing only touches the rising edges.
+- From the phases, not from the lane's output: out lags the phases by a latency that moves with
+  corner (209 to 259 ps), so a register on out would land in a different part of the cycle at
+  each corner; the phases' own edges do not move.
+- The earlier of the two complements (a NOR), not the later (a NAND): from ph[s+1]'s fall the
+  window is 31.25 ps sooner, and the chain with no extra stage already lands the code at ss 119 to
+  133 ps after ph[s]'s fall, 17 ps past the window (probed, 2026-12-22).
+- ce, co are buffer outputs whose low level is about 0.10 V (the level shifter's current): the
+  NOR's inputs are lvt, so that 0.10 V leaves its NMOS off.
 - Five delay stages: three gave 13 ps (p reached 0.22 V into its load) and five with nfin 3
   drivers 0.5 V, and no latch opened; seven stages left the lane's deck without an operating point
-  (docs/failures/2026-12-20-pi-retime-latch.md). lvt: about 5 ps a stage.
-- Drivers nfin 6: p and pb each carry 19 latch gates of each kind and 20 wire loads (about 7 fF).} -40 -488 0 0 0.25 0.25 {}
+  (the failure note "Interpolator: the lane's retiming register, three drafts that did not work").
+  lvt: about 5 ps a stage.
+- Drivers nfin 6: p and pb each carry 19 latch gates of each kind and 20 wire loads (about 7 fF).} -40 -702 0 0 0.25 0.25 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=ce}
 C {ipin.sym} 0 20 0 0 {name=p2 lab=co}
 C {opin.sym} 0 40 0 0 {name=p3 lab=p}

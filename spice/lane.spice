@@ -32,23 +32,39 @@
 *
 * Retiming: the code comes from guphi_ctrl's registers on the reference clock, asynchronous to the
 * lane's phase. Each of the 19 code pins goes through a pi_ret latch (q, qb; g0..g2 and their
-* complements to pi_mux, q_i and qb_i to leg i as t and tb) that opens for about 23 ps on pi_pulse's
-* pulse; pi_pulse makes it from pi_mux's own buffered E and O phases (epd, opd: ce, co here), at the
-* rising edge of the earlier of the two selected phases, ph[s], and four delay stages. The code thus
-* lands at the mixer (the legs' switch gates) 84 to 95 ps after ph[s] rises at tt, 111 to 125 at ss,
-* 68 to 77 at ff (cells/pi_pulse.sch): after both selected gate nets have risen (49, 54, 47 ps) and
-* before either falls (143, 147, 140 ps), 22 ps or more from either end at every corner, while
-* both are static. No code change lands while a selected phase switches, at any code
-* and whatever the code's source timing outside the pulse. A select change (the idle path's) then
-* switches between two phases at the same level (ph[s] and ph[s+2] are both high there). Clocked
-* from the phases, not from out: out's latency moves with corner (213 to 263 ps), the phases' edges
-* do not. A code pin that changes during the pulse lands at that change (within the pulse); the
-* logic's code changes one pin a step, so a latch that takes the old or the new level gives the old
-* or the new code (at a boundary, the pin of the select and the leg's pin taken apart give the
-* boundary code or the code one step beyond it, for one cycle).
+* complements to pi_mux, q_i and qb_i to leg i as t and tb) that opens for about 24 ps at tt (31 at
+* ss, 19 at ff) on pi_pulse's pulse; pi_pulse makes it from pi_mux's buffered complement phases of
+* the E and O paths (its ports end, ond: ce, co here), at the rising edge of the earlier of the two,
+* ph[s+4], that is at ph[s]'s fall, and four delay stages. The code thus lands at the mixer (the
+* legs' switch gates) 82 to 93 ps after ph[s] falls at tt, 110 to 124 at ss, 66 to 75 at ff
+* (pi_pulse's header, Timing), against the window in which ph[s-1], ph[s], ph[s+1] and ph[s+2] are
+* all low at their gate nets, 79 to 111 ps at tt, 84 to 116 at ss, 76 to 107 at ff: every phase
+* that a segment boundary moves a leg or a select between, downward or upward, so that a code
+* landing there changes no current. The window is fixed by the phases and the landing is gate
+* delay, so no count of stages meets it at every corner: with four the legs move 3.3 ps inside its
+* start and 17.4 ps inside its end at tt, 8.4 ps past its end at ss, 9.7 ps before its start at ff,
+* the two shortfalls about equal. Early at ff costs nothing seen: the two phases that a leg moves
+* between have fallen 21 ps before, and the idle path's select reaches its gate nets after ph[s+2]
+* has fallen there. Late at ss, at a downward boundary leg 15 joins ph[s-1]'s path after ph[s-1]
+* has begun to rise, and the next output edge moves for one cycle (the step 96 -> 95 once a cycle,
+* tclsh benches/pi_mc.tcl -corner ss -nominal 1 -samples 27 -from 27 -codes 94,95,96,97,98,97,96,
+* 95,94 -delta -190e-12, 2026-12-22: +0.36 LSB nominal, +0.38 at seed 1027, against -1.46 and -1.55
+* with the pulse from ph[s]'s rise, the same run at -delta -70e-12 on the lane before; the failure
+* note "A downward segment boundary lands in a falling edge at ss"). out's rising edge follows the
+* falling edges, which the code now never meets. Clocked
+* from the phases, not from out: out's latency moves with corner (209 to 259 ps), the phases' edges
+* do not. The pulse that takes the code of window k + 1 comes 37 to 86 ps before window k's output
+* edge, over the codes and corners, so the code's source must change outside it: pi_mc must set
+* the code about 190 ps before the expected output edge (-delta -190e-12; about 80 ps from the
+* pulse either side), half a period earlier than its 70 ps, which falls inside the new pulse. A code
+* pin that changes during the pulse lands at that change (within the pulse); the logic's code
+* changes one pin a step, so a latch that takes the old or the new level gives the old or the new
+* code (at a boundary, the pin of the select and the leg's pin taken apart give the boundary code
+* or the code one step beyond it, for one cycle).
 * Why these choices, with their operating points: the cells' headers.
 *
-* Devices: 572 a lane (pi_mux 104, pi_pulse 32, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 44), 548 before
+* Devices: 572 a lane (pi_mux 104, pi_pulse 32, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 44; the
+* move of pi_pulse's clock to the complement phases on 2026-12-22 added none), 548 before
 * pi_out's duty-cycle loop (16) and pi_pulse's four delay stages (8) on 2026-12-21, and from 482
 * on 2026-12-20 before the even/odd multiplexer (pi_mux 182, legs of 17, no retiming). Power from
 * vdd (benches/pi_mc.tcl under signoff, 4 samples, all codes, 2026-12-20): 0.508, 0.377, 0.704 mW at
