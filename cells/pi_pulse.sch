@@ -40,8 +40,8 @@ nets: every phase that a leg or a select can move between at a segment boundary,
 idle path from ph[s+1] to ph[s-1], leg 15 onto it) or upward (the idle path from ph[s] to ph[s+2],
 leg 15 off it). A code landing there changes no current. It is fixed by the phases (62.5 to 93.75
 ps after ph[s]'s fall, plus the gate nets' delay), while the chain that lands the code is gate
-delay all through, 66 ps at ff and 110 ps at ss to the first leg's move (1.67 times), and the legs
-take 9 to 14 ps to move: the first move would have to fall in a span of 17 to 22 ps at every
+delay all through, 66 ps at ff and 110 ps at ss to the first leg's move (1.67 times), and the legs'
+moves span 9 to 14 ps over the codes: the first move would have to fall in a span of 17 to 22 ps at every
 corner, and the corners spread it over 44 ps. No count of stages meets both ends; four put the
 shortfall about equally at the two ends: 9.7 ps early at ff, 8.4 ps late at ss.
 What each end costs:
@@ -51,15 +51,21 @@ What each end costs:
   V while the select changed ph5 to ph7). The early end costs nothing seen.
 - ss late: at a downward boundary leg 15 joins ph[s-1]'s path up to 8.4 ps after ph[s-1] has risen
   at its gate net, so for that cycle the mixer's rising edge (out's falling edge) lacks part of one
-  leg; through the poles' memory the next rising edge of out moves: the step 96 -> 95 once a cycle
-  reads +0.36 LSB at ss nominal (-1.46 with the pulse on ph[s]'s rise).
+  leg, and the next rising edge of out moves (by reading, through the poles' memory): the step
+  96 -> 95 once a cycle reads +0.36 LSB at ss nominal (-1.46 with the pulse on ph[s]'s rise).
 Even counts only: an odd count inverts ck, and the pulse then comes at ph[s]'s rise (three stages,
 probed at ss and ff: steps read up to 2.3 LSB off). Two stages: the legs 97.1-111.4 ps at ss (4.2 ps
-inside the late end) but at ff about 8 ps earlier than with four (17 ps before the window opens).
+inside the late end) but at ff about 8 ps earlier than with four (17 ps before the window opens);
+ff's steps read the same, and the whole ss ramp at seed 1027 gave dnl_up 0.44 and dnl_down 0.65 LSB
+against 0.58 and 0.56 with four (pi_mc -corner ss -samples 27 -from 27 -codes all -delta
+-190e-12, 2026-12-22; not built into the cell).
 The code source must hold still around this pulse: the pulse that takes the code of window k + 1
 rises 54 to 86 ps before the output edge of window k at ss (47 to 76 at tt, 37 to 66 at ff, over
 the 16 codes of a segment), so in pi_mc the code changes 190 ps before that edge (-delta
--190e-12): more than 80 ps from the pulse on either side at every corner.
+-190e-12): its edges (10 to 90 %) then keep 78 ps or more from the pulse on either side, after p's
+fall / before p's rise: tt 83.6 / 95.6, ss 82.6 / 87.5, ff 78.0 / 106.5 ps (the boundary decks at
+tt and ff nominal, the whole ramp at ss seed 1027, rerun with p and the code pins saved,
+2026-12-22).
 
 Why
 - The complements, not the selected phases' rising edges: with the pulse at ph[s]'s rise the code
@@ -73,15 +79,16 @@ Why
   corner (209 to 259 ps), so a register on out would land in a different part of the cycle at
   each corner; the phases' own edges do not move.
 - The earlier of the two complements (a NOR), not the later (a NAND): from ph[s+1]'s fall the
-  window is 31.25 ps sooner, and the chain with no extra stage already lands the code at ss 119 to
-  133 ps after ph[s]'s fall, 17 ps past the window (probed, 2026-12-22).
+  window comes 31.25 ps sooner after the clock edge, and that chain with no Ne stage at all (a NAND
+  in place of the NOR, probed at ss, 2026-12-22) lands the code 119 to 133 ps after ph[s]'s fall,
+  17 ps past the window's end.
 - ce, co are buffer outputs whose low level is about 0.10 V (the level shifter's current): the
   NOR's inputs are lvt, so that 0.10 V leaves its NMOS off.
 - Five delay stages: three gave 13 ps (p reached 0.22 V into its load) and five with nfin 3
   drivers 0.5 V, and no latch opened; seven stages left the lane's deck without an operating point
   (the failure note "Interpolator: the lane's retiming register, three drafts that did not work").
   lvt: about 5 ps a stage.
-- Drivers nfin 6: p and pb each carry 19 latch gates of each kind and 20 wire loads (about 7 fF).} -40 -702 0 0 0.25 0.25 {}
+- Drivers nfin 6: p and pb each carry 19 latch gates of each kind and 20 wire loads (about 7 fF).} -40 -756 0 0 0.25 0.25 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=ce}
 C {ipin.sym} 0 20 0 0 {name=p2 lab=co}
 C {opin.sym} 0 40 0 0 {name=p3 lab=p}

@@ -55,7 +55,7 @@
 * from the phases, not from out: out's latency moves with corner (209 to 259 ps), the phases' edges
 * do not. The pulse that takes the code of window k + 1 comes 37 to 86 ps before window k's output
 * edge, over the codes and corners, so the code's source must change outside it: pi_mc must set
-* the code about 190 ps before the expected output edge (-delta -190e-12; about 80 ps from the
+* the code about 190 ps before the expected output edge (-delta -190e-12; 78 ps or more from the
 * pulse either side), half a period earlier than its 70 ps, which falls inside the new pulse. A code
 * pin that changes during the pulse lands at that change (within the pulse); the logic's code
 * changes one pin a step, so a latch that takes the old or the new level gives the old or the new

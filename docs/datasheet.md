@@ -365,10 +365,13 @@ steers make-before-break both ways (two cross-coupled NAND2); pi_mux selects an 
 odd-phase path (104 transistors, 182 before), so that a segment boundary moves one leg, as any step
 does, and changes only the select of the path that then carries no leg (the select pins are the
 segment's Gray code, the leg pins inverted in odd segments: rtl/guphi_pkg.sv lane_sel, lane_legs);
-every code pin passes a static latch (pi_ret) that opens for about 23 ps on a pulse that pi_pulse
-makes from the rising edge of the earlier selected phase and four delay stages, so the code lands at
-the mixer's switches 84 to 95 ps after that edge at tt (111 to 125 at ss, 68 to 77 at ff), 22 ps or
-more inside the window where both selected gate nets are static. Since 2026-12-21 pi_out also holds a
+every code pin passes a static latch (pi_ret) that opens for about 24 ps on a pulse that pi_pulse
+makes from the rising edge of the earlier complement phase (ph[s+4], at ph[s]'s fall; since
+2026-12-22, before from ph[s]'s rise) and four delay stages, so the code lands at the mixer's
+switches 82 to 93 ps after ph[s]'s fall at tt (110 to 124 at ss, 66 to 75 at ff), against the window
+in which ph[s-1] to ph[s+2] are all low at the gate nets: inside it at tt, 9.7 ps early at ff and
+8.4 ps late at ss (pi_pulse's header, Timing). The figures below come from the lane before that
+change, each named by its run. Since 2026-12-21 pi_out also holds a
 duty-cycle loop: the slicer's gates AC-coupled from stage 2, one of them biased from an integrating
 transconductor that compares out's mean with its complement's, so that the offset of the whole chain
 (both stages, the slicer and the inverters) leaves out's duty at 50 % (16 transistors, about 20 uA;
@@ -390,9 +393,9 @@ a more crowded machine.) Before the duty-cycle loop and the retiming from the ea
 0.32 LSB, least high pulse 116.2 / 109.8 / 119.4 ps, lane power 0.508 / 0.377 / 0.704 mW. With the
 wire doubled (seed 1001 alone in pi_mc's design-aid mode with `-cwire 3e-16`, the lane of 7ed9015,
 2026-12-20, not run on the present lane): tt 1.67 ps and 0.36 LSB, ss 3.17 ps and 0.58 LSB, ff
-1.41 ps and 0.28 LSB. What is left: the select pin at ff moves about 6 ps before the idle path's
-new phase has risen at its gate net (signoff/pending, pi_retime_select_ff); a code that changes
-inside the 23 ps pulse at a boundary can show the code one step beyond for one cycle, which pi_mc
+1.41 ps and 0.28 LSB. What is left: with the pulse from ph[s]'s fall the code lands 8.4 ps after
+the all-low window at ss, a one-cycle step of about +0.4 LSB at a downward boundary (signoff/pending,
+pi_retime_window); a code that changes inside the 19 to 32 ps pulse at a boundary can show the code one step beyond for one cycle, which pi_mc
 never drives and which guphi_ctrl's code on the reference clock meets in about one segment of eight
 (pi_code_source_phase, not built); with its phases stopped the lane's duty-cycle loop keeps out
 toggling, so the first pulse after they return is not bounded (below: pi_dcc_stopped_phases). A
