@@ -86,9 +86,10 @@
   whose falling edge it sets, so a window stepped once a cycle no longer carries the previous code
   in the poles' memory, and the steps read their legs' mismatch more fully. dnl_slew_lsb reads the
   last code of the down ramp against the held 127: after the fix the held 127 settles over four
-  windows (5.4, 6.4, 6.8, 7.0 ps against ph0), before within one; by reading, pi_out's duty-cycle loop returning after the ramp, which now shortens each
-  window's high pulse by a step where it shortened the low pulse before (not simulated apart; the
-  logic steps once a reference cycle, 8 periods, not every period).
+  windows (5.4, 6.4, 6.8, 7.0 ps against ph0), before within one; by reading, pi_out's duty-cycle
+  loop returning after the ramp, in which each window's high pulse is now a step shorter where its
+  low pulse was before (not simulated apart; the logic steps once a reference cycle, 8 periods, not
+  every period).
 - Raw jumps (a design aid: the logic slews one step a reference cycle, so none reaches the lane;
   `-nominal 1 -codes 0,1,2 -jump 64,64,0,0,50,50,0,0` at each corner, after at -delta -190e-12,
   before at -70e-12, 18:43 to 18:48 UTC): every run, before and after,
