@@ -51,9 +51,8 @@
 * 95,94 -delta -190e-12, 2026-12-22: +0.36 LSB nominal, +0.38 at seed 1027, against -1.46 and -1.55
 * with the pulse from ph[s]'s rise, the same run at -delta -70e-12 on the lane before; the failure
 * note "A downward segment boundary lands in a falling edge at ss"). out's rising edge follows the
-* falling edges, which the code now never meets. Clocked
-* from the phases, not from out: out's latency moves with corner (209 to 259 ps), the phases' edges
-* do not. The pulse that takes the code of window k + 1 comes 37 to 86 ps before window k's output
+* falling edges, which the code now never meets. Clocked from the phases, not from out: out's
+* latency moves with corner (209 to 259 ps), the phases' edges do not. The pulse that takes the code of window k + 1 comes 37 to 86 ps before window k's output
 * edge, over the codes and corners, so the code's source must change outside it: pi_mc must set
 * the code about 190 ps before the expected output edge (-delta -190e-12; 78 ps or more from the
 * pulse either side), half a period earlier than its 70 ps, which falls inside the new pulse. A code
