@@ -61,20 +61,19 @@
   | 127 / 0 | ss | seed 1027 | -0.17 (-0.33 ps) | -1.39 (-2.71 ps) | -0.08 (-0.16 ps) | +0.31 (+0.60 ps) |
   | 127 / 0 | ff | nominal | -0.13 (-0.26 ps) | -0.17 (-0.33 ps) | -0.08 (-0.16 ps) | -0.03 (-0.05 ps) |
 
-  The whole ramp at ss, seed 1027 (`-corner ss -samples 27 -from 27 -codes all`, 0..127, 0 up,
-  127..0 down, then 127 and 0 held 8 windows each; before at -delta -70e-12, 18:33-18:43 UTC, 10.0
-  CPU minutes; after at -190e-12, 18:31-18:41 UTC, 9.6 CPU minutes):
+  The whole ramp, seed 1027 (`-corner C -samples 27 -from 27 -codes all`: 0..127, 0 up, 127..0
+  down, then 127 and 0 held 8 windows each; before at -delta -70e-12, after at -190e-12; ss
+  18:31-18:43 UTC, tt and ff 19:04-19:27 UTC, 9.3 to 11.4 CPU minutes a run):
 
-  | figure | before | after |
-  |---|---|---|
-  | dnl_up_lsb (static) | 0.452 (from code 7) | 0.577 (from code 87) |
-  | dnl_down_lsb (static) | 0.757 (from code 112) | 0.560 (from code 96) |
-  | dnl_step_up_lsb (once a cycle) | 0.452 | 0.577 |
-  | dnl_step_down_lsb (once a cycle) | 1.820 (from code 96) | 0.847 (from code 95) |
-  | inl_up_ps / inl_down_ps | 2.103 / 1.815 | 2.126 / 1.613 |
-  | dnl_slew_lsb | 0.201 | 0.857 |
-  | high_min_ps / low_min_ps | 124.6 / 116.2 | 124.6 / 116.8 |
-  | lane power | 0.392 mW | 0.392 mW |
+  | figure | tt before | tt after | ss before | ss after | ff before | ff after |
+  |---|---|---|---|---|---|---|
+  | dnl_up_lsb (static) | 0.394 | 0.368 | 0.452 | 0.577 | 0.307 | 0.303 |
+  | dnl_down_lsb (static) | 0.368 | 0.338 | 0.757 | 0.560 | 0.326 | 0.338 |
+  | dnl_step_up_lsb (once a cycle) | 0.383 | 0.368 | 0.452 | 0.577 | 0.282 | 0.303 |
+  | dnl_step_down_lsb (once a cycle) | 0.442 | 0.338 | 1.820 | 0.847 | 0.326 | 0.338 |
+  | inl_up_ps / inl_down_ps | 1.397 / 1.583 | 1.341 / 1.368 | 2.103 / 1.815 | 2.126 / 1.613 | 1.127 / 1.216 | 1.294 / 1.173 |
+  | dnl_slew_lsb | 0.263 | 0.630 | 0.201 | 0.857 | 0.094 | 0.408 |
+  | high_min_ps / low_min_ps | 125.4 / 116.9 | 125.4 / 117.2 | 124.6 / 116.2 | 124.6 / 116.8 | 126.2 / 117.7 | 125.9 / 118.1 |
 
   At the downward boundaries of the ramp, once a cycle (the steps 16 s -> 16 s - 1 -> 16 s - 2):
   before up to 1.82 LSB (96 -> 95 -1.82 then 95 -> 94 +1.21; 111 -> 110 +1.80, 47 -> 46 +1.68, 32
@@ -84,9 +83,12 @@
   LSB or more in the up ramp by 0.05 to 0.19 LSB; the ramp's phases moved by +0.68 ps (up) and
   -0.63 ps (down) on average. By reading: the code now lands before the rising edge of the period
   whose falling edge it sets, so a window stepped once a cycle no longer carries the previous code
-  in the poles' memory, and the steps read their legs' mismatch more fully. dnl_slew_lsb reads the
-  last code of the down ramp against the held 127: after the fix the held 127 settles over four
-  windows (5.4, 6.4, 6.8, 7.0 ps against ph0), before within one; by reading, pi_out's duty-cycle
+  in the poles' memory, and the steps read their legs' mismatch more fully. At tt and ff the
+  DNL figures moved by 0.03 LSB or less (but tt's once-a-cycle down, 0.44 to 0.34), INL by 0.22 ps
+  or less. dnl_slew_lsb
+  grew at every corner: it reads the last code of the down ramp against the held 127, and after the
+  fix the held 127 settles over four windows (at ss 5.4, 6.4, 6.8, 7.0 ps against ph0), before
+  within one; by reading, pi_out's duty-cycle
   loop returning after the ramp, in which each window's high pulse is now a step shorter where its
   low pulse was before (not simulated apart; the logic steps once a reference cycle, 8 periods, not
   every period).
@@ -105,7 +107,7 @@
 
   The transient changes sign: before, the shortest pulse at tt and ss was a low one; after, a high
   one (at ff both kinds are short either way: after, a 32.2 ps low pulse at the jump 2 -> 64).
-- Not covered: the whole ramp at tt and ff and at other seeds; signoff's own pi_mc run (4 samples a
+- Not covered: the whole ramp at other seeds; signoff's own pi_mc run (4 samples a
   corner, which still sets the code 70 ps before the output edge, inside the new pulse, until the
   bench's delta moves); the wire doubled; the monitor, loop and top-level decks that include the
   lane (its ports and device count are unchanged); two stages in place of four beyond the probes and
