@@ -105,9 +105,9 @@
 # pi_mc_sNN.down.csv, and .step.csv once a cycle); dnl_worst_sample; high_min_ps and low_min_ps,
 # the least high and low pulses over the windows and samples;
 # latency_min_ps, latency_max_ps over the samples; edge_late_ps, the largest (out's edge - te(k))
-# over the windows and samples (the code's source changes 70 ps before te(k) and the latches take
-# it at the next pulse, 48 ps or more after te(k): an edge later than te(k) by about that much
-# would be measured with the next code already at the mixer); power_mw, the lane's mean supply power (vddl: without the bias cell) over the windows,
+# over the windows and samples (the code's source changes 190 ps before te(k) and the latches take
+# it at the next pulse, which ends 10 to 55 ps before te(k), after the falling phase edges that
+# make out's edge; the edge is read against the code it was made by); power_mw, the lane's mean supply power (vddl: without the bias cell) over the windows,
 # mean over the samples; latency_ps (nominal); cpu_min (the user and system time of every ngspice
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
@@ -187,8 +187,13 @@ namespace eval pi_mc {
     # seed of sample k: base + k
     variable seed_base 1000
     # the code lines of window k change this long after the expected output edge of window k - 1
-    # (negative: before it); the lane's retiming latches take them at their next pulse
-    variable delta -70e-12
+    # (negative: before it); the lane's retiming latches take them at their next pulse, which comes
+    # 37 to 86 ps before that edge over the codes and corners (pi_pulse clocked from ph[s]'s fall):
+    # at -190 ps the source's edges (10 to 90 %) keep 78 ps or more from the pulse on either side
+    # (tt 83.6 / 95.6 ps before / after, ss 82.6 / 87.5, ff 78.0 / 106.5: the decks of the failure
+    # note "A downward segment boundary lands in a falling edge at ss", rerun with the pulse saved,
+    # 2026-12-22; -70 ps, with the pulse from ph[s]'s rise until then, falls inside the new pulse)
+    variable delta -190e-12
     # edges of the code lines (PWL)
     variable tedge 20e-12
     # the slope of the phase sources at vdd/2 (V/s): about the ring's own
