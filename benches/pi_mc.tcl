@@ -45,8 +45,13 @@
 #     sample: they do not move with a sample's mismatch. tsettle: pi_out's duty-cycle loop settles
 #     from its start state (lib/lane_code.tcl dcc_ic) and the lane's power-up (pi_mc::tsettle).
 #   - a raw jump (design-aid mode, -jump c1,c2,...: codes many steps apart in consecutive windows,
-#     which the logic never drives) is checked like every window and left out of the linearity;
-#     jump_high_ps and jump_low_ps are its windows' least pulses. None under signoff.
+#     which the logic never drives) after all the rest: not a circuit failure and left out of the
+#     linearity; jump_high_ps and jump_low_ps are the least pulses of out that end after the last
+#     window before it (pi_mc::pulses_in). None under signoff. The lane alone does not take a raw
+#     jump cleanly (-codes 0,1,2 -jump 64,64,0,0,50,50,0,0, nominal, 2026-12-22, on the pulse from
+#     ph[s]'s fall: least high / low pulse 51.4 / 88.7 ps at tt, 92.4 / 123.3 at ss, 47.7 / 32.2 at
+#     ff, read from the runs' wrdata; 100.3 / 39.2, 40.8 / 67.7 and 39.9 / 41.7 ps on the pulse from
+#     ph[s]'s rise): hence the logic's slew.
 #   - latency and d_ph0 come from a short nominal run first (code 0 held, 2 ns): d_ph0, ph0's
 #     crossing after its source's edge; the latency, out's rise after ph0's rise, found as the sum of
 #     the stage delays (ep - en, outp - outn, fp - fn at zero, out at vdd/2, each the first crossing
@@ -448,6 +453,30 @@ proc pi_mc::windows {rises falls centres T minhigh} {
         incr k
     }
     return $out
+}
+
+# The least high and the least low pulse of out that end within t0..t1: rises, falls (s,
+# increasing). Returns {high low}, each empty where no such pulse ends there.
+proc pi_mc::pulses_in {rises falls t0 t1} {
+    foreach {nm l} [list rises $rises falls $falls] {
+        if {[catch {llength $l}]} { error "pi_mc::pulses_in: $nm is not a list" }
+        foreach x $l { if {![string is double -strict $x] || $x != $x} { error "pi_mc::pulses_in: $nm holds a non-number: \"$x\"" } }
+    }
+    set ev {}
+    foreach r $rises { lappend ev [list $r 1] }
+    foreach f $falls { lappend ev [list $f 0] }
+    set ev [lsort -real -index 0 $ev]
+    set hi {}; set lo {}
+    set prev {}
+    foreach e $ev {
+        lassign $e t up
+        if {$prev ne {} && [lindex $prev 1] != $up && $t >= $t0 && $t <= $t1} {
+            set w [expr {$t - [lindex $prev 0]}]
+            if {$up} { if {$lo eq {} || $w < $lo} { set lo $w } } else { if {$hi eq {} || $w < $hi} { set hi $w } }
+        }
+        set prev $e
+    }
+    return [list $hi $lo]
 }
 
 # The delay of a chain of stages: t0, the start event (s); diffs, the signals of the middle stages
@@ -884,7 +913,7 @@ proc pi_mc::main {cfg} {
             set lat_s [expr {$e1 - [lindex $pe 1] - [lindex $units 1] * $T / $ncode}]
             set ce {}
             foreach u $units tp $tph p $pe { lappend ce [expr {$p + $lat_s + $u * $T / $ncode}] }
-            set wr [windows $ro $fo $ce $T [expr {$minhigh * $T}]]
+            set wr [windows $ro $fo [lrange $ce 0 $njump-1] $T [expr {$minhigh * $T}]]
         } msg]} {
             set kk {}
             regexp {window (\d+)} $msg -> kk
@@ -906,9 +935,12 @@ proc pi_mc::main {cfg} {
             set h [lindex $x 1]; if {$hmin eq {} || $h < $hmin} { set hmin $h }
             set l [lindex $x 2]; if {$l ne {} && ($lmin eq {} || $l < $lmin)} { set lmin $l }
         }
-        foreach x [lrange $wr $njump end] {
-            set h [lindex $x 1]; if {$jhmin eq {} || $h < $jhmin} { set jhmin $h }
-            set l [lindex $x 2]; if {$l ne {} && ($jlmin eq {} || $l < $jlmin)} { set jlmin $l }
+        # the raw jumps' windows (design aid): not a circuit failure, their least pulses only (from
+        # the last window before them to the end of the run)
+        if {[llength $ce] > $njump} {
+            lassign [pulses_in $ro $fo [expr {[lindex $ce $njump-1] + $T / 2}] $tstop] h l
+            if {$h ne {} && ($jhmin eq {} || $h < $jhmin)} { set jhmin $h }
+            if {$l ne {} && ($jlmin eq {} || $l < $jlmin)} { set jlmin $l }
         }
         set ph {}
         foreach o $oe p $pe w $te {

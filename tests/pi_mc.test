@@ -298,6 +298,16 @@ test win-5 {a low pulse of 0.39 T before a window's rise fails with its window, 
     lappend out [catch {pi_mc::windows $r [lrange $f 1 end] [pt::centres 1e-9 3] $pt::T 100e-12} m] [regexp {window 1: no falling edge of out before} $m]
 } -result {1 1 0 0 {} ok 1 1}
 
+test pulses-1 {the least high and low pulses ending in a span: a runt of 40 ps high and one of 20 ps low, each found; none outside} -body {
+    # rises/falls: a clock of 125 ps halves, then a 40 ps high runt and a 20 ps low one
+    set r {0 250e-12 500e-12 560e-12}
+    set f {125e-12 375e-12 540e-12 685e-12}
+    lassign [pi_mc::pulses_in $r $f 0 1e-9] h l
+    lassign [pi_mc::pulses_in $r $f 0 400e-12] h2 l2
+    list [pt::near $h 40e-12 1e-18] [pt::near $l 20e-12 1e-18] [pt::near $h2 125e-12 1e-18] [pt::near $l2 125e-12 1e-18] \
+        [pi_mc::pulses_in $r $f 2e-9 3e-9] [catch {pi_mc::pulses_in {0 x} $f 0 1}]
+} -result {ok ok ok ok {{} {}} 1}
+
 test win-4 {garbled input fails} -body {
     lassign [pt::clk 1e-9 2] r f
     set c [pt::centres 1e-9 2]

@@ -267,17 +267,28 @@ adds to every figure below). The ingredients, each with its source:
 | ff | 32.38 ps | -2.11 ps | 34.45 to 35.55 ps | 146.8 to 184.9 ps (FF) | 181.2 to 220.5 ps (39.2 ps wide) |
 
 What follows from it. Each window (39 to 90 ps wide) is wider than the 31.25 ps between adjacent
-phases, and it sits at a different place in the cycle at each corner. For some segments s,
-then, a pin can change while the lane's retiming latches are open: pi_pulse opens them for about
-23 ps on a pulse it makes from ph[s]'s rising edge, and the code lands at the mixer 84 to 95 ps after
-ph[s] at tt, 111 to 125 at ss and 68 to 77 at ff (spice/lane.spice, Retiming). Which segments
-those are depends on the corner, the reference's frequency (the figures are at 500 MHz) and the
-wiring between the reference's two ends. No timing of the code against the phases is arranged or
-relied on: a pin that changes inside the pulse gives the old or the new level. Because each step
-changes one pin (at a boundary one select pin and one leg pin, taken apart for at most one cycle),
-the latch gives the old code or the new one, which is why the logic never jumps (Lane codes, above).
-The figures hold until a run of the flow on this RTL and a loop run at the other frequencies
-replace them.
+phases, and it sits at a different place in the cycle at each corner. The lane's retiming latches
+are open on pi_pulse's pulse, which rises at ph[s]'s fall plus about 59, 80 and 47 ps at tt, ss and
+ff and lasts about 24, 31 and 19 ps (pi_pulse's header, Timing; the pulse from ph[s]'s fall since
+2026-12-22), that is from 125 + 59 + 31.25 s ps after ph0's rise at tt (modulo 250 ps), and so on.
+Against the windows above the pulse of segment s meets a pin's change (within the window's spread
+over all 38 pins and both edges; the latches' own delay and the wire to the lanes left out):
+
+| corner | the pulse of segment s, after ph0's rise (mod 250 ps) | segments whose pulse meets the window |
+|---|---|---|
+| tt | 184 + 31.25 s to 208 + 31.25 s | 1 (231.2 to 239.3 ps), 2 (all of it), 3 (27.8 to 39.0 ps) |
+| ss | 205 + 31.25 s to 236 + 31.25 s | 4 (101.2 to 111.0), 5 and 6 (all), 7 (173.8 to 191.2) |
+| ff | 172 + 31.25 s to 191 + 31.25 s | 0 (181.2 to 191.0), 1 (203.3 to 220.5) |
+
+No timing of the code against the phases is arranged or relied on: a pin that changes inside the
+pulse gives the old or the new level. Because each step changes one pin (at a boundary one select
+pin and one leg pin), the latch gives the old code or the new one, except at a segment boundary
+crossed in one of the segments above, where the select and the leg taken apart give, for one cycle,
+the boundary code or the code one step beyond it (a one-cycle error of one LSB, 1.95 ps; not
+simulated). That is why the logic never jumps (Lane codes, above), and what a register for the
+select and its leg timed to the lane's phases would take away (signoff/pending,
+pi_code_source_phase). The figures hold until a run of the flow on this RTL and a loop run at the
+other frequencies replace them.
 
 ## Monitor sweep
 
