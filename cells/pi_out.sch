@@ -31,15 +31,20 @@ Topology
   pmos_slvt nfin 2, two a side; tail Not (nmos_slvt nfin 2 on ibn). Both of o1's edges come from the
   differential crossing of rp - rn (a mirror load, no inverter threshold in the path before o1).
 - Then Nx1n/Nx1p (slvt nfin 1/3) and Nx2n/Nx2p (nfin 2/2) to out.
-- Duty-cycle loop (16 of the cell's 44 transistors): out and o2 (its complement, Nx1's output)
+- Duty-cycle loop (28 of the cell's 56 transistors): out and o2 (its complement, Nx1's output)
   each through two RC sections (Rsa1, Rsa2 / Rsb1, Rsb2 60k x rscale; Csa1, Csa2 / Csb1, Csb2
   2.5f x cscale: two poles near 1 GHz) to da2 and db2, their means vdd d and vdd (1 - d) for out's
-  duty d; a transconductor compares them: pair Naa..Nad (gate da2, drain dm) and Nba..Nbd (gate
-  db2, drain vc), four nmos_slvt nfin 1 a side, each side its own tail (Nta1 on Nta2, Ntb1 on
-  Ntb2: two nfin 1 in series on ibn, about 10 uA) with Rdg (40k x rscale) between the two sources
-  (degeneration); PMOS mirror Nma, Nmb (diode, dm) to Noa, Nob (output vc), pmos_slvt nfin 1, two
-  a side; Ci (60f x cscale) on vc integrates the difference. out high longer than low raises da2,
-  so vc rises, N6 (gate gp) pulls o1 down harder and out's high pulse shortens: negative feedback,
+  duty d; a transconductor compares them: pair Naa..Nah (gate da2, drain dm) and Nba..Nbh (gate
+  db2, drain vc), eight nmos_slvt nfin 1 a side, each side its own tail (Nta1 on Nta2, Ntb1 on
+  Ntb2: two nfin 1 in series on ibn, about 10 uA) with Rdg (10k x rscale) between the two sources
+  (degeneration); PMOS mirror Nma..Nmd (diode, dm, sources on sm) to Noa..Nod (output vc, sources
+  on so), pmos_slvt nfin 1, four a side, each side's sources to vdd through its own resistor Rsm,
+  Rso (5k x rscale: source degeneration, about 40 mV: sm, so at 0.94 vdd); Ci (200f x cscale) on
+  vc integrates the difference. The integrator leaks (the output conductance at vc): a step of
+  20 uA from outn to outp, which moves the duty by 0.032 at tt and 0.047 at ss at first, leaves
+  0.0022 and 0.0015 once settled (the reduced deck of the figures below). out high longer than
+  low raises da2, so vc rises, N6 (gate gp) pulls o1 down harder and out's high pulse shortens:
+  negative feedback,
   with an integrator, so that out settles at 50 % duty whatever the offset of stage 1, stage 2,
   the slicer and the inverters (the loop senses out itself).
 - Polarity: o1 falls as rp - rn rises, so out FALLS as fp - fn rises (as ep - en, or op - on, rises:
@@ -72,6 +77,37 @@ transistor bias cell, 4 GHz, 2026-12-20):
   inverters' own rise/fall asymmetry); lane power 0.38 mW at ss, 0.53 mW at tt (before 0.377 and
   0.508: the loop's two tails, about 20 uA).
   The lane's power rises by the two new tails, 74 uA at tt (0.05 mW).
+  The duty-cycle loop as changed on 2026-12-22 (docs/failures/2026-12-22-pi-dcc-mirror-offset.md).
+  Its own offset, per device: the duty that a delvtrand of 15 mV on one device of this cell moves,
+  each device alone, on a reduced deck (this cell alone, outp and outn each sinking a smooth 4 GHz
+  square of 16 ibn, ibn a current source at the bias cell's values, out under pi_mc's loads, 12 ns
+  from dcc_ic, the duty the mean of the last 2 ns; a scratch deck, not a bench of the project,
+  2026-12-22); a pi_mc sample's duty is then the nominal one plus each device's sensitivity times
+  its draw in that sample (seed 1000 + k, pi_mc's walk). That sum against pi_mc's own deck (the
+  lane, code 0 held, every device drawn, the mean duty over the last 2 ns of 12 to 16 ns) at ss:
+  seeds 1024 and 1008 0.5110 and 0.4835 summed, 0.5120 and 0.4858 simulated; the design of
+  2026-12-21 at seed 1024 0.537 summed, 0.542 simulated (the sum is linear and that seed's draws
+  reach 3 sigma):
+                                           ss               tt               ff
+    duty sigma, 15 mV a device             0.87 % (1.75)    0.83 % (1.86)    0.79 % (1.75)
+    pi_mc's 30 seeds: sd, largest |d-0.5|  0.81, 1.65 %     0.76, 1.63 %     0.75, 1.74 %
+                         (before)          (1.92, 4.09 %)   (2.05, 4.25 %)   (1.95, 4.17 %)
+    nominal duty                           0.504 (0.509)    0.505 (0.509)    0.506 (0.509)
+  in brackets the design of 2026-12-21. Largest terms at ss, per device: a mirror device 0.0018 to
+  0.0019 (eight), a pair device 0.0013 to 0.0015 (sixteen), a tail device 0.0004 to 0.0010, N5 and
+  N6 0.0005 to 0.0007 (what the loop leaves of the slicer's offset). Ci does not enter these (no DC
+  through it): they were run with the loop's trial integrator of 60f behind 10k.
+  Settling from dcc_ic on pi_mc's deck (code 0 held, 16 ns; after the time given the rising edge
+  stays within 0.2 ps of its final place and the duty within 0.5 % of its final value): nominal
+  tt 5.7, ss 7.5, ff 6.0 ns (the duty 4.5, 6.3, 4.5); seed 1001 at tt 5.7, ff 6.0; seeds 1024 and
+  1008 at ss 9.3 and 8.5 ns (the duty 6.5, 7.5); the design of 2026-12-21 at ss seed 1024: 10.0 ns
+  (its edge 1.1 ps off at 6 ns, where pi_mc's windows begin). The lane's own power-up kicks the loop:
+  out high and o2 low for about 0.25 ns while the bias cell starts leave 0.2 V between da2 and db2,
+  and vc rises about 36 mV (ss, nominal) before the loop brings it back. pi_mc needs 10 ns of
+  settling. Step response (the reduced deck, 20 uA from outn to outp at 10 ns): the edge within
+  0.2 ps of its end after 4.3 / 5.6 / 4.3 ns at tt / ss / ff, the duty's error undershooting by
+  0 / 11 / 0.7 % of its first value (before: 2.3 / 5.9 / 2.1 ns, 5 / 24 / 0 %). Lane power
+  unchanged (pi_mc at ss, samples 1 and 2: 0.363 and 0.368 mW, as before).
 
 Why
 - Gain before the slicer: with the old single mirror stage (gain 1.2 at ss) a 15 mV-a-device sample at
@@ -101,18 +137,44 @@ Why
 - out against its own complement o2, not against vdd/2: their means differ by vdd (2 d - 1), twice
   the swing of out's mean alone, so the transconductor's offset counts half in the duty; both are
   rail to rail, so vdd drops out.
-- Four devices a side in the transconductor's pair, two in its mirror: its offset is what the loop
-  leaves (the specification draws one sigma per device, so parallel devices average it): about
-  13 mV, which is about 1 % of duty (2.5 ps of high pulse) at ss.
-- Degeneration (40 kohm between the two tails' sources) and two filter poles a side: the filters
-  leave about 0.15 V of 4 GHz ripple between da2 and db2, which the degenerated pair (about 0.4 V
-  of linear range) averages without switching; an undegenerated pair switched and slewed.
-- 60 fF on vc, 60 kohm / 2.5 fF filters: the loop crosses near 150 MHz at tt (more at ss), with the
-  filters' poles near 1 GHz for phase margin; larger capacitors left it settling for more than 10 ns
-  (docs/failures/2026-12-21-pi-dcc-loop-speed.md). The benches set its start state (lib/lane_code.tcl
-  dcc_ic) and pi_mc settles 6 ns before its first window.
+- The transconductor's offset is what the loop leaves; the specification draws one sigma per device
+  whatever its size, so parallel devices average it, and a resistor (ideal here, no mismatch)
+  degenerates without adding any. A mirror device's threshold shift moves its side's current by its
+  gm, which the loop must undo by unbalancing the pair: the mirror counts as its gm over the pair's
+  transconductance. With four pair devices a side, two mirror devices a side, no mirror resistors
+  and Rdg 40k (the design of 2026-12-21) the mirror held two thirds of the variance (per 15 mV on one
+  device at ss, the duty moved 0.0026 for a pair device, 0.0069 to 0.0075 for a mirror device: a
+  duty sigma of 1.75 %, about 25 mV at the pair's input against the 13 mV aimed at). Each change on
+  the reduced deck at ss, a mirror device's share: 5k source resistors 0.0072 -> 0.0049 (about 40 mV
+  of the 0.17 V that the output side has at ss, vdd less vc; more would push Noa..Nod toward
+  triode); four devices a side 0.0034; Rdg 10k in place of 40k (the pair's
+  transconductance about 1.6 times; its linear range, about 10 uA x 10k plus the pair's own, stays
+  several times the filters' 40 mV peak to peak of ripple on each of da2, db2) 0.0021; then the
+  pair itself was the largest term, so eight pair devices a side (0.0026 -> 0.0014 each, sixteen
+  devices). Now about 11.6 mV at the pair's input (ss; the duty moves 1/(2 vdd) per volt between
+  da2 and db2), 0.87 % of duty: the figures above.
+- Two filter poles a side (60 kohm, 2.5 fF): an undegenerated pair switched and slewed on one pole's
+  ripple (docs/failures/2026-12-21-pi-dcc-loop-speed.md).
+- 200 fF on vc, no zero: the loop's speed is bounded by the lane's linearity, not by its own phase
+  margin. A held code's second window (pi_mc's static DNL) reads the loop's answer to the change of
+  period between a stepped code (T + T/128) and a held one (T), a duty step of about 0.4 % for two
+  cycles: the more gain the loop has near 1 to 2 GHz, the more it moves the edge there. With the
+  transconductor above, on pi_mc's deck at ss (codes 8 to 24, 12 ns of settling, nominal and sample
+  1, the devices of the design of 2026-12-21 drawing its draws; 2026-12-22): static DNL at the held
+  code 16, nominal / sample 1: 0.327 / 0.486 LSB (the design of 2026-12-21), 0.417 / 0.547 (60f
+  behind 10k, 10f on vc: settled within 0.2 ps 2.7 to 5.5 ns after the start), 0.390 / 0.535 (140f
+  behind 5k, 10f), 0.335 / 0.503 (100f), 0.311 / 0.482 (150f); the zero sped the loop and took its
+  ring away but moved the held codes' edges. All 128 codes, samples 1 and 2, 10 ns of settling,
+  the same draws: static INL 1.197 / 1.246 ps, DNL 0.487 / 0.401 LSB with 200f against 0.981 /
+  1.123 ps, 0.473 / 0.363 LSB for the design of 2026-12-21 (0.955 / 1.164 ps, 0.491 / 0.364 LSB with
+  100f; 0.896 / 0.912 ps, 0.543 / 0.433 LSB with 60f behind 10k at 6 ns of settling): the INL reads
+  how much of each segment's own duty the loop corrects within the sweep's 16 cycles, so a slower
+  loop reads more INL and a faster one more DNL at the held codes. 200f has the phase margin that
+  100f lacks (a 20 uA step at ss: the duty's error undershoots by 11 % against 30 % with 100f and
+  24 % before) and settles sooner from the start. The benches set its start state
+  (lib/lane_code.tcl dcc_ic).
 - With the phases stopped (tclsh benches/pi_dcc_stop.tcl, make pi-dcc-stop, nominal, code 0, a
-  20 ns stop, 2026-12-21): the loop has no duty to correct and runs as a relaxation oscillator, vc
+  20 ns stop, 2026-12-21, the loop of that day: not run again on the present one): the loop has no duty to correct and runs as a relaxation oscillator, vc
   swinging about 0.1 V peak to peak about the slicer's threshold (up to 0.14 V off its running
   value) and out toggling with pulses of 0.7 ns or more; free of the restart, it leaves the first pulses after it as short as chance makes
   them (50.3 ps at tt, 75.5 ps at ss: under 0.4 T), and the lane is back within 0.5 ps and 1 % of
@@ -412,7 +474,7 @@ C {lab_pin.sym} 2240 2660 0 1 {name=l283 sig_type=std_logic lab=xb1}
 C {lab_pin.sym} 2200 2690 0 0 {name=l284 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 2240 2720 0 1 {name=l285 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2240 2690 0 1 {name=l286 sig_type=std_logic lab=vss}
-C {res.sym} 2440 2690 0 0 {name=Rdg m=1 value=\{40k*rscale\}}
+C {res.sym} 2440 2690 0 0 {name=Rdg m=1 value=\{10k*rscale\}}
 C {lab_pin.sym} 2440 2660 0 1 {name=l287 sig_type=std_logic lab=ta1}
 C {lab_pin.sym} 2440 2720 0 1 {name=l288 sig_type=std_logic lab=ta2}
 C {asap7_nfet.sym} 1780 1290 0 0 {name=Naa model=nmos_slvt l=20n nfin=1}
@@ -458,24 +520,24 @@ C {lab_pin.sym} 1580 1430 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {asap7_pfet.sym} 1780 1430 0 0 {name=Nma model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1800 1400 0 1 {name=l233 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 1760 1430 0 0 {name=l234 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 1800 1460 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 1460 0 1 {name=l235 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 1800 1430 0 1 {name=l236 sig_type=std_logic lab=vdd}
 C {asap7_pfet.sym} 240 1570 0 0 {name=Nmb model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 260 1540 0 1 {name=l237 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 220 1570 0 0 {name=l238 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 260 1600 0 1 {name=l239 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 1600 0 1 {name=l239 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 260 1570 0 1 {name=l240 sig_type=std_logic lab=vdd}
 C {asap7_pfet.sym} 460 1570 0 0 {name=Noa model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 480 1540 0 1 {name=l241 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 440 1570 0 0 {name=l242 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 480 1600 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1600 0 1 {name=l243 sig_type=std_logic lab=so}
 C {lab_pin.sym} 480 1570 0 1 {name=l244 sig_type=std_logic lab=vdd}
 C {asap7_pfet.sym} 680 1570 0 0 {name=Nob model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 700 1540 0 1 {name=l245 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 660 1570 0 0 {name=l246 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 700 1600 0 1 {name=l247 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1600 0 1 {name=l247 sig_type=std_logic lab=so}
 C {lab_pin.sym} 700 1570 0 1 {name=l248 sig_type=std_logic lab=vdd}
-C {capa.sym} 900 1570 0 0 {name=Ci m=1 value=\{60f*cscale\}}
+C {capa.sym} 900 1570 0 0 {name=Ci m=1 value=\{200f*cscale\}}
 C {lab_pin.sym} 900 1540 0 1 {name=l249 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 900 1600 0 1 {name=l250 sig_type=std_logic lab=vss}
 C {capa.sym} 1120 1570 0 0 {name=Cw17 m=1 value=\{cwire\}}
@@ -517,3 +579,75 @@ C {lab_pin.sym} 460 3030 0 1 {name=l292 sig_type=std_logic lab=vss}
 C {capa.sym} 680 3000 0 0 {name=Cw29 m=1 value=\{cwire\}}
 C {lab_pin.sym} 680 2970 0 1 {name=l293 sig_type=std_logic lab=xb1}
 C {lab_pin.sym} 680 3030 0 1 {name=l294 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 240 3150 0 0 {name=Nae model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 260 3120 0 1 {name=l295 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 220 3150 0 0 {name=l296 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 260 3180 0 1 {name=l297 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 260 3150 0 1 {name=l298 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 460 3150 0 0 {name=Naf model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 480 3120 0 1 {name=l299 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 440 3150 0 0 {name=l300 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 480 3180 0 1 {name=l301 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 480 3150 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 680 3150 0 0 {name=Nag model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 700 3120 0 1 {name=l303 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 660 3150 0 0 {name=l304 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 700 3180 0 1 {name=l305 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 700 3150 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 900 3150 0 0 {name=Nah model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 920 3120 0 1 {name=l307 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 880 3150 0 0 {name=l308 sig_type=std_logic lab=da2}
+C {lab_pin.sym} 920 3180 0 1 {name=l309 sig_type=std_logic lab=ta1}
+C {lab_pin.sym} 920 3150 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1120 3150 0 0 {name=Nbe model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1140 3120 0 1 {name=l311 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1100 3150 0 0 {name=l312 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 1140 3180 0 1 {name=l313 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 1140 3150 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1340 3150 0 0 {name=Nbf model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1360 3120 0 1 {name=l315 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1320 3150 0 0 {name=l316 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 1360 3180 0 1 {name=l317 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 1360 3150 0 1 {name=l318 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1560 3150 0 0 {name=Nbg model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1580 3120 0 1 {name=l319 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1540 3150 0 0 {name=l320 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 1580 3180 0 1 {name=l321 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 1580 3150 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1780 3150 0 0 {name=Nbh model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1800 3120 0 1 {name=l323 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1760 3150 0 0 {name=l324 sig_type=std_logic lab=db2}
+C {lab_pin.sym} 1800 3180 0 1 {name=l325 sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 1800 3150 0 1 {name=l326 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 2000 3150 0 0 {name=Nmc model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2020 3120 0 1 {name=l327 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 1980 3150 0 0 {name=l328 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 2020 3180 0 1 {name=l329 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 2020 3150 0 1 {name=l330 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 2220 3150 0 0 {name=Nmd model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2240 3120 0 1 {name=l331 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 2200 3150 0 0 {name=l332 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 2240 3180 0 1 {name=l333 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 2240 3150 0 1 {name=l334 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 2440 3150 0 0 {name=Noc model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2460 3120 0 1 {name=l335 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2420 3150 0 0 {name=l336 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 2460 3180 0 1 {name=l337 sig_type=std_logic lab=so}
+C {lab_pin.sym} 2460 3150 0 1 {name=l338 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 240 3290 0 0 {name=Nod model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 260 3260 0 1 {name=l339 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 220 3290 0 0 {name=l340 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 260 3320 0 1 {name=l341 sig_type=std_logic lab=so}
+C {lab_pin.sym} 260 3290 0 1 {name=l342 sig_type=std_logic lab=vdd}
+C {res.sym} 460 3290 0 0 {name=Rsm m=1 value=\{5k*rscale\}}
+C {lab_pin.sym} 460 3260 0 1 {name=l343 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 3320 0 1 {name=l344 sig_type=std_logic lab=sm}
+C {res.sym} 680 3290 0 0 {name=Rso m=1 value=\{5k*rscale\}}
+C {lab_pin.sym} 680 3260 0 1 {name=l345 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 3320 0 1 {name=l346 sig_type=std_logic lab=so}
+C {capa.sym} 1340 3290 0 0 {name=Cw30 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1340 3260 0 1 {name=l351 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 1340 3320 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {capa.sym} 1560 3290 0 0 {name=Cw31 m=1 value=\{cwire\}}
+C {lab_pin.sym} 1560 3260 0 1 {name=l353 sig_type=std_logic lab=so}
+C {lab_pin.sym} 1560 3320 0 1 {name=l354 sig_type=std_logic lab=vss}

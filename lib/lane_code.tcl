@@ -60,15 +60,24 @@ proc lane_code::latch_ic {inst c vdd} {
 }
 
 # The start state of pi_out's duty-cycle loop (cells/pi_out.sch) in lane instance INST, as an .ic
-# line for a run from zero (uic): the sense filters' four nodes at vdd/2 (out's and o2's mean at
-# 50 % duty), and the integrator's output vc, the slicer's coupled gates gp, gn, their reference vcm
-# and stage 2's outputs rp, rn at 0.74 vdd, the level of stage 2's outputs at balance (0.52, 0.50,
-# 0.54 V at tt, ss, ff: the cell's header). The loop then corrects only a sample's own offset from
-# there; from zero its 250 fF integrator would slew for nanoseconds first.
+# line for a run from zero (uic): the operating point the loop ends at in the nominal lane at code 0
+# (pi_mc's deck, 14 ns from the earlier start state, the mean over its last nanosecond; tt, ss, ff,
+# 2026-12-22): the sense filters' four nodes at vdd/2 (out's and o2's mean at 50 % duty; 0.484 to
+# 0.503 vdd there); the integrator's output vc and the slicer's coupled gate gp at 0.3055 + 0.2843
+# vdd (0.504, 0.495, 0.515 V at tt, ss, ff there, 0.700 to 0.744 vdd: a line through the three
+# corners, which differ in vdd; within 0.3 mV of each); the other coupled gate gn, its reference
+# vcm and stage 2's outputs rp, rn at 0.745 vdd (0.736 to 0.754 vdd there); the mirror's gate dm at
+# 0.6 vdd (0.589 to 0.624) and its two source nodes sm, so at 0.94 vdd. The loop then corrects only
+# a sample's own offset and the lane's power-up from there. Until 2026-12-22 the state was vdd/2
+# and 0.74 vdd alone (vc 14 and 29 mV above these at tt and ff, 2 mV under at ss).
 proc lane_code::dcc_ic {inst vdd} {
     if {![string is double -strict $vdd] || $vdd <= 0} { error "lane_code::dcc_ic: not a supply: \"$vdd\"" }
     set ns {}
     foreach n {da1 da2 db1 db2} { lappend ns "v($inst.xout.$n)=[expr {0.5 * $vdd}]" }
-    foreach n {vc gp gn vcm rp rn} { lappend ns "v($inst.xout.$n)=[expr {0.74 * $vdd}]" }
+    set vc [format %.4f [expr {0.3055 + 0.2843 * $vdd}]]
+    foreach n {vc gp} { lappend ns "v($inst.xout.$n)=$vc" }
+    foreach n {gn vcm rp rn} { lappend ns "v($inst.xout.$n)=[format %.4f [expr {0.745 * $vdd}]]" }
+    lappend ns "v($inst.xout.dm)=[format %.4f [expr {0.6 * $vdd}]]"
+    foreach n {sm so} { lappend ns "v($inst.xout.$n)=[format %.4f [expr {0.94 * $vdd}]]" }
     return ".ic [join $ns { }]\n"
 }

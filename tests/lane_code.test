@@ -78,13 +78,12 @@ test latch_ic-2 {a code out of range fails} -body {
     lane_code::latch_ic xdut 128 0.7
 } -returnCodes error -match glob -result {*not a code 0..127*}
 
-test dcc_ic-1 {pi_out's duty-cycle loop start state: ten nodes under xout, the filters at vdd/2, the rest at 0.74 vdd} -body {
+test dcc_ic-1 {pi_out's duty-cycle loop start state: thirteen nodes under xout, the filters at vdd/2, vc and gp on their line in vdd, the rest at their fractions of vdd} -body {
     set l [lane_code::dcc_ic xdut 0.7]
     set n [llength [regexp -all -inline {v\(xdut\.xout\.[^)]+\)=} $l]]
-    regexp {v\(xdut\.xout\.da2\)=([0-9.]+)} $l -> da2
-    regexp {v\(xdut\.xout\.vc\)=([0-9.]+)} $l -> vc
-    list $n [string match ".ic *" $l] [format %.3f $da2] [format %.3f $vc]
-} -result {10 1 0.350 0.518}
+    foreach nd {da2 vc gp gn dm so} { regexp "v\\(xdut\\.xout\\.$nd\\)=(\[0-9.\]+)" $l -> v($nd) }
+    list $n [string match ".ic *" $l] [format %.4f $v(da2)] $v(vc) $v(gp) $v(gn) $v(dm) $v(so)
+} -result {13 1 0.3500 0.5045 0.5045 0.5215 0.4200 0.6580}
 
 test dcc_ic-2 {a supply that is not a number fails} -body {
     lane_code::dcc_ic xdut vdd
