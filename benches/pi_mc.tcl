@@ -206,7 +206,7 @@ namespace eval pi_mc {
     # the least high pulse of out, as a share of the period
     variable minhigh 0.4
     # the settle before the first window (s)
-    variable tsettle 6e-9
+    variable tsettle 10e-9
 }
 
 # The shape factor a of the phase sources vdd/2 (1 + tanh(a sin(w t)) / tanh(a)): the one whose

@@ -81,8 +81,8 @@ test latch_ic-2 {a code out of range fails} -body {
 test dcc_ic-1 {pi_out's duty-cycle loop start state: thirteen nodes under xout, the filters at vdd/2, vc and gp on their line in vdd, the rest at their fractions of vdd} -body {
     set l [lane_code::dcc_ic xdut 0.7]
     set n [llength [regexp -all -inline {v\(xdut\.xout\.[^)]+\)=} $l]]
-    foreach nd {da2 vc gp gn dm so} { regexp "v\\(xdut\\.xout\\.$nd\\)=(\[0-9.\]+)" $l -> v($nd) }
-    list $n [string match ".ic *" $l] [format %.4f $v(da2)] $v(vc) $v(gp) $v(gn) $v(dm) $v(so)
+    foreach nd {da2 vc gp gn dm so} { regexp "v\\(xdut\\.xout\\.$nd\\)=(\[0-9.\]+)" $l -> ic($nd) }
+    list $n [string match ".ic *" $l] [format %.4f $ic(da2)] $ic(vc) $ic(gp) $ic(gn) $ic(dm) $ic(so)
 } -result {13 1 0.3500 0.5045 0.5045 0.5215 0.4200 0.6580}
 
 test dcc_ic-2 {a supply that is not a number fails} -body {

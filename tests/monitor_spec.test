@@ -120,7 +120,7 @@ test tap_last-1 {the lane taps' devices draw last, then their loads', each group
     list $t [expr {[lindex $a 1] == [lindex $b 1]}] [expr {[dict get $b n.xlane.x1] == [lindex [draws {n.xmon.xmux.n1 n.xlane.x1} 3003 0.015] 3]}]
 } -result {{n.xmon.xmux.n1 n.xlane.x1 n.xmon.xflop.n2 n.xmon.xt2.n1 n.xmon.xt0.na0p n.xmon.xt1.nb0n n.xmon.xt0.na0n n.xmon.ntl0an} 1 1}
 
-test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its complement, all 19 latches' 57 nodes and pi_out's 10 (67)} -body {
+test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its complement, all 19 latches' 57 nodes and pi_out's 13 (70)} -body {
     # code 37: segment 2 (Gray 3: s0 = s1 = 1, s2 = 0), step 5 in an even segment: t0..t4 = 1
     set l [lane_ic 37 0.7]
     set r [list [string match ".ic *\n" $l] [llength [regexp -all -inline {v\(xlane\.[^)]+\)=} $l]]]
@@ -129,7 +129,7 @@ test lane_ic-1 {the lane's latches at a code: x and q at the pin's level, qb its
         lappend r $v
     }
     set r
-} -result {1 67 0.7 0.7 0.0 0.0 0.0 0.7 0.7 0.7 0.0 0.0 0.0 0.7}
+} -result {1 70 0.7 0.7 0.0 0.0 0.0 0.7 0.7 0.7 0.0 0.0 0.0 0.7}
 
 test lane_ic-2 {an odd segment turns the legs over; another vdd sets the level; no code, no start state} -body {
     # code 16: segment 1 (odd), step 0: every t_i = 1
