@@ -174,13 +174,24 @@ Why
   24 % before) and settles sooner from the start. The benches set its start state
   (lib/lane_code.tcl dcc_ic).
 - With the phases stopped (tclsh benches/pi_dcc_stop.tcl, make pi-dcc-stop, nominal, code 0, a
-  20 ns stop, 2026-12-21, the loop of that day: not run again on the present one): the loop has no duty to correct and runs as a relaxation oscillator, vc
-  swinging about 0.1 V peak to peak about the slicer's threshold (up to 0.14 V off its running
-  value) and out toggling with pulses of 0.7 ns or more; free of the restart, it leaves the first pulses after it as short as chance makes
-  them (50.3 ps at tt, 75.5 ps at ss: under 0.4 T), and the lane is back within 0.5 ps and 1 % of
-  duty 2 to 10 ns after the phases (docs/failures/2026-12-21-pi-dcc-stopped-phases.md: the mends
-  are a hold of the integrator while the phases are absent, or a gate on out). A large code jump
-  leaves about 0.15 ns of memory in the coupling (pi_mc's jump 0 -> 50 reads that window's high
+  20 ns stop, 2026-12-21, the loop of that day): the loop has no duty to correct and runs as a
+  relaxation oscillator, vc swinging about 0.1 V peak to peak about the slicer's threshold (up to
+  0.14 V off its running value) and out toggling with pulses of 0.7 ns or more; free of the
+  restart, it leaves the first pulses after it as short as chance makes them (50.3 ps at tt, 75.5
+  ps at ss: under 0.4 T), and the lane is back within 0.5 ps and 1 % of duty 2 to 10 ns after the
+  phases (docs/failures/2026-12-21-pi-dcc-stopped-phases.md: the mends are a hold of the integrator
+  while the phases are absent, or a gate on out). The loop as changed on 2026-12-22 (the same
+  bench with -settle 10e-9 -recover 16e-9, 2026-12-22 19:51 to 20:02 UTC; not mended): still a
+  relaxation oscillator (8, 6, 11 to 12 rising edges in the stop at tt, ss, ff); least high / low
+  pulse after the restart 126.0 / 91.4 ps (tt, held), 110.6 / 123.7 (tt, low), 100.3 / 121.1 (ss,
+  low), 99.1 / 121.5 (ss, low, seed 1027), 121.3 / 108.0 (ff, held), 114.7 / 123.4 (ff, low); back
+  within 0.5 ps and 1 % of duty 2.6 to 7.2 ns after the restart (ss held not run). With en low
+  (the bias cell's en) for 4 ns and the phases running (a scratch deck of pi_mc's writer, code 0,
+  2026-12-22): out holds high while en is low; after en rises the least high pulse is 114.5 ps
+  (tt), 103.0 (ss), 101.4 (ss, seed 1027), the rising edge -14.9 to +12.1 ps off at ss, back within
+  2 ps 4.0 to 4.5 ns and within 0.5 ps 5.5 to 7.8 ns after en (before the change, a deck of
+  pi_mc's writer at ss seed 1027, 2026-12-22, not kept: 85.8 ps, +22.4 ps, not within 2 ps 6.2 ns
+  after). A large code jump leaves about 0.15 ns of memory in the coupling (pi_mc's jump 0 -> 50 reads that window's high
   pulse: jump_high_ps).} -40 -1120 0 0 0.25 0.25 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=outp}
 C {iopin.sym} 0 20 0 0 {name=p2 lab=outn}
