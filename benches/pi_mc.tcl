@@ -116,17 +116,24 @@
 # mean over the samples; latency_ps (nominal); cpu_min (the user and system time of every ngspice
 # run, from bash's `times`), sim_ns (simulated time of all runs), devices, workers.
 #
-# Cost: about 42 ns a sample (6 ns settling, 138 periods, the jump's two and the last high pulse),
-# 811 transistors (787 before pi_out's duty-cycle loop and pi_pulse's four delay stages; 721 before
-# the retiming register and the even/odd multiplexer). A sample took 9.0 to 11.0 CPU
-# minutes in the runs below (539 to 658 CPU s, the longer ones beside other simulations), a corner
-# 36.9 to 41.8 CPU minutes (about 21 to 26 minutes of wall time on two workers). Samples under
-# signoff: PI_MC_SAMPLES, default 4; `make pi-mc-sweep` runs the specification's 30 (on the lane with
-# pi_out's duty-cycle loop, 2026-12-21: 135.7 CPU minutes and 20 minutes of wall at tt on 8 workers,
-# the machine otherwise idle; 206 to 230 CPU minutes and 41 to 64 minutes of wall at ff and ss on 8
-# and 6 workers beside other runs), whose figures go in the datasheet. The row
+# Cost: about 89 ns a sample (10 ns settling, 314 periods both ways and at the logic's pace, the
+# last high pulse; 42 ns until 2026-12-22: 6 ns, the ramp up alone and a jump of two windows),
+# 823 transistors (811 before the duty-cycle loop's offset was halved on 2026-12-22, 787 before
+# pi_out's duty-cycle loop and pi_pulse's four delay stages; 721 before
+# the retiming register and the even/odd multiplexer). A sample took 8.0 to 8.8 CPU minutes at ss
+# (479 to 528 CPU s, 84.8 ns, 6 ns of settling, three workers beside other simulations: the run of
+# 2026-12-22 below), about twice the 4.5 to 8 of the ramp up alone. Samples under signoff:
+# PI_MC_SAMPLES, default 4 (CI's budget); `make pi-mc-sweep` runs the specification's 30, whose
+# figures go in the datasheet. The row
 # pi_samples (at least 30) stays pending while CI runs fewer.
 #
+# Results, both ways (signoff sim signoff/guphi.toml pi_mc --corner ss, PI_MC_WORKERS=3, 4 samples,
+# 2026-12-22 19:30-19:50 UTC, the lane with the pulse from ph[s]'s fall and pi_out's loop before
+# its offset was halved, 6 ns of settling): inl_ps 1.35 (up 1.35, down 1.28), dnl_lsb 0.49 (up 0.48,
+# down 0.49), once a cycle 1.43 ps and 0.71 LSB (down), dnl_slew_lsb 0.17, least high / low pulse
+# 119.1 / 113.0 ps, lane 0.377 mW, 34.7 CPU min; no circuit failure. The CI run named in the README
+# has all three corners on the present lane, `make pi-mc-sweep` 30 samples (docs/datasheet.md).
+# Before, up only:
 # Results in the CI run of fd12e4b (2026-12-21, 4 samples, the lane with pi_out's duty-cycle loop and
 # the retiming pulse from the earlier phase; static figures, once a cycle in brackets; no circuit
 # failure; the jump's own window in the last column):
@@ -205,7 +212,9 @@ namespace eval pi_mc {
     variable srcslope 17e9
     # the least high pulse of out, as a share of the period
     variable minhigh 0.4
-    # the settle before the first window (s)
+    # the settle before the first window (s): pi_out's duty-cycle loop of 2026-12-22 from its start
+    # state (lib/lane_code.tcl dcc_ic) puts the edge within 0.2 ps and the duty within 0.5 % of their
+    # final values after 5.7 to 9.3 ns over seven runs, the slowest ss seed 1024 (pi_out's header)
     variable tsettle 10e-9
 }
 

@@ -64,8 +64,9 @@
 * (rtl/lane_slew.sv), so a write of d codes reaches these pins as d one-code steps.
 * Why these choices, with their operating points: the cells' headers.
 *
-* Devices: 572 a lane (pi_mux 104, pi_pulse 32, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 44; the
-* move of pi_pulse's clock to the complement phases on 2026-12-22 added none), 548 before
+* Devices: 584 a lane (pi_mux 104, pi_pulse 32, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 56; the
+* move of pi_pulse's clock to the complement phases on 2026-12-22 added none, the halving of pi_out's
+* duty-cycle loop's own offset the same day 12: 572 before it), 548 before
 * pi_out's duty-cycle loop (16) and pi_pulse's four delay stages (8) on 2026-12-21, and from 482
 * on 2026-12-20 before the even/odd multiplexer (pi_mux 182, legs of 17, no retiming). Power from
 * vdd (benches/pi_mc.tcl under signoff, 4 samples, all codes, 2026-12-20): 0.508, 0.377, 0.704 mW at

@@ -17,5 +17,7 @@ leaves, by more than that.
 flags of its settle cycle) and added a cycle later, at settle 1..8 instead of 0..7. The sum is the
 same; cacc is read only at the take, at least 32 settle cycles and a count later. The logic bench
 met after it (`signoff sim signoff/guphi.toml logic --out /tmp/mine/logic2`, 0 failures, line
-coverage 99.68 %; reset bench 0 unknown outputs). The flow's figures after it: the README's
-results table (the CI run it names).
+coverage 99.68 %; reset bench 0 unknown outputs), and the flow from RTL after it (`signoff sim
+signoff/guphi.toml flow --out /tmp/mine/flow2`, 2026-12-22, 19:26-20:03 UTC, beside other
+simulations, 55.8 CPU minutes): setup 53.23 ps at slow (the worst path now OVERRIDE.band_en to the
+pump code's register icp_r, a half-cycle path; the sum's is no longer the worst), hold 23.7 ps, route 0, DRC 0.
