@@ -146,9 +146,11 @@ settling) and 40 cycles of locked window (about 144 ns of closed loop in all). T
 control voltages a run (benches/vco.tcl). The model bench runs short open-loop points on a 1/30 V grid about the preset in
 each band the search as built uses (as far as it uses it), one kicked transient for the ring's
 ISF, and DC, AC and noise analyses (benches/model.tcl). ring_mc runs each of its 30 samples for 1.16 ns (a second run where the
-sample's frequency is more than 0.5 % off 4 GHz), pi_mc each sample for 42 ns (6 ns for pi_out's
-duty-cycle loop to settle, then one code a cycle, the first code of each segment held two, and the
-jump 0 -> 50), the monitor row's bench about 205 to 220 ns a corner over its units (the cost table).
+sample's frequency is more than 0.5 % off 4 GHz), pi_mc each sample for about 89 ns (10 ns for
+pi_out's duty-cycle loop to settle, then one code a cycle up 0..127, 0 and down 127..0, the codes
+either side of each segment boundary held two cycles, then 0, 127 and 0 held 8 cycles each, the
+pace at which the logic moves a lane's code), the monitor row's bench about 205 to 220 ns a corner
+over its units (the cost table).
 
 `make margins` is not part of CI: neither `make test` nor `.ci/run` runs it. It runs every bench of
 signoff/guphi.toml that has corners (the list is read from that file) at every corner again with

@@ -348,16 +348,21 @@ runs that stop at the 3.9 ps step run again at 1.95 ps; a check against a 1 ps s
 figure of the earlier ring 0.3 ps high (docs/failures/2026-12-19-ring-mc-ff-timestep.md).
 
 **Interpolator linearity** (bench `pi_mc`): one lane (pi_mux, pi_pulse, 19 pi_ret, 16 pi_leg,
-pi_out: 572 transistors) driven by eight ideal 4 GHz phases with ring-like edges (a tanh of a sine,
+pi_out: 584 transistors) driven by eight ideal 4 GHz phases with ring-like edges (a tanh of a sine,
 17 mV/ps at vdd/2) through the transistor phase buffers, its ibn from the transistor bias cell
 (whose other outputs feed diode stand-ins), the other lane's and the monitor's inputs as stand-in
-loads, mismatch on every device (811 transistors in the deck); each code line driven by a source
-with 20 ps edges behind 1 kohm, changed 70 ps before the previous output edge, the lane's retiming
-latches deciding when it lands; all 128 codes one a cycle, the first code of each segment held two
-cycles, then the wrap and the jump 0 -> 50, after 6 ns of settling; each sample's latency from its own first held window; every window must
-hold one rising edge and a high pulse of at least 0.4 T, or the sample fails as a circuit, with its
-seed and code. The rows read the static figures (the held codes' second windows); the once-a-cycle
-figures stand beside them. Maximum step 2.5 ps (5 ps stops with "timestep too small").
+loads, mismatch on every device (823 transistors in the deck); each code line driven by a source
+with 20 ps edges behind 1 kohm, changed 190 ps before the previous output edge, the lane's retiming
+latches deciding when it lands. Since 2026-12-22 the codes go both ways: after 10 ns of settling,
+one code a cycle up (0..127, then 0) and down (127..0), each code either side of a segment boundary
+held two cycles, so that every boundary is read between two held codes whichever way it is crossed;
+then 0, 127 and 0 held 8 cycles each, the pace at which guphi_ctrl moves a lane's code (one step a
+reference cycle toward the code written, never a jump: docs/registers.md, Lane codes). Each
+direction's INL (its own minimax offset) and DNL are taken on their own and the rows read the worse
+(before 2026-12-22: the ramp up alone, each segment's first code held, then a jump 0 -> 50). Every
+window must hold one rising edge, a high pulse and the low pulse before it of at least 0.4 T, or the
+sample fails as a circuit, with its seed and code. The rows read the static figures (the held codes'
+second windows); the once-a-cycle figures stand beside them. Maximum step 2.5 ps.
 
 The lane since 2026-12-20: pi_out has two resistor-loaded differential stages before the slicer
 (gain 43 / 23 / 48 at tt / ss / ff to the slicer's input, against about 1.2 before); each pi_leg
@@ -370,15 +375,26 @@ makes from the rising edge of the earlier complement phase (ph[s+4], at ph[s]'s 
 2026-12-22, before from ph[s]'s rise) and four delay stages, so the code lands at the mixer's
 switches 82 to 93 ps after ph[s]'s fall at tt (110 to 124 at ss, 66 to 75 at ff), against the window
 in which ph[s-1] to ph[s+2] are all low at the gate nets: inside it at tt, 9.7 ps early at ff and
-8.4 ps late at ss (pi_pulse's header, Timing). The figures below come from the lane before that
-change, each named by its run. Since 2026-12-21 pi_out also holds a
-duty-cycle loop: the slicer's gates AC-coupled from stage 2, one of them biased from an integrating
-transconductor that compares out's mean with its complement's, so that the offset of the whole chain
-(both stages, the slicer and the inverters) leaves out's duty at 50 % (16 transistors, about 20 uA;
-572 transistors a lane). docs/failures/2026-12-20-pi-slicer.md, 2026-12-20-pi-segment-boundary.md,
+8.4 ps late at ss (pi_pulse's header, Timing). With the pulse from ph[s]'s rise a downward boundary
+at ss stepped up to 1.82 LSB once a cycle (seed 1027; the failure note "A downward segment boundary
+lands in a falling edge at ss"), which the ramp up never showed. Since 2026-12-21 pi_out also holds
+a duty-cycle loop: the slicer's gates AC-coupled from stage 2, one of them biased from an
+integrating transconductor that compares out's mean with its complement's, so that the offset of
+the whole chain (both stages, the slicer and the inverters) leaves out's duty at 50 %; since
+2026-12-22 its own offset is halved (28 transistors: the pair eight a side, the mirror four a side
+on 5 kohm source resistors; duty sigma 0.87 % at ss against 1.75 %, pi_out's header;
+docs/failures/2026-12-22-pi-dcc-mirror-offset.md), and it settles within 9.3 ns from its start
+state, so pi_mc settles 10 ns. docs/failures/2026-12-20-pi-slicer.md, 2026-12-20-pi-segment-boundary.md,
 2026-12-20-pi-ff-boundary-pulse.md, 2026-12-20-pi-retime-latch.md, 2026-12-20-pi-ss-sweep.md,
-2026-12-21-pi-dcc-loop-speed.md. After the schedule, pi_mc jumps the code 0 -> 50 in one window and
-checks that window like the others (jump_high_ps).
+2026-12-21-pi-dcc-loop-speed.md. The lane alone does not take a raw jump cleanly (pi_mc's
+design-aid mode, `-codes 0,1,2 -jump 64,64,0,0,50,50,0,0`, nominal, 2026-12-22: least high / low
+pulse 51.4 / 88.7 ps at tt, 92.4 / 123.3 at ss, 47.7 / 32.2 at ff, under 0.4 T), which is why the
+logic slews.
+
+PI_ROWS_BOTH_WAYS
+
+Before 2026-12-22 (the ramp up alone, the pulse from ph[s]'s rise, the loop before its offset was
+halved):
 
 | corner | samples | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | least high pulse (the jump's window) | lane power | CPU minutes |
 |---|---|---|---|---|---|---|
@@ -393,15 +409,19 @@ a more crowded machine.) Before the duty-cycle loop and the retiming from the ea
 0.32 LSB, least high pulse 116.2 / 109.8 / 119.4 ps, lane power 0.508 / 0.377 / 0.704 mW. With the
 wire doubled (seed 1001 alone in pi_mc's design-aid mode with `-cwire 3e-16`, the lane of 7ed9015,
 2026-12-20, not run on the present lane): tt 1.67 ps and 0.36 LSB, ss 3.17 ps and 0.58 LSB, ff
-1.41 ps and 0.28 LSB. What is left: with the pulse from ph[s]'s fall the code lands 8.4 ps after
-the all-low window at ss, a one-cycle step of about +0.4 LSB at a downward boundary (signoff/pending,
-pi_retime_window); a code that changes inside the 19 to 32 ps pulse at a boundary can show the code one step beyond for one cycle, which pi_mc
-never drives and which guphi_ctrl's code on the reference clock meets in about one segment of eight
-(pi_code_source_phase, not built); with its phases stopped the lane's duty-cycle loop keeps out
-toggling, so the first pulse after they return is not bounded (below: pi_dcc_stopped_phases). A
-sample costs 7 to 8 CPU minutes alone, so CI runs 4 a corner.
+1.41 ps and 0.28 LSB; not run with the wire doubled since. What is left: with the pulse from
+ph[s]'s fall the code lands 8.4 ps after the all-low window at ss, a one-cycle step of about +0.4
+LSB at a downward boundary (signoff/pending, pi_retime_window); guphi_ctrl's code changes at the
+lane pins at a fixed place in the ring's cycle, which meets the pulse of segments 1 to 3 at tt, 4 to
+7 at ss and 0 and 1 at ff (docs/registers.md, When a lane's code changes at the lane pins), where a
+boundary with its select and leg taken apart shows the code one step beyond for one cycle, which
+pi_mc never drives (pi_code_source_phase, not built); with its phases stopped the lane's
+duty-cycle loop keeps out toggling, so the first pulse after they return is bounded by chance, not
+by design (below: pi_dcc_stopped_phases). A sample costs about 8 to 9 CPU minutes both ways, so CI
+runs 4 a corner.
 
-**The lane with its phases stopped** (`make pi-dcc-stop CORNER=C`, a design aid:
+**The lane with its phases stopped** (`make pi-dcc-stop CORNER=C`, a design aid, on the loop
+before its offset was halved:
 benches/pi_dcc_stop.tcl on pi_mc's deck, nominal devices, code 0, the eight phases held for 20 ns at
 the rail each was heading for, or all low as a cut supply leaves them, then restarted at their
 phase; 2026-12-21 23:22 to 2026-12-22 00:09 UTC):
@@ -420,6 +440,19 @@ and duty about 10 ns after its phases return. Not mended: holding the integrator
 are absent, or gating out until the lane has recovered, is a circuit change
 (docs/failures/2026-12-21-pi-dcc-stopped-phases.md; signoff/pending, pi_dcc_stopped_phases). Not
 simulated: the lane with en low (its tail current off), other codes, the wire doubled.
+
+On the loop of 2026-12-22 (its offset halved; `make pi-dcc-stop` with `-settle 10e-9 -recover
+16e-9`, nominal, code 0, and ss seed 1027, 19:51-20:02 UTC; the figures in pi_out's header): least
+high / low pulse after the restart 126.0 / 91.4 ps at tt held, 110.6 / 123.7 at tt low, 100.3 /
+121.1 at ss low, 99.1 / 121.5 at ss low seed 1027, 121.3 / 108.0 at ff held, 114.7 / 123.4 at ff
+low: under 0.4 T (100 ps) at tt held (a low pulse of 91.4 ps) and at ss seed 1027 (a high pulse of
+99.1 ps), back within 0.5 ps and 1 % in 2.6 to 7.2 ns; the loop still oscillates in the
+stop (8 / 6 / 11 to 12 rising edges at tt / ss / ff), so these pulses are where its edges happened to
+fall, not a bound (ss held not run). en low for 4 ns with the phases running (a scratch deck of
+pi_mc's writer, tt, ss and ss seed 1027, not a bench of the project): least high pulse 114.5 / 103.0
+/ 101.4 ps (85.8 ps at ss seed 1027 on the loop before), the edge -14.9 to +12.1 ps off at ss and
+back within 2 ps in 4.0 to 4.5 ns (before: +22.4 ps, not within 2 ps 6.2 ns later). The hold of the
+integrator that would bound them is not built (signoff/pending, pi_dcc_stopped_phases).
 
 **30 samples a corner** (`make pi-mc-sweep CORNER=C`: `PI_MC_SAMPLES=30 signoff sim
 signoff/guphi.toml pi_mc --corner C`, seeds 1001 to 1030), on the lane with the duty-cycle loop and
