@@ -126,7 +126,7 @@ pi-dcc-stop: netlists ## the lane at CORNER with its phases stopped 20 ns and re
 	$(call need_kit)
 	tclsh benches/pi_dcc_stop.tcl -corner $(CORNER) $(PI_DCC_STOP_ARGS)
 
-pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; CI runs 4): about 260 to 300 CPU minutes a corner (both ways, 2026-12-22), PI_MC_WORKERS (default 5) processes
+pi-mc-sweep: netlists venv ## pi_mc with all 30 samples at CORNER (signoff sim; CI runs 4): about 268 CPU minutes a corner (both ways: ss, 2026-12-22), PI_MC_WORKERS (default 5) processes
 	$(call need,signoff)
 	$(call need_kit)
 	PI_MC_SAMPLES=30 PI_MC_WORKERS=$(PI_MC_WORKERS) signoff sim $(CONFIG) pi_mc --corner $(CORNER) --out $(BUILD)/signoff/pi_mc_sweep_$(CORNER)

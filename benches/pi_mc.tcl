@@ -132,7 +132,11 @@
 # its offset was halved, 6 ns of settling): inl_ps 1.35 (up 1.35, down 1.28), dnl_lsb 0.49 (up 0.48,
 # down 0.49), once a cycle 1.43 ps and 0.71 LSB (down), dnl_slew_lsb 0.17, least high / low pulse
 # 119.1 / 113.0 ps, lane 0.377 mW, 34.7 CPU min; no circuit failure. The CI run named in the README
-# has all three corners on the present lane, `make pi-mc-sweep` 30 samples (docs/datasheet.md).
+# has all three corners on the present lane. 30 samples at ss on the present lane (make pi-mc-sweep
+# CORNER=ss PI_MC_WORKERS=8, 2026-12-22 20:03-20:44 UTC, 267.6 CPU minutes, measured with reuse after
+# a slip in the raw-jump reading was mended): inl_ps 2.15 (up 2.15, down 1.89), dnl_lsb 0.63 (up
+# 0.60, down 0.63), once a cycle 2.15 ps and 1.0005 LSB (sample 9, 0 -> 127), dnl_slew_lsb 0.29,
+# least high / low pulse 117.6 / 116.7 ps, lane 0.375 mW; no circuit failure (docs/datasheet.md).
 # Before, up only:
 # Results in the CI run of fd12e4b (2026-12-21, 4 samples, the lane with pi_out's duty-cycle loop and
 # the retiming pulse from the earlier phase; static figures, once a cycle in brackets; no circuit
@@ -937,6 +941,7 @@ proc pi_mc::main {cfg} {
             unset -nocomplain ce
             continue
         }
+        set cen $ce
         unset -nocomplain ce
         lappend lats $lat_s
         set oe [lmap x $wr {lindex $x 0}]
@@ -946,8 +951,8 @@ proc pi_mc::main {cfg} {
         }
         # the raw jumps' windows (design aid): not a circuit failure, their least pulses only (from
         # the last window before them to the end of the run)
-        if {[llength $ce] > $njump} {
-            lassign [pulses_in $ro $fo [expr {[lindex $ce $njump-1] + $T / 2}] $tstop] h l
+        if {[llength $cen] > $njump} {
+            lassign [pulses_in $ro $fo [expr {[lindex $cen $njump-1] + $T / 2}] $tstop] h l
             if {$h ne {} && ($jhmin eq {} || $h < $jhmin)} { set jhmin $h }
             if {$l ne {} && ($jlmin eq {} || $l < $jlmin)} { set jlmin $l }
         }

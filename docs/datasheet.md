@@ -391,7 +391,22 @@ design-aid mode, `-codes 0,1,2 -jump 64,64,0,0,50,50,0,0`, nominal, 2026-12-22: 
 pulse 51.4 / 88.7 ps at tt, 92.4 / 123.3 at ss, 47.7 / 32.2 at ff, under 0.4 T), which is why the
 logic slews.
 
-PI_ROWS_BOTH_WAYS
+**Both ways, 30 samples at ss** (`make pi-mc-sweep CORNER=ss PI_MC_WORKERS=8`, seeds 1001 to
+1030, 2026-12-22 20:03-20:44 UTC beside a monitor run and other simulations; the lane as it stands).
+The bench stopped after all 30 runs had ended, on a slip of its own in reading a raw jump (a
+variable read after it was unset, on a path that signoff's first runs of it had not reached); with
+that mended, its runs were measured by the bench's own code with reuse (pi_mc::main, every deck
+checked equal to the one the bench writes, 20:49 UTC):
+
+| corner | samples | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | INL up / down | DNL up / down | least high / low pulse | DNL at the logic's pace | latency | lane power | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 30 | 2.15 ps, sample 27 (2.15) | 0.63 LSB, sample 26 (1.00, sample 9: 0 -> 127, its first cycle) | 2.15 / 1.89 ps | 0.60 / 0.63 LSB | 117.6 / 116.7 ps | 0.29 LSB | 256.2 to 264.7 ps | 0.375 mW | 267.6 |
+
+No circuit failure. The rows read the static figures, both met; once a cycle the step 0 -> 127 of
+sample 9 read 1.0005 LSB in its first cycle (0.59 static), the late end of the retiming at ss
+(signoff/pending, pi_retime_window). The same corner the ramp up alone (2026-12-21, below) read
+2.14 ps and 0.70 LSB. tt and ff: 4 samples in the CI run that the README names; 30 samples there
+are not run on this lane (signoff/pending, pi_samples).
 
 Before 2026-12-22 (the ramp up alone, the pulse from ph[s]'s rise, the loop before its offset was
 halved):
