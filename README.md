@@ -24,14 +24,14 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of 8ecfaed (2026-12-22, .ci/run on a clean clone, 81.5 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
+Made by `tools/results_table.tcl` from the CI run of 5096457 (2026-12-22, .ci/run on a clean clone, 82.7 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
 | row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 ppm | 0.7926 ppm (tt) | tt: 20.8 % | tt: **-189.3 %** missed | met |
-| lock | loop.freq_err_ppm | at most 100 ppm | 16.76 ppm (ss) | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
-| spur | loop.spur_dbc | at most -33 dBc | -72.76 dBc (tt) | tt: 127.3 % | tt: 131.4 % (tt only) | met |
-| power | loop.power_mw | at most 24 mW | 2.065 mW (tt) | tt: 91.6 % | tt: 91.6 % | met |
+| lock_tt | loop.freq_err_ppm | at most 100 ppm | 9.054 ppm (tt) | tt: 20.8 % | tt: **-189.3 %** missed | met |
+| lock | loop.freq_err_ppm | at most 100 ppm | 10.4 ppm (ss) | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
+| spur | loop.spur_dbc | at most -33 dBc | -74.83 dBc (ss) | tt: 127.3 % | tt: 131.4 % (tt only) | met |
+| power | loop.power_mw | at most 24 mW | 2.068 mW (tt) | tt: 91.6 % | tt: 91.6 % | met |
 | vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.052 GHz (ff) | ff: 12.8 % | ff: 13.8 % | met |
 | vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.111 GHz (ss) | ss: 35.8 % | ss: 27.2 % | met |
 | band_overlap | vco.overlap_pct | at least 20 % | 31.84 % (ss) | ss: 59.2 % | ss: 71.2 % | met |
@@ -41,18 +41,18 @@ Made by `tools/results_table.tcl` from the CI run of 8ecfaed (2026-12-22, .ci/ru
 | bw_high | model.bw_max_mhz | at most 15 MHz | 13.68 MHz (tt) | ff: 11.6 % | ff: 13.5 % (tt, ff only) | met |
 | peaking | model.peaking_db | at most 2 dB | 1.664 dB (tt) | ff: 23.3 % | tt: 22.1 % (tt, ff only) | met |
 | lock_time | model.lock_us | at most 3 us (stretch) | 2.868 us (ss) | ss: **4.9 %** under 10 % | tt: 16.7 % (tt, ff only) | met |
-| model_step | loop.step_err_pct | at most 20 % | 18.48 % (ss) | ss: 65.0 % | tt: 90.3 % (tt only) | met |
-| pi_inl | pi_mc.inl_ps | at most 4 ps | 1.673 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
-| pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5253 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
+| model_step | loop.step_err_pct | at most 20 % | 16.5 % (ss) | ss: 65.0 % | tt: 90.3 % (tt only) | met |
+| pi_inl | pi_mc.inl_ps | at most 4 ps | 1.691 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
+| pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5146 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
 | pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
 | spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.49 ps (ss) | ss: 17.0 % | ss: 15.6 % | met |
 | ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
-| monitor | monitor.err_ps | at most 1.5 ps | 1.159 ps (ss) | ss: 72.3 % | ss: 21.0 % | met |
+| monitor | monitor.err_ps | at most 1.5 ps | 1.263 ps (ss) | ss: 72.3 % | ss: 21.0 % | met |
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
 | logic_coverage | logic.line_coverage_pct | at least 90 % | 99.68 % (tt) | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
-| flow_setup | flow.setup_slack_ps | at least 0 ps | 13.03 ps (tt) | no value | no value | met |
-| flow_hold | flow.hold_slack_ps | at least 0 ps | 18.64 ps (tt) | no value | no value | met |
+| flow_setup | flow.setup_slack_ps | at least 0 ps | 53.23 ps (tt) | no value | no value | met |
+| flow_hold | flow.hold_slack_ps | at least 0 ps | 23.7 ps (tt) | no value | no value | met |
 | flow_route | flow.route_violations | at most 0 violations | 0 violations (tt) | no value | no value | met |
 | flow_drc | flow.drc_violations | at most 0 violations | 0 violations (tt) | no value | no value | met |
 <!-- results:end -->
@@ -64,67 +64,69 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 65.0 |
-| logic | tt | - | - | 2.3 |
-| loop | tt | 957 | 156.8 | 27.3 |
-| loop | ss | 957 | 156.8 | 19.0 |
-| loop | ff | 957 | 156.8 | 33.1 |
-| model | tt | 645 | 46.1 | 3.3 |
-| model | ss | 645 | 52.6 | 3.6 |
-| model | ff | 645 | 53.8 | 5.1 |
-| monitor | tt | 1168 | 210.5 | 35.5 |
-| monitor | ss | 1168 | 219.1 | 35.4 |
-| monitor | ff | 1168 | 205.3 | 36.4 |
-| pi_mc | tt | 811 | 173.4 | 24.0 |
-| pi_mc | ss | 811 | 173.5 | 23.0 |
-| pi_mc | ff | 811 | 173.3 | 24.2 |
+| flow | tt | - | - | 60.8 |
+| logic | tt | - | - | 2.5 |
+| loop | tt | 957 | 156.8 | 22.3 |
+| loop | ss | 957 | 156.8 | 16.5 |
+| loop | ff | 957 | 156.8 | 31.8 |
+| model | tt | 645 | 46.1 | 3.0 |
+| model | ss | 645 | 52.6 | 3.2 |
+| model | ff | 645 | 53.8 | 4.6 |
+| monitor | tt | 1180 | 210.5 | 33.8 |
+| monitor | ss | 1180 | 219.1 | 33.6 |
+| monitor | ff | 1180 | 205.3 | 34.8 |
+| pi_mc | tt | 823 | 366.0 | 46.4 |
+| pi_mc | ss | 823 | 366.1 | 45.0 |
+| pi_mc | ff | 823 | 365.9 | 47.8 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 5.9 |
-| ring_mc | ss | 997 | 46.4 | 5.6 |
-| ring_mc | ff | 997 | 45.2 | 7.7 |
-| vco | tt | 645 | 70.2 | 5.9 |
-| vco | ss | 645 | 98.3 | 6.9 |
-| vco | ff | 645 | 53.6 | 6.3 |
-| all | | | | 375.6 |
+| ring_mc | tt | 997 | 45.2 | 5.3 |
+| ring_mc | ss | 997 | 46.4 | 5.2 |
+| ring_mc | ff | 997 | 45.2 | 6.9 |
+| vco | tt | 645 | 70.2 | 5.3 |
+| vco | ss | 645 | 98.3 | 6.2 |
+| vco | ff | 645 | 53.6 | 5.7 |
+| all | | | | 420.7 |
 <!-- cost:end -->
 
-That run took 4887 s (81.5 minutes) on 8 cores, 2026-12-22 15:29-16:51 UTC, nothing else on the
-machine: the tests (418 Tcl; the model's, the band search's, the band table's, plot_flow's and
+That run took 4962 s (82.7 minutes) on 8 cores, 2026-12-22 20:50-22:13 UTC, nothing else on the
+machine: the tests (425 Tcl; the model's, the band search's, the band table's, plot_flow's and
 plot_lock's Python tests), then `signoff run -j 20` with its 21 jobs all started at once, the spec
-check 2947 s, then the five faults side by side, 1798 s, the longest of them m2_sliver's rerun of
-fill, the final report, the GDS and the kit's deck on the copied build (flow_drc 0 -> 1). It ran
-over the 75 minutes aimed at (signoff/pending, ci_job_wall): the same tree less one bench's wave
-reader (the CI run of 1ea04bf, 14:16-15:25 UTC) took 4133 s, the spec check 2502 s and the faults
-1485 s, with every bench's CPU time 15 to 20 % less (319.7 CPU minutes in all against 375.6 here),
-so the machine itself ran slower in this run. The benches of many decks side by side (pi_mc,
-monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl, bench::give_way), so that the single
-long runs, the loop's closed loop (one ngspice process a corner) and the flow, each take a core
-first. Each job's wall time from the run folder's file times: flow 44.8, monitor 48.5 to 49.1,
-pi_mc 39.9 to 40.8, vco 38.0 to 40.9, model 29.2 to 36.6, ring_mc 25.7 to 32.8, loop 27.5 / 19.3 /
-33.3 at tt / ss / ff (27.3 / 19.0 / 33.1 CPU minutes; 156.8 simulated ns, the static-error run of
-8 cycles added to the settled window), logic 2.3, reset under 1 minute: the monitor's three jobs
-ran over the 45 minutes aimed at for one (41.3 to 41.7 in the run of 1ea04bf). The flow took 65.0
-CPU minutes. Each bench's `minutes` in signoff/guphi.toml is at least twice its job's wall time in
-that run (flow 180, loop 180, pi_mc 180, monitor 180, vco 150, ring_mc 150, model 150, logic 60,
-reset 30).
+check 3237 s, then the six faults side by side, 1578 s. It ran over the 75 minutes aimed at
+(signoff/pending, ci_job_wall): pi_mc now runs each sample both ways (366 simulated ns a corner
+against 173; 139.2 CPU minutes for the three corners against 71.2 in the CI run of 8ecfaed), so
+that its three jobs and the monitor's, all at nice 19 side by side, ran 53.0 to 53.9 minutes each,
+over the 45 aimed at for one. The benches of many decks side by side (pi_mc, monitor, vco, ring_mc,
+model) run at nice 19 (lib/bench.tcl, bench::give_way), so that the single long runs, the loop's
+closed loop (one ngspice process a corner) and the flow, each take a core first. Each job's wall
+time from the run folder's file times: flow 40.2, monitor 53.0 to 53.8, pi_mc 53.1 to 53.9, vco
+33.6 to 36.8, model 25.4 to 32.5, ring_mc 22.2 to 28.5, loop 22.5 / 16.7 / 32.0 at tt / ss / ff,
+logic 2.5, reset under 1 minute. The flow took 60.8 CPU minutes. Each bench's `minutes` in
+signoff/guphi.toml is at least twice its job's wall time in that run (flow 180, loop 180, pi_mc
+180, monitor 180, vco 150, ring_mc 150, model 150, logic 60, reset 30).
 
 The results table's margin columns are docs/margins.md's, of the runs of 2026-12-20 (commit
 8d85bce), not of this run: its 0.30 fF lock margin (-189.3 % at tt) is of the window before it
-settled and the preset step. On the present design, by hand with the wire doubled (2026-12-22,
-`signoff sim signoff/guphi.toml loop|model --corner C --at cwire=3e-16`): freq_err_ppm 3.48 / 3.54
-/ 1.90 ppm at tt / ss / ff (lock met at every corner), step_err_pct 5.91 / 10.02 / 4.67 %, the
-model's bw_min 6.472 / 6.534 / 6.728 MHz, bw_max 13.269 / 13.004 / 13.350 MHz, peaking 1.675 /
-1.664 / 1.633 dB, lock_us 2.526 / 2.920 / 2.184 (signoff/pending, wire_doubled_margins). The
-table has no "30 samples" column this time: the run folders of the 30-sample sweeps of 2026-12-21
-(make pi-mc-sweep) are not on this machine any more; their figures are in signoff/pending
-(pi_samples) and the datasheet. The bandwidth rows read the model on each band's local slope
-over the span the band search as built leaves it in use, with the pump code by band and count
+settled and the preset step. By hand with the wire doubled on the loop before the lanes' change of
+2026-12-22 (`signoff sim signoff/guphi.toml loop|model --corner C --at cwire=3e-16`): freq_err_ppm
+3.48 / 3.54 / 1.90 ppm at tt / ss / ff (lock met at every corner), step_err_pct 5.91 / 10.02 / 4.67
+%, the model's bw_min 6.472 / 6.534 / 6.728 MHz, bw_max 13.269 / 13.004 / 13.350 MHz, peaking 1.675
+/ 1.664 / 1.633 dB, lock_us 2.526 / 2.920 / 2.184 (signoff/pending, wire_doubled_margins). The
+table has no "30 samples" column: the one sweep on this lane, `make pi-mc-sweep CORNER=ss
+PI_MC_WORKERS=8` (2026-12-22 20:03-20:44 UTC, 267.6 CPU minutes), stopped after its 30 runs on a
+slip of the bench's own in reading a raw jump, so its folder's log holds no figure; its runs,
+measured with the mended bench by reuse, met at ss: INL 2.15 ps, DNL 0.63 LSB, no circuit failure
+(docs/datasheet.md, signoff/pending pi_samples); tt and ff are not run with 30 samples on this
+lane. pi_mc reads both ways since 2026-12-22: in this run inl_ps 1.237 / 1.691 / 1.369 ps and
+dnl_lsb 0.331 / 0.515 / 0.373 LSB at tt / ss / ff (the ramp up alone in the CI run of 8ecfaed: 1.34
+/ 1.67 / 1.28 ps, 0.41 / 0.53 / 0.33 LSB). The bandwidth rows read the model on each band's local
+slope over the span the band search as built leaves it in use, with the pump code by band and count
 (rtl/band_table.svh from both wire loads): bw_min 6.536 / 6.852 / 6.901 MHz at tt / ss / ff
 (7.409 MHz at least in the run of f41fca9, on each band's secant, which hid 5.85 MHz at ss:
 docs/failures/2026-12-22-model-bw-low-ss.md). The row model_step reads the step from the deck's
-own static error (signoff/pending, loop_static_fit): 18.48 % at ss, 7.6 % of margin. The flow's
-worst setup slack is 13.03 ps at slow, on the code sweep's sum path (signoff/pending,
-flow_setup_margin), with the stock tree's inverter a flop (flow_clock_inverters).
+own static error (signoff/pending, loop_static_fit): 16.50 % at ss in this run (18.48 % in that
+of 8ecfaed, before the lanes' change). The flow's worst setup slack is 53.23 ps at slow, with the
+sweep's pair sum in two stages since 2026-12-22 (signoff/pending, flow_setup_margin), with the
+stock tree's inverter a flop (flow_clock_inverters).
 The loop's maximum steps (4, 5 and 3 ps at
 tt, ss, ff) are those at which its deck ran every run to its end: the Newton divergences that stop
 a run ("timestep too small", which signoff voids) come and go with the exact sequence of time

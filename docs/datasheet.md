@@ -480,9 +480,7 @@ the retiming from the earlier phase (the cells of commit 90c7bf7; pi_mc as at 5f
 | ss | PI_MC_WORKERS=6, 18:02-19:06 UTC | 2.14 ps, sample 27 (2.14); samples 0.81 to 2.14 | 0.70 LSB, sample 6 (0.60) | 115.6 ps (115.6) | 254.0 to 267.2 ps | 0.373 mW | 230.1 |
 | ff | PI_MC_WORKERS=8, 19:06-19:47 UTC | 1.46 ps, sample 14 (1.44); samples 0.74 to 1.46 | 0.49 LSB, sample 28 (0.48) | 117.6 ps (124.7) | 204.8 to 215.1 ps | 0.687 mW | 206.3 |
 
-All three met, no circuit failure. `docs/plots/pi_inl_dnl_tt.png`, `pi_inl_dnl_ss.png` and
-`pi_inl_dnl_ff.png` are their worst samples (`make pi-plot`, tools/plot_inl.py). The CPU minutes
-depend on the load: tt ran alone, ss and ff beside other simulations.
+All three met, no circuit failure. `docs/plots/pi_inl_dnl_tt.png` and `pi_inl_dnl_ff.png` are their worst samples (`make pi-plot`, tools/plot_inl.py); `pi_inl_dnl_ss.png` is now the worst sample of the sweep both ways of 2026-12-22 above (sample 27, up). The CPU minutes depend on the load: tt ran alone, ss and ff beside other simulations.
 
 Before the duty-cycle loop (the lane of commit 8d85bce; docs/failures/2026-12-20-pi-ss-sweep.md):
 at ss 7 of 30 samples failed as circuits (a high pulse of 92.0 to 100.0 ps, under 0.4 T) and sample
