@@ -321,23 +321,28 @@ proc pi_mc::linearity {T units phases {ninl {}}} {
     return [dict create inl $inl dnl $dnl offset $off res $res inls $inls dnls $dnls inl_at $inl_at dnl_at $dnl_at]
 }
 
-# The worst of the samples. rows: a list of {sample inl dnl}. Returns a dict: inl, inl_sample, dnl,
-# dnl_sample (the largest of each and the sample that gave it; on a tie, the first).
-proc pi_mc::worst {rows} {
-    if {[catch {llength $rows} n] || $n < 1} { error "pi_mc::worst: no samples" }
+# The largest INL and DNL of ROWS, a list of {key inl dnl}, each with the key it came from (on a
+# tie, the first); WHAT names the key ("sample", "dir"), CALLER the proc for the messages. Returns
+# a dict: inl, inl_WHAT, dnl, dnl_WHAT.
+proc pi_mc::largest {rows what caller} {
+    if {[catch {llength $rows} n] || $n < 1} { error "pi_mc::$caller: no rows" }
     set best {}
     foreach r $rows {
-        if {[llength $r] != 3} { error "pi_mc::worst: a row is not {sample inl dnl}: \"$r\"" }
-        lassign $r s i d
+        if {[llength $r] != 3} { error "pi_mc::$caller: a row is not {$what inl dnl}: \"$r\"" }
+        lassign $r k i d
         foreach x [list $i $d] {
-            if {![string is double -strict $x] || $x != $x || $x < 0} { error "pi_mc::worst: sample $s: not a figure: \"$x\"" }
+            if {![string is double -strict $x] || $x != $x || $x < 0} { error "pi_mc::$caller: $what $k: not a figure: \"$x\"" }
         }
-        if {$best eq {}} { set best [dict create inl $i inl_sample $s dnl $d dnl_sample $s]; continue }
-        if {$i > [dict get $best inl]} { dict set best inl $i; dict set best inl_sample $s }
-        if {$d > [dict get $best dnl]} { dict set best dnl $d; dict set best dnl_sample $s }
+        if {$best eq {}} { set best [dict create inl $i inl_$what $k dnl $d dnl_$what $k]; continue }
+        if {$i > [dict get $best inl]} { dict set best inl $i; dict set best inl_$what $k }
+        if {$d > [dict get $best dnl]} { dict set best dnl $d; dict set best dnl_$what $k }
     }
     return $best
 }
+
+# The worst of the samples. rows: a list of {sample inl dnl}. Returns a dict: inl, inl_sample, dnl,
+# dnl_sample (the largest of each and the sample that gave it; on a tie, the first).
+proc pi_mc::worst {rows} { largest $rows sample worst }
 
 # For each window k, the edge of EDGES (crossing times, s) nearest to WANT(k), which must lie
 # within TOL of it. Returns the list of those edges; an error names the first window without one.
@@ -402,21 +407,7 @@ proc pi_mc::slew_tail {} { return {0 8 127 8 0 8} }
 
 # The worse of the directions of one sample. rows: a list of {dir inl dnl}. Returns a dict inl,
 # inl_dir, dnl, dnl_dir (the largest of each and the direction it came from; on a tie, the first).
-proc pi_mc::worse_dir {rows} {
-    if {[catch {llength $rows} n] || $n < 1} { error "pi_mc::worse_dir: no directions" }
-    set best {}
-    foreach r $rows {
-        if {[llength $r] != 3} { error "pi_mc::worse_dir: a row is not {dir inl dnl}: \"$r\"" }
-        lassign $r dr i d
-        foreach x [list $i $d] {
-            if {![string is double -strict $x] || $x != $x || $x < 0} { error "pi_mc::worse_dir: $dr: not a figure: \"$x\"" }
-        }
-        if {$best eq {}} { set best [dict create inl $i inl_dir $dr dnl $d dnl_dir $dr]; continue }
-        if {$i > [dict get $best inl]} { dict set best inl $i; dict set best inl_dir $dr }
-        if {$d > [dict get $best dnl]} { dict set best dnl $d; dict set best dnl_dir $dr }
-    }
-    return $best
-}
+proc pi_mc::worse_dir {rows} { largest $rows dir worse_dir }
 
 # The check of every window. rises, falls: out's rising and falling crossings (s, increasing);
 # centres: where each window's rising edge is expected (s); T: the period; minhigh: the least high
@@ -714,6 +705,82 @@ proc pi_mc::read_run {dir name tstop prefix what} {
 # ---------------------------------------------------------------------------------------------
 # The run.
 
+# One sample's figures from its waveforms: tv, vo, vp (the times, out and ph0, as the run's wrdata
+# holds them) and w, a dict of the schedule: T; lvl, the threshold (vdd/2); minhigh, the least high
+# and low pulse (s); units, each window's unwrapped code; tph, each window's ideal ph0 edge; te, each
+# window's expected out edge (nominal latency); njump, the windows before the raw jumps; tstop, the
+# run's end; scodes, the input codes; st, sp, their static and step windows (pi_mc::schedule);
+# parts, {first last ninl dir} a direction (indices into scodes); slew_at, the windows read at the
+# logic's pace.
+# The sample's own latency lat: its out edge in window 1 against its ph0 edge there, less code 1's
+# share of T; window k's edge is then expected at ph0's edge k + lat + u(k) T/128, and windows
+# 0..njump-1 are checked about it (pi_mc::windows). The phase of window k is out's edge - ph0's edge.
+# Returns a dict: lat; wr, pi_mc::windows' rows; ph, the phases; dirs, one dict a part (dn, its
+# direction; pc, its codes; sph, qph, their static and once-a-cycle phases; r, q, their linearity);
+# worse, sworse, pi_mc::worse_dir of the static and the once-a-cycle figures; slew, the largest |DNL|
+# of the steps at slew_at ({} with fewer than three); jump, {high low} the least pulses after the
+# last checked window ({} {} without raw jumps); lagmax, late, the largest |out's edge - te(k)| and
+# out's edge - te(k).
+# A window that fails raises its message with the error code {PI_MC WINDOW k}, k the window of the
+# schedule ({} where no window is named).
+proc pi_mc::measure_sample {tv vo vp w} {
+    variable ncode
+    dict with w {}
+    set pe [nearest_edges [measure::crossings $tv $vp $lvl rise] $tph [expr {$T / 4}] ph0]
+    set ro [measure::crossings $tv $vo $lvl rise]
+    set fo [measure::crossings $tv $vo $lvl fall]
+    set stage first
+    if {[catch {
+        set e1 [lindex [windows $ro $fo [list [lindex $te 1]] $T $minhigh] 0 0]
+        set lat [expr {$e1 - [lindex $pe 1] - [lindex $units 1] * $T / $ncode}]
+        set ce {}
+        foreach u $units p $pe { lappend ce [expr {$p + $lat + $u * $T / $ncode}] }
+        set stage all
+        set wr [windows $ro $fo [lrange $ce 0 $njump-1] $T $minhigh]
+    } msg]} {
+        set kk {}
+        if {[regexp {window (\d+)} $msg -> kk] && $stage eq "first"} { set kk 1 }
+        return -code error -errorcode [list PI_MC WINDOW $kk] $msg
+    }
+    # the raw jumps' windows (design aid): not a circuit failure, their least pulses only (from the
+    # last checked window to the end of the run)
+    set jump {{} {}}
+    if {[llength $ce] > $njump} {
+        set jump [pulses_in $ro $fo [expr {[lindex $ce $njump-1] + $T / 2}] $tstop]
+    }
+    set oe [lmap x $wr {lindex $x 0}]
+    set ph {}
+    set lagmax 0.0; set late {}
+    foreach o $oe p [lrange $pe 0 $njump-1] e [lrange $te 0 $njump-1] {
+        lappend ph [expr {$o - $p}]
+        set lagmax [expr {max($lagmax, abs($o - $e))}]
+        if {$late eq {} || $o - $e > $late} { set late [expr {$o - $e}] }
+    }
+    # each direction on its own: static, the held windows; step, each code's first window, stepped
+    # once a cycle; the sample's figures the worse direction's
+    set dirs {}; set dr {}; set dq {}
+    foreach pt $parts {
+        lassign $pt i0 i1 nin dn
+        set pc [lrange $scodes $i0 $i1]
+        set pu [unwrap_codes $pc]
+        set sph [lmap i [lrange $st $i0 $i1] {lindex $ph $i}]
+        set qph [lmap i [lrange $sp $i0 $i1] {lindex $ph $i}]
+        set r [linearity $T $pu $sph $nin]
+        set q [linearity $T $pu $qph $nin]
+        lappend dr [list $dn [dict get $r inl] [dict get $r dnl]]
+        lappend dq [list $dn [dict get $q inl] [dict get $q dnl]]
+        lappend dirs [dict create dn $dn pc $pc sph $sph qph $qph r $r q $q]
+    }
+    # the steps at the logic's own pace: the largest |DNL| of them
+    set slew {}
+    if {[llength $slew_at] > 2} {
+        set su [unwrap_codes [lmap i $slew_at {lindex [dict get $w wcodes] $i}]]
+        set slew [dict get [linearity $T $su [lmap i $slew_at {lindex $ph $i}] 2] dnl]
+    }
+    return [dict create lat $lat wr $wr ph $ph dirs $dirs worse [worse_dir $dr] sworse [worse_dir $dq] \
+                slew $slew jump $jump lagmax $lagmax late $late]
+}
+
 proc pi_mc::main {cfg} {
     variable ncode
     variable minhigh
@@ -918,85 +985,51 @@ proc pi_mc::main {cfg} {
         set sim_s [expr {$sim_s + $tstop}]
         set seed [expr {$smp > 0 ? $seed_base + $smp : 0}]
         lassign [measure::read_wrdata [file join $dir $name.txt]] tv vo vp iv
-        set pe [nearest_edges [measure::crossings $tv $vp $lvl rise] $tph [expr {$T / 4}] ph0]
-        set ro [measure::crossings $tv $vo $lvl rise]
-        set fo [measure::crossings $tv $vo $lvl fall]
-        if {[catch {
-            set e1 [lindex [windows $ro $fo [list [lindex $te 1]] $T [expr {$minhigh * $T}]] 0 0]
-            set lat_s [expr {$e1 - [lindex $pe 1] - [lindex $units 1] * $T / $ncode}]
-            set ce {}
-            foreach u $units tp $tph p $pe { lappend ce [expr {$p + $lat_s + $u * $T / $ncode}] }
-            set wr [windows $ro $fo [lrange $ce 0 $njump-1] $T [expr {$minhigh * $T}]]
-        } msg]} {
-            set kk {}
-            regexp {window (\d+)} $msg -> kk
-            if {$kk ne {} && [info exists ce]} {
-                set wk [lindex $wcodes $kk]
-            } elseif {$kk ne {}} {
-                set kk 1; set wk [lindex $wcodes 1]
-            } else { set wk ? }
-            set f "sample $smp (seed $seed), window $kk (code $wk): $msg"
+        set w [dict create T $T lvl $lvl minhigh [expr {$minhigh * $T}] units $units tph $tph te $te \
+                   njump $njump tstop $tstop wcodes $wcodes scodes $scodes st $st sp $sp parts $parts slew_at $slew_at]
+        if {[catch {measure_sample $tv $vo $vp $w} m opts]} {
+            set ec [dict get $opts -errorcode]
+            if {[lrange $ec 0 1] ne {PI_MC WINDOW}} { return -options $opts $m }
+            set kk [lindex $ec 2]
+            set wk [expr {$kk ne {} ? [lindex $wcodes $kk] : "?"}]
+            set f "sample $smp (seed $seed), window $kk (code $wk): $m"
             puts "circuit failure: $f"
             lappend fails $f
-            unset -nocomplain ce
             continue
         }
-        set cen $ce
-        unset -nocomplain ce
+        set lat_s [dict get $m lat]
+        set wr [dict get $m wr]
         lappend lats $lat_s
-        set oe [lmap x $wr {lindex $x 0}]
         foreach x $wr {
             set h [lindex $x 1]; if {$hmin eq {} || $h < $hmin} { set hmin $h }
             set l [lindex $x 2]; if {$l ne {} && ($lmin eq {} || $l < $lmin)} { set lmin $l }
         }
-        # the raw jumps' windows (design aid): not a circuit failure, their least pulses only (from
-        # the last window before them to the end of the run)
-        if {[llength $cen] > $njump} {
-            lassign [pulses_in $ro $fo [expr {[lindex $cen $njump-1] + $T / 2}] $tstop] h l
-            if {$h ne {} && ($jhmin eq {} || $h < $jhmin)} { set jhmin $h }
-            if {$l ne {} && ($jlmin eq {} || $l < $jlmin)} { set jlmin $l }
-        }
-        set ph {}
-        foreach o $oe p $pe w $te {
-            lappend ph [expr {$o - $p}]
-            if {abs($o - $w) > $lagmax} { set lagmax [expr {abs($o - $w)}] }
-            if {$late eq {} || $o - $w > $late} { set late [expr {$o - $w}] }
-        }
-        # each direction on its own (parts: {first last ninl dir}): static, the held windows; step,
-        # each code's first window, stepped once a cycle; the sample's figures the worse direction's
-        set dr {}; set dq {}
+        lassign [dict get $m jump] h l
+        if {$h ne {} && ($jhmin eq {} || $h < $jhmin)} { set jhmin $h }
+        if {$l ne {} && ($jlmin eq {} || $l < $jlmin)} { set jlmin $l }
+        set lagmax [expr {max($lagmax, [dict get $m lagmax])}]
+        if {$late eq {} || [dict get $m late] > $late} { set late [dict get $m late] }
         set pr {}
-        foreach pt $parts {
-            lassign $pt i0 i1 nin dn
-            set pc [lrange $scodes $i0 $i1]
-            set pu [unwrap_codes $pc]
-            set sti [lrange $st $i0 $i1]; set spi [lrange $sp $i0 $i1]
-            set r [linearity $T $pu [lmap i $sti {lindex $ph $i}] $nin]
-            set q [linearity $T $pu [lmap i $spi {lindex $ph $i}] $nin]
-            lappend dr [list $dn [dict get $r inl] [dict get $r dnl]]
-            lappend dq [list $dn [dict get $q inl] [dict get $q dnl]]
+        foreach dv [dict get $m dirs] {
+            dict with dv {}
             lappend dirrows [list $smp $dn [dict get $r inl] [dict get $r dnl] [dict get $q inl] [dict get $q dnl]]
             dict set figs $smp $dn $r
             dict set sfigs $smp $dn $q
             set sfx [expr {[llength $parts] > 1 ? ".$dn" : ""}]
-            write_csv [file join $dir $name$sfx.csv] $pc [lmap i $sti {lindex $ph $i}] $r
-            write_csv [file join $dir $name$sfx.step.csv] $pc [lmap i $spi {lindex $ph $i}] $q
+            write_csv [file join $dir $name$sfx.csv] $pc $sph $r
+            write_csv [file join $dir $name$sfx.step.csv] $pc $qph $q
             append pr [format " %s: static inl_ps = %.3f at code %d, dnl_lsb = %.3f from code %d; once a cycle inl_ps = %.3f, dnl_lsb = %.3f from code %d;" \
                            $dn [expr {[dict get $r inl] * 1e12}] [lindex $pc [dict get $r inl_at]] [dict get $r dnl] \
                            [lindex $pc [dict get $r dnl_at]] [expr {[dict get $q inl] * 1e12}] [dict get $q dnl] [lindex $pc [dict get $q dnl_at]]]
         }
-        set wd [worse_dir $dr]
-        set wq [worse_dir $dq]
+        set wd [dict get $m worse]
+        set wq [dict get $m sworse]
         dict set figs $smp worse $wd
         dict set sfigs $smp worse $wq
         lappend rows [list $smp [dict get $wd inl] [dict get $wd dnl]]
         lappend srows [list $smp [dict get $wq inl] [dict get $wq dnl]]
-        # the steps at the logic's own pace (slew_at): the largest |DNL| of them
-        if {[llength $slew_at] > 2} {
-            set su [unwrap_codes [lmap i $slew_at {lindex $wcodes $i}]]
-            set z [linearity $T $su [lmap i $slew_at {lindex $ph $i}] 2]
-            if {$slmax eq {} || [dict get $z dnl] > $slmax} { set slmax [dict get $z dnl] }
-        }
+        set z [dict get $m slew]
+        if {$z ne {} && ($slmax eq {} || $z > $slmax)} { set slmax $z }
         set vv [lrepeat [llength $tv] $vdd]
         set pmw [expr {1e3 * [measure::mean_power $tv $vv $iv [lindex $tph 0] [lindex $te end]]}]
         lappend pw $pmw

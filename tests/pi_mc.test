@@ -315,6 +315,149 @@ test win-4 {garbled input fails} -body {
         [catch {pi_mc::windows $r $f $c 0 1e-12}] [catch {pi_mc::windows $r $f $c $pt::T -1}] [catch {pi_mc::windows "\{" $f $c $pt::T 1e-12}]
 } -result {1 1 1 1 1}
 
+# ---- one sample's figures from its waveforms (pi_mc::measure_sample), on the schedule the bench
+# runs under signoff: both ways, the held boundary codes, the logic's pace; out's edges placed at
+# known phases on ideal ramps
+namespace eval ::pt {
+    # the bench's windows: {w wcodes}, w the dict measure_sample takes (t0 the first ph0 edge,
+    # lat the latency; jumps, raw jump codes after the logic's pace)
+    proc sched {t0 lat {jumps {}}} {
+        variable T
+        lassign [pi_mc::both_ways] codes parts
+        set sch [pi_mc::schedule $codes]
+        set wc [dict get $sch wcodes]
+        set sa {}
+        foreach {c n} [pi_mc::slew_tail] { lappend wc {*}[lrepeat $n $c]; lappend sa [expr {[llength $wc] - 1}] }
+        set nj [llength $wc]
+        lappend wc {*}$jumps
+        set units [pi_mc::unwrap_codes $wc]
+        set tph {}; set te {}
+        set k 0
+        foreach u $units {
+            lappend tph [expr {$t0 + $k * $T}]
+            lappend te [expr {$t0 + $k * $T + $lat + $u * $T / 128.0}]
+            incr k
+        }
+        set st [dict get $sch static]
+        set w [dict create T $T lvl 0.35 minhigh [expr {0.4 * $T}] units $units tph $tph te $te njump $nj \
+                   tstop [expr {[lindex $te end] + $T}] wcodes $wc scodes [lmap i $st {lindex $wc $i}] \
+                   st $st sp [dict get $sch step] parts $parts slew_at $sa]
+        return $w
+    }
+    # a square wave's corner points: rising at each of RISES, high for HIGH (a list, or one value),
+    # 2 ps edges from 0 to 0.7 V
+    proc square {rises high} {
+        set pts {{0.0 0.0}}
+        set k 0
+        foreach r $rises {
+            set h [expr {[llength $high] > 1 ? [lindex $high $k] : $high}]
+            lappend pts [list [expr {$r - 1e-12}] 0.0] [list [expr {$r + 1e-12}] 0.7] \
+                [list [expr {$r + $h - 1e-12}] 0.7] [list [expr {$r + $h + 1e-12}] 0.0]
+            incr k
+        }
+        return $pts
+    }
+    # two piecewise-linear waves on the union of their corners: {t a b}
+    proc merge2 {pa pb tend} {
+        lappend pa [list $tend [lindex $pa end 1]]; lappend pb [list $tend [lindex $pb end 1]]
+        set ts [lsort -real -unique [concat [lmap x $pa {lindex $x 0}] [lmap x $pb {lindex $x 0}]]]
+        set out {}
+        foreach p [list $pa $pb] {
+            set v {}; set i 0; set n [llength $p]
+            foreach t $ts {
+                while {$i < $n - 2 && [lindex $p $i+1 0] <= $t} { incr i }
+                lassign [lindex $p $i] t1 v1; lassign [lindex $p $i+1] t2 v2
+                lappend v [expr {$t2 > $t1 ? $v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1) : $v2}]
+            }
+            lappend out $v
+        }
+        return [list $ts {*}$out]
+    }
+    # the waves of a sample whose out edge in window k is off by err(k) LSB (a dict); drop: windows
+    # with no rising edge of out (held high through them)
+    proc waves {w err {drop {}}} {
+        variable T
+        set rises {}; set highs {}
+        set k 0
+        foreach e [dict get $w te] {
+            set d [expr {[dict exists $err $k] ? [dict get $err $k] : 0.0}]
+            if {$k in $drop} {
+                lset highs end [expr {[lindex $highs end] + $T}]
+            } else { lappend rises [expr {$e + $d * $T / 128.0}]; lappend highs [expr {$T / 2}] }
+            incr k
+        }
+        merge2 [square [dict get $w tph] [expr {$T / 2}]] [square $rises $highs] [dict get $w tstop]
+    }
+    # the first window of code c in the part dir (up: from the start; down: after the up part's end)
+    proc win_of {w c dir {which static}} {
+        set parts [dict get $w parts]
+        set pt [lindex $parts [expr {$dir eq "up" ? 0 : 1}]]
+        lassign $pt i0 i1
+        set sc [dict get $w scodes]
+        for {set i $i0} {$i <= $i1} {incr i} { if {[lindex $sc $i] == $c} { return [lindex [dict get $w [expr {$which eq "static" ? "st" : "sp"}]] $i] } }
+        error "no code $c in $dir"
+    }
+}
+test sample-1 {a straight lane: latency read, INL and DNL about zero both ways, the phases T apart less a code} -body {
+    set w [pt::sched 2e-9 235e-12]
+    lassign [pt::waves $w {}] tv vp vo
+    set m [pi_mc::measure_sample $tv $vo $vp $w]
+    set ws [dict get $m worse]
+    list [pt::near [dict get $m lat] 235e-12 1e-15] [expr {[dict get $ws inl] < 1e-15}] [expr {[dict get $ws dnl] < 1e-3}] \
+        [llength [dict get $m ph]] [dict get $w njump] [expr {[dict get $m slew] < 1e-3}] [dict get $m jump] \
+        [expr {[dict get $m lagmax] < 1e-15}]
+} -result {ok 1 1 314 314 1 {{} {}} 1}
+
+test sample-2 {a code late by 0.5 LSB going up, another by 0.8 LSB going down: each direction's own, the worse down; the other order picks up} -body {
+    set out {}
+    foreach {eu ed} {0.5 0.8 0.8 0.5} {
+        set w [pt::sched 2e-9 235e-12]
+        set err [dict create [pt::win_of $w 40 up] $eu [pt::win_of $w 90 down] $ed]
+        lassign [pt::waves $w $err] tv vp vo
+        set m [pi_mc::measure_sample $tv $vo $vp $w]
+        set d [dict get $m dirs]
+        set lsb [expr {$pt::T / 128}]
+        foreach x $d {
+            lappend out [dict get $x dn] [pt::near [expr {[dict get $x r inl] / $lsb}] [expr {[dict get $x dn] eq "up" ? $eu / 2 : $ed / 2}] 1e-3] \
+                [pt::near [dict get $x r dnl] [expr {[dict get $x dn] eq "up" ? $eu : $ed}] 1e-3]
+        }
+        lappend out [dict get $m worse inl_dir] [dict get $m worse dnl_dir]
+    }
+    set out
+} -result {up ok ok down ok ok down down up ok ok down ok ok up up}
+
+test sample-3 {a boundary code late by 0.6 LSB in its first window only: the static rows read nothing, once a cycle +0.6 LSB into it and -0.6 out} -body {
+    set w [pt::sched 2e-9 235e-12]
+    set k [pt::win_of $w 32 up step]
+    set err [dict create $k 0.6]
+    lassign [pt::waves $w $err] tv vp vo
+    set m [pi_mc::measure_sample $tv $vo $vp $w]
+    set up [lindex [dict get $m dirs] 0]
+    set i [lsearch -exact [dict get $up pc] 31]
+    list [expr {$k + 1 == [pt::win_of $w 32 up]}] [expr {[dict get $up r dnl] < 1e-3}] [pt::near [dict get $up q dnl] 0.6 1e-3] \
+        [pt::near [lindex [dict get $up q dnls] $i] 0.6 1e-3] [pt::near [lindex [dict get $up q dnls] $i+1] -0.6 1e-3]
+} -result {1 1 ok ok ok}
+
+test sample-4 {the logic's pace: 127 held 8 windows 0.3 LSB late reads 0.3 LSB; a raw jump after it reads its pulses and no phase} -body {
+    set w [pt::sched 2e-9 235e-12 {64}]
+    set sa [dict get $w slew_at]
+    set err [dict create [lindex $sa 1] 0.3]
+    lassign [pt::waves $w $err] tv vp vo
+    set m [pi_mc::measure_sample $tv $vo $vp $w]
+    lassign [dict get $m jump] h l
+    list [pt::near [dict get $m slew] 0.3 1e-3] [llength [dict get $m ph]] [pt::near $h 125e-12 1e-15] [expr {$l ne {}}]
+} -result {ok 314 ok 1}
+
+test sample-5 {a missing edge fails with the schedule's window; a missing edge in window 1 names window 1; no ph0 edge fails} -body {
+    set w [pt::sched 2e-9 235e-12]
+    lassign [pt::waves $w {} {200}] tv vp vo
+    set a [catch {pi_mc::measure_sample $tv $vo $vp $w} m1 o1]
+    lassign [pt::waves $w {} {1}] tv vp vo
+    set b [catch {pi_mc::measure_sample $tv $vo $vp $w} m2 o2]
+    set c [catch {pi_mc::measure_sample $tv $vo [lrepeat [llength $vp] 0.0] $w} m3 o3]
+    list $a [dict get $o1 -errorcode] $b [dict get $o2 -errorcode] $c [expr {[lrange [dict get $o3 -errorcode] 0 1] ne {PI_MC WINDOW}}]
+} -result {1 {PI_MC WINDOW 200} 1 {PI_MC WINDOW 1} 1 1}
+
 # ---- the phase sources' shape
 test src-1 {the source factor gives 17 mV/ps at vdd/2 (0.7 V, 4 GHz); a slope a sine exceeds fails} -body {
     set a [pi_mc::src_a 0.7 250e-12]
