@@ -120,7 +120,7 @@ pi-linearity: netlists ## one lane's phase against code at CORNER, every 8th cod
 	tclsh benches/pi_mc.tcl -corner $(CORNER) -codes step:8 -nominal 1
 
 # PI_DCC_STOP_ARGS: more of benches/pi_dcc_stop.tcl's options, e.g. "-modes held,low,none -sample 27"
-pi-dcc-stop: netlists ## the lane at CORNER with its phases stopped 20 ns and restarted (design aid): out's edges, vc, the recovery of duty and phase (about 4 to 10 CPU minutes a mode, 2 processes)
+pi-dcc-stop: netlists ## the lane at CORNER with its phases stopped 20 ns and restarted, or en low (PI_DCC_STOP_ARGS="-modes en -stop 16"), a design aid: out's edges, vc, the recovery of duty and phase (about 4 to 10 CPU minutes a mode, 2 processes)
 	$(call need,ngspice)
 	$(call need,tclsh)
 	$(call need_kit)

@@ -1,7 +1,7 @@
 # pi_dcc_stop.tcl: the lane when its eight phases stop and restart (a design aid, not a bench of a
 # row): `make pi-dcc-stop CORNER=C`, or
-#   tclsh benches/pi_dcc_stop.tcl ?-corner tt|ss|ff? ?-modes held,low,none? ?-code 0? ?-sample 0?
-#        ?-settle 8e-9? ?-nref 8? ?-stop 80? ?-recover 16e-9? ?-tmax 2.5e-12? ?-workers 2?
+#   tclsh benches/pi_dcc_stop.tcl ?-corner tt|ss|ff? ?-modes held,low,none,en? ?-code 0? ?-sample 0?
+#        ?-settle 8e-9? ?-nref 8? ?-at 0.1? ?-stop 80? ?-recover 16e-9? ?-tmax 2.5e-12? ?-workers 2?
 #        ?-run build/dev/pi_dcc_stop? ?-reuse 0|1?
 # from the project's root after `make netlists`.
 #
@@ -14,13 +14,18 @@
 # instant it reaches an extreme, so that it holds vdd or 0 exactly, entered and left with zero
 # slope, and then resumes; as the stop is a whole number of periods, every phase comes back at the
 # phase it had before it (its edges on the same 250 ps grid). The stop begins at
-# t1 = settle + (nref + 0.1) T, a tenth of a period after ph0's source rises; the modes:
+# t1 = settle + (nref + at) T, the share -at of a period (0.1 unless given) after ph0's source
+# rises; the modes:
 #   held  each phase ends the edge it is in and stays at that rail (phase_src::hold_at): ph7, ph0,
 #         ph1, ph2 high, ph3..ph6 low, within T/2 after t1 (the pattern of a ring frozen in place)
 #   low   each phase stops at its next trough: all eight low within a period after t1 (a ring and
 #         its phase buffers whose supply is cut)
 #   none  no stop: the same deck run through (the reference for how far the settled phase drifts
 #         on its own over the run)
+#   en    the phases run on; the bias cell's en (tied high in pi_mc's deck) goes low at t1 for the
+#         stop's length and high again, driven as the logic's register drives it (a source behind
+#         1 kohm, 20 ps edges): the lane's ibn off and back, the restart en's rise through vdd/2
+#         (guphi takes en low to stop its analog part while its ring's vc is held: see below)
 # Which stop the chip makes: guphi's ring (spice/ring.spice) has no enable of its own; en low
 # turns off the bias cell (the pump and both lanes' ibn) and the ring keeps running at the vc that
 # the filter holds (spice/guphi_pll.spice's port list), and a band search changes its band with vc
@@ -83,6 +88,16 @@
 # run at every corner. Settled, code 0: out rises -18.45, +8.63, -40.52 ps from ph0's rising grid
 # at tt, ss, ff (231.5, 258.6, 209.5 ps modulo T) at a duty of 0.509, 0.510, 0.509; lane power
 # 0.499, 0.374, 0.691 mW running, 0.454 to 0.487, 0.333 to 0.358, 0.638 to 0.685 mW stopped.
+#
+# Mode en (tclsh benches/pi_dcc_stop.tcl -corner C -modes en -stop 16 -settle 10e-9 -recover 16e-9
+# [-sample 27] [-at A] -workers 1, each in its own -run folder, 2026-12-22 23:43 to 2026-12-23 00:01
+# UTC, 3.4 to 3.5 CPU minutes a run; docs/failures/2026-12-22-pi-en-restart-low-pulse.md): out holds
+# one level while en is low (no edge), vc moves 3.7 to 3.8 mV; after en rises the least high / low
+# pulse 114.8 / 114.9 ps at tt, 102.9 / 76.2 at ss, 101.2 / 79.1 at ss seed 1027, 118.3 / 121.8 at
+# ff (-at 0.1); at ss with -at 0.35, 0.6, 0.85 the least low pulse 102.8, 101.3, 94.3 ps; back within
+# 0.5 ps and 1 % of duty 4.0 to 7.7 ns after en's rise: under 0.4 T at ss, so those runs end as
+# circuit failures. -modes held at ss (nominal, the same settings with -stop 80, not run before):
+# least low pulse 54.6 ps (81.1, 94.4 after it), recovery 5.4 ns.
 
 set here [file dirname [file normalize [info script]]]
 set ::pi_mc_no_main 1
@@ -304,9 +319,12 @@ proc dcc_stop::span {t v ta tb} {
 # The decks.
 
 # pi_mc::deck's text with the eight phase sources replaced by stopping ones: P, pi_mc::deck's
-# dict; MODE held | low | none; t1, the instant the stop begins; ts, its length (s). Each of
+# dict; MODE held | low | none | en; t1, the instant the stop begins; ts, its length (s). Each of
 # pi_mc's source lines must be found once, as phase_src::line writes it. Returns {deck holds},
-# holds a list of {h level} a phase.
+# holds a list of {h level} a phase. Mode en keeps the phases running and takes the bias cell's en
+# low instead: the cell's en pin (tied to vdd in pi_mc's deck, whose line must be found once) from
+# a source behind 1 kohm, as the logic's register drives it, with 20 ps edges, falling from t1 and
+# rising from t1 + ts (holds empty).
 proc dcc_stop::deck {p mode t1 ts} {
     set d [pi_mc::deck $p]
     set vdd [dict get $p vdd]; set T [dict get $p T]
@@ -317,10 +335,18 @@ proc dcc_stop::deck {p mode t1 ts} {
         set old "[phase_src::line bp$k p$k $vdd $T $a $dl]\n"
         set i [string first $old $d]
         if {$i < 0 || [string first $old $d [expr {$i + 1}]] >= 0} { error "dcc_stop::deck: pi_mc's source line of phase $k is not in its deck once" }
-        if {$mode eq "none"} continue
+        if {$mode in {none en}} continue
         set hl [phase_src::hold_at $mode $T $dl $t1]
         lappend holds $hl
         set d [string replace $d $i [expr {$i + [string length $old] - 1}] "[phase_src::line_stopped bp$k p$k $vdd $T $a $dl [lindex $hl 0] $ts]\n"]
+    }
+    if {$mode eq "en"} {
+        set old "xbias vdd ibias ibn ipi1 vdd 0 bias\n"
+        set i [string first $old $d]
+        if {$i < 0 || [string first $old $d [expr {$i + 1}]] >= 0} { error "dcc_stop::deck: pi_mc's bias cell line is not in its deck once" }
+        set t2 [expr {$t1 + $ts}]
+        set en [format "ven enr 0 pwl(0 %s %.6e %s %.6e 0 %.6e 0 %.6e %s)\nren enr en 1k\n" $vdd $t1 $vdd [expr {$t1 + 20e-12}] $t2 [expr {$t2 + 20e-12}] $vdd]
+        set d [string replace $d $i [expr {$i + [string length $old] - 1}] "xbias en ibias ibn ipi1 vdd 0 bias\n$en"]
     }
     return [list $d $holds]
 }
@@ -336,7 +362,7 @@ proc dcc_stop::main {argv} {
     variable maxrec
     variable railv
     array set opt {
-        -corner tt -modes held,low -code 0 -sample 0 -settle 8e-9 -nref 8 -stop 80 -recover 16e-9
+        -corner tt -modes held,low -code 0 -sample 0 -settle 8e-9 -nref 8 -at 0.1 -stop 80 -recover 16e-9
         -tmax 2.5e-12 -workers 2 -run build/dev/pi_dcc_stop -reuse 0
     }
     foreach {k v} $argv {
@@ -344,7 +370,7 @@ proc dcc_stop::main {argv} {
         set opt($k) $v
     }
     set modes [split $opt(-modes) ,]
-    foreach m $modes { if {$m ni {held low none}} { error "pi_dcc_stop: unknown mode $m (held, low, none)" } }
+    foreach m $modes { if {$m ni {held low none en}} { error "pi_dcc_stop: unknown mode $m (held, low, none, en)" } }
     foreach k {-code -sample -nref -stop -workers} {
         if {![string is integer -strict $opt($k)] || $opt($k) < 0} { error "pi_dcc_stop: $k is not a count: \"$opt($k)\"" }
     }
@@ -360,7 +386,8 @@ proc dcc_stop::main {argv} {
     set T 250e-12
     set tmax $opt(-tmax)
     set settle [expr {$T * round($opt(-settle) / $T)}]
-    set t1 [expr {$settle + ($opt(-nref) + 0.1) * $T}]
+    if {![string is double -strict $opt(-at)] || $opt(-at) < 0 || $opt(-at) >= 1} { error "pi_dcc_stop: -at is a share of a period, 0 to 1: \"$opt(-at)\"" }
+    set t1 [expr {$settle + ($opt(-nref) + $opt(-at)) * $T}]
     set ts [expr {$opt(-stop) * $T}]
     set t2 [expr {$t1 + $ts}]
     set tstop [expr {$t2 + $T + $opt(-recover)}]
@@ -384,12 +411,13 @@ proc dcc_stop::main {argv} {
     set probes {v(out) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)}
     foreach n {vc gp gn vcm rp rn da1 da2 db1 db2} { lappend probes v(xdut.xout.$n) }
     lappend probes i(vlane)
+    # mode en also writes the bias cell's en pin (the restart is its rise)
     set names {}
     foreach m $modes {
         set name [format "dcc_%s_c%d_s%02d" $m $opt(-code) $smp]
         set p [dict create head [string map [list "* pi_dcc_stop: lane" "* pi_dcc_stop ($m, code $opt(-code), sample $smp): lane"] $head] \
                    vdd $vdd T $T codes [list $opt(-code) $opt(-code)] tchange {0 0} tstop $tstop tmax $tmax \
-                   alters $alters listing $listing data $name.txt probes $probes]
+                   alters $alters listing $listing data $name.txt probes [expr {$m eq "en" ? [concat $probes v(en)] : $probes}]]
         lassign [deck $p $m $t1 $ts] text holds($m)
         set dtext($name) $text
         if {$opt(-reuse)} {
@@ -421,7 +449,8 @@ proc dcc_stop::main {argv} {
             if {$listed ne [lsort $devs]} { error "pi_dcc_stop: the expanded deck lists [llength $listed] transistors, pi_mc's walk [llength $devs]: the draws would not be pi_mc's" }
         }
         set cols [measure::read_wrdata [file join $dir $name.txt]]
-        if {[llength $cols] != [llength $probes] + 1} { error "pi_dcc_stop: $name.txt holds [expr {[llength $cols] - 1}] vectors, [llength $probes] expected" }
+        set np [expr {[llength $probes] + ($m eq "en")}]
+        if {[llength $cols] != $np + 1} { error "pi_dcc_stop: $name.txt holds [expr {[llength $cols] - 1}] vectors, $np expected" }
         set tv [lindex $cols 0]
         set vo [lindex $cols 1]
         set phv [lrange $cols 2 9]
@@ -445,6 +474,12 @@ proc dcc_stop::main {argv} {
             }
         }
         if {$m eq "none"} { set tr [expr {$t2 + $T / 4}] }
+        if {$m eq "en"} {
+            # the restart: en's rise through vdd/2 at the bias cell's pin
+            set tr {}
+            foreach x [measure::crossings $tv [lindex $cols 21] $lvl rise] { if {$x > $t2} { set tr $x; break } }
+            if {$tr eq {}} { error "pi_dcc_stop: $name: en does not rise after the stop" }
+        }
         if {$tr eq {}} { error "pi_dcc_stop: $name: no phase crosses vdd/2 after the stop" }
         # after the ph0 grid: do ph0's edges after the restart lie on it?
         set pr0a [lmap x $pr0 {expr {$x > $tr ? $x : [continue]}}]
@@ -459,7 +494,9 @@ proc dcc_stop::main {argv} {
         puts "== $tag: $name ([format %.1f $cpu] CPU s)"
         puts [format "note: $tag: settled before the stop (%d cycles): out rises %.2f ps after ph0's grid (spread %.3f ps), duty %.4f, high %.2f ps" \
                   [dict get $st n] [expr {$phi * 1e12}] [expr {[dict get $st spread] * 1e12}] [dict get $st duty] [expr {[dict get $st high] * 1e12}]]
-        if {$m ne "none"} {
+        if {$m eq "en"} {
+            puts "note: $tag: the phases running, en low from [format %.4f [expr {$t1 * 1e9}]] ns; restart tr = [format %.4f [expr {$tr * 1e9}]] ns (en's rise)"
+        } elseif {$m ne "none"} {
             set hl {}
             foreach h $holds($m) { lappend hl [lindex $h 1] }
             puts "note: $tag: the phases ph0..ph7 held at [join $hl {}] (1 = vdd) from [format %.4f [expr {[lindex $holds($m) 0 0] * 1e9}]] ns on; restart tr = [format %.4f [expr {$tr * 1e9}]] ns"

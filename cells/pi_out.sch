@@ -185,13 +185,16 @@ Why
   relaxation oscillator (8, 6, 11 to 12 rising edges in the stop at tt, ss, ff); least high / low
   pulse after the restart 126.0 / 91.4 ps (tt, held), 110.6 / 123.7 (tt, low), 100.3 / 121.1 (ss,
   low), 99.1 / 121.5 (ss, low, seed 1027), 121.3 / 108.0 (ff, held), 114.7 / 123.4 (ff, low); back
-  within 0.5 ps and 1 % of duty 2.6 to 7.2 ns after the restart (ss held not run). With en low
-  (the bias cell's en) for 4 ns and the phases running (a scratch deck of pi_mc's writer, code 0,
-  2026-12-22): out holds high while en is low; after en rises the least high pulse is 114.5 ps
-  (tt), 103.0 (ss), 101.4 (ss, seed 1027), the rising edge -14.9 to +12.1 ps off at ss, back within
-  2 ps 4.0 to 4.5 ns and within 0.5 ps 5.5 to 7.8 ns after en (before the change, a deck of
-  pi_mc's writer at ss seed 1027, 2026-12-22, not kept: 85.8 ps, +22.4 ps, not within 2 ps 6.2 ns
-  after). A large code jump leaves about 0.15 ns of memory in the coupling (pi_mc's jump 0 -> 50 reads that window's high
+  within 0.5 ps and 1 % of duty 2.6 to 7.2 ns after the restart (ss held, the same bench, 2026-12-23
+  00:01 UTC: least low pulse 54.6 ps, back within 0.5 ps in 5.4 ns). With en low (the bias cell's en) for 4 ns and the phases
+  running (the same bench's mode en, -stop 16, code 0, 2026-12-22 23:43 to 2026-12-23 00:01 UTC;
+  docs/failures/2026-12-22-pi-en-restart-low-pulse.md): out holds one level while en is low, and
+  after en rises the least high / low pulse is 114.8 / 114.9 ps (tt), 102.9 / 76.2 (ss), 101.2 /
+  79.1 (ss, seed 1027), 118.3 / 121.8 (ff); at ss over four instants of en against the phases the
+  least low pulse 76.2 to 102.8 ps; back within 0.5 ps and 1 % of duty 4.0 to 7.7 ns after en (a
+  scratch deck of pi_mc's writer before the change, ss seed 1027, not kept: a high pulse of 85.8 ps,
+  +22.4 ps, not within 2 ps 6.2 ns after). Not mended: en is low only in reset, and the lane
+  clocks are valid only while lock is high (docs/registers.md, When the lane clocks are valid). A large code jump leaves about 0.15 ns of memory in the coupling (pi_mc's jump 0 -> 50 reads that window's high
   pulse: jump_high_ps).} -40 -1120 0 0 0.25 0.25 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=outp}
 C {iopin.sym} 0 20 0 0 {name=p2 lab=outn}

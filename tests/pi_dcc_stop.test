@@ -270,4 +270,17 @@ test deck-1 {mode none is pi_mc's deck as it is; held replaces the eight source 
     list [expr {$dn eq $d0}] $hn [llength $l0] [llength $lh] $diff $stopped [join [lmap x $hh {lindex $x 1}] {}]
 } -result {1 {} 125 125 8 8 11100001}
 
+test deck-2 {mode en keeps the eight sources and replaces the bias cell's en with a source behind 1 kohm, low from t1 to t1 + ts} -body {
+    set p [dict create head "* t" vdd 0.7 T 250e-12 codes {0 0} tchange {0 0} tstop 1e-9 tmax 2.5e-12 alters {} listing 0 data x.txt probes {v(out)}]
+    set d0 [pi_mc::deck $p]
+    lassign [dcc_stop::deck $p en 1.025e-9 4e-9] de he
+    set l0 [split $d0 \n]; set le [split $de \n]
+    set gone [lmap a $l0 {expr {$a in $le ? [continue] : $a}}]
+    set new [lmap b $le {expr {$b in $l0 ? [continue] : $b}}]
+    set pw [lindex $new [lsearch -glob $new "ven *"]]
+    regexp {pwl\(([^)]*)\)} $pw -> pts
+    list $he $gone [lsearch -inline -glob $new "xbias *"] [lsearch -inline -glob $new "ren *"] [llength $new] \
+        [lmap x $pts {format %.4g $x}] [catch {dcc_stop::deck [dict replace $p head "* t\nxbias vdd ibias ibn ipi1 vdd 0 bias"] en 1e-9 4e-9}]
+} -result {{} {{xbias vdd ibias ibn ipi1 vdd 0 bias}} {xbias en ibias ibn ipi1 vdd 0 bias} {ren enr en 1k} 3 {0 0.7 1.025e-09 0.7 1.045e-09 0 5.025e-09 0 5.045e-09 0.7} 1}
+
 cleanupTests

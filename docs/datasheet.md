@@ -40,6 +40,10 @@ after the release of reset (docs/registers.md). The phase-domain model's lock ti
 loop's pull-in from the preset computed from the measured blocks, is the stretch row lock_time:
 2.48 us at tt, 2.79 us at ss, 2.17 us at ff (bench `model`).
 
+The lane clocks are valid while lock is high (docs/registers.md, When the lane clocks are valid):
+before lock the lanes follow the ring through the band search's trials, and in the first 8 ns after
+en rises a lane's first pulses can be as short as 76.2 ps (ss; the lane section below).
+
 ## Oscillator (bench `vco`, schematic)
 
 Ring of four pseudo-differential current-starved stages, 16 bands by switched capacitors (a fixed
@@ -464,10 +468,28 @@ low: under 0.4 T (100 ps) at tt held (a low pulse of 91.4 ps) and at ss seed 102
 99.1 ps), back within 0.5 ps and 1 % in 2.6 to 7.2 ns; the loop still oscillates in the
 stop (8 / 6 / 11 to 12 rising edges at tt / ss / ff), so these pulses are where its edges happened to
 fall, not a bound (ss held not run). en low for 4 ns with the phases running (a scratch deck of
-pi_mc's writer, tt, ss and ss seed 1027, not a bench of the project): least high pulse 114.5 / 103.0
-/ 101.4 ps (85.8 ps at ss seed 1027 on the loop before), the edge -14.9 to +12.1 ps off at ss and
-back within 2 ps in 4.0 to 4.5 ns (before: +22.4 ps, not within 2 ps 6.2 ns later). The hold of the
-integrator that would bound them is not built (signoff/pending, pi_dcc_stopped_phases).
+pi_mc's writer, tt, ss and ss seed 1027): least high pulse 114.5 / 103.0 / 101.4 ps (85.8 ps at ss
+seed 1027 on the loop before), the edge -14.9 to +12.1 ps off at ss and back within 2 ps in 4.0 to
+4.5 ns (before: +22.4 ps, not within 2 ps 6.2 ns later); that deck did not read the low pulses.
+
+The en restart as the bench's mode en (`make pi-dcc-stop CORNER=C PI_DCC_STOP_ARGS="-modes en -stop
+16 -settle 10e-9 -recover 16e-9"`, en low 4 ns from a source behind 1 kohm with the phases running,
+code 0; 2026-12-22 23:43 to 2026-12-23 00:01 UTC; docs/failures/2026-12-22-pi-en-restart-low-pulse.md):
+
+| corner | devices | en against ph0 | least high / low pulse after en rises | back within 0.5 ps and 1 % |
+|---|---|---|---|---|
+| tt | nominal | 0.1 T | 114.8 / 114.9 ps | 5.5 ns |
+| ss | nominal | 0.1, 0.35, 0.6, 0.85 T | 101.7 to 102.9 / **76.2**, 102.8, 101.3, **94.3** ps | 7.6 to 7.7 ns |
+| ss | seed 1027 | 0.1 T | 101.2 / **79.1** ps | 7.7 ns |
+| ff | nominal | 0.1 T | 118.3 / 121.8 ps | 5.2 ns |
+
+With the phases held at their rails at ss (nominal, 2026-12-23 00:01 UTC, not run before): least
+low pulse 54.6 ps, back in 5.4 ns. The lane's answer to a stop or to en is not mended (the hold of
+the integrator is not built: signoff/pending, pi_dcc_stopped_phases). What bounds it is when it can
+happen: en is low only in reset and the phases stop only with the ring's supply or bias off, and a
+lane clock is valid only while lock is high, which comes at the earliest 715 reference cycles
+(1.27 us at 562.5 MHz) after reset, over 160 times the lane's 7.7 ns (docs/registers.md, When the
+lane clocks are valid).
 
 **30 samples a corner** (`make pi-mc-sweep CORNER=C`: `PI_MC_SAMPLES=30 signoff sim
 signoff/guphi.toml pi_mc --corner C`, seeds 1001 to 1030), on the lane with the duty-cycle loop and

@@ -174,6 +174,23 @@ latch nothing since 2026-12-22: case refstop_*), and each search ended on band 7
 cal_fail, lock 187 cycles after the loop's release, the ring at 1.0001 x 8 fref
 (`signoff sim signoff/guphi.toml logic --out build/signoff/a_after`, 2026-12-22, case refstop_*).
 
+## When the lane clocks are valid
+
+A lane clock is valid while lock is high: from lock's rise until reset, a loss of lock or a
+restart. Before lock the lanes run at whatever the ring does: in the power-up wait on band 8 at the
+preset, in the band search on each trial's band (a different frequency each trial), and in the
+first nanoseconds after en rises the lane's first cycles are not those of its phases. en is low
+only in reset (en = en_r & rst_n; the startup sequence's Q_OFF), so the lane's bias returns only at
+the start of the power-up wait, which lasts 192 cycles (384 ns at 500 MHz), and lock comes at the
+earliest 715 cycles after the release of reset (above). The lane itself, in transistor runs of it
+with en low for 4 ns and the phases running (benches/pi_dcc_stop.tcl, mode en, code 0, 2026-12-22;
+docs/failures/2026-12-22-pi-en-restart-low-pulse.md), makes after en rises a first low pulse as
+short as 76.2 ps at ss (114.9 ps at tt, 121.8 ps at ff) and is back within 0.5 ps of its phase and
+1 % of its duty 4.0 to 7.7 ns later: all of it in the power-up wait, long before lock. The same
+holds for the ring's phases: they stop only when the ring's supply is cut or its bias is off, both
+outside lock. A receiver takes lock as its clocks' valid flag and holds its samplers (or ignores
+their decisions) while lock is low.
+
 ## Lane codes
 
 Each lane's target is the code written to it: its mission-mode port (lane0_code, lane1_code, taken
