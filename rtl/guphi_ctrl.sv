@@ -42,14 +42,15 @@
 // s = c[6:4] (from ph[s] to ph[s+1]) and step c[3:0]; the lane's pins take the select as the Gray
 // code of s (l_sel = lane_sel(c)) and the legs as l_therm = lane_legs(c) = therm16(c[3:0]) ^
 // {16{c[4]}} (leg i on the segment's odd phase when set), so that every one-code step changes one
-// leg pin and a segment boundary one select pin too (guphi_pkg; the lane retimes them to its own
-// clock, spice/lane.spice). The code written is each lane's target: in mission mode its port,
+// leg pin and a segment boundary one select pin too, which lane_slew changes a cycle apart
+// (guphi_pkg; the lane retimes them to its own clock, spice/lane.spice). The code written is each lane's target: in mission mode its port,
 // taken on clk_ref (the lane codes come from logic on the reference clock), during the sweep's
 // reading of a lane the sweep's code. The lane's present code moves toward its target one code a
 // clk_ref cycle, the shortest way round the 128 codes (a distance of 64 up), so the pins never
 // jump: a jump of many codes at once makes the interpolator's output runt or drop an edge
-// (lane_slew's header). A write of distance d (1..64) reaches the pins d cycles late (1: one cycle
-// late, as before the slew), and the sweep reads a lane only once it has arrived. Monitor selects:
+// (lane_slew's header). A write of distance d (1..64) reaches the pins d + b cycles late, b the
+// segment boundaries crossed (1: one cycle late, as before the slew), and the sweep reads a lane
+// only once it has arrived. Monitor selects:
 // 0..7 = ph0..ph7, 8 = lane 0, 9 = lane 1.
 module guphi_ctrl
   import guphi_pkg::*;

@@ -57,11 +57,13 @@
 * so a code source timed to the output must change outside it: pi_mc sets the code 190 ps before the
 * expected output edge (78 ps or more from the pulse either side). A code
 * pin that changes during the pulse lands at that change (within the pulse); the logic's code
-* changes one pin a step, so a latch that takes the old or the new level gives the old or the new
-* code (at a boundary, the pin of the select and the leg's pin taken apart give the boundary code
-* or the code one step beyond it, for one cycle). The logic never jumps: it moves a lane's code at
-* most one code a reference cycle toward the code written, the shorter way round
-* (rtl/lane_slew.sv), so a write of d codes reaches these pins as d one-code steps.
+* changes one pin a cycle, so a latch that takes the old or the new level gives the old or the new
+* code: at a segment boundary the logic moves the leg pin and the select pin in two cycles, through
+* a middle state (the select of 16k - 1 with the legs of 16k: every leg on the phase both segments
+* share, code 16k at the output), up the leg first, down the select first (rtl/lane_slew.sv). The
+* logic never jumps: it moves a lane's code at most one code a reference cycle toward the code
+* written, the shorter way round, so a write of d codes reaches these pins as d one-code steps
+* (and one select step at each boundary crossed).
 * Why these choices, with their operating points: the cells' headers.
 *
 * Devices: 584 a lane (pi_mux 104, pi_pulse 32, 19 pi_ret of 8, 16 pi_leg of 15, pi_out 56; the

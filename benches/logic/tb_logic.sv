@@ -7,18 +7,23 @@
 //              registers that ignore writes (ID, MONCIDX), the unmapped address 0x1e, read back of
 //              writes.
 //   lanes      mission mode: all 128 codes on lane 0 and the reverse on lane 1; sel and therm must
-//              follow one cycle late: sel the Gray code of c[6:4], therm[i] = (i < c[3:0]) xor c[4].
+//              follow one cycle late (two across a segment boundary, where the lanes must not have
+//              arrived after one): sel the Gray code of c[6:4], therm[i] = (i < c[3:0]) xor c[4].
 //   slew_*     (rtl/lane_slew.sv) mission mode, both lanes at once: jumps of 64 both ways (the tie:
 //              up, also across 127 -> 0), 127 -> 0 and 0 -> 127 (one step), 13 across the wrap both
 //              ways, 40 both ways, 63 both ways, a write that turns a slew (20 cycles up, then 15
 //              down; 20 down, then 47 up across 127), a write mid-slew at the tie from the present
-//              code (one lane going on up, the other turning from down to up): each cycle's code the
-//              bench's own step toward the code written, the arrival at exactly the cycle computed
-//              by hand (the distance, d cycles), then held; then 3000 cycles of random targets.
-//   slew_watch (the whole run) every cycle out of reset: each lane's pins change by at most one leg
-//              pin and one select pin, a select pin only with a leg pin across a segment boundary,
-//              the code by at most one; the code one step toward the target of the cycle before,
-//              the shorter way (64 up); each request of a lane reading's count (every sweep, every
+//              code (one lane going on up, the other turning from down to up): each cycle's code and
+//              pin state the bench's own step toward the code written, the arrival at exactly the
+//              cycle computed from the rule (the distance d plus the segment boundaries crossed,
+//              each two cycles), then held; then 3000 cycles of random targets.
+//   slew_watch (the whole run) every cycle out of reset: each lane's pins change by at most one pin
+//              a cycle: a leg pin with the code one step, or a select pin alone with the code held
+//              at a boundary code 16k; the pins always a code's own or a boundary's middle state (the
+//              select of 16k - 1 with the legs of 16k, code 16k at the lane); the code and state the
+//              bench's own step toward the target of the cycle before, the shorter way (64 up), a
+//              boundary through its middle state (up: the leg, then the select; down: the select,
+//              then the leg); each request of a lane reading's count (every sweep, every
 //              sweep over codes) with the lane at the sweep's code, still for MON_SETTLE_CYCLES - 1
 //              cycles (mon_after_dead runs with the mission codes 64 from the sweep's, the longest
 //              slew); a lane's pins count as a select in the counts' settle check while selected.
@@ -248,38 +253,56 @@ module tb_logic;
   // falling edge (the bench's writes at that edge or 1 ps after it made, every flop settled). While
   // rst_n is high at
   // both samples (a reset forces the pins to code 0 at once: the outputs' reset):
-  //   pins     from one sample to the next at most one leg pin changes, at most one select pin, a
-  //            select pin only with a leg pin and only across a segment boundary (16k - 1 <-> 16k),
-  //            and the code the pins stand for moves by 0 or 1 (mod 128): slew_pin_bad
-  //   step     the code moves one code toward the lane's target as it stood at the sample before
-  //            (dut.code0, dut.code1: the port, or the sweep's code), the shorter way round, a
-  //            distance of 64 up, and holds once equal (where the clk_ref domain was out of reset at
-  //            the earlier sample): slew_step_bad
+  //   pins     from one sample to the next at most one pin changes: a leg pin, with the code the
+  //            pins stand for moving by 1 (mod 128), or a select pin, with the code held at a
+  //            boundary code 16k; the pins are a code's own or a boundary's middle state
+  //            (pin_state): slew_pin_bad
+  //   step     the code and pin state are the bench's own step (slew_ref) toward the lane's target
+  //            as it stood at the sample before (dut.code0, dut.code1: the port, or the sweep's
+  //            code), and hold once equal (where the clk_ref domain was out of reset at the earlier
+  //            sample): slew_step_bad
   //   sweep    at each request of a count of a lane reading (u_sweep.ev_req with a lane override
   //            set) the lane read stands at the sweep's code (dut.mon_ovr_code) and has not moved
   //            for MON_SETTLE_CYCLES - 1 cycles: slew_req_bad, of slew_reqs such requests
-  // slew_moves and slew_bounds count the cycles in which a lane moved, and moved across a segment
-  // boundary, so that the checks are not empty.
+  // slew_moves and slew_bounds count the cycles in which a lane's code moved, and in which a select
+  // pin changed (a boundary's second step), so that the checks are not empty.
   int slew_pin_bad = 0, slew_step_bad = 0, slew_req_bad = 0, slew_reqs = 0, slew_moves = 0, slew_bounds = 0;
   int slew_still[2] = '{0, 0};
   bit slew_valid = 1'b0;
   logic [2:0]  slew_psel[2];
   logic [15:0] slew_pleg[2];
-  int          slew_pcode[2], slew_ptgt[2];
+  int          slew_pcode[2], slew_ptgt[2], slew_pst[2];
   bit          slew_prst;
 
-  // the bench's own step of the slew: toward t the shorter way, 64 up, none when there
-  function automatic int slew_ref(input int p, input int t);
+  // a lane's pin state at code c (the code its pins stand for): 0 at c's own select, 1 at a
+  // boundary's middle state (c = 16k with the select of c - 1), -1 for any other select
+  function automatic int pin_state(input logic [2:0] sel, input int c);
+    int sg, sb;
+    sg = c >> 4;
+    sb = ((c + 127) % 128) >> 4;
+    if (sel == 3'(sg ^ (sg >> 1))) return 0;
+    if (c % 16 == 0 && sel == 3'(sb ^ (sb >> 1))) return 1;
+    return -1;
+  endfunction
+
+  // the bench's own step of the slew from code p (pin state m) toward t: the shorter way, 64 up,
+  // none when there; a segment boundary in two steps through its middle state (up from 16k - 1:
+  // the legs of 16k first, then the select; down from 16k: the select of 16k - 1 first, then the
+  // legs); from the middle state the select (up, or there) or the legs (down). Returns the next
+  // code + 128 x its pin state.
+  function automatic int slew_ref(input int p, input int m, input int t);
     int up;
     up = (t - p + 128) % 128;
+    if (m == 1) return (up <= 64) ? p : (p + 127) % 128;
     if (up == 0) return p;
-    return (up <= 64) ? (p + 1) % 128 : (p + 127) % 128;
+    if (up <= 64) return (p + 1) % 128 + ((p % 16 == 15) ? 128 : 0);
+    return (p % 16 == 0) ? p + 128 : (p + 127) % 128;
   endfunction
 
   always @(negedge clk_ref) begin
     logic [2:0]  sl[2];
     logic [15:0] lg[2];
-    int          c[2], t[2], nl, ns, dc;
+    int          c[2], t[2], st[2], nl, ns, dc;
     #2;
     sl[0] = l0_sel;
     lg[0] = l0_therm;
@@ -287,23 +310,27 @@ module tb_logic;
     lg[1] = l1_therm;
     t[0]  = int'(dut.code0);
     t[1]  = int'(dut.code1);
-    for (int l = 0; l < 2; l++) c[l] = m.lane_code(sl[l], lg[l]) % 128;
+    for (int l = 0; l < 2; l++) begin
+      c[l]  = m.lane_code(sl[l], lg[l]) % 128;
+      st[l] = pin_state(sl[l], c[l]);
+    end
     if (rst_n && slew_valid) begin
       for (int l = 0; l < 2; l++) begin
         nl = $countones(lg[l] ^ slew_pleg[l]);
         ns = $countones(sl[l] ^ slew_psel[l]);
         dc = (c[l] - slew_pcode[l] + 128) % 128;
-        if (nl > 1 || ns > 1 || (ns == 1 && nl != 1) || !(dc == 0 || dc == 1 || dc == 127) ||
-            (ns == 1 && !((c[l] % 16 == 0 && dc == 1) || (slew_pcode[l] % 16 == 0 && dc == 127)))) begin
+        if (nl + ns > 1 || st[l] < 0 || (ns == 1 && !(dc == 0 && c[l] % 16 == 0)) ||
+            (nl == 1 && !(dc == 1 || dc == 127)) || (nl == 0 && ns == 0 && dc != 0)) begin
           if (slew_pin_bad < 10)
             $display("FAIL slew: lane %0d pins %b %h -> %b %h (code %0d -> %0d) at %.1f ns", l, slew_psel[l],
                      slew_pleg[l], sl[l], lg[l], slew_pcode[l], c[l], $realtime * 1.0e-3);
           slew_pin_bad++;
         end
-        if (slew_prst && c[l] != slew_ref(slew_pcode[l], slew_ptgt[l])) begin
+        if (slew_prst && c[l] + 128 * st[l] != slew_ref(slew_pcode[l], slew_pst[l], slew_ptgt[l])) begin
           if (slew_step_bad < 10)
-            $display("FAIL slew: lane %0d code %0d -> %0d toward %0d (want %0d) at %.1f ns", l, slew_pcode[l], c[l],
-                     slew_ptgt[l], slew_ref(slew_pcode[l], slew_ptgt[l]), $realtime * 1.0e-3);
+            $display("FAIL slew: lane %0d code %0d (state %0d) -> %0d (state %0d) toward %0d (want %0d) at %.1f ns", l,
+                     slew_pcode[l], slew_pst[l], c[l], st[l], slew_ptgt[l], slew_ref(slew_pcode[l], slew_pst[l], slew_ptgt[l]),
+                     $realtime * 1.0e-3);
           slew_step_bad++;
         end
         if (dc != 0) slew_moves++;
@@ -330,6 +357,7 @@ module tb_logic;
       slew_psel[l]  = sl[l];
       slew_pleg[l]  = lg[l];
       slew_pcode[l] = c[l];
+      slew_pst[l]   = st[l];
       slew_ptgt[l]  = t[l];
     end
   end
@@ -517,12 +545,12 @@ module tb_logic;
 
   // ---- the lanes' slew in mission mode (rtl/lane_slew.sv): lanes at a0, a1, then b0, b1 written at
   // once (sample 0); with w > 0, c0, c1 written w cycles later (mid-slew). Each cycle's code (the
-  // pins read 1 ps after clk_ref's falling edge) must be the bench's own step (slew_ref) from the
-  // cycle before toward the code written, and each lane must arrive at its last code at exactly
-  // sample x0 (x1), then hold there (140 cycles in all)
+  // pins read 1 ps after clk_ref's falling edge) and pin state must be the bench's own step
+  // (slew_ref) from the cycle before toward the code written, and each lane must arrive at its last
+  // code, at its own pins, at exactly sample x0 (x1), then hold there (140 cycles in all)
   task automatic slew_case(input string nm, input int a0, input int a1, input int b0, input int b1,
                            input int w, input int c0, input int c1, input int x0, input int x1);
-    int p[2], tg[2], fin[2], got[2], arr[2], bad;
+    int p[2], pm[2], tg[2], fin[2], got[2], gm[2], arr[2], bad;
     @(negedge clk_ref);
     lane0_code = 7'(a0);
     lane1_code = 7'(a1);
@@ -531,7 +559,9 @@ module tb_logic;
     #1;
     p[0] = m.lane_code(l0_sel, l0_therm) % 128;
     p[1] = m.lane_code(l1_sel, l1_therm) % 128;
-    check(p[0] == a0 && p[1] == a1 && dut.u_slew0.arrived && dut.u_slew1.arrived,
+    pm[0] = pin_state(l0_sel, p[0]);
+    pm[1] = pin_state(l1_sel, p[1]);
+    check(p[0] == a0 && p[1] == a1 && pm[0] == 0 && pm[1] == 0 && dut.u_slew0.arrived && dut.u_slew1.arrived,
           $sformatf("%s: lanes at %0d, %0d before the write (%0d, %0d)", nm, a0, a1, p[0], p[1]));
     lane0_code = 7'(b0);
     lane1_code = 7'(b1);
@@ -544,13 +574,17 @@ module tb_logic;
       #1;
       got[0] = m.lane_code(l0_sel, l0_therm) % 128;
       got[1] = m.lane_code(l1_sel, l1_therm) % 128;
+      gm[0] = pin_state(l0_sel, got[0]);
+      gm[1] = pin_state(l1_sel, got[1]);
       for (int l = 0; l < 2; l++) begin
-        if (got[l] != slew_ref(p[l], tg[l])) begin
-          if (bad < 4) $display("FAIL %s: lane %0d sample %0d code %0d after %0d toward %0d", nm, l, k, got[l], p[l], tg[l]);
+        if (got[l] + 128 * gm[l] != slew_ref(p[l], pm[l], tg[l])) begin
+          if (bad < 4) $display("FAIL %s: lane %0d sample %0d code %0d (state %0d) after %0d (state %0d) toward %0d", nm, l, k,
+                                got[l], gm[l], p[l], pm[l], tg[l]);
           bad++;
         end
-        if (arr[l] < 0 && tg[l] == fin[l] && got[l] == fin[l]) arr[l] = k;
+        if (arr[l] < 0 && tg[l] == fin[l] && got[l] == fin[l] && gm[l] == 0) arr[l] = k;
         p[l] = got[l];
+        pm[l] = gm[l];
       end
       if (k == w) begin
         lane0_code = 7'(c0);
@@ -1576,6 +1610,12 @@ module tb_logic;
       lane1_code = 7'(127 - c);
       @(posedge clk_ref);
       @(negedge clk_ref);
+      // one cycle late, two across a segment boundary (both lanes cross theirs at c = 16k; at c = 0
+      // lane 1 comes from where the case before left it)
+      if (c % 16 == 0) begin
+        if (c > 0 && (dut.u_slew0.arrived || dut.u_slew1.arrived)) bad++;
+        @(negedge clk_ref);
+      end
       for (int k = 0; k < 2; k++) begin
         int cc, sg, m;
         logic [15:0] want;
@@ -1596,17 +1636,19 @@ module tb_logic;
 
     // ---------------- the lanes' slew (mission mode): jumps both ways, across 127 -> 0 and
     // 0 -> 127, the tie (64: up), writes that turn a slew, targets at random
-    slew_case("slew_tie",      0, 64, 64, 0,    0, 0, 0,      64, 64);
-    slew_case("slew_tie_b",  100, 36, 36, 100,  0, 0, 0,      64, 64);
-    slew_case("slew_wrap1",  127, 0, 0, 127,    0, 0, 0,      1, 1);
-    slew_case("slew_wrap13", 120, 5, 5, 120,    0, 0, 0,      13, 13);
-    slew_case("slew_40",      10, 50, 50, 10,   0, 0, 0,      40, 40);
-    slew_case("slew_63",       0, 65, 65, 0,    0, 0, 0,      63, 63);
-    // lane 0 up to 20, then down to 5 (35); lane 1 down to 80, then up across 127 (67)
-    slew_case("slew_turn",     0, 100, 60, 40,  20, 5, 127,   35, 67);
-    // at cycle 10 each lane 64 from its new code: lane 0 (at 10) goes on up to 74, lane 1 (at 118,
-    // on its way down) turns up, across 127 -> 0, to 54: both at cycle 74
-    slew_case("slew_turn_tie", 0, 0, 30, 100,   10, 74, 54,   74, 74);
+    // each arrival the distance plus the segment boundaries crossed (a boundary takes two cycles)
+    slew_case("slew_tie",      0, 64, 64, 0,    0, 0, 0,      68, 68);
+    slew_case("slew_tie_b",  100, 36, 36, 100,  0, 0, 0,      68, 68);
+    slew_case("slew_wrap1",  127, 0, 0, 127,    0, 0, 0,      2, 2);
+    slew_case("slew_wrap13", 120, 5, 5, 120,    0, 0, 0,      14, 14);
+    slew_case("slew_40",      10, 50, 50, 10,   0, 0, 0,      43, 43);
+    slew_case("slew_63",       0, 65, 65, 0,    0, 0, 0,      67, 67);
+    // lane 0 up to 19 (across 16), then down to 5 (35); lane 1 down to 81 (across 96), then up
+    // across 127 (68)
+    slew_case("slew_turn",     0, 100, 60, 40,  20, 5, 127,   35, 68);
+    // at cycle 10 each lane 64 from its new code: lane 0 (at 10) goes on up to 74, lane 1 (at 119,
+    // on its way down across 127 -> 0) turns up, across 127 -> 0 again, to 55: both at cycle 78
+    slew_case("slew_turn_tie", 0, 0, 30, 100,   10, 74, 55,   78, 78);
     slew_random("slew_random", 3000);
     @(negedge clk_ref);
     lane0_code = 7'd0;
@@ -1853,9 +1895,9 @@ module tb_logic;
 
     // ---------------- the slew's watch over the whole run
     check(slew_pin_bad == 0 && slew_moves > 5000 && slew_bounds > 100,
-          $sformatf("slew_watch: %0d cycles of a lane moving (%0d across a segment boundary), each one leg pin (and at a boundary one select pin), one code: %0d wrong",
+          $sformatf("slew_watch: %0d cycles of a lane moving, %0d select changes (each alone, at a boundary code), one pin a cycle, each a code's own pins or a boundary's middle: %0d wrong",
                     slew_moves, slew_bounds, slew_pin_bad));
-    check(slew_step_bad == 0, $sformatf("slew_watch: every cycle one code toward the target, the shorter way (64 up): %0d wrong", slew_step_bad));
+    check(slew_step_bad == 0, $sformatf("slew_watch: every cycle the bench's step toward the target, the shorter way (64 up), a boundary in two (up the leg then the select, down the select then the leg): %0d wrong", slew_step_bad));
     check(slew_req_bad == 0 && slew_reqs >= 150,
           $sformatf("slew_watch: %0d requests of a lane's count, each with the lane at the sweep's code for %0d cycles: %0d wrong",
                     slew_reqs, MON_SETTLE_CYCLES - 1, slew_req_bad));

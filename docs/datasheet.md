@@ -432,11 +432,15 @@ wire doubled (seed 1001 alone in pi_mc's design-aid mode with `-cwire 3e-16`, th
 ph[s]'s fall the code lands 8.4 ps after the all-low window at ss, a one-cycle step of about +0.4
 LSB at a downward boundary (signoff/pending, pi_retime_window); guphi_ctrl's code changes at the
 lane pins at a fixed place in the ring's cycle, which meets the pulse of segments 1 to 3 at tt, 4 to
-7 at ss and 0 and 1 at ff (docs/registers.md, When a lane's code changes at the lane pins), where a
-boundary with its select and leg taken apart shows the code one step beyond for one cycle, which
-pi_mc never drives (pi_code_source_phase, not built); with its phases stopped the lane's
-duty-cycle loop keeps out toggling, so the first pulse after they return is bounded by chance, not
-by design (below: pi_dcc_stopped_phases). A sample costs about 8 to 9 CPU minutes both ways, so CI
+7 at ss and 0 and 1 at ff (docs/registers.md, When a lane's code changes at the lane pins); since
+2026-12-23 the logic changes one pin a cycle, a boundary's leg and select a cycle apart through a
+middle state that is the boundary code at the output, so a latch taking a pin old or new gives the
+code before or after at every step (the select and leg taken apart, one code beyond for one cycle,
+can no longer happen); a pin taken late inside the pulse is not simulated, as pi_mc changes its code
+outside the pulse (signoff/pending, pi_code_source_phase); with its phases stopped the lane's
+duty-cycle loop keeps out toggling, so the first pulse after they return is bounded by chance, and
+after en rises a low pulse of 76.2 ps comes at ss; both happen only before lock (below:
+pi_dcc_stopped_phases). A sample costs about 8 to 9 CPU minutes both ways, so CI
 runs 4 a corner.
 
 **The lane with its phases stopped** (`make pi-dcc-stop CORNER=C`, a design aid, on the loop
@@ -595,6 +599,8 @@ any of them.
 | cp_pmos_diode_half | the pump's PMOS diode stack at nfin 8, half its 16 (cells/cp.sch): the up current doubles | bw_high (model) | bw_max_mhz 16.90 / 16.80 / 17.91 MHz, against 15 |
 | lock_detect_unsigned | lock_detect's drift taken unsigned, clamped at 0 (rtl/lock_detect.sv) | logic | 5 of 606 checks fail (detect_slip -3, slip 4 and its relock, fb_stop, fail_high; a patched copy of 557c03d, 2026-12-22) |
 | band_search_tol_inclusive | band_search's calibration tolerance taken inclusive, `>=` for `>` (rtl/band_search.sv): a band 5 counts from 64 reads as a failed calibration | logic | 2 of 606 checks fail, search_tol_in_fast (count 69) and search_tol_in_slow (count 59), each "fail 1, want 0" (`signoff sim signoff/guphi.toml logic` on a patched copy of 557c03d, 2026-12-22) |
+| lane_slew_jump | lane_slew takes the code written in one step (rtl/lane_slew.sv): a write of many codes reaches the lane's pins as one jump, which makes a runt | logic | 12 checks fail (slew_tie arrives at cycle 1, not 68; pin changes of more than one pin; a patched copy, `signoff sim signoff/guphi.toml logic`, 2026-12-23; 10 on 7218695, 2026-12-22) |
+| lane_slew_boundary_together | lane_slew crosses a segment boundary in one step, its select and leg pins in one cycle (rtl/lane_slew.sv), where latches taking them apart would show a code one beyond | logic | 11 checks fail (the lanes case, every slew case's steps and arrivals, the watch's pin rule; a patched copy, 2026-12-23) |
 | m2_sliver | a 10 nm M2 sliver on a net of its own after routing, through the flow's post-fill hook (flow/post_fill.tcl) | flow_drc | an entry since 2026-12-22, once flow_drc passes without it: on the copy of the project and its build only fill, the final report, the GDS and the deck run again; drc_violations 0 -> 1 in the CI run of f41fca9 (1497 s; 100 -> 101, M2.W.1, on the build of 2026-12-20, a copy) |
 | mon_count_unpipelined (not an entry) | mon_count's count of ones as one 17-bit counter from q_n, without its registered stage and carries (rtl/mon_count.sv) | flow_setup | no part of the specification's four (the layout's fault takes its place in the check): `make fault-flow-setup` on a copy of the tree of 59e27d9 (2026-12-22 03:55-04:37 UTC, the flow from RTL): setup_slack_ps -497.51 at slow, -36.65 at fast; hold, route and DRC met; 59.7 CPU minutes; the logic bench passes it |
 

@@ -199,16 +199,23 @@ sweep over codes each code c_i). The lane's present code moves toward its target
 clk_ref cycle, the shorter way round the 128-code circle (rtl/lane_slew.sv): 127 -> 0 is one step
 up, 0 -> 127 one step down. At a distance of exactly 64, where both ways are 64 codes, it goes
 up (+1). The lane pins (l0_sel, l0_therm, l1_sel, l1_therm) are flops that take lane_sel and
-lane_legs of the present code, so that from one cycle to the next at most one leg pin changes, and
-at a segment boundary (16k - 1 <-> 16k) one select pin too: the logic never jumps a lane's code.
+lane_legs of the present code, so that from one cycle to the next at most one pin changes: a step
+inside a segment changes one leg pin; a segment boundary (16k - 1 <-> 16k) takes two cycles,
+through a middle state whose pins are the select of 16k - 1 with the legs of 16k, which puts every
+leg on the phase both segments share and is code 16k at the lane's output. Up, the leg pin moves
+first, then the select; down, the select first, then the leg pin. The logic never jumps a lane's
+code, and never changes a select pin and a leg pin in one cycle.
 
-How long a write takes: a write of distance d (the shorter way, 1 to 64 codes) arrives d reference
-cycles after the clk_ref edge that first takes it. That edge makes the first step (a one-code write
-reaches the pins one cycle late, as the port did before the slew), and the pins stand at the written
-code from the d-th edge on. The longest, d = 64, takes 128 ns at 500 MHz (146 ns at 437.5 MHz).
-A target that changes during a slew is followed from the edge that takes it, the shorter way from
-the present code (not from where the slew began), so a slew may turn. The distance left falls by one
-each cycle, so a lane arrives at most 64 cycles after its target's last change.
+How long a write takes: a write of distance d (the shorter way, 1 to 64 codes) that crosses b
+segment boundaries (d / 16 rounded down or up, 4 for d = 64; 127 -> 0 is one) arrives d + b
+reference cycles after the clk_ref edge that first takes it. That edge makes the first step (a
+one-code write reaches the pins one cycle late, as the port did before the slew, two across a
+boundary), and the pins stand at the written code from the (d + b)-th edge on. The longest, d = 64
+with b = 4, takes 136 ns at 500 MHz (155 ns at 437.5 MHz). A target that changes during a slew is
+followed from the edge that takes it, the shorter way from the present code (not from where the
+slew began), so a slew may turn; from a boundary's middle state the next step is the select (up, or
+arrived) or the leg pin (down). A lane arrives at most 69 cycles after its target's last change
+(64 codes and 4 boundaries from a middle state, whose select takes one more).
 
 Reset: the present code resets to 0 (sel 0, legs 0, code 0's pins, the pins' reset as before the
 slew). rst_n low forces the pins to 0 at once (the outputs' reset, which is a jump from the code
@@ -216,20 +223,27 @@ before; the lane's clock is not in use in reset), and after the release each lan
 its port. Why: the interpolator takes any one-code step cleanly, but a jump of many codes in one
 step makes a runt or drops an edge at its output (transistor runs of the lane: at ff 0 -> 64 gave a
 37.2 ps high pulse and 50 -> 0 a 45.2 ps low pulse; at ss a backward jump dropped an edge), which
-would clock the receiver's samplers twice or not at all. Cost: 7 flops a lane for the present code
-beside the pins' 19 (Yosys `synth; stat` counts 10 more flops in guphi_ctrl in all, 970 against
-960: it merges each lane's sel[2] with code[6] and therm[15] with code[4]; 6254 generic cells
-against 6155).
+would clock the receiver's samplers twice or not at all; and the two-cycle boundary, because the
+lane's retiming latches take each pin at a pulse that the logic's code change can meet (below):
+with the select and the leg pin changed in one cycle, latches that took them apart would show the
+code one step beyond for a cycle (the select of 16k with the legs of 16k - 1 is code 16k + 1), a
+one-cycle error of one LSB; in the middle state the select moves only the phase that carries no
+leg. Cost: 8 flops a lane for the present code and the middle state beside the pins' 19 (before the
+middle state Yosys `synth; stat` counted 10 more flops in guphi_ctrl in all, 970 against 960, as it
+merges each lane's sel[2] with code[6] and therm[15] with code[4]; 6254 generic cells against 6155).
 
-In the logic bench (`signoff sim signoff/guphi.toml logic --out /tmp/slew_runs/logic4`,
-2026-12-22, cases slew_* and slew_watch), both lanes at once: 0 -> 64 and 64 -> 0 (the tie, both up,
-the second across 127 -> 0, 64 cycles), 100 <-> 36 (the tie, 64), 127 -> 0 and 0 -> 127 (1 cycle),
-120 <-> 5 across the wrap (13), 10 <-> 50 (40), 0 <-> 65 (63), a write that turns a slew (0 -> 60,
-then 5 at cycle 20: there at cycle 35; 100 -> 40, then 127 at cycle 20: there at cycle 67, up across
-127), a write at the tie from the present code in the middle of a slew (both there at cycle 74), and
-3000 cycles of random targets. Each arrived at the cycle computed by hand, each cycle's code was
-the bench's own step toward the target, and throughout the run (8596 lane-cycles of movement, 593
-of them across a segment boundary) no cycle changed more than one leg pin and one select pin.
+In the logic bench (`signoff sim signoff/guphi.toml logic`, 2026-12-23, cases lanes, slew_* and
+slew_watch), both lanes at once: 0 -> 64 and 64 -> 0 (the tie, both up, the second across 127 -> 0,
+68 cycles), 100 <-> 36 (the tie, 68), 127 -> 0 and 0 -> 127 (2 cycles), 120 <-> 5 across the wrap
+(14), 10 <-> 50 (43), 0 <-> 65 (67), a write that turns a slew (0 -> 60, then 5 at cycle 20: there
+at cycle 35; 100 -> 40, then 127 at cycle 20: there at cycle 68, up across 127), a write at the tie
+from the present code in the middle of a slew (both there at cycle 78), and 3000 cycles of random
+targets. Each arrived at the cycle computed from the rule, each cycle's code and pin state was the
+bench's own step toward the target, and throughout the run (8274 lane-cycles of a code moving, 557
+select changes) no cycle changed more than one pin, every select change came alone at a boundary
+code, and the pins were always a code's own or a boundary's middle state. The faults lane_slew_jump
+(the code in one step) and lane_slew_boundary_together (a boundary in one step, as before the middle
+state) fail 12 and 11 of its checks.
 
 ## When a lane's code changes at the lane pins
 
@@ -298,14 +312,16 @@ over all 38 pins and both edges; the latches' own delay and the wire to the lane
 | ff | 172 + 31.25 s to 191 + 31.25 s | 0 (181.2 to 191.0), 1 (203.3 to 220.5) |
 
 No timing of the code against the phases is arranged or relied on: a pin that changes inside the
-pulse gives the old or the new level. Because each step changes one pin (at a boundary one select
-pin and one leg pin), the latch gives the old code or the new one, except at a segment boundary
-crossed in one of the segments above, where the select and the leg taken apart give, for one cycle,
-the boundary code or the code one step beyond it (a one-cycle error of one LSB, 1.95 ps; not
-simulated). That is why the logic never jumps (Lane codes, above), and what a register for the
-select and its leg timed to the lane's phases would take away (signoff/pending,
-pi_code_source_phase). The figures hold until a run of the flow on this RTL and a loop run at the
-other frequencies replace them.
+pulse gives the old or the new level. Because each cycle changes one pin (at a segment boundary
+the leg pin and the select pin a cycle apart, through the middle state: Lane codes, above), the
+latch gives the old code or the new one at every code, boundaries included; that is why the logic
+never jumps and never changes a select and a leg pin together. Before 2026-12-23 a boundary's two
+pins changed in one cycle, and in the segments above, latches taking them apart would have shown
+the code one step beyond for one cycle (a one-cycle error of one LSB, 1.95 ps; never simulated).
+Where the change falls in a pulse the latch takes the pin late, within the pulse (spice/lane.spice,
+Retiming); pi_mc changes its code outside the pulse, so that case is not simulated either. The
+figures hold until a run of the flow on this RTL and a loop run at the other frequencies replace
+them.
 
 ## Monitor sweep
 
