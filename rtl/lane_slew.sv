@@ -23,7 +23,8 @@
 // cycle changes one pin at most: a step inside a segment one leg pin; a segment boundary (16k - 1
 // <-> 16k) takes two cycles, through the boundary's middle state mid, whose pins are the select of
 // 16k - 1 with the legs of 16k: every leg on the phase the two segments share, which is code 16k
-// at the lane's output (the even or odd phase that the select changes carries no leg). Up, the
+// at the lane's output (the even or odd phase that the select changes carries no leg; transistor
+// decks of the lane, nominal, tt/ss/ff: within 0.22 ps of code 16k, docs/registers.md). Up, the
 // leg pin moves first (16k - 1 -> mid) and the select next (mid -> 16k); down, the select first
 // (16k -> mid) and the leg pin next (mid -> 16k - 1). So whichever level the lane's retiming
 // latch takes of the one pin that changes in a cycle, the lane shows the code before or the code

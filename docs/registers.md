@@ -202,8 +202,11 @@ up (+1). The lane pins (l0_sel, l0_therm, l1_sel, l1_therm) are flops that take 
 lane_legs of the present code, so that from one cycle to the next at most one pin changes: a step
 inside a segment changes one leg pin; a segment boundary (16k - 1 <-> 16k) takes two cycles,
 through a middle state whose pins are the select of 16k - 1 with the legs of 16k, which puts every
-leg on the phase both segments share and is code 16k at the lane's output. Up, the leg pin moves
-first, then the select; down, the select first, then the leg pin. The logic never jumps a lane's
+leg on the phase both segments share and is code 16k at the lane's output (its rising edge 0.05 to
+0.22 ps early against code 16k held, at 15/16, 31/32 and 127/0 at tt, ss and ff, nominal devices,
+least pulse 123.3 ps: a scratch deck of pi_mc's writer with the middle state's pins, six windows a
+state, 2026-12-23, not kept). Up, the leg pin moves first, then the select; down, the select first,
+then the leg pin. The logic never jumps a lane's
 code, and never changes a select pin and a leg pin in one cycle.
 
 How long a write takes: a write of distance d (the shorter way, 1 to 64 codes) that crosses b
