@@ -7,8 +7,9 @@ CSV: pi_mc_worst.csv (or one sample's pi_mc_sNN.csv) as benches/pi_mc.tcl writes
 line `code,phase_ps,inl_ps,dnl_lsb`, then one row a window in the order run: the code (an integer
 0..127), the output phase against ph0 in ps, the INL in ps (phase less the ideal line c T/128 and
 the minimax offset) and the DNL in LSB of the step from this window to the next (empty in the last
-window). The bench's windows are codes 0..127 and then 0 again: the last row is that repeat, whose
-INL is not plotted (it counts in the DNL only, as the step 127 -> 0 on the row of code 127).
+window). The bench's windows are codes 0..127 and then 0 again (or, run downward, 0, 127, ..., 0):
+the last row is that repeat, whose INL is not plotted (it counts in the DNL only, as the step on
+the row before it). The points are drawn in code order.
 Draws INL (ps) against code in the upper panel and DNL (LSB) against the code each step starts
 from in the lower one, with the rows' limits (4 ps, 1 LSB) as dashed lines, and writes a small PNG
 (dpi 90). Exits non-zero, with a one-line message, on a missing, empty or malformed CSV (wrong
@@ -68,9 +69,11 @@ def main(argv):
     csv_path, png_path = argv[1], argv[2]
     title = argv[3] if len(argv) == 4 else "Interpolator INL and DNL"
     rows = read_csv(csv_path)
-    # the repeat of the first code at the end counts only in the DNL
+    # the repeat of the first code at the end counts only in the DNL; the rows are drawn in code
+    # order, so that a run downward (127, 126, ..., 0) reads as one upward
     inl_rows = rows[:-1] if len(rows) > 2 and rows[-1][0] == rows[0][0] else rows
-    dnl_rows = [r for r in rows if r[2] is not None]
+    inl_rows = sorted(inl_rows, key=lambda r: r[0])
+    dnl_rows = sorted([r for r in rows if r[2] is not None], key=lambda r: r[0])
 
     import matplotlib
     matplotlib.use("Agg")
@@ -87,7 +90,7 @@ def main(argv):
              color="tab:red")
     for y in (-DNL_LIMIT_LSB, DNL_LIMIT_LSB):
         ax2.axhline(y, linestyle="--", color="k", linewidth=0.8)
-    ax2.set_xlabel("code (DNL: the step from this code to the next; 127 -> 0 at 127)")
+    ax2.set_xlabel("code (DNL: the step from this code to the next in the run)")
     ax2.set_ylabel("DNL (LSB)")
     ax2.grid(True, linewidth=0.3)
     fig.tight_layout()
