@@ -395,22 +395,29 @@ design-aid mode, `-codes 0,1,2 -jump 64,64,0,0,50,50,0,0`, nominal, 2026-12-22: 
 pulse 51.4 / 88.7 ps at tt, 92.4 / 123.3 at ss, 47.7 / 32.2 at ff, under 0.4 T), which is why the
 logic slews.
 
-**Both ways, 30 samples at ss** (`make pi-mc-sweep CORNER=ss PI_MC_WORKERS=8`, seeds 1001 to
-1030, 2026-12-22 20:03-20:44 UTC beside a monitor run and other simulations; the lane as it stands).
-The bench stopped after all 30 runs had ended, on a slip of its own in reading a raw jump (a
-variable read after it was unset, on a path that signoff's first runs of it had not reached); with
-that mended, its runs were measured by the bench's own code with reuse (pi_mc::main, every deck
-checked equal to the one the bench writes, 20:49 UTC):
+**Both ways, 30 samples a corner** (`make pi-mc-sweep CORNER=C PI_MC_WORKERS=8`, seeds 1001 to
+1030, on the lane as it stands: ss 2026-12-22 20:03-20:44 UTC beside a monitor run; tt 2026-12-22
+23:37 to 2026-12-23 00:25 UTC and ff 00:25-01:16 UTC, each beside design-aid runs and, for ff, the
+flow from RTL, so their CPU minutes are of a loaded machine). The ss run stopped after all 30 runs
+had ended, on a slip of the bench's own in reading a raw jump (a variable read after it was unset,
+on a path that signoff's first runs of it had not reached); with that mended, its runs were
+measured by the bench's own code with reuse (pi_mc::main, every deck checked equal to the one the
+bench writes, 20:49 UTC; measured again with the bench's sample measurement in its own proc,
+2026-12-22 23:40 UTC: the same figures to every digit). tt and ff ran through:
 
 | corner | samples | INL static (once a cycle), limit 4 ps | DNL static (once a cycle), limit 1 LSB | INL up / down | DNL up / down | least high / low pulse | DNL at the logic's pace | latency | lane power | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss | 30 | 2.15 ps, sample 27 (2.15) | 0.63 LSB, sample 26 (1.00, sample 9: 0 -> 127, its first cycle) | 2.15 / 1.89 ps | 0.60 / 0.63 LSB | 117.6 / 116.7 ps | 0.29 LSB | 256.2 to 264.7 ps | 0.375 mW | 267.6 |
+| tt | 30 | 1.68 ps, sample 29, down (1.68) | 0.61 LSB, sample 17 (0.53) | 1.62 / 1.68 ps | 0.61 / 0.48 LSB | 119.2 / 119.2 ps | 0.19 LSB | 229.2 to 235.9 ps | 0.501 mW | 308.1 |
+| ss | 30 | 2.15 ps, sample 27, up (2.15) | 0.63 LSB, sample 26 (1.00, sample 9: 0 -> 127, its first cycle) | 2.15 / 1.89 ps | 0.60 / 0.63 LSB | 117.6 / 116.7 ps | 0.29 LSB | 256.2 to 264.7 ps | 0.375 mW | 267.6 |
+| ff | 30 | 1.72 ps, sample 14, up (1.67) | 0.54 LSB, sample 17 (0.53) | 1.72 / 1.52 ps | 0.54 / 0.53 LSB | 119.8 / 119.6 ps | 0.29 LSB | 207.2 to 212.5 ps | 0.693 mW | 321.4 |
 
-No circuit failure. The rows read the static figures, both met; once a cycle the step 0 -> 127 of
-sample 9 read 1.0005 LSB in its first cycle (0.59 static), the late end of the retiming at ss
-(signoff/pending, pi_retime_window). The same corner the ramp up alone (2026-12-21, below) read
-2.14 ps and 0.70 LSB. tt and ff: 4 samples in the CI run that the README names; 30 samples there
-are not run on this lane (signoff/pending, pi_samples).
+No circuit failure at any corner: every window of every sample held one rising edge with high and
+low pulses of at least 116.7 ps (0.47 T). The rows read the static figures, met at every corner
+with 46 % (INL) and 37 % (DNL) of margin at the worst; once a cycle the step 0 -> 127 of sample 9 at
+ss read 1.0005 LSB in its first cycle (0.59 static), the late end of the retiming at ss
+(signoff/pending, pi_retime_window). On the lane before, the ramp up alone (2026-12-21, below): tt
+1.40 ps and 0.57 LSB, ss 2.14 ps and 0.70 LSB, ff 1.46 ps and 0.49 LSB. The plots
+docs/plots/pi_inl_dnl_tt.png, _ss.png and _ff.png are the worst sample of each (`make pi-plot`).
 
 Before 2026-12-22 (the ramp up alone, the pulse from ph[s]'s rise, the loop before its offset was
 halved):
@@ -495,7 +502,7 @@ lane clock is valid only while lock is high, which comes at the earliest 715 ref
 (1.27 us at 562.5 MHz) after reset, over 160 times the lane's 7.7 ns (docs/registers.md, When the
 lane clocks are valid).
 
-**30 samples a corner** (`make pi-mc-sweep CORNER=C`: `PI_MC_SAMPLES=30 signoff sim
+**30 samples a corner on the lane before, the ramp up alone** (`make pi-mc-sweep CORNER=C`: `PI_MC_SAMPLES=30 signoff sim
 signoff/guphi.toml pi_mc --corner C`, seeds 1001 to 1030), on the lane with the duty-cycle loop and
 the retiming from the earlier phase (the cells of commit 90c7bf7; pi_mc as at 5fe0389), 2026-12-21
 (ss and ff before CI beside the loop bench's and the monitor's runs, tt after CI):
@@ -506,7 +513,7 @@ the retiming from the earlier phase (the cells of commit 90c7bf7; pi_mc as at 5f
 | ss | PI_MC_WORKERS=6, 18:02-19:06 UTC | 2.14 ps, sample 27 (2.14); samples 0.81 to 2.14 | 0.70 LSB, sample 6 (0.60) | 115.6 ps (115.6) | 254.0 to 267.2 ps | 0.373 mW | 230.1 |
 | ff | PI_MC_WORKERS=8, 19:06-19:47 UTC | 1.46 ps, sample 14 (1.44); samples 0.74 to 1.46 | 0.49 LSB, sample 28 (0.48) | 117.6 ps (124.7) | 204.8 to 215.1 ps | 0.687 mW | 206.3 |
 
-All three met, no circuit failure. `docs/plots/pi_inl_dnl_tt.png` and `pi_inl_dnl_ff.png` are their worst samples (`make pi-plot`, tools/plot_inl.py); `pi_inl_dnl_ss.png` is now the worst sample of the sweep both ways of 2026-12-22 above (sample 27, up). The CPU minutes depend on the load: tt ran alone, ss and ff beside other simulations.
+All three met, no circuit failure (the plots now show the sweeps both ways above). The CPU minutes depend on the load: tt ran alone, ss and ff beside other simulations.
 
 Before the duty-cycle loop (the lane of commit 8d85bce; docs/failures/2026-12-20-pi-ss-sweep.md):
 at ss 7 of 30 samples failed as circuits (a high pulse of 92.0 to 100.0 ps, under 0.4 T) and sample
@@ -642,11 +649,15 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (
 
 ## Not met, not built
 
-- **pi_samples**: 4 samples a corner in CI, not 30: a sample costs 4.5 to 8 CPU minutes, 30
-  136 to 230 CPU minutes a corner. On the lane with pi_out's duty-cycle loop, 30 samples meet
-  at ss (INL 2.14 ps, DNL 0.70 LSB, least high pulse 115.6 ps) and at ff (INL 1.46 ps, DNL 0.49
-  LSB, 117.6 ps) and at tt (INL 1.40 ps, DNL 0.57 LSB, 117.3 ps) (above). Before the loop the ss run
-  failed (7 circuit failures, a DNL of 1.075 LSB: docs/failures/2026-12-20-pi-ss-sweep.md).
+- **pi_samples**: 4 samples a corner in CI, not 30: a sample both ways costs 8.9 to 10.7 CPU
+  minutes, 30 cost 268 to 321 CPU minutes a corner. On the lane as it stands 30 samples both ways
+  meet at every corner (`make pi-mc-sweep`, 2026-12-22/23): INL 1.68 / 2.15 / 1.72 ps and DNL 0.61 /
+  0.63 / 0.54 LSB at tt / ss / ff, least pulse 116.7 ps, no circuit failure (above). Before the
+  duty-cycle loop the ss run failed (7 circuit failures, a DNL of 1.075 LSB:
+  docs/failures/2026-12-20-pi-ss-sweep.md).
+- **The lane's stop and en restart**: after its phases stop or en rises the lane's first pulses
+  are as short as 54.6 ps (ss, phases held) and 76.2 ps (ss, en); not mended in the circuit, and
+  outside the lane clocks' valid time (lock high) by design (pi_dcc_stopped_phases).
 - **monitor**: met at every corner by the specification's bench in the CI run of 9a31a10 (0.897 /
   1.159 / 0.932 ps, the lanes' sampling edges and means read), and with the wire doubled by hand
   (0.970 / 1.380 / 0.854 ps; 8 % of margin at ss, under 10 %, no failure note yet); the count's own
