@@ -111,12 +111,13 @@ settled and the preset step. By hand with the wire doubled on the loop before th
 3.48 / 3.54 / 1.90 ppm at tt / ss / ff (lock met at every corner), step_err_pct 5.91 / 10.02 / 4.67
 %, the model's bw_min 6.472 / 6.534 / 6.728 MHz, bw_max 13.269 / 13.004 / 13.350 MHz, peaking 1.675
 / 1.664 / 1.633 dB, lock_us 2.526 / 2.920 / 2.184 (signoff/pending, wire_doubled_margins). The
-table has no "30 samples" column: the one sweep on this lane, `make pi-mc-sweep CORNER=ss
-PI_MC_WORKERS=8` (2026-12-22 20:03-20:44 UTC, 267.6 CPU minutes), stopped after its 30 runs on a
-slip of the bench's own in reading a raw jump, so its folder's log holds no figure; its runs,
-measured with the mended bench by reuse, met at ss: INL 2.15 ps, DNL 0.63 LSB, no circuit failure
-(docs/datasheet.md, signoff/pending pi_samples); tt and ff are not run with 30 samples on this
-lane. pi_mc reads both ways since 2026-12-22: in this run inl_ps 1.237 / 1.691 / 1.369 ps and
+table has no "30 samples" column (the ss sweep's folder log holds no figure: its bench stopped on a
+slip of its own after its 30 runs, which were measured by reuse). 30 samples both ways on the lane
+as it stands, `make pi-mc-sweep CORNER=C PI_MC_WORKERS=8` (docs/datasheet.md, signoff/pending
+pi_samples): tt (2026-12-22 23:37 to 2026-12-23 00:25 UTC, 308.1 CPU minutes) INL 1.68 ps, DNL 0.61
+LSB; ss (2026-12-22 20:03-20:44 UTC, 267.6 CPU minutes) 2.15 ps, 0.63 LSB; ff (2026-12-23 00:25-01:16
+UTC, 321.4 CPU minutes) 1.72 ps, 0.54 LSB; no circuit failure at any corner. With the wire doubled,
+4 samples a corner (2026-12-23, by hand): 1.39 / 2.13 / 1.39 ps, 0.41 / 0.87 / 0.39 LSB. pi_mc reads both ways since 2026-12-22: in this run inl_ps 1.237 / 1.691 / 1.369 ps and
 dnl_lsb 0.331 / 0.515 / 0.373 LSB at tt / ss / ff (the ramp up alone in the CI run of 8ecfaed: 1.34
 / 1.67 / 1.28 ps, 0.41 / 0.53 / 0.33 LSB). The bandwidth rows read the model on each band's local
 slope over the span the band search as built leaves it in use, with the pump code by band and count
@@ -134,8 +135,8 @@ points, and a deck runs the same every time (docs/failures/2026-12-20-loop-lane-
 with the hold latch the three corners ran to their end again (2026-12-20), with pi_out's
 duty-cycle loop and the monitor's lane taps (2026-12-21), and with the taps' loads (2026-12-21 by
 hand before CI, and in this run).
-pi_mc runs 4 of its 30 samples a corner in CI (30 cost 136 to 230 CPU minutes a corner on the present
-lane, `make pi-mc-sweep`: the datasheet and the table's "30 samples" column).
+pi_mc runs 4 of its 30 samples a corner in CI (30 cost 268 to 321 CPU minutes a corner on the present
+lane, `make pi-mc-sweep`: the datasheet).
 
 The loop bench simulates the least its figures need. A band search of four open-loop runs of
 1.6 ns on the deck itself (vc held by vc_pre at the corner's own preset, each band's whole count

@@ -433,9 +433,11 @@ runs it; the same figures as in the CI run of fd12e4b, whose 33.4 to 34.8 CPU mi
 a more crowded machine.) Before the duty-cycle loop and the retiming from the earlier phase (the CI run of
 167379f, the lane of 7ed9015): tt 1.55 ps and 0.41 LSB, ss 2.47 ps and 0.59 LSB, ff 1.37 ps and
 0.32 LSB, least high pulse 116.2 / 109.8 / 119.4 ps, lane power 0.508 / 0.377 / 0.704 mW. With the
-wire doubled (seed 1001 alone in pi_mc's design-aid mode with `-cwire 3e-16`, the lane of 7ed9015,
-2026-12-20, not run on the present lane): tt 1.67 ps and 0.36 LSB, ss 3.17 ps and 0.58 LSB, ff
-1.41 ps and 0.28 LSB; not run with the wire doubled since. What is left: with the pulse from
+wire doubled on the lane as it stands (4 samples a corner both ways, `PI_MC_WORKERS=4 signoff sim
+signoff/guphi.toml pi_mc --corner C --at cwire=3e-16`, 2026-12-23 01:19-01:39 UTC): INL 1.39 / 2.13
+/ 1.39 ps and DNL 0.41 / 0.87 / 0.39 LSB at tt / ss / ff (ss: the step 0 -> 127 down, 13 % of
+margin), least pulse 115.4 ps, no circuit failure; once a cycle 0.58 / 1.17 / 0.39 LSB (ss: the
+downward boundaries in their first cycle). What is left: with the pulse from
 ph[s]'s fall the code lands 8.4 ps after the all-low window at ss, a one-cycle step of about +0.4
 LSB at a downward boundary (signoff/pending, pi_retime_window); guphi_ctrl's code changes at the
 lane pins at a fixed place in the ring's cycle, which meets the pulse of segments 1 to 3 at tt, 4 to
