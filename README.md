@@ -24,7 +24,7 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of 5096457 (2026-12-22, .ci/run on a clean clone, 82.7 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
+Made by `tools/results_table.tcl` from the CI run of 478f2d4 (2026-12-23, .ci/run on a clean clone, 76.1 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
 | row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|
@@ -51,8 +51,8 @@ Made by `tools/results_table.tcl` from the CI run of 5096457 (2026-12-22, .ci/ru
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
 | logic_coverage | logic.line_coverage_pct | at least 90 % | 99.68 % (tt) | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
-| flow_setup | flow.setup_slack_ps | at least 0 ps | 53.23 ps (tt) | no value | no value | met |
-| flow_hold | flow.hold_slack_ps | at least 0 ps | 23.7 ps (tt) | no value | no value | met |
+| flow_setup | flow.setup_slack_ps | at least 0 ps | 50.19 ps (tt) | no value | no value | met |
+| flow_hold | flow.hold_slack_ps | at least 0 ps | 23.83 ps (tt) | no value | no value | met |
 | flow_route | flow.route_violations | at most 0 violations | 0 violations (tt) | no value | no value | met |
 | flow_drc | flow.drc_violations | at most 0 violations | 0 violations (tt) | no value | no value | met |
 <!-- results:end -->
@@ -64,45 +64,45 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 60.8 |
-| logic | tt | - | - | 2.5 |
-| loop | tt | 957 | 156.8 | 22.3 |
-| loop | ss | 957 | 156.8 | 16.5 |
-| loop | ff | 957 | 156.8 | 31.8 |
-| model | tt | 645 | 46.1 | 3.0 |
-| model | ss | 645 | 52.6 | 3.2 |
-| model | ff | 645 | 53.8 | 4.6 |
-| monitor | tt | 1180 | 210.5 | 33.8 |
-| monitor | ss | 1180 | 219.1 | 33.6 |
-| monitor | ff | 1180 | 205.3 | 34.8 |
-| pi_mc | tt | 823 | 366.0 | 46.4 |
-| pi_mc | ss | 823 | 366.1 | 45.0 |
-| pi_mc | ff | 823 | 365.9 | 47.8 |
+| flow | tt | - | - | 52.8 |
+| logic | tt | - | - | 2.7 |
+| loop | tt | 957 | 156.8 | 20.3 |
+| loop | ss | 957 | 156.8 | 14.9 |
+| loop | ff | 957 | 156.8 | 29.1 |
+| model | tt | 645 | 46.1 | 2.8 |
+| model | ss | 645 | 52.6 | 3.0 |
+| model | ff | 645 | 53.8 | 4.3 |
+| monitor | tt | 1180 | 210.5 | 30.7 |
+| monitor | ss | 1180 | 219.1 | 30.4 |
+| monitor | ff | 1180 | 205.3 | 31.5 |
+| pi_mc | tt | 823 | 366.0 | 42.3 |
+| pi_mc | ss | 823 | 366.1 | 41.1 |
+| pi_mc | ff | 823 | 365.9 | 43.6 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 997 | 45.2 | 5.3 |
-| ring_mc | ss | 997 | 46.4 | 5.2 |
-| ring_mc | ff | 997 | 45.2 | 6.9 |
-| vco | tt | 645 | 70.2 | 5.3 |
-| vco | ss | 645 | 98.3 | 6.2 |
-| vco | ff | 645 | 53.6 | 5.7 |
-| all | | | | 420.7 |
+| ring_mc | tt | 997 | 45.2 | 5.0 |
+| ring_mc | ss | 997 | 46.4 | 4.8 |
+| ring_mc | ff | 997 | 45.2 | 6.5 |
+| vco | tt | 645 | 70.2 | 5.0 |
+| vco | ss | 645 | 98.3 | 5.9 |
+| vco | ff | 645 | 53.6 | 5.4 |
+| all | | | | 382.1 |
 <!-- cost:end -->
 
-That run took 4962 s (82.7 minutes) on 8 cores, 2026-12-22 20:50-22:13 UTC, nothing else on the
-machine: the tests (425 Tcl; the model's, the band search's, the band table's, plot_flow's and
+That run took 4567 s (76.1 minutes) on 8 cores, 2026-12-23 01:40-03:01 UTC, nothing else on the
+machine: the tests (431 Tcl; the model's, the band search's, the band table's, plot_flow's and
 plot_lock's Python tests), then `signoff run -j 20` with its 21 jobs all started at once, the spec
-check 3237 s, then the six faults side by side, 1578 s. It ran over the 75 minutes aimed at
-(signoff/pending, ci_job_wall): pi_mc now runs each sample both ways (366 simulated ns a corner
-against 173; 139.2 CPU minutes for the three corners against 71.2 in the CI run of 8ecfaed), so
-that its three jobs and the monitor's, all at nice 19 side by side, ran 53.0 to 53.9 minutes each,
-over the 45 aimed at for one. The benches of many decks side by side (pi_mc, monitor, vco, ring_mc,
-model) run at nice 19 (lib/bench.tcl, bench::give_way), so that the single long runs, the loop's
-closed loop (one ngspice process a corner) and the flow, each take a core first. Each job's wall
-time from the run folder's file times: flow 40.2, monitor 53.0 to 53.8, pi_mc 53.1 to 53.9, vco
-33.6 to 36.8, model 25.4 to 32.5, ring_mc 22.2 to 28.5, loop 22.5 / 16.7 / 32.0 at tt / ss / ff,
-logic 2.5, reset under 1 minute. The flow took 60.8 CPU minutes. Each bench's `minutes` in
-signoff/guphi.toml is at least twice its job's wall time in that run (flow 180, loop 180, pi_mc
-180, monitor 180, vco 150, ring_mc 150, model 150, logic 60, reset 30).
+check 2932 s, then the seven faults side by side, 1487 s. It ran over the 75 minutes aimed at
+(signoff/pending, ci_job_wall): pi_mc runs each sample both ways (366 simulated ns a corner, 127.0
+CPU minutes for the three corners), so that its three jobs and the monitor's, all at nice 19 side by
+side, ran 48.1 to 48.8 minutes each, over the 45 aimed at for one. The benches of many decks side by
+side (pi_mc, monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl, bench::give_way), so that
+the single long runs, the loop's closed loop (one ngspice process a corner) and the flow, each take
+a core first. Each job's wall time from the run folder's file times (command.log.cmd to
+command.log): flow 37.0, monitor 48.1 to 48.8, pi_mc 48.2 to 48.8, vco 31.4 to 34.5, model 23.2 to
+29.7, ring_mc 20.1 to 25.7, loop 20.4 / 15.0 / 29.3 at tt / ss / ff, logic 2.7, reset under 1 minute.
+The flow took 52.8 CPU minutes. Each bench's `minutes` in signoff/guphi.toml is at least twice its
+job's wall time in that run (flow 180, loop 180, pi_mc 180, monitor 180, vco 150, ring_mc 150, model
+150, logic 60, reset 30).
 
 The results table's margin columns are docs/margins.md's, of the runs of 2026-12-20 (commit
 8d85bce), not of this run: its 0.30 fF lock margin (-189.3 % at tt) is of the window before it
@@ -117,17 +117,19 @@ as it stands, `make pi-mc-sweep CORNER=C PI_MC_WORKERS=8` (docs/datasheet.md, si
 pi_samples): tt (2026-12-22 23:37 to 2026-12-23 00:25 UTC, 308.1 CPU minutes) INL 1.68 ps, DNL 0.61
 LSB; ss (2026-12-22 20:03-20:44 UTC, 267.6 CPU minutes) 2.15 ps, 0.63 LSB; ff (2026-12-23 00:25-01:16
 UTC, 321.4 CPU minutes) 1.72 ps, 0.54 LSB; no circuit failure at any corner. With the wire doubled,
-4 samples a corner (2026-12-23, by hand): 1.39 / 2.13 / 1.39 ps, 0.41 / 0.87 / 0.39 LSB. pi_mc reads both ways since 2026-12-22: in this run inl_ps 1.237 / 1.691 / 1.369 ps and
-dnl_lsb 0.331 / 0.515 / 0.373 LSB at tt / ss / ff (the ramp up alone in the CI run of 8ecfaed: 1.34
-/ 1.67 / 1.28 ps, 0.41 / 0.53 / 0.33 LSB). The bandwidth rows read the model on each band's local
+4 samples a corner (2026-12-23, by hand): 1.39 / 2.13 / 1.39 ps, 0.41 / 0.87 / 0.39 LSB. pi_mc
+reads both ways since 2026-12-22: in this run inl_ps 1.237 / 1.691 / 1.369 ps and dnl_lsb 0.331
+/ 0.515 / 0.373 LSB at tt / ss / ff (the ramp up alone in the CI run of 8ecfaed: 1.34 / 1.67 /
+1.28 ps, 0.41 / 0.53 / 0.33 LSB). The bandwidth rows read the model on each band's local
 slope over the span the band search as built leaves it in use, with the pump code by band and count
 (rtl/band_table.svh from both wire loads): bw_min 6.536 / 6.852 / 6.901 MHz at tt / ss / ff
 (7.409 MHz at least in the run of f41fca9, on each band's secant, which hid 5.85 MHz at ss:
 docs/failures/2026-12-22-model-bw-low-ss.md). The row model_step reads the step from the deck's
 own static error (signoff/pending, loop_static_fit): 16.50 % at ss in this run (18.48 % in that
-of 8ecfaed, before the lanes' change). The flow's worst setup slack is 53.23 ps at slow, with the
-sweep's pair sum in two stages since 2026-12-22 (signoff/pending, flow_setup_margin), with the
-stock tree's inverter a flop (flow_clock_inverters).
+of 8ecfaed, before the lanes' change). The flow's worst setup slack is 50.19 ps at slow (53.23 in the
+CI run of 5096457, before lane_slew's two-cycle boundary), with the sweep's pair sum in two stages
+since 2026-12-22 (signoff/pending, flow_setup_margin), with the stock tree's inverter a flop
+(flow_clock_inverters).
 The loop's maximum steps (4, 5 and 3 ps at
 tt, ss, ff) are those at which its deck ran every run to its end: the Newton divergences that stop
 a run ("timestep too small", which signoff voids) come and go with the exact sequence of time

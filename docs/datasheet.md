@@ -668,16 +668,16 @@ of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (
 - **The flow's CPU**: 65.0 CPU minutes from RTL in the CI run of 8ecfaed (57.4 in that of 1ea04bf, 71.7 in the run of
   59e27d9 by hand: detailed route 35.3, the deck 29.2), against an aim of 20; the deck alone is
   over it (flow_cpu). flow_drc now passes (0 markers: the logic on the kit's clean cells), so the
-  layout's fault is a `[[fault]]` entry, and the faults check holds two faults in circuits, two in
-  the logic and one in the layout.
+  layout's fault is a `[[fault]]` entry, and the faults check holds two faults in circuits, four in
+  the logic and one in the layout (7 of 7 caught in the CI run of 478f2d4).
 - **The loop's step and static error**: the step now comes from the deck's own static error (8
   cycles, E0 fitted), but E0 carries the fit's error, so the step pulled in 3.85 to 9.25 ps
   against the 6 aimed at (loop_static_fit); E is 10.35 ps at tt and 12.10 ps at ss with the wire
   doubled (the pump's switching charge at tt; at ss with the wire doubled 9.7 ps of it not found),
   not near 0; model_step at ss 18.48 %, 7.6 % of margin (loop_step_margin).
-- **The budget**: CI took 81.5 minutes on 8 cores in the run of 8ecfaed (68.9 in that of 1ea04bf
-  on the same design two hours before, the machine itself slower), over the 75 aimed at; the
-  monitor's jobs ran 48.5 to 49.1 minutes, over the 45 aimed at for one (ci_job_wall).
+- **The budget**: CI took 76.1 minutes on 8 cores in the run of 478f2d4 (82.7 in that of 5096457,
+  81.5 in that of 8ecfaed), over the 75 aimed at; pi_mc's and the monitor's jobs ran 48.1 to 48.8
+  minutes, over the 45 aimed at for one (ci_job_wall).
 - **Wire doubled**: the loop and the model meet at every corner by hand (above); the monitor's row
   bench met by hand; docs/margins.md (make margins, commit 8d85bce) is not run whole on the present
   design, and its monitor figures are of the nominal bench (wire_doubled_margins).
