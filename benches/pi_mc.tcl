@@ -705,6 +705,49 @@ proc pi_mc::read_run {dir name tstop prefix what} {
 # ---------------------------------------------------------------------------------------------
 # The run.
 
+# The bench's windows. codes: the input codes (pi_mc::schedule holds each code on either side of a
+# segment boundary two windows); slew: {code count} pairs after them, each code held count windows,
+# as guphi_ctrl moves a lane's code one step a reference cycle toward a written one, each read as
+# DNL from its last window (slew_at); jump: raw jump codes after those, one window each (a design
+# aid: the lane's own answer to a code moved many steps in one window, which the logic never
+# drives; none under signoff), checked like every window and outside the linearity. Window k's
+# output edge is expected, from the nominal latency, at te(k) = tsettle + k T + dph + lat + u(k)
+# T/128 (u the codes unwrapped the short way); the code of window k+1 starts delta after te(k)
+# (delta < 0: before it; the lane's latches take it at their next pulse). These times come from the
+# ideal phase sources and the nominal run only: they do not move with a sample's mismatch. Returns
+# a dict: sch (pi_mc::schedule's), wcodes, units, tph (each window's ph0 edge), te, tch (each
+# window's code change, 0 for the first), njump (the windows before the raw jumps), slew_at, tstop
+# (the last window's high pulse ends about T/2 after its rise: te(end) + T).
+proc pi_mc::plan {codes slew jump T tsettle dph lat delta} {
+    variable ncode
+    set sch [schedule $codes]
+    set wcodes [dict get $sch wcodes]
+    set slew_at {}
+    foreach {c n} $slew {
+        if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc: not a slew code 0..[expr {$ncode - 1}]: \"$c\"" }
+        if {![string is integer -strict $n] || $n < 1} { error "pi_mc: not a slew count: \"$n\"" }
+        lappend wcodes {*}[lrepeat $n $c]
+        lappend slew_at [expr {[llength $wcodes] - 1}]
+    }
+    set njump [llength $wcodes]
+    foreach c $jump {
+        if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc: not a jump code 0..[expr {$ncode - 1}]: \"$c\"" }
+        lappend wcodes $c
+    }
+    set units [unwrap_codes $wcodes]
+    set tph {}; set te {}; set tch {0}
+    set k 0
+    foreach u $units {
+        set tp [expr {$tsettle + $k * $T + $dph}]
+        lappend tph $tp
+        lappend te [expr {$tp + $lat + $u * $T / $ncode}]
+        if {$k > 0} { lappend tch [expr {[lindex $te $k-1] + $delta}] }
+        incr k
+    }
+    return [dict create sch $sch wcodes $wcodes units $units tph $tph te $te tch $tch njump $njump \
+                slew_at $slew_at tstop [expr {[lindex $te end] + $T}]]
+}
+
 # One sample's figures from its waveforms: tv, vo, vp (the times, out and ph0, as the run's wrdata
 # holds them) and w, a dict of the schedule: T; lvl, the threshold (vdd/2); minhigh, the least high
 # and low pulse (s); units, each window's unwrapped code; tph, each window's ideal ph0 edge; te, each
@@ -853,46 +896,11 @@ proc pi_mc::main {cfg} {
     puts [format "note: out rises %.2f ps after ph0's rising edge at code 0 (nominal), through the chain from ph0's %s edge (stages %s ps); ph0 %.2f ps after its source's edge; %d transistors" \
               [expr {$lat * 1e12}] $from [join [lmap x $stages {format %.1f [expr {$x * 1e12}]}] { + }] [expr {$dph * 1e12}] $ndev]
 
-    # 2. the windows: the codes either side of a segment boundary held two windows (schedule); window
-    # k's output edge is expected, from the nominal latency, at te(k) = tsettle + k T + dph + lat +
-    # u(k) T/128; the code of window k+1 starts delta after te(k) (delta < 0: before it; the lane's
-    # latches take it at their next pulse). These times come from the ideal phase sources and the
-    # nominal run only: they do not move with a sample's mismatch.
-    set sch [schedule $codes]
-    set wcodes [dict get $sch wcodes]
-    set nsched [llength $wcodes]
-    # then the codes at the logic's own pace (slew: {code count} pairs, each code held count
-    # windows, as guphi_ctrl moves a lane's code one step a reference cycle toward a written one):
-    # checked like every window, and read as DNL from the last window of each (slew_at): each
-    # step between codes held alike, 8 windows after the step before
-    set slew_at {}
-    foreach {c n} $slew {
-        if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc: not a slew code 0..[expr {$ncode - 1}]: \"$c\"" }
-        if {![string is integer -strict $n] || $n < 1} { error "pi_mc: not a slew count: \"$n\"" }
-        lappend wcodes {*}[lrepeat $n $c]
-        lappend slew_at [expr {[llength $wcodes] - 1}]
-    }
-    # then the raw jumps (a design aid: the lane's own answer to a code moved many steps in one
-    # window, which the logic never drives; none under signoff), checked like every window and
-    # outside the linearity; jump_high_ps, jump_low_ps their least pulses
-    set njump [llength $wcodes]
-    foreach c $jump {
-        if {![string is integer -strict $c] || $c < 0 || $c >= $ncode} { error "pi_mc: not a jump code 0..[expr {$ncode - 1}]: \"$c\"" }
-        lappend wcodes $c
-    }
-    set units [unwrap_codes $wcodes]
-    set nw [llength $wcodes]
-    set tph {}; set te {}; set tch {0}
-    set k 0
-    foreach u $units {
-        set tp [expr {$tsettle + $k * $T + $dph}]
-        lappend tph $tp
-        lappend te [expr {$tp + $lat + $u * $T / $ncode}]
-        if {$k > 0} { lappend tch [expr {[lindex $te $k-1] + $delta}] }
-        incr k
-    }
-    # the last window's high pulse ends about T/2 after its rise
-    set tstop [expr {[lindex $te end] + $T}]
+    # 2. the windows (pi_mc::plan): the codes either side of a segment boundary held two windows,
+    # then the logic's pace, then the raw jumps; each window's expected edge and code change
+    set pl [plan $codes $slew $jump $T $tsettle $dph $lat $delta]
+    foreach k {wcodes units tph te tch njump slew_at tstop} { set $k [dict get $pl $k] }
+    set sch [dict get $pl sch]
 
     # 3. the samples' decks, one a sample, split over the workers
     set names {}

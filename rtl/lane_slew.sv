@@ -47,9 +47,9 @@ module lane_slew
     input  logic        clk,
     input  logic        rst_n,
     input  logic [6:0]  target,   // the code written (the port, or the sweep's code)
-    output logic [2:0]  sel,      // lane_sel(code)
+    output logic [2:0]  sel,      // lane_sel(code), lane_sel(code - 1) at a boundary's middle state
     output logic [15:0] therm,    // lane_legs(code)
-    output logic        arrived   // code == target
+    output logic        arrived   // code == target, not at a middle state
 );
   logic [6:0] code;               // the present code (the code the lane shows)
   logic       mid;                // the pins at the boundary's middle state (code = 16k)

@@ -324,25 +324,13 @@ namespace eval ::pt {
     proc sched {t0 lat {jumps {}}} {
         variable T
         lassign [pi_mc::both_ways] codes parts
-        set sch [pi_mc::schedule $codes]
-        set wc [dict get $sch wcodes]
-        set sa {}
-        foreach {c n} [pi_mc::slew_tail] { lappend wc {*}[lrepeat $n $c]; lappend sa [expr {[llength $wc] - 1}] }
-        set nj [llength $wc]
-        lappend wc {*}$jumps
-        set units [pi_mc::unwrap_codes $wc]
-        set tph {}; set te {}
-        set k 0
-        foreach u $units {
-            lappend tph [expr {$t0 + $k * $T}]
-            lappend te [expr {$t0 + $k * $T + $lat + $u * $T / 128.0}]
-            incr k
-        }
-        set st [dict get $sch static]
-        set w [dict create T $T lvl 0.35 minhigh [expr {0.4 * $T}] units $units tph $tph te $te njump $nj \
-                   tstop [expr {[lindex $te end] + $T}] wcodes $wc scodes [lmap i $st {lindex $wc $i}] \
-                   st $st sp [dict get $sch step] parts $parts slew_at $sa]
-        return $w
+        set pl [pi_mc::plan $codes [pi_mc::slew_tail] $jumps $T $t0 0.0 $lat -190e-12]
+        set st [dict get $pl sch static]
+        set wc [dict get $pl wcodes]
+        return [dict create T $T lvl 0.35 minhigh [expr {0.4 * $T}] units [dict get $pl units] tph [dict get $pl tph] \
+                    te [dict get $pl te] njump [dict get $pl njump] tstop [dict get $pl tstop] wcodes $wc \
+                    scodes [lmap i $st {lindex $wc $i}] st $st sp [dict get $pl sch step] parts $parts \
+                    slew_at [dict get $pl slew_at]]
     }
     # a square wave's corner points: rising at each of RISES, high for HIGH (a list, or one value),
     # 2 ps edges from 0 to 0.7 V
