@@ -29,6 +29,14 @@
 #           the probe from 50 ps before to 300 ps after pre crosses vdd/2 (injection and the charge
 #           shared from the reference's node), that charge over C1 + C2 as a step, and the largest
 #           |vc - hold| in the 5 ns after the edge (on C2 before R1 spreads it).
+#   cold:   the first power-up (also alone: -mode cold, with ref and hold before it): pump idle and
+#           the real lpf, vc and C1's node from 0 V, pre rises 2 ns in (the logic raises vc_pre in
+#           the power-up wait's first cycle and holds the pfd in reset): the time from pre's edge to
+#           the last |v - hold| > 5, 2, 1 and 0.5 mV for vc and for C1's node, each node's mean
+#           error over each of the band search's four count windows (from pre's edge, the logic's
+#           constants read from rtl/guphi_pkg.sv at 500 MHz: vcm::count_windows), and C1's node at
+#           the fourth window's end (-tcold, the run's length, must leave the slowest of them
+#           settled before its last tenth).
 # The transients carry `.option rshunt=1e12 chgtol=1e-16` (rshunt: 1e12 ohm from every node to
 # ground, 0.3 pA at vc, a drift of 0.01 mV a microsecond on C1 + C2; chgtol as the loop bench
 # sets it); without them the settling run stopped with "timestep too small" at some corners and
@@ -37,21 +45,25 @@
 #   leakage / Icp x Tref at Icp = 15 uA and 25 uA, Tref = 2 ns, from the largest |leakage| of the
 #   three vc values (sign kept).
 # Usage: tclsh benches/vc_pre_check.tcl ?-corner tt|ss|ff? ?-dir build/vc_pre_check? ?-cwire 0.15e-15?
-#        ?-tsettle 800e-9?
+#        ?-tsettle 800e-9? ?-tcold 1500e-9? ?-mode all|cold?
 #        tclsh benches/vc_pre_check.tcl -selftest 1   (the measurement procs on signals of known answer)
 # Corners as the specification's: tt 0.700 V 25 C rscale 1.0 cscale 1.0; ss 0.665 V 100 C 1.2 1.1;
 # ff 0.735 V 0 C 0.8 0.9. The kit is read from $PDK_ROOT/asap7. Netlists: build/netlist/vc_pre.spice,
 # lpf.spice, cp.spice and bias.spice (make netlists). It exits non-zero when a netlist or the kit is
-# missing, ngspice fails or stops short, or a figure cannot be measured (vc not settled by -tsettle).
+# missing, ngspice fails or stops short, or a figure cannot be measured (vc not settled by -tsettle,
+# or vc or C1's node not within 0.5 mV by -tcold).
 package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib bench.tcl]
 
-array set opt {-corner tt -dir build/vc_pre_check -cwire 0.15e-15 -tsettle 800e-9 -selftest 0}
+array set opt {-corner tt -dir build/vc_pre_check -cwire 0.15e-15 -tsettle 800e-9 -tcold 1500e-9 -mode all -selftest 0}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "error: unknown option $k"; exit 2 }
     set opt($k) $v
 }
+if {$opt(-mode) ni {all cold}} { puts stderr "error: -mode is all or cold, not $opt(-mode)"; exit 2 }
+# C1's node (the filter's second node) as the decks name it
+set c1n xlpf.n1
 
 # ---- measurement procs (tested by -selftest) ----
 namespace eval vcm {}
@@ -164,6 +176,33 @@ proc vcm::worst {xs} {
     return $w
 }
 
+# mean of v over [t0, t1]
+proc vcm::mean {ts vs t0 t1} {
+    return [expr {[vcm::integral $ts $vs $t0 $t1] / ($t1 - $t0)}]
+}
+# The band search's count windows after pre rises (the first cycle of the power-up wait), in
+# seconds, as the logic runs them (rtl/startup_seq.sv, rtl/band_search.sv): the wait of
+# STARTUP_CYCLES, then trial k (0-based) settles BAND_SETTLE_CYCLES and counts BAND_COUNT_CYCLES,
+# and one cycle (its verdict) before the next: trial k counts over
+#   [S + B + k (B + C + 1), S + B + k (B + C + 1) + C] / fref.
+# The constants are read by name from the package (PKG); a missing file or name is an error.
+# Returns a list of NTRIALS pairs {t0 t1}.
+proc vcm::count_windows {pkg fref ntrials} {
+    if {![file readable $pkg]} { error "vcm: no package file $pkg" }
+    set f [open $pkg r]; set txt [read $f]; close $f
+    regsub -all -line {//.*$} $txt {} txt
+    foreach n {STARTUP_CYCLES BAND_SETTLE_CYCLES BAND_COUNT_CYCLES} {
+        if {![regexp "localparam\\s+int\\s+$n\\s*=\\s*(\\d+)\\s*;" $txt -> k($n)]} { error "vcm: $pkg: no localparam int $n" }
+    }
+    if {!($fref > 0) || $ntrials < 1} { error "vcm: bad reference $fref or trials $ntrials" }
+    set out {}
+    for {set i 0} {$i < $ntrials} {incr i} {
+        set c0 [expr {$k(STARTUP_CYCLES) + $k(BAND_SETTLE_CYCLES) + $i * ($k(BAND_SETTLE_CYCLES) + $k(BAND_COUNT_CYCLES) + 1)}]
+        lappend out [list [expr {$c0 / double($fref)}] [expr {($c0 + $k(BAND_COUNT_CYCLES)) / double($fref)}]]
+    }
+    return $out
+}
+
 if {$opt(-selftest)} {
     set fails 0
     proc expect {what got want tol} {
@@ -211,6 +250,22 @@ if {$opt(-selftest)} {
     set f [open $wf w]; puts $f " time v(vc)\n 0 0.1\n 1e-9 garbled\n 2e-9 0.2"; close $f
     expect_error "garbled wave file" { vcm::read_wave $wf }
     expect_error "missing wave file" { vcm::read_wave [file join $root build vc_pre_check nofile.txt] }
+    # the mean of the ramp over 1..2 ns is 0.35 V; over 0..8 ns (0.7 x 3 + 0.35 x 2) / 8
+    expect "mean of a ramp" [vcm::mean $tr $vr 1e-9 2e-9] 0.35 1e-12
+    expect "mean of the whole wave" [vcm::mean $tr $vr 0 8e-9] [expr {(0.7*3 + 0.35*2)/8}] 1e-12
+    # count windows of a package of known constants: S 192, B 16, C 64 at 500 MHz
+    set pf [file join $root build vc_pre_check selftest_pkg.sv]
+    set f [open $pf w]
+    puts $f "package p;\n  // localparam int STARTUP_CYCLES = 1;\n  localparam int STARTUP_CYCLES     = 192;\n  localparam int BAND_SETTLE_CYCLES = 16;\n  localparam int BAND_COUNT_CYCLES  = 64;\nendpackage"
+    close $f
+    set cw [vcm::count_windows $pf 500e6 4]
+    expect "first window's start" [lindex $cw 0 0] 416e-9 1e-15
+    expect "first window's end" [lindex $cw 0 1] 544e-9 1e-15
+    expect "fourth window's start" [lindex $cw 3 0] [expr {416e-9 + 3*162e-9}] 1e-15
+    expect "windows" [llength $cw] 4 0
+    set f [open $pf w]; puts $f "package p;\n  localparam int STARTUP_CYCLES = 192;\n  localparam int BAND_COUNT_CYCLES = 64;\nendpackage"; close $f
+    expect_error "a package without BAND_SETTLE_CYCLES" { vcm::count_windows $pf 500e6 4 }
+    expect_error "a missing package" { vcm::count_windows [file join $root build vc_pre_check nopkg.sv] 500e6 4 }
     if {$fails} { puts "$fails failed"; exit 1 }
     puts "all passed"
     exit 0
@@ -255,7 +310,8 @@ append head "Ndr1p pinb pin vdd vdd pmos_rvt l=20n nfin=2\nNdr1n pinb pin vss vs
 append head "Ndr2p pre pinb vdd vdd pmos_rvt l=20n nfin=2\nNdr2n pre pinb vss vss nmos_rvt l=20n nfin=2\n"
 append head "Cdr1 pinb 0 {1f*cscale}\nCdr2 pre 0 {1f*cscale}\n"
 append head "Xdut pre vcx vdd vss vc_pre\nVam vcx vc 0\n"
-set pump "Xlpf vc vss lpf\n"
+set lpfx "Xlpf vc vss lpf\n"
+set pump $lpfx
 append pump "Vup up 0 0\nVupb upb 0 $vdd\nVdn dn 0 0\nVdnb dnb 0 $vdd\n"
 append pump "Vi0 icp0 0 $vdd\nVi1 icp1 0 $vdd\nVi2 icp2 0 $vdd\nVi3 icp3 0 0\n"
 append pump "Ven en 0 $vdd\nXb en ibias ipi0 ipi1 vdd vss bias\n"
@@ -277,7 +333,57 @@ proc echoed {text key} {
 set c $opt(-corner)
 proc fig {name value} { global c; bench::figure vcpre_${c}_$name $value }
 
+# ref: pre high, the lpf alone; hold: with the idle pump
+set t [run ref "$head\nVpin pin 0 $vdd\n$lpfx.option method=trap\n.control\nop\necho vref = \$&v(vc)\necho idd = \$&i(vdd)\n.endc\n.end\n"]
+set vref [echoed $t vref]
+fig vref_v $vref
+fig idd_on_ua [expr {-[echoed $t idd]*1e6}]
+fig p_on_uw [expr {-[echoed $t idd]*$vdd*1e6}]
+set t [run hold "$head\nVpin pin 0 $vdd\n$pump\nItest 0 vc 0\n.option method=trap\n.control\nop\necho vhold = \$&v(vc)\necho iam = \$&i(vam)\nalter Itest dc=1u\nop\necho vpush = \$&v(vc)\n.endc\n.end\n"]
+set vhold [echoed $t vhold]
+fig vhold_v $vhold
+fig hold_shift_mv [expr {($vhold-$vref)*1e3}]
+fig hold_pump_idle_na [expr {-[echoed $t iam]*1e9}]
+fig hold_ohm [expr {([echoed $t vpush]-$vhold)/1e-6}]
+
+# cold: the first power-up. vc and C1's node from 0 V (.ic), pre rises 2 ns in as the logic raises
+# vc_pre in the wait's first cycle, the pump idle (the pfd held in reset) and the filter as drawn;
+# the bias is on from the start (it feeds only the idle pump here; its start is not what is read).
+# Read against the hold value: the time from pre's edge to the last |v - hold| > 5, 2, 1, 0.5 mV
+# for vc and C1's node, and each node's mean error over each of the band search's four count
+# windows (vcm::count_windows from rtl/guphi_pkg.sv at 500 MHz, after pre's edge), and C1's node
+# at the fourth window's end (where the search ends and the loop is let go).
+set tc $opt(-tcold)
+set body "$head\nVpin pin 0 PWL(0 0 2n 0 2.02n $vdd)\n$pump\n.ic v(vc)=0 v($c1n)=0\n"
+append body ".option method=trap rshunt=1e12 chgtol=1e-16\n.tran 10p $tc 0 20p\n.control\nrun\nlet tlast = time\[length(time)-1\]\necho \"tran_end = \$&tlast\"\n"
+append body "set wr_singlescale\nset wr_vecnames\nwrdata cold.txt v(vc) v($c1n) v(pre)\n.endc\n.end\n"
+run cold $body $tc
+set w [vcm::read_wave [file join $dir cold.txt]]
+set tt [dict get $w time]; set vc [dict get $w v(vc)]; set v1 [dict get $w v($c1n)]
+set tedge [vcm::cross $tt [dict get $w v(pre)] [expr {$vdd/2}] rise 0]
+foreach tol {0.005 0.002 0.001 0.0005} k {5 2 1 0p5} {
+    foreach node {vc c1} wave [list $vc $v1] {
+        if {[catch {vcm::settle $tt $wave $vhold $tol $tedge} tset]} { puts stderr "error: cold, $node to $tol V: $tset"; exit 1 }
+        fig cold_${node}_${k}mv_ns [expr {$tset*1e9}]
+    }
+}
+set cw [vcm::count_windows [file join $root rtl guphi_pkg.sv] 500e6 4]
+set i 0
+foreach win $cw {
+    incr i
+    lassign $win a b
+    fig cold_trial${i}_vc_mv [expr {([vcm::mean $tt $vc [expr {$tedge+$a}] [expr {$tedge+$b}]]-$vhold)*1e3}]
+    fig cold_trial${i}_c1_mv [expr {([vcm::mean $tt $v1 [expr {$tedge+$a}] [expr {$tedge+$b}]]-$vhold)*1e3}]
+}
+fig cold_search_end_c1_mv [expr {([vcm::at $tt $v1 [expr {$tedge+[lindex $cw end 1]}]]-$vhold)*1e3}]
+if {$opt(-mode) eq "cold"} {
+    fig cpu_s $bench::cpu_s
+    exit 0
+}
+
 # leak: pre low, vc forced
+# C1's pin of the cell is tied to vc through a 0 V source (Vvc1), so that i(vvc) is all the cell
+# sources into the filter and i(vvc1) the part of it into C1's pin
 set body "$head\nVpin pin 0 0\nVvc vc 0 0.32\n.option method=trap\n.control\n"
 # one DC sweep of vc (each point starts from the last; separate operating points needed gmin
 # stepping at ss, which warned of a singular matrix on the way), read at 0.20, 0.32 and 0.45 V
@@ -291,7 +397,8 @@ set t [run leak $body]
 set leaks {}
 foreach v {0.20 0.32 0.45} {
     set k [string map {. p} $v]
-    # i(vvc): current from vc through the holding source, i.e. what the cell sources into vc
+    # i(vvc): current from vc through the holding source, i.e. what the cell sources into vc and
+    # C1's node together (i(vvc1) the part into C1's node)
     if {abs([echoed $t vat_$k] - $v) > 1e-6} { puts stderr "error: leak: the sweep point is not at $v V"; exit 1 }
     set l [echoed $t leak_$k]; lappend leaks $l
     fig leak_na_vc$k [expr {$l*1e9}]
@@ -303,36 +410,23 @@ foreach icp {15 25} {
 }
 fig idd_off_na [expr {-[echoed $t iddoff_0p32]*1e9}]
 
-# ref: pre high, the lpf alone; hold: with the idle pump
-set t [run ref "$head\nVpin pin 0 $vdd\nXlpf vc vss lpf\n.option method=trap\n.control\nop\necho vref = \$&v(vc)\necho idd = \$&i(vdd)\n.endc\n.end\n"]
-set vref [echoed $t vref]
-fig vref_v $vref
-fig idd_on_ua [expr {-[echoed $t idd]*1e6}]
-fig p_on_uw [expr {-[echoed $t idd]*$vdd*1e6}]
-set t [run hold "$head\nVpin pin 0 $vdd\n$pump\nItest 0 vc 0\n.option method=trap\n.control\nop\necho vhold = \$&v(vc)\necho iam = \$&i(vam)\nalter Itest dc=1u\nop\necho vpush = \$&v(vc)\n.endc\n.end\n"]
-set vhold [echoed $t vhold]
-fig vhold_v $vhold
-fig hold_shift_mv [expr {($vhold-$vref)*1e3}]
-fig hold_pump_idle_na [expr {-[echoed $t iam]*1e9}]
-fig hold_ohm [expr {([echoed $t vpush]-$vhold)/1e-6}]
-
 # settle from either window edge
 set ts $opt(-tsettle)
 foreach {tag v0} {lo 0.20 hi 0.45} {
-    set body "$head\nVpin pin 0 PWL(0 0 2n 0 2.02n $vdd)\n$pump\n.ic v(vc)=$v0 v(xlpf.n1)=$v0\n"
+    set body "$head\nVpin pin 0 PWL(0 0 2n 0 2.02n $vdd)\n$pump\n.ic v(vc)=$v0 v($c1n)=$v0\n"
     append body ".option method=trap rshunt=1e12 chgtol=1e-16\n.tran 10p $ts 0 20p\n.control\nrun\nlet tlast = time\[length(time)-1\]\necho \"tran_end = \$&tlast\"\n"
-    append body "set wr_singlescale\nset wr_vecnames\nwrdata settle_$tag.txt v(vc) v(xlpf.n1) v(pre)\n.endc\n.end\n"
+    append body "set wr_singlescale\nset wr_vecnames\nwrdata settle_$tag.txt v(vc) v($c1n) v(pre)\n.endc\n.end\n"
     run settle_$tag $body $ts
     set w [vcm::read_wave [file join $dir settle_$tag.txt]]
     set tt [dict get $w time]; set vc [dict get $w v(vc)]
     set tedge [vcm::cross $tt [dict get $w v(pre)] [expr {$vdd/2}] rise 0]
     if {[catch {vcm::settle $tt $vc $vhold 0.005 $tedge} tset]} { puts stderr "error: settle_$tag: $tset"; exit 1 }
     fig settle_${tag}_ns [expr {$tset*1e9}]
-    fig settle_${tag}_c1_err_mv [expr {([vcm::at $tt [dict get $w v(xlpf.n1)] [expr {$tedge+$tset}]]-$vhold)*1e3}]
+    fig settle_${tag}_c1_err_mv [expr {([vcm::at $tt [dict get $w v($c1n)] [expr {$tedge+$tset}]]-$vhold)*1e3}]
     fig settle_${tag}_vc_end_err_mv [expr {([lindex $vc end]-$vhold)*1e3}]
     # what C1 still holds 500 ns after the edge: where vc returns to (within R1 C2 = 11 ns) when
     # pre falls after a count of about 300 ns
-    fig settle_${tag}_c1_err_500ns_mv [expr {([vcm::at $tt [dict get $w v(xlpf.n1)] [expr {$tedge+500e-9}]]-$vhold)*1e3}]
+    fig settle_${tag}_c1_err_500ns_mv [expr {([vcm::at $tt [dict get $w v($c1n)] [expr {$tedge+500e-9}]]-$vhold)*1e3}]
 }
 
 # turn-off: A (pre falls 5 ns in) against B (pre low throughout), both from the hold value
@@ -341,7 +435,7 @@ set body "$head\nVpin pin 0 PWL(0 $vdd 5n $vdd 5.02n 0)\n$pump\n"
 append body ".option method=trap rshunt=1e12 chgtol=1e-16\n.tran 2p $toff 0 20p\n.control\nrun\nlet tlast = time\[length(time)-1\]\necho \"tran_end = \$&tlast\"\n"
 append body "set wr_singlescale\nset wr_vecnames\nwrdata off_a.txt v(vc) i(vam) v(pre)\n.endc\n.end\n"
 run off_a $body $toff
-set body "$head\nVpin pin 0 0\n$pump\n.ic v(vc)=$vhold v(xlpf.n1)=$vhold\n"
+set body "$head\nVpin pin 0 0\n$pump\n.ic v(vc)=$vhold v($c1n)=$vhold\n"
 append body ".option method=trap rshunt=1e12 chgtol=1e-16\n.tran 2p $toff 0 20p\n.control\nrun\nlet tlast = time\[length(time)-1\]\necho \"tran_end = \$&tlast\"\n"
 append body "set wr_singlescale\nset wr_vecnames\nwrdata off_b.txt v(vc)\n.endc\n.end\n"
 run off_b $body $toff
@@ -361,7 +455,7 @@ fig off_peak_mv [expr {[vcm::peak_dev [dict get $wa time] [dict get $wa v(vc)] $
 
 # turn-on from the hold value
 set ton 20e-9
-set body "$head\nVpin pin 0 PWL(0 0 5n 0 5.02n $vdd)\n$pump\n.ic v(vc)=$vhold v(xlpf.n1)=$vhold\n"
+set body "$head\nVpin pin 0 PWL(0 0 5n 0 5.02n $vdd)\n$pump\n.ic v(vc)=$vhold v($c1n)=$vhold\n"
 append body ".option method=trap rshunt=1e12 chgtol=1e-16\n.tran 2p $ton 0 20p\n.control\nrun\nlet tlast = time\[length(time)-1\]\necho \"tran_end = \$&tlast\"\n"
 append body "set wr_singlescale\nset wr_vecnames\nwrdata on.txt v(vc) i(vam) v(pre)\n.endc\n.end\n"
 run on $body $ton
