@@ -378,7 +378,7 @@ proc write_deck {path p o} {
         # from rest: the filter at the held value, the ring from a fixed state (x(k) of stage k high
         # for odd k, their complements low)
         set v0 [expr {[dict exists $o vstart] ? [dict get $o vstart] : $hold}]
-        set ic [list "v(vc)=$v0" "v(xtop.xpll.xlpf.n1)=$v0"]
+        set ic [list "v(vc)=$v0" "v(xtop.xpll.vc1)=$v0"]
         array set hi {}
         foreach {node v} {n0 1 n5 0 n2 1 n7 0 n4 0 n1 1 n6 0 n3 1} {
             lappend ic "v(xtop.xpll.$node)=[expr {$v ? "{vdd}" : 0}]"
@@ -870,8 +870,8 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 xcp up upb dn dnb icp0 icp1 icp2 icp3 ib vc vdd 0 cp
-xlpf vc 0 lpf
-xpre pre vc vdd 0 vc_pre
+xlpf vc vc1 0 lpf
+xpre pre vc vc1 vdd 0 vc_pre
 .option rshunt=1e10\n.op\n.control\nrun\nprint v(vc)\n.endc\n.end"
     close $f
     set log [bench::ngspice_op_steps $dir loop_vpre.sp {^v\(vc\)}]
@@ -999,7 +999,7 @@ for {set pair 1} {$pair <= 3} {incr pair} {
 }
 set fh [open [file join $dir loop_open${pair}b.state] r]; set st [read $fh]; close $fh
 set state [measure::printed_state $st $nodes]
-set lpfn xtop.xpll.xlpf.n1
+set lpfn xtop.xpll.vc1
 if {![dict exists $state $lpfn] || ![dict exists $state vc]} { error "loop: the state lacks vc or $lpfn" }
 dict set state vc $vcs
 dict set state $lpfn $vcs

@@ -14,7 +14,7 @@
 #   50 x rscale ohm into two kit inverters (nfin 2/3, then 4/6, cwire on the first one's output),
 #   the reference driver of benches/loop.tcl, on a supply of their own; fb's rising edge dt later
 #   than ref's (piecewise-linear sources, so that dt can change from cycle to cycle).
-#   vc and C1's node (xlpf.n1) start at the operating point vc* (.ic: the operating point solved
+#   vc and C1's node (vc1) start at the operating point vc* (.ic: the operating point solved
 #   with them held, then released). During each pulse the pump drives the real, free filter (its
 #   ripple included). Between the pulses, 0.5 to 0.9 ns after each reference edge, when both
 #   switches have long been idle, a bench conductance of 0.1 S (a B source, exactly zero outside
@@ -42,7 +42,7 @@
 #   dt_in_ps      = fb's rising edge less ref's at the pfd's inputs (vdd/2 crossings), the mean over
 #                   the measured cycles: the phase offset (positive: fb late, up the wider pulse)
 #   q_fc          = the net charge into vc a cycle: the change of the filter's stored charge
-#                   (C2 + Cw1) dv(vc) + (C1 + Cw2) dv(n1) from the cycle's start to 0.45 ns after its
+#                   (C2 + Cw1) dv(vc) + (C1 + Cw2) dv(vc1) from the cycle's start to 0.45 ns after its
 #                   edge (before the restoring window; the whole cycle with -restore 0), the mean
 #                   over the measured cycles (C1 = 30p cscale, C2 = 1.8p cscale, Cw1 = Cw2 = cwire)
 #   q_int_fc      = the integral of the ammeter's current over the whole cycle (trapezoids on
@@ -185,7 +185,7 @@ proc pfdg::pulse {ts vs th ta tb what} {
     return [list $rise $fall]
 }
 
-# Each cycle's figures from a wave (a dict of columns: time, v(vc), v(xlpf.n1), i(vam), v(ref),
+# Each cycle's figures from a wave (a dict of columns: time, v(vc), v(vc1), i(vam), v(ref),
 # v(fb), v(up), v(dn)), between the cycle bounds tb (times, increasing), with the two capacitances
 # (cvc: on vc, cn1: on C1's node) and the logic threshold th. i(vam): the ammeter's current,
 # positive from the pump into vc. tw: {} (the stored charge over each whole cycle) or one window
@@ -196,7 +196,7 @@ proc pfdg::pulse {ts vs th ta tb what} {
 # the window's start). A cycle without an edge of ref, fb, up or dn, or a pulse of up or dn that
 # does not end in its cycle, or a window outside its cycle, is an error.
 proc pfdg::cycles {cols tb cvc cn1 th {tw {}}} {
-    foreach k {time v(vc) v(xlpf.n1) i(vam) v(ref) v(fb) v(up) v(dn)} {
+    foreach k {time v(vc) v(vc1) i(vam) v(ref) v(fb) v(up) v(dn)} {
         if {![dict exists $cols $k]} { error "pfdg: the wave has no column $k" }
     }
     set ts [dict get $cols time]
@@ -204,7 +204,7 @@ proc pfdg::cycles {cols tb cvc cn1 th {tw {}}} {
     for {set i 1} {$i < [llength $ts]} {incr i} {
         if {[lindex $ts $i] <= [lindex $ts [expr {$i - 1}]]} { error "pfdg: time not increasing at point $i" }
     }
-    set vc [dict get $cols v(vc)]; set n1 [dict get $cols v(xlpf.n1)]; set iam [dict get $cols i(vam)]
+    set vc [dict get $cols v(vc)]; set n1 [dict get $cols v(vc1)]; set iam [dict get $cols i(vam)]
     if {$tw eq {}} { foreach ta [lrange $tb 0 end-1] tb1 [lrange $tb 1 end] { lappend tw [list $ta $tb1] } }
     if {[llength $tw] != [llength $tb] - 1} { error "pfdg: [llength $tw] windows for [expr {[llength $tb] - 1}] cycles" }
     set out {}
@@ -463,14 +463,14 @@ n${s}2n $s ${s}1 0 0 nmos_rvt l=20n nfin=4
 n${s}2p $s ${s}1 vdrv vdrv pmos_rvt l=20n nfin=6
 c${s}1 ${s}1 0 {cwire}"
     }
-    set vecs "v(vc) v(xlpf.n1) i(vam) v(ref) v(fb) v(up) v(dn) v(xcp.dumu) v(xcp.dumd) v(xcp.npu) v(xcp.ndn)"
+    set vecs "v(vc) v(vc1) i(vam) v(ref) v(fb) v(up) v(dn) v(xcp.dumu) v(xcp.dumd) v(xcp.npu) v(xcp.ndn)"
     append d "
 xpfd ref fb pre up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias cpo vdd 0 cp
 vam cpo vc 0
-xlpf vc 0 lpf
+xlpf vc vc1 0 lpf
 $restore
-.ic v(vc)=$vcs v(xlpf.n1)=$vcs
+.ic v(vc)=$vcs v(vc1)=$vcs
 .save $vecs
 .option method=trap reltol=$opt(-reltol) chgtol=1e-16
 .tran $opt(-step) $tend 0 $opt(-step)

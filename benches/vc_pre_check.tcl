@@ -63,7 +63,7 @@ foreach {k v} $argv {
 }
 if {$opt(-mode) ni {all cold}} { puts stderr "error: -mode is all or cold, not $opt(-mode)"; exit 2 }
 # C1's node (the filter's second node) as the decks name it
-set c1n xlpf.n1
+set c1n vc1
 
 # ---- measurement procs (tested by -selftest) ----
 namespace eval vcm {}
@@ -309,8 +309,8 @@ append head "Vdd vdd 0 $vdd\nVss vss 0 0\n"
 append head "Ndr1p pinb pin vdd vdd pmos_rvt l=20n nfin=2\nNdr1n pinb pin vss vss nmos_rvt l=20n nfin=2\n"
 append head "Ndr2p pre pinb vdd vdd pmos_rvt l=20n nfin=2\nNdr2n pre pinb vss vss nmos_rvt l=20n nfin=2\n"
 append head "Cdr1 pinb 0 {1f*cscale}\nCdr2 pre 0 {1f*cscale}\n"
-append head "Xdut pre vcx vdd vss vc_pre\nVam vcx vc 0\n"
-set lpfx "Xlpf vc vss lpf\n"
+append head "Xdut pre vcx vc1x vdd vss vc_pre\nVam vcx vc 0\nVam1 vc1x $c1n 0\n"
+set lpfx "Xlpf vc $c1n vss lpf\n"
 set pump $lpfx
 append pump "Vup up 0 0\nVupb upb 0 $vdd\nVdn dn 0 0\nVdnb dnb 0 $vdd\n"
 append pump "Vi0 icp0 0 $vdd\nVi1 icp1 0 $vdd\nVi2 icp2 0 $vdd\nVi3 icp3 0 0\n"
@@ -339,11 +339,11 @@ set vref [echoed $t vref]
 fig vref_v $vref
 fig idd_on_ua [expr {-[echoed $t idd]*1e6}]
 fig p_on_uw [expr {-[echoed $t idd]*$vdd*1e6}]
-set t [run hold "$head\nVpin pin 0 $vdd\n$pump\nItest 0 vc 0\n.option method=trap\n.control\nop\necho vhold = \$&v(vc)\necho iam = \$&i(vam)\nalter Itest dc=1u\nop\necho vpush = \$&v(vc)\n.endc\n.end\n"]
+set t [run hold "$head\nVpin pin 0 $vdd\n$pump\nItest 0 vc 0\n.option method=trap\n.control\nop\necho vhold = \$&v(vc)\necho iam = \$&i(vam)\necho iam1 = \$&i(vam1)\nalter Itest dc=1u\nop\necho vpush = \$&v(vc)\n.endc\n.end\n"]
 set vhold [echoed $t vhold]
 fig vhold_v $vhold
 fig hold_shift_mv [expr {($vhold-$vref)*1e3}]
-fig hold_pump_idle_na [expr {-[echoed $t iam]*1e9}]
+fig hold_pump_idle_na [expr {-([echoed $t iam]+[echoed $t iam1])*1e9}]
 fig hold_ohm [expr {([echoed $t vpush]-$vhold)/1e-6}]
 
 # cold: the first power-up. vc and C1's node from 0 V (.ic), pre rises 2 ns in as the logic raises
@@ -354,6 +354,8 @@ fig hold_ohm [expr {([echoed $t vpush]-$vhold)/1e-6}]
 # windows (vcm::count_windows from rtl/guphi_pkg.sv at 500 MHz, after pre's edge), and C1's node
 # at the fourth window's end (where the search ends and the loop is let go).
 set tc $opt(-tcold)
+set cw [vcm::count_windows [file join $root rtl guphi_pkg.sv] 500e6 4]
+if {$tc < 2e-9 + [lindex $cw end 1] + 20e-9} { puts stderr "error: -tcold $tc ends before the fourth count window (to [lindex $cw end 1] s after pre's edge)"; exit 2 }
 set body "$head\nVpin pin 0 PWL(0 0 2n 0 2.02n $vdd)\n$pump\n.ic v(vc)=0 v($c1n)=0\n"
 append body ".option method=trap rshunt=1e12 chgtol=1e-16\n.tran 10p $tc 0 20p\n.control\nrun\nlet tlast = time\[length(time)-1\]\necho \"tran_end = \$&tlast\"\n"
 append body "set wr_singlescale\nset wr_vecnames\nwrdata cold.txt v(vc) v($c1n) v(pre)\n.endc\n.end\n"
@@ -367,7 +369,6 @@ foreach tol {0.005 0.002 0.001 0.0005} k {5 2 1 0p5} {
         fig cold_${node}_${k}mv_ns [expr {$tset*1e9}]
     }
 }
-set cw [vcm::count_windows [file join $root rtl guphi_pkg.sv] 500e6 4]
 set i 0
 foreach win $cw {
     incr i
@@ -384,13 +385,13 @@ if {$opt(-mode) eq "cold"} {
 # leak: pre low, vc forced
 # C1's pin of the cell is tied to vc through a 0 V source (Vvc1), so that i(vvc) is all the cell
 # sources into the filter and i(vvc1) the part of it into C1's pin
-set body "$head\nVpin pin 0 0\nVvc vc 0 0.32\n.option method=trap\n.control\n"
+set body "$head\nVpin pin 0 0\nVvc vc 0 0.32\nVvc1 $c1n vc 0\n.option method=trap\n.control\n"
 # one DC sweep of vc (each point starts from the last; separate operating points needed gmin
 # stepping at ss, which warned of a singular matrix on the way), read at 0.20, 0.32 and 0.45 V
 append body "dc Vvc 0.20 0.45 0.01\n"
 foreach v {0.20 0.32 0.45} k {0p20 0p32 0p45} i {0 12 25} {
-    append body "let l_$k = i(vvc)\[$i\]\nlet d_$k = i(vdd)\[$i\]\nlet v_$k = v(vc)\[$i\]\n"
-    append body "echo leak_$k = \$&l_$k\necho iddoff_$k = \$&d_$k\necho vat_$k = \$&v_$k\n"
+    append body "let l_$k = i(vvc)\[$i\]\nlet l1_$k = i(vvc1)\[$i\]\nlet d_$k = i(vdd)\[$i\]\nlet v_$k = v(vc)\[$i\]\n"
+    append body "echo leak_$k = \$&l_$k\necho leak1_$k = \$&l1_$k\necho iddoff_$k = \$&d_$k\necho vat_$k = \$&v_$k\n"
 }
 append body ".endc\n.end\n"
 set t [run leak $body]
@@ -402,6 +403,7 @@ foreach v {0.20 0.32 0.45} {
     if {abs([echoed $t vat_$k] - $v) > 1e-6} { puts stderr "error: leak: the sweep point is not at $v V"; exit 1 }
     set l [echoed $t leak_$k]; lappend leaks $l
     fig leak_na_vc$k [expr {$l*1e9}]
+    fig leak_c1pin_na_vc$k [expr {[echoed $t leak1_$k]*1e9}]
 }
 set lw [vcm::worst $leaks]
 fig leak_worst_na [expr {$lw*1e9}]
@@ -433,7 +435,7 @@ foreach {tag v0} {lo 0.20 hi 0.45} {
 set toff 110e-9
 set body "$head\nVpin pin 0 PWL(0 $vdd 5n $vdd 5.02n 0)\n$pump\n"
 append body ".option method=trap rshunt=1e12 chgtol=1e-16\n.tran 2p $toff 0 20p\n.control\nrun\nlet tlast = time\[length(time)-1\]\necho \"tran_end = \$&tlast\"\n"
-append body "set wr_singlescale\nset wr_vecnames\nwrdata off_a.txt v(vc) i(vam) v(pre)\n.endc\n.end\n"
+append body "set wr_singlescale\nset wr_vecnames\nwrdata off_a.txt v(vc) i(vam) i(vam1) v(pre)\n.endc\n.end\n"
 run off_a $body $toff
 set body "$head\nVpin pin 0 0\n$pump\n.ic v(vc)=$vhold v($c1n)=$vhold\n"
 append body ".option method=trap rshunt=1e12 chgtol=1e-16\n.tran 2p $toff 0 20p\n.control\nrun\nlet tlast = time\[length(time)-1\]\necho \"tran_end = \$&tlast\"\n"
@@ -450,18 +452,18 @@ if {abs($va0 - $vhold) > 1e-3} { puts stderr "error: off_a did not start at the 
 set dv [expr {$va - $vb}]
 fig off_step_mv [expr {$dv*1e3}]
 fig off_charge_fc [expr {$dv*($c1+$c2)*1e15}]
-fig off_charge_probe_fc [expr {[vcm::integral [dict get $wa time] [dict get $wa i(vam)] [expr {$tedge-50e-12}] [expr {$tedge+300e-12}]]*1e15}]
+fig off_charge_probe_fc [expr {[vcm::integral [dict get $wa time] [lmap x [dict get $wa i(vam)] y [dict get $wa i(vam1)] { expr {$x + $y} }] [expr {$tedge-50e-12}] [expr {$tedge+300e-12}]]*1e15}]
 fig off_peak_mv [expr {[vcm::peak_dev [dict get $wa time] [dict get $wa v(vc)] $vb $tedge [expr {$tedge+5e-9}]]*1e3}]
 
 # turn-on from the hold value
 set ton 20e-9
 set body "$head\nVpin pin 0 PWL(0 0 5n 0 5.02n $vdd)\n$pump\n.ic v(vc)=$vhold v($c1n)=$vhold\n"
 append body ".option method=trap rshunt=1e12 chgtol=1e-16\n.tran 2p $ton 0 20p\n.control\nrun\nlet tlast = time\[length(time)-1\]\necho \"tran_end = \$&tlast\"\n"
-append body "set wr_singlescale\nset wr_vecnames\nwrdata on.txt v(vc) i(vam) v(pre)\n.endc\n.end\n"
+append body "set wr_singlescale\nset wr_vecnames\nwrdata on.txt v(vc) i(vam) i(vam1) v(pre)\n.endc\n.end\n"
 run on $body $ton
 set w [vcm::read_wave [file join $dir on.txt]]
 set tedge [vcm::cross [dict get $w time] [dict get $w v(pre)] [expr {$vdd/2}] rise 0]
-set q [vcm::integral [dict get $w time] [dict get $w i(vam)] [expr {$tedge-50e-12}] [expr {$tedge+300e-12}]]
+set q [vcm::integral [dict get $w time] [lmap x [dict get $w i(vam)] y [dict get $w i(vam1)] { expr {$x + $y} }] [expr {$tedge-50e-12}] [expr {$tedge+300e-12}]]
 fig on_charge_fc [expr {$q*1e15}]
 fig on_step_mv [expr {$q/($c1+$c2)*1e3}]
 fig on_peak_mv [expr {[vcm::peak_dev [dict get $w time] [dict get $w v(vc)] $vhold $tedge [expr {$tedge+5e-9}]]*1e3}]

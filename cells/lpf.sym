@@ -8,14 +8,17 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 50 60 50 {}
-L 4 -60 -10 -60 50 {}
-L 4 60 -10 60 50 {}
-T {@symname} -30 55 0 0 0.3 0.3 {}
+L 4 -60 70 60 70 {}
+L 4 -60 -10 -60 70 {}
+L 4 60 -10 60 70 {}
+T {@symname} -30 75 0 0 0.3 0.3 {}
 T {@name} -30 -30 0 0 0.3 0.3 {}
 B 5 77.5 7.5 82.5 12.5 {name=vc dir=inout}
 L 4 60 10 80 10 {}
 T {vc} 55 4 0 1 0.2 0.2 {}
-B 5 77.5 27.5 82.5 32.5 {name=vss dir=inout}
+B 5 77.5 27.5 82.5 32.5 {name=vc1 dir=inout}
 L 4 60 30 80 30 {}
-T {vss} 55 24 0 1 0.2 0.2 {}
+T {vc1} 55 24 0 1 0.2 0.2 {}
+B 5 77.5 47.5 82.5 52.5 {name=vss dir=inout}
+L 4 60 50 80 50 {}
+T {vss} 55 44 0 1 0.2 0.2 {}

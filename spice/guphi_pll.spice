@@ -16,9 +16,12 @@
 *   fb           the divided clock (ring / 8), also out to the logic's band search
 *   vc           the control voltage (the filter's node), out for monitoring and for the benches
 *
-* vc_pre on vc: with pre high it holds vc at its mid-window reference through a transmission gate
-* (cells/vc_pre.sch), charging C1 through R1; with pre low its switch and reference are off, and
-* what it leaks into vc is in its header.
+* vc_pre on vc and vc1: with pre high it holds vc at its mid-window reference through one
+* transmission gate and C1's node vc1 (the lpf's port between R1 and C1) through a second from the
+* same reference (cells/vc_pre.sch), so that from a cold chip (vc = vc1 = 0) both are at the preset
+* before the first band is counted; with pre low its switches and reference are off, and what it
+* leaks into vc and vc1 is in its header. vc1 is internal: benches name it xtop.xpll.vc1 (in
+* guphi_top) or vc1 (a deck of the cells).
 * Loop: pfd (tri-state, delayed reset) -> cp (3.75 uA x (1 + code) at 15 uA of ibias; 30 uA at code
 * 7) -> lpf (R1 6 k in series with C1 30 p, C2 1.8 p: about 10 MHz closed-loop bandwidth at an
 * oscillator gain of 2 GHz/V, from benches/behavioural.tcl) -> ring. Each ring node n(k) drives one
@@ -28,8 +31,8 @@
 + ipi0 ipi1 vdd vss
 xpfd ref fb pre up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias vc vdd vss cp
-xlpf vc vss lpf
-xpre pre vc vdd vss vc_pre
+xlpf vc vc1 vss lpf
+xpre pre vc vc1 vdd vss vc_pre
 xbias en ibias ipi0 ipi1 vdd vss bias
 xring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
 xbuf0 n0 ph0 vdd vss phase_buf

@@ -38,10 +38,10 @@ proc ::wave {} {
     set p(n1)  {0 0.3 1200 0.3 1300 0.3005 3200 0.3005 3300 0.2995}
     set p(i)   {0 0 1100 0 1100 10e-6 1200 10e-6 1200 0 3100 0 3100 -20e-6 3150 -20e-6 3150 0}
     set cols [dict create]
-    foreach k {time v(vc) v(xlpf.n1) i(vam) v(ref) v(fb) v(up) v(dn)} { dict set cols $k {} }
+    foreach k {time v(vc) v(vc1) i(vam) v(ref) v(fb) v(up) v(dn)} { dict set cols $k {} }
     for {set t 0} {$t <= 4000} {incr t} {
         dict lappend cols time [expr {$t * 1e-12}]
-        foreach k {v(vc) v(xlpf.n1) v(ref) v(fb) v(up) v(dn)} s {vc n1 ref fb up dn} { dict lappend cols $k [pwl_at $p($s) $t] }
+        foreach k {v(vc) v(vc1) v(ref) v(fb) v(up) v(dn)} s {vc n1 ref fb up dn} { dict lappend cols $k [pwl_at $p($s) $t] }
         # the ammeter's steps: a time on a step takes the value after it (as a simulator's point would)
         set iv 0.0
         if {$t >= 1100 && $t < 1200} { set iv 10e-6 }
