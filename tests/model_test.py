@@ -711,6 +711,56 @@ endpackage
         self.assertGreater(c2, 0)
 
 
+class ColdStart(unittest.TestCase):
+    """lock_us from a cold chip: the wait must cover vc_pre's measured settling from 0 V."""
+
+    def test_first_count(self):
+        c = lock_time.read_constants(os.path.join(ROOT, "rtl", "guphi_pkg.sv"))
+        # (192 + 16) cycles: 416 ns at 500 MHz, 369.8 ns at 562.5 MHz
+        self.assertAlmostEqual(lock_time.first_count_s(c, 500e6), 416e-9, delta=1e-15)
+        self.assertAlmostEqual(lock_time.first_count_s(c, 562.5e6), 208 / 562.5e6, delta=1e-15)
+        with self.assertRaises(ValueError):
+            lock_time.first_count_s(c, 0.0)
+
+    def test_margin_of_the_design(self):
+        # the slowest settling, C1's node at ss (251.1 ns), before the first count at 562.5 MHz
+        c = lock_time.read_constants(os.path.join(ROOT, "rtl", "guphi_pkg.sv"))
+        m = lock_time.cold_start_margin(c)
+        self.assertAlmostEqual(m, 208 / 562.5e6 - 251.1e-9, delta=1e-12)
+        self.assertGreater(lock_time.lock_us(c, 0, 500e6), 0)
+
+    def test_short_wait_fails(self):
+        c = dict(lock_time.read_constants(os.path.join(ROOT, "rtl", "guphi_pkg.sv")), STARTUP_CYCLES=100)
+        # (100 + 16) / 562.5 MHz = 206 ns, before C1's node settles at ss
+        with self.assertRaises(ValueError):
+            lock_time.cold_start_margin(c)
+        with self.assertRaises(ValueError):
+            lock_time.lock_us(c, 100, 500e6)
+        # the same wait at 500 MHz (232 ns) against figures of known answer
+        cold = {"x": dict(vc_ns=200.0, c1_ns=230.0)}
+        self.assertAlmostEqual(lock_time.cold_start_margin(c, cold, 500e6), 2e-9, delta=1e-15)
+        cold["x"]["c1_ns"] = 240.0
+        with self.assertRaises(ValueError):
+            lock_time.cold_start_margin(c, cold, 500e6)
+
+    def test_missing_figures_fail(self):
+        c = lock_time.read_constants(os.path.join(ROOT, "rtl", "guphi_pkg.sv"))
+        for bad in ({}, {"ss": dict(vc_ns=100.0)}, {"ss": dict(vc_ns=100.0, c1_ns=None)},
+                    {"ss": dict(vc_ns=float("nan"), c1_ns=100.0)}, {"ss": dict(vc_ns="100", c1_ns=100.0)}):
+            with self.assertRaises(ValueError):
+                lock_time.cold_start_margin(c, bad)
+
+    def test_residual_under_a_count(self):
+        # the measured trial errors move a count by under 1.5e-4 at 3.80 GHz/V (one count: 62.5 MHz)
+        worst = max(abs(e) for d in lock_time.COLD_START.values()
+                    for e in d["trial_vc_mv"] + d["trial_c1_mv"])
+        self.assertAlmostEqual(worst, 0.0022)
+        self.assertLess(worst * 1e-3 * 3.80e9 / 62.5e6, 1.5e-4)
+        for d in lock_time.COLD_START.values():
+            self.assertEqual((len(d["trial_vc_mv"]), len(d["trial_c1_mv"])), (4, 4))
+            self.assertLess(max(d["vc_ns"], d["c1_ns"]), 416.0)
+
+
 class Filter(unittest.TestCase):
     def test_read_filter(self):
         with tempfile.TemporaryDirectory() as d:
