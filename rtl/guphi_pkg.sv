@@ -6,17 +6,27 @@
 // Why each count is what it is (at 500 MHz, 2 ns a reference cycle):
 //   STARTUP_CYCLES      192 (384 ns): en high and vc_pre high from the first cycle; covers the bias's
 //                       and the ring's start and the settling of the control voltage onto its
-//                       mid-window preset before the first band is counted: vc_pre brings vc within
-//                       5 mV of its reference in at most 308 ns (ss, from the window's 0.45 V edge;
-//                       cells/vc_pre.sch), so 384 ns leaves about 25 %.
+//                       mid-window preset before the first band is counted (416 ns in at 500 MHz,
+//                       369.8 ns at 562.5 MHz): from a cold chip (vc and C1's node at 0 V) vc_pre,
+//                       which holds vc and C1's node each through a switch of its own, brings both
+//                       within 0.5 mV of its reference in at most 251 ns (C1's node at ss; 164 ns at
+//                       tt, 101 at ff; vc 234 / 153 / 95 ns), and from the window's 0.45 V edge vc
+//                       within 5 mV in at most 108 ns (ss; cells/vc_pre.sch, `tclsh
+//                       benches/vc_pre_check.tcl -corner C`, 2026-12-23), so the first count starts
+//                       165 ns (119 at 562.5 MHz) after the slowest; the four trials count within
+//                       0.0022 mV of the preset. Before C1's own switch (C1 charged through R1) a
+//                       cold chip's vc came within 5 mV only 526 ns after pre rose at ss and its
+//                       trials counted at -6.0 / -3.3 / -1.8 / -1.0 mV (the same bench, the same
+//                       day). model/lock_time.py checks this margin against its figures.
 //   FB_HOLD_CYCLES      160 (320 ns): the fb domain (the reference's watchdog and the source
 //                       count of the fb edges) resets synchronously from fb's own edges, and fb runs
 //                       only while the ring does: the ring's bias is off while en is low, so the
 //                       domain is held in reset (guphi_ctrl: u_rst_fb) in reset and through the first
 //                       160 cycles of each power-up wait, when the ring runs on band 8 at the preset,
 //                       and released 32 cycles (64 ns, over 40 fb edges) before the first trial. The
-//                       ring must run within those 160 cycles: from the window's edge vc reaches its
-//                       preset in at most 308 ns (above); a start from vc at 0 V is not simulated.
+//                       ring must run within those 160 cycles: from a cold chip vc is within 5 mV of
+//                       its preset 148 ns after vc_pre rises at ss (above); the ring's start from vc
+//                       at 0 V is not simulated by the project's benches.
 //   WATCH_MASK_CYCLES   8: the watchdog's flag is taken (lock detect, the band search, the lol
 //                       output) only from FB_HOLD_CYCLES + 8 cycles into the wait: the flag of the
 //                       released watchdog crosses into clk_ref through two flops after fb's two

@@ -245,18 +245,26 @@ worst peaking over the spread above 2 dB (a continuous-time check of the loop eq
 ## Control-voltage preset vc_pre (design check, schematic)
 
 A gated diode stack (pmos_rvt 24 fins over nmos_rvt 64) sets a reference near 0.46 vdd, a keeper
-pair holds it when gated off, and a transmission gate of lvt devices (48 fins each) connects it to
-vc when pre is high (cells/vc_pre.sch; `tclsh benches/vc_pre_check.tcl -corner C`, 2026-12-19,
-the idle pump, the real filter):
+pair holds it when gated off, and when pre is high a transmission gate of lvt devices (48 fins
+each) connects it to vc and a second (24 fins each) to the filter's C1 node (vc1), so that C1 is
+preset directly, not through R1 (cells/vc_pre.sch; `tclsh benches/vc_pre_check.tcl -corner C`,
+2026-12-23, the idle pump, the real filter):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| reference, pre high (V) | 0.325 | 0.310 | 0.338 |
+| reference, pre high (V) | 0.325 | 0.310 | 0.337 |
 | supply, pre high / low (uW) | 38.1 / 1.9 | 31.4 / 1.8 | 62.3 / 3.3 |
-| worst leakage into vc, pre low (nA) | -0.060 | -0.169 | -0.083 |
-| its static phase error at Icp 15 uA (ps) | -0.008 | -0.022 | -0.011 |
-| vc step at turn-off / turn-on (mV) | 0.003 / -0.012 | 0.010 / -0.015 | -0.0001 / -0.012 |
-| settling to 5 mV from 0.20 / 0.45 V (ns) | 180 / 177 | 247 / 308 | 119 / 89 |
+| worst leakage into vc and vc1, pre low (nA) | -0.089 | -0.253 | -0.125 |
+| its static phase error at Icp 15 uA (ps) | -0.012 | -0.034 | -0.017 |
+| vc step at turn-off / turn-on (mV) | 0.004 / -0.021 | 0.014 / -0.025 | 0.00003 / -0.024 |
+| settling to 5 mV from 0.20 / 0.45 V (ns) | 71 / 66 | 104 / 108 | 45 / 39 |
+| from a cold chip (vc = vc1 = 0 V): vc / C1 within 0.5 mV (ns) | 153 / 164 | 234 / 251 | 95 / 101 |
+
+The band search's first count starts 416 ns after pre rises at 500 MHz (369.8 ns at 562.5 MHz);
+over the four count windows vc and C1 are within 0.0022 mV of the preset at every corner. Before
+C1's switch (2026-12-23, the same bench's cold mode) a cold chip's vc came within 5 mV 526 ns after
+pre rose at ss (372 at tt, 246 at ff) and the trials counted at a mean -5.99 / -3.27 / -1.78 / -0.97
+mV at ss (docs/failures/2026-12-23-vc-pre-cold-start.md).
 
 Until 2026-12-20 the pump still ran while pre was high, and its current through the switch's 430 to
 910 ohm moved the held vc by up to about 27 mV at 30 uA (ss), 2 % of frequency, against the search's

@@ -108,8 +108,9 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    otherwise), so the monitor's counter domain takes no reset from rst_n: the sweep resets it at
    each start, with mon_clk running (Monitor sweep, below).
 2. **Power-up wait** (state 1), STARTUP_CYCLES = 192 cycles (384 ns at 500 MHz): en goes high and
-   vc_pre goes high at once, so bias, ring and the control voltage's preset settle (vc_pre brings vc
-   within 5 mV of its reference in at most 308 ns: cells/vc_pre.sch). The band is 8 throughout (icp
+   vc_pre goes high at once, so bias, ring and the control voltage's preset settle (from a cold
+   chip, vc and C1's node at 0 V, vc_pre brings both within 0.5 mV of its reference in at most
+   251 ns: cells/vc_pre.sch). The band is 8 throughout (icp
    its table code): the band search's first trial, so the first count is of a ring already settled
    on its band and preset, and a ring at 2.5 to 4.9 GHz over the corners (pll_tuning.svh's
    mid-window frequencies), inside the range where the divider was checked (up to 8.6 GHz,
