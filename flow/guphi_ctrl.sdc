@@ -56,14 +56,15 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $inputs [get_ports {
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {clk_ref fb mon_clk}]
 
 # Loads. vc_pre drives the vc_pre cell's pre net: the gates of Ninp and Ninn (2 + 2 fins), Nft
-# (32) and Nsn (48), 84 fins (the cell's schematic; preb's 80 fins are driven by the cell's own
-# inverter, not by this port; the schematic's own note counts 82). A fin's gate: 0.10 fF, from the
-# kit: INVx1_ASAP7_75t_R's pin A, 0.62 fF in the TT NLDM Liberty, over its 3 + 3 fins (nmos_rvt and
-# pmos_rvt nfin=3, the kit's cell netlist asap7sc7p5t_28_R.sp), so with the cell's own gate wiring.
-# The bare device model gives less: 0.046 fF a fin (BSIM-CMG, 7nm_TT, the gate charge of one
-# nmos_lvt fin from 0 to 0.7 V with source and drain at 0, ngspice by hand, 2026-12-20).
-# 84 x 0.10 = 8.4 fF, and 1 fF of wire: 9.4 fF.
-set_load 9.4 [get_ports vc_pre]
+# (32), Nsn (48) and, since 2026-12-23, Ncn (24: the second transmission gate, onto C1's node vc1),
+# 108 fins (the cell's schematic; preb's fins are driven by the cell's own inverter, not by this
+# port). A fin's gate: 0.10 fF, from the kit: INVx1_ASAP7_75t_R's pin A, 0.62 fF in the TT NLDM
+# Liberty, over its 3 + 3 fins (nmos_rvt and pmos_rvt nfin=3, the kit's cell netlist
+# asap7sc7p5t_28_R.sp), so with the cell's own gate wiring. The bare device model gives less: 0.046
+# fF a fin (BSIM-CMG, 7nm_TT, the gate charge of one nmos_lvt fin from 0 to 0.7 V with source and
+# drain at 0, ngspice by hand, 2026-12-20). 108 x 0.10 = 10.8 fF, and 1 fF of wire: 11.8 fF (9.4 fF
+# for the 84 fins before C1's switch).
+set_load 11.8 [get_ports vc_pre]
 # Every other output goes to one gate or a lane's retiming flop nearby (about 0.6 fF a D pin, the
 # kit's Liberty) through a short wire: 2 fF.
 set outputs [get_ports {en band* icp* l0_sel* l0_therm* l1_sel* l1_therm* mon_sa* mon_sb* mon_en
