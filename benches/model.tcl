@@ -46,6 +46,14 @@
 #    and with dn on (up off): i_up, i_dn. The same deck's .noise (not with KLU) of the current into
 #    the held output, up and dn both on, at the lock case's code (below): the pump's noise while both
 #    currents flow.
+#    3b. The pump at each case's own lock vc (pump_vc.cir): the same circuit; for each code that a
+#    case of the model (below) takes, up on (dn off) and dn on (up off), a DC sweep of the held
+#    output in 0.1 mV steps from the least lock vc of that code's cases to the greatest (each point
+#    from the one before; the first by gmin or source stepping, bench::ngspice_op_steps), read at
+#    every case's vc (model/bench.py, pump-points: each lock vc to 0.1 mV): i_up, i_dn there,
+#    pump_vc.csv. About 330 vcs and 4 to 6 sweeps a corner, 5 CPU-s (tt, 2026-12-23); an `op` a
+#    point starts cold (0.17 CPU-s each). Where both ways were run (tt, code 3, 0.2567-0.2606 V) the
+#    sweep read each op's current within 3e-6 of it (four vcs compared).
 # 4. The PFD's overlap (pfd.cir): pfd, cp, bias and lpf (vc and C1's node from VC_MID), the pfd's ref
 #    and fb each driven from a 20 ps pulse source through {50*rscale} and two inverters of
 #    transistors (nfin 2/3, 4/6), the two edges together, 2 reference cycles (4 ns): the time up and
@@ -94,31 +102,39 @@
 #     fref = target / 8), each locked where its band's tuning runs at the target (vc), its Kvco the
 #     band's local slope there, its pump code the band table's for that band and count
 #     (rtl/band_table.svh through model/search.py's read_table: columns by count where the table
-#     has them, one code a band where it has one column), Icp the mean of i_up and i_dn of that code.
+#     has them, one code a band where it has one column), and the pump's i_up and i_dn of that
+#     code at the case's own vc (3b. above). In lock the loop's small-signal gain is the current of
+#     the wider pump pulse, the one whose edge the phase error moves: Icp = i_up where fb lags (up
+#     the wider), i_dn where ref lags; the sign of the static phase error is not in the model, so
+#     "the model takes both": every case is evaluated with Icp = i_up and again with Icp = i_dn, and
+#     each figure's extreme is over both (model/bench.py, loop_cases). Until 2026-12-23 Icp was the
+#     mean of i_up and i_dn at VC_MID for every case: at low vc i_dn is 3.5 to 6 % under i_up (ss,
+#     code 6, 0.2251 V: 21.47 and 20.43 uA), which the mean at 0.325 V hid.
 #   bw_min_mhz, bw_max_mhz, peaking_db: the extremes over every case and five filters of the
 #     closed-loop -3 dB bandwidth and peaking of H = G / (1 + G), G = Icp Kvco Z / (N s) (Kvco in
 #     Hz/V); the filters: the corner's own (R1 = 6k rscale, C1 = 30p cscale, C2 = 1.8p cscale) and
 #     the four extremes of the spread, R1 = 6k x {0.8, 1.2}, C1 and C2 = their nominal x {0.9, 1.1},
 #     which replace the corner's rscale and cscale in the filter only (the oscillator's and pump's
 #     figures stay the corner's simulated ones). A note names each extreme's case (corner, target,
-#     band, count, code, vc, slope, filter). Icp is the pump's at vc = VC_MID (3. above), not at the
-#     case's vc.
+#     band, count, code, which current and its value, vc, slope, filter).
 #   jitter_ps: integrated from 10 kHz to 200 MHz at 4 GHz, the lock case: the outcome of the search
 #     at 4 GHz (fref 500 MHz) that most of the 32 choices of floor or ceil in its trials give (ties:
 #     the faster band, then the count nearer 64), its code by its count, its local slope at its vc,
-#     the corner's own filter: the ring's phase noise from its ISF and device noise (eight nodes),
+#     the corner's own filter, with i_up and with i_dn at its vc (the greater jitter of the two;
+#     the pump's noise itself is the .noise of 3. at VC_MID): the ring's phase noise from its ISF and device noise (eight nodes),
 #     high-passed; R1 band-passed; the pump low-passed; the reference assumed at -150 dBc/Hz, flat
 #     (the specification gives none); the divider's and the PFD's own noise are not in it. An
 #     estimate from simulated sensitivities and device noise: no transient here has noise.
 #   lock_us: start-up, band search and lock detect, from the logic's sequence constants (rtl/
 #     guphi_pkg.sv) plus the longest pull-in over the cases (model/lock_time.py, the corner's own
-#     filter): for each band and code, its cases at the lowest and the highest target, the loop
-#     released at v_pre with the ring at the band's frequency there, the ring's gain over the pull-in
+#     filter): for each band, code and current (i_up, i_dn), its cases at the lowest and the highest
+#     target, the loop released at v_pre with the ring at the band's frequency there, the ring's gain over the pull-in
 #     the secant from v_pre to the case's vc (the local slope where they meet).
-# It writes preset.csv, kvco.csv (band,vc,f_hz: every band's points), pump.csv, phase_noise.csv
-# (each source's S_phi, open and closed loop; tools/plot_noise.py plots it), isf.csv,
-# noise_points.csv and model_cases.csv (every case under every filter: target, band, count, fail
-# flag, code, vc, local slope, filter, Icp, bandwidth, peaking) into SIGNOFF_DIR.
+# It writes preset.csv, kvco.csv (band,vc,f_hz: every band's points), pump.csv, pump_vc.csv
+# (code,vc,i_up,i_dn), phase_noise.csv (each source's S_phi, open and closed loop;
+# tools/plot_noise.py plots it), isf.csv, noise_points.csv and model_cases.csv (every case under
+# every filter with each current: target, band, count, fail flag, code, vc, local slope, filter,
+# pump (up or dn), Icp, bandwidth, peaking) into SIGNOFF_DIR.
 #
 # The cells' identical parallel legs are merged in every deck (lib/merge.tcl, merge::use; its header
 # has the rule): the decks include the run folder's cells_merged.spice, in which ring_stage,
@@ -179,6 +195,7 @@ source [file join $here .. lib measure.tcl]
 source [file join $here .. lib merge.tcl]
 
 set vc_mid  0.325
+set vc_step 1e-4     ;# the grid of the lock vcs at which the pump's currents are read (model/bench.py, vc_key)
 set grid    [expr {1.0 / 30.0}]
 set kfirst  {-2 -1 0 1 2}
 set relgain 0.8
@@ -301,6 +318,14 @@ proc main {} {
 
     # 3. pump current by code, and its noise at the lock band's code
     run_pump $dir $vdd $lcode
+    # 3b. the pump's up and down currents of every case's code at its own lock vc
+    set pts {}
+    foreach line [split [py pump-points $kcsv $pcsv [expr {8 * $fref}]] \n] {
+        if {![regexp {^pump (\d+) (\S+)$} $line -> pc pv] || ![string is double -strict $pv]} { error "model: pump-points: $line" }
+        lappend pts $pc $pv
+    }
+    run_pump_vc $dir $vdd $pts
+    puts "note: pump at each case's lock vc: [expr {[llength $pts] / 2}] codes and vcs, two DC points each (pump_vc.csv)"
     # 4. the pfd's overlap
     set ton [run_pfd $dir $vdd]
     puts [format "note: up and dn both on for %.1f ps a cycle" [expr {$ton * 1e12}]]
@@ -581,6 +606,71 @@ proc run_pump {dir vdd lcode} {
         set id [expr {-[dict get $rows $c dn]}]
         puts $fh [format "%d,%.6e,%.6e" $c $iu $id]
     }
+    close $fh
+}
+
+# The pump's up and down currents at each (code, vc) of pts (a flat list code vc code vc ..., the vcs
+# on the 0.1 mV grid of model/bench.py's vc_key): the deck of run_pump (bias and cp, en at vdd, the
+# lanes' tail references into diodes, rshunt), the output held by its source at each vc. For each
+# code, with up on (dn off) and with dn on (up off), a DC sweep of the held output in 0.1 mV steps
+# from the code's least vc to its greatest, so that every vc asked for is a point of it: each point
+# starts from the one before (an `op` a point starts cold, through gmin stepping, about 0.17 CPU-s
+# each, 2026-12-23). Writes pump_vc.csv (code,vc,i_up,i_dn) at the vcs of pts.
+proc run_pump_vc {dir vdd pts} {
+    global vc_step
+    if {![llength $pts] || [llength $pts] % 2} { error "model: run_pump_vc: no (code, vc) pairs" }
+    set by {}
+    foreach {c v} $pts { dict lappend by $c $v }
+    set fh [open [file join $dir pump_vc.cir] w]
+    puts $fh [bench::deck_head "model bench: pump current at each case's lock vc" {}]
+    puts $fh "vdd vdd 0 $vdd"
+    puts $fh "ven en 0 $vdd"
+    puts $fh "xbias en ibias ipi0 ipi1 vdd 0 bias"
+    puts $fh "Nl0 ipi0 ipi0 0 0 nmos_lvt l=20n nfin=8"
+    puts $fh "Nl1 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8"
+    foreach s {up upb dn dnb} { puts $fh "v$s $s 0 0" }
+    for {set k 0} {$k < 4} {incr k} { puts $fh "vicp$k icp$k 0 0" }
+    puts $fh "xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias out vdd 0 cp"
+    puts $fh "vout out 0 [lindex $pts 1]"
+    # 10 Gohm from every node to ground, as in pump.cir (run_pump)
+    puts $fh ".option rshunt=1e10"
+    puts $fh ".control"
+    puts $fh "set wr_singlescale"
+    set sweeps {}
+    foreach c [lsort -integer [dict keys $by]] {
+        set vs [lsort -real [dict get $by $c]]
+        set lo [lindex $vs 0]; set hi [lindex $vs end]
+        for {set k 0} {$k < 4} {incr k} { puts $fh "alter vicp$k dc = [expr {(($c >> $k) & 1) ? $vdd : 0}]" }
+        foreach st {up dn} lv [list [list $vdd 0 0 $vdd] [list 0 $vdd $vdd 0]] {
+            foreach s {up upb dn dnb} l $lv { puts $fh "alter v$s dc = $l" }
+            # one step past hi, so that rounding in the sweep's own sum never drops its last point
+            puts $fh [format "dc vout %s %.6f %.6f" $lo [expr {$hi + 0.5 * $vc_step}] $vc_step]
+            puts $fh "wrdata pump_vc_${c}_$st.txt i(vout)"
+            puts $fh "echo pumpvc $c $st done"
+            lappend sweeps $c $st $lo
+        }
+    }
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    foreach {c st lo} $sweeps { file delete -force [file join $dir pump_vc_${c}_$st.txt] }
+    bench::ngspice_op_steps $dir pump_vc.cir {^pumpvc }
+    set rows {}
+    foreach {c st lo} $sweeps {
+        lassign [measure::read_wrdata [file join $dir pump_vc_${c}_$st.txt]] sv si
+        foreach v [lsort -real -unique [dict get $by $c]] {
+            set k [expr {int(round(($v - $lo) / $vc_step))}]
+            set vk [lindex $sv $k]
+            if {$vk eq "" || abs($vk - $v) > 0.01 * $vc_step} { error "model: pump_vc_${c}_$st.txt has no point at vc $v (point $k: `$vk`)" }
+            set i [lindex $si $k]
+            if {![string is double -strict $i]} { error "model: pump current $i at code $c, vc $v is not a number" }
+            # i(vout): the current into the held output's source (run_pump): up's flows into it
+            dict set rows [list $c $v] $st [expr {$st eq "up" ? $i : -$i}]
+        }
+    }
+    set fh [open [file join $dir pump_vc.csv] w]
+    puts $fh "code,vc,i_up,i_dn"
+    dict for {k r} $rows { puts $fh [format "%d,%s,%.6e,%.6e" {*}$k [dict get $r up] [dict get $r dn]] }
     close $fh
 }
 

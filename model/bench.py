@@ -3,6 +3,9 @@
   python -m model.bench next-band KVCO_CSV PRESET_CSV       the next band to measure, or done
   python -m model.bench extend KVCO_CSV PRESET_CSV          the levels to add to each band used, or done
   python -m model.bench lock-point KVCO_CSV PRESET_CSV F_HZ the search's band at F_HZ, its count, vc, code
+  python -m model.bench pump-points KVCO_CSV PRESET_CSV F_HZ
+                                                            every search case's (code, lock vc), and the lock
+                                                            case's at F_HZ: `pump CODE VC` lines
   python -m model.bench isf-points DIR VDD N T0 [TAG]       the cycle's bias points from the ISF run (TAG 0: its unkicked start)
   python -m model.bench figures DIR --corner C ...          the model's figures (printed as name = number)
 
@@ -13,7 +16,9 @@ corner (the bench's DC operating point). kvco.csv: band,vc,f_hz, each band at v_
 with one of the outcomes (band, count) that the trials' whole counts (floor or ceil) allow; the
 loop then locks that band where its tuning f_b(vc) = f, and the band's oscillator gain there is its
 local slope (local_slope: a least-squares quadratic through the four points about vc); the pump
-code is the band table's (rtl/band_table.svh, search.read_table) for that band and count.
+code is the band table's (rtl/band_table.svh, search.read_table) for that band and count, and its
+up and down currents those of the pump at that lock vc (pump_vc.csv): each case is taken with both
+(loop_cases says why).
 """
 import argparse
 import csv
@@ -432,58 +437,113 @@ def ring_noise(dirn, vdd):
 
 
 def read_pump(path):
-    """{code: Icp} (A, the mean of the up and down currents) from pump.csv; codes 0..15, both
-    currents positive."""
+    """{code: (i_up, i_dn)} (A) from pump.csv, the pump at VC_MID; codes 0..15, both currents
+    positive."""
     pump = {c: (iu, idn) for c, iu, idn in read_csv(path, ["code", "i_up", "i_dn"], [int, float, float])}
     if sorted(pump) != list(range(16)):
         fail("bench: pump.csv does not hold codes 0..15")
     for c, (iu, idn) in pump.items():
         if not (iu > 0 and idn > 0):
             fail(f"bench: pump code {c}: up {iu} A, down {idn} A: not both positive")
-    return {c: 0.5 * (iu + idn) for c, (iu, idn) in pump.items()}
+    return pump
 
 
-def loop_cases(cases, table, icp, filters, r1n, c1n, c2n, n_div=8):
-    """Each search case under each filter (name, rscale, cscale): its code (table.code(band,
-    count)), Icp, the local slope as Kvco, and the closed loop's bandwidth and peaking."""
+# The pump's currents at each case's own lock vc (benches/model.tcl, step 3b: DC operating points of
+# bias + cp with the output held at the vc). The lock vcs are taken to 0.1 mV (vc_key): the pump's
+# current moves by well under 0.1 % a mV there, so 0.05 mV is under 5e-5 of it.
+def vc_key(vc):
+    """A lock vc (V) as the key of the pump's DC points: rounded to 0.1 mV."""
+    return round(float(vc), 4)
+
+
+def pump_points(cases, table, extra=()):
+    """The sorted (code, vc_key) pairs at which the pump's currents are needed: each search case's
+    code (table.code(band, count)) at its lock vc, and each (band, count, vc) of extra (the lock
+    case of the jitter). A case with no lock vc is an error."""
+    pts = set()
+    for c in list(cases) + [dict(band=b, count=n, vc=v, f=0.0) for b, n, v in extra]:
+        if c["vc"] is None:
+            fail(f"bench: band {c['band']} at {c['f'] / 1e9:.4f} GHz has no lock vc within its points")
+        pts.add((table.code(c["band"], c["count"]), vc_key(c["vc"])))
+    return sorted(pts)
+
+
+def read_pump_at(path):
+    """{(code, vc_key): (i_up, i_dn)} (A) from pump_vc.csv (code,vc,i_up,i_dn): the pump's up and
+    down currents at each case's lock vc. Both must be positive, each (code, vc) listed once."""
+    out = {}
+    for c, v, iu, idn in read_csv(path, ["code", "vc", "i_up", "i_dn"], [int, float, float, float]):
+        if not 0 <= c <= 15:
+            fail(f"bench: {path}: code {c} is not 0..15")
+        if not (iu > 0 and idn > 0):
+            fail(f"bench: {path}: code {c} at {v} V: up {iu} A, down {idn} A: not both positive")
+        k = (c, vc_key(v))
+        if k in out:
+            fail(f"bench: {path}: code {c} at {v} V listed twice")
+        out[k] = (iu, idn)
+    return out
+
+
+def pump_at(pump, code, vc):
+    """(i_up, i_dn) of the code at the lock vc from read_pump_at's table; a pair not in it fails
+    (no current is guessed)."""
+    k = (code, vc_key(vc))
+    if k not in pump:
+        fail(f"bench: no pump current of code {code} at vc {k[1]:.4f} V (pump_vc.csv)")
+    return pump[k]
+
+
+def loop_cases(cases, table, pump, filters, r1n, c1n, c2n, n_div=8):
+    """Each search case under each filter (name, rscale, cscale) and with each of the pump's two
+    currents at its lock vc: its code (table.code(band, count)), Icp, the local slope as Kvco, and
+    the closed loop's bandwidth and peaking.
+
+    In lock the loop's small-signal gain is the current of the wider pulse, the one whose edge the
+    phase error moves: up's where fb lags (Icp = i_up), dn's where ref lags (Icp = i_dn). Which one
+    depends on the sign of the static phase error, which the model does not know, so each case is
+    taken with both (pump = "up", "dn": two rows) and every figure's extreme is over both."""
     out = []
     memo = {}
     for c in cases:
         if c["vc"] is None:
             fail(f"bench: band {c['band']} at {c['f'] / 1e9:.4f} GHz has no lock vc within its points")
         code = table.code(c["band"], c["count"])
+        i_up, i_dn = pump_at(pump, code, c["vc"])
         for name, rs, cs in filters:
-            key = (code, c["slope"], rs, cs)
-            if key not in memo:
-                memo[key] = loop.bandwidth_peaking(icp[code], c["slope"], r1n * rs, c1n * cs, c2n * cs, n_div)
-            bw, pk = memo[key]
-            out.append(dict(c, code=code, filter=name, rscale=rs, cscale=cs, icp=icp[code], kvco=c["slope"],
-                            bw=bw, peaking=pk))
+            for side, icp in (("up", i_up), ("dn", i_dn)):
+                key = (icp, c["slope"], rs, cs)
+                if key not in memo:
+                    memo[key] = loop.bandwidth_peaking(icp, c["slope"], r1n * rs, c1n * cs, c2n * cs, n_div)
+                bw, pk = memo[key]
+                out.append(dict(c, code=code, filter=name, rscale=rs, cscale=cs, pump=side, icp=icp,
+                                i_up=i_up, i_dn=i_dn, kvco=c["slope"], bw=bw, peaking=pk))
     return out
 
 
 def describe(c, corner):
     return (f"{corner}, target {c['f'] / 1e9:.4f} GHz, band {c['band']}, count {c['count']}"
-            f"{' (search fail flag)' if c['fail'] else ''}, code {c['code']} ({c['icp'] * 1e6:.2f} uA), vc"
+            f"{' (search fail flag)' if c['fail'] else ''}, code {c['code']} ({c['pump']} {c['icp'] * 1e6:.2f} uA;"
+            f" up {c['i_up'] * 1e6:.2f}, dn {c['i_dn'] * 1e6:.2f} uA at its vc), vc"
             f" {c['vc']:.4f} V, local slope {c['kvco'] / 1e9:.3f} GHz/V, filter {c['filter']}"
             f" (R1 x {c['rscale']}, C x {c['cscale']})")
 
 
 def write_cases(path, cases):
     with open(path, "w") as fh:
-        fh.write("f_ghz,band,count,fail,code,vc,kvco_ghz_per_v,filter,rscale,cscale,icp_ua,bw_mhz,peaking_db\n")
+        fh.write("f_ghz,band,count,fail,code,vc,kvco_ghz_per_v,filter,rscale,cscale,pump,icp_ua,bw_mhz,peaking_db\n")
         for c in cases:
             fh.write(f"{c['f'] / 1e9:.6f},{c['band']},{c['count']},{int(c['fail'])},{c['code']},{c['vc']:.5f},"
-                     f"{c['kvco'] / 1e9:.4f},{c['filter']},{c['rscale']},{c['cscale']},{c['icp'] * 1e6:.4f},"
+                     f"{c['kvco'] / 1e9:.4f},{c['filter']},{c['rscale']},{c['cscale']},{c['pump']},{c['icp'] * 1e6:.4f},"
                      f"{c['bw'] / 1e6:.4f},{c['peaking']:.4f}\n")
 
 
 def lock_groups(cases):
-    """Of the search cases, for each (band, code) the cases at its lowest and its highest target:
-    those furthest from the band's preset frequency, whose pull-in is the longest."""
+    """Of the search cases, for each (band, code) and pump current (up, dn: loop_cases) the cases at
+    its lowest and its highest target: those furthest from the band's preset frequency, whose
+    pull-in is the longest."""
     groups = {}
     for c in cases:
-        groups.setdefault((c["band"], c["code"]), []).append(c)
+        groups.setdefault((c["band"], c["code"], c.get("pump", "")), []).append(c)
     out = []
     for key in sorted(groups):
         g = groups[key]
@@ -511,12 +571,12 @@ def cmd_figures(a):
     v_pre = read_preset(os.path.join(dirn, "preset.csv"))
     m, tol = search.read_constants(a.pkg)
     table = search.read_table(a.band_table)
-    icp = read_pump(os.path.join(dirn, "pump.csv"))
+    pump = read_pump_at(os.path.join(dirn, "pump_vc.csv"))
     r1n, c1n, c2n = read_filter(a.netlist)
     filters = [("corner", a.rscale, a.cscale)] + [(f"r{rs}_c{cs}", rs, cs) for rs, cs in SPREAD]
     fp = presets(kv, v_pre)
     sc = search_cases(kv, v_pre, m, tol)
-    cases = loop_cases(sc, table, icp, filters, r1n, c1n, c2n)
+    cases = loop_cases(sc, table, pump, filters, r1n, c1n, c2n)
     write_cases(os.path.join(dirn, "model_cases.csv"), cases)
     lo, hi = loop.worst(cases, "bw")
     _, pkw = loop.worst(cases, "peaking")
@@ -539,6 +599,9 @@ def cmd_figures(a):
         w = max(out_win, key=lambda c: abs(c["vc"] - tuning.VC_MID))
         print(f"note: {len(out_win)} outcomes lock outside the pump's window {tuning.VC_LO}-{tuning.VC_HI} V"
               f" (furthest: band {w['band']} at {w['f'] / 1e9:.4f} GHz, vc {w['vc']:.4f} V)")
+    ratio = [c["i_dn"] / c["i_up"] for c in cases]
+    print(f"note: the pump at each case's lock vc ({len(pump)} DC points, pump_vc.csv): down / up"
+          f" {min(ratio):.4f}-{max(ratio):.4f}; each case taken with both currents")
     print(f"note: least bandwidth {lo['bw'] / 1e6:.4f} MHz: {describe(lo, a.corner)}")
     print(f"note: greatest bandwidth {hi['bw'] / 1e6:.4f} MHz: {describe(hi, a.corner)}")
     print(f"note: most peaking {pkw['peaking']:.4f} dB: {describe(pkw, a.corner)}")
@@ -550,8 +613,9 @@ def cmd_figures(a):
         fail(f"bench: the lock case at {f0 / 1e9} GHz is band {lb} count {ln}, not {a.lock_band} {a.lock_count}")
     lk = local_slope(kv[lb], lvc)
     code = table.code(lb, ln)
+    i_up, i_dn = pump_at(pump, code, lvc)
     print(f"note: at {f0 / 1e9:.3f} GHz the search picks band {lb} (count {ln}, code {code}); vc {lvc:.4f} V,"
-          f" local slope {lk / 1e9:.3f} GHz/V")
+          f" local slope {lk / 1e9:.3f} GHz/V; the pump there up {i_up * 1e6:.3f}, dn {i_dn * 1e6:.3f} uA")
     rn = ring_noise(dirn, a.vdd)
     fgrid = np.unique(np.concatenate([np.logspace(4, 9, 1001), [2e8]]))
     ring = noise.ring_phase_noise(fgrid, rn["x"], rn["gamma"], rn["noise_x"], rn["white"], rn["flicker"],
@@ -563,9 +627,14 @@ def cmd_figures(a):
     s_ref = 2.0 * 10 ** (REF_DBC / 10.0)
     r1, c1, c2 = r1n * a.rscale, c1n * a.cscale, c2n * a.cscale
     temp_k = a.temp + 273.15
-    terms = noise.loop_terms(fgrid, icp[code], lk, r1, c1, c2, 8, ring["s_phi"], s_ref, s_pump, temp_k)
+    # the loop's gain with either pump current (loop_cases): the one of the greater jitter
+    by_side = {side: noise.loop_terms(fgrid, i, lk, r1, c1, c2, 8, ring["s_phi"], s_ref, s_pump, temp_k)
+               for side, i in (("up", i_up), ("dn", i_dn))}
+    jit_side = {side: noise.rms_jitter(fgrid, t["total"], f0) for side, t in by_side.items()}
+    side = max(jit_side, key=lambda k: (jit_side[k], k))
+    terms = by_side[side]
     ol = noise.open_loop_terms(fgrid, lk, r1, c1, c2, ring["s_phi"], temp_k)
-    jit = noise.rms_jitter(fgrid, terms["total"], f0)
+    jit = jit_side[side]
     parts = {k: noise.rms_jitter(fgrid, terms[k], f0) for k in ("ring", "reference", "pump", "r1")}
     with open(os.path.join(dirn, "phase_noise.csv"), "w") as fh:
         fh.write("f_hz,open_ring,open_r1,ring,reference,pump,r1,total\n")
@@ -596,6 +665,8 @@ def cmd_figures(a):
     print(f"note: free-running ring L(1 MHz) = {10 * math.log10(ring['s_phi'][i1] / 2):.1f} dBc/Hz"
           f" (S_i,white,max {rn['white'].max():.3e} A^2/Hz)")
     print(f"note: pump noise on: {pw:.3e} A^2/Hz white, flicker corner {pf / pw:.3e} Hz, duty {duty:.4f}")
+    print(f"note: jitter with the up current {jit_side['up'] * 1e12:.4f} ps, with the down current"
+          f" {jit_side['dn'] * 1e12:.4f} ps: the {side} current's")
     print("note: jitter by source (ps): " + ", ".join(f"{k} {v * 1e12:.3f}" for k, v in parts.items())
           + f"; reference assumed at {REF_DBC:.0f} dBc/Hz flat")
     print(f"jitter_ps = {jit * 1e12:.6g}")
@@ -613,7 +684,8 @@ def cmd_figures(a):
     lus = lock_time.lock_us(consts, worst_c, a.fref)
     w = worst_case
     print(f"note: longest pull-in {worst_c} reference cycles: {a.corner}, target {w['f'] / 1e9:.4f} GHz, band"
-          f" {w['band']}, count {w['count']}, code {w['code']}, vc {w['vc']:.4f} V from the preset {v_pre:.4f} V"
+          f" {w['band']}, count {w['count']}, code {w['code']} ({w['pump']} {w['icp'] * 1e6:.2f} uA), vc"
+          f" {w['vc']:.4f} V from the preset {v_pre:.4f} V"
           f" (secant {w['secant'] / 1e9:.3f} GHz/V)")
     print(f"lock_us = {lus:.6g}")
     return 0
@@ -644,6 +716,18 @@ def main(argv=None):
             kv = read_points(rest[0])
             b, n, _, vc = lock_point(kv, read_preset(rest[1]), float(rest[2]), m, tol)
             print(f"band {b} vc {vc:.5f} count {n} code {search.read_table(table).code(b, n)}")
+        elif cmd == "pump-points" and len(rest) in (3, 5):
+            table = "rtl/band_table.svh"
+            if len(rest) == 5:
+                if rest[3] != "--band-table":
+                    fail(f"bench: unknown argument {rest[3]}")
+                table = rest[4]
+            m, tol = search.read_constants()
+            kv = read_points(rest[0])
+            v_pre = read_preset(rest[1])
+            b, n, _, vc = lock_point(kv, v_pre, float(rest[2]), m, tol)
+            pts = pump_points(search_cases(kv, v_pre, m, tol), search.read_table(table), [(b, n, vc)])
+            print("\n".join(f"pump {c} {v:.4f}" for c, v in pts))
         elif cmd == "filter" and len(rest) == 1:
             print("r1 %.6g c1 %.6g c2 %.6g" % read_filter(rest[0]))
         elif cmd == "isf-points" and len(rest) in (4, 5):

@@ -7,6 +7,7 @@ import math
 import contextlib
 import io
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -533,16 +534,18 @@ class SearchCases(unittest.TestCase):
 class LoopCases(unittest.TestCase):
     FILTERS = [("corner", 1.0, 1.0), ("r0.8_c1.1", 0.8, 1.1)]
     ICP = {c: 3.75e-6 * (1 + c) for c in range(16)}
+    # the pump at vc 0.33 V: up and down equal (each code's ICP)
+    PUMP = {(c, 0.33): (i, i) for c, i in ICP.items()}
 
-    def case(self, band, count, slope, f=4.0e9):
-        return dict(f=f, band=band, count=count, fail=False, vc=0.33, slope=slope, f_pre=4.0e9)
+    def case(self, band, count, slope, f=4.0e9, vc=0.33):
+        return dict(f=f, band=band, count=count, fail=False, vc=vc, slope=slope, f_pre=4.0e9)
 
     def test_worst_both_orders(self):
         table = search.Table([4] * 16)
         a, b = self.case(3, 64, 3.0e9), self.case(4, 62, 2.0e9)
         for order in ([a, b], [b, a]):
-            cs = bench.loop_cases(order, table, self.ICP, self.FILTERS, 6e3, 30e-12, 1.8e-12)
-            self.assertEqual(len(cs), 4)
+            cs = bench.loop_cases(order, table, self.PUMP, self.FILTERS, 6e3, 30e-12, 1.8e-12)
+            self.assertEqual(len(cs), 8)                        # 2 cases x 2 filters x up, dn
             lo, hi = loop.worst(cs, "bw")
             self.assertEqual((lo["band"], lo["filter"]), (4, "r0.8_c1.1"))
             self.assertEqual(hi["band"], 3)
@@ -551,16 +554,88 @@ class LoopCases(unittest.TestCase):
             self.assertAlmostEqual(lo["bw"], bw)
             self.assertEqual(lo["code"], 4)
 
+    def test_both_currents(self):
+        # up and down unequal, each way round: every figure's extreme is the current that gives it,
+        # whichever side it is and in whichever order the cases come
+        table = search.Table([4] * 16)
+        big, small = 20e-6, 17e-6
+        rs, cs_ = 0.8, 1.1
+        bw_small, pk_small = loop.bandwidth_peaking(small, 3e9, 6e3 * rs, 30e-12 * cs_, 1.8e-12 * cs_, 8)
+        bw_big, _ = loop.bandwidth_peaking(big, 3e9, 6e3 * rs, 30e-12 * cs_, 1.8e-12 * cs_, 8)
+        self.assertLess(bw_small, bw_big)
+        for up, dn, weak, strong in ((big, small, "dn", "up"), (small, big, "up", "dn")):
+            pump = {(4, 0.2200): (up, dn), (4, 0.3300): (18e-6, 18e-6)}
+            a, b = self.case(3, 68, 3e9, f=3.9e9, vc=0.22002), self.case(3, 64, 3e9, f=4.1e9, vc=0.33)
+            for order in ([a, b], [b, a]):
+                cs = bench.loop_cases(order, table, pump, [("r0.8_c1.1", rs, cs_)], 6e3, 30e-12, 1.8e-12)
+                self.assertEqual(len(cs), 4)
+                lo, hi = loop.worst(cs, "bw")
+                _, pk = loop.worst(cs, "peaking")
+                self.assertEqual((lo["count"], lo["pump"], lo["icp"]), (68, weak, small))
+                self.assertEqual((hi["count"], hi["pump"], hi["icp"]), (68, strong, big))
+                self.assertEqual((lo["i_up"], lo["i_dn"]), (up, dn))
+                self.assertAlmostEqual(lo["bw"], bw_small)
+                self.assertAlmostEqual(hi["bw"], bw_big)
+                self.assertEqual((pk["pump"], pk["icp"]), (weak, small))
+                self.assertAlmostEqual(pk["peaking"], pk_small)
+                # the pull-in of each current: the groups hold both
+                g = bench.lock_groups(cs)
+                self.assertEqual(sorted((c["count"], c["pump"]) for c in g),
+                                 [(64, "dn"), (64, "up"), (68, "dn"), (68, "up")])
+        # a case whose code has no current at its vc fails, as does one 0.1 mV off the points
+        with self.assertRaises(ValueError):
+            bench.loop_cases([self.case(3, 64, 3e9, vc=0.33)], search.Table([5] * 16), {(4, 0.33): (18e-6, 18e-6)},
+                             self.FILTERS, 6e3, 30e-12, 1.8e-12)
+        with self.assertRaises(ValueError):
+            bench.loop_cases([self.case(3, 64, 3e9, vc=0.3301)], table, self.PUMP, self.FILTERS, 6e3,
+                             30e-12, 1.8e-12)
+
+    def test_pump_points(self):
+        table = search.read_table(os.path.join(CASES, "search", "band_table_counts.svh"))
+        # band 5: count 67 FAST (code 5), 66 MID (6); vcs to 0.1 mV, each pair once
+        cs = [self.case(5, 67, 3e9, vc=0.25004), self.case(5, 67, 3e9, vc=0.24996), self.case(5, 66, 3e9, vc=0.3)]
+        self.assertEqual(bench.pump_points(cs, table), [(5, 0.25), (6, 0.3)])
+        self.assertEqual(bench.pump_points(cs, table, [(5, 61, 0.31236)]), [(5, 0.25), (6, 0.3), (7, 0.3124)])
+        with self.assertRaises(ValueError):
+            bench.pump_points([dict(self.case(5, 66, 3e9), vc=None)], table)
+
+    def test_read_pump_at(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "pump_vc.csv")
+            with open(p, "w") as fh:
+                fh.write("code,vc,i_up,i_dn\n5,0.2200,1.843e-05,1.750e-05\n5,0.3124,1.8157e-05,1.786e-05\n")
+            t = bench.read_pump_at(p)
+            self.assertEqual(bench.pump_at(t, 5, 0.22003), (1.843e-05, 1.750e-05))
+            self.assertEqual(bench.pump_at(t, 5, 0.3124), (1.8157e-05, 1.786e-05))
+            for code, vc in ((5, 0.2201), (4, 0.22)):            # a current not measured: no guess
+                with self.assertRaises(ValueError):
+                    bench.pump_at(t, code, vc)
+            bad = ["code,vc,i_up,i_dn\n5,0.22,1.8e-05,-1.7e-05\n",      # a current not positive
+                   "code,vc,i_up,i_dn\n5,0.22,1.8e-05\n",               # a field missing
+                   "code,vc,i_up\n5,0.22,1.8e-05\n",                    # no down column
+                   "code,vc,i_up,i_dn\n5,0.22,1.8e-05,1.7e-05\n5,0.22004,1.8e-05,1.7e-05\n",  # twice
+                   "code,vc,i_up,i_dn\n5,0.22,1.8e-05,nan\n",
+                   "code,vc,i_up,i_dn\n16,0.22,1.8e-05,1.7e-05\n",
+                   "code,vc,i_up,i_dn\n"]
+            for text in bad:
+                with open(p, "w") as fh:
+                    fh.write(text)
+                with self.assertRaises(ValueError, msg=text):
+                    bench.read_pump_at(p)
+        with self.assertRaises(ValueError):
+            bench.read_pump_at("/nonexistent/pump_vc.csv")
+
     def test_code_by_count(self):
         table = search.read_table(os.path.join(CASES, "search", "band_table_counts.svh"))
         # band 5: count 67 FAST (code 5), 66 MID (6), 61 SLOW (7)
         cs = bench.loop_cases([self.case(5, 67, 3e9), self.case(5, 66, 3e9), self.case(5, 61, 3e9)], table,
-                              self.ICP, self.FILTERS[:1], 6e3, 30e-12, 1.8e-12)
+                              self.PUMP, self.FILTERS[:1], 6e3, 30e-12, 1.8e-12)
+        cs = [c for c in cs if c["pump"] == "up"]
         self.assertEqual([c["code"] for c in cs], [5, 6, 7])
         self.assertLess(cs[0]["bw"], cs[1]["bw"])
         self.assertLess(cs[1]["bw"], cs[2]["bw"])
         with self.assertRaises(ValueError):                     # a case with no lock vc
-            bench.loop_cases([dict(self.case(5, 66, 3e9), vc=None)], table, self.ICP, self.FILTERS, 6e3,
+            bench.loop_cases([dict(self.case(5, 66, 3e9), vc=None)], table, self.PUMP, self.FILTERS, 6e3,
                              30e-12, 1.8e-12)
 
     def test_lock_groups_and_pullin(self):
@@ -578,7 +653,7 @@ class LoopCases(unittest.TestCase):
             p = os.path.join(d, "pump.csv")
             with open(p, "w") as fh:
                 fh.write("code,i_up,i_dn\n" + "".join(f"{c},{4e-6 * (1 + c)},{3e-6 * (1 + c)}\n" for c in range(16)))
-            self.assertAlmostEqual(bench.read_pump(p)[7], 28e-6)
+            self.assertEqual(bench.read_pump(p)[7], (32e-6, 24e-6))
             with open(p, "w") as fh:
                 fh.write("code,i_up,i_dn\n" + "".join(f"{c},{4e-6},{-3e-6}\n" for c in range(16)))
             with self.assertRaises(ValueError):
@@ -612,6 +687,21 @@ class BenchCli(unittest.TestCase):
             self.assertEqual(rc, 0)
             code = search.read_table().code(3, 64)
             self.assertEqual(out.strip(), f"band 3 vc {v_pre:.5f} count 64 code {code}")
+            # these bands' points do not reach every target yet (extend has levels to add): no currents
+            rc, _, err = self.run_cli(["pump-points", kc, pc, "4e9"])
+            self.assertEqual(rc, 1)
+            self.assertIn("no lock vc", err)
+            # a run's inputs (tests/cases/model_ss), every band extended: each case's code and vc once
+            ss = os.path.join(CASES, "model_ss")
+            rc, out, _ = self.run_cli(["pump-points", os.path.join(ss, "kvco.csv"), os.path.join(ss, "preset.csv"),
+                                       "4e9", "--band-table", os.path.join(ss, "band_table.svh")])
+            self.assertEqual(rc, 0)
+            lines = out.split("\n")[:-1]
+            self.assertEqual(len(lines), 303)
+            self.assertTrue(all(re.fullmatch(r"pump \d+ \d\.\d{4}", x) for x in lines), lines[:3])
+            self.assertEqual(len(lines), len(set(lines)))
+            ss_code = search.read_table(os.path.join(ss, "band_table.svh")).code(3, 64)
+            self.assertIn(f"pump {ss_code} 0.3124", lines)               # the lock case at 4 GHz
             rc, out, _ = self.run_cli(["extend", kc, pc])
             self.assertEqual(rc, 0)
             self.assertRegex(out.splitlines()[0], r"^extend \d+ \d\.\d{6}")
@@ -622,6 +712,7 @@ class BenchCli(unittest.TestCase):
             with open(pc, "w") as fh:
                 fh.write("v_pre\n0.3x\n")
             self.assertEqual(self.run_cli(["lock-point", kc, pc, "4e9"])[0], 1)
+            self.assertEqual(self.run_cli(["pump-points", kc, pc, "4e9"])[0], 1)
             with open(pc, "w") as fh:
                 fh.write(f"v_pre\n{v_pre:.6f}\n")
             with open(kc, "a") as fh:
@@ -652,17 +743,26 @@ class RealSs(unittest.TestCase):
         self.assertEqual(sorted({c["band"] for c in sc}), [2, 3, 4])
         self.assertAlmostEqual(max(c["f"] for c in sc if c["band"] == 4) / 1e9, 3.782009, places=5)
         table = search.read_table(os.path.join(self.D, "band_table.svh"))
-        icp = bench.read_pump(os.path.join(self.D, "pump.csv"))
+        # that run measured the pump at VC_MID alone (pump.csv): its up and down currents stand for
+        # the pump at every case's lock vc here
+        mid = bench.read_pump(os.path.join(self.D, "pump.csv"))
+        pump = {(c, v): mid[c] for c, v in bench.pump_points(sc, table)}
+        self.assertEqual(len(pump), 303)
         filters = [("corner", 1.2, 1.1)] + [(f"r{rs}_c{cs}", rs, cs) for rs, cs in bench.SPREAD]
         for order in (sc, list(reversed(sc))):
-            cs = bench.loop_cases(order, table, icp, filters, 6e3, 30e-12, 1.8e-12)
+            cs = bench.loop_cases(order, table, pump, filters, 6e3, 30e-12, 1.8e-12)
             lo, hi = loop.worst(cs, "bw")
             _, pk = loop.worst(cs, "peaking")
-            self.assertAlmostEqual(lo["bw"] / 1e6, 5.89187, places=4)
-            self.assertEqual((lo["band"], lo["count"], lo["code"], lo["filter"]), (2, 68, 4, "r0.8_c1.1"))
+            # the least with the down current of code 4 (14.92 of up 15.12 uA), the greatest with the up
+            self.assertEqual((lo["band"], lo["count"], lo["code"], lo["filter"], lo["pump"]), (2, 68, 4, "r0.8_c1.1", "dn"))
             self.assertAlmostEqual(lo["f"] / 1e9, 4.1877, places=4)
-            self.assertAlmostEqual(hi["bw"] / 1e6, 12.6578, places=3)
-            self.assertAlmostEqual(pk["peaking"], 1.78254, places=4)
+            self.assertEqual(lo["icp"], mid[4][1])
+            bw, _ = loop.bandwidth_peaking(mid[4][1], lo["kvco"], 6e3 * 0.8, 30e-12 * 1.1, 1.8e-12 * 1.1, 8)
+            self.assertAlmostEqual(lo["bw"], bw)
+            self.assertAlmostEqual(lo["bw"] / 1e6, 5.85409, places=4)
+            self.assertEqual(hi["pump"], "up")
+            self.assertAlmostEqual(hi["bw"] / 1e6, 12.7218, places=3)
+            self.assertAlmostEqual(pk["peaking"], 1.79023, places=4)
         b, n, _, vc = bench.lock_point(kv, v_pre, 4e9)
         self.assertEqual((b, n), (3, 64))
         self.assertAlmostEqual(vc, 0.31236, places=5)
