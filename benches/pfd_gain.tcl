@@ -37,7 +37,12 @@
 #   Q within 0.001 aC, the widths within 0.001 ps, and a step of 0.25 ps in place of 0.5 moved Q by
 #   at most 0.012 aC and the widths by 0.003 ps (2026-12-22).
 #   Icp: a DC operating point of four copies of bias + cp, out held at vc* by a source, the
-#   switches static (up alone, dn alone, both on, both off; rshunt 1e12 as cp_window.tcl).
+#   switches static (up alone, dn alone, both on, both off; rshunt 1e12 as cp_window.tcl). Its
+#   operating point by steps (bench::ngspice_op_steps: a singular matrix at the cold start is
+#   accepted where gmin or source stepping then completes, any other error fails): at ss, code 5,
+#   vc* 0.357 V, the wire doubled, the first Newton iteration met a singular matrix (node
+#   xcpup.icpb0) that dynamic gmin stepping passed, and bench::ngspice, which fails on any singular
+#   matrix, stopped the run there (2026-12-23).
 # Figures (a cycle runs from 1.05 ns before a reference edge at the pfd's inputs to 0.95 ns after):
 #   dt_in_ps      = fb's rising edge less ref's at the pfd's inputs (vdd/2 crossings), the mean over
 #                   the measured cycles: the phase offset (positive: fb late, up the wider pulse)
@@ -85,6 +90,16 @@
 #   -corner ss -cwire 0.30e-15 -dts both (a)  18.008  -0.0436    -2.42        +2.36   1.020/1.023/1.025/1.026/1.027/1.023  0.995..1.031    447
 #   -corner ss -dts coarse (a)                 18.008  -0.0466    -2.59        +2.50   1.027/1.035/1.036/1.034/1.027/1.020  0.996..1.037    298
 #   -corner tt -dts both                       18.817  -0.2339   -12.43       +12.17   1.025/1.043/1.039/1.021/1.012/1.005  0.996..1.050    433
+#   (2026-12-23 11:14-11:19 UTC, the tree of 315b2c4 with this operating point by steps; ss, code 5, one process beside two
+#   model runs; -dts "0 5 10 14 15 16 17 18 20" at 0.357 and 0.3603 V, "-2 0 2 3 4 5" at 0.3124 V)
+#   -cwire 0.30e-15 -vc 0.3124                 18.008  -0.0435    -2.42        +2.355                                                   47
+#   -cwire 0.30e-15 -vc 0.357                  17.986  -0.2973   -16.53       +16.311  gain 1.022 at 0, 1.004 at 15 ps                  66
+#   -cwire 0.30e-15 -vc 0.3603                 17.984  -0.3171   -17.64       +17.437                                                   66
+#   -vc 0.3124 (0.15 fF)                       18.008  -0.0466    -2.59        +2.498                                                   46
+#   -vc 0.357 (0.15 fF)                        17.986  -0.2774   -15.42       +15.204                                                   65
+#   With the wire doubled the loop locks band 3 at about 0.357 to 0.360 V (count 61 or 62), not at
+#   the specified wire's 0.3124 V: give -vc there. The zero moves about 0.31 ps later a mV of vc
+#   (0.285 at 0.15 fF); Iup/Idn 18.158/17.859 uA at 0.3124 V, 17.992/17.981 at 0.357 V.
 #   (a) at reltol 1e-4, the default then. Pump codes 5 (ss) and 4 (tt); the DC currents Iup/Idn
 #   18.158/17.858 uA (ss), 18.842/18.793 uA (tt). up and dn at dt 0: 163.6/162.9 ps wide at ss with
 #   the wire doubled, 129.5/128.8 ps at ss, 92.8/92.3 ps at tt.
@@ -398,7 +413,11 @@ vo$s o$s 0 $vcs"
 }
 puts $f ".control\nop\nprint i(voup) i(vodn) i(voboth) i(vooff)\n.endc\n.end"
 close $f
-set log [bench::ngspice $dir [file join $dir icp.sp]]
+# the operating point by steps (bench::ngspice_op_steps): at ss, code 5, vc* 0.357 V with the wire
+# doubled, ngspice's first Newton iteration meets a singular matrix (cp's code-bit node icpb0, no
+# conductance at its cold start) and dynamic gmin stepping completes; a singular matrix that no
+# stepping gets past still fails
+set log [bench::ngspice_op_steps $dir icp.sp {^i\(vo}]
 foreach s {up dn both off} {
     if {![regexp -line "^i\\(vo$s\\)\\s*=\\s*(\\S+)" $log -> i($s)] || ![string is double -strict $i($s)]} {
         puts stderr "error: no current i(vo$s) in [file join $dir icp.log]"; exit 1
