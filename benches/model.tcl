@@ -108,8 +108,9 @@
 #     the wider), i_dn where ref lags; the sign of the static phase error is not in the model, so
 #     "the model takes both": every case is evaluated with Icp = i_up and again with Icp = i_dn, and
 #     each figure's extreme is over both (model/bench.py, loop_cases). Until 2026-12-23 Icp was the
-#     mean of i_up and i_dn at VC_MID for every case: at low vc i_dn is 3.5 to 6 % under i_up (ss,
-#     code 6, 0.2251 V: 21.47 and 20.43 uA), which the mean at 0.325 V hid.
+#     mean of i_up and i_dn at VC_MID for every case: at low vc i_dn is up to 4.9 % under i_up (ss,
+#     code 6, 0.2251 V: 21.47 and 20.43 uA; the runs of 2026-12-23 below), which the mean at 0.325 V
+#     hid (docs/failures/2026-12-23-model-pump-mean.md).
 #   bw_min_mhz, bw_max_mhz, peaking_db: the extremes over every case and five filters of the
 #     closed-loop -3 dB bandwidth and peaking of H = G / (1 + G), G = Icp Kvco Z / (N s) (Kvco in
 #     Hz/V); the filters: the corner's own (R1 = 6k rscale, C1 = 30p cscale, C2 = 1.8p cscale) and
@@ -160,7 +161,43 @@
 # time of its transients), devices (the transistors in the largest deck, an oscillator-gain deck,
 # from ngspice's expanded listing; merged legs count once).
 #
-# Runs (signoff sim signoff/guphi.toml model --corner C --out build/model_C, 2026-12-22, commit
+# Runs with the pump at each case's lock vc, both currents (signoff sim signoff/guphi.toml model
+# --corner C --out /tmp/pumpmodel/C_after, 2026-12-23 11:06-11:14 UTC, two side by side, commit
+# 315b2c4: the bench as it stands but for this header and a comment), at tt / ss / ff, against
+# "before", the mean of i_up and i_dn at VC_MID (commit ebe721a: ff a whole run of it; tt and ss
+# whole runs of it whose figures stage, stopped by a change of the tree during the run, was run
+# again on their folders with ebe721a's model/bench.py; the same simulations as after, to the
+# byte in preset.csv, kvco.csv and pump.csv):
+#   pump_vc.csv 332 / 329 / 391 points; i_dn / i_up 0.964-1.008 / 0.952-1.013 / 0.964-0.998 over
+#   the cases; cpu_min 2.34 / 2.53 / 3.59 (before 2.29 / 2.49 / 3.47);
+#   bw_min_mhz 6.420 / 6.730 / 6.841 (before 6.536 / 6.852 / 6.901): each the down current, R1 x
+#   0.8, C x 1.1; tt band 5, 4.3672 GHz, count 67, code 3, vc 0.2567 V, i_dn 14.80 (i_up 15.35) uA;
+#   ss band 3, 3.7200 GHz, count 68, code 6, vc 0.2251 V, 20.43 (21.47) uA; ff band 10, 4.1819
+#   GHz, count 66, code 2, vc 0.2895 V, 14.96 (15.48) uA;
+#   bw_max_mhz 13.748 / 13.671 / 13.711 (before 13.683 / 13.573 / 13.626): each the up current at
+#   the preset, R1 x 1.2, C x 0.9; tt band 6, count 65, code 4, 18.94 uA; ss band 2, count 63, code
+#   5, 18.16 uA; ff band 11, count 65, code 3, 20.43 uA;
+#   peaking_db 1.684 / 1.632 / 1.615 (before 1.664 / 1.613 / 1.606): the least bandwidth's case
+#   with the down current, C x 0.9;
+#   jitter_ps 1.303 / 1.741 / 1.100 (before 1.302 / 1.737 / 1.094): the down current's (the up
+#   current's 1.302 / 1.732 / 1.087);
+#   lock_us 2.564 / 2.868 / 2.206 (before 2.562 / 2.868 / 2.204; pull-in 498 / 650 / 319 cycles).
+#   With the wire doubled (--at cwire=3e-16, the same commit, 2026-12-23 11:10-11:24 UTC; before:
+#   ebe721a's figures stage on each run's folder, t_on to 0.1 ps), tt / ss / ff: bw_min_mhz 6.352 /
+#   6.359 / 6.712 (before 6.472 / 6.533 / 6.728; tt band 7, 3.5947 GHz, count 67, code 4, vc
+#   0.2529 V, i_dn 18.48 of i_up 19.19 uA; ss band 3, 3.5697 GHz, count 68, code 6, vc 0.2236 V,
+#   20.42 of 21.47 uA; ff band 11, count 63, code 2, vc 0.3758 V, 15.17 of 15.20 uA; R1 x 0.8,
+#   C x 1.1: 5.9 / 6.0 / 11.9 % of margin), bw_max_mhz 13.333 / 13.161 / 13.434 (13.269 / 13.004 /
+#   13.350), peaking_db 1.696 / 1.694 / 1.635 (1.675 / 1.664 / 1.633), jitter_ps 1.334 / 1.727 /
+#   1.234 (1.328 / 1.726 / 1.228), lock_us 2.526 / 2.922 / 2.188 (2.526 / 2.920 / 2.184).
+#   An independent closed form of the built band table with the cold chip's counts and both
+#   currents read bw_min / bw_max / peaking 6.382 / 13.618 / 1.690 at tt, 6.484 / 13.480 / 1.673
+#   at ss, 6.352 / 13.205 / 1.696 at tt with the wire doubled: at tt the least bandwidth agrees
+#   within 0.6 % (0.0 % with the wire doubled, the same case), the peaking within 0.006 dB, the
+#   greatest bandwidth within 1 % (this model higher); at ss this model reads the least 3.8 % and
+#   the greatest 1.4 % higher and the peaking 0.04 dB lower. Its cases are the band search's
+#   outcomes at the preset's counts, not the cold chip's: the difference at ss is not traced.
+# Earlier runs (signoff sim signoff/guphi.toml model --corner C --out build/model_C, 2026-12-22, commit
 # 47d749b, the band table of the tree: one column, BAND_ICP, of the vco runs of 2026-12-20), at
 # tt / ss / ff:
 #   preset v_pre 0.3249 / 0.3100 / 0.3374 V; bands used 5-8 / 2-4 / 9-14 (tt: band 5 down to

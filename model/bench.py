@@ -448,9 +448,10 @@ def read_pump(path):
     return pump
 
 
-# The pump's currents at each case's own lock vc (benches/model.tcl, step 3b: DC operating points of
-# bias + cp with the output held at the vc). The lock vcs are taken to 0.1 mV (vc_key): the pump's
-# current moves by well under 0.1 % a mV there, so 0.05 mV is under 5e-5 of it.
+# The pump's currents at each case's own lock vc (benches/model.tcl, 3b: bias + cp with the output
+# held, a DC sweep in 0.1 mV steps read at each case's vc). The lock vcs are taken to 0.1 mV (vc_key): over the
+# cases' vcs either current moves by at most 0.031 % a mV (the sweeps of `signoff sim
+# signoff/guphi.toml model --corner tt|ss`, 2026-12-23), so 0.05 mV is under 2e-5 of it.
 def vc_key(vc):
     """A lock vc (V) as the key of the pump's DC points: rounded to 0.1 mV."""
     return round(float(vc), 4)

@@ -206,7 +206,8 @@ pulled in.
 
 The bench measures at the corner, through the same netlists: the preset vc_pre holds on the
 filter's node (DC, pre high), each band's tuning on a grid of 1/30 V about that preset, extended
-as far as the band search as built leaves the band in use, the pump current of every code (DC),
+as far as the band search as built leaves the band in use, the pump's up and down currents of
+each case's code at its own lock vc (DC, the output held),
 the PFD's both-on time, n0's capacitance (AC, at its mid-swing point) and then the ring's impulse
 sensitivity function from 20 kicks of 2 % of the node's charge swing sized from it, in one
 transient, the device noise at 8 bias points of one cycle (`.noise`), and R1's 4kTR. The band
@@ -214,21 +215,26 @@ search is modelled as the logic runs it (model/search.py, mirroring rtl/band_sea
 band counts floor or ceil of 64 f_band / f_ref at the corner's own preset, and for every target
 over 3.5 to 4.5 GHz each outcome of the search gives a band and final count, so a pump code
 (rtl/band_table.svh's three columns by count), a vc where the loop locks and the band's local
-slope there (the oscillator gain where the loop really runs, not a secant). Then the model
-(model/loop.py, model/noise.py) gives:
+slope there (the oscillator gain where the loop really runs, not a secant). In lock the loop's gain
+is the current of the wider pump pulse, up's or dn's by the sign of the static error, so each case
+is taken with the up and with the down current at its vc and every figure's extreme is over both
+(at low vc the down current is up to 4.9 % under the up). Then the model (model/loop.py,
+model/noise.py) gives:
 
 | corner | bandwidth, least to greatest (MHz) | peaking, most (dB) | jitter, 10 kHz-200 MHz (ps rms) | ring / R1 / pump / reference (ps) | free-running ring L(1 MHz) | lock time (us) |
 |---|---|---|---|---|---|---|
-| tt | 6.54 to 13.68 | 1.66 | 1.30 | 1.10 / 0.61 / 0.32 / 0.05 | -89.3 dBc/Hz | 2.56 |
-| ss | 6.85 to 13.57 | 1.61 | 1.74 | 1.52 / 0.71 / 0.43 / 0.06 | -86.5 dBc/Hz | 2.87 |
-| ff | 6.90 to 13.63 | 1.61 | 1.09 | 0.91 / 0.55 / 0.24 / 0.05 | -91.2 dBc/Hz | 2.20 |
+| tt | 6.42 to 13.75 | 1.68 | 1.30 | 1.11 / 0.61 / 0.32 / 0.05 | -89.3 dBc/Hz | 2.56 |
+| ss | 6.73 to 13.67 | 1.63 | 1.74 | 1.53 / 0.72 / 0.43 / 0.06 | -86.5 dBc/Hz | 2.87 |
+| ff | 6.84 to 13.71 | 1.61 | 1.10 | 0.92 / 0.56 / 0.24 / 0.05 | -91.2 dBc/Hz | 2.21 |
 
-(`signoff sim signoff/guphi.toml model --corner C` by hand on the band table of 31d26b7,
-2026-12-22 13:37-13:46 UTC; 645 devices, 2.3 / 2.5 / 3.4 CPU minutes.) The least bandwidth sits
-at a band's end, where the search leaves the band in use far from its preset: tt band 5 at 4.367
-GHz (count 67, code 3, vc 0.257 V, local slope 3.18 GHz/V), ss band 3 at 4.258 GHz (count 61, code
-5, vc 0.389 V, 2.79 GHz/V), ff band 11 at 4.249 GHz (count 63, code 2, vc 0.376 V, 3.33 GHz/V),
-each with R1 x 0.8 and C x 1.1. With the wire doubled: the margins section below. With one pump code a band and the secant over 0.275 to 0.375 V (the
+(`signoff sim signoff/guphi.toml model --corner C` by hand on commit 315b2c4, 2026-12-23
+11:06-11:14 UTC; 645 devices, 2.3 / 2.5 / 3.6 CPU minutes. With the mean of the two currents at
+0.325 V, the same runs read 6.54 to 13.68, 6.85 to 13.57 and 6.90 to 13.63 MHz, peaking 1.66 /
+1.61 / 1.61 dB.) The least bandwidth sits at a band's low end, with the down current: tt band 5
+at 4.367 GHz (count 67, code 3, vc 0.257 V, local slope 3.18 GHz/V, 14.80 uA against 15.35 up),
+ss band 3 at 3.720 GHz (count 68, code 6, vc 0.225 V, 2.41 GHz/V, 20.43 against 21.47 uA), ff
+band 10 at 4.182 GHz (count 66, code 2, vc 0.290 V, 3.35 GHz/V, 14.96 against 15.48 uA), each
+with R1 x 0.8 and C x 1.1. With the wire doubled: the margins section below. With one pump code a band and the secant over 0.275 to 0.375 V (the
 bench before 2026-12-22) the model read 7.41 MHz at least; on each band's local slope that table
 gave 5.85 MHz at ss (band 4 at vc 0.405 V, docs/failures/2026-12-22-model-bw-low-ss.md), so the
 pump code now follows the chosen band's final count as well (docs/registers.md, BAND_ICP).
@@ -640,14 +646,18 @@ run again after CI), beside other simulations. 16 of the 18 ran to their end. Wh
   6.534 / 6.728 MHz, bw_max 13.269 / 13.004 / 13.350 MHz, peaking 1.675 / 1.664 / 1.633 dB, jitter
   1.328 / 1.727 / 1.228 ps, lock_us 2.526 / 2.920 / 2.184 at tt / ss / ff: met (on the table from
   the specified load alone, before, ss read bw_min 3.497 MHz and peaking 2.577 dB: band 1, used
-  there only, at code 2); the loop (the table above): freq_err_ppm 3.48 / 3.54 / 1.90,
+  there only, at code 2); with each case's pump currents at its lock vc, both taken (commit
+  315b2c4, 2026-12-23 11:10-11:24 UTC) bw_min 6.352 / 6.359 / 6.712 MHz, bw_max 13.333 / 13.161 /
+  13.434 MHz, peaking 1.696 / 1.694 / 1.635 dB, jitter 1.334 / 1.727 / 1.234 ps, lock_us 2.526 /
+  2.922 / 2.188: met, bw_low with 5.9 and 6.0 % of margin at tt and ss; the loop (the table above): freq_err_ppm 3.48 / 3.54 / 1.90,
   step_err_pct 5.91 / 10.02 / 4.67 %, spur at most -75.6 / -78.1 / -81.5 dBc: lock met at
   every corner with the wire doubled. Before: tt 289 ppm from the table's step (41.0 ppm in the
   settled window), ss 195 ppm, ff 21.9 ppm, and no model figure at ss.
 
 Margins under 10 % at 0.15 fF: the stretch row lock_time 4.9 % at ss
 (docs/failures/2026-12-19-model-bw-lock-time-margin.md) and ring_samples 0 % (the count itself, 30
-of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (by hand, not in docs/margins.md).
+of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (by hand, not in docs/margins.md), and
+bw_low 5.9 / 6.0 % at tt / ss and lock_time 2.6 % at ss (the model by hand, 2026-12-23, above).
 
 ## Not met, not built
 
