@@ -683,8 +683,10 @@ bw_low 5.9 / 6.0 % at tt / ss and lock_time 2.6 % at ss (the model by hand, 2026
 - **The loop's step and static error**: the step now comes from the deck's own static error (8
   cycles, E0 fitted), but E0 carries the fit's error, so the step pulled in 3.85 to 9.25 ps
   against the 6 aimed at (loop_static_fit); E is 10.35 ps at tt and 12.10 ps at ss with the wire
-  doubled (the pump's switching charge at tt; at ss with the wire doubled 9.7 ps of it not found),
-  not near 0; model_step at ss 18.48 %, 7.6 % of margin (loop_step_margin).
+  doubled (the pfd and pump's own switching charge: alone at the loop's lock vc they cross zero at
+  12.17 ps at tt and 16.3 to 17.4 ps at ss with the wire doubled, about 0.31 ps later a mV of vc;
+  the loop rests 1.8 and 4.2 to 5.3 ps below them, not found; benches/pfd_gain.tcl, 2026-12-22
+  and 23), not near 0; model_step at ss 18.48 %, 7.6 % of margin (loop_step_margin).
 - **The budget**: CI took 76.1 minutes on 8 cores in the run of 478f2d4 (82.7 in that of 5096457,
   81.5 in that of 8ecfaed), over the 75 aimed at; pi_mc's and the monitor's jobs ran 48.1 to 48.8
   minutes, over the 45 aimed at for one (ci_job_wall).

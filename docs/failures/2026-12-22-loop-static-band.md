@@ -44,6 +44,35 @@ bench's driver (div8's output stage), or its phase error is still moving on a sl
 than its 8-cycle windows. The band is not in the pfd and pump as they stand at vc*. At tt (0.15 fF,
 code 4) the zero falls at 12.17 ps, also with no band.
 
+Corrected 2026-12-23: that run held vc at 0.3124 V, the lock vc of the specified wire (band 3,
+count 64), while the loop with the wire doubled locks band 3, count 61 at vc* = 360.3 mV (the
+loop bench's run above; the model bench's lock case with the wire doubled, band 3 count 62, at
+0.3599 V). The pfd and pump's own zero moves with vc, so the two do not compare. Simulated at the
+doubled wire's vc (benches/pfd_gain.tcl, 2026-12-23 11:14-11:21 UTC, the tree of 315b2c4 with the
+Icp deck's operating point by steps, code 5, one cycle a point, reltol 1e-3, one process beside
+two model runs):
+
+| run (`tclsh benches/pfd_gain.tcl -corner ss -code 5 ...`) | Iup / Idn uA | Q(0) fC | zero at |
+|---|---|---|---|
+| `-cwire 0.30e-15 -vc 0.3124 -dts "-2 0 2 3 4 5"` | 18.158 / 17.859 | -0.0435 | 2.355 ps |
+| `-cwire 0.30e-15 -vc 0.357 -dts "0 5 10 14 15 16 17 18 20"` | 17.992 / 17.981 | -0.2973 | 16.311 ps |
+| `-cwire 0.30e-15 -vc 0.3603 -dts "0 5 10 14 15 16 17 18 20"` | 17.978 / 17.989 | -0.3171 | 17.437 ps |
+| `-vc 0.3124 -dts "-2 0 2 3 4 5"` (0.15 fF) | 18.158 / 17.859 | -0.0466 | 2.498 ps |
+| `-vc 0.357 -dts "0 5 10 14 15 16 17 18 20"` (0.15 fF) | 17.992 / 17.981 | -0.2774 | 15.204 ps |
+
+(at 0.357 V with the wire doubled Q reads -0.0237 fC at 15 ps, -0.0056 at 16, +0.0124 at 17;
+0.3124 V at both loads reads as on 2026-12-22, 2.36 and 2.50 ps.) The pfd and pump alone cross
+zero about 0.31 ps later a mV of vc with the wire doubled (0.313 ps/mV from 0.3124 to 0.357 V,
+0.34 from 0.357 to 0.3603 V), 0.285 ps/mV at 0.15 fF: their switching charge grows as vc rises
+towards the diode-held off-side nodes (Q(0) from -0.04 to -0.32 fC, while Iup - Idn goes from
++0.30 to -0.01 uA). So at the loop's own vc the pfd and pump alone rest at 16.3 to 17.4 ps, and
+the loop's 12.10 ps lies 4.2 to 5.3 ps below them, not 9.7 ps above: there is no 9.7 ps to find.
+What remains is smaller and of the other sign, and it is seen at every corner: at tt the loop
+rests at 10.35 ps against the pfd and pump's 12.17 ps at its vc* (350.7 mV against 0.351 V), at
+ss (0.15 fF) at 1.03 against 2.50 ps (312.4 mV against 0.3124 V): 1.5 to 5.3 ps below. Not
+found; at 0.31 ps a mV it would be the loop's mean vc in lock 5 to 17 mV under vc*, or fb's edge
+from div8 (not the bench's driver), neither simulated.
+
 ## Fix
 In the bench (benches/loop.tcl, run 3): the step run approaches E from the side from which the
 static-error run did (a step of -6 ps when that run rose to E0, +6 ps when it fell;
@@ -60,4 +89,8 @@ diodes hold at about 0.29 and 0.40 V against vc; the unity-gain buffer that woul
 is not built), and 12.10 ps at ss with the wire doubled, where the pfd and pump alone cross at
 2.36 ps and at 0.15 fF the loop rests at 1.03 ps against their 2.50: the rest of the loop's 9.7 ps
 there is not found (not a DC load on vc, which the wire would not change; fb's edge from div8
-through the doubled wire, slower than the bench's driver, is a candidate, not simulated).
+through the doubled wire, slower than the bench's driver, is a candidate, not simulated). Corrected
+2026-12-23 (Cause, above): the 2.36 ps was at the specified wire's lock vc, 0.3124 V; at the
+doubled wire's, 0.357 to 0.3603 V, the pfd and pump alone cross zero at 16.31 to 17.44 ps, so the
+loop rests 4.2 to 5.3 ps below them, as it rests 1.8 ps below at tt and 1.5 ps below at ss (0.15
+fF); that smaller offset below is what is not found.
