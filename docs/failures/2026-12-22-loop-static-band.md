@@ -48,7 +48,7 @@ Corrected 2026-12-23: that run held vc at 0.3124 V, the lock vc of the specified
 count 64), while the loop with the wire doubled locks band 3, count 61 at vc* = 360.3 mV (the
 loop bench's run above; the model bench's lock case with the wire doubled, band 3 count 62, at
 0.3599 V). The pfd and pump's own zero moves with vc, so the two do not compare. Simulated at the
-doubled wire's vc (benches/pfd_gain.tcl, 2026-12-23 11:14-11:21 UTC, the tree of 315b2c4 with the
+doubled wire's vc (benches/pfd_gain.tcl, 2026-12-23 11:14-11:19 UTC, the tree of 315b2c4 with the
 Icp deck's operating point by steps, code 5, one cycle a point, reltol 1e-3, one process beside
 two model runs):
 
@@ -63,9 +63,9 @@ two model runs):
 (at 0.357 V with the wire doubled Q reads -0.0237 fC at 15 ps, -0.0056 at 16, +0.0124 at 17;
 0.3124 V at both loads reads as on 2026-12-22, 2.36 and 2.50 ps.) The pfd and pump alone cross
 zero about 0.31 ps later a mV of vc with the wire doubled (0.313 ps/mV from 0.3124 to 0.357 V,
-0.34 from 0.357 to 0.3603 V), 0.285 ps/mV at 0.15 fF: their switching charge grows as vc rises
-towards the diode-held off-side nodes (Q(0) from -0.04 to -0.32 fC, while Iup - Idn goes from
-+0.30 to -0.01 uA). So at the loop's own vc the pfd and pump alone rest at 16.3 to 17.4 ps, and
+0.34 from 0.357 to 0.3603 V), 0.285 ps/mV at 0.15 fF: their charge at zero offset grows with vc
+(Q(0) from -0.04 to -0.32 fC) while the currents' difference shrinks (Iup - Idn from +0.30 to
+-0.01 uA), so it is the switching charge that moves, not the currents' mismatch. So at the loop's own vc the pfd and pump alone rest at 16.3 to 17.4 ps, and
 the loop's 12.10 ps lies 4.2 to 5.3 ps below them, not 9.7 ps above: there is no 9.7 ps to find.
 What remains is smaller and of the other sign, and it is seen at every corner: at tt the loop
 rests at 10.35 ps against the pfd and pump's 12.17 ps at its vc* (350.7 mV against 0.351 V), at
