@@ -855,8 +855,9 @@ proc open_run {name p vh tend td tfit {more {}}} {
 # pfd holds them in reset while pre is high, at the code CODE, fed by the bias cell (en high; the
 # lane outputs of bias into nmos_lvt nfin 8 diodes, as in pump_current). rshunt = 1e10 gives C1's
 # node a DC path. Returns v(vc). The trials start from rest with vc and C1's node at this value
-# (C1 follows vc_pre through R1 in 160 to 270 ns, longer than a trial: in the part the power-up wait
-# gives it that time, cells/vc_pre.sch), and vc_pre holds vc through its switch while they run.
+# (vc_pre holds C1's node vc1 through a switch of its own since 2026-12-23: from a cold chip both
+# nodes are within 0.5 mV of the hold value by 164 / 251 / 101 ns at tt / ss / ff, inside the power-up
+# wait, cells/vc_pre.sch), and vc_pre holds vc and vc1 through its switches while they run.
 proc preset_vc {dir code} {
     set f [open [file join $dir loop_vpre.sp] w]
     puts $f [bench::deck_head "guphi vc_pre's preset at [bench::env SIGNOFF_CORNER]" {}]

@@ -10,8 +10,10 @@
 #    low, its code the band table's for band 8, the search's first trial; ibias from the bias cell
 #    with en high, the lanes' tail references into transistor diodes of nfin 8). pre comes from a DC
 #    level through two rvt nfin-2 inverters, as the vc_pre check drives it. A DC operating point
-#    (the filter's capacitors open: the hold value itself, which vc comes within 5 mV of 89-308 ns
-#    after pre rises in the vc_pre check's settling runs, inside the start-up's 384 ns); v(vc) =
+#    (the filter's capacitors open: the hold value itself, which vc comes within 5 mV of 39-108 ns
+#    after pre rises from the window's edges, and 60-148 ns from a cold chip (vc and C1's node at 0 V;
+#    C1's node to 0.5 mV 101-251 ns) in the vc_pre check (cells/vc_pre.sch, 2026-12-23), inside
+#    the start-up's 384 ns); v(vc) =
 #    v_pre, written to preset.csv. The ring's vc input (gates of its bias devices only) is left out.
 # 2. Oscillator tuning, band by band (decks kvco_bNN.cir, and kvco_bNN_xK.cir for more levels):
 #    `ring` with its eight phase_buf and div8 on n0, each phase with its real loads (two lanes'
