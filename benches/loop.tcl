@@ -278,9 +278,9 @@ source [file join $here .. lib lane_code.tcl]
 # to be pulled in; docs/failures/2026-12-20-loop-tt-step-size.md); run 3 now places the step from
 # the deck's own static error.
 set presets {
-    tt {tmax 4.0e-12}
-    ss {tmax 5e-12}
-    ff {tmax 3.0e-12}
+    tt {tmax 2.5e-12}
+    ss {tmax 2.5e-12}
+    ff {tmax 2.5e-12}
 }
 set fref       500e6
 set nratio     8
