@@ -47,7 +47,8 @@
 #   pair sees their sum). Nothing else of the deck changes. With the cells' legs merged too
 #   (below), the deck holds 909 transistors, the lane pair 190 of them (ngspice's expanded listing,
 #   2026-12-20; 923 since mon_flop's hold latch, 14 devices, the loop runs of 2026-12-20 at tt, ss,
-#   ff on it); 1076 with the lanes apart (the CI run of 2bf8d32). In a 1 ns excerpt of the closed
+#   ff on it; 957 in the CI run of 478f2d4, 959 since mon_mux's park hold of 2026-12-23); 1076 with
+#   the lanes apart (the CI run of 2bf8d32). In a 1 ns excerpt of the closed
 #   loop at ff (that run's state, 2026-12-20, alone on the machine) the pair cost 20.2 CPU-s against
 #   28.5, with fewer Newton iterations a time point (4.0 against 5.5). Checked (2026-12-20, ss, the
 #   band-8 trial deck of this bench at VC_MID, 1.6 ns from rest, 5 ps, chgtol 1e-16; the pair against
@@ -187,10 +188,12 @@
 #    docs/failures/2026-12-22-loop-window-unsettled.md. The window is then the step's settled part,
 #    as the specification's loop asks ("run until that has settled"); LOOP_NSETTLE keeps the knob
 #    for a trial.
-# Every run: trap, maximum step TMAX of the corner, chgtol = 1e-16 (the charge floor of the
-# truncation-error test; at the default a 5 ps step runs fixed and moved the ring's frequency by
-# -750 ppm: docs/failures/2026-12-19-loop-timestep-chgtol.md). Runs from rest that stop short are
-# run again with the maximum step at 0.8, then 0.5 of the corner's.
+# Every run: trap, maximum step TMAX (2.5 ps at every corner: the presets below), chgtol = 1e-16
+# (the charge floor of the truncation-error test; at the default a 5 ps step runs fixed and moved
+# the ring's frequency by -750 ppm: docs/failures/2026-12-19-loop-timestep-chgtol.md). Runs from
+# rest that stop short are run again with the maximum step at 0.8, then 0.5 of TMAX (2 and 1.25
+# ps), and a run from a state goes on from where it stopped at TMAX (run_span); either way signoff
+# voids the run, whose log holds the stop, and the figures the bench prints are its own only.
 #
 # Figures (the window: the last NLOCK reference cycles of run 3b):
 #   freq_err_ppm = |f(ph0) / (8 fref) - 1| x 1e6, f(ph0) the mean frequency of ph0 from its rising
@@ -259,24 +262,57 @@ source [file join $here .. lib merge.tcl]
 source [file join $here .. lib lane_code.tcl]
 
 # A corner's maximum step (no ring constant: band, pump code, vc0 and the step's placement come
-# from the deck's own runs). The maximum step: 4 ps at tt, 5 ps at ss, 3 ps at ff, each the step at
-# which this deck (the lanes as one pair, since 2026-12-20) ran every run to its end (signoff sim
-# signoff/guphi.toml loop --corner C, 2026-12-20, LOOP_TMAX for the trials, beside other runs):
-# tt stopped with "timestep too small" at 5 ps (the closed loop at 63.49 ns) and 4.5 ps (36.49 ns)
-# and at 3.6 ps (42.49 ns), and ran at 4 ps (43.1 CPU minutes); ss ran at 5 ps (25.2); ff stopped at
-# 3.2 ps (5.51 ns) and 2.8 ps (15.51 ns) and ran at 3 ps (48.4). signoff voids a run whose output
-# holds such a stop, and which step meets one follows no order: a Newton divergence that the exact
-# sequence of time points puts in or leaves out (docs/failures/2026-12-20-loop-lane-pair-stops.md);
-# one deck runs the same every time, so a step that ran here runs so in CI. Until 2026-12-20 (the
-# lanes apart) 5, 5 and 3.2 ps; with the monitor idle, ff at 5 ps had stopped at 13.85 ns and at
-# 4 ps at 74.35 ns. With the cells' legs merged, ff at a 4 ps maximum step (a trial copy of this
-# bench with that preset, signoff sim signoff/guphi.toml loop --corner ff, 2026-12-20) ran to its
-# end without a stop, in 48.0 CPU minutes against 44.9 at 3.2 ps (beside other runs; load about 9
-# against 7 on 8 cores): the truncation test, not the maximum step, sets the cost, so ff stays at
-# 3 ps. Until 2026-12-22 each corner had a phase step PHI0 too (tt 17.9, ss -2.3, ff 4.5 ps: the
-# static errors of the runs of 2026-12-20 on commit d9dbb36, 12.41 / 0.40 / -1.77 ps, plus the step
-# to be pulled in; docs/failures/2026-12-20-loop-tt-step-size.md); run 3 now places the step from
-# the deck's own static error.
+# from the deck's own runs): 2.5 ps at every corner (100 points a 4 GHz cycle), for every run of the
+# bench (the band search's trials, the open-loop pairs that set vc* and Kvco, and the closed loop),
+# since 2026-12-23. What the step does to the ring (Known here: the tools and the kit on these
+# machines, ngspice; the vco bench's ring with its real loads and div8, ss band 3, vc held at 0.3125
+# V by an ideal source, 36 ns runs, 2026-12-23): at a 5 ps maximum step the error control picks the
+# step (mean 4.25 ps, 21.5 % of steps at the maximum) and the ring reads -1317 ppm against a 1.25 ps
+# step and drifts 0 to -371 ppm over 30 ns with vc held (2.12 ps peak to peak), as the step pattern
+# moves; at 2.5 ps it reads -397 ppm and holds within 2 ppm. In the closed loop the pump's pulses set
+# the step pattern, so at 5 ps the drift was as large as the loop's signal (vc moves 0.29 mV in the
+# step, about 260 ppm) and a fit of the step read it as 25 to 29 % more ring gain; at tt, at 4 ps,
+# the same drift, smaller (0 to -148 ppm over 18 ns, 0.81 ps peak to peak). A steady offset of the
+# ring's frequency the loop takes out (vc* moves by it: -397 ppm is about 0.44 mV at 3.6 GHz/V);
+# the drift, not the offset, is what freq_err_ppm, E and the step response would read. At 2.5 ps
+# the gain after a vc step of +-5 mV is the pair's, flat from 0.5 to 30 ns (3.6306 GHz/V at ss).
+# Until 2026-12-23 the steps were 4 ps at tt, 5 ps at ss, 3 ps at ff, each one at which the deck ran
+# every run to its end (2026-12-20: tt stopped with "timestep too small" at 5, 4.5 and 3.6 ps, ff at
+# 3.2 and 2.8 ps; docs/failures/2026-12-20-loop-lane-pair-stops.md), chosen by trial because the
+# Newton divergences that stop a run were not found. At 2.5 ps tt stopped in loop_open1a at 1.02 ns:
+# mon_mux's parked common node floated with every device on it off, and Newton diverged there; the
+# park now holds it (cells/mon_mux.sch, docs/failures/2026-12-23-mon-park-float.md). signoff voids
+# a run whose log holds such a stop, so the step must be one that every run completes at: the runs
+# at 2.5 ps below met no stop. Until 2026-12-22 each corner had a phase step PHI0 too (tt 17.9, ss
+# -2.3, ff 4.5 ps: the static errors of the runs of 2026-12-20 on commit d9dbb36, 12.41 / 0.40 /
+# -1.77 ps, plus the step to be pulled in; docs/failures/2026-12-20-loop-tt-step-size.md); run 3 now
+# places the step from the deck's own static error.
+# The bench at 2.5 ps at every corner, the mend in (`signoff sim signoff/guphi.toml loop --corner C
+# --out DIR`, commit 5673122, 2026-12-23 11:04-11:31 UTC, the three corners side by side, beside
+# other runs on the 8 cores): every run of every corner ran to its end in one piece, no stop and no
+# retry, and signoff took every row. Against the CI run of 478f2d4 at 4 / 5 / 3 ps (the README's
+# Results and Cost tables; the CI run of ebe721a read the same at ss: model_step 16.50 %, 10.40 ppm,
+# E 0.377 ps, Kvco 3.6328 GHz/V, vc* 312.48 mV, spur -74.8 dBc; at tt model_step 7.9 %):
+#   figure            tt 2.5 ps   ss 2.5 ps   ff 2.5 ps   CI at 4 / 5 / 3 ps (tt / ss / ff)
+#   step_err_pct      1.625       2.180       3.244       7.9 / 16.50 / not in the tables
+#   freq_err_ppm      0.864       10.52       6.54        9.054 / 10.40 / under 10.4
+#   phase_err_ps (E)  10.478      0.228       -2.403      - / 0.377 / -
+#   static_pre_ps     9.953       0.444       -2.131      -
+#   kvco_ghz_per_v    3.5141      3.6305      3.3290      - / 3.6328 / -
+#   vc_lock_mv        350.25      311.42      303.12      - / 312.48 / -
+#   spur_dbc          -91.53      -85.72      -78.56      - / -74.83 / - (each the floor here)
+#   power_mw          2.0665      1.4883      2.8118      2.068 / - / -
+#   cpu_min           18.13       18.31       25.55       20.3 / 14.9 / 29.1
+#   sim_ns            156.77      156.79      156.76      156.8
+#   job's wall, min   19.3        19.5        26.6        20.4 / 15.0 / 29.3
+# (band 7 / 3 / 11, count 63 / 64 / 66, pump code 4 / 5 / 3; 959 devices, 957 before the park's
+# hold.) The CPU did not grow against CI's at the longer steps (the machines' load differs: a run
+# at 2.5 ps at ss by hand, beside other runs on ebe721a, took 49.2 CPU minutes). The step response
+# against the model (model/step.py on each run's lock.csv, the ring's gain scaled by g, E fitted at
+# each g, 64 cycles; a scratch script, not kept): at tt rms 0.049 ps at g = 1.00 (0.127 at 1.05,
+# 0.167 at 0.90), at ss 0.031 ps at g = 1.05 (0.076 at 1.00), at ff 0.064 ps at g = 1.05 (0.106 at
+# 1.00). CI's traces of ebe721a (read 2026-12-23): tt at 4 ps fit at no gain better than an rms of
+# 0.15 ps, ss at 5 ps only at g = 1.25 to 1.29.
 set presets {
     tt {tmax 2.5e-12}
     ss {tmax 2.5e-12}
@@ -491,8 +527,10 @@ print tran_end"
 # Write and run a deck, retrying a run that ngspice stops short ("timestep too small") with the
 # maximum step cut to 0.8 and then 0.5 of the corner's: the stops move with the step
 # (docs/failures/2026-12-19-loop-timestep-chgtol.md). signoff voids a run whose log holds such a
-# stop, so a retry keeps the bench's own figures only; the step of each corner is chosen so that
-# none is needed. Returns the log's text.
+# stop, so a retry keeps the bench's own figures only (at 2 or 1.25 ps, under the step the figures
+# need, so that they are still read at a step that moves the ring less than they do); TMAX is one
+# at which every run of the bench ran at every corner (the presets), so that none is needed, and a
+# retry that happens says that something of the deck has changed. Returns the log's text.
 proc run_deck {dir name p o} {
     set tend [dict get $o tend]
     set t0 [dict get $o tstep]

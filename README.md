@@ -130,13 +130,16 @@ of 8ecfaed, before the lanes' change). The flow's worst setup slack is 50.19 ps 
 CI run of 5096457, before lane_slew's two-cycle boundary), with the sweep's pair sum in two stages
 since 2026-12-22 (signoff/pending, flow_setup_margin), with the stock tree's inverter a flop
 (flow_clock_inverters).
-The loop's maximum steps (4, 5 and 3 ps at
-tt, ss, ff) are those at which its deck ran every run to its end: the Newton divergences that stop
+The loop's figures in this run are at its former maximum steps (4, 5 and 3 ps at
+tt, ss, ff), those at which its deck then ran every run to its end: the Newton divergences that stop
 a run ("timestep too small", which signoff voids) come and go with the exact sequence of time
-points, and a deck runs the same every time (docs/failures/2026-12-20-loop-lane-pair-stops.md);
-with the hold latch the three corners ran to their end again (2026-12-20), with pi_out's
-duty-cycle loop and the monitor's lane taps (2026-12-21), and with the taps' loads (2026-12-21 by
-hand before CI, and in this run).
+points, and a deck runs the same every time (docs/failures/2026-12-20-loop-lane-pair-stops.md).
+Since 2026-12-23 every run of the loop bench is at 2.5 ps at every corner, a step that moves the
+ring less than the figures read (benches/loop.tcl's presets); the stop that step met at tt was
+mon_mux's parked common node floating, now held (docs/failures/2026-12-23-mon-park-float.md). By
+hand at 2.5 ps on 5673122 (`signoff sim signoff/guphi.toml loop --corner C`, 2026-12-23, the three
+side by side): no stop at any corner; step_err_pct 1.63 / 2.18 / 3.24 %, freq_err_ppm 0.86 / 10.52
+/ 6.54, 18.1 / 18.3 / 25.6 CPU minutes at tt / ss / ff.
 pi_mc runs 4 of its 30 samples a corner in CI (30 cost 268 to 321 CPU minutes a corner on the present
 lane, `make pi-mc-sweep`: the datasheet).
 
