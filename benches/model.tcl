@@ -231,7 +231,7 @@ proc main {} {
     set dir [file normalize $dir]
     bench::spiceinit $dir
     set fh [open $netlist r]; set ntxt [read $fh]; close $fh
-    foreach c {ring_stage phase_buf tspc_div2 pi_mux mon_mux cp bias lpf pfd} {
+    foreach c {ring_stage ring_kick phase_buf tspc_div2 pi_mux mon_mux cp bias lpf pfd} {
         if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $ntxt]} {
             error "model: SIGNOFF_NETLIST has no subcircuit $c"
         }
@@ -433,7 +433,8 @@ proc osc_text {b vdd real} {
     set L [list [loads_text $real]]
     lappend L "vddl vddl 0 pwl(0 0 50p $vdd)"
     lappend L [bits_dc $b $vdd]
-    lappend L "xring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 ring"
+    # the ring's en (its kick, cells/ring_kick.sch) on the deck's supply: the kick off, the ring free
+    lappend L "xring vc b0 b1 b2 b3 vdd n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 ring"
     for {set k 0} {$k < 8} {incr k} { lappend L "xpb$k n$k ph$k vdd 0 phase_buf" }
     lappend L "xdiv n0 fb vdd 0 div8"
     lappend L "cfb fb 0 {0.5f*cscale}"

@@ -11,11 +11,15 @@
 # 0 in 50 ps, and a 200 uA, 30 ps current pulse out of n0 at 80 ps starts the ring from a fixed
 # state (the run is from rest, uic). Band bits are DC levels at vdd or 0, as the logic's outputs
 # hold them; vc is a source given by the caller (a PWL of held levels), standing for the loop
-# filter's node.
+# filter's node. The ring's en (its kick, cells/ring_kick.sch, in the ring) is on the supply vdd
+# (the deck's source), so the kick is off and the ring free, unless the caller names another net.
 #
 #   ring_deck::loads netlist       -> {real_pi real_mon}: which loads SIGNOFF_NETLIST's text allows
-#   ring_deck::circuit title vdd band vcsrc real_pi real_mon
-#                                  -> the deck's text up to its .control block
+#   ring_deck::circuit title vdd band vcsrc real_pi real_mon ?opts?
+#                                  -> the deck's text up to its .control block; opts a dict:
+#                                     en NET (the ring's en, default vdd), kick 0|1 (the start
+#                                     pulse into n0, default 1), ramp S (the supplies' ramp from 0,
+#                                     default 50e-12; 0 for DC sources)
 #   ring_deck::loads_text real_pi real_mon -> the subcircuit vco_loads
 #
 # Each bench writes its own .control block (analysis, mismatch, what it saves) after the circuit.
@@ -25,7 +29,7 @@ namespace eval ring_deck {}
 # Which loads the netlist text NTXT holds. Fails when it lacks a cell of the ring, its buffers or
 # div8; prints which loads it uses (`note: loads ...`).
 proc ring_deck::loads {ntxt} {
-    foreach c {ring_stage phase_buf tspc_div2} {
+    foreach c {ring_stage ring_kick phase_buf tspc_div2} {
         if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" $ntxt]} {
             error "ring_deck: SIGNOFF_NETLIST has no subcircuit $c"
         }
@@ -40,22 +44,27 @@ proc ring_deck::loads {ntxt} {
 # The circuit of the deck, from its title line to `.option method=trap`: the corner's header, the
 # cells, ring and div8, the loads, the supplies at VDD, the control-voltage source VCSRC (its
 # value, e.g. "pwl(0 0.3 ...)"), band code BAND (0..15) on b3:0, the ring, its buffers, div8 and the
-# kick.
-proc ring_deck::circuit {title vdd band vcsrc real_pi real_mon} {
+# start pulse; OPTS as in the header (en, kick, ramp).
+proc ring_deck::circuit {title vdd band vcsrc real_pi real_mon {opts {}}} {
+    set o [dict merge {en vdd kick 1 ramp 50e-12} $opts]
+    foreach k [dict keys $o] { if {$k ni {en kick ramp}} { error "ring_deck::circuit: unknown option $k" } }
+    set ramp [dict get $o ramp]
+    if {![string is double -strict $ramp] || $ramp < 0} { error "ring_deck::circuit: ramp must be a time >= 0, not \"$ramp\"" }
+    set sup [expr {$ramp > 0 ? "pwl(0 0 $ramp $vdd)" : $vdd}]
     set bits {}
     for {set k 0} {$k < 4} {incr k} { lappend bits [expr {(($band >> $k) & 1) ? $vdd : 0}] }
     set L {}
     lappend L [bench::deck_head $title {spice/ring.spice spice/div8.spice}]
     lappend L [loads_text $real_pi $real_mon]
-    lappend L "vdd vdd 0 pwl(0 0 50p $vdd)"
-    lappend L "vddl vddl 0 pwl(0 0 50p $vdd)"
+    lappend L "vdd vdd 0 $sup"
+    lappend L "vddl vddl 0 $sup"
     lappend L "vvc vc 0 $vcsrc"
     for {set k 0} {$k < 4} {incr k} { lappend L "vb$k b$k 0 [lindex $bits $k]" }
-    lappend L "xring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 ring"
+    lappend L "xring vc b0 b1 b2 b3 [dict get $o en] n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 ring"
     for {set k 0} {$k < 8} {incr k} { lappend L "xpb$k n$k ph$k vdd 0 phase_buf" }
     lappend L "xdiv n0 fb vdd 0 div8"
     lappend L "cfb fb 0 {0.5f*cscale}"
-    lappend L "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)"
+    if {[dict get $o kick]} { lappend L "ikick n0 0 pulse(0 200u 80p 10p 10p 30p 1)" }
     lappend L "xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddl 0 vco_loads"
     lappend L ".option method=trap"
     return [join $L \n]

@@ -5,8 +5,10 @@
 * Ports (docs/blocks.md), with three added: pre (below), and ipi0, ipi1, the lanes' tail reference
 * currents from the bias block, which the lanes (outside this subcircuit, in guphi_top) terminate.
 *   ref          reference clock, 437.5 to 562.5 MHz (500 MHz for 4 GHz), rail to rail
-*   en           high: bias, and through it the pump, on; low: currents off (the ring then sits at
-*                whatever vc the filter holds)
+*   en           high: bias, and through it the pump, on, and the ring free; low: currents off and
+*                the ring held by its kick (ring_kick) in one fixed differential state, from which
+*                it oscillates when en rises (guphi_ctrl drives en = en_r & rst_n: low only in
+*                reset, so every reset and every power-up releases the ring from that state)
 *   pre          high: vc held at the mid-window reference of vc_pre (the band search counts with
 *                it) and the pfd held in reset (up and dn low: the pump idle, so that it does not
 *                pull vc off the reference through vc_pre's switch); low: the preset off and the loop
@@ -31,7 +33,7 @@ xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias vc vdd vss cp
 xlpf vc vss lpf
 xpre pre vc vdd vss vc_pre
 xbias en ibias ipi0 ipi1 vdd vss bias
-xring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
+xring vc b0 b1 b2 b3 en n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
 xbuf0 n0 ph0 vdd vss phase_buf
 xbuf1 n1 ph1 vdd vss phase_buf
 xbuf2 n2 ph2 vdd vss phase_buf

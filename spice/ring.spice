@@ -1,8 +1,10 @@
 * ring: the oscillator core, four pseudo-differential ring_stage cells, the last pair crossed.
 *
-* Ports (docs/blocks.md): vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+* Ports (docs/blocks.md): vc b0 b1 b2 b3 en n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 *   vc      control voltage (higher vc, higher frequency); the charge pump holds it in 0.20-0.45 V
 *   b3:0    band code, DC levels at vdd or 0 (higher code, more capacitance, lower frequency)
+*   en      low: the ring held in one fixed differential state by ring_kick (n0 high, n4 low); high:
+*           the ring free (added port; guphi_pll ties it to its own en, low only in reset)
 *   n0..n7  the eight ring nodes, unbuffered: the rising edge of n(k) follows that of n(k-1) by T/8
 *
 * Topology. Stage k takes (inp, inn) and drives (outp, outn) = (not inp, not inn), its cross-coupled
@@ -29,6 +31,8 @@
 * larger, about 21 to 64 fF, by those changes alone): under 1 %, at most about 0.3 ps of stage delay. A capacitor in place of a dummy buffer
 * saves the benches 20 devices a node; what the ring node sees of a buffer is its input load.
 *
+* The figures below are of the ring before its kick (2026-12-23), which slows it by about 2.1 % at
+* tt in band 7 and 2.8 to 3.0 % at ss in band 3 (cells/ring_kick.sch's header); not run again on it.
 * Measured (schematic; vco bench, benches/vco.tcl, with the nine buffers, div8, the lanes' pi_mux and
 * the monitor's mon_mux: signoff sim signoff/guphi.toml vco --corner C, and with --at cwire=3e-16 for
 * the wire doubled, 2026-12-20, the ring of commit 385f09e: fixed load 5 fF, bank unit 2.9 fF), and
@@ -65,12 +69,29 @@
 *   ff      1.97 ps (6, ph0 -> ph1)    0.68 ps                0.08 ps      3.984 to 4.008 GHz
 *   (ss and ff not run again on the new ring)
 *
-* Use: guphi_pll connects n0..n7 to eight phase_buf (ph0..ph7) and n0 to div8's clk, nothing else.
-.subckt ring vc b0 b1 b2 b3 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+* The latched state and the kick (docs/failures/2026-12-23-ring-latch-state.md). Besides its
+* oscillation the ring has a second stable state: x(k) = y(k) in every stage, alternating over k
+* (n0, n2, n4, n6 high, n1, n3, n5, n7 low, or its mirror). The ring's common mode is a loop of four
+* inversions, non-inverting, so it can latch; the cross pairs, weak against the fixed inverters, do
+* not undo it. Forcing one node only moves the ring into the latched state that agrees with the
+* force. ring_kick (cells/ring_kick.sch) forces stage 1 differentially while en is low: x(1) = n0 to
+* vdd and y(1) = n4 to vss, each through a transistor that overpowers stage 1's own drive, so the
+* stages downstream settle in the differential mode against it; when en rises the ring oscillates,
+* from that one state whatever it started from. Its off devices (one PMOS and one NMOS drain on
+* every node, the dummies included) load all eight nodes alike, so the spacing does not move; what
+* they cost in frequency, the state held and the time from en's rise to a running fb are in
+* ring_kick's header and benches/ring_start.tcl's (make ring-start CORNER=C).
+*
+* Use: guphi_pll connects n0..n7 to eight phase_buf (ph0..ph7) and n0 to div8's clk, and en to its
+* own en, nothing else.
+.subckt ring vc b0 b1 b2 b3 en n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 x1 n3 n7 n0 n4 vc b0 b1 b2 b3 vdd vss ring_stage
 x2 n0 n4 n5 n1 vc b0 b1 b2 b3 vdd vss ring_stage
 x3 n5 n1 n2 n6 vc b0 b1 b2 b3 vdd vss ring_stage
 x4 n2 n6 n7 n3 vc b0 b1 b2 b3 vdd vss ring_stage
+* the kick: en low holds x(1) = n0 high and y(1) = n4 low (last, so that the stages' devices keep
+* their place in a walk of the deck)
+xkick en n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring_kick
 * dummies for the ninth buffer (div8's) on n0
 cd1 n1 vss {0.87f*cscale}
 cd2 n2 vss {0.87f*cscale}
