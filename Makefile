@@ -18,7 +18,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) is not on PATH"; 
 need_kit = @test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }; \
 	test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "error: the asap7 kit is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
-.PHONY: help netlists venv flow lock vco vco-curves behavioural cp-window pi-linearity pi-dcc-stop pi-mc-sweep pi-plot mon-nominal mon-accuracy mon-spec vc-pre-check pfd-gain test test-measure test-model pending clean
+.PHONY: help netlists venv flow lock vco vco-curves ring-start behavioural cp-window pi-linearity pi-dcc-stop pi-mc-sweep pi-plot mon-nominal mon-accuracy mon-spec vc-pre-check pfd-gain test test-measure test-model pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z][a-zA-Z_-]*:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 16
@@ -189,6 +189,16 @@ fault-flow-setup: ## the flow's setup fault (mon_count_unpipelined) on a copy fr
 	  status=$$?; cat ../flow_sim.log | grep -E '^(flow|row flow_setup)'; \
 	  grep -q '^row flow_setup, missed' ../flow_sim.log && echo "fault-flow-setup: caught (flow_setup missed)" \
 	  || { echo "fault-flow-setup: NOT caught (signoff sim exit $$status; see $(BUILD)/fault_flow_setup/flow_sim.log)"; exit 1; }
+
+ring-start: netlists ## the ring from its latched state (both ways, vc 0 and the preset) and from a cold chip, through its kick, at CORNER (benches/ring_start.tcl through the vco entry, a design bench): about 3 CPU minutes, 46.5 simulated ns
+	$(call need,signoff)
+	$(call need_kit)
+	@o=$(BUILD)/signoff/ring_start_$(CORNER); rm -rf $$o; mkdir -p $(BUILD)/signoff; \
+	echo "make ring-start: RING_START=1 signoff sim $(CONFIG) vco --corner $(CORNER) --out $$o (signoff's output in $$o.out; the vco rows read not measured: this bench prints its own lines)"; \
+	RING_START=1 signoff sim $(CONFIG) vco --corner $(CORNER) --out $$o > $$o.out 2>&1; \
+	log=$$o/spec/vco/$(CORNER)/command.log; test -f $$log || { echo "ring-start: no $$log (see $$o.out)"; exit 1; }; \
+	grep -v '^note: l' $$log; \
+	grep -q '^ring_start: every case ran' $$log || { echo "ring-start: a case failed or the bench stopped (see $$log and $$o.out)"; exit 1; }
 
 vc-pre-check: netlists ## vc_pre's leakage, injection and settling at CORNER (design aid)
 	$(call need,ngspice)

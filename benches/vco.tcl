@@ -112,6 +112,14 @@ source [file join $here .. lib measure.tcl]
 source [file join $here .. lib ring_deck.tcl]
 source [file join $here .. lib merge.tcl]
 
+# RING_START=1 (make ring-start; signoff sets none): the ring's start from its latched state and
+# from a cold chip (benches/ring_start.tcl, a design bench, not a row) runs in this bench's place,
+# on the header and netlist that signoff gives this entry.
+if {[info exists env(RING_START)] && $env(RING_START) ni {"" 0}} {
+    puts "note: RING_START = $env(RING_START) from the environment: benches/ring_start.tcl runs, not the vco bench"
+    source [file join $here ring_start.tcl]
+}
+
 # the control voltages of a band's run: CI's four (the window's ends for the figures, and 0.30 and
 # 0.35 V on either side of the window's middle for the band table's frequency and gain there), or,
 # with VCO_CURVES=1 in the environment (make vco-curves), the five-point tuning curves
