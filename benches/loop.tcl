@@ -376,7 +376,9 @@ proc write_deck {path p o} {
     set edge 20e-12
     if {$state eq {}} {
         # from rest: the filter at the held value, the ring from a fixed state (x(k) of stage k high
-        # for odd k, their complements low)
+        # for odd k, their complements low): the state in which the ring's kick (cells/ring_kick.sch)
+        # holds it while en is low, n0 high and n4 low, so the chip leaves reset from it; en is high
+        # from the first instant here (its DC source), and the kick's enb starts at 0 with it
         set v0 [expr {[dict exists $o vstart] ? [dict get $o vstart] : $hold}]
         set ic [list "v(vc)=$v0" "v(xtop.xpll.xlpf.n1)=$v0"]
         array set hi {}

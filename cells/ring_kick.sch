@@ -42,8 +42,9 @@ Sizes, why
   size. The worst case is ss at the top of vc, where stage 1's starved branch adds the most.
   In transient (benches/ring_start.tcl, make ring-start CORNER=C, 2026-12-23; its header has the
   table), the ring with its buffers, div8 and loads, band 8, started in the latched state and in
-  its mirror, then en low 1 ns: n0 / n4 held at 0.527 / 0.180 V (tt, vc 0), 0.462 / 0.187 V (ss,
-  vc 0.310 V), 0.545 / 0.223 V (ff, vc 0.337 V), the same from both latched states.
+  its mirror, en high 2 ns, then en low 2 ns: n0 / n4 held at 0.527 / 0.180 V (tt, vc 0),
+  0.462 / 0.186 V (ss, vc 0.310 V), 0.545 / 0.223 V (ff, vc 0.337 V), the same from both
+  latched states.
 - lvt: the kick devices are off in mission mode, so they should leak little into the ring; at
   vdd's full gate drive lvt and slvt gave nearly the same hold per fin (slvt nfin 24/12 held
   0.382 / 0.277 V at ss vc 0.45 V, lvt nfin 30/15 0.429 / 0.219), so the size is set by the fight
@@ -68,16 +69,20 @@ What it costs the ring
   3.5007 / 3.7441 / 3.9151 / 4.1954 GHz against 3.5745 / 3.8248 / 4.0004 / 4.2885 at vc 0.20 /
   0.30 / 0.35 / 0.45 V: -2.06 to -2.17 %;
   ss band 3 3.5647 / 3.8446 / 4.0172 / 4.2678 GHz against 3.6689 / 3.9599 / 4.1392 / 4.3985:
-  -2.84 to -2.97 % (a lighter band, so a larger share). Over the 1 % aimed for: the hold needs
-  about 45 fins of device on each node (a smaller pair, nfin 24/12, left no
-  differential DC point at ss vc 0.45 V),
-  and each fin's drain is about 0.011 fF. A scratch run of the ring with eight buffers alone
+  -2.84 to -2.97 % (a lighter band, so a larger share); tt band 0 (the lightest) 6.8468 /
+  7.2724 / 7.5602 / 8.0283 GHz against 7.1117 / 7.5531 / 7.8524 / 8.3389: -3.72 %. Over the 1 %
+  aimed for: the hold needs about 45 fins of device on each node (a smaller pair, nfin 24/12,
+  left no differential DC point at ss vc 0.45 V), and each fin's drain is about 0.011 fF. A scratch run of the ring with eight buffers alone
   (tt, band 7, vc 0.325 V, the devices without the cell's wire) read -1.65 %.
 - Leakage, en high, every node at 0 (the PMOS into each node) / at vdd (the NMOS out of it):
   5.5 / 2.1 nA a node at tt, 85 / 17 nA at ss (100 C), 2.0 / 1.2 nA at ff (0 C); against the
   stage's drive of about 0.6 mA, and alike on every node (scratch DC points, 2026-12-23).
-- Spacing: every node carries the same devices, so the ring's symmetry holds; not run in ring_mc
-  since (its draws are dealt in device order, and the kick's devices move those after the ring).} 0 -900 0 0 0.3 0.3 {}
+- Spacing: every node carries the same devices, so the ring's symmetry holds: ring_mc's nominal
+  sample (RING_MC_SAMPLES=1 signoff sim signoff/guphi.toml ring_mc --corner tt, 2026-12-23, this
+  tree against the tree before) read a largest spacing error of 0.029 ps against 0.030 ps. Its
+  mismatch draws are dealt in device order, and the kick's 18 devices come after the ring's
+  stages, so the draws of every device after them move (sample 1: 1.35 ps against 1.22 ps); the
+  30 samples are not run again.} 0 -900 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=en}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=n0}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=n1}

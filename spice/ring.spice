@@ -32,7 +32,7 @@
 * saves the benches 20 devices a node; what the ring node sees of a buffer is its input load.
 *
 * The figures below are of the ring before its kick (2026-12-23), which slows it by about 2.1 % at
-* tt in band 7 and 2.8 to 3.0 % at ss in band 3 (cells/ring_kick.sch's header); not run again on it.
+* tt in band 7, 2.8 to 3.0 % at ss in band 3 and 3.7 % at tt in band 0 (cells/ring_kick.sch's header); not run again on it.
 * Measured (schematic; vco bench, benches/vco.tcl, with the nine buffers, div8, the lanes' pi_mux and
 * the monitor's mon_mux: signoff sim signoff/guphi.toml vco --corner C, and with --at cwire=3e-16 for
 * the wire doubled, 2026-12-20, the ring of commit 385f09e: fixed load 5 fF, bank unit 2.9 fF), and

@@ -11,9 +11,10 @@ supply ramp, the DC point with a 1 uA kick, 8 random initial states, the 5 ns co
 but nothing in the chip left it: en and a restart did not touch the ring, so the band search would
 count 0, set cal_fail and the loop would never lock.
 
-Started in that state by .ic (benches/ring_start.tcl, en held high for the first 1 ns), the ring
-held it at tt, ss and ff, at vc 0 and at each corner's preset, both ways (fb and ph0 did not cross
-vdd/2 in 0.3 to 1.0 ns; the bench's figures are in its header).
+Started in that state by .ic (benches/ring_start.tcl, en held high for the first 2 ns), the ring
+held it at tt, ss and ff, at vc 0 and at each corner's preset, both ways (ph0 did not cross vdd/2
+in 0.3 to 2.0 ns, nor did fb but at tt in the mirror state: below; the bench's figures are in its
+header).
 
 ## Cause
 
@@ -40,8 +41,8 @@ oscillates from that one state, whatever it started from. spice/guphi_pll.spice 
 to its own en (guphi_ctrl drives en = en_r & rst_n: low only in reset), so every reset and every
 power-up releases the ring from the kicked state. The off devices load every node alike (one PMOS
 and one NMOS drain on each of the eight, dummies on the six others), so the spacing does not move;
-they add 0.62 to 0.69 fF to each node and slow the ring by 2.1 % at tt in band 7 and 2.8 to 3.0 %
-at ss in band 3 (the vco bench's band alone against the tree before; ring_kick's header has the
+they add 0.62 to 0.69 fF to each node and slow the ring by 2.1 % at tt in band 7, 2.8 to 3.0 %
+at ss in band 3 and 3.7 % at tt in band 0 (the vco bench's band alone against the tree before; ring_kick's header has the
 runs), over the 1 % aimed for: a hold of stage 1 against its own drive needs about 45 fins of
 device on each node. The tuning, the band table and the benches' figures are of the ring before
 it and are not run again (signoff/pending, ring_kick_reruns).
@@ -53,7 +54,7 @@ give a dead fb.
 
 The bench that shows it: benches/ring_start.tcl (`make ring-start CORNER=C`): the ring with its
 buffers, div8 and real loads, started in the latched state and its mirror at vc 0 and at the
-preset, then en low for 1 ns and high; and a cold start (supplies over 5 ns, vc 0, en low until the
+preset, en high 2 ns, then en low 2 ns and high; and a cold start (supplies over 5 ns, vc 0, en low until the
 supply is up). fb runs in every case at tt, ss and ff: ph0 first crosses 14 to 26 ps after en's rise, at the
 ring's own frequency, and fb's first edge follows within 0.25 to 1.73 ns (the bench's header has
 the figures).
