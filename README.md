@@ -179,7 +179,7 @@ them: each ran to its end at every corner.
     make test      # the measurement and model tests, then `signoff run` whole on signoff/guphi.toml, then the pending list
 
 `make` alone lists every target (`netlists`, `vco`, `noise`, `behavioural`, `venv`, the design
-aids `cp-window`, `pi-linearity`, `mon-nominal`, `mon-accuracy`, `vc-pre-check`, `pfd-gain`, the 30-sample `pi-mc-sweep`, the monitor row's bench `mon-spec`, the logic's layout `flow`, the five-point `vco-curves`, `pi-plot` (the INL/DNL plot of a pi_mc run's worst sample), `tuning` (the band table and the logic's tuning file from the vco bench), `margins`, ...); `CORNER=ss make lock` runs
+aids `cp-window`, `pi-linearity`, `mon-nominal`, `mon-accuracy`, `vc-pre-check`, `pfd-gain`, `ring-start` (the ring from its latched state and from a cold chip through its kick), the 30-sample `pi-mc-sweep`, the monitor row's bench `mon-spec`, the logic's layout `flow`, the five-point `vco-curves`, `pi-plot` (the INL/DNL plot of a pi_mc run's worst sample), `tuning` (the band table and the logic's tuning file from the vco bench), `margins`, ...); `CORNER=ss make lock` runs
 another corner. CI (`.ci/run`) installs what it needs and runs `make test`.
 
 Only a run of `signoff` whose last line is **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
@@ -208,7 +208,7 @@ not yet met, and the parts of the specification not yet built.
 |---|---|
 | `cells/` | the leaf cells as xschem schematics and symbols, and the project's ASAP7 device symbols (`cells/README.md`) |
 | `spice/` | the levels above, as hand-written SPICE subcircuits: ring, div8, lane, monitor, guphi_pll, guphi_top |
-| `benches/` | the benches (Tcl command benches that write ngspice decks; `logic.tcl` and `reset.tcl` drive Verilator and Icarus on `benches/logic/`, `flow.tcl` runs flow/flow.tcl and reads its reports; `monitor_spec.tcl` is the bench `monitor`), and design aids named by what they measure (`behavioural.tcl`, `cp_window.tcl`, `vc_pre_check.tcl`, `monitor.tcl`, the monitor on nominal devices and stand-in lane pulses, behind `make mon-nominal` and `make mon-accuracy`; `pi_mc.tcl` keeps its design-aid mode behind `make pi-linearity`) |
+| `benches/` | the benches (Tcl command benches that write ngspice decks; `logic.tcl` and `reset.tcl` drive Verilator and Icarus on `benches/logic/`, `flow.tcl` runs flow/flow.tcl and reads its reports; `monitor_spec.tcl` is the bench `monitor`), and design aids named by what they measure (`behavioural.tcl`, `cp_window.tcl`, `vc_pre_check.tcl`, `monitor.tcl`, the monitor on nominal devices and stand-in lane pulses, behind `make mon-nominal` and `make mon-accuracy`; `ring_start.tcl`, the ring's start through its kick, behind `make ring-start` through the vco entry; `pi_mc.tcl` keeps its design-aid mode behind `make pi-linearity`) |
 | `rtl/` | the control logic `guphi_ctrl`, synthesisable SystemVerilog, one module a file; its register map and start-up sequence in `docs/registers.md` |
 | `flow/` | the logic's layout: `flow.tcl` takes guphi_ctrl through the kit's stock OpenROAD flow and DRC deck (into build/flow), with its SDC and hooks |
 | `model/` | the phase-domain model (NumPy, SciPy): loop gain and bandwidth, noise by source through the ring's ISF, the step response, lock time, and the generators of the band table and of the logic bench's tuning file |
