@@ -81,8 +81,10 @@ What it costs the ring
   sample (RING_MC_SAMPLES=1 signoff sim signoff/guphi.toml ring_mc --corner tt, 2026-12-23, this
   tree against the tree before) read a largest spacing error of 0.029 ps against 0.030 ps. Its
   mismatch draws are dealt in device order, and the kick's 18 devices come after the ring's
-  stages, so the draws of every device after them move (sample 1: 1.35 ps against 1.22 ps); the
-  30 samples are not run again.} 0 -900 0 0 0.3 0.3 {}
+  stages, so the draws of every device after them move (sample 1: 1.35 ps against 1.22 ps). The
+  30 samples with the kick (RING_MC_WORKERS=1 signoff sim signoff/guphi.toml ring_mc --corner C,
+  2026-12-23 11:33-11:41 UTC): spacing_err_ps 2.279 ps at tt, 2.371 ps at ss (2.49 ps at ss in
+  the CI run of 478f2d4, before the kick and on other draws); nominal 0.029 / 0.120 ps.} 0 -900 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=en}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=n0}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=n1}
