@@ -83,8 +83,9 @@ What it costs the ring
   mismatch draws are dealt in device order, and the kick's 18 devices come after the ring's
   stages, so the draws of every device after them move (sample 1: 1.35 ps against 1.22 ps). The
   30 samples with the kick (RING_MC_WORKERS=1 signoff sim signoff/guphi.toml ring_mc --corner C,
-  2026-12-23 11:33-11:41 UTC): spacing_err_ps 2.279 ps at tt, 2.371 ps at ss (2.49 ps at ss in
-  the CI run of 478f2d4, before the kick and on other draws); nominal 0.029 / 0.120 ps.} 0 -900 0 0 0.3 0.3 {}
+  2026-12-23 11:33-11:49 UTC): spacing_err_ps 2.279 / 2.371 / 2.444 ps at tt / ss / ff (2.49 ps
+  at ss, the worst corner, in the CI run of 478f2d4, before the kick and on other draws);
+  nominal 0.029 / 0.120 / 0.076 ps.} 0 -900 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=en}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=n0}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=n1}

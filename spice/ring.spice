@@ -35,8 +35,11 @@
 * tt in band 7, 2.8 to 3.0 % at ss in band 3 and 3.7 % at tt in band 0 (cells/ring_kick.sch's
 * header). With the kick (signoff sim signoff/guphi.toml vco --corner C, 2026-12-23 11:21-11:33 UTC,
 * by hand, two runs side by side): f_low 2.133 / 1.434 / 3.011 GHz, f_high 8.028 / 5.888 / 10.036
-* GHz, least overlap 53.8 / 33.1 / 57.7 % at tt / ss / ff, div8_errors 0; the rest of the table
-* (4 GHz at, the wire doubled, range headroom, mismatch) not run again on it.
+* GHz, least overlap 53.8 / 33.1 / 57.7 % at tt / ss / ff, div8_errors 0; ring_mc
+* (RING_MC_WORKERS=1 signoff sim signoff/guphi.toml ring_mc --corner C, 2026-12-23 11:33-11:49
+* UTC): worst 2.279 / 2.371 / 2.444 ps (sample 29, ph6 -> ph7, at each corner), no mismatch 0.029 /
+* 0.120 / 0.076 ps; the rest of the table (4 GHz at, the wire doubled, range headroom) not run
+* again on it.
 * Measured (schematic; vco bench, benches/vco.tcl, with the nine buffers, div8, the lanes' pi_mux and
 * the monitor's mon_mux: signoff sim signoff/guphi.toml vco --corner C, and with --at cwire=3e-16 for
 * the wire doubled, 2026-12-20, the ring of commit 385f09e: fixed load 5 fF, bank unit 2.9 fF), and
