@@ -11,9 +11,12 @@
 # lock (the reference jumps past the band's reach), slips of the divider, fb stopping and
 # the reference stopping while locked, the monitor's readings of known spacings (also after a sweep
 # whose mon_clk did not run), lane codes in mission mode and their slew (one code a cycle the
-# shorter way, watched on the pins through the whole run), register reads and writes, three
-# calibrations that cannot succeed (a reference below the slowest band, one above the fastest, a
-# ring that does not run) which must end with cal_fail, and a band search and a lock detect of their
+# shorter way, watched on the pins through the whole run), register reads and writes, two
+# calibrations that cannot succeed (a reference below the slowest band, one above the fastest) which
+# must end with cal_fail, a ring that does not run (the model's ring latched at its first start,
+# latched at every start, dead, or falling into its latch state in the power-up wait or a trial: the
+# logic's kicks, en low for KICK_CYCLES, then lock, or cal_fail and ring_dead after RING_RETRIES
+# kicks), and a band search and a lock detect of their
 # own whose fb counts the testbench scripts, one count inside and one outside each threshold (the
 # calibration's tolerance, the tie between two bands, LOCK_TOL, LOL_TOL both ways). Every wait in
 # the testbench is bounded in reference cycles (the reference-stop case in time); a case that does

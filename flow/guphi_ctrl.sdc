@@ -23,13 +23,15 @@ set_timing_derate -late 1.05 -net_delay
 # ---- Crossings, as the RTL synchronises them (rtl/guphi_ctrl.sv's header). Each keeps a bound on
 # its data path without the clocks' latencies and drops the hold check, which between asynchronous
 # clocks has no meaning.
-# fb -> clk_ref: gray_cross's Gray count of fb's edges into sync2 on clk_ref, and the watchdog's
-# flag into sync2 on clk_ref. One bit of the count changes at an fb edge; the bits' skew must stay
-# below fb's shortest period, so that any sample is a count the source held.
+# fb -> clk_ref: gray_cross's Gray count of fb's edges into sync2 on clk_ref, the watchdog's flag
+# and fb_watch's pong (one bit, fb's copy of the ping) each into sync2 on clk_ref. One bit of the
+# count changes at an fb edge; the bits' skew must stay below fb's shortest period, so that any
+# sample is a count the source held.
 set_max_delay 768 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ref]
 # clk_ref -> fb: the reference watchdog's ref_tog, one bit of clk_ref's 3-bit Gray count, into
-# sync2 on fb (ref_watch). Bound: fb's shortest period, below clk_ref's, so the Gray rule holds.
+# sync2 on fb (ref_watch), and fb_watch's ping (one bit, held until its echo returns) into sync2 on
+# fb. Bound: fb's shortest period, below clk_ref's, so the Gray rule holds.
 set_max_delay 768 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb]
 # fb -> the ports lock and lol: each is a gate of lock detect's clk_ref flop and the watchdog's

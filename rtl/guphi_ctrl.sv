@@ -7,8 +7,10 @@
 //   clk_ref  the reference, 437.5 to 562.5 MHz: the sequence, the search, lock detect, the sweep's
 //            control, the registers and every output.
 //   fb       the divided clock (ring / 8): the edge counter of gray_cross, whose Gray count
-//            crosses into clk_ref through sync2, and the reference's watchdog (ref_watch), which
-//            sees clk_ref through one bit of clk_ref's 3-bit Gray count.
+//            crosses into clk_ref through sync2, the reference's watchdog (ref_watch), which
+//            sees clk_ref through one bit of clk_ref's 3-bit Gray count, and the two flops of fb's
+//            own watchdog (fb_watch: a one-bit handshake from clk_ref through fb and back, each way
+//            through sync2), which tells the sequence that fb is dead (the ring not running).
 //   mon_clk  mon_ring's clock (about 0.6 to 1.35 GHz; it runs only while mon_en is high): only
 //            mon_count; its request and acknowledge are 2-bit Gray counts through sync2, its reset
 //            is the sweep's hold through sync2 and answered by rack through sync2, clk_ref's cycles
@@ -16,7 +18,8 @@
 // Reset: rst_n, asynchronous, active low, at the port. Every register of clk_ref and fb resets
 // synchronously to its own domain's copy of rst_n (sync2 with d = rst_n, no reset of its own:
 // asserted and released two of that domain's edges after the port), so the logic needs no flop with
-// an asynchronous clear; mon_clk does not run while the logic is in reset or idle (mon_en low), so
+// an asynchronous clear (fb_watch's two fb flops have none: a data crossing that fills from its input
+// at fb's second edge, so that fb's watchdog needs no reset of the domain it watches); mon_clk does not run while the logic is in reset or idle (mon_en low), so
 // mon_count's domain takes its reset from the sweep instead, at the start of each sweep with mon_clk
 // running (mon_sweep's hold, mon_count's header);
 // every output is forced to its reset value by rst_n itself (the end of this module), so the
@@ -28,8 +31,10 @@
 // side:
 //   vc_pre    out: high holds the loop's control voltage at a mid-window reference through a
 //             transistor switch (the vc_pre cell), while the band search counts each band;
-//   cal_fail  out: the band search found no band that reaches 8 fref; held until cleared (control
-//             register, bit 3).
+//   cal_fail  out: the band search found no band that reaches 8 fref, or the ring did not run
+//             after RING_RETRIES kicks (startup_seq: en low for KICK_CYCLES when fb is dead in the
+//             power-up wait or the search; RING.ring_dead tells the two apart); held until cleared
+//             (control register, bit 3).
 // Outputs are flops on clk_ref (mon_en: the OR of two flops), each forced by rst_n, but lock and lol: lock is lock
 // detect's flop AND NOT the watchdog's flag (a flop on fb), lol its flop OR that flag, so that a
 // reference that stops drops lock and raises lol within about 70 ns, while every clk_ref flop is
@@ -124,6 +129,18 @@ module guphi_ctrl
   sync2 u_lost (.clk(clk_ref), .rst_n(rst_ref_n), .d(ref_lost_fb), .q(ref_lost_s));
   assign ref_lost = ref_lost_s & watch_ok;
 
+  // ---- fb's watchdog in clk_ref (fb_watch): a one-bit handshake through fb that needs no reset in
+  // the fb domain; quiet when no round trip ends in FB_QUIET_CYCLES, the count started again with
+  // each power-up wait (startup_seq's wait_start)
+  logic fb_quiet, wait_start;
+  fb_watch u_fbwatch (
+      .clk  (clk_ref),
+      .rst_n(rst_ref_n),
+      .fb   (fb),
+      .clear(wait_start),
+      .quiet(fb_quiet)
+  );
+
   // ---- fb's edges into clk_ref
   logic [FBCNT_W-1:0] fbcnt;
   gray_cross u_fbcnt (
@@ -149,6 +166,8 @@ module guphi_ctrl
   logic [63:0] table_icp;
   logic [2:0] seq_state;
   logic search_start, search_busy, search_done, search_fail, lock_en;
+  logic ring_dead, kick, seq_stop;
+  logic [KICK_W-1:0] kicks;
   logic [3:0] search_band;
   logic [FBCNT_W-1:0] cal_count;
   logic sweep_busy, sweep_done, mon_err;
@@ -206,6 +225,9 @@ module guphi_ctrl
       .ref_loss   (ref_loss),
       .cal_fail   (cal_fail_r),
       .cal_done   (search_done),
+      .ring_dead  (ring_dead),
+      .fb_quiet   (fb_quiet),
+      .kicks      (kicks),
       .search_busy(search_busy),
       .sweep_busy (sweep_busy),
       .sweep_done (sweep_done),
@@ -252,21 +274,29 @@ module guphi_ctrl
       .search_done (search_done),
       .search_fail (search_fail),
       .fail_clr    (fail_clr),
+      .fb_quiet    (fb_quiet),
       .en          (en_r),
       .vc_pre      (vc_pre_r),
       .search_start(search_start),
       .lock_en     (lock_en),
       .cal_fail    (cal_fail_r),
+      .ring_dead   (ring_dead),
+      .kick        (kick),
+      .wait_start  (wait_start),
+      .kicks       (kicks),
       .fb_hold     (fb_hold),
       .watch_ok    (watch_ok),
       .seq_state   (seq_state)
   );
 
+  // a restart or a kick (fb dead: startup_seq) stops a search under way and sets band 8
+  assign seq_stop = restart | kick;
+
   band_search u_search (
       .clk  (clk_ref),
       .rst_n(rst_ref_n),
       .start(search_start),
-      .stop (restart),
+      .stop (seq_stop),
       .lost (ref_lost),
       .fbcnt(fbcnt),
       .busy (search_busy),
@@ -301,6 +331,10 @@ module guphi_ctrl
   // docs/failures/2026-12-22-search-override.md); one written earlier is held and applies from the
   // loop's release. A restart (the register's one-cycle pulse) sets band 8 at once, as band_search
   // does on it, so the power-up wait that follows runs on band 8 from its first cycle, as from reset.
+  // A kick (fb dead in the wait or the search) stops the search through band_search alone: its band
+  // is 8 from the kick's first cycle on (these registers take it half a cycle after the search's),
+  // with en low, so the wait after the kick runs on band 8 throughout; the kick stays out of
+  // band_next's half-cycle path.
   logic [3:0] band_next;
   logic       ovr_band_on, ovr_icp_on;
   assign ovr_band_on = lock_en && !restart && ovr_band_en;

@@ -17,6 +17,8 @@
 //                       and released 32 cycles (64 ns, over 40 fb edges) before the first trial. The
 //                       ring must run within those 160 cycles: from the window's edge vc reaches its
 //                       preset in at most 308 ns (above); a start from vc at 0 V is not simulated.
+//                       A ring that has not run in the 32 cycles before the wait's cycle 168 is
+//                       kicked there (FB_QUIET_CYCLES, KICK_CYCLES).
 //   WATCH_MASK_CYCLES   8: the watchdog's flag is taken (lock detect, the band search, the lol
 //                       output) only from FB_HOLD_CYCLES + 8 cycles into the wait: the flag of the
 //                       released watchdog crosses into clk_ref through two flops after fb's two
@@ -43,9 +45,36 @@
 //                       over the pump's window, so a larger distance means no band reaches 8 fref.
 //   LOL_TOL             2: once locked, a drift of the fb-less-reference edge count by more than two
 //                       fb cycles from its value at lock (a cycle slip) sets lol.
+//   FB_QUIET_CYCLES     32: fb is taken as dead (fb_watch's quiet) when no round trip of its one-bit
+//                       handshake with clk_ref ends in 32 reference cycles. A round trip takes at
+//                       most 2 fb periods and 4 reference cycles: 10.3 cycles with the slowest ring
+//                       the model's tuning has, ss band 15 at the pump window's bottom (1.42 GHz,
+//                       fb 178 MHz) at 562.5 MHz, so 32 is three times that; any fb above fref / 14
+//                       (a ring above 250 MHz at 437.5 MHz) is seen running. The check runs from the
+//                       power-up wait's cycle FB_HOLD_CYCLES + WATCH_MASK_CYCLES (168, counted from 0:
+//                       the wait's 169th) and through the band search (startup_seq), so a ring dead
+//                       from the start is seen there; the watchdog's flag is not taken (watch_ok)
+//                       while fb is quiet, as a dead fb never reset its domain.
+//   KICK_CYCLES         4 (8 ns at 500 MHz, 7.1 ns at 562.5 MHz): en held low that long when fb is
+//                       dead in the power-up wait or the search; while en is low the ring's start cell
+//                       holds the ring in a fixed differential state, out of any latched state, which
+//                       it needs for a few ns, and the ring oscillates within a few ns of en's rise.
+//                       vc_pre stays high through it (the vc_pre cell needs no bias), so vc is at its
+//                       preset when the wait starts again.
+//   RING_RETRIES        2: kicks made, each followed by a whole power-up wait, before fb still dead sets
+//                       cal_fail and ring_dead and the sequence stops (state 5): a ring the first kick
+//                       did not start gets one more; the kicks count from reset or a restart, so the
+//                       sequence always ends, after at most 3 waits: with the ring dead from the start,
+//                       3 x 169 + 2 x 4 = 515 cycles and 3 of the reset's release, 518 cycles (1.036
+//                       us at 500 MHz) from the release of reset to ring_dead (the logic bench's
+//                       ring_dead case).
 //   Sequence from the release of reset to lock: 192 + 4 x (16 + 64 + 1) + 192 = 708 cycles and about
 //   7 of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz), plus the loop's pull-in
 //   from the preset (which the phase-domain model adds), plus 81 cycles when band 0 must be counted.
+//   A ring that runs from the start is never kicked, and none of this changes. Each kick adds the
+//   time already spent, KICK_CYCLES, and a whole sequence again: with the ring dead from the start and
+//   running after the first kick, 169 + 4 = 173 cycles more (346 ns at 500 MHz); a ring that dies in
+//   a trial adds the cycles from the wait's start to about FB_QUIET_CYCLES after its death, and 4.
 package guphi_pkg;
 
   localparam int STARTUP_CYCLES     = 192;
@@ -60,6 +89,12 @@ package guphi_pkg;
   localparam int CAL_TOL_COUNTS = 5;
   localparam int LOCK_TOL       = 1;
   localparam int LOL_TOL        = 2;
+
+  localparam int FB_QUIET_CYCLES = 32;
+  localparam int KICK_CYCLES     = 4;
+  localparam int RING_RETRIES    = 2;
+  // the kick count's width (the RING register's kicks field holds up to 3: RING_RETRIES <= 3)
+  localparam int KICK_W          = $clog2(RING_RETRIES + 1);
 
   // Width of the fb edge counter and its crossing: 8 bits hold the largest count in a window, 64
   // reference cycles of an fb of at most 2.74 fref (the fastest band at ff, 9.6 GHz at the preset,
@@ -125,6 +160,7 @@ package guphi_pkg;
   localparam logic [4:0] A_MONCODE   = 5'h0f;  // the code reading's deviation (signed)
   localparam logic [4:0] A_MONCIDX   = 5'h1c;  // [6:0] its code, [8] lane, [9] near, [15] ready
   localparam logic [4:0] A_MONX      = 5'h1d;  // the extreme xsel names: its value or its code
+  localparam logic [4:0] A_RING      = 5'h1e;  // [0] ring_dead, [1] fb quiet, [3:2] kicks
   localparam logic [4:0] A_ID        = 5'h1f;
   localparam logic [15:0] ID_VALUE   = 16'h6701;
 

@@ -4,7 +4,7 @@
 // A write takes reg_addr and reg_wdata at the clk_ref edge where reg_we is high; a read gives
 // reg_rdata one cycle after reg_addr (registered, so the output never glitches). The control
 // register's bits are one-cycle pulses (restart, sweep, lol clear, cal_fail clear) and read 0.
-// Read-only registers ignore writes; addresses not in the map read 0.
+// Read-only registers ignore writes; CTRL reads 0 (every other address is in the map).
 // The monitor's configuration (MONCFG, MONSPAN, MONSTEP) is refused while a sweep runs (from the cycle after the
 // write that starts it, the start pulse, until its end: sweep_busy): the register holds, so the
 // sweep reads with the configuration it started with and needs no copy of it, and cfg_refused is
@@ -37,6 +37,9 @@ module regs
     input  logic                          ref_loss,
     input  logic                          cal_fail,
     input  logic                          cal_done,
+    input  logic                          ring_dead,
+    input  logic                          fb_quiet,
+    input  logic [KICK_W-1:0]             kicks,
     input  logic                          search_busy,
     input  logic                          sweep_busy,
     input  logic                          sweep_done,
@@ -190,6 +193,7 @@ module regs
           A_MONCODE:    reg_rdata <= mon_cdev;
           A_MONCIDX:    reg_rdata <= {mon_cidx[9], 5'b00000, mon_cidx[8:7], 1'b0, mon_cidx[6:0]};
           A_MONX:       reg_rdata <= mon_xval;
+          A_RING:       reg_rdata <= {12'h000, 2'(kicks), fb_quiet, ring_dead};
           A_TABLE0:     reg_rdata <= table_icp[15:0];
           A_TABLE0 + 1: reg_rdata <= table_icp[31:16];
           A_TABLE0 + 2: reg_rdata <= table_icp[47:32];

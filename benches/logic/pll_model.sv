@@ -37,6 +37,15 @@
 //              path by mux_skew_ps (a mismatch of the multiplexer's two paths, which the sweep's
 //              swapped count cancels). mon_sa = mon_sb = 4'hF (the logic's park): both paths held
 //              still, mon_q 0.
+//   latch      the pseudo-differential ring's second stable state (even nodes high, odd low): while
+//              latched the ring does not run (f = 0, phi held) and fb stays flat (low). The ring's
+//              start cell holds the ring in a fixed differential state while en is low and starts it
+//              when en rises: a latched ring runs again when en rises after being low for at least
+//              kick_hold_ps (5 ns, a stand-in for the start cell's hold of a few ns; a shorter low
+//              pulse leaves it latched). latch_starts (set by the bench) is the number of en rises
+//              from now on whose start ends latched instead (1: a start latched that one kick ends;
+//              a large number: a ring that latches at every start, dead whatever the logic does);
+//              the bench may also set latched itself (a ring that falls into the state while it runs).
 // Faults the bench can set: ring_dead (f = 0: fb never toggles), mon_dead (mon_clk never runs),
 // ref_dead (clk_ref holds its level: the reference stops; the PFD sees no reference edge), and
 // fb_skip(n) (the divider drops n of its output's cycles, its next 2n toggles: fb, at the PFD and
@@ -72,6 +81,11 @@ module pll_model (
   real fref_mhz  = 500.0;
   real mon_ghz   = 0.9191;
   bit  ring_dead = 1'b0;
+  bit  latched   = 1'b0;     // the ring in its latch state (fb flat)
+  int  latch_starts = 0;     // en rises from now on whose start ends latched
+  real kick_hold_ps = 5000.0;
+  real t_en_fell = 0.0;      // when en last fell
+  real en_low_ps = 0.0;      // how long en was low before its last rise
   bit  mon_dead  = 1'b0;
   bit  ref_dead  = 1'b0;
   int  fb_skip_toggles = 0;
@@ -107,7 +121,7 @@ module pll_model (
   endfunction
 
   function automatic real freq_of(input real v);
-    if (!en || ring_dead) return 0.0;
+    if (!en || ring_dead || latched) return 0.0;
     return F_MID_GHZ[corner][band] + KVCO_GHZ_PER_V[corner][band] * (clampw(v) - VC_MID);
   endfunction
 
@@ -233,6 +247,19 @@ module pll_model (
     return frac(phi_at(tt) - p) < h;
   endfunction
 
+  // ---- the ring's start on en's rise: latched (latch_starts), or out of the latch state after en
+  // was low for kick_hold_ps or more
+  always @(en) begin
+    if (en !== 1'b1) t_en_fell = $realtime;
+    else begin
+      en_low_ps = $realtime - t_en_fell;
+      if (latch_starts > 0) begin
+        latched = 1'b1;
+        latch_starts--;
+      end else if (latched && en_low_ps >= kick_hold_ps) latched = 1'b0;
+    end
+  end
+
   // ---- the loop's events: reference edges, fb toggles, and a step at least every MAX_STEP_PS
   initial begin
     real dt_ref, dt_fb, dt, i;
@@ -305,7 +332,7 @@ module pll_model (
         end
         after_ref = 1'b1;
       end
-      if (!en || ring_dead) begin
+      if (!en || ring_dead || latched) begin
         dn = 1'b0;
         fb = 1'b0;
       end

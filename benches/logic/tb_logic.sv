@@ -3,9 +3,8 @@
 //
 // Cases, in this order (each resets the DUT unless it says it goes on from the one before):
 //   regs       register reset values (ID, the band table = BAND_ICP, the monitor's configuration,
-//              MONSPAN and MONSTEP, STATUS 0x0700 and BAND 0x0048 in the power-up wait), read-only
-//              registers that ignore writes (ID, MONCIDX), the unmapped address 0x1e, read back of
-//              writes.
+//              MONSPAN and MONSTEP, STATUS 0x0700, BAND 0x0048 and RING 0 in the power-up wait),
+//              read-only registers that ignore writes (ID, MONCIDX, RING), read back of writes.
 //   lanes      mission mode: all 128 codes on lane 0 and the reverse on lane 1; sel and therm must
 //              follow one cycle late (two across a segment boundary, where the lanes must not have
 //              arrived after one): sel the Gray code of c[6:4], therm[i] = (i < c[3:0]) xor c[4].
@@ -130,9 +129,9 @@
 //              (the fb-domain watchdog, while every clk_ref flop is still); the reference runs
 //              again: lol held, STATUS shows ref_loss, the loop locks again, LOL_CLR clears both.
 //   fail_low   tt, 8 fref at 0.75 of the slowest band: the search ends within its bound with
-//              cal_fail, on band 15, no lock; cal_fail held until cleared.
+//              cal_fail, on band 15, no lock; cal_fail held until cleared; RING 0 (the ring ran: no
+//              kick, no ring_dead; in fail_high too).
 //   fail_high  ss, 8 fref at 1.25 of the fastest band: cal_fail, band 0.
-//   ring_dead  fb never toggles: cal_fail, band 0, a count of 0.
 //   force_en   (in regs) the configuration's force bit runs mon_en outside a sweep.
 //   seq_ref    tt 500, a start undisturbed: the search's band and count (the reference of the cases
 //              below), a power-up wait of 192 cycles all on band 8 with no search running, every
@@ -161,6 +160,29 @@
 //              search running in the power-up wait), the wait lasts 192 cycles all on band 8 (as
 //              from reset), one new search of four trials ends on the undisturbed band and count,
 //              no cal_fail, no lol; lock, the ring at 8 fref within 0.1 %.
+//   kick_*     tt 500, the model's ring latched at its first start (latch_starts 1: fb flat until en
+//              has been low for kick_hold_ps, 5 ns, and rises again); kick_start_stale also sets the
+//              fb domain's watchdog flag in reset (that domain never resets while fb is dead): fb seen
+//              dead at the wait's cycle 168 (FB_HOLD_CYCLES + WATCH_MASK_CYCLES; 169 cycles of wait),
+//              no search before, one kick with en low for exactly KICK_CYCLES (4) on band 8, a whole
+//              wait again (192 cycles on band 8, no search running), the ring running, one search of
+//              four trials on the undisturbed band and count, no cal_fail, lock, the ring at 8 fref
+//              within 0.1 %, RING 0x0004 (one kick), no lol output at any time, no lol or ref_loss.
+//   ring_dead  tt 500, the model's ring_dead (f = 0 whatever en does); ring_stuck: a ring latched at
+//              every start (latch_starts 1000) with the watchdog flag set in reset: RING_RETRIES (2)
+//              kicks, en low 4 cycles each on band 8, then state 5 with cal_fail at the third wait's
+//              cycle 168 (518 cycles after the release of reset, +- 1), no search ever run, en and
+//              vc_pre high, band 8, RING 0x000b (ring_dead, fb quiet, two kicks), STATUS with
+//              cal_fail and state 5 and no lol, ref_loss or cal_done, no lol output; held 1500
+//              cycles with no more kicks; FAIL_CLR clears cal_fail and ring_dead. ring_stuck goes
+//              on with a ring that the next kick starts: RESTART from state 5 gives one kick (the
+//              count cleared), a wait of 169 + 192 cycles, the undisturbed search, lock, RING 0x0004.
+//   die_*      tt 500, the ring falls into its latch state while running: die_wait at the wait's
+//              cycle 100 (the fb domain held), die_trial 20 cycles into the second trial's count:
+//              the kick at the wait's cycle 168 (69 cycles on) or within FB_QUIET_CYCLES + 6 of the
+//              death, the search under way stopped, one kick of 4 cycles on band 8 that starts the
+//              ring, a whole wait on band 8 with no search, one search of four trials on the
+//              undisturbed band and count, no cal_fail or lol, lock, RING 0x0004.
 // Every wait has a limit in reference cycles; a case that reaches it fails its check ("... within
 // N cycles"). A watchdog on simulated time ends the run with a failure if a case never returns.
 // Prints `ok`/`FAIL` a check, `case ...` lines, then `checks = N` and `failures = N`.
@@ -1219,13 +1241,12 @@ module tb_logic;
           $sformatf("%s: status 0x%04h (lock, cal done, no fail, state 3)", nm, st));
   endtask
 
-  task automatic fail_case(input string nm, input int c, input real fmhz, input bit dead,
-                           input int bexp);
+  task automatic fail_case(input string nm, input int c, input real fmhz, input int bexp);
     int took;
     logic [15:0] st, cnt;
     m.corner    = c;
     m.fref_mhz  = fmhz;
-    m.ring_dead = dead;
+    m.ring_dead = 1'b0;
     do_reset();
     wait_for(1, SEARCH_BOUND, took);
     check(took > 0, $sformatf("%s: search ends within %0d cycles (took %0d)", nm, SEARCH_BOUND, took));
@@ -1234,11 +1255,12 @@ module tb_logic;
     check(band == 4'(bexp), $sformatf("%s: band %0d, the nearest (%0d)", nm, band, bexp));
     rd(A_CALCOUNT, cnt);
     $display("case %s: band %0d, count %0d of %0d", nm, band, cnt, BAND_COUNT_CYCLES);
-    if (dead) check(cnt == 16'd0, $sformatf("%s: count 0", nm));
     cycles(1500);
     check(!lock && cal_fail, $sformatf("%s: no lock, cal_fail held 1500 cycles on", nm));
     rd(A_STATUS, st);
     check(st[2] == 1'b1, $sformatf("%s: status shows cal_fail (0x%04h)", nm, st));
+    rd(A_RING, cnt);
+    check(cnt == 16'h0000, $sformatf("%s: the ring ran: no kick, no ring_dead (RING 0x%04h)", nm, cnt));
     wr(A_CTRL, 16'h0008);
     cycles(2);
     check(!cal_fail, $sformatf("%s: cal_fail cleared by the control register", nm));
@@ -1268,6 +1290,51 @@ module tb_logic;
       if (dut.search_busy) pw_busy++;
     end
   end
+
+  // en's low pulses after the release of reset (kicks), in reference cycles sampled at clk_ref's
+  // falling edges: a pulse counts from en's fall while rst_n is high (the low time from reset to the
+  // power-up wait's first cycle is not a kick) to its rise; kick_state counts cycles in state 4
+  // (Q_KICK), and kick_other those of them after the first with the band output not 8 (the band
+  // registers take the stopped search's band 8 at the kick's first falling edge, with en low already)
+  int kick_lows[$];
+  int en_low_run = 0, kick_state = 0, kick_other = 0, search_seen = 0;
+  bit en_seen_high = 1'b0, was_kick = 1'b0;
+  always @(negedge clk_ref) begin
+    if (!rst_n) begin
+      en_seen_high = 1'b0;
+      en_low_run   = 0;
+    end else if (en) begin
+      if (en_seen_high && en_low_run > 0) kick_lows.push_back(en_low_run);
+      en_low_run   = 0;
+      en_seen_high = 1'b1;
+    end else if (en_seen_high) en_low_run++;
+    if (dut.seq_state == 3'd4) begin
+      kick_state++;
+      if (was_kick && band != 4'd8) kick_other++;
+    end
+    was_kick = (dut.seq_state == 3'd4);
+    if (dut.search_busy) search_seen++;
+  end
+
+  task automatic kick_counters_clear();
+    kick_lows.delete();
+    kick_state  = 0;
+    kick_other  = 0;
+    search_seen = 0;
+  endtask
+
+  // the kicks seen so far as text, and whether each lasted exactly n cycles
+  function automatic string kick_list();
+    string t;
+    t = "";
+    foreach (kick_lows[i]) t = {t, (i > 0) ? " " : "", $sformatf("%0d", kick_lows[i])};
+    return (t == "") ? "none" : t;
+  endfunction
+
+  function automatic bit kicks_all(input int n);
+    foreach (kick_lows[i]) if (kick_lows[i] != n) return 1'b0;
+    return 1'b1;
+  endfunction
 
   task automatic seq_counters_clear();
     trial_cycles = 0;
@@ -1524,6 +1591,202 @@ module tb_logic;
     seq_lock_check(nm, cnt);
   endtask
 
+  // A ring latched at the start (tt 500): the model's first start after the reset ends in the latch
+  // state (latch_starts 1), fb flat. mode 1 also puts the fb domain's watchdog flag set in reset
+  // (the domain, never reset with fb dead, keeps it). The power-up wait must see fb dead at its
+  // cycle FB_HOLD_CYCLES + WATCH_MASK_CYCLES (no search started), drop en for KICK_CYCLES (one
+  // kick, band 8), and run a whole wait again (192 cycles, on band 8, no search running); the ring
+  // runs after the kick; one search of four trials ends on the undisturbed band and count, no
+  // cal_fail; lock; RING reads one kick, no ring_dead; no lol output at any time and nothing latched
+  task automatic kick_start_case(input string nm, input int mode);
+    int k, k_kick, pw_first, cnt, lol_hi;
+    logic [15:0] st, rg;
+    m.corner       = 0;
+    m.fref_mhz     = 500.0;
+    m.ring_dead    = 1'b0;
+    m.latched      = 1'b0;
+    m.latch_starts = 1;
+    rst_n = 1'b0;
+    #(10000.0);
+    if (mode == 1) dut.u_watch.lost = 1'b1;
+    #(10000.0);
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    kick_counters_clear();
+    seq_counters_clear();
+    k_kick   = -1;
+    pw_first = -1;
+    lol_hi   = 0;
+    for (k = 1; k <= 3 * STARTUP_CYCLES; k++) begin
+      @(negedge clk_ref);
+      if (lol) lol_hi++;
+      if (dut.seq_state == 3'd4 && k_kick < 0) begin
+        k_kick   = k;
+        pw_first = pw_cycles;
+        seq_counters_clear();
+      end
+      if (k_kick > 0 && dut.seq_state == 3'd2) break;
+    end
+    check(k_kick > 0 && pw_first == FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1 && search_seen == 0 && m.latch_starts == 0,
+          $sformatf("%s: fb dead at the wait's cycle %0d: kicked after %0d cycles of the wait (want %0d), no search before (%0d cycles busy)",
+                    nm, FB_HOLD_CYCLES + WATCH_MASK_CYCLES, pw_first, FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1, search_seen));
+    check(pw_cycles == STARTUP_CYCLES && pw_band8 == STARTUP_CYCLES && pw_busy == 0 && kick_state == KICK_CYCLES &&
+          kick_other == 0 && kick_lows.size() == 1 && kicks_all(KICK_CYCLES) && !m.latched,
+          $sformatf("%s: one kick, en low %s cycles (want %0d), %0d in state 4 (%0d off band 8); then a whole wait, %0d cycles, %0d on band 8, %0d with a search; the ring %s",
+                    nm, kick_list(), KICK_CYCLES, kick_state, kick_other, pw_cycles, pw_band8, pw_busy,
+                    m.latched ? "latched" : "running"));
+    $display("case %s: kicked at cycle %0d after the release of reset, en low %.1f ns", nm, k_kick, m.en_low_ps * 1.0e-3);
+    seq_free_check(nm, SEARCH_BOUND, cnt);
+    check(trial_cycles == 4 * BAND_COUNT_CYCLES && trial_other == 0,
+          $sformatf("%s: one search of four trials after the kick (%0d count cycles, %0d on another band)", nm,
+                    trial_cycles, trial_other));
+    seq_lock_check(nm, cnt);
+    rd(A_STATUS, st);
+    rd(A_RING, rg);
+    check(rg == 16'h0004 && !st[1] && !st[13] && !st[2] && lol_hi == 0 && !lol && kick_lows.size() == 1,
+          $sformatf("%s: at lock RING 0x%04h (one kick, no ring_dead, fb running: 0x0004), STATUS 0x%04h: no lol, ref_loss or cal_fail; lol output high %0d cycles",
+                    nm, rg, st, lol_hi));
+  endtask
+
+  // A ring that never runs (tt 500): mode 0 the model's ring_dead (f = 0 whatever en does), mode 1 a
+  // ring that latches at every start (latch_starts large), with the fb domain's watchdog flag set in
+  // reset. Each power-up wait sees fb dead at its cycle 168 and kicks: RING_RETRIES kicks, each en
+  // low for KICK_CYCLES on band 8, then at the third wait's cycle 168 cal_fail and ring_dead, state 5
+  // (the sequence stopped: en and vc_pre high, band 8), no search ever run, no lock, lol or ref_loss;
+  // held 1500 cycles with no more kicks; FAIL_CLR clears cal_fail and ring_dead. mode 1 goes on: the
+  // model's ring now starts when kicked (latch_starts 0, still latched), and a RESTART runs the
+  // sequence again from its wait, the kick count cleared: one kick, then the undisturbed search and
+  // lock.
+  task automatic ring_dead_case(input string nm, input int mode);
+    int k, took, cnt, lol_hi, want_k;
+    logic [15:0] st, rg;
+    m.corner       = 0;
+    m.fref_mhz     = 500.0;
+    m.ring_dead    = (mode == 0);
+    m.latched      = 1'b0;
+    m.latch_starts = (mode == 1) ? 1000 : 0;
+    rst_n = 1'b0;
+    #(10000.0);
+    if (mode == 1) dut.u_watch.lost = 1'b1;
+    #(10000.0);
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    kick_counters_clear();
+    seq_counters_clear();
+    lol_hi = 0;
+    took   = -1;
+    // the third wait's cycle 168 follows three waits of 169 cycles and two kicks, and the cycles of
+    // the reset's release (the reset synchroniser and state 0)
+    want_k = (RING_RETRIES + 1) * (FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1) + RING_RETRIES * KICK_CYCLES + 3;
+    for (k = 1; k <= want_k + 50; k++) begin
+      @(negedge clk_ref);
+      if (lol) lol_hi++;
+      if (dut.seq_state == 3'd5) begin
+        took = k;
+        break;
+      end
+    end
+    check(took > 0 && took <= want_k + 1 && took >= want_k - 1,
+          $sformatf("%s: the sequence stops (state 5) %0d cycles after the release of reset (want %0d +- 1)", nm, took, want_k));
+    check(kick_lows.size() == RING_RETRIES && kicks_all(KICK_CYCLES) && kick_state == RING_RETRIES * KICK_CYCLES && kick_other == 0,
+          $sformatf("%s: %0d kicks before (want %0d), en low %s cycles each (want %0d), %0d cycles in state 4 (%0d off band 8)",
+                    nm, kick_lows.size(), RING_RETRIES, kick_list(), KICK_CYCLES, kick_state, kick_other));
+    cycles(3);
+    rd(A_STATUS, st);
+    rd(A_RING, rg);
+    check(cal_fail && en && vc_pre && band == 4'd8 && !lock && search_seen == 0,
+          $sformatf("%s: cal_fail %0d, en %0d, vc_pre %0d, band %0d, lock %0d; %0d cycles with a search running",
+                    nm, cal_fail, en, vc_pre, band, lock, search_seen));
+    check(rg == {12'h000, 2'(RING_RETRIES), 2'b11} && st[2] && st[12:10] == 3'd5 && !st[1] && !st[13] && !st[3] && lol_hi == 0,
+          $sformatf("%s: RING 0x%04h (ring_dead, fb quiet, %0d kicks), STATUS 0x%04h (cal_fail, state 5, no lol, ref_loss or cal_done); lol output high %0d cycles",
+                    nm, rg, RING_RETRIES, st, lol_hi));
+    $display("case %s: ring_dead %.3f us after the release of reset, kicks of %s cycles", nm,
+             real'(took) * 1.0e-3 * 1.0e3 / m.fref_mhz, kick_list());
+    cycles(1500);
+    rd(A_STATUS, st);
+    check(cal_fail && !lock && !lol && st[12:10] == 3'd5 && kick_lows.size() == RING_RETRIES && en,
+          $sformatf("%s: 1500 cycles on: still stopped (STATUS 0x%04h), no lock or lol, en high, no more kicks (%0d)", nm, st,
+                    kick_lows.size()));
+    wr(A_CTRL, 16'h0008);
+    cycles(2);
+    rd(A_RING, rg);
+    check(!cal_fail && rg[0] == 1'b0, $sformatf("%s: FAIL_CLR clears cal_fail and ring_dead (RING 0x%04h)", nm, rg));
+    if (mode == 1) begin
+      // the ring latched, the next kick starts it; a restart runs the sequence again
+      m.latch_starts = 0;
+      kick_counters_clear();
+      wr(A_CTRL, 16'h0001);
+      @(posedge clk_ref);
+      seq_counters_clear();
+      for (k = 0; k < 2 * STARTUP_CYCLES; k++) begin
+        @(negedge clk_ref);
+        if (dut.seq_state == 3'd2) break;
+      end
+      check(kick_lows.size() == 1 && kicks_all(KICK_CYCLES) && !m.latched && pw_cycles == FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1 + STARTUP_CYCLES,
+            $sformatf("%s: RESTART from state 5: one kick (en low %s cycles), the ring %s, %0d cycles of power-up wait (want %0d)", nm,
+                      kick_list(), m.latched ? "latched" : "running", pw_cycles, FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1 + STARTUP_CYCLES));
+      seq_free_check(nm, SEARCH_BOUND, cnt);
+      seq_lock_check(nm, cnt);
+      rd(A_RING, rg);
+      check(rg == 16'h0004, $sformatf("%s: at lock RING 0x%04h (the kick count cleared by the restart: one kick)", nm, rg));
+    end
+    m.ring_dead = 1'b0;
+    m.latch_starts = 0;
+    m.latched = 1'b0;
+  endtask
+
+  // fb dies while the sequence runs (tt 500): the model's ring falls into its latch state, mode 0 at
+  // the power-up wait's cycle 100 (while the fb domain is held), mode 1 20 cycles into the second
+  // trial's count. The dead fb must be seen (mode 0 at the wait's cycle 168; mode 1 within
+  // FB_QUIET_CYCLES + 6 cycles of the death), the search under way stopped, one kick of
+  // KICK_CYCLES on band 8 that starts the ring, then a whole wait on band 8 with no search running,
+  // one new search of four trials on the undisturbed band and count, no cal_fail, no lol, lock, RING
+  // one kick
+  task automatic die_case(input string nm, input int mode);
+    int k, k_die, k_kick, cnt;
+    logic [15:0] rg;
+    string where;
+    m.corner       = 0;
+    m.fref_mhz     = 500.0;
+    m.ring_dead    = 1'b0;
+    m.latched      = 1'b0;
+    m.latch_starts = 0;
+    do_reset();
+    kick_counters_clear();
+    k_die  = -1;
+    k_kick = -1;
+    for (k = 1; k <= SEARCH_BOUND; k++) begin
+      @(negedge clk_ref);
+      if (k_die < 0 && (mode == 0 ? (dut.seq_state == 3'd1 && int'(dut.u_seq.timer) == 100) :
+                        (dut.u_search.state == 3'd2 && dut.u_search.bitpos == 2'd2 && int'(dut.u_search.timer) == 20))) begin
+        k_die = k;
+        where = seq_where();
+        m.latched = 1'b1;
+      end
+      if (k_die > 0 && dut.seq_state == 3'd4) begin
+        k_kick = k;
+        break;
+      end
+    end
+    check(k_kick > 0 && (mode == 0 ? int'(dut.u_seq.timer) == 0 && k_kick - k_die == FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1 - 100
+                                   : k_kick - k_die <= FB_QUIET_CYCLES + 6),
+          $sformatf("%s: the ring latched at %s, kicked %0d cycles later", nm, where, k_kick - k_die));
+    @(posedge clk_ref);
+    seq_counters_clear();
+    seq_free_check(nm, SEARCH_BOUND, cnt);
+    $display("case %s: fb died at %s; kicked %0d cycles later, en low %s cycles", nm, where, k_kick - k_die, kick_list());
+    check(kick_lows.size() == 1 && kicks_all(KICK_CYCLES) && kick_state == KICK_CYCLES && kick_other == 0 && !m.latched,
+          $sformatf("%s: one kick, en low %s cycles (want %0d), %0d cycles in state 4 (%0d off band 8), the ring %s", nm,
+                    kick_list(), KICK_CYCLES, kick_state, kick_other, m.latched ? "latched" : "running"));
+    check(pw_cycles == STARTUP_CYCLES && pw_band8 == pw_cycles && pw_busy == 0 &&
+          trial_cycles == 4 * BAND_COUNT_CYCLES && trial_other == 0 && !lol,
+          $sformatf("%s: after the kick a whole wait (%0d cycles, %0d on band 8, %0d with a search), one search of four trials (%0d count cycles, %0d on another band), no lol",
+                    nm, pw_cycles, pw_band8, pw_busy, trial_cycles, trial_other));
+    seq_lock_check(nm, cnt);
+    rd(A_RING, rg);
+    check(rg == 16'h0004 && !cal_fail, $sformatf("%s: at lock RING 0x%04h (one kick), no cal_fail", nm, rg));
+  endtask
+
   initial begin
     logic [15:0] d, d2;
     int took, bad, emin, emax;
@@ -1578,9 +1841,9 @@ module tb_logic;
     check(d == 16'hf37f, $sformatf("regs: MONSTEP reads back 0xffff's fields 0xf37f (0x%04h)", d));
     wr(A_MONSPAN, 16'h7f00);
     wr(A_MONSTEP, 16'h0301);
-    wr(5'h1e, 16'hffff);
-    rd(5'h1e, d);
-    check(d == 16'h0000, $sformatf("regs: unmapped address 0x1e reads 0 after a write (0x%04h)", d));
+    wr(A_RING, 16'hffff);
+    rd(A_RING, d);
+    check(d == 16'h0000, $sformatf("regs: RING (0x1e) reads 0 in the power-up wait (no kick, no ring_dead, fb running) and ignores a write (0x%04h)", d));
     wr(A_MONCIDX, 16'hffff);
     rd(A_MONCIDX, d);
     check(d[15] == 1'b0 && d[14:10] == 5'd0 && d[7] == 1'b0, $sformatf("regs: MONCIDX (0x1c) ignores a write, nothing ready (0x%04h)", d));
@@ -1870,9 +2133,8 @@ module tb_logic;
     m.ring_dead = 1'b0;
 
     // ---------------- calibration that cannot succeed
-    fail_case("fail_low", 0, 0.75 * F_MID_GHZ[0][15] * 125.0, 1'b0, 15);
-    fail_case("fail_high", 1, 1.25 * F_MID_GHZ[1][0] * 125.0, 1'b0, 0);
-    fail_case("ring_dead", 0, 500.0, 1'b1, 0);
+    fail_case("fail_low", 0, 0.75 * F_MID_GHZ[0][15] * 125.0, 15);
+    fail_case("fail_high", 1, 1.25 * F_MID_GHZ[1][0] * 125.0, 0);
 
     // ---------------- the reference lost in the power-up wait or the band search (tt 500)
     seq_ref();
@@ -1892,6 +2154,14 @@ module tb_logic;
     restart_search_case("restart_trial2", 300);
     restart_search_case("restart_trial4", 480);
     restart_search_case("restart_locked", -1);
+
+    // ---------------- a ring that does not run: latched at the start, never running, dying (tt 500)
+    kick_start_case("kick_start", 0);
+    kick_start_case("kick_start_stale", 1);
+    ring_dead_case("ring_dead", 0);
+    ring_dead_case("ring_stuck", 1);
+    die_case("die_wait", 0);
+    die_case("die_trial", 1);
 
     // ---------------- the slew's watch over the whole run
     check(slew_pin_bad == 0 && slew_moves > 5000 && slew_bounds > 100,
