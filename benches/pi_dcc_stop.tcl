@@ -25,7 +25,7 @@
 #   en    the phases run on; the bias cell's en (tied high in pi_mc's deck) goes low at t1 for the
 #         stop's length and high again, driven as the logic's register drives it (a source behind
 #         1 kohm, 20 ps edges): the lane's ibn off and back, the restart en's rise through vdd/2
-#         (guphi_ctrl takes en low only in reset: rtl/startup_seq.sv; see below)
+#         (guphi_ctrl takes en low only in reset and in a kick before lock: rtl/startup_seq.sv; see below)
 # Which stop the chip makes: guphi's ring (spice/ring.spice) has no enable of its own; en low
 # turns off the bias cell (the pump and both lanes' ibn) and the ring keeps running at the vc that
 # the filter holds (spice/guphi_pll.spice's port list), and a band search changes its band with vc

@@ -193,7 +193,7 @@ Why
   79.1 (ss, seed 1027), 118.3 / 121.8 (ff); at ss over four instants of en against the phases the
   least low pulse 76.2 to 102.8 ps; back within 0.5 ps and 1 % of duty 4.0 to 7.7 ns after en (a
   scratch deck of pi_mc's writer before the change, ss seed 1027, not kept: a high pulse of 85.8 ps,
-  +22.4 ps, not within 2 ps 6.2 ns after). Not mended: en is low only in reset, and the lane
+  +22.4 ps, not within 2 ps 6.2 ns after). Not mended: en is low only in reset and in a kick of 4 reference cycles before lock, and the lane
   clocks are valid only while lock is high (docs/registers.md, When the lane clocks are valid). A large code jump leaves about 0.15 ns of memory in the coupling (pi_mc's jump 0 -> 50 reads that window's high
   pulse: jump_high_ps).} -40 -1120 0 0 0.25 0.25 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=outp}

@@ -57,8 +57,10 @@
 //                       while fb is quiet, as a dead fb never reset its domain.
 //   KICK_CYCLES         4 (8 ns at 500 MHz, 7.1 ns at 562.5 MHz): en held low that long when fb is
 //                       dead in the power-up wait or the search; while en is low the ring's start cell
-//                       holds the ring in a fixed differential state, out of any latched state, which
-//                       it needs for a few ns, and the ring oscillates within a few ns of en's rise.
+//                       (added to the ring beside this logic) holds the ring in a fixed differential
+//                       state, out of any latched state, which it needs for a few ns, and the ring
+//                       oscillates within a few ns of en's rise; that cell's hold is not yet a figure
+//                       from a transistor run of it (signoff/pending, ring_kick_hold).
 //                       vc_pre stays high through it (the vc_pre cell needs no bias), so vc is at its
 //                       preset when the wait starts again.
 //   RING_RETRIES        2: kicks made, each followed by a whole power-up wait, before fb still dead sets
@@ -66,8 +68,8 @@
 //                       did not start gets one more; the kicks count from reset or a restart, so the
 //                       sequence always ends, after at most 3 waits: with the ring dead from the start,
 //                       3 x 169 + 2 x 4 = 515 cycles and 3 of the reset's release, 518 cycles (1.036
-//                       us at 500 MHz) from the release of reset to ring_dead (the logic bench's
-//                       ring_dead case).
+//                       us at 500 MHz) from the release of reset to ring_dead (the logic bench's case
+//                       ring_dead: signoff sim signoff/guphi.toml logic, tt, 2026-12-23).
 //   Sequence from the release of reset to lock: 192 + 4 x (16 + 64 + 1) + 192 = 708 cycles and about
 //   7 of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz), plus the loop's pull-in
 //   from the preset (which the phase-domain model adds), plus 81 cycles when band 0 must be counted.

@@ -1591,6 +1591,8 @@ module tb_logic;
     seq_lock_check(nm, cnt);
   endtask
 
+  // The kicks' length and count are written out (KICK_CYCLES 4, RING_RETRIES 2), not taken from the
+  // package, so that a change of either fails here.
   // A ring latched at the start (tt 500): the model's first start after the reset ends in the latch
   // state (latch_starts 1), fb flat. mode 1 also puts the fb domain's watchdog flag set in reset
   // (the domain, never reset with fb dead, keeps it). The power-up wait must see fb dead at its
@@ -1630,10 +1632,10 @@ module tb_logic;
     check(k_kick > 0 && pw_first == FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1 && search_seen == 0 && m.latch_starts == 0,
           $sformatf("%s: fb dead at the wait's cycle %0d: kicked after %0d cycles of the wait (want %0d), no search before (%0d cycles busy)",
                     nm, FB_HOLD_CYCLES + WATCH_MASK_CYCLES, pw_first, FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1, search_seen));
-    check(pw_cycles == STARTUP_CYCLES && pw_band8 == STARTUP_CYCLES && pw_busy == 0 && kick_state == KICK_CYCLES &&
-          kick_other == 0 && kick_lows.size() == 1 && kicks_all(KICK_CYCLES) && !m.latched,
+    check(pw_cycles == STARTUP_CYCLES && pw_band8 == STARTUP_CYCLES && pw_busy == 0 && kick_state == 4 &&
+          kick_other == 0 && kick_lows.size() == 1 && kicks_all(4) && !m.latched,
           $sformatf("%s: one kick, en low %s cycles (want %0d), %0d in state 4 (%0d off band 8); then a whole wait, %0d cycles, %0d on band 8, %0d with a search; the ring %s",
-                    nm, kick_list(), KICK_CYCLES, kick_state, kick_other, pw_cycles, pw_band8, pw_busy,
+                    nm, kick_list(), 4, kick_state, kick_other, pw_cycles, pw_band8, pw_busy,
                     m.latched ? "latched" : "running"));
     $display("case %s: kicked at cycle %0d after the release of reset, en low %.1f ns", nm, k_kick, m.en_low_ps * 1.0e-3);
     seq_free_check(nm, SEARCH_BOUND, cnt);
@@ -1677,7 +1679,7 @@ module tb_logic;
     took   = -1;
     // the third wait's cycle 168 follows three waits of 169 cycles and two kicks, and the cycles of
     // the reset's release (the reset synchroniser and state 0)
-    want_k = (RING_RETRIES + 1) * (FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1) + RING_RETRIES * KICK_CYCLES + 3;
+    want_k = 3 * (FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1) + 2 * 4 + 3;
     for (k = 1; k <= want_k + 50; k++) begin
       @(negedge clk_ref);
       if (lol) lol_hi++;
@@ -1688,23 +1690,23 @@ module tb_logic;
     end
     check(took > 0 && took <= want_k + 1 && took >= want_k - 1,
           $sformatf("%s: the sequence stops (state 5) %0d cycles after the release of reset (want %0d +- 1)", nm, took, want_k));
-    check(kick_lows.size() == RING_RETRIES && kicks_all(KICK_CYCLES) && kick_state == RING_RETRIES * KICK_CYCLES && kick_other == 0,
-          $sformatf("%s: %0d kicks before (want %0d), en low %s cycles each (want %0d), %0d cycles in state 4 (%0d off band 8)",
-                    nm, kick_lows.size(), RING_RETRIES, kick_list(), KICK_CYCLES, kick_state, kick_other));
+    check(kick_lows.size() == 2 && kicks_all(4) && kick_state == 8 && kick_other == 0,
+          $sformatf("%s: %0d kicks before (want 2), en low %s cycles each (want 4), %0d cycles in state 4 (%0d off band 8)",
+                    nm, kick_lows.size(), kick_list(), kick_state, kick_other));
     cycles(3);
     rd(A_STATUS, st);
     rd(A_RING, rg);
     check(cal_fail && en && vc_pre && band == 4'd8 && !lock && search_seen == 0,
           $sformatf("%s: cal_fail %0d, en %0d, vc_pre %0d, band %0d, lock %0d; %0d cycles with a search running",
                     nm, cal_fail, en, vc_pre, band, lock, search_seen));
-    check(rg == {12'h000, 2'(RING_RETRIES), 2'b11} && st[2] && st[12:10] == 3'd5 && !st[1] && !st[13] && !st[3] && lol_hi == 0,
-          $sformatf("%s: RING 0x%04h (ring_dead, fb quiet, %0d kicks), STATUS 0x%04h (cal_fail, state 5, no lol, ref_loss or cal_done); lol output high %0d cycles",
-                    nm, rg, RING_RETRIES, st, lol_hi));
+    check(rg == 16'h000b && st[2] && st[12:10] == 3'd5 && !st[1] && !st[13] && !st[3] && lol_hi == 0,
+          $sformatf("%s: RING 0x%04h (0x000b: ring_dead, fb quiet, 2 kicks), STATUS 0x%04h (cal_fail, state 5, no lol, ref_loss or cal_done); lol output high %0d cycles",
+                    nm, rg, st, lol_hi));
     $display("case %s: ring_dead %.3f us after the release of reset, kicks of %s cycles", nm,
              real'(took) * 1.0e-3 * 1.0e3 / m.fref_mhz, kick_list());
     cycles(1500);
     rd(A_STATUS, st);
-    check(cal_fail && !lock && !lol && st[12:10] == 3'd5 && kick_lows.size() == RING_RETRIES && en,
+    check(cal_fail && !lock && !lol && st[12:10] == 3'd5 && kick_lows.size() == 2 && en,
           $sformatf("%s: 1500 cycles on: still stopped (STATUS 0x%04h), no lock or lol, en high, no more kicks (%0d)", nm, st,
                     kick_lows.size()));
     wr(A_CTRL, 16'h0008);
@@ -1722,7 +1724,7 @@ module tb_logic;
         @(negedge clk_ref);
         if (dut.seq_state == 3'd2) break;
       end
-      check(kick_lows.size() == 1 && kicks_all(KICK_CYCLES) && !m.latched && pw_cycles == FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1 + STARTUP_CYCLES,
+      check(kick_lows.size() == 1 && kicks_all(4) && !m.latched && pw_cycles == FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1 + STARTUP_CYCLES,
             $sformatf("%s: RESTART from state 5: one kick (en low %s cycles), the ring %s, %0d cycles of power-up wait (want %0d)", nm,
                       kick_list(), m.latched ? "latched" : "running", pw_cycles, FB_HOLD_CYCLES + WATCH_MASK_CYCLES + 1 + STARTUP_CYCLES));
       seq_free_check(nm, SEARCH_BOUND, cnt);
@@ -1775,9 +1777,9 @@ module tb_logic;
     seq_counters_clear();
     seq_free_check(nm, SEARCH_BOUND, cnt);
     $display("case %s: fb died at %s; kicked %0d cycles later, en low %s cycles", nm, where, k_kick - k_die, kick_list());
-    check(kick_lows.size() == 1 && kicks_all(KICK_CYCLES) && kick_state == KICK_CYCLES && kick_other == 0 && !m.latched,
+    check(kick_lows.size() == 1 && kicks_all(4) && kick_state == 4 && kick_other == 0 && !m.latched,
           $sformatf("%s: one kick, en low %s cycles (want %0d), %0d cycles in state 4 (%0d off band 8), the ring %s", nm,
-                    kick_list(), KICK_CYCLES, kick_state, kick_other, m.latched ? "latched" : "running"));
+                    kick_list(), 4, kick_state, kick_other, m.latched ? "latched" : "running"));
     check(pw_cycles == STARTUP_CYCLES && pw_band8 == pw_cycles && pw_busy == 0 &&
           trial_cycles == 4 * BAND_COUNT_CYCLES && trial_other == 0 && !lol,
           $sformatf("%s: after the kick a whole wait (%0d cycles, %0d on band 8, %0d with a search), one search of four trials (%0d count cycles, %0d on another band), no lol",

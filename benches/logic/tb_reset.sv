@@ -17,6 +17,10 @@
 //     (the outputs forced by rst_n itself). The clocks then
 //     start at 50 ns as in the first case, rst_n_s stays low for 10 more reference cycles (the
 //     registers take their reset) and rises at 70 ns; checked again at 270 ns.
+// fb's watchdog (rtl/fb_watch.sv) has two flops on fb with no reset: in Icarus they are unknown
+// until fb's second edge after en rises and then hold the ping; the sequence reads only its
+// clk_ref side, so no output takes an unknown from them (the first case reads state 2, no kick, at
+// 443 ns: a probe by hand, 2026-12-23, not kept).
 // Prints `unknown: PORT at WHEN = VALUE` for each port with an unknown bit at a check, then
 // `unknown_outputs = N`, N the number of ports unknown at any check of either case (15 ports).
 `timescale 1ps / 1fs

@@ -9,7 +9,7 @@ rtl/guphi_pkg.sv, in reference cycles; the package's header says why each is wha
 `reg_addr[4:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`, all on clk_ref. A write takes
 `reg_addr` and `reg_wdata` at the clk_ref rising edge where `reg_we` is high. A read is registered:
 `reg_rdata` gives the register at `reg_addr` one clk_ref cycle later. Read-only registers ignore
-writes, and the address not in the map (0x1e) reads 0. The register block
+writes, and CTRL reads 0 (every other address is in the map). The register block
 leaves reset two clk_ref edges after rst_n rises (its reset synchroniser), so a write in those two
 cycles is lost.
 
@@ -22,15 +22,15 @@ software reads it only after that event's status bit.
 
 | addr | name | access | reset | field | meaning |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | W (reads 0) | 0 | [0] RESTART | write 1: start the sequence again from the power-up wait (en stays high), as from reset: a band search under way stops, the wait runs on band 8 from its first cycle, cal_done reads 0 until the new search ends (CALCOUNT keeps the last count; cal_fail, lol and ref_loss stay held) |
+| 0x00 | CTRL | W (reads 0) | 0 | [0] RESTART | write 1: start the sequence again from the power-up wait (en stays high), as from reset: a band search under way stops, the wait runs on band 8 from its first cycle, cal_done reads 0 until the new search ends (CALCOUNT keeps the last count; cal_fail, RING.ring_dead, lol and ref_loss stay held); RING.kicks is cleared; from state 4 (a kick) en rises at once, from state 5 (the ring dead) the sequence runs again |
 | | | | | [1] SWEEP | write 1: start a monitor sweep (eighteen readings, twelve results) |
 | | | | | [2] LOL_CLR | write 1: clear lol |
-| | | | | [3] FAIL_CLR | write 1: clear cal_fail |
+| | | | | [3] FAIL_CLR | write 1: clear cal_fail and RING.ring_dead |
 | | | | | [4] CODES | write 1: start a sweep over codes (the pairs, then each lane of MONSTEP.lanes through the codes of MONSPAN and MONSTEP; below); with SWEEP in the same write a sweep runs; ignored while a sweep runs |
 | | | | | [5] CODE_ACK | write 1: the code reading in MONCODE and MONCIDX is taken; the sweep over codes goes on |
 | 0x01 | STATUS | R | 0 in reset, 0x0700 from the first cycle after (the power-up wait: en, vc_pre, state 1) | [0] lock | lock detect's lock (the lock output while clk_ref runs) |
 | | | | | [1] lol | loss of lock, held until LOL_CLR: a slip of more than LOL_TOL, or the reference lost |
-| | | | | [2] cal_fail | the last band search found no band within its tolerance, held until FAIL_CLR |
+| | | | | [2] cal_fail | the last band search found no band within its tolerance, or the ring did not run after RING_RETRIES kicks (RING.ring_dead set too), held until FAIL_CLR |
 | | | | | [3] cal_done | the last band search has ended |
 | | | | | [4] search_busy | a band search is running |
 | | | | | [5] sweep_busy | a monitor sweep is running |
@@ -38,7 +38,7 @@ software reads it only after that event's status bit.
 | | | | | [7] mon_err | the last sweep ended because a reading was not answered (mon_clk not running) |
 | | | | | [8] vc_pre | the vc_pre output |
 | | | | | [9] en | the en output |
-| | | | | [12:10] state | start-up sequence: 0 off (in reset), 1 power-up wait, 2 band search, 3 loop free |
+| | | | | [12:10] state | start-up sequence: 0 off (in reset), 1 power-up wait, 2 band search, 3 loop free, 4 kick (fb dead: en low), 5 ring dead (the sequence stopped) |
 | | | | | [13] ref_loss | the reference stopped (the watchdog below) since the last LOL_CLR; lol is set with it |
 | | | | | [14] cfg_refused | a write of the monitor's configuration (MONCFG, MONSPAN, MONSTEP) was refused because a sweep ran (below: the configuration during a sweep); cleared when the next sweep starts |
 | | | | | [15] code_ready | a sweep over codes waits with a reading in MONCODE and MONCIDX until CODE_ACK |
@@ -68,6 +68,9 @@ software reads it only after that event's status bit.
 | 0x1b | MONEDGE1 | R | none until the first sweep ends | [15:0] | lane 1, the same |
 | 0x1c | MONCIDX | R | [15] 0, the rest none until a sweep over codes | [6:0] code, [8] lane, [9] near, [15] ready | the reading in MONCODE: its code and lane, near (a count of it ran near a small ratio: the ratio check), ready (= STATUS.code_ready) |
 | 0x1d | MONX | R | none until a sweep over codes has read the lane | [15:0] | the extreme MONSTEP.xsel names: its value (two's complement counts, as MONCODE; a step is the change of deviation from the code read before, the step less stride T/128) or its code ([6:0]) |
+| 0x1e | RING | R | 0 | [0] ring_dead | fb was still dead after RING_RETRIES = 2 kicks: the sequence stopped in state 5 with cal_fail; held until FAIL_CLR (a restart keeps it) |
+| | | | | [1] fb_quiet | fb's watchdog: no round trip of its handshake through fb for FB_QUIET_CYCLES = 32 reference cycles (the ring not running) |
+| | | | | [3:2] kicks | the kicks (en low for KICK_CYCLES) since the last reset or restart, 0 to 2 |
 | 0x1f | ID | R | 0x6701 | [15:0] | a constant |
 
 The pump code follows the band and the band search's final count (CALCOUNT, n): once the search
@@ -115,6 +118,8 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    mid-window frequencies), inside the range where the divider was checked (up to 8.6 GHz,
    cells/tspc_div2.sch) and drawing less than the fastest band, which runs at 9.6 GHz at ff: band 0
    is the one band not safe to start the divider on.
+   From the wait's cycle FB_HOLD_CYCLES + WATCH_MASK_CYCLES = 168 (counted from 0: its 169th) the
+   sequence needs fb running: step 6 (Ring not running) when it is not.
 3. **Band search** (state 2), vc_pre still high, so each band runs at the mid-window control
    voltage. A trial sets the band, waits BAND_SETTLE_CYCLES = 16 cycles, then counts fb's rising
    edges over BAND_COUNT_CYCLES = 64 reference cycles (a count of 64 is 8 fref exactly; one count is
@@ -124,7 +129,7 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    all four trials were slow, a fifth trial counts band 0 (BAND_TRIALS = 5 at most). The chosen
    band's pump code comes from the table. If the chosen band's count is more than CAL_TOL_COUNTS = 5
    (7.8 %) from 64, no band reaches 8 fref (or fb does not run): cal_fail is set and held until
-   FAIL_CLR. The search always ends: every trial has a fixed length.
+   FAIL_CLR. The search always ends: every trial has a fixed length. fb dead in a trial: step 6.
 4. **Loop free** (state 3): vc_pre goes low and the loop pulls in on the chosen band (also after a
    flagged search, with the nearest band), or on OVERRIDE's band and pump code where those are
    enabled: the override applies in this state only. Lock detect compares the count of fb edges with the count
@@ -149,14 +154,58 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    The watchdog's flops run on fb, which runs only while the ring does (its bias is off while en is
    low), so they take their reset from fb's own edges: held in reset in reset and through the first
    FB_HOLD_CYCLES = 160 cycles of every power-up wait (the ring then runs on band 8 at the preset),
-   and the flag is taken (lock detect, the search, the lol output) from 8 cycles later (cycle 168).
+   and the flag is taken (lock detect, the search, the lol output) from 8 cycles later (cycle 168),
+   and only if fb runs then (RING.fb_quiet low: a ring dead through the hold never reset the domain,
+   and the sequence kicks it instead, step 6).
    A stop before then only lengthens the wait and is not latched; a flag left from before the reset
    (at power-up, a random state) is never taken.
+6. **Ring not running** (state 4 kick, state 5 ring dead). The pseudo-differential ring has a
+   second stable state in which it does not run and fb stays flat; nothing in the loop leaves it.
+   The ring's start cell holds the ring in a fixed differential state while en is low and starts it
+   when en rises, so the logic's answer to a dead fb is to drop en for a moment. fb's watchdog
+   (rtl/fb_watch.sv: 9 flops on clk_ref, the ping, the echo's two, a 5-bit count and quiet, and 2
+   on fb) runs on clk_ref and needs no reset in the fb domain: a one-bit ping crosses into fb
+   through two flops with no reset (they fill from the ping at fb's second edge, whatever they
+   held) and back through two flops on clk_ref; each round trip takes two fb edges, and fb is quiet
+   (RING.fb_quiet) when none ends in FB_QUIET_CYCLES = 32 reference cycles (a round trip takes at
+   most 2 fb periods and 4 reference cycles, 10.3 cycles with the slowest ring of the logic bench's
+   tuning, ss band 15 at the pump window's bottom, at 562.5 MHz; any fb above fref / 14 is seen
+   running). The fb
+   domain's own count (gray_cross) is not used for it: held at 0 through the hold, and while fb is
+   dead never reset. fb quiet in the power-up wait from its cycle 168, or in the band search, is a
+   kick: the search under way stops (band 8), en goes low for KICK_CYCLES = 4 reference cycles (8
+   ns at 500 MHz, 7.1 ns at 562.5 MHz) with vc_pre high and the fb domain held (state 4), then a
+   whole power-up wait starts again (step 2, 192 cycles on band 8), then the search. After
+   RING_RETRIES = 2 kicks since the last reset or restart (RING.kicks), fb quiet once more sets
+   cal_fail and RING.ring_dead and stops the sequence in state 5: en and vc_pre high, band 8, no
+   search, the loop not freed, lock low; the fb domain held and its flag not taken. A RESTART runs
+   the sequence again from the power-up wait (the kick count cleared); FAIL_CLR clears cal_fail and
+   ring_dead. The kicks count from reset or a restart, so the sequence always ends, in state 3 or
+   5. fb dead while the loop is free (state 3) is left to lock detect as before (lol within 20
+   cycles in the logic bench, case fb_stop); software's RESTART then kicks. A ring that runs from
+   the start is never kicked and its sequence is as above, to the cycle. Times: a ring dead from
+   the start is kicked at the wait's cycle 168, 172 cycles after the release of reset, and when it
+   runs after the kick it locks 173 cycles later than an undisturbed start; a ring that never runs
+   sets ring_dead 3 x 169 + 2 x 4 + 3 = 518 cycles after the release (1.036 us at 500 MHz); one that
+   dies in a trial is kicked within about 32 cycles of its death.
+   In the logic bench (`signoff sim signoff/guphi.toml logic --out /tmp/logickick/logic`,
+   2026-12-23; the model's ring latched: fb flat until en has been low for 5 ns and rises again) a
+   start latched was kicked once at cycle 172, en low 4 cycles (8.0 ns), on band 8, then the whole
+   wait, the search on the undisturbed band 7 (count 62, undisturbed 63: the crossing's one count)
+   and lock 187 cycles after the loop's release, RING
+   0x0004, no lol at any time also with the fb domain's watchdog flag set in reset (kick_start,
+   kick_start_stale); a ring that never runs (the model's ring_dead, and a ring latched at every
+   start with the stale flag) was kicked twice, 4 cycles each, and stopped in state 5 with cal_fail
+   518 cycles after the release, RING 0x000b, no search run, no lol or ref_loss, held 1500 cycles;
+   after FAIL_CLR and a RESTART the latched ring was kicked once and locked (ring_dead, ring_stuck);
+   a ring that latched at the wait's cycle 100 was kicked at cycle 168 (69 cycles on), one that
+   latched 20 cycles into the second trial's count 36 cycles later, each then the whole wait, one
+   new search of four trials on the undisturbed band and count and lock (die_wait, die_trial).
 
 The fixed part of the time from the release of reset to lock is 192 + 4 x (16 + 64 + 1) + 192 = 708
 cycles and about 7 more of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz, 1.63 us
 at 437.5 MHz), plus the loop's pull-in after vc_pre falls, and one more trial (81 cycles) when band 0
-must be counted. In the logic bench's PLL model (`signoff sim signoff/guphi.toml logic`,
+must be counted; a ring that must be kicked adds the time to its kick and 4 cycles (step 6). In the logic bench's PLL model (`signoff sim signoff/guphi.toml logic`,
 2026-12-20, with benches/logic/pll_tuning.svh and rtl/band_table.svh as model/export_tuning.py and
 model/band_table.py wrote them from the vco bench's tuning at tt, ss and ff of 2026-12-20) lock came
 1.270 us (562.5 MHz), 1.429 us (500 MHz) and 1.633 us (437.5 MHz) after the release of reset at each
@@ -180,9 +229,10 @@ A lane clock is valid while lock is high: from lock's rise until reset, a loss o
 restart. Before lock the lanes run at whatever the ring does: in the power-up wait on band 8 at the
 preset, in the band search on each trial's band (a different frequency each trial), and in the
 first nanoseconds after en rises the lane's first cycles are not those of its phases. en is low
-only in reset (en = en_r & rst_n; the startup sequence's Q_OFF), so the lane's bias returns only at
-the start of the power-up wait, which lasts 192 cycles (384 ns at 500 MHz), and lock comes at the
-earliest 715 cycles after the release of reset (above). The lane itself, in transistor runs of it
+only in reset (en = en_r & rst_n; the startup sequence's Q_OFF) and in a kick (state 4: KICK_CYCLES
+with fb dead, in the power-up wait or the band search, never while the loop is free), so the lane's
+bias returns only at the start of a power-up wait, which lasts 192 cycles (384 ns at 500 MHz), and
+lock comes at the earliest 715 cycles after the release of reset or the end of a kick (above). The lane itself, in transistor runs of it
 with en low for 4 ns and the phases running (benches/pi_dcc_stop.tcl, mode en, code 0, 2026-12-22;
 docs/failures/2026-12-22-pi-en-restart-low-pulse.md), makes after en rises a first low pulse as
 short as 76.2 ps at ss (114.9 ps at tt, 121.8 ps at ff) and is back within 0.5 ps of its phase and
