@@ -201,6 +201,8 @@ for dt between T/8 and 3T/8 (the monitor's header), which MONCFG.off serves for 
    a ring that latched at the wait's cycle 100 was kicked at cycle 168 (69 cycles on), one that
    latched 20 cycles into the second trial's count 36 cycles later, each then the whole wait, one
    new search of four trials on the undisturbed band and count and lock (die_wait, die_trial).
+   Cost: 15 flops more in guphi_ctrl (Yosys `synth; stat` by hand, 2026-12-23: 1008 against 993 on
+   the logic before), 6418 generic cells against 6311.
 
 The fixed part of the time from the release of reset to lock is 192 + 4 x (16 + 64 + 1) + 192 = 708
 cycles and about 7 more of synchronisers and state changes, 715 cycles (1.43 us at 500 MHz, 1.63 us
