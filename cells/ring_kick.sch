@@ -64,7 +64,10 @@ What it costs the ring
   cell alone with en high; scratch deck, 2026-12-23): 0.658 fF at tt, 0.621 / 0.634 fF (rise /
   fall) at ss, 0.690 fF at ff, its \{cwire\} of 0.15 fF included; n0, n1 and n4 within 0.0003 fF
   of each other.
-- Frequency: the vco bench's band alone (VCO_BANDS=B signoff sim signoff/guphi.toml vco --corner
+- Frequency, given back: ring_stage's fixed load Cfx came down from 5.0 to 4.35 fF a node with
+  this cell (2026-12-23), so the tuning is the ring's before the kick within 0.05 % at tt and
+  +0.4 % at ss (cells/ring_stage.sch). Before that:
+  the vco bench's band alone (VCO_BANDS=B signoff sim signoff/guphi.toml vco --corner
   C, its four vc points, this tree against the tree before the kick, 2026-12-23): tt band 7
   3.5007 / 3.7441 / 3.9151 / 4.1954 GHz against 3.5745 / 3.8248 / 4.0004 / 4.2885 at vc 0.20 /
   0.30 / 0.35 / 0.45 V: -2.06 to -2.17 %;

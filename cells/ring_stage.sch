@@ -31,7 +31,13 @@ Topology (two identical halves, inp -> outp and inn -> outn)
   node that an nmos_lvt switch of nfin 2, 4, 8, 16 (gate b0..b3) ties to vss. The switch grows with its
   capacitor, so every bit has the same RC and the same share left in the off state. A higher code adds
   capacitance and lowers the frequency: band 0 is the fastest, band 15 the slowest.
-- Fixed load Cfx* 5.0 fF (times cscale) on each output: it sets the fastest band and so the ratio of
+- Fixed load Cfx* 4.35 fF (times cscale) on each output (5.0 fF until 2026-12-23, when ring_kick's
+  devices and wire, 0.62 to 0.69 fF a node, came onto every output: the fixed load gives back that
+  much, so the node's capacitance and the tuning stay those of the ring before the kick; the vco
+  bench's band alone, VCO_BANDS=B signoff sim signoff/guphi.toml vco --corner C, 2026-12-23, against
+  the ring before the kick at vc 0.20 / 0.45 V: tt band 7 3.5737 / 4.2875 GHz against 3.5745 /
+  4.2885, ss band 3 3.6848 / 4.4128 against 3.6689 / 4.3985 (+0.4 %), tt band 0 7.1079 / 8.3355
+  against 7.1117 / 8.3389; with the kick at 5.0 fF -2.1, -2.9 and -3.7 %): it sets the fastest band and so the ratio of
   bank to fixed load, which sets both the range and the step between bands. Until 2026-12-20 the
   fixed load was 9.0 fF and the bank unit 2.3 fF: band 0 then reached 4.83 GHz at ss (4.58 with the
   wire doubled) and band 15 came down to 3.27 GHz at ff, under 10 % beyond 4.5 and 3.5 GHz, and the
@@ -318,7 +324,7 @@ C {lab_pin.sym} 640 930 0 0 {name=l189 sig_type=std_logic lab=swp3}
 C {lab_pin.sym} 600 960 0 0 {name=l190 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 640 990 0 0 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 960 0 0 {name=l192 sig_type=std_logic lab=vss}
-C {capa.sym} 840 960 0 0 {name=Cfxp m=1 value=\{5f*cscale\}}
+C {capa.sym} 840 960 0 0 {name=Cfxp m=1 value=\{4.35f*cscale\}}
 C {lab_pin.sym} 840 930 0 0 {name=l193 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 840 990 0 0 {name=l194 sig_type=std_logic lab=vss}
 C {asap7_pfet.sym} 1060 960 0 0 {name=Nfpn0a model=pmos_slvt l=20n nfin=6}
@@ -483,7 +489,7 @@ C {lab_pin.sym} 1300 1570 0 0 {name=l319 sig_type=std_logic lab=swn3}
 C {lab_pin.sym} 1260 1600 0 0 {name=l320 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1300 1630 0 0 {name=l321 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 1600 0 0 {name=l322 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1600 0 0 {name=Cfxn m=1 value=\{5f*cscale\}}
+C {capa.sym} 1500 1600 0 0 {name=Cfxn m=1 value=\{4.35f*cscale\}}
 C {lab_pin.sym} 1500 1570 0 0 {name=l323 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 1630 0 0 {name=l324 sig_type=std_logic lab=vss}
 C {asap7_pfet.sym} 1720 1600 0 0 {name=Nxpp0 model=pmos_slvt l=20n nfin=2}
