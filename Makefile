@@ -233,11 +233,23 @@ pending: ## print the pending list
 # bench (about 52 minutes of wall, the longest job) would start only after every other bench had
 # started; -j 20 starts all 17 jobs at once on the 8 cores (signoff/guphi.toml's minutes allow for it).
 SIGNOFF_JOBS ?= 20
-test: netlists venv test-measure test-model ## measurement and model tests, then signoff run whole, then the pending list
+test: netlists venv test-measure test-model test-ring-start ## measurement and model tests, the ring's start through its kick at tt, ss and ff, then signoff run whole, then the pending list
 	$(call need,signoff)
 	$(call need_kit)
 	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; signoff run -j $(SIGNOFF_JOBS) $$c || exit 1; done
 	@$(MAKE) --no-print-directory pending
+
+# The ring's start through its kick (benches/ring_start.tcl) at the three corners side by side, each
+# its own `make ring-start` into its own folder: a check of the project's (no row of the
+# specification reads it), which fails the test when any case at any corner has fb not running.
+# About 2.5 CPU minutes a corner (46.5 simulated ns).
+.PHONY: test-ring-start
+test-ring-start: netlists ## the ring from its latched states and from cold, through its kick, at tt, ss and ff side by side (fails if fb does not run)
+	@mkdir -p $(BUILD); pids=; for c in tt ss ff; do \
+	  $(MAKE) --no-print-directory ring-start CORNER=$$c > $(BUILD)/ring_start_$$c.txt 2>&1 & pids="$$pids $$!"; done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in tt ss ff; do echo "== make ring-start CORNER=$$c"; cat $(BUILD)/ring_start_$$c.txt; done; \
+	test $$rc -eq 0 || { echo "test-ring-start: a corner failed (above)"; exit 1; }
 
 clean: ## remove build outputs
 	rm -rf $(BUILD)
