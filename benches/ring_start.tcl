@@ -68,6 +68,14 @@
 # same); at ss and ff fb stayed flat. While en is low the kick holds n0 high, so div8's clock is
 # high and fb stays flat.
 #
+# Run again with ring_stage's fixed load at 4.35 fF (cells/ring_stage.sch, 2026-12-23: the kick's load
+# given back; make ring-start CORNER=C, 12:00-12:16 UTC, the three corners side by side beside
+# other runs, 3.08 to 3.39 CPU minutes a corner): every case running and every latched state held
+# before en fell; f_ref 3.2267 / 3.5831 GHz at tt (vc 0 / 0.325 V), 2.1948 / 2.4489 at ss,
+# 4.4227 / 4.9209 at ff (the ring about 1.9, 2.0 and 1.7 % faster than with 5.0 fF); en -> fb
+# 0.535 to 1.160 ns at tt, 0.709 to 1.697 at ss, 0.362 to 0.851 at ff; en -> ph0 14 to 25 ps;
+# fb crossed vdd/2 20 times at tt in the mirror state at vc 0 with the ring at rest, as above.
+#
 # Files in SIGNOFF_DIR: ring_start_CASE.cir, .log, .txt (wrdata: en, fb, ph0, n0, n4, n1, n5).
 
 set here [file dirname [info script]]
