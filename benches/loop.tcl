@@ -288,31 +288,34 @@ source [file join $here .. lib lane_code.tcl]
 # -1.77 ps, plus the step to be pulled in; docs/failures/2026-12-20-loop-tt-step-size.md); run 3 now
 # places the step from the deck's own static error.
 # The bench at 2.5 ps at every corner, the mend in (`signoff sim signoff/guphi.toml loop --corner C
-# --out DIR`, commit 5673122, 2026-12-23 11:04-11:31 UTC, the three corners side by side, beside
+# --out DIR`, commit 2bd27ec, 2026-12-23 11:59-12:28 UTC, the three corners side by side, beside
 # other runs on the 8 cores): every run of every corner ran to its end in one piece, no stop and no
 # retry, and signoff took every row. Against the CI run of 478f2d4 at 4 / 5 / 3 ps (the README's
 # Results and Cost tables; the CI run of ebe721a read the same at ss: model_step 16.50 %, 10.40 ppm,
 # E 0.377 ps, Kvco 3.6328 GHz/V, vc* 312.48 mV, spur -74.8 dBc; at tt model_step 7.9 %):
 #   figure            tt 2.5 ps   ss 2.5 ps   ff 2.5 ps   CI at 4 / 5 / 3 ps (tt / ss / ff)
-#   step_err_pct      1.625       2.180       3.244       7.9 / 16.50 / not in the tables
-#   freq_err_ppm      0.864       10.52       6.54        9.054 / 10.40 / under 10.4
-#   phase_err_ps (E)  10.478      0.228       -2.403      - / 0.377 / -
-#   static_pre_ps     9.953       0.444       -2.131      -
-#   kvco_ghz_per_v    3.5141      3.6305      3.3290      - / 3.6328 / -
+#   step_err_pct      1.756       2.731       2.791       7.9 / 16.50 / under 16.5
+#   freq_err_ppm      0.915       10.88       7.81        9.054 / 10.40 / under 10.4
+#   phase_err_ps (E)  10.473      0.275       -2.359      - / 0.377 / -
+#   static_pre_ps     9.923       0.613       -1.790      -
+#   kvco_ghz_per_v    3.5144      3.6288      3.3297      - / 3.6328 / -
 #   vc_lock_mv        350.25      311.42      303.12      - / 312.48 / -
-#   spur_dbc          -91.53      -85.72      -78.56      - / -74.83 / - (each the floor here)
+#   spur_dbc          -90.87      -82.55      -80.31      - / -74.83 / - (each the floor here)
 #   power_mw          2.0665      1.4883      2.8118      2.068 / - / -
-#   cpu_min           18.13       18.31       25.55       20.3 / 14.9 / 29.1
+#   cpu_min           19.98       20.35       27.68       20.3 / 14.9 / 29.1
 #   sim_ns            156.77      156.79      156.76      156.8
-#   job's wall, min   19.3        19.5        26.6        20.4 / 15.0 / 29.3
-# (band 7 / 3 / 11, count 63 / 64 / 66, pump code 4 / 5 / 3; 959 devices, 957 before the park's
-# hold.) The CPU did not grow against CI's at the longer steps (the machines' load differs: a run
-# at 2.5 ps at ss by hand, beside other runs on ebe721a, took 49.2 CPU minutes). The step response
-# against the model (model/step.py on each run's lock.csv, the ring's gain scaled by g, E fitted at
-# each g, 64 cycles; a scratch script, not kept): at tt rms 0.049 ps at g = 1.00 (0.127 at 1.05,
-# 0.167 at 0.90), at ss 0.031 ps at g = 1.05 (0.076 at 1.00), at ff 0.064 ps at g = 1.05 (0.106 at
-# 1.00). CI's traces of ebe721a (read 2026-12-23): tt at 4 ps fit at no gain better than an rms of
-# 0.15 ps, ss at 5 ps only at g = 1.25 to 1.29.
+#   job's wall, min   21.1        21.5        28.8        20.4 / 15.0 / 29.3
+# (band 7 / 3 / 11, count 63 / 64 / 66, pump code 4 / 5 / 3; 967 devices, 957 before the park's
+# hold.) With the first hold (one NMOS on Xr4, commit 5673122, 11:04-11:31 UTC) the three ran so
+# too: step_err_pct 1.625 / 2.180 / 3.244, freq_err_ppm 0.864 / 10.52 / 6.54, E 10.478 / 0.228 /
+# -2.403 ps, 18.1 / 18.3 / 25.6 CPU minutes: the step control's scatter between two decks. The CPU
+# did not grow against CI's at the longer steps (the machines' load differs: a run at 2.5 ps at ss by
+# hand, beside other runs on ebe721a, took 49.2 CPU minutes). The step response against the model
+# (model/step.py on each run's lock.csv, the ring's gain scaled by g, E fitted at each g, 64 cycles;
+# a scratch script, not kept): at tt rms 0.051 ps at g = 1.00 (0.128 at 1.05, 0.166 at 0.90), at ss
+# 0.027 ps at g = 1.05 (0.092 at 1.00), at ff 0.042 ps at g = 1.05 (0.091 at 1.00). CI's traces of
+# ebe721a (read 2026-12-23): tt at 4 ps fit at no gain better than an rms of 0.15 ps, ss at 5 ps
+# only at g = 1.25 to 1.29.
 set presets {
     tt {tmax 2.5e-12}
     ss {tmax 2.5e-12}

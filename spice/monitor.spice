@@ -39,7 +39,7 @@
 *   (rising) edge, MONEDGE = MONLANE + SL - (S0 + S4) / 2 (rtl/mon_sweep.sv), beside the mean of its
 *   edges that the XOR's duty reads (MONLANE).
 *   Ports yb (mon_xor) and db (mon_flop) are added to the leaf cells' interface; this level's ports are
-*   unchanged. 375 transistors: the two taps 40 and their loads 8 (since 2026-12-21), mon_mux 226 (18 of them the park
+*   unchanged. 383 transistors: the two taps 40 and their loads 8 (since 2026-12-21), mon_mux 234 (26 of them the park
 *   logic; 224 until the park's static hold of 2026-12-23, cells/mon_mux.sch), mon_xor 40, mon_flop 37 (21 until 2026-12-20, then 27 with a NOR2 latch on the sense
 *   amplifier's inverters, 23 without it, 37 with the hold latch after its output inverters since),
 *   mon_ring 24; capacitors: wire loads and mon_ring's five stage capacitors.

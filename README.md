@@ -137,9 +137,9 @@ points, and a deck runs the same every time (docs/failures/2026-12-20-loop-lane-
 Since 2026-12-23 every run of the loop bench is at 2.5 ps at every corner, a step that moves the
 ring less than the figures read (benches/loop.tcl's presets); the stop that step met at tt was
 mon_mux's parked common node floating, now held (docs/failures/2026-12-23-mon-park-float.md). By
-hand at 2.5 ps on 5673122 (`signoff sim signoff/guphi.toml loop --corner C`, 2026-12-23, the three
-side by side): no stop at any corner; step_err_pct 1.63 / 2.18 / 3.24 %, freq_err_ppm 0.86 / 10.52
-/ 6.54, 18.1 / 18.3 / 25.6 CPU minutes at tt / ss / ff.
+hand at 2.5 ps on 2bd27ec (`signoff sim signoff/guphi.toml loop --corner C`, 2026-12-23, the three
+side by side): no stop at any corner; step_err_pct 1.76 / 2.73 / 2.79 %, freq_err_ppm 0.91 / 10.88
+/ 7.81, 20.0 / 20.4 / 27.7 CPU minutes at tt / ss / ff.
 pi_mc runs 4 of its 30 samples a corner in CI (30 cost 268 to 321 CPU minutes a corner on the present
 lane, `make pi-mc-sweep`: the datasheet).
 

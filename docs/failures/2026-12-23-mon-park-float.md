@@ -29,24 +29,35 @@ In the closed loop they float half of every cycle. The divergence itself was not
 prints no iterate); the node is inferred from the branch named, the state at the stop and the test
 below.
 
-**Fix.** The park holds Xc low statically: one NMOS a path (Nqanp4, Nqbnp4, nfin 1, slvt) from Xr4
-to vss, gated by sXk4b, the park logic's existing inverter output. With sX3:1 = 7 it and the
-enable on sX3 are both on, so Xc is tied to vss; for codes 0..7 (sXk4b high, sX3 low) it holds Xr4
-at 0 behind the off enable, which Xc does not see; for codes 8 and 9 (sXk4b low) it is off and adds
-its drain to Xr4 (the lanes' path only). The function is unchanged (a and b low in park, the same
-selection otherwise); the parked output now goes low when the code is set, not when the parked
-pair's level-1 node next rises (docs/failures/2026-12-21-mon-static-park-settle.md). mon_mux: 226
-devices (224); the monitor 375 transistors; the loop deck two more. Every bench that holds the
-monitor moves by the device: loop, monitor, monitor_spec (and the model bench if it loads mon_mux).
+**Fix.** The park holds Xc low statically: per path a NOR2 (Npk*, nfin 1, slvt) gives sXpk =
+NOR(sX3b, sXk4), high for sX3:1 = 7 only, from the select inverter's and the park AOI's outputs,
+and one NMOS (Nqahold, Nqbhold, nfin 1, slvt) from Xc to vss on it. In park Xc (and Xr4 through
+the on enable) is tied to vss whatever the level-1 node does; in every other code the hold is off
+and its drain is on Xc, the node all ten inputs pass, so it loads them alike. The NOR's series node
+is driven in every code. The function is unchanged (a and b low in park, the same selection
+otherwise); the parked output now goes low when the code is set, not when the parked pair's level-1
+node next rises (docs/failures/2026-12-21-mon-static-park-settle.md). mon_mux: 234 devices (224);
+the monitor 383 transistors; the loop deck 10 more. Every bench that holds mon_mux moves by it:
+loop, monitor, and the model bench (mon_mux as the phases' load, codes 0 and 1: the hold off, its
+gates on static lines).
 
 What the hold moves (a design run, tt, 2026-12-23: the mux alone, inputs 4 GHz pulses with 20 ps
-edges, outputs into nfin 11 inverters, the netlists before and after): in -> a and in -> b delay at
-codes 0 and 3 within 3 fs; at codes 8 and 9 (the lanes) +0.070 / +0.074 ps rising and +0.031 /
-+0.032 ps falling, the hold's drain on Xr4; a parked output within 24 uV of 0 V (38 uV before).
-The monitor reads each lane against ring phases through these codes, so its lane readings move by
-up to that much; the monitor bench's figures with the hold: below, where run.
+edges, outputs into nfin 11 inverters, the netlists before and after): in -> a and in -> b delay
++0.060 to +0.064 ps rising and +0.052 to +0.056 ps falling at codes 0, 3, 8 and 9 alike (lanes
+against phases within 5 fs), a parked output within 23 uV of 0 V (38 uV before), the supply current
++0.08 %.
 
-**Checked.** The failing deck with the hold added in its copy of the cells (3 ns from rest,
+Tried first (commit 5673122): one NMOS a path from Xr4 to vss on sXk4b, the pair's enable on sX3
+in series with it: the same hold with one device, but its drain on Xr4 loads the lanes' path only
+(codes 8 and 9 +0.070 / +0.074 ps rising and +0.031 / +0.032 ps falling at tt, codes 0 and 3
+within 3 fs). In the monitor bench at ss (`MON_SPEC_WORKERS=2 signoff sim signoff/guphi.toml
+monitor --corner ss`, 2026-12-23, against the same bench on ebe721a run beside it) every lane
+reading moved (lane -0.071 ps on average, lane_edge -0.088, the phases' spacing readings 0.000) and
+err_ps read 1.352 ps against 1.263 (limit 1.5): not an exact mend, so it was replaced.
+
+**Checked.** The failing deck with the first hold added in its copy of the cells (3 ns from rest,
 2026-12-23): 1.5, 1.75, 2.0, 2.25, 2.4, 2.5, 2.6, 2.75, 3.0, 3.25, 3.5 and 4.0 ps ran to 3 ns (4.5
-and 5.0 ps not run to the end). The whole bench at 2.5 ps at tt, ss and ff: benches/loop.tcl's
-presets name the runs.
+and 5.0 ps not run to the end); with the NOR2 hold, 2.4 and 2.5 ps (the two that had stopped) ran to
+3 ns. The whole bench at 2.5 ps at tt, ss and ff, with either hold: benches/loop.tcl's presets name
+the runs. The monitor bench with the NOR2 hold: not run yet (its lane readings should not move
+against the phases', by the check above; the common +0.06 ps leaves its differences).
