@@ -68,10 +68,14 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {clk_ref fb mon_c
 # for the 84 fins before C1's switch).
 set_load 11.8 [get_ports vc_pre]
 # Every other output goes to one gate or a lane's retiming flop nearby (about 0.6 fF a D pin, the
-# kit's Liberty) through a short wire: 2 fF.
+# kit's Liberty) through a short wire: 2 fF; but en (set after, so that it overrides): it drives the
+# bias cell's enable gates and, since 2026-12-23, ring_kick's (cells/ring_kick.sch): its PMOS Nkp
+# (30 fins) and the inverter Nip/Nin (2 + 2), with the bias cell's few fins about 40 fins at 0.10
+# fF, and 1 fF of wire: 5 fF.
 set outputs [get_ports {en band* icp* l0_sel* l0_therm* l1_sel* l1_therm* mon_sa* mon_sb* mon_en
                         lock lol cal_fail reg_rdata*}]
 set_load 2 $outputs
+set_load 5 [get_ports en]
 
 # Port budgets against clk_ref's mean arrival at its registers (/opt/signoff/sdc.tcl: '-clock
 # clk_ref' before the tree, a reference pin after it). The lane codes and the register port come
