@@ -67,10 +67,12 @@
 //                       while fb is quiet, as a dead fb never reset its domain.
 //   KICK_CYCLES         4 (8 ns at 500 MHz, 7.1 ns at 562.5 MHz): en held low that long when fb is
 //                       dead in the power-up wait or the search; while en is low the ring's start cell
-//                       (added to the ring beside this logic) holds the ring in a fixed differential
-//                       state, out of any latched state, which it needs for a few ns, and the ring
-//                       oscillates within a few ns of en's rise; that cell's hold is not yet a figure
-//                       from a transistor run of it (signoff/pending, ring_kick_hold).
+//                       (cells/ring_kick.sch) holds the ring in a fixed differential state, out of
+//                       either latched state: 2 ns of en low reach it at tt, ss and ff, from both
+//                       latched states, and ph0 runs 14 to 25 ps after en rises (benches/ring_start.tcl,
+//                       make ring-start CORNER=C, 2026-12-23), so 7.1 ns is over three times the hold
+//                       shown (the logic bench's model releases a latched ring after 5 ns, a stand-in
+//                       longer than that).
 //                       vc_pre stays high through it (the vc_pre cell needs no bias), so vc is at its
 //                       preset when the wait starts again.
 //   RING_RETRIES        2: kicks made, each followed by a whole power-up wait, before fb still dead sets
