@@ -577,20 +577,25 @@ proc run_kvco {dir b vdd tper first levels vpre suffix} {
     }
 }
 
+# The pump's DC circuit of run_pump and run_pump_vc: bias (en at vdd) feeding cp, the lanes' tail
+# references into transistor diodes, up/upb/dn/dnb and the code pins on DC sources (set by alter),
+# the output on the net out, which each deck holds with its own source vout.
+proc pump_circuit {vdd} {
+    set L [list "vdd vdd 0 $vdd" "ven en 0 $vdd" "xbias en ibias ipi0 ipi1 vdd 0 bias" \
+               "* the lanes' tail references terminate in diodes of transistors (their loads)" \
+               "Nl0 ipi0 ipi0 0 0 nmos_lvt l=20n nfin=8" "Nl1 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8"]
+    foreach s {up upb dn dnb} { lappend L "v$s $s 0 0" }
+    for {set k 0} {$k < 4} {incr k} { lappend L "vicp$k icp$k 0 0" }
+    lappend L "xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias out vdd 0 cp"
+    return [join $L \n]
+}
+
 # Pump current of every code (DC), and the pump's noise with both currents on at code lcode.
 proc run_pump {dir vdd lcode} {
     global vc_mid
     set fh [open [file join $dir pump.cir] w]
     puts $fh [bench::deck_head "model bench: pump current by code" {}]
-    puts $fh "vdd vdd 0 $vdd"
-    puts $fh "ven en 0 $vdd"
-    puts $fh "xbias en ibias ipi0 ipi1 vdd 0 bias"
-    puts $fh "* the lanes' tail references terminate in diodes of transistors (their loads)"
-    puts $fh "Nl0 ipi0 ipi0 0 0 nmos_lvt l=20n nfin=8"
-    puts $fh "Nl1 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8"
-    foreach s {up upb dn dnb} { puts $fh "v$s $s 0 0" }
-    for {set k 0} {$k < 4} {incr k} { puts $fh "vicp$k icp$k 0 0" }
-    puts $fh "xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias out vdd 0 cp"
+    puts $fh [pump_circuit $vdd]
     puts $fh "vout out 0 dc $vc_mid ac 0"
     puts $fh "hsense sense 0 vout 1"
     puts $fh "vnin nin 0 dc 0 ac 1"
@@ -663,14 +668,7 @@ proc run_pump_vc {dir vdd pts} {
     foreach {c v} $pts { dict lappend by $c $v }
     set fh [open [file join $dir pump_vc.cir] w]
     puts $fh [bench::deck_head "model bench: pump current at each case's lock vc" {}]
-    puts $fh "vdd vdd 0 $vdd"
-    puts $fh "ven en 0 $vdd"
-    puts $fh "xbias en ibias ipi0 ipi1 vdd 0 bias"
-    puts $fh "Nl0 ipi0 ipi0 0 0 nmos_lvt l=20n nfin=8"
-    puts $fh "Nl1 ipi1 ipi1 0 0 nmos_lvt l=20n nfin=8"
-    foreach s {up upb dn dnb} { puts $fh "v$s $s 0 0" }
-    for {set k 0} {$k < 4} {incr k} { puts $fh "vicp$k icp$k 0 0" }
-    puts $fh "xcp up upb dn dnb icp0 icp1 icp2 icp3 ibias out vdd 0 cp"
+    puts $fh [pump_circuit $vdd]
     puts $fh "vout out 0 [lindex $pts 1]"
     # 10 Gohm from every node to ground, as in pump.cir (run_pump)
     puts $fh ".option rshunt=1e10"

@@ -692,6 +692,16 @@ def cmd_figures(a):
     return 0
 
 
+def band_table_arg(rest):
+    """The band table's path of a command's arguments KVCO_CSV PRESET_CSV F_HZ [--band-table FILE]:
+    rtl/band_table.svh unless the last two name another; any other fourth argument fails."""
+    if len(rest) == 5:
+        if rest[3] != "--band-table":
+            fail(f"bench: unknown argument {rest[3]}")
+        return rest[4]
+    return "rtl/band_table.svh"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
@@ -708,21 +718,13 @@ def main(argv=None):
             print("\n".join(f"extend {b} " + " ".join(f"{v:.6f}" for v in lv) for b, lv in sorted(ext.items()))
                   if ext else "done")
         elif cmd == "lock-point" and len(rest) in (3, 5):
-            table = "rtl/band_table.svh"
-            if len(rest) == 5:
-                if rest[3] != "--band-table":
-                    fail(f"bench: unknown argument {rest[3]}")
-                table = rest[4]
+            table = band_table_arg(rest)
             m, tol = search.read_constants()
             kv = read_points(rest[0])
             b, n, _, vc = lock_point(kv, read_preset(rest[1]), float(rest[2]), m, tol)
             print(f"band {b} vc {vc:.5f} count {n} code {search.read_table(table).code(b, n)}")
         elif cmd == "pump-points" and len(rest) in (3, 5):
-            table = "rtl/band_table.svh"
-            if len(rest) == 5:
-                if rest[3] != "--band-table":
-                    fail(f"bench: unknown argument {rest[3]}")
-                table = rest[4]
+            table = band_table_arg(rest)
             m, tol = search.read_constants()
             kv = read_points(rest[0])
             v_pre = read_preset(rest[1])

@@ -531,6 +531,18 @@ class SearchCases(unittest.TestCase):
                                              * (1 + 0.2 * (v - self.V_PRE))) for v in lv])
 
 
+class BandTableArg(unittest.TestCase):
+    """The band table's argument of the bench's lock-point and pump-points commands."""
+
+    def test_default_and_given(self):
+        self.assertEqual(bench.band_table_arg(["k.csv", "p.csv", "4e9"]), "rtl/band_table.svh")
+        self.assertEqual(bench.band_table_arg(["k.csv", "p.csv", "4e9", "--band-table", "t.svh"]), "t.svh")
+
+    def test_unknown_argument_fails(self):
+        with self.assertRaises(ValueError):
+            bench.band_table_arg(["k.csv", "p.csv", "4e9", "--table", "t.svh"])
+
+
 class LoopCases(unittest.TestCase):
     FILTERS = [("corner", 1.0, 1.0), ("r0.8_c1.1", 0.8, 1.1)]
     ICP = {c: 3.75e-6 * (1 + c) for c in range(16)}
