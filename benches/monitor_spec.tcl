@@ -23,15 +23,17 @@
 # script with -unit) in one of the run folders SIGNOFF_DIR/w0 .. w{N-1}; N = MON_SPEC_WORKERS
 # (default 3; 1 to 16) workers side by side, each ngspice run on one thread: ring and lat first;
 # then thr (its 15 runs one after another in one worker, as soon as ring has given mon_ring's
-# period), the two decks of each sample (acc_sNN_l, acc_sNN_s: 16 units, each after lat, whose
-# latency places the lane's pair; each unit lists both decks of its sample, so that its draws are
-# those of the sample's one order of devices), and park; cin when MON_PARTS names it. A unit is
+# period), the three decks of each sample (acc_sNN_l, acc_sNN_s, acc_sNN_p: 24 units, each after
+# lat, whose latency places the lane's pair, and acc_sNN_p after acc_sNN_s, whose transient places
+# its lanes; each unit lists decks l and s of its sample, so that its draws are those of the
+# sample's one order of devices), and park; cin when MON_PARTS names it. A unit is
 # started as soon as a worker is free and what it needs is done, in that order; which worker runs
 # it does not change its deck, its seed or its draws, and values pass between the processes in
 # Tcl's exact form of a double, so the decks are those of one process running them in turn (checked:
 # the run below). Each worker writes NAME.result (its values, CPU and simulated time, then `end
-# NAME`); the parent gathers and checks them (gather_result), merges each sample's two pairs files
-# into SIGNOFF_DIR/acc_sNN.pairs.csv (merge_pairs), and runs the model there, its samples' passes
+# NAME`); the parent gathers and checks them (gather_result), merges each sample's pairs files of
+# decks s and l into SIGNOFF_DIR/acc_sNN.pairs.csv (merge_pairs), copies deck p's beside them
+# (acc_sNN_p.pairs.csv: a transient of its own, with its own common offset), and runs the model there, its samples' passes
 # in N processes (model/monitor.py --jobs N; the same figures as in one). A worker that exits
 # non-zero or leaves a missing or garbled result fails the bench (after the units already running
 # have ended; no further unit starts).
@@ -59,7 +61,7 @@
 #         the larger of |rise1 - rise0| and |fall1 - fall0|; the bench fails above THR_BOUND (0.1 ps),
 #         at its end (after every part has printed its figures).
 #         Maximum step 1 ps; each run from zero.
-#   acc   8 mismatch samples, each two decks of spice/monitor.spice whole (mon_mux, mon_xor,
+#   acc   8 mismatch samples, each three decks of spice/monitor.spice whole (mon_mux, mon_xor,
 #         mon_flop clocked by its own mon_ring). Eight 4 GHz phases as the chip makes them (since
 #         2026-12-21; src_lines): each a ring-like source (lib/phase_src.tcl, 17 mV/ps at vdd/2)
 #         behind 500 ohm into phase_buf, loaded by mon_mux and two lanes' pi_mux inputs (deck l:
@@ -82,7 +84,23 @@
 #         static readings, r0, r0 + 4 and the lane each against mon_mux's park code 15 (that
 #         path's output held low, so that the XOR gives the other input itself), each both ways
 #         (the input on path a, then on path b), as rtl/mon_sweep.sv reads them for the lane's
-#         sampling edge (10 pairs in deck l: 12.125 ns, 8.075 before the static readings). Every transistor of both decks (ngspice's expanded listing) gets delvtrand
+#         sampling edge (10 pairs in deck l: 12.125 ns, 8.075 before the static readings); deck p
+#         (since 2026-12-24): deck s again, its devices and draws, with the two stand-in lanes
+#         placed against the pair that deck s reads worst (its transient's duty, each pair's mean
+#         of both orders against the mean of the eight: duty_errors), in the sense that pushes that
+#         pair's error further: lane 0's tap edge (pin 8, on level 1 with the even phases)
+#         PLACE_LEAD = 10 ps before the rising edge of the pair's even phase at the mux inputs, lane
+#         1's (pin 9) before its odd phase's, the rising tap edge (the same direction: that phase's
+#         path delayed) for the later phase of a pair pushed wider and the falling one (the other
+#         direction: advanced) for the earlier, the other way round for narrower (place_lanes, from
+#         deck s's phase and tap edges: deck_edges). The lanes sit at their mission codes while
+#         the sweep reads the pairs (docs/registers.md, Monitor sweep), so any lane code is a case
+#         of the chip; the same placement pushes the pair four phases on the other way, so a deck p
+#         reads both senses and both lanes. PLACE_LEAD: where a lane moves a ring pair most, from
+#         design runs of deck s on nominal devices with the lanes placed against ph1-ph2 at 4 to 24
+#         ps (2026-12-24, the mux before its enable lines of its own: up to 0.47, 0.59 and 0.47 ps
+#         at tt, ss and ff, the most at 8, 10 and 6 to 8 ps; docs/failures/2026-12-24-mon-mux-shared-enable.md).
+#         Every transistor of the three decks (ngspice's expanded listing) gets delvtrand
 #         = vt_sigma x g (SIGNOFF_VT_SIGMA; g from a linear congruential generator and Box-Muller,
 #         the generator of ring_mc and pi_mc, one fixed order of device names a sample), by
 #         `alter` before the transient. The selects are PWL levels (20 ps edges, as the logic's
@@ -175,7 +193,9 @@
 #                    that the swap takes off)
 #   ratio_err_ps     the count's own error on a fine sweep (1201 points, ideal pulses; no circuit),
 #                    at ratio_err_f_mon_ghz; count_quant_ps at f_mon itself
-#   worst_sample, worst_f_mon_ghz  where err_ps is
+#   spacing_s_err_ps, placed_err_ps  the eight pairs in decks s alone, in decks p alone
+#   worst_sample, worst_f_mon_ghz  where err_ps is (the model's file index: 0 .. 7 the samples'
+#                    decks s and l, 8 .. 15 their decks p)
 #   ratio_points, edge_points, rejected_points, rejected_grid_points  the exact ratios read for, the
 #                    zones' edges, the frequencies the ratio check rejects (of them on the grid)
 #   flop_agree, flop_disagree  the model's rule against the transistor flop's q at the acc
@@ -977,10 +997,161 @@ proc pair_times {P lead} {
     return [list $out $t]
 }
 
+# ---- deck p: the lanes placed against a pair ----------------------------------------------------------
+# In the chip both lanes stay at their mission codes while the sweep reads the ring pairs, so a
+# lane's tap edge can fall just before an edge of a phase that a path is reading. Deck p of a sample
+# reads the eight pairs as deck s does, with the same devices and draws, its two stand-in lanes
+# placed against the pair that deck s reads worst (duty_errors), in the sense that pushes that
+# pair's error further (place_lanes): lane 0 (pin 8, which level 1 takes with the even phases) PLACE_LEAD
+# ps before an edge of the pair's even phase, lane 1 (pin 9) before an edge of its odd phase, one of
+# them of the same direction (which delays that phase's path) and the other of the other direction
+# (which advances it). The same placement pushes the pair four phases on the other way (each lane's
+# edge then leads the opposite phase's edge of the other direction), so each deck p reads both senses
+# and both lanes.
+set PLACE_LEAD 10.0     ;# ps, a lane's tap edge before the phase's edge at the mux inputs
+
+# the rows of a pairs file (acc_pairs'): a list of dicts pair kind sa sb meas w0 level0 rises falls
+proc read_pairs_csv {path} {
+    set head "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
+    if {![file isfile $path]} { error "monitor: no pairs file $path" }
+    set fh [open $path r]; set lines [split [string trim [read $fh]] \n]; close $fh
+    if {[lindex $lines 0] ne $head} { error "monitor: $path does not start with the pairs header" }
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        set f [split $l ,]
+        if {[llength $f] != 12} { error "monitor: $path: a row without its 12 fields: $l" }
+        lassign $f pair kind sa sb - meas w0 lv rises falls
+        foreach x [list $meas $w0 {*}$rises {*}$falls] {
+            if {![string is double -strict $x]} { error "monitor: $path: a value that is not a number in: $l" }
+        }
+        if {$lv ni {0 1}} { error "monitor: $path: level0 is neither 0 nor 1 in: $l" }
+        lappend rows [dict create pair $pair kind $kind sa $sa sb $sb meas $meas w0 $w0 level0 $lv rises $rises falls $falls]
+    }
+    if {![llength $rows]} { error "monitor: $path holds no pair" }
+    return $rows
+}
+
+# A window's reading from the transient itself (ps): the time y - yb > 0 in [w0, w0 + m T) over
+# 2 m (the reading's scale, a full count T/2), the flop's thresholds left out. LEVEL0: y - yb > 0
+# before the first crossing; RISES, FALLS: its crossings (ps), which must alternate.
+proc duty_reading {w0 level0 rises falls T m} {
+    set ev [lsort -real -index 0 [concat [lmap x $rises {list $x 1}] [lmap x $falls {list $x 0}]]]
+    set lv $level0
+    foreach e $ev {
+        if {[lindex $e 1] == $lv} { error "monitor: the crossings of y - yb do not alternate (at [lindex $e 0] ps)" }
+        set lv [lindex $e 1]
+    }
+    set w1 [expr {$w0 + $m*$T}]
+    set lv $level0; set t $w0; set hi 0.0
+    foreach e $ev {
+        lassign $e te to
+        if {$te <= $w0} { set lv $to; continue }
+        if {$te >= $w1} break
+        if {$lv} { set hi [expr {$hi + $te - $t}] }
+        set t $te; set lv $to
+    }
+    if {$lv} { set hi [expr {$hi + $w1 - $t}] }
+    return [expr {$hi / (2.0*$m)}]
+}
+
+# The eight adjacent pairs' errors read from the transient's duty (duty_reading): {pair err} in the
+# rows' order, err = (R - mean R) - (D - mean D), R a pair's mean of its two orders, D its
+# measurement (the mean of its two windows'); spacing against the mean of the eight, as the model
+# reads them (model/monitor.py) but without the count and the flop's thresholds. It only picks
+# deck p's pair. Fails unless the rows hold eight spacing pairs, each both ways.
+proc duty_errors {rows T m} {
+    set names {}
+    foreach row $rows {
+        if {[dict get $row kind] ne "spacing"} continue
+        set n [dict get $row pair]
+        if {$n ni $names} { lappend names $n }
+        lappend R($n) [duty_reading [dict get $row w0] [dict get $row level0] [dict get $row rises] [dict get $row falls] $T $m]
+        lappend D($n) [dict get $row meas]
+    }
+    if {[llength $names] != 8} { error "monitor: [llength $names] spacing pairs, not 8" }
+    foreach n $names {
+        if {[llength $R($n)] != 2} { error "monitor: spacing pair $n read [llength $R($n)] times, not both ways" }
+        set rm($n) [mean $R($n)]; set dm($n) [mean $D($n)]
+    }
+    set mr [mean [lmap n $names {set rm($n)}]]
+    set md [mean [lmap n $names {set dm($n)}]]
+    return [lmap n $names {list $n [expr {($rm($n) - $mr) - ($dm($n) - $md)}]}]
+}
+
+# the entry of largest |err| of duty_errors' list (the first of equals)
+proc worst_pair {errs} {
+    set best {}
+    foreach e $errs { if {$best eq {} || abs([lindex $e 1]) > abs([lindex $best 1])} { set best $e } }
+    if {$best eq {}} { error "monitor: no pair to choose from" }
+    return $best
+}
+
+# x modulo T, in [0, T)
+proc wrap_t {x T} { return [expr {fmod(fmod($x, $T) + $T, $T)}] }
+
+# The edges that place deck p's lanes, from deck s's transient (DAT, acc_run's wrdata: time, in0..in7,
+# tap0, tap1, ...) after T0 (ps): each phase's rising crossing at the mux input modulo T, and each
+# tap's rising and falling crossings less its stand-in's phase (STAND: {pin 8, pin 9}, ps) modulo T,
+# each the circular mean over its edges: {{tr0 .. tr7} {dr8 df8 dr9 df9}}. Fails on a column or an
+# input without edges after T0.
+proc deck_edges {dat vdd stand t0 T} {
+    set cols [measure::read_wrdata $dat]
+    if {[llength $cols] < 11} { error "monitor: $dat has [llength $cols] columns, not the time, 8 phases and 2 taps" }
+    set t [lindex $cols 0]
+    set h [expr {$vdd / 2.0}]
+    set tr {}
+    for {set k 0} {$k < 8} {incr k} {
+        set x [all_in [lmap v [measure::crossings $t [lindex $cols [expr {$k + 1}]] $h rise] {expr {$v*1e12}}] $t0 1e12]
+        lappend tr [circ_mean $x $T "in$k's rising edges"]
+    }
+    set taps {}
+    foreach pin {8 9} s $stand {
+        foreach dir {rise fall} {
+            set x [all_in [lmap v [measure::crossings $t [lindex $cols [expr {$pin + 1}]] $h $dir] {expr {$v*1e12}}] $t0 1e12]
+            lappend taps [wrap_t [expr {[circ_mean $x $T "tap [expr {$pin - 8}]'s $dir edges"] - $s}] $T]
+        }
+    }
+    return [list $tr $taps]
+}
+# the circular mean modulo T of times XS (ps), in [0, T): each taken against the first, within half a period
+proc circ_mean {xs T what} {
+    if {![llength $xs]} { error "monitor: no $what to place the lanes by" }
+    set x0 [lindex $xs 0]
+    set s 0.0
+    foreach x $xs {
+        set d [wrap_t [expr {$x - $x0 + $T/2.0}] $T]
+        set s [expr {$s + $d - $T/2.0}]
+    }
+    return [wrap_t [expr {$x0 + $s / [llength $xs]}] $T]
+}
+
+# The stand-in lanes' phases {pin 8, pin 9} (ps, in [0, T)) that place them against pair PAIR
+# (phK-phJ, J = K + 1 mod 8) in SENSE (+1: the pair read wider, -1: narrower): each lane's tap edge
+# LEAD ps before the rising edge of the pair's phase on its parity (pin 8 the even phase, pin 9 the
+# odd), of the same direction (its rising edge) to delay that phase's path, of the other (its
+# falling edge) to advance it; wider: the earlier phase K advanced and J delayed, narrower the other
+# way. TR: the phases' rising edges at the mux inputs modulo T; TAPS {dr8 df8 dr9 df9}: each tap's
+# rising and falling edge less its stand-in's phase (deck_edges).
+proc place_lanes {pair sense lead tr taps T} {
+    if {![regexp {^ph([0-7])-ph([0-7])$} $pair -> k j] || $j != ($k + 1) % 8} { error "monitor: $pair is not an adjacent pair phK-phJ" }
+    if {$sense ni {1 -1}} { error "monitor: sense $sense is neither 1 nor -1" }
+    if {[llength $tr] != 8 || [llength $taps] != 4} { error "monitor: place_lanes needs 8 phase edges and 4 tap offsets" }
+    set out {0 0}
+    # the earlier phase advanced (the other direction) for wider, delayed for narrower
+    foreach m [list $k $j] delay [list [expr {$sense < 0}] [expr {$sense > 0}]] {
+        set pin [expr {$m % 2}]
+        set off [lindex $taps [expr {2*$pin + ($delay ? 0 : 1)}]]
+        lset out $pin [wrap_t [expr {[lindex $tr $m] - $lead - $off}] $T]
+    }
+    return $out
+}
+
 # the deck of one sample: its circuit text (without the control block) and its stop time (ps)
 # WITH_LANE 1: the real lane on pin 8 + lane, a stand-in on the other; 0: stand-ins on both (the
-# spacing pairs' deck: the lane is simulated only where it is read)
-proc acc_circuit {vdd P code lane lat with_lane} {
+# spacing pairs' deck: the lane is simulated only where it is read). STAND: the stand-in lane pins'
+# phases {pin 8, pin 9} (ps; deck p's placement, place_lanes), or none: the code's ideal phase plus
+# the latency on both.
+proc acc_circuit {vdd P code lane lat with_lane {stand {}}} {
     global T PHERR TAIL
     set LEAD [expr {$with_lane ? $::LEAD : $::LEAD_S}]
     set d [bench::deck_head "monitor bench: acc, lane $lane at code $code, real lane $with_lane" {spice/monitor.spice spice/lane.spice}]
@@ -988,8 +1159,14 @@ proc acc_circuit {vdd P code lane lat with_lane} {
     append d "Vdd vdd 0 $vdd\nVdm vdm 0 $vdd\nVdr vdr 0 $vdd\nVdl vdl 0 $vdd\n"
     set ph {}
     for {set k 0} {$k < 8} {incr k} { lappend ph [expr {$k*$T/8 + [lindex $PHERR $k]}] }
-    # a stand-in lane pin: the same code's ideal phase plus the latency
-    lappend ph [expr {$code*$T/128.0 + $lat}] [expr {$code*$T/128.0 + $lat}]
+    # a stand-in lane pin: the same code's ideal phase plus the latency, or STAND's
+    if {$stand eq {}} {
+        lappend ph [expr {$code*$T/128.0 + $lat}] [expr {$code*$T/128.0 + $lat}]
+    } else {
+        if {[llength $stand] != 2} { error "monitor: the stand-in lanes' phases are {pin 8, pin 9}, not \"$stand\"" }
+        foreach x $stand { if {![string is double -strict $x]} { error "monitor: a stand-in lane's phase is not a number: $x" } }
+        lappend ph {*}$stand
+    }
     if {$with_lane} {
         append d [src_lines $vdd $ph [list 0 1 2 3 4 5 6 7 [expr {9 - $lane}]] 1]
         append d [lane_lines $code in[expr {8 + $lane}]]
@@ -1139,7 +1316,13 @@ proc unit_keys {kind args} {
         lat  { return {lat} }
         park { return {power} }
         cin  { return {cin_ff} }
-        acc  { return [expr {[lindex $args 1] eq "s" ? {pairs power fmon_acc ndev} : {pairs fmon_acc ndev}}] }
+        acc  {
+            switch -- [lindex $args 1] {
+                s { return {pairs power fmon_acc ndev} }
+                p { return {pairs fmon_acc ndev target sense place8 place9} }
+                default { return {pairs fmon_acc ndev} }
+            }
+        }
         default { error "monitor: unknown unit kind $kind" }
     }
 }
@@ -1161,15 +1344,18 @@ proc unit_run {dir kind args} {
     }
 }
 
-# Deck PART (s or l) of sample K: the sample's devices from both of its decks' listings (the one
+# Deck PART (s, l or p) of sample K: the sample's devices from its decks s and l's listings (the one
 # order of names that its draws follow, l's then those of s not in l), the draws from seed SEED0 + K,
-# the deck run with its own devices' draws, its pairs file written.
-proc acc_unit {dir vdd k part lat} {
-    global CODES SEED0 LEAD LEAD_S
+# the deck run with its own devices' draws, its pairs file written. Deck p (SPAIRS: deck s's pairs
+# file, beside its waveforms) is deck s's circuit with its stand-in lanes placed against the pair
+# that deck s reads worst (duty_errors, place_lanes): the same devices, so the same draws.
+proc acc_unit {dir vdd k part lat {spairs {}}} {
+    global CODES SEED0 LEAD LEAD_S T M PLACE_LEAD
     set sigma [bench::env SIGNOFF_VT_SIGMA]
     if {![string is double -strict $sigma] || $sigma <= 0} { error "monitor: SIGNOFF_VT_SIGMA $sigma is not a positive sigma" }
     if {![string is integer -strict $k] || $k < 1 || $k > [llength $CODES]} { error "monitor: no sample $k" }
-    if {$part ni {s l}} { error "monitor: no deck $part of a sample" }
+    if {$part ni {s l p}} { error "monitor: no deck $part of a sample" }
+    if {($part eq "p") != ($spairs ne {})} { error "monitor: deck p, and only it, reads deck s's pairs file" }
     set code [lindex $CODES [expr {$k - 1}]]
     set lane [expr {($k - 1) % 2}]
     set P [pairs $code $lane $lat]
@@ -1179,6 +1365,22 @@ proc acc_unit {dir vdd k part lat} {
     lassign [acc_circuit $vdd $Pl $code $lane $lat 1] cl tl
     set names(l) [deck_devices $dir acc_list_l $cl]
     set names(s) [deck_devices $dir acc_list_s $cs]
+    if {$part eq "p"} {
+        # deck s's worst pair by the transient's duty, pushed further; its phases' and taps' edges
+        set worst [worst_pair [duty_errors [read_pairs_csv $spairs] $T $M]]
+        lassign $worst target e
+        set sense [expr {$e >= 0 ? 1 : -1}]
+        set sdat [regsub {\.pairs\.csv$} $spairs .dat]
+        if {$sdat eq $spairs} { error "monitor: $spairs is not a pairs file NAME.pairs.csv" }
+        set st [expr {$code*$T/128.0 + $lat}]
+        lassign [deck_edges $sdat $vdd [list $st $st] [expr {$LEAD_S*$T}] $T] tr taps
+        set stand [place_lanes $target $sense $PLACE_LEAD $tr $taps $T]
+        lassign [acc_circuit $vdd $Ps $code $lane $lat 0 $stand] cp tp
+        set names(p) [deck_devices $dir acc_list_p $cp]
+        if {[lsort $names(p)] ne [lsort $names(s)]} { error "monitor: deck p's devices are not deck s's" }
+        puts [format "note: sample %d, deck p: the lanes against %s (deck s's worst by the transient's duty, %+.3f ps), %s; pin 8 at %.2f ps, pin 9 at %.2f ps" \
+                  $k $target $e [expr {$sense > 0 ? "wider" : "narrower"}] {*}$stand]
+    }
     set devs $names(l)
     foreach x $names(s) { if {$x ni $devs} { lappend devs $x } }
     # the monitor's lane taps (2026-12-21) draw after every other device, so that those keep the
@@ -1190,11 +1392,22 @@ proc acc_unit {dir vdd k part lat} {
     set alters {}
     foreach {dv g} $dr { if {$dv in $mine} { lappend alters $dv $g } }
     if {[llength $alters] != 2 * [llength $mine]} { error "monitor: $name: a device without its draw" }
-    if {$part eq "s"} { set circ $cs; set tstop $ts; set Pp $Ps } else { set circ $cl; set tstop $tl; set Pp $Pl }
+    switch -- $part {
+        s { set circ $cs; set tstop $ts; set Pp $Ps }
+        l { set circ $cl; set tstop $tl; set Pp $Pl }
+        p { set circ $cp; set tstop $tp; set Pp $Ps }
+    }
     set log [acc_run $dir $name $vdd $circ $tstop $alters]
     lassign [acc_pairs $dir $vdd $Pp $name [expr {$part eq "l" ? $LEAD : $LEAD_S}]] csv fmon_acc
     set out [dict create pairs [file normalize $csv] fmon_acc [expr {$fmon_acc eq {} ? "none" : $fmon_acc}] ndev [llength $devs]]
     if {$part eq "s"} { dict set out power [expr {-[logval $log idm acc] * $vdd * 1e6}] }
+    if {$part eq "p"} {
+        regexp {^ph([0-7])-} $target -> ti
+        dict set out target $ti
+        dict set out sense $sense
+        dict set out place8 [lindex $stand 0]
+        dict set out place9 [lindex $stand 1]
+    }
     return $out
 }
 
@@ -1368,6 +1581,30 @@ proc worst_row {csv si} {
     return $best
 }
 
+# 0 .. N-1
+proc seq {n} {
+    set o {}
+    for {set i 0} {$i < $n} {incr i} { lappend o $i }
+    return $o
+}
+# The largest |err_ps| in the model's monitor.csv over the rows of the samples SIS (counted from
+# 0) of kind KIND. Fails on a missing file, a garbled row, or no such row.
+proc worst_of {csv sis kind} {
+    if {![file isfile $csv]} { error "monitor: no $csv" }
+    set fh [open $csv r]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set best {}
+    foreach l [lrange $lines 1 end] {
+        set f [split $l ,]
+        if {[llength $f] != 12} { error "monitor: $csv: a row without its 12 fields: $l" }
+        lassign $f si - - - - - - - e k
+        if {$k ne $kind || $si ni $sis} continue
+        if {![string is double -strict $e]} { error "monitor: $csv: err_ps is not a number: $l" }
+        if {$best eq {} || abs($e) > $best} { set best [expr {abs($e)}] }
+    }
+    if {$best eq {}} { error "monitor: $csv holds no row of kind $kind in samples $sis" }
+    return $best
+}
+
 # ---- main --------------------------------------------------------------------------------------------
 proc main {} {
     global env T M NSAMP SEED0 CODES SWEEP_PCT SWEEP_POINTS
@@ -1416,6 +1653,8 @@ proc main {} {
     if {"acc" in $parts} {
         for {set k 1} {$k <= $nsamp} {incr k} {
             foreach part {l s} { lappend units [list [format acc_s%02d_%s $k $part] {lat} acc [list $k $part @lat.lat]] }
+            set us [format acc_s%02d_s $k]
+            lappend units [list [format acc_s%02d_p $k] [list lat $us] acc [list $k p @lat.lat @$us.pairs]]
         }
         lappend units {park {lat} park {@lat.lat}}
     }
@@ -1465,6 +1704,15 @@ proc main {} {
             puts [format "note: sample %d (seed %d): lane %d at code %d, pairs %s" $k [expr {$SEED0 + $k}] [expr {($k - 1) % 2}] $code \
                       [join [lsort -unique [lmap p [pairs $code [expr {($k - 1) % 2}] $lat] {lindex $p 0}]] { }]]
         }
+        # deck p of each sample: the model reads it as a transient of its own (its eight pairs, their
+        # own common offset), after the eight samples' files
+        for {set k 1} {$k <= $nsamp} {incr k} {
+            set rp [dict get $R [format acc_s%02d_p $k]]
+            if {[dict get $rp fmon_acc] ne "none"} { lappend fa [expr {[dict get $rp fmon_acc] / 1e9}] }
+            set dst [file join $dir [format acc_s%02d_p.pairs.csv $k]]
+            file copy -force [dict get $rp pairs] $dst
+            lappend csvs $dst
+        }
         bench::figure power_run_uw [mean $pw]
         bench::figure power_parked_uw [dict get $R park power]
         bench::figure f_mon_acc_ghz [mean $fa]
@@ -1484,10 +1732,14 @@ proc main {} {
                 if {$k eq "worst_sample"} { set wsi $v }
             } else { puts "note: $line" }
         }
-        if {![info exists wsi] || ![string is integer -strict $wsi] || $wsi < 0 || $wsi >= $nsamp} { error "monitor: the model gave no worst sample" }
+        if {![info exists wsi] || ![string is integer -strict $wsi] || $wsi < 0 || $wsi >= 2*$nsamp} { error "monitor: the model gave no worst sample" }
         lassign [worst_row [file join $dir monitor.csv] $wsi] wp wf we
-        puts [format "note: the worst reading: sample %d (seed %d; worst_sample counts from 0), pair %s, f_mon %s GHz, err %s ps" \
-                  [expr {$wsi + 1}] [expr {$SEED0 + $wsi + 1}] $wp $wf $we]
+        puts [format "note: the worst reading: sample %d (seed %d; worst_sample counts from 0, its decks p from %d), deck %s, pair %s, f_mon %s GHz, err %s ps" \
+                  [expr {$wsi % $nsamp + 1}] [expr {$SEED0 + $wsi % $nsamp + 1}] $nsamp [expr {$wsi < $nsamp ? "s or l" : "p"}] $wp $wf $we]
+        set mc [file join $dir monitor.csv]
+        set sis [seq [expr {2*$nsamp}]]
+        bench::figure spacing_s_err_ps [worst_of $mc [lrange $sis 0 [expr {$nsamp - 1}]] spacing]
+        bench::figure placed_err_ps [worst_of $mc [lrange $sis $nsamp end] spacing]
     } else {
         puts "note: parts $parts, $nsamp samples: no reading (the count needs ring, thr and acc, $NSAMP samples)"
     }

@@ -371,6 +371,8 @@ def errors(rows, period_ps=None, lanes_out=None):
 
     figs_pairs = [m for m in merged if m["kind"] not in ("lane_ref", "static")] + lanes
     lanes_all = [r for r in figs_pairs if r["kind"] in ("lane", "lane_edge")]
+    if not lanes_all and any(m["kind"] != "spacing" for m in merged):
+        fail("monitor: pairs of a lane, but no lane read against its references")
     st = [m for m in merged if m["kind"] == "static"]
     setoff = [r for r in spc if r["setoff_ps"] != 0]
     both = [m for m in merged if len(m["rows"]) == 2]
@@ -379,19 +381,24 @@ def errors(rows, period_ps=None, lanes_out=None):
         "err_ps": worst(figs_pairs),
         "spacing_err_ps": worst(spc),
         "offset_err_ps": worst(setoff),
-        "lane_err_ps": worst(lanes_all),
-        "lane_edge_err_ps": max((abs(r["err_ps"]) for r in lanes_all if r["kind"] == "lane_edge"), default=0.0),
-        "lane_mean_err_ps": max((abs(r["err_ps"]) for r in lanes_all if r["kind"] == "lane"), default=0.0),
-        "static_raw_err_ps": max((abs(m["raw_err_ps"]) for m in st), default=0.0),
         "raw_err_ps": worst(figs_pairs, "raw_err_ps"),
-        "lane_raw_err_ps": worst(lanes_all, "raw_err_ps"),
         "common_offset_ps": float(offset),
         "swap_diff_ps": float(swap),
         "swapped_pairs": len(both),
     }
-    # the same lanes read against their first reference alone (as the logic read them before the
-    # mean of two): a note, not the row's figure
-    out["lane_first_err_ps"] = max((abs(m["err_ps"]) for m in first_of.values()), default=0.0)
+    # the lanes' figures where this transient reads a lane (a file of the eight pairs alone, the
+    # bench's deck p, has none: run() needs them from some file)
+    if lanes_all:
+        out.update({
+            "lane_err_ps": worst(lanes_all),
+            "lane_edge_err_ps": max((abs(r["err_ps"]) for r in lanes_all if r["kind"] == "lane_edge"), default=0.0),
+            "lane_mean_err_ps": max((abs(r["err_ps"]) for r in lanes_all if r["kind"] == "lane"), default=0.0),
+            "static_raw_err_ps": max((abs(m["raw_err_ps"]) for m in st), default=0.0),
+            "lane_raw_err_ps": worst(lanes_all, "raw_err_ps"),
+            # the same lanes read against their first reference alone (as the logic read them
+            # before the mean of two): a note, not the row's figure
+            "lane_first_err_ps": max((abs(m["err_ps"]) for m in first_of.values()), default=0.0),
+        })
     return out
 
 
@@ -647,6 +654,9 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
                     where[key] = (si, f)
             for r in rrows:
                 out_rows.append([si] + r)
+    missing = [k for k in LANE_FIGURES if k not in worst]
+    if missing:
+        fail(f"monitor: no pairs file reads a lane against its references ({', '.join(missing)} unmeasured)")
     fig = dict(worst)
     fig["err_ps_nominal_f"] = nominal["err_ps"]
     fig["common_offset_ps_nominal_f"] = nominal["common_offset_ps"]
@@ -677,6 +687,8 @@ def run(paths, f_mon_hz, th, period_ps, periods, n, out_csv, sweep_pct=0.0, poin
     return fig, samples
 
 
+LANE_FIGURES = ("lane_err_ps", "lane_edge_err_ps", "lane_mean_err_ps", "static_raw_err_ps", "lane_raw_err_ps",
+                "lane_first_err_ps")
 FIGURES = ("err_ps", "spacing_err_ps", "offset_err_ps", "lane_err_ps", "lane_edge_err_ps", "lane_mean_err_ps",
            "static_raw_err_ps", "lane_first_err_ps", "raw_err_ps", "lane_raw_err_ps",
            "common_offset_abs_ps", "swap_diff_ps", "swapped_pairs", "err_ps_nominal_f",

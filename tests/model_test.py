@@ -993,8 +993,10 @@ class MonitorCount(unittest.TestCase):
         rows = self.rows([0.1])
         with self.assertRaises(ValueError):
             monitor.errors(rows[1:])            # seven adjacent pairs
-        with self.assertRaises(ValueError):
-            monitor.errors(rows[:8])            # no lane
+        # the eight pairs alone (the bench's deck p): their figures, no lane's
+        fig = monitor.errors(rows[:8])
+        self.assertAlmostEqual(fig["spacing_err_ps"], 0.3, delta=1e-9)
+        self.assertNotIn("lane_err_ps", fig)
 
     def lane_rows(self, x, r0, errs, offset=0.4, ph_err=(0, 1.0, 2.5, 0.5, -2.0, -1.0, 1.5, -0.5),
                   high=None, s_off=0.0, s_errs=None):
@@ -1262,14 +1264,15 @@ class MonitorCount(unittest.TestCase):
         with self.assertRaises(ValueError):
             monitor.count(500.0, lv, r, f, 1e9, (0.0, 0.0, 0.0), self.T, self.M)
 
-    def write_pairs(self, d, lane_extra=0.5, garble=None, flip_q=False):
-        """Eight ideal adjacent pairs (set off by 0, +-2 ps) and two lanes whose XOR is lane_extra
-        wider than their measurement."""
+    def write_pairs(self, d, lane_extra=0.5, garble=None, flip_q=False, lanes=True, pair2_extra=0.0):
+        """Eight ideal adjacent pairs (set off by 0, +-2 ps; pair 2's XOR pair2_extra wider than its
+        measurement) and, with lanes, two lanes whose XOR is lane_extra wider than theirs."""
         p = os.path.join(d, "pairs.csv")
         lines = [",".join(monitor.COLUMNS)]
-        specs = [("ph%d" % k, "spacing", k, (k + 1) % 8, so, 31.25 + so, 0.0)
+        specs = [("ph%d" % k, "spacing", k, (k + 1) % 8, so, 31.25 + so, pair2_extra if k == 2 else 0.0)
                  for k, so in enumerate([0, 0, 2, -2, -2, 2, 0, 0])]
-        specs += [("lane0", "lane", 8, 4, 0, 50.7, lane_extra), ("lane1", "lane", 9, 7, 0, 35.2, -lane_extra)]
+        if lanes:
+            specs += [("lane0", "lane", 8, 4, 0, 50.7, lane_extra), ("lane1", "lane", 9, 7, 0, 35.2, -lane_extra)]
         for i, (name, kind, sa, sb, so, meas, extra) in enumerate(specs):
             w0 = 1000.0 + 1250.0 * i
             lv, r, f = xor_edges(w0, meas + extra, self.T, self.M, phase=13.0)
@@ -1343,6 +1346,30 @@ class MonitorCount(unittest.TestCase):
             with open(p, "w") as fh:
                 fh.write("pair,kind\nph0,spacing\n")
             self.assertNotEqual(self.cli([p] + opts).returncode, 0)
+
+    def test_spacing_only_file(self):
+        """A file of the eight pairs alone (the bench's deck p) is read as a transient of its own,
+        its own common offset taken off; the figures are the worst over the files, in either order;
+        files that read no lane fail."""
+        opts = ["--f-mon-hz", "0.9191e9", "--thresholds-ps", "10.0", "10.0", "10.0", "10.0",
+                "--period-ps", "250", "--periods", "2"]
+        with tempfile.TemporaryDirectory() as d:
+            full = os.path.join(d, "full.csv")
+            os.replace(self.write_pairs(d, lane_extra=0.5), full)
+            spc = os.path.join(d, "spc.csv")
+            os.replace(self.write_pairs(d, lanes=False, pair2_extra=0.8), spc)
+            for order, worst in (([full, spc], 1), ([spc, full], 0)):
+                r = self.cli(order + opts)
+                self.assertEqual(r.returncode, 0, r.stderr)
+                fig = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.strip().splitlines()))
+                # pair 2's 0.8 less the mean of the eight (0.1): 0.7, over the lanes' 0.5
+                self.assertAlmostEqual(fig["spacing_err_ps"], 0.7, delta=0.06)
+                self.assertAlmostEqual(fig["lane_err_ps"], 0.5, delta=0.06)
+                self.assertAlmostEqual(fig["err_ps"], 0.7, delta=0.06)
+                self.assertEqual((fig["worst_sample"], fig["mc_samples"]), (worst, 2))
+            r = self.cli([spc] + opts)
+            self.assertNotEqual(r.returncode, 0)
+            self.assertIn("lane", r.stderr)
 
     def test_jobs(self):
         """The samples' passes in three processes: the same figures and monitor.csv as in one; a

@@ -319,6 +319,107 @@ test worst_row-1 {the worst row of a sample: the largest |err|, a negative one o
     list [worst_row $a 2] [worst_row $b 2] [catch {worst_row $a 5}] [worst_row $c 2] [worst_row $e 2]
 } -result {{lane0@16-ph3 0.61 -1.6} {lane0@16-ph3 0.61 -1.6} 1 {lane0@16-mean-ph3-ph7 0.61 -1.1} {lane0@16-edge-ph3-ph7 0.61 1.3}}
 
+test worst_of-1 {the largest |err| of a kind over some samples: a negative over a smaller positive, in both orders; none fails} -body {
+    set head "sample,f_mon_ghz,pair,sa,sb,measurement_ps,count,reading_ps,err_ps,kind,setoff_ps,raw_err_ps"
+    set a [wfile wo_a.csv "$head\n0,0.6,ph0-ph1,0,1,32,1,32,0.5,spacing,1,0.5\n8,0.6,ph1-ph2,1,2,32,1,32,-1.6,spacing,1,-1.6\n9,0.6,ph1-ph2,1,2,32,1,32,1.2,spacing,1,1.2\n1,0.6,lane0@16-mean-ph3-ph7,8,3,60,1,60,-3.0,lane,0,-3.0\n"]
+    set b [wfile wo_b.csv "$head\n9,0.6,ph1-ph2,1,2,32,1,32,1.2,spacing,1,1.2\n8,0.6,ph1-ph2,1,2,32,1,32,-1.6,spacing,1,-1.6\n"]
+    set g [wfile wo_g.csv "$head\n8,0.6,ph1-ph2,1,2,32,1,32,x,spacing,1,1.2\n"]
+    list [worst_of $a {8 9} spacing] [worst_of $b {8 9} spacing] [worst_of $a {0 1} spacing] [worst_of $a {0 1} lane] \
+        [catch {worst_of $a {5} spacing}] [catch {worst_of $g {8} spacing}] [catch {worst_of [file join $::wtmp none.csv] {0} spacing}]
+} -result {1.6 1.6 0.5 3.0 1 1 1}
+
+test duty_reading-1 {the time y - yb > 0 in the window over 2m: a pulse, one across the window's start, from either level; not alternating fails} -body {
+    set r {}
+    # a 62.5 ps pulse in [0, 250): 31.25 ps (T/8 on the reading's scale)
+    lappend r [duty_reading 0.0 0 {31.25} {93.75} 250.0 1]
+    # high before the window: a fall inside it, a rise later: 40 + (250 - 200) = 90 ps high, 45
+    lappend r [duty_reading 0.0 1 {-30.0 200.0} {-35.0 40.0} 250.0 1]
+    # two periods, a pulse of 50 in each: 100 / 4 = 25; the edges after the window are left out
+    lappend r [duty_reading 100.0 0 {120.0 370.0 620.0} {170.0 420.0 670.0} 250.0 2]
+    lappend r [catch {duty_reading 0.0 1 {10.0} {20.0} 250.0 1}] [catch {duty_reading 0.0 0 {10.0 20.0} {30.0} 250.0 1}]
+    lmap x $r {format %.4f $x}
+} -result {31.2500 45.0000 25.0000 1.0000 1.0000}
+
+# spacing rows of a pairs file (read_pairs_csv's dicts): the eight pairs both ways, pair k's duty
+# reading its measurement D_k plus E_k (a pulse of width 2 (D_k + E_k) in [w0, w0 + 250))
+proc ::duty_rows {D E {skip {}}} {
+    set rows {}
+    for {set k 0} {$k < 8} {incr k} {
+        foreach o {0 1} {
+            if {"$k$o" in $skip} continue
+            set w [expr {2.0*([lindex $D $k] + [lindex $E $k] + ($o ? 0.1 : -0.1))}]
+            lappend rows [dict create pair "ph$k-ph[expr {($k+1)%8}]" kind spacing sa $k sb [expr {($k+1)%8}] \
+                              meas [lindex $D $k] w0 1000.0 level0 0 rises {1010.0} falls [list [expr {1010.0 + $w}]]]
+        }
+    }
+    return $rows
+}
+
+test duty_errors-1 {each pair's duty reading, mean of both orders, against the mean of the eight: the known errors} -body {
+    set D {32.25 32.75 29.25 28.75 32.25 33.75 29.25 31.75}
+    set E {0.2 -0.6 0.1 0.0 0.3 0.0 0.0 0.0}
+    # the mean error (0.0) comes off: each pair's own error
+    set r [lmap e [duty_errors [duty_rows $D $E] 250.0 1] {format %.3f [lindex $e 1]}]
+    # an error of a common 0.5 on every pair reads 0 on each
+    set c [lmap e [duty_errors [duty_rows $D [lrepeat 8 0.5]] 250.0 1] {format %.3f [lindex $e 1]}]
+    list $r $c [lindex [worst_pair [duty_errors [duty_rows $D $E] 250.0 1]] 0]
+} -result {{0.200 -0.600 0.100 0.000 0.300 0.000 0.000 0.000} {0.000 0.000 0.000 0.000 0.000 0.000 0.000 0.000} ph1-ph2}
+
+test duty_errors-2 {a pair read one way only, or seven pairs, fails} -body {
+    set D [lrepeat 8 31.25]; set E [lrepeat 8 0.0]
+    list [catch {duty_errors [duty_rows $D $E {31}] 250.0 1} m1] [string match "*both ways*" $m1] \
+        [catch {duty_errors [duty_rows $D $E {70 71}] 250.0 1} m2] [string match "*7 spacing pairs*" $m2]
+} -result {1 1 1 1}
+
+test worst_pair-1 {the largest |err|, a negative over a smaller positive, in both orders} -body {
+    list [worst_pair {{ph0-ph1 0.5} {ph1-ph2 -0.9} {ph2-ph3 0.7}}] [worst_pair {{ph2-ph3 0.7} {ph1-ph2 -0.9} {ph0-ph1 0.5}}] [catch {worst_pair {}}]
+} -result {{ph1-ph2 -0.9} {ph1-ph2 -0.9} 1}
+
+test circ_mean-1 {the circular mean modulo T: across the period's end, not its middle} -body {
+    list [format %.3f [circ_mean {249.0 1.0 250.0 0.0} 250.0 x]] [format %.3f [circ_mean {10.0 12.0} 250.0 x]] [catch {circ_mean {} 250.0 x}]
+} -result {0.000 11.000 1}
+
+test place_lanes-1 {wider: the earlier phase advanced (a tap's falling edge LEAD before its rise), the later delayed (a rising edge); narrower the other way; lane 0 on the even phase} -body {
+    set tr {}
+    for {set k 0} {$k < 8} {incr k} { lappend tr [expr {$k*31.25 + 5.0}] }
+    set taps {10.0 137.0 12.0 138.0}
+    set r {}
+    # ph1-ph2 wider: ph1 (odd, pin 9) advanced: 36.25 - 13 - 138 = -114.75 -> 135.25; ph2 (even, pin 8) delayed: 67.5 - 13 - 10 = 44.5
+    lappend r [lmap x [place_lanes ph1-ph2 1 13.0 $tr $taps 250.0] {format %.2f $x}]
+    # narrower: ph1 delayed: 36.25 - 13 - 12 = 11.25; ph2 advanced: 67.5 - 13 - 137 -> 167.5
+    lappend r [lmap x [place_lanes ph1-ph2 -1 13.0 $tr $taps 250.0] {format %.2f $x}]
+    # ph7-ph0 wider: ph7 (pin 9) advanced: 223.75 - 13 - 138 = 72.75; ph0 (pin 8) delayed: 5 - 13 - 10 -> 232
+    lappend r [lmap x [place_lanes ph7-ph0 1 13.0 $tr $taps 250.0] {format %.2f $x}]
+    lappend r [catch {place_lanes ph1-ph3 1 13.0 $tr $taps 250.0}] [catch {place_lanes ph1-ph2 0 13.0 $tr $taps 250.0}] \
+        [catch {place_lanes ph1-ph2 1 13.0 [lrange $tr 0 6] $taps 250.0}]
+} -result {{44.50 135.25} {167.50 11.25} {232.00 72.75} 1 1 1}
+
+test deck_edges-1 {the phases' rising edges modulo T and each tap's edges less its stand-in's phase, from a wrdata file; a short file fails} -body {
+    # 0 .. 1500 ps at 0.5 ps: in k rises at k T/8 + 5, falls T/2 later; tap 0 (stand-in at 50) rises at
+    # 60 and falls at 187, tap 1 (stand-in at 100) rises at 112 and falls at 238 (10 ps edges)
+    proc ::sq {t r f} {
+        set x [expr {fmod($t - $r + 2500.0, 250.0)}]
+        set h [expr {fmod($f - $r + 2500.0, 250.0)}]
+        if {$x < 5} { return [expr {0.35 + 0.07*$x}] }
+        if {$x < $h - 5} { return 0.7 }
+        if {$x < $h + 5} { return [expr {0.35 - 0.07*($x - $h)}] }
+        if {$x > 245} { return [expr {0.35 - 0.07*(250 - $x)}] }
+        return 0.0
+    }
+    set txt ""
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i*0.5}]
+        set row [list [format %.6e [expr {$t*1e-12}]]]
+        for {set k 0} {$k < 8} {incr k} { lappend row [sq $t [expr {$k*31.25 + 5}] [expr {$k*31.25 + 130}]] }
+        lappend row [sq $t 60.0 187.0] [sq $t 112.0 238.0] 0.0 0.0 0.0
+        append txt "[join $row { }]\n"
+    }
+    set f [wfile de.dat $txt]
+    lassign [deck_edges $f 0.7 {50.0 100.0} 300.0 250.0] tr taps
+    set short [wfile de2.dat "0 0 0 0 0 0 0 0 0\n1e-12 0 0 0 0 0 0 0 0\n"]
+    list [lmap x $tr {format %.2f $x}] [lmap x $taps {format %.2f $x}] [catch {deck_edges $short 0.7 {50.0 100.0} 300.0 250.0}]
+} -result {{5.00 36.25 67.50 98.75 130.00 161.25 192.50 223.75} {10.00 137.00 12.00 138.00} 1}
+
 file delete -force $::wtmp
 
 cleanupTests
