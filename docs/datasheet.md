@@ -24,7 +24,12 @@ Corners: tt (0.7 V, 25 C), ss (0.665 V, 100 C, rscale 1.2, cscale 1.1), ff (0.73
 guphi_top (spice/guphi_top.spice, docs/blocks.md): ref (the reference, rail to rail), en (bias, pump
 and ring on), pre (vc held at the mid-window preset), b0..b3 (band), icp0..icp3 (pump code),
 l0s0..2 and l0t0..15, l1s0..2 and l1t0..15 (each lane's pair select and leg bits), sa0..sa3 and
-sb0..sb3 (the monitor's selects), mon_en (its ring), lane0 and lane1 (the lane clocks), mon_q and
+sb0..sb3 (the monitor's selects), mon_en (its ring), lane0 and lane1 (the lane clocks, rail to rail
+into the load they are rated for: the monitor's tap, one phase_buf input of 14 slvt fins, and the
+pin's own wire, all that guphi_top hangs on them; the lane's bench reads every lane figure under
+about that, 16 fins and 1 fF: a mon_mux input's stand-in and an nfin 2/2 inverter, benches/pi_mc.tcl.
+pi_out's last stage is an slvt inverter of nfin 2, so a receiver buffers a lane clock before its
+samplers), mon_q and
 mon_clk (the monitor's flop output and clock, to the counter), fb (the divided clock), vc (the
 control voltage, for test), vdd, vss. guphi_ctrl (rtl/guphi_ctrl.sv) drives every control pin: its
 ports are in docs/blocks.md, its register map and start-up sequence in docs/registers.md.
