@@ -149,7 +149,7 @@ mon-accuracy: netlists venv ## mon-nominal's bench with the mux's input load (pa
 	$(call need_kit)
 	MON_BENCH=nominal MON_PARTS="cin ring aper acc" signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_$(CORNER)
 
-mon-spec: netlists venv ## the bench of the row monitor at CORNER, as CI runs it (benches/monitor_spec.tcl): about 23 to 35 CPU minutes of ngspice (2026-12-21), MON_SPEC_WORKERS (default 3) processes
+mon-spec: netlists venv ## the bench of the row monitor at CORNER, as CI runs it (benches/monitor_spec.tcl): about 34 to 55 CPU minutes of ngspice (2026-12-24: 34 at ss alone on 8 cores, 53 to 55 beside other runs), MON_SPEC_WORKERS (default 4) processes
 	$(call need,signoff)
 	$(call need_kit)
 	MON_SPEC_WORKERS=$(MON_SPEC_WORKERS) signoff sim $(CONFIG) monitor --corner $(CORNER) --out $(BUILD)/signoff/mon_spec_$(CORNER)
@@ -275,7 +275,7 @@ MARGINS_DIR   := $(BUILD)/margins
 MARGINS_CWIRE := 3e-16
 MARGINS_JOBS  ?= $(shell nproc)
 PI_MC_WORKERS ?= 5
-MON_SPEC_WORKERS ?= 3
+MON_SPEC_WORKERS ?= 4
 .PHONY: margins
 margins: netlists venv ## every corner bench at every corner with cwire = 0.3 fF, then docs/margins.md (not in CI)
 	$(call need,signoff)

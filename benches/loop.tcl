@@ -47,8 +47,9 @@
 #   pair sees their sum). Nothing else of the deck changes. With the cells' legs merged too
 #   (below), the deck holds 909 transistors, the lane pair 190 of them (ngspice's expanded listing,
 #   2026-12-20; 923 since mon_flop's hold latch, 14 devices, the loop runs of 2026-12-20 at tt, ss,
-#   ff on it; 957 in the CI run of 478f2d4, 959 since mon_mux's park hold of 2026-12-23); 1076 with
-#   the lanes apart (the CI run of 2bf8d32). In a 1 ns excerpt of the closed
+#   ff on it; 957 in the CI run of 478f2d4, 959 since mon_mux's park hold of 2026-12-23, 987 in the
+#   CI run of a5508ad with ring_kick, 1063 since mon_mux's enable lines of their own, 2026-12-24);
+#   1076 with the lanes apart (the CI run of 2bf8d32). In a 1 ns excerpt of the closed
 #   loop at ff (that run's state, 2026-12-20, alone on the machine) the pair cost 20.2 CPU-s against
 #   28.5, with fewer Newton iterations a time point (4.0 against 5.5). Checked (2026-12-20, ss, the
 #   band-8 trial deck of this bench at VC_MID, 1.6 ns from rest, 5 ps, chgtol 1e-16; the pair against

@@ -21,7 +21,7 @@
 # Work and where it runs: 8 mismatch samples (NSAMP), sample k = 1..8 with the seed 3000 + k (3001
 # to 3008), the lane at code CODES(k). The parts are units of work, each a worker process (this
 # script with -unit) in one of the run folders SIGNOFF_DIR/w0 .. w{N-1}; N = MON_SPEC_WORKERS
-# (default 3; 1 to 16) workers side by side, each ngspice run on one thread: ring and lat first;
+# (default 4; 1 to 16) workers side by side, each ngspice run on one thread: ring and lat first;
 # then thr (its 15 runs one after another in one worker, as soon as ring has given mon_ring's
 # period), the three decks of each sample (acc_sNN_l, acc_sNN_s, acc_sNN_p: 24 units, each after
 # lat, whose latency places the lane's pair, and acc_sNN_p after acc_sNN_s, whose transient places
@@ -217,6 +217,35 @@
 # laneL@C-mean-phA-phB, and its rows against each of its references, kind lane_ref, carry that
 # pair's own error, a note), acc_sNN.pairs.csv (the model's input); in w0 .. w{N-1} each
 # unit's decks, logs, waveforms and NAME.result.
+#
+# Deck p, on mon_mux with each input's level-1 enables on lines of its own (cells/mon_mux.sch,
+# 2026-12-24; 1266 devices in the largest deck): `MON_SPEC_WORKERS=3 nice -n 5 signoff sim
+# signoff/guphi.toml monitor --corner C --out /tmp/A/mon_C`, 2026-12-24 01:00-01:43 UTC, the three
+# corners side by side beside the loop, vco, ring_mc and model benches at every corner (load 10 to
+# 24 on 8 cores), 42 minutes of wall each:
+#   tt  err_ps 0.830 from a lane's edge (sample 6, seed 3006, lane 1 at code 27 against ph3 and
+#       ph7, f_mon 0.9167 GHz, -0.830); spacing_s_err_ps 0.591, placed_err_ps 0.572, lane_err_ps
+#       0.830 (lane_mean_err_ps 0.596), err_ps_grid 0.789, err_ps_nominal_f 0.772; flop_agree 82,
+#       flop_disagree 1; power_run_uw 113.2, power_parked_uw 50.2; cpu_min 53.58, sim_ns 270.9.
+#   ss  err_ps 0.941 from a lane's mean (sample 8, seed 3008, lane 1 at code 111 against ph2 and
+#       ph6, 0.6115 GHz, +0.941); spacing_s_err_ps 0.810, placed_err_ps 0.799, lane_edge_err_ps
+#       0.901, err_ps_grid 0.912, err_ps_nominal_f 0.890; flop_agree 52, flop_disagree 2;
+#       power_run_uw 96.6, power_parked_uw 46.6; cpu_min 52.72, sim_ns 279.5.
+#   ff  err_ps 0.665 from a lane's edge (sample 6, lane 1 at code 27 against ph3 and ph7, 1.3327
+#       GHz, -0.665); spacing_s_err_ps 0.478, placed_err_ps 0.529, lane_err_ps 0.665
+#       (lane_mean_err_ps 0.430), err_ps_grid 0.665, err_ps_nominal_f 0.584; flop_agree 143,
+#       flop_disagree 0; power_run_uw 142.6, power_parked_uw 59.8; cpu_min 54.50, sim_ns 265.7.
+#   Deck p's pairs, chosen by deck s's transient: tt ph4-ph5, ph5-ph6, ph1-ph2, ph1-ph2, ph3-ph4,
+#   ph5-ph6, ph1-ph2, ph7-ph0 (samples 1..8); ss ph7-ph0, ph5-ph6, ph4-ph5, ph1-ph2, ph7-ph0,
+#   ph5-ph6, ph7-ph0, ph3-ph4; ff ph7-ph0, ph7-ph0, ph1-ph2, ph5-ph6, ph5-ph6, ph5-ph6, ph1-ph2,
+#   ph1-ph2. The devices after mon_mux's in the order of names draw anew (76 more in mon_mux).
+# Deck p on the mux before (shared enable lines sX0, sX0b; the circuits of 0837854, 1190 devices):
+# `MON_SPEC_WORKERS=8 signoff sim signoff/guphi.toml monitor --corner ss`, 2026-12-24 00:53-00:59
+# UTC, nothing else on the machine: err_ps 1.527, over the row's 1.5 ps, from deck p of sample 1
+# (ph5-ph6 pushed wider, +1.527 at 0.6027 GHz, +0.758 in its deck s); spacing_s_err_ps 0.875,
+# placed_err_ps 1.527, lane_err_ps 1.219 (the CI run of a5508ad's figure); cpu_min 34.25, wall 5.8
+# minutes; with PLACE_LEAD 13 ps in place of 10, 1.478 ps (00:41-00:48 UTC)
+# (docs/failures/2026-12-24-mon-mux-shared-enable.md).
 #
 # The lanes' sampling edge read (three static readings a lane, MONEDGE), each tap under a phase's
 # load (spice/monitor.spice: two dummy pi_mux inputs) and the bench's phases through phase_buf
@@ -1297,7 +1326,7 @@ proc cin_part {dir vdd} {
 
 # ---- the workers -------------------------------------------------------------------------------------
 # The bench's work is split into units, each run by a worker process (this script with -unit) in
-# one of the run folders w0 .. w{N-1} under SIGNOFF_DIR, N = MON_SPEC_WORKERS (default 3), each
+# one of the run folders w0 .. w{N-1} under SIGNOFF_DIR, N = MON_SPEC_WORKERS (default 4), each
 # ngspice on one thread: ring; lat; thr (its 15 runs one after another, after ring: it needs
 # mon_ring's period); the two decks of each sample (acc_sNN_l, acc_sNN_s, after lat: the latency
 # places the lane's pair); park (after lat); cin when MON_PARTS names it. A unit is the same deck
@@ -1306,7 +1335,7 @@ proc cin_part {dir vdd} {
 # A unit: {name deps kind args}; an arg @UNIT.KEY is KEY of UNIT's result.
 
 set spec_script [file normalize [info script]]
-set spec_workers 3          ;# MON_SPEC_WORKERS sets another count (1 to 16)
+set spec_workers 4          ;# MON_SPEC_WORKERS sets another count (1 to 16)
 
 # the keys of a unit's result, besides cpu_s and sim_s
 proc unit_keys {kind args} {

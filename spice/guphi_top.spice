@@ -9,11 +9,11 @@
 * in9. The monitor's flop output and its ring's clock go out to the counter in
 * the logic (mon_q, mon_clk).
 *
-* Devices: guphi_pll 762 (pfd 90, cp 72, bias 23, vc_pre 12, ring 352, eight phase_buf 160, div8 53),
-* each lane 584 (pi_mux 104, pi_pulse 32, 19 pi_ret 152, 16 pi_leg 240, pi_out 56; 548 on
-* 2026-12-20), monitor 315: 2245 transistors (the sum of the cells' counts, 2026-12-22, and vc_pre's
-* second switch, 2026-12-23; 2171 counted from the netlists of 2026-12-20); the monitor's two lane
-* taps (2026-12-21) add 40 (spice/monitor.spice).
+* Devices: guphi_pll 780 (pfd 90, cp 72, bias 23, vc_pre 12, ring 370 with its kick, eight phase_buf
+* 160, div8 53), each lane 584 (pi_mux 104, pi_pulse 32, 19 pi_ret 152, 16 pi_leg 240, pi_out 56),
+* monitor 459 (its two lane taps and their loads 48, mon_mux 310, mon_xor 40, mon_flop 37, mon_ring
+* 24: spice/monitor.spice): 2407 transistors (counted through the subcircuits from the cells'
+* netlists and spice/, 2026-12-24).
 *
 * Ports: as docs/blocks.md, with pre added after en (guphi_pll's, from the logic's vc_pre). ph0..ph7 and ipi0/1 are internal nets (probe them as v(xtop.ph0)).
 .subckt guphi_top ref en pre b0 b1 b2 b3 icp0 icp1 icp2 icp3

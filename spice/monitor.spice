@@ -39,16 +39,26 @@
 *   (rising) edge, MONEDGE = MONLANE + SL - (S0 + S4) / 2 (rtl/mon_sweep.sv), beside the mean of its
 *   edges that the XOR's duty reads (MONLANE).
 *   Ports yb (mon_xor) and db (mon_flop) are added to the leaf cells' interface; this level's ports are
-*   unchanged. 383 transistors: the two taps 40 and their loads 8 (since 2026-12-21), mon_mux 234 (26 of them the park
-*   logic; 224 until the park's static hold of 2026-12-23, cells/mon_mux.sch), mon_xor 40, mon_flop 37 (21 until 2026-12-20, then 27 with a NOR2 latch on the sense
-*   amplifier's inverters, 23 without it, 37 with the hold latch after its output inverters since),
-*   mon_ring 24; capacitors: wire loads and mon_ring's five stage capacitors.
+*   unchanged. 459 transistors: the two taps 40 and their loads 8, mon_mux 310 (26 of them the park
+*   logic, 80 the inverters of level 1's enable lines, a pair of lines for each input and path:
+*   cells/mon_mux.sch), mon_xor 40, mon_flop 37, mon_ring 24; capacitors: wire loads and mon_ring's
+*   five stage capacitors.
+*   mon_mux gives each input's level-1 stage enable lines of its own, so that no input's edges reach
+*   another's path through a shared select line: a lane, whose edges can fall anywhere against a ring
+*   phase's, reading its mission code while the sweep reads the ring pairs, does not move them
+*   (docs/failures/2026-12-24-mon-mux-shared-enable.md).
 *
 * Sizes: see each cell's schematic header.
 *
-* Measured now: benches/monitor.tcl's header (the signoff bench; the runs of 2026-12-20 there). With
-* the hold latch (`signoff sim signoff/guphi.toml monitor --corner C`, 2026-12-20, the circuit of
-* ee19865): err_ps 0.168 (tt), 0.407 (ss), 0.188 (ff), against 0.183, 0.416, 0.195 without it;
+* Measured now (the row's bench, benches/monitor_spec.tcl, with its deck p; by hand, 2026-12-24,
+* `signoff sim signoff/guphi.toml monitor --corner C`: the bench's header): err_ps 0.830 / 0.941 /
+* 0.665 ps at tt / ss / ff (each from a lane); the ring pairs 0.591 / 0.810 / 0.478 ps with the lanes
+* at their samples' code phase and 0.572 / 0.799 / 0.529 ps with both lanes placed against each
+* sample's worst pair; f_mon 0.9191 / 0.6009 / 1.3434 GHz; the supply 113 / 97 / 143 uW running, 50 /
+* 47 / 60 uW parked.
+* Measured before, on nominal devices and stand-in lanes (benches/monitor.tcl, then the signoff
+* bench, a design aid since; `signoff sim signoff/guphi.toml monitor --corner C`, 2026-12-20, the
+* circuit of ee19865, with the hold latch): err_ps 0.168 (tt), 0.407 (ss), 0.188 (ff), against 0.183, 0.416, 0.195 without it;
 * f_mon 0.9191, 0.6009, 1.3434 GHz (unchanged); 365 devices in acc's deck; flop_memory_ps 0.005,
 * 0.012, 0.008 (benches/monitor_spec.tcl's part thr, MON_BENCH=spec MON_PARTS="ring thr"); q's
 * first change 24.2, 34.5, 17.9 ps after sclk rises, its settle 83.1, 120.8, 60.7 ps (far

@@ -167,8 +167,9 @@ ISF, and DC, AC and noise analyses (benches/model.tcl). ring_mc runs each of its
 sample's frequency is more than 0.5 % off 4 GHz), pi_mc each sample for about 89 ns (10 ns for
 pi_out's duty-cycle loop to settle, then one code a cycle up 0..127, 0 and down 127..0, the codes
 either side of each segment boundary held two cycles, then 0, 127 and 0 held 8 cycles each, the
-pace at which the logic moves a lane's code), the monitor row's bench about 205 to 220 ns a corner
-over its units (the cost table).
+pace at which the logic moves a lane's code), the monitor row's bench about 266 to 280 ns a corner
+over its units, each sample's ring pairs twice (its lanes at the sample's code phase, and placed
+against the pair it reads worst: benches/monitor_spec.tcl's deck p).
 
 `make margins` is not part of CI: neither `make test` nor `.ci/run` runs it. It runs every bench of
 signoff/guphi.toml that has corners (the list is read from that file) at every corner again with

@@ -54,8 +54,9 @@ en rises a lane's first pulses can be as short as 76.2 ps (ss; the lane section 
 Ring of four pseudo-differential current-starved stages, 16 bands by switched capacitors (a fixed
 5 fF a side and a bank of 2.9, 5.8, 11.6 and 23.2 fF since 2026-12-20: 9 fF and 2.3 fF units
 before, docs/failures/2026-12-20-ring-range-headroom.md), with its eight phase buffers, div8 and its
-buffer; each phase loaded by one real pi_mux input per lane and one real mon_mux input (997
-transistors drawn, 645 in the deck with the cells' identical parallel legs merged, lib/merge.tcl). Control voltage over 0.20 to 0.45 V (the charge pump's compliance window: up and down
+buffer; each phase loaded by one real pi_mux input per lane and one real mon_mux (1101
+transistors drawn, 749 in the deck with the cells' identical parallel legs merged, lib/merge.tcl;
+the benches' device counts of 2026-12-24). Control voltage over 0.20 to 0.45 V (the charge pump's compliance window: up and down
 currents within 10 % of nominal, from benches/cp_window.tcl: 0.12-0.555 V at tt, 0.14-0.485 V at
 ss, 0.115-0.605 V at ff, pump code 7). In CI the bench runs four control voltages a band: the
 window's ends for the figures and 0.30 and 0.35 V for the band table; `make vco-curves` runs the
@@ -358,7 +359,7 @@ Both loop over fixed seeds: sample k draws delvtrand of sigma vt_sigma (15 mV) f
 of the deck from seed 1000 + k; sample 0, with no mismatch, is not counted.
 
 **Phase spacing** (bench `ring_mc`): the vco bench's deck (ring, eight phase buffers, div8, two real
-pi_mux and one real mon_mux as the phases' loads, 997 transistors, unmerged: mismatch on each) at the band of 4 GHz, each
+pi_mux and one real mon_mux as the phases' loads, 1101 transistors, unmerged: mismatch on each) at the band of 4 GHz, each
 sample's control voltage set so that ph0 runs within 0.5 % of 4 GHz; spacing error = largest
 |t(k+1) - t(k) - T/8| over the eight buffered phases. 30 samples a corner, two workers.
 
@@ -551,8 +552,11 @@ between the two lanes: the device walk holds 24 more transistors.
 
 mon_mux, mon_xor, mon_flop and mon_ring as transistors, and since 2026-12-21 a phase_buf tap on each
 lane's way into mon_mux under a phase's load (two dummy pi_mux inputs beside the mux input), so that a
-lane meets the multiplexer with a phase's edge (spice/monitor.spice, 373 transistors; 325 before the
-taps, 365 with the taps under the mux alone, whose faster edge read every lane early).
+lane meets the multiplexer with a phase's edge (spice/monitor.spice, 459 transistors). Each of
+mon_mux's ten inputs has its level-1 enables on two lines of its own, so that no input's edges reach
+another's path through a shared select line: the lanes sit at their mission codes while the sweep
+reads the ring pairs, and with the lines shared a lane's edge 10 ps before a read phase's moved a
+ring pair by up to 0.59 ps at ss (docs/failures/2026-12-24-mon-mux-shared-enable.md).
 mon_flop is a StrongARM sense amplifier with matched output inverters and, since 2026-12-20, a hold
 latch after them (37 transistors; 23 without it): a transmission gate open while mon_clk is high
 and a clocked inverter holding while it is low, on a local clock of two inverters, so q takes each
@@ -577,42 +581,36 @@ lone pulse cancelling between the three (18 readings a sweep, 12 before). Each c
 the reference cycles of its 2^16 samples, and a reading whose ratio lies near 4096 p/q (q <= 12) is
 flagged in MONNEAR (docs/registers.md).
 
-**The row's bench** (benches/monitor_spec.tcl, since 2026-12-20): the real lane (spice/lane.spice
-with its bias cell) at eight known codes, eight unequal phase spacings, 8 seeded mismatch samples
-(seeds 3001 to 3008) on every device, its phases each through phase_buf under two lanes' pi_mux
-inputs and the mux (since 2026-12-21; before, the bench's own driver), each pair both ways, the flop's four thresholds found by
-bisection with the previous decision forced, the count model deciding each sample on the thresholds
-after its previous decision, over f_mon swept +-3 % about its own (61 points) and at the exact
-ratios p/q in that span, readings that the logic's ratio check flags left out; its units run in
-three worker processes; every deck but park's from zero (uic), the lane decks with their retiming
-latches and pi_out's duty-cycle loop set at the sample's code, run in for 6 ns (docs/failures/2026-12-21-mon-lane-deck-start.md);
-each lane read against r0 and r0 + 4 and against the parked path as the logic reads it, the row
-over both of a lane's readings, its edge and its mean. The CI run of 9a31a10 (2026-12-22):
+**The row's bench** (benches/monitor_spec.tcl): the real lane (spice/lane.spice with its bias cell)
+at eight known codes, eight unequal phase spacings, 8 seeded mismatch samples (seeds 3001 to 3008)
+on every device, its phases each through phase_buf under two lanes' pi_mux inputs and the mux, each
+pair both ways, the flop's four thresholds found by bisection with the previous decision forced,
+the count model deciding each sample on the thresholds after its previous decision, over f_mon
+swept +-3 % about its own (61 points) and at the exact ratios p/q in that span, readings that the
+logic's ratio check flags left out; every deck but park's from zero (uic), the lane decks with
+their retiming latches and pi_out's duty-cycle loop set at the sample's code, run in for 6 ns; each
+lane read against r0 and r0 + 4 and against the parked path as the logic reads it, the row over
+both of a lane's readings, its edge and its mean. Each sample's eight ring pairs are read twice:
+with both lanes' stand-ins at the sample's code phase (deck s), and with them placed against the
+pair that deck s reads worst (deck p): lane 0's tap edge 10 ps before an edge of the pair's even
+phase, lane 1's before its odd phase's, each in the sense that pushes the pair's error further.
+On the mux with its own enable lines (by hand, `signoff sim signoff/guphi.toml monitor --corner C`,
+2026-12-24 01:00-01:43 UTC, the three corners side by side beside other benches):
 
-| corner | err_ps (limit 1.5 ps) | spacing | lanes: edge (mean) | at its own f_mon | f_mon | running / parked power | CPU minutes |
+| corner | err_ps (limit 1.5 ps) | ring pairs: deck s / deck p | lanes: edge (mean) | at its own f_mon | f_mon | running / parked power | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 0.897 ps | 0.897 ps | 0.676 ps (0.241) | 0.844 ps | 0.919 GHz | 110 / 50 uW | 34.1 |
-| ss | 1.159 ps | 1.159 ps | 0.735 ps (0.471) | 1.117 ps | 0.601 GHz | 93 / 46 uW | 33.7 |
-| ff | 0.932 ps | 0.932 ps | 0.442 ps (0.286) | 0.905 ps | 1.343 GHz | 138 / 60 uW | 35.4 |
+| tt | 0.830 ps | 0.591 / 0.572 ps | 0.830 ps (0.596) | 0.772 ps | 0.919 GHz | 113 / 50 uW | 53.6 |
+| ss | 0.941 ps | 0.810 / 0.799 ps | 0.901 ps (0.941) | 0.890 ps | 0.601 GHz | 97 / 47 uW | 52.7 |
+| ff | 0.665 ps | 0.478 / 0.529 ps | 0.665 ps (0.430) | 0.584 ps | 1.343 GHz | 143 / 60 uW | 54.5 |
 
-The worst at every corner is a spacing pair, sample 6's (seed 3006) ph3-ph4; the lanes' errors
-are of both signs at every corner; the parked monitor draws more than before as the taps' loads
-switch with the lanes. The same figures came from the runs by hand before CI (2026-12-21
-22:44-23:12 UTC; benches/monitor_spec.tcl's header). In the CI run of fd12e4b, before the edge, the
-taps' loads and the phases through phase_buf, the mean of the lanes' edges read 1.057 / 1.257 /
-0.659 ps (the lanes' means 1.057 / 1.257 / 0.536, every one positive at tt and ff: the taps under
-the mux alone read them early), 41 to 42 CPU minutes a corner; with the edge read but before the
-taps' loads and the phases, the edge read 1.480 ps at ss (docs/failures/2026-12-20-mon-lane-edge.md).
-With the wire doubled (`--at cwire=3e-16`, by hand on the tree of 53b2c2f, 2026-12-21): 0.970 /
-1.380 / 0.854 ps, met, 8 % of margin at ss.
-
-Met at every corner. In the CI run of 167379f (each lane against r0 alone, no taps): 0.824 /
-1.642 / 0.760 ps, the ss miss on sample 3 (seed 3003), lane 0 at code 16 against ph3, mostly
-mon_mux's mismatch (1.15 ps) and the lane's slower output edge (0.40 ps)
-(docs/failures/2026-12-20-mon-lane-edge.md). On the branch before the retiming pulse's last two
-delay stages the same bench read 0.818 ps at tt (1.255 at ss, 0.620 at ff): the tt worst moved by
-0.24 ps with them, not taken apart. The count alone, on a fine sweep of 1201 frequencies with ideal pulses, errs by more than the row
-at ratios of q >= 13 between the points the row reads, and that figure hangs on f_mon to the ppm
+Met at every corner; the worst at every corner is a lane (lane 1 at code 27, sample 6, at tt and ff;
+lane 1 at code 111, sample 8, at ss). With the enable lines shared, deck p read 1.527 ps at ss
+(sample 1, ph5-ph6; 0.758 ps in its deck s): the row missed. The CPU minutes are of runs beside
+other simulations (34 at ss alone on 8 cores before the mend). With the wire doubled on the design
+of 2026-12-21 (`--at cwire=3e-16`, by hand on the tree of 53b2c2f): 0.970 / 1.380 / 0.854 ps, 8 % of
+margin at ss; not run with the wire doubled since (signoff/pending, wire_doubled_margins). The count
+alone, on a fine sweep of 1201 frequencies with ideal pulses, errs by more than the row at ratios
+of q >= 13 between the points the row reads, and that figure hangs on f_mon to the ppm
 (signoff/pending, monitor_ring_ratio).
 
 **The nominal bench** (benches/monitor.tcl, `make mon-nominal`; a design aid, the row's bench
@@ -687,9 +685,10 @@ bw_low 5.9 / 6.0 % at tt / ss and lock_time 2.6 % at ss (the model by hand, 2026
 - **The lane's stop and en restart**: after its phases stop or en rises the lane's first pulses
   are as short as 54.6 ps (ss, phases held) and 76.2 ps (ss, en); not mended in the circuit, and
   outside the lane clocks' valid time (lock high) by design (pi_dcc_stopped_phases).
-- **monitor**: met at every corner by the specification's bench in the CI run of 9a31a10 (0.897 /
-  1.159 / 0.932 ps, the lanes' sampling edges and means read), and with the wire doubled by hand
-  (0.970 / 1.380 / 0.854 ps; 8 % of margin at ss, under 10 %, no failure note yet); the count's own
+- **monitor**: met at every corner by the specification's bench with both lanes placed against each
+  sample's worst ring pair (0.830 / 0.941 / 0.665 ps, by hand, 2026-12-24), and with the wire doubled
+  by hand on the design of 2026-12-21 (0.970 / 1.380 / 0.854 ps; 8 % of margin at ss, under 10 %, no
+  failure note yet); the count's own
   error at ratios of q >= 13 (monitor_ring_ratio) and the near-ratio zones with no trim
   (monitor_near_trim) stay.
 - **The flow's CPU**: 65.0 CPU minutes from RTL in the CI run of 8ecfaed (57.4 in that of 1ea04bf, 71.7 in the run of
