@@ -151,6 +151,21 @@ test acc_circuit-1 {deck l sets its lane's latches (the sample's code) and pi_ou
     unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
 } -result {1 2 0 0 12125.0 7550.0}
 
+test acc_circuit-2 {deck p: the stand-in lanes at STAND's phases, each its own (pin 8 the first); a STAND not of two numbers fails} -setup {
+    set ::env(SIGNOFF_HEADER) /nokit/header.spice
+    set ::env(SIGNOFF_NETLIST) /nokit/cells.spice
+} -body {
+    set P [lrange [pairs 37 0 228.87] 0 15]
+    # a source rises at its phase + 100 ps modulo T: 10 -> 110 ps; 200 -> 50 ps
+    lassign [acc_circuit 0.7 $P 37 0 228.87 0 {10.0 200.0}] cp tp
+    lassign [acc_circuit 0.7 $P 37 0 228.87 0] cs ts
+    list [regexp {Vs8 s8 0 pulse\(0 0.7 110.0000p } $cp] [regexp {Vs9 s9 0 pulse\(0 0.7 50.0000p } $cp] \
+        [expr {$tp == $ts}] [expr {[regsub -all -line {^Vs[89] .*$} $cp {}] eq [regsub -all -line {^Vs[89] .*$} $cs {}]}] \
+        [catch {acc_circuit 0.7 $P 37 0 228.87 0 {10.0}}] [catch {acc_circuit 0.7 $P 37 0 228.87 0 {10.0 x}}]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+} -result {1 1 1 1 1 1}
+
 # ---- the workers' results -------------------------------------------------------------------------
 set ::wtmp [file join [tcltest::temporaryDirectory] monitor_spec_pool]
 test op_failed-1 {a run voided in its operating point: none found, or a singular matrix before the transient's first point} -body {
