@@ -1589,18 +1589,28 @@ proc pool_run {dir nwk units cmd} {
     return [list $results $notes]
 }
 
+# The rows of the model's monitor.csv after its header, each a list of its 12 fields. Fails on a
+# missing file or a row of another count of fields.
+proc csv_rows {csv} {
+    if {![file isfile $csv]} { error "monitor: no $csv" }
+    set fh [open $csv r]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        set f [split $l ,]
+        if {[llength $f] != 12} { error "monitor: $csv: a row without its 12 fields: $l" }
+        lappend rows $f
+    }
+    return $rows
+}
 # The worst reading's sample, pair and frequency from the model's monitor.csv: the row of sample
 # SI (counted from 0, as the model's worst_sample) with the largest |err_ps|, of the rows the
 # figures read (kind spacing, lane or lane_edge; a lane's rows against each reference, kind
 # lane_ref, and its static readings, kind static, are notes: its readings are the rows of kind lane,
 # the mean of two, and lane_edge, its sampling edge).
 proc worst_row {csv si} {
-    if {![file isfile $csv]} { error "monitor: no $csv" }
-    set fh [open $csv r]; set lines [split [string trim [read $fh]] \n]; close $fh
     set best {}
-    foreach l [lrange $lines 1 end] {
-        set f [split $l ,]
-        if {[llength $f] != 12} { error "monitor: $csv: a row without its 12 fields: $l" }
+    foreach f [csv_rows $csv] {
+        set l [join $f ,]
         lassign $f s fm pair - - - - - e kind
         if {$s != $si || $kind in {lane_ref static}} continue
         if {![string is double -strict $e]} { error "monitor: $csv: err_ps is not a number: $l" }
@@ -1619,12 +1629,9 @@ proc seq {n} {
 # The largest |err_ps| in the model's monitor.csv over the rows of the samples SIS (counted from
 # 0) of kind KIND. Fails on a missing file, a garbled row, or no such row.
 proc worst_of {csv sis kind} {
-    if {![file isfile $csv]} { error "monitor: no $csv" }
-    set fh [open $csv r]; set lines [split [string trim [read $fh]] \n]; close $fh
     set best {}
-    foreach l [lrange $lines 1 end] {
-        set f [split $l ,]
-        if {[llength $f] != 12} { error "monitor: $csv: a row without its 12 fields: $l" }
+    foreach f [csv_rows $csv] {
+        set l [join $f ,]
         lassign $f si - - - - - - - e k
         if {$k ne $kind || $si ni $sis} continue
         if {![string is double -strict $e]} { error "monitor: $csv: err_ps is not a number: $l" }

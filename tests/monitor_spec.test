@@ -340,8 +340,9 @@ test worst_of-1 {the largest |err| of a kind over some samples: a negative over 
     set b [wfile wo_b.csv "$head\n9,0.6,ph1-ph2,1,2,32,1,32,1.2,spacing,1,1.2\n8,0.6,ph1-ph2,1,2,32,1,32,-1.6,spacing,1,-1.6\n"]
     set g [wfile wo_g.csv "$head\n8,0.6,ph1-ph2,1,2,32,1,32,x,spacing,1,1.2\n"]
     list [worst_of $a {8 9} spacing] [worst_of $b {8 9} spacing] [worst_of $a {0 1} spacing] [worst_of $a {0 1} lane] \
-        [catch {worst_of $a {5} spacing}] [catch {worst_of $g {8} spacing}] [catch {worst_of [file join $::wtmp none.csv] {0} spacing}]
-} -result {1.6 1.6 0.5 3.0 1 1 1}
+        [catch {worst_of $a {5} spacing}] [catch {worst_of $g {8} spacing}] [catch {worst_of [file join $::wtmp none.csv] {0} spacing}] \
+        [catch {worst_of [wfile wo_s.csv "$head\n8,0.6,ph1-ph2,1,2,32,1,32,1.2,spacing,1\n"] {8} spacing}]
+} -result {1.6 1.6 0.5 3.0 1 1 1 1}
 
 test duty_reading-1 {the time y - yb > 0 in the window over 2m: a pulse, one across the window's start, from either level; not alternating fails} -body {
     set r {}
