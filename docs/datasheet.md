@@ -606,9 +606,10 @@ On the mux with its own enable lines (by hand, `signoff sim signoff/guphi.toml m
 Met at every corner; the worst at every corner is a lane (lane 1 at code 27, sample 6, at tt and ff;
 lane 1 at code 111, sample 8, at ss). With the enable lines shared, deck p read 1.527 ps at ss
 (sample 1, ph5-ph6; 0.758 ps in its deck s): the row missed. The CPU minutes are of runs beside
-other simulations (34 at ss alone on 8 cores before the mend). With the wire doubled on the design
-of 2026-12-21 (`--at cwire=3e-16`, by hand on the tree of 53b2c2f): 0.970 / 1.380 / 0.854 ps, 8 % of
-margin at ss; not run with the wire doubled since (signoff/pending, wire_doubled_margins). The count
+other simulations (34 at ss alone on 8 cores before the mend). With the wire doubled (`--at
+cwire=3e-16`, by hand, 2026-12-24, one corner at a time): 0.901 / 1.432 / 0.679 ps, met, 4.5 % of
+margin at ss (lane 1 at code 120's mean, sample 4), the placed ring pairs 0.844 / 1.262 / 0.655 ps
+(signoff/pending, wire_doubled_margins). The count
 alone, on a fine sweep of 1201 frequencies with ideal pulses, errs by more than the row at ratios
 of q >= 13 between the points the row reads, and that figure hangs on f_mon to the ppm
 (signoff/pending, monitor_ring_ratio).
@@ -654,7 +655,9 @@ run again after CI), beside other simulations. 16 of the 18 ran to their end. Wh
   2026-12-21 23:14-23:30 UTC: the lanes' sampling edges read, the taps under a phase's load, the
   phases through phase_buf) reads 0.970 ps at tt, 1.380 ps at ss and 0.854 ps at ff: met, 8 % of
   margin at ss (under 10 %, no failure note yet); on commit f42d823 (before those) 1.565, 2.487 and
-  0.999 ps, missed at tt and ss (signoff/pending, wire_doubled_margins).
+  0.999 ps, missed at tt and ss; with deck p on mon_mux's own enable lines (`MON_SPEC_WORKERS=8
+  signoff sim ... --at cwire=3e-16`, 2026-12-24 01:49-02:09 UTC) 0.901 / 1.432 / 0.679 ps, 4.5 % of
+  margin at ss (signoff/pending, wire_doubled_margins).
 - model and loop, run again with the wire doubled on the present design (by hand, 2026-12-22, not
   through make margins, so docs/margins.md does not show them): the model (`signoff sim
   signoff/guphi.toml model --corner C --at cwire=3e-16`, the band table of 31d26b7) bw_min 6.472 /
@@ -671,7 +674,7 @@ run again after CI), beside other simulations. 16 of the 18 ran to their end. Wh
 
 Margins under 10 % at 0.15 fF: the stretch row lock_time 4.9 % at ss
 (docs/failures/2026-12-19-model-bw-lock-time-margin.md) and ring_samples 0 % (the count itself, 30
-of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 8 % at ss (by hand, not in docs/margins.md), and
+of 30); at 0.30 fF pi_dnl 8.5 % at ss, ring_samples, and the monitor 4.5 % at ss (by hand, 2026-12-24, not in docs/margins.md), and
 bw_low 5.9 / 6.0 % at tt / ss and lock_time 2.6 % at ss (the model by hand, 2026-12-23, above).
 
 ## Not met, not built
@@ -687,8 +690,8 @@ bw_low 5.9 / 6.0 % at tt / ss and lock_time 2.6 % at ss (the model by hand, 2026
   outside the lane clocks' valid time (lock high) by design (pi_dcc_stopped_phases).
 - **monitor**: met at every corner by the specification's bench with both lanes placed against each
   sample's worst ring pair (0.830 / 0.941 / 0.665 ps, by hand, 2026-12-24), and with the wire doubled
-  by hand on the design of 2026-12-21 (0.970 / 1.380 / 0.854 ps; 8 % of margin at ss, under 10 %, no
-  failure note yet); the count's own
+  by hand (0.901 / 1.432 / 0.679 ps, 2026-12-24; 4.5 % of margin at ss, under 10 %, no failure note
+  yet); the count's own
   error at ratios of q >= 13 (monitor_ring_ratio) and the near-ratio zones with no trim
   (monitor_near_trim) stay.
 - **The flow's CPU**: 65.0 CPU minutes from RTL in the CI run of 8ecfaed (57.4 in that of 1ea04bf, 71.7 in the run of
