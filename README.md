@@ -24,15 +24,15 @@ row says.
 ## Results
 
 <!-- results:begin -->
-Made by `tools/results_table.tcl` from the CI run of a5508ad (2026-12-23, .ci/run on a clean clone, 85.7 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
+Made by `tools/results_table.tcl` from the CI run of 63ac54f (2026-12-24, .ci/run on a clean clone, 106.8 minutes). Worst: the figure over the corners and its corner. Margins at the corners' own wire load (0.15 fF) and with it doubled (0.30 fF), each at the corner where it is least, from docs/margins.md (tools/margins.tcl, 2026-12-20, commit 8d85bce), which defines the margin and gives each reason for a missing value; signoff/pending gives the reason of each row marked pending.
 
 | row | figure | limit | worst | margin, 0.15 fF | margin, 0.30 fF | status |
 |---|---|---|---|---|---|---|
-| lock_tt | loop.freq_err_ppm | at most 100 ppm | 0.3137 ppm (tt) | tt: 20.8 % | tt: **-189.3 %** missed | met |
-| lock | loop.freq_err_ppm | at most 100 ppm | 11.58 ppm (ss) | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
-| spur | loop.spur_dbc | at most -33 dBc | -82.53 dBc (ss) | tt: 127.3 % | tt: 131.4 % (tt only) | met |
+| lock_tt | loop.freq_err_ppm | at most 100 ppm | 0.3719 ppm (tt) | tt: 20.8 % | tt: **-189.3 %** missed | met |
+| lock | loop.freq_err_ppm | at most 100 ppm | 7.394 ppm (ss) | ff: 15.2 % | tt: **-189.3 %** missed (tt only) | met |
+| spur | loop.spur_dbc | at most -33 dBc | -81.2 dBc (ff) | tt: 127.3 % | tt: 131.4 % (tt only) | met |
 | power | loop.power_mw | at most 24 mW | 2.067 mW (tt) | tt: 91.6 % | tt: 91.6 % | met |
-| vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.047 GHz (ff) | ff: 12.8 % | ff: 13.8 % | met |
+| vco_low | vco.f_low_ghz | at most 3.5 GHz | 3.046 GHz (ff) | ff: 12.8 % | ff: 13.8 % | met |
 | vco_high | vco.f_high_ghz | at least 4.5 GHz | 6.145 GHz (ss) | ss: 35.8 % | ss: 27.2 % | met |
 | band_overlap | vco.overlap_pct | at least 20 % | 31.63 % (ss) | ss: 59.2 % | ss: 71.2 % | met |
 | jitter | model.jitter_ps | at most 5 ps | 1.742 ps (ss) | ss: 65.1 % | tt: 71.6 % (tt, ff only) | met |
@@ -41,13 +41,13 @@ Made by `tools/results_table.tcl` from the CI run of a5508ad (2026-12-23, .ci/ru
 | bw_high | model.bw_max_mhz | at most 15 MHz | 13.8 MHz (tt) | ff: 11.6 % | ff: 13.5 % (tt, ff only) | met |
 | peaking | model.peaking_db | at most 2 dB | 1.687 dB (tt) | ff: 23.3 % | tt: 22.1 % (tt, ff only) | met |
 | lock_time | model.lock_us | at most 3 us (stretch) | 2.874 us (ss) | ss: **4.9 %** under 10 % | tt: 16.7 % (tt, ff only) | met |
-| model_step | loop.step_err_pct | at most 20 % | 5.675 % (ss) | ss: 65.0 % | tt: 90.3 % (tt only) | met |
+| model_step | loop.step_err_pct | at most 20 % | 4.642 % (ff) | ss: 65.0 % | tt: 90.3 % (tt only) | met |
 | pi_inl | pi_mc.inl_ps | at most 4 ps | 1.691 ps (ss) | ss: 38.2 % | ss: 20.8 % | met |
 | pi_dnl | pi_mc.dnl_lsb | at most 1 LSB | 0.5146 LSB (ss) | ss: 40.6 % | ss: **8.5 %** under 10 % | met |
 | pi_samples | pi_mc.samples | at least 30 samples | 4 samples (tt) | tt: **-86.7 %** missed | tt: **-86.7 %** missed | missed; pending |
-| spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.679 ps (ss) | ss: 17.0 % | ss: 15.6 % | met |
+| spacing | ring_mc.spacing_err_ps | at most 3 ps | 2.685 ps (ss) | ss: 17.0 % | ss: 15.6 % | met |
 | ring_samples | ring_mc.samples | at least 30 samples | 30 samples (tt) | tt: **0.0 %** under 10 % | tt: **0.0 %** under 10 % | met |
-| monitor | monitor.err_ps | at most 1.5 ps | 1.219 ps (ss) | ss: 72.3 % | ss: 21.0 % | met |
+| monitor | monitor.err_ps | at most 1.5 ps | 0.9407 ps (ss) | ss: 72.3 % | ss: 21.0 % | met |
 | logic | logic.failures | at most 0 failures | 0 failures (tt) | tt: 0 failures | no value | met |
 | logic_coverage | logic.line_coverage_pct | at least 90 % | 99.7 % (tt) | tt: 10.5 % | no value | met |
 | logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | tt: 0 outputs | no value | met |
@@ -64,46 +64,49 @@ From the same run: each transistor bench's ngspice runs at each corner, their CP
 
 | bench | corner | devices | simulated ns | CPU minutes |
 |---|---|---|---|---|
-| flow | tt | - | - | 65.3 |
-| logic | tt | - | - | 3.7 |
-| loop | tt | 987 | 156.8 | 23.7 |
-| loop | ss | 987 | 156.8 | 24.6 |
-| loop | ff | 987 | 156.8 | 32.7 |
-| model | tt | 673 | 46.1 | 3.3 |
-| model | ss | 673 | 52.5 | 3.6 |
-| model | ff | 673 | 53.8 | 5.1 |
-| monitor | tt | 1190 | 210.5 | 31.0 |
-| monitor | ss | 1190 | 219.1 | 30.8 |
-| monitor | ff | 1190 | 205.3 | 32.0 |
-| pi_mc | tt | 823 | 366.0 | 42.1 |
-| pi_mc | ss | 823 | 366.1 | 40.6 |
-| pi_mc | ff | 823 | 365.9 | 42.9 |
+| flow | tt | - | - | 69.0 |
+| logic | tt | - | - | 2.8 |
+| loop | tt | 1063 | 156.8 | 27.7 |
+| loop | ss | 1063 | 156.8 | 28.7 |
+| loop | ff | 1063 | 156.8 | 39.7 |
+| model | tt | 749 | 46.1 | 3.8 |
+| model | ss | 749 | 52.5 | 4.2 |
+| model | ff | 749 | 53.8 | 6.3 |
+| monitor | tt | 1266 | 270.9 | 46.0 |
+| monitor | ss | 1266 | 279.5 | 45.6 |
+| monitor | ff | 1266 | 265.7 | 47.9 |
+| pi_mc | tt | 823 | 366.0 | 50.2 |
+| pi_mc | ss | 823 | 366.1 | 47.6 |
+| pi_mc | ff | 823 | 365.9 | 50.7 |
 | reset | tt | - | - | 0.0 |
-| ring_mc | tt | 1025 | 45.2 | 5.5 |
-| ring_mc | ss | 1025 | 51.0 | 5.7 |
-| ring_mc | ff | 1025 | 48.7 | 7.6 |
-| vco | tt | 673 | 70.2 | 5.5 |
-| vco | ss | 673 | 98.0 | 6.2 |
-| vco | ff | 673 | 53.8 | 6.2 |
-| all | | | | 417.9 |
+| ring_mc | tt | 1101 | 45.2 | 6.3 |
+| ring_mc | ss | 1101 | 51.0 | 6.7 |
+| ring_mc | ff | 1101 | 48.7 | 8.9 |
+| vco | tt | 749 | 70.2 | 6.8 |
+| vco | ss | 749 | 98.0 | 8.0 |
+| vco | ff | 749 | 53.8 | 6.9 |
+| all | | | | 513.8 |
 <!-- cost:end -->
 
-That run took 5141 s (85.7 minutes) on 8 cores, 2026-12-23 12:48-14:14 UTC, nothing else on the
-machine: the tests (443 Tcl; the model's, the band search's, the band table's, plot_flow's and
+That run took 6407 s (106.8 minutes) on 8 cores, 2026-12-24 02:13-04:00 UTC, nothing else on the
+machine: the tests (452 Tcl; the model's, the band search's, the band table's, plot_flow's and
 plot_lock's Python tests), the ring's start through its kick at tt, ss and ff side by side (make
 test-ring-start: every case running), then `signoff run -j 20` with its 21 jobs all started at once,
-the spec check 3213 s, then the seven faults side by side, 1504 s. It ran over the 75 minutes aimed
-at (signoff/pending, ci_job_wall): pi_mc runs each sample both ways (366 simulated ns a corner,
-125.6 CPU minutes for the three corners), so that its three jobs and the monitor's, all at nice 19
-side by side, ran 52 to 53 minutes each, over the 45 aimed at for one. The benches of many decks
-side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19 (lib/bench.tcl, bench::give_way),
-so that the single long runs, the loop's closed loop (one ngspice process a corner) and the flow,
-each take a core first. Each job's wall time from the run folder's file times (command.log.cmd to
-command.log, whole minutes): flow 44, monitor 52 to 53, pi_mc 52 to 53, vco 36 to 39, model 29 to
-36, ring_mc 24 to 30, loop 23 / 24 / 32 at tt / ss / ff, logic 3, reset under 1 minute. The flow
-took 65.3 CPU minutes. Each bench's `minutes` in signoff/guphi.toml is at least twice its job's wall
-time in that run (flow 180, loop 180, pi_mc 180, monitor 180, vco 150, ring_mc 150, model 150, logic
-60, reset 30).
+the spec check 3970 s, then the seven faults side by side, 2051 s. It ran over the 75 minutes aimed
+at, under CI's 120 (signoff/pending, ci_job_wall). The machine ran slower that hour than earlier the
+same day: one deck of the monitor's (deck s at ss, nominal, 4222 time points) took 48.8 s of CPU
+alone on the machine at 03:59 UTC against 36.3 s at 00:25 UTC, and pi_mc, whose decks did not
+change, took 47.6 to 50.7 CPU minutes a corner against 40.6 to 42.9 in the CI run of a5508ad, the
+flow's KLayout deck 33.9 minutes; the monitor's bench reads each sample's ring pairs twice since
+deck p (benches/monitor_spec.tcl) and the decks that hold mon_mux carry its 76 new devices. The
+benches of many decks side by side (pi_mc, monitor, vco, ring_mc, model) run at nice 19
+(lib/bench.tcl, bench::give_way), so that the single long runs, the loop's closed loop (one ngspice
+process a corner) and the flow, each take a core first. Each job's wall time from the run folder's
+file times (command.log.cmd to command.log, whole minutes): flow 47, monitor 64 to 66, pi_mc 65 to
+66, vco 46 to 50, model 36 to 46, ring_mc 29 to 37, loop 28 / 29 / 40 at tt / ss / ff, logic 2, reset
+under 1 minute. The flow took 69.0 CPU minutes. Each bench's `minutes` in signoff/guphi.toml is at
+least twice its job's wall time in that run (flow 180, loop 180, pi_mc 180, monitor 180, vco 150,
+ring_mc 150, model 150, logic 60, reset 30).
 
 The results table's margin columns are docs/margins.md's, of the runs of 2026-12-20 (commit
 8d85bce), not of this run: its 0.30 fF lock margin (-189.3 % at tt) is of the window before it
@@ -120,7 +123,7 @@ LSB; ss (2026-12-22 20:03-20:44 UTC, 267.6 CPU minutes) 2.15 ps, 0.63 LSB; ff (2
 UTC, 321.4 CPU minutes) 1.72 ps, 0.54 LSB; no circuit failure at any corner. With the wire doubled,
 4 samples a corner (2026-12-23, by hand): 1.39 / 2.13 / 1.39 ps, 0.41 / 0.87 / 0.39 LSB. pi_mc
 reads both ways since 2026-12-22: in this run inl_ps 1.237 / 1.691 / 1.369 ps and dnl_lsb 0.331
-/ 0.515 / 0.373 LSB at tt / ss / ff (the ramp up alone in the CI run of 8ecfaed: 1.34 / 1.67 /
+/ 0.515 / 0.373 LSB at tt / ss / ff (the same in the CI run of a5508ad) (the ramp up alone in the CI run of 8ecfaed: 1.34 / 1.67 /
 1.28 ps, 0.41 / 0.53 / 0.33 LSB). The bandwidth rows read the model on each band's local
 slope over the span the band search as built leaves it in use, with the pump code by band and count
 (rtl/band_table.svh from both wire loads): bw_min 6.401 / 6.748 / 6.824 MHz at tt / ss / ff in this run, each case with the pump's up and
@@ -128,8 +131,8 @@ its down current at its own lock vc, the worse of the two (6.536 / 6.852 / 6.901
 of 478f2d4, on the mean of the two at 0.325 V: docs/failures/2026-12-23-model-pump-mean.md)
 (7.409 MHz at least in the run of f41fca9, on each band's secant, which hid 5.85 MHz at ss:
 docs/failures/2026-12-22-model-bw-low-ss.md). The row model_step reads the step from the deck's
-own static error (signoff/pending, loop_static_fit): 1.89 / 5.67 / 4.76 % at tt / ss / ff in this
-run, every run at a 2.5 ps maximum step (16.50 % at ss at 5 ps in the CI run of 478f2d4). The flow's worst setup slack is 59.95 ps at slow in this run, on the logic
+own static error (signoff/pending, loop_static_fit): 2.07 / 1.82 / 4.64 % at tt / ss / ff in this
+run (1.89 / 5.67 / 4.76 % in the CI run of a5508ad, before mon_mux's own enable lines), every run at a 2.5 ps maximum step (16.50 % at ss at 5 ps in the CI run of 478f2d4). The flow's worst setup slack is 59.95 ps at slow in this run, on the logic
 with fb's watchdog and the ring's kicks (50.19 in the CI run of 478f2d4, 53.23 in that of 5096457,
 before lane_slew's two-cycle boundary), with the sweep's pair sum in two stages
 since 2026-12-22 (signoff/pending, flow_setup_margin), with the stock tree's inverter a flop
@@ -138,18 +141,19 @@ Every run of the loop bench is at one maximum step of 2.5 ps at every corner sin
 and 3 ps at tt, ss, ff before), a step that moves the ring less than the figures read
 (benches/loop.tcl's presets); the stop that step first met at tt was mon_mux's parked common node
 floating, now held (docs/failures/2026-12-23-mon-park-float.md). In this run no run of the bench
-stopped at any corner; freq_err_ppm 0.31 / 11.58 / 7.59, spur_dbc -88.98 / -82.53 / -82.79 dBc (each
-the spectrum's floor: an upper bound), 23.7 / 24.6 / 32.7 CPU minutes at tt / ss / ff (at the
-former steps in the CI run of 478f2d4: 9.05 / 10.40 / under 10.40 ppm, 20.3 / 14.9 / 29.1 CPU minutes). The
+stopped at any corner; freq_err_ppm 0.37 / 7.39 / 6.43, spur_dbc -92.78 / -81.41 / -81.20 dBc (each
+the spectrum's floor: an upper bound), 27.7 / 28.7 / 39.7 CPU minutes at tt / ss / ff (0.31 / 11.58
+/ 7.59 ppm and 23.7 / 24.6 / 32.7 CPU minutes in the CI run of a5508ad, 76 devices fewer). The
 Newton divergences that stop a run ("timestep too small", which signoff voids) come and go with the
 exact sequence of time points, and a deck runs the same every time
-(docs/failures/2026-12-20-loop-lane-pair-stops.md): the same three figures by hand on the same tree
-before CI (2026-12-23 12:10-12:40 UTC) were equal to every digit.
+(docs/failures/2026-12-20-loop-lane-pair-stops.md): the same figures by hand on the same circuits
+before CI (2026-12-24 01:00-01:45 UTC) were equal to every digit.
 The ring carries its kick out of the latched state since 2026-12-23 (cells/ring_kick.sch, driven by
 en; ring_stage's fixed load 4.35 fF in place of 5.0 gives back its load), so ring_mc's draws of the
-buffers, div8 and the loads are dealt anew (signoff/pending, ring_kick_reruns): spacing_err_ps 2.294 /
-2.679 / 1.779 ps at tt / ss / ff in this run (2.49 ps at ss in the CI run of 478f2d4); vco's f_low
-3.047 GHz at ff and f_high 6.145 GHz at ss (3.052 and 6.111 before).
+buffers, div8 and the loads are dealt anew (signoff/pending, ring_kick_reruns): spacing_err_ps 2.295 /
+2.685 / 1.779 ps at tt / ss / ff in this run (2.294 / 2.679 / 1.779 in the CI run of a5508ad, with
+mon_mux's 76 devices fewer; 2.49 ps at ss in the CI run of 478f2d4); vco's f_low 3.046 GHz at ff and
+f_high 6.145 GHz at ss.
 pi_mc runs 4 of its 30 samples a corner in CI (30 cost 268 to 321 CPU minutes a corner on the present
 lane, `make pi-mc-sweep`: the datasheet).
 

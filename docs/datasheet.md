@@ -173,7 +173,7 @@ freq_err_ppm read 79.0 / 30.8 / 83.8, step_err_pct 5.95 / 12.8 / 6.18, power 2.0
 CPU 53.5 / 33.9 / 58.9 minutes. step_err_pct moves by several points between two decks of the same circuit (19.7 %
 at tt in the CI run of ffa4f67, 6.7 % with the legs merged, 5.95 % in that of 2bf8d32, 6.29 % in that of 8d85bce, 4.49 % in that of fd12e4b, 3.90 % in that of 9a31a10, 3.92 % here; ss 5.2, 9.0, 12.8, 7.0, 12.85, 7.48, 10.59 %): the
 step control's scatter, 0.1 to 0.2 ps a cycle in the transistor trace against a step of 3 to 7 ps
-(docs/failures/2026-12-20-loop-tt-step-size.md); at one 2.5 ps maximum step since 2026-12-23, 1.89 / 5.67 / 4.76 % at tt / ss / ff in the CI run of a5508ad (2026-12-23), with no stop at any corner. Earlier runs (commit d9dbb36, the CI run of ffa4f67) are in
+(docs/failures/2026-12-20-loop-tt-step-size.md); at one 2.5 ps maximum step since 2026-12-23, 1.89 / 5.67 / 4.76 % at tt / ss / ff in the CI run of a5508ad (2026-12-23) and 2.07 / 1.82 / 4.64 % in that of 63ac54f (2026-12-24, mon_mux's own enable lines), with no stop at any corner. Earlier runs (commit d9dbb36, the CI run of ffa4f67) are in
 the failure notes docs/failures/2026-12-20-loop-tt-step-size.md and 2026-12-20-loop-spur-floor.md.
 
 At tt a step too small makes the comparison noisy (docs/failures/2026-12-20-loop-tt-step-size.md):
@@ -705,10 +705,11 @@ bw_low 5.9 / 6.0 % at tt / ss and lock_time 2.6 % at ss (the model by hand, 2026
   doubled (the pfd and pump's own switching charge: alone at the loop's lock vc they cross zero at
   12.17 ps at tt and 16.3 to 17.4 ps at ss with the wire doubled, about 0.31 ps later a mV of vc;
   the loop rests 1.8 and 4.2 to 5.3 ps below them, not found; benches/pfd_gain.tcl, 2026-12-22
-  and 23), not near 0; model_step at ss 18.48 % then, at a 5 ps step; 5.67 % at the 2.5 ps step in the CI run of a5508ad (2026-12-23).
-- **The budget**: CI took 85.7 minutes on 8 cores in the run of a5508ad (2026-12-23; 76.1 in that of 478f2d4, 82.7 in that of 5096457,
-  81.5 in that of 8ecfaed), over the 75 aimed at; pi_mc's and the monitor's jobs ran 52 to 53
-  minutes in the run of a5508ad (48.1 to 48.8 in that of 478f2d4), over the 45 aimed at for one (ci_job_wall).
+  and 23), not near 0; model_step at ss 18.48 % then, at a 5 ps step; 5.67 % at the 2.5 ps step in the CI run of a5508ad (2026-12-23), 1.82 % in that of 63ac54f (2026-12-24).
+- **The budget**: CI took 106.8 minutes on 8 cores in the run of 63ac54f (2026-12-24, on a machine
+  running slower that hour: ci_job_wall; 85.7 in that of a5508ad, 76.1 in that of 478f2d4), over the
+  75 aimed at, under CI's 120; pi_mc's and the monitor's jobs ran 64 to 66 minutes in the run of
+  63ac54f (52 to 53 in that of a5508ad), over the 45 aimed at for one (ci_job_wall).
 - **Wire doubled**: the loop and the model meet at every corner by hand (above); the monitor's row
   bench met by hand; docs/margins.md (make margins, commit 8d85bce) is not run whole on the present
   design, and its monitor figures are of the nominal bench (wire_doubled_margins).
