@@ -562,6 +562,7 @@ set HOLD 1.7                              ;# periods a pair: SETTLE, M, the 40 p
 set HOLD_S 2.7                            ;# periods a static reading: SETTLE_S, M, the margin
 set TAIL 1.5                              ;# periods after the last pair (its q read after its clocks)
 set PARK 15                               ;# mon_mux's park code: that path's output held low, the static level (cells/mon_mux.sch)
+set PAIRS_HEAD "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q" ;# the pairs files' header (acc_pairs, merge_pairs, read_pairs_csv; model/monitor.py COLUMNS)
 set sim_s 0.0
 set ndev 0
 
@@ -1041,7 +1042,7 @@ set PLACE_LEAD 10.0     ;# ps, a lane's tap edge before the phase's edge at the 
 
 # the rows of a pairs file (acc_pairs'): a list of dicts pair kind sa sb meas w0 level0 rises falls
 proc read_pairs_csv {path} {
-    set head "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
+    set head $::PAIRS_HEAD
     if {![file isfile $path]} { error "monitor: no pairs file $path" }
     set fh [open $path r]; set lines [split [string trim [read $fh]] \n]; close $fh
     if {[lindex $lines 0] ne $head} { error "monitor: $path does not start with the pairs header" }
@@ -1298,7 +1299,7 @@ proc acc_pairs {dir vdd P name lead} {
     }
     set path [file join $dir $name.pairs.csv]
     set fh [open $path w]
-    puts $fh "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
+    puts $fh $::PAIRS_HEAD
     foreach r $rows { puts $fh [join $r ,] }
     close $fh
     return [list $path $fmon_acc]
@@ -1490,7 +1491,7 @@ proc gather_result {path name keys} {
 # the lane against its two references, then its three static readings, each both ways, in that
 # order, as the model reads them). Fails on a missing file, another header or another count of rows.
 proc merge_pairs {out s l} {
-    set head "pair,kind,sa,sb,setoff_ps,measurement_ps,w0_ps,level0,rises_ps,falls_ps,clk_ps,q"
+    set head $::PAIRS_HEAD
     set rows [list $head]
     foreach f [list $s $l] n {16 10} {
         if {![file isfile $f]} { error "monitor: no pairs file $f" }
