@@ -239,12 +239,19 @@
 #   ph5-ph6, ph1-ph2, ph7-ph0 (samples 1..8); ss ph7-ph0, ph5-ph6, ph4-ph5, ph1-ph2, ph7-ph0,
 #   ph5-ph6, ph7-ph0, ph3-ph4; ff ph7-ph0, ph7-ph0, ph1-ph2, ph5-ph6, ph5-ph6, ph5-ph6, ph1-ph2,
 #   ph1-ph2. The devices after mon_mux's in the order of names draw anew (76 more in mon_mux).
+#   At half the step (MON_ACC_TMAX=1, a 1 ps maximum step in every acc deck; `MON_ACC_TMAX=1
+#   MON_SPEC_WORKERS=5 signoff sim signoff/guphi.toml monitor --corner ss`, 2026-12-24 04:03-04:26
+#   UTC, beside the run below): err_ps 0.939 (sample 4, lane 1 at code 120, its edge, +0.939),
+#   spacing_s_err_ps 0.818, placed_err_ps 0.843, lane_mean_err_ps 0.931: the step moves err_ps by
+#   0.002 ps and the placed pairs by 0.044 ps, against 0.56 ps of margin; cpu_min 79.8.
 # Deck p on the mux before (shared enable lines sX0, sX0b; the circuits of 0837854, 1190 devices):
 # `MON_SPEC_WORKERS=8 signoff sim signoff/guphi.toml monitor --corner ss`, 2026-12-24 00:53-00:59
 # UTC, nothing else on the machine: err_ps 1.527, over the row's 1.5 ps, from deck p of sample 1
 # (ph5-ph6 pushed wider, +1.527 at 0.6027 GHz, +0.758 in its deck s); spacing_s_err_ps 0.875,
 # placed_err_ps 1.527, lane_err_ps 1.219 (the CI run of a5508ad's figure); cpu_min 34.25, wall 5.8
-# minutes; with PLACE_LEAD 13 ps in place of 10, 1.478 ps (00:41-00:48 UTC)
+# minutes; with PLACE_LEAD 13 ps in place of 10, 1.478 ps (00:41-00:48 UTC); at half the step
+# (MON_ACC_TMAX=1, a worktree of 61cb5eb, 2026-12-24 04:03-04:25 UTC) 1.578 ps, the same deck p of
+# sample 1, ph5-ph6
 # (docs/failures/2026-12-24-mon-mux-shared-enable.md).
 #
 # The lanes' sampling edge read (three static readings a lane, MONEDGE), each tap under a phase's

@@ -71,7 +71,10 @@ beside the loop, vco, ring_mc and model benches at every corner):
 | ss | 0.941 | 0.810 | 0.799 | 0.901 (0.941) | sample 8, lane 1 at code 111, its mean, +0.941 |
 | ff | 0.665 | 0.478 | 0.529 | 0.665 (0.430) | sample 6, lane 1 at code 27, its edge, -0.665 |
 
-At ss the placed pairs read 0.799 ps where they read 1.527 before. Every device draws anew (76 more
+At ss the placed pairs read 0.799 ps where they read 1.527 before. At half the step (a 1 ps maximum
+step in every acc deck, `MON_ACC_TMAX=1`, 2026-12-24 04:03-04:26 UTC) ss reads 0.939 ps (placed
+pairs 0.843 ps) on the mended mux and 1.578 ps on the mux before (the same deck p, sample 1, ph5-ph6):
+the miss and the mend do not hang on the step. Every device draws anew (76 more
 in mon_mux), so sample by sample the figures are not those of before. The benches that hold mon_mux,
 by hand beside these (`signoff sim signoff/guphi.toml BENCH --corner C`, 2026-12-24 01:00-01:45 UTC):
 the loop at tt / ss / ff freq_err_ppm 0.372 / 7.394 / 6.434, model_step 2.07 / 1.82 / 4.64 %, spur
