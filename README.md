@@ -107,6 +107,13 @@ file times (command.log.cmd to command.log, whole minutes): flow 47, monitor 64 
 under 1 minute. The flow took 69.0 CPU minutes. Each bench's `minutes` in signoff/guphi.toml is at
 least twice its job's wall time in that run (flow 180, loop 180, pi_mc 180, monitor 180, vco 150,
 ring_mc 150, model 150, logic 60, reset 30).
+A second CI run, of cd6faab (the tree of that run with the pairs files' header in one place and the
+documents after it; 2026-12-24 04:31-06:33 UTC, .ci/run on a clean clone, nothing else on the
+machine), passed with the same last line, every figure the same, in 7306 s (121.8 minutes, over
+CI's 120): the spec check 4858 s, the faults 1940 s, pi_mc and the monitor 79 to 80 minutes of
+wall a job (still under half their 180), the same decks taking 20 to 25 % more CPU than in the run
+of 63ac54f (pi_mc 58.0 to 61.4 CPU minutes a corner, the flow 81.4): CI's time on this machine
+moves with the machine's own speed that hour by more than its margin (signoff/pending, ci_job_wall).
 
 The results table's margin columns are docs/margins.md's, of the runs of 2026-12-20 (commit
 8d85bce), not of this run: its 0.30 fF lock margin (-189.3 % at tt) is of the window before it

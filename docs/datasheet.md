@@ -707,7 +707,8 @@ bw_low 5.9 / 6.0 % at tt / ss and lock_time 2.6 % at ss (the model by hand, 2026
   the loop rests 1.8 and 4.2 to 5.3 ps below them, not found; benches/pfd_gain.tcl, 2026-12-22
   and 23), not near 0; model_step at ss 18.48 % then, at a 5 ps step; 5.67 % at the 2.5 ps step in the CI run of a5508ad (2026-12-23), 1.82 % in that of 63ac54f (2026-12-24).
 - **The budget**: CI took 106.8 minutes on 8 cores in the run of 63ac54f (2026-12-24, on a machine
-  running slower that hour: ci_job_wall; 85.7 in that of a5508ad, 76.1 in that of 478f2d4), over the
+  running slower that hour: ci_job_wall) and 121.8 minutes, over CI's 120, in that of cd6faab two
+  hours later, with the same figures and the decks 20 to 25 % slower (ci_job_wall; 85.7 in that of a5508ad, 76.1 in that of 478f2d4), over the
   75 aimed at, under CI's 120; pi_mc's and the monitor's jobs ran 64 to 66 minutes in the run of
   63ac54f (52 to 53 in that of a5508ad), over the 45 aimed at for one (ci_job_wall).
 - **Wire doubled**: the loop and the model meet at every corner by hand (above); the monitor's row
